@@ -1,0 +1,35 @@
+# isophase-ring: every build, bench and test of the project.
+#   make lock-tt   the closed loop on transistors at the typical corner, and docs/plots/lock_tt.png
+#   make test      the tests and the whole sign-off run (what .ci/run calls)
+# Both start with `setup`, which installs what the project imports.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: setup test unit rtl-test signoff lock-tt block clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+# The sign-off run, whole; it prints its verdict last. The pending list is printed after it.
+signoff:
+	$(SIGNOFF) run signoff/ilcm.toml; status=$$?; echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit rtl-test signoff
+
+# The main job: the loop at tt outside the sign-off command (build/loop/tt), then its plot.
+lock-tt: setup
+	$(PYTHON) benches/loop.py tt
+	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png
+
+# One block deck at one corner: make block NAME=div2 CORNER=ss
+block:
+	bash benches/run_block.sh $(NAME) $(or $(CORNER),tt)
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+* d2s_buf: differential-to-CMOS output buffer, one per output phase.
+*
+* Ports: inp inn (one ring stage's differential outputs: each side swings about 0.2-0.4 V below
+* vdd, near-sinusoidal, 3.2-4.8 GHz), out (CMOS, high while inp > inn; drives the kit INVx4 of
+* the forwarded-clock driver), vdd, vss.
+*
+* Topology (three stages, 22 devices):
+*  1. AC coupling and resistor-fed-back inverters, one per side (Cca/Ccb, N1a*/N1b*, Rfa/Rfb).
+*     The coupling capacitor removes the ring's common mode (vdd-0.1 .. vdd-0.25 V), which an
+*     inverter could not switch around; Rf holds each inverter's input at its own trip point,
+*     so the coupled sine is cut at its centre and each side's own threshold offset is
+*     cancelled. Duty is symmetric by construction: both sides are identical, and no stage
+*     decides on an absolute level.
+*  2. Two inverters (N2a*, N2b*) into a weak cross-coupled pair (NL*): the pair makes c and d
+*     switch together at the crossing of the two sides (pseudo-differential decision, each side's
+*     residual error averaged with the other's), and it resolves the static state (ring off) to
+*     full levels, so that stage 3 and the INVx4 draw no crowbar current.
+*  3. Output inverter (N3*) from d drives the INVx4; an identical inverter on c (N3d*, output
+*     dum) gives c and d equal loads, so that the latch stays symmetric.
+*
+* Sizes and their reasons:
+*  - Cc = 2 fF: with stage 1's input (gate, Miller and wire, about 0.8 fF) it passes about 70 %
+*    of the ring's swing and keeps the small-signal load on the ring near 0.7 fF per side
+*    (measured by ac at the bias point, see docs/notes/d2s_buf-input-cap.md).
+*  - Rf = 1 Mohm: with the Miller-reduced input resistance (Rf/(1+gain)) and the 2.8 fF at the
+*    input node, the high-pass corner is near 0.3 GHz, well below 3.2 GHz, and the bias settles
+*    in about 2 ns at start-up; a 600 MHz CMOS-level input still passes (its 0.7 V step is far
+*    larger than the droop over a half period).
+*  - Stage 1: 2 NMOS / 3 PMOS fins. The self-bias forces the average of the inverter's clipped
+*    output to equal its input bias, which pulls the duty toward Vm/vdd; 2n/3p puts the trip
+*    point at 0.50-0.52 vdd over the corners and temperatures (2n/2p sat at 0.48 vdd and gave
+*    49.1 % duty). Two fins, not one, because stage 1's threshold mismatch dominates the duty
+*    spread (docs/notes/d2s_buf-mismatch.md); more fins would exceed the input capacitance aim.
+*  - Stage 2: 3 fins each, three times the latch's drive, so that it overturns the latch on
+*    each edge with little added delay; latch 1 fin at l=42n (half drive of a 21 nm fin), strong
+*    enough to pull c and d to within 0.1 V of the rails when the inputs are static.
+*  - Stage 3: 4 NMOS / 5 PMOS fins: a fan-out near 3 into the INVx4 input (about 2.4 fF with
+*    wire), rise and fall at out about 7.5 ps (20-80 %); the extra PMOS fin evens rise and fall.
+* Static inputs (ring off): stage 1 rests at its trip point and stage 2 against the latch, so
+* the buffer draws about 57 uA at tt (the INVx4 input sits at a rail, no crowbar there).
+.subckt d2s_buf inp inn out vdd vss params: wmult=1
+Cca inp ga {2f*cscale}
+Ccb inn gb {2f*cscale}
+N1an a ga vss vss nmos_lvt l=21n nfin=2
+N1ap a ga vdd vdd pmos_lvt l=21n nfin=3
+N1bn b gb vss vss nmos_lvt l=21n nfin=2
+N1bp b gb vdd vdd pmos_lvt l=21n nfin=3
+Rfa a ga {1meg*rscale}
+Rfb b gb {1meg*rscale}
+N2an c a vss vss nmos_lvt l=21n nfin=3
+N2ap c a vdd vdd pmos_lvt l=21n nfin=3
+N2bn d b vss vss nmos_lvt l=21n nfin=3
+N2bp d b vdd vdd pmos_lvt l=21n nfin=3
+NLan c d vss vss nmos_lvt l=42n nfin=1
+NLap c d vdd vdd pmos_lvt l=42n nfin=1
+NLbn d c vss vss nmos_lvt l=42n nfin=1
+NLbp d c vdd vdd pmos_lvt l=42n nfin=1
+N3n out d vss vss nmos_lvt l=21n nfin=4
+N3p out d vdd vdd pmos_lvt l=21n nfin=5
+N3dn dum c vss vss nmos_lvt l=21n nfin=4
+N3dp dum c vdd vdd pmos_lvt l=21n nfin=5
+Cw_ga ga vss {cwire*cscale*wmult}
+Cw_gb gb vss {cwire*cscale*wmult}
+Cw_a a vss {cwire*cscale*wmult}
+Cw_b b vss {cwire*cscale*wmult}
+Cw_c c vss {cwire*cscale*wmult}
+Cw_d d vss {cwire*cscale*wmult}
+Cw_out out vss {cwire*cscale*wmult}
+Cw_dum dum vss {cwire*cscale*wmult}
+.ends d2s_buf

@@ -1,0 +1,71 @@
+# Loop gain of the tracking integrator: what the model says
+
+Run: `bash model/run_loop_model.sh` (model/tb_loop_model.sv around rtl/ilcm_track.sv with F = 10,
+GW = 8, under Verilator; the settle study rerun under Icarus gives the same lines). Figures below are
+from build/model/loop_model.log of that run, at the model's defaults: fref = 250 MHz, f = 4 GHz,
+Kdac = 1.5 MHz/LSB, settling code 128.3. These are model figures from the first-order loop relations,
+not transistor results; Kdac, beta and sigma_t must be replaced by the block benches' figures at each
+corner, and the run repeated (`+kdac=`, `+fref=`, `+code0=`).
+
+Step size: Ki = gain / 2^F LSB a reference cycle; F = 10, so gain 128 = 1/8 LSB a cycle.
+Latency in the model: decision at edge k, two synchroniser flops, accumulator at k+3, so the ring
+sees the new code over cycle k+3 and the detector at k+4 (z^-4 in L(z)).
+
+## (a) Acquisition in the transistor loop run (noiseless), 6 LSB from the settling code
+
+Preset 6 LSB above and below, a quarter output period (62.5 ps) of phase error, 400 cycles; worst
+over beta = 0.3, 0.4, 0.5, 0.6, 0.7, both offsets, DAC lag 0 and 1 cycle:
+
+| gain (Ki LSB/cycle) | last cycle outside +/-2 LSB | code p-p, last 64 cycles | detector error p-p, last 32 (ps) |
+|---|---|---|---|
+| 96 (0.094) | 54 | 1 | 4.70 |
+| 128 (0.125) | 42 | 1 | 4.70 |
+| 160 (0.156) | 34 | 2 | 5.48 |
+| 192 (0.188) | 30 | 2 | 7.25 |
+| 255 (0.249) | 24 | 3 | 11.44 |
+
+With 0.5 ps rms of detector noise the same gains give 42 / 34 cycles and 2 LSB p-p; no cycle slips
+in any case. Settling is slew-limited (6 LSB / Ki plus the latency), so it hardly moves with beta.
+Choice for the transistor run: gain 128 to 160 (settles in 34-42 cycles, dithers within 1-2 LSB
+peak-to-peak, i.e. inside +/-2 LSB). Gain 160 puts the detector error's p-p at 5.5 ps at beta = 0.3,
+above 2 % of the 250 ps output period that the lock row allows; gain 128 keeps it at 4.7 ps.
+
+## (b) Tracking bandwidth linearised at the detector's jitter
+
+L(z) = Ki Kbb Kdac T_ref / f * z^-4 / ((1 - z^-1)(1 - (1 - beta) z^-1)), Kbb = sqrt(2/pi) / sigma_t,
+solved on the unit circle; the first-order relations (f_c ~ G fref / 2 pi, PM ~ 90 - 360 f_c D /
+fref - atan(f_c / f_inj), D = 3) agree within 1 % where f_c < 2 MHz. Gains that give f_c in
+0.5-2 MHz with PM >= 55 deg:
+
+| sigma_t | beta 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | one gain for all beta |
+|---|---|---|---|---|---|---|
+| 0.3 ps | 1..3 | 2..5 | 2..6 | 2..7 | 3..9 | 3 |
+| 0.5 ps | 2..6 | 3..8 | 3..10 | 4..12 | 4..15 | 4..6 (5) |
+| 1.0 ps | 4..13 | 5..17 | 6..21 | 7..25 | 8..30 | 8..13 (10) |
+
+For example gain 5 at sigma_t = 0.5 ps: 1.86 MHz / 78 deg at beta 0.3 ... 0.89 MHz / 85 deg at 0.7
+(the table's `lin` lines). PM is never the limit in the window (>= 72 deg at f_c <= 2 MHz).
+No single gain covers sigma_t = 0.3 to 1 ps: G moves as 1 / (beta sigma_t), a spread of 7.8 against
+the window's 4. So the register's gain must be set from the corner's estimated sigma_t, roughly
+gain = 10 x sigma_t / 1 ps. With F = 8 even gain 1 gives 2.05 MHz at sigma_t = 0.3 ps and beta = 0.3:
+that is why F = 10 (steps of 1/1024 LSB).
+
+## What the time-domain model shows against (b)
+
+The `step` lines (400 seeds, Gaussian noise at the detector, a free-running step of 0.25 LSB):
+in lock the code toggles by one LSB every few cycles whatever the gain (code rms 0.48-0.52 LSB about
+the settling code), and the error at the detector has 0.9-1.7 ps rms of the loop's own dither, more
+than the 0.3-1 ps of noise. One LSB is 1.5 ps of drift a cycle, 3 ps of steady error at beta = 0.5:
+the DAC step is larger than the jitter, so the loop is a limit cycle of the quantised DAC, and the
+mean code's step response (3-6 MHz, or no 63 % point at all) does not follow the gain.
+Including that dither in sigma_t (sqrt(sigma_t^2 + e_rms^2)) moves the linear f_c down by 2 to 6
+times (e.g. gain 8, sigma_t 0.3 ps, beta 0.5: 2.47 MHz at the noise alone, 0.57 MHz with the dither).
+So the linearised figure of (b) is optimistic unless the DAC's step, Kdac T_ref / (f beta), is
+below sigma_t: that needs Kdac below about 0.3 MHz/LSB at 4 GHz, or a finer (dithered) DAC.
+This is open: the gain for the specification's row has to be chosen with sigma_t including the
+loop's dither, once Kdac is measured.
+
+## Not covered
+Transistor Kdac, beta and detector offset at each corner; the DAC's settling and its nonlinearity;
+supply noise; a pulse that pulls non-linearly at large error. A gain change between acquisition
+(128) and tracking (about 3-10) is a sequencer or register setting, not built here.
