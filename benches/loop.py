@@ -9,17 +9,18 @@ divide-by-2) co-simulated in ngspice through d_cosim and Icarus Verilog.
 
 - The reference: a source with 18 ps edges at fref = $SIGNOFF_FREF, through two kit inverters
   (INVx2) into the IP's ref pin; the logic's clock is that pin, through a kit BUFx2.
-- ibias: a 20 uA bench current source into its pin. Each clock output drives a kit INVx4 (the
+- ibias: a 20 uA bench current source into its pin (a PMOS mirror fed by an ideal reference). Each clock output drives a kit INVx4 (the
   forwarded-clock driver's input). Every logic output reaches the macro through a kit BUFx2, and
   bb and div8 reach the logic through a kit BUFx2's input; the dcd flags each drive a kit BUFx2.
 - The start: the band and DAC preset of the corner (PRESETS below, the bench's documented input),
   the DAC at least 4 LSB from where it settles, and the ring started (.ic on its stage outputs)
   with its injected stage's crossing about a quarter output period away from the first pulse.
-- Length: CYCLES reference cycles, a fixed count; trap, a maximum step of STEP_PS; one thread.
+- Length: CYCLES reference cycles, a fixed count; one thread.
 - Figures (from this run's waveforms, benches/measure.py): locked (the specification's criterion
   over the last 32 reference cycles), settle_ns, dac_start, dac_final, dac_offset_lsb,
   start_phase_ui, phase_pp_pct, counts_min, counts_max, power_mw (the macro's supply over the
   locked window), spur_dbc (clk_i's spectrum over the locked window), sim_minutes.
+- Step: trap, at most 1/52.3 of the output period 1/(16 fref).
 
 Not run here: noise (devices are silent in transient, so this run has no random jitter), mismatch,
 the band search and cold start (the model's), the doubled wire load (bench wire2x).
@@ -53,15 +54,17 @@ NB, ND = 5, 8
 # reference edge that puts the ring's injected-stage crossing about a quarter period from the first
 # pulse (with the ring's start state ring_ic below).
 PRESETS = {
-    "tt": {"band": 16, "dac": 128, "gain": 128, "ref_delay_ps": 1000.0},
+    "tt": {"band": 14, "dac": 167, "gain": 255, "ref_delay_ps": 1000.0},
     "ss": {"band": 16, "dac": 128, "gain": 128, "ref_delay_ps": 1000.0},
     "ff": {"band": 16, "dac": 128, "gain": 128, "ref_delay_ps": 1000.0},
 }
-CYCLES = int(os.environ.get("LOOP_CYCLES", 72))  # reference cycles simulated (a shorter run only while designing)
+CYCLES = int(os.environ.get("LOOP_CYCLES", 58))  # reference cycles simulated (a shorter run only while designing)
 WINDOW = 32          # reference cycles of the lock window, at the end
-STEP_PS = 3.97       # maximum time step (ps): 63 steps a 4 GHz cycle, and no simple fraction of the
-                     # reference period (an exact fraction makes ngspice's breakpoints collide:
-                     # 'Timestep too small' at 15.6 ns, see docs/notes/loop-timestep.md)
+STEPS_PER_CYCLE = 64.3  # maximum time step: T_out/64.3, at most MAX_STEP_PS (all three corners
+MAX_STEP_PS = 2.9       # 2.9 ps): more than 50 steps a cycle, no simple fraction of the reference period
+                        # (an exact fraction made ngspice's breakpoints collide), and short enough for
+                        # the trapezoidal rule to converge through the latches' decisions (4.78 ps
+                        # did not): docs/notes/loop-timestep.md
 RING_IC = {"p0": 0.70, "n0": 0.40}  # stage-output voltages the ring starts from
 
 
@@ -112,6 +115,7 @@ def build_cosim(corner, preset):
 def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset):
     t_ref = 1 / fref
     t_stop = preset["ref_delay_ps"] * 1e-12 + CYCLES * t_ref
+    step_ps = min(round(1e12 * t_ref / 16 / STEPS_PER_CYCLE, 3), MAX_STEP_PS)
     bits_d = " ".join(f"d{k}" for k in range(ND - 1, -1, -1))
     bits_b = " ".join(f"b{k}" for k in range(NB - 1, -1, -1))
     dcd = " ".join([f"dcd_hi{k}" for k in range(3, -1, -1)] + [f"dcd_lo{k}" for k in range(3, -1, -1)])
@@ -123,8 +127,12 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset):
              f'.include "{ROOT}/ip/ring_osc.sp"', f'.include "{ROOT}/ip/ilcm_analog.sp"',
              f'.include "{run}/kit_cells.sp"', f'.include "{model_file}"',
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}",
-             "* ibias: 20 uA from a bench current source into the pin",
-             "Iib vddd ibias 20u",
+             "* ibias: a bench current source into the pin: a PMOS mirror (l = 84 nm, 128 fins) fed by an",
+             "* ideal 20 uA reference, so the pin sees a source whose compliance ends at vdd (an ideal",
+             "* current source alone drives the pin to kilovolts whenever the macro opens its path)",
+             "Iibr pib 0 20u",
+             "Nib1 pib pib vddd vddd pmos_lvt l=84n nfin=128",
+             "Nib2 ibias pib vddd vddd pmos_lvt l=84n nfin=128",
              "* the reference: 18 ps edges through two kit inverters into the IP's ref pin",
              f"Vref refs 0 pulse(0 {{vdd}} {preset['ref_delay_ps']}p 18p 18p {t_ref / 2 * 1e12 - 18:.3f}p {t_ref * 1e12:.3f}p)",
              "Xr1 0 vddd refs refb INVx2_ASAP7_75t_L", "Xr2 0 vddd refb ref INVx2_ASAP7_75t_L",
@@ -169,10 +177,10 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset):
     save = ["v(ref)", "v(clk_i)", "v(vdda)", "i(vdda)", "v(xip.pulse)", "v(bb)", "v(div8)"] + \
            [f"v(d{k})" for k in range(ND - 1, -1, -1)]
     lines += [
-        ".option method=trap xmu=0.45 minbreak=1e-14",
+        ".option method=trap minbreak=1e-14 klu",
         f".save {' '.join(save)}",
         ".control",
-        f"tran {STEP_PS}p {t_stop * 1e12:.1f}p 0 {STEP_PS}p",
+        f"tran {step_ps}p {t_stop * 1e12:.1f}p 0 {step_ps}p",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
         f"wrdata {run}/waves.txt {' '.join(save)}",
         "echo LOOP_TRAN_DONE",
@@ -202,14 +210,16 @@ def measure_run(run, vdd, fref, preset):
         settle = m.settle_index(phase, codes, final_code, phase_tol_ui=0.01, code_lsb=2)
         settle_ns = (ref[settle] - ref[0]) * 1e9
     except m.MeasureError:
-        settle, settle_ns = None, float("nan")
+        settle, settle_ns = None, None  # never settled: no settle_ns is printed
     t0, t1 = lock["window_start"], ref[-1]
     power = -m.mean_power(t, w["v(vdda)"], w["i(vdda)"], t0, t1)
     spur = m.spur_dbc(t, w["v(clk_i)"] - vdd / 2, t0, fref, n_ratio=16)
     per_cycle_power = [-m.mean_power(t, w["v(vdda)"], w["i(vdda)"], a, b) for a, b in zip(ref[:-1], ref[1:])]
     figures = {
         "locked": lock["locked"],
+        "settled": int(settle is not None),
         "settle_ns": settle_ns,
+        "settle_cycles_before_window": None if settle is None else int(len(ref) - WINDOW - 1 - settle),
         "dac_start": int(codes[0]),
         "dac_final": final_code,
         "dac_offset_lsb": abs(int(codes[0]) - final_code),
@@ -246,7 +256,8 @@ def main():
     figures["sim_minutes"] = minutes
     (run / "loop.json").write_text(json.dumps(trace, indent=1))
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        if value is not None:
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,8 @@ def main(run, out):
         a.grid(alpha=0.3)
     f = trace["figures"]
     fig.suptitle(f"closed loop on transistors (schematic), locked = {f['locked']}, "
-                 f"settle {f['settle_ns']:.0f} ns, {f['power_mw']:.2f} mW; dashed: lock window", fontsize=9)
+                 ("settled in %.0f ns, " % f["settle_ns"] if f.get("settle_ns") is not None else "not settled, ") +
+                 f"{f['power_mw']:.2f} mW; dashed: lock window", fontsize=9)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=80)

@@ -28,10 +28,10 @@
 *   doubled the kick in deck bbpd) while a decision still starts within a few ps of the clk edge.
 *   Mismatch (not simulated here): sigma(dVt) 15 mV per 2-fin device, so about 21 mV for the pair.
 *  Nc1/Nc2 nfin=2: equal to N1/N2, so their on-state capacitance replaces the pair's (1 fin left
-*   0.108 / 0.152 fF, 3 fins 0.237 / 0.197 fF in the two clock states).
+*   0.108 / 0.152 fF, 3 fins 0.237 / 0.197 fF in the two clock states, scratch ac runs at tt).
 *  Ntail nfin=4: the tail current sets how fast p/n discharge, i.e. how late after the clk edge
 *   the decision is taken (sampling offset +5.7 ps with 2 fins, +4.4 ps with 4, +3.6 ps with 8 at
-*   tt); 8 fins would add 0.2 fF on clk for 0.8 ps.
+*   tt, scratch runs of part B of deck bbpd); 8 fins would add 0.2 fF on clk for 0.8 ps.
 *  N3/N4, N5/N6 nfin=2: regeneration with a few-ps time constant on ~0.3 fF latch nodes; 0.1 mV
 *   resolves in ~50 ps.
 *  N7..N10 nfin=1: reset all four nodes in well under 100 ps; the clock is low for ~2 ns.

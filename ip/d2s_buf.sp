@@ -23,7 +23,7 @@
 *    of the ring's swing and keeps the small-signal load on the ring near 0.7 fF per side
 *    (measured by ac at the bias point, see docs/notes/d2s_buf-input-cap.md).
 *  - Rf = 1 Mohm: with the Miller-reduced input resistance (Rf/(1+gain)) and the 2.8 fF at the
-*    input node, the high-pass corner is near 0.3 GHz, well below 3.2 GHz, and the bias settles
+*    input node, the high-pass corner is near 0.3 GHz (estimate), well below 3.2 GHz, and the bias settles
 *    in about 2 ns at start-up; a 600 MHz CMOS-level input still passes (its 0.7 V step is far
 *    larger than the droop over a half period).
 *  - Stage 1: 2 NMOS / 3 PMOS fins. The self-bias forces the average of the inverter's clipped

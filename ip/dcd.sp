@@ -17,10 +17,11 @@
 *    switch on the same edge.
 *
 * Sizes and their reasons:
-*  - Ravg = 250 kohm, Cavg = 100 fF: tau = 25 ns (30 ns at ss, 16 ns at ff with the R and C
-*    spread). Ripple: vdd*T*D*(1-D)/tau = 0.7 V * 312 ps * 0.25 / 16 ns = 3.4 mV peak-to-peak at
+*  - Ravg = 250 kohm, Cavg = 100 fF: tau = 25 ns (36 ns at ss, 16 ns at ff with the R and C
+*    spread). Ripple (estimate): vdd*T*D*(1-D)/tau = 0.7 V * 312 ps * 0.25 / 16 ns = 3.4 mV peak-to-peak at
 *    3.2 GHz and ff, 0.5 % of vdd, against 5 % from the window to 50 %. Settling from 0 V to
-*    within 1 % of vdd of the final value: about 4 tau, 100-120 ns at tt/ss. The clock output sees
+*    within 1 % of vdd of the final value: about 4 tau (estimate); benches/blocks/dcd.sp
+*    measures the slowest decision (56 % from rest). The clock output sees
 *    only Ravg (the far end is held by Cavg): a 250 kohm load, +-1.4 uA, no gate capacitance.
 *  - Divider 450k/100k/450k: 1 Mohm total, 0.7 uA static, Thevenin 250 kohm at each tap (equal
 *    to Ravg, so both comparator inputs recover from a kick with the same time constant).

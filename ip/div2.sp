@@ -12,25 +12,29 @@
 * after the input stage is plain CMOS (outputs rail to rail, nothing else needed before the logic).
 *
 * 1. Input stage, one per side (inp -> ck, inn -> ckb):
-*    Cc (2 fF, ideal) couples the input onto node a; Rb (400 kohm, ideal) ties a to node t, the trip
+*    Cc (2 fF, ideal) couples the input onto node a; Rb (200 kohm, ideal) ties a to node t, the trip
 *    point made by a diode-connected replica inverter (Nrp/Nrn, the same 1-fin devices as I1, shared
 *    by both sides). So a sits at I1's own trip point over corner and temperature whatever the
 *    ring's common mode. Biasing from a replica rather than with a resistor across I1 means that a
 *    full-swing input, after each edge, only decays back towards the trip point and never across it:
-*    slow CMOS inputs (stage 3 sees 750 MHz) make no false edges. Rb*(Cc + node) ~ 0.9 ns at tt: the
-*    high-pass corner (~0.2 GHz) is far below the 3 GHz input.
+*    slow CMOS inputs (stage 3 sees 750 MHz) make no false active edges: as a decays towards t, the
+*    skewed I2 (below) makes ck fall / ckb rise, i.e. towards the rest state, never a rising ck.
+*    Rb*(Cc + node) ~ 0.45 ns at tt: the high-pass corner (~0.35 GHz) is well below the 3 GHz input,
+*    and from an all-zero start node a reaches t in a few input cycles (400 kohm, tried first, took
+*    more than 8 cycles at ss; see docs/notes).
 *    I1 (1 fin each): the smallest device, so the ring sees ~0.15 fF of gate (Miller part included)
-*    plus node a's wire, in series with Cc. Its gain at 5 GHz (~5 at ss, ~7 at tt, measured into
-*    0.5 fF) turns the 0.2-0.25 V seen at node a into a near-rail swing.
+*    plus node a's wire, in series with Cc: 0.26-0.31 fF per side measured in the block deck. Its
+*    gain at 5 GHz (~5 at ss, ~7 at tt, measured into 0.5 fF) turns the 0.2-0.25 V seen at node a
+*    into a near-rail swing.
 *    I2 squares it up and drives the clock gates (3 gates and a wire per phase). It is skewed on
 *    purpose: 2-fin NMOS on the ck side, 2-fin PMOS on the ckb side, so that with no input (a at the
 *    trip point) ck rests low and ckb high. The core then sits still in a defined state (master
 *    open, slave holding) instead of running as a three-stage ring at mid-rail: no self-oscillation
 *    when the ring is stopped (expected, not run), and a DC solution with no floating or mid-rail
 *    loop node (with ck and ckb at mid-rail ngspice's operating point failed even at tt; with this
-*    change scratch op runs solved at tt and ss, still not at -20 C: see docs/notes). The active
-*    edges (ck rising, ckb falling) are driven by
-*    the 1-fin devices of both sides alike.
+*    change scratch op runs solve at tt and ss, by source stepping, still not at -20 C; see
+*    docs/notes). The active edges (ck rising, ckb falling) are driven by the 1-fin devices of both
+*    sides alike.
 *    The sides are separate, so ck and ckb are only as complementary as the inputs; the core
 *    tolerates an overlap of a few gate delays (the previous div2's outp lags its outn by ~one
 *    inverter).
@@ -39,7 +43,7 @@
 *    qb -> q that holds the slave while ck is low. The loop has three inversions, so its only mode is
 *    toggling on each rising ck: it cannot lock to divide-by-1 or 3 and has no stuck state. Both
 *    latches clock NMOS and PMOS, so slow clock edges do not make them race. Node x is dynamic while
-*    ck is high (at most 0.67 ns at 750 MHz in: leakage moves it by mV); q is static.
+*    ck is high (at most 0.67 ns at 750 MHz in; leakage over that time estimated at mV); q is static.
 *    Clock devices sit at the output node, data devices at the rails. All 1 fin: each node drives a
 *    few gates, and 1 fin keeps the clock load, and so I2 and the input power, small.
 * 3. Outputs: outn = inverter of q, outp = inverter of qb, 1 fin each: the load is the next div2's
@@ -54,14 +58,14 @@ Nrp t t vdd vdd pmos_lvt l=21n nfin=1
 Nrn t t vss vss nmos_lvt l=21n nfin=1
 * --- input side p: inp -> ap -> bp -> ck
 Ccp inp ap {2f*cscale}
-Rbp ap t {400k*rscale}
+Rbp ap t {200k*rscale}
 N1pp bp ap vdd vdd pmos_lvt l=21n nfin=1
 N1pn bp ap vss vss nmos_lvt l=21n nfin=1
 N2pp ck bp vdd vdd pmos_lvt l=21n nfin=1
 N2pn ck bp vss vss nmos_lvt l=21n nfin=2
 * --- input side n: inn -> an -> bn -> ckb
 Ccn inn an {2f*cscale}
-Rbn an t {400k*rscale}
+Rbn an t {200k*rscale}
 N1np bn an vdd vdd pmos_lvt l=21n nfin=1
 N1nn bn an vss vss nmos_lvt l=21n nfin=1
 N2np ckb bn vdd vdd pmos_lvt l=21n nfin=2

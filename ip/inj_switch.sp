@@ -1,19 +1,25 @@
 * inj_switch: the injection switch. Shorts one ring stage's differential outputs during the pulse.
 *
-* Ports: outp outn (the stage's outputs), pulse (CMOS 0..vdd, ~25-40 ps, one per reference cycle),
-*        vss. ring_osc puts it on stage 0 and a copy with pulse at vss on stages 1 to 3 (dummies:
-*        every stage then carries the same off-switch capacitance).
+* Ports: outp outn (the stage's outputs), pulse (from pulse_gen: vss between pulses, boosted to
+*        ~vdd + 0.4 V during a ~27-37 ps pulse, one per reference cycle), vss. ring_osc puts it on
+*        stage 0 and a copy with pulse at vss on stages 1 to 3 (dummies: every stage then carries
+*        the same off-switch capacitance).
 *
 * Topology: one NMOS between outp and outn, gate at pulse, bulk at vss.
-* Size and status (measured, benches/blocks/ring_osc.sp injection part, tt, scratch runs): the
-* stage's outputs sit at ~0.44 to 0.68 V (common mode ~0.57 V), so with its gate at vdd the switch
-* has only ~0.13 V of VGS at the zero crossing and ~0.26 V at the peaks: it stays in weak
-* inversion. Measured beta (share of a timing error removed per pulse): 0.024 with 32 fins
-* (e0 = +45 ps), 0.045 with 256 fins (e0 = +29 ps). An injection of beta ~0.5 is out of reach for
-* an NMOS switch driven 0..vdd on this common mode; see docs/notes/ring-injection.md. 32 fins is
-* kept as the first cut: ~1 fF per side of off-switch load, ~2 fF of gate on the pulse driver
-* (pulse_gen is sized for an 8-fin switch: it must be resized with this cell).
+* Why the gate is boosted: the stage's outputs sit at ~0.44 to 0.68 V (common mode ~0.57 V at tt),
+* so a gate at vdd gives only ~0.13 V of VGS at the zero crossing: weak inversion, beta 0.024 with
+* 32 fins and 0.045 with 256 (docs/notes/ring-injection.md). pulse_gen now lifts the gate to
+* ~1.09 V at tt (1.06-1.09 V over the corners): ~0.5 V of VGS at the crossing, strong inversion.
+* Size: nfin 48, l = 21 nm. Measured (benches/blocks/injection.sp, tt, band 14 code 170, starts
+* of +30 and -30 ps): beta 0.5 from the odd part of the response; see docs/notes/injection-boost.md
+* for the figures at each corner. 48 fins is about what gives beta ~0.5 with the ~27 ps
+* conduction window (gate above vcm + 0.25 V); more fins would add gate load on the boosted node
+* (Cb grows with it) and off-state load on all four stages (~1.5 fF per side of the ~150 fF a
+* stage carries: the ring still reaches 3.99 GHz at band 14 code 170, tt).
+* Stress (predictive-model reliability note): with the gate at vdd + boost and the outputs at
+* 0.45-0.7 V, |VGS| and |VGD| stay below vdd (at most ~0.65 V), but the gate-bulk voltage is
+* vdd + boost (~1.1 V) for ~30 ps per reference cycle.
 * No wire load here: the switch drives no net of its own (outp/outn are loaded by the ring_cell).
 .subckt inj_switch outp outn pulse vss params: wmult=1
-Nsw outp pulse outn vss nmos_lvt l=21n nfin=32
+Nsw outp pulse outn vss nmos_lvt l=21n nfin=48
 .ends inj_switch

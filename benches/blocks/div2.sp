@@ -4,9 +4,10 @@
 * at their t = 0 values), so every point is also a start from zero:
 * - A frequency sweep of the input (the stand-in's rate): for each frequency it counts the rising
 *   edges of the stand-in's differential output, of each divider's outp and of the kit buffer's
-*   output in a window of exactly 64 input periods after 24 periods of settling (48 after 16 for the
-*   range points outside 3-5 GHz), and prints the ratios: 2, 4, 8 when the chain divides right; any
-*   missed or extra edge, or a divide-by-1 or 3, changes a count. It prints the levels of the
+*   output after 24 input periods of settling, over 64 periods (16 and 48 for the range points
+*   outside 3-5 GHz), and prints each one's mean period between its first and last edge there, in
+*   input periods: 2, 4, 8 when the chain divides right; a missed or extra edge, or a divide-by-1
+*   or 3, moves it off (div8 by an eighth or more). It prints the levels of the
 *   stand-in, of div8 and of the buffer's output. Grid: 3.0 3.2 4.0 4.8 5.0 GHz (the
 *   specification's range) and 1 2 6 8 GHz (range search, counts only).
 * - At each point in 3-5 GHz that divides: the chain's supply power, the delay from the stand-in's
@@ -17,7 +18,7 @@
 *   swing, wire of the stand-in's node excluded).
 * - The count at 5 GHz with a smaller stand-in swing (tail bias lowered, ~0.17 V per side).
 * - A start from zero: tran with uic (every node at 0, sources at their t = 0 values), at 4 GHz,
-*   counting edges in 48-cycle windows that start 4 and 8 input cycles after t = 0.
+*   with the same counts and ratios over input cycles 4 to 60, 8 to 60 and 12 to 60.
 * What it does not run: mismatch, supply noise, the real ring; the stand-in's swing is not held by
 *   replica bias, so it moves a little with corner (its levels are printed).
 *
@@ -30,9 +31,8 @@
 * Loads: div2 #1 and #2 drive the next div2; div2 #3's outp (div8) drives a BUFx2_ASAP7_75t_L (kit
 * cell, its extracted netlist) whose output carries a wire and an INVx1 (the logic's next gate); outn
 * of div2 #3 carries only its wire, as in the macro.
-* The kit cells come from kitcells.sp in the run folder, written by benches/kitcells.py with the
-* devices renamed M -> N and their W dropped (this ngspice takes OSDI devices only as N, and nfin
-* sets the width).
+* The kit cells come from kitcells.sp in the run folder (benches/run_block.sh writes it with
+* benches/kitcells.py).
 * No operating point is run: at -20 C (tt and ff) ngspice's operating point of this deck does not
 * solve (see docs/notes/div2-operating-point.md), and a failed one would stop the deck.
 .include header.sp
@@ -102,30 +102,44 @@ foreach f $fspec $frange
   end
   tran $&tmax $&tstop uic
   let vh = mean(v(vddd))/2
-  * rising edges in the window [nset, nset + nwin] input periods
+  * rising edges after nset input periods: their count, and each stage's mean period between its
+  * first and last rising edge, in input periods: exactly 2, 4, 8 unless an edge is missed or extra
+  * (8 div8 edges span 7 periods: one extra reads 8*7/8 = 7, one missed 8*7/6), whatever the window ends
   let n = length(time)
   let wi = (time[1,n-1] ge tw0)
+  let tz = time[1,n-1]
   let vd = v(rp) - v(rn)
   let s = vd gt 0
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let nin = mean(e)*length(e)
+  let tinl = vecmax(tz*e)
+  let tinf = vecmin(tz*e + 1*(1 - e))
+  let rin = (tinl - tinf)/(per*(nin - 1 + 1e-9))
   let s = v(d1p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n1 = mean(e)*length(e)
+  let t1l = vecmax(tz*e)
+  let t1f = vecmin(tz*e + 1*(1 - e))
+  let r1 = (t1l - t1f)/(per*(n1 - 1 + 1e-9))
   let s = v(d2p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n2 = mean(e)*length(e)
+  let t2l = vecmax(tz*e)
+  let t2f = vecmin(tz*e + 1*(1 - e))
+  let r2 = (t2l - t2f)/(per*(n2 - 1 + 1e-9))
   let s = v(d3p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n3 = mean(e)*length(e)
+  let t3l = vecmax(tz*e)
+  let t3f = vecmin(tz*e + 1*(1 - e))
+  let r3 = (t3l - t3f)/(per*(n3 - 1 + 1e-9))
   let s = v(y) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let ny = mean(e)*length(e)
-  let r1 = nin/(n1 + 1e-9)
-  let r2 = nin/(n2 + 1e-9)
-  let r3 = nin/(n3 + 1e-9)
-  let ry = nin/(ny + 1e-9)
-  let ok = (abs(nin - nwin) lt 0.5) and (abs(n1 - nwin/2) lt 0.5) and (abs(n2 - nwin/4) lt 0.5) and (abs(n3 - nwin/8) lt 0.5) and (abs(ny - nwin/8) lt 0.5)
+  let tyl = vecmax(tz*e)
+  let tyf = vecmin(tz*e + 1*(1 - e))
+  let ry = (tyl - tyf)/(per*(ny - 1 + 1e-9))
+  let ok = (abs(rin - 1) lt 0.01) and (abs(r1 - 2) lt 0.02) and (abs(r2 - 4) lt 0.04) and (abs(r3 - 8) lt 0.08) and (abs(ry - 8) lt 0.08) and (n3 gt nwin/8 - 1.5)
   meas tran vrmax max v(rp) from=$&tw0 to=$&tstop
   meas tran vrmin min v(rp) from=$&tw0 to=$&tstop
   meas tran v8max max v(d3p) from=$&tw0 to=$&tstop
@@ -134,7 +148,7 @@ foreach f $fspec $frange
   meas tran vymin min v(y) from=$&tw0 to=$&tstop
   let fg = $f/1e9
   echo "sweep: fin_ghz = $&fg  edges in = $&nin  div2 = $&n1  div4 = $&n2  div8 = $&n3  buf = $&ny"
-  echo "sweep: fin_ghz = $&fg  ratio_div2 = $&r1  ratio_div4 = $&r2  ratio_div8 = $&r3  ratio_buf = $&ry  divides = $&ok"
+  echo "sweep: fin_ghz = $&fg  period_in = $&rin  ratio_div2 = $&r1  ratio_div4 = $&r2  ratio_div8 = $&r3  ratio_buf = $&ry  divides = $&ok"
   echo "sweep: fin_ghz = $&fg  ring_high_v = $&vrmax  ring_low_v = $&vrmin  div8_high_v = $&v8max  div8_low_v = $&v8min  buf_high_v = $&vymax  buf_low_v = $&vymin"
   if ok
     if fg lt fmin_ok
@@ -223,22 +237,30 @@ foreach f 5e9
   let vh = mean(v(vddd))/2
   let n = length(time)
   let wi = (time[1,n-1] ge tw0)
+  let tz = time[1,n-1]
   let vd = v(rp) - v(rn)
   let s = vd gt 0
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let nin = mean(e)*length(e)
+  let tinl = vecmax(tz*e)
+  let tinf = vecmin(tz*e + 1*(1 - e))
+  let rin = (tinl - tinf)/(per*(nin - 1 + 1e-9))
   let s = v(d1p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n1 = mean(e)*length(e)
+  let t1l = vecmax(tz*e)
+  let t1f = vecmin(tz*e + 1*(1 - e))
+  let r1 = (t1l - t1f)/(per*(n1 - 1 + 1e-9))
   let s = v(d3p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n3 = mean(e)*length(e)
-  let r1 = nin/(n1 + 1e-9)
-  let r3 = nin/(n3 + 1e-9)
+  let t3l = vecmax(tz*e)
+  let t3f = vecmin(tz*e + 1*(1 - e))
+  let r3 = (t3l - t3f)/(per*(n3 - 1 + 1e-9))
   meas tran vrmax max v(rp) from=$&tw0 to=$&tstop
   meas tran vrmin min v(rp) from=$&tw0 to=$&tstop
   let fg = $f/1e9
-  echo "small swing: fin_ghz = $&fg  ring_high_v = $&vrmax  ring_low_v = $&vrmin  edges in = $&nin  ratio_div2 = $&r1  ratio_div8 = $&r3"
+  echo "small swing: fin_ghz = $&fg  ring_high_v = $&vrmax  ring_low_v = $&vrmin  edges in = $&nin  div8 = $&n3  ratio_div2 = $&r1  ratio_div8 = $&r3"
   destroy all
 end
 alterparam vbnr = 0.55
@@ -252,24 +274,36 @@ let tmax = per/53.7
 tran $&tmax 15n uic
 let vh = mean(v(vddd))/2
 let n = length(time)
-foreach k 4 8
+foreach k 4 8 12
   let tw0 = $k*per
-  let tw1 = ($k + 48)*per
-  let wi = (time[1,n-1] ge tw0) and (time[1,n-1] lt tw1)
+  let wi = (time[1,n-1] ge tw0)
+  let tz = time[1,n-1]
   let vd = v(rp) - v(rn)
   let s = vd gt 0
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let nin = mean(e)*length(e)
+  let tinl = vecmax(tz*e)
+  let tinf = vecmin(tz*e + 1*(1 - e))
+  let rin = (tinl - tinf)/(per*(nin - 1 + 1e-9))
   let s = v(d1p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n1 = mean(e)*length(e)
+  let t1l = vecmax(tz*e)
+  let t1f = vecmin(tz*e + 1*(1 - e))
+  let r1 = (t1l - t1f)/(per*(n1 - 1 + 1e-9))
   let s = v(d2p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n2 = mean(e)*length(e)
+  let t2l = vecmax(tz*e)
+  let t2f = vecmin(tz*e + 1*(1 - e))
+  let r2 = (t2l - t2f)/(per*(n2 - 1 + 1e-9))
   let s = v(d3p) gt vh
   let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
   let n3 = mean(e)*length(e)
-  echo "start: window from input cycle $k, 48 cycles: edges in = $&nin  div2 = $&n1  div4 = $&n2  div8 = $&n3 (48 24 12 6 when dividing)"
+  let t3l = vecmax(tz*e)
+  let t3f = vecmin(tz*e + 1*(1 - e))
+  let r3 = (t3l - t3f)/(per*(n3 - 1 + 1e-9))
+  echo "start: edges from input cycle $k to 60: in = $&nin  div2 = $&n1  div4 = $&n2  div8 = $&n3  ratio_div2 = $&r1  ratio_div4 = $&r2  ratio_div8 = $&r3"
 end
 quit
 .endc

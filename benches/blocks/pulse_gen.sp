@@ -1,26 +1,32 @@
-* pulse_gen block deck: pulse width, clk_bb offset from the pulse centre, delay and power.
+* pulse_gen block deck: boosted pulse level and width, clk_bb offset from the pulse centre, delay,
+* junction margin and power.
 * Runs: one corner (header.sp from benches/run_block.sh), reference at the corner's fref, four
-*   reference periods, trap, max step 1 ps (at least 200 steps in the 30 ps pulse); figures from
-*   the 3rd rising edge (repeatability against the 2nd). Then the same run with clk_bb loaded by
-*   1.5 fF a detector (the sensitivity of e_off to the bbpd's clock load), and once more with every
+*   reference periods, trap, max step 1 ps (at least 200 steps in the pulse); figures from the 3rd
+*   rising edge (repeatability against the 2nd). Then the same run with clk_bb loaded by 1.5 fF
+*   more a detector (the sensitivity of e_off to the bbpd's clock load), and once more with every
 *   wire load doubled (cwire x 2, in the block and the bench alike).
 * Source: pulse 0..vdd with 18 ps edges into a transistor stand-in for the kit's INVx2_ASAP7_75t_L
-*   (two fingers of nfin 3, here one device of nfin 6 each side, without the cell's extracted
-*   parasitics; the kit's cells use M devices, which the OSDI models refuse), so ref has a real
-*   CMOS edge and source impedance.
-* Loads: pulse drives the injection switch, nmos_lvt l=21n nfin=8 whose drain and source sit at
-*   0.55 V through a 1 kohm ideal resistor each (x rscale); clk_bb drives two StrongARM clock
-*   inputs' worth of gates, each an NMOS nfin 4 tail and two PMOS nfin 2 precharge devices, their
-*   drains on 0.3 fF nodes.
-* Not run here: mismatch (see the notes), supply steps, the real ring and bbpd around the block.
-* Figures (name = value): pulse_width_ps, width_repeat_ps, e_off_ps (clk_bb 50 % rise minus the
-*   midpoint of the pulse's 50 % crossings, signed), delay_ps (ref 50 % rise to the pulse centre),
-*   pulse_rise_ps, pulse_fall_ps, clk_rise_ps (10-90 %), pulse_peak_v, pulse_off_max_v (pulse's
-*   highest value from ref's falling edge to just before the next rising one), clk_high_ps,
-*   power_uw (at fref), energy_fj (per reference cycle), power_250m_uw, e_off_heavy_ps,
-*   e_off_wire2_ps.
+*   (one device of nfin 6 each side; the kit's cells use M devices, which the OSDI models refuse),
+*   so ref has a real CMOS edge and source impedance.
+* Loads: pulse drives the real injection switch (ip/inj_switch.sp); its outp/outn are a ring stage
+*   stand-in: two 16 x fref sines (common mode 0.57 V, 0.12 V amplitude, opposite phase, the tt
+*   ring's levels) through 400 ohm x rscale (about a triode load's resistance) with 100 fF x cscale
+*   each. clk_bb drives two real bbpd cells (ip/bbpd.sp) with their inputs on outp/outn.
+* Not run here: mismatch (see the notes), supply steps, the real ring (benches/blocks/injection.sp
+*   runs pulse_gen on the real ring_osc and measures beta and lock).
+* Figures (name = value): pulse_width_ps (at vdd/2), pulse_width_cond_ps (above vcm + 0.25 V =
+*   0.82 V, about where the switch starts to conduct), width_repeat_ps, e_off_ps (clk_bb 50 % rise
+*   minus the midpoint of the pulse's vdd/2 crossings, signed), e_off_cond_ps (the same against the
+*   midpoint of the 0.82 V crossings), delay_ps (ref 50 % rise to the pulse centre), pulse_rise_ps,
+*   pulse_fall_ps (10-90 % of vdd), clk_rise_ps, pulse_peak_v, pulse_boost_v (peak - vdd),
+*   bx_max_v and bx_over_vdd_v (the boosted node: the PMOS junctions' forward bias), pulse_off_max_v
+*   (pulse's highest value from ref's falling edge to just before the next rising one),
+*   clk_high_ps, power_uw (at fref), energy_fj (per reference cycle), power_250m_uw,
+*   e_off_heavy_ps, e_off_wire2_ps.
 .include header.sp
 .include ip/pulse_gen.sp
+.include ip/inj_switch.sp
+.include ip/bbpd.sp
 .param tref={1/fref}
 .csparam tref={1/fref}
 .csparam vddv={vdd}
@@ -37,27 +43,17 @@ Cw_ref ref 0 {cwire*cscale}
 
 Xpg ref pulse clk_bb vpg 0 pulse_gen
 
-* injection switch as the load of pulse: its drain and source biased at 0.55 V through 1 kohm
-Vbias vb 0 0.55
-Rsa vb sa {1k*rscale}
-Rsb vb sb {1k*rscale}
-Ninj sa pulse sb 0 nmos_lvt l=21n nfin=8
-Cw_sa sa 0 {cwire*cscale}
-Cw_sb sb 0 {cwire*cscale}
-
-* two StrongARM clock inputs: tail NMOS nfin 4, two precharge PMOS nfin 2 each
-Ntl1 t1 clk_bb 0 0 nmos_lvt l=21n nfin=4
-Npc1a o1a clk_bb vdd vdd pmos_lvt l=21n nfin=2
-Npc1b o1b clk_bb vdd vdd pmos_lvt l=21n nfin=2
-Ntl2 t2 clk_bb 0 0 nmos_lvt l=21n nfin=4
-Npc2a o2a clk_bb vdd vdd pmos_lvt l=21n nfin=2
-Npc2b o2b clk_bb vdd vdd pmos_lvt l=21n nfin=2
-Ct1 t1 0 {0.3f*cscale}
-Ct2 t2 0 {0.3f*cscale}
-Co1a o1a 0 {0.3f*cscale}
-Co1b o1b 0 {0.3f*cscale}
-Co2a o2a 0 {0.3f*cscale}
-Co2b o2b 0 {0.3f*cscale}
+* injection switch on a ring-stage stand-in: opposite 16 x fref sines through 400 ohm, 100 fF
+Vsp sp 0 sin(0.57 0.12 {16*fref} 0 0 0)
+Vsn sn 0 sin(0.57 -0.12 {16*fref} 0 0 0)
+Rsp sp outp {400*rscale}
+Rsn sn outn {400*rscale}
+Cop outp 0 {100f*cscale}
+Con outn 0 {100f*cscale}
+Xsw outp outn pulse 0 inj_switch
+* clk_bb load: two real bang-bang detectors on the same stage
+Xbb1 clk_bb outp outn q1 vdd 0 bbpd
+Xbb2 clk_bb outp outn q2 vdd 0 bbpd
 * extra clk_bb load, 0 in the main run (set for the 1.5 fF a detector run)
 Cxtra clk_bb 0 1e-21
 
@@ -66,12 +62,13 @@ set noaskquit
 let h = vddv/2
 let lo = 0.1*vddv
 let hi = 0.9*vddv
+let lc = 0.82
 let tstop = 4*tref
 set ts = $&tstop
 let irun = 0
 repeat 3
   if irun = 1
-    alter cxtra = 2.31e-15
+    alter cxtra = 3e-15
   end
   if irun = 2
     alter cxtra = 1e-21
@@ -89,6 +86,8 @@ repeat 3
   meas tran pf3 when v(pulse)=h fall=3
   meas tran cr3 when v(clk_bb)=h rise=3
   meas tran cf4 when v(clk_bb)=h fall=4
+  meas tran qr3 when v(pulse)=lc rise=3
+  meas tran qf3 when v(pulse)=lc fall=3
   let cen3 = (pr3+pf3)/2
   let eoff = (cr3-cen3)*1e12
   if irun = 0
@@ -96,6 +95,10 @@ repeat 3
     let width2 = (pf2-pr2)*1e12
     let pulse_width_ps = width3
     set r_pulse_width_ps = "$&pulse_width_ps"
+    let pulse_width_cond_ps = (qf3-qr3)*1e12
+    set r_pulse_width_cond_ps = "$&pulse_width_cond_ps"
+    let e_off_cond_ps = (cr3-(qr3+qf3)/2)*1e12
+    set r_e_off_cond_ps = "$&e_off_cond_ps"
     let width_repeat_ps = abs(width3-width2)
     set r_width_repeat_ps = "$&width_repeat_ps"
     let e_off_ps = eoff
@@ -125,6 +128,13 @@ repeat 3
     set o1 = $&toff1
     set o2 = $&toff2
     meas tran pk max v(pulse) from=$w1 to=$w2
+    meas tran bxm max v(xpg.bx) from=$w1 to=$w2
+    let bx_max_v = bxm
+    set r_bx_max_v = "$&bx_max_v"
+    let bx_over_vdd_v = bxm - vddv
+    set r_bx_over_vdd_v = "$&bx_over_vdd_v"
+    let pulse_boost_v = pk - vddv
+    set r_pulse_boost_v = "$&pulse_boost_v"
     meas tran poff max v(pulse) from=$o1 to=$o2
     meas tran ipg avg i(vpg) from=$w1 to=$w2
     let pulse_peak_v = pk
@@ -150,13 +160,18 @@ repeat 3
   let irun = irun + 1
 end
 echo "pulse_width_ps = $r_pulse_width_ps"
+echo "pulse_width_cond_ps = $r_pulse_width_cond_ps"
 echo "width_repeat_ps = $r_width_repeat_ps"
 echo "e_off_ps = $r_e_off_ps"
+echo "e_off_cond_ps = $r_e_off_cond_ps"
 echo "delay_ps = $r_delay_ps"
 echo "pulse_rise_ps = $r_pulse_rise_ps"
 echo "pulse_fall_ps = $r_pulse_fall_ps"
 echo "clk_rise_ps = $r_clk_rise_ps"
 echo "pulse_peak_v = $r_pulse_peak_v"
+echo "pulse_boost_v = $r_pulse_boost_v"
+echo "bx_max_v = $r_bx_max_v"
+echo "bx_over_vdd_v = $r_bx_over_vdd_v"
 echo "pulse_off_max_v = $r_pulse_off_max_v"
 echo "clk_high_ps = $r_clk_high_ps"
 echo "power_uw = $r_power_uw"

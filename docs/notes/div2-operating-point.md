@@ -18,6 +18,9 @@ div2, then 2-fin output inverters) solved at tt and ss with default options; at 
 with `.option itl1=1000 gminsteps=20` and another did not, and at tt, -20 C it failed too. A single
 div2 on ideal inputs at ff solves only by source stepping (direct Newton and gmin stepping fail).
 
+Final cell (1-fin outputs, Rb = 200 kohm), stand-in and three div2 without kit cells: the op
+solves at tt and ss by source stepping (direct Newton and gmin stepping fail).
+
 Open: the operating point at -20 C. The block deck therefore starts every point from uic (all
 nodes at 0), which the cell must survive anyway; a deck that holds div2 (the closed loop) should
 start from uic too, or give nodesets. Exact counts from uic start in a window that starts 8 input

@@ -1,0 +1,61 @@
+# isophase-ring
+
+A 4 GHz quadrature forwarded-clock source for the transmit side of a die-to-die link: an
+injection-locked ring clock multiplier (x16) on the ASAP7 kit's low-threshold FinFETs, 0.7 V, pre-layout
+on predictive models. A four-stage differential ring (source-coupled cells with triode PMOS loads held
+at constant swing by replica bias) is pulled into phase with the 200-300 MHz reference once a reference
+cycle by an NMOS switch that shorts one stage's outputs during a short pulse; a StrongARM bang-bang
+detector clocked from the same edge reads whether the ring arrived early or late, and an integral
+tracking loop in logic trims the ring's tail-current DAC so its free-running frequency stays at 16 times
+the reference. Bands of switched capacitors set the range; each phase has a differential-to-CMOS buffer,
+and a duty-cycle detector watches each output.
+
+```
+ ref --AND(inj_en)--> pulse_gen --pulse (boosted)--> inj_switch on stage 0
+                         |
+                         +--clk_bb--> bbpd on stage 0 --q0--+
+                         |                                  XOR --> bb --> ilcm_ctrl (logic)
+                         +--clk_bb--> bbpd on stage 2 --q2--+        (tracking integrator, /2)
+ +------------- ring_osc: 4 x ring_cell, 4 x band_bank, tail_dac, replica_bias -------------+
+ |   stage 0 (I)      stage 1         stage 2 (Q)      stage 3            <-- band, dac --+
+ +----+-----------------+----------------+----------------------------------------------+
+      | 2 x d2s_buf     | 3 x div2 -> div8 (to the logic)
+  clk_i, clk_ib    clk_q, clk_qb (from stage 2)      4 x dcd -> dcd_hi, dcd_lo
+```
+Every stage carries the same taps (or dummies of their input networks), so the taps do not skew the
+quadrature. The ring can lock to either crossing of stage 0 (the switch shorts both alike); the
+detector on stage 2 tells which, and bb = q0 XOR q2 keeps the early/late sense right in both.
+
+## Results
+
+Figures from the schematic (hand-written transistor netlists, estimated wire loads of 0.15 fF a net,
+no layout), by the runs named. RESULTS_TABLE
+
+## Tools the project needs
+- `signoff`, the project's sign-off command, installed on this machine (`signoff help`). It runs
+  every bench of signoff/ilcm.toml at every corner and judges the specification's rows. Its last
+  line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+  that failed is on the pending list, signoff/pending, which is printed after every run.
+- ngspice 45 with the OSDI BSIM-CMG models of the ASAP7 kit ($PDK_ROOT/asap7), and d_cosim with
+  Icarus Verilog 13 (ivlng) for the logic in the loop.
+- Icarus Verilog and Verilator for the logic's bench; Python 3.11 with numpy, scipy, matplotlib and
+  pytest (installed by `make setup` from PyPI).
+
+## Two commands
+- `make lock-tt`: the main job. Runs the closed loop on transistors at the typical corner
+  (benches/loop.py in build/loop/tt, about 40 minutes on one core) and writes docs/plots/lock_tt.png
+  (phase error, DAC code and power against time).
+- `make test`: the tests, what `.ci/run` calls: the measurement code's unit tests, the logic's bench
+  in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the pending list.
+
+Both install what they need first (`make setup`). `make block NAME=div2 CORNER=ss` runs one
+block's deck from benches/blocks/ at one corner while designing.
+
+## Layout of the repository
+- ip/: one transistor block a file (the ten leaves), ring_osc.sp and ilcm_analog.sp above them.
+- rtl/: the logic that acts during the loop run (tracking integrator, divide-by-2, the co-simulation top).
+- model/: the behavioural loop model used to choose the tracking gain.
+- benches/: the loop bench (loop.py) and its measurements (measure.py), block decks (blocks/).
+- signoff/: the sign-off configuration, the locked limits and the pending list.
+- docs/notes/: one short note for each design failure met, with its cause and fix.
+- tests/: unit tests of the measurements (pytest) and the logic's bench (tests/rtl).
