@@ -50,13 +50,16 @@ KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "BUFx2_ASA
 NB, ND = 5, 8
 
 # The bench's documented input for each corner: the band that holds 16 x fref, the DAC code the run
-# starts from (at least 4 LSB from where it settles), the tracking gain, and the delay of the first
-# reference edge that puts the ring's injected-stage crossing about a quarter period from the first
-# pulse (with the ring's start state ring_ic below).
+# starts from (at least 4 LSB from where it settles), the tracking gain (in 1/1024 LSB a reference
+# cycle: 255 is 0.249 LSB, the fastest the integrator takes), and the delay of the first reference
+# edge. tt: band 14 runs free at 3.981 GHz at code 150 and 4.028 GHz at code 180 (scratch runs of
+# this deck with inj_en held low, 12 ns each), so 4 GHz sits near code 162 and the run starts 5 LSB
+# above. ss and ff: first guesses from the ring's block runs (band 0 near 4.8 GHz at ss, band 31
+# near 3.2 GHz at ff), not yet measured with the whole macro; those rows stay pending.
 PRESETS = {
     "tt": {"band": 14, "dac": 167, "gain": 255, "ref_delay_ps": 1000.0},
-    "ss": {"band": 16, "dac": 128, "gain": 128, "ref_delay_ps": 1000.0},
-    "ff": {"band": 16, "dac": 128, "gain": 128, "ref_delay_ps": 1000.0},
+    "ss": {"band": 0, "dac": 96, "gain": 255, "ref_delay_ps": 1000.0},
+    "ff": {"band": 31, "dac": 110, "gain": 255, "ref_delay_ps": 1000.0},
 }
 CYCLES = int(os.environ.get("LOOP_CYCLES", 58))  # reference cycles simulated (a shorter run only while designing)
 WINDOW = 32          # reference cycles of the lock window, at the end
@@ -202,6 +205,11 @@ def measure_run(run, vdd, fref, preset):
     ref, inst = ref[inst < t[-1]], inst[inst < t[-1]]
     levels = np.array([m.sample_at(t, w[f"v(d{k})"], inst) for k in range(ND - 1, -1, -1)])
     codes = m.decode_code(levels, vdd)
+    if clk.size == 0 or clk[-1] < ref[-2]:
+        # the ring stopped (no clk_i edge after the last reference edges): a finished run that is
+        # plainly not locked; nothing else of the lock window can be measured
+        print("loop bench: clk_i has no edge in the last reference cycles: not locked", file=sys.stderr)
+        return {"locked": 0, "dac_start": int(codes[0])}, {"figures": {"locked": 0}}
     lock = m.lock_window(ref, clk, codes, n_ratio=16, cycles=WINDOW)
     t_out = lock["t_out"]
     phase = m.phase_error(ref, clk, t_out, lock["delay_ps"] * 1e-12)

@@ -32,8 +32,8 @@ def main(run, out):
         a.axvline(trace["window_start_ns"], color="grey", ls="--", lw=0.8)
         a.grid(alpha=0.3)
     f = trace["figures"]
-    fig.suptitle(f"closed loop on transistors (schematic), locked = {f['locked']}, "
-                 ("settled in %.0f ns, " % f["settle_ns"] if f.get("settle_ns") is not None else "not settled, ") +
+    settled = f"settled in {f['settle_ns']:.0f} ns" if f.get("settle_ns") is not None else "not settled"
+    fig.suptitle(f"closed loop on transistors (schematic), locked = {f['locked']}, {settled}, "
                  f"{f['power_mw']:.2f} mW; dashed: lock window", fontsize=9)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)

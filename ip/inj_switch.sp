@@ -9,13 +9,15 @@
 * Why the gate is boosted: the stage's outputs sit at ~0.44 to 0.68 V (common mode ~0.57 V at tt),
 * so a gate at vdd gives only ~0.13 V of VGS at the zero crossing: weak inversion, beta 0.024 with
 * 32 fins and 0.045 with 256 (docs/notes/ring-injection.md). pulse_gen now lifts the gate to
-* ~1.09 V at tt (1.06-1.09 V over the corners): ~0.5 V of VGS at the crossing, strong inversion.
-* Size: nfin 48, l = 21 nm. Measured (benches/blocks/injection.sp, tt, band 14 code 170, starts
-* of +30 and -30 ps): beta 0.5 from the odd part of the response; see docs/notes/injection-boost.md
-* for the figures at each corner. 48 fins is about what gives beta ~0.5 with the ~27 ps
-* conduction window (gate above vcm + 0.25 V); more fins would add gate load on the boosted node
-* (Cb grows with it) and off-state load on all four stages (~1.5 fF per side of the ~150 fF a
-* stage carries: the ring still reaches 3.99 GHz at band 14 code 170, tt).
+* ~1.09 V at tt (1.04-1.10 V over the corners and temperatures run, deck pulse_gen): ~0.5 V of
+* VGS at the crossing, strong inversion.
+* Size: nfin 48, l = 21 nm. Measured (benches/blocks/injection.sp, real ring and pulse_gen, starts
+* of +30 and -30 ps, odd part of the response): beta 0.48 at tt, 0.52 at ss, 0.38 at ff (the
+* pulse is narrowest there, 27 ps); docs/notes/injection-boost.md has the rest. 48 fins put tt
+* in the middle of the 0.4-0.7 aim with the ~27 ps conduction window (gate above vcm + 0.25 V);
+* more fins would add gate load on the boosted node (Cb must grow with it, and the boost falls)
+* and off-state load on all four stages (estimated ~1.5 fF per side, scaled from 1 fF at 32 fins,
+* of the ~150 fF a stage carries: the ring still runs at 3.99 GHz at band 14 code 170, tt).
 * Stress (predictive-model reliability note): with the gate at vdd + boost and the outputs at
 * 0.45-0.7 V, |VGS| and |VGD| stay below vdd (at most ~0.65 V), but the gate-bulk voltage is
 * vdd + boost (~1.1 V) for ~30 ps per reference cycle.

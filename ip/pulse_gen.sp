@@ -59,9 +59,12 @@
 *     it is off during the pulse (gate on pulse ~ bx).
 *   Nckb (NMOS 6, PMOS 10): twin of Nbd's gate on ck_g. Clock driver: PMOS 8, NMOS 5, as Npudp/n.
 *   Nld (NMOS and PMOS nfin 3, terminals at the rails) on clk_bb: sets e_off near 0 with clk_bb
-*     loaded by two bbpd clock inputs (Ntail 4, N7-N10 1 fin each, Nc1/Nc2 2 fins each).
+*     loaded by two bbpd clock inputs (Ntail 4, N7-N10 1 fin each, Nc1/Nc2 2 fins each); nfin 1
+*     left e_off at -1.0 ps (tt) and -1.7 ps (ss). 1.5 fF more a detector moves e_off by +3.7 to
+*     +6.3 ps (e_off_heavy_ps): resize Nld with any change of the bbpd's clock load.
 * Junctions and stress (reliability note of this predictive-model, pre-layout design)
-*   bx and pulse go above vdd by the boost (0.32-0.42 V over the corners run, deck pulse_gen):
+*   bx and pulse go above vdd by the boost (bx: 0.31-0.43 V over the corners and temperatures run,
+*   deck pulse_gen, the most at ss -20 C):
 *   the drain-bulk (Npc) and source/drain-bulk (Npudp) junctions of the PMOS on bx and pulse, bulk
 *   at vdd, are then forward-biased by that much: below ~0.45 V, where the diode current is still
 *   negligible over the ~30 ps of a pulse. Nothing else is forward-biased: Npudn and the switch
@@ -73,6 +76,7 @@
 *   ~1.55 x the nominal supply across their gate or channel for ~30 ps per reference cycle. The
 *   kit's predictive models say nothing about oxide lifetime; a real process would need thick-
 *   oxide devices or a stacked pull-down here.
+* Power: 3.1-3.7 uW over the corners (deck pulse_gen, at each corner's fref), all dynamic.
 * Ports: ref (in, CMOS), pulse (out, 0 .. vdd + ~0.4 V, to the inj_switch gate), clk_bb (out,
 *   CMOS, to both bbpd clock inputs; high from the rising to the falling reference edge, delayed
 *   alike), vdd, vss.

@@ -143,6 +143,15 @@ def test_spur_known_answer():
     assert m.spur_dbc(t, clean, 0.0, F_REF) < -80
 
 
+def test_spur_picks_the_larger_line_in_either_order():
+    # one line at carrier + fref, another at carrier - 2 fref; the larger one is the figure, whichever it is
+    t = np.arange(0, 64 / F_REF, 0.25e-12)
+    wc, wr = 2 * np.pi * 16 * F_REF, 2 * np.pi * F_REF
+    for up, down in ((0.05, 0.01), (0.01, 0.05)):
+        x = np.sin(wc * t) + up * np.sin((wc + wr) * t) + down * np.sin((wc - 2 * wr) * t)
+        assert m.spur_dbc(t, x, 0.0, F_REF) == pytest.approx(20 * math.log10(0.05), abs=0.1)
+
+
 def test_decode_code_msb_first_and_mid_rail_fails():
     levels = np.array([[0.7, 0.0], [0.0, 0.7], [0.7, 0.7]])  # rows: MSB..LSB
     assert list(m.decode_code(levels, 0.7)) == [5, 3]

@@ -269,8 +269,8 @@ if islock > 0.5
     let t0 = $t0s
     let frl = $frls
     let trl = 1/frl
-    let emax = -1
-    let emin = 1
+    let emax = -1000
+    let emin = 1000
     let m = 1
     while m <= ncyc
       let tsm = 4n + (m - 1)*trl

@@ -28,8 +28,38 @@ detector on stage 2 tells which, and bb = q0 XOR q2 keeps the early/late sense r
 
 ## Results
 
-Figures from the schematic (hand-written transistor netlists, estimated wire loads of 0.15 fF a net,
-no layout), by the runs named. RESULTS_TABLE
+Figures from the schematic (hand-written transistor netlists with estimated wire loads of 0.15 fF
+a net; no layout, no extraction), from the runs named. A figure not yet met or not built stands in
+signoff/pending with its reason; CI prints that list after every sign-off run.
+
+| row of the specification | limit | figure | corner | run |
+|---|---|---|---|---|
+| lock_tt: closed loop on transistors locks | locked = 1 | 1 (16 clk_i edges in each of the last 32 reference cycles, phase moving 0.86 % of a period peak to peak, DAC 171-174 about a median of 172) | tt | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
+| lock: the same at every corner | locked = 1 | pending: ss and ff presets not measured, no band search yet | ss, ff | CI's signoff run |
+| power, locked at 4 GHz | <= 10 mW | 3.47 mW (the analog macro over the lock window) | tt | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
+| reference_spur | <= -35 dBc | missed: -28.9 dBc at tt; ss and ff not locked | all | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
+| model_agreement | <= 20 % | pending: no real-number model yet | all | - |
+| range_low, range_high, band_overlap | <= 3.2 GHz, >= 4.8 GHz, >= 10 % | pending: no ring bench yet | all, -20 and 105 C | - |
+| quadrature_spacing, duty_cycle | <= 3 ps, <= 3 % | pending: no mismatch bench yet | tt, 32 seeds | - |
+| tracking_bandwidth, phase_margin | 0.5-2 MHz, >= 55 deg | pending: no model bench yet | all | - |
+| cold_start | <= 5 us | pending: no sequencer or band search yet | all | - |
+| jitter (stretch: 3 ps) | <= 4 ps rms | pending: no noise budget yet | worst | - |
+| *_wire2x (range, overlap, injection lock) | as above | pending: no doubled-wire-load bench yet | all | - |
+| monitor_error, logic_bench, logic_cases, reset_known | <= 0.2 %, 0, >= 7, 0 | pending: no monitor, no whole-logic bench yet | - | - |
+| flow_* (slack, derate, clocks, route) | >= 0 ns etc. | pending: no flow script yet | - | - |
+
+The loop run at tt (docs/plots/lock_tt.png, made by benches/plot_lock.py from that run's loop.json):
+the run starts at DAC code 167 in band 14, 5 LSB from the code it settles at (172), with the ring
+0.33 of an output period from the injection; the phase settles within a few reference cycles and
+the DAC within 60 ns; the run is 58 reference cycles (233 ns) at a 2.9 ps maximum step, and took
+46 minutes of one core. The loop's figures at ss and ff come from CI's sign-off run and stay
+pending (their presets are first guesses; the band search that finds them is not built yet).
+
+![lock transient at tt](docs/plots/lock_tt.png)
+
+What these runs do not cover: noise (devices are silent in transient, so no figure here is random
+jitter), mismatch, supply steps, the doubled wire load, cold start and band search, and every row
+marked pending.
 
 ## Tools the project needs
 - `signoff`, the project's sign-off command, installed on this machine (`signoff help`). It runs
@@ -43,7 +73,7 @@ no layout), by the runs named. RESULTS_TABLE
 
 ## Two commands
 - `make lock-tt`: the main job. Runs the closed loop on transistors at the typical corner
-  (benches/loop.py in build/loop/tt, about 40 minutes on one core) and writes docs/plots/lock_tt.png
+  (benches/loop.py in build/loop/tt, about 46 minutes on one core) and writes docs/plots/lock_tt.png
   (phase error, DAC code and power against time).
 - `make test`: the tests, what `.ci/run` calls: the measurement code's unit tests, the logic's bench
   in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the pending list.

@@ -14,3 +14,9 @@ rails' crossing and the two combiners independently.
 Not fixed here: Nld must follow the bbpd's real clock load (resize it when the bbpd is sized);
 doubling every device of the split stages and combiners should bring the mismatch spread to about
 0.5 ps (not run).
+
+Update (boosted output stage, docs/notes/injection-boost.md): pulse no longer has a CMOS driver
+like clk_bb's, so Nld moved to clk_bb (NMOS and PMOS nfin 3) as a trim, and a twin of the
+bottom-plate driver's gate (Nckb) sits on ck_g. With two real bbpd on clk_bb and the real 48-fin
+switch on pulse (deck pulse_gen): e_off -0.98 to +0.27 ps over tt, ss, ff, -20 and 105 C;
+1.5 fF more a detector: +3.7 to +6.3 ps. The mismatch spread above was not rerun.
