@@ -60,7 +60,7 @@ case $sim in
     ;;
   verilator)
     # vlnggen names its object after the first *.v file; these are *.sv, so it writes '.so' and
-    # '_obj_dir' in the working folder: build in a folder of our own and rename.
+    # '_obj_dir' in the working folder: build in a folder of its own and rename.
     work=$out/$name.vl
     rm -rf "$work"; mkdir -p "$work"
     gargs=()

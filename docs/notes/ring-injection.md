@@ -13,10 +13,13 @@ driver (pulse_gen is sized for 8 fins) and off-state load on every stage (dummie
 
 Estimated consequence (from beta, not simulated): the locked static error e = d(1-beta)/beta stays
 inside a quarter period only for a drift d below ~1.5 ps per reference cycle, i.e. a free-running
-error of ~0.04 % (~1.5 MHz): less than one DAC LSB. Not fixed here.
+error of ~0.04 % (~1.5 MHz): less than one DAC LSB.
 
-Ways out, for the lead to choose (each changes a block's definition, so none is taken here):
+Ways out that were weighed:
 - a complementary switch (NMOS with pulse, PMOS with its complement: the PMOS has VSG ~0.57 V on
   this common mode), which needs pulse_b from pulse_gen;
 - a gate pulse boosted above vdd (a bootstrap capacitor in pulse_gen);
 - a lower output common mode (larger load drop), which the 0.7 V supply leaves no tail headroom for.
+
+Fix taken: the boosted gate pulse, which keeps the NMOS switch and both blocks' ports as the
+specification gives them (docs/notes/injection-boost.md).
