@@ -30,6 +30,7 @@ with the header written by benches/header.py and the leaves of ip/.
 """
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -103,8 +104,12 @@ def corner_setup():
     return run, corner, hdr.header(corner), netlist, spec["vdd"], spec["params"]["fref"], env
 
 
-def build_cosim(corner, preset):
-    """The co-simulation object of the loop logic for this run's presets (benches/build_cosim.sh)."""
+def build_cosim(run, corner, preset):
+    """The co-simulation object of the loop logic for this run's presets (benches/build_cosim.sh),
+    copied into the run folder. ngspice lowercases the netlist, sim_args' path too, so the deck
+    names the object by a lowercase name relative to the run folder (ngspice's working folder):
+    an absolute path with a capital in it (a clone in a mktemp folder) is not found, and d_cosim
+    then only warns and runs with no logic (docs/notes/loop-cosim-path.md)."""
     name = f"loop_{corner}"
     out = subprocess.run(["bash", str(HERE / "build_cosim.sh"), "--name", name,
                           "--band", str(preset["band"]), "--preset", str(preset["dac"]),
@@ -112,7 +117,11 @@ def build_cosim(corner, preset):
                          cwd=ROOT, capture_output=True, text=True)
     if out.returncode:
         raise BenchError(f"building the co-simulation failed: {out.stderr.strip()[-400:]}")
-    return ROOT / "build" / "cosim" / f"{name}.model.sp", name
+    vvp = f"{name}.vvp".lower()
+    shutil.copy(ROOT / "build" / "cosim" / f"{name}.vvp", run / vvp)
+    model = run / "cosim_model.sp"
+    model.write_text(f'.model {name} d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=25p\n')
+    return model, name
 
 
 def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset):
@@ -250,7 +259,7 @@ def main():
         raise BenchError(f"no preset for corner {corner}")
     preset = PRESETS[corner]
     kitcells.extract(KIT, run / "kit_cells.sp")
-    model_file, model_name = build_cosim(corner, preset)
+    model_file, model_name = build_cosim(run, corner, preset)
     deck = run / "loop.sp"
     deck.write_text(deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset))
     start = time.time()
@@ -260,6 +269,8 @@ def main():
     text = (run / "loop.log").read_text(errors="replace")
     if done.returncode or "LOOP_TRAN_DONE" not in text or "aborted" in text or "Timestep too small" in text:
         raise BenchError(f"ngspice did not finish the transient (exit {done.returncode}); see {run}/loop.log")
+    if "Unable to open input file" in text or "co-simulator input counts" in text or "co-simulator output counts" in text:
+        raise BenchError(f"the co-simulated logic did not load (d_cosim); see {run}/loop.log")
     figures, trace = measure_run(run, vdd, fref, preset)
     figures["sim_minutes"] = minutes
     (run / "loop.json").write_text(json.dumps(trace, indent=1))

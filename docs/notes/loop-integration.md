@@ -27,3 +27,7 @@ swap. What each step of the first whole deck showed:
   of one core on the shared machine: 885 time points, about 3.7 Newton iterations each, 74 % of the
   time in device evaluation; without the 15 kit buffers at the logic's outputs 36 s, without the
   four duty detectors 39 s (scratch runs).
+- ff (-20 C): in CI's sign-off run the whole deck's operating point failed (gmin and source
+  stepping, then "Transient op failed"), as the div2 and bbpd block decks had found at -20 C. The
+  tt and ss decks solve. Not fixed yet: the next step is node guesses (.nodeset) for the dividers'
+  trip-point replicas and the latches, or a start from uic with the bias nodes given.
