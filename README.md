@@ -35,7 +35,7 @@ signoff/pending with its reason; CI prints that list after every sign-off run.
 | row of the specification | limit | figure | corner | run |
 |---|---|---|---|---|
 | lock_tt: closed loop on transistors locks | locked = 1 | 1 (16 clk_i edges in each of the last 32 reference cycles, phase moving 0.86 % of a period peak to peak, DAC 171-174 about a median of 172) | tt | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
-| lock: the same at every corner | locked = 1 | pending: ss and ff presets not measured, no band search yet | ss, ff | CI's signoff run |
+| lock: the same at every corner | locked = 1 | pending: ss not locked (15 or 16 clk_i edges a reference cycle, DAC 96 -> 87.5; first-guess preset, no band search yet); at ff (-20 C) the whole deck's operating point does not solve, so that run stops before its transient | ss, ff | `signoff run signoff/ilcm.toml` in a CI-style clone of commit 808fcba (SIGNOFF OPEN; tt reproduced locked = 1, 3.47 mW, -28.9 dBc) |
 | power, locked at 4 GHz | <= 10 mW | 3.47 mW (the analog macro over the lock window) | tt | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
 | reference_spur | <= -35 dBc | missed: -28.9 dBc at tt; ss and ff not locked | all | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
 | model_agreement | <= 20 % | pending: no real-number model yet | all | - |
@@ -53,7 +53,8 @@ the run starts at DAC code 167 in band 14, 5 LSB from the code it settles at (17
 0.33 of an output period from the injection; the phase settles within a few reference cycles and
 the DAC within 60 ns; the run is 58 reference cycles (233 ns) at a 2.9 ps maximum step, and took
 46 minutes of one core. The loop's figures at ss and ff come from CI's sign-off run and stay
-pending (their presets are first guesses; the band search that finds them is not built yet).
+pending (their presets are first guesses, the band search that finds them is not built yet, and the
+ff deck's operating point does not yet solve at -20 C).
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
@@ -76,7 +77,8 @@ marked pending.
   (benches/loop.py in build/loop/tt, about 46 minutes on one core) and writes docs/plots/lock_tt.png
   (phase error, DAC code and power against time).
 - `make test`: the tests, what `.ci/run` calls: the measurement code's unit tests, the logic's bench
-  in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the pending list.
+  in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the pending list. It
+  took 2734 s (46 minutes) in a fresh clone on 8 cores, the loop run at tt being the longest part.
 
 Both install what they need first (`make setup`). `make block NAME=div2 CORNER=ss` runs one
 block's deck from benches/blocks/ at one corner while designing.
