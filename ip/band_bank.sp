@@ -33,31 +33,31 @@ Cfn outn vss {66f*cscale}
 * bit 0
 C0p outp a0 {5.8f*cscale}
 C0n outn c0 {5.8f*cscale}
-Ns0 a0 b0 c0 vss nmos_lvt l=21n nfin=3
+Ns0 a0 b0 c0 vss nmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.85e-07 pdej=2.85e-07
 Ra0 a0 vss {1meg*rscale}
 Rc0 c0 vss {1meg*rscale}
 * bit 1
 C1p outp a1 {11.6f*cscale}
 C1n outn c1 {11.6f*cscale}
-Ns1 a1 b1 c1 vss nmos_lvt l=21n nfin=6
+Ns1 a1 b1 c1 vss nmos_lvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=5.7e-07 pdej=5.7e-07
 Ra1 a1 vss {1meg*rscale}
 Rc1 c1 vss {1meg*rscale}
 * bit 2
 C2p outp a2 {23.2f*cscale}
 C2n outn c2 {23.2f*cscale}
-Ns2 a2 b2 c2 vss nmos_lvt l=21n nfin=12
+Ns2 a2 b2 c2 vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.14e-06 pdej=1.14e-06
 Ra2 a2 vss {1meg*rscale}
 Rc2 c2 vss {1meg*rscale}
 * bit 3
 C3p outp a3 {46.4f*cscale}
 C3n outn c3 {46.4f*cscale}
-Ns3 a3 b3 c3 vss nmos_lvt l=21n nfin=24
+Ns3 a3 b3 c3 vss nmos_lvt l=21n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=2.28e-06 pdej=2.28e-06
 Ra3 a3 vss {1meg*rscale}
 Rc3 c3 vss {1meg*rscale}
 * bit 4
 C4p outp a4 {92.8f*cscale}
 C4n outn c4 {92.8f*cscale}
-Ns4 a4 b4 c4 vss nmos_lvt l=21n nfin=48
+Ns4 a4 b4 c4 vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=4.56e-06 pdej=4.56e-06
 Ra4 a4 vss {1meg*rscale}
 Rc4 c4 vss {1meg*rscale}
 * wire loads of the inner nodes

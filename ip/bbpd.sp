@@ -39,32 +39,32 @@
 *   the latch's other gate within ~30-50 ps.
 * Wire load {cwire*cscale*wmult} on every net the cell drives (internal nets and q).
 .subckt bbpd clk inp inn q vdd vss params: wmult=1
-Ntail s clk vss vss nmos_lvt l=21n nfin=4
-N1 p inp s vss nmos_lvt l=21n nfin=2
-N2 n inn s vss nmos_lvt l=21n nfin=2
-Nc1 cc inp clk vss nmos_lvt l=21n nfin=2
-Nc2 cc inn clk vss nmos_lvt l=21n nfin=2
+Ntail s clk vss vss nmos_lvt l=21n nfin=4 asej=2.098e-15 adej=2.448e-15 psej=2.171e-07 pdej=2.533e-07
+N1 p inp s vss nmos_lvt l=21n nfin=2 asej=1.224e-15 adej=9.18e-16 psej=1.267e-07 pdej=9.5e-08
+N2 n inn s vss nmos_lvt l=21n nfin=2 asej=1.224e-15 adej=9.18e-16 psej=1.267e-07 pdej=9.5e-08
+Nc1 cc inp clk vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nc2 cc inn clk vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Rc cc clk {1*rscale}
-N3 xp xn p vss nmos_lvt l=21n nfin=2
-N4 xn xp n vss nmos_lvt l=21n nfin=2
-N5 xp xn vdd vdd pmos_lvt l=21n nfin=2
-N6 xn xp vdd vdd pmos_lvt l=21n nfin=2
-N7 xp clk vdd vdd pmos_lvt l=21n nfin=1
-N8 xn clk vdd vdd pmos_lvt l=21n nfin=1
-N9 p clk vdd vdd pmos_lvt l=21n nfin=1
-N10 n clk vdd vdd pmos_lvt l=21n nfin=1
-N11 sp xp vdd vdd pmos_lvt l=21n nfin=1
-N12 sp xp vss vss nmos_lvt l=21n nfin=1
-N13 sn xn vdd vdd pmos_lvt l=21n nfin=1
-N14 sn xn vss vss nmos_lvt l=21n nfin=1
-N15 q sn vss vss nmos_lvt l=21n nfin=1
-N16 q qb vss vss nmos_lvt l=21n nfin=1
-N17 q sn m1 vdd pmos_lvt l=21n nfin=2
-N18 m1 qb vdd vdd pmos_lvt l=21n nfin=2
-N19 qb sp vss vss nmos_lvt l=21n nfin=1
-N20 qb q vss vss nmos_lvt l=21n nfin=1
-N21 qb sp m2 vdd pmos_lvt l=21n nfin=2
-N22 m2 q vdd vdd pmos_lvt l=21n nfin=2
+N3 xp xn p vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N4 xn xp n vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N5 xp xn vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N6 xn xp vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N7 xp clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+N8 xn clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+N9 p clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+N10 n clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+N11 sp xp vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+N12 sp xp vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=9.18e-16 psej=5.429e-08 pdej=9.5e-08
+N13 sn xn vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+N14 sn xn vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=9.18e-16 psej=5.429e-08 pdej=9.5e-08
+N15 q sn vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=4.59e-16 psej=5.429e-08 pdej=4.75e-08
+N16 q qb vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=4.59e-16 psej=5.429e-08 pdej=4.75e-08
+N17 q sn m1 vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N18 m1 qb vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N19 qb sp vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=4.59e-16 psej=5.429e-08 pdej=4.75e-08
+N20 qb q vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=4.59e-16 psej=5.429e-08 pdej=4.75e-08
+N21 qb sp m2 vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N22 m2 q vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw_cc cc vss {cwire*cscale*wmult}
 Cw_s s vss {cwire*cscale*wmult}
 Cw_p p vss {cwire*cscale*wmult}

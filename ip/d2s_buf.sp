@@ -41,24 +41,24 @@
 .subckt d2s_buf inp inn out vdd vss params: wmult=1
 Cca inp ga {2f*cscale}
 Ccb inn gb {2f*cscale}
-N1an a ga vss vss nmos_lvt l=21n nfin=2
-N1ap a ga vdd vdd pmos_lvt l=21n nfin=3
-N1bn b gb vss vss nmos_lvt l=21n nfin=2
-N1bp b gb vdd vdd pmos_lvt l=21n nfin=3
+N1an a ga vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N1ap a ga vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.425e-07 pdej=2.85e-07
+N1bn b gb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N1bp b gb vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.425e-07 pdej=2.85e-07
 Rfa a ga {1meg*rscale}
 Rfb b gb {1meg*rscale}
-N2an c a vss vss nmos_lvt l=21n nfin=3
-N2ap c a vdd vdd pmos_lvt l=21n nfin=3
-N2bn d b vss vss nmos_lvt l=21n nfin=3
-N2bp d b vdd vdd pmos_lvt l=21n nfin=3
-NLan c d vss vss nmos_lvt l=42n nfin=1
-NLap c d vdd vdd pmos_lvt l=42n nfin=1
-NLbn d c vss vss nmos_lvt l=42n nfin=1
-NLbp d c vdd vdd pmos_lvt l=42n nfin=1
-N3n out d vss vss nmos_lvt l=21n nfin=4
-N3p out d vdd vdd pmos_lvt l=21n nfin=5
-N3dn dum c vss vss nmos_lvt l=21n nfin=4
-N3dp dum c vdd vdd pmos_lvt l=21n nfin=5
+N2an c a vss vss nmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
+N2ap c a vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
+N2bn d b vss vss nmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
+N2bp d b vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
+NLan c d vss vss nmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+NLap c d vdd vdd pmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+NLbn d c vss vss nmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+NLbp d c vdd vdd pmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+N3n out d vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+N3p out d vdd vdd pmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
+N3dn dum c vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+N3dp dum c vdd vdd pmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
 Cw_ga ga vss {cwire*cscale*wmult}
 Cw_gb gb vss {cwire*cscale*wmult}
 Cw_a a vss {cwire*cscale*wmult}

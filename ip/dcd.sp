@@ -41,52 +41,52 @@ Rb r45 vss {450k*rscale}
 Cr55 r55 vss {100f*cscale}
 Cr45 r45 vss {100f*cscale}
 * --- clock buffer
-Nckan ckb clk vss vss nmos_lvt l=21n nfin=1
-Nckap ckb clk vdd vdd pmos_lvt l=21n nfin=1
-Nckbn ck ckb vss vss nmos_lvt l=21n nfin=2
-Nckbp ck ckb vdd vdd pmos_lvt l=21n nfin=2
+Nckan ckb clk vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nckap ckb clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nckbn ck ckb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nckbp ck ckb vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * --- StrongARM H: avg (gate of Nh1) against r55 (Nh2); hon falls when avg > r55
-Nht sh ck vss vss nmos_lvt l=21n nfin=2
-Nh1 xh1 avg sh vss nmos_lvt l=21n nfin=4
-Nh2 xh2 r55 sh vss nmos_lvt l=21n nfin=4
-Nh3 hon hop xh1 vss nmos_lvt l=21n nfin=1
-Nh4 hop hon xh2 vss nmos_lvt l=21n nfin=1
-Nh5 hon hop vdd vdd pmos_lvt l=21n nfin=1
-Nh6 hop hon vdd vdd pmos_lvt l=21n nfin=1
-Nhp1 hon ck vdd vdd pmos_lvt l=21n nfin=1
-Nhp2 hop ck vdd vdd pmos_lvt l=21n nfin=1
-Nhp3 xh1 ck vdd vdd pmos_lvt l=21n nfin=1
-Nhp4 xh2 ck vdd vdd pmos_lvt l=21n nfin=1
+Nht sh ck vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.224e-15 psej=9.5e-08 pdej=1.267e-07
+Nh1 xh1 avg sh vss nmos_lvt l=21n nfin=4 asej=2.448e-15 adej=1.836e-15 psej=2.533e-07 pdej=1.9e-07
+Nh2 xh2 r55 sh vss nmos_lvt l=21n nfin=4 asej=2.448e-15 adej=1.836e-15 psej=2.533e-07 pdej=1.9e-07
+Nh3 hon hop xh1 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nh4 hop hon xh2 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nh5 hon hop vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nh6 hop hon vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhp1 hon ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhp2 hop ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhp3 xh1 ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nhp4 xh2 ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
 * --- SR latch H: hi = NAND(hon, hib), hib = NAND(hop, hi)
-Nhs1 hi hon vdd vdd pmos_lvt l=21n nfin=1
-Nhs2 hi hib vdd vdd pmos_lvt l=21n nfin=1
-Nhs3 hi hon hs1 vss nmos_lvt l=21n nfin=1
-Nhs4 hs1 hib vss vss nmos_lvt l=21n nfin=1
-Nhs5 hib hop vdd vdd pmos_lvt l=21n nfin=1
-Nhs6 hib hi vdd vdd pmos_lvt l=21n nfin=1
-Nhs7 hib hop hs2 vss nmos_lvt l=21n nfin=1
-Nhs8 hs2 hi vss vss nmos_lvt l=21n nfin=1
+Nhs1 hi hon vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhs2 hi hib vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhs3 hi hon hs1 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nhs4 hs1 hib vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhs5 hib hop vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhs6 hib hi vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nhs7 hib hop hs2 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nhs8 hs2 hi vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 * --- StrongARM L: r45 (gate of Nl1) against avg (Nl2); lon falls when avg < r45
-Nlt sl ck vss vss nmos_lvt l=21n nfin=2
-Nl1 xl1 r45 sl vss nmos_lvt l=21n nfin=4
-Nl2 xl2 avg sl vss nmos_lvt l=21n nfin=4
-Nl3 lon lop xl1 vss nmos_lvt l=21n nfin=1
-Nl4 lop lon xl2 vss nmos_lvt l=21n nfin=1
-Nl5 lon lop vdd vdd pmos_lvt l=21n nfin=1
-Nl6 lop lon vdd vdd pmos_lvt l=21n nfin=1
-Nlp1 lon ck vdd vdd pmos_lvt l=21n nfin=1
-Nlp2 lop ck vdd vdd pmos_lvt l=21n nfin=1
-Nlp3 xl1 ck vdd vdd pmos_lvt l=21n nfin=1
-Nlp4 xl2 ck vdd vdd pmos_lvt l=21n nfin=1
+Nlt sl ck vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.224e-15 psej=9.5e-08 pdej=1.267e-07
+Nl1 xl1 r45 sl vss nmos_lvt l=21n nfin=4 asej=2.448e-15 adej=1.836e-15 psej=2.533e-07 pdej=1.9e-07
+Nl2 xl2 avg sl vss nmos_lvt l=21n nfin=4 asej=2.448e-15 adej=1.836e-15 psej=2.533e-07 pdej=1.9e-07
+Nl3 lon lop xl1 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nl4 lop lon xl2 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nl5 lon lop vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nl6 lop lon vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nlp1 lon ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nlp2 lop ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nlp3 xl1 ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nlp4 xl2 ck vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
 * --- SR latch L: lo = NAND(lon, lob), lob = NAND(lop, lo)
-Nls1 lo lon vdd vdd pmos_lvt l=21n nfin=1
-Nls2 lo lob vdd vdd pmos_lvt l=21n nfin=1
-Nls3 lo lon ls1 vss nmos_lvt l=21n nfin=1
-Nls4 ls1 lob vss vss nmos_lvt l=21n nfin=1
-Nls5 lob lop vdd vdd pmos_lvt l=21n nfin=1
-Nls6 lob lo vdd vdd pmos_lvt l=21n nfin=1
-Nls7 lob lop ls2 vss nmos_lvt l=21n nfin=1
-Nls8 ls2 lo vss vss nmos_lvt l=21n nfin=1
+Nls1 lo lon vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nls2 lo lob vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nls3 lo lon ls1 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nls4 ls1 lob vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nls5 lob lop vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nls6 lob lo vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nls7 lob lop ls2 vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nls8 ls2 lo vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 * --- wire loads of every driven net
 Cw_avg avg vss {cwire*cscale*wmult}
 Cw_r55 r55 vss {cwire*cscale*wmult}

@@ -54,45 +54,45 @@
 * Every net driven here carries {cwire*cscale*wmult}.
 .subckt div2 inp inn outp outn vdd vss params: wmult=1
 * --- trip-point replica (shared by both input sides)
-Nrp t t vdd vdd pmos_lvt l=21n nfin=1
-Nrn t t vss vss nmos_lvt l=21n nfin=1
+Nrp t t vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nrn t t vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
 * --- input side p: inp -> ap -> bp -> ck
 Ccp inp ap {2f*cscale}
 Rbp ap t {200k*rscale}
-N1pp bp ap vdd vdd pmos_lvt l=21n nfin=1
-N1pn bp ap vss vss nmos_lvt l=21n nfin=1
-N2pp ck bp vdd vdd pmos_lvt l=21n nfin=1
-N2pn ck bp vss vss nmos_lvt l=21n nfin=2
+N1pp bp ap vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+N1pn bp ap vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+N2pp ck bp vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+N2pn ck bp vss vss nmos_lvt l=21n nfin=2 asej=1.001e-15 adej=1.836e-15 psej=1.036e-07 pdej=1.9e-07
 * --- input side n: inn -> an -> bn -> ckb
 Ccn inn an {2f*cscale}
 Rbn an t {200k*rscale}
-N1np bn an vdd vdd pmos_lvt l=21n nfin=1
-N1nn bn an vss vss nmos_lvt l=21n nfin=1
-N2np ckb bn vdd vdd pmos_lvt l=21n nfin=2
-N2nn ckb bn vss vss nmos_lvt l=21n nfin=1
+N1np bn an vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+N1nn bn an vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+N2np ckb bn vdd vdd pmos_lvt l=21n nfin=2 asej=1.001e-15 adej=1.836e-15 psej=1.036e-07 pdej=1.9e-07
+N2nn ckb bn vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
 * --- master: qb -> x, open while ck low (PMOS clock = ck, NMOS clock = ckb)
-Nmdp mp qb vdd vdd pmos_lvt l=21n nfin=1
-Nmcp x ck mp vdd pmos_lvt l=21n nfin=1
-Nmcn x ckb mn vss nmos_lvt l=21n nfin=1
-Nmdn mn qb vss vss nmos_lvt l=21n nfin=1
+Nmdp mp qb vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=4.59e-16 psej=5.182e-08 pdej=4.75e-08
+Nmcp x ck mp vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nmcn x ckb mn vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nmdn mn qb vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=4.59e-16 psej=5.182e-08 pdej=4.75e-08
 * --- slave: x -> q, open while ck high (PMOS clock = ckb, NMOS clock = ck)
-Nsdp sp x vdd vdd pmos_lvt l=21n nfin=1
-Nscp q ckb sp vdd pmos_lvt l=21n nfin=1
-Nscn q ck sn vss nmos_lvt l=21n nfin=1
-Nsdn sn x vss vss nmos_lvt l=21n nfin=1
+Nsdp sp x vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=4.59e-16 psej=5.182e-08 pdej=4.75e-08
+Nscp q ckb sp vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nscn q ck sn vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nsdn sn x vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=4.59e-16 psej=5.182e-08 pdej=4.75e-08
 * --- slave keeper: qb -> q, on while ck low (the slave's hold phase)
-Nkdp kp qb vdd vdd pmos_lvt l=21n nfin=1
-Nkcp q ck kp vdd pmos_lvt l=21n nfin=1
-Nkcn q ckb kn vss nmos_lvt l=21n nfin=1
-Nkdn kn qb vss vss nmos_lvt l=21n nfin=1
+Nkdp kp qb vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=4.59e-16 psej=5.182e-08 pdej=4.75e-08
+Nkcp q ck kp vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nkcn q ckb kn vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nkdn kn qb vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=4.59e-16 psej=5.182e-08 pdej=4.75e-08
 * --- loop inverter q -> qb
-Nfp qb q vdd vdd pmos_lvt l=21n nfin=1
-Nfn qb q vss vss nmos_lvt l=21n nfin=1
+Nfp qb q vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nfn qb q vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
 * --- output inverters
-Nonp outn q vdd vdd pmos_lvt l=21n nfin=1
-Nonn outn q vss vss nmos_lvt l=21n nfin=1
-Nopp outp qb vdd vdd pmos_lvt l=21n nfin=1
-Nopn outp qb vss vss nmos_lvt l=21n nfin=1
+Nonp outn q vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nonn outn q vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nopp outp qb vdd vdd pmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nopn outp qb vss vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
 * --- wire loads
 Cw_t t vss {cwire*cscale*wmult}
 Cw_ap ap vss {cwire*cscale*wmult}

@@ -74,11 +74,11 @@ Cw_bb bb vss {cwire*cscale*wmult}
 * bbpd_dummy: bbpd's input pair N1, N2 with its tail Ntail and kickback devices Nc1, Nc2, as they
 * sit while the latch's clock is low (tail off, p and n precharged to vdd, clk at vss).
 .subckt bbpd_dummy inp inn vdd vss params: wmult=1
-Ntail s vss vss vss nmos_lvt l=21n nfin=4
-N1 vdd inp s vss nmos_lvt l=21n nfin=2
-N2 vdd inn s vss nmos_lvt l=21n nfin=2
-Nc1 vss inp vss vss nmos_lvt l=21n nfin=2
-Nc2 vss inn vss vss nmos_lvt l=21n nfin=2
+Ntail s vss vss vss nmos_lvt l=21n nfin=4 asej=2.203e-15 adej=2.448e-15 psej=2.28e-07 pdej=2.533e-07
+N1 vdd inp s vss nmos_lvt l=21n nfin=2 asej=1.224e-15 adej=9.18e-16 psej=1.267e-07 pdej=9.5e-08
+N2 vdd inn s vss nmos_lvt l=21n nfin=2 asej=1.224e-15 adej=9.18e-16 psej=1.267e-07 pdej=9.5e-08
+Nc1 vss inp vss vss nmos_lvt l=21n nfin=2 asej=1.102e-15 adej=1.102e-15 psej=1.14e-07 pdej=1.14e-07
+Nc2 vss inn vss vss nmos_lvt l=21n nfin=2 asej=1.102e-15 adej=1.102e-15 psej=1.14e-07 pdej=1.14e-07
 Cw_s s vss {cwire*cscale*wmult}
 .ends bbpd_dummy
 * d2s_buf_dummy: d2s_buf's coupling capacitors Cca, Ccb, first inverters N1a*, N1b* and their
@@ -86,10 +86,10 @@ Cw_s s vss {cwire*cscale*wmult}
 .subckt d2s_dummy inp inn vdd vss params: wmult=1
 Cca inp ga {2f*cscale}
 Ccb inn gb {2f*cscale}
-N1an a ga vss vss nmos_lvt l=21n nfin=2
-N1ap a ga vdd vdd pmos_lvt l=21n nfin=3
-N1bn b gb vss vss nmos_lvt l=21n nfin=2
-N1bp b gb vdd vdd pmos_lvt l=21n nfin=3
+N1an a ga vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N1ap a ga vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.425e-07 pdej=2.85e-07
+N1bn b gb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+N1bp b gb vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.425e-07 pdej=2.85e-07
 Rfa a ga {1meg*rscale}
 Rfb b gb {1meg*rscale}
 Cw_ga ga vss {cwire*cscale*wmult}
@@ -100,16 +100,16 @@ Cw_b b vss {cwire*cscale*wmult}
 * div2_dummy: div2's trip-point replica Nrp, Nrn, coupling capacitors Ccp, Ccn, bias resistors
 * Rbp, Rbn and first inverters N1p*, N1n*.
 .subckt div2_dummy inp inn vdd vss params: wmult=1
-Nrp t t vdd vdd pmos_lvt l=21n nfin=1
-Nrn t t vss vss nmos_lvt l=21n nfin=1
+Nrp t t vdd vdd pmos_lvt l=21n nfin=1 asej=6.12e-16 adej=9.18e-16 psej=6.333e-08 pdej=9.5e-08
+Nrn t t vss vss nmos_lvt l=21n nfin=1 asej=6.12e-16 adej=9.18e-16 psej=6.333e-08 pdej=9.5e-08
 Ccp inp ap {2f*cscale}
 Rbp ap t {400k*rscale}
-N1pp bp ap vdd vdd pmos_lvt l=21n nfin=1
-N1pn bp ap vss vss nmos_lvt l=21n nfin=1
+N1pp bp ap vdd vdd pmos_lvt l=21n nfin=1 asej=6.12e-16 adej=9.18e-16 psej=6.333e-08 pdej=9.5e-08
+N1pn bp ap vss vss nmos_lvt l=21n nfin=1 asej=6.12e-16 adej=9.18e-16 psej=6.333e-08 pdej=9.5e-08
 Ccn inn an {2f*cscale}
 Rbn an t {400k*rscale}
-N1np bn an vdd vdd pmos_lvt l=21n nfin=1
-N1nn bn an vss vss nmos_lvt l=21n nfin=1
+N1np bn an vdd vdd pmos_lvt l=21n nfin=1 asej=6.12e-16 adej=9.18e-16 psej=6.333e-08 pdej=9.5e-08
+N1nn bn an vss vss nmos_lvt l=21n nfin=1 asej=6.12e-16 adej=9.18e-16 psej=6.333e-08 pdej=9.5e-08
 Cw_t t vss {cwire*cscale*wmult}
 Cw_ap ap vss {cwire*cscale*wmult}
 Cw_an an vss {cwire*cscale*wmult}

@@ -23,5 +23,5 @@
 * vdd + boost (~1.1 V) for ~30 ps per reference cycle.
 * No wire load here: the switch drives no net of its own (outp/outn are loaded by the ring_cell).
 .subckt inj_switch outp outn pulse vss params: wmult=1
-Nsw outp pulse outn vss nmos_lvt l=21n nfin=48
+Nsw outp pulse outn vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=4.56e-06 pdej=4.56e-06
 .ends inj_switch

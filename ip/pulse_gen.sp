@@ -83,85 +83,85 @@
 * 67 devices (MOS, all l = 21 nm) and one capacitor (Cb).
 .subckt pulse_gen ref pulse clk_bb vdd vss params: wmult=1
 * input: the complement rail starts one inverter before the true rail
-Nian b0 ref vss vss nmos_lvt l=21n nfin=2
-Niap b0 ref vdd vdd pmos_lvt l=21n nfin=2
-Nibn a0 b0 vss vss nmos_lvt l=21n nfin=2
-Nibp a0 b0 vdd vdd pmos_lvt l=21n nfin=2
+Nian b0 ref vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Niap b0 ref vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nibn a0 b0 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nibp a0 b0 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * split stage 1: rail inverters and cross-coupled keepers
-Nka1n a1 a0 vss vss nmos_lvt l=21n nfin=2
-Nka1p a1 a0 vdd vdd pmos_lvt l=21n nfin=2
-Nkb1n b1 b0 vss vss nmos_lvt l=21n nfin=2
-Nkb1p b1 b0 vdd vdd pmos_lvt l=21n nfin=2
-Nxa1n b1 a1 vss vss nmos_lvt l=21n nfin=1
-Nxa1p b1 a1 vdd vdd pmos_lvt l=21n nfin=1
-Nxb1n a1 b1 vss vss nmos_lvt l=21n nfin=1
-Nxb1p a1 b1 vdd vdd pmos_lvt l=21n nfin=1
+Nka1n a1 a0 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nka1p a1 a0 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nkb1n b1 b0 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nkb1p b1 b0 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nxa1n b1 a1 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxa1p b1 a1 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxb1n a1 b1 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxb1p a1 b1 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 * split stage 2
-Nka2n a2 a1 vss vss nmos_lvt l=21n nfin=2
-Nka2p a2 a1 vdd vdd pmos_lvt l=21n nfin=2
-Nkb2n b2 b1 vss vss nmos_lvt l=21n nfin=2
-Nkb2p b2 b1 vdd vdd pmos_lvt l=21n nfin=2
-Nxa2n b2 a2 vss vss nmos_lvt l=21n nfin=1
-Nxa2p b2 a2 vdd vdd pmos_lvt l=21n nfin=1
-Nxb2n a2 b2 vss vss nmos_lvt l=21n nfin=1
-Nxb2p a2 b2 vdd vdd pmos_lvt l=21n nfin=1
+Nka2n a2 a1 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nka2p a2 a1 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nkb2n b2 b1 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nkb2p b2 b1 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nxa2n b2 a2 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxa2p b2 a2 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxb2n a2 b2 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxb2p a2 b2 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 * true rail a2 -> a6 (clk_bb tap, 4 stages)
-Nra3n a3 a2 vss vss nmos_lvt l=21n nfin=2
-Nra3p a3 a2 vdd vdd pmos_lvt l=21n nfin=2
-Nra4n a4 a3 vss vss nmos_lvt l=21n nfin=2
-Nra4p a4 a3 vdd vdd pmos_lvt l=21n nfin=2
-Nra5n a5 a4 vss vss nmos_lvt l=21n nfin=2
-Nra5p a5 a4 vdd vdd pmos_lvt l=21n nfin=2
-Nra6n a6 a5 vss vss nmos_lvt l=21n nfin=2
-Nra6p a6 a5 vdd vdd pmos_lvt l=21n nfin=2
+Nra3n a3 a2 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra3p a3 a2 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra4n a4 a3 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra4p a4 a3 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra5n a5 a4 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra5p a5 a4 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra6n a6 a5 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra6p a6 a5 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * complement rail b2 -> b10 (pulse end tap, 8 stages)
-Nrb3n b3 b2 vss vss nmos_lvt l=21n nfin=2
-Nrb3p b3 b2 vdd vdd pmos_lvt l=21n nfin=2
-Nrb4n b4 b3 vss vss nmos_lvt l=21n nfin=2
-Nrb4p b4 b3 vdd vdd pmos_lvt l=21n nfin=2
-Nrb5n b5 b4 vss vss nmos_lvt l=21n nfin=2
-Nrb5p b5 b4 vdd vdd pmos_lvt l=21n nfin=2
-Nrb6n b6 b5 vss vss nmos_lvt l=21n nfin=2
-Nrb6p b6 b5 vdd vdd pmos_lvt l=21n nfin=2
-Nrb7n b7 b6 vss vss nmos_lvt l=21n nfin=2
-Nrb7p b7 b6 vdd vdd pmos_lvt l=21n nfin=2
-Nrb8n b8 b7 vss vss nmos_lvt l=21n nfin=2
-Nrb8p b8 b7 vdd vdd pmos_lvt l=21n nfin=2
-Nrb9n b9 b8 vss vss nmos_lvt l=21n nfin=2
-Nrb9p b9 b8 vdd vdd pmos_lvt l=21n nfin=2
-Nrb10n b10 b9 vss vss nmos_lvt l=21n nfin=2
-Nrb10p b10 b9 vdd vdd pmos_lvt l=21n nfin=2
+Nrb3n b3 b2 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb3p b3 b2 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb4n b4 b3 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb4p b4 b3 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb5n b5 b4 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb5p b5 b4 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb6n b6 b5 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb6p b6 b5 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb7n b7 b6 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb7p b7 b6 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb8n b8 b7 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb8p b8 b7 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb9n b9 b8 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb9p b9 b8 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb10n b10 b9 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb10p b10 b9 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * load twins: Ndum on b2 matches the pulse NAND input on a2; Ndmb on b6 (see the header)
-Ndumn dum_o b2 vss vss nmos_lvt l=21n nfin=4
-Ndump dum_o b2 vdd vdd pmos_lvt l=21n nfin=4
-Ndmbn dmb_o b6 vss vss nmos_lvt l=21n nfin=2
-Ndmbp dmb_o b6 vdd vdd pmos_lvt l=21n nfin=2
+Ndumn dum_o b2 vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+Ndump dum_o b2 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+Ndmbn dmb_o b6 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Ndmbp dmb_o b6 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * pulse combiner: NAND(a2, b10), a2 (the switching input at the start) next to the output
-Npun1 pu_g a2 pu_s vss nmos_lvt l=21n nfin=4
-Npun2 pu_s b10 vss vss nmos_lvt l=21n nfin=4
-Npup1 pu_g a2 vdd vdd pmos_lvt l=21n nfin=4
-Npup2 pu_g b10 vdd vdd pmos_lvt l=21n nfin=4
+Npun1 pu_g a2 pu_s vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+Npun2 pu_s b10 vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
+Npup1 pu_g a2 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
+Npup2 pu_g b10 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
 * boosted output stage: Npudp's source on the boosted node bx (bulk at vdd), Nbd drives Cb's
 * bottom plate bp from the same pu_g, Npc (gate on pulse) recharges bx to vdd between pulses
-Npudn pulse pu_g vss vss nmos_lvt l=21n nfin=5
-Npudp pulse pu_g bx vdd pmos_lvt l=21n nfin=8
-Nbdn bp pu_g vss vss nmos_lvt l=21n nfin=6
-Nbdp bp pu_g vdd vdd pmos_lvt l=21n nfin=10
-Npc bx pulse vdd vdd pmos_lvt l=21n nfin=4
+Npudn pulse pu_g vss vss nmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
+Npudp pulse pu_g bx vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Nbdn bp pu_g vss vss nmos_lvt l=21n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=2.85e-07 pdej=5.7e-07
+Nbdp bp pu_g vdd vdd pmos_lvt l=21n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=4.75e-07 pdej=9.5e-07
+Npc bx pulse vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
 Cb bx bp {7f*cscale}
 * clk_bb combiner: replica of the pulse combiner, second input tied on
-Nckn1 ck_g a6 ck_s vss nmos_lvt l=21n nfin=4
-Nckn2 ck_s vdd vss vss nmos_lvt l=21n nfin=4
-Nckp1 ck_g a6 vdd vdd pmos_lvt l=21n nfin=4
-Nckp2 ck_g vdd vdd vdd pmos_lvt l=21n nfin=4
+Nckn1 ck_g a6 ck_s vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+Nckn2 ck_s vdd vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
+Nckp1 ck_g a6 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
+Nckp2 ck_g vdd vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
 * clk_bb driver, and Nckb: a replica of the bottom-plate driver's gate load on ck_g
-Nckdn clk_bb ck_g vss vss nmos_lvt l=21n nfin=5
-Nckdp clk_bb ck_g vdd vdd pmos_lvt l=21n nfin=8
-Nckbn ckb_o ck_g vss vss nmos_lvt l=21n nfin=6
-Nckbp ckb_o ck_g vdd vdd pmos_lvt l=21n nfin=10
+Nckdn clk_bb ck_g vss vss nmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
+Nckdp clk_bb ck_g vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Nckbn ckb_o ck_g vss vss nmos_lvt l=21n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=2.85e-07 pdej=5.7e-07
+Nckbp ckb_o ck_g vdd vdd pmos_lvt l=21n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=4.75e-07 pdej=9.5e-07
 * gate load on clk_bb: trims e_off (see the header)
-Nldn vss clk_bb vss vss nmos_lvt l=21n nfin=3
-Nldp vdd clk_bb vdd vdd pmos_lvt l=21n nfin=3
+Nldn vss clk_bb vss vss nmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
+Nldp vdd clk_bb vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
 * wire load on every net the block drives
 Cw_a0 a0 vss {cwire*cscale*wmult}
 Cw_a1 a1 vss {cwire*cscale*wmult}

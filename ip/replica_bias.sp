@@ -35,30 +35,30 @@
 * Wire load on every net driven here.
 .subckt replica_bias vbn vbp en vdd vss params: wmult=1
 * replica half cell (1/8 of ring_cell)
-Nrl r vbp vdd vdd pmos_lvt l=21n nfin=8
-Nri r vdd rt vss nmos_lvt l=21n nfin=16
-Nrt rt vbn vss vss nmos_lvt l=42n nfin=36
+Nrl r vbp vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Nri r vdd rt vss nmos_lvt l=21n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=7.6e-07 pdej=1.52e-06
+Nrt rt vbn vss vss nmos_lvt l=42n nfin=36 asej=1.652e-14 adej=1.652e-14 psej=1.71e-06 pdej=1.71e-06
 * level shift and reference
 Rr1 r r2 {200k*rscale}
 Rr2 r2 s1 {200k*rscale}
-Nsw1 s1 en vss vss nmos_lvt l=21n nfin=4
+Nsw1 s1 en vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
 Rt vdd vr2 {320k*rscale}
 Rb vr2 s2 {80k*rscale}
-Nsw2 s2 en vss vss nmos_lvt l=21n nfin=4
+Nsw2 s2 en vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
 * OTA bias from vbn
-Nb1 pb vbn vss vss nmos_lvt l=42n nfin=2
-Nb2 pb pb vdd vdd pmos_lvt l=42n nfin=2
-Ntl ts pb vdd vdd pmos_lvt l=42n nfin=4
+Nb1 pb vbn vss vss nmos_lvt l=42n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nb2 pb pb vdd vdd pmos_lvt l=42n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Ntl ts pb vdd vdd pmos_lvt l=42n nfin=4 asej=1.836e-15 adej=2.448e-15 psej=1.9e-07 pdej=2.533e-07
 * OTA
-Np1 o1 r2 ts vdd pmos_lvt l=84n nfin=4
-Np2 vbp vr2 ts vdd pmos_lvt l=84n nfin=4
-Nm3 o1 o1 vss vss nmos_lvt l=168n nfin=8
-Nm4 vbp o1 vss vss nmos_lvt l=168n nfin=8
+Np1 o1 r2 ts vdd pmos_lvt l=84n nfin=4 asej=2.448e-15 adej=3.672e-15 psej=2.533e-07 pdej=3.8e-07
+Np2 vbp vr2 ts vdd pmos_lvt l=84n nfin=4 asej=2.448e-15 adej=3.672e-15 psej=2.533e-07 pdej=3.8e-07
+Nm3 o1 o1 vss vss nmos_lvt l=168n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Nm4 vbp o1 vss vss nmos_lvt l=168n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=3.8e-07 pdej=3.8e-07
 Cbp vbp vss {0.5p*cscale}
 * off state
-Npb vbp enb vss vss nmos_lvt l=21n nfin=2
-Ninvp enb en vdd vdd pmos_lvt l=21n nfin=1
-Ninvn enb en vss vss nmos_lvt l=21n nfin=1
+Npb vbp enb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ninvp enb en vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Ninvn enb en vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
 * wire loads
 Cw_vbp vbp vss {cwire*cscale*wmult}
 Cw_r r vss {cwire*cscale*wmult}

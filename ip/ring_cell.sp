@@ -41,11 +41,11 @@
 *     its drain at ~0.27 V (tt), ~0.2 V (ss) during oscillation. 288 = 8 x 36 so replica_bias holds an exact 1/8 copy.
 * Wire load {cwire*cscale*wmult} on every net the cell drives (outp, outn, tail).
 .subckt ring_cell inp inn outp outn vbp vbn vdd vss params: wmult=1
-Nm1 outn inp tail vss nmos_lvt l=21n nfin=128
-Nm2 outp inn tail vss nmos_lvt l=21n nfin=128
-Nl1 outn vbp vdd vdd pmos_lvt l=21n nfin=64
-Nl2 outp vbp vdd vdd pmos_lvt l=21n nfin=64
-Nt tail vbn vss vss nmos_lvt l=42n nfin=288
+Nm1 outn inp tail vss nmos_lvt l=21n nfin=128 asej=7.834e-14 adej=1.175e-13 psej=8.107e-06 pdej=1.216e-05
+Nm2 outp inn tail vss nmos_lvt l=21n nfin=128 asej=7.834e-14 adej=1.175e-13 psej=8.107e-06 pdej=1.216e-05
+Nl1 outn vbp vdd vdd pmos_lvt l=21n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=3.04e-06 pdej=6.08e-06
+Nl2 outp vbp vdd vdd pmos_lvt l=21n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=3.04e-06 pdej=6.08e-06
+Nt tail vbn vss vss nmos_lvt l=42n nfin=288 asej=2.644e-13 adej=1.763e-13 psej=2.736e-05 pdej=1.824e-05
 Cw_outp outp vss {cwire*cscale*wmult}
 Cw_outn outn vss {cwire*cscale*wmult}
 Cw_tail tail vss {cwire*cscale*wmult}

@@ -30,32 +30,32 @@
 *   Npd 200 fins and the sources 1..128 fins, all l=42n: the binary ratio is set by fin count alone.
 * Wire load on every net driven here.
 .subckt tail_dac ibias d7 d6 d5 d4 d3 d2 d1 d0 en vbn vdd vss params: wmult=1
-Nen ibias en vbn vss nmos_lvt l=21n nfin=64
-Nenp ibias enb vbn vdd pmos_lvt l=21n nfin=32
-N0 vbn vbn vss vss nmos_lvt l=42n nfin=6
-Npdn vbn enb vss vss nmos_lvt l=21n nfin=2
-Ninvp enb en vdd vdd pmos_lvt l=21n nfin=1
-Ninvn enb en vss vss nmos_lvt l=21n nfin=1
+Nen ibias en vbn vss nmos_lvt l=21n nfin=64 asej=3.205e-14 adej=5.875e-14 psej=3.316e-06 pdej=6.08e-06
+Nenp ibias enb vbn vdd pmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.04e-06 pdej=3.04e-06
+N0 vbn vbn vss vss nmos_lvt l=42n nfin=6 asej=2.754e-15 adej=3.004e-15 psej=2.85e-07 pdej=3.109e-07
+Npdn vbn enb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.001e-15 psej=9.5e-08 pdej=1.036e-07
+Ninvp enb en vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Ninvn enb en vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
 Cbn vbn vss {1p*cscale}
 * DAC
-Ns pd vbn vss vss nmos_lvt l=42n nfin=1
-Npd pd pd vdd vdd pmos_lvt l=42n nfin=200
-Nb0 x0 pd vdd vdd pmos_lvt l=42n nfin=1
-Nb1 x1 pd vdd vdd pmos_lvt l=42n nfin=2
-Nb2 x2 pd vdd vdd pmos_lvt l=42n nfin=4
-Nb3 x3 pd vdd vdd pmos_lvt l=42n nfin=8
-Nb4 x4 pd vdd vdd pmos_lvt l=42n nfin=16
-Nb5 x5 pd vdd vdd pmos_lvt l=42n nfin=32
-Nb6 x6 pd vdd vdd pmos_lvt l=42n nfin=64
-Nb7 x7 pd vdd vdd pmos_lvt l=42n nfin=128
-Nw0 x0 d0 vbn vss nmos_lvt l=21n nfin=1
-Nw1 x1 d1 vbn vss nmos_lvt l=21n nfin=1
-Nw2 x2 d2 vbn vss nmos_lvt l=21n nfin=2
-Nw3 x3 d3 vbn vss nmos_lvt l=21n nfin=4
-Nw4 x4 d4 vbn vss nmos_lvt l=21n nfin=8
-Nw5 x5 d5 vbn vss nmos_lvt l=21n nfin=16
-Nw6 x6 d6 vbn vss nmos_lvt l=21n nfin=32
-Nw7 x7 d7 vbn vss nmos_lvt l=21n nfin=64
+Ns pd vbn vss vss nmos_lvt l=42n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Npd pd pd vdd vdd pmos_lvt l=42n nfin=200 asej=9.18e-14 adej=1.836e-13 psej=9.5e-06 pdej=1.9e-05
+Nb0 x0 pd vdd vdd pmos_lvt l=42n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nb1 x1 pd vdd vdd pmos_lvt l=42n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nb2 x2 pd vdd vdd pmos_lvt l=42n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+Nb3 x3 pd vdd vdd pmos_lvt l=42n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Nb4 x4 pd vdd vdd pmos_lvt l=42n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=7.6e-07 pdej=1.52e-06
+Nb5 x5 pd vdd vdd pmos_lvt l=42n nfin=32 asej=1.469e-14 adej=2.938e-14 psej=1.52e-06 pdej=3.04e-06
+Nb6 x6 pd vdd vdd pmos_lvt l=42n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=3.04e-06 pdej=6.08e-06
+Nb7 x7 pd vdd vdd pmos_lvt l=42n nfin=128 asej=5.875e-14 adej=1.175e-13 psej=6.08e-06 pdej=1.216e-05
+Nw0 x0 d0 vbn vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nw1 x1 d1 vbn vss nmos_lvt l=21n nfin=1 asej=5.007e-16 adej=9.18e-16 psej=5.182e-08 pdej=9.5e-08
+Nw2 x2 d2 vbn vss nmos_lvt l=21n nfin=2 asej=1.001e-15 adej=1.836e-15 psej=1.036e-07 pdej=1.9e-07
+Nw3 x3 d3 vbn vss nmos_lvt l=21n nfin=4 asej=2.003e-15 adej=3.672e-15 psej=2.073e-07 pdej=3.8e-07
+Nw4 x4 d4 vbn vss nmos_lvt l=21n nfin=8 asej=4.006e-15 adej=7.344e-15 psej=4.145e-07 pdej=7.6e-07
+Nw5 x5 d5 vbn vss nmos_lvt l=21n nfin=16 asej=8.012e-15 adej=1.469e-14 psej=8.291e-07 pdej=1.52e-06
+Nw6 x6 d6 vbn vss nmos_lvt l=21n nfin=32 asej=1.602e-14 adej=2.938e-14 psej=1.658e-06 pdej=3.04e-06
+Nw7 x7 d7 vbn vss nmos_lvt l=21n nfin=64 asej=3.205e-14 adej=5.875e-14 psej=3.316e-06 pdej=6.08e-06
 * wire loads
 Cw_vbn vbn vss {cwire*cscale*wmult}
 Cw_enb enb vss {cwire*cscale*wmult}

@@ -20,6 +20,22 @@ command can read them.
   XSPICE models).
 - `en` low (where a block has it): no static current.
 - Every device line stays on one line, so that a mismatch bench can add `delvtrand=` to it.
+- Every device line carries its junction areas and perimeters (`asej adej psej pdej`), written by
+  `python3 benches/junctions.py --write` from the rule below and checked by tests/test_junctions.py.
+
+## Junction areas
+BSIM-CMG's source and drain junction areas and perimeters default to 0, and the kit's model cards
+leave their junction section empty, so a device without them has no junction capacitance or diode.
+The rule, derived from the kit's design-rule manual (fin pitch 27 nm, FIN.S.1; gate 20 nm at a
+54 nm pitch, GATE.W.1 and GATE.S.1, so 34 nm of diffusion between two gates):
+- one diffusion of a device of nfin fins: area nfin x 27 nm x 34 nm (9.18e-16 m2 a fin), perimeter
+  nfin x (27 nm + 2 x 34 nm) (95 nm a fin: the three edges of each fin's footprint that are not
+  the gate's; counted for every fin, which errs towards more capacitance before layout);
+- a net that joins the source or drain of k devices of one type is drawn as ceil(k/2)
+  diffusions, neighbours sharing one: each of those k terminals carries ceil(k/2)/k of its own
+  area and perimeter, so a diffusion shared by two devices is counted once.
+With it a 100-fin nmos_lvt drain at 0.35 V carries 5.5 fF at tt (1.1 fF without junctions).
+Bench devices (current mirrors of a bench, kit cells) are not IP and keep the kit's own netlists.
 
 ## Levels above (ip/ring_osc.sp, ip/ilcm_analog.sp)
 Included by the decks, not listed as cells. They pass `wmult={wmult}` to every instance.
