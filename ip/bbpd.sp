@@ -13,7 +13,7 @@
 *  Nc1/Nc2: one NMOS per input, gate on the input, source and drain on clk: a compensation
 *  capacitor. While clk is low its channel is on and the input pair is off; while clk is high it
 *  is off and the input pair is on (in triode, p = n = s = 0 after a decision). So the input
-*  capacitance is the same in both clock states (0.172 / 0.175 fF per side at tt, deck bbpd), and
+*  capacitance is the same in both clock states (figures under Sizes), and
 *  a cell with clk at vss is a matching dummy. It also returns its channel charge to the input at
 *  the instant the input pair draws its own, which cancels most of the common-mode kick.
 *  Rc (1 ohm): the compensation devices' drains sit on net cc, tied to clk by Rc, so that no
@@ -24,31 +24,39 @@
 *  sp = sn = 0 and the latch holds.
 *
 * Sizes (physical reasons):
-*  N1/N2 nfin=2, l=21n: small input capacitance and kickback (both scale with the fins; 4 fins
-*   doubled the kick in deck bbpd) while a decision still starts within a few ps of the clk edge.
-*   Mismatch (not simulated here): sigma(dVt) 15 mV per 2-fin device, so about 21 mV for the pair.
-*  Nc1/Nc2 nfin=2: equal to N1/N2, so their on-state capacitance replaces the pair's (1 fin left
-*   0.108 / 0.152 fF, 3 fins 0.237 / 0.197 fF in the two clock states, scratch ac runs at tt).
-*  Ntail nfin=4: the tail current sets how fast p/n discharge, i.e. how late after the clk edge
-*   the decision is taken (sampling offset +5.7 ps with 2 fins, +4.4 ps with 4, +3.6 ps with 8 at
-*   tt, scratch runs of part B of deck bbpd); 8 fins would add 0.2 fF on clk for 0.8 ps.
-*  N3/N4, N5/N6 nfin=2: regeneration with a few-ps time constant on ~0.3 fF latch nodes; 0.1 mV
-*   resolves in ~50 ps.
+*  N1/N2 nfin=16, l=21n: the pair's threshold mismatch sets the detector's timing offset, and
+*   the crossing that the cell reads in the macro is slow: at the injection null stage 0 crosses
+*   zero inside the pulse, at ~2.8 mV/ps (half the free-running 5.6 mV/ps; deck injection, replay
+*   part, tt). sigma(dVt) = 15 mV x sqrt(2/16) = 5.3 mV a device, 7.5 mV for the pair: ~2.7 ps at
+*   that slope (2 fins: 21 mV, 7.5 ps). Cost: input capacitance and kickback grow with the fins
+*   (0.69 fF per side at 8 fins, deck bbpd, tt), clock load too (2.2 fF a cell at 8 fins).
+*  Nc1/Nc2 nfin=16: equal to N1/N2, so their on-state capacitance replaces the pair's (the input
+*   capacitance stays the same in both clock states; 8 fins: 0.690 / 0.696 fF, deck bbpd, tt).
+*  Ntail nfin=16: scaled with the pair, so the decision still comes a few ps after the clock edge
+*   (decision instant ~4 ps after clk's 50 % rise on the injected stage's slow crossing, deck
+*   injection, replay part, tt; 6.05 ps on deck bbpd's 6 mV/ps ramp with an 8-fin pair and tail).
+*  N3/N4, N5/N6 nfin=8: the latch's own threshold mismatch reaches the input through the pair's
+*   modest gain before the latch takes over; with 2-fin latch devices it dominated the detector's
+*   offset (scratch replay under mismatch on the tt recording, bbpd devices only: 6 seeds with
+*   e_off from -10.8 to +23.4 ps); with 8 fins the same seeds moved 2.4 to 6.7 ps
+*   (docs/notes/bbpd-null-offset.md). Regeneration: a few-ps time constant; the p/n and latch
+*   nodes are larger now, and a decision still comes within ~4 ps of the clock edge (replay, tt).
 *  N7..N10 nfin=1: reset all four nodes in well under 100 ps; the clock is low for ~2 ns.
 *  N11..N14 nfin=1, N15..N22 (NMOS 1 fin, series PMOS 2 fins): drive q into one kit BUFx2 and
 *   the latch's other gate within ~30-50 ps.
 * Wire load {cwire*cscale*wmult} on every net the cell drives (internal nets and q).
 .subckt bbpd clk inp inn q vdd vss params: wmult=1
-Ntail s clk vss vss nmos_lvt l=21n nfin=4 asej=2.098e-15 adej=2.448e-15 psej=2.171e-07 pdej=2.533e-07
-N1 p inp s vss nmos_lvt l=21n nfin=2 asej=1.224e-15 adej=9.18e-16 psej=1.267e-07 pdej=9.5e-08
-N2 n inn s vss nmos_lvt l=21n nfin=2 asej=1.224e-15 adej=9.18e-16 psej=1.267e-07 pdej=9.5e-08
-Nc1 cc inp clk vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nc2 cc inn clk vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* input network: bbpd_dummy (end of this file) copies Ntail, N1, N2, Nc1, Nc2 and Rc; keep both equal
+Ntail s clk vss vss nmos_lvt l=21n nfin=16 asej=8.393e-15 adej=9.792e-15 psej=8.686e-07 pdej=1.013e-06
+N1 p inp s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
+N2 n inn s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
+Nc1 cc inp clk vss nmos_lvt l=21n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=7.6e-07 pdej=7.6e-07
+Nc2 cc inn clk vss nmos_lvt l=21n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=7.6e-07 pdej=7.6e-07
 Rc cc clk {1*rscale}
-N3 xp xn p vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-N4 xn xp n vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-N5 xp xn vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-N6 xn xp vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N3 xp xn p vss nmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+N4 xn xp n vss nmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+N5 xp xn vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=3.8e-07 pdej=3.8e-07
+N6 xn xp vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=3.8e-07 pdej=3.8e-07
 N7 xp clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 N8 xn clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 N9 p clk vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
@@ -78,3 +86,22 @@ Cw_qb qb vss {cwire*cscale*wmult}
 Cw_m1 m1 vss {cwire*cscale*wmult}
 Cw_m2 m2 vss {cwire*cscale*wmult}
 .ends bbpd
+
+* bbpd_dummy: a dummy detector tap for the ring stages that carry no detector, with the load of a
+* bbpd on its inputs. It copies bbpd's input network as it sits between decisions (clk low): the
+* input pair N1, N2 (drains precharged to vdd: here on vdd), the tail Ntail (off: gate at vss) and
+* the compensation devices Nc1, Nc2 with Rc, their channel on the clock net (here vss) and their
+* drains on cc, a net of its own tied through Rc, as in bbpd (drain and source on one net made the
+* operating point fail at -20 C). Sizes: N1, N2, Ntail, Nc1, Nc2 and Rc must stay equal to
+* bbpd's devices of the same names; tests/test_dummies.py fails when they differ.
+* Ports: inp inn (the ring stage), vdd vss.
+.subckt bbpd_dummy inp inn vdd vss params: wmult=1
+Ntail s vss vss vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=9.792e-15 psej=1.013e-06 pdej=1.013e-06
+N1 vdd inp s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
+N2 vdd inn s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
+Nc1 cc inp vss vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
+Nc2 cc inn vss vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
+Rc cc vss {1*rscale}
+Cw_cc cc vss {cwire*cscale*wmult}
+Cw_s s vss {cwire*cscale*wmult}
+.ends bbpd_dummy

@@ -38,7 +38,21 @@
 *    wire), rise and fall at out about 7.5 ps (20-80 %); the extra PMOS fin evens rise and fall.
 * Static inputs (ring off): stage 1 rests at its trip point and stage 2 against the latch, so
 * the buffer draws about 57 uA at tt (the INVx4 input sits at a rail, no crowbar there).
-.subckt d2s_buf inp inn out vdd vss params: wmult=1
+*
+* This file holds three subcircuits:
+*   d2s_in     the input network: stages 1 and 2 and the latch (coupling, self-biased inverters,
+*              the inverters into the latch, the latch): everything a ring stage sees of a buffer.
+*   d2s_buf    the buffer: d2s_in and stage 3.
+*   d2s_dummy  a dummy tap for the ring stages that carry no buffer: d2s_in alone, so that its
+*              load on the ring is the real buffer's by construction (one netlist, used twice).
+*   Stage 2 and the latch are part of the input network because they are stage 1's load, which
+*   sets stage 1's gain and so the Miller part of the input capacitance; the split leaves no
+*   source or drain net across the boundary (c and d reach stage 3's gates only), so the junction
+*   rule sees the same diffusions as in one flat cell. In the dummy c and d carry their wires and
+*   no stage 3 (three stages from the ring).
+* d2s_in: the buffer's input network. Ports: inp inn (in), c d (out, the latch nodes), vdd vss.
+* d2s_buf and d2s_dummy both use it: a change here changes the dummy alike.
+.subckt d2s_in inp inn c d vdd vss params: wmult=1
 Cca inp ga {2f*cscale}
 Ccb inn gb {2f*cscale}
 N1an a ga vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
@@ -55,16 +69,27 @@ NLan c d vss vss nmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08
 NLap c d vdd vdd pmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 NLbn d c vss vss nmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 NLbp d c vdd vdd pmos_lvt l=42n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
-N3n out d vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
-N3p out d vdd vdd pmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
-N3dn dum c vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
-N3dp dum c vdd vdd pmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
 Cw_ga ga vss {cwire*cscale*wmult}
 Cw_gb gb vss {cwire*cscale*wmult}
 Cw_a a vss {cwire*cscale*wmult}
 Cw_b b vss {cwire*cscale*wmult}
 Cw_c c vss {cwire*cscale*wmult}
 Cw_d d vss {cwire*cscale*wmult}
+.ends d2s_in
+
+.subckt d2s_buf inp inn out vdd vss params: wmult=1
+* --- stages 1 and 2 and the latch (the same subcircuit as d2s_dummy's)
+xin inp inn c d vdd vss d2s_in wmult={wmult}
+* --- stage 3 and its twin on c
+N3n out d vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+N3p out d vdd vdd pmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
+N3dn dum c vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+N3dp dum c vdd vdd pmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
 Cw_out out vss {cwire*cscale*wmult}
 Cw_dum dum vss {cwire*cscale*wmult}
 .ends d2s_buf
+
+* d2s_dummy: a dummy buffer tap, d2s_in alone. Ports: inp inn (the ring stage), vdd vss.
+.subckt d2s_dummy inp inn vdd vss params: wmult=1
+xin inp inn c d vdd vss d2s_in wmult={wmult}
+.ends d2s_dummy

@@ -1,27 +1,43 @@
-* inj_switch: the injection switch. Shorts one ring stage's differential outputs during the pulse.
+* inj_switch: the injection switch. Shorts one ring stage's differential outputs during the pulse,
+* through coupling capacitors, so that its gate drive is the whole supply.
 *
-* Ports: outp outn (the stage's outputs), pulse (from pulse_gen: vss between pulses, boosted to
-*        ~vdd + 0.4 V during a ~27-37 ps pulse, one per reference cycle), vss. ring_osc puts it on
-*        stage 0 and a copy with pulse at vss on stages 1 to 3 (dummies: every stage then carries
-*        the same off-switch capacitance).
+* Ports: outp outn (the stage's outputs), pulse (from pulse_gen: vss between pulses, vdd during a
+*        pulse of some 35-55 ps, one per reference cycle), vss. ring_osc puts it on stage 0 and a copy
+*        with pulse at vss on stages 1 to 3 (dummies: every stage then carries the same off-switch
+*        load).
 *
-* Topology: one NMOS between outp and outn, gate at pulse, bulk at vss.
-* Why the gate is boosted: the stage's outputs sit at ~0.44 to 0.68 V (common mode ~0.57 V at tt),
-* so a gate at vdd gives only ~0.13 V of VGS at the zero crossing: weak inversion, beta 0.024 with
-* 32 fins and 0.045 with 256 (docs/notes/ring-injection.md). pulse_gen now lifts the gate to
-* ~1.09 V at tt (1.04-1.10 V over the corners and temperatures run, deck pulse_gen): ~0.5 V of
-* VGS at the crossing, strong inversion.
-* Size: nfin 48, l = 21 nm. Measured (benches/blocks/injection.sp, real ring and pulse_gen, starts
-* of +30 and -30 ps, odd part of the response): beta 0.48 at tt, 0.52 at ss, 0.38 at ff (the
-* pulse is narrowest there, 27 ps); docs/notes/injection-boost.md has the rest. 48 fins put tt
-* in the middle of the 0.4-0.7 aim with the ~27 ps conduction window (gate above vcm + 0.25 V);
-* more fins would add gate load on the boosted node (Cb must grow with it, and the boost falls)
-* and off-state load on all four stages (estimated ~1.5 fF per side, scaled from 1 fF at 32 fins,
-* of the ~150 fF a stage carries: the ring still runs at 3.99 GHz at band 14 code 170, tt).
-* Stress (predictive-model reliability note): with the gate at vdd + boost and the outputs at
-* 0.45-0.7 V, |VGS| and |VGD| stay below vdd (at most ~0.65 V), but the gate-bulk voltage is
-* vdd + boost (~1.1 V) for ~30 ps per reference cycle.
-* No wire load here: the switch drives no net of its own (outp/outn are loaded by the ring_cell).
+* Topology: outp -- Ccp -- ip -- Nsw -- in -- Ccn -- outn. Rp, Rn hold the inner nodes ip, in at vss
+* in DC, so the switch's source and drain sit at vss +-0.12 V (the stage's swing, coupled through
+* Cc) and its gate at vdd gives it VGS ~ vdd: strong inversion from a plain CMOS pulse, no boost.
+* (A switch straight across outp/outn sees the stage's common mode of ~0.57 V: with its gate at vdd
+* it had ~0.13 V of VGS, beta 0.02-0.05, docs/notes/ring-injection.md; the boosted gate that
+* fixed it put nodes 0.3-0.43 V above vdd, docs/notes/injection-boost.md.)
+* For the differential signal the short of ip to in is a short of outp to outn through Ccp and
+* Ccn in series.
+* Why Rp, Rn are small (5 kohm x rscale, R*Cc = 1 ns): the short equalises ip and in, and the
+* capacitors keep that charge; with 200 kohm (40 ns) the capacitors "learned" the ring's phase at
+* the pulse, the short then had nothing left to remove, and a ring off frequency crept away at
+* ~0.9 ps a reference cycle instead of locking (docs/notes/injection-ac-coupled-switch.md).
+* With R*Cc = 1 ns that memory decays to exp(-T_ref/1 ns): 1.8 % over a 4 ns reference period
+* (3.6 % at 300 MHz, 0.7 % at 200 MHz). Seen from the stage, Rp in series with Ccp is ~5 kohm to
+* ground at 4 GHz (Ccp is 200 ohm there), some 10 times the stage's triode load: a small resistive
+* load, ~1.5 uW of loss.
+* Sizes: Cc = 200 fF x cscale per side (the stage's own node is ~150 fF: the short can remove
+*   about Cc/(Cc + Cstage) of the stage's differential charge), Nsw nfin 48 (tens of ohms at
+*   VGS = vdd, so the short is limited by Cc and the pulse width, not by the switch). Figures
+*   (deck injection, schematic, steps of +-10 ps at the injection null, read one reference cycle
+*   later): beta_early / beta_late 0.40 / 0.48 at tt, 0.36 / 0.41 at ff, 0.15 / 0.29 at ss (where
+*   the pulse covers 30 % of the period and the lock had not settled in 6 cycles: open).
+* Stress: every terminal stays within vss - 0.15 V .. vdd (the inner nodes swing about vss by the
+*   coupled part of the stage's swing; a drain at -0.12 V forward-biases its junction to the
+*   bulk by 0.12 V, far below conduction); |VGS|, |VGD| <= vdd + 0.12 V.
+* Wire load on the inner nodes (the nets this block drives); outp/outn are loaded by the ring_cell.
 .subckt inj_switch outp outn pulse vss params: wmult=1
-Nsw outp pulse outn vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=4.56e-06 pdej=4.56e-06
+Ccp outp ip {200f*cscale}
+Ccn outn in {200f*cscale}
+Nsw ip pulse in vss nmos_lvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=4.56e-06 pdej=4.56e-06
+Rp ip vss {5k*rscale}
+Rn in vss {5k*rscale}
+Cw_ip ip vss {cwire*cscale*wmult}
+Cw_in in vss {cwire*cscale*wmult}
 .ends inj_switch

@@ -1,167 +1,138 @@
-* pulse_gen: one injection pulse per rising reference edge, boosted above vdd, and the bang-bang
-* detector's clock (clk_bb) taken from the same edge and the same delay line, with its rising edge
-* at the pulse's centre.
+* pulse_gen: one injection pulse per rising reference edge (0 .. vdd, CMOS), and the bang-bang
+* detector's clock (clk_bb) from the same edge and the same delay line, with a 5-bit delay trim on
+* clk_bb (tr4..tr0) that sets the detector's null onto the injection's null.
 *
 * Topology
 *   ref -> Nia -> b0 -> Nib -> a0: a true (a) and a complement (b) rail from the one edge.
 *   Split stages 1 and 2: each rail an inverter, with a cross-coupled pair of weak inverters
-*     (Nxa, Nxb) between the two rails. The pair forces the rails to cross together, so the one
-*     inverter of skew between a0 and b0 is pulled down to under 1.5 ps at a2/b2, and the crossing
-*     sits between a rising and a falling edge.
-*   Two plain inverter rails after the split: a2 -> a6 (4 stages) and b2 -> b10 (8 stages).
-*   pu_g = NAND(a2, b10): low from a2's rise to b10's fall, 8 stages later.
-*   Boosted output stage (bootstrap) on pu_g:
-*     - between pulses pu_g is high: Npudn holds pulse at vss, Nbd holds Cb's bottom plate bp at
-*       vss, and Npc (PMOS, gate on pulse = vss) holds the top plate bx at vdd: Cb carries vdd.
-*     - pu_g falls: Nbd steps bp 0 -> vdd, which lifts bx above vdd, and Npudp (PMOS, source on
-*       bx) connects bx to pulse; pulse rises to vdd*(2*Cb + Cbx)/(Cb + Cbx + Cpulse) ~ vdd + 0.4 V
-*       (Cbx, Cpulse: the parasitics of bx and the switch gate). Npc turns off on its own: its gate
-*       (pulse) follows bx, so it never conducts the boosted charge back to vdd.
-*     - pu_g rises: bp falls (bx and pulse drop by ~vdd*Cb/Ctotal), Npudn pulls pulse to vss and
-*       Npudp turns off; Npc then recharges bx to vdd (~1 ns, the reference period is 3.3-5 ns).
-*     No precharge phase is needed: Cb already holds vdd when the pulse starts, so the boost and
-*     the pulse's rise take the same edge of pu_g and the rise costs no extra delay.
-*   clk_bb = NOT NAND(a6, vdd): rises when a6 rises, 4 stages after a2: the middle of the 8.
-* Why two rails: in a single inverter chain the pulse's start and end come from nodes an odd
-* number of inversions apart, so its centre falls half an inverter between two nodes, and any
-* tap for clk_bb is half a stage off (1.4 to 2.1 ps here, moving with corner). With a
-* complement rail the inversion costs no stage: start, middle and end are 0, 4 and 8 stages of
-* identical inverters, so e_off = clk_bb - pulse centre is set by how well the rails cross
-* together and by the combiners' rise-fall balance.
-* The clk_bb combiner is a replica of the pulse combiner (same NAND, same driver; the NAND's
-* second input tied on, its second PMOS held off as a drain-load replica; Nckb copies the gate
-* load of the bottom-plate driver Nbd on pu_g), so the falling edge of ck_g is a copy of pu_g's.
-* The boosted stage's rise (a PMOS from bx, ~vdd+0.4 V of drive) is faster than the clk_bb
-* driver's, its fall (Npudn helped by bp's fall through Cb) about as fast: the residual offset is
-* trimmed by the gate load Nld on clk_bb.
+*     (Nxa, Nxb) between the two rails, so the rails cross together (the one inverter of skew
+*     between a0 and b0 is pulled to under 1.5 ps at a2/b2).
+*   Two plain inverter rails after the split: a2 -> a6 and b2 -> b10 (8 stages).
+*   Pulse: pu_g = NAND(a2, b10), low from a2's rise to b10's fall; an inverter (Npd, PMOS 16,
+*     NMOS 10) drives pulse, and so the switch gate, from vdd: no boost, no node above vdd.
+*   clk_bb: ck_g = NAND(a2, vdd), a replica of the pulse NAND on the same node a2;
+*     Nt1 drives the trim node ckt, Nt2 and the clock driver (Nckd, a copy of Npd) drive clk_bb.
+*     Its rising edge is the detector's sampling edge.
+*   Trim: 31 unit cells on ckt, each an ideal capacitor cut x cscale (0.36 fF) in series with a
+*     1-fin NMOS switch to vss; bit k (tr_k) drives 2^k cells (tr0: 1 cell ... tr4: 16 cells). A cell
+*     whose switch is on loads ckt with its capacitor, so code up = more load = clk_bb LATER; mid
+*     code 16 is the nominal. ckt rises at the sampling edge, so an off cell's inner node is lifted
+*     from vss and never goes below it (a cell on a falling node had its off switch conduct below
+*     vss, which made the first edge differ from the steady state by 2 ps: docs/notes/pulse_gen-trim.md).
+*     Unit cells, not binary-sized capacitors: every inner node carries its own wire load, so
+*     binary capacitors lost their ratio at the small bits (steps 0.12 to 0.51 ps); unit cells give
+*     equal steps (deck injection, tt: 0.355 to 0.376 ps).
+* Where clk_bb sits: the detector's null has to fall on the injection's null, not on the pulse
+*   centre. At the injection null (the ring free-running at exactly 16 x fref) the ring's phase
+*   sits ~9.5 ps late against the pulse centre, and stage 0's shorted differential crosses zero
+*   ~10 ps after the pulse centre, inside the pulse, at about half its free-running slope; the
+*   StrongARM's decision instant is ~4 ps after clk_bb's 50 % rise (deck injection, replay part,
+*   tt). So clk_bb rises ~5 ps after the pulse centre at the mid code: the clock leaves from a2,
+*   the node that starts the pulse, and takes the two trim-path stages (Nt1, Nt2) plus the trim's
+*   mid-code load more than the pulse's start. Taps tried (deck injection, tt, replay): a0 gave
+*   clk_bb -8.3 ps and e_off -14.4 ps at code 16, a4 +17.8 ps, a2 +4.5 ps and e_off -1.3 ps.
 *
 * Sizes (physical reasons)
-*   Nia, Nib: nfin 2, a light load on ref (about 0.2 fF) and a fast first split.
+*   Nia, Nib: nfin 2, a light load on ref and a fast first split.
 *   Rail inverters: nfin 2, the smallest that keeps the wire load (0.15 fF a net) from setting the
-*     delay alone; 8 stages of about 3.8 ps give a pulse of about 37 ps at vdd/2 (27 ps above
-*     vcm + 0.25 V, where the switch conducts) at tt. CMOS gates: the width follows the CMOS
-*     corner, wider at ss (53 ps), narrower at ff (27 ps) (deck pulse_gen).
+*     delay alone; 8 stages set the pulse width (CMOS delays: it follows the corner, not the ring).
 *   Keepers Nxa, Nxb: nfin 1, half the rail drive: strong enough to align the rails, weak enough
 *     that a stage still switches in one inverter delay.
-*   NANDs: nfin 4 (both devices of both inputs); load twins Ndum on b2 (twin of the pulse NAND on
-*     a2) and Ndmb on b6 (the end tap b10 is a NAND input too, while the clk tap a6 lies halfway:
-*     the 2 extra fins at b6 put the end's extra delay back to twice the middle's).
-*   Cb = 7 fF x cscale: about 3.5x what it lifts (the switch gate, the output stage's drains and
-*     bx's own parasitics: ~2 fF with the 48-fin switch, inferred from the boost), for a boost of ~0.39 V at tt (0.42 V at ss,
-*     0.32 V at ff: cscale moves Cb against the device capacitances). 8 fF gave 0.44 V at ss, at
-*     the edge of the junction limit below.
-*   Nbd (NMOS 6, PMOS 10): steps Cb's bottom plate within the pulse's rise; its PMOS is wider
-*     since it lifts Cb in series with the pulse load.
-*   Npudp nfin 8 (source on bx), Npudn nfin 5: pulse edges of 4-8 ps into the switch gate; the
-*     NMOS also absorbs bp's falling kick at the pulse's end.
-*   Npc nfin 4: recharges bx (7 fF) from ~0.44 V (its low after the pulse, tt) back to vdd well
-*     within the reference period;
-*     it is off during the pulse (gate on pulse ~ bx).
-*   Nckb (NMOS 6, PMOS 10): twin of Nbd's gate on ck_g. Clock driver: PMOS 8, NMOS 5, as Npudp/n.
-*   Nld (NMOS and PMOS nfin 3, terminals at the rails) on clk_bb: sets e_off near 0 with clk_bb
-*     loaded by two bbpd clock inputs (Ntail 4, N7-N10 1 fin each, Nc1/Nc2 2 fins each); nfin 1
-*     left e_off at -1.0 ps (tt) and -1.7 ps (ss). 1.5 fF more a detector moves e_off by +3.7 to
-*     +6.3 ps (e_off_heavy_ps): resize Nld with any change of the bbpd's clock load.
-* Junctions and stress (reliability note of this predictive-model, pre-layout design)
-*   bx and pulse go above vdd by the boost (bx: 0.31-0.43 V over the corners and temperatures run,
-*   deck pulse_gen, the most at ss -20 C):
-*   the drain-bulk (Npc) and source/drain-bulk (Npudp) junctions of the PMOS on bx and pulse, bulk
-*   at vdd, are then forward-biased by that much: below ~0.45 V, where the diode current is still
-*   negligible over the ~30 ps of a pulse. Nothing else is forward-biased: Npudn and the switch
-*   are NMOS with bulk at vss.
-*   Oxide: during the pulse the switch's gate is at ~1.1 V (vdd + boost) with its source and
-*   drain at the ring's 0.45-0.7 V: |VGS| and |VGD| stay below vdd (at most ~0.65 V), but its
-*   gate-bulk voltage is vdd + boost (~1.1 V) and so is Npudn's drain-gate and drain-source
-*   voltage, and Npudp's source-gate voltage (gate at vss, source on bx): these devices see
-*   ~1.55 x the nominal supply across their gate or channel for ~30 ps per reference cycle. The
-*   kit's predictive models say nothing about oxide lifetime; a real process would need thick-
-*   oxide devices or a stacked pull-down here.
-* Power: 3.1-3.7 uW over the corners (deck pulse_gen, at each corner's fref), all dynamic.
-* Ports: ref (in, CMOS), pulse (out, 0 .. vdd + ~0.4 V, to the inj_switch gate), clk_bb (out,
-*   CMOS, to both bbpd clock inputs; high from the rising to the falling reference edge, delayed
-*   alike), vdd, vss.
-* 67 devices (MOS, all l = 21 nm) and one capacitor (Cb).
-.subckt pulse_gen ref pulse clk_bb vdd vss params: wmult=1
+*   NANDs: nfin 4; load twins Ndum on b2 (nfin 8: twin of the two NAND inputs on a2) and Ndmb on
+*     b6 (the end tap b10 carries a NAND input; the twin puts the end's extra delay back).
+*   Npd and the clock driver Nckd (PMOS 16, NMOS 10): edges of a few ps into the 48-fin switch gate
+*     and into two detector clocks (16-fin tail and compensation devices each); the two are copies,
+*     so the two NANDs see the same gate load.
+*   Nt1 (PMOS 8, NMOS 5): drives the trim node (up to 31 x 0.36 fF); Nt2 (PMOS 8, NMOS 5): drives the
+*     clock driver's gate.
+*   Trim cells: 0.36 fF x cscale with a 1-fin switch (on-resistance x C ~ 3 ps, inside the node's
+*     edge). Trim gain (deck injection, replay part, schematic, project ring): 0.369 ps/LSB at tt
+*     (steps 0.360-0.376 ps, range 11.5 ps), 0.667 at ss (0.640-0.675, 20.7 ps), 0.204 at ff
+*     (0.201-0.208, 6.3 ps); the detector's null moves 1:1 with it (0.372, 0.353, 0.202 ps/LSB).
+*     The ss step is above the 0.5 ps aim: the capacitors follow cscale and the drive the CMOS
+*     corner, both the same way (open: docs/notes/bbpd-null-offset.md).
+* Pulse width at vdd/2 (deck injection, locked at the injection null): 44.3 ps at tt (17.7 % of the
+*   ring period), 62.4 ps at ss (30.2 %), 33.1 ps at ff (10.5 %): CMOS delays, not the ring's.
+* Deck pulse_gen (tt, stand-in stage, two real detectors, code 16): width 44.0 ps, clk_bb rise
+*   4.77 ps after the pulse centre (-1.13 ps at code 0, +10.31 ps at 31), pulse edges 10.4 / 8.8 ps,
+*   clk_bb rise 14.8 ps (10-90 %), pulse peak vdd + 13 mV (coupling), 5.9 uW at 250 MHz.
+* Junctions and stress: every node stays between vss and vdd, so no junction is forward-biased
+*   and no device sees more than vdd across its gate or channel (the trim cells' inner nodes swing
+*   between vss and below vdd).
+* Ports: ref (in, CMOS), tr4 tr3 tr2 tr1 tr0 (trim code, CMOS, MSB first; code up = clk_bb later,
+*   16 = nominal), pulse (out, 0 .. vdd, to the inj_switch gate), clk_bb (out, CMOS, to both bbpd
+*   clock inputs; high from the rising to the falling reference edge, delayed alike), vdd, vss.
+.subckt pulse_gen ref tr4 tr3 tr2 tr1 tr0 pulse clk_bb vdd vss params: wmult=1
 * input: the complement rail starts one inverter before the true rail
-Nian b0 ref vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nian b0 ref vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Niap b0 ref vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nibn a0 b0 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nibn a0 b0 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nibp a0 b0 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * split stage 1: rail inverters and cross-coupled keepers
-Nka1n a1 a0 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nka1n a1 a0 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=9.18e-16 psej=9.656e-08 pdej=9.5e-08
 Nka1p a1 a0 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nkb1n b1 b0 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nkb1n b1 b0 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=9.18e-16 psej=9.656e-08 pdej=9.5e-08
 Nkb1p b1 b0 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nxa1n b1 a1 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxa1n b1 a1 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=4.59e-16 psej=4.828e-08 pdej=4.75e-08
 Nxa1p b1 a1 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
-Nxb1n a1 b1 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxb1n a1 b1 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=4.59e-16 psej=4.828e-08 pdej=4.75e-08
 Nxb1p a1 b1 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
 * split stage 2
-Nka2n a2 a1 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nka2n a2 a1 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=9.18e-16 psej=9.656e-08 pdej=9.5e-08
 Nka2p a2 a1 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nkb2n b2 b1 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nkb2n b2 b1 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=9.18e-16 psej=9.656e-08 pdej=9.5e-08
 Nkb2p b2 b1 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nxa2n b2 a2 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxa2n b2 a2 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=4.59e-16 psej=4.828e-08 pdej=4.75e-08
 Nxa2p b2 a2 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
-Nxb2n a2 b2 vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
+Nxb2n a2 b2 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=4.59e-16 psej=4.828e-08 pdej=4.75e-08
 Nxb2p a2 b2 vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=4.59e-16 psej=4.75e-08 pdej=4.75e-08
-* true rail a2 -> a6 (clk_bb tap, 4 stages)
-Nra3n a3 a2 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+* true rail a2 -> a6 (a2: pulse start and clock tap)
+Nra3n a3 a2 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nra3p a3 a2 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nra4n a4 a3 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra4n a4 a3 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nra4p a4 a3 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nra5n a5 a4 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra5n a5 a4 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nra5p a5 a4 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nra6n a6 a5 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nra6n a6 a5 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nra6p a6 a5 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-* complement rail b2 -> b10 (pulse end tap, 8 stages)
-Nrb3n b3 b2 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+* complement rail b2 -> b10 (pulse end tap)
+Nrb3n b3 b2 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb3p b3 b2 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb4n b4 b3 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb4n b4 b3 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb4p b4 b3 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb5n b5 b4 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb5n b5 b4 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb5p b5 b4 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb6n b6 b5 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb6n b6 b5 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb6p b6 b5 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb7n b7 b6 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb7n b7 b6 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb7p b7 b6 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb8n b8 b7 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb8n b8 b7 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb8p b8 b7 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb9n b9 b8 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb9n b9 b8 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb9p b9 b8 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-Nrb10n b10 b9 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Nrb10n b10 b9 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Nrb10p b10 b9 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
-* load twins: Ndum on b2 matches the pulse NAND input on a2; Ndmb on b6 (see the header)
-Ndumn dum_o b2 vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
-Ndump dum_o b2 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
-Ndmbn dmb_o b6 vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+* load twins: Ndum on b2 matches the two NAND inputs on a2; Ndmb on b6 (see the header)
+Ndumn dum_o b2 vss vss nmos_lvt l=21n nfin=8 asej=3.732e-15 adej=7.344e-15 psej=3.862e-07 pdej=7.6e-07
+Ndump dum_o b2 vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Ndmbn dmb_o b6 vss vss nmos_lvt l=21n nfin=2 asej=9.33e-16 adej=1.836e-15 psej=9.656e-08 pdej=1.9e-07
 Ndmbp dmb_o b6 vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 * pulse combiner: NAND(a2, b10), a2 (the switching input at the start) next to the output
 Npun1 pu_g a2 pu_s vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
-Npun2 pu_s b10 vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
+Npun2 pu_s b10 vss vss nmos_lvt l=21n nfin=4 asej=1.866e-15 adej=1.836e-15 psej=1.931e-07 pdej=1.9e-07
 Npup1 pu_g a2 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
 Npup2 pu_g b10 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
-* boosted output stage: Npudp's source on the boosted node bx (bulk at vdd), Nbd drives Cb's
-* bottom plate bp from the same pu_g, Npc (gate on pulse) recharges bx to vdd between pulses
-Npudn pulse pu_g vss vss nmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
-Npudp pulse pu_g bx vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
-Nbdn bp pu_g vss vss nmos_lvt l=21n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=2.85e-07 pdej=5.7e-07
-Nbdp bp pu_g vdd vdd pmos_lvt l=21n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=4.75e-07 pdej=9.5e-07
-Npc bx pulse vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
-Cb bx bp {7f*cscale}
-* clk_bb combiner: replica of the pulse combiner, second input tied on
-Nckn1 ck_g a6 ck_s vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
-Nckn2 ck_s vdd vss vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
-Nckp1 ck_g a6 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
+* clock combiner: replica of the pulse combiner on a2, second input tied on
+Nckn1 ck_g a2 ck_s vss nmos_lvt l=21n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.9e-07 pdej=3.8e-07
+Nckn2 ck_s vdd vss vss nmos_lvt l=21n nfin=4 asej=1.866e-15 adej=1.836e-15 psej=1.931e-07 pdej=1.9e-07
+Nckp1 ck_g a2 vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
 Nckp2 ck_g vdd vdd vdd pmos_lvt l=21n nfin=4 asej=1.836e-15 adej=1.836e-15 psej=1.9e-07 pdej=1.9e-07
-* clk_bb driver, and Nckb: a replica of the bottom-plate driver's gate load on ck_g
-Nckdn clk_bb ck_g vss vss nmos_lvt l=21n nfin=5 asej=2.295e-15 adej=4.59e-15 psej=2.375e-07 pdej=4.75e-07
-Nckdp clk_bb ck_g vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
-Nckbn ckb_o ck_g vss vss nmos_lvt l=21n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=2.85e-07 pdej=5.7e-07
-Nckbp ckb_o ck_g vdd vdd pmos_lvt l=21n nfin=10 asej=4.59e-15 adej=9.18e-15 psej=4.75e-07 pdej=9.5e-07
-* gate load on clk_bb: trims e_off (see the header)
-Nldn vss clk_bb vss vss nmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
-Nldp vdd clk_bb vdd vdd pmos_lvt l=21n nfin=3 asej=1.377e-15 adej=1.377e-15 psej=1.425e-07 pdej=1.425e-07
+* pulse driver (from vdd: the pulse is 0 .. vdd)
+Npdn pulse pu_g vss vss nmos_lvt l=21n nfin=10 asej=4.665e-15 adej=9.18e-15 psej=4.828e-07 pdej=9.5e-07
+Npdp pulse pu_g vdd vdd pmos_lvt l=21n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=7.6e-07 pdej=1.52e-06
+* clock driver: a copy of the pulse driver
+Nckdn clk_bb ck2 vss vss nmos_lvt l=21n nfin=10 asej=4.665e-15 adej=9.18e-15 psej=4.828e-07 pdej=9.5e-07
+Nckdp clk_bb ck2 vdd vdd pmos_lvt l=21n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=7.6e-07 pdej=1.52e-06
 * wire load on every net the block drives
 Cw_a0 a0 vss {cwire*cscale*wmult}
 Cw_a1 a1 vss {cwire*cscale*wmult}
@@ -189,7 +160,106 @@ Cw_ck_g ck_g vss {cwire*cscale*wmult}
 Cw_ck_s ck_s vss {cwire*cscale*wmult}
 Cw_pulse pulse vss {cwire*cscale*wmult}
 Cw_clk_bb clk_bb vss {cwire*cscale*wmult}
-Cw_bx bx vss {cwire*cscale*wmult}
-Cw_bp bp vss {cwire*cscale*wmult}
-Cw_ckb_o ckb_o vss {cwire*cscale*wmult}
+* trim path: Nt1 drives the trim node ckt, Nt2 the clock driver
+Nt1n ckt ck_g vss vss nmos_lvt l=21n nfin=5 asej=2.333e-15 adej=4.59e-15 psej=2.414e-07 pdej=4.75e-07
+Nt1p ckt ck_g vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Nt2n ck2 ckt vss vss nmos_lvt l=21n nfin=5 asej=2.333e-15 adej=4.59e-15 psej=2.414e-07 pdej=4.75e-07
+Nt2p ck2 ckt vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
+Cw_ckt ckt vss {cwire*cscale*wmult}
+Cw_ck2 ck2 vss {cwire*cscale*wmult}
+* trim: 31 unit cells on ckt; tr0 drives 1, tr1 2, tr2 4, tr3 8, tr4 16 of them
+Ctu0 ckt tu0 {0.36f*cscale}
+Ntu0 tu0 tr0 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu0 tu0 vss {cwire*cscale*wmult}
+Ctu1 ckt tu1 {0.36f*cscale}
+Ntu1 tu1 tr1 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu1 tu1 vss {cwire*cscale*wmult}
+Ctu2 ckt tu2 {0.36f*cscale}
+Ntu2 tu2 tr1 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu2 tu2 vss {cwire*cscale*wmult}
+Ctu3 ckt tu3 {0.36f*cscale}
+Ntu3 tu3 tr2 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu3 tu3 vss {cwire*cscale*wmult}
+Ctu4 ckt tu4 {0.36f*cscale}
+Ntu4 tu4 tr2 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu4 tu4 vss {cwire*cscale*wmult}
+Ctu5 ckt tu5 {0.36f*cscale}
+Ntu5 tu5 tr2 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu5 tu5 vss {cwire*cscale*wmult}
+Ctu6 ckt tu6 {0.36f*cscale}
+Ntu6 tu6 tr2 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu6 tu6 vss {cwire*cscale*wmult}
+Ctu7 ckt tu7 {0.36f*cscale}
+Ntu7 tu7 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu7 tu7 vss {cwire*cscale*wmult}
+Ctu8 ckt tu8 {0.36f*cscale}
+Ntu8 tu8 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu8 tu8 vss {cwire*cscale*wmult}
+Ctu9 ckt tu9 {0.36f*cscale}
+Ntu9 tu9 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu9 tu9 vss {cwire*cscale*wmult}
+Ctu10 ckt tu10 {0.36f*cscale}
+Ntu10 tu10 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu10 tu10 vss {cwire*cscale*wmult}
+Ctu11 ckt tu11 {0.36f*cscale}
+Ntu11 tu11 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu11 tu11 vss {cwire*cscale*wmult}
+Ctu12 ckt tu12 {0.36f*cscale}
+Ntu12 tu12 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu12 tu12 vss {cwire*cscale*wmult}
+Ctu13 ckt tu13 {0.36f*cscale}
+Ntu13 tu13 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu13 tu13 vss {cwire*cscale*wmult}
+Ctu14 ckt tu14 {0.36f*cscale}
+Ntu14 tu14 tr3 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu14 tu14 vss {cwire*cscale*wmult}
+Ctu15 ckt tu15 {0.36f*cscale}
+Ntu15 tu15 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu15 tu15 vss {cwire*cscale*wmult}
+Ctu16 ckt tu16 {0.36f*cscale}
+Ntu16 tu16 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu16 tu16 vss {cwire*cscale*wmult}
+Ctu17 ckt tu17 {0.36f*cscale}
+Ntu17 tu17 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu17 tu17 vss {cwire*cscale*wmult}
+Ctu18 ckt tu18 {0.36f*cscale}
+Ntu18 tu18 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu18 tu18 vss {cwire*cscale*wmult}
+Ctu19 ckt tu19 {0.36f*cscale}
+Ntu19 tu19 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu19 tu19 vss {cwire*cscale*wmult}
+Ctu20 ckt tu20 {0.36f*cscale}
+Ntu20 tu20 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu20 tu20 vss {cwire*cscale*wmult}
+Ctu21 ckt tu21 {0.36f*cscale}
+Ntu21 tu21 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu21 tu21 vss {cwire*cscale*wmult}
+Ctu22 ckt tu22 {0.36f*cscale}
+Ntu22 tu22 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu22 tu22 vss {cwire*cscale*wmult}
+Ctu23 ckt tu23 {0.36f*cscale}
+Ntu23 tu23 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu23 tu23 vss {cwire*cscale*wmult}
+Ctu24 ckt tu24 {0.36f*cscale}
+Ntu24 tu24 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu24 tu24 vss {cwire*cscale*wmult}
+Ctu25 ckt tu25 {0.36f*cscale}
+Ntu25 tu25 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu25 tu25 vss {cwire*cscale*wmult}
+Ctu26 ckt tu26 {0.36f*cscale}
+Ntu26 tu26 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu26 tu26 vss {cwire*cscale*wmult}
+Ctu27 ckt tu27 {0.36f*cscale}
+Ntu27 tu27 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu27 tu27 vss {cwire*cscale*wmult}
+Ctu28 ckt tu28 {0.36f*cscale}
+Ntu28 tu28 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu28 tu28 vss {cwire*cscale*wmult}
+Ctu29 ckt tu29 {0.36f*cscale}
+Ntu29 tu29 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu29 tu29 vss {cwire*cscale*wmult}
+Ctu30 ckt tu30 {0.36f*cscale}
+Ntu30 tu30 tr4 vss vss nmos_lvt l=21n nfin=1 asej=4.665e-16 adej=9.18e-16 psej=4.828e-08 pdej=9.5e-08
+Cw_tu30 tu30 vss {cwire*cscale*wmult}
 .ends pulse_gen
+

@@ -4,17 +4,18 @@
 * Ports: vbn (tail bias from tail_dac), vbp (to the ring_cell loads), en, vdd vss.
 *
 * Topology:
-*   Replica half cell, a 1/8 copy of ring_cell with its input fully on: Nrl (PMOS load, 6 fins,
-*   gate vbp), Nri (NMOS, 16 fins, gate at vdd: the on side of a fully switched stage), Nrt (tail,
-*   36 fins l=42n, gate vbn). Its drain r is the low level a fully switched stage output would
+*   Replica half cell, a 1/2 copy of ring_cell with its input fully on: Nrl (PMOS load, 48 fins,
+*   gate vbp), Nri (NMOS, 64 fins, gate at vdd: the on side of a fully switched stage), Nrt (tail,
+*   144 fins l=42n, gate vbn). Its drain r is the low level a fully switched stage output would
 *   reach with this vbp and this tail current: the DAC code, the corner and the temperature all
 *   reach r as they reach the ring.
-*   Level shift: r is halved by Rr1/Rr2 (200 kohm each, ideal, times rscale; ~1 uA, 1 % of the
+*   Level shift: r is halved by Rr1/Rr2 (200 kohm each, ideal, times rscale; ~1 uA, 0.2 % of the
 *   replica's current) to r2 ~0.17 V, and the reference vr2 = 0.2*vdd comes from Rt/Rb (320k/80k). Both
 *   ratios are of like resistors, so rscale drops out. The halving puts both OTA inputs near
 *   0.17 V, where a PMOS pair has headroom at 0.665 V; r itself is held at ~0.4*vdd
 *   (the fully switched swing vdd - r is ~0.6*vdd: it tracks vdd, as the taps' thresholds do;
-*   measured r 0.27 V tt, 0.23 V ss, 0.30 V ff: the OTA's systematic offset is ~5 mV tt, ~19 mV ss).
+*   measured with the 1/8 replica and a 4-fin pair: r 0.27 V tt, 0.23 V ss, 0.30 V ff, the OTA's
+*   systematic offset ~5 mV tt, ~19 mV ss).
 *   OTA (five transistors): PMOS pair Np1 (gate r2) / Np2 (gate vr2), NMOS mirror Nm3 (diode, Np1
 *   side) / Nm4, output vbp at Np2/Nm4. vbp rises when r2 rises above vr2: a higher vbp weakens the
 *   load and lowers r, so the loop is negative. Its tail Ntl (PMOS) is biased from vbn through Nb1
@@ -22,22 +23,30 @@
 *   them: ~8 uA in all (Nb1 2 fins).
 *   Cbp (0.5 pF, ideal, times cscale) on vbp is the dominant pole (gm ~0.1 mS: loop unity gain
 *   ~10 MHz, the replica's own node r sits at GHz), and holds vbp against the ring loads' gate-drain
-*   coupling. The ring's 384 load fins add their gate capacitance to it.
+*   coupling. The ring's 768 load fins and the replica's 48 add their gate capacitance to it.
 *   en low: vbn is at vss (tail_dac pulls it), so the replica, the OTA and its bias carry nothing;
 *   Nsw1/Nsw2 open the two dividers; Npb (gate enb) pulls vbp to vss. Safe state: the loads fully on
 *   and the tails off, so every ring output sits at vdd (defined levels for the taps, no current),
 *   and at en rise the loop starts from the strongest load (small swing) and raises vbp.
-* Device reasons: the OTA devices are long for gain and lower flicker (its noise reaches vbp
-* inside the loop bandwidth): Np1/Np2 l=84n 4 fins at ~4 uA, weak inversion near 0.17 V inputs;
-* Nm3/Nm4 l=168n 8 fins, so the mirror's VGS (~0.29 V) sits close to vbp (0.1-0.28 V) and the
-* systematic offset stays small. Nrl 8 fins: 1/8 of the ring's 64-fin loads.
+* Device reasons: the ring's frequency follows the replica's current over its target swing
+* (f ~ I_rep / (C V_target): the loop gives the ring's loads the resistance that drops V_target at
+* I_rep), so every threshold offset of the replica and of its OTA moves the whole ring. With a 1/8
+* replica and 4-fin OTA devices this path alone spread the frequency by 16.6 % sigma (16 seeds, tt,
+* band 20, code 512, benches/ring.py mismatch, schematic; docs/notes/ring-bias-mismatch.md). So:
+* the replica is a 1/2 copy (its tail 144 fins, 1.8 mV sigma; its load 48 fins), at ~0.5 mA, a
+* quarter of a milliwatt more; Np1/Np2 l=84n 64 fins at ~4 uA (2.7 mV sigma each), weak
+* inversion near 0.17 V inputs; Nm3/Nm4 l=168n 64 fins (2.7 mV each), whose VGS sits near vbp
+* (0.2-0.3 V) so the systematic offset stays small. The OTA devices are long for gain and lower
+* flicker (its noise reaches vbp inside the loop bandwidth). An offset at the OTA's input counts
+* twice at r (the halving divider). With these sizes every device of the ring and its taps together
+* spread the frequency by 5.4 % sigma (same bench and point, 16 seeds), now mostly tail_dac's N0.
 * Nsw1/Nsw2 4 fins each: equal drops in both dividers. Ninvp/Ninvn: one-fin inverter for enb.
 * Wire load on every net driven here.
 .subckt replica_bias vbn vbp en vdd vss params: wmult=1
-* replica half cell (1/8 of ring_cell)
-Nrl r vbp vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
-Nri r vdd rt vss nmos_lvt l=21n nfin=16 asej=7.344e-15 adej=1.469e-14 psej=7.6e-07 pdej=1.52e-06
-Nrt rt vbn vss vss nmos_lvt l=42n nfin=36 asej=1.652e-14 adej=1.652e-14 psej=1.71e-06 pdej=1.71e-06
+* replica half cell (1/2 of ring_cell)
+Nrl r vbp vdd vdd pmos_lvt l=21n nfin=48 asej=2.203e-14 adej=4.406e-14 psej=2.28e-06 pdej=4.56e-06
+Nri r vdd rt vss nmos_lvt l=21n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=3.04e-06 pdej=6.08e-06
+Nrt rt vbn vss vss nmos_lvt l=42n nfin=144 asej=6.61e-14 adej=6.61e-14 psej=6.84e-06 pdej=6.84e-06
 * level shift and reference
 Rr1 r r2 {200k*rscale}
 Rr2 r2 s1 {200k*rscale}
@@ -50,10 +59,10 @@ Nb1 pb vbn vss vss nmos_lvt l=42n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-
 Nb2 pb pb vdd vdd pmos_lvt l=42n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 Ntl ts pb vdd vdd pmos_lvt l=42n nfin=4 asej=1.836e-15 adej=2.448e-15 psej=1.9e-07 pdej=2.533e-07
 * OTA
-Np1 o1 r2 ts vdd pmos_lvt l=84n nfin=4 asej=2.448e-15 adej=3.672e-15 psej=2.533e-07 pdej=3.8e-07
-Np2 vbp vr2 ts vdd pmos_lvt l=84n nfin=4 asej=2.448e-15 adej=3.672e-15 psej=2.533e-07 pdej=3.8e-07
-Nm3 o1 o1 vss vss nmos_lvt l=168n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
-Nm4 vbp o1 vss vss nmos_lvt l=168n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=3.8e-07 pdej=3.8e-07
+Np1 o1 r2 ts vdd pmos_lvt l=84n nfin=64 asej=3.917e-14 adej=5.875e-14 psej=4.053e-06 pdej=6.08e-06
+Np2 vbp vr2 ts vdd pmos_lvt l=84n nfin=64 asej=3.917e-14 adej=5.875e-14 psej=4.053e-06 pdej=6.08e-06
+Nm3 o1 o1 vss vss nmos_lvt l=168n nfin=64 asej=2.938e-14 adej=5.875e-14 psej=3.04e-06 pdej=6.08e-06
+Nm4 vbp o1 vss vss nmos_lvt l=168n nfin=64 asej=2.938e-14 adej=2.938e-14 psej=3.04e-06 pdej=3.04e-06
 Cbp vbp vss {0.5p*cscale}
 * off state
 Npb vbp enb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08

@@ -1,11 +1,12 @@
 * div2 block deck: three div2 in a chain (div8), driven by a ring-stage stand-in built of transistors.
 *
-* What it runs (at the corner in header.sp), each point from all nodes at 0 (tran uic; the sources
-* at their t = 0 values), so every point is also a start from zero:
+* What it runs (at the corner in header.sp), each point a power-up: the operating point is solved
+* with en low (the dividers in reset, the stand-in already running at its t = 0 values), and en rises
+* at ten = 0.2 ns, through a kit buffer, as the logic releases it:
 * - A frequency sweep of the input (the stand-in's rate): for each frequency it counts the rising
 *   edges of the stand-in's differential output, of each divider's outp and of the kit buffer's
 *   output after 24 input periods of settling, over 64 periods (16 and 48 for the range points
-*   outside 3-5 GHz), and prints each one's mean period between its first and last edge there, in
+*   outside 3-5 GHz; the window starts at least 3 ns after the release), and prints each one's mean period between its first and last edge there, in
 *   input periods: 2, 4, 8 when the chain divides right; a missed or extra edge, or a divide-by-1
 *   or 3, moves it off (div8 by an eighth or more). It prints the levels of the
 *   stand-in, of div8 and of the buffer's output. Grid: 3.0 3.2 4.0 4.8 5.0 GHz (the
@@ -17,8 +18,13 @@
 *   into its inp correlated with dv/dt of inp, C = <i dv/dt>/<(dv/dt)^2> (large signal, at the real
 *   swing, wire of the stand-in's node excluded).
 * - The count at 5 GHz with a smaller stand-in swing (tail bias lowered, ~0.17 V per side).
-* - A start from zero: tran with uic (every node at 0, sources at their t = 0 values), at 4 GHz,
-*   with the same counts and ratios over input cycles 4 to 60, 8 to 60 and 12 to 60.
+* - The release at 4 GHz: the same counts and ratios over input cycles 4 to 60, 8 to 60 and 12 to 60
+*   after en rises.
+* - Reset: en held low with the stand-in running at 4 GHz: the edges of each stage (0 when the reset
+*   stops the chain), the levels of the outputs, and the chain's supply current; then the stand-in
+*   stopped (its gates static, tail off: its outputs at vdd, as a ring with en low) with en low: the
+*   chain's supply current (leakage only, when en low draws no static current), and with en high:
+*   the rest current and the clocks' rest levels (ck low, ckb high).
 * What it does not run: mismatch, supply noise, the real ring; the stand-in's swing is not held by
 *   replica bias, so it moves a little with corner (its levels are printed).
 *
@@ -33,13 +39,13 @@
 * of div2 #3 carries only its wire, as in the macro.
 * The kit cells come from kitcells.sp in the run folder (benches/run_block.sh writes it with
 * benches/kitcells.py).
-* No operating point is run: at -20 C (tt and ff) ngspice's operating point of this deck does not
-* solve (see docs/notes/div2-operating-point.md), and a failed one would stop the deck.
+* Every run starts from an operating point solved in reset (en low); a failed one stops the deck,
+* and benches/run_block.sh fails on it.
 .include header.sp
 .include ip/div2.sp
 .include kitcells.sp
 
-.param fin=4e9 tr=15p vbnr=0.55 vbpr=0.1
+.param fin=4e9 tr=15p vbnr=0.55 vbpr=0.1 ten=0.2n enhi=1 ggain=1
 
 * supplies: ring stand-in, the three dividers (measured), the logic load
 Vdr vdr 0 {vdd}
@@ -49,8 +55,8 @@ Vdl vdl 0 {vdd}
 * --- ring-stage stand-in (transistors); ideal sources only on its gates and biases
 Vbp vbpr 0 {vbpr}
 Vbn vbnr 0 {vbnr}
-Vgp gp 0 pulse({vdd-0.3} {vdd} 1.234p {tr} {tr} {0.5/fin-tr} {1/fin})
-Vgn gn 0 pulse({vdd} {vdd-0.3} 1.234p {tr} {tr} {0.5/fin-tr} {1/fin})
+Vgp gp 0 pulse({vdd-0.3*ggain} {vdd} 1.234p {tr} {tr} {0.5/fin-tr} {1/fin})
+Vgn gn 0 pulse({vdd} {vdd-0.3*ggain} 1.234p {tr} {tr} {0.5/fin-tr} {1/fin})
 Nlp rp vbpr vdr vdr pmos_lvt l=21n nfin=4
 Nln rn vbpr vdr vdr pmos_lvt l=21n nfin=4
 Nmp rn gp tl 0 nmos_lvt l=21n nfin=4
@@ -62,9 +68,13 @@ Crn rn 0 {1/(fin*5.5*2.5k)}
 Vmp rp rpi 0
 
 * --- the chain
-X1 rpi rn d1p d1n vddd 0 div2
-X2 d1p d1n d2p d2n vddd 0 div2
-X3 d2p d2n d3p d3n vddd 0 div2
+X1 rpi rn d1p d1n en vddd 0 div2
+X2 d1p d1n d2p d2n en vddd 0 div2
+X3 d2p d2n d3p d3n en vddd 0 div2
+* --- en from the logic: a source with a 10 ps edge at ten (enhi = 0 holds it low) through a kit buffer
+Vens ens 0 pulse(0 {vdd*enhi} {ten} 10p 10p 1 2)
+Xenb 0 vdl ens en BUFx2_ASAP7_75t_L
+Cwen en 0 {cwire*cscale}
 
 * --- the logic's input: kit buffer on div8, its output wire and next gate
 Xbuf 0 vdl d3p y BUFx2_ASAP7_75t_L
@@ -82,7 +92,7 @@ set frange = ( 1e9 2e9 6e9 8e9 )
 let nfail = 0
 let fmin_ok = 100
 let fmax_ok = 0
-echo "div2 chain: frequency sweep, each point from all nodes at 0 (uic), stand-in tail bias vbnr = 0.55"
+echo "div2 chain: frequency sweep, each point an operating point in reset and en released at 0.2 ns, stand-in tail bias vbnr = 0.55"
 foreach f $fspec $frange
   alterparam fin = $f
   reset
@@ -94,13 +104,16 @@ foreach f $fspec $frange
     let nset = 16
     let nwin = 48
   end
-  let tstop = (nset + nwin)*per
   let tw0 = nset*per
+  if tw0 lt 3.2e-9
+    let tw0 = 3.2e-9
+  end
+  let tstop = tw0 + nwin*per
   let tmax = per/53.7
   if tmax gt 1.97e-12
     let tmax = 1.97e-12
   end
-  tran $&tmax $&tstop uic
+  tran $&tmax $&tstop
   let vh = mean(v(vddd))/2
   * rising edges after nset input periods: their count, and each stage's mean period between its
   * first and last rising edge, in input periods: exactly 2, 4, 8 unless an edge is missed or extra
@@ -170,7 +183,7 @@ foreach f $fspec $frange
     let v2d = v(d2p) - v(d2n)
     let v1d = v(d1p) - v(d1n)
     let v0d = v(rp) - v(rn)
-    let ta = (nset + 16)*per
+    let ta = tw0 + 16*per
     meas tran t3 when v(d3p)=$&vh rise=1 from=$&ta
     let ta = t3 - 4*per
     meas tran t2 when v2d=0 rise=last from=$&ta to=$&t3
@@ -230,10 +243,10 @@ foreach f 5e9
   alterparam fin = $f
   reset
   let per = 1/$f
-  let tstop = 88*per
-  let tw0 = 24*per
+  let tw0 = 3.2e-9
+  let tstop = tw0 + 64*per
   let tmax = per/53.7
-  tran $&tmax $&tstop uic
+  tran $&tmax $&tstop
   let vh = mean(v(vddd))/2
   let n = length(time)
   let wi = (time[1,n-1] ge tw0)
@@ -265,17 +278,17 @@ foreach f 5e9
 end
 alterparam vbnr = 0.55
 
-* --- start from zero (uic: every node at 0, the sources at their t = 0 values)
-echo "div2 chain: start from all nodes at 0 (uic), 4 GHz"
+* --- the release: operating point in reset, en rising at ten
+echo "div2 chain: release of en at 0.2 ns, 4 GHz"
 alterparam fin = 4e9
 reset
 let per = 250p
 let tmax = per/53.7
-tran $&tmax 15n uic
+tran $&tmax 15.2n
 let vh = mean(v(vddd))/2
 let n = length(time)
 foreach k 4 8 12
-  let tw0 = $k*per
+  let tw0 = 0.2e-9 + $k*per
   let wi = (time[1,n-1] ge tw0)
   let tz = time[1,n-1]
   let vd = v(rp) - v(rn)
@@ -303,8 +316,74 @@ foreach k 4 8 12
   let t3l = vecmax(tz*e)
   let t3f = vecmin(tz*e + 1*(1 - e))
   let r3 = (t3l - t3f)/(per*(n3 - 1 + 1e-9))
-  echo "start: edges from input cycle $k to 60: in = $&nin  div2 = $&n1  div4 = $&n2  div8 = $&n3  ratio_div2 = $&r1  ratio_div4 = $&r2  ratio_div8 = $&r3"
+  echo "start: edges from input cycle $k after the release to 60: in = $&nin  div2 = $&n1  div4 = $&n2  div8 = $&n3  ratio_div2 = $&r1  ratio_div4 = $&r2  ratio_div8 = $&r3"
 end
+destroy all
+
+* --- reset: en held low, the stand-in running at 4 GHz (the chain must not move)
+echo "div2 chain: en held low, stand-in running at 4 GHz"
+alterparam enhi = 0
+reset
+let per = 250p
+let tmax = per/53.7
+tran $&tmax 10n
+let vh = mean(v(vddd))/2
+let n = length(time)
+let wi = (time[1,n-1] ge 1e-9)
+let vd = v(rp) - v(rn)
+let s = vd gt 0
+let e = ((s[1,n-1] - s[0,n-2]) gt 0.5) * wi
+let nin = mean(e)*length(e)
+let s = v(d1p) gt vh
+let e = abs(s[1,n-1] - s[0,n-2]) * wi
+let n1 = mean(e)*length(e)
+let s = v(d2p) gt vh
+let e = abs(s[1,n-1] - s[0,n-2]) * wi
+let n2 = mean(e)*length(e)
+let s = v(d3p) gt vh
+let e = abs(s[1,n-1] - s[0,n-2]) * wi
+let n3 = mean(e)*length(e)
+meas tran idd avg i(vdd) from=1n to=10n
+let irst_ua = -idd*1e6
+meas tran o1p max v(d1p) from=1n to=10n
+meas tran o1n min v(d1n) from=1n to=10n
+meas tran o3p max v(d3p) from=1n to=10n
+meas tran o3n min v(d3n) from=1n to=10n
+echo "reset: rising edges in = $&nin  output transitions div2 = $&n1  div4 = $&n2  div8 = $&n3 (9 ns)"
+echo "reset: div2_outp_max_v = $&o1p  div2_outn_min_v = $&o1n  div8_outp_max_v = $&o3p  div8_outn_min_v = $&o3n"
+echo "reset: chain_current_running_input_ua = $&irst_ua"
+destroy all
+* --- the stand-in stopped (gates static, tail off): en low, then en high (rest)
+alterparam ggain = 0
+alterparam vbnr = 0
+reset
+tran 5p 3n
+meas tran idd avg i(vdd) from=2n to=3n
+let ioff_na = -idd*1e9
+echo "reset: chain_current_input_static_en_low_na = $&ioff_na"
+destroy all
+alterparam enhi = 1
+reset
+tran 5p 8n
+meas tran idd avg i(vdd) from=7n to=8n
+let irest_ua = -idd*1e6
+meas tran ck1 avg v(x1.ck) from=7n to=8n
+meas tran ckb1 avg v(x1.ckb) from=7n to=8n
+meas tran ck3 avg v(x3.ck) from=7n to=8n
+meas tran ckb3 avg v(x3.ckb) from=7n to=8n
+let vh = mean(v(vddd))/2
+let n = length(time)
+let wi = (time[1,n-1] ge 1e-9)
+let s = v(d1p) gt vh
+let e = abs(s[1,n-1] - s[0,n-2]) * wi
+let n1 = mean(e)*length(e)
+let s = v(d3p) gt vh
+let e = abs(s[1,n-1] - s[0,n-2]) * wi
+let n3 = mean(e)*length(e)
+echo "rest: output transitions from 1 to 8 ns div2 = $&n1  div8 = $&n3"
+echo "rest: chain_current_input_static_en_high_ua = $&irest_ua"
+echo "rest: ck_div2_v = $&ck1  ckb_div2_v = $&ckb1  ck_div8_v = $&ck3  ckb_div8_v = $&ckb3"
+echo "div2_bench_done = 1"
 quit
 .endc
 .end

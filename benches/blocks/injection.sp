@@ -1,32 +1,54 @@
-* injection block deck: the boosted pulse_gen on the real ring_osc: beta (share of a timing error
-* that one pulse removes) and, at tt, lock with the ring 0.5 % off 16 x fref either way.
-* Runs (one corner; header.sp from benches/run_block.sh):
-*   ip/ring_osc.sp with all its leaves (the real inj_switch on stage 0, dummies on 1-3), ip/pulse_gen.sp,
-*   and two real ip/bbpd.sp on clk_bb, their inputs on stage 0 and stage 2 (as in ilcm_analog).
-*   ibias 20 uA from a bench PMOS mirror (128 fins, l=84n, fed by an ideal 20 uA reference); band and
-*   DAC bits static; en high. ref: a source with 18 ps edges through a transistor stand-in for a kit
-*   INVx2 (NMOS and PMOS nfin 6). Each stage output carries 1.5 fF per side of placeholder load
-*   (ideal C, bench only). Band/code: tt band 14 code 170 (~4.0 GHz), ss band 0 code 0 (~4.9 GHz,
-*   fref 300 MHz), ff band 31 code 84 (~3.2 GHz, fref 200 MHz). Start from .ic, trap, 1 ps max step.
-*   1. Free-running run (ref held, pulse at vss) to 4.8 ns + 1/fref (40 ns at tt): ring frequency
-*      at 2.5 ns, the ring's crossings at the instants of the pulses of the injected runs (drift
-*      without injection) and, at tt, the settled frequency over 32 periods after 30 ns.
-*   2. Injected runs, first reference edge at 4 ns (probe), then moved so that the first pulse
-*      meets the ring e0 = +30 ps and -30 ps off. e_k = (first zero crossing of p0-n0, either
-*      direction, after tp_k - 2.25 T0) + 2 T0 - tp_k, where tp_k is the pulse's centre (midpoint of
-*      its vdd/2 crossings) and T0 the free-running period: the ring's timing error read two periods
-*      before the pulse, where the last pulse no longer acts. e1 is read before the second pulse, one
-*      reference cycle later; drift = e1 - e0 of the free-running run at the same instants;
-*      beta = 1 - (e1 - drift)/e0 for each start, and beta_odd = 1 - (e1(+) - e1(-))/(e0(+) - e0(-)),
-*      which removes any part of the response that does not change sign with e0.
-*   3. (tt only) lock: fref set so that the settled free-running ring (part 1) is 0.5 % above,
-*      then 0.5 % below 16 x fref; 16 reference cycles from the 4 ns start; e at every pulse, rising
-*      edges of stage 0 per reference cycle over the last 3 cycles, e spread over the last 4 pulses.
-* Not run here: mismatch, supply steps, noise, the other taps (d2s_buf, div2) on the ring, the
-*   tracking loop (the DAC is static).
-* Figures (name = value): band, code, free_ghz, free_err_pct, free_settled_ghz (tt), pulse_peak_v, pulse_width_ps, e_off_ps
-*   (clk_bb 50 % rise minus pulse centre, on the real ring), inj_kK (tdref, e0, e1, drift in ps),
-*   beta_probe, beta_plus, beta_minus, beta_odd; at tt lock_*_up and lock_*_dn (ring above / below 16 x fref).
+* injection block deck: the injection's strength on both sides (beta_early, beta_late), the
+* detector's null against the injection's null (e_off_ps) and the trim's curve, and the pulse
+* width as a share of the ring period, at one corner (header.sp from benches/run_block.sh).
+*
+* Part 1 (part=1): the real ring_osc (its inj_switch on stage 0, dummies on 1-3) with the real
+*   pulse_gen on pulse and two real bbpd on clk_bb (inputs on stages 0 and 2, as in ilcm_analog);
+*   ibias 20 uA from a bench PMOS mirror (128 fins, l=84n, fed by an ideal 20 uA reference); band,
+*   DAC and trim bits static (trim at its mid code 16); en high. ref: a source with 18 ps edges
+*   through a transistor stand-in for a kit INVx2 (NMOS and PMOS nfin 6). Each stage output carries
+*   1.5 fF per side of placeholder load (ideal C, bench only) for the taps not in this deck. The ring
+*   starts from its balanced operating point (no .ic: the AC-coupled inner nodes of the band bank
+*   and of the switch then start near their running average) and a 0.6 fC bench kick on p0.
+*   trap, max step 2 ps (tstep in .control: 125 steps a 4 GHz period).
+*   Band and code: tt band 27, ss band 8, ff band 60, DAC 512 (near 16 x the corner's fref); the
+*   deck then sets fref itself (below), so the figures hold at the ring's own frequency.
+*   1a. Free run (ref held) from 0 to past reference cycle M1-1 of part 1b: the ring's period T0
+*       over 16 periods centred on that cycle (the one that part 2 replays): the ring's bias
+*       still creeps after start-up (ts = 10 ns), so the null is taken where it is used; f_free.
+*   1b. Three locked runs at the injection null: fref = f_free/16 (the ring's free-running
+*       frequency exactly 16 x fref); the first pulse is placed 10 ps after a free-running
+*       crossing (part 3 gives the pulse's delay from the reference source), so the lock starts near
+*       its null. e_k, the ring's timing error at pulse k: (first zero crossing of p0-n0, either
+*       direction, after tp_k - 2.25 T0) + 2 T0 - tp_k, where tp_k is the pulse's centre (midpoint
+*       of its vdd/2 crossings): the ring's phase read two periods before the pulse, where the last
+*       pulse no longer acts. Run r0: no step; e_null = e at pulse M1-1 (M1 = 10), e_null_spread_ps
+*       over pulses M1-3..M1-1 (above 1 ps the run fails: not settled). Run rp: from pulse M1 on every reference edge comes DSTEP (10 ps)
+*       later (a bench switch between two sources, mid-cycle), so the ring meets pulse M1 DSTEP
+*       early; run rm: DSTEP earlier (the ring late). beta = 1 - de(M1+1)/de(M1), de = e(step run)
+*       - e(r0) at the same pulse: the share of a known timing error that one pulse removes, read
+*       one reference cycle later; the differences cancel the ring's slow creep. beta_early (rp),
+*       beta_late (rm). r0 writes the waveforms of stages 0 and 2 to wave.txt for part 2.
+* Part 2 (part=2): replay. The recorded p0, n0, p2, n2 of reference cycle M1-1 of r0 (locked at the
+*   injection null) drive two real bbpd (ideal sources: the recorded nodes already carry the
+*   detectors' kickback) clocked by a real pulse_gen whose pulse drives a real inj_switch's gate:
+*   the loads of part 1. The waveforms are shifted by tsh against the reference edge (tsh > 0: the
+*   ring later); a bisection over tsh (+-25 ps, 9 steps after the two ends: 0.1 ps) finds where
+*   stage 0's detector flips: that shift is the detector's null minus the injection's null, e_off,
+*   in ps of ring timing, at trim codes 0, 16, 31 (e_off_ps_cCC; e_off_ps at 16). clk_bb's rise
+*   minus the pulse centre at every code 0..31 (clk_ps_cCC) gives the trim's gain in ps of clock
+*   (trim_ps_per_lsb over the range, trim_step_max_ps, trim_step_min_ps).
+* Part 3 (part=3): pulse_gen alone with the same loads: the reference-to-pulse-centre delay.
+* Figures (name = value): band, code, free_ghz, free_ghz_at_start, free_vs_corner_pct (f_free
+*   against 16 x the corner's fref), fref_null_mhz, ref_to_pulse_centre_ps, pulse_width_ps (vdd/2),
+*   pulse_share_pct (width / T0), clk_minus_pulse_centre_ps, pulse_peak_v, e_k lines, e_null_ps,
+*   e_null_spread_ps, beta_early, beta_late, beta_ratio (larger over smaller), clk_ps_cCC,
+*   trim_ps_per_lsb, trim_step_max_ps, trim_step_min_ps, e_off_ps_cCC, e_off_ps,
+*   e_off_trim_ps_per_lsb (the detector's null moved per code), df_per_trim_lsb_mhz (the tracking
+*   loop's settled frequency error moved by one trim step: mean beta x step x f x fref, from the
+*   loop relations), check (ok when every figure was found, else FAIL and the missing ones).
+* Not run here: mismatch (a scratch replay over seeds: docs/notes/bbpd-null-offset.md), supply
+*   steps, noise, the other taps (d2s_buf, div2) on the ring, the tracking loop (the DAC is static).
 .include header.sp
 .include ip/ring_cell.sp
 .include ip/band_bank.sp
@@ -36,22 +58,35 @@
 .include ip/ring_osc.sp
 .include ip/pulse_gen.sp
 .include ip/bbpd.sp
-.param bb4=0 bb3=0 bb2=0 bb1=0 bb0=0 dcode=0 refon=0 tdref=4n frf={fref}
+.param part=1 bandc=14 dcode=512 tcode=16 refon=0 tdref=6n frf={fref} dstep=0 tsw1=1 tsw2=1 tsh=0
 .csparam fr={fref}
 .csparam vddv={vdd}
 Vdd vdd 0 {vdd}
-Vip vip 0 {vdd}
 Vpg vpg 0 {vdd}
+Vt4 t4 0 {vdd*floor(tcode/16)}
+Vt3 t3 0 {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+Vt2 t2 0 {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+Vt1 t1 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+Vt0 t0 0 {vdd*(tcode-2*floor(tcode/2))}
+Nrfn ref rs 0 0 nmos_lvt l=21n nfin=6
+Nrfp ref rs vdd vdd pmos_lvt l=21n nfin=6
+Cw_ref ref 0 {cwire*cscale}
+xpg ref t4 t3 t2 t1 t0 pulse clk_bb vpg 0 pulse_gen
+.if (part == 1)
+Vip vip 0 {vdd}
 Iref pg 0 20u
 Nbp1 pg pg vdd vdd pmos_lvt l=84n nfin=128
 Nbp2 ibias pg vdd vdd pmos_lvt l=84n nfin=128
 Ven en 0 {vdd}
-Vb4 b4 0 {bb4*vdd}
-Vb3 b3 0 {bb3*vdd}
-Vb2 b2 0 {bb2*vdd}
-Vb1 b1 0 {bb1*vdd}
-Vb0 b0 0 {bb0*vdd}
-Vd7 d7 0 {vdd*floor(dcode/128)}
+Vb5 b5 0 {vdd*floor(bandc/32)}
+Vb4 b4 0 {vdd*(floor(bandc/16)-2*floor(bandc/32))}
+Vb3 b3 0 {vdd*(floor(bandc/8)-2*floor(bandc/16))}
+Vb2 b2 0 {vdd*(floor(bandc/4)-2*floor(bandc/8))}
+Vb1 b1 0 {vdd*(floor(bandc/2)-2*floor(bandc/4))}
+Vb0 b0 0 {vdd*(bandc-2*floor(bandc/2))}
+Vd9 d9 0 {vdd*floor(dcode/512)}
+Vd8 d8 0 {vdd*(floor(dcode/256)-2*floor(dcode/512))}
+Vd7 d7 0 {vdd*(floor(dcode/128)-2*floor(dcode/256))}
 Vd6 d6 0 {vdd*(floor(dcode/64)-2*floor(dcode/128))}
 Vd5 d5 0 {vdd*(floor(dcode/32)-2*floor(dcode/64))}
 Vd4 d4 0 {vdd*(floor(dcode/16)-2*floor(dcode/32))}
@@ -59,14 +94,14 @@ Vd3 d3 0 {vdd*(floor(dcode/8)-2*floor(dcode/16))}
 Vd2 d2 0 {vdd*(floor(dcode/4)-2*floor(dcode/8))}
 Vd1 d1 0 {vdd*(floor(dcode/2)-2*floor(dcode/4))}
 Vd0 d0 0 {vdd*(dcode-2*floor(dcode/2))}
-Vrs rs 0 pulse({vdd} {vdd*(1-refon)} {tdref} 18p 18p {0.5/frf-18p} {1/frf})
-Nrfn ref rs 0 0 nmos_lvt l=21n nfin=6
-Nrfp ref rs vdd vdd pmos_lvt l=21n nfin=6
-Cw_ref ref 0 {cwire*cscale}
-xpg ref pulse clk_bb vpg 0 pulse_gen
+* reference: two sources, the second DSTEP later; a bench switch picks the second between tsw1 and
+* tsw2 (both mid-cycle, where both sources sit high), so the edges after tsw1 move by DSTEP
+Vra rsa 0 pulse({vdd} {vdd*(1-refon)} {tdref} 18p 18p {0.5/frf-18p} {1/frf})
+Vrb rsb 0 pulse({vdd} {vdd*(1-refon)} {tdref+dstep} 18p 18p {0.5/frf-18p} {1/frf})
+Brs rs 0 v = ((time > {tsw1}) && (time < {tsw2})) ? v(rsb) : v(rsa)
 xbb0 clk_bb p0 n0 q0 vdd 0 bbpd
 xbb2 clk_bb p2 n2 q2 vdd 0 bbpd
-xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc
+xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc
 Cl0p p0 0 1.5f
 Cl0n n0 0 1.5f
 Cl1p p1 0 1.5f
@@ -75,240 +110,362 @@ Cl2p p2 0 1.5f
 Cl2n n2 0 1.5f
 Cl3p p3 0 1.5f
 Cl3n n3 0 1.5f
-.ic v(p0)=0.69 v(n0)=0.45 v(p2)=0.45 v(n2)=0.69
+* start-up kick: 20 uA for 30 ps into p0 (0.6 fC, ~4 mV on the stage)
+Ikick 0 p0 pulse(0 20u 50p 5p 5p 30p 1)
+.nodeset v(xbb0.xp)={vdd} v(xbb0.xn)={vdd} v(xbb0.p)={vdd} v(xbb0.n)={vdd} v(xbb0.sp)=0 v(xbb0.sn)=0 v(xbb0.qb)={vdd}
+.nodeset v(xbb2.xp)={vdd} v(xbb2.xn)={vdd} v(xbb2.p)={vdd} v(xbb2.n)={vdd} v(xbb2.sp)=0 v(xbb2.sn)=0 v(xbb2.qb)={vdd}
+.elseif (part == 3)
+* part 3: pulse_gen with its loads alone (the switch gate on fixed stage levels, two detector
+* clocks): the delay from the reference source's edge to the pulse centre, to start part 1b
+Vrs rs 0 pulse({vdd} 0 0.3n 18p 18p {0.5/frf-18p} {1/frf})
+Vcp p0 0 {vdd-0.13}
+Vcn n0 0 {vdd-0.13}
+xbb0 clk_bb p0 n0 q0 vdd 0 bbpd
+xbb2 clk_bb p0 n0 q2 vdd 0 bbpd
+xsw p0 n0 pulse 0 inj_switch
+.else
+* part 2: the recorded stage waveforms, shifted; ref's first edge at 0.3 ns
+Vrs rs 0 pulse({vdd} 0 0.3n 18p 18p {0.5/frf-18p} {1/frf})
+arep %v([p0 n0 p2 n2]) wavesrc
+.model wavesrc filesource (file="wave.txt" amploffset=[0 0 0 0] amplscale=[1 1 1 1] timeoffset={tsh} timescale=1 timerelative=false amplstep=false)
+xbb0 clk_bb p0 n0 q0 vdd 0 bbpd
+xbb2 clk_bb p2 n2 q2 vdd 0 bbpd
+xsw p0 n0 pulse 0 inj_switch
+.nodeset v(xbb0.xp)={vdd} v(xbb0.xn)={vdd} v(xbb0.p)={vdd} v(xbb0.n)={vdd} v(xbb0.sp)=0 v(xbb0.sn)=0 v(xbb0.qb)={vdd}
+.nodeset v(xbb2.xp)={vdd} v(xbb2.xn)={vdd} v(xbb2.p)={vdd} v(xbb2.n)={vdd} v(xbb2.sp)=0 v(xbb2.sn)=0 v(xbb2.qb)={vdd}
+.endif
 .control
 set noaskquit
-* vectors that must outlive the runs live in the const plot (created before the first run)
+set wr_singlescale
+set tstep = "2p"
+set nfail = 0
+set failed = ""
+* vectors used across runs live in the const plot (created before the first run)
 let k = 0
-let t0 = 0
-let f0 = 0
-let e0p = 0
-let tdn = 0
-let frl = 0
-let trl = 0
-let ncyc = 0
 let m = 0
-let emax = 0
-let emin = 0
-let tpa = 0
-let ep0 = 0
-let ep1 = 0
-let bodd = 0
-let lk = 0
-let lsign = 1
-let tr = 0
-let h = 0
-* corner settings: band and code for 16 x fref (tt: band 14, code 170, from ring_osc.sp)
-let bq = 14
-let cq = 170
-let islock = 1
+let t0 = 0
+let enull = 0
+let ek = 0
+let ek1 = 0
+let tmp = 0
+let bq = 27
+let cq = 512
+let ts = 10n
+let nm1 = 10
+let nend = 12
+let dstepv = 10e-12
+* corner settings: band and DAC code near 16 x the corner's fref
 if fr > 2.8e8
-  let bq = 0
-  let cq = 0
-  let islock = 0
+  let bq = 8
+  let cq = 512
 end
 if fr < 2.2e8
-  let bq = 31
-  let cq = 84
-  let islock = 0
+  let bq = 60
+  let cq = 512
 end
-let r = bq
-let q4 = 0
-if r >= 16
-  let q4 = 1
-  let r = r - 16
-end
-let q3 = 0
-if r >= 8
-  let q3 = 1
-  let r = r - 8
-end
-let q2 = 0
-if r >= 4
-  let q2 = 1
-  let r = r - 4
-end
-let q1 = 0
-if r >= 2
-  let q1 = 1
-  let r = r - 2
-end
-let q0 = r
-alterparam bb4 = $&q4
-alterparam bb3 = $&q3
-alterparam bb2 = $&q2
-alterparam bb1 = $&q1
-alterparam bb0 = $&q0
+alterparam bandc = $&bq
 alterparam dcode = $&cq
 echo band = $&bq
 echo code = $&cq
-let tr = 1/fr
 let h = vddv/2
-* ---- free-running run (pulse_gen idle: ref held, pulse at vss; the source's edge after the run)
-alterparam refon = 1
-alterparam tdref = 1u
+* ---- 1a: free run (ref held high at the source: no pulse), long enough to read the period around
+* the reference cycle that part 2 replays (the ring's bias still creeps slowly after start-up)
+alterparam part = 1
+alterparam refon = 0
 reset
-let tend = 4.2n + tr + 0.6n
-set tends = "$&tend"
-let tfree = tend
-if islock > 0.5
-  let tfree = 40n
-end
+let tmeas = ts + (nm1 - 1)/fr
+let tfree = tmeas + 12/(16*fr)
 set tfrees = "$&tfree"
-tran 1p $tfrees
-set fplot = $curplot
-meas tran ra when v(p0)=v(n0) rise=1 td=2.5n
-meas tran rb when v(p0)=v(n0) rise=9 td=2.5n
-let t0 = (rb-ra)/8
+tran $tstep $tfrees
+let tmw = tmeas - 8/(16*fr)
+set tmws = "$&tmw"
+meas tran ra when v(p0)=v(n0) rise=1 td=$tmws
+meas tran rb when v(p0)=v(n0) rise=17 td=$tmws
+let t0 = (rb-ra)/16
 set t0s = "$&t0"
-let f0 = 1/t0/1e9
-echo free_ghz = $&f0
-let ferr = (f0/(16*fr/1e9) - 1)*100
-echo free_err_pct = $&ferr
-if islock > 0.5
-* the settled free-running frequency (the bias loop settles over tens of ns from .ic)
-  meas tran sa when v(p0)=v(n0) rise=1 td=30n
-  meas tran sb when v(p0)=v(n0) rise=33 td=30n
-  let fs = 32/(sb-sa)
-  set fss = "$&fs"
-  let fsg = fs/1e9
-  echo free_settled_ghz = $&fsg
+if t0 > 0
+  let f0 = 1/t0/1e9
+  echo free_ghz = $&f0
+  let fvc = (f0/(16*fr/1e9) - 1)*100
+  echo free_vs_corner_pct = $&fvc
+else
+  set nfail = 1
+  set failed = "$failed free_ghz"
 end
-* ---- injected runs: probe at tdref = 4 ns, then starts of about +30 and -30 ps
-let k = 0
-let dly = 4n
-set tds = "4n"
-while k < 3
+set tss = "$&ts"
+meas tran sa when v(p0)=v(n0) rise=1 td=$tss
+meas tran sb when v(p0)=v(n0) rise=17 td=$tss
+let fearly = 16/(sb-sa)/1e9
+echo free_ghz_at_start = $&fearly
+* the first pulse is placed 10 ps after a free-running crossing (in e's terms), so that the lock
+* starts near its null: a crossing after ts + 2 T0, and the pulse delay from part 3
+let xw = ts + 2*t0
+set xws = "$&xw"
+meas tran xc when v(p0)=v(n0) cross=1 td=$xws
+set xcs = "$&xc"
+let frl = 1/(16*t0)
+set frls = "$&frl"
+let frm = frl/1e6
+echo fref_null_mhz = $&frm
+alterparam part = 3
+alterparam frf = $frls
+reset
+tran 1p 0.6n
+meas tran dr when v(pulse)=h rise=1
+meas tran df when v(pulse)=h fall=1
+let dpul = (dr+df)/2 - 0.3n
+set dpuls = "$&dpul"
+echo ref_to_pulse_centre_ps = $&dpul
+setplot const
+let tdv = $xcs + 2*$t0s - 10p - $dpuls
+set tdrefs = "$&tdv"
+let trl = 1/$frls
+let tsw1v = $tdrefs + (nm1 - 0.25)*trl
+set tsw1s = "$&tsw1v"
+let trec = $tdrefs + (nm1 - 1)*trl
+set trecs = "$&trec"
+echo replay_ref_edge_s = $trecs
+* ---- 1b: three locked runs at the injection null: no step (r0), every edge from pulse M1 on
+* DSTEP later (rp: the ring meets pulse M1 DSTEP early), DSTEP earlier (rm: DSTEP late). The step
+* responses are the differences from r0 at the same pulses, so the ring's slow creep cancels.
+let er0 = vector(nend)
+let erp = vector(nend)
+let erm = vector(nend)
+let ir = 0
+while ir < 3
+  setplot const
+  alterparam part = 1
+  alterparam frf = $frls
   alterparam refon = 1
-  alterparam tdref = $tds
+  alterparam tdref = $tdrefs
+  alterparam tsw1 = $tsw1s
+  alterparam tsw2 = 1
+  if ir = 0
+    alterparam dstep = 0
+  end
+  if ir = 1
+    alterparam dstep = 10p
+  end
+  if ir = 2
+    alterparam dstep = -10p
+  end
   reset
-  tran 1p $tends
-  set iplot = $curplot
+  let tl = $tdrefs + (nend + 0.5)*trl
+  set tls = "$&tl"
+  tran $tstep $tls
+  set tplot = $curplot
   let t0 = $t0s
-  meas tran pr1 when v(pulse)=h rise=1
-  meas tran pf1 when v(pulse)=h fall=1
-  meas tran pr2 when v(pulse)=h rise=2
-  meas tran pf2 when v(pulse)=h fall=2
-  let pwa = pr1 - 20p
-  let pwb = pf1 + 20p
-  set pwas = "$&pwa"
-  set pwbs = "$&pwb"
-  meas tran pk1 max v(pulse) from=$pwas to=$pwbs
-  let tp1 = (pr1+pf1)/2
-  let tp2 = (pr2+pf2)/2
-  let wid = (pf1-pr1)*1e12
-  let w1a = tp1 - 2.25*t0
-  let w2a = tp2 - 2.25*t0
-  set w1s = "$&w1a"
-  set w2s = "$&w2a"
-  set tp1s = "$&tp1"
-  set tp2s = "$&tp2"
-  meas tran x2 when v(p0)=v(n0) cross=1 td=$w2s
-  let e1 = (x2 + 2*t0 - tp2)*1e12
-  set e1s = "$&e1"
-  meas tran cr1 when v(clk_bb)=h rise=1
-  let eoffr = (cr1 - tp1)*1e12
-  echo pulse_peak_v = $&pk1
-  echo e_off_ps = $&eoffr
-  echo pulse_width_ps = $&wid
-  setplot $fplot
-  let t0f = $t0s
-  meas tran y1 when v(p0)=v(n0) cross=1 td=$w1s
-  meas tran y2 when v(p0)=v(n0) cross=1 td=$w2s
-  let e0 = (y1 + 2*t0f - $tp1s)*1e12
-  let e1f = (y2 + 2*t0f - $tp2s)*1e12
-  let drift = e1f - e0
-  let e1i = $e1s
-  let beta = 1 - (e1i - drift)/e0
-  echo inj_k$&k = tdref $tds e0_ps $&e0 e1_ps $&e1i drift_ps $&drift
-  if k = 1
-    echo beta_plus = $&beta
-    let ep0 = e0
-    let ep1 = e1i - drift
+  let trl = 1/$frls
+  setplot const
+  let m = 0
+  while m < nend
+    setplot $tplot
+    let tsm = $tdrefs + m*trl - 0.1*trl
+    set tsms = "$&tsm"
+* a failed meas keeps its old value: drop the old ones, so a failure stops the figure (error)
+    unlet prm pfm xm
+    meas tran prm when v(pulse)=h rise=1 td=$tsms
+    meas tran pfm when v(pulse)=h fall=1 td=$tsms
+    let tpm = (prm+pfm)/2
+    let wam = tpm - 2.25*t0
+    set wams = "$&wam"
+    meas tran xm when v(p0)=v(n0) cross=1 td=$wams
+    let em = (xm + 2*t0 - tpm)*1e12
+    set ems = "$&em"
+    setplot const
+    if ir = 0
+      echo e_k = pulse $&m e_ps $ems
+      let er0[m] = $ems
+    end
+    if ir = 1
+      echo e_k_early_step = pulse $&m e_ps $ems
+      let erp[m] = $ems
+    end
+    if ir = 2
+      echo e_k_late_step = pulse $&m e_ps $ems
+      let erm[m] = $ems
+    end
+    let m = m + 1
   end
-  if k = 2
-    echo beta_minus = $&beta
-    let bodd = 1 - (ep1 - (e1i - drift))/(ep0 - e0)
-    echo beta_odd = $&bodd
-  end
-  if k = 0
-    let e0p = e0
-    set e0ps = "$&e0p"
-    echo beta_probe = $&beta
-  end
-  let e0pv = $e0ps
-  let tdn = 4n + (e0pv - 30)*1e-12
-  if k = 1
-    let tdn = 4n + (e0pv + 30)*1e-12
-  end
-  set tds = "$&tdn"
-  setplot $iplot
-  let k = k + 1
-end
-* ---- lock (tt): fref set so that the free-running ring is 0.5 % above (up), then below (dn) 16 x fref
-if islock > 0.5
-  let lk = 0
-  while lk < 2
-    let lsign = 1 - 2*lk
-    if lk = 0
-      set lname = up
+  setplot $tplot
+  if ir = 0
+* pulse width and share, clk_bb against the pulse centre, at pulse M1-1 (locked)
+    let tsm = $tdrefs + (nm1 - 1)*trl - 0.1*trl
+    set tsms = "$&tsm"
+    meas tran wpr when v(pulse)=h rise=1 td=$tsms
+    meas tran wpf when v(pulse)=h fall=1 td=$tsms
+    meas tran wcr when v(clk_bb)=h rise=1 td=$tsms
+    let wid = (wpf - wpr)*1e12
+    if wid > 0
+      echo pulse_width_ps = $&wid
+      let shr = wid*1e-12/t0*100
+      echo pulse_share_pct = $&shr
+      let ecr = (wcr - (wpr+wpf)/2)*1e12
+      echo clk_minus_pulse_centre_ps = $&ecr
     else
-      set lname = dn
+      set nfail = 1
+      set failed = "$failed pulse_width_ps"
     end
-    let fsv = $fss
-    let frl = fsv/16/(1 + lsign*0.005)
-    set frls = "$&frl"
-    alterparam frf = $frls
-    alterparam tdref = 4n
-    alterparam refon = 1
-    reset
-    let ncyc = 16
-    let tl = 4.3n + ncyc/frl
-    set tls = "$&tl"
-    tran 1p $tls
-    let t0 = $t0s
-    let frl = $frls
-    let trl = 1/frl
-    let emax = -1000
-    let emin = 1000
-    let m = 1
-    while m <= ncyc
-      let tsm = 4n + (m - 1)*trl
-      set tsms = "$&tsm"
-      meas tran prm when v(pulse)=h rise=1 td=$tsms
-      meas tran pfm when v(pulse)=h fall=1 td=$tsms
-      let tpm = (prm+pfm)/2
-      let wam = tpm - 2.25*t0
-      set wams = "$&wam"
-      meas tran xm when v(p0)=v(n0) cross=1 td=$wams
-      let em = (xm + 2*t0 - tpm)*1e12
-      echo lock_e_ps_$lname = pulse $&m e_ps $&em
-      if m > ncyc - 4
-        if em > emax
-          let emax = em
-        end
-        if em < emin
-          let emin = em
-        end
-      end
-      if m = ncyc - 3
-        let tpa = tpm
-      end
-      let m = m + 1
-    end
-    set tpas = "$&tpa"
-    meas tran ua when v(p0)=v(n0) rise=1 td=$tpas
-    meas tran ub when v(p0)=v(n0) rise=49 td=$tpas
-    let edges = 48*trl/(ub-ua)
-    let epp = emax - emin
-    let flk = 48/(ub-ua)/1e9
-    let f16 = 16*frl/1e9
-    echo lock_16fref_ghz_$lname = $&f16
-    echo lock_ring_ghz_$lname = $&flk
-    echo lock_rising_edges_per_ref_$lname = $&edges
-    echo lock_e_pp_last4_ps_$lname = $&epp
-    let lk = lk + 1
+    let wpa = wpr - 20p
+    let wpb = wpf + 20p
+    set wpas = "$&wpa"
+    set wpbs = "$&wpb"
+    meas tran pk max v(pulse) from=$wpas to=$wpbs
+    echo pulse_peak_v = $&pk
+* the waveforms of stages 0 and 2 for part 2
+    wrdata wave.txt v(p0) v(n0) v(p2) v(n2)
   end
+  setplot const
+  let ir = ir + 1
+end
+setplot const
+let enull = er0[nm1-1]
+let emx = er0[nm1-3]
+let emn = er0[nm1-3]
+let m = nm1 - 2
+while m < nm1
+  if er0[m] > emx
+    let emx = er0[m]
+  end
+  if er0[m] < emn
+    let emn = er0[m]
+  end
+  let m = m + 1
+end
+let esp = emx - emn
+echo e_null_ps = $&enull
+echo e_null_spread_ps = $&esp
+* the replay is only at the null if the lock has settled: more than 1 ps over the last three
+* pulses before the step fails the run
+if esp > 1
+  set nfail = 1
+  set failed = "$failed e_null_not_settled"
+end
+let ee0 = erp[nm1] - er0[nm1]
+let ee1 = erp[nm1+1] - er0[nm1+1]
+let bearly = 1 - ee1/ee0
+let el0 = erm[nm1] - er0[nm1]
+let el1 = erm[nm1+1] - er0[nm1+1]
+let blate = 1 - el1/el0
+echo step_early_e_ps = $&ee0 then $&ee1
+echo beta_early = $&bearly
+echo step_late_e_ps = $&el0 then $&el1
+echo beta_late = $&blate
+let brat = blate/bearly
+if bearly > blate
+  let brat = bearly/blate
+end
+echo beta_ratio = $&brat
+set bearlys = "$&bearly"
+set blates = "$&blate"
+* ---- 2: replay
+alterparam part = 2
+setplot const
+let nbad = 0
+let cc = 0
+let ck = vector(32)
+let eo = vector(3)
+let codes = vector(3)
+let codes[0] = 0
+let codes[1] = 16
+let codes[2] = 31
+* clk_bb rise minus pulse centre at every code (tsh = replay at the recorded timing)
+let shift0 = 0.3n - $trecs
+set shift0s = "$&shift0"
+while cc < 32
+  alterparam tcode = $&cc
+  alterparam tsh = $shift0s
+  reset
+  tran 1p 0.7n
+  meas tran qr when v(pulse)=h rise=1
+  meas tran qf when v(pulse)=h fall=1
+  meas tran qc when v(clk_bb)=h rise=1
+  let ckc = (qc - (qr+qf)/2)*1e12
+  set ckcs = "$&ckc"
+  setplot const
+  let ck[cc] = $ckcs
+  echo clk_ps_c$&cc = $ckcs
+  let cc = cc + 1
+end
+let trimg = (ck[31] - ck[0])/31
+echo trim_ps_per_lsb = $&trimg
+let smax = ck[1] - ck[0]
+let smin = smax
+let cc = 1
+while cc < 31
+  let stp = ck[cc+1] - ck[cc]
+  if stp > smax
+    let smax = stp
+  end
+  if stp < smin
+    let smin = stp
+  end
+  let cc = cc + 1
+end
+echo trim_step_max_ps = $&smax
+echo trim_step_min_ps = $&smin
+* detector null against the injection null by bisection over the shift, at five codes
+let ic = 0
+while ic < 3
+  let cv = codes[ic]
+  alterparam tcode = $&cv
+  set lo = -25e-12
+  set hi = 25e-12
+* decisions at the two ends
+  let sh = $shift0s - 25e-12
+  alterparam tsh = $&sh
+  reset
+  tran 1p 0.8n
+  meas tran qlo find v(q0) at=0.75n
+  set qlos = "$&qlo"
+  let sh = $shift0s + 25e-12
+  setplot const
+  alterparam tsh = $&sh
+  reset
+  tran 1p 0.8n
+  meas tran qhi find v(q0) at=0.75n
+  set qhis = "$&qhi"
+  setplot const
+  let dq = ($qhis - $qlos)
+  if abs(dq) < h
+    echo no_flip_c$&cv = q $qlos at -25 ps and $qhis at +25 ps
+    set nfail = 1
+    set failed = "$failed e_off_c$&cv"
+  else
+    repeat 9
+      let mid = ($lo + $hi)/2
+      set mid = "$&mid"
+      let sh = $shift0s + $mid
+      alterparam tsh = $&sh
+      reset
+      tran 1p 0.8n
+      meas tran qm find v(q0) at=0.75n
+      set qms = "$&qm"
+      setplot const
+      if abs($qms - $qlos) < h
+        set lo = "$mid"
+      else
+        set hi = "$mid"
+      end
+    end
+    let eoc = ($lo + $hi)/2*1e12
+    let eo[ic] = eoc
+    echo e_off_ps_c$&cv = $&eoc
+  end
+  let ic = ic + 1
+end
+let eo1 = eo[1]
+echo e_off_ps = $&eo1
+let eog = (eo[2] - eo[0])/31
+echo e_off_trim_ps_per_lsb = $&eog
+* the loop's settled frequency error per trim step: beta x step x f x fref (loop relations)
+let bmean = ($bearlys + $blates)/2
+let dft = bmean*abs(eog)*1e-12*(16*$frls)*$frls/1e6
+echo df_per_trim_lsb_mhz = $&dft
+if $nfail = 0
+  echo check = ok
+else
+  echo check = FAIL $failed
 end
 quit
 .endc

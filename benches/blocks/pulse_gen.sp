@@ -1,10 +1,11 @@
-* pulse_gen block deck: boosted pulse level and width, clk_bb offset from the pulse centre, delay,
-* junction margin and power.
+* pulse_gen block deck: pulse level and width, clk_bb's rise against the pulse centre over the trim,
+* delay and power.
 * Runs: one corner (header.sp from benches/run_block.sh), reference at the corner's fref, four
 *   reference periods, trap, max step 1 ps (at least 200 steps in the pulse); figures from the 3rd
 *   rising edge (repeatability against the 2nd). Then the same run with clk_bb loaded by 1.5 fF
-*   more a detector (the sensitivity of e_off to the bbpd's clock load), and once more with every
-*   wire load doubled (cwire x 2, in the block and the bench alike).
+*   more a detector (the sensitivity of e_off to the bbpd's clock load), once more with every
+*   wire load doubled (cwire x 2, in the block and the bench alike), then at trim codes 0 and 31.
+*   Trim code 16 (the nominal) in the first three runs.
 * Source: pulse 0..vdd with 18 ps edges into a transistor stand-in for the kit's INVx2_ASAP7_75t_L
 *   (one device of nfin 6 each side; the kit's cells use M devices, which the OSDI models refuse),
 *   so ref has a real CMOS edge and source impedance.
@@ -14,20 +15,20 @@
 *   each. clk_bb drives two real bbpd cells (ip/bbpd.sp) with their inputs on outp/outn.
 * Not run here: mismatch (see the notes), supply steps, the real ring (benches/blocks/injection.sp
 *   runs pulse_gen on the real ring_osc and measures beta and lock).
-* Figures (name = value): pulse_width_ps (at vdd/2), pulse_width_cond_ps (above vcm + 0.25 V =
-*   0.82 V, about where the switch starts to conduct), width_repeat_ps, e_off_ps (clk_bb 50 % rise
+* Figures (name = value): pulse_width_ps (at vdd/2), pulse_width_cond_ps (above 0.3 V,
+*   about where the switch, its source and drain AC-coupled near vss, starts to conduct), width_repeat_ps, e_off_ps (clk_bb 50 % rise
 *   minus the midpoint of the pulse's vdd/2 crossings, signed), e_off_cond_ps (the same against the
-*   midpoint of the 0.82 V crossings), delay_ps (ref 50 % rise to the pulse centre), pulse_rise_ps,
-*   pulse_fall_ps (10-90 % of vdd), clk_rise_ps, pulse_peak_v, pulse_boost_v (peak - vdd),
-*   bx_max_v and bx_over_vdd_v (the boosted node: the PMOS junctions' forward bias), pulse_off_max_v
+*   midpoint of the 0.3 V crossings), delay_ps (ref 50 % rise to the pulse centre), pulse_rise_ps,
+*   pulse_fall_ps (10-90 % of vdd), clk_rise_ps, pulse_peak_v, pulse_over_vdd_v (peak - vdd:
+*   no node above vdd), pulse_off_max_v
 *   (pulse's highest value from ref's falling edge to just before the next rising one),
 *   clk_high_ps, power_uw (at fref), energy_fj (per reference cycle), power_250m_uw,
-*   e_off_heavy_ps, e_off_wire2_ps.
+*   e_off_heavy_ps, e_off_wire2_ps, e_off_c0_ps, e_off_c31_ps (trim codes 0 and 31), trim_ps_per_lsb.
 .include header.sp
 .include ip/pulse_gen.sp
 .include ip/inj_switch.sp
 .include ip/bbpd.sp
-.param tref={1/fref}
+.param tref={1/fref} tcode=16
 .csparam tref={1/fref}
 .csparam vddv={vdd}
 
@@ -41,7 +42,12 @@ Ndrvn ref src 0 0 nmos_lvt l=21n nfin=6
 Ndrvp ref src vdd vdd pmos_lvt l=21n nfin=6
 Cw_ref ref 0 {cwire*cscale}
 
-Xpg ref pulse clk_bb vpg 0 pulse_gen
+Vt4 t4 0 {vdd*floor(tcode/16)}
+Vt3 t3 0 {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+Vt2 t2 0 {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+Vt1 t1 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+Vt0 t0 0 {vdd*(tcode-2*floor(tcode/2))}
+Xpg ref t4 t3 t2 t1 t0 pulse clk_bb vpg 0 pulse_gen
 
 * injection switch on a ring-stage stand-in: opposite 16 x fref sines through 400 ohm, 100 fF
 Vsp sp 0 sin(0.57 0.12 {16*fref} 0 0 0)
@@ -62,17 +68,26 @@ set noaskquit
 let h = vddv/2
 let lo = 0.1*vddv
 let hi = 0.9*vddv
-let lc = 0.82
+let lc = 0.3
 let tstop = 4*tref
 set ts = $&tstop
 let irun = 0
-repeat 3
+repeat 5
   if irun = 1
     alter cxtra = 3e-15
   end
   if irun = 2
     alter cxtra = 1e-21
     alterparam cwire = 3e-16
+    reset
+  end
+  if irun = 3
+    alterparam cwire = 1.5e-16
+    alterparam tcode = 0
+    reset
+  end
+  if irun = 4
+    alterparam tcode = 31
     reset
   end
   tran 1p $ts
@@ -128,13 +143,8 @@ repeat 3
     set o1 = $&toff1
     set o2 = $&toff2
     meas tran pk max v(pulse) from=$w1 to=$w2
-    meas tran bxm max v(xpg.bx) from=$w1 to=$w2
-    let bx_max_v = bxm
-    set r_bx_max_v = "$&bx_max_v"
-    let bx_over_vdd_v = bxm - vddv
-    set r_bx_over_vdd_v = "$&bx_over_vdd_v"
-    let pulse_boost_v = pk - vddv
-    set r_pulse_boost_v = "$&pulse_boost_v"
+    let pulse_over_vdd_v = pk - vddv
+    set r_pulse_over_vdd_v = "$&pulse_over_vdd_v"
     meas tran poff max v(pulse) from=$o1 to=$o2
     meas tran ipg avg i(vpg) from=$w1 to=$w2
     let pulse_peak_v = pk
@@ -156,6 +166,16 @@ repeat 3
     let e_off_wire2_ps = eoff
     set r_e_off_wire2_ps = "$&e_off_wire2_ps"
   end
+  if irun = 3
+    let e_off_c0_ps = eoff
+    set r_e_off_c0_ps = "$&e_off_c0_ps"
+  end
+  if irun = 4
+    let e_off_c31_ps = eoff
+    set r_e_off_c31_ps = "$&e_off_c31_ps"
+    let trim_ps_per_lsb = (e_off_c31_ps - $r_e_off_c0_ps)/31
+    set r_trim_ps_per_lsb = "$&trim_ps_per_lsb"
+  end
   destroy all
   let irun = irun + 1
 end
@@ -169,9 +189,7 @@ echo "pulse_rise_ps = $r_pulse_rise_ps"
 echo "pulse_fall_ps = $r_pulse_fall_ps"
 echo "clk_rise_ps = $r_clk_rise_ps"
 echo "pulse_peak_v = $r_pulse_peak_v"
-echo "pulse_boost_v = $r_pulse_boost_v"
-echo "bx_max_v = $r_bx_max_v"
-echo "bx_over_vdd_v = $r_bx_over_vdd_v"
+echo "pulse_over_vdd_v = $r_pulse_over_vdd_v"
 echo "pulse_off_max_v = $r_pulse_off_max_v"
 echo "clk_high_ps = $r_clk_high_ps"
 echo "power_uw = $r_power_uw"
@@ -179,6 +197,9 @@ echo "energy_fj = $r_energy_fj"
 echo "power_250m_uw = $r_power_250m_uw"
 echo "e_off_heavy_ps = $r_e_off_heavy_ps"
 echo "e_off_wire2_ps = $r_e_off_wire2_ps"
+echo "e_off_c0_ps = $r_e_off_c0_ps"
+echo "e_off_c31_ps = $r_e_off_c31_ps"
+echo "trim_ps_per_lsb = $r_trim_ps_per_lsb"
 quit
 .endc
 .end

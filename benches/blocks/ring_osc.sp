@@ -7,11 +7,11 @@
 *   from a source with an 18 ps edge through a transistor stand-in for a kit inverter (INVx2: NMOS
 *   and PMOS nfin 6; the kit's own cells use M devices, which the OSDI models refuse). Each stage
 *   output carries 1.5 fF per side of placeholder load (ideal C, bench only) for the outside taps.
-*   1. Free running (pulse held low): bands 0, 1, 30, 31 at codes 0 and 255, and band BQ (the band
-*      holding 16 x fref at tt) at codes 0, 120, 128, 136, 255; start from .ic, trap, 1 ps max step,
-*      4.5 ns a run, frequency over 4 cycles after 2 ns. At BQ code 128: output levels, common
+*   1. Free running (pulse held low): bands 0, 1, 62, 63 at codes 0 and 1023, and band BQ (the band
+*      holding 16 x fref at tt) at codes 0, 496, 512, 528, 1023; start from .ic, trap, 1 ps max step,
+*      4.5 ns a run, frequency over 4 cycles after 2 ns. At BQ code 512: output levels, common
 *      mode, supply current; then without the placeholder load, and with wmult = 2.
-*   2. en rise at 1 ns from off (band BQ, code 255, the last setting of part 1), 100 ns: vbp settling to within 2 mV of its end.
+*   2. en rise at 1 ns from off (band BQ, code 1023, the last setting of part 1), 100 ns: vbp settling to within 2 mV of its end.
 *   3. Injection (tt only, fref = 250 MHz): ref from a source with 18 ps edges through the INVx2
 *      stand-in into the real pulse_gen (ip/pulse_gen.sp), its pulse on stage 0's switch, clk_bb
 *      loaded by two StrongARM clock inputs' worth of gates. Code CQ puts the free-running ring at
@@ -33,7 +33,7 @@
 .include ip/inj_switch.sp
 .include ip/ring_osc.sp
 .include ip/pulse_gen.sp
-.param bb4=0 bb3=0 bb2=0 bb1=0 bb0=0 dcode=0 wm=1 cph=1.5f e0v=0 refon=0 tdref=1n
+.param bb5=0 bb4=0 bb3=0 bb2=0 bb1=0 bb0=0 dcode=0 wm=1 cph=1.5f e0v=0 refon=0 tdref=1n
 .csparam fr={fref}
 .csparam vddv={vdd}
 Vdd vdd 0 {vdd}
@@ -48,13 +48,16 @@ Nenn en ens 0 0 nmos_lvt l=21n nfin=6
 Nenp en ens vdd vdd pmos_lvt l=21n nfin=6
 Cw_en en 0 {cwire*cscale}
 * band bits
+Vb5 b5 0 {bb5*vdd}
 Vb4 b4 0 {bb4*vdd}
 Vb3 b3 0 {bb3*vdd}
 Vb2 b2 0 {bb2*vdd}
 Vb1 b1 0 {bb1*vdd}
 Vb0 b0 0 {bb0*vdd}
 * DAC bits from dcode (plain binary)
-Vd7 d7 0 {vdd*floor(dcode/128)}
+Vd9 d9 0 {vdd*floor(dcode/512)}
+Vd8 d8 0 {vdd*(floor(dcode/256)-2*floor(dcode/512))}
+Vd7 d7 0 {vdd*(floor(dcode/128)-2*floor(dcode/256))}
 Vd6 d6 0 {vdd*(floor(dcode/64)-2*floor(dcode/128))}
 Vd5 d5 0 {vdd*(floor(dcode/32)-2*floor(dcode/64))}
 Vd4 d4 0 {vdd*(floor(dcode/16)-2*floor(dcode/32))}
@@ -67,7 +70,13 @@ Vrs rs 0 pulse({vdd} {vdd*(1-refon)} {tdref} 18p 18p {0.5/fref-18p} {1/fref})
 Nrfn ref rs 0 0 nmos_lvt l=21n nfin=6
 Nrfp ref rs vdd vdd pmos_lvt l=21n nfin=6
 Cw_ref ref 0 {cwire*cscale}
-xpg ref pulse clk_bb vdd 0 pulse_gen
+* clk_bb timing trim at its mid code 16 (nominal): tr4 high, tr3..tr0 low (static CMOS levels)
+Vtr4 tr4 0 {vdd}
+Vtr3 tr3 0 0
+Vtr2 tr2 0 0
+Vtr1 tr1 0 0
+Vtr0 tr0 0 0
+xpg ref tr4 tr3 tr2 tr1 tr0 pulse clk_bb vdd 0 pulse_gen
 * clk_bb load: two StrongARM clock inputs (NMOS nfin 4 tail, two PMOS nfin 2 precharge each)
 Ntl1 t1 clk_bb 0 0 nmos_lvt l=21n nfin=4
 Npc1a o1a clk_bb vdd vdd pmos_lvt l=21n nfin=2
@@ -81,7 +90,7 @@ Co1a o1a 0 {0.3f*cscale}
 Co1b o1b 0 {0.3f*cscale}
 Co2a o2a 0 {0.3f*cscale}
 Co2b o2b 0 {0.3f*cscale}
-xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc wmult={wm}
+xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc wmult={wm}
 * placeholder for the outside taps: 1.5 fF per side (ideal C, bench only)
 Cl0p p0 0 {cph}
 Cl0n n0 0 {cph}
@@ -94,9 +103,10 @@ Cl3n n3 0 {cph}
 .ic v(p0)=0.69 v(n0)=0.45 v(p2)=0.45 v(n2)=0.69
 .control
 set noaskquit
-* band holding 16 x fref at tt, and the code putting it at about 4 GHz (from ring_osc_tune at tt)
-let bq = 14
-let cq = 170
+* band holding 16 x fref at tt, and the code putting it at about 4 GHz (bench ring, tt 25 C, schematic:
+* band 26, code 453; that bench loads each stage with the taps' input networks, this deck with 1.5 fF)
+let bq = 26
+let cq = 453
 * vectors that must outlive the runs live in the const plot (created before the first run)
 let f120 = 0
 let f136 = 0
@@ -125,29 +135,29 @@ let runs_c = vector(13)
 let runs_b[0] = 0
 let runs_c[0] = 0
 let runs_b[1] = 0
-let runs_c[1] = 255
+let runs_c[1] = 1023
 let runs_b[2] = 1
 let runs_c[2] = 0
 let runs_b[3] = 1
-let runs_c[3] = 255
-let runs_b[4] = 30
+let runs_c[3] = 1023
+let runs_b[4] = 62
 let runs_c[4] = 0
-let runs_b[5] = 30
-let runs_c[5] = 255
-let runs_b[6] = 31
+let runs_b[5] = 62
+let runs_c[5] = 1023
+let runs_b[6] = 63
 let runs_c[6] = 0
-let runs_b[7] = 31
-let runs_c[7] = 255
+let runs_b[7] = 63
+let runs_c[7] = 1023
 let runs_b[8] = 0
 let runs_c[8] = 0
 let runs_b[9] = 0
-let runs_c[9] = 120
+let runs_c[9] = 496
 let runs_b[10] = 0
-let runs_c[10] = 128
+let runs_c[10] = 512
 let runs_b[11] = 0
-let runs_c[11] = 136
+let runs_c[11] = 528
 let runs_b[12] = 0
-let runs_c[12] = 255
+let runs_c[12] = 1023
 let runs_b[8] = bq
 let runs_b[9] = bq
 let runs_b[10] = bq
@@ -158,6 +168,11 @@ while i < 13
   let band = runs_b[i]
   let code = runs_c[i]
   let r = band
+  let q5 = 0
+  if r >= 32
+    let q5 = 1
+    let r = r - 32
+  end
   let q4 = 0
   if r >= 16
     let q4 = 1
@@ -179,6 +194,7 @@ while i < 13
     let r = r - 2
   end
   let q0 = r
+  alterparam bb5 = $&q5
   alterparam bb4 = $&q4
   alterparam bb3 = $&q3
   alterparam bb2 = $&q2
@@ -223,10 +239,10 @@ while i < 13
   end
   let i = i + 1
 end
-let kdac_mhz = (f136 - f120)/16*1e3
+let kdac_mhz = (f136 - f120)/32*1e3
 echo kdac_mhz = $&kdac_mhz
-* placeholder load off, then wire loads doubled (band BQ, code 128)
-alterparam dcode = 128
+* placeholder load off, then wire loads doubled (band BQ, code 512)
+alterparam dcode = 512
 alterparam cph = 1e-21
 reset
 tran 1p 4.5n
@@ -277,6 +293,11 @@ if istt > 0.5
 * free-running reference run at BQ/CQ (no injection): crossings for e without injection
   let band = bq
   let r = band
+  let q5 = 0
+  if r >= 32
+    let q5 = 1
+    let r = r - 32
+  end
   let q4 = 0
   if r >= 16
     let q4 = 1
@@ -298,6 +319,7 @@ if istt > 0.5
     let r = r - 2
   end
   let q0 = r
+  alterparam bb5 = $&q5
   alterparam bb4 = $&q4
   alterparam bb3 = $&q3
   alterparam bb2 = $&q2
@@ -367,6 +389,11 @@ if istt > 0.5
   while lk < 5
     let band = lock_b[lk]
     let r = band
+    let q5 = 0
+    if r >= 32
+      let q5 = 1
+      let r = r - 32
+    end
     let q4 = 0
     if r >= 16
       let q4 = 1
@@ -388,6 +415,7 @@ if istt > 0.5
       let r = r - 2
     end
     let q0 = r
+    alterparam bb5 = $&q5
     alterparam bb4 = $&q4
     alterparam bb3 = $&q3
     alterparam bb2 = $&q2

@@ -1,5 +1,6 @@
-* ring_osc tuning-curve deck: free-running frequency of the ring at every band (0..31) and DAC codes
-* 0, 64, 128, 192, 255, at one corner (meant for tt; about 160 short runs, ~30 minutes).
+* ring_osc tuning-curve deck: free-running frequency of the ring at every band (0..63) and DAC codes
+* 0, 256, 512, 768, 1023, at one corner (320 short runs; benches/ring.py is the faster sweep with the
+* taps' real input networks: this deck keeps the 1.5 fF placeholders).
 * Runs: ip/ring_osc.sp with all its leaves, en high, no injection (pulse held at vss by a transistor
 *   stand-in inverter whose input is low), ibias 20 uA from a bench PMOS mirror (128 fins, l=84n, fed
 *   by an ideal 20 uA reference: a real source impedance and a compliance that ends at vdd).
@@ -17,19 +18,22 @@
 .include ip/replica_bias.sp
 .include ip/inj_switch.sp
 .include ip/ring_osc.sp
-.param bb4=0 bb3=0 bb2=0 bb1=0 bb0=0 d7p=0 d6p=0 dlo=0
+.param bb5=0 bb4=0 bb3=0 bb2=0 bb1=0 bb0=0 d9p=0 d8p=0 dlo=0
 Vdd vdd 0 {vdd}
 Iref pg 0 20u
 Nbp1 pg pg vdd vdd pmos_lvt l=84n nfin=128
 Nbp2 ibias pg vdd vdd pmos_lvt l=84n nfin=128
 Ven en 0 {vdd}
+Vb5 b5 0 {bb5*vdd}
 Vb4 b4 0 {bb4*vdd}
 Vb3 b3 0 {bb3*vdd}
 Vb2 b2 0 {bb2*vdd}
 Vb1 b1 0 {bb1*vdd}
 Vb0 b0 0 {bb0*vdd}
-Vd7 d7 0 {d7p*vdd}
-Vd6 d6 0 {d6p*vdd}
+Vd9 d9 0 {d9p*vdd}
+Vd8 d8 0 {d8p*vdd}
+Vd7 d7 0 {dlo*vdd}
+Vd6 d6 0 {dlo*vdd}
 Vd5 d5 0 {dlo*vdd}
 Vd4 d4 0 {dlo*vdd}
 Vd3 d3 0 {dlo*vdd}
@@ -39,7 +43,7 @@ Vd0 d0 0 {dlo*vdd}
 * pulse held low by a stand-in inverter (input at vdd)
 Npn pulse vdd 0 0 nmos_lvt l=21n nfin=6
 Npp pulse vdd vdd vdd pmos_lvt l=21n nfin=6
-xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b4 b3 b2 b1 b0 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 ring_osc
+xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 ring_osc
 Cl0p p0 0 1.5f
 Cl0n n0 0 1.5f
 Cl1p p1 0 1.5f
@@ -52,8 +56,13 @@ Cl3n n3 0 1.5f
 .control
 set noaskquit
 let band = 0
-while band < 32
+while band < 64
   let r = band
+  let q5 = 0
+  if r >= 32
+    let q5 = 1
+    let r = r - 32
+  end
   let q4 = 0
   if r >= 16
     let q4 = 1
@@ -75,28 +84,29 @@ while band < 32
     let r = r - 2
   end
   let q0 = r
+  alterparam bb5 = $&q5
   alterparam bb4 = $&q4
   alterparam bb3 = $&q3
   alterparam bb2 = $&q2
   alterparam bb1 = $&q1
   alterparam bb0 = $&q0
-  foreach code 0 64 128 192 255
+  foreach code 0 256 512 768 1023
     if $code eq 0
-      alterparam d7p = 0
-      alterparam d6p = 0
+      alterparam d9p = 0
+      alterparam d8p = 0
       alterparam dlo = 0
     end
-    if $code eq 64
-      alterparam d6p = 1
+    if $code eq 256
+      alterparam d8p = 1
     end
-    if $code eq 128
-      alterparam d7p = 1
-      alterparam d6p = 0
+    if $code eq 512
+      alterparam d9p = 1
+      alterparam d8p = 0
     end
-    if $code eq 192
-      alterparam d6p = 1
+    if $code eq 768
+      alterparam d8p = 1
     end
-    if $code eq 255
+    if $code eq 1023
       alterparam dlo = 1
     end
     reset

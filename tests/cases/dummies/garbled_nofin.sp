@@ -1,0 +1,7 @@
+* A device without nfin.
+.subckt cp clk inp inn q vdd vss
+N1 p inp s vss nmos_lvt l=21n
+.ends cp
+.subckt cp_dummy inp inn vdd vss
+N1 vdd inp s vss nmos_lvt l=21n nfin=2
+.ends cp_dummy

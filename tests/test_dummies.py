@@ -1,0 +1,75 @@
+"""Dummy taps against their leaves' input networks (benches/dummies.py): known answers and ip/."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "dummies"
+sys.path.insert(0, str(ROOT / "benches"))
+import dummies as d  # noqa: E402
+
+
+def case(name):
+    return d.parse((CASES / name).read_text(), name)
+
+
+def test_ip_dummies_equal_their_input_networks():
+    files = sorted((ROOT / "ip").glob("*.sp"))
+    assert d.check(files) == []
+
+
+def test_ip_has_every_dummy_in_its_leaf_file_once():
+    owners = {}
+    for f in sorted((ROOT / "ip").glob("*.sp")):
+        for name in d.parse(f.read_text(), str(f)):
+            owners.setdefault(name, []).append(f.name)
+    for dummy, (leaf, fname, spec) in d.DUMMIES.items():
+        assert owners.get(dummy) == [fname] and owners.get(leaf) == [fname]
+        if isinstance(spec, str):
+            assert owners.get(spec) == [fname]
+
+
+def test_shared_subcircuit_passes_and_an_extra_device_fails():
+    assert d.compare(case("leaf_in.sp"), "lf_dummy", "lf", "lf_in") == []
+    errs = d.compare(case("leaf_in_extra.sp"), "lf_dummy", "lf", "lf_in")
+    assert len(errs) == 1 and "Nx" in errs[0]
+
+
+def test_copied_devices_pass_when_equal_whatever_the_spaces():
+    spec = ["Nt", "N1", "N2", "Rc", "Cw_s"]
+    assert d.compare(case("copy_ok.sp"), "cp_dummy", "cp", spec) == []
+
+
+@pytest.mark.parametrize("name, culprit", [("copy_nfin.sp", "N2"), ("copy_value.sp", "Rc"),
+                                           ("copy_length.sp", "N1"), ("copy_missing.sp", "N2"),
+                                           ("copy_model.sp", "N1")])
+def test_each_kind_of_difference_fails_on_its_element(name, culprit):
+    spec = ["Nt", "N1", "N2", "Rc", "Cw_s"]
+    errs = d.compare(case(name), "cp_dummy", "cp", spec)
+    assert len(errs) == 1
+    assert f"cp_dummy: {culprit} is " in errs[0] or errs[0] == f"cp_dummy: no {culprit} (the input network of cp has it)"
+
+
+def test_a_device_of_the_leaf_not_copied_is_not_required():
+    # N9 (a precharge device of the leaf) is outside the named input network
+    spec = ["Nt", "N1", "N2", "Rc", "Cw_s", "N9"]
+    errs = d.compare(case("copy_ok.sp"), "cp_dummy", "cp", spec)
+    assert errs == ["cp_dummy: no N9 (the input network of cp has it)"]
+
+
+@pytest.mark.parametrize("name", ["garbled_noends.sp", "garbled_device.sp", "garbled_nofin.sp"])
+def test_garbled_netlist_fails(name):
+    with pytest.raises(d.NetlistError):
+        d.compare(case(name), "cp_dummy", "cp", ["N1"])
+
+
+def test_missing_dummy_or_file_fails(tmp_path):
+    f = tmp_path / "bbpd.sp"
+    f.write_text((CASES / "copy_ok.sp").read_text())
+    errs = d.check([f])
+    assert len(errs) == len(d.DUMMIES)
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "dummies.py"), str(tmp_path / "none.sp")],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "cannot check" in r.stderr

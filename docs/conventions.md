@@ -6,7 +6,14 @@ command can read them.
 ## Leaf blocks (ip/NAME.sp)
 - One `.subckt NAME <ports> params: wmult=1` a file, ports in the order of the specification's
   table of blocks and ports. A bus `b<NB-1:0>` is written MSB first as separate ports, `b4 b3 b2 b1 b0`.
-- Interface widths: NB = 5 band bits, ND = 8 DAC bits. Codes are plain binary.
+- Interface widths: NB = 6 band bits (b5..b0, code up = frequency down), ND = 10 DAC bits (d9..d0,
+  code up = frequency up), NT = 5 bits of the detector clock's timing trim (tr4..tr0 on pulse_gen,
+  code up = clk_bb later, 16 nominal). Codes are plain binary; the widths are also in
+  rtl/ilcm_pkg.sv.
+- Resets: div2 takes an enable (ports inp inn outp outn en vdd vss; en low holds it in reset with
+  every node at a rail); in ilcm_analog the dividers' enable is the pin den, driven by the logic,
+  the one macro pin beyond the specification's table (a leaf that can rest in a dead state takes
+  a reset from en or the logic).
 - Devices: BSIM-CMG through OSDI, so every device name starts with `N`: `Nname d g s b nmos_lvt
   l=21n nfin=K` (bulk at vss) or `... pmos_lvt ...` (bulk at vdd). Every device gives its `l` and
   `nfin`. The least length is 21 nm; long devices (flicker, mirrors) use 42 nm or more.

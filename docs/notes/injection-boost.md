@@ -1,5 +1,9 @@
 # Injection: the NMOS switch needed a gate above vdd (bootstrapped pulse_gen output)
 
+Superseded: the boost forward-biased the PMOS wells on bx by 0.31-0.43 V and put 1.09 V (1.56 x vdd)
+across Npudp and Npudn; it was removed. The switch is now AC-coupled to the stage and driven by a
+plain 0..vdd pulse (docs/notes/injection-ac-coupled-switch.md). The record below is kept as it was.
+
 Seen: with pulse 0..vdd, the inj_switch NMOS on stage 0 removed only 2.4 % (32 fins) to 4.5 %
 (256 fins) of a timing error per pulse (docs/notes/ring-injection.md); the loop needs 30-70 %.
 

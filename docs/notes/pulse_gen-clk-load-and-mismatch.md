@@ -20,3 +20,8 @@ like clk_bb's, so Nld moved to clk_bb (NMOS and PMOS nfin 3) as a trim, and a tw
 bottom-plate driver's gate (Nckb) sits on ck_g. With two real bbpd on clk_bb and the real 48-fin
 switch on pulse (deck pulse_gen): e_off -0.98 to +0.27 ps over tt, ss, ff, -20 and 105 C;
 1.5 fF more a detector: +3.7 to +6.3 ps. The mismatch spread above was not rerun.
+
+Update (unboosted pulse, trim): Nld (drain-source-shorted MOS capacitors on clk_bb, which hurt the
+operating point at -20 C) was removed; pulse and clk_bb now have copies of one driver, and the
+clock's place is set by its tap (a2), two trim-path stages and the 5-bit unit-cell trim
+(docs/notes/pulse_gen-trim.md, docs/notes/bbpd-null-offset.md).

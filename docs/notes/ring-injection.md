@@ -21,5 +21,6 @@ Ways out that were weighed:
 - a gate pulse boosted above vdd (a bootstrap capacitor in pulse_gen);
 - a lower output common mode (larger load drop), which the 0.7 V supply leaves no tail headroom for.
 
-Fix taken: the boosted gate pulse, which keeps the NMOS switch and both blocks' ports as the
-specification gives them (docs/notes/injection-boost.md).
+Fix taken first: the boosted gate pulse (docs/notes/injection-boost.md). Fix now: the switch between
+two inner nodes AC-coupled to the outputs and held at vss, driven by a plain CMOS pulse
+(docs/notes/injection-ac-coupled-switch.md); the port lists stay as the specification gives them.
