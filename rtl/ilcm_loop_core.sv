@@ -1,53 +1,71 @@
 // ilcm_loop_core: the logic that acts during a closed-loop transistor run, as one module for
-// co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) and the last
-// divide-by-2 (ilcm_div2), with fixed band, preset and gain. It is a test top, not the product's
-// controller: the start-up sequencer, band search, lock detector and registers are elsewhere.
+// co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) with the
+// product's gains and gear shift (the registers' reset values in ilcm_pkg: R_GAIN_ACQ until the
+// synchronised decision first changes sign, then halved every GEAR_STEP reference cycles down to
+// R_GAIN_TRK, as ilcm_seq's ACQ and GEAR states do; ilcm_seq leaves ACQ on its lock detector's
+// balanced window instead of on the first sign change, the one difference), the last divide-by-2
+// (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
+// step and the done flag on which ngspice stops. It is a test top, not the product's controller:
+// the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band, trim, en and inj_en do not change during a run, so the deck drives them from
+// kit tie cells, not from here.
 //
 // ngspice's Verilator wrapper (vlnggen) reorders a module's ports, so this module has exactly one
 // packed input vector and one packed output vector; the bit map below is the deck's contract:
-//   in_v[0] clk_ref   reference clock
+//   in_v[0] clk_ref   reference clock (the IP's ref pin through a kit buffer)
 //   in_v[1] rst_n     asynchronous reset, active low (synchronised here, released on clk_ref)
 //   in_v[2] bb        detector decision, 1 = ring early (synchronised in ilcm_track)
 //   in_v[3] div8      ring / 8 from the transistor dividers
-//   in_v[4] trk_en    1: let the integrator track (synchronised here); 0: hold the preset code
-//   out_v[7:0]   dac       tail DAC code
-//   out_v[12:8]  band      band code (the BAND parameter)
-//   out_v[13]    en        ring, bias and buffers on
-//   out_v[14]    inj_en    injection on
-//   out_v[15]    div16     ring / 16
-//   out_v[16]    sat_lo    integrator clamped at code 0
-//   out_v[17]    sat_hi    integrator clamped at code 255
-//   out_v[18]    bb_sync   synchronised decision (to watch the loop)
+//   out_v[ND-1:0]  dac       tail DAC code
+//   out_v[ND]      div16     ring / 16
+//   out_v[ND+1]    sat_lo    integrator clamped at code 0
+//   out_v[ND+2]    sat_hi    integrator clamped at code 2^ND - 1
+//   out_v[ND+3]    bb_sync   synchronised decision (to watch the loop)
+//   out_v[ND+4]    settled   the loop is tracking in balance (see below); stays high
+//   out_v[ND+5]    step      WINDOW reference cycles after settled: the bench's reference takes its
+//                            phase step from the next rising edge on (the deck's reference mux)
+//   out_v[ND+6]    step_n    its complement (the mux's other select)
+//   out_v[ND+7]    done      STEP_CYCLES reference cycles after the step: the run may stop
+//
+// settled: the gear has reached the tracking gain, the integrator has tracked at it for at least
+// HIST cycles and the synchronised decision has
+// changed at least MIN_TOGGLES times over the last HIST cycles. While the code slews towards its
+// target every decision has one sign; once the loop dithers about its target they alternate. The
+// flag only times the run; the bench measures from the waveforms whether the loop had settled
+// before the lock window, and a flag that came too early shows there as not locked. HIST = 16 and
+// MIN_TOGGLES = 4: with 8 and 2, a tt run's pull-in (the phase crossing zero twice and wrapping
+// once in 12 cycles while the ring was being pulled in) raised the flag before lock.
+//
 // Per-run settings are parameters, set when the co-simulation object is built
 // (iverilog -P ilcm_loop_core.NAME=V, or verilator -GNAME=V): see benches/build_cosim.sh.
-//   BAND, PRESET   band and DAC codes the run starts from
-//   GAIN           integrator step, in 2^-F LSB a reference cycle
-//   TRK_WAIT       reference cycles after the reset's release before tracking starts
-//   EN_AT_RESET    1: en and inj_en are high during reset too, so that a transistor run starts with
-//                  the ring already running at the preset codes (a bench setting: the product
-//                  keeps the ring off in reset)
+//   PRESET      DAC code the run starts from
+//   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
+//   GAIN_ACQ    acquisition step (default: its reset value); GEAR_STEP cycles a halving (package)
+//   TRK_WAIT    reference cycles after the reset's release before tracking starts
+//   HIST, MIN_TOGGLES, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps
 
 module ilcm_loop_core #(
-    parameter int ND = 8,
-    parameter int NB = 5,
-    parameter int F = 10,
-    parameter int GW = 8,
-    parameter int BAND = 16,
-    parameter int PRESET = 128,
-    parameter int GAIN = 128,
-    parameter int TRK_WAIT = 2,
-    parameter bit EN_AT_RESET = 1'b0
+    parameter int ND = ilcm_pkg::ND,
+    parameter int F = ilcm_pkg::F,
+    parameter int GW = ilcm_pkg::GW,
+    parameter int PRESET = 512,
+    parameter int GAIN = int'(ilcm_pkg::R_GAIN_TRK),
+    parameter int GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ),
+    parameter int GEAR_STEP = ilcm_pkg::GEAR_STEP,
+    parameter int TRK_WAIT = 1,
+    parameter int HIST = 16,
+    parameter int MIN_TOGGLES = 4,
+    parameter int WINDOW = 32,
+    parameter int STEP_CYCLES = 16
 ) (
-    input  logic [4:0]           in_v,
-    output logic [ND+NB+5:0]     out_v
+    input  logic [3:0]    in_v,
+    output logic [ND+7:0] out_v
 );
-  logic clk_ref, rst_n, bb, div8, trk_en;
+  logic clk_ref, rst_n, bb, div8;
   assign clk_ref = in_v[0];
   assign rst_n   = in_v[1];
   assign bb      = in_v[2];
   assign div8    = in_v[3];
-  assign trk_en  = in_v[4];
 
   // reset synchroniser on clk_ref: asserts at once, releases on the second edge
   logic [1:0] rst_q;
@@ -58,33 +76,53 @@ module ilcm_loop_core #(
   end
   assign rst_ns = rst_q[1];
 
-  // trk_en comes from the bench, asynchronous to clk_ref: two flops
-  logic [1:0] trk_q;
-  always_ff @(posedge clk_ref or negedge rst_ns) begin
-    if (!rst_ns) trk_q <= 2'b00;
-    else trk_q <= {trk_q[0], trk_en};
-  end
-
-  // enables and the wait before tracking
+  // the wait before tracking
   localparam int CW = (TRK_WAIT < 2) ? 1 : $clog2(TRK_WAIT + 1);
   logic [CW-1:0] wait_cnt;
-  logic en_q, wait_done;
+  logic wait_done;
   always_ff @(posedge clk_ref or negedge rst_ns) begin
-    if (!rst_ns) begin
-      en_q     <= EN_AT_RESET;
-      wait_cnt <= '0;
-    end else begin
-      en_q <= 1'b1;
-      if (!wait_done) wait_cnt <= wait_cnt + 1'b1;
-    end
+    if (!rst_ns) wait_cnt <= '0;
+    else if (!wait_done) wait_cnt <= wait_cnt + 1'b1;
   end
   assign wait_done = (wait_cnt >= CW'(TRK_WAIT));
 
   logic [ND-1:0] dac;
   logic sat_lo, sat_hi, bb_sync, div16;
   localparam logic [GW-1:0] GAIN_V = GAIN[GW-1:0];
+  localparam logic [GW-1:0] GAIN_ACQ_V = GAIN_ACQ[GW-1:0];
+
+  // ---- acquisition and gear shift: R_GAIN_ACQ until the decision first changes, then halved every
+  // GEAR_STEP cycles until it reaches the tracking gain
+  logic [3:0] gear_sh;
+  logic gearing, at_trk, bb_last;
+  logic [7:0] gear_tmr;
+  logic [GW-1:0] gain_now, gain_sh;
+  assign gain_sh = GAIN_ACQ_V >> gear_sh;
+  assign at_trk = gearing && (gain_sh <= GAIN_V);
+  assign gain_now = at_trk ? GAIN_V : gain_sh;
+  always_ff @(posedge clk_ref or negedge rst_ns) begin
+    if (!rst_ns) begin
+      gear_sh  <= '0;
+      gearing  <= 1'b0;
+      gear_tmr <= '0;
+      bb_last  <= 1'b0;
+    end else if (wait_done) begin
+      bb_last <= bb_sync;
+      if (!gearing) begin
+        if (gear_tmr != 0 && bb_sync != bb_last) begin
+          gearing <= 1'b1;
+          gear_sh <= 4'd1;
+          gear_tmr <= '0;
+        end else if (gear_tmr == 0) gear_tmr <= 8'd1;
+      end else if (!at_trk) begin
+        if (gear_tmr >= 8'(GEAR_STEP - 1)) begin
+          gear_tmr <= '0;
+          gear_sh  <= gear_sh + 1'b1;
+        end else gear_tmr <= gear_tmr + 1'b1;
+      end
+    end
+  end
   localparam logic [ND-1:0] PRESET_V = PRESET[ND-1:0];
-  localparam logic [NB-1:0] BAND_V = BAND[NB-1:0];
 
   ilcm_track #(
       .ND(ND),
@@ -95,9 +133,9 @@ module ilcm_loop_core #(
   ) u_track (
       .clk_ref(clk_ref),
       .rst_n  (rst_ns),
-      .en     (en_q & wait_done & trk_q[1]),
+      .en     (wait_done),
       .bb     (bb),
-      .gain   (GAIN_V),
+      .gain   (gain_now),
       .preset (PRESET_V),
       .dac    (dac),
       .sat_lo (sat_lo),
@@ -111,6 +149,38 @@ module ilcm_loop_core #(
       .div16(div16)
   );
 
-  assign out_v = {bb_sync, sat_hi, sat_lo, div16, en_q, en_q, BAND_V, dac};
+  // ---- the run's sequencing: settled, the lock window, the step, done
+  localparam int SW = $clog2(WINDOW + STEP_CYCLES + HIST + 2);
+  logic [HIST-1:0] hist;       // the last HIST synchronised decisions
+  logic [SW-1:0] trk_cnt;      // cycles tracked, saturating at HIST
+  logic [SW-1:0] seq_cnt;      // cycles since settled
+  logic settled, step_q, done_q;
+  int toggles;
+  always_comb begin
+    toggles = 0;
+    for (int k = 1; k < HIST; k++) toggles += int'(hist[k] != hist[k-1]);
+  end
+  always_ff @(posedge clk_ref or negedge rst_ns) begin
+    if (!rst_ns) begin
+      hist    <= '0;
+      trk_cnt <= '0;
+      seq_cnt <= '0;
+      settled <= 1'b0;
+      step_q  <= 1'b0;
+      done_q  <= 1'b0;
+    end else if (wait_done) begin
+      hist <= {hist[HIST-2:0], bb_sync};
+      if (at_trk && trk_cnt < SW'(HIST)) trk_cnt <= trk_cnt + 1'b1;
+      if (!settled) begin
+        settled <= (trk_cnt >= SW'(HIST)) && (toggles >= MIN_TOGGLES);
+      end else begin
+        if (!done_q) seq_cnt <= seq_cnt + 1'b1;
+        if (seq_cnt == SW'(WINDOW - 1)) step_q <= 1'b1;
+        if (seq_cnt == SW'(WINDOW + STEP_CYCLES - 1)) done_q <= 1'b1;
+      end
+    end
+  end
+
+  assign out_v = {done_q, ~step_q, step_q, settled, bb_sync, sat_hi, sat_lo, div16, dac};
 
 endmodule

@@ -7,10 +7,10 @@
 // acc has ND integer bits (the DAC code) and F fractional bits, so one unit of gain moves the
 // code by 2^-F LSB a reference cycle: the fraction sets how slow (how narrow) the loop can be
 // made without a DAC finer than one LSB. dac is acc's integer part.
-// F = 10, GW = 8 (model/tb_loop_model.sv, docs/notes/logic-gain.md): tracking at 0.5-2 MHz needs
-// steps of 1/512 to 1/128 LSB a cycle at Kdac = 1.5 MHz/LSB and 0.3-1 ps of detector noise, with
-// room for a Kdac up to about 4 times larger; acquisition in about 40 cycles needs 1/8 LSB a cycle
-// (gain 128); GW = 8 reaches 255/1024, about 1/4 LSB a cycle.
+// Defaults (ilcm_pkg): ND = 10, F = 10, GW = 12, so a gain reaches 4095/1024, about 4 LSB a cycle.
+// ilcm_ctrl uses two gains: GAIN_ACQ (2 LSB a cycle) to slew from the code left by the search, then
+// GAIN_TRK (80/1024 LSB a cycle) to track (docs/notes/logic-gain.md, docs/registers.md).
+// The co-simulation top ilcm_loop_core sets ND = 8, GW = 8 for its deck.
 // acc saturates at 0 and at 2^(ND+F)-1; sat_lo / sat_hi are high after an update that was
 // clamped at that end (the loop pushes past the DAC's range: the band is wrong).
 // While en is low, acc holds the preset code plus half an LSB, so that the first move up and the
@@ -28,9 +28,9 @@
 `timescale 1ns / 1ps
 
 module ilcm_track #(
-    parameter int ND = 8,                 // integer bits: the DAC code width
-    parameter int F = 10,                 // fractional bits of the accumulator (F >= 1)
-    parameter int GW = 8,                 // width of the gain input
+    parameter int ND = 10,                // integer bits: the DAC code width (ilcm_pkg::ND)
+    parameter int F = 10,                 // fractional bits of the accumulator, F >= 1 (ilcm_pkg::F)
+    parameter int GW = 12,                // width of the gain input (ilcm_pkg::GW)
     parameter int RST_CODE = 1 << (ND - 1), // DAC code held during reset
     parameter bit RST_SYNC = 1'b1          // 1: synchronise the release of rst_n here
 ) (
@@ -106,5 +106,18 @@ module ilcm_track #(
   end
 
   assign dac = acc[W-1:F];
+
+`ifndef SYNTHESIS
+  // An unknown decision would be read as "late" (code up) with no sign of it: while tracking, the
+  // synchronised decision must be known. Counted here (bb_unknown) so that a bench can check it.
+  int unsigned bb_unknown;
+  initial bb_unknown = 0;
+  always @(posedge clk_ref) begin
+    if (rst_ns === 1'b1 && en === 1'b1 && $isunknown(bb_q2)) begin
+      bb_unknown <= bb_unknown + 1;
+      $error("ilcm_track: bb unknown while tracking at %0t", $realtime);
+    end
+  end
+`endif
 
 endmodule

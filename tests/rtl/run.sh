@@ -1,30 +1,65 @@
 #!/usr/bin/env bash
-# Self-checking bench of the tracking integrator, the logic divide-by-2 and the co-simulation top.
+# Self-checking bench of the tracking integrator, the logic divide-by-2 and the co-simulation top,
+# with the lint of the whole logic and the checks of the model's parameter-file reader.
 # usage: bash tests/rtl/run.sh [icarus|verilator|both]     (default both)
-# Builds in build/tests/rtl/ (not committed); exits non-zero when any check fails or a tool fails.
-# Each simulator prints 'N passed, M failed'. Icarus runs 4-state (the reset check sees X);
-# Verilator runs 2-state with --x-initial-edge, so that a reset low from the first instant still
-# fires the asynchronous resets (without it, flops start at 0 and see no edge).
-set -euo pipefail
+# Builds in build/tests/rtl/ (not committed). Stages:
+#   lint      verilator --lint-only -Wall on rtl/ilcm_ctrl.sv and its parts (one check: no warning)
+#   Icarus    tests/rtl/tb_ilcm_track.sv, 4-state (the reset checks see X; an unknown bb is reported)
+#   Verilator the same bench, 2-state with --x-initial-edge, so that a reset low from the first
+#             instant still fires the asynchronous resets (without it, flops start at 0, see no edge)
+#   params    model/test_params.sh (the model stops on a broken parameter file)
+# Each stage prints its own 'N passed, M failed'; the closing line is the sum over the stages run.
+# Exits non-zero when any check fails or a tool fails.
+set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/tests/rtl
 mkdir -p "$out"
-srcs=("$root/tests/rtl/tb_ilcm_track.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv"
-      "$root/rtl/ilcm_loop_core.sv")
+srcs=("$root/rtl/ilcm_pkg.sv" "$root/tests/rtl/tb_ilcm_track.sv" "$root/rtl/ilcm_track.sv"
+      "$root/rtl/ilcm_div2.sv" "$root/rtl/ilcm_loop_core.sv")
+ctrl=()
+for f in ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs \
+         ilcm_seq ilcm_track ilcm_ctrl; do ctrl+=("$root/rtl/$f.sv"); done
 which=${1:-both}
-status=0
+tp=0 tf=0
+tally() {  # add the 'N passed, M failed' line of a log to the totals; a log without one fails once
+  local line
+  line=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$1" | tail -n 1)
+  if [[ -z $line ]]; then tf=$((tf + 1)); return; fi
+  tp=$((tp + $(cut -d' ' -f1 <<< "$line")))
+  tf=$((tf + $(cut -d' ' -f3 <<< "$line")))
+}
+echo "== lint (verilator -Wall, ilcm_ctrl)"
+if verilator --lint-only -Wall --top-module ilcm_ctrl "${ctrl[@]}" > "$out/lint.log" 2>&1 \
+   && ! grep -q "^%Warning" "$out/lint.log"; then
+  echo "1 passed, 0 failed" | tee -a "$out/lint.log"
+else
+  cat "$out/lint.log"; echo "0 passed, 1 failed" | tee -a "$out/lint.log"
+fi
+tally "$out/lint.log"
 if [[ $which == icarus || $which == both ]]; then
   echo "== Icarus"
-  iverilog -g2012 -Wall -o "$out/tb_ilcm_track.vvp" -s tb_ilcm_track "${srcs[@]}"
-  vvp -n "$out/tb_ilcm_track.vvp" | tee "$out/icarus.log" || status=1
-  grep -qE "^[0-9]+ passed, 0 failed$" "$out/icarus.log" || status=1
+  if iverilog -g2012 -Wall -o "$out/tb_ilcm_track.vvp" -s tb_ilcm_track "${srcs[@]}" > "$out/icarus_build.log" 2>&1; then
+    vvp -n "$out/tb_ilcm_track.vvp" > "$out/icarus.log" 2>&1
+    grep -vE "^(VCD|WARNING: .*: \\\$fatal)" "$out/icarus.log" | grep -E "FAIL|MISMATCH|passed|rror" | head -n 40
+  else
+    cat "$out/icarus_build.log"; echo "0 passed, 1 failed" > "$out/icarus.log"
+  fi
+  tally "$out/icarus.log"
 fi
 if [[ $which == verilator || $which == both ]]; then
   echo "== Verilator"
-  verilator --binary --timing --x-initial-edge -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
-    -Wno-ZERODLY --top-module tb_ilcm_track -Mdir "$out/verilator" "${srcs[@]}" > "$out/verilator_build.log" 2>&1 \
-    || { tail -n 20 "$out/verilator_build.log"; exit 1; }
-  "$out/verilator/Vtb_ilcm_track" | tee "$out/verilator.log" || status=1
-  grep -qE "^[0-9]+ passed, 0 failed$" "$out/verilator.log" || status=1
+  if verilator --binary --timing --x-initial-edge -j 2 -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+       -Wno-ZERODLY --top-module tb_ilcm_track -Mdir "$out/verilator" "${srcs[@]}" > "$out/verilator_build.log" 2>&1; then
+    "$out/verilator/Vtb_ilcm_track" > "$out/verilator.log" 2>&1
+    grep -E "FAIL|MISMATCH|passed|rror" "$out/verilator.log" | head -n 40
+  else
+    tail -n 20 "$out/verilator_build.log"; echo "0 passed, 1 failed" > "$out/verilator.log"
+  fi
+  tally "$out/verilator.log"
 fi
-exit $status
+echo "== params (model/test_params.sh)"
+bash "$root/model/test_params.sh" > "$out/params.log" 2>&1
+grep -E "^FAIL|passed" "$out/params.log"
+tally "$out/params.log"
+echo "$tp passed, $tf failed"
+[[ $tf == 0 ]]

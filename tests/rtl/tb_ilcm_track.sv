@@ -9,7 +9,10 @@
 //   - saturation and the sat_lo / sat_hi flags at both ends, and their release;
 //   - reset asserted mid-run returns every output to its reset value without a clock;
 //   - div2: div16 toggles on each rising div8 edge, held low in reset, released after two edges;
-//   - ilcm_loop_core: its output vector's fields (band, preset, en, inj_en, dac stepping).
+//   - ilcm_loop_core: its output vector's fields (preset and dac stepping, flags low in reset), the
+//     two-edge latency of the bb synchroniser both ways seen through the core, div16 toggling in
+//     its field, and sat_lo / sat_hi each in its own field at code 0 and at the top code;
+//   - ilcm_track reports an unknown bb while tracking (Icarus only: Verilator is 2-state).
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
 // Run: bash tests/rtl/run.sh   (Icarus and Verilator)
 `timescale 1ns / 1ps
@@ -147,20 +150,34 @@ module tb_ilcm_track;
   end
 
   // ---------------- device under test: ilcm_loop_core (fixed codes, as a deck would build it)
-  localparam int C_BAND = 21;
-  localparam int C_PRESET = 77;
+  localparam int CND = 10;  // ilcm_loop_core's DAC width (ilcm_pkg::ND)
+  localparam int C_PRESET = 300;
   localparam int C_GAIN = 160;
-  logic [4:0] c_in;
-  logic [18:0] c_out;
+  localparam int C_TOP = (1 << CND) - 1;
+  // out_v fields: dac [CND-1:0], div16 CND, sat_lo CND+1, sat_hi CND+2, bb_sync CND+3,
+  // settled CND+4, step CND+5, step_n CND+6, done CND+7
+  logic [3:0] c_in;
+  logic [CND+7:0] c_out;
   ilcm_loop_core #(
-      .BAND(C_BAND),
       .PRESET(C_PRESET),
       .GAIN(C_GAIN),
-      .TRK_WAIT(3),
-      .EN_AT_RESET(1'b1)
+      .GAIN_ACQ(C_GAIN),  // no gear: the checks below see one gain throughout
+      .TRK_WAIT(3)
   ) u_core (
       .in_v (c_in),
       .out_v(c_out)
+  );
+  // a second core with a gear: acquisition 1 LSB a cycle, halved every 2 cycles down to 1/4 LSB
+  logic [CND+7:0] g_out;
+  ilcm_loop_core #(
+      .PRESET(C_PRESET),
+      .GAIN(256),
+      .GAIN_ACQ(1024),
+      .GEAR_STEP(2),
+      .TRK_WAIT(3)
+  ) u_gear (
+      .in_v (c_in),
+      .out_v(g_out)
   );
   assign c_in[0] = clk_ref;
   assign c_in[3] = div8;
@@ -185,12 +202,11 @@ module tb_ilcm_track;
     lcg_state = lcg_state * 32'd1664525 + 32'd1013904223;
     return lcg_state >> 8;
   endfunction
-  int k, c0;
+  int k, c0, c1;
   logic [ND-1:0] d_before;
-  logic c_rst_n, c_bb, c_trk;
+  logic c_rst_n, c_bb;
   assign c_in[1] = c_rst_n;
   assign c_in[2] = c_bb;
-  assign c_in[4] = c_trk;
 
   initial begin
     // ---- reset asserted before any clock edge: outputs known at once (asserted after time 0,
@@ -205,7 +221,6 @@ module tb_ilcm_track;
     en = 1'b0;
     bb = 1'b0;
     c_bb = 1'b0;
-    c_trk = 1'b0;
     gain = GW'(1);
     preset = 8'd100;
     #1;
@@ -213,10 +228,9 @@ module tb_ilcm_track;
     check(dac == RST_CODE && !sat_lo && !sat_hi && !bb_sync, "track reset values");
     check(known(div16) && div16 == 1'b0, "div16 known and low in reset, no clock");
     check(known(c_out), "loop_core outputs known in reset, no clock");
-    check(c_out[7:0] == C_PRESET, "loop_core dac = PRESET in reset");
-    check(c_out[12:8] == C_BAND, "loop_core band = BAND");
-    check(c_out[13] == 1'b1 && c_out[14] == 1'b1, "loop_core en, inj_en high in reset (EN_AT_RESET)");
-    check(c_out[18:15] == 4'b0000, "loop_core flags, div16, bb_sync low in reset");
+    check(c_out[CND-1:0] == C_PRESET, "loop_core dac = PRESET in reset");
+    check(c_out[CND+5:CND] == 6'b000000 && c_out[CND+6] == 1'b1 && c_out[CND+7] == 1'b0,
+          "loop_core div16, flags, bb_sync, settled, step low, step_n high, done low in reset");
 
     // ---- clock runs in reset: nothing moves
     clk_run = 1'b1;
@@ -395,28 +409,104 @@ module tb_ilcm_track;
     #0.01;
     check(div16 == 1'b0, "div16 low at once on reset");
 
-    // ---- ilcm_loop_core: release, wait, track up then down by GAIN
+    // ---- ilcm_loop_core: release, TRK_WAIT, then tracking up by GAIN
     c_bb = 1'b0;
-    c_trk = 1'b1;
     @(negedge clk_ref);
     c_rst_n = 1'b1;
     edges(2);
-    check(c_out[7:0] == C_PRESET, "loop_core: preset held through the release");
-    edges(2 + 3 + 2);  // trk_en synchroniser, TRK_WAIT, bb synchroniser
+    check(c_out[CND-1:0] == C_PRESET, "loop_core: preset held through the release");
+    edges(10);  // reset synchroniser, TRK_WAIT, bb synchroniser
     c0 = int'(u_core.u_track.acc);
     edges(20);
     check(int'(u_core.u_track.acc) == c0 + 20 * C_GAIN, "loop_core: 20 steps up of GAIN");
-    check(c_out[7:0] == ND'((c0 + 20 * C_GAIN) >> F), "loop_core: dac field follows acc");
-    check(c_out[13] && c_out[14] && c_out[12:8] == C_BAND, "loop_core: en, inj_en, band");
-    c_bb = 1'b1;
-    edges(2);
+    check(c_out[CND-1:0] == CND'((c0 + 20 * C_GAIN) >> F), "loop_core: dac field follows acc");
+    check(u_gear.gain_now == 12'd1024 && !u_gear.gearing, $sformatf("loop_core gear: acquisition gain 1024 until the decision changes (%0d)", u_gear.gain_now));
+    c1 = int'(u_gear.u_track.acc);
+    edges(3);
+    check(int'(u_gear.u_track.acc) == c1 + 3 * 1024, "loop_core gear: 3 steps up of the acquisition gain");
+
+    // ---- ilcm_loop_core: bb goes through two synchroniser flops. Raised a quarter cycle after an
+    // edge, the code keeps stepping up at the next two edges and takes its first step down at the
+    // third; lowered, the same two edges of latency.
     c0 = int'(u_core.u_track.acc);
-    edges(10);
-    check(int'(u_core.u_track.acc) == c0 - 10 * C_GAIN, "loop_core: 10 steps down of GAIN");
-    check(c_out[18] == 1'b1, "loop_core: bb_sync field");
-    c_trk = 1'b0;
+    c_bb = 1'b1;  // a quarter cycle after an edge (edges() returns there)
+    edges(1);
+    check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: still up at the first edge (synchroniser)");
+    edges(1);
+    check(int'(u_core.u_track.acc) == c0 + 2 * C_GAIN, "loop_core: bb rose: still up at the second edge (synchroniser)");
+    edges(1);
+    check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: first step down at the third edge");
+    check(c_out[CND+3] === 1'b1, "loop_core: bb_sync field high");
     edges(4);
-    check(c_out[7:0] == C_PRESET, "loop_core: trk_en low reloads the preset");
+    c0 = int'(u_core.u_track.acc);
+    c_bb = 1'b0;
+    edges(2);
+    check(int'(u_core.u_track.acc) == c0 - 2 * C_GAIN, "loop_core: bb fell: still down at two edges");
+    edges(1);
+    check(int'(u_core.u_track.acc) == c0 - C_GAIN, "loop_core: bb fell: first step up at the third edge");
+    check(c_out[CND+3] === 1'b0, "loop_core: bb_sync field low");
+
+    // ---- ilcm_loop_core: div16 in the output vector toggles on every rising div8 edge
+    begin : core_div16
+      int n_tg;
+      logic prev;
+      n_tg = 0;
+      prev = c_out[CND];
+      for (int i = 0; i < 64; i++) begin
+        @(posedge div8);
+        #0.1;
+        if (c_out[CND] === ~prev) n_tg++;
+        prev = c_out[CND];
+      end
+      check(n_tg == 64, $sformatf("loop_core: div16 field toggles on each of 64 div8 edges (%0d)", n_tg));
+      check(c_out[CND] === u_core.div16, "loop_core: div16 field is the divider's output");
+    end
+    // the decision changed twice since: the gear has halved 1024 -> 512 -> 256 and stays there
+    check(u_gear.gearing && u_gear.at_trk && u_gear.gain_now == 12'd256,
+          $sformatf("loop_core gear: at the tracking gain 256 after the decision changed (%0d)", u_gear.gain_now));
+
+    // ---- ilcm_loop_core: sat_lo and sat_hi each in its own field, at both ends of the code
+    c_bb = 1'b1;  // early: code down to 0
+    edges(((C_PRESET + 16) * 1024) / C_GAIN + 16);
+    check(c_out[CND-1:0] == 0, "loop_core: code down to 0");
+    check(c_out[CND+1] === 1'b1 && c_out[CND+2] === 1'b0,
+          $sformatf("loop_core: at code 0, sat_lo field high, sat_hi field low (%b %b)", c_out[CND+1], c_out[CND+2]));
+    check(c_out[CND+1] === u_core.u_track.sat_lo && c_out[CND+2] === u_core.u_track.sat_hi,
+          "loop_core: flag fields follow the integrator at code 0");
+    c_bb = 1'b0;  // late: code up to the top
+    edges((C_TOP * 1024) / C_GAIN + 16);
+    check(c_out[CND-1:0] == C_TOP, "loop_core: code up to the top");
+    check(c_out[CND+2] === 1'b1 && c_out[CND+1] === 1'b0,
+          $sformatf("loop_core: at the top code, sat_hi field high, sat_lo field low (%b %b)", c_out[CND+2], c_out[CND+1]));
+    check(c_out[CND+1] === u_core.u_track.sat_lo && c_out[CND+2] === u_core.u_track.sat_hi,
+          "loop_core: flag fields follow the integrator at the top code");
+
+`ifndef VERILATOR
+    // ---- an unknown decision while tracking is reported (4-state only: Icarus)
+    begin : bb_unknown
+      int unsigned n0;
+      en = 1'b0;
+      preset = 8'd100;
+      gain = GW'(10);
+      bb = 1'b0;
+      edges(3);
+      en = 1'b1;
+      n0 = dut.bb_unknown;
+      edges(6);
+      check(dut.bb_unknown == n0, "a known bb while tracking is not reported");
+      bb = 1'bx;
+      edges(4);
+      check(dut.bb_unknown > n0, $sformatf("an unknown bb while tracking is reported (%0d)", dut.bb_unknown - n0));
+      bb = 1'b0;
+      edges(3);
+      en = 1'b0;
+      n0 = dut.bb_unknown;
+      bb = 1'bx;
+      edges(4);
+      check(dut.bb_unknown == n0, "an unknown bb with en low (preset held) is not reported");
+      bb = 1'b0;
+    end
+`endif
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "tb_ilcm_track: %0d checks failed", n_fail);
@@ -425,7 +515,7 @@ module tb_ilcm_track;
 
   // a hung bench must fail too
   initial begin
-    #200000;
+    #400000;
     $display("%0d passed, %0d failed", n_pass, n_fail + 1);
     $fatal(1, "tb_ilcm_track: time-out");
   end

@@ -1,0 +1,84 @@
+// ilcm_lock_det: judges the tracking loop once a window of LK_WIN reference cycles, while run is high
+// (windows restart when run goes high). Everything is in the clk_ref domain: bb_sync is the
+// detector's decision after ilcm_track's two-flop synchroniser, count the div8 count after the
+// Gray crossing of ilcm_edge_count.
+//
+// A window is
+//   balanced: the early decisions number LK_BAL_LO .. LK_BAL_HI of LK_WIN (a bang-bang loop in lock
+//             dithers about its null; a loop still slewing gives one answer all the time), the div8
+//             edges number 2 x LK_WIN +/- 1 (the ring is at 16 x fref, not beating against it), and
+//             the integrator was never clamped;
+//   slewing:  the early decisions number <= LK_SLEW or >= LK_WIN - LK_SLEW, or the div8 edges are
+//             off by more than one, or the integrator was clamped (sat_lo / sat_hi): the loop is not
+//             holding the ring on frequency.
+// A window that is neither leaves the verdict to the next one. The sequencer counts balanced windows
+// for the lock flag and takes a slewing window as a loss of lock.
+`timescale 1ns / 1ps
+
+module ilcm_lock_det
+  import ilcm_pkg::*;
+(
+    input  logic          clk_ref,
+    input  logic          rst_n,
+    input  logic          run,       // judge windows while high
+    input  logic          bb_sync,   // 1 = ring early (synchronised)
+    input  logic          sat_lo,    // integrator clamped at code 0
+    input  logic          sat_hi,    // integrator clamped at the top code
+    input  logic [CW-1:0] count,     // div8 edges, clk_ref domain
+    output logic          win_done,  // one cycle at the end of each window
+    output logic          balanced,  // the window that just ended was balanced
+    output logic          slewing    // the window that just ended was slewing
+);
+  localparam int PW = $clog2(LK_WIN + 1);
+  logic [PW-1:0] n_cyc, n_early;
+  logic sat_seen, run_q;
+  logic [CW-1:0] c0;
+  logic [CW-1:0] n_div_nx;
+  logic [PW-1:0] n_early_nx;
+  assign n_div_nx = count - c0;
+  assign n_early_nx = n_early + {{(PW - 1) {1'b0}}, bb_sync};
+
+  localparam logic [CW-1:0] DIV_LO = CW'(2 * LK_WIN - 1);
+  localparam logic [CW-1:0] DIV_HI = CW'(2 * LK_WIN + 1);
+  localparam logic [PW-1:0] BAL_LO = PW'(LK_BAL_LO);
+  localparam logic [PW-1:0] BAL_HI = PW'(LK_BAL_HI);
+  localparam logic [PW-1:0] SLEW_LO = PW'(LK_SLEW);
+  localparam logic [PW-1:0] SLEW_HI = PW'(LK_WIN - LK_SLEW);
+  localparam logic [PW-1:0] LAST = PW'(LK_WIN - 1);
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      n_cyc    <= '0;
+      n_early  <= '0;
+      sat_seen <= 1'b0;
+      run_q    <= 1'b0;
+      c0       <= '0;
+      win_done <= 1'b0;
+      balanced <= 1'b0;
+      slewing  <= 1'b0;
+    end else begin
+      run_q    <= run;
+      win_done <= 1'b0;
+      if (!run || !run_q) begin  // idle, or the first cycle of a run: start a window
+        n_cyc    <= '0;
+        n_early  <= '0;
+        sat_seen <= 1'b0;
+        c0       <= count;
+      end else if (n_cyc == LAST) begin
+        win_done <= 1'b1;
+        balanced <= !(sat_seen || sat_lo || sat_hi) && n_early_nx >= BAL_LO
+                    && n_early_nx <= BAL_HI && n_div_nx >= DIV_LO && n_div_nx <= DIV_HI;
+        slewing  <= sat_seen || sat_lo || sat_hi || n_early_nx <= SLEW_LO
+                    || n_early_nx >= SLEW_HI || n_div_nx < DIV_LO || n_div_nx > DIV_HI;
+        n_cyc    <= '0;
+        n_early  <= '0;
+        sat_seen <= 1'b0;
+        c0       <= count;
+      end else begin
+        n_cyc    <= n_cyc + 1'b1;
+        n_early  <= n_early_nx;
+        sat_seen <= sat_seen | sat_lo | sat_hi;
+      end
+    end
+  end
+endmodule

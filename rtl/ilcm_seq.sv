@@ -1,0 +1,561 @@
+// ilcm_seq: the start-up sequencer of the ILCM, with the band search, the fine search of the DAC by
+// counting, acquisition and tracking, the lock flag, relock after a loss of lock and the calibration
+// of the detector's timing offset (the clk_bb trim). All in the clk_ref domain: the div8 count comes
+// through ilcm_edge_count's Gray crossing, the detector's decisions through ilcm_track's two-flop
+// synchroniser (seen here only as the lock detector's verdicts).
+//
+// States (STATUS.state):
+//   OFF     0  ring off (en low), injection off. Leaves for BIAS while CTRL.start is high.
+//   BIAS    1  en high; waits BIAS_WAIT reference cycles for the bias and the ring to settle. den
+//              (divider enable: low holds the macro's three transistor div2 in reset) rises on the
+//              reference edge where the BIAS timer reaches BIAS_WAIT / 2 (rounded down), i.e.
+//              floor(BIAS_WAIT / 2) + 1 edges after the edge where en rose (21 with the reset
+//              value 40), and stays high while en is high. The first search window takes its first
+//              sample 4 edges after BIAS ends with SETTLE = 2 (edge 45 after en with the reset values),
+//              so the dividers are out of reset 24 reference cycles before it: room for the two div8
+//              edges that ilcm_edge_count's reset synchroniser takes and the two-flop Gray crossing
+//              (the logic bench's cold_start case checks the 21 edges).
+//   BAND    2  successive approximation of the band code, MSB first, DAC at mid code, injection off:
+//              each trial sets the band, waits SETTLE cycles, counts div8 over SRCH_WIN cycles and
+//              keeps the bit when the count is at least 2 x SRCH_WIN (div8 runs at 2 x fref on
+//              target, and band code up = frequency down): the result is the slowest band that still
+//              reaches 16 x fref at mid code.
+//   FINE    3  the same search on the top FINE_BITS bits of the DAC (code up = frequency up: a bit is
+//              kept when the count is at most the target); the code is then set to the middle of
+//              the interval that is left. When every trial went one way and the last count is more
+//              than FAIL_TOL off the target, the target is out of reach: FAIL (cause 1).
+//   ACQ     4  injection on, the integrator tracking from that code with GAIN_ACQ; the first
+//              balanced lock-detector window shifts to GEAR. More than ACQ_MAX windows, or the
+//              integrator clamped at an end of the DAC: after a search, FAIL (cause 2); after a
+//              relock or from presets, the band search is redone (from presets: FAIL).
+//   GEAR   11  the gain halves every GEAR_STEP cycles from GAIN_ACQ until it reaches GAIN_TRK (a
+//              step at once to the small gain would leave the code up to about GAIN_ACQ x 4 cycles
+//              of latency off, which the small gain slews back only in hundreds of cycles), then TRK.
+//   TRK     5  GAIN_TRK; LK_GOOD balanced windows in a row set the lock flag (LOCKED); a slewing
+//              window goes back to ACQ.
+//   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
+//              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
+//              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
+//              calibration done since the start: CAL_SET.
+//   CAL_SET 7  calibration of the detector offset, lock flag high: the loop settles for CAL_SETTLE
+//              cycles at the present trim (the first lock-detector window after a count is not
+//              judged: the injection is pulling the ring back into phase);
+//   CAL_AVG 8  the tracked code is averaged over 2^CAL_AVG_LOG2 cycles (d_trk);
+//   CAL_CNT 9  the code is held at d_trk with injection off, and div8 is counted over CAL_WIN
+//              cycles. A count above 2 x CAL_WIN means the ring at the tracked code is faster than
+//              16 x fref (the loop settled with the ring early: the detector's null is early), so
+//              the trim steps up (clk_bb later); below, it steps down. The trim steps until the sign
+//              of the count's error changes (the tracked code has crossed the code counted with
+//              injection off); it keeps the one of the last two trims with the smaller error. A trim
+//              that would leave 0..31 ends the calibration with cal_fail (cause 3), the lock kept.
+//              Then CAL_SET once more, and LOCKED with STATUS.cal_done.
+//   FAIL   10  the defined end state of a calibration that cannot succeed: cal_fail high, ring and
+//              injection off, codes held where the search ended; it stays until CTRL.restart (or
+//              CTRL.start low, or reset).
+// CTRL.preset skips BAND and FINE: the search starts from BAND_SET and DAC_SET.
+//
+// Cold-start budget, in reference cycles, with the reset values (fref 200 MHz at the fast corner
+// allows 1000 cycles for the specification's 5 us; 300 MHz at the slow corner, 1500):
+//   reset release (two-flop synchroniser)                          2
+//   BIAS: BIAS_WAIT                                               40  (200 ns at 200 MHz, 133 at 300)
+//   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake)   414
+//   FINE: 2 trials x 69                                          138
+//   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
+//        DAC step; at GAIN_ACQ = 2 LSB a cycle a band whose DAC spans about 5 % of f slews that in
+//        under 100 cycles; then one balanced window                      64 .. 160
+//   GEAR: 5 halvings of the gain (2048 to 64 <= 80) x GEAR_STEP 4       20
+//   TRK: LK_GOOD = 2 balanced windows                                   64 .. 96
+//   total                                                   about 770 .. 830 cycles:
+//   3.9 .. 4.2 us at 200 MHz, 3.1 .. 3.3 us at 250 MHz, 2.6 .. 2.8 us at 300 MHz.
+// The model with the test parameters (tests/cases/model_params_*.txt) locked in 723 cycles at
+// 200 MHz (3.63 us), 755 at 250 MHz (3.03 us) and 851 at 300 MHz (2.85 us) with GEAR_STEP 4
+// (model/run_cold_start.sh; docs/notes/logic-sequencer.md has the runs with GEAR_STEP 8).
+`timescale 1ns / 1ps
+
+module ilcm_seq
+  import ilcm_pkg::*;
+(
+    input  logic          clk_ref,
+    input  logic          rst_n,       // reset of the clk_ref domain (released synchronously)
+    // configuration (registers)
+    input  logic          start,
+    input  logic          cal_en,
+    input  logic          relock_en,
+    input  logic          preset_mode,
+    input  logic          restart,     // one cycle
+    input  logic [NB-1:0] band_set,
+    input  logic [ND-1:0] dac_set,
+    input  logic [NT-1:0] trim_set,
+    input  logic [GW-1:0] gain_acq,
+    input  logic [GW-1:0] gain_trk,
+    input  logic [9:0]    bias_wait,
+    input  logic [7:0]    srch_win,
+    input  logic [3:0]    settle,
+    input  logic [1:0]    fine_bits,
+    input  logic [3:0]    fail_tol,
+    input  logic [14:0]   cal_win,
+    input  logic          clr_lol,
+    // from the datapath
+    input  logic [CW-1:0] count,       // div8 edges, clk_ref domain
+    input  logic [ND-1:0] dac_trk,     // the integrator's code
+    input  logic          sat_lo,
+    input  logic          sat_hi,
+    input  logic          lk_done,     // lock detector: a window ended
+    input  logic          lk_bal,      //   it was balanced
+    input  logic          lk_slew,     //   it was slewing
+    // to the datapath and the macro
+    output logic          en,
+    output logic          den,         // divider enable: rises in BIAS after en; low while en is low
+    output logic          inj_en,
+    output logic [NB-1:0] band,
+    output logic [NT-1:0] trim,
+    output logic [ND-1:0] preset,      // the integrator's code while trk_en is low
+    output logic          trk_en,
+    output logic [GW-1:0] gain,        // GAIN_ACQ in ACQ, else GAIN_TRK (live registers)
+    output logic          lk_run,
+    // flags and status
+    output logic          lock,
+    output logic          lol,
+    output logic          lol_seen,
+    output logic          cal_fail,
+    output logic          cal_done,
+    output logic [3:0]    state_o,
+    output logic [2:0]    cause,
+    output logic [ND-1:0] cal_code,
+    output logic [DW-1:0] lock_time
+);
+  typedef enum logic [3:0] {
+    S_OFF     = 4'd0,
+    S_BIAS    = 4'd1,
+    S_BAND    = 4'd2,
+    S_FINE    = 4'd3,
+    S_ACQ     = 4'd4,
+    S_TRK     = 4'd5,
+    S_LOCKED  = 4'd6,
+    S_CAL_SET = 4'd7,
+    S_CAL_AVG = 4'd8,
+    S_CAL_CNT = 4'd9,
+    S_FAIL    = 4'd10,
+    S_GEAR    = 4'd11
+  } state_t;
+
+  state_t st;
+  assign state_o = st;
+  logic [3:0] gear_sh;       // the gain shift in GEAR
+  logic [GW-1:0] gain_gear;
+  assign gain_gear = ((gain_acq >> gear_sh) > gain_trk) ? (gain_acq >> gear_sh) : gain_trk;
+  assign gain = (st == S_ACQ) ? gain_acq : (st == S_GEAR) ? gain_gear : gain_trk;
+
+  // ---- the window counter shared by the searches and the calibration
+  logic w_start, w_busy, w_done;
+  logic [14:0] w_len;
+  logic [CW-1:0] w_res;
+  ilcm_win_count #(.CW(CW), .LW(15)) u_win (
+      .clk_ref(clk_ref),
+      .rst_n  (rst_n),
+      .count  (count),
+      .start  (w_start),
+      .len    (w_len),
+      .busy   (w_busy),
+      .done   (w_done),
+      .result (w_res)
+  );
+
+  logic [CW-1:0] srch_target, cal_target;
+  assign srch_target = {{(CW - 9) {1'b0}}, srch_win, 1'b0};
+  assign cal_target = {cal_win, 1'b0};
+  assign w_len = (st == S_CAL_CNT) ? cal_win : {7'd0, srch_win};
+
+  // ---- state registers
+  logic [15:0] tmr;          // cycles in the present step
+  logic        measuring;    // a window is running for the present trial
+  logic [3:0]  idx;          // bit under trial
+  logic [NB-1:0] band_res;
+  logic [ND-1:0] dac_res;
+  logic        searched;     // the present acquisition follows a search
+  logic        from_preset;
+  logic [4:0]  acq_wins;
+  logic [1:0]  n_good;
+  logic        skip_win;     // do not judge the next lock-detector window
+  logic        cal_fin;      // the calibration has decided; one more CAL_SET then LOCKED
+  logic [ND+CAL_AVG_LOG2-1:0] avg_sum;
+  logic        cal_first;
+  logic        cal_dir0;     // first count's sign: 1 = ring fast at the tracked code
+  logic [CW:0] cal_prev_abs;
+  logic [NT-1:0] cal_prev_trim;
+  logic        counting_time;
+
+  // trial codes
+  logic [NB-1:0] band_bit;
+  logic [ND-1:0] dac_bit;
+  assign band_bit = NB'(1) << idx;
+  assign dac_bit = ND'(1) << idx;
+
+  // search decisions on the finished window
+  logic cnt_ge, cnt_le, off_far;
+  logic [CW-1:0] d_abs;
+  assign cnt_ge = w_res >= srch_target;
+  assign cnt_le = w_res <= srch_target;
+  assign d_abs = cnt_ge ? (w_res - srch_target) : (srch_target - w_res);
+  assign off_far = d_abs > {{(CW - 4) {1'b0}}, fail_tol};
+
+  // calibration decision
+  logic [CW:0] cal_diff, cal_abs;
+  logic cal_fast, cal_zero;
+  assign cal_diff = {1'b0, w_res} - {1'b0, cal_target};
+  assign cal_fast = !cal_diff[CW] && cal_diff != '0;
+  assign cal_zero = cal_diff == '0;
+  assign cal_abs = cal_diff[CW] ? ({1'b0, cal_target} - {1'b0, w_res}) : cal_diff;
+
+  logic [ND-1:0] avg_code;  // the averaged code, rounded
+  logic [CAL_AVG_LOG2-1:0] avg_frac_unused;
+  assign {avg_code, avg_frac_unused} = avg_sum + (ND + CAL_AVG_LOG2)'(1 << (CAL_AVG_LOG2 - 1));
+
+  logic [ND-1:0] fine_lsb;  // the middle of the interval left by the fine search
+  assign fine_lsb = ND'(1) << (4'(ND - 1) - {2'b00, fine_bits});
+
+  logic [3:0] fine_last;  // index of the last fine bit
+  assign fine_last = 4'(ND - fine_bits);
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      st            <= S_OFF;
+      en            <= 1'b0;
+      den           <= 1'b0;
+      inj_en        <= 1'b0;
+      band          <= R_BAND;
+      trim          <= R_TRIM;
+      preset        <= R_DAC;
+      trk_en        <= 1'b0;
+      lk_run        <= 1'b0;
+      lock          <= 1'b0;
+      lol           <= 1'b0;
+      lol_seen      <= 1'b0;
+      cal_fail      <= 1'b0;
+      cal_done      <= 1'b0;
+      cause         <= 3'd0;
+      cal_code      <= R_DAC;
+      lock_time     <= '0;
+      tmr           <= '0;
+      measuring     <= 1'b0;
+      w_start       <= 1'b0;
+      idx           <= '0;
+      band_res      <= '0;
+      dac_res       <= '0;
+      searched      <= 1'b0;
+      from_preset   <= 1'b0;
+      acq_wins      <= '0;
+      n_good        <= '0;
+      skip_win      <= 1'b0;
+      cal_fin       <= 1'b0;
+      avg_sum       <= '0;
+      cal_first     <= 1'b0;
+      cal_dir0      <= 1'b0;
+      cal_prev_abs  <= '0;
+      cal_prev_trim <= R_TRIM;
+      counting_time <= 1'b0;
+      gear_sh       <= '0;
+    end else begin
+      w_start <= 1'b0;
+      tmr <= tmr + 1'b1;
+      if (clr_lol) lol_seen <= 1'b0;
+      if (counting_time && !lock && lock_time != 16'hFFFF) lock_time <= lock_time + 1'b1;
+
+      if (restart || !start) begin
+        st            <= S_OFF;
+        en            <= 1'b0;
+        den           <= 1'b0;
+        inj_en        <= 1'b0;
+        trk_en        <= 1'b0;
+        lk_run        <= 1'b0;
+        lock          <= 1'b0;
+        lol           <= 1'b0;
+        cal_fail      <= 1'b0;
+        cal_done      <= 1'b0;
+        cause         <= 3'd0;
+        measuring     <= 1'b0;
+        counting_time <= 1'b0;
+      end else begin
+        case (st)
+          S_OFF: begin
+            en <= 1'b1;
+            den <= 1'b0;
+            tmr <= '0;
+            lock_time <= '0;
+            counting_time <= 1'b1;
+            trim <= trim_set;
+            st <= S_BIAS;
+          end
+
+          S_BIAS: begin
+            // dividers released half way through the bias wait (at the latest with its end)
+            if (tmr >= {7'd0, bias_wait[9:1]}) den <= 1'b1;
+            if (tmr >= {6'd0, bias_wait}) begin
+              tmr <= '0;
+              measuring <= 1'b0;
+              if (preset_mode) begin
+                band <= band_set;
+                preset <= dac_set;
+                from_preset <= 1'b1;
+                searched <= 1'b0;
+                goto_acq();
+              end else begin
+                begin_band();
+              end
+            end
+          end
+
+          S_BAND: begin
+            if (!measuring) begin
+              if (tmr >= {12'd0, settle} && !w_busy) begin
+                w_start <= 1'b1;
+                measuring <= 1'b1;
+              end
+            end else if (w_done) begin
+              measuring <= 1'b0;
+              tmr <= '0;
+              if (cnt_ge) band_res <= band_res | band_bit;
+              if (idx == 0) begin
+                band <= cnt_ge ? (band_res | band_bit) : band_res;
+                idx <= 4'(ND - 1);
+                dac_res <= '0;
+                if (fine_bits == 0) begin
+                  preset <= R_DAC;
+                  searched <= 1'b1;
+                  from_preset <= 1'b0;
+                  goto_acq();
+                end else begin
+                  st <= S_FINE;
+                  preset <= ND'(1) << (ND - 1);
+                end
+              end else begin
+                idx <= idx - 1'b1;
+                band <= (cnt_ge ? (band_res | band_bit) : band_res) | (NB'(1) << (idx - 1'b1));
+              end
+            end
+          end
+
+          S_FINE: begin
+            if (!measuring) begin
+              if (tmr >= {12'd0, settle} && !w_busy) begin
+                w_start <= 1'b1;
+                measuring <= 1'b1;
+              end
+            end else if (w_done) begin
+              measuring <= 1'b0;
+              tmr <= '0;
+              if (cnt_le) dac_res <= dac_res | dac_bit;
+              if (idx == fine_last) begin
+                // every trial one way, and still far off the target: out of reach
+                if (off_far && ((cnt_le && ((dac_res | dac_bit) == ~(fine_lsb + fine_lsb - 1'b1)))
+                                || (!cnt_le && dac_res == '0))) begin
+                  preset <= (cnt_le ? (dac_res | dac_bit) : dac_res) | fine_lsb;
+                  goto_fail(3'd1);
+                end else begin
+                  preset <= (cnt_le ? (dac_res | dac_bit) : dac_res) | fine_lsb;
+                  searched <= 1'b1;
+                  from_preset <= 1'b0;
+                  goto_acq();
+                end
+              end else begin
+                idx <= idx - 1'b1;
+                preset <= (cnt_le ? (dac_res | dac_bit) : dac_res) | (ND'(1) << (idx - 1'b1));
+              end
+            end
+          end
+
+          S_ACQ: begin
+            trk_en <= 1'b1;
+            if (lk_done) begin
+              acq_wins <= acq_wins + 1'b1;
+              if (lk_bal) begin
+                st <= S_GEAR;
+                gear_sh <= 4'd1;
+                tmr <= '0;
+              end else if (sat_lo || sat_hi || acq_wins >= 5'(ACQ_MAX - 1)) begin
+                if (searched || from_preset) goto_fail(3'd2);
+                else begin_band();
+              end
+            end
+          end
+
+          S_GEAR: begin
+            // the gain halves every GEAR_STEP cycles, from GAIN_ACQ down to GAIN_TRK
+            if (tmr >= 16'(GEAR_STEP - 1)) begin
+              tmr <= '0;
+              if ((gain_acq >> gear_sh) <= gain_trk) begin
+                st <= S_TRK;
+                n_good <= '0;
+              end else gear_sh <= gear_sh + 1'b1;
+            end
+          end
+
+          S_TRK: begin
+            if (lk_done) begin
+              if (lk_bal) begin
+                if (n_good == 2'(LK_GOOD - 1)) begin
+                  st <= S_LOCKED;
+                  lock <= 1'b1;
+                  lol <= 1'b0;
+                  counting_time <= 1'b0;
+                end else n_good <= n_good + 1'b1;
+              end else if (lk_slew) begin
+                st <= S_ACQ;
+              end else n_good <= '0;
+            end
+          end
+
+          S_LOCKED: begin
+            if (lk_done && lk_slew) lose_lock();
+            else if (cal_en && !cal_done) begin
+              st <= S_CAL_SET;
+              tmr <= '0;
+              skip_win <= 1'b0;
+              cal_first <= 1'b1;
+              cal_fin <= 1'b0;
+            end
+          end
+
+          S_CAL_SET: begin
+            if (lk_done && skip_win) skip_win <= 1'b0;
+            else if (lk_done && lk_slew) lose_lock();
+            else if (tmr >= 16'(CAL_SETTLE)) begin
+              tmr <= '0;
+              if (cal_fin) begin
+                st <= S_LOCKED;
+                cal_done <= 1'b1;
+              end else begin
+                st <= S_CAL_AVG;
+                avg_sum <= '0;
+              end
+            end
+          end
+
+          S_CAL_AVG: begin
+            if (lk_done && lk_slew) lose_lock();
+            else begin
+              avg_sum <= avg_sum + {{CAL_AVG_LOG2{1'b0}}, dac_trk};
+              if (tmr == 16'((1 << CAL_AVG_LOG2) - 1)) begin
+                st <= S_CAL_CNT;
+                tmr <= '0;
+                measuring <= 1'b0;
+              end
+            end
+          end
+
+          S_CAL_CNT: begin
+            if (tmr == 16'd0) begin
+              // hold the averaged code, injection off
+              preset <= avg_code;
+              cal_code <= avg_code;
+              trk_en <= 1'b0;
+              inj_en <= 1'b0;
+              lk_run <= 1'b0;
+            end else if (!measuring) begin
+              if (tmr >= {12'd0, settle} + 16'd1 && !w_busy) begin
+                w_start <= 1'b1;
+                measuring <= 1'b1;
+              end
+            end else if (w_done) begin
+              measuring <= 1'b0;
+              tmr <= '0;
+              st <= S_CAL_SET;
+              skip_win <= 1'b1;
+              inj_en <= 1'b1;
+              trk_en <= 1'b1;
+              lk_run <= 1'b1;
+              cal_first <= 1'b0;
+              cal_prev_abs <= cal_abs;
+              cal_prev_trim <= trim;
+              if (cal_first) cal_dir0 <= cal_fast;
+              if (cal_zero) begin
+                cal_fin <= 1'b1;
+              end else if (!cal_first && cal_fast != cal_dir0) begin
+                // crossed: keep the better of the last two trims
+                cal_fin <= 1'b1;
+                if (cal_prev_abs < cal_abs) trim <= cal_prev_trim;
+              end else if (cal_fast && trim == {NT{1'b1}}) begin
+                cal_fin <= 1'b1;
+                cal_fail <= 1'b1;
+                cause <= 3'd3;
+              end else if (!cal_fast && trim == '0) begin
+                cal_fin <= 1'b1;
+                cal_fail <= 1'b1;
+                cause <= 3'd3;
+              end else begin
+                trim <= cal_fast ? trim + 1'b1 : trim - 1'b1;
+              end
+            end
+          end
+
+          S_FAIL: begin
+            en <= 1'b0;
+            den <= 1'b0;
+            inj_en <= 1'b0;
+            trk_en <= 1'b0;
+            lk_run <= 1'b0;
+          end
+
+          default: st <= S_OFF;
+        endcase
+      end
+    end
+  end
+
+  // ---- step tasks (called from the sequential block above)
+  task automatic begin_band();
+    st <= S_BAND;
+    inj_en <= 1'b0;
+    trk_en <= 1'b0;
+    lk_run <= 1'b0;
+    idx <= 4'(NB - 1);
+    band_res <= '0;
+    band <= NB'(1) << (NB - 1);
+    preset <= ND'(1) << (ND - 1);
+    tmr <= '0;
+    measuring <= 1'b0;
+  endtask
+
+  task automatic goto_acq();  // trk_en rises on ACQ's first cycle, once the preset is loaded
+    st <= S_ACQ;
+    inj_en <= 1'b1;
+    trk_en <= 1'b0;
+    lk_run <= 1'b1;
+    acq_wins <= '0;
+  endtask
+
+  task automatic goto_fail(input logic [2:0] why);
+    st <= S_FAIL;
+    cal_fail <= 1'b1;
+    cause <= why;
+    en <= 1'b0;
+    den <= 1'b0;
+    inj_en <= 1'b0;
+    trk_en <= 1'b0;
+    lk_run <= 1'b0;
+    lock <= 1'b0;
+    counting_time <= 1'b0;
+  endtask
+
+  task automatic lose_lock();
+    lock <= 1'b0;
+    lol <= 1'b1;
+    lol_seen <= 1'b1;
+    counting_time <= 1'b0;
+    if (relock_en) begin
+      st <= S_ACQ;
+      acq_wins <= '0;
+      searched <= 1'b0;
+      from_preset <= 1'b0;
+      inj_en <= 1'b1;
+      trk_en <= 1'b1;
+      lk_run <= 1'b1;
+    end else begin
+      st <= S_TRK;
+      n_good <= '0;
+      inj_en <= 1'b1;
+      trk_en <= 1'b1;
+      lk_run <= 1'b1;
+    end
+  endtask
+endmodule

@@ -1,0 +1,68 @@
+"""Write the hand-made model parameter files of the logic benches (tests/cases/model_params_*.txt).
+
+Plausible values, not transistor results: 64 bands whose mid-code frequency follows a switched
+capacitor bank, f_mid(k) = 1 / (a + b k), from 5.27 GHz (band 0) to 2.87 GHz (band 63); inside a
+band the DAC moves the ring from -2.7 % (code 0) to +2.3 % (code 1023) of f_mid (a compressive
+tail DAC), so the bands reach 2.8 to 5.4 GHz and adjacent bands overlap by far more than 10 %.
+beta 0.5 both ways, a detector offset of +6 ps with a 1.5 ps trim step, 1 ps rms of detector
+noise, 100 ns of bias settling, duty cycles within 0.5 % of 50 %.
+Run: python3 tests/cases/make_model_params.py   (rewrites the files beside it)
+"""
+from pathlib import Path
+
+BASE = {
+    "fref_hz": "250e6",
+    "nb": "6",
+    "nd": "10",
+    "beta_early": "0.5",
+    "beta_late": "0.5",
+    "bb_offset_ps": "6.0",
+    "trim_ps_per_lsb": "1.5",
+    "bb_sigma_ps": "1.0",
+    "bias_settle_ns": "100",
+    "duty_pct_0": "50.4",
+    "duty_pct_1": "49.6",
+    "duty_pct_2": "50.2",
+    "duty_pct_3": "49.8",
+    "dcd_hi_pct": "55",
+    "dcd_lo_pct": "45",
+    "seed": "1",
+}
+
+# name: (changes, what the case is for)
+VARIANTS = {
+    "typ": ({}, "the typical reference, 250 MHz (4 GHz out)"),
+    "fref200": ({"fref_hz": "200e6"}, "the bottom of the reference range (3.2 GHz out)"),
+    "fref300": ({"fref_hz": "300e6"}, "the top of the reference range (4.8 GHz out)"),
+    "fref_low": ({"fref_hz": "150e6"}, "a reference below the range: 2.4 GHz is out of reach"),
+    "fref_high": ({"fref_hz": "350e6"}, "a reference above the range: 5.6 GHz is out of reach"),
+    "duty_hi": ({"duty_pct_2": "57.0"}, "clk_ib's duty cycle above the 55 % threshold"),
+    "offset_neg": ({"bb_offset_ps": "-7.0", "beta_early": "0.6", "beta_late": "0.4"},
+                   "a detector null 7 ps early, and unequal pulls early and late"),
+}
+
+
+def band_lines():
+    f0, f63 = 5.27e9, 2.87e9
+    a = 1.0 / f0
+    b = (1.0 / f63 - a) / 63.0
+    out = []
+    for k in range(64):
+        mid = 1.0 / (a + b * k)
+        out.append(f"f_b{k}_lo_hz {mid * (1 - 0.027):.6e}")
+        out.append(f"f_b{k}_mid_hz {mid:.6e}")
+        out.append(f"f_b{k}_hi_hz {mid * (1 + 0.023):.6e}")
+    return out
+
+
+def main():
+    here = Path(__file__).resolve().parent
+    for name, (changes, _why) in VARIANTS.items():
+        vals = dict(BASE)
+        vals.update(changes)
+        lines = [f"{k} {v}" for k, v in vals.items()] + band_lines()
+        (here / f"model_params_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

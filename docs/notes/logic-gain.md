@@ -1,5 +1,10 @@
 # Loop gain of the tracking integrator: what the model says
 
+The study below is the first one, with an 8-bit DAC (ND = 8, GW = 8) and model/tb_loop_model.sv
+(still runnable: `bash model/run_loop_model.sh`). The product now has ND = 10 and GW = 12, two gains
+(GAIN_ACQ = 2048 for acquisition, GAIN_TRK = 80 for tracking, docs/registers.md), and the macro's
+model model/ilcm_analog_model.sv; the section "ND = 10" at the end gives the present choice.
+
 Run: `bash model/run_loop_model.sh` (model/tb_loop_model.sv around rtl/ilcm_track.sv with F = 10,
 GW = 8, under Verilator; the settle study rerun under Icarus gives the same lines). Figures below are
 from build/model/loop_model.log of that run, at the model's defaults: fref = 250 MHz, f = 4 GHz,
@@ -69,3 +74,26 @@ loop's dither, once Kdac is measured.
 Transistor Kdac, beta and detector offset at each corner; the DAC's settling and its nonlinearity;
 supply noise; a pulse that pulls non-linearly at large error. A gain change between acquisition
 (128) and tracking (about 3-10) is a sequencer or register setting, not built here.
+
+## ND = 10: the product's gains (rtl/ilcm_pkg.sv)
+With ten DAC bits and a band's DAC range of about 5 % of f (tests/cases/model_params_typ.txt), Kdac
+is about 0.18 to 0.21 MHz/LSB at 4 GHz, 7 to 8 times below the 1.5 MHz/LSB above. One LSB is then
+Kdac T_ref / (f beta) = 0.36 to 0.42 ps of steady error at beta 0.5, below the 1 ps rms of detector
+noise of the test parameters, so the quantised-DAC limit cycle of the section above no longer sets
+the loop (it would again with the transistor sigma_t below about 0.4 ps). First-order relations at
+the test parameters, GAIN_TRK = 80 (0.078 LSB a cycle): G = 0.022, f_c = 0.89 MHz, phase margin
+about 83 deg (4 cycles of latency, f_inj = 27.6 MHz). A model figure from first-order relations,
+not a transistor result; the model bench judges the reset value at each corner's parameters.
+The time-domain model agrees: `bash model/run_fstep.sh PARAMS BAND DAC 16 DF 256` (from lock at
+the preset codes, 256 steps of the ring's free-running frequency by +DF and back, the DAC code's
+averaged response, its 63 % time tau and fref / (2 pi tau)), test parameters, 1 ps rms of noise:
+| parameters | band, code | DF | tau (cycles) | f_c (model) |
+|---|---|---|---|---|
+| model_params_typ.txt (250 MHz) | 24, 520 | 0.1 MHz | 45 | 0.88 MHz |
+| model_params_typ.txt | 24, 520 | 0.2 MHz | 43 | 0.93 MHz |
+| model_params_typ.txt | 24, 520 | 0.4 MHz | 46 | 0.87 MHz |
+| model_params_fref200.txt | 49, 540 | 0.16 MHz | 40 | 0.80 MHz |
+| model_params_fref300.txt | 7, 420 | 0.24 MHz | 45 | 1.06 MHz |
+(64 steps instead of 256 gave 1.14 MHz at typ, 0.2 MHz: the average is still noisy at 64.)
+GAIN_ACQ = 2048 slews what the search leaves (under 1 % of f, about 200 LSB) in about 100 cycles;
+the GEAR state halves it every GEAR_STEP cycles (ilcm_pkg; 8 at first, 4 since, so that a loop run on transistors settles sooner) down to GAIN_TRK (docs/notes/logic-sequencer.md).
