@@ -3,53 +3,68 @@
 # and the kit cells that the co-simulation decks include. Everything goes to build/cosim/ (never
 # committed).
 #
-# usage: bash benches/build_cosim.sh [--name NAME] [--band B] [--preset P] [--gain G]
-#            [--trk-wait N] [--en-at-reset 0|1] [--delay-ps D] [--sim icarus|verilator]
+# usage: bash benches/build_cosim.sh [--name NAME] [--preset P] [--gain G] [--trk-wait N]
+#            [--window W] [--step-cycles S] [--hist H] [--min-toggles M] [--delay-ps D]
+#            [--sim icarus|verilator]
 #   NAME         object name (default cosim_smoke): build/cosim/NAME.vvp (Icarus) or NAME.so
 #                (Verilator), and build/cosim/NAME.model.sp, the .model line that a deck includes
-#   B, P, G      band code, preset DAC code, integrator gain (2^-F LSB a reference cycle): the
-#                per-run settings, given to the module as parameters at compile time
-#                (iverilog -P ilcm_loop_core.X=V, or verilator -GX=V through ngspice's vlnggen)
+#   P            preset DAC code (0 .. 2^ND - 1, ND from rtl/ilcm_pkg.sv)
+#   G            integrator gain (2^-F LSB a reference cycle); default: the tracking gain's reset
+#                value in rtl/ilcm_pkg.sv (R_GAIN_TRK), which the module takes when G is not given
 #   N            reference cycles from the reset's release to the start of tracking
-#   en-at-reset  1: en and inj_en high during reset (a transistor run that starts with the ring on)
+#   W, S, H, M   the run's sequencing (rtl/ilcm_loop_core.sv): lock window, cycles after the step,
+#                the settled flag's history and its least count of decision changes
 #   D            d_cosim output delay in ps (the logic's clock-to-output; the XSPICE default is 1 ns)
+# The per-run settings are given to the module as parameters at compile time (iverilog -P
+# ilcm_loop_core.X=V, or verilator -GX=V through ngspice's vlnggen).
 #
 # What a deck then writes (ports are listed MSB first, as the vectors are declared; both Icarus and
 # Verilator map the first listed port to the vector's top bit):
 #   .include build/cosim/NAME.model.sp                   (defines model NAME)
-#   Acore [trk_en div8 bb rst_n clk_ref] [bb_sync sat_hi sat_lo div16 inj_en en b4 b3 b2 b1 b0
-#   + d7 d6 d5 d4 d3 d2 d1 d0] NAME
+#   Acore [div8 bb rst_n clk_ref] [done step_n step settled bb_sync sat_hi sat_lo div16
+#   + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] NAME
 # The generated .model line is, for Icarus:
 #   .model NAME d_cosim simulation="ivlng" sim_args=["<root>/build/cosim/NAME.vvp"] delay=25p
 # and for Verilator:
 #   .model NAME d_cosim simulation="<root>/build/cosim/NAME.so" delay=25p
-# (the object's path is absolute, so the deck runs from any folder; a relative .so path would be
-# searched on the library path, not in the working folder).
+# (the loop bench copies the object into its run folder and names it by a lowercase relative
+# path: ngspice lowercases sim_args).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/cosim
-name=cosim_smoke band=16 preset=128 gain=128 trk_wait=2 en_at_reset=0 delay_ps=25 sim=icarus
+name=cosim_smoke preset=512 gain="" trk_wait=1 window=32 step_cycles=16 hist=16 min_toggles=4
+delay_ps=25 sim=icarus
 while (( $# )); do
   case $1 in
     --name) name=$2; shift 2 ;;
-    --band) band=$2; shift 2 ;;
     --preset) preset=$2; shift 2 ;;
     --gain) gain=$2; shift 2 ;;
     --trk-wait) trk_wait=$2; shift 2 ;;
-    --en-at-reset) en_at_reset=$2; shift 2 ;;
+    --window) window=$2; shift 2 ;;
+    --step-cycles) step_cycles=$2; shift 2 ;;
+    --hist) hist=$2; shift 2 ;;
+    --min-toggles) min_toggles=$2; shift 2 ;;
     --delay-ps) delay_ps=$2; shift 2 ;;
     --sim) sim=$2; shift 2 ;;
     *) echo "build_cosim: unknown option $1" >&2; exit 2 ;;
   esac
 done
-for v in "$band" "$preset" "$gain" "$trk_wait" "$en_at_reset" "$delay_ps"; do
+for v in "$preset" "$trk_wait" "$window" "$step_cycles" "$hist" "$min_toggles" "$delay_ps" ${gain:+"$gain"}; do
   [[ $v =~ ^[0-9]+$ ]] || { echo "build_cosim: '$v' is not a whole number" >&2; exit 2; }
 done
-(( band < 32 && preset < 256 && gain < 256 && en_at_reset < 2 && delay_ps >= 1 )) \
-  || { echo "build_cosim: band < 32, preset < 256, gain < 256, en-at-reset 0 or 1, delay >= 1 ps" >&2; exit 2; }
+pkg=$root/rtl/ilcm_pkg.sv
+[[ -f $pkg ]] || { echo "build_cosim: $pkg is missing (widths and reset values)" >&2; exit 1; }
+nd=$(sed -n 's/^ *localparam int ND *= *\([0-9]*\);.*/\1/p' "$pkg")
+gw=$(sed -n 's/^ *localparam int GW *= *\([0-9]*\);.*/\1/p' "$pkg")
+[[ $nd =~ ^[0-9]+$ && $gw =~ ^[0-9]+$ ]] || { echo "build_cosim: no ND or GW in $pkg" >&2; exit 1; }
+(( preset < (1 << nd) && delay_ps >= 1 && hist >= 2 && window >= 1 && step_cycles >= 1 )) \
+  || { echo "build_cosim: preset < 2^$nd, delay >= 1 ps, hist >= 2, window and step cycles >= 1" >&2; exit 2; }
+[[ -z $gain ]] || (( gain < (1 << gw) )) || { echo "build_cosim: gain < 2^$gw" >&2; exit 2; }
 mkdir -p "$out"
-srcs=("$root/rtl/ilcm_loop_core.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv")
-params=(BAND="$band" PRESET="$preset" GAIN="$gain" TRK_WAIT="$trk_wait" EN_AT_RESET="$en_at_reset")
+srcs=("$pkg" "$root/rtl/ilcm_loop_core.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv")
+params=(PRESET="$preset" TRK_WAIT="$trk_wait" WINDOW="$window" STEP_CYCLES="$step_cycles" HIST="$hist"
+        MIN_TOGGLES="$min_toggles")
+[[ -z $gain ]] || params+=(GAIN="$gain")
 
 case $sim in
   icarus)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Plot a loop run: output phase against the reference, DAC code and supply power, per reference
-cycle, from the run folder's loop.json (written by benches/loop.py from that run's waveforms).
+cycle, from the run folder's loop.json (written by benches/loop.py from that run's waveforms), with
+the lock window and the reference's phase step marked. The title names the corner, the run and its
+verdict; the figure is a small PNG (7 x 5.5 in at 80 dpi).
 
 usage: python3 benches/plot_lock.py RUN_FOLDER OUT.png
 """
@@ -19,8 +21,11 @@ def main(run, out):
     if not path.is_file():
         raise SystemExit(f"plot_lock: no {path}; run benches/loop.py first")
     trace = json.loads(path.read_text())
+    for key in ("ref_ns", "phase_ui", "codes", "power_mw", "figures", "corner", "deck"):
+        if key not in trace:
+            raise SystemExit(f"plot_lock: {path} holds no {key!r}")
     t = trace["ref_ns"]
-    fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    fig, ax = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True)
     ax[0].plot(t, trace["phase_ui"], ".-", ms=3)
     ax[0].set_ylabel("phase error (UI)")
     ax[1].step(t, trace["codes"], where="post")
@@ -28,13 +33,17 @@ def main(run, out):
     ax[2].plot(t[:-1], trace["power_mw"], ".-", ms=3)
     ax[2].set_ylabel("power (mW)")
     ax[2].set_xlabel("time (ns)")
+    step = trace.get("step_index")
     for a in ax:
-        a.axvline(trace["window_start_ns"], color="grey", ls="--", lw=0.8)
+        a.axvspan(trace["window_start_ns"], trace["window_stop_ns"], color="green", alpha=0.08)
+        if step is not None:
+            a.axvline(t[step], color="red", ls="--", lw=0.8)
         a.grid(alpha=0.3)
     f = trace["figures"]
     settled = f"settled in {f['settle_ns']:.0f} ns" if f.get("settle_ns") is not None else "not settled"
-    fig.suptitle(f"closed loop on transistors (schematic), locked = {f['locked']}, {settled}, "
-                 f"{f['power_mw']:.2f} mW; dashed: lock window", fontsize=9)
+    fig.suptitle(f"loop bench, {trace['corner']} corner, schematic (transistors), deck {trace['deck']}:\n"
+                 f"locked = {f['locked']}, {settled}, {f['power_mw']:.2f} mW, spur {f['spur_dbc']:.1f} dBc; "
+                 "green: lock window, red: reference step", fontsize=8)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=80)

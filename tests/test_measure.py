@@ -1,4 +1,8 @@
-"""Tests of the loop bench's measurements (benches/measure.py) on signals with known answers."""
+"""Tests of the loop bench's measurements (benches/measure.py) on signals with known answers.
+
+Each known answer is tight enough to catch a factor of 2 or a swapped edge or sign; where a figure
+picks a worst or a window, unequal values are tried in both orders and on both sides of the window;
+missing, garbled and too short inputs must fail."""
 import math
 import sys
 from pathlib import Path
@@ -6,10 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+sys.path.insert(0, str(HERE / "cases"))
+import loop_waves as lw  # noqa: E402
 import measure as m  # noqa: E402
 
 F_REF = 250e6
+T_REF = 1 / F_REF
 T_OUT = 1 / (16 * F_REF)
 
 
@@ -22,6 +30,21 @@ def square(time, period, delay=0.0, duty=0.5, vdd=0.7, edge=15e-12):
                  np.where(phase < high + ramp, 1 - (phase - high) / ramp, 0.0)))
     return vdd * y
 
+
+def edges(delays, counts=None, n=16):
+    """Reference edges k T_REF (one more than delays) and clk_i edges: in cycle k, counts[k] edges
+    (16 by default) spread over the cycle, the first delays[k] after the reference edge."""
+    delays = np.asarray(delays, float)
+    counts = np.full(delays.size, n) if counts is None else np.asarray(counts)
+    ref = np.arange(delays.size + 1) * T_REF
+    clk = []
+    for k, (d, c) in enumerate(zip(delays, counts)):
+        clk.extend(ref[k] + d + np.arange(c) * (T_REF - d - 1e-12) / c if c != n else ref[k] + d + np.arange(c) * T_OUT)
+    clk.append(ref[-1] + delays[-1])
+    return ref, np.array(clk)
+
+
+# ---------------------------------------------------------------- edges and codes
 
 def test_crossings_rising_and_falling_are_distinct():
     t = np.linspace(0, 10e-9, 200001)
@@ -41,66 +64,212 @@ def test_crossings_hysteresis_drops_ripple():
     assert m.crossings(t, v, 0.35).size > 4
 
 
+def test_crossings_nan_fails():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    v[40] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.crossings(t, v, 0.0)
+
+
 def test_counts_and_delay_known_answer():
     t = np.linspace(0, 40e-9, 400001)
-    ref = square(t, 1 / F_REF)
-    clk = square(t, T_OUT, delay=37e-12)
-    r = m.crossings(t, ref, 0.35)
-    c = m.crossings(t, clk, 0.35)
-    counts = m.counts_per_cycle(r, c)
-    assert np.all(counts == 16)
+    r = m.crossings(t, square(t, T_REF), 0.35)
+    c = m.crossings(t, square(t, T_OUT, delay=37e-12), 0.35)
+    assert np.all(m.counts_per_cycle(r, c) == 16)
     d = m.edges_after(r, c) - r
     assert np.nanmax(np.abs(d[:-1] - 37e-12)) < 0.2e-12
 
 
-def test_lock_window_locked_and_each_failure():
+def test_decode_code_msb_first_and_mid_rail_fails():
+    levels = np.array([[0.7, 0.0], [0.0, 0.7], [0.7, 0.7]])  # rows: MSB..LSB
+    assert list(m.decode_code(levels, 0.7)) == [5, 3]
+    with pytest.raises(m.MeasureError):
+        m.decode_code(np.array([[0.35], [0.0]]), 0.7)
+    with pytest.raises(m.MeasureError):
+        m.decode_code(np.array([[np.nan], [0.0]]), 0.7)
+
+
+# ---------------------------------------------------------------- the lock window
+
+def test_lock_window_locked_on_square_waves():
     t = np.linspace(0, 160e-9, 1600001)
-    r = m.crossings(t, square(t, 1 / F_REF), 0.35)
+    r = m.crossings(t, square(t, T_REF), 0.35)
     c = m.crossings(t, square(t, T_OUT, delay=50e-12), 0.35)
-    codes = np.full(r.size, 120)
-    ok = m.lock_window(r, c, codes, cycles=32)
+    ok = m.lock_window(r, c, np.full(r.size, 120), cycles=32)
     assert ok["locked"] == 1 and ok["phase_pp_pct"] < 0.5
-    # wrong ratio: an output at 15x the reference
+    assert ok["delay_ps"] == pytest.approx(50, abs=0.3)  # both edges cross vdd/2 half an edge late
+    # an output at 15x the reference
     c15 = m.crossings(t, square(t, 1 / (15 * F_REF), delay=50e-12), 0.35)
-    assert m.lock_window(r, c15, codes, cycles=32)["locked"] == 0
-    # code moving by 3 LSB from the median fails; by 2 passes
-    bad = codes.copy(); bad[-5] = 123
-    assert m.lock_window(r, c, bad, cycles=32)["locked"] == 0
-    low = codes.copy(); low[-9] = 117
-    assert m.lock_window(r, c, low, cycles=32)["locked"] == 0
-    fine = codes.copy(); fine[-5] = 122; fine[-6] = 118
-    assert m.lock_window(r, c, fine, cycles=32)["locked"] == 1
+    assert m.lock_window(r, c15, np.full(r.size, 120), cycles=32)["counts_ok"] == 0
 
 
-def test_lock_window_phase_wander_limit():
-    # the output phase drifts by 3 % of a period across the window: not locked; 1 %: locked
-    t = np.linspace(0, 160e-9, 1600001)
-    r = m.crossings(t, square(t, 1 / F_REF), 0.35)
-    for drift, want in ((0.03, 0), (0.01, 1)):
-        period = T_OUT * (1 + drift / (16 * 40))  # about drift UI over 40 reference cycles
-        c = m.crossings(t, square(t, period, delay=10e-12), 0.35)
-        got = m.lock_window(r, c, np.full(r.size, 7), cycles=32)
-        assert got["locked"] == want, (drift, got)
+@pytest.mark.parametrize("pp_pct, ok", [(1.8, 1), (2.2, 0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_window_phase_limit_just_inside_and_outside(pp_pct, ok, sign):
+    # the delay drifts linearly by pp_pct % of an output period across the window's 32 delays
+    d = 100e-12 + sign * np.linspace(0, pp_pct / 100 * T_OUT, 32)
+    r, c = edges(d)
+    got = m.lock_window(r, c, np.full(r.size, 300), cycles=32)
+    assert got["phase_ok"] == ok and got["locked"] == ok
+    assert got["phase_pp_pct"] == pytest.approx(pp_pct, abs=0.01)
+    assert got["counts_ok"] == 1 and got["code_ok"] == 1
+
+
+def test_lock_window_one_outlying_delay_in_either_order():
+    for where in (3, 28):
+        d = np.full(32, 100e-12)
+        d[where] += 0.025 * T_OUT
+        r, c = edges(d)
+        assert m.lock_window(r, c, np.full(r.size, 7), cycles=32)["phase_ok"] == 0
 
 
 def test_lock_window_delay_wrap_is_not_movement():
     # a delay that sits at the clk_i edge (0 or T_out) wraps; the phase has not moved
     t = np.linspace(0, 160e-9, 1600001)
-    r = m.crossings(t, square(t, 1 / F_REF), 0.35)
-    c = m.crossings(t, square(t, T_OUT, delay=0.0), 0.35)
+    r = m.crossings(t, square(t, T_REF), 0.35)
+    c = m.crossings(t, square(t, T_OUT, delay=-7.5e-12), 0.35)
     c = c + np.where(np.arange(c.size) % 2, 0.3e-12, -0.3e-12)
     assert m.lock_window(r, c, np.full(r.size, 7), cycles=32)["locked"] == 1
 
 
-def test_lock_window_needs_enough_cycles():
+@pytest.mark.parametrize("counts, ok", [({5: 15}, 0), ({5: 17}, 0), ({5: 15, 20: 17}, 0),
+                                        ({20: 15, 5: 17}, 0), ({}, 1)])
+def test_lock_window_counts_each_cycle_not_their_mean(counts, ok):
+    n = np.full(32, 16)
+    for k, v in counts.items():
+        n[k] = v
+    r, c = edges(np.full(32, 100e-12), n)
+    got = m.lock_window(r, c, np.full(r.size, 7), cycles=32)
+    assert got["counts_ok"] == ok and got["locked"] == ok
+    assert got["counts_min"] == n.min() and got["counts_max"] == n.max()
+
+
+def test_lock_window_codes_over_its_own_cycles():
+    # codes[k] is the code over the cycle from reference edge k: the window of edges 8..40 holds the
+    # codes 8..39; an excursion at code 8 (its first cycle) fails, at 7 (before) and 40 (the code
+    # after its last edge) does not
+    d = np.full(48, 100e-12)
+    r, c = edges(d)
+    for where, ok in ((8, 0), (39, 0), (7, 1), (40, 1)):
+        codes = np.full(r.size, 500)
+        codes[where] = 503
+        got = m.lock_window(r, c, codes, cycles=32, end=40)
+        assert got["code_ok"] == ok, where
+
+
+def test_lock_window_code_spread_about_the_median_in_both_orders():
+    # 118 .. 122 lie within +/-2 LSB of their median 120, whichever comes first; 3 LSB does not
+    d = np.full(32, 100e-12)
+    r, c = edges(d)
+    for first in (122, 118):
+        codes = np.full(r.size, 120)
+        codes[0] = first
+        codes[10] = 240 - first
+        assert m.lock_window(r, c, codes, cycles=32)["code_ok"] == 1
+    for dev in (3, -3):
+        codes = np.full(r.size, 120)
+        codes[12] += dev
+        assert m.lock_window(r, c, codes, cycles=32)["code_ok"] == 0
+
+
+@pytest.mark.parametrize("late_locked", [True, False])
+def test_lock_window_is_the_last_cycles_not_the_first(late_locked):
+    # 80 cycles: unlocked (phase drifting by 10 % of a period a cycle) in one half, locked in the other
+    wander = 100e-12 + 0.1 * T_OUT * (np.arange(40) % 5)
+    still = np.full(40, 100e-12)
+    d = np.concatenate([wander, still] if late_locked else [still, wander])
+    r, c = edges(d)
+    got = m.lock_window(r, c, np.full(r.size, 9), cycles=32)
+    assert got["locked"] == int(late_locked)
+    # and a window that ends earlier looks at its own cycles
+    early = m.lock_window(r, c, np.full(r.size, 9), cycles=32, end=36)
+    assert early["locked"] == int(not late_locked)
+
+
+def test_lock_window_bad_inputs_fail():
+    r, c = edges(np.full(40, 100e-12))
+    with pytest.raises(m.MeasureError):  # too few cycles
+        m.lock_window(r[:20], c, np.zeros(20), cycles=32)
+    with pytest.raises(m.MeasureError):  # one code short
+        m.lock_window(r, c, np.zeros(r.size - 1), cycles=32)
+    with pytest.raises(m.MeasureError):  # one code too many
+        m.lock_window(r, c, np.zeros(r.size + 1), cycles=32)
+    bad = c.copy(); bad[100] = np.nan
     with pytest.raises(m.MeasureError):
-        m.lock_window(np.arange(10) * 4e-9, np.arange(200) * 0.25e-9, np.zeros(10), cycles=32)
+        m.lock_window(r, bad, np.zeros(r.size), cycles=32)
+    codes = np.zeros(r.size); codes[30] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.lock_window(r, c, codes, cycles=32)
+    with pytest.raises(m.MeasureError):  # a window that would start before the run
+        m.lock_window(r, c, np.zeros(r.size), cycles=32, end=20)
+
+
+# ---------------------------------------------------------------- the whole criterion
+
+def verdict_case(start_ui=0.3, code0=100, final=106, settle_at=10, n=60, step_end=None):
+    """Phase starts start_ui off and is settled from cycle settle_at; the code from code0 reaches
+    final at settle_at, then dithers final / final+1."""
+    d = np.full(n, 100e-12)
+    d[:settle_at] += start_ui * T_OUT * np.linspace(1, 0.5, settle_at)
+    codes = np.full(n + 1, final) + (np.arange(n + 1) % 2)
+    codes[:settle_at] = np.linspace(code0, final - 3, settle_at).round()
+    r, c = edges(d)
+    return r, c, codes
+
+
+def test_lock_verdict_all_conditions_met():
+    r, c, codes = verdict_case()
+    v = m.lock_verdict(r, c, codes)
+    assert v["locked"] == 1
+    assert v["dac_start"] == 100 and v["start_phase_ui"] == pytest.approx(0.3, abs=1e-6)
+    assert v["settle_index"] == 10
+
+
+@pytest.mark.parametrize("code0, ok", [(102, 1), (103, 0), (111, 1), (110, 0)])
+def test_lock_verdict_start_dac_at_least_4_lsb_either_side(code0, ok):
+    # the window's median is 106.5: 102 and 111 are 4.5 LSB away, 103 and 110 3.5 LSB
+    r, c, codes = verdict_case(code0=code0)
+    codes[:10] = code0
+    v = m.lock_verdict(r, c, codes)
+    assert v["start_dac_ok"] == ok and v["locked"] == ok
+
+
+@pytest.mark.parametrize("start_ui, ok", [(0.27, 1), (0.23, 0), (-0.27, 1), (-0.23, 0)])
+def test_lock_verdict_start_phase_a_quarter_period_either_sign(start_ui, ok):
+    r, c, codes = verdict_case(start_ui=start_ui)
+    v = m.lock_verdict(r, c, codes)
+    assert v["start_phase_ok"] == ok and v["locked"] == ok
+    assert v["start_phase_ui"] == pytest.approx(start_ui, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["code", "phase"])
+def test_lock_verdict_settled_before_the_window(kind):
+    # window: the last 32 of 60 cycles (first cycle 28). An excursion at cycle 23 (settled from 24,
+    # 4 cycles before the window) passes; one at cycle 25 (settled from 26) fails, while the window
+    # itself passes in both
+    for where, ok in ((23, 1), (25, 0)):
+        r, c, codes = verdict_case()
+        if kind == "code":
+            codes[where] = codes[where] + 5
+        else:
+            c = c.copy()
+            c[16 * where:16 * (where + 1)] += 0.05 * T_OUT
+        v = m.lock_verdict(r, c, codes)
+        assert v["counts_ok"] == v["phase_ok"] == v["code_ok"] == 1
+        assert v["settled_before_window"] == ok and v["locked"] == ok, (kind, where)
+
+
+def test_lock_verdict_never_settled():
+    r, c, codes = verdict_case(settle_at=59)
+    v = m.lock_verdict(r, c, codes)
+    assert v["locked"] == 0 and v["settled_before_window"] == 0
 
 
 def test_phase_error_sign_and_wrap():
     r = np.arange(5) * 4e-9
-    c = np.sort(np.concatenate([np.arange(100) * T_OUT + 20e-12]))
-    # final delay 10 ps: the output is 10 ps late = +0.16 UI; and wraps into (-0.5, 0.5]
+    c = np.arange(100) * T_OUT + 20e-12
+    # final delay 10 ps: the output is 10 ps late = +0.04 UI; and wraps into (-0.5, 0.5]
     ui = m.phase_error(r, c, T_OUT, 10e-12)
     assert ui[0] == pytest.approx(10e-12 / T_OUT, abs=1e-6)
     ui2 = m.phase_error(r, c, T_OUT, 20e-12 + 0.7 * T_OUT)
@@ -110,17 +279,18 @@ def test_phase_error_sign_and_wrap():
 def test_settle_index_both_orders():
     # two excursions, large then small and small then large: the later one decides either way
     codes = np.full(8, 125)
-    a = np.array([0.0, 0.25, 0.0, 0.0, 0.02, 0.0, 0.0, 0.0])
-    b = np.array([0.0, 0.02, 0.0, 0.0, 0.25, 0.0, 0.0, 0.0])
+    a = np.array([0.0, 0.25, 0.0, 0.0, 0.03, 0.0, 0.0, 0.0])
+    b = np.array([0.0, 0.03, 0.0, 0.0, 0.25, 0.0, 0.0, 0.0])
     assert m.settle_index(a, codes, 125) == 5
     assert m.settle_index(b, codes, 125) == 5
-    # a code excursion above or below the final code counts the same
     for dev in (+3, -3):
         c = codes.copy(); c[6] += dev
         assert m.settle_index(np.zeros(8), c, 125) == 7
     with pytest.raises(m.MeasureError):
         m.settle_index(np.array([0.0, 0.3]), np.array([1, 1]), 1)
 
+
+# ---------------------------------------------------------------- power, spur, positions
 
 def test_mean_power_known_answer():
     t = np.linspace(0, 1e-9, 1001)
@@ -132,31 +302,225 @@ def test_mean_power_known_answer():
         m.mean_power(t, np.full(t.size, 0.7), i, 0, 2e-9)
 
 
+@pytest.mark.parametrize("before, after", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_mean_power_only_its_window(before, after):
+    # a current step at the window's start, up or down: only the window's current counts
+    t = np.array([0, 10e-9 - 1e-13, 10e-9 + 1e-13, 30e-9])
+    i = np.array([before, before, after, after])
+    assert m.mean_power(t, np.full(4, 0.7), i, 10e-9, 30e-9) == pytest.approx(0.7 * after, rel=1e-4)
+    assert m.mean_power(t, np.full(4, 0.7), i, 0, 10e-9 - 1e-13) == pytest.approx(0.7 * before, rel=1e-4)
+
+
 def test_spur_known_answer():
-    # a carrier phase-modulated at f_ref: sideband ratio J1(b)/J0(b) ~ b/2
+    # a carrier phase-modulated at f_ref: sideband ratio J1(b)/J0(b) ~ b/2 on each side
     t = np.arange(0, 64 / F_REF, 0.25e-12)
     for beta_pm in (0.02, 0.04):
         x = np.sin(2 * np.pi * 16 * F_REF * t + beta_pm * np.sin(2 * np.pi * F_REF * t))
         want = 20 * math.log10(beta_pm / 2)
-        assert m.spur_dbc(t, x, 0.0, F_REF) == pytest.approx(want, abs=0.2)
+        lines = m.spur_lines(t, x, 0.0, t[-1], F_REF)
+        assert lines[(1, -1)] == pytest.approx(want, abs=0.2)
+        assert lines[(1, 1)] == pytest.approx(want, abs=0.2)
+        assert lines[(2, 1)] < want - 20
+        assert m.spur_dbc(t, x, 0.0, t[-1], F_REF) == pytest.approx(want, abs=0.2)
     clean = np.sin(2 * np.pi * 16 * F_REF * t)
-    assert m.spur_dbc(t, clean, 0.0, F_REF) < -80
+    assert m.spur_dbc(t, clean, 0.0, t[-1], F_REF) < -80
 
 
-def test_spur_picks_the_larger_line_in_either_order():
-    # one line at carrier + fref, another at carrier - 2 fref; the larger one is the figure, whichever it is
+def test_spur_lines_each_side_and_order():
+    # one line at carrier + 3 fref, another at carrier - 5 fref, unequal, in both orders
     t = np.arange(0, 64 / F_REF, 0.25e-12)
     wc, wr = 2 * np.pi * 16 * F_REF, 2 * np.pi * F_REF
     for up, down in ((0.05, 0.01), (0.01, 0.05)):
-        x = np.sin(wc * t) + up * np.sin((wc + wr) * t) + down * np.sin((wc - 2 * wr) * t)
-        assert m.spur_dbc(t, x, 0.0, F_REF) == pytest.approx(20 * math.log10(0.05), abs=0.1)
+        x = np.sin(wc * t) + up * np.sin((wc + 3 * wr) * t) + down * np.sin((wc - 5 * wr) * t)
+        lines = m.spur_lines(t, x, 0.0, t[-1], F_REF)
+        assert len(lines) == 16
+        assert lines[(3, 1)] == pytest.approx(20 * math.log10(up), abs=0.1)
+        assert lines[(5, -1)] == pytest.approx(20 * math.log10(down), abs=0.1)
+        assert m.spur_dbc(t, x, 0.0, t[-1], F_REF) == pytest.approx(20 * math.log10(0.05), abs=0.1)
 
 
-def test_decode_code_msb_first_and_mid_rail_fails():
-    levels = np.array([[0.7, 0.0], [0.0, 0.7], [0.7, 0.7]])  # rows: MSB..LSB
-    assert list(m.decode_code(levels, 0.7)) == [5, 3]
+def test_spur_only_its_window():
+    # a strong spur before t0 and none after; and the reverse
+    t = np.arange(0, 96 / F_REF, 0.25e-12)
+    wc, wr = 2 * np.pi * 16 * F_REF, 2 * np.pi * F_REF
+    t0 = 32 / F_REF
+    dirty = np.sin(wc * t) + 0.1 * np.sin((wc + wr) * t)
+    clean = np.sin(wc * t)
+    x = np.where(t < t0, dirty, clean)
+    assert m.spur_dbc(t, x, t0, t[-1], F_REF) < -60
+    y = np.where(t < t0, clean, dirty)
+    assert m.spur_dbc(t, y, t0, t[-1], F_REF) == pytest.approx(-20, abs=0.2)
+    # a window that ends before the spur starts
+    assert m.spur_dbc(t, y, 0.0, t0, F_REF) < -60
     with pytest.raises(m.MeasureError):
-        m.decode_code(np.array([[0.35], [0.0]]), 0.7)
+        m.spur_dbc(t, x, t0, t0 + 2 / F_REF, F_REF)
+
+
+def test_position_periods_show_the_pulled_edge():
+    r = lw.ref_edges(step_ps=0.0, cycles=12)
+    rise, _ = lw.clk_edges(r, np.zeros(r.size), pull_ps=2.0)
+    p = m.position_periods(r[2:10], rise) * 1e12
+    want = np.full(16, T_OUT * 1e12)
+    want[3] += 2.0
+    want[4] -= 2.0
+    assert p == pytest.approx(want, abs=1e-3)
+    rise_r, _ = lw.clk_edges(r, np.zeros(r.size), pull_ps=-2.0)
+    p_r = m.position_periods(r[2:10], rise_r) * 1e12
+    assert p_r[3] == pytest.approx(T_OUT * 1e12 - 2.0, abs=1e-3) and p_r[4] == pytest.approx(T_OUT * 1e12 + 2.0, abs=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.position_periods(r[2:10], rise[::2])
+
+
+# ---------------------------------------------------------------- the step
+
+def test_step_response_known_answer_both_signs():
+    for step in (25e-12, -25e-12):
+        refs = lw.ref_edges(step_ps=step * 1e12, cycles=60)
+        e = lw.timing_errors(step_ps=step * 1e12, cycles=60)
+        rise, _ = lw.clk_edges(refs, e, pull_ps=0.0)
+        resp = m.step_response(refs, rise, lw.STEP_CYCLE, lw.DELAY, T_OUT)
+        want = -step * 1e12 * 0.5 ** np.arange(resp.size)
+        assert resp == pytest.approx(want, abs=1e-3)
+        assert m.settled_after(resp, 5.0) == 3
+
+
+def test_settled_after_fails_when_it_ends_unsettled():
+    with pytest.raises(m.MeasureError):
+        m.settled_after(np.array([-25, -12, -6, -3, -1, 6.0]), 5.0)
+    assert m.settled_after(np.array([-25, 6, 1, 0, 0, 0.0]), 5.0) == 2
+
+
+def test_step_error_pct_known_answers():
+    k = np.arange(12)
+    tr = -25 * 0.5 ** k
+    assert m.step_error_pct(tr, tr, 25) == 0
+    # the model 20 % of the step off at one cycle, early or late in the response, above or below
+    for where in (1, 9):
+        for sign in (1, -1):
+            model = tr.copy()
+            model[where] += sign * 5
+            assert m.step_error_pct(tr, model, 25) == pytest.approx(20)
+            assert m.step_error_pct(model, tr, -25) == pytest.approx(20)
+    # two differences, larger first or later: the larger decides
+    a = tr.copy(); a[2] += 2.5; a[7] -= 7.5
+    b = tr.copy(); b[2] += 7.5; b[7] -= 2.5
+    assert m.step_error_pct(tr, a, 25) == pytest.approx(30)
+    assert m.step_error_pct(tr, b, 25) == pytest.approx(30)
+    # a longer model response: compared over the common cycles
+    assert m.step_error_pct(tr, np.concatenate([tr, [100.0]]), 25) == 0
+
+
+def test_step_error_pct_bad_inputs_fail():
+    tr = np.array([-25.0, -12.5, -6.0])
+    for args in ((tr, np.array([]), 25), (tr, np.array([1.0]), 25), (tr, tr, 0),
+                 (tr, np.array([-25, np.nan, 0]), 25), (tr, tr, float("nan"))):
+        with pytest.raises(m.MeasureError):
+            m.step_error_pct(*args)
+
+
+def test_parse_step_lines_good_and_bad():
+    text = "0 -25.0\n1 -12.5\nstep_settled_cycles = 2\n2 -6.25\nstep_lock = 1\n"
+    assert list(m.parse_step_lines(text)) == [-25.0, -12.5, -6.25]
+    for bad in ("", "step_lock = 1\n", "0 -25\n2 -6\n", "1 -25\n", "0 -25\n1 x\n", "0 -25\n1 nan\n"):
+        with pytest.raises(m.MeasureError):
+            m.parse_step_lines(bad)
+    # a model response against a transistor one, through the comparison
+    tr = np.array([-25.0, -12.5, -6.0])
+    assert m.step_error_pct(tr, m.parse_step_lines("0 -25\n1 -10\n2 -6\n"), 25) == pytest.approx(10)
+
+
+# ---------------------------------------------------------------- the whole measurement
+
+def run_file(tmp_path, name="w.txt", **kw):
+    path = tmp_path / name
+    info = lw.write_run(path, **kw)
+    return path, info
+
+
+def test_measure_loop_whole_run_known_answer(tmp_path):
+    path, _ = run_file(tmp_path)
+    f, trace = m.measure_loop(path, lw.VDD, lw.FREF, lw.ND, step_ps=lw.STEP_PS)
+    assert f["locked"] == 1 and f["done"] == 1
+    for key in ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "start_phase_ok", "settled_before_window"):
+        assert f[key] == 1, key
+    assert f["window_first_cycle"] == lw.WINDOW_FIRST
+    assert f["dac_start"] == 100 and f["dac_final"] == 106.5
+    assert f["start_phase_ui"] == pytest.approx(0.3, abs=0.002)
+    assert f["settle_cycles"] == 10
+    assert f["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert f["period_pos03_ps"] == pytest.approx(T_OUT * 1e12 + 2, abs=0.01)
+    assert f["period_pos04_ps"] == pytest.approx(T_OUT * 1e12 - 2, abs=0.01)
+    assert f["period_pos05_ps"] == pytest.approx(T_OUT * 1e12, abs=0.01)
+    assert f["spur_dbc"] == max(f[f"spur_{s}{k}_dbc"] for s in "mp" for k in range(1, 9))
+    assert f["step_measured_ps"] == pytest.approx(25, abs=0.01)
+    resp = trace["step"]["phase_ps"]
+    assert resp[0] == pytest.approx(-25, abs=0.01) and resp[1] == pytest.approx(-12.5, abs=0.01)
+    assert f["step_settle_cycles"] == 3
+
+
+def test_measure_loop_column_order_does_not_matter(tmp_path):
+    path, _ = run_file(tmp_path)
+    names = (tmp_path / "w.txt").read_text().split("\n", 1)[0].split()[1:]
+    other, _ = run_file(tmp_path, name="o.txt", order=list(reversed(names)))
+    a, _ = m.measure_loop(path, lw.VDD, lw.FREF, lw.ND)
+    b, _ = m.measure_loop(other, lw.VDD, lw.FREF, lw.ND)
+    assert a == b
+
+
+def test_measure_loop_swapped_ref_and_clk_is_not_locked(tmp_path):
+    path, _ = run_file(tmp_path, swap_ref_clk=True)
+    try:
+        f, _ = m.measure_loop(path, lw.VDD, lw.FREF, lw.ND)
+    except m.MeasureError:
+        return
+    assert f["locked"] == 0
+
+
+def test_measure_loop_reads_rising_edges_of_clk_i(tmp_path):
+    # falling edges that wobble by +/-20 ps do not matter; the same clock inverted (the wobbling
+    # edges now rising) is not locked
+    path, _ = run_file(tmp_path, fall_wobble_ps=20.0)
+    f, _ = m.measure_loop(path, lw.VDD, lw.FREF, lw.ND)
+    assert f["locked"] == 1
+    inv, _ = run_file(tmp_path, name="i.txt", fall_wobble_ps=20.0, invert_clk=True)
+    g, _ = m.measure_loop(inv, lw.VDD, lw.FREF, lw.ND)
+    assert g["phase_ok"] == 0 and g["locked"] == 0
+
+
+def test_measure_loop_start_too_close_is_not_locked(tmp_path):
+    path, _ = run_file(tmp_path, start_ui=0.2)
+    f, _ = m.measure_loop(path, lw.VDD, lw.FREF, lw.ND)
+    assert f["start_phase_ok"] == 0 and f["locked"] == 0
+    near, _ = run_file(tmp_path, name="n.txt", code0=103)
+    g, _ = m.measure_loop(near, lw.VDD, lw.FREF, lw.ND)
+    assert g["start_dac_ok"] == 0 and g["locked"] == 0
+
+
+def test_measure_loop_without_step_takes_the_last_cycles(tmp_path):
+    path, _ = run_file(tmp_path, with_step=False)
+    f, trace = m.measure_loop(path, lw.VDD, lw.FREF, lw.ND)
+    assert "step" not in trace and "step_ps" not in f
+    assert f["window_first_cycle"] == lw.CYCLES - 32 and f["locked"] == 1
+
+
+def test_measure_loop_wrong_step_fails(tmp_path):
+    path, _ = run_file(tmp_path)
+    with pytest.raises(m.MeasureError):
+        m.measure_loop(path, lw.VDD, lw.FREF, lw.ND, step_ps=-25.0)
+
+
+def test_measure_loop_bad_files_fail(tmp_path):
+    nan, _ = run_file(tmp_path, name="nan.txt", nan_at=500)
+    with pytest.raises(m.MeasureError):
+        m.measure_loop(nan, lw.VDD, lw.FREF, lw.ND)
+    short, _ = run_file(tmp_path, name="short.txt", cycles=20, with_step=False)
+    with pytest.raises(m.MeasureError):
+        m.measure_loop(short, lw.VDD, lw.FREF, lw.ND)
+    path, _ = run_file(tmp_path)
+    with pytest.raises(m.MeasureError):  # a DAC bit the file does not hold
+        m.measure_loop(path, lw.VDD, lw.FREF, lw.ND + 1)
+    with pytest.raises(m.MeasureError):
+        m.measure_loop(tmp_path / "none.txt", lw.VDD, lw.FREF, lw.ND)
 
 
 def test_read_wrdata_good_missing_and_garbled(tmp_path):
@@ -166,18 +530,16 @@ def test_read_wrdata_good_missing_and_garbled(tmp_path):
     assert list(w) == ["time", "v(a)", "v(b)"] and w["v(b)"][2] == 0.4
     with pytest.raises(m.MeasureError):
         m.read_wrdata(tmp_path / "none.txt")
-    bad = tmp_path / "bad.txt"
-    bad.write_text(" time v(a)\n 0 0.1\n 1e-12 x\n 2e-12 0.3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(bad)
-    ragged = tmp_path / "ragged.txt"
-    ragged.write_text(" time v(a)\n 0 0.1\n 1e-12\n 2e-12 0.3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(ragged)
+    for name, text in (("bad", " time v(a)\n 0 0.1\n 1e-12 x\n 2e-12 0.3\n"),
+                       ("ragged", " time v(a)\n 0 0.1\n 1e-12\n 2e-12 0.3\n"),
+                       ("nan", " time v(a)\n 0 0.1\n 1e-12 nan\n 2e-12 0.3\n"),
+                       ("back", " time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n"),
+                       ("twice", " time v(a) v(a)\n 0 0.1 0.1\n 1e-12 0.2 0.2\n 2e-12 0.3 0.3\n"),
+                       ("notime", " v(a) time\n 0 0.1\n 1e-12 0.2\n 2e-12 0.3\n")):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(m.MeasureError):
+            m.read_wrdata(path)
     dup = tmp_path / "dup.txt"
     dup.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.25\n 2e-12 0.3\n")
     assert list(m.read_wrdata(dup)["v(a)"]) == [0.1, 0.25, 0.3]
-    back = tmp_path / "back.txt"
-    back.write_text(" time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(back)

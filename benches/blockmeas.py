@@ -1,0 +1,1042 @@
+"""Block measurements on transistors for the model: the ring's tuning, its oscillator gain, the
+injection's strength, the detector's offset against the injection's null, the clk_bb trim gain,
+the ring's impulse sensitivity function (ISF) from charge kicks and each ring device's noise
+current from .noise at bias points of the cycle.
+
+Two halves:
+- pure measurement functions on edge lists and waveforms (tested by tests/test_blockmeas.py with
+  synthetic inputs whose answers are known); each raises MeasureError on a missing, garbled or too
+  short input rather than return a default;
+- deck builders and a runner (measure_blocks) that simulate the leaves as they stand in ip/ at run
+  time: the port lists of ring_osc, pulse_gen, bbpd and the tap dummies are read from the netlists,
+  so a change of bus width or an added port either maps by name or fails with a message.
+
+Conventions:
+- e (s): the ring's timing error at the output, ring zero crossing (p0 - n0, either direction)
+  minus the injection pulse's centre; e < 0: the ring is early.
+- pull c (s): the change of e that one pulse makes (e after minus e before, both read from the
+  free-running stretches around it, extrapolated to the pulse centre).
+- bb: 1 = ring early, as the macro's bb (q0 XOR q2 of the detectors on stages 0 and 2).
+- ISF h (s/C): edge shift (positive: later) per charge put into a node.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import measure as m  # noqa: E402
+from measure import MeasureError  # noqa: E402,F401
+
+
+# ----------------------------------------------------------------------------------------------
+# netlist reading
+# ----------------------------------------------------------------------------------------------
+
+def _join(text):
+    """Netlist text with '+' continuation lines joined and comments dropped."""
+    out = []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise MeasureError("netlist: a continuation line with nothing before it")
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckt(text, name):
+    """(ports, body lines) of `.subckt name` in text. Fails when it is missing or defined twice."""
+    lines = _join(text)
+    found = [k for k, s in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(name)}\s", s + " ")]
+    if len(found) != 1:
+        raise MeasureError(f"netlist: .subckt {name} found {len(found)} times (one needed)")
+    head = lines[found[0]].split()
+    ports = []
+    for word in head[2:]:
+        if word.lower().startswith("params:") or "=" in word:
+            break
+        ports.append(word.lower())
+    body = []
+    for s in lines[found[0] + 1:]:
+        if re.match(r"(?i)^\.ends\b", s):
+            return ports, body
+        body.append(s)
+    raise MeasureError(f"netlist: .subckt {name} has no .ends")
+
+
+def bus(ports, prefix):
+    """The ports prefix<k> of a bus, MSB first; fails when they are not prefix<n-1> .. prefix0."""
+    bits = [p for p in ports if re.fullmatch(rf"{prefix}\d+", p)]
+    width = len(bits)
+    if bits != [f"{prefix}{k}" for k in range(width - 1, -1, -1)]:
+        raise MeasureError(f"netlist: the {prefix} bus is not {prefix}{width - 1} .. {prefix}0 in order: {bits}")
+    return bits
+
+
+def devices(body):
+    """Device lines (N or M) of a subckt body: name, d, g, s, b, model, the rest."""
+    out = []
+    for s in body:
+        if s[0] in "NnMm":
+            w = s.split()
+            if len(w) < 6:
+                raise MeasureError(f"netlist: device line too short: {s[:60]}")
+            out.append({"name": w[0], "d": w[1].lower(), "g": w[2].lower(), "s": w[3].lower(),
+                        "b": w[4].lower(), "model": w[5], "rest": " ".join(w[6:])})
+    return out
+
+
+def connect(ports, nets, who):
+    """Instance nodes for a port list from a {port: net} map; fails on a port it cannot map."""
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise MeasureError(f"{who}: no bench net for port(s) {missing}; the bench maps "
+                           f"{sorted(nets)}")
+    return " ".join(nets[p] for p in ports)
+
+
+# ----------------------------------------------------------------------------------------------
+# measurements on edges and waveforms (pure functions)
+# ----------------------------------------------------------------------------------------------
+
+def frequency(edges, t_from, periods=None):
+    """Mean frequency of a list of rising edges after t_from (over `periods` periods if given)."""
+    e = np.asarray(edges, float)
+    e = e[e >= t_from]
+    if periods is not None:
+        e = e[:periods + 1]
+    if e.size < 3:
+        raise MeasureError(f"frequency: {e.size} edges after {t_from:g} s, at least 3 needed")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def segmented_fit(edges, events, guard_after, guard_before, order=2):
+    """Fit edge times of a free-running oscillator whose phase steps at given events.
+
+    Model: t = off[s] + P(n), n the edge's whole-period index (counted across the run), s the
+    segment (edges between two events), P a polynomial of the given order with P(0) = 0 shared by
+    every segment (the slow drift of the period). Edges closer than guard_after after an event or
+    guard_before before the next one are left out. Indices across a gap are counted from the local
+    period, so a step smaller than half a period is read unambiguously.
+    Returns dict: off (one a segment, len(events) + 1), coef (P's coefficients, lowest order first,
+    P(n) = sum coef[j] n^(j+1)), period (P'(0)), n0 (the index origin's time off[0]), rms (s, residual),
+    and a function at(s, n) giving the fitted time of edge index n in segment s."""
+    edges = np.sort(np.asarray(edges, float))
+    events = np.sort(np.asarray(events, float))
+    if edges.size < 4:
+        raise MeasureError("segmented_fit: fewer than 4 edges")
+    bounds = np.concatenate([[-np.inf], events, [np.inf]])
+    kept = []
+    for s in range(len(bounds) - 1):
+        lo, hi = bounds[s] + guard_after, bounds[s + 1] - guard_before
+        sel = edges[(edges >= lo) & (edges <= hi)]
+        if sel.size < 1:
+            raise MeasureError(f"segmented_fit: segment {s} holds no edge")
+        kept.append(sel)
+    if sum(sel.size for sel in kept) < len(kept) + order + 1:
+        raise MeasureError("segmented_fit: too few edges for the segments and the drift")
+    inside = np.concatenate([np.diff(sel) for sel in kept if sel.size > 1] or [np.array([])])
+    if inside.size == 0:
+        raise MeasureError("segmented_fit: no segment holds two edges, so no period is known")
+    if np.any(inside <= 0):
+        raise MeasureError("segmented_fit: edges are not increasing")
+    t_med = float(np.median(inside))
+    if np.max(inside) > 1.5 * t_med or np.min(inside) < 0.5 * t_med:
+        raise MeasureError("segmented_fit: an edge is missing or doubled inside a segment")
+    # whole-period indices: consecutive inside a segment, across a gap from the median period
+    # (a step below half a period, and a drift of the period over the gap below half a period)
+    idx = []
+    for s, sel in enumerate(kept):
+        n = 0 if s == 0 else idx[-1][-1] + int(round((sel[0] - kept[s - 1][-1]) / t_med))
+        idx.append(n + np.arange(sel.size))
+    t_all = np.concatenate(kept)
+    n_all = np.concatenate(idx).astype(float)
+    s_all = np.concatenate([np.full(sel.size, s) for s, sel in enumerate(kept)])
+    nseg = len(kept)
+    scale = max(n_all.max(), 1.0)
+    cols = [(s_all == s).astype(float) for s in range(nseg)]
+    cols += [(n_all / scale) ** (j + 1) for j in range(order)]
+    a = np.array(cols).T
+    sol, *_ = np.linalg.lstsq(a, t_all, rcond=None)
+    resid = t_all - a @ sol
+    off = sol[:nseg]
+    coef = np.array([sol[nseg + j] / scale ** (j + 1) for j in range(order)])
+
+    def poly(nn):
+        nn = np.asarray(nn, float)
+        return sum(coef[j] * nn ** (j + 1) for j in range(order))
+
+    def at(s, nn):
+        return off[s] + poly(nn)
+
+    def period(nn):
+        nn = np.asarray(nn, float)
+        return sum((j + 1) * coef[j] * nn ** j for j in range(order))
+
+    return {"off": off, "coef": coef, "rms": float(np.sqrt(np.mean(resid ** 2))), "at": at,
+            "period_at": period, "n_range": (n_all.min(), n_all.max())}
+
+
+def nearest_index(fit, s, t):
+    """Edge index n whose fitted time in segment s lies nearest t."""
+    t_per = float(fit["period_at"](0.0))
+    n = (t - fit["off"][s]) / t_per
+    for _ in range(4):  # refine against the drift polynomial
+        t_per = float(fit["period_at"](n))
+        n = n + (t - fit["at"](s, n)) / t_per
+    return int(round(float(n)))
+
+
+def local_fits(edges, events, guard_after, guard_before, order=2, reach=2):
+    """For each event k, a segmented_fit of the edges between event k - reach - 1 and event
+    k + reach + 1 (events k - reach .. k + reach as its steps, a drift polynomial of the given
+    order for that stretch alone), so a slow drift of the period over a long run needs no high
+    order. Yields (k, fit, s) with s the segment just before event k in that fit."""
+    edges = np.sort(np.asarray(edges, float))
+    events = np.sort(np.asarray(events, float))
+    for k in range(events.size):
+        lo, hi = max(0, k - reach), min(events.size, k + reach + 1)
+        t_lo = events[lo - 1] + guard_after if lo > 0 else -np.inf
+        t_hi = events[hi] - guard_before if hi < events.size else np.inf
+        sel = edges[(edges >= t_lo) & (edges <= t_hi)]
+        fit = segmented_fit(sel, events[lo:hi], guard_after, guard_before, order=order)
+        yield k, fit, k - lo
+
+
+def kick_response(rising, kicks, t_period, guard_after=3.5, guard_before=0.2, order=2):
+    """Edge shift of each charge kick. rising: rising zero crossings of the ring's differential
+    output; kicks: times of the kicks; t_period: about the ring's period (sets the guards, in
+    periods). Returns (phase, shift, rms, period): phase in [0, 1) of a period after the last rising
+    crossing before the kick (from the fit of the stretch before it), shift (s, positive: later)
+    of the edges after the kick against those before (local_fits), the worst fit's residual, and
+    the local period at each kick (the drift of the period, with the kicks' steps taken out)."""
+    kicks = np.sort(np.asarray(kicks, float))
+    rising = np.asarray(rising, float)
+    rising = rising[rising >= kicks[0] - 4 * t_period]  # the start's own settling left out
+    phase, shift, rms, period = [], [], 0.0, []
+    for k, fit, s in local_fits(rising, kicks, guard_after * t_period, guard_before * t_period, order):
+        tk = kicks[k]
+        n = nearest_index(fit, s, tk)
+        t_n = float(fit["at"](s, n))
+        if t_n > tk:
+            n -= 1
+            t_n = float(fit["at"](s, n))
+        per = float(fit["period_at"](n))
+        phase.append(((tk - t_n) / per) % 1.0)
+        shift.append(fit["off"][s + 1] - fit["off"][s])
+        period.append(per)
+        rms = max(rms, fit["rms"])
+    return np.array(phase), np.array(shift), rms, np.array(period)
+
+
+def injection_pulls(rising, falling, pulses, t_period, guard_after=5.0, guard_before=1.0, order=2):
+    """The ring's timing error before each pulse and the pull of the pulse.
+
+    rising, falling: zero crossings of p0 - n0; pulses: the pulse centres. For each pulse, e is
+    the crossing (of the kind nearest the pulse, rising or falling) extrapolated from the stretch
+    before it, minus the pulse centre; the pull c is the step of that crossing's line across the
+    pulse (the stretch after it, extrapolated back). Returns (e, c) in seconds and the fits' rms."""
+    pulses = np.sort(np.asarray(pulses, float))
+    ga, gb = guard_after * t_period, guard_before * t_period
+    # before the first pulse only its last 8 periods (the start's own settling left out)
+    kept = [np.asarray(x, float)[np.asarray(x, float) >= pulses[0] - 8 * t_period] for x in (rising, falling)]
+    fits = [list(local_fits(x, pulses, ga, gb, order, reach=1)) for x in kept]
+    e, c, rms = [], [], 0.0
+    for k, tp in enumerate(pulses):
+        best = None
+        for fl in fits:
+            _, fit, s = fl[k]
+            n = nearest_index(fit, s, tp)
+            ek = float(fit["at"](s, n)) - tp
+            rms = max(rms, fit["rms"])
+            if best is None or abs(ek) < abs(best[0]):
+                best = (ek, fit["off"][s + 1] - fit["off"][s])
+        e.append(best[0])
+        c.append(best[1])
+    return np.array(e), np.array(c), rms
+
+
+def beta_fit(e, c, e_max=None):
+    """Injection strength from (e, pull) pairs: the pull is taken as -beta_early (e - e0) below a
+    null e0 and -beta_late (e - e0) above it; e0 is searched between the second-lowest and the
+    second-highest e (so that each side keeps two pairs) and the betas are least squares at each
+    e0; the e0 with the least residual is kept. Pairs with |e| > e_max are left out.
+    Fails with fewer than 4 pairs, a pull that does not oppose the error, or non-finite input."""
+    e = np.asarray(e, float)
+    c = np.asarray(c, float)
+    if e.shape != c.shape or e.size < 4 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(c)):
+        raise MeasureError("beta_fit: needs at least 4 finite (e, pull) pairs of one length")
+    if e_max is not None:
+        keep = np.abs(e) <= e_max
+        e, c = e[keep], c[keep]
+        if e.size < 4:
+            raise MeasureError(f"beta_fit: {e.size} pairs within +/-{e_max:g} s, at least 4 needed")
+    es = np.sort(e)
+    best = None
+    for e0 in np.linspace(es[1], es[-2], 4001):
+        res, betas = 0.0, {}
+        for side, sel in (("late", e > e0), ("early", e <= e0)):
+            x = e[sel] - e0
+            xx = float(np.sum(x * x))
+            b = float(-np.sum(x * c[sel]) / xx) if xx > 0 else 0.0
+            betas[side] = b
+            res += float(np.sum((c[sel] + b * x) ** 2))
+        if best is None or res < best[0]:
+            best = (res, e0, betas)
+    _, e0, betas = best
+    if betas["late"] <= 0 or betas["early"] <= 0:
+        raise MeasureError(f"beta_fit: the pull does not oppose the error (beta early {betas['early']:.3g}, "
+                           f"late {betas['late']:.3g})")
+    return {"e_null": float(e0), "beta_late": betas["late"], "beta_early": betas["early"],
+            "rms": float(np.sqrt(best[0] / e.size))}
+
+
+def detector_null(e, bb):
+    """The error at which the detector's decision flips: bb = 1 (early) below it, 0 above.
+    Returns the midpoint between the two nearest pairs either side of the best threshold, the gap
+    between them (the resolution), and how many decisions the best threshold gets wrong. Fails when
+    every decision is alike or the decisions do not fall off with e (a swapped sense)."""
+    e = np.asarray(e, float)
+    bb = np.asarray(bb)
+    if e.shape != bb.shape or e.size < 2 or not np.all(np.isin(bb, (0, 1))):
+        raise MeasureError("detector_null: needs (e, bb) pairs of one length with bb 0 or 1")
+    if bb.min() == bb.max():
+        raise MeasureError("detector_null: every decision is the same; the null lies outside the errors run")
+    order = np.argsort(e)
+    es, bs = e[order], bb[order]
+    best = None
+    for k in range(1, es.size):  # threshold between es[k-1] and es[k]
+        wrong = int(np.count_nonzero(bs[:k] == 0) + np.count_nonzero(bs[k:] == 1))
+        if best is None or wrong < best[0]:
+            best = (wrong, k)
+    wrong, k = best
+    swapped = int(np.count_nonzero(bs[:k] == 1) + np.count_nonzero(bs[k:] == 0))
+    if wrong >= swapped:
+        raise MeasureError("detector_null: the decisions do not say early for the early errors (sense swapped?)")
+    return {"e_null": 0.5 * (es[k - 1] + es[k]), "gap": float(es[k] - es[k - 1]), "wrong": wrong}
+
+
+def slope(x, y):
+    """Least-squares slope of y against x (at least two distinct x)."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.size < 2 or x.shape != y.shape or np.ptp(x) == 0:
+        raise MeasureError("slope: needs two or more points with distinct x")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def band_fit(points, n_bands, codes):
+    """Each band's frequency at the given DAC codes from a few (band, code) -> f points, as a fit:
+    at each code, 1/f (proportional to the stage's load capacitance) is a polynomial in the band
+    code of degree min(2, bands measured - 2) (at least one spare point, so the fit has a residual).
+    points: {(band, code): f}; every code in `codes` must be measured at the same bands, at least 3.
+    Returns ({band: [f at each code]}, worst relative residual of the fit)."""
+    fits, worst = {}, 0.0
+    for code in codes:
+        pts = sorted((b, f) for (b, c), f in points.items() if c == code)
+        if len(pts) < 3:
+            raise MeasureError(f"band_fit: code {code} is measured at {len(pts)} bands, at least 3 needed")
+        b = np.array([p[0] for p in pts], float)
+        inv = 1.0 / np.array([p[1] for p in pts], float)
+        if np.any(~np.isfinite(inv)) or np.any(inv <= 0):
+            raise MeasureError("band_fit: a frequency is not positive")
+        deg = min(2, len(pts) - 2)
+        poly = np.polyfit(b, inv, deg)
+        worst = max(worst, float(np.max(np.abs(np.polyval(poly, b) / inv - 1))))
+        fits[code] = poly
+    table = {band: [float(1.0 / np.polyval(fits[c], band)) for c in codes] for band in range(n_bands)}
+    return table, worst
+
+
+def pick_band(table, f_target, codes):
+    """Band whose span (first to last code) holds f_target nearest its middle code, and the code
+    there by piecewise-linear interpolation. table: band -> f at each of codes (codes increasing)."""
+    best = None
+    for band, fs in table.items():
+        lo, hi = min(fs), max(fs)
+        if lo <= f_target <= hi:
+            score = abs(f_target - fs[len(fs) // 2]) / (hi - lo)
+            if best is None or score < best[0]:
+                best = (score, band)
+    if best is None:
+        raise MeasureError(f"pick_band: no band reaches {f_target / 1e9:.4f} GHz")
+    band = best[1]
+    fs = np.array(table[band])
+    if np.any(np.diff(fs) <= 0):
+        raise MeasureError(f"pick_band: band {band} is not monotonic in the DAC code")
+    code = float(np.interp(f_target, fs, np.asarray(codes, float)))
+    return band, code
+
+
+# ----------------------------------------------------------------------------------------------
+# .noise results
+# ----------------------------------------------------------------------------------------------
+
+def read_spectrum(path):
+    """(frequency, amplitude) columns of an ngspice wrdata file of onoise_spectrum (V/sqrt(Hz))."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no noise spectrum {path}")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()])
+    except ValueError:
+        raise MeasureError(f"noise spectrum {path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 5 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"noise spectrum {path}: garbled or too short")
+    return data[:, 0], data[:, 1]
+
+
+def white_flicker(freq, psd, f_max=1e9):
+    """Fit S(f) = S_w + K_f / f (one-sided A^2/Hz) to points up to f_max, weighting each point by
+    1/S (relative error). Returns (S_w, K_f); both must come out non-negative."""
+    freq = np.asarray(freq, float)
+    psd = np.asarray(psd, float)
+    sel = (freq > 0) & (freq <= f_max)
+    if np.count_nonzero(sel) < 4 or np.any(psd[sel] <= 0):
+        raise MeasureError("white_flicker: needs at least 4 positive points")
+    f, s = freq[sel], psd[sel]
+    a = np.array([np.ones_like(f), 1.0 / f]).T / s[:, None]
+    (sw, kf), *_ = np.linalg.lstsq(a, np.ones_like(f), rcond=None)
+    if sw < 0 or kf < -1e-3 * sw * f.min():
+        raise MeasureError(f"white_flicker: a negative part (S_w {sw:.3g}, K_f {kf:.3g})")
+    return float(sw), float(max(kf, 0.0))
+
+
+def read_op(text):
+    """Values printed by ngspice as 'name = value' (e.g. '@n1[gm] = 1e-3'), as {name: float}."""
+    out = {}
+    for line in text.splitlines():
+        mm = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if mm:
+            out[mm[1].lower()] = float(mm[2])
+    return out
+
+
+# ----------------------------------------------------------------------------------------------
+# decks and runs
+# ----------------------------------------------------------------------------------------------
+
+KIT = ["INVx2_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L"]
+REF_EDGE = 18e-12        # reference source edges (s), through two kit inverters into the IP's ref pin
+FREQ_T0 = 2.0e-9         # frequency runs: the mean frequency from here ...
+FREQ_STOP = 4.5e-9       # ... to here. The ring starts from .ic and its bias still settles then (by
+                         # 0.2 to 1.5 %: docs/notes/model-bench.md); runs of one length settle alike,
+                         # so Kdac (a difference) keeps little of it; the ISF run's mean frequency at
+                         # the chosen code (f_free_ghz, over 5 to 40 ns) shows what the table keeps
+FREQ_EDGES = 5           # at least this many rising edges after FREQ_T0 (a longer run if not)
+STEP_FREQ = 2.0e-12      # maximum time step of the frequency runs (more than 100 steps a period)
+STEPS_JITTER = 150       # steps a period for the ISF run (local fits of its edges leave 1 to 10 fs)
+STEPS_INJ = 80           # steps a period for the injection run (pulls of ps)
+ISF_KICKS = 24           # kicks of dq over one period of phases ...
+ISF_HALF = 4             # ... and kicks of dq/2 at four of those phases (linearity)
+ISF_SLOT = 6             # periods from one kick to the next (a kick's effect on the period lasts about 3)
+ISF_DQ = 1.0e-15         # C, about 3 % of a stage output's swing times its capacitance
+ISF_WIDTH = 4e-12        # s, base of the triangular current kick (a stage delay is ~30 ps)
+ISF_START = 5.0e-9       # first kick (the period drifts fastest in the first ns after the start)
+NOISE_PHASES = 16        # bias points a period for .noise
+INJ_PULSES = 10          # injection pulses in the injection run
+INJ_RAMP_PS = (14.0, -12.0)  # errors aimed at, first to last pulse (ps): from the late side, which
+                             # pulls harder, so that the first pulse's aim error does not slip it
+INJ_BETA_GUESS = 0.5     # the pull assumed when aiming (the errors reached are measured)
+TRIM_CODES_REL = (-8, 0, 8)  # trim codes around the middle code for the trim gain
+EN_AT = 0.3e-9           # en-step run: en rises here ...
+EN_STOP = 60e-9          # ... and the run ends here (ibias charges the tail bias's 1 pF in tens of ns:
+                         # the ring started near 31 ns at tt, 40 ns at ss)
+EN_KICKS_TO = EN_STOP    # kicks to the end: the ring starts whenever its gain allows
+EN_STEP = 5e-12
+RING_IC = {"p0": 0.69, "n0": 0.45, "p2": 0.45, "n2": 0.69}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Cost:
+    """CPU time (s) of the ngspice runs, by part."""
+    def __init__(self):
+        self.parts = {}
+
+    def add(self, part, seconds):
+        self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+    def minutes(self):
+        return {k: v / 60 for k, v in self.parts.items()} | {"total": sum(self.parts.values()) / 60}
+
+
+def run_ngspice(deck_text, folder, name, env, cost, part, token="RUN_DONE"):
+    """Write and run one deck in folder (one thread, .spiceinit there); fail on ngspice's exit
+    code, an aborted analysis, 'Timestep too small', an error line, or a missing end token."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    t0 = os.times()
+    with open(log, "w") as fh:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=fh,
+                              stderr=subprocess.STDOUT, timeout=1800)
+    t1 = os.times()
+    cost.add(part, (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system))
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines() if re.search(r"(?i)timestep too small|aborted|^\s*error\b|fatal", ln)]
+    if done.returncode or token not in text or bad:
+        raise BenchError(f"ngspice run {name} failed (exit {done.returncode}{'; ' + bad[0].strip() if bad else ''}); see {log}")
+    return text
+
+
+class Decks:
+    """Builds the bench decks from the leaves and levels as they are now."""
+
+    def __init__(self, run, header, netlist, vdd, fref, wmult=1):
+        self.run = Path(run)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.fref = fref
+        self.wmult = wmult
+        # the levels above the leaves, copied once into the run folder, so that every deck of the
+        # run sees the same netlist even if ip/ changes while the bench runs
+        for name in ("ring_osc.sp", "ilcm_analog.sp"):
+            if not (self.run / name).is_file():
+                (self.run / name).write_text((ROOT / "ip" / name).read_text())
+        self.ring_osc_file = self.run / "ring_osc.sp"
+        self.analog_file = self.run / "ilcm_analog.sp"
+        ro = self.ring_osc_file.read_text()
+        an = self.analog_file.read_text()
+        self.ring_ports, self.ring_body = subckt(ro, "ring_osc")
+        self.band_bits = bus(self.ring_ports, "b")
+        self.dac_bits = bus(self.ring_ports, "d")
+        self.nb, self.nd = len(self.band_bits), len(self.dac_bits)
+        if self.nb < 1 or self.nd < 1:
+            raise MeasureError("ring_osc has no band or DAC bus")
+        self.pg_ports, _ = subckt(netlist, "pulse_gen")
+        self.trim_bits = bus(self.pg_ports, "tr")
+        self.nt = len(self.trim_bits)
+        self.bb_ports, _ = subckt(netlist, "bbpd")
+        self.cell_ports, self.cell_body = subckt(netlist, "ring_cell")
+        # the tap dummies: in the leaves' own files (or, before that, in ilcm_analog.sp)
+        self.dummies = {name: subckt(netlist + "\n" + an, name)[0] for name in ("bbpd_dummy", "d2s_dummy", "div2_dummy")}
+        self.xor_ports, _ = subckt(an, "xor2_kit")
+        # the stage that the kicks and bias points are read on: the ring_cell driving p0, n0
+        out_p = self.cell_ports.index("outp")
+        out_n = self.cell_ports.index("outn")
+        hits = [s.split() for s in self.ring_body if s.split()[0][0] in "Xx" and
+                [x for x in s.split() if "=" not in x][-1].lower() == "ring_cell"]
+        st0 = [h for h in hits if h[1 + out_p].lower() == "p0" and h[1 + out_n].lower() == "n0"]
+        if len(st0) != 1:
+            raise MeasureError("ring_osc: no single ring_cell drives (p0, n0)")
+        self.stage0 = st0[0][0].lower()
+        self.stage0_nodes = [x.lower() for x in st0[0][1:1 + len(self.cell_ports)]]
+
+    # --- node names of stage 0 as the deck sees them
+    def cell_node(self, node):
+        """Deck vector name of a node of ring_cell stage 0 (its port map or an internal node)."""
+        if node in self.cell_ports:
+            net = self.stage0_nodes[self.cell_ports.index(node)]
+            if net in ("vss", "0"):
+                return None
+            return net if net in self.ring_ports else f"xr.{net}"
+        return f"xr.{self.stage0}.{node}"
+
+    def _common(self, band, code, title):
+        vdd = self.vdd
+        lines = [f"* {title} (generated by benches/blockmeas.py)", self.header, self.netlist,
+                 f'.include "{self.ring_osc_file}"', f'.include "{self.analog_file}"',
+                 f'.include "{self.run}/kit_cells.sp"',
+                 "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+                 "* ibias: 20 uA through a bench PMOS mirror (l = 84 nm, 128 fins) fed by an ideal reference",
+                 "Iibr pib 0 20u", "Nib1 pib pib vdd vdd pmos_lvt l=84n nfin=128",
+                 "Nib2 ibias pib vdd vdd pmos_lvt l=84n nfin=128",
+                 f"* band {band}, DAC code {code}: static CMOS levels"]
+        for k, bit in enumerate(self.band_bits):
+            lines.append(f"V{bit} {bit} 0 {vdd * ((band >> (self.nb - 1 - k)) & 1):.4f}")
+        for k, bit in enumerate(self.dac_bits):
+            lines.append(f"V{bit} {bit} 0 {vdd * ((code >> (self.nd - 1 - k)) & 1):.4f}")
+        nets = {p: p for p in self.ring_ports} | {"vss": "0"}
+        lines.append(f"xr {connect(self.ring_ports, nets, 'ring_osc')} ring_osc wmult={self.wmult}")
+        return lines
+
+    def _taps(self, real_bbpd):
+        """Every stage's tap load as in ilcm_analog: one detector input (the real bbpd on stages 0
+        and 2 when real_bbpd, else its dummy), two output-buffer inputs and one divider input (their
+        dummies: the leaves' own input networks)."""
+        lines = []
+        for k in range(4):
+            p, n = f"p{k}", f"n{k}"
+            base = {"inp": p, "inn": n, "vdd": "vdd", "vss": "0", "en": "en"}
+            if real_bbpd and k in (0, 2):
+                nets = base | {"clk": "clk_bb", "q": f"q{k}"}
+                lines.append(f"xbb{k} {connect(self.bb_ports, nets, 'bbpd')} bbpd wmult={self.wmult}")
+            else:
+                lines.append(f"xbbd{k} {connect(self.dummies['bbpd_dummy'], base, 'bbpd_dummy')} bbpd_dummy wmult={self.wmult}")
+            rev = base | {"inp": n, "inn": p}
+            lines.append(f"xoda{k} {connect(self.dummies['d2s_dummy'], base, 'd2s_dummy')} d2s_dummy wmult={self.wmult}")
+            lines.append(f"xodb{k} {connect(self.dummies['d2s_dummy'], rev, 'd2s_dummy')} d2s_dummy wmult={self.wmult}")
+            lines.append(f"xdd{k} {connect(self.dummies['div2_dummy'], base, 'div2_dummy')} div2_dummy wmult={self.wmult}")
+        return lines
+
+    def _tail(self, t_stop, step, saves, token="RUN_DONE", name="waves", ic=True):
+        ic_line = ".ic " + " ".join(f"v({k})={v:.3f}" for k, v in RING_IC.items()) if ic else "* no .ic: the ring starts from en"
+        return [ic_line, ".option method=trap minbreak=1e-14 klu",
+                f".save {' '.join(saves)}", ".control",
+                f"tran {step * 1e12:.4f}p {t_stop * 1e12:.2f}p 0 {step * 1e12:.4f}p",
+                "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                f"wrdata {self.run}/{name}.txt {' '.join(saves)}",
+                f"echo {token}", "quit", ".endc", ".end"]
+
+    def free_deck(self, band, code, t_stop, step, kicks=None, saves=None, name="waves", en_at=None):
+        """The free-running ring with its taps' load; pulse held at vss by a transistor inverter
+        (its input at vdd) standing for pulse_gen's output stage. kicks: [(time, charge)] of
+        triangular current kicks into p0 (bench stimulus)."""
+        lines = self._common(band, code, f"free-running ring, band {band} code {code}")
+        if en_at is not None:
+            lines = [ln.replace("Ven en 0 {vdd}", f"Ven en 0 pwl(0 0 {en_at * 1e12:.1f}p 0 {en_at * 1e12 + 20:.1f}p {{vdd}})")
+                     for ln in lines]
+        lines += ["* pulse held at vss (stand-in inverter, input at vdd)",
+                  "Npn pulse vdd 0 0 nmos_lvt l=21n nfin=6", "Npp pulse vdd vdd vdd pmos_lvt l=21n nfin=6",
+                  "Cw_pulse pulse 0 {cwire*cscale}"]
+        lines += self._taps(real_bbpd=False)
+        if kicks:
+            pts = ["0 0"]
+            for tk, dq in kicks:
+                ipk = 2 * dq / ISF_WIDTH
+                pts += [f"{(tk - ISF_WIDTH / 2) * 1e12:.4f}p 0", f"{tk * 1e12:.4f}p {ipk:.6e}",
+                        f"{(tk + ISF_WIDTH / 2) * 1e12:.4f}p 0"]
+            lines.append("* charge kicks into p0 (bench stimulus for the ISF)")
+            lines.append(f"Ikick 0 p0 pwl({' '.join(pts)})")
+        saves = saves or ["v(p0)", "v(n0)"]
+        return "\n".join(lines + self._tail(t_stop, step, saves, name=name, ic=en_at is None)) + "\n"
+
+    def ref_source(self, edges, t_ref):
+        """A reference source with REF_EDGE edges rising at the given times (high for half a
+        period), through two kit inverters into the IP's ref pin."""
+        pts = ["0 0"]
+        for t in edges:
+            pts += [f"{t * 1e12:.4f}p 0", f"{(t + REF_EDGE) * 1e12:.4f}p {{vdd}}",
+                    f"{(t + t_ref / 2) * 1e12:.4f}p {{vdd}}", f"{(t + t_ref / 2 + REF_EDGE) * 1e12:.4f}p 0"]
+        return [f"Vref refs 0 pwl({' '.join(pts)})",
+                "Xr1 0 vdd refs refb INVx2_ASAP7_75t_L", "Xr2 0 vdd refb ref INVx2_ASAP7_75t_L",
+                "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}"]
+
+    def trim_lines(self, code):
+        out = []
+        for k, bit in enumerate(self.trim_bits):
+            out.append(f"V{bit} {bit} 0 {self.vdd * ((code >> (self.nt - 1 - k)) & 1):.4f}")
+        return out
+
+    def pulse_gen_line(self):
+        nets = {"ref": "ref", "pulse": "pulse", "clk_bb": "clk_bb", "vdd": "vdd", "vss": "0", "en": "en"} | \
+               {b: b for b in self.trim_bits}
+        return f"xpg {connect(self.pg_ports, nets, 'pulse_gen')} pulse_gen wmult={self.wmult}"
+
+    def inj_deck(self, band, code, ref_edges, t_ref, t_stop, step, trim_code):
+        """The injected ring: pulse_gen on the given reference edges, its pulse on ring_osc's
+        injection switch, the real detectors on stages 0 and 2 combined by the macro's kit XOR."""
+        lines = self._common(band, code, f"injected ring, band {band} code {code}")
+        lines += self.ref_source(ref_edges, t_ref) + self.trim_lines(trim_code) + [self.pulse_gen_line()]
+        lines += self._taps(real_bbpd=True)
+        nets = {"a": "q0", "b": "q2", "y": "bb", "vdd": "vdd", "vss": "0"}
+        lines += [f"xbbx {connect(self.xor_ports, nets, 'xor2_kit')} xor2_kit",
+                  "Xbbl 0 vdd bb bbl INVx2_ASAP7_75t_L", "Cw_bbl bbl 0 {cwire*cscale}"]
+        saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)"]
+        return "\n".join(lines + self._tail(t_stop, step, saves, name="inj")) + "\n"
+
+    def trim_deck(self, ref_edges, t_ref, t_stop, trim_code, vcm):
+        """pulse_gen alone: its pulse on an injection switch whose sides sit at the ring's common
+        mode, clk_bb on two real detectors whose inputs sit there too."""
+        vdd = self.vdd
+        lines = [f"* pulse_gen trim code {trim_code} (generated by benches/blockmeas.py)", self.header,
+                 self.netlist, f'.include "{self.run}/kit_cells.sp"', "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+                 f"Vcm cm 0 {vcm:.4f}"]
+        lines += self.ref_source(ref_edges, t_ref) + self.trim_lines(trim_code) + [self.pulse_gen_line()]
+        isw, _ = subckt(self.netlist, "inj_switch")
+        lines.append(f"xsw {connect(isw, {'outp': 'cm', 'outn': 'cm', 'pulse': 'pulse', 'vss': '0'}, 'inj_switch')} "
+                     f"inj_switch wmult={self.wmult}")
+        for k in (0, 2):
+            nets = {"clk": "clk_bb", "inp": "cm", "inn": "cm", "q": f"q{k}", "vdd": "vdd", "vss": "0", "en": "en"}
+            lines.append(f"xbb{k} {connect(self.bb_ports, nets, 'bbpd')} bbpd wmult={self.wmult}")
+        lines += [".option method=trap minbreak=1e-14 klu", ".save v(pulse) v(clk_bb) v(ref)", ".control",
+                  f"tran 1p {t_stop * 1e12:.2f}p 0 1p", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", f"wrdata {self.run}/trim{trim_code}.txt v(pulse) v(clk_bb) v(ref)",
+                  "echo RUN_DONE", "quit", ".endc", ".end"]
+        del vdd
+        return "\n".join(lines) + "\n"
+
+    def noise_deck(self, points, name="noise"):
+        """Each ring_cell device at each bias point: gate, source and bulk held by DC sources at the
+        sampled voltages, the drain through a noiseless 1 ohm to a DC source, so the drain's noise
+        voltage is the device's short-circuit noise current times 1 ohm. One .noise analysis a
+        device and point (KLU refuses .noise: .option sparse)."""
+        devs = devices(self.cell_body)
+        lines = [f"* ring_cell devices at {len(points)} bias points (generated by benches/blockmeas.py)",
+                 self.header, "Vac acin 0 dc 0 ac 1", "Racin acin 0 1k"]
+        ctl, names = ["op"], []
+        for j, volts in enumerate(points):
+            for d in devs:
+                tag = f"{d['name'].lower()}_{j}"
+                v = {t: (0.0 if volts.get(d[t]) is None else volts[d[t]]) for t in "dgsb"}
+                lines += [f"Vg_{tag} g_{tag} 0 {v['g']:.6f}", f"Vs_{tag} s_{tag} 0 {v['s']:.6f}",
+                          f"Vb_{tag} b_{tag} 0 {v['b']:.6f}", f"Vd_{tag} ds_{tag} 0 {v['d']:.6f}",
+                          f"Rd_{tag} ds_{tag} d_{tag} 1 noisy=0",
+                          f"{tag} d_{tag} g_{tag} s_{tag} b_{tag} {d['model']} {d['rest']}"]
+                ctl.append(f"print @{tag}[gm] @{tag}[gds] @{tag}[ids]")
+                names.append(tag)
+        for k, tag in enumerate(names):
+            ctl += [f"noise v(d_{tag}) vac dec 5 1e3 1e10", f"setplot noise{2 * k + 1}",
+                    f"wrdata {self.run}/nz_{tag}.txt onoise_spectrum"]
+        lines += [".option sparse", ".control"] + ctl + ["echo RUN_DONE", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n", devs, names
+
+
+def _edges(w, vdd, p="v(p0)", n="v(n0)"):
+    t = w["time"]
+    diff = w[p] - w[n]
+    hyst = 0.05 * vdd
+    return t, m.crossings(t, diff, 0.0, True, hyst), m.crossings(t, diff, 0.0, False, hyst)
+
+
+def _pulse_centres(t, pulse, vdd):
+    up = m.crossings(t, pulse, vdd / 2, True)
+    dn = m.crossings(t, pulse, vdd / 2, False)
+    out = []
+    for u in up:
+        later = dn[dn > u]
+        if later.size:
+            out.append(0.5 * (u + later[0]))
+    return np.array(out)
+
+
+def settled_frequency(edges, t_from):
+    """The frequency the ring settles to, from rising edges after t_from: the periods are fitted
+    as p_inf + A exp(-k / tau) (tau from a grid of 1 to 40 periods, p_inf and A by least squares),
+    since the bias is still settling a few ns after the start; the mean period when the fit finds
+    no decay. Returns (settled, mean over the window)."""
+    e = np.asarray(edges, float)
+    e = e[e >= t_from]
+    if e.size < 6:
+        raise MeasureError(f"settled_frequency: {e.size} edges after {t_from:g} s, at least 6 needed")
+    p = np.diff(e)
+    k = np.arange(p.size, dtype=float)
+    best = (float(np.sum((p - p.mean()) ** 2)), p.mean())
+    for tau in np.geomspace(1.0, 40.0, 60):
+        a = np.array([np.ones_like(k), np.exp(-k / tau)]).T
+        sol, *_ = np.linalg.lstsq(a, p, rcond=None)
+        r = float(np.sum((a @ sol - p) ** 2))
+        if r < best[0]:
+            best = (r, sol[0])
+    p_inf = best[1]
+    if not (0.8 * p.min() < p_inf < 1.25 * p.max()):
+        p_inf = p[-3:].mean()  # an extrapolation far outside the periods seen is not trusted
+    return 1.0 / p_inf, (e.size - 1) / (e[-1] - e[0])
+
+
+def settle_time(rising, t_en, tol):
+    """Time from t_en until every later period lies within tol of the settled period (the
+    settled_frequency fit over the last half of the edges). Fails when the ring does not run or
+    settles only in the last quarter of the run (the run was too short to tell)."""
+    r = np.asarray(rising, float)
+    r = r[r > t_en]
+    if r.size < 12:
+        raise MeasureError(f"settle_time: {r.size} rising edges after en (the ring did not start?)")
+    f_set, _ = settled_frequency(r, r[r.size // 2])
+    p = np.diff(r)
+    bad = np.nonzero(np.abs(p * f_set - 1) > tol)[0]
+    k = 0 if bad.size == 0 else int(bad[-1] + 1)
+    if k >= 0.75 * p.size:
+        raise MeasureError("settle_time: the ring settles only at the end of the run")
+    return float(r[k] - t_en)
+
+
+def measure_blocks(run, header, netlist, vdd, fref, env, log=print, n_mult=16, wmult=1, parts=None):
+    """Every block measurement of the model bench at one corner. Returns a dict of figures and the
+    arrays behind them, and the cost (CPU minutes by part). parts: a dict of figures to start from
+    (band, code, kdac_hz_per_lsb, ...) that skips the parts it holds (for designing only)."""
+    import kitcells
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    kitcells.extract(KIT, run / "kit_cells.sp")
+    dk = Decks(run, header, netlist, vdd, fref, wmult)
+    cost = Cost()
+    out = {"nb": dk.nb, "nd": dk.nd, "nt": dk.nt, "fref_hz": fref}
+    if parts:
+        out |= parts
+    else:
+        tuning(dk, run, env, cost, out, log, n_mult * fref)
+    isf_noise(dk, run, env, cost, out, log)
+    trim(dk, run, env, cost, out, log)
+    injection(dk, run, env, cost, out, log, n_mult)
+    return out, cost
+
+
+def free_run(dk, run, env, cost, band, code, name):
+    """A frequency run to FREQ_STOP; when that holds fewer than FREQ_EDGES rising edges after
+    FREQ_T0 (a slow band at a slow corner), once more, long enough for FREQ_EDGES of them."""
+    run_ngspice(dk.free_deck(band, code, FREQ_STOP, STEP_FREQ, name=name), run, name, env, cost, "tuning")
+    w = m.read_wrdata(run / f"{name}.txt")
+    t, rise, _ = _edges(w, dk.vdd)
+    n = int(np.count_nonzero(rise >= FREQ_T0))
+    if n < FREQ_EDGES:
+        per = float(np.median(np.diff(rise))) if rise.size >= 2 else (FREQ_STOP - FREQ_T0) / 2
+        stop = FREQ_T0 + (FREQ_EDGES + 2) * per
+        run_ngspice(dk.free_deck(band, code, stop, STEP_FREQ, name=name), run, name, env, cost, "tuning")
+        w = m.read_wrdata(run / f"{name}.txt")
+        t, rise, _ = _edges(w, dk.vdd)
+    return t, rise, w
+
+
+def tuning(dk, run, env, cost, out, log, f_target):
+    """A few bands at three codes, a fit for every band; Kdac at the code that holds f_target."""
+    vdd = dk.vdd
+    nbands, ncodes = 2 ** dk.nb, 2 ** dk.nd
+    codes = [0, ncodes // 2, ncodes - 1]
+    # --- 1. tuning: a few bands at three codes, a fit for every band
+    bands = sorted({0, round((nbands - 1) / 3), round(2 * (nbands - 1) / 3), nbands - 1})
+    points, vcm = {}, []
+    for b in bands:
+        for c in codes:
+            name = f"f_b{b}_c{c}"
+            t, rise, w = free_run(dk, run, env, cost, b, c, name)
+            points[(b, c)] = frequency(rise, FREQ_T0)
+            sel = t >= FREQ_T0
+            vcm.append(float(np.mean(0.5 * (w["v(p0)"][sel] + w["v(n0)"][sel]))))
+            log(f"tuning: band {b} code {c}: {points[(b, c)] / 1e9:.4f} GHz "
+                f"(mean from {FREQ_T0 * 1e9:g} to {t[-1] * 1e9:.1f} ns)")
+    table, resid = band_fit(points, nbands, codes)
+    band, code_est = pick_band(table, f_target, codes)
+    out |= {"tuning_points": {f"{b},{c}": f for (b, c), f in points.items()}, "band_table": table,
+            "band_fit_resid": resid, "vcm": float(np.mean(vcm))}
+    # --- 2. the oscillator gain at the code that holds n_mult * fref: a run at the fit's code, a
+    # second one where that run and the fit's slope put the target (at least 2 x half LSB away)
+    half = max(2, ncodes // 64)
+    fk = {}
+
+    def run_code(c):
+        name = f"f_b{band}_c{c}"
+        if (band, c) in points:
+            fk[c] = points[(band, c)]
+            return
+        t, rise, _ = free_run(dk, run, env, cost, band, c, name)
+        fk[c] = frequency(rise, FREQ_T0)
+        log(f"kdac: band {band} code {c}: {fk[c] / 1e9:.4f} GHz")
+
+    c_a = int(min(max(round(code_est), 0), ncodes - 1))
+    run_code(c_a)
+    k_fit = (table[band][2] - table[band][0]) / (codes[2] - codes[0])
+    c_b = c_a + (f_target - fk[c_a]) / k_fit
+    if abs(c_b - c_a) < 2 * half:
+        c_b = c_a + (2 * half if c_b >= c_a else -2 * half)
+    c_b = int(round(min(max(c_b, 0), ncodes - 1)))
+    if c_b == c_a:
+        c_b = c_a - 2 * half if c_a >= 2 * half else c_a + 2 * half
+    run_code(c_b)
+    c_lo, c_hi = sorted((c_a, c_b))
+    kdac = (fk[c_hi] - fk[c_lo]) / (c_hi - c_lo)
+    if kdac <= 0:
+        raise BenchError(f"the DAC does not raise the frequency at band {band} (Kdac {kdac:.3g} Hz/LSB)")
+    code = int(round(min(max(c_lo + (f_target - fk[c_lo]) / kdac, 0), ncodes - 1)))
+    out |= {"band": band, "code": code, "kdac_hz_per_lsb": kdac, "kdac_codes": [c_lo, c_hi],
+            "kdac_f": [fk[c_lo], fk[c_hi]]}
+    log(f"band {band}, code {code} for {f_target / 1e9:.4f} GHz; Kdac {kdac / 1e6:.4f} MHz/LSB")
+    # --- bias settling: en rises at EN_AT with the ring off (no .ic; 1 fC kicks into p0 every ns
+    # break the balanced start, as noise would; each moves a period by well under 1 %), until the
+    # period stays within 1 % of the settled one (against the same run's own settled period, so
+    # the run's larger step, EN_STEP, cancels)
+    kick = [(EN_AT + (k + 1) * 1e-9, 1e-15) for k in range(int(EN_KICKS_TO / 1e-9))]
+    run_ngspice(dk.free_deck(band, code, EN_STOP, EN_STEP, kicks=kick, name="en_step", en_at=EN_AT),
+                run, "en_step", env, cost, "tuning")
+    t, rise, _ = _edges(m.read_wrdata(run / "en_step.txt"), vdd)
+    out["bias_settle"] = settle_time(rise, EN_AT + 10e-12, 0.01)
+    log(f"bias settle: {out['bias_settle'] * 1e9:.2f} ns from en to within 1 % of the settled period")
+
+
+
+def isf_noise(dk, run, env, cost, out, log):
+    """The ISF from charge kicks into p0 in one transient; .noise at bias points of stage 0."""
+    vdd = dk.vdd
+    band, code, kdac = out["band"], out["code"], out["kdac_hz_per_lsb"]
+    c_lo = out["kdac_codes"][0]
+    fk = {c_lo: out["kdac_f"][0]}
+    # --- 3. ISF: charge kicks into p0 in one transient, stage 0's nodes saved for the bias points
+    t0_est = 1 / (fk[c_lo] + kdac * (code - c_lo))
+    # kick kk sits in its own slot of ISF_SLOT periods, at phase frac(j x 0.618...) of a period for
+    # the j-th full kick (a golden-ratio sequence: the phases cover the period evenly even when the
+    # ring's period drifts from t0_est during the run); a half kick follows every HALF_EVERY-th full
+    # kick in the next slot at the same phase (one slot of drift apart: linearity)
+    golden = (math.sqrt(5) - 1) / 2
+    plan = []
+    for j in range(ISF_KICKS):
+        plan.append(((j * golden) % 1.0, ISF_DQ))
+        if j % (ISF_KICKS // ISF_HALF) == ISF_KICKS // ISF_HALF // 2 and len([p for p in plan if p[1] < ISF_DQ]) < ISF_HALF:
+            plan.append(((j * golden) % 1.0, ISF_DQ / 2))
+    kicks = [(ISF_START + kk * ISF_SLOT * t0_est + ph * t0_est, dq) for kk, (ph, dq) in enumerate(plan)]
+    cell_nodes = sorted({x for d in devices(dk.cell_body) for x in (d["d"], d["g"], d["s"], d["b"])})
+    node_vec = {x: dk.cell_node(x) for x in cell_nodes}
+    saves = sorted({"v(p0)", "v(n0)"} | {f"v({v})" for v in node_vec.values() if v})
+    t_stop = kicks[-1][0] + ISF_SLOT * t0_est
+    step = t0_est / STEPS_JITTER
+    run_ngspice(dk.free_deck(band, code, t_stop, step, kicks=kicks, saves=saves, name="isf"), run, "isf", env, cost, "isf")
+    w = m.read_wrdata(run / "isf.txt")
+    t, rise, fall = _edges(w, vdd)
+    phase, shift, fit_rms, local_period = kick_response(rise, [k[0] for k in kicks], t0_est)
+    dq = np.array([k[1] for k in kicks])
+    h = shift / dq
+    full = dq == ISF_DQ
+    sel = (rise > kicks[0][0]) & (rise < kicks[-1][0])
+    t0 = float(np.mean(np.diff(rise[sel])))  # the mean period over the kicked stretch
+    # linearity: each half kick against the full kick just before it (same phase, one slot apart),
+    # as one least-squares ratio of the half kicks' ISF to their partners' (1 when linear)
+    order_ = np.argsort(phase[full])
+    ph_f, h_f = phase[full][order_], h[full][order_]
+    partner = np.nonzero(~full)[0] - 1
+    if np.any(partner < 0) or np.any(~full[partner]):
+        raise BenchError("ISF run: a half kick without a full kick before it")
+    hh, hf = h[~full], h[partner]
+    if np.sum(hf ** 2) <= (0.1 * np.max(np.abs(h_f))) ** 2 * hf.size:
+        raise BenchError("ISF run: the half kicks sit where the ISF is too small to check linearity")
+    ratio = float(np.sum(hh * hf) / np.sum(hf ** 2))
+    lin = np.array([ratio - 1])
+    out |= {"t0": t0, "f0": 1 / t0, "isf_free_rise": list(rise[rise < kicks[0][0]]),
+            "isf_kick_times": [k[0] for k in kicks], "isf_local_period": list(local_period), "isf_phase": list(ph_f), "isf_h": list(h_f), "isf_fit_rms": fit_rms,
+            "isf_half_phase": list(phase[~full]), "isf_half_h": list(h[~full]),
+            "isf_linearity_err": float(abs(lin[0])), "isf_half_ratio": ratio,
+            "isf_half_pairs": [[float(a), float(b)] for a, b in zip(hf, hh)]}
+    log(f"ISF: {np.count_nonzero(full)} kicks, h from {h_f.min():.3g} to {h_f.max():.3g} s/C, "
+        f"fit rms {fit_rms * 1e15:.2f} fs, half-kick linearity {out['isf_linearity_err'] * 100:.1f} %")
+
+    # --- 4. bias points of stage 0 over the period before the first kick, and .noise at each
+    first = kicks[0][0]
+    r0 = rise[rise < first - 0.3 * t0]
+    if r0.size < 2:
+        raise BenchError("ISF run: no whole period before the first kick")
+    ts = r0[-2] + (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES * (r0[-1] - r0[-2])
+    points_v = []
+    for tj in ts:
+        pv = {}
+        for node, vec in node_vec.items():
+            pv[node] = None if vec is None else float(np.interp(tj, t, w[f"v({vec})"]))
+        points_v.append(pv)
+    text, devs, names = dk.noise_deck(points_v)
+    op_text = run_ngspice(text, run, "noise", env, cost, "noise")
+    op = read_op(op_text)
+    dev_out = []
+    for d in devs:
+        rows = []
+        for j in range(NOISE_PHASES):
+            tag = f"{d['name'].lower()}_{j}"
+            f, amp = read_spectrum(run / f"nz_{tag}.txt")
+            sw, kf = white_flicker(f, amp ** 2)  # 1 ohm: V^2/Hz = A^2/Hz
+            try:
+                rows.append({"sw": sw, "kf": kf, "gm": op[f"@{tag}[gm]"], "gds": op[f"@{tag}[gds]"],
+                             "ids": op[f"@{tag}[ids]"]})
+            except KeyError as missing:
+                raise BenchError(f"noise run: operating point value {missing} not printed") from None
+        dev_out.append({"name": d["name"], "d": d["d"], "g": d["g"], "s": d["s"], "b": d["b"], "points": rows})
+    out |= {"noise_phase": list((np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES), "noise_devices": dev_out,
+            "bias_points": points_v, "cell_ports": dk.cell_ports}
+    log(f"noise: {len(devs)} devices at {NOISE_PHASES} bias points")
+
+
+
+def trim(dk, run, env, cost, out, log):
+    """pulse_gen alone: delay from the ref pin to the pulse centre, clk_bb against it, trim gain."""
+    vdd, fref = dk.vdd, dk.fref
+    # --- 5. pulse_gen alone: delay from the ref pin to the pulse centre, clk_bb against it, trim gain
+    t_ref = 1 / fref
+    mid = 2 ** (dk.nt - 1) if dk.nt else None
+    trims = [mid + d for d in TRIM_CODES_REL] if dk.nt else [None]
+    offs, delay = {}, None
+    for tc in trims:
+        edges = [1e-9 + k * t_ref for k in range(3)]
+        name = f"trim{tc}"
+        run_ngspice(dk.trim_deck(edges, t_ref, edges[-1] + 0.6 * t_ref, tc if tc is not None else 0, out["vcm"]),
+                    run, name, env, cost, "trim")
+        wt = m.read_wrdata(run / f"trim{tc if tc is not None else 0}.txt")
+        tp = _pulse_centres(wt["time"], wt["v(pulse)"], vdd)
+        ck = m.crossings(wt["time"], wt["v(clk_bb)"], vdd / 2, True)
+        rf = m.crossings(wt["time"], wt["v(ref)"], vdd / 2, True)
+        if tp.size < 3 or ck.size < 3 or rf.size < 3:
+            raise BenchError(f"trim run {tc}: {tp.size} pulses, {ck.size} clk_bb edges, {rf.size} ref edges (3 needed)")
+        offs[tc] = float(np.mean(ck[1:3] - tp[1:3]))
+        if tc == mid or tc is None:
+            delay = float(np.mean(tp[1:3] - rf[1:3]))
+    out["pulse_delay"] = delay
+    out["trim_mid"] = mid if dk.nt else 0
+    out["clk_bb_minus_pulse"] = {str(k): v for k, v in offs.items()}
+    if dk.nt:
+        out["trim_s_per_lsb"] = slope(list(offs), list(offs.values()))
+        log(f"trim: {out['trim_s_per_lsb'] * 1e12:.3f} ps/LSB; pulse {delay * 1e12:.1f} ps after ref")
+    else:
+        out["trim_s_per_lsb"] = None
+        log("trim: pulse_gen has no trim bus (tr*): trim gain not measured")
+
+
+
+def injection(dk, run, env, cost, out, log, n_mult):
+    """The injected ring on a reference whose edges aim the ring's error at a ramp: e, pull and
+    decision at each pulse."""
+    vdd = dk.vdd
+    band, code, t0, delay, mid = out["band"], out["code"], out["t0"], out["pulse_delay"], out["trim_mid"]
+    rise = np.array(out["isf_free_rise"])
+    # --- 6. the injected ring: pulses on a reference whose edges ramp the ring's error
+    # the first pulse at the ISF run's first kick (the same start, the same drift of the bias), the
+    # reference edges 16 local periods apart (the ISF run's period at that time, its kicks' steps
+    # taken out), moved to aim the errors at a ramp (below)
+    t_first = out["isf_kick_times"][0]
+    r_before = rise[(rise > t_first - 3 * t0) & (rise < t_first)]
+    if r_before.size < 2:
+        raise BenchError("ISF run: no edges before the first injection instant")
+    t_cross = r_before[-1] + (r_before[-1] - r_before[-2])
+    kt, kp = np.array(out["isf_kick_times"]), np.array(out["isf_local_period"])
+    local = lambda t: float(np.interp(t, kt, kp))
+    # the errors aimed at: a ramp across the range where both nulls lie; each reference edge moves
+    # by (1 - beta_guess) e_k - e_{k+1} from 16 local periods (a later pulse makes the ring early);
+    # the errors reached differ from the aim as beta differs from the guess, and are measured
+    aim = np.linspace(INJ_RAMP_PS[0], INJ_RAMP_PS[1], INJ_PULSES) * 1e-12
+    r_edges = [t_cross - aim[0] - delay]
+    for k in range(1, INJ_PULSES):
+        move = (1 - INJ_BETA_GUESS) * aim[k - 1] - aim[k]
+        t_mid = r_edges[-1] + 0.5 * n_mult * t0
+        r_edges.append(r_edges[-1] + n_mult * local(t_mid) + move)
+    tr_nom = n_mult * t0
+    t_stop = r_edges[-1] + delay + 12 * t0
+    run_ngspice(dk.inj_deck(band, code, r_edges, tr_nom, t_stop, t0 / STEPS_INJ, mid), run, "inj", env, cost, "injection")
+    wi = m.read_wrdata(run / "inj.txt")
+    ti, ri, fi = _edges(wi, vdd)
+    tp = _pulse_centres(ti, wi["v(pulse)"], vdd)
+    if tp.size != INJ_PULSES:
+        raise BenchError(f"injection run: {tp.size} pulses, {INJ_PULSES} expected")
+    e, c, rms = injection_pulls(ri, fi, tp, t0)
+    bbv = m.sample_at(ti, wi["v(bb)"], np.minimum(tp + 0.6 * tr_nom, ti[-1]))
+    if np.any((bbv > 0.3 * vdd) & (bbv < 0.7 * vdd)):
+        raise BenchError("injection run: bb sits between the rails when read")
+    bb = (bbv > 0.5 * vdd).astype(int)
+    out |= {"inj_e": list(e), "inj_pull": list(c), "inj_bb": [int(x) for x in bb], "inj_fit_rms": rms}
+    log(f"injection: e {np.round(e * 1e12, 2).tolist()} ps, pull {np.round(c * 1e12, 2).tolist()} ps, "
+        f"bb {bb.tolist()} (fit rms {rms * 1e15:.1f} fs)")
+    bf = beta_fit(e, c, e_max=0.1 * t0)
+    out |= {"beta_early": bf["beta_early"], "beta_late": bf["beta_late"], "e_inj_null": bf["e_null"]}
+    log(f"injection: beta early {bf['beta_early']:.3f}, late {bf['beta_late']:.3f}; injection null "
+        f"{bf['e_null'] * 1e12:.2f} ps")
+    try:
+        dn = detector_null(e, bb)
+    except MeasureError as err:
+        # the decisions did not straddle the detector's null (or said early for late errors):
+        # no offset figure; the caller fails the bench after printing what was measured
+        out |= {"bb_offset": None, "det_null_error": f"{err} (e from {e.min() * 1e12:.1f} to {e.max() * 1e12:.1f} ps, "
+                f"bb {bb.tolist()})"}
+        log(f"injection: detector null not found: {out['det_null_error']}")
+        return
+    out |= {"e_det_null": dn["e_null"], "det_null_gap": dn["gap"], "det_null_wrong": dn["wrong"],
+            "bb_offset": dn["e_null"] - bf["e_null"]}
+    log(f"injection: detector null {dn['e_null'] * 1e12:.2f} ps (+/- {dn['gap'] * 5e11:.2f} ps, "
+        f"{dn['wrong']} decisions off): offset {out['bb_offset'] * 1e12:.2f} ps")

@@ -1,0 +1,571 @@
+#!/usr/bin/env python3
+"""Bench "ring": the free-running ring's tuning curves, every band, at one corner and temperature.
+
+What it runs: ip/ring_osc.sp with its leaves (from $SIGNOFF_NETLIST), at the corner of
+$SIGNOFF_HEADER and the temperature $SIGNOFF_TEMP, as control loops of short transients in three
+ngspice processes, one after the other: two calibration runs (bands 0 and 63 at code 0, CAL_NS
+long) that size each run's length; the sweep, every band (0 .. 63) at DAC codes 0 and 1023 and
+every MID_EVERY-th band (and band 63) at code 512 as well; two runs +/-KDAC_HALF codes around the
+code nearest 16 x fref for the DAC gain.
+- en high, the injection pulse pin held at vss by a transistor stand-in inverter (no injection).
+- ibias: 20 uA from a bench PMOS mirror (l = 84 nm, 128 fins) fed by an ideal reference, so the pin
+  sees a source with real compliance.
+- Band and DAC bits: static CMOS levels (DC sources at vss or vdd, what a logic output holds).
+- Each stage carries the input networks of the taps that ilcm_analog puts on it: one bang-bang
+  detector input (bbpd_dummy), two output-buffer inputs (d2s_dummy, both polarities) and one
+  divider input (div2_dummy), the leaves' own stand-in subcircuits; the injection switch (or its
+  dummy) is inside ring_osc.
+- Wire loads times $RING_WMULT (default 1; 2 for the doubled-wire-load view of the same netlist).
+- Each run: operating point with stage 0's and stage 2's outputs set apart (.ic), trap, maximum
+  step (the band's estimated period over STEPS_PER_CYCLE, at most MAX_STEP_PS), T_MEAS_NS plus
+  N_CYCLES + 1.5 estimated periods (with 10 % margin); the
+  frequency is the mean over the rising zero crossings of v(p0) - v(n0) after T_MEAS_NS
+  (frequency() below, on the saved waveform). One thread, no random element.
+Figures (name = value): f_low_ghz, f_high_ghz, overlap_pct (the smallest overlap of adjacent
+bands as a share of the narrower band's span; negative is a gap), overlap_band (the faster band of
+that pair), dac_span_min_pct (the smallest DAC span, code 0 to 1023, as a share of the band's
+code-0 frequency), band_step_max_pct, dac_monotonic, band_monotonic, target_ghz, target_band,
+target_code, target_covered (16 x fref inside a band's span), kdac_mhz_per_lsb (slope over
++/-KDAC_HALF codes around target_code), power_mw (the ring's own supply, ring_osc's vdd pin, at the
+upper of those two runs), sim_minutes, and per-band lines f_bBB_cCCCC_ghz. A JSON copy of the
+table (with swing, vbp and power of each run) goes to ring.json in the run folder.
+Not run here: injection, supply steps, noise (devices are silent in transient).
+
+Mismatch (not part of the sign-off bench): python3 benches/ring.py mismatch [CORNER [TEMP]] runs
+one band and code (RING_MC_BAND, RING_MC_CODE) for RING_MC_SEEDS fixed seeds: each device of the
+ring and its taps gets delvtrand drawn with sigma vt_sigma_2fin * sqrt(2 / nfin) (numpy's
+default_rng(seed), seeds 1..N; seed 0 is the nominal run), and prints the frequency's sigma and span.
+
+Standalone (outside the sign-off command): python3 benches/ring.py [CORNER [TEMP]] runs in
+build/ring/CORNER_T with the header written by benches/header.py and the leaves of ip/; RING_BANDS
+(e.g. "0,31,63") restricts the bands while designing (no range figures are printed then).
+"""
+import json
+import math
+import re
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import measure as m  # noqa: E402
+
+LEAVES = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch",
+          "pulse_gen", "bbpd", "d2s_buf", "div2", "dcd"]
+NB, ND = 6, 10
+CODES = (0, 1023)       # every band at both ends of the DAC
+MID_CODE = 512          # and every MID_EVERY-th band (and the last) at mid-code too
+MID_EVERY = 4
+KDAC_HALF = 16          # codes either side of the target code for the DAC gain
+STEPS_PER_CYCLE = 60    # maximum time step: the band's estimated code-0 period over this (55 or more
+                        # steps a cycle at code 1023), at most MAX_STEP_PS
+MAX_STEP_PS = 2.0       # cap (an 8 ps cap was tried: not validated on the slow bands, see docs/notes/ring-bench-cost.md)
+CAL_STEP_PS = 2.0       # maximum step of the calibration and mismatch runs (2 ps against 1 ps moved the
+                        # frequency by 0.05 %, tt band 0)
+T_MEAS_NS = 1.0         # the frequency is read after this (it reads ~0.6 % above a 6 ns run's last
+                        # cycles, tt band 0: the bias nodes are still settling from the operating point)
+N_CYCLES = 4            # whole cycles in the window: each run lasts T_MEAS + (N_CYCLES + 1.5) periods
+CAL_NS = 6.5            # length of the two calibration runs that estimate each band's period
+TAPS = ("bbpd_dummy", "d2s_dummy", "div2_dummy")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- measurement (tested)
+
+def frequency(time, diff, t_from, min_cycles=3):
+    """Mean frequency (Hz) of a differential wave from its rising zero crossings after t_from.
+
+    A hysteresis of a tenth of the wave's peak-to-peak keeps ripple from counting twice. Fails when
+    fewer than min_cycles whole cycles lie after t_from (a ring that stopped or never started)."""
+    time = np.asarray(time, float)
+    diff = np.asarray(diff, float)
+    if time.size < 4 or time.shape != diff.shape:
+        raise m.MeasureError("frequency: time and wave must be arrays of one length, at least 4")
+    sel = time >= t_from
+    if sel.sum() < 4:
+        raise m.MeasureError(f"frequency: no samples after {t_from:g} s")
+    t, v = time[sel], diff[sel]
+    pp = float(v.max() - v.min())
+    if not pp > 0:
+        raise m.MeasureError("frequency: the wave is flat after the start of the window")
+    edges = m.crossings(t, v, 0.0, rising=True, hysteresis=0.1 * pp)
+    if edges.size < min_cycles + 1:
+        raise m.MeasureError(f"frequency: {edges.size} rising crossings after {t_from:g} s, "
+                             f"fewer than the {min_cycles + 1} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_table_checks(table):
+    """Range and overlap of a band table {band: {code: f}} (any unit; bands are consecutive integers
+    from 0; band up = frequency down). Each band's span is [min, max] over its codes.
+
+    Returns f_low, f_high, overlap_pct (the smallest over adjacent pairs of (top of the slower band
+    minus bottom of the faster one) / the narrower span, in %; negative is a gap), overlap_band (the
+    faster band of that pair), band_step_max_pct (largest step of the code-0 frequency between
+    adjacent bands, % of the slower one), dac_span_min_pct, dac_monotonic (each band's frequency
+    rises with code), band_monotonic (each code's frequency falls with band)."""
+    if not table:
+        raise m.MeasureError("band table is empty")
+    bands = sorted(table)
+    if bands != list(range(len(bands))):
+        raise m.MeasureError(f"band table: bands are not 0..{len(bands) - 1} ({bands[:5]} ...)")
+    codes = sorted(table[bands[0]])
+    if len(codes) < 2:
+        raise m.MeasureError("band table: fewer than two codes a band")
+    for b in bands:
+        if sorted(table[b]) != codes:
+            raise m.MeasureError(f"band table: band {b} has codes {sorted(table[b])}, not {codes}")
+        for c in codes:
+            f = table[b][c]
+            if not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
+                raise m.MeasureError(f"band table: band {b} code {c} has no valid frequency ({f!r})")
+    lo = {b: min(table[b].values()) for b in bands}
+    hi = {b: max(table[b].values()) for b in bands}
+    out = {"f_low": min(lo.values()), "f_high": max(hi.values())}
+    worst, worst_band = None, None
+    for b in bands[:-1]:
+        narrow = min(hi[b] - lo[b], hi[b + 1] - lo[b + 1])
+        if narrow <= 0:
+            raise m.MeasureError(f"band table: band {b} or {b + 1} spans no frequency")
+        ov = 100.0 * (hi[b + 1] - lo[b]) / narrow
+        if worst is None or ov < worst:
+            worst, worst_band = ov, b
+    out["overlap_pct"] = worst if worst is not None else float("nan")
+    out["overlap_band"] = worst_band if worst_band is not None else -1
+    c0 = codes[0]
+    steps = [100.0 * (table[b][c0] / table[b + 1][c0] - 1.0) for b in bands[:-1]]
+    out["band_step_max_pct"] = max(steps) if steps else 0.0
+    out["dac_span_min_pct"] = min(100.0 * (table[b][codes[-1]] / table[b][c0] - 1.0) for b in bands)
+    out["dac_monotonic"] = int(all(table[b][codes[i]] < table[b][codes[i + 1]]
+                                   for b in bands for i in range(len(codes) - 1)))
+    out["band_monotonic"] = int(all(table[b][c] > table[b + 1][c] for b in bands[:-1] for c in codes))
+    return out
+
+
+def codes_monotonic(table):
+    """1 when every band's frequency rises strictly with code over whatever codes it holds."""
+    if not table:
+        raise m.MeasureError("band table is empty")
+    ok = True
+    for b, row in table.items():
+        codes = sorted(row)
+        ok &= all(row[codes[i]] < row[codes[i + 1]] for i in range(len(codes) - 1))
+    return int(ok)
+
+
+def target_point(table, f_target):
+    """Band and code nearest f_target: among the bands whose code span holds f_target, the one whose
+    interpolated code lies nearest mid-code; else the band whose span edge is nearest. Returns
+    (band, code, covered)."""
+    if not table:
+        raise m.MeasureError("band table is empty")
+    best = None
+    for b in sorted(table):
+        codes = sorted(table[b])
+        fs = [table[b][c] for c in codes]
+        mid = (codes[0] + codes[-1]) / 2
+        if fs[0] <= f_target <= fs[-1]:
+            code = float(np.interp(f_target, fs, codes)) if all(np.diff(fs) > 0) else mid
+            key = (0, abs(code - mid))
+            covered = 1
+        else:
+            edge = 0 if f_target < fs[0] else len(codes) - 1
+            code = codes[edge]
+            key = (1, abs(fs[edge] - f_target))
+            covered = 0
+        if best is None or key < best[0]:
+            best = (key, b, int(round(code)), covered)
+    return best[1], best[2], best[3]
+
+
+# ---------------------------------------------------------------- deck
+
+def corner_setup():
+    """Run folder, header, netlist, corner, temperature, vdd, fref and environment."""
+    if os.environ.get("SIGNOFF_DIR"):
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        fref = float(os.environ["SIGNOFF_FREF"])
+        return run, corner, temp, header, netlist, vdd, fref, os.environ.copy()
+    import header as hdr
+    import tomllib
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    limits = tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())
+    specs = {c["name"]: c for c in limits["corner"]}
+    if corner not in specs:
+        raise BenchError(f"no corner {corner!r} in the specification's limits")
+    spec = specs[corner]
+    temp = float(sys.argv[2]) if len(sys.argv) > 2 else float(spec["temp"])
+    tag = os.environ.get("RING_TAG", "")
+    run = ROOT / "build" / "ring" / f"{corner}_{temp:g}{tag}"
+    run.mkdir(parents=True, exist_ok=True)
+    netlist = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in LEAVES)
+    env = os.environ.copy()
+    (run / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    env["SPICE_USERINIT_DIR"] = str(run)
+    return run, corner, temp, hdr.header(corner, temp), netlist, spec["vdd"], spec["params"]["fref"], env
+
+
+def subckt_ports(text):
+    """{name: [ports]} of every .subckt in a netlist text (continuation lines joined)."""
+    joined = text.replace("\n+", " ")
+    out = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports = []
+            for w in words[2:]:
+                if w.lower().startswith("params:") or "=" in w:
+                    break
+                ports.append(w.lower())
+            out[words[1].lower()] = ports
+    return out
+
+
+def tap_source(netlist):
+    """The deck lines that define the tap stand-ins, and their port lists: the leaves' own
+    subcircuits where the netlist holds them (as it does once the dummies live in the leaves' files),
+    else ilcm_analog's copies (included, never instantiated whole)."""
+    have = subckt_ports(netlist)
+    if all(t in have for t in TAPS):
+        return [], {t: have[t] for t in TAPS}
+    path = ROOT / "ip" / "ilcm_analog.sp"
+    if not path.is_file():
+        raise BenchError(f"the tap stand-ins {TAPS} are in neither the netlist nor {path}")
+    other = subckt_ports(path.read_text())
+    missing = [t for t in TAPS if t not in have and t not in other]
+    if missing:
+        raise BenchError(f"no subcircuit for the tap stand-ins {missing}")
+    clash = [t for t in TAPS if t in have]
+    if clash:
+        raise BenchError(f"tap stand-ins {clash} are in the netlist and in ilcm_analog.sp alike")
+    return [f"* ilcm_analog.sp's tap stand-ins", path.read_text()], {t: other[t] for t in TAPS}
+
+
+def tap_line(name, kind, ports, pos, neg):
+    """An instance of a tap stand-in on one stage: inp/inn on the stage's outputs (pos, neg), en at
+    vdd (the taps run), supplies at vdd and 0. Fails on a port it does not know."""
+    where = {"inp": pos, "inn": neg, "en": "vdd", "vdd": "vdd", "vss": "0"}
+    unknown = [q for q in ports if q not in where]
+    if unknown or "inp" not in ports or "inn" not in ports:
+        raise BenchError(f"{kind}: ports {ports} are not the ones this bench connects ({sorted(where)})")
+    return f"{name} {' '.join(where[q] for q in ports)} {kind} wmult={{wm}}"
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def deck_text(header, netlist, temp, wmult, runs, wave_dir):
+    """One deck: the ring with its tap loads, and a control loop over runs = [(band, code, t_stop,
+    step), ...] (t_stop and the maximum step in s), each written to wave_dir/w_BAND_CODE.txt."""
+    bnames = [f"b{k}" for k in range(NB - 1, -1, -1)]
+    dnames = [f"d{k}" for k in range(ND - 1, -1, -1)]
+    header = "\n".join(line for line in header.splitlines() if not line.lower().startswith(".temp"))
+    lines = ["* ring bench deck (generated by benches/ring.py)", header, f".temp {temp:g}", netlist,
+             "* ip/ring_osc.sp", (ROOT / "ip" / "ring_osc.sp").read_text()]
+    tap_text, tap_ports = tap_source(netlist)
+    lines += tap_text
+    lines += [f".param wm={wmult:g}"]
+    lines += [f".param q{n}=0" for n in bnames + dnames]
+    lines += ["Vdd vdd 0 {vdd}",
+              "* the ring's own supply (ring, bands, DAC, replica), for its power",
+              "Vip vip 0 {vdd}",
+              "* ibias: 20 uA through a bench PMOS mirror (real compliance)",
+              "Iref pg 0 20u",
+              "Nbp1 pg pg vdd vdd pmos_lvt l=84n nfin=128",
+              "Nbp2 ibias pg vdd vdd pmos_lvt l=84n nfin=128",
+              "Ven en 0 {vdd}",
+              "* injection pulse held at vss by a stand-in inverter (input at vdd)",
+              "Npn pulse vdd 0 0 nmos_lvt l=21n nfin=6",
+              "Npp pulse vdd vdd vdd pmos_lvt l=21n nfin=6"]
+    lines += [f"V{n} {n} 0 {{q{n}*vdd}}" for n in bnames + dnames]
+    lines += [f"xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en {' '.join(bnames)} {' '.join(dnames)} vip 0 "
+              "ring_osc wmult={wm}",
+              "* the taps' input networks on every stage (as ilcm_analog loads them)"]
+    for s in range(4):
+        p, n = f"p{s}", f"n{s}"
+        lines += [tap_line(f"xtb{s}", "bbpd_dummy", tap_ports["bbpd_dummy"], p, n),
+                  tap_line(f"xto{s}a", "d2s_dummy", tap_ports["d2s_dummy"], p, n),
+                  tap_line(f"xto{s}b", "d2s_dummy", tap_ports["d2s_dummy"], n, p),
+                  tap_line(f"xtd{s}", "div2_dummy", tap_ports["div2_dummy"], p, n)]
+    lines += [".ic v(p0)=0.69 v(n0)=0.45 v(p2)=0.45 v(n2)=0.69",
+              ".option method=trap",
+              ".save v(p0) v(n0) i(vip) v(xr.vbp)",
+              ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    for band, code, t_stop, step in runs:
+        for n, q in zip(bnames, bits(band, NB)):
+            lines.append(f"alterparam q{n} = {q}")
+        for n, q in zip(dnames, bits(code, ND)):
+            lines.append(f"alterparam q{n} = {q}")
+        lines += ["reset",
+                  f"tran {step * 1e12:.3f}p {t_stop * 1e12:.1f}p {T_MEAS_NS - 0.1}n {step * 1e12:.3f}p",
+                  f"wrdata {wave_dir}/w_{band}_{code}.txt v(p0) v(n0) i(vip) v(xr.vbp)",
+                  f"echo RING_RUN_DONE {band} {code}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(run, name, deck, env, runs):
+    """Run one deck; fail on any sign of an unfinished or aborted analysis."""
+    path = run / f"{name}.sp"
+    path.write_text(deck)
+    log = run / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=run, env=env, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [w for w in ("Timestep too small", "aborted", "Error:", "error on line")
+           if w.lower() in text.lower()]
+    ndone = text.count("RING_RUN_DONE")
+    if done.returncode or bad or ndone != len(runs):
+        raise BenchError(f"ngspice run {name} failed (exit {done.returncode}, {ndone}/{len(runs)} runs done, "
+                         f"{bad}); see {log}")
+
+
+def read_run(wave_dir, band, code, t_stop, step, vdd):
+    w = m.read_wrdata(wave_dir / f"w_{band}_{code}.txt")
+    for key in ("v(p0)", "v(n0)", "i(vip)"):
+        if key not in w:
+            raise m.MeasureError(f"run band {band} code {code}: no column {key}")
+    t = w["time"]
+    if t[-1] < t_stop * 0.999:
+        raise m.MeasureError(f"run band {band} code {code} ended at {t[-1]:g} s")
+    f = frequency(t, w["v(p0)"] - w["v(n0)"], T_MEAS_NS * 1e-9, min_cycles=N_CYCLES)
+    sel = t >= T_MEAS_NS * 1e-9
+    power = -float(np.trapezoid(w["i(vip)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd
+    return f, power, {"swing_v": float(np.ptp(w["v(p0)"][sel])), "vbp_v": float(np.mean(w["v(xr.vbp)"][sel])),
+                      "power_mw": power * 1e3}
+
+
+# ---------------------------------------------------------------- mismatch (fixed seeds)
+
+def join_continuations(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def _instance_cell(words):
+    """The subcircuit name of an X line: the last word before the first name=value."""
+    plain = [k for k, w in enumerate(words) if "=" not in w and not w.lower().startswith("params:")]
+    return plain[-1]
+
+
+def mismatch_deck(deck, sigma_2fin, only=None):
+    """A copy of a deck in which every transistor under a top-level subcircuit instance is its
+    own: each subcircuit is copied once for each place it is instantiated, and each device line
+    gets delvtrand={mcK}. Returns (text, sigmas): sigmas[K] = sigma_2fin * sqrt(2 / nfin)."""
+    lines = join_continuations(deck)
+    blocks, top, cur = {}, [], None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cur = words[1].lower()
+            blocks[cur] = [line]
+        elif cur is not None:
+            blocks[cur].append(line)
+            if words and words[0].lower() == ".ends":
+                cur = None
+        else:
+            top.append(line)
+    sigmas, made = [], []
+
+    def copy(cell, path):
+        if cell not in blocks:
+            raise BenchError(f"mismatch: no subcircuit {cell} for instance {path}")
+        name = f"{cell}__{path}".lower()
+        body = []
+        for line in blocks[cell]:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                body.append(" ".join([words[0], name] + words[2:]))
+            elif words and words[0][0] in "Nn" and len(words) > 5 and words[5].lower() in ("nmos_lvt", "pmos_lvt"):
+                fins = [w for w in words if w.lower().startswith("nfin=")]
+                if not fins:
+                    raise BenchError(f"mismatch: device without nfin: {line}")
+                nfin = int(fins[0].split("=")[1])
+                body.append(f"{line} delvtrand={{mc{len(sigmas)}}}")
+                hit = only is None or re.search(only, f"{path}.{words[0]}".lower())
+                sigmas.append(sigma_2fin * math.sqrt(2.0 / nfin) if hit else 0.0)
+            elif words and words[0][0] in "Xx":
+                k = _instance_cell(words)
+                words[k] = copy(words[k].lower(), f"{path}_{words[0]}")
+                body.append(" ".join(words))
+            elif words and words[0].lower() == ".ends":
+                body.append(f".ends {name}")
+            else:
+                body.append(line)
+        made.append("\n".join(body))
+        return name
+
+    new_top = []
+    for line in top:
+        words = line.split()
+        if words and words[0][0] in "Xx" and not line.startswith("*"):
+            k = _instance_cell(words)
+            if words[k].lower() in blocks:
+                words[k] = copy(words[k].lower(), words[0])
+                line = " ".join(words)
+        new_top.append(line)
+    end = next(k for k, line in enumerate(new_top) if line.strip().lower() == ".control")
+    params = [f".param mc{k}=0" for k in range(len(sigmas))]
+    text = "\n".join(new_top[:end] + made + params + new_top[end:]) + "\n"
+    return text, sigmas
+
+
+def run_mismatch(corner_args):
+    """python3 benches/ring.py mismatch [CORNER [TEMP]]: the frequency at one band and code
+    (RING_MC_BAND, RING_MC_CODE) for RING_MC_SEEDS fixed seeds (seed 1..N) and the nominal run."""
+    start = time.time()
+    sys.argv = [sys.argv[0]] + corner_args
+    run, corner, temp, header, netlist, vdd, fref, env = corner_setup()
+    run = run / "mismatch"
+    run.mkdir(exist_ok=True)
+    band = int(os.environ.get("RING_MC_BAND", "20"))
+    code = int(os.environ.get("RING_MC_CODE", "512"))
+    seeds = int(os.environ.get("RING_MC_SEEDS", "16"))
+    sigma = float(os.environ.get("SIGNOFF_VT_SIGMA_2FIN", "0.015"))
+    waves = run / "waves"
+    waves.mkdir(exist_ok=True)
+    t_stop = T_MEAS_NS * 1e-9 + (N_CYCLES + 1.5) / float(os.environ.get("RING_MC_FMIN_GHZ", "2.5")) * 1e-9
+    base = deck_text(header, netlist, temp, 1.0, [(band, code, t_stop, CAL_STEP_PS * 1e-12)], waves)
+    # RING_MC_ONLY (a regular expression on instance.device, e.g. "xdac.n0"): only those devices
+    # get offsets, to split the sigma by source while designing
+    text, sigmas = mismatch_deck(base, sigma, os.environ.get("RING_MC_ONLY"))
+    # one run a seed: the deck's control block repeated with the seed's offsets
+    head, ctl = text.split("\n.control\n")
+    ctl_lines = ctl.splitlines()
+    k0 = next(k for k, line in enumerate(ctl_lines) if line.startswith("alterparam"))
+    k1 = next(k for k, line in enumerate(ctl_lines) if line.startswith("quit"))
+    pre, body = ctl_lines[:k0], ctl_lines[k0:k1]
+    out = [head, ".control"] + pre
+    for seed in range(seeds + 1):
+        rng = np.random.default_rng(seed)
+        values = rng.normal(0.0, sigmas) if seed else np.zeros(len(sigmas))
+        out += [f"alterparam mc{k} = {v:.6g}" for k, v in enumerate(values)]
+        out += [line.replace(f"w_{band}_{code}.txt", f"w_{band}_{code}_s{seed}.txt") for line in body]
+    out += ["quit", ".endc", ".end"]
+    runs = [(band, code, t_stop, CAL_STEP_PS * 1e-12)] * (seeds + 1)
+    simulate(run, "ring_mismatch", "\n".join(out) + "\n", env, runs)
+    freqs = []
+    for seed in range(seeds + 1):
+        w = m.read_wrdata(waves / f"w_{band}_{code}_s{seed}.txt")
+        freqs.append(frequency(w["time"], w["v(p0)"] - w["v(n0)"], T_MEAS_NS * 1e-9, min_cycles=N_CYCLES))
+    f = np.array(freqs[1:])
+    print(f"mc_devices = {sum(1 for s in sigmas if s > 0)}")
+    print(f"mc_band = {band}")
+    print(f"mc_code = {code}")
+    print(f"mc_seeds = {seeds}")
+    print(f"f_nominal_ghz = {freqs[0] / 1e9:.5f}")
+    print(f"f_mean_ghz = {f.mean() / 1e9:.5f}")
+    print(f"f_sigma_pct = {100 * f.std(ddof=1) / f.mean():.4g}")
+    print(f"f_min_ghz = {f.min() / 1e9:.5f}")
+    print(f"f_max_ghz = {f.max() / 1e9:.5f}")
+    print(f"f_span_pct = {100 * (f.max() - f.min()) / f.mean():.4g}")
+    for seed, fs in enumerate(freqs[1:], 1):
+        print(f"f_seed{seed:02d}_ghz = {fs / 1e9:.5f}")
+    print(f"sim_minutes = {(time.time() - start) / 60:.3g}")
+
+
+def main():
+    start = time.time()
+    run, corner, temp, header, netlist, vdd, fref, env = corner_setup()
+    wmult = float(os.environ.get("RING_WMULT", "1"))
+    if not wmult > 0:
+        raise BenchError(f"RING_WMULT must be positive, not {wmult}")
+    bands = list(range(2 ** NB))
+    if os.environ.get("RING_BANDS") and not os.environ.get("SIGNOFF_DIR"):
+        bands = [int(b) for b in os.environ["RING_BANDS"].split(",")]
+    waves = run / "waves"
+    waves.mkdir(exist_ok=True)
+    for old in waves.glob("w_*.txt"):
+        old.unlink()
+    # calibration: the slowest and fastest bands at code 0, to size each run's length (the period is
+    # nearly linear in the band code, since the band capacitance is; a higher code only shortens it)
+    cal = [(2 ** NB - 1, 0, CAL_NS * 1e-9, CAL_STEP_PS * 1e-12), (0, 0, CAL_NS * 1e-9, CAL_STEP_PS * 1e-12)]
+    simulate(run, "ring_cal", deck_text(header, netlist, temp, wmult, cal, waves), env, cal)
+    f_slow = read_run(waves, *cal[0], vdd)[0]
+    f_fast = read_run(waves, *cal[1], vdd)[0]
+
+    def period(band):
+        return 1 / f_fast + (1 / f_slow - 1 / f_fast) * band / (2 ** NB - 1)
+
+    def setting(band, code):
+        return (band, code, T_MEAS_NS * 1e-9 + (N_CYCLES + 1.5) * 1.1 * period(band),
+                min(period(band) / STEPS_PER_CYCLE, MAX_STEP_PS * 1e-12))
+
+    mids = [b for b in bands if b % MID_EVERY == 0 or b == bands[-1]]
+    runs = [setting(b, c) for b in bands for c in CODES] + [setting(b, MID_CODE) for b in mids]
+    simulate(run, "ring_sweep", deck_text(header, netlist, temp, wmult, runs, waves), env, runs)
+    table, full, diag = {}, {}, {}
+    for b, c, ts, st in runs:
+        f, _, d = read_run(waves, b, c, ts, st, vdd)
+        full.setdefault(b, {})[c] = f
+        if c in CODES:
+            table.setdefault(b, {})[c] = f
+        diag.setdefault(b, {})[c] = d
+    f_target = 16 * fref
+    band, code, covered = target_point(table, f_target)
+    lo_c = max(0, code - KDAC_HALF)
+    hi_c = min(2 ** ND - 1, lo_c + 2 * KDAC_HALF)
+    lo_c = hi_c - 2 * KDAC_HALF
+    kruns = [setting(band, lo_c), setting(band, hi_c)]
+    simulate(run, "ring_kdac", deck_text(header, netlist, temp, wmult, kruns, waves), env, kruns)
+    f_lo = read_run(waves, *kruns[0], vdd)[0]
+    f_hi = read_run(waves, *kruns[1], vdd)[0]
+    power = read_run(waves, *kruns[1], vdd)[1]
+    kdac = (f_hi - f_lo) / (hi_c - lo_c)
+    figures = {}
+    if bands == list(range(2 ** NB)):
+        chk = band_table_checks(table)
+        figures.update({"f_low_ghz": chk["f_low"] / 1e9, "f_high_ghz": chk["f_high"] / 1e9,
+                        "overlap_pct": chk["overlap_pct"], "overlap_band": chk["overlap_band"],
+                        "band_step_max_pct": chk["band_step_max_pct"],
+                        "dac_span_min_pct": chk["dac_span_min_pct"],
+                        "dac_monotonic": int(chk["dac_monotonic"] and codes_monotonic(full)),
+                        "band_monotonic": chk["band_monotonic"]})
+    figures.update({"target_ghz": f_target / 1e9, "target_band": band, "target_code": code,
+                    "target_covered": covered, "kdac_mhz_per_lsb": kdac / 1e6, "power_mw": power * 1e3,
+                    "wmult": wmult, "sim_minutes": (time.time() - start) / 60})
+    (run / "ring.json").write_text(json.dumps(
+        {"corner": corner, "temp": temp, "wmult": wmult, "vdd": vdd, "fref": fref,
+         "codes": list(CODES), "table_ghz": {str(b): {str(c): f / 1e9 for c, f in sorted(full[b].items())} for b in full},
+         "diagnostics": {str(b): {str(c): d for c, d in diag[b].items()} for b in diag},
+         "figures": figures}, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for b in sorted(full):
+        for c in sorted(full[b]):
+            print(f"f_b{b:02d}_c{c:04d}_ghz = {full[b][c] / 1e9:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) > 1 and sys.argv[1] == "mismatch":
+            run_mismatch(sys.argv[2:])
+        else:
+            main()
+    except (BenchError, m.MeasureError, FileNotFoundError, KeyError, ValueError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,294 @@
+"""Known answers for the block measurements of the model bench (benches/blockmeas.py): synthetic
+edge lists, pulls, decisions, tuning points and noise spectra whose answers are worked out here."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blockmeas as bm  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+T = 250e-12
+
+
+def ring_edges(t_end, events=(), steps=(), t0=0.1e-9, drift=2e-17, transient=(0.0, 0.0)):
+    """Rising edges of a ring of period T with a slow quadratic drift (drift x n^2), stepping by
+    steps[k] at events[k]; for 3 periods after each event the edges carry an extra decaying shift
+    (the recovery of the amplitude, which the guards must leave out)."""
+    n = np.arange(int((t_end - t0) / T) + 1)
+    base = t0 + n * T + drift * n ** 2
+    out = base.copy()
+    for ev, st in zip(events, steps):
+        out[base > ev] += st
+        near = (base > ev) & (base - ev < 3 * T)
+        out[near] += transient[0] * np.exp(-(base[near] - ev) / T)
+    return out[out <= t_end]
+
+
+def test_kick_response_known_shifts_and_phases():
+    kicks = [2e-9 + k * 6 * T + (k % 12) / 12 * T for k in range(16)]
+    h = lambda ph: 1e3 * np.sin(2 * np.pi * ph) + 300.0  # s/C
+    # the phase of each kick after the last rising edge before it (no drift for the phases)
+    edges0 = ring_edges(30e-9, drift=0.0)
+    phases = np.array([((tk - 0.1e-9) / T) % 1 for tk in kicks])
+    steps = h(phases) * 1e-15
+    edges = ring_edges(30e-9, kicks, steps, drift=0.0, transient=(-0.4e-12, 0.0))
+    assert edges0.size == edges.size
+    ph, shift, rms, per = bm.kick_response(edges, kicks, T)
+    # phases: the shifts before each kick move the edges, so compare with the shifted grid
+    cum = np.concatenate([[0], np.cumsum(steps)[:-1]])
+    exp_ph = (((np.array(kicks) - 0.1e-9 - cum) / T) % 1)
+    assert np.allclose(ph, exp_ph, atol=1e-6)
+    assert np.allclose(shift, steps, atol=2e-16)  # 0.2 fs against shifts of up to 1.3 ps
+    assert rms < 1e-16
+
+
+def test_kick_response_with_drift_and_sign():
+    kicks = [2e-9 + k * 6 * T + 0.3 * T for k in range(6)]
+    steps = np.array([+0.5, -0.5, +1.0, -1.0, +0.25, 0.0]) * 1e-12  # positive: later
+    edges = ring_edges(13e-9, kicks, steps, drift=3e-17)
+    _, shift, _, per = bm.kick_response(edges, kicks, T)
+    # the local period at each kick: P'(n) = T + 2 drift n at the edge index n of the kick
+    n_at = np.floor([(k - 0.1e-9) / T for k in kicks])  # the edge before the kick
+    assert np.allclose(per, T + 2 * 3e-17 * n_at, rtol=0, atol=2e-18)
+    assert np.allclose(shift, steps, atol=3e-16)
+    assert shift[0] > 0 and shift[1] < 0
+
+
+def test_kick_response_fails_without_edges_between_kicks():
+    kicks = [2e-9 + k * 2 * T for k in range(5)]  # 2 periods apart: the guards leave nothing
+    edges = ring_edges(4e-9, drift=0.0)
+    with pytest.raises(MeasureError):
+        bm.kick_response(edges, kicks, T)
+
+
+def test_injection_pulls_recovers_error_and_pull():
+    beta_e, beta_l, null = 0.3, 0.6, 2e-12
+    tr = 16 * T
+    pulses, e_true, c_true = [], [], []
+    t_p, e = 2e-9, 7e-12
+    for k in range(8):
+        pulses.append(t_p)
+        e_true.append(e)
+        c = -(beta_l if e > null else beta_e) * (e - null)
+        c_true.append(c)
+        e = e + c + (-4e-12 if k % 2 else 3e-12)  # the reference edges dithered
+        t_p += tr - (-4e-12 if k % 2 else 3e-12)
+    # ring: its crossings sit e after each pulse centre; a step c at each pulse
+    rising = bm_edges_from(pulses, e_true, c_true, T, 0.0)
+    falling = bm_edges_from(pulses, e_true, c_true, T, 0.5 * T + 1.5e-12)
+    e_m, c_m, rms = bm.injection_pulls(rising, falling, pulses, T)
+    assert np.allclose(e_m, e_true, atol=1e-15)
+    assert np.allclose(c_m, c_true, atol=1e-15)
+    bf = bm.beta_fit(e_m, c_m)
+    assert bf["beta_late"] == pytest.approx(beta_l, rel=0.02)
+    assert bf["beta_early"] == pytest.approx(beta_e, rel=0.05)
+
+
+def bm_edges_from(pulses, e_true, c_true, t_per, shift):
+    """Edges of a ring that crosses zero (at 'shift' after its rising crossing) e_k after pulse k's
+    centre, steps by c_k at it, and runs at t_per in between."""
+    edges = []
+    first = pulses[0] + e_true[0] + shift - 8 * t_per
+    while first > 0.5e-9:
+        first -= t_per
+    t = first
+    phase_off = 0.0
+    k = 0
+    while t < pulses[-1] + 10 * t_per:
+        while k < len(pulses) and t > pulses[k] + 0.5 * t_per:
+            phase_off += c_true[k]
+            k += 1
+        edges.append(t + phase_off)
+        t += t_per
+    # the run's crossings line up with pulse 0 at e_0: align the grid
+    edges = np.array(edges)
+    return edges
+
+
+def test_beta_fit_both_orders_and_failures():
+    e = np.array([-8, -5, -2, 1, 4, 7, 10]) * 1e-12
+    for b_e, b_l in ((0.2, 0.7), (0.7, 0.2)):
+        c = np.where(e > 0, -b_l * e, -b_e * e)
+        fit = bm.beta_fit(e, c)
+        assert fit["beta_early"] == pytest.approx(b_e, rel=0.01)
+        assert fit["beta_late"] == pytest.approx(b_l, rel=0.01)
+    # a pull that adds to the error fails; too few pairs fail; NaN fails
+    with pytest.raises(MeasureError):
+        bm.beta_fit(e, 0.5 * e)
+    with pytest.raises(MeasureError):
+        bm.beta_fit(e[:3], -0.5 * e[:3])
+    with pytest.raises(MeasureError):
+        bm.beta_fit(np.append(e, np.nan), np.append(-0.5 * e, 0.0))
+    # exact with a symmetric pull about a null at +1.5 ps
+    c = -0.5 * (e - 1.5e-12)
+    fit = bm.beta_fit(e, c)
+    assert fit["e_null"] == pytest.approx(1.5e-12, abs=1e-14)
+    assert fit["beta_early"] == pytest.approx(0.5, rel=1e-3) and fit["beta_late"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_detector_null_and_its_failures():
+    e = np.array([3, -6, 1, -1, 6, -3, 2, 0.5]) * 1e-12
+    bb = (e < 1.2e-12).astype(int)  # early decision below +1.2 ps
+    out = bm.detector_null(e, bb)
+    assert out["e_null"] == pytest.approx(1.5e-12, abs=1e-16)  # between 1 and 2 ps
+    assert out["gap"] == pytest.approx(1e-12) and out["wrong"] == 0
+    # the other side: a null below zero
+    bb2 = (e < -2e-12).astype(int)
+    assert bm.detector_null(e, bb2)["e_null"] == pytest.approx(-2e-12, abs=1e-16)
+    with pytest.raises(MeasureError):
+        bm.detector_null(e, 1 - bb)  # early said for late errors: swapped sense
+    with pytest.raises(MeasureError):
+        bm.detector_null(e, np.ones_like(bb))
+    with pytest.raises(MeasureError):
+        bm.detector_null(e, np.full(e.size, 2))
+
+
+def test_band_fit_and_pick_band():
+    # 1/f = (C0 + band Cu) / g(code): f = g / (C0 + band Cu), g linear in the code
+    c0, cu = 100e-15, 3e-15
+    g = lambda code: 6e-4 * (1 + 0.2 * code / 1023)
+    f = lambda band, code: g(code) / (c0 + band * cu)
+    codes = [0, 512, 1023]
+    pts = {(b, c): f(b, c) for b in (0, 31, 63) for c in codes}
+    table, resid = bm.band_fit(pts, 64, codes)
+    assert resid < 1e-12
+    for b in (5, 40, 62):
+        assert table[b][1] == pytest.approx(f(b, 512), rel=1e-9)
+    target = f(20, 300)
+    band, code = bm.pick_band(table, target, codes)
+    fs = table[band]
+    assert fs[0] <= target <= fs[2]
+    # the chosen band has the target nearest its middle code: 20 or a neighbour
+    assert abs(band - 20) <= 2
+    with pytest.raises(MeasureError):
+        bm.pick_band(table, 100e9, codes)
+    with pytest.raises(MeasureError):
+        bm.band_fit({(0, 0): 4e9, (1, 0): 3.9e9}, 64, [0])
+
+
+def test_settled_frequency_extrapolates_the_decay():
+    p_inf, amp, tau = 250e-12, -3e-12, 6.0
+    periods = p_inf + amp * np.exp(-np.arange(14) / tau)
+    edges = 2e-9 + np.concatenate([[0], np.cumsum(periods)])
+    settled, mean = bm.settled_frequency(edges, 2e-9)
+    assert settled == pytest.approx(1 / p_inf, rel=2e-4)
+    assert mean > 1 / p_inf  # the still-settling periods are shorter
+    with pytest.raises(MeasureError):
+        bm.settled_frequency(edges[:4], 2e-9)
+
+
+def test_frequency_counts_periods():
+    edges = 1e-9 + np.arange(11) * T
+    assert bm.frequency(edges, 0.0) == pytest.approx(1 / T)
+    assert bm.frequency(edges, 0.0, periods=4) == pytest.approx(1 / T)
+    with pytest.raises(MeasureError):
+        bm.frequency(edges, 5e-9)
+
+
+def test_white_flicker_fit(tmp_path):
+    f = np.geomspace(1e3, 1e10, 36)
+    sw, kf = 1.2e-22, 1.5e-16
+    got = bm.white_flicker(f, sw + kf / f)
+    assert got[0] == pytest.approx(sw, rel=1e-6) and got[1] == pytest.approx(kf, rel=1e-6)
+    with pytest.raises(MeasureError):
+        bm.white_flicker(f, -(sw + kf / f))
+    path = tmp_path / "nz.txt"
+    path.write_text("".join(f" {x:.6e}  {np.sqrt(sw + kf / x):.6e}\n" for x in f))
+    ff, amp = bm.read_spectrum(path)
+    assert bm.white_flicker(ff, amp ** 2)[0] == pytest.approx(sw, rel=1e-4)
+    (tmp_path / "bad.txt").write_text("1e3 abc\n")
+    with pytest.raises(MeasureError):
+        bm.read_spectrum(tmp_path / "bad.txt")
+    with pytest.raises(MeasureError):
+        bm.read_spectrum(tmp_path / "missing.txt")
+
+
+NETLIST = """* test
+.subckt ring_osc p0 n0 pulse en b2 b1 b0
++ d1 d0 vdd vss params: wmult=1
+xc0 n3 p3 p0 n0 vbp vbn vdd vss ring_cell wmult={wmult}
+.ends ring_osc
+.subckt bad a b1 b0 b2
+.ends bad
+"""
+
+
+def test_netlist_reading():
+    ports, body = bm.subckt(NETLIST, "ring_osc")
+    assert ports == ["p0", "n0", "pulse", "en", "b2", "b1", "b0", "d1", "d0", "vdd", "vss"]
+    assert bm.bus(ports, "b") == ["b2", "b1", "b0"] and bm.bus(ports, "d") == ["d1", "d0"]
+    assert bm.bus(ports, "tr") == []
+    with pytest.raises(MeasureError):
+        bm.bus(bm.subckt(NETLIST, "bad")[0], "b")
+    with pytest.raises(MeasureError):
+        bm.subckt(NETLIST, "missing")
+    with pytest.raises(MeasureError):
+        bm.subckt(".subckt x a b\nR1 a b 1\n", "x")  # no .ends
+    assert bm.connect(["a", "b"], {"a": "n1", "b": "0"}, "x") == "n1 0"
+    with pytest.raises(MeasureError):
+        bm.connect(["a", "rst"], {"a": "n1"}, "x")
+
+
+def test_read_op():
+    text = "@n1_0[gm] = 9.74e-03\nnoise\n@n1_0[ids] = -7.5e-04\n"
+    assert bm.read_op(text) == {"@n1_0[gm]": 9.74e-3, "@n1_0[ids]": -7.5e-4}
+
+
+# ---- the model bench's own readers (benches/model.py)
+import model as mb  # noqa: E402
+
+
+def test_tracking_gain_read_from_the_package(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    track = "bb_q1 <= bb;\n bb_q2 <= bb_q1;\n"
+    (tmp_path / "rtl" / "ilcm_track.sv").write_text(track)
+    ki, src = mb.tracking_gain(tmp_path)
+    assert ki == pytest.approx(10 / 1024) and "default" in src  # no package yet
+    (tmp_path / "rtl" / "ilcm_pkg.sv").write_text("localparam int F = 10;\nlocalparam logic [11:0] R_GAIN_TRK = 12'd80;\n")
+    assert mb.tracking_gain(tmp_path)[0] == pytest.approx(80 / 1024)
+    (tmp_path / "rtl" / "ilcm_pkg.sv").write_text("localparam int F = 8;\nlocalparam logic [11:0] R_GAIN_TRK = 12'd80;\n")
+    assert mb.tracking_gain(tmp_path)[0] == pytest.approx(80 / 256)
+    (tmp_path / "rtl" / "ilcm_pkg.sv").write_text("localparam int F = 10;\n")
+    with pytest.raises(mb.BenchError):
+        mb.tracking_gain(tmp_path)
+    (tmp_path / "rtl" / "ilcm_track.sv").write_text("bb_q1 <= bb;\n")  # one flop: the latency changed
+    with pytest.raises(mb.BenchError):
+        mb.tracking_gain(tmp_path)
+
+
+def _cell(a_n):
+    """A synthetic ring_cell measurement: pair Nm1 (drain outn) / Nm2 (drain outp) on tail, loads
+    Nl1/Nl2 from vdd, tail Nt; gm of the pair set so that a' = a_n at every phase."""
+    pts = lambda gm: [{"sw": 1e-22, "kf": 0.0, "gm": g, "gds": 1e-4, "ids": 1e-3} for g in gm]
+    a_n = np.asarray(a_n, float)
+    return {"cell_ports": ["inp", "inn", "outp", "outn", "vbp", "vbn", "vdd", "vss"],
+            "noise_phase": list((np.arange(4) + 0.5) / 4),
+            "isf_phase": [0.0, 0.25, 0.5, 0.75], "isf_h": [1000.0, 0.0, -1000.0, 0.0],
+            "noise_devices": [
+                {"name": "Nm1", "d": "outn", "g": "inp", "s": "tail", "b": "vss", "points": pts(a_n * 1e-2)},
+                {"name": "Nm2", "d": "outp", "g": "inn", "s": "tail", "b": "vss", "points": pts((1 - a_n) * 1e-2)},
+                {"name": "Nl1", "d": "outn", "g": "vbp", "s": "vdd", "b": "vdd", "points": pts(np.full(4, 1e-3))},
+                {"name": "Nt", "d": "tail", "g": "vbn", "s": "vss", "b": "vss", "points": pts(np.full(4, 1e-2))}]}
+
+
+def test_device_isfs_route_each_current():
+    a_n = [0.9, 0.7, 0.1, 0.3]
+    tau, h, a, tail = mb.device_isfs(_cell(a_n))
+    assert tail == "tail" and np.allclose(a, a_n)
+    hp = np.interp(tau, [-0.25, 0, 0.25, 0.5, 0.75, 1.0], [0, 1000, 0, -1000, 0, 1000])
+    hn = np.interp((tau - 0.5) % 1, [-0.25, 0, 0.25, 0.5, 0.75, 1.0], [0, 1000, 0, -1000, 0, 1000])
+    assert np.allclose(h["Nl1"], -hn)                      # load: drain on outn
+    b = 1 - np.asarray(a_n)
+    assert np.allclose(h["Nm1"], -hn + np.asarray(a_n) * hn + b * hp)  # = b (hp - hn)
+    assert np.allclose(h["Nt"], -(np.asarray(a_n) * hn + b * hp))       # tail: both sides by gm
+    bad = _cell(a_n)
+    bad["noise_devices"][2]["s"] = "xnode"  # a node the bench cannot route
+    with pytest.raises(mb.BenchError):
+        mb.device_isfs(bad)
+    nopair = _cell(a_n)
+    nopair["noise_devices"] = nopair["noise_devices"][2:]
+    with pytest.raises(mb.BenchError):
+        mb.device_isfs(nopair)

@@ -1,0 +1,81 @@
+"""Tests of the loop bench's own checks (benches/loop.py): the log check (a run stopped on the logic's
+done flag passes; a convergence failure, an aborted analysis or a missing end marker fails), the
+presets' tie cells and the macro's pin order in the deck."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+STOPPED = """Initial Transient Solution
+21: condition met: stop  when v(l_done) > 0.35
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+LOOP_TRAN_DONE
+Transient timepoints = 16965
+"""
+
+
+def write(tmp_path, text):
+    (tmp_path / "loop.log").write_text(text)
+    return tmp_path
+
+
+def test_stop_on_done_flag_passes(tmp_path):
+    assert loop.check_log(write(tmp_path, STOPPED), 0) == 16965
+    ran_out = "LOOP_TRAN_DONE\nTransient timepoints = 12\n"
+    assert loop.check_log(write(tmp_path, ran_out), 0) == 12
+
+
+@pytest.mark.parametrize("text, code", [
+    ("doAnalyses: Too many iterations without convergence\ntran simulation(s) aborted\nLOOP_TRAN_DONE\n", 0),
+    ("doAnalyses: Too many iterations without convergence\nLOOP_TRAN_DONE\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\nLOOP_TRAN_DONE\n", 0),
+    ("Transient timepoints = 3\n", 0),
+    (STOPPED, 1),
+    (STOPPED.replace("21: condition met", "21: condition xx"), 0),
+    ("LOOP_TRAN_DONE\nxx.vvp: Unable to open input file\n", 0),
+])
+def test_failed_runs_fail(tmp_path, text, code):
+    with pytest.raises(loop.BenchError):
+        loop.check_log(write(tmp_path, text), code)
+
+
+# ---------------------------------------------------------------- the deck's preset and ports
+
+def deck(preset):
+    text, step_ps, step_s, t_stop = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp",
+                                                   "core", 0.7, 250e6, preset)
+    return text, step_ps, step_s, t_stop
+
+
+def test_deck_ties_the_preset_bits_msb_first():
+    text, step_ps, step_s, t_stop = deck({"band": 0b100101, "dac": 0b1000000011, "trim": 0b10011})
+    ties = {line.split()[0][3:]: line.split()[-1] for line in text.splitlines() if line.startswith("Xt_")}
+    assert ties["b5"].startswith("TIEHI") and ties["b4"].startswith("TIELO") and ties["b0"].startswith("TIEHI")
+    assert ties["b1"].startswith("TIELO") and ties["b2"].startswith("TIEHI")
+    assert [ties[f"tr{k}"][:5] for k in range(4, -1, -1)] == ["TIEHI", "TIELO", "TIELO", "TIEHI", "TIEHI"]
+    assert ties["en"].startswith("TIEHI") and ties["inj_en"].startswith("TIEHI")
+    ic = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(d9)=0.700" in ic and "v(d8)=0.000" in ic and "v(d1)=0.700" in ic and "v(d0)=0.700" in ic
+    assert "v(ln_d9)=0.000" in ic and "v(ln_d0)=0.000" in ic and "v(ln_d2)=0.700" in ic
+    # the macro's instance lists its pins in the fixed interface's order
+    xip = next(line for line in text.splitlines() if line.startswith("xip "))
+    assert xip.split()[1:-2] == ["vdda", "0"] + loop.INTERFACE[2:]
+    # 50.3 steps an output period at 4 GHz, capped at MAX_STEP_PS, and the step of 0.1 of an output period
+    assert step_ps == pytest.approx(min(250 / 50.3, loop.MAX_STEP_PS), abs=1e-3) and step_s == pytest.approx(25e-12)
+    assert loop.MAX_STEP_PS < 250 / 50.3  # the cap binds at 4 GHz
+    # den (the dividers' enable) is low in the operating point and rises before the first reference edge
+    pwl = next(line for line in text.splitlines() if line.startswith("Vden "))
+    assert pwl.split()[3].startswith("pwl(0") and loop.DEN_RISE_PS < loop.REF_DELAY_PS
+    assert t_stop == pytest.approx(loop.REF_DELAY_PS * 1e-12 + loop.MAX_CYCLES * 4e-9)
+
+
+def test_subckt_ports_joins_lines_and_drops_params():
+    text = ".subckt top a b\n+ c d params: wmult=1\nR1 a b 1\n.ends\n"
+    assert loop.subckt_ports(text, "top") == ["a", "b", "c", "d"]
+    with pytest.raises(loop.BenchError):
+        loop.subckt_ports(text, "other")

@@ -31,3 +31,39 @@ Fix: a maximum step of 2.9 ps at every corner, plain trap: 3.9 ps ran the analog
 whole deck (logic and kit buffers in) stopped at 1.137 ns; 2.9 ps ran the whole deck's first 6 ns.
 KLU, which refused nothing here, runs the same first 1.5 ns in about a third of SPARSE's time
 (16 s against 45 to 70 s on the shared machine), so the deck asks for it.
+
+## Then: what pinned the step at 2.9 ps, and 5.1 ps now
+Seen: scratch reruns of the first 1.5 to 13 ns of the tt loop deck (the tree of commit a30f81c:
+NB = 5, ND = 8, the boosted pulse_gen; the deck of the previous bench, 2.9 ps steps), one change
+each, one core:
+- maximum step 5.1 ps: 13 ns ran (2620 time points, 75 s, 5.8 s a simulated ns); 2.9 ps: 42 s for
+  the first 5 ns (8.4 s a ns), so the same run costs 0.69 times as much at 5.1 ps.
+- 6.1 ps stopped at 1.45 ns and 7.3 ps at 1.20 ns ("Timestep too small", cause unrecorded): the
+  step stays at its maximum up to the stop and then collapses in one point, so it is a Newton
+  failure at a state that no smaller step recovers, not a slow shrinking by the error estimate.
+- at 7.3 ps it still stopped with gear (at 0.54 ns), trap with xmu 0.45 (0.92 ns), every kit
+  resistor at least 20 ohm (0.78 ns), the co-simulation and bridges replaced by DC sources (0.97 ns,
+  now "trouble with node pib"), the bench mirror at 16 fins or at l = 21 or 42 nm, fed by a
+  resistor, with 2 pF on its gate, with 50 fF or 100 kohm on ibias, or with junction areas (all
+  stopped between 0.14 and 1.21 ns, the named node moving); it ran 1.5 ns only with the mirror
+  replaced by an ideal 20 uA source (which the bench may not use, see above).
+- 5.1 ps with every junction area and perimeter of ip/ removed stopped at 9 ps ("trouble with node
+  pib"), while the same deck with them ran 13 ns; without them 2.9 ps ran the first 1.5 ns.
+Cause: what let the step grow from 2.9 ps to 5.1 ps is the junction capacitance that every device
+of ip/ now carries (commit a30f81c): it slows the fastest internal nodes, so the trapezoidal rule's
+Newton iterations converge at the larger step. Above about 6 ps some node's Newton iteration fails
+wherever the bench feeds ibias from a real mirror; not isolated further.
+Fix: the step is T_out/50.3 (the 50 steps a cycle that frequency needs: 4.97 ps at tt, 4.14 ps at
+ss), capped at 5.1 ps (ff would allow 6.2 ps, which the tt deck did not converge at).
+
+## A kit AO22 as the reference's step mux stopped the run at the first reference edge
+Seen: the loop deck of the fixed interface (NB = 6, ND = 10, NT = 5), band 32, code 512, trim 16,
+tt, with the reference step made by a kit AO22x1 between two pulse sources: "Timestep too small"
+at 0.307 ns (the first reference edge at 0.300 ns) at a 4.97 ps step; at 2.9 ps it ran 8.3 ns.
+The same deck with the mux replaced by a copy of the nominal source, or by a blend of the two
+sources (a bench B source weighted by the logic's step flag), ran 8.3 ns at 4.97 ps (1746 time
+points, 63 s of one core).
+Cause: not isolated (the AO22's extracted network at its first switching, at the larger step).
+Fix: the bench blends its two reference sources by the step flag (outside the IP: the blend is a
+bench source like the pulse sources it combines); the kit inverters between it and the ref pin
+stay, so the pin still sees a real edge and source impedance.

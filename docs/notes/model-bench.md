@@ -1,0 +1,136 @@
+# Model bench: what failed while it was built, and what was done
+
+The bench (benches/model.py, measurements in benches/blockmeas.py) measures the blocks on
+transistors at the corner and runs the noise budget (model/noise_budget.py). Figures below are
+from the schematic (transistor runs) unless they say model; jitter and phase noise are estimates
+from sensitivities and device noise.
+
+## The free-running frequency is still settling 2 to 5 ns after the start
+Seen (scratch run of the bench's frequency deck, tt, ring of that moment, band 14 code 170): the
+period grew from 224.6 to 226.7 ps over the 20 periods between 2 and 5 ns, about 1 %, still
+moving; the ring's tuning deck had read 4 cycles after 2 ns.
+Cause: the ring starts from .ic with the bias solved for the non-oscillating circuit; the
+replica loop (vbp, 0.5 pF) and the tail bias (vbn, 1 pF) settle to the oscillating state over
+several ns.
+First fix: the periods fitted as p_inf + A exp(-k/tau), p_inf taken (0.02 to 0.3 % from the
+window's mean in the tt run of 05:10). It did not hold: with 6 to 12 periods in the window the
+extrapolation was noisier than the settling itself (ff, 06:04, band 61: codes 521 and 571 gave
+3.1856 and 3.1842 GHz extrapolated, a falling DAC, while their window means were 3.1619 and
+3.1784 GHz, 0.33 MHz/LSB).
+Fix taken: every frequency run is read as its mean from 2 ns to its end (4.5 ns, longer for a slow
+band); runs of one length settle alike, so Kdac, a difference of two, keeps little of the settling.
+The table of bands keeps it (0.2 to 1.5 % between corners): the bench prints f_free_ghz, the ISF
+run's mean frequency at the chosen band and code over 5 to 40 ns, against 16 x fref, which shows
+how much. The exponential fit is kept for the en-step run (60 ns, tens of settled periods).
+
+## Charge kicks: the edge shift takes three periods to settle
+Seen (scratch ISF run, tt): after a 1 fC kick the next periods were off by -0.74, -0.39 and
+-0.04 ps: the kick moves the amplitude too, and the amplitude's recovery moves the phase for
+about three periods (amplitude-to-phase conversion). With the edges fitted from two periods after
+a kick the shifts scattered and half kicks did not give half shifts.
+Fix: kicks 6 periods apart, edges used from 3.5 periods after a kick to 0.2 periods before the
+next one; the shift is the step of a fitted line across the kick. A single fit of the whole
+30 ns run (one drift polynomial of order 3, one offset a segment) left 100 fs of residual: the
+period drifts faster early in the run. Each kick is now fitted locally (the two stretches either
+side and their neighbours, a quadratic drift) and the first kick comes at 4 ns.
+
+## The ring's netlist changed between two runs of one bench
+Seen (scratch runs at 05:03 and 05:06, tt, band 14 code 170): the ISF run ran at 4.40 GHz, the
+injection run a few minutes later at 5.12 GHz: ip/ring_osc.sp and ip/band_bank.sp were being
+edited in between, and the injection run's reference (16 periods of the first run) could not
+lock the ring.
+Fix: the bench copies ip/ring_osc.sp and ip/ilcm_analog.sp into its run folder once, and every
+deck of the run includes the copies; the leaves come from one $SIGNOFF_NETLIST.
+
+## The ring does not start within 12 ns of en
+Seen (first en-step run, tt, band 26 code 322): the outputs still sat at 0.698 V 11 ns after en.
+Cause: the tail bias vbn is charged by ibias (20 uA) into the tail DAC's 1 pF (times cscale):
+about 17 ns to reach 0.35 V, before the tails conduct.
+Fix: the run is 40 ns with 1 fC kicks every ns up to 20 ns (a balanced ring in a noiseless
+simulator does not start by itself); a 5 ps maximum step (the settle time is judged against the
+same run's own settled period; the 5 ps and 2 ps steps agreed to 0.1 % on the frequency). The
+first run gave 34.0 ns from en to within 1 % of the settled period (tt, band 26 code 322, the
+ring of 05:15).
+
+## The injected ring walked to its early side and slipped
+Seen (bench run at tt, 05:23, band 24 code 437): the reference's edges were 16 periods of the ISF
+run's mean period apart, but the ring's period still grew from 250.0 to 251.4 ps over the 30 ns of
+the injection run; the ring ran about 16 ps a reference cycle fast early in the run, its error
+went from -13 to -49 ps (the early side pulls weakly) and the ring slipped at the 8th pulse. The
+first pulse also landed 17 ps early of its aim: the aim's sign was wrong in the deck builder.
+Fix: the kick fits give the ring's local period at every kick with the kicks' steps taken out
+(250.05 to 251.36 ps, smooth); the reference edges are placed 16 local periods apart from the
+first kick's time on, the first pulse at the aimed error (sign fixed), and moved from there so
+that the error ramps from -16 to +16 ps over 10 pulses (a beta of 0.5 assumed for the aim; the
+errors reached are measured, not assumed).
+
+## Kick phases bunched in a third of the period
+Seen (bench run at tt, 05:23): the 28 kicks' phases fell between 0.90 and 0.31 of the period:
+each slot advanced 1/28 of a period on the start's period, and the growing period took most of
+that back.
+Fix: the kick phases follow a golden-ratio sequence (frac(k x 0.618)), which covers the period
+evenly whatever slow drift is added; the next run at tt covered the period and the half kicks
+agreed with the full ones to 2.1 %.
+
+## At ss the slowest band gave too few edges, and the ring did not start within 40 ns of en
+Seen (bench run at ss, 06:00 and 06:04): band 63 at 1.6 GHz left 4 rising edges between 2 and
+5 ns; and in the en-step run the outputs were still balanced (p0 = n0 = 0.558 V) at 40 ns: the tail
+had only begun to conduct near 10 ns, and the kicks that break the balance stopped at 20 ns.
+Fix: a frequency run with fewer than 7 edges after 2 ns is run again, long enough; the en-step run
+is 60 ns with a 1 fC kick every ns to its end (a noiseless balanced ring needs a push to start,
+as noise would give it at once).
+
+## The half kicks' linearity check could not be read
+Seen (bench runs at tt and ss, 06:13): the four half kicks, placed at the phases of the first
+four full kicks, landed 24 slots of drift away from them; compared with the full-kick ISF
+interpolated at their phases they were off by 24.9 % at tt, and at ss none of them sat where the
+ISF was large enough to compare, so the check returned nothing (and nothing failed).
+Fix: each half kick sits in the slot right after a full kick, at its phase; linearity is one
+least-squares ratio of the half kicks' ISF to their partners' (1 if linear; the bench fails
+beyond 20 %, and fails when the pairs sit where the ISF is too small to tell).
+
+## At ss the injected ring slipped on its weak early side
+Seen (bench run at ss, 06:13, band 8 code 318, 4.8 GHz): the first pulse, aimed at -16 ps, landed
+at -35.8 ps (the injection deck's ring starts a little apart from the ISF deck's that the aim is
+taken from), the second at -43.4 ps, and the ring slipped a period before the third (+52.4 ps):
+the early side pulls weakly (beta_early 0.26 at tt) and a quarter period is 52 ps at 4.8 GHz.
+The beta fit then failed (the pull did not oppose the error across the slip).
+Fix: the ramp starts on the late side, which pulls harder (+14 ps), and ends at -12 ps.
+
+## Figures by corner (python3 benches/model.py CORNER, standalone, schematic decks of the leaves
+## as they stood when each run started; jitter, phase noise and loop figures are estimates)
+
+| figure | tt (run of 06:34) | ff (run of 06:34) |
+|---|---|---|
+| band, code for 16 x fref | 26, 425 | 57, 517 |
+| ISF run's mean frequency (GHz) | 3.986 | 3.194 |
+| Kdac (MHz/LSB) | 0.381 | 0.327 |
+| beta_early / beta_late | 0.348 / 0.458 | 0.318 / 0.460 |
+| bb_offset (ps; detector null - injection null) | +2.88 (+/- 1.0) | -9.80 (+/- 1.5) |
+| trim gain (ps/LSB) | 0.371 | 0.205 |
+| bias settle from en (ns, to 1 %) | 31.7 | 28.2 |
+| ISF half-kick ratio - 1 | -8.3 % | -1.3 % |
+| sigma_T a period, white (fs) | 422 | 385 |
+| free ring L(1 MHz) (dBc/Hz), ISF x .noise | -78.9 | -82.7 |
+| Weigandt (128), (129), xi = 2, same operating points | -83.6 | -83.8 |
+| flicker corner (MHz) | 0.127 | 0.101 |
+| detector timing noise sigma_t (ps) | 1.72 | 1.58 |
+| tracking bandwidth (MHz) / phase margin (deg) | 1.20 / 81.9 | 1.99 / 69.8 |
+| jitter 1-100 MHz (ps): total (ring, ref, bb, dac) | 1.95 (1.93, 0.17, 0.21, 0.13) | 2.24 (2.19, 0.16, 0.34, 0.22) |
+| cold start to lock flag (us, model) | 3.03 | 3.95 |
+| cost (core-minutes, one core) | 15.6 | 16.2 |
+
+The tracking gain is the logic's reset value (80/1024 LSB a cycle).
+ss (run of 06:53, band 8 code 280, 4.744 GHz in the ISF run, Kdac 0.472 MHz/LSB, trim 0.671
+ps/LSB, bias settle 43.1 ns): FAILED, still open. The injection pulled little: beta_early 0.034,
+beta_late 0.134 from pulls of 0.05 to 2.2 ps, with 0.49 ps of fit residual (the measurement is
+near its floor there); every decision said early (errors -23.7 to +0.2 ps), so the detector's
+null lies above +0.2 ps and no offset or parameter file came out (no cold start); the half kicks
+were 22 % off (limit 20 %). Its loop figures (bandwidth 4.38 MHz, margin 27.8 deg, jitter 5.71 ps)
+follow from that beta and are not figures of the design until the injection at ss is checked with
+the injection block deck. Not yet known whether the weak pull is the ss pulse or this bench.
+
+Against the thermal-noise result: the ISF estimate is 4.7 dB above Weigandt's equation at tt and
+1.1 dB at ff with xi = 2 (his range 2 to 3; xi = 3 adds 3.5 dB to his figure). The estimate holds
+the load PMOS (about half the white part and nearly all the flicker at tt) and the tail, which
+(128) folds into F1; the pair devices carry a third of the white part.

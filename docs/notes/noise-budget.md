@@ -1,0 +1,52 @@
+# Noise budget: method, the thermal-noise comparison, and what it leaves out
+
+model/noise_budget.py, run by the model bench (benches/model.py) at each corner. Every figure here
+is an estimate from simulated sensitivities and device noise, not a noisy simulation (ngspice's
+devices are silent in transient).
+
+## Method
+- Ring: the timing ISF of p0 from charge kicks in one transient (24 kicks of 1 fC at phases of a
+  golden-ratio sequence, 6 periods apart; 4 kicks of 0.5 fC, each one slot after a full kick at
+  the same phase, for linearity); outn's ISF is p0's half
+  a period away. Each ring_cell device at 16 bias points of stage 0's cycle in .noise
+  (.option sparse): its drain's short-circuit noise current through a noiseless 1 ohm, fitted as
+  S_w + K_f / f. A device's current enters the nodes at its drain and source; a current into the
+  pair's common source leaves through the two pair devices in the ratio of their gm (from the
+  same operating points). Four stages alike.
+  White: sigma_T^2 = sum integral h^2 S_w / 2 dtau a period, L = f^3 sigma_T^2 / fm^2.
+  Flicker: L = f^2 G / (2 fm^3), G = sum ((1/T) integral h sqrt(K_f) dtau)^2.
+- Reference: ref_pn_dbc flat, times N^2, through the injection's low-pass and the loop.
+- Detector: the +/-1 decision's quantisation (variance 1 a cycle) referred to timing by Kbb =
+  sqrt(2/pi) / sigma_t, sigma_t^2 = 16 sigma_T^2 + the reference's jitter (its floor from
+  jitter_f1 to fref/2).
+- DAC: its quantisation, uniform over one LSB, white a reference cycle, times Kdac.
+- Transfers: the discrete-time loop of the module's header (z = exp(j 2 pi fm / fref)), the
+  tracking loop's latency 3 cycles, its gain the tracking gain's reset value of the logic.
+- Convention: L(fm) single-sideband in rad^2/Hz; sigma_t = sqrt(2 integral L) / (2 pi f) from
+  jitter_f1 to jitter_f2.
+
+## Thermal-noise comparison (Weigandt 1998, section 5.2.2, equations (128) and (129))
+The bench prints weigandt_l_1mhz_dbc = 10 log10((f/1 MHz)^2 F1 kT / (Iss (VGS - VT))), with
+F1 = av xi^2 / 2, xi = 2 (his range 2 to 3), and from the same .noise operating points: Iss the
+tail device's mean current, VGS - VT = Iss / gm of one pair device at balance (2 Id / gm), av =
+gm / (gds of the pair device + the load) at balance. Equation (128) is read as the single-sideband
+L, as the ring cell's own sizing note reads it.
+
+First full comparison (scratch run of the bench's decks, tt, the ring of 05:20, band 26 code
+322, 3.47 GHz): ISF x .noise gave L(1 MHz) = -82.4 dBc/Hz free-running (white and flicker; the
+load PMOS carried about half the white part and nearly all the flicker), Weigandt's
+equation -82.7 dBc/Hz with Iss = 1.02 mA, VGS - VT = 0.117 V, av = 4.8 (F1 = 9.6). The two agree
+within 0.3 dB there; the ISF estimate also holds the load's and the tail's noise, which (128)
+folds into F1 through xi. The bench's figures at each corner are in the table below.
+
+## What is left out (optimistic)
+- The bias path's noise (tail_dac mirror and DAC unit, the replica amplifier) reaches the ring as
+  slow modulation of vbn and vbp: not in the budget.
+- The detector's own input noise and its metastable window: not in sigma_t (a smaller sigma_t
+  raises Kbb, the bandwidth and the detector's share).
+- The injection's pull is linear with one beta; the DAC settles within the cycle; its
+  quantisation is taken white (the bang-bang loop's limit cycle is not modelled).
+- Supply noise, mismatch.
+
+## Figures (model bench, schematic decks, estimates)
+See the table in docs/notes/model-bench.md (figures by corner, with the runs behind them).
