@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt block clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model slips block clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -26,6 +26,17 @@ test: unit rtl-test signoff
 lock-tt: setup
 	$(PYTHON) benches/loop.py tt
 	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png
+
+# One bench at one corner, standalone, while designing (build/ring/CORNER_TEMP, build/model_bench/CORNER)
+ring: setup
+	$(PYTHON) benches/ring.py $(or $(CORNER),tt) $(or $(TEMP),25)
+
+model: setup
+	$(PYTHON) benches/model.py $(or $(CORNER),tt)
+
+# Each recorded logic slip planted in a copy (build/slips), and the test that catches it
+slips: setup
+	$(PYTHON) tests/rtl/slips.py
 
 # One block deck at one corner: make block NAME=div2 CORNER=ss
 block:

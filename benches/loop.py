@@ -79,15 +79,17 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
              + [f"d{k}" for k in range(ND - 1, -1, -1)] + [f"tr{k}" for k in range(NT - 1, -1, -1)]
              + ["clk_i", "clk_q", "clk_ib", "clk_qb", "div8", "bb"] + DCD)
 
-# The bench's documented input for each corner: the band that holds 16 x fref and the trim, both
-# from the ring's and the pulse generator's measurements at the corner; the DAC code the run starts
-# from, 4 to 6 LSB from where it settles (each LSB more costs about 13 reference cycles at the
-# tracking gain, and the settling code must be known to about 1 LSB: take it from this bench's
-# dac_final at the corner, since the free-running ring's tuning curve places it only within several
-# LSB, docs/notes/loop-preset.md); and optionally ref_delay_ps, the first reference edge
-# (REF_DELAY_PS when not given), which sets the start's phase against the ring started from
-# RING_IC. None: not measured yet at this corner with the interface of NB = 6, ND = 10 (the bench
-# then fails, saying so).
+# The bench's documented input for each corner: the band and trim, and the DAC code the run starts
+# from. Band and code: the ring bench's band and code nearest 16 x fref at the corner's own
+# temperature (python3 benches/ring.py, schematic: tt band 26 code 453, ss band 9 code 450, ff band
+# 57 code 482), the start code 10 LSB above it, so that the run starts at least 4 LSB from where it
+# settles wherever the injection moves that by a few LSB (the bench measures start_dac_ok from the
+# run); the product's acquisition gain and gear shift (ilcm_loop_core) bring it in. Trim: the code
+# nearest the detector's null at the corner in the injection block deck (benches/blocks/injection.sp;
+# at ss and ff the trim's end, since the null lies beyond its range there: docs/notes/pulse_gen-trim.md).
+# Optional keys: ref_delay_ps, the first reference edge (REF_DELAY_PS when not given), which sets
+# the start's phase against the ring started from RING_IC; max_step_ps (ff: 3.5 ps, since 4.2 ps
+# stopped at 2.57 ns there, docs/notes/loop-timestep.md).
 PRESETS = {
     "tt": {"band": 26, "dac": 463, "trim": 13},
     "ss": {"band": 9, "dac": 460, "trim": 0},

@@ -3,10 +3,11 @@
 
 What it runs: ip/ring_osc.sp with its leaves (from $SIGNOFF_NETLIST), at the corner of
 $SIGNOFF_HEADER and the temperature $SIGNOFF_TEMP, as control loops of short transients in three
-ngspice processes, one after the other: two calibration runs (bands 0 and 63 at code 0, CAL_NS
-long) that size each run's length; the sweep, every band (0 .. 63) at DAC codes 0 and 1023 and
-every MID_EVERY-th band (and band 63) at code 512 as well; two runs +/-KDAC_HALF codes around the
-code nearest 16 x fref for the DAC gain.
+ngspice processes, one after the other: two calibration runs (band 63 at code 0, CAL_NS long with
+at most CAL_SLOW_STEP_PS; band 0 at code 0, CAL_FAST_NS long with at most CAL_STEP_PS) that size
+each run's length; the sweep, every band (0 .. 63) at DAC codes 0 and 1023 and every MID_EVERY-th
+band (and band 63) at code 512 as well (the mid code is for the plot and the monotonicity only);
+two runs +/-KDAC_HALF codes around the code nearest 16 x fref for the DAC gain.
 - en high, the injection pulse pin held at vss by a transistor stand-in inverter (no injection).
 - ibias: 20 uA from a bench PMOS mirror (l = 84 nm, 128 fins) fed by an ideal reference, so the pin
   sees a source with real compliance.
@@ -16,18 +17,24 @@ code nearest 16 x fref for the DAC gain.
   divider input (div2_dummy), the leaves' own stand-in subcircuits; the injection switch (or its
   dummy) is inside ring_osc.
 - Wire loads times $RING_WMULT (default 1; 2 for the doubled-wire-load view of the same netlist).
-- Each run: operating point with stage 0's and stage 2's outputs set apart (.ic), trap, maximum
-  step (the band's estimated period over STEPS_PER_CYCLE, at most MAX_STEP_PS), T_MEAS_NS plus
-  N_CYCLES + 1.5 estimated periods (with 10 % margin); the
-  frequency is the mean over the rising zero crossings of v(p0) - v(n0) after T_MEAS_NS
-  (frequency() below, on the saved waveform). One thread, no random element.
+- Each sweep run: operating point with stage 0's and stage 2's outputs set apart (.ic), trap,
+  maximum step the band's estimated code-0 period over STEPS_PER_CYCLE, at most MAX_STEP_PS, and a
+  length of T_MEAS_NS plus N_CYCLES + 1.5 estimated periods (with 10 % margin) (run_setting()
+  below); the frequency is the mean over the rising zero crossings of v(p0) - v(n0) after
+  T_MEAS_NS (frequency() below, on the saved waveform). The two DAC-gain runs keep the finer
+  setting KDAC_STEPS_PER_CYCLE, KDAC_MAX_STEP_PS, KDAC_CYCLES, since their small difference is the
+  figure. One thread, no random element. Cost and the check of these settings against a 2 ps
+  step and 4 cycles on every run: the ring bench cost note.
+  Cost (full sweeps, schematic, standalone, on 8 shared cores): 11.0 CPU minutes of one core at
+  ss 105 C, 15.3 at ff -20 C (the old 2 ps, 4-cycle setting: ~28 and ~27.5).
 Figures (name = value): f_low_ghz, f_high_ghz, overlap_pct (the smallest overlap of adjacent
 bands as a share of the narrower band's span; negative is a gap), overlap_band (the faster band of
 that pair), dac_span_min_pct (the smallest DAC span, code 0 to 1023, as a share of the band's
 code-0 frequency), band_step_max_pct, dac_monotonic, band_monotonic, target_ghz, target_band,
 target_code, target_covered (16 x fref inside a band's span), kdac_mhz_per_lsb (slope over
 +/-KDAC_HALF codes around target_code), power_mw (the ring's own supply, ring_osc's vdd pin, at the
-upper of those two runs), sim_minutes, and per-band lines f_bBB_cCCCC_ghz. A JSON copy of the
+upper of those two runs), sim_minutes (wall time), cpu_minutes (CPU time of the bench's ngspice
+processes, one core), and per-band lines f_bBB_cCCCC_ghz. A JSON copy of the
 table (with swing, vbp and power of each run) goes to ring.json in the run folder.
 Not run here: injection, supply steps, noise (devices are silent in transient).
 
@@ -43,6 +50,7 @@ build/ring/CORNER_T with the header written by benches/header.py and the leaves 
 import json
 import math
 import re
+import resource
 import os
 import subprocess
 import sys
@@ -61,17 +69,25 @@ LEAVES = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch",
 NB, ND = 6, 10
 CODES = (0, 1023)       # every band at both ends of the DAC
 MID_CODE = 512          # and every MID_EVERY-th band (and the last) at mid-code too
-MID_EVERY = 4
+MID_EVERY = 32
 KDAC_HALF = 16          # codes either side of the target code for the DAC gain
-STEPS_PER_CYCLE = 60    # maximum time step: the band's estimated code-0 period over this (55 or more
+STEPS_PER_CYCLE = 50    # maximum time step: the band's estimated code-0 period over this (45 or more
                         # steps a cycle at code 1023), at most MAX_STEP_PS
-MAX_STEP_PS = 2.0       # cap (an 8 ps cap was tried: not validated on the slow bands, see docs/notes/ring-bench-cost.md)
+MAX_STEP_PS = 6.0       # cap (checked against a 2 ps cap: the ring bench cost note)
 CAL_STEP_PS = 2.0       # maximum step of the calibration and mismatch runs (2 ps against 1 ps moved the
                         # frequency by 0.05 %, tt band 0)
 T_MEAS_NS = 1.0         # the frequency is read after this (it reads ~0.6 % above a 6 ns run's last
                         # cycles, tt band 0: the bias nodes are still settling from the operating point)
-N_CYCLES = 4            # whole cycles in the window: each run lasts T_MEAS + (N_CYCLES + 1.5) periods
+N_CYCLES = 3            # whole cycles in the window: each run lasts T_MEAS + (N_CYCLES + 1.5) periods
+MC_CYCLES = 4           # the same for the mismatch runs
+KDAC_STEPS_PER_CYCLE = 60  # the two DAC-gain runs keep the finer setting (period / 60, at most 2 ps, 4
+KDAC_MAX_STEP_PS = 2.0     # cycles): their difference is ~16 MHz, so a 0.05 % change of either run (what
+KDAC_CYCLES = 4            # the sweep's coarser setting moves a frequency by) would move the gain by ~15 %
 CAL_NS = 6.5            # length of the two calibration runs that estimate each band's period
+CAL_FAST_NS = 3.0       # length of the fastest band's calibration run (its period is below 0.25 ns at
+                        # every corner: 8 cycles or more after T_MEAS_NS)
+CAL_SLOW_STEP_PS = 6.0  # maximum step of the slowest band's calibration run (its period is 0.3 ns or more:
+                        # 50 steps a cycle or more; the calibration only sizes the runs, with 10 % margin)
 TAPS = ("bbpd_dummy", "d2s_dummy", "div2_dummy")
 
 
@@ -267,6 +283,19 @@ def tap_line(name, kind, ports, pos, neg):
     return f"{name} {' '.join(where[q] for q in ports)} {kind} wmult={{wm}}"
 
 
+def run_setting(band, code, period, steps_per_cycle=None, max_step_ps=None, cycles=None):
+    """(band, code, t_stop, maximum step) of a run whose code-0 period is estimated at period (s):
+    T_MEAS_NS plus cycles + 1.5 periods with 10 % margin; the step is the period over
+    steps_per_cycle, at most max_step_ps (defaults: the sweep's N_CYCLES, STEPS_PER_CYCLE,
+    MAX_STEP_PS). Fails on a period that is not a positive number."""
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise BenchError(f"band {band}: no valid period estimate ({period!r})")
+    spc = STEPS_PER_CYCLE if steps_per_cycle is None else steps_per_cycle
+    cap = MAX_STEP_PS if max_step_ps is None else max_step_ps
+    n = N_CYCLES if cycles is None else cycles
+    return (band, code, T_MEAS_NS * 1e-9 + (n + 1.5) * 1.1 * period, min(period / spc, cap * 1e-12))
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
@@ -339,7 +368,7 @@ def simulate(run, name, deck, env, runs):
                          f"{bad}); see {log}")
 
 
-def read_run(wave_dir, band, code, t_stop, step, vdd):
+def read_run(wave_dir, band, code, t_stop, step, vdd, cycles=None):
     w = m.read_wrdata(wave_dir / f"w_{band}_{code}.txt")
     for key in ("v(p0)", "v(n0)", "i(vip)"):
         if key not in w:
@@ -347,7 +376,7 @@ def read_run(wave_dir, band, code, t_stop, step, vdd):
     t = w["time"]
     if t[-1] < t_stop * 0.999:
         raise m.MeasureError(f"run band {band} code {code} ended at {t[-1]:g} s")
-    f = frequency(t, w["v(p0)"] - w["v(n0)"], T_MEAS_NS * 1e-9, min_cycles=N_CYCLES)
+    f = frequency(t, w["v(p0)"] - w["v(n0)"], T_MEAS_NS * 1e-9, min_cycles=N_CYCLES if cycles is None else cycles)
     sel = t >= T_MEAS_NS * 1e-9
     power = -float(np.trapezoid(w["i(vip)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * vdd
     return f, power, {"swing_v": float(np.ptp(w["v(p0)"][sel])), "vbp_v": float(np.mean(w["v(xr.vbp)"][sel])),
@@ -448,7 +477,7 @@ def run_mismatch(corner_args):
     sigma = float(os.environ.get("SIGNOFF_VT_SIGMA_2FIN", "0.015"))
     waves = run / "waves"
     waves.mkdir(exist_ok=True)
-    t_stop = T_MEAS_NS * 1e-9 + (N_CYCLES + 1.5) / float(os.environ.get("RING_MC_FMIN_GHZ", "2.5")) * 1e-9
+    t_stop = T_MEAS_NS * 1e-9 + (MC_CYCLES + 1.5) / float(os.environ.get("RING_MC_FMIN_GHZ", "2.5")) * 1e-9
     base = deck_text(header, netlist, temp, 1.0, [(band, code, t_stop, CAL_STEP_PS * 1e-12)], waves)
     # RING_MC_ONLY (a regular expression on instance.device, e.g. "xdac.n0"): only those devices
     # get offsets, to split the sigma by source while designing
@@ -471,7 +500,7 @@ def run_mismatch(corner_args):
     freqs = []
     for seed in range(seeds + 1):
         w = m.read_wrdata(waves / f"w_{band}_{code}_s{seed}.txt")
-        freqs.append(frequency(w["time"], w["v(p0)"] - w["v(n0)"], T_MEAS_NS * 1e-9, min_cycles=N_CYCLES))
+        freqs.append(frequency(w["time"], w["v(p0)"] - w["v(n0)"], T_MEAS_NS * 1e-9, min_cycles=MC_CYCLES))
     f = np.array(freqs[1:])
     print(f"mc_devices = {sum(1 for s in sigmas if s > 0)}")
     print(f"mc_band = {band}")
@@ -486,6 +515,12 @@ def run_mismatch(corner_args):
     for seed, fs in enumerate(freqs[1:], 1):
         print(f"f_seed{seed:02d}_ghz = {fs / 1e9:.5f}")
     print(f"sim_minutes = {(time.time() - start) / 60:.3g}")
+
+
+def cpu_minutes():
+    """CPU time (user + system) of the ngspice processes this bench has run and waited for, minutes."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (use.ru_utime + use.ru_stime) / 60
 
 
 def main():
@@ -503,7 +538,7 @@ def main():
         old.unlink()
     # calibration: the slowest and fastest bands at code 0, to size each run's length (the period is
     # nearly linear in the band code, since the band capacitance is; a higher code only shortens it)
-    cal = [(2 ** NB - 1, 0, CAL_NS * 1e-9, CAL_STEP_PS * 1e-12), (0, 0, CAL_NS * 1e-9, CAL_STEP_PS * 1e-12)]
+    cal = [(2 ** NB - 1, 0, CAL_NS * 1e-9, CAL_SLOW_STEP_PS * 1e-12), (0, 0, CAL_FAST_NS * 1e-9, CAL_STEP_PS * 1e-12)]
     simulate(run, "ring_cal", deck_text(header, netlist, temp, wmult, cal, waves), env, cal)
     f_slow = read_run(waves, *cal[0], vdd)[0]
     f_fast = read_run(waves, *cal[1], vdd)[0]
@@ -512,8 +547,7 @@ def main():
         return 1 / f_fast + (1 / f_slow - 1 / f_fast) * band / (2 ** NB - 1)
 
     def setting(band, code):
-        return (band, code, T_MEAS_NS * 1e-9 + (N_CYCLES + 1.5) * 1.1 * period(band),
-                min(period(band) / STEPS_PER_CYCLE, MAX_STEP_PS * 1e-12))
+        return run_setting(band, code, period(band))
 
     mids = [b for b in bands if b % MID_EVERY == 0 or b == bands[-1]]
     runs = [setting(b, c) for b in bands for c in CODES] + [setting(b, MID_CODE) for b in mids]
@@ -530,11 +564,11 @@ def main():
     lo_c = max(0, code - KDAC_HALF)
     hi_c = min(2 ** ND - 1, lo_c + 2 * KDAC_HALF)
     lo_c = hi_c - 2 * KDAC_HALF
-    kruns = [setting(band, lo_c), setting(band, hi_c)]
+    kruns = [run_setting(b, c, period(band), KDAC_STEPS_PER_CYCLE, KDAC_MAX_STEP_PS, KDAC_CYCLES)
+             for b, c in ((band, lo_c), (band, hi_c))]
     simulate(run, "ring_kdac", deck_text(header, netlist, temp, wmult, kruns, waves), env, kruns)
-    f_lo = read_run(waves, *kruns[0], vdd)[0]
-    f_hi = read_run(waves, *kruns[1], vdd)[0]
-    power = read_run(waves, *kruns[1], vdd)[1]
+    f_lo = read_run(waves, *kruns[0], vdd, KDAC_CYCLES)[0]
+    f_hi, power, _ = read_run(waves, *kruns[1], vdd, KDAC_CYCLES)
     kdac = (f_hi - f_lo) / (hi_c - lo_c)
     figures = {}
     if bands == list(range(2 ** NB)):
@@ -547,7 +581,8 @@ def main():
                         "band_monotonic": chk["band_monotonic"]})
     figures.update({"target_ghz": f_target / 1e9, "target_band": band, "target_code": code,
                     "target_covered": covered, "kdac_mhz_per_lsb": kdac / 1e6, "power_mw": power * 1e3,
-                    "wmult": wmult, "sim_minutes": (time.time() - start) / 60})
+                    "wmult": wmult, "sim_minutes": (time.time() - start) / 60,
+                    "cpu_minutes": cpu_minutes()})
     (run / "ring.json").write_text(json.dumps(
         {"corner": corner, "temp": temp, "wmult": wmult, "vdd": vdd, "fref": fref,
          "codes": list(CODES), "table_ghz": {str(b): {str(c): f / 1e9 for c, f in sorted(full[b].items())} for b in full},

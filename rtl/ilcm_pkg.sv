@@ -67,7 +67,7 @@ package ilcm_pkg;
   localparam logic [ND-1:0] R_DAC = 10'd512;         // mid code
   localparam logic [NT-1:0] R_TRIM = 5'd16;          // nominal clk_bb timing
   localparam logic [GW-1:0] R_GAIN_ACQ = 12'd2048;   // 2 LSB a reference cycle (acquisition)
-  localparam logic [GW-1:0] R_GAIN_TRK = 12'd80;     // 80/1024 LSB a reference cycle (tracking)
+  localparam logic [GW-1:0] R_GAIN_TRK = 12'd64;     // 64/1024 LSB a reference cycle (tracking)
   localparam logic [9:0] R_BIAS_WAIT = 10'd40;       // reference cycles from en to the first count
   localparam logic [7:0] R_SRCH_WIN = 8'd64;         // reference cycles a search window
   localparam logic [3:0] R_SETTLE = 4'd2;            // reference cycles after a code change

@@ -63,7 +63,7 @@
 //   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
 //        DAC step; at GAIN_ACQ = 2 LSB a cycle a band whose DAC spans about 5 % of f slews that in
 //        under 100 cycles; then one balanced window                      64 .. 160
-//   GEAR: 5 halvings of the gain (2048 to 64 <= 80) x GEAR_STEP 4       20
+//   GEAR: 5 halvings of the gain (2048 to 64 = GAIN_TRK) x GEAR_STEP 4   20
 //   TRK: LK_GOOD = 2 balanced windows                                   64 .. 96
 //   total                                                   about 770 .. 830 cycles:
 //   3.9 .. 4.2 us at 200 MHz, 3.1 .. 3.3 us at 250 MHz, 2.6 .. 2.8 us at 300 MHz.

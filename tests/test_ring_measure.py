@@ -141,3 +141,28 @@ def test_codes_monotonic_over_uneven_code_sets():
     assert ring.codes_monotonic({0: {0: 5.0, 1023: 5.4}, 1: {0: 4.8, 512: 4.7, 1023: 5.1}}) == 0
     with pytest.raises(m.MeasureError):
         ring.codes_monotonic({})
+
+
+def test_run_setting_scales_the_step_with_the_period_up_to_the_cap():
+    # a 0.1 ns band: step = period / STEPS_PER_CYCLE (2 ps), below the cap
+    band, code, t_stop, step = ring.run_setting(5, 1023, 0.1e-9)
+    assert (band, code) == (5, 1023)
+    assert step == pytest.approx(0.1e-9 / ring.STEPS_PER_CYCLE)
+    assert t_stop == pytest.approx(ring.T_MEAS_NS * 1e-9 + (ring.N_CYCLES + 1.5) * 1.1 * 0.1e-9)
+    # a 0.6 ns band: the period over STEPS_PER_CYCLE (12 ps) is capped at MAX_STEP_PS
+    _, _, t_slow, step_slow = ring.run_setting(63, 0, 0.6e-9)
+    assert step_slow == pytest.approx(ring.MAX_STEP_PS * 1e-12)
+    assert step_slow < 0.6e-9 / ring.STEPS_PER_CYCLE
+    # the slower band runs longer, by the extra periods only
+    assert t_slow - t_stop == pytest.approx((ring.N_CYCLES + 1.5) * 1.1 * 0.5e-9)
+    # at least 45 steps a cycle wherever the step is not capped, and never above the cap
+    for p in (0.05e-9, 0.15e-9, 0.3e-9, 1e-9):
+        st = ring.run_setting(0, 0, p)[3]
+        assert st <= ring.MAX_STEP_PS * 1e-12 * (1 + 1e-12)
+        assert p / st >= 45
+
+
+def test_run_setting_fails_without_a_period():
+    for bad in (0.0, -1e-10, float("nan"), float("inf"), None, "1e-10"):
+        with pytest.raises(ring.BenchError):
+            ring.run_setting(0, 0, bad)

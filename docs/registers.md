@@ -29,7 +29,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 | 0x03 | DAC_SET | [9:0] | 512 | DAC override, and the preset code of CTRL.preset |
 | 0x04 | TRIM_SET | [4:0] | 16 | trim override, and the trim the sequence starts from |
 | 0x05 | GAIN_ACQ | [11:0] | 2048 | acquisition gain, in 2^-10 LSB a reference cycle (2 LSB a cycle) |
-| 0x06 | GAIN_TRK | [11:0] | 80 | tracking gain, in 2^-10 LSB a reference cycle (0.078 LSB a cycle) |
+| 0x06 | GAIN_TRK | [11:0] | 64 | tracking gain, in 2^-10 LSB a reference cycle (0.0625 LSB a cycle) |
 | 0x07 | BIAS_WAIT | [9:0] | 40 | reference cycles from en rising to the first count (bias and ring settling); den rises half way (see Outputs to the macro) |
 | 0x08 | SRCH_WIN | [7:0] | 64 | reference cycles a search window (div8 counts 2 x SRCH_WIN on target) |
 | 0x09 | SRCH_CFG | [3:0] settle | 2 | reference cycles after each code change before a window |
@@ -75,14 +75,18 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 Lock detector window 32 reference cycles; a balanced window has 8 to 24 early decisions, 64 +/- 1
 div8 edges and no integrator clamp; a slewing window has at most 2 or at least 30 early decisions,
 a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
-gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every 8 cycles.
+gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every GEAR_STEP = 4 cycles (ilcm_pkg).
 Acquisition gets 16 windows. The calibration settles 256 cycles and averages 256 cycles between
 counts. Monitor window 1024 reference cycles.
 
 ## How the gains' reset values were chosen
 
-GAIN_TRK = 80 puts the tracking loop's unity-gain frequency near the middle of the
-specification's 0.5 to 2 MHz window with the test parameters (tests/cases/model_params_typ.txt:
+GAIN_TRK = 64 (80 at first). With 80, the model bench measured 1.21 MHz at tt and 1.99 MHz at ff
+(schematic block measurements, python3 benches/model.py tt and ff, the leaves of commit dda02a3):
+ff sat 0.3 % under the specification's 2 MHz. The loop's unity-gain frequency is proportional to
+the gain (f_c = G fref / 2 pi with G proportional to Ki), so 64 puts it at about 0.97 and
+1.60 MHz, nearer the window's geometric middle (1 MHz) at both. The first choice, 80, put it near
+the middle of the window with the test parameters (tests/cases/model_params_typ.txt:
 Kdac about 0.18 MHz/LSB near 4 GHz, beta 0.5, 1 ps rms at the detector): by the first-order loop
 relations, G = Ki Kdac Kbb T_ref / (f beta) = 0.022 a cycle and f_c = G fref / 2 pi = 0.89 MHz,
 with a phase margin of about 83 deg for 4 cycles of latency; the time-domain model gives 0.80 to

@@ -97,3 +97,14 @@ averaged response, its 63 % time tau and fref / (2 pi tau)), test parameters, 1 
 (64 steps instead of 256 gave 1.14 MHz at typ, 0.2 MHz: the average is still noisy at 64.)
 GAIN_ACQ = 2048 slews what the search leaves (under 1 % of f, about 200 LSB) in about 100 cycles;
 the GEAR state halves it every GEAR_STEP cycles (ilcm_pkg; 8 at first, 4 since, so that a loop run on transistors settles sooner) down to GAIN_TRK (docs/notes/logic-sequencer.md).
+
+## The tracking gain's reset value moved from 80 to 64
+Seen (bench model, python3 benches/model.py tt and ff, schematic block measurements on the leaves
+of commit dda02a3, the loop linearised at the estimated jitter): with GAIN_TRK = 80 the tracking
+bandwidth was 1.21 MHz at tt and 1.99 MHz at ff, 0.3 % under the specification's 2 MHz at ff,
+with phase margins of 82 and 70 deg.
+Cause: ff's oscillator gain per LSB is lower (0.33 against 0.38 MHz/LSB at tt) but its detector
+gain is higher (less jitter at -20 C) and its reference is 200 MHz; the product G fref sets f_c.
+Fix: GAIN_TRK = 64 (rtl/ilcm_pkg.sv), which scales f_c by 0.8: about 0.97 MHz at tt and 1.60 MHz
+at ff by the same linear relation (the sign-off run's model bench gives the figures). The gear
+from GAIN_ACQ (2048) now ends on 64 after five halvings exactly.

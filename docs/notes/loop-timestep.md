@@ -67,3 +67,13 @@ Cause: not isolated (the AO22's extracted network at its first switching, at the
 Fix: the bench blends its two reference sources by the step flag (outside the IP: the blend is a
 bench source like the pulse sources it combines); the kit inverters between it and the ref pin
 stay, so the pin still sees a real edge and source impedance.
+
+## With the unboosted pulse and the dividers' enable: 4.97 ps stopped at the first pulse
+Seen (benches/loop.py on the leaves of commit dda02a3, schematic): tt at 4.97 ps stopped with
+"Timestep too small" at 0.415 ns (the first pulse); scratch copies of that deck ran the first
+1.5 ns at 4.4, 3.9 and 2.9 ps, and at 4.97 ps with or without rshunt. ff (-20 C) at 4.2 ps stopped
+at 2.57 ns; scratch copies ran 11 ns (two reference cycles) at 3.5 and 3.0 ps.
+Cause: not found; the failing instants are the first pulse and the dividers' first edges after
+their release, the fastest edges of the run.
+Fix: the maximum step is T_out/50.3 capped at 4.2 ps (tt: 4.2, ss: 4.14 ps), and 3.5 ps at ff (the
+corner's preset sets it). Cost: a smaller step at ff, about 20 % more time points there.
