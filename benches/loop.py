@@ -80,20 +80,24 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
              + ["clk_i", "clk_q", "clk_ib", "clk_qb", "div8", "bb"] + DCD)
 
 # The bench's documented input for each corner: the band and trim, and the DAC code the run starts
-# from. Band and code: the ring bench's band and code nearest 16 x fref at the corner's own
-# temperature (python3 benches/ring.py, schematic: tt band 26 code 453, ss band 9 code 450, ff band
-# 57 code 482), the start code 10 LSB above it, so that the run starts at least 4 LSB from where it
-# settles wherever the injection moves that by a few LSB (the bench measures start_dac_ok from the
-# run); the product's acquisition gain and gear shift (ilcm_loop_core) bring it in. Trim: the code
-# nearest the detector's null at the corner in the injection block deck (benches/blocks/injection.sp;
-# at ss and ff the trim's end, since the null lies beyond its range there: docs/notes/pulse_gen-trim.md).
+# from. Band: the ring bench's band nearest 16 x fref at the corner's own temperature (python3
+# benches/ring.py, schematic: tt 26, ss 9, ff 57). Code: this bench's deck run free (inj_en tied
+# low, 50 ns, the ring settled from 20 ns on; scratch copies of the deck on the leaves of commit
+# d8376a0) ran at 4.0069 GHz at tt code 463, 4.701 GHz at ss code 460 and 3.190 GHz at ff code 492,
+# which with the ring bench's Kdac (0.38, 0.49, 0.32 MHz/LSB) puts 16 x fref near codes 445, 662
+# and 523; each run starts 10 LSB from that (the bench measures start_dac_ok from the run), and the
+# product's acquisition gain and gear shift (ilcm_loop_core) bring it in. (The ring bench's own
+# target codes, 453, 450 and 482, read its runs 1 ns after the start, before the bias has settled:
+# docs/notes/loop-preset.md.) Trim: the code nearest the detector's null at the corner in the
+# injection block deck (benches/blocks/injection.sp; at ss and ff the trim's end, since the null
+# lies beyond its range there: docs/notes/pulse_gen-trim.md).
 # Optional keys: ref_delay_ps, the first reference edge (REF_DELAY_PS when not given), which sets
 # the start's phase against the ring started from RING_IC; max_step_ps (ff: 3.5 ps, since 4.2 ps
 # stopped at 2.57 ns there, docs/notes/loop-timestep.md).
 PRESETS = {
-    "tt": {"band": 26, "dac": 463, "trim": 13},
-    "ss": {"band": 9, "dac": 460, "trim": 0},
-    "ff": {"band": 57, "dac": 492, "trim": 31, "max_step_ps": 3.5},
+    "tt": {"band": 26, "dac": 455, "trim": 13},
+    "ss": {"band": 9, "dac": 672, "trim": 0},
+    "ff": {"band": 57, "dac": 513, "trim": 31, "max_step_ps": 3.5},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 RST_RELEASE_PS = 100.0  # the reset is released before the first reference edge
@@ -103,7 +107,7 @@ WINDOW = 32             # reference cycles of the lock window (the specification
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
 STEP_CYCLES = 16        # reference cycles run after the step
 HIST, MIN_TOGGLES = 16, 4  # the logic's settled flag (rtl/ilcm_loop_core.sv)
-MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 160))  # hard maximum, reference cycles
+MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 90))  # hard maximum, reference cycles (CI time: about 70 core-minutes at ff)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
                         # (docs/notes/loop-timestep.md)

@@ -1,66 +1,91 @@
 # isophase-ring
 
 A 4 GHz quadrature forwarded-clock source for the transmit side of a die-to-die link: an
-injection-locked ring clock multiplier (x16) on the ASAP7 kit's low-threshold FinFETs, 0.7 V, pre-layout
-on predictive models. A four-stage differential ring (source-coupled cells with triode PMOS loads held
-at constant swing by replica bias) is pulled into phase with the 200-300 MHz reference once a reference
-cycle by an NMOS switch that shorts one stage's outputs during a short pulse; a StrongARM bang-bang
-detector clocked from the same edge reads whether the ring arrived early or late, and an integral
-tracking loop in logic trims the ring's tail-current DAC so its free-running frequency stays at 16 times
-the reference. Bands of switched capacitors set the range; each phase has a differential-to-CMOS buffer,
-and a duty-cycle detector watches each output.
+injection-locked ring clock multiplier (x16) on the ASAP7 kit's low-threshold FinFETs, 0.7 V,
+pre-layout on predictive models, with frequency tracking, a start-up sequencer and a self-test
+monitor in logic.
+
+A four-stage differential ring (source-coupled cells with triode PMOS loads held at constant swing
+by replica bias; 64 bands of switched capacitors, a 10-bit tail-current DAC) is pulled into phase
+with the 200-300 MHz reference once a reference cycle by an NMOS switch that shorts two inner
+nodes AC-coupled to one stage's outputs during a short pulse (no boosted gate: the inner nodes sit
+at vss, so a plain 0..vdd pulse gives the switch its full drive). A StrongARM bang-bang detector,
+clocked from the same edge through a 5-bit timing trim, reads whether the ring arrived early or
+late, and an integral tracking loop in logic trims the DAC so that the ring's free-running
+frequency stays at 16 times the reference. The logic (ilcm_ctrl) starts the macro from cold: bias
+settle, band search and DAC search by counting the divided clock, acquisition and gear shift,
+tracking, lock and loss-of-lock detection, the detector's offset calibration, relock, and a
+self-test monitor; its registers hold every override and result.
 
 ```
- ref --AND(inj_en)--> pulse_gen --pulse (boosted)--> inj_switch on stage 0
-                         |
+ ref --AND(inj_en)--> pulse_gen --pulse--> inj_switch (stage 0)
+                         |  ^ tr4..tr0 (clk_bb timing trim)
                          +--clk_bb--> bbpd on stage 0 --q0--+
                          |                                  XOR --> bb --> ilcm_ctrl (logic)
-                         +--clk_bb--> bbpd on stage 2 --q2--+        (tracking integrator, /2)
+                         +--clk_bb--> bbpd on stage 2 --q2--+
  +------------- ring_osc: 4 x ring_cell, 4 x band_bank, tail_dac, replica_bias -------------+
- |   stage 0 (I)      stage 1         stage 2 (Q)      stage 3            <-- band, dac --+
+ |   stage 0 (I)      stage 1         stage 2 (Q)      stage 3      <-- b5..b0, d9..d0 --+
  +----+-----------------+----------------+----------------------------------------------+
-      | 2 x d2s_buf     | 3 x div2 -> div8 (to the logic)
+      | 2 x d2s_buf     | 3 x div2 (reset by den) -> div8 (to the logic)
   clk_i, clk_ib    clk_q, clk_qb (from stage 2)      4 x dcd -> dcd_hi, dcd_lo
 ```
-Every stage carries the same taps (or dummies of their input networks), so the taps do not skew the
-quadrature. The ring can lock to either crossing of stage 0 (the switch shorts both alike); the
-detector on stage 2 tells which, and bb = q0 XOR q2 keeps the early/late sense right in both.
+Every stage carries the same taps (or dummies, which are the taps' own input-network subcircuits,
+kept in each leaf's file), so the taps do not skew the quadrature. The macro has one pin beyond the
+specification's table of ports: den, the dividers' reset from the logic (docs/conventions.md).
 
 ## Results
 
-Figures from the schematic (hand-written transistor netlists with estimated wire loads of 0.15 fF
-a net; no layout, no extraction), from the runs named. A figure not yet met or not built stands in
-signoff/pending with its reason; CI prints that list after every sign-off run.
+Figures from the schematic (hand-written transistor netlists with junction areas and estimated
+wire loads of 0.15 fF a net; no layout, no extraction) or from the model, from the runs named. The
+sign-off run of CI (`signoff run signoff/ilcm.toml`) reruns every bench at every corner; its
+figures are in build/signoff/ilcm/report.json of that run. A figure not yet met or not built
+stands in signoff/pending with its reason.
 
-| row of the specification | limit | figure | corner | run |
-|---|---|---|---|---|
-| lock_tt: closed loop on transistors locks | locked = 1 | 1 (16 clk_i edges in each of the last 32 reference cycles, phase moving 0.86 % of a period peak to peak, DAC 171-174 about a median of 172) | tt | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
-| lock: the same at every corner | locked = 1 | pending: ss not locked (15 or 16 clk_i edges a reference cycle, DAC 96 -> 87.5; first-guess preset, no band search yet); at ff (-20 C) the whole deck's operating point does not solve, so that run stops before its transient | ss, ff | `signoff run signoff/ilcm.toml` in a CI-style clone of commit 808fcba (SIGNOFF OPEN; tt reproduced locked = 1, 3.47 mW, -28.9 dBc) |
-| power, locked at 4 GHz | <= 10 mW | 3.47 mW (the analog macro over the lock window) | tt | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
-| reference_spur | <= -35 dBc | missed: -28.9 dBc at tt; ss and ff not locked | all | `python3 benches/loop.py tt` (`make lock-tt`) on the circuit of commit 8aa1d7f (device lines unchanged since), schematic |
-| model_agreement | <= 20 % | pending: no real-number model yet | all | - |
-| range_low, range_high, band_overlap | <= 3.2 GHz, >= 4.8 GHz, >= 10 % | pending: no ring bench yet | all, -20 and 105 C | - |
-| quadrature_spacing, duty_cycle | <= 3 ps, <= 3 % | pending: no mismatch bench yet | tt, 32 seeds | - |
-| tracking_bandwidth, phase_margin | 0.5-2 MHz, >= 55 deg | pending: no model bench yet | all | - |
-| cold_start | <= 5 us | pending: no sequencer or band search yet | all | - |
-| jitter (stretch: 3 ps) | <= 4 ps rms | pending: no noise budget yet | worst | - |
-| *_wire2x (range, overlap, injection lock) | as above | pending: no doubled-wire-load bench yet | all | - |
-| monitor_error, logic_bench, logic_cases, reset_known | <= 0.2 %, 0, >= 7, 0 | pending: no monitor, no whole-logic bench yet | - | - |
-| flow_* (slack, derate, clocks, route) | >= 0 ns etc. | pending: no flow script yet | - | - |
+| row of the specification | limit | figure | corner | view | run |
+|---|---|---|---|---|---|
+| range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | 1.56 to 6.42 GHz at ss 105 C; 2.82 to 10.80 GHz at ff -20 C (the worst ends: 34 % and 12 % margin) | ss, ff | schematic | `python3 benches/ring.py ss 105`, `ff -20` (bench ring, standalone, on the leaves of commit c03c347, unchanged since; the bench reads each run 1 ns after its start, docs/notes/loop-preset.md) |
+| band_overlap | >= 10 % | 69.8 % (ss 105 C), 67.8 % (ff -20 C); band step at most 3.15 %, DAC span at least 9.3 % | ss, ff | schematic | as above |
+| power | <= 10 mW at tt, 4 GHz | ring, bias and DAC 3.07 to 3.65 mW (code 0 to 1023, bench ring at tt); the whole macro 3.28 mW at ss in the loop deck (not locked) | tt, ss | schematic | bench ring at tt; `python3 benches/loop.py ss` |
+| tracking_bandwidth | 0.5 to 2 MHz | 1.21 MHz (tt), 1.99 MHz (ff) with the tracking gain at 80; the gain is now 64 (about 0.97 and 1.60 MHz by the same linear relation); ss: the bench fails (weak injection) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt`, `ff` on commit dda02a3's leaves |
+| phase_margin | >= 55 deg | 81.8 deg (tt), 69.8 deg (ff), gain 80 | tt, ff | as above | as above |
+| cold_start | <= 5 us | 2.77 us (tt), 3.47 us (ff), gain 80, gear step 4 | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
+| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.96 ps (tt), 2.24 ps (ff): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's 1.94 / 2.20 ps dominate | tt, ff | estimate from schematic sensitivities | as above |
+| free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
+| lock_tt, lock | locked = 1 | not met: at ss the ring slips (weak injection); the start-phase condition (a quarter period from lock) conflicts with the ring's two lock points (signoff/pending) | all | schematic | `python3 benches/loop.py ss` (standalone) and the sign-off run |
+| reference_spur | <= -35 dBc | not met at ss (not locked) | ss | schematic | as above |
+| model_agreement | <= 20 % | not built: the transistor side of the step is measured, the model's side not wired | - | - | - |
+| monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
+| logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 10 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag) | - | model | `python3 benches/logic.py` |
+| reset_known | 0 unknown bits | 0 of 44 output bits | - | Icarus | `bash benches/reset.sh` |
+| quadrature_spacing, duty_cycle, *_wire2x, flow_* | | not built yet (signoff/pending) | | | |
 
-The loop run at tt (docs/plots/lock_tt.png, made by benches/plot_lock.py from that run's loop.json):
-the run starts at DAC code 167 in band 14, 5 LSB from the code it settles at (172), with the ring
-0.33 of an output period from the injection; the phase settles within a few reference cycles and
-the DAC within 60 ns; the run is 58 reference cycles (233 ns) at a 2.9 ps maximum step, and took
-46 minutes of one core. The loop's figures at ss and ff come from CI's sign-off run and stay
-pending (their presets are first guesses, the band search that finds them is not built yet, and the
-ff deck's operating point does not yet solve at -20 C).
+Faults (tests/faults): the band search's comparison the wrong way round (caught: logic.failures =
+24); band_bank's bit-5 capacitors at bit 4's value (caught: band 63 at ff -20 C runs at 3.50 GHz,
+above 3.2 GHz, `RING_BANDS=62,63 python3 benches/ring.py ff -20` on a patched copy); the tail DAC's
+sense mirror at twice its ratio (moves the model's bandwidth at tt from 1.21 to 2.67 MHz with the
+gain at 80; pending in the sign-off, since the row fails at ss without it).
 
-![lock transient at tt](docs/plots/lock_tt.png)
+Margins and misses to know: the ring's frequency under bias mismatch is 5.4 % sigma (16 seeds,
+`python3 benches/ring.py mismatch`), three sigma more than the 12 % range margin at ff -20 C; the
+detector's timing offset under mismatch is about 7 ps sigma against a trim range of about -4.9 to
++6.6 ps at tt; pulse_gen's width follows CMOS delay (30 % of the ring's period at ss, where the
+injection is weakest and the detector's null lies beyond the trim's range). Each has its note in
+docs/notes/ and its row in signoff/pending.
 
-What these runs do not cover: noise (devices are silent in transient, so no figure here is random
-jitter), mismatch, supply steps, the doubled wire load, cold start and band search, and every row
-marked pending.
+Cost of the benches on one core (measured): loop about 30 to 36 core-seconds a reference cycle
+(90 cycles at most: about 45 core-minutes at tt, 70 at ff); ring 11 (ss 105 C) to 15 (ff -20 C)
+core-minutes a corner and temperature; model about 16 core-minutes a corner; logic 0.8, monitor
+0.7, reset under 0.1. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md).
+
+![ring tuning curves](docs/plots/tuning_curves.png)
+![phase noise by source at tt](docs/plots/phase_noise_by_source.png)
+
+What these runs do not cover: noise in transient (devices are silent in ngspice's transient, so no
+figure here is random jitter; the jitter row is an estimate from sensitivities and device noise),
+mismatch in the loop (the ring's bias mismatch was run by `python3 benches/ring.py mismatch`, the
+detector's by the injection block deck), supply steps, the doubled wire load, and every row marked
+pending. The list of what is not met or not built is signoff/pending, which CI prints after the
+sign-off run.
 
 ## Tools the project needs
 - `signoff`, the project's sign-off command, installed on this machine (`signoff help`). It runs
@@ -69,25 +94,30 @@ marked pending.
   that failed is on the pending list, signoff/pending, which is printed after every run.
 - ngspice 45 with the OSDI BSIM-CMG models of the ASAP7 kit ($PDK_ROOT/asap7), and d_cosim with
   Icarus Verilog 13 (ivlng) for the logic in the loop.
-- Icarus Verilog and Verilator for the logic's bench; Python 3.11 with numpy, scipy, matplotlib and
-  pytest (installed by `make setup` from PyPI).
+- Icarus Verilog and Verilator for the logic and the real-number models; Python 3.11 with numpy,
+  scipy, matplotlib and pytest (installed by `make setup` from PyPI).
 
-## Two commands
-- `make lock-tt`: the main job. Runs the closed loop on transistors at the typical corner
-  (benches/loop.py in build/loop/tt, about 46 minutes on one core) and writes docs/plots/lock_tt.png
-  (phase error, DAC code and power against time).
-- `make test`: the tests, what `.ci/run` calls: the measurement code's unit tests, the logic's bench
-  in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the pending list. It
-  took 2734 s (46 minutes) in a fresh clone on 8 cores, the loop run at tt being the longest part.
-
-Both install what they need first (`make setup`). `make block NAME=div2 CORNER=ss` runs one
-block's deck from benches/blocks/ at one corner while designing.
+## Commands
+- `make test`: the tests, what `.ci/run` calls: the unit tests of every measurement (pytest), the
+  logic's bench in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the
+  pending list.
+- `make lock-tt`: the closed loop on transistors at the typical corner (benches/loop.py in
+  build/loop/tt) and docs/plots/lock_tt.png.
+- `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
+- `make block NAME=div2 CORNER=ss`: one block's deck from benches/blocks/ at one corner.
+- `make slips`: plants each recorded logic slip in a copy and shows that a test catches it.
+All install what they need first (`make setup`).
 
 ## Layout of the repository
 - ip/: one transistor block a file (the ten leaves), ring_osc.sp and ilcm_analog.sp above them.
-- rtl/: the logic that acts during the loop run (tracking integrator, divide-by-2, the co-simulation top).
-- model/: the behavioural loop model used to choose the tracking gain.
-- benches/: the loop bench (loop.py) and its measurements (measure.py), block decks (blocks/).
+- rtl/: the logic (ilcm_ctrl and its parts, rtl/ilcm_pkg.sv with the register reset values) and the
+  co-simulation top of the loop bench (ilcm_loop_core).
+- model/: the real-number SystemVerilog models of the macro's blocks, the cold-start and step
+  scripts, and the noise budget (model/noise_budget.py).
+- benches/: the benches of the sign-off (loop, ring, model, logic, monitor, reset), their
+  measurements (measure.py, blockmeas.py), block decks (blocks/).
 - signoff/: the sign-off configuration, the locked limits and the pending list.
-- docs/notes/: one short note for each design failure met, with its cause and fix.
-- tests/: unit tests of the measurements (pytest) and the logic's bench (tests/rtl).
+- docs/: conventions, the register map (registers.md), one note for each design failure met
+  (notes/), plots (plots/).
+- tests/: unit tests of the measurements and scripts, the logic's bench (tests/rtl), test inputs
+  (tests/cases) and the planted faults' patches (tests/faults).

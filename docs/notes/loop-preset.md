@@ -17,3 +17,21 @@ band (a run that starts farther away still measures it, only slowly), then set t
 LSB from it; the bench measures start_dac_ok from each run, so a preset that lands too near fails
 as not locked instead of passing. Still open: no corner has a preset on the fixed interface yet
 (PRESETS in benches/loop.py are None), since the ring's bands are still being redesigned.
+
+## The ring bench's target codes were 2 % off at ss
+Seen (benches/loop.py at ss on the leaves of commit dda02a3, schematic, band 9, preset code 460 from
+the ring bench's target code 450): not locked; 15 or 16 clk_i edges a reference cycle, the phase
+moving 98 % of an output period, the DAC at 460 throughout; the ring ran 2.2 to 2.4 % below
+4.8 GHz over the run (4.69 GHz from its clk_i edges). With the ring slipping, the detector's
+decisions average out and the tracking loop has nothing to follow.
+Cause (likely, not isolated by a run of its own): the ring bench reads each run 1 ns after its
+start, before the tail bias and the replica loop have settled to the oscillating state (they
+settle in about 30 ns, docs/notes/model-bench.md), and the loop deck carries the real taps. The
+loop's own deck run free needed 8 LSB less than the ring bench's target code at tt, 41 LSB more at
+ff and 212 LSB more at ss for 16 x fref.
+Fix: the presets come from the loop deck itself run free (inj_en tied low, 50 ns, the frequency
+read from 20 to 50 ns: 4.0069 GHz at tt code 463, 4.701 GHz at ss code 460, 3.190 GHz at ff code 492),
+with the ring bench's Kdac for the code that holds 16 x fref; each run starts 10 LSB from it. The
+ring bench's absolute frequencies therefore read about 2 % high at ss; its range rows have margins
+of 34 % (top at ss 105 C) and 12 % (bottom at ff -20 C) and its bottom reads high too
+(pessimistic), so they stand, but the bench's 1 ns settle is open (bench-cost in signoff/pending).
