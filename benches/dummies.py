@@ -31,6 +31,23 @@ class NetlistError(RuntimeError):
     pass
 
 
+def with_dummies(netlist, root=ROOT):
+    """The netlist text with each dummy of DUMMIES that it does not define appended from its leaf's
+    own file in ip/. The sign-off command's netlist holds the listed cells and the subcircuits they
+    call; a dummy is called by no leaf (the levels above call it), so a bench that builds the
+    macro's stages from that netlist takes the dummies from the same files here. A dummy missing
+    from its leaf's file fails."""
+    for name, (_, fname, _) in DUMMIES.items():
+        if re.search(rf"(?im)^\.subckt\s+{name}\b", netlist):
+            continue
+        src = (Path(root) / "ip" / fname).read_text()
+        found = re.findall(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", src)
+        if len(found) != 1:
+            raise NetlistError(f"{fname}: .subckt {name} found {len(found)} times (one needed)")
+        netlist = netlist.rstrip("\n") + f"\n* {name}: from ip/{fname} (benches/dummies.py with_dummies)\n" + found[0] + "\n"
+    return netlist
+
+
 def _logical_lines(text, where):
     out = []
     for k, raw in enumerate(text.split("\n"), 1):

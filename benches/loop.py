@@ -65,6 +65,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+import dummies  # noqa: E402
 import kitcells  # noqa: E402
 import measure as m  # noqa: E402
 
@@ -123,7 +124,9 @@ def corner_setup():
     if os.environ.get("SIGNOFF_DIR"):
         run = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        # the sign-off netlist holds the leaves and what they call; the taps' dummies come from the
+        # same leaf files (benches/dummies.py with_dummies)
+        netlist = dummies.with_dummies(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         fref = float(os.environ["SIGNOFF_FREF"])

@@ -55,6 +55,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 import blockmeas as bm  # noqa: E402
+import dummies  # noqa: E402
 import noise_budget as nbud  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -82,7 +83,9 @@ def corner_setup():
                 "fref": float(e["SIGNOFF_FREF"]), "ref_pn_dbc": float(e["SIGNOFF_REF_PN_DBC"]),
                 "f1": float(e["SIGNOFF_JITTER_F1"]), "f2": float(e["SIGNOFF_JITTER_F2"])}
         header = Path(e["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(e["SIGNOFF_NETLIST"]).read_text()
+        # the sign-off netlist holds the leaves and what they call; the taps' dummies come from the
+        # same leaf files (benches/dummies.py with_dummies)
+        netlist = dummies.with_dummies(Path(e["SIGNOFF_NETLIST"]).read_text())
         return run, e["SIGNOFF_CORNER"], header, netlist, spec, os.environ.copy()
     import header as hdr
     import tomllib

@@ -73,3 +73,21 @@ def test_missing_dummy_or_file_fails(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "benches" / "dummies.py"), str(tmp_path / "none.sp")],
                        capture_output=True, text=True)
     assert r.returncode == 1 and "cannot check" in r.stderr
+
+
+def test_with_dummies_appends_each_missing_dummy_once_and_fails_when_absent(tmp_path):
+    import re
+    ip = tmp_path / "ip"
+    ip.mkdir()
+    for name, (_, fname, _) in d.DUMMIES.items():
+        (ip / fname).write_text(f".subckt leaf_{name} a b\nR1 a b 1\n.ends leaf_{name}\n"
+                                f".subckt {name} a b\nR2 a b 2\n.ends {name}\n")
+    net = ".subckt bbpd_dummy a b\nR9 a b 9\n.ends bbpd_dummy\n"
+    out = d.with_dummies(net, root=tmp_path)
+    names = re.findall(r"(?im)^\.subckt\s+(\S+)", out)
+    # the one already there is kept (its own value), the two missing ones come from their files
+    assert sorted(names) == sorted(d.DUMMIES) and "R9 a b 9" in out and "R2 a b 2" in out
+    assert d.with_dummies(out, root=tmp_path) == out
+    (ip / "div2.sp").write_text(".subckt div2 a b\n.ends div2\n")
+    with pytest.raises(d.NetlistError):
+        d.with_dummies(".subckt x a\n.ends x\n", root=tmp_path)
