@@ -45,14 +45,14 @@ stands in signoff/pending with its reason.
 |---|---|---|---|---|---|
 | range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | 1.56 to 6.42 GHz at ss 105 C; 2.82 to 10.80 GHz at ff -20 C (the worst ends: 34 % and 12 % margin) | ss, ff | schematic | `python3 benches/ring.py ss 105`, `ff -20` (bench ring, standalone, on the leaves of commit c03c347, unchanged since; the bench reads each run 1 ns after its start, docs/notes/loop-preset.md) |
 | band_overlap | >= 10 % | 69.8 % (ss 105 C), 67.8 % (ff -20 C); band step at most 3.15 %, DAC span at least 9.3 % | ss, ff | schematic | as above |
-| power | <= 10 mW at tt, 4 GHz | ring, bias and DAC 3.07 to 3.65 mW (code 0 to 1023, bench ring at tt); the whole macro 3.28 mW at ss in the loop deck (not locked) | tt, ss | schematic | bench ring at tt; `python3 benches/loop.py ss` |
+| power | <= 10 mW at tt, 4 GHz | 3.53 mW, the whole analog macro over the lock window | tt | schematic | `python3 benches/loop.py tt` as below |
 | tracking_bandwidth | 0.5 to 2 MHz | 1.21 MHz (tt), 1.99 MHz (ff) with the tracking gain at 80; the gain is now 64 (about 0.97 and 1.60 MHz by the same linear relation); ss: the bench fails (weak injection) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt`, `ff` on commit dda02a3's leaves |
 | phase_margin | >= 55 deg | 81.8 deg (tt), 69.8 deg (ff), gain 80 | tt, ff | as above | as above |
 | cold_start | <= 5 us | 2.77 us (tt), 3.47 us (ff), gain 80, gear step 4 | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
 | jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.96 ps (tt), 2.24 ps (ff): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's 1.94 / 2.20 ps dominate | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
-| lock_tt, lock | locked = 1 | not met: at ss the ring slips (weak injection); the start-phase condition (a quarter period from lock) conflicts with the ring's two lock points (signoff/pending) | all | schematic | `python3 benches/loop.py ss` (standalone) and the sign-off run |
-| reference_spur | <= -35 dBc | not met at ss (not locked) | ss | schematic | as above |
+| lock_tt, lock | locked = 1 | 0: at tt every sub-condition but the start phase was met (16 clk_i edges in each of the 32 window cycles, phase 1.6 % of a period p-p, code within 2 LSB of its median 473 though still climbing at the tracking gain, started 10 LSB away, settled by the criterion's tolerances from cycle 109; start phase 0.067 UI, where a quarter period is asked, which a ring with two lock points half a period apart does not give); at ss the ring slips (weak injection) | tt, ss | schematic | `python3 benches/loop.py tt` (preset code 463, tracking gain 80, 160 cycles) and `ss` (preset 460), standalone, leaves of commit d8376a0 |
+| reference_spur | <= -35 dBc | -23.5 dBc at tt: a sawtooth (lines -23.5, -30.6, -35.0, -38.9 dBc for k = 1 to 4), the ring pulled about 9.6 ps each cycle while the tracking loop was still slewing towards the detector's null (docs/notes/loop-spur-offset.md); ss not locked | tt, ss | schematic | as above |
 | model_agreement | <= 20 % | not built: the transistor side of the step is measured, the model's side not wired | - | - | - |
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
 | logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 10 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag) | - | model | `python3 benches/logic.py` |
@@ -79,6 +79,10 @@ core-minutes a corner and temperature; model about 16 core-minutes a corner; log
 
 ![ring tuning curves](docs/plots/tuning_curves.png)
 ![phase noise by source at tt](docs/plots/phase_noise_by_source.png)
+
+The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png` from that run's loop.json):
+
+![lock transient at tt](docs/plots/lock_tt.png)
 
 What these runs do not cover: noise in transient (devices are silent in ngspice's transient, so no
 figure here is random jitter; the jitter row is an estimate from sensitivities and device noise),
