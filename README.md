@@ -43,13 +43,13 @@ stands in signoff/pending with its reason.
 
 | row of the specification | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | 1.56 to 6.42 GHz at ss 105 C; 2.82 to 10.80 GHz at ff -20 C (the worst ends: 34 % and 12 % margin) | ss, ff | schematic | `python3 benches/ring.py ss 105`, `ff -20` (bench ring, standalone, on the leaves of commit c03c347, unchanged since; the bench reads each run 1 ns after its start, docs/notes/loop-preset.md) |
-| band_overlap | >= 10 % | 69.8 % (ss 105 C), 67.8 % (ff -20 C); band step at most 3.15 %, DAC span at least 9.3 % | ss, ff | schematic | as above |
+| range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 1.56 (ss 105 C) to 2.98 GHz (ff 105 C), top 6.42 (ss 105 C) to 10.80 GHz (ff -20 C) over the six ends; the worst ends have 7 % (ff 105 C bottom) and 34 % (ss 105 C top) margin | tt, ss, ff at -20 and 105 C | schematic | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (bench ring; it reads each run 1 ns after its start, docs/notes/loop-preset.md) |
+| band_overlap | >= 10 % | 62.3 % at worst (ss -20 C); 64.1 to 72.6 % at the other ends; band step at most 3.15 %, DAC span at least 9.3 % (ss 105 C and ff -20 C) | all six ends | schematic | as above |
 | power | <= 10 mW at tt, 4 GHz | 3.53 mW, the whole analog macro over the lock window | tt | schematic | `python3 benches/loop.py tt` as below |
-| tracking_bandwidth | 0.5 to 2 MHz | 1.21 MHz (tt), 1.99 MHz (ff) with the tracking gain at 80; the gain is now 64 (about 0.97 and 1.60 MHz by the same linear relation); ss: the bench fails (weak injection) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt`, `ff` on commit dda02a3's leaves |
-| phase_margin | >= 55 deg | 81.8 deg (tt), 69.8 deg (ff), gain 80 | tt, ff | as above | as above |
-| cold_start | <= 5 us | 2.77 us (tt), 3.47 us (ff), gain 80, gear step 4 | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
-| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.96 ps (tt), 2.24 ps (ff): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's 1.94 / 2.20 ps dominate | tt, ff | estimate from schematic sensitivities | as above |
+| tracking_bandwidth | 0.5 to 2 MHz | 0.966 MHz at tt with the tracking gain's reset value 64 (sign-off run); 1.99 MHz at ff with the gain at 80 (standalone; about 1.60 MHz at 64 by the linear relation); ss: the bench fails (weak injection) | tt, ff | model from schematic block measurements | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (tt); `python3 benches/model.py ff` on commit dda02a3's leaves |
+| phase_margin | >= 55 deg | 83.5 deg at tt (gain 64, sign-off run); 69.8 deg at ff (gain 80, standalone) | tt, ff | as above | as above |
+| cold_start | <= 5 us | 2.77 us at tt (sign-off run); 3.47 us at ff (gain 80, standalone); gear step 4 | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
+| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.94 ps at tt (sign-off run), 2.24 ps at ff (standalone): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
 | lock_tt, lock | locked = 1 | 0: at tt every sub-condition but the start phase was met (16 clk_i edges in each of the 32 window cycles, phase 1.6 % of a period p-p, code within 2 LSB of its median 473 though still climbing at the tracking gain, started 10 LSB away, settled by the criterion's tolerances from cycle 109; start phase 0.067 UI, where a quarter period is asked, which a ring with two lock points half a period apart does not give); at ss the ring slips (weak injection) | tt, ss | schematic | `python3 benches/loop.py tt` (preset code 463, tracking gain 80, 160 cycles) and `ss` (preset 460), standalone, leaves of commit d8376a0 |
 | reference_spur | <= -35 dBc | -23.5 dBc at tt: a sawtooth (lines -23.5, -30.6, -35.0, -38.9 dBc for k = 1 to 4), the ring pulled about 9.6 ps each cycle while the tracking loop was still slewing towards the detector's null (docs/notes/loop-spur-offset.md); ss not locked | tt, ss | schematic | as above |
@@ -66,7 +66,7 @@ sense mirror at twice its ratio (moves the model's bandwidth at tt from 1.21 to 
 gain at 80; pending in the sign-off, since the row fails at ss without it).
 
 Margins and misses to know: the ring's frequency under bias mismatch is 5.4 % sigma (16 seeds,
-`python3 benches/ring.py mismatch`), three sigma more than the 12 % range margin at ff -20 C; the
+`python3 benches/ring.py mismatch`), three sigma more than the 7 % range margin at the bottom (ff 105 C, 2.98 GHz); the
 detector's timing offset under mismatch is about 7 ps sigma against a trim range of about -4.9 to
 +6.6 ps at tt; pulse_gen's width follows CMOS delay (30 % of the ring's period at ss, where the
 injection is weakest and the detector's null lies beyond the trim's range). Each has its note in

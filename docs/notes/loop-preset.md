@@ -33,5 +33,5 @@ Fix: the presets come from the loop deck itself run free (inj_en tied low, 50 ns
 read from 20 to 50 ns: 4.0069 GHz at tt code 463, 4.701 GHz at ss code 460, 3.190 GHz at ff code 492),
 with the ring bench's Kdac for the code that holds 16 x fref; each run starts 10 LSB from it. The
 ring bench's absolute frequencies therefore read about 2 % high at ss; its range rows have margins
-of 34 % (top at ss 105 C) and 12 % (bottom at ff -20 C) and its bottom reads high too
+of 34 % (top at ss 105 C) and 7 % (bottom at ff 105 C) and its bottom reads high too
 (pessimistic), so they stand, but the bench's 1 ns settle is open (bench-cost in signoff/pending).
