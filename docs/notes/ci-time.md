@@ -14,3 +14,13 @@ its benches side by side, so CI's wall time is the longest bench's.
 Fix, in progress: the loop bench aims at 25 core-minutes a corner (a larger step through a
 redesigned pulse, tie cells for static lines, no idle cycles). Until a CI run meets 30 minutes, this
 stays a recorded miss; each CI run's time is written in the README.
+
+## With every corner's benches (this state)
+The sign-off run now holds the loop at three corners (about 30 to 36 core-seconds a reference
+cycle, at most 90 cycles), the ring bench at six ends (16 to 18 core-minutes each under a loaded
+machine), the model bench at three corners (about 16 to 20), the logic's benches (about 2), and
+the faults, two of which rerun the ring bench at six ends and the model bench at three. Estimated
+from those runs: over 400 core-minutes and about 80 minutes on 8 cores: both aims (30 minutes,
+about 200 core-minutes) missed. The levers are the loop's cost a cycle and its cycle count, the
+ring bench's settle (1 ns a run, dynamic gmin stepping each run), and aiming the circuit faults at
+a shorter bench.

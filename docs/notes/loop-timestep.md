@@ -77,3 +77,8 @@ Cause: not found; the failing instants are the first pulse and the dividers' fir
 their release, the fastest edges of the run.
 Fix: the maximum step is T_out/50.3 capped at 4.2 ps (tt: 4.2, ss: 4.14 ps), and 3.5 ps at ff (the
 corner's preset sets it). Cost: a smaller step at ff, about 20 % more time points there.
+Then (the sign-off run in a CI-style clone of commit eeceb4e): ff at 3.5 ps stopped at 185.3 ns,
+about 37 reference cycles in, with "Timestep too small; trouble with node xip.xrefg.xc.n_m0_d"
+(inside the kit AND2 that gates the reference by inj_en). Still open: the next tries are a 2.9 ps
+step at ff (about 20 % more cost) or the kit cell's sub-ohm resistors (benches/kitcells.py raises
+them to 1 ohm) at that gate.
