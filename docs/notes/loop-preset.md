@@ -35,3 +35,14 @@ with the ring bench's Kdac for the code that holds 16 x fref; each run starts 10
 ring bench's absolute frequencies therefore read about 2 % high at ss; its range rows have margins
 of 34 % (top at ss 105 C) and 7 % (bottom at ff 105 C) and its bottom reads high too
 (pessimistic), so they stand, but the bench's 1 ns settle is open (bench-cost in signoff/pending).
+
+## The free-running preset was 18 LSB on the wrong side at tt
+Seen (the sign-off run in a CI-style clone of commit eeceb4e, tt, preset 455, tracking gain 64,
+90 cycles, schematic): not locked, clk_i slipping (counts_ok 0), the code 455 to 456 over the run,
+power 3.52 mW, spur -19.9 dBc; at ss (preset 672) also slipping, the code at 673.
+Cause: the free-running deck gave the code for 16 x fref without pulses, but the pulsed ring runs
+slower (the whole tt run from code 463 settled the phase only once the code had climbed to about
+473, docs/notes/loop-spur-offset.md), and a slipping ring gives the detector no mean decision, so
+the loop does not move the code.
+Next: take the preset from a pulsed run (the code the loop reaches), and leave acquisition on a
+balanced window of decisions.
