@@ -51,7 +51,7 @@ stands in signoff/pending with its reason.
 | cold_start | <= 5 us | 2.77 us at tt (sign-off run); 3.47 us at ff (gain 80, standalone); gear step 4 | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
 | jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.94 ps at tt (sign-off run), 2.24 ps at ff (standalone): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
-| lock_tt, lock | locked = 1 | 0: at tt every sub-condition but the start phase was met (16 clk_i edges in each of the 32 window cycles, phase 1.6 % of a period p-p, code within 2 LSB of its median 473 though still climbing at the tracking gain, started 10 LSB away, settled by the criterion's tolerances from cycle 109; start phase 0.067 UI, where a quarter period is asked, which a ring with two lock points half a period apart does not give); at ss the ring slips (weak injection) | tt, ss | schematic | `python3 benches/loop.py tt` (preset code 463, tracking gain 80, 160 cycles) and `ss` (preset 460), standalone, leaves of commit d8376a0 |
+| lock_tt, lock | locked = 1 | 0: at tt every sub-condition but the start phase was met (16 clk_i edges in each of the 32 window cycles, phase 1.6 % of a period p-p, code within 2 LSB of its median 473 though still climbing at the tracking gain, started 10 LSB away, settled by the criterion's tolerances from cycle 109; start phase 0.067 UI, where a quarter period is asked, which a ring with two lock points half a period apart does not give); at ss the ring slips (weak injection); in the sign-off run of a CI-style clone of commit eeceb4e (presets from the deck run free, gain 64) the ring slipped at tt and ss, and the ff run stopped at 185 ns (time step) | tt, ss | schematic | `python3 benches/loop.py tt` (preset code 463, tracking gain 80, 160 cycles) and `ss` (preset 460), standalone, leaves of commit d8376a0 |
 | reference_spur | <= -35 dBc | -23.5 dBc at tt: a sawtooth (lines -23.5, -30.6, -35.0, -38.9 dBc for k = 1 to 4), the ring pulled about 9.6 ps each cycle while the tracking loop was still slewing towards the detector's null (docs/notes/loop-spur-offset.md); ss not locked | tt, ss | schematic | as above |
 | model_agreement | <= 20 % | not built: the transistor side of the step is measured, the model's side not wired | - | - | - |
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
