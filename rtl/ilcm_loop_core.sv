@@ -1,9 +1,9 @@
 // ilcm_loop_core: the logic that acts during a closed-loop transistor run, as one module for
 // co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) with the
 // product's gains and gear shift (the registers' reset values in ilcm_pkg: R_GAIN_ACQ until the
-// synchronised decision first changes sign, then halved every GEAR_STEP reference cycles down to
-// R_GAIN_TRK, as ilcm_seq's ACQ and GEAR states do; ilcm_seq leaves ACQ on its lock detector's
-// balanced window instead of on the first sign change, the one difference), the last divide-by-2
+// decisions dither about the detector's null (ilcm_acq_bal, the rule that ilcm_seq's ACQ state
+// uses), then halved every GEAR_STEP reference cycles down to R_GAIN_TRK, as ilcm_seq's GEAR state
+// does), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
 // step and the done flag on which ngspice stops. It is a test top, not the product's controller:
 // the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band, trim, en and inj_en do not change during a run, so the deck drives them from
@@ -27,13 +27,16 @@
 //   out_v[ND+7]    done      STEP_CYCLES reference cycles after the step: the run may stop
 //
 // settled: the gear has reached the tracking gain, the integrator has tracked at it for at least
-// HIST cycles and the synchronised decision has
-// changed at least MIN_TOGGLES times over the last HIST cycles. While the code slews towards its
-// target every decision has one sign; once the loop dithers about its target they alternate. The
-// flag only times the run; the bench measures from the waveforms whether the loop had settled
-// before the lock window, and a flag that came too early shows there as not locked. HIST = 16 and
-// MIN_TOGGLES = 4: with 8 and 2, a tt run's pull-in (the phase crossing zero twice and wrapping
-// once in 12 cycles while the ring was being pulled in) raised the flag before lock.
+// TRK_MIN cycles and the synchronised decision has changed at least MIN_TOGGLES times over the
+// last HIST cycles (gear cycles included). While the code slews towards its target every decision
+// has one sign; once the loop dithers about its target they alternate. At the tracking gain
+// (1/16 LSB a cycle) and three cycles of latency that dither is slow, about 2 sign changes in 14
+// cycles, so MIN_TOGGLES = 2 in HIST = 16 (4 in 16, the setting before, never rose in a tt run
+// that sat at its null). The pull-in of the start, which once raised an earlier flag (8 and 2,
+// judged from the start), is over before the gear reaches the tracking gain: the flag is judged
+// only from there. The flag only times the run; the bench measures from the waveforms whether the
+// loop had settled before the lock window, and a flag that came too early shows there as not
+// locked.
 //
 // Per-run settings are parameters, set when the co-simulation object is built
 // (iverilog -P ilcm_loop_core.NAME=V, or verilator -GNAME=V): see benches/build_cosim.sh.
@@ -41,7 +44,7 @@
 //   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
 //   GAIN_ACQ    acquisition step (default: its reset value); GEAR_STEP cycles a halving (package)
 //   TRK_WAIT    reference cycles after the reset's release before tracking starts
-//   HIST, MIN_TOGGLES, WINDOW, STEP_CYCLES: the run's sequencing above
+//   HIST, MIN_TOGGLES, TRK_MIN, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps
 
 module ilcm_loop_core #(
@@ -54,7 +57,8 @@ module ilcm_loop_core #(
     parameter int GEAR_STEP = ilcm_pkg::GEAR_STEP,
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
-    parameter int MIN_TOGGLES = 4,
+    parameter int MIN_TOGGLES = 2,
+    parameter int TRK_MIN = 8,
     parameter int WINDOW = 32,
     parameter int STEP_CYCLES = 16
 ) (
@@ -91,29 +95,35 @@ module ilcm_loop_core #(
   localparam logic [GW-1:0] GAIN_V = GAIN[GW-1:0];
   localparam logic [GW-1:0] GAIN_ACQ_V = GAIN_ACQ[GW-1:0];
 
-  // ---- acquisition and gear shift: R_GAIN_ACQ until the decision first changes, then halved every
-  // GEAR_STEP cycles until it reaches the tracking gain
+  // ---- acquisition and gear shift: R_GAIN_ACQ until ilcm_acq_bal sees the decisions dither about
+  // the null (the product's rule, as in ilcm_seq), then halved every GEAR_STEP cycles until it
+  // reaches the tracking gain
   logic [3:0] gear_sh;
-  logic gearing, at_trk, bb_last;
+  logic gearing, at_trk, acq_bal;
   logic [7:0] gear_tmr;
   logic [GW-1:0] gain_now, gain_sh;
   assign gain_sh = GAIN_ACQ_V >> gear_sh;
   assign at_trk = gearing && (gain_sh <= GAIN_V);
   assign gain_now = at_trk ? GAIN_V : gain_sh;
+  ilcm_acq_bal u_acq_bal (
+      .clk_ref(clk_ref),
+      .rst_n  (rst_ns),
+      .run    (wait_done && !gearing),
+      .bb_sync(bb_sync),
+      .bal    (acq_bal)
+  );
   always_ff @(posedge clk_ref or negedge rst_ns) begin
     if (!rst_ns) begin
       gear_sh  <= '0;
       gearing  <= 1'b0;
       gear_tmr <= '0;
-      bb_last  <= 1'b0;
     end else if (wait_done) begin
-      bb_last <= bb_sync;
       if (!gearing) begin
-        if (gear_tmr != 0 && bb_sync != bb_last) begin
-          gearing <= 1'b1;
-          gear_sh <= 4'd1;
+        if (acq_bal) begin
+          gearing  <= 1'b1;
+          gear_sh  <= 4'd1;
           gear_tmr <= '0;
-        end else if (gear_tmr == 0) gear_tmr <= 8'd1;
+        end
       end else if (!at_trk) begin
         if (gear_tmr >= 8'(GEAR_STEP - 1)) begin
           gear_tmr <= '0;
@@ -172,7 +182,7 @@ module ilcm_loop_core #(
       hist <= {hist[HIST-2:0], bb_sync};
       if (at_trk && trk_cnt < SW'(HIST)) trk_cnt <= trk_cnt + 1'b1;
       if (!settled) begin
-        settled <= (trk_cnt >= SW'(HIST)) && (toggles >= MIN_TOGGLES);
+        settled <= (trk_cnt >= SW'(TRK_MIN)) && (toggles >= MIN_TOGGLES);
       end else begin
         if (!done_q) seq_cnt <= seq_cnt + 1'b1;
         if (seq_cnt == SW'(WINDOW - 1)) step_q <= 1'b1;

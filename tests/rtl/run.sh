@@ -15,7 +15,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/tests/rtl
 mkdir -p "$out"
 srcs=("$root/rtl/ilcm_pkg.sv" "$root/tests/rtl/tb_ilcm_track.sv" "$root/rtl/ilcm_track.sv"
-      "$root/rtl/ilcm_div2.sv" "$root/rtl/ilcm_loop_core.sv")
+      "$root/rtl/ilcm_div2.sv" "$root/rtl/ilcm_acq_bal.sv" "$root/rtl/ilcm_loop_core.sv")
 ctrl=()
 for f in ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs \
          ilcm_seq ilcm_track ilcm_ctrl; do ctrl+=("$root/rtl/$f.sv"); done

@@ -461,9 +461,20 @@ module tb_ilcm_track;
       check(n_tg == 64, $sformatf("loop_core: div16 field toggles on each of 64 div8 edges (%0d)", n_tg));
       check(c_out[CND] === u_core.div16, "loop_core: div16 field is the divider's output");
     end
-    // the decision changed twice since: the gear has halved 1024 -> 512 -> 256 and stays there
+    // the decision changed twice since (a pull-in's worth): still acquiring (ilcm_acq_bal needs
+    // ACQ_TOGGLES = 3 changes among the last ACQ_HIST = 12 decisions)
+    check(!u_gear.gearing && u_gear.gain_now == 12'd1024,
+          $sformatf("loop_core gear: two sign changes do not end acquisition (%0d)", u_gear.gain_now));
+    // a dither about the null (the decision changing every second cycle): acquisition ends, and the
+    // gear halves 1024 -> 512 -> 256 (GEAR_STEP 2) and stays there
+    for (int k = 0; k < 8; k++) begin
+      c_bb = ~c_bb;
+      edges(2);
+    end
+    check(u_gear.gearing, "loop_core gear: a dither of 8 sign changes in 16 cycles ends acquisition");
+    edges(6);
     check(u_gear.gearing && u_gear.at_trk && u_gear.gain_now == 12'd256,
-          $sformatf("loop_core gear: at the tracking gain 256 after the decision changed (%0d)", u_gear.gain_now));
+          $sformatf("loop_core gear: at the tracking gain 256 after the dither (%0d)", u_gear.gain_now));
 
     // ---- ilcm_loop_core: sat_lo and sat_hi each in its own field, at both ends of the code
     c_bb = 1'b1;  // early: code down to 0
