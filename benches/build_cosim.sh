@@ -4,7 +4,7 @@
 # committed).
 #
 # usage: bash benches/build_cosim.sh [--name NAME] [--preset P] [--gain G] [--trk-wait N]
-#            [--window W] [--step-cycles S] [--hist H] [--min-toggles M] [--delay-ps D]
+#            [--window W] [--step-cycles S] [--hist H] [--min-toggles M] [--trk-min T] [--delay-ps D]
 #            [--sim icarus|verilator]
 #   NAME         object name (default cosim_smoke): build/cosim/NAME.vvp (Icarus) or NAME.so
 #                (Verilator), and build/cosim/NAME.model.sp, the .model line that a deck includes
@@ -12,8 +12,9 @@
 #   G            integrator gain (2^-F LSB a reference cycle); default: the tracking gain's reset
 #                value in rtl/ilcm_pkg.sv (R_GAIN_TRK), which the module takes when G is not given
 #   N            reference cycles from the reset's release to the start of tracking
-#   W, S, H, M   the run's sequencing (rtl/ilcm_loop_core.sv): lock window, cycles after the step,
-#                the settled flag's history and its least count of decision changes
+#   W, S, H, M, T  the run's sequencing (rtl/ilcm_loop_core.sv): lock window, cycles after the step,
+#                the settled flag's history, its least count of decision changes and its least
+#                count of cycles at the tracking gain
 #   D            d_cosim output delay in ps (the logic's clock-to-output; the XSPICE default is 1 ns)
 # The per-run settings are given to the module as parameters at compile time (iverilog -P
 # ilcm_loop_core.X=V, or verilator -GX=V through ngspice's vlnggen).
@@ -32,7 +33,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/cosim
-name=cosim_smoke preset=512 gain="" trk_wait=1 window=32 step_cycles=16 hist=16 min_toggles=4
+name=cosim_smoke preset=512 gain="" trk_wait=1 window=32 step_cycles=16 hist=16 min_toggles=2 trk_min=8
 delay_ps=25 sim=icarus
 while (( $# )); do
   case $1 in
@@ -44,12 +45,13 @@ while (( $# )); do
     --step-cycles) step_cycles=$2; shift 2 ;;
     --hist) hist=$2; shift 2 ;;
     --min-toggles) min_toggles=$2; shift 2 ;;
+    --trk-min) trk_min=$2; shift 2 ;;
     --delay-ps) delay_ps=$2; shift 2 ;;
     --sim) sim=$2; shift 2 ;;
     *) echo "build_cosim: unknown option $1" >&2; exit 2 ;;
   esac
 done
-for v in "$preset" "$trk_wait" "$window" "$step_cycles" "$hist" "$min_toggles" "$delay_ps" ${gain:+"$gain"}; do
+for v in "$preset" "$trk_wait" "$window" "$step_cycles" "$hist" "$min_toggles" "$trk_min" "$delay_ps" ${gain:+"$gain"}; do
   [[ $v =~ ^[0-9]+$ ]] || { echo "build_cosim: '$v' is not a whole number" >&2; exit 2; }
 done
 pkg=$root/rtl/ilcm_pkg.sv
@@ -63,7 +65,7 @@ gw=$(sed -n 's/^ *localparam int GW *= *\([0-9]*\);.*/\1/p' "$pkg")
 mkdir -p "$out"
 srcs=("$pkg" "$root/rtl/ilcm_acq_bal.sv" "$root/rtl/ilcm_loop_core.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv")
 params=(PRESET="$preset" TRK_WAIT="$trk_wait" WINDOW="$window" STEP_CYCLES="$step_cycles" HIST="$hist"
-        MIN_TOGGLES="$min_toggles")
+        MIN_TOGGLES="$min_toggles" TRK_MIN="$trk_min")
 [[ -z $gain ]] || params+=(GAIN="$gain")
 
 case $sim in
