@@ -2,15 +2,17 @@
 // detector decisions and raises bal once at least ACQ_HIST decisions have been taken since run rose
 // and the decision changed sign at least ACQ_TOGGLES times over them.
 //
-// Why this rule: at the acquisition gain (2 LSB a reference cycle) and the loop's latency of three
-// reference cycles, a loop that has reached the detector's null dithers about it in a limit cycle
-// of about 8 to 10 cycles, i.e. 2 or more sign changes in every 12 decisions; a loop still slewing
+// Why this rule: a loop that has reached the detector's null dithers about it at the acquisition
+// gain (2 LSB a reference cycle) in a limit cycle whose half period is about twice the loop's delay
+// (two synchroniser flops, the accumulator, and the ring's phase following its frequency through the
+// injection): on the model a sign change every 7 cycles with full injection and every 8 to 9 with
+// half of it (docs/notes/logic-acq-exit.md), so 20 decisions hold 3 changes. A loop still slewing
 // gives one sign all the time, and the start's pull-in or a slip of the ring to its other lock
 // point (half an output period away, where the detector reads with the opposite sign and the loop
-// walks away) gives one or two changes in a row, not three spread over 12 cycles. The first sign
-// change alone (the rule before) came during a pull-in and left the code slewing at the tracking
-// gain. ilcm_seq (the product) and ilcm_loop_core (the transistor bench's logic) both use this
-// module, so the bench runs the product's rule.
+// walks away) gives one or two changes, not three. The first sign change alone (the rule before)
+// came during a pull-in and left the code slewing at the tracking gain; 3 changes in 12 decisions
+// never came on the noiseless model. ilcm_seq (the product) and ilcm_loop_core (the transistor
+// bench's logic) both use this module, so the bench runs the product's rule.
 // Reset: asynchronous, active low; everything low (no unknown output).
 `timescale 1ns / 1ps
 

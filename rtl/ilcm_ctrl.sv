@@ -7,7 +7,8 @@
 //   ilcm_track       the integral tracking loop (the detector's bb synchronised there by two flops)
 //   ilcm_lock_det    lock-detector windows (balanced / slewing)
 //   ilcm_seq         start-up sequencer: bias settle, band search, DAC search by counting,
-//                    acquisition, tracking, lock flag, relock, detector-offset calibration, fail state
+//                    acquisition, tracking, lock flag, relock, detector-offset calibration, fail state;
+//                    its ilcm_acq_bal ends acquisition on a dither of the decisions about the null
 //   ilcm_monitor     self-test: div8 over 1024 reference cycles against 2048, duty flags (dcd_hi,
 //                    dcd_lo synchronised there by two flops), st_fail
 //   ilcm_regs        the register block
@@ -186,6 +187,7 @@ module ilcm_ctrl
       .lk_done    (lk_done),
       .lk_bal     (lk_bal),
       .lk_slew    (lk_slew),
+      .bb_sync    (bb_sync),
       .en         (en_seq),
       .den        (den_seq),
       .inj_en     (inj_seq),

@@ -83,7 +83,7 @@ package ilcm_pkg;
   localparam int LK_BAL_HI = 24;
   localparam int LK_SLEW = 2;      // a slewing window: early decisions <= LK_SLEW or >= WIN - LK_SLEW
   localparam int LK_GOOD = 2;      // balanced windows in a row, at the tracking gain, for the lock flag
-  localparam int ACQ_HIST = 12;    // decisions judged for the end of acquisition (ilcm_acq_bal)
+  localparam int ACQ_HIST = 20;    // decisions judged for the end of acquisition (ilcm_acq_bal)
   localparam int ACQ_TOGGLES = 3;  // sign changes among them that end acquisition
   localparam int GEAR_STEP = 4;    // reference cycles a gain step (halving) from GAIN_ACQ to GAIN_TRK
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone

@@ -2,7 +2,7 @@
 // counting, acquisition and tracking, the lock flag, relock after a loss of lock and the calibration
 // of the detector's timing offset (the clk_bb trim). All in the clk_ref domain: the div8 count comes
 // through ilcm_edge_count's Gray crossing, the detector's decisions through ilcm_track's two-flop
-// synchroniser (seen here only as the lock detector's verdicts).
+// synchroniser (bb_sync: the lock detector's verdicts, and the end of acquisition here).
 //
 // States (STATUS.state):
 //   OFF     0  ring off (en low), injection off. Leaves for BIAS while CTRL.start is high.
@@ -24,22 +24,31 @@
 //              kept when the count is at most the target); the code is then set to the middle of
 //              the interval that is left. When every trial went one way and the last count is more
 //              than FAIL_TOL off the target, the target is out of reach: FAIL (cause 1).
-//   ACQ     4  injection on, the integrator tracking from that code with GAIN_ACQ; the first
-//              balanced lock-detector window shifts to GEAR. More than ACQ_MAX windows, or the
-//              integrator clamped at an end of the DAC: after a search, FAIL (cause 2); after a
-//              relock or from presets, the band search is redone (from presets: FAIL).
+//   ACQ     4  injection on, the integrator tracking from that code with GAIN_ACQ; the lock
+//              detector idle (lk_run low). Acquisition ends on ilcm_acq_bal's rule, the one the
+//              transistor loop bench's logic (ilcm_loop_core) uses: ACQ_TOGGLES = 3 sign changes of
+//              bb_sync among the last ACQ_HIST = 12 decisions taken in ACQ (the history is cleared
+//              outside ACQ); then GEAR. Bound by count: ACQ_MAX x LK_WIN = 512 reference cycles in
+//              ACQ since the acquisition began (a return from TRK goes on counting; a start from a
+//              search, the presets or a relock counts from 0), or the integrator clamped at an end
+//              of the DAC (sat_lo / sat_hi, any cycle): after a search or from presets, FAIL
+//              (cause 2); after a relock, the band search is redone.
 //   GEAR   11  the gain halves every GEAR_STEP cycles from GAIN_ACQ until it reaches GAIN_TRK (a
 //              step at once to the small gain would leave the code up to about GAIN_ACQ x 4 cycles
 //              of latency off, which the small gain slews back only in hundreds of cycles), then TRK.
 //   TRK     5  GAIN_TRK; LK_GOOD balanced windows in a row set the lock flag (LOCKED); a slewing
-//              window goes back to ACQ.
+//              window goes back to ACQ. The lock detector's windows start with GEAR (lk_run rises
+//              on leaving ACQ), so the first one holds GEAR's 20 cycles and 12 of TRK, as when ACQ
+//              ended on a window's end.
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
 //              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
 //              calibration done since the start: CAL_SET.
 //   CAL_SET 7  calibration of the detector offset, lock flag high: the loop settles for CAL_SETTLE
-//              cycles at the present trim (the first lock-detector window after a count is not
-//              judged: the injection is pulling the ring back into phase);
+//              cycles at the present trim. After a count none of these cycles' lock-detector
+//              windows is judged: the injection pulls the ring back into phase and the code slews
+//              to the new trim's null, which gives 2 or 3 windows of one-sided decisions in the
+//              model (docs/notes/logic-sequencer.md); CAL_AVG judges its windows again;
 //   CAL_AVG 8  the tracked code is averaged over 2^CAL_AVG_LOG2 cycles (d_trk);
 //   CAL_CNT 9  the code is held at d_trk with injection off, and div8 is counted over CAL_WIN
 //              cycles. A count above 2 x CAL_WIN means the ring at the tracked code is faster than
@@ -62,14 +71,19 @@
 //   FINE: 2 trials x 69                                          138
 //   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
 //        DAC step; at GAIN_ACQ = 2 LSB a cycle a band whose DAC spans about 5 % of f slews that in
-//        under 100 cycles; then one balanced window                      64 .. 160
+//        under 100 cycles; then 12 decisions with 3 sign changes among them: at least 12 cycles,
+//        more when the limit cycle about the null is slow (the model's: below)      56 .. 130
+//        (bound: 512)
 //   GEAR: 5 halvings of the gain (2048 to 64 = GAIN_TRK) x GEAR_STEP 4   20
-//   TRK: LK_GOOD = 2 balanced windows                                   64 .. 96
-//   total                                                   about 770 .. 830 cycles:
-//   3.9 .. 4.2 us at 200 MHz, 3.1 .. 3.3 us at 250 MHz, 2.6 .. 2.8 us at 300 MHz.
-// The model with the test parameters (tests/cases/model_params_*.txt) locked in 723 cycles at
-// 200 MHz (3.63 us), 755 at 250 MHz (3.03 us) and 851 at 300 MHz (2.85 us) with GEAR_STEP 4
-// (model/run_cold_start.sh; docs/notes/logic-sequencer.md has the runs with GEAR_STEP 8).
+//   TRK: LK_GOOD = 2 balanced windows from GEAR's start (2 x 32 + 2 - 20)  46 .. 78
+//   total                                                   about 720 .. 830 cycles:
+//   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.3 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
+// The model with the test parameters (tests/cases/model_params_*.txt) locked in 715 cycles at
+// 200 MHz (3.59 us), 764 at 250 MHz (3.07 us) and 787 at 300 MHz (2.63 us); with the end of
+// acquisition on a balanced window (before): 723, 755, 851 (model/run_cold_start.sh). The model's
+// limit cycle at GAIN_ACQ changes sign every 7 cycles without detector noise, so the 3 changes in
+// 12 come from the noise there, and a noiseless model does not leave ACQ
+// (docs/notes/logic-acq-exit.md).
 `timescale 1ns / 1ps
 
 module ilcm_seq
@@ -103,6 +117,7 @@ module ilcm_seq
     input  logic          lk_done,     // lock detector: a window ended
     input  logic          lk_bal,      //   it was balanced
     input  logic          lk_slew,     //   it was slewing
+    input  logic          bb_sync,     // the detector's decision after ilcm_track's synchroniser
     // to the datapath and the macro
     output logic          en,
     output logic          den,         // divider enable: rises in BIAS after en; low while en is low
@@ -166,6 +181,21 @@ module ilcm_seq
   assign cal_target = {cal_win, 1'b0};
   assign w_len = (st == S_CAL_CNT) ? cal_win : {7'd0, srch_win};
 
+  // ---- the end of acquisition: ACQ_TOGGLES sign changes among the last ACQ_HIST decisions taken
+  // in ACQ (ilcm_acq_bal, the rule of the transistor loop bench's logic too); the history clears
+  // whenever the sequencer is outside ACQ
+  logic acq_bal;
+  ilcm_acq_bal u_acq_bal (
+      .clk_ref(clk_ref),
+      .rst_n  (rst_n),
+      .run    (st == S_ACQ),
+      .bb_sync(bb_sync),
+      .bal    (acq_bal)
+  );
+  // acquisition's bound: ACQ_MAX lock-detector windows' worth of reference cycles
+  localparam int ACQ_CYCLES = ACQ_MAX * LK_WIN;
+  localparam int AQW = $clog2(ACQ_CYCLES);
+
   // ---- state registers
   logic [15:0] tmr;          // cycles in the present step
   logic        measuring;    // a window is running for the present trial
@@ -174,9 +204,9 @@ module ilcm_seq
   logic [ND-1:0] dac_res;
   logic        searched;     // the present acquisition follows a search
   logic        from_preset;
-  logic [4:0]  acq_wins;
+  logic [AQW-1:0] acq_cyc;   // reference cycles spent in ACQ since the acquisition began
   logic [1:0]  n_good;
-  logic        skip_win;     // do not judge the next lock-detector window
+  logic        skip_win;     // CAL_SET after a count: its lock-detector windows are not judged
   logic        cal_fin;      // the calibration has decided; one more CAL_SET then LOCKED
   logic [ND+CAL_AVG_LOG2-1:0] avg_sum;
   logic        cal_first;
@@ -244,7 +274,7 @@ module ilcm_seq
       dac_res       <= '0;
       searched      <= 1'b0;
       from_preset   <= 1'b0;
-      acq_wins      <= '0;
+      acq_cyc       <= '0;
       n_good        <= '0;
       skip_win      <= 1'b0;
       cal_fin       <= 1'b0;
@@ -365,17 +395,17 @@ module ilcm_seq
           end
 
           S_ACQ: begin
+            // the lock detector is idle here (lk_run low); its windows start with GEAR
             trk_en <= 1'b1;
-            if (lk_done) begin
-              acq_wins <= acq_wins + 1'b1;
-              if (lk_bal) begin
-                st <= S_GEAR;
-                gear_sh <= 4'd1;
-                tmr <= '0;
-              end else if (sat_lo || sat_hi || acq_wins >= 5'(ACQ_MAX - 1)) begin
-                if (searched || from_preset) goto_fail(3'd2);
-                else begin_band();
-              end
+            acq_cyc <= acq_cyc + 1'b1;
+            if (sat_lo || sat_hi || acq_cyc == AQW'(ACQ_CYCLES - 1)) begin
+              if (searched || from_preset) goto_fail(3'd2);
+              else begin_band();
+            end else if (acq_bal) begin
+              st <= S_GEAR;
+              gear_sh <= 4'd1;
+              tmr <= '0;
+              lk_run <= 1'b1;
             end
           end
 
@@ -400,7 +430,8 @@ module ilcm_seq
                   counting_time <= 1'b0;
                 end else n_good <= n_good + 1'b1;
               end else if (lk_slew) begin
-                st <= S_ACQ;
+                st <= S_ACQ;  // acq_cyc goes on from where this acquisition left it
+                lk_run <= 1'b0;
               end else n_good <= '0;
             end
           end
@@ -417,10 +448,12 @@ module ilcm_seq
           end
 
           S_CAL_SET: begin
-            if (lk_done && skip_win) skip_win <= 1'b0;
-            else if (lk_done && lk_slew) lose_lock();
+            // after a count (skip_win), no window of the CAL_SETTLE cycles is judged: the injection
+            // pulls the ring back into phase and the code slews to the new trim's null
+            if (lk_done && lk_slew && !skip_win) lose_lock();
             else if (tmr >= 16'(CAL_SETTLE)) begin
               tmr <= '0;
+              skip_win <= 1'b0;
               if (cal_fin) begin
                 st <= S_LOCKED;
                 cal_done <= 1'b1;
@@ -520,8 +553,8 @@ module ilcm_seq
     st <= S_ACQ;
     inj_en <= 1'b1;
     trk_en <= 1'b0;
-    lk_run <= 1'b1;
-    acq_wins <= '0;
+    lk_run <= 1'b0;
+    acq_cyc <= '0;
   endtask
 
   task automatic goto_fail(input logic [2:0] why);
@@ -544,12 +577,12 @@ module ilcm_seq
     counting_time <= 1'b0;
     if (relock_en) begin
       st <= S_ACQ;
-      acq_wins <= '0;
+      acq_cyc <= '0;
       searched <= 1'b0;
       from_preset <= 1'b0;
       inj_en <= 1'b1;
       trk_en <= 1'b1;
-      lk_run <= 1'b1;
+      lk_run <= 1'b0;
     end else begin
       st <= S_TRK;
       n_good <= '0;

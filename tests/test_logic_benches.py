@@ -149,3 +149,74 @@ def test_reset_bench_samples_every_output():
         expr = re.sub(rf"\b{k}\b", str(v), expr)
     assert re.fullmatch(r"[0-9 +]+", expr), expr
     assert sum(int(t) for t in expr.split("+")) == 44
+
+
+# ---- every script that compiles ilcm_ctrl lists every module that ilcm_ctrl instantiates
+INSTANCE_RE = r"\b(ilcm_\w+)\s*(?:#\s*\(.*?\)\s*)?(u_\w+)\s*\("
+
+
+def instantiated(text):
+    """Names of the ilcm_ modules instantiated in a SystemVerilog text (instances named u_...)."""
+    import re
+    return {m.group(1) for m in re.finditer(INSTANCE_RE, text, re.S)}
+
+
+def ctrl_modules():
+    """ilcm_ctrl, the package and every module below ilcm_ctrl, from the files in rtl/."""
+    seen, todo = set(), ["ilcm_ctrl"]
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        todo += sorted(instantiated((ROOT / "rtl" / f"{name}.sv").read_text()) - seen)
+    return seen | {"ilcm_pkg"}
+
+
+def shell_list(text, anchor):
+    """The words of the list after `anchor` in a shell script, up to `)` or `; do`."""
+    import re
+    m = re.search(re.escape(anchor) + r"(.*?)(\)|; do)", text, re.S)
+    if not m:
+        raise ValueError(f"no list after {anchor!r}")
+    names = m.group(1).replace("\\", " ").split()
+    if not names:
+        raise ValueError(f"empty list after {anchor!r}")
+    return names
+
+
+def test_instantiated_known_answer():
+    text = ("ilcm_sync #(.W(1)) u_s (.clk(c));\n  ilcm_track #(\n  .ND(ND),\n  .C(int'(R_DAC))\n) u_track (\n"
+            "ilcm_acq_bal u_acq_bal (\n  logic ilcm_x;\n")
+    assert instantiated(text) == {"ilcm_sync", "ilcm_track", "ilcm_acq_bal"}
+
+
+def test_shell_list_garbled_fails():
+    with pytest.raises(ValueError):
+        shell_list("srcs=()\n", "rtl=(")
+    with pytest.raises(ValueError):
+        shell_list("rtl=()\n", "rtl=(")
+
+
+def test_ctrl_modules_include_the_end_of_acquisition():
+    mods = ctrl_modules()
+    assert {"ilcm_seq", "ilcm_acq_bal", "ilcm_lock_det", "ilcm_track", "ilcm_pkg"} <= mods
+    assert "ilcm_loop_core" not in mods
+
+
+@pytest.mark.parametrize("script, anchor", [
+    ("tests/rtl/run.sh", "ctrl=()\nfor f in"),
+    ("benches/reset.sh", "rtl=("),
+    ("model/build_model.sh", "rtl=("),
+    ("model/test_params.sh", "rtl=("),
+])
+def test_shell_source_lists_complete(script, anchor):
+    names = shell_list((ROOT / script).read_text(), anchor)
+    assert names[0] == "ilcm_pkg"
+    assert ctrl_modules() <= set(names), sorted(ctrl_modules() - set(names))
+
+
+def test_logic_bench_source_list_complete():
+    names = [f.removesuffix(".sv") for f in logic.RTL]
+    assert names[0] == "ilcm_pkg"
+    assert ctrl_modules() <= set(names), sorted(ctrl_modules() - set(names))

@@ -1,24 +1,36 @@
 #!/usr/bin/env bash
-# Self-checking bench of the tracking integrator, the logic divide-by-2 and the co-simulation top,
-# with the lint of the whole logic and the checks of the model's parameter-file reader.
+# Self-checking benches of the logic's parts: the tracking integrator, the logic divide-by-2 and the
+# co-simulation top (tb_ilcm_track), the end of acquisition (tb_ilcm_acq_bal) and the sequencer's
+# acquisition state (tb_ilcm_seq_acq), with the lint of the whole logic and the checks of the
+# model's parameter-file reader.
 # usage: bash tests/rtl/run.sh [icarus|verilator|both]     (default both)
 # Builds in build/tests/rtl/ (not committed). Stages:
 #   lint      verilator --lint-only -Wall on rtl/ilcm_ctrl.sv and its parts (one check: no warning)
-#   Icarus    tests/rtl/tb_ilcm_track.sv, 4-state (the reset checks see X; an unknown bb is reported)
-#   Verilator the same bench, 2-state with --x-initial-edge, so that a reset low from the first
+#   Icarus    each bench, 4-state (the reset checks see X; an unknown bb is reported)
+#   Verilator the same benches, 2-state with --x-initial-edge, so that a reset low from the first
 #             instant still fires the asynchronous resets (without it, flops start at 0, see no edge)
 #   params    model/test_params.sh (the model stops on a broken parameter file)
-# Each stage prints its own 'N passed, M failed'; the closing line is the sum over the stages run.
+# Each bench and stage prints its own 'N passed, M failed'; the closing line is the sum over them.
 # Exits non-zero when any check fails or a tool fails.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/tests/rtl
 mkdir -p "$out"
-srcs=("$root/rtl/ilcm_pkg.sv" "$root/tests/rtl/tb_ilcm_track.sv" "$root/rtl/ilcm_track.sv"
-      "$root/rtl/ilcm_div2.sv" "$root/rtl/ilcm_acq_bal.sv" "$root/rtl/ilcm_loop_core.sv")
+# each bench's sources (rtl/ names without .sv, the bench last)
+declare -A bench_rtl=(
+  [tb_ilcm_track]="ilcm_pkg ilcm_track ilcm_div2 ilcm_acq_bal ilcm_loop_core"
+  [tb_ilcm_acq_bal]="ilcm_pkg ilcm_acq_bal"
+  [tb_ilcm_seq_acq]="ilcm_pkg ilcm_win_count ilcm_acq_bal ilcm_seq"
+)
+benches=(tb_ilcm_track tb_ilcm_acq_bal tb_ilcm_seq_acq)
+bench_srcs() {  # the source files of bench $1
+  local f
+  for f in ${bench_rtl[$1]}; do echo "$root/rtl/$f.sv"; done
+  echo "$root/tests/rtl/$1.sv"
+}
 ctrl=()
 for f in ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs \
-         ilcm_seq ilcm_track ilcm_ctrl; do ctrl+=("$root/rtl/$f.sv"); done
+         ilcm_acq_bal ilcm_seq ilcm_track ilcm_ctrl; do ctrl+=("$root/rtl/$f.sv"); done
 which=${1:-both}
 tp=0 tf=0
 tally() {  # add the 'N passed, M failed' line of a log to the totals; a log without one fails once
@@ -37,25 +49,34 @@ else
 fi
 tally "$out/lint.log"
 if [[ $which == icarus || $which == both ]]; then
-  echo "== Icarus"
-  if iverilog -g2012 -Wall -o "$out/tb_ilcm_track.vvp" -s tb_ilcm_track "${srcs[@]}" > "$out/icarus_build.log" 2>&1; then
-    vvp -n "$out/tb_ilcm_track.vvp" > "$out/icarus.log" 2>&1
-    grep -vE "^(VCD|WARNING: .*: \\\$fatal)" "$out/icarus.log" | grep -E "FAIL|MISMATCH|passed|rror" | head -n 40
-  else
-    cat "$out/icarus_build.log"; echo "0 passed, 1 failed" > "$out/icarus.log"
-  fi
-  tally "$out/icarus.log"
+  for tb in "${benches[@]}"; do
+    echo "== Icarus $tb"
+    mapfile -t srcs < <(bench_srcs "$tb")
+    log=$out/icarus_$tb.log
+    if iverilog -g2012 -Wall -o "$out/$tb.vvp" -s "$tb" "${srcs[@]}" > "$out/icarus_build_$tb.log" 2>&1; then
+      vvp -n "$out/$tb.vvp" > "$log" 2>&1
+      grep -vE "^(VCD|WARNING: .*: \\\$fatal)" "$log" | grep -E "FAIL|MISMATCH|passed|rror" | head -n 40
+    else
+      cat "$out/icarus_build_$tb.log"; echo "0 passed, 1 failed" > "$log"
+    fi
+    tally "$log"
+  done
 fi
 if [[ $which == verilator || $which == both ]]; then
-  echo "== Verilator"
-  if verilator --binary --timing --x-initial-edge -j 2 -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
-       -Wno-ZERODLY --top-module tb_ilcm_track -Mdir "$out/verilator" "${srcs[@]}" > "$out/verilator_build.log" 2>&1; then
-    "$out/verilator/Vtb_ilcm_track" > "$out/verilator.log" 2>&1
-    grep -E "FAIL|MISMATCH|passed|rror" "$out/verilator.log" | head -n 40
-  else
-    tail -n 20 "$out/verilator_build.log"; echo "0 passed, 1 failed" > "$out/verilator.log"
-  fi
-  tally "$out/verilator.log"
+  for tb in "${benches[@]}"; do
+    echo "== Verilator $tb"
+    mapfile -t srcs < <(bench_srcs "$tb")
+    log=$out/verilator_$tb.log
+    if verilator --binary --timing --x-initial-edge -j 2 -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+         -Wno-ZERODLY --top-module "$tb" -Mdir "$out/verilator_$tb" "${srcs[@]}" \
+         > "$out/verilator_build_$tb.log" 2>&1; then
+      "$out/verilator_$tb/V$tb" > "$log" 2>&1
+      grep -E "FAIL|MISMATCH|passed|rror" "$log" | head -n 40
+    else
+      tail -n 20 "$out/verilator_build_$tb.log"; echo "0 passed, 1 failed" > "$log"
+    fi
+    tally "$log"
+  done
 fi
 echo "== params (model/test_params.sh)"
 bash "$root/model/test_params.sh" > "$out/params.log" 2>&1

@@ -1,0 +1,173 @@
+// Self-checking bench of ilcm_acq_bal (the end of acquisition: ACQ_TOGGLES = 3 sign changes among
+// the last ACQ_HIST = 12 synchronised decisions taken since run rose). Known answers:
+//   - reset: bal low and known before any clock edge, with run high and the decision toggling;
+//     reset asserted mid-run drops bal at once, without a clock;
+//   - 12 decisions with 2 changes: no bal; 12 with 3 changes spread over them (0001111 00001):
+//     bal, and it stays while the 3 changes are among the last 12 and falls on the decision that
+//     pushes the first change out (a history of 13 or 11 would move that edge);
+//   - the decision changing every cycle: no bal on the first 11 decisions after run rose, bal on
+//     the 12th (a history of 6 would raise it on the 6th);
+//   - run low drops bal at once and clears the history: after run rises again, 11 toggling
+//     decisions give no bal, the 12th does.
+// With ACQ_TOGGLES 2 the 2-change pattern would raise bal; with ACQ_HIST 6 the 11 toggling
+// decisions would, and the spread 3-change pattern would not (its last 6 hold 2 changes).
+// A decision is set a quarter cycle after a rising edge and taken on the next; bal is read a
+// quarter cycle after that edge. run changes on the falling edge.
+// It prints 'N passed, M failed' and ends with $fatal when any check failed.
+// Run: bash tests/rtl/run.sh   (Icarus and Verilator)
+`timescale 1ns / 1ps
+
+module tb_ilcm_acq_bal;
+  import ilcm_pkg::*;
+  localparam real TREF = 4.0;  // ns, 250 MHz
+
+  int n_pass = 0;
+  int n_fail = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) n_pass++;
+    else begin
+      n_fail++;
+      $display("FAIL at %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
+  logic clk_ref = 1'b0;
+  logic rst_n, run, bb_sync, bal;
+  bit clk_run = 1'b0;
+
+  ilcm_acq_bal dut (
+      .clk_ref(clk_ref),
+      .rst_n  (rst_n),
+      .run    (run),
+      .bb_sync(bb_sync),
+      .bal    (bal)
+  );
+
+  always begin
+    #(TREF / 2);
+    if (clk_run) clk_ref = ~clk_ref;
+  end
+
+  // one decision: set now, taken on the next rising edge; returns a quarter cycle after that edge,
+  // where bal shows the history including this decision
+  task automatic take(input logic d);
+    bb_sync = d;
+    @(posedge clk_ref);
+    #(TREF / 4);
+  endtask
+
+  // feed the decisions of a pattern, first character first ('0' / '1'); bal after each is kept
+  logic bal_after[64];
+  task automatic feed(input string pat);
+    for (int i = 0; i < pat.len(); i++) begin
+      take(pat[i] == "1");
+      bal_after[i] = bal;
+    end
+  endtask
+
+  // run low for one clock edge (the history clears), then high again
+  task automatic rerun();
+    @(negedge clk_ref);
+    run = 1'b0;
+    @(posedge clk_ref);
+    #(TREF / 4);
+    check(bal === 1'b0, "run low: bal low");
+    @(negedge clk_ref);
+    run = 1'b1;
+  endtask
+
+  initial begin
+    // the package values these answers were written for
+    check(ACQ_HIST == 12 && ACQ_TOGGLES == 3,
+          $sformatf("bench written for ACQ_HIST 12, ACQ_TOGGLES 3 (%0d, %0d)", ACQ_HIST, ACQ_TOGGLES));
+
+    // ---- reset: known before any edge, and held through edges with run high and toggling input
+    rst_n = 1'b0;
+    run = 1'b1;
+    bb_sync = 1'b0;
+    #1;
+    check(bal === 1'b0, $sformatf("reset: bal low before any clock edge (%b)", bal));
+    clk_run = 1'b1;
+    for (int i = 0; i < 16; i++) begin
+      @(negedge clk_ref);
+      bb_sync = ~bb_sync;
+    end
+    #(TREF / 4);
+    check(bal === 1'b0, "reset: bal low through 16 toggling decisions with run high");
+    check(dut.n_taken === '0 && dut.hist === '0, "reset: history and count cleared");
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    run = 1'b0;
+
+    // ---- 12 decisions with 2 changes: no bal
+    rerun();
+    feed("000011110000");
+    check(bal_after[11] === 1'b0, "12 decisions, 2 changes: no bal");
+    begin : no_bal_2
+      bit any;
+      any = 0;
+      for (int i = 0; i < 12; i++) any |= (bal_after[i] !== 1'b0);
+      check(!any, "12 decisions, 2 changes: bal low after every one");
+    end
+
+    // ---- 12 decisions with 3 changes spread over them: bal on the 12th only
+    rerun();
+    feed("000111100001");
+    check(bal_after[10] === 1'b0, "3 changes, 11 decisions taken: no bal yet");
+    check(bal_after[11] === 1'b1, "12 decisions, 3 changes (at 3, 7, 11): bal");
+    // the history is the last 12: changes after decisions 3, 7, 11 stay in while decisions 2..13
+    // are the last 12; the 15th decision leaves the pair 2-3 out: 2 changes, bal falls
+    feed("11");
+    check(bal_after[0] === 1'b1 && bal_after[1] === 1'b1,
+          "13th and 14th decisions equal to the 12th: the 3 changes still among the last 12");
+    feed("1");
+    check(bal_after[0] === 1'b0, "15th decision: the first change leaves the last 12, bal falls");
+
+    // ---- changing every cycle: no bal until 12 decisions since run rose
+    rerun();
+    feed("010101010101");
+    begin : early
+      int first;
+      first = -1;
+      for (int i = 0; i < 12; i++) if (first < 0 && bal_after[i] === 1'b1) first = i;
+      check(first == 11, $sformatf("toggling every cycle: bal first on decision 12 (%0d)", first + 1));
+    end
+
+    // ---- run low: bal low at once, history cleared
+    @(negedge clk_ref);
+    run = 1'b0;
+    #0.1;
+    check(bal === 1'b0, "run low: bal low at once (no clock edge)");
+    @(posedge clk_ref);
+    #(TREF / 4);
+    check(dut.n_taken === '0 && dut.hist === '0, "run low: history and count cleared on the edge");
+    @(negedge clk_ref);
+    run = 1'b1;
+    feed("10101010101");
+    begin : after_clear
+      bit any;
+      any = 0;
+      for (int i = 0; i < 11; i++) any |= (bal_after[i] !== 1'b0);
+      check(!any, "after run low: 11 toggling decisions give no bal");
+    end
+    feed("0");
+    check(bal_after[0] === 1'b1, "after run low: bal on the 12th decision");
+
+    // ---- reset asserted mid-run: bal low at once
+    #0.3;
+    rst_n = 1'b0;
+    #0.1;
+    check(bal === 1'b0, "reset mid-run: bal low at once (no clock edge)");
+    check(dut.n_taken === '0 && dut.hist === '0, "reset mid-run: history and count cleared");
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    if (n_fail != 0) $fatal(1, "tb_ilcm_acq_bal: %0d checks failed", n_fail);
+    $finish;
+  end
+
+  initial begin
+    #100000;
+    $display("%0d passed, %0d failed", n_pass, n_fail + 1);
+    $fatal(1, "tb_ilcm_acq_bal: time-out");
+  end
+endmodule

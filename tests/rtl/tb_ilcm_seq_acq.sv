@@ -1,0 +1,293 @@
+// Self-checking bench of ilcm_seq's acquisition (ACQ) and the calibration's settle, on its own: the datapath's signals (the
+// synchronised decision, the clamp flags, the lock detector's verdicts, the div8 count) are driven
+// here, not simulated. What it checks:
+//   - reset: state OFF, lock and lk_run low, before any clock edge;
+//   - from presets, ACQ: acquisition gain, injection on, the lock detector idle (lk_run low);
+//   - ACQ ends on ilcm_acq_bal's rule: 12 decisions with 2 sign changes keep it, the decision that
+//     makes 3 changes among the last 12 moves it to GEAR on the next edge, with lk_run high
+//     (the lock detector's windows start with GEAR); GEAR reaches the tracking gain;
+//   - the lock flag after LK_GOOD = 2 balanced windows in TRK, not after 1;
+//   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
+//     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
+//   - from presets, a slewing window in TRK goes back to ACQ (lk_run low) with a history cleared of
+//     the decisions taken in TRK, and the bound counts the cycles of both visits to ACQ: 512 in
+//     all, then FAIL with cause 2;
+//   - from presets, a clamp (sat_hi, then sat_lo in another run) for one cycle: FAIL, cause 2, on
+//     the edge that sees it;
+//   - the calibration: in CAL_SET after a count, slewing windows during the settle are not a loss
+//     of lock; in CAL_AVG after it, a slewing window is.
+// Inputs change a quarter cycle after a rising edge. ACQ cycles are counted as the rising edges
+// at which the state was ACQ.
+// It prints 'N passed, M failed' and ends with $fatal when any check failed.
+// Run: bash tests/rtl/run.sh   (Icarus and Verilator)
+`timescale 1ns / 1ps
+
+module tb_ilcm_seq_acq;
+  import ilcm_pkg::*;
+  localparam real TREF = 4.0;  // ns, 250 MHz
+  localparam int S_BAND = 2, S_ACQ = 4, S_TRK = 5, S_LOCKED = 6, S_FAIL = 10, S_GEAR = 11;
+  localparam int BOUND = 512;  // ACQ_MAX x LK_WIN with the package's 16 and 32
+
+  int n_pass = 0;
+  int n_fail = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) n_pass++;
+    else begin
+      n_fail++;
+      $display("FAIL at %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
+  logic clk_ref = 1'b0;
+  bit clk_run = 1'b0;
+  always begin
+    #(TREF / 2);
+    if (clk_run) clk_ref = ~clk_ref;
+  end
+
+  logic rst_n, start, preset_mode, relock_en, restart, cal_en;
+  logic sat_lo, sat_hi, lk_done, lk_bal, lk_slew, bb_sync;
+  logic en, den, inj_en, trk_en, lk_run, lock, lol, lol_seen, cal_fail, cal_done;
+  logic [NB-1:0] band;
+  logic [NT-1:0] trim;
+  logic [ND-1:0] preset, cal_code;
+  logic [GW-1:0] gain;
+  logic [3:0] state;
+  logic [2:0] cause;
+  logic [DW-1:0] lock_time;
+
+  ilcm_seq dut (
+      .clk_ref    (clk_ref),
+      .rst_n      (rst_n),
+      .start      (start),
+      .cal_en     (cal_en),
+      .relock_en  (relock_en),
+      .preset_mode(preset_mode),
+      .restart    (restart),
+      .band_set   (6'd20),
+      .dac_set    (10'd300),
+      .trim_set   (5'd16),
+      .gain_acq   (12'd2048),
+      .gain_trk   (12'd64),
+      .bias_wait  (10'd4),
+      .srch_win   (8'd8),
+      .settle     (4'd2),
+      .fine_bits  (2'd2),
+      .fail_tol   (4'd3),
+      .cal_win    (15'd16),
+      .clr_lol    (1'b0),
+      .count      (16'd0),
+      .dac_trk    (10'd300),
+      .sat_lo     (sat_lo),
+      .sat_hi     (sat_hi),
+      .lk_done    (lk_done),
+      .lk_bal     (lk_bal),
+      .lk_slew    (lk_slew),
+      .bb_sync    (bb_sync),
+      .en         (en),
+      .den        (den),
+      .inj_en     (inj_en),
+      .band       (band),
+      .trim       (trim),
+      .preset     (preset),
+      .trk_en     (trk_en),
+      .gain       (gain),
+      .lk_run     (lk_run),
+      .lock       (lock),
+      .lol        (lol),
+      .lol_seen   (lol_seen),
+      .cal_fail   (cal_fail),
+      .cal_done   (cal_done),
+      .state_o    (state),
+      .cause      (cause),
+      .cal_code   (cal_code),
+      .lock_time  (lock_time)
+  );
+
+  // rising edges at which the state was ACQ (read before the edge's update)
+  int acq_edges = 0;
+  always @(posedge clk_ref) if (state == 4'(S_ACQ)) acq_edges++;
+
+  task automatic edges(input int n);
+    repeat (n) @(posedge clk_ref);
+    #(TREF / 4);
+  endtask
+
+  // decisions of a pattern, one a cycle, first character first
+  task automatic feed(input string pat);
+    for (int i = 0; i < pat.len(); i++) begin
+      bb_sync = (pat[i] == "1");
+      edges(1);
+    end
+  endtask
+
+  // one cycle of a lock-detector verdict
+  task automatic verdict(input bit bal, input bit slew);
+    lk_done = 1'b1;
+    lk_bal = bal;
+    lk_slew = slew;
+    edges(1);
+    lk_done = 1'b0;
+  endtask
+
+  // wait (at most n cycles) for a state; true when reached
+  task automatic wait_state(input int s, input int n, output bit ok);
+    ok = 0;
+    for (int i = 0; i < n && !ok; i++) begin
+      if (state == 4'(s)) ok = 1;
+      else edges(1);
+    end
+  endtask
+
+  // from OFF (restart or reset), through BIAS, into ACQ with the presets
+  task automatic to_acq(input string why);
+    bit ok;
+    wait_state(S_ACQ, 32, ok);
+    check(ok, {why, ": ACQ reached from the presets"});
+  endtask
+
+  // a dither that ends acquisition: after one-sided decisions, 3 changes among 12
+  task automatic dither_to_gear(input string why);
+    bit ok;
+    feed("0000000000001010");
+    edges(1);
+    check(state == 4'(S_GEAR), {why, ": a dither ends ACQ"});
+    wait_state(S_TRK, 64, ok);
+    check(ok, {why, ": TRK after GEAR"});
+  endtask
+
+  task automatic do_restart();
+    restart = 1'b1;
+    edges(1);
+    restart = 1'b0;
+  endtask
+
+  int n0;
+  bit ok;
+  initial begin
+    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HIST == 12 && ACQ_TOGGLES == 3 && LK_GOOD == 2,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HIST 12, ACQ_TOGGLES 3, LK_GOOD 2");
+    rst_n = 1'b0;
+    start = 1'b1;
+    preset_mode = 1'b1;
+    relock_en = 1'b1;
+    cal_en = 1'b0;
+    restart = 1'b0;
+    sat_lo = 1'b0;
+    sat_hi = 1'b0;
+    lk_done = 1'b0;
+    lk_bal = 1'b0;
+    lk_slew = 1'b0;
+    bb_sync = 1'b0;
+    #1;
+    check(state === 4'd0 && lock === 1'b0 && lk_run === 1'b0 && trk_en === 1'b0,
+          $sformatf("reset: state OFF, lock, lk_run, trk_en low before any edge (%h %b %b %b)",
+                    state, lock, lk_run, trk_en));
+    clk_run = 1'b1;
+    edges(2);
+    rst_n = 1'b1;
+
+    // ---- from presets: ACQ, then the end of acquisition on the dither rule
+    to_acq("presets");
+    edges(1);
+    check(gain == 12'd2048 && inj_en && trk_en && !lk_run && band == 6'd20,
+          $sformatf("ACQ: acquisition gain, injection and tracking on, lock detector idle (%0d %b %b %b)",
+                    gain, inj_en, trk_en, lk_run));
+    feed("000000000000");
+    feed("000011110000");
+    edges(1);
+    check(state == 4'(S_ACQ), "2 changes among the last 12 decisions: still ACQ");
+    feed("1");
+    check(state == 4'(S_ACQ) && dut.acq_bal, "the 3rd change among the last 12: bal, still ACQ on this edge");
+    edges(1);
+    check(state == 4'(S_GEAR) && lk_run && gain == 12'd1024,
+          $sformatf("next edge: GEAR, lk_run high, gain halved (%0d %b %0d)", state, lk_run, gain));
+    wait_state(S_TRK, 64, ok);
+    check(ok && gain == 12'd64, $sformatf("TRK at the tracking gain (%0d)", gain));
+
+    // ---- the lock flag: LK_GOOD balanced windows
+    edges(5);
+    verdict(1'b1, 1'b0);
+    check(!lock && state == 4'(S_TRK), "one balanced window: no lock flag");
+    edges(5);
+    verdict(1'b1, 1'b0);
+    check(lock && state == 4'(S_LOCKED), "two balanced windows: lock flag");
+
+    // ---- loss of lock with relock: ACQ from the present code; the bound then goes to the search
+    edges(5);
+    verdict(1'b0, 1'b1);
+    check(state == 4'(S_ACQ) && lol && !lock && !lk_run, "loss of lock: ACQ, lol high, lk_run low");
+    n0 = acq_edges;
+    bb_sync = 1'b1;
+    wait_state(S_BAND, BOUND + 8, ok);
+    check(ok, "relock: one-sided decisions end in the band search");
+    check(acq_edges - n0 == BOUND, $sformatf("relock: ACQ lasted %0d cycles (%0d)", BOUND, acq_edges - n0));
+
+    // ---- from presets: a slewing window in TRK back to ACQ; the bound counts both visits
+    do_restart();
+    to_acq("restart");
+    n0 = acq_edges;
+    dither_to_gear("first visit");
+    feed("101010101010");  // decisions that change in TRK: not kept for the next acquisition
+    verdict(1'b0, 1'b1);
+    check(state == 4'(S_ACQ) && !lk_run, "a slewing window in TRK: ACQ, lk_run low");
+    edges(11);
+    check(state == 4'(S_ACQ) && !dut.acq_bal,
+          "back in ACQ: the decisions of TRK are not in the history (11 cycles, no bal)");
+    wait_state(S_FAIL, BOUND + 8, ok);
+    check(ok && cause == 3'd2 && cal_fail, $sformatf("presets: the bound ends in FAIL, cause 2 (%0d)", cause));
+    check(acq_edges - n0 == BOUND,
+          $sformatf("the bound counts both visits to ACQ: %0d cycles (%0d)", BOUND, acq_edges - n0));
+
+    // ---- from presets: a clamp for one cycle ends in FAIL at once
+    do_restart();
+    to_acq("clamp high");
+    edges(6);
+    sat_hi = 1'b1;
+    edges(1);
+    sat_hi = 1'b0;
+    check(state == 4'(S_FAIL) && cause == 3'd2, $sformatf("sat_hi in ACQ: FAIL, cause 2 (%0d %0d)", state, cause));
+    do_restart();
+    to_acq("clamp low");
+    edges(6);
+    sat_lo = 1'b1;
+    edges(1);
+    sat_lo = 1'b0;
+    check(state == 4'(S_FAIL) && cause == 3'd2, $sformatf("sat_lo in ACQ: FAIL, cause 2 (%0d %0d)", state, cause));
+
+    // ---- calibration: after a count, CAL_SET's windows are not judged; CAL_AVG's are
+    do_restart();
+    to_acq("calibration");
+    dither_to_gear("calibration");
+    cal_en = 1'b1;
+    edges(5);
+    verdict(1'b1, 1'b0);
+    edges(5);
+    verdict(1'b1, 1'b0);
+    wait_state(9, 2000, ok);  // CAL_CNT (the div8 count driven here stays 0: the trim steps down)
+    check(ok && lock, "calibration: CAL_CNT reached with the lock flag");
+    wait_state(7, 200, ok);  // CAL_SET after the count
+    check(ok && dut.skip_win, "calibration: CAL_SET after the count");
+    for (int k = 0; k < 3; k++) begin
+      edges(30);
+      verdict(1'b0, 1'b1);
+    end
+    check(state == 4'd7 && lock && !lol,
+          "CAL_SET after a count: 3 slewing windows in the settle are not a loss of lock");
+    wait_state(8, 300, ok);  // CAL_AVG
+    check(ok && !dut.skip_win, "calibration: CAL_AVG after the settle");
+    edges(3);
+    verdict(1'b0, 1'b1);
+    check(state == 4'(S_ACQ) && lol && !lock, "CAL_AVG: a slewing window is a loss of lock (relock: ACQ)");
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    if (n_fail != 0) $fatal(1, "tb_ilcm_seq_acq: %0d checks failed", n_fail);
+    $finish;
+  end
+
+  initial begin
+    #100000;
+    $display("%0d passed, %0d failed", n_pass, n_fail + 1);
+    $fatal(1, "tb_ilcm_seq_acq: time-out");
+  end
+endmodule

@@ -76,8 +76,12 @@ Lock detector window 32 reference cycles; a balanced window has 8 to 24 early de
 div8 edges and no integrator clamp; a slewing window has at most 2 or at least 30 early decisions,
 a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
 gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every GEAR_STEP = 4 cycles (ilcm_pkg).
-Acquisition gets 16 windows. The calibration settles 256 cycles and averages 256 cycles between
-counts. Monitor window 1024 reference cycles.
+Acquisition ends when the synchronised decision has changed sign at least ACQ_TOGGLES = 3 times
+among the last ACQ_HIST = 12 decisions taken in it (the rule of the transistor loop bench's logic
+too); it gets ACQ_MAX x LK_WIN = 16 x 32 = 512 reference cycles, and an integrator clamp in any of
+them ends it (FAIL after a search or from presets, the band search after a relock). The lock
+detector runs from the gear shift on. The calibration settles 256 cycles (after a count, no window
+of these is judged) and averages 256 cycles between counts. Monitor window 1024 reference cycles.
 
 ## How the gains' reset values were chosen
 

@@ -15,26 +15,47 @@ block benches measure at each corner.
 | BIAS_WAIT | 40 |
 | band search: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake) | 414 |
 | DAC search by counting: 2 trials x 69 | 138 |
-| acquisition at 2 LSB a cycle, first balanced window | 64 to 160 |
-| gear: gain halves every GEAR_STEP cycles, 2048 to 80 (GEAR_STEP 8 when these runs were made; 4 since, which the loop bench needs: 20 cycles) | 40 (20 with 4) |
-| tracking: 2 balanced windows | 64 to 96 |
-| total | about 790 to 850 |
+| acquisition at 2 LSB a cycle: the slew (under 100), then 3 sign changes among the last 12 decisions (ilcm_acq_bal); bound 512 | 56 to 130 in the model (before: the first balanced window, 64 to 160) |
+| gear: gain halves every GEAR_STEP = 4 cycles, 2048 to 64 | 20 |
+| tracking: 2 balanced windows, counted from the gear's start (the lock detector starts there) | 46 to 78 (before: 44 to 76) |
+| total | about 720 to 830 (before: 770 to 830) |
 
 At fref = 200 MHz (the fast corner) the specification's 5 us is 1000 cycles.
 
 ## Lock times (model, test parameters)
+Acquisition ending on ilcm_acq_bal (3 sign changes among the last 12 decisions), GEAR_STEP 4;
+`bash model/run_cold_start.sh tests/cases/FILE`, Verilator 5.046:
+| parameter file | fref | lock_time_us | cycles | ACQ cycles | band, code at lock |
+|---|---|---|---|---|---|
+| model_params_fref200.txt | 200 MHz | 3.5875 | 715 | 56 | 49, 546 |
+| model_params_typ.txt | 250 MHz | 3.0660 | 764 | 105 | 24, 513 |
+| model_params_fref300.txt | 300 MHz | 2.6317 | 787 | 128 | 7, 409 |
+| model_params_offset_neg.txt | 250 MHz | 2.8740 | 716 | 57 | 24, 554 |
+With acquisition ending on the first balanced lock-detector window (the rule before, same GEAR_STEP
+4, the same command on the logic before the change): 723 cycles (3.6275 us, ACQ 66), 755 (3.0300 us,
+ACQ 98), 851 (2.8450 us, ACQ 162), 755 (3.0300 us, ACQ 66) in the same order. Three of the four are
+shorter now; model_params_typ.txt, the logic bench's file, is 9 cycles longer: its loop dithers
+about the null with a sign change every 7 to 9 cycles, and the 3 changes in 12 came from the
+detector's noise 40 cycles after the code first reached the null (docs/notes/logic-acq-exit.md has
+why, and the runs where acquisition never ends). The tracking part is 2 cycles longer than before:
+the lock detector's first window starts one cycle after the gear's start, and its first cycle only
+opens the window.
+
+Earlier runs with GEAR_STEP 8, the end of acquisition on a balanced window:
 | parameter file | fref | lock_time_us | cycles | band, code at lock |
 |---|---|---|---|---|
 | model_params_fref200.txt | 200 MHz | 3.9475 | 787 | 49, 546 |
 | model_params_typ.txt | 250 MHz | 3.1580 | 787 | 24, 513 |
 | model_params_fref300.txt | 300 MHz | 2.8450 | 851 | 7, 408 |
 | model_params_offset_neg.txt | 250 MHz | 3.1580 | 787 | 24, 553 |
-Icarus 13 gives the same four lines for model_params_typ.txt (`vvp` of the same tb_model).
+Icarus 13 gave the same four lines for model_params_typ.txt (`vvp` of the same tb_model).
 The margin at 200 MHz is 21 %. What moves it: SRCH_WIN (each band trial is 69 cycles), the DAC
 range of a band against the count's resolution (1 count in 128 = 0.8 %: a narrower DAC range needs
 a longer window), BIAS_WAIT against the measured bias settling, and Kdac (the slew in LSB).
 
-Variants of these files (made in build/, not kept; model, `run_cold_start.sh`):
+Variants of these files (made in build/, not kept; model, `run_cold_start.sh`; GEAR_STEP 8 and the
+end of acquisition on a balanced window; the variants of the present rule are in
+docs/notes/logic-acq-exit.md):
 | change from the test parameters | 200 MHz | 250 MHz | 300 MHz |
 |---|---|---|---|
 | bb_sigma_ps 0, 0.3, 3 (250 MHz) | | 3.158 us each | |
@@ -68,6 +89,21 @@ with CTRL.cal_en low and a trim found once.
 3. The first band search counted nothing: the model's ring never toggled under Verilator (its
    time arithmetic, docs/notes/logic-model.md); the counts of 0 to 11 in a 64-cycle window showed it.
    Fixed in the model, not the logic.
+4. The lock flag dropped during the calibration (logic bench, calibration_neg, after the end of
+   acquisition moved to ilcm_acq_bal): after the count at trim 17 the first window (not judged)
+   had 23 early decisions of 32, the second 30: slewing, a loss of lock, a relock. After each trim
+   step the code slews about 4 LSB to the new null at the tracking gain (1/16 LSB a cycle), which
+   gives 2 or 3 windows of mostly one-sided decisions (30, 26, 23 early at trim 18; 31, 26, 20 at
+   19); only the first was exempt, so whether the second reached 30 was up to the noise. The logic
+   before the change failed the same way with other seeds of the same files (the logic bench's
+   binary with `+case=... +params=` on copies of model_params_typ.txt and
+   model_params_offset_neg.txt with seeds 1 to 8: 4 of the 16 runs before, 5 of 16 after). Cause:
+   one skipped window is shorter than the settling after a trim step. Fix: after a count, no
+   window of CAL_SET's CAL_SETTLE = 256 cycles is judged; CAL_AVG, which follows, judges again.
+   With it, 16 of 16 of those runs hold the lock flag, with the same trims (12 and 21) and
+   96.3 to 96.6 us and 114.7 to 114.9 us to the end of the calibration. A real loss in those
+   256 cycles is seen at most 256 cycles later, in CAL_AVG (tests/rtl/tb_ilcm_seq_acq.sv checks
+   both: 3 slewing windows in CAL_SET after a count keep the lock flag; one in CAL_AVG drops it).
 
 ## Divider enable (den)
 The macro's three transistor div2 take a reset from their own pin, den, so that the macro's
@@ -78,10 +114,10 @@ than its end: with SETTLE programmable down to 0, a release at the end of BIAS w
 little as two reference cycles for the two div8 edges of the edge counter's reset synchroniser and
 the Gray crossing; half the wait is 67 ns at 300 MHz, against a bias settling of 31.7 ns (tt) and
 28.2 ns (ff) from en in the schematic (benches/model.py runs of 06:34, docs/notes/model-bench.md's
-table). The model's cold starts (model/run_cold_start.sh) lock in the same cycles with den at half
-the wait as with den tied to en (a scratch copy of the logic): 723 cycles at 200 MHz
-(model_params_fref200.txt, 3.63 us), 755 at 250 MHz (model_params_typ.txt), 851 at 300 MHz
-(model_params_fref300.txt). With OVR.en set, den takes the forced en value at once (a test mode
+table). The model's cold starts (model/run_cold_start.sh, acquisition then ending on a balanced
+window) lock in the same cycles with den at half the wait as with den tied to en (a scratch copy of
+the logic): 723 cycles at 200 MHz (model_params_fref200.txt, 3.63 us), 755 at 250 MHz
+(model_params_typ.txt), 851 at 300 MHz (model_params_fref300.txt). With OVR.en set, den takes the forced en value at once (a test mode
 whose register write comes long after the operating point).
 
 ## Open
@@ -91,3 +127,5 @@ whose register write comes long after the operating point).
 - The calibration's counts free-run the ring with the lock flag high (above).
 - Lock and loss-of-lock thresholds (rtl/ilcm_pkg.sv) were checked on the model with 1 ps of
   detector noise only; a noiseless transistor run dithers with a pattern, not at random.
+- The end of acquisition (3 changes in 12) does not fire on the model without detector noise, nor
+  with weak injection: docs/notes/logic-acq-exit.md.
