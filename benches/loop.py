@@ -103,9 +103,13 @@ PRESETS = {
     "ff": {"band": 57, "dac": 513, "trim": 31, "max_step_ps": 3.5},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
-FREE_CYCLES = 2        # reference periods that the ring runs free (no reference edge yet) before the
-                       # first edge: the run starts from a ring in steady oscillation at an arbitrary
-                       # phase, as when the sequencer enables injection after its search
+FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
+                       # run starts from a ring in steady oscillation, its bias near the oscillating
+                       # state (it settles over about 30 ns from en: docs/notes/model-bench.md), as
+                       # when the sequencer enables injection after its search
+START_UI = 0.5         # the first edge is placed for a start this far (output periods) from the
+                       # locked phase: the other lock point, the worst start (docs/notes/loop-two-lock-points.md)
+FIT_NS = 8.0           # the pre-run's last FIT_NS of clk_i edges predict the free ring's phase
 RST_RELEASE_PS = 100.0  # the reset is released before the first reference edge
 DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first reference edge
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
@@ -201,14 +205,18 @@ def package_value(name):
     return int(match[1])
 
 
-def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset):
+def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, first_edge_ps=None,
+              t_stop_s=None, waves="waves.txt"):
+    """The loop deck. first_edge_ps: the first reference edge (default: ref_delay_ps after FREE_NS);
+    t_stop_s: the transient's end (default: MAX_CYCLES or the preset's max_cycles after that edge);
+    waves: the wrdata file in the run folder."""
     t_ref = 1 / fref
     t_out = t_ref / 16
     step_s = STEP_UI * t_out
     ref_delay = preset.get("ref_delay_ps", REF_DELAY_PS)
     max_cycles = preset.get("max_cycles", MAX_CYCLES)
-    ref_delay = ref_delay + FREE_CYCLES * t_ref * 1e12  # the first reference edge (ps)
-    t_stop = ref_delay * 1e-12 + max_cycles * t_ref
+    ref_delay = ref_delay + FREE_NS * 1e3 if first_edge_ps is None else first_edge_ps  # the first reference edge (ps)
+    t_stop = ref_delay * 1e-12 + max_cycles * t_ref if t_stop_s is None else t_stop_s
     step_ps = min(round(1e12 * t_out / STEPS_PER_CYCLE, 3), preset.get("max_step_ps", MAX_STEP_PS))
     bits_d = " ".join(f"d{k}" for k in range(ND - 1, -1, -1))
     bits_b = " ".join(f"b{k}" for k in range(NB - 1, -1, -1))
@@ -287,7 +295,7 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset):
         f"stop when v(l_done) > {vdd / 2:.4f}",
         f"tran {step_ps}p {t_stop * 1e12:.1f}p 0 {step_ps}p",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        f"wrdata {run}/waves.txt {' '.join(save)}",
+        f"wrdata {run}/{waves} {' '.join(save)}",
         "echo LOOP_TRAN_DONE",
         "rusage totiter traniter tranpoints",
         "quit", ".endc", ".end"]
@@ -326,10 +334,29 @@ def main():
     gain = package_value("R_GAIN_TRK")
     kitcells.extract(KIT, run / "kit_cells.sp")
     model_file, model_name = build_cosim(run, corner, preset)
-    deck = run / "loop.sp"
-    text, step_ps, step_s, t_stop = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset)
-    deck.write_text(text)
     before, wall = os.times(), time.time()
+    first_edge_ps, free_period = None, None
+    if "lock_delay_ps" in preset:
+        # pre-run: the same deck up to FREE_NS (no reference edge yet), its clk_i edges fitted to
+        # place the first edge START_UI from the corner's locked phase (the run measures the start)
+        free = run / "loop_free.sp"
+        text, *_ = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
+                             first_edge_ps=FREE_NS * 1e3 + 1e6, t_stop_s=FREE_NS * 1e-9, waves="waves_free.txt")
+        free.write_text(text)
+        with open(run / "loop_free.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", str(free)], cwd=run, env=env, stdout=log, stderr=subprocess.STDOUT)
+        (run / "loop.log").write_text((run / "loop_free.log").read_text())
+        check_log(run, done.returncode)
+        w = m.read_wrdata(run / "waves_free.txt")
+        clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
+        t_first, free_period = m.first_edge_for_phase(
+            clk, (FREE_NS - FIT_NS) * 1e-9, (FREE_NS + 0.1) * 1e-9, preset["lock_delay_ps"] * 1e-12,
+            1 / (16 * fref), START_UI)
+        first_edge_ps = round(t_first * 1e12, 3)
+    deck = run / "loop.sp"
+    text, step_ps, step_s, t_stop = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
+                                              first_edge_ps=first_edge_ps)
+    deck.write_text(text)
     with open(run / "loop.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env, stdout=log, stderr=subprocess.STDOUT)
     after = os.times()  # ngspice runs one thread: its CPU time is the core-minutes of the run
@@ -343,7 +370,9 @@ def main():
     figures = {"locked": figures["locked"]} | {k: v for k, v in figures.items() if k != "locked"}
     figures |= {"sim_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
                 "timepoints": points, "max_step_ps": step_ps, "gain_trk": gain,
-                "band": preset["band"], "trim": preset["trim"], "dac_preset": preset["dac"]}
+                "band": preset["band"], "trim": preset["trim"], "dac_preset": preset["dac"],
+                "first_edge_ns": None if first_edge_ps is None else first_edge_ps / 1e3,
+                "free_period_ps": None if free_period is None else free_period * 1e12}
     trace |= {"figures": figures, "preset": preset, "corner": corner, "deck": str(deck.relative_to(ROOT)) if deck.is_relative_to(ROOT) else str(deck),
               "max_step_ps": step_ps}
     (run / "loop.json").write_text(json.dumps(trace, indent=1))

@@ -176,6 +176,37 @@ def lock_window(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, phase_pct=2.
             "window_start": float(window[0]), "window_stop": float(window[-1])}
 
 
+def first_edge_for_phase(clk_edges, t_fit, t_earliest, lock_delay, t_out, target_ui=0.5):
+    """Where to put the first reference edge so that the ring, running free, meets it target_ui
+    output periods from its locked phase: the time t >= t_earliest (s) at which the next free-running
+    clk_i edge comes lock_delay + target_ui t_out after t (mod t_out).
+
+    clk_edges: the free-running clk_i rising edges (s) of a pre-run of the same deck; the edges at or
+    after t_fit are fitted by a straight line (edge n = t0 + n T), which predicts the edges beyond the
+    pre-run. lock_delay: the delay (s) from a reference edge to the next clk_i edge when locked
+    (the corner's preset, from an earlier run). Returns (t, T): the edge time and the fitted period.
+    Fails with fewer than 8 edges to fit, a fitted period off t_out by more than 10 %, or edges whose
+    scatter about the line exceeds 2 % of the period (the ring not yet running steadily)."""
+    edges = _finite("first_edge_for_phase: edges", clk_edges)
+    if not (np.isfinite(t_fit) and np.isfinite(t_earliest) and np.isfinite(lock_delay) and t_out > 0):
+        raise MeasureError("first_edge_for_phase: non-finite times or a period that is not positive")
+    use = edges[edges >= t_fit]
+    if use.size < 8:
+        raise MeasureError(f"first_edge_for_phase: {use.size} edges after the fit's start, at least 8 needed")
+    n = np.arange(use.size)
+    period, t0 = np.polyfit(n, use, 1)
+    if abs(period - t_out) > 0.1 * t_out:
+        raise MeasureError(f"first_edge_for_phase: the ring runs at a period of {period * 1e12:.2f} ps, "
+                           f"not near {t_out * 1e12:.2f} ps")
+    scatter = float(np.max(np.abs(use - (t0 + period * n))))
+    if scatter > 0.02 * period:
+        raise MeasureError(f"first_edge_for_phase: the edges scatter {scatter * 1e12:.2f} ps about a line")
+    # the reference edge t must sit lock_delay + target_ui T before an edge: t = edge_k - that
+    lead = lock_delay + target_ui * period
+    k = np.ceil((t_earliest + lead - t0) / period)
+    return float(t0 + k * period - lead), float(period)
+
+
 def phase_error(ref_edges, clk_edges, t_out, final_delay):
     """Output phase against the reference, one value a reference edge, in output periods (UI),
     relative to the final locked delay and wrapped to (-0.5, 0.5]. Positive: the output is late."""

@@ -49,8 +49,8 @@ def test_failed_runs_fail(tmp_path, text, code):
 def deck(preset):
     text, step_ps, step_s, t_stop = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp",
                                                    "core", 0.7, 250e6, preset)
-    # the first reference edge after FREE_CYCLES periods of the ring running free (4 ns at 250 MHz)
-    first = loop.REF_DELAY_PS + loop.FREE_CYCLES * 4000
+    # the first reference edge after FREE_NS of the ring running free
+    first = loop.REF_DELAY_PS + loop.FREE_NS * 1000
     vra = next(line for line in text.splitlines() if line.startswith("Vra "))
     assert vra.split()[5] == f"{first}p" or float(vra.split()[5][:-1]) == pytest.approx(first)
     return text, step_ps, step_s, t_stop
@@ -75,10 +75,10 @@ def test_deck_ties_the_preset_bits_msb_first():
     # den (the dividers' enable) is low in the operating point and rises before the first reference edge
     pwl = next(line for line in text.splitlines() if line.startswith("Vden "))
     assert pwl.split()[3].startswith("pwl(0") and loop.DEN_RISE_PS < loop.REF_DELAY_PS
-    assert t_stop == pytest.approx(loop.REF_DELAY_PS * 1e-12 + (loop.FREE_CYCLES * 4e-9 + loop.MAX_CYCLES * 4e-9))
+    assert t_stop == pytest.approx(loop.REF_DELAY_PS * 1e-12 + (loop.FREE_NS * 1e-9 + loop.MAX_CYCLES * 4e-9))
     # a preset's own hard maximum
     text2, _, _, t_stop2 = deck({"band": 1, "dac": 3, "trim": 2, "max_cycles": 40})
-    assert t_stop2 == pytest.approx(loop.REF_DELAY_PS * 1e-12 + (loop.FREE_CYCLES + 40) * 4e-9)
+    assert t_stop2 == pytest.approx(loop.REF_DELAY_PS * 1e-12 + loop.FREE_NS * 1e-9 + 40 * 4e-9)
 
 
 def test_subckt_ports_joins_lines_and_drops_params():
@@ -86,3 +86,12 @@ def test_subckt_ports_joins_lines_and_drops_params():
     assert loop.subckt_ports(text, "top") == ["a", "b", "c", "d"]
     with pytest.raises(loop.BenchError):
         loop.subckt_ports(text, "other")
+
+
+def test_deck_first_edge_and_stop_given():
+    text, _, _, t_stop = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp", "core", 0.7,
+                                        250e6, {"band": 1, "dac": 3, "trim": 2}, first_edge_ps=21234.5,
+                                        t_stop_s=20e-9, waves="waves_free.txt")
+    vra = next(line for line in text.splitlines() if line.startswith("Vra "))
+    assert float(vra.split()[5][:-1]) == pytest.approx(21234.5)
+    assert t_stop == pytest.approx(20e-9) and "/tmp/run/waves_free.txt" in text

@@ -543,3 +543,35 @@ def test_read_wrdata_good_missing_and_garbled(tmp_path):
     dup = tmp_path / "dup.txt"
     dup.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.25\n 2e-12 0.3\n")
     assert list(m.read_wrdata(dup)["v(a)"]) == [0.1, 0.25, 0.3]
+
+
+# ---------------------------------------------------------------- the first reference edge's place
+
+def test_first_edge_for_phase_known_answer():
+    period = 250e-12
+    edges = 1e-9 + 37e-12 + period * np.arange(80)  # a steady ring: edges at 1.037 ns + n T
+    lock = 60e-12
+    t, T = m.first_edge_for_phase(edges, 5e-9, 20e-9, lock, period, target_ui=0.5)
+    assert T == pytest.approx(period, rel=1e-9)
+    assert t >= 20e-9 and t < 20e-9 + period
+    # the next ring edge after t comes lock + T/2 later (mod T)
+    nxt = 1e-9 + 37e-12 + period * np.ceil((t - 1.037e-9) / period)
+    assert (nxt - t) % period == pytest.approx((lock + 0.5 * period) % period, abs=1e-15)
+    # a quarter instead of a half: the edge moves by a quarter period
+    t2, _ = m.first_edge_for_phase(edges, 5e-9, 20e-9, lock, period, target_ui=0.25)
+    assert ((t - t2) % period) == pytest.approx(0.75 * period, abs=1e-15) or \
+        ((t2 - t) % period) == pytest.approx(0.25 * period, abs=1e-15)
+
+
+def test_first_edge_for_phase_bad_inputs():
+    period = 250e-12
+    edges = 1e-9 + period * np.arange(40)
+    with pytest.raises(m.MeasureError):
+        m.first_edge_for_phase(edges, 9.5e-9, 20e-9, 60e-12, period)  # too few edges after t_fit
+    with pytest.raises(m.MeasureError):
+        m.first_edge_for_phase(edges, 1e-9, 20e-9, 60e-12, 2 * period)  # a period far off
+    wobbly = edges + np.where(np.arange(40) % 2, 10e-12, 0)
+    with pytest.raises(m.MeasureError):
+        m.first_edge_for_phase(wobbly, 1e-9, 20e-9, 60e-12, period)  # not steady
+    with pytest.raises(m.MeasureError):
+        m.first_edge_for_phase(edges, 1e-9, float("nan"), 60e-12, period)
