@@ -289,7 +289,7 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
     save = ["v(ref)", "v(clk_i)", "v(vdda)", "i(vdda)", "v(xip.pulse)", "v(bb)", "v(div8)",
             "v(l_settled)", "v(l_step)", "v(l_done)"] + [f"v(d{k})" for k in range(ND - 1, -1, -1)]
     lines += [
-        ".option method=trap minbreak=1e-14 klu rshunt=1e10",
+        ".option method=trap minbreak=1e-14 klu rshunt=1e10 itl4=40",
         f".save {' '.join(save)}",
         ".control",
         f"stop when v(l_done) > {vdd / 2:.4f}",

@@ -27,7 +27,7 @@
 //   ACQ     4  injection on, the integrator tracking from that code with GAIN_ACQ; the lock
 //              detector idle (lk_run low). Acquisition ends on ilcm_acq_bal's rule, the one the
 //              transistor loop bench's logic (ilcm_loop_core) uses: ACQ_TOGGLES = 3 sign changes of
-//              bb_sync among the last ACQ_HIST = 12 decisions taken in ACQ (the history is cleared
+//              bb_sync among the last ACQ_HIST = 20 decisions taken in ACQ (the history is cleared
 //              outside ACQ); then GEAR. Bound by count: ACQ_MAX x LK_WIN = 512 reference cycles in
 //              ACQ since the acquisition began (a return from TRK goes on counting; a start from a
 //              search, the presets or a relock counts from 0), or the integrator clamped at an end
@@ -71,19 +71,19 @@
 //   FINE: 2 trials x 69                                          138
 //   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
 //        DAC step; at GAIN_ACQ = 2 LSB a cycle a band whose DAC spans about 5 % of f slews that in
-//        under 100 cycles; then 12 decisions with 3 sign changes among them: at least 12 cycles,
-//        more when the limit cycle about the null is slow (the model's: below)      56 .. 130
+//        under 100 cycles; then 20 decisions with 3 sign changes among them: at least 20 cycles;
+//        the model's limit cycle about the null changes sign every 7 to 9 cycles     56 .. 130
 //        (bound: 512)
 //   GEAR: 5 halvings of the gain (2048 to 64 = GAIN_TRK) x GEAR_STEP 4   20
 //   TRK: LK_GOOD = 2 balanced windows from GEAR's start (2 x 32 + 2 - 20)  46 .. 78
 //   total                                                   about 720 .. 830 cycles:
 //   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.3 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
 // The model with the test parameters (tests/cases/model_params_*.txt) locked in 715 cycles at
-// 200 MHz (3.59 us), 764 at 250 MHz (3.07 us) and 787 at 300 MHz (2.63 us); with the end of
+// 200 MHz (3.59 us), 748 at 250 MHz (3.00 us) and 787 at 300 MHz (2.63 us); with the end of
 // acquisition on a balanced window (before): 723, 755, 851 (model/run_cold_start.sh). The model's
-// limit cycle at GAIN_ACQ changes sign every 7 cycles without detector noise, so the 3 changes in
-// 12 come from the noise there, and a noiseless model does not leave ACQ
-// (docs/notes/logic-acq-exit.md).
+// limit cycle at GAIN_ACQ changes sign every 7 to 9 cycles without detector noise, so 3 changes
+// span 16 to 20 decisions: ACQ_HIST = 20 holds them; with 12 they came only from the detector's
+// noise, and a noiseless model did not leave ACQ (docs/notes/logic-acq-exit.md).
 `timescale 1ns / 1ps
 
 module ilcm_seq

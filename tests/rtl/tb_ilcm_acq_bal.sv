@@ -1,16 +1,19 @@
 // Self-checking bench of ilcm_acq_bal (the end of acquisition: ACQ_TOGGLES = 3 sign changes among
-// the last ACQ_HIST = 12 synchronised decisions taken since run rose). Known answers:
+// the last ACQ_HIST = 20 synchronised decisions taken since run rose). Known answers:
 //   - reset: bal low and known before any clock edge, with run high and the decision toggling;
-//     reset asserted mid-run drops bal at once, without a clock;
-//   - 12 decisions with 2 changes: no bal; 12 with 3 changes spread over them (0001111 00001):
-//     bal, and it stays while the 3 changes are among the last 12 and falls on the decision that
-//     pushes the first change out (a history of 13 or 11 would move that edge);
-//   - the decision changing every cycle: no bal on the first 11 decisions after run rose, bal on
-//     the 12th (a history of 6 would raise it on the 6th);
-//   - run low drops bal at once and clears the history: after run rises again, 11 toggling
-//     decisions give no bal, the 12th does.
-// With ACQ_TOGGLES 2 the 2-change pattern would raise bal; with ACQ_HIST 6 the 11 toggling
-// decisions would, and the spread 3-change pattern would not (its last 6 hold 2 changes).
+//     24 toggling decisions in reset (more than ACQ_HIST) give no bal; reset asserted mid-run
+//     drops bal at once, without a clock;
+//   - 20 decisions with 2 changes (00000 1111111111 00000): no bal after any of them;
+//   - 20 decisions with 3 changes spread over them (000 11111111 00000000 1, changes after the
+//     3rd, 11th and 19th): no bal on the 19th, bal on the 20th; it stays while the 3 changes are
+//     among the last 20 (the 21st and 22nd) and falls on the 23rd, which pushes the first change
+//     out (a history of 21 would move that edge to the 24th and raise no bal on the 20th; a
+//     history of 12 holds only the last 2 changes on the 20th);
+//   - the decision changing every cycle: no bal on the first 19 decisions after run rose, bal on
+//     the 20th (a history of 12 would raise it on the 12th, one of 21 on the 21st);
+//   - run low drops bal at once and clears the history: after run rises again, 19 toggling
+//     decisions give no bal, the 20th does.
+// With ACQ_TOGGLES 2 the 2-change pattern would raise bal on its 20th decision.
 // A decision is set a quarter cycle after a rising edge and taken on the next; bal is read a
 // quarter cycle after that edge. run changes on the falling edge.
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
@@ -78,8 +81,8 @@ module tb_ilcm_acq_bal;
 
   initial begin
     // the package values these answers were written for
-    check(ACQ_HIST == 12 && ACQ_TOGGLES == 3,
-          $sformatf("bench written for ACQ_HIST 12, ACQ_TOGGLES 3 (%0d, %0d)", ACQ_HIST, ACQ_TOGGLES));
+    check(ACQ_HIST == 20 && ACQ_TOGGLES == 3,
+          $sformatf("bench written for ACQ_HIST 20, ACQ_TOGGLES 3 (%0d, %0d)", ACQ_HIST, ACQ_TOGGLES));
 
     // ---- reset: known before any edge, and held through edges with run high and toggling input
     rst_n = 1'b0;
@@ -88,49 +91,54 @@ module tb_ilcm_acq_bal;
     #1;
     check(bal === 1'b0, $sformatf("reset: bal low before any clock edge (%b)", bal));
     clk_run = 1'b1;
-    for (int i = 0; i < 16; i++) begin
+    for (int i = 0; i < 24; i++) begin
       @(negedge clk_ref);
       bb_sync = ~bb_sync;
     end
     #(TREF / 4);
-    check(bal === 1'b0, "reset: bal low through 16 toggling decisions with run high");
+    check(bal === 1'b0, "reset: bal low through 24 toggling decisions with run high");
     check(dut.n_taken === '0 && dut.hist === '0, "reset: history and count cleared");
     @(negedge clk_ref);
     rst_n = 1'b1;
     run = 1'b0;
 
-    // ---- 12 decisions with 2 changes: no bal
+    // ---- 20 decisions with 2 changes: no bal
     rerun();
-    feed("000011110000");
-    check(bal_after[11] === 1'b0, "12 decisions, 2 changes: no bal");
+    feed("00000111111111100000");
+    check(bal_after[19] === 1'b0, "20 decisions, 2 changes: no bal");
     begin : no_bal_2
       bit any;
       any = 0;
-      for (int i = 0; i < 12; i++) any |= (bal_after[i] !== 1'b0);
-      check(!any, "12 decisions, 2 changes: bal low after every one");
+      for (int i = 0; i < 20; i++) any |= (bal_after[i] !== 1'b0);
+      check(!any, "20 decisions, 2 changes: bal low after every one");
     end
 
-    // ---- 12 decisions with 3 changes spread over them: bal on the 12th only
+    // ---- 20 decisions with 3 changes spread over them: bal on the 20th only
     rerun();
-    feed("000111100001");
-    check(bal_after[10] === 1'b0, "3 changes, 11 decisions taken: no bal yet");
-    check(bal_after[11] === 1'b1, "12 decisions, 3 changes (at 3, 7, 11): bal");
-    // the history is the last 12: changes after decisions 3, 7, 11 stay in while decisions 2..13
-    // are the last 12; the 15th decision leaves the pair 2-3 out: 2 changes, bal falls
+    feed("00011111111000000001");
+    begin : no_bal_early
+      bit any;
+      any = 0;
+      for (int i = 0; i < 19; i++) any |= (bal_after[i] !== 1'b0);
+      check(!any, "3 changes pattern: no bal on decisions 1 to 19");
+    end
+    check(bal_after[19] === 1'b1, "20 decisions, 3 changes (after 3, 11, 19): bal");
+    // the history is the last 20: the changes after decisions 3, 11, 19 stay in while decisions
+    // 3..22 are the last 20; the 23rd decision leaves the pair 3-4 out: 2 changes, bal falls
     feed("11");
     check(bal_after[0] === 1'b1 && bal_after[1] === 1'b1,
-          "13th and 14th decisions equal to the 12th: the 3 changes still among the last 12");
+          "21st and 22nd decisions equal to the 20th: the 3 changes still among the last 20");
     feed("1");
-    check(bal_after[0] === 1'b0, "15th decision: the first change leaves the last 12, bal falls");
+    check(bal_after[0] === 1'b0, "23rd decision: the first change leaves the last 20, bal falls");
 
-    // ---- changing every cycle: no bal until 12 decisions since run rose
+    // ---- changing every cycle: no bal until 20 decisions since run rose
     rerun();
-    feed("010101010101");
+    feed("01010101010101010101");
     begin : early
       int first;
       first = -1;
-      for (int i = 0; i < 12; i++) if (first < 0 && bal_after[i] === 1'b1) first = i;
-      check(first == 11, $sformatf("toggling every cycle: bal first on decision 12 (%0d)", first + 1));
+      for (int i = 0; i < 20; i++) if (first < 0 && bal_after[i] === 1'b1) first = i;
+      check(first == 19, $sformatf("toggling every cycle: bal first on decision 20 (%0d)", first + 1));
     end
 
     // ---- run low: bal low at once, history cleared
@@ -143,15 +151,15 @@ module tb_ilcm_acq_bal;
     check(dut.n_taken === '0 && dut.hist === '0, "run low: history and count cleared on the edge");
     @(negedge clk_ref);
     run = 1'b1;
-    feed("10101010101");
+    feed("1010101010101010101");
     begin : after_clear
       bit any;
       any = 0;
-      for (int i = 0; i < 11; i++) any |= (bal_after[i] !== 1'b0);
-      check(!any, "after run low: 11 toggling decisions give no bal");
+      for (int i = 0; i < 19; i++) any |= (bal_after[i] !== 1'b0);
+      check(!any, "after run low: 19 toggling decisions give no bal");
     end
     feed("0");
-    check(bal_after[0] === 1'b1, "after run low: bal on the 12th decision");
+    check(bal_after[0] === 1'b1, "after run low: bal on the 20th decision");
 
     // ---- reset asserted mid-run: bal low at once
     #0.3;

@@ -3,15 +3,20 @@
 // here, not simulated. What it checks:
 //   - reset: state OFF, lock and lk_run low, before any clock edge;
 //   - from presets, ACQ: acquisition gain, injection on, the lock detector idle (lk_run low);
-//   - ACQ ends on ilcm_acq_bal's rule: 12 decisions with 2 sign changes keep it, the decision that
-//     makes 3 changes among the last 12 moves it to GEAR on the next edge, with lk_run high
-//     (the lock detector's windows start with GEAR); GEAR reaches the tracking gain;
+//   - ACQ ends on ilcm_acq_bal's rule: after 20 one-sided decisions, 2 sign changes 9 decisions
+//     apart keep it; the decision 9 after the second makes 3 changes among the last 20 (the first
+//     change's pair is the oldest of them, so a history of 19 would not see it) and moves it to
+//     GEAR on the next edge, with lk_run high (the lock detector's windows start with GEAR); GEAR
+//     reaches the tracking gain;
 //   - the lock flag after LK_GOOD = 2 balanced windows in TRK, not after 1;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
+//   - a dither after 16 one-sided decisions in ACQ (then 1010: 3 changes by the 19th decision of
+//     the visit, no bal while fewer than 20 were taken) raises bal on the 20th decision and GEAR on
+//     the next edge (a history of 21 would not);
 //   - from presets, a slewing window in TRK goes back to ACQ (lk_run low) with a history cleared of
-//     the decisions taken in TRK, and the bound counts the cycles of both visits to ACQ: 512 in
-//     all, then FAIL with cause 2;
+//     the decisions taken in TRK (no bal in any of the first 19 cycles back), and the bound counts
+//     the cycles of both visits to ACQ: 512 in all, then FAIL with cause 2;
 //   - from presets, a clamp (sat_hi, then sat_lo in another run) for one cycle: FAIL, cause 2, on
 //     the edge that sees it;
 //   - the calibration: in CAL_SET after a count, slewing windows during the settle are not a loss
@@ -146,10 +151,14 @@ module tb_ilcm_seq_acq;
     check(ok, {why, ": ACQ reached from the presets"});
   endtask
 
-  // a dither that ends acquisition: after one-sided decisions, 3 changes among 12
+  // a dither that ends acquisition, called on the edge that entered ACQ: 16 one-sided decisions,
+  // then 1010: 3 changes by the 19th decision, bal only with the 20th of the visit (ACQ_HIST)
   task automatic dither_to_gear(input string why);
     bit ok;
-    feed("0000000000001010");
+    feed("0000000000000000101");
+    check(state == 4'(S_ACQ) && !dut.acq_bal, {why, ": 19 decisions, 3 changes: no bal yet"});
+    feed("0");
+    check(state == 4'(S_ACQ) && dut.acq_bal, {why, ": the 20th decision, 3 changes: bal"});
     edges(1);
     check(state == 4'(S_GEAR), {why, ": a dither ends ACQ"});
     wait_state(S_TRK, 64, ok);
@@ -165,8 +174,8 @@ module tb_ilcm_seq_acq;
   int n0;
   bit ok;
   initial begin
-    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HIST == 12 && ACQ_TOGGLES == 3 && LK_GOOD == 2,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HIST 12, ACQ_TOGGLES 3, LK_GOOD 2");
+    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HIST == 20 && ACQ_TOGGLES == 3 && LK_GOOD == 2,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HIST 20, ACQ_TOGGLES 3, LK_GOOD 2");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -193,12 +202,13 @@ module tb_ilcm_seq_acq;
     check(gain == 12'd2048 && inj_en && trk_en && !lk_run && band == 6'd20,
           $sformatf("ACQ: acquisition gain, injection and tracking on, lock detector idle (%0d %b %b %b)",
                     gain, inj_en, trk_en, lk_run));
-    feed("000000000000");
-    feed("000011110000");
-    edges(1);
-    check(state == 4'(S_ACQ), "2 changes among the last 12 decisions: still ACQ");
+    feed("0000000000000000000");  // with the edge above: 20 one-sided decisions (the slew)
+    feed("11111111100000000");    // 9 early, 8 late
+    edges(1);                     // the 9th late
+    check(state == 4'(S_ACQ) && !dut.acq_bal, "2 changes among the last 20 decisions: still ACQ, no bal");
     feed("1");
-    check(state == 4'(S_ACQ) && dut.acq_bal, "the 3rd change among the last 12: bal, still ACQ on this edge");
+    check(state == 4'(S_ACQ) && dut.acq_bal,
+          "the 3rd change, the first one's pair the oldest of the last 20: bal, still ACQ on this edge");
     edges(1);
     check(state == 4'(S_GEAR) && lk_run && gain == 12'd1024,
           $sformatf("next edge: GEAR, lk_run high, gain halved (%0d %b %0d)", state, lk_run, gain));
@@ -231,9 +241,15 @@ module tb_ilcm_seq_acq;
     feed("101010101010");  // decisions that change in TRK: not kept for the next acquisition
     verdict(1'b0, 1'b1);
     check(state == 4'(S_ACQ) && !lk_run, "a slewing window in TRK: ACQ, lk_run low");
-    edges(11);
-    check(state == 4'(S_ACQ) && !dut.acq_bal,
-          "back in ACQ: the decisions of TRK are not in the history (11 cycles, no bal)");
+    begin : back_in_acq
+      bit any;
+      any = 0;
+      for (int i = 0; i < 19; i++) begin
+        edges(1);
+        any |= (state != 4'(S_ACQ)) || (dut.acq_bal !== 1'b0);
+      end
+      check(!any, "back in ACQ: the decisions of TRK are not in the history (19 cycles, no bal)");
+    end
     wait_state(S_FAIL, BOUND + 8, ok);
     check(ok && cause == 3'd2 && cal_fail, $sformatf("presets: the bound ends in FAIL, cause 2 (%0d)", cause));
     check(acq_edges - n0 == BOUND,

@@ -445,6 +445,11 @@ module tb_ilcm_track;
     edges(1);
     check(int'(u_core.u_track.acc) == c0 - C_GAIN, "loop_core: bb fell: first step up at the third edge");
     check(c_out[CND+3] === 1'b0, "loop_core: bb_sync field low");
+    // the gear core saw the same decisions: two sign changes, 7 decisions apart, both among its
+    // last ACQ_HIST = 20 (a pull-in's worth): still acquiring (ilcm_acq_bal needs ACQ_TOGGLES = 3)
+    check(!u_gear.acq_bal && !u_gear.gearing && u_gear.gain_now == 12'd1024,
+          $sformatf("loop_core gear: two sign changes do not end acquisition (%b %0d)", u_gear.acq_bal,
+                    u_gear.gain_now));
 
     // ---- ilcm_loop_core: div16 in the output vector toggles on every rising div8 edge
     begin : core_div16
@@ -461,17 +466,36 @@ module tb_ilcm_track;
       check(n_tg == 64, $sformatf("loop_core: div16 field toggles on each of 64 div8 edges (%0d)", n_tg));
       check(c_out[CND] === u_core.div16, "loop_core: div16 field is the divider's output");
     end
-    // the decision changed twice since (a pull-in's worth): still acquiring (ilcm_acq_bal needs
-    // ACQ_TOGGLES = 3 changes among the last ACQ_HIST = 12 decisions)
-    check(!u_gear.gearing && u_gear.gain_now == 12'd1024,
-          $sformatf("loop_core gear: two sign changes do not end acquisition (%0d)", u_gear.gain_now));
-    // a dither about the null (the decision changing every second cycle): acquisition ends, and the
-    // gear halves 1024 -> 512 -> 256 (GEAR_STEP 2) and stays there
-    for (int k = 0; k < 8; k++) begin
+    // a dither about the null at the model's limit cycle at the acquisition gain, a sign change
+    // every 9 cycles, after more than 20 one-sided decisions (the div16 checks above): the 3rd
+    // change comes 18 decisions after the 1st, so the three are among the last ACQ_HIST = 20 only
+    // together with the decision before the first change; ilcm_acq_bal raises bal on the edge
+    // that takes the 3rd change's decision (the third edge after bb changes: two synchroniser
+    // flops, then the history) and the gear starts on the next (a history of 19 or 12 would not
+    // end acquisition here; 3 changes every 2 cycles would with either)
+    begin : gear_dither
+      bit early;
+      early = 0;
+      for (int n = 0; n < 2; n++) begin
+        c_bb = ~c_bb;
+        for (int i = 0; i < 9; i++) begin
+          edges(1);
+          early |= u_gear.gearing || u_gear.acq_bal;
+        end
+      end
+      check(!early && u_gear.gain_now == 12'd1024,
+            "loop_core gear: two sign changes 9 cycles apart do not end acquisition");
       c_bb = ~c_bb;
       edges(2);
+      check(!u_gear.acq_bal && !u_gear.gearing,
+            "loop_core gear: the 3rd change, two edges on (in the synchroniser): no bal yet");
+      edges(1);
+      check(u_gear.acq_bal && !u_gear.gearing,
+            "loop_core gear: the 3rd change's decision taken, 3 changes among the last 20: bal");
+      edges(1);
+      check(u_gear.gearing && u_gear.gain_now == 12'd512,
+            $sformatf("loop_core gear: the next edge ends acquisition, gain halved (%0d)", u_gear.gain_now));
     end
-    check(u_gear.gearing, "loop_core gear: a dither of 8 sign changes in 16 cycles ends acquisition");
     edges(6);
     check(u_gear.gearing && u_gear.at_trk && u_gear.gain_now == 12'd256,
           $sformatf("loop_core gear: at the tracking gain 256 after the dither (%0d)", u_gear.gain_now));

@@ -77,7 +77,7 @@ div8 edges and no integrator clamp; a slewing window has at most 2 or at least 3
 a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
 gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every GEAR_STEP = 4 cycles (ilcm_pkg).
 Acquisition ends when the synchronised decision has changed sign at least ACQ_TOGGLES = 3 times
-among the last ACQ_HIST = 12 decisions taken in it (the rule of the transistor loop bench's logic
+among the last ACQ_HIST = 20 decisions taken in it (the rule of the transistor loop bench's logic
 too); it gets ACQ_MAX x LK_WIN = 16 x 32 = 512 reference cycles, and an integrator clamp in any of
 them ends it (FAIL after a search or from presets, the band search after a relock). The lock
 detector runs from the gear shift on. The calibration settles 256 cycles (after a count, no window

@@ -15,7 +15,7 @@ block benches measure at each corner.
 | BIAS_WAIT | 40 |
 | band search: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake) | 414 |
 | DAC search by counting: 2 trials x 69 | 138 |
-| acquisition at 2 LSB a cycle: the slew (under 100), then 3 sign changes among the last 12 decisions (ilcm_acq_bal); bound 512 | 56 to 130 in the model (before: the first balanced window, 64 to 160) |
+| acquisition at 2 LSB a cycle: the slew (under 100), then 3 sign changes among the last 20 decisions (ilcm_acq_bal); bound 512 | 56 to 128 in the model (before: the first balanced window, 64 to 160) |
 | gear: gain halves every GEAR_STEP = 4 cycles, 2048 to 64 | 20 |
 | tracking: 2 balanced windows, counted from the gear's start (the lock detector starts there) | 46 to 78 (before: 44 to 76) |
 | total | about 720 to 830 (before: 770 to 830) |
@@ -23,21 +23,25 @@ block benches measure at each corner.
 At fref = 200 MHz (the fast corner) the specification's 5 us is 1000 cycles.
 
 ## Lock times (model, test parameters)
-Acquisition ending on ilcm_acq_bal (3 sign changes among the last 12 decisions), GEAR_STEP 4;
-`bash model/run_cold_start.sh tests/cases/FILE`, Verilator 5.046:
+Acquisition ending on ilcm_acq_bal (3 sign changes among the last 20 decisions), GEAR_STEP 4;
+`bash model/run_cold_start.sh tests/cases/FILE` (model, not transistors), Verilator 5.046; ACQ
+cycles from the `+trace` lines of the binary that the command builds (ACQ entered to GEAR entered):
 | parameter file | fref | lock_time_us | cycles | ACQ cycles | band, code at lock |
 |---|---|---|---|---|---|
 | model_params_fref200.txt | 200 MHz | 3.5875 | 715 | 56 | 49, 546 |
-| model_params_typ.txt | 250 MHz | 3.0660 | 764 | 105 | 24, 513 |
+| model_params_typ.txt | 250 MHz | 3.0020 | 748 | 89 | 24, 514 |
 | model_params_fref300.txt | 300 MHz | 2.6317 | 787 | 128 | 7, 409 |
 | model_params_offset_neg.txt | 250 MHz | 2.8740 | 716 | 57 | 24, 554 |
-With acquisition ending on the first balanced lock-detector window (the rule before, same GEAR_STEP
-4, the same command on the logic before the change): 723 cycles (3.6275 us, ACQ 66), 755 (3.0300 us,
-ACQ 98), 851 (2.8450 us, ACQ 162), 755 (3.0300 us, ACQ 66) in the same order. Three of the four are
-shorter now; model_params_typ.txt, the logic bench's file, is 9 cycles longer: its loop dithers
-about the null with a sign change every 7 to 9 cycles, and the 3 changes in 12 came from the
-detector's noise 40 cycles after the code first reached the null (docs/notes/logic-acq-exit.md has
-why, and the runs where acquisition never ends). The tracking part is 2 cycles longer than before:
+With 3 changes among the last 12 (the first setting, the same command): the same in three files;
+model_params_typ.txt 764 cycles (3.0660 us, ACQ 105, code 513). With acquisition ending on the
+first balanced lock-detector window (the rule before, same GEAR_STEP 4, the same command on the
+logic before the change): 723 cycles (3.6275 us, ACQ 66), 755 (3.0300 us, ACQ 98), 851 (2.8450 us,
+ACQ 162), 755 (3.0300 us, ACQ 66) in the table's order: all four are shorter now. The model's loop
+dithers about the null with a sign change every 7 to 9 cycles; 3 changes then span 16 to 20
+decisions, so 12 held them only when the detector's noise flipped a decision near a crossing, and a
+noiseless model did not leave ACQ with 12 ("End of acquisition: the sequencer on the loop bench's
+rule, and where the rule does not fire", section "Failure met: on the model, acquisition ends
+only on the detector's noise"). The tracking part is 2 cycles longer than before:
 the lock detector's first window starts one cycle after the gear's start, and its first cycle only
 opens the window.
 
@@ -127,5 +131,6 @@ whose register write comes long after the operating point).
 - The calibration's counts free-run the ring with the lock flag high (above).
 - Lock and loss-of-lock thresholds (rtl/ilcm_pkg.sv) were checked on the model with 1 ps of
   detector noise only; a noiseless transistor run dithers with a pattern, not at random.
-- The end of acquisition (3 changes in 12) does not fire on the model without detector noise, nor
-  with weak injection: docs/notes/logic-acq-exit.md.
+- The end of acquisition (3 changes in 20) is not safe with weak injection (beta 0.2, 0.3) and
+  little detector noise on the model, and 20 is not yet judged on the transistor loop bench ("End
+  of acquisition: the sequencer on the loop bench's rule, and where the rule does not fire").
