@@ -70,6 +70,8 @@ sys.path.insert(0, str(HERE))
 import dummies  # noqa: E402
 import kitcells  # noqa: E402
 import measure as m  # noqa: E402
+import step_model  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 LEAVES = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch",
           "pulse_gen", "bbpd", "d2s_buf", "div2", "dcd"]
@@ -122,6 +124,7 @@ STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an ou
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
                         # (docs/notes/loop-timestep.md)
 RING_IC = {"p0": 0.70, "n0": 0.40}  # stage-output voltages the ring starts from
+SPICE_OPTIONS = "method=trap minbreak=1e-14 klu rshunt=1e10 itl4=40"  # LOOP_OPTIONS replaces it in standalone design runs
 
 
 class BenchError(RuntimeError):
@@ -289,7 +292,8 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
     save = ["v(ref)", "v(clk_i)", "v(vdda)", "i(vdda)", "v(xip.pulse)", "v(bb)", "v(div8)",
             "v(l_settled)", "v(l_step)", "v(l_done)"] + [f"v(d{k})" for k in range(ND - 1, -1, -1)]
     lines += [
-        ".option method=trap minbreak=1e-14 klu rshunt=1e10 itl4=40",
+        ".option " + (os.environ.get("LOOP_OPTIONS") if os.environ.get("LOOP_OPTIONS") and not os.environ.get("SIGNOFF_DIR")
+                      else SPICE_OPTIONS),
         f".save {' '.join(save)}",
         ".control",
         f"stop when v(l_done) > {vdd / 2:.4f}",
@@ -335,6 +339,12 @@ def main():
     kitcells.extract(KIT, run / "kit_cells.sp")
     model_file, model_name = build_cosim(run, corner, preset)
     before, wall = os.times(), time.time()
+    # the model's side of the step: the blocks it depends on, measured on transistors at this corner
+    # (benches/step_model.py, its own subfolder, one ngspice process) beside the loop's transient
+    step_s_nom = STEP_UI / (16 * fref)
+    pool = ThreadPoolExecutor(max_workers=1)
+    blocks_job = pool.submit(step_model.measure_step_blocks, run, header, netlist, vdd, fref, env,
+                             preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     first_edge_ps, free_period = None, None
     if "lock_delay_ps" in preset:
         # pre-run: the same deck up to FREE_NS (no reference edge yet), its clk_i edges fitted to
@@ -367,6 +377,22 @@ def main():
     if not figures["done"] and t_end < t_stop - 1 / (16 * fref):
         raise BenchError(f"the transient ended at {t_end * 1e9:.3f} ns, before its {t_stop * 1e9:.3f} ns, "
                          f"with no done flag; see {run}/loop.log")
+    # the model's response to the same step, from the blocks measured beside the run
+    if "step" in trace:
+        try:
+            agree = step_model.model_step(run, header, netlist, vdd, fref, env, preset["band"],
+                                          int(round(figures["dac_final"])), preset["trim"], step_s * 1e12,
+                                          trace["step"]["phase_ps"], locked_delay_ps=figures["lock_delay_ps"],
+                                          blocks=blocks_job.result())
+            figures["step_error_pct"] = agree["step_error_pct"]
+            figures["step_block_minutes"] = agree["block_minutes"]
+            trace["step"]["model_phase_ps"] = [float(x) for x in agree["model_phase_ps"]]
+        except Exception as error:  # the row then has no figure and fails; the lock figures stand
+            print(f"loop bench: the model's side of the step failed: {error}", file=sys.stderr)
+    else:
+        blocks_job.cancel()
+        print("loop bench: no step in the run, so no model comparison (step_error_pct)", file=sys.stderr)
+    pool.shutdown(wait=False, cancel_futures=True)
     figures = {"locked": figures["locked"]} | {k: v for k, v in figures.items() if k != "locked"}
     figures |= {"sim_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
                 "timepoints": points, "max_step_ps": step_ps, "gain_trk": gain,

@@ -460,6 +460,7 @@ def measure_loop(path, vdd, fref, nd, n_ratio=16, window=32, step_ps=None, hyste
         "dac_offset_lsb": abs(float(codes[0]) - lock["code_median"]),
         "start_phase_ui": v["start_phase_ui"],
         "phase_pp_pct": lock["phase_pp_pct"],
+        "lock_delay_ps": lock["delay_ps"],  # ref pin to the next clk_i edge, the window's median
         "code_dev_lsb": lock["code_dev_lsb"],
         "counts_min": lock["counts_min"],
         "counts_max": lock["counts_max"],

@@ -5,9 +5,12 @@
 # a reference cycle:  k phase_ps
 #   phase_ps: the output's phase against the reference, i.e. the delay from reference edge k to the
 #   next rising clk_i edge, less its mean over the 64 cycles before the step, wrapped into one output
-#   period (ps); it starts near -STEP_PS and settles back to 0.
-# It stops once the phase has stayed within max(2 % of |STEP_PS|, 3 bb_sigma_ps, 0.5 ps) of 0 for 64
-# cycles, then prints step_settled_cycles = N and step_lock = 0|1. Fails (non-zero) when there is no
+#   period (ps); it starts near -STEP_PS and settles back to 0. With each, one line
+#   pre k e_ps: the ring's timing error just before reference edge k's pulse, less its mean over
+#   the 64 cycles before the step (ps, negative: the ring early).
+# It stops once the phase has stayed within max(2 % of |STEP_PS|, 3 bb_sigma_ps, 0.5 ps, 1.25 x the
+# locked loop's own wander over the 64 cycles before the step) of 0 for 64 cycles, then prints
+# step_settled_cycles = N, step_tolerance_ps = T and step_lock = 0|1. Fails (non-zero) when there is no
 # lock from the presets, or no settling, within 20000 cycles, or on a bad parameter file.
 # usage: bash model/run_step.sh PARAMS STEP_PS BAND DAC TRIM
 set -euo pipefail
@@ -24,5 +27,5 @@ trap 'rm -f "$log" "$exe"' EXIT
 bash "$(dirname "$0")/build_model.sh" "$exe"
 "$exe" +params="$params" +mode=step +step_ps="$2" +band="$3" +dac="$4" +trim="$5" +max_cycles=20000 \
   > "$log" 2>&1 || { cat "$log" >&2; exit 1; }
-grep -E "^(-?[0-9]+ -?[0-9.]+|step_settled_cycles = [0-9]+|step_lock = [01])$" "$log"
+grep -E "^(-?[0-9]+ -?[0-9.]+|pre [0-9]+ -?[0-9.]+|step_settled_cycles = [0-9]+|step_tolerance_ps = [0-9.]+|step_lock = [01])$" "$log"
 grep -q "^step_settled_cycles = " "$log" || { echo "run_step: no settling line" >&2; cat "$log" >&2; exit 1; }

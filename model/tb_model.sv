@@ -16,9 +16,17 @@
 //         the reference later). From the step on it prints one line a reference cycle, `k phase_ps`:
 //         the output's phase against the reference, i.e. the delay from reference edge k to the
 //         next rising clk_i edge, less its mean over the 64 cycles before the step, wrapped into
-//         one output period; it starts near -S and settles back to 0. It stops when the phase has
-//         stayed within max(2 % of |S|, 3 bb_sigma_ps, 0.5 ps) of 0 for 64 cycles, after at least
-//         64 cycles, and prints step_settled_cycles; $fatal when that is not reached by the limit.
+//         one output period; it starts near -S and settles back to 0. With each such line, one
+//         `pre k e_ps`: the ring's timing error just before reference edge k's pulse (negative: the
+//         ring early), less its mean over the 64 cycles before the step (the model's clk_i edge sits
+//         at the pulse, so `k phase_ps` reads before or after the pulse as the lock point and the
+//         step's sign put it; `pre` is before the pulse at every k). It stops when the phase has
+//         stayed within max(2 % of |S|, 3 bb_sigma_ps, 0.5 ps, 1.25 x the largest distance of the
+//         64 cycles before the step from their mean) of 0 for 64 cycles, after at least 64 cycles,
+//         and prints step_settled_cycles and that tolerance (step_tolerance_ps); $fatal when that
+//         is not reached by the limit. (The last term: with bb_sigma_ps = 0 the locked loop keeps
+//         a limit cycle of one DAC LSB, about Kdac T_ref / (f beta) of phase, which can exceed
+//         0.5 ps.)
 `timescale 1ns / 1fs
 
 module tb_model;
@@ -87,17 +95,33 @@ module tb_model;
       u.cycles(LOCK_SETTLE);
       t_out_ps = 1.0e12 / (16.0 * u.u_ana.fref_hz);
       begin
-        real d_pre, ph;
+        real d_pre, ph, pre[64], wander, e_pre, e_ps;
         int k, n_in;
+        int unsigned n_inj;
         d_pre = 0.0;
+        e_pre = 0.0;
         for (int i = 0; i < 64; i++) begin
           u.cycles(1);
           #(0.9 * u.tref_ns);  // the next clk_i edge after this reference edge has come
+          pre[i] = u.d_ps;
           d_pre += u.d_ps / 64.0;
+          e_pre += -u.u_ana.u_ring.last_d / u.u_ana.f_now * 1.0e12 / 64.0;
+        end
+        // the locked loop's own wander before the step (the bang-bang loop's limit cycle of a DAC
+        // LSB, which a noiseless detector, bb_sigma_ps = 0, does not break up): the largest
+        // distance of the 64 cycles from their mean
+        wander = 0.0;
+        for (int i = 0; i < 64; i++) begin
+          ph = pre[i] - d_pre;
+          while (ph > t_out_ps / 2.0) ph -= t_out_ps;
+          while (ph <= -t_out_ps / 2.0) ph += t_out_ps;
+          if (ph < 0) ph = -ph;
+          if (ph > wander) wander = ph;
         end
         tol = 0.02 * ((step_ps < 0) ? -step_ps : step_ps);
         if (tol < 3.0 * u.u_ana.bb_sigma_ps) tol = 3.0 * u.u_ana.bb_sigma_ps;
         if (tol < 0.5) tol = 0.5;
+        if (tol < 1.25 * wander) tol = 1.25 * wander;
         @(posedge u.ref_clk);
         #(0.25 * u.tref_ns);
         u.step_phase(step_ps);  // the next rising edge (k = 0) comes step_ps later
@@ -105,12 +129,20 @@ module tb_model;
         k = 0;
         n_in = 0;
         while (1) begin
+          n_inj = u.u_ana.u_ring.n_inject;
           u.cycles(1);
           #(0.9 * u.tref_ns);
           ph = u.d_ps - d_pre;
           while (ph > t_out_ps / 2.0) ph -= t_out_ps;
           while (ph <= -t_out_ps / 2.0) ph += t_out_ps;
           $display("%0d %.4f", k, ph);
+          // the ring's timing error just before this cycle's pulse (the model's injection null as
+          // 0; negative: the ring early, the sign of the phase above), less its mean over the 64
+          // cycles before the step: the same at every k whichever side of the pulse clk_i's edge falls
+          if (u.u_ana.u_ring.n_inject != n_inj + 1)
+            $fatal(1, "tb_model: %0d pulses in step cycle %0d (one expected)", u.u_ana.u_ring.n_inject - n_inj, k);
+          e_ps = -u.u_ana.u_ring.last_d / u.u_ana.f_now * 1.0e12 - e_pre;
+          $display("pre %0d %.4f", k, e_ps);
           if (ph < tol && ph > -tol) n_in++;
           else n_in = 0;
           k++;
@@ -118,6 +150,7 @@ module tb_model;
           if (k >= max_cycles) $fatal(1, "tb_model: the step did not settle within %0d cycles", max_cycles);
         end
         $display("step_settled_cycles = %0d", k - 64);
+        $display("step_tolerance_ps = %.4f", tol);
         $display("step_lock = %0d", u.lock);
       end
       $finish;

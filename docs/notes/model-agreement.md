@@ -1,0 +1,108 @@
+# Model agreement: the model's side of the reference phase step
+
+The specification's model agreement row compares the output phase response to a reference phase
+step, model against transistors, as a share of the step. The transistor side is the loop bench's
+step (benches/loop.py, benches/measure.py step_response). The model's side is
+benches/step_model.py: the blocks that a noiseless step depends on, measured on transistors at the
+corner in the loop bench's run folder, the model's parameter file, `bash model/run_step.sh`, and
+the comparison. Figures below are schematic (transistor block decks) unless they say model.
+
+## The model's step mode did not settle with a noiseless detector
+Seen: `bash model/run_step.sh PARAMS 25 26 460 13` with bb_sigma_ps 0 (the transistor loop is
+noiseless, so the comparison's model is too; parameters typed in from the tt figures of the model
+bench's note: beta 0.348 / 0.458, offset +2.88 ps, Kdac 0.384 MHz/LSB) ran to its 20000-cycle limit
+and failed: "the step did not settle". The response itself had settled by cycle 10.
+Cause: with no detector noise the locked loop keeps a limit cycle of one DAC LSB, about
+Kdac T_ref / (f beta) of phase: here the phase went from -0.54 to +0.28 ps and back every 22
+cycles, while the settling tolerance was max(2 % of |S|, 3 bb_sigma_ps, 0.5 ps) = 0.5 ps.
+Fix (model/tb_model.sv, step mode): the tolerance also takes 1.25 times the largest distance of the
+64 cycles before the step from their mean (the loop's own wander), and is printed
+(step_tolerance_ps). The same run then settled (8 cycles, tolerance 0.68 ps).
+
+## The model's reading of the phase sits at the pulse, the transistors' after it
+Seen: the model's `k phase_ps` reads the first clk_i edge after each reference edge; its clk_i
+edge is the ring's phase crossing a whole cycle, which the pulse pulls toward the pulse's centre.
+After a step of +S the first edge comes before the pulse (k = 0 reads -S, none of the pull); after
+-S it comes after it; and when the loop locks with the ring late of the injection null (the
+detector's null late of the injection's, as at tt) the reading before the step is after the pulse
+and the one after the step before it, so the mean it is taken against is off by the late pull at
+the lock point (1.6 ps in a run with typed-in parameters and beta_late = 1: `k 0` read -23.44 ps
+for S = 25 ps). In transistors clk_i is d2s_buf's output, 40 to 46 ps after the injected crossing,
+16 to 56 ps after the pulse's centre (injection run at tt, band 26, code 460, trim 13, schematic:
+pulse 82.0 ps after the ref pin through the macro's AND2, 46 ps wide; clk_i read 98 to 138 ps
+after the ref pin), while the pulse still acts on the stage it reads. Against the line of clk_i
+edges before the pulse, the edge read moved by 3.28 ps + 0.608 of the ring's pull (6 pulses on the
+early side, rms 0.23 ps): 3.3 ps whatever the pull (the switch shorting the stage the buffer
+reads), which the locked cycles carry too, and 0.61 of the pull. On the loop's other lock point
+(the ring's other crossing at the pulse; the switch shorts both alike) clk_i sits half a period
+later, as clk_ib does in the injection run: 0.80 ps + 1.237 of the pull (5 pulses, rms 0.48 ps),
+and its locked reading sits at the wrap (224 to 250 ps, then 1 to 12 ps after the ref pin for the
+late errors). A scratch transistor loop run recorded earlier (band 32, S = 27.4 ps) read -11.9 ps
+at k = 0: much of the first pull already in.
+Cause: the model has no output path: its clk_i is its phase at the injection null.
+Fix: model/tb_model.sv's step mode also prints, for each k, the ring's timing error just before
+that cycle's pulse, less its mean before the step (`pre k e_ps`; the same quantity at every k,
+whichever side of the pulse clk_i falls; model/run_step.sh passes the lines on, and
+measure.parse_step_lines skips them); benches/step_model.py measures the reading's share of the
+pull on transistors as above and reads the model there: pre[k] + a (pre[k+1] - pre[k]) (the
+constant part cancels against the locked delay). Which of the two lock points the transistor loop
+took shows in its locked delay (about 100 to 140 ps after the ref pin on one, 225 to 250 on the
+other at tt); the loop bench does not put that delay in loop.json yet, and without it both are
+compared and the larger error is the figure. The model's printed phase is compared too
+(step_error_printed_pct).
+
+## The early side's pull is not linear
+Seen (injection run at tt, band 26, code 460, trim 13, schematic): pulls of 2.58, 3.73, 5.02, 5.35
+and 3.82 ps at errors of -2.4, -6.6, -12.9, -20.3 and -29.1 ps, against an injection null at
++6.9 ps: the share pulled falls from 0.28 to 0.11 beyond about 25 ps from the null.
+Cause: the pulse (46 ps wide) lands on the ring's crossing less and less as the error grows.
+Fix: beta is fitted from the pulses between the lock point and the step's first error (and
+6 ps beyond), and every pulse on the other side: beta_early 0.228 there, 0.166 over the whole
+ramp. The model's beta is one number a side; where the step's first cycles sit beyond that range
+the model pulls too hard or too weakly, and the comparison shows it.
+
+## The first injection run's errors missed their aim by 20 ps
+Seen (first try of the injection run at tt, schematic): the first pulse, aimed at +10 ps, landed
+at -10.2 ps, so the ramp never reached the late side, every decision said early, and the beta fit
+failed (a late beta of -0.25).
+Cause: the aim placed the reference source's edge by the delay from the ref pin (after the 18 ps
+edge and two kit inverters) to the pulse, measured in pulse_gen's own deck.
+Fix: the free run ends with one reference edge, and the aim takes the delay from that source edge
+to the pulse in the same circuit. The next run's first pulse landed at +16.5 ps for +16 aimed.
+
+## The model's loop held its lock flag while the ring slipped (open)
+Seen: `bash model/run_step.sh tests/cases/model_params_typ.txt 25 26 455 13` (the hand-made
+parameter file of the logic benches, not a measured corner; band 26 reaches 4.008 GHz only at the
+top of its codes) reached the lock flag from the presets, and with `+trace` the logic sat in its
+locked state with the DAC at 531 to 532 and the ring at 3.921 GHz, 2 % below 16 x fref, for the
+3000 cycles run: the phase went round a 4-cycle pattern (-76, -5, +30, +104 ps), the ring slipping
+against the reference, and the step never settled (the run stops at its cycle limit).
+Cause (read from rtl/ilcm_lock_det.sv, not changed here): a slipping ring gives early and late
+decisions in turn, so the window counts as balanced and the tracking integrator gets no net drive;
+the div8 check (2 x LK_WIN +/- 1 edges over 32 cycles) passes a frequency error of up to about
+1.6 %, and more when the pulls move the ring's mean frequency toward 16 x fref.
+Not fixed: the lock criterion is the logic's (a count of clk_i edges a reference cycle, or a
+tighter div8 window, would catch it). The step with the measured tt parameters does not reach it
+(the model starts 15 LSB from its settling code).
+
+## Cost
+One standalone run at tt (`python3 benches/step_model.py tt --loop-json FILE`, band 26, code 460,
+trim 13, S = 25 ps, schematic, on a machine with every core busy): 6.29 core-minutes of ngspice
+(two 4.5 ns frequency runs, two 39 to 40 ns injection-deck runs at 50.3 steps a period), 0.002 of the
+model's run once built (a Verilator build adds about a minute when a model or logic source
+changed). The first version, with pulses 16 periods apart, three trim decks and 10 pulses, took
+9.8.
+
+## The model's step response at tt (model, from the run above)
+`bash model/run_step.sh build/step_model/tt/step_model/model_params_step.txt 25 26 460 13`
+(beta_early 0.228, beta_late 0.781, offset 0.84 ps at trim 13, Kdac 0.383 MHz/LSB, bb_sigma_ps 0),
+the error before each pulse, k = 0 to 15 (ps): -24.85 -18.52 -13.64 -9.87 -6.96 -4.72 -2.99 -1.65
+-0.62 0.07 0.22 0.25 0.26 0.26 0.26 0.26; settled in 9 cycles (step_settled_cycles). Read as the
+transistors' clk_i edge (0.608 of the pull): -21.00 -15.55 -11.35 -8.10 -5.60 -3.67 -2.18 -1.03
+-0.20 0.16 0.24 0.25 0.26 0.26 0.26 0.26; as on the other lock point (1.237): -17.02 -12.48 -8.98
+-6.28 -4.19 -2.58 -1.34 -0.38 0.23 0.25 0.26 ...
+
+## Not done here
+No transistor loop run was made for this: the comparison has been run only against a synthetic
+transistor response (-25 x 0.55^k and -25 x 0.75^k ps), so no step_error_pct of the design is
+known yet. Not run at ss or ff.
