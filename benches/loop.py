@@ -84,25 +84,32 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
              + [f"d{k}" for k in range(ND - 1, -1, -1)] + [f"tr{k}" for k in range(NT - 1, -1, -1)]
              + ["clk_i", "clk_q", "clk_ib", "clk_qb", "div8", "bb"] + DCD)
 
-# The bench's documented input for each corner: the band and trim, and the DAC code the run starts
-# from. Band: the ring bench's band nearest 16 x fref at the corner's own temperature (python3
-# benches/ring.py, schematic: tt 26, ss 9, ff 57). Code: this bench's deck run free (inj_en tied
-# low, 50 ns, the ring settled from 20 ns on; scratch copies of the deck on the leaves of commit
-# d8376a0) ran at 4.0069 GHz at tt code 463, 4.701 GHz at ss code 460 and 3.190 GHz at ff code 492,
-# which with the ring bench's Kdac (0.38, 0.49, 0.32 MHz/LSB) puts 16 x fref near codes 445, 662
-# and 523; each run starts 10 LSB from that (the bench measures start_dac_ok from the run), and the
-# product's acquisition gain and gear shift (ilcm_loop_core) bring it in. (The ring bench's own
-# target codes, 453, 450 and 482, read its runs 1 ns after the start, before the bias has settled:
-# docs/notes/loop-preset.md.) Trim: the code nearest the detector's null at the corner in the
-# injection block deck (benches/blocks/injection.sp; at ss and ff the trim's end, since the null
-# lies beyond its range there: docs/notes/pulse_gen-trim.md).
-# Optional keys: ref_delay_ps, the first reference edge (REF_DELAY_PS when not given), which sets
-# the start's phase against the ring started from RING_IC; max_step_ps (ff: 3.5 ps, since 4.2 ps
-# stopped at 2.57 ns there, docs/notes/loop-timestep.md).
+# The bench's documented input for each corner: the band and trim, the DAC code the run starts
+# from, and where the first reference edge goes. Band: the ring bench's band nearest 16 x fref at
+# the corner's own temperature (python3 benches/ring.py, schematic: tt 26, ss 9, ff 57). Trim: the
+# code nearest the detector's null in the injection block deck (benches/blocks/injection.sp; at ss
+# and ff the trim's end, since the null lies beyond its range there: docs/notes/pulse_gen-trim.md).
+# DAC code: below the code the loop holds, from this bench's runs (standalone, schematic, leaves of
+# commit 960e7c9, 130 cycles, the acquisition's end then on 3 changes in 12 decisions): at tt, code
+# 466 did not hold the ring (it slipped about once in 50 cycles while the tracking gain climbed back
+# from 454 to 466, so the held code lies higher: an earlier run held it at 473 to 475,
+# docs/notes/loop-spur-offset.md); at ss the ring held from 691 to 704 (still climbing at the
+# tracking gain at the run's end). At ff no run has reached lock yet (docs/notes/loop-timestep.md);
+# 530 is where the deck run free gives about 3.204 GHz. lock_delay_ps: the locked delay from a
+# reference source edge to the next rising clk_i edge on the detector's side of the two lock points
+# (docs/notes/loop-two-lock-points.md): ss 207 ps from the held part of that ss run; tt 145 and ff 100
+# estimated from the pulse's delay (about 82 ps after the ref pin at tt, benches/step_model.py) and
+# the output buffer's; the first edge goes START_UI from it. The run measures how far it started
+# (start_dac_ok, start_phase_ok) against where it settles; nothing here is assumed to hold.
+# max_cycles: the hard maximum by count at the corner (CI time: about 33, 28 and 47 core-seconds a
+# reference cycle at tt, ss and ff).
+# Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
+# given); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped at 2.57 ns there, docs/notes/loop-timestep.md);
+# breaks_ps (two time-step breakpoints a reference cycle, for design runs).
 PRESETS = {
-    "tt": {"band": 26, "dac": 455, "trim": 13},
-    "ss": {"band": 9, "dac": 672, "trim": 0},
-    "ff": {"band": 57, "dac": 513, "trim": 31, "max_step_ps": 3.5},
+    "tt": {"band": 26, "dac": 471, "trim": 13, "lock_delay_ps": 145.0, "max_cycles": 120},
+    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 120},
+    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "lock_delay_ps": 100.0, "max_cycles": 80},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
@@ -245,6 +252,11 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
              f"Vrb refs 0 pulse(0 {{vdd}} {ref_delay + step_s * 1e12:.3f}p 18p 18p {width:.3f}p {t_ref * 1e12:.3f}p)",
              f"Bmx refm 0 V = v(refa) + (v(refs) - v(refa)) * v(l_step) / {vdd:.4f}",
              "Xr1 0 vddd refm refb INVx2_ASAP7_75t_L", "Xr2 0 vddd refb ref INVx2_ASAP7_75t_L",
+             *([f"* time-step breakpoints {preset['breaks_ps'][0]} and {preset['breaks_ps'][1]} ps after each reference edge "
+                "(a source into a resistor, connected to nothing else): the step restarts small there",
+                f"Vbk bk 0 pulse(0 1m {ref_delay + preset['breaks_ps'][0]:.3f}p 1p 1p "
+                f"{preset['breaks_ps'][1] - preset['breaks_ps'][0] - 1:.3f}p {t_ref * 1e12:.3f}p)", "Rbk bk 0 1meg"]
+               if "breaks_ps" in preset else []),
              "Cw_refm refm 0 {cwire*cscale}", "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}",
              f"xip vdda 0 ref ibias en den inj_en {bits_b} {bits_d} {bits_t} clk_i clk_q clk_ib clk_qb div8 bb "
              f"{' '.join(DCD)} ilcm_analog wmult=1",
