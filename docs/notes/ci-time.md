@@ -24,3 +24,19 @@ from those runs: over 400 core-minutes and about 80 minutes on 8 cores: both aim
 about 200 core-minutes) missed. The levers are the loop's cost a cycle and its cycle count, the
 ring bench's settle (1 ns a run, dynamic gmin stepping each run), and aiming the circuit faults at
 a shorter bench.
+
+## The faults on short checks (this state)
+The CI-style run of commit eeceb4e took 6575 s (110 minutes) on 8 cores, within 10 minutes of
+CI's 120-minute limit: after the main benches (the loop at three corners, the ring bench at six
+ends, the model bench at three corners), the two circuit faults reran their rows' benches, the ring
+bench at six ends and the model bench at three, ten runs on eight workers, two rounds of about 20
+minutes. The circuit faults are now caught by their blocks' own design checks, a few core-minutes
+each: band_bank's order at the bit-5 carry (benches/band_check.py, bands 31 and 32 at tt, about 2.4
+core-minutes) and the tail DAC's current span (benches/tail_dac_check.py, two operating points, about
+10 core-seconds). The loop bench's runs are bounded by count per corner (120 reference cycles at tt
+and ss, 80 at ff), with a 20 ns free run and a pre-run of it, and it measures the model's blocks
+beside its own transient (about 6 core-minutes at tt).
+Estimate: the loop about 70 to 75 core-minutes at tt, 60 at ss, 70 at ff; ring 6 x 11 to 18; model 3 x
+about 18; so about 370 core-minutes in all and about 80 to 90 minutes on 8 cores, the loop at tt or
+ff the longest. Both aims (30 minutes; about 200 core-minutes, for a machine with 2 cores, where
+this CI would take about three hours and not finish in CI's 120 minutes) are still missed.

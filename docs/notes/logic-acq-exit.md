@@ -111,3 +111,19 @@ Also run on this logic: `python3 benches/logic.py` (10 cases, failures = 0), `ba
 Not run: the transistor loop bench, whose logic (ilcm_loop_core) now ends acquisition on 3 changes
 in 20 too; the variants of the table above (noise, beta) were run before the change with scratch
 copies of the package, not rerun since.
+
+## On transistors: 3 changes in 12 fired during the pull-in
+Seen (python3 benches/loop.py tt and ss, standalone, schematic, leaves of commit 960e7c9, the loop
+logic then on 3 changes in 12 decisions, 130 reference cycles): in the first cycles after injection
+began, the ring's phase swung while it was pulled in (tt: from +0.16 to -0.15 of a period in four
+cycles), the decisions changed sign three times, and acquisition ended within about 12 cycles with
+the code moved the wrong way by the acquisition gain (tt 466 -> 454, ss 700 -> 691). The tracking
+gain then took the rest of the run to climb back (tt 454 -> 466 in 90 cycles, the ring slipping
+about once in 50 cycles below its holding range; ss 691 -> 704, held but still climbing): neither
+run settled, tt's window held 15 or 16 clk_i edges a cycle and a phase moving 66 to 98 % of a
+period, ss's 16 edges and 5.9 %.
+Cause: the pull-in's swing gives 3 changes in 12 decisions, the same count as a dither about the
+null (and a ring that slips gives changes too: the detector cannot tell a slow beat from a dither).
+Fix: ACQ_HIST 20 (above): the pull-in's changes fall out of the history before acquisition can end,
+and a dither needs about 16 to 20 cycles at the null to show 3 changes. The runs with it are named
+in the README.

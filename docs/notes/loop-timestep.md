@@ -82,3 +82,20 @@ about 37 reference cycles in, with "Timestep too small; trouble with node xip.xr
 (inside the kit AND2 that gates the reference by inj_en). Still open: the next tries are a 2.9 ps
 step at ff (about 20 % more cost) or the kit cell's sub-ohm resistors (benches/kitcells.py raises
 them to 1 ohm) at that gate.
+
+## ff: the stops come about 90 ps after a reference edge, in the pulse
+Seen (python3 benches/loop.py ff, standalone, schematic, leaves of commit 960e7c9, band 57, code
+530, trim 31): at a 3.5 ps maximum step "Timestep too small" at 125.39 ns, at 3.3 ps at 180.39 ns,
+and at 3.5 ps with itl4 = 40 (40 Newton iterations a time point before the step is cut, 10 before)
+at 190.39 ns; the sign-off run of commit eeceb4e stopped at 185.3 ns. Each stop is 87 to 90 ps after
+a reference source edge, in the pulse's rising edge (the waveforms written after the stop: the ref
+pin rose about 18 ps after the source edge, the pulse about 45 ps later, the stop while the pulse
+was at vdd, the ring's stage 0 being shorted and the detectors deciding), and each came after 23
+to 37 reference cycles, when the loop had come near the detector's null: the detector's latch then
+decides from an input near zero. rshunt 1e8 (1e10 in the deck) did not solve the operating point.
+Cause: not isolated; what is known points at the metastable decision of a detector whose input
+is near zero (perfectly balanced in a noiseless, mismatch-free run) or the switch closing on two
+nodes at almost the same voltage.
+Next tries (running when this was written): time-step breakpoints at 60 and 84 ps after each
+reference edge (a bench source into a resistor: the step restarts small just before the event),
+and gear integration.
