@@ -105,11 +105,15 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # reference cycle at tt, ss and ff).
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
 # given); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped at 2.57 ns there, docs/notes/loop-timestep.md);
-# breaks_ps (two time-step breakpoints a reference cycle, for design runs).
+# breaks_ps (two time-step breakpoints each reference cycle, in ps after its source edge: at ff the
+# run stopped with "Timestep too small" 87 to 90 ps after an edge, in the pulse, at every step and
+# integration method tried, and ran on past those points with breakpoints at 60 and 84 ps:
+# docs/notes/loop-timestep.md).
 PRESETS = {
     "tt": {"band": 26, "dac": 471, "trim": 13, "lock_delay_ps": 145.0, "max_cycles": 120},
     "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 120},
-    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "lock_delay_ps": 100.0, "max_cycles": 80},
+    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 100.0,
+           "max_cycles": 80},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
