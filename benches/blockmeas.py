@@ -240,6 +240,22 @@ def kick_response(rising, kicks, t_period, guard_after=3.5, guard_before=0.2, or
     return np.array(phase), np.array(shift), rms, np.array(period)
 
 
+def half_kick_ratio(h_full, h_half, h_scale):
+    """Linearity of the kick response: one least-squares ratio of the ISF read with half kicks to
+    the ISF read with full kicks at the same instants (1 when linear; h is shift / charge, so a
+    response that halves with the charge gives 1). h_scale: the ISF's peak, to judge whether the
+    pairs sit where the ISF is large enough to tell. Fails on unequal lengths, fewer than 2 pairs,
+    non-finite values, or pairs where the ISF is below a tenth of its peak on average."""
+    hf = np.asarray(h_full, float)
+    hh = np.asarray(h_half, float)
+    if hf.shape != hh.shape or hf.ndim != 1 or hf.size < 2 or not np.all(np.isfinite(np.concatenate([hf, hh]))) \
+            or not math.isfinite(h_scale) or h_scale <= 0:
+        raise MeasureError("half_kick_ratio: needs two or more finite (full, half) pairs of one length and a peak")
+    if np.sum(hf ** 2) <= (0.1 * h_scale) ** 2 * hf.size:
+        raise MeasureError("half_kick_ratio: the pairs sit where the ISF is too small to check linearity")
+    return float(np.sum(hh * hf) / np.sum(hf ** 2))
+
+
 def injection_pulls(rising, falling, pulses, t_period, guard_after=5.0, guard_before=1.0, order=2):
     """The ring's timing error before each pulse and the pull of the pulse.
 
@@ -325,6 +341,90 @@ def detector_null(e, bb):
     if wrong >= swapped:
         raise MeasureError("detector_null: the decisions do not say early for the early errors (sense swapped?)")
     return {"e_null": 0.5 * (es[k - 1] + es[k]), "gap": float(es[k] - es[k - 1]), "wrong": wrong}
+
+
+def aim_ref_edges(t_cross, aim, delay, t_ref_at, inj=None):
+    """Reference edges that aim the ring's error at aim[k] at pulse k.
+
+    t_cross: the ring crossing the first pulse is aimed against; delay: from the ref pin's edge to
+    the pulse centre; t_ref_at(t): n_mult local ring periods at time t (the free ring's reference
+    cycle there). inj: the injection as an earlier run measured it, {e_null, beta_early,
+    beta_late, drift, offset}: a pulse takes the error e to e_null + (1 - beta)(e - e_null) (beta
+    on e's side of e_null), the error then moves by drift (s) over a reference cycle, and the first
+    pulse lands offset (s) from where it is aimed. None: beta 0.5 on both sides about a null at 0,
+    no drift, no offset. Returns (edges, moves): moves[k] (k >= 1) is edge k's shift from n_mult
+    local periods after edge k - 1 (a later pulse makes the ring early)."""
+    aim = np.asarray(aim, float)
+    if aim.ndim != 1 or aim.size < 2 or not np.all(np.isfinite(aim)):
+        raise MeasureError("aim_ref_edges: needs two or more finite aimed errors")
+    inj = inj or {"e_null": 0.0, "beta_early": 0.5, "beta_late": 0.5, "drift": 0.0, "offset": 0.0}
+    vals = [inj[k] for k in ("e_null", "beta_early", "beta_late", "drift", "offset")]
+    if not all(math.isfinite(v) for v in vals) or not (0 < inj["beta_early"] <= 1 and 0 < inj["beta_late"] <= 1):
+        raise MeasureError(f"aim_ref_edges: garbled injection model {inj}")
+    e0 = inj["e_null"]
+    edges, moves = [t_cross - (aim[0] - inj["offset"]) - delay], [0.0]
+    for k in range(1, aim.size):
+        beta = inj["beta_late"] if aim[k - 1] > e0 else inj["beta_early"]
+        after = e0 + (1 - beta) * (aim[k - 1] - e0)
+        move = after + inj["drift"] - aim[k]
+        t_mid = edges[-1] + delay + 0.5 * t_ref_at(edges[-1] + delay)
+        edges.append(edges[-1] + t_ref_at(t_mid) + move)
+        moves.append(move)
+    return edges, moves
+
+
+def injection_drift(e, c, pulses, t_ref_at):
+    """The error's mean change over a reference cycle that the pulls and the pulse spacing do not
+    explain: e_k - (e_(k-1) + c_(k-1)) + (pulse_k - pulse_(k-1)) - t_ref_at(midpoint), i.e. how much
+    the injected ring runs slower (positive: its crossings come later) than the free ring's local
+    period that the aim assumed. Needs 3 or more finite pulses of one length."""
+    e, c, tp = (np.asarray(x, float) for x in (e, c, pulses))
+    if e.shape != c.shape or e.shape != tp.shape or e.size < 3 or not np.all(np.isfinite(np.concatenate([e, c, tp]))):
+        raise MeasureError("injection_drift: needs 3 or more finite (e, pull, pulse) triples of one length")
+    if np.any(np.diff(tp) <= 0):
+        raise MeasureError("injection_drift: the pulses are not increasing")
+    d = [e[k] - (e[k - 1] + c[k - 1]) + (tp[k] - tp[k - 1]) - t_ref_at(0.5 * (tp[k] + tp[k - 1]))
+         for k in range(1, e.size)]
+    return float(np.median(d))
+
+
+def next_ramp(e, bb, e_null, span, extend, reach, pulses, margin=1e-12):
+    """The errors to aim at in one more injection run, or None when the errors run so far bracket
+    both nulls: the detector's decisions flip within them (both 0 and 1 seen, the earliest error
+    said early and the latest said late) and at least two errors lie more than margin on each side
+    of the injection's null.
+    e, bb: every pair run so far; e_null: the injection's null from them (None: not fitted);
+    span: how far a new ramp reaches past the last error on the side that lacks (s); extend: its
+    overlap with the errors already run (s); reach: the largest |error| aimed at (slip guard);
+    pulses: pulses a run. The ramp runs from its late end to its early end (the late side pulls
+    harder, so the first pulse's aim error does not slip the ring). Fails when the side that lacks
+    lies beyond reach."""
+    e = np.asarray(e, float)
+    bb = np.asarray(bb)
+    if e.shape != bb.shape or e.size < 2 or not np.all(np.isfinite(e)) or not np.all(np.isin(bb, (0, 1))):
+        raise MeasureError("next_ramp: needs (e, bb) pairs of one length, e finite, bb 0 or 1")
+    lo, hi = None, None  # the new ramp's early and late ends
+    order = np.argsort(e)
+    bs = bb[order]
+    if bs.min() == bs.max() or bs[0] == 0 or bs[-1] == 1:
+        if bs[-1] == 1:       # early said at the latest error: the detector's null lies later
+            hi, lo = e.max() + span, e.max() - extend
+        else:                 # late said at the earliest error: the null lies earlier
+            hi, lo = e.min() + extend, e.min() - span
+    if e_null is not None:
+        if np.count_nonzero(e > e_null + margin) < 2:
+            hi = max(hi if hi is not None else -np.inf, e.max() + span)
+            lo = min(lo if lo is not None else np.inf, e_null - extend)
+        if np.count_nonzero(e < e_null - margin) < 2:
+            lo = min(lo if lo is not None else np.inf, e.min() - span)
+            hi = max(hi if hi is not None else -np.inf, e_null + extend)
+    if hi is None:
+        return None
+    if lo < -reach and e.min() <= -reach + margin or hi > reach and e.max() >= reach - margin:
+        raise MeasureError(f"next_ramp: a null lies beyond the errors the ring takes without slipping "
+                           f"(+/-{reach * 1e12:.1f} ps; errors run {e.min() * 1e12:.1f} to {e.max() * 1e12:.1f} ps)")
+    hi, lo = min(hi, reach), max(lo, -reach)
+    return np.linspace(hi, lo, pulses)
 
 
 def slope(x, y):
@@ -439,7 +539,7 @@ STEP_FREQ = 2.0e-12      # maximum time step of the frequency runs (more than 10
 STEPS_JITTER = 150       # steps a period for the ISF run (local fits of its edges leave 1 to 10 fs)
 STEPS_INJ = 80           # steps a period for the injection run (pulls of ps)
 ISF_KICKS = 24           # kicks of dq over one period of phases ...
-ISF_HALF = 4             # ... and kicks of dq/2 at four of those phases (linearity)
+ISF_HALF = 8             # ... and a second run with the first eight of them at dq/2 (linearity)
 ISF_SLOT = 6             # periods from one kick to the next (a kick's effect on the period lasts about 3)
 ISF_DQ = 1.0e-15         # C, about 3 % of a stage output's swing times its capacitance
 ISF_WIDTH = 4e-12        # s, base of the triangular current kick (a stage delay is ~30 ps)
@@ -448,7 +548,11 @@ NOISE_PHASES = 16        # bias points a period for .noise
 INJ_PULSES = 10          # injection pulses in the injection run
 INJ_RAMP_PS = (14.0, -12.0)  # errors aimed at, first to last pulse (ps): from the late side, which
                              # pulls harder, so that the first pulse's aim error does not slip it
-INJ_BETA_GUESS = 0.5     # the pull assumed when aiming (the errors reached are measured)
+INJ_BETA_GUESS = 0.5     # the pull assumed when aiming the first run (the errors reached are measured)
+INJ_RUNS = 3             # injection runs at most: one more while the errors run do not bracket both nulls
+INJ_EXTEND_PS = 16.0     # a further run reaches this far past the errors run on the side that lacks ...
+INJ_OVERLAP_PS = 4.0     # ... from this far inside them (pulses near the null for the fits)
+INJ_REACH = 0.2          # |error| aimed at, at most, in periods (a quarter period slips the ring)
 TRIM_CODES_REL = (-8, 0, 8)  # trim codes around the middle code for the trim gain
 EN_AT = 0.3e-9           # en-step run: en rises here ...
 EN_STOP = 60e-9          # ... and the run ends here (ibias charges the tail bias's 1 pF in tens of ns:
@@ -639,7 +743,7 @@ class Decks:
                {b: b for b in self.trim_bits}
         return f"xpg {connect(self.pg_ports, nets, 'pulse_gen')} pulse_gen wmult={self.wmult}"
 
-    def inj_deck(self, band, code, ref_edges, t_ref, t_stop, step, trim_code):
+    def inj_deck(self, band, code, ref_edges, t_ref, t_stop, step, trim_code, name="inj"):
         """The injected ring: pulse_gen on the given reference edges, its pulse on ring_osc's
         injection switch, the real detectors on stages 0 and 2 combined by the macro's kit XOR."""
         lines = self._common(band, code, f"injected ring, band {band} code {code}")
@@ -649,7 +753,7 @@ class Decks:
         lines += [f"xbbx {connect(self.xor_ports, nets, 'xor2_kit')} xor2_kit",
                   "Xbbl 0 vdd bb bbl INVx2_ASAP7_75t_L", "Cw_bbl bbl 0 {cwire*cscale}"]
         saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)"]
-        return "\n".join(lines + self._tail(t_stop, step, saves, name="inj")) + "\n"
+        return "\n".join(lines + self._tail(t_stop, step, saves, name=name)) + "\n"
 
     def trim_deck(self, ref_edges, t_ref, t_stop, trim_code, vcm):
         """pulse_gen alone: its pulse on an injection switch whose sides sit at the ring's common
@@ -873,12 +977,7 @@ def isf_noise(dk, run, env, cost, out, log):
     # ring's period drifts from t0_est during the run); a half kick follows every HALF_EVERY-th full
     # kick in the next slot at the same phase (one slot of drift apart: linearity)
     golden = (math.sqrt(5) - 1) / 2
-    plan = []
-    for j in range(ISF_KICKS):
-        plan.append(((j * golden) % 1.0, ISF_DQ))
-        if j % (ISF_KICKS // ISF_HALF) == ISF_KICKS // ISF_HALF // 2 and len([p for p in plan if p[1] < ISF_DQ]) < ISF_HALF:
-            plan.append(((j * golden) % 1.0, ISF_DQ / 2))
-    kicks = [(ISF_START + kk * ISF_SLOT * t0_est + ph * t0_est, dq) for kk, (ph, dq) in enumerate(plan)]
+    kicks = [(ISF_START + j * ISF_SLOT * t0_est + ((j * golden) % 1.0) * t0_est, ISF_DQ) for j in range(ISF_KICKS)]
     cell_nodes = sorted({x for d in devices(dk.cell_body) for x in (d["d"], d["g"], d["s"], d["b"])})
     node_vec = {x: dk.cell_node(x) for x in cell_nodes}
     saves = sorted({"v(p0)", "v(n0)"} | {f"v({v})" for v in node_vec.values() if v})
@@ -888,30 +987,36 @@ def isf_noise(dk, run, env, cost, out, log):
     w = m.read_wrdata(run / "isf.txt")
     t, rise, fall = _edges(w, vdd)
     phase, shift, fit_rms, local_period = kick_response(rise, [k[0] for k in kicks], t0_est)
-    dq = np.array([k[1] for k in kicks])
-    h = shift / dq
-    full = dq == ISF_DQ
+    h = shift / ISF_DQ
     sel = (rise > kicks[0][0]) & (rise < kicks[-1][0])
     t0 = float(np.mean(np.diff(rise[sel])))  # the mean period over the kicked stretch
-    # linearity: each half kick against the full kick just before it (same phase, one slot apart),
-    # as one least-squares ratio of the half kicks' ISF to their partners' (1 when linear)
-    order_ = np.argsort(phase[full])
-    ph_f, h_f = phase[full][order_], h[full][order_]
-    partner = np.nonzero(~full)[0] - 1
-    if np.any(partner < 0) or np.any(~full[partner]):
-        raise BenchError("ISF run: a half kick without a full kick before it")
-    hh, hf = h[~full], h[partner]
-    if np.sum(hf ** 2) <= (0.1 * np.max(np.abs(h_f))) ** 2 * hf.size:
-        raise BenchError("ISF run: the half kicks sit where the ISF is too small to check linearity")
-    ratio = float(np.sum(hh * hf) / np.sum(hf ** 2))
-    lin = np.array([ratio - 1])
+    # linearity: the same deck up to the ISF_HALF-th kick with every kick halved (the same instants,
+    # so the same phases and the same state of the ring's bias, which still settles during the run;
+    # a half kick in another slot lands at another phase, since the ring's period is known only to
+    # about 1 % before the run, and the ISF is steep at ss), read the same way: one least-squares
+    # ratio of the half kicks' ISF to the full kicks' at the same instants (1 when linear)
+    kicks_h = [(tk, ISF_DQ / 2) for tk, _ in kicks[:ISF_HALF]]
+    run_ngspice(dk.free_deck(band, code, kicks_h[-1][0] + ISF_SLOT * t0_est, step, kicks=kicks_h, name="isf_half"),
+                run, "isf_half", env, cost, "isf")
+    _, rise_h, _ = _edges(m.read_wrdata(run / "isf_half.txt"), vdd)
+    phase_h, shift_h, rms_h, _ = kick_response(rise_h, [k[0] for k in kicks_h], t0_est)
+    h_half = shift_h / (ISF_DQ / 2)
+    try:
+        ratio = half_kick_ratio(h[:ISF_HALF], h_half, float(np.max(np.abs(h))))
+    except MeasureError as err:
+        raise BenchError(f"ISF run: {err}") from None
+    dph = float(np.max(np.abs((phase_h - phase[:ISF_HALF] + 0.5) % 1.0 - 0.5)))
+    order_ = np.argsort(phase)
+    ph_f, h_f = phase[order_], h[order_]
+    full = np.ones(phase.size, bool)
     out |= {"t0": t0, "f0": 1 / t0, "isf_free_rise": list(rise[rise < kicks[0][0]]),
-            "isf_kick_times": [k[0] for k in kicks], "isf_local_period": list(local_period), "isf_phase": list(ph_f), "isf_h": list(h_f), "isf_fit_rms": fit_rms,
-            "isf_half_phase": list(phase[~full]), "isf_half_h": list(h[~full]),
-            "isf_linearity_err": float(abs(lin[0])), "isf_half_ratio": ratio,
-            "isf_half_pairs": [[float(a), float(b)] for a, b in zip(hf, hh)]}
+            "isf_kick_times": [k[0] for k in kicks], "isf_local_period": list(local_period), "isf_phase": list(ph_f), "isf_h": list(h_f), "isf_fit_rms": max(fit_rms, rms_h),
+            "isf_half_phase": list(phase_h), "isf_half_h": list(h_half), "isf_half_phase_diff": dph,
+            "isf_linearity_err": float(abs(ratio - 1)), "isf_half_ratio": ratio,
+            "isf_half_pairs": [[float(a), float(b)] for a, b in zip(h[:ISF_HALF], h_half)]}
     log(f"ISF: {np.count_nonzero(full)} kicks, h from {h_f.min():.3g} to {h_f.max():.3g} s/C, "
-        f"fit rms {fit_rms * 1e15:.2f} fs, half-kick linearity {out['isf_linearity_err'] * 100:.1f} %")
+        f"fit rms {fit_rms * 1e15:.2f} fs; half kicks (run isf_half, {ISF_HALF} kicks at the first kicks' instants, "
+        f"phases within {dph:.4f} of a period): ratio {ratio:.3f}, linearity {out['isf_linearity_err'] * 100:.1f} %")
 
     # --- 4. bias points of stage 0 over the period before the first kick, and .noise at each
     first = kicks[0][0]
@@ -998,31 +1103,63 @@ def injection(dk, run, env, cost, out, log, n_mult):
     t_cross = r_before[-1] + (r_before[-1] - r_before[-2])
     kt, kp = np.array(out["isf_kick_times"]), np.array(out["isf_local_period"])
     local = lambda t: float(np.interp(t, kt, kp))
-    # the errors aimed at: a ramp across the range where both nulls lie; each reference edge moves
-    # by (1 - beta_guess) e_k - e_{k+1} from 16 local periods (a later pulse makes the ring early);
-    # the errors reached differ from the aim as beta differs from the guess, and are measured
-    aim = np.linspace(INJ_RAMP_PS[0], INJ_RAMP_PS[1], INJ_PULSES) * 1e-12
-    r_edges = [t_cross - aim[0] - delay]
-    for k in range(1, INJ_PULSES):
-        move = (1 - INJ_BETA_GUESS) * aim[k - 1] - aim[k]
-        t_mid = r_edges[-1] + 0.5 * n_mult * t0
-        r_edges.append(r_edges[-1] + n_mult * local(t_mid) + move)
+    # the errors aimed at: a ramp from the late side to the early side; each reference edge moves
+    # from 16 local periods so that the pulse lands at the next aimed error (aim_ref_edges: run 1
+    # with a beta of 0.5 assumed, later runs with the injection as measured so far); the errors
+    # reached are measured, not assumed. When the errors run do not bracket both nulls (the
+    # detector's decisions all alike, or fewer than two errors on a side of the injection's null),
+    # one more run aims beyond them (next_ramp), up to INJ_RUNS runs; every run's pairs enter the fits
+    t_ref_at = lambda t: n_mult * local(t)
     tr_nom = n_mult * t0
-    t_stop = r_edges[-1] + delay + 12 * t0
-    run_ngspice(dk.inj_deck(band, code, r_edges, tr_nom, t_stop, t0 / STEPS_INJ, mid), run, "inj", env, cost, "injection")
-    wi = m.read_wrdata(run / "inj.txt")
-    ti, ri, fi = _edges(wi, vdd)
-    tp = _pulse_centres(ti, wi["v(pulse)"], vdd)
-    if tp.size != INJ_PULSES:
-        raise BenchError(f"injection run: {tp.size} pulses, {INJ_PULSES} expected")
-    e, c, rms = injection_pulls(ri, fi, tp, t0)
-    bbv = m.sample_at(ti, wi["v(bb)"], np.minimum(tp + 0.6 * tr_nom, ti[-1]))
-    if np.any((bbv > 0.3 * vdd) & (bbv < 0.7 * vdd)):
-        raise BenchError("injection run: bb sits between the rails when read")
-    bb = (bbv > 0.5 * vdd).astype(int)
-    out |= {"inj_e": list(e), "inj_pull": list(c), "inj_bb": [int(x) for x in bb], "inj_fit_rms": rms}
-    log(f"injection: e {np.round(e * 1e12, 2).tolist()} ps, pull {np.round(c * 1e12, 2).tolist()} ps, "
-        f"bb {bb.tolist()} (fit rms {rms * 1e15:.1f} fs)")
+    aim = np.linspace(INJ_RAMP_PS[0], INJ_RAMP_PS[1], INJ_PULSES) * 1e-12
+    model = {"e_null": 0.0, "beta_early": INJ_BETA_GUESS, "beta_late": INJ_BETA_GUESS, "drift": 0.0, "offset": 0.0}
+    e_all, c_all, bb_all, runs, rms = [], [], [], [], 0.0
+    for k_run in range(INJ_RUNS):
+        name = "inj" if k_run == 0 else f"inj{k_run + 1}"
+        r_edges, _ = aim_ref_edges(t_cross, aim, delay, t_ref_at, model)
+        t_stop = r_edges[-1] + delay + 12 * t0
+        run_ngspice(dk.inj_deck(band, code, r_edges, tr_nom, t_stop, t0 / STEPS_INJ, mid, name=name),
+                    run, name, env, cost, "injection")
+        wi = m.read_wrdata(run / f"{name}.txt")
+        ti, ri, fi = _edges(wi, vdd)
+        tp = _pulse_centres(ti, wi["v(pulse)"], vdd)
+        if tp.size != INJ_PULSES:
+            raise BenchError(f"injection run {name}: {tp.size} pulses, {INJ_PULSES} expected")
+        e, c, rms_k = injection_pulls(ri, fi, tp, t0)
+        rms = max(rms, rms_k)
+        bbv = m.sample_at(ti, wi["v(bb)"], np.minimum(tp + 0.6 * tr_nom, ti[-1]))
+        if np.any((bbv > 0.3 * vdd) & (bbv < 0.7 * vdd)):
+            raise BenchError(f"injection run {name}: bb sits between the rails when read")
+        bb = (bbv > 0.5 * vdd).astype(int)
+        log(f"injection run {name}: aimed {np.round(aim * 1e12, 1).tolist()} ps; e {np.round(e * 1e12, 2).tolist()} ps, "
+            f"pull {np.round(c * 1e12, 2).tolist()} ps, bb {bb.tolist()} (fit rms {rms_k * 1e15:.1f} fs)")
+        runs.append({"aim": list(aim), "e": list(e), "pull": list(c), "bb": [int(x) for x in bb]})
+        e_all += list(e)
+        c_all += list(c)
+        bb_all += list(bb)
+        ea, ca = np.array(e_all), np.array(c_all)
+        model = model | {"drift": injection_drift(e, c, tp, t_ref_at), "offset": float(e[0] - aim[0]) + model["offset"]}
+        try:
+            bf = beta_fit(ea, ca, e_max=0.1 * t0)
+            model |= {"e_null": bf["e_null"], "beta_early": min(bf["beta_early"], 1.0),
+                      "beta_late": min(bf["beta_late"], 1.0)}
+        except MeasureError as err:  # the next run aims with the pull assumed; the final fit fails if this persists
+            log(f"injection run {name}: no beta fit yet: {err}")
+            bf = {"e_null": None}
+        if k_run == INJ_RUNS - 1:
+            break
+        try:
+            nxt = next_ramp(ea, np.array(bb_all), bf["e_null"], INJ_EXTEND_PS * 1e-12, INJ_OVERLAP_PS * 1e-12,
+                            INJ_REACH * t0, INJ_PULSES)
+        except MeasureError as err:
+            log(f"injection: no further run: {err}")
+            break
+        if nxt is None:
+            break
+        aim = nxt
+    e, c, bb = np.array(e_all), np.array(c_all), np.array(bb_all)
+    out |= {"inj_e": list(e), "inj_pull": list(c), "inj_bb": [int(x) for x in bb], "inj_fit_rms": rms,
+            "inj_runs": runs}
     bf = beta_fit(e, c, e_max=0.1 * t0)
     out |= {"beta_early": bf["beta_early"], "beta_late": bf["beta_late"], "e_inj_null": bf["e_null"]}
     log(f"injection: beta early {bf['beta_early']:.3f}, late {bf['beta_late']:.3f}; injection null "

@@ -10,17 +10,23 @@ levels above the leaves, ip/ring_osc.sp and ip/ilcm_analog.sp, copied once into 
   band's frequency at the three codes is a fit, quadratic in 1/f against the band code: a fit, not
   a run, for the bands between), two
   runs about the code that holds 16 x fref (Kdac), one 40 ns run from en rising (bias settling);
-- one transient with 28 charge kicks into p0, 6 periods apart (24 of 1 fC at phases of a
-  golden-ratio sequence over the period, 4 of 0.5 fC each in the slot after a full kick at the same
-  phase: linearity, as one least-squares ratio, within 20 %): the ISF; stage 0's node voltages
-  over one period before the kicks give 16 bias points;
+- one transient with 24 charge kicks of 1 fC into p0, 6 periods apart, at phases of a
+  golden-ratio sequence over the period: the ISF; a second, shorter one, the same deck up to its
+  8th kick with every kick at 0.5 fC (the same instants, so the same phases and bias state):
+  linearity, as one least-squares ratio of the two ISFs at those kicks, within 20 %; stage 0's
+  node voltages over one period before the kicks give 16 bias points;
 - .noise (.option sparse) of each ring_cell device at each bias point: white and flicker current PSD;
 - pulse_gen alone (an injection switch and two detectors as its load): delay from the ref pin to
   the pulse centre, clk_bb against the pulse centre, and the trim gain (codes mid - 8, mid, mid + 8);
 - the injected ring with pulse_gen and the two real detectors, 10 pulses on a reference whose
   edges sit 16 local ring periods apart (the period's drift read from the ISF run) and are moved
   so that the ring's error ramps from +14 to -12 ps: the error and the pull at each pulse give
-  beta_early, beta_late and the injection's null; the decisions give the detector's null.
+  beta_early, beta_late and the injection's null; the decisions give the detector's null. When
+  the errors reached do not bracket both nulls (the decisions all alike, or fewer than two errors
+  on a side of the injection's null), one more run of 10 pulses (two at most) aims 16 ps past the
+  last error on the side that lacks, from 4 ps inside it, with the injection as measured so far
+  (betas, null, the injected ring's drift a reference cycle, the first pulse's offset from its
+  aim), within 0.2 of a period; the fits take every run's pulses.
 Then model/noise_budget.py: the ring from the ISF and the device noise (4 stages alike), the
 reference at $SIGNOFF_REF_PN_DBC through the injection's low-pass times N^2, the detector's
 quantisation, the DAC's quantisation, each through its transfer (SSB, rad^2/Hz), integrated from

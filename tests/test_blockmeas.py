@@ -292,3 +292,117 @@ def test_device_isfs_route_each_current():
     nopair["noise_devices"] = nopair["noise_devices"][2:]
     with pytest.raises(mb.BenchError):
         mb.device_isfs(nopair)
+
+
+def simulate_aimed(edges, moves_model, t_ref, delay, t_cross, e_null, b_e, b_l, drift):
+    """Errors a ring reaches on the given reference edges: the pulse k sits at edges[k] + delay,
+    the ring's crossing before pulse 0 at t_cross, a pulse takes e to e_null + (1 - beta)(e - e_null),
+    and the free ring runs t_ref + drift from one pulse's crossing to the next."""
+    del moves_model
+    tp = np.asarray(edges) + delay
+    cross, out = t_cross, []
+    for k, t in enumerate(tp):
+        e = cross - t
+        out.append(e)
+        beta = b_l if e > e_null else b_e
+        after = e_null + (1 - beta) * (e - e_null)
+        cross = t + after + t_ref + drift
+    return np.array(out), tp
+
+
+def test_aim_ref_edges_reaches_the_aim_with_the_model():
+    t_ref = 16 * T
+    aim = np.linspace(14, -12, 10) * 1e-12
+    inj = {"e_null": 3e-12, "beta_early": 0.15, "beta_late": 0.4, "drift": 1.5e-12, "offset": 0.0}
+    edges, moves = bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref, inj)
+    e, _ = simulate_aimed(edges, moves, t_ref, 40e-12, 5e-9, 3e-12, 0.15, 0.4, 1.5e-12)
+    assert np.allclose(e, aim, atol=1e-16)
+    # the default (beta 0.5 about 0, no drift) is the bench's first-run aim: edge k moves by
+    # 0.5 aim[k-1] - aim[k] from 16 periods
+    edges0, moves0 = bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref)
+    assert edges0[0] == pytest.approx(5e-9 - aim[0] - 40e-12, abs=1e-18)
+    assert np.allclose(moves0[1:], 0.5 * aim[:-1] - aim[1:], atol=1e-18)
+    assert np.allclose(np.diff(edges0), t_ref + np.array(moves0[1:]), atol=1e-18)
+    # with that aim the measured model misses by 7 ps: the aim matters (a swapped beta would too)
+    e_miss, _ = simulate_aimed(edges0, moves0, t_ref, 40e-12, 5e-9, 3e-12, 0.15, 0.4, 1.5e-12)
+    assert np.max(np.abs(e_miss - aim)) > 5e-12
+    swapped = inj | {"beta_early": 0.4, "beta_late": 0.15}
+    e_sw, _ = simulate_aimed(bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref, swapped)[0], None, t_ref, 40e-12,
+                             5e-9, 3e-12, 0.15, 0.4, 1.5e-12)
+    assert np.max(np.abs(e_sw - aim)) > 1e-12
+    # an offset of the first pulse is taken back
+    edges_o, _ = bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref, inj | {"offset": -5e-12})
+    assert edges_o[0] - edges[0] == pytest.approx(-5e-12, abs=1e-18)
+    with pytest.raises(MeasureError):
+        bm.aim_ref_edges(5e-9, aim[:1], 40e-12, lambda t: t_ref)
+    with pytest.raises(MeasureError):
+        bm.aim_ref_edges(5e-9, np.append(aim, np.nan), 40e-12, lambda t: t_ref)
+    with pytest.raises(MeasureError):
+        bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref, inj | {"beta_early": 0.0})
+    with pytest.raises(KeyError):
+        bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref, {"e_null": 0.0})
+
+
+def test_injection_drift_known_answer():
+    t_ref = 16 * T
+    aim = np.linspace(14, -12, 10) * 1e-12
+    edges, moves = bm.aim_ref_edges(5e-9, aim, 40e-12, lambda t: t_ref)
+    for drift in (2e-12, -3e-12):
+        e, tp = simulate_aimed(edges, moves, t_ref, 40e-12, 5e-9, 1e-12, 0.2, 0.5, drift)
+        c = np.array([-(0.5 if x > 1e-12 else 0.2) * (x - 1e-12) for x in e])
+        assert bm.injection_drift(e, c, tp, lambda t: t_ref) == pytest.approx(drift, abs=1e-17)
+    with pytest.raises(MeasureError):
+        bm.injection_drift(e[:2], c[:2], tp[:2], lambda t: t_ref)
+    with pytest.raises(MeasureError):
+        bm.injection_drift(e, c[:-1], tp, lambda t: t_ref)
+    with pytest.raises(MeasureError):
+        bm.injection_drift(e, c, tp[::-1], lambda t: t_ref)
+
+
+def test_next_ramp_brackets_both_nulls():
+    ps = 1e-12
+    e = np.linspace(14, -12, 10) * ps
+    kw = dict(span=16 * ps, extend=4 * ps, reach=40 * ps, pulses=10)
+    # both nulls inside: no further run
+    assert bm.next_ramp(e, (e < 3 * ps).astype(int), 0.5 * ps, **kw) is None
+    # every decision early (the detector's null lies later than +14 ps): a ramp from +30 to +10 ps
+    r = bm.next_ramp(e, np.ones(10, int), 0.5 * ps, **kw)
+    assert r[0] == pytest.approx(30 * ps) and r[-1] == pytest.approx(10 * ps) and r.size == 10
+    # every decision late: a ramp from -8 to -28 ps (late end first)
+    r = bm.next_ramp(e, np.zeros(10, int), 0.5 * ps, **kw)
+    assert r[0] == pytest.approx(-8 * ps) and r[-1] == pytest.approx(-28 * ps)
+    # the injection's null near the late end (one error beyond it): extend late
+    r = bm.next_ramp(e, (e < 3 * ps).astype(int), 12 * ps, **kw)
+    assert r[0] == pytest.approx(30 * ps) and r[-1] == pytest.approx(8 * ps)
+    # clipped at the slip guard; beyond it when errors already sit there: fails
+    r = bm.next_ramp(e, np.ones(10, int), 0.5 * ps, span=16 * ps, extend=4 * ps, reach=20 * ps, pulses=10)
+    assert r[0] == pytest.approx(20 * ps)
+    with pytest.raises(MeasureError):
+        bm.next_ramp(np.append(e, 20 * ps), np.ones(11, int), 0.5 * ps, span=16 * ps, extend=4 * ps,
+                     reach=20 * ps, pulses=10)
+    with pytest.raises(MeasureError):
+        bm.next_ramp(e, np.full(10, 2), 0.5 * ps, **kw)
+    with pytest.raises(MeasureError):
+        bm.next_ramp(e[:5], np.ones(10, int), 0.5 * ps, **kw)
+
+
+def test_half_kick_ratio_known_answers():
+    hf = np.array([-1.3, 1.4, 0.6, -0.9, 1.1, -1.7]) * 1e3  # s/C
+    assert bm.half_kick_ratio(hf, hf, 1.8e3) == pytest.approx(1.0, abs=1e-12)
+    assert bm.half_kick_ratio(hf, 0.78 * hf, 1.8e3) == pytest.approx(0.78, abs=1e-12)  # 22 % off
+    # a half kick's shift not divided by its own charge reads as a factor of 2; a swapped sign as -1
+    assert bm.half_kick_ratio(hf, 0.5 * hf, 1.8e3) == pytest.approx(0.5, abs=1e-12)
+    assert bm.half_kick_ratio(hf, -hf, 1.8e3) == pytest.approx(-1.0, abs=1e-12)
+    # least squares: an offset of 0.1e3 on every half value moves the ratio by sum(hf) 0.1e3 / sum(hf^2)
+    exp = 1 + 0.1e3 * hf.sum() / np.sum(hf ** 2)
+    assert bm.half_kick_ratio(hf, hf + 0.1e3, 1.8e3) == pytest.approx(exp, rel=1e-12)
+    with pytest.raises(MeasureError):
+        bm.half_kick_ratio(hf, hf[:-1], 1.8e3)
+    with pytest.raises(MeasureError):
+        bm.half_kick_ratio(hf[:1], hf[:1], 1.8e3)
+    with pytest.raises(MeasureError):
+        bm.half_kick_ratio(np.append(hf, np.nan), np.append(hf, 1.0), 1.8e3)
+    with pytest.raises(MeasureError):
+        bm.half_kick_ratio(hf * 0.05, hf * 0.05, 1.8e3)  # where the ISF is too small to tell
+    with pytest.raises(MeasureError):
+        bm.half_kick_ratio(hf, hf, float("nan"))

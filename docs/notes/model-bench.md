@@ -134,3 +134,48 @@ Against the thermal-noise result: the ISF estimate is 4.7 dB above Weigandt's eq
 1.1 dB at ff with xi = 2 (his range 2 to 3; xi = 3 adds 3.5 dB to his figure). The estimate holds
 the load PMOS (about half the white part and nearly all the flicker at tt) and the tail, which
 (128) folds into F1; the pair devices carry a third of the white part.
+
+## At ss the half kicks were compared at another phase, and the ramp missed the detector's null
+Seen (python3 benches/model.py ss, standalone, schematic, leaves of commit 617e7c8, band 8 code
+280): half kicks off by 22.0 %; every decision said early (errors -23.7 to +0.2 ps), so no
+detector offset. The first pulse, aimed at +14 ps, landed at -5.4 ps, and with pulls of 0.1 to
+2.2 ps (beta_early 0.034, beta_late 0.134, fit rms 0.49 ps) the ramp drifted early instead of
+reaching the late side.
+Cause of the half kicks' error: the kicks sit ISF_SLOT periods of the period estimated before the
+run (208.3 ps from the 4.5 ns tuning runs) apart, while the ISF run's ring ran at 209.3 to
+211.3 ps (its bias still settles over the run), so a half kick in the slot after its partner
+landed 0.05 to 0.09 of a period earlier than it. At ss the ISF is steep (-1.8 to +1.6 ps/fC,
+about 15 ps/fC a period on its flanks), so the pairs were read at different ISF values (pairs,
+ps/fC full against half: -1.28/-0.82, -0.87/-1.37, 0.63/0.13, 1.43/1.02). Read again from the same
+run (scratch script, not the bench), the partner's value moved along a 3-harmonic fit of the
+full-kick ISF to the half kick's phase gave a ratio of 0.94 instead of 0.78. Longer slots did not
+help: a scratch ISF run at ss with 10-period slots (6.9 core-minutes) put the pairs 0.1 to 0.15
+of a period apart and read 18 % with a fit rms of 180 fs. The ring's amplitude-to-phase transient
+after a kick (1.1 ps on the first edge, falling to about 0.37 a period) is at 10 to 50 fs after
+the 3.5-period guard: a few per cent, not the 22 %.
+Fix (measurement only; the 20 % limit is unchanged): the half kicks get their own short run, the
+ISF run's deck up to its 8th kick with every kick at 0.5 fC, at the same instants, so each pair
+has the same phase and bias state; the ISF run keeps its 24 full kicks (the 4 half-kick slots
+are gone). Linearity is the least-squares ratio of the two ISFs at those 8 kicks
+(half_kick_ratio); the bench logs how far apart the pairs' phases are.
+Cause of the missed null: one ramp, aimed with a beta of 0.5, from a first pulse whose offset from
+its aim (the injection deck's ring is not the ISF deck's ring) was not known beforehand.
+Fix: when the errors run do not bracket both nulls (the decisions all alike, the earliest error
+said late or the latest said early, or fewer than two errors more than 1 ps on a side of the
+injection's null), one more run of 10 pulses (next_ramp) aims 16 ps past the last error on the
+side that lacks, from 4 ps inside it, within 0.2 of a period; it is aimed with the injection as
+measured so far (aim_ref_edges: betas and null from every pair so far, the injected ring's drift
+a reference cycle from injection_drift, the first pulse's offset), and every run's pairs enter
+the beta fit and the detector's null. Three injection runs at most (about 4.3 core-minutes each
+at ss).
+Runs with the fix (python3 benches/model.py CORNER, standalone, schematic, leaves of commit
+617e7c8): tt passed every check: half kicks 1.5 % (was 8.3 %, pairs within 0.0064 of a period),
+one injection run (errors -4.4 to +10.3 ps, detector null +8.25 ps, bb_offset +2.71 ps),
+bw 0.98 MHz, margin 83.3 deg, jitter 1.92 ps (estimate), lock 2.73 us (model), 21.7 core-minutes.
+ss still FAILS, now on the beta fit: half kicks 0.2 % (pairs within 0.0077 of a period); the
+second injection run landed its first pulse at +15.7 ps (aimed +15.6) and the decisions flipped
+between +7.4 and +15.7 ps, but on the 20 pairs of both runs the early side does not pull
+(beta_early -0.009, beta_late 0.307): from -0.6 to -24 ps the pulls stay at -2.1 to +0.2 ps,
+which puts the injection's null near -12 to -15 ps, about 25 ps early of the detector's null.
+Open: whether the early side's weak pull is the ss pulse (docs/notes/pulse_gen-trim.md, Corners)
+or this bench's reading (fit rms 0.46 to 0.50 ps against pulls of 1 to 2 ps). ff not run.
