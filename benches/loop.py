@@ -94,15 +94,16 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # 466 did not hold the ring (it slipped about once in 50 cycles while the tracking gain climbed back
 # from 454 to 466, so the held code lies higher: an earlier run held it at 473 to 475,
 # docs/notes/loop-spur-offset.md); at ss the ring held from 691 to 704 (still climbing at the
-# tracking gain at the run's end). At ff no run has reached lock yet (docs/notes/loop-timestep.md);
+# tracking gain at the run's end; a later run from 700 held it at 701.5 in its window, still
+# climbing, so the preset is now 696). At ff no run has reached lock yet (docs/notes/loop-timestep.md);
 # 530 is where the deck run free gives about 3.204 GHz. lock_delay_ps: the locked delay from a
 # reference source edge to the next rising clk_i edge on the detector's side of the two lock points
 # (docs/notes/loop-two-lock-points.md): ss 207 ps from the held part of that ss run; tt 145 and ff 100
 # estimated from the pulse's delay (about 82 ps after the ref pin at tt, benches/step_model.py) and
 # the output buffer's; the first edge goes START_UI from it. The run measures how far it started
 # (start_dac_ok, start_phase_ok) against where it settles; nothing here is assumed to hold.
-# max_cycles: the hard maximum by count at the corner (CI time: about 33, 28 and 47 core-seconds a
-# reference cycle at tt, ss and ff).
+# max_cycles: the hard maximum by count at the corner, for CI's time (about 40, 45 and 50 core-seconds
+# a reference cycle at tt, ss and ff on the loaded machine).
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
 # given); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped at 2.57 ns there, docs/notes/loop-timestep.md);
 # breaks_ps (two time-step breakpoints each reference cycle, in ps after its source edge: at ff the
@@ -110,10 +111,10 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # integration method tried, and ran on past those points with breakpoints at 60 and 84 ps:
 # docs/notes/loop-timestep.md).
 PRESETS = {
-    "tt": {"band": 26, "dac": 471, "trim": 13, "lock_delay_ps": 145.0, "max_cycles": 120},
-    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 120},
+    "tt": {"band": 26, "dac": 471, "trim": 13, "lock_delay_ps": 145.0, "max_cycles": 100},
+    "ss": {"band": 9, "dac": 696, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
     "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 100.0,
-           "max_cycles": 80},
+           "max_cycles": 70},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
@@ -129,7 +130,9 @@ TRK_WAIT = 1            # reference cycles after the reset's release before trac
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
 STEP_CYCLES = 12        # reference cycles run after the step (the injection settles the phase in about 6)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv)
+HIST, MIN_TOGGLES, TRK_MIN = 16, 0, 16  # the logic's settled flag (rtl/ilcm_loop_core.sv): 16 cycles at the
+                        # tracking gain; a count of sign changes (2 in 16) never came at the tracking
+                        # gain, whose dither is slower (ss run of commit b3d58df: no flag in 120 cycles)
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
