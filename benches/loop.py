@@ -100,7 +100,9 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # reference source edge to the next rising clk_i edge on the detector's side of the two lock points
 # (docs/notes/loop-two-lock-points.md): ss 207 ps from the held part of that ss run; tt 145 and ff 100
 # estimated from the pulse's delay (about 82 ps after the ref pin at tt, benches/step_model.py) and
-# the output buffer's; the first edge goes START_UI from it. The run measures how far it started
+# the output buffer's; the first edge goes START_UI from it. At tt the first edge is given instead
+# (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145 in the tt run of commit
+# b3d58df, which started 0.476 of a period from the lock it reached), which saves the pre-run. The run measures how far it started
 # (start_dac_ok, start_phase_ok) against where it settles; nothing here is assumed to hold.
 # max_cycles: the hard maximum by count at the corner, for CI's time (about 40, 45 and 50 core-seconds
 # a reference cycle at tt, ss and ff on the loaded machine).
@@ -111,7 +113,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # integration method tried, and ran on past those points with breakpoints at 60 and 84 ps:
 # docs/notes/loop-timestep.md).
 PRESETS = {
-    "tt": {"band": 26, "dac": 471, "trim": 13, "lock_delay_ps": 145.0, "max_cycles": 100},
+    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 116},
     "ss": {"band": 9, "dac": 696, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
     "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 100.0,
            "max_cycles": 70},
@@ -129,10 +131,11 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 12        # reference cycles run after the step (the injection settles the phase in about 6)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 0, 16  # the logic's settled flag (rtl/ilcm_loop_core.sv): 16 cycles at the
-                        # tracking gain; a count of sign changes (2 in 16) never came at the tracking
-                        # gain, whose dither is slower (ss run of commit b3d58df: no flag in 120 cycles)
+STEP_CYCLES = 8         # reference cycles run after the step (the tt run of commit b3d58df settled in 5)
+HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
+                        # tracking gain and 2 sign changes in the last 16 decisions (it rose in the
+                        # tt run of commit b3d58df, not in the ss run, whose dither at the tracking
+                        # gain is slower: docs/notes/loop-settled-flag.md)
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran

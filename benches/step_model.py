@@ -569,7 +569,8 @@ def model_step(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, 
         blocks = measure_step_blocks(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, dac,
                                      trim, step_ps)
     figures, cost = blocks
-    if (figures["band"], figures["trim"]) != (int(band), int(trim)) or figures["step_ps"] != step_ps:
+    if (figures["band"], figures["trim"]) != (int(band), int(trim)) or \
+            not math.isclose(figures["step_ps"], step_ps, rel_tol=1e-9, abs_tol=1e-9):
         raise StepModelError(f"the blocks were measured at band {figures['band']}, trim {figures['trim']}, "
                              f"step {figures['step_ps']} ps, not {band}, {trim}, {step_ps}")
     # the lock band: the line through f_free at the code the blocks were measured at
