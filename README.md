@@ -45,25 +45,30 @@ stands in signoff/pending with its reason.
 |---|---|---|---|---|---|
 | range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 1.56 (ss 105 C) to 2.98 GHz (ff 105 C), top 6.42 (ss 105 C) to 10.80 GHz (ff -20 C) over the six ends; the worst ends have 7 % (ff 105 C bottom) and 34 % (ss 105 C top) margin | tt, ss, ff at -20 and 105 C | schematic | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (bench ring; it reads each run 1 ns after its start, docs/notes/loop-preset.md) |
 | band_overlap | >= 10 % | 62.3 % at worst (ss -20 C); 64.1 to 72.6 % at the other ends; band step at most 3.15 %, DAC span at least 9.3 % (ss 105 C and ff -20 C) | all six ends | schematic | as above |
-| power | <= 10 mW at tt, 4 GHz | 3.53 mW, the whole analog macro over the lock window | tt | schematic | `python3 benches/loop.py tt` as below |
-| tracking_bandwidth | 0.5 to 2 MHz | 0.966 MHz at tt with the tracking gain's reset value 64 (sign-off run); 1.99 MHz at ff with the gain at 80 (standalone; about 1.60 MHz at 64 by the linear relation); ss: the bench fails (weak injection) | tt, ff | model from schematic block measurements | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (tt); `python3 benches/model.py ff` on commit dda02a3's leaves |
-| phase_margin | >= 55 deg | 83.5 deg at tt (gain 64, sign-off run); 69.8 deg at ff (gain 80, standalone) | tt, ff | as above | as above |
-| cold_start | <= 5 us | 2.77 us at tt (sign-off run); 3.47 us at ff (gain 80, standalone); gear step 4 | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
-| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.94 ps at tt (sign-off run), 2.24 ps at ff (standalone): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
+| power | <= 10 mW at tt, 4 GHz | 3.55 mW, the whole analog macro over the lock window (locked) | tt | schematic | `python3 benches/loop.py tt` as below |
+| tracking_bandwidth | 0.5 to 2 MHz | 0.983 MHz at tt (tracking gain 64; after the ISF's half-kick fix, standalone); 0.966 MHz at tt and about 1.60 MHz at ff in the sign-off run of commit eeceb4e; ss: the bench fails (the injection's early side pulls too little for its fit) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt` on commit d4fa774's leaves (standalone); `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e |
+| phase_margin | >= 55 deg | 83.3 deg at tt (standalone, as above); 83.5 deg at tt in the sign-off run of commit eeceb4e; 69.8 deg at ff (gain 80, standalone) | tt, ff | as above | as above |
+| cold_start | <= 5 us | 2.73 us at tt (standalone, as above; acquisition now ends on 3 sign changes in 20 decisions); 3.47 us at ff (gain 80, standalone, the rule before) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
+| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.92 ps at tt (standalone, as above), 2.24 ps at ff (standalone): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
-| lock_tt, lock | locked = 1 | 0: at tt every sub-condition but the start phase was met (16 clk_i edges in each of the 32 window cycles, phase 1.6 % of a period p-p, code within 2 LSB of its median 473 though still climbing at the tracking gain, started 10 LSB away, settled by the criterion's tolerances from cycle 109; start phase 0.067 UI, where a quarter period is asked, which a ring with two lock points half a period apart does not give); at ss the ring slips (weak injection); in the sign-off run of a CI-style clone of commit eeceb4e (presets from the deck run free, gain 64) the ring slipped at tt and ss, and the ff run stopped at 185 ns (time step) | tt, ss | schematic | `python3 benches/loop.py tt` (preset code 463, tracking gain 80, 160 cycles) and `ss` (preset 460), standalone, leaves of commit d8376a0 |
-| reference_spur | <= -35 dBc | -23.5 dBc at tt: a sawtooth (lines -23.5, -30.6, -35.0, -38.9 dBc for k = 1 to 4), the ring pulled about 9.6 ps each cycle while the tracking loop was still slewing towards the detector's null (docs/notes/loop-spur-offset.md); ss not locked | tt, ss | schematic | as above |
-| model_agreement | <= 20 % | not built: the transistor side of the step is measured, the model's side not wired | - | - | - |
+| lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 (started 0.476 of a period away but only 1.5 LSB from the code it held; phase 2.12 % p-p, the code still climbing at the tracking gain); ff: no run has reached lock (time-step stops, docs/notes/loop-timestep.md) | tt, ss | schematic | `python3 benches/loop.py tt` and `ss`, standalone, commit b3d58df (tt 120 cycles, 107.9 core-minutes; ss 120 cycles, 92.8); the sign-off run reruns tt from the same first edge |
+| reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -27.5 dBc, a sawtooth (lines -27.5, -32.6, -35.2, -37.8 dBc for k = 1 to 4) of a loop still slewing at the tracking gain | tt, ss | schematic | as above |
+| model_agreement | <= 20 % | not measured yet: the model's side is built and wired into the loop bench (benches/step_model.py), but no run has reached its reference step | - | - | - |
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
 | logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 10 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag) | - | model | `python3 benches/logic.py` |
 | reset_known | 0 unknown bits | 0 of 44 output bits | - | Icarus | `bash benches/reset.sh` |
 | quadrature_spacing, duty_cycle, *_wire2x, flow_* | | not built yet (signoff/pending) | | | |
 
-Faults (tests/faults): the band search's comparison the wrong way round (caught: logic.failures =
-24); band_bank's bit-5 capacitors at bit 4's value (caught: band 63 at ff -20 C runs at 3.50 GHz,
-above 3.2 GHz, `RING_BANDS=62,63 python3 benches/ring.py ff -20` on a patched copy); the tail DAC's
-sense mirror at twice its ratio (moves the model's bandwidth at tt from 1.21 to 2.67 MHz with the
-gain at 80; pending in the sign-off, since the row fails at ss without it).
+Faults (tests/faults, each a patch that the sign-off command applies to a copy): the band
+search's comparison the wrong way round (caught by the logic bench: logic.failures = 24);
+band_bank's bit-5 capacitors at bit 4's value (the ring bench on a patched copy gave a bottom of
+3.50 GHz at ff -20 C, above 3.2 GHz; caught in the sign-off by the bank's own order check,
+`python3 benches/band_check.py`: bands 31 and 32 at tt, f(31) - f(32) = -34.8 % of f(31) with the
+patch, +2.2 % without); the tail DAC's sense mirror at twice its ratio (moves the model's tracking
+bandwidth at tt from 1.21 to 2.67 MHz with the gain at 80; caught by the DAC's own span check,
+`python3 benches/tail_dac_check.py`: the top code adds 37.7 % of tail current with the patch, 16.5 %
+without, against its design window of 11 to 22 %). The two circuit checks cost a few core-minutes,
+where rerunning the rows' benches cost about 100.
 
 Margins and misses to know: the ring's frequency under bias mismatch is 5.4 % sigma (16 seeds,
 `python3 benches/ring.py mismatch`), three sigma more than the 7 % range margin at the bottom (ff 105 C, 2.98 GHz); the
@@ -72,15 +77,17 @@ detector's timing offset under mismatch is about 7 ps sigma against a trim range
 injection is weakest and the detector's null lies beyond the trim's range). Each has its note in
 docs/notes/ and its row in signoff/pending.
 
-Cost of the benches on one core (measured): loop about 30 to 36 core-seconds a reference cycle
-(90 cycles at most: about 45 core-minutes at tt, 70 at ff); ring 11 (ss 105 C) to 15 (ff -20 C)
-core-minutes a corner and temperature; model about 16 core-minutes a corner; logic 0.8, monitor
-0.7, reset under 0.1. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md).
+Cost of the benches on one core (measured on the loaded machine): loop about 40 core-seconds a
+reference cycle at tt and 45 at ss (the ss run of 120 cycles with its 20 ns free run, its pre-run
+and the model's blocks beside it: 92.8 core-minutes; CI runs at most 100, 100 and 70 cycles at tt,
+ss and ff); ring 11 (ss 105 C) to 18 (ff -20 C) core-minutes a corner and temperature; model about
+22 core-minutes at tt; logic 0.8, monitor 0.7, reset under 0.1; the two circuit faults' checks
+about 2.4 and 0.2. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md).
 
 ![ring tuning curves](docs/plots/tuning_curves.png)
 ![phase noise by source at tt](docs/plots/phase_noise_by_source.png)
 
-The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png` from that run's loop.json):
+The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt_g docs/plots/lock_tt.png` from the loop.json of the tt run of commit b3d58df, schematic):
 
 ![lock transient at tt](docs/plots/lock_tt.png)
 
