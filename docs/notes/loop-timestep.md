@@ -96,6 +96,9 @@ decides from an input near zero. rshunt 1e8 (1e10 in the deck) did not solve the
 Cause: not isolated; what is known points at the metastable decision of a detector whose input
 is near zero (perfectly balanced in a noiseless, mismatch-free run) or the switch closing on two
 nodes at almost the same voltage.
-Next tries (running when this was written): time-step breakpoints at 60 and 84 ps after each
-reference edge (a bench source into a resistor: the step restarts small just before the event),
-and gear integration.
+Tried next (same deck, 3.5 ps): gear integration stopped the same way at 90.39 ns. Time-step
+breakpoints at 60 and 84 ps after each reference edge (a bench source into a resistor, connected to
+nothing else: the step restarts small just before the event) ran on with no stop for 127
+core-minutes, well past every earlier stop (past cycle 100), until it was stopped by hand for CI's
+time; the sign-off run's ff preset takes them (breaks_ps). Whether the loop locks at ff with them is
+the sign-off run's to show.
