@@ -40,3 +40,11 @@ Estimate: the loop about 70 to 75 core-minutes at tt, 60 at ss, 70 at ff; ring 6
 about 18; so about 370 core-minutes in all and about 80 to 90 minutes on 8 cores, the loop at tt or
 ff the longest. Both aims (30 minutes; about 200 core-minutes, for a machine with 2 cores, where
 this CI would take about three hours and not finish in CI's 120 minutes) are still missed.
+Seen (the CI-style run of commit ba704e9, fresh clone, empty HOME, CI=true, started 15:04 UTC): the
+unit tests and the logic's tests took under a minute; the sign-off command started the faults at
+once beside the benches; the ring bench took 19 to 24 core-minutes at each end on the loaded
+machine; the loop at tt ran at about 0.84 of a core while the ring and model benches ran, so its
+116 cycles (about 92 core-minutes) put CI at about 105 minutes: inside CI's 120-minute limit with
+little margin, and far above both aims. The loop at tt is the longest job: its cycle count is what
+the lock needs (the slip from the other lock point and the climb of 43 LSB at the acquisition gain,
+then the window and the step), so the lever is the cost of a cycle (about 40 core-seconds).
