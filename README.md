@@ -46,10 +46,10 @@ stands in signoff/pending with its reason.
 | range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 1.56 (ss 105 C) to 2.98 GHz (ff 105 C), top 6.42 (ss 105 C) to 10.80 GHz (ff -20 C) over the six ends; the worst ends have 7 % (ff 105 C bottom) and 34 % (ss 105 C top) margin | tt, ss, ff at -20 and 105 C | schematic | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (bench ring; it reads each run 1 ns after its start, docs/notes/loop-preset.md) |
 | band_overlap | >= 10 % | 62.3 % at worst (ss -20 C); 64.1 to 72.6 % at the other ends; band step at most 3.15 %, DAC span at least 9.3 % (ss 105 C and ff -20 C) | all six ends | schematic | as above |
 | power | <= 10 mW at tt, 4 GHz | 3.55 mW, the whole analog macro over the lock window (locked) | tt | schematic | `python3 benches/loop.py tt` as below |
-| tracking_bandwidth | 0.5 to 2 MHz | 0.983 MHz at tt (tracking gain 64; after the ISF's half-kick fix, standalone); 0.966 MHz at tt and about 1.60 MHz at ff in the sign-off run of commit eeceb4e; ss: the bench fails (the injection's early side pulls too little for its fit) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt` on commit d4fa774's leaves (standalone); `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e |
-| phase_margin | >= 55 deg | 83.3 deg at tt (standalone, as above); 83.5 deg at tt in the sign-off run of commit eeceb4e; 69.8 deg at ff (gain 80, standalone) | tt, ff | as above | as above |
-| cold_start | <= 5 us | 2.73 us at tt (standalone, as above; acquisition now ends on 3 sign changes in 20 decisions); 3.47 us at ff (gain 80, standalone, the rule before) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
-| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.92 ps at tt (standalone, as above), 2.24 ps at ff (standalone): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
+| tracking_bandwidth | 0.5 to 2 MHz | 0.983 MHz at tt and 1.51 MHz at ff (tracking gain 64); ss: the bench fails (the injection's early side pulls too little for its beta fit) | tt, ff | model from schematic block measurements | `signoff run signoff/ilcm.toml` in a CI-style clone of commit ba704e9 (bench model) |
+| phase_margin | >= 55 deg | 83.3 deg at tt, 74.7 deg at ff | tt, ff | as above | as above |
+| cold_start | <= 5 us | 2.73 us at tt, 3.41 us at ff (acquisition ends on 3 sign changes in 20 decisions) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
+| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.92 ps at tt, 2.32 ps at ff: an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
 | lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 (started 0.476 of a period away but only 1.5 LSB from the code it held; phase 2.12 % p-p, the code still climbing at the tracking gain); ff: no run has reached lock (time-step stops, docs/notes/loop-timestep.md) | tt, ss | schematic | `python3 benches/loop.py tt` and `ss`, standalone, commit b3d58df (tt 120 cycles, 107.9 core-minutes; ss 120 cycles, 92.8); the sign-off run reruns tt from the same first edge |
 | reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -27.5 dBc, a sawtooth (lines -27.5, -32.6, -35.2, -37.8 dBc for k = 1 to 4) of a loop still slewing at the tracking gain | tt, ss | schematic | as above |
