@@ -30,6 +30,9 @@ CASES = {
     "cal_fail_high": "model_params_fref_high.txt",
     "monitor": "model_params_typ.txt",
     "duty_flag": "model_params_duty_hi.txt",
+    "monitor_tol": "model_params_typ.txt",
+    "duty_each": "model_params_typ.txt",   # the duties are set at run time by the bench
+    "ref_lost": "model_params_typ.txt",
 }
 
 RTL = ["ilcm_pkg.sv", "ilcm_sync.sv", "ilcm_edge_count.sv", "ilcm_win_count.sv", "ilcm_lock_det.sv",

@@ -26,6 +26,16 @@
 //                 against the count that the model's frequency gives, MON_ERR, st_fail only for
 //                 the error beyond MON_TOL
 //   duty_flag     clk_ib at 57 % duty (parameter file): st_fail and the duty flag after lock
+//   monitor_tol   ring held by overrides half a count inside and one and a half counts outside
+//                 MON_TOL (reset value 3, then 10), both signs: each MON_COUNT floor or ceil of
+//                 f_ring / 8 * 1024 / fref, MON_ERR, st_fail low inside and high outside
+//   duty_each     in lock, each output's duty set in the model (the bench writes the detector
+//                 model's duty_pct, and clk_i's waveform duty) to 55.5 and 44.5 %: its dcd_hi or
+//                 dcd_lo bit alone in MON_DUTY, st_fail, sticky until cleared; 54 and 46 %: nothing
+//   ref_lost      the reference stopped (low) for 2 us, twice (CTRL.mon_all, then judge = lock):
+//                 lol, relock from the present code, the monitor's window over the stop; then moved
+//                 to 150 MHz: lol, the relock's search ends in FAIL, which holds after the reference
+//                 returns until CTRL.restart, and the lock flag again
 `timescale 1ns / 1fs
 
 module logic_bench;
@@ -83,6 +93,18 @@ module logic_bench;
     for (int i = 0; i < limit; i++) begin
       u.cycles(1);
       if (u.lock === 1'b1) begin
+        got = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  // waits up to limit reference cycles for the loss-of-lock flag
+  task automatic wait_lol(input int limit, output bit got);
+    got = 1'b0;
+    for (int i = 0; i < limit; i++) begin
+      u.cycles(1);
+      if (u.lol === 1'b1) begin
         got = 1'b1;
         break;
       end
@@ -286,14 +308,7 @@ module logic_bench;
     u.cycles(256);
     b0 = int'(u.band);
     u.set_fref(u.u_ana.fref_hz * 1.04);
-    saw_lol = 1'b0;
-    for (int i = 0; i < 1000; i++) begin
-      u.cycles(1);
-      if (u.lol === 1'b1) begin
-        saw_lol = 1'b1;
-        break;
-      end
-    end
+    wait_lol(1000, saw_lol);
     check(saw_lol, "lol after the reference moved by +4 %");
     check(u.lock === 1'b0, "lock low after the loss");
     wait_lock(4000, got);
@@ -396,6 +411,344 @@ module logic_bench;
     check(u.st_fail === 1'b1, "st_fail comes back while the flag stays");
   endtask
 
+
+  // ---------------------------------------------------------------- model-level self-test cases
+  // wait at falling reference edges (half a cycle from the flops' updates) until the monitor has
+  // finished a window; returns with mon_count and the window's verdict already taken (two more edges)
+  // lock watch (duty_each): lock low or lol high at any falling reference edge while watching
+  bit lk_watch = 1'b0;
+  bit lk_dropped = 1'b0;
+  always @(negedge u.ref_clk) begin
+    if (lk_watch && (u.lock !== 1'b1 || u.lol !== 1'b0)) lk_dropped = 1'b1;
+  end
+
+  task automatic wait_mon_done(input int limit, output bit got);
+    got = 1'b0;
+    for (int i = 0; i < limit; i++) begin
+      @(negedge u.ref_clk);
+      if (u.u_ctrl.u_mon.win_done === 1'b1) begin
+        got = 1'b1;
+        break;
+      end
+    end
+    u.cycles(2);
+  endtask
+
+  // monitor_tol: the ring held by overrides (sequencer stopped, injection off, CTRL.mon_all), one
+  // band, at the DAC code whose count of div8 edges over the monitor's window
+  //   count = f_ring / 8 * 1024 / fref       (f_ring: the model's ring frequency, u_ring.f_now)
+  // is nearest 2048 + e. A window of 1024 reference periods holds floor(count) or ceil(count) div8
+  // edges (its two samples of the Gray count share their latency), so the points are put half a
+  // count inside the tolerance, e = +-(tol - 0.5) (readings tol - 1 and tol off: never beyond), and
+  // one and a half counts outside, e = +-(tol + 1.5) (readings tol + 1 and tol + 2: always beyond);
+  // a point whose floor and ceil would get different verdicts is a failed check, not a skip. Done
+  // at the reset MON_TOL (3) and at a written MON_TOL of 10, both signs. Each point: the window
+  // in progress at the code change ends, st_fail is cleared, then WINS whole windows at the code:
+  // every MON_COUNT in {floor, ceil} of the count, MON_ERR = MON_COUNT - 2048, st_fail low all
+  // through inside, high after the first window outside.
+  task automatic case_monitor_tol();
+    localparam int WINS = 2;
+    int b, c, tols[2];
+    real fref, e_want[4];
+    logic [DW-1:0] r, er;
+    bit got;
+    u.reset_pulse();
+    fref = u.u_ana.fref_hz;  // loaded by now
+    u.reg_write(A_CTRL, DW'(1 << C_MON_ALL));  // sequencer stopped; the monitor judges always
+    u.best_codes(16.0 * fref, b, c);
+    u.reg_write(A_BAND_SET, DW'(b));
+    u.reg_write(A_DAC_SET, DW'(c));
+    u.reg_write(A_OVR, DW'((1 << O_BAND) | (1 << O_DAC) | (1 << O_INJ) | (1 << O_EN) | (1 << O_EN_V)));
+    u.cycles(2 * MON_WIN);  // the ring starts (bias_settle_ns), and a whole window runs
+    tols[0] = int'(R_MON_TOL);
+    tols[1] = 10;
+    for (int t = 0; t < 2; t++) begin
+      if (t > 0) u.reg_write(A_MON_TOL, DW'(tols[t]));
+      u.reg_read(A_MON_TOL, r);
+      check(int'(r) == tols[t], $sformatf("MON_TOL reads %0d (want %0d)", r, tols[t]));
+      e_want[0] = real'(tols[t]) - 0.5;
+      e_want[1] = -(real'(tols[t]) - 0.5);
+      e_want[2] = real'(tols[t]) + 1.5;
+      e_want[3] = -(real'(tols[t]) + 1.5);
+      for (int p = 0; p < 4; p++) begin
+        int cbest, lo_c, hi_c, v_lo, v_hi;
+        real ebest, e, x, f;
+        bit in_tol, fail_seen, bad_cnt, bad_err;
+        ebest = 1.0e30;
+        cbest = 0;
+        for (int k = 0; k < (1 << ND); k++) begin
+          e = absr(u.f_free(b, k) / 8.0 * real'(MON_WIN) / fref - (2048.0 + e_want[p]));
+          if (e < ebest) begin
+            ebest = e;
+            cbest = k;
+          end
+        end
+        in_tol = (p < 2);
+        u.reg_write(A_DAC_SET, DW'(cbest));
+        u.cycles(2);
+        f = u.u_ana.u_ring.f_now;
+        x = f / 8.0 * real'(MON_WIN) / fref;
+        lo_c = int'($floor(x));
+        hi_c = int'($ceil(x));
+        // the verdict that each possible reading gets: 1 = beyond the tolerance
+        v_lo = ((lo_c - 2048 > tols[t]) || (2048 - lo_c > tols[t])) ? 1 : 0;
+        v_hi = ((hi_c - 2048 > tols[t]) || (2048 - hi_c > tols[t])) ? 1 : 0;
+        check(v_lo == v_hi && v_lo == (in_tol ? 0 : 1) && absr(f - u.f_free(b, cbest)) < 1.0,
+              $sformatf("tol %0d, point %.1f counts: code %0d gives %.4f counts (f_ring %.6g Hz), both readings %s the tolerance",
+                        tols[t], e_want[p], cbest, x, f, in_tol ? "inside" : "beyond"));
+        wait_mon_done(MON_WIN + 8, got);  // the window that holds the code change
+        u.reg_write(A_STATUS, 16'h0080);  // clear st_fail (and the duty flags)
+        u.cycles(2);
+        check(u.st_fail === 1'b0, "st_fail cleared before the point's windows");
+        fail_seen = 1'b0;
+        bad_cnt = 1'b0;
+        bad_err = 1'b0;
+        for (int w = 0; w < WINS; w++) begin
+          wait_mon_done(MON_WIN + 8, got);
+          u.reg_read(A_MON_COUNT, r);
+          u.reg_read(A_MON_ERR, er);
+          if (!got || !(int'(r) == lo_c || int'(r) == hi_c)) bad_cnt = 1'b1;
+          if ($signed(er) != $signed(r) - 2048) bad_err = 1'b1;
+          if (u.st_fail === 1'b1) fail_seen = 1'b1;
+          if (!in_tol && w == 0)
+            check(u.st_fail === 1'b1, $sformatf("tol %0d, %.4f counts (MON_COUNT %0d): st_fail rises after the first window",
+                                                tols[t], x, r));
+          $display("# monitor_tol: tol %0d code %0d count %.4f window %0d MON_COUNT %0d MON_ERR %0d st_fail %b",
+                   tols[t], cbest, x, w, r, $signed(er), u.st_fail);
+        end
+        check(!bad_cnt, $sformatf("tol %0d, %.4f counts: MON_COUNT in {%0d, %0d} in each of %0d windows", tols[t], x, lo_c, hi_c, WINS));
+        check(!bad_err, $sformatf("tol %0d, %.4f counts: MON_ERR = MON_COUNT - 2048 in each window", tols[t], x));
+        if (in_tol)
+          check(!fail_seen, $sformatf("tol %0d, %.4f counts (%.1f off): st_fail low through %0d windows", tols[t], x, x - 2048.0, WINS));
+        else begin
+          u.reg_read(A_STATUS, r);
+          check(r[7] === 1'b1, $sformatf("tol %0d, %.4f counts: STATUS.st_fail holds (STATUS %h)", tols[t], x, r));
+        end
+      end
+    end
+    u.reg_write(A_OVR, 16'h0000);
+  endtask
+
+  // duty_each: each duty flag of each output, in lock (CTRL start and relock, no calibration; the
+  // monitor judges while locked). How the duty is set: the duty-detector model compares
+  // duty_pct[i] (what the parameter file's duty_pct_<i> loads) with its thresholds (dcd_hi_pct,
+  // dcd_lo_pct: 55 and 45 in the file) at each reference edge; the bench writes duty_pct[i] at run
+  // time, and for clk_i (output 0) also the ring model's duty (clk_i's high time), so that the
+  // waveform and the detector agree. The model's comparison is strict (hi: duty > hi_pct, lo:
+  // duty < lo_pct), settles at once and has no hysteresis or offset, so any margin is unambiguous:
+  // beyond is threshold +-0.5 %, inside threshold -+1 % (54 / 46 %). For each output in turn: 55.5 %
+  // flags its dcd_hi bit alone (MON_DUTY [4 + i]) and st_fail; the flag stays in MON_DUTY after the
+  // duty is back (sticky); a clear then leaves MON_DUTY 0 and st_fail low; 44.5 % the same with its
+  // dcd_lo bit alone (MON_DUTY [i]); 54 % and 46 % flag nothing over 64 cycles. Lock held throughout.
+  task automatic set_duty(input int i, input real d);
+    u.u_ana.u_dcd.duty_pct[i] = d;
+    if (i == 0) u.u_ana.u_ring.duty = d / 100.0;
+  endtask
+
+  task automatic case_duty_each();
+    bit got;
+    logic [DW-1:0] r, s;
+    real hi, lo, nom[4];
+    string oname[4];
+    oname[0] = "clk_i";
+    oname[1] = "clk_q";
+    oname[2] = "clk_ib";
+    oname[3] = "clk_qb";
+    u.reset_pulse();
+    u.reg_write(A_CTRL, DW'((1 << C_START) | (1 << C_RELOCK)));
+    wait_lock(2000, got);
+    check(got, "lock flag");
+    u.cycles(64);
+    hi = u.u_ana.u_dcd.hi_pct;
+    lo = u.u_ana.u_dcd.lo_pct;
+    for (int i = 0; i < 4; i++) nom[i] = u.u_ana.u_dcd.duty_pct[i];
+    u.reg_read(A_MON_DUTY, r);
+    check(r == 16'h0000 && u.st_fail === 1'b0,
+          $sformatf("at the file's duties (%.1f %.1f %.1f %.1f %%): MON_DUTY %h, st_fail %b", nom[0], nom[1], nom[2], nom[3], r, u.st_fail));
+    lk_dropped = 1'b0;
+    lk_watch = 1'b1;
+    for (int i = 0; i < 4; i++) begin
+      for (int side = 0; side < 2; side++) begin
+        real d;
+        logic [7:0] want;
+        string sname;
+        d = (side == 0) ? hi + 0.5 : lo - 0.5;
+        want = (side == 0) ? 8'(1 << (4 + i)) : 8'(1 << i);
+        sname = (side == 0) ? "dcd_hi" : "dcd_lo";
+        set_duty(i, d);
+        u.cycles(8);
+        u.reg_read(A_MON_DUTY, r);
+        u.reg_read(A_STATUS, s);
+        check(r == DW'(want) && u.st_fail === 1'b1 && s[7] === 1'b1,
+              $sformatf("%s at %.1f %%: MON_DUTY %h (want %h, its %s alone), st_fail %b, STATUS.st_fail %b",
+                        oname[i], d, r, want, sname, u.st_fail, s[7]));
+        set_duty(i, nom[i]);
+        u.cycles(8);
+        u.reg_read(A_MON_DUTY, r);
+        check(r == DW'(want) && u.st_fail === 1'b1,
+              $sformatf("%s back at %.1f %%: MON_DUTY %h and st_fail %b held until cleared", oname[i], nom[i], r, u.st_fail));
+        u.reg_write(A_STATUS, 16'h0080);
+        u.cycles(16);
+        u.reg_read(A_MON_DUTY, r);
+        check(r == 16'h0000 && u.st_fail === 1'b0,
+              $sformatf("%s back at %.1f %%, cleared: MON_DUTY %h, st_fail %b", oname[i], nom[i], r, u.st_fail));
+      end
+      for (int side = 0; side < 2; side++) begin
+        real d;
+        d = (side == 0) ? hi - 1.0 : lo + 1.0;
+        set_duty(i, d);
+        u.cycles(64);
+        u.reg_read(A_MON_DUTY, r);
+        check(r == 16'h0000 && u.st_fail === 1'b0,
+              $sformatf("%s at %.1f %% (inside): MON_DUTY %h, st_fail %b", oname[i], d, r, u.st_fail));
+      end
+      set_duty(i, nom[i]);
+      u.cycles(8);
+    end
+    lk_watch = 1'b0;
+    check(!lk_dropped, "lock held and no lol through the duty steps");
+  endtask
+
+  // ref_lost: the reference is lost and comes back, twice, in lock (CTRL start and relock, no
+  // calibration; CTRL.mon_all set after the lock flag so that the monitor judges through the loss).
+  // How the bench does it: ilcm_closed_loop's reference source takes each half period from tref_ns
+  // when it starts that half (set_fref()); the bench sets a period of 2 L in the middle of a high
+  // half and puts the period back after the falling edge, so the reference rests low for L = 2 us
+  // (instead of 2 ns) and then runs on at fref with an arbitrary phase. Everything in the logic is
+  // clocked by clk_ref (div8 only feeds the edge counter), so nothing can change in the logic while
+  // the reference is stopped: the lock flag stays as it was (printed), the ring runs free at the
+  // held codes, injection and detector stop. Per the RTL, once edges come back:
+  //   stop: a lock-detector window that holds the stop's div8 edges is slewing: lol within two
+  //         windows (64 cycles plus the count's latency), lock low; relock from the present code
+  //         (acquisition, no band search); the lock flag again, lol low, lol_seen; the monitor's
+  //         window that holds the stop counts 2048 + f_ring / 8 * (L - T/2) (+-3). Done twice:
+  //         with CTRL.mon_all that window is judged all through and sets st_fail; with the
+  //         product's setting (judge = lock) the lock flag drops inside it, so the RTL's rule (a
+  //         window is judged only when judge was high all through it) leaves st_fail low and lol
+  //         carries the loss. After a clear, a whole window in lock gives 2048 +-1, no st_fail.
+  //   moved: the reference moves to 150 MHz (2.4 GHz out, below every band; tests/cases/
+  //         model_params_fref_low.txt's value): lol, relock, acquisition that cannot end in lock,
+  //         then the band search, and FAIL with cause 1 (ring off, cal_fail); st_fail (mon_all).
+  //         The reference comes back to fref: FAIL is the RTL's end state and holds (1000 cycles),
+  //         CTRL.restart starts again and the lock flag comes back; a clear then holds st_fail low.
+  task automatic case_ref_lost();
+    localparam real L_NS = 2000.0;
+    bit got, saw_lol, saw_band, lock_in_stop;
+    real fref, f_stop, expect_cnt;
+    int b0, n_after;
+    logic [DW-1:0] r, s;
+    u.reset_pulse();
+    fref = u.u_ana.fref_hz;  // loaded by now
+    u.reg_write(A_CTRL, DW'((1 << C_START) | (1 << C_RELOCK)));
+    wait_lock(2000, got);
+    check(got, "first lock");
+    u.reg_write(A_CTRL, DW'((1 << C_START) | (1 << C_RELOCK) | (1 << C_MON_ALL)));
+    wait_mon_done(MON_WIN + 8, got);  // the window that held the start-up ends
+    u.reg_write(A_STATUS, 16'h0280);  // clear st_fail and lol_seen
+    wait_mon_done(MON_WIN + 8, got);  // a window all in lock
+    u.reg_read(A_MON_COUNT, r);
+    check(got && u.st_fail === 1'b0 && u.lock === 1'b1 && (int'(r) - 2048) * (int'(r) - 2048) <= 1,
+          $sformatf("before the loss: locked, MON_COUNT %0d, st_fail %b", r, u.st_fail));
+    // two stops: the first with CTRL.mon_all (the monitor judges through the loss), the second
+    // with the product's setting (judge = lock alone)
+    for (int pass = 0; pass < 2; pass++) begin
+      string pn;
+      pn = (pass == 0) ? "stop (mon_all)" : "stop (judge = lock)";
+      if (pass == 1) u.reg_write(A_CTRL, DW'((1 << C_START) | (1 << C_RELOCK)));
+      b0 = int'(u.band);
+      // ---- stop: in the middle of a monitor window, at the middle of a high half
+      u.cycles(MON_WIN / 2);
+      #(1.0e9 / fref / 4.0);
+      f_stop = u.u_ana.u_ring.f_now;
+      u.set_fref(1.0e9 / (2.0 * L_NS));  // period 2 L: the next half (low) lasts L
+      #(1.0e9 / fref / 2.0);             // past the falling edge
+      u.set_fref(fref);
+      #(L_NS / 2.0);
+      lock_in_stop = (u.lock === 1'b1);
+      $display("# ref_lost: %s: reference stopped (low) for %.0f ns; in the stop lock %b lol %b, ring free at %.6g Hz (band %0d dac %0d)",
+               pn, L_NS, u.lock, u.lol, u.u_ana.u_ring.f_now, u.band, u.dac);
+      u.cycles(1);  // the first edge after the stop
+      saw_lol = 1'b0;
+      n_after = 0;
+      for (int i = 0; i < 2 * LK_WIN + 8; i++) begin
+        u.cycles(1);
+        n_after++;
+        if (u.lol === 1'b1) begin
+          saw_lol = 1'b1;
+          break;
+        end
+      end
+      check(saw_lol, $sformatf("%s: lol %0d reference cycles after the reference came back (at most %0d)", pn, n_after, 2 * LK_WIN + 8));
+      check(u.lock === 1'b0, $sformatf("%s: lock low at the loss", pn));
+      // the monitor's window that holds the stop
+      expect_cnt = 2048.0 + f_stop / 8.0 * (L_NS - 1.0e9 / fref / 2.0) * 1.0e-9;
+      wait_mon_done(MON_WIN + 8, got);
+      u.reg_read(A_MON_COUNT, r);
+      check(got && absr(real'(r) - expect_cnt) <= 3.0,
+            $sformatf("%s: the monitor's window over the stop counts %0d (want %.1f +-3: 2048 + f_ring / 8 x %.0f ns)",
+                      pn, r, expect_cnt, L_NS - 1.0e9 / fref / 2.0));
+      // the window held judge high all through only with CTRL.mon_all: lock drops within it
+      if (pass == 0) check(u.st_fail === 1'b1, $sformatf("%s: st_fail from that window (judged all through)", pn));
+      else check(u.st_fail === 1'b0, $sformatf("%s: no st_fail from that window (lock dropped in it: not judged)", pn));
+      saw_band = 1'b0;
+      got = 1'b0;
+      for (int i = 0; i < 3000; i++) begin
+        u.cycles(1);
+        if (u.u_ctrl.state == 4'd2) saw_band = 1'b1;
+        if (u.lock === 1'b1) begin
+          got = 1'b1;
+          break;
+        end
+      end
+      check(got, $sformatf("%s: relock after the reference came back", pn));
+      check(!saw_band && int'(u.band) == b0, $sformatf("%s: relocked from the present code, no band search (band %0d, was %0d)", pn, u.band, b0));
+      check(u.lol === 1'b0, $sformatf("%s: lol low again at the new lock", pn));
+      u.reg_read(A_STATUS, s);
+      check(s[9] === 1'b1, $sformatf("%s: STATUS.lol_seen holds the loss (STATUS %h)", pn, s));
+      wait_mon_done(MON_WIN + 8, got);  // the window that held the relock ends
+      u.reg_write(A_STATUS, 16'h0280);  // clear st_fail and lol_seen
+      wait_mon_done(MON_WIN + 8, got);  // a window all in lock
+      u.reg_read(A_MON_COUNT, r);
+      check(got && u.st_fail === 1'b0 && u.lock === 1'b1 && (int'(r) - 2048) * (int'(r) - 2048) <= 1,
+            $sformatf("%s: after a clear, a whole window in lock: MON_COUNT %0d, st_fail %b, lock %b", pn, r, u.st_fail, u.lock));
+    end
+    u.reg_write(A_CTRL, DW'((1 << C_START) | (1 << C_RELOCK) | (1 << C_MON_ALL)));
+    // ---- moved: the reference at 150 MHz
+    u.set_fref(150.0e6);
+    wait_lol(200, saw_lol);
+    check(saw_lol, "moved: lol after the reference moved to 150 MHz");
+    got = 1'b0;
+    saw_band = 1'b0;
+    for (int i = 0; i < 8000; i++) begin
+      u.cycles(1);
+      if (u.u_ctrl.state == 4'd2) saw_band = 1'b1;
+      if (u.lock === 1'b1) got = 1'b1;
+      if (u.cal_fail === 1'b1) break;
+    end
+    u.cycles(4);
+    u.reg_read(A_STATUS, s);
+    check(u.cal_fail === 1'b1 && s[3:0] == 4'd10 && s[13:11] == 3'd1 && saw_band,
+          $sformatf("moved: the relock's band search ends in FAIL, cause 1 (STATUS %h, band search %b)", s, saw_band));
+    check(!got, "moved: no lock flag at 150 MHz");
+    check(u.en === 1'b0 && u.inj_en === 1'b0, "moved: ring and injection off in FAIL");
+    check(u.st_fail === 1'b1, "moved: st_fail (the monitor judged the moved reference, CTRL.mon_all)");
+    u.set_fref(fref);
+    u.cycles(1000);
+    u.reg_read(A_STATUS, s);
+    check(u.cal_fail === 1'b1 && s[3:0] == 4'd10 && u.lock === 1'b0,
+          $sformatf("moved: back at %.0f MHz, FAIL holds until CTRL.restart (STATUS %h)", fref * 1.0e-6, s));
+    u.reg_write(A_CTRL, DW'((1 << C_START) | (1 << C_RELOCK) | (1 << C_MON_ALL) | (1 << C_RESTART)));
+    wait_lock(2500, got);
+    check(got && u.cal_fail === 1'b0 && u.lol === 1'b0, $sformatf("moved: CTRL.restart, lock again (cal_fail %b, lol %b)", u.cal_fail, u.lol));
+    wait_mon_done(MON_WIN + 8, got);  // the window that held the relock ends
+    u.reg_write(A_STATUS, 16'h0280);  // clear st_fail and lol_seen
+    wait_mon_done(MON_WIN + 8, got);  // a window all in lock
+    u.reg_read(A_MON_COUNT, r);
+    check(got && u.st_fail === 1'b0 && u.lock === 1'b1 && (int'(r) - 2048) * (int'(r) - 2048) <= 1,
+          $sformatf("moved: after a clear, a whole window in lock: MON_COUNT %0d, st_fail %b", r, u.st_fail));
+    $display("# ref_lost: lock flag during the stop: %b (the logic has no clock then)", lock_in_stop);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", cname)) $fatal(1, "logic_bench: no +case=NAME");
     case (cname)
@@ -407,6 +760,9 @@ module logic_bench;
       "cal_fail_low", "cal_fail_high": case_cal_fail();
       "monitor": case_monitor();
       "duty_flag": case_duty_flag();
+      "monitor_tol": case_monitor_tol();
+      "duty_each": case_duty_each();
+      "ref_lost": case_ref_lost();
       default: $fatal(1, "logic_bench: unknown case %s", cname);
     endcase
     if (n_chk == 0) $fatal(1, "logic_bench: case %s ran no check", cname);
