@@ -102,7 +102,18 @@ transistors' clk_i edge (0.608 of the pull): -21.00 -15.55 -11.35 -8.10 -5.60 -3
 -0.20 0.16 0.24 0.25 0.26 0.26 0.26 0.26; as on the other lock point (1.237): -17.02 -12.48 -8.98
 -6.28 -4.19 -2.58 -1.34 -0.38 0.23 0.25 0.26 ...
 
-## Not done here
+## Not done here (before the run above)
 No transistor loop run was made for this: the comparison has been run only against a synthetic
 transistor response (-25 x 0.55^k and -25 x 0.75^k ps), so no step_error_pct of the design is
 known yet. Not run at ss or ff.
+
+## The first comparison on transistors (tt)
+Seen (python3 benches/loop.py tt, standalone, schematic, the tree of commit d42149e; locked = 1,
+then the 25 ps reference step 32 cycles after the logic's settled flag, 8 cycles run after it; the
+blocks measured beside the transient in 3.5 core-minutes: beta early 0.228, late 0.779, offset 0.85
+ps at trim 13): the output phase after the step, once a reference cycle, k = 0 to 6 (ps),
+transistors -20.79 -14.87 -9.53 -7.17 -5.33 -3.47 -2.43, model -20.90 -15.48 -11.29 -8.06 -5.56
+-3.63 -2.14; the largest difference 1.76 ps at k = 2, step_error_pct 7.04 % of the 25 ps step
+(limit 20 %). The model, read at the transistors' clk_i edge, settles a little slower than the
+transistors over the second and third pulses. Not run at ss or ff: no run there has reached its
+settled flag, so neither has stepped (docs/notes/loop-ss-ff-attempts.md).

@@ -1,0 +1,46 @@
+# Loop at ss and ff: the recorded attempts at lock
+
+The specification's lock row holds at every corner; the loop bench (python3 benches/loop.py CORNER,
+schematic) has locked at tt only. Each attempt below is a whole run of the bench with its figures;
+the causes are in the notes named.
+
+## ss (fref 300 MHz, 4.8 GHz, 105 C)
+| # | run | preset | result |
+|---|---|---|---|
+| 1 | standalone, leaves of commit dda02a3 | band 9, code 460 (the ring bench's target) | not locked: the ring slipped (15 or 16 clk_i edges a cycle, 2.2 to 2.4 % below 4.8 GHz); the ring bench read its runs before the bias settled (docs/notes/loop-preset.md) |
+| 2 | sign-off run, CI-style clone of commit eeceb4e | code 672 (the deck run free) | not locked: slipping, the code at 673 (the pulsed ring runs slower than the free one, docs/notes/loop-preset.md) |
+| 3 | standalone, leaves of commit 960e7c9 (acquisition ended on 3 changes in 12) | code 700 | not locked: acquisition ended in the pull-in (700 -> 691), the tracking gain climbed back to 704, held but the phase moving 5.9 % p-p (docs/notes/logic-acq-exit.md) |
+| 4 | standalone, commit b3d58df | code 700, start at the other lock point | not locked: started 0.476 of a period away but only 1.5 LSB from the held code (median 701.5); phase 2.12 % p-p; spur -27.5 dBc (docs/notes/loop-two-lock-points.md) |
+| 5 | sign-off run, CI-style clone of commit ba704e9 | code 696 | not locked: the held code 693, 3 LSB from the start; phase 2.29 % p-p; spur -25.4 dBc |
+| 6 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 712}'` (build/loop/ss_hi) | code 712, above the null, start at the other lock point | not locked: started 0.491 of a period and 8 LSB from lock (start_dac_ok 1, start_phase_ok 1), settled by the criterion's tolerances from cycle 57, before the window (67 to 99): 16 clk_i edges every cycle, the code within 1 LSB of 692; missed only phase_ok: 2.44 % p-p against 2 %; spur -25.2 dBc; 3.40 mW; 100 cycles, 50.6 core-minutes |
+
+What the six share: wherever it starts, the loop comes to rest at ss with the code within 1 to 2 LSB
+and 16 edges every cycle, but the delay from the reference edge to clk_i moves by 2.1 to 2.4 % of
+the period, just outside the criterion's 2 %, and the spur is a sawtooth of -25 to -28 dBc. Run 6
+prints the mean period of each of the 16 output positions over the window: 199.5 ps at position 0
+(the cycle that the pulse lands in) and 216.5 ps at position 15, 208.6 to 209.2 ps at the others,
+against 208.33 ps: the ring between pulses runs about 0.3 % slow, and each pulse advances it by
+about 8 ps. The held code is where the detector's decisions balance, not where the injection
+pulls least: at ss the detector's null lies outside the clk_bb trim's range (trim 0 is its end,
+docs/notes/pulse_gen-ring-tracking.md), and the injection's early side barely pulls (the model
+bench's beta fit, docs/notes/model-bench.md), so a period's error of 8 ps is corrected once a
+reference cycle, and the phase that the criterion reads moves with every LSB of dither.
+Analysis: the phase criterion at ss needs the detector's null within the trim's reach and an
+injection that pulls on both sides; both follow from pulse_gen's width and clk_bb's place tracking
+inverter delay rather than the ring's (the pulse is 63 ps wide at ss, 30 % of the period). The one
+design tried for it (a ring-tracking pulse_gen) moved the null but not into the trim's range. Row
+left pending with run 6 as its best figure (phase 2.44 % p-p; run 4's 2.12 % missed on its start
+code instead).
+
+## ff (fref 200 MHz, 3.2 GHz, -20 C)
+| # | run | preset | result |
+|---|---|---|---|
+| 1 | sign-off run, CI-style clone of commit eeceb4e | band 57, code 492 (deck run free), 3.5 ps step | stopped: "Timestep too small" at 185.3 ns (docs/notes/loop-timestep.md) |
+| 2 | standalone, leaves of commit 960e7c9, code 530 | 3.5 ps, 3.3 ps, itl4 40 | stopped at 125.4, 180.4 and 190.4 ns, each 87 to 90 ps after a reference edge, in the pulse |
+| 3 | the same, gear integration | | stopped at 90.4 ns |
+| 4 | the same, time-step breakpoints at 60 and 84 ps after each edge | | ran 127 core-minutes with no stop, past cycle 100, stopped by hand (no figures) |
+| 5 | standalone, the tree of commit d42149e (the sign-off preset: code 530, lock_delay_ps 100, breakpoints, 70 cycles) (build/loop/ff) | | ran to its end with no stop: 16 clk_i edges every window cycle, the code within 1 LSB of 543 (13 LSB from the start), but settled only from cycle 67 (window 37 to 69: settled_before_window 0), phase 5.18 % p-p, and started only 0.082 of a period from lock (start_phase_ok 0): the locked delay is 269 ps from the ref pin, not the 100 ps estimated; 3.90 mW; 61.7 core-minutes |
+
+Run 5 is the first ff run to reach its end: the breakpoints cured the stops. What it lacks is
+cycles (acquisition, the gear and the settled flag took 67 cycles) and a start placed from the
+measured locked delay.
