@@ -13,10 +13,11 @@ the causes are in the notes named.
 | 4 | standalone, commit b3d58df | code 700, start at the other lock point | not locked: started 0.476 of a period away but only 1.5 LSB from the held code (median 701.5); phase 2.12 % p-p; spur -27.5 dBc (docs/notes/loop-two-lock-points.md) |
 | 5 | sign-off run, CI-style clone of commit ba704e9 | code 696 | not locked: the held code 693, 3 LSB from the start; phase 2.29 % p-p; spur -25.4 dBc |
 | 6 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 712}'` (build/loop/ss_hi) | code 712, above the null, start at the other lock point | not locked: started 0.491 of a period and 8 LSB from lock (start_dac_ok 1, start_phase_ok 1), settled by the criterion's tolerances from cycle 57, before the window (67 to 99): 16 clk_i edges every cycle, the code within 1 LSB of 692; missed only phase_ok: 2.44 % p-p against 2 %; spur -25.2 dBc; 3.40 mW; 100 cycles, 50.6 core-minutes |
+| 7 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 700, "max_cycles": 180}'` (build/loop/ss_long) | code 700, 180 cycles | not locked: 16 clk_i edges every cycle and the code within 0 LSB of 703 over the window (cycles 147 to 179), but settled by the criterion's tolerances only from cycle 159, the phase moving 17.3 % of a period p-p and the start only 3 LSB from the held code; spur -29.1 dBc; 82.5 core-minutes: a longer run did not converge, the phase wandered at a held code |
 
-What the six share: wherever it starts, the loop comes to rest at ss with the code within 1 to 2 LSB
+What the seven share: wherever it starts, the loop comes to rest at ss with the code within 1 to 2 LSB
 and 16 edges every cycle, but the delay from the reference edge to clk_i moves by 2.1 to 2.4 % of
-the period, just outside the criterion's 2 %, and the spur is a sawtooth of -25 to -28 dBc. Run 6
+the period (runs 4 to 6, just outside the criterion's 2 %; 17.3 % in run 7), and the spur is a sawtooth of -25 to -29 dBc. Run 6
 prints the mean period of each of the 16 output positions over the window: 199.5 ps at position 0
 (the cycle that the pulse lands in) and 216.5 ps at position 15, 208.6 to 209.2 ps at the others,
 against 208.33 ps: the ring between pulses runs about 0.3 % slow, and each pulse advances it by
@@ -24,7 +25,7 @@ about 8 ps. The held code is where the detector's decisions balance, not where t
 pulls least: at ss the detector's null lies outside the clk_bb trim's range (trim 0 is its end,
 docs/notes/pulse_gen-ring-tracking.md), and the injection's early side barely pulls (the model
 bench's beta fit, docs/notes/model-bench.md), so a period's error of 8 ps is corrected once a
-reference cycle, and the phase that the criterion reads moves with every LSB of dither.
+reference cycle, and the phase that the criterion reads moves with every LSB of dither, or, at a held code, wanders (run 7).
 Analysis: the phase criterion at ss needs the detector's null within the trim's reach and an
 injection that pulls on both sides; both follow from pulse_gen's width and clk_bb's place tracking
 inverter delay rather than the ring's (the pulse is 63 ps wide at ss, 30 % of the period). The one
