@@ -526,21 +526,10 @@ def cpu_minutes():
     return (use.ru_utime + use.ru_stime) / 60
 
 
-def main():
-    start = time.time()
-    run, corner, temp, header, netlist, vdd, fref, env = corner_setup()
-    wmult = float(os.environ.get("RING_WMULT", "1"))
-    if not wmult > 0:
-        raise BenchError(f"RING_WMULT must be positive, not {wmult}")
-    bands = list(range(2 ** NB))
-    if os.environ.get("RING_BANDS") and not os.environ.get("SIGNOFF_DIR"):
-        bands = [int(b) for b in os.environ["RING_BANDS"].split(",")]
-    waves = run / "waves"
-    waves.mkdir(exist_ok=True)
-    for old in waves.glob("w_*.txt"):
-        old.unlink()
-    # calibration: the slowest and fastest bands at code 0, to size each run's length (the period is
-    # nearly linear in the band code, since the band capacitance is; a higher code only shortens it)
+def calibrate(run, header, netlist, temp, wmult, env, vdd, waves):
+    """The two calibration runs (the slowest and fastest bands at code 0) that size each run's
+    length. Returns period(band): the estimated code-0 period (s), linear in the band code (the band
+    capacitance is; a higher code only shortens it)."""
     cal = [(2 ** NB - 1, 0, CAL_NS * 1e-9, CAL_SLOW_STEP_PS * 1e-12), (0, 0, CAL_FAST_NS * 1e-9, CAL_STEP_PS * 1e-12)]
     simulate(run, "ring_cal", deck_text(header, netlist, temp, wmult, cal, waves), env, cal)
     f_slow = read_run(waves, *cal[0], vdd)[0]
@@ -548,7 +537,14 @@ def main():
 
     def period(band):
         return 1 / f_fast + (1 / f_slow - 1 / f_fast) * band / (2 ** NB - 1)
+    return period
 
+
+def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, waves):
+    """The sweep over `bands` (codes CODES, and MID_CODE on every MID_EVERY-th band and the last)
+    and the two DAC-gain runs about the code nearest 16 x fref. period: calibrate()'s. Returns
+    (figures, full, diag): the range figures when `bands` is every band, the target's figures
+    always; full {band: {code: f}} of every run; diag the runs' swing, vbp and power."""
     def setting(band, code):
         return run_setting(band, code, period(band))
 
@@ -583,8 +579,26 @@ def main():
                         "dac_monotonic": int(chk["dac_monotonic"] and codes_monotonic(full)),
                         "band_monotonic": chk["band_monotonic"]})
     figures.update({"target_ghz": f_target / 1e9, "target_band": band, "target_code": code,
-                    "target_covered": covered, "kdac_mhz_per_lsb": kdac / 1e6, "power_mw": power * 1e3,
-                    "wmult": wmult, "sim_minutes": (time.time() - start) / 60,
+                    "target_covered": covered, "kdac_mhz_per_lsb": kdac / 1e6, "power_mw": power * 1e3})
+    return figures, full, diag
+
+
+def main():
+    start = time.time()
+    run, corner, temp, header, netlist, vdd, fref, env = corner_setup()
+    wmult = float(os.environ.get("RING_WMULT", "1"))
+    if not wmult > 0:
+        raise BenchError(f"RING_WMULT must be positive, not {wmult}")
+    bands = list(range(2 ** NB))
+    if os.environ.get("RING_BANDS") and not os.environ.get("SIGNOFF_DIR"):
+        bands = [int(b) for b in os.environ["RING_BANDS"].split(",")]
+    waves = run / "waves"
+    waves.mkdir(exist_ok=True)
+    for old in waves.glob("w_*.txt"):
+        old.unlink()
+    period = calibrate(run, header, netlist, temp, wmult, env, vdd, waves)
+    figures, full, diag = sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, waves)
+    figures.update({"wmult": wmult, "sim_minutes": (time.time() - start) / 60,
                     "cpu_minutes": cpu_minutes()})
     (run / "ring.json").write_text(json.dumps(
         {"corner": corner, "temp": temp, "wmult": wmult, "vdd": vdd, "fref": fref,

@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""Bench "wire2x": the ring's range and the injected ring's lock with every wire load doubled.
+
+The same netlists as the other benches (the leaves from $SIGNOFF_NETLIST, ip/ring_osc.sp above
+them), with wmult = WMULT (2) passed down to every instance, so that every wire load
+{cwire*cscale*wmult} of the leaves and levels is doubled. No second netlist. It stands in for
+layout on a kit where nothing analog is drawn.
+
+Which parts run: the temperature decides, from the specification's rows on this bench's figures
+(signoff/ilcm.limits.toml, read by plan() below). The range rows sit at the `at` temperatures
+(-20 and 105 C) at every corner; the lock row at each corner's own temperature. A run at an `at`
+temperature runs part 1; a run at the corner's own temperature runs part 2; a run at both (ss 105 C,
+ff -20 C) runs both, part 2 from part 1's table. A run at a temperature that no row of this bench
+names fails. Each run prints only what its rows need (and its sub-figures); no row's figure is
+missing from the run that the row is judged on.
+
+Part 1, range and overlap: the ring bench's sweep (benches/ring.py calibrate() and sweep(), called
+here with wmult = 2: every band at DAC codes 0 and 1023, the mid code on bands 0, 32 and 63, the
+two DAC-gain runs about the code nearest 16 x fref). Prints f_low_ghz, f_high_ghz, overlap_pct
+(the ring bench's definitions: ring.band_table_checks), overlap_band, band_step_max_pct,
+dac_span_min_pct, dac_monotonic, band_monotonic, target_band, target_code, target_covered,
+kdac_mhz_per_lsb.
+
+Part 2, locked: the injected ring at wmult = 2: ring_osc (its injection switch on stage 0, dummy
+switches on 1 to 3), pulse_gen behind the macro's kit AND2 (inj_en high), the real bbpd on stages 0
+and 2 into the macro's kit XOR, the real d2s_buf of clk_i and clk_ib on stage 0 (each into a kit
+INVx4), and the leaves' own tap input networks (bbpd_dummy, d2s_dummy, div2_dummy) wherever the
+macro has a tap whose output this run does not need: benches/step_model.py inj_deck() (which builds
+on benches/blockmeas.py Decks), with the two nets driven at the macro's level that the deck holds
+(ref_g, bb) given the macro's wire load {cwire*cscale*wmult}. Band, DAC and trim bits are DC levels
+(static CMOS); ibias 20 uA from a bench PMOS mirror; the reference a PWL source with 18 ps edges at
+fref = $SIGNOFF_FREF through two kit INVx2 into the ref pin. Not in this deck (it has no bearing on
+the ring's lock): the divider chain behind stage 1's first divider input and the four duty-cycle
+detectors (their inputs load clk_i .. clk_qb, not the ring); clk_q and clk_qb's buffers are their
+input networks (d2s_dummy).
+- Band and code: the sweep's target (ring.target_point: the band whose span holds 16 x fref with
+  its interpolated code nearest mid-code). At a corner's own temperature that is not an `at`
+  temperature (tt 25 C), a short sweep of its own: the ring bench's two calibration runs, then
+  bands SHORT_BANDS around the one whose estimated code-0 frequency lies next below 16 x fref.
+- The free run: the same deck with the reference held low, at the target band and code, FREE_RUN_NS
+  long; f_free_ghz is clk_i's mean frequency from FREE_READ_NS to its end (the measured
+  free-running frequency at the target code; f_free_early_ghz the same over 1 to 3 ns, what the
+  ring bench's short runs read: its bias still settles then).
+- Codes: CODE_OFFSETS about code_centre, the code that the free run puts at 16 x fref (the target
+  code plus (16 fref - f_free) / kdac, kdac from the sweep's DAC-gain runs), in that order
+  (next_codes() below), one run each in the same run folder, stopping at the first run that locks:
+  the centre alone in the sign-off run (CI's time), (0, +16, -16) in the design runs of
+  docs/notes/wire2x.md. The criterion is the same for every code.
+- Each lock run: the ring starts (.ic) and runs free to T_FREE_NS (f_free_run_ghz: clk_i from
+  FREE_FROM_NS to the first reference edge at the pin), then N_SETTLE + N_MEAS reference cycles; step
+  T_out / STEPS_PER_CYCLE at the nominal output period, at most MAX_STEP_PS (PROCESS_STEP at ff).
+- locked = 1 when, over the N_MEAS reference cycles after the first N_SETTLE: each cycle holds
+  exactly 16 rising clk_i edges (counts_ok) and the delay from each reference edge at the ref pin
+  to the next rising clk_i edge moves by at most 2 % of the output period peak to peak (phase_ok;
+  lock_figures() below, on benches/measure.py lock_window). The DAC is static here, so the loop
+  criterion's code condition has no part.
+  Printed: locked, band, code_free (the sweep's target code), f_free_ghz, f_free_early_ghz,
+  code_centre, code (the run whose figures follow: the one that locked, else the one at
+  code_centre), f_free_run_ghz, counts_ok, counts_min, counts_max, phase_ok, phase_pp_pct, delay_ps,
+  codes_tried, and try_K_code / try_K_counts_ok / try_K_phase_pp_pct / try_K_f_free_ghz for each run.
+Also printed: wmult, cpu_minutes (CPU time of every ngspice process of the run, one core),
+lock_cpu_minutes (part 2's), sim_minutes (wall). wire2x.json in the run folder holds the table
+and the per-cycle counts and delays.
+
+Not run here: the tracking loop (bench loop), noise, mismatch.
+
+Standalone: python3 benches/wire2x.py [CORNER [TEMP]] runs in build/ring/CORNER_T_wire2x (the ring
+bench's standalone setup, benches/header.py and the leaves of ip/).
+"""
+import json
+import math
+import os
+import shutil
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import blockmeas as bm  # noqa: E402
+import kitcells  # noqa: E402
+import measure as m  # noqa: E402
+import ring  # noqa: E402
+import step_model as sm  # noqa: E402
+
+BENCH = "wire2x"
+WMULT = 2.0
+RANGE_FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct")
+LOCK_FIGURE = "locked"
+N_RATIO = 16
+N_SETTLE = 6            # reference cycles to settle before the measured ones
+N_MEAS = 32             # measured reference cycles (the specification's window)
+PHASE_PCT = 2.0         # peak-to-peak phase movement allowed, % of the output period
+FREE_RUN_NS = 60.0      # the free run (reference held low) at the target code lasts this long ...
+FREE_READ_NS = 30.0     # ... and its frequency is read from here to its end: the tail bias and the
+                        # replica loop settle to the oscillating state over some 30 ns after the start
+                        # (docs/notes/loop-preset.md: the loop's presets came from a free run read
+                        # from 20 to 50 ns; docs/notes/wire2x-free-run-settling.md)
+T_FREE_NS = 100.0       # each lock run: the ring runs free until the first reference edge, so the
+                        # injection starts on a settled bias (with 20 ns, the loop bench's FREE_NS, the
+                        # ss 105 C run held 16 edges a cycle but its phase moved 27 % of a period with
+                        # the bias still settling: docs/notes/wire2x-free-run-settling.md) ...
+FREE_FROM_NS = 50.0     # ... and its free frequency is read from here to the first reference edge
+MIN_FREE_EDGES = 5
+STEPS_PER_CYCLE = 50.3  # maximum step T_out / 50.3 (the loop bench's), at most MAX_STEP_PS
+MAX_STEP_PS = 4.2
+# The fast process takes the loop bench's ff setting (docs/notes/loop-timestep.md): a 3.5 ps cap (the
+# lock deck at 4.2 ps stopped on "Timestep too small" at 1.7 ns at ff -20 C, docs/notes/wire2x-ff-step.md)
+# and two time-step breakpoints each reference cycle, BREAKS_PS after its source edge (a source into
+# a resistor, connected to nothing else), where the loop's ff runs had stopped in the pulse.
+PROCESS_STEP = {"ff": {"max_step_ps": 3.5, "breaks_ps": (60.0, 84.0)}}
+CODE_OFFSETS = (0,)     # codes about the one that the injected deck's own free run puts at 16 x fref,
+                        # in order, to the first lock: one code in the sign-off run, for CI's time (a
+                        # lock run costs about 11 core-minutes at ss and 17 at ff); the design runs
+                        # also tried (0, 16, -16): docs/notes/wire2x.md
+SHORT_BANDS = (-1, 4)   # short sweep: bands b* - 1 .. b* + 3 about b*, the first band whose
+                        # estimated code-0 frequency lies at or below 16 x fref
+TRIM = 16               # pulse_gen's trim code (mid-code: the detector's timing has no part here)
+LOCK_DIR = "lock"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- pure parts (tests/test_wire2x.py)
+
+def plan(limits, corner, temp, bench=BENCH):
+    """(range, lock): whether this (corner, temperature) run has a row on the range figures (an `at`
+    temperature) or on the lock figure (the corner's own temperature, rows without `at`). Fails on a
+    corner the limits lack and on a run that no row needs."""
+    corners = {c["name"]: c for c in limits.get("corner", [])}
+    if corner not in corners:
+        raise BenchError(f"no corner {corner!r} in the limits")
+    do_range = do_lock = False
+    for row in limits.get("spec", []):
+        fig = str(row.get("figure", ""))
+        if not fig.startswith(bench + "."):
+            continue
+        if row.get("corners") is not None and corner not in row["corners"]:
+            continue
+        temps = row.get("at", {}).get("temp")
+        temps = [float(corners[corner]["temp"])] if temps is None else [float(t) for t in temps]
+        if not any(math.isclose(temp, t, abs_tol=1e-6) for t in temps):
+            continue
+        name = fig.split(".", 1)[1]
+        if name in RANGE_FIGURES:
+            do_range = True
+        elif name == LOCK_FIGURE:
+            do_lock = True
+        else:
+            raise BenchError(f"row {row.get('name')}: figure {fig} is not one this bench prints")
+    if not (do_range or do_lock):
+        raise BenchError(f"no row of bench {bench} at corner {corner}, {temp:g} C")
+    return do_range, do_lock
+
+
+def lock_figures(ref_edges, clk_edges, n_settle=N_SETTLE, n_meas=N_MEAS, n_ratio=N_RATIO, phase_pct=PHASE_PCT):
+    """The lock criterion over the n_meas reference cycles after the first n_settle: ref_edges, the
+    rising reference edges at the ref pin (s); clk_edges, the rising clk_i edges (s). locked = 1
+    when every measured cycle holds exactly n_ratio clk_i edges and the delay from each reference
+    edge to the next clk_i edge moves by at most phase_pct % of the output period peak to peak.
+    Fails with fewer than n_settle + n_meas + 1 reference edges or on edges that are not finite."""
+    ref = np.asarray(ref_edges, float)
+    clk = np.asarray(clk_edges, float)
+    if ref.ndim != 1 or clk.ndim != 1:
+        raise m.MeasureError("lock_figures: the edges must be lists of times")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(clk))):
+        raise m.MeasureError("lock_figures: an edge time is not finite")
+    need = n_settle + n_meas + 1
+    if ref.size < need:
+        raise m.MeasureError(f"lock_figures: {ref.size} reference edges, {need} needed "
+                             f"({n_settle} settling and {n_meas} measured cycles)")
+    if clk.size < 2:
+        raise m.MeasureError("lock_figures: fewer than two clk_i edges")
+    end = n_settle + n_meas
+    w = m.lock_window(ref[:end + 1], clk, np.zeros(end + 1), n_ratio=n_ratio, cycles=n_meas,
+                      phase_pct=phase_pct, end=end)
+    counts = m.counts_per_cycle(ref[n_settle:end + 1], clk)
+    delays = m.edges_after(ref[:end], clk) - ref[:end]
+    return {"locked": int(w["counts_ok"] and w["phase_ok"]), "counts_ok": w["counts_ok"],
+            "phase_ok": w["phase_ok"], "counts_min": w["counts_min"], "counts_max": w["counts_max"],
+            "phase_pp_pct": w["phase_pp_pct"], "delay_ps": w["delay_ps"],
+            "counts": [int(c) for c in counts], "delays_ps": [float(d) * 1e12 for d in delays]}
+
+
+def free_frequency(clk_edges, t_from, t_to, min_edges=MIN_FREE_EDGES):
+    """Mean frequency (Hz) of the rising clk_i edges in [t_from, t_to). Fails with fewer than
+    min_edges of them."""
+    e = np.asarray(clk_edges, float)
+    e = e[(e >= t_from) & (e < t_to)]
+    if e.size < min_edges:
+        raise m.MeasureError(f"free_frequency: {e.size} clk_i edges from {t_from:g} to {t_to:g} s, "
+                             f"at least {min_edges} needed")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def short_bands(period, f_target, nb=ring.NB, span=SHORT_BANDS):
+    """The bands of the short sweep: b* + span[0] .. b* + span[1] - 1 within 0 .. 2^nb - 1, b* the
+    first band whose estimated code-0 frequency 1 / period(b) lies at or below f_target (the last
+    band when none does)."""
+    n = 2 ** nb
+    below = [b for b in range(n) if 1 / period(b) <= f_target]
+    b0 = below[0] if below else n - 1
+    return list(range(max(0, b0 + span[0]), min(n, b0 + span[1])))
+
+
+def step_for(fref, process="tt", n_ratio=N_RATIO):
+    """Maximum time step (s): the nominal output period over STEPS_PER_CYCLE, at most MAX_STEP_PS
+    (or the process's own cap in PROCESS_STEP)."""
+    cap = PROCESS_STEP.get(process, {}).get("max_step_ps", MAX_STEP_PS)
+    return min(1 / (n_ratio * fref) / STEPS_PER_CYCLE, cap * 1e-12)
+
+
+# ---------------------------------------------------------------- part 2: the injected ring
+
+def lock_deck(dk, band, code, fref, name, process="tt", free_only=False):
+    """step_model's injected ring with clk_i at band, code, the reference edges of this bench, and
+    the macro's wire load on the nets driven at its level (ref_g, bb); at a process of PROCESS_STEP
+    its step cap and breakpoints. free_only: the reference held low for FREE_RUN_NS (the free run).
+    Returns (text, ref source edges, t_stop)."""
+    t_ref = 1 / fref
+    if free_only:
+        edges, t_stop = [], FREE_RUN_NS * 1e-9
+    else:
+        edges = [T_FREE_NS * 1e-9 + k * t_ref for k in range(N_SETTLE + N_MEAS + 1)]
+        t_stop = edges[-1] + 4 / (N_RATIO * fref)
+    text = sm.inj_deck(dk, band, code, edges, t_ref, t_stop, step_for(fref, process), TRIM, name)
+    breaks = PROCESS_STEP.get(process, {}).get("breaks_ps")
+    if breaks and edges:
+        b0, b1 = breaks
+        src = (f"* time-step breakpoints {b0:g} and {b1:g} ps after each reference source edge\n"
+               f"Vbk bk 0 pulse(0 1m {edges[0] * 1e12 + b0:.3f}p 1p 1p {b1 - b0 - 1:.3f}p {t_ref * 1e12:.3f}p)\n"
+               "Rbk bk 0 1meg\n")
+        if text.count("\nVref refs 0 pwl(") != 1:
+            raise BenchError("the injection deck has no single reference source to add breakpoints beside")
+        text = text.replace("\nVref refs 0 pwl(", "\n" + src + "Vref refs 0 pwl(")
+    old = "Cw_ref_g ref_g 0 {cwire*cscale}"
+    if text.count(old + "\n") != 1:
+        raise BenchError("the injection deck has no single wire load on ref_g to scale")
+    text = text.replace(old + "\n", f"Cw_ref_g ref_g 0 {{cwire*cscale*{dk.wmult:g}}}\n"
+                                    f"* bb: driven at the macro's level\nCw_bb bb 0 {{cwire*cscale*{dk.wmult:g}}}\n")
+    return text, edges, t_stop
+
+
+def free_run(dk, folder, env, cost, band, code, fref, vdd, process):
+    """The injected ring's deck with the reference held low at band, code: (the mean frequency of
+    clk_i from FREE_READ_NS to the end, the mean over the first 1 to 3 ns, what the ring bench's
+    short runs see)."""
+    name = f"free_{band}_{code}"
+    text, _, t_stop = lock_deck(dk, band, code, fref, name, process, free_only=True)
+    bm.run_ngspice(text, folder, name, env, cost, "free")
+    w = m.read_wrdata(folder / f"{name}.txt")
+    if w["time"][-1] < t_stop * 0.999:
+        raise BenchError(f"run {name} ended at {w['time'][-1]:g} s, before {t_stop:g} s")
+    clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
+    return free_frequency(clk, FREE_READ_NS * 1e-9, t_stop), free_frequency(clk, 1e-9, 3e-9)
+
+
+def lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process):
+    name = f"lock_{tag}"
+    text, edges, t_stop = lock_deck(dk, band, code, fref, name, process)
+    bm.run_ngspice(text, folder, name, env, cost, "lock")
+    w = m.read_wrdata(folder / f"{name}.txt")
+    t = w["time"]
+    if t[-1] < t_stop * 0.999:
+        raise BenchError(f"run {name} ended at {t[-1]:g} s, before {t_stop:g} s")
+    ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
+    clk = m.crossings(t, w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
+    if ref.size != len(edges):
+        raise BenchError(f"run {name}: {ref.size} reference edges at the pin, {len(edges)} in the source")
+    out = lock_figures(ref, clk, N_SETTLE, N_MEAS)
+    out["f_free"] = free_frequency(clk, FREE_FROM_NS * 1e-9, ref[0])
+    out["code"] = code
+    return out
+
+
+def next_codes(code_free, f_free, f_target, kdac, tried=(), nd=ring.ND, offsets=None):
+    """The codes of the search: CODE_OFFSETS about the code that the injected deck's own free run
+    puts at f_target (code_free + (f_target - f_free) / kdac, rounded; f_free the free run's
+    frequency at code_free), in that order, leaving out codes already tried and codes off the DAC."""
+    offsets = CODE_OFFSETS if offsets is None else offsets
+    if not (kdac > 0 and math.isfinite(kdac) and math.isfinite(f_free) and f_free > 0):
+        raise BenchError(f"next_codes: no valid Kdac ({kdac!r} Hz/LSB) or free frequency ({f_free!r} Hz)")
+    centre = code_free + int(round((f_target - f_free) / kdac))
+    out = []
+    for off in offsets:
+        c = centre + off
+        if 0 <= c < 2 ** nd and c not in tried and c not in out:
+            out.append(c)
+    return out
+
+
+def part_lock(run, header, netlist, temp, vdd, fref, env, band, code_free, kdac, log, process="tt"):
+    """The free run at (band, code_free), then the injected ring at next_codes() to the first lock.
+    Returns (free run's (settled, early) frequencies, the lock runs, CPU minutes)."""
+    folder = run / LOCK_DIR
+    folder.mkdir(parents=True, exist_ok=True)
+    if (run / ".spiceinit").is_file():
+        shutil.copy(run / ".spiceinit", folder / ".spiceinit")
+    kitcells.extract(sm.KIT, folder / "kit_cells.sp")
+    header = "\n".join(ln for ln in header.splitlines() if not ln.lower().startswith(".temp")) + f"\n.temp {temp:g}\n"
+    dk = bm.Decks(folder, header, netlist, vdd, fref, wmult=WMULT)
+    cost = bm.Cost()
+    free = free_run(dk, folder, env, cost, band, code_free, fref, vdd, process)
+    log(f"wire2x: free run, band {band} code {code_free}: {free[0] / 1e9:.5f} GHz from {FREE_READ_NS:g} ns "
+        f"({free[1] / 1e9:.5f} GHz from 1 to 3 ns)")
+    codes = next_codes(code_free, free[0], N_RATIO * fref, kdac)
+    if not codes:
+        raise BenchError(f"no code of the search about {code_free} lies on the DAC")
+    tries = []
+    for code in codes:
+        res = lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process)
+        tries.append(res)
+        log(f"wire2x: band {band} code {code}: free {res['f_free'] / 1e9:.5f} GHz, counts {res['counts_min']}.."
+            f"{res['counts_max']}, phase {res['phase_pp_pct']:.3f} % p-p, locked {res['locked']}")
+        if res["locked"]:
+            break
+    return free, tries, cost.minutes()["total"]
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    start = time.time()
+    if not os.environ.get("SIGNOFF_DIR"):
+        os.environ["RING_TAG"] = "_wire2x"
+    run, corner, temp, header, netlist, vdd, fref, env = ring.corner_setup()
+    limits = tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())
+    do_range, do_lock = plan(limits, corner, temp)
+    process = os.environ.get("SIGNOFF_PROCESS") or {c["name"]: c for c in limits["corner"]}[corner]["process"]
+    waves = run / "waves"
+    waves.mkdir(exist_ok=True)
+    for old in waves.glob("w_*.txt"):
+        old.unlink()
+    figures, record = {}, {"corner": corner, "temp": temp, "wmult": WMULT, "vdd": vdd, "fref": fref}
+    period = ring.calibrate(run, header, netlist, temp, WMULT, env, vdd, waves)
+    if do_range:
+        bands = list(range(2 ** ring.NB))
+    else:
+        bands = short_bands(period, N_RATIO * fref)
+    sweep, full, _ = ring.sweep(run, header, netlist, temp, WMULT, env, vdd, fref, bands, period, waves)
+    record["table_ghz"] = {str(b): {str(c): f / 1e9 for c, f in sorted(full[b].items())} for b in full}
+    record["sweep"] = sweep
+    if do_range:
+        for key in ("f_low_ghz", "f_high_ghz", "overlap_pct", "overlap_band", "band_step_max_pct",
+                    "dac_span_min_pct", "dac_monotonic", "band_monotonic"):
+            figures[key] = sweep[key]
+    figures |= {"target_ghz": sweep["target_ghz"], "target_band": sweep["target_band"],
+                "target_code": sweep["target_code"], "target_covered": sweep["target_covered"],
+                "kdac_mhz_per_lsb": sweep["kdac_mhz_per_lsb"], "sweep_bands": len(bands)}
+    show(figures)
+    shown = len(figures)
+    if do_lock:
+        band, code_free = int(sweep["target_band"]), int(sweep["target_code"])
+        free, tries, lock_minutes = part_lock(run, header, netlist, temp, vdd, fref, env, band, code_free,
+                                        sweep["kdac_mhz_per_lsb"] * 1e6, lambda s: print(s, file=sys.stderr),
+                                        process)
+        won = [t for t in tries if t["locked"]]
+        main_try = won[0] if won else tries[0]
+        figures |= {"locked": int(bool(won)), "band": band, "code_free": code_free,
+                    "f_free_ghz": free[0] / 1e9, "f_free_early_ghz": free[1] / 1e9,
+                    "code_centre": tries[0]["code"], "code": main_try["code"],
+                    "f_free_run_ghz": main_try["f_free"] / 1e9, "counts_ok": main_try["counts_ok"],
+                    "counts_min": main_try["counts_min"], "counts_max": main_try["counts_max"],
+                    "phase_ok": main_try["phase_ok"], "phase_pp_pct": main_try["phase_pp_pct"],
+                    "delay_ps": main_try["delay_ps"], "codes_tried": len(tries)}
+        for k, t in enumerate(tries):
+            figures |= {f"try_{k}_code": t["code"], f"try_{k}_counts_ok": t["counts_ok"],
+                        f"try_{k}_phase_pp_pct": t["phase_pp_pct"], f"try_{k}_f_free_ghz": t["f_free"] / 1e9}
+        figures["lock_cpu_minutes"] = lock_minutes
+        record["lock"] = tries
+        record["free_run_hz"] = list(free)
+    figures |= {"wmult": WMULT, "cpu_minutes": ring.cpu_minutes(), "sim_minutes": (time.time() - start) / 60}
+    record["figures"] = figures
+    (run / "wire2x.json").write_text(json.dumps(record, indent=1, default=float))
+    show(dict(list(figures.items())[shown:]))
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ring.BenchError, bm.BenchError, sm.StepModelError, m.MeasureError,
+            FileNotFoundError, KeyError, ValueError) as error:
+        print(f"wire2x bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

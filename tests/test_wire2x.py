@@ -1,0 +1,199 @@
+"""The wire2x bench's own measurements: the lock criterion on synthetic edges, the free-running
+frequency, which parts a (corner, temperature) run needs, the short sweep's bands."""
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure as m  # noqa: E402
+import wire2x as w  # noqa: E402
+
+FREF = 250e6
+T_REF = 1 / FREF
+T_OUT = T_REF / 16
+N_REF = w.N_SETTLE + w.N_MEAS + 1
+
+
+def ref_edges(n=N_REF, t0=3e-9):
+    return t0 + np.arange(n) * T_REF
+
+
+def clk_locked(delay=100e-12, n_ref=N_REF, t0=3e-9, jitter=None):
+    """16 clk_i edges a reference cycle, the first `delay` after each reference edge; jitter: a
+    per-reference-cycle shift (s) of that cycle's 16 edges."""
+    out = []
+    for k in range(n_ref + 1):
+        shift = 0.0 if jitter is None or k >= len(jitter) else jitter[k]
+        out += list(t0 + k * T_REF + delay + shift + np.arange(16) * T_OUT)
+    return np.array(out)
+
+
+def test_locked_known_answer():
+    r = w.lock_figures(ref_edges(), clk_locked(delay=100e-12))
+    assert r["locked"] == 1 and r["counts_ok"] == 1 and r["phase_ok"] == 1
+    assert r["counts_min"] == r["counts_max"] == 16
+    assert r["delay_ps"] == pytest.approx(100.0, abs=1e-6)
+    assert r["phase_pp_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert len(r["counts"]) == w.N_MEAS
+
+
+def test_phase_pp_known_answer_and_sign():
+    # the window's cycles alternate +-1 ps: 2 ps p-p of a 250 ps period is 0.8 %, not 0.4 or 1.6
+    jit = [0.0] * w.N_SETTLE + [(1e-12 if k % 2 else -1e-12) for k in range(w.N_MEAS + 2)]
+    r = w.lock_figures(ref_edges(), clk_locked(jitter=jit))
+    assert r["phase_pp_pct"] == pytest.approx(0.8, rel=1e-6)
+    assert r["locked"] == 1
+
+
+def test_settling_cycles_are_not_judged():
+    # a large error in the settling cycles only: still locked
+    jit = [40e-12, 20e-12, 10e-12, 5e-12, 2e-12, 1e-12] + [0.0] * (w.N_MEAS + 2)
+    assert w.lock_figures(ref_edges(), clk_locked(jitter=jit))["locked"] == 1
+
+
+def drop_one(clk, t_in):
+    k = int(np.argmin(np.abs(clk - t_in)))
+    return np.delete(clk, k)
+
+
+def test_15_edges_fails():
+    ref = ref_edges()
+    clk = drop_one(clk_locked(), ref[w.N_SETTLE + 10] + 100e-12 + 7 * T_OUT)
+    r = w.lock_figures(ref, clk)
+    assert r["counts_min"] == 15 and r["counts_ok"] == 0 and r["locked"] == 0
+
+
+def test_17_edges_fails():
+    ref = ref_edges()
+    clk = np.sort(np.append(clk_locked(), ref[w.N_SETTLE + 20] + 100e-12 + 7.5 * T_OUT))
+    r = w.lock_figures(ref, clk)
+    assert r["counts_max"] == 17 and r["counts_ok"] == 0 and r["locked"] == 0
+
+
+def test_an_extra_edge_in_the_settling_cycles_is_not_judged():
+    ref = ref_edges()
+    clk = np.sort(np.append(clk_locked(), ref[2] + 100e-12 + 7.5 * T_OUT))
+    assert w.lock_figures(ref, clk)["locked"] == 1
+
+
+@pytest.mark.parametrize("pp_pct, locked", [(1.98, 1), (2.02, 0)])
+def test_drift_just_inside_and_outside_2_pct(pp_pct, locked):
+    # a steady drift across the measured window: the first to the last measured delay spans pp_pct
+    span = pp_pct / 100 * T_OUT
+    jit = [0.0] * w.N_SETTLE + list(np.linspace(0, span, w.N_MEAS)) + [span, span]
+    r = w.lock_figures(ref_edges(), clk_locked(jitter=jit))
+    assert r["phase_pp_pct"] == pytest.approx(pp_pct, rel=1e-6)
+    assert r["counts_ok"] == 1 and r["locked"] == locked
+
+
+def test_edge_close_after_the_reference_edge():
+    # the clk_i edge 0.1 to 0.9 ps after each reference edge: 16 edges a cycle, 0.32 % p-p
+    jit = [0.0] * w.N_SETTLE + [(0.4e-12 if k % 2 else -0.4e-12) for k in range(w.N_MEAS + 2)]
+    r = w.lock_figures(ref_edges(), clk_locked(delay=0.5e-12, jitter=jit))
+    assert r["phase_pp_pct"] == pytest.approx(0.32, rel=1e-6) and r["locked"] == 1
+
+
+def test_edge_drifting_across_the_reference_edge_fails():
+    # the first edge moves from 1 ps after to 1 ps before the reference edge: a cycle holds 17
+    jit = [0.0] * w.N_SETTLE + list(np.linspace(0, -2e-12, w.N_MEAS)) + [-2e-12, -2e-12]
+    r = w.lock_figures(ref_edges(), clk_locked(delay=1e-12, jitter=jit))
+    assert r["counts_ok"] == 0 and r["locked"] == 0
+
+
+def test_nan_edge_fails():
+    clk = clk_locked()
+    clk[100] = np.nan
+    with pytest.raises(m.MeasureError):
+        w.lock_figures(ref_edges(), clk)
+    ref = ref_edges()
+    ref[3] = np.nan
+    with pytest.raises(m.MeasureError):
+        w.lock_figures(ref, clk_locked())
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(m.MeasureError):
+        w.lock_figures(ref_edges(N_REF - 1), clk_locked())
+    with pytest.raises(m.MeasureError):
+        w.lock_figures(ref_edges(), [])
+
+
+def test_no_clk_edge_after_a_reference_edge_fails():
+    ref = ref_edges()
+    clk = clk_locked()
+    clk = clk[clk < ref[w.N_SETTLE + 30]]  # the ring stopped
+    with pytest.raises(m.MeasureError):
+        w.lock_figures(ref, clk)
+
+
+def test_free_frequency():
+    clk = 1e-9 + np.arange(20) * 250e-12
+    assert w.free_frequency(clk, 1e-9, 3e-9) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(m.MeasureError):
+        w.free_frequency(clk, 1e-9, 1.8e-9)
+
+
+def limits():
+    return tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())
+
+
+def test_plan_reads_the_rows():
+    lim = limits()
+    assert w.plan(lim, "tt", 25.0) == (False, True)
+    assert w.plan(lim, "tt", -20.0) == (True, False)
+    assert w.plan(lim, "tt", 105.0) == (True, False)
+    assert w.plan(lim, "ss", 105.0) == (True, True)
+    assert w.plan(lim, "ss", -20.0) == (True, False)
+    assert w.plan(lim, "ff", -20.0) == (True, True)
+    assert w.plan(lim, "ff", 105.0) == (True, False)
+
+
+def test_plan_fails_where_no_row_needs_the_run():
+    lim = limits()
+    with pytest.raises(w.BenchError):
+        w.plan(lim, "tt", 60.0)
+    with pytest.raises(w.BenchError):
+        w.plan(lim, "nokit_corner", 25.0)
+    bad = {"corner": [{"name": "tt", "temp": 25}],
+           "spec": [{"name": "x", "figure": "wire2x.something_else", "min": 0}]}
+    with pytest.raises(w.BenchError):
+        w.plan(bad, "tt", 25.0)
+
+
+def test_short_bands():
+    # code-0 frequency 10 GHz at band 0 falling linearly in period to 2.5 GHz at band 63
+    def period(b):
+        return 1e-10 + (4e-10 - 1e-10) * b / 63
+    bands = w.short_bands(period, 4e9)
+    b_star = next(b for b in range(64) if 1 / period(b) <= 4e9)
+    assert bands == list(range(b_star - 1, b_star + 4))
+    assert w.short_bands(period, 1e9)[-1] == 63
+    assert w.short_bands(period, 20e9)[0] == 0
+
+
+def test_step():
+    assert w.step_for(250e6) == pytest.approx(4.2e-12)
+    assert w.step_for(300e6) == pytest.approx(1 / 4.8e9 / 50.3)
+    assert math.isfinite(w.step_for(200e6))
+
+
+def test_next_codes():
+    # the free run 10 MHz below the target at 0.5 MHz/LSB: centre 20 LSB up
+    assert w.next_codes(500, 3.99e9, 4e9, 0.5e6, [500], offsets=(0, 16, -16)) == [520, 536, 504]
+    # the bench's own setting: one code, the centre
+    assert w.next_codes(500, 3.99e9, 4e9, 0.5e6, [500]) == [520]
+    # centre on the code already tried: it is left out
+    assert w.next_codes(500, 4e9, 4e9, 0.5e6, [500], offsets=(0, 16, -16)) == [516, 484]
+    # a free run above the target moves the centre down (sign)
+    assert w.next_codes(500, 4.01e9, 4e9, 0.5e6, [500], offsets=(0, 16, -16)) == [480, 496, 464]
+    # codes off the DAC are left out
+    assert w.next_codes(1020, 3.99e9, 4e9, 0.5e6, [1020], offsets=(0, 16, -16)) == []
+    with pytest.raises(w.BenchError):
+        w.next_codes(500, float("nan"), 4e9, 0.5e6, [500])
+    with pytest.raises(w.BenchError):
+        w.next_codes(500, 4e9, 4e9, -0.5e6, [500])
