@@ -55,8 +55,11 @@ bottom at ff 105 C 2.977 GHz against 3.2 (7.0 % margin; at wmult 1 the highest b
 ends, 2.98 GHz) and at ff -20 C 2.81 GHz, the overlap at least 67.9 % against 10 %. The ss 105 C
 sweep ran twice with the same figures. The doubled wire load moves the top by 1.4 to 1.7 % and the
 bottom by 0.1 to 0.2 % (likely: the band capacitors dominate the slow bands' load, the wire the fast
-bands'; not isolated by a run). Not run: tt at -20 and 105 C and ss -20 C (at wmult 1 the lowest overlap, 62.3 %, was at
-ss -20 C).
+bands'; not isolated by a run). Then (the same bench, standalone, tree of commit 0b25705's
+bench with leaves of d42149e, about 10 core-minutes each): tt -20 C f_low 2.1707, f_high 8.5204 GHz,
+overlap 62.95 % (band 7); ss -20 C f_low 1.7271, f_high 6.9310 GHz, overlap 60.19 % (band 7), the
+lowest overlap of the ends run (62.3 % at wmult 1, the sign-off run of commit eeceb4e: -2.1 pp).
+Not run standalone: tt 105 C (the sign-off run runs it).
 
 Part 2 (locked). Only tt 25 C ran with the bench as it stands (T_FREE_NS = 100); ss 105 C and
 ff -20 C ran with the earlier 20 ns free stretch, and ss 105 C once more at 100 ns as a scratch run
