@@ -59,7 +59,26 @@ stands in signoff/pending with its reason.
 | reset_known | 0 unknown bits | 0 of 44 output bits | - | Icarus | `bash benches/reset.sh` |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | >= 0 ns | setup 0.660 ns (slow), 1.175 ns (fast); hold 0.052 ns (slow), 0.023 ns (fast); worst setup the div8 counter's carry chain, worst hold the Gray word's second synchroniser stage | kit's slow and fast Liberty | routed layout, extracted | `python3 benches/flow.py` (commit 8ca950f; three runs, identical figures) |
 | flow_derate, flow_ref_clock, flow_div_clock, flow_route | >= 5 %, <= 3.3334 ns, <= 1.6667 ns, 0 | 5 % early and late; 3.333 ns (300 MHz); 1.666 ns (600 MHz); 0 violations | - | as above | as above |
+| range_low_wire2x, range_high_wire2x | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 2.977 GHz (ff 105 C), top 6.31 GHz (ss 105 C) at the worst ends; 1.727 to 2.813 GHz and 6.31 to 10.65 GHz at the others run | ss 105, ss -20, ff -20, ff 105, tt -20 C | doubled wire load (schematic, wmult 2) | `python3 benches/wire2x.py CORNER TEMP`, standalone, leaves of commit d42149e (docs/notes/wire2x.md) |
+| band_overlap_wire2x | >= 10 % | 60.2 % at worst (ss -20 C); 62.9 to 68.3 % at the other ends run | as above | as above | as above |
+| injection_lock_wire2x | locked = 1 | tt: 1 (the injected ring at band 25, code 328, DAC static: 16 clk_i edges in all 32 cycles, phase 1.82 % p-p); ss, ff: 0 (16 edges a cycle, the phase drifting or still pulling in) | tt, ss, ff | as above | as above (docs/notes/wire2x-lock-ss-ff.md) |
 | quadrature_spacing, duty_cycle | | not built yet (signoff/pending) | | | |
+
+### Margins at 1x and 2x wire load
+Margin = distance from the limit as a share of the limit (for the lock's phase, of the 2 %
+allowed). 1x: the schematic with its estimated wire loads; 2x: the same netlists with every wire
+load doubled (wmult 2). Runs as in the table above.
+
+| row | 1x (worst end) | 2x (worst end) | move |
+|---|---|---|---|
+| range_low (bottom <= 3.2 GHz) | 2.98 GHz at ff 105 C: 6.9 % | 2.977 GHz at ff 105 C: 7.0 % | +0.1 pp (the bottom 0.1 to 0.2 % lower) |
+| range_high (top >= 4.8 GHz) | 6.42 GHz at ss 105 C: 33.7 % | 6.31 GHz at ss 105 C: 31.4 % | -2.3 pp (the top 1.4 to 1.7 % lower) |
+| band_overlap (>= 10 %) | 62.3 % at ss -20 C: +52.3 pp | 60.2 % at ss -20 C: +50.2 pp | -2.1 pp |
+| lock at tt (phase <= 2 % p-p) | 0.83 % (closed loop): 59 % | 1.82 % (injected ring, DAC static, no tracking): 9 % | not the same bench: the 2x figure has no tracking loop |
+| lock at ss, ff | not locked | not locked | - |
+| reference_spur (<= -35 dBc, tt) | -42.8 dBc: 7.8 dB | not measured at 2x | - |
+| power (<= 10 mW, tt) | 3.55 mW: 65 % | not measured at 2x | - |
+| quadrature_spacing, duty_cycle | not built | not built | - |
 
 Faults (tests/faults, each a patch that the sign-off command applies to a copy): the band
 search's comparison the wrong way round (caught by the logic bench: logic.failures = 24);
@@ -84,7 +103,9 @@ reference cycle at tt and 45 at ss (the ss run of 120 cycles with its 20 ns free
 and the model's blocks beside it: 92.8 core-minutes; CI runs at most 100, 100 and 70 cycles at tt,
 ss and ff); ring 11 (ss 105 C) to 18 (ff -20 C) core-minutes a corner and temperature; model about
 22 core-minutes at tt; logic 0.8, monitor 0.7, reset under 0.1; the two circuit faults' checks
-about 2.4 and 0.2. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md).
+about 2.4 and 0.2; flow about 25 (most of it the detailed router); wire2x about 10 a corner and
+temperature for the sweep, plus about 10 to 20 for the injected ring's run at the corner's own
+temperature. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md).
 
 ![ring tuning curves](docs/plots/tuning_curves.png)
 ![phase noise by source at tt](docs/plots/phase_noise_by_source.png)
@@ -96,7 +117,7 @@ The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.p
 What these runs do not cover: noise in transient (devices are silent in ngspice's transient, so no
 figure here is random jitter; the jitter row is an estimate from sensitivities and device noise),
 mismatch in the loop (the ring's bias mismatch was run by `python3 benches/ring.py mismatch`, the
-detector's by the injection block deck), supply steps, the doubled wire load, and every row marked
+detector's by the injection block deck), supply steps, the doubled wire load's spur and power, and every row marked
 pending. The list of what is not met or not built is signoff/pending, which CI prints after the
 sign-off run.
 
@@ -119,15 +140,22 @@ sign-off run.
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
 - `make block NAME=div2 CORNER=ss`: one block's deck from benches/blocks/ at one corner.
 - `make slips`: plants each recorded logic slip in a copy and shows that a test catches it.
+- `bash flow/run.sh`: the logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+  asap7; run folder build/flow, one core), then flow/sta.tcl times the routed layout at the slow
+  and at the fast Liberty, one corner a session, with a 5 % derate early and late;
+  `python3 benches/flow.py` runs both and prints the slacks, the derate, the two clock periods
+  (300 MHz reference, 600 MHz div8) and the detailed router's violations. The flow's `make lvs`
+  fails as installed and is not used.
 All install what they need first (`make setup`).
 
 ## Layout of the repository
 - ip/: one transistor block a file (the ten leaves), ring_osc.sp and ilcm_analog.sp above them.
+- flow/: the logic's flow configuration (config.mk, ilcm_ctrl.sdc), its script and timing script.
 - rtl/: the logic (ilcm_ctrl and its parts, rtl/ilcm_pkg.sv with the register reset values) and the
   co-simulation top of the loop bench (ilcm_loop_core).
 - model/: the real-number SystemVerilog models of the macro's blocks, the cold-start and step
   scripts, and the noise budget (model/noise_budget.py).
-- benches/: the benches of the sign-off (loop, ring, model, logic, monitor, reset), their
+- benches/: the benches of the sign-off (loop, ring, model, wire2x, logic, monitor, reset, flow), their
   measurements (measure.py, blockmeas.py), block decks (blocks/).
 - signoff/: the sign-off configuration, the locked limits and the pending list.
 - docs/: conventions, the register map (registers.md), one note for each design failure met
