@@ -48,3 +48,15 @@ machine; the loop at tt ran at about 0.84 of a core while the ring and model ben
 little margin, and far above both aims. The loop at tt is the longest job: its cycle count is what
 the lock needs (the slip from the other lock point and the climb of 43 LSB at the acquisition gain,
 then the window and the step), so the lever is the cost of a cycle (about 40 core-seconds).
+
+## With the flow and the doubled wire load (this state)
+Added: bench flow (one job, about 25 core-minutes, most of it the detailed router) and bench
+wire2x (seven jobs: the sweep at -20 and 105 C at every corner, about 10 core-minutes each, and
+the injected ring's run at each corner's own temperature, one code, about 15 core-minutes at ss,
+so about 24 for the ss 105 C job and about 35 for ff -20 C), and three logic bench cases (under a
+second). Estimate: the loop about 62 to 65 core-minutes at tt and ff and 50 at ss (the standalone
+runs of the tree of commit d42149e, on a machine with 4 to 8 jobs), ring 6 x 11 to 18, model
+3 x about 20, wire2x about 110, flow 25: about 530 core-minutes in all. The sign-off command runs
+the jobs side by side on 8 workers, the loops first, so the wall time stays about the longest
+loop's plus the load's slowing: about 80 to 95 minutes. Both aims (30 minutes; about 200
+core-minutes) are missed by more than before; a 2-core machine would need about 4.5 hours.

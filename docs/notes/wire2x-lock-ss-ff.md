@@ -25,3 +25,8 @@ run's own free stretch (the code plus (16 fref - f_free_run) / Kdac: about 846 a
 settling cycles at ff (about 18 for a residual under 2 % of a period from a 50 ps start), or the
 first reference edge placed at the locked phase from a pre-run, as the loop bench does. The
 criterion stays as it is.
+
+Then (the bench of commit 0c0cb3b, one code, 100 ns free, standalone): ss 105 C, band 9, code 823:
+16 edges every cycle, phase 46.87 % p-p (24.3 core-minutes for the whole ss 105 C job); ff -20 C,
+band 57, code 573: 16 edges every cycle, phase 2.15 % p-p, a near miss of the 2 % (34.9
+core-minutes for the whole ff -20 C job, 23.7 of them the lock run).
