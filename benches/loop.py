@@ -200,7 +200,10 @@ def build_cosim(run, corner, preset):
     an absolute path with a capital in it (a clone in a mktemp folder) is not found, and d_cosim
     then only warns and runs with no logic (docs/notes/loop-cosim-path.md). The gain is left to
     the module's default, the tracking gain's reset value in rtl/ilcm_pkg.sv."""
-    name = f"loop_{corner}"
+    # standalone runs of one corner side by side (LOOP_RUN_SUFFIX) each build their own object: with
+    # one name a later build overwrote an earlier run's before it was copied (docs/notes/loop-cosim-shared-object.md)
+    suffix = "" if os.environ.get("SIGNOFF_DIR") else re.sub(r"[^a-z0-9_]", "", os.environ.get("LOOP_RUN_SUFFIX", "").lower())
+    name = f"loop_{corner}{suffix}"
     out = subprocess.run(["bash", str(HERE / "build_cosim.sh"), "--name", name,
                           "--preset", str(preset["dac"]), "--trk-wait", str(TRK_WAIT),
                           "--window", str(WINDOW), "--step-cycles", str(STEP_CYCLES),

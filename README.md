@@ -51,8 +51,8 @@ stands in signoff/pending with its reason.
 | cold_start | <= 5 us | 2.73 us at tt, 3.41 us at ff (acquisition ends on 3 sign changes in 20 decisions) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
 | jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.92 ps at tt, 2.32 ps at ff: an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
-| lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 in seven attempts, best: started 0.491 of a period and 8 LSB from lock (code 712 -> 692), settled before the window, 16 edges every cycle, code within 1 LSB, but phase 2.44 % p-p against 2 %; ff: 0, the first run to reach its end (70 cycles, time-step breakpoints): 16 edges every window cycle and the code within 1 LSB of 543, but settled only at cycle 67 and phase 5.18 % p-p; every attempt in docs/notes/loop-ss-ff-attempts.md | tt, ss, ff | schematic | tt: `python3 benches/loop.py tt`, standalone, commit b3d58df (120 cycles, 107.9 core-minutes), rerun on the tree of commit d42149e with the same figures; ss and ff: the tree of commit d42149e, standalone (`LOOP_PRESET='{"dac": 712}' python3 benches/loop.py ss`, `python3 benches/loop.py ff`) |
-| reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -25.2 dBc (code 712 run; -27.5 dBc in the run of commit b3d58df), a sawtooth (lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4): each pulse advances the ring by about 8 ps (docs/notes/loop-ss-ff-attempts.md) | tt, ss | schematic | as above |
+| lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 in seven attempts, best: started 0.491 of a period and 8 LSB from lock (code 700 -> 692), settled before the window, 16 edges every cycle, code within 1 LSB, but phase 2.44 % p-p against 2 %; ff: 0, the first run to reach its end (70 cycles, time-step breakpoints): 16 edges every window cycle and the code within 1 LSB of 543, but settled only at cycle 67 and phase 5.18 % p-p; every attempt in docs/notes/loop-ss-ff-attempts.md | tt, ss, ff | schematic | tt: `python3 benches/loop.py tt`, standalone, commit b3d58df (120 cycles, 107.9 core-minutes), rerun on the tree of commit d42149e with the same figures; ss and ff: the tree of commit d42149e, standalone (`python3 benches/loop.py ss` from code 700, `python3 benches/loop.py ff`) |
+| reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -25.2 dBc (the run from code 700, 100 cycles; -27.5 dBc in the run of commit b3d58df), a sawtooth (lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4): each pulse advances the ring by about 8 ps (docs/notes/loop-ss-ff-attempts.md) | tt, ss | schematic | as above |
 | model_agreement | <= 20 % | tt: 7.04 % (a 25 ps reference step after lock; the model, fed the blocks that the same run measured at tt, against the transistors' output phase, sampled once a reference cycle); ss and ff: not measured (no run has locked and stepped there) | tt | model against schematic | `python3 benches/loop.py tt`, standalone, commit d42149e's tree (116 cycles, 64.8 core-minutes, locked = 1 again with the same figures as the run of commit b3d58df) |
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
 | logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 13 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag, and the self-test's: the monitor's tolerance just inside and outside both ways, each duty flag of each output at 45 and 55 %, the reference stopped, moved and restored; docs/notes/logic-selftest-cases.md) | - | model | `python3 benches/logic.py` (commit 46a39b8) |

@@ -12,8 +12,8 @@ the causes are in the notes named.
 | 3 | standalone, leaves of commit 960e7c9 (acquisition ended on 3 changes in 12) | code 700 | not locked: acquisition ended in the pull-in (700 -> 691), the tracking gain climbed back to 704, held but the phase moving 5.9 % p-p (docs/notes/logic-acq-exit.md) |
 | 4 | standalone, commit b3d58df | code 700, start at the other lock point | not locked: started 0.476 of a period away but only 1.5 LSB from the held code (median 701.5); phase 2.12 % p-p; spur -27.5 dBc (docs/notes/loop-two-lock-points.md) |
 | 5 | sign-off run, CI-style clone of commit ba704e9 | code 696 | not locked: the held code 693, 3 LSB from the start; phase 2.29 % p-p; spur -25.4 dBc |
-| 6 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 712}'` (build/loop/ss_hi) | code 712, above the null, start at the other lock point | not locked: started 0.491 of a period and 8 LSB from lock (start_dac_ok 1, start_phase_ok 1), settled by the criterion's tolerances from cycle 57, before the window (67 to 99): 16 clk_i edges every cycle, the code within 1 LSB of 692; missed only phase_ok: 2.44 % p-p against 2 %; spur -25.2 dBc; 3.40 mW; 100 cycles, 50.6 core-minutes |
-| 7 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 700, "max_cycles": 180}'` (build/loop/ss_long) | code 700, 180 cycles | not locked: 16 clk_i edges every cycle and the code within 0 LSB of 703 over the window (cycles 147 to 179), but settled by the criterion's tolerances only from cycle 159, the phase moving 17.3 % of a period p-p and the start only 3 LSB from the held code; spur -29.1 dBc; 82.5 core-minutes: a longer run did not converge, the phase wandered at a held code |
+| 6 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 712}' LOOP_RUN_SUFFIX=_hi` (build/loop/ss_hi), run beside run 7: its logic object was run 7's, so it started from code 700, not 712 (docs/notes/loop-cosim-shared-object.md) | code 700, start at the other lock point, 100 cycles | not locked: started 0.491 of a period and 8 LSB from lock (start_dac_ok 1, start_phase_ok 1), settled by the criterion's tolerances from cycle 57, before the window (67 to 99): 16 clk_i edges every cycle, the code within 1 LSB of 692; missed only phase_ok: 2.44 % p-p against 2 %; spur -25.2 dBc; 3.40 mW; 50.6 core-minutes |
+| 7 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 700, "max_cycles": 180}'` (build/loop/ss_long) | code 700, 180 cycles (the same deck as run 6 but for its length) | not locked: 16 clk_i edges every cycle and the code within 0 LSB of 703 over the window (cycles 147 to 179), but settled by the criterion's tolerances only from cycle 159, the phase moving 17.3 % of a period p-p and the start only 3 LSB from the held code; spur -29.1 dBc; 82.5 core-minutes: the same start as run 6 run longer: after resting at 692 from cycle 57 the code climbed to 703 and the phase wandered |
 
 What the seven share: wherever it starts, the loop comes to rest at ss with the code within 1 to 2 LSB
 and 16 edges every cycle, but the delay from the reference edge to clk_i moves by 2.1 to 2.4 % of
@@ -42,6 +42,13 @@ code instead).
 | 4 | the same, time-step breakpoints at 60 and 84 ps after each edge | | ran 127 core-minutes with no stop, past cycle 100, stopped by hand (no figures) |
 | 5 | standalone, the tree of commit d42149e (the sign-off preset: code 530, lock_delay_ps 100, breakpoints, 70 cycles) (build/loop/ff) | | ran to its end with no stop: 16 clk_i edges every window cycle, the code within 1 LSB of 543 (13 LSB from the start), but settled only from cycle 67 (window 37 to 69: settled_before_window 0), phase 5.18 % p-p, and started only 0.082 of a period from lock (start_phase_ok 0): the locked delay is 269 ps from the ref pin, not the 100 ps estimated; 3.90 mW; 61.7 core-minutes |
 
+| 6 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 538, "lock_delay_ps": 269.0, "max_cycles": 110}'` and `'{"dac": 549, ...}'` side by side (build/loop/ff_a, ff_b): both started from code 549 (one logic object, docs/notes/loop-cosim-shared-object.md) | code 549, the first edge placed half a period from 269 ps | not locked, the two alike: the ring locked where it started, at 98.6 ps after the ref pin (start_phase_ui -0.007: start_phase_ok 0), the code within 1 LSB of 559 (10 LSB from the start), 16 edges every window cycle (77 to 109), but not settled before the window and the phase 5.96 % p-p; spur -41.05 dBc; 3.91 mW; 88 core-minutes |
+
 Run 5 is the first ff run to reach its end: the breakpoints cured the stops. What it lacks is
 cycles (acquisition, the gear and the settled flag took 67 cycles) and a start placed from the
 measured locked delay.
+
+At ff the ring held at either place it started, 269 ps (run 5) and 98.6 ps (run 6) after the ref
+pin, about half a period apart: both lock points hold there, and the detector's decisions did not
+move the ring from one to the other within 110 cycles. What the ff runs lack is a settled phase:
+5.2 to 6.0 % p-p with the code within 1 LSB, the loop still settling at the tracking gain.
