@@ -60,3 +60,11 @@ runs of the tree of commit d42149e, on a machine with 4 to 8 jobs), ring 6 x 11 
 the jobs side by side on 8 workers, the loops first, so the wall time stays about the longest
 loop's plus the load's slowing: about 80 to 95 minutes. Both aims (30 minutes; about 200
 core-minutes) are missed by more than before; a 2-core machine would need about 4.5 hours.
+Seen (the CI-style run of commit b0a92d9: fresh clone, empty HOME, CI=true, no standard input,
+started 20:19 UTC beside two standalone loop runs for its first 20 minutes): CI time 4275 s (71
+minutes), SIGNOFF OPEN (the spec group 20 of 30 items, every failure on the pending list; faults 3
+of 3). The flow job started about 45 minutes in (the queue's order) and ended last with the wire2x
+ff lock run. Both aims stay missed: 71 minutes against 30, about 530 core-minutes against about
+200. The wire2x jobs at ss 105 C and ff -20 C ran twice each (the range rows' temperature and the
+lock row's own temperature are the same there, and each run does both parts): about 60
+core-minutes that a split by row would save.
