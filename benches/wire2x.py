@@ -83,6 +83,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import blockmeas as bm  # noqa: E402
 import kitcells  # noqa: E402
+import loop  # noqa: E402
 import measure as m  # noqa: E402
 import ring  # noqa: E402
 import step_model as sm  # noqa: E402
@@ -106,13 +107,13 @@ T_FREE_NS = 100.0       # each lock run: the ring runs free until the first refe
                         # the bias still settling: docs/notes/wire2x-free-run-settling.md) ...
 FREE_FROM_NS = 50.0     # ... and its free frequency is read from here to the first reference edge
 MIN_FREE_EDGES = 5
-STEPS_PER_CYCLE = 50.3  # maximum step T_out / 50.3 (the loop bench's), at most MAX_STEP_PS
-MAX_STEP_PS = 4.2
-# The fast process takes the loop bench's ff setting (docs/notes/loop-timestep.md): a 3.5 ps cap (the
+STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE  # the loop bench's maximum step: T_out / 50.3,
+MAX_STEP_PS = loop.MAX_STEP_PS          # at most 4.2 ps
+# The fast process takes the loop bench's ff setting (its ff preset; docs/notes/loop-timestep.md): a 3.5 ps cap (the
 # lock deck at 4.2 ps stopped on "Timestep too small" at 1.7 ns at ff -20 C, docs/notes/wire2x-ff-step.md)
 # and two time-step breakpoints each reference cycle, BREAKS_PS after its source edge (a source into
 # a resistor, connected to nothing else), where the loop's ff runs had stopped in the pulse.
-PROCESS_STEP = {"ff": {"max_step_ps": 3.5, "breaks_ps": (60.0, 84.0)}}
+PROCESS_STEP = {"ff": {"max_step_ps": loop.PRESETS["ff"]["max_step_ps"], "breaks_ps": tuple(loop.PRESETS["ff"]["breaks_ps"])}}
 CODE_OFFSETS = (0,)     # codes about the one that the injected deck's own free run puts at 16 x fref,
                         # in order, to the first lock: one code in the sign-off run, for CI's time (a
                         # lock run costs about 11 core-minutes at ss and 17 at ff); the design runs
