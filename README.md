@@ -105,7 +105,7 @@ ss and ff); ring 11 (ss 105 C) to 18 (ff -20 C) core-minutes a corner and temper
 22 core-minutes at tt; logic 0.8, monitor 0.7, reset under 0.1; the two circuit faults' checks
 about 2.4 and 0.2; flow about 25 (most of it the detailed router); wire2x about 10 a corner and
 temperature for the sweep, plus about 10 to 20 for the injected ring's run at the corner's own
-temperature. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md): the CI-style run of commit b0a92d9 (fresh clone, empty HOME, CI=true, no standard input) took 4275 s (71 minutes) on 8 cores, SIGNOFF OPEN, about 530 core-minutes.
+temperature. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md): the CI-style run of commit b0a92d9 (fresh clone, empty HOME, CI=true, no standard input) took 4275 s (71 minutes) on 8 cores, SIGNOFF OPEN, about 450 core-minutes (the sum of the benches' own CPU or wall minutes in that run's logs).
 
 Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png, made by `python3 benches/plot_tuning.py` from the ring.json and wire2x.json
 of the ring and wire2x runs at the six ends in the sign-off run of a CI-style clone of commit b0a92d9, schematic):

@@ -64,7 +64,10 @@ Seen (the CI-style run of commit b0a92d9: fresh clone, empty HOME, CI=true, no s
 started 20:19 UTC beside two standalone loop runs for its first 20 minutes): CI time 4275 s (71
 minutes), SIGNOFF OPEN (the spec group 20 of 30 items, every failure on the pending list; faults 3
 of 3). The flow job started about 45 minutes in (the queue's order) and ended last with the wire2x
-ff lock run. Both aims stay missed: 71 minutes against 30, about 530 core-minutes against about
-200. The wire2x jobs at ss 105 C and ff -20 C ran twice each (the range rows' temperature and the
+ff lock run. Summed from that run's logs (each bench's own CPU minutes, or its wall minutes where it
+prints no CPU figure): loops 57, 45 and 59 plus 3.6 for the model's blocks beside each, ring 61
+(9.1 to 11.4 a job), wire2x 160 (9.2 to 30.6 a job), model about 36, flow 22, the faults, logic,
+monitor, reset and the tests a few: about 450 core-minutes, not the 530 estimated above. Both aims
+stay missed: 71 minutes against 30, about 450 core-minutes against about 200. The wire2x jobs at ss 105 C and ff -20 C ran twice each (the range rows' temperature and the
 lock row's own temperature are the same there, and each run does both parts): about 60
 core-minutes that a split by row would save.
