@@ -18,7 +18,7 @@ f_b32_c1023_ghz = 4.30000
 
 def test_known_answer_and_order():
     steps = bc.order_steps(bc.read_table(GOOD))
-    assert steps[0] == pytest.approx(2.5) and steps[1023] == pytest.approx(100 * 0.1 / 4.4)
+    assert steps[0] == pytest.approx(2.5, rel=1e-6, abs=0) and steps[1023] == pytest.approx(100 * 0.1 / 4.4, rel=1e-6, abs=0)
     assert bc.judge(steps)
     # the two bands swapped (band 32 above band 31): caught at both codes
     swapped = GOOD.replace("f_b31_", "f_tmp_").replace("f_b32_", "f_b31_").replace("f_tmp_", "f_b32_")

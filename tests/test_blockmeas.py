@@ -83,8 +83,8 @@ def test_injection_pulls_recovers_error_and_pull():
     assert np.allclose(e_m, e_true, atol=1e-15)
     assert np.allclose(c_m, c_true, atol=1e-15)
     bf = bm.beta_fit(e_m, c_m)
-    assert bf["beta_late"] == pytest.approx(beta_l, rel=0.02)
-    assert bf["beta_early"] == pytest.approx(beta_e, rel=0.05)
+    assert bf["beta_late"] == pytest.approx(beta_l, rel=0.02, abs=0)
+    assert bf["beta_early"] == pytest.approx(beta_e, rel=0.05, abs=0)
 
 
 def bm_edges_from(pulses, e_true, c_true, t_per, shift):
@@ -113,8 +113,8 @@ def test_beta_fit_both_orders_and_failures():
     for b_e, b_l in ((0.2, 0.7), (0.7, 0.2)):
         c = np.where(e > 0, -b_l * e, -b_e * e)
         fit = bm.beta_fit(e, c)
-        assert fit["beta_early"] == pytest.approx(b_e, rel=0.01)
-        assert fit["beta_late"] == pytest.approx(b_l, rel=0.01)
+        assert fit["beta_early"] == pytest.approx(b_e, rel=0.01, abs=0)
+        assert fit["beta_late"] == pytest.approx(b_l, rel=0.01, abs=0)
     # a pull that adds to the error fails; too few pairs fail; NaN fails
     with pytest.raises(MeasureError):
         bm.beta_fit(e, 0.5 * e)
@@ -126,7 +126,7 @@ def test_beta_fit_both_orders_and_failures():
     c = -0.5 * (e - 1.5e-12)
     fit = bm.beta_fit(e, c)
     assert fit["e_null"] == pytest.approx(1.5e-12, abs=1e-14)
-    assert fit["beta_early"] == pytest.approx(0.5, rel=1e-3) and fit["beta_late"] == pytest.approx(0.5, rel=1e-3)
+    assert fit["beta_early"] == pytest.approx(0.5, rel=1e-3, abs=0) and fit["beta_late"] == pytest.approx(0.5, rel=1e-3, abs=0)
 
 
 def test_detector_null_and_its_failures():
@@ -134,7 +134,7 @@ def test_detector_null_and_its_failures():
     bb = (e < 1.2e-12).astype(int)  # early decision below +1.2 ps
     out = bm.detector_null(e, bb)
     assert out["e_null"] == pytest.approx(1.5e-12, abs=1e-16)  # between 1 and 2 ps
-    assert out["gap"] == pytest.approx(1e-12) and out["wrong"] == 0
+    assert out["gap"] == pytest.approx(1e-12, rel=1e-6, abs=0) and out["wrong"] == 0
     # the other side: a null below zero
     bb2 = (e < -2e-12).astype(int)
     assert bm.detector_null(e, bb2)["e_null"] == pytest.approx(-2e-12, abs=1e-16)
@@ -156,7 +156,7 @@ def test_band_fit_and_pick_band():
     table, resid = bm.band_fit(pts, 64, codes)
     assert resid < 1e-12
     for b in (5, 40, 62):
-        assert table[b][1] == pytest.approx(f(b, 512), rel=1e-9)
+        assert table[b][1] == pytest.approx(f(b, 512), rel=1e-9, abs=0)
     target = f(20, 300)
     band, code = bm.pick_band(table, target, codes)
     fs = table[band]
@@ -174,7 +174,7 @@ def test_settled_frequency_extrapolates_the_decay():
     periods = p_inf + amp * np.exp(-np.arange(14) / tau)
     edges = 2e-9 + np.concatenate([[0], np.cumsum(periods)])
     settled, mean = bm.settled_frequency(edges, 2e-9)
-    assert settled == pytest.approx(1 / p_inf, rel=2e-4)
+    assert settled == pytest.approx(1 / p_inf, rel=2e-4, abs=0)
     assert mean > 1 / p_inf  # the still-settling periods are shorter
     with pytest.raises(MeasureError):
         bm.settled_frequency(edges[:4], 2e-9)
@@ -182,8 +182,8 @@ def test_settled_frequency_extrapolates_the_decay():
 
 def test_frequency_counts_periods():
     edges = 1e-9 + np.arange(11) * T
-    assert bm.frequency(edges, 0.0) == pytest.approx(1 / T)
-    assert bm.frequency(edges, 0.0, periods=4) == pytest.approx(1 / T)
+    assert bm.frequency(edges, 0.0) == pytest.approx(1 / T, rel=1e-6, abs=0)
+    assert bm.frequency(edges, 0.0, periods=4) == pytest.approx(1 / T, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         bm.frequency(edges, 5e-9)
 
@@ -192,13 +192,13 @@ def test_white_flicker_fit(tmp_path):
     f = np.geomspace(1e3, 1e10, 36)
     sw, kf = 1.2e-22, 1.5e-16
     got = bm.white_flicker(f, sw + kf / f)
-    assert got[0] == pytest.approx(sw, rel=1e-6) and got[1] == pytest.approx(kf, rel=1e-6)
+    assert got[0] == pytest.approx(sw, rel=1e-6, abs=0) and got[1] == pytest.approx(kf, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         bm.white_flicker(f, -(sw + kf / f))
     path = tmp_path / "nz.txt"
     path.write_text("".join(f" {x:.6e}  {np.sqrt(sw + kf / x):.6e}\n" for x in f))
     ff, amp = bm.read_spectrum(path)
-    assert bm.white_flicker(ff, amp ** 2)[0] == pytest.approx(sw, rel=1e-4)
+    assert bm.white_flicker(ff, amp ** 2)[0] == pytest.approx(sw, rel=1e-4, abs=0)
     (tmp_path / "bad.txt").write_text("1e3 abc\n")
     with pytest.raises(MeasureError):
         bm.read_spectrum(tmp_path / "bad.txt")
@@ -246,11 +246,11 @@ def test_tracking_gain_read_from_the_package(tmp_path):
     track = "bb_q1 <= bb;\n bb_q2 <= bb_q1;\n"
     (tmp_path / "rtl" / "ilcm_track.sv").write_text(track)
     ki, src = mb.tracking_gain(tmp_path)
-    assert ki == pytest.approx(10 / 1024) and "default" in src  # no package yet
+    assert ki == pytest.approx(10 / 1024, rel=1e-6, abs=0) and "default" in src  # no package yet
     (tmp_path / "rtl" / "ilcm_pkg.sv").write_text("localparam int F = 10;\nlocalparam logic [11:0] R_GAIN_TRK = 12'd80;\n")
-    assert mb.tracking_gain(tmp_path)[0] == pytest.approx(80 / 1024)
+    assert mb.tracking_gain(tmp_path)[0] == pytest.approx(80 / 1024, rel=1e-6, abs=0)
     (tmp_path / "rtl" / "ilcm_pkg.sv").write_text("localparam int F = 8;\nlocalparam logic [11:0] R_GAIN_TRK = 12'd80;\n")
-    assert mb.tracking_gain(tmp_path)[0] == pytest.approx(80 / 256)
+    assert mb.tracking_gain(tmp_path)[0] == pytest.approx(80 / 256, rel=1e-6, abs=0)
     (tmp_path / "rtl" / "ilcm_pkg.sv").write_text("localparam int F = 10;\n")
     with pytest.raises(mb.BenchError):
         mb.tracking_gain(tmp_path)
@@ -367,16 +367,16 @@ def test_next_ramp_brackets_both_nulls():
     assert bm.next_ramp(e, (e < 3 * ps).astype(int), 0.5 * ps, **kw) is None
     # every decision early (the detector's null lies later than +14 ps): a ramp from +30 to +10 ps
     r = bm.next_ramp(e, np.ones(10, int), 0.5 * ps, **kw)
-    assert r[0] == pytest.approx(30 * ps) and r[-1] == pytest.approx(10 * ps) and r.size == 10
+    assert r[0] == pytest.approx(30 * ps, rel=1e-6, abs=0) and r[-1] == pytest.approx(10 * ps, rel=1e-6, abs=0) and r.size == 10
     # every decision late: a ramp from -8 to -28 ps (late end first)
     r = bm.next_ramp(e, np.zeros(10, int), 0.5 * ps, **kw)
-    assert r[0] == pytest.approx(-8 * ps) and r[-1] == pytest.approx(-28 * ps)
+    assert r[0] == pytest.approx(-8 * ps, rel=1e-6, abs=0) and r[-1] == pytest.approx(-28 * ps, rel=1e-6, abs=0)
     # the injection's null near the late end (one error beyond it): extend late
     r = bm.next_ramp(e, (e < 3 * ps).astype(int), 12 * ps, **kw)
-    assert r[0] == pytest.approx(30 * ps) and r[-1] == pytest.approx(8 * ps)
+    assert r[0] == pytest.approx(30 * ps, rel=1e-6, abs=0) and r[-1] == pytest.approx(8 * ps, rel=1e-6, abs=0)
     # clipped at the slip guard; beyond it when errors already sit there: fails
     r = bm.next_ramp(e, np.ones(10, int), 0.5 * ps, span=16 * ps, extend=4 * ps, reach=20 * ps, pulses=10)
-    assert r[0] == pytest.approx(20 * ps)
+    assert r[0] == pytest.approx(20 * ps, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         bm.next_ramp(np.append(e, 20 * ps), np.ones(11, int), 0.5 * ps, span=16 * ps, extend=4 * ps,
                      reach=20 * ps, pulses=10)
@@ -395,7 +395,7 @@ def test_half_kick_ratio_known_answers():
     assert bm.half_kick_ratio(hf, -hf, 1.8e3) == pytest.approx(-1.0, abs=1e-12)
     # least squares: an offset of 0.1e3 on every half value moves the ratio by sum(hf) 0.1e3 / sum(hf^2)
     exp = 1 + 0.1e3 * hf.sum() / np.sum(hf ** 2)
-    assert bm.half_kick_ratio(hf, hf + 0.1e3, 1.8e3) == pytest.approx(exp, rel=1e-12)
+    assert bm.half_kick_ratio(hf, hf + 0.1e3, 1.8e3) == pytest.approx(exp, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         bm.half_kick_ratio(hf, hf[:-1], 1.8e3)
     with pytest.raises(MeasureError):

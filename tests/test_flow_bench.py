@@ -116,7 +116,7 @@ def test_route_violations_counted():
 
 def test_negative_slack_passes_through_with_its_sign():
     rep = edited("hold_slack = 12.500\n", "hold_slack = -8.000\n")
-    assert flow.figures(rep, ok_periods())["hold_slack_fast_ns"] == pytest.approx(-0.008)
+    assert flow.figures(rep, ok_periods())["hold_slack_fast_ns"] == pytest.approx(-0.008, rel=1e-6, abs=0)
 
 
 def test_derate_that_did_not_act_fails():
@@ -127,7 +127,7 @@ def test_derate_that_did_not_act_fails():
 
 def test_smaller_derate_is_the_figure():
     rep = edited("derate_early = 0.95", "derate_early = 0.97")
-    assert flow.figures(rep, ok_periods())["derate_pct"] == pytest.approx(3.0)
+    assert flow.figures(rep, ok_periods())["derate_pct"] == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 def test_untimed_slack_fails():

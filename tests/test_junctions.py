@@ -18,9 +18,9 @@ def fields(line):
 def test_lone_device_gets_its_whole_diffusion():
     out = j.annotate(".subckt a x y vss\nN1 x y vss vss nmos_lvt l=21n nfin=4\n.ends a").split("\n")[1]
     f = fields(out)
-    assert f["adej"] == pytest.approx(4 * A1, rel=1e-3) and f["pdej"] == pytest.approx(4 * P1, rel=1e-3)
+    assert f["adej"] == pytest.approx(4 * A1, rel=1e-3, abs=0) and f["pdej"] == pytest.approx(4 * P1, rel=1e-3, abs=0)
     # vss is that device's alone too: its source is whole
-    assert f["asej"] == pytest.approx(4 * A1, rel=1e-3)
+    assert f["asej"] == pytest.approx(4 * A1, rel=1e-3, abs=0)
 
 
 def test_stack_node_shared_once_and_types_apart():
@@ -31,10 +31,10 @@ def test_stack_node_shared_once_and_types_apart():
             ".ends s")
     lines = j.annotate(text).split("\n")
     n1, n2, n3 = fields(lines[1]), fields(lines[2]), fields(lines[3])
-    assert n1["asej"] == pytest.approx(A1, rel=1e-3)          # m: two NMOS share it, half each
-    assert n2["adej"] == pytest.approx(A1, rel=1e-3)
-    assert n1["adej"] == pytest.approx(2 * A1, rel=1e-3)      # o: one NMOS and one PMOS, not shared
-    assert n3["adej"] == pytest.approx(6 * A1, rel=1e-3)
+    assert n1["asej"] == pytest.approx(A1, rel=1e-3, abs=0)          # m: two NMOS share it, half each
+    assert n2["adej"] == pytest.approx(A1, rel=1e-3, abs=0)
+    assert n1["adej"] == pytest.approx(2 * A1, rel=1e-3, abs=0)      # o: one NMOS and one PMOS, not shared
+    assert n3["adej"] == pytest.approx(6 * A1, rel=1e-3, abs=0)
 
 
 def test_rewrite_replaces_old_fields_and_check_finds_a_changed_one(tmp_path):

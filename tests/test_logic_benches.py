@@ -53,17 +53,17 @@ def test_case_with_no_check_fails():
 def test_error_known_answer():
     # 4 GHz at 250 MHz: 2048 counts exactly; one count more is 1/2048 = 0.0488 %
     assert monitor.error_pct(4.0e9, 2048, 250e6) == pytest.approx(0.0, abs=1e-12)
-    assert monitor.error_pct(4.0e9, 2049, 250e6) == pytest.approx(100.0 / 2048, rel=1e-9)
+    assert monitor.error_pct(4.0e9, 2049, 250e6) == pytest.approx(100.0 / 2048, rel=1e-9, abs=0)
     # a factor of 2 in the count is a 100 % error, not 50
-    assert monitor.error_pct(4.0e9, 4096, 250e6) == pytest.approx(100.0, rel=1e-9)
+    assert monitor.error_pct(4.0e9, 4096, 250e6) == pytest.approx(100.0, rel=1e-9, abs=0)
 
 
 def test_error_sign_of_offset():
     # a ring 1 % fast read as 2048 counts: 1/1.01 off, both signs give the magnitude
     fast = monitor.error_pct(4.04e9, 2048, 250e6)
     slow = monitor.error_pct(3.96e9, 2048, 250e6)
-    assert fast == pytest.approx(100 * 0.04e9 / 4.04e9)
-    assert slow == pytest.approx(100 * 0.04e9 / 3.96e9)
+    assert fast == pytest.approx(100 * 0.04e9 / 4.04e9, rel=1e-6, abs=0)
+    assert slow == pytest.approx(100 * 0.04e9 / 3.96e9, rel=1e-6, abs=0)
 
 
 def test_worst_either_order():
@@ -71,7 +71,7 @@ def test_worst_either_order():
     b = (4.0e9, 2050, 250e6)   # 0.098 %
     assert monitor.worst([a, b])[0] == b
     assert monitor.worst([b, a])[0] == b
-    assert monitor.worst([a, b])[1] == pytest.approx(200.0 / 2048)
+    assert monitor.worst([a, b])[1] == pytest.approx(200.0 / 2048, rel=1e-6, abs=0)
 
 
 def test_parse_points():

@@ -52,7 +52,7 @@ def deck(preset):
     # the first reference edge after FREE_NS of the ring running free
     first = loop.REF_DELAY_PS + loop.FREE_NS * 1000
     vra = next(line for line in text.splitlines() if line.startswith("Vra "))
-    assert vra.split()[5] == f"{first}p" or float(vra.split()[5][:-1]) == pytest.approx(first)
+    assert vra.split()[5] == f"{first}p" or float(vra.split()[5][:-1]) == pytest.approx(first, rel=1e-6, abs=0)
     return text, step_ps, step_s, t_stop
 
 
@@ -70,15 +70,15 @@ def test_deck_ties_the_preset_bits_msb_first():
     xip = next(line for line in text.splitlines() if line.startswith("xip "))
     assert xip.split()[1:-2] == ["vdda", "0"] + loop.INTERFACE[2:]
     # 50.3 steps an output period at 4 GHz, capped at MAX_STEP_PS, and the step of 0.1 of an output period
-    assert step_ps == pytest.approx(min(250 / 50.3, loop.MAX_STEP_PS), abs=1e-3) and step_s == pytest.approx(25e-12)
+    assert step_ps == pytest.approx(min(250 / 50.3, loop.MAX_STEP_PS), abs=1e-3) and step_s == pytest.approx(25e-12, rel=1e-6, abs=0)
     assert loop.MAX_STEP_PS < 250 / 50.3  # the cap binds at 4 GHz
     # den (the dividers' enable) is low in the operating point and rises before the first reference edge
     pwl = next(line for line in text.splitlines() if line.startswith("Vden "))
     assert pwl.split()[3].startswith("pwl(0") and loop.DEN_RISE_PS < loop.REF_DELAY_PS
-    assert t_stop == pytest.approx(loop.REF_DELAY_PS * 1e-12 + (loop.FREE_NS * 1e-9 + loop.MAX_CYCLES * 4e-9))
+    assert t_stop == pytest.approx(loop.REF_DELAY_PS * 1e-12 + (loop.FREE_NS * 1e-9 + loop.MAX_CYCLES * 4e-9), rel=1e-6, abs=0)
     # a preset's own hard maximum
     text2, _, _, t_stop2 = deck({"band": 1, "dac": 3, "trim": 2, "max_cycles": 40})
-    assert t_stop2 == pytest.approx(loop.REF_DELAY_PS * 1e-12 + loop.FREE_NS * 1e-9 + 40 * 4e-9)
+    assert t_stop2 == pytest.approx(loop.REF_DELAY_PS * 1e-12 + loop.FREE_NS * 1e-9 + 40 * 4e-9, rel=1e-6, abs=0)
 
 
 def test_subckt_ports_joins_lines_and_drops_params():
@@ -93,5 +93,5 @@ def test_deck_first_edge_and_stop_given():
                                         250e6, {"band": 1, "dac": 3, "trim": 2}, first_edge_ps=21234.5,
                                         t_stop_s=20e-9, waves="waves_free.txt")
     vra = next(line for line in text.splitlines() if line.startswith("Vra "))
-    assert float(vra.split()[5][:-1]) == pytest.approx(21234.5)
-    assert t_stop == pytest.approx(20e-9) and "/tmp/run/waves_free.txt" in text
+    assert float(vra.split()[5][:-1]) == pytest.approx(21234.5, rel=1e-6, abs=0)
+    assert t_stop == pytest.approx(20e-9, rel=1e-6, abs=0) and "/tmp/run/waves_free.txt" in text

@@ -296,8 +296,8 @@ def test_mean_power_known_answer():
     t = np.linspace(0, 1e-9, 1001)
     i = 1e-3 + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
     p = m.mean_power(t, np.full(t.size, 0.7), i, 0, 1e-9)
-    assert p == pytest.approx(0.7e-3, rel=1e-3)
-    assert m.mean_power(t, np.full(t.size, 0.7), 2 * i, 0, 1e-9) == pytest.approx(1.4e-3, rel=1e-3)
+    assert p == pytest.approx(0.7e-3, rel=1e-3, abs=0)
+    assert m.mean_power(t, np.full(t.size, 0.7), 2 * i, 0, 1e-9) == pytest.approx(1.4e-3, rel=1e-3, abs=0)
     with pytest.raises(m.MeasureError):
         m.mean_power(t, np.full(t.size, 0.7), i, 0, 2e-9)
 
@@ -307,8 +307,8 @@ def test_mean_power_only_its_window(before, after):
     # a current step at the window's start, up or down: only the window's current counts
     t = np.array([0, 10e-9 - 1e-13, 10e-9 + 1e-13, 30e-9])
     i = np.array([before, before, after, after])
-    assert m.mean_power(t, np.full(4, 0.7), i, 10e-9, 30e-9) == pytest.approx(0.7 * after, rel=1e-4)
-    assert m.mean_power(t, np.full(4, 0.7), i, 0, 10e-9 - 1e-13) == pytest.approx(0.7 * before, rel=1e-4)
+    assert m.mean_power(t, np.full(4, 0.7), i, 10e-9, 30e-9) == pytest.approx(0.7 * after, rel=1e-4, abs=0)
+    assert m.mean_power(t, np.full(4, 0.7), i, 0, 10e-9 - 1e-13) == pytest.approx(0.7 * before, rel=1e-4, abs=0)
 
 
 def test_spur_known_answer():
@@ -399,13 +399,13 @@ def test_step_error_pct_known_answers():
         for sign in (1, -1):
             model = tr.copy()
             model[where] += sign * 5
-            assert m.step_error_pct(tr, model, 25) == pytest.approx(20)
-            assert m.step_error_pct(model, tr, -25) == pytest.approx(20)
+            assert m.step_error_pct(tr, model, 25) == pytest.approx(20, rel=1e-6, abs=0)
+            assert m.step_error_pct(model, tr, -25) == pytest.approx(20, rel=1e-6, abs=0)
     # two differences, larger first or later: the larger decides
     a = tr.copy(); a[2] += 2.5; a[7] -= 7.5
     b = tr.copy(); b[2] += 7.5; b[7] -= 2.5
-    assert m.step_error_pct(tr, a, 25) == pytest.approx(30)
-    assert m.step_error_pct(tr, b, 25) == pytest.approx(30)
+    assert m.step_error_pct(tr, a, 25) == pytest.approx(30, rel=1e-6, abs=0)
+    assert m.step_error_pct(tr, b, 25) == pytest.approx(30, rel=1e-6, abs=0)
     # a longer model response: compared over the common cycles
     assert m.step_error_pct(tr, np.concatenate([tr, [100.0]]), 25) == 0
 
@@ -426,7 +426,7 @@ def test_parse_step_lines_good_and_bad():
             m.parse_step_lines(bad)
     # a model response against a transistor one, through the comparison
     tr = np.array([-25.0, -12.5, -6.0])
-    assert m.step_error_pct(tr, m.parse_step_lines("0 -25\n1 -10\n2 -6\n"), 25) == pytest.approx(10)
+    assert m.step_error_pct(tr, m.parse_step_lines("0 -25\n1 -10\n2 -6\n"), 25) == pytest.approx(10, rel=1e-6, abs=0)
 
 
 # ---------------------------------------------------------------- the whole measurement
@@ -447,7 +447,7 @@ def test_measure_loop_whole_run_known_answer(tmp_path):
     assert f["dac_start"] == 100 and f["dac_final"] == 106.5
     assert f["start_phase_ui"] == pytest.approx(0.3, abs=0.002)
     assert f["settle_cycles"] == 10
-    assert f["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert f["power_mw"] == pytest.approx(0.7, rel=1e-3, abs=0)
     assert f["period_pos03_ps"] == pytest.approx(T_OUT * 1e12 + 2, abs=0.01)
     assert f["period_pos04_ps"] == pytest.approx(T_OUT * 1e12 - 2, abs=0.01)
     assert f["period_pos05_ps"] == pytest.approx(T_OUT * 1e12, abs=0.01)
@@ -552,7 +552,7 @@ def test_first_edge_for_phase_known_answer():
     edges = 1e-9 + 37e-12 + period * np.arange(80)  # a steady ring: edges at 1.037 ns + n T
     lock = 60e-12
     t, T = m.first_edge_for_phase(edges, 5e-9, 20e-9, lock, period, target_ui=0.5)
-    assert T == pytest.approx(period, rel=1e-9)
+    assert T == pytest.approx(period, rel=1e-9, abs=0)
     assert t >= 20e-9 and t < 20e-9 + period
     # the next ring edge after t comes lock + T/2 later (mod T)
     nxt = 1e-9 + 37e-12 + period * np.ceil((t - 1.037e-9) / period)

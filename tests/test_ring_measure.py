@@ -17,7 +17,7 @@ def test_frequency_of_a_sine():
     t = np.arange(0, 3e-9, 1e-12)
     f0 = 4.137e9
     wave = 0.25 * np.sin(2 * np.pi * f0 * t + 0.3)
-    assert ring.frequency(t, wave, 1e-9) == pytest.approx(f0, rel=2e-4)
+    assert ring.frequency(t, wave, 1e-9) == pytest.approx(f0, rel=2e-4, abs=0)
 
 
 def test_frequency_of_a_square_with_ripple_counts_each_cycle_once():
@@ -25,13 +25,13 @@ def test_frequency_of_a_square_with_ripple_counts_each_cycle_once():
     f0 = 2.9e9
     wave = np.sign(np.sin(2 * np.pi * f0 * t)) * 0.2 + 0.01 * np.sin(2 * np.pi * 97e9 * t)
     f = ring.frequency(t, wave, 0.5e-9)
-    assert f == pytest.approx(f0, rel=2e-3)  # a doubled count would read 5.8 GHz
+    assert f == pytest.approx(f0, rel=2e-3, abs=0)  # a doubled count would read 5.8 GHz
 
 
 def test_frequency_reads_the_window_after_the_start_only():
     t = np.arange(0, 4e-9, 1e-12)
     wave = np.where(t < 2e-9, np.sin(2 * np.pi * 3e9 * t), np.sin(2 * np.pi * 5e9 * t))
-    assert ring.frequency(t, wave, 2.05e-9) == pytest.approx(5e9, rel=2e-3)
+    assert ring.frequency(t, wave, 2.05e-9) == pytest.approx(5e9, rel=2e-3, abs=0)
 
 
 def test_frequency_fails_on_a_stopped_ring():
@@ -53,12 +53,12 @@ def test_overlap_and_range_on_a_table_with_an_overlap():
     # band 0: 5.0..5.5, band 1: 4.8..5.3 (overlap 0.3 of spans 0.5, 0.5 -> 60 %),
     # band 2: 4.7..5.0 (overlap with band 1: 5.0 - 4.8 = 0.2 of min(0.5, 0.3) -> 66.7 %)
     out = ring.band_table_checks(table([(5.0, 5.5), (4.8, 5.3), (4.7, 5.0)]))
-    assert out["f_low"] == pytest.approx(4.7) and out["f_high"] == pytest.approx(5.5)
-    assert out["overlap_pct"] == pytest.approx(60.0)
+    assert out["f_low"] == pytest.approx(4.7, rel=1e-6, abs=0) and out["f_high"] == pytest.approx(5.5, rel=1e-6, abs=0)
+    assert out["overlap_pct"] == pytest.approx(60.0, rel=1e-6, abs=0)
     assert out["overlap_band"] == 0
     assert out["dac_monotonic"] == 1 and out["band_monotonic"] == 1
-    assert out["dac_span_min_pct"] == pytest.approx(100 * (5.0 / 4.7 - 1))
-    assert out["band_step_max_pct"] == pytest.approx(100 * (5.0 / 4.8 - 1))
+    assert out["dac_span_min_pct"] == pytest.approx(100 * (5.0 / 4.7 - 1), rel=1e-6, abs=0)
+    assert out["band_step_max_pct"] == pytest.approx(100 * (5.0 / 4.8 - 1), rel=1e-6, abs=0)
 
 
 def test_a_gap_is_negative_and_found_in_either_order():
@@ -66,16 +66,16 @@ def test_a_gap_is_negative_and_found_in_either_order():
     gap_first = table([(5.0, 5.5), (4.4, 4.9), (4.2, 4.7)])  # band 1 tops out 0.1 below band 0
     a = ring.band_table_checks(gap_last)
     b = ring.band_table_checks(gap_first)
-    assert a["overlap_pct"] == pytest.approx(-20.0) and a["overlap_band"] == 1
-    assert b["overlap_pct"] == pytest.approx(-20.0) and b["overlap_band"] == 0
+    assert a["overlap_pct"] == pytest.approx(-20.0, rel=1e-6, abs=0) and a["overlap_band"] == 1
+    assert b["overlap_pct"] == pytest.approx(-20.0, rel=1e-6, abs=0) and b["overlap_band"] == 0
 
 
 def test_overlap_uses_the_narrower_span():
     # band 0 spans 1.0, band 1 spans 0.25; overlap 0.2 -> 80 % of the narrower (20 % of the wider)
     out = ring.band_table_checks(table([(5.0, 6.0), (4.95, 5.2)]))
-    assert out["overlap_pct"] == pytest.approx(80.0)
+    assert out["overlap_pct"] == pytest.approx(80.0, rel=1e-6, abs=0)
     out = ring.band_table_checks(table([(5.0, 5.25), (4.8, 5.2)]))  # narrower first
-    assert out["overlap_pct"] == pytest.approx(80.0)
+    assert out["overlap_pct"] == pytest.approx(80.0, rel=1e-6, abs=0)
 
 
 def test_non_monotonic_tables_are_flagged():
@@ -116,7 +116,7 @@ def test_case_files_known_answers():
         raw = json.loads((CASES / name).read_text())
         t = {int(b): {int(c): f for c, f in row.items()} for b, row in raw["table_ghz"].items()}
         out = ring.band_table_checks(t)
-        assert out["overlap_pct"] == pytest.approx(want), name
+        assert out["overlap_pct"] == pytest.approx(want, rel=1e-6, abs=0), name
         assert out["overlap_band"] == raw["worst_band"], name
 
 
@@ -147,14 +147,14 @@ def test_run_setting_scales_the_step_with_the_period_up_to_the_cap():
     # a 0.1 ns band: step = period / STEPS_PER_CYCLE (2 ps), below the cap
     band, code, t_stop, step = ring.run_setting(5, 1023, 0.1e-9)
     assert (band, code) == (5, 1023)
-    assert step == pytest.approx(0.1e-9 / ring.STEPS_PER_CYCLE)
-    assert t_stop == pytest.approx(ring.T_MEAS_NS * 1e-9 + (ring.N_CYCLES + 1.5) * 1.1 * 0.1e-9)
+    assert step == pytest.approx(0.1e-9 / ring.STEPS_PER_CYCLE, rel=1e-6, abs=0)
+    assert t_stop == pytest.approx(ring.T_MEAS_NS * 1e-9 + (ring.N_CYCLES + 1.5) * 1.1 * 0.1e-9, rel=1e-6, abs=0)
     # a 0.6 ns band: the period over STEPS_PER_CYCLE (12 ps) is capped at MAX_STEP_PS
     _, _, t_slow, step_slow = ring.run_setting(63, 0, 0.6e-9)
-    assert step_slow == pytest.approx(ring.MAX_STEP_PS * 1e-12)
+    assert step_slow == pytest.approx(ring.MAX_STEP_PS * 1e-12, rel=1e-6, abs=0)
     assert step_slow < 0.6e-9 / ring.STEPS_PER_CYCLE
     # the slower band runs longer, by the extra periods only
-    assert t_slow - t_stop == pytest.approx((ring.N_CYCLES + 1.5) * 1.1 * 0.5e-9)
+    assert t_slow - t_stop == pytest.approx((ring.N_CYCLES + 1.5) * 1.1 * 0.5e-9, rel=1e-6, abs=0)
     # at least 45 steps a cycle wherever the step is not capped, and never above the cap
     for p in (0.05e-9, 0.15e-9, 0.3e-9, 1e-9):
         st = ring.run_setting(0, 0, p)[3]

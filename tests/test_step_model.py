@@ -40,10 +40,10 @@ def test_scaled_by_one_and_a_half_gives_fifty_percent():
     # the peak of the response is the step itself (k = 0 reads -S): 1.5 x differs by S/2 there
     a = transistor()
     b = np.concatenate([1.5 * a, np.zeros(10)])
-    assert sm.compare(a, b, S) == pytest.approx(50.0, rel=1e-9)
-    assert m.step_error_pct(a, b[:a.size], S) == pytest.approx(50.0, rel=1e-9)
+    assert sm.compare(a, b, S) == pytest.approx(50.0, rel=1e-9, abs=0)
+    assert m.step_error_pct(a, b[:a.size], S) == pytest.approx(50.0, rel=1e-9, abs=0)
     # and 1/1.5 of it: a third of the step at k = 0
-    assert sm.compare(a, np.concatenate([a / 1.5, np.zeros(3)]), S) == pytest.approx(100 / 3, rel=1e-9)
+    assert sm.compare(a, np.concatenate([a / 1.5, np.zeros(3)]), S) == pytest.approx(100 / 3, rel=1e-9, abs=0)
 
 
 def test_sign_flip_is_caught():
@@ -63,7 +63,7 @@ def test_model_one_cycle_late_is_caught_or_counted():
 
 def test_negative_step():
     a = transistor(step=-S)
-    assert a[0] == pytest.approx(S)
+    assert a[0] == pytest.approx(S, rel=1e-6, abs=0)
     assert sm.compare(a, np.concatenate([a, np.zeros(3)]), -S) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -153,9 +153,9 @@ def test_loop_json(tmp_path):
 def test_band_lines_slope_and_order():
     table = sm.band_lines(6, 10, 26, 460, 4.0e9, 0.4e6)
     lo, mid, hi = table[26]
-    assert mid - lo == pytest.approx(0.4e6 * 512)
-    assert hi - mid == pytest.approx(0.4e6 * 511)
-    assert lo + 0.4e6 * 460 == pytest.approx(4.0e9)
+    assert mid - lo == pytest.approx(0.4e6 * 512, rel=1e-6, abs=0)
+    assert hi - mid == pytest.approx(0.4e6 * 511, rel=1e-6, abs=0)
+    assert lo + 0.4e6 * 460 == pytest.approx(4.0e9, rel=1e-6, abs=0)
     mids = [table[k][1] for k in range(64)]
     assert all(a > b for a, b in zip(mids, mids[1:]))  # band code up = frequency down
     with pytest.raises(sm.StepModelError):
@@ -170,8 +170,8 @@ def test_param_text_has_every_key_once():
     keys = [ln.split()[0] for ln in text.splitlines()]
     assert len(keys) == len(set(keys)) == 3 + 3 * 64 + 6 + 7
     values = dict(ln.split() for ln in text.splitlines())
-    assert float(values["beta_early"]) == pytest.approx(0.35)
-    assert float(values["bb_offset_ps"]) == pytest.approx(2.9)
+    assert float(values["beta_early"]) == pytest.approx(0.35, rel=1e-6, abs=0)
+    assert float(values["bb_offset_ps"]) == pytest.approx(2.9, rel=1e-6, abs=0)
     assert float(values["bb_sigma_ps"]) == 0.0
     with pytest.raises(sm.StepModelError):
         sm.param_text(250e6, 6, 10, table, float("nan"), 0.46, 2.9, 0.37)
@@ -179,10 +179,10 @@ def test_param_text_has_every_key_once():
 
 def test_ramp_covers_the_step():
     aims = sm.ramp_aims(S)
-    assert aims[0] == pytest.approx(sm.INJ_LATE_PS) and aims[-1] == pytest.approx(-S - 6.0)  # late side first
+    assert aims[0] == pytest.approx(sm.INJ_LATE_PS, rel=1e-6, abs=0) and aims[-1] == pytest.approx(-S - 6.0, rel=1e-6, abs=0)  # late side first
     assert np.all(np.diff(aims) < 0)
     aims = sm.ramp_aims(-S)
-    assert aims[0] == pytest.approx(S + 6.0) and aims[-1] == pytest.approx(-10.0)
+    assert aims[0] == pytest.approx(S + 6.0, rel=1e-6, abs=0) and aims[-1] == pytest.approx(-10.0, rel=1e-6, abs=0)
     with pytest.raises(sm.StepModelError):
         sm.ramp_aims(0.0)
 
@@ -227,13 +227,13 @@ def test_compare_cases_takes_the_worse_case_in_either_order():
         figures = {"probe_clk_i": {"fraction": first, "read_delay_ps": [90.0]},
                    "probe_clk_ib": {"fraction": second, "read_delay_ps": [215.0]}}
         got = sm.compare_cases(transistor_, pre, pre, S, figures, None, 250.0)
-        assert got["step_error_pct"] == pytest.approx(100 * beta, rel=1e-9)  # beta S at k = 0
+        assert got["step_error_pct"] == pytest.approx(100 * beta, rel=1e-9, abs=0)  # beta S at k = 0
         assert got["probe"] == ("clk_i" if first == 0.0 else "clk_ib")
         assert min(got["probe_cases"].values()) == pytest.approx(0.0, abs=1e-9)
         picked = sm.compare_cases(transistor_, pre, pre, S, figures, 215.0 if second == 1.0 else 90.0, 250.0)
         assert picked["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
     # the model read as printed: one cycle ahead of a reading that shows the whole pull
-    assert got["step_error_printed_pct"] == pytest.approx(100 * beta, rel=1e-9)
+    assert got["step_error_printed_pct"] == pytest.approx(100 * beta, rel=1e-9, abs=0)
 
 
 def synthetic_clk(f_read, d0, pulls, t=250e-12, spacing=10, lead=20):

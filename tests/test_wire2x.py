@@ -46,7 +46,7 @@ def test_phase_pp_known_answer_and_sign():
     # the window's cycles alternate +-1 ps: 2 ps p-p of a 250 ps period is 0.8 %, not 0.4 or 1.6
     jit = [0.0] * w.N_SETTLE + [(1e-12 if k % 2 else -1e-12) for k in range(w.N_MEAS + 2)]
     r = w.lock_figures(ref_edges(), clk_locked(jitter=jit))
-    assert r["phase_pp_pct"] == pytest.approx(0.8, rel=1e-6)
+    assert r["phase_pp_pct"] == pytest.approx(0.8, rel=1e-6, abs=0)
     assert r["locked"] == 1
 
 
@@ -87,7 +87,7 @@ def test_drift_just_inside_and_outside_2_pct(pp_pct, locked):
     span = pp_pct / 100 * T_OUT
     jit = [0.0] * w.N_SETTLE + list(np.linspace(0, span, w.N_MEAS)) + [span, span]
     r = w.lock_figures(ref_edges(), clk_locked(jitter=jit))
-    assert r["phase_pp_pct"] == pytest.approx(pp_pct, rel=1e-6)
+    assert r["phase_pp_pct"] == pytest.approx(pp_pct, rel=1e-6, abs=0)
     assert r["counts_ok"] == 1 and r["locked"] == locked
 
 
@@ -95,7 +95,7 @@ def test_edge_close_after_the_reference_edge():
     # the clk_i edge 0.1 to 0.9 ps after each reference edge: 16 edges a cycle, 0.32 % p-p
     jit = [0.0] * w.N_SETTLE + [(0.4e-12 if k % 2 else -0.4e-12) for k in range(w.N_MEAS + 2)]
     r = w.lock_figures(ref_edges(), clk_locked(delay=0.5e-12, jitter=jit))
-    assert r["phase_pp_pct"] == pytest.approx(0.32, rel=1e-6) and r["locked"] == 1
+    assert r["phase_pp_pct"] == pytest.approx(0.32, rel=1e-6, abs=0) and r["locked"] == 1
 
 
 def test_edge_drifting_across_the_reference_edge_fails():
@@ -133,7 +133,7 @@ def test_no_clk_edge_after_a_reference_edge_fails():
 
 def test_free_frequency():
     clk = 1e-9 + np.arange(20) * 250e-12
-    assert w.free_frequency(clk, 1e-9, 3e-9) == pytest.approx(4e9, rel=1e-9)
+    assert w.free_frequency(clk, 1e-9, 3e-9) == pytest.approx(4e9, rel=1e-9, abs=0)
     with pytest.raises(m.MeasureError):
         w.free_frequency(clk, 1e-9, 1.8e-9)
 
@@ -177,8 +177,8 @@ def test_short_bands():
 
 
 def test_step():
-    assert w.step_for(250e6) == pytest.approx(4.2e-12)
-    assert w.step_for(300e6) == pytest.approx(1 / 4.8e9 / 50.3)
+    assert w.step_for(250e6) == pytest.approx(4.2e-12, rel=1e-6, abs=0)
+    assert w.step_for(300e6) == pytest.approx(1 / 4.8e9 / 50.3, rel=1e-6, abs=0)
     assert math.isfinite(w.step_for(200e6))
 
 
