@@ -22,13 +22,21 @@ Conventions
   so theta = [(beta + M) r + w - M n_d - g q_dac] / (z - 1 + beta + M), M = g K(z):
       ring   (w: the free ring's per-cycle increment)  |(z - 1) / (z - 1 + beta + M)|^2 x L_free
       ref    (r: N^2 x the reference's floor)          |(beta + M) / (z - 1 + beta + M)|^2
-      bb     (n_d = q / Kbb, q the +/-1 decision's quantisation, variance 1 a cycle)
-                                                       |M / (z - 1 + beta + M)|^2 T_ref / Kbb^2 (2 pi f)^2
+      bb     (n_d = q / Kbb, q the +/-1 decision's residual past its linear part, variance 1 - 2/pi a cycle)
+                                                       |M / (z - 1 + beta + M)|^2 T_ref (1 - 2/pi) / Kbb^2 (2 pi f)^2
       dac    (q_dac uniform over one LSB, variance 1/12 a cycle, white)
                                                        |g / (z - 1 + beta + M)|^2 T_ref / 12 (2 pi f)^2
   The open loop L(z) = M / (z - 1 + beta) sets the tracking bandwidth (|L| = 1) and phase margin.
   Bang-bang detector, linearised at Gaussian timing noise sigma_t: Kbb = sqrt(2/pi) / sigma_t for
-  a +/-1 decision (Weigandt's thermal-noise result is compared separately, see weigandt_l).
+  a +/-1 decision; the decision's variance is 1, its linear part's Kbb^2 sigma_t^2 = 2/pi, so the
+  residual q has variance 1 - 2/pi. sigma_t is the spread of the error e that the detector sees in
+  the closed loop (detector_sigma2), the injection alone (the tracking loop's share is left out, its
+  bandwidth being far below fref): theta_{k+1} = (1 - beta) theta_k + beta r_k + w_k - g q_dac,k
+  passes a white per-cycle increment of variance s^2 to e with the gain sum_k (1 - beta)^(2k) =
+  1 / (beta (2 - beta)), and the reference's white r to e = -(z - 1) / (z - 1 + beta) r with
+  1 + beta^2 / (beta (2 - beta)) = 2 / (2 - beta):
+      sigma_t^2 = (n sigma_T^2 + g^2 / 12) / (beta (2 - beta)) + 2 sigma_ref^2 / (2 - beta) + sigma_extra^2.
+  (Weigandt's thermal-noise result is compared separately, see weigandt_l.)
 
 Where it is optimistic: the injection's pull is taken linear with one beta (the mean of its early
 and late sides); the DAC settles within the cycle (no extra pole); the DAC quantisation is white
@@ -42,6 +50,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 K_BOLTZMANN = 1.380649e-23
+BB_RESIDUAL = 1 - 2 / math.pi  # variance of a +/-1 decision's residual past its linear part
 
 
 class BudgetError(ValueError):
@@ -131,6 +140,30 @@ def kbb(sigma_t):
     return math.sqrt(2 / math.pi) / sigma_t
 
 
+def ref_jitter2(ref_pn_dbc, fref, f1):
+    """Variance (s^2) of the reference's timing a cycle from its flat floor ref_pn_dbc (dBc/Hz at
+    fref): 2 L (fref/2 - f1) / (2 pi fref)^2, the floor from f1 up to the sampled band's edge fref/2."""
+    _check("fref", fref, 0)
+    if not 0 <= f1 < fref / 2:
+        raise BudgetError(f"f1 = {f1} must lie in [0, fref/2)")
+    return 2 * 10 ** (ref_pn_dbc / 10) * (fref / 2 - f1) / (2 * math.pi * fref) ** 2
+
+
+def detector_sigma2(n, sigma_T2, beta, g, sigma_ref2, sigma_extra=0.0):
+    """Variance (s^2) of the timing error the detector sees in the closed loop (the module's header):
+    (n sigma_T^2 + g^2 / 12) / (beta (2 - beta)) + 2 sigma_ref^2 / (2 - beta) + sigma_extra^2,
+    n sigma_T^2 the ring's white jitter over a reference cycle, g^2 / 12 the DAC's dither a cycle
+    (g = T_ref Kdac / f, seconds per LSB), sigma_ref^2 the reference's, sigma_extra the detector's own."""
+    _check("beta", beta, 0, 1)
+    for name, v in (("n", n), ("sigma_T2", sigma_T2)):
+        _check(name, v, 0)
+    for name, v in (("g", g), ("sigma_ref2", sigma_ref2), ("sigma_extra", sigma_extra)):
+        _check(name, v)
+    if sigma_ref2 < 0:
+        raise BudgetError("sigma_ref2 is negative")
+    return (n * sigma_T2 + g ** 2 / 12) / (beta * (2 - beta)) + 2 * sigma_ref2 / (2 - beta) + sigma_extra ** 2
+
+
 def _z(fm, fref):
     return np.exp(2j * np.pi * np.asarray(fm, float) / fref)
 
@@ -195,10 +228,11 @@ def budget(p, points=400):
     """The whole budget from a dict of inputs:
     fref, n (multiplication), beta, kdac (Hz/LSB), ki (LSB a cycle per decision), latency (cycles),
     sigma_T2 (s^2 a period, white), G (flicker factor), ref_pn_dbc, f1, f2,
-    sigma_extra (s, further timing noise at the detector: latch, loop dither; 0 if not known).
-    The detector's timing noise: sigma_t^2 = n sigma_T2 (the ring's white jitter accumulated over a
-    reference cycle) + the reference's jitter integrated from f1 to fref/2 at its floor + sigma_extra^2.
-    Returns figures, and curves (fm and the output L of each source and the total)."""
+    sigma_extra (s, the detector's own timing noise: its latch; 0 if not known).
+    The detector's timing noise sigma_t: detector_sigma2, the closed loop's error from the ring's
+    white jitter over a reference cycle, the DAC's dither, the reference's jitter (its floor from f1
+    to fref/2) and sigma_extra.
+    Returns figures, and curves (fm and the output L of each source and the total), each from f1 to f2."""
     need = ["fref", "n", "beta", "kdac", "ki", "latency", "sigma_T2", "G", "ref_pn_dbc", "f1", "f2"]
     missing = [k for k in need if k not in p]
     if missing:
@@ -210,21 +244,23 @@ def budget(p, points=400):
         raise BudgetError("G is negative")
     f = n * fref
     l_ref_floor = 10 ** (p["ref_pn_dbc"] / 10)
-    sig_ref2 = 2 * l_ref_floor * (fref / 2 - p["f1"]) / (2 * math.pi * fref) ** 2
-    sigma_t = math.sqrt(n * p["sigma_T2"] + sig_ref2 + p.get("sigma_extra", 0.0) ** 2)
+    sig_ref2 = ref_jitter2(p["ref_pn_dbc"], fref, p["f1"])
+    g = p["kdac"] / (fref * f)
+    sigma_t = math.sqrt(detector_sigma2(n, p["sigma_T2"], p["beta"], g, sig_ref2, p.get("sigma_extra", 0.0)))
     k_bb = kbb(sigma_t)
     fc, pm = unity_gain(fref, f, p["beta"], p["kdac"], p["ki"], k_bb, p["latency"])
-    fm = np.geomspace(p["f1"], p["f2"], points)
+    band = (p["f1"], p["f2"])
+    fm = np.geomspace(*band, points)
     h = transfers(fm, fref, f, p["beta"], p["kdac"], p["ki"], k_bb, p["latency"])
     w = (2 * math.pi * f) ** 2
     curves = {"fm": fm,
               "ring_free": ring_l(fm, f, p["sigma_T2"], p["G"]),
               "ring": ring_l(fm, f, p["sigma_T2"], p["G"]) * h["ring"],
               "ref": n ** 2 * l_ref_floor * h["ref"],
-              "bb": w * h["bb"] / fref / k_bb ** 2,
+              "bb": w * h["bb"] / fref * BB_RESIDUAL / k_bb ** 2,
               "dac": w * h["dac"] / fref / 12}
     curves["total"] = curves["ring"] + curves["ref"] + curves["bb"] + curves["dac"]
-    jit = {k: integrated_jitter(fm, curves[k], f, p["f1"], p["f2"]) for k in ("ring", "ref", "bb", "dac", "total")}
+    jit = {k: integrated_jitter(fm, curves[k], f, *band) for k in ("ring", "ref", "bb", "dac", "total")}
     figures = {"bw_hz": fc, "pm_deg": pm, "sigma_t": sigma_t, "kbb": k_bb, "jitter": jit["total"],
                "jitter_ring": jit["ring"], "jitter_ref": jit["ref"], "jitter_bb": jit["bb"],
                "jitter_dac": jit["dac"], "l_1mhz_free": float(ring_l(1e6, f, p["sigma_T2"], p["G"])),

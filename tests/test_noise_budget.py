@@ -121,9 +121,11 @@ def test_budget_adds_the_sources_and_fails_on_missing_input():
     tot = math.sqrt(fig["jitter_ring"] ** 2 + fig["jitter_ref"] ** 2 + fig["jitter_bb"] ** 2 + fig["jitter_dac"] ** 2)
     assert fig["jitter"] == pytest.approx(tot, rel=1e-9, abs=0)
     assert np.allclose(cur["total"], cur["ring"] + cur["ref"] + cur["bb"] + cur["dac"], rtol=1e-12, atol=0)
-    # detector timing noise: 16 sigma_T^2 plus the reference's 2 L (fref/2 - f1) / (2 pi fref)^2
+    # detector timing noise: the closed loop's error, (16 sigma_T^2 + g^2 / 12) / (beta (2 - beta))
+    # plus 2 / (2 - beta) x the reference's 2 L (fref/2 - f1) / (2 pi fref)^2; g = 5e-13 s/LSB
     s_ref2 = 2 * 1e-15 * (125e6 - 1e6) / (2 * math.pi * 250e6) ** 2
-    assert fig["sigma_t"] == pytest.approx(math.sqrt(16 * 3e-26 + s_ref2), rel=1e-9, abs=0)
+    want = (16 * 3e-26 + 25e-26 / 12) / 0.75 + 2 * s_ref2 / 1.5
+    assert fig["sigma_t"] * 1e12 == pytest.approx(math.sqrt(want) * 1e12, rel=1e-9)  # 0.8954 ps
     # the reference, flat at -150 dBc/Hz, times N^2 and low-passed: below 1 MHz offsets it passes whole
     assert cur["ref"][0] == pytest.approx(256 * 1e-15, rel=0.05, abs=0)
     for key in ("beta", "kdac", "ki"):
@@ -137,3 +139,73 @@ def test_budget_adds_the_sources_and_fails_on_missing_input():
         nb.sigma_T2_white(TAU[::-1], [np.ones(16)], [np.ones(16)], 1e-10)  # phases not increasing
     with pytest.raises(nb.BudgetError):
         nb.sigma_T2_white(TAU, [np.ones(16)], [-np.ones(16)], 1e-10)
+
+
+def test_reference_jitter_to_half_the_reference_frequency():
+    # -150 dBc/Hz flat from 1 MHz to fref/2 = 125 MHz: 2e-15 x 124e6 / (2 pi 250e6)^2 = 1.00511e-25 s^2
+    assert nb.ref_jitter2(-150, 250e6, 1e6) * 1e24 == pytest.approx(0.100510614, rel=1e-8)
+    # -140 dBc/Hz from 0 at 200 MHz: 2e-14 x 100e6 / (2 pi 200e6)^2 = 1.26651e-24 s^2
+    assert nb.ref_jitter2(-140, 200e6, 0.0) * 1e24 == pytest.approx(1.266514796, rel=1e-8)
+    with pytest.raises(nb.BudgetError):
+        nb.ref_jitter2(-150, 250e6, 130e6)  # f1 above fref / 2
+
+
+def test_detector_sees_the_closed_loops_error():
+    # in ps^2 (x 1e24): ring 16 x 0.03 = 0.48, DAC g^2 / 12 = 9 / 12 = 0.75 (g = 3 ps/LSB),
+    # reference 0.3, the detector's own 0.5 ps (0.25 ps^2)
+    args = dict(n=16, sigma_T2=3e-26, g=3e-12, sigma_ref2=0.3e-24, sigma_extra=0.5e-12)
+    # beta 0.5: beta (2 - beta) = 0.75, 2 / (2 - beta) = 4/3: 0.64 + 1.0 + 0.4 + 0.25 = 2.29
+    assert nb.detector_sigma2(beta=0.5, **args) * 1e24 == pytest.approx(2.29, rel=1e-9)
+    # beta 1: 1 and 2: 0.48 + 0.75 + 0.6 + 0.25 = 2.08
+    assert nb.detector_sigma2(beta=1.0, **args) * 1e24 == pytest.approx(2.08, rel=1e-9)
+    # beta 0.25: 0.4375 and 8/7: (0.48 + 0.75) / 0.4375 + 0.3 x 8/7 + 0.25 = 3.4039
+    want = 1.23 / 0.4375 + 0.3 * 8 / 7 + 0.25
+    assert nb.detector_sigma2(beta=0.25, **args) * 1e24 == pytest.approx(want, rel=1e-9)
+    # without the DAC, the reference and the detector's own: the ring's alone, 0.48 / 0.75 = 0.64
+    ring = args | {"g": 0.0, "sigma_ref2": 0.0, "sigma_extra": 0.0}
+    assert nb.detector_sigma2(beta=0.5, **ring) * 1e24 == pytest.approx(0.64, rel=1e-9)
+    with pytest.raises(nb.BudgetError):
+        nb.detector_sigma2(beta=0.0, **args)
+    with pytest.raises(nb.BudgetError):
+        nb.detector_sigma2(beta=0.5, **(args | {"sigma_ref2": -1e-25}))
+
+
+def test_budget_at_half_the_reference_frequency():
+    # At fm = fref / 2 (the curves' last point when f2 = 125 MHz) z = -1, z^-3 = -1, 1 - z^-1 = 2:
+    # M = -g Kbb Ki / 2 and den = beta + M - 2 are real, and every transfer is exact:
+    #   ring  L_free x 4 / den^2, L_free = f^3 sigma_T^2 / fm^2 (G = 0)
+    #   ref   256 L_ref (beta + M)^2 / den^2
+    #   dac   (2 pi f)^2 g^2 / (12 fref den^2)
+    #   bb    (2 pi f)^2 M^2 (1 - 2/pi) / (fref Kbb^2 den^2)
+    fref, f, beta, kdac, ki, s2 = 250e6, 4e9, 0.5, 0.5e6, 80 / 1024, 3e-26
+    p = dict(fref=fref, n=16, beta=beta, kdac=kdac, ki=ki, latency=3, sigma_T2=s2, G=0.0,
+             ref_pn_dbc=-150, f1=1e6, f2=125e6)
+    fig, cur = nb.budget(p)
+    # the band's ends
+    assert cur["fm"][0] == 1e6 and cur["fm"][-1] == 125e6
+    g = kdac / (fref * f)                                    # 5e-13 s/LSB
+    s_ref2 = 2 * 1e-15 * 124e6 / (2 * math.pi * fref) ** 2   # 1.00511e-25 s^2
+    sigma_t = math.sqrt((16 * s2 + g ** 2 / 12) / (beta * (2 - beta)) + 2 * s_ref2 / (2 - beta))
+    assert fig["sigma_t"] * 1e12 == pytest.approx(0.895428350, rel=1e-8)
+    assert sigma_t * 1e12 == pytest.approx(0.895428350, rel=1e-8)
+    k_bb = math.sqrt(2 / math.pi) / sigma_t                  # 8.9106e11 1/s
+    m = -g * k_bb * ki / 2                                   # -0.0174036
+    den = beta + m - 2                                       # -1.5174036
+    l_free = f ** 3 * s2 / (fref / 2) ** 2                   # 1.2288e-13
+    w = (2 * math.pi * f) ** 2
+    want = {"ring_free": l_free, "ring": l_free * 4 / den ** 2,       # 2.1347e-13
+            "ref": 256 * 1e-15 * (beta + m) ** 2 / den ** 2,          # 2.5894e-14
+            "dac": w * g ** 2 / (12 * fref * den ** 2),               # 2.2861e-14
+            "bb": w * m ** 2 * (1 - 2 / math.pi) / (fref * k_bb ** 2 * den ** 2)}  # 1.5211e-16
+    for key, value in want.items():
+        assert cur[key][-1] / value == pytest.approx(1.0, rel=1e-9, abs=0), key
+    assert want["ring"] * 1e13 == pytest.approx(2.13471042, rel=1e-8)
+    assert want["dac"] * 1e14 == pytest.approx(2.28610540, rel=1e-8)
+    assert want["bb"] * 1e16 == pytest.approx(1.52110382, rel=1e-8)
+    # the jitter integrates each curve over the band, f1 to f2
+    jit_ring = nb.integrated_jitter(cur["fm"], cur["ring"], f, 1e6, 125e6)
+    assert fig["jitter_ring"] / jit_ring == pytest.approx(1.0, rel=1e-12, abs=0)
+    # a band of 1 to 100 MHz ends its curves at 100 MHz, with less jitter than 1 to 125 MHz
+    fig100, cur100 = nb.budget(p | {"f2": 100e6})
+    assert cur100["fm"][0] == 1e6 and cur100["fm"][-1] == 100e6
+    assert fig100["jitter_ring"] < fig["jitter_ring"]

@@ -16,9 +16,14 @@ devices are silent in transient).
   White: sigma_T^2 = sum integral h^2 S_w / 2 dtau a period, L = f^3 sigma_T^2 / fm^2.
   Flicker: L = f^2 G / (2 fm^3), G = sum ((1/T) integral h sqrt(K_f) dtau)^2.
 - Reference: ref_pn_dbc flat, times N^2, through the injection's low-pass and the loop.
-- Detector: the +/-1 decision's quantisation (variance 1 a cycle) referred to timing by Kbb =
-  sqrt(2/pi) / sigma_t, sigma_t^2 = 16 sigma_T^2 + the reference's jitter (its floor from
-  jitter_f1 to fref/2).
+- Detector: linearised at the spread sigma_t of the timing error it sees in the closed loop, Kbb =
+  sqrt(2/pi) / sigma_t; the +/-1 decision's residual past that linear part (variance 1 - 2/pi a
+  cycle) is its noise. sigma_t^2 = (16 sigma_T^2 + g^2 / 12) / (beta (2 - beta)) + 2 sigma_ref^2 /
+  (2 - beta) (+ the detector's own noise when known): the ring's white jitter over a reference
+  cycle and the DAC's dither (g = Kdac / (fref f) seconds a LSB) each held by the injection, which
+  keeps (1 - beta)^2 of the error's variance a cycle; sigma_ref^2 the reference's jitter (its
+  floor from jitter_f1 to fref/2), seen at the detector as r + theta's response to it. The
+  tracking loop's own share of the error is left out (its bandwidth is far below fref).
 - DAC: its quantisation, uniform over one LSB, white a reference cycle, times Kdac.
 - Transfers: the discrete-time loop of the module's header (z = exp(j 2 pi fm / fref)), the
   tracking loop's latency 3 cycles, its gain the tracking gain's reset value of the logic.
@@ -50,3 +55,30 @@ folds into F1 through xi. The bench's figures at each corner are in the table be
 
 ## Figures (model bench, schematic decks, estimates)
 See the table in docs/notes/model-bench.md (figures by corner, with the runs behind them).
+
+## The detector linearised at the closed loop's error
+Seen (reading model/noise_budget.py): the bang-bang detector was linearised at the free ring's
+spread over one reference cycle, sigma_t^2 = 16 sigma_T^2 + sigma_ref^2, and its quantisation
+taken with variance 1 a cycle. The detector sees the closed loop's error: the injection keeps
+(1 - beta)^2 of it a cycle, so each cycle's white increment piles up to 1 / (beta (2 - beta)) of
+itself, and the DAC's dither (g^2 / 12 a cycle) adds the same way. A +/-1 decision's variance is
+1, its linear part's (Kbb sigma_t)^2 = 2/pi, so what is left over has variance 1 - 2/pi.
+Fix: sigma_t^2 = (16 sigma_T^2 + g^2 / 12) / (beta (2 - beta)) + 2 sigma_ref^2 / (2 - beta) +
+sigma_extra^2 (detector_sigma2), the detector's noise (1 - 2/pi) / Kbb^2. A design change of the
+model's figures (a larger sigma_t lowers Kbb, the tracking bandwidth and the detector's share of
+the jitter; the model's parameter file takes the new sigma_t).
+Both figures, from the same inputs (model/noise_budget.py budget() alone, no simulation: the tt
+figures of the model bench's run of 06:34, in the model bench's notes under "Figures by corner",
+which the old equations reproduce: Kdac 0.381 MHz/LSB, beta_late 0.458 (the detector's null sits
+late of the injection's), sigma_T 422 fs, G = 2 f sigma_T^2 x the flicker corner of 0.127 MHz,
+-150 dBc/Hz, 1 to 100 MHz, latency 3); estimates:
+
+| figure at tt | before (16 sigma_T^2 + sigma_ref^2, residual 1) | after |
+|---|---|---|
+| sigma_t (ps) | 1.72 | 2.05 |
+| tracking bandwidth (MHz) / phase margin (deg), Ki = 64/1024 (the logic's reset value now) | 0.960 / 83.5 | 0.807 / 84.6 |
+| the same at Ki = 80/1024 (that run's) | 1.200 / 81.9 | 1.008 / 83.2 |
+| jitter 1-100 MHz (ps), Ki = 64/1024: total (ring, ref, bb, dac) | 1.94 (1.92, 0.17, 0.17, 0.13) | 1.93 (1.91, 0.17, 0.11, 0.13) |
+
+The bandwidth is still inside the specification's window (0.5 to 2 MHz) at tt; the model bench's
+own figures at each corner move by the same rule when it next runs.
