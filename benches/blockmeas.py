@@ -256,6 +256,14 @@ def half_kick_ratio(h_full, h_half, h_scale):
     return float(np.sum(hh * hf) / np.sum(hf ** 2))
 
 
+def half_kicks(kicks, count):
+    """The linearity run's kicks: the first `count` of (time, charge) kicks, at the same instants,
+    each with half its charge."""
+    if not 2 <= count <= len(kicks):
+        raise MeasureError(f"half_kicks: {count} half kicks from {len(kicks)} kicks (2 to all)")
+    return [(t, q / 2) for t, q in kicks[:count]]
+
+
 def injection_pulls(rising, falling, pulses, t_period, guard_after=5.0, guard_before=1.0, order=2):
     """The ring's timing error before each pulse and the pull of the pulse.
 
@@ -341,6 +349,12 @@ def detector_null(e, bb):
     if wrong >= swapped:
         raise MeasureError("detector_null: the decisions do not say early for the early errors (sense swapped?)")
     return {"e_null": 0.5 * (es[k - 1] + es[k]), "gap": float(es[k] - es[k - 1]), "wrong": wrong}
+
+
+def detector_offset(e_det_null, e_inj_null):
+    """The detector's offset (s): its null less the injection's null (positive: the detector's
+    null, where the loop settles, lies late of the injection's)."""
+    return float(e_det_null - e_inj_null)
 
 
 def aim_ref_edges(t_cross, aim, delay, t_ref_at, inj=None):
@@ -434,6 +448,23 @@ def slope(x, y):
     if x.size < 2 or x.shape != y.shape or np.ptp(x) == 0:
         raise MeasureError("slope: needs two or more points with distinct x")
     return float(np.polyfit(x, y, 1)[0])
+
+
+def kdac_between(freq_at, c_a, c_b):
+    """The DAC's gain (Hz/LSB) between two codes of one band: (f(c_hi) - f(c_lo)) / (c_hi - c_lo),
+    freq_at(code) the frequency (Hz) measured at a code (c_a first, then c_b). Returns (kdac,
+    (c_lo, c_hi), (f_lo, f_hi)). Fails when the codes are equal or the frequency does not rise with
+    the code."""
+    c_a, c_b = int(c_a), int(c_b)
+    if c_a == c_b:
+        raise BenchError(f"Kdac: two different codes are needed (both {c_a})")
+    f = {c_a: float(freq_at(c_a))}
+    f[c_b] = float(freq_at(c_b))
+    c_lo, c_hi = sorted((c_a, c_b))
+    kdac = (f[c_hi] - f[c_lo]) / (c_hi - c_lo)
+    if not kdac > 0:
+        raise BenchError(f"the DAC does not raise the frequency (Kdac {kdac:.3g} Hz/LSB between codes {c_lo} and {c_hi})")
+    return kdac, (c_lo, c_hi), (f[c_lo], f[c_hi])
 
 
 def band_fit(points, n_bands, codes):
@@ -942,11 +973,16 @@ def tuning(dk, run, env, cost, out, log, f_target):
     c_b = int(round(min(max(c_b, 0), ncodes - 1)))
     if c_b == c_a:
         c_b = c_a - 2 * half if c_a >= 2 * half else c_a + 2 * half
-    run_code(c_b)
-    c_lo, c_hi = sorted((c_a, c_b))
-    kdac = (fk[c_hi] - fk[c_lo]) / (c_hi - c_lo)
-    if kdac <= 0:
-        raise BenchError(f"the DAC does not raise the frequency at band {band} (Kdac {kdac:.3g} Hz/LSB)")
+
+    def freq_at(c):
+        if c not in fk:
+            run_code(c)
+        return fk[c]
+
+    try:
+        kdac, (c_lo, c_hi), _ = kdac_between(freq_at, c_a, c_b)
+    except BenchError as err:
+        raise BenchError(f"band {band}: {err}") from None
     code = int(round(min(max(c_lo + (f_target - fk[c_lo]) / kdac, 0), ncodes - 1)))
     out |= {"band": band, "code": code, "kdac_hz_per_lsb": kdac, "kdac_codes": [c_lo, c_hi],
             "kdac_f": [fk[c_lo], fk[c_hi]]}
@@ -995,12 +1031,12 @@ def isf_noise(dk, run, env, cost, out, log):
     # a half kick in another slot lands at another phase, since the ring's period is known only to
     # about 1 % before the run, and the ISF is steep at ss), read the same way: one least-squares
     # ratio of the half kicks' ISF to the full kicks' at the same instants (1 when linear)
-    kicks_h = [(tk, ISF_DQ / 2) for tk, _ in kicks[:ISF_HALF]]
+    kicks_h = half_kicks(kicks, ISF_HALF)
     run_ngspice(dk.free_deck(band, code, kicks_h[-1][0] + ISF_SLOT * t0_est, step, kicks=kicks_h, name="isf_half"),
                 run, "isf_half", env, cost, "isf")
     _, rise_h, _ = _edges(m.read_wrdata(run / "isf_half.txt"), vdd)
     phase_h, shift_h, rms_h, _ = kick_response(rise_h, [k[0] for k in kicks_h], t0_est)
-    h_half = shift_h / (ISF_DQ / 2)
+    h_half = shift_h / np.array([q for _, q in kicks_h])
     try:
         ratio = half_kick_ratio(h[:ISF_HALF], h_half, float(np.max(np.abs(h))))
     except MeasureError as err:
@@ -1174,6 +1210,6 @@ def injection(dk, run, env, cost, out, log, n_mult):
         log(f"injection: detector null not found: {out['det_null_error']}")
         return
     out |= {"e_det_null": dn["e_null"], "det_null_gap": dn["gap"], "det_null_wrong": dn["wrong"],
-            "bb_offset": dn["e_null"] - bf["e_null"]}
+            "bb_offset": detector_offset(dn["e_null"], bf["e_null"])}
     log(f"injection: detector null {dn['e_null'] * 1e12:.2f} ps (+/- {dn['gap'] * 5e11:.2f} ps, "
         f"{dn['wrong']} decisions off): offset {out['bb_offset'] * 1e12:.2f} ps")
