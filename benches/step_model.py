@@ -153,6 +153,18 @@ def ramp_aims(step_ps, dense=INJ_DENSE, far=INJ_FAR):
     return np.concatenate([np.linspace(reach, hi, far + 1)[:-1], core])
 
 
+def fit_window(e, e_det_null, step_ps, past_ps=INJ_PAST_STEP_PS):
+    """The pulses of the beta fit (a bool a pulse): the errors e (s) from the lock point (the
+    detector's null e_det_null) out to the step's first error, e_det_null - step, and past_ps
+    beyond it, on the step's side, and every pulse on the other side. step_ps positive (the
+    reference later): the ring's first error is early, so the window reaches down."""
+    e = np.asarray(e, float)
+    first = e_det_null - step_ps * 1e-12
+    if step_ps > 0:
+        return e >= first - past_ps * 1e-12
+    return e <= first + past_ps * 1e-12
+
+
 def band_lines(nb, nd, band, code, f_code, kdac):
     """{band: (f_lo, f_mid, f_hi)} for the parameter file: the measured band as the straight line
     f_code + kdac (c - code) at c = 0, 2^(nd-1), 2^nd - 1; every other band a placeholder, the same
@@ -182,6 +194,12 @@ def param_text(fref, nb, nd, table, beta_early, beta_late, bb_offset_ps, trim_ps
         if not math.isfinite(float(ln.split()[1])):
             raise StepModelError(f"parameter {ln.split()[0]} is not finite")
     return "\n".join(lines) + "\n"
+
+
+def step_params(fref, table, figures):
+    """param_text from the block figures in SI units (bb_offset in s, trim_s_per_lsb in s/LSB)."""
+    return param_text(fref, figures["nb"], figures["nd"], table, figures["beta_early"], figures["beta_late"],
+                      figures["bb_offset"] * 1e12, figures["trim_s_per_lsb"] * 1e12)
 
 
 def parse_run_step(text):
@@ -383,16 +401,18 @@ def measure(folder, header, netlist, vdd, fref, env, band, dac, trim_code, step_
     out = {"nb": nb, "nd": nd, "nt": nt, "fref_hz": fref, "band": band, "code": dac, "trim": trim_code,
            "step_ps": step_ps}
     # --- Kdac about the loop's code
-    c_lo = max(0, dac - KDAC_HALF)
-    c_hi = min(2 ** nd - 1, dac + KDAC_HALF)
     fk = {}
-    for c in (c_lo, c_hi):
+
+    def freq_at(c):
         _, rise, _ = bm.free_run(dk, folder, env, cost, band, c, f"f_b{band}_c{c}")
         fk[c] = bm.frequency(rise, bm.FREQ_T0)
         log(f"step model: band {band} code {c}: {fk[c] / 1e9:.4f} GHz")
-    kdac = (fk[c_hi] - fk[c_lo]) / (c_hi - c_lo)
-    if not kdac > 0:
-        raise StepModelError(f"the DAC does not raise the frequency at band {band} (Kdac {kdac:.3g} Hz/LSB)")
+        return fk[c]
+
+    try:
+        kdac, (c_lo, c_hi), _ = bm.kdac_between(freq_at, max(0, dac - KDAC_HALF), min(2 ** nd - 1, dac + KDAC_HALF))
+    except bm.BenchError as err:
+        raise StepModelError(f"band {band}: {err}") from None
     out |= {"kdac_hz_per_lsb": kdac, "kdac_codes": [c_lo, c_hi], "kdac_f": [fk[c_lo], fk[c_hi]]}
     # --- the injected ring: first free (reference held low), then the ramp
     t0_est = 1 / (fk[c_lo] + kdac * (dac - c_lo))
@@ -458,16 +478,12 @@ def measure(folder, header, netlist, vdd, fref, env, band, dac, trim_code, step_
     # detector's null) out to the step's first error and INJ_PAST_STEP_PS beyond, on the step's
     # side, and every pulse on the other side (the pull is not linear in the error: the early side
     # pulls less at large errors, so pulses beyond the step would bias its beta)
-    s_s = step_ps * 1e-12
-    if step_ps > 0:
-        window = e >= dn["e_null"] - s_s - INJ_PAST_STEP_PS * 1e-12
-    else:
-        window = e <= dn["e_null"] - s_s + INJ_PAST_STEP_PS * 1e-12
+    window = fit_window(e, dn["e_null"], step_ps)
     bf = bm.beta_fit(e[window], c[window])
     clamped = [side for side in ("beta_early", "beta_late") if bf[side] > 1.0]
     for side in clamped:  # the model takes beta in (0, 1]: a pull past the null is written as 1
         log(f"step model: {side} {bf[side]:.3f} > 1 (the pull overshoots the null): written as 1")
-    off_at_trim = dn["e_null"] - bf["e_null"]
+    off_at_trim = bm.detector_offset(dn["e_null"], bf["e_null"])
     mid = 2 ** (nt - 1)
     bb_offset = off_at_trim - out["trim_s_per_lsb"] * (trim_code - mid)
     out |= {"inj_e": list(e), "inj_pull": list(c), "inj_bb": [int(x) for x in bb], "inj_fit_rms": rms,
@@ -577,9 +593,7 @@ def model_step(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, 
     table = band_lines(figures["nb"], figures["nd"], int(band), int(figures["code"]), figures["f_free"],
                        figures["kdac_hz_per_lsb"])
     params = folder / "model_params_step.txt"
-    params.write_text(param_text(fref, figures["nb"], figures["nd"], table, figures["beta_early"],
-                                 figures["beta_late"], figures["bb_offset"] * 1e12,
-                                 figures["trim_s_per_lsb"] * 1e12))
+    params.write_text(step_params(fref, table, figures))
     response, pre, settled, seconds = run_model(folder, params, step_ps, int(band), int(dac), int(trim))
     result = compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, 1e12 / (N_MULT * fref))
     result |= {"block_minutes": cost.minutes()["total"], "model_minutes": seconds / 60,
