@@ -67,7 +67,7 @@ if [[ $which == verilator || $which == both ]]; then
     echo "== Verilator $tb"
     mapfile -t srcs < <(bench_srcs "$tb")
     log=$out/verilator_$tb.log
-    if verilator --binary --timing --x-initial-edge -j 2 -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
+    if verilator --binary --timing --x-initial-edge -j "${RTL_JOBS:-2}" -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
          -Wno-ZERODLY --top-module "$tb" -Mdir "$out/verilator_$tb" "${srcs[@]}" \
          > "$out/verilator_build_$tb.log" 2>&1; then
       "$out/verilator_$tb/V$tb" > "$log" 2>&1
