@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Self-checking benches of the logic's parts: the tracking integrator, the logic divide-by-2 and the
-# co-simulation top (tb_ilcm_track), the end of acquisition (tb_ilcm_acq_bal) and the sequencer's
-# acquisition state (tb_ilcm_seq_acq), with the lint of the whole logic and the checks of the
-# model's parameter-file reader.
+# co-simulation top (tb_ilcm_track), the end of acquisition (tb_ilcm_acq_bal), the sequencer's
+# acquisition state (tb_ilcm_seq_acq), the two-flop synchroniser (tb_ilcm_sync) and the monitor's
+# duty flags (tb_ilcm_monitor), with the lint of the whole logic and the checks of the model's
+# parameter-file reader.
 # usage: bash tests/rtl/run.sh [icarus|verilator|both]     (default both)
 # Builds in build/tests/rtl/ (not committed). Stages:
 #   lint      verilator --lint-only -Wall on rtl/ilcm_ctrl.sv and its parts (one check: no warning)
@@ -21,8 +22,10 @@ declare -A bench_rtl=(
   [tb_ilcm_track]="ilcm_pkg ilcm_track ilcm_div2 ilcm_acq_bal ilcm_loop_core"
   [tb_ilcm_acq_bal]="ilcm_pkg ilcm_acq_bal"
   [tb_ilcm_seq_acq]="ilcm_pkg ilcm_win_count ilcm_acq_bal ilcm_seq"
+  [tb_ilcm_sync]="ilcm_sync"
+  [tb_ilcm_monitor]="ilcm_pkg ilcm_sync ilcm_win_count ilcm_monitor"
 )
-benches=(tb_ilcm_track tb_ilcm_acq_bal tb_ilcm_seq_acq)
+benches=(tb_ilcm_track tb_ilcm_acq_bal tb_ilcm_seq_acq tb_ilcm_sync tb_ilcm_monitor)
 bench_srcs() {  # the source files of bench $1
   local f
   for f in ${bench_rtl[$1]}; do echo "$root/rtl/$f.sv"; done
@@ -53,7 +56,7 @@ if [[ $which == icarus || $which == both ]]; then
     echo "== Icarus $tb"
     mapfile -t srcs < <(bench_srcs "$tb")
     log=$out/icarus_$tb.log
-    if iverilog -g2012 -Wall -o "$out/$tb.vvp" -s "$tb" "${srcs[@]}" > "$out/icarus_build_$tb.log" 2>&1; then
+    if iverilog -g2012 -Wall -I "$root/tests/rtl" -o "$out/$tb.vvp" -s "$tb" "${srcs[@]}" > "$out/icarus_build_$tb.log" 2>&1; then
       vvp -n "$out/$tb.vvp" > "$log" 2>&1
       grep -vE "^(VCD|WARNING: .*: \\\$fatal)" "$log" | grep -E "FAIL|MISMATCH|passed|rror" | head -n 40
     else
@@ -68,7 +71,7 @@ if [[ $which == verilator || $which == both ]]; then
     mapfile -t srcs < <(bench_srcs "$tb")
     log=$out/verilator_$tb.log
     if verilator --binary --timing --x-initial-edge -j "${RTL_JOBS:-2}" -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND \
-         -Wno-ZERODLY --top-module "$tb" -Mdir "$out/verilator_$tb" "${srcs[@]}" \
+         -Wno-ZERODLY -I"$root/tests/rtl" --top-module "$tb" -Mdir "$out/verilator_$tb" "${srcs[@]}" \
          > "$out/verilator_build_$tb.log" 2>&1; then
       "$out/verilator_$tb/V$tb" > "$log" 2>&1
       grep -E "FAIL|MISMATCH|passed|rror" "$log" | head -n 40

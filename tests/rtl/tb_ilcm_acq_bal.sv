@@ -24,15 +24,7 @@ module tb_ilcm_acq_bal;
   import ilcm_pkg::*;
   localparam real TREF = 4.0;  // ns, 250 MHz
 
-  int n_pass = 0;
-  int n_fail = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) n_pass++;
-    else begin
-      n_fail++;
-      $display("FAIL at %0.3f ns: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_checks.svh"
 
   logic clk_ref = 1'b0;
   logic rst_n, run, bb_sync, bal;
@@ -168,14 +160,11 @@ module tb_ilcm_acq_bal;
     check(bal === 1'b0, "reset mid-run: bal low at once (no clock edge)");
     check(dut.n_taken === '0 && dut.hist === '0, "reset mid-run: history and count cleared");
 
-    $display("%0d passed, %0d failed", n_pass, n_fail);
-    if (n_fail != 0) $fatal(1, "tb_ilcm_acq_bal: %0d checks failed", n_fail);
-    $finish;
+    finish_checks("tb_ilcm_acq_bal");
   end
 
   initial begin
     #100000;
-    $display("%0d passed, %0d failed", n_pass, n_fail + 1);
-    $fatal(1, "tb_ilcm_acq_bal: time-out");
+    time_out("tb_ilcm_acq_bal");
   end
 endmodule

@@ -33,15 +33,7 @@ module tb_ilcm_seq_acq;
   localparam int S_BAND = 2, S_ACQ = 4, S_TRK = 5, S_LOCKED = 6, S_FAIL = 10, S_GEAR = 11;
   localparam int BOUND = 512;  // ACQ_MAX x LK_WIN with the package's 16 and 32
 
-  int n_pass = 0;
-  int n_fail = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) n_pass++;
-    else begin
-      n_fail++;
-      $display("FAIL at %0.3f ns: %s", $realtime, what);
-    end
-  endtask
+  `include "tb_checks.svh"
 
   logic clk_ref = 1'b0;
   bit clk_run = 1'b0;
@@ -296,14 +288,11 @@ module tb_ilcm_seq_acq;
     verdict(1'b0, 1'b1);
     check(state == 4'(S_ACQ) && lol && !lock, "CAL_AVG: a slewing window is a loss of lock (relock: ACQ)");
 
-    $display("%0d passed, %0d failed", n_pass, n_fail);
-    if (n_fail != 0) $fatal(1, "tb_ilcm_seq_acq: %0d checks failed", n_fail);
-    $finish;
+    finish_checks("tb_ilcm_seq_acq");
   end
 
   initial begin
     #100000;
-    $display("%0d passed, %0d failed", n_pass, n_fail + 1);
-    $fatal(1, "tb_ilcm_seq_acq: time-out");
+    time_out("tb_ilcm_seq_acq");
   end
 endmodule

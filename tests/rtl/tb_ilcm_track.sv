@@ -28,22 +28,13 @@ module tb_ilcm_track;
   localparam real TREF = 4.0;  // ns, 250 MHz
   localparam real TDIV = 2.0;  // ns, div8 at 500 MHz
 
-  int n_pass = 0;
-  int n_fail = 0;
+  `include "tb_checks.svh"
 
   // true when no bit is X or Z ($isunknown on a concatenation misbehaves in Icarus 13: the
   // value goes through a variable first)
   function automatic bit known(input logic [63:0] v);
     return !$isunknown(v);
   endfunction
-
-  task automatic check(input bit ok, input string what);
-    if (ok) n_pass++;
-    else begin
-      n_fail++;
-      $display("FAIL at %0.3f ns: %s", $realtime, what);
-    end
-  endtask
 
   // ---------------- device under test: ilcm_track
   logic clk_ref = 1'b0;
@@ -543,15 +534,12 @@ module tb_ilcm_track;
     end
 `endif
 
-    $display("%0d passed, %0d failed", n_pass, n_fail);
-    if (n_fail != 0) $fatal(1, "tb_ilcm_track: %0d checks failed", n_fail);
-    $finish;
+    finish_checks("tb_ilcm_track");
   end
 
   // a hung bench must fail too
   initial begin
     #400000;
-    $display("%0d passed, %0d failed", n_pass, n_fail + 1);
-    $fatal(1, "tb_ilcm_track: time-out");
+    time_out("tb_ilcm_track");
   end
 endmodule
