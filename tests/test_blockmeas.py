@@ -406,3 +406,65 @@ def test_half_kick_ratio_known_answers():
         bm.half_kick_ratio(hf * 0.05, hf * 0.05, 1.8e3)  # where the ISF is too small to tell
     with pytest.raises(MeasureError):
         bm.half_kick_ratio(hf, hf, float("nan"))
+
+
+def test_kdac_between_two_codes_of_a_stub():
+    # a stub DAC of 0.4 MHz/LSB about 4 GHz at code 460; the codes given high first
+    calls = []
+
+    def freq_at(c):
+        calls.append(c)
+        return 4.0e9 + 0.4e6 * (c - 460)
+
+    kdac, codes, fs = bm.kdac_between(freq_at, 476, 444)
+    assert kdac / 1e6 == pytest.approx(0.4, rel=1e-9)  # MHz/LSB
+    assert codes == (444, 476) and calls == [476, 444]
+    assert fs[0] / 1e9 == pytest.approx(3.9936, rel=1e-12) and fs[1] / 1e9 == pytest.approx(4.0064, rel=1e-12)
+    # a span of 32 LSB against one of 2 LSB: the same slope
+    assert bm.kdac_between(freq_at, 100, 102)[0] / 1e6 == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(bm.BenchError):
+        bm.kdac_between(lambda c: 4.0e9 - 0.4e6 * c, 10, 20)  # a falling DAC
+    with pytest.raises(bm.BenchError):
+        bm.kdac_between(freq_at, 300, 300)
+
+
+def test_both_benches_take_kdac_and_the_offset_from_one_function():
+    import inspect
+    import step_model as sm
+    assert "kdac_between(" in inspect.getsource(bm.tuning)
+    assert "bm.kdac_between(" in inspect.getsource(sm.measure)
+    assert "detector_offset(" in inspect.getsource(bm.injection)
+    assert "bm.detector_offset(" in inspect.getsource(sm.measure)
+
+
+def test_detector_offset_is_its_null_less_the_injections():
+    # an injection null at +2 ps and a detector null at +5 ps: +3 ps (the loop settles 3 ps late)
+    assert bm.detector_offset(5e-12, 2e-12) * 1e12 == pytest.approx(3.0, rel=1e-9)
+    assert bm.detector_offset(2e-12, 5e-12) * 1e12 == pytest.approx(-3.0, rel=1e-9)
+    assert bm.detector_offset(-1e-12, -4e-12) * 1e12 == pytest.approx(3.0, rel=1e-9)
+
+
+def test_model_parameter_file_writes_the_offset_in_ps(tmp_path):
+    meas = {"fref_hz": 250e6, "band_table": {b: (3.9e9, 4.0e9, 4.1e9) for b in range(4)},
+            "beta_early": 0.35, "beta_late": 0.46, "bb_offset": 3e-12, "trim_s_per_lsb": 0.37e-12,
+            "bias_settle": 31.7e-9}
+    path = tmp_path / "p.txt"
+    mb.param_file(path, meas, 2.05e-12, 2, 10)
+    values = dict(ln.split() for ln in path.read_text().splitlines())
+    assert float(values["bb_offset_ps"]) == pytest.approx(3.0, rel=1e-6)
+    assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6)
+    assert float(values["bb_sigma_ps"]) == pytest.approx(2.05, rel=1e-6)
+    assert float(values["bias_settle_ns"]) == pytest.approx(31.7, rel=1e-6)
+    with pytest.raises(mb.BenchError):
+        mb.param_file(path, meas | {"bb_offset": None}, 2.05e-12, 2, 10)
+
+
+def test_half_kicks_halve_each_charge_at_the_same_instants():
+    kicks = [(1e-9, 1e-15), (2e-9, 1e-15), (3e-9, 2e-15), (4e-9, 1e-15)]
+    half = bm.half_kicks(kicks, 3)
+    assert [t for t, _ in half] == [1e-9, 2e-9, 3e-9]
+    assert [q * 1e15 for _, q in half] == pytest.approx([0.5, 0.5, 1.0], rel=1e-12)  # fC
+    with pytest.raises(MeasureError):
+        bm.half_kicks(kicks, 1)
+    with pytest.raises(MeasureError):
+        bm.half_kicks(kicks, 5)

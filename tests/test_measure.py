@@ -246,9 +246,9 @@ def test_lock_verdict_start_phase_a_quarter_period_either_sign(start_ui, ok):
 @pytest.mark.parametrize("kind", ["code", "phase"])
 def test_lock_verdict_settled_before_the_window(kind):
     # window: the last 32 of 60 cycles (first cycle 28). An excursion at cycle 23 (settled from 24,
-    # 4 cycles before the window) passes; one at cycle 25 (settled from 26) fails, while the window
-    # itself passes in both
-    for where, ok in ((23, 1), (25, 0)):
+    # 4 cycles before the window) passes, and one at 22; one at cycle 24 (settled from 25, one cycle
+    # short of the margin) fails, and one at 25, while the window itself passes in all
+    for where, ok in ((22, 1), (23, 1), (24, 0), (25, 0)):
         r, c, codes = verdict_case()
         if kind == "code":
             codes[where] = codes[where] + 5

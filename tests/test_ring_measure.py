@@ -166,3 +166,25 @@ def test_run_setting_fails_without_a_period():
     for bad in (0.0, -1e-10, float("nan"), float("inf"), None, "1e-10"):
         with pytest.raises(ring.BenchError):
             ring.run_setting(0, 0, bad)
+
+
+def test_frequency_hysteresis_on_a_ripple_that_recrosses_zero():
+    # a 3 GHz sine of 0.2 V with a 40 GHz ripple of 0.03 V: near each zero the ripple's slope
+    # (7.5 V/ns) beats the sine's (3.8 V/ns), so at most edges the wave crosses zero three times;
+    # the hysteresis (a tenth of the peak-to-peak, 0.046 V) counts each cycle once
+    t = np.arange(0, 8e-9, 0.25e-12)
+    wave = 0.2 * np.sin(2 * np.pi * 3e9 * t) + 0.03 * np.sin(2 * np.pi * 40e9 * t + 0.4)
+    raw = m.crossings(t[t >= 0.5e-9], wave[t >= 0.5e-9], 0.0, rising=True)
+    assert raw.size >= 33  # the bare crossings of 22.5 cycles: 37 (the case holds)
+    assert ring.frequency(t, wave, 0.5e-9) / 1e9 == pytest.approx(3.0, rel=2e-3)  # 3.0022
+
+
+def test_band_order_of_two_equal_bands_fails():
+    table = {0: {0: 5.0, 1023: 5.5}, 1: {0: 5.0, 1023: 5.5}, 2: {0: 4.0, 1023: 4.6}}
+    out = ring.band_table_checks(table)
+    assert out["band_monotonic"] == 0
+    # one code equal, the other in order: still out of order
+    table[1] = {0: 4.8, 1023: 5.5}
+    assert ring.band_table_checks(table)["band_monotonic"] == 0
+    table[1] = {0: 4.8, 1023: 5.3}
+    assert ring.band_table_checks(table)["band_monotonic"] == 1

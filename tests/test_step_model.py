@@ -283,3 +283,26 @@ def test_blocks_of_another_run_are_refused(tmp_path):
     figures = {"band": 26, "trim": 13, "step_ps": -S}
     with pytest.raises(sm.StepModelError):
         sm.model_step(tmp_path, "", "", 0.7, 250e6, {}, 26, 460, 13, S, transistor(), blocks=(figures, None))
+
+
+def test_fit_window_reaches_past_the_steps_first_error():
+    # detector null +3 ps; a step of +25 ps puts the first error at 3 - 25 = -22 ps, and the window
+    # reaches 6 ps past it (e >= -28 ps) and takes every error on the other side
+    e = np.array([-40.0, -30.0, -28.5, -27.5, -22.0, 0.0, 3.0, 10.0, 20.0, 33.0, 35.0]) * 1e-12
+    got = sm.fit_window(e, 3e-12, 25.0, past_ps=6.0)
+    assert got.tolist() == [False, False, False, True, True, True, True, True, True, True, True]
+    # a step of -25 ps: first error +28 ps, window e <= 34 ps
+    got = sm.fit_window(e, 3e-12, -25.0, past_ps=6.0)
+    assert got.tolist() == [True] * 10 + [False]
+
+
+def test_step_params_write_the_figures_in_ps():
+    table = sm.band_lines(6, 10, 26, 460, 4.0e9, 0.4e6)
+    figures = {"nb": 6, "nd": 10, "beta_early": 0.35, "beta_late": 0.46, "bb_offset": 2.9e-12,
+               "trim_s_per_lsb": 0.37e-12}
+    values = dict(ln.split() for ln in sm.step_params(250e6, table, figures).splitlines())
+    assert float(values["bb_offset_ps"]) == pytest.approx(2.9, rel=1e-6)
+    assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6)
+    assert float(values["beta_late"]) == pytest.approx(0.46, rel=1e-6)
+    values = dict(ln.split() for ln in sm.step_params(250e6, table, figures | {"bb_offset": -1.5e-12}).splitlines())
+    assert float(values["bb_offset_ps"]) == pytest.approx(-1.5, rel=1e-6)
