@@ -34,7 +34,10 @@ ring: setup
 model: setup
 	$(PYTHON) benches/model.py $(or $(CORNER),tt)
 
-# Each recorded logic slip planted in a copy (build/slips), and the test that catches it
+# Each recorded slip (deliberate test bugs in the logic, the benches and the model) planted one at a
+# time in a copy (build/slips/NAME), and the check that catches it; prints N caught, M missed and the
+# CPU time (4.8 CPU minutes, 5.1 minutes on one core; two Verilator builds of the logic bench, with
+# and without its slip, take 3.6 of them)
 slips: setup
 	$(PYTHON) tests/rtl/slips.py
 
