@@ -1,0 +1,44 @@
+# Known answers that let slips through, and `make slips`
+
+## pytest.approx's default absolute tolerance
+Seen (reading the unit tests, and a run of them with pytest.approx wrapped to report where its
+absolute tolerance is wider than its relative one): pytest.approx keeps abs = 1e-12 when only rel
+is given, so on the checks of 39 lines (noise budget 14, blockmeas 8, junction areas 6, loop bench
+4, ring 4, wire2x 2, measure 1) any value within 1e-12 of the known answer passed: a variance of
+5e-26 s^2, a jitter of 1.8e-13 s, a junction area of 9.2e-16 m^2, wire2x's step of 4.2e-12 s.
+Fix: every pytest.approx in tests/ has abs=0 beside its rel (rel=1e-6 written out where it was the
+default), or works in scaled units (ps, fF, ps^2); the noise budget's sum of curves is compared at
+rtol 1e-12, atol 0 (numpy's default atol of 1e-8 held nothing there). With abs=0 every known
+answer still held (python3 -m pytest -q tests on this branch): no product figure was wrong there.
+
+## Slips the tests did not catch
+Seen (each slip below planted in a copy of the tree at commit db721ee, one at a time, and that
+tree's whole unit suite run, or its tests/rtl/run.sh for the two logic slips): all 17 passed.
+- noise budget: the DAC's variance 1/6 for 1/12; the integrated jitter without its factor 2; the
+  reference's jitter integrated to fref instead of fref/2; the ring's noise through the
+  reference's transfer; the band 1-10 MHz for 1-100 MHz;
+- step_model: Kdac over half the code span; the offset written x1e9 for x1e12; the beta fit's
+  window stepping the wrong way;
+- blockmeas: the tuning's Kdac x2; the detector offset's sign; the ISF's half kick not halved;
+- ring: the frequency count's hysteresis dropped; the band order check accepting equal bands;
+- measure: the lock criterion's settle margin off by one;
+- wire2x: the step cap in ns for ps;
+- logic: the monitor's duty flag from one synchronised sample; the synchroniser cut to one flop
+  (each with the flop it no longer uses deleted, so that the lint stays clean).
+Fix: known answers that catch each (the noise budget at fm = fref/2, where z = -1 and every
+transfer is real, and the band's ends; Kdac from a stub through the one function both benches
+use; the offset +5 ps - (+2 ps) = +3 ps and its unit in both parameter files; the half kicks'
+charges; the beta window on both step signs; a ripple that recrosses zero; two equal bands; the
+settle margin one cycle each side; the step cap at tt and ff; a synchroniser bench whose q does not
+follow d at the first clock edge; a monitor bench whose one-cycle dcd_hi glitch leaves duty low).
+The Kdac, offset, half-kick, window and parameter-file steps became functions (blockmeas
+kdac_between, detector_offset, half_kicks; step_model fit_window, step_params) with the same
+arithmetic as before.
+
+## make slips
+tests/rtl/slips.py plants each of 23 slips (these 17 and the 6 logic slips it held before) in its
+own copy (build/slips/NAME) and runs the check named with it; each check also runs once on an
+unslipped copy and must pass there. Run of this branch (`taskset -c 5 env RTL_JOBS=1 python3
+tests/rtl/slips.py`, one core): 23 caught, 0 missed, 4.8 CPU minutes, 5.1 minutes; 3.6 of them
+are the logic bench's two Verilator builds (with and without its slip); a pytest slip takes 1 to
+10 s, a logic slip caught by Icarus 2 to 5 s.
