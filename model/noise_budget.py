@@ -22,8 +22,8 @@ Conventions
   so theta = [(beta + M) r + w - M n_d - g q_dac] / (z - 1 + beta + M), M = g K(z):
       ring   (w: the free ring's per-cycle increment)  |(z - 1) / (z - 1 + beta + M)|^2 x L_free
       ref    (r: N^2 x the reference's floor)          |(beta + M) / (z - 1 + beta + M)|^2
-      bb     (n_d = q / Kbb, q the +/-1 decision's residual past its linear part, variance 1 - 2/pi a cycle)
-                                                       |M / (z - 1 + beta + M)|^2 T_ref (1 - 2/pi) / Kbb^2 (2 pi f)^2
+      bb     (n_d = q / Kbb, q the +/-1 decision's residual past its linear part, variance
+              1 - 2/pi a cycle)                        |M / (z - 1 + beta + M)|^2 T_ref (1 - 2/pi) / Kbb^2 (2 pi f)^2
       dac    (q_dac uniform over one LSB, variance 1/12 a cycle, white)
                                                        |g / (z - 1 + beta + M)|^2 T_ref / 12 (2 pi f)^2
   The open loop L(z) = M / (z - 1 + beta) sets the tracking bandwidth (|L| = 1) and phase margin.
