@@ -5,8 +5,10 @@
 //   bb     = 1 (early) when e - bb_offset + sigma n < 0, n a seeded standard Gaussian;
 // so that the loop settles where e = bb_offset + trim_ps_per_lsb (trim - 16): positive, the ring
 // late (the parameter file's bb_offset_ps). bb changes T_CQ after clk_bb and holds for the cycle
-// (the set-reset latch). The noise sigma = bb_sigma_ps stands for the ring's jitter accumulated over
-// a reference cycle, the reference's and the latch's noise: an estimate, not a simulated figure.
+// (the set-reset latch). The noise sigma = bb_sigma_ps stands for the spread of the timing error the
+// detector sees in the closed loop (the ring's jitter and the DAC's dither held by the injection,
+// the reference's: the noise budget's sigma_t) and the latch's noise: an estimate, not a simulated
+// figure.
 // Where it is optimistic: no metastable window (a decision at any e takes T_CQ), no hysteresis, an
 // input-referred offset that does not move with the ring's swing.
 // Assertions: the ring's frequency is positive when it runs; a decision with the ring stopped reads
