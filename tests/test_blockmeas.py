@@ -426,6 +426,8 @@ def test_kdac_between_two_codes_of_a_stub():
         bm.kdac_between(lambda c: 4.0e9 - 0.4e6 * c, 10, 20)  # a falling DAC
     with pytest.raises(bm.BenchError):
         bm.kdac_between(freq_at, 300, 300)
+    with pytest.raises(bm.BenchError):
+        bm.kdac_between(lambda c: float("nan") if c == 20 else 4.0e9, 10, 20)  # a run that gave no frequency
 
 
 def test_both_benches_take_kdac_and_the_offset_from_one_function():
