@@ -68,17 +68,21 @@ sigma_extra^2 (detector_sigma2), the detector's noise (1 - 2/pi) / Kbb^2. A desi
 model's figures (a larger sigma_t lowers Kbb, the tracking bandwidth and the detector's share of
 the jitter; the model's parameter file takes the new sigma_t).
 Both figures, from the same inputs (model/noise_budget.py budget() alone, no simulation: the tt
-figures of the model bench's run of 06:34, in the model bench's notes under "Figures by corner",
-which the old equations reproduce: Kdac 0.381 MHz/LSB, beta_late 0.458 (the detector's null sits
-late of the injection's), sigma_T 422 fs, G = 2 f sigma_T^2 x the flicker corner of 0.127 MHz,
--150 dBc/Hz, 1 to 100 MHz, latency 3); estimates:
+and ff figures of the model bench's runs of 06:34, in the model bench's notes under "Figures by
+corner", which the old equations reproduce to the table's last digit; tt: Kdac 0.381 MHz/LSB,
+beta_late 0.458 (the detector's null sits late of the injection's), sigma_T 422 fs, fref 250 MHz;
+ff: Kdac 0.327 MHz/LSB, beta_early 0.318 (the null sits early), sigma_T 385 fs, fref 200 MHz;
+G = 2 f sigma_T^2 x the flicker corner (0.127 and 0.101 MHz), -150 dBc/Hz, 1 to 100 MHz, latency
+3); estimates:
 
-| figure at tt | before (16 sigma_T^2 + sigma_ref^2, residual 1) | after |
-|---|---|---|
-| sigma_t (ps) | 1.72 | 2.05 |
-| tracking bandwidth (MHz) / phase margin (deg), Ki = 64/1024 (the logic's reset value now) | 0.960 / 83.5 | 0.807 / 84.6 |
-| the same at Ki = 80/1024 (that run's) | 1.200 / 81.9 | 1.008 / 83.2 |
-| jitter 1-100 MHz (ps), Ki = 64/1024: total (ring, ref, bb, dac) | 1.94 (1.92, 0.17, 0.17, 0.13) | 1.93 (1.91, 0.17, 0.11, 0.13) |
+| figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| sigma_t (ps) | 1.72 | 2.05 | 1.58 | 2.15 |
+| tracking bandwidth (MHz) / phase margin (deg), Ki = 64/1024 (the logic's reset value now) | 0.960 / 83.5 | 0.807 / 84.6 | 1.601 / 73.8 | 1.181 / 78.0 |
+| the same at Ki = 80/1024 (those runs') | 1.200 / 81.9 | 1.008 / 83.2 | 1.992 / 69.8 | 1.472 / 75.1 |
+| jitter 1-100 MHz (ps), Ki = 64/1024: total (ring, ref, bb, dac) | 1.94 (1.92, 0.17, 0.17, 0.13) | 1.93 (1.91, 0.17, 0.11, 0.13) | 2.19 (2.16, 0.16, 0.28, 0.21) | 2.14 (2.12, 0.15, 0.18, 0.21) |
 
-The bandwidth is still inside the specification's window (0.5 to 2 MHz) at tt; the model bench's
-own figures at each corner move by the same rule when it next runs.
+"Before": the equations of commit db721ee; "after": those above (detector_sigma2). The bandwidth stays
+inside the specification's window (0.5 to 2 MHz) at both; the model bench's own figures at each
+corner move by the same rule when it next runs, and its parameter file's bb_sigma_ps (the
+detector model's noise) grows with sigma_t.
