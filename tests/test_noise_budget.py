@@ -209,3 +209,20 @@ def test_budget_at_half_the_reference_frequency():
     fig100, cur100 = nb.budget(p | {"f2": 100e6})
     assert cur100["fm"][0] == 1e6 and cur100["fm"][-1] == 100e6
     assert fig100["jitter_ring"] < fig["jitter_ring"]
+
+
+@pytest.mark.parametrize("fref, beta, kdac, sigma_T, corner_hz, bw_mhz, pm_deg, sigma_ps, jitter_ps", [
+    (250e6, 0.458, 0.381e6, 422e-15, 0.127e6, 0.807, 84.6, 2.05, 1.93),   # tt
+    (200e6, 0.318, 0.327e6, 385e-15, 0.101e6, 1.181, 78.0, 2.15, 2.14),   # ff
+])
+def test_the_noise_budget_notes_figures(fref, beta, kdac, sigma_T, corner_hz, bw_mhz, pm_deg, sigma_ps, jitter_ps):
+    # the inputs and the "after" figures of the noise budget's notes ("The detector linearised at
+    # the closed loop's error", Ki = 64/1024): the note's table stays what this code gives
+    f = 16 * fref
+    p = dict(fref=fref, n=16, beta=beta, kdac=kdac, ki=64 / 1024, latency=3, sigma_T2=sigma_T ** 2,
+             G=2 * f * sigma_T ** 2 * corner_hz, ref_pn_dbc=-150, f1=1e6, f2=100e6)
+    fig, _ = nb.budget(p)
+    assert fig["bw_hz"] / 1e6 == pytest.approx(bw_mhz, abs=0.0005)
+    assert fig["pm_deg"] == pytest.approx(pm_deg, abs=0.05)
+    assert fig["sigma_t"] * 1e12 == pytest.approx(sigma_ps, abs=0.005)
+    assert fig["jitter"] * 1e12 == pytest.approx(jitter_ps, abs=0.005)
