@@ -36,8 +36,8 @@ model: setup
 
 # Each recorded slip (deliberate test bugs in the logic, the benches and the model) planted one at a
 # time in a copy (build/slips/NAME), and the check that catches it; prints N caught, M missed and the
-# CPU time (4.8 CPU minutes, 5.1 minutes on one core; two Verilator builds of the logic bench, with
-# and without its slip, take 3.6 of them)
+# CPU time: 4.9 CPU minutes of the checks, 5.7 minutes on one core with setup, 4 of them the logic
+# bench's two Verilator builds (with and without its slip)
 slips: setup
 	$(PYTHON) tests/rtl/slips.py
 

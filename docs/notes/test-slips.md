@@ -38,7 +38,7 @@ arithmetic as before.
 ## make slips
 tests/rtl/slips.py plants each of 23 slips (these 17 and the 6 logic slips it held before) in its
 own copy (build/slips/NAME) and runs the check named with it; each check also runs once on an
-unslipped copy and must pass there. Run of this branch (`taskset -c 5 env RTL_JOBS=1 python3
-tests/rtl/slips.py`, one core): 23 caught, 0 missed, 4.8 CPU minutes, 5.1 minutes; 3.6 of them
-are the logic bench's two Verilator builds (with and without its slip); a pytest slip takes 1 to
-10 s, a logic slip caught by Icarus 2 to 5 s.
+unslipped copy and must pass there. Run of commit 365c244's tree (`taskset -c 5 env RTL_JOBS=1
+make slips`, one core): 23 caught, 0 missed, 4.9 CPU minutes of the checks, 5.7 minutes with
+make's setup; about 4 of them are the logic bench's two Verilator builds (with and without its
+slip, 238 s); a pytest slip takes 1 to 10 s, a logic slip caught by Icarus 2 to 5 s.
