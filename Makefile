@@ -34,7 +34,10 @@ ring: setup
 model: setup
 	$(PYTHON) benches/model.py $(or $(CORNER),tt)
 
-# Each recorded logic slip planted in a copy (build/slips), and the test that catches it
+# Each recorded slip (deliberate test bugs in the logic, the benches and the model) planted one at a
+# time in a copy (build/slips/NAME), and the check that catches it; prints N caught, M missed and the
+# CPU time: 4.9 CPU minutes of the checks, 5.7 minutes on one core with setup, 4 of them the logic
+# bench's two Verilator builds (with and without its slip)
 slips: setup
 	$(PYTHON) tests/rtl/slips.py
 

@@ -16,9 +16,14 @@ devices are silent in transient).
   White: sigma_T^2 = sum integral h^2 S_w / 2 dtau a period, L = f^3 sigma_T^2 / fm^2.
   Flicker: L = f^2 G / (2 fm^3), G = sum ((1/T) integral h sqrt(K_f) dtau)^2.
 - Reference: ref_pn_dbc flat, times N^2, through the injection's low-pass and the loop.
-- Detector: the +/-1 decision's quantisation (variance 1 a cycle) referred to timing by Kbb =
-  sqrt(2/pi) / sigma_t, sigma_t^2 = 16 sigma_T^2 + the reference's jitter (its floor from
-  jitter_f1 to fref/2).
+- Detector: linearised at the spread sigma_t of the timing error it sees in the closed loop, Kbb =
+  sqrt(2/pi) / sigma_t; the +/-1 decision's residual past that linear part (variance 1 - 2/pi a
+  cycle) is its noise. sigma_t^2 = (16 sigma_T^2 + g^2 / 12) / (beta (2 - beta)) + 2 sigma_ref^2 /
+  (2 - beta) (+ the detector's own noise when known): the ring's white jitter over a reference
+  cycle and the DAC's dither (g = Kdac / (fref f) seconds a LSB) each held by the injection, which
+  keeps (1 - beta)^2 of the error's variance a cycle; sigma_ref^2 the reference's jitter (its
+  floor from jitter_f1 to fref/2), seen at the detector as r + theta's response to it. The
+  tracking loop's own share of the error is left out (its bandwidth is far below fref).
 - DAC: its quantisation, uniform over one LSB, white a reference cycle, times Kdac.
 - Transfers: the discrete-time loop of the module's header (z = exp(j 2 pi fm / fref)), the
   tracking loop's latency 3 cycles, its gain the tracking gain's reset value of the logic.
@@ -50,3 +55,34 @@ folds into F1 through xi. The bench's figures at each corner are in the table be
 
 ## Figures (model bench, schematic decks, estimates)
 See the table in docs/notes/model-bench.md (figures by corner, with the runs behind them).
+
+## The detector linearised at the closed loop's error
+Seen (reading model/noise_budget.py): the bang-bang detector was linearised at the free ring's
+spread over one reference cycle, sigma_t^2 = 16 sigma_T^2 + sigma_ref^2, and its quantisation
+taken with variance 1 a cycle. The detector sees the closed loop's error: the injection keeps
+(1 - beta)^2 of it a cycle, so each cycle's white increment piles up to 1 / (beta (2 - beta)) of
+itself, and the DAC's dither (g^2 / 12 a cycle) adds the same way. A +/-1 decision's variance is
+1, its linear part's (Kbb sigma_t)^2 = 2/pi, so what is left over has variance 1 - 2/pi.
+Fix: sigma_t^2 = (16 sigma_T^2 + g^2 / 12) / (beta (2 - beta)) + 2 sigma_ref^2 / (2 - beta) +
+sigma_extra^2 (detector_sigma2), the detector's noise (1 - 2/pi) / Kbb^2. A design change of the
+model's figures (a larger sigma_t lowers Kbb, the tracking bandwidth and the detector's share of
+the jitter; the model's parameter file takes the new sigma_t).
+Both figures, from the same inputs (model/noise_budget.py budget() alone, no simulation: the tt
+and ff figures of the model bench's runs of 06:34, in the model bench's notes under "Figures by
+corner", which the old equations reproduce to the table's last digit; tt: Kdac 0.381 MHz/LSB,
+beta_late 0.458 (the detector's null sits late of the injection's), sigma_T 422 fs, fref 250 MHz;
+ff: Kdac 0.327 MHz/LSB, beta_early 0.318 (the null sits early), sigma_T 385 fs, fref 200 MHz;
+G = 2 f sigma_T^2 x the flicker corner (0.127 and 0.101 MHz), -150 dBc/Hz, 1 to 100 MHz, latency
+3); estimates:
+
+| figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| sigma_t (ps) | 1.72 | 2.05 | 1.58 | 2.15 |
+| tracking bandwidth (MHz) / phase margin (deg), Ki = 64/1024 (the logic's reset value now) | 0.960 / 83.5 | 0.807 / 84.6 | 1.601 / 73.8 | 1.181 / 78.0 |
+| the same at Ki = 80/1024 (those runs') | 1.200 / 81.9 | 1.008 / 83.2 | 1.992 / 69.8 | 1.472 / 75.1 |
+| jitter 1-100 MHz (ps), Ki = 64/1024: total (ring, ref, bb, dac) | 1.94 (1.92, 0.17, 0.17, 0.13) | 1.93 (1.91, 0.17, 0.11, 0.13) | 2.19 (2.16, 0.16, 0.28, 0.21) | 2.14 (2.12, 0.15, 0.18, 0.21) |
+
+"Before": the equations of commit db721ee; "after": those above (detector_sigma2). The bandwidth stays
+inside the specification's window (0.5 to 2 MHz) at both; the model bench's own figures at each
+corner move by the same rule when it next runs, and its parameter file's bb_sigma_ps (the
+detector model's noise) grows with sigma_t.
