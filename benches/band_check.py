@@ -22,6 +22,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+from cpu_cost import cost_line  # noqa: E402  (the check's own cost)
 BANDS = (31, 32)
 CODES = (0, 1023)
 MIN_STEP_PCT = 0.5  # the design's band step is about 1.6 to 3.2 % at every corner
@@ -68,6 +70,7 @@ def main():
     steps = order_steps(read_table(out.stdout))
     for c, s in steps.items():
         print(f"step_31_32_c{c:04d}_pct = {s:.3f}")
+    print(cost_line())
     if not judge(steps):
         print(f"band_bank out of order at the bit-5 carry: f(31) - f(32) = "
               f"{', '.join(f'{s:.2f} %' for s in steps.values())} of f(31) (at least {MIN_STEP_PCT} % needed)")

@@ -5,6 +5,7 @@ Verilator in build/logic/, runs each case with its parameter file from tests/cas
   case_NAME = N      failed checks of that case (a case that could not run counts one)
   failures = N       the sum
   cases = M          cases run
+  cpu_minutes = N    the bench's own cost (build and runs, CPU of one core)
 Exit status: non-zero only when the bench cannot run at all (no simulator, a build that fails);
 a failed or crashed case is a failure in the figures, never a skip.
 Usage: python3 benches/logic.py [--case NAME ...] [--keep-logs]
@@ -14,6 +15,9 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cpu_cost import cost_line  # noqa: E402  (the bench's own cost)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = ROOT / "tests" / "cases"
@@ -130,6 +134,7 @@ def main(argv=None):
         print(f"case_{n} = {fails}")
     print(f"failures = {total}")
     print(f"cases = {len(names)}")
+    print(cost_line())
     return 0
 
 

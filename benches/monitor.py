@@ -7,6 +7,7 @@ of div8 edges over 1024 reference cycles; the monitor's measured frequency is f_
 and its error 100 |f_m - f| / f. Prints
   error_pct = X      the largest error over every point (both signs of the ring's offset)
   points = N
+  cpu_minutes = N    the bench's own cost (build and runs, CPU of one core)
 and a comment line a point. Exit status non-zero only when the bench cannot run (a build or a run
 that fails, a garbled or missing point).
 Usage: python3 benches/monitor.py
@@ -18,6 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import logic  # noqa: E402  (the shared Verilator build)
+from cpu_cost import cost_line  # noqa: E402  (the bench's own cost)
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ["model_params_typ.txt", "model_params_fref200.txt", "model_params_fref300.txt"]
@@ -93,6 +95,7 @@ def main():
     print(f"# worst: f = {f:.6e} Hz, count {c}, fref {r:.4e} Hz")
     print(f"error_pct = {e:.4f}")
     print(f"points = {len(allpts)}")
+    print(cost_line())
     return 0
 
 

@@ -30,6 +30,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import header as hdr  # noqa: E402
+from cpu_cost import cost_line  # noqa: E402  (the check's own cost)
 
 SPAN_PCT = (11.0, 22.0)
 ND = 10
@@ -94,6 +95,7 @@ def main():
     print(f"tail_i_code0_ua = {abs(i0) * 1e6:.3f}")
     print(f"tail_i_code1023_ua = {abs(i1) * 1e6:.3f}")
     print(f"span_pct = {span:.3f}")
+    print(cost_line())
     if not judge(span):
         print(f"tail_dac span outside its design window: {span:.2f} % against {SPAN_PCT[0]} to {SPAN_PCT[1]} %")
         return 1
