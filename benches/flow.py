@@ -13,7 +13,11 @@ unit, which the report states: ps on asap7),
   ref_period_ns    clk_ref's period in the flow's SDC
   div_period_ns    div8's period in the flow's SDC
   route_violations the detailed router's last count (its log and its DRC report must agree)
-and comment lines with the end points and the run's cost. Exit status non-zero, with a one-line
+  cpu_minutes      the run's own cost: the CPU time (user + system) of flow/run.sh and all that
+                   it ran (the flow's steps and both timing sessions), one core, as run.sh
+                   measured it (its `cpu_seconds` in the report); required when this script ran
+                   the flow, printed when a parsed run has it
+and comment lines with the end points and each step's CPU and wall time (from the flow's logs). Exit status non-zero, with a one-line
 reason, when the flow or a timing session failed, or a report, a section, a corner or a line is
 missing or garbled, a derate that did not act, an unconstrained end point, or a period in the SDC
 that disagrees with the one the timer loaded.
@@ -38,6 +42,10 @@ NO_PATH = 1e9
 RUN_TIMEOUT_S = 3 * 3600
 
 KV_RE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+# A step's closing line in the flow's logs (logs/asap7/ilcm_ctrl/base/STEP.log).
+STEP_TIME_RE = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                          r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?)")
+LOGS = Path("logs") / "asap7" / "ilcm_ctrl" / "base"
 CLOCK_RE = re.compile(r"^create_clock\s+(.*)$")
 
 
@@ -182,6 +190,34 @@ def figures(report, sdc_periods):
     return out
 
 
+def step_times(log_dir):
+    """[(step, wall_s, cpu_s)] from the closing line of each of the flow's step logs, in name
+    order; a log without one (a step cut short) raises FlowError."""
+    rows = []
+    for log in sorted(Path(log_dir).glob("*.log")):
+        found = STEP_TIME_RE.findall(log.read_text(errors="replace"))
+        if not found:
+            raise FlowError(f"{log} has no closing time line")
+        h, m, s, user, sys_ = found[-1]
+        rows.append((log.stem, int(h or 0) * 3600 + int(m) * 60 + float(s), float(user) + float(sys_)))
+    if not rows:
+        raise FlowError(f"no step logs in {log_dir}")
+    return rows
+
+
+def run_cost_minutes(report, required):
+    """The run's CPU minutes from the report's `cpu_seconds` ([run]); None when absent and not
+    required."""
+    if "cpu_seconds" not in report["run"]:
+        if required:
+            raise FlowError("the report has no cpu_seconds: the run's cost is unknown")
+        return None
+    sec = number("cpu_seconds", report["run"]["cpu_seconds"])
+    if not sec > 0:
+        raise FlowError(f"cpu_seconds {sec} is not a cost")
+    return sec / 60
+
+
 def read_run(run_dir):
     run_dir = Path(run_dir)
     rep = run_dir / "report.txt"
@@ -214,6 +250,9 @@ def main():
         if not given:
             run_flow(run_dir)
         report, figs = read_run(run_dir)
+        cost = run_cost_minutes(report, required=not given)
+        # the step times are comments: required of a run this script made, optional in a parsed one
+        steps = step_times(run_dir / LOGS) if not given or (run_dir / LOGS).is_dir() else []
     except FlowError as exc:
         print(f"flow.py: {exc}", file=sys.stderr)
         return 1
@@ -228,6 +267,12 @@ def main():
             print(f"# {k.replace('_', ' ')}: {report['head'][k]} (NUM_CORES=1)")
     if "total_seconds" in report["run"]:
         print(f"# flow and timing, wall: {report['run']['total_seconds']} s")
+    for name, wall, cpu in steps:
+        print(f"# step {name}: {cpu:.1f} s CPU, {wall:.1f} s wall")
+    if steps:
+        print(f"# the steps' CPU in all: {sum(c for _, _, c in steps) / 60:.2f} minutes")
+    else:
+        print(f"# no step logs in {run_dir / LOGS}")
     for k in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
               "hold_slack_fast_ns"):
         print(f"{k} = {figs[k]:.4f}")
@@ -235,6 +280,8 @@ def main():
     print(f"ref_period_ns = {figs['ref_period_ns']:.4f}")
     print(f"div_period_ns = {figs['div_period_ns']:.4f}")
     print(f"route_violations = {figs['route_violations']}")
+    if cost is not None:
+        print(f"cpu_minutes = {cost:.2f}")
     return 0
 
 

@@ -29,10 +29,34 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # differ from the final extraction by some ps, and flow/sta.tcl judges the extracted layout.
 export HOLD_SLACK_MARGIN = 20
 
-# Floorplan: a small square core at 40 % utilisation; the logic is a few thousand cells, and the
-# room left takes the hold buffers that the fast corner needs on the short register-to-register
-# paths and keeps the router's congestion low. 2 um core margin for the power ring's stripes.
-export CORE_UTILIZATION  = 40
+# Floorplan: a small square core at 55 % utilisation, placement density 0.72, and one site of
+# padding on each side of every cell in global and detailed placement (flow-cost.md has the runs):
+# - the padding keeps a site between neighbouring cells, so that the router's pin access (a few
+#   minutes on abutting rows of these cells) analyses each cell alone: 45 s instead of 193 s;
+# - the logic is a few thousand cells (about 600 um2), and the room left takes the hold buffers
+#   that the fast corner needs on the short register-to-register paths; the density counts the
+#   padding, so the cells themselves sit at about 0.6 of the placed area, as before.
+# 2 um core margin for the power ring's stripes.
+export CORE_UTILIZATION  = 55
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.72
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing on M2 to M5 (the platform's default top is M7): the global router used no M6 or M7 on
+# this logic, and the detailed router's grid over seven layers cost about 12 % more a pass. The
+# global router derates M2 by 0.6 (flow/grt_layers.tcl; the platform's 0.25 elsewhere), which moves
+# wires from M2 to M4 and leaves the detailed router fewer M2 end-of-line conflicts to repair.
+export MAX_ROUTING_LAYER   = M5
+export PRE_GLOBAL_ROUTE_TCL = $(ILCM_FLOW_DIR)/grt_layers.tcl
+
+# One pin access a run: the global-route step computes it (its pin_access, saved in the database)
+# and the detailed router reuses it (-no_pin_access) instead of computing it again. That holds
+# only while nothing moves a cell between the two, so the global-route step's repair (which moved
+# nothing here: no setup, hold or design violation after the clock tree's repair) is skipped; the
+# clock tree step's repair (setup, and hold at the fast corner with HOLD_SLACK_MARGIN) stays, and
+# flow/sta.tcl judges the routed, extracted layout. The router's other arguments are ORFS's
+# defaults (64 iterations at most, a DRC report every 5).
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS     = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

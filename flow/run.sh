@@ -7,7 +7,8 @@
 #   FLOW_OUT=DIR bash flow/run.sh
 #
 # The run folder holds the flow's WORK_HOME (results/, logs/, reports/, objects/), make.log,
-# sta_slow.log, sta_fast.log and report.txt (what benches/flow.py reads). Nothing is written under
+# sta_slow.log, sta_fast.log and report.txt (what benches/flow.py reads; its [run] section
+# holds the wall time and the CPU time, user and system, of this script and all it ran). Nothing is written under
 # $FLOW_HOME: make runs in the run folder with the Makefile named by its path. Exit status: 0 when
 # the flow and both timing sessions ended and report.txt was written, non-zero otherwise.
 set -euo pipefail
@@ -78,12 +79,21 @@ last=$(grep -E 'Number of violations = [0-9]+' "$route_log" | tail -n 1 | sed -E
 [ -n "$last" ] || { echo "run.sh: no violation count in $route_log" >&2; exit 1; }
 entries=$(grep -cE '^[[:space:]]*violation type:' "$drc_rpt" || true)
 end=$(date +%s)
+# This script's cost: bash's `times` (user and system time of this shell, then of every child it
+# waited for: make and all the flow's steps, both timing sessions), summed in seconds.
+times > "$out/times.txt"
+cpu=$(awk '{ for (i = 1; i <= NF; i++) {
+               if ($i !~ /^[0-9]+m[0-9.]+s$/) bad = 1
+               split($i, p, "m"); s += p[1] * 60 + p[2]; n++ } }
+           END { if (bad || n != 4) exit 1; printf "%.1f", s }' "$out/times.txt") \
+  || { echo "run.sh: garbled times in $out/times.txt" >&2; exit 1; }
 {
     echo "[route]"
     echo "route_log_violations = $last"
     echo "route_drc_report_entries = $entries"
     echo "[run]"
     echo "total_seconds = $((end - start))"
+    echo "cpu_seconds = $cpu"
     echo "end"
 } >> "$out/report.txt"
-echo "run.sh: done in $((end - start)) s (flow $((flow_end - start)) s); $out/report.txt" | tee -a "$out/run.log"
+echo "run.sh: done in $((end - start)) s (flow $((flow_end - start)) s), $cpu s of CPU; $out/report.txt" | tee -a "$out/run.log"
