@@ -30,7 +30,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 
 # Floorplan: a small square core at 55 % utilisation, placement density 0.72, and one site of
-# padding on each side of every cell in global and detailed placement (flow-cost.md has the runs):
+# padding on each side of every cell in global and detailed placement (the runs: the note "Flow
+# bench: where its time goes, and what was changed for it"):
 # - the padding keeps a site between neighbouring cells, so that the router's pin access (a few
 #   minutes on abutting rows of these cells) analyses each cell alone: 45 s instead of 193 s;
 # - the logic is a few thousand cells (about 600 um2), and the room left takes the hold buffers

@@ -37,10 +37,17 @@ tests/test_flow_bench.py holds its parsing to hand-written reports (tests/cases/
   repaired at the slow corner and hold at the fast one.
 - HOLD_SLACK_MARGIN = 20 (ps): the flow repairs hold on placement and global-route parasitics;
   the figures come from the extraction of the routed layout, one corner a session.
-- Floorplan: CORE_UTILIZATION 40 %, aspect ratio 1, 2 um core margin, PLACE_DENSITY 0.60. The
+- Floorplan: CORE_UTILIZATION 55 %, aspect ratio 1, 2 um core margin, PLACE_DENSITY 0.72, one site
+  of padding each side of every cell in global and detailed placement (the density counts it). The
   logic is small (573 um2 of cells after synthesis, 4252 instances, 596 of them tie cells: every
   flop with an asynchronous reset maps to DFFASRHQNx1, whose unused set input is tied high); the
-  room left takes hold buffers and keeps routing congestion low.
+  room left takes hold buffers; the padding makes the router's pin access four times cheaper.
+  (Until commit bec88b6: 40 %, density 0.60, no padding; the note "Flow bench: where its time goes,
+  and what was changed for it" has both states' runs.)
+- Routing on M2 to M5 (MAX_ROUTING_LAYER; the global routes used no M6 or M7), M2 derated by 0.6 in
+  the global route (flow/grt_layers.tcl). The global route's repair is skipped
+  (SKIP_INCREMENTAL_REPAIR; it moved no cell) so that the detailed router reuses its pin access
+  (-no_pin_access). The clock tree step's repair stays.
 - SDC (ps and fF, asap7's units): clk_ref at 3333 ps (300 MHz, the top of the reference range),
   div8 at 1666 ps (600 MHz, 4.8 GHz / 8).
   - div8 to clk_ref (ilcm_edge_count's Gray-coded count into ilcm_sync's two flops):
@@ -62,7 +69,17 @@ tests/test_flow_bench.py holds its parsing to hand-written reports (tests/cases/
   - No clock uncertainty is set; the 5 % derate is the only on-chip margin.
 
 ## The runs and figures
-Three runs of this state on 2026-12-19, each the whole flow and both timing sessions, gave the
+The settings of commit bec88b6 (the floorplan, layers and router arguments above), one run on
+2026-12-20 through the sign-off command (`signoff sim signoff/ilcm.toml flow --corner tt -j 1 --out
+build/signoff-flow`, run folder build/flow), every row met: setup 0.6487 ns (slow) and 1.1711 ns
+(fast), hold 0.0513 ns (slow) and 0.0224 ns (fast), derate 5.00 %, periods 3.3330 and 1.6660 ns,
+0 route violations (the router's passes ended on 912, 57, 22, 0). Worst setup at both corners the
+div8 counter's top bit (u_count.bin8[15]), worst hold at both corners u_count.u_sync.q[14]. Before
+them and after, like for like: the note "Flow bench: where its time goes, and what was changed for
+it", section "The run after, and the figures before and after".
+
+The state before (commit 8ca950f: 40 % utilisation, density 0.60, no padding, routing to M7, the
+router's own pin access): three runs on 2026-12-19, each the whole flow and both timing sessions, gave the
 same figures (the flow is deterministic here: runs 2 and 3 show equal database hashes at every
 step that writes one):
 1. `bash flow/run.sh` (run folder build/flow, measured with /usr/bin/time);
@@ -94,12 +111,18 @@ No slack was negative, so neither the constraints nor the floorplan were changed
 run, and the RTL needs no timing fix.
 
 ## Cost
-One core (NUM_CORES = 1 and one openroad thread a timing session), on a machine carrying other
-work (load about 7 to 8 on 8 cores): run 1 took 1478 s wall (24.6 minutes; user 1402 s, system 74 s;
-peak resident 3.6 GB, in the detailed router), of which the flow 1467 s and the two timing sessions
-about 11 s; run 2, 1494 s (24.9 minutes); run 3, 24.4 minutes. The detailed router takes most of it
-(1131 s of the flow's 1428 s in run 1), global route with its repair 119 s, everything else under
-a minute a step. The [[bench]] entry allows 60 minutes.
+One core (NUM_CORES = 1 and one openroad thread a timing session). The runs above, on a machine
+carrying other work (load about 7 to 8 on 8 cores): run 1 took 1478 s wall (24.6 minutes; user
+1402 s, system 74 s; peak resident 3.6 GB, in the detailed router), of which the flow 1467 s and the
+two timing sessions about 11 s; run 2, 1494 s (24.9 minutes); run 3, 24.4 minutes. The detailed
+router took most of it (1131 s of the flow's 1428 s in run 1), global route with its repair 119 s,
+everything else under a minute a step.
+Since commit bec88b6 the bench prints its own cost, `cpu_minutes` (the CPU time of flow/run.sh and
+all it ran, as run.sh measured it), and each step's CPU and wall time as comments. Its run through
+the sign-off command on 2026-12-20 (load about 7.5): 33.7 core-minutes, 2090 s wall, the detailed
+router 25.9 minutes of it (four passes); the same state as the runs above cost an estimated 42 under
+that load (the note "Flow bench: where its time goes, and what was changed for it"). The [[bench]]
+entry allows 60 minutes.
 
 ## What was not done
 - `make lvs` and `make drc` were not run; route_violations is the detailed router's own count.
