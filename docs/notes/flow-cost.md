@@ -128,6 +128,26 @@ Cost: 33.7 core-minutes against an estimated 42 (at least 37) for the run before
 the aim of about 10 is missed. What is left is the router's passes 0 and 1 (about 20 minutes):
 pass 0 leaves some 900 violations spread over every worker of the die, so pass 1 reroutes them all.
 
+## The small benches' own cost line
+Since commit d011ef3 benches/logic.py, monitor.py, band_check.py and tail_dac_check.py print
+`cpu_minutes = N` (benches/cpu_cost.py: the CPU time, user and system, of the bench's process and
+of every process it started and waited for), and benches/reset.sh prints the same from bash's
+`times` (itself and its children). A figure under that name is judged only where a row names it:
+`signoff sim signoff/ilcm.toml logic --corner tt -j 1 --out build/signoff-logic` printed it beside
+the case figures and judged logic_bench and logic_cases as before (met). Runs on 2026-12-20, each
+held to one core (taskset), benches of commit d011ef3:
+
+| bench | cpu_minutes | wall |
+|---|---|---|
+| logic (through the sign-off command; Verilator build and 13 cases) | 1.674 | 103 s |
+| monitor (`python3 benches/monitor.py`, 39 points) | 1.020 | 61 s |
+| reset (`bash benches/reset.sh`) | 0.002 | 0.1 s |
+| tail_dac_check (`python3 benches/tail_dac_check.py`) | 0.005 | 0.3 s |
+| band_check (`python3 benches/band_check.py`, the ring bench at tt for two bands) | 2.149 | 129 s |
+
+tests/test_flow_cost.py holds the cost line to known amounts of CPU spent in the process and in a
+child, and runs reset.sh.
+
 ## What was not done
 - Each step's start-up (8 to 9 s: both corners' Liberty read again by every step) was not reduced.
 - The router's own schedule (worker size, passes) was not changed: `detailed_route -single_step_dr`
