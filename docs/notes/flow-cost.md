@@ -149,7 +149,9 @@ tests/test_flow_cost.py holds the cost line to known amounts of CPU spent in the
 child, and runs reset.sh.
 
 ## What was not done
-- Each step's start-up (8 to 9 s: both corners' Liberty read again by every step) was not reduced.
+- Each step's start-up (8 to 9 s: both corners' Liberty read again by every step; about 3 of the
+  33.7 minutes over 19 steps) was not reduced: reading the ten Liberty files took 8.2 s in one
+  openroad session, and 8.5 s from uncompressed copies (parsing, not decompression, costs).
 - The router's own schedule (worker size, passes) was not changed: `detailed_route -single_step_dr`
   and `drt::step_dr` could run another schedule, but the source calls them a development aid.
 - No run on an idle machine: every figure here comes from a machine at a load of about 7 on 8
