@@ -28,10 +28,10 @@ The detailed router is most of the cost, and within it three things:
   detailed router computes it again from scratch (3.2 minutes each).
 - Full passes: the router's schedule rips up and reroutes everything in passes 0, 1 and 2 (size 7,
   offsets 0, -2, -5, RipUpMode::ALL); a worker (7 by 7 gcells, 4 um a side here) is skipped in a later
-  pass only when it holds no violation. Pass 0 leaves about 700 violations and some 300 rechecks at
-  worker edges spread over the die (mostly M2 end-of-line keep-out and spacing), so passes 1 and 2
-  run on nearly every worker and cost as much as pass 0. Passes 3 and on work near the few that
-  are left and are short.
+  pass only when it holds no violation. Pass 0 leaves about 700 violations and some 360 rechecks at
+  worker edges spread over the die (mostly M2 end-of-line keep-out and spacing), so pass 1 runs on
+  nearly every worker and costs as much as pass 0; pass 2 (some 60 violations left) costs about
+  half of one in the run after. Passes 3 and on work near the few that are left and are short.
 - A pass costs about 10 minutes of one core on this loaded machine (that note's runs of commit
   8ca950f, on a machine carrying other work too, took 1131 s for the whole router with six
   passes: the same work runs about twice as slow under today's load). A profile (perf, 15 s of
