@@ -36,6 +36,22 @@ module tb_model;
 
   localparam int LOCK_SETTLE = 1024;
 
+  // +acq_trace: one line a reference cycle, `acq n state dac d_ps` (the sequencer's state, the DAC
+  // code, the delay from the reference edge to the next rising clk_i edge), for sizing the
+  // acquisition and the gear from a preset code off the null (step mode; lines run_step.sh drops)
+  initial begin
+    if ($test$plusargs("acq_trace")) begin
+      int n;
+      n = 0;
+      forever begin
+        u.cycles(1);
+        #(0.9 * u.tref_ns);
+        $display("acq %0d %0d %0d %.4f", n, u.u_ctrl.state, u.dac, u.d_ps);
+        n++;
+      end
+    end
+  end
+
   initial begin
     string mode;
     int max_cycles, b, d, t;
