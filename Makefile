@@ -22,10 +22,13 @@ signoff:
 
 test: unit rtl-test signoff
 
-# The main job: the loop at tt outside the sign-off command (build/loop/tt), then its plot.
+# The main job: the loop at tt outside the sign-off command (build/loop/tt), then its plots (the lock,
+# and the reference step on transistors and the model). It prints one line a reference cycle while
+# it runs (cycle, DAC code, phase) and its cost in core-minutes at the end.
 lock-tt: setup
 	$(PYTHON) benches/loop.py tt
 	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png
+	$(PYTHON) benches/plot_step.py build/loop/tt docs/plots/step_tt.png
 
 # One bench at one corner, standalone, while designing (build/ring/CORNER_TEMP, build/model_bench/CORNER)
 ring: setup

@@ -5,7 +5,7 @@
 #
 # usage: bash benches/build_cosim.sh [--name NAME] [--preset P] [--gain G] [--trk-wait N]
 #            [--window W] [--step-cycles S] [--hist H] [--min-toggles M] [--trk-min T] [--delay-ps D]
-#            [--sim icarus|verilator]
+#            [--sim icarus|verilator] [--trace 0|1]
 #   NAME         object name (default cosim_smoke): build/cosim/NAME.vvp (Icarus) or NAME.so
 #                (Verilator), and build/cosim/NAME.model.sp, the .model line that a deck includes
 #   P            preset DAC code (0 .. 2^ND - 1, ND from rtl/ilcm_pkg.sv)
@@ -16,6 +16,9 @@
 #                the settled flag's history, its least count of decision changes and its least
 #                count of cycles at the tracking gain
 #   D            d_cosim output delay in ps (the logic's clock-to-output; the XSPICE default is 1 ns)
+#   --trace      1 (default): the module prints one progress line a reference cycle ("loop: cycle N dac
+#                D phase_ps P settled S step T", rtl/ilcm_loop_core.sv TRACE), which the loop bench
+#                copies to the terminal while ngspice runs; 0: silent
 # The per-run settings are given to the module as parameters at compile time (iverilog -P
 # ilcm_loop_core.X=V, or verilator -GX=V through ngspice's vlnggen).
 #
@@ -34,7 +37,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/cosim
 name=cosim_smoke preset=512 gain="" trk_wait=1 window=32 step_cycles=16 hist=16 min_toggles=2 trk_min=8
-delay_ps=25 sim=icarus
+delay_ps=25 sim=icarus trace=1
 while (( $# )); do
   case $1 in
     --name) name=$2; shift 2 ;;
@@ -48,10 +51,11 @@ while (( $# )); do
     --trk-min) trk_min=$2; shift 2 ;;
     --delay-ps) delay_ps=$2; shift 2 ;;
     --sim) sim=$2; shift 2 ;;
+    --trace) trace=$2; shift 2 ;;
     *) echo "build_cosim: unknown option $1" >&2; exit 2 ;;
   esac
 done
-for v in "$preset" "$trk_wait" "$window" "$step_cycles" "$hist" "$min_toggles" "$trk_min" "$delay_ps" ${gain:+"$gain"}; do
+for v in "$trace" "$preset" "$trk_wait" "$window" "$step_cycles" "$hist" "$min_toggles" "$trk_min" "$delay_ps" ${gain:+"$gain"}; do
   [[ $v =~ ^[0-9]+$ ]] || { echo "build_cosim: '$v' is not a whole number" >&2; exit 2; }
 done
 pkg=$root/rtl/ilcm_pkg.sv
@@ -61,11 +65,12 @@ gw=$(sed -n 's/^ *localparam int GW *= *\([0-9]*\);.*/\1/p' "$pkg")
 [[ $nd =~ ^[0-9]+$ && $gw =~ ^[0-9]+$ ]] || { echo "build_cosim: no ND or GW in $pkg" >&2; exit 1; }
 (( preset < (1 << nd) && delay_ps >= 1 && hist >= 2 && window >= 1 && step_cycles >= 1 )) \
   || { echo "build_cosim: preset < 2^$nd, delay >= 1 ps, hist >= 2, window and step cycles >= 1" >&2; exit 2; }
+[[ $trace == 0 || $trace == 1 ]] || { echo "build_cosim: --trace 0 or 1" >&2; exit 2; }
 [[ -z $gain ]] || (( gain < (1 << gw) )) || { echo "build_cosim: gain < 2^$gw" >&2; exit 2; }
 mkdir -p "$out"
 srcs=("$pkg" "$root/rtl/ilcm_acq_bal.sv" "$root/rtl/ilcm_loop_core.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv")
 params=(PRESET="$preset" TRK_WAIT="$trk_wait" WINDOW="$window" STEP_CYCLES="$step_cycles" HIST="$hist"
-        MIN_TOGGLES="$min_toggles" TRK_MIN="$trk_min")
+        MIN_TOGGLES="$min_toggles" TRK_MIN="$trk_min" TRACE="$trace")
 [[ -z $gain ]] || params+=(GAIN="$gain")
 
 case $sim in

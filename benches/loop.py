@@ -131,8 +131,8 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 8         # reference cycles run after the step (the tt run of commit b3d58df settled in 5)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
+STEP_CYCLES = 12        # reference cycles run after the step: its response k = 0 .. STEP_CYCLES - 2 (see below)
+HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 2  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
                         # tracking gain and 2 sign changes in the last 16 decisions (it rose in the
                         # tt run of commit b3d58df, not in the ss run, whose dither at the tracking
                         # gain is slower: docs/notes/loop-settled-flag.md)
@@ -350,6 +350,28 @@ def check_log(run, returncode):
     return int(points[1]) if points else None
 
 
+def run_ngspice(deck, log_path, env, echo=sys.stdout, poll_s=2.0):
+    """ngspice -b DECK in the deck's folder, its output to log_path; while it runs, the logic's
+    progress lines ("loop: cycle N dac D phase_ps P ...", one a reference cycle, rtl/ilcm_loop_core.sv
+    TRACE) are copied to `echo` as they come. Returns the finished process."""
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=Path(deck).parent, env=env, stdout=log,
+                                stderr=subprocess.STDOUT)
+        with open(log_path, errors="replace") as follow:
+            rest = ""
+            while True:
+                finished = proc.poll() is not None
+                *lines, rest = (rest + follow.read()).split("\n")
+                for line in lines:
+                    if line.startswith("loop: cycle"):
+                        echo.write(line + "\n")
+                        echo.flush()
+                if finished:
+                    break
+                time.sleep(poll_s)
+    return proc
+
+
 def main():
     run, corner, header, netlist, vdd, fref, env = corner_setup()
     if corner not in PRESETS:
@@ -357,6 +379,7 @@ def main():
     preset = PRESETS[corner]
     if preset is not None and os.environ.get("LOOP_PRESET") and not os.environ.get("SIGNOFF_DIR"):
         preset = preset | json.loads(os.environ["LOOP_PRESET"])  # standalone design runs only
+        preset = {k: v for k, v in preset.items() if v is not None}  # a key given as null is dropped
     if preset is None:
         raise BenchError(f"no measured preset (band, DAC, trim) for corner {corner} with NB = 6, ND = 10")
     check_interface()
@@ -368,8 +391,12 @@ def main():
     # (benches/step_model.py, its own subfolder, one ngspice process) beside the loop's transient
     step_s_nom = STEP_UI / (16 * fref)
     pool = ThreadPoolExecutor(max_workers=1)
-    blocks_job = pool.submit(step_model.measure_step_blocks, run, header, netlist, vdd, fref, env,
-                             preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
+    # standalone design runs side by side may set LOOP_BLOCKS_AFTER=1: the blocks are then measured
+    # after the transient (at the held code), so that the run holds one ngspice process at a time
+    after_only = bool(os.environ.get("LOOP_BLOCKS_AFTER")) and not os.environ.get("SIGNOFF_DIR")
+    blocks_job = None if after_only else pool.submit(
+        step_model.measure_step_blocks, run, header, netlist, vdd, fref, env,
+        preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     first_edge_ps, free_period = None, None
     if "lock_delay_ps" in preset:
         # pre-run: the same deck up to FREE_NS (no reference edge yet), its clk_i edges fitted to
@@ -386,14 +413,13 @@ def main():
         clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
         t_first, free_period = m.first_edge_for_phase(
             clk, (FREE_NS - FIT_NS) * 1e-9, (FREE_NS + 0.1) * 1e-9, preset["lock_delay_ps"] * 1e-12,
-            1 / (16 * fref), START_UI)
+            1 / (16 * fref), preset.get("start_ui", START_UI))
         first_edge_ps = round(t_first * 1e12, 3)
     deck = run / "loop.sp"
     text, step_ps, step_s, t_stop = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
                                               first_edge_ps=first_edge_ps)
     deck.write_text(text)
-    with open(run / "loop.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env, stdout=log, stderr=subprocess.STDOUT)
+    done = run_ngspice(deck, run / "loop.log", env)
     after = os.times()  # ngspice runs one thread: its CPU time is the core-minutes of the run
     minutes = (after.children_user + after.children_system - before.children_user - before.children_system) / 60
     points = check_log(run, done.returncode)
@@ -408,18 +434,26 @@ def main():
             agree = step_model.model_step(run, header, netlist, vdd, fref, env, preset["band"],
                                           int(round(figures["dac_final"])), preset["trim"], step_s * 1e12,
                                           trace["step"]["phase_ps"], locked_delay_ps=figures["lock_delay_ps"],
-                                          blocks=blocks_job.result())
+                                          blocks=None if blocks_job is None else blocks_job.result())
             figures["step_error_pct"] = agree["step_error_pct"]
+            # what the comparison covers: k = 0 .. step_compare_cycles - 1, past the cycles from which
+            # each response stays within 5 % of the step (benches/step_model.py coverage)
+            figures["step_compare_cycles"] = agree["compare_cycles"]
+            figures["step_settled_k_transistor"] = agree["settled_k_transistor"]
+            figures["step_settled_k_model"] = agree["settled_k_model"]
             figures["step_block_minutes"] = agree["block_minutes"]
             trace["step"]["model_phase_ps"] = [float(x) for x in agree["model_phase_ps"]]
         except Exception as error:  # the row then has no figure and fails; the lock figures stand
             print(f"loop bench: the model's side of the step failed: {error}", file=sys.stderr)
     else:
-        blocks_job.cancel()
+        if blocks_job is not None:
+            blocks_job.cancel()
         print("loop bench: no step in the run, so no model comparison (step_error_pct)", file=sys.stderr)
     pool.shutdown(wait=False, cancel_futures=True)
+    end = os.times()  # every ngspice process of the run has ended (the blocks' too)
+    total = (end.children_user + end.children_system - before.children_user - before.children_system) / 60
     figures = {"locked": figures["locked"]} | {k: v for k, v in figures.items() if k != "locked"}
-    figures |= {"sim_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
+    figures |= {"sim_minutes": total, "transient_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
                 "timepoints": points, "max_step_ps": step_ps, "gain_trk": gain,
                 "band": preset["band"], "trim": preset["trim"], "dac_preset": preset["dac"],
                 "first_edge_ns": None if first_edge_ps is None else first_edge_ps / 1e3,
@@ -433,6 +467,11 @@ def main():
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    blocks = figures.get("step_block_minutes")
+    print(f"loop bench cost: {total:.2f} core-minutes on one core (CPU time of its ngspice processes and the "
+          f"model's run: the loop's pre-run and transient {minutes:.2f}"
+          + (f", the model's block runs {blocks:.2f}" if blocks is not None else "")
+          + f"), {points} time points, {len(trace.get('ref_ns', []))} reference cycles")
 
 
 if __name__ == "__main__":

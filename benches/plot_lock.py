@@ -16,11 +16,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(run, out):
+def read_trace(run, who="plot_lock"):
+    """The run folder's loop.json; fails when there is none."""
     path = Path(run) / "loop.json"
     if not path.is_file():
-        raise SystemExit(f"plot_lock: no {path}; run benches/loop.py first")
-    trace = json.loads(path.read_text())
+        raise SystemExit(f"{who}: no {path}; run benches/loop.py first")
+    return json.loads(path.read_text()), path
+
+
+def save(fig, out):
+    """Write the figure as a small PNG (80 dpi), making the folder."""
+    fig.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=80)
+
+
+def cli(main, doc):
+    """usage: SCRIPT RUN_FOLDER OUT.png"""
+    if len(sys.argv) != 3:
+        raise SystemExit(doc)
+    main(sys.argv[1], sys.argv[2])
+
+
+def main(run, out):
+    trace, path = read_trace(run)
     for key in ("ref_ns", "phase_ui", "codes", "power_mw", "figures", "corner", "deck"):
         if key not in trace:
             raise SystemExit(f"plot_lock: {path} holds no {key!r}")
@@ -44,12 +63,8 @@ def main(run, out):
     fig.suptitle(f"loop bench, {trace['corner']} corner, schematic (transistors), deck {trace['deck']}:\n"
                  f"locked = {f['locked']}, {settled}, {f['power_mw']:.2f} mW, spur {f['spur_dbc']:.1f} dBc; "
                  "green: lock window, red: reference step", fontsize=8)
-    fig.tight_layout()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=80)
+    save(fig, out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    cli(main, __doc__)

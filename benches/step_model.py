@@ -117,6 +117,8 @@ FREE_FROM = 0.5         # f_free: the mean over the pre-run's last half
 STEP_SIGN_TOL = 0.6     # the model's k = 0 must lie within this share of |S| of -S (sign and alignment)
 PRE_PULSE_TOL = 0.1     # the model's k = 0 after a step of +S: within this share of S of -S
 MIN_CYCLES = 4          # a transistor response shorter than this fails
+SETTLE_FRAC = 0.05      # the comparison runs until both responses have settled within 5 % of the step ...
+SETTLE_TAIL = 2         # ... the transistors' with at least this many of its last cycles inside
 BIAS_SETTLE_NS = 30.0   # placeholder: the model's start delay after en (not measured here)
 BAND_RATIO = 1.03       # placeholder: each band's frequencies this factor below the band before
 DESIGN_VALUES = {"duty_pct_0": 50.0, "duty_pct_1": 50.0, "duty_pct_2": 50.0, "duty_pct_3": 50.0,
@@ -237,6 +239,42 @@ def compare(transistor_ps, model_ps, step_ps):
         raise StepModelError(f"compare: the model's k = 0 reads {b[0]:.2f} ps, not about {-step_ps:.2f} ps "
                              "(a step of +S ps, the reference later, reads -S first)")
     return m.step_error_pct(a, b[:a.size], step_ps)
+
+
+def settled_from(response_ps, step_ps, tail=1, frac=SETTLE_FRAC):
+    """First k from which |response| stays within frac of |step| to the response's end; None when
+    any of its last `tail` values lies outside (the response has not settled within what it holds)."""
+    r = np.asarray(response_ps, float)
+    if r.ndim != 1 or r.size == 0 or not np.all(np.isfinite(r)):
+        raise StepModelError("settled_from: the response must be a non-empty list of finite numbers")
+    if not (math.isfinite(step_ps) and step_ps != 0) or tail < 1:
+        raise StepModelError("settled_from: the step must be a finite, non-zero number of ps, the tail at least 1")
+    ok = np.abs(r) <= frac * abs(step_ps)
+    if r.size < tail or not ok[-tail:].all():
+        return None
+    bad = np.nonzero(~ok)[0]
+    return int(bad[-1] + 1) if bad.size else 0
+
+
+def coverage(transistor_ps, model_ps, step_ps):
+    """What the comparison covers: (k_t, k_m), the cycles from which the transistors' response (its
+    last SETTLE_TAIL values inside) and the model's (the whole rest of its run, which goes on past
+    its own settling) stay within SETTLE_FRAC of the step. Fails unless both have settled and the
+    transistor response reaches k = max(k_t, k_m): the comparison then holds every cycle until both
+    responses have settled, not only the first ones, where the injection alone acts."""
+    a = np.asarray(transistor_ps, float)
+    k_t = settled_from(a, step_ps, tail=SETTLE_TAIL)
+    if k_t is None:
+        raise StepModelError(f"the transistors' step response has not settled within {100 * SETTLE_FRAC:g} % of the "
+                             f"step in its {a.size} cycles (its last {SETTLE_TAIL} must be inside): run more cycles "
+                             "after the step")
+    k_m = settled_from(model_ps, step_ps)
+    if k_m is None:
+        raise StepModelError(f"the model's step response ends outside {100 * SETTLE_FRAC:g} % of the step")
+    if a.size < max(k_t, k_m) + 1:
+        raise StepModelError(f"the transistors' response holds k = 0 .. {a.size - 1}, the model settles within "
+                             f"{100 * SETTLE_FRAC:g} % of the step only at k = {k_m}: run more cycles after the step")
+    return k_t, k_m
 
 
 def check_pre_pulse(pre, step_ps):
@@ -607,7 +645,11 @@ def compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, 
         read = at_probe(pre, probes[name]["fraction"])
         cases[name] = (compare(transistor, read, step_ps), read[:n])
     worst = max(cases, key=lambda c: cases[c][0])
+    # the comparison must run until both responses have settled (each case's model reading)
+    settle = {name: coverage(transistor, at_probe(pre, probes[name]["fraction"]), step_ps) for name in cases}
     return {"step_error_pct": cases[worst][0], "model_phase_ps": [float(x) for x in cases[worst][1]],
+            "compare_cycles": int(n), "settled_k_transistor": settle[worst][0],
+            "settled_k_model": settle[worst][1],
             "probe": worst, "probe_cases": {c: v[0] for c, v in cases.items()},
             "probe_fraction": probes[worst]["fraction"],
             "model_printed_ps": [float(x) for x in np.asarray(response)[:n]],

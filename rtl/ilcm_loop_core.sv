@@ -60,7 +60,8 @@ module ilcm_loop_core #(
     parameter int MIN_TOGGLES = 2,
     parameter int TRK_MIN = 8,
     parameter int WINDOW = 32,
-    parameter int STEP_CYCLES = 16
+    parameter int STEP_CYCLES = 16,
+    parameter bit TRACE = 1'b0
 ) (
     input  logic [3:0]    in_v,
     output logic [ND+7:0] out_v
@@ -192,5 +193,43 @@ module ilcm_loop_core #(
   end
 
   assign out_v = {done_q, ~step_q, step_q, settled, bb_sync, sat_hi, sat_lo, div16, dac};
+
+  // ---- TRACE = 1 (the loop bench's object): one line a reference cycle on the simulator's output,
+  // flushed at once, so that a running bench shows its progress: the cycle, the DAC code, and the
+  // delay from the reference edge to the next rising div8 edge modulo the output period (the ring's
+  // phase plus the dividers' delay, to within the bridges' sampling; constant when locked). Not a
+  // figure: the bench measures from its waveforms.
+  generate
+    if (TRACE) begin : g_trace
+      realtime t_ref_last, t_div8_first;
+      int n_cyc;
+      bit seen;
+      initial begin
+        t_ref_last = 0;
+        t_div8_first = 0;
+        n_cyc = 0;
+        seen = 1'b0;
+      end
+      always @(posedge div8) begin
+        if (!seen) t_div8_first = $realtime;
+        seen = 1'b1;
+      end
+      always @(posedge clk_ref) begin
+        realtime tn, t_out, d;
+        tn = $realtime;
+        if (n_cyc > 0 && seen) begin
+          t_out = (tn - t_ref_last) / 16.0;
+          d = t_div8_first - t_ref_last;
+          while (d >= t_out) d = d - t_out;
+          $display("loop: cycle %0d dac %0d phase_ps %.1f settled %0d step %0d", n_cyc - 1, dac,
+                   d * 1.0e3, settled, step_q);
+          $fflush();
+        end
+        t_ref_last = tn;
+        seen = 1'b0;
+        n_cyc = n_cyc + 1;
+      end
+    end
+  endgenerate
 
 endmodule

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Plot the reference phase step of a loop run: the output phase against the reference, once a
+reference cycle from the step on, on transistors (the loop bench's transient) and on the model (the
+model's response read where the transistors' clk_i edge sits, benches/step_model.py), with the band
+of 5 % of the step that both must settle into and the cycles the comparison covers. Both curves come
+from the run folder's loop.json (written by benches/loop.py: "step" phase_ps and model_phase_ps, and
+the figures step_error_pct, step_compare_cycles, step_settled_k_transistor, step_settled_k_model);
+nothing is simulated here. The title names the corner, the deck and the figure; the PNG is small
+(7 x 4 in at 80 dpi). This script generates docs/plots/step_tt.png (make lock-tt).
+
+usage: python3 benches/plot_step.py RUN_FOLDER OUT.png
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_lock import cli, read_trace, save  # noqa: E402
+
+SETTLE_FRAC = 0.05  # the band drawn: benches/step_model.py SETTLE_FRAC
+
+
+def curves(trace):
+    """(k, transistor ps, model ps, step ps, figures) from a loop.json; fails on a run with no step
+    or no model response, or on responses of different lengths."""
+    step = trace.get("step")
+    if not isinstance(step, dict) or "phase_ps" not in step or "step_ps" not in step:
+        raise SystemExit("plot_step: the run has no step response (loop.json \"step\")")
+    if "model_phase_ps" not in step:
+        raise SystemExit("plot_step: the run has no model response (the model's side of the step failed)")
+    a, b = step["phase_ps"], step["model_phase_ps"]
+    if len(a) != len(b) or len(a) < 2:
+        raise SystemExit(f"plot_step: {len(a)} transistor and {len(b)} model values (equal, at least 2)")
+    return list(range(len(a))), a, b, float(step["step_ps"]), trace.get("figures", {})
+
+
+def main(run, out):
+    trace, _ = read_trace(run, "plot_step")
+    k, a, b, s, f = curves(trace)
+    fig, ax = plt.subplots(figsize=(7, 4))
+    ax.plot(k, a, "o-", ms=4, label="transistors (loop bench transient)")
+    ax.plot(k, b, "s--", ms=4, label="model (read at the transistors' clk_i edge)")
+    band = SETTLE_FRAC * abs(s)
+    ax.axhspan(-band, band, color="green", alpha=0.12, label=f"within {100 * SETTLE_FRAC:g} % of the step")
+    ax.axhline(0, color="k", lw=0.6)
+    ax.set_xlabel("reference cycle k after the step")
+    ax.set_ylabel("output phase against the reference (ps)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="lower right")
+    err = f.get("step_error_pct")
+    kt, km = f.get("step_settled_k_transistor"), f.get("step_settled_k_model")
+    cover = (f"settled within 5 % from k = {kt} (transistors), k = {km} (model)"
+             if kt is not None and km is not None else "settling not recorded")
+    fig.suptitle(f"reference step {s:.2f} ps, {trace.get('corner', '?')} corner, schematic and model, deck "
+                 f"{trace.get('deck', '?')}:\nstep_error_pct = "
+                 f"{'none' if err is None else f'{err:.2f} %'} over k = 0 .. {len(k) - 1}; {cover}", fontsize=8)
+    save(fig, out)
+
+
+if __name__ == "__main__":
+    cli(main, __doc__)
