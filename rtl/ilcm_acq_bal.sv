@@ -3,7 +3,7 @@
 // and the decision changed sign at least ACQ_TOGGLES times over them.
 //
 // Why this rule: a loop that has reached the detector's null dithers about it at the acquisition
-// gain (1 LSB a reference cycle; 2 when this rule was set) in a limit cycle whose half period is about twice the loop's delay
+// gain (2 LSB a reference cycle) in a limit cycle whose half period is about twice the loop's delay
 // (two synchroniser flops, the accumulator, and the ring's phase following its frequency through the
 // injection): on the model a sign change every 7 cycles with full injection and every 8 to 9 with
 // half of it (docs/notes/logic-acq-exit.md), so 20 decisions hold 3 changes. A loop still slewing

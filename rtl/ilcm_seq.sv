@@ -38,7 +38,7 @@
 //              of latency off, which the small gain slews back only in hundreds of cycles), then TRK.
 //   TRK     5  GAIN_TRK; LK_GOOD balanced windows in a row set the lock flag (LOCKED); a slewing
 //              window goes back to ACQ. The lock detector's windows start with GEAR (lk_run rises
-//              on leaving ACQ), so the first one holds GEAR's 8 cycles and 24 of TRK, as when ACQ
+//              on leaving ACQ), so the first one holds GEAR's 20 cycles and 12 of TRK, as when ACQ
 //              ended on a window's end.
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
@@ -70,18 +70,17 @@
 //   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake)   414
 //   FINE: 2 trials x 69                                          138
 //   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
-//        DAC step; at GAIN_ACQ = 1 LSB a cycle a band whose DAC spans about 5 % of f slews that in
-//        under 200 cycles; then 20 decisions with 3 sign changes among them: at least 20 cycles;
-//        the model's limit cycle about the null changes sign every 7 to 9 cycles     100 .. 250
+//        DAC step; at GAIN_ACQ = 2 LSB a cycle a band whose DAC spans about 5 % of f slews that in
+//        under 100 cycles; then 20 decisions with 3 sign changes among them: at least 20 cycles;
+//        the model's limit cycle about the null changes sign every 7 to 9 cycles     56 .. 130
 //        (bound: 512)
-//   GEAR: 4 halvings of the gain (1024 to 64 = GAIN_TRK) x GEAR_STEP 2   8
-//   TRK: LK_GOOD = 2 balanced windows from GEAR's start (2 x 32 + 2 - 8)  58 .. 90
-//   total                                                   about 760 .. 930 cycles:
-//   3.8 .. 4.7 us at 200 MHz, 3.0 .. 3.7 us at 250 MHz, 2.5 .. 3.1 us at 300 MHz.
-// The model with the test parameters (tests/cases/model_params_*.txt) locked in 765 cycles at
-// 200 MHz (3.84 us), 793 at 250 MHz (3.18 us) and 901 at 300 MHz (3.01 us) (GAIN_ACQ 2048 and
-// GEAR_STEP 4 before: 715, 748, 787, docs/notes/loop-acq-gear.md); with the end of
-// acquisition on a balanced window (before that): 723, 755, 851 (model/run_cold_start.sh). The model's
+//   GEAR: 5 halvings of the gain (2048 to 64 = GAIN_TRK) x GEAR_STEP 4   20
+//   TRK: LK_GOOD = 2 balanced windows from GEAR's start (2 x 32 + 2 - 20)  46 .. 78
+//   total                                                   about 720 .. 830 cycles:
+//   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.3 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
+// The model with the test parameters (tests/cases/model_params_*.txt) locked in 715 cycles at
+// 200 MHz (3.59 us), 748 at 250 MHz (3.00 us) and 787 at 300 MHz (2.63 us); with the end of
+// acquisition on a balanced window (before): 723, 755, 851 (model/run_cold_start.sh). The model's
 // limit cycle at GAIN_ACQ changes sign every 7 to 9 cycles without detector noise, so 3 changes
 // span 16 to 20 decisions: ACQ_HIST = 20 holds them; with 12 they came only from the detector's
 // noise, and a noiseless model did not leave ACQ (docs/notes/logic-acq-exit.md).

@@ -28,7 +28,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 | 0x02 | BAND_SET | [5:0] | 32 | band override, and the preset band of CTRL.preset |
 | 0x03 | DAC_SET | [9:0] | 512 | DAC override, and the preset code of CTRL.preset |
 | 0x04 | TRIM_SET | [4:0] | 16 | trim override, and the trim the sequence starts from |
-| 0x05 | GAIN_ACQ | [11:0] | 1024 | acquisition gain, in 2^-10 LSB a reference cycle (1 LSB a cycle) |
+| 0x05 | GAIN_ACQ | [11:0] | 2048 | acquisition gain, in 2^-10 LSB a reference cycle (2 LSB a cycle) |
 | 0x06 | GAIN_TRK | [11:0] | 64 | tracking gain, in 2^-10 LSB a reference cycle (0.0625 LSB a cycle) |
 | 0x07 | BIAS_WAIT | [9:0] | 40 | reference cycles from en rising to the first count (bias and ring settling); den rises half way (see Outputs to the macro) |
 | 0x08 | SRCH_WIN | [7:0] | 64 | reference cycles a search window (div8 counts 2 x SRCH_WIN on target) |
@@ -75,7 +75,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 Lock detector window 32 reference cycles; a balanced window has 8 to 24 early decisions, 64 +/- 1
 div8 edges and no integrator clamp; a slewing window has at most 2 or at least 30 early decisions,
 a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
-gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every GEAR_STEP = 2 cycles (ilcm_pkg).
+gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every GEAR_STEP = 4 cycles (ilcm_pkg).
 Acquisition ends when the synchronised decision has changed sign at least ACQ_TOGGLES = 3 times
 among the last ACQ_HIST = 20 decisions taken in it (the rule of the transistor loop bench's logic
 too); it gets ACQ_MAX x LK_WIN = 16 x 32 = 512 reference cycles, and an integrator clamp in any of
@@ -97,6 +97,5 @@ with a phase margin of about 83 deg for 4 cycles of latency; the time-domain mod
 1.06 MHz at 200 to 300 MHz of reference (model/run_fstep.sh, docs/notes/logic-gain.md). These are model figures from the first-order
 relations at the test parameters, not from the transistors; the specification's rows
 tracking_bandwidth and phase_margin judge the reset value with the parameters that the block
-benches measure at each corner. GAIN_ACQ = 1024 (1 LSB a cycle) slews the 0.8 % left by the search
-in about 160 cycles (2048 slewed it in about 80, docs/notes/logic-sequencer.md; the change:
-docs/notes/loop-acq-gear.md).
+benches measure at each corner. GAIN_ACQ = 2048 (2 LSB a cycle) slews the 0.8 % left by the search
+in about 80 cycles (docs/notes/logic-sequencer.md).
