@@ -42,18 +42,26 @@ d_cosim and Icarus Verilog.
   pulled edge), step_ps, step_measured_ps, step_settle_cycles, and sim_minutes (one core). The
   output phase against the reference, once a reference cycle from the step on, goes to loop.json
   ("step": k, phase_ps), with the per-cycle phase, code and power.
+- The model's side of the step (benches/step_model.py, its block runs beside the transient):
+  step_error_pct (the row model_agreement) over k = 0 .. step_compare_cycles - 1, which must reach
+  past step_settled_k_transistor and step_settled_k_model, the cycles from which each response stays
+  within 5 % of the step; loop.json "step" model_phase_ps (docs/plots/step_tt.png,
+  benches/plot_step.py).
+- While ngspice runs, the logic prints one line a reference cycle (cycle, DAC code, the delay from
+  the reference edge to the next div8 edge modulo the output period, settled and step flags), which
+  the bench copies to the terminal; at the end it prints its cost (core-minutes of its ngspice
+  processes and the model's run).
 
 Not run here: noise (devices are silent in transient, so this run has no random jitter), mismatch,
 the band search, acquisition gain and cold start (the model's), the doubled wire load (bench
-wire2x). The comparison of the step response with the model is not made here yet:
-benches/measure.py's parse_step_lines reads model/run_step.sh's response and step_error_pct
-compares it with this run's (loop.json "step").
+wire2x).
 
 Standalone (outside the sign-off command): python3 benches/loop.py [CORNER] runs in build/loop/CORNER
 with the header written by benches/header.py and the leaves of ip/. LOOP_MAX_CYCLES=N lowers the
 hard maximum while designing (a run cut short has no step and says so); standalone only,
-LOOP_PRESET='{"dac": 470}' overrides keys of the corner's preset and LOOP_RUN_SUFFIX=_x names a
-second run folder (build/loop/CORNER_x).
+LOOP_PRESET='{"dac": 470}' overrides keys of the corner's preset (a key given as null is dropped),
+LOOP_RUN_SUFFIX=_x names a second run folder (build/loop/CORNER_x), and LOOP_BLOCKS_AFTER=1 measures
+the model's blocks after the transient instead of beside it (one ngspice process at a time).
 """
 import json
 import os
@@ -89,33 +97,38 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # the corner's own temperature (python3 benches/ring.py, schematic: tt 26, ss 9, ff 57). Trim: the
 # code nearest the detector's null in the injection block deck (benches/blocks/injection.sp; at ss
 # and ff the trim's end, since the null lies beyond its range there: docs/notes/pulse_gen-trim.md).
-# DAC code: below the code the loop holds, from this bench's runs (standalone, schematic, leaves of
-# commit 960e7c9, 130 cycles, the acquisition's end then on 3 changes in 12 decisions): at tt, code
-# 466 did not hold the ring (it slipped about once in 50 cycles while the tracking gain climbed back
-# from 454 to 466, so the held code lies higher: an earlier run held it at 473 to 475,
-# docs/notes/loop-spur-offset.md); at ss the ring held from 691 to 704 (still climbing at the
-# tracking gain at the run's end; a later run from 700 held it at 701.5 in its window, still
-# climbing, so the preset is now 696). At ff no run has reached lock yet (docs/notes/loop-timestep.md);
-# 530 is where the deck run free gives about 3.204 GHz. lock_delay_ps: the locked delay from a
-# reference source edge to the next rising clk_i edge on the detector's side of the two lock points
-# (docs/notes/loop-two-lock-points.md): ss 207 ps from the held part of that ss run; tt 145 and ff 100
-# estimated from the pulse's delay (about 82 ps after the ref pin at tt, benches/step_model.py) and
-# the output buffer's; the first edge goes START_UI from it. At tt the first edge is given instead
-# (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145 in the tt run of commit
-# b3d58df, which started 0.476 of a period from the lock it reached), which saves the pre-run. The run measures how far it started
-# (start_dac_ok, start_phase_ok) against where it settles; nothing here is assumed to hold.
-# max_cycles: the hard maximum by count at the corner, for CI's time (about 40, 45 and 50 core-seconds
-# a reference cycle at tt, ss and ff on the loaded machine).
+# DAC code: from this bench's runs. tt: 471, 43 LSB below the 514 that the run of commit b3d58df held
+# (its start at the other lock point, docs/notes/loop-two-lock-points.md). ss: 700, 8 LSB above the
+# 692 that ss run 6 held from it (run 5 started from 696 and held 693, 3 LSB away: start_dac_ok 0;
+# docs/notes/loop-ss-ff-attempts.md). ff: 530, 13 LSB below the 543 that ff run 5 held.
+# lock_delay_ps: the locked delay from a reference source edge to the next rising clk_i edge on the
+# detector's side of the two lock points (docs/notes/loop-two-lock-points.md), for the pre-run that
+# places the first edge START_UI from it: ss 207 ps from the held part of an earlier ss run; ff 287
+# ps, ff run 5's locked delay of 269 ps at the ref pin plus the pin's 18 ps after the source edge
+# (the estimate before, 100 ps, put run 5's start only 0.082 of a period from lock). At tt the first
+# edge is given instead (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145
+# in the tt run of commit b3d58df, which started 0.476 of a period from the lock it reached), which
+# saves the pre-run. The run measures how far it started (start_dac_ok, start_phase_ok) against
+# where it settles; nothing here is assumed to hold. A start closer to lock (code 522, 0.40 of a
+# period late of the lock, with the acquisition gain and gear at 1024 and 2) was run and missed the
+# criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
+# max_cycles: the hard maximum by count (a run normally stops on the logic's done flag before it).
+# tt: the run of this preset raises done after its window (cycles 73 to 105), the step and
+# STEP_CYCLES cycles, about 118 cycles; the maximum leaves 4 more. ss and ff: 100 and 70, for CI's
+# time, below what a lock needs by the tt run's own count (about 118): neither corner has locked in
+# any recorded attempt (ss misses on its phase wander whatever its length, ss run 7 ran 180 cycles;
+# ff on its settling and phase), so their runs are bounded by cost, not by a lock they could show.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
-# given); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped at 2.57 ns there, docs/notes/loop-timestep.md);
-# breaks_ps (two time-step breakpoints each reference cycle, in ps after its source edge: at ff the
-# run stopped with "Timestep too small" 87 to 90 ps after an edge, in the pulse, at every step and
-# integration method tried, and ran on past those points with breakpoints at 60 and 84 ps:
-# docs/notes/loop-timestep.md).
+# given); start_ui (the start's distance from lock_delay_ps, output periods, positive: the ring
+# late; default START_UI); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped there in the first 2 ns of
+# a run, docs/notes/loop-timestep.md); breaks_ps (two time-step breakpoints each reference cycle, in
+# ps after its source edge: at ff the run stopped with "Timestep too small" 87 to 90 ps after an
+# edge, in the pulse, at every step and integration method tried, and ran on past those points with
+# breakpoints at 60 and 84 ps: docs/notes/loop-timestep.md).
 PRESETS = {
-    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 116},
-    "ss": {"band": 9, "dac": 696, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
-    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 100.0,
+    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 122},
+    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
+    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 287.0,
            "max_cycles": 70},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
@@ -131,11 +144,16 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 12        # reference cycles run after the step: its response k = 0 .. STEP_CYCLES - 2 (see below)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 2  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
+STEP_CYCLES = 12        # reference cycles run after the step: its response k = 0 .. 10, which the model's
+                        # comparison needs to cover until both responses stay within 5 % of the step
+                        # (benches/step_model.py coverage; at tt the model's from k = 7 to 8, the
+                        # transistors' about k = 8 from the decay of the run of commit d42149e, whose
+                        # 8 cycles ended at k = 6 with -2.43 ps of the 25 ps step)
+HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
                         # tracking gain and 2 sign changes in the last 16 decisions (it rose in the
                         # tt run of commit b3d58df, not in the ss run, whose dither at the tracking
-                        # gain is slower: docs/notes/loop-settled-flag.md)
+                        # gain is slower: docs/notes/loop-settled-flag.md; with 2 cycles it rose while
+                        # the phase still recovered: docs/notes/loop-cost.md)
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
@@ -434,7 +452,8 @@ def main():
             agree = step_model.model_step(run, header, netlist, vdd, fref, env, preset["band"],
                                           int(round(figures["dac_final"])), preset["trim"], step_s * 1e12,
                                           trace["step"]["phase_ps"], locked_delay_ps=figures["lock_delay_ps"],
-                                          blocks=None if blocks_job is None else blocks_job.result())
+                                          blocks=None if blocks_job is None else blocks_job.result(),
+                                          wander_ps=figures["lock_wander_ps"])
             figures["step_error_pct"] = agree["step_error_pct"]
             # what the comparison covers: k = 0 .. step_compare_cycles - 1, past the cycles from which
             # each response stays within 5 % of the step (benches/step_model.py coverage)

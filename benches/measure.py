@@ -172,7 +172,8 @@ def lock_window(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, phase_pct=2.
             "counts_ok": int(counts_ok), "phase_ok": int(phase_ok), "code_ok": int(code_ok),
             "counts_min": int(counts.min()), "counts_max": int(counts.max()),
             "phase_pp_pct": 100 * pp / t_out, "code_median": code_med, "code_dev_lsb": code_dev,
-            "delay_ps": 1e12 * med, "t_out": t_out, "window_first": first, "window_end": end,
+            "delay_ps": 1e12 * med, "wander_ps": 1e12 * float(np.max(np.abs(delays - med))),
+            "t_out": t_out, "window_first": first, "window_end": end,
             "window_start": float(window[0]), "window_stop": float(window[-1])}
 
 
@@ -461,6 +462,7 @@ def measure_loop(path, vdd, fref, nd, n_ratio=16, window=32, step_ps=None, hyste
         "start_phase_ui": v["start_phase_ui"],
         "phase_pp_pct": lock["phase_pp_pct"],
         "lock_delay_ps": lock["delay_ps"],  # ref pin to the next clk_i edge, the window's median
+        "lock_wander_ps": lock["wander_ps"],  # the largest distance of the window's delays from it
         "code_dev_lsb": lock["code_dev_lsb"],
         "counts_min": lock["counts_min"],
         "counts_max": lock["counts_max"],

@@ -20,6 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plot_lock import cli, read_trace, save  # noqa: E402
+import step_model  # noqa: E402
 
 SETTLE_FRAC = 0.05  # the band drawn: benches/step_model.py SETTLE_FRAC
 
@@ -53,11 +54,15 @@ def main(run, out):
     ax.legend(fontsize=7, loc="lower right")
     err = f.get("step_error_pct")
     kt, km = f.get("step_settled_k_transistor"), f.get("step_settled_k_model")
-    cover = (f"settled within 5 % from k = {kt} (transistors), k = {km} (model)"
-             if kt is not None and km is not None else "settling not recorded")
+    if kt is not None and km is not None:
+        cover = f"settled (the bench's coverage) from k = {kt} (transistors), k = {km} (model)"
+    else:  # a run from before the bench recorded it: read off the curves shown, 5 % of the step
+        kt, km = (step_model.settled_from(x, s, tail=t) for x, t in ((a, step_model.SETTLE_TAIL), (b, 1)))
+        cover = (f"within 5 % of the step from k = {'-' if kt is None else kt} (transistors), "
+                 f"k = {'-' if km is None else km} (model), read off these curves")
     fig.suptitle(f"reference step {s:.2f} ps, {trace.get('corner', '?')} corner, schematic and model, deck "
-                 f"{trace.get('deck', '?')}:\nstep_error_pct = "
-                 f"{'none' if err is None else f'{err:.2f} %'} over k = 0 .. {len(k) - 1}; {cover}", fontsize=8)
+                 f"{trace.get('deck', '?')} (locked = {f.get('locked', '?')}):\nstep_error_pct = "
+                 f"{'none' if err is None else f'{err:.2f} %'} over k = 0 .. {len(k) - 1};\n{cover}", fontsize=8)
     save(fig, out)
 
 

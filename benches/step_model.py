@@ -256,14 +256,21 @@ def settled_from(response_ps, step_ps, tail=1, frac=SETTLE_FRAC):
     return int(bad[-1] + 1) if bad.size else 0
 
 
-def coverage(transistor_ps, model_ps, step_ps):
+def coverage(transistor_ps, model_ps, step_ps, wander_ps=0.0):
     """What the comparison covers: (k_t, k_m), the cycles from which the transistors' response (its
     last SETTLE_TAIL values inside) and the model's (the whole rest of its run, which goes on past
     its own settling) stay within SETTLE_FRAC of the step. Fails unless both have settled and the
     transistor response reaches k = max(k_t, k_m): the comparison then holds every cycle until both
-    responses have settled, not only the first ones, where the injection alone acts."""
+    responses have settled, not only the first ones, where the injection alone acts. wander_ps: the
+    transistor loop's own wander before the step (the largest distance of the lock window's delays
+    from their median, which is the response's zero); the transistors' band is the larger of
+    SETTLE_FRAC of the step and 1.25 times it, the rule the model's step mode applies to its own
+    wander (model/tb_model.sv), since a loop that has settled back into its limit cycle has settled."""
     a = np.asarray(transistor_ps, float)
-    k_t = settled_from(a, step_ps, tail=SETTLE_TAIL)
+    if not (math.isfinite(wander_ps) and wander_ps >= 0):
+        raise StepModelError(f"coverage: the loop's wander {wander_ps!r} ps must be a finite number >= 0")
+    frac_t = max(SETTLE_FRAC, 1.25 * wander_ps / abs(step_ps)) if math.isfinite(step_ps) and step_ps else SETTLE_FRAC
+    k_t = settled_from(a, step_ps, tail=SETTLE_TAIL, frac=frac_t)
     if k_t is None:
         raise StepModelError(f"the transistors' step response has not settled within {100 * SETTLE_FRAC:g} % of the "
                              f"step in its {a.size} cycles (its last {SETTLE_TAIL} must be inside): run more cycles "
@@ -576,7 +583,7 @@ def measure_step_blocks(run_dir, header_text, netlist_text, vdd, fref, corner_en
 
 
 def model_step(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, dac, trim, step_ps,
-               transistor_phase_ps, locked_delay_ps=None, blocks=None):
+               transistor_phase_ps, locked_delay_ps=None, blocks=None, wander_ps=0.0):
     """The model's response to the loop's reference step, and its difference from the transistors'.
 
     run_dir: the loop bench's run folder (this works in run_dir/step_model); header_text,
@@ -587,7 +594,8 @@ def model_step(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, 
     edge (measure.lock_window's delay_ps), which says on which of the ring's two crossings the loop
     locked; without it both are compared and the larger difference is given. blocks (optional):
     what measure_step_blocks returned for this run (started beside the loop's transient); without
-    it the blocks are measured here first, at dac.
+    it the blocks are measured here first, at dac. wander_ps: the transistor loop's wander before the
+    step (measure.lock_window's wander_ps), which widens the transistors' settling band (coverage).
 
     The model's printed phase is read where the transistors' clk_i edge sits against the pulse
     (at_probe, with the fraction of the pull that the injection run's clk_i, or clk_ib for the
@@ -619,7 +627,8 @@ def model_step(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, 
                                  figures["beta_late"], figures["bb_offset"] * 1e12,
                                  figures["trim_s_per_lsb"] * 1e12))
     response, pre, settled, seconds = run_model(folder, params, step_ps, int(band), int(dac), int(trim))
-    result = compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, 1e12 / (N_MULT * fref))
+    result = compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, 1e12 / (N_MULT * fref),
+                           wander_ps)
     result |= {"block_minutes": cost.minutes()["total"], "model_minutes": seconds / 60,
                "model_settled_cycles": settled, "params": str(params), "figures": figures}
     (folder / "step_model.json").write_text(json.dumps(result | {"model_printed_all_ps": [float(x) for x in response],
@@ -630,7 +639,7 @@ def model_step(run_dir, header_text, netlist_text, vdd, fref, corner_env, band, 
     return result
 
 
-def compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, t_out_ps):
+def compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, t_out_ps, wander_ps=0.0):
     """The comparison of model_step: the model's error before each pulse read at each probe case's
     fraction (the case the locked delay picks, or both and the larger error), and the printed
     phases as they are."""
@@ -646,7 +655,8 @@ def compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, 
         cases[name] = (compare(transistor, read, step_ps), read[:n])
     worst = max(cases, key=lambda c: cases[c][0])
     # the comparison must run until both responses have settled (each case's model reading)
-    settle = {name: coverage(transistor, at_probe(pre, probes[name]["fraction"]), step_ps) for name in cases}
+    settle = {name: coverage(transistor, at_probe(pre, probes[name]["fraction"]), step_ps, wander_ps)
+              for name in cases}
     return {"step_error_pct": cases[worst][0], "model_phase_ps": [float(x) for x in cases[worst][1]],
             "compare_cycles": int(n), "settled_k_transistor": settle[worst][0],
             "settled_k_model": settle[worst][1],

@@ -105,3 +105,31 @@ def test_plot_step_curves_checks_its_input():
         plot_step.curves({"step": {"step_ps": S, "phase_ps": [-20.0, -10.0], "model_phase_ps": [-20.0]}})
     with pytest.raises(SystemExit):
         plot_step.curves({})
+
+
+def test_coverage_widens_the_transistors_band_by_the_loops_own_wander():
+    settles_high = np.concatenate([decay(0.5, 8), np.full(4, 1.4)])  # back into a limit cycle 1.4 ps off
+    model = decay(0.5, 40)
+    with pytest.raises(sm.StepModelError, match="not settled"):
+        sm.coverage(settles_high, model, S)  # 1.4 ps > 5 % of 25 ps
+    with pytest.raises(sm.StepModelError, match="not settled"):
+        sm.coverage(settles_high, model, S, wander_ps=1.0)  # 1.25 x 1.0 = 1.25 ps < 1.4
+    assert sm.coverage(settles_high, model, S, wander_ps=1.2) == (5, 5)  # 1.5 ps band: inside from k = 5
+    with pytest.raises(sm.StepModelError):
+        sm.coverage(settles_high, model, S, wander_ps=float("nan"))
+    with pytest.raises(sm.StepModelError):
+        sm.coverage(settles_high, model, S, wander_ps=-1.0)
+
+
+def test_lock_window_reports_its_wander_in_both_orders():
+    import measure as m
+    t_ref, t_out = 4e-9, 250e-12
+    ref = np.arange(34) * t_ref
+    for sign in (1, -1):
+        delays = np.full(33, 100e-12)
+        delays[10] = 100e-12 + sign * 3e-12  # one cycle 3 ps off the median, late or early
+        clk = np.sort(np.concatenate([r + d + np.arange(16) * t_out for r, d in zip(ref[:-1], delays)]
+                                     + [[ref[-1] + 100e-12]]))
+        lock = m.lock_window(ref, clk, np.full(34, 500.0), cycles=32)
+        assert lock["wander_ps"] == pytest.approx(3.0, rel=1e-6)
+        assert lock["delay_ps"] == pytest.approx(100.0, rel=1e-9)

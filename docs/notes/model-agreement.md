@@ -117,3 +117,32 @@ transistors -20.79 -14.87 -9.53 -7.17 -5.33 -3.47 -2.43, model -20.90 -15.48 -11
 (limit 20 %). The model, read at the transistors' clk_i edge, settles a little slower than the
 transistors over the second and third pulses. Not run at ss or ff: no run there has reached its
 settled flag, so neither has stepped (docs/notes/loop-ss-ff-attempts.md).
+
+## What the comparison covers: until both responses have settled (not only the injection's cycles)
+Seen: the first comparison on transistors (above) covered k = 0 to 6, the 8 cycles the bench ran
+after the step, while the transistors' response was still at -2.43 ps of the 25 ps step at k = 6;
+over those cycles only the injection acts (the tracking loop's correction comes later), so a model of
+the injection alone, with any pull from 0.20 to 0.45, passes the 20 % limit there.
+Fix: benches/step_model.py coverage: the comparison must reach k = max(k_t, k_m), where k_t is the
+first cycle from which the transistors' response stays within 5 % of the step (its last 2 values
+inside) and k_m the model's (read at the transistors' clk_i edge, over the rest of its run, which
+goes on past its own settling); it fails otherwise (a run too short, or a response that has not
+settled), and the row then has no figure. The transistors' band is the larger of 5 % of the step
+and 1.25 times the loop's own wander before the step (the largest distance of the lock window's
+delays from their median, the response's zero: measure.lock_window wander_ps), the rule the model's
+step mode applies to its own wander: a bang-bang loop at the tracking gain returns to its limit
+cycle, not to a point. The loop bench runs 12 cycles after the step (k = 0 to 10) and prints
+step_compare_cycles, step_settled_k_transistor and step_settled_k_model; loop.json holds both
+curves and benches/plot_step.py plots them (docs/plots/step_tt.png).
+Seen with it (the tt run of docs/notes/loop-cost.md, "A shorter run tried", schematic; not the
+tree's preset, and not locked: phase 2.31 % p-p): transistors -20.49 -14.48 -9.37 -5.29 -2.40
+-0.98 0.06 0.76 1.13 1.19 1.38 ps, model -20.86 -15.40 -11.17 -7.88 -5.34 -3.37 -1.84 -0.65 0.01
+0.22 0.27 (k = 0 to 10); the model within 5 % from k = 7; the transistors' last values lie 1.1 to
+1.4 ps above zero (the phase there was still drifting before the step, wander 4.4 ps), inside the
+band with the wander and outside 5 % alone; step_error_pct 11.77 % (largest difference 2.94 ps at
+k = 4, the same figure over k = 0 to 6 and 0 to 10); docs/plots/step_tt.png is that run's plot
+(`python3 benches/plot_step.py build/loop/tt_c1 docs/plots/step_tt.png`). In this run the
+transistors settle faster than the model over k = 1 to 6; in the run above, slower at k = 2.
+Not run: the tree's tt preset with 12 cycles after the step (the run of commit d42149e stopped 8
+after it); its response at k = 7 to 10 is not known yet, and if it does not come within its band
+by k = 9 the row model_agreement_tt has no figure and fails.
