@@ -48,3 +48,57 @@ core at about 30 s a cycle. The target of 25 minutes a corner is not met with th
 either half the cost a time point (about half the devices) or a faster first approach than the
 tracking gain (the product's acquisition gain, R_GAIN_ACQ = 2048, slews 4 LSB in 2 cycles but
 then dithers by several LSB, which the tracking gain needs 50 or more cycles to take out).
+
+## Where the time of the tt run goes (the run of commit b3d58df, rerun on the tree of d42149e)
+Cycles by phase (its loop.json as plotted in docs/plots/lock_tt.png, and the notes of those runs;
+schematic): the ring free for FREE_NS = 20 ns before the first edge (5 reference cycles of
+simulated time, no pre-run at tt); cycles 0 to 2 before tracking starts (the reset's synchroniser
+and TRK_WAIT); held at the other lock point B for about 10 cycles while the code walked the wrong
+way (471 -> 459); the slip, then the acquisition walking the code up at 2 LSB a cycle to about 515
+by cycle 38, with three more slips on the way (the ring outside the injection's hold range); the
+dither and the gear (5 halvings x 4 cycles) to about cycle 60; settled by the criterion's
+tolerances from cycle 65; the settled flag (8 cycles at the tracking gain, 2 changes in 16) about
+cycle 72; the window 73 to 105; the step and 8 cycles: 116 at most. CI's run of that state cost
+58 core-minutes at tt (about 29 core-seconds a reference cycle on a busy machine, the model's
+block runs included).
+A cycle, measured on this tree (scratch copies of the tt deck, 12 ns each: three reference cycles
+from 2.19 ns, one core, the machine's 8 cores all busy): at the 4.2 ps cap 2947 time points (982 a
+reference cycle; 952 of them are what the cap alone gives, the rest come at the sources' and the
+bridges' breakpoints: the cap pins the step), 4.2 Newton iterations a point, 187 core-seconds
+(63 ms a point on this loaded machine, against 30 to 40 ms in the runs above); at T_out/50.3 =
+4.97 ps (the frequency rule alone) 2514 points, 165 core-seconds (12 % less), with no stop in those
+12 ns. A 20 ns pre-run of the free ring: 100 s for 6 ns (1451 points).
+The model's blocks beside the transient: 10.9 core-minutes on this machine (two 4.5 ns free runs,
+the injection deck's free run and 9 pulses; 3.5 to 6.3 on the earlier machine) and 0.9 for the
+model's build and run.
+
+## A shorter run tried: a start 0.40 of a period late of lock, 8 LSB above, acquisition 1024 and 2
+Seen (`LOOP_RUN_SUFFIX=_c1 LOOP_PRESET='{"dac": 522, "lock_delay_ps": 145.0, "start_ui": 0.38}'
+python3 benches/loop.py tt`, standalone, schematic, the tree of commit 89044f6 with rtl/ilcm_pkg.sv
+at R_GAIN_ACQ 1024 and GEAR_STEP 2 (docs/notes/loop-acq-gear.md), the settled flag after 2 cycles
+at the tracking gain, 12 cycles after the step): the pre-run placed the first edge at 20.1198 ns;
+locked = 0: counts_ok 1, code_ok 1 (514 to 515, median 514), start_dac_ok 1 (8 LSB), start_phase_ok
+1 (0.395 of a period), but phase_ok 0 (2.31 % p-p) and settled_before_window 0 (settled from cycle
+33, the window's first); spur -45.4 dBc, 3.55 mW; the step: k = 0 .. 10 on transistors -20.49
+-14.48 -9.37 -5.29 -2.40 -0.98 0.06 0.76 1.13 1.19 1.38 ps, model (read at clk_i, 0.625 of the
+pull) -20.86 -15.40 -11.17 -7.88 -5.34 -3.37 -1.84 -0.65 0.01 0.22 0.27, step_error_pct 11.77 %
+(the largest difference at k = 4; the same over k = 0 .. 6); done after 76 reference cycles;
+80.65 core-minutes (10.9 of them the model's block runs, the pre-run's 20 ns about 5 more; 79650
+time points) against the 116 cycles of the run before.
+Where it went (per cycle, from the logic's progress lines and loop.json): the ring, fast at code 522,
+drifted early through A at cycle 3 without being held, passed B slowly (cycles 8 to 13, not held),
+came back onto A from its late side and was held from cycle 19 at code 516 to 517; the acquisition
+ended at the 20-decision minimum, the tracking gain from about cycle 30, the flag at 32, the window
+33 to 64. Cause of the miss: after the code's swing (519 at cycle 21) the phase came back from
+-10.6 ps only slowly at a constant code (-7.6 ps at cycle 30, -4.4 at 33, -1.3 at 40, +1.3 at 58):
+the ring sits on A's early side, where the pull is weak (beta_early 0.225 in this run's block
+measurement), a time constant of about 4.5 cycles, so a flag 2 cycles after the tracking gain
+opened the window on the tail of that recovery. From cycle 39 on the phase stayed within 3 ps.
+The same start at a 4.97 ps step (`LOOP_PRESET='{"dac": 522, "ref_delay_ps": 119.791,
+"max_step_ps": 5.0}'`, the same first edge) went another way from cycle 14: held at B with the code
+walking down (522 -> 512 by cycle 27), stopped by hand: a start late of A that passes B ends where
+it does by small differences, so it is no preset for a run that must lock by count.
+Not done (no time for a full run in this round): the same start and gains with the flag after 8
+cycles (about 83 cycles to done, the window from about cycle 39), and a start whose path does not
+pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
+cycles), now with 12 cycles after the step: 116 -> about 118 cycles, 122 at most.

@@ -102,3 +102,43 @@ nothing else: the step restarts small just before the event) ran on with no stop
 core-minutes, well past every earlier stop (past cycle 100), until it was stopped by hand for CI's
 time; the sign-off run's ff preset takes them (breaks_ps). Whether the loop locks at ff with them is
 the sign-off run's to show.
+
+## ff at 4.2 ps: the first stops come at clk_i's rising edges, from the kit cells' 1-ohm nodes
+Seen (scratch copies of the ff loop deck of this tree, schematic, band 57, code 543, trim 31, no
+time-step breakpoints, maximum step 4.2 ps, one core each; a pre-run form: the ring running free
+with no reference edge, so pulse_gen, inj_switch and the detectors never act):
+- the bench's own pre-run (`LOOP_PRESET='{"dac": 543, "lock_delay_ps": 287.0, "start_ui": 0.02,
+  "max_step_ps": 4.2, "breaks_ps": null, "max_cycles": 14}' python3 benches/loop.py ff`): "Timestep
+  too small" at 1.636 ns, "trouble with node pib";
+- the same deck with the co-simulated logic and its bridges replaced by DC sources at the preset
+  code: stopped at 1.942 ns ("ibias");
+- the same with the bench mirror replaced by an ideal 20 uA source (a diagnostic only; the bench
+  may not use one): stopped at 1.355 ns ("ibias");
+- the same (mirror back) with the kit INVx4 on each clock output replaced by a 1.5 fF capacitor
+  (a diagnostic only): ran its 2.5 ns (609 time points) with no stop;
+- the same with the INVx4s back and every resistor of the kit cells' copy that benches/kitcells.py
+  raised from below 1 ohm to 1 ohm removed, its two nodes merged (34 resistors; a scratch script
+  on the run folder's kit_cells.sp): ran its 2.5 ns with no stop at 4.2 ps; at T_out/50.3 = 6.21 ps
+  it stopped at 0.407 ns ("pib").
+Each of the three stops came during a rising edge of clk_i (0.02 -> 0.22 -> 0.44 V in two 4.2 ps
+steps: the d2s_buf's output into the kit INVx4 at ff, -20 C, the fastest edge of the run), with the
+step at its maximum up to the failing point and then cut to 5e-24 s at once: a Newton failure, not
+a truncation-error cut. The node ngspice names (pib, ibias) moves from run to run and is not where
+the trouble starts.
+What the runs show, and what they do not: the first stops at ff come on the fastest edge of the
+run, clk_i's rise into the kit INVx4, with no reference edge yet, so the pulse path does not set
+them. The kit cells' extracted drain networks hold resistors of 1 ohm (raised from 0.03 to 0.7
+ohm) to capacitors of 0.003 to 0.02 fF (time constants of about 1e-17 s); removing the INVx4s, or
+merging those resistors' nodes, let the deck without the logic run on. But a 10-cycle ff deck with
+the logic and bridges in, reference edges from 2.3 ns, the merged kit cells and 4.2 ps stopped at
+1.6363 ns ("cause unrecorded"), on the same clk_i edge as the unmerged deck with the logic
+(1.6358 ns). So the merge is not the fix: each change moves the failing edge or lets one edge pass,
+the mark of a Newton iteration that is marginal at a 4.2 ps step on every fast edge at ff; once it
+fails, every smaller step from the last accepted point fails too (the step went from 4.2 ps to
+5e-24 s with no point accepted between), so the state accepted just before is already one from
+which the iteration cannot go on. The earlier stops in the pulse named a node inside the macro's
+kit AND2 (xip.xrefg.xc.n_m0_d), a kit cell of the same kind.
+Not isolated further here (gear and trap with xmu 0.45 stopped in the tt deck above). Next: the kit
+cells' parasitic networks lumped per net (one R and C a net) in the loop's copy, run at 4.2 ps
+through the 20 ns of the ff pre-run with the logic in, and then through the pulses.
+The ff preset keeps 3.5 ps and its breakpoints.
