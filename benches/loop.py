@@ -45,7 +45,8 @@ d_cosim and Icarus Verilog.
 - The model's side of the step (benches/step_model.py, its block runs beside the transient):
   step_error_pct (the row model_agreement) over k = 0 .. step_compare_cycles - 1, which must reach
   past step_settled_k_transistor and step_settled_k_model, the cycles from which each response stays
-  within 5 % of the step; loop.json "step" model_phase_ps (docs/plots/step_tt.png,
+  within 5 % of the step (the transistors' band widened to 1.25 times the loop's own wander before
+  the step where that is larger, lock_wander_ps); loop.json "step" model_phase_ps (docs/plots/step_tt.png,
   benches/plot_step.py).
 - While ngspice runs, the logic prints one line a reference cycle (cycle, DAC code, the delay from
   the reference edge to the next div8 edge modulo the output period, settled and step flags), which
