@@ -98,7 +98,15 @@ The same start at a 4.97 ps step (`LOOP_PRESET='{"dac": 522, "ref_delay_ps": 119
 "max_step_ps": 5.0}'`, the same first edge) went another way from cycle 14: held at B with the code
 walking down (522 -> 512 by cycle 27), stopped by hand: a start late of A that passes B ends where
 it does by small differences, so it is no preset for a run that must lock by count.
-Not done (no time for a full run in this round): the same start and gains with the flag after 8
-cycles (about 83 cycles to done, the window from about cycle 39), and a start whose path does not
-pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
+What a later flag would have done, read off this run (its detector decisions sampled just before
+each reference edge, from the waveforms; the transient up to the flag does not depend on the flag):
+the decisions were one-sided ("early") from cycle 19 to 48, "late" from 49 to 60, "early" again from
+61: the tracking gain's limit cycle of about one LSB takes some 30 cycles a half, so the flag's rule
+of 2 sign changes in the last 16 decisions holds at cycle 32 (with the gear's dither still in the
+history) and then not again until about cycle 62. With 8 cycles at the tracking gain the flag would
+have risen at about 62 (done at about 107, no shorter than the run that locked); a flag on the count
+of cycles at the tracking gain alone (about 10) would open the window at about 40, where this run's
+phase stayed within 2.8 ps (1.1 % of a period) up to its step at 65, settled from cycle 33.
+Not done (no time for a full run in this round): that run (about 85 cycles to done), and a start
+whose path does not pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
 cycles), now with 12 cycles after the step: 116 -> about 118 cycles, 122 at most.
