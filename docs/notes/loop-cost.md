@@ -107,6 +107,12 @@ history) and then not again until about cycle 62. With 8 cycles at the tracking 
 have risen at about 62 (done at about 107, no shorter than the run that locked); a flag on the count
 of cycles at the tracking gain alone (about 10) would open the window at about 40, where this run's
 phase stayed within 2.8 ps (1.1 % of a period) up to its step at 65, settled from cycle 33.
-Not done (no time for a full run in this round): that run (about 85 cycles to done), and a start
-whose path does not pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
+A start 4 LSB closer (`LOOP_RUN_SUFFIX=_x1 LOOP_PRESET='{"dac": 518, "lock_delay_ps": 145.0,
+"start_ui": 0.38, "ref_delay_ps": null, "max_cycles": 24}'`, the same tree, stopped by hand after 13
+cycles) went the same way: the progress lines' phase (reference to div8, modulo a period) read 137,
+108, 66, 43, 26, 14, 1, 217, 184, 167, 159, 154, 150 ps (C1: 137, 103, 61, 39, 22, 5, 234, 196,
+171, 159, 154, 146, 138): through A at cycle 5 to 6 without being held and on towards B, so the
+ring's drift through A is not set by the code's 4 LSB.
+Not done (no time for a full run in this round): the run with the flag on its count alone (about 85
+cycles to done), and a start whose path does not pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
 cycles), now with 12 cycles after the step: 116 -> about 118 cycles, 122 at most.
