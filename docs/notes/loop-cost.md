@@ -110,7 +110,7 @@ phase stayed within 2.8 ps (1.1 % of a period) up to its step at 65, settled fro
 A start 4 LSB closer (`LOOP_RUN_SUFFIX=_x1 LOOP_PRESET='{"dac": 518, "lock_delay_ps": 145.0,
 "start_ui": 0.38, "ref_delay_ps": null, "max_cycles": 24}'`, the same tree, stopped by hand after 13
 cycles) went the same way: the progress lines' phase (reference to div8, modulo a period) read 137,
-108, 66, 43, 26, 14, 1, 217, 184, 167, 159, 154, 150 ps (C1: 137, 103, 61, 39, 22, 5, 234, 196,
+108, 66, 43, 26, 14, 1, 217, 184, 167, 159, 154, 150 ps (the run above: 137, 103, 61, 39, 22, 5, 234, 196,
 171, 159, 154, 146, 138): through A at cycle 5 to 6 without being held and on towards B, so the
 ring's drift through A is not set by the code's 4 LSB.
 Not done (no time for a full run in this round): the run with the flag on its count alone (about 85
