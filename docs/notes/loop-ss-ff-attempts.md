@@ -14,6 +14,7 @@ the causes are in the notes named.
 | 5 | sign-off run, CI-style clone of commit ba704e9 | code 696 | not locked: the held code 693, 3 LSB from the start; phase 2.29 % p-p; spur -25.4 dBc |
 | 6 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 712}' LOOP_RUN_SUFFIX=_hi` (build/loop/ss_hi), run beside run 7: its logic object was run 7's, so it started from code 700, not 712 (docs/notes/loop-cosim-shared-object.md) | code 700, start at the other lock point, 100 cycles | not locked: started 0.491 of a period and 8 LSB from lock (start_dac_ok 1, start_phase_ok 1), settled by the criterion's tolerances from cycle 57, before the window (67 to 99): 16 clk_i edges every cycle, the code within 1 LSB of 692; missed only phase_ok: 2.44 % p-p against 2 %; spur -25.2 dBc; 3.40 mW; 50.6 core-minutes |
 | 7 | standalone, the tree of commit d42149e, `LOOP_PRESET='{"dac": 700, "max_cycles": 180}'` (build/loop/ss_long) | code 700, 180 cycles (the same deck as run 6 but for its length) | not locked: 16 clk_i edges every cycle and the code within 0 LSB of 703 over the window (cycles 147 to 179), but settled by the criterion's tolerances only from cycle 159, the phase moving 17.3 % of a period p-p and the start only 3 LSB from the held code; spur -29.1 dBc; 82.5 core-minutes: the same start as run 6 run longer: after resting at 692 from cycle 57 the code climbed to 703 and the phase wandered |
+| 8 | standalone, the tree of commit 89044f6 with R_GAIN_ACQ 1024 and GEAR_STEP 2 (the proposal of docs/notes/loop-acq-gear.md, not the tree's values) and the settled flag after 2 cycles, `LOOP_BLOCKS_AFTER=1 LOOP_RUN_SUFFIX=_f1 LOOP_PRESET='{"dac": 700, "max_cycles": 96}'` (build/loop/ss_f1) | code 700, start at the other lock point, 96 cycles | not locked: started 0.493 of a period from lock (start_phase_ok 1) but only 2 LSB from the held code (698: start_dac_ok 0), settled by the criterion's tolerances from cycle 59, before the window (63 to 95): 16 clk_i edges every cycle, the code within 1 LSB; missed phase_ok: 2.23 % p-p; no settled flag (no step); spur -26.3 dBc; 3.40 mW; position periods 200.0 ps at 0, 216.6 ps at 15, 204.4 to 209.2 at the others; 76.7 core-minutes on a machine with every core busy (85329 time points) |
 
 What the seven share: wherever it starts, the loop comes to rest at ss with the code within 1 to 2 LSB
 and 16 edges every cycle, but the delay from the reference edge to clk_i moves by 2.1 to 2.4 % of
