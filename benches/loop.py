@@ -42,18 +42,27 @@ d_cosim and Icarus Verilog.
   pulled edge), step_ps, step_measured_ps, step_settle_cycles, and sim_minutes (one core). The
   output phase against the reference, once a reference cycle from the step on, goes to loop.json
   ("step": k, phase_ps), with the per-cycle phase, code and power.
+- The model's side of the step (benches/step_model.py, its block runs beside the transient):
+  step_error_pct (the row model_agreement) over k = 0 .. step_compare_cycles - 1, which must reach
+  past step_settled_k_transistor and step_settled_k_model, the cycles from which each response stays
+  within 5 % of the step (the transistors' band widened to 1.25 times the loop's own wander before
+  the step where that is larger, lock_wander_ps); loop.json "step" model_phase_ps (docs/plots/step_tt.png,
+  benches/plot_step.py).
+- While ngspice runs, the logic prints one line a reference cycle (cycle, DAC code, the delay from
+  the reference edge to the next div8 edge modulo the output period, settled and step flags), which
+  the bench copies to the terminal; at the end it prints its cost (core-minutes of its ngspice
+  processes and the model's run).
 
 Not run here: noise (devices are silent in transient, so this run has no random jitter), mismatch,
 the band search, acquisition gain and cold start (the model's), the doubled wire load (bench
-wire2x). The comparison of the step response with the model is not made here yet:
-benches/measure.py's parse_step_lines reads model/run_step.sh's response and step_error_pct
-compares it with this run's (loop.json "step").
+wire2x).
 
 Standalone (outside the sign-off command): python3 benches/loop.py [CORNER] runs in build/loop/CORNER
 with the header written by benches/header.py and the leaves of ip/. LOOP_MAX_CYCLES=N lowers the
 hard maximum while designing (a run cut short has no step and says so); standalone only,
-LOOP_PRESET='{"dac": 470}' overrides keys of the corner's preset and LOOP_RUN_SUFFIX=_x names a
-second run folder (build/loop/CORNER_x).
+LOOP_PRESET='{"dac": 470}' overrides keys of the corner's preset (a key given as null is dropped),
+LOOP_RUN_SUFFIX=_x names a second run folder (build/loop/CORNER_x), and LOOP_BLOCKS_AFTER=1 measures
+the model's blocks after the transient instead of beside it (one ngspice process at a time).
 """
 import json
 import os
@@ -89,33 +98,38 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # the corner's own temperature (python3 benches/ring.py, schematic: tt 26, ss 9, ff 57). Trim: the
 # code nearest the detector's null in the injection block deck (benches/blocks/injection.sp; at ss
 # and ff the trim's end, since the null lies beyond its range there: docs/notes/pulse_gen-trim.md).
-# DAC code: below the code the loop holds, from this bench's runs (standalone, schematic, leaves of
-# commit 960e7c9, 130 cycles, the acquisition's end then on 3 changes in 12 decisions): at tt, code
-# 466 did not hold the ring (it slipped about once in 50 cycles while the tracking gain climbed back
-# from 454 to 466, so the held code lies higher: an earlier run held it at 473 to 475,
-# docs/notes/loop-spur-offset.md); at ss the ring held from 691 to 704 (still climbing at the
-# tracking gain at the run's end; a later run from 700 held it at 701.5 in its window, still
-# climbing, so the preset is now 696). At ff no run has reached lock yet (docs/notes/loop-timestep.md);
-# 530 is where the deck run free gives about 3.204 GHz. lock_delay_ps: the locked delay from a
-# reference source edge to the next rising clk_i edge on the detector's side of the two lock points
-# (docs/notes/loop-two-lock-points.md): ss 207 ps from the held part of that ss run; tt 145 and ff 100
-# estimated from the pulse's delay (about 82 ps after the ref pin at tt, benches/step_model.py) and
-# the output buffer's; the first edge goes START_UI from it. At tt the first edge is given instead
-# (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145 in the tt run of commit
-# b3d58df, which started 0.476 of a period from the lock it reached), which saves the pre-run. The run measures how far it started
-# (start_dac_ok, start_phase_ok) against where it settles; nothing here is assumed to hold.
-# max_cycles: the hard maximum by count at the corner, for CI's time (about 40, 45 and 50 core-seconds
-# a reference cycle at tt, ss and ff on the loaded machine).
+# DAC code: from this bench's runs. tt: 471, 43 LSB below the 514 that the run of commit b3d58df held
+# (its start at the other lock point, docs/notes/loop-two-lock-points.md). ss: 700, 8 LSB above the
+# 692 that ss run 6 held from it (run 5 started from 696 and held 693, 3 LSB away: start_dac_ok 0;
+# docs/notes/loop-ss-ff-attempts.md). ff: 530, 13 LSB below the 543 that ff run 5 held.
+# lock_delay_ps: the locked delay from a reference source edge to the next rising clk_i edge on the
+# detector's side of the two lock points (docs/notes/loop-two-lock-points.md), for the pre-run that
+# places the first edge START_UI from it: ss 207 ps from the held part of an earlier ss run; ff 287
+# ps, ff run 5's locked delay of 269 ps at the ref pin plus the pin's 18 ps after the source edge
+# (the estimate before, 100 ps, put run 5's start only 0.082 of a period from lock). At tt the first
+# edge is given instead (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145
+# in the tt run of commit b3d58df, which started 0.476 of a period from the lock it reached), which
+# saves the pre-run. The run measures how far it started (start_dac_ok, start_phase_ok) against
+# where it settles; nothing here is assumed to hold. A start closer to lock (code 522, 0.40 of a
+# period late of the lock, with the acquisition gain and gear at 1024 and 2) was run and missed the
+# criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
+# max_cycles: the hard maximum by count (a run normally stops on the logic's done flag before it).
+# tt: the run of this preset raises done after its window (cycles 73 to 105), the step and
+# STEP_CYCLES cycles, about 118 cycles; the maximum leaves 4 more. ss and ff: 100 and 70, for CI's
+# time, below what a lock needs by the tt run's own count (about 118): neither corner has locked in
+# any recorded attempt (ss misses on its phase wander whatever its length, ss run 7 ran 180 cycles;
+# ff on its settling and phase), so their runs are bounded by cost, not by a lock they could show.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
-# given); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped at 2.57 ns there, docs/notes/loop-timestep.md);
-# breaks_ps (two time-step breakpoints each reference cycle, in ps after its source edge: at ff the
-# run stopped with "Timestep too small" 87 to 90 ps after an edge, in the pulse, at every step and
-# integration method tried, and ran on past those points with breakpoints at 60 and 84 ps:
-# docs/notes/loop-timestep.md).
+# given); start_ui (the start's distance from lock_delay_ps, output periods, positive: the ring
+# late; default START_UI); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped there in the first 2 ns of
+# a run, docs/notes/loop-timestep.md); breaks_ps (two time-step breakpoints each reference cycle, in
+# ps after its source edge: at ff the run stopped with "Timestep too small" 87 to 90 ps after an
+# edge, in the pulse, at every step and integration method tried, and ran on past those points with
+# breakpoints at 60 and 84 ps: docs/notes/loop-timestep.md).
 PRESETS = {
-    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 116},
-    "ss": {"band": 9, "dac": 696, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
-    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 100.0,
+    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 122},
+    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
+    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 287.0,
            "max_cycles": 70},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
@@ -131,11 +145,16 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 8         # reference cycles run after the step (the tt run of commit b3d58df settled in 5)
+STEP_CYCLES = 12        # reference cycles run after the step: its response k = 0 .. 10, which the model's
+                        # comparison needs to cover until both responses stay within 5 % of the step
+                        # (benches/step_model.py coverage; at tt the model's from k = 7 to 8, the
+                        # transistors' about k = 8 from the decay of the run of commit d42149e, whose
+                        # 8 cycles ended at k = 6 with -2.43 ps of the 25 ps step)
 HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
                         # tracking gain and 2 sign changes in the last 16 decisions (it rose in the
                         # tt run of commit b3d58df, not in the ss run, whose dither at the tracking
-                        # gain is slower: docs/notes/loop-settled-flag.md)
+                        # gain is slower: docs/notes/loop-settled-flag.md; with 2 cycles it rose while
+                        # the phase still recovered: docs/notes/loop-cost.md)
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
@@ -350,6 +369,28 @@ def check_log(run, returncode):
     return int(points[1]) if points else None
 
 
+def run_ngspice(deck, log_path, env, echo=sys.stdout, poll_s=2.0):
+    """ngspice -b DECK in the deck's folder, its output to log_path; while it runs, the logic's
+    progress lines ("loop: cycle N dac D phase_ps P ...", one a reference cycle, rtl/ilcm_loop_core.sv
+    TRACE) are copied to `echo` as they come. Returns the finished process."""
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=Path(deck).parent, env=env, stdout=log,
+                                stderr=subprocess.STDOUT)
+        with open(log_path, errors="replace") as follow:
+            rest = ""
+            while True:
+                finished = proc.poll() is not None
+                *lines, rest = (rest + follow.read()).split("\n")
+                for line in lines:
+                    if line.startswith("loop: cycle"):
+                        echo.write(line + "\n")
+                        echo.flush()
+                if finished:
+                    break
+                time.sleep(poll_s)
+    return proc
+
+
 def main():
     run, corner, header, netlist, vdd, fref, env = corner_setup()
     if corner not in PRESETS:
@@ -357,6 +398,7 @@ def main():
     preset = PRESETS[corner]
     if preset is not None and os.environ.get("LOOP_PRESET") and not os.environ.get("SIGNOFF_DIR"):
         preset = preset | json.loads(os.environ["LOOP_PRESET"])  # standalone design runs only
+        preset = {k: v for k, v in preset.items() if v is not None}  # a key given as null is dropped
     if preset is None:
         raise BenchError(f"no measured preset (band, DAC, trim) for corner {corner} with NB = 6, ND = 10")
     check_interface()
@@ -368,8 +410,12 @@ def main():
     # (benches/step_model.py, its own subfolder, one ngspice process) beside the loop's transient
     step_s_nom = STEP_UI / (16 * fref)
     pool = ThreadPoolExecutor(max_workers=1)
-    blocks_job = pool.submit(step_model.measure_step_blocks, run, header, netlist, vdd, fref, env,
-                             preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
+    # standalone design runs side by side may set LOOP_BLOCKS_AFTER=1: the blocks are then measured
+    # after the transient (at the held code), so that the run holds one ngspice process at a time
+    after_only = bool(os.environ.get("LOOP_BLOCKS_AFTER")) and not os.environ.get("SIGNOFF_DIR")
+    blocks_job = None if after_only else pool.submit(
+        step_model.measure_step_blocks, run, header, netlist, vdd, fref, env,
+        preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     first_edge_ps, free_period = None, None
     if "lock_delay_ps" in preset:
         # pre-run: the same deck up to FREE_NS (no reference edge yet), its clk_i edges fitted to
@@ -386,14 +432,13 @@ def main():
         clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
         t_first, free_period = m.first_edge_for_phase(
             clk, (FREE_NS - FIT_NS) * 1e-9, (FREE_NS + 0.1) * 1e-9, preset["lock_delay_ps"] * 1e-12,
-            1 / (16 * fref), START_UI)
+            1 / (16 * fref), preset.get("start_ui", START_UI))
         first_edge_ps = round(t_first * 1e12, 3)
     deck = run / "loop.sp"
     text, step_ps, step_s, t_stop = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
                                               first_edge_ps=first_edge_ps)
     deck.write_text(text)
-    with open(run / "loop.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, env=env, stdout=log, stderr=subprocess.STDOUT)
+    done = run_ngspice(deck, run / "loop.log", env)
     after = os.times()  # ngspice runs one thread: its CPU time is the core-minutes of the run
     minutes = (after.children_user + after.children_system - before.children_user - before.children_system) / 60
     points = check_log(run, done.returncode)
@@ -408,18 +453,27 @@ def main():
             agree = step_model.model_step(run, header, netlist, vdd, fref, env, preset["band"],
                                           int(round(figures["dac_final"])), preset["trim"], step_s * 1e12,
                                           trace["step"]["phase_ps"], locked_delay_ps=figures["lock_delay_ps"],
-                                          blocks=blocks_job.result())
+                                          blocks=None if blocks_job is None else blocks_job.result(),
+                                          wander_ps=figures["lock_wander_ps"])
             figures["step_error_pct"] = agree["step_error_pct"]
+            # what the comparison covers: k = 0 .. step_compare_cycles - 1, past the cycles from which
+            # each response stays within 5 % of the step (benches/step_model.py coverage)
+            figures["step_compare_cycles"] = agree["compare_cycles"]
+            figures["step_settled_k_transistor"] = agree["settled_k_transistor"]
+            figures["step_settled_k_model"] = agree["settled_k_model"]
             figures["step_block_minutes"] = agree["block_minutes"]
             trace["step"]["model_phase_ps"] = [float(x) for x in agree["model_phase_ps"]]
         except Exception as error:  # the row then has no figure and fails; the lock figures stand
             print(f"loop bench: the model's side of the step failed: {error}", file=sys.stderr)
     else:
-        blocks_job.cancel()
+        if blocks_job is not None:
+            blocks_job.cancel()
         print("loop bench: no step in the run, so no model comparison (step_error_pct)", file=sys.stderr)
     pool.shutdown(wait=False, cancel_futures=True)
+    end = os.times()  # every ngspice process of the run has ended (the blocks' too)
+    total = (end.children_user + end.children_system - before.children_user - before.children_system) / 60
     figures = {"locked": figures["locked"]} | {k: v for k, v in figures.items() if k != "locked"}
-    figures |= {"sim_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
+    figures |= {"sim_minutes": total, "transient_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
                 "timepoints": points, "max_step_ps": step_ps, "gain_trk": gain,
                 "band": preset["band"], "trim": preset["trim"], "dac_preset": preset["dac"],
                 "first_edge_ns": None if first_edge_ps is None else first_edge_ps / 1e3,
@@ -433,6 +487,11 @@ def main():
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    blocks = figures.get("step_block_minutes")
+    print(f"loop bench cost: {total:.2f} core-minutes on one core (CPU time of its ngspice processes and the "
+          f"model's run: the loop's pre-run and transient {minutes:.2f}"
+          + (f", the model's block runs {blocks:.2f}" if blocks is not None else "")
+          + f"), {points} time points, {len(trace.get('ref_ns', []))} reference cycles")
 
 
 if __name__ == "__main__":
