@@ -115,7 +115,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
 # max_cycles: the hard maximum by count (a run normally stops on the logic's done flag before it).
 # tt: the run of this preset raises done after its window (cycles 73 to 105), the step and
-# STEP_CYCLES cycles, about 118 cycles; the maximum leaves 4 more. ss and ff: 100 and 70, for CI's
+# STEP_CYCLES cycles, about 122 cycles; the maximum leaves 4 more. ss and ff: 100 and 70, for CI's
 # time, below what a lock needs by the tt run's own count (about 118): neither corner has locked in
 # any recorded attempt (ss misses on its phase wander whatever its length, ss run 7 ran 180 cycles;
 # ff on its settling and phase), so their runs are bounded by cost, not by a lock they could show.
@@ -127,7 +127,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # edge, in the pulse, at every step and integration method tried, and ran on past those points with
 # breakpoints at 60 and 84 ps: docs/notes/loop-timestep.md).
 PRESETS = {
-    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 122},
+    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 126},
     "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
     "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 287.0,
            "max_cycles": 70},
@@ -145,11 +145,13 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 12        # reference cycles run after the step: its response k = 0 .. 10, which the model's
+STEP_CYCLES = 16        # reference cycles run after the step: its response k = 0 .. 14, which the model's
                         # comparison needs to cover until both responses stay within 5 % of the step
                         # (benches/step_model.py coverage; at tt the model's from k = 7 to 8, the
-                        # transistors' about k = 8 from the decay of the run of commit d42149e, whose
-                        # 8 cycles ended at k = 6 with -2.43 ps of the 25 ps step)
+                        # transistors' about k = 8 to 10 from the decay of the run of commit d42149e,
+                        # whose 8 cycles ended at k = 6 with -2.43 ps of the 25 ps step, and of a tt
+                        # run from another start that overshot to +1.38 ps at k = 10; 4 cycles more
+                        # than that estimate, so that the last two cycles lie past the overshoot)
 HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
                         # tracking gain and 2 sign changes in the last 16 decisions (it rose in the
                         # tt run of commit b3d58df, not in the ss run, whose dither at the tracking

@@ -115,4 +115,6 @@ cycles) went the same way: the progress lines' phase (reference to div8, modulo 
 ring's drift through A is not set by the code's 4 LSB.
 Not done (no time for a full run in this round): the run with the flag on its count alone (about 85
 cycles to done), and a start whose path does not pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
-cycles), now with 12 cycles after the step: 116 -> about 118 cycles, 122 at most.
+cycles), now with 16 cycles after the step (k = 0 to 14, four more than the 12 first chosen, so that
+the comparison's last two cycles lie past the overshoot seen at k = 8 to 10 in the run above): 116 ->
+about 122 cycles, 126 at most.
