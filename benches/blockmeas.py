@@ -535,11 +535,20 @@ FREQ_STOP = 4.5e-9       # ... to here. The ring starts from .ic and its bias st
                          # so Kdac (a difference) keeps little of it; the ISF run's mean frequency at
                          # the chosen code (f_free_ghz, over 5 to 40 ns) shows what the table keeps
 FREQ_EDGES = 5           # at least this many rising edges after FREQ_T0 (a longer run if not)
-STEP_FREQ = 2.0e-12      # maximum time step of the frequency runs (more than 100 steps a period)
-STEPS_JITTER = 150       # steps a period for the ISF run (local fits of its edges leave 1 to 10 fs)
+STEP_FREQ = 2.0e-12      # maximum time step of a frequency run whose period is not known (other benches)
+STEPS_FREQ = 50          # the model bench's frequency runs: at least this many steps a period (the
+                         # project's rule for a frequency); the step is a 50th of the shortest period
+                         # the run can have (tuning: step_bound), and a run found to hold fewer steps
+                         # a period is run again at a 50th of its own period
+STEP_FREQ_FIRST = 1.8e-12  # the first tuning run (band 0, the top code: the fastest of all, 10.77 GHz
+                           # at ff), before any period is known: 50 steps a period down to 90 ps (a
+                           # faster ring is run again at a 50th of its period)
+STEPS_JITTER = 100       # steps a period for the ISF runs (local fits of its edges leave 1 to 20 fs; at
+                         # tt the run at 100 gave sigma_T 0.6 % and G 1.7 % from the run at 150, within
+                         # the kicks' own phase scatter: docs/notes/model-bench.md)
 STEPS_INJ = 80           # steps a period for the injection run (pulls of ps)
 ISF_KICKS = 24           # kicks of dq over one period of phases ...
-ISF_HALF = 8             # ... and a second run with the first eight of them at dq/2 (linearity)
+ISF_HALF = 4             # ... and a second run with the first four of them at dq/2 (linearity)
 ISF_SLOT = 6             # periods from one kick to the next (a kick's effect on the period lasts about 3)
 ISF_DQ = 1.0e-15         # C, about 3 % of a stage output's swing times its capacitance
 ISF_WIDTH = 4e-12        # s, base of the triangular current kick (a stage delay is ~30 ps)
@@ -553,7 +562,11 @@ INJ_RUNS = 3             # injection runs at most: one more while the errors run
 INJ_EXTEND_PS = 16.0     # a further run reaches this far past the errors run on the side that lacks ...
 INJ_OVERLAP_PS = 4.0     # ... from this far inside them (pulses near the null for the fits)
 INJ_REACH = 0.2          # |error| aimed at, at most, in periods (a quarter period slips the ring)
-TRIM_CODES_REL = (-8, 0, 8)  # trim codes around the middle code for the trim gain
+TRIM_CODES_REL = (-8, 0, 8)  # trim codes around the middle code for the trim gain, in turn in one run
+                             # (one reference edge each, the code changing between two edges); a code's
+                             # pulse and clk_bb agree with a run of that code alone to 1.4 fs (tt,
+                             # docs/notes/model-bench.md)
+TRIM_SWITCH_EDGE = 20e-12    # edges of the trim bits where they change during the run
 EN_AT = 0.3e-9           # en-step run: en rises here ...
 EN_STOP = 60e-9          # ... and the run ends here (ibias charges the tail bias's 1 pF in tens of ns:
                          # the ring started near 31 ns at tt, 40 ns at ss)
@@ -567,12 +580,15 @@ class BenchError(RuntimeError):
 
 
 class Cost:
-    """CPU time (s) of the ngspice runs, by part."""
+    """CPU time (s) of the ngspice runs, by part, and of each run (runs: [(name, part, seconds)])."""
     def __init__(self):
         self.parts = {}
+        self.runs = []
 
-    def add(self, part, seconds):
+    def add(self, part, seconds, name=None):
         self.parts[part] = self.parts.get(part, 0.0) + seconds
+        if name is not None:
+            self.runs.append((name, part, seconds))
 
     def minutes(self):
         return {k: v / 60 for k, v in self.parts.items()} | {"total": sum(self.parts.values()) / 60}
@@ -590,7 +606,7 @@ def run_ngspice(deck_text, folder, name, env, cost, part, token="RUN_DONE"):
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=fh,
                               stderr=subprocess.STDOUT, timeout=1800)
     t1 = os.times()
-    cost.add(part, (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system))
+    cost.add(part, (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system), name)
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if re.search(r"(?i)timestep too small|aborted|^\s*error\b|fatal", ln)]
     if done.returncode or token not in text or bad:
@@ -738,6 +754,21 @@ class Decks:
             out.append(f"V{bit} {bit} 0 {self.vdd * ((code >> (self.nt - 1 - k)) & 1):.4f}")
         return out
 
+    def trim_seq_lines(self, codes, times, edge=TRIM_SWITCH_EDGE):
+        """The trim bus at codes[0] from the start and at codes[k] from times[k - 1] on (each bit
+        a PWL source with edges of `edge` where it changes)."""
+        if len(times) != len(codes) - 1 or any(b <= a for a, b in zip(times, times[1:])):
+            raise MeasureError("trim_seq_lines: one increasing switch time between two codes needed")
+        out = []
+        for k, bit in enumerate(self.trim_bits):
+            lv = [self.vdd * ((c >> (self.nt - 1 - k)) & 1) for c in codes]
+            pts = [f"0 {lv[0]:.4f}"]
+            for j, t in enumerate(times):
+                if lv[j + 1] != lv[j]:
+                    pts += [f"{t * 1e12:.4f}p {lv[j]:.4f}", f"{(t + edge) * 1e12:.4f}p {lv[j + 1]:.4f}"]
+            out.append(f"V{bit} {bit} 0 pwl({' '.join(pts)})")
+        return out
+
     def pulse_gen_line(self):
         nets = {"ref": "ref", "pulse": "pulse", "clk_bb": "clk_bb", "vdd": "vdd", "vss": "0", "en": "en"} | \
                {b: b for b in self.trim_bits}
@@ -755,14 +786,19 @@ class Decks:
         saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)"]
         return "\n".join(lines + self._tail(t_stop, step, saves, name=name)) + "\n"
 
-    def trim_deck(self, ref_edges, t_ref, t_stop, trim_code, vcm):
+    def trim_deck(self, ref_edges, t_ref, t_stop, trim_code, vcm, name=None, trim_seq=None):
         """pulse_gen alone: its pulse on an injection switch whose sides sit at the ring's common
-        mode, clk_bb on two real detectors whose inputs sit there too."""
+        mode, clk_bb on two real detectors whose inputs sit there too. trim_seq: (codes, switch
+        times) for a trim bus that changes during the run (trim_seq_lines) instead of trim_code.
+        The waveforms go to NAME.txt (default trimCODE.txt)."""
         vdd = self.vdd
-        lines = [f"* pulse_gen trim code {trim_code} (generated by benches/blockmeas.py)", self.header,
+        name = name or f"trim{trim_code}"
+        trim = self.trim_lines(trim_code) if trim_seq is None else self.trim_seq_lines(*trim_seq)
+        what = f"trim code {trim_code}" if trim_seq is None else f"trim codes {trim_seq[0]} in turn"
+        lines = [f"* pulse_gen {what} (generated by benches/blockmeas.py)", self.header,
                  self.netlist, f'.include "{self.run}/kit_cells.sp"', "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
                  f"Vcm cm 0 {vcm:.4f}"]
-        lines += self.ref_source(ref_edges, t_ref) + self.trim_lines(trim_code) + [self.pulse_gen_line()]
+        lines += self.ref_source(ref_edges, t_ref) + trim + [self.pulse_gen_line()]
         isw, _ = subckt(self.netlist, "inj_switch")
         lines.append(f"xsw {connect(isw, {'outp': 'cm', 'outn': 'cm', 'pulse': 'pulse', 'vss': '0'}, 'inj_switch')} "
                      f"inj_switch wmult={self.wmult}")
@@ -771,7 +807,7 @@ class Decks:
             lines.append(f"xbb{k} {connect(self.bb_ports, nets, 'bbpd')} bbpd wmult={self.wmult}")
         lines += [".option method=trap minbreak=1e-14 klu", ".save v(pulse) v(clk_bb) v(ref)", ".control",
                   f"tran 1p {t_stop * 1e12:.2f}p 0 1p", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12", f"wrdata {self.run}/trim{trim_code}.txt v(pulse) v(clk_bb) v(ref)",
+                  "option numdgt=12", f"wrdata {self.run}/{name}.txt v(pulse) v(clk_bb) v(ref)",
                   "echo RUN_DONE", "quit", ".endc", ".end"]
         del vdd
         return "\n".join(lines) + "\n"
@@ -861,16 +897,17 @@ def settle_time(rising, t_en, tol):
     return float(r[k] - t_en)
 
 
-def measure_blocks(run, header, netlist, vdd, fref, env, log=print, n_mult=16, wmult=1, parts=None):
+def measure_blocks(run, header, netlist, vdd, fref, env, log=print, n_mult=16, wmult=1, parts=None, cost=None):
     """Every block measurement of the model bench at one corner. Returns a dict of figures and the
-    arrays behind them, and the cost (CPU minutes by part). parts: a dict of figures to start from
-    (band, code, kdac_hz_per_lsb, ...) that skips the parts it holds (for designing only)."""
+    arrays behind them, and the cost (CPU minutes by part; the given Cost, which then holds what
+    was spent even when a measurement fails). parts: a dict of figures to start from (band, code,
+    kdac_hz_per_lsb, ...) that skips the parts it holds (for designing only)."""
     import kitcells
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     kitcells.extract(KIT, run / "kit_cells.sp")
     dk = Decks(run, header, netlist, vdd, fref, wmult)
-    cost = Cost()
+    cost = Cost() if cost is None else cost
     out = {"nb": dk.nb, "nd": dk.nd, "nt": dk.nt, "fref_hz": fref}
     if parts:
         out |= parts
@@ -883,19 +920,44 @@ def measure_blocks(run, header, netlist, vdd, fref, env, log=print, n_mult=16, w
 
 
 def free_run(dk, run, env, cost, band, code, name):
-    """A frequency run to FREQ_STOP; when that holds fewer than FREQ_EDGES rising edges after
-    FREQ_T0 (a slow band at a slow corner), once more, long enough for FREQ_EDGES of them."""
-    run_ngspice(dk.free_deck(band, code, FREQ_STOP, STEP_FREQ, name=name), run, name, env, cost, "tuning")
-    w = m.read_wrdata(run / f"{name}.txt")
-    t, rise, _ = _edges(w, dk.vdd)
-    n = int(np.count_nonzero(rise >= FREQ_T0))
-    if n < FREQ_EDGES:
-        per = float(np.median(np.diff(rise))) if rise.size >= 2 else (FREQ_STOP - FREQ_T0) / 2
-        stop = FREQ_T0 + (FREQ_EDGES + 2) * per
-        run_ngspice(dk.free_deck(band, code, stop, STEP_FREQ, name=name), run, name, env, cost, "tuning")
+    """A frequency run to FREQ_STOP at STEP_FREQ; when that holds fewer than FREQ_EDGES rising
+    edges after FREQ_T0 (a slow band at a slow corner), once more, long enough for FREQ_EDGES of
+    them. Returns (t, rise, w)."""
+    return free_run_at(dk, run, env, cost, band, code, name, STEP_FREQ)[:3]
+
+
+def free_run_at(dk, run, env, cost, band, code, name, step, steps_min=None):
+    """free_run at the given maximum step. steps_min: when the run's period (its mean after
+    FREQ_T0) holds fewer than steps_min steps, once more at a steps_min-th of that period.
+    Returns (t, rise, w, step), step the one of the run returned."""
+    stop = FREQ_STOP
+    for _ in range(3):
+        run_ngspice(dk.free_deck(band, code, stop, step, name=name), run, name, env, cost, "tuning")
         w = m.read_wrdata(run / f"{name}.txt")
         t, rise, _ = _edges(w, dk.vdd)
-    return t, rise, w
+        n = int(np.count_nonzero(rise >= FREQ_T0))
+        if n < FREQ_EDGES:
+            per = float(np.median(np.diff(rise))) if rise.size >= 2 else (FREQ_STOP - FREQ_T0) / 2
+            stop = FREQ_T0 + (FREQ_EDGES + 2) * per
+            continue
+        period = 1.0 / frequency(rise, FREQ_T0)
+        if steps_min is not None and period < steps_min * step * (1 - 1e-9):
+            step = period / steps_min
+            continue
+        return t, rise, w, step
+    raise BenchError(f"frequency run {name}: no run with {FREQ_EDGES} edges after {FREQ_T0 * 1e9:g} ns"
+                     + ("" if steps_min is None else f" and {steps_min} steps a period"))
+
+
+def step_bound(periods, band, code, steps=STEPS_FREQ):
+    """The maximum step of a frequency run at (band, code): a steps-th of the shortest period that
+    run can have, the longest one measured so far at a band no higher and a code no lower (a
+    higher band code loads the ring more, a higher DAC code speeds it up). periods: {(band, code):
+    s}. None when no such run was made yet."""
+    known = [p for (b, c), p in periods.items() if b <= band and c >= code]
+    if any(not (math.isfinite(p) and p > 0) for p in known):
+        raise MeasureError("step_bound: a period is not positive")
+    return max(known) / steps if known else None
 
 
 def tuning(dk, run, env, cost, out, log, f_target):
@@ -905,33 +967,45 @@ def tuning(dk, run, env, cost, out, log, f_target):
     codes = [0, ncodes // 2, ncodes - 1]
     # --- 1. tuning: a few bands at three codes, a fit for every band
     bands = sorted({0, round((nbands - 1) / 3), round(2 * (nbands - 1) / 3), nbands - 1})
-    points, vcm = {}, []
+    # each band from its top code down, so that a run's step comes from a run that is faster
+    # (step_bound); a run found to hold fewer than STEPS_FREQ steps a period is run again
+    points, vcm, periods, steps = {}, [], {}, {}
     for b in bands:
-        for c in codes:
+        for c in reversed(codes):
             name = f"f_b{b}_c{c}"
-            t, rise, w = free_run(dk, run, env, cost, b, c, name)
+            bound = step_bound(periods, b, c)
+            t, rise, w, steps[(b, c)] = free_run_at(dk, run, env, cost, b, c, name, STEP_FREQ_FIRST if bound is None else bound,
+                                                 STEPS_FREQ)
             points[(b, c)] = frequency(rise, FREQ_T0)
+            periods[(b, c)] = 1.0 / points[(b, c)]
             sel = t >= FREQ_T0
             vcm.append(float(np.mean(0.5 * (w["v(p0)"][sel] + w["v(n0)"][sel]))))
             log(f"tuning: band {b} code {c}: {points[(b, c)] / 1e9:.4f} GHz "
-                f"(mean from {FREQ_T0 * 1e9:g} to {t[-1] * 1e9:.1f} ns)")
+                f"(mean from {FREQ_T0 * 1e9:g} to {t[-1] * 1e9:.1f} ns, step {steps[(b, c)] * 1e12:.2f} ps, "
+                f"{periods[(b, c)] / steps[(b, c)]:.0f} steps a period)")
     table, resid = band_fit(points, nbands, codes)
     band, code_est = pick_band(table, f_target, codes)
     out |= {"tuning_points": {f"{b},{c}": f for (b, c), f in points.items()}, "band_table": table,
             "band_fit_resid": resid, "vcm": float(np.mean(vcm))}
     # --- 2. the oscillator gain at the code that holds n_mult * fref: a run at the fit's code, a
     # second one where that run and the fit's slope put the target (at least 2 x half LSB away)
+    # Both runs at one step (Kdac is a difference of two, and a run's frequency moves with its
+    # step): a STEPS_FREQ-th of the shortest period the band can have at any code; no table point
+    # is reused (it ran at its own step)
     half = max(2, ncodes // 64)
     fk = {}
+    kstep = [step_bound(periods, band, ncodes - 1)]
 
     def run_code(c):
         name = f"f_b{band}_c{c}"
-        if (band, c) in points:
-            fk[c] = points[(band, c)]
-            return
-        t, rise, _ = free_run(dk, run, env, cost, band, c, name)
+        _, rise, _, s = free_run_at(dk, run, env, cost, band, c, name, kstep[0], STEPS_FREQ)
+        if s != kstep[0] and fk:  # this run needed a finer step: the runs before it again at that one
+            kstep[0] = s
+            for c0 in list(fk):
+                fk[c0] = frequency(free_run_at(dk, run, env, cost, band, c0, f"f_b{band}_c{c0}", s)[1], FREQ_T0)
+        kstep[0] = s
         fk[c] = frequency(rise, FREQ_T0)
-        log(f"kdac: band {band} code {c}: {fk[c] / 1e9:.4f} GHz")
+        log(f"kdac: band {band} code {c}: {fk[c] / 1e9:.4f} GHz (step {s * 1e12:.2f} ps)")
 
     c_a = int(min(max(round(code_est), 0), ncodes - 1))
     run_code(c_a)
@@ -949,7 +1023,8 @@ def tuning(dk, run, env, cost, out, log, f_target):
         raise BenchError(f"the DAC does not raise the frequency at band {band} (Kdac {kdac:.3g} Hz/LSB)")
     code = int(round(min(max(c_lo + (f_target - fk[c_lo]) / kdac, 0), ncodes - 1)))
     out |= {"band": band, "code": code, "kdac_hz_per_lsb": kdac, "kdac_codes": [c_lo, c_hi],
-            "kdac_f": [fk[c_lo], fk[c_hi]]}
+            "kdac_f": [fk[c_lo], fk[c_hi]], "kdac_step": kstep[0],
+            "tuning_steps": {f"{b},{c}": s for (b, c), s in steps.items()}}
     log(f"band {band}, code {code} for {f_target / 1e9:.4f} GHz; Kdac {kdac / 1e6:.4f} MHz/LSB")
     # --- bias settling: en rises at EN_AT with the ring off (no .ic; 1 fC kicks into p0 every ns
     # break the balanced start, as noise would; each moves a period by well under 1 %), until the
@@ -1058,22 +1133,24 @@ def trim(dk, run, env, cost, out, log):
     # --- 5. pulse_gen alone: delay from the ref pin to the pulse centre, clk_bb against it, trim gain
     t_ref = 1 / fref
     mid = 2 ** (dk.nt - 1) if dk.nt else None
-    trims = [mid + d for d in TRIM_CODES_REL] if dk.nt else [None]
-    offs, delay = {}, None
-    for tc in trims:
-        edges = [1e-9 + k * t_ref for k in range(3)]
-        name = f"trim{tc}"
-        run_ngspice(dk.trim_deck(edges, t_ref, edges[-1] + 0.6 * t_ref, tc if tc is not None else 0, out["vcm"]),
-                    run, name, env, cost, "trim")
-        wt = m.read_wrdata(run / f"trim{tc if tc is not None else 0}.txt")
-        tp = _pulse_centres(wt["time"], wt["v(pulse)"], vdd)
-        ck = m.crossings(wt["time"], wt["v(clk_bb)"], vdd / 2, True)
-        rf = m.crossings(wt["time"], wt["v(ref)"], vdd / 2, True)
-        if tp.size < 3 or ck.size < 3 or rf.size < 3:
-            raise BenchError(f"trim run {tc}: {tp.size} pulses, {ck.size} clk_bb edges, {rf.size} ref edges (3 needed)")
-        offs[tc] = float(np.mean(ck[1:3] - tp[1:3]))
-        if tc == mid or tc is None:
-            delay = float(np.mean(tp[1:3] - rf[1:3]))
+    trims = [mid + d for d in TRIM_CODES_REL] if dk.nt else [0]
+    # one run: edge k at trims[k], the code changing 5/8 of a reference period after the edge
+    # before it (the ref low, the pulse and clk_bb over); the run ends a quarter period after the
+    # last edge (its pulse and clk_bb edge come within 0.1 ns)
+    edges = [1e-9 + k * t_ref for k in range(len(trims))]
+    switch = [edges[k] + 0.625 * t_ref for k in range(len(trims) - 1)]
+    run_ngspice(dk.trim_deck(edges, t_ref, edges[-1] + 0.25 * t_ref, trims[0], out["vcm"], name="trim",
+                             trim_seq=(trims, switch) if len(trims) > 1 else None), run, "trim", env, cost, "trim")
+    wt = m.read_wrdata(run / "trim.txt")
+    tp = _pulse_centres(wt["time"], wt["v(pulse)"], vdd)
+    ck = m.crossings(wt["time"], wt["v(clk_bb)"], vdd / 2, True)
+    rf = m.crossings(wt["time"], wt["v(ref)"], vdd / 2, True)
+    n = len(edges)
+    if tp.size != n or ck.size != n or rf.size != n:
+        raise BenchError(f"trim run: {tp.size} pulses, {ck.size} clk_bb edges, {rf.size} ref edges ({n} needed)")
+    offs = {tc: float(ck[k] - tp[k]) for k, tc in enumerate(trims)}
+    k_mid = trims.index(mid if dk.nt else 0)
+    delay = float(tp[k_mid] - rf[k_mid])
     out["pulse_delay"] = delay
     out["trim_mid"] = mid if dk.nt else 0
     out["clk_bb_minus_pulse"] = {str(k): v for k, v in offs.items()}

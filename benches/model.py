@@ -8,16 +8,19 @@ levels above the leaves, ip/ring_osc.sp and ip/ilcm_analog.sp, copied once into 
   inputs and a divider input on every stage: the leaves' dummies), the injection switch's gate held
   at vss: 12 short runs (bands 0, 21, 42, 63 at DAC codes 0, 512, 1023 for NB = 6, ND = 10; each
   band's frequency at the three codes is a fit, quadratic in 1/f against the band code: a fit, not
-  a run, for the bands between), two
-  runs about the code that holds 16 x fref (Kdac), one 40 ns run from en rising (bias settling);
+  a run, for the bands between), two runs about the code that holds 16 x fref (Kdac, both at one
+  step), each 4.5 ns read from 2 ns on, at 50 or more steps a period (the step a 50th of the
+  shortest period the run can have, from the runs before it); one 60 ns run from en rising (bias
+  settling, 5 ps steps);
 - one transient with 24 charge kicks of 1 fC into p0, 6 periods apart, at phases of a
   golden-ratio sequence over the period: the ISF; a second, shorter one, the same deck up to its
-  8th kick with every kick at 0.5 fC (the same instants, so the same phases and bias state):
+  4th kick with every kick at 0.5 fC (the same instants, so the same phases and bias state):
   linearity, as one least-squares ratio of the two ISFs at those kicks, within 20 %; stage 0's
-  node voltages over one period before the kicks give 16 bias points;
+  node voltages over one period before the kicks give 16 bias points; both at 100 steps a period;
 - .noise (.option sparse) of each ring_cell device at each bias point: white and flicker current PSD;
-- pulse_gen alone (an injection switch and two detectors as its load): delay from the ref pin to
-  the pulse centre, clk_bb against the pulse centre, and the trim gain (codes mid - 8, mid, mid + 8);
+- pulse_gen alone (an injection switch and two detectors as its load), one run of three reference
+  edges with the trim code changing between them: delay from the ref pin to the pulse centre,
+  clk_bb against the pulse centre, and the trim gain (codes mid - 8, mid, mid + 8, one edge each);
 - the injected ring with pulse_gen and the two real detectors, 10 pulses on a reference whose
   edges sit 16 local ring periods apart (the period's drift read from the ISF run) and are moved
   so that the ring's error ramps from +14 to -12 ps: the error and the pull at each pulse give
@@ -34,6 +37,10 @@ $SIGNOFF_JITTER_F1 to $SIGNOFF_JITTER_F2; the tracking loop's unity gain and pha
 latency (3 reference cycles: two synchroniser flops and the accumulator of rtl/ilcm_track.sv) and
 its gain (the tracking gain's reset value in rtl/ilcm_pkg.sv); the model's parameter file; and
 `bash model/run_cold_start.sh PARAMS` for lock_time_us.
+
+Cost: the log gives each run's CPU time on one core; the bench prints sim_core_minutes (its ngspice
+runs), model_core_minutes (run_cold_start.sh: the model's Verilator build when it is not built yet,
+and its run) and core_minutes (both).
 
 Every jitter, phase-noise and loop figure is an estimate from simulated sensitivities and device
 noise: ngspice's devices are silent in transient, so no run here has random jitter.
@@ -233,11 +240,18 @@ def param_file(path, meas, sigma_t, nb_, nd_):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def cold_start(params, log):
+def cold_start(params, log, cost=None):
+    """lock_time_us from `bash model/run_cold_start.sh PARAMS`; its CPU time (the model's build
+    when it is not built yet, and its run) goes into cost as part "model"."""
     script = ROOT / "model" / "run_cold_start.sh"
     if not script.is_file():
         raise BenchError("model/run_cold_start.sh does not exist: no lock_time_us")
+    t0 = os.times()
     done = subprocess.run(["bash", str(script), str(params)], cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    t1 = os.times()
+    if cost is not None:
+        cost.add("model", (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system),
+                 "run_cold_start")
     log(done.stdout[-2000:])
     if done.returncode:
         raise BenchError(f"run_cold_start.sh failed (exit {done.returncode}): {done.stderr.strip()[-400:]}")
@@ -257,7 +271,15 @@ def main():
         print(msg, file=logf, flush=True)
 
     errors = []
-    meas, cost = bm.measure_blocks(run, header, netlist, spec["vdd"], spec["fref"], env, log=log, n_mult=N_MULT)
+    cost = bm.Cost()
+    try:
+        meas, _ = bm.measure_blocks(run, header, netlist, spec["vdd"], spec["fref"], env, log=log, n_mult=N_MULT,
+                                    cost=cost)
+    except Exception:
+        for name, part, seconds in cost.runs:
+            log(f"cost: {name} ({part}) {seconds:.1f} core-seconds")
+        log("cost (core-minutes) until the failure: " + ", ".join(f"{k} {v:.2f}" for k, v in cost.minutes().items()))
+        raise
     ki, ki_src = tracking_gain()
     ring = ring_noise(meas)
     temp_k = header_temp(header, spec["temp"]) + 273.15
@@ -295,10 +317,18 @@ def main():
     params = run / "model_params.txt"
     try:
         param_file(params, meas, fig["sigma_t"], meas["nb"], meas["nd"])
-        figures["lock_time_us"] = cold_start(params, log)
+        figures["lock_time_us"] = cold_start(params, log, cost)
     except (BenchError, subprocess.TimeoutExpired) as error:
         errors.append(str(error))
-    figures["sim_core_minutes"] = cost.minutes()["total"]
+    # the bench's cost on one core: each run's CPU time in the log; the ngspice runs' sum, the
+    # model's (its Verilator build when not built yet, and its run) and both together as figures
+    for name, part, seconds in cost.runs:
+        log(f"cost: {name} ({part}) {seconds:.1f} core-seconds")
+    spent = cost.minutes()
+    figures["sim_core_minutes"] = spent["total"] - spent.get("model", 0.0)
+    figures["model_core_minutes"] = spent.get("model", 0.0)
+    figures["core_minutes"] = spent["total"]
+    log("cost (core-minutes): " + ", ".join(f"{k} {v:.2f}" for k, v in spent.items()))
     figures["bench_minutes"] = (time.time() - start) / 60
     # checks on the figures as found
     if not 0 < meas["beta_early"] <= 1 or not 0 < meas["beta_late"] <= 1:

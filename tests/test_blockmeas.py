@@ -406,3 +406,47 @@ def test_half_kick_ratio_known_answers():
         bm.half_kick_ratio(hf * 0.05, hf * 0.05, 1.8e3)  # where the ISF is too small to tell
     with pytest.raises(MeasureError):
         bm.half_kick_ratio(hf, hf, float("nan"))
+
+
+def test_step_bound_takes_the_slowest_run_that_is_surely_faster():
+    # a higher band is slower, a higher code faster: for (21, 512) the runs at bands <= 21 and codes
+    # >= 512 bound its period from below; the longest of them (21, 1023) sets the step
+    periods = {(0, 1023): 120e-12, (0, 512): 126e-12, (0, 0): 131e-12, (21, 1023): 210e-12}
+    assert bm.step_bound(periods, 21, 512) * 1e12 == pytest.approx(210 / 50, rel=1e-12)
+    # (21, 0): (0, 0) at 131 ps and (21, 1023) at 210 ps both qualify; the longer is kept
+    assert bm.step_bound(periods, 21, 0) * 1e12 == pytest.approx(210 / 50, rel=1e-12)
+    # band 0 at code 0: its own faster codes, not the slower band 21
+    assert bm.step_bound(periods, 0, 0) * 1e12 == pytest.approx(131 / 50, rel=1e-12)
+    assert bm.step_bound({(0, 0): 131e-12, (0, 1023): 120e-12}, 0, 512) * 1e12 == pytest.approx(120 / 50, rel=1e-12)
+    assert bm.step_bound(periods, 21, 512, steps=100) * 1e12 == pytest.approx(2.1, rel=1e-12)
+    # nothing known that is surely faster: no bound (the first run of a table, a band below all)
+    assert bm.step_bound({}, 0, 1023) is None
+    assert bm.step_bound({(21, 1023): 210e-12}, 0, 512) is None
+    assert bm.step_bound({(0, 0): 131e-12}, 0, 512) is None
+    with pytest.raises(MeasureError):
+        bm.step_bound({(0, 1023): float("nan")}, 21, 512)
+    with pytest.raises(MeasureError):
+        bm.step_bound({(0, 1023): -1e-12}, 21, 512)
+
+
+class _TrimBus:
+    """The part of Decks that trim_seq_lines uses: the trim bus and vdd."""
+    trim_bits = ["tr2", "tr1", "tr0"]
+    nt = 3
+    vdd = 0.7
+    trim_seq_lines = bm.Decks.trim_seq_lines
+
+
+def test_trim_seq_lines_switches_each_bit_at_its_time():
+    lines = _TrimBus().trim_seq_lines([2, 4, 6], [3e-9, 7e-9], edge=20e-12)
+    by_bit = {ln.split()[0]: ln for ln in lines}
+    assert set(by_bit) == {"Vtr2", "Vtr1", "Vtr0"}
+    # codes 2 (010), 4 (100), 6 (110): tr2 rises at 3 ns; tr1 falls at 3 ns and rises at 7 ns; tr0 stays low
+    assert by_bit["Vtr2"] == "Vtr2 tr2 0 pwl(0 0.0000 3000.0000p 0.0000 3020.0000p 0.7000)"
+    assert by_bit["Vtr1"] == ("Vtr1 tr1 0 pwl(0 0.7000 3000.0000p 0.7000 3020.0000p 0.0000 "
+                              "7000.0000p 0.0000 7020.0000p 0.7000)")
+    assert by_bit["Vtr0"] == "Vtr0 tr0 0 pwl(0 0.0000)"
+    with pytest.raises(MeasureError):
+        _TrimBus().trim_seq_lines([2, 4, 6], [3e-9])
+    with pytest.raises(MeasureError):
+        _TrimBus().trim_seq_lines([2, 4, 6], [7e-9, 3e-9])
