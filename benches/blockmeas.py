@@ -549,8 +549,8 @@ STEPS_JITTER = 100       # steps a period for the ISF runs (local fits of its ed
 STEPS_INJ = 80           # steps a period for the injection run (pulls of ps)
 ISF_KICKS = 24           # kicks of dq over one period of phases ...
 ISF_HALF = 8             # ... and a second run with the first eight of them at dq/2 (linearity; at ss
-                         # the first four pairs alone read 0.90 at 150 steps a period and 1.31 at 100:
-                         # docs/notes/model-bench.md)
+                         # the first four of the eight pairs alone read 0.90 at 150 steps a period and
+                         # 0.88 at 100, and a run of four half kicks 1.31: docs/notes/model-bench.md)
 ISF_SLOT = 6             # periods from one kick to the next (a kick's effect on the period lasts about 3)
 ISF_DQ = 1.0e-15         # C, about 3 % of a stage output's swing times its capacitance
 ISF_WIDTH = 4e-12        # s, base of the triangular current kick (a stage delay is ~30 ps)
