@@ -450,3 +450,54 @@ def test_trim_seq_lines_switches_each_bit_at_its_time():
         _TrimBus().trim_seq_lines([2, 4, 6], [3e-9])
     with pytest.raises(MeasureError):
         _TrimBus().trim_seq_lines([2, 4, 6], [7e-9, 3e-9])
+
+
+class _FakeFreeDecks:
+    vdd = 0.7
+
+    def free_deck(self, band, code, t_stop, step, name="waves"):
+        return f"{t_stop} {step}"
+
+
+def _fake_runs(monkeypatch, period):
+    """run_ngspice and read_wrdata stand-ins: each run gives p0 - n0 = vdd sin(2 pi t / period)
+    sampled at its own step up to its own stop; returns the list of (stop, step) run."""
+    runs = []
+
+    def run(deck_text, folder, name, env, cost, part, token="RUN_DONE"):
+        runs.append(tuple(float(x) for x in deck_text.split()))
+        return "RUN_DONE"
+
+    def read(path):
+        stop, step = runs[-1]
+        t = np.arange(0.0, stop, step)
+        v = 0.35 * np.sin(2 * np.pi * t / period) if period else np.zeros_like(t)
+        return {"time": t, "v(p0)": 0.35 + v, "v(n0)": 0.35 - v}
+
+    monkeypatch.setattr(bm, "run_ngspice", run)
+    monkeypatch.setattr(bm.m, "read_wrdata", read)
+    return runs
+
+
+def test_free_run_at_runs_again_below_the_steps_a_period(monkeypatch):
+    runs = _fake_runs(monkeypatch, 250e-12)
+    # 6 ps is 41.7 steps of a 250 ps period: once more at a 50th of the period read (5 ps)
+    t, rise, w, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 6e-12, 50)
+    assert len(runs) == 2 and runs[0][1] == 6e-12
+    assert step * 1e12 == pytest.approx(5.0, rel=1e-3) and runs[1][1] == step
+    assert 1 / bm.frequency(rise, bm.FREQ_T0) * 1e12 == pytest.approx(250.0, rel=1e-4)
+    # 4 ps holds 62.5 steps a period: one run, its step kept
+    runs.clear()
+    *_, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 4e-12, 50)
+    assert len(runs) == 1 and step == 4e-12
+    # without steps_min a coarse step is kept (the other benches' free_run)
+    runs.clear()
+    *_, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 6e-12)
+    assert len(runs) == 1 and step == 6e-12
+
+
+def test_free_run_at_fails_when_the_ring_does_not_run(monkeypatch):
+    runs = _fake_runs(monkeypatch, None)
+    with pytest.raises(bm.BenchError):
+        bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 4e-12, 50)
+    assert len(runs) == 3  # a limit by count

@@ -179,3 +179,89 @@ between +7.4 and +15.7 ps, but on the 20 pairs of both runs the early side does 
 which puts the injection's null near -12 to -15 ps, about 25 ps early of the detector's null.
 Open: whether the early side's weak pull is the ss pulse (docs/notes/pulse_gen-trim.md, Corners)
 or this bench's reading (fit rms 0.46 to 0.50 ps against pulls of 1 to 2 ps). ff not run.
+
+## Cost: where the time went, what was cut, and what each cut moved
+Seen (python3 benches/model.py CORNER, standalone, schematic, tree of commit db721ee, on this
+machine with 6 to 8 other jobs on its 8 cores; CPU time of the ngspice runs on one core):
+tt 23.4 core-minutes (14 frequency runs about 6.8, the en-step run 2.2, the ISF run 5.3 and its
+half-kick run 2.1, three trim runs 2.0, one injection run 5.2, .noise 0.02); ff 25.0 (tuning
+9.9, ISF 7.1, trim 2.5, injection 5.5); ss failed as pending (the beta fit after its second
+injection run: beta early -0.00946, late 0.307) and printed no cost: its runs' wall times, one
+core each, add up to 30.0 minutes (tuning 9.6, ISF 8.0, trim 2.1, two injection runs 10.3). The
+same deck's CPU time moved by up to 13 % between runs with the machine's load (the en-step run at
+tt: 132 s, 137 s and 149 s in three runs), so the figures below are good to about 10 %.
+Every run held its maximum step the whole run (time points = stop / step), so a run's cost is its
+steps times about 10 to 25 ms (3.3 to 4 Newton iterations a step, 88 % of it in device
+evaluation: the free-running deck holds 287 devices, 192 of them the taps' dummies). The
+Verilator build of the model, when build/model/tb is not built yet, costs about 1 core-minute
+(58 s in a copy of model/ and rtl/) once a clone; the model's run 0.1 s.
+
+Cuts (commits ddc02b2 and db4e1d5; each checked like for like on the same deck first):
+- Frequency runs at 50 steps a period (the project's rule for a frequency; the runs had 2 ps,
+  46 to 240 steps a period). The same deck (tt, band 26 code 425, 4.5 ns, mean from 2 ns) at 2, 3,
+  4 and 5 ps: 4.00008, 3.99898, 3.99747, 3.99555 GHz (-0.03, -0.07, -0.11 %), 30.3, 23.6, 19.4 and
+  15.6 core-seconds. The step is a 50th of the shortest period the run can have (step_bound: the
+  longest period already measured at a band no higher and a code no lower; each band from its top
+  code down; the first run at 1.8 ps); a run found under 50 steps a period is run again. Both Kdac
+  runs share one step (a difference of two), and no table point is reused for Kdac. At tt the 14
+  runs cost 3.6 core-minutes (were about 6.8); the table moved by -0.01 to -0.14 % (band 63 code 0:
+  2.0885 against 2.0914 GHz), Kdac 0.3813 against 0.3811 MHz/LSB, and the code for 16 x fref by
+  +8 LSB (433 against 425, band 26; ff 525 against 517, band 57; ss 284 against 280, band 8).
+- The three trim codes in one run of three reference edges, the code changing 5/8 of a period
+  after the edge before it (was three runs of three edges each). tt: clk_bb - pulse 1.8617,
+  4.8317, 7.7969 ps at codes 8, 16, 24 against 1.8603, 4.8306, 7.7969 ps, trim gain 0.370954
+  against 0.371039 ps/LSB, delay 65.7403 ps both; 0.53 core-minutes (were 2.0). A 2 ps step
+  moved the offsets by 0.09 ps, so the step stays 1 ps.
+- The ISF run and its half-kick run at 100 steps a period (were 150). The tt baseline's ISF deck
+  itself at 100: sigma_T 418.1 against 415.4 fs (+0.6 %), flicker G 1.608e-10 against 1.635e-10
+  (-1.7 %), within the kicks' own scatter (the kicks land up to 0.03 of a period apart, since the
+  period moves by 0.02 %); 215 against 316 core-seconds. At 80 steps: sigma_T +2.0 % for 197
+  core-seconds, so 100 was taken. The half-kick run keeps eight kicks: four were tried, and at ss
+  the first four of eight pairs read 0.90 (150 steps) and 0.88 (100 steps), and a run of four half
+  kicks 1.31 (its last kick has few edges after it), against 0.998 and 0.995 for eight pairs; the
+  20 % limit is unchanged.
+
+Not taken: the injection run at 60 steps a period (tt baseline deck: 265 against 311 core-seconds;
+beta early and late -3.5 % and -1.1 %, the detector's offset 1.27 against 2.71 ps, which would
+put it within sigma_t and change the beta the loop takes); a shorter en-step run (the settled
+period still drifts at 60 ns: read to 45 ns the tt run gives 33.7 ns, to 60 ns 31.7 ns); 20 kicks
+instead of 24 (the first 20 of the same run: G 9.2e-11 against 1.64e-10 at tt); -O0 for the
+model's Verilator build (37 against 58 core-seconds to build, 0.26 against 0.1 s a cold start,
+and slower for the loop bench's step runs, which share the build).
+
+Figures before and after (python3 benches/model.py CORNER, standalone, schematic, leaves of
+ip/ as in commit db721ee; before: tree of commit db721ee; after: tree of commit db4e1d5; jitter,
+phase noise and loop figures are estimates from sensitivities and device noise; lock time from
+the model):
+
+| figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| band, code | 26, 425 | 26, 433 | 57, 517 | 57, 525 |
+| f_free_ghz (ISF run's mean) | 3.9874 | 3.9896 | 3.1942 | 3.1960 |
+| Kdac (MHz/LSB) | 0.3811 | 0.3813 | 0.3269 | 0.3269 |
+| beta_early / beta_late | 0.348 / 0.454 | 0.340 / 0.473 | 0.318 / 0.462 | 0.326 / 0.513 |
+| bb_offset (ps) | +2.71 (+/- 1.0) | +2.09 (+/- 0.14) | -6.63 (+/- 1.7) | -6.47 (+/- 1.7) |
+| trim gain (ps/LSB) | 0.3710 | 0.3710 | 0.2045 | 0.2044 |
+| bias settle (ns) | 31.69 | 31.94 | 28.17 | 28.17 |
+| ISF half-kick ratio - 1 | 1.5 % | 2.1 % | 1.3 % | 3.2 % |
+| band fit residual | 1.00 % | 1.00 % | 0.77 % | 0.78 % |
+| sigma_T a period (fs) | 415.4 | 423.2 | 410.1 | 404.9 |
+| L(1 MHz) free ring (dBc/Hz) | -79.08 | -78.89 | -82.21 | -82.27 |
+| flicker corner (MHz) | 0.118 | 0.127 | 0.091 | 0.104 |
+| sigma_t detector (ps) | 1.692 | 1.722 | 1.678 | 1.658 |
+| bw_mhz / pm_deg | 0.983 / 83.3 | 0.929 / 83.8 | 1.507 / 74.7 | 1.490 / 75.1 |
+| jitter_ps (ring, ref, bb, dac) | 1.918 (1.898, 0.166, 0.175, 0.129) | 1.917 (1.898, 0.170, 0.170, 0.127) | 2.320 (2.287, 0.156, 0.286, 0.211) | 2.266 (2.233, 0.158, 0.280, 0.209) |
+| lock_time_us (model) | 2.73 | 2.73 | 3.41 | 3.41 |
+| core-minutes (ngspice) | 23.4 | 17.1 | 25.0 | 19.2 |
+
+What moved, and why: the code (+8 LSB, from the frequency runs' step) and the ISF run's period
+at 100 steps a period (+0.02 %), from which the injection run's reference edges are aimed, moved
+the errors that the injection ramp reached by -0.9 to -1.9 ps at tt and -1.2 to -3.4 ps at ff.
+The betas are a two-slope fit of the pulls over the errors reached, and the pull is not two
+straight lines, so they follow the errors sampled: beta_late +4 % at tt (its late side spans 5.7
+to 8.7 ps) and +11 % at ff (10.1 to 13.5 ps). The loop takes beta_late at tt (the offset stays
+above sigma_t) and beta_early at ff: bw 0.929 against 0.983 MHz at tt (beta_late +4 %, sigma_t
++1.8 %), 1.490 against 1.507 at ff; the limits are 0.5 to 2.0 MHz. The ISF's kicks sit at other
+phases at the new code: sigma_T +1.9 % at tt and -1.3 % at ff (the step alone: +0.6 %), jitter
+1.917 against 1.918 ps at tt and 2.266 against 2.320 at ff (limit 4 ps). Trim, Kdac, bias
+settling and lock time are the same to 1 %.
