@@ -283,12 +283,8 @@ def injection_pulls(rising, falling, pulses, t_period, guard_after=5.0, guard_be
     return np.array(e), np.array(c), rms
 
 
-def beta_fit(e, c, e_max=None):
-    """Injection strength from (e, pull) pairs: the pull is taken as -beta_early (e - e0) below a
-    null e0 and -beta_late (e - e0) above it; e0 is searched between the second-lowest and the
-    second-highest e (so that each side keeps two pairs) and the betas are least squares at each
-    e0; the e0 with the least residual is kept. Pairs with |e| > e_max are left out.
-    Fails with fewer than 4 pairs, a pull that does not oppose the error, or non-finite input."""
+def _beta_search(e, c, e_max=None):
+    """beta_fit's search: (residual, e0, {"early": b, "late": b}, e, c) for the pairs kept."""
     e = np.asarray(e, float)
     c = np.asarray(c, float)
     if e.shape != c.shape or e.size < 4 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(c)):
@@ -310,12 +306,33 @@ def beta_fit(e, c, e_max=None):
             res += float(np.sum((c[sel] + b * x) ** 2))
         if best is None or res < best[0]:
             best = (res, e0, betas)
-    _, e0, betas = best
+    return best + (e, c)
+
+
+def beta_fit(e, c, e_max=None):
+    """Injection strength from (e, pull) pairs: the pull is taken as -beta_early (e - e0) below a
+    null e0 and -beta_late (e - e0) above it; e0 is searched between the second-lowest and the
+    second-highest e (so that each side keeps two pairs) and the betas are least squares at each
+    e0; the e0 with the least residual is kept. Pairs with |e| > e_max are left out.
+    Fails with fewer than 4 pairs, a pull that does not oppose the error, or non-finite input."""
+    res, e0, betas, e, _ = _beta_search(e, c, e_max)
     if betas["late"] <= 0 or betas["early"] <= 0:
         raise MeasureError(f"beta_fit: the pull does not oppose the error (beta early {betas['early']:.3g}, "
                            f"late {betas['late']:.3g})")
     return {"e_null": float(e0), "beta_late": betas["late"], "beta_early": betas["early"],
-            "rms": float(np.sqrt(best[0] / e.size))}
+            "rms": float(np.sqrt(res / e.size))}
+
+
+def unpulled_side(e, c, e_max=None, min_pairs=4, min_span=8e-12):
+    """The side ("early" or "late") whose pull does not oppose the error in beta_fit's search,
+    when that side already holds min_pairs or more pairs spanning min_span (s) or more: a further
+    injection run, which adds errors on the side that lacks, cannot give it a pull. None when
+    both sides pull, or the side that does not is sampled too little to tell."""
+    _, e0, betas, e, _ = _beta_search(e, c, e_max)
+    for side, sel in (("early", e <= e0), ("late", e > e0)):
+        if betas[side] <= 0 and np.count_nonzero(sel) >= min_pairs and np.ptp(e[sel]) >= min_span:
+            return side
+    return None
 
 
 def detector_null(e, bb):
@@ -564,6 +581,9 @@ INJ_RUNS = 3             # injection runs at most: one more while the errors run
 INJ_EXTEND_PS = 16.0     # a further run reaches this far past the errors run on the side that lacks ...
 INJ_OVERLAP_PS = 4.0     # ... from this far inside them (pulses near the null for the fits)
 INJ_REACH = 0.2          # |error| aimed at, at most, in periods (a quarter period slips the ring)
+INJ_UNPULLED_PAIRS = 4   # no further run when the beta fit finds a side that does not pull over this
+INJ_UNPULLED_SPAN_PS = 8.0  # many pairs spanning this much (unpulled_side): a further run adds errors
+                            # on the side that lacks only, so the fit would fail the same way
 TRIM_CODES_REL = (-8, 0, 8)  # trim codes around the middle code for the trim gain, in turn in one run
                              # (one reference edge each, the code changing between two edges); a code's
                              # pulse and clk_bb agree with a run of that code alone to 1.4 fs (tt,
@@ -1225,6 +1245,11 @@ def injection(dk, run, env, cost, out, log, n_mult):
         except MeasureError as err:  # the next run aims with the pull assumed; the final fit fails if this persists
             log(f"injection run {name}: no beta fit yet: {err}")
             bf = {"e_null": None}
+            side = unpulled_side(ea, ca, e_max=0.1 * t0, min_pairs=INJ_UNPULLED_PAIRS, min_span=INJ_UNPULLED_SPAN_PS * 1e-12)
+            if side is not None:  # a further run adds errors on the other side only: the fit below fails
+                log(f"injection: no further run: the {side} side does not pull over {INJ_UNPULLED_PAIRS} or more "
+                    f"pairs spanning {INJ_UNPULLED_SPAN_PS:g} ps or more")
+                break
         if k_run == INJ_RUNS - 1:
             break
         try:

@@ -29,7 +29,9 @@ levels above the leaves, ip/ring_osc.sp and ip/ilcm_analog.sp, copied once into 
   on a side of the injection's null), one more run of 10 pulses (two at most) aims 16 ps past the
   last error on the side that lacks, from 4 ps inside it, with the injection as measured so far
   (betas, null, the injected ring's drift a reference cycle, the first pulse's offset from its
-  aim), within 0.2 of a period; the fits take every run's pulses.
+  aim), within 0.2 of a period; the fits take every run's pulses. No further run when the beta
+  fit fails on a side that does not pull over 4 or more pairs spanning 8 ps or more (a further run
+  adds errors on the other side only): the bench then fails on that fit.
 Then model/noise_budget.py: the ring from the ISF and the device noise (4 stages alike), the
 reference at $SIGNOFF_REF_PN_DBC through the injection's low-pass times N^2, the detector's
 quantisation, the DAC's quantisation, each through its transfer (SSB, rad^2/Hz), integrated from

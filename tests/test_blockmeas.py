@@ -501,3 +501,25 @@ def test_free_run_at_fails_when_the_ring_does_not_run(monkeypatch):
     with pytest.raises(bm.BenchError):
         bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 4e-12, 50)
     assert len(runs) == 3  # a limit by count
+
+
+def test_unpulled_side_names_a_side_sampled_wide_without_pull():
+    # late side pulls with beta 0.4 about a null at 0; the early side does not pull at all
+    e_late = np.array([2.0, 5.0, 8.0, 11.0]) * 1e-12
+    e_early = np.array([-2.0, -5.0, -9.0, -14.0, -20.0]) * 1e-12
+    e = np.concatenate([e_late, e_early])
+    c = np.concatenate([-0.4 * e_late, np.zeros_like(e_early)])
+    assert bm.unpulled_side(e, c) == "early"
+    with pytest.raises(MeasureError):
+        bm.beta_fit(e, c)
+    # the same with the sides swapped (the late side without pull)
+    assert bm.unpulled_side(-e, np.concatenate([-0.4 * -e_late, np.zeros_like(e_early)])) == "late"
+    # too few pairs or too narrow a span on the side without pull: a further run may still tell
+    assert bm.unpulled_side(e, c, min_pairs=6) is None
+    assert bm.unpulled_side(e, c, min_span=20e-12) is None
+    # both sides pull: None
+    c2 = np.concatenate([-0.4 * e_late, -0.25 * e_early])
+    assert bm.unpulled_side(e, c2) is None
+    assert bm.beta_fit(e, c2)["beta_early"] == pytest.approx(0.25, rel=1e-3)
+    with pytest.raises(MeasureError):
+        bm.unpulled_side(e[:3], c[:3])
