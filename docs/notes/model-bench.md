@@ -254,6 +254,10 @@ the model):
 | lock_time_us (model) | 2.73 | 2.73 | 3.41 | 3.41 |
 | core-minutes (ngspice) | 23.4 | 17.1 | 25.0 | 19.2 |
 
+The same bench in the sign-off command's form (`signoff sim signoff/ilcm.toml model --corner tt`,
+tree of commit a6766a4, whose bench code is that of db4e1d5) printed the same figures as the
+standalone tt run above and cost 16.9 core-minutes (tuning 6.6, ISF 5.0, trim 0.5, injection 4.9).
+
 What moved, and why: the code (+8 LSB, from the frequency runs' step) and the ISF run's period
 at 100 steps a period (+0.02 %), from which the injection run's reference edges are aimed, moved
 the errors that the injection ramp reached by -0.9 to -1.9 ps at tt and -1.2 to -3.4 ps at ff.
@@ -265,3 +269,24 @@ above sigma_t) and beta_early at ff: bw 0.929 against 0.983 MHz at tt (beta_late
 phases at the new code: sigma_T +1.9 % at tt and -1.3 % at ff (the step alone: +0.6 %), jitter
 1.917 against 1.918 ps at tt and 2.266 against 2.320 at ff (limit 4 ps). Trim, Kdac, bias
 settling and lock time are the same to 1 %.
+
+## At ss the bench ran a third injection run that could not help, and failed as before
+Seen (python3 benches/model.py ss, standalone, schematic, tree of commit 3226e0d): band 8, code
+284 (was 280), Kdac 0.4722 MHz/LSB, trim 0.671 ps/LSB, bias settle 43.09 ns, half kicks 0.5 %
+(eight pairs at 100 steps a period); the first injection run's decisions all said early (errors
+-27.7 to -1.9 ps), the second's too (-11.8 to +14.1 ps; the baseline's second run had said late
+at +15.7 ps), so a third run aimed at +30 to +10 ps. It added late-side errors only; the beta fit
+failed as in the baseline, on the early side: beta early -0.0192, late 0.331 after the second
+run, -0.000811 and 0.232 after the third. 25.8 core-minutes until the failure (tuning 6.1, ISF
+4.7, trim 0.5, three injection runs 14.4), against about 30.0 for the baseline's two runs.
+Cause: a further run aims only at the side that lacks errors (next_ramp), so once one side holds
+many pairs without a pull, no later run can give it one.
+Fix: no further run when the fit fails on a side that does not pull over 4 or more pairs spanning
+8 ps or more (unpulled_side; after the second run at ss: 9 early pairs spanning 14.5 ps); the bench
+then fails on the fit as before. At tt and ff the fit after the first run holds, so the rule never
+acts there (their runs of commit db4e1d5 stand for this tree).
+Run with the fix (python3 benches/model.py ss, standalone, schematic, tree of commit 14ed6ef): the
+same first two runs, no third one ("the early side does not pull"), and the bench failed on
+"beta_fit: the pull does not oppose the error (beta early -0.0192, late 0.331)": 19.4
+core-minutes until the failure (tuning 6.0, ISF 4.3, trim 0.6, two injection runs 8.4), against
+about 30.0 before (wall time of its runs, one core each).
