@@ -470,3 +470,118 @@ def test_half_kicks_halve_each_charge_at_the_same_instants():
         bm.half_kicks(kicks, 1)
     with pytest.raises(MeasureError):
         bm.half_kicks(kicks, 5)
+def test_step_bound_takes_the_slowest_run_that_is_surely_faster():
+    # a higher band is slower, a higher code faster: for (21, 512) the runs at bands <= 21 and codes
+    # >= 512 bound its period from below; the longest of them (21, 1023) sets the step
+    periods = {(0, 1023): 120e-12, (0, 512): 126e-12, (0, 0): 131e-12, (21, 1023): 210e-12}
+    assert bm.step_bound(periods, 21, 512) * 1e12 == pytest.approx(210 / 50, rel=1e-12)
+    # (21, 0): (0, 0) at 131 ps and (21, 1023) at 210 ps both qualify; the longer is kept
+    assert bm.step_bound(periods, 21, 0) * 1e12 == pytest.approx(210 / 50, rel=1e-12)
+    # band 0 at code 0: its own faster codes, not the slower band 21
+    assert bm.step_bound(periods, 0, 0) * 1e12 == pytest.approx(131 / 50, rel=1e-12)
+    assert bm.step_bound({(0, 0): 131e-12, (0, 1023): 120e-12}, 0, 512) * 1e12 == pytest.approx(120 / 50, rel=1e-12)
+    assert bm.step_bound(periods, 21, 512, steps=100) * 1e12 == pytest.approx(2.1, rel=1e-12)
+    # nothing known that is surely faster: no bound (the first run of a table, a band below all)
+    assert bm.step_bound({}, 0, 1023) is None
+    assert bm.step_bound({(21, 1023): 210e-12}, 0, 512) is None
+    assert bm.step_bound({(0, 0): 131e-12}, 0, 512) is None
+    with pytest.raises(MeasureError):
+        bm.step_bound({(0, 1023): float("nan")}, 21, 512)
+    with pytest.raises(MeasureError):
+        bm.step_bound({(0, 1023): -1e-12}, 21, 512)
+
+
+class _TrimBus:
+    """The part of Decks that trim_seq_lines uses: the trim bus and vdd."""
+    trim_bits = ["tr2", "tr1", "tr0"]
+    nt = 3
+    vdd = 0.7
+    trim_seq_lines = bm.Decks.trim_seq_lines
+
+
+def test_trim_seq_lines_switches_each_bit_at_its_time():
+    lines = _TrimBus().trim_seq_lines([2, 4, 6], [3e-9, 7e-9], edge=20e-12)
+    by_bit = {ln.split()[0]: ln for ln in lines}
+    assert set(by_bit) == {"Vtr2", "Vtr1", "Vtr0"}
+    # codes 2 (010), 4 (100), 6 (110): tr2 rises at 3 ns; tr1 falls at 3 ns and rises at 7 ns; tr0 stays low
+    assert by_bit["Vtr2"] == "Vtr2 tr2 0 pwl(0 0.0000 3000.0000p 0.0000 3020.0000p 0.7000)"
+    assert by_bit["Vtr1"] == ("Vtr1 tr1 0 pwl(0 0.7000 3000.0000p 0.7000 3020.0000p 0.0000 "
+                              "7000.0000p 0.0000 7020.0000p 0.7000)")
+    assert by_bit["Vtr0"] == "Vtr0 tr0 0 pwl(0 0.0000)"
+    with pytest.raises(MeasureError):
+        _TrimBus().trim_seq_lines([2, 4, 6], [3e-9])
+    with pytest.raises(MeasureError):
+        _TrimBus().trim_seq_lines([2, 4, 6], [7e-9, 3e-9])
+
+
+class _FakeFreeDecks:
+    vdd = 0.7
+
+    def free_deck(self, band, code, t_stop, step, name="waves"):
+        return f"{t_stop} {step}"
+
+
+def _fake_runs(monkeypatch, period):
+    """run_ngspice and read_wrdata stand-ins: each run gives p0 - n0 = vdd sin(2 pi t / period)
+    sampled at its own step up to its own stop; returns the list of (stop, step) run."""
+    runs = []
+
+    def run(deck_text, folder, name, env, cost, part, token="RUN_DONE"):
+        runs.append(tuple(float(x) for x in deck_text.split()))
+        return "RUN_DONE"
+
+    def read(path):
+        stop, step = runs[-1]
+        t = np.arange(0.0, stop, step)
+        v = 0.35 * np.sin(2 * np.pi * t / period) if period else np.zeros_like(t)
+        return {"time": t, "v(p0)": 0.35 + v, "v(n0)": 0.35 - v}
+
+    monkeypatch.setattr(bm, "run_ngspice", run)
+    monkeypatch.setattr(bm.m, "read_wrdata", read)
+    return runs
+
+
+def test_free_run_at_runs_again_below_the_steps_a_period(monkeypatch):
+    runs = _fake_runs(monkeypatch, 250e-12)
+    # 6 ps is 41.7 steps of a 250 ps period: once more at a 50th of the period read (5 ps)
+    t, rise, w, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 6e-12, 50)
+    assert len(runs) == 2 and runs[0][1] == 6e-12
+    assert step * 1e12 == pytest.approx(5.0, rel=1e-3) and runs[1][1] == step
+    assert 1 / bm.frequency(rise, bm.FREQ_T0) * 1e12 == pytest.approx(250.0, rel=1e-4)
+    # 4 ps holds 62.5 steps a period: one run, its step kept
+    runs.clear()
+    *_, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 4e-12, 50)
+    assert len(runs) == 1 and step == 4e-12
+    # without steps_min a coarse step is kept (the other benches' free_run)
+    runs.clear()
+    *_, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 6e-12)
+    assert len(runs) == 1 and step == 6e-12
+
+
+def test_free_run_at_fails_when_the_ring_does_not_run(monkeypatch):
+    runs = _fake_runs(monkeypatch, None)
+    with pytest.raises(bm.BenchError):
+        bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 4e-12, 50)
+    assert len(runs) == 3  # a limit by count
+
+
+def test_unpulled_side_names_a_side_sampled_wide_without_pull():
+    # late side pulls with beta 0.4 about a null at 0; the early side does not pull at all
+    e_late = np.array([2.0, 5.0, 8.0, 11.0]) * 1e-12
+    e_early = np.array([-2.0, -5.0, -9.0, -14.0, -20.0]) * 1e-12
+    e = np.concatenate([e_late, e_early])
+    c = np.concatenate([-0.4 * e_late, np.zeros_like(e_early)])
+    assert bm.unpulled_side(e, c) == "early"
+    with pytest.raises(MeasureError):
+        bm.beta_fit(e, c)
+    # the same with the sides swapped (the late side without pull)
+    assert bm.unpulled_side(-e, np.concatenate([-0.4 * -e_late, np.zeros_like(e_early)])) == "late"
+    # too few pairs or too narrow a span on the side without pull: a further run may still tell
+    assert bm.unpulled_side(e, c, min_pairs=6) is None
+    assert bm.unpulled_side(e, c, min_span=20e-12) is None
+    # both sides pull: None
+    c2 = np.concatenate([-0.4 * e_late, -0.25 * e_early])
+    assert bm.unpulled_side(e, c2) is None
+    assert bm.beta_fit(e, c2)["beta_early"] == pytest.approx(0.25, rel=1e-3)
+    with pytest.raises(MeasureError):
+        bm.unpulled_side(e[:3], c[:3])
