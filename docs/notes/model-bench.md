@@ -220,6 +220,11 @@ Cuts (commits ddc02b2 and db4e1d5; each checked like for like on the same deck f
   the first four of eight pairs read 0.90 (150 steps) and 0.88 (100 steps), and a run of four half
   kicks 1.31 (its last kick has few edges after it), against 0.998 and 0.995 for eight pairs; the
   20 % limit is unchanged.
+  Then put back to 150 steps a period (not kept): the tool facts' rule for a jitter figure is 200
+  steps a cycle, and the bench does not go further below it than it was. The "after" figures of
+  this note were measured at 100; the bench as committed runs the ISF at 150 (about 100
+  core-seconds more a corner than those runs), and its figures are those of the sign-off run that
+  the README names.
 
 Not taken: the injection run at 60 steps a period (tt baseline deck: 265 against 311 core-seconds;
 beta early and late -3.5 % and -1.1 %, the detector's offset 1.27 against 2.71 ps, which would
