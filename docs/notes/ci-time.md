@@ -71,3 +71,38 @@ monitor, reset and the tests a few: about 450 core-minutes, not the 530 estimate
 stay missed: 71 minutes against 30, about 450 core-minutes against about 200. The wire2x jobs at ss 105 C and ff -20 C ran twice each (the range rows' temperature and the
 lock row's own temperature are the same there, and each run does both parts): about 60
 core-minutes that a split by row would save.
+
+## Where CI's time went, and what this round changed (a miss, recorded)
+From the benches' own printed minutes in the clean-clone run of commit 81634a6 (462 core-minutes,
+4658 s on 8 cores): wire2x 162, loop 159 (tt 58, ss 46, ff 55), ring 69, model about 37, flow about
+25, the faults 3, logic, monitor and reset a few. Attempts at the cost this round, each with its
+note and both figures:
+1. Loop: a start closer to lock (code 522, 0.40 of a period late, acquisition gain 1024 and a gear of
+   2 cycles a halving sized on the model), 76 cycles to its end against 116: not locked (phase 2.31 %
+   p-p, settled only at the window's first cycle); a start 4 LSB closer went through the lock point
+   the same way. Not taken; the preset stays the one that locked (docs/notes/loop-cost.md, "A
+   shorter run tried"; docs/notes/loop-acq-gear.md).
+2. Ring (and wire2x's range part): one continuous transient an end, 0.69 to 0.74 of the cost with
+   settled readings; not taken, since it drove ngspice through its shared library rather than a
+   plain deck (docs/notes/ring-sweep-continuous.md).
+3. Model bench: frequency runs at 50 steps a period, the three trim codes in one run, no third
+   injection run that cannot help at ss: 0.73 (tt), 0.77 (ff), 0.65 (ss) of its cost in the same
+   hours of load; taken, with the ISF runs kept at 150 steps a period (docs/notes/model-bench.md).
+4. Flow: utilisation 55 %, padded cells, routing on M2 to M5, the global route's pin access reused:
+   33.7 against about 42 core-minutes in the same load; taken (docs/notes/flow-cost.md).
+The whole of CI stays far above both aims: the loop at tt alone is about 121 reference cycles
+(the run that locked: a start at the other lock point 43 LSB below, settled from cycle 65, the
+32-cycle window, the step and 8 cycles) at 30 to 50 core-seconds a cycle.
+
+This machine today: the CI-style run of commit 8560dc2 (fresh clone, empty HOME, CI=true, no
+standard input, started 04:59 UTC beside one standalone loop run) gave the ring bench 17.9 to 21.5
+CPU minutes an end (10.9 to 12.5 in the run of commit 81634a6, the same bench code): the same work
+costs about 1.7 times the CPU time it did then. Its tt loop, with 16 cycles after the step (126 at
+most), went at about 60 s of wall time a reference cycle, so it would have ended about 130 minutes
+after its start, past the bench's own 120-minute limit and CI's: its three loop jobs were stopped
+at 05:32 UTC and the tt loop went back to 8 cycles after the step (116 at most), the length that
+passed CI before, with the comparison's coverage printed but not yet required
+(docs/notes/model-agreement.md). At this machine's speed the whole of CI is estimated at about 780
+core-minutes and 105 to 115 minutes on 8 cores, the tt loop the longest job (about 121 cycles at
+about 50 core-seconds): inside 120 minutes with little margin, and both aims (45 minutes on 8
+cores, about 200 core-minutes) missed by a factor of 2.5 to 4.

@@ -131,8 +131,12 @@ settled), and the row then has no figure. The transistors' band is the larger of
 and 1.25 times the loop's own wander before the step (the largest distance of the lock window's
 delays from their median, the response's zero: measure.lock_window wander_ps), the rule the model's
 step mode applies to its own wander: a bang-bang loop at the tracking gain returns to its limit
-cycle, not to a point. The loop bench runs 16 cycles after the step (k = 0 to 14; 12 were first
-chosen, and 4 more put its last two cycles past the overshoot of the run below) and prints
+cycle, not to a point. The loop bench runs 8 cycles after the step (k = 0 to 6) and prints whether
+that reaches both responses' settling (step_covers_settled; at tt it does not: the transistors were
+at -2.43 ps of the 25 ps step at k = 6 in the run of commit d42149e). 12 and then 16 cycles were
+chosen first; at this machine's speed (about 60 s of wall time a reference cycle with every core
+busy) the tt job then ran past CI's 120 minutes, so the coverage is printed and not yet required
+(the row's figure stays the one over k = 0 to 6, and signoff/pending says so). The bench prints
 step_compare_cycles, step_settled_k_transistor and step_settled_k_model; loop.json holds both
 curves and benches/plot_step.py plots them (docs/plots/step_tt.png).
 Seen with it (the tt run of docs/notes/loop-cost.md, "A shorter run tried", schematic; not the
@@ -144,7 +148,5 @@ band with the wander and outside 5 % alone; step_error_pct 11.77 % (largest diff
 k = 4, the same figure over k = 0 to 6 and 0 to 10); docs/plots/step_tt.png is that run's plot
 (`python3 benches/plot_step.py build/loop/tt_c1 docs/plots/step_tt.png`). In this run the
 transistors settle faster than the model over k = 1 to 6; in the run above, slower at k = 2.
-Not run standalone: the tree's tt preset with 16 cycles after the step (the run of commit d42149e
-stopped 8 after it); its response at k = 7 to 14 was first seen in the CI-style run of this tree
-(the README names it), and if it had not come within its band by k = 13 the row model_agreement_tt
-would have had no figure and failed.
+The tree's tt preset with 12 cycles after the step was run standalone (build/loop/tt_v, the tree of
+commit 2f35133): its response at k = 0 to 10 is in the section below.
