@@ -33,6 +33,28 @@ Every stage carries the same taps (or dummies, which are the taps' own input-net
 kept in each leaf's file), so the taps do not skew the quadrature. The macro has one pin beyond the
 specification's table of ports: den, the dividers' reset from the logic (docs/conventions.md).
 
+## First two commands
+Run from the repository's root on this machine (ngspice 45, Icarus, Verilator, the kit under
+$PDK_ROOT and the `signoff` command installed; `make setup`, which both call, installs numpy,
+scipy, matplotlib and pytest from PyPI):
+- `make test`: what CI runs (`bash .ci/run` calls it after checking every tool): the unit tests of
+  every measurement (pytest: about 300 tests, under a minute), the logic's benches in Icarus and
+  Verilator (328 checks, about 2 minutes), then `signoff run signoff/ilcm.toml`, which reruns every
+  bench at every corner and prints one line a check group and its verdict last (SIGNOFF OPEN today:
+  everything that fails is on the pending list), then signoff/pending. It costs about 460
+  core-minutes (the clean-clone run of commit 81634a6, 4658 s on 8 cores) and, at this machine's
+  speed in the last session, an estimated 780 core-minutes and 105 to 115 minutes on 8 cores;
+  `bash .ci/run` prints its wall time and `CI CPU: N core-minutes` at its end.
+- `make lock-tt`: the closed loop on transistors at the typical corner alone (benches/loop.py in
+  build/loop/tt, one ngspice process and one for the model's blocks beside it). While it runs it
+  prints one line a reference cycle, `loop: cycle N dac D phase_ps P settled S step T` (the DAC
+  code, the delay from the reference edge to the next div8 edge modulo the output period, and the
+  logic's settled and step flags); at its end every lock figure (`locked = 1` and each
+  sub-condition, phase_pp_pct, spur_dbc, power_mw, step_error_pct) and `loop bench cost: N
+  core-minutes`, then it draws docs/plots/lock_tt.png and docs/plots/step_tt.png. About 116
+  reference cycles: about an hour of one core on an otherwise idle machine (30 core-seconds a
+  cycle), about 100 minutes with every core busy (50).
+
 ## Results
 
 Figures from the schematic (hand-written transistor netlists with junction areas and estimated
@@ -133,16 +155,23 @@ sign-off run.
   Icarus Verilog 13 (ivlng) for the logic in the loop.
 - Icarus Verilog and Verilator for the logic and the real-number models; Python 3.11 with numpy,
   scipy, matplotlib and pytest (installed by `make setup` from PyPI).
+- OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow here) with the OpenROAD, Yosys and KLayout
+  that its Makefile names, for the flow bench; `.ci/run` checks each and fails with a clear line
+  when one is missing.
 
 ## Commands
 - `make test`: the tests, what `.ci/run` calls: the unit tests of every measurement (pytest), the
   logic's bench in Icarus and Verilator, then `signoff run signoff/ilcm.toml` whole, then the
   pending list.
 - `make lock-tt`: the closed loop on transistors at the typical corner (benches/loop.py in
-  build/loop/tt) and docs/plots/lock_tt.png.
+  build/loop/tt), docs/plots/lock_tt.png and docs/plots/step_tt.png (see First two commands).
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
 - `make block NAME=div2 CORNER=ss`: one block's deck from benches/blocks/ at one corner.
-- `make slips`: plants each recorded logic slip in a copy and shows that a test catches it.
+- `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
+  noise budget), each planted one at a time in a copy under build/slips, each caught by the test
+  named with it, which also runs on an unslipped copy and must pass there; prints a line a slip
+  and 'N caught, M missed' (23 caught, 0 missed; 4.9 CPU minutes on one core, commit 365c244;
+  docs/notes/test-slips.md).
 - `bash flow/run.sh`: the logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
   asap7; run folder build/flow, one core), then flow/sta.tcl times the routed layout at the slow
   and at the fast Liberty, one corner a session, with a 5 % derate early and late;
