@@ -79,7 +79,7 @@ stands in signoff/pending with its reason.
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
 | logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 13 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag, and the self-test's: the monitor's tolerance just inside and outside both ways, each duty flag of each output at 45 and 55 %, the reference stopped, moved and restored; docs/notes/logic-selftest-cases.md) | - | model | `python3 benches/logic.py` (commit 46a39b8) |
 | reset_known | 0 unknown bits | 0 of 44 output bits | - | Icarus | `bash benches/reset.sh` |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | >= 0 ns | setup 0.660 ns (slow), 1.175 ns (fast); hold 0.052 ns (slow), 0.023 ns (fast); worst setup the div8 counter's carry chain, worst hold the Gray word's second synchroniser stage | kit's slow and fast Liberty | routed layout, extracted | `python3 benches/flow.py` (commit 8ca950f; three runs, identical figures) |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | >= 0 ns | setup 0.649 ns (slow), 1.171 ns (fast); hold 0.051 ns (slow), 0.022 ns (fast) (before this flow's settings: 0.660, 1.175, 0.052, 0.023); worst setup the div8 counter's carry chain, worst hold a Gray-word synchroniser stage | kit's slow and fast Liberty | routed layout, extracted | `signoff sim signoff/ilcm.toml flow --corner tt` (flow settings of commit bec88b6: utilisation 55 %, padded cells, routing on M2 to M5; docs/notes/flow-cost.md) |
 | flow_derate, flow_ref_clock, flow_div_clock, flow_route | >= 5 %, <= 3.3334 ns, <= 1.6667 ns, 0 | 5 % early and late; 3.333 ns (300 MHz); 1.666 ns (600 MHz); 0 violations | - | as above | as above |
 | range_low_wire2x, range_high_wire2x | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 2.977 GHz (ff 105 C), top 6.31 GHz (ss 105 C) at the worst ends; 1.727 to 2.813 GHz and 6.31 to 10.65 GHz at the others run | ss 105, ss -20, ff -20, ff 105, tt -20 C | doubled wire load (schematic, wmult 2) | `python3 benches/wire2x.py CORNER TEMP`, standalone, leaves of commit d42149e (docs/notes/wire2x.md) |
 | band_overlap_wire2x | >= 10 % | 60.2 % at worst (ss -20 C); 62.9 to 68.3 % at the other ends run | as above | as above | as above |
