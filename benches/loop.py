@@ -46,8 +46,8 @@ d_cosim and Icarus Verilog.
   step_error_pct (the row model_agreement) over k = 0 .. step_compare_cycles - 1, which is to reach
   past step_settled_k_transistor and step_settled_k_model, the cycles from which each response stays
   within 5 % of the step (the transistors' band widened to 1.25 times the loop's own wander before
-  the step where that is larger, lock_wander_ps); not yet required: step_covers_settled (1 or 0)
-  says whether the run's STEP_CYCLES reach both settlings, and when not, the log says why; loop.json "step" model_phase_ps (docs/plots/step_tt.png,
+  the step where that is larger, lock_wander_ps): a run whose STEP_CYCLES do not reach both
+  settlings has no figure; loop.json "step" model_phase_ps (docs/plots/step_tt.png,
   benches/plot_step.py).
 - While ngspice runs, the logic prints one line a reference cycle (cycle, DAC code, the delay from
   the reference edge to the next div8 edge modulo the output period, settled and step flags), which
@@ -116,7 +116,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
 # max_cycles: the hard maximum by count (a run normally stops on the logic's done flag before it).
 # tt: the run of this preset raises done after its window (cycles 73 to 105), the step and
-# STEP_CYCLES cycles, about 114 cycles; the maximum leaves 2 more (the length that passed CI before). ss and ff: 100 and 70, for CI's
+# STEP_CYCLES cycles, about 114 cycles (the run with 12 after the step: 116); the maximum leaves 2 more. ss and ff: 100 and 70, for CI's
 # time, below what a lock needs by the tt run's own count (about 118): neither corner has locked in
 # any recorded attempt (ss misses on its phase wander whatever its length, ss run 7 ran 180 cycles;
 # ff on its settling and phase), so their runs are bounded by cost, not by a lock they could show.
@@ -146,14 +146,14 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 8         # reference cycles run after the step: its response k = 0 .. 6. The comparison is
-                        # to run until both responses stay within 5 % of the step (benches/step_model.py
-                        # coverage: at tt the model's from k = 7 to 8, the transistors' later, since the
-                        # run of commit d42149e ended at k = 6 with -2.43 ps of the 25 ps step), which
-                        # needs 12 to 16 cycles here; at this machine's speed (about 60 s of wall time a
-                        # cycle with every core busy) those cycles put the tt job past 120 minutes, so the
-                        # run keeps its 8 and prints whether its comparison reaches both responses'
-                        # settling (step_covers_settled); docs/notes/model-agreement.md, ci-time.md
+STEP_CYCLES = 10        # reference cycles run after the step: its response k = 0 .. 8, which the model's
+                        # comparison must cover until both responses stay within 5 % of the step
+                        # (benches/step_model.py coverage). At tt, in the standalone run of this preset
+                        # with 12 cycles after the step (build/loop/tt_v, tree of commit 2f35133), both
+                        # settled from k = 7 (the transistors' band 1.81 ps: 1.25 times the window's
+                        # wander of 1.45 ps; -1.46 and -0.85 ps at k = 7 and 8): 10 cycles hold k = 7
+                        # and 8 inside, and each cycle more costs about 50 core-seconds of CI's longest
+                        # job (docs/notes/model-agreement.md, ci-time.md)
 HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 8  # the logic's settled flag (rtl/ilcm_loop_core.sv): 8 cycles at the
                         # tracking gain and 2 sign changes in the last 16 decisions (it rose in the
                         # tt run of commit b3d58df, not in the ss run, whose dither at the tracking
@@ -463,13 +463,8 @@ def main():
             # what the comparison covers: k = 0 .. step_compare_cycles - 1, past the cycles from which
             # each response stays within 5 % of the step (benches/step_model.py coverage)
             figures["step_compare_cycles"] = agree["compare_cycles"]
-            figures["step_covers_settled"] = agree["covers_settled"]
-            if agree["covers_settled"]:
-                figures["step_settled_k_transistor"] = agree["settled_k_transistor"]
-                figures["step_settled_k_model"] = agree["settled_k_model"]
-            else:  # not yet required (docs/notes/model-agreement.md): said, not hidden
-                print(f"loop bench: the step comparison does not reach both responses' settling: "
-                      f"{agree['coverage_note']}", file=sys.stderr)
+            figures["step_settled_k_transistor"] = agree["settled_k_transistor"]
+            figures["step_settled_k_model"] = agree["settled_k_model"]
             figures["step_block_minutes"] = agree["block_minutes"]
             trace["step"]["model_phase_ps"] = [float(x) for x in agree["model_phase_ps"]]
         except Exception as error:  # the row then has no figure and fails; the lock figures stand

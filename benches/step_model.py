@@ -668,15 +668,12 @@ def compare_cases(transistor, response, pre, step_ps, figures, locked_delay_ps, 
         read = at_probe(pre, probes[name]["fraction"])
         cases[name] = (compare(transistor, read, step_ps), read[:n])
     worst = max(cases, key=lambda c: cases[c][0])
-    # whether the comparison runs until both responses have settled (coverage); not yet required:
-    # a run too short for it gives its figure over the cycles it holds and says so (None, reason)
-    try:
-        settle, why = coverage(transistor, at_probe(pre, probes[worst]["fraction"]), step_ps, wander_ps), ""
-    except StepModelError as error:
-        settle, why = (None, None), str(error)
+    # the comparison must run until both responses have settled (each case's model reading)
+    settle = {name: coverage(transistor, at_probe(pre, probes[name]["fraction"]), step_ps, wander_ps)
+              for name in cases}
     return {"step_error_pct": cases[worst][0], "model_phase_ps": [float(x) for x in cases[worst][1]],
-            "compare_cycles": int(n), "settled_k_transistor": settle[0],
-            "settled_k_model": settle[1], "covers_settled": int(settle[0] is not None), "coverage_note": why,
+            "compare_cycles": int(n), "settled_k_transistor": settle[worst][0],
+            "settled_k_model": settle[worst][1],
             "probe": worst, "probe_cases": {c: v[0] for c, v in cases.items()},
             "probe_fraction": probes[worst]["fraction"],
             "model_printed_ps": [float(x) for x in np.asarray(response)[:n]],

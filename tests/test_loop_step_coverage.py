@@ -90,13 +90,8 @@ def test_compare_cases_reports_what_it_covers():
     assert got["compare_cycles"] == 14
     # read at fraction 1 the model is pre[k + 1] = -S 0.7^(k + 1): inside from k + 1 = 9, k = 8
     assert (got["settled_k_transistor"], got["settled_k_model"]) == (8, 8)
-    assert got["covers_settled"] == 1 and got["coverage_note"] == ""
-    # a run too short to reach the settling keeps its figure over what it holds and says so
-    short = sm.compare_cases(transistor[:8], pre, pre, S, figures, 100.0, 250.0)
-    assert short["compare_cycles"] == 8 and short["covers_settled"] == 0
-    assert short["settled_k_transistor"] is None and short["settled_k_model"] is None
-    assert "not settled" in short["coverage_note"]
-    assert short["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(sm.StepModelError):
+        sm.compare_cases(transistor[:8], pre, pre, S, figures, 100.0, 250.0)
 
 
 def test_plot_step_curves_checks_its_input():

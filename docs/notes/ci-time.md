@@ -100,9 +100,12 @@ CPU minutes an end (10.9 to 12.5 in the run of commit 81634a6, the same bench co
 costs about 1.7 times the CPU time it did then. Its tt loop, with 16 cycles after the step (126 at
 most), went at about 60 s of wall time a reference cycle, so it would have ended about 130 minutes
 after its start, past the bench's own 120-minute limit and CI's: its three loop jobs were stopped
-at 05:32 UTC and the tt loop went back to 8 cycles after the step (116 at most), the length that
-passed CI before, with the comparison's coverage printed but not yet required
+at 05:32 UTC. A standalone run of the same preset with 12 cycles after the step (build/loop/tt_v,
+beside that CI-style run) cost 105.7 core-minutes and 110 minutes of wall time for 116 reference
+cycles (about 52 core-seconds a cycle with the 20 ns free run); both step responses settled from
+k = 7 there, so the tt loop runs 10 cycles after the step (114 cycles, 116 at most), not 16
 (docs/notes/model-agreement.md). At this machine's speed the whole of CI is estimated at about 780
-core-minutes and 105 to 115 minutes on 8 cores, the tt loop the longest job (about 121 cycles at
-about 50 core-seconds): inside 120 minutes with little margin, and both aims (45 minutes on 8
-cores, about 200 core-minutes) missed by a factor of 2.5 to 4.
+core-minutes and 105 to 118 minutes on 8 cores, the tt loop the longest job (about 119 cycles with
+its free run, at about 52 core-seconds): inside 120 minutes with little margin, and both aims (45
+minutes on 8 cores, about 200 core-minutes) missed by a factor of 2.5 to 4. On the machine of the
+run of commit 81634a6 (about 30 core-seconds a cycle) the same CI would take about 75 minutes.

@@ -115,7 +115,7 @@ cycles) went the same way: the progress lines' phase (reference to div8, modulo 
 ring's drift through A is not set by the code's 4 LSB.
 Not done (no time for a full run in this round): the run with the flag on its count alone (about 85
 cycles to done), and a start whose path does not pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
-cycles), with 8 cycles after the step and 116 at most, the length that passed CI before: 12 and then
-16 cycles after the step were chosen first (so that the comparison reaches both responses'
-settling), and at this machine's speed the tt job then ran past CI's 120 minutes
-(docs/notes/ci-time.md).
+cycles), with 10 cycles after the step and 116 at most: 12 and then 16 cycles after the step were
+chosen first (so that the comparison reaches both responses' settling), and at this machine's
+speed each cycle costs about 50 core-seconds of CI's longest job; the run with 12 showed both
+settled from k = 7 (docs/notes/model-agreement.md), so 10 suffice (docs/notes/ci-time.md).

@@ -131,12 +131,9 @@ settled), and the row then has no figure. The transistors' band is the larger of
 and 1.25 times the loop's own wander before the step (the largest distance of the lock window's
 delays from their median, the response's zero: measure.lock_window wander_ps), the rule the model's
 step mode applies to its own wander: a bang-bang loop at the tracking gain returns to its limit
-cycle, not to a point. The loop bench runs 8 cycles after the step (k = 0 to 6) and prints whether
-that reaches both responses' settling (step_covers_settled; at tt it does not: the transistors were
-at -2.43 ps of the 25 ps step at k = 6 in the run of commit d42149e). 12 and then 16 cycles were
-chosen first; at this machine's speed (about 60 s of wall time a reference cycle with every core
-busy) the tt job then ran past CI's 120 minutes, so the coverage is printed and not yet required
-(the row's figure stays the one over k = 0 to 6, and signoff/pending says so). The bench prints
+cycle, not to a point. The loop bench runs 10 cycles after the step (k = 0 to 8; 12 and then 16
+were chosen first, and each cycle costs about 50 core-seconds of CI's longest job at this machine's
+speed, docs/notes/ci-time.md) and prints
 step_compare_cycles, step_settled_k_transistor and step_settled_k_model; loop.json holds both
 curves and benches/plot_step.py plots them (docs/plots/step_tt.png).
 Seen with it (the tt run of docs/notes/loop-cost.md, "A shorter run tried", schematic; not the
@@ -150,3 +147,19 @@ k = 4, the same figure over k = 0 to 6 and 0 to 10); docs/plots/step_tt.png is t
 transistors settle faster than the model over k = 1 to 6; in the run above, slower at k = 2.
 The tree's tt preset with 12 cycles after the step was run standalone (build/loop/tt_v, the tree of
 commit 2f35133): its response at k = 0 to 10 is in the section below.
+
+## The tree's tt preset run with the comparison until both have settled
+Run: `LOOP_RUN_SUFFIX=_v python3 benches/loop.py tt` (standalone, schematic, build/loop/tt_v, tree of
+commit 2f35133: the preset of the run that locked, 12 cycles after the step), on 8 cores all busy
+with other runs: locked = 1 with every sub-condition (started 0.476 of a period and 43 LSB from
+lock, 471 -> 514, settled from cycle 65, window from cycle 73, phase 0.83 % p-p, 16 clk_i edges
+every window cycle), spur -42.8 dBc, 3.55 mW, the same figures as the runs of commits b3d58df and
+d42149e. Step (25 ps), k = 0 to 10: transistors -20.79 -14.87 -9.53 -7.17 -5.33 -3.47 -2.43 -1.46
+-0.85 -0.52 -0.48 ps, model -20.90 -15.48 -11.29 -8.06 -5.56 -3.63 -2.14 -1.00 -0.18 0.17 0.25 ps;
+the window's wander 1.45 ps, so the transistors' band is 1.81 ps (1.25 times it) and both settle
+from k = 7 (step_settled_k_transistor = step_settled_k_model = 7); step_error_pct 7.04 % (the
+largest difference at k = 2, the same over k = 0 to 6, 0 to 8 and 0 to 10). Cost: 105.7 core-minutes
+(transient 104.8, the model's blocks 6.4 beside it), 110 minutes of wall time, 119102 time points,
+116 reference cycles. The committed bench runs 10 cycles after the step (k = 0 to 8): the same deck
+up to its end, so k = 7 and 8 lie inside both bands and the comparison covers both settlings
+(benches/step_model.py coverage, checked on this run's loop.json for k = 0 to 8: (7, 7)).
