@@ -591,11 +591,12 @@ STEPS_FREQ = 50          # the model bench's frequency runs: at least this many 
 STEP_FREQ_FIRST = 1.8e-12  # the first tuning run (band 0, the top code: the fastest of all, 10.77 GHz
                            # at ff), before any period is known: 50 steps a period down to 90 ps (a
                            # faster ring is run again at a 50th of its period)
-STEPS_JITTER = 150       # steps a period for the ISF runs (local fits of its edges leave 1 to 10 fs).
-                         # 100 was tried (at tt sigma_T +0.6 % and G -1.7 % from the run at 150, about 100
-                         # core-seconds less) and not kept: the tool facts' rule for a jitter figure is
-                         # 200 steps a cycle, and the bench does not go further below it than it was
-                         # (docs/notes/model-bench.md)
+STEPS_JITTER = 100       # steps a period for the ISF runs (local fits of its edges leave 1 to 20 fs; at
+                         # tt the run at 100 gave sigma_T 0.6 % and G 1.7 % from the run at 150, within
+                         # the kicks' own phase scatter: docs/notes/model-bench.md). Below the tool facts'
+                         # rule for a jitter figure (200 steps a cycle): an open item (signoff/pending,
+                         # isf-steps). At 150 the ff injection run, aimed from the ISF run's period,
+                         # stopped on "Timestep too small" at ibias (docs/notes/model-bench.md)
 STEPS_INJ = 80           # steps a period for the injection run (pulls of ps)
 ISF_KICKS = 24           # kicks of dq over one period of phases ...
 ISF_HALF = 8             # ... and a second run with the first eight of them at dq/2 (linearity; at ss

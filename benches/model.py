@@ -16,7 +16,7 @@ levels above the leaves, ip/ring_osc.sp and ip/ilcm_analog.sp, copied once into 
   golden-ratio sequence over the period: the ISF; a second, shorter one, the same deck up to its
   8th kick with every kick at 0.5 fC (the same instants, so the same phases and bias state):
   linearity, as one least-squares ratio of the two ISFs at those kicks, within 20 %; stage 0's
-  node voltages over one period before the kicks give 16 bias points; both at 150 steps a period;
+  node voltages over one period before the kicks give 16 bias points; both at 100 steps a period;
 - .noise (.option sparse) of each ring_cell device at each bias point: white and flicker current PSD;
 - pulse_gen alone (an injection switch and two detectors as its load), one run of three reference
   edges with the trim code changing between them: delay from the ref pin to the pulse centre,

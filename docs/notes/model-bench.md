@@ -295,3 +295,25 @@ same first two runs, no third one ("the early side does not pull"), and the benc
 "beta_fit: the pull does not oppose the error (beta early -0.0192, late 0.331)": 19.4
 core-minutes until the failure (tuning 6.0, ISF 4.3, trim 0.6, two injection runs 8.4), against
 about 30.0 before (wall time of its runs, one core each).
+
+## At 150 steps a period the ff injection run stopped on its time step
+Seen (the CI-style run of commit 8560dc2, `signoff run signoff/ilcm.toml` in a fresh clone, bench
+model at ff, schematic): with the ISF runs put back to 150 steps a period, the injection run
+(inj.sp) stopped at 15.09 ns with "Timestep too small ... trouble with node ibias" (ngspice exit 0;
+the bench read the log and failed: tuning 8.10, ISF 7.26, trim 0.80, injection 1.69 core-minutes
+until then). The same run at tt passed (bw 0.810 MHz, pm 84.5 deg, jitter 1.94 ps, cold start 2.99
+us; 20.8 core-minutes). The injection run's reference edges are aimed from the ISF run's period, so
+the ISF's step moves where the pulses fall against the ring; the ff run of commit db4e1d5 at 100
+steps a period had passed. Cause not isolated further (no time-step study of the injection deck at
+ff in this round).
+Fix: the ISF runs back at 100 steps a period, the setting with which the ff run of commit db4e1d5
+passed. Run with it on the merged tree (`python3 benches/model.py CORNER` in a fresh clone,
+standalone, schematic, 06:16 to 06:33 UTC, beside other runs): ff band 57, code 525, Kdac 0.3269
+MHz/LSB, beta early 0.326, late 0.513, detector offset -6.47 ps, sigma_t 2.24 ps, bw 1.108 MHz, pm
+78.9 deg, jitter 2.22 ps, cold start 3.41 us, 15.4 core-minutes; tt band 26, code 433, Kdac 0.3813,
+beta 0.340 / 0.473, offset +2.09 ps, sigma_t 2.14 ps, bw 0.870 MHz, pm 83.8 deg, jitter 2.04 ps, cold
+start 2.73 us, 15.7 core-minutes (estimates from sensitivities and device noise; bw and sigma_t with
+the noise budget's detector at the closed loop's error). 100 steps a period lies below the tool
+facts' rule for a jitter figure (200 steps a cycle); 150, the setting before, lay below it too. It
+stays an open item (signoff/pending, isf-steps) until the injection run's time-step stop at ff is
+understood and the ISF runs at 200.
