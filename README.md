@@ -65,17 +65,17 @@ stands in signoff/pending with its reason.
 
 | row of the specification | limit | figure | corner | view | run |
 |---|---|---|---|---|---|
-| range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 1.56 (ss 105 C) to 2.98 GHz (ff 105 C), top 6.42 (ss 105 C) to 10.80 GHz (ff -20 C) over the six ends; the worst ends have 7 % (ff 105 C bottom) and 34 % (ss 105 C top) margin | tt, ss, ff at -20 and 105 C | schematic | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (bench ring; it reads each run 1 ns after its start, docs/notes/loop-preset.md) |
+| range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 1.56 (ss 105 C) to 2.98 GHz (ff 105 C), top 6.42 (ss 105 C) to 10.80 GHz (ff -20 C) over the six ends; the worst ends have 7 % (ff 105 C bottom) and 34 % (ss 105 C top) margin, read 1 ns after each run's operating point, where the ring has not settled: settled readings put the bottom at about 3.02 GHz (5.6 %) and the top at about 6.28 GHz (31 %) (signoff/pending, ring-reading-settle; docs/notes/ring-sweep-continuous.md) | tt, ss, ff at -20 and 105 C | schematic | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (bench ring; it reads each run 1 ns after its start, docs/notes/loop-preset.md) |
 | band_overlap | >= 10 % | 62.3 % at worst (ss -20 C); 64.1 to 72.6 % at the other ends; band step at most 3.15 %, DAC span at least 9.3 % (ss 105 C and ff -20 C) | all six ends | schematic | as above |
 | power | <= 10 mW at tt, 4 GHz | 3.55 mW, the whole analog macro over the lock window (locked) | tt | schematic | `python3 benches/loop.py tt` as below |
-| tracking_bandwidth | 0.5 to 2 MHz | 0.983 MHz at tt and 1.51 MHz at ff (tracking gain 64); ss: the bench fails (the injection's early side pulls too little for its beta fit) | tt, ff | model from schematic block measurements | `signoff run signoff/ilcm.toml` in a CI-style clone of commit ba704e9 (bench model) |
-| phase_margin | >= 55 deg | 83.3 deg at tt, 74.7 deg at ff | tt, ff | as above | as above |
+| tracking_bandwidth | 0.5 to 2 MHz | 0.870 MHz at tt and 1.108 MHz at ff (tracking gain 64; the detector linearised at the closed loop's error, docs/notes/noise-budget.md); ss: the bench fails (the injection's early side pulls too little for its beta fit) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt` and `ff`, standalone, in a fresh clone with the bench code of commit 7da6b31 (docs/notes/model-bench.md) |
+| phase_margin | >= 55 deg | 83.8 deg at tt, 78.9 deg at ff | tt, ff | as above | as above |
 | cold_start | <= 5 us | 2.73 us at tt, 3.41 us at ff (acquisition ends on 3 sign changes in 20 decisions) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
-| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.92 ps at tt, 2.32 ps at ff: an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
+| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 2.04 ps at tt, 2.22 ps at ff (the ISF at 100 steps a period, below the rule's 200: signoff/pending, isf-steps): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
 | lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 in seven attempts, best: started 0.491 of a period and 8 LSB from lock (code 700 -> 692), settled before the window, 16 edges every cycle, code within 1 LSB, but phase 2.44 % p-p against 2 %; ff: 0, the first run to reach its end (70 cycles, time-step breakpoints): 16 edges every window cycle and the code within 1 LSB of 543, but settled only at cycle 67 and phase 5.18 % p-p; every attempt in docs/notes/loop-ss-ff-attempts.md | tt, ss, ff | schematic | tt: `python3 benches/loop.py tt`, standalone, commit b3d58df (120 cycles, 107.9 core-minutes), rerun on the tree of commit d42149e with the same figures; ss and ff: the tree of commit d42149e, standalone (`python3 benches/loop.py ss` from code 700, `python3 benches/loop.py ff`) |
 | reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -25.2 dBc (the run from code 700, 100 cycles; -27.5 dBc in the run of commit b3d58df), a sawtooth (lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4): each pulse advances the ring by about 8 ps (docs/notes/loop-ss-ff-attempts.md) | tt, ss | schematic | as above |
-| model_agreement | <= 20 % | tt: 7.04 % (a 25 ps reference step after lock; the model, fed the blocks that the same run measured at tt, against the transistors' output phase, sampled once a reference cycle); ss and ff: not measured (no run has locked and stepped there) | tt | model against schematic | `python3 benches/loop.py tt`, standalone, commit d42149e's tree (116 cycles, 64.8 core-minutes, locked = 1 again with the same figures as the run of commit b3d58df) |
+| model_agreement | <= 20 % | tt: 7.04 % (a 25 ps reference step after lock; the model, fed the blocks that the same run measured at tt, against the transistors' output phase, sampled once a reference cycle), compared over k = 0 to 10, past both responses' settling within 5 % of the step (both from k = 7; the transistors' band 1.25 times the loop's wander, 1.81 ps; the bench runs k = 0 to 8 and fails unless the comparison covers both settlings; docs/plots/step_tt.png); ss and ff: not measured (no run has locked and stepped there) | tt | model against schematic | `LOOP_RUN_SUFFIX=_v python3 benches/loop.py tt`, standalone, tree of commit 2f35133 (116 cycles, 105.7 core-minutes on a busy machine; locked = 1 again with the figures of the run of commit b3d58df) |
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
 | logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 13 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag, and the self-test's: the monitor's tolerance just inside and outside both ways, each duty flag of each output at 45 and 55 %, the reference stopped, moved and restored; docs/notes/logic-selftest-cases.md) | - | model | `python3 benches/logic.py` (commit 46a39b8) |
 | reset_known | 0 unknown bits | 0 of 44 output bits | - | Icarus | `bash benches/reset.sh` |
@@ -83,7 +83,7 @@ stands in signoff/pending with its reason.
 | flow_derate, flow_ref_clock, flow_div_clock, flow_route | >= 5 %, <= 3.3334 ns, <= 1.6667 ns, 0 | 5 % early and late; 3.333 ns (300 MHz); 1.666 ns (600 MHz); 0 violations | - | as above | as above |
 | range_low_wire2x, range_high_wire2x | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 2.977 GHz (ff 105 C), top 6.31 GHz (ss 105 C) at the worst ends; 1.727 to 2.813 GHz and 6.31 to 10.65 GHz at the others run | ss 105, ss -20, ff -20, ff 105, tt -20 C | doubled wire load (schematic, wmult 2) | `python3 benches/wire2x.py CORNER TEMP`, standalone, leaves of commit d42149e (docs/notes/wire2x.md) |
 | band_overlap_wire2x | >= 10 % | 60.2 % at worst (ss -20 C); 62.9 to 68.3 % at the other ends run | as above | as above | as above |
-| injection_lock_wire2x | locked = 1 | tt: 1 (the injected ring at band 25, code 328, DAC static: 16 clk_i edges in all 32 cycles, phase 1.82 % p-p); ss, ff: 0 (16 edges a cycle, the phase drifting or still pulling in) | tt, ss, ff | as above | as above (docs/notes/wire2x-lock-ss-ff.md) |
+| injection_lock_wire2x | locked = 1 | tt: 1 (the injected ring at band 25, code 328, DAC static: 16 clk_i edges in all 32 cycles, phase 1.82 % p-p; again in the CI-style run of commit 8560dc2); ss, ff: 0 (16 edges a cycle, the phase drifting or still pulling in) | tt, ss, ff | as above | as above (docs/notes/wire2x-lock-ss-ff.md) |
 | quadrature_spacing, duty_cycle | | not built yet (signoff/pending) | | | |
 
 ### Margins at 1x and 2x wire load
@@ -120,14 +120,22 @@ detector's timing offset under mismatch is about 7 ps sigma against a trim range
 injection is weakest and the detector's null lies beyond the trim's range). Each has its note in
 docs/notes/ and its row in signoff/pending.
 
-Cost of the benches on one core (measured on the loaded machine): loop about 40 core-seconds a
-reference cycle at tt and 45 at ss (the ss run of 120 cycles with its 20 ns free run, its pre-run
-and the model's blocks beside it: 92.8 core-minutes; CI runs at most 100, 100 and 70 cycles at tt,
-ss and ff); ring 11 (ss 105 C) to 18 (ff -20 C) core-minutes a corner and temperature; model about
-22 core-minutes at tt; logic 0.8, monitor 0.7, reset under 0.1; the two circuit faults' checks
-about 2.4 and 0.2; flow about 25 (most of it the detailed router); wire2x about 10 a corner and
-temperature for the sweep, plus about 10 to 20 for the injected ring's run at the corner's own
-temperature. CI misses its 30-minute and 200-core-minute aims (docs/notes/ci-time.md): the CI-style run of commit b0a92d9 (fresh clone, empty HOME, CI=true, no standard input) took 4275 s (71 minutes) on 8 cores, SIGNOFF OPEN, about 450 core-minutes (the sum of the benches' own CPU or wall minutes in that run's logs).
+Cost of the benches on one core (each bench prints its own; measured on this machine with every
+core busy, where the same work costs about 1.7 times the CPU time of the run of commit 81634a6):
+loop about 52 core-seconds a reference cycle at tt (the standalone tt run of the tree of commit
+2f35133: 116 cycles, 105.7 core-minutes, 110 minutes of wall time; CI runs at most 116, 100 and 70
+cycles at tt, ss and ff); ring 17.9 to 21.5 core-minutes an end (the CI-style run of commit 8560dc2;
+10.9 to 12.5 in the run of commit 81634a6); wire2x 17.7 to 21.1 an end for the sweep in that run and
+about 33 for the tt 25 C job with its lock run; model 15.4 (ff) and 15.7 (tt) core-minutes
+standalone with the bench code of commit 7da6b31, 20.8 at tt in the CI-style run; flow 33.7
+(docs/notes/flow-cost.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
+all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes): the CI-style run of commit
+8560dc2 (fresh clone, empty HOME, CI=true, no standard input) had its three loop jobs stopped by
+hand after 33 minutes (its tt loop, then with 16 cycles after the step, would have run past 120
+minutes), so it is no verdict; at this machine's speed CI is estimated at about 780 core-minutes and
+105 to 118 minutes on 8 cores, the tt loop the longest job (docs/notes/ci-time.md). `.ci/run` prints
+its wall time and `CI CPU: N core-minutes` (that run: 5126 s, 530.7 core-minutes with the loops
+stopped).
 
 Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png, made by `python3 benches/plot_tuning.py` from the ring.json and wire2x.json
 of the ring and wire2x runs at the six ends in the sign-off run of a CI-style clone of commit b0a92d9, schematic):
