@@ -417,11 +417,11 @@ def test_kdac_between_two_codes_of_a_stub():
         return 4.0e9 + 0.4e6 * (c - 460)
 
     kdac, codes, fs = bm.kdac_between(freq_at, 476, 444)
-    assert kdac / 1e6 == pytest.approx(0.4, rel=1e-9)  # MHz/LSB
+    assert kdac / 1e6 == pytest.approx(0.4, rel=1e-9, abs=0)  # MHz/LSB
     assert codes == (444, 476) and calls == [476, 444]
-    assert fs[0] / 1e9 == pytest.approx(3.9936, rel=1e-12) and fs[1] / 1e9 == pytest.approx(4.0064, rel=1e-12)
+    assert fs[0] / 1e9 == pytest.approx(3.9936, rel=1e-12, abs=0) and fs[1] / 1e9 == pytest.approx(4.0064, rel=1e-12, abs=0)
     # a span of 32 LSB against one of 2 LSB: the same slope
-    assert bm.kdac_between(freq_at, 100, 102)[0] / 1e6 == pytest.approx(0.4, rel=1e-9)
+    assert bm.kdac_between(freq_at, 100, 102)[0] / 1e6 == pytest.approx(0.4, rel=1e-9, abs=0)
     with pytest.raises(bm.BenchError):
         bm.kdac_between(lambda c: 4.0e9 - 0.4e6 * c, 10, 20)  # a falling DAC
     with pytest.raises(bm.BenchError):
@@ -441,9 +441,9 @@ def test_both_benches_take_kdac_and_the_offset_from_one_function():
 
 def test_detector_offset_is_its_null_less_the_injections():
     # an injection null at +2 ps and a detector null at +5 ps: +3 ps (the loop settles 3 ps late)
-    assert bm.detector_offset(5e-12, 2e-12) * 1e12 == pytest.approx(3.0, rel=1e-9)
-    assert bm.detector_offset(2e-12, 5e-12) * 1e12 == pytest.approx(-3.0, rel=1e-9)
-    assert bm.detector_offset(-1e-12, -4e-12) * 1e12 == pytest.approx(3.0, rel=1e-9)
+    assert bm.detector_offset(5e-12, 2e-12) * 1e12 == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert bm.detector_offset(2e-12, 5e-12) * 1e12 == pytest.approx(-3.0, rel=1e-9, abs=0)
+    assert bm.detector_offset(-1e-12, -4e-12) * 1e12 == pytest.approx(3.0, rel=1e-9, abs=0)
 
 
 def test_model_parameter_file_writes_the_offset_in_ps(tmp_path):
@@ -453,10 +453,10 @@ def test_model_parameter_file_writes_the_offset_in_ps(tmp_path):
     path = tmp_path / "p.txt"
     mb.param_file(path, meas, 2.05e-12, 2, 10)
     values = dict(ln.split() for ln in path.read_text().splitlines())
-    assert float(values["bb_offset_ps"]) == pytest.approx(3.0, rel=1e-6)
-    assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6)
-    assert float(values["bb_sigma_ps"]) == pytest.approx(2.05, rel=1e-6)
-    assert float(values["bias_settle_ns"]) == pytest.approx(31.7, rel=1e-6)
+    assert float(values["bb_offset_ps"]) == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6, abs=0)
+    assert float(values["bb_sigma_ps"]) == pytest.approx(2.05, rel=1e-6, abs=0)
+    assert float(values["bias_settle_ns"]) == pytest.approx(31.7, rel=1e-6, abs=0)
     with pytest.raises(mb.BenchError):
         mb.param_file(path, meas | {"bb_offset": None}, 2.05e-12, 2, 10)
 
@@ -465,7 +465,7 @@ def test_half_kicks_halve_each_charge_at_the_same_instants():
     kicks = [(1e-9, 1e-15), (2e-9, 1e-15), (3e-9, 2e-15), (4e-9, 1e-15)]
     half = bm.half_kicks(kicks, 3)
     assert [t for t, _ in half] == [1e-9, 2e-9, 3e-9]
-    assert [q * 1e15 for _, q in half] == pytest.approx([0.5, 0.5, 1.0], rel=1e-12)  # fC
+    assert [q * 1e15 for _, q in half] == pytest.approx([0.5, 0.5, 1.0], rel=1e-12, abs=0)  # fC
     with pytest.raises(MeasureError):
         bm.half_kicks(kicks, 1)
     with pytest.raises(MeasureError):
@@ -474,13 +474,13 @@ def test_step_bound_takes_the_slowest_run_that_is_surely_faster():
     # a higher band is slower, a higher code faster: for (21, 512) the runs at bands <= 21 and codes
     # >= 512 bound its period from below; the longest of them (21, 1023) sets the step
     periods = {(0, 1023): 120e-12, (0, 512): 126e-12, (0, 0): 131e-12, (21, 1023): 210e-12}
-    assert bm.step_bound(periods, 21, 512) * 1e12 == pytest.approx(210 / 50, rel=1e-12)
+    assert bm.step_bound(periods, 21, 512) * 1e12 == pytest.approx(210 / 50, rel=1e-12, abs=0)
     # (21, 0): (0, 0) at 131 ps and (21, 1023) at 210 ps both qualify; the longer is kept
-    assert bm.step_bound(periods, 21, 0) * 1e12 == pytest.approx(210 / 50, rel=1e-12)
+    assert bm.step_bound(periods, 21, 0) * 1e12 == pytest.approx(210 / 50, rel=1e-12, abs=0)
     # band 0 at code 0: its own faster codes, not the slower band 21
-    assert bm.step_bound(periods, 0, 0) * 1e12 == pytest.approx(131 / 50, rel=1e-12)
-    assert bm.step_bound({(0, 0): 131e-12, (0, 1023): 120e-12}, 0, 512) * 1e12 == pytest.approx(120 / 50, rel=1e-12)
-    assert bm.step_bound(periods, 21, 512, steps=100) * 1e12 == pytest.approx(2.1, rel=1e-12)
+    assert bm.step_bound(periods, 0, 0) * 1e12 == pytest.approx(131 / 50, rel=1e-12, abs=0)
+    assert bm.step_bound({(0, 0): 131e-12, (0, 1023): 120e-12}, 0, 512) * 1e12 == pytest.approx(120 / 50, rel=1e-12, abs=0)
+    assert bm.step_bound(periods, 21, 512, steps=100) * 1e12 == pytest.approx(2.1, rel=1e-12, abs=0)
     # nothing known that is surely faster: no bound (the first run of a table, a band below all)
     assert bm.step_bound({}, 0, 1023) is None
     assert bm.step_bound({(21, 1023): 210e-12}, 0, 512) is None
@@ -546,8 +546,8 @@ def test_free_run_at_runs_again_below_the_steps_a_period(monkeypatch):
     # 6 ps is 41.7 steps of a 250 ps period: once more at a 50th of the period read (5 ps)
     t, rise, w, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 6e-12, 50)
     assert len(runs) == 2 and runs[0][1] == 6e-12
-    assert step * 1e12 == pytest.approx(5.0, rel=1e-3) and runs[1][1] == step
-    assert 1 / bm.frequency(rise, bm.FREQ_T0) * 1e12 == pytest.approx(250.0, rel=1e-4)
+    assert step * 1e12 == pytest.approx(5.0, rel=1e-3, abs=0) and runs[1][1] == step
+    assert 1 / bm.frequency(rise, bm.FREQ_T0) * 1e12 == pytest.approx(250.0, rel=1e-4, abs=0)
     # 4 ps holds 62.5 steps a period: one run, its step kept
     runs.clear()
     *_, step = bm.free_run_at(_FakeFreeDecks(), Path("."), {}, bm.Cost(), 26, 425, "f", 4e-12, 50)
@@ -582,6 +582,6 @@ def test_unpulled_side_names_a_side_sampled_wide_without_pull():
     # both sides pull: None
     c2 = np.concatenate([-0.4 * e_late, -0.25 * e_early])
     assert bm.unpulled_side(e, c2) is None
-    assert bm.beta_fit(e, c2)["beta_early"] == pytest.approx(0.25, rel=1e-3)
+    assert bm.beta_fit(e, c2)["beta_early"] == pytest.approx(0.25, rel=1e-3, abs=0)
     with pytest.raises(MeasureError):
         bm.unpulled_side(e[:3], c[:3])

@@ -131,5 +131,5 @@ def test_lock_window_reports_its_wander_in_both_orders():
         clk = np.sort(np.concatenate([r + d + np.arange(16) * t_out for r, d in zip(ref[:-1], delays)]
                                      + [[ref[-1] + 100e-12]]))
         lock = m.lock_window(ref, clk, np.full(34, 500.0), cycles=32)
-        assert lock["wander_ps"] == pytest.approx(3.0, rel=1e-6)
-        assert lock["delay_ps"] == pytest.approx(100.0, rel=1e-9)
+        assert lock["wander_ps"] == pytest.approx(3.0, rel=1e-6, abs=0)
+        assert lock["delay_ps"] == pytest.approx(100.0, rel=1e-9, abs=0)

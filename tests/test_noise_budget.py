@@ -125,7 +125,7 @@ def test_budget_adds_the_sources_and_fails_on_missing_input():
     # plus 2 / (2 - beta) x the reference's 2 L (fref/2 - f1) / (2 pi fref)^2; g = 5e-13 s/LSB
     s_ref2 = 2 * 1e-15 * (125e6 - 1e6) / (2 * math.pi * 250e6) ** 2
     want = (16 * 3e-26 + 25e-26 / 12) / 0.75 + 2 * s_ref2 / 1.5
-    assert fig["sigma_t"] * 1e12 == pytest.approx(math.sqrt(want) * 1e12, rel=1e-9)  # 0.8954 ps
+    assert fig["sigma_t"] * 1e12 == pytest.approx(math.sqrt(want) * 1e12, rel=1e-9, abs=0)  # 0.8954 ps
     # the reference, flat at -150 dBc/Hz, times N^2 and low-passed: below 1 MHz offsets it passes whole
     assert cur["ref"][0] == pytest.approx(256 * 1e-15, rel=0.05, abs=0)
     for key in ("beta", "kdac", "ki"):
@@ -143,9 +143,9 @@ def test_budget_adds_the_sources_and_fails_on_missing_input():
 
 def test_reference_jitter_to_half_the_reference_frequency():
     # -150 dBc/Hz flat from 1 MHz to fref/2 = 125 MHz: 2e-15 x 124e6 / (2 pi 250e6)^2 = 1.00511e-25 s^2
-    assert nb.ref_jitter2(-150, 250e6, 1e6) * 1e24 == pytest.approx(0.100510614, rel=1e-8)
+    assert nb.ref_jitter2(-150, 250e6, 1e6) * 1e24 == pytest.approx(0.100510614, rel=1e-8, abs=0)
     # -140 dBc/Hz from 0 at 200 MHz: 2e-14 x 100e6 / (2 pi 200e6)^2 = 1.26651e-24 s^2
-    assert nb.ref_jitter2(-140, 200e6, 0.0) * 1e24 == pytest.approx(1.266514796, rel=1e-8)
+    assert nb.ref_jitter2(-140, 200e6, 0.0) * 1e24 == pytest.approx(1.266514796, rel=1e-8, abs=0)
     with pytest.raises(nb.BudgetError):
         nb.ref_jitter2(-150, 250e6, 130e6)  # f1 above fref / 2
 
@@ -155,15 +155,15 @@ def test_detector_sees_the_closed_loops_error():
     # reference 0.3, the detector's own 0.5 ps (0.25 ps^2)
     args = dict(n=16, sigma_T2=3e-26, g=3e-12, sigma_ref2=0.3e-24, sigma_extra=0.5e-12)
     # beta 0.5: beta (2 - beta) = 0.75, 2 / (2 - beta) = 4/3: 0.64 + 1.0 + 0.4 + 0.25 = 2.29
-    assert nb.detector_sigma2(beta=0.5, **args) * 1e24 == pytest.approx(2.29, rel=1e-9)
+    assert nb.detector_sigma2(beta=0.5, **args) * 1e24 == pytest.approx(2.29, rel=1e-9, abs=0)
     # beta 1: 1 and 2: 0.48 + 0.75 + 0.6 + 0.25 = 2.08
-    assert nb.detector_sigma2(beta=1.0, **args) * 1e24 == pytest.approx(2.08, rel=1e-9)
+    assert nb.detector_sigma2(beta=1.0, **args) * 1e24 == pytest.approx(2.08, rel=1e-9, abs=0)
     # beta 0.25: 0.4375 and 8/7: (0.48 + 0.75) / 0.4375 + 0.3 x 8/7 + 0.25 = 3.4039
     want = 1.23 / 0.4375 + 0.3 * 8 / 7 + 0.25
-    assert nb.detector_sigma2(beta=0.25, **args) * 1e24 == pytest.approx(want, rel=1e-9)
+    assert nb.detector_sigma2(beta=0.25, **args) * 1e24 == pytest.approx(want, rel=1e-9, abs=0)
     # without the DAC, the reference and the detector's own: the ring's alone, 0.48 / 0.75 = 0.64
     ring = args | {"g": 0.0, "sigma_ref2": 0.0, "sigma_extra": 0.0}
-    assert nb.detector_sigma2(beta=0.5, **ring) * 1e24 == pytest.approx(0.64, rel=1e-9)
+    assert nb.detector_sigma2(beta=0.5, **ring) * 1e24 == pytest.approx(0.64, rel=1e-9, abs=0)
     with pytest.raises(nb.BudgetError):
         nb.detector_sigma2(beta=0.0, **args)
     with pytest.raises(nb.BudgetError):
@@ -186,8 +186,8 @@ def test_budget_at_half_the_reference_frequency():
     g = kdac / (fref * f)                                    # 5e-13 s/LSB
     s_ref2 = 2 * 1e-15 * 124e6 / (2 * math.pi * fref) ** 2   # 1.00511e-25 s^2
     sigma_t = math.sqrt((16 * s2 + g ** 2 / 12) / (beta * (2 - beta)) + 2 * s_ref2 / (2 - beta))
-    assert fig["sigma_t"] * 1e12 == pytest.approx(0.895428350, rel=1e-8)
-    assert sigma_t * 1e12 == pytest.approx(0.895428350, rel=1e-8)
+    assert fig["sigma_t"] * 1e12 == pytest.approx(0.895428350, rel=1e-8, abs=0)
+    assert sigma_t * 1e12 == pytest.approx(0.895428350, rel=1e-8, abs=0)
     k_bb = math.sqrt(2 / math.pi) / sigma_t                  # 8.9106e11 1/s
     m = -g * k_bb * ki / 2                                   # -0.0174036
     den = beta + m - 2                                       # -1.5174036
@@ -199,9 +199,9 @@ def test_budget_at_half_the_reference_frequency():
             "bb": w * m ** 2 * (1 - 2 / math.pi) / (fref * k_bb ** 2 * den ** 2)}  # 1.5211e-16
     for key, value in want.items():
         assert cur[key][-1] / value == pytest.approx(1.0, rel=1e-9, abs=0), key
-    assert want["ring"] * 1e13 == pytest.approx(2.13471042, rel=1e-8)
-    assert want["dac"] * 1e14 == pytest.approx(2.28610540, rel=1e-8)
-    assert want["bb"] * 1e16 == pytest.approx(1.52110382, rel=1e-8)
+    assert want["ring"] * 1e13 == pytest.approx(2.13471042, rel=1e-8, abs=0)
+    assert want["dac"] * 1e14 == pytest.approx(2.28610540, rel=1e-8, abs=0)
+    assert want["bb"] * 1e16 == pytest.approx(1.52110382, rel=1e-8, abs=0)
     # the jitter integrates each curve over the band, f1 to f2
     jit_ring = nb.integrated_jitter(cur["fm"], cur["ring"], f, 1e6, 125e6)
     assert fig["jitter_ring"] / jit_ring == pytest.approx(1.0, rel=1e-12, abs=0)

@@ -176,7 +176,7 @@ def test_frequency_hysteresis_on_a_ripple_that_recrosses_zero():
     wave = 0.2 * np.sin(2 * np.pi * 3e9 * t) + 0.03 * np.sin(2 * np.pi * 40e9 * t + 0.4)
     raw = m.crossings(t[t >= 0.5e-9], wave[t >= 0.5e-9], 0.0, rising=True)
     assert raw.size >= 33  # the bare crossings of 22.5 cycles: 37 (the case holds)
-    assert ring.frequency(t, wave, 0.5e-9) / 1e9 == pytest.approx(3.0, rel=2e-3)  # 3.0022
+    assert ring.frequency(t, wave, 0.5e-9) / 1e9 == pytest.approx(3.0, rel=2e-3, abs=0)  # 3.0022
 
 
 def test_band_order_of_two_equal_bands_fails():

@@ -301,8 +301,8 @@ def test_step_params_write_the_figures_in_ps():
     figures = {"nb": 6, "nd": 10, "beta_early": 0.35, "beta_late": 0.46, "bb_offset": 2.9e-12,
                "trim_s_per_lsb": 0.37e-12}
     values = dict(ln.split() for ln in sm.step_params(250e6, table, figures).splitlines())
-    assert float(values["bb_offset_ps"]) == pytest.approx(2.9, rel=1e-6)
-    assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6)
-    assert float(values["beta_late"]) == pytest.approx(0.46, rel=1e-6)
+    assert float(values["bb_offset_ps"]) == pytest.approx(2.9, rel=1e-6, abs=0)
+    assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6, abs=0)
+    assert float(values["beta_late"]) == pytest.approx(0.46, rel=1e-6, abs=0)
     values = dict(ln.split() for ln in sm.step_params(250e6, table, figures | {"bb_offset": -1.5e-12}).splitlines())
-    assert float(values["bb_offset_ps"]) == pytest.approx(-1.5, rel=1e-6)
+    assert float(values["bb_offset_ps"]) == pytest.approx(-1.5, rel=1e-6, abs=0)

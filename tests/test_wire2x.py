@@ -181,8 +181,8 @@ def test_step():
     assert w.step_for(300e6) == pytest.approx(1 / 4.8e9 / 50.3, rel=1e-6, abs=0)
     assert math.isfinite(w.step_for(200e6))
     # at 200 MHz T_out / 50.3 = 6.2 ps: the cap, 4.2 ps, or the ff preset's own, 3.5 ps
-    assert w.step_for(200e6) * 1e12 == pytest.approx(4.2, rel=1e-9)
-    assert w.step_for(200e6, "ff") * 1e12 == pytest.approx(3.5, rel=1e-9)
+    assert w.step_for(200e6) * 1e12 == pytest.approx(4.2, rel=1e-9, abs=0)
+    assert w.step_for(200e6, "ff") * 1e12 == pytest.approx(3.5, rel=1e-9, abs=0)
 
 
 def test_next_codes():
