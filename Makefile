@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model slips block clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model slips block datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -47,6 +47,15 @@ slips: setup
 # One block deck at one corner: make block NAME=div2 CORNER=ss
 block:
 	bash benches/run_block.sh $(NAME) $(or $(CORNER),tt)
+
+# The datasheet, docs/datasheet.md, from what a sign-off run leaves (RUN/spec/values.csv), the limits
+# and the pending list: make datasheet RUN=build/signoff/ilcm NAME="sign-off run of commit abc1234".
+# RUN may name several run folders; PARTIAL=1 for a run of a few benches (signoff sim), whose rows
+# without a figure are then written as not run there. It fails on a missing or garbled values.csv and
+# on a row with no figure that is not pending.
+RUN ?= build/signoff/ilcm
+datasheet:
+	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial)
 
 clean:
 	rm -rf build

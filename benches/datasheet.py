@@ -1,0 +1,734 @@
+#!/usr/bin/env python3
+"""Datasheet generator: writes docs/datasheet.md from what a sign-off run leaves.
+
+`signoff run` and `signoff sim` leave RUN/spec/values.csv (RUN = build/signoff/NAME), one line a
+figure of a row of the specification at one corner (and condition):
+    row,where,value,unit,netlist
+    range_low,ff temp=105,2.98,GHz,schematic
+    monitor_error,tt,0.0402,%,configured
+`row` is a [[spec]] name of the limits file, `where` the corner and, for a row with `at`, its
+conditions (`tt temp=-20`), `value` the figure in the row's unit, `unit` the row's unit (blank when it
+has none), `netlist` the view that the sign-off command gave the bench. A row that the run did not
+measure in full (a run that failed or timed out) has no line at all.
+
+The generator reads the limits file (corners, rows, limits), the pending list (signoff/pending) and
+rtl/ilcm_pkg.sv (the interface widths), and writes the datasheet: ports, operating conditions, every
+row of the specification with its figure at each corner, the margin to the limit and whether the
+figure meets it, the modes, the plots, what is estimated and what is open. Every figure names the run
+given by --run-name and the view it comes from (the bench's: schematic, model, doubled wire load).
+
+It fails (exit 1, a line saying why) on a missing or garbled values.csv or pending list, an unparsed
+line, a figure of a row or at a corner that the limits file does not have, a unit that is not the
+row's, and a row with no figure at a corner where it holds that is not on the pending list. With
+--partial (a run of a few benches, such as `signoff sim`), a row with no figure is written as having
+no figure in this run, and the datasheet says so in its first lines.
+
+The met / missed words are the figure against the limit of the same row, as the run printed it; the
+sign-off verdict itself is the sign-off command's (its report and table in the run folder).
+
+Usage: python3 benches/datasheet.py --run build/signoff/ilcm [--run DIR ...]
+           [--run-name "sign-off run of commit abc1234"] [--partial] [--out docs/datasheet.md]
+           [--limits signoff/ilcm.limits.toml] [--pending signoff/pending] [--check]
+--check writes nothing and fails when the file at --out differs from what would be written.
+"""
+import argparse
+import csv
+import fnmatch
+import itertools
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# The view of each bench's figures (what the figure comes from). A bench not listed here fails.
+VIEWS = {
+    "loop": "schematic",
+    "ring": "schematic",
+    "quadrature": "schematic",
+    "model": "model fed by transistor block runs",
+    "wire2x": "doubled-wire-load netlist",
+    "logic": "logic on the model",
+    "monitor": "logic on the model",
+    "reset": "logic in Icarus",
+    "flow": "routed logic, extracted",
+}
+# Figures that are estimates, not simulated outcomes (random jitter: devices are silent in transient).
+ESTIMATES = {
+    "model.jitter_ps": "estimate from sensitivities and device noise",
+}
+# The plots of docs/plots/, by name: what each shows and the run it was made from.
+PLOTS = {
+    "lock_tt.png": "the closed loop's lock transient at tt, schematic (benches/plot_lock.py, from the "
+                   "loop.json of the tt loop run of commit b3d58df)",
+    "step_tt.png": "the reference phase step at tt, transistors against the model (benches/plot_step.py, "
+                   "from the standalone tt loop run of the tree of commit 2f35133, build/loop/tt_v)",
+    "tuning_curves.png": "the ring's tuning curves at 1x and 2x wire load, schematic and doubled-wire-load "
+                         "netlist (benches/plot_tuning.py, from the ring and wire2x runs at the six ends "
+                         "in the sign-off run of a CI-style clone of commit b0a92d9)",
+    "phase_noise_by_source.png": "the output phase noise by source at tt, an estimate from simulated "
+                                 "sensitivities and device noise (benches/plot_noise.py, from the model "
+                                 "bench's model.json at tt)",
+}
+
+
+class DatasheetError(Exception):
+    """An input that the datasheet cannot be made from."""
+
+
+# ---------------------------------------------------------------- inputs
+
+def read_text(path, what):
+    """The text of an input file; fails, naming it, when it is not there."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{what} {path} not found")
+
+
+def read_limits(path):
+    """Corners and [[spec]] rows of the limits file."""
+    text = read_text(path, "limits file")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise DatasheetError(f"limits file {path} garbled: {e}")
+    corners = data.get("corner", [])
+    rows = data.get("spec", [])
+    if not corners or not rows:
+        raise DatasheetError(f"limits file {path} has no [[corner]] or no [[spec]]")
+    names = [r.get("name") for r in rows]
+    if any(not n for n in names) or len(set(names)) != len(names):
+        raise DatasheetError(f"limits file {path}: a [[spec]] row without a name, or a name twice")
+    for r in rows:
+        if "min" not in r and "max" not in r:
+            raise DatasheetError(f"limits file {path}: row {r['name']} has neither min nor max")
+        if "." not in r.get("figure", ""):
+            raise DatasheetError(f"limits file {path}: row {r['name']} has no figure BENCH.NAME")
+    return corners, rows
+
+
+def _num(text):
+    """A condition's value as a number where it is one (so that -20 and -20.0 compare equal)."""
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def parse_where(where):
+    """'ff temp=105' -> ('ff', {'temp': 105.0}); fails on a garbled field."""
+    parts = where.split()
+    if not parts or "=" in parts[0]:
+        raise DatasheetError(f"garbled where '{where}'")
+    conds = {}
+    for p in parts[1:]:
+        key, sep, val = p.partition("=")
+        if not sep or not key or not val or key in conds:
+            raise DatasheetError(f"garbled where '{where}'")
+        conds[key] = _num(val)
+    return parts[0], conds
+
+
+def expected_places(row, corners):
+    """Every (corner, conditions) at which a row holds: its corners times its `at` combinations."""
+    names = row.get("corners", [c["name"] for c in corners])
+    at = row.get("at", {})
+    keys = sorted(at)
+    lists = [at[k] if isinstance(at[k], list) else [at[k]] for k in keys]
+    places = []
+    for c in names:
+        for combo in itertools.product(*lists):
+            places.append((c, tuple((k, _num(str(v))) for k, v in zip(keys, combo))))
+    return places
+
+
+def read_values(run_dirs, rows, corners):
+    """{row: {place: (value, netlist)}} from each run's spec/values.csv; fails on anything garbled."""
+    by_name = {r["name"]: r for r in rows}
+    allowed = {r["name"]: set(expected_places(r, corners)) for r in rows}
+    values = {r["name"]: {} for r in rows}
+    for run in run_dirs:
+        path = Path(run) / "spec" / "values.csv"
+        if not path.is_file():
+            raise DatasheetError(f"{path} not found (a sign-off run leaves it in build/signoff/NAME/spec/)")
+        with open(path, newline="") as f:
+            lines = list(csv.reader(f))
+        if not lines or lines[0] != HEADER:
+            raise DatasheetError(f"{path}: first line is not '{','.join(HEADER)}'")
+        for n, fields in enumerate(lines[1:], start=2):
+            where = f"{path}, line {n}"
+            if len(fields) != len(HEADER):
+                raise DatasheetError(f"{where}: {len(fields)} fields, not {len(HEADER)}: {fields}")
+            name, place_text, value_text, unit, netlist = fields
+            if name not in by_name:
+                raise DatasheetError(f"{where}: row '{name}' is not a row of the limits file")
+            corner, conds = parse_where(place_text)
+            place = (corner, tuple(sorted(conds.items())))
+            if place not in allowed[name]:
+                raise DatasheetError(f"{where}: row {name} does not hold at '{place_text}'")
+            try:
+                value = float(value_text)
+            except ValueError:
+                raise DatasheetError(f"{where}: value '{value_text}' is not a number")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{where}: value '{value_text}' is not finite")
+            if unit != by_name[name].get("unit", ""):
+                raise DatasheetError(f"{where}: unit '{unit}' is not row {name}'s "
+                                     f"'{by_name[name].get('unit', '')}'")
+            if not netlist.strip():
+                raise DatasheetError(f"{where}: no netlist")
+            if place in values[name]:
+                raise DatasheetError(f"{where}: row {name} at '{place_text}' given twice")
+            values[name][place] = (value, netlist)
+    return values
+
+
+def read_pending(path):
+    """[(key, reason)] of the pending list, a line each; fails on a line that is not 'KEY  reason'."""
+    text = read_text(path, "pending list")
+    items = []
+    for n, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"(\S+)\s+(\S.*)", line)
+        if not m:
+            raise DatasheetError(f"{path}, line {n}: not 'KEY  reason': {line!r}")
+        items.append((m.group(1), m.group(2).strip()))
+    return items
+
+
+def pending_rows(items, config, rows):
+    """{row name: reason} for each pending key CONFIG:spec:ROW (ROW or NAME may hold *)."""
+    names = [r["name"] for r in rows]
+    out = {}
+    for key, reason in items:
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] != "spec" or not fnmatch.fnmatchcase(config, parts[0]):
+            continue
+        item = parts[2].split("/")[0]
+        hit = [nm for nm in names if fnmatch.fnmatchcase(nm, item)]
+        if not hit:
+            raise DatasheetError(f"pending key {key} names no row of the limits file")
+        for nm in hit:
+            out.setdefault(nm, reason)
+    return out
+
+
+def first_clause(reason):
+    """The reason up to its first ': ', '; ' or ' (' (the clause that says met, missed, not built)."""
+    cut = len(reason)
+    for sep in (": ", "; ", " ("):
+        i = reason.find(sep)
+        if i > 0:
+            cut = min(cut, i)
+    return reason[:cut].strip().rstrip(",.")
+
+
+def summary(reason, most=200):
+    """The reason without its parenthesised asides, up to its first '; ', and cut at a word before
+    `most` characters (with ' ...') when longer."""
+    text, depth = "", 0
+    for ch in reason:
+        if ch == "(":
+            depth += 1
+        elif ch == ")" and depth:
+            depth -= 1
+        elif not depth:
+            text += ch
+    text = re.sub(r"\s+", " ", text).replace(" ,", ",").replace(" :", ":").replace(" ;", ";").replace(" .", ".")
+    text = text.split("; ")[0].strip().rstrip(",.:")
+    if len(text) > most:
+        text = text[:most].rsplit(" ", 1)[0].rstrip(",.:;") + " ..."
+    return text
+
+
+def read_widths(path):
+    """NB, ND, NT of rtl/ilcm_pkg.sv."""
+    text = read_text(path, "interface package")
+    out = {}
+    for name in ("NB", "ND", "NT"):
+        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not m:
+            raise DatasheetError(f"{path}: no localparam int {name}")
+        out[name] = int(m.group(1))
+    return out
+
+
+def analog_ports(wd):
+    """The datasheet's table of ilcm_analog's ports: (names, direction, what)."""
+    nb, nd, nt = wd["NB"], wd["ND"], wd["NT"]
+    return [
+        ("vdd, vss", "supply", "0.7 V +/-5 %"),
+        ("ref", "in", "reference clock, CMOS, 200 to 300 MHz"),
+        ("ibias", "in", "bias current from the SoC's reference, 20 uA into the IP"),
+        ("en", "in", "powers the ring, its bias and the buffers; low: no static current"),
+        ("den", "in", "the dividers' reset from the logic (low: the three transistor divide-by-2 held "
+                      "in reset); the one pin beyond the specification's table"),
+        ("inj_en", "in", "enables injection (low during band search)"),
+        (f"b{nb - 1}..b0", "in", "band-select code (the specification's band; code up = frequency down)"),
+        (f"d{nd - 1}..d0", "in", "tail-current DAC code, fine tuning (the specification's dac; "
+                                 "code up = frequency up)"),
+        (f"tr{nt - 1}..tr0", "in", "timing trim of the detector's clock (code up = later, "
+                                   f"{2 ** (nt - 1)} nominal): the calibration that the design adds"),
+        ("clk_i, clk_q, clk_ib, clk_qb", "out", "4 GHz CMOS quadrature outputs (0, 90, 180, 270 degrees)"),
+        ("div8", "out", "ring divided by 8, CMOS, 600 MHz at most, to the logic"),
+        ("bb", "out", "bang-bang decision: ring early (1) or late (0) at the reference edge"),
+        ("dcd_hi3..dcd_hi0, dcd_lo3..dcd_lo0", "out", "each output's duty cycle above 55 % / below 45 %"),
+    ]
+
+
+def logic_ports(wd):
+    """The datasheet's table of ilcm_ctrl's ports: (names, direction, what)."""
+    nb, nd, nt = wd["NB"], wd["ND"], wd["NT"]
+    return [
+        ("clk_ref", "in", "the reference; the logic runs on it"),
+        ("rst_n", "in", "asynchronous reset, released synchronously"),
+        ("div8", "in", "from the analog macro; divided by 2 here to make the 16th subharmonic"),
+        ("bb, dcd_hi[3:0], dcd_lo[3:0]", "in", "from the analog macro, synchronised here"),
+        (f"en, den, inj_en, band[{nb - 1}:0], dac[{nd - 1}:0], trim[{nt - 1}:0]", "out",
+         "to the analog macro (trim to tr)"),
+        ("lock, lol, cal_fail, st_fail", "out",
+         "lock flag, loss of lock, calibration could not succeed, self-test failed"),
+        ("reg_addr[4:0], reg_wdata[15:0], reg_we", "in", "register port on clk_ref"),
+        ("reg_rdata[15:0]", "out", "register port on clk_ref, one clk_ref edge after the address"),
+    ]
+
+
+def expand(names):
+    """'b5..b0, en, dac[9:0]' -> {'b5', ..., 'b0', 'en', 'dac'} (a range of bits expanded, a vector
+    by its name)."""
+    out = set()
+    for part in names.split(","):
+        part = part.strip()
+        m = re.fullmatch(r"([a-z_]+?)(\d+)\.\.([a-z_]+?)(\d+)", part)
+        if m and m.group(1) == m.group(3):
+            hi, lo = int(m.group(2)), int(m.group(4))
+            out.update(f"{m.group(1)}{i}" for i in range(lo, hi + 1))
+        else:
+            out.add(re.sub(r"\[.*\]$", "", part))
+    return out
+
+
+def netlist_ports(path, name="ilcm_analog"):
+    """Ports of .subckt NAME in a SPICE file (continuation lines joined, params dropped)."""
+    lines = read_text(path, "netlist").splitlines()
+    words = None
+    for line in lines:
+        if words is not None:
+            if line.startswith("+"):
+                words += line[1:].split()
+                continue
+            break
+        if line.split()[:2] == [".subckt", name]:
+            words = line.split()[2:]
+    if words is None:
+        raise DatasheetError(f"{path}: no .subckt {name}")
+    if "params:" in words:
+        words = words[:words.index("params:")]
+    return words
+
+
+def rtl_ports(path, name="ilcm_ctrl"):
+    """[(direction, port)] of module NAME's port list (ANSI style, one port a line)."""
+    text = read_text(path, "RTL")
+    m = re.search(rf"\bmodule\s+{name}\b.*?\((.*?)\);", text, re.S)
+    if not m:
+        raise DatasheetError(f"{path}: no module {name}")
+    body = re.sub(r"//[^\n]*", "", m.group(1))
+    ports = re.findall(r"\b(input|output|inout)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", body)
+    if not ports:
+        raise DatasheetError(f"{path}: module {name} has no ports that can be read")
+    return [(d.replace("put", ""), p) for d, p in ports]
+
+
+def check_ports(widths, spice_path, rtl_path):
+    """Fails unless the datasheet's port tables name exactly the subcircuit's and the module's ports,
+    with their directions for the logic."""
+    table = set()
+    for names, _, _ in analog_ports(widths):
+        table |= expand(names)
+    have = set(netlist_ports(spice_path))
+    if table != have:
+        raise DatasheetError(f"ilcm_analog's ports differ from the datasheet's table: in the netlist only "
+                             f"{sorted(have - table)}, in the table only {sorted(table - have)}")
+    table = {}
+    for names, d, _ in logic_ports(widths):
+        for n in expand(names):
+            table[n] = d
+    have = dict((p, d) for d, p in rtl_ports(rtl_path))
+    if table != have:
+        raise DatasheetError(f"ilcm_ctrl's ports differ from the datasheet's table: module {sorted(have.items())}"
+                             f", table {sorted(table.items())}")
+
+
+# ---------------------------------------------------------------- figures
+
+def margin(row, value):
+    """(margin, limit) of one figure: its distance inside the limit (negative outside), in the row's
+    unit, against the bound that is nearer; limit is that bound."""
+    best = None
+    if "max" in row:
+        best = (row["max"] - value, row["max"])
+    if "min" in row:
+        m = (value - row["min"], row["min"])
+        if best is None or m[0] < best[0]:
+            best = m
+    return best
+
+
+def worst(row, vals):
+    """The place, value, margin and limit of a row's figure with the least margin (the first of equals,
+    in the order given)."""
+    out = None
+    for place, (value, _) in vals.items():
+        m, lim = margin(row, value)
+        if out is None or m < out[2]:
+            out = (place, value, m, lim)
+    return out
+
+
+def fmt(x):
+    """A figure as the run printed it, to six significant digits."""
+    return f"{x:.6g}"
+
+
+def fmt_margin(m, lim, unit):
+    text = ("+" if m >= 0 else "") + fmt(m) + (f" {unit}" if unit else "")
+    if lim != 0:
+        text += f" ({100 * m / abs(lim):+.3g} %)"
+    return text
+
+
+def cond_label(conds):
+    """A place's conditions in words: ((temp, -20.0),) -> '-20 C'."""
+    words = []
+    for k, v in conds:
+        if k == "temp" and isinstance(v, float):
+            words.append(f"{fmt(v)} C")
+        else:
+            words.append(f"{k}={fmt(v) if isinstance(v, float) else v}")
+    return " ".join(words)
+
+
+def fmt_place(place):
+    """('ff', ((temp, 105.0),)) -> 'ff 105 C'."""
+    corner, conds = place
+    return " ".join([corner] + ([cond_label(conds)] if conds else []))
+
+
+def limit_text(row):
+    lo, hi = row.get("min"), row.get("max")
+    if lo is not None and hi is not None:
+        text = f"{fmt(lo)} to {fmt(hi)}"
+    elif hi is not None:
+        text = f"<= {fmt(hi)}"
+    else:
+        text = f">= {fmt(lo)}"
+    at = row.get("at", {})
+    for k in sorted(at):
+        vals = at[k] if isinstance(at[k], list) else [at[k]]
+        joined = " and ".join(fmt(float(v)) for v in vals)
+        text += f" at {joined} C" if k == "temp" else f" at {k} = {joined}"
+    return text
+
+
+def row_entry(row, vals, pending_reason, corners, partial):
+    """The cells of one row of the table: per corner, worst margin, view, status."""
+    places = expected_places(row, corners)
+    missing = [p for p in places if p not in vals]
+    if missing and pending_reason is None and not partial:
+        where = ", ".join(fmt_place(p) for p in missing)
+        raise DatasheetError(f"row {row['name']} has no figure at {where} and is not on the pending list")
+    bench = row["figure"].split(".")[0]
+    if bench not in VIEWS:
+        raise DatasheetError(f"row {row['name']}: no view known for bench '{bench}'")
+    row_corners = row.get("corners", [c["name"] for c in corners])
+    not_run = partial and not vals
+    per_corner = {}
+    for c in corners:
+        name = c["name"]
+        if name not in row_corners:
+            per_corner[name] = "-"
+            continue
+        texts = []
+        for p in places:
+            if p[0] != name:
+                continue
+            label = cond_label(p[1])
+            if p in vals:
+                text = fmt(vals[p][0])
+            else:
+                text = "not run here" if not_run else "not measured"
+            texts.append(text + (f" ({label})" if label else ""))
+        per_corner[name] = "; ".join(texts)
+    if vals:
+        w = worst(row, vals)
+        worst_text = fmt_margin(w[2], w[3], row.get("unit", "")) + f" at {fmt_place(w[0])}"
+    else:
+        worst_text = "no figure"
+    outside = [fmt_place(p) for p, (v, _) in vals.items() if margin(row, v)[0] < 0]
+    words = []
+    if outside:
+        words.append("missed at " + ", ".join(outside))
+    if missing:
+        if not_run:
+            words.append("not run here")
+        elif vals:
+            words.append("not measured at " + ", ".join(fmt_place(p) for p in missing))
+        else:
+            words.append("not measured")
+    elif not outside:
+        words.append("met")
+    status = "; ".join(words)
+    if row.get("stretch"):
+        status += " (stretch: gates nothing)"
+    if pending_reason is not None:
+        status += f'; pending: "{first_clause(pending_reason)}"'
+    view = VIEWS[bench]
+    if row["figure"] in ESTIMATES:
+        view += ", " + ESTIMATES[row["figure"]]
+    netlists = sorted({nl for _, nl in vals.values()})
+    if netlists:
+        view += f" (netlist: {', '.join(netlists)})"
+    return {"per_corner": per_corner, "worst": worst_text, "status": status, "view": view}
+
+
+# ---------------------------------------------------------------- the document
+
+def corner_table(corners, rows):
+    temps = sorted({float(t) for r in rows for t in (r.get("at", {}).get("temp", []) or [])})
+    lines = ["| corner | models | vdd (V) | temp (C) | rscale, cscale | wire load a net | fref |",
+             "|---|---|---|---|---|---|---|"]
+    for c in corners:
+        p = c.get("params", {})
+        fref = p.get("fref")
+        lines.append(f"| {c['name']} | {c['process']} | {fmt(c['vdd'])} | {fmt(c['temp'])} | "
+                     f"{fmt(p.get('rscale', 1))}, {fmt(p.get('cscale', 1))} | "
+                     f"{fmt(p.get('cwire', 0) * 1e15)} fF | "
+                     f"{fmt(fref / 1e6) + ' MHz' if fref else '-'} |")
+    note = ""
+    if temps:
+        at_rows = [r["name"] for r in rows if "temp" in r.get("at", {})]
+        note = (f"The rows {', '.join(at_rows)} run each corner at "
+                + " and ".join(fmt(t) for t in temps) + " C instead of its own temperature.")
+    return "\n".join(lines), note
+
+
+def render(run_name, run_dirs, corners, rows, values, pending_items, pend, widths, plots, partial):
+    nb, nd, nt = widths["NB"], widths["ND"], widths["NT"]
+    out = []
+    w = out.append
+    runs = ", ".join(str(Path(d)) for d in run_dirs)
+    w("# isophase-ring datasheet")
+    w("")
+    w(f"Generated by benches/datasheet.py from the sign-off figures of **{run_name}** "
+      f"(spec/values.csv in {runs}), the specification's limits and the pending list; do not edit it "
+      f"by hand: `make datasheet RUN=... NAME=\"...\"` writes it again.")
+    if partial:
+        n_without = sum(1 for r in rows if not values[r["name"]])
+        w("")
+        w(f"**This run covered a few benches only: {n_without} of the {len(rows)} rows of the "
+          f"specification have no figure in it** (written 'not run here' or 'not measured'). The "
+          f"datasheet of the IP is this file made again from a whole sign-off run.")
+    w("")
+    w("## What it is")
+    w("")
+    w("A 4 GHz quadrature forwarded-clock source for the transmit side of a die-to-die link: an "
+      "injection-locked ring clock multiplier (x16) on the ASAP7 kit's low-threshold FinFETs "
+      "(nmos_lvt, pmos_lvt), 0.7 V, pre-layout on predictive models. A four-stage differential ring "
+      f"(source-coupled cells, triode PMOS loads held at constant swing by replica bias, {2 ** nb} bands of "
+      f"switched capacitors, a {nd}-bit tail-current DAC) is pulled into phase with the 200 to 300 MHz "
+      "reference once a reference cycle by an NMOS switch across one stage; a StrongARM bang-bang "
+      "detector reads whether the ring arrived early or late, and an integral tracking loop in logic "
+      "(ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 times the reference. The "
+      "logic also starts the macro from cold (band and DAC search by counting), detects lock and loss "
+      "of lock, calibrates the detector's timing offset and runs a self-test monitor. The IP is the "
+      "analog macro ilcm_analog (transistors) and the logic ilcm_ctrl (synthesisable SystemVerilog).")
+    w("")
+    w("## Ports")
+    w("")
+    w("From the specification's blocks and ports (ILCM blocks and ports, sections 'The analog macro' "
+      f"and 'The logic'), with this design's widths: NB = {nb} band bits (code up = frequency down), "
+      f"ND = {nd} DAC bits (code up = frequency up), NT = {nt} bits of the detector clock's timing trim "
+      "(code up = the detector's clock later, mid code nominal), the trim the calibration that the "
+      "design adds.")
+    w("")
+    w("Analog macro ilcm_analog (the ports of its subcircuit, buses MSB first as separate ports):")
+    w("")
+    w("| port | dir | what it is |")
+    w("|---|---|---|")
+    for names, d, what in analog_ports(widths):
+        w(f"| {names} | {d} | {what} |")
+    w("")
+    w("Logic ilcm_ctrl:")
+    w("")
+    w("| port | dir | what it is |")
+    w("|---|---|---|")
+    for names, d, what in logic_ports(widths):
+        w(f"| {names} | {d} | {what} |")
+    w("")
+    w("## Operating conditions")
+    w("")
+    w("Supply 0.7 V +/-5 %, -20 to 105 C, reference 200 to 300 MHz (output 3.2 to 4.8 GHz, 16 times "
+      "the reference), ibias 20 uA; resistors and capacitors ideal with a +/-20 % spread over corners, "
+      "an estimated wire load on every local net (ILCM specification). The corners, as the "
+      "specification's limits define them:")
+    w("")
+    table, note = corner_table(corners, rows)
+    w(table)
+    w("")
+    if note:
+        w(note + " The mismatch of the specification is a threshold offset of sigma 15 mV for a two-fin "
+          "device, scaling with the inverse square root of the fin count.")
+        w("")
+    w("## Rows of the specification and their figures")
+    w("")
+    w(f"Every figure is from {run_name}, in the view named beside it: schematic (hand-written "
+      "transistor netlists with junction areas and estimated wire loads, no layout), the model fed "
+      "by transistor block runs, or the doubled-wire-load netlist (every wire load doubled, standing "
+      "in for layout). Margin: the worst figure's distance inside its limit (negative: outside), in "
+      "the row's unit and as a share of the limit. '-': the row does not hold at that corner (the "
+      "specification's limits give the reason). 'not measured': no figure at that corner in the run "
+      "(a run that failed gives the row none). Pending rows carry the first clause of their reason "
+      "on the pending list.")
+    w("")
+    names = [c["name"] for c in corners]
+    w("| row | about | limit | unit | " + " | ".join(names) + " | worst margin | view | status |")
+    w("|---|---|---|---|" + "---|" * len(names) + "---|---|---|")
+    for r in rows:
+        e = row_entry(r, values[r["name"]], pend.get(r["name"]), corners, partial)
+        cells = [r["name"], r.get("about", ""), limit_text(r), r.get("unit", "") or "-"]
+        cells += [e["per_corner"][n] for n in names]
+        cells += [e["worst"], e["view"], e["status"]]
+        w("| " + " | ".join(c.replace("|", "\\|") for c in cells) + " |")
+    w("")
+    w("## Modes")
+    w("")
+    w("From the register map (docs/registers.md) and the start-up sequencer's description (the header "
+      "of rtl/ilcm_seq.sv); counts in reference cycles, with the registers' reset values.")
+    w("")
+    w("- **Cold start** (CTRL.start = 1, the reset value: at once after reset): en rises, the bias and "
+      "ring settle for BIAS_WAIT = 40 cycles (den rises half way); the band search sets the band code "
+      "MSB first by counting div8 over SRCH_WIN = 64 cycles a trial (injection off, DAC at mid code); "
+      "the same search finds the DAC's top two bits; then acquisition with injection on at GAIN_ACQ "
+      "(2 LSB a cycle) until 3 sign changes among the last 20 decisions (512 cycles at most), the "
+      "gain halved every 4 cycles to GAIN_TRK, and the lock flag after 2 balanced 32-cycle windows. "
+      "The sequencer's budget is about 720 to 830 cycles (3.6 to 4.2 us at 200 MHz, 2.4 to 2.8 us "
+      "at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the model.")
+    w("- **Preset** (CTRL.preset = 1): the band and DAC searches are skipped; acquisition starts from "
+      "BAND_SET and DAC_SET.")
+    w("- **Loss of lock and relock**: one slewing window while locked drops lock and raises lol "
+      "(STATUS.lol_seen holds it); with CTRL.relock = 1 (reset value) acquisition restarts from the "
+      "present code, and the band search is redone if that fails; with 0 the loop goes on tracking.")
+    w("- **Calibration** (CTRL.cal_en = 1, reset value): once after the first lock flag, the loop "
+      "settles, the tracked code is averaged, then held with injection off while div8 is counted over "
+      "CAL_WIN = 4096 cycles; the trim steps until the count's error changes sign and keeps the better "
+      "of its last two codes (STATUS.cal_done); a trim that would leave its range raises cal_fail "
+      "(cause 3) and keeps the lock.")
+    w("- **Fail state**: a search that ends one-sided and off target (cause 1) or an acquisition that "
+      "fails after a search or from presets (cause 2) raises cal_fail with the ring and injection off "
+      "and the codes held, until CTRL.restart, CTRL.start low or reset.")
+    w("- **Self-test**: the monitor counts div8 edges over 1024 reference cycles (2048 on target: "
+      "MON_COUNT, MON_ERR) and sets st_fail when a count is more than MON_TOL = 3 counts (0.15 %) off "
+      "or a duty flag (dcd_hi, dcd_lo of any output) is high, judged while locked or always with "
+      "CTRL.mon_all; the overrides (OVR) hold the band, DAC, trim, injection and enable for a "
+      "self-test with the ring held.")
+    w("")
+    w("## Registers")
+    w("")
+    w("32 words of 16 bits on clk_ref: the register map, with every reset value, is docs/registers.md "
+      "(the reset values are also rtl/ilcm_pkg.sv's).")
+    w("")
+    w("## Plots")
+    w("")
+    if plots:
+        w("In docs/plots/, each made from the run named with it (not from the run of this datasheet):")
+        w("")
+        for p in plots:
+            w(f"- {p}: {PLOTS[p]}" if p in PLOTS else f"- {p}")
+    else:
+        w("None in docs/plots/.")
+    w("")
+    w("## Estimates")
+    w("")
+    w("Devices are silent in ngspice's transient and ngspice has no periodic noise analysis, so no "
+      "figure here is a simulated random jitter: the jitter rows (jitter, jitter_stretch, jitter_tt_ff) "
+      "and the phase-noise plot are estimates, made by the model bench from the ring's impulse "
+      "sensitivity (charge kicks in one transient) and .noise device noise at the cycle's bias points, "
+      "with the reference at the corner's ref_pn_dbc, shaped by the injection and the tracking loop. "
+      "The tracking bandwidth and phase margin are the loop linearised at that estimated jitter.")
+    w("")
+    w("## Open")
+    w("")
+    if pending_items:
+        w("The pending list at the time of writing, each key with its reason's first part, asides left "
+          "out (the whole reasons are on the list, signoff/pending):")
+        w("")
+        for key, reason in pending_items:
+            w(f"- `{key}`: {summary(reason)}")
+    else:
+        w("The pending list is empty.")
+    w("")
+    return "\n".join(out)
+
+
+def parse_args(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", action="append", required=True,
+                    help="a sign-off run folder (build/signoff/NAME); may be given more than once")
+    ap.add_argument("--run-name", help="the run's name in the datasheet (default: its folders)")
+    ap.add_argument("--partial", action="store_true",
+                    help="a run of a few benches: a row with no figure is written as not run here")
+    ap.add_argument("--limits", default=str(ROOT / "signoff" / "ilcm.limits.toml"))
+    ap.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    ap.add_argument("--pkg", default=str(ROOT / "rtl" / "ilcm_pkg.sv"))
+    ap.add_argument("--netlist", default=str(ROOT / "ip" / "ilcm_analog.sp"))
+    ap.add_argument("--rtl", default=str(ROOT / "rtl" / "ilcm_ctrl.sv"))
+    ap.add_argument("--plots", default=str(ROOT / "docs" / "plots"))
+    ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    ap.add_argument("--check", action="store_true",
+                    help="write nothing; fail when --out differs from what would be written")
+    return ap.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        text = make(args)
+    except DatasheetError as e:
+        print(f"datasheet: FAILED: {e}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    if args.check:
+        if not out.is_file() or out.read_text() != text:
+            print(f"datasheet: FAILED: {out} differs from the datasheet of these runs", file=sys.stderr)
+            return 1
+        print(f"datasheet: {out} matches the runs")
+        return 0
+    out.write_text(text)
+    print(f"datasheet: wrote {out}")
+    return 0
+
+
+def make(args):
+    """The datasheet's text from the arguments (raises DatasheetError)."""
+    limits = Path(args.limits)
+    config = limits.name.split(".")[0]
+    corners, rows = read_limits(limits)
+    values = read_values(args.run, rows, corners)
+    items = read_pending(args.pending)
+    pend = pending_rows(items, config, rows)
+    widths = read_widths(args.pkg)
+    check_ports(widths, args.netlist, args.rtl)
+    plot_dir = Path(args.plots)
+    plots = sorted(p.name for p in plot_dir.glob("*.png")) if plot_dir.is_dir() else []
+    run_name = args.run_name or ("the sign-off run in " + ", ".join(args.run))
+    return render(run_name, args.run, corners, rows, values, items, pend, widths, plots, args.partial)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,311 @@
+"""Tests of the datasheet generator (benches/datasheet.py): the known table of tests/cases/datasheet/
+(known.limits.toml, known/spec/values.csv, known.pending) gives the margins worked out by hand, a
+pending row is marked pending, a missing figure and a garbled values.csv or pending list fail, and
+the excerpts of two `signoff sim` runs of this project (sim_logic, sim_monitor) with the project's
+own limits give their figures."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import datasheet as ds  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+KNOWN_LIMITS = CASES / "known.limits.toml"
+KNOWN_PENDING = CASES / "known.pending"
+KNOWN_RUN = CASES / "known"
+LIMITS = ROOT / "signoff" / "ilcm.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def args(runs, limits=KNOWN_LIMITS, pending=KNOWN_PENDING, partial=False, out=None, check=False):
+    a = ["--limits", str(limits), "--pending", str(pending)]
+    for r in runs:
+        a += ["--run", str(r)]
+    if partial:
+        a.append("--partial")
+    if out:
+        a += ["--out", str(out)]
+    if check:
+        a.append("--check")
+    return a
+
+
+def make(runs, **kw):
+    """The datasheet's text, as main() would write it."""
+    return ds.make(ds.parse_args(args(runs, **kw) + ["--run-name", "test run"]))
+
+
+def table_row(text, name):
+    """The cells of the datasheet's table row NAME."""
+    for line in text.splitlines():
+        if line.startswith(f"| {name} |"):
+            return [c.strip() for c in line.strip("|").split(" | ")]
+    raise AssertionError(f"no row {name}")
+
+
+def known():
+    corners, rows = ds.read_limits(KNOWN_LIMITS)
+    values = ds.read_values([KNOWN_RUN], rows, corners)
+    return corners, {r["name"]: r for r in rows}, values
+
+
+def place(corner, temp=None):
+    return (corner, () if temp is None else (("temp", float(temp)),))
+
+
+# ---- margins of the known table (GHz, dBc, deg, MHz: scaled units)
+
+@pytest.mark.parametrize("name, where, value, margin", [
+    ("max_met", place("ff", 105), 2.98, 0.22),       # max, inside: 3.2 - 2.98
+    ("max_missed", place("ss"), -25.2, -9.8),        # max, outside: -35 - (-25.2)
+    ("min_met", place("tt", -20), 5.0, 0.2),         # min, inside: 5.0 - 4.8
+    ("min_missed", place("ss"), 50.0, -5.0),         # min, outside: 50 - 55
+    ("window", place("ss"), 0.45, -0.05),            # two bounds: the low one binds
+])
+def test_known_margins(name, where, value, margin):
+    _, rows, values = known()
+    got_place, got_value, got_margin, _ = ds.worst(rows[name], values[name])
+    assert got_place == where
+    assert got_value == pytest.approx(value, rel=1e-9, abs=0)
+    assert got_margin == pytest.approx(margin, rel=1e-9, abs=0)
+
+
+def test_two_bound_row_high_side():
+    _, rows, _ = known()
+    m, lim = ds.margin(rows["window"], 1.9)        # 2.0 - 1.9 (the low side gives 1.4)
+    assert (m, lim) == (pytest.approx(0.1, rel=1e-9, abs=0), 2.0)
+    m, lim = ds.margin(rows["window"], 0.6)        # 0.6 - 0.5 (the high side gives 1.4)
+    assert (m, lim) == (pytest.approx(0.1, rel=1e-9, abs=0), 0.5)
+
+
+@pytest.mark.parametrize("first, second", [(("a", 2.9), ("b", 3.1)), (("b", 3.1), ("a", 2.9))])
+def test_worst_either_order_max(first, second):
+    row = {"name": "r", "max": 3.2}
+    vals = {first[0]: (first[1], "schematic"), second[0]: (second[1], "schematic")}
+    assert ds.worst(row, vals)[0] == "b"
+
+
+@pytest.mark.parametrize("first, second", [(("a", 5.0), ("b", 6.0)), (("b", 6.0), ("a", 5.0))])
+def test_worst_either_order_min(first, second):
+    row = {"name": "r", "min": 4.8}
+    vals = {first[0]: (first[1], "schematic"), second[0]: (second[1], "schematic")}
+    assert ds.worst(row, vals)[0] == "a"
+
+
+def test_known_table_text():
+    text = make([KNOWN_RUN])
+    cells = table_row(text, "max_met")
+    # row, about, limit, unit, tt, ss, ff, worst margin, view, status
+    assert cells[2] == "<= 3.2 at -20 and 105 C"
+    assert cells[6] == "2.9 (-20 C); 2.98 (105 C)"
+    assert cells[7] == "+0.22 GHz (+6.88 %) at ff 105 C"
+    assert cells[8] == "schematic (netlist: schematic)"
+    assert cells[9] == "met"
+    cells = table_row(text, "max_missed")
+    assert cells[7] == "-9.8 dBc (-28 %) at ss"
+    assert cells[9] == "missed at ss"
+    cells = table_row(text, "min_met")
+    assert cells[7] == "+0.2 GHz (+4.17 %) at tt -20 C"
+    cells = table_row(text, "window")
+    assert cells[7] == "-0.05 MHz (-10 %) at ss"
+    cells = table_row(text, "tt_only")
+    assert cells[4:7] == ["0", "-", "-"]
+    assert cells[7] == "+0 at tt"
+    cells = table_row(text, "stretch_row")
+    assert cells[8].startswith("model fed by transistor block runs, estimate")
+    assert cells[9] == "missed at ss (stretch: gates nothing)"
+
+
+def test_pending_rows_marked():
+    text = make([KNOWN_RUN])
+    cells = table_row(text, "not_built")
+    assert cells[4:8] == ["not measured", "not measured", "not measured", "no figure"]
+    assert cells[9] == 'not measured; pending: "not built yet"'
+    cells = table_row(text, "min_missed")
+    assert cells[9] == 'missed at ss; pending: "missed at ss"'
+    assert "- `other-item`: open: a part of the design that is not done" in text
+
+
+# ---- what must fail
+
+def test_missing_figure_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(KNOWN_PENDING.read_text().replace("known:spec:not_built", "other:spec:not_built"))
+    with pytest.raises(ds.DatasheetError, match="row not_built has no figure at tt, ss, ff"):
+        make([KNOWN_RUN], pending=pending)
+
+
+def test_missing_corner_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    lines = (KNOWN_RUN / "spec" / "values.csv").read_text().splitlines()
+    (run / "spec" / "values.csv").write_text("\n".join(l for l in lines if not l.startswith("window,ff")) + "\n")
+    with pytest.raises(ds.DatasheetError, match="row window has no figure at ff and is not on the pending"):
+        make([run])
+
+
+def test_missing_figure_fails_on_the_command_line(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    out = tmp_path / "ds.md"
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "datasheet.py")]
+                       + args([KNOWN_RUN], pending=pending, out=out), capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "FAILED: row min_missed" not in r.stderr        # measured rows need no pending line
+    assert "FAILED: row not_built has no figure" in r.stderr
+    assert not out.exists()
+
+
+def test_partial_run_says_not_run(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = make([KNOWN_RUN], pending=pending, partial=True)
+    assert table_row(text, "not_built")[9] == "not run here"
+    assert "1 of the 8 rows of the specification have no figure" in text
+
+
+@pytest.mark.parametrize("body, message", [
+    ("row,where,value,unit\nmax_met,tt temp=-20,3.0,GHz\n", "first line"),
+    ("", "first line"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=-20,abc,GHz,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=-20,nan,GHz,schematic\n", "not finite"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=-20,3.0,GHz\n", "4 fields"),
+    ("row,where,value,unit,netlist\nmax_mat,tt temp=-20,3.0,GHz,schematic\n", "not a row"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=25,3.0,GHz,schematic\n", "does not hold at"),
+    ("row,where,value,unit,netlist\nmax_met,tt,3.0,GHz,schematic\n", "does not hold at"),
+    ("row,where,value,unit,netlist\ntt_only,ss,0.0,,configured\n", "does not hold at"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp,3.0,GHz,schematic\n", "garbled where"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=-20,3.0,MHz,schematic\n", "unit 'MHz'"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=-20,3.0,GHz,\n", "no netlist"),
+    ("row,where,value,unit,netlist\nmax_met,tt temp=-20,3.0,GHz,schematic\n"
+     "max_met,tt temp=-20.0,3.1,GHz,schematic\n", "given twice"),
+])
+def test_garbled_values_fail(tmp_path, body, message):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(body)
+    with pytest.raises(ds.DatasheetError, match=message):
+        make([run])
+
+
+def test_garbled_case_file_fails():
+    with pytest.raises(ds.DatasheetError, match="4 fields"):
+        make([CASES / "garbled"])
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="not found"):
+        make([tmp_path])
+
+
+@pytest.mark.parametrize("body, message", [
+    ("known:spec:not_built\n", "not 'KEY  reason'"),
+    ("known:spec:no_such_row  not built yet\n", "names no row"),
+])
+def test_garbled_pending_fails(tmp_path, body, message):
+    pending = tmp_path / "pending"
+    pending.write_text(body)
+    with pytest.raises(ds.DatasheetError, match=message):
+        make([KNOWN_RUN], pending=pending)
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="not found"):
+        make([KNOWN_RUN], pending=tmp_path / "none")
+
+
+def test_wildcard_pending_key():
+    _, rows = ds.read_limits(KNOWN_LIMITS)
+    got = ds.pending_rows([("known:spec:*_missed", "why")], "known", rows)
+    assert got == {"max_missed": "why", "min_missed": "why"}
+    assert ds.pending_rows([("other:spec:max_missed", "why")], "known", rows) == {}
+
+
+# ---- reasons' clauses
+
+@pytest.mark.parametrize("reason, clause", [
+    ("met at tt (the tt run), not met at ss", "met at tt"),
+    ("missed at ss: -25.2 dBc in the window", "missed at ss"),
+    ("met at tt, not measured at ss and ff: step_error_pct", "met at tt, not measured at ss and ff"),
+    ("not built yet; later", "not built yet"),
+    ("no separator at all", "no separator at all"),
+])
+def test_first_clause(reason, clause):
+    assert ds.first_clause(reason) == clause
+
+
+def test_summary_drops_asides_and_cuts():
+    assert ds.summary("open: the ring (and wire2x's sweep) reads early; more") == "open: the ring reads early"
+    long = "open: " + "word " * 100
+    got = ds.summary(long, most=50)
+    assert got.endswith(" ...") and len(got) <= 54
+
+
+# ---- the project's own runs and limits
+
+def test_example_runs_with_the_project_limits():
+    text = make([CASES / "sim_logic", CASES / "sim_monitor"], limits=LIMITS, pending=PENDING, partial=True)
+    cells = table_row(text, "monitor_error")
+    assert cells[4] == "0.0402"
+    assert cells[7] == "+0.1598 % (+79.9 %) at tt"
+    assert cells[8] == "logic on the model (netlist: configured)"
+    assert table_row(text, "logic_cases")[7] == "+6 (+85.7 %) at tt"
+    assert table_row(text, "logic_bench")[4] == "0"
+    assert table_row(text, "range_low")[4] == "not run here (-20 C); not run here (105 C)"
+    assert "This run covered a few benches only" in text
+
+
+def test_example_runs_fail_without_partial():
+    with pytest.raises(ds.DatasheetError, match="row lock_tt has no figure at tt"):
+        make([CASES / "sim_logic", CASES / "sim_monitor"], limits=LIMITS, pending=PENDING)
+
+
+def test_whole_run_shape(tmp_path):
+    """A values.csv with a figure at every place of every row of the project's limits that is not
+    pending (as a whole sign-off run gives it) makes a datasheet with every row in it."""
+    corners, rows = ds.read_limits(LIMITS)
+    pend = ds.pending_rows(ds.read_pending(PENDING), "ilcm", rows)
+    lines = [",".join(ds.HEADER)]
+    for r in rows:
+        if r["name"] in pend:
+            continue
+        for corner, conds in ds.expected_places(r, corners):
+            where = " ".join([corner] + [f"{k}={int(v)}" for k, v in conds])
+            value = r.get("min", r.get("max"))
+            lines.append(f"{r['name']},{where},{value},{r.get('unit', '')},schematic")
+    run = tmp_path / "ilcm"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    text = make([run], limits=LIMITS, pending=PENDING)
+    for r in rows:
+        status = table_row(text, r["name"])[9]
+        assert ("pending" in status) == (r["name"] in pend), r["name"]
+    assert table_row(text, "range_low")[5] == "3.2 (-20 C); 3.2 (105 C)"
+    assert table_row(text, "range_low")[9] == "met"
+
+
+def test_ports_match_the_design(tmp_path):
+    widths = ds.read_widths(ROOT / "rtl" / "ilcm_pkg.sv")
+    assert widths == {"NB": 6, "ND": 10, "NT": 5}
+    ds.check_ports(widths, ROOT / "ip" / "ilcm_analog.sp", ROOT / "rtl" / "ilcm_ctrl.sv")
+    sp = tmp_path / "a.sp"
+    sp.write_text(".subckt ilcm_analog vdd vss ref\n+ extra_pin\n.ends\n")
+    with pytest.raises(ds.DatasheetError, match="in the netlist only"):
+        ds.check_ports(widths, sp, ROOT / "rtl" / "ilcm_ctrl.sv")
+
+
+def test_check_mode(tmp_path):
+    out = tmp_path / "ds.md"
+    script = [sys.executable, str(ROOT / "benches" / "datasheet.py")]
+    r = subprocess.run(script + args([KNOWN_RUN], out=out), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out.write_text(out.read_text().replace("+0.22 GHz", "+0.23 GHz"))
+    r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True), capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "differs" in r.stderr
