@@ -256,7 +256,7 @@ def test_example_runs_with_the_project_limits():
     assert table_row(text, "logic_cases")[7] == "+6 (+85.7 %) at tt"
     assert table_row(text, "logic_bench")[4] == "0"
     assert table_row(text, "range_low")[4] == "not run here (-20 C); not run here (105 C)"
-    assert "This run covered a few benches only" in text
+    assert "The run named above covered a few benches only" in text
 
 
 def test_example_runs_fail_without_partial():
