@@ -13,8 +13,8 @@ What it compares, capacitor by capacitor (flattened names such as c.xr.xc3.cw_ou
 - the IP's wire loads: every capacitor named Cw_* inside an instance, at the deck's top level, of
   a subcircuit of the leaves or of ring_osc, and the wire loads that ilcm_analog puts on the nets
   it drives at its own level (its own Cw_ lines: ref_g, bb), which the lock deck carries at the top;
-  each must be exactly cwire*cscale of the corner in the wmult 1 deck (docs/conventions.md: every
-  driven net of a leaf carries {cwire*cscale*wmult}) and exactly WMULT times that in the wmult 2
+  each must be exactly cwire*cscale of the corner in the wmult 1 deck (the netlist conventions:
+  every driven net of a leaf carries {cwire*cscale*wmult}) and exactly WMULT times that in the wmult 2
   deck (relative tolerance REL_TOL, far below any slip: a load left at 1x is off by 50 %);
 - every other capacitor (the leaves' own capacitors, the kit cells' parasitics, the bench's own
   loads on its stimulus nets) must be equal in both decks: wmult scales wire loads only;
@@ -25,7 +25,7 @@ wire-load line written {cwire*cscale} without wmult, leaves its loads at 1x in t
 so that the wire2x bench would simulate that part of the ring at 1x and still print a doubled-
 wire-load figure. Exit 0 when every wire load doubles and nothing else moves, 1 when not (printing
 'wire load not doubled at wmult 2' for loads that did not double), 2 when a deck or its reading
-fails. Not covered: a wire load missing altogether (the leaves' own review, docs/conventions.md).
+fails. Not covered: a wire load missing altogether (absent at both loads).
 """
 import math
 import os

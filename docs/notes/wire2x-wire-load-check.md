@@ -1,8 +1,9 @@
 # wire2x: a level or leaf that does not pass wmult down, and the check that catches it
 
 The slip: the doubled-wire-load view is the same netlists with wmult = 2 passed down through every
-level (docs/conventions.md, Wire load). One instance line without `wmult={wmult}` (in ip/ring_osc.sp,
-ip/ilcm_analog.sp or a leaf that instances its own input network), or one wire-load line written
+level (Netlist and bench conventions, section Leaf blocks, Wire load). One instance line without
+`wmult={wmult}` (in ip/ring_osc.sp, ip/ilcm_analog.sp or a leaf that instances its own input
+network), or one wire-load line written
 {cwire*cscale} without wmult, leaves that part at its default wmult = 1: the wire2x bench then
 simulates it at 1x and still prints a doubled-wire-load figure. Nothing fails.
 
@@ -30,13 +31,14 @@ ref_g and bb loads) must be cwire*cscale at 1x and exactly twice that at 2x, eve
 (the leaves' own, the kit cells' parasitics, the bench's stimulus loads) unchanged, both decks the
 same capacitors, every IP instance holding wire loads. Tests: tests/test_wire_load_check.py.
 
-Runs (`python3 benches/wire_load_check.py`, the tree of commit 43983fd with the check added):
+Runs (`python3 benches/wire_load_check.py` in a copy of commit 82c594a, then in the same copy with
+the patch applied):
 - clean: ring deck 192 wire loads and 90 other capacitors, lock deck 277 and 441; 0 not doubled,
-  0 off cwire*cscale, 0 moved; exit 0; `cpu_minutes = 0.0345` (1.8 s wall).
-- the patch applied to a copy: `wire load not doubled at wmult 2: 3 of 192 in the ring deck
+  0 off cwire*cscale, 0 moved; exit 0; `cpu_minutes = 0.0365` (about 2 s of one core, 2 s wall).
+- with the patch: `wire load not doubled at wmult 2: 3 of 192 in the ring deck
   (c.xr.xc3.cw_outn, c.xr.xc3.cw_outp, c.xr.xc3.cw_tail)`, the same 3 of 277 in the lock deck;
-  exit 1; `cpu_minutes = 0.0286`.
-- scratch slips on a copy, not kept as faults: band_bank's Cw_a5 without wmult, bbpd's Cw_q
+  exit 1; `cpu_minutes = 0.0295`.
+- scratch slips on a copy of the tree before that commit, not kept as faults: band_bank's Cw_a5 without wmult, bbpd's Cw_q
   without cscale and div2's input network instanced without wmult: 48 not doubled in each deck
   and 2 off cwire*cscale in the lock deck (bbpd's q at 0.15 fF against 0.18 at ss); exit 1.
 
