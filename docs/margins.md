@@ -54,6 +54,12 @@ ring bench's sweep 1 ns after each run's operating point, which both views share
   the note "wire2x bench: ss 105 C and ff -20 C held 16 edges a cycle but did not lock by the
   phase").
 
+The 1x range runs name no commit and the 2x runs used the leaves of commit d42149e, so a move
+may mix the wire load with a change of the leaves between them. Like for like on one tree (commit
+43983fd, `RING_WMULT=W RING_BANDS=0 python3 benches/ring.py tt 25` with W = 1 and 2, standalone,
+band 0 only, the fastest band, 2.6 and 2.7 core-minutes): 7.58486 -> 7.46282 GHz at code 0, 8.26418 -> 8.13098
+GHz at code 1023, -1.61 % at both, in line with the top's move above (tt 25 C is no row's end).
+
 What moved: doubling the wire loads takes the top of the range down by 1.4 to 1.7 % and the
 bottom by 0.1 to 0.2 %, so range_high loses 2.3 to 3.1 points of margin and range_low gains 0.1
 to 0.2 (its worst end, ff 105 C, 7.0 % at 2x); the overlap moves by -2.1 to +0.3 points and stays
