@@ -110,8 +110,18 @@ band_bank's bit-5 capacitors at bit 4's value (the ring bench on a patched copy 
 patch, +2.2 % without); the tail DAC's sense mirror at twice its ratio (moves the model's tracking
 bandwidth at tt from 1.21 to 2.67 MHz with the gain at 80; caught by the DAC's own span check,
 `python3 benches/tail_dac_check.py`: the top code adds 37.7 % of tail current with the patch, 16.5 %
-without, against its design window of 11 to 22 %). The two circuit checks cost a few core-minutes,
-where rerunning the rows' benches cost about 100.
+without, against its design window of 11 to 22 %); ring_osc's fourth stage instanced without
+`wmult={wmult}`, so that the doubled-wire-load view keeps three of its wire loads at 1x (caught by
+the wire-load check, `python3 benches/wire_load_check.py`: the wire2x bench's ring and lock decks
+built at wmult 1 and 2 and flattened by ngspice, every IP wire load required at exactly twice its
+1x value and every other capacitor unchanged; with the patch 3 of 192 loads in the ring deck not
+doubled, none without; about 2 core-seconds; the ring's frequency would not catch it: the slip
+undoes 2.3 % of the wire loads' -1.61 % at band 0, docs/notes/wire2x-wire-load-check.md). The
+three circuit checks cost a few core-minutes, where rerunning the rows' benches cost about 100.
+
+How every margin moves with the wire load doubled, end by end: docs/margins.md (from the recorded
+runs; range_high loses 2.3 to 3.1 points, range_low gains 0.1 to 0.2, band overlap moves -2.1 to
++0.3 points; several 1x ends are not recorded there).
 
 Margins and misses to know: the ring's frequency under bias mismatch is 5.4 % sigma (16 seeds,
 `python3 benches/ring.py mismatch`), three sigma more than the 7 % range margin at the bottom (ff 105 C, 2.98 GHz); the
