@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model slips block clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model slips block selftest clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -43,6 +43,12 @@ model: setup
 # bench's two Verilator builds (with and without its slip)
 slips: setup
 	$(PYTHON) tests/rtl/slips.py
+
+# The self-test where the band search cannot find its target: the whole macro on transistors with
+# the whole logic (ilcm_ctrl) from cold, a 1 GHz reference (16 GHz, above the ring's range); passes
+# on the logic's end state FAIL (benches/selftest.py; build/selftest/CORNER). Not in the sign-off.
+selftest: setup
+	$(PYTHON) benches/selftest.py $(or $(CORNER),tt)
 
 # One block deck at one corner: make block NAME=div2 CORNER=ss
 block:
