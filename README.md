@@ -175,6 +175,12 @@ sign-off run.
   build/loop/tt), docs/plots/lock_tt.png and docs/plots/step_tt.png (see First two commands).
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
 - `make block NAME=div2 CORNER=ss`: one block's deck from benches/blocks/ at one corner.
+- `make selftest [CORNER=tt]`: the self-test where the band search cannot find its target, on
+  transistors: the whole macro with the whole logic (ilcm_ctrl) co-simulated from cold, a 1 GHz
+  reference (16 GHz, above the ring's range); it prints each condition of the logic's end state (FAIL,
+  cal_fail with cause 1, no lock flag, ring and injection off, codes held at band 0 and code 768)
+  and `selftest_ok`, and exits non-zero when any is unmet (benches/selftest.py; not in the sign-off;
+  docs/notes/selftest-band-search.md).
 - `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
   noise budget), each planted one at a time in a copy under build/slips, each caught by the test
   named with it, which also runs on an unslipped copy and must pass there; prints a line a slip
