@@ -168,14 +168,15 @@ def state_sequence(states):
     return seq
 
 
-def end_state(cycles, pins, vdd, side="above", fine_bits=FINE_BITS, hold_min=HOLD_MIN):
+def end_state(cycles, pins, vdd, side="above", fine_bits=FINE_BITS, hold_min=HOLD_MIN, lock_wave=None):
     """The end-state check. cycles: the trace's (t, status, band, dac) rows; pins: {"time", "en",
     "inj_en", "lock", "cal_fail", "band", "dac"} from the waveforms (codes decoded a sample, the
     rest volts). Returns the figures; "end_ok" is 1 only when every condition holds:
     STATUS.state 10 and cause 1 at the end, cal_fail (STATUS and pin) high at the end, no lock flag
     at any time (STATUS.lock in no cycle, the lock pin below vdd/2 at every sample), and over the
     hold (from the first cycle that reads FAIL to the end, at least hold_min cycles) en and inj_en
-    low at the pins and the codes constant at the search's end."""
+    low at the pins and the codes constant at the search's end. lock_wave: the lock pin at every
+    point of the run (its highest level counts too)."""
     status = np.array([c[1] for c in cycles], int)
     t_cyc = np.array([c[0] for c in cycles], float)
     states = status & 0xF
@@ -190,7 +191,8 @@ def end_state(cycles, pins, vdd, side="above", fine_bits=FINE_BITS, hold_min=HOL
          "state_final": int(states[-1]), "cause_final": int((status[-1] >> 11) & 7),
          "cal_fail_status": int((status[-1] >> 6) & 1),
          "lock_status_seen": int(np.any((status >> 4) & 1)),
-         "lock_pin_seen": int(np.max(pins["lock"]) > vdd / 2),
+         "lock_pin_seen": int(np.max(pins["lock"]) > vdd / 2
+                              or (lock_wave is not None and np.max(lock_wave) > vdd / 2)),
          "cal_fail_pin": int(pins["cal_fail"][-1] > vdd / 2),
          "band_expected": band_exp, "dac_expected": dac_exp}
     f["lock_seen"] = int(f["lock_status_seen"] or f["lock_pin_seen"])
@@ -337,12 +339,21 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, corner, t_stop,
     return "\n".join(lines) + "\n", save
 
 
-def pins_from_waves(w, vdd):
-    """The pins' figures' inputs from the wrdata columns (codes decoded at each sample)."""
+def pins_from_waves(w, vdd, cycle_times, fref=REF_HZ):
+    """The pins' figures' inputs from the wrdata columns, sampled at 1/8, 3/8, 5/8 and 7/8 of each
+    reference cycle of the trace (the pins move 40 to 80 ps after an edge, so a sample there reads
+    a settled level; codes decoded at each sample, which fails on a bit between the rails)."""
+    t_ref = 1 / fref
+    inst = np.array([t + k * t_ref / 8 for t in cycle_times for k in (1, 3, 5, 7)])
+    inst = inst[inst <= w["time"][-1]]
+
+    def at(name):
+        return m.sample_at(w["time"], w[name], inst)
+
     def code(prefix, n):
-        return m.decode_code(np.array([w[f"v({prefix}{k})"] for k in range(n - 1, -1, -1)]), vdd)
-    return {"time": w["time"], "en": w["v(en)"], "inj_en": w["v(inj_en)"], "lock": w["v(l_lock)"],
-            "cal_fail": w["v(l_calf)"], "band": code("b", NB), "dac": code("d", ND)}
+        return m.decode_code(np.array([at(f"v({prefix}{k})") for k in range(n - 1, -1, -1)]), vdd)
+    return {"time": inst, "en": at("v(en)"), "inj_en": at("v(inj_en)"), "lock": at("v(l_lock)"),
+            "cal_fail": at("v(l_calf)"), "band": code("b", NB), "dac": code("d", ND)}
 
 
 def main():
@@ -396,7 +407,8 @@ def main():
     w = m.read_wrdata(run / "waves.txt")
     if abs(float(w["time"][-1]) - t_stop) > 1e-11:
         raise BenchError(f"the transient ended at {w['time'][-1] * 1e9:.3f} ns, not {t_stop * 1e9:.3f} ns")
-    figures = end_state(trace["cycles"], pins_from_waves(w, vdd), vdd, side="above")
+    figures = end_state(trace["cycles"], pins_from_waves(w, vdd, [c[0] for c in trace["cycles"]]), vdd,
+                        side="above", lock_wave=w["v(l_lock)"])
     div8 = m.crossings(w["time"], w["v(div8)"], vdd / 2, hysteresis=0.1 * vdd)
     clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
     win, rows = window_checks(trace["windows"], div8, clk, REF_HZ, max_step=step_ps * 1e-12)

@@ -291,3 +291,30 @@ def test_window_checks_fastest_in_both_orders():
         assert rows[0]["f_ring_ghz"] == pytest.approx(f_a / 1e9, rel=1e-3, abs=0)
         assert rows[6]["f_ring_ghz"] == pytest.approx(f_b / 1e9, rel=1e-3, abs=0)
         assert f["counts_ok"] == 1 and f["decisions_ok"] == 1
+
+
+def test_end_state_lock_wave_glitch_fails():
+    cycles, pins = synthetic()
+    wave = np.zeros(1000)
+    assert st.end_state(cycles, pins, VDD, lock_wave=wave)["end_ok"] == 1
+    wave[500] = VDD
+    assert _fails(cycles, pins, lock_wave=wave)
+
+
+def test_pins_from_waves_samples_settled_levels():
+    # band bit 5 switching 50 ps after the edge at 10 ns: the samples (1/8 of a cycle on) read it settled
+    t = np.arange(0, 12e-9, 1e-12)
+    w = {"time": t, "v(en)": np.zeros_like(t), "v(inj_en)": np.zeros_like(t), "v(l_lock)": np.zeros_like(t),
+         "v(l_calf)": np.zeros_like(t)}
+    for k in range(st.NB):
+        w[f"v(b{k})"] = np.zeros_like(t)
+    for k in range(st.ND):
+        w[f"v(d{k})"] = np.full_like(t, VDD if k == 9 else 0.0)
+    w["v(b5)"] = np.clip((t - 10.05e-9) / 20e-12, 0, 1) * VDD
+    p = st.pins_from_waves(w, VDD, [9e-9, 10e-9, 11e-9], fref=1e9)
+    assert len(p["time"]) == 12
+    assert list(p["band"]) == [0] * 4 + [32] * 8
+    assert set(p["dac"]) == {512}
+    # sampled in the middle of the edge, the bit sits between the rails: that fails
+    with pytest.raises(m.MeasureError):
+        st.pins_from_waves(w, VDD, [10e-9 + 0.06e-9 - 1e-9 / 8], fref=1e9)
