@@ -179,8 +179,11 @@ sign-off run.
   transistors: the whole macro with the whole logic (ilcm_ctrl) co-simulated from cold, a 1 GHz
   reference (16 GHz, above the ring's range); it prints each condition of the logic's end state (FAIL,
   cal_fail with cause 1, no lock flag, ring and injection off, codes held at band 0 and code 768)
-  and `selftest_ok`, and exits non-zero when any is unmet (benches/selftest.py; not in the sign-off;
-  docs/notes/selftest-band-search.md).
+  and `selftest_ok`, and exits non-zero when any is unmet (benches/selftest.py; not in the sign-off).
+  At tt (schematic; the transient of the bench code of commit 64a1005, read by the analysis of commit
+  eb6697c): OFF - BIAS - BAND - FINE - FAIL, FAIL on the 129th reference edge as the sequencer's
+  budget gave, cause 1, no lock flag, every condition met (selftest_ok = 1); 44.2 core-minutes on one
+  core on a busy machine (docs/notes/selftest-band-search.md). Not run at ss or ff.
 - `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
   noise budget), each planted one at a time in a copy under build/slips, each caught by the test
   named with it, which also runs on an unslipped copy and must pass there; prints a line a slip
