@@ -658,9 +658,12 @@ def run_ngspice(deck_text, folder, name, env, cost, part, token="RUN_DONE"):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     t0 = os.times()
+    # No wall-clock limit: each deck's transient ends at its own stop time (a count of cycles), and
+    # the sign-off bounds the bench as a whole (its [[bench]] minutes). A 1800 s limit here stopped
+    # the doubled-wire-load lock run at ff -20 C on a loaded machine (docs/notes/ci-wire2x-timeout.md).
     with open(log, "w") as fh:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=1800)
+                              stderr=subprocess.STDOUT)
     t1 = os.times()
     cost.add(part, (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system), name)
     text = log.read_text(errors="replace")

@@ -249,7 +249,8 @@ def cold_start(params, log, cost=None):
     if not script.is_file():
         raise BenchError("model/run_cold_start.sh does not exist: no lock_time_us")
     t0 = os.times()
-    done = subprocess.run(["bash", str(script), str(params)], cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    # bounded by count (run_cold_start.sh gives the model +max_cycles), not by seconds
+    done = subprocess.run(["bash", str(script), str(params)], cwd=ROOT, capture_output=True, text=True)
     t1 = os.times()
     if cost is not None:
         cost.add("model", (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system),

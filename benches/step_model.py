@@ -123,7 +123,6 @@ BIAS_SETTLE_NS = 30.0   # placeholder: the model's start delay after en (not mea
 BAND_RATIO = 1.03       # placeholder: each band's frequencies this factor below the band before
 DESIGN_VALUES = {"duty_pct_0": 50.0, "duty_pct_1": 50.0, "duty_pct_2": 50.0, "duty_pct_3": 50.0,
                  "dcd_hi_pct": 55.0, "dcd_lo_pct": 45.0, "seed": 1}
-MODEL_TIMEOUT_S = 1200
 PROBES = ("clk_i", "clk_ib")  # clk_ib's reading in the injection run is clk_i's when locked on the other crossing
 
 
@@ -569,12 +568,9 @@ def measure(folder, header, netlist, vdd, fref, env, band, dac, trim_code, step_
 def run_model(folder, params, step_ps, band, dac, trim_code):
     """bash model/run_step.sh PARAMS STEP BAND DAC TRIM; returns (phase, pre, settled cycles, CPU s)."""
     before = os.times()
-    try:
-        done = subprocess.run(["bash", str(ROOT / "model" / "run_step.sh"), str(params), f"{step_ps:.4f}",
-                               str(band), str(dac), str(trim_code)], cwd=ROOT, capture_output=True,
-                              text=True, timeout=MODEL_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise StepModelError(f"run_step.sh ran past {MODEL_TIMEOUT_S} s") from None
+    # bounded by count (the model's +max_cycles), not by seconds
+    done = subprocess.run(["bash", str(ROOT / "model" / "run_step.sh"), str(params), f"{step_ps:.4f}",
+                           str(band), str(dac), str(trim_code)], cwd=ROOT, capture_output=True, text=True)
     after = os.times()
     seconds = (after.children_user + after.children_system - before.children_user - before.children_system)
     (Path(folder) / "run_step.out").write_text(done.stdout + "\n---- stderr\n" + done.stderr)
