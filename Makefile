@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model slips block clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -36,6 +36,15 @@ ring: setup
 
 model: setup
 	$(PYTHON) benches/model.py $(or $(CORNER),tt)
+
+# The quadrature bench (32 fixed mismatch seeds, build/ring/CORNER_TEMP_quadrature), outside the
+# sign-off run for its cost; QUAD_JOBS=2 runs its ngspice processes two at a time
+quadrature: setup
+	$(PYTHON) benches/quadrature.py $(or $(CORNER),tt)
+
+# Its sensitivity run: mismatch on one group of devices at a time, a few seeds each
+quadrature-sensitivity: setup
+	$(PYTHON) benches/quadrature.py sensitivity $(or $(CORNER),tt)
 
 # Each recorded slip (deliberate test bugs in the logic, the benches and the model) planted one at a
 # time in a copy (build/slips/NAME), and the check that catches it; prints N caught, M missed and the

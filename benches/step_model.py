@@ -392,12 +392,17 @@ def probe_fraction(read_edges, clk_edges, pulses, pulls, t_period, use=None):
 # decks and runs
 # ----------------------------------------------------------------------------------------------
 
-def inj_deck(dk, band, code, ref_edges, t_ref, t_stop, step, trim_code, name):
-    """blockmeas' injected ring with the real d2s_buf of clk_i (p0, n0) and clk_ib (n0, p0) on stage
-    0 instead of their dummies, each into a kit INVx4 (the forwarded-clock driver's input), the
-    reference into pulse_gen through the macro's kit AND2 (as in ilcm_analog), and the reference
-    pin, clk_i and clk_ib saved. No reference edges: the reference held low (a free run of
-    the same circuit)."""
+# The output buffers that the injection deck makes real: (the tap it replaces in blockmeas' taps,
+# inp, inn, output). clk_i, clk_ib on stage 0 here; the quadrature bench adds clk_q, clk_qb on stage 2.
+BUFFERS_I = (("xoda0", "p0", "n0", "clk_i"), ("xodb0", "n0", "p0", "clk_ib"))
+
+
+def inj_deck(dk, band, code, ref_edges, t_ref, t_stop, step, trim_code, name, buffers=BUFFERS_I, saves=()):
+    """blockmeas' injected ring with the real d2s_buf of each of `buffers` (by default clk_i from
+    (p0, n0) and clk_ib from (n0, p0) on stage 0) instead of its dummy, each into a kit INVx4 (the
+    forwarded-clock driver's input), the reference into pulse_gen through the macro's kit AND2 (as
+    in ilcm_analog), and the reference pin and every buffer output saved (and `saves`). No
+    reference edges: the reference held low (a free run of the same circuit)."""
     lines = dk._common(band, code, f"injected ring with clk_i, band {band} code {code} trim {trim_code}")
     if ref_edges:
         lines += dk.ref_source(ref_edges, t_ref)
@@ -415,7 +420,7 @@ def inj_deck(dk, band, code, ref_edges, t_ref, t_stop, step, trim_code, name):
     taps = dk._taps(real_bbpd=True)
     d2s_ports, _ = bm.subckt(dk.netlist, "d2s_buf")
     real = []
-    for inst, (inp, inn, out) in (("xoda0", ("p0", "n0", "clk_i")), ("xodb0", ("n0", "p0", "clk_ib"))):
+    for inst, inp, inn, out in buffers:
         hits = [ln for ln in taps if ln.split()[0] == inst]
         if len(hits) != 1:
             raise StepModelError(f"injection deck: the tap {inst} is not in blockmeas' taps")
@@ -427,7 +432,7 @@ def inj_deck(dk, band, code, ref_edges, t_ref, t_stop, step, trim_code, name):
     nets = {"a": "q0", "b": "q2", "y": "bb", "vdd": "vdd", "vss": "0"}
     lines += [f"xbbx {bm.connect(dk.xor_ports, nets, 'xor2_kit')} xor2_kit",
               "Xbbl 0 vdd bb bbl INVx2_ASAP7_75t_L", "Cw_bbl bbl 0 {cwire*cscale}"]
-    saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)", "v(ref)", "v(clk_i)", "v(clk_ib)"]
+    saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)", "v(ref)"] + [f"v({b[3]})" for b in buffers] + list(saves)
     return "\n".join(lines + dk._tail(t_stop, step, saves, name=name)) + "\n"
 
 

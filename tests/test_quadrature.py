@@ -1,0 +1,239 @@
+"""The quadrature bench's own measurements: the four spacings and duty cycles on synthetic edges
+with known skews and duties, the lock count, the worst seed, a failed or unlocked seed, the run
+status from an ngspice log, the code and band a free frequency asks for, and the reference aim."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import quadrature as q  # noqa: E402
+
+PS = 1e-12
+T = 250 * PS                    # output period
+N = 20                          # output cycles in the synthetic waves
+
+
+def waves(skew_ps=(0.0, 0.0, 0.0, 0.0), duty_pct=(50.0, 50.0, 50.0, 50.0), n=N, t0=1e-9, period=T):
+    """Rising and falling edges of clk_i, clk_q, clk_ib, clk_qb: output j rises at t0 + j T/4 +
+    skew_j + k T and stays high duty_j % of the period."""
+    rise, fall = {}, {}
+    for j, o in enumerate(q.OUTPUTS):
+        r = t0 + j * period / 4 + skew_ps[j] * PS + np.arange(n) * period
+        rise[o] = r
+        fall[o] = r + duty_pct[j] / 100 * period
+    return rise, fall
+
+
+def window(n=N, t0=1e-9):
+    return t0 - 1 * PS, t0 + (n - 1) * T + 1 * PS
+
+
+def test_spacing_and_duty_known_answer():
+    # clk_q 1.5 ps late, clk_ib 0.5 ps late, clk_qb 2.5 ps early: the spacings i->q, q->ib, ib->qb,
+    # qb->i are off by +1.5, -1.0, -3.0, +2.5 ps; duties 50, 52.4, 48, 50.5 %
+    rise, fall = waves((0.0, 1.5, 0.5, -2.5), (50.0, 52.4, 48.0, 50.5))
+    r = q.quad_figures(rise, fall, *window())
+    assert r["period"] * 1e12 == pytest.approx(250.0, rel=1e-9, abs=0)
+    assert r["cycles"] == N - 1
+    assert [x * 1e12 for x in r["spacing_errors"]] == pytest.approx([1.5, -1.0, -3.0, 2.5], rel=1e-6, abs=1e-6)
+    assert r["spacing_err"] * 1e12 == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert r["duty_pct"] == pytest.approx([50.0, 52.4, 48.0, 50.5], rel=1e-9, abs=0)
+    assert r["duty_err_pct"] == pytest.approx(2.4, rel=1e-6, abs=0)
+
+
+def test_spacing_sign_and_direction():
+    # the same skew on clk_q the other way: the first spacing short, the second long
+    rise, fall = waves((0.0, -2.0, 0.0, 0.0))
+    r = q.quad_figures(rise, fall, *window())
+    assert [x * 1e12 for x in r["spacing_errors"]] == pytest.approx([-2.0, 2.0, 0.0, 0.0], rel=1e-6, abs=1e-6)
+    assert r["spacing_err"] * 1e12 == pytest.approx(2.0, rel=1e-6, abs=0)
+
+
+def test_quarter_of_the_measured_period():
+    # a 240 ps output with clk_q placed a quarter of 250 ps after clk_i: 2.5 ps off a quarter of 240
+    rise, fall = waves(period=240 * PS)
+    rise["clk_q"] = rise["clk_q"] + 2.5 * PS
+    fall["clk_q"] = fall["clk_q"] + 2.5 * PS
+    r = q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + (N - 1) * 240 * PS + PS)
+    assert r["period"] * 1e12 == pytest.approx(240.0, rel=1e-9, abs=0)
+    assert r["spacing_errors"][0] * 1e12 == pytest.approx(2.5, rel=1e-6, abs=0)
+
+
+def test_cycle_by_cycle_worst():
+    # one cycle of clk_q 4 ps late: the mean error is 4/19 ps, the worst cycle's 4 ps
+    rise, fall = waves()
+    rise["clk_q"] = rise["clk_q"].copy()
+    rise["clk_q"][5] += 4 * PS
+    r = q.quad_figures(rise, fall, *window())
+    assert r["spacing_err"] * 1e12 == pytest.approx(4.0 / (N - 1), rel=1e-6, abs=0)
+    assert r["spacing_err_cycle"] * 1e12 == pytest.approx(4.0, rel=1e-6, abs=0)
+
+
+def test_swapped_edge_order_fails():
+    rise, fall = waves()
+    rise["clk_q"], rise["clk_qb"] = rise["clk_qb"], rise["clk_q"]
+    fall["clk_q"], fall["clk_qb"] = fall["clk_qb"], fall["clk_q"]
+    with pytest.raises(q.BenchError, match="edge order"):
+        q.quad_figures(rise, fall, *window())
+
+
+def test_missing_or_garbled_edges_fail():
+    rise, fall = waves()
+    for broken in ({**rise, "clk_ib": np.array([])},
+                   {**rise, "clk_q": np.where(np.arange(N) == 3, np.nan, rise["clk_q"])},
+                   {**rise, "clk_qb": rise["clk_qb"][::-1]},
+                   {k: v for k, v in rise.items() if k != "clk_q"}):
+        with pytest.raises(q.BenchError):
+            q.quad_figures(broken, fall, *window())
+    # a missing falling edge
+    short = {**fall, "clk_ib": fall["clk_ib"][:5]}
+    with pytest.raises(q.BenchError, match="falling"):
+        q.quad_figures(rise, short, *window())
+    # too few clk_i cycles in the window, and an empty window
+    with pytest.raises(q.BenchError):
+        q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + T + PS)
+    with pytest.raises(q.BenchError):
+        q.quad_figures(rise, fall, 2e-9, 2e-9)
+
+
+def test_lock_counts():
+    t_ref = 16 * T
+    ref = 1e-9 + np.arange(5) * t_ref
+    clk = 1e-9 + 30 * PS + np.arange(16 * 5) * T
+    counts, ok = q.lock_counts(ref, clk, 2, 4)
+    assert counts == [16, 16] and ok
+    slow = 1e-9 + 30 * PS + np.arange(16 * 5) * T * 16 / 15   # 15 edges a reference cycle
+    counts, ok = q.lock_counts(ref, slow, 2, 4)
+    assert not ok and min(counts) == 15
+    with pytest.raises(q.BenchError):
+        q.lock_counts(ref, clk, 2, 5)      # past the last reference edge
+    with pytest.raises(q.BenchError):
+        q.lock_counts(ref[:1], clk, 0, 1)
+
+
+def rec(sp, du, locked=1):
+    return {"spacing_err_ps": sp, "duty_err_pct": du, "locked": locked}
+
+
+def test_worst_seed_in_both_orders():
+    for a, b in ((1, 2), (2, 1)):
+        res = {a: rec(2.0, 0.5), b: rec(1.0, 1.5), 3: rec(0.5, 0.25)}
+        s = q.summarise(res, [1, 2, 3])
+        assert s["spacing_err_ps"] == pytest.approx(2.0, rel=1e-12, abs=0)
+        assert s["spacing_err_ps_seed"] == a
+        assert s["duty_err_pct"] == pytest.approx(1.5, rel=1e-12, abs=0)
+        assert s["duty_err_pct_seed"] == b
+        assert s["spacing_err_ps_mean"] == pytest.approx(3.5 / 3, rel=1e-12, abs=0)
+        assert s["duty_err_pct_sigma"] == pytest.approx(float(np.std([0.5, 1.5, 0.25], ddof=1)), rel=1e-12, abs=0)
+        assert s["failed_seeds"] == 0 and s["ok"]
+
+
+def test_unlocked_or_failed_seed_fails_the_run():
+    results = {1: rec(1.0, 1.0), 2: rec(0.1, 0.1, locked=0), 3: (None, "ngspice run failed")}
+    v = q.verdicts(results, [1, 2, 3])
+    assert v[2] is None and v[3] is None
+    s = q.summarise(v, [1, 2, 3])
+    assert s["failed_seeds"] == 2 and s["failed"] == [2, 3] and not s["ok"]
+    # an unlocked seed with the worst figures is not taken as the worst (it failed instead)
+    assert s["spacing_err_ps_seed"] == 1
+    with pytest.raises(q.BenchError):
+        q.summarise({1: rec(1.0, 1.0)}, [1, 2])           # a seed missing
+    with pytest.raises(q.BenchError):
+        q.summarise({1: None, 2: None}, [1, 2])           # every seed failed
+    with pytest.raises(q.BenchError):
+        q.summarise({1: rec(float("nan"), 1.0)}, [1])     # a figure that is not a number
+
+
+def test_run_status():
+    log = "\n".join(["Circuit: x", "Initial Transient Solution", "QUAD_RUN_DONE a",
+                     "Error: Transient op failed, timestep too small", "QUAD_RUN_DONE b",
+                     "Note: fine", "QUAD_RUN_DONE c"])
+    st = q.run_status(log, ["a", "b", "c", "d"], 0)
+    assert st["a"] is None and st["c"] is None
+    assert "timestep too small" in st["b"]
+    assert "no end of run d" in st["d"]
+
+
+def test_next_setting():
+    kdac, ratio = 0.4e6, 1.03
+    # 2 MHz slow at code 500: 5 LSB up; 2 MHz fast: 5 down
+    assert q.next_setting(26, 500, 3.998e9, 4.0e9, kdac, ratio, 6, 10) == (26, 505)
+    assert q.next_setting(26, 500, 4.002e9, 4.0e9, kdac, ratio, 6, 10) == (26, 495)
+    # 3 % slow at code 900: past the DAC's top, one band down (faster by 3 %)
+    b, c = q.next_setting(26, 900, 3.88e9, 4.0e9, kdac, ratio, 6, 10)
+    assert b == 25 and c == round(900 + (4.0e9 - 3.88e9 * 1.03) / kdac)
+    # 5 % slow at code 900: two bands down
+    b, c = q.next_setting(26, 900, 3.8e9, 4.0e9, kdac, ratio, 6, 10)
+    assert b == 24 and c == round(900 + (4.0e9 - 3.8e9 * 1.03 ** 2) / kdac)
+    # 3 % fast at code 100: one band up
+    b, c = q.next_setting(26, 100, 4.12e9, 4.0e9, kdac, ratio, 6, 10)
+    assert b == 27 and c == round(100 + (4.0e9 - 4.12e9 / 1.03) / kdac)
+    with pytest.raises(q.BenchError):
+        q.next_setting(0, 1000, 2.0e9, 4.0e9, kdac, ratio, 6, 10)  # no band reaches
+    with pytest.raises(q.BenchError):
+        q.next_setting(26, 500, 4.0e9, 4.0e9, -kdac, ratio, 6, 10)
+
+
+def test_aim_reference():
+    # a 250 ps sine crossing upward at 1 ns + k T: the pulse centre (100 ps after the source edge)
+    # falls on the first crossing (either way) after t_after + 100 ps
+    t = np.arange(0, 3e-9, 1 * PS)
+    diff = 0.2 * np.sin(2 * np.pi * (t - 1e-9) / T)
+    tref = q.aim_reference(t, diff, 3e-9, 100 * PS, 1.5e-9)
+    # crossings at 1 ns + k * 125 ps; first after 3.1 ns: 3.125 ns
+    assert (tref + 100 * PS) * 1e12 == pytest.approx(3125.0, rel=0, abs=0.05)
+    with pytest.raises(q.BenchError):
+        q.aim_reference(t[:100], diff[:100], 3e-9, 100 * PS, 1.5e-9)
+
+
+def test_seed_offsets():
+    sig = np.array([0.01, 0.02, 0.0])
+    assert np.all(q.seed_offsets(0, sig) == 0)
+    a, b = q.seed_offsets(3, sig), q.seed_offsets(3, sig)
+    assert np.array_equal(a, b) and a[2] == 0 and a[0] != 0
+    assert not np.array_equal(q.seed_offsets(4, sig), a)
+
+
+RAW = """Title: x
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(xr.vbp)\tvoltage
+\t3\tv(n.xbb0.n1#di)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t7.000000e-01
+\t2.580000e-01
+\t1.000000e-01
+\t-1.000000e-03
+ 1\t1.000000e-12
+\t7.100000e-01
+\t2.600000e-01
+\t1.000000e-01
+\t-1.000000e-03
+"""
+
+
+def test_read_op_raw(tmp_path):
+    f = tmp_path / "op.raw"
+    f.write_text(RAW)
+    nodes = q.read_op_raw(f)
+    # the first point's node voltages only: no time, no device-internal node, no current
+    assert nodes == {"vdd": pytest.approx(0.7, rel=1e-12, abs=0), "xr.vbp": pytest.approx(0.258, rel=1e-12, abs=0)}
+    with pytest.raises(q.BenchError):
+        q.read_op_raw(tmp_path / "missing.raw")
+    f.write_text(RAW.replace("Values:", "Valuez:"))
+    with pytest.raises(q.BenchError):
+        q.read_op_raw(f)
+    f.write_text(RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t0.7\n")
+    with pytest.raises(q.BenchError):
+        q.read_op_raw(f)
