@@ -33,7 +33,8 @@ Each seed (one corner, the corner's own temperature):
   next band), and the delay from the reference source's edge to the pulse's centre. Then free runs
   of T_FREE (from .ic), pass after pass: the code that the seed's free frequency times kappa puts
   at 16 fref (Kdac scaled by the seed's frequency, or its own secant from two codes of one band;
-  beyond the DAC, the next band), until a pass asks for at most CODE_TOL LSB more (MAX_PASSES).
+  beyond the DAC, the next band), until its frequency times kappa lies within F_TOL_PCT of 16 fref
+  (at most MAX_PASSES passes; a free run whose operating point fails is retried one code up).
 - Its lock run: the same circuit and start as its last free run, the reference source's first
   edge aimed so that the pulse's centre falls on a predicted zero crossing of stage 0 (each is a
   lock point), then N_SETTLE + N_MEAS reference cycles; maximum step T_out / 50.3 at the nominal
@@ -321,14 +322,19 @@ def run_status(log_text, tags, returncode, token="QUAD_RUN_DONE", where="the log
 
 T_FREE = 3.0e-9         # the ring runs free (from .ic) this long before the first reference edge
 FIT_FROM = 1.5e-9       # a free run's frequency and phase from its edges after this
-N_SETTLE = 2            # reference cycles after the first before the measured ones
+N_SETTLE = 1            # reference cycles after the first before the measured one
 N_MEAS = 1              # measured reference cycles (16 output cycles each)
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE   # maximum time step: T_out / 50.3 at the nominal output period,
 MAX_STEP_PS = loop.MAX_STEP_PS           # at most 4.2 ps (the loop bench's setting)
 KDAC_DELTA = 64         # the calibration's DAC-gain runs sit this many LSB either side of the preset
-CODE_TOL = 4            # a seed's code is taken once its free run asks for at most this many LSB more
+F_TOL_PCT = 0.15        # a seed's code is taken once its free frequency (times kappa) lies this close
+                        # to 16 fref (0.15 %: 6 ps of drift a reference cycle at tt, well inside the
+                        # injection's pull; a tolerance of 4 LSB was not reached in 4 passes by 19
+                        # of 33 seeds: the DAC's bits carry mismatch too, docs/notes/quadrature-bench.md)
+SECANT_MIN = 32         # a seed's own Kdac from two codes of one band at least this far apart
 CODE_MARGIN = 8         # codes kept this far inside the DAC; beyond, the next band
-MAX_PASSES = 4          # free runs a seed at most to find its code
+MAX_PASSES = 4          # free runs a seed at most to find its code (a run whose operating point fails
+                        # is retried one code up in the next pass)
 TAIL_S = 0.3e-9         # each lock run ends this long after its last measured reference edge at the pin
 CAL_TAIL_S = 0.4e-9     # the calibration's long run: one reference edge this long before its end
 
@@ -553,8 +559,9 @@ class Bench:
     def find_codes(self, seeds):
         """Free runs (T_FREE, reference held low) of every seed at its band and code, pass after pass:
         each asks for the code that its frequency, times kappa, puts at 16 fref (Kdac scaled by the
-        seed's frequency over the calibration's); a seed is done when that is within CODE_TOL of the
-        code it ran. Returns {seed: (band, code, waveform of its last free run, passes) or (None, reason)}."""
+        seed's frequency over the calibration's, or the seed's own secant from two codes of one band
+        SECANT_MIN or more apart); a seed is done when its frequency times kappa lies within
+        F_TOL_PCT of 16 fref. A run that fails (its operating point) is retried one code up. Returns {seed: (band, code, waveform of its last free run, passes) or (None, reason)}."""
         f_target = N_RATIO * self.fref
         state = {s: {"band": self.band0, "code": self.code0, "passes": 0, "hist": []} for s in seeds}
         out = {}
@@ -571,14 +578,19 @@ class Bench:
                 w, why = res[f"free_s{s}_p{p}"]
                 st["passes"] += 1
                 if w is None:
-                    out[s] = (None, f"free run, pass {p}: {why}")
+                    st["fails"] = st.get("fails", []) + [f"pass {p}: {why}"]
+                    if p + 1 < MAX_PASSES and st["code"] + 1 < 2 ** self.dk.nd:
+                        st["code"] += 1
+                        still.append(s)
+                    else:
+                        out[s] = (None, f"free runs failed: {st['fails']}")
                     continue
                 try:
                     f_b = free_estimate(w["time"], self.vdd, w["v(clk_i)"], FIT_FROM, T_FREE)
                     st["hist"].append((st["band"], st["code"], f_b))
                     same = [h for h in st["hist"] if h[0] == st["band"]]
                     kdac = self.cal["kdac"] * f_b / self.cal["f_short"]
-                    if len(same) >= 2 and same[-1][1] != same[-2][1]:
+                    if len(same) >= 2 and abs(same[-1][1] - same[-2][1]) >= SECANT_MIN:
                         k2 = (same[-1][2] - same[-2][2]) / (same[-1][1] - same[-2][1])
                         if k2 > 0:
                             kdac = k2
@@ -587,7 +599,7 @@ class Bench:
                 except (BenchError, m.MeasureError) as err:
                     out[s] = (None, f"free run, pass {p}: {err}")
                     continue
-                if nb_ == st["band"] and abs(nc - st["code"]) <= CODE_TOL:
+                if abs(f_b * self.cal["kappa"] / f_target - 1) * 100 <= F_TOL_PCT:
                     out[s] = (st["band"], st["code"], w, st["passes"], f_b)
                 else:
                     st["band"], st["code"] = nb_, nc
@@ -595,7 +607,8 @@ class Bench:
             self.log(f"quadrature: free pass {p}: {len(pending) - len(still)} of {len(pending)} seeds settled on a code")
             pending = still
         for s in pending:
-            out[s] = (None, f"no code within {CODE_TOL} LSB after {MAX_PASSES} free runs (last {state[s]['hist'][-1:]})")
+            out[s] = (None, f"no code within {F_TOL_PCT} % of 16 fref after {MAX_PASSES} free runs "
+                            f"(last {state[s]['hist'][-1:]}; {state[s].get('fails', [])})")
         return out
 
     def lock_runs(self, codes):
