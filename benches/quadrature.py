@@ -821,7 +821,8 @@ def main(argv):
                     show(f"{g}_{key}_rms", float(np.sqrt(np.mean([v[key] ** 2 for v in vals]))))
     cpu = cpu_cost.cpu_minutes()
     show("sim_minutes", (time.time() - start) / 60)
-    show("cpu_minutes_per_seed", cpu / max(1, len(seeds) + 1))
+    if mode == "bench":
+        show("cpu_minutes_per_seed", cpu / (len(seeds) + 1))   # the nominal seed counted as one
     print(cpu_cost.cost_line(), flush=True)
     record["cpu_minutes"] = cpu
     (run / f"{BENCH}{'' if mode == 'bench' else '_sensitivity'}.json").write_text(json.dumps(record, indent=1, default=float))

@@ -1,0 +1,101 @@
+# Quadrature bench: spacing and duty under mismatch, its cost, and the design failures met
+
+The bench (benches/quadrature.py, `make quadrature CORNER=tt`) gives the specification's rows
+quadrature_spacing (quadrature.spacing_err_ps, at most 3 ps) and duty_cycle
+(quadrature.duty_err_pct, at most 3 %), each the worst of 32 fixed mismatch seeds before any trim.
+Everything here is from the schematic (the leaves of ip/ with their estimated wire loads, wmult 1),
+at tt (7nm_TT, 0.7 V, 25 C, fref 250 MHz), on this shared machine with every core busy.
+
+## What it runs
+The injected ring of the wire2x bench's lock runs (benches/step_model.py inj_deck on
+benches/blockmeas.py Decks) with all four output buffers real: clk_i, clk_ib from stage 0 and
+clk_q, clk_qb from stage 2, each into a kit INVx4_ASAP7_75t_L; pulse_gen behind the macro's kit
+AND2; the real detectors on stages 0 and 2 into the kit XOR; the leaves' own input networks on every
+other tap. Every IP transistor (434 in the deck) gets delvtrand with sigma 15 mV x sqrt(2 / nfin)
+(ring.mismatch_deck; the kit cells and the bench's ibias mirror get none); seed s draws its offsets
+with numpy default_rng(s), seeds 1 to 32, and seed 0 (no offsets) runs beside them.
+
+Each seed gets its own band and DAC code: under mismatch the ring's free frequency at the preset
+code (band 26, code 471) spread from 3.47 to 4.80 GHz over the 32 seeds (-13 % to +20 % of 4 GHz),
+far beyond the injection's pull. A nominal calibration gives Kdac (0.3875 MHz/LSB), the band ratio
+(1.0209) and kappa = 0.9961, the ratio of the free frequency over the measured window to what a
+3 ns run reads from 1.5 to 3 ns (the bias still settles: 4.0209 GHz early, 4.0053 GHz over the
+window). Then free runs of 3 ns, pass after pass, move each seed's code (and band where the DAC
+runs out) until its frequency times kappa lies within 0.15 % of 16 fref. The lock run starts as
+the seed's last free run did, its first reference edge aimed so that the pulse's centre (100.3 ps
+after the source edge) falls on a predicted crossing of stage 0, then one reference cycle to settle
+and one measured (16 output cycles). Locked: 16 rising clk_i edges in the measured reference cycle.
+A seed that finds no code, whose run fails or that does not lock counts as failed and the bench
+exits non-zero.
+
+Figures: spacing_err_ps = max over the four spacings (clk_i -> clk_q -> clk_ib -> clk_qb -> clk_i)
+of |its mean over the measured cycles - T/4|, T the measured mean output period; duty_err_pct = the
+largest |mean duty - 50 %| of the four outputs, at vdd/2. The bench also prints the largest
+single-cycle errors (spacing_err_cycle_ps_max, duty_err_cycle_pct_max), which hold the pulse's own
+disturbance of the cycle it lands in.
+
+## Failures met on the way, and their fixes
+- The operating point of the mismatch copies did not converge on some seeds (seed 1 at code 595:
+  Newton, gmin stepping and source stepping failed, "Transient op failed, timestep too small";
+  singular matrix at pulse_gen's pu_g). Cause: the deck's operating point converges only by
+  source stepping even for the nominal circuit, and a seed's offsets can push that over. Fix: the
+  loop bench's options (rshunt=1e10 itl4=40) and a .nodeset of all 996 circuit nodes from the
+  nominal circuit's initial transient solution; a free run whose operating point still fails is
+  retried one code up in the next pass (seed 25 at band 22, code 884 failed once that way in the
+  run before the fix).
+- The first code search took a code once a pass asked for at most 4 LSB more. In the first
+  32-seed run (bench code of commit 88e7109, stopped during its fourth pass), 19 of 33 seeds were
+  still moving after three passes: the frequency is not linear in the code over a few LSB
+  (most likely the DAC's binary-weighted bits, which carry offsets too; seed 26: codes 581 and 586 read 3998.08 and 3998.34 MHz, a local gain of 0.05 against
+  0.39 MHz/LSB), so a secant over a few LSB misleads and the code hunts. Fix (commit 17288e6): a
+  seed's code is taken once its frequency times kappa lies within 0.15 % of 16 fref (6 ps of drift
+  a reference cycle at tt), and its own secant only from two codes at least 32 LSB apart. Residual
+  errors after the second pass in that run lay within about +-8 MHz (0.2 %) for nearly every seed.
+
+## Cost (measured first on one seed)
+`QUAD_SEEDS=1 QUAD_JOBS=2 python3 benches/quadrature.py tt` (the bench code of commit 88e7109,
+before its commit; two ngspice processes side by side): 9.18 core-minutes for the nominal seed and
+seed 1: 0.24 for the .nodeset operating point, 2.27 for the calibration (one 15.4 ns run and three
+3 ns runs), 0.75 + 1.07 + 0.67 for three free passes, 4.23 for the two lock runs (15.3 ns each:
+about 8.3 core-seconds a simulated ns at a 4.2 ps step). So about 3.4 core-minutes a seed with two
+settling cycles, about 2.8 with one: 32 seeds cost some 90 to 110 core-minutes a corner, six to
+seven times the 15 core-minutes that the sign-off run could take. The bench is therefore not in
+signoff/ilcm.toml; `make quadrature CORNER=..` runs it.
+
+What would be needed for 15 core-minutes: under 0.45 core-minutes a seed, about 3 ns of this deck.
+The levers measured or weighed: one ngspice process for all seeds (taken: alterparam and reset);
+one settling cycle instead of two (taken: 3 ns + 2 reference cycles a lock run); the ring started
+from the nominal operating point (.nodeset; the bias nodes vbp and vbn moved less than 1 mV over
+12 ns of a nominal free run, so their .ic would gain little: the early frequency drift, 4.044 GHz at
+1 ns to 4.024 GHz at 10 ns, comes from elsewhere; its source was not found). Not
+reached: each seed needs its own code (two to four 3 ns free runs) and at least one whole reference
+cycle measured (4 ns at tt). A larger step than 4.2 ps was not tried (4.97 ps stopped at the first
+pulse in the loop bench at tt).
+
+## Figures at tt (32 seeds)
+One-seed run (above; bench code of commit 88e7109 before its commit, two settling cycles, one
+measured reference cycle): the nominal seed locked at band 26, code 457: spacing_err 0.10 ps (the
+four spacings -0.10 to +0.04 ps), duty 50.39 to 50.42 % on all four outputs (duty_err 0.42 %);
+seed 1 locked at band 26, code 595: spacing_err 3.23 ps (the four spacings' errors +0.81, +3.23,
+-1.96, -2.07 ps: clk_q late against clk_ib), duty_err 2.23 % (clk_i 52.23, clk_q 52.08, clk_ib 49.51,
+clk_qb 50.77 %); worst single cycles 3.58 ps and 2.61 %. One seed in 32 above 3 ps is enough for
+the spacing row to be missed at tt.
+
+The 32-seed run, `QUAD_JOBS=2 python3 benches/quadrature.py tt` with the bench code of commit
+17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round: RUN32_PLACEHOLDER
+
+## Which devices set the error
+The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
+the four buffers alone, on their first stages alone, on the ring cells alone, and on tail_dac and
+replica_bias alone) was not run in this round: the 32-seed run took the two cores this work had
+until the end of the round. What points to the buffers without it: the nominal run's spacings lie
+within 0.1 ps, so the error is mismatch; seed 1's duty errors (+2.2, +2.1, -0.5, +0.8 %) differ from
+output to output although clk_i and clk_ib (and clk_q and clk_qb) come from the same ring stage,
+the two sides of one stage differing only by polarity (clk_i and clk_ib sum to 101.7 %, not 100 %),
+so most likely each output's error is its own buffer's (docs/notes/d2s_buf-mismatch.md: the first
+stage's trip-point offset moves the duty, and half of that moves the rising edge: a 2 % duty error
+is about 2.5 ps of edge at 4 GHz). Which devices, and the first stage's size they ask for, are for
+the sensitivity run to say. An estimate from that note's figures only: a 3-fin first stage (0.77 %
+duty sigma for the whole buffer) puts the worst of 4 x 32 samples near 0.4 + 2.7 x 0.77 = 2.5 %,
+with little margin, and the edge spread it leaves (about 1.0 ps sigma a buffer) near 3 ps for the
+worst spacing: a duty correction or a trim is the likelier way (later work on d2s_buf).
