@@ -82,7 +82,8 @@ clk_qb 50.77 %); worst single cycles 3.58 ps and 2.61 %. One seed in 32 above 3 
 the spacing row to be missed at tt.
 
 The 32-seed run, `QUAD_JOBS=2 python3 benches/quadrature.py tt` with the bench code of commit
-17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round: RUN32_PLACEHOLDER
+17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round (it was
+in its third code pass: 6 of 33 seeds within 0.15 % of 16 fref after the second).
 
 ## Which devices set the error
 The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
