@@ -42,7 +42,8 @@ disturbance of the cycle it lands in.
   loop bench's options (rshunt=1e10 itl4=40) and a .nodeset of all 996 circuit nodes from the
   nominal circuit's initial transient solution; a free run whose operating point still fails is
   retried one code up in the next pass (seed 25 at band 22, code 884 failed once that way in the
-  run before the fix).
+  run before the retry; in the 32-seed run of commit 17288e6 two free runs failed so, the nominal
+  seed at code 447 and seed 3 at band 24, code 849, and both ran one code up).
 - The first code search took a code once a pass asked for at most 4 LSB more. In the first
   32-seed run (bench code of commit 88e7109, stopped during its fourth pass), 19 of 33 seeds were
   still moving after three passes: the frequency is not linear in the code over a few LSB
@@ -82,8 +83,10 @@ clk_qb 50.77 %); worst single cycles 3.58 ps and 2.61 %. One seed in 32 above 3 
 the spacing row to be missed at tt.
 
 The 32-seed run, `QUAD_JOBS=2 python3 benches/quadrature.py tt` with the bench code of commit
-17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round (it was
-in its third code pass: 6 of 33 seeds within 0.15 % of 16 fref after the second).
+17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round. Its code passes
+did: every one of the 33 seeds had a code within 0.15 % of 16 fref after at most four passes (6
+after the second pass, 28 after the third, all 33 after the fourth), in bands 21 to 34 (the preset
+band 26 for 17 of them); its lock runs were still running at the end of the round.
 
 ## Which devices set the error
 The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
