@@ -86,7 +86,7 @@ The 32-seed run, `QUAD_JOBS=2 python3 benches/quadrature.py tt` with the bench c
 17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round. Its code passes
 did: every one of the 33 seeds had a code within 0.15 % of 16 fref after at most four passes (6
 after the second pass, 28 after the third, all 33 after the fourth), in bands 21 to 34 (the preset
-band 26 for 17 of them); its lock runs were still running at the end of the round.
+band 26 for 17 of the 32 seeds and the nominal); its lock runs were still running at the end of the round.
 
 ## Which devices set the error
 The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
