@@ -36,8 +36,8 @@ Each seed (one corner, the corner's own temperature):
   beyond the DAC, the next band), until its frequency times kappa lies within F_TOL_PCT of 16 fref
   (at most MAX_PASSES passes; a free run whose operating point fails is retried one code up).
 - Its lock run: the same circuit and start as its last free run, the reference source's first
-  edge aimed so that the pulse's centre falls on a predicted zero crossing of stage 0 (each is a
-  lock point), then N_SETTLE + N_MEAS reference cycles; maximum step T_out / 50.3 at the nominal
+  edge aimed so that the pulse's centre falls on a predicted upward zero crossing of stage 0 (a
+  lock point; clk_i's edges then lie about half an output period from the reference's), then N_SETTLE + N_MEAS reference cycles; maximum step T_out / 50.3 at the nominal
   output period, at most 4.2 ps (the loop bench's setting), trap.
 - Locked: exactly 16 rising clk_i edges in each measured reference cycle (between rising edges of
   the ref pin). A seed whose free runs find no code, whose run fails (operating point, time step,
@@ -373,22 +373,20 @@ def free_estimate(t, vdd, clk, t_from, t_to):
 
 def aim_reference(t, diff, t_after, delay, t_from):
     """The reference source's first edge so that the pulse centre (delay after it) falls on a
-    predicted zero crossing of stage 0 (either way: both are lock points), the first one after
-    t_after + delay. The crossings are extrapolated by a straight-line fit of the crossings after
-    t_from (each polarity on its own line; the two are half a period apart)."""
-    up = m.crossings(t, diff, 0.0, True, 0.02)
-    dn = m.crossings(t, diff, 0.0, False, 0.02)
-    best = None
-    for c in (up, dn):
-        c = c[c >= t_from]
-        if c.size < 3:
-            raise BenchError(f"aim_reference: {c.size} stage-0 crossings after {t_from:g} s, at least 3 needed")
-        n = np.arange(c.size)
-        slope, icpt = np.polyfit(n, c, 1)
-        k = math.ceil((t_after + delay - icpt) / slope)
-        tc = icpt + slope * k
-        best = tc if best is None else min(best, tc)
-    return best - delay
+    predicted upward zero crossing of stage 0, the first one after t_after + delay, extrapolated by
+    a straight-line fit of the upward crossings after t_from. The upward one of the two lock points:
+    clk_i then rises about half an output period from the reference pin's edge. On the downward one
+    it rose within a few ps of that edge, where a few ps of phase movement flip a reference cycle's
+    count of clk_i edges between 16 and 15 (seed 9 in the 32-seed run of commit 17288e6,
+    docs/notes/quadrature-bench.md)."""
+    c = m.crossings(t, diff, 0.0, True, 0.02)
+    c = c[c >= t_from]
+    if c.size < 3:
+        raise BenchError(f"aim_reference: {c.size} upward stage-0 crossings after {t_from:g} s, at least 3 needed")
+    n = np.arange(c.size)
+    slope, icpt = np.polyfit(n, c, 1)
+    k = math.ceil((t_after + delay - icpt) / slope)
+    return icpt + slope * k - delay
 
 
 def next_setting(band, code, f_est, f_target, kdac, band_ratio, nb, nd, margin=CODE_MARGIN):
@@ -613,8 +611,8 @@ class Bench:
 
     def lock_runs(self, codes):
         """The injected ring of each seed at its code: free to T_FREE (the very run of its last free
-        run), the reference source's first edge aimed so that the pulse's centre falls on a stage-0
-        crossing, then N_SETTLE + N_MEAS reference cycles. Returns {seed: figures or (None, reason)}."""
+        run), the reference source's first edge aimed so that the pulse's centre falls on an upward
+        stage-0 crossing, then N_SETTLE + N_MEAS reference cycles. Returns {seed: figures or (None, reason)}."""
         vdd = self.vdd
         runs, meta = [], {}
         for s, c in codes.items():

@@ -179,11 +179,14 @@ def test_next_setting():
 
 def test_aim_reference():
     # a 250 ps sine crossing upward at 1 ns + k T: the pulse centre (100 ps after the source edge)
-    # falls on the first crossing (either way) after t_after + 100 ps
+    # falls on the first upward crossing after t_after + 100 ps (3.25 ns), not on the downward one
+    # at 3.125 ns
     t = np.arange(0, 3e-9, 1 * PS)
     diff = 0.2 * np.sin(2 * np.pi * (t - 1e-9) / T)
     tref = q.aim_reference(t, diff, 3e-9, 100 * PS, 1.5e-9)
-    # crossings at 1 ns + k * 125 ps; first after 3.1 ns: 3.125 ns
+    assert (tref + 100 * PS) * 1e12 == pytest.approx(3250.0, rel=0, abs=0.05)
+    # the sign of the wave swapped: its upward crossings now lie at 1.125 ns + k T
+    tref = q.aim_reference(t, -diff, 3e-9, 100 * PS, 1.5e-9)
     assert (tref + 100 * PS) * 1e12 == pytest.approx(3125.0, rel=0, abs=0.05)
     with pytest.raises(q.BenchError):
         q.aim_reference(t[:100], diff[:100], 3e-9, 100 * PS, 1.5e-9)
