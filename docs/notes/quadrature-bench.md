@@ -52,6 +52,19 @@ disturbance of the cycle it lands in.
   seed's code is taken once its frequency times kappa lies within 0.15 % of 16 fref (6 ps of drift
   a reference cycle at tt), and its own secant only from two codes at least 32 LSB apart. Residual
   errors after the second pass in that run lay within about +-8 MHz (0.2 %) for nearly every seed.
+- In the 32-seed run of commit 17288e6, seed 9 held 15 clk_i edges in its measured reference
+  cycle, and seed 4 15 in its settling cycle, with the ring pulled in: the aim took the first
+  crossing of stage 0 either way, which in every lock run read was the downward one, and there
+  clk_i rises 2 to 7 ps before the reference pin's edge (the pulse 100 ps after the source edge, the
+  pin 19 ps after it, the buffer about 40 ps after the crossing, half an output period off), so a
+  few ps of phase movement move an edge across the cycle's boundary. Cause: the bench's aim, not
+  a slip of the ring (seed 9's periods lie within 248.8 to 254.8 ps). Fix (commit 796ff49, not
+  rerun): the aim takes stage 0's upward crossing only, where clk_i rises about half an output
+  period from the reference edge.
+- With one settling cycle the lock runs are still pulling in: seed 5's clk_i moved 25 to 30 ps a
+  reference cycle against the reference, seed 1's 0.7 ps, in the same run. The measured cycle's
+  mean spacings and duties carry that movement; two settling cycles (the one-seed run) gave seed 1
+  3.23 ps and 2.23 %, one gave 3.19 ps and 2.26 %.
 
 ## Cost (measured first on one seed)
 `QUAD_SEEDS=1 QUAD_JOBS=2 python3 benches/quadrature.py tt` (the bench code of commit 88e7109,
