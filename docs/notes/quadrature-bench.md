@@ -54,7 +54,7 @@ disturbance of the cycle it lands in.
   errors after the second pass in that run lay within about +-8 MHz (0.2 %) for nearly every seed.
 - In the 32-seed run of commit 17288e6, seed 9 held 15 clk_i edges in its measured reference
   cycle, and seed 4 15 in its settling cycle, with the ring pulled in: the aim took the first
-  crossing of stage 0 either way, which in every lock run read was the downward one, and there
+  crossing of stage 0 either way, which in each of the ten lock runs read then was the downward one, and there
   clk_i rises 2 to 7 ps before the reference pin's edge (the pulse 100 ps after the source edge, the
   pin 19 ps after it, the buffer about 40 ps after the crossing, half an output period off), so a
   few ps of phase movement move an edge across the cycle's boundary. Cause: the bench's aim, not
@@ -62,7 +62,7 @@ disturbance of the cycle it lands in.
   rerun): the aim takes stage 0's upward crossing only, where clk_i rises about half an output
   period from the reference edge.
 - With one settling cycle the lock runs are still pulling in: seed 5's clk_i moved 25 to 30 ps a
-  reference cycle against the reference, seed 1's 0.7 ps, in the same run. The measured cycle's
+  reference cycle against the reference, seed 1's 0.7 ps in its measured cycle (5.9 ps in the one before). The measured cycle's
   mean spacings and duties carry that movement; two settling cycles (the one-seed run) gave seed 1
   3.23 ps and 2.23 %, one gave 3.19 ps and 2.26 %.
 
