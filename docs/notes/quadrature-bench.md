@@ -53,7 +53,7 @@ disturbance of the cycle it lands in.
   a reference cycle at tt), and its own secant only from two codes at least 32 LSB apart. Residual
   errors after the second pass in that run lay within about +-8 MHz (0.2 %) for nearly every seed.
 - In the 32-seed run of commit 17288e6, seed 9 held 15 clk_i edges in its measured reference
-  cycle, and seed 4 15 in its settling cycle, with the ring pulled in: the aim took the first
+  cycle, and seed 4 15 in its settling cycle, though the ring had not slipped: the aim took the first
   crossing of stage 0 either way, which in each of the ten lock runs read then was the downward one, and there
   clk_i rises 2 to 7 ps before the reference pin's edge (the pulse 100 ps after the source edge, the
   pin 19 ps after it, the buffer about 40 ps after the crossing, half an output period off), so a
