@@ -96,10 +96,9 @@ clk_qb 50.77 %); worst single cycles 3.58 ps and 2.61 %. One seed in 32 above 3 
 the spacing row to be missed at tt.
 
 The 32-seed run, `QUAD_JOBS=2 python3 benches/quadrature.py tt` with the bench code of commit
-17288e6 (build/ring/tt_25_quadrature), did not finish by the end of this round. Its code passes
-did: every one of the 33 seeds had a code within 0.15 % of 16 fref after at most four passes (6
+17288e6 (build/ring/tt_25_quadrature), finished (62.7 minutes of wall time, two processes side by side). Its code passes: every one of the 33 seeds had a code within 0.15 % of 16 fref after at most four passes (6
 after the second pass, 28 after the third, all 33 after the fourth), in bands 21 to 34 (the preset
-band 26 for 17 of the 32 seeds and the nominal); its lock runs were still running at the end of the round.
+band 26 for 17 of the 32 seeds and the nominal); then the lock runs. Printed: spacing_err_ps = 6.36 (seed 25), mean 3.29, sigma 1.51 ps, 14 of the 26 locked seeds above 3 ps; duty_err_pct = 3.18 (seed 25), mean 1.64, sigma 0.66 %; worst single cycles 7.22 ps and 4.38 %; nominal 0.10 ps and 0.43 %; failed_seeds = 6 (seeds 8 ([15]), 9 ([15]), 13 ([15]), 16 ([15]), 20 ([15]), 22 ([15]): the lock count at the reference edge above), so the bench exited 1; cpu_minutes = 116.8 (3.54 a seed, the nominal counted), the lock runs 54.1 of it. Both rows are missed at tt.
 
 ## Which devices set the error
 The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
