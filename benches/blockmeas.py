@@ -661,9 +661,16 @@ def run_ngspice(deck_text, folder, name, env, cost, part, token="RUN_DONE"):
     # No wall-clock limit: each deck's transient ends at its own stop time (a count of cycles), and
     # the sign-off bounds the bench as a whole (its [[bench]] minutes). A 1800 s limit here stopped
     # the doubled-wire-load lock run at ff -20 C on a loaded machine (docs/notes/ci-wire2x-timeout.md).
+    # RUN_NICE in env (a whole number, 1 to 19): the run at that lower CPU priority, for runs that go
+    # beside a longer job's own (the loop bench's block runs beside its transient); figures unchanged
+    argv = ["ngspice", "-b", str(deck)]
+    if env is not None and env.get("RUN_NICE"):
+        level = int(env["RUN_NICE"]) if str(env["RUN_NICE"]).isdigit() else 0
+        if not 1 <= level <= 19:
+            raise BenchError(f"RUN_NICE must be 1 to 19, not {env['RUN_NICE']!r}")
+        argv = ["nice", "-n", str(level)] + argv
     with open(log, "w") as fh:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=fh,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run(argv, cwd=folder, env=env, stdout=fh, stderr=subprocess.STDOUT)
     t1 = os.times()
     cost.add(part, (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system), name)
     text = log.read_text(errors="replace")

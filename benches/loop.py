@@ -163,6 +163,7 @@ MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, refere
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
                         # (docs/notes/loop-timestep.md)
+BLOCKS_NICE = "10"      # CPU priority of the model's block runs beside the transient (nice level)
 RING_IC = {"p0": 0.70, "n0": 0.40}  # stage-output voltages the ring starts from
 SPICE_OPTIONS = "method=trap minbreak=1e-14 klu rshunt=1e10 itl4=40"  # LOOP_OPTIONS replaces it in standalone design runs
 
@@ -439,8 +440,12 @@ def main():
     # standalone design runs side by side may set LOOP_BLOCKS_AFTER=1: the blocks are then measured
     # after the transient (at the held code), so that the run holds one ngspice process at a time
     after_only = bool(os.environ.get("LOOP_BLOCKS_AFTER")) and not os.environ.get("SIGNOFF_DIR")
+    # at a lower CPU priority (RUN_NICE, benches/blockmeas.py run_ngspice): where the machine holds
+    # more runs than cores, the transient, the bench's longest part and CI's longest job, keeps its core
+    # (in the CI-style run of commit 1e4962f the tt transient's first 20 cycles, beside the three loop
+    # jobs' block runs, went at about 61 core-seconds a cycle against about 50 after them)
     blocks_job = None if after_only else pool.submit(
-        step_model.measure_step_blocks, run, header, netlist, vdd, fref, env,
+        step_model.measure_step_blocks, run, header, netlist, vdd, fref, dict(env, RUN_NICE=BLOCKS_NICE),
         preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     first_edge_ps, free_period = None, None
     if "lock_delay_ps" in preset:

@@ -9,9 +9,12 @@ layout on a kit where nothing analog is drawn.
 Which parts run: the temperature decides, from the specification's rows on this bench's figures
 (signoff/ilcm.limits.toml, read by plan() below). The range rows sit at the `at` temperatures
 (-20 and 105 C) at every corner; the lock row at each corner's own temperature. A run at an `at`
-temperature runs part 1; a run at the corner's own temperature runs part 2; a run at both (ss 105 C,
-ff -20 C) runs both, part 2 from part 1's table. A run at a temperature that no row of this bench
-names fails. Each run prints only what its rows need (and its sub-figures); no row's figure is
+temperature runs part 1; a run at the corner's own temperature runs part 2. At ss 105 C and ff -20 C
+the corner's own temperature is also an `at` one, and the sign-off runs that point twice (once for
+the range rows, once for the lock row): the run folder's name tells them apart (condition_of():
+CORNER_temp_T for the `at` run, CORNER for the corner's own), and each does its own part only; a run
+whose folder name is neither (standalone) runs both, part 2 from part 1's table. A run at a
+temperature that no row of this bench names fails. Each run prints only what its rows need (and its sub-figures); no row's figure is
 missing from the run that the row is judged on.
 
 Part 1, range and overlap: the ring bench's sweep (benches/ring.py calibrate() and sweep(), called
@@ -130,19 +133,46 @@ class BenchError(RuntimeError):
 
 # ---------------------------------------------------------------- pure parts (tests/test_wire2x.py)
 
-def plan(limits, corner, temp, bench=BENCH):
+def condition_of(folder_name, corner, temp):
+    """Which of the sign-off's runs this is, from its run folder's name: "own" for the corner's own
+    conditions (the folder is named by the corner alone, "ss"), "at" for a run at an `at` temperature
+    (named CORNER_temp_T, "ss_temp_105", T this run's temperature), None when the name is neither
+    (a standalone run, or a naming this bench does not know): then plan() takes every row at this
+    temperature, as if both runs were this one. At ss 105 C and ff -20 C the corner's own
+    temperature is also an `at` temperature, so the sign-off runs that point twice, once for the
+    range rows and once for the lock row; the name lets each run do its own part only."""
+    name = str(folder_name)
+    if name == corner:
+        return "own"
+    prefix = f"{corner}_temp_"
+    if name.startswith(prefix):
+        try:
+            t = float(name[len(prefix):])
+        except ValueError:
+            return None
+        if math.isfinite(t) and math.isclose(t, float(temp), abs_tol=1e-6):
+            return "at"
+    return None
+
+
+def plan(limits, corner, temp, bench=BENCH, condition=None):
     """(range, lock): whether this (corner, temperature) run has a row on the range figures (an `at`
-    temperature) or on the lock figure (the corner's own temperature, rows without `at`). Fails on a
-    corner the limits lack and on a run that no row needs."""
+    temperature) or on the lock figure (the corner's own temperature, rows without `at`). condition
+    (condition_of()): "own" takes only the rows without `at`, "at" only the rows with `at`, None
+    both. Fails on a corner the limits lack and on a run that no row needs."""
     corners = {c["name"]: c for c in limits.get("corner", [])}
     if corner not in corners:
         raise BenchError(f"no corner {corner!r} in the limits")
+    if condition not in (None, "own", "at"):
+        raise BenchError(f"unknown run condition {condition!r}")
     do_range = do_lock = False
     for row in limits.get("spec", []):
         fig = str(row.get("figure", ""))
         if not fig.startswith(bench + "."):
             continue
         if row.get("corners") is not None and corner not in row["corners"]:
+            continue
+        if (condition == "own" and "at" in row) or (condition == "at" and "at" not in row):
             continue
         temps = row.get("at", {}).get("temp")
         temps = [float(corners[corner]["temp"])] if temps is None else [float(t) for t in temps]
@@ -332,7 +362,11 @@ def main():
         os.environ["RING_TAG"] = "_wire2x"
     run, corner, temp, header, netlist, vdd, fref, env = ring.corner_setup()
     limits = tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())
-    do_range, do_lock = plan(limits, corner, temp)
+    condition = condition_of(Path(os.environ["SIGNOFF_DIR"]).name, corner, temp) if os.environ.get("SIGNOFF_DIR") else None
+    do_range, do_lock = plan(limits, corner, temp, condition=condition)
+    print(f"wire2x: {corner} {temp:g} C, run {condition or 'standalone or unnamed'}: "
+          f"{'range' if do_range else ''}{' and ' if do_range and do_lock else ''}{'lock' if do_lock else ''}",
+          file=sys.stderr, flush=True)
     process = os.environ.get("SIGNOFF_PROCESS") or {c["name"]: c for c in limits["corner"]}[corner]["process"]
     waves = run / "waves"
     waves.mkdir(exist_ok=True)

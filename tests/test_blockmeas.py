@@ -585,3 +585,9 @@ def test_unpulled_side_names_a_side_sampled_wide_without_pull():
     assert bm.beta_fit(e, c2)["beta_early"] == pytest.approx(0.25, rel=1e-3, abs=0)
     with pytest.raises(MeasureError):
         bm.unpulled_side(e[:3], c[:3])
+
+
+def test_run_nice_out_of_range_or_garbled_fails(tmp_path):
+    for bad in ("0", "25", "-3", "x"):
+        with pytest.raises(bm.BenchError):
+            bm.run_ngspice("* deck\n.end\n", tmp_path, "nice_check", {"RUN_NICE": bad}, bm.Cost(), "t")

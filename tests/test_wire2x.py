@@ -153,6 +153,35 @@ def test_plan_reads_the_rows():
     assert w.plan(lim, "ff", 105.0) == (True, False)
 
 
+def test_plan_by_condition_splits_the_twice_run_points():
+    lim = limits()
+    # ss 105 C and ff -20 C: the corner's own temperature is also an `at` one
+    assert w.plan(lim, "ss", 105.0, condition="at") == (True, False)
+    assert w.plan(lim, "ss", 105.0, condition="own") == (False, True)
+    assert w.plan(lim, "ff", -20.0, condition="at") == (True, False)
+    assert w.plan(lim, "ff", -20.0, condition="own") == (False, True)
+    assert w.plan(lim, "ss", 105.0, condition=None) == (True, True)
+    assert w.plan(lim, "tt", 25.0, condition="own") == (False, True)
+    assert w.plan(lim, "tt", 105.0, condition="at") == (True, False)
+    with pytest.raises(w.BenchError):  # no `at` row at tt 25 C
+        w.plan(lim, "tt", 25.0, condition="at")
+    with pytest.raises(w.BenchError):  # no row without `at` at ss -20 C
+        w.plan(lim, "ss", -20.0, condition="own")
+    with pytest.raises(w.BenchError):
+        w.plan(lim, "ss", 105.0, condition="both")
+
+
+def test_condition_of_the_run_folder():
+    assert w.condition_of("ss", "ss", 105.0) == "own"
+    assert w.condition_of("ss_temp_105", "ss", 105.0) == "at"
+    assert w.condition_of("ff_temp_-20", "ff", -20.0) == "at"
+    assert w.condition_of("ff_temp_-20", "ff", 105.0) is None   # the name's temperature is not the run's
+    assert w.condition_of("tt_temp_105", "ss", 105.0) is None   # another corner's folder
+    assert w.condition_of("ss_temp_x", "ss", 105.0) is None
+    assert w.condition_of("ss_25_wire2x", "ss", 25.0) is None   # a standalone run folder
+    assert w.condition_of("", "ss", 105.0) is None
+
+
 def test_plan_fails_where_no_row_needs_the_run():
     lim = limits()
     with pytest.raises(w.BenchError):

@@ -109,3 +109,38 @@ core-minutes and 105 to 118 minutes on 8 cores, the tt loop the longest job (abo
 its free run, at about 52 core-seconds): inside 120 minutes with little margin, and both aims (45
 minutes on 8 cores, about 200 core-minutes) missed by a factor of 2.5 to 4. On the machine of the
 run of commit 81634a6 (about 30 core-seconds a cycle) the same CI would take about 75 minutes.
+
+## The CI run of commit 43983fd failed, and why (this round)
+That run (CI's own: fresh clone, CI=true, no standard input) ended in SIGNOFF FAIL after 6624 s of
+wall time and 717.4 core-minutes (`CI time`, `CI CPU`). The failing check was not in the lines kept
+of its log; rerunning the benches one at a time (`signoff sim`, fresh clones of that commit) found
+it: the doubled-wire-load bench's jobs at ff -20 C stopped on a wall-clock limit of 1800 s on the
+lock run's ngspice, which took their range figures with them (docs/notes/ci-wire2x-timeout.md).
+Every held row and every other row met there (the tt loop locked with the same figures as its
+standalone run). The limit is gone; the ngspice and model runs are bounded by count, each bench by
+its [[bench]] minutes.
+Found on the way: `signoff run --only faults` is no short check: to know that each fault's check
+passes without the fault, it reruns the whole specification in a clean copy (about a CI run).
+
+## What the fix costs, and two cuts made after the CI-style run of commit 1e4962f (this round)
+With the wall-clock limit gone, the doubled-wire-load lock runs at ff -20 C run to their end, so CI
+does more work than the run of commit 43983fd did. The CI-style run of commit 1e4962f (fresh clone,
+empty HOME, CI=true, no standard input, started 10:47 UTC on an otherwise idle machine) shows the
+order that sets the tail: the sign-off starts its runs in the order of the specification's rows
+(the loops, the ring, the model, wire2x at the `at` temperatures, wire2x at each corner's own
+temperature, the logic's benches, the flow last), one core each; its tt loop went at about 61
+core-seconds a cycle for its first 20 cycles, while the three loop jobs' block runs ran beside the
+eight jobs, and at 48 to 55 after; the jobs queued behind it (wire2x's own-temperature runs, then
+the flow, about 35 minutes on one core) start only when the at-temperature sweeps end, about 70
+minutes in. Two cuts, made after that run started, and not yet in a whole CI-style run:
+1. wire2x: at ss 105 C and ff -20 C the sign-off runs the same corner and temperature twice (an
+   `at` temperature that is also the corner's own); each of those runs did both parts. Now the run
+   folder's name tells them apart (benches/wire2x.py condition_of: CORNER_temp_T for the `at` run,
+   CORNER for the corner's own; any other name runs both, as before): the `at` run does the sweep,
+   the corner's own run the lock with a short sweep of its own (as at tt 25 C). Saved: the ss and ff
+   lock parts of the `at` runs (about 15 and 30 minutes) and the full sweeps of the own runs (about
+   22 minutes each), some 90 core-minutes, most of it from the tail.
+2. loop: the model's block runs beside the transient at nice 10 (benches/blockmeas.py RUN_NICE), so
+   that the transient keeps its core where the machine holds more runs than cores.
+Neither changes a deck or a figure (the loop's decks are byte-identical; wire2x's decks are the same,
+only which of them a run makes).
