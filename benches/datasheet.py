@@ -440,7 +440,8 @@ def row_entry(row, vals, pending_reason, corners, partial):
     """The cells of one row of the table: per corner, worst margin, view, status."""
     places = expected_places(row, corners)
     missing = [p for p in places if p not in vals]
-    if missing and pending_reason is None and not partial:
+    # a stretch row gates nothing: where its figure is missing it reads "not measured", no failure
+    if missing and pending_reason is None and not partial and not row.get("stretch"):
         where = ", ".join(fmt_place(p) for p in missing)
         raise DatasheetError(f"row {row['name']} has no figure at {where} and is not on the pending list")
     bench = row["figure"].split(".")[0]

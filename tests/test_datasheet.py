@@ -309,3 +309,11 @@ def test_check_mode(tmp_path):
     r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True), capture_output=True, text=True)
     assert r.returncode == 1
     assert "differs" in r.stderr
+
+
+def test_stretch_row_without_a_figure_reads_not_measured_and_a_binding_one_fails():
+    corners, rows, _ = known()
+    cells = ds.row_entry(rows["stretch_row"], {}, None, corners, False)
+    assert cells["status"] == "not measured (stretch: gates nothing)"
+    with pytest.raises(ds.DatasheetError):
+        ds.row_entry(rows["min_missed"], {}, None, corners, False)

@@ -38,13 +38,12 @@ Run from the repository's root on this machine (ngspice 45, Icarus, Verilator, t
 $PDK_ROOT and the `signoff` command installed; `make setup`, which both call, installs numpy,
 scipy, matplotlib and pytest from PyPI):
 - `make test`: what CI runs (`bash .ci/run` calls it after checking every tool): the unit tests of
-  every measurement (pytest: about 300 tests, under a minute), the logic's benches in Icarus and
+  every measurement (pytest: about 410 tests, under a minute), the logic's benches in Icarus and
   Verilator (328 checks, about 2 minutes), then `signoff run signoff/ilcm.toml`, which reruns every
   bench at every corner and prints one line a check group and its verdict last (SIGNOFF OPEN today:
-  everything that fails is on the pending list), then signoff/pending. It costs about 460
-  core-minutes (the clean-clone run of commit 81634a6, 4658 s on 8 cores) and, at this machine's
-  speed in the last session, an estimated 780 core-minutes and 105 to 115 minutes on 8 cores;
-  `bash .ci/run` prints its wall time and `CI CPU: N core-minutes` at its end.
+  everything that fails is on the pending list), then signoff/pending. On this machine it costs
+  about 700 to 800 core-minutes and 105 to 120 minutes on 8 cores (the runs named under Results,
+  cost); `bash .ci/run` prints its wall time and `CI CPU: N core-minutes` at its end.
 - `make lock-tt`: the closed loop on transistors at the typical corner alone (benches/loop.py in
   build/loop/tt, one ngspice process and one for the model's blocks beside it). While it runs it
   prints one line a reference cycle, `loop: cycle N dac D phase_ps P settled S step T` (the DAC
@@ -139,13 +138,16 @@ cycles at tt, ss and ff); ring 17.9 to 21.5 core-minutes an end (the CI-style ru
 about 33 for the tt 25 C job with its lock run; model 15.4 (ff) and 15.7 (tt) core-minutes
 standalone with the bench code of commit 7da6b31, 20.8 at tt in the CI-style run; flow 33.7
 (docs/notes/flow-cost.md); quadrature 3.5 core-minutes a seed, 116.8 a corner (outside the sign-off run; docs/notes/quadrature-bench.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
-all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes): the CI-style run of commit
-8560dc2 (fresh clone, empty HOME, CI=true, no standard input) had its three loop jobs stopped by
-hand after 33 minutes (its tt loop, then with 16 cycles after the step, would have run past 120
-minutes), so it is no verdict; at this machine's speed CI is estimated at about 780 core-minutes and
-105 to 118 minutes on 8 cores, the tt loop the longest job (docs/notes/ci-time.md). `.ci/run` prints
-its wall time and `CI CPU: N core-minutes` (that run: 5126 s, 530.7 core-minutes with the loops
-stopped).
+all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes). The CI run of commit 43983fd
+failed its sign-off (6624 s, 717.4 core-minutes): the doubled-wire-load lock run at ff -20 C stopped
+on a wall-clock limit of 1800 s, and took that end's range figures with it; that limit is gone
+(docs/notes/ci-wire2x-timeout.md). The CI-style run of commit 1e4962f (fresh clone, empty HOME,
+CI=true, no standard input, on an otherwise idle machine) CI_RESULT_PLACEHOLDER. Since then
+(not yet in a whole CI-style run): wire2x's two sign-off runs of one corner and temperature (ss 105 C,
+ff -20 C) each do their own part (about 90 core-minutes less, most of it from the run's tail), and
+the loop's block runs beside its transient run at a lower CPU priority (docs/notes/ci-time.md). The
+tt loop, about 116 reference cycles at 48 to 61 core-seconds, about 105 minutes, is the longest job:
+CI stays close to its 120-minute limit on this machine.
 
 Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png, made by `python3 benches/plot_tuning.py` from the ring.json and wire2x.json
 of the ring and wire2x runs at the six ends in the sign-off run of a CI-style clone of commit b0a92d9, schematic):

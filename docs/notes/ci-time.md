@@ -144,3 +144,13 @@ minutes in. Two cuts, made after that run started, and not yet in a whole CI-sty
    that the transient keeps its core where the machine holds more runs than cores.
 Neither changes a deck or a figure (the loop's decks are byte-identical; wire2x's decks are the same,
 only which of them a run makes).
+Seen in that run: the tt loop 114.2 core-minutes and 114.2 minutes of wall time (114 reference
+cycles, 117134 time points, locked = 1, step_error 7.04 %, the same figures as its standalone run),
+from 2 minutes after CI's start: the critical path alone is about 116 minutes, close to CI's 120 (the
+CI run of commit 43983fd took 110 minutes in all, so its machine ran the same loop in 108 minutes or
+less). The ff loop 106.1 core-minutes for its 70 cycles (3.5 ps cap and breakpoints), the ss loop
+ended at its 100 cycles (locked = 0, phase 2.26 % p-p, spur -26.9 dBc, as pending says). What would
+shorten the critical path without changing the tt run's trajectory is not known here: the loop's
+time step, its cycle count and its start are all part of the validated run (docs/notes/loop-cost.md);
+its speed depends on the load (about 30 core-seconds a cycle on an idle machine, 48 to 61 with
+every core busy).
