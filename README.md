@@ -142,7 +142,7 @@ all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes). The CI 
 failed its sign-off (6624 s, 717.4 core-minutes): the doubled-wire-load lock run at ff -20 C stopped
 on a wall-clock limit of 1800 s, and took that end's range figures with it; that limit is gone
 (docs/notes/ci-wire2x-timeout.md). The CI-style run of commit 1e4962f (fresh clone, empty HOME,
-CI=true, no standard input, on an otherwise idle machine) CI_RESULT_PLACEHOLDER. Since then
+CI=true, no standard input, on an otherwise idle machine) passed its checks (SIGNOFF OPEN: lock and faults pass, 27 of 37 spec items, everything else on the pending list) but took 8816 s and 926.2 core-minutes, past the 120-minute limit: with the limit gone, wire2x's lock runs at ss 105 C and ff -20 C ran to their end twice each, and the last of them, queued behind the other runs, set the tail; the faults took 306 s after the spec. Since then
 (not yet in a whole CI-style run): wire2x's two sign-off runs of one corner and temperature (ss 105 C,
 ff -20 C) each do their own part (about 90 core-minutes less, most of it from the run's tail), and
 the loop's block runs beside its transient run at a lower CPU priority (docs/notes/ci-time.md). The

@@ -154,3 +154,13 @@ shorten the critical path without changing the tt run's trajectory is not known 
 time step, its cycle count and its start are all part of the validated run (docs/notes/loop-cost.md);
 its speed depends on the load (about 30 core-seconds a cycle on an idle machine, 48 to 61 with
 every core busy).
+That run's end: SIGNOFF OPEN (lock PASS, spec OPEN 27 of 37 items after 8398 s, faults PASS 4 of 4
+in 306 s after the spec), `CI time: 8816 s`, `CI CPU: 926.2 core-minutes`: past CI's 120 minutes.
+Estimate for the tree after the two cuts, on this machine, from that run's job times: the tt loop
+ends about 112 minutes after CI's start; wire2x's ff -20 C own run (a short sweep, the 60 ns free
+run and a lock run of about 40 minutes) starts only when the at-temperature sweeps end, about 72
+minutes in, and ends about 117 minutes in; the faults add about 5: about 120 to 123 minutes here.
+The CI run of commit 43983fd took 110 minutes for work that would have taken this machine about
+125, so CI's machine is some 10 to 15 % faster: about 105 to 110 minutes there, with little margin.
+Not measured in a whole run. What would cut the tail next: the ff lock run's length (100 ns free
+before the reference, 3.5 ps step cap), and the tt loop's cycles (a validated shorter start).
