@@ -164,3 +164,10 @@ The CI run of commit 43983fd took 110 minutes for work that would have taken thi
 125, so CI's machine is some 10 to 15 % faster: about 105 to 110 minutes there, with little margin.
 Not measured in a whole run. What would cut the tail next: the ff lock run's length (100 ns free
 before the reference, 3.5 ps step cap), and the tt loop's cycles (a validated shorter start).
+The split checked on the tree of commit 4794593 (`signoff sim signoff/ilcm.toml wire2x --corner ss`
+and `--corner ff`, fresh clones, at nice 19 beside that CI-style run, schematic, wmult 2): each
+`at` run did the range part alone, with the same figures as before (ss -20 C 1.72705 GHz and
+60.191 %, ss 105 C 1.55441 GHz and 67.9132 %, ff -20 C 2.81254 GHz and 68.0963 %, ff 105 C
+2.97656 GHz and 68.2816 %; ss 105 C 20.8 core-minutes); each own run the lock part alone after a
+5-band sweep (ss 105 C: band 8, code 576, locked = 0, phase 46.0 % p-p, as pending says; 31.0
+core-minutes, 28.2 of them the lock); the ff own run had not ended when this was written.
