@@ -2,9 +2,12 @@
 """Design check of band_bank: the band code's order at its largest carry, 31 -> 32.
 
 What it runs: the ring bench standalone (benches/ring.py, its own deck, taps' dummies and bias) at
-tt and 25 C for bands 31 and 32 only (RING_BANDS=31,32; its two calibration runs, both bands at DAC
-codes 0 and 1023 and at mid code, and its two DAC-gain runs), in build/ring/tt_25_bandcheck. About
-2 minutes of one core.
+tt and 25 C for bands 31 and 32 only (RING_BANDS=31,32: both bands at DAC codes 0 and 1023, band 32
+at mid code), in build/ring/tt_25_bandcheck. The runs' lengths and steps come from the calibration
+frequencies CAL_GHZ (RING_CAL_GHZ) instead of the bench's two calibration runs, and the two DAC-gain
+runs are left out (RING_NO_KDAC=1): the check needs neither, and the sweep's runs are then the same
+runs that a calibrated bench makes. About 0.5 minutes of one core (2.2 with the calibration and
+DAC-gain runs: python3 benches/band_check.py on commit 22e72c7, 15:16 UTC 2026-12-20).
 Check: band code up = frequency down (docs/conventions.md), so at each DAC end f(band 32) lies below
 f(band 31) by at least MIN_STEP_PCT of f(31). 32 is the code where bit 5 alone replaces bits 0 to 4
 together, so a bit-5 capacitor that lost its weight (half its value, as bit 4's) turns the order
@@ -27,6 +30,13 @@ from cpu_cost import cost_line  # noqa: E402  (the check's own cost)
 BANDS = (31, 32)
 CODES = (0, 1023)
 MIN_STEP_PCT = 0.5  # the design's band step is about 1.6 to 3.2 % at every corner
+# Band 63's and band 0's code-0 frequencies (GHz) at tt 25 C: the ring bench's two calibration runs
+# (python3 benches/band_check.py before this shortcut, commit 22e72c7, read from its ring_cal waves:
+# 2.0846068 and 7.6175507 GHz). Only the runs' lengths and steps follow from them; a patched band_bank
+# that moves these two bands (its MSB or every capacitor) shortens or lengthens each run by a few
+# percent and leaves at least the sweep's three whole cycles in it, since the bands checked, 31 and 32,
+# run near 3.4 to 3.8 GHz, well inside the estimate's span.
+CAL_GHZ = (2.0846068082915788, 7.617550651733807)
 
 
 class CheckError(RuntimeError):
@@ -61,7 +71,8 @@ def judge(steps, min_step=MIN_STEP_PCT):
 
 
 def main():
-    env = os.environ | {"RING_BANDS": ",".join(str(b) for b in BANDS), "RING_TAG": "_bandcheck"}
+    env = os.environ | {"RING_BANDS": ",".join(str(b) for b in BANDS), "RING_TAG": "_bandcheck",
+                        "RING_CAL_GHZ": ",".join(repr(f) for f in CAL_GHZ), "RING_NO_KDAC": "1"}
     env.pop("SIGNOFF_DIR", None)
     out = subprocess.run([sys.executable, str(HERE / "ring.py"), "tt", "25"], cwd=ROOT, env=env,
                          capture_output=True, text=True)

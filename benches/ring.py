@@ -45,7 +45,10 @@ default_rng(seed), seeds 1..N; seed 0 is the nominal run), and prints the freque
 
 Standalone (outside the sign-off command): python3 benches/ring.py [CORNER [TEMP]] runs in
 build/ring/CORNER_T with the header written by benches/header.py and the leaves of ip/; RING_BANDS
-(e.g. "0,31,63") restricts the bands while designing (no range figures are printed then).
+(e.g. "0,31,63") restricts the bands while designing (no range figures are printed then);
+RING_CAL_GHZ="F63,F0" (band 63's and band 0's code-0 frequencies from an earlier calibration at the
+same corner and temperature) stands in for the two calibration runs, and RING_NO_KDAC=1 leaves out
+the two DAC-gain runs (with their figures): both for short standalone checks (benches/band_check.py).
 """
 import json
 import math
@@ -526,25 +529,33 @@ def cpu_minutes():
     return (use.ru_utime + use.ru_stime) / 60
 
 
-def calibrate(run, header, netlist, temp, wmult, env, vdd, waves):
+def calibrate(run, header, netlist, temp, wmult, env, vdd, waves, known=None):
     """The two calibration runs (the slowest and fastest bands at code 0) that size each run's
     length. Returns period(band): the estimated code-0 period (s), linear in the band code (the band
-    capacitance is; a higher code only shortens it)."""
-    cal = [(2 ** NB - 1, 0, CAL_NS * 1e-9, CAL_SLOW_STEP_PS * 1e-12), (0, 0, CAL_FAST_NS * 1e-9, CAL_STEP_PS * 1e-12)]
-    simulate(run, "ring_cal", deck_text(header, netlist, temp, wmult, cal, waves), env, cal)
-    f_slow = read_run(waves, *cal[0], vdd)[0]
-    f_fast = read_run(waves, *cal[1], vdd)[0]
+    capacitance is; a higher code only shortens it). known: (f_slow, f_fast) in Hz from an earlier
+    calibration at the same corner and temperature, used instead of the two runs (a standalone
+    check's shortcut; the sign-off's runs always calibrate)."""
+    if known is None:
+        cal = [(2 ** NB - 1, 0, CAL_NS * 1e-9, CAL_SLOW_STEP_PS * 1e-12), (0, 0, CAL_FAST_NS * 1e-9, CAL_STEP_PS * 1e-12)]
+        simulate(run, "ring_cal", deck_text(header, netlist, temp, wmult, cal, waves), env, cal)
+        f_slow = read_run(waves, *cal[0], vdd)[0]
+        f_fast = read_run(waves, *cal[1], vdd)[0]
+    else:
+        f_slow, f_fast = known
+        if not all(isinstance(f, float) and math.isfinite(f) and f > 0 for f in known) or f_slow >= f_fast:
+            raise BenchError(f"calibration frequencies (slow, fast) not two rising positive values: {known!r}")
 
     def period(band):
         return 1 / f_fast + (1 / f_slow - 1 / f_fast) * band / (2 ** NB - 1)
     return period
 
 
-def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, waves):
+def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, waves, kdac_runs=True):
     """The sweep over `bands` (codes CODES, and MID_CODE on every MID_EVERY-th band and the last)
     and the two DAC-gain runs about the code nearest 16 x fref. period: calibrate()'s. Returns
     (figures, full, diag): the range figures when `bands` is every band, the target's figures
-    always; full {band: {code: f}} of every run; diag the runs' swing, vbp and power."""
+    always (without kdac_mhz_per_lsb and power_mw when kdac_runs is false: no DAC-gain runs);
+    full {band: {code: f}} of every run; diag the runs' swing, vbp and power."""
     def setting(band, code):
         return run_setting(band, code, period(band))
 
@@ -560,6 +571,9 @@ def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, wave
         diag.setdefault(b, {})[c] = d
     f_target = 16 * fref
     band, code, covered = target_point(table, f_target)
+    figures = {"target_ghz": f_target / 1e9, "target_band": band, "target_code": code, "target_covered": covered}
+    if not kdac_runs:
+        return figures, full, diag
     lo_c = max(0, code - KDAC_HALF)
     hi_c = min(2 ** ND - 1, lo_c + 2 * KDAC_HALF)
     lo_c = hi_c - 2 * KDAC_HALF
@@ -569,7 +583,6 @@ def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, wave
     f_lo = read_run(waves, *kruns[0], vdd, KDAC_CYCLES)[0]
     f_hi, power, _ = read_run(waves, *kruns[1], vdd, KDAC_CYCLES)
     kdac = (f_hi - f_lo) / (hi_c - lo_c)
-    figures = {}
     if bands == list(range(2 ** NB)):
         chk = band_table_checks(table)
         figures.update({"f_low_ghz": chk["f_low"] / 1e9, "f_high_ghz": chk["f_high"] / 1e9,
@@ -578,8 +591,7 @@ def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, wave
                         "dac_span_min_pct": chk["dac_span_min_pct"],
                         "dac_monotonic": int(chk["dac_monotonic"] and codes_monotonic(full)),
                         "band_monotonic": chk["band_monotonic"]})
-    figures.update({"target_ghz": f_target / 1e9, "target_band": band, "target_code": code,
-                    "target_covered": covered, "kdac_mhz_per_lsb": kdac / 1e6, "power_mw": power * 1e3})
+    figures.update({"kdac_mhz_per_lsb": kdac / 1e6, "power_mw": power * 1e3})
     return figures, full, diag
 
 
@@ -596,8 +608,14 @@ def main():
     waves.mkdir(exist_ok=True)
     for old in waves.glob("w_*.txt"):
         old.unlink()
-    period = calibrate(run, header, netlist, temp, wmult, env, vdd, waves)
-    figures, full, diag = sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, waves)
+    known, standalone = None, not os.environ.get("SIGNOFF_DIR")
+    if os.environ.get("RING_CAL_GHZ") and standalone:
+        known = tuple(float(v) * 1e9 for v in os.environ["RING_CAL_GHZ"].split(","))
+        if len(known) != 2:
+            raise BenchError(f"RING_CAL_GHZ needs two values (band {2 ** NB - 1} and band 0 at code 0)")
+    kdac_runs = not (standalone and os.environ.get("RING_NO_KDAC") == "1")
+    period = calibrate(run, header, netlist, temp, wmult, env, vdd, waves, known)
+    figures, full, diag = sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, waves, kdac_runs)
     figures.update({"wmult": wmult, "sim_minutes": (time.time() - start) / 60,
                     "cpu_minutes": cpu_minutes()})
     (run / "ring.json").write_text(json.dumps(

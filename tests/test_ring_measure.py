@@ -188,3 +188,19 @@ def test_band_order_of_two_equal_bands_fails():
     assert ring.band_table_checks(table)["band_monotonic"] == 0
     table[1] = {0: 4.8, 1023: 5.3}
     assert ring.band_table_checks(table)["band_monotonic"] == 1
+
+
+# ---- calibrate() with known calibration frequencies (the band check's shortcut)
+
+def test_calibrate_known_frequencies_give_the_linear_period():
+    period = ring.calibrate(None, None, None, None, None, None, None, None, known=(2.0e9, 8.0e9))
+    assert period(0) == pytest.approx(125e-12, rel=1e-12, abs=0)
+    assert period(2 ** ring.NB - 1) == pytest.approx(500e-12, rel=1e-12, abs=0)
+    assert period(21) == pytest.approx(125e-12 + 375e-12 * 21 / 63, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("known", [(8.0e9, 2.0e9), (2.0e9, 2.0e9), (0.0, 8.0e9), (float("nan"), 8.0e9),
+                                   (2.0e9, float("inf"))])
+def test_calibrate_known_frequencies_must_be_two_rising_positive_values(known):
+    with pytest.raises(ring.BenchError):
+        ring.calibrate(None, None, None, None, None, None, None, None, known=known)

@@ -171,3 +171,18 @@ and `--corner ff`, fresh clones, at nice 19 beside that CI-style run, schematic,
 2.97656 GHz and 68.2816 %; ss 105 C 20.8 core-minutes); each own run the lock part alone after a
 5-band sweep (ss 105 C: band 8, code 576, locked = 0, phase 46.0 % p-p, as pending says; 31.0
 core-minutes, 28.2 of them the lock); the ff own run had not ended when this was written.
+
+## The landed CI run of commit 22e72c7, and the faults' tail (this round)
+CI's own run of commit 22e72c7 (the two cuts above) passed in 6829 s: inside 120 minutes, with
+about 6 minutes to spare; its CPU time is not on record here. The faults run after the whole
+specification, and each fault's command runs twice, one after the other (clean, then patched): in
+the CI-style run of commit 1e4962f they took 306 s, 5.0 minutes of it the band check (2.3 minutes
+clean, 2.7 patched), the other three checks within the first minute. The band check's ring bench ran
+its two calibration runs (71 s, the slowest band's 6.5 ns the most) and its two DAC-gain runs (26 s)
+for nothing the check reads: it now gives the ring bench the calibration frequencies of an earlier
+tt 25 C calibration (RING_CAL_GHZ, standalone only) and leaves the DAC-gain runs out (RING_NO_KDAC,
+standalone only), so the sweep's five runs are the same runs as before (the same steps and lengths;
+the same figures, 2.153 and 2.179 %, and with the fault -34.69 and -33.66 %, caught): 0.66
+core-minutes against 2.18 (python3 benches/band_check.py on this tree and on a patched copy, 15:20
+UTC 2026-12-20). The faults' tail falls from about 5 to about 1.5 minutes. The sign-off's own runs
+of the ring bench always calibrate (both shortcuts are ignored under SIGNOFF_DIR).
