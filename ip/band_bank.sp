@@ -26,9 +26,11 @@
 * set so that band 63 sits near 2.8 GHz at ff -20 C (docs/notes/ring-range-junctions.md). The
 * fractional band step is largest at band 0 (CU over the fixed load, ~3 %) and ~1 % at band 63,
 * inside the DAC's span (9.3 % or more: bench ring, ss 105 C and ff -20 C) at every corner run.
-* Switch sizes: bit k has 2*2^k fins (2 to 64). On-resistance of the MSB (64 fins, ~75 ohm) is
-* ~7 % of the 122 fF capacitor's reactance at 4 GHz (~330 ohm, seen as Ron/2 per side), so the
-* switched capacitor acts nearly fully.
+* Switch sizes: bit k has 2*2^k fins (2 to 64). On-resistance of the MSB (64 fins, VGS = vdd, inner
+* nodes at vss): 83 ohm at tt, 114 ohm at ss, 64 ohm at ff; seen as Ron/2 per side it is 12.7 % of
+* the 122 fF capacitor's reactance at 4 GHz (327 ohm) at tt, 20.9 % at ss and 7.9 % at ff (the
+* capacitor times cscale; deck bias_switch_op, schematic), so the switched capacitor acts nearly
+* fully.
 * Wire load on every net driven here (the inner nodes); outp/outn are loaded by the ring_cell.
 .subckt band_bank outp outn b5 b4 b3 b2 b1 b0 vdd vss params: wmult=1
 Cfp outp vss {54f*cscale}

@@ -29,18 +29,23 @@
 *   zero inside the pulse, at ~2.8 mV/ps (half the free-running 5.6 mV/ps; deck injection, replay
 *   part, tt). sigma(dVt) = 15 mV x sqrt(2/16) = 5.3 mV a device, 7.5 mV for the pair: ~2.7 ps at
 *   that slope (2 fins: 21 mV, 7.5 ps). Cost: input capacitance and kickback grow with the fins
-*   (0.69 fF per side at 8 fins, deck bbpd, tt), clock load too (2.2 fF a cell at 8 fins).
+*   (this 16-fin cell: 1.378 fF per side with clk low, dummy and active cell alike; 3.96 fF of
+*   clock input a cell, its charge over a rising clk edge over vdd; deck bbpd, tt, schematic).
 *  Nc1/Nc2 nfin=16: equal to N1/N2, so their on-state capacitance replaces the pair's (the input
-*   capacitance stays the same in both clock states; 8 fins: 0.690 / 0.696 fF, deck bbpd, tt).
+*   capacitance stays nearly the same in both clock states: 1.378 fF clk low, 1.390 fF clk high,
+*   deck bbpd, tt).
 *  Ntail nfin=16: scaled with the pair, so the decision still comes a few ps after the clock edge
-*   (decision instant ~4 ps after clk's 50 % rise on the injected stage's slow crossing, deck
-*   injection, replay part, tt; 6.05 ps on deck bbpd's 6 mV/ps ramp with an 8-fin pair and tail).
+*   (decision instant ~4.1 ps after clk's 50 % rise on the injected stage's slow crossing, deck
+*   injection, replay part, tt, 16-fin pair with 2-fin latch devices; 6.78 ps on deck bbpd's
+*   6 mV/ps ramp with this cell, tt).
 *  N3/N4, N5/N6 nfin=8: the latch's own threshold mismatch reaches the input through the pair's
 *   modest gain before the latch takes over; with 2-fin latch devices it dominated the detector's
 *   offset (scratch replay under mismatch on the tt recording, bbpd devices only: 6 seeds with
-*   e_off from -10.8 to +23.4 ps); with 8 fins the same seeds moved 2.4 to 6.7 ps
-*   (docs/notes/bbpd-null-offset.md). Regeneration: a few-ps time constant; the p/n and latch
-*   nodes are larger now, and a decision still comes within ~4 ps of the clock edge (replay, tt).
+*   e_off from -10.8 to +23.4 ps); with 8 fins the same 6 seeds gave -6.0 to +14.1 ps (standard
+*   deviation ~7 ps, against +1.32 ps without mismatch; docs/notes/bbpd-null-offset.md, open).
+*   Regeneration: a few-ps time constant; the p/n and latch nodes are larger with 8 fins, and the
+*   replay at tt put the detector's null 0.39 ps later than with 2-fin latch devices (e_off at
+*   trim code 16: +1.32 ps against +0.93 ps).
 *  N7..N10 nfin=1: reset all four nodes in well under 100 ps; the clock is low for ~2 ns.
 *  N11..N14 nfin=1, N15..N22 (NMOS 1 fin, series PMOS 2 fins): drive q into one kit BUFx2 and
 *   the latch's other gate within ~30-50 ps.

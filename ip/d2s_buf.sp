@@ -4,7 +4,7 @@
 * vdd, near-sinusoidal, 3.2-4.8 GHz), out (CMOS, high while inp > inn; drives the kit INVx4 of
 * the forwarded-clock driver), vdd, vss.
 *
-* Topology (three stages, 22 devices):
+* Topology (three stages, 20 devices: 16 transistors, 2 capacitors, 2 resistors, and wire loads):
 *  1. AC coupling and resistor-fed-back inverters, one per side (Cca/Ccb, N1a*/N1b*, Rfa/Rfb).
 *     The coupling capacitor removes the ring's common mode (vdd-0.1 .. vdd-0.25 V), which an
 *     inverter could not switch around; Rf holds each inverter's input at its own trip point,

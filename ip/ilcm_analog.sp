@@ -70,7 +70,7 @@ xod1a p1 n1 vdd vss d2s_dummy wmult={wmult}
 xod1b n1 p1 vdd vss d2s_dummy wmult={wmult}
 xod3a p3 n3 vdd vss d2s_dummy wmult={wmult}
 xod3b n3 p3 vdd vss d2s_dummy wmult={wmult}
-* --- divider chain on stage 1, reset by en; dummy first dividers on stages 0, 2, 3
+* --- divider chain on stage 1, reset by den; dummy first dividers on stages 0, 2, 3
 xdv1 p1 n1 dv1p dv1n den vdd vss div2 wmult={wmult}
 xdv2 dv1p dv1n dv2p dv2n den vdd vss div2 wmult={wmult}
 xdv3 dv2p dv2n div8 dv3n den vdd vss div2 wmult={wmult}

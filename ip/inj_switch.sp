@@ -2,7 +2,7 @@
 * through coupling capacitors, so that its gate drive is the whole supply.
 *
 * Ports: outp outn (the stage's outputs), pulse (from pulse_gen: vss between pulses, vdd during a
-*        pulse of some 35-55 ps, one per reference cycle), vss. ring_osc puts it on stage 0 and a copy
+*        pulse of 33 to 62 ps at vdd/2, one per reference cycle), vss. ring_osc puts it on stage 0 and a copy
 *        with pulse at vss on stages 1 to 3 (dummies: every stage then carries the same off-switch
 *        load).
 *
@@ -18,16 +18,23 @@
 * capacitors keep that charge; with 200 kohm (40 ns) the capacitors "learned" the ring's phase at
 * the pulse, the short then had nothing left to remove, and a ring off frequency crept away at
 * ~0.9 ps a reference cycle instead of locking (docs/notes/injection-ac-coupled-switch.md).
-* With R*Cc = 1 ns that memory decays to exp(-T_ref/1 ns): 1.8 % over a 4 ns reference period
-* (3.6 % at 300 MHz, 0.7 % at 200 MHz). Seen from the stage, Rp in series with Ccp is ~5 kohm to
-* ground at 4 GHz (Ccp is 200 ohm there), some 10 times the stage's triode load: a small resistive
+* R*Cc is 1 ns x rscale x cscale (1 ns at tt, 1.44 ns at ss, 0.64 ns at ff), and that memory
+* decays to exp(-T_ref/(R*Cc)) over a reference period: 1.8 % at tt (4 ns), 9.9 % at ss (300 MHz),
+* 0.04 % at ff (200 MHz). Seen from the stage, Rp in series with Ccp is ~5 kohm to ground at
+* 4 GHz (Ccp is 199 ohm there at tt), some 10 times the stage's triode load: a small resistive
 * load, ~1.5 uW of loss.
 * Sizes: Cc = 200 fF x cscale per side (the stage's own node is ~150 fF: the short can remove
-*   about Cc/(Cc + Cstage) of the stage's differential charge), Nsw nfin 48 (tens of ohms at
-*   VGS = vdd, so the short is limited by Cc and the pulse width, not by the switch). Figures
-*   (deck injection, schematic, steps of +-10 ps at the injection null, read one reference cycle
-*   later): beta_early / beta_late 0.40 / 0.48 at tt, 0.36 / 0.41 at ff, 0.15 / 0.29 at ss (where
-*   the pulse covers 30 % of the period and the lock had not settled in 6 cycles: open).
+*   about Cc/(Cc + Cstage) of the stage's differential charge), Nsw nfin 48 (on-resistance at
+*   VGS = vdd with the inner nodes at vss: 111 ohm at tt, 86 ohm at ff, 152 ohm at ss; deck
+*   bias_switch_op, schematic), so the short is limited by Cc and the pulse width rather than by
+*   the switch (an estimate: Ron/2 a side with Cc in series with the stage's ~150 fF gives about
+*   5 ps at tt and 8 ps at ss, against pulses of 44 and 62 ps). Figures (deck injection, schematic, M1 = 6, steps of +-10 ps at the injection
+*   null, read one reference cycle later; docs/notes/bbpd-null-offset.md): beta_early /
+*   beta_late 0.40 / 0.48 at tt, 0.36 / 0.41 at ff. At ss that deck gave 0.15 / 0.29 from a lock
+*   that had not settled (its null's spread 3.85 ps against the 1 ps limit), so not the null's
+*   figures; the model bench's fit at ss (python3 benches/model.py ss, docs/notes/model-bench.md)
+*   found no pull on the early side: beta_early -0.009, beta_late 0.307 (open: the pulse covers
+*   30 % of the period there).
 * Stress: every terminal stays within vss - 0.15 V .. vdd (the inner nodes swing about vss by the
 *   coupled part of the stage's swing; a drain at -0.12 V forward-biases its junction to the
 *   bulk by 0.12 V, far below conduction); |VGS|, |VGD| <= vdd + 0.12 V.

@@ -41,8 +41,10 @@
 *   NANDs: nfin 4; load twins Ndum on b2 (nfin 8: twin of the two NAND inputs on a2) and Ndmb on
 *     b6 (the end tap b10 carries a NAND input; the twin puts the end's extra delay back).
 *   Npd and the clock driver Nckd (PMOS 16, NMOS 10): edges of a few ps into the 48-fin switch gate
-*     and into two detector clocks (16-fin tail and compensation devices each); the two are copies,
-*     so the two NANDs see the same gate load.
+*     and into two detector clocks (16-fin tail and compensation devices each); the two drivers are
+*     copies, but the two NANDs do not see the same gate load: the pulse NAND drives Npd (26 fins of
+*     gate), the clock NAND drives Nt1 (13 fins), and Nt2 drives Nckd. The clock's place against
+*     the pulse is set by the tap and the trim path as measured (see Where clk_bb sits).
 *   Nt1 (PMOS 8, NMOS 5): drives the trim node (up to 31 x 0.36 fF); Nt2 (PMOS 8, NMOS 5): drives the
 *     clock driver's gate.
 *   Trim cells: 0.36 fF x cscale with a 1-fin switch (on-resistance x C ~ 3 ps, inside the node's

@@ -9,18 +9,21 @@
 *   144 fins l=42n, gate vbn). Its drain r is the low level a fully switched stage output would
 *   reach with this vbp and this tail current: the DAC code, the corner and the temperature all
 *   reach r as they reach the ring.
-*   Level shift: r is halved by Rr1/Rr2 (200 kohm each, ideal, times rscale; ~1 uA, 0.2 % of the
-*   replica's current) to r2 ~0.17 V, and the reference vr2 = 0.2*vdd comes from Rt/Rb (320k/80k). Both
-*   ratios are of like resistors, so rscale drops out. The halving puts both OTA inputs near
-*   0.17 V, where a PMOS pair has headroom at 0.665 V; r itself is held at ~0.4*vdd
-*   (the fully switched swing vdd - r is ~0.6*vdd: it tracks vdd, as the taps' thresholds do;
-*   measured with the 1/8 replica and a 4-fin pair: r 0.27 V tt, 0.23 V ss, 0.30 V ff, the OTA's
-*   systematic offset ~5 mV tt, ~19 mV ss).
+*   Level shift: r is halved by Rr1/Rr2 (200 kohm each, ideal, times rscale; 0.71 uA at tt, 0.14 %
+*   of the replica's 504 uA) to r2 = 0.142 V at tt, and the reference vr2 = 0.2*vdd comes from Rt/Rb
+*   (320k/80k). Both ratios are of like resistors, so rscale drops out. The halving puts both OTA
+*   inputs near 0.14 V (0.131 to 0.151 V over the corners), where a PMOS pair has headroom at
+*   0.665 V; r itself is held at ~0.4*vdd (the fully switched swing vdd - r is ~0.6*vdd: it tracks
+*   vdd, as the taps' thresholds do). This design (deck bias_switch_op: en high, band 32, code 512,
+*   schematic): r 0.284 V at tt (0.405 vdd), 0.261 V at ss (0.393 vdd), 0.301 V at ff
+*   (0.409 vdd); r2 - vr2, the OTA's residual input offset, +0.5 mV at tt,
+*   -4.0 mV at ss, +2.1 mV at ff.
 *   OTA (five transistors): PMOS pair Np1 (gate r2) / Np2 (gate vr2), NMOS mirror Nm3 (diode, Np1
 *   side) / Nm4, output vbp at Np2/Nm4. vbp rises when r2 rises above vr2: a higher vbp weakens the
 *   load and lowers r, so the loop is negative. Its tail Ntl (PMOS) is biased from vbn through Nb1
 *   (NMOS, gate vbn) into the diode Nb2, so the OTA's current follows the tails and turns off with
-*   them: ~8 uA in all (Nb1 2 fins).
+*   them: 21.6 uA in all at tt (7.3 uA in Nb1/Nb2, 14.3 uA in the 4-fin tail Ntl, 7.1 uA each side
+*   of the pair; 21.6 at ss, 22.2 at ff; deck bias_switch_op).
 *   Cbp (0.5 pF, ideal, times cscale) on vbp is the dominant pole (gm ~0.1 mS: loop unity gain
 *   ~10 MHz, the replica's own node r sits at GHz), and holds vbp against the ring loads' gate-drain
 *   coupling. The ring's 768 load fins and the replica's 48 add their gate capacitance to it.
@@ -34,13 +37,16 @@
 * replica and 4-fin OTA devices this path alone spread the frequency by 16.6 % sigma (16 seeds, tt,
 * band 20, code 512, benches/ring.py mismatch, schematic; docs/notes/ring-bias-mismatch.md). So:
 * the replica is a 1/2 copy (its tail 144 fins, 1.8 mV sigma; its load 48 fins), at ~0.5 mA, a
-* quarter of a milliwatt more; Np1/Np2 l=84n 64 fins at ~4 uA (2.7 mV sigma each), weak
-* inversion near 0.17 V inputs; Nm3/Nm4 l=168n 64 fins (2.7 mV each), whose VGS sits near vbp
+* quarter of a milliwatt more; Np1/Np2 l=84n 64 fins at ~7 uA (2.7 mV sigma each), weak
+* inversion near 0.14 V inputs; Nm3/Nm4 l=168n 64 fins (2.7 mV each), whose VGS sits near vbp
 * (0.2-0.3 V) so the systematic offset stays small. The OTA devices are long for gain and lower
 * flicker (its noise reaches vbp inside the loop bandwidth). An offset at the OTA's input counts
 * twice at r (the halving divider). With these sizes every device of the ring and its taps together
 * spread the frequency by 5.4 % sigma (same bench and point, 16 seeds), now mostly tail_dac's N0.
-* Nsw1/Nsw2 4 fins each: equal drops in both dividers. Ninvp/Ninvn: one-fin inverter for enb.
+* Nsw1/Nsw2 4 fins each, the same size in both dividers, which carry unlike currents (0.71 and
+* 1.74 uA at tt): drops of 0.94 and 2.32 mV at tt, which lift r2 by 0.47 mV and vr2 by 1.85 mV, so
+* they hold r about 2.8 mV above 0.4*vdd (deck bias_switch_op). Ninvp/Ninvn: one-fin inverter
+* for enb.
 * Wire load on every net driven here.
 .subckt replica_bias vbn vbp en vdd vss params: wmult=1
 * replica half cell (1/2 of ring_cell)

@@ -1,0 +1,94 @@
+* bias_switch_op block deck: operating-point figures that the leaves' comments quote, at one corner.
+* Runs (one .op; header.sp from benches/run_block.sh):
+*  R  the replica bias loop of ip/replica_bias.sp inside the whole ring (ip/ring_osc.sp with all its
+*     leaves), en high, band 32, DAC code 512, pulse low; ibias 20 uA from a bench PMOS mirror
+*     (128 fins, l=84n, fed by an ideal 20 uA), as in the ring_osc deck. Prints the replica's node r,
+*     the halved r2, the reference vr2, vbp, vbn, the replica's current (Nrt), the two dividers'
+*     currents, the OTA's tail current (Ntl, into the pair Np1/Np2), its bias branch (Nb1/Nb2), the
+*     two sides of the pair, the OTA's input offset r2 - vr2 and the drops across Nsw1, Nsw2. The ring's stages sit at their
+*     balanced operating point (no oscillation in an .op); the replica is a DC loop whose inputs are
+*     vbn and vbp only, so its levels are those of the running ring up to the tails' ripple.
+*  S  on-resistance of two switches at their own bias, with a 50 uA test current between the switch's
+*     inner nodes (their DC path to vss is the block's own resistors, so both inner nodes sit within
+*     a few mV of vss, as in the ring): band_bank's MSB switch Ns5 (64 fins, b5 high, the other bits
+*     low) and inj_switch's Nsw (48 fins, pulse at vdd). The block's parallel resistors (Ra5 + Rc5,
+*     Rp + Rn, through vss) are taken out of the reading. Also the MSB capacitor's reactance at 4 GHz
+*     (32 x 3.8 fF x cscale) and the injection coupling capacitor's (200 fF x cscale).
+* Not run here: transients, noise, mismatch.
+* Figures (name = value; currents in uA, resistances in ohm, levels in V).
+* Run: bash benches/run_block.sh bias_switch_op CORNER [--temp T]   (about a core-second)
+.include header.sp
+.include ip/ring_cell.sp
+.include ip/band_bank.sp
+.include ip/tail_dac.sp
+.include ip/replica_bias.sp
+.include ip/inj_switch.sp
+.include ip/ring_osc.sp
+.csparam vddv={vdd}
+.csparam rsc={rscale}
+.csparam csc={cscale}
+.param itest=50u
+.csparam itv={itest}
+Vdd vdd 0 {vdd}
+* ---------- R: the ring with its bias, en high, band 32 (b5 high), DAC 512 (d9 high)
+Vip vip 0 {vdd}
+Iref pg 0 20u
+Nbp1 pg pg vdd vdd pmos_lvt l=84n nfin=128
+Nbp2 ibias pg vdd vdd pmos_lvt l=84n nfin=128
+Ven en 0 {vdd}
+Vpl pl 0 0
+Vb5 b5 0 {vdd}
+Vd9 d9 0 {vdd}
+xr p0 n0 p1 n1 p2 n2 p3 n3 pl ibias en b5 0 0 0 0 0 d9 0 0 0 0 0 0 0 0 0 vip 0 ring_osc
+* ---------- S: the two switches, each block on its own
+Vcm cm 0 {vdd-0.15}
+Vsb5 sb5 0 {vdd}
+xbk cm cm sb5 0 0 0 0 0 vdd 0 band_bank
+Itb xbk.c5 xbk.a5 {itest}
+Vpu pu 0 {vdd}
+xinj cm cm pu 0 inj_switch
+Iti xinj.in xinj.ip {itest}
+.control
+set noaskquit
+op
+let r = v(xr.xrep.r)
+let r2 = v(xr.xrep.r2)
+let vr2 = v(xr.xrep.vr2)
+let r_rel = r/vddv
+echo "replica: r_v = $&r  r2_v = $&r2  vr2_v = $&vr2  r_over_vdd = $&r_rel"
+let ota_offset_mv = 1000*(r2 - vr2)
+let vbp = v(xr.vbp)
+let vbn = v(xr.vbn)
+echo "replica: vbp_v = $&vbp  vbn_v = $&vbn  ota_input_offset_mV = $&ota_offset_mv"
+let irep = 1e6*@n.xr.xrep.nrt[ids]
+let idiv_r = 1e6*(v(xr.xrep.r) - v(xr.xrep.s1))/(400e3*rsc)
+let idiv_t = 1e6*(vddv - v(xr.xrep.s2))/(400e3*rsc)
+echo "replica: replica_current_uA = $&irep  divider_r_uA = $&idiv_r  divider_vr2_uA = $&idiv_t"
+let ds1 = 1000*v(xr.xrep.s1)
+let ds2 = 1000*v(xr.xrep.s2)
+echo "replica: switch_drop_nsw1_mV = $&ds1  switch_drop_nsw2_mV = $&ds2"
+let itail = 1e6*abs(@n.xr.xrep.ntl[ids])
+let ibias_br = 1e6*abs(@n.xr.xrep.nb1[ids])
+let ip1 = 1e6*abs(@n.xr.xrep.np1[ids])
+let ip2 = 1e6*abs(@n.xr.xrep.np2[ids])
+let iota = itail + ibias_br
+echo "ota: tail_uA = $&itail  bias_branch_uA = $&ibias_br  in_all_uA = $&iota  np1_uA = $&ip1  np2_uA = $&ip2"
+* S: G = I/V of the switch and the block's resistors through vss in parallel; the resistors taken out
+let vb = v(xbk.a5) - v(xbk.c5)
+let ron_b = 1/(itv/vb - 1/(2e6*rsc))
+let xc_b = 1/(2*pi*4e9*32*3.8e-15*csc)
+let ratio_b = 100*(ron_b/2)/xc_b
+echo "band_bank: msb_ron_ohm = $&ron_b  msb_xc_4ghz_ohm = $&xc_b  half_ron_over_xc_pct = $&ratio_b"
+let a5 = 1000*v(xbk.a5)
+let c5 = 1000*v(xbk.c5)
+echo "band_bank: inner nodes a5_mV = $&a5  c5_mV = $&c5"
+let vi = v(xinj.ip) - v(xinj.in)
+let ron_i = 1/(itv/vi - 1/(10e3*rsc))
+let xc_i = 1/(2*pi*4e9*200e-15*csc)
+echo "inj_switch: nsw_ron_ohm = $&ron_i  cc_xc_4ghz_ohm = $&xc_i"
+let vip = 1000*v(xinj.ip)
+let vin = 1000*v(xinj.in)
+echo "inj_switch: inner nodes ip_mV = $&vip  in_mV = $&vin"
+echo "bias_switch_op_done = 1"
+.endc
+.end
