@@ -6,6 +6,7 @@ per corner), or with FLOW_RUN_DIR=DIR parses the run already in DIR without reru
 work only: sign-off runs the flow). Reads
   DIR/report.txt                                 flow/sta.tcl's corner sections and the route counts
   DIR/results/asap7/ilcm_ctrl/base/6_final.sdc   the SDC the flow ended with (its clock periods)
+  DIR/reports/asap7/ilcm_ctrl/base/6_finish.rpt  the flow's final report (its power section)
 and prints, in ns as the limits want (the report's and the SDC's numbers are in the Liberty's time
 unit, which the report states: ps on asap7),
   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
@@ -13,13 +14,19 @@ unit, which the report states: ps on asap7),
   ref_period_ns    clk_ref's period in the flow's SDC
   div_period_ns    div8's period in the flow's SDC
   route_violations the detailed router's last count (its log and its DRC report must agree)
+  logic_power_slow_mw, logic_power_fast_mw
+                   the routed logic's total power at each corner in mW, from the flow's own
+                   power report (the "finish report_power" section of
+                   reports/asap7/ilcm_ctrl/base/6_finish.rpt: OpenSTA's report_power on the
+                   extracted layout at the flow's clocks, with OpenSTA's default switching
+                   activity, since the flow gives it no activity file)
   cpu_minutes      the run's own cost: the CPU time (user + system) of flow/run.sh and all that
                    it ran (the flow's steps and both timing sessions), one core, as run.sh
                    measured it (its `cpu_seconds` in the report); required when this script ran
                    the flow, printed when a parsed run has it
 and comment lines with the end points and each step's CPU and wall time (from the flow's logs). Exit status non-zero, with a one-line
 reason, when the flow or a timing session failed, or a report, a section, a corner or a line is
-missing or garbled, a derate that did not act, an unconstrained end point, or a period in the SDC
+missing or garbled (the power report's too), a derate that did not act, an unconstrained end point, or a period in the SDC
 that disagrees with the one the timer loaded.
 Usage: python3 benches/flow.py
 """
@@ -31,6 +38,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = Path("results") / "asap7" / "ilcm_ctrl" / "base"
+REPORTS = Path("reports") / "asap7" / "ilcm_ctrl" / "base"
+FINISH_REPORT = REPORTS / "6_finish.rpt"
 CORNERS = ("slow", "fast")
 CLOCKS = {"ref": "clk_ref", "div": "div8"}
 CORNER_KEYS = ("time_unit_s", "derate_early", "derate_late", "period_clk_ref", "period_div8",
@@ -190,6 +199,95 @@ def figures(report, sdc_periods):
     return out
 
 
+# The power section of the flow's final report (ORFS's report_metrics: "finish report_power", then
+# for each corner of CORNERS a "Corner: NAME" line and OpenSTA's report_power table in Watts).
+POWER_TITLE = "finish report_power"
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_COLUMNS = ("internal", "switching", "leakage", "total")
+# The table prints 3 significant digits: the groups' sum and the columns' sum meet the total to
+# within their rounding (0.5 % a term at most); a larger gap is a row read wrongly.
+POWER_SUM_REL = 0.02
+_FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+POWER_ROW_RE = re.compile(rf"^(\w+)\s+({_FLOAT})\s+({_FLOAT})\s+({_FLOAT})\s+({_FLOAT})\s+"
+                          rf"({_FLOAT})%$")
+
+
+def parse_power(text):
+    """The power section of the flow's final report -> {corner: {group or "Total": {column: W}}}.
+
+    Fails on a report without the section, a corner without its Total row or its unit (Watts), a
+    line of the section that is not one of the table's, and sums that do not meet the total."""
+    lines = text.splitlines()
+    starts = [i for i, ln in enumerate(lines) if ln.strip() == POWER_TITLE]
+    if not starts:
+        raise FlowError(f"the flow's final report has no '{POWER_TITLE}' section")
+    if len(starts) > 1:
+        raise FlowError(f"the flow's final report has '{POWER_TITLE}' {len(starts)} times")
+    corners, cur, unit_seen = {}, None, set()
+    for n in range(starts[0] + 1, len(lines)):
+        line = lines[n].strip()
+        if line.startswith("=" * 10):
+            break
+        if not line or re.fullmatch(r"-+", line):
+            continue
+        m = re.fullmatch(r"Corner: (\w+)", line)
+        if m:
+            cur = m.group(1)
+            if cur in corners:
+                raise FlowError(f"power report: corner {cur} twice")
+            corners[cur] = {}
+            continue
+        if cur is None:
+            raise FlowError(f"power report line {n + 1} before any corner: {line!r}")
+        if line.split() == ["Group", "Internal", "Switching", "Leakage", "Total"]:
+            continue
+        if line.split()[:4] == ["Power"] * 4:
+            if line.split()[4:] != ["(Watts)"]:
+                raise FlowError(f"power report, corner {cur}: unit {' '.join(line.split()[4:])!r}, "
+                                f"not (Watts)")
+            unit_seen.add(cur)
+            continue
+        if re.fullmatch(rf"(?:{_FLOAT}%\s*){{3}}", line):
+            continue  # the shares of internal, switching and leakage under the Total row
+        m = POWER_ROW_RE.match(line)
+        if not m or (m.group(1) not in POWER_GROUPS and m.group(1) != "Total"):
+            raise FlowError(f"garbled power report line {n + 1}: {line!r}")
+        if m.group(1) in corners[cur]:
+            raise FlowError(f"power report, corner {cur}: row {m.group(1)} twice")
+        corners[cur][m.group(1)] = {c: number(f"power {cur} {m.group(1)} {c}", v)
+                                    for c, v in zip(POWER_COLUMNS, m.groups()[1:5])}
+    for c in CORNERS:
+        if c not in corners:
+            raise FlowError(f"the power report has no {c} corner")
+        rows = corners[c]
+        if c not in unit_seen:
+            raise FlowError(f"power report, corner {c}: no unit line")
+        if "Total" not in rows:
+            raise FlowError(f"power report, corner {c}: no Total row")
+        tot = rows["Total"]
+        if not tot["total"] > 0:
+            raise FlowError(f"power report, corner {c}: total {tot['total']} W is not a power")
+        groups = sum(rows[g]["total"] for g in rows if g != "Total")
+        cols = tot["internal"] + tot["switching"] + tot["leakage"]
+        for what, val in (("the groups' totals", groups), ("internal + switching + leakage", cols)):
+            if abs(val - tot["total"]) > POWER_SUM_REL * tot["total"]:
+                raise FlowError(f"power report, corner {c}: {what} {val:.3e} W against the "
+                                f"total {tot['total']:.3e} W")
+    return corners
+
+
+def power_figures(power):
+    """{logic_power_CORNER_mw: total in mW} of each corner of the parsed power report."""
+    return {f"logic_power_{c}_mw": power[c]["Total"]["total"] * 1e3 for c in CORNERS}
+
+
+def read_power(run_dir):
+    rpt = Path(run_dir) / FINISH_REPORT
+    if not rpt.is_file():
+        raise FlowError(f"no {rpt} (the flow's final report, with its power section)")
+    return parse_power(rpt.read_text(errors="replace"))
+
+
 def step_times(log_dir):
     """[(step, wall_s, cpu_s)] from the closing line of each of the flow's step logs, in name
     order; a log without one (a step cut short) raises FlowError."""
@@ -250,6 +348,7 @@ def main():
         if not given:
             run_flow(run_dir)
         report, figs = read_run(run_dir)
+        power = read_power(run_dir)
         cost = run_cost_minutes(report, required=not given)
         # the step times are comments: required of a run this script made, optional in a parsed one
         steps = step_times(run_dir / LOGS) if not given or (run_dir / LOGS).is_dir() else []
@@ -280,6 +379,13 @@ def main():
     print(f"ref_period_ns = {figs['ref_period_ns']:.4f}")
     print(f"div_period_ns = {figs['div_period_ns']:.4f}")
     print(f"route_violations = {figs['route_violations']}")
+    for c in CORNERS:
+        t = power[c]["Total"]
+        print(f"# power at {c}, {FINISH_REPORT}: internal {t['internal'] * 1e3:.4g} mW, switching "
+              f"{t['switching'] * 1e3:.4g} mW, leakage {t['leakage'] * 1e3:.4g} mW; "
+              + ", ".join(f"{g} {power[c][g]['total'] * 1e3:.4g} mW" for g in power[c] if g != "Total"))
+    for k, v in power_figures(power).items():
+        print(f"{k} = {v:.4g}")
     if cost is not None:
         print(f"cpu_minutes = {cost:.2f}")
     return 0

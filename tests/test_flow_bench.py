@@ -28,6 +28,12 @@ KNOWN = {
 }
 
 
+# finish_power.rpt's known answer (W in the report, mW here): a typed-in excerpt of the flow's final
+# report (its last two sections); slow is lower than fast, and the fast-first copy swaps their place.
+KNOWN_POWER = {"logic_power_slow_mw": 0.6, "logic_power_fast_mw": 0.9}
+POWER_CASE = CASES / "finish_power.rpt"
+
+
 def figs(report_name, sdc_name="final_ok.sdc"):
     report = flow.parse_report((CASES / report_name).read_text())
     periods = flow.parse_sdc_periods((CASES / sdc_name).read_text())
@@ -146,9 +152,76 @@ def test_not_a_number_fails():
         flow.figures(edited("setup_slack = 812.500", "setup_slack = nan"), ok_periods())
 
 
-def make_run(tmp_path, report="report_ok.txt", sdc="final_ok.sdc"):
+def power(text):
+    return flow.power_figures(flow.parse_power(text))
+
+
+def test_power_known_answer_in_mw():
+    got = power(POWER_CASE.read_text())
+    assert set(got) == set(KNOWN_POWER)
+    for k, v in KNOWN_POWER.items():
+        assert got[k] == pytest.approx(v, rel=1e-9, abs=0), k
+
+
+def fast_first(text):
+    """The power section with the fast corner's table before the slow one's."""
+    head, rest = text.split("Corner: slow\n")
+    slow, fast = rest.split("Corner: fast\n")
+    return head + "Corner: fast\n" + fast.rstrip("\n") + "\nCorner: slow\n" + slow
+
+
+def test_power_corners_read_by_name_not_place():
+    got = power(fast_first(POWER_CASE.read_text()))
+    assert got["logic_power_slow_mw"] == pytest.approx(0.6, rel=1e-9, abs=0)
+    assert got["logic_power_fast_mw"] == pytest.approx(0.9, rel=1e-9, abs=0)
+
+
+def test_power_reads_the_total_not_a_group():
+    # the fast corner's Sequential row moved below its Total row: the figure stays the Total's
+    text = POWER_CASE.read_text()
+    seq = "Sequential             1.60e-04   8.00e-05   1.00e-07   2.40e-04  26.7%\n"
+    tot = "Total                  5.40e-04   3.60e-04   4.00e-07   9.00e-04 100.0%\n"
+    assert seq in text and tot in text
+    got = power(text.replace(seq, "").replace(tot, tot + seq))
+    assert got["logic_power_fast_mw"] == pytest.approx(0.9, rel=1e-9, abs=0)
+
+
+def power_edited(old, new):
+    text = POWER_CASE.read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("finish report_power", "finish report_area", "no 'finish report_power' section"),
+    ("Corner: fast", "Corner: typ", "no fast corner"),
+    ("Total                  5.40e-04   3.60e-04   4.00e-07   9.00e-04 100.0%", "", "no Total row"),
+    ("Power (Watts)", "Power (mW)", "not \\(Watts\\)"),
+    ("Clock                  4.00e-05", "Clock                  4.00e-05 x", "garbled"),
+    ("Clock                  4.00e-05   2.35e-05   5.00e-07   6.40e-05",
+     "Clock                  4.00e-05   2.35e-05   5.00e-07   6.40e-04", "groups' totals"),
+    ("Total                  3.40e-04   2.54e-04", "Total                  3.40e-05   2.54e-04",
+     "internal \\+ switching"),
+    ("Total                  3.40e-04   2.54e-04   6.50e-06   6.00e-04",
+     "Total                  3.40e-04   2.54e-04   6.50e-06   nan", "garbled"),
+])
+def test_broken_power_reports_fail(old, new, why):
+    with pytest.raises(flow.FlowError, match=why):
+        flow.parse_power(power_edited(old, new))
+
+
+def test_power_section_twice_fails():
+    text = POWER_CASE.read_text()
+    with pytest.raises(flow.FlowError, match="2 times"):
+        flow.parse_power(text + "\n=====================\n" + text.split("=" * 74 + "\n")[-1])
+
+
+def make_run(tmp_path, report="report_ok.txt", sdc="final_ok.sdc", power_rpt=POWER_CASE):
     res = tmp_path / flow.RESULTS
     res.mkdir(parents=True)
+    if power_rpt:
+        (tmp_path / flow.REPORTS).mkdir(parents=True)
+        shutil.copy(power_rpt, tmp_path / flow.FINISH_REPORT)
     if report:
         shutil.copy(CASES / report, tmp_path / "report.txt")
     if sdc:
@@ -171,8 +244,17 @@ def test_bench_prints_the_figures(tmp_path):
             continue
         k, v = line.split(" = ")
         got[k] = float(v)
-    assert set(got) == set(KNOWN)
+    assert set(got) == set(KNOWN) | set(KNOWN_POWER)
     check_known(got)
+    for k, v in KNOWN_POWER.items():
+        assert got[k] == pytest.approx(v, rel=1e-3, abs=0), k
+
+
+def test_bench_fails_without_the_power_report(tmp_path):
+    res = run_bench(make_run(tmp_path, power_rpt=None))
+    assert res.returncode != 0
+    assert "6_finish.rpt" in res.stderr
+    assert [ln for ln in res.stdout.splitlines() if not ln.startswith("#")] == []
 
 
 @pytest.mark.parametrize("report, sdc", [(None, "final_ok.sdc"), ("report_ok.txt", None),
