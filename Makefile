@@ -67,10 +67,14 @@ block:
 # and the pending list: make datasheet RUN=build/signoff/ilcm NAME="sign-off run of commit abc1234".
 # RUN may name several run folders; PARTIAL=1 for a run of a few benches (signoff sim), whose rows
 # without a figure are then written as not run there. It fails on a missing or garbled values.csv and
-# on a row with no figure that is not pending.
+# on a row with no figure that is not pending. FLOW is the flow run folder (build/flow of the same
+# run; FLOW_NAME its name): the logic's power from the flow's own power report, and the layout plot
+# docs/plots/logic_layout.png, which must have been drawn from that run's DEF:
+#   python3 benches/plot_layout.py build/flow docs/plots/logic_layout.png --run-name "NAME"
 RUN ?= build/signoff/ilcm
+FLOW ?= build/flow
 datasheet:
-	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial)
+	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial) $(if $(FLOW),--flow $(FLOW)) $(if $(FLOW_NAME),--flow-name "$(FLOW_NAME)")
 
 clean:
 	rm -rf build

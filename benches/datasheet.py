@@ -26,8 +26,14 @@ no figure in this run, and the datasheet says so in its first lines.
 The met / missed words are the figure against the limit of the same row, as the run printed it; the
 sign-off verdict itself is the sign-off command's (its report and table in the run folder).
 
+The logic's power and its layout plot come from a flow run (--flow DIR, flow/run.sh's folder):
+the power from the flow's own power report (read as benches/flow.py reads it), the plot
+docs/plots/logic_layout.png checked against that run's DEF (benches/plot_layout.py writes the DEF's
+SHA-256 into it); a missing or garbled report, or a plot drawn from another DEF, fails.
+
 Usage: python3 benches/datasheet.py --run build/signoff/ilcm [--run DIR ...]
            [--run-name "sign-off run of commit abc1234"] [--partial] [--out docs/datasheet.md]
+           [--flow build/flow] [--flow-name "the flow run of that sign-off run"]
            [--limits signoff/ilcm.limits.toml] [--pending signoff/pending] [--check]
 --check writes nothing and fails when the file at --out differs from what would be written.
 """
@@ -42,6 +48,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # The view of each bench's figures (what the figure comes from). A bench not listed here fails.
@@ -72,11 +79,119 @@ PLOTS = {
     "phase_noise_by_source.png": "the output phase noise by source at tt, an estimate from simulated "
                                  "sensitivities and device noise (benches/plot_noise.py, from the model "
                                  "bench's model.json of a tt run, committed with commit dda02a3)",
+    "logic_layout.png": "the routed logic's cell outlines (benches/plot_layout.py, from the DEF of the "
+                        "flow run named in the section 'The logic's power and layout', which checks it)",
 }
 
 
 class DatasheetError(Exception):
     """An input that the datasheet cannot be made from."""
+
+
+# ---------------------------------------------------------------- the logic's power and layout
+
+LAYOUT_PLOT = "logic_layout.png"
+
+
+def png_text(path):
+    """{key: text} of a PNG's tEXt chunks; fails on a file that is not a PNG or is cut short."""
+    import struct
+    data = Path(path).read_bytes()
+    if data[:8] != b"\x89PNG\r\n\x1a\n":
+        raise DatasheetError(f"{path} is not a PNG")
+    out, i = {}, 8
+    while i < len(data):
+        if i + 8 > len(data):
+            raise DatasheetError(f"{path}: cut short in a chunk header")
+        n, kind = struct.unpack(">I", data[i:i + 4])[0], data[i + 4:i + 8]
+        if i + 12 + n > len(data):
+            raise DatasheetError(f"{path}: cut short in a {kind!r} chunk")
+        if kind == b"tEXt":
+            key, _, val = data[i + 8:i + 8 + n].partition(b"\0")
+            out[key.decode("latin-1")] = val.decode("latin-1")
+        if kind == b"IEND":
+            return out
+        i += 12 + n
+    raise DatasheetError(f"{path}: no IEND chunk")
+
+
+def logic_power_and_layout(flow_dir, flow_name, plot_dir, partial):
+    """The section on the logic's power (the flow's own power report) and its layout plot, as
+    lines; fails on a missing or garbled report, a layout plot that was not drawn from this flow
+    run's DEF, and (unless partial) a missing flow run or plot."""
+    import flow as flow_bench
+    import plot_layout
+    lines = ["## The logic's power and layout", ""]
+    if flow_dir is None:
+        if not partial:
+            raise DatasheetError("no flow run given (--flow): the logic's power and layout plot "
+                                 "come from one")
+        return lines + ["Not in this datasheet: no flow run was given to it.", ""]
+    flow_dir = Path(flow_dir)
+    name = flow_name or f"the flow run in {flow_dir}"
+    try:
+        report, figs = flow_bench.read_run(flow_dir)
+        power = flow_bench.read_power(flow_dir)
+    except flow_bench.FlowError as e:
+        raise DatasheetError(f"flow run {flow_dir}: {e}")
+    libs = {}
+    for c in flow_bench.CORNERS:
+        tags = set(re.findall(r"_RVT_([A-Z]{2})_", report["corners"][c].get("liberty", "")))
+        if len(tags) != 1:
+            raise DatasheetError(f"flow run {flow_dir}: corner {c}'s Liberty files name "
+                                 f"{sorted(tags) or 'no'} process corner")
+        libs[c] = tags.pop()
+    def_file = flow_dir / plot_layout.DEF_PATH
+    if not def_file.is_file():
+        raise DatasheetError(f"flow run {flow_dir}: no {def_file}")
+    try:
+        layout = plot_layout.parse_def(def_file.read_text(errors="replace"))
+    except plot_layout.LayoutError as e:
+        raise DatasheetError(f"flow run {flow_dir}: {e}")
+    x0, y0, x1, y1 = layout["die"]
+    placed = [c for c in layout["cells"] if plot_layout.kind(c[0], c[1]) != "fill"]
+    n_seq = sum(1 for c in placed if plot_layout.kind(c[0], c[1]) == "seq")
+    w = lines.append
+    w(f"From {name}: OpenROAD-flow-scripts' own power report for the routed and extracted "
+      f"ilcm_ctrl (the 'finish report_power' section of its final report, "
+      f"{flow_bench.FINISH_REPORT}: OpenSTA's report_power on the OpenRCX parasitics), at the "
+      f"flow's clocks (clk_ref {fmt(figs['ref_period_ns'])} ns, div8 {fmt(figs['div_period_ns'])} "
+      f"ns, the specification's fastest reference and divided clock) and OpenSTA's default "
+      f"switching activity (the flow gives it no activity file, so the figures are not a "
+      f"simulated workload), at the flow's two corners:")
+    w("")
+    w("| corner (Liberty) | total (mW) | internal (mW) | switching (mW) | leakage (mW) |")
+    w("|---|---|---|---|---|")
+    for c in flow_bench.CORNERS:
+        t = power[c]["Total"]
+        w(f"| {c} ({libs[c]}) | {fmt(t['total'] * 1e3)} | {fmt(t['internal'] * 1e3)} | "
+          f"{fmt(t['switching'] * 1e3)} | {fmt(t['leakage'] * 1e3)} |")
+    w("")
+    w("These are the logic's own figures, beside the specification's power row (whose figure is the "
+      "analog macro's, on transistors at tt); the flow reports at its slow and fast corners only.")
+    w("")
+    plot = Path(plot_dir) / LAYOUT_PLOT
+    if not plot.is_file():
+        if not partial:
+            raise DatasheetError(f"no layout plot {plot} (python3 benches/plot_layout.py)")
+        w("No layout plot in this datasheet.")
+        w("")
+        return lines
+    meta = png_text(plot)
+    if meta.get("Software") != plot_layout.SOFTWARE:
+        raise DatasheetError(f"{plot} was not made by {plot_layout.SOFTWARE}")
+    if meta.get("DEF-SHA256") != plot_layout.sha256(def_file):
+        raise DatasheetError(f"{plot} was drawn from another DEF than {def_file}: draw it again "
+                             f"from this flow run")
+    w(f"The routed layout (docs/plots/{LAYOUT_PLOT}, generated by {plot_layout.SOFTWARE} from "
+      f"this run's {plot_layout.DEF_PATH}: the plot carries that DEF's SHA-256, checked here, and "
+      f"names its run '{meta.get('Source', '')}'): a {fmt(x1 - x0)} x {fmt(y1 - y0)} um die, "
+      f"{len(placed)} cells besides fill and decap, {n_seq} of them flip-flops; cell outlines from "
+      f"the kit's LEF sizes, nets not drawn.")
+    w("")
+    w(f"![the logic's routed layout](plots/{LAYOUT_PLOT})")
+    w("")
+    return lines
 
 
 # ---------------------------------------------------------------- inputs
@@ -519,7 +634,8 @@ def corner_table(corners, rows):
     return "\n".join(lines), note
 
 
-def render(run_name, run_dirs, corners, rows, values, pending_items, pend, widths, plots, partial):
+def render(run_name, run_dirs, corners, rows, values, pending_items, pend, widths, plots, partial,
+           logic=()):
     nb, nd, nt = widths["NB"], widths["ND"], widths["NT"]
     out = []
     w = out.append
@@ -644,6 +760,7 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
     w("32 words of 16 bits on clk_ref: the register map, with every reset value, is docs/registers.md "
       "(the reset values are also rtl/ilcm_pkg.sv's).")
     w("")
+    out.extend(logic)
     w("## Plots")
     w("")
     if plots:
@@ -690,6 +807,9 @@ def parse_args(argv=None):
     ap.add_argument("--netlist", default=str(ROOT / "ip" / "ilcm_analog.sp"))
     ap.add_argument("--rtl", default=str(ROOT / "rtl" / "ilcm_ctrl.sv"))
     ap.add_argument("--plots", default=str(ROOT / "docs" / "plots"))
+    ap.add_argument("--flow", help="the flow run folder (flow/run.sh's, build/flow in a sign-off "
+                                   "run): the logic's power and layout plot; required unless --partial")
+    ap.add_argument("--flow-name", help="the flow run's name in the datasheet")
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
     ap.add_argument("--check", action="store_true",
                     help="write nothing; fail when --out differs from what would be written")
@@ -728,7 +848,9 @@ def make(args):
     plot_dir = Path(args.plots)
     plots = sorted(p.name for p in plot_dir.glob("*.png")) if plot_dir.is_dir() else []
     run_name = args.run_name or ("the sign-off run in " + ", ".join(args.run))
-    return render(run_name, args.run, corners, rows, values, items, pend, widths, plots, args.partial)
+    logic = logic_power_and_layout(args.flow, args.flow_name, plot_dir, args.partial)
+    return render(run_name, args.run, corners, rows, values, items, pend, widths, plots, args.partial,
+                  logic)
 
 
 if __name__ == "__main__":

@@ -3,8 +3,11 @@
 pending row is marked pending, a missing figure and a garbled values.csv or pending list fail, and
 the excerpts of two `signoff sim` runs of this project (sim_logic, sim_monitor) with the project's
 own limits give their figures."""
+import atexit
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -12,6 +15,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import datasheet as ds  # noqa: E402
+import flow  # noqa: E402
+import plot_layout as pl  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 KNOWN_LIMITS = CASES / "known.limits.toml"
@@ -21,8 +26,44 @@ LIMITS = ROOT / "signoff" / "ilcm.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 
 
-def args(runs, limits=KNOWN_LIMITS, pending=KNOWN_PENDING, partial=False, out=None, check=False):
+FLOW_CASES = ROOT / "tests" / "cases" / "flow"
+LAYOUT_CASES = ROOT / "tests" / "cases" / "layout"
+
+
+def make_flow_run(folder):
+    """A flow run folder from the typed-in cases: flow/run.sh's report, the SDC, the final report's
+    power section (slow 0.6 mW, fast 0.9 mW) and a small DEF."""
+    folder = Path(folder)
+    for sub in (flow.RESULTS, flow.REPORTS):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    shutil.copy(FLOW_CASES / "report_ok.txt", folder / "report.txt")
+    shutil.copy(FLOW_CASES / "final_ok.sdc", folder / flow.RESULTS / "6_final.sdc")
+    shutil.copy(FLOW_CASES / "finish_power.rpt", folder / flow.FINISH_REPORT)
+    shutil.copy(LAYOUT_CASES / "tiny.def", folder / pl.DEF_PATH)
+    return folder
+
+
+def draw_plot(flow_dir, plot_dir, name="the test flow run"):
+    lay = pl.parse_def((Path(flow_dir) / pl.DEF_PATH).read_text())
+    rects = pl.outlines(lay, pl.read_lef_sizes([(LAYOUT_CASES / "tiny.lef").read_text()]))
+    Path(plot_dir).mkdir(parents=True, exist_ok=True)
+    pl.draw(lay, rects, Path(plot_dir) / ds.LAYOUT_PLOT, name, pl.sha256(Path(flow_dir) / pl.DEF_PATH))
+
+
+_TMP = Path(tempfile.mkdtemp(prefix="test_datasheet_"))
+atexit.register(shutil.rmtree, _TMP, True)
+FLOW_RUN = make_flow_run(_TMP / "flow")
+PLOTS = _TMP / "plots"
+draw_plot(FLOW_RUN, PLOTS)
+
+
+def args(runs, limits=KNOWN_LIMITS, pending=KNOWN_PENDING, partial=False, out=None, check=False,
+         flow_run=FLOW_RUN, plots=PLOTS):
     a = ["--limits", str(limits), "--pending", str(pending)]
+    if flow_run:
+        a += ["--flow", str(flow_run), "--flow-name", "the test flow run"]
+    if plots:
+        a += ["--plots", str(plots)]
     for r in runs:
         a += ["--run", str(r)]
     if partial:
@@ -317,3 +358,81 @@ def test_stretch_row_without_a_figure_reads_not_measured_and_a_binding_one_fails
     assert cells["status"] == "not measured (stretch: gates nothing)"
     with pytest.raises(ds.DatasheetError):
         ds.row_entry(rows["min_missed"], {}, None, corners, False)
+
+
+# ---- the logic's power and layout (the flow run's power report and the layout plot)
+
+def test_logic_power_from_the_flow_run():
+    text = make([KNOWN_RUN])
+    rows = [ln for ln in text.splitlines() if ln.startswith("| slow (") or ln.startswith("| fast (")]
+    # total, internal, switching, leakage in mW: the typed-in report's W times 1000
+    assert rows == ["| slow (SS) | 0.6 | 0.34 | 0.254 | 0.0065 |",
+                    "| fast (FF) | 0.9 | 0.54 | 0.36 | 0.0004 |"]
+    assert "From the test flow run:" in text
+    assert "clk_ref 3.333 ns, div8 1.666 ns" in text
+    assert "a 4 x 3 um die, 4 cells besides fill and decap, 1 of them flip-flops" in text
+    assert "names its run 'the test flow run'" in text
+    assert "![the logic's routed layout](plots/logic_layout.png)" in text
+
+
+def test_no_flow_run_fails_unless_partial(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="no flow run given"):
+        make([KNOWN_RUN], flow_run=None)
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = make([KNOWN_RUN], pending=pending, partial=True, flow_run=None)
+    assert "Not in this datasheet: no flow run was given to it." in text
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda rpt: rpt.unlink(), "6_finish.rpt"),
+    (lambda rpt: rpt.write_text(rpt.read_text().replace("Corner: fast", "Corner: typical")),
+     "no fast corner"),
+    (lambda rpt: rpt.write_text(rpt.read_text().replace("Power (Watts)", "Power (mW)")), "Watts"),
+])
+def test_missing_or_garbled_power_report_fails(tmp_path, edit, why):
+    run = make_flow_run(tmp_path / "flow")
+    edit(run / flow.FINISH_REPORT)
+    with pytest.raises(ds.DatasheetError, match=why):
+        make([KNOWN_RUN], flow_run=run)
+
+
+def test_plot_from_another_def_fails(tmp_path):
+    other = make_flow_run(tmp_path / "other")
+    d = other / pl.DEF_PATH
+    d.write_text(d.read_text().replace("( 2500 1500 )", "( 2600 1500 )"))
+    draw_plot(other, tmp_path / "plots")
+    with pytest.raises(ds.DatasheetError, match="drawn from another DEF"):
+        make([KNOWN_RUN], plots=tmp_path / "plots")
+
+
+def test_missing_plot_fails_unless_partial(tmp_path):
+    (tmp_path / "plots").mkdir()
+    with pytest.raises(ds.DatasheetError, match="no layout plot"):
+        make([KNOWN_RUN], plots=tmp_path / "plots")
+
+
+def test_check_mode_catches_a_published_power_that_differs(tmp_path):
+    out = tmp_path / "ds.md"
+    script = [sys.executable, str(ROOT / "benches" / "datasheet.py")]
+    r = subprocess.run(script + args([KNOWN_RUN], out=out), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out.write_text(out.read_text().replace("| fast (FF) | 0.9 |", "| fast (FF) | 0.8 |"))
+    r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True), capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "differs" in r.stderr
+    # the same file against a run whose power moved: the published number no longer matches
+    r = subprocess.run(script + args([KNOWN_RUN], out=out), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    moved = make_flow_run(tmp_path / "moved")
+    rpt = moved / flow.FINISH_REPORT
+    rpt.write_text(rpt.read_text().replace(
+        "Combinational          3.20e-04   2.40e-04   2.00e-07   5.60e-04  62.2%",
+        "Combinational          3.20e-04   2.50e-04   2.00e-07   5.70e-04  62.2%").replace(
+        "Total                  5.40e-04   3.60e-04   4.00e-07   9.00e-04",
+        "Total                  5.40e-04   3.70e-04   4.00e-07   9.10e-04"))
+    shutil.copy(FLOW_RUN / pl.DEF_PATH, moved / pl.DEF_PATH)
+    r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True, flow_run=moved),
+                       capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "differs" in r.stderr
