@@ -2,9 +2,9 @@
 * through coupling capacitors, so that its gate drive is the whole supply.
 *
 * Ports: outp outn (the stage's outputs), pulse (from pulse_gen: vss between pulses, vdd during a
-*        pulse of 33 to 62 ps at vdd/2, one per reference cycle), vss. ring_osc puts it on stage 0 and a copy
-*        with pulse at vss on stages 1 to 3 (dummies: every stage then carries the same off-switch
-*        load).
+*        pulse, one per reference cycle, 33.1 ps wide at vdd/2 at ff, 44.3 ps at tt, 62.4 ps at ss:
+*        deck injection, ip/pulse_gen.sp), vss. ring_osc puts it on stage 0 and a copy with pulse
+*        at vss on stages 1 to 3 (dummies: every stage then carries the same off-switch load).
 *
 * Topology: outp -- Ccp -- ip -- Nsw -- in -- Ccn -- outn. Rp, Rn hold the inner nodes ip, in at vss
 * in DC, so the switch's source and drain sit at vss +-0.12 V (the stage's swing, coupled through
@@ -28,13 +28,14 @@
 *   VGS = vdd with the inner nodes at vss: 111 ohm at tt, 86 ohm at ff, 152 ohm at ss; deck
 *   bias_switch_op, schematic), so the short is limited by Cc and the pulse width rather than by
 *   the switch (an estimate: Ron/2 a side with Cc in series with the stage's ~150 fF gives about
-*   5 ps at tt and 8 ps at ss, against pulses of 44 and 62 ps). Figures (deck injection, schematic, M1 = 6, steps of +-10 ps at the injection
-*   null, read one reference cycle later; docs/notes/bbpd-null-offset.md): beta_early /
-*   beta_late 0.40 / 0.48 at tt, 0.36 / 0.41 at ff. At ss that deck gave 0.15 / 0.29 from a lock
-*   that had not settled (its null's spread 3.85 ps against the 1 ps limit), so not the null's
-*   figures; the model bench's fit at ss (python3 benches/model.py ss, docs/notes/model-bench.md)
-*   found no pull on the early side: beta_early -0.009, beta_late 0.307 (open: the pulse covers
-*   30 % of the period there).
+*   5 ps at tt and 8 ps at ss, against pulses of 44 and 62 ps). Figures (deck injection,
+*   schematic, M1 = 6, steps of +-10 ps at the injection null, read one reference cycle later;
+*   docs/notes/bbpd-null-offset.md): beta_early / beta_late 0.40 / 0.48 at tt, 0.36 / 0.41 at ff.
+*   At ss that deck gave 0.15 / 0.29 from a lock that had not settled (its null's spread 3.85 ps
+*   against the 1 ps limit), so not the null's figures; the model bench's fit at ss (python3
+*   benches/model.py ss, standalone, leaves of commit 617e7c8; docs/notes/model-bench.md) found no
+*   pull on the early side: beta_early -0.009, beta_late 0.307 (open: the pulse covers 30 % of the
+*   period there).
 * Stress: every terminal stays within vss - 0.15 V .. vdd (the inner nodes swing about vss by the
 *   coupled part of the stage's swing; a drain at -0.12 V forward-biases its junction to the
 *   bulk by 0.12 V, far below conduction); |VGS|, |VGD| <= vdd + 0.12 V.

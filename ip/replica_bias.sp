@@ -9,23 +9,27 @@
 *   144 fins l=42n, gate vbn). Its drain r is the low level a fully switched stage output would
 *   reach with this vbp and this tail current: the DAC code, the corner and the temperature all
 *   reach r as they reach the ring.
-*   Level shift: r is halved by Rr1/Rr2 (200 kohm each, ideal, times rscale; 0.71 uA at tt, 0.14 %
-*   of the replica's 504 uA) to r2 = 0.142 V at tt, and the reference vr2 = 0.2*vdd comes from Rt/Rb
-*   (320k/80k). Both ratios are of like resistors, so rscale drops out. The halving puts both OTA
-*   inputs near 0.14 V (0.131 to 0.151 V over the corners), where a PMOS pair has headroom at
-*   0.665 V; r itself is held at ~0.4*vdd (the fully switched swing vdd - r is ~0.6*vdd: it tracks
-*   vdd, as the taps' thresholds do). This design (deck bias_switch_op: en high, band 32, code 512,
-*   schematic): r 0.284 V at tt (0.405 vdd), 0.261 V at ss (0.393 vdd), 0.301 V at ff
-*   (0.409 vdd); r2 - vr2, the OTA's residual input offset, +0.5 mV at tt,
-*   -4.0 mV at ss, +2.1 mV at ff.
+*   Level shift: r is halved by Rr1/Rr2 (200 kohm each, ideal, times rscale; 0.71 uA at tt, 0.13
+*   to 0.15 % of the replica's 470 to 543 uA) to r2 = 0.143 V at tt (code 0; 0.142 V at codes 512
+*   and 1023), and the reference vr2 = 0.2*vdd comes from Rt/Rb (320k/80k). Both ratios are of like
+*   resistors, so rscale drops out. The halving puts both OTA inputs near 0.14 V (0.130 to 0.151 V
+*   over the corners and codes), where a PMOS pair has headroom at 0.665 V; r itself is held at
+*   ~0.4*vdd (the fully switched swing vdd - r is ~0.6*vdd: it tracks vdd, as the taps' thresholds
+*   do). Deck bias_switch_op (en high, band 32, codes 0, 512, 1023, schematic): r 0.283 to 0.285 V
+*   at tt (0.404 to 0.407 vdd), 0.258 to 0.264 V at ss (0.388 to 0.397 vdd), 0.300 to 0.302 V at ff
+*   (0.408 to 0.411 vdd); r2 - vr2, the OTA's residual input offset, +1.0 to 0.0 mV at tt, -2.4 to
+*   -5.5 mV at ss, +2.5 to +1.6 mV at ff (code 0 to 1023).
 *   OTA (five transistors): PMOS pair Np1 (gate r2) / Np2 (gate vr2), NMOS mirror Nm3 (diode, Np1
 *   side) / Nm4, output vbp at Np2/Nm4. vbp rises when r2 rises above vr2: a higher vbp weakens the
 *   load and lowers r, so the loop is negative. Its tail Ntl (PMOS) is biased from vbn through Nb1
 *   (NMOS, gate vbn) into the diode Nb2, so the OTA's current follows the tails and turns off with
-*   them: 21.6 uA in all at tt (7.3 uA in Nb1/Nb2, 14.3 uA in the 4-fin tail Ntl, 7.1 uA each side
-*   of the pair; 21.6 at ss, 22.2 at ff; deck bias_switch_op).
-*   Cbp (0.5 pF, ideal, times cscale) on vbp is the dominant pole (gm ~0.1 mS: loop unity gain
-*   ~10 MHz, the replica's own node r sits at GHz), and holds vbp against the ring loads' gate-drain
+*   them: 20.1 uA in all at tt, code 0 (6.8 uA in Nb1/Nb2, 13.3 uA in the 4-fin tail Ntl, 6.6 uA
+*   each side of the pair), 23.2 uA at code 1023; 19.8 to 23.5 uA at ss, 20.6 to 24.0 uA at ff
+*   (deck bias_switch_op).
+*   Cbp (0.5 pF, ideal, times cscale) on vbp is the dominant pole (the replica's own node r sits at
+*   GHz; a pair device's gm is 0.19 to 0.22 mS at tt over the codes, 0.14 to 0.27 mS over the
+*   corners, deck bias_switch_op; the loop's unity gain, ~10 MHz by an earlier estimate from a gm of
+*   ~0.1 mS, was not measured again), and holds vbp against the ring loads' gate-drain
 *   coupling. The ring's 768 load fins and the replica's 48 add their gate capacitance to it.
 *   en low: vbn is at vss (tail_dac pulls it), so the replica, the OTA and its bias carry nothing;
 *   Nsw1/Nsw2 open the two dividers; Npb (gate enb) pulls vbp to vss. Safe state: the loads fully on
@@ -37,7 +41,7 @@
 * replica and 4-fin OTA devices this path alone spread the frequency by 16.6 % sigma (16 seeds, tt,
 * band 20, code 512, benches/ring.py mismatch, schematic; docs/notes/ring-bias-mismatch.md). So:
 * the replica is a 1/2 copy (its tail 144 fins, 1.8 mV sigma; its load 48 fins), at ~0.5 mA, a
-* quarter of a milliwatt more; Np1/Np2 l=84n 64 fins at ~7 uA (2.7 mV sigma each), weak
+* quarter of a milliwatt more; Np1/Np2 l=84n 64 fins at 6.6 to 7.7 uA (2.7 mV sigma each), weak
 * inversion near 0.14 V inputs; Nm3/Nm4 l=168n 64 fins (2.7 mV each), whose VGS sits near vbp
 * (0.2-0.3 V) so the systematic offset stays small. The OTA devices are long for gain and lower
 * flicker (its noise reaches vbp inside the loop bandwidth). An offset at the OTA's input counts
