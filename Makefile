@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -58,6 +58,12 @@ slips: setup
 # on the logic's end state FAIL (benches/selftest.py; build/selftest/CORNER). Not in the sign-off.
 selftest: setup
 	$(PYTHON) benches/selftest.py $(or $(CORNER),tt)
+
+# Its short form, for CI: the ring with its bands, tail DAC and bias, the dividers and the logic's
+# boundary cells (benches/selftest_core.sp), the whole logic co-simulated, a 2 GHz reference (32 GHz,
+# above the ring's range), SRCH_WIN 4; the same end-state and soundness checks (build/selftest/short_CORNER)
+selftest-short: setup
+	$(PYTHON) benches/selftest.py short $(or $(CORNER),tt)
 
 # One block deck at one corner: make block NAME=div2 CORNER=ss
 block:

@@ -64,8 +64,50 @@ count's +-1), fail_margin_ok, drift_ok, steps_ok. Exit status non-zero when the 
 condition is unmet. Not run: noise (no random jitter here), mismatch, a reference below the range
 (the check takes side="below": band 63, code 256).
 
-Usage: python3 benches/selftest.py [CORNER]   (make selftest [CORNER=..]); run folder
-build/selftest/CORNER (lowercase: d_cosim lowercases its path).
+The short form (python3 benches/selftest.py short CORNER; make selftest-short), for CI. What it
+runs: benches/selftest_core.sp in place of the macro: ring_osc whole (the four stages, their band
+banks, tail_dac, replica_bias, the four inj_switch with the gate tied to vss), the three div2 that
+the band search counts and the dummy first dividers, and on every stage the input network of each
+tap the macro has there (bbpd_dummy four times, d2s_dummy twice a stage), so that each stage carries
+the macro's load; the logic's boundary kit cells (an INVx1 on each of the 19 pins the logic drives
+into these blocks, a BUFx2 from div8 and from ref into the logic, the reference's two INVx2, the
+ibias mirror); the same whole logic and register script. Left out, and why none acts on the search
+(benches/selftest_core.sp gives the detail): pulse_gen with its AND2 (inj_en is low from reset to
+FAIL, so the AND2 holds pulse low and clk_bb low; the trim pins reach only pulse_gen, so they get no
+output cell), the two bbpd with the XOR (resting precharged with clk_bb low, which their dummies
+hold; bb is read only in acquisition, tracking and calibration: tied low at the logic's input), the
+four d2s_buf output stages and the four dcd behind them (on the buffers' outputs, not on the ring;
+the duty flags are read only by the monitor, whose st_fail is not judged outside LOCKED: tied low),
+and the output loads (INVx4 on each clock, INVx1 on each flag). The ring's frequency is read from
+stage 0's differential output (p0 - n0, rising zero crossings, 5 % of vdd of hysteresis).
+Its registers and reference, each at its smallest sound value:
+- REF 2 GHz: 16 x fref = 32 GHz, 3 times the ring's top at any end the ring bench ran (10.81 GHz
+  at ff -20 C; the fastest trial, band 0 at code 512, lower still): a cycle of 0.5 ns halves the
+  search's time in ns. The pins move 40 to 80 ps after an edge, so they are read at 3/8, 5/8 and
+  7/8 of each cycle (1/8 is 62.5 ps).
+- SRCH_WIN = 4: target 2N = 8 counts; the cause-1 verdict needs the last count more than FAIL_TOL
+  = 3 off, i.e. the ring more than (3 + 1)/8 = 50 % below the target with the count's +-1: the
+  fastest trial is at most 34 % of it (66 % below). SRCH_WIN = 3 would need it more than 4/6 =
+  67 % below, which the fastest trial at ff need not be; the bench requires the margin from the
+  measured frequency either way. A window spans 4 cycles, 2 ns, which holds 7 ring edges at tt's
+  slowest trial (band 32, 3.5 GHz in the full run); a window with fewer than 5 fails (min_edges).
+- SETTLE = 1 (0.5 ns, 1.5 to 4 ring periods after the code reaches the pins), FINE_BITS = 1,
+  FAIL_TOL = 3 as in the full form; the bench requires each window's halves to agree within
+  1/(2N) = 12.5 % and prints how far they do (drift_max_pct).
+- BIAS_WAIT = 66, 89, 59 (tt, ss, ff): the first window's edges come BIAS_WAIT + 3 cycles after en,
+  34.5, 46.0, 31.0 ns, 2.8 to 2.9 ns after the bias settling to 1 % that the model bench measured
+  (31.7, 43.1, 28.2 ns; 1 % against the 12.5 % that a window's halves may differ by).
+- Length by the same budget: 2 + 5 + 1 + (BIAS_WAIT + 1) + 7 x 8 = 131 (tt), 154 (ss), 124 (ff)
+  cycles to FAIL, then HOLD_CYCLES 8 more (HOLD_MIN 6 required): 70.8 ns at tt.
+- Step: at most 2.45 ps at tt (50 steps a period up to 8.16 GHz: the fastest trial, band 0 at code
+  512, ran at 7.98 GHz in the first short run at tt, where the full form's 2.2 ps holds them up to
+  code 1023's 9.0 GHz, which this search never sets), 2.8 ps at ss and 1.8 ps at ff as in the full
+  form; the bench requires 50 steps in the fastest period it measures (steps_ok).
+The figures and conditions are the full form's, each required for selftest_ok = 1.
+
+Usage: python3 benches/selftest.py [short] [CORNER]   (make selftest [CORNER=..], make selftest-short
+[CORNER=..]); run folder build/selftest/CORNER or build/selftest/short_CORNER (lowercase: d_cosim
+lowercases its path).
 """
 import os
 import re
@@ -91,6 +133,20 @@ BIAS_WAIT = {"tt": 36, "ss": 48, "ff": 32}
 MAX_STEP_PS = {"tt": 2.2, "ss": 2.8, "ff": 1.8}
 HOLD_CYCLES = 10        # cycles run after the estimate of FAIL, to see the end state hold
 HOLD_MIN = 6            # cycles of the end state the bench requires to have seen
+SAMPLE_EIGHTHS = (1, 3, 5, 7)  # where in each reference cycle the pins are read (eighths of it)
+MIN_EDGES = 6           # ring edges a window must hold (fewer: the ring did not run)
+# The short form (python3 benches/selftest.py short CORNER; make selftest-short): the ring, its bias,
+# the dividers and the logic's boundary cells only (benches/selftest_core.sp), a 2 GHz reference,
+# SRCH_WIN 4 (the reasons in the docstring's section "The short form").
+SHORT = {"fref": 2.0e9, "srch_win": 4, "settle": 1, "fine_bits": 1, "fail_tol": 3,
+         "bias_wait": {"tt": 66, "ss": 89, "ff": 59}, "hold_cycles": 8, "hold_min": 6,
+         "sample_eighths": (3, 5, 7), "min_edges": 5, "max_step_ps": {"tt": 2.45, "ss": 2.8, "ff": 1.8}}
+FULL = {"fref": REF_HZ, "srch_win": SRCH_WIN, "settle": SETTLE, "fine_bits": FINE_BITS, "fail_tol": FAIL_TOL,
+        "bias_wait": BIAS_WAIT, "hold_cycles": HOLD_CYCLES, "hold_min": HOLD_MIN,
+        "sample_eighths": SAMPLE_EIGHTHS, "min_edges": MIN_EDGES, "max_step_ps": MAX_STEP_PS}
+SHORT_LEAVES = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch", "bbpd", "d2s_buf", "div2"]
+SHORT_KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
+SHORT_PINS = ["en", "den", "inj_en"] + [f"b{k}" for k in range(NB - 1, -1, -1)] + [f"d{k}" for k in range(ND - 1, -1, -1)]
 REF_DELAY_PS = 300.0    # the first reference edge
 RST_RELEASE_PS = 100.0  # the logic's reset released before it
 KICK_DQ, KICK_WIDTH, KICK_EVERY = 1e-15, 4e-12, 1e-9
@@ -222,7 +278,7 @@ def end_state(cycles, pins, vdd, side="above", fine_bits=FINE_BITS, hold_min=HOL
 
 
 def window_checks(windows, div8_edges, clk_edges, fref, srch_win=SRCH_WIN, fail_tol=FAIL_TOL,
-                  fine_bits=FINE_BITS, max_step=None, lag=GRAY_LAG):
+                  fine_bits=FINE_BITS, max_step=None, lag=GRAY_LAG, min_edges=MIN_EDGES):
     """The search's soundness from the waveforms, window by window. windows: the trace's (t_start,
     t_done, count, band, dac); div8_edges, clk_edges: rising crossings (s) of div8 and clk_i (the
     ring's stage 0 through its buffer). The window's sample reads div8 `lag` reference cycles back,
@@ -232,7 +288,8 @@ def window_checks(windows, div8_edges, clk_edges, fref, srch_win=SRCH_WIN, fail_
     >= 2N kept in a band trial and <= 2N in a fine one, is that count's, and that count is more
     than 1 from 2N), the frequency of the window's two halves (drift_ok: within 1/(2N)); then
     fail_margin_ok (the last window's count from the frequency more than fail_tol + 1 from 2N) and
-    steps_ok (50 steps in the fastest ring period, when max_step is given)."""
+    steps_ok (50 steps in the fastest ring period, when max_step is given). A window with fewer
+    than min_edges ring edges fails (the ring did not run)."""
     n_expected = 6 + fine_bits
     if len(windows) != n_expected:
         raise m.MeasureError(f"window_checks: {len(windows)} windows, the search runs {n_expected}")
@@ -246,7 +303,7 @@ def window_checks(windows, div8_edges, clk_edges, fref, srch_win=SRCH_WIN, fail_
         a, b = t0 - lag * t_ref, t1 - (lag + 1) * t_ref
         n_wave = int(np.sum((div8_edges > a) & (div8_edges <= b)))
         ck = clk_edges[(clk_edges > a) & (clk_edges <= b)]
-        if len(ck) < 6:
+        if len(ck) < max(min_edges, 4):
             raise m.MeasureError(f"window_checks: window {k} holds {len(ck)} clk_i edges: the ring did not run")
         f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
         half = len(ck) // 2
@@ -277,74 +334,144 @@ def window_checks(windows, div8_edges, clk_edges, fref, srch_win=SRCH_WIN, fail_
     return figures, rows
 
 
+def ring_edges_differential(time, vp, vn, vdd):
+    """Rising zero crossings (s) of vp - vn, the ring stage's differential output, counted with a
+    hysteresis of 5 % of vdd (35 mV at tt: the differential swings several hundred mV once the ring
+    runs, and the kicks' few mV before it starts are not counted). Unequal lengths fail."""
+    vp, vn = np.asarray(vp, float), np.asarray(vn, float)
+    if vp.shape != vn.shape:
+        raise m.MeasureError(f"ring_edges_differential: {vp.size} and {vn.size} samples")
+    return m.crossings(time, vp - vn, 0.0, hysteresis=0.05 * vdd)
+
+
 # ---- the deck
-def build_logic(run, corner):
-    name = f"selftest_{corner}"
-    out = subprocess.run(["bash", str(HERE / "build_selftest.sh"), "--name", name, "--bias-wait", str(BIAS_WAIT[corner]),
-                          "--srch-win", str(SRCH_WIN), "--settle", str(SETTLE), "--fine-bits", str(FINE_BITS),
-                          "--fail-tol", str(FAIL_TOL), "--trace", "1"], cwd=ROOT, capture_output=True, text=True)
+def build_logic(run, corner, cfg=FULL, name=None):
+    name = name or f"selftest_{corner}"
+    out = subprocess.run(["bash", str(HERE / "build_selftest.sh"), "--name", name,
+                          "--bias-wait", str(cfg["bias_wait"][corner]), "--srch-win", str(cfg["srch_win"]),
+                          "--settle", str(cfg["settle"]), "--fine-bits", str(cfg["fine_bits"]),
+                          "--fail-tol", str(cfg["fail_tol"]), "--trace", "1"], cwd=ROOT, capture_output=True, text=True)
     if out.returncode:
         raise BenchError(f"building the co-simulation failed: {out.stderr.strip()[-400:]}")
     return loop.install_cosim(run, name)
 
 
-def deck_text(run, header, netlist, model_file, model_name, vdd, corner, t_stop, step_ps):
-    t_ref = 1 / REF_HZ
-    width = t_ref / 2 * 1e12 - 18
-    flags = ["cfg", "stf", "calf", "lol", "lock"]
-    outs = flags + ["inj_en", "den", "en"] + [f"tr{k}" for k in range(NT - 1, -1, -1)] + \
-        [f"b{k}" for k in range(NB - 1, -1, -1)] + [f"d{k}" for k in range(ND - 1, -1, -1)]
-    q_outs = " ".join(f"q_{o}" for o in outs)
-    ins = [f"dcd_hi{k}" for k in range(3, -1, -1)] + [f"dcd_lo{k}" for k in range(3, -1, -1)] + \
-        ["div8_l", "bb_l", "rst_l", "ref_l"]
-    lines = [f"* self-test deck (generated by benches/selftest.py): corner {corner}, fref {REF_HZ:g} Hz, "
-             f"{t_stop * 1e9:.1f} ns", *loop.macro_head(run, header, netlist, model_file),
-             "* the reference: 18 ps edges, then two kit inverters into the IP's ref pin",
-             f"Vra refs 0 pulse(0 {{vdd}} {REF_DELAY_PS}p 18p 18p {width:.3f}p {t_ref * 1e12:.3f}p)",
-             "Xr1 0 vddd refs refb INVx2_ASAP7_75t_L", "Xr2 0 vddd refb ref INVx2_ASAP7_75t_L",
-             "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}",
-             f"xip vdda 0 ref ibias en den inj_en {' '.join(PINS[3:3 + NB])} {' '.join(PINS[3 + NB:3 + NB + ND])} "
-             f"{' '.join(PINS[3 + NB + ND:])} clk_i clk_q clk_ib clk_qb div8 bb {' '.join(loop.DCD)} ilcm_analog wmult=1",
-             "* every pin the logic drives: the logic's output stage, a kit INVx1 each (the bridge gives its complement)"]
-    for pin in PINS:
-        lines += [f"Xo_{pin} 0 vddd ln_{pin} {pin} INVx1_ASAP7_75t_L", f"Cw_{pin} {pin} 0 {{cwire*cscale}}"]
-    lines += loop.macro_loads()
+def _kick_lines(t_stop):
     pts = ["0 0"]
     for k in range(1, int(t_stop / KICK_EVERY) + 1):
         tk = k * KICK_EVERY
         pts += [f"{(tk - KICK_WIDTH / 2) * 1e12:.3f}p 0", f"{tk * 1e12:.3f}p {2 * KICK_DQ / KICK_WIDTH:.6e}",
                 f"{(tk + KICK_WIDTH / 2) * 1e12:.3f}p 0"]
-    lines += ["* charge kicks of 1 fC into stage 0's output every ns (bench stimulus standing for the noise",
-              "* that starts a real ring: devices are silent in a transient)",
-              f"Ikick 0 xip.p0 pwl({' '.join(pts)})",
-              "* reset: released before the first reference edge (a logic input only: no analog pin)",
-              f"Vrst rst_l 0 pwl(0 0 {RST_RELEASE_PS}p 0 {RST_RELEASE_PS + 18}p {{vdd}})",
-              ".model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              f"Aa2d [{' '.join(ins)}] [{' '.join('q_' + i for i in ins)}] a2d",
-              f"Acore [{' '.join('q_' + i for i in ins)}] [{q_outs}] {model_name}",
-              ".model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
-              ".model d2an dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=10p t_fall=10p",
-              f"Ad2a [{' '.join('q_' + o for o in flags)}] [{' '.join('l_' + o for o in flags)}] d2a",
-              f"Ad2an [{' '.join('q_' + p for p in outs[len(flags):])}] [{' '.join('ln_' + p for p in outs[len(flags):])}] d2an"]
+    return ["* charge kicks of 1 fC into stage 0's output every ns (bench stimulus standing for the noise",
+            "* that starts a real ring: devices are silent in a transient)",
+            f"Ikick 0 xip.p0 pwl({' '.join(pts)})"]
+
+
+def _ref_lines(fref):
+    t_ref = 1 / fref
+    width = t_ref / 2 * 1e12 - 18
+    return ["* the reference: 18 ps edges, then two kit inverters into the IP's ref pin",
+            f"Vra refs 0 pulse(0 {{vdd}} {REF_DELAY_PS}p 18p 18p {width:.3f}p {t_ref * 1e12:.3f}p)",
+            "Xr1 0 vddd refs refb INVx2_ASAP7_75t_L", "Xr2 0 vddd refb ref INVx2_ASAP7_75t_L",
+            "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}"]
+
+
+def _pin_lines(pins):
+    lines = ["* every pin the logic drives into the blocks: the logic's output stage, a kit INVx1 each (the",
+             "* bridge gives its complement)"]
+    for pin in pins:
+        lines += [f"Xo_{pin} 0 vddd ln_{pin} {pin} INVx1_ASAP7_75t_L", f"Cw_{pin} {pin} 0 {{cwire*cscale}}"]
+    return lines
+
+
+def _bridge_lines(model_name, ins, pins, nodes=None):
+    """The co-simulated logic: its inputs `ins` through an adc_bridge (from the analog node of the
+    same name, or nodes[name] where given), its flags to bridge outputs
+    l_*, the pins in `pins` to the complements ln_* that their kit INVx1 take; the other outputs
+    (the trim, in the short form) stay digital nodes that reach no block."""
+    flags = ["cfg", "stf", "calf", "lol", "lock"]
+    q_outs = " ".join(f"q_{o}" for o in flags + LOGIC_OUTS)
+    return [
+        "* reset: released before the first reference edge (a logic input only: no analog pin)",
+        f"Vrst rst_l 0 pwl(0 0 {RST_RELEASE_PS}p 0 {RST_RELEASE_PS + 18}p {{vdd}})",
+        ".model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        f"Aa2d [{' '.join((nodes or {}).get(i, i) for i in ins)}] [{' '.join('q_' + i for i in ins)}] a2d",
+        f"Acore [{' '.join('q_' + i for i in ins)}] [{q_outs}] {model_name}",
+        ".model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
+        ".model d2an dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=10p t_fall=10p",
+        f"Ad2a [{' '.join('q_' + o for o in flags)}] [{' '.join('l_' + o for o in flags)}] d2a",
+        f"Ad2an [{' '.join('q_' + o for o in LOGIC_OUTS if o in pins)}] "
+        f"[{' '.join('ln_' + o for o in LOGIC_OUTS if o in pins)}] d2an"]
+
+
+def _tail_lines(run, pins, vdd, save, step_ps, t_stop):
     # the operating point with the logic in reset, as it drives the pins from its first event on
-    for pin in PINS:
+    lines = []
+    for pin in pins:
         bit = RESET_LEVEL[pin]
         lines += [f".ic v({pin})={bit * vdd:.3f} v(ln_{pin})={(1 - bit) * vdd:.3f}"]
+    return lines + [".option " + loop.SPICE_OPTIONS, f".save {' '.join(save)}", ".control",
+                    f"tran {step_ps}p {t_stop * 1e12:.1f}p 0 {step_ps}p",
+                    "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                    f"wrdata {run}/waves.txt {' '.join(save)}",
+                    "echo LOOP_TRAN_DONE", "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
+
+
+LOGIC_OUTS = ["inj_en", "den", "en"] + [f"tr{k}" for k in range(NT - 1, -1, -1)] + \
+    [f"b{k}" for k in range(NB - 1, -1, -1)] + [f"d{k}" for k in range(ND - 1, -1, -1)]
+
+
+def deck_text(run, header, netlist, model_file, model_name, vdd, corner, t_stop, step_ps):
+    """The full deck: the whole macro (ilcm_analog) with the loop bench's output loads."""
+    ins = [f"dcd_hi{k}" for k in range(3, -1, -1)] + [f"dcd_lo{k}" for k in range(3, -1, -1)] + \
+        ["div8_l", "bb_l", "rst_l", "ref_l"]
     save = ["v(ref)", "v(clk_i)", "v(div8)", "v(l_lock)", "v(l_calf)"] + [f"v({p})" for p in PINS]
-    lines += [".option " + loop.SPICE_OPTIONS, f".save {' '.join(save)}", ".control",
-              f"tran {step_ps}p {t_stop * 1e12:.1f}p 0 {step_ps}p",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"wrdata {run}/waves.txt {' '.join(save)}",
-              "echo LOOP_TRAN_DONE", "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
+    lines = [f"* self-test deck (generated by benches/selftest.py): corner {corner}, fref {REF_HZ:g} Hz, "
+             f"{t_stop * 1e9:.1f} ns", *loop.macro_head(run, header, netlist, model_file), *_ref_lines(REF_HZ),
+             f"xip vdda 0 ref ibias en den inj_en {' '.join(PINS[3:3 + NB])} {' '.join(PINS[3 + NB:3 + NB + ND])} "
+             f"{' '.join(PINS[3 + NB + ND:])} clk_i clk_q clk_ib clk_qb div8 bb {' '.join(loop.DCD)} ilcm_analog wmult=1",
+             *_pin_lines(PINS), *loop.macro_loads(), *_kick_lines(t_stop), *_bridge_lines(model_name, ins, PINS),
+             *_tail_lines(run, PINS, vdd, save, step_ps, t_stop)]
     return "\n".join(lines) + "\n", save
 
 
-def pins_from_waves(w, vdd, cycle_times, fref=REF_HZ):
-    """The pins' figures' inputs from the wrdata columns, sampled at 1/8, 3/8, 5/8 and 7/8 of each
-    reference cycle of the trace (the pins move 40 to 80 ps after an edge, so a sample there reads
-    a settled level; codes decoded at each sample, which fails on a bit between the rails)."""
+def short_deck_text(run, header, netlist, model_file, model_name, vdd, corner, t_stop, step_ps, fref):
+    """The short deck: benches/selftest_core.sp (the ring with its bands, tail DAC and bias, the
+    dividers, the other taps' input networks) in place of the macro; the logic's boundary kit cells
+    (an INVx1 on each pin it drives into these blocks, a BUFx2 from div8 and from ref into the logic,
+    the reference's two INVx2); the detector decision and the duty flags tied low at the logic's
+    input (the blocks that make them are not in the deck: benches/selftest_core.sp says why none
+    acts on the search)."""
+    ins = [f"dcd_hi{k}" for k in range(3, -1, -1)] + [f"dcd_lo{k}" for k in range(3, -1, -1)] + \
+        ["div8_l", "bb_l", "rst_l", "ref_l"]
+    save = ["v(ref)", "v(xip.p0)", "v(xip.n0)", "v(div8)", "v(l_lock)", "v(l_calf)"] + [f"v({p})" for p in SHORT_PINS]
+    head = [line.replace(f'{ROOT}/ip/ilcm_analog.sp', f'{HERE}/selftest_core.sp')
+            for line in loop.macro_head(run, header, netlist, model_file)]
+    if not any("selftest_core.sp" in line for line in head):
+        raise BenchError("the short deck's head does not include benches/selftest_core.sp")
+    lines = [f"* short self-test deck (generated by benches/selftest.py short): corner {corner}, fref {fref:g} Hz, "
+             f"{t_stop * 1e9:.1f} ns", *head, *_ref_lines(fref),
+             f"xip vdda 0 ibias en den {' '.join(SHORT_PINS[3:3 + NB])} {' '.join(SHORT_PINS[3 + NB:])} div8 "
+             "selftest_core wmult=1",
+             *_pin_lines(SHORT_PINS),
+             "* div8 and the reference reach the logic through a kit BUFx2 each (as in the full deck)",
+             "Xi_div8 0 vddd div8 div8_l BUFx2_ASAP7_75t_L", "Cw_div8_l div8_l 0 {cwire*cscale}",
+             "Xi_ref 0 vddd ref ref_l BUFx2_ASAP7_75t_L", "Cw_ref_l ref_l 0 {cwire*cscale}",
+             "* the logic's inputs from blocks not in this deck (bb, the duty flags): tied low",
+             "Vtie tie0 0 0",
+             *_kick_lines(t_stop),
+             *_bridge_lines(model_name, ins, SHORT_PINS, {i: "tie0" for i in ins if i.startswith(("dcd", "bb"))}),
+             *_tail_lines(run, SHORT_PINS, vdd, save, step_ps, t_stop)]
+    return "\n".join(lines) + "\n", save
+
+
+def pins_from_waves(w, vdd, cycle_times, fref=REF_HZ, eighths=SAMPLE_EIGHTHS):
+    """The pins' figures' inputs from the wrdata columns, sampled at the given eighths of each
+    reference cycle of the trace (1/8, 3/8, 5/8 and 7/8 at 1 GHz; the pins move 40 to 80 ps after an
+    edge, so a sample there reads a settled level: at 2 GHz 1/8 is 62.5 ps, so the short form reads
+    3/8, 5/8 and 7/8; codes decoded at each sample, which fails on a bit between the rails)."""
     t_ref = 1 / fref
-    inst = np.array([t + k * t_ref / 8 for t in cycle_times for k in (1, 3, 5, 7)])
+    inst = np.array([t + k * t_ref / 8 for t in cycle_times for k in eighths])
     inst = inst[inst <= w["time"][-1]]
 
     def at(name):
@@ -356,35 +483,55 @@ def pins_from_waves(w, vdd, cycle_times, fref=REF_HZ):
             "cal_fail": at("v(l_calf)"), "band": code("b", NB), "dac": code("d", ND)}
 
 
-def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("CORNER", "tt")
+def parse_args(argv):
+    """[short] [CORNER]: (short, corner). CORNER from $CORNER when not given, tt by default."""
+    args = list(argv)
+    short = bool(args) and args[0] == "short"
+    if short:
+        args = args[1:]
+    if len(args) > 1:
+        raise BenchError(f"usage: selftest.py [short] [CORNER], not {' '.join(argv)!r}")
+    corner = args[0] if args else os.environ.get("CORNER", "tt")
     if corner not in BIAS_WAIT:
         raise BenchError(f"no settings for corner {corner!r} (tt, ss, ff)")
+    return short, corner
+
+
+def main():
+    short, corner = parse_args(sys.argv[1:])
+    cfg = SHORT if short else FULL
+    fref, bias_wait = cfg["fref"], cfg["bias_wait"][corner]
     import header as hdr
     import tomllib
     limits = tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())
     vdd = {c["name"]: c for c in limits["corner"]}[corner]["vdd"]
-    run = ROOT / "build" / "selftest" / corner
+    tag = f"short_{corner}" if short else corner
+    run = ROOT / "build" / "selftest" / tag
     run.mkdir(parents=True, exist_ok=True)
-    netlist = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in loop.LEAVES)
+    netlist = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in (SHORT_LEAVES if short else loop.LEAVES))
     env = os.environ.copy()
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                     f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     env["SPICE_USERINIT_DIR"] = str(run)
     loop.check_interface()
-    kitcells.extract(loop.KIT, run / "kit_cells.sp")
-    model_file, model_name = build_logic(run, corner)
-    n_est = estimate_cycles(BIAS_WAIT[corner])
-    max_cycles = n_est + HOLD_CYCLES + 2
+    kitcells.extract(SHORT_KIT if short else loop.KIT, run / "kit_cells.sp")
+    model_file, model_name = build_logic(run, corner, cfg, f"selftest_{tag}")
+    n_est = estimate_cycles(bias_wait, cfg["srch_win"], cfg["settle"], cfg["fine_bits"])
+    max_cycles = n_est + cfg["hold_cycles"] + 2
     if os.environ.get("SELFTEST_MAX_CYCLES"):  # design aid: a shorter run (it cannot pass)
         max_cycles = int(os.environ["SELFTEST_MAX_CYCLES"])
-    t_stop = REF_DELAY_PS * 1e-12 + max_cycles / REF_HZ
-    step_ps = MAX_STEP_PS[corner]
-    text, _ = deck_text(run, hdr.header(corner), netlist, model_file, model_name, vdd, corner, t_stop, step_ps)
+    t_stop = REF_DELAY_PS * 1e-12 + max_cycles / fref
+    step_ps = cfg["max_step_ps"][corner]
+    if short:
+        text, _ = short_deck_text(run, hdr.header(corner), netlist, model_file, model_name, vdd, corner, t_stop,
+                                  step_ps, fref)
+    else:
+        text, _ = deck_text(run, hdr.header(corner), netlist, model_file, model_name, vdd, corner, t_stop, step_ps)
     deck = run / "selftest.sp"
     deck.write_text(text)
-    print(f"selftest bench: corner {corner}, fref {REF_HZ / 1e9:g} GHz, about {n_est} reference cycles to FAIL by the "
-          f"sequencer's budget, transient of {max_cycles} cycles ({t_stop * 1e9:.1f} ns) at {step_ps} ps", flush=True)
+    print(f"selftest bench{' (short form)' if short else ''}: corner {corner}, fref {fref / 1e9:g} GHz, about {n_est} "
+          f"reference cycles to FAIL by the sequencer's budget, transient of {max_cycles} cycles ({t_stop * 1e9:.1f} ns) "
+          f"at {step_ps} ps", flush=True)
     analyse_only = os.environ.get("SELFTEST_ANALYSE_ONLY") == "1"  # design aid: re-read the last run
     before = os.times()
     if not analyse_only:
@@ -407,11 +554,16 @@ def main():
     w = m.read_wrdata(run / "waves.txt")
     if abs(float(w["time"][-1]) - t_stop) > 1e-11:
         raise BenchError(f"the transient ended at {w['time'][-1] * 1e9:.3f} ns, not {t_stop * 1e9:.3f} ns")
-    figures = end_state(trace["cycles"], pins_from_waves(w, vdd, [c[0] for c in trace["cycles"]]), vdd,
-                        side="above", lock_wave=w["v(l_lock)"])
+    pins = pins_from_waves(w, vdd, [c[0] for c in trace["cycles"]], fref, cfg["sample_eighths"])
+    figures = end_state(trace["cycles"], pins, vdd, side="above", fine_bits=cfg["fine_bits"],
+                        hold_min=cfg["hold_min"], lock_wave=w["v(l_lock)"])
     div8 = m.crossings(w["time"], w["v(div8)"], vdd / 2, hysteresis=0.1 * vdd)
-    clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
-    win, rows = window_checks(trace["windows"], div8, clk, REF_HZ, max_step=step_ps * 1e-12)
+    if short:  # stage 0's differential output (no output buffer in the short deck)
+        clk = ring_edges_differential(w["time"], w["v(xip.p0)"], w["v(xip.n0)"], vdd)
+    else:
+        clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
+    win, rows = window_checks(trace["windows"], div8, clk, fref, srch_win=cfg["srch_win"], fail_tol=cfg["fail_tol"],
+                              fine_bits=cfg["fine_bits"], max_step=step_ps * 1e-12, min_edges=cfg["min_edges"])
     figures |= win
     for k, r in enumerate(rows):
         print(f"window {k}: band {r['band']} dac {r['dac']} count {r['count']} edges_wave {r['edges_wave']} "
@@ -421,8 +573,9 @@ def main():
                                  and figures["drift_ok"] and figures["fail_margin_ok"] and figures.get("steps_ok", 0)
                                  and figures["ring_fastest_ratio"] < 1)
     figures |= {"cycles_traced": len(trace["cycles"]), "cycles_estimated_to_fail": n_est, "max_step_ps": step_ps,
-                "bias_wait": BIAS_WAIT[corner], "srch_win": SRCH_WIN, "settle": SETTLE, "fine_bits": FINE_BITS,
-                "fail_tol": FAIL_TOL, "fref_ghz": REF_HZ / 1e9}
+                "bias_wait": bias_wait, "srch_win": cfg["srch_win"], "settle": cfg["settle"],
+                "fine_bits": cfg["fine_bits"], "fail_tol": cfg["fail_tol"], "fref_ghz": fref / 1e9,
+                "short_form": int(short)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(cost_line())

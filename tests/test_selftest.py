@@ -245,14 +245,15 @@ RTL = ["ilcm_pkg", "ilcm_sync", "ilcm_edge_count", "ilcm_win_count", "ilcm_lock_
        "ilcm_acq_bal", "ilcm_seq", "ilcm_track", "ilcm_ctrl"]
 
 
-def run_top(tmp_path, f_div8_ghz):
+def run_top(tmp_path, f_div8_ghz, params=None):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
     out = tmp_path / "tb.vvp"
     srcs = [str(ROOT / "rtl" / f"{f}.sv") for f in RTL] + [str(ROOT / "benches" / "selftest_cosim.sv"),
                                                            str(ROOT / "tests" / "rtl" / "tb_selftest_top.sv")]
+    extra = [a for k, v in (params or {}).items() for a in ("-P", f"tb_selftest_top.{k}={v}")]
     subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", "tb_selftest_top",
-                    "-P", f"tb_selftest_top.F_DIV8_GHZ={f_div8_ghz}", *srcs], check=True)
+                    "-P", f"tb_selftest_top.F_DIV8_GHZ={f_div8_ghz}", *extra, *srcs], check=True)
     text = subprocess.run(["vvp", "-n", str(out)], check=True, capture_output=True, text=True).stdout
     end = [ln for ln in text.splitlines() if ln.startswith("tb_selftest:")]
     assert len(end) == 1, text[-2000:]
@@ -318,3 +319,144 @@ def test_pins_from_waves_samples_settled_levels():
     # sampled in the middle of the edge, the bit sits between the rails: that fails
     with pytest.raises(m.MeasureError):
         st.pins_from_waves(w, VDD, [10e-9 + 0.06e-9 - 1e-9 / 8], fref=1e9)
+
+
+# ---- the short form (python3 benches/selftest.py short CORNER)
+SHORT_TB = {"T_HALF_NS": 0.25, "BW": 66, "SW": 4, "ST": 1, "FB": 1, "FT": 3}
+
+
+def test_parse_args():
+    assert st.parse_args(["short", "ss"]) == (True, "ss")
+    assert st.parse_args(["ff"]) == (False, "ff")
+    assert st.parse_args(["short"])[0] is True
+    for bad in (["short", "xx"], ["sf"], ["short", "tt", "ss"], ["tt", "short"]):
+        with pytest.raises(st.BenchError):
+            st.parse_args(bad)
+
+
+def test_short_settings_estimate():
+    # 2 + 5 + 1 + (66 + 1) + 7 x (1 + 4 + 3) at tt; ss 89, ff 59
+    cfg = st.SHORT
+    est = {c: st.estimate_cycles(cfg["bias_wait"][c], cfg["srch_win"], cfg["settle"], cfg["fine_bits"]) for c in "tt ss ff".split()}
+    assert est == {"tt": 131, "ss": 154, "ff": 124}
+    # the first window's edges come BIAS_WAIT + SETTLE + 2 cycles after en: at least 2.8 ns after the
+    # bias settling to 1 % that the model bench measured (31.7, 43.1, 28.2 ns)
+    for c, settle_ns in (("tt", 31.7), ("ss", 43.1), ("ff", 28.2)):
+        t_first_ns = (cfg["bias_wait"][c] + cfg["settle"] + 2) / cfg["fref"] * 1e9
+        assert 2.8 <= t_first_ns - settle_ns < 3.0
+
+
+def test_short_top_in_icarus_above_the_range(tmp_path):
+    # the short form's registers and 2 GHz reference; ring 8 GHz at band 0 (div8 1 GHz), 16 fref = 32 GHz
+    text, v = run_top(tmp_path, 1.0, SHORT_TB)
+    assert (v["state"], v["cause"], v["cal_fail"], v["lock_seen"], v["en"], v["inj_en"]) == (10, 1, 1, 0, 0, 0)
+    assert (v["band"], v["dac"]) == st.expected_codes("above", 1)
+    tr = st.parse_trace(text)
+    assert len(tr["windows"]) == 7
+    assert all(c < 2 * 4 for _, _, c, _, _ in tr["windows"])
+    first_fail = next(k for k, c in enumerate(tr["cycles"]) if c[1] & 0xF == 10)
+    t_half = 0.25e-9
+    t_fail_cycles = (tr["cycles"][first_fail][0] - t_half) / (2 * t_half) - 1  # the STATUS read lags one edge
+    assert abs(t_fail_cycles - st.estimate_cycles(66, 4, 1, 1)) <= 1
+    # each window spans SRCH_WIN + 1 = 5 cycles of 0.5 ns
+    for t0, t1, *_ in tr["windows"]:
+        assert (t1 - t0) * 1e9 == pytest.approx(2.5, abs=0.01)
+
+
+def test_ring_edges_differential():
+    t = np.linspace(0, 2e-9, 20001)
+    f = 5e9
+    vp = 0.45 + 0.15 * np.sin(2 * np.pi * f * t)
+    vn = 0.45 - 0.15 * np.sin(2 * np.pi * f * t)
+    e = st.ring_edges_differential(t, vp, vn, VDD)
+    # rising zero crossings of sin at k / f, k = 1 .. 9 (t = 0 is the start, not a crossing)
+    assert len(e) == 9
+    assert e[0] * 1e12 == pytest.approx(200.0, abs=0.05)
+    assert np.diff(e) * 1e12 == pytest.approx(np.full(8, 200.0), abs=0.05)
+    # swapped inputs give the other edge: half a period later
+    e2 = st.ring_edges_differential(t, vn, vp, VDD)
+    assert e2[0] * 1e12 == pytest.approx(100.0, abs=0.05)
+    # a few mV of kick before the ring starts are no edges
+    small = 0.003 * np.sin(2 * np.pi * f * t)
+    assert len(st.ring_edges_differential(t, 0.45 + small, 0.45 - small, VDD)) == 0
+    with pytest.raises(m.MeasureError):
+        st.ring_edges_differential(t, vp, vn[:-1], VDD)
+    with pytest.raises(m.MeasureError):
+        st.ring_edges_differential(t, np.where(t > 1e-9, np.nan, vp), vn, VDD)
+
+
+def test_window_checks_short_windows():
+    # the short form: 2 GHz reference, SRCH_WIN 4 (target 8), a ring at 7.9 GHz: 1.975 counts a window
+    fref, n = 2e9, 4
+    tr = 1 / fref
+    clk, div8 = ring_edges([7.9e9], 200e-9)
+    bands = [32, 16, 8, 4, 2, 1, 0]
+    wins = [(50e-9 + 8 * k * tr, 50e-9 + (8 * k + n + 1) * tr, 2, b, 512) for k, b in enumerate(bands)]
+    f, rows = st.window_checks(wins, div8, clk, fref, srch_win=n, max_step=2.2e-12, min_edges=5)
+    assert rows[0]["count_from_f"] == pytest.approx(1.975, rel=1e-3, abs=0)
+    assert f["ring_fastest_ratio"] == pytest.approx(7.9 / 32, rel=1e-3, abs=0)
+    assert f["fail_offset_counts"] == pytest.approx(6.025, rel=1e-3, abs=0)
+    assert f["counts_ok"] == 1 and f["decisions_ok"] == 1 and f["drift_ok"] == 1 and f["fail_margin_ok"] == 1
+    # a window of 2 ns at 2.2 GHz holds 4 edges: fewer than min_edges 5 fails
+    clk2, div82 = ring_edges([2.2e9], 200e-9)
+    with pytest.raises(m.MeasureError):
+        st.window_checks([(a, b, 0, c, d) for a, b, _, c, d in wins], div82, clk2, fref, srch_win=n, min_edges=5)
+
+
+def test_pins_from_waves_eighths():
+    fref = 2e9
+    t = np.linspace(0, 5e-9, 5001)
+    w = {"time": t}
+    for name in ["v(en)", "v(inj_en)", "v(l_lock)", "v(l_calf)"] + [f"v(b{k})" for k in range(6)] + \
+            [f"v(d{k})" for k in range(10)]:
+        w[name] = np.zeros_like(t)
+    w["v(d9)"] = np.full_like(t, VDD)
+    # d8 rises 62 ps after the edge at 1 ns: the 1/8 sample (62.5 ps) sits on the edge, 3/8 does not
+    w["v(d8)"] = np.interp(t, [0, 1.05e-9, 1.07e-9, 5e-9], [0, 0, VDD, VDD])
+    pins = st.pins_from_waves(w, VDD, [1e-9, 1.5e-9], fref, (3, 5, 7))
+    assert list(pins["dac"]) == [768] * 6
+    assert pins["time"][0] * 1e12 == pytest.approx(1187.5, abs=1e-6)
+    with pytest.raises(m.MeasureError):
+        st.pins_from_waves(w, VDD, [1e-9, 1.5e-9], fref, (1, 3, 5, 7))
+
+
+def test_short_deck_holds_the_blocks_and_ties():
+    text, save = st.short_deck_text(Path("/run"), "* header", "* leaves", Path("/m.sp"), "selftest_short_tt",
+                                    VDD, "tt", 74.3e-9, 2.2, 2e9)
+    lines = text.splitlines()
+    assert any("selftest_core.sp" in ln and ln.startswith(".include") for ln in lines)
+    assert not any("ilcm_analog.sp" in ln for ln in lines)
+    xip = [ln for ln in lines if ln.startswith("xip ")]
+    assert len(xip) == 1 and xip[0].split()[-2:] == ["selftest_core", "wmult=1"]
+    # one kit INVx1 on each pin that reaches a block, none on the trim (it reaches only pulse_gen)
+    inv = {ln.split()[4] for ln in lines if ln.startswith("Xo_")}
+    assert inv == set(st.SHORT_PINS) and not any(p.startswith("tr") for p in inv)
+    a2d = next(ln for ln in lines if ln.startswith("Aa2d"))
+    ins, outs = (part.split("]")[0].split() for part in a2d.split("[")[1:])
+    assert ins == ["tie0"] * 8 + ["div8_l", "tie0", "rst_l", "ref_l"]
+    assert len(set(outs)) == 12
+    core = next(ln for ln in lines if ln.startswith("Acore"))
+    assert len(core.split("] [")[1].split("]")[0].split()) == 29
+    assert "v(xip.p0)" in save and "v(xip.n0)" in save and "v(clk_i)" not in save
+    # the reference at 2 GHz: 500 ps period
+    assert "500.000p)" in next(ln for ln in lines if ln.startswith("Vra"))
+
+
+def test_short_core_instances_match_the_macro():
+    # the short core keeps every ring-side instance of the macro: ring_osc, the dividers and their
+    # dummies as they are; a dummy input network in place of each tap it leaves out
+    core = (ROOT / "benches" / "selftest_core.sp").read_text().splitlines()
+    macro = (ROOT / "ip" / "ilcm_analog.sp").read_text().splitlines()
+
+    def insts(lines):
+        return {ln.split()[0]: ln.split() for ln in lines if ln.startswith("x")}
+    c, a = insts(core), insts(macro)
+    for name in ("xdv1", "xdv2", "xdv3", "xdd0", "xdd2", "xdd3", "xbb1", "xbb3", "xod1a", "xod1b", "xod3a", "xod3b"):
+        assert c[name] == a[name], name
+    for name, taps in (("xbb0", ["p0", "n0"]), ("xbb2", ["p2", "n2"])):
+        assert a[name][2:4] == taps and c[name][1:3] == taps and c[name][-2] == "bbpd_dummy"
+    for name, real, taps in (("xod0a", "xoi", ["p0", "n0"]), ("xod0b", "xoib", ["n0", "p0"]),
+                             ("xod2a", "xoq", ["p2", "n2"]), ("xod2b", "xoqb", ["n2", "p2"])):
+        assert a[real][1:3] == taps and c[name][1:3] == taps and c[name][-2] == "d2s_dummy"
+    assert c["xring"][9] == "vss" and a["xring"][9] == "pulse"   # pulse tied low (injection off)
+    assert [k for k in c if k not in a] == ["xod0a", "xod0b", "xod2a", "xod2b"]

@@ -1,12 +1,14 @@
 // tb_selftest_top: the self-test bench's co-simulation top (benches/selftest_cosim.sv) in Icarus
 // alone, around a behavioural ring whose div8 runs at F_DIV8_GHZ / (1 + 0.01 band) (faster at lower
 // band codes, as the macro's): with a reference of 1 GHz and a fastest div8 of 0.6 GHz (ring 4.8 GHz,
-// 16 fref = 16 GHz) the search cannot reach its target. Built with the self-test's register values
-// (-P), it prints the top's trace lines and, at its end, `tb_selftest: state S cause C cal_fail F
+// 16 fref = 16 GHz) the search cannot reach its target. The reference's half period is T_HALF_NS
+// (0.5: 1 GHz, the full bench's; 0.25: 2 GHz, the short form's). Built with the self-test's register
+// values (-P), it prints the top's trace lines and, at its end, `tb_selftest: state S cause C cal_fail F
 // lock_seen L en E inj_en I band B dac D cycles N` (tests/test_selftest.py reads them).
 `timescale 1ns / 1ps
 module tb_selftest_top;
   parameter real F_DIV8_GHZ = 0.6;
+  parameter real T_HALF_NS = 0.5;
   parameter int MAX_CYCLES = 400;
   parameter int BW = 36, SW = 8, ST = 1, FB = 1, FT = 3;
   logic [11:0] in_v;
@@ -17,7 +19,7 @@ module tb_selftest_top;
   assign in_v = {8'd0, div8, 1'b0, rst_n, clk};
   ilcm_selftest_top #(.BIAS_WAIT_P(BW), .SRCH_WIN_P(SW), .SETTLE_P(ST), .FINE_BITS_P(FB),
                       .FAIL_TOL_P(FT), .TRACE(1'b1)) dut (.in_v(in_v), .out_v(out_v));
-  always #0.5 clk = ~clk;
+  always #(T_HALF_NS) clk = ~clk;
   // div8 runs only while en and den are high (the ring and dividers on)
   always begin
     #(0.5 / (F_DIV8_GHZ / (1.0 + 0.01 * out_v[15:10])));
