@@ -205,6 +205,15 @@ sign-off run.
   eb6697c): OFF - BIAS - BAND - FINE - FAIL, FAIL on the 129th reference edge as the sequencer's
   budget gave, cause 1, no lock flag, every condition met (selftest_ok = 1); 44.2 core-minutes on one
   core on a busy machine (docs/notes/selftest-band-search.md). Not run at ss or ff.
+- `make selftest-short [CORNER=tt]`: its short form, for CI (`python3 benches/selftest.py short
+  CORNER`): only the ring with its bands, tail DAC and bias, the dividers, the other taps' input
+  networks (benches/selftest_core.sp) and the logic's boundary kit cells, the whole logic
+  co-simulated from cold, a 2 GHz reference (32 GHz, above the ring's range), SRCH_WIN 4; the same
+  conditions, each required. At tt (schematic, bench code of commit c09638a): OFF - BIAS - BAND -
+  FINE - FAIL on the 131st reference edge as the budget gave, cause 1, no lock flag, band 0 and code
+  768 held, selftest_ok = 1; 10.53 core-minutes on one core on a busy machine (the aim was 10).
+  At ss and ff (same commit) every condition met too (FAIL on the 154th and 124th edge), 8.96 and
+  12.75 core-minutes. A reference below the range not run in either form (docs/notes/selftest-band-search.md).
 - `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
   noise budget), each planted one at a time in a copy under build/slips, each caught by the test
   named with it, which also runs on an unslipped copy and must pass there; prints a line a slip

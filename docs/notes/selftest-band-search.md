@@ -70,6 +70,115 @@ between the two commits). Figures of that reading:
   all busy, load about 10), 18.8 core-seconds a simulated ns at the 2.2 ps step, 39 ms a time point;
   the re-reading 0.06 core-minutes.
 
+## The short form (for CI)
+`python3 benches/selftest.py short CORNER` (`make selftest-short [CORNER=tt]`; run folder
+build/selftest/short_CORNER): the same logic, register script, end-state check and soundness
+checks, on a smaller deck and a shorter run.
+
+What the deck holds (benches/selftest_core.sp in place of the macro): ring_osc whole (four stages,
+their band banks, tail_dac, replica_bias, the four inj_switch with the real one's gate tied to
+vss), the three div2 that the search counts and the three dummy first dividers, and on every stage
+the input network of each tap the macro has there (bbpd_dummy on all four stages, two d2s_dummy a
+stage), so each stage carries the macro's load; at the logic's boundary the kit cells of the full
+deck that touch these blocks (an INVx1 on each of the 19 pins the logic drives into them, a BUFx2
+from div8 and from ref into the logic, the reference's two INVx2) and the ibias mirror. 287 IP
+transistors and 58 kit ones, against 606 and about 170 in the full deck.
+
+What it leaves out, and why none of it acts on the band search: pulse_gen and its AND2 (inj_en is
+low from reset to FAIL, so the AND2 holds pulse_gen's input low, the pulse stays at vss and clk_bb
+low; the trim pins reach only pulse_gen and get no output cell); the two bbpd and the XOR (with
+clk_bb low a bbpd rests precharged with its tail off, the state its dummy holds; bb is read only in
+acquisition, tracking and calibration, so it is tied low at the logic's input); the output stages
+of the four d2s_buf, the four dcd behind them and the output loads (they hang on the buffers'
+outputs, not on the ring; the duty flags feed only the monitor, whose st_fail is not part of the
+search and is not judged outside LOCKED: tied low). The ring's frequency is read from stage 0's
+differential output (rising zero crossings of p0 - n0), since clk_i's buffer is not in the deck.
+
+Its settings (the bench's docstring gives each reason): a 2 GHz reference (16 fref = 32 GHz, three
+times the ring's top at any end; a cycle of 0.5 ns), SRCH_WIN = 4 (the cause-1 verdict needs the
+ring more than 50 % below the target; the fastest trial is at most 34 % of it), SETTLE = 1,
+FINE_BITS = 1, FAIL_TOL = 3, BIAS_WAIT = 66 / 89 / 59 at tt / ss / ff (the first window's edges
+2.8 to 2.9 ns after the bias settling to 1 % that the model bench measured), the pins read at 3/8,
+5/8 and 7/8 of each cycle, at most 2.45 ps a step at tt (2.8 at ss, 1.8 at ff). Budget: 131 cycles
+to FAIL at tt (154 ss, 124 ff), then 10 more; 70.8 ns at tt.
+
+### The run at tt
+Run: `nice -n 5 python3 benches/selftest.py short tt`, standalone, bench code of commit c09638a
+(schematic, tt 25 C, build/selftest/short_tt). The transient ran to its end (70.8 ns, 31,286 time
+points, 3.0 Newton iterations a point, no "Timestep too small").
+- state sequence OFF - BIAS - BAND - FINE - FAIL, FAIL first read in the cycle of 66.3 ns (the
+  131st reference edge after the first, as the budget gave), held 9 cycles to the run's end;
+- end state: state_final 10, cause_final 1, cal_fail 1 (STATUS and pin), lock_seen 0, en 0 and inj_en
+  0 over the hold, band 0 and code 768 held (codes_held 1); end_ok 1;
+- the search (every band bit dropped, the fine trial's kept):
+
+| window | band | code | count | edges in the waveform | ring (GHz) | count from f | drift | full form's ring (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 32 | 512 | 1 | 1 | 3.503 | 0.88 | 0.54 % | 3.522 |
+| 1 | 16 | 512 | 2 | 2 | 5.079 | 1.27 | 0.39 % | 5.068 |
+| 2 | 8 | 512 | 2 | 2 | 6.320 | 1.58 | 0.12 % | 6.298 |
+| 3 | 4 | 512 | 2 | 2 | 7.100 | 1.78 | 0.13 % | 7.074 |
+| 4 | 2 | 512 | 2 | 2 | 7.538 | 1.88 | 0.27 % | 7.496 |
+| 5 | 1 | 512 | 1 | 2 | 7.760 | 1.94 | 0.07 % | 7.715 |
+| 6 (fine) | 0 | 512 | 2 | 2 | 7.968 | 1.99 | 0.02 % | 7.932 |
+
+  counts_ok 1, decisions_ok 1, drift_ok 1 (at most 0.54 % against 12.5 %), fail_margin_ok 1 (the
+  last count 6.01 below the target of 8, against FAIL_TOL + 1 = 4), the fastest ring 7.968 GHz =
+  0.249 of 16 fref, 51.2 steps in its period (steps_ok 1); selftest_ok 1.
+- Against the full form's run at tt (last column, from clk_i with the whole macro): the short
+  form's ring lies 0.5 % lower at band 32 and up to 0.6 % higher at the fast bands (the two runs
+  differ in the taps' output stages, the step, 2.45 against 2.2 ps, and the time since the code
+  changed; which of these sets the difference was not traced).
+- Cost on one core: 10.53 core-minutes (10.50 of ngspice; the machine's 8 cores all busy, load
+  about 10), 8.9 core-seconds a simulated ns, 20 ms a time point, against 44.2 core-minutes for
+  the full form at tt. The aim of at most 10 is missed by 5 % on this loaded machine.
+
+### The run at ss
+Run: `nice -n 5 python3 benches/selftest.py short ss`, standalone, bench code of commit c09638a
+(schematic, ss 105 C, 0.665 V, build/selftest/short_ss). The transient ran to its end (82.3 ns,
+32,156 time points). OFF - BIAS - BAND - FINE - FAIL, FAIL entered on the 154th reference edge as
+the budget gave, held 9 cycles; state_final 10, cause_final 1, cal_fail 1 (STATUS and pin),
+lock_seen 0, en and inj_en 0, band 0 and code 768 held; end_ok 1. Windows (band 32 to band 0 at
+code 512, every band bit dropped, the fine trial's kept): rings of 2.695, 4.006, 4.996, 5.615,
+5.942, 6.098 and 6.242 GHz, counts 1, 1, 1, 2, 2, 2, 2, each within one of the waveform's div8
+edges (counts_ok 1, decisions_ok 1), drift at most 0.44 % (drift_ok 1), the last count 6.44 below the
+target (fail_margin_ok 1), the fastest ring 0.195 of 16 fref, 57.2 steps in its period (steps_ok 1);
+selftest_ok 1. Cost on one core: 8.96 core-minutes (8.93 of ngspice), load about 10. The slowest
+window (band 32, 2.695 GHz) holds 5 or 6 ring edges in its 2 ns, against the bench's minimum of 5:
+a ring more than 7 % slower there (under 2.5 GHz) could stop the bench on that check, which is a
+failed run, not a pass.
+
+### The run at ff
+Run: `nice -n 5 python3 benches/selftest.py short ff`, standalone, bench code of commit c09638a
+(schematic, ff -20 C, 0.735 V, build/selftest/short_ff). The transient ran to its end (67.3 ns,
+39,711 time points). OFF - BIAS - BAND - FINE - FAIL, FAIL entered on the 124th reference edge as
+the budget gave, held 9 cycles; state_final 10, cause_final 1, cal_fail 1 (STATUS and pin),
+lock_seen 0, en and inj_en 0, band 0 and code 768 held; end_ok 1. Windows: rings of 4.688, 6.645,
+8.176, 9.161, 9.707, 9.987 and 10.274 GHz, counts 1, 1, 2, 2, 2, 2, 2, each within one of the
+waveform's div8 edges (counts_ok 1, decisions_ok 1), drift at most 0.39 % (drift_ok 1), the last
+count 5.43 below the target (fail_margin_ok 1), the fastest ring 0.321 of 16 fref, 54.1 steps in
+its period at 1.8 ps (steps_ok 1); selftest_ok 1. Cost on one core: 12.75 core-minutes (12.72 of
+ngspice), load about 10: the smallest step of the three (1.8 ps) and the most time points.
+
+### Cost and CI
+| corner | transient | time points | step | core-minutes (one core, load about 10) |
+|---|---|---|---|---|
+| tt | 70.8 ns | 31,286 | 2.45 ps | 10.53 |
+| ss | 82.3 ns | 32,156 | 2.8 ps | 8.96 |
+| ff | 67.3 ns | 39,711 | 1.8 ps | 12.75 |
+The full form at tt: 44.2. For CI, the tt run alone: `python3 benches/selftest.py short tt` (what
+`make selftest-short` runs after its setup), one ngspice process, about 10.5 core-minutes and as
+many minutes of wall time; its exit status is non-zero when the run fails or any condition is
+unmet. It is not wired into CI here.
+
+### Failures met while building the short form
+- The first setting (BIAS_WAIT 73 at tt, 6.3 ns after the 1 % settling as in the full form, and the
+  full form's 2.2 ps step) passed every condition at tt (selftest_ok 1, the same windows' decisions,
+  fastest ring 7.978 GHz, 57.0 steps a period) but cost 11.23 core-minutes, over the aim. Fix: the
+  first window 2.8 ns after the 1 % settling (1 % against the 12.5 % that a window's halves may
+  differ by) and 2.45 ps at tt, which still holds 50 steps up to 8.16 GHz (the fastest trial ran
+  at 7.98 GHz): 10.53 core-minutes.
+
 ## Failures met while building it
 - A co-simulated vector wider than 32 bits: the first top had one 45-bit output vector (STATUS's
   16 bits with the pins and flags). The whole deck and a digital-only deck both stopped advancing
@@ -89,5 +198,10 @@ between the two commits). Figures of that reading:
   ring far off, and the bench requires that margin from the measured frequency.
 
 ## Not run
-A reference below the range (the check takes it: band 63, code 256; the top in Icarus is tested
-that way around a behavioural ring), ss and ff, noise, mismatch.
+The full form at ss and ff; a reference below the range in either form (the check takes it: band
+63, code 256; the top in Icarus is tested that way around a behavioural ring). Below the range is
+costly: the slowest trial (band 63, code 512) runs near the range's bottom, about 3 GHz, so with
+SRCH_WIN = 4 and FAIL_TOL = 3 the cause-1 verdict needs 16 fref below 3 / 1.5 = 2 GHz, a reference
+under 125 MHz: 56 cycles of 8 ns for the search and 5 for the bias, about 490 ns of running ring
+and 140 ns with it off, against 70 ns in all above the range: roughly 80 to 100 core-minutes at tt
+by the short form's rate (an estimate, not run). Noise and mismatch.
