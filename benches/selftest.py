@@ -336,8 +336,9 @@ def window_checks(windows, div8_edges, clk_edges, fref, srch_win=SRCH_WIN, fail_
 
 def ring_edges_differential(time, vp, vn, vdd):
     """Rising zero crossings (s) of vp - vn, the ring stage's differential output, counted with a
-    hysteresis of 5 % of vdd (35 mV at tt: the differential swings several hundred mV once the ring
-    runs, and the kicks' few mV before it starts are not counted). Unequal lengths fail."""
+    hysteresis of 5 % of vdd (35 mV at tt: in the short runs the differential swung 0.26 to 0.37 V
+    peak to peak once the ring ran, and the kicks moved it 7 mV before it started). Unequal lengths
+    fail."""
     vp, vn = np.asarray(vp, float), np.asarray(vn, float)
     if vp.shape != vn.shape:
         raise m.MeasureError(f"ring_edges_differential: {vp.size} and {vn.size} samples")

@@ -82,7 +82,7 @@ the input network of each tap the macro has there (bbpd_dummy on all four stages
 stage), so each stage carries the macro's load; at the logic's boundary the kit cells of the full
 deck that touch these blocks (an INVx1 on each of the 19 pins the logic drives into them, a BUFx2
 from div8 and from ref into the logic, the reference's two INVx2) and the ibias mirror. 287 IP
-transistors and 58 kit ones, against 606 and about 170 in the full deck.
+transistors and 58 kit ones, against 606 and 140 in the full deck (counted from the netlists).
 
 What it leaves out, and why none of it acts on the band search: pulse_gen and its AND2 (inj_en is
 low from reset to FAIL, so the AND2 holds pulse_gen's input low, the pulse stays at vss and clk_bb
@@ -132,6 +132,13 @@ points, 3.0 Newton iterations a point, no "Timestep too small").
 - Cost on one core: 10.53 core-minutes (10.50 of ngspice; the machine's 8 cores all busy, load
   about 10), 8.9 core-seconds a simulated ns, 20 ms a time point, against 44.2 core-minutes for
   the full form at tt. The aim of at most 10 is missed by 5 % on this loaded machine.
+
+- When the ring starts: stage 0's differential (p0 - n0) moved 7 mV peak to peak under the kicks
+  until it grew from 20 to 150 mV between 32.7 and 33.3 ns, 29.4 ns after en rose (3.87 ns) and
+  5.1 ns before the first window's edges (38.4 ns); den had risen at 20.9 ns. At ss it passed
+  150 mV at 41.0 ns (8.9 ns before the first window), at ff at 28.7 ns (6.2 ns before). The first
+  window's halves agreed within 0.54 % (tt), 0.21 % (ss), 0.20 % (ff). (Read from the runs'
+  waveforms after the runs, not a figure the bench prints.)
 
 ### The run at ss
 Run: `nice -n 5 python3 benches/selftest.py short ss`, standalone, bench code of commit c09638a
