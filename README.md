@@ -41,7 +41,8 @@ scipy, matplotlib and pytest from PyPI):
   every measurement (pytest: about 410 tests, under a minute), the logic's benches in Icarus and
   Verilator (328 checks, about 2 minutes), then `signoff run signoff/ilcm.toml`, which reruns every
   bench at every corner and prints one line a check group and its verdict last (SIGNOFF OPEN today:
-  everything that fails is on the pending list), then signoff/pending. On this machine it costs
+  everything that fails is on the pending list), with the short self-test bench at tt beside it
+  (`make selftest-short`, below: it fails `make test` when it fails), then signoff/pending. On this machine it costs
   about 700 to 800 core-minutes and 105 to 120 minutes on 8 cores (the runs named under Results,
   cost); `bash .ci/run` prints its wall time and `CI CPU: N core-minutes` at its end.
 - `make lock-tt`: the closed loop on transistors at the typical corner alone (benches/loop.py in
@@ -208,8 +209,8 @@ sign-off run.
   eb6697c): OFF - BIAS - BAND - FINE - FAIL, FAIL on the 129th reference edge as the sequencer's
   budget gave, cause 1, no lock flag, every condition met (selftest_ok = 1); 44.2 core-minutes on one
   core on a busy machine (docs/notes/selftest-band-search.md). Not run at ss or ff.
-- `make selftest-short [CORNER=tt]`: its short form, for CI (`python3 benches/selftest.py short
-  CORNER`): only the ring with its bands, tail DAC and bias, the dividers, the other taps' input
+- `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt beside the sign-off run
+  (`python3 benches/selftest.py short CORNER`): only the ring with its bands, tail DAC and bias, the dividers, the other taps' input
   networks (benches/selftest_core.sp) and the logic's boundary kit cells, the whole logic
   co-simulated from cold, a 2 GHz reference (32 GHz, above the ring's range), SRCH_WIN 4; the same
   conditions, each required. At tt (schematic, bench code of commit c09638a): OFF - BIAS - BAND -
