@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -59,6 +59,17 @@ slips: setup
 selftest: setup
 	$(PYTHON) benches/selftest.py $(or $(CORNER),tt)
 
+# The supply current by block of the analog macro (benches/power.py): the injected ring at the loop's
+# band, trim and held DAC code, each block instance's supply through its own 0 V source, the blocks'
+# sum against the whole supply (build/power/CORNER/power.json); one ngspice run, not in the sign-off
+power: setup
+	$(PYTHON) benches/power.py $(or $(CORNER),tt)
+
+# The static current with en, den and inj_en low, by block: an operating point at each corner at -20
+# and 105 C (build/standby/standby.json); CORNERS="tt ff" for fewer
+standby: setup
+	$(PYTHON) benches/power.py standby $(CORNERS)
+
 # One block deck at one corner: make block NAME=div2 CORNER=ss
 block:
 	bash benches/run_block.sh $(NAME) $(or $(CORNER),tt)
@@ -67,10 +78,11 @@ block:
 # and the pending list: make datasheet RUN=build/signoff/ilcm NAME="sign-off run of commit abc1234".
 # RUN may name several run folders; PARTIAL=1 for a run of a few benches (signoff sim), whose rows
 # without a figure are then written as not run there. It fails on a missing or garbled values.csv and
-# on a row with no figure that is not pending.
+# on a row with no figure that is not pending. POWER="build/power/tt/power.json ..." and
+# STANDBY=build/standby/standby.json add the power bench's tables (power by block, standby current).
 RUN ?= build/signoff/ilcm
 datasheet:
-	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial)
+	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial) $(foreach p,$(POWER),--power $(p)) $(if $(STANDBY),--standby $(STANDBY))
 
 clean:
 	rm -rf build

@@ -26,8 +26,19 @@ no figure in this run, and the datasheet says so in its first lines.
 The met / missed words are the figure against the limit of the same row, as the run printed it; the
 sign-off verdict itself is the sign-off command's (its report and table in the run folder).
 
+Power by block and the standby current come from the power bench (benches/power.py), not from the
+sign-off run: --power FILE (a power.json that `python3 benches/power.py CORNER` leaves in
+build/power/CORNER/, once a corner) and --standby FILE (the standby.json of `python3
+benches/power.py standby`, build/standby/). Each table names the command and the commit of the
+bench code that its file records. The generator fails on such a file when it is missing or garbled,
+when an instance's current or a block's sum is missing, when the blocks do not sum to the whole
+supply within the bench's tolerance, when a printed figure in the file differs from what its
+currents give, and when a block is not one that the datasheet describes (BLOCKS). Without them the
+two sections say that no power run was given.
+
 Usage: python3 benches/datasheet.py --run build/signoff/ilcm [--run DIR ...]
            [--run-name "sign-off run of commit abc1234"] [--partial] [--out docs/datasheet.md]
+           [--power build/power/tt/power.json ...] [--standby build/standby/standby.json]
            [--limits signoff/ilcm.limits.toml] [--pending signoff/pending] [--check]
 --check writes nothing and fails when the file at --out differs from what would be written.
 """
@@ -73,6 +84,29 @@ PLOTS = {
                                  "sensitivities and device noise (benches/plot_noise.py, from the model "
                                  "bench's model.json of a tt run, committed with commit dda02a3)",
 }
+
+
+# What each block of ilcm_analog (and of ring_osc inside it) is, for the power tables, by subcircuit.
+BLOCKS = {
+    "ring_osc": "the ring: four stages, their band banks, the tail DAC, the replica bias, the injection switch",
+    "ring_cell": "the four ring stages (source-coupled pairs with triode PMOS loads)",
+    "band_bank": "the four band banks (switched capacitors)",
+    "tail_dac": "the tail-current DAC and its ibias mirror (the bias)",
+    "replica_bias": "the replica bias of the loads (the bias)",
+    "inj_switch": "the injection switch and its dummies",
+    "and2_kit": "the reference's gate by inj_en (kit AND2)",
+    "pulse_gen": "the injection pulse and the detectors' clock",
+    "bbpd": "the two bang-bang detectors (stages 0 and 2)",
+    "bbpd_dummy": "the detectors' dummy inputs (stages 1 and 3)",
+    "xor2_kit": "bb = q0 XOR q2 (kit XOR2)",
+    "d2s_buf": "the four output buffers",
+    "d2s_dummy": "the output buffers' dummy input networks (stages 1 and 3)",
+    "div2": "the three divide-by-2 (div8)",
+    "div2_dummy": "the dividers' dummy inputs (stages 0, 2, 3)",
+    "dcd": "the four duty-cycle detectors",
+}
+# The power bench's tolerance on the blocks' sum against the whole supply (benches/power.py).
+SUM_REL, SUM_ABS = 1e-3, 1e-9
 
 
 class DatasheetError(Exception):
@@ -365,6 +399,188 @@ def check_ports(widths, spice_path, rtl_path):
                              f", table {sorted(table.items())}")
 
 
+def read_json(path, what):
+    import json
+    try:
+        return json.loads(read_text(path, what))
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{what} {path} garbled: {e}")
+
+
+def _currents(d, key, path):
+    """{name: A} of d[key], each a finite number; fails otherwise."""
+    got = d.get(key)
+    if not isinstance(got, dict) or not got:
+        raise DatasheetError(f"{path}: no {key}")
+    for k, v in got.items():
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise DatasheetError(f"{path}: {key} {k} is not a finite number")
+    return got
+
+
+def _check_split(inst, subckts, total, path, what):
+    """The blocks of one run, {subcircuit: A}, after checking that every instance has a known
+    subcircuit and that they sum to the total within the bench's tolerance."""
+    if not isinstance(total, (int, float)) or not math.isfinite(total):
+        raise DatasheetError(f"{path}: {what}: no finite total current")
+    blocks = {}
+    for k, i in inst.items():
+        sub = subckts.get(k) if isinstance(subckts, dict) else None
+        if sub not in BLOCKS:
+            raise DatasheetError(f"{path}: {what}: instance {k} has no block the datasheet describes ({sub})")
+        blocks[sub] = blocks.get(sub, 0.0) + i
+    if abs(sum(inst.values()) - total) > SUM_REL * abs(total) + SUM_ABS:
+        raise DatasheetError(f"{path}: {what}: the blocks sum to {sum(inst.values()) * 1e6:.4f} uA, "
+                             f"the supply to {total * 1e6:.4f} uA")
+    return blocks
+
+
+def _same(a, b):
+    return abs(a - b) <= 1e-6 * max(abs(a), abs(b)) + 1e-9
+
+
+def _record(d, path, keys):
+    for k in keys:
+        if k not in d:
+            raise DatasheetError(f"{path}: no {k}")
+    if not str(d.get("command", "")).strip() or not str(d.get("commit", "")).strip():
+        raise DatasheetError(f"{path}: no command or no commit of the bench code")
+
+
+def read_power(paths, corners):
+    """{corner: run} of the power bench's power.json files, each checked (see the module's text)."""
+    names = [c["name"] for c in corners]
+    out = {}
+    for path in paths:
+        d = read_json(path, "power run")
+        if not isinstance(d, dict) or d.get("mode") != "power":
+            raise DatasheetError(f"{path}: not a power run (mode power)")
+        _record(d, path, ("corner", "vdd", "total_a", "subckts", "ring_subckts", "figures", "codes",
+                          "window_cycles"))
+        if d["corner"] not in names:
+            raise DatasheetError(f"{path}: corner {d['corner']!r} is not one of the limits' corners")
+        if d["corner"] in out:
+            raise DatasheetError(f"{path}: a second power run at {d['corner']}")
+        vdd = d["vdd"]
+        inst = _currents(d, "instances_a", path)
+        ring = _currents(d, "ring_instances_a", path)
+        blocks = _check_split(inst, d["subckts"], d["total_a"], path, "ilcm_analog")
+        ring_total = sum(i for k, i in inst.items() if d["subckts"].get(k) == "ring_osc")
+        ring_blocks = _check_split(ring, d["ring_subckts"], ring_total, path, "ring_osc")
+        fig = d["figures"]
+        want = {"power_total_uw": d["total_a"] * vdd * 1e6}
+        want |= {f"power_{b}_uw": i * vdd * 1e6 for b, i in blocks.items()}
+        want |= {f"power_ring_{b}_uw": i * vdd * 1e6 for b, i in ring_blocks.items()}
+        for k, v in want.items():
+            if not isinstance(fig.get(k), (int, float)) or not _same(fig[k], v):
+                raise DatasheetError(f"{path}: figure {k} = {fig.get(k)} differs from its currents' {v:.6g}")
+        if fig.get("counts_ok") != 1:
+            raise DatasheetError(f"{path}: the ring was not at 16 x fref in every window cycle (counts_ok)")
+        out[d["corner"]] = d | {"blocks_uw": {b: i * vdd * 1e6 for b, i in blocks.items()},
+                                "ring_blocks_uw": {b: i * vdd * 1e6 for b, i in ring_blocks.items()},
+                                "path": str(path)}
+    return out
+
+
+def read_standby(path, corners):
+    """The standby run of the power bench's standby.json, each run checked (see the module's text)."""
+    names = [c["name"] for c in corners]
+    d = read_json(path, "standby run")
+    if not isinstance(d, dict) or d.get("mode") != "standby":
+        raise DatasheetError(f"{path}: not a standby run (mode standby)")
+    _record(d, path, ("runs", "standby_ua_max", "codes"))
+    runs = d["runs"]
+    if not isinstance(runs, list) or not runs:
+        raise DatasheetError(f"{path}: no runs")
+    seen = set()
+    for r in runs:
+        if not isinstance(r, dict) or r.get("corner") not in names or not isinstance(r.get("temp"), (int, float)):
+            raise DatasheetError(f"{path}: a run without a known corner and a temperature")
+        key = (r["corner"], float(r["temp"]))
+        if key in seen:
+            raise DatasheetError(f"{path}: {r['corner']} {r['temp']:g} C twice")
+        seen.add(key)
+        inst = _currents(r, "instances_a", path)
+        r["blocks_a_checked"] = _check_split(inst, r.get("subckts"), r.get("total_a"), path,
+                                             f"{r['corner']} {r['temp']:g} C")
+    top = max(r["total_a"] for r in runs) * 1e6
+    if not isinstance(d["standby_ua_max"], (int, float)) or not _same(d["standby_ua_max"], top):
+        raise DatasheetError(f"{path}: standby_ua_max = {d['standby_ua_max']} differs from its runs' {top:.6g}")
+    return d | {"path": str(path)}
+
+
+def power_section(power, corners):
+    """The lines of the section 'Power by block'."""
+    out = ["## Power by block", ""]
+    if not power:
+        out += ["No run of the power bench was given to this datasheet (benches/power.py; "
+                "`make datasheet POWER=...`).", ""]
+        return out
+    names = [c["name"] for c in corners if c["name"] in power]
+    out.append("From the power bench (benches/power.py: the macro's own netlist with each block instance's "
+               "supply through its own 0 V source, the blocks' sum required to equal the whole supply within "
+               f"{SUM_REL * 100:g} % + {SUM_ABS * 1e9:g} nA), schematic, the injected ring at the loop's band and "
+               "trim and the DAC code the loop held, the DAC static (no tracking loop, no logic), every "
+               "current averaged over whole reference cycles with 16 clk_i edges in each. The runs:")
+    out.append("")
+    for n in names:
+        d = power[n]
+        f, c = d["figures"], d["codes"]
+        out.append(f"- {n}: `{d['command']}`, bench code of commit {d['commit']} ({d['path']}): band {c['band']}, "
+                   f"code {c['dac']}, trim {c['trim']}, {d['window_cycles']} reference cycles after "
+                   f"{d.get('settle_cycles', '?')}, clk_i edges {f.get('counts_min')} to {f.get('counts_max')} a "
+                   f"cycle, phase {fmt(f.get('phase_pp_pct', float('nan')))} % of a period p-p over the window")
+    out += ["", "| block | what it is | " + " | ".join(f"{n} (uW)" for n in names) + " | share at "
+            + names[0] + " |", "|---|---|" + "---|" * len(names) + "---|"]
+    first = power[names[0]]
+    total0 = first["figures"]["power_total_uw"]
+    order = list(first["blocks_uw"])
+    for b in order:
+        cells = [fmt(power[n]["blocks_uw"].get(b, float("nan"))) for n in names]
+        out.append(f"| {b} | {BLOCKS[b]} | " + " | ".join(cells) + f" | {100 * first['blocks_uw'][b] / total0:.1f} % |")
+        if b == "ring_osc":
+            for rb in first["ring_blocks_uw"]:
+                cells = [fmt(power[n]["ring_blocks_uw"].get(rb, float("nan"))) for n in names]
+                out.append(f"| - {rb} | {BLOCKS[rb]} | " + " | ".join(cells)
+                           + f" | {100 * first['ring_blocks_uw'][rb] / total0:.1f} % |")
+    out.append("| whole supply | the macro's vdd | " + " | ".join(fmt(power[n]["figures"]["power_total_uw"])
+                                                           for n in names) + " | 100 % |")
+    out.append("| (ibias) | the current into the ibias pin (uA, from the SoC's reference, not in the supply) | "
+               + " | ".join(fmt(power[n]["figures"].get("ibias_ua", float("nan"))) for n in names) + " | - |")
+    out += ["", "The specification's power row is the loop bench's (the whole macro over the lock window, "
+            "with tracking), in the table of rows above; this table is the same macro with the DAC static.",
+            ""]
+    return out
+
+
+def standby_section(sb):
+    """The lines of the section 'Static current with en low'."""
+    out = ["## Static current with en low", ""]
+    if not sb:
+        out += ["No standby run of the power bench was given to this datasheet (`python3 benches/power.py "
+                "standby`; `make datasheet STANDBY=...`).", ""]
+        return out
+    c = sb["codes"]
+    out.append(f"From `{sb['command']}`, bench code of commit {sb['commit']} ({sb['path']}), schematic: an "
+               "operating point of the macro with en, den and inj_en low and the reference held low, the "
+               f"codes at the logic's reset values (band {c['band']}, DAC {c['dac']}, trim {c['trim']}), at each "
+               "corner's vdd and both temperature ends; the supply current by block (uA). The largest: "
+               f"**{fmt(sb['standby_ua_max'])} uA** ({sb.get('worst', '')}). Not leakage alone: the output "
+               "buffers' input networks (d2s_buf and their dummies) have no enable and rest at their trip "
+               "point (docs/notes/standby-current.md).")
+    out.append("")
+    runs = sb["runs"]
+    blocks = list(runs[0]["blocks_a_checked"])
+    out.append("| corner | temp (C) | whole supply | " + " | ".join(blocks) + " | ibias pin |")
+    out.append("|---|---|---|" + "---|" * len(blocks) + "---|")
+    for r in runs:
+        cells = [fmt(r["blocks_a_checked"].get(b, float("nan")) * 1e6) for b in blocks]
+        out.append(f"| {r['corner']} | {fmt(float(r['temp']))} | {fmt(r['total_a'] * 1e6)} | " + " | ".join(cells)
+                   + f" | {fmt(r.get('ibias_a', float('nan')) * 1e6)} |")
+    out.append("")
+    return out
+
+
 # ---------------------------------------------------------------- figures
 
 def margin(row, value):
@@ -519,7 +735,8 @@ def corner_table(corners, rows):
     return "\n".join(lines), note
 
 
-def render(run_name, run_dirs, corners, rows, values, pending_items, pend, widths, plots, partial):
+def render(run_name, run_dirs, corners, rows, values, pending_items, pend, widths, plots, partial,
+           power=None, standby=None):
     nb, nd, nt = widths["NB"], widths["ND"], widths["NT"]
     out = []
     w = out.append
@@ -607,6 +824,8 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
         cells += [e["worst"], e["view"], e["status"]]
         w("| " + " | ".join(c.replace("|", "\\|") for c in cells) + " |")
     w("")
+    out.extend(power_section(power or {}, corners))
+    out.extend(standby_section(standby))
     w("## Modes")
     w("")
     w("From the register map (docs/registers.md) and the start-up sequencer's description (the header "
@@ -691,6 +910,9 @@ def parse_args(argv=None):
     ap.add_argument("--rtl", default=str(ROOT / "rtl" / "ilcm_ctrl.sv"))
     ap.add_argument("--plots", default=str(ROOT / "docs" / "plots"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
+    ap.add_argument("--power", action="append", default=[],
+                    help="a power.json of the power bench (benches/power.py CORNER); once a corner")
+    ap.add_argument("--standby", help="the standby.json of the power bench (benches/power.py standby)")
     ap.add_argument("--check", action="store_true",
                     help="write nothing; fail when --out differs from what would be written")
     return ap.parse_args(argv)
@@ -728,7 +950,10 @@ def make(args):
     plot_dir = Path(args.plots)
     plots = sorted(p.name for p in plot_dir.glob("*.png")) if plot_dir.is_dir() else []
     run_name = args.run_name or ("the sign-off run in " + ", ".join(args.run))
-    return render(run_name, args.run, corners, rows, values, items, pend, widths, plots, args.partial)
+    power = read_power(args.power, corners)
+    standby = read_standby(args.standby, corners) if args.standby else None
+    return render(run_name, args.run, corners, rows, values, items, pend, widths, plots, args.partial,
+                  power, standby)
 
 
 if __name__ == "__main__":
