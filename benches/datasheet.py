@@ -553,6 +553,18 @@ def power_section(power, corners):
     return out
 
 
+def _standby_top(sb):
+    """', of which BLOCK X uA and ... (N %)': the blocks that draw at least 10 % of the largest run's
+    current, largest first."""
+    r = max(sb["runs"], key=lambda r: r["total_a"])
+    top = sorted(((i, b) for b, i in r["blocks_a_checked"].items() if i >= 0.1 * r["total_a"]), reverse=True)
+    if not top:
+        return ""
+    share = 100 * sum(i for i, _ in top) / r["total_a"]
+    return (", of which " + " and ".join(f"{b} {fmt(i * 1e6)} uA" for i, b in top)
+            + f" ({share:.0f} % of it)")
+
+
 def standby_section(sb):
     """The lines of the section 'Static current with en low'."""
     out = ["## Static current with en low", ""]
@@ -565,12 +577,13 @@ def standby_section(sb):
                "operating point of the macro with en, den and inj_en low and the reference held low, the "
                f"codes at the logic's reset values (band {c['band']}, DAC {c['dac']}, trim {c['trim']}), at each "
                "corner's vdd and both temperature ends; the supply current by block (uA). The largest: "
-               f"**{fmt(sb['standby_ua_max'])} uA** ({sb.get('worst', '')}). Not leakage alone: the output "
-               "buffers' input networks (d2s_buf and their dummies) have no enable and rest at their trip "
-               "point (docs/notes/standby-current.md).")
+               f"**{fmt(sb['standby_ua_max'])} uA** ({sb.get('worst', '')})" + _standby_top(sb)
+               + " (why, and a proposed fix: docs/notes/standby-current.md).")
     out.append("")
     runs = sb["runs"]
-    blocks = list(runs[0]["blocks_a_checked"])
+    worst_run = max(runs, key=lambda r: r["total_a"])
+    blocks = sorted({b for r in runs for b in r["blocks_a_checked"]},
+                    key=lambda b: -worst_run["blocks_a_checked"].get(b, 0.0))
     out.append("| corner | temp (C) | whole supply | " + " | ".join(blocks) + " | ibias pin |")
     out.append("|---|---|---|" + "---|" * len(blocks) + "---|")
     for r in runs:

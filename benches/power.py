@@ -72,8 +72,12 @@ SUM_ABS = 1e-9             # ... plus 1 nA (rshunt on the vdda node draws 70 pA 
 # The DAC code the closed loop held at each corner (benches/loop.py's preset notes): tt 514 (the
 # run of commit b3d58df), ss 692 (ss run 6), ff 543 (ff run 5; docs/notes/loop-ss-ff-attempts.md).
 HELD_DAC = {"tt": 514, "ss": 692, "ff": 543}
-FIRST_EDGE_NS = 3.0        # the first reference edge: the ring started from .ic swings by then
-N_SETTLE = 4               # reference cycles for the injected ring to pull in before the window
+FIRST_EDGE_NS = loop.FREE_NS  # the first reference edge: the ring runs free this long first, its bias
+                           # moving from the operating point towards the oscillating state (the loop
+                           # bench's 20 ns). With the edge at 3 ns and 4 cycles to settle (the tree of
+                           # commit a1a36a1, tt) the ring still pulled in over the window: 16 to 17
+                           # clk_i edges a cycle, the phase 38 % of a period p-p
+N_SETTLE = 6               # reference cycles for the injected ring to pull in before the window (wire2x's)
 N_MEAS = 4                 # reference cycles of the window that every current is averaged over
 TEMPS = (-20.0, 105.0)     # standby: the temperature ends of the specification
 RESET_CODES = {"band": 32, "dac": 512, "trim": 16}  # the logic's reset values (rtl/ilcm_pkg.sv)

@@ -317,3 +317,122 @@ def test_stretch_row_without_a_figure_reads_not_measured_and_a_binding_one_fails
     assert cells["status"] == "not measured (stretch: gates nothing)"
     with pytest.raises(ds.DatasheetError):
         ds.row_entry(rows["min_missed"], {}, None, corners, False)
+
+
+# ---- power by block and the standby current (the power bench's files)
+
+POWER_TT = CASES / "power_tt.json"
+STANDBY = CASES / "standby.json"
+
+
+def make_power(tmp_path, power=None, standby=None):
+    """The datasheet of the known run with the given power and standby files (dicts are written to
+    tmp_path first)."""
+    import json
+    extra = []
+    for k, p in enumerate(power or []):
+        if isinstance(p, dict):
+            path = tmp_path / f"power_{k}.json"
+            path.write_text(json.dumps(p))
+            p = path
+        extra += ["--power", str(p)]
+    if standby is not None:
+        if isinstance(standby, dict):
+            path = tmp_path / "standby.json"
+            path.write_text(json.dumps(standby))
+            standby = path
+        extra += ["--standby", str(standby)]
+    return ds.make(ds.parse_args(args([KNOWN_RUN]) + ["--run-name", "test run"] + extra))
+
+
+def known_json(path):
+    import json
+    return json.loads(path.read_text())
+
+
+def test_power_table_known(tmp_path):
+    text = make_power(tmp_path, [POWER_TT], STANDBY)
+    assert table_row(text, "ring_osc")[2:] == ["2100", "75.0 %"]          # 3.0 mA x 0.7 V, of 2800 uW
+    assert table_row(text, "d2s_buf")[2:] == ["700", "25.0 %"]            # 0.6 + 0.4 mA
+    assert table_row(text, "- ring_cell")[2:] == ["1750", "62.5 %"]
+    assert table_row(text, "- replica_bias")[2:] == ["350", "12.5 %"]
+    assert table_row(text, "whole supply")[2:] == ["2800", "100 %"]
+    assert "`python3 benches/power.py tt`, bench code of commit abc1234" in text
+    assert table_row(text, "tt | -20")[2:5] == ["470", "250", "210"]      # uA: whole, d2s_buf, d2s_dummy
+    assert table_row(text, "ff | -20")[2:5] == ["800", "430", "350"]
+    assert "**800 uA** (ff -20 C)" in text
+
+
+def test_without_power_runs_says_so(tmp_path):
+    text = make_power(tmp_path)
+    assert "No run of the power bench was given" in text
+    assert "No standby run of the power bench was given" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["figures"].__setitem__("power_d2s_buf_uw", 701.0), "power_d2s_buf_uw"),   # published != run
+    (lambda d: d["figures"].__setitem__("power_total_uw", 2799.0), "power_total_uw"),
+    (lambda d: d.__setitem__("total_a", 4.1e-3), "sum"),                                # blocks != supply
+    (lambda d: d["ring_instances_a"].__setitem__("xrep", 0.6e-3), "ring_osc"),          # ring parts != ring
+    (lambda d: d["instances_a"].pop("xoib"), "power_d2s_buf_uw|sum"),                   # an instance missing
+    (lambda d: d["subckts"].__setitem__("xoi", "mystery"), "describes"),
+    (lambda d: d["figures"].__setitem__("counts_ok", 0), "counts_ok"),
+    (lambda d: d.pop("commit"), "commit"),
+    (lambda d: d.__setitem__("mode", "standby"), "not a power run"),
+    (lambda d: d["instances_a"].__setitem__("xoi", float("nan")), "finite"),
+])
+def test_power_file_that_disagrees_fails(tmp_path, change, message):
+    d = known_json(POWER_TT)
+    change(d)
+    with pytest.raises(ds.DatasheetError, match=message):
+        make_power(tmp_path, [d])
+
+
+def test_power_two_runs_one_corner_fail(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="second"):
+        make_power(tmp_path, [POWER_TT, POWER_TT])
+
+
+def test_power_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="not found"):
+        make_power(tmp_path, [tmp_path / "none.json"])
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"mode": "power", ')
+    with pytest.raises(ds.DatasheetError, match="garbled"):
+        make_power(tmp_path, [bad])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.__setitem__("standby_ua_max", 470.0), "standby_ua_max"),                # not the largest
+    (lambda d: d["runs"][0].__setitem__("total_a", 480e-6), "sum"),
+    (lambda d: d["runs"].append(dict(d["runs"][0])), "twice"),
+    (lambda d: d["runs"][1].__setitem__("corner", "xx"), "corner"),
+    (lambda d: d.__setitem__("runs", []), "no runs"),
+])
+def test_standby_file_that_disagrees_fails(tmp_path, change, message):
+    d = known_json(STANDBY)
+    change(d)
+    with pytest.raises(ds.DatasheetError, match=message):
+        make_power(tmp_path, None, d)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_standby_max_either_order(tmp_path, order):
+    d = known_json(STANDBY)
+    if order:
+        d["runs"].reverse()
+    assert "**800 uA** (ff -20 C)" in make_power(tmp_path, None, d)
+
+
+def test_check_mode_fails_on_a_changed_power_figure(tmp_path):
+    out = tmp_path / "datasheet.md"
+    extra = ["--run-name", "test run", "--power", str(POWER_TT), "--standby", str(STANDBY)]
+    script = [sys.executable, str(ROOT / "benches" / "datasheet.py")]
+    r = subprocess.run(script + args([KNOWN_RUN], out=out) + extra, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True) + extra, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out.write_text(out.read_text().replace("| d2s_buf | the four output buffers | 700 |",
+                                           "| d2s_buf | the four output buffers | 650 |"))
+    r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True) + extra, capture_output=True, text=True)
+    assert r.returncode == 1 and "differs" in r.stderr
