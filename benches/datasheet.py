@@ -299,7 +299,8 @@ def analog_ports(wd):
         ("vdd, vss", "supply", "0.7 V +/-5 %"),
         ("ref", "in", "reference clock, CMOS, 200 to 300 MHz"),
         ("ibias", "in", "bias current from the SoC's reference, 20 uA into the IP"),
-        ("en", "in", "powers the ring, its bias and the buffers; low: no static current"),
+        ("en", "in", "powers the ring, its bias and the buffers; low: no static current (the specification's "
+                     "port table; measured: section 'Static current with en low')"),
         ("den", "in", "the dividers' reset from the logic (low: the three transistor divide-by-2 held "
                       "in reset); the one pin beyond the specification's table"),
         ("inj_en", "in", "enables injection (low during band search)"),
