@@ -531,6 +531,9 @@ def power_section(power, corners):
                    f"code {c['dac']}, trim {c['trim']}, {d['window_cycles']} reference cycles after "
                    f"{d.get('settle_cycles', '?')}, clk_i edges {f.get('counts_min')} to {f.get('counts_max')} a "
                    f"cycle, phase {fmt(f.get('phase_pp_pct', float('nan')))} % of a period p-p over the window")
+    for c in corners:
+        if c["name"] not in power:
+            out.append(f"- {c['name']}: not measured (no power run at {c['name']} was given to this datasheet)")
     out += ["", "| block | what it is | " + " | ".join(f"{n} (uW)" for n in names) + " | share at "
             + names[0] + " |", "|---|---|" + "---|" * len(names) + "---|"]
     first = power[names[0]]

@@ -358,6 +358,7 @@ def test_power_table_known(tmp_path):
     assert table_row(text, "- replica_bias")[2:] == ["350", "12.5 %"]
     assert table_row(text, "whole supply")[2:] == ["2800", "100 %"]
     assert "`python3 benches/power.py tt`, bench code of commit abc1234" in text
+    assert "- ss: not measured (no power run at ss" in text and "- ff: not measured" in text
     assert table_row(text, "tt | -20")[2:5] == ["470", "250", "210"]      # uA: whole, d2s_buf, d2s_dummy
     assert table_row(text, "ff | -20")[2:5] == ["800", "430", "350"]
     assert "**800 uA** (ff -20 C)" in text

@@ -17,7 +17,7 @@ Analog macro ilcm_analog (the ports of its subcircuit, buses MSB first as separa
 | vdd, vss | supply | 0.7 V +/-5 % |
 | ref | in | reference clock, CMOS, 200 to 300 MHz |
 | ibias | in | bias current from the SoC's reference, 20 uA into the IP |
-| en | in | powers the ring, its bias and the buffers; low: no static current |
+| en | in | powers the ring, its bias and the buffers; low: no static current (the specification's port table; measured: section 'Static current with en low') |
 | den | in | the dividers' reset from the logic (low: the three transistor divide-by-2 held in reset); the one pin beyond the specification's table |
 | inj_en | in | enables injection (low during band search) |
 | b5..b0 | in | band-select code (the specification's band; code up = frequency down) |
@@ -98,6 +98,49 @@ Every figure is from the CI-style run of commit 1e4962f (fresh clone, empty HOME
 | jitter_tt_ff | integrated jitter estimate at the typical and fast corners (the row jitter, held where it is met) | <= 4 | ps | 2.04145 | - | 2.22085 | +1.77915 ps (+44.5 %) at ff | model fed by transistor block runs, estimate from sensitivities and device noise (netlist: schematic) | met |
 | injection_lock_wire2x_tt | the injected ring locks with every wire load doubled, at the typical corner (the row injection_lock_wire2x, held where it is met) | >= 1 | - | 1 | - | - | +0 (+0 %) at tt | doubled-wire-load netlist (netlist: schematic) | met |
 
+## Power by block
+
+From the power bench (benches/power.py: the macro's own netlist with each block instance's supply through its own 0 V source, the blocks' sum required to equal the whole supply within 0.1 % + 1 nA), schematic, the injected ring at the loop's band and trim and the DAC code the loop held, the DAC static (no tracking loop, no logic), every current averaged over whole reference cycles with 16 clk_i edges in each. The runs:
+
+- tt: `python3 benches/power.py tt`, bench code of commit 0c89f4f (with uncommitted changes) (build/power/tt/power.json): band 26, code 514, trim 13, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 8.65334 % of a period p-p over the window
+- ss: `python3 benches/power.py ss`, bench code of commit 0cca01b (build/power/ss/power.json): band 9, code 692, trim 0, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.497037 % of a period p-p over the window
+- ff: not measured (no power run at ff was given to this datasheet)
+
+| block | what it is | tt (uW) | ss (uW) | share at tt |
+|---|---|---|---|---|
+| ring_osc | the ring: four stages, their band banks, the tail DAC, the replica bias, the injection switch | 3292.31 | 3165.72 | 92.8 % |
+| - ring_cell | the four ring stages (source-coupled pairs with triode PMOS loads) | 2910.76 | 2804.27 | 82.1 % |
+| - band_bank | the four band banks (switched capacitors) | 0.00019796 | 0.000178659 | 0.0 % |
+| - tail_dac | the tail-current DAC and its ibias mirror (the bias) | 11.9886 | 12.8515 | 0.3 % |
+| - replica_bias | the replica bias of the loads (the bias) | 369.567 | 348.599 | 10.4 % |
+| and2_kit | the reference's gate by inj_en (kit AND2) | 0.320574 | 0.361855 | 0.0 % |
+| pulse_gen | the injection pulse and the detectors' clock | 5.91308 | 6.02767 | 0.2 % |
+| bbpd | the two bang-bang detectors (stages 0 and 2) | 1.62397 | 1.78987 | 0.0 % |
+| bbpd_dummy | the detectors' dummy inputs (stages 1 and 3) | 0.00214022 | 0.0246865 | 0.0 % |
+| xor2_kit | bb = q0 XOR q2 (kit XOR2) | 0.00388674 | 0.0139434 | 0.0 % |
+| d2s_buf | the four output buffers | 109.372 | 102.906 | 3.1 % |
+| d2s_dummy | the output buffers' dummy input networks (stages 1 and 3) | 68.1481 | 61.0938 | 1.9 % |
+| div2 | the three divide-by-2 (div8) | 30.0535 | 28.1707 | 0.8 % |
+| div2_dummy | the dividers' dummy inputs (stages 0, 2, 3) | 34.3471 | 31.3419 | 1.0 % |
+| dcd | the four duty-cycle detectors | 4.32311 | 4.21203 | 0.1 % |
+| whole supply | the macro's vdd | 3546.42 | 3401.66 | 100 % |
+| (ibias) | the current into the ibias pin (uA, from the SoC's reference, not in the supply) | 20.4689 | 20.555 | - |
+
+The specification's power row is the loop bench's (the whole macro over the lock window, with tracking), in the table of rows above; this table is the same macro with the DAC static.
+
+## Static current with en low
+
+From `python3 benches/power.py standby tt ss ff`, bench code of commit 0c89f4f (build/standby/standby.json), schematic: an operating point of the macro with en, den and inj_en low and the reference held low, the codes at the logic's reset values (band 32, DAC 512, trim 16), at each corner's vdd and both temperature ends; the supply current by block (uA). The largest: **1036.24 uA** (ff 105 C), of which d2s_buf 572.825 uA and d2s_dummy 455.509 uA (99 % of it) (why, and a proposed fix: docs/notes/standby-current.md).
+
+| corner | temp (C) | whole supply | d2s_buf | d2s_dummy | dcd | ring_osc | pulse_gen | div2 | bbpd | div2_dummy | bbpd_dummy | and2_kit | xor2_kit | ibias pin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 | 468.903 | 255.777 | 210.245 | 2.82298 | 0.0218137 | 0.00667569 | 0.00841283 | 0.00599994 | 0.00501404 | 0.00148975 | 0.00417913 | 0.00376076 | 0.00169825 |
+| tt | 105 | 669.503 | 366.41 | 297.244 | 2.97814 | 2.01408 | 0.366038 | 0.161391 | 0.108759 | 0.0964786 | 0.0631626 | 0.0344721 | 0.0262944 | 0.246293 |
+| ss | -20 | 256.978 | 139.012 | 115.68 | 2.23814 | 0.0162345 | 0.0059099 | 0.00780165 | 0.00543696 | 0.00464115 | 0.00120258 | 0.00393675 | 0.0035327 | 0.00109355 |
+| ss | 105 | 416.729 | 226.119 | 186.282 | 2.34429 | 1.38604 | 0.258857 | 0.115669 | 0.0714981 | 0.0692007 | 0.0383457 | 0.0254299 | 0.0186722 | 0.165749 |
+| ff | -20 | 801.743 | 441.883 | 356.091 | 3.69962 | 0.0303375 | 0.00766158 | 0.00912223 | 0.00671207 | 0.00543787 | 0.00189948 | 0.00443833 | 0.00401269 | 0.00261025 |
+| ff | 105 | 1036.24 | 572.825 | 455.509 | 3.91753 | 2.80109 | 0.503886 | 0.219861 | 0.156191 | 0.13135 | 0.0946927 | 0.0462032 | 0.0361297 | 0.348332 |
+
 ## Modes
 
 From the register map (docs/registers.md) and the start-up sequencer's description (the header of rtl/ilcm_seq.sv); counts in reference cycles, with the registers' reset values.
@@ -141,10 +184,12 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:jitter`: met at tt and ff in that run
 - `ilcm:spec:injection_lock_wire2x`: met at tt, not at ss and ff: tt 25 C locked = 1 at band 25, code 328
 - `selftest-band-search`: met at tt
-- `datasheet`: generator built, not yet run on a whole sign-off run: docs/datasheet.md is made from two signoff sim runs of commit 43983fd, which give 3 of the specification's 38 rows
+- `datasheet`: generated from the CI-style run of commit 1e4962f: every row with its figure by corner, margin, view and status, with power by block at tt and ss and the static current with en low from the power ...
 - `pulse-corner-tracking`: open: pulse_gen's width, clk_bb's place and the trim's step follow CMOS inverter delay, not the ring's. A ring-tracking candidate made the pulse a steady 17 to 18 % of the period and let ss inject on ...
 - `detector-mismatch`: open: the detector's timing offset under threshold mismatch is about 7 ps sigma, while the trim spans about -4.9 to +6.6 ps at tt
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma, about twice a band step
 - `bench-cost`: missed aims: the CI run of commit 43983fd took 6624 s and 717.4 core-minutes on 8 cores
 - `ring-reading-settle`: open: the ring bench reads each band and code 1 ns after the run's own operating point, where the ring has not settled: against settled readings the fast bands at ss 105 C read 1.6 to 2.4 % high ...
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' rule for a jitter figure: at 150 the ff injection run, aimed from the ISF run's period, stopped on 'Timestep too small' ...
+- `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not the port table's "no static current": 99 % of it in the eight d2s_buf input networks, the dcd dividers 2.2 to 3.9 uA ...
+- `power-by-block`: measured at tt and ss, not at ff, where the operating point of its deck does not solve, with KLU or sparse, split or not, with tie cells on the DAC pins
