@@ -70,15 +70,16 @@ copies of the generated deck, the operating point alone, one change each: the sp
 (failed, 7.8 core-minutes); the macro unsplit (ilcm_analog itself, no 0 V sources; failed); unsplit
 with the DAC pins on DC sources instead of kit tie cells (solved); split with the DAC pins on DC
 sources (failed); that with gmin = 1e-10 (failed); split with the DAC pins as the loop bench
-drives them, a kit INVx1 each from a DC level with an .ic on each pin (failed).
+drives them, a kit INVx1 each from a DC level with an .ic on each pin (failed); split at the loop's start
+code 530 instead of 543 (failed).
 Cause: not found. The macro's operating point with en high at ff -20 C is the hard one of the
 design (docs/notes/macro-op-cold.md: with the dividers running it does not solve at all) and sits
 at the edge here: unsplit it solved once the tie cells on the DAC pins gave way to DC sources, split
-it did not. The loop bench's ff deck solves it at its start code 530 (this deck: the held 543), with
-its reference through a blend source (this deck: a pulse source).
+it did not, at code 543 or 530. The loop bench's ff deck solves it, with its reference through a
+blend source (this deck: a pulse source) and no 0 V sources in the supply.
 Not fixed in this round: ff has no power by block (signoff/pending, power-by-block). Untried: the
-loop's own start code (530, where its ff deck solves, against the held 543 here), and the operating
-point solved at 25 C with the temperature stepped to -20 C before the transient.
+operating point solved at 25 C with the temperature stepped to -20 C before the transient, and the
+split deck with the DAC pins on DC sources under the sparse solver.
 
 Not run: the doubled wire load, mismatch, the logic (ilcm_ctrl's power is the flow's), the
 tracking loop (the code is static), other temperatures than each corner's own.
