@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short clean
+.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -74,6 +74,17 @@ selftest: setup
 selftest-short: setup
 	$(PYTHON) benches/selftest.py short $(or $(CORNER),tt)
 
+# The supply current by block of the analog macro (benches/power.py): the injected ring at the loop's
+# band, trim and held DAC code, each block instance's supply through its own 0 V source, the blocks'
+# sum against the whole supply (build/power/CORNER/power.json); one ngspice run, not in the sign-off
+power: setup
+	$(PYTHON) benches/power.py $(or $(CORNER),tt)
+
+# The static current with en, den and inj_en low, by block: an operating point at each corner at -20
+# and 105 C (build/standby/standby.json); CORNERS="tt ff" for fewer
+standby: setup
+	$(PYTHON) benches/power.py standby $(CORNERS)
+
 # One block deck at one corner: make block NAME=div2 CORNER=ss
 block:
 	bash benches/run_block.sh $(NAME) $(or $(CORNER),tt)
@@ -86,10 +97,12 @@ block:
 # run; FLOW_NAME its name): the logic's power from the flow's own power report, and the layout plot
 # docs/plots/logic_layout.png, which must have been drawn from that run's DEF:
 #   python3 benches/plot_layout.py build/flow docs/plots/logic_layout.png --run-name "NAME"
+# POWER="build/power/tt/power.json ..." and
+# STANDBY=build/standby/standby.json add the power bench's tables (power by block, standby current).
 RUN ?= build/signoff/ilcm
 FLOW ?= build/flow
 datasheet:
-	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial) $(if $(FLOW),--flow $(FLOW)) $(if $(FLOW_NAME),--flow-name "$(FLOW_NAME)")
+	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial) $(if $(FLOW),--flow $(FLOW)) $(if $(FLOW_NAME),--flow-name "$(FLOW_NAME)") $(foreach p,$(POWER),--power $(p)) $(if $(STANDBY),--standby $(STANDBY))
 
 clean:
 	rm -rf build

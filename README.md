@@ -198,8 +198,12 @@ sign-off run.
   values.csv and on a row with no figure that is not pending. FLOW=DIR (build/flow by default; with
   FLOW_NAME) names the flow run whose power report gives the logic's power and whose routed DEF the
   layout plot docs/plots/logic_layout.png must have been drawn from (the plot carries the DEF's
-  SHA-256): a missing or garbled report, or a plot of another DEF, fails. The docs/datasheet.md in
-  the tree is made from the CI-style run of commit 1e4962f and that run's build/flow, and says so.
+  SHA-256): a missing or garbled report, or a plot of another DEF, fails. POWER="build/power/tt/power.json ..."
+  and STANDBY=build/standby/standby.json add the power bench's tables (power by block, the static
+  current with en low), each naming its run. The docs/datasheet.md in the tree is made from the
+  CI-style run of commit 1e4962f (its run folder /tmp/final/main/build/signoff/ilcm) and that run's
+  build/flow, with the power bench's tt and ss runs and its standby run named under `make power` and
+  `make standby`, and says so.
 - `make selftest [CORNER=tt]`: the self-test where the band search cannot find its target, on
   transistors: the whole macro with the whole logic (ilcm_ctrl) co-simulated from cold, a 1 GHz
   reference (16 GHz, above the ring's range); it prints each condition of the logic's end state (FAIL,
@@ -218,6 +222,23 @@ sign-off run.
   768 held, selftest_ok = 1; 10.53 core-minutes on one core on a busy machine (the aim was 10).
   At ss and ff (same commit) every condition met too (FAIL on the 154th and 124th edge), 8.96 and
   12.75 core-minutes. A reference below the range not run in either form (docs/notes/selftest-band-search.md).
+- `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py, run folder
+  build/power/CORNER, power.json; not in the sign-off): a deck generated from the macro's own
+  netlist with every instance of ilcm_analog and of ring_osc on its own vdd node through a 0 V
+  source, the blocks' sum required to equal the whole supply within 0.1 % + 1 nA; the injected
+  ring at the loop's band and trim and the DAC code the loop held (static), 20 ns free, 6 reference
+  cycles to pull in, then 4 over which every current is averaged, each with 16 clk_i edges
+  (required). Schematic, standalone: tt 3546 uW in all (the ring's cells 2911, its replica bias
+  370, the four output buffers 109 and their dummies 68, the dividers 30 and their dummies 34;
+  bench code of commit 0c89f4f, 13.1 core-minutes on one core), ss 3402 uW (commit 0cca01b, 20.6
+  core-minutes); ff not measured: its operating point does not solve in this deck
+  (docs/notes/power-bench.md).
+- `make standby [CORNERS="tt ss ff"]`: the static current with en, den and inj_en low, by block: an
+  operating point at each corner at -20 and 105 C (the same generated deck, build/standby/).
+  Schematic, bench code of commit 0c89f4f, 1.1 core-minutes for the six: 257 uA (ss -20 C) to
+  1036 uA (ff 105 C), 469 uA at tt -20 C, 99 % of it in the eight d2s_buf input networks, which
+  have no enable: not the "no static current" of the specification's port table (signoff/pending,
+  standby-current; the fix proposed in docs/notes/standby-current.md).
 - `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
   noise budget), each planted one at a time in a copy under build/slips, each caught by the test
   named with it, which also runs on an unslipped copy and must pass there; prints a line a slip
