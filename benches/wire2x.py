@@ -49,8 +49,15 @@ input networks (d2s_dummy).
   (next_codes() below), one run each in the same run folder, stopping at the first run that locks:
   the centre alone in the sign-off run (CI's time), (0, +16, -16) in the design runs of
   docs/notes/wire2x.md. The criterion is the same for every code.
-- Each lock run: the ring starts (.ic) and runs free to T_FREE_NS (f_free_run_ghz: clk_i from
-  FREE_FROM_NS to the first reference edge at the pin), then N_SETTLE + N_MEAS reference cycles; step
+- Each lock run: the ring starts (.ic on four stage outputs, the operating point of the ring at
+  rest) and runs free to T_FREE_NS (f_free_run_ghz: clk_i from FREE_FROM_NS to the first reference
+  edge at the pin), then N_SETTLE + N_MEAS reference cycles (start_of(): "rest", always in the
+  sign-off run). Design runs may set WIRE2X_START=snapshot: the free run then also prints every
+  node's voltage SNAP_BEFORE_PS before its end (`meas ... find ... at`, the nodes from ngspice's own
+  flattened listing of the deck, less ground and the nodes its voltage sources set), and each lock
+  run's .ic gives every node that value: it goes on from the free run's oscillating state at the new
+  code, free to SNAP_FREE_NS (read from SNAP_FROM_NS), 80 ns shorter; it moved the figures with the
+  place where the first reference edge finds the ring (docs/notes/wire2x-lock-length.md). Step
   T_out / STEPS_PER_CYCLE at the nominal output period, at most MAX_STEP_PS (PROCESS_STEP at ff).
 - locked = 1 when, over the N_MEAS reference cycles after the first N_SETTLE: each cycle holds
   exactly 16 rising clk_i edges (counts_ok) and the delay from each reference edge at the ref pin
@@ -60,7 +67,8 @@ input networks (d2s_dummy).
   Printed: locked, band, code_free (the sweep's target code), f_free_ghz, f_free_early_ghz,
   code_centre, code (the run whose figures follow: the one that locked, else the one at
   code_centre), f_free_run_ghz, counts_ok, counts_min, counts_max, phase_ok, phase_pp_pct, delay_ps,
-  codes_tried, and try_K_code / try_K_counts_ok / try_K_phase_pp_pct / try_K_f_free_ghz for each run.
+  codes_tried, start_nodes (the nodes the lock runs start from, 0 from rest), t_free_ns, and
+  try_K_code / try_K_counts_ok / try_K_phase_pp_pct / try_K_f_free_ghz for each run.
 Also printed: wmult, cpu_minutes (CPU time of every ngspice process of the run, one core),
 lock_cpu_minutes (part 2's), sim_minutes (wall). wire2x.json in the run folder holds the table
 and the per-cycle counts and delays.
@@ -73,6 +81,7 @@ bench's standalone setup, benches/header.py and the leaves of ip/).
 import json
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -109,6 +118,16 @@ T_FREE_NS = 100.0       # each lock run: the ring runs free until the first refe
                         # ss 105 C run held 16 edges a cycle but its phase moved 27 % of a period with
                         # the bias still settling: docs/notes/wire2x-free-run-settling.md) ...
 FREE_FROM_NS = 50.0     # ... and its free frequency is read from here to the first reference edge
+SNAP_FREE_NS = 20.0     # a lock run started from the free run's end state (start "snapshot"): every
+                        # node at its value FREE_RUN_NS into the free run, so its bias has settled that
+                        # long already; it runs free this long (the new code's fast nodes settle) ...
+SNAP_FROM_NS = 5.0      # ... and its free frequency is read from here to the first reference edge
+SNAP_BEFORE_PS = 1.0    # the snapshot: every node's value this long before the free run's end
+STARTS = ("rest", "snapshot")  # the lock runs' start: the ring from .ic on four stage outputs and
+                        # the operating point of the ring at rest, T_FREE_NS free (the sign-off's); or
+                        # (design runs, WIRE2X_START=snapshot) the free run's end state, SNAP_FREE_NS
+                        # free: it moved the figures (tt 1.82 -> 3.76 % p-p, ff 2.15 -> 2.79 %) with the
+                        # place where the first edge finds the ring (docs/notes/wire2x-lock-length.md)
 MIN_FREE_EDGES = 5
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE  # the loop bench's maximum step: T_out / 50.3,
 MAX_STEP_PS = loop.MAX_STEP_PS          # at most 4.2 ps
@@ -125,6 +144,7 @@ SHORT_BANDS = (-1, 4)   # short sweep: bands b* - 1 .. b* + 3 about b*, the firs
                         # estimated code-0 frequency lies at or below 16 x fref
 TRIM = 16               # pulse_gen's trim code (mid-code: the detector's timing has no part here)
 LOCK_DIR = "lock"
+SNAP_BEGIN, SNAP_END = "SNAP_LIST_BEGIN", "SNAP_LIST_END"
 
 
 class BenchError(RuntimeError):
@@ -249,16 +269,100 @@ def step_for(fref, process="tt", n_ratio=N_RATIO):
 
 # ---------------------------------------------------------------- part 2: the injected ring
 
-def lock_deck(dk, band, code, fref, name, process="tt", free_only=False):
+def listing_nodes(text, begin=SNAP_BEGIN, end=SNAP_END):
+    """Every node of a flattened deck (ngspice's `listing e` between the begin and end markers) whose
+    voltage a snapshot can give: the nodes of every device (four for a transistor, two for any other
+    element), less ground and every node of a voltage source (those the deck itself sets). Fails
+    without both markers, on an element line with too few nodes and on a listing without nodes."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise BenchError("the flattened listing is not there (markers missing)")
+    nodes, fixed = set(), {"0", "gnd"}
+    for line in text[text.index(begin):text.index(end)].splitlines():
+        mm = re.match(r"^\s*\d+\s*:\s*([a-z]\S*)\s*(.*)$", line.strip().lower())
+        if not mm or mm[1].startswith("."):
+            continue
+        kind, words = mm[1][0], mm[2].split()
+        if kind not in "nmcrvi":
+            raise BenchError(f"flattened listing: an element this bench does not know: {line.strip()!r}")
+        count = 4 if kind in "nm" else 2
+        if len(words) < count + (kind in "nmcr"):
+            raise BenchError(f"flattened listing: too few nodes on {line.strip()!r}")
+        (fixed if kind == "v" else nodes).update(words[:count])
+    out = sorted(nodes - fixed)
+    if not out:
+        raise BenchError("flattened listing: no node")
+    return out
+
+
+def with_snapshot(deck_text, nodes, t_snap):
+    """The deck with every node of `nodes` saved and its value at t_snap printed after the
+    transient (`snap_K = value`, K its place in `nodes`)."""
+    if deck_text.count("\n.control\ntran ") != 1:
+        raise BenchError("the deck has no single transient to take a snapshot of")
+    saves = "".join(f".save v({n})\n" for n in nodes)
+    meas = "".join(f"meas tran snap_{k} find v({n}) at={t_snap * 1e12:.4f}p\n" for k, n in enumerate(nodes))
+    head, tail = deck_text.split("\n.control\n")
+    tran, rest = tail.split("\n", 1)
+    return head + "\n" + saves + ".control\n" + tran + "\n" + meas + rest
+
+
+def snapshot_values(log_text, nodes):
+    """{node: volts} from the `snap_K = value` lines of a run of with_snapshot(). Fails on a node
+    whose line is missing, printed twice or not a finite voltage (a failed meas prints no line)."""
+    found = {}
+    for mm in re.finditer(r"(?m)^\s*snap_(\d+)\s*=\s*(\S+)", log_text):
+        k = int(mm[1])
+        if k in found:
+            raise BenchError(f"snapshot: snap_{k} printed twice")
+        try:
+            found[k] = float(mm[2])
+        except ValueError:
+            raise BenchError(f"snapshot: snap_{k} is not a number ({mm[2]!r})") from None
+    missing = [nodes[k] for k in range(len(nodes)) if k not in found]
+    if missing:
+        raise BenchError(f"snapshot: no value for {len(missing)} of {len(nodes)} nodes ({', '.join(missing[:3])})")
+    if set(found) - set(range(len(nodes))):
+        raise BenchError("snapshot: more values than nodes")
+    bad = [nodes[k] for k, v in found.items() if not (math.isfinite(v) and abs(v) < 10)]
+    if bad:
+        raise BenchError(f"snapshot: not a node voltage at {', '.join(bad[:3])}")
+    return {nodes[k]: found[k] for k in range(len(nodes))}
+
+
+def with_start(deck_text, start, per_line=8):
+    """The deck with its ring's .ic (four stage outputs) replaced by .ic lines giving every node of
+    `start` ({node: volts}) its value: the run goes on from that state."""
+    lines = deck_text.split("\n")
+    ics = [k for k, ln in enumerate(lines) if ln.lower().startswith(".ic ")]
+    if len(ics) != 1 or not start:
+        raise BenchError("the deck has no single .ic line to replace, or the start is empty")
+    items = [f"v({n})={v:.6f}" for n, v in start.items()]
+    new = [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+    return "\n".join(lines[:ics[0]] + [f"* start: {len(items)} nodes at their values in the free run"] + new
+                      + lines[ics[0] + 1:])
+
+
+def start_of(env):
+    """The lock runs' start: "rest" in the sign-off run (SIGNOFF_DIR set) and by default;
+    WIRE2X_START (rest or snapshot) in a standalone design run. Fails on any other value."""
+    if env.get("SIGNOFF_DIR"):
+        return STARTS[0]
+    start = env.get("WIRE2X_START") or STARTS[0]
+    if start not in STARTS:
+        raise BenchError(f"WIRE2X_START must be one of {', '.join(STARTS)}, not {start!r}")
+    return start
+
+
+def lock_deck(dk, band, code, fref, name, process="tt", free_only=False, t_free_ns=T_FREE_NS):
     """step_model's injected ring with clk_i at band, code, the reference edges of this bench, and
     the macro's wire load on the nets driven at its level (ref_g, bb); at a process of PROCESS_STEP
-    its step cap and breakpoints. free_only: the reference held low for FREE_RUN_NS (the free run).
-    Returns (text, ref source edges, t_stop)."""
+    its step cap and breakpoints. free_only: the reference held low for FREE_RUN_NS (the free run);
+    else t_free_ns free before the first reference edge. Returns (text, ref source edges, t_stop)."""
     t_ref = 1 / fref
     if free_only:
         edges, t_stop = [], FREE_RUN_NS * 1e-9
     else:
-        edges = [T_FREE_NS * 1e-9 + k * t_ref for k in range(N_SETTLE + N_MEAS + 1)]
+        edges = [t_free_ns * 1e-9 + k * t_ref for k in range(N_SETTLE + N_MEAS + 1)]
         t_stop = edges[-1] + 4 / (N_RATIO * fref)
     text = sm.inj_deck(dk, band, code, edges, t_ref, t_stop, step_for(fref, process), TRIM, name)
     breaks = PROCESS_STEP.get(process, {}).get("breaks_ps")
@@ -278,23 +382,38 @@ def lock_deck(dk, band, code, fref, name, process="tt", free_only=False):
     return text, edges, t_stop
 
 
-def free_run(dk, folder, env, cost, band, code, fref, vdd, process):
+def free_run(dk, folder, env, cost, band, code, fref, vdd, process, snapshot=False):
     """The injected ring's deck with the reference held low at band, code: (the mean frequency of
     clk_i from FREE_READ_NS to the end, the mean over the first 1 to 3 ns, what the ring bench's
-    short runs see)."""
+    short runs see, and with snapshot every node's value SNAP_BEFORE_PS before its end, else None)."""
     name = f"free_{band}_{code}"
     text, _, t_stop = lock_deck(dk, band, code, fref, name, process, free_only=True)
-    bm.run_ngspice(text, folder, name, env, cost, "free")
+    nodes = None
+    if snapshot:
+        # the deck's nodes, from ngspice's own flattening of it (no analysis)
+        head, rest = text.split("\n.control\n")
+        listing = (head + f"\n.control\necho {SNAP_BEGIN}\nlisting e\necho {SNAP_END}\necho RUN_DONE\nquit\n.endc\n"
+                   + rest.split("\n.endc\n", 1)[1])
+        nodes = listing_nodes(bm.run_ngspice(listing, folder, f"{name}_nodes", env, cost, "free"))
+        text = with_snapshot(text, nodes, t_stop - SNAP_BEFORE_PS * 1e-12)
+    log = bm.run_ngspice(text, folder, name, env, cost, "free")
     w = m.read_wrdata(folder / f"{name}.txt")
     if w["time"][-1] < t_stop * 0.999:
         raise BenchError(f"run {name} ended at {w['time'][-1]:g} s, before {t_stop:g} s")
     clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
-    return free_frequency(clk, FREE_READ_NS * 1e-9, t_stop), free_frequency(clk, 1e-9, 3e-9)
+    return (free_frequency(clk, FREE_READ_NS * 1e-9, t_stop), free_frequency(clk, 1e-9, 3e-9),
+            snapshot_values(log, nodes) if snapshot else None)
 
 
-def lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process):
+def lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process, start=None):
+    """One lock run at band, code: from `start` ({node: volts}, the free run's end state) with
+    SNAP_FREE_NS free before the first reference edge, or (start None) from the ring at rest with
+    T_FREE_NS free. Returns lock_figures() with the free stretch's frequency and the code."""
     name = f"lock_{tag}"
-    text, edges, t_stop = lock_deck(dk, band, code, fref, name, process)
+    t_free, t_from = (SNAP_FREE_NS, SNAP_FROM_NS) if start else (T_FREE_NS, FREE_FROM_NS)
+    text, edges, t_stop = lock_deck(dk, band, code, fref, name, process, t_free_ns=t_free)
+    if start:
+        text = with_start(text, start)
     bm.run_ngspice(text, folder, name, env, cost, "lock")
     w = m.read_wrdata(folder / f"{name}.txt")
     t = w["time"]
@@ -305,7 +424,7 @@ def lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process):
     if ref.size != len(edges):
         raise BenchError(f"run {name}: {ref.size} reference edges at the pin, {len(edges)} in the source")
     out = lock_figures(ref, clk, N_SETTLE, N_MEAS)
-    out["f_free"] = free_frequency(clk, FREE_FROM_NS * 1e-9, ref[0])
+    out["f_free"] = free_frequency(clk, t_from * 1e-9, ref[0])
     out["code"] = code
     return out
 
@@ -337,7 +456,7 @@ def part_lock(run, header, netlist, temp, vdd, fref, env, band, code_free, kdac,
     header = "\n".join(ln for ln in header.splitlines() if not ln.lower().startswith(".temp")) + f"\n.temp {temp:g}\n"
     dk = bm.Decks(folder, header, netlist, vdd, fref, wmult=WMULT)
     cost = bm.Cost()
-    free = free_run(dk, folder, env, cost, band, code_free, fref, vdd, process)
+    free = free_run(dk, folder, env, cost, band, code_free, fref, vdd, process, snapshot=start_of(env) == "snapshot")
     log(f"wire2x: free run, band {band} code {code_free}: {free[0] / 1e9:.5f} GHz from {FREE_READ_NS:g} ns "
         f"({free[1] / 1e9:.5f} GHz from 1 to 3 ns)")
     codes = next_codes(code_free, free[0], N_RATIO * fref, kdac)
@@ -345,7 +464,7 @@ def part_lock(run, header, netlist, temp, vdd, fref, env, band, code_free, kdac,
         raise BenchError(f"no code of the search about {code_free} lies on the DAC")
     tries = []
     for code in codes:
-        res = lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process)
+        res = lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, start=free[2])
         tries.append(res)
         log(f"wire2x: band {band} code {code}: free {res['f_free'] / 1e9:.5f} GHz, counts {res['counts_min']}.."
             f"{res['counts_max']}, phase {res['phase_pp_pct']:.3f} % p-p, locked {res['locked']}")
@@ -403,13 +522,15 @@ def main():
                     "f_free_run_ghz": main_try["f_free"] / 1e9, "counts_ok": main_try["counts_ok"],
                     "counts_min": main_try["counts_min"], "counts_max": main_try["counts_max"],
                     "phase_ok": main_try["phase_ok"], "phase_pp_pct": main_try["phase_pp_pct"],
-                    "delay_ps": main_try["delay_ps"], "codes_tried": len(tries)}
+                    "delay_ps": main_try["delay_ps"], "codes_tried": len(tries),
+                    "start_nodes": len(free[2]) if free[2] else 0,
+                    "t_free_ns": SNAP_FREE_NS if free[2] else T_FREE_NS}
         for k, t in enumerate(tries):
             figures |= {f"try_{k}_code": t["code"], f"try_{k}_counts_ok": t["counts_ok"],
                         f"try_{k}_phase_pp_pct": t["phase_pp_pct"], f"try_{k}_f_free_ghz": t["f_free"] / 1e9}
         figures["lock_cpu_minutes"] = lock_minutes
         record["lock"] = tries
-        record["free_run_hz"] = list(free)
+        record["free_run_hz"] = list(free[:2])
     figures |= {"wmult": WMULT, "cpu_minutes": ring.cpu_minutes(), "sim_minutes": (time.time() - start) / 60}
     record["figures"] = figures
     (run / "wire2x.json").write_text(json.dumps(record, indent=1, default=float))

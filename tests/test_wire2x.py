@@ -229,3 +229,126 @@ def test_next_codes():
         w.next_codes(500, float("nan"), 4e9, 0.5e6, [500])
     with pytest.raises(w.BenchError):
         w.next_codes(500, 4e9, 4e9, -0.5e6, [500])
+
+
+# ---------------------------------------------------------------- the lock run's start from the free run
+
+LISTING = """Circuit: * test
+SNAP_LIST_BEGIN
+	* test deck
+    46 : .model nmos_lvt bsimcmg_va type=1 l=2.1e-008
+  1441 : vdd vdd 0    7.350000000000000e-01
+  1444 : iibr pib 0 20u
+  1445 : nib1 pib pib vdd vdd pmos_lvt l=84n nfin=128
+   100 : n.xr.xc0.nm1 n0 n3 xr.xc0.tail 0 nmos_lvt l=21n nfin=128
+   200 : c.xr.xc0.cw_tail xr.xc0.tail 0 1.2e-16
+   201 : r.xr.xrep.rr1 xr.xrep.r xr.xrep.r2 160000
+   300 : vd0 d0 0 0.7350
+SNAP_LIST_END
+"""
+
+
+def test_listing_nodes_known_answer():
+    # every device's nodes, less ground and the nodes that a voltage source sets (vdd, d0)
+    assert w.listing_nodes(LISTING) == ["n0", "n3", "pib", "xr.xc0.tail", "xr.xrep.r", "xr.xrep.r2"]
+
+
+def test_listing_nodes_fails_on_a_garbled_listing():
+    with pytest.raises(w.BenchError):
+        w.listing_nodes(LISTING.replace("SNAP_LIST_END", ""))
+    with pytest.raises(w.BenchError):   # a transistor line cut short
+        w.listing_nodes(LISTING.replace("n.xr.xc0.nm1 n0 n3 xr.xc0.tail 0 nmos_lvt", "n.xr.xc0.nm1 n0 n3"))
+    with pytest.raises(w.BenchError):   # an element the bench does not know (a behavioural source)
+        w.listing_nodes(LISTING.replace("  1444 : iibr", "  1444 : bsrc a 0 v=1\n  1443 : iibr"))
+    with pytest.raises(w.BenchError):   # nothing but sources
+        w.listing_nodes("SNAP_LIST_BEGIN\n 1 : vdd vdd 0 0.7\nSNAP_LIST_END\n")
+
+
+DECK = """* deck
+Vdd vdd 0 0.7
+.ic v(p0)=0.690 v(n0)=0.450
+.option method=trap
+.save v(p0) v(clk_i)
+.control
+tran 3.5000p 60000.00p 0 3.5000p
+set wr_singlescale
+wrdata out.txt v(p0) v(clk_i)
+echo RUN_DONE
+quit
+.endc
+.end
+"""
+
+
+def test_with_snapshot_measures_every_node_at_the_time():
+    text = w.with_snapshot(DECK, ["n0", "xr.vbp"], 59.999e-9)
+    lines = text.splitlines()
+    assert ".save v(n0)" in lines and ".save v(xr.vbp)" in lines
+    tran = lines.index("tran 3.5000p 60000.00p 0 3.5000p")
+    # after the transient, before the rest of the control block, in the nodes' order
+    assert lines[tran + 1] == "meas tran snap_0 find v(n0) at=59999.0000p"
+    assert lines[tran + 2] == "meas tran snap_1 find v(xr.vbp) at=59999.0000p"
+    assert lines.index("echo RUN_DONE") > tran + 2
+    with pytest.raises(w.BenchError):
+        w.with_snapshot(DECK.replace("tran ", "op\n* "), ["n0"], 1e-9)
+
+
+def test_snapshot_values_known_answer_and_failures():
+    log = "snap_0              =  3.250000e-01\nother = 1\nsnap_1 = -2.5e-03 \n"
+    assert w.snapshot_values(log, ["n0", "xr.vbp"]) == {"n0": pytest.approx(0.325, rel=1e-12, abs=0),
+                                                         "xr.vbp": pytest.approx(-2.5e-3, rel=1e-12, abs=0)}
+    with pytest.raises(w.BenchError):   # a failed meas prints no line
+        w.snapshot_values("snap_0 = 0.3\n", ["n0", "xr.vbp"])
+    with pytest.raises(w.BenchError):   # printed twice
+        w.snapshot_values(log + "snap_1 = 0.1\n", ["n0", "xr.vbp"])
+    with pytest.raises(w.BenchError):   # not a number
+        w.snapshot_values("snap_0 = 0.3\nsnap_1 = failed\n", ["n0", "xr.vbp"])
+    with pytest.raises(w.BenchError):   # not a node voltage
+        w.snapshot_values("snap_0 = 0.3\nsnap_1 = 1e30\n", ["n0", "xr.vbp"])
+    with pytest.raises(w.BenchError):   # more values than nodes
+        w.snapshot_values(log + "snap_2 = 0.1\n", ["n0", "xr.vbp"])
+
+
+def test_with_start_replaces_the_ring_ic():
+    start = {f"x{k}": 0.01 * k for k in range(10)}
+    text = w.with_start(DECK, start, per_line=4)
+    ics = [ln for ln in text.splitlines() if ln.startswith(".ic ")]
+    assert len(ics) == 3 and "v(p0)=0.690" not in text
+    assert ics[0] == ".ic v(x0)=0.000000 v(x1)=0.010000 v(x2)=0.020000 v(x3)=0.030000"
+    assert ics[2] == ".ic v(x8)=0.080000 v(x9)=0.090000"
+    assert text.splitlines().index(ics[0]) < text.splitlines().index(".option method=trap")
+    with pytest.raises(w.BenchError):
+        w.with_start(DECK, {})
+    with pytest.raises(w.BenchError):
+        w.with_start(DECK.replace(".ic ", "* "), start)
+
+
+def test_lock_deck_free_stretch():
+    # the first reference edge t_free_ns after the start, N_SETTLE + N_MEAS cycles after it the last
+    class Dk:
+        wmult = 2.0
+    import step_model as sm
+    seen = {}
+
+    def fake(dk, band, code, edges, t_ref, t_stop, step, trim, name):
+        seen["edges"], seen["t_stop"] = edges, t_stop
+        return "\nVref refs 0 pwl(0 0)\nCw_ref_g ref_g 0 {cwire*cscale}\n"
+    real, sm.inj_deck = sm.inj_deck, fake
+    try:
+        _, edges, t_stop = w.lock_deck(Dk(), 57, 573, 200e6, "x", "tt", t_free_ns=w.SNAP_FREE_NS)
+        assert edges[0] * 1e9 == pytest.approx(w.SNAP_FREE_NS, rel=1e-12, abs=0)
+        assert len(edges) == w.N_SETTLE + w.N_MEAS + 1
+        assert (edges[-1] - edges[0]) * 1e9 == pytest.approx((w.N_SETTLE + w.N_MEAS) * 5.0, rel=1e-12, abs=0)
+        _, edges, _ = w.lock_deck(Dk(), 57, 573, 200e6, "x", "tt")
+        assert edges[0] * 1e9 == pytest.approx(w.T_FREE_NS, rel=1e-12, abs=0)
+    finally:
+        sm.inj_deck = real
+
+
+def test_start_of():
+    assert w.start_of({}) == "rest"
+    assert w.start_of({"WIRE2X_START": "snapshot"}) == "snapshot"
+    # the sign-off run always starts from rest, whatever the environment says
+    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "rest"
+    with pytest.raises(w.BenchError):
+        w.start_of({"WIRE2X_START": "Snapshot"})
