@@ -171,3 +171,15 @@ and `--corner ff`, fresh clones, at nice 19 beside that CI-style run, schematic,
 2.97656 GHz and 68.2816 %; ss 105 C 20.8 core-minutes); each own run the lock part alone after a
 5-band sweep (ss 105 C: band 8, code 576, locked = 0, phase 46.0 % p-p, as pending says; 31.0
 core-minutes, 28.2 of them the lock); the ff own run had not ended when this was written.
+
+## The wire2x lock run at ff -20 C: a shorter start tried, not taken (this round)
+The tail's last job is wire2x's own run at ff -20 C (43.0 core-minutes for its free run and lock run
+in the CI-style run of commit 1e4962f; the lock run 291.25 ns: 100 ns free, 6 settling and 32
+measured reference cycles). A lock run started from the free run's end state (every node's
+voltage, 20 ns free, 211.25 ns) cost 33.4 core-minutes at ff and 24.6 at tt (36.7 in that run), but
+moved the figures (ff 2.147 -> 2.792 % p-p, tt 1.816 -> 3.763 %, tt from locked = 1 to 0): with 6
+settling cycles the window sees the pull-in from wherever the first reference edge finds the ring
+(docs/notes/wire2x-lock-length.md). Not taken; the sign-off's decks are unchanged, and so is the
+estimate above (about 120 to 123 minutes here). The lever left on that job is a start the bench
+places (a pre-run, as the loop bench does) or more settling cycles, either a design change of the
+bench to rerun at tt, ss and ff.

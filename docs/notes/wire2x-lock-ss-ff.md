@@ -30,3 +30,10 @@ Then (the bench of commit 0c0cb3b, one code, 100 ns free, standalone): ss 105 C,
 16 edges every cycle, phase 46.87 % p-p (24.3 core-minutes for the whole ss 105 C job); ff -20 C,
 band 57, code 573: 16 edges every cycle, phase 2.15 % p-p, a near miss of the 2 % (34.9
 core-minutes for the whole ff -20 C job, 23.7 of them the lock run).
+
+Then (the lock part's cost, docs/notes/wire2x-lock-length.md): the window's phase at ff is the
+pull-in left after the 6 settling cycles (2.6 ps of the 6.71 ps p-p in the run of commit 1e4962f)
+and a slow part (4.2 ps). A lock run started from the free run's end state (20 ns free) at the same
+band and code put the first edge 41 ps from the held delay instead of 33 and read 2.792 % p-p, 16
+edges every cycle; at tt the same start read 3.763 % p-p, from locked = 1 to 0. The start decides
+the figure at tt and ff; the bench's start from rest stays.

@@ -30,7 +30,9 @@ fails.
   locks. locked = 1 when each of 32 reference cycles after the first 6 holds exactly 16 rising
   clk_i edges and the delay from the reference edge at the pin to the next rising clk_i edge moves
   by at most 2 % of the output period peak to peak (lock_figures, on measure.lock_window; tests in
-  tests/test_wire2x.py). Each lock run runs free for T_FREE_NS before the first reference edge.
+  tests/test_wire2x.py). Each lock run runs free for T_FREE_NS before the first reference edge
+  (a start from the free run's end state, 80 ns shorter, was tried and moved the figures with
+  where the first edge finds the ring: a design-run option only, docs/notes/wire2x-lock-length.md).
 
 ## Figures
 Standalone runs (`python3 benches/wire2x.py CORNER TEMP`, schematic, leaves of ip/ as committed in
@@ -121,3 +123,11 @@ core-minutes at ss and 17 at ff, and the three codes of the design runs would pu
 near 70 core-minutes, longer than any other job of CI. At tt the centre locked on the first try;
 at ss and ff the runs above missed on the phase, not on the code (docs/notes/wire2x-lock-ss-ff.md),
 so the row stays pending there either way.
+
+## The lock run's length (a shorter start tried)
+What the lock run's length needs, read from the CI-style run of commit 1e4962f, and a lock run
+started from the free run's end state (20 ns free instead of 100): docs/notes/wire2x-lock-length.md.
+At ff -20 C it cost 33.4 against 43.0 core-minutes but moved the phase from 2.147 to 2.792 % p-p;
+at tt 25 C 24.6 against 36.7, and the row went from locked = 1 (1.816 %) to 0 (3.763 %): with 6
+settling cycles the figure follows where the first reference edge finds the ring. Not taken: the
+sign-off keeps the start from rest.
