@@ -186,3 +186,15 @@ the same figures, 2.153 and 2.179 %, and with the fault -34.69 and -33.66 %, cau
 core-minutes against 2.18 (python3 benches/band_check.py on this tree and on a patched copy, 15:20
 UTC 2026-12-20). The faults' tail falls from about 5 to about 1.5 minutes. The sign-off's own runs
 of the ring bench always calibrate (both shortcuts are ignored under SIGNOFF_DIR).
+
+## The wire2x lock run at ff -20 C: a shorter start tried, not taken (this round)
+The tail's last job is wire2x's own run at ff -20 C (43.0 core-minutes for its free run and lock run
+in the CI-style run of commit 1e4962f; the lock run 291.25 ns: 100 ns free, 6 settling and 32
+measured reference cycles). A lock run started from the free run's end state (every node's
+voltage, 20 ns free, 211.25 ns) cost 33.4 core-minutes at ff and 24.6 at tt (36.7 in that run), but
+moved the figures (ff 2.147 -> 2.792 % p-p, tt 1.816 -> 3.763 %, tt from locked = 1 to 0): with 6
+settling cycles the window sees the pull-in from wherever the first reference edge finds the ring
+(docs/notes/wire2x-lock-length.md). Not taken; the sign-off's decks are unchanged, and so is the
+estimate above (about 120 to 123 minutes here). The lever left on that job is a start the bench
+places (a pre-run, as the loop bench does) or more settling cycles, either a design change of the
+bench to rerun at tt, ss and ff.
