@@ -83,7 +83,7 @@ stands in signoff/pending with its reason.
 | range_low_wire2x, range_high_wire2x | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 2.977 GHz (ff 105 C), top 6.31 GHz (ss 105 C) at the worst ends; 1.727 to 2.813 GHz and 6.31 to 10.65 GHz at the others run | ss 105, ss -20, ff -20, ff 105, tt -20 C | doubled wire load (schematic, wmult 2) | `python3 benches/wire2x.py CORNER TEMP`, standalone, leaves of commit d42149e (docs/notes/wire2x.md) |
 | band_overlap_wire2x | >= 10 % | 60.2 % at worst (ss -20 C); 62.9 to 68.3 % at the other ends run | as above | as above | as above |
 | injection_lock_wire2x | locked = 1 | tt: 1 (the injected ring at band 25, code 328, DAC static: 16 clk_i edges in all 32 cycles, phase 1.82 % p-p; again in the CI-style run of commit 8560dc2); ss, ff: 0 (16 edges a cycle, the phase drifting or still pulling in) | tt, ss, ff | as above | as above (docs/notes/wire2x-lock-ss-ff.md) |
-| quadrature_spacing, duty_cycle | <= 3 ps, <= 3 %, worst of 32 seeds | missed: 6.36 ps and 3.18 % (seed 25; means 3.29 ps and 1.64 %) over the 26 locked of 32 seeds, 6 failed on the lock count at the reference edge (the bench's aim, fixed since, not rerun); nominal 0.10 ps, 0.43 %; not in the sign-off run: 116.8 core-minutes a corner (docs/notes/quadrature-bench.md) | tt | schematic, threshold mismatch 15 mV x sqrt(2/nfin) | `QUAD_JOBS=2 python3 benches/quadrature.py tt`, standalone, bench code of commit 17288e6 |
+| quadrature_spacing, duty_cycle | <= 3 ps, <= 3 %, worst of 32 seeds | missed: 6.27 ps and 3.11 % (seed 25; means 3.31 ps and 1.67 %, sigmas 1.41 ps and 0.66 %; 19 seeds above 3 ps, one above 3 %), all 32 seeds locked; nominal 0.13 ps, 0.45 %; not in the sign-off run: 113.4 core-minutes a corner (docs/notes/quadrature-bench.md) | tt | schematic, threshold mismatch 15 mV x sqrt(2/nfin) | `QUAD_JOBS=2 make quadrature CORNER=tt`, standalone, tree of commit 22e72c7 (bench code of commit 796ff49) |
 
 ### Margins at 1x and 2x wire load
 Margin = distance from the limit as a share of the limit (for the lock's phase, of the 2 %
@@ -99,7 +99,7 @@ load doubled (wmult 2). Runs as in the table above.
 | lock at ss, ff | not locked | not locked | - |
 | reference_spur (<= -35 dBc, tt) | -42.8 dBc: 7.8 dB | not measured at 2x | - |
 | power (<= 10 mW, tt) | 3.55 mW: 65 % | not measured at 2x | - |
-| quadrature_spacing, duty_cycle | 6.36 ps: -112 %; 3.18 %: -6 % | not run | - |
+| quadrature_spacing, duty_cycle | 6.27 ps: -109 %; 3.11 %: -4 % | not run | - |
 
 Faults (tests/faults, each a patch that the sign-off command applies to a copy): the band
 search's comparison the wrong way round (caught by the logic bench: logic.failures = 24);
@@ -137,7 +137,7 @@ cycles at tt, ss and ff); ring 17.9 to 21.5 core-minutes an end (the CI-style ru
 10.9 to 12.5 in the run of commit 81634a6); wire2x 17.7 to 21.1 an end for the sweep in that run and
 about 33 for the tt 25 C job with its lock run; model 15.4 (ff) and 15.7 (tt) core-minutes
 standalone with the bench code of commit 7da6b31, 20.8 at tt in the CI-style run; flow 33.7
-(docs/notes/flow-cost.md); quadrature 3.5 core-minutes a seed, 116.8 a corner (outside the sign-off run; docs/notes/quadrature-bench.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
+(docs/notes/flow-cost.md); quadrature 3.4 core-minutes a seed, 113.4 a corner at tt (outside the sign-off run; docs/notes/quadrature-bench.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
 all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes). The CI run of commit 43983fd
 failed its sign-off (6624 s, 717.4 core-minutes): the doubled-wire-load lock run at ff -20 C stopped
 on a wall-clock limit of 1800 s, and took that end's range figures with it; that limit is gone

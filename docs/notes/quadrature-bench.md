@@ -58,9 +58,10 @@ disturbance of the cycle it lands in.
   clk_i rises 2 to 7 ps before the reference pin's edge (the pulse 100 ps after the source edge, the
   pin 19 ps after it, the buffer about 40 ps after the crossing, half an output period off), so a
   few ps of phase movement move an edge across the cycle's boundary. Cause: the bench's aim, not
-  a slip of the ring (seed 9's periods lie within 248.8 to 254.8 ps). Fix (commit 796ff49, not
-  rerun): the aim takes stage 0's upward crossing only, where clk_i rises about half an output
-  period from the reference edge.
+  a slip of the ring (seed 9's periods lie within 248.8 to 254.8 ps). Fix (commit 796ff49): the aim
+  takes stage 0's upward crossing only, where clk_i rises about half an output period from the
+  reference edge. In the rerun at tt (below, the tree of commit 22e72c7) every one of the 33 lock
+  runs held 16 clk_i edges in its measured cycle, the six seeds that had failed among them.
 - With one settling cycle the lock runs are still pulling in: seed 5's clk_i moved 25 to 30 ps a
   reference cycle against the reference, seed 1's 0.7 ps in its measured cycle (5.9 ps in the one before). The measured cycle's
   mean spacings and duties carry that movement; two settling cycles (the one-seed run) gave seed 1
@@ -99,6 +100,30 @@ The 32-seed run, `QUAD_JOBS=2 python3 benches/quadrature.py tt` with the bench c
 17288e6 (build/ring/tt_25_quadrature), finished (62.7 minutes of wall time, two processes side by side). Its code passes: every one of the 33 seeds had a code within 0.15 % of 16 fref after at most four passes (6
 after the second pass, 28 after the third, all 33 after the fourth), in bands 21 to 34 (the preset
 band 26 for 17 of the 32 seeds and the nominal); then the lock runs. Printed: spacing_err_ps = 6.36 (seed 25), mean 3.29, sigma 1.51 ps, 14 of the 26 locked seeds above 3 ps; duty_err_pct = 3.18 (seed 25), mean 1.64, sigma 0.66 %; worst single cycles 7.22 ps and 4.38 %; nominal 0.10 ps and 0.43 %; failed_seeds = 6 (seeds 8 ([15]), 9 ([15]), 13 ([15]), 16 ([15]), 20 ([15]), 22 ([15]): the lock count at the reference edge above), so the bench exited 1; cpu_minutes = 116.8 (3.54 a seed, the nominal counted), the lock runs 54.1 of it. Both rows are missed at tt.
+
+The rerun with the fixed aim: `QUAD_JOBS=2 nice -n 5 make quadrature CORNER=tt` (which runs
+`python3 benches/quadrature.py tt`) on the tree of commit 22e72c7 (benches/quadrature.py as in
+commit 796ff49), build/ring/tt_25_quadrature, schematic, 68.5 minutes of wall time with two ngspice
+processes side by side on a machine with every core busy. The calibration as before (4.02093 GHz
+at band 26, code 471, kappa 0.99712, Kdac 0.3875 MHz/LSB, band ratio 1.0209, pulse centre 100.3 ps
+after the source edge). Codes: every seed's within 0.15 % of 16 fref after at most four passes
+(6 of 33 after the second, 28 after the third, all after the fourth), in bands 21 to 34 (band 26
+for 17 of the 32 seeds and the nominal, which took code 448). Lock runs: all 33 locked (16 clk_i
+edges in the measured cycle), failed_seeds = 0. Printed:
+- spacing_err_ps = 6.27 (seed 25: the four spacings' errors -3.59, +4.78, -6.27, +5.07 ps), mean
+  3.31, sigma 1.41 ps; 19 of the 32 seeds above 3 ps; worst single cycle 6.60 ps;
+- duty_err_pct = 3.11 (seed 25: clk_qb 53.11 %), mean 1.67, sigma 0.66 %; one seed above 3 %
+  (seed 25; seeds 30 and 8 at 2.98 and 2.95 %); worst single cycle 4.32 %;
+- nominal seed: 0.13 ps and 0.45 % (duties 50.39 to 50.45 %);
+- the six seeds that had failed on the count: seed 8 2.62 ps and 2.95 %, 9 3.11 ps and 1.95 %,
+  13 3.97 ps and 2.04 %, 16 3.54 ps and 1.20 %, 20 2.69 ps and 1.01 %, 22 4.80 ps and 1.92 %;
+- cpu_minutes = 113.4 on one core (3.44 a seed, the nominal counted): calibration 2.55, free passes
+  18.58 + 20.30 + 16.19 + 2.34, lock runs 53.12 core-minutes.
+Both rows are missed at tt: 6.27 ps against 3 ps (margin -109 %) and 3.11 % against 3 % (-4 %).
+The worst seed is the same as in the run of commit 17288e6 (seed 25, 6.36 ps and 3.18 % there), and
+the means and spreads are close to that run's over its 26 locked seeds: the aim changed the count,
+not the error. ss and
+ff were not run (each about an hour on two cores): the sensitivity run came first.
 
 ## Which devices set the error
 The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
