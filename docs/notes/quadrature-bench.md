@@ -126,17 +126,45 @@ not the error. ss and
 ff were not run (each about an hour on two cores): the sensitivity run came first.
 
 ## Which devices set the error
-The sensitivity mode (`python3 benches/quadrature.py sensitivity tt`: the same seeds' offsets on
-the four buffers alone, on their first stages alone, on the ring cells alone, and on tail_dac and
-replica_bias alone) was not run in this round: the 32-seed run took the two cores this work had
-until the end of the round. What points to the buffers without it: the nominal run's spacings lie
-within 0.1 ps, so the error is mismatch; seed 1's duty errors (+2.2, +2.1, -0.5, +0.8 %) differ from
-output to output although clk_i and clk_ib (and clk_q and clk_qb) come from the same ring stage,
-the two sides of one stage differing only by polarity (clk_i and clk_ib sum to 101.7 %, not 100 %),
-so most likely each output's error is its own buffer's (docs/notes/d2s_buf-mismatch.md: the first
-stage's trip-point offset moves the duty, and half of that moves the rising edge: a 2 % duty error
-is about 2.5 ps of edge at 4 GHz). Which devices, and the first stage's size they ask for, are for
-the sensitivity run to say. An estimate from that note's figures only: a 3-fin first stage (0.77 %
-duty sigma for the whole buffer) puts the worst of 4 x 32 samples near 0.4 + 2.7 x 0.77 = 2.5 %,
-with little margin, and the edge spread it leaves (about 1.0 ps sigma a buffer) near 3 ps for the
-worst spacing: a duty correction or a trim is the likelier way (later work on d2s_buf).
+The sensitivity run, in its cheapest form that answers which block sets the error: seeds 1 to 4
+(the seeds' own offsets, the other devices' at zero), first the four buffers alone and the four
+ring cells alone, then the buffers' first stages alone. The bias (tail_dac and replica_bias) was
+not run: it biases the four ring stages alike, so it moves the ring's frequency, which each seed's
+own code takes up, and cannot skew one stage against another.
+
+`QUAD_JOBS=2 QUAD_GROUPS=buffers,ring_cells QUAD_SENS_SEEDS=4 nice -n 5 python3 benches/quadrature.py
+sensitivity tt` (tree of commit 22e72c7, build/ring/tt_25_quadrature_sens, schematic; 19.4 minutes
+of wall time, cpu_minutes = 29.6 on one core, the nominal calibration included). Every lock run
+locked (16 clk_i edges in the measured cycle). By seed (the four spacings' errors in ps,
+clk_i -> clk_q -> clk_ib -> clk_qb -> clk_i, then the duties of clk_i, clk_q, clk_ib, clk_qb in %):
+
+| seed | all devices (the 32-seed run) | the four buffers alone | the ring cells alone |
+|---|---|---|---|
+| 1 | +0.77 +3.30 -1.84 -2.22; 52.26 52.13 49.54 50.73 | +0.95 +2.96 -1.44 -2.47; 52.25 52.11 49.53 50.66 | -0.24 +0.45 -0.38 +0.17; 50.37 50.39 50.35 50.40 |
+| 2 | -2.16 -0.73 +1.14 +1.75; 49.52 50.54 50.65 50.72 | -1.85 -1.39 +1.64 +1.59; 49.37 50.35 50.60 50.60 | -0.38 +0.78 -0.49 +0.09; 50.35 50.40 50.28 50.30 |
+| 3 | -1.63 +4.93 -2.47 -0.82; 50.80 51.60 49.12 49.97 | -2.47 +5.46 -2.82 -0.16; 50.91 51.79 49.25 50.13 | +0.60 -0.14 +0.31 -0.76; 50.48 50.47 50.30 50.33 |
+| 4 | -1.91 +1.94 -0.62 +0.59; 48.96 49.52 51.38 49.47 | -2.37 +2.55 -1.21 +1.03; 49.02 49.61 51.38 49.45 | +0.37 -0.38 +0.63 -0.61; 50.56 50.57 50.61 50.56 |
+
+Printed: buffers spacing_err 2.96, 1.85, 5.46, 2.55 ps (rms 3.48), duty_err 2.25, 0.63, 1.79, 1.38 %
+(rms 1.63); ring cells 0.50, 0.78, 0.76, 0.63 ps (rms 0.67), 0.40, 0.40, 0.48, 0.61 % (rms 0.48,
+most of it the nominal 0.4 %). The buffers' mismatch alone gives each output's duty within 0.2 %
+of the whole run's and each spacing within 0.9 ps of it, with the signs of every spacing error;
+the ring cells' alone give at most 0.8 ps and duties within 0.2 % of the nominal ones. The
+output buffers (d2s_buf) set both rows; the ring cells add a spread of under 1 ps.
+
+The buffers' first stages alone (the two self-biased inverters of each buffer, 16 devices):
+`QUAD_JOBS=1 QUAD_GROUPS=buffer_stage1 QUAD_SENS_SEEDS=4 nice -n 5 python3 benches/quadrature.py
+sensitivity tt` (same tree; 17.4 minutes of wall time, cpu_minutes = 17.1 on one core, its own
+nominal calibration included). All locked. Seeds 1 to 4: spacing_err 2.48, 3.15, 4.85, 3.41 ps
+(rms 3.58), duty_err 2.30, 0.91, 1.93, 0.69 % (rms 1.61); by output (as in the table): seed 1
++2.07 +2.04 -1.63 -2.48; 52.30 51.31 49.35 50.67; seed 2 -2.46 -0.15 -0.54 +3.15; 49.16 50.39 50.32
+50.91; seed 3 -1.32 +4.85 -3.36 -0.18; 51.67 51.93 49.51 50.79; seed 4 -2.09 +3.41 -3.06 +1.74;
+49.32 49.42 50.69 49.85. The first stages alone give the same size of error as the whole buffers
+(rms 3.58 against 3.48 ps, 1.61 against 1.63 %), but not each output's value: seed 4's clk_i duty
+is 49.32 % against 49.02 % and its clk_ib 50.69 against 51.38 %, seed 2's clk_qb spacing +3.15
+against +1.59 ps, so the later stages (stage 2 and the latch) add offsets of the same order on
+some outputs, partly cancelling the first stage's. The first stage is the largest single part; a
+fix of it alone would leave the later stages' share (docs/notes/d2s_buf-dc-candidate.md has a
+first candidate, not taken).
+
+Cost of the sensitivity runs: 29.6 + 17.1 = 46.7 core-minutes for three groups of four seeds.
