@@ -36,7 +36,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/cosim
-name=cosim_smoke preset=512 gain="" trk_wait=1 window=32 step_cycles=16 hist=16 min_toggles=2 trk_min=8
+name=cosim_smoke preset=512 gain="" trk_wait=1 window=32 step_cycles=16 hist=16 min_toggles=2 trk_min=6
 delay_ps=25 sim=icarus trace=1
 while (( $# )); do
   case $1 in

@@ -34,9 +34,13 @@
 // cycles, so MIN_TOGGLES = 2 in HIST = 16 (4 in 16, the setting before, never rose in a tt run
 // that sat at its null). The pull-in of the start, which once raised an earlier flag (8 and 2,
 // judged from the start), is over before the gear reaches the tracking gain: the flag is judged
-// only from there. The flag only times the run; the bench measures from the waveforms whether the
-// loop had settled before the lock window, and a flag that came too early shows there as not
-// locked.
+// only from there. TRK_MIN = 6: the loop's latency (a decision reaches the code 3 cycles later and
+// the detector sees the new code one cycle after that), so that every code change made at a gear
+// gain has reached the ring, and 2 cycles more; it then rises on the 7th edge after the one at which
+// the gear reaches the tracking gain (8, the setting before, rose 7 cycles after the tt run had
+// settled, where the lock criterion needs 3). The flag only times the run; the bench measures from
+// the waveforms whether the loop had settled before the lock window, and a flag that came too early
+// shows there as not locked.
 //
 // Per-run settings are parameters, set when the co-simulation object is built
 // (iverilog -P ilcm_loop_core.NAME=V, or verilator -GNAME=V): see benches/build_cosim.sh.
@@ -58,7 +62,7 @@ module ilcm_loop_core #(
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
     parameter int MIN_TOGGLES = 2,
-    parameter int TRK_MIN = 8,
+    parameter int TRK_MIN = 6,
     parameter int WINDOW = 32,
     parameter int STEP_CYCLES = 16,
     parameter bit TRACE = 1'b0

@@ -487,9 +487,26 @@ module tb_ilcm_track;
       check(u_gear.gearing && u_gear.gain_now == 12'd512,
             $sformatf("loop_core gear: the next edge ends acquisition, gain halved (%0d)", u_gear.gain_now));
     end
-    edges(6);
-    check(u_gear.gearing && u_gear.at_trk && u_gear.gain_now == 12'd256,
-          $sformatf("loop_core gear: at the tracking gain 256 after the dither (%0d)", u_gear.gain_now));
+    // the settled flag (defaults: TRK_MIN = 6 cycles at the tracking gain, 2 sign changes among the
+    // last HIST = 16 decisions): the decisions keep changing sign every 2 cycles, so the count alone
+    // times it; at_trk shows a quarter cycle after the edge that takes the gain to 256, trk_cnt counts
+    // the 6 edges after that one and the flag's flop takes it on the next: the 7th edge after at_trk
+    begin : gear_settled
+      int n_trk, n_set;
+      n_trk = -1;
+      n_set = -1;
+      for (int n = 1; n <= 24; n++) begin
+        if (n % 2 == 0) c_bb = ~c_bb;
+        edges(1);
+        if (n_trk < 0 && u_gear.at_trk) n_trk = n;
+        if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
+      end
+      check(n_trk >= 1 && n_trk <= 6 && u_gear.gearing && u_gear.gain_now == 12'd256,
+            $sformatf("loop_core gear: at the tracking gain 256 after the dither (edge %0d, %0d)", n_trk,
+                      u_gear.gain_now));
+      check(n_set - n_trk == 7,
+            $sformatf("loop_core: settled rises 7 edges after the tracking gain (%0d)", n_set - n_trk));
+    end
 
     // ---- ilcm_loop_core: sat_lo and sat_hi each in its own field, at both ends of the code
     c_bb = 1'b1;  // early: code down to 0

@@ -119,3 +119,61 @@ cycles), with 10 cycles after the step and 116 at most: 12 and then 16 cycles af
 chosen first (so that the comparison reaches both responses' settling), and at this machine's
 speed each cycle costs about 50 core-seconds of CI's longest job; the run with 12 showed both
 settled from k = 7 (docs/notes/model-agreement.md), so 10 suffice (docs/notes/ci-time.md).
+
+## The settled flag's rule, read off the CI-style run of commit 1e4962f (this round)
+Data: that run's tt, ss and ff run folders (build/signoff/ilcm/spec/loop/CORNER of a CI-style clone
+of commit 1e4962f; schematic; the loop deck and the logic of this tree but for the flag's count).
+Method (scratch scripts, not in the tree): the waveforms' ref pin and v(bb) edges (bb without
+hysteresis: the detector's partial swings at the slips, up to 0.38 V at tt, cross the adc
+bridge's vdd/2 and count) fed as a timed stimulus into rtl/ilcm_loop_core.sv in Icarus, the state
+printed after each reference edge. The replay gives back every progress line's DAC code and settled
+flag of all three runs (tt 114, ss 99, ff 69 cycles, no difference), so the logic's own state
+(synchronised decisions, gear, cycles at the tracking gain, sign changes in its history) is known
+for every cycle. The transient up to the flag does not depend on the flag, and up to the step
+(reference edge 105 at tt) not on where the window lies: so for a flag at edge f the window is
+edges f+1 to f+33, and measure.lock_verdict, mean_power and spur_lines of this tree, run on the
+same waveforms, give the whole criterion there.
+tt, the logic's history: acquisition ended by ilcm_acq_bal at edge 46 (sign changes of the
+synchronised decision after edges 38, 43, 45), the gear from 47, the tracking gain from 63 (the
+last gear changes of sign after 61 and 63), then one-sided decisions until 91: at the tracking gain
+the loop's limit cycle takes some 30 cycles a half, so once there no rule on the decisions can say
+more than the last changes of the gear did. The ring sat at the other lock point (B) from cycle 0
+to 57 but for cycles 38 to 46 (phase 0.45 to 0.55 of a period from the final lock), went to A at
+cycle 58 and was pulled in (phase from the final delay: 111.7, 76.0, 55.1, 33.2, 15.8, 8.0, 4.5,
+2.8, 1.7 ps at cycles 59 to 67): within 2 % of a period (5 ps) from cycle 65, the code within 2 LSB
+from long before. The criterion wants that from at least 4 cycles before the window's first, so a
+flag at edge f needs f >= 65 + 3 = 68: no rule can gain more than 4 cycles over the flag at 72.
+The criterion for a flag at each edge (window f+1 .. f+33):
+
+| flag at | window | locked | phase p-p | code (median, dev) | settled from (needed by) | spur | power |
+|---|---|---|---|---|---|---|---|
+| 64 | 65..97 | 0 | 2.40 % | 513, 1 | 65 (61) | -42.49 dBc | 3.545 mW |
+| 66 | 67..99 | 0 | 1.26 % | 513, 1 | 65 (63) | -42.75 | 3.545 |
+| 67 | 68..100 | 0 | 1.13 % | 513, 1 | 65 (64) | -42.84 | 3.545 |
+| 68 | 69..101 | 1 | 1.07 % | 513, 1 | 65 (65) | -42.92 | 3.545 |
+| 69 | 70..102 | 1 | 1.03 % | 513, 1 | 65 (66) | -42.99 | 3.545 |
+| 70 | 71..103 | 1 | 0.91 % | 513.5, 0.5 | 65 (67) | -43.06 | 3.545 |
+| 72 (the run) | 73..105 | 1 | 0.83 % | 514, 1 | 65 (69) | -42.75 | 3.545 |
+
+16 clk_i edges in every window cycle in each row; the start 42 to 43 LSB and 0.476 of a period from
+lock in each. The row of 72 gives back the run's own figures.
+The rule taken: the one of the tree with TRK_MIN = 6 (was 8): the gear at the tracking gain, 6
+cycles at it, and 2 sign changes in the last 16 decisions. The flag then rises on the 7th edge
+after the one that reaches the tracking gain: at tt on edge 70, which leaves every condition with
+margin (settled 2 cycles before the criterion needs it, phase 0.91 % against 2 %, code 0.5 LSB
+against 2). Why 6 and not a count fitted to this run: a decision reaches the code 3 cycles later and
+the detector sees the new code one cycle after that (the criterion's own margin of 4), so 4 cycles
+at the tracking gain are the least after which every code step of the gear's larger gains has
+reached the ring; the 2 more are margin. What the count cannot see is a slip late in the gear, as
+at tt (the ring's pull-in from B ended 2 cycles after the tracking gain); the criterion measures it
+and a flag too early shows as not locked. Predicted for the run of this tree: locked = 1 with the
+row of 70 above, the step at edge 102 and done 10 cycles later, 2 reference cycles fewer than the
+run of commit 1e4962f.
+ss and ff (the same replay of their runs): the tracking gain from edge 39 at both; the last sign
+change of the synchronised decision after edge 22 (ss) and 25 (ff), so from edge 38 (ss) and 41 (ff)
+the last 16 decisions hold none: the code still slews at the tracking gain, one-sided (ss 697 to 701
+over cycles 33 to 98, ff 543 to 545), and the flag with 2 sign changes in 16 rises in neither run
+for any TRK_MIN of at least 1 (a count of cycles at the tracking gain alone, 10 say, would raise it
+at edge 50 on both slewing loops). So the rule leaves both runs as they are: no flag, the transient
+to their hard maximum (ss 100, ff 70 cycles), no window after a flag and no step. What the rule's 2
+sign changes rest on is that a slewing loop's decisions are one-sided, the rule of ilcm_acq_bal.

@@ -142,3 +142,20 @@ Not isolated further here (gear and trap with xmu 0.45 stopped in the tt deck ab
 cells' parasitic networks lumped per net (one R and C a net) in the loop's copy, run at 4.2 ps
 through the 20 ns of the ff pre-run with the logic in, and then through the pulses.
 The ff preset keeps 3.5 ps and its breakpoints.
+
+## tt at T_out/50.3 = 4.97 ps on this tree: stopped at 156.3 ns, in the pulse
+Seen (`LOOP_RUN_SUFFIX=_fb LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{"max_step_ps": 5.0}' python3
+benches/loop.py tt`, standalone, schematic, the tree of commit eb64d0a: the tt preset, the first
+edge at 20.1904 ns, the settled flag after 6 cycles at the tracking gain; a 4.97 ps maximum step
+instead of 4.2): "Timestep too small; time = 1.56305e-07, timestep = 6.2125e-24: cause unrecorded"
+after 34 reference cycles, 114.6 ps after the reference source's 35th edge (the pulse: about 82 ps
+after the ref pin and 46 ps wide at tt), with the ring at the other lock point and the code at
+509, near where the run of commit 1e4962f left that point; 32714 time points, 36.2 minutes of wall
+time (its CPU time is not printed: the bench stops on the failed transient before its cost line).
+Its path had already parted from the 4.2 ps run's by cycle 3 (phase 166 against 161 ps in the
+progress lines, the code 469 against 465 at cycle 13). Up to the stop it took 209 time points a
+simulated ns against 246 at 4.2 ps in the run of commit 1e4962f (15 % fewer).
+Cause: not isolated; the same place as the ff stops above (the pulse, the loop near a detector
+decision from a small input).
+Kept: 4.2 ps at tt. A larger step at tt would need what let ff run (time-step breakpoints in the
+pulse), which gives back part of the points saved; not tried here.
