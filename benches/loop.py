@@ -115,8 +115,8 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # period late of the lock, with the acquisition gain and gear at 1024 and 2) was run and missed the
 # criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
 # max_cycles: the hard maximum by count (a run normally stops on the logic's done flag before it).
-# tt: the run of this preset raises done after its window (cycles 73 to 105), the step and
-# STEP_CYCLES cycles, about 114 cycles (the run with 12 after the step: 116); the maximum leaves 2 more. ss and ff: 100 and 70, for CI's
+# tt: the run of this preset raises done after its window (cycles 71 to 103 with TRK_MIN 6), the step and
+# STEP_CYCLES cycles, 112 cycles (114 with TRK_MIN 8); the maximum leaves 4 more. ss and ff: 100 and 70, for CI's
 # time, below what a lock needs by the tt run's own count (about 118): neither corner has locked in
 # any recorded attempt (ss misses on its phase wander whatever its length, ss run 7 ran 180 cycles;
 # ff on its settling and phase), so their runs are bounded by cost, not by a lock they could show.

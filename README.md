@@ -50,7 +50,7 @@ scipy, matplotlib and pytest from PyPI):
   code, the delay from the reference edge to the next div8 edge modulo the output period, and the
   logic's settled and step flags); at its end every lock figure (`locked = 1` and each
   sub-condition, phase_pp_pct, spur_dbc, power_mw, step_error_pct) and `loop bench cost: N
-  core-minutes`, then it draws docs/plots/lock_tt.png and docs/plots/step_tt.png. About 116
+  core-minutes`, then it draws docs/plots/lock_tt.png and docs/plots/step_tt.png. About 112
   reference cycles: about an hour of one core on an otherwise idle machine (30 core-seconds a
   cycle), about 100 minutes with every core busy (50).
 
@@ -72,9 +72,9 @@ stands in signoff/pending with its reason.
 | cold_start | <= 5 us | 2.73 us at tt, 3.41 us at ff (acquisition ends on 3 sign changes in 20 decisions) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
 | jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 2.04 ps at tt, 2.22 ps at ff (the ISF at 100 steps a period, below the rule's 200: signoff/pending, isf-steps): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
-| lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 in seven attempts, best: started 0.491 of a period and 8 LSB from lock (code 700 -> 692), settled before the window, 16 edges every cycle, code within 1 LSB, but phase 2.44 % p-p against 2 %; ff: 0, the first run to reach its end (70 cycles, time-step breakpoints): 16 edges every window cycle and the code within 1 LSB of 543, but settled only at cycle 67 and phase 5.18 % p-p; every attempt in docs/notes/loop-ss-ff-attempts.md | tt, ss, ff | schematic | tt: `python3 benches/loop.py tt`, standalone, commit b3d58df (120 cycles, 107.9 core-minutes), rerun on the tree of commit d42149e with the same figures; ss and ff: the tree of commit d42149e, standalone (`python3 benches/loop.py ss` from code 700, `python3 benches/loop.py ff`) |
-| reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -25.2 dBc (the run from code 700, 100 cycles; -27.5 dBc in the run of commit b3d58df), a sawtooth (lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4): each pulse advances the ring by about 8 ps (docs/notes/loop-ss-ff-attempts.md) | tt, ss | schematic | as above |
-| model_agreement | <= 20 % | tt: 7.04 % (a 25 ps reference step after lock; the model, fed the blocks that the same run measured at tt, against the transistors' output phase, sampled once a reference cycle), compared over k = 0 to 10, past both responses' settling within 5 % of the step (both from k = 7; the transistors' band 1.25 times the loop's wander, 1.81 ps; the bench runs k = 0 to 8 and fails unless the comparison covers both settlings; docs/plots/step_tt.png); ss and ff: not measured (no run has locked and stepped there) | tt | model against schematic | `LOOP_RUN_SUFFIX=_v python3 benches/loop.py tt`, standalone, tree of commit 2f35133 (116 cycles, 105.7 core-minutes on a busy machine; locked = 1 again with the figures of the run of commit b3d58df) |
+| lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (71 to 103, the settled flag after 6 cycles at the tracking gain): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 0.5 LSB of its median 513.5; then the reference step, settled in 4 cycles (the run before, flag after 8 cycles: window 73 to 105, phase 0.83 %, code 514 +- 1, step settled in 5). ss: 0 in seven attempts, best: started 0.491 of a period and 8 LSB from lock (code 700 -> 692), settled before the window, 16 edges every cycle, code within 1 LSB, but phase 2.44 % p-p against 2 %; ff: 0, the first run to reach its end (70 cycles, time-step breakpoints): 16 edges every window cycle and the code within 1 LSB of 543, but settled only at cycle 67 and phase 5.18 % p-p; every attempt in docs/notes/loop-ss-ff-attempts.md | tt, ss, ff | schematic | tt: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, standalone, bench code of commit eb64d0a (112 cycles, 104.7 core-minutes; the runs of commits b3d58df, d42149e and 1e4962f with the flag after 8 cycles: 114 to 120 cycles, docs/notes/loop-cost.md); ss and ff: the tree of commit d42149e, standalone (`python3 benches/loop.py ss` from code 700, `python3 benches/loop.py ff`) |
+| reference_spur | <= -35 dBc | tt: -43.0 dBc over the locked window (-42.8 with the flag after 8 cycles); ss: -25.2 dBc (the run from code 700, 100 cycles; -27.5 dBc in the run of commit b3d58df), a sawtooth (lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4): each pulse advances the ring by about 8 ps (docs/notes/loop-ss-ff-attempts.md) | tt, ss | schematic | as above |
+| model_agreement | <= 20 % | tt: 8.46 % (7.04 % with the flag after 8 cycles, its step 3 cycles later; a 25 ps reference step after lock; the model, fed the blocks that the same run measured at tt, against the transistors' output phase, sampled once a reference cycle), compared over k = 0 to 10, past both responses' settling within 5 % of the step (from k = 6 and 7; in the run before both from k = 7, the transistors' band 1.25 times the loop's wander, 1.81 ps; the bench runs k = 0 to 8 and fails unless the comparison covers both settlings; docs/plots/step_tt.png); ss and ff: not measured (no run has locked and stepped there) | tt | model against schematic | `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, standalone, bench code of commit eb64d0a (112 cycles, 104.7 core-minutes on a busy machine); before: `LOOP_RUN_SUFFIX=_v python3 benches/loop.py tt`, tree of commit 2f35133 (116 cycles, 105.7 core-minutes) |
 | monitor_error | <= 0.2 % | 0.040 % over 39 points (+-3 % at 200, 250, 300 MHz) | - | model | `python3 benches/monitor.py` |
 | logic_bench, logic_cases | 0 failures, >= 7 cases | 0 failures in 13 cases (preset lock, cold start, two offset calibrations, loss of lock and relock, two calibrations that can't succeed, registers, monitor, duty flag, and the self-test's: the monitor's tolerance just inside and outside both ways, each duty flag of each output at 45 and 55 %, the reference stopped, moved and restored; docs/notes/logic-selftest-cases.md) | - | model | `python3 benches/logic.py` (commit 46a39b8) |
 | reset_known | 0 unknown bits | 0 of 44 output bits | - | Icarus | `bash benches/reset.sh` |
@@ -146,7 +146,7 @@ CI=true, no standard input, on an otherwise idle machine) passed its checks (SIG
 (not yet in a whole CI-style run): wire2x's two sign-off runs of one corner and temperature (ss 105 C,
 ff -20 C) each do their own part (about 90 core-minutes less, most of it from the run's tail), and
 the loop's block runs beside its transient run at a lower CPU priority (docs/notes/ci-time.md). The
-tt loop, about 116 reference cycles at 48 to 61 core-seconds, about 105 minutes, is the longest job:
+tt loop, about 116 reference cycles at 48 to 61 core-seconds, about 105 minutes, is the longest job (112 since the settled flag after 6 cycles at the tracking gain, 1.7 % fewer time points: docs/notes/loop-cost.md):
 CI stays close to its 120-minute limit on this machine.
 
 Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png, made by `python3 benches/plot_tuning.py` from the ring.json and wire2x.json

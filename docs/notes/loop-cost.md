@@ -177,3 +177,60 @@ for any TRK_MIN of at least 1 (a count of cycles at the tracking gain alone, 10 
 at edge 50 on both slewing loops). So the rule leaves both runs as they are: no flag, the transient
 to their hard maximum (ss 100, ff 70 cycles), no window after a flag and no step. What the rule's 2
 sign changes rest on is that a slewing loop's decisions are one-sided, the rule of ilcm_acq_bal.
+
+## Three candidate runs side by side (this round; standalone, schematic, tt, the tree of commit eb64d0a)
+All three with the settled flag after 6 cycles at the tracking gain (the rule above), started
+15:20 to 15:23 UTC on the shared machine (8 cores, 9 to 12 runs on them: 0.6 to 0.8 of a core a
+run at first).
+- Flag only (`LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, the model's blocks beside the
+  transient as in CI): see the next section.
+- The flag and a 4.97 ps maximum step (T_out/50.3; `LOOP_RUN_SUFFIX=_fb LOOP_BLOCKS_AFTER=1
+  LOOP_PRESET='{"max_step_ps": 5.0}'`): stopped with "Timestep too small" at 156.3 ns, cycle 34, in
+  the pulse: a failed run, not taken (docs/notes/loop-timestep.md, "tt at T_out/50.3").
+- The flag and a start 11 LSB below the held code instead of 43 (`LOOP_RUN_SUFFIX=_fc
+  LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{"dac": 503, "ref_delay_ps": null, "lock_delay_ps": 145.0}'`:
+  the bench's pre-run placed the first edge at 20.1276 ns for a start half a period from lock_delay
+  145 ps, at the other lock point B as in the preset): the ring left B at once (progress-line phase
+  162, 149, 137, 123, 93, 60, 47 ps at cycles 0 to 6, then 30 to 39 ps), was held at A from about
+  cycle 6 while the acquisition walked the code down from 503 to 479 (cycle 20) and back, the
+  acquisition and the gear over by about cycle 44 (the code 488 to 489 from cycle 33); then the code
+  crept at the tracking gain (489 to 490 over cycles 39 to 59, the phase steady at 55 to 57 ps
+  against 44 to 50 ps where the run of commit 1e4962f held its lock), its decisions one-sided, so
+  the flag (2 sign changes in 16 decisions) had not risen by cycle 59. Stopped by hand at cycle 59
+  (16:35 UTC, 56.6 core-minutes of ngspice and about 4 for its pre-run), since no flag after cycle
+  about 60 could reach its done flag before this round's end and it held the core that the flag-only
+  run needed. Not locked, not measured (no waveforms: the bench writes them at the transient's end).
+  What it shows: from 11 LSB below, the ring reaches A within 6 cycles (against 58 from 43 LSB
+  below), and the acquisition ends by cycle 24; but it then ends on A's late side with the code
+  still creeping at the tracking gain, where the flag correctly waits, and what follows is a
+  limit cycle of the tracking gain (some 30 cycles a half), not a settled window by a count.
+  A start closer in code is the lever with the most cycles in it (some 30 of the 58 to A); it needs
+  a run to its end, with the flag's wait on the tracking gain's creep seen there.
+
+## The flag-only run: the prediction held; taken
+Run: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt` (standalone, schematic, build/loop/tt_fa,
+the bench code of commit eb64d0a: the tt preset, TRK_MIN = 6; the model's blocks beside the
+transient). The settled flag rose at cycle 70 and the step came at edge 103 (window 71 to 103), as
+predicted; locked = 1 by the whole criterion: 16 clk_i edges in every window cycle, phase 0.83 % of
+a period p-p (0.91 % predicted; the transient after the flag differs from the earlier run's in its
+time steps only), code median 513.5 within 0.5 LSB, settled from cycle 65 (needed by 67), started
+42.5 LSB and 0.476 of a period from lock; spur -43.05 dBc (-43.06 predicted), 3.545 mW (as
+predicted). The step: transistors -20.78 -14.86 -9.44 -5.97 -3.45 -2.33 -1.30 -0.75 -0.45 ps at k =
+0 to 8, model -20.90 -15.48 -11.29 -8.06 -5.56 -3.63 -2.14 -1.00 -0.18; settled from k = 6
+(transistors) and 7 (model), the comparison over k = 0 to 8 covers both; step_error_pct 8.46 %
+(limit 20 %). Done after 112 reference cycles.
+Before and after (a design change of the bench's logic: both figures; schematic, tt):
+
+| | the CI-style run of commit 1e4962f (TRK_MIN 8) | the run above (TRK_MIN 6) |
+|---|---|---|
+| flag, window | 72, 73..105 | 70, 71..103 |
+| reference cycles to done | 114 | 112 |
+| time points | 117134 | 115166 (1.7 % fewer) |
+| cost on one core | 114.2 core-minutes (CI's load) | 104.7 core-minutes (103.8 the transient, 6.7 the blocks beside it; 9 to 12 runs on 8 cores) |
+| phase p-p, code, settled from | 0.83 %, 514 +- 1, 65 | 0.83 %, 513.5 +- 0.5, 65 |
+| spur, power | -42.75 dBc, 3.55 mW | -43.05 dBc, 3.55 mW |
+| step_error_pct | 7.04 % (largest at k = 2) | 8.46 % |
+
+The costs come from different loads of the machine and do not compare by themselves; the time
+points do: 1.7 % fewer, two reference cycles of some 50 core-seconds each at CI's load.
+The ss and ff runs are unchanged by the rule (see above): no flag in either history.
