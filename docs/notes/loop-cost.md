@@ -119,3 +119,118 @@ cycles), with 10 cycles after the step and 116 at most: 12 and then 16 cycles af
 chosen first (so that the comparison reaches both responses' settling), and at this machine's
 speed each cycle costs about 50 core-seconds of CI's longest job; the run with 12 showed both
 settled from k = 7 (docs/notes/model-agreement.md), so 10 suffice (docs/notes/ci-time.md).
+
+## The settled flag's rule, read off the CI-style run of commit 1e4962f (this round)
+Data: that run's tt, ss and ff run folders (build/signoff/ilcm/spec/loop/CORNER of a CI-style clone
+of commit 1e4962f; schematic; the loop deck and the logic of this tree but for the flag's count).
+Method (scratch scripts, not in the tree): the waveforms' ref pin and v(bb) edges (bb without
+hysteresis: the detector's partial swings at the slips, up to 0.38 V at tt, cross the adc
+bridge's vdd/2 and count) fed as a timed stimulus into rtl/ilcm_loop_core.sv in Icarus, the state
+printed after each reference edge. The replay gives back every progress line's DAC code and settled
+flag of all three runs (tt 114, ss 99, ff 69 cycles, no difference), so the logic's own state
+(synchronised decisions, gear, cycles at the tracking gain, sign changes in its history) is known
+for every cycle. The transient up to the flag does not depend on the flag, and up to the step
+(reference edge 105 at tt) not on where the window lies: so for a flag at edge f the window is
+edges f+1 to f+33, and measure.lock_verdict, mean_power and spur_lines of this tree, run on the
+same waveforms, give the whole criterion there.
+tt, the logic's history: acquisition ended by ilcm_acq_bal at edge 46 (sign changes of the
+synchronised decision after edges 38, 43, 45), the gear from 47, the tracking gain from 63 (the
+last gear changes of sign after 61 and 63), then one-sided decisions until 91: at the tracking gain
+the loop's limit cycle takes some 30 cycles a half, so once there no rule on the decisions can say
+more than the last changes of the gear did. The ring sat at the other lock point (B) from cycle 0
+to 57 but for cycles 38 to 46 (phase 0.45 to 0.55 of a period from the final lock), went to A at
+cycle 58 and was pulled in (phase from the final delay: 111.7, 76.0, 55.1, 33.2, 15.8, 8.0, 4.5,
+2.8, 1.7 ps at cycles 59 to 67): within 2 % of a period (5 ps) from cycle 65, the code within 2 LSB
+from long before. The criterion wants that from at least 4 cycles before the window's first, so a
+flag at edge f needs f >= 65 + 3 = 68: no rule can gain more than 4 cycles over the flag at 72.
+The criterion for a flag at each edge (window f+1 .. f+33):
+
+| flag at | window | locked | phase p-p | code (median, dev) | settled from (needed by) | spur | power |
+|---|---|---|---|---|---|---|---|
+| 64 | 65..97 | 0 | 2.40 % | 513, 1 | 65 (61) | -42.49 dBc | 3.545 mW |
+| 66 | 67..99 | 0 | 1.26 % | 513, 1 | 65 (63) | -42.75 | 3.545 |
+| 67 | 68..100 | 0 | 1.13 % | 513, 1 | 65 (64) | -42.84 | 3.545 |
+| 68 | 69..101 | 1 | 1.07 % | 513, 1 | 65 (65) | -42.92 | 3.545 |
+| 69 | 70..102 | 1 | 1.03 % | 513, 1 | 65 (66) | -42.99 | 3.545 |
+| 70 | 71..103 | 1 | 0.91 % | 513.5, 0.5 | 65 (67) | -43.06 | 3.545 |
+| 72 (the run) | 73..105 | 1 | 0.83 % | 514, 1 | 65 (69) | -42.75 | 3.545 |
+
+16 clk_i edges in every window cycle in each row; the start 42 to 43 LSB and 0.476 of a period from
+lock in each. The row of 72 gives back the run's own figures.
+The rule taken: the one of the tree with TRK_MIN = 6 (was 8): the gear at the tracking gain, 6
+cycles at it, and 2 sign changes in the last 16 decisions. The flag then rises on the 7th edge
+after the one that reaches the tracking gain: at tt on edge 70, which leaves every condition with
+margin (settled 2 cycles before the criterion needs it, phase 0.91 % against 2 %, code 0.5 LSB
+against 2). Why 6 and not a count fitted to this run: a decision reaches the code 3 cycles later and
+the detector sees the new code one cycle after that (the criterion's own margin of 4), so 4 cycles
+at the tracking gain are the least after which every code step of the gear's larger gains has
+reached the ring; the 2 more are margin. What the count cannot see is a slip late in the gear, as
+at tt (the ring's pull-in from B ended 2 cycles after the tracking gain); the criterion measures it
+and a flag too early shows as not locked. Predicted for the run of this tree: locked = 1 with the
+row of 70 above, the step at edge 102 and done 10 cycles later, 2 reference cycles fewer than the
+run of commit 1e4962f.
+ss and ff (the same replay of their runs): the tracking gain from edge 39 at both; the last sign
+change of the synchronised decision after edge 22 (ss) and 25 (ff), so from edge 38 (ss) and 41 (ff)
+the last 16 decisions hold none: the code still slews at the tracking gain, one-sided (ss 697 to 701
+over cycles 33 to 98, ff 543 to 545), and the flag with 2 sign changes in 16 rises in neither run
+for any TRK_MIN of at least 1 (a count of cycles at the tracking gain alone, 10 say, would raise it
+at edge 50 on both slewing loops). So the rule leaves both runs as they are: no flag, the transient
+to their hard maximum (ss 100, ff 70 cycles), no window after a flag and no step. What the rule's 2
+sign changes rest on is that a slewing loop's decisions are one-sided, the rule of ilcm_acq_bal.
+
+## Three candidate runs side by side (this round; standalone, schematic, tt, the tree of commit eb64d0a)
+All three with the settled flag after 6 cycles at the tracking gain (the rule above), started
+15:20 to 15:23 UTC on the shared machine (8 cores, 9 to 12 runs on them: 0.6 to 0.8 of a core a
+run at first).
+- Flag only (`LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, the model's blocks beside the
+  transient as in CI): see the next section.
+- The flag and a 4.97 ps maximum step (T_out/50.3; `LOOP_RUN_SUFFIX=_fb LOOP_BLOCKS_AFTER=1
+  LOOP_PRESET='{"max_step_ps": 5.0}'`): stopped with "Timestep too small" at 156.3 ns, cycle 34, in
+  the pulse: a failed run, not taken (docs/notes/loop-timestep.md, "tt at T_out/50.3").
+- The flag and a start 11 LSB below the held code instead of 43 (`LOOP_RUN_SUFFIX=_fc
+  LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{"dac": 503, "ref_delay_ps": null, "lock_delay_ps": 145.0}'`:
+  the bench's pre-run placed the first edge at 20.1276 ns for a start half a period from lock_delay
+  145 ps, at the other lock point B as in the preset): the ring left B at once (progress-line phase
+  162, 149, 137, 123, 93, 60, 47 ps at cycles 0 to 6, then 30 to 39 ps), was held at A from about
+  cycle 6 while the acquisition walked the code down from 503 to 479 (cycle 20) and back, the
+  acquisition and the gear over by about cycle 44 (the code 488 to 489 from cycle 33); then the code
+  crept at the tracking gain (489 to 490 over cycles 39 to 59, the phase steady at 55 to 57 ps
+  against 44 to 50 ps where the run of commit 1e4962f held its lock), its decisions one-sided, so
+  the flag (2 sign changes in 16 decisions) had not risen by cycle 59. Stopped by hand at cycle 59
+  (16:35 UTC, 56.6 core-minutes of ngspice and about 4 for its pre-run), since no flag after cycle
+  about 60 could reach its done flag before this round's end and it held the core that the flag-only
+  run needed. Not locked, not measured (no waveforms: the bench writes them at the transient's end).
+  What it shows: from 11 LSB below, the ring reaches A within 6 cycles (against 58 from 43 LSB
+  below), and the acquisition ends by cycle 24; but it then ends on A's late side with the code
+  still creeping at the tracking gain, where the flag correctly waits, and what follows is a
+  limit cycle of the tracking gain (some 30 cycles a half), not a settled window by a count.
+  A start closer in code is the lever with the most cycles in it (some 30 of the 58 to A); it needs
+  a run to its end, with the flag's wait on the tracking gain's creep seen there.
+
+## The flag-only run: the prediction held; taken
+Run: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt` (standalone, schematic, build/loop/tt_fa,
+the bench code of commit eb64d0a: the tt preset, TRK_MIN = 6; the model's blocks beside the
+transient). The settled flag rose at cycle 70 and the step came at edge 103 (window 71 to 103), as
+predicted; locked = 1 by the whole criterion: 16 clk_i edges in every window cycle, phase 0.83 % of
+a period p-p (0.91 % predicted; the transient after the flag differs from the earlier run's in its
+time steps only), code median 513.5 within 0.5 LSB, settled from cycle 65 (needed by 67), started
+42.5 LSB and 0.476 of a period from lock; spur -43.05 dBc (-43.06 predicted), 3.545 mW (as
+predicted). The step: transistors -20.78 -14.86 -9.44 -5.97 -3.45 -2.33 -1.30 -0.75 -0.45 ps at k =
+0 to 8, model -20.90 -15.48 -11.29 -8.06 -5.56 -3.63 -2.14 -1.00 -0.18; settled from k = 6
+(transistors) and 7 (model), the comparison over k = 0 to 8 covers both; step_error_pct 8.46 %
+(limit 20 %). Done after 112 reference cycles.
+Before and after (a design change of the bench's logic: both figures; schematic, tt):
+
+| | the CI-style run of commit 1e4962f (TRK_MIN 8) | the run above (TRK_MIN 6) |
+|---|---|---|
+| flag, window | 72, 73..105 | 70, 71..103 |
+| reference cycles to done | 114 | 112 |
+| time points | 117134 | 115166 (1.7 % fewer) |
+| cost on one core | 114.2 core-minutes (CI's load) | 104.7 core-minutes (103.8 the transient, 6.7 the blocks beside it; 9 to 12 runs on 8 cores) |
+| phase p-p, code, settled from | 0.83 %, 514 +- 1, 65 | 0.83 %, 513.5 +- 0.5, 65 |
+| spur, power | -42.75 dBc, 3.55 mW | -43.05 dBc, 3.55 mW |
+| step_error_pct | 7.04 % (largest at k = 2) | 8.46 % |
+
+The costs come from different loads of the machine and do not compare by themselves; the time
+points do: 1.7 % fewer, two reference cycles of some 50 core-seconds each at CI's load.
+The ss and ff runs are unchanged by the rule (see above): no flag in either history.
