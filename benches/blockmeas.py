@@ -575,7 +575,7 @@ def read_op(text):
 # decks and runs
 # ----------------------------------------------------------------------------------------------
 
-KIT = ["INVx2_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L"]
+KIT = ["INVx2_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L", "AND2x2_ASAP7_75t_L"]
 REF_EDGE = 18e-12        # reference source edges (s), through two kit inverters into the IP's ref pin
 FREQ_T0 = 2.0e-9         # frequency runs: the mean frequency from here ...
 FREQ_STOP = 4.5e-9       # ... to here. The ring starts from .ic and its bias still settles then (by
@@ -623,6 +623,11 @@ TRIM_CODES_REL = (-8, 0, 8)  # trim codes around the middle code for the trim ga
                              # pulse and clk_bb agree with a run of that code alone to 1.4 fs (tt,
                              # docs/notes/model-bench.md)
 TRIM_SWITCH_EDGE = 20e-12    # edges of the trim bits where they change during the run
+TRIM_AIM_DELAY = 80e-12      # the trim run (the injected ring) is aimed before any delay is measured: the
+                             # ref pin to the pulse centre assumed there (tt: 65.7 ps without the macro's
+                             # AND2 in the deck of commit db4e1d5, and about 15 ps more through it); its
+                             # pulses' errors are measured and logged (trim_e), and the injection runs
+                             # are aimed with the delay that the trim run measures
 EN_AT = 0.3e-9           # en-step run: en rises here ...
 EN_STOP = 60e-9          # ... and the run ends here (ibias charges the tail bias's 1 pF in tens of ns:
                          # the ring started near 31 ns at tt, 40 ns at ss)
@@ -835,48 +840,31 @@ class Decks:
             out.append(f"V{bit} {bit} 0 pwl({' '.join(pts)})")
         return out
 
-    def pulse_gen_line(self):
-        nets = {"ref": "ref", "pulse": "pulse", "clk_bb": "clk_bb", "vdd": "vdd", "vss": "0", "en": "en"} | \
-               {b: b for b in self.trim_bits}
-        return f"xpg {connect(self.pg_ports, nets, 'pulse_gen')} pulse_gen wmult={self.wmult}"
+    def gated_pulse_gen(self):
+        """pulse_gen as in ilcm_analog: the ref pin reaches it through the macro's kit AND2 (its other
+        input, inj_en, high), whose output ref_g carries its wire load."""
+        and2_ports, _ = subckt(self.analog_file.read_text(), "and2_kit")
+        pg_nets = {"ref": "ref_g", "pulse": "pulse", "clk_bb": "clk_bb", "vdd": "vdd", "vss": "0", "en": "en"} | \
+                  {b: b for b in self.trim_bits}
+        return [f"xrefg {connect(and2_ports, {'a': 'vdd', 'b': 'ref', 'y': 'ref_g', 'vdd': 'vdd', 'vss': '0'}, 'and2_kit')} and2_kit",
+                "Cw_ref_g ref_g 0 {cwire*cscale}",
+                f"xpg {connect(self.pg_ports, pg_nets, 'pulse_gen')} pulse_gen wmult={self.wmult}"]
 
-    def inj_deck(self, band, code, ref_edges, t_ref, t_stop, step, trim_code, name="inj"):
-        """The injected ring: pulse_gen on the given reference edges, its pulse on ring_osc's
-        injection switch, the real detectors on stages 0 and 2 combined by the macro's kit XOR."""
+    def inj_deck(self, band, code, ref_edges, t_ref, t_stop, step, trim_code, name="inj", trim_seq=None):
+        """The injected ring as in ilcm_analog: the reference (ref_source) through the macro's AND2
+        into pulse_gen, its pulse on ring_osc's injection switch, clk_bb on the real detectors on
+        stages 0 and 2, driven by the ring's own stage outputs, combined by the macro's kit XOR into a
+        kit inverter; every stage's taps as in the macro (taps). trim_seq: (codes, switch times) for a
+        trim bus that changes during the run (trim_seq_lines) instead of trim_code."""
         lines = self._common(band, code, f"injected ring, band {band} code {code}")
-        lines += self.ref_source(ref_edges, t_ref) + self.trim_lines(trim_code) + [self.pulse_gen_line()]
+        trim = self.trim_lines(trim_code) if trim_seq is None else self.trim_seq_lines(*trim_seq)
+        lines += self.ref_source(ref_edges, t_ref) + trim + self.gated_pulse_gen()
         lines += self._taps(real_bbpd=True)
         nets = {"a": "q0", "b": "q2", "y": "bb", "vdd": "vdd", "vss": "0"}
         lines += [f"xbbx {connect(self.xor_ports, nets, 'xor2_kit')} xor2_kit",
                   "Xbbl 0 vdd bb bbl INVx2_ASAP7_75t_L", "Cw_bbl bbl 0 {cwire*cscale}"]
-        saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)"]
+        saves = ["v(p0)", "v(n0)", "v(pulse)", "v(bb)", "v(clk_bb)", "v(ref)"]
         return "\n".join(lines + self._tail(t_stop, step, saves, name=name)) + "\n"
-
-    def trim_deck(self, ref_edges, t_ref, t_stop, trim_code, vcm, name=None, trim_seq=None):
-        """pulse_gen alone: its pulse on an injection switch whose sides sit at the ring's common
-        mode, clk_bb on two real detectors whose inputs sit there too. trim_seq: (codes, switch
-        times) for a trim bus that changes during the run (trim_seq_lines) instead of trim_code.
-        The waveforms go to NAME.txt (default trimCODE.txt)."""
-        vdd = self.vdd
-        name = name or f"trim{trim_code}"
-        trim = self.trim_lines(trim_code) if trim_seq is None else self.trim_seq_lines(*trim_seq)
-        what = f"trim code {trim_code}" if trim_seq is None else f"trim codes {trim_seq[0]} in turn"
-        lines = [f"* pulse_gen {what} (generated by benches/blockmeas.py)", self.header,
-                 self.netlist, f'.include "{self.run}/kit_cells.sp"', "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-                 f"Vcm cm 0 {vcm:.4f}"]
-        lines += self.ref_source(ref_edges, t_ref) + trim + [self.pulse_gen_line()]
-        isw, _ = subckt(self.netlist, "inj_switch")
-        lines.append(f"xsw {connect(isw, {'outp': 'cm', 'outn': 'cm', 'pulse': 'pulse', 'vss': '0'}, 'inj_switch')} "
-                     f"inj_switch wmult={self.wmult}")
-        for k in (0, 2):
-            nets = {"clk": "clk_bb", "inp": "cm", "inn": "cm", "q": f"q{k}", "vdd": "vdd", "vss": "0", "en": "en"}
-            lines.append(f"xbb{k} {connect(self.bb_ports, nets, 'bbpd')} bbpd wmult={self.wmult}")
-        lines += [".option method=trap minbreak=1e-14 klu", ".save v(pulse) v(clk_bb) v(ref)", ".control",
-                  f"tran 1p {t_stop * 1e12:.2f}p 0 1p", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12", f"wrdata {self.run}/{name}.txt v(pulse) v(clk_bb) v(ref)",
-                  "echo RUN_DONE", "quit", ".endc", ".end"]
-        del vdd
-        return "\n".join(lines) + "\n"
 
     def noise_deck(self, points, name="noise"):
         """Each ring_cell device at each bias point: gate, source and bulk held by DC sources at the
@@ -980,7 +968,7 @@ def measure_blocks(run, header, netlist, vdd, fref, env, log=print, n_mult=16, w
     else:
         tuning(dk, run, env, cost, out, log, n_mult * fref)
     isf_noise(dk, run, env, cost, out, log)
-    trim(dk, run, env, cost, out, log)
+    trim(dk, run, env, cost, out, log, n_mult)
     injection(dk, run, env, cost, out, log, n_mult)
     return out, cost
 
@@ -1198,40 +1186,96 @@ def isf_noise(dk, run, env, cost, out, log):
 
 
 
-def trim(dk, run, env, cost, out, log):
-    """pulse_gen alone: delay from the ref pin to the pulse centre, clk_bb against it, trim gain."""
-    vdd, fref = dk.vdd, dk.fref
-    # --- 5. pulse_gen alone: delay from the ref pin to the pulse centre, clk_bb against it, trim gain
-    t_ref = 1 / fref
+def isf_aim_start(out):
+    """Where the injected runs start their aim, from the ISF run (the same start and drift of the
+    bias): the ring's rising crossing next after the last one before the first kick, and the local
+    period at a time t (the kicks' local periods, their steps taken out, interpolated)."""
+    t0 = out["t0"]
+    rise = np.array(out["isf_free_rise"])
+    t_first = out["isf_kick_times"][0]
+    r_before = rise[(rise > t_first - 3 * t0) & (rise < t_first)]
+    if r_before.size < 2:
+        raise BenchError("ISF run: no edges before the first injection instant")
+    kt, kp = np.array(out["isf_kick_times"]), np.array(out["isf_local_period"])
+    return r_before[-1] + (r_before[-1] - r_before[-2]), lambda t: float(np.interp(t, kt, kp))
+
+
+def trim(dk, run, env, cost, out, log, n_mult):
+    """pulse_gen in the injected ring (inj_deck): delay from the ref pin to the pulse centre, clk_bb
+    against it, the pulse's width, and the trim gain, with the detectors driven by the ring's own
+    stage outputs and the pulse on the ring's own switch, as in the macro."""
+    vdd = dk.vdd
+    t0 = out["t0"]
     mid = 2 ** (dk.nt - 1) if dk.nt else None
     trims = [mid + d for d in TRIM_CODES_REL] if dk.nt else [0]
-    # one run: edge k at trims[k], the code changing 5/8 of a reference period after the edge
-    # before it (the ref low, the pulse and clk_bb over); the run ends a quarter period after the
-    # last edge (its pulse and clk_bb edge come within 0.1 ns)
-    edges = [1e-9 + k * t_ref for k in range(len(trims))]
-    switch = [edges[k] + 0.625 * t_ref for k in range(len(trims) - 1)]
-    run_ngspice(dk.trim_deck(edges, t_ref, edges[-1] + 0.25 * t_ref, trims[0], out["vcm"], name="trim",
-                             trim_seq=(trims, switch) if len(trims) > 1 else None), run, "trim", env, cost, "trim")
+    # one run of the injected ring: edge k at trims[k], the code changing 5/8 of a reference cycle
+    # after the edge before it (the pulse and clk_bb over); the edges n_mult local periods apart
+    # from the ISF run's first kick on (its start and drift, as the injection runs), each aimed at
+    # the ring's crossing (error 0, aim_ref_edges with its default pull) with TRIM_AIM_DELAY, so
+    # that the detectors decide on a ring near its crossing, as in the loop; the run ends 12 ring
+    # periods after the last pulse (the edges after it give that pulse's error, injection_pulls)
+    t_cross, local = isf_aim_start(out)
+    t_ref_at = lambda t: n_mult * local(t)
+    tr_nom = n_mult * t0
+    edges, _ = aim_ref_edges(t_cross, np.zeros(len(trims)), TRIM_AIM_DELAY, t_ref_at)
+    switch = [edges[k] + 0.625 * tr_nom for k in range(len(trims) - 1)]
+    run_ngspice(dk.inj_deck(out["band"], out["code"], edges, tr_nom, edges[-1] + TRIM_AIM_DELAY + 12 * t0, t0 / STEPS_INJ,
+                            trims[0], name="trim", trim_seq=(trims, switch) if len(trims) > 1 else None),
+                run, "trim", env, cost, "trim")
     wt = m.read_wrdata(run / "trim.txt")
-    tp = _pulse_centres(wt["time"], wt["v(pulse)"], vdd)
-    ck = m.crossings(wt["time"], wt["v(clk_bb)"], vdd / 2, True)
-    rf = m.crossings(wt["time"], wt["v(ref)"], vdd / 2, True)
-    n = len(edges)
-    if tp.size != n or ck.size != n or rf.size != n:
-        raise BenchError(f"trim run: {tp.size} pulses, {ck.size} clk_bb edges, {rf.size} ref edges ({n} needed)")
-    offs = {tc: float(ck[k] - tp[k]) for k, tc in enumerate(trims)}
-    k_mid = trims.index(mid if dk.nt else 0)
-    delay = float(tp[k_mid] - rf[k_mid])
-    out["pulse_delay"] = delay
+    t = wt["time"]
+    up = m.crossings(t, wt["v(pulse)"], vdd / 2, True)
+    dn = m.crossings(t, wt["v(pulse)"], vdd / 2, False)
+    ck = m.crossings(t, wt["v(clk_bb)"], vdd / 2, True)
+    rf = m.crossings(t, wt["v(ref)"], vdd / 2, True)
+    try:
+        tr = trim_reading(up, dn, ck, rf, trims, mid if dk.nt else 0)
+    except MeasureError as err:
+        raise BenchError(f"trim run: {err}") from None
+    _, ri, fi = _edges(wt, vdd)
+    e_trim, _, _ = injection_pulls(ri, fi, tr["pulses"], t0)
+    out["pulse_delay"] = tr["delay"]
+    out["pulse_width"] = tr["width"]
     out["trim_mid"] = mid if dk.nt else 0
-    out["clk_bb_minus_pulse"] = {str(k): v for k, v in offs.items()}
+    out["clk_bb_minus_pulse"] = {str(k): v for k, v in tr["offsets"].items()}
+    out["trim_e"] = list(e_trim)
+    log(f"trim run (injected ring): pulse {tr['delay'] * 1e12:.1f} ps after the ref pin, {tr['width'] * 1e12:.1f} ps "
+        f"wide; clk_bb - pulse {[round(v * 1e12, 3) for v in tr['offsets'].values()]} ps at codes {trims}; "
+        f"the ring's error at its pulses {np.round(e_trim * 1e12, 2).tolist()} ps")
     if dk.nt:
-        out["trim_s_per_lsb"] = slope(list(offs), list(offs.values()))
-        log(f"trim: {out['trim_s_per_lsb'] * 1e12:.3f} ps/LSB; pulse {delay * 1e12:.1f} ps after ref")
+        out["trim_s_per_lsb"] = tr["gain"]
+        log(f"trim: {out['trim_s_per_lsb'] * 1e12:.3f} ps/LSB")
     else:
         out["trim_s_per_lsb"] = None
         log("trim: pulse_gen has no trim bus (tr*): trim gain not measured")
 
+
+def trim_reading(pulse_up, pulse_dn, clk_up, ref_up, codes, mid):
+    """One run of len(codes) reference edges, edge k at trim code codes[k]: each ref pin edge must be
+    followed, before the next one, by exactly one pulse (its rise and its fall) and one clk_bb rise.
+    Returns {"pulses": centres, "offsets": {code: clk_bb rise - pulse centre}, "delay": pulse centre
+    - ref pin edge at code mid, "width": the pulse's width (vdd/2) at mid, "gain": the least-squares
+    slope of the offsets against the codes (None with fewer than two distinct codes)}. Fails on a
+    missing, doubled or misplaced edge, or a mid code that was not run."""
+    ref_up, pulse_up, pulse_dn, clk_up = (np.sort(np.asarray(x, float)) for x in (ref_up, pulse_up, pulse_dn, clk_up))
+    n = len(codes)
+    if n < 1 or ref_up.size != n or pulse_up.size != n or pulse_dn.size != n or clk_up.size != n:
+        raise MeasureError(f"trim_reading: {ref_up.size} ref edges, {pulse_up.size} pulse rises, {pulse_dn.size} "
+                           f"falls, {clk_up.size} clk_bb rises ({n} each needed)")
+    if mid not in codes:
+        raise MeasureError(f"trim_reading: the mid code {mid} is not among the codes run {list(codes)}")
+    ends = np.append(ref_up[1:], np.inf)
+    for name, x in (("pulse rise", pulse_up), ("pulse fall", pulse_dn), ("clk_bb rise", clk_up)):
+        if np.any(x <= ref_up) or np.any(x >= ends):
+            raise MeasureError(f"trim_reading: a {name} does not follow its own reference edge")
+    if np.any(pulse_dn <= pulse_up):
+        raise MeasureError("trim_reading: a pulse falls before it rises")
+    centres = 0.5 * (pulse_up + pulse_dn)
+    offs = {c: float(clk_up[k] - centres[k]) for k, c in enumerate(codes)}
+    k_mid = list(codes).index(mid)
+    gain = slope(list(codes), [offs[c] for c in codes]) if len(set(codes)) > 1 else None
+    return {"pulses": centres, "offsets": offs, "delay": float(centres[k_mid] - ref_up[k_mid]),
+            "width": float(pulse_dn[k_mid] - pulse_up[k_mid]), "gain": gain}
 
 
 def injection(dk, run, env, cost, out, log, n_mult):
@@ -1239,18 +1283,11 @@ def injection(dk, run, env, cost, out, log, n_mult):
     decision at each pulse."""
     vdd = dk.vdd
     band, code, t0, delay, mid = out["band"], out["code"], out["t0"], out["pulse_delay"], out["trim_mid"]
-    rise = np.array(out["isf_free_rise"])
     # --- 6. the injected ring: pulses on a reference whose edges ramp the ring's error
     # the first pulse at the ISF run's first kick (the same start, the same drift of the bias), the
     # reference edges 16 local periods apart (the ISF run's period at that time, its kicks' steps
     # taken out), moved to aim the errors at a ramp (below)
-    t_first = out["isf_kick_times"][0]
-    r_before = rise[(rise > t_first - 3 * t0) & (rise < t_first)]
-    if r_before.size < 2:
-        raise BenchError("ISF run: no edges before the first injection instant")
-    t_cross = r_before[-1] + (r_before[-1] - r_before[-2])
-    kt, kp = np.array(out["isf_kick_times"]), np.array(out["isf_local_period"])
-    local = lambda t: float(np.interp(t, kt, kp))
+    t_cross, local = isf_aim_start(out)
     # the errors aimed at: a ramp from the late side to the early side; each reference edge moves
     # from 16 local periods so that the pulse lands at the next aimed error (aim_ref_edges: run 1
     # with a beta of 0.5 assumed, later runs with the injection as measured so far); the errors

@@ -18,10 +18,16 @@ levels above the leaves, ip/ring_osc.sp and ip/ilcm_analog.sp, copied once into 
   linearity, as one least-squares ratio of the two ISFs at those kicks, within 20 %; stage 0's
   node voltages over one period before the kicks give 16 bias points; both at 100 steps a period;
 - .noise (.option sparse) of each ring_cell device at each bias point: white and flicker current PSD;
-- pulse_gen alone (an injection switch and two detectors as its load), one run of three reference
-  edges with the trim code changing between them: delay from the ref pin to the pulse centre,
-  clk_bb against the pulse centre, and the trim gain (codes mid - 8, mid, mid + 8, one edge each);
-- the injected ring with pulse_gen and the two real detectors, 10 pulses on a reference whose
+- the injected ring (the deck of the injection runs below), one run of three reference edges with
+  the trim code changing between them, each aimed at the ring's crossing: delay from the ref pin to
+  the pulse centre, the pulse's width, clk_bb against the pulse centre, and the trim gain (codes
+  mid - 8, mid, mid + 8, one edge each), with the detectors driven by the ring's own stage outputs
+  and the pulse on the ring's own switch;
+- the injected ring as in ilcm_analog (the reference from a source with 18 ps edges through two kit
+  inverters into the ref pin, then the macro's kit AND2 into pulse_gen; its pulse on ring_osc's
+  switch; clk_bb on the two real detectors on stages 0 and 2, their outputs into the macro's kit
+  XOR; every stage's taps as in the macro, the leaves' dummies where no real detector sits), 10
+  pulses on a reference whose
   edges sit 16 local ring periods apart (the period's drift read from the ISF run) and are moved
   so that the ring's error ramps from +14 to -12 ps: the error and the pull at each pulse give
   beta_early, beta_late and the injection's null; the decisions give the detector's null. When

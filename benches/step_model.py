@@ -409,13 +409,7 @@ def inj_deck(dk, band, code, ref_edges, t_ref, t_stop, step, trim_code, name, bu
         lines += ["Vref refs 0 0", "Xr1 0 vdd refs refb INVx2_ASAP7_75t_L", "Xr2 0 vdd refb ref INVx2_ASAP7_75t_L",
                   "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}"]
     # the reference reaches pulse_gen through the macro's inj_en gate (its kit AND2, inj_en high)
-    and2_ports, _ = bm.subckt(dk.analog_file.read_text(), "and2_kit")
-    pg_nets = {"ref": "ref_g", "pulse": "pulse", "clk_bb": "clk_bb", "vdd": "vdd", "vss": "0", "en": "en"} | \
-              {b: b for b in dk.trim_bits}
-    lines += dk.trim_lines(trim_code) + [
-        f"xrefg {bm.connect(and2_ports, {'a': 'vdd', 'b': 'ref', 'y': 'ref_g', 'vdd': 'vdd', 'vss': '0'}, 'and2_kit')} and2_kit",
-        "Cw_ref_g ref_g 0 {cwire*cscale}",
-        f"xpg {bm.connect(dk.pg_ports, pg_nets, 'pulse_gen')} pulse_gen wmult={dk.wmult}"]
+    lines += dk.trim_lines(trim_code) + dk.gated_pulse_gen()
     taps = dk._taps(real_bbpd=True)
     d2s_ports, _ = bm.subckt(dk.netlist, "d2s_buf")
     real = []

@@ -591,3 +591,100 @@ def test_run_nice_out_of_range_or_garbled_fails(tmp_path):
     for bad in ("0", "25", "-3", "x"):
         with pytest.raises(bm.BenchError):
             bm.run_ngspice("* deck\n.end\n", tmp_path, "nice_check", {"RUN_NICE": bad}, bm.Cost(), "t")
+
+
+def _trim_edges(offsets_ps, delay_ps=80.0, width_ps=60.0, t_ref=4e-9):
+    """Ref pin edges 4 ns apart from 5 ns, each with one pulse delay_ps later (centre) and one
+    clk_bb rise offsets_ps[k] after that pulse's centre."""
+    ref = 5e-9 + t_ref * np.arange(len(offsets_ps))
+    centre = ref + delay_ps * 1e-12
+    up, dn = centre - 0.5 * width_ps * 1e-12, centre + 0.5 * width_ps * 1e-12
+    clk = centre + np.asarray(offsets_ps) * 1e-12
+    return up, dn, clk, ref
+
+
+def test_trim_reading_known_gain_delay_and_width():
+    # codes 8, 16, 24 with clk_bb - pulse 1.8, 4.8, 7.8 ps: 0.375 ps/LSB; the delay and width at 16
+    up, dn, clk, ref = _trim_edges([1.8, 4.8, 7.8], delay_ps=83.0, width_ps=55.0)
+    up[1] -= 2e-12  # the mid code's pulse 2 ps wider, 1 ps earlier centre
+    r = bm.trim_reading(up, dn, clk, ref, [8, 16, 24], 16)
+    off = {c: v * 1e12 for c, v in r["offsets"].items()}
+    assert off[8] == pytest.approx(1.8, abs=1e-6)
+    assert off[16] == pytest.approx(4.8 + 1.0, abs=1e-6)
+    assert off[24] == pytest.approx(7.8, abs=1e-6)
+    assert r["gain"] * 1e12 == pytest.approx(np.polyfit([8, 16, 24], [1.8, 5.8, 7.8], 1)[0], abs=1e-6)
+    assert r["delay"] * 1e12 == pytest.approx(83.0 - 1.0, abs=1e-6)
+    assert r["width"] * 1e12 == pytest.approx(57.0, abs=1e-6)
+    # a falling trim (clk_bb earlier with the code): the gain's sign follows
+    up, dn, clk, ref = _trim_edges([7.8, 4.8, 1.8])
+    assert bm.trim_reading(up, dn, clk, ref, [8, 16, 24], 16)["gain"] * 1e12 == pytest.approx(-0.375, abs=1e-6)
+    # the codes in another order: each offset stays with its own code
+    up, dn, clk, ref = _trim_edges([4.8, 1.8, 7.8])
+    r = bm.trim_reading(up, dn, clk, ref, [16, 8, 24], 16)
+    assert r["gain"] * 1e12 == pytest.approx(0.375, abs=1e-6)
+    assert r["offsets"][8] * 1e12 == pytest.approx(1.8, abs=1e-6)
+
+
+def test_trim_reading_fails_on_missing_doubled_or_misplaced_edges():
+    up, dn, clk, ref = _trim_edges([1.8, 4.8, 7.8])
+    with pytest.raises(MeasureError):       # a clk_bb rise missing
+        bm.trim_reading(up, dn, clk[:2], ref, [8, 16, 24], 16)
+    with pytest.raises(MeasureError):       # a pulse doubled
+        bm.trim_reading(np.append(up, up[0] + 1e-9), np.append(dn, dn[0] + 1e-9), clk, ref, [8, 16, 24], 16)
+    bad = clk.copy()
+    bad[0] = ref[0] - 5e-12                 # clk_bb before its reference edge
+    with pytest.raises(MeasureError):
+        bm.trim_reading(up, dn, bad, ref, [8, 16, 24], 16)
+    bad = clk.copy()
+    bad[0], bad[1] = ref[1] + 1e-12, ref[1] + 2e-12  # both in the second cycle
+    with pytest.raises(MeasureError):
+        bm.trim_reading(up, dn, bad, ref, [8, 16, 24], 16)
+    with pytest.raises(MeasureError):       # the mid code not run
+        bm.trim_reading(up, dn, clk, ref, [8, 12, 24], 16)
+    with pytest.raises(MeasureError):       # a pulse that falls before it rises
+        bm.trim_reading(dn, up, clk, ref, [8, 16, 24], 16)
+
+
+def _decks(tmp_path):
+    """Decks on the leaves of ip/ and the levels above them, with a stand-in header."""
+    root = Path(__file__).resolve().parent.parent
+    import dummies
+    leaves = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch", "pulse_gen", "bbpd",
+              "d2s_buf", "div2", "dcd"]
+    netlist = dummies.with_dummies("\n".join((root / "ip" / f"{leaf}.sp").read_text() for leaf in leaves))
+    return bm.Decks(tmp_path, "* header", netlist, 0.7, 250e6)
+
+
+def test_injected_deck_drives_pulse_gen_through_the_macros_and2_and_the_detectors_from_the_ring(tmp_path):
+    dk = _decks(tmp_path)
+    text = dk.inj_deck(26, 433, [5e-9, 9e-9, 13e-9], 4e-9, 14e-9, 3e-12, 8, name="trim",
+                       trim_seq=([8, 16, 24], [7.5e-9, 11.5e-9]))
+    netlist = text.split(".control")[0]
+    lines = [ln.split() for ln in netlist.splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
+    inst = {w[0].lower(): w for w in lines}
+    # the ref pin into the AND2's b input, its output into pulse_gen's ref port
+    assert inst["xrefg"][-1] == "and2_kit" and inst["xrefg"][1:4] == ["vdd", "ref", "ref_g"]
+    assert inst["xpg"][1 + dk.pg_ports.index("ref")] == "ref_g"
+    # both detectors: clock from pulse_gen, inputs on the ring's own stage outputs, no bench source there
+    for k in (0, 2):
+        w = inst[f"xbb{k}"]
+        assert w[1 + dk.bb_ports.index("clk")] == "clk_bb"
+        assert (w[1 + dk.bb_ports.index("inp")], w[1 + dk.bb_ports.index("inn")]) == (f"p{k}", f"n{k}")
+    driven = {w[1].lower() for w in lines if w[0][0] in "VvIiBbEeGg"} | {w[2].lower() for w in lines if w[0][0] in "Ii"}
+    assert not driven & {"p0", "n0", "p2", "n2", "clk_bb", "pulse", "ref", "ref_g", "cm"}
+    assert not [w for w in lines if w[0][0] in "BbEeFfGgHhSsWw"]
+    assert "v(ref)" in text.split(".save")[1].splitlines()[0]
+
+
+def test_isf_aim_start_next_crossing_and_local_period():
+    # free edges every 250 ps up to the first kick at 5.1 ns: the next crossing after the last one
+    # before the kick is 5.25 ns; the local period interpolates between the kicks' own periods
+    rise = list(0.25e-9 * np.arange(1, 21))  # 0.25 .. 5.0 ns
+    out = {"t0": 250e-12, "isf_free_rise": rise, "isf_kick_times": [5.1e-9, 6.6e-9],
+           "isf_local_period": [250e-12, 251e-12]}
+    t_cross, local = bm.isf_aim_start(out)
+    assert t_cross * 1e9 == pytest.approx(5.25, abs=1e-9)
+    assert local(5.85e-9) * 1e12 == pytest.approx(250.5, abs=1e-6)
+    assert local(9e-9) * 1e12 == pytest.approx(251.0, abs=1e-6)
+    with pytest.raises(bm.BenchError):  # no two edges in the three periods before the first kick
+        bm.isf_aim_start(out | {"isf_free_rise": rise[:10]})

@@ -67,10 +67,10 @@ stands in signoff/pending with its reason.
 | range_low, range_high | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 1.56 (ss 105 C) to 2.98 GHz (ff 105 C), top 6.42 (ss 105 C) to 10.80 GHz (ff -20 C) over the six ends; the worst ends have 7 % (ff 105 C bottom) and 34 % (ss 105 C top) margin, read 1 ns after each run's operating point, where the ring has not settled: settled readings put the bottom at about 3.02 GHz (5.6 %) and the top at about 6.28 GHz (31 %) (signoff/pending, ring-reading-settle; docs/notes/ring-sweep-continuous.md) | tt, ss, ff at -20 and 105 C | schematic | `signoff run signoff/ilcm.toml` in a CI-style clone of commit eeceb4e (bench ring; it reads each run 1 ns after its start, docs/notes/loop-preset.md) |
 | band_overlap | >= 10 % | 62.3 % at worst (ss -20 C); 64.1 to 72.6 % at the other ends; band step at most 3.15 %, DAC span at least 9.3 % (ss 105 C and ff -20 C) | all six ends | schematic | as above |
 | power | <= 10 mW at tt, 4 GHz | 3.55 mW, the whole analog macro over the lock window (locked) | tt | schematic | `python3 benches/loop.py tt` as below |
-| tracking_bandwidth | 0.5 to 2 MHz | 0.870 MHz at tt and 1.108 MHz at ff (tracking gain 64; the detector linearised at the closed loop's error, docs/notes/noise-budget.md); ss: the bench fails (the injection's early side pulls too little for its beta fit) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt` and `ff`, standalone, in a fresh clone with the bench code of commit 7da6b31 (docs/notes/model-bench.md) |
-| phase_margin | >= 55 deg | 83.8 deg at tt, 78.9 deg at ff | tt, ff | as above | as above |
+| tracking_bandwidth | 0.5 to 2 MHz | 0.808 MHz at tt and 1.110 MHz at ff (0.870 and 1.108 before the trim run was moved into the injected ring, docs/notes/model-bench-injection-deck.md; tracking gain 64; the detector linearised at the closed loop's error, docs/notes/noise-budget.md); ss: the bench fails (the injection's early side pulls too little for its beta fit) | tt, ff | model from schematic block measurements | `python3 benches/model.py tt` and `ff`, standalone, each in a copy of the tree of the commit that adds docs/notes/model-bench-injection-deck.md (bench code as committed there; docs/notes/model-bench.md) |
+| phase_margin | >= 55 deg | 84.5 deg at tt, 78.9 deg at ff (83.8 and 78.9 before) | tt, ff | as above | as above |
 | cold_start | <= 5 us | 2.73 us at tt, 3.41 us at ff (acquisition ends on 3 sign changes in 20 decisions) | tt, ff | model (RTL ilcm_ctrl around the real-number model fed by the bench's block measurements) | as above |
-| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 2.04 ps at tt, 2.22 ps at ff (the ISF at 100 steps a period, below the rule's 200: signoff/pending, isf-steps): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
+| jitter (stretch: 3 ps) | <= 4 ps rms, 1 to 100 MHz | 1.94 ps at tt, 2.22 ps at ff (2.04 and 2.22 before; the ISF at 100 steps a period, below the rule's 200: signoff/pending, isf-steps): an estimate from the ring's impulse sensitivity (charge kicks) and .noise device noise; the ring's own share dominates | tt, ff | estimate from schematic sensitivities | as above |
 | free ring phase noise (for comparison) | - | -78.9 dBc/Hz at 1 MHz (tt), against -83.6 from Weigandt 1998, section 5.2.2, equations (128) and (129) at the same bias | tt | estimate | as above |
 | lock_tt, lock | locked = 1 | tt: 1, by the whole criterion: started 0.476 of a period from the lock it reached (at the other lock point, the worst start) and 43 LSB below the code it held (471 -> 514), settled by the criterion's tolerances from cycle 65, before the window (73 to 105): 16 clk_i edges in each of the 32 window cycles, phase 0.83 % of a period p-p, code within 1 LSB of its median; then the reference step, settled in 5 cycles. ss: 0 in seven attempts, best: started 0.491 of a period and 8 LSB from lock (code 700 -> 692), settled before the window, 16 edges every cycle, code within 1 LSB, but phase 2.44 % p-p against 2 %; ff: 0, the first run to reach its end (70 cycles, time-step breakpoints): 16 edges every window cycle and the code within 1 LSB of 543, but settled only at cycle 67 and phase 5.18 % p-p; every attempt in docs/notes/loop-ss-ff-attempts.md | tt, ss, ff | schematic | tt: `python3 benches/loop.py tt`, standalone, commit b3d58df (120 cycles, 107.9 core-minutes), rerun on the tree of commit d42149e with the same figures; ss and ff: the tree of commit d42149e, standalone (`python3 benches/loop.py ss` from code 700, `python3 benches/loop.py ff`) |
 | reference_spur | <= -35 dBc | tt: -42.8 dBc over the locked window; ss: -25.2 dBc (the run from code 700, 100 cycles; -27.5 dBc in the run of commit b3d58df), a sawtooth (lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4): each pulse advances the ring by about 8 ps (docs/notes/loop-ss-ff-attempts.md) | tt, ss | schematic | as above |
@@ -135,8 +135,10 @@ loop about 52 core-seconds a reference cycle at tt (the standalone tt run of the
 2f35133: 116 cycles, 105.7 core-minutes, 110 minutes of wall time; CI runs at most 116, 100 and 70
 cycles at tt, ss and ff); ring 17.9 to 21.5 core-minutes an end (the CI-style run of commit 8560dc2;
 10.9 to 12.5 in the run of commit 81634a6); wire2x 17.7 to 21.1 an end for the sweep in that run and
-about 33 for the tt 25 C job with its lock run; model 15.4 (ff) and 15.7 (tt) core-minutes
-standalone with the bench code of commit 7da6b31, 20.8 at tt in the CI-style run; flow 33.7
+about 33 for the tt 25 C job with its lock run; model 20.6 (tt) and 22.2 (ff) core-minutes
+standalone with the trim run in the injected ring (18.1 and 19.4 for the bench code before it in
+the same conditions, docs/notes/model-bench-injection-deck.md), 20.8 at tt in the CI-style run of
+commit 1e4962f; flow 33.7
 (docs/notes/flow-cost.md); quadrature 3.5 core-minutes a seed, 116.8 a corner (outside the sign-off run; docs/notes/quadrature-bench.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
 all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes). The CI run of commit 43983fd
 failed its sign-off (6624 s, 717.4 core-minutes): the doubled-wire-load lock run at ff -20 C stopped

@@ -317,3 +317,6 @@ the noise budget's detector at the closed loop's error). 100 steps a period lies
 facts' rule for a jitter figure (200 steps a cycle); 150, the setting before, lay below it too. It
 stays an open item (signoff/pending, isf-steps) until the injection run's time-step stop at ff is
 understood and the ISF runs at 200.
+
+The injected ring's decks against the specification's paragraph on benches (the trim run in the
+injected ring, pulse_gen behind the macro's AND2): docs/notes/model-bench-injection-deck.md.
