@@ -49,7 +49,7 @@ Runs: `python3 benches/model.py tt` and `python3 benches/model.py ff`, standalon
 copy of the tree (git archive), one after the other on one core beside other workers' runs, under
 `nice -n 5`. Before: the tree of commit 22e72c7 (its bench code is that of commit 7da6b31 but for
 the RUN_NICE option); after: the tree of the commit that adds this note (bench code as committed
-with it). The free-running runs are the same decks in both, and their figures (band, code, Kdac,
+with it, commit 431b3f4). The free-running runs are the same decks in both, and their figures (band, code, Kdac,
 ISF, noise, bias settling) came out the same to the last digit.
 
 | figure | tt before | tt after | ff before | ff after |
@@ -92,6 +92,18 @@ and at the injection runs' step; it enters the cold start only through the offse
 whose lock time did not move. Cost: the trim run is now an injected ring of 14 to 17 ns from the
 ring's start (the first pulse at the ISF run's first kick, 5 ns), 2.3 to 2.5 core-minutes against
 0.7 to 0.8 for pulse_gen alone: the bench costs about 2.4 (tt) and 2.8 (ff) core-minutes more.
+
+## The step model (row model_agreement at tt)
+Its deck (benches/step_model.py inj_deck) already had the AND2, the real detectors on the ring's
+outputs and the real clk_i and clk_ib buffers; it now takes the AND2 lines from
+Decks.gated_pulse_gen, and the deck text is the same byte for byte. Rerun on a copy of the tt loop
+run of the CI-style run of commit 1e4962f (its header, cells, loop.json; the step model's
+subfolder set aside, so that it measures again), as benches/loop.py calls it (blocks at the preset
+code 471, the model from the held code 514, the run's locked delay and wander), with the bench code
+of commit 431b3f4: step_error_pct 7.04068 % (7.04068 % in that run; limit 20 %), compared over k = 0
+to 8, both settled from k = 7; beta early 0.2279, late 0.7792, offset at trim 13 +0.846 ps, Kdac
+0.3833 MHz/LSB, pulse 82.0 ps after the ref pin, 46.4 ps wide: every figure as in that run. 7.38
+core-minutes for its block runs (6.92 in that run, beside the transient).
 
 ## Not changed, and why
 - The free-running decks (the tuning runs, Kdac, the bias settling, the ISF and its half kicks)
