@@ -48,7 +48,7 @@ Fix (benches/blockmeas.py):
 Runs: `python3 benches/model.py tt` and `python3 benches/model.py ff`, standalone, each in its own
 copy of the tree (git archive), one after the other on one core beside other workers' runs, under
 `nice -n 5`. Before: the tree of commit 22e72c7 (its bench code is that of commit 7da6b31 but for
-the RUN_NICE option); after: the tree of the commit that adds this note (bench code as committed
+the RUN_NICE option and the removed wall-clock limit, neither of which moves a figure); after: the tree of the commit that adds this note (bench code as committed
 with it, commit 431b3f4). The free-running runs are the same decks in both, and their figures (band, code, Kdac,
 ISF, noise, bias settling) came out the same to the last digit.
 
@@ -85,7 +85,7 @@ betas; at +2.29 ps against 2.05 ps it takes beta_late (0.455 against 0.406): the
 7 % and the jitter 5 %, since the tracking loop's open-loop gain is M / (z - 1 + beta) (the
 injection corrects more of each error itself), less the part that the detector's gain wins back
 as sigma_t falls with the larger beta (model/noise_budget.py, docs/notes/noise-budget.md). The choice of beta is a threshold at sigma_t, and the tt offset sits
-within 0.2 ps of it in both runs: a later change of a few tenths of a ps can move the tt bandwidth
+within 0.25 ps of it in both runs: a later change of a few tenths of a ps can move the tt bandwidth
 by about 7 % either way. The trim gain reads 0.7 % lower at tt and 3.8 % at ff with the detectors on
 the ring (their input state at the decision moves clk_bb's load: docs/notes/bbpd-input-cap-state.md)
 and at the injection runs' step; it enters the cold start only through the offset calibration,
