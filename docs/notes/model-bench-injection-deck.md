@@ -93,6 +93,22 @@ whose lock time did not move. Cost: the trim run is now an injected ring of 14 t
 ring's start (the first pulse at the ISF run's first kick, 5 ns), 2.3 to 2.5 core-minutes against
 0.7 to 0.8 for pulse_gen alone: the bench costs about 2.4 (tt) and 2.8 (ff) core-minutes more.
 
+## ss (after only; the bench still fails there on its beta fit)
+`python3 benches/model.py ss`, standalone, bench code of commit 431b3f4, in the same copy after the
+tt and ff runs: it fails as before, on "beta_fit: the pull does not oppose the error (beta early
+-0.02, late 0.327)" after two injection runs, against beta early -0.0192, late 0.331 in the model
+bench at ss in the CI-style run of commit 1e4962f (the before figure; that run's bench code differs
+from the before tree here only by the RUN_NICE option). The injection runs' errors moved by at most
+0.2 ps (first run -6.43 to -27.84 ps against -6.26 to -27.74, every decision early in both runs).
+The trim run: trim gain 0.668 ps/LSB (0.671 before), the pulse 109.6 ps after the ref pin and 62.6
+ps wide; its pulses met the ring at -50.0, +43.4 and +29.8 ps: the assumed 80 ps delay lies 30 ps
+short of the pulse's at ss and the injected ring starts about 18 ps apart from the ISF run's ring,
+so the first pulse came a quarter period early and the ring slipped a period after it. The trim
+gain is a slope over three codes and moved by 0.4 %, but at ss the detectors decided on a ring far
+from its crossing: open (aim the trim run with a delay per corner, or from a first edge of its own).
+24.2 core-minutes until the failure (tuning 6.65, ISF 5.01, trim 2.01, two injection runs 10.45),
+against 22.6 in that CI-style run.
+
 ## The step model (row model_agreement at tt)
 Its deck (benches/step_model.py inj_deck) already had the AND2, the real detectors on the ring's
 outputs and the real clk_i and clk_ib buffers; it now takes the AND2 lines from
