@@ -18,12 +18,13 @@ rtl-test:
 
 # The sign-off run, whole; it prints its verdict last. The pending list is printed after it.
 # The sign-off run, and beside it the short self-test bench at tt (benches/selftest.py short: the band
-# search cannot find its target; one ngspice process, about 10.5 core-minutes), started first so that
-# it shares the machine for its first minutes only; it fails this target when any of its conditions
-# fails. Its log: build/selftest/short_tt.log.
+# search cannot find its target; one ngspice process, about 10.5 core-minutes) at the lowest CPU
+# priority, so that it runs on the cores that the sign-off's eight jobs leave idle (from about 90
+# minutes in on 8 cores, while the last jobs end) and does not slow the jobs that set CI's time; it
+# fails this target when any of its conditions fails. Its log: build/selftest/short_tt.log.
 signoff:
 	mkdir -p build/selftest
-	$(PYTHON) benches/selftest.py short tt > build/selftest/short_tt.log 2>&1 & st=$$!; \
+	nice -n 19 $(PYTHON) benches/selftest.py short tt > build/selftest/short_tt.log 2>&1 & st=$$!; \
 	$(SIGNOFF) run signoff/ilcm.toml; status=$$?; \
 	wait $$st; sst=$$?; echo "---- self-test bench, short form, tt (exit $$sst)"; tail -n 25 build/selftest/short_tt.log; \
 	if [ $$sst -ne 0 ]; then echo "self-test bench (short form, tt) FAILED"; status=1; fi; \

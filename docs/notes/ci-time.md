@@ -198,3 +198,22 @@ settling cycles the window sees the pull-in from wherever the first reference ed
 estimate above (about 120 to 123 minutes here). The lever left on that job is a start the bench
 places (a pre-run, as the loop bench does) or more settling cycles, either a design change of the
 bench to rerun at tt, ss and ff.
+
+## The CI-style run of commit c06bf94 (this round's cuts and additions)
+Fresh clone, empty HOME, CI=true, no standard input, started 17:20:43 UTC on an otherwise idle
+machine (this one, 8 cores): `CI time: 7433 s`, `CI CPU: 784.4 core-minutes`; 522 unit tests and 330
+logic checks passed; SIGNOFF OPEN (lock PASS; spec OPEN, 27 of 37 items, 7241 s, every failure on
+the pending list; faults PASS 4 of 4 in 85 s, against 306 s in the run of commit 1e4962f); the short
+self-test bench at tt beside it met every condition (selftest_ok = 1, 10.2 core-minutes, done about
+17 minutes in). The tt loop: locked = 1, spur -43.05 dBc, 3.545 mW, step_error_pct 8.46 %, 112
+reference cycles, 107.3 core-minutes, the same trajectory line for line as its standalone run; it
+ended 115.8 minutes in. The tail was wire2x's own run at ff -20 C: it started 70.6 minutes in (its
+short sweep, then the 60 ns free run from 74.5 to 84.4, then the lock run, 43.4 core-minutes) and
+ended about 122 minutes in, past the tt loop. So on this machine the whole CI is about 124 minutes;
+CI's own machine ran commit 22e72c7 (the same tail, with a 5-minute faults' tail and without the
+self-test) in 6829 s, so about 112 to 116 minutes are expected there: inside 120, with little room.
+Made after this run, not in a whole run: the self-test bench beside the sign-off at nice 19 (it ran
+at the default priority here, a ninth process for its first 17 minutes while the queue that feeds
+the tail was being worked), so that it takes only the cores that the sign-off leaves idle. What
+would cut the tail next: wire2x's ff lock run (a start that the bench places, docs/notes/
+wire2x-lock-length.md), which the sign-off starts only once the `at` sweeps end.
