@@ -206,7 +206,7 @@ sign-off run.
   SHA-256): a missing or garbled report, or a plot of another DEF, fails. POWER="build/power/tt/power.json ..."
   and STANDBY=build/standby/standby.json add the power bench's tables (power by block, the static
   current with en low), each naming its run. The docs/datasheet.md in the tree is made from the
-  CI-style run of commit 1e4962f (its run folder /tmp/final/main/build/signoff/ilcm) and that run's
+  CI-style run of commit c06bf94 (its run folder /tmp/final2/main/build/signoff/ilcm) and that run's
   build/flow, with the power bench's tt and ss runs and its standby run named under `make power` and
   `make standby`, and says so.
 - `make selftest [CORNER=tt]`: the self-test where the band search cannot find its target, on
