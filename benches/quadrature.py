@@ -216,14 +216,25 @@ def summarise(results, seeds):
 
 # ---------------------------------------------------------------- decks
 
-def bench_deck(dk, band, code, step, trim, name, saves=(), ic=None):
+def breakpoint_source(b0_ps, b1_ps, t_ref):
+    """A pulse source whose edges put two time-step breakpoints b0_ps and b1_ps after each rising
+    edge of the reference source (its first edge at the parameter tref0), repeating at t_ref (s)."""
+    if not 0 < b0_ps < b1_ps - 1 < t_ref * 1e12:
+        raise BenchError(f"time-step breakpoints {b0_ps} and {b1_ps} ps do not lie inside one reference period")
+    return (f"* time-step breakpoints {b0_ps:g} and {b1_ps:g} ps after each reference source edge\n"
+            f"Vbk bk 0 pulse(0 1m {{tref0+{b0_ps * 1e-12:.6g}}} 1p 1p {b1_ps - b0_ps - 1:.3f}p {t_ref * 1e12:.4f}p)\n"
+            "Rbk bk 0 1meg\n")
+
+
+def bench_deck(dk, band, code, step, trim, name, saves=(), ic=None, breaks_ps=None):
     """step_model's injected ring with all four real buffers (BUFFERS), made ready for one ngspice
     process over many runs: ring_osc.sp written into the deck (so that ring.mismatch_deck gives its
     leaves' devices their own offsets), the band and DAC bits as parameters qBIT (0 or 1,
     alterparam), and the reference a pulse source at fref whose first rising edge is the parameter
     tref0 (a free run sets it past the run's end). ic: {node: volts} for the .ic line (default the
-    injected ring's RING_IC). Returns the deck text, with the control block still to be written
-    (it ends at .control)."""
+    injected ring's RING_IC). breaks_ps: (b0, b1), two time-step breakpoints b0 and b1 ps after each
+    reference source edge (a pulse source tied to tref0), as the loop bench takes at ff. Returns the
+    deck text, with the control block still to be written (it ends at .control)."""
     t_ref = 1 / dk.fref
     text = sm.inj_deck(dk, band, code, [], t_ref, 1e-9, step, trim, name, buffers=BUFFERS, saves=saves)
     text = text.split("\n.control\n")[0]
@@ -238,6 +249,8 @@ def bench_deck(dk, band, code, step, trim, name, saves=(), ic=None):
     text = text.replace(old, ".param tref0=1\n"
                         f"Vref refs 0 pulse(0 {{vdd}} {{tref0}} {bm.REF_EDGE * 1e12:g}p {bm.REF_EDGE * 1e12:g}p "
                         f"{hi * 1e12:.4f}p {t_ref * 1e12:.4f}p)\n")
+    if breaks_ps:
+        text = text.replace(".param tref0=1\n", ".param tref0=1\n" + breakpoint_source(*breaks_ps, t_ref), 1)
     params = []
     for bit in dk.band_bits + dk.dac_bits:
         pat = re.compile(rf"(?m)^V{bit} {bit} 0 \S+$")
@@ -326,6 +339,12 @@ N_SETTLE = 1            # reference cycles after the first before the measured o
 N_MEAS = 1              # measured reference cycles (16 output cycles each)
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE   # maximum time step: T_out / 50.3 at the nominal output period,
 MAX_STEP_PS = loop.MAX_STEP_PS           # at most 4.2 ps (the loop bench's setting)
+# The fast process takes the loop bench's ff setting, as the wire2x bench does: a 3.5 ps cap and two
+# time-step breakpoints each reference cycle (at 4.2 ps the calibration's free runs at ff -20 C stopped
+# on "Timestep too small" at the bench mirror's pib and ibias, 0.8 and 1.7 ns in; a 3 ns copy of that
+# run at 3.5 ps ran to its end; docs/notes/quadrature-bench.md)
+PROCESS_STEP = {"ff": {"max_step_ps": loop.PRESETS["ff"]["max_step_ps"],
+                       "breaks_ps": tuple(loop.PRESETS["ff"]["breaks_ps"])}}
 KDAC_DELTA = 64         # the calibration's DAC-gain runs sit this many LSB either side of the preset
 F_TOL_PCT = 0.15        # a seed's code is taken once its free frequency (times kappa) lies this close
                         # to 16 fref (0.15 %: 6 ps of drift a reference cycle at tt, well inside the
@@ -420,7 +439,7 @@ class Bench:
     """The deck, the workers' folders and the cost of one corner's run."""
 
     def __init__(self, run, header, netlist, vdd, fref, env, preset, sigma, only=None, jobs=1, log=print,
-                 max_step_ps=MAX_STEP_PS):
+                 max_step_ps=MAX_STEP_PS, breaks_ps=None):
         self.run, self.vdd, self.fref, self.env, self.log = Path(run), vdd, fref, env, log
         self.run.mkdir(parents=True, exist_ok=True)
         kitcells.extract(sm.KIT, self.run / "kit_cells.sp")
@@ -430,7 +449,7 @@ class Bench:
         self.t_out = 1 / (N_RATIO * fref)
         self.step = min(self.t_out / STEPS_PER_CYCLE, max_step_ps * 1e-12)
         self.saves = ["v(p0)", "v(n0)", "v(ref)", "v(pulse)"] + [f"v({o})" for o in OUTPUTS]
-        text = bench_deck(self.dk, self.band0, self.code0, self.step, self.trim, BENCH)
+        text = bench_deck(self.dk, self.band0, self.code0, self.step, self.trim, BENCH, breaks_ps=breaks_ps)
         self.text, self.sigmas = ring.mismatch_deck(text + "quit\n.endc\n.end\n", sigma, only)
         self.text = self.text.split("\n.control\n")[0] + "\n.control\n"
         self.sigma, self.only = sigma, only
@@ -745,13 +764,15 @@ def main(argv):
               "preset": preset, "mode": mode}
     n = SEEDS if signoff else int(os.environ.get("QUAD_SEEDS", str(SEEDS)))
     # QUAD_MAX_STEP_PS: a finer step for the check of the step's effect (design runs only)
-    max_step = MAX_STEP_PS if signoff else float(os.environ.get("QUAD_MAX_STEP_PS", str(MAX_STEP_PS)))
-    record["max_step_ps"] = max_step
+    cap = PROCESS_STEP.get(corner, {}).get("max_step_ps", MAX_STEP_PS)
+    max_step = cap if signoff else float(os.environ.get("QUAD_MAX_STEP_PS", str(cap)))
+    breaks = PROCESS_STEP.get(corner, {}).get("breaks_ps")
+    record["max_step_ps"], record["breaks_ps"] = max_step, breaks
     log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
     if mode == "bench":
         seeds = list(range(1, n + 1))
         bench = Bench(run / "quadrature", header, netlist, vdd, fref, env, preset, sigma, jobs=jobs, log=log,
-                      max_step_ps=max_step)
+                      max_step_ps=max_step, breaks_ps=breaks)
         results = measure_seeds(bench, seeds)
         record |= {"calibration": bench.cal, "results": {str(s): r for s, r in results.items()},
                    "batch_cpu_s": bench.batch_cpu}
@@ -799,7 +820,8 @@ def main(argv):
         failed, base = False, None
         for g in groups:
             bench = Bench(run / f"sens_{g}", header, netlist, vdd, fref, env, preset, sigma, only=GROUPS[g],
-                          jobs=jobs, log=log, max_step_ps=max_step)
+                          jobs=jobs, log=log, max_step_ps=max_step,
+                          breaks_ps=breaks)
             results = measure_seeds(bench, seeds, base)
             base = base or bench
             record[g] = {str(s): r for s, r in results.items()}

@@ -240,3 +240,19 @@ def test_read_op_raw(tmp_path):
     f.write_text(RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t0.7\n")
     with pytest.raises(q.BenchError):
         q.read_op_raw(f)
+
+
+def test_breakpoint_source():
+    text = q.breakpoint_source(60.0, 84.0, 4e-9)
+    line = [x for x in text.splitlines() if x.startswith("Vbk ")][0]
+    # delay tref0 + 60 ps, 1 ps edges, high 23 ps (so the falling edge ends 84 ps after), period 4 ns
+    assert line == "Vbk bk 0 pulse(0 1m {tref0+6e-11} 1p 1p 23.000p 4000.0000p)"
+    for bad in [(84.0, 60.0), (0.0, 84.0), (60.0, 60.5), (60.0, 5000.0)]:
+        with pytest.raises(q.BenchError):
+            q.breakpoint_source(*bad, 4e-9)
+
+
+def test_ff_takes_the_loop_benchs_step_setting():
+    assert q.PROCESS_STEP["ff"]["max_step_ps"] == pytest.approx(3.5, abs=0)
+    assert q.PROCESS_STEP["ff"]["breaks_ps"] == (60.0, 84.0)
+    assert "tt" not in q.PROCESS_STEP and "ss" not in q.PROCESS_STEP

@@ -168,3 +168,15 @@ fix of it alone would leave the later stages' share (docs/notes/d2s_buf-dc-candi
 first candidate, not taken).
 
 Cost of the sensitivity runs: 29.6 + 17.1 = 46.7 core-minutes for three groups of four seeds.
+
+## ff: the calibration's free runs stopped on "Timestep too small" at 4.2 ps (2026-12-20)
+Seen (QUAD_JOBS=3 python3 benches/quadrature.py ff, standalone, schematic, bench code of commit
+5fe1437, ff -20 C, band 57, code 530): both calibration runs of the nominal circuit stopped before any
+reference edge, at 0.82 ns ("trouble with node ibias") and 1.69 ns ("pib", the bench mirror's
+gate), exit code 0; the bench failed on the log's words, as it must. Copies of the 3 ns run in a
+scratch folder: at 4.2 ps it stopped again with and without the loop bench's rshunt and itl4, and
+with and without the .nodeset; at a 3.5 ps cap it ran to its end. Cause: not isolated; the same
+stop met the loop bench and the wire2x bench at ff at 4.2 ps (docs/notes/loop-timestep.md,
+docs/notes/wire2x-ff-step.md). Fix: at the ff process this bench takes the loop bench's ff
+setting, as wire2x does (PROCESS_STEP: 3.5 ps cap, breakpoints 60 and 84 ps after each reference
+source edge); tt and ss decks are unchanged.
