@@ -32,6 +32,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure as m  # noqa: E402
+import netlist as nl  # noqa: E402
 from measure import MeasureError  # noqa: E402,F401
 
 
@@ -39,40 +40,15 @@ from measure import MeasureError  # noqa: E402,F401
 # netlist reading
 # ----------------------------------------------------------------------------------------------
 
-def _join(text):
-    """Netlist text with '+' continuation lines joined and comments dropped."""
-    out = []
-    for line in text.splitlines():
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise MeasureError("netlist: a continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def subckt(text, name):
-    """(ports, body lines) of `.subckt name` in text. Fails when it is missing or defined twice."""
-    lines = _join(text)
-    found = [k for k, s in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(name)}\s", s + " ")]
-    if len(found) != 1:
-        raise MeasureError(f"netlist: .subckt {name} found {len(found)} times (one needed)")
-    head = lines[found[0]].split()
-    ports = []
-    for word in head[2:]:
-        if word.lower().startswith("params:") or "=" in word:
-            break
-        ports.append(word.lower())
-    body = []
-    for s in lines[found[0] + 1:]:
-        if re.match(r"(?i)^\.ends\b", s):
-            return ports, body
-        body.append(s)
-    raise MeasureError(f"netlist: .subckt {name} has no .ends")
+    """(ports, body lines) of `.subckt name` in text (benches/netlist.py: ports lowercase; the body's
+    element and dot lines, continuation lines joined, without comments and blank lines, stripped).
+    Fails when it is missing or the text does not read."""
+    try:
+        sub = nl.subckt(text, name)
+    except nl.NetlistError as e:
+        raise MeasureError(f"netlist: {e}") from e
+    return [p.lower() for p in sub.ports], [ln.text.strip() for ln in sub.body if ln.kind == "netlist"]
 
 
 def bus(ports, prefix):

@@ -29,7 +29,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import header as hdr  # noqa: E402
 import kitcells  # noqa: E402
-from ring import join_continuations  # noqa: E402
+import netlist as nl  # noqa: E402
 
 BEGIN, END = "FLAT_LIST_BEGIN", "FLAT_LIST_END"
 KIT = ["AND2x2_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L"]
@@ -42,16 +42,13 @@ class CompareError(RuntimeError):
 
 # ---------------------------------------------------------------- pure parts (tests/test_ip_flat_compare.py)
 
-def subckts(text):
-    """[(name, [ports])] of the .subckt lines of a SPICE text, in file order (params dropped)."""
-    out = []
-    for line in join_continuations(text):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports = words[2:]
-            cut = [i for i, w in enumerate(ports) if w.lower() == "params:" or "=" in w]
-            out.append((words[1], ports[:cut[0]] if cut else ports))
-    return out
+def subckts(text, where="netlist"):
+    """[(name, [ports])] of the subcircuits of a SPICE text, in file order (benches/netlist.py;
+    params dropped, names as written). Fails on a text that does not read."""
+    try:
+        return [(sub.name, list(sub.ports)) for sub in nl.subckts(text, where)]
+    except nl.NetlistError as e:
+        raise CompareError(str(e)) from e
 
 
 def deck(header_text, ip_dir, kit_file, cells):
@@ -111,7 +108,7 @@ def ref_ip(ref, dest):
 def flatten(folder, name, ip_dir, header_text, kit_file, env):
     cells = []
     for p in sorted(Path(ip_dir).glob("*.sp")):
-        cells += subckts(p.read_text())
+        cells += subckts(p.read_text(), str(p))
     if not cells:
         raise CompareError(f"no subcircuit in {ip_dir}")
     (folder / f"{name}.sp").write_text(deck(header_text, ip_dir, kit_file, cells))

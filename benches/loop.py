@@ -80,6 +80,7 @@ sys.path.insert(0, str(HERE))
 import dummies  # noqa: E402
 import kitcells  # noqa: E402
 import measure as m  # noqa: E402
+import netlist as nl  # noqa: E402
 import step_model  # noqa: E402
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
@@ -201,12 +202,11 @@ def corner_setup():
 
 
 def subckt_ports(text, name):
-    """The ports of subcircuit `name` in a netlist (continuation lines joined, params dropped)."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", joined)
-    if not match:
-        raise BenchError(f"no .subckt {name}")
-    return [p.lower() for p in match[1].split("params:")[0].split()]
+    """The ports of subcircuit `name` in a netlist (benches/netlist.py; lowercase, params dropped)."""
+    try:
+        return [p.lower() for p in nl.subckt(text, name).ports]
+    except nl.NetlistError as e:
+        raise BenchError(str(e)) from e
 
 
 def check_interface():

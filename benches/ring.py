@@ -67,6 +67,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import dummies  # noqa: E402
 import measure as m  # noqa: E402
+import netlist as nl  # noqa: E402
 
 LEAVES = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch",
           "pulse_gen", "bbpd", "d2s_buf", "div2", "dcd"]
@@ -244,19 +245,11 @@ def corner_setup():
 
 
 def subckt_ports(text):
-    """{name: [ports]} of every .subckt in a netlist text (continuation lines joined)."""
-    joined = text.replace("\n+", " ")
-    out = {}
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports = []
-            for w in words[2:]:
-                if w.lower().startswith("params:") or "=" in w:
-                    break
-                ports.append(w.lower())
-            out[words[1].lower()] = ports
-    return out
+    """{name: [ports]} of every .subckt in a netlist text (benches/netlist.py; names lowercase)."""
+    try:
+        return {sub.name.lower(): [p.lower() for p in sub.ports] for sub in nl.subckts(text)}
+    except nl.NetlistError as e:
+        raise BenchError(str(e)) from e
 
 
 def tap_source(netlist):
@@ -391,39 +384,27 @@ def read_run(wave_dir, band, code, t_stop, step, vdd, cycles=None):
 
 # ---------------------------------------------------------------- mismatch (fixed seeds)
 
-def join_continuations(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def _instance_cell(words):
-    """The subcircuit name of an X line: the last word before the first name=value."""
-    plain = [k for k, w in enumerate(words) if "=" not in w and not w.lower().startswith("params:")]
-    return plain[-1]
+def _instance_cell(line):
+    """(words, index of the subcircuit's name) of an instance line (benches/netlist.py's rule: the
+    last word before the parameters)."""
+    try:
+        nl.instance(line)
+    except nl.NetlistError as e:
+        raise BenchError(f"mismatch: {e}") from e
+    words = line.words
+    return words, max(k for k, w in enumerate(words) if "=" not in w and w.lower() != "params:")
 
 
 def mismatch_deck(deck, sigma_2fin, only=None):
     """A copy of a deck in which every transistor under a top-level subcircuit instance is its
     own: each subcircuit is copied once for each place it is instantiated, and each device line
-    gets delvtrand={mcK}. Returns (text, sigmas): sigmas[K] = sigma_2fin * sqrt(2 / nfin)."""
-    lines = join_continuations(deck)
-    blocks, top, cur = {}, [], None
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            cur = words[1].lower()
-            blocks[cur] = [line]
-        elif cur is not None:
-            blocks[cur].append(line)
-            if words and words[0].lower() == ".ends":
-                cur = None
-        else:
-            top.append(line)
+    gets delvtrand={mcK}. Returns (text, sigmas): sigmas[K] = sigma_2fin * sqrt(2 / nfin). The
+    deck is read by benches/netlist.py (continuation lines joined; comments copied as written)."""
+    try:
+        net = nl.read(deck, "mismatch deck")
+    except nl.NetlistError as e:
+        raise BenchError(f"mismatch: {e}") from e
+    blocks = {name: [sub.head, *sub.body, sub.end] for name, sub in net.subckts.items()}
     sigmas, made = [], []
 
     def copy(cell, path):
@@ -432,38 +413,42 @@ def mismatch_deck(deck, sigma_2fin, only=None):
         name = f"{cell}__{path}".lower()
         body = []
         for line in blocks[cell]:
-            words = line.split()
-            if words and words[0].lower() == ".subckt":
+            words = line.words
+            if line.kind != "netlist":
+                body.append(line.text)
+            elif line.key == ".subckt":
                 body.append(" ".join([words[0], name] + words[2:]))
-            elif words and words[0][0] in "Nn" and len(words) > 5 and words[5].lower() in ("nmos_lvt", "pmos_lvt"):
+            elif words[0][0] in "Nn" and len(words) > 5 and words[5].lower() in ("nmos_lvt", "pmos_lvt"):
                 fins = [w for w in words if w.lower().startswith("nfin=")]
                 if not fins:
-                    raise BenchError(f"mismatch: device without nfin: {line}")
+                    raise BenchError(f"mismatch: device without nfin: {line.text}")
                 nfin = int(fins[0].split("=")[1])
-                body.append(f"{line} delvtrand={{mc{len(sigmas)}}}")
+                body.append(f"{line.text} delvtrand={{mc{len(sigmas)}}}")
                 hit = only is None or re.search(only, f"{path}.{words[0]}".lower())
                 sigmas.append(sigma_2fin * math.sqrt(2.0 / nfin) if hit else 0.0)
-            elif words and words[0][0] in "Xx":
-                k = _instance_cell(words)
+            elif line.key.startswith("x"):
+                words, k = _instance_cell(line)
                 words[k] = copy(words[k].lower(), f"{path}_{words[0]}")
                 body.append(" ".join(words))
-            elif words and words[0].lower() == ".ends":
+            elif line.key == ".ends":
                 body.append(f".ends {name}")
             else:
-                body.append(line)
+                body.append(line.text)
         made.append("\n".join(body))
         return name
 
     new_top = []
-    for line in top:
-        words = line.split()
-        if words and words[0][0] in "Xx" and not line.startswith("*"):
-            k = _instance_cell(words)
+    for line in net.top:
+        text = line.text
+        if line.kind == "netlist" and line.key.startswith("x"):
+            words, k = _instance_cell(line)
             if words[k].lower() in blocks:
                 words[k] = copy(words[k].lower(), words[0])
-                line = " ".join(words)
-        new_top.append(line)
-    end = next(k for k, line in enumerate(new_top) if line.strip().lower() == ".control")
+                text = " ".join(words)
+        new_top.append(text)
+    end = next((k for k, line in enumerate(net.top) if line.kind == "control" and line.key == ".control"), None)
+    if end is None:
+        raise BenchError("mismatch: the deck has no control block")
     params = [f".param mc{k}=0" for k in range(len(sigmas))]
     text = "\n".join(new_top[:end] + made + params + new_top[end:]) + "\n"
     return text, sigmas

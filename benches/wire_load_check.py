@@ -41,6 +41,7 @@ sys.path.insert(0, str(HERE))
 import blockmeas as bm  # noqa: E402
 import header as hdr  # noqa: E402
 import kitcells  # noqa: E402
+import netlist as nl  # noqa: E402
 import ring  # noqa: E402
 import step_model as sm  # noqa: E402
 import wire2x  # noqa: E402
@@ -96,44 +97,33 @@ def read_listing(text):
     return caps
 
 
+def _read(text, where):
+    try:
+        return nl.read(text, where)
+    except nl.NetlistError as e:
+        raise CheckError(str(e)) from e
+
+
 def top_instances(deck_text, subckts):
     """{instance: subcircuit} of the deck's top-level X lines whose subcircuit is in subckts (all
-    names lowercase); lines inside .subckt ... .ends are not the top level."""
-    out, depth = {}, 0
-    for line in ring.join_continuations(deck_text):
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            depth += 1
-        elif key == ".ends":
-            depth -= 1
-        elif depth == 0 and key[0] == "x":
-            cell = [w for w in words[1:] if "=" not in w and not w.lower().startswith("params:")][-1].lower()
+    names lowercase); lines inside .subckt ... .ends are not the top level (benches/netlist.py)."""
+    out = {}
+    for line in _read(deck_text, "deck").top:
+        if line.kind == "netlist" and line.key.startswith("x"):
+            cell = nl.instance(line, "deck").cell.lower()
             if cell in subckts:
-                out[key] = cell
+                out[line.key] = cell
     return out
 
 
 def subckt_names(text):
-    return {w[1].lower() for w in (ln.split() for ln in ring.join_continuations(text))
-            if len(w) > 1 and w[0].lower() == ".subckt"}
+    return set(_read(text, "netlist").subckts)
 
 
 def level_wire_loads(analog_text, level="ilcm_analog"):
     """The Cw_ element names (lowercase) on the nets that `level` drives at its own level."""
-    names, inside = [], False
-    for line in ring.join_continuations(analog_text):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == level
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("cw_"):
-            names.append(words[0].lower())
+    sub = _read(analog_text, "netlist").subckts.get(level.lower())
+    names = [ln.key for ln in sub.elements() if ln.key.startswith("cw_")] if sub else []
     if not names:
         raise CheckError(f"{level} puts no wire load on a net of its own")
     return names
@@ -268,7 +258,7 @@ def main():
 if __name__ == "__main__":
     try:
         status = main()
-    except (CheckError, bm.BenchError, ring.BenchError, wire2x.BenchError, FileNotFoundError, KeyError) as error:
+    except (CheckError, nl.NetlistError, bm.BenchError, ring.BenchError, wire2x.BenchError, FileNotFoundError, KeyError) as error:
         print(f"wire load check failed: {error}", file=sys.stderr)
         status = 2
     sys.exit(status)
