@@ -60,6 +60,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import netlist as nl  # noqa: E402
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # The view of each bench's figures (what the figure comes from). A bench not listed here fails.
@@ -464,22 +465,11 @@ def expand(names):
 
 
 def netlist_ports(path, name="ilcm_analog"):
-    """Ports of .subckt NAME in a SPICE file (continuation lines joined, params dropped)."""
-    lines = read_text(path, "netlist").splitlines()
-    words = None
-    for line in lines:
-        if words is not None:
-            if line.startswith("+"):
-                words += line[1:].split()
-                continue
-            break
-        if line.split()[:2] == [".subckt", name]:
-            words = line.split()[2:]
-    if words is None:
-        raise DatasheetError(f"{path}: no .subckt {name}")
-    if "params:" in words:
-        words = words[:words.index("params:")]
-    return words
+    """Ports of .subckt NAME in a SPICE file (benches/netlist.py; as written, params dropped)."""
+    try:
+        return list(nl.subckt(read_text(path, "netlist"), name, str(path)).ports)
+    except nl.NetlistError as e:
+        raise DatasheetError(str(e)) from e
 
 
 def rtl_ports(path, name="ilcm_ctrl"):

@@ -17,6 +17,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import netlist as nl  # noqa: E402
 
 # dummy -> (leaf, leaf's file, the leaf's input network): a subcircuit name that the leaf
 # instantiates once, or the list of the leaf's element names that the dummy copies.
@@ -27,8 +29,7 @@ DUMMIES = {
 }
 
 
-class NetlistError(RuntimeError):
-    pass
+NetlistError = nl.NetlistError   # a netlist that does not read, or a dummy that is not there
 
 
 def with_dummies(netlist, root=ROOT):
@@ -37,66 +38,22 @@ def with_dummies(netlist, root=ROOT):
     call; a dummy is called by no leaf (the levels above call it), so a bench that builds the
     macro's stages from that netlist takes the dummies from the same files here. A dummy missing
     from its leaf's file fails."""
+    have = nl.read(netlist, "netlist").subckts
     for name, (_, fname, _) in DUMMIES.items():
-        if re.search(rf"(?im)^\.subckt\s+{name}\b", netlist):
+        if name in have:
             continue
-        src = (Path(root) / "ip" / fname).read_text()
-        found = re.findall(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", src)
-        if len(found) != 1:
-            raise NetlistError(f"{fname}: .subckt {name} found {len(found)} times (one needed)")
-        netlist = netlist.rstrip("\n") + f"\n* {name}: from ip/{fname} (benches/dummies.py with_dummies)\n" + found[0] + "\n"
+        found = nl.read((Path(root) / "ip" / fname).read_text(), fname).subckts.get(name)
+        if found is None:
+            raise NetlistError(f"{fname}: no .subckt {name}")
+        netlist = netlist.rstrip("\n") + f"\n* {name}: from ip/{fname} (benches/dummies.py with_dummies)\n" + found.source + "\n"
     return netlist
 
 
-def _logical_lines(text, where):
-    out = []
-    for k, raw in enumerate(text.split("\n"), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise NetlistError(f"{where}:{k}: continuation line with nothing before it")
-            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-            continue
-        out.append((k, line))
-    return out
-
-
-TOKEN = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
-
-
 def parse(text, where="netlist"):
-    """{subcircuit name: [(line number, tokens)]} of a netlist text; raises NetlistError."""
-    subckts = {}
-    current = None
-    for k, line in _logical_lines(text, where):
-        if line.count("{") != line.count("}"):
-            raise NetlistError(f"{where}:{k}: unbalanced braces")
-        tok = TOKEN.findall(line)
-        head = tok[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{where}:{k}: .subckt inside .subckt {current}")
-            if len(tok) < 2:
-                raise NetlistError(f"{where}:{k}: .subckt without a name")
-            current = tok[1]
-            if current in subckts:
-                raise NetlistError(f"{where}:{k}: subcircuit {current} defined twice")
-            subckts[current] = []
-        elif head == ".ends":
-            if current is None:
-                raise NetlistError(f"{where}:{k}: .ends outside a subcircuit")
-            if len(tok) > 1 and tok[1] != current:
-                raise NetlistError(f"{where}:{k}: .ends {tok[1]} closes {current}")
-            current = None
-        elif current is not None:
-            if head.startswith("."):
-                continue
-            subckts[current].append((k, tok))
-    if current is not None:
-        raise NetlistError(f"{where}: subcircuit {current} has no .ends")
-    return subckts
+    """{subcircuit name: [(line number, words)]} of the element lines of every subcircuit of a
+    netlist text (benches/netlist.py; dot lines, comments and blank lines left out); raises
+    NetlistError."""
+    return {sub.name: [(ln.number, ln.words) for ln in sub.elements()] for sub in nl.read(text, where).subckts.values()}
 
 
 def _param(tokens, name, where):
