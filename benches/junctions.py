@@ -30,6 +30,9 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import netlist as nl  # noqa: E402
+
 FIN_PITCH = 27e-9
 DIFF_LEN = 34e-9
 FIELDS = ("asej", "adej", "psej", "pdej")
@@ -56,50 +59,42 @@ def _fmt(x):
 
 
 def annotate(text):
-    """The text with every device line's junction fields set by the rule."""
-    lines = text.split("\n")
-    out = list(lines)
-    block = []  # (index, match) of the devices in the current subcircuit
-    in_sub = False
-
-    def flush():
+    """The text with every device line's junction fields set by the rule (the text read by
+    benches/netlist.py; each device line rewritten in place, every other line left as it is)."""
+    try:
+        net = nl.read(text, "netlist")
+    except nl.NetlistError as e:
+        raise JunctionError(str(e)) from e
+    out = text.split("\n")
+    for line in net.top:
+        if line.kind == "netlist" and DEVICE.match(line.text.strip()):
+            raise JunctionError(f"device outside a subcircuit: {line.text.strip()}")
+    for sub in net.subckts.values():
+        block = []  # (index, match) of the subcircuit's devices
+        for line in sub.elements():
+            m = DEVICE.match(line.text.strip())
+            if m:
+                if line.last != line.number:
+                    raise JunctionError(f"device line continued onto another line: {line.text.strip()}")
+                block.append((line.number - 1, m))
         share = defaultdict(int)  # (type, net) -> terminals on it
         for _, m in block:
             kind = m[6].lower()
-            for net in (m[2], m[4]):
-                share[(kind, net.lower())] += 1
+            for node in (m[2], m[4]):
+                share[(kind, node.lower())] += 1
         for idx, m in block:
             kind = m[6].lower()
             rest = _strip_fields(m[7])
             nfin = _nfin(rest, m[0])
             vals = {}
-            for term, net in (("d", m[2]), ("s", m[4])):
-                k = share[(kind, net.lower())]
+            for term, node in (("d", m[2]), ("s", m[4])):
+                k = share[(kind, node.lower())]
                 f = math.ceil(k / 2) / k
                 vals[f"a{term}ej"] = nfin * FIN_PITCH * DIFF_LEN * f
                 vals[f"p{term}ej"] = nfin * (FIN_PITCH + 2 * DIFF_LEN) * f
             head = " ".join([m[1], m[2], m[3], m[4], m[5], m[6]])
             out[idx] = (f"{head}{rest} asej={_fmt(vals['asej'])} adej={_fmt(vals['adej'])}"
                         f" psej={_fmt(vals['psej'])} pdej={_fmt(vals['pdej'])}")
-        block.clear()
-
-    for idx, line in enumerate(lines):
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            in_sub = True
-            block.clear()
-            continue
-        if low.startswith(".ends"):
-            flush()
-            in_sub = False
-            continue
-        m = DEVICE.match(line.strip())
-        if m:
-            if not in_sub:
-                raise JunctionError(f"device outside a subcircuit: {line.strip()}")
-            block.append((idx, m))
-    if in_sub:
-        raise JunctionError("a subcircuit has no .ends")
     return "\n".join(out)
 
 

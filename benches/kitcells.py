@@ -12,38 +12,38 @@ below 1 ohm are raised to 1 ohm (a buffer's delay moved by 0.001 ps at tt). Noth
 """
 import os
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist as nl  # noqa: E402
 
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
 
 
-def _subckts(text):
-    blocks = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
-        blocks[match[1]] = match[0]
-    return blocks
-
-
 def extract(names, out_path, netlist=KIT_NETLIST):
-    """Write the named cells and every subcircuit they call to out_path. Fails on a cell the kit lacks."""
+    """Write the named cells and every subcircuit they call to out_path (the kit's netlist read by
+    benches/netlist.py; each cell copied as written). Fails on a cell the kit lacks."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FileNotFoundError(f"kit cell netlist {netlist} is missing")
-    blocks = _subckts(netlist.read_text())
-    wanted, order = list(names), []
+    blocks = nl.read(netlist.read_text(), netlist.name).subckts
+    missing = [n for n in names if n.lower() not in blocks]
+    if missing:
+        raise KeyError(f"the kit has no cell {missing[0]}")
+    wanted, order = [n.lower() for n in names], []
     while wanted:
         name = wanted.pop()
         if name in order:
             continue
-        if name not in blocks:
-            raise KeyError(f"the kit has no cell {name}")
         order.append(name)
-        joined = re.sub(r"\n\+", " ", blocks[name])
-        for line in joined.split("\n"):
-            if line[:1].lower() == "x":
-                sub = line.split()[-1]
+        for line in blocks[name].elements():
+            if line.key.startswith("x"):
+                sub = nl.instance(line, netlist.name).cell.lower()
                 if sub in blocks and sub not in order:
                     wanted.append(sub)
+    order = [blocks[name].name for name in order]
+    blocks = {sub.name: sub.source for sub in blocks.values()}
     text = "\n\n".join(blocks[name] for name in reversed(order))
     text = re.sub(r"(?m)^([Mm]\S*)(.*)$", lambda mm: "N" + mm[1] + re.sub(r"\s[Ww]=\S+", "", mm[2]), text)
     def at_least_1_ohm(mm):
@@ -58,7 +58,6 @@ def extract(names, out_path, netlist=KIT_NETLIST):
 
 
 if __name__ == "__main__":
-    import sys
     if len(sys.argv) < 3:
         raise SystemExit("usage: python3 benches/kitcells.py OUT.sp CELL [CELL ...]")
     extract(sys.argv[2:], sys.argv[1])

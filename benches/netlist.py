@@ -85,6 +85,8 @@ class Instance:
 def words(text, where="netlist", number=0):
     """The words of a line: split at blanks outside {...} and '...'. Fails on an unbalanced brace
     or quote."""
+    if "{" not in text and "}" not in text and "'" not in text:
+        return text.split()
     out, cur, depth, quote = [], [], 0, False
     for ch in text:
         if ch.isspace() and depth == 0 and not quote:
