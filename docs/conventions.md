@@ -47,6 +47,11 @@ Bench devices (current mirrors of a bench, kit cells) are not IP and keep the ki
 ## Levels above (ip/ring_osc.sp, ip/ilcm_analog.sp)
 Included by the decks, not listed as cells. They pass `wmult={wmult}` to every instance.
 
+## Reading netlists (benches/netlist.py)
+Every bench and script that reads a SPICE netlist (subcircuits, ports, instances, continuation
+lines, comments) reads it through benches/netlist.py, whose rules are in its docstring; a text it
+cannot read fails the bench. A bench does not write a reader of its own.
+
 ## Block decks (benches/blocks/NAME.sp)
 Plain ngspice decks, run by `bash benches/run_block.sh NAME CORNER [--temp T]` in
 build/blocks/NAME/CORNER/. A deck starts with `.include header.sp` (the corner's models and
