@@ -43,6 +43,15 @@ after, on a machine at a load of about 9 on 8 cores; the decks it runs are byte-
 
 ## Cost
 Reading the kit's cell netlist (7.4 MB) takes about 1.3 s of Python in each extraction, against
-0.3 s before; no ngspice time changes. The sign-off netlist ($SIGNOFF_NETLIST) is now read by the
-stricter rules too; it was not read in this work (no sign-off run), only the leaf files it is
-made of.
+0.3 s before; no ngspice time changes.
+
+## The sign-off netlist
+The sign-off netlist ($SIGNOFF_NETLIST) is read by these rules too. It was read from two runs,
+each stopped once its first deck was written (no figure; not bench runs):
+`signoff sim signoff/ilcm.toml ring --corner tt -j 1 --out build/sim_ring` (the ring bench's eight
+cells) and `signoff sim signoff/ilcm.toml loop --corner tt -j 1 --out build/sim_loop` (all ten).
+From each run's cells.spice and header.spice the code before the change and after it give the
+same decks: for the ring, the calibration deck, the tap ports and the blockmeas ports (and that
+deck is the one the sign-off run wrote but for the run folder's path in its wrdata lines); for
+the loop, the netlist with its dummies, blockmeas `Decks`' ports and bodies, wire2x's lock deck
+and the loop deck at tt.
