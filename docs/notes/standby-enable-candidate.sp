@@ -1,0 +1,43 @@
+* CANDIDATE, NOT USED BY THE MACRO: the output buffers' supply switched by en
+* (docs/notes/standby-enable-candidate.md). The product keeps ip/ilcm_analog.sp and ip/d2s_buf.sp;
+* benches/standby_candidate.py builds a copy of the macro with this block in a run folder.
+*
+* d2s_supply: the switched supply of the eight d2s_buf input networks (the four buffers and the
+* four dummies) at the macro's level.
+* Ports: en (the macro's en pin), vdd (the macro's supply), vddb (the switched supply: every
+* d2s_buf and d2s_dummy instance's vdd pin), vss.
+*
+* Topology (4 transistors):
+*  - Ninv*: an inverter makes enb from en, so that the en pin sees two one-fin gates, not the
+*    header's gate.
+*  - Nhdr: a PMOS header from vdd to vddb, gate enb: on with en high, off with en low.
+*  - Nclp: an NMOS clamp from vddb to vss, gate enb: on with en low, so that the switched domain
+*    rests at vss (the header's leakage flows through it) and every node of the eight networks and
+*    of the four output stages discharges to vss: c, d, a, b, ga and gb at 0 V, and each buffer's
+*    out at 0 V (its stage 3's sources and drains all at 0 V), so the clock outputs rest at a rail:
+*    the kit INVx4 beyond each one and the dcd's RC average (Ravg into Cavg, no gate) see 0 V and
+*    draw nothing. Without the clamp the domain would settle where the header's leakage meets the
+*    networks', part-way up, with the outputs at a level that the INVx4 beyond could conduct on.
+*  - Why a header, not an NMOS footer (about a third fewer fins for the same drop): d2s_buf's
+*    PMOS bulks sit on its vdd pin, so a header switches the buffers' n-well with their supply,
+*    which a layout can draw as a well of its own; a footer would put the NMOS bulks (the common
+*    substrate) on a switched rail. The buffers' ports stay inp inn out vdd vss.
+*
+* Sizes and their reasons:
+*  - Nhdr 512 fins at l=21n: a one-fin pmos_lvt at |vgs| = vdd and 5 mV across it is 5.2 kohm
+*    (ff -20 C) to 10.9 kohm (ss 105 C) (an operating point of one device, the corner's header):
+*    512 fins give 10 to 21 ohm, so the eight networks' running current (about 250 uA at tt and ss
+*    in the power bench) drops about 3 to 5 mV. Leakage off: 5.7 nA a fin at ff 105 C, about 3 uA.
+*    l=21n, not 42n: 42 nm has 1.2 to 1.4 times the resistance a fin (so as many more fins).
+*  - Nclp 2 fins: holds vddb within a few mV of vss against the header's leakage (3 uA through
+*    about 2.5 kohm).
+*  - Ninv 1 fin each: en is static while the macro runs; the header's gate (512 fins) then charges
+*    over a few hundred ps, which slows the inrush into the discharged domain on en rising.
+.subckt d2s_supply en vdd vddb vss params: wmult=1
+Ninvn enb en vss vss nmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Ninvp enb en vdd vdd pmos_lvt l=21n nfin=1 asej=4.59e-16 adej=9.18e-16 psej=4.75e-08 pdej=9.5e-08
+Nhdr vddb enb vdd vdd pmos_lvt l=21n nfin=512 asej=2.35e-13 adej=4.7e-13 psej=2.432e-05 pdej=4.864e-05
+Nclp vddb enb vss vss nmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
+Cw_enb enb vss {cwire*cscale*wmult}
+Cw_vddb vddb vss {cwire*cscale*wmult}
+.ends d2s_supply
