@@ -2,8 +2,9 @@
 """The standby-enable candidate (docs/notes/standby-enable-candidate.sp, d2s_supply) measured with the
 project's own decks on a copy of the macro, in a run folder: ip/ in the branch is not changed.
 
-The candidate puts the vdd pin of every d2s_buf and d2s_dummy instance of ilcm_analog on a switched
-supply, vddb, from one d2s_supply block driven by en (a PMOS header and a clamp to vss). This script:
+The candidate puts the vdd pin of every d2s_buf, d2s_dummy and dcd instance of ilcm_analog on a
+switched supply, vddb, from one d2s_supply block driven by en (a PMOS header and a clamp to vss).
+This script:
 - copies benches/, ip/, signoff/, rtl/ and model/ to build/standby_candidate/tree and writes there
   (candidate_macro) tree/ip/ilcm_analog.sp: the macro with those instances on vddb, the d2s_supply
   instance, and the d2s_supply subcircuit after it; every other line is the macro's own;
@@ -49,7 +50,7 @@ import power as pw  # noqa: E402
 CANDIDATE = ROOT / "docs" / "notes" / "standby-enable-candidate.sp"
 RUN = ROOT / "build" / "standby_candidate"
 COPIED = ("benches", "ip", "signoff", "rtl", "model")
-MOVED = {"d2s_buf": 4, "d2s_dummy": 4}   # the instances of ilcm_analog put on vddb, and how many
+MOVED = {"d2s_buf": 4, "d2s_dummy": 4, "dcd": 4}   # the instances of ilcm_analog put on vddb, and how many
 SUPPLY = "vddb"
 SUPPLY_LINE = f"xbsup en vdd {SUPPLY} vss d2s_supply wmult={{wmult}}"
 RON_LOAD_A = 250e-6       # the eight networks' running current, about 250 uA at tt and ss (power bench)
@@ -264,7 +265,8 @@ def ron(tree):
 
 
 LEVELS = ["v(clk_i)", "v(clk_q)", "v(clk_ib)", "v(clk_qb)", "v(xip.vddb)", "v(xip.xoi.xin.ga)",
-          "v(xip.xoi.c)", "v(xip.xoi.d)", "v(xip.xod1a.xin.gb)", "v(xip.xdc0.avg)", "i(vddd)"]
+          "v(xip.xoi.c)", "v(xip.xoi.d)", "v(xip.xod1a.xin.gb)", "v(xip.xdc0.avg)", "v(dcd_hi0)",
+          "v(dcd_lo0)", "i(vddd)"]
 
 
 def levels_deck(text):

@@ -21,6 +21,10 @@ xod1a a b vdd vss d2s_dummy wmult={wmult}
 xod1b b a vdd vss d2s_dummy wmult={wmult}
 xod3a a b vdd vss d2s_dummy wmult={wmult}
 xod3b b a vdd vss d2s_dummy wmult={wmult}
+xdc0 o1 a h0 l0 vdd vss dcd wmult={wmult}
+xdc1 o3 a h1 l1 vdd vss dcd wmult={wmult}
+xdc2 o2 a h2 l2 vdd vss dcd wmult={wmult}
+xdc3 o4 a h3 l3 vdd vss dcd wmult={wmult}
 .ends ilcm_analog
 .subckt and2_kit a b y vdd vss
 xc vss vdd b a y AND2x2_ASAP7_75t_L
@@ -35,7 +39,8 @@ def test_macro_moves_every_buffer_and_nothing_else():
     assert "xod3b b a vddb vss d2s_dummy wmult={wmult}" in lines
     assert "xring a b vdd vss ring_osc wmult={wmult}" in lines           # the ring stays on vdd
     assert "xc vss vdd b a y AND2x2_ASAP7_75t_L" in lines                # outside ilcm_analog: untouched
-    assert sum(" vddb vss d2s_buf " in ln or " vddb vss d2s_dummy " in ln for ln in lines) == 8
+    assert "xdc2 o2 a h2 l2 vddb vss dcd wmult={wmult}" in lines
+    assert sum(ln.split()[-2:-1] in (["d2s_buf"], ["d2s_dummy"], ["dcd"]) and " vddb vss " in ln for ln in lines) == 12
     # the supply instance sits inside ilcm_analog, just before its .ends; the subcircuit follows
     k = lines.index(".ends ilcm_analog")
     assert lines[k - 1] == sc.SUPPLY_LINE
@@ -44,6 +49,7 @@ def test_macro_moves_every_buffer_and_nothing_else():
 
 @pytest.mark.parametrize("edit", [
     lambda t: t.replace("xod3b b a vdd vss d2s_dummy wmult={wmult}\n", ""),       # a dummy missing
+    lambda t: t.replace("xdc3 o4 a h3 l3 vdd vss dcd wmult={wmult}\n", ""),       # a dcd missing
     lambda t: t.replace("xoq a b o3 vdd vss d2s_buf", "xoq a b o3 vss vss d2s_buf"),  # no vdd pin
     lambda t: t.replace("xoq a b o3 vdd", "xoq vdd b o3 vdd"),                      # two vdd pins
     lambda t: t.replace("o1", "vddb"),                                              # vddb already a node
