@@ -1,5 +1,5 @@
 * CANDIDATE, NOT USED BY THE MACRO: the output buffers' supply switched by en
-* (docs/notes/standby-enable-candidate.md). The product keeps ip/ilcm_analog.sp and ip/d2s_buf.sp;
+* (the note "The output buffers' supply switched by en"). The product keeps ip/ilcm_analog.sp and ip/d2s_buf.sp;
 * benches/standby_candidate.py builds a copy of the macro with this block in a run folder.
 *
 * d2s_supply: the switched supply of the eight d2s_buf input networks (the four buffers and the
@@ -35,8 +35,8 @@
 *    512 fins give 10 to 21 ohm, so the eight networks' running current (about 250 uA at tt and ss
 *    in the power bench; the dcd add about 6 uA) drops about 3 to 5 mV. Leakage off: 5.7 nA a fin at ff 105 C, about 3 uA.
 *    l=21n, not 42n: 42 nm has 1.2 to 1.4 times the resistance a fin (so as many more fins).
-*  - Nclp 2 fins: holds vddb within a few mV of vss against the header's leakage (3 uA through
-*    about 2.5 kohm).
+*  - Nclp 2 fins: holds vddb near vss against the header's leakage (up to 2.9 uA through about
+*    2.5 kohm: 5.7 to 7.1 mV at 105 C, under 0.02 mV at -20 C, measured).
 *  - Ninv 1 fin each: en is static while the macro runs; the header's gate (512 fins) then charges
 *    over a few hundred ps, which slows the inrush into the discharged domain on en rising.
 .subckt d2s_supply en vdd vddb vss params: wmult=1

@@ -244,6 +244,15 @@ sign-off run.
   1036 uA (ff 105 C), 469 uA at tt -20 C, 99 % of it in the eight d2s_buf input networks, which
   have no enable: not the "no static current" of the specification's port table (signoff/pending,
   standby-current; the fix proposed in docs/notes/standby-current.md).
+- `python3 benches/standby_candidate.py [standby levels block ron wake power]`: a candidate that
+  switches the output buffers', their dummies' and the dcd's supply with en (d2s_supply, a PMOS
+  header and a clamp, docs/notes/standby-enable-candidate.sp; not in the macro), measured with the
+  power bench, the d2s_buf block deck and small decks of its own on a copy of the macro in
+  build/standby_candidate/tree (ip/ is not changed). Schematic, bench code of commit 15bb0a7,
+  16.1 core-minutes for all six modes: standby 0.053 uA (ss -20 C) to 6.9 uA (ff 105 C), leakage
+  only; at tt the buffers' delays 0.1 to 0.7 ps longer, duty within 0.13 points, the supply about
+  3.6 mV low at the running current, the ring still at 16 x fref in the power bench
+  (docs/notes/standby-enable-candidate.md).
 - `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
   noise budget), each planted one at a time in a copy under build/slips, each caught by the test
   named with it, which also runs on an unslipped copy and must pass there; prints a line a slip

@@ -60,6 +60,10 @@ The leaves are not changed here: the loop's presets and the held rows rest on th
 - The loop's rows would need their runs again after it (the presets were found with these
   leaves).
 
+A candidate that keeps the leaves as they are (the buffers', dummies' and dcd's supply switched
+by en at the macro's level, measured on a copy of the macro: 0.053 to 6.9 uA, leakage only) is in
+the note "The output buffers' supply switched by en: a candidate for 'no static current'".
+
 Until then the datasheet gives the measured standby current, and the list of what is open holds
 it (signoff/pending, standby-current).
 
