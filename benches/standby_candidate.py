@@ -14,8 +14,8 @@ This script:
 - mode levels: each standby run's deck again (levels_deck) with the clock outputs', vddb's, a
   buffer's inner nodes' and a dcd average's levels and the bench supply vddd's current printed (the
   kit cells beyond the outputs, the INVx4 loads among them, are on vddd, not in the macro's supply);
-- mode block: runs the d2s_buf block deck (benches/blocks/d2s_buf.sp) at tt in the copy twice: as it
-  is, and as candidate_block_deck writes it (every buffer instance's supply from one d2s_supply block
+- mode block: runs the d2s_buf block deck (benches/blocks/d2s_buf.sp) at the corner (tt) in the
+  copy twice: as it is, and as candidate_block_deck writes it (every buffer instance's supply from one d2s_supply block
   with en high, through its own 0 V source, so the deck's figures keep their meaning; the header's
   current and its output's level are printed, hdr_*): delay, duty, edges, power, static current and
   input capacitance of each case side by side;
@@ -23,15 +23,17 @@ This script:
   vddb loaded by an ideal current) at each corner at -20 and 105 C (ron_deck), and with en low the
   level of vddb and the current of the block (the header's leakage into the clamp);
 - mode wake: en rising from standby (wake_deck: d2s_supply with the macro's four buffers and four
-  dummies, the inputs static, tt): when vddb and a buffer's self-biased input settle, the inrush;
-- mode power: the power bench's running mode at tt in the copy (the injected ring at the loop's
-  band, trim and held code; the d2s_supply instance's current is the eight networks' current).
+  dummies, the inputs static, at the corner): when vddb and a buffer's self-biased input settle, the inrush;
+- mode power: the power bench's running mode at the corner (tt) in the copy (the injected ring at
+  the loop's band, trim and held code; the d2s_supply instance's current is the eight networks' and
+  the four dcd's).
 Each mode prints its figures as `name = value`; the script ends with `cpu_minutes = N` (its ngspice
 and bench processes on one core). A missing figure, a failed run or a macro whose buffers are not
 all found fails the script (exit 1).
 
-usage: python3 benches/standby_candidate.py [standby] [levels] [block] [ron] [wake] [power]
-       (default: all but power; levels reads the standby runs)
+usage: python3 benches/standby_candidate.py [standby] [levels] [block] [ron] [wake] [power] [--corner C]
+       (default: all but power; levels reads the standby runs; --corner, tt by default, sets the
+       corner of block, wake and power; standby, levels and ron run every corner)
 """
 import json
 import os
@@ -224,7 +226,7 @@ def sh(cmd, tree, env=None):
     return done.stdout
 
 
-def standby(tree):
+def standby(tree, corner=None):
     sh([sys.executable, "benches/power.py", "standby", "tt", "ss", "ff"], tree)
     rec = json.loads((tree / "build" / "standby" / "standby.json").read_text())
     for r in rec["runs"]:
@@ -237,11 +239,11 @@ def standby(tree):
     return rec
 
 
-def block(tree):
+def block(tree, corner="tt"):
     names = [f"{c}_{f}" for c in CASES for f in CASE_FIGS] + list(STATIC)
-    base = figures(sh(["bash", "benches/run_block.sh", "d2s_buf", "tt"], tree), names)
-    cand = figures(sh(["bash", "benches/run_block.sh", "d2s_buf_standby", "tt"], tree), names + list(HDR))
-    print("block d2s_buf, tt: committed | candidate | candidate - committed")
+    base = figures(sh(["bash", "benches/run_block.sh", "d2s_buf", corner], tree), names)
+    cand = figures(sh(["bash", "benches/run_block.sh", "d2s_buf_standby", corner], tree), names + list(HDR))
+    print(f"block d2s_buf, {corner}: committed | candidate | candidate - committed")
     for k in names:
         print(f"  {k} = {base[k]:.5g} | {cand[k]:.5g} | {cand[k] - base[k]:+.4g}")
     for k in HDR:
@@ -250,7 +252,7 @@ def block(tree):
     return base, cand
 
 
-def ron(tree):
+def ron(tree, corner=None):
     out = {}
     for corner in ("tt", "ss", "ff"):
         for temp in TEMPS:
@@ -287,7 +289,7 @@ def read_levels(text):
     return figures(tail[1], LEVELS)
 
 
-def levels(tree):
+def levels(tree, corner=None):
     """Each standby run's deck again with the outputs', vddb's and inner nodes' levels and the
     bench supply vddd's current (the kit cells beyond the outputs) printed."""
     folders = sorted(p.parent for p in (tree / "build" / "standby").glob("*/power.sp"))
@@ -308,29 +310,36 @@ def levels(tree):
             f"; vddd = {-lv['i(vddd)'] * 1e6:.4g} uA (20 uA of it the ibias mirror's ideal reference)")
 
 
-def wake(tree):
-    f = figures(sh(["bash", "benches/run_block.sh", "d2s_supply_wake", "tt"], tree), WAKE_FIGS)
+def wake(tree, corner="tt"):
+    f = figures(sh(["bash", "benches/run_block.sh", "d2s_supply_wake", corner], tree), WAKE_FIGS)
     for k, v in f.items():
         print(f"{k} = {v:.5g}")
     return f
 
 
-def power(tree):
-    text = sh([sys.executable, "benches/power.py", "tt"], tree)
+def power(tree, corner="tt"):
+    text = sh([sys.executable, "benches/power.py", corner], tree)
     print(text.strip())
     return text
 
 
 def main(argv):
+    corner = "tt"
+    if "--corner" in argv:
+        k = argv.index("--corner")
+        corner = argv[k + 1] if k + 1 < len(argv) else ""
+        argv = argv[:k] + argv[k + 2:]
     modes = argv or ["standby", "levels", "block", "ron", "wake"]
     bad = [m for m in modes if m not in ("standby", "levels", "block", "ron", "wake", "power")]
     try:
         if bad:
             raise CandidateError(f"unknown mode {bad[0]!r}")
+        if corner not in ("tt", "ss", "ff"):
+            raise CandidateError(f"no corner {corner!r} (tt, ss, ff)")
         tree = make_tree()
         for mode in modes:
             {"standby": standby, "levels": levels, "block": block, "ron": ron, "wake": wake,
-             "power": power}[mode](tree)
+             "power": power}[mode](tree, corner)
     except CandidateError as e:
         print(f"standby_candidate: FAILED: {e}", file=sys.stderr)
         print(cpu_cost.cost_line())

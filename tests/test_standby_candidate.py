@@ -146,3 +146,10 @@ def test_generated_decks_hold_the_macro_load_and_print_every_figure():
     ron = sc.ron_deck()
     assert "iload vb_on 0 0.00025" in ron and "xoff voff voff_vdd vb_off 0 d2s_supply" in ron
     assert all(f"echo {k} = $&{k}" in ron for k in ("ron_drop_mv", "ron_ohm", "off_vddb_mv", "off_i_na"))
+
+
+def test_main_fails_on_an_unknown_mode_or_corner(capsys):
+    assert sc.main(["nomode"]) == 1
+    assert sc.main(["block", "--corner", "xx"]) == 1
+    assert sc.main(["block", "--corner"]) == 1
+    assert "FAILED" in capsys.readouterr().err
