@@ -249,9 +249,10 @@ sign-off run.
   header and a clamp, docs/notes/standby-enable-candidate.sp; not in the macro), measured with the
   power bench, the d2s_buf block deck and small decks of its own on a copy of the macro in
   build/standby_candidate/tree (ip/ is not changed). Schematic, bench code of commit 15bb0a7,
-  16.1 core-minutes for all six modes: standby 0.053 uA (ss -20 C) to 6.9 uA (ff 105 C), leakage
-  only; at tt the buffers' delays 0.1 to 0.7 ps longer, duty within 0.13 points, the supply about
-  3.6 mV low at the running current, the ring still at 16 x fref in the power bench
+  16.1 core-minutes for all six modes at tt: standby 0.053 uA (ss -20 C) to 6.9 uA (ff 105 C),
+  leakage only; at tt the buffers' delays 0.1 to 0.7 ps longer, duty within 0.13 points, the supply
+  about 3.6 mV low at the running current, the ring still at 16 x fref in the power bench; at ss
+  (`--corner ss`, commit 89b1e79, 14.9 core-minutes) 0.2 to 0.9 ps, 0.14 points, 5.3 mV
   (docs/notes/standby-enable-candidate.md).
 - `make slips`: 23 deliberate test bugs (8 in the logic, 15 in the benches' measurements and the
   noise budget), each planted one at a time in a copy under build/slips, each caught by the test

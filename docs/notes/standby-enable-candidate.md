@@ -54,11 +54,13 @@ header's leakage.
 ## What was run
 Every figure below (and the header's figures above): `python3 benches/standby_candidate.py standby
 levels block ron wake power`, bench code of commit 15bb0a7 (the candidate netlist and the script at
-that commit; the netlist's comments were edited after it, its lines not), schematic, standalone, all under nice -n 5 on a machine where other runs used the
-other cores. The script copies benches/, ip/, signoff/, rtl/ and model/ into
-build/standby_candidate/tree, writes there the macro with the candidate (ip/ilcm_analog.sp of the
-copy: the lines named above, checked to move exactly 4 + 4 + 4 instances) and runs the project's own
-benches in that copy.
+that commit; the netlist's comments were edited after it, its lines not), schematic, standalone, all
+under nice -n 5 on a machine where other runs used the other cores. The script copies benches/, ip/,
+signoff/, rtl/ and model/ into build/standby_candidate/tree, writes there the macro with the
+candidate (ip/ilcm_analog.sp of the copy: the lines named above, checked to move exactly 4 + 4 + 4
+instances) and runs the project's own benches in that copy. The figures at ss come from the same
+script with `--corner ss` at commit 89b1e79 (which adds that option, its decks unchanged), named
+where they stand.
 
 ### Standby (en, den and inj_en low): the power bench's standby mode on the candidate
 `benches/power.py standby tt ss ff` in the copy: the operating point of the whole macro with each
@@ -114,6 +116,14 @@ four stages alike, so it does not skew the quadrature by itself.
 
 Cost: about 5.5 core-minutes for the two block decks (the script's whole less its other parts).
 
+The same at ss (105 C, 0.665 V; `python3 benches/standby_candidate.py block wake power --corner ss`,
+bench code of commit 89b1e79, which adds the corner option to the script and leaves its decks as
+they were): the delays grow by 0.18 to 0.85 ps (rising 0.32 to 0.85, falling 0.18 to 0.60), the
+rise time by 0.45 to 0.91 ps, the duty moves by -0.14 to +0.04 points (n48 51.68 / 51.54 %, s48
+51.75 / 51.60 %), the static current falls from 44.75 to 43.30 uA, the input capacitance by 0.015
+to 0.027 fF (0.539 / 0.512 fF at 3.2 GHz, 0.453 / 0.438 fF at 4.8 GHz). The header carries 265 uA
+there, 5.66 mV below vdd on average and 17.9 mV at its lowest, 21.3 ohm.
+
 ### The header alone (mode ron) and en rising (mode wake)
 An operating point of d2s_supply alone at each corner at -20 and 105 C, vddb loaded by an ideal 250
 uA (en high), and a second copy with en low and vddb open:
@@ -127,22 +137,24 @@ uA (en high), and a second copy with en low and vddb open:
 | ff | -20 C | 2.53 | 10.1 | 0.017 | 8.9 |
 | ff | 105 C | 3.07 | 12.3 | 7.1 | 2911 |
 
-The buffers' supply drop at their running current in the macro: the power run at tt (below) gives
-the current through the header; at the ss corner (105 C) the power bench's ss figures (buffers and
-dummies 164 uW at 0.665 V, bench code of commit 0cca01b, the note "Power by block", section Figures)
-plus the dcd give about 253 uA, so about 5.4 mV through 21.3 ohm (an estimate from two runs, not
-one). At ff the power bench's operating point does not solve, so no running current was measured
-there; its header is the least resistive (10.1 ohm at -20 C).
+The buffers' supply drop at their running current in the macro: the power runs (below) give the
+current through the header, 255.2 uA at tt and 247.6 uA at ss, so about 3.6 mV at tt (through the
+block deck's 14.1 ohm at 25 C) and 5.3 mV at ss (21.3 ohm at 105 C): each the product of two
+figures of these runs (the header's output was not saved in the power deck). At ff the power
+bench's operating point does not solve, so no running current was measured there; its header is
+the least resistive (10.1 ohm at -20 C).
 
 En rising from standby at tt (1 ns, an 18 ps edge; d2s_supply with the macro's four d2s_buf, each
 into a kit INVx4, and four d2s_dummy, inputs static at vdd - 0.15 V, the ring biased but not
 swinging, so every stage 1 at its trip point): vddb comes within 2 mV of its end level 0.39 ns after
 en, a buffer's ga within 5 mV of its own 1.80 ns after en; the header's peak current is 554 uA
 against 437 uA at the end (vddb 693.85 mV there, 6.15 mV below vdd with all eight networks at their
-trip point). The logic waits 40 reference cycles (133 ns or more) from en before it counts. The dcd
+trip point). At ss (the run of commit 89b1e79 above): 0.44 ns and 2.67 ns, 421 uA at the peak
+against 339 uA at the end. The logic waits 40 reference cycles (133 ns or more) from en before it
+counts. The dcd
 were not in this deck (their 25 ns RC averages settle inside the same wait: an estimate).
 
-### The macro running (mode power): the power bench at tt on the candidate
+### The macro running (mode power): the power bench at tt and ss on the candidate
 `benches/power.py tt` in the copy: the injected ring at the loop's band 26, trim 13 and held code
 514, 20 ns free, 6 reference cycles to pull in, every current averaged over the next 4 (44.02 to
 60.02 ns), each with 16 clk_i edges (counts_ok = 1, required; phase 9.21 % of a period p-p, the
@@ -155,21 +167,29 @@ that current drops about 3.6 mV (the product of two figures of this run's script
 output was not saved in the power deck). The sum of the blocks against the whole supply: -1.4e-6 %.
 9.32 core-minutes.
 
+At ss (`--corner ss`, bench code of commit 89b1e79: band 9, trim 0, code 692; window 40.02 to
+53.36 ns): counts_ok = 1 (16 clk_i edges in every window cycle), phase 0.52 % p-p (committed run
+0.50 %); the whole supply 3398.1 uW (committed 3401.7 uW, bench code of commit 0cca01b); the
+d2s_supply instance 164.6 uW, 247.6 uA (committed 102.9 + 61.1 + 4.21 = 168.2 uW); ring_osc 3165.7,
+div2 28.17, its dummies 31.34, pulse_gen 6.03, bbpd 1.79 uW, as in the committed run. 9.0
+core-minutes.
+
 ## Cost on one core
-The whole command: cpu_minutes = 16.07 (its ngspice runs and the benches it started, one at a time,
-on a busy machine): the power run at tt 9.32, the six standby operating points 0.90, the two block
-decks about 5.5, the levels, header and en-rising decks the rest (under half a minute). Without the
-power run (`python3 benches/standby_candidate.py`, all the other modes): about 6.8.
+CPU minutes of the script's own processes (its ngspice runs and the benches it started, one at a
+time, on a busy machine): `... standby levels block ron wake power` (tt) 16.07 in all: the power
+run 9.32, the six standby operating points 0.90, the two block decks about 5.5, the levels, header
+and en-rising decks the rest (under half a minute); without the power run (the default modes)
+about 6.8. `... block wake power --corner ss` 14.92 in all: the power run 9.0, the block decks and
+en rising the rest.
 
 ## What was not run
 - The loop (make lock-tt and the held rows), the quadrature bench (32 mismatch seeds, 113
   core-minutes a corner) and the doubled-wire-load bench on the candidate: the candidate shares one
   supply among the four buffers, so each buffer's edges move the others' supply (17.6 mV at the
   lowest in the block deck). By symmetry each quadrature edge meets the same pattern (two edges
-  every quarter period), so no systematic skew is expected from it, but mismatch and the dcd's load
-  were not run with it. The duty and quadrature rows must be run again on it.
-- The power bench at ss and ff on the candidate; the block deck at ss and ff; en rising at ss and ff,
-  and en falling.
+  every quarter period), so no systematic skew is expected from it (an argument, not a run); nothing
+  was run under mismatch with it. The duty and quadrature rows must be run again on it.
+- The power bench at ff on the candidate; the block deck and en rising at ff; en falling.
 - A reference that runs while en is low (the standby deck holds it low): then the dcd's clock
   inverters and the pulse generator's gate switch, which is dynamic current, not static.
 - The layout of the switched well (pre-layout kit: nothing is drawn).
