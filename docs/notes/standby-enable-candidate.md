@@ -151,8 +151,8 @@ en, a buffer's ga within 5 mV of its own 1.80 ns after en; the header's peak cur
 against 437 uA at the end (vddb 693.85 mV there, 6.15 mV below vdd with all eight networks at their
 trip point). At ss (the run of commit 89b1e79 above): 0.44 ns and 2.67 ns, 421 uA at the peak
 against 339 uA at the end. The logic waits 40 reference cycles (133 ns or more) from en before it
-counts. The dcd
-were not in this deck (their 25 ns RC averages settle inside the same wait: an estimate).
+counts. The dcd were not in this deck (their 25 ns RC averages settle inside the same wait: an
+estimate).
 
 ### The macro running (mode power): the power bench at tt and ss on the candidate
 `benches/power.py tt` in the copy: the injected ring at the loop's band 26, trim 13 and held code
