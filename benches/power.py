@@ -86,6 +86,8 @@ OPTIONS = "method=trap minbreak=1e-14 klu rshunt=1e10 itl4=40"  # the loop bench
 # failed (gmin and source stepping), while the same deck with the macro unsplit solved with KLU
 # (468.90 uA); with sparse the split deck solves (468.90 uA, the same): docs/notes/standby-current.md
 OP_OPTIONS = "rshunt=1e10 sparse"
+PRESOLVE_LEAST = 1000      # the unsplit deck's operating point names about 2,600 nodes (ff); far fewer is a
+                           # truncated table
 
 
 class PowerError(RuntimeError):
@@ -264,9 +266,12 @@ def leaves_netlist():
     return dummies.with_dummies("\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in loop.LEAVES))
 
 
-def deck(folder, header, vdd, fref, codes, mode, preset=None):
+def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None):
     """The deck's text and its vectors ({label: vector}, instances): mode 'power' (the injected
-    ring, a transient) or 'standby' (en, den, inj_en low, the reference low, an operating point)."""
+    ring, a transient), 'presolve' (the same deck with the macro unsplit, ilcm_analog itself with no
+    0 V sources, run to its transient's operating point only: its node voltages are the start of
+    mode power's operating point) or 'standby' (en, den, inj_en low, the reference low, an operating
+    point). nodeset: {node: volts}, written as .nodeset lines (mode power)."""
     analog = (ROOT / "ip" / "ilcm_analog.sp").read_text()
     ring = (ROOT / "ip" / "ring_osc.sp").read_text()
     split, top_inst, ring_inst = macro_split(analog, ring)
@@ -284,8 +289,8 @@ def deck(folder, header, vdd, fref, codes, mode, preset=None):
     bits_d = " ".join(f"d{k}" for k in range(loop.ND - 1, -1, -1))
     bits_t = " ".join(f"tr{k}" for k in range(loop.NT - 1, -1, -1))
     lines.append(f"xip vdda 0 ref ibias en den inj_en {bits_b} {bits_d} {bits_t} clk_i clk_q clk_ib clk_qb "
-                 f"div8 bb {' '.join(loop.DCD)} ilcm_analog_pwr wmult=1")
-    on = 1 if mode == "power" else 0
+                 f"div8 bb {' '.join(loop.DCD)} {'ilcm_analog' if mode == 'presolve' else 'ilcm_analog_pwr'} wmult=1")
+    on = 0 if mode == "standby" else 1
     ties = {"en": on, "inj_en": on} | {f"b{k}": (codes["band"] >> k) & 1 for k in range(loop.NB)} \
         | {f"d{k}": (codes["dac"] >> k) & 1 for k in range(loop.ND)} \
         | {f"tr{k}": (codes["trim"] >> k) & 1 for k in range(loop.NT)}
@@ -317,27 +322,37 @@ def deck(folder, header, vdd, fref, codes, mode, preset=None):
                       f"Vbk bk 0 pulse(0 1m {first * 1e12 + b0:.3f}p 1p 1p {b1 - b0 - 1:.3f}p {t_ref * 1e12:.3f}p)",
                       "Rbk bk 0 1meg"]
         lines += [f".ic v(xip.{node})={volts:.4f}" for node, volts in loop.RING_IC.items()]
-        save = ["v(ref)", "v(clk_i)"] + save
-        ctl = [f"tran {step_ps}p {t_stop * 1e12:.1f}p 0 {step_ps}p", "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=10", f"wrdata {folder}/waves.txt {' '.join(save)}", "echo POWER_TRAN_DONE"]
+        if mode == "presolve":
+            # one time step: ngspice prints the transient's operating point ("Initial Transient
+            # Solution"), which is all this run is for
+            save = ["i(vdda)"]
+            ctl = [f"tran {step_ps}p {step_ps}p 0 {step_ps}p", "echo POWER_PRESOLVE_DONE"]
+        else:
+            if nodeset:
+                lines += ["* the operating point's start: the node voltages of the same deck with the macro unsplit",
+                          "* (mode presolve), a guess that Newton's iterations start from (docs/notes/power-bench.md)"]
+                lines += [f".nodeset v({node})={volts:.9g}" for node, volts in nodeset.items()]
+            save = ["v(ref)", "v(clk_i)"] + save
+            ctl = [f"tran {step_ps}p {t_stop * 1e12:.1f}p 0 {step_ps}p", "set wr_singlescale", "set wr_vecnames",
+                   "option numdgt=10", f"wrdata {folder}/waves.txt {' '.join(save)}", "echo POWER_TRAN_DONE"]
     lines += ["* the reference: through two kit inverters into the ref pin",
               "Xr1 0 vddd refs refb INVx2_ASAP7_75t_L", "Xr2 0 vddd refb ref INVx2_ASAP7_75t_L",
               "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}",
-              f".option {OPTIONS if mode == 'power' else OP_OPTIONS}", f".save {' '.join(save)}", ".control", *ctl,
+              f".option {OP_OPTIONS if mode == 'standby' else OPTIONS}", f".save {' '.join(save)}", ".control", *ctl,
               "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", vec, top_inst, ring_inst, t_stop
 
 
-def run(folder, text, env, token):
+def run(folder, text, env, token, name="power"):
     """ngspice -b on the deck in folder; fails on its exit code, an aborted analysis, 'Timestep too
     small', an error line ('Error: ...', which ngspice prints when an operating point or a transient
     fails) or a missing end token. Returns the log's text. (Singular-matrix warnings on the way to
     an operating point are not failures: ngspice goes on to gmin stepping; its failure prints an
     error.)"""
-    (folder / "power.sp").write_text(text)
-    log = folder / "power.log"
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
     with open(log, "w") as fh:
-        done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=folder, env=env, stdout=fh,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, stdout=fh,
                               stderr=subprocess.STDOUT)
     out = log.read_text(errors="replace")
     bad = [ln for ln in out.splitlines() if re.search(r"(?i)timestep too small|aborted|^\s*error\b|fatal|could not be simulated|dc solution failed", ln)]
@@ -365,6 +380,43 @@ def read_printed(text, vectors):
     return out
 
 
+def op_table(text, least=1):
+    """{node: volts} of the transient's operating point that ngspice prints ("Initial Transient
+    Solution": a header, then one 'node value' line a node, to the first blank line); branch
+    currents (names with '#') are left out. Fails when the table is not there, holds fewer than
+    LEAST nodes, or has a line that is not a node and a number."""
+    lines = text.splitlines()
+    heads = [k for k, ln in enumerate(lines) if ln.strip() == "Initial Transient Solution"]
+    if len(heads) != 1:
+        raise PowerError(f"the operating point's table found {len(heads)} times (one needed)")
+    k = heads[0] + 1
+    while k < len(lines) and (not lines[k].strip() or set(lines[k].strip()) <= {"-"}):
+        k += 1
+    if k >= len(lines) or lines[k].split() != ["Node", "Voltage"]:
+        raise PowerError("the operating point's table has no 'Node Voltage' header")
+    k += 1
+    if k < len(lines) and set(lines[k].split()) <= {"----", "-------"} and lines[k].split():
+        k += 1
+    out = {}
+    for ln in lines[k:]:
+        words = ln.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise PowerError(f"the operating point's table has a line that is not a node and a value: {ln!r}")
+        try:
+            volts = float(words[1])
+        except ValueError:
+            raise PowerError(f"the operating point's table: {words[0]} = {words[1]!r} is not a number")
+        if not np.isfinite(volts):
+            raise PowerError(f"the operating point's table: {words[0]} = {words[1]} is not finite")
+        if "#" not in words[0]:
+            out[words[0].lower()] = volts
+    if len(out) < least:
+        raise PowerError(f"the operating point's table holds {len(out)} nodes ({least} needed)")
+    return out
+
+
 # ---------------------------------------------------------------- the modes
 
 def limits_corners():
@@ -379,8 +431,14 @@ def power_mode(corner):
     codes = {"band": preset["band"], "dac": HELD_DAC[corner], "trim": preset["trim"]}
     folder = ROOT / "build" / "power" / corner
     env = setup_run(folder)
-    text, vec, top_inst, ring_inst, t_stop = deck(folder, hdr.header(corner), vdd, fref, codes, "power", preset)
-    run(folder, text, env, "POWER_TRAN_DONE")
+    # the start of the operating point: the same deck with the macro unsplit (as the loop bench has
+    # it) solves from zero at every corner; the split deck, with its 0 V sources in the supply, did
+    # not at ff -20 C (docs/notes/power-bench.md). Its node voltages are the split deck's .nodeset.
+    pre, _, _, _, _ = deck(folder, hdr.header(corner), vdd, fref, codes, "presolve", preset)
+    start = op_table(run(folder, pre, env, "POWER_PRESOLVE_DONE", name="presolve"), least=PRESOLVE_LEAST)
+    text, vec, top_inst, ring_inst, t_stop = deck(folder, hdr.header(corner), vdd, fref, codes, "power", preset,
+                                                  nodeset=start)
+    op_table(run(folder, text, env, "POWER_TRAN_DONE"), least=len(start))
     w = m.read_wrdata(folder / "waves.txt")
     t = w["time"]
     if t[-1] < t_stop * 0.999:
@@ -415,7 +473,8 @@ def power_mode(corner):
               "window_s": [t0, t1], "window_cycles": N_MEAS, "settle_cycles": N_SETTLE, "view": "schematic",
               "command": f"python3 benches/power.py {corner}", "commit": bench_commit(),
               "total_a": total, "instances_a": top, "ring_instances_a": ring, "subckts": top_inst,
-              "ring_subckts": ring_inst, "figures": figures}
+              "ring_subckts": ring_inst, "op_start": f"nodeset of {len(start)} nodes from the unsplit deck's operating point",
+              "figures": figures}
     (folder / "power.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"power: {corner}, band {codes['band']}, code {codes['dac']}, trim {codes['trim']}, "
           f"window {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns ({N_MEAS} reference cycles after {N_SETTLE})")

@@ -162,3 +162,66 @@ def test_macro_split_every_instance():
     vec = power.current_vectors(top, ring_inst)
     assert vec["xring.xc0"] == "i(v.xip.xring.vp_xc0)"
     assert vec["xoi"] == "i(v.xip.vp_xoi)"
+
+
+OP_LOG = """Doing analysis at TEMP = -20.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdda                                     0.735
+pib                                   0.472595
+xip.xring.n1                          0.123456
+vdda#branch                        -0.00576988
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_op_table_known():
+    nodes = power.op_table(OP_LOG)
+    assert nodes == {"vdda": 0.735, "pib": 0.472595, "xip.xring.n1": 0.123456}  # the branch current left out
+    with pytest.raises(power.PowerError):
+        power.op_table(OP_LOG, least=4)
+
+
+@pytest.mark.parametrize("bad", [
+    OP_LOG.replace("Initial Transient Solution", "Initial Solution"),       # no table
+    OP_LOG.replace("0.472595", "0.47x595"),                                  # not a number
+    OP_LOG.replace("0.472595", "0.472595 V"),                                # not a node and a value
+    OP_LOG.replace("0.472595", "nan"),                                       # not finite
+    OP_LOG.replace("Node                                   Voltage", "Node"),  # no header
+    OP_LOG + OP_LOG,                                                         # two tables
+])
+def test_op_table_garbled_fails(bad):
+    with pytest.raises(power.PowerError):
+        power.op_table(bad)
+
+
+def test_op_table_from_ngspice(tmp_path):
+    """A divider of 1k and 3k from 0.8 V: ngspice's own table gives 0.6 V at the tap, 0.8 V at the top."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    text = "\n".join(["* divider", "V1 a 0 0.8", "R1 a b 1k", "R2 b 0 3k", "C1 b 0 1p", ".ic v(b)=0.6",
+                      ".control", "tran 1p 1p", "echo POWER_PRESOLVE_DONE", "quit", ".endc", ".end"]) + "\n"
+    nodes = power.op_table(power.run(tmp_path, text, None, "POWER_PRESOLVE_DONE", name="presolve"), least=2)
+    assert nodes["b"] == pytest.approx(0.6, rel=1e-5, abs=0)
+    assert nodes["a"] == pytest.approx(0.8, rel=1e-5, abs=0)
+
+
+def test_presolve_and_nodeset_decks(tmp_path):
+    codes = {"band": 57, "dac": 543, "trim": 31}
+    preset = power.loop.PRESETS["ff"]
+    pre = power.deck(tmp_path, "* header", 0.735, 200e6, codes, "presolve", preset)[0]
+    xip = [ln for ln in pre.splitlines() if ln.startswith("xip ")]
+    assert len(xip) == 1 and xip[0].endswith(" ilcm_analog wmult=1")
+    assert "tran 3.5p 3.5p 0 3.5p" in pre and ".nodeset" not in pre and "wrdata" not in pre
+    assert "Xt_en 0 vddd en TIEHIx1_ASAP7_75t_L" in pre  # en high, as in the power run
+    full = power.deck(tmp_path, "* header", 0.735, 200e6, codes, "power", preset,
+                      nodeset={"xip.xring.n1": 0.123456, "pib": 0.472595})[0]
+    xip = [ln for ln in full.splitlines() if ln.startswith("xip ")]
+    assert len(xip) == 1 and xip[0].endswith(" ilcm_analog_pwr wmult=1")
+    assert ".nodeset v(xip.xring.n1)=0.123456\n" in full and ".nodeset v(pib)=0.472595\n" in full
+    assert ".nodeset" not in power.deck(tmp_path, "* header", 0.735, 200e6, codes, "power", preset)[0]
