@@ -24,7 +24,11 @@ Mode "power" (python3 benches/power.py [CORNER], make power; run folder build/po
 injected ring at the loop's band and trim (loop.PRESETS) and the DAC code that the loop held there
 (HELD_DAC), en, den and inj_en high (den rises from low after the operating point, as in the loop
 bench, since the operating point with the dividers running does not solve at ff -20 C:
-docs/notes/macro-op-cold.md). The first reference edge at FIRST_EDGE_NS, N_SETTLE reference cycles
+docs/notes/macro-op-cold.md). The operating point's start: the same deck with the macro unsplit
+(mode presolve: ilcm_analog itself, no 0 V sources, run to its transient's operating point) solves
+from zero where the split deck does not (ff -20 C: docs/notes/power-bench.md); the node voltages
+that ngspice prints for it (op_table) are the split deck's .nodeset, from which the split deck
+solves its own operating point. The first reference edge at FIRST_EDGE_NS, N_SETTLE reference cycles
 to settle, then N_MEAS cycles over which every current is averaged (trapezoid rule). The run must
 show the ring at 16 x fref in every one of those cycles (counts_ok: 16 rising clk_i edges in each,
 measure.lock_window), else the bench fails; phase_pp_pct (the delay from each reference edge to

@@ -207,8 +207,12 @@ sign-off run.
   and STANDBY=build/standby/standby.json add the power bench's tables (power by block, the static
   current with en low), each naming its run. The docs/datasheet.md in the tree is made from the
   CI-style run of commit c06bf94 (its run folder /tmp/final2/main/build/signoff/ilcm) and that run's
-  build/flow, with the power bench's tt and ss runs and its standby run named under `make power` and
-  `make standby`, and says so.
+  build/flow, with the power bench's tt, ss and ff runs and its standby run (all of the bench code
+  of commit 698e40c), and says so; it was written by `python3 benches/datasheet.py --run
+  /tmp/final2/main/build/signoff/ilcm --run-name "the CI-style run of commit c06bf94 (fresh clone,
+  empty HOME, CI=true, no standard input)" --flow /tmp/final2/main/build/flow --flow-name "the flow
+  run of that CI-style run (its build/flow)" --power build/power/tt/power.json --power
+  build/power/ss/power.json --power build/power/ff/power.json --standby build/standby/standby.json`.
 - `make selftest [CORNER=tt]`: the self-test where the band search cannot find its target, on
   transistors: the whole macro with the whole logic (ilcm_ctrl) co-simulated from cold, a 1 GHz
   reference (16 GHz, above the ring's range); it prints each condition of the logic's end state (FAIL,
@@ -233,11 +237,14 @@ sign-off run.
   source, the blocks' sum required to equal the whole supply within 0.1 % + 1 nA; the injected
   ring at the loop's band and trim and the DAC code the loop held (static), 20 ns free, 6 reference
   cycles to pull in, then 4 over which every current is averaged, each with 16 clk_i edges
-  (required). Schematic, standalone: tt 3546 uW in all (the ring's cells 2911, its replica bias
-  370, the four output buffers 109 and their dummies 68, the dividers 30 and their dummies 34;
-  bench code of commit 0c89f4f, 13.1 core-minutes on one core), ss 3402 uW (commit 0cca01b, 20.6
-  core-minutes); ff not measured: its operating point does not solve in this deck
-  (docs/notes/power-bench.md).
+  (required); the operating point started from the same deck's with the macro unsplit, which
+  solves where the split deck alone did not (ff -20 C; docs/notes/power-bench.md). Schematic,
+  standalone: tt 3546 uW in all (the ring's cells 2911, its replica bias 370, the four output
+  buffers 109 and their dummies 68, the dividers 30 and their dummies 34; bench code of commit
+  0c89f4f, 13.1 core-minutes on one core), ss 3402 uW (commit 0cca01b, 20.6 core-minutes), ff
+  3895 uW (the ring's cells 3160, its replica bias 402, the buffers 133 and their dummies 93, the
+  dividers 37 and their dummies 45; commit 698e40c, 16.0 core-minutes); tt and ss rerun at commit
+  698e40c give the same figures (9.7 and 17.5 core-minutes; docs/notes/power-bench.md).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en, den and inj_en low, by block: an
   operating point at each corner at -20 and 105 C (the same generated deck, build/standby/).
   Schematic, bench code of commit 0c89f4f, 1.1 core-minutes for the six: 257 uA (ss -20 C) to

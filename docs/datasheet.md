@@ -102,35 +102,35 @@ Every figure is from the CI-style run of commit c06bf94 (fresh clone, empty HOME
 
 From the power bench (benches/power.py: the macro's own netlist with each block instance's supply through its own 0 V source, the blocks' sum required to equal the whole supply within 0.1 % + 1 nA), schematic, the injected ring at the loop's band and trim and the DAC code the loop held, the DAC static (no tracking loop, no logic), every current averaged over whole reference cycles with 16 clk_i edges in each. The runs:
 
-- tt: `python3 benches/power.py tt`, bench code of commit 0c89f4f (with uncommitted changes) (build/power/tt/power.json): band 26, code 514, trim 13, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 8.65334 % of a period p-p over the window
-- ss: `python3 benches/power.py ss`, bench code of commit 0cca01b (build/power/ss/power.json): band 9, code 692, trim 0, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.497037 % of a period p-p over the window
-- ff: not measured (no power run at ff was given to this datasheet)
+- tt: `python3 benches/power.py tt`, bench code of commit 698e40c (build/power/tt/power.json): band 26, code 514, trim 13, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 8.65397 % of a period p-p over the window
+- ss: `python3 benches/power.py ss`, bench code of commit 698e40c (build/power/ss/power.json): band 9, code 692, trim 0, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.508438 % of a period p-p over the window
+- ff: `python3 benches/power.py ff`, bench code of commit 698e40c (build/power/ff/power.json): band 57, code 543, trim 31, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.388979 % of a period p-p over the window
 
-| block | what it is | tt (uW) | ss (uW) | share at tt |
-|---|---|---|---|---|
-| ring_osc | the ring: four stages, their band banks, the tail DAC, the replica bias, the injection switch | 3292.31 | 3165.72 | 92.8 % |
-| - ring_cell | the four ring stages (source-coupled pairs with triode PMOS loads) | 2910.76 | 2804.27 | 82.1 % |
-| - band_bank | the four band banks (switched capacitors) | 0.00019796 | 0.000178659 | 0.0 % |
-| - tail_dac | the tail-current DAC and its ibias mirror (the bias) | 11.9886 | 12.8515 | 0.3 % |
-| - replica_bias | the replica bias of the loads (the bias) | 369.567 | 348.599 | 10.4 % |
-| and2_kit | the reference's gate by inj_en (kit AND2) | 0.320574 | 0.361855 | 0.0 % |
-| pulse_gen | the injection pulse and the detectors' clock | 5.91308 | 6.02767 | 0.2 % |
-| bbpd | the two bang-bang detectors (stages 0 and 2) | 1.62397 | 1.78987 | 0.0 % |
-| bbpd_dummy | the detectors' dummy inputs (stages 1 and 3) | 0.00214022 | 0.0246865 | 0.0 % |
-| xor2_kit | bb = q0 XOR q2 (kit XOR2) | 0.00388674 | 0.0139434 | 0.0 % |
-| d2s_buf | the four output buffers | 109.372 | 102.906 | 3.1 % |
-| d2s_dummy | the output buffers' dummy input networks (stages 1 and 3) | 68.1481 | 61.0938 | 1.9 % |
-| div2 | the three divide-by-2 (div8) | 30.0535 | 28.1707 | 0.8 % |
-| div2_dummy | the dividers' dummy inputs (stages 0, 2, 3) | 34.3471 | 31.3419 | 1.0 % |
-| dcd | the four duty-cycle detectors | 4.32311 | 4.21203 | 0.1 % |
-| whole supply | the macro's vdd | 3546.42 | 3401.66 | 100 % |
-| (ibias) | the current into the ibias pin (uA, from the SoC's reference, not in the supply) | 20.4689 | 20.555 | - |
+| block | what it is | tt (uW) | ss (uW) | ff (uW) | share at tt |
+|---|---|---|---|---|---|
+| ring_osc | the ring: four stages, their band banks, the tail DAC, the replica bias, the injection switch | 3292.31 | 3165.72 | 3574.26 | 92.8 % |
+| - ring_cell | the four ring stages (source-coupled pairs with triode PMOS loads) | 2910.76 | 2804.27 | 3159.5 | 82.1 % |
+| - band_bank | the four band banks (switched capacitors) | 0.000196 | 0.00017689 | 0.00021609 | 0.0 % |
+| - tail_dac | the tail-current DAC and its ibias mirror (the bias) | 11.9885 | 12.8515 | 12.8809 | 0.3 % |
+| - replica_bias | the replica bias of the loads (the bias) | 369.567 | 348.599 | 401.871 | 10.4 % |
+| and2_kit | the reference's gate by inj_en (kit AND2) | 0.320551 | 0.361835 | 0.309388 | 0.0 % |
+| pulse_gen | the injection pulse and the detectors' clock | 5.91303 | 6.02764 | 5.75479 | 0.2 % |
+| bbpd | the two bang-bang detectors (stages 0 and 2) | 1.62393 | 1.79034 | 1.53996 | 0.0 % |
+| bbpd_dummy | the detectors' dummy inputs (stages 1 and 3) | 0.00213447 | 0.0246809 | 0.000570613 | 0.0 % |
+| xor2_kit | bb = q0 XOR q2 (kit XOR2) | 0.0038579 | 0.0139207 | 0.000307589 | 0.0 % |
+| d2s_buf | the four output buffers | 109.372 | 102.906 | 133.31 | 3.1 % |
+| d2s_dummy | the output buffers' dummy input networks (stages 1 and 3) | 68.1481 | 61.0936 | 92.9505 | 1.9 % |
+| div2 | the three divide-by-2 (div8) | 30.0534 | 28.1708 | 37.0753 | 0.8 % |
+| div2_dummy | the dividers' dummy inputs (stages 0, 2, 3) | 34.3471 | 31.3421 | 45.1746 | 1.0 % |
+| dcd | the four duty-cycle detectors | 4.32296 | 4.21189 | 4.735 | 0.1 % |
+| whole supply | the macro's vdd | 3546.42 | 3401.66 | 3895.11 | 100 % |
+| (ibias) | the current into the ibias pin (uA, from the SoC's reference, not in the supply) | 20.4689 | 20.555 | 20.5957 | - |
 
 The specification's power row is the loop bench's (the whole macro over the lock window, with tracking), in the table of rows above; this table is the same macro with the DAC static.
 
 ## Static current with en low
 
-From `python3 benches/power.py standby tt ss ff`, bench code of commit 0c89f4f (build/standby/standby.json), schematic: an operating point of the macro with en, den and inj_en low and the reference held low, the codes at the logic's reset values (band 32, DAC 512, trim 16), at each corner's vdd and both temperature ends; the supply current by block (uA). The largest: **1036.24 uA** (ff 105 C), of which d2s_buf 572.825 uA and d2s_dummy 455.509 uA (99 % of it) (why, and a proposed fix: docs/notes/standby-current.md).
+From `python3 benches/power.py standby tt ss ff`, bench code of commit 698e40c (build/standby/standby.json), schematic: an operating point of the macro with en, den and inj_en low and the reference held low, the codes at the logic's reset values (band 32, DAC 512, trim 16), at each corner's vdd and both temperature ends; the supply current by block (uA). The largest: **1036.24 uA** (ff 105 C), of which d2s_buf 572.825 uA and d2s_dummy 455.509 uA (99 % of it) (why, and a proposed fix: docs/notes/standby-current.md).
 
 | corner | temp (C) | whole supply | d2s_buf | d2s_dummy | dcd | ring_osc | pulse_gen | div2 | bbpd | div2_dummy | bbpd_dummy | and2_kit | xor2_kit | ibias pin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -200,7 +200,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:jitter`: met at tt and ff in that run
 - `ilcm:spec:injection_lock_wire2x`: met at tt, not at ss and ff: tt 25 C locked = 1 at band 25, code 328
 - `selftest-band-search`: the short form met at tt, ss and ff
-- `datasheet`: generated from the CI-style run of commit 1e4962f and that run's flow: every row with its figure by corner, margin, view and status, the logic's power from the flow's power report and its layout ...
+- `datasheet`: generated from the CI-style run of commit c06bf94 and that run's flow: every row with its figure by corner, margin, view and status, the logic's power from the flow's power report and its layout ...
 - `pulse-corner-tracking`: open: pulse_gen's width, clk_bb's place and the trim's step follow CMOS inverter delay, not the ring's. A ring-tracking candidate made the pulse a steady 17 to 18 % of the period and let ss inject on ...
 - `detector-mismatch`: open: the detector's timing offset under threshold mismatch is about 7 ps sigma, while the trim spans about -4.9 to +6.6 ps at tt
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma, about twice a band step
@@ -208,6 +208,5 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ring-reading-settle`: open: the ring bench reads each band and code 1 ns after the run's own operating point, where the ring has not settled: against settled readings the fast bands at ss 105 C read 1.6 to 2.4 % high ...
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' rule for a jitter figure: at 150 the ff injection run, aimed from the ISF run's period, stopped on 'Timestep too small' ...
 - `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not the port table's "no static current": 99 % of it in the eight d2s_buf input networks, the dcd dividers 2.2 to 3.9 uA ...
-- `power-by-block`: measured at tt and ss, not at ff, where the operating point of its deck does not solve, with KLU or sparse, split or not, with tie cells on the DAC pins
 - `model-bench-free-deck`: open: the model bench's and the step model's free-running decks hold the injection switch's gate at vss with a transistor inverter standing for pulse_gen's output stage, and every deck of both drives ...
 - `injection-block-deck`: open: the designer's injection block deck loads the taps it leaves out with 1.5 fF ideal placeholders, steps its reference with a B-source switch between two sources, drives two detectors and the ...
