@@ -1,0 +1,89 @@
+# bbpd: a detector on a stage that no switch shorts (a candidate, not in the macro)
+
+## What was seen
+The detector samples stage 0 where the injection switch shorts it: at the locked injection null
+stage 0 crosses zero inside the pulse, at about half its free-running slope, so the detector's
+threshold mismatch becomes a large timing offset against a 5-bit trim of about -4.9 to +6.6 ps
+at tt (the note "bbpd and pulse_gen: the detector's null against the injection's null", sections
+Figures and Mismatch; the pending key detector-mismatch).
+
+## How it was measured
+`python3 benches/bbpd_stage.py tt --stage 3 --seeds 16` (bench code of commit 1b600ea, nice 5,
+schematic; the leaf netlists of that commit, with bbpd's input network split into a subcircuit,
+which leaves bbpd's flattened devices and its waveforms bit-identical: the note "bbpd: the dummy
+as the detector's own input network", proof (b), run A):
+1. benches/blocks/bbpd_stage.sp (through benches/run_block.sh): the injection block deck's ring
+   (ring_osc with its inj_switch on stage 0, pulse_gen, two bbpd on clk_bb on stages 0 and 2, trim
+   code 16, band 27, DAC 512 at tt) locked at the injection null (fref = f_free/16); at pulse 9
+   of the locked run, each stage's zero crossings in the period about the pulse centre, the slope
+   of its differential there, and the same stage's slope at a crossing three periods before the
+   pulse (free-running); the run recorded for the replays.
+2. Replays of one stage's recording into one real bbpd, clocked by the real pulse_gen at code 16
+   whose pulse drives a real inj_switch on the recorded stage 0 and whose clk_bb drives a second
+   bbpd on the recorded stage 2 (the loads of the injection deck's replay); a bisection over the
+   recording's shift finds where the detector's output flips: e_off, its null against the recorded
+   timing, to 0.1 ps. Seed 0: no mismatch; seeds 1 to 16: every transistor of the replayed
+   detector (its 25) gets delvtrand from numpy's default_rng(seed) with sigma 15 mV x
+   sqrt(2/nfin) (the mismatch copy of benches/ring.py); nothing else is mismatched. The offset is
+   e_off(seed) - e_off(0). The candidate's recording is moved 32.47 ps later (its crossing onto
+   stage 0's), so the same clock reads it at its own crossing: a detector clocked 32.47 ps earlier
+   than now, on the stage's real waveform. The same 16 seeds, the same detector values, for both
+   stages.
+Cost on one core: 29.5 core-minutes in all (the block deck about 8.1, the replays about 9.5 for
+stage 0 and 12 for stage 3; the figure `cpu_minutes = 29.5364` of the run); an earlier run of the
+block deck failed on a measure that ngspice does not support and was fixed before this run (8.1
+core-minutes more).
+
+## Phase relation at the locked injection null (tt 25 C)
+f_free 3.907 GHz (T0 = 255.9 ps, T0/8 = 32.0 ps), fref 244.204 MHz, e_null 5.66 ps (spread 0.60 ps
+over the last three pulses: settled). The pulse is centred 78.4 ps after the reference source's
+edge and is 44.3 ps wide at vdd/2 (-22.1 to +22.1 ps about its centre); clk_bb rises at +4.72 ps.
+Times about the pulse centre, slopes of the differential |d(vp - vn)/dt|:
+
+| stage | crossings in the period about the pulse, ps | slope there, mV/ps | free-running slope, mV/ps | shorted at that crossing |
+|---|---|---|---|---|
+| 0 | -122.31 (falling), +6.06 (rising) | 4.14, **2.24** | 4.15 | yes: +6.06 is inside the pulse |
+| 1 | -90.39 (falling), +39.46 (rising) | 4.16, 3.95 | 4.16 | no: +39.46 is 17.3 ps after the pulse's fall |
+| 2 | -58.33 (falling), +71.07 (rising) | 4.15, 4.06 | 4.15 | no |
+| 3 | **-26.41 (falling)**, +102.97 (rising) | **4.15**, 4.12 | 4.16 | no: -26.41 is 4.3 ps before the pulse's rise |
+
+The stages cross in the order 3, 0, 1, 2, T0/8 apart (32.5, 33.4 and 31.6 ps measured). At the
+reference edge's pulse only stage 0 crosses (6.06 ps after the pulse centre, 1.3 ps after clk_bb's
+rise: the crossing that the detector reads now, at 2.24 mV/ps, 0.54 of its free slope). No
+unshorted stage crosses inside the pulse: stage 3 crosses last before it (T0/8 before stage 0,
+before the pulse begins, on its free slope, so it reads the ring's phase before this cycle's
+injection acts), stage 1 first after it (on a slope 5 % below the free one, after the pulse has
+moved the ring). Stage 2 is at its extreme when stage 0 crosses (T0/4 away), which is why the
+second detector sits there now, and stage 1 is at its extreme when stage 3 crosses.
+
+## Timing offset under threshold mismatch (tt 25 C, 16 seeds)
+| detector on | nominal e_off, ps | offset sigma, ps | mean, ps | min .. max, ps |
+|---|---|---|---|---|
+| stage 0 (now) | +2.78 | **5.29** | -0.06 | -13.57 .. +10.94 |
+| stage 3 (candidate) | +2.98 | **2.93** | -0.07 | -6.84 .. +7.03 |
+
+The two stages' offsets over the same seeds correlate at -0.995 and stand in the ratio 1.80
+(stage 0 over stage 3), against a slope ratio of 4.15 / 2.24 = 1.85: the detector has one input
+offset in volts, and each stage turns it into time by its slope (the sign flips because stage 3
+falls where stage 0 rises). With the trim's span at tt (about -4.9 to +6.6 ps about the null) the
+candidate covers about -1.7 to +2.3 sigma, stage 0 about -0.9 to +1.25 sigma; neither reaches
++-3 sigma (the candidate would need some +-8.8 ps). The earlier figure for stage 0, about 7 ps
+over 6 seeds, came from a recording made with 2-fin latch devices and other seeds; these 16 give
+5.29 ps.
+
+## What the candidate needs (not built)
+- Tap: the detector that decides early or late on stage 3, its inputs crossed (inp on n3, inn on
+  p3), so that q = 1 still means the ring early (stage 3 falls where stage 0 rises at the null);
+  the second detector (its q XORed with the first's into bb) on stage 1, at its extreme when stage
+  3 crosses, as stage 2 is for stage 0 now.
+- Dummies: bbpd_dummy moves to stages 0 and 2, so each stage still carries one detector's input
+  network; the injection switch stays on stage 0.
+- The clock's place: clk_bb 32.5 ps (T0/8) earlier than now, about -27.8 ps about the pulse
+  centre: 5.7 ps before the pulse's vdd/2 rise, with the trim's range about it as now. pulse_gen
+  would give the pulse a further delay of about T0/8 after clk_bb (its ports unchanged). That lead
+  is a share of the ring's period (26 ps at the ss ring's 4.8 GHz, 39 ps at ff's 3.2 GHz), while
+  pulse_gen's delays are CMOS delays: the corner term of the pending key pulse-corner-tracking
+  grows unless that delay follows the ring.
+- Not measured: the candidate in the ring (the detector's kickback then lands on stage 3, stage
+  0's input, just before the pulse; the replay drives ideal sources), its lock and loop figures,
+  the mismatch at ss and ff, stage 1's mismatch.
