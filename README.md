@@ -126,8 +126,9 @@ runs; range_high loses 2.3 to 3.1 points, range_low gains 0.1 to 0.2, band overl
 
 Margins and misses to know: the ring's frequency under bias mismatch is 5.4 % sigma (16 seeds,
 `python3 benches/ring.py mismatch`), three sigma more than the 7 % range margin at the bottom (ff 105 C, 2.98 GHz); the
-detector's timing offset under mismatch is about 7 ps sigma against a trim range of about -4.9 to
-+6.6 ps at tt; pulse_gen's width follows CMOS delay (30 % of the ring's period at ss, where the
+detector's timing offset under mismatch is 5.29 ps sigma on stage 0 (16 seeds, tt; 2.93 ps for a
+candidate detector on stage 3, which no switch shorts, not built) against a trim range of about
+-4.9 to +6.6 ps at tt; pulse_gen's width follows CMOS delay (30 % of the ring's period at ss, where the
 injection is weakest and the detector's null lies beyond the trim's range). Each has its note in
 docs/notes/ and its row in signoff/pending.
 
@@ -166,7 +167,8 @@ The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.p
 What these runs do not cover: noise in transient (devices are silent in ngspice's transient, so no
 figure here is random jitter; the jitter row is an estimate from sensitivities and device noise),
 mismatch in the loop (the ring's bias mismatch was run by `python3 benches/ring.py mismatch`, the
-detector's by the injection block deck), supply steps, the doubled wire load's spur and power, and every row marked
+detector's by replays of the locked ring into one detector, `python3 benches/bbpd_stage.py tt`),
+supply steps, the doubled wire load's spur and power, and every row marked
 pending. The list of what is not met or not built is signoff/pending, which CI prints after the
 sign-off run.
 
@@ -265,6 +267,11 @@ sign-off run.
 - `python3 benches/ip_flat_compare.py [REF]`: checks that an edit of ip/*.sp changed comments only:
   ngspice flattens a deck of every subcircuit of ip/ at REF (default HEAD) and in the working tree
   (`listing e`), and the two listings, without line numbers and comments, must be equal.
+- `python3 benches/bbpd_stage.py [CORNER] [--stage K] [--seeds N]`: the detector's timing offset
+  under threshold mismatch on stage 0 and on a candidate stage K (default 3): the block deck
+  benches/blocks/bbpd_stage.sp locks the ring at the injection null and prints each stage's
+  crossings and slopes, then replays of its recording into one bbpd over seeds 0..N (about 30
+  core-minutes at tt with 16 seeds).
 - `bash benches/run_block.sh bias_switch_op CORNER`: the operating-point figures that the leaves'
   comments quote (replica bias levels and the OTA's currents; the band MSB's and the injection
   switch's on-resistance); about a core-second a corner.

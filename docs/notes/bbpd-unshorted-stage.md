@@ -56,6 +56,29 @@ injection acts), stage 1 first after it (on a slope 5 % below the free one, afte
 moved the ring). Stage 2 is at its extreme when stage 0 crosses (T0/4 away), which is why the
 second detector sits there now, and stage 1 is at its extreme when stage 3 crosses.
 
+## The same at ff -20 C and ss 105 C (slopes only, no mismatch)
+`bash benches/run_block.sh bbpd_stage ff` and `... ss` (the deck of commit 1b600ea, the leaves
+as committed there, nice 5; 7.3 and 5.5 core-minutes). At ss the deck's own check fails: the ring
+had not settled at the injection null (e, the ring's phase two periods before the pulse, was at
+-8.7 ps and still falling by about 1 ps a pulse; spread 2.0 ps over the last three pulses against
+the 1 ps allowed), so the ss column is a ring still pulling in, not the null.
+
+| figure | tt 25 C | ff -20 C | ss 105 C (not settled) |
+|---|---|---|---|
+| f_free GHz (T0/8 ps) | 3.907 (32.0) | 3.060 (40.8) | 4.810 (26.0) |
+| pulse width ps (half width) | 44.3 (22.1) | 33.1 (16.6) | 62.4 (31.2) |
+| clk_bb rise - pulse centre ps | +4.72 | +1.28 | +11.05 |
+| stage 0 crossing ps, slope there / free, mV/ps | +6.06, 2.24 / 4.15 | +10.89, 2.31 / 3.55 | -11.82, 2.40 / 4.75 |
+| stage 3 crossing ps, slope / free | -26.41, 4.15 / 4.16 | -31.57, 3.56 / 3.56 | -34.74, 4.75 / 4.77 |
+| stage 1 crossing ps, slope / free | +39.46, 3.95 / 4.16 | +50.47, 3.52 / 3.56 | +22.37, 2.97 / 4.77 |
+| stage 3 before the pulse's rise by, ps | 4.3 | 15.0 | 3.5 |
+| clock lead the candidate needs (stage 0's crossing - stage 3's), ps | 32.5 | 42.5 | 22.9 |
+
+Stage 3 crosses before the pulse at all three corners, on its free slope (1.5 to 2.0 times stage
+0's slope there); stage 1 falls inside the pulse at ss, where the pulse is 30 % of the period, so
+it is no candidate. The lead that the candidate's clock needs follows the ring's period (22.9 to
+42.5 ps), which a CMOS delay does not.
+
 ## Timing offset under threshold mismatch (tt 25 C, 16 seeds)
 | detector on | nominal e_off, ps | offset sigma, ps | mean, ps | min .. max, ps |
 |---|---|---|---|---|
@@ -79,11 +102,11 @@ over 6 seeds, came from a recording made with 2-fin latch devices and other seed
 - Dummies: bbpd_dummy moves to stages 0 and 2, so each stage still carries one detector's input
   network; the injection switch stays on stage 0.
 - The clock's place: clk_bb 32.5 ps (T0/8) earlier than now, about -27.8 ps about the pulse
-  centre: 5.7 ps before the pulse's vdd/2 rise, with the trim's range about it as now. pulse_gen
+  centre: 5.6 ps before the pulse's vdd/2 rise, with the trim's range about it as now. pulse_gen
   would give the pulse a further delay of about T0/8 after clk_bb (its ports unchanged). That lead
   is a share of the ring's period (26 ps at the ss ring's 4.8 GHz, 39 ps at ff's 3.2 GHz), while
   pulse_gen's delays are CMOS delays: the corner term of the pending key pulse-corner-tracking
   grows unless that delay follows the ring.
 - Not measured: the candidate in the ring (the detector's kickback then lands on stage 3, stage
   0's input, just before the pulse; the replay drives ideal sources), its lock and loop figures,
-  the mismatch at ss and ff, stage 1's mismatch.
+  the mismatch at ss and ff, stage 1's mismatch, and ss at a settled null.
