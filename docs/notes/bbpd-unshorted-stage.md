@@ -9,9 +9,10 @@ Figures and Mismatch; the pending key detector-mismatch).
 
 ## How it was measured
 `python3 benches/bbpd_stage.py tt --stage 3 --seeds 16` (bench code of commit 1b600ea, nice 5,
-schematic; the leaf netlists of that commit, with bbpd's input network split into a subcircuit,
-which leaves bbpd's flattened devices and its waveforms bit-identical: the note "bbpd: the dummy
-as the detector's own input network", proof (b), run A):
+schematic; the leaf netlists of that commit except ip/bbpd.sp, which was the candidate's of the
+note "bbpd: the dummy as the detector's own input network": bbpd's input network split into a
+subcircuit, which leaves bbpd's flattened netlist the same lines and the injected ring's
+waveforms bit-identical, that note's proof (b), run A; these decks hold no dummy):
 1. benches/blocks/bbpd_stage.sp (through benches/run_block.sh): the injection block deck's ring
    (ring_osc with its inj_switch on stage 0, pulse_gen, two bbpd on clk_bb on stages 0 and 2, trim
    code 16, band 27, DAC 512 at tt) locked at the injection null (fref = f_free/16); at pulse 9
@@ -29,10 +30,11 @@ as the detector's own input network", proof (b), run A):
    stage 0's), so the same clock reads it at its own crossing: a detector clocked 32.47 ps earlier
    than now, on the stage's real waveform. The same 16 seeds, the same detector values, for both
    stages.
-Cost on one core: 29.5 core-minutes in all (the block deck about 8.1, the replays about 9.5 for
-stage 0 and 12 for stage 3; the figure `cpu_minutes = 29.5364` of the run); an earlier run of the
-block deck failed on a measure that ngspice does not support and was fixed before this run (8.1
-core-minutes more).
+Cost on one core: 29.5 core-minutes in all (`cpu_minutes = 29.5364`, printed by the run); of it
+the block deck about 8.1 (what an earlier run of the same deck cost up to its end, where it
+failed on a measure that ngspice does not support, fixed before this run) and the replays about
+21.4, about 9.4 for stage 0 and 12.0 for stage 3 (split by their run times: estimates).
+With that earlier run, 37.7 core-minutes.
 
 ## Phase relation at the locked injection null (tt 25 C)
 f_free 3.907 GHz (T0 = 255.9 ps, T0/8 = 32.0 ps), fref 244.204 MHz, e_null 5.66 ps (spread 0.60 ps
@@ -53,8 +55,8 @@ rise: the crossing that the detector reads now, at 2.24 mV/ps, 0.54 of its free 
 unshorted stage crosses inside the pulse: stage 3 crosses last before it (T0/8 before stage 0,
 before the pulse begins, on its free slope, so it reads the ring's phase before this cycle's
 injection acts), stage 1 first after it (on a slope 5 % below the free one, after the pulse has
-moved the ring). Stage 2 is at its extreme when stage 0 crosses (T0/4 away), which is why the
-second detector sits there now, and stage 1 is at its extreme when stage 3 crosses.
+moved the ring). Stage 2 is at its extreme when stage 0 crosses (T0/4 away), where the
+second detector sits now, and stage 1 is at its extreme when stage 3 crosses.
 
 ## The same at ff -20 C and ss 105 C (slopes only, no mismatch)
 `bash benches/run_block.sh bbpd_stage ff` and `... ss` (the deck of commit 1b600ea, the leaves
