@@ -339,11 +339,14 @@ N_SETTLE = 1            # reference cycles after the first before the measured o
 N_MEAS = 1              # measured reference cycles (16 output cycles each)
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE   # maximum time step: T_out / 50.3 at the nominal output period,
 MAX_STEP_PS = loop.MAX_STEP_PS           # at most 4.2 ps (the loop bench's setting)
-# The fast process takes the loop bench's ff setting, as the wire2x bench does: a 3.5 ps cap and two
-# time-step breakpoints each reference cycle (at 4.2 ps the calibration's free runs at ff -20 C stopped
-# on "Timestep too small" at the bench mirror's pib and ibias, 0.8 and 1.7 ns in; a 3 ns copy of that
-# run at 3.5 ps ran to its end; docs/notes/quadrature-bench.md)
-PROCESS_STEP = {"ff": {"max_step_ps": loop.PRESETS["ff"]["max_step_ps"],
+# The fast process: the loop bench's two time-step breakpoints each reference cycle (as the wire2x
+# bench takes them) and a cap of 3.0 ps, finer than the loop's 3.5: at 4.2 ps the calibration's free
+# runs at ff -20 C stopped on "Timestep too small" at the bench mirror's pib and ibias, 0.8 and 1.7 ns
+# in; at 3.5 ps the calibration ran, but the lock runs of 3 of 32 seeds under mismatch stopped so at
+# pib (3.3 to 8.6 ns in); a copy of seed 1's lock run ran to its end at 3.0 ps, and with gear
+# integration, and at 3.5 ps with 1 pF from pib to vdd stopped later, 6.8 ns in (docs/notes/quadrature-bench.md)
+FF_MAX_STEP_PS = 3.0
+PROCESS_STEP = {"ff": {"max_step_ps": FF_MAX_STEP_PS,
                        "breaks_ps": tuple(loop.PRESETS["ff"]["breaks_ps"])}}
 KDAC_DELTA = 64         # the calibration's DAC-gain runs sit this many LSB either side of the preset
 F_TOL_PCT = 0.15        # a seed's code is taken once its free frequency (times kappa) lies this close

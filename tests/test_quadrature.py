@@ -252,7 +252,7 @@ def test_breakpoint_source():
             q.breakpoint_source(*bad, 4e-9)
 
 
-def test_ff_takes_the_loop_benchs_step_setting():
-    assert q.PROCESS_STEP["ff"]["max_step_ps"] == pytest.approx(3.5, abs=0)
+def test_ff_takes_the_loop_benchs_breakpoints_and_a_finer_cap():
+    assert q.PROCESS_STEP["ff"]["max_step_ps"] == pytest.approx(3.0, abs=0)
     assert q.PROCESS_STEP["ff"]["breaks_ps"] == (60.0, 84.0)
     assert "tt" not in q.PROCESS_STEP and "ss" not in q.PROCESS_STEP

@@ -180,3 +180,38 @@ stop met the loop bench and the wire2x bench at ff at 4.2 ps (docs/notes/loop-ti
 docs/notes/wire2x-ff-step.md). Fix: at the ff process this bench takes the loop bench's ff
 setting, as wire2x does (PROCESS_STEP: 3.5 ps cap, breakpoints 60 and 84 ps after each reference
 source edge); tt and ss decks are unchanged.
+
+## ss: 32 seeds (2026-12-20)
+Run: `QUAD_JOBS=3 python3 benches/quadrature.py ss` (standalone, schematic, bench code and leaves of
+commit 5fe1437; the ff step change after it leaves the ss decks unchanged), ss 105 C, fref 300 MHz
+(16 fref 4.8 GHz), on this machine with every core busy: 89.6 core-minutes on one core (2.72 a
+seed; calibration 2.2, four free passes 50.6, lock runs 36.4). The bench exited non-zero, as it must:
+- Failed seeds: 2 of 32. Seed 27 found no code within 0.15 % of 16 fref in its four free runs
+  (its last: band 9, code 770, 4.905 GHz); seed 30's lock run had no rising edge on clk_ib (that
+  buffer's output stuck under its offsets).
+- Nominal (seed 0): locked, spacing 0.23 ps, duty 2.03 % (all four outputs at 51.9 to 52.0 %: a
+  systematic duty error at ss 105 C with no mismatch, against 0.45 % at tt).
+- The 30 locked seeds: spacing_err_ps worst 22.09 (seed 11), mean 3.91, sigma 3.68, 17 above 3 ps;
+  duty_err_pct worst 21.22 (seed 11: clk_q at 71.2 %, clk_qb at 39.5 %), mean 3.98, sigma 3.36,
+  21 above 3 %. Seed 25, the worst at tt, reads 6.36 ps and 5.51 % here.
+Reading: at ss 105 C the buffers run at 4.8 GHz with the slowest devices; the self-biased first
+stage's offset becomes a far larger duty and edge error than at tt (sigma 3.4 % against 0.66 %),
+and at the tail an output stops switching. Both rows miss at ss; the buffers' redesign is what
+both need (the same cause as at tt, larger).
+
+## ff at a 3.5 ps cap: three lock runs under mismatch stopped on the time step (2026-12-20)
+The first 32-seed run at ff (QUAD_JOBS=3 python3 benches/quadrature.py ff, bench code of commit
+802cf15: the loop's ff setting, 3.5 ps and its breakpoints; 89.8 core-minutes, 2.72 a seed) ran its
+calibration and the nominal seed (locked, spacing 0.09 ps, duty 0.47 %), but 10 of 32 seeds failed:
+the lock runs of seeds 1, 3 and 13 stopped on "Timestep too small" at the bench mirror's pib (3.3,
+8.6 and 7.3 ns in; the runs between them in the same ngspice process ran to their end, so a stop
+does not spoil the next run); seeds 11 and 20 had every free run's operating point fail; seeds 14,
+17, 28 and 30 found no band that reaches 3.2 GHz (each seed's ring too fast at band 63, the slowest,
+under its offsets: the bottom's margin against the ring's frequency spread under mismatch,
+ring-bias-mismatch); seed 8 found no code within 0.15 % in four free runs. The 22 locked seeds:
+spacing worst 7.24 ps (seed 23), mean 3.70, sigma 1.86, 13 above 3 ps; duty worst 2.69 % (seed 29),
+mean 1.58, sigma 0.47, none above 3 %.
+Copies of seed 1's lock run (its own alterparams, in a scratch folder): at 3.5 ps it stopped at
+3.31 ns as in the run; at 3.0 ps and with gear integration at 3.5 ps it ran to its end; 1 pF from
+pib to vdd at 3.5 ps moved the stop to 6.8 ns. Fix: the bench caps the step at ff at 3.0 ps
+(the breakpoints kept); the figures above are superseded by the rerun below.
