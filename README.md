@@ -85,7 +85,7 @@ stands in signoff/pending with its reason.
 | range_low_wire2x, range_high_wire2x | <= 3.2 GHz, >= 4.8 GHz at -20 and 105 C | bottom 2.977 GHz (ff 105 C), top 6.31 GHz (ss 105 C) at the worst ends; 1.727 to 2.813 GHz and 6.31 to 10.65 GHz at the others run | ss 105, ss -20, ff -20, ff 105, tt -20 C | doubled wire load (schematic, wmult 2) | `python3 benches/wire2x.py CORNER TEMP`, standalone, leaves of commit d42149e (docs/notes/wire2x.md) |
 | band_overlap_wire2x | >= 10 % | 60.2 % at worst (ss -20 C); 62.9 to 68.3 % at the other ends run | as above | as above | as above |
 | injection_lock_wire2x | locked = 1 | tt: 1 (the injected ring at band 25, code 328, DAC static: 16 clk_i edges in all 32 cycles, phase 1.82 % p-p; again in the CI-style run of commit 8560dc2); ss, ff: 0 (16 edges a cycle, the phase drifting or still pulling in) | tt, ss, ff | as above | as above (docs/notes/wire2x-lock-ss-ff.md) |
-| quadrature_spacing, duty_cycle | <= 3 ps, <= 3 %, worst of 32 seeds | missed: 6.27 ps and 3.11 % (seed 25; means 3.31 ps and 1.67 %, sigmas 1.41 ps and 0.66 %; 19 seeds above 3 ps, one above 3 %), all 32 seeds locked; nominal 0.13 ps, 0.45 %; not in the sign-off run: 113.4 core-minutes a corner (docs/notes/quadrature-bench.md) | tt | schematic, threshold mismatch 15 mV x sqrt(2/nfin) | `QUAD_JOBS=2 make quadrature CORNER=tt`, standalone, tree of commit 22e72c7 (bench code of commit 796ff49) |
+| quadrature_spacing, duty_cycle | <= 3 ps, <= 3 %, worst of 32 seeds | missed at every corner: tt 6.27 ps and 3.11 % (seed 25; means 3.31 ps and 1.67 %, sigmas 1.41 ps and 0.66 %), all 32 seeds locked, nominal 0.13 ps, 0.45 %; ss 22.09 ps and 21.22 % (seed 11; sigmas 3.68 ps and 3.36 %), 2 seeds failed, nominal 0.23 ps, 2.03 %; ff 7.23 ps and 2.66 % (sigmas 1.77 ps and 0.46 %), 8 seeds failed (four with no band down to 3.2 GHz under mismatch), nominal 0.09 ps, 0.47 %; the buffers' mismatch sets both (a candidate at four times the fins halves their share at tt, not in the macro: docs/notes/d2s_buf-mismatch-2.md); not in the sign-off run: 90 to 113 core-minutes a corner (docs/notes/quadrature-bench.md) | tt, ss 105 C, ff -20 C | schematic, threshold mismatch 15 mV x sqrt(2/nfin) | tt: `QUAD_JOBS=2 make quadrature CORNER=tt`, standalone, tree of commit 22e72c7 (bench code of commit 796ff49); ss: `QUAD_JOBS=3 python3 benches/quadrature.py ss`, tree of commit 5fe1437; ff: `QUAD_JOBS=4 python3 benches/quadrature.py ff`, tree of commit cefa180 |
 
 ### Margins at 1x and 2x wire load
 Margin = distance from the limit as a share of the limit (for the lock's phase, of the 2 %
@@ -101,7 +101,7 @@ load doubled (wmult 2). Runs as in the table above.
 | lock at ss, ff | not locked | not locked | - |
 | reference_spur (<= -35 dBc, tt) | -42.8 dBc: 7.8 dB | not measured at 2x | - |
 | power (<= 10 mW, tt) | 3.55 mW: 65 % | not measured at 2x | - |
-| quadrature_spacing, duty_cycle | 6.27 ps: -109 %; 3.11 %: -4 % | not run | - |
+| quadrature_spacing, duty_cycle | 6.27 ps: -109 %, 3.11 %: -4 % (tt); 22.09 ps: -636 %, 21.22 %: -607 % (ss 105 C); ff -20 C: 8 of 32 seeds failed | not run | - |
 
 Faults (tests/faults, each a patch that the sign-off command applies to a copy): the band
 search's comparison the wrong way round (caught by the logic bench: logic.failures = 24);
@@ -142,7 +142,7 @@ about 33 for the tt 25 C job with its lock run; model 20.6 (tt) and 22.2 (ff) co
 standalone with the trim run in the injected ring (18.1 and 19.4 for the bench code before it in
 the same conditions, docs/notes/model-bench-injection-deck.md), 20.8 at tt in the CI-style run of
 commit 1e4962f; flow 33.7
-(docs/notes/flow-cost.md); quadrature 3.4 core-minutes a seed, 113.4 a corner at tt (outside the sign-off run; docs/notes/quadrature-bench.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
+(docs/notes/flow-cost.md); quadrature 3.4 core-minutes a seed, 113.4 a corner at tt, 89.6 at ss, 102.2 at ff (outside the sign-off run; docs/notes/quadrature-bench.md); logic 1.6, monitor 1.1, reset under 0.01, the faults' checks 259 s in
 all. CI misses its aims (45 minutes on 8 cores, about 200 core-minutes). The CI run of commit 43983fd
 failed its sign-off (6624 s, 717.4 core-minutes): the doubled-wire-load lock run at ff -20 C stopped
 on a wall-clock limit of 1800 s, and took that end's range figures with it; that limit is gone

@@ -215,3 +215,21 @@ Copies of seed 1's lock run (its own alterparams, in a scratch folder): at 3.5 p
 3.31 ns as in the run; at 3.0 ps and with gear integration at 3.5 ps it ran to its end; 1 pF from
 pib to vdd at 3.5 ps moved the stop to 6.8 ns. Fix: the bench caps the step at ff at 3.0 ps
 (the breakpoints kept); the figures above are superseded by the rerun below.
+
+## ff at a 3.0 ps cap: 32 seeds (2026-12-20)
+Run: `QUAD_JOBS=4 python3 benches/quadrature.py ff` (standalone, schematic, bench code and leaves of
+commit cefa180), ff -20 C, fref 200 MHz (16 fref 3.2 GHz): 102.2 core-minutes on one core (3.10 a
+seed; calibration 3.7, four free passes 53.9, lock runs 44.5). Every lock run ran to its end (seeds
+1, 3 and 13, stopped at 3.5 ps, locked). The bench exited non-zero, as it must:
+- Failed seeds: 8 of 32. Seeds 11 and 20: the operating point of every free run failed ("Transient
+  op failed, timestep too small"; the nominal node set and one code up did not help); seeds 14, 17,
+  28 and 30: no band reaches 3.2 GHz (each seed's ring runs faster than 3.2 GHz at band 63, the
+  slowest, at its lowest codes: under threshold mismatch the bottom of the range at ff -20 C is lost
+  for 4 of 32 seeds, the ring-bias-mismatch row's 3 sigma against the range's margin, met here as
+  a failure); seeds 12 and 21: no code within 0.15 % of 16 fref in four free runs (12 with one
+  failed operating point on the way).
+- Nominal (seed 0): locked, spacing 0.09 ps, duty 0.47 %.
+- The 24 locked seeds: spacing_err_ps worst 7.23 (seed 23), mean 3.82, sigma 1.77, 16 above 3 ps;
+  duty_err_pct worst 2.66 (seed 29), mean 1.63, sigma 0.46, none above 3 %.
+So at ff the duty row would be met by every seed that locked, but 8 seeds failed, and the row
+counts a failed seed as a miss; the spacing row misses on the buffers as at tt.
