@@ -67,8 +67,8 @@ Every figure is from the CI-style run of commit c06bf94 (fresh clone, empty HOME
 | range_low | lowest frequency that the bands reach | <= 3.2 at -20 and 105 C | GHz | 2.17448 (-20 C); 2.06431 (105 C) | 1.73076 (-20 C); 1.55808 (105 C) | 2.81623 (-20 C); 2.98207 (105 C) | +0.21793 GHz (+6.81 %) at ff 105 C | schematic (netlist: schematic) | met |
 | range_high | highest frequency that the bands reach | >= 4.8 at -20 and 105 C | GHz | 8.65936 (-20 C); 8.14751 (105 C) | 7.05814 (-20 C); 6.41826 (105 C) | 10.795 (-20 C); 10.6116 (105 C) | +1.61826 GHz (+33.7 %) at ss 105 C | schematic (netlist: schematic) | met |
 | band_overlap | smallest overlap of adjacent bands, as a share of the narrower band's span | >= 10 at -20 and 105 C | % | 64.082 (-20 C); 72.6372 (105 C) | 62.3352 (-20 C); 69.8448 (105 C) | 67.7531 (-20 C); 69.4401 (105 C) | +52.3352 % (+523 %) at ss -20 C | schematic (netlist: schematic) | met |
-| quadrature_spacing | largest error of the four spacings between quadrature output edges from a quarter period, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | ps | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at tt" |
-| duty_cycle | largest \|duty cycle - 50 %\| of the four outputs, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at tt" |
+| quadrature_spacing | largest error of the four spacings between quadrature output edges from a quarter period, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | ps | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner" |
+| duty_cycle | largest \|duty cycle - 50 %\| of the four outputs, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner" |
 | tracking_bandwidth | unity-gain frequency of the frequency-tracking loop, linearised at the estimated jitter | 0.5 to 2 | MHz | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff in the sign-off run of a CI-style clone of commit ba704e9" |
 | phase_margin | phase margin of the frequency-tracking loop, linearised at the estimated jitter | >= 55 | deg | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff in that run" |
 | cold_start | from reset released, ring off, through band search and tracking, to the lock flag | <= 5 | us | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff in that run" |
@@ -192,8 +192,8 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:lock`: met at tt, not met at ss and ff after seven ss and six ff attempts: ss best: started 0.491 of a period and 8 LSB from lock, settled before the window, 16 clk_i edges every window cycle, the code ...
 - `ilcm:spec:reference_spur`: missed at ss: -25.2 dBc in the window of the ss run from code 700, 100 cycles
 - `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: step_error_pct 8.46 % at tt over k = 0 to 8, both responses settled within their bands from k = 6 and 7
-- `ilcm:spec:quadrature_spacing`: missed at tt: worst 6.27 ps over 32 seeds, all locked, 0 failed
-- `ilcm:spec:duty_cycle`: missed at tt: worst 3.11 % over 32 seeds, all locked
+- `ilcm:spec:quadrature_spacing`: missed at every corner: tt worst 6.27 ps over 32 seeds, all locked, 0 failed
+- `ilcm:spec:duty_cycle`: missed at every corner: tt worst 3.11 %, all 32 seeds locked
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff in the sign-off run of a CI-style clone of commit ba704e9
 - `ilcm:spec:phase_margin`: met at tt and ff in that run
 - `ilcm:spec:cold_start`: met at tt and ff in that run
@@ -202,7 +202,8 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `selftest-band-search`: the short form met at tt, ss and ff
 - `datasheet`: generated from the CI-style run of commit c06bf94 and that run's flow: every row with its figure by corner, margin, view and status, the logic's power from the flow's power report and its layout ...
 - `pulse-corner-tracking`: open: pulse_gen's width, clk_bb's place and the trim's step follow CMOS inverter delay, not the ring's. A ring-tracking candidate made the pulse a steady 17 to 18 % of the period and let ss inject on ...
-- `detector-mismatch`: open: the detector's timing offset under threshold mismatch is about 7 ps sigma, while the trim spans about -4.9 to +6.6 ps at tt
+- `detector-mismatch`: open: the detector's timing offset under threshold mismatch is 5.29 ps sigma on stage 0, where the switch shorts it at its crossing, while the trim spans about -4.9 to +6.6 ps at tt
+- `bbpd-dummy-copy`: open: bbpd_dummy is a hand copy of bbpd's input devices, not the leaf's own input-network subcircuit that the specification's blocks and ports page asks for
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma, about twice a band step
 - `bench-cost`: missed aims: the CI run of commit 43983fd took 6624 s and 717.4 core-minutes on 8 cores
 - `ring-reading-settle`: open: the ring bench reads each band and code 1 ns after the run's own operating point, where the ring has not settled: against settled readings the fast bands at ss 105 C read 1.6 to 2.4 % high ...
