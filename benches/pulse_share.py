@@ -21,8 +21,10 @@ The decks are plain ngspice decks written here, one per run, in build/pulse_shar
         pulse M1 on every reference edge DSTEP (10 ps) later (rp: the ring meets pulse M1 DSTEP
         early) or earlier (rm: DSTEP late); r0 has no step. e_k, the ring's timing error at pulse
         k: the first zero crossing of p0 - n0 (either direction) after tp_k - 2.25 T0, plus 2 T0,
-        minus tp_k (tp_k: the pulse's centre, the midpoint of its vdd/2 crossings). The lock must
-        have settled: e over pulses M1-3 .. M1-1 of r0 within 1 ps, else the run fails.
+        minus tp_k (tp_k: the pulse's centre, the midpoint of its vdd/2 crossings). M1 = 10 and 12
+        pulses, as the injection deck. The lock must have settled: e over pulses M1-3 .. M1-1 of
+        r0 within 1 ps, else the run fails (with M1 = 7 the candidate's tt run spread 1.02 ps: the
+        ring's bias still creeps, e fell ~0.4 ps a cycle there).
         beta = 1 - de(M1+1) / de(M1), de = e(step run) - e(r0) at the same pulse: the share of a
         known timing error that one pulse removes, read one reference cycle later.
         At pulse M1-1 of r0 (locked): the pulse's width at vdd/2, its share of T0, clk_bb's
@@ -38,7 +40,7 @@ A measurement that cannot be made (a missing edge, an aborted or short run, a ga
 file, an unsettled lock) fails the condition; the script exits 1 when any condition failed.
 
 usage: python3 benches/pulse_share.py [--design present|candidate|both] [--corners tt ss ff]
-         [--temps nominal -20 105] [--mode full|share] [--m1 7] [--out build/pulse_share]
+         [--temps nominal -20 105] [--mode full|share] [--m1 10] [--out build/pulse_share]
 """
 import argparse
 import json
@@ -359,7 +361,7 @@ def main(argv=None):
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], choices=list(BANDS))
     ap.add_argument("--temps", nargs="+", default=["nominal", "-20", "105"])
     ap.add_argument("--mode", choices=["full", "share"], default="full")
-    ap.add_argument("--m1", type=int, default=7)
+    ap.add_argument("--m1", type=int, default=10)
     ap.add_argument("--out", default=str(ROOT / "build" / "pulse_share"))
     args = ap.parse_args(argv)
     if args.m1 < 3:
