@@ -218,16 +218,19 @@ the tail was being worked), so that it takes only the cores that the sign-off le
 would cut the tail next: wire2x's ff lock run (a start that the bench places, docs/notes/
 wire2x-lock-length.md), which the sign-off starts only once the `at` sweeps end.
 
-## The benches' order in the sign-off configuration (after the run of commit c06bf94)
-The sign-off queues each bench's runs in the order of the configuration, one run a core (in the
-CI-style run of commit c06bf94 its run folders were made at these times: the loop's three corners
-and five ring ends at 17:22:34, the sixth ring end at 17:44:56 when the first core came free, the
-model's three at 17:45, wire2x's six sweeps from 17:48 to 18:12, then its own runs at tt, ss and ff
-from 18:29 to 18:31, the logic benches and the flow at 18:31 to 18:34). So wire2x's own run at ff
-(52 minutes in that run) and the flow (41 minutes) started 69 to 72 minutes in, behind the ring and
-the model, and ended past the loop. Replaying that run's own durations (each run's start and end
-read from its folder, on 8 cores taken first come first served) gives its end at 121 minutes
-(measured: about 122) with the old order, and 114 minutes, set by the tt loop alone, with the order
-loop, wire2x, flow, model, ring, then the logic benches; the last ring ends then about 3 minutes
-before the tt loop. The configuration now has that order; no deck changed, so no figure moves. It
-was not yet measured in a whole CI-style run when written.
+## The benches' order in the sign-off configuration: tried, no effect, not kept
+In the CI-style run of commit c06bf94 the run folders were made in this order: the loop's three
+corners and five ring ends at 17:22:34, the sixth ring end at 17:44:56 when the first core came free,
+the model's three at 17:45, wire2x's six sweeps from 17:48 to 18:12, then its own runs at tt, ss and
+ff from 18:29 to 18:31, the monitor, logic and reset benches and the flow at 18:31 to 18:34. So
+wire2x's own run at ff (52 minutes in that run) and the flow (41 minutes) started 69 to 72 minutes in
+and ended past the loop. Replaying that run's own durations on 8 cores taken first come first served
+gave its end at 121 minutes with that order (measured: about 122) and 114 minutes, set by the tt loop
+alone, with the order loop, wire2x, flow, model, ring, then the logic benches.
+The sign-off configuration's benches were put in that order (commit 9fbb718) and a CI-style run of
+commit f02a376 started: its first runs were again the loop's three corners and five ring ends. The
+queue in both runs matches the order of the specification's rows in the locked limits (lock, reference_spur,
+power and model_agreement on the loop; the range rows on the ring; the model's rows; wire2x's; monitor
+before logic; the flow's last), not the order of the configuration's benches, which the sign-off does
+not use for its queue. The configuration's order was put back as it was; the locked limits are not
+the project's to reorder. The tail (wire2x's own run at ff after its six sweeps) stands.
