@@ -43,9 +43,11 @@ scipy, matplotlib and pytest from PyPI):
   bench at every corner and prints one line a check group and its verdict last (SIGNOFF OPEN today:
   everything that fails is on the pending list), with the short self-test bench at tt beside it
   (`make selftest-short`, below: it fails `make test` when it fails), then signoff/pending. On this machine it costs
-  about 780 core-minutes and 115 to 125 minutes on 8 cores (the CI-style run of commit c06bf94:
-  7433 s, 784.4 core-minutes, SIGNOFF OPEN; the landed CI run of commit 22e72c7: 6829 s; the runs named under Results,
-  cost); `bash .ci/run` prints its wall time and `CI CPU: N core-minutes` at its end.
+  620 to 780 core-minutes and 90 to 125 minutes on 8 cores (the CI-style run of commit 0b38ea8:
+  5373 s, 621.4 core-minutes, SIGNOFF OPEN, the same figures as the run of commit c06bf94, which took
+  7433 s and 784.4 core-minutes on the same machine, every bench 15 to 30 % more CPU time; the
+  landed CI run of commit 5fe1437: 6635 s; the runs named under Results, cost); `bash .ci/run`
+  prints its wall time and `CI CPU: N core-minutes` at its end.
 - `make lock-tt`: the closed loop on transistors at the typical corner alone (benches/loop.py in
   build/loop/tt, one ngspice process and one for the model's blocks beside it). While it runs it
   prints one line a reference cycle, `loop: cycle N dac D phase_ps P settled S step T` (the DAC

@@ -234,3 +234,18 @@ power and model_agreement on the loop; the range rows on the ring; the model's r
 before logic; the flow's last), not the order of the configuration's benches, which the sign-off does
 not use for its queue. The configuration's order was put back as it was; the locked limits are not
 the project's to reorder. The tail (wire2x's own run at ff after its six sweeps) stands.
+
+## The CI-style run of commit 0b38ea8 (this round: the netlist reader, the candidates' benches and notes)
+Fresh clone, empty HOME, CI=true, no standard input, started 23:32:38 UTC on this machine (8 cores),
+otherwise idle: `CI time: 5373 s`, `CI CPU: 621.4 core-minutes`; 595 unit tests and 330 logic checks
+passed; SIGNOFF OPEN (lock PASS; spec OPEN, 27 of 37 items, 5221 s, every failure on the pending list;
+faults PASS 4 of 4 in 62 s); the short self-test bench at tt beside it at nice 19 met every condition
+(selftest_ok = 1, 7.95 core-minutes). Every figure of spec/values.csv is the same as in the run of
+commit c06bf94 (the files compared line by line: no difference). Every bench took 15 to 30 % less
+CPU time than in that run (ring 15.9 to 19.4 core-minutes an end against 19.9 to 23.3; model 17.0
+and 17.1 against 21.2 and 22.1; wire2x's own runs 26.4 to 36.5 against 33.0 to 46.6; flow 28.8
+against 35.3) with the same decks, so the machine, not the work, changed between the two runs (the
+self-test at nice 19 instead of the default priority is the only change in how the runs shared the
+cores). The tt and ff loops ended about 88 minutes in, the loop at ss at 67; the tail was wire2x's
+own run at ff (its lock run), ending about 88 minutes in as well. CI's aims (30 minutes, about 200
+core-minutes) are still missed.
