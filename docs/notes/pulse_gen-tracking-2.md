@@ -104,3 +104,28 @@ centre, codes 0 .. 31, scratch deck, before the load twin was added), mismatch, 
 load, and the loop. The candidate is not in the macro: ring_osc would have to bring out vbn and
 ilcm_analog pass vbn and the band bits (the benches that instantiate pulse_gen or ring_osc,
 benches/blockmeas.py, benches/ring.py and the block decks, would follow).
+
+## The candidate at both temperature ends, in the locked ring (2026-12-21)
+Runs: `python3 benches/pulse_share.py --design candidate --corners C --temps T --out
+build/pulse_share/ends_C_T` for each corner C and T = -20 and 105 (full mode: the free run, the
+delay run and the three locked runs; bench code of commit 59cef31, candidate netlist of commit
+277f872, schematic, standalone, six processes side by side on an otherwise idle machine). The
+ends that are the corners' own temperatures (ss 105 C, ff -20 C) repeat the runs above to the digits
+printed.
+
+| corner, temp | band, code | T0 ps | width ps | share % | clk_bb - pulse centre ps | beta early / late | supply uA | aims met | core-min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -20 C | 27, 512 | 245.0 | 42.65 | 17.41 | +1.48 | 0.321 / 0.439 | 16.1 | 1 | 10.7 |
+| tt 105 C | 27, 512 | 255.8 | 38.29 | 14.97 | -3.96 | 0.367 / 0.528 | 17.5 | 0 | 10.9 |
+| ss -20 C | 8, 512 | 185.9 | 35.43 | 19.05 | -5.16 | 0.266 / 0.521 | 17.9 | 1 | 9.1 |
+| ss 105 C | 8, 512 | 207.9 | 29.16 | 14.03 | -10.34 | 0.334 / 0.569 | 17.6 | 0 | 9.4 |
+| ff -20 C | 60, 512 | 326.8 | 52.32 | 16.01 | +7.34 | 0.263 / 0.281 | 14.7 | 1 | 12.8 |
+| ff 105 C | 60, 512 | 308.2 | 47.76 | 15.49 | +2.35 | 0.363 / 0.408 | 18.0 | 1 | 12.2 |
+
+So the pull is at least 0.25 on each side at all seven corner and temperature conditions run (tt 25 C
+above included), the smallest 0.263 early at ff -20 C; the share lies between 14.0 and 19.1 %,
+below the 15 % aim at the two hot ends of tt and ss (14.97 and 14.03 %): the share falls by 2.4 to
+5.0 points from -20 to 105 C at tt and ss and by 0.5 at ff, the ramp's temperature dependence that
+the note above leaves unexplained. clk_bb's place moves from +7.3 to -10.3 ps about the pulse's
+centre. Not run: the detector's null with the candidate and the trim's range about it, mismatch,
+the doubled wire load, the loop.
