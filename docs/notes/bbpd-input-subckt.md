@@ -66,3 +66,8 @@ Not in the macro: the candidate is not proven to change no number, so ip/ keeps 
 dummy (equal to bbpd's devices in sizes, checked by tests/test_dummies.py), against the rule of the
 specification's blocks and ports page. Taking the candidate means accepting the dummies' junction change above and
 rerunning the held rows; the patch beside this note holds it whole.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `bbpd-dummy-copy`: open: bbpd_dummy is a hand copy of bbpd's input devices, not the leaf's own input-network subcircuit that the specification's blocks and ports page asks for; the candidate that makes it so (docs/notes/bbpd-input-subckt.patch) splits bbpd exactly but gives the dummies bbpd's junction fields (three sources on vss), which moves the injected ring's waveforms (at most 5.3 nV on the ring's nodes and 0.69 mV on bb over 10 ns, tt 25 C, wmult 2): not in the macro unless that change is accepted and the held rows rerun (the note "bbpd: the dummy as the detector's own input network")

@@ -112,3 +112,8 @@ over 6 seeds, came from a recording made with 2-fin latch devices and other seed
 - Not measured: the candidate in the ring (the detector's kickback then lands on stage 3, stage
   0's input, just before the pulse; the replay drives ideal sources), its lock and loop figures,
   the mismatch at ss and ff, stage 1's mismatch, and ss at a settled null.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `detector-mismatch`: open: the detector's timing offset under threshold mismatch is 5.29 ps sigma on stage 0, where the switch shorts it at its crossing (16 seeds, replays at tt, python3 benches/bbpd_stage.py tt --stage 3 --seeds 16, bench code of commit 1b600ea), while the trim spans about -4.9 to +6.6 ps at tt (-0.9 to +1.25 sigma, not +-3 sigma); a detector on stage 3, which no switch shorts at its crossing (4.15 mV/ps there against 2.24 on stage 0), gives 2.93 ps over the same seeds (-1.7 to +2.3 sigma): a candidate, not built (its clock T0/8 earlier, before the pulse; the second detector on stage 1; the dummies on stages 0 and 2; the note "bbpd: a detector on a stage that no switch shorts")

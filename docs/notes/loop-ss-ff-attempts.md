@@ -53,3 +53,18 @@ At ff the ring held at either place it started, 269 ps (run 5) and 98.6 ps (run 
 pin, about half a period apart: both lock points hold there, and the detector's decisions did not
 move the ring from one to the other within 110 cycles. What the ff runs lack is a settled phase:
 5.2 to 6.0 % p-p with the code within 1 LSB, the loop still settling at the tracking gain.
+
+## The sign-off's own ss and ff runs (not in the tables above)
+The sign-off runs the loop at ss and ff with the bench's presets (ss from code 700, 100 cycles; ff
+70 cycles). The CI-style run of commit 1e4962f: ss locked = 0, phase 2.26 % p-p, spur -26.9 dBc. The
+CI-style runs of commits c06bf94 and 0b38ea8 (the same values.csv line for line): lock 0 at ss and
+ff, spur ss -26.90 and ff -33.55 dBc (tt -43.05). So the row reference_spur has two ss figures on
+record: -26.90 dBc from the sign-off's run and -25.2 dBc from ss run 6 above (standalone, tree of
+commit d42149e); the README and the pending list name each with its run.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ilcm:spec:lock`: met at tt (the tt run of commit b3d58df, standalone, and its rerun on the tree of commit d42149e: locked = 1 by the whole criterion; the sign-off run reruns it), not met at ss and ff after seven ss and six ff attempts (docs/notes/loop-ss-ff-attempts.md): ss best (python3 benches/loop.py ss, code 700, 100 cycles, standalone, schematic, tree of commit d42149e): started 0.491 of a period and 8 LSB from lock, settled before the window, 16 clk_i edges every window cycle, the code within 1 LSB of 692, missed phase_ok only: 2.44 % of a period p-p against 2 % (each pulse advances the ring about 8 ps: the detector's null lies beyond the trim's range at ss and the early side barely pulls); ff (python3 benches/loop.py ff, the sign-off preset, same tree): the first run to reach its end (time-step breakpoints), 16 edges every window cycle, the code within 1 LSB of 543, but settled only at cycle 67 of 70 and the phase 5.18 % p-p, and its start placed from an estimated locked delay of 100 ps (measured 269 ps from the ref pin), so start_phase_ok 0
+
+- `ilcm:spec:reference_spur`: missed at ss: -25.2 dBc in the window of the ss run from code 700, 100 cycles (standalone, schematic, tree of commit d42149e; lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4: the sawtooth of a pulse that advances the ring about 8 ps each reference cycle; -27.5 dBc in the run of commit b3d58df); met at tt (-42.8 dBc, locked, in both tt runs); ff has not locked

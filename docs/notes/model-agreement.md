@@ -171,3 +171,8 @@ eb64d0a; the step at edge 103 instead of 105, the code at 514): transistors -20.
 -0.18 ps (k = 0 to 8; blocks measured beside the transient, 6.7 core-minutes); settled from k = 6
 and 7; step_error_pct 8.46 % (7.04 % in the run before), limit 20 %. Both figures are of this
 design; the transistors' response differs from k = 3 on (-5.97 against -7.17 ps).
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: step_error_pct 8.46 % at tt over k = 0 to 8, both responses settled within their bands from k = 6 (transistors) and 7 (model) (LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt, standalone, schematic, bench code of commit eb64d0a: the settled flag after 6 cycles at the tracking gain; 7.04 % with 8 cycles, tree of commit 2f35133; docs/notes/model-agreement.md); the step comes after the window that follows the logic's settled flag, which neither the ss nor the ff run has reached (docs/notes/loop-ss-ff-attempts.md)

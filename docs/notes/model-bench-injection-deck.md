@@ -138,3 +138,10 @@ core-minutes for its block runs (6.92 in that run, beside the transient).
   them on ideal DC levels (part 3); its detectors' outputs drive nothing. None of its figures feeds a
   row; the offset it gave by replay is measured by the model bench on the real ring. Open
   (signoff/pending, injection-block-deck).
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `model-bench-free-deck`: open: the model bench's and the step model's free-running decks (tuning, Kdac, bias settling, ISF) hold the injection switch's gate at vss with a transistor inverter (6 fins a side, no junction areas) standing for pulse_gen's output stage (10 and 16 fins), and every deck of both drives the static pins (band, DAC, trim, en) from ideal DC sources where the loop bench uses kit tie cells and the logic's inverters; the ref pin lacks the duty detectors' clock inputs and the logic's input buffer; the injected ring and the trim run meet the specification's paragraph on benches otherwise; at ss the trim run's pulses met the ring 30 to 50 ps from its crossing (its aim assumes 80 ps from the ref pin to the pulse, 109.6 ps at ss) (docs/notes/model-bench-injection-deck.md)
+
+- `injection-block-deck`: open: the designer's injection block deck (benches/blocks/injection.sp, make block NAME=injection; no row takes its figures, the loop's trim preset was read from it) loads the taps it leaves out with 1.5 fF ideal placeholders, steps its reference with a B-source switch between two sources, drives two detectors and the switch from recorded stage waveforms through ideal sources (part 2) or ideal DC levels (part 3), and leaves the detectors' outputs unloaded (docs/notes/model-bench-injection-deck.md)

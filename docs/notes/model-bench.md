@@ -320,3 +320,16 @@ understood and the ISF runs at 200.
 
 The injected ring's decks against the specification's paragraph on benches (the trim run in the
 injected ring, pulse_gen behind the macro's AND2): docs/notes/model-bench-injection-deck.md.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ilcm:spec:tracking_bandwidth`: met at tt and ff in the sign-off run of a CI-style clone of commit ba704e9 (0.983 and 1.51 MHz); at ss the model bench fails: with the half kicks now in a run of their own (22 % -> 0.2 % off) and the injection run aimed to bracket both nulls, its beta fit finds no pull on the early side (beta early -0.009, late 0.307, the same in that run): the injection at ss is too weak and lopsided (docs/notes/model-bench.md, docs/notes/pulse_gen-ring-tracking.md)
+
+- `ilcm:spec:phase_margin`: met at tt and ff in that run (83.3 and 74.7 deg); at ss the model bench fails on the weak early injection there (see tracking_bandwidth)
+
+- `ilcm:spec:cold_start`: met at tt and ff in that run (2.73 and 3.41 us on the model); at ss the model bench fails on the weak early injection there (see tracking_bandwidth)
+
+- `ilcm:spec:jitter`: met at tt and ff in that run (estimates from sensitivities and device noise: 1.92 and 2.32 ps rms); at ss the model bench fails on the weak early injection there (see tracking_bandwidth)
+
+- `isf-steps`: open: the model bench's ISF runs (the jitter figure's sensitivity) at 100 steps a period, below the tool facts' rule for a jitter figure (200 steps a cycle; 150 before this round): at 150 the ff injection run, aimed from the ISF run's period, stopped on 'Timestep too small' at ibias in the CI-style run of commit 8560dc2; at 100 tt and ff pass (docs/notes/model-bench.md); sigma_T at 100 lies 0.6 % from 150 at tt

@@ -233,3 +233,10 @@ seed; calibration 3.7, four free passes 53.9, lock runs 44.5). Every lock run ra
   duty_err_pct worst 2.66 (seed 29), mean 1.63, sigma 0.46, none above 3 %.
 So at ff the duty row would be met by every seed that locked, but 8 seeds failed, and the row
 counts a failed seed as a miss; the spacing row misses on the buffers as at tt.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ilcm:spec:quadrature_spacing`: missed at every corner: tt worst 6.27 ps (seed 25; mean 3.31, sigma 1.41 ps; 19 of 32 seeds above 3 ps; nominal 0.13 ps) over 32 seeds, all locked, 0 failed (QUAD_JOBS=2 make quadrature CORNER=tt, standalone, schematic, tree of commit 22e72c7, bench code of commit 796ff49); ss 105 C worst 22.09 ps (seed 11; mean 3.91, sigma 3.68 ps; 17 of the 30 locked seeds above 3 ps; nominal 0.23 ps), 2 of 32 seeds failed (27 found no code, 30's clk_ib did not switch) (QUAD_JOBS=3 python3 benches/quadrature.py ss, tree of commit 5fe1437, 89.6 core-minutes); ff -20 C worst 7.23 ps (seed 23; mean 3.82, sigma 1.77 ps; 16 of the 24 locked seeds above 3 ps; nominal 0.09 ps), 8 of 32 seeds failed (two on their operating point, four with no band down to 3.2 GHz, two with no code within 0.15 %) (QUAD_JOBS=4 python3 benches/quadrature.py ff, tree of commit cefa180, a 3.0 ps cap, 102.2 core-minutes); docs/notes/quadrature-bench.md. The output buffers' mismatch sets it (the sensitivity run at tt, seeds 1 to 4: the buffers alone reproduce each output's duty within 0.2 % and each spacing within 0.9 ps, the ring cells alone give at most 0.8 ps); attempts: a DC-coupled first stage, worse (docs/notes/d2s_buf-dc-candidate.md); stages 1 and 2 and the latch at four times the fins (docs/notes/d2s_buf-4x-candidate.sp, not in the macro): the sensitivity form with the buffers alone at tt, seeds 1 to 16, worst 2.67 against 5.59 ps, rms single spacing 0.97 against 2.05 ps, at 3.5 times the input networks' current and +1.95 fF a tap side small-signal; the full bench with it at tt, seeds 1 to 8 only: worst 2.23 ps over 7 locked seeds, seed 6 failed in the code search (docs/notes/d2s_buf-mismatch-2.md); not in the sign-off run: 90 to 113 core-minutes a corner
+
+- `ilcm:spec:duty_cycle`: missed at every corner: tt worst 3.11 % (seed 25; mean 1.67, sigma 0.66 %; one seed above 3 %; nominal 0.45 %), all 32 seeds locked; ss 105 C worst 21.22 % (seed 11: clk_q at 71.2 %; mean 3.98, sigma 3.36 %; 21 of 30 locked seeds above 3 %; nominal 2.03 %, a systematic error at ss), 2 seeds failed; ff -20 C worst 2.66 % (seed 29; mean 1.63, sigma 0.46 %; none of the 24 locked seeds above 3 %; nominal 0.47 %), but 8 of 32 seeds failed, each a miss (the runs of quadrature_spacing; docs/notes/quadrature-bench.md); the buffers' mismatch sets it, as there; the candidate of four times the fins there (not in the macro) halved it at tt: buffers alone, seeds 1 to 16, worst 1.70 against 3.20 %, duty sigma 0.50 against 1.01 %; the full bench, seeds 1 to 8 only: worst 1.52 % over 7 locked seeds (docs/notes/d2s_buf-mismatch-2.md); ss and ff not run with it; not in the sign-off run

@@ -34,3 +34,8 @@ overdrive that divides it), and the pin's 20 uA is fixed. The way left is length
 mismatch given per fin count, a long-channel mirror chain (N0 and the replica's tail at one long
 length, several times 42 nm, more fins at the same density) lowers gm/Id at a fixed current; it
 was not run here (the tails' ratio to a long N0 would then move with the corner).
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma (16 seeds, tt, band 20, python3 benches/ring.py mismatch), about twice a band step; the band search absorbs it, but 3 sigma (16 %) exceeds the range margin at the bottom (ff 105 C: 2.98 GHz against 3.2 GHz, 7 %); tail_dac's N0 sets most of it; met as failures in the quadrature bench at ff -20 C: 4 of 32 mismatch seeds (14, 17, 28, 30) found no band that reaches 3.2 GHz, each ring faster than that at band 63 and its lowest codes (QUAD_JOBS=4 python3 benches/quadrature.py ff, tree of commit cefa180; docs/notes/quadrature-bench.md)

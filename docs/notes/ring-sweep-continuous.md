@@ -53,3 +53,8 @@ whole cycles from its band step, 12 after a step that toggles bit 3 or above, at
   15 LSB from the sweep's code, where the run-a-point sweep's target (band 9, code 584) lay 239 LSB
   from its centre (823); the lock run at 589 held 16 clk_i edges every cycle with the phase 8.91 %
   p-p (46.87 % with the committed bench): still not locked.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ring-reading-settle`: open: the ring bench (and wire2x's sweep) reads each band and code 1 ns after the run's own operating point, where the ring has not settled: against settled readings the fast bands at ss 105 C read 1.6 to 2.4 % high (f_high 6.42 against about 6.28 GHz), every band at ff -20 C 0.3 to 0.9 % high, the slow bands at ff 105 C 1.1 to 1.6 % low (f_low 2.98 against about 3.02 GHz: range_low's margin 6.8 % read, about 5.6 % settled); every row keeps its margin; a continuous sweep with settled readings was tried and not taken, since it drove ngspice through its shared library rather than a plain deck (docs/notes/ring-sweep-continuous.md)

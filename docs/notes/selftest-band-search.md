@@ -212,3 +212,8 @@ SRCH_WIN = 4 and FAIL_TOL = 3 the cause-1 verdict needs 16 fref below 3 / 1.5 = 
 under 125 MHz: 56 cycles of 8 ns for the search and 5 for the bias, about 490 ns of running ring
 and 140 ns with it off, against 70 ns in all above the range: roughly 80 to 100 core-minutes at tt
 by the short form's rate (an estimate, not run). Noise and mismatch.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `selftest-band-search`: the short form met at tt, ss and ff (python3 benches/selftest.py short CORNER, make selftest-short, schematic, bench code of commit c09638a: the ring with its bands, tail DAC and bias, the dividers, the taps' input networks and the logic's boundary cells with the whole logic, a 2 GHz reference, 32 GHz above the ring's top, SRCH_WIN 4: FAIL cause 1 on the budgeted edge, no lock flag, en and inj_en low, band 0 and code 768 held, selftest_ok 1; 10.53, 8.96 and 12.75 core-minutes on one core on a busy machine, tt over its aim of 10 by 5 %); run in CI at tt beside the sign-off run (make signoff, which fails when it fails; not a row of the specification, so not in the sign-off's own run); ss and ff in CI not run (their cost); the full form (python3 benches/selftest.py tt, 44.2 core-minutes) met at tt only; a reference below the range not run in either form (roughly 80 to 100 core-minutes at tt in the short form, estimated); docs/notes/selftest-band-search.md

@@ -73,3 +73,8 @@ and source stepping all failed), while the same deck with the macro unsplit solv
 (468.90 uA). With `.option sparse` the split deck solves, to the same 468.90 uA; the standby
 mode uses the sparse solver (benches/power.py OP_OPTIONS), with the macro decks' 10 Gohm rshunt
 (docs/notes/macro-op-cold.md).
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA (ss -20 C) to 1036 uA (ff 105 C; tt -20 C 469 uA, ff -20 C 802 uA), not the port table's "no static current": 99 % of it in the eight d2s_buf input networks (four buffers, four dummies: stage 1 self-biased at its trip point, no enable), the dcd dividers 2.2 to 3.9 uA, leakage up to 4 uA (python3 benches/power.py standby, make standby, schematic, standalone, bench code of commit 0c89f4f; docs/notes/standby-current.md); a candidate, not in the macro yet, switches the buffers', dummies' and dcd's supply with en (d2s_supply: a 512-fin PMOS header and a clamp to vss; d2s_buf's ports and the leaves unchanged): 0.053 uA (ss -20 C) to 6.9 uA (ff 105 C), leakage only, the d2s_buf block deck 0.1 to 0.7 ps slower at tt (0.2 to 0.9 ps at ss) with duty within 0.14 points, the buffers' supply about 3.6 mV low at their running current at tt and 5.3 mV at ss, the ring at 16 x fref in the power bench at tt and ss (python3 benches/standby_candidate.py, bench code of commit 15bb0a7, ss with --corner ss at commit 89b1e79, on a copy of the macro, schematic; docs/notes/standby-enable-candidate.md); not taken yet because it changes ilcm_analog, on which the loop's held rows, the quadrature bench and the power bench were run: they must be run again on it (the loop alone about two hours of one core)

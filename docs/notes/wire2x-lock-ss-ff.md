@@ -37,3 +37,8 @@ and a slow part (4.2 ps). A lock run started from the free run's end state (20 n
 band and code put the first edge 41 ps from the held delay instead of 33 and read 2.792 % p-p, 16
 edges every cycle; at tt the same start read 3.763 % p-p, from locked = 1 to 0. The start decides
 the figure at tt and ff; the bench's start from rest stays.
+
+## Pending entries before 2026-12-21, moved here from signoff/pending
+The list's entries were cut to 60 words; their earlier full text, with its runs:
+
+- `ilcm:spec:injection_lock_wire2x`: met at tt, not at ss and ff (bench wire2x, python3 benches/wire2x.py CORNER TEMP, standalone, schematic, wmult 2, leaves of commit d42149e, the bench of commit 0c0cb3b: one code, 100 ns free, 6 settling and 32 measured cycles; docs/notes/wire2x-lock-ss-ff.md): tt 25 C locked = 1 at band 25, code 328 (16 clk_i edges in all 32 cycles, phase 1.82 % p-p); ff -20 C (band 57, code 573) 16 edges every cycle, phase 2.15 % p-p against 2 % (still pulling in: about 6 cycles' time constant); ss 105 C (band 9, code 823) 16 edges every cycle, the phase drifting late 2.5 to 4 ps a cycle, 46.9 % p-p: the injection at ss and ff is the weak and lopsided one of the loop's rows (docs/notes/loop-ss-ff-attempts.md); the window's phase follows where the first reference edge finds the ring (6 settling cycles leave the pull-in unfinished): lock runs started from the free run's end state (20 ns free, WIRE2X_START=snapshot, a design-run option of the bench of commit cd86e0b, standalone, the band and code of the CI-style run of commit 1e4962f) read tt 3.76 % p-p (locked = 0, against 1.82 % from rest) and ff 2.79 % (ss 40.2 %, still drifting late every cycle), so tt's met figure rests on a start 6 ps from its held delay (docs/notes/wire2x-lock-length.md)
