@@ -40,8 +40,8 @@ full cells, older runs and costs: docs/notes/readme-detail.md; margins end by en
 | row | limit | figure | worst corner | margin | view | run |
 |---|---|---|---|---|---|---|
 | lock_tt | locked = 1 | 1 (phase 0.83 % p-p, code 513.5 +- 0.5) | tt | met | schematic | CI 0b38ea8; phase and code: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, bench code of commit eb64d0a |
-| lock | locked = 1 | tt 1, ss 0, ff 0 (ss best: phase 2.44 % p-p against 2 %) | ss, ff | missed | schematic | CI 0b38ea8; ss best: `python3 benches/loop.py ss`, tree of commit d42149e |
-| reference_spur | <= -35 dBc | tt -43.05, ss -26.90, ff -33.55 dBc (ss -25.2 standalone) | ss | -8.10 dB (-23.1 %) | schematic | CI 0b38ea8; -25.2: `python3 benches/loop.py ss`, tree of commit d42149e |
+| lock | locked = 1 | tt 1, ss 0, ff 0 (ss best: phase 2.44 % p-p against 2 %) | ss, ff | missed | schematic | CI 0b38ea8; ss best: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
+| reference_spur | <= -35 dBc | tt -43.05, ss -26.90, ff -33.55 dBc (ss -25.2 standalone) | ss | -8.10 dB (-23.1 %) | schematic | CI 0b38ea8; -25.2: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
 | power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic | CI 0b38ea8 |
 | model_agreement | <= 20 % | tt 8.46 %; ss, ff not measured (no lock) | ss, ff | tt +11.5 % (57.7 %) | model against schematic | CI 0b38ea8 (held row), k = 0 to 8 |
 | range_low | <= 3.2 GHz, -20 and 105 C | 2.982 GHz (settled: about 3.02) | ff 105 C | +0.218 GHz (6.8 %) | schematic | CI 0b38ea8; line to update with the ring sweep's settled readings |
