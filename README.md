@@ -86,8 +86,8 @@ the tail DAC's sense mirror at twice its ratio (DAC span check), a ring stage wi
 check); details in docs/notes/readme-detail.md. Plots: docs/plots/lock_tt.png and step_tt.png are
 drawn from `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt` (build/loop/tt_fa, bench code of commit
 eb64d0a, schematic; both titles name that deck); tuning_curves.png from the ring and wire2x runs of
-the CI-style run of commit b0a92d9; phase_noise_by_source.png from a tt model run of commit dda02a3
-(estimate). Not run: noise in transient, mismatch in the loop, supply steps, the 2x wire load's spur
+the CI-style run of commit b0a92d9; phase_noise_by_source.png from a tt model bench run committed with commit
+dda02a3 (estimate). Not run: noise in transient, mismatch in the loop, supply steps, the 2x wire load's spur
 and power.
 
 ![lock transient at tt](docs/plots/lock_tt.png)

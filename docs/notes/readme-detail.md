@@ -139,12 +139,12 @@ CI stays close to its 120-minute limit on this machine.
 Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png, made by `python3 benches/plot_tuning.py` from the ring.json and wire2x.json
 of the ring and wire2x runs at the six ends in the sign-off run of a CI-style clone of commit b0a92d9, schematic):
 
-![ring tuning curves](docs/plots/tuning_curves.png)
-![phase noise by source at tt](docs/plots/phase_noise_by_source.png)
+![ring tuning curves](../plots/tuning_curves.png)
+![phase noise by source at tt](../plots/phase_noise_by_source.png)
 
 The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt_fa docs/plots/lock_tt.png` from the loop.json of `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, standalone, bench code of commit eb64d0a, schematic; its title names the deck build/loop/tt_fa/loop.sp; docs/plots/step_tt.png is drawn from the same run by benches/plot_step.py):
 
-![lock transient at tt](docs/plots/lock_tt.png)
+![lock transient at tt](../plots/lock_tt.png)
 
 What these runs do not cover: noise in transient (devices are silent in ngspice's transient, so no
 figure here is random jitter; the jitter row is an estimate from sensitivities and device noise),
