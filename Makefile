@@ -1,11 +1,11 @@
 # isophase-ring: every build, bench and test of the project.
 #   make lock-tt   the closed loop on transistors at the typical corner, and docs/plots/lock_tt.png
-#   make test      the tests and the whole sign-off run (what .ci/run calls)
+#   make test      the tests, the whole sign-off run and the datasheet's check (what .ci/run calls)
 # Both start with `setup`, which installs what the project imports.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
+.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -30,7 +30,16 @@ signoff:
 	if [ $$sst -ne 0 ]; then echo "self-test bench (short form, tt) FAILED"; status=1; fi; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit rtl-test signoff
+# The published datasheet checked without its run (benches/datasheet.py --check-doc: every derived
+# number and word of docs/datasheet.md recomputed from the figures it publishes and the tree; a
+# second or so); it runs after the sign-off, so that a stale datasheet does not keep the sign-off
+# from running, and fails the target as the sign-off does.
+datasheet-check:
+	$(PYTHON) benches/datasheet.py --check-doc
+
+test: unit rtl-test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory datasheet-check || status=1; exit $$status
 
 # The main job: the loop at tt outside the sign-off command (build/loop/tt), then its plots (the lock,
 # and the reference step on transistors and the model). It prints one line a reference cycle while

@@ -47,6 +47,16 @@ Usage: python3 benches/datasheet.py --run build/signoff/ilcm [--run DIR ...]
            [--power build/power/tt/power.json ...] [--standby build/standby/standby.json]
            [--limits signoff/ilcm.limits.toml] [--pending signoff/pending] [--check]
 --check writes nothing and fails when the file at --out differs from what would be written.
+
+Without the run (a fresh clone: the sign-off run's folder is not in the tree), `--check-doc` reads the
+published file at --out and recomputes from the figures it publishes (the rows' figures at each
+corner, the power and standby tables) and the committed limits, pending list, package, netlist,
+logic and plots every number and word that follows from them: margins, worst places, met / missed,
+pending clauses, shares and sums, the standby run's place and largest current, the power runs'
+clk_i edge counts, the corner table, the ports, the modes' reset values, the plot list, the open
+list; it fails on any difference beyond the last printed digit and on a file that does not read
+(make test runs it). The figures themselves, and the logic's flow section, need their runs (--check
+--run). `--refresh-doc` writes --out again that way (after a change of the pending list).
 """
 import argparse
 import csv
@@ -396,6 +406,25 @@ def summary(reason, most=200):
     return text
 
 
+# The register reset values that the section Modes writes as numbers (BIAS_WAIT = 40, SRCH_WIN =
+# 64, GAIN_ACQ 2 LSB a cycle = 2048 / 1024, CAL_WIN = 4096, MON_TOL = 3, 32-cycle lock windows),
+# checked against rtl/ilcm_pkg.sv: a changed reset value fails the datasheet until its text follows.
+MODES_PKG = {"R_BIAS_WAIT": 40, "R_SRCH_WIN": 64, "R_GAIN_ACQ": 2048, "R_CAL_WIN": 4096, "R_MON_TOL": 3,
+             "LK_WIN": 32}
+
+
+def check_modes(path):
+    """Fails unless rtl/ilcm_pkg.sv holds each of MODES_PKG's values (a sized literal such as
+    10'd40 or a plain number)."""
+    text = read_text(path, "interface package")
+    for name, want in MODES_PKG.items():
+        m = re.search(rf"localparam\s+[^=;]*\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+        if not m:
+            raise DatasheetError(f"{path}: no {name} (the section Modes writes it)")
+        if int(m.group(1)) != want:
+            raise DatasheetError(f"{path}: {name} = {m.group(1)}, the section Modes writes {want}")
+
+
 def read_widths(path):
     """NB, ND, NT of rtl/ilcm_pkg.sv."""
     text = read_text(path, "interface package")
@@ -553,6 +582,47 @@ def _record(d, path, keys):
         raise DatasheetError(f"{path}: no command or no commit of the bench code")
 
 
+N_RATIO = 16        # clk_i edges a reference cycle when the ring is at 16 x fref
+
+
+def _int(v):
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+def check_lock_block(d, path):
+    """The lock block that the power section publishes for a run (its window, codes, clk_i edge
+    counts and phase) against the run's own record: counts_min and counts_max whole numbers, both
+    16 (what counts_ok = 1 says), the phase a finite share of a period (0 to 100 %), the window
+    a positive whole number of cycles that its recorded times span at the run's fref (within a
+    quarter of a cycle), settle_cycles a whole number, ibias_ua finite, and the codes whole numbers."""
+    fig = d["figures"]
+    lo, hi = fig.get("counts_min"), fig.get("counts_max")
+    if not (_int(lo) and _int(hi)) or lo != N_RATIO or hi != N_RATIO:
+        raise DatasheetError(f"{path}: clk_i edges {lo} to {hi} a cycle, not {N_RATIO} to {N_RATIO} "
+                             f"as counts_ok = 1 says")
+    ph = fig.get("phase_pp_pct")
+    if not isinstance(ph, (int, float)) or not math.isfinite(ph) or not 0 <= ph < 100:
+        raise DatasheetError(f"{path}: phase_pp_pct {ph!r} is not a share of a period (0 to 100 %)")
+    ib = fig.get("ibias_ua")
+    if not isinstance(ib, (int, float)) or not math.isfinite(ib):
+        raise DatasheetError(f"{path}: ibias_ua {ib!r} is not a finite number")
+    n = d.get("window_cycles")
+    if not _int(n) or n < 1:
+        raise DatasheetError(f"{path}: window_cycles {n!r} is not a positive whole number")
+    if not _int(d.get("settle_cycles")) or d["settle_cycles"] < 0:
+        raise DatasheetError(f"{path}: settle_cycles {d.get('settle_cycles')!r} is not a whole number")
+    win, fref = d.get("window_s"), d.get("fref")
+    if (not isinstance(win, list) or len(win) != 2 or not all(isinstance(x, (int, float)) for x in win)
+            or not isinstance(fref, (int, float)) or not fref > 0):
+        raise DatasheetError(f"{path}: no window_s [t0, t1] and fref to check the window against")
+    if abs((win[1] - win[0]) * fref - n) > 0.25:
+        raise DatasheetError(f"{path}: the window {win[0]:g} to {win[1]:g} s spans "
+                             f"{(win[1] - win[0]) * fref:.3f} reference cycles, not window_cycles = {n}")
+    codes = d["codes"]
+    if not isinstance(codes, dict) or not all(_int(codes.get(k)) for k in ("band", "dac", "trim")):
+        raise DatasheetError(f"{path}: codes {codes!r} are not three whole numbers (band, dac, trim)")
+
+
 def read_power(paths, corners):
     """{corner: run} of the power bench's power.json files, each checked (see the module's text)."""
     names = [c["name"] for c in corners]
@@ -582,10 +652,16 @@ def read_power(paths, corners):
                 raise DatasheetError(f"{path}: figure {k} = {fig.get(k)} differs from its currents' {v:.6g}")
         if fig.get("counts_ok") != 1:
             raise DatasheetError(f"{path}: the ring was not at 16 x fref in every window cycle (counts_ok)")
+        check_lock_block(d, path)
         out[d["corner"]] = d | {"blocks_uw": {b: i * vdd * 1e6 for b, i in blocks.items()},
                                 "ring_blocks_uw": {b: i * vdd * 1e6 for b, i in ring_blocks.items()},
                                 "path": str(path)}
     return out
+
+
+def standby_label(run):
+    """'ff 105 C': a standby run's place as the power bench writes it (benches/power.py standby_mode)."""
+    return f"{run['corner']} {float(run['temp']):g} C"
 
 
 def read_standby(path, corners):
@@ -609,9 +685,18 @@ def read_standby(path, corners):
         inst = _currents(r, "instances_a", path)
         r["blocks_a_checked"] = _check_split(inst, r.get("subckts"), r.get("total_a"), path,
                                              f"{r['corner']} {r['temp']:g} C")
-    top = max(r["total_a"] for r in runs) * 1e6
+        ib = r.get("ibias_a")
+        if not isinstance(ib, (int, float)) or not math.isfinite(ib):
+            raise DatasheetError(f"{path}: {r['corner']} {r['temp']:g} C: ibias_a {ib!r} is not a finite number")
+    top_run = max(runs, key=lambda r: r["total_a"])
+    top = top_run["total_a"] * 1e6
     if not isinstance(d["standby_ua_max"], (int, float)) or not _same(d["standby_ua_max"], top):
         raise DatasheetError(f"{path}: standby_ua_max = {d['standby_ua_max']} differs from its runs' {top:.6g}")
+    label = standby_label(top_run)
+    if d.get("worst") != label:
+        raise DatasheetError(f"{path}: worst = {d.get('worst')!r} is not the run of the largest current ({label})")
+    if not isinstance(d["codes"], dict) or not all(_int(d["codes"].get(k)) for k in ("band", "dac", "trim")):
+        raise DatasheetError(f"{path}: codes {d['codes']!r} are not three whole numbers (band, dac, trim)")
     return d | {"path": str(path)}
 
 
@@ -686,7 +771,7 @@ def standby_section(sb):
                "operating point of the macro with en, den and inj_en low and the reference held low, the "
                f"codes at the logic's reset values (band {c['band']}, DAC {c['dac']}, trim {c['trim']}), at each "
                "corner's vdd and both temperature ends; the supply current by block (uA). The largest: "
-               f"**{fmt(sb['standby_ua_max'])} uA** ({sb.get('worst', '')})" + _standby_top(sb)
+               f"**{fmt(sb['standby_ua_max'])} uA** ({sb['worst']})" + _standby_top(sb)
                + " (why, and a proposed fix: docs/notes/standby-current.md).")
     out.append("")
     runs = sb["runs"]
@@ -1019,9 +1104,292 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
     return "\n".join(out)
 
 
+# ---------------------------------------------------------------- the published document (--check-doc)
+
+def _cells(line):
+    """The cells of a markdown table line (an escaped pipe inside a cell kept as written)."""
+    inner = line.strip()
+    if not (inner.startswith("|") and inner.endswith("|")):
+        raise DatasheetError(f"not a table line: {line!r}")
+    return [c.strip() for c in re.split(r"(?<!\\)\|", inner[1:-1])]
+
+
+def _float(text, what):
+    try:
+        v = float(text)
+    except ValueError:
+        raise DatasheetError(f"the datasheet: {what}: {text!r} is not a number") from None
+    if not math.isfinite(v):
+        raise DatasheetError(f"the datasheet: {what}: {text!r} is not finite")
+    return v
+
+
+def doc_sections(text):
+    """{title: [lines]} of the '## ' sections, and the lines before the first."""
+    out, head, cur = {}, [], None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            cur = line[3:].strip()
+            if cur in out:
+                raise DatasheetError(f"the datasheet: section {cur!r} twice")
+            out[cur] = []
+        elif cur is None:
+            head.append(line)
+        else:
+            out[cur].append(line)
+    return head, out
+
+
+def _section(secs, title):
+    if title not in secs:
+        raise DatasheetError(f"the datasheet has no section {title!r}")
+    return secs[title]
+
+
+def _table(lines, first):
+    """The rows (cells) of the table whose header's first cell is `first`."""
+    for k, line in enumerate(lines):
+        if line.startswith("|") and _cells(line)[0] == first:
+            rows = []
+            for ln in lines[k + 2:]:
+                if not ln.startswith("|"):
+                    break
+                rows.append(_cells(ln))
+            return _cells(line), rows
+    raise DatasheetError(f"the datasheet: no table headed {first!r}")
+
+
+def doc_values(lines, rows, corners):
+    """{row: {place: (value, netlist)}} from the table of rows as published."""
+    head, table = _table(lines, "row")
+    names = [c["name"] for c in corners]
+    if head[4:4 + len(names)] != names:
+        raise DatasheetError(f"the datasheet's table of rows has corners {head[4:-3]}, the limits {names}")
+    by_name = {}
+    for cells in table:
+        if len(cells) != len(head):
+            raise DatasheetError(f"the datasheet: row {cells[0]!r} has {len(cells)} cells, not {len(head)}")
+        if cells[0] in by_name:
+            raise DatasheetError(f"the datasheet: row {cells[0]} twice")
+        by_name[cells[0]] = cells
+    if list(by_name) != [r["name"] for r in rows]:
+        raise DatasheetError("the datasheet's rows are not the limits' rows in their order")
+    values = {}
+    for r in rows:
+        cells = by_name[r["name"]]
+        nl_m = re.search(r"\(netlist: ([^)]*)\)", cells[-2])
+        netlist = nl_m.group(1) if nl_m else ""
+        vals = {}
+        for name, cell in zip(names, cells[4:4 + len(names)]):
+            if cell == "-":
+                continue
+            for part in cell.split("; "):
+                if re.fullmatch(r"not (measured|run here)(?: \(.*\))?", part):
+                    continue
+                m = re.fullmatch(r"(\S+)(?: \((.*)\))?", part)
+                if not m:
+                    raise DatasheetError(f"the datasheet: row {r['name']} at {name}: {part!r}")
+                label = m.group(2) or ""
+                place = next((p for p in expected_places(r, corners) if p[0] == name
+                              and cond_label(p[1]) == label), None)
+                if place is None:
+                    raise DatasheetError(f"the datasheet: row {r['name']} at {name}: no place {label!r}")
+                if not netlist:
+                    raise DatasheetError(f"the datasheet: row {r['name']} has a figure and no netlist")
+                vals[place] = (_float(m.group(1), f"row {r['name']} at {name}"), netlist)
+        values[r["name"]] = vals
+    return values
+
+
+RUN_LINE = re.compile(r"^- (\w+): `([^`]+)`, bench code of commit (.+?) \((\S+)\): band (\d+), code (\d+), "
+                      r"trim (\d+), (\d+) reference cycles after (\d+), clk_i edges (\d+) to (\d+) a cycle, "
+                      r"phase (\S+) % of a period p-p over the window$")
+
+
+def doc_power(lines, corners):
+    """{corner: run} of the section Power by block as published (its blocks in uW)."""
+    runs = {}
+    for line in lines:
+        m = RUN_LINE.match(line)
+        if m:
+            c = m.group(1)
+            runs[c] = {"command": m.group(2), "commit": m.group(3), "path": m.group(4),
+                       "codes": {"band": int(m.group(5)), "dac": int(m.group(6)), "trim": int(m.group(7))},
+                       "window_cycles": int(m.group(8)), "settle_cycles": int(m.group(9)),
+                       "figures": {"counts_min": int(m.group(10)), "counts_max": int(m.group(11)),
+                                   "phase_pp_pct": _float(m.group(12), f"power {c} phase")},
+                       "blocks_uw": {}, "ring_blocks_uw": {}}
+        elif line.startswith("- ") and "bench code of commit" in line:
+            raise DatasheetError(f"the datasheet: a power run line that does not read: {line!r}")
+    if not runs:
+        return {}
+    head, table = _table(lines, "block")
+    names = [h.split(" ")[0] for h in head[2:-1]]
+    if sorted(names) != sorted(runs):
+        raise DatasheetError(f"the datasheet: power table corners {names}, run lines {list(runs)}")
+    for cells in table:
+        if len(cells) != len(head):
+            raise DatasheetError(f"the datasheet: power table line {cells[0]!r} has {len(cells)} cells")
+        vals = cells[2:-1]
+        for n, v in zip(names, vals):
+            if v == "nan":
+                continue
+            x = _float(v, f"power {cells[0]} at {n}")
+            if cells[0] == "whole supply":
+                runs[n]["figures"]["power_total_uw"] = x
+            elif cells[0] == "(ibias)":
+                runs[n]["figures"]["ibias_ua"] = x
+            elif cells[0].startswith("- "):
+                runs[n]["ring_blocks_uw"][cells[0][2:]] = x
+            else:
+                runs[n]["blocks_uw"][cells[0]] = x
+    for n, d in runs.items():
+        for b in list(d["blocks_uw"]) + list(d["ring_blocks_uw"]):
+            if b not in BLOCKS:
+                raise DatasheetError(f"the datasheet: power block {b} is not one that it describes")
+        total = d["figures"].get("power_total_uw")
+        if total is None or "ibias_ua" not in d["figures"]:
+            raise DatasheetError(f"the datasheet: power at {n}: no whole supply or no ibias")
+        tol = 1e-5 * (len(d["blocks_uw"]) + 1)      # each published figure rounded to six digits
+        if abs(sum(d["blocks_uw"].values()) - total) > (SUM_REL + tol) * abs(total):
+            raise DatasheetError(f"the datasheet: power at {n}: the blocks sum to {sum(d['blocks_uw'].values()):.6g}"
+                                 f" uW, the whole supply is {total:.6g} uW")
+        ring = d["blocks_uw"].get("ring_osc")
+        if ring is not None and abs(sum(d["ring_blocks_uw"].values()) - ring) > (SUM_REL + tol) * abs(ring):
+            raise DatasheetError(f"the datasheet: power at {n}: ring_osc's parts do not sum to ring_osc")
+        if d["figures"]["counts_min"] != N_RATIO or d["figures"]["counts_max"] != N_RATIO:
+            raise DatasheetError(f"the datasheet: power at {n}: clk_i edges not {N_RATIO} in every cycle")
+    return runs
+
+
+STANDBY_LINE = re.compile(r"^From `([^`]+)`, bench code of commit (.+?) \((\S+)\), schematic: .*\(band (\d+), "
+                          r"DAC (\d+), trim (\d+)\).* The largest: \*\*(\S+) uA\*\* \(([^)]*)\)")
+
+
+def doc_standby(lines):
+    """The standby run as published (its runs' currents in A), with its largest current and the
+    place of it taken from its table, not from its text (which the regenerated text is compared with)."""
+    text = [ln for ln in lines if ln.startswith("From `")]
+    if not text:
+        return None
+    m = STANDBY_LINE.match(text[0])
+    if not m:
+        raise DatasheetError("the datasheet: the standby section's first line does not read")
+    head, table = _table(lines, "corner")
+    blocks = head[3:-1]
+    runs = []
+    for cells in table:
+        if len(cells) != len(head):
+            raise DatasheetError(f"the datasheet: standby line {cells[:2]} has {len(cells)} cells")
+        total = _float(cells[2], "standby whole supply") * 1e-6
+        bl = {b: _float(v, f"standby {b}") * 1e-6 for b, v in zip(blocks, cells[3:-1]) if v != "nan"}
+        for b in bl:
+            if b not in BLOCKS:
+                raise DatasheetError(f"the datasheet: standby block {b} is not one that it describes")
+        if abs(sum(bl.values()) - total) > (SUM_REL + 1e-5 * (len(bl) + 1)) * abs(total) + SUM_ABS:
+            raise DatasheetError(f"the datasheet: standby {cells[0]} {cells[1]} C: the blocks do not sum "
+                                 f"to the whole supply")
+        runs.append({"corner": cells[0], "temp": _float(cells[1], "standby temp"), "total_a": total,
+                     "blocks_a_checked": bl, "ibias_a": _float(cells[-1], "standby ibias") * 1e-6})
+    if not runs:
+        raise DatasheetError("the datasheet: the standby table has no run")
+    top = max(runs, key=lambda r: r["total_a"])
+    return {"command": m.group(1), "commit": m.group(2), "path": m.group(3),
+            "codes": {"band": int(m.group(4)), "dac": int(m.group(5)), "trim": int(m.group(6))},
+            "runs": runs, "standby_ua_max": top["total_a"] * 1e6, "worst": standby_label(top)}
+
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
+
+
+def _ulp(tok):
+    """Half a unit of the last digit printed in a number's text."""
+    mant, _, exp = tok.lower().partition("e")
+    dec = len(mant.split(".")[1]) if "." in mant else 0
+    return 0.5 * 10.0 ** (-dec + (int(exp) if exp else 0))
+
+
+def same_text(a, b):
+    """None when two texts are the same but for the last printed digit of their numbers (a figure
+    recomputed from six-digit published figures may round its sixth digit the other way), else the
+    first line that differs."""
+    la, lb = a.splitlines(), b.splitlines()
+    for k in range(max(len(la), len(lb))):
+        x = la[k] if k < len(la) else ""
+        y = lb[k] if k < len(lb) else ""
+        if x == y:
+            continue
+        if NUMBER.sub("#", x) == NUMBER.sub("#", y):
+            nx, ny = NUMBER.findall(x), NUMBER.findall(y)
+            if all(abs(float(p) - float(q)) <= 2 * max(_ulp(p), _ulp(q)) + 1e-5 * max(abs(float(p)), abs(float(q)))
+                   for p, q in zip(nx, ny)):
+                continue
+        return f"line {k + 1}: published {x[:160]!r}, recomputed {y[:160]!r}"
+    return None
+
+
+HEAD_LINE = re.compile(r"^Generated by benches/datasheet\.py from the figures of \*\*(.+)\*\* \(spec/values\.csv in "
+                       r"(.+)\), the specification's limits and the pending list")
+
+
+def tree_inputs(args, config, rows):
+    """What the datasheet takes from the tree beside its runs: the pending list (its items and
+    rows), the interface widths (after checking the modes' values and the ports), the plots."""
+    items = read_pending(args.pending)
+    pend = pending_rows(items, config, rows)
+    widths = read_widths(args.pkg)
+    check_modes(args.pkg)
+    check_ports(widths, args.netlist, args.rtl)
+    plot_dir = Path(args.plots)
+    plots = sorted(p.name for p in plot_dir.glob("*.png")) if plot_dir.is_dir() else []
+    return items, pend, widths, plot_dir, plots
+
+
+def check_doc(args):
+    """The published datasheet (--out) against everything it can be checked against without its
+    runs: every derived number and word (margins, worst places, met / missed, pending clauses,
+    shares, sums, the standby run's place and largest current, the corner table, the ports, the
+    modes' reset values, the plots, the open list) recomputed from the figures it publishes and the
+    committed limits, pending list, package, netlist and logic; the logic's flow section taken as
+    published (its flow run is not in the tree), with its layout plot's source name checked against
+    the plot. Returns (None when they agree, else what differs; the recomputed text)."""
+    out = Path(args.out)
+    doc = read_text(out, "datasheet")
+    limits = Path(args.limits)
+    config = limits.name.split(".")[0]
+    corners, rows = read_limits(limits)
+    head, secs = doc_sections(doc)
+    m = next((HEAD_LINE.match(ln) for ln in head if HEAD_LINE.match(ln)), None)
+    if not m:
+        raise DatasheetError(f"{out}: no 'Generated by benches/datasheet.py from the figures of **NAME** ...' line")
+    run_name, run_dirs = m.group(1), m.group(2).split(", ")
+    partial = any("covered a few benches only" in ln for ln in head)
+    values = doc_values(_section(secs, "Rows of the specification and their figures"), rows, corners)
+    items, pend, widths, plot_dir, plots = tree_inputs(args, config, rows)
+    logic = []
+    title = "The logic's power and layout"
+    if title in secs:
+        logic = ["## " + title] + secs[title]
+        src = re.search(r"names its run '([^']*)'", "\n".join(secs[title]))
+        plot = plot_dir / LAYOUT_PLOT
+        if src:
+            if not plot.is_file():
+                raise DatasheetError(f"{out} names a layout plot, and there is no {plot}")
+            meta = png_text(plot)
+            if meta.get("Source", "") != src.group(1):
+                raise DatasheetError(f"{plot} names its run {meta.get('Source', '')!r}, the datasheet {src.group(1)!r}")
+    elif not partial:
+        raise DatasheetError(f"{out} has no section {title!r}")
+    power = doc_power(_section(secs, "Power by block"), corners)
+    standby = doc_standby(_section(secs, "Static current with en low"))
+    text = render(run_name, run_dirs, corners, rows, values, items, pend, widths, plots, partial, logic,
+                  power, standby)
+    return same_text(doc, text), text
+
+
 def parse_args(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--run", action="append", required=True,
+    ap.add_argument("--run", action="append",
                     help="a sign-off run folder (build/signoff/NAME); may be given more than once")
     ap.add_argument("--run-name", help="the run's name in the datasheet (default: its folders)")
     ap.add_argument("--partial", action="store_true",
@@ -1041,11 +1409,38 @@ def parse_args(argv=None):
     ap.add_argument("--standby", help="the standby.json of the power bench (benches/power.py standby)")
     ap.add_argument("--check", action="store_true",
                     help="write nothing; fail when --out differs from what would be written")
-    return ap.parse_args(argv)
+    ap.add_argument("--check-doc", action="store_true",
+                    help="no run needed: fail when a number or word of --out does not follow from the "
+                         "figures it publishes and the committed limits, pending list, package, netlist, "
+                         "logic and plots (make test runs it)")
+    ap.add_argument("--refresh-doc", action="store_true",
+                    help="no run needed: write --out again from the figures it publishes and the tree "
+                         "(a changed pending list, limit or plot), what --check-doc compares it with")
+    args = ap.parse_args(argv)
+    if not (args.check_doc or args.refresh_doc) and not args.run:
+        ap.error("--run is required (or --check-doc, --refresh-doc)")
+    return args
 
 
 def main(argv=None):
     args = parse_args(argv)
+    if args.check_doc or args.refresh_doc:
+        try:
+            why, text = check_doc(args)
+        except DatasheetError as e:
+            print(f"datasheet: FAILED: {e}", file=sys.stderr)
+            return 1
+        if args.refresh_doc:
+            Path(args.out).write_text(text)
+            print(f"datasheet: wrote {args.out} from its own published figures and the tree")
+            return 0
+        if why:
+            print(f"datasheet: FAILED: {args.out} does not follow from its own figures and the tree: {why}",
+                  file=sys.stderr)
+            return 1
+        print(f"datasheet: {args.out}: every derived number and word follows from its published figures "
+              f"and the tree (its figures themselves need their run: --check --run)")
+        return 0
     try:
         text = make(args)
     except DatasheetError as e:
@@ -1069,12 +1464,7 @@ def make(args):
     config = limits.name.split(".")[0]
     corners, rows = read_limits(limits)
     values = read_values(args.run, rows, corners)
-    items = read_pending(args.pending)
-    pend = pending_rows(items, config, rows)
-    widths = read_widths(args.pkg)
-    check_ports(widths, args.netlist, args.rtl)
-    plot_dir = Path(args.plots)
-    plots = sorted(p.name for p in plot_dir.glob("*.png")) if plot_dir.is_dir() else []
+    items, pend, widths, plot_dir, plots = tree_inputs(args, config, rows)
     run_name = args.run_name or ("the sign-off run in " + ", ".join(args.run))
     logic = logic_power_and_layout(args.flow, args.flow_name, plot_dir, args.partial)
     power = read_power(args.power, corners)
