@@ -32,20 +32,21 @@ def _finite(name, values):
 
 def read_wrdata(path):
     """The columns of an ngspice wrdata file as {name: array}, with 'time' first. Fails on a missing,
-    empty, ragged or non-numeric file and on time that does not increase."""
+    empty, ragged or non-numeric file, on fewer than two rows of data (blank lines are not rows) and
+    on time that does not increase."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
-        raise MeasureError(f"waveform file {path} holds {len(lines)} lines, too few")
+        raise MeasureError(f"waveform file {path} holds {max(len(lines) - 1, 0)} rows of data, fewer than two")
     names = lines[0].split()
     if not names or names[0].lower() != "time":
         raise MeasureError(f"waveform file {path}: the first line names no time column: {lines[0][:80]!r}")
     if len({name.lower() for name in names}) != len(names):
         raise MeasureError(f"waveform file {path}: a column name repeats")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"waveform file {path}: a value is not a number ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
@@ -56,6 +57,8 @@ def read_wrdata(path):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"waveform file {path}: time goes back")
     keep = np.append(np.diff(time) > 0, True)  # a repeated time point (a breakpoint) keeps its last row
+    if keep.sum() < 2:
+        raise MeasureError(f"waveform file {path}: one time point only")
     return {name.lower(): data[keep, k] for k, name in enumerate(names)}
 
 

@@ -408,26 +408,17 @@ def limits_corners():
     return {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())["corner"]}
 
 
-def power_mode(corner):
-    spec = limits_corners()[corner]
-    vdd, fref = spec["vdd"], spec["params"]["fref"]
-    preset = loop.PRESETS[corner]
-    codes = {"band": preset["band"], "dac": HELD_DAC[corner], "trim": preset["trim"]}
-    folder = ROOT / "build" / "power" / corner
-    env = setup_run(folder)
-    # the start of the operating point: the same deck with the macro unsplit (as the loop bench has
-    # it) solves from zero at every corner; the split deck, with its 0 V sources in the supply, did
-    # not at ff -20 C (docs/notes/power-bench.md). Its node voltages are the split deck's .nodeset.
-    pre, _, _, _, _ = deck(folder, hdr.header(corner), vdd, fref, codes, "presolve", preset)
-    start = op_table(run(folder, pre, env, "POWER_PRESOLVE_DONE", name="presolve"), least=PRESOLVE_LEAST)
-    text, vec, top_inst, ring_inst, t_stop = deck(folder, hdr.header(corner), vdd, fref, codes, "power", preset,
-                                                  nodeset=start)
-    op_table(run(folder, text, env, "POWER_TRAN_DONE"), least=len(start))
-    w = m.read_wrdata(folder / "waves.txt")
+def power_figures(w, vec, top_inst, ring_inst, vdd, t_stop):
+    """The power run's figures from its waveforms (w: {column: array} of waves.txt, with time, v(ref),
+    v(clk_i), every instance's source current, i(vdda) and i(vibias)): the window from the
+    reference edge N_SETTLE at the ref pin to N_MEAS edges later, every current averaged over it, the
+    blocks' sums checked against the supply, the clk_i edges counted in each window cycle. Returns
+    (figures, {"window", "total_a", "instances_a", "ring_instances_a", "lock"}). Fails on a run that
+    ended before t_stop, too few reference edges, a missing supply or ibias current, a missing
+    instance current or a sum that disagrees."""
     t = w["time"]
     if t[-1] < t_stop * 0.999:
         raise PowerError(f"the run ended at {t[-1]:g} s, before {t_stop:g} s")
-    t_ref = 1 / fref
     ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
     if ref.size < N_SETTLE + N_MEAS + 1:
         raise PowerError(f"{ref.size} reference edges at the ref pin, {N_SETTLE + N_MEAS + 1} needed")
@@ -452,6 +443,29 @@ def power_mode(corner):
     figures |= {"sum_error_pct": err, "ring_sum_error_pct": ring_err, "ibias_ua": ibias * 1e6,
                 "counts_ok": lw["counts_ok"], "counts_min": lw["counts_min"],
                 "counts_max": lw["counts_max"], "phase_pp_pct": lw["phase_pp_pct"]}
+    return figures, {"window": (t0, t1), "total_a": total, "instances_a": top, "ring_instances_a": ring,
+                     "lock": lw}
+
+
+def power_mode(corner):
+    spec = limits_corners()[corner]
+    vdd, fref = spec["vdd"], spec["params"]["fref"]
+    preset = loop.PRESETS[corner]
+    codes = {"band": preset["band"], "dac": HELD_DAC[corner], "trim": preset["trim"]}
+    folder = ROOT / "build" / "power" / corner
+    env = setup_run(folder)
+    # the start of the operating point: the same deck with the macro unsplit (as the loop bench has
+    # it) solves from zero at every corner; the split deck, with its 0 V sources in the supply, did
+    # not at ff -20 C (docs/notes/power-bench.md). Its node voltages are the split deck's .nodeset.
+    pre, _, _, _, _ = deck(folder, hdr.header(corner), vdd, fref, codes, "presolve", preset)
+    start = op_table(run(folder, pre, env, "POWER_PRESOLVE_DONE", name="presolve"), least=PRESOLVE_LEAST)
+    text, vec, top_inst, ring_inst, t_stop = deck(folder, hdr.header(corner), vdd, fref, codes, "power", preset,
+                                                  nodeset=start)
+    op_table(run(folder, text, env, "POWER_TRAN_DONE"), least=len(start))
+    w = m.read_wrdata(folder / "waves.txt")
+    figures, got = power_figures(w, vec, top_inst, ring_inst, vdd, t_stop)
+    t0, t1 = got["window"]
+    total, top, ring, lw = got["total_a"], got["instances_a"], got["ring_instances_a"], got["lock"]
     figures["cpu_minutes"] = cpu_cost.cpu_minutes()
     record = {"mode": "power", "corner": corner, "vdd": vdd, "fref": fref, "temp": spec["temp"], "codes": codes,
               "window_s": [t0, t1], "window_cycles": N_MEAS, "settle_cycles": N_SETTLE, "view": "schematic",

@@ -334,6 +334,16 @@ def window_checks(windows, div8_edges, clk_edges, fref, srch_win=SRCH_WIN, fail_
     return figures, rows
 
 
+def selftest_ok(figures):
+    """The bench's verdict, 1 or 0: the end state (end_ok), the search's soundness (counts_ok,
+    decisions_ok, drift_ok, fail_margin_ok, steps_ok: a run without steps_ok fails) and the ring's
+    fastest trial below 16 x fref (ring_fastest_ratio < 1: a reference within the ring's range is
+    no self-test of this case). A missing figure fails (KeyError, which main reports)."""
+    return int(bool(figures["end_ok"] and figures["counts_ok"] and figures["decisions_ok"]
+                    and figures["drift_ok"] and figures["fail_margin_ok"] and figures.get("steps_ok", 0)
+                    and figures["ring_fastest_ratio"] < 1))
+
+
 def ring_edges_differential(time, vp, vn, vdd):
     """Rising zero crossings (s) of vp - vn, the ring stage's differential output, counted with a
     hysteresis of 5 % of vdd (35 mV at tt: in the short runs the differential swung 0.26 to 0.37 V
@@ -570,9 +580,7 @@ def main():
         print(f"window {k}: band {r['band']} dac {r['dac']} count {r['count']} edges_wave {r['edges_wave']} "
               f"f_ring {r['f_ring_ghz']:.4f} GHz count_from_f {r['count_from_f']:.2f} kept {r['kept']} "
               f"drift {r['drift_pct']:.3f} %")
-    figures["selftest_ok"] = int(figures["end_ok"] and figures["counts_ok"] and figures["decisions_ok"]
-                                 and figures["drift_ok"] and figures["fail_margin_ok"] and figures.get("steps_ok", 0)
-                                 and figures["ring_fastest_ratio"] < 1)
+    figures["selftest_ok"] = selftest_ok(figures)
     figures |= {"cycles_traced": len(trace["cycles"]), "cycles_estimated_to_fail": n_est, "max_step_ps": step_ps,
                 "bias_wait": bias_wait, "srch_win": cfg["srch_win"], "settle": cfg["settle"],
                 "fine_bits": cfg["fine_bits"], "fail_tol": cfg["fail_tol"], "fref_ghz": fref / 1e9,

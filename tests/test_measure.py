@@ -545,6 +545,26 @@ def test_read_wrdata_good_missing_and_garbled(tmp_path):
     assert list(m.read_wrdata(dup)["v(a)"]) == [0.1, 0.25, 0.3]
 
 
+@pytest.mark.parametrize("text", [" time v(a)\n 0 0.1\n",                        # one row
+                                  " time v(a)\n 0 0.1\n\n",                      # one row and a blank line
+                                  " time v(a)\n\n 0 0.1\n   \n",
+                                  " time v(a)\n 1e-12 0.1\n 1e-12 0.2\n",         # one time point twice
+                                  " time v(a)\n"])
+def test_read_wrdata_one_row_fails(tmp_path, text):
+    path = tmp_path / "one.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(path)
+
+
+def test_read_wrdata_two_rows_with_blank_lines():
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        path = Path(d) / "two.txt"
+        path.write_text(" time v(a)\n\n 0 0.1\n\n 1e-12 0.2\n\n")
+        assert list(m.read_wrdata(path)["v(a)"]) == [0.1, 0.2]
+
+
 # ---------------------------------------------------------------- the first reference edge's place
 
 def test_first_edge_for_phase_known_answer():

@@ -460,3 +460,35 @@ def test_short_core_instances_match_the_macro():
         assert a[real][1:3] == taps and c[name][1:3] == taps and c[name][-2] == "d2s_dummy"
     assert c["xring"][9] == "vss" and a["xring"][9] == "pulse"   # pulse tied low (injection off)
     assert [k for k in c if k not in a] == ["xod0a", "xod0b", "xod2a", "xod2b"]
+
+
+# ---- the bench's verdict (selftest_ok, factored out of main)
+
+GOOD = {"end_ok": 1, "counts_ok": 1, "decisions_ok": 1, "drift_ok": 1, "fail_margin_ok": 1, "steps_ok": 1,
+        "ring_fastest_ratio": 0.68}
+
+
+def test_selftest_ok_when_every_condition_holds():
+    assert st.selftest_ok(dict(GOOD)) == 1
+    assert st.selftest_ok(dict(GOOD, ring_fastest_ratio=0.999)) == 1
+
+
+@pytest.mark.parametrize("key", ["end_ok", "counts_ok", "decisions_ok", "drift_ok", "fail_margin_ok", "steps_ok"])
+def test_selftest_ok_each_condition_unmet_fails(key):
+    assert st.selftest_ok(dict(GOOD, **{key: 0})) == 0
+
+
+def test_selftest_ok_ratio_at_or_above_one_fails():
+    # at 16 x fref exactly the search could find its target: the case is not run (< 1, not <= 1)
+    assert st.selftest_ok(dict(GOOD, ring_fastest_ratio=1.0)) == 0
+    assert st.selftest_ok(dict(GOOD, ring_fastest_ratio=1.3)) == 0
+
+
+def test_selftest_ok_missing_figure_fails():
+    no_steps = dict(GOOD)
+    del no_steps["steps_ok"]
+    assert st.selftest_ok(no_steps) == 0
+    no_end = dict(GOOD)
+    del no_end["end_ok"]
+    with pytest.raises(KeyError):
+        st.selftest_ok(no_end)

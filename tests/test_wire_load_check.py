@@ -162,3 +162,64 @@ def test_with_listing_replaces_the_control_block():
     assert "tran" not in out and "listing e" in out and out.endswith(".endc\n.end\n")
     with pytest.raises(wc.CheckError):
         wc.with_listing("* d\nR1 a 0 1k\n.end\n")
+
+
+# ---- main, with ngspice's flattening replaced by a fake built from the decks' own instances
+
+SS_UNIT = 0.15e-15 * 1.2          # the ss corner's cwire x cscale
+
+
+def fake_flatten(slip=None):
+    """flatten's stand-in: for each IP instance at a deck's top a wire load of SS_UNIT x wmult (the
+    deck's name ends in _1x or _2x) and a capacitor of its own (1 fF, not scaled), and the macro's
+    level loads in the lock deck; slip(name, caps) may change the result."""
+    ip = None
+
+    def flatten(folder, name, deck_text, env):
+        nonlocal ip
+        if ip is None:
+            leaves = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in wc.ring.LEAVES)
+            ip = wc.subckt_names(leaves + "\n" + (ROOT / "ip" / "ring_osc.sp").read_text())
+        w = 2.0 if name.endswith("_2x") else 1.0
+        caps = {}
+        for inst in wc.top_instances(deck_text, ip):
+            caps[f"c.{inst}.cw_out"] = SS_UNIT * w
+            caps[f"c.{inst}.c_own"] = 1e-15
+        if name.startswith("lock_deck"):
+            for load in wc.level_wire_loads((ROOT / "ip" / "ilcm_analog.sp").read_text()):
+                caps[load] = SS_UNIT * w
+        if slip:
+            slip(name, caps)
+        return caps
+    return flatten
+
+
+def test_main_passes_when_every_load_doubles(monkeypatch, capsys):
+    monkeypatch.setattr(wc, "flatten", fake_flatten())
+    assert wc.main() == 0
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and "cpu" not in line)
+    assert int(figs["ring_deck_wire_loads"]) > 0 and int(figs["lock_deck_wire_loads"]) > 0
+    assert all(figs[f"{d}_{k}"] == "0" for d in ("ring_deck", "lock_deck")
+               for k in ("not_doubled", "off_unit", "moved", "only_one", "bare", "level_missing"))
+    assert "every wire load of the wire2x decks is 2 x cwire*cscale" in out
+
+
+def first_inst(caps):
+    return next(k for k in caps if k.endswith(".cw_out"))
+
+
+@pytest.mark.parametrize("slip, key", [
+    (lambda name, caps: name == "ring_deck_2x" and caps.__setitem__(first_inst(caps), SS_UNIT), "ring_deck_not_doubled"),
+    (lambda name, caps: name == "lock_deck_2x" and caps.__setitem__("cw_ref_g", SS_UNIT), "lock_deck_not_doubled"),
+    (lambda name, caps: name.endswith("_1x") and caps.__setitem__(first_inst(caps), 1e3 * SS_UNIT) or
+     name.endswith("_2x") and caps.__setitem__(first_inst(caps), 2e3 * SS_UNIT), "ring_deck_off_unit"),
+    (lambda name, caps: name == "lock_deck_2x" and caps.__setitem__(next(k for k in caps if k.endswith("c_own")), 2e-15),
+     "lock_deck_moved"),
+    (lambda name, caps: name == "lock_deck_1x" and caps.pop("cw_ref_g"), "lock_deck_level_missing"),
+])
+def test_main_fails_on_each_slip(monkeypatch, capsys, slip, key):
+    monkeypatch.setattr(wc, "flatten", fake_flatten(slip))
+    assert wc.main() == 1
+    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line and "cpu" not in line)
+    assert int(figs[key]) >= 1
