@@ -205,3 +205,17 @@ def test_the_committed_datasheet_follows_from_its_figures():
     test's datasheet-check runs)."""
     r = subprocess.run(SCRIPT + ["--check-doc"], capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 0, r.stderr
+
+
+# ---- the worst place among equal margins
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_is_the_first_of_equal_margins(order):
+    """Two places with the same margin: the worst is the first in the order given (the table's
+    corner order), whichever it is; a smaller margin after them still wins."""
+    row = {"name": "r", "max": 3.2}
+    a, b = ("tt", ()), ("ff", ())
+    vals = {a: (3.0, "schematic"), b: (3.0, "schematic")} if order == 0 else {b: (3.0, "schematic"), a: (3.0, "schematic")}
+    assert ds.worst(row, vals)[0] == (a if order == 0 else b)
+    vals[("ss", ())] = (3.1, "schematic")
+    assert ds.worst(row, vals)[0] == ("ss", ())

@@ -95,3 +95,24 @@ def test_deck_first_edge_and_stop_given():
     vra = next(line for line in text.splitlines() if line.startswith("Vra "))
     assert float(vra.split()[5][:-1]) == pytest.approx(21234.5, rel=1e-6, abs=0)
     assert t_stop == pytest.approx(20e-9, rel=1e-6, abs=0) and "/tmp/run/waves_free.txt" in text
+
+
+def test_a_non_convergence_after_the_stop_but_not_its_reason_fails(tmp_path):
+    """Only the line right after the done flag's stop is its reason; a non-convergence later is a failure."""
+    later = STOPPED.replace("doAnalyses: Too many iterations without convergence\n",
+                            "doAnalyses: Too many iterations without convergence\n"
+                            "Warning: something else\ndoAnalyses: Too many iterations without convergence\n")
+    with pytest.raises(loop.BenchError):
+        loop.check_log(write(tmp_path, later), 0)
+
+
+@pytest.mark.parametrize("fref, preset_step, step", [(300e6, None, 4.142), (250e6, None, loop.MAX_STEP_PS),
+                                                     (300e6, 3.5, 3.5)])
+def test_deck_step_is_the_output_period_over_50_3_or_its_cap(fref, preset_step, step):
+    """At 300 MHz T_out / 50.3 = 208.333 / 50.3 = 4.142 ps, under the 4.2 ps cap; at 250 MHz the cap
+    binds; a preset's own cap binds below both."""
+    preset = {"band": 1, "dac": 3, "trim": 2} | ({"max_step_ps": preset_step} if preset_step else {})
+    text, step_ps, _, _ = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp", "core", 0.7,
+                                         fref, preset)
+    assert step_ps == pytest.approx(step, rel=1e-9, abs=0)
+    assert f"tran {step_ps}p" in text or f"{step_ps}p" in text

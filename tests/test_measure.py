@@ -116,6 +116,25 @@ def test_lock_window_phase_limit_just_inside_and_outside(pp_pct, ok, sign):
     assert got["counts_ok"] == 1 and got["code_ok"] == 1
 
 
+@pytest.mark.parametrize("pct, ok", [(12.5, 1), (12.4, 0), (0.0, 0)])
+def test_lock_window_phase_exactly_at_the_limit(pct, ok):
+    """Times in units where every figure is exact in binary (T_out = 1, the reference 16): delays
+    3 and 3.125 alternating (16 edges 0.75 apart in each cycle) move 0.125 of an output period,
+    12.5 %: at a limit of 12.5 % the phase holds (<=), below it not."""
+    ref = np.arange(33) * 16.0
+    d = 3 + np.array([0.0, 0.125] * 16)
+    clk = np.concatenate([ref[k] + d[k] + 0.75 * np.arange(16) for k in range(32)] + [[ref[-1] + 3]])
+    got = m.lock_window(ref, clk, np.full(33, 300), cycles=32, phase_pct=pct)
+    assert got["phase_pp_pct"] == 12.5 and got["counts_ok"] == 1
+    assert got["phase_ok"] == ok
+
+
+def test_lock_window_no_movement_at_a_zero_limit():
+    ref = np.arange(33) * 16.0
+    clk = np.concatenate([ref[k] + 3 + 0.75 * np.arange(16) for k in range(32)] + [[ref[-1] + 3]])
+    assert m.lock_window(ref, clk, np.full(33, 300), cycles=32, phase_pct=0.0)["phase_ok"] == 1
+
+
 def test_lock_window_one_outlying_delay_in_either_order():
     for where in (3, 28):
         d = np.full(32, 100e-12)

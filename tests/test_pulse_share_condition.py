@@ -137,7 +137,9 @@ def test_condition_a_ring_twice_as_slow(monkeypatch, tmp_path):
     assert res["pulse_share_pct"] == pytest.approx(8.0, abs=0.005)
 
 
-@pytest.mark.parametrize("tail, ok", [([1.0, 1.9, 1.0], True), ([1.0, 2.1, 1.0], False)])
+@pytest.mark.parametrize("tail, ok", [([1.0, 1.9, 1.0], True), ([1.0, 2.1, 1.0], False),
+                                      ([2.1, 1.0, 1.0], False), ([1.0, 1.0, 2.1], False),
+                                      ([1.0, 1.0, 1.9], True)])
 def test_condition_unsettled_lock_fails(monkeypatch, tmp_path, tail, ok):
     r0 = R0[:M1 - 3] + tail + R0[M1:]
     f = FakeNgspice({"r0": r0, "rp": r0[:M1] + EP[M1:], "rm": r0[:M1] + EM[M1:]})

@@ -9,6 +9,11 @@ never to the product. For each, the copy's check named with it must catch it:
   logic   benches/logic.py prints failures above 0
 Each check (each stage of rtl) also runs once on an unslipped copy, and must pass there: a check
 that fails or does not run without a slip stops the run (it would catch every slip).
+The slips are of two forms: the text edits of SLIPS below, and the patches in tests/slips/ (one a
+file, NAME.patch, in the form of tests/faults/: its first line says that it is a deliberate test bug
+and what it does, then 'Check: pytest' and 'Test: FILE::TEST', the test that catches it, then the
+unified diff, applied to the copy with patch -p1). A patch's named test runs first, then the whole
+suite: a slip caught only by another test is printed as such (its Test: line is then wrong).
 Prints one line a slip (with its seconds) and 'N caught, M missed', then the CPU time of the checks
 (user and system, of every check's processes, the unslipped runs too). Exits non-zero
 when a slip is missed or cannot be applied, or a check fails without a slip.
@@ -119,6 +124,42 @@ FIRST = {"model/noise_budget.py": "tests/test_noise_budget.py", "benches/blockme
          "benches/measure.py": "tests/test_measure.py", "benches/wire2x.py": "tests/test_wire2x.py"}
 
 
+PATCH_DIR = ROOT / "tests" / "slips"
+
+
+class SlipError(RuntimeError):
+    pass
+
+
+def read_patch(path):
+    """(check, test, what it does) of a slip patch: its first line 'Deliberate test bug: ...', then
+    'Check: pytest' and 'Test: FILE::TEST' before the diff; fails on a patch without them."""
+    head = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("--- "):
+            break
+        head.append(line)
+    if not head or not head[0].startswith("Deliberate test bug: "):
+        raise SlipError(f"{path}: its first line does not say that it is a deliberate test bug")
+    fields = dict(ln.split(": ", 1) for ln in head[1:] if re.match(r"^(Check|Test): ", ln))
+    if fields.get("Check") != "pytest" or "::" not in fields.get("Test", ""):
+        raise SlipError(f"{path}: no 'Check: pytest' and 'Test: FILE::TEST' lines")
+    what = head[0][len("Deliberate test bug: "):].split(". Planted")[0].rstrip(".")
+    return fields["Check"], fields["Test"], what
+
+
+def patches():
+    """{name: (check, test, what, path)} of tests/slips/*.patch."""
+    return {p.stem: (*read_patch(p), p) for p in sorted(PATCH_DIR.glob("*.patch"))}
+
+
+def apply_patch(dst, path):
+    """Apply a slip patch to the copy; None when done, else why not."""
+    res = subprocess.run(["patch", "-p1", "-s", "--forward", "--no-backup-if-mismatch", "-r", "-", "-d", str(dst),
+                          "-i", str(path)], capture_output=True, text=True)
+    return None if res.returncode == 0 else f"patch: {(res.stdout + res.stderr).strip()[:200]}"
+
+
 def copy_tree(dst):
     shutil.rmtree(dst, ignore_errors=True)
     shutil.copytree(ROOT, dst, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.pyc",
@@ -195,25 +236,36 @@ class Baseline:
 
 
 def main():
-    names = sys.argv[1:] or list(SLIPS)
-    unknown = [n for n in names if n not in SLIPS]
+    try:
+        from_patches = patches()
+    except SlipError as e:
+        print(f"slips: {e}")
+        return 2
+    names = sys.argv[1:] or list(SLIPS) + list(from_patches)
+    unknown = [n for n in names if n not in SLIPS and n not in from_patches]
     if unknown:
         print(f"slips: unknown slip(s) {unknown}")
         return 2
     base = Baseline()
     caught = missed = 0
     for name in names:
-        kind, edits, about = SLIPS[name]
         start = time.time()
         dst = OUT / name
         copy_tree(dst)
-        why = apply(dst, edits)
+        if name in SLIPS:
+            kind, edits, about = SLIPS[name]
+            first, named = FIRST.get(edits[0][0]), None
+            why = apply(dst, edits)
+        else:
+            kind, named, about, path = from_patches[name]
+            first = named
+            why = apply_patch(dst, path)
         if why:
             print(f"slip {name}: cannot apply ({why})")
             missed += 1
             continue
         verdict = None
-        for stage, cmd in stages(kind, FIRST.get(edits[0][0])):
+        for stage, cmd in stages(kind, first):
             if not base.passes(stage, cmd):
                 print("slips: stopped (a check fails without a slip)")
                 return 1
@@ -223,6 +275,8 @@ def main():
                 break
             if failed:
                 verdict = f"caught by {stage} ({last})"
+                if named and stage != f"pytest {named}":
+                    verdict += f", not by its named test {named}"
                 break
         if verdict is None:
             verdict = f"MISSED ({kind} passes)"
