@@ -30,12 +30,13 @@ signoff:
 	if [ $$sst -ne 0 ]; then echo "self-test bench (short form, tt) FAILED"; status=1; fi; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# The published datasheet checked without its run (benches/datasheet.py --check-doc: every derived
-# number and word of docs/datasheet.md recomputed from the figures it publishes and the tree; a
-# second or so); it runs after the sign-off, so that a stale datasheet does not keep the sign-off
-# from running, and fails the target as the sign-off does.
+# The published datasheet checked without its run (benches/datasheet.py --check with no --run, its
+# --check-doc: every derived number and word of docs/datasheet.md recomputed from the figures it
+# publishes and the tree, docs/notes/datasheet-check.md; a second or so); it runs after the
+# sign-off, so that a stale datasheet does not keep the sign-off from running, and fails the target
+# as the sign-off does.
 datasheet-check:
-	$(PYTHON) benches/datasheet.py --check-doc
+	$(PYTHON) benches/datasheet.py --check
 
 test: unit rtl-test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

@@ -56,7 +56,8 @@ pending clauses, shares and sums, the standby run's place and largest current, t
 clk_i edge counts, the corner table, the ports, the modes' reset values, the plot list, the open
 list; it fails on any difference beyond the last printed digit and on a file that does not read
 (make test runs it). The figures themselves, and the logic's flow section, need their runs (--check
---run). `--refresh-doc` writes --out again that way (after a change of the pending list).
+--run); `--check` without --run is --check-doc. `--refresh-doc` writes --out again that way (after a
+change of the pending list).
 """
 import argparse
 import csv
@@ -1417,8 +1418,10 @@ def parse_args(argv=None):
                     help="no run needed: write --out again from the figures it publishes and the tree "
                          "(a changed pending list, limit or plot), what --check-doc compares it with")
     args = ap.parse_args(argv)
+    if args.check and not args.run:
+        args.check_doc = True       # no run given: check the published file against itself and the tree
     if not (args.check_doc or args.refresh_doc) and not args.run:
-        ap.error("--run is required (or --check-doc, --refresh-doc)")
+        ap.error("--run is required (or --check, --check-doc, --refresh-doc)")
     return args
 
 

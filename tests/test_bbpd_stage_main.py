@@ -123,3 +123,20 @@ def test_main_fails_on_a_missing_figure(fake):
 def test_main_rejects_bad_arguments(fake, argv):
     with pytest.raises(bs.StageError):
         bs.main(["bbpd_stage.py"] + argv)
+
+
+@pytest.mark.parametrize("text", ["time p0 n0 p1 n1 p2 n2 p3 n3\n0 1 2 3 4 5 6 7 8\n",          # one row
+                                  "time p0 n0 p1 n1 p2 n2 p3 n3\n0 1 2 3 4 5 6 7 8\n1e-12 1 2 3\n",   # ragged
+                                  "time p0 n0\n0 1 2 3 4 5 6 7 8\n1e-12 1 2 3 x 5 6 7 8\n"])       # garbled
+def test_main_fails_on_a_garbled_or_one_row_recording(fake, text):
+    root, _, _ = fake
+    (root / "build" / "blocks" / "bbpd_stage" / "tt" / "wave8.txt").write_text(text)
+    with pytest.raises(bs.StageError):
+        bs.main(["bbpd_stage.py", "tt", "--seeds", str(SEEDS)])
+
+
+def test_main_fails_without_the_recording(fake):
+    root, _, _ = fake
+    (root / "build" / "blocks" / "bbpd_stage" / "tt" / "wave8.txt").unlink()
+    with pytest.raises(OSError):
+        bs.main(["bbpd_stage.py", "tt", "--seeds", str(SEEDS)])

@@ -195,7 +195,7 @@ def test_same_text_last_digit_only():
     assert ds.same_text("x\ny", "x") is not None                                 # a line more
 
 
-def test_run_is_required_without_check_doc():
+def test_run_is_required_without_a_check():
     with pytest.raises(SystemExit):
         ds.parse_args(["--out", "x.md"])
 
@@ -219,3 +219,11 @@ def test_worst_is_the_first_of_equal_margins(order):
     assert ds.worst(row, vals)[0] == (a if order == 0 else b)
     vals[("ss", ())] = (3.1, "schematic")
     assert ds.worst(row, vals)[0] == ("ss", ())
+
+
+def test_check_without_run_is_check_doc(published):
+    r = subprocess.run(SCRIPT + ["--check"] + doc_args(published), capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    edit(published, "**800 uA** (ff -20 C)", "**800 uA** (tt -20 C)")
+    r = subprocess.run(SCRIPT + ["--check"] + doc_args(published), capture_output=True, text=True)
+    assert r.returncode == 1 and "FAILED" in r.stderr

@@ -162,3 +162,36 @@ def test_worst_standby_run_either_order(order):
     assert power.worst_run(runs)["corner"] == "ff"
     with pytest.raises(power.PowerError):
         power.worst_run([])
+
+
+def test_power_mode_fails_without_or_with_a_one_row_waves_file(fake_root, monkeypatch):
+    use_run(monkeypatch)
+    real_run = power.run
+
+    def no_waves(folder, text, env, token, name="power"):
+        out = real_run(folder, text, env, token, name)
+        if token == "POWER_TRAN_DONE":
+            (folder / "waves.txt").unlink()
+        return out
+    monkeypatch.setattr(power, "run", no_waves)
+    with pytest.raises(power.m.MeasureError):
+        power.power_mode("tt")
+    assert power.main(["tt"]) == 1
+
+    def one_row(folder, text, env, token, name="power"):
+        out = real_run(folder, text, env, token, name)
+        if token == "POWER_TRAN_DONE":
+            lines = (folder / "waves.txt").read_text().splitlines()
+            (folder / "waves.txt").write_text("\n".join(lines[:2]) + "\n\n")
+        return out
+    monkeypatch.setattr(power, "run", one_row)
+    with pytest.raises(power.m.MeasureError):
+        power.power_mode("tt")
+
+
+def test_power_mode_fails_on_a_truncated_operating_point(fake_root, monkeypatch):
+    use_run(monkeypatch)
+    monkeypatch.setattr(power, "run", lambda folder, text, env, token, name="power":
+                        "Initial Transient Solution\n\nNode Voltage\n---- -------\nn1 0.1\n\n")
+    with pytest.raises(power.PowerError, match="nodes"):
+        power.power_mode("tt")

@@ -209,3 +209,15 @@ def test_main_passes_when_every_condition_runs(monkeypatch, tmp_path, capsys):
     assert json.loads((tmp_path / "candidate" / "ff_-20c" / "result.json").read_text())["aims_met"] == 1
     with pytest.raises(SystemExit):
         ps.main(["--m1", "2", "--out", str(tmp_path)])
+
+
+def test_condition_with_a_one_row_free_run_fails(monkeypatch, tmp_path):
+    f = FakeNgspice()
+
+    def one_row(folder, deck, t_stop, names):
+        d = f(folder, deck, t_stop, names)
+        return {k: v[:1] for k, v in d.items()}
+    monkeypatch.setattr(ps, "run_ngspice", one_row)
+    monkeypatch.setattr(ps, "setup", lambda *a: VDD)
+    with pytest.raises(ps.MeasureError):
+        ps.condition("present", "tt", 25, "share", M1, tmp_path)

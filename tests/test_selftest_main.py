@@ -110,3 +110,16 @@ def test_main_fails_on_one_condition(fake, opts, message):
     fake.update(opts)
     with pytest.raises((st.BenchError, st.m.MeasureError), match=message):
         st.main()
+
+
+def test_main_fails_on_a_garbled_trace(fake, monkeypatch):
+    real = st.loop.run_ngspice
+
+    def garbled(deck, log_path, env, prefix=""):
+        done = real(deck, log_path, env, prefix)
+        text = Path(log_path).read_text().replace("status 0x", "status 0xZZ", 1)
+        Path(log_path).write_text(text)
+        return done
+    monkeypatch.setattr(st.loop, "run_ngspice", garbled)
+    with pytest.raises(st.BenchError, match="trace"):
+        st.main()

@@ -223,3 +223,11 @@ def test_main_fails_on_each_slip(monkeypatch, capsys, slip, key):
     assert wc.main() == 1
     figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line and "cpu" not in line)
     assert int(figs[key]) >= 1
+
+
+def test_main_fails_when_a_listing_does_not_read(monkeypatch):
+    def broken(folder, name, deck_text, env):
+        return wc.read_listing("no markers here")
+    monkeypatch.setattr(wc, "flatten", broken)
+    with pytest.raises(wc.CheckError):
+        wc.main()
