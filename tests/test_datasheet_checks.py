@@ -200,13 +200,6 @@ def test_run_is_required_without_a_check():
         ds.parse_args(["--out", "x.md"])
 
 
-def test_the_committed_datasheet_follows_from_its_figures():
-    """docs/datasheet.md against the project's limits, pending list, package and plots (what make
-    test's datasheet-check runs)."""
-    r = subprocess.run(SCRIPT + ["--check-doc"], capture_output=True, text=True, cwd=ROOT)
-    assert r.returncode == 0, r.stderr
-
-
 # ---- the worst place among equal margins
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -195,3 +195,25 @@ def test_power_mode_fails_on_a_truncated_operating_point(fake_root, monkeypatch)
                         "Initial Transient Solution\n\nNode Voltage\n---- -------\nn1 0.1\n\n")
     with pytest.raises(power.PowerError, match="nodes"):
         power.power_mode("tt")
+
+
+def test_standby_mode_record_reads_in_the_datasheet(fake_root, monkeypatch):
+    """standby_mode with its operating points replaced by known runs: the largest current and its
+    place, in both orders of the runs, and the record that the datasheet reads and checks."""
+    import datasheet as ds
+    amps = {("tt", -20.0): 469e-6, ("tt", 105.0): 670e-6, ("ff", -20.0): 802e-6, ("ff", 105.0): 1036e-6}
+
+    def one(corner, temp):
+        total = amps[(corner, temp)]
+        return {"corner": corner, "temp": temp, "vdd": VDD, "total_a": total, "ibias_a": 1e-9,
+                "sum_error_pct": 0.0, "ring_sum_error_pct": 0.0, "instances_a": {"xd0": total},
+                "ring_instances_a": {}, "blocks_a": {"d2s_buf": total}, "ring_blocks_a": {},
+                "subckts": {"xd0": "d2s_buf"}}
+    monkeypatch.setattr(power, "standby_one", one)
+    corners, _ = ds.read_limits(ROOT / "signoff" / "ilcm.limits.toml")
+    for order in (["tt", "ff"], ["ff", "tt"]):
+        rec = power.standby_mode(order)
+        assert rec["worst"] == "ff 105 C"
+        assert rec["standby_ua_max"] == pytest.approx(1036.0, rel=1e-9, abs=0)
+        d = ds.read_standby(fake_root / "build" / "standby" / "standby.json", corners)
+        assert "**1036 uA** (ff 105 C)" in "\n".join(ds.standby_section(d))

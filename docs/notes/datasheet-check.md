@@ -27,3 +27,6 @@ was made from is no longer anywhere here, so a snapshot could only be typed back
 datasheet itself, which checks nothing more than --check-doc; the next datasheet made from a run
 could commit its inputs so (a step for `make datasheet`, not made here).
 Seen: docs/datasheet.md of commit fd3b783 passes --check-doc.
+
+It is not in the unit tests (make unit runs before the sign-off): a datasheet left stale by a
+change of the pending list fails make test after the sign-off has run, not before it.
