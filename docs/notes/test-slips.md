@@ -54,19 +54,20 @@ power's figures and selftest's verdict as functions of their own (power_figures,
 same arithmetic); the aims, the ratio, the phase and the count checks at their edges; worsts in
 both orders; the datasheet's new checks (benches/datasheet.py; docs/notes/datasheet-check.md).
 A real bug found: measure.read_wrdata read a file of one row (docs/notes/wrdata-one-row.md).
-40 new slips, each a patch in tests/slips/ (its first line says that it is a deliberate test bug
+41 new slips, each a patch in tests/slips/ (its first line says that it is a deliberate test bug
 and what it does; 'Test:' names the test that catches it), planted by tests/rtl/slips.py in copies
 like the 23 above. First run of the first 39 (this branch before the last tests): 36 caught, 3
 missed: the loop log's non-convergence after the done flag's stop but not on the next line, the
 loop deck's step twice T_out/50.3 (at 250 MHz the 4.2 ps cap hid it), the lock window's phase
 limit < for <=; 3 caught by another test than the one named (the worst of equal margins was caught
-only by the committed datasheet's check). Fix: tests for each (a stop reason two lines on, the step
+only by a test of the committed datasheet, since left to make test). Fix: tests for each (a stop reason two lines on, the step
 at 300 MHz, 4.142 ps, a phase of exactly 12.5 % in times exact in binary, equal margins in both
-orders), the Test: lines corrected, and a 40th slip (one time point accepted).
+orders), the Test: lines corrected, and two slips more (one time point accepted; the self-test's
+short form reading p0 - p0).
 
 ## make slips, with the new slips
-Run of this branch's tree (`RTL_JOBS=1 make slips`, under /usr/bin/time): 63 caught, 0 missed;
-5.66 CPU minutes of the checks, 5.79 minutes (user + system) with make's setup, 4 min 21 s wall.
-The 40 patch slips took 119 s of the 258 s the slips printed; each is caught by its named test in
-1 to 5 s. The run was not pinned to one core (no taskset): its CPU time exceeds its wall time, so
-part of it ran beside on a second core.
+Run of commit 36b286b's tree (`RTL_JOBS=1 taskset -c 6 make slips`, one core, under
+/usr/bin/time): 64 caught, 0 missed; 5.35 CPU minutes of the checks, 5.48 minutes (user + system)
+with make's setup, 5 min 37 s wall. The 41 patch slips took 89 s of the 333 s that the slips
+printed, each caught by its named test in 1 to 11 s. (An earlier run of the same slips less one,
+not pinned to a core: 63 caught, 0 missed, 5.66 CPU minutes of the checks, 4 min 21 s wall.)
