@@ -51,17 +51,17 @@ datasheet published the standby place and the power runs' clk_i edge counts, pha
 unchecked. Tests now reach each: condition and main with ngspice replaced by a fake that writes
 known waveforms (pulse_share, power, selftest, wire_load_check's flattening) or logs (bbpd_stage);
 power's figures and selftest's verdict as functions of their own (power_figures, selftest_ok, the
-same arithmetic); the aims, the ratio, the phase and the count checks at their edges; worsts in
-both orders; the datasheet's new checks (benches/datasheet.py; docs/notes/datasheet-check.md).
-A real bug found: measure.read_wrdata read a file of one row (docs/notes/wrdata-one-row.md).
-41 new slips, each a patch in tests/slips/ (its first line says that it is a deliberate test bug
-and what it does; 'Test:' names the test that catches it), planted by tests/rtl/slips.py in copies
-like the 23 above. First run of the first 39 (this branch before the last tests): 36 caught, 3
-missed: the loop log's non-convergence after the done flag's stop but not on the next line, the
-loop deck's step twice T_out/50.3 (at 250 MHz the 4.2 ps cap hid it), the lock window's phase
-limit < for <=; 3 caught by another test than the one named (the worst of equal margins was caught
-only by a test of the committed datasheet, since left to make test). Fix: tests for each (a stop reason two lines on, the step
-at 300 MHz, 4.142 ps, a phase of exactly 12.5 % in times exact in binary, equal margins in both
+same arithmetic); the aims, the ratio, the phase and the count checks at their edges; worsts in both
+orders; the datasheet's new checks (benches/datasheet.py; docs/notes/datasheet-check.md). A real bug
+found: measure.read_wrdata read a file of one row (docs/notes/wrdata-one-row.md). 41 new slips, each
+a patch in tests/slips/ (its first line says that it is a deliberate test bug and what it does;
+'Test:' names the test that catches it), planted by tests/rtl/slips.py in copies like the 23 above.
+First run of the first 39 (this branch before the last tests): 36 caught, 3 missed: the loop log's
+non-convergence after the done flag's stop but not on the next line, the loop deck's step twice
+T_out/50.3 (at 250 MHz the 4.2 ps cap hid it), the lock window's phase limit < for <=; 3 caught by
+another test than the one named (the worst of equal margins was caught only by a test of the
+committed datasheet, since left to make test). Fix: tests for each (a stop reason two lines on, the
+step at 300 MHz, 4.142 ps, a phase of exactly 12.5 % in times exact in binary, equal margins in both
 orders), the Test: lines corrected, and two slips more (one time point accepted; the self-test's
 short form reading p0 - p0).
 
