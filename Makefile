@@ -1,11 +1,11 @@
 # isophase-ring: every build, bench and test of the project.
 #   make lock-tt   the closed loop on transistors at the typical corner, and docs/plots/lock_tt.png
-#   make test      the tests and the whole sign-off run (what .ci/run calls)
+#   make test      the tests, the whole sign-off run and the datasheet's check (what .ci/run calls)
 # Both start with `setup`, which installs what the project imports.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
+.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -30,7 +30,17 @@ signoff:
 	if [ $$sst -ne 0 ]; then echo "self-test bench (short form, tt) FAILED"; status=1; fi; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit rtl-test signoff
+# The published datasheet checked without its run (benches/datasheet.py --check with no --run, its
+# --check-doc: every derived number and word of docs/datasheet.md recomputed from the figures it
+# publishes and the tree, docs/notes/datasheet-check.md; a second or so); it runs after the
+# sign-off, so that a stale datasheet does not keep the sign-off from running, and fails the target
+# as the sign-off does.
+datasheet-check:
+	$(PYTHON) benches/datasheet.py --check
+
+test: unit rtl-test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory datasheet-check || status=1; exit $$status
 
 # The main job: the loop at tt outside the sign-off command (build/loop/tt), then its plots (the lock,
 # and the reference step on transistors and the model). It prints one line a reference cycle while
@@ -56,10 +66,11 @@ quadrature: setup
 quadrature-sensitivity: setup
 	$(PYTHON) benches/quadrature.py sensitivity $(or $(CORNER),tt)
 
-# Each recorded slip (deliberate test bugs in the logic, the benches and the model) planted one at a
-# time in a copy (build/slips/NAME), and the check that catches it; prints N caught, M missed and the
-# CPU time: 4.9 CPU minutes of the checks, 5.7 minutes on one core with setup, 4 of them the logic
-# bench's two Verilator builds (with and without its slip)
+# Each recorded slip (deliberate test bugs in the logic, the benches and the model: the list in
+# tests/rtl/slips.py and the patches in tests/slips/) planted one at a time in a copy
+# (build/slips/NAME), and the check that catches it; prints N caught, M missed and the CPU time: 64
+# slips, 5.4 CPU minutes of the checks, 5.5 minutes on one core with setup, about 4 of them the logic
+# bench's two Verilator builds (with and without its slip; docs/notes/test-slips.md)
 slips: setup
 	$(PYTHON) tests/rtl/slips.py
 

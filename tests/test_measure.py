@@ -116,6 +116,25 @@ def test_lock_window_phase_limit_just_inside_and_outside(pp_pct, ok, sign):
     assert got["counts_ok"] == 1 and got["code_ok"] == 1
 
 
+@pytest.mark.parametrize("pct, ok", [(12.5, 1), (12.4, 0), (0.0, 0)])
+def test_lock_window_phase_exactly_at_the_limit(pct, ok):
+    """Times in units where every figure is exact in binary (T_out = 1, the reference 16): delays
+    3 and 3.125 alternating (16 edges 0.75 apart in each cycle) move 0.125 of an output period,
+    12.5 %: at a limit of 12.5 % the phase holds (<=), below it not."""
+    ref = np.arange(33) * 16.0
+    d = 3 + np.array([0.0, 0.125] * 16)
+    clk = np.concatenate([ref[k] + d[k] + 0.75 * np.arange(16) for k in range(32)] + [[ref[-1] + 3]])
+    got = m.lock_window(ref, clk, np.full(33, 300), cycles=32, phase_pct=pct)
+    assert got["phase_pp_pct"] == 12.5 and got["counts_ok"] == 1
+    assert got["phase_ok"] == ok
+
+
+def test_lock_window_no_movement_at_a_zero_limit():
+    ref = np.arange(33) * 16.0
+    clk = np.concatenate([ref[k] + 3 + 0.75 * np.arange(16) for k in range(32)] + [[ref[-1] + 3]])
+    assert m.lock_window(ref, clk, np.full(33, 300), cycles=32, phase_pct=0.0)["phase_ok"] == 1
+
+
 def test_lock_window_one_outlying_delay_in_either_order():
     for where in (3, 28):
         d = np.full(32, 100e-12)
@@ -543,6 +562,26 @@ def test_read_wrdata_good_missing_and_garbled(tmp_path):
     dup = tmp_path / "dup.txt"
     dup.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.25\n 2e-12 0.3\n")
     assert list(m.read_wrdata(dup)["v(a)"]) == [0.1, 0.25, 0.3]
+
+
+@pytest.mark.parametrize("text", [" time v(a)\n 0 0.1\n",                        # one row
+                                  " time v(a)\n 0 0.1\n\n",                      # one row and a blank line
+                                  " time v(a)\n\n 0 0.1\n   \n",
+                                  " time v(a)\n 1e-12 0.1\n 1e-12 0.2\n",         # one time point twice
+                                  " time v(a)\n"])
+def test_read_wrdata_one_row_fails(tmp_path, text):
+    path = tmp_path / "one.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(path)
+
+
+def test_read_wrdata_two_rows_with_blank_lines():
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        path = Path(d) / "two.txt"
+        path.write_text(" time v(a)\n\n 0 0.1\n\n 1e-12 0.2\n\n")
+        assert list(m.read_wrdata(path)["v(a)"]) == [0.1, 0.2]
 
 
 # ---------------------------------------------------------------- the first reference edge's place
