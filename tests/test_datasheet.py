@@ -556,3 +556,12 @@ def test_check_mode_fails_on_a_changed_power_figure(tmp_path):
                                            "| d2s_buf | the four output buffers | 650 |"))
     r = subprocess.run(script + args([KNOWN_RUN], out=out, check=True) + extra, capture_output=True, text=True)
     assert r.returncode == 1 and "differs" in r.stderr
+
+
+def test_run_label_names_the_run_folder_from_build_on():
+    # a run in a temporary clone is named from its build/ folder on, never by the temporary path
+    assert ds.run_label("/tmp/x1/main/build/signoff/ilcm") == "build/signoff/ilcm"
+    assert ds.run_label("build/signoff/ilcm") == "build/signoff/ilcm"
+    # the last build/ counts, and a path without one stays as given
+    assert ds.run_label("/w/build/c/build/signoff/ilcm") == "build/signoff/ilcm"
+    assert ds.run_label("runs/ilcm") == "runs/ilcm"
