@@ -127,12 +127,14 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # a run, docs/notes/loop-timestep.md); breaks_ps (two time-step breakpoints each reference cycle, in
 # ps after its source edge: at ff the run stopped with "Timestep too small" 87 to 90 ps after an
 # edge, in the pulse, at every step and integration method tried, and ran on past those points with
-# breakpoints at 60 and 84 ps: docs/notes/loop-timestep.md).
+# breakpoints at 60 and 84 ps: docs/notes/loop-timestep.md); blocks_after (ss, ff): the model's block runs
+# after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
+# free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 116},
-    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100},
+    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100, "blocks_after": True},
     "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 287.0,
-           "max_cycles": 70},
+           "max_cycles": 70, "blocks_after": True},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
@@ -299,7 +301,7 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
     step_s = STEP_UI * t_out
     ref_delay = preset.get("ref_delay_ps", REF_DELAY_PS)
     max_cycles = preset.get("max_cycles", MAX_CYCLES)
-    ref_delay = ref_delay + FREE_NS * 1e3 if first_edge_ps is None else first_edge_ps  # the first reference edge (ps)
+    ref_delay = ref_delay + preset.get("free_ns", FREE_NS) * 1e3 if first_edge_ps is None else first_edge_ps  # the first reference edge (ps)
     t_stop = ref_delay * 1e-12 + max_cycles * t_ref if t_stop_s is None else t_stop_s
     step_ps = min(round(1e12 * t_out / STEPS_PER_CYCLE, 3), preset.get("max_step_ps", MAX_STEP_PS))
     bits_d = " ".join(f"d{k}" for k in range(ND - 1, -1, -1))
@@ -438,7 +440,11 @@ def main():
     pool = ThreadPoolExecutor(max_workers=1)
     # standalone design runs side by side may set LOOP_BLOCKS_AFTER=1: the blocks are then measured
     # after the transient (at the held code), so that the run holds one ngspice process at a time
-    after_only = bool(os.environ.get("LOOP_BLOCKS_AFTER")) and not os.environ.get("SIGNOFF_DIR")
+    # A preset with blocks_after (ss, ff) measures them after the transient too, and only where the run
+    # reached its step: those corners' runs have raised no settled flag in any recorded attempt, so the
+    # block runs beside them (about 7 to 11 core-minutes each) were spent for no figure
+    after_only = (bool(os.environ.get("LOOP_BLOCKS_AFTER")) and not os.environ.get("SIGNOFF_DIR")) \
+        or bool(preset.get("blocks_after"))
     # at a lower CPU priority (RUN_NICE, benches/blockmeas.py run_ngspice): where the machine holds
     # more runs than cores, the transient, the bench's longest part and CI's longest job, keeps its core
     # (in the CI-style run of commit 1e4962f the tt transient's first 20 cycles, beside the three loop
@@ -447,12 +453,13 @@ def main():
         step_model.measure_step_blocks, run, header, netlist, vdd, fref, dict(env, RUN_NICE=BLOCKS_NICE),
         preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     first_edge_ps, free_period = None, None
+    free_ns = preset.get("free_ns", FREE_NS)
     if "lock_delay_ps" in preset:
         # pre-run: the same deck up to FREE_NS (no reference edge yet), its clk_i edges fitted to
         # place the first edge START_UI from the corner's locked phase (the run measures the start)
         free = run / "loop_free.sp"
         text, *_ = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
-                             first_edge_ps=FREE_NS * 1e3 + 1e6, t_stop_s=FREE_NS * 1e-9, waves="waves_free.txt")
+                             first_edge_ps=free_ns * 1e3 + 1e6, t_stop_s=free_ns * 1e-9, waves="waves_free.txt")
         free.write_text(text)
         with open(run / "loop_free.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", str(free)], cwd=run, env=env, stdout=log, stderr=subprocess.STDOUT)
@@ -461,7 +468,7 @@ def main():
         w = m.read_wrdata(run / "waves_free.txt")
         clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, hysteresis=0.1 * vdd)
         t_first, free_period = m.first_edge_for_phase(
-            clk, (FREE_NS - FIT_NS) * 1e-9, (FREE_NS + 0.1) * 1e-9, preset["lock_delay_ps"] * 1e-12,
+            clk, (free_ns - FIT_NS) * 1e-9, (free_ns + 0.1) * 1e-9, preset["lock_delay_ps"] * 1e-12,
             1 / (16 * fref), preset.get("start_ui", START_UI))
         first_edge_ps = round(t_first * 1e12, 3)
     deck = run / "loop.sp"
