@@ -234,3 +234,26 @@ Before and after (a design change of the bench's logic: both figures; schematic,
 The costs come from different loads of the machine and do not compare by themselves; the time
 points do: 1.7 % fewer, two reference cycles of some 50 core-seconds each at CI's load.
 The ss and ff runs are unchanged by the rule (see above): no flag in either history.
+
+## Two more starts near lock, 6 LSB below and 0.30 of a period late: neither held (2026-12-21)
+Runs (standalone, schematic, tt, the tree of the loop branch after commit fd3b783, the model's blocks
+after the transient): `LOOP_RUN_SUFFIX=_e1 LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{"dac": 508,
+"ref_delay_ps": null, "lock_delay_ps": 145.0, "start_ui": 0.30, "max_cycles": 100}' python3
+benches/loop.py tt` (the pre-run placed the first edge at 20.1673 ns), and the same with
+`"free_ns": 40.0` (e2: the ring free for 40 ns before the first edge, so that its bias has settled
+further; free_ns is a preset key added for this). The aim: a run of about 90 cycles instead of 112,
+the start on A's late side, where the pull is strong, with a slow code against the early drift of
+the unsettled bias.
+Seen (progress lines, cycle:code:phase_ps; A holds about 45 ps, B about 170 ps in these lines):
+- e1: 108, 70, 45, 31 (through A at cycle 2 to 3 without being held), then 101, 88, 199, 211, 226,
+  80, 29, 12, 0, 237, ..., and held at B from cycle 17 (166 to 170 ps, the code walking 500 -> 510 ->
+  505 on B's inverted decisions), as the preset's own run was for 58 cycles;
+- e2: 110, 84, 59, 45 (through A again), 106, 123, 1, 188, 163, 179, 10, 38, 96, 160, 139, 131: no
+  lock point held in 16 cycles with 40 ns free.
+Both stopped by hand (e1 at cycle 24, e2 at 15; about 18 and 12 core-minutes). Cause: from a start a
+quarter period or more from A the ring crosses A within 3 cycles with the acquisition gain's code
+swings (2 LSB a cycle) behind it, and where it lands (A, B or neither) turns on small differences, as
+the earlier starts showed; the start distance the criterion asks for leaves it half way to B. Not
+taken: the tt preset stays the one that locked (112 cycles). The lever left is the loop itself (an
+injection that holds over more than a quarter period, issue of the injection redesign), not the
+start.
