@@ -255,5 +255,5 @@ quarter period or more from A the ring crosses A within 3 cycles with the acquis
 swings (2 LSB a cycle) behind it, and where it lands (A, B or neither) turns on small differences, as
 the earlier starts showed; the start distance the criterion asks for leaves it half way to B. Not
 taken: the tt preset stays the one that locked (112 cycles). The lever left is the loop itself (an
-injection that holds over more than a quarter period, issue of the injection redesign), not the
+injection that holds over more than a quarter period: the pulse and detector redesign of docs/notes/pulse_gen-tracking-2.md), not the
 start.
