@@ -111,7 +111,10 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # (the estimate before, 100 ps, put run 5's start only 0.082 of a period from lock). At tt the first
 # edge is given instead (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145
 # in the tt run of commit b3d58df, which started 0.476 of a period from the lock it reached), which
-# saves the pre-run. The run measures how far it started (start_dac_ok, start_phase_ok) against
+# saves the pre-run. ss and ff likewise: ref_delay_ps 126.504 and 224.918 are where the sign-off's own
+# pre-run placed the first edge for lock_delay_ps 207 and 287 (START_UI 0.5; `signoff sim
+# signoff/ilcm.toml loop --corner ss` and `ff` on the tree of commit 89c5f7c, 2026-12-21): the same main
+# deck, character for character, without the pre-run's 20 ns (about 5 minutes of one core a corner). The run measures how far it started (start_dac_ok, start_phase_ok) against
 # where it settles; nothing here is assumed to hold. A start closer to lock (code 522, 0.40 of a
 # period late of the lock, with the acquisition gain and gear at 1024 and 2) was run and missed the
 # criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
@@ -132,8 +135,8 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 116},
-    "ss": {"band": 9, "dac": 700, "trim": 0, "lock_delay_ps": 207.0, "max_cycles": 100, "blocks_after": True},
-    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 287.0,
+    "ss": {"band": 9, "dac": 700, "trim": 0, "ref_delay_ps": 126.504, "max_cycles": 100, "blocks_after": True},
+    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "ref_delay_ps": 224.918,
            "max_cycles": 70, "blocks_after": True},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled

@@ -25,7 +25,7 @@ out=$(cd "$out" && pwd)
 cd "$out"
 
 orfs=(make -f "$FLOW_HOME/Makefile" --no-print-directory
-      FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES=1)
+      FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES="${FLOW_CORES:-1}")
 
 start=$(date +%s)
 echo "run.sh: flow started $(date -u +%FT%TZ), run folder $out" | tee "$out/run.log"
