@@ -1,7 +1,7 @@
 """Flow bench: ilcm_ctrl through the kit's stock OpenROAD flow (asap7), timed at the slow and the fast
 corner with a 5 % derate, and the detailed router's violations.
 
-Runs flow/run.sh (the flow on one core in build/flow, or in FLOW_OUT if set, then flow/sta.tcl once
+Runs flow/run.sh (the flow on up to three threads in build/flow, or in FLOW_OUT if set, then flow/sta.tcl once
 per corner), or with FLOW_RUN_DIR=DIR parses the run already in DIR without rerunning it (for design
 work only: sign-off runs the flow). Reads
   DIR/report.txt                                 flow/sta.tcl's corner sections and the route counts
@@ -21,7 +21,7 @@ unit, which the report states: ps on asap7),
                    extracted layout at the flow's clocks, with OpenSTA's default switching
                    activity, since the flow gives it no activity file)
   cpu_minutes      the run's own cost: the CPU time (user + system) of flow/run.sh and all that
-                   it ran (the flow's steps and both timing sessions), one core, as run.sh
+                   it ran (the flow's steps and both timing sessions), all threads summed, as run.sh
                    measured it (its `cpu_seconds` in the report); required when this script ran
                    the flow, printed when a parsed run has it
 and comment lines with the end points and each step's CPU and wall time (from the flow's logs). Exit status non-zero, with a one-line
@@ -363,7 +363,7 @@ def main():
               f"hold end point {sec.get('hold_endpoint', '?')}; {sec.get('liberty', '')}")
     for k in ("flow_seconds",):
         if k in report["head"]:
-            print(f"# {k.replace('_', ' ')}: {report['head'][k]} (NUM_CORES=1)")
+            print(f"# {k.replace('_', ' ')}: {report['head'][k]} (NUM_CORES={report['head'].get('num_cores', '?')})")
     if "total_seconds" in report["run"]:
         print(f"# flow and timing, wall: {report['run']['total_seconds']} s")
     for name, wall, cpu in steps:

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ilcm_ctrl through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, asap7), out
-# of tree, on one core; then flow/sta.tcl times the routed layout at the slow and at the fast corner,
+# of tree, on up to three threads (FLOW_CORES); then flow/sta.tcl times the routed layout at the slow and at the fast corner,
 # one corner a session, and reads the detailed router's violation count.
 #
 #   bash flow/run.sh            run folder build/flow (emptied first)
@@ -24,8 +24,15 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"
 
-orfs=(make -f "$FLOW_HOME/Makefile" --no-print-directory
-      FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES="${FLOW_CORES:-1}")
+# Threads: FLOW_CORES, default 3 (or nproc where fewer): the router's workers, whose result does not
+# depend on their number (the DEF of a 3-thread run of this configuration is byte for byte that of the
+# 1-thread run of commit c06bf94: docs/notes/flow-cost.md). The steps run at nice 10, so that the
+# threads beyond the first take only the cores that the sign-off's other jobs leave idle.
+ncpu=$(nproc)
+cores=${FLOW_CORES:-$(( ncpu < 3 ? ncpu : 3 ))}
+[[ $cores =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: FLOW_CORES='$cores' is not a positive whole number" >&2; exit 2; }
+orfs=(nice -n 10 make -f "$FLOW_HOME/Makefile" --no-print-directory
+      FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES="$cores")
 
 start=$(date +%s)
 echo "run.sh: flow started $(date -u +%FT%TZ), run folder $out" | tee "$out/run.log"
@@ -56,6 +63,7 @@ rm -f "$out/report.txt"
 {
     echo "# flow/sta.tcl on $results (6_final.odb, 6_final.spef), SDC flow/ilcm_ctrl.sdc"
     echo "flow_seconds = $((flow_end - start))"
+    echo "num_cores = $cores"
 } > "$out/report.txt"
 for corner in slow fast; do
     if [ "$corner" = slow ]; then lib_list=$slow_libs; else lib_list=$fast_libs; fi

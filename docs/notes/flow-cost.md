@@ -156,3 +156,16 @@ child, and runs reset.sh.
   and `drt::step_dr` could run another schedule, but the source calls them a development aid.
 - No run on an idle machine: every figure here comes from a machine at a load of about 7 on 8
   cores, where the router runs about twice as slow as in the runs of that note.
+
+## Three threads: the same layout in a third of the wall time (2026-12-21)
+The flow is the last job the sign-off queues (the order of the specification's rows) and ran on one
+core while cores stood idle at the run's end (it started about 67 minutes into the CI-style run of
+commit 0b38ea8 and took 28.8 core-minutes). Run: `FLOW_CORES=3 FLOW_OUT=build/flow3 python3
+benches/flow.py` (the tree of commit 89c5f7c, this machine carrying 6 to 8 other runs): 539 s of
+wall time, 17.4 core-minutes (1041 s, every thread summed); the figures as in every earlier run
+(setup 0.6487 / 1.1711 ns, hold 0.0513 / 0.0224 ns slow / fast, 0 violations, 0.798 / 1.27 mW), and
+its 6_final.def byte for byte the DEF of the 1-thread CI-style run of commit c06bf94 (SHA-256
+61b37728..., the one that docs/plots/logic_layout.png carries). The detailed router's result does not
+depend on its thread count here. Taken: flow/run.sh runs the flow on FLOW_CORES threads, default 3
+(nproc where fewer), every step at nice 10 so that the threads beyond the first take idle cores only;
+report.txt records num_cores.
