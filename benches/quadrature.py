@@ -2,7 +2,8 @@
 """Bench "quadrature": the four outputs' quadrature spacing and duty cycle under threshold mismatch.
 
 Rows: quadrature_spacing (figure spacing_err_ps) and duty_cycle (duty_err_pct), each the worst of
-32 fixed mismatch seeds before any trim (the specification's section "Block benches under mismatch").
+32 fixed mismatch seeds before any trim (the specification's section "Block benches under mismatch"),
+judged at every corner of the sign-off run ([[bench]] "quadrature" in signoff/ilcm.toml).
 
 The circuit (schematic; benches/step_model.py inj_deck() on benches/blockmeas.py Decks, the deck of
 bench wire2x's lock runs at wmult 1): ring_osc (its injection switch on stage 0, dummy switches on
@@ -22,27 +23,46 @@ $SIGNOFF_VT_SIGMA_2FIN (15 mV in the specification's corners); the kit cells (AN
 INVx4) and the bench's mirror have none. Seed s draws its offsets as ring.py's mismatch runs do:
 numpy default_rng(s).normal(0, sigmas), one draw a device in deck order; seeds 1 to 32, and seed 0
 the nominal run (no offsets) beside them. ASAP7 has no statistical models: the bench loops over
-the fixed seeds itself, in one ngspice process a pass (alterparam of the mc parameters and reset).
+the fixed seeds itself (alterparam of the mc parameters and reset).
 
-Each seed (one corner, the corner's own temperature):
-- Its code: the ring's frequency moves several per cent under mismatch, beyond the injection's
-  lock range, so each seed gets its own band and DAC code, as the macro's band search and tracking
-  loop would give it. A calibration on the nominal circuit (loop.PRESETS' band and code) gives the
-  free frequency from FIT_FROM to T_FREE after the start and over the lock runs' measured window
-  (their ratio kappa: the bias still settles), Kdac (codes +- KDAC_DELTA) and the band ratio (the
-  next band), and the delay from the reference source's edge to the pulse's centre. Then free runs
-  of T_FREE (from .ic), pass after pass: the code that the seed's free frequency times kappa puts
-  at 16 fref (Kdac scaled by the seed's frequency, or its own secant from two codes of one band;
-  beyond the DAC, the next band), until its frequency times kappa lies within F_TOL_PCT of 16 fref
-  (at most MAX_PASSES passes; a free run whose operating point fails is retried one code up).
-- Its lock run: the same circuit and start as its last free run, the reference source's first
-  edge aimed so that the pulse's centre falls on a predicted upward zero crossing of stage 0 (a
-  lock point; clk_i's edges then lie about half an output period from the reference's), then N_SETTLE + N_MEAS reference cycles; maximum step T_out / 50.3 at the nominal
-  output period, at most 4.2 ps (the loop bench's setting), trap.
-- Locked: exactly 16 rising clk_i edges in each measured reference cycle (between rising edges of
-  the ref pin). A seed whose free runs find no code, whose run fails (operating point, time step,
-  a missing end) or that does not lock is a failed seed: counted, never dropped, and the bench
-  exits non-zero.
+Operating points: `.option gminsteps=0` (no gmin stepping, which fails every time on this deck
+before source stepping solves it) and a .nodeset of every circuit node from the nominal circuit's
+initial transient solution. The same solutions as with gmin stepping on seeds 0, 1 and 2 (every
+node within the raw file's precision) in 1.4 to 3.1 s instead of 1.4 to 14 s
+(`python3 benches/quadrature.py opcheck tt`). A seed whose operating point fails is a failed seed.
+
+Calibration (the nominal circuit, one ngspice process, before the seeds): at the preset band and
+code (loop.PRESETS), a run long enough to reach the lock runs' measured window with one reference
+edge after it: its free frequency from FIT_FROM to T_FREE (what a seed's free run reads), over the
+lock runs' measured window (their ratio kappa: the bias still settles) and the delay from the
+reference source's edge to the pulse's centre; the preset code +- KDAC_DELTA (Kdac) and the next
+band (the band ratio), T_FREE each.
+
+Each seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a time):
+- The free run: T_FREE (3 ns) from .ic at the preset band and code, the reference held off; its
+  frequency f from clk_i's rising edges from FIT_FROM to T_FREE.
+- One code prediction (predict_code): the code that puts f x kappa at 16 fref with the calibration's
+  Kdac scaled by f over the nominal frequency, across bands by the band ratio where the DAC runs out.
+  It is not refined: a seed whose prediction misses the injection's pull fails the lock test below.
+- The lock run at that band and code, from .ic: it halts at T_AIM, reads its own upward stage-0
+  crossings after FIT_AIM, aims the reference source's first edge so that the pulse's centre falls
+  on the next predicted upward crossing (aim_reference; clk_i's edges then lie about half an output
+  period from the reference's), alters the source so and resumes, for N_SETTLE settling and N_MEAS
+  measured reference cycles; maximum step T_out / 50.3 at the nominal output period, at most 4.2 ps
+  (3.0 ps and two breakpoints a reference cycle at ff, PROCESS_STEP), trap. The halted and resumed
+  run gives the same figures as an uninterrupted one with the same first edge within 0.01 ps and
+  0.01 % (the opcheck run).
+- Locked (lock_figures, by the specification's lock criterion on the measured cycles): exactly 16
+  rising clk_i edges in each measured reference cycle (between rising edges at the ref pin), AND the
+  delay from each reference edge that opens or closes a measured cycle to the next rising clk_i edge
+  moves by at most 2 % of the output period peak to peak (phase_test). With one measured cycle that
+  is the phase's movement over it: a slip of more than 2 % of the output period a reference cycle
+  (5 ps at tt) fails the seed, however many edges it counts; a slower one is not seen. The loop's
+  criterion takes 32 cycles; the bench measures one for its cost (docs/notes/quadrature-bench.md).
+- A seed whose free run or lock run fails (operating point, time step, a missing end, no code), or
+  that does not lock, is a failed seed: counted and printed, never dropped; with any failed seed,
+  or the nominal seed not locked, the bench prints its figures and exits non-zero (the sign-off then
+  fails both rows at that corner).
 - Figures over the measured cycles (quad_figures, edges at vdd/2 by linear interpolation):
   spacing_err_ps, the largest |mean spacing - T/4| of the four spacings between successive rising
   edges clk_i -> clk_q -> clk_ib -> clk_qb -> clk_i, T the mean measured output period; duty_err_pct,
@@ -50,23 +70,27 @@ Each seed (one corner, the corner's own temperature):
   printed too (spacing_err_cycle_ps_max, duty_err_cycle_pct_max): the pulse moves the cycle it lands
   in, which a trim of the static error would not remove.
 
-Printed (name = value): spacing_err_ps and duty_err_pct (the worst seed's), their worst seed
-(_seed), mean (_mean) and spread (_sigma, over the seeds that locked), failed_seeds, seeds,
-seed_first, seed_last, sigma_vt_2fin_mv, mc_devices, nominal_locked and the nominal seed's figures,
-each seed's seedNN_locked, seedNN_spacing_err_ps, seedNN_duty_err_pct, sim_minutes,
-cpu_minutes_per_seed and cpu_minutes (CPU time of the bench and its ngspice processes, one core,
-benches/cpu_cost.py). quadrature.json in the run folder holds every seed's band, code, counts,
-spacings and duties.
+Printed (name = value): spacing_err_ps and duty_err_pct (the worst locked seed's), their worst seed
+(_seed), mean (_mean) and spread (_sigma, over the seeds that locked), failed_seeds, each failed
+seed's seedNN_failed = 1, seeds, seed_first, seed_last, sigma_vt_2fin_mv, mc_devices,
+measured_ref_cycles, settling_ref_cycles, nominal_locked and the nominal seed's figures, each seed's
+seedNN_locked, seedNN_phase_pp_pct, seedNN_spacing_err_ps, seedNN_duty_err_pct, phase_pp_pct_max,
+the CPU time by part (cpu_minutes_op / _free / _lock / _failed for the seeds, cpu_minutes_nodeset
+and cpu_minutes_cal for the nominal runs; ngspice's own analysis times split the operating points
+off), sim_minutes, cpu_minutes_per_seed and cpu_minutes (CPU time of the bench and its ngspice
+processes, one core, benches/cpu_cost.py). The reason of each failed seed goes to stderr;
+quadrature.json in the run folder holds every seed's band, code, counts, delays, spacings and duties.
 
 Sensitivity (a design run, not the rows' figure): python3 benches/quadrature.py sensitivity
 [CORNER] runs the same seeds' offsets (QUAD_SENS_SEEDS, default 4) on one group of devices at a time
 (GROUPS: the four buffers, their first stages, the ring cells, the bias: tail_dac and replica_bias;
 QUAD_GROUPS picks some) and prints each group's figures by seed, their largest and rms.
+The operating-point and halt check (a design run): python3 benches/quadrature.py opcheck [CORNER].
 
 Standalone: python3 benches/quadrature.py [CORNER] runs in build/ring/CORNER_T_quadrature with
-benches/header.py and the leaves of ip/; QUAD_SEEDS (fewer seeds) and QUAD_JOBS (ngspice processes
-side by side, each on its share of the seeds) are for design runs only. The bench is not in the
-sign-off run for its cost (docs/notes/quadrature-bench.md); `make quadrature CORNER=..` runs it.
+benches/header.py and the leaves of ip/; QUAD_SEEDS (fewer seeds) and QUAD_JOBS (seeds side by side)
+are for design runs only; `make quadrature CORNER=..` runs it. In the sign-off run it takes its
+32 seeds one ngspice process at a time on the one core the sign-off gives a job.
 """
 import json
 import math
@@ -263,7 +287,9 @@ def bench_deck(dk, band, code, step, trim, name, saves=(), ic=None, breaks_ps=No
         raise BenchError("the injection deck has no single .option line")
     # the loop bench's options: its rshunt lets the operating point of the mismatch copies converge
     # (without it, Newton and gmin stepping failed and source stepping failed on some seeds)
-    text = text.replace(opt + "\n", f".option {loop.SPICE_OPTIONS}\n")
+    # gminsteps=0: no gmin stepping, which fails every time on this deck before source stepping
+    # solves it (11 to 17 s); without it the same point in about 2 s (docs/notes/quadrature-bench.md)
+    text = text.replace(opt + "\n", f".option {loop.SPICE_OPTIONS} gminsteps=0\n")
     ic = bm.RING_IC if ic is None else ic
     pat = re.compile(r"(?m)^\.ic .*$")
     if len(pat.findall(text)) != 1:
@@ -333,10 +359,16 @@ def run_status(log_text, tags, returncode, token="QUAD_RUN_DONE", where="the log
 
 # ---------------------------------------------------------------- settings
 
-T_FREE = 3.0e-9         # the ring runs free (from .ic) this long before the first reference edge
-FIT_FROM = 1.5e-9       # a free run's frequency and phase from its edges after this
-N_SETTLE = 1            # reference cycles after the first before the measured one
+T_FREE = 3.0e-9         # a seed's free run at the preset band and code (from .ic), its frequency read
+FIT_FROM = 1.5e-9       # from its rising clk_i edges after this
+T_AIM = 1.2e-9          # the lock run halts here (free from .ic at its predicted code); its first
+FIT_AIM = 0.25e-9       # reference edge is aimed from its own upward stage-0 crossings after FIT_AIM
+AIM_GUARD_S = 5e-12     # the aimed source edge at least this long after the halt
+AIM_SLACK_UI = 1.5      # the aimed edge lies within this many output periods of the halt (else the seed fails)
+N_SETTLE = 1            # reference cycles from the first edge at the pin before the measured ones
 N_MEAS = 1              # measured reference cycles (16 output cycles each)
+TAIL_UI = 1.5           # each lock run ends this many output periods after its last measured reference edge
+PHASE_PCT = 2.0         # the lock criterion's phase bound: % of the output period, peak to peak
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE   # maximum time step: T_out / 50.3 at the nominal output period,
 MAX_STEP_PS = loop.MAX_STEP_PS           # at most 4.2 ps (the loop bench's setting)
 # The fast process: the loop bench's two time-step breakpoints each reference cycle (as the wire2x
@@ -349,15 +381,7 @@ FF_MAX_STEP_PS = 3.0
 PROCESS_STEP = {"ff": {"max_step_ps": FF_MAX_STEP_PS,
                        "breaks_ps": tuple(loop.PRESETS["ff"]["breaks_ps"])}}
 KDAC_DELTA = 64         # the calibration's DAC-gain runs sit this many LSB either side of the preset
-F_TOL_PCT = 0.15        # a seed's code is taken once its free frequency (times kappa) lies this close
-                        # to 16 fref (0.15 %: 6 ps of drift a reference cycle at tt, well inside the
-                        # injection's pull; a tolerance of 4 LSB was not reached in 4 passes by 19
-                        # of 33 seeds: the DAC's bits carry mismatch too, docs/notes/quadrature-bench.md)
-SECANT_MIN = 32         # a seed's own Kdac from two codes of one band at least this far apart
 CODE_MARGIN = 8         # codes kept this far inside the DAC; beyond, the next band
-MAX_PASSES = 4          # free runs a seed at most to find its code (a run whose operating point fails
-                        # is retried one code up in the next pass)
-TAIL_S = 0.3e-9         # each lock run ends this long after its last measured reference edge at the pin
 CAL_TAIL_S = 0.4e-9     # the calibration's long run: one reference edge this long before its end
 
 
@@ -436,6 +460,43 @@ def next_setting(band, code, f_est, f_target, kdac, band_ratio, nb, nd, margin=C
     return b, int(round(c_new))
 
 
+def predict_code(f_free, cal, band0, code0, f_target, nb, nd):
+    """The one code prediction of a seed: its free frequency f_free at the preset (band0, code0),
+    times the calibration's kappa (the free frequency over the lock window against the one read
+    from FIT_FROM to T_FREE), moved to f_target with the calibration's Kdac scaled by f_free over
+    the nominal frequency and its band ratio (next_setting). Fails when no band reaches."""
+    for key in ("kappa", "kdac", "band_ratio", "f_short"):
+        if not (key in cal and math.isfinite(cal[key]) and cal[key] > 0):
+            raise BenchError(f"predict_code: calibration {key} missing or not positive")
+    if not (math.isfinite(f_free) and f_free > 0):
+        raise BenchError(f"predict_code: free frequency {f_free!r}")
+    kdac = cal["kdac"] * f_free / cal["f_short"]
+    return next_setting(band0, code0, f_free * cal["kappa"], f_target, kdac, cal["band_ratio"], nb, nd)
+
+
+def phase_test(ref_edges, clk_edges, first, last, n_ratio=N_RATIO, phase_pct=PHASE_PCT):
+    """The lock criterion's phase condition over the reference cycles first .. last - 1: the delay
+    from each reference edge ref_first .. ref_last (the edges that open and close the measured
+    cycles) to the next rising clk_i edge, unwrapped about their median modulo the output period
+    (the window's mean reference period over n_ratio), must move by at most phase_pct % of the output
+    period peak to peak. Returns (delays in s, peak to peak in % of the output period, ok). Fails
+    when a reference edge has no clk_i edge after it or the window is not inside the edges."""
+    ref = _edges_array("reference", ref_edges)
+    clk = _edges_array("clk_i rising", clk_edges)
+    if not 0 <= first < last < ref.size:
+        raise BenchError(f"phase_test: reference edges {first} to {last} of {ref.size}")
+    edges = ref[first:last + 1]
+    nxt = m.edges_after(edges, clk)
+    if np.any(np.isnan(nxt)):
+        raise BenchError("phase_test: a reference edge has no rising clk_i edge after it (the run ends too early)")
+    d = nxt - edges
+    t_out = float(np.mean(np.diff(edges))) / n_ratio
+    med = float(np.median(d))
+    d = med + (d - med + t_out / 2) % t_out - t_out / 2
+    pp = 100.0 * float(np.ptp(d)) / t_out
+    return d, pp, bool(pp <= phase_pct)
+
+
 # ---------------------------------------------------------------- runs
 
 class Bench:
@@ -468,7 +529,9 @@ class Bench:
             self.folders.append(f)
         self.cpu_s = 0.0
         self.batch_cpu = {}
+        self.part_cpu = {}
         self.processes = 0
+        self.breaks_ps = breaks_ps
 
     def batch(self, name, runs):
         """runs [(tag, alters, t_stop, t_save)] split over the workers, one ngspice process each, side
@@ -525,6 +588,7 @@ class Bench:
               ["reset", "save all", "tran 0.5p 1p", f"write {raw} all", "echo QUAD_RUN_DONE op", "quit", ".endc", ".end"]
         status, cpu = simulate(folder, "op", self.text + "\n".join(ctl) + "\n", self.env, [("op",)])
         self.cpu_s += cpu
+        self.batch_cpu["nodeset"] = self.batch_cpu.get("nodeset", 0.0) + cpu
         if status["op"] is not None:
             raise BenchError(f"the nominal operating point failed: {status['op']}")
         nodes = read_op_raw(raw)
@@ -533,6 +597,52 @@ class Bench:
         self.text = self.text.replace("\n.control\n", "\n* the nominal operating point\n" + "\n".join(lines) + "\n.control\n")
         self.log(f"quadrature: nominal operating point, {len(nodes)} node voltages as .nodeset")
 
+    def op_solution(self, seed, text, tag):
+        """One seed's initial transient solution at the preset band and code in a deck text (one
+        ngspice process): {node: volts} and the process' CPU seconds. Fails when it fails."""
+        folder = self.folders[0]
+        raw = folder / f"{tag}.raw"
+        ctl = ["set noaskquit", "set filetype=ascii"] + self.alters(seed, self.band0, self.code0, 1.0) + \
+              ["reset", "save all", "tran 0.5p 1p", f"write {raw} all", f"echo QUAD_RUN_DONE {tag}", "quit", ".endc", ".end"]
+        status, cpu = simulate(folder, tag, text + "\n".join(ctl) + "\n", self.env, [(tag,)])
+        if status[tag] is not None:
+            raise BenchError(f"operating point {tag}: {status[tag]}")
+        return read_op_raw(raw), cpu
+
+    def op_check(self, seeds):
+        """The operating point without gmin stepping (the deck's gminsteps=0) against the one with
+        ngspice's default gmin stepping, both from the nominal .nodeset, at the preset band and code:
+        {seed: (largest |difference| over the circuit's nodes in V, its node, CPU s without, CPU s with)}."""
+        with_gmin = self.text.replace(" gminsteps=0\n", "\n", 1)
+        if with_gmin == self.text:
+            raise BenchError("op_check: the deck holds no gminsteps=0")
+        out = {}
+        for s in seeds:
+            a, ca = self.op_solution(s, self.text, f"op_nogmin_s{s}")
+            b, cb = self.op_solution(s, with_gmin, f"op_gmin_s{s}")
+            if set(a) != set(b):
+                raise BenchError(f"op_check: seed {s}: the two solutions hold different nodes")
+            k = max(a, key=lambda n: abs(a[n] - b[n]))
+            out[s] = (abs(a[k] - b[k]), k, ca, cb)
+        return out
+
+    def halt_check(self, seed):
+        """The seed's run (seed_run: its lock run halted at T_AIM, the reference source altered and
+        resumed) against an uninterrupted lock run at the same band, code and first reference edge
+        (the parameter tref0 set before the run, one batch process). Returns (halted figures,
+        uninterrupted figures)."""
+        r = self.seed_run(seed)
+        if not isinstance(r, dict):
+            raise BenchError(f"halt_check: {r[1]}")
+        t_stop = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref + self.cal["pin_delay"] + \
+            (AIM_SLACK_UI + TAIL_UI) / (N_RATIO * self.fref)
+        tag = f"whole_s{seed}"
+        res = self.batch(tag, [(tag, self.alters(seed, r["band"], r["code"], r["tref0"]), t_stop, FIT_AIM)])
+        w, why = res[tag]
+        if w is None:
+            raise BenchError(f"halt_check: the uninterrupted run failed: {why}")
+        return r, lock_figures(w, self.vdd)
+
     def calibrate(self):
         """Nominal runs (no offsets): the preset band and code long enough to reach the lock runs'
         measured window (kappa: the free frequency there over the one a short run reads from
@@ -540,12 +650,13 @@ class Bench:
         edge to the pulse's centre); the preset code +- KDAC_DELTA (Kdac) and the next band up (the
         band ratio), T_FREE each."""
         b0, c0 = self.band0, self.code0
-        w_end = T_FREE + (N_SETTLE + N_MEAS) * self.t_ref
-        t_edge = w_end + 0.05e-9
-        t_long = w_end + CAL_TAIL_S
+        w_from = T_AIM + N_SETTLE * self.t_ref
+        w_end = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref
+        t_edge = max(w_end, T_FREE) + 0.05e-9
+        t_long = t_edge + CAL_TAIL_S
         lo, hi = max(0, c0 - KDAC_DELTA), min(2 ** self.dk.nd - 1, c0 + KDAC_DELTA)
         b1 = b0 + 1 if b0 + 1 < 2 ** self.dk.nb else b0 - 1
-        runs = [("cal_long", self.alters(0, b0, c0, t_edge), t_long, FIT_FROM),
+        runs = [("cal_long", self.alters(0, b0, c0, t_edge), t_long, min(FIT_FROM, w_from)),
                 ("cal_lo", self.alters(0, b0, lo, 1.0), T_FREE, FIT_FROM),
                 ("cal_hi", self.alters(0, b0, hi, 1.0), T_FREE, FIT_FROM),
                 ("cal_band", self.alters(0, b1, c0, 1.0), T_FREE, FIT_FROM)]
@@ -556,7 +667,7 @@ class Bench:
         vdd = self.vdd
         w = res["cal_long"][0]
         f_short = free_estimate(w["time"], vdd, w["v(clk_i)"], FIT_FROM, T_FREE)
-        f_window = free_estimate(w["time"], vdd, w["v(clk_i)"], T_FREE + N_SETTLE * self.t_ref, w_end)
+        f_window = free_estimate(w["time"], vdd, w["v(clk_i)"], w_from, w_end)
         ref = m.crossings(w["time"], w["v(ref)"], vdd / 2, True, 0.1 * vdd)
         pc = bm._pulse_centres(w["time"], w["v(pulse)"], vdd)
         pc = pc[pc > t_edge]
@@ -576,92 +687,243 @@ class Bench:
                  f"after the source edge")
         return self.cal
 
-    def find_codes(self, seeds):
-        """Free runs (T_FREE, reference held low) of every seed at its band and code, pass after pass:
-        each asks for the code that its frequency, times kappa, puts at 16 fref (Kdac scaled by the
-        seed's frequency over the calibration's, or the seed's own secant from two codes of one band
-        SECANT_MIN or more apart); a seed is done when its frequency times kappa lies within
-        F_TOL_PCT of 16 fref. A run that fails (its operating point) is retried one code up. Returns {seed: (band, code, waveform of its last free run, passes) or (None, reason)}."""
+    def seed_run(self, seed):
+        """One seed in one ngspice process (NgPipe): the free run at the preset band and code, the
+        code prediction, the lock run at that code aimed from its own crossings. Returns its figures
+        (a dict) or (None, reason); the part costs go to self.part_cpu."""
+        rec = {"seed": seed}
         f_target = N_RATIO * self.fref
-        state = {s: {"band": self.band0, "code": self.code0, "passes": 0, "hist": []} for s in seeds}
+        with NgPipe(self.folders[0], self.env, self.text) as ng:
+            try:
+                # the free run: preset band and code, reference held off
+                ng.setup(self.alters(seed, self.band0, self.code0, 1.0), self.saves)
+                ng.tran(self.step, T_FREE, FIT_AIM)
+                w = ng.waves(f"free_s{seed}", self.saves)
+                self.split_cpu("free", ng)
+                f_b = free_estimate(w["time"], self.vdd, w["v(clk_i)"], FIT_FROM, T_FREE)
+                band, code = predict_code(f_b, self.cal, self.band0, self.code0, f_target, self.dk.nb, self.dk.nd)
+                rec |= {"f_free_ghz": f_b / 1e9, "band": band, "code": code}
+                # the lock run at the predicted code: free to T_AIM, the first reference edge aimed at
+                # the run's own next upward stage-0 crossing, then N_SETTLE + N_MEAS reference cycles
+                t_stop = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref + self.cal["pin_delay"] + \
+                    (AIM_SLACK_UI + TAIL_UI) / f_target
+                ng.setup(self.alters(seed, band, code, 1.0), self.saves)
+                t_halt = ng.tran_halted(self.step, t_stop, FIT_AIM, T_AIM)
+                w = ng.waves(f"aim_s{seed}", ["v(p0)", "v(n0)"])
+                tref0 = aim_reference(w["time"], w["v(p0)"] - w["v(n0)"], t_halt + AIM_GUARD_S,
+                                      self.cal["delay"], FIT_AIM)
+                if tref0 - t_halt > AIM_SLACK_UI / f_target:
+                    raise BenchError(f"the aimed reference edge {tref0:.6g} s lies more than {AIM_SLACK_UI} output "
+                                     f"periods after the halt at {t_halt:.6g} s (the run would end too early)")
+                ng.alter_reference(self.ref_pulse(tref0), self.bk_pulse(tref0))
+                ng.resume_to_end()
+                w = ng.waves(f"lock_s{seed}", self.saves)
+                self.split_cpu("lock", ng)
+                rec["tref0"] = tref0
+                rec |= lock_figures(w, self.vdd)
+            except (BenchError, m.MeasureError) as err:
+                self.add_cpu("failed", ng.take_cpu())
+                return (None, f"seed {seed}: {err}") if "locked" not in rec else rec
+        return rec
+
+    def add_cpu(self, part, sec):
+        self.part_cpu[part] = self.part_cpu.get(part, 0.0) + sec
+
+    def split_cpu(self, part, ng):
+        """The CPU time of the process since the last reading, split into the operating point
+        (ngspice's own total analysis time less its transient time, rusage) and the run."""
+        cpu = ng.take_cpu()
+        op = min(max(ng.op_seconds(), 0.0), cpu)
+        self.add_cpu("op", op)
+        self.add_cpu(part, cpu - op)
+
+    def ref_pulse(self, tref0):
+        """The reference source's pulse vector (alter) with its first edge at tref0, as bench_deck
+        writes it with the parameter tref0."""
+        hi = self.t_ref / 2 - bm.REF_EDGE
+        return [0.0, self.vdd, tref0, bm.REF_EDGE, bm.REF_EDGE, hi, self.t_ref]
+
+    def bk_pulse(self, tref0):
+        """The breakpoint source's pulse vector (bench_deck's breakpoint_source) at tref0, or None."""
+        if not self.breaks_ps:
+            return None
+        b0, b1 = self.breaks_ps
+        return [0.0, 1e-3, tref0 + b0 * 1e-12, 1e-12, 1e-12, (b1 - b0 - 1) * 1e-12, self.t_ref]
+
+    def seeds_runs(self, seeds):
+        """Every seed's run, one ngspice process at a time (QUAD_JOBS side by side in design runs).
+        Returns {seed: figures or (None, reason)}."""
         out = {}
-        pending = list(seeds)
-        for p in range(MAX_PASSES):
-            if not pending:
-                break
-            runs = [(f"free_s{s}_p{p}", self.alters(s, state[s]["band"], state[s]["code"], 1.0), T_FREE, FIT_FROM - 0.2e-9)
-                    for s in pending]
-            res = self.batch(f"free_p{p}", runs)
-            still = []
-            for s in pending:
-                st = state[s]
-                w, why = res[f"free_s{s}_p{p}"]
-                st["passes"] += 1
-                if w is None:
-                    st["fails"] = st.get("fails", []) + [f"pass {p}: {why}"]
-                    if p + 1 < MAX_PASSES and st["code"] + 1 < 2 ** self.dk.nd:
-                        st["code"] += 1
-                        still.append(s)
-                    else:
-                        out[s] = (None, f"free runs failed: {st['fails']}")
-                    continue
-                try:
-                    f_b = free_estimate(w["time"], self.vdd, w["v(clk_i)"], FIT_FROM, T_FREE)
-                    st["hist"].append((st["band"], st["code"], f_b))
-                    same = [h for h in st["hist"] if h[0] == st["band"]]
-                    kdac = self.cal["kdac"] * f_b / self.cal["f_short"]
-                    if len(same) >= 2 and abs(same[-1][1] - same[-2][1]) >= SECANT_MIN:
-                        k2 = (same[-1][2] - same[-2][2]) / (same[-1][1] - same[-2][1])
-                        if k2 > 0:
-                            kdac = k2
-                    nb_, nc = next_setting(st["band"], st["code"], f_b * self.cal["kappa"], f_target, kdac,
-                                           self.cal["band_ratio"], self.dk.nb, self.dk.nd)
-                except (BenchError, m.MeasureError) as err:
-                    out[s] = (None, f"free run, pass {p}: {err}")
-                    continue
-                if abs(f_b * self.cal["kappa"] / f_target - 1) * 100 <= F_TOL_PCT:
-                    out[s] = (st["band"], st["code"], w, st["passes"], f_b)
-                else:
-                    st["band"], st["code"] = nb_, nc
-                    still.append(s)
-            self.log(f"quadrature: free pass {p}: {len(pending) - len(still)} of {len(pending)} seeds settled on a code")
-            pending = still
-        for s in pending:
-            out[s] = (None, f"no code within {F_TOL_PCT} % of 16 fref after {MAX_PASSES} free runs "
-                            f"(last {state[s]['hist'][-1:]}; {state[s].get('fails', [])})")
+        if self.jobs == 1:
+            for s in seeds:
+                out[s] = self.seed_run(s)
+                self.log(f"quadrature: seed {s}: {_brief(out[s])}")
+            return out
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(self.jobs) as pool:
+            for s, r in zip(seeds, pool.map(self.seed_run, seeds)):
+                out[s] = r
+                self.log(f"quadrature: seed {s}: {_brief(r)}")
         return out
 
-    def lock_runs(self, codes):
-        """The injected ring of each seed at its code: free to T_FREE (the very run of its last free
-        run), the reference source's first edge aimed so that the pulse's centre falls on an upward
-        stage-0 crossing, then N_SETTLE + N_MEAS reference cycles. Returns {seed: figures or (None, reason)}."""
-        vdd = self.vdd
-        runs, meta = [], {}
-        for s, c in codes.items():
-            if c[0] is None:
-                continue
-            band, code, w, passes, f_b = c
-            t = w["time"]
-            tref0 = aim_reference(t, w["v(p0)"] - w["v(n0)"], T_FREE, self.cal["delay"], FIT_FROM)
-            n_edges = N_SETTLE + N_MEAS + 1
-            t_stop = tref0 + (n_edges - 1) * self.t_ref + self.cal["pin_delay"] + TAIL_S
-            runs.append((f"lock_s{s}", self.alters(s, band, code, tref0), t_stop, tref0 - 0.1e-9))
-            meta[s] = {"band": band, "code": code, "passes": passes, "f_free_ghz": f_b / 1e9, "tref0": tref0}
-        res = self.batch("lock", runs) if runs else {}
-        out = {}
-        for s, c in codes.items():
-            if c[0] is None:
-                out[s] = (None, c[1])
-                continue
-            w, why = res[f"lock_s{s}"]
-            if w is None:
-                out[s] = (None, f"lock run: {why}")
-                continue
-            try:
-                out[s] = meta[s] | lock_figures(w, vdd, meta[s]["tref0"])
-            except (BenchError, m.MeasureError) as err:
-                out[s] = (None, f"lock run: {err}")
+
+def _brief(r):
+    if not isinstance(r, dict):
+        return f"failed: {r[1]}"
+    return (f"band {r['band']} code {r['code']}, locked {r['locked']} (counts {r['counts']}, phase "
+            f"{r['phase_pp_pct']:.2f} % p-p), spacing {r['spacing_err_ps']:.3f} ps, duty {r['duty_err_pct']:.3f} %")
+
+
+HALT_MESSAGES = ("doAnalyses: Too many iterations without convergence",)
+
+
+class NgPipe:
+    """One ngspice process in pipe mode (ngspice -p) over the runs of one seed, driven command by
+    command: the deck sourced once; each run its alterparam lines, reset, the saved vectors and a
+    transient that halts (stop when time > T) where the bench reads it, alters the reference source
+    and resumes. Every command's output is checked: a failed operating point, 'Timestep too small',
+    an aborted analysis, an error line, a halt that did not come or a process that ended fails the
+    run (BenchError). The CPU time of the process is read from /proc between parts (take_cpu)."""
+
+    TOKEN = "QUAD_PIPE_DONE"
+    BAD = re.compile(r"(?i)timestep too small|aborted|op failed|^\s*error\b|fatal|no such vector|"
+                     r"without convergence|can't find|not found")
+
+    def __init__(self, folder, env, deck_text):
+        self.folder = Path(folder)
+        self.deck = self.folder / "seed.sp"
+        body = deck_text.rstrip()
+        if body.endswith(".control"):
+            body = body[:-len(".control")]
+        self.deck.write_text(body.rstrip() + "\n.end\n")
+        self.log = open(self.folder / "seed.log", "a")
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.n = 0
+        self.cpu_mark = 0.0
+        self.cmd(f"source {self.deck.name}")
+        self.cmd("set noaskquit\nset wr_singlescale\nset wr_vecnames\noption numdgt=12")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+    def cmd(self, text, allow=()):
+        """Send command lines and read the output up to an echoed token; fails on a bad line."""
+        self.n += 1
+        tok = f"{self.TOKEN}_{self.n}"
+        try:
+            self.proc.stdin.write(text + f"\necho {tok}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as err:
+            raise BenchError(f"ngspice ended before the command {text.splitlines()[0]!r}: {err}") from None
+        lines = []
+        while True:
+            ln = self.proc.stdout.readline()
+            if not ln:
+                self.log.write("".join(lines))
+                raise BenchError(f"ngspice ended during {text.splitlines()[0]!r} (see seed.log)")
+            if ln.strip() == tok:
+                break
+            lines.append(ln)
+        out = "".join(lines)
+        self.log.write(out)
+        self.log.flush()
+        bad = [ln for ln in lines if self.BAD.search(ln) and not any(a in ln for a in allow)]
+        if bad:
+            raise BenchError(f"ngspice: {bad[0].strip()} (in {text.splitlines()[0]!r}; seed.log)")
         return out
+
+    def setup(self, alters, saves):
+        """A run's parameters, a reset (the deck re-read with them) and the vectors to save."""
+        self.cmd("destroy all\ndelete all\n" + "\n".join(alters) + "\nreset\nsave " + " ".join(saves))
+
+    def _tran(self, step, t_stop, t_save):
+        return f"tran {step * 1e12:.4f}p {t_stop * 1e12:.2f}p {t_save * 1e12:.2f}p {step * 1e12:.4f}p"
+
+    def tran(self, step, t_stop, t_save):
+        """A whole transient to t_stop (saving from t_save); fails when it ends early."""
+        self.t_stop = t_stop
+        self.cmd(self._tran(step, t_stop, t_save))
+        self.check_end()
+
+    def tran_halted(self, step, t_stop, t_save, t_halt):
+        """Start a transient to t_stop (saving from t_save) that halts past t_halt; returns the
+        time reached. Fails when the operating point fails or the halt does not come."""
+        # the halt prints "condition met" and then doAnalyses' message for the paused analysis, which
+        # reads "pause requested" or, on some halts, "Too many iterations without convergence"; the
+        # run resumes from it to the same waveforms as an uninterrupted run (docs/notes/quadrature-bench.md)
+        out = self.cmd(f"stop when time > {t_halt:.6e}\n" + self._tran(step, t_stop, t_save), allow=HALT_MESSAGES)
+        if "condition met" not in out:
+            raise BenchError(f"the transient did not halt at {t_halt:g} s (seed.log)")
+        self.t_stop = t_stop
+        return self.now()
+
+    def check_end(self):
+        t = self.now()
+        if t < self.t_stop * 0.999:
+            raise BenchError(f"the transient ended at {t:g} s, before {self.t_stop:g} s")
+
+    def op_seconds(self):
+        """ngspice's total analysis time less its transient analysis time for the last run (s):
+        the operating point's part."""
+        out = self.cmd("rusage time\nrusage trantime")
+        tot = re.search(r"(?i)total analysis time[^=]*=\s*([-+0-9.eE]+)", out)
+        tr = re.search(r"(?i)transient analysis time[^=]*=\s*([-+0-9.eE]+)", out)
+        if not (tot and tr):
+            raise BenchError(f"ngspice's rusage gave no analysis times: {out[-300:]!r}")
+        return float(tot.group(1)) - float(tr.group(1))
+
+    def resume_to_end(self):
+        self.cmd("delete all\nresume")
+        self.check_end()
+
+    def now(self):
+        out = self.cmd("print time[length(time)-1]")
+        mt = re.search(r"=\s*([-+0-9.eE]+)", out)
+        if not mt:
+            raise BenchError(f"no time read from ngspice: {out[-200:]!r}")
+        return float(mt.group(1))
+
+    def waves(self, tag, vectors):
+        path = self.folder / f"{tag}.txt"
+        if path.exists():
+            path.unlink()
+        self.cmd(f"wrdata {path.name} {' '.join(vectors)}")
+        return m.read_wrdata(path)
+
+    def alter_reference(self, ref, bk=None):
+        vec = lambda v: "[ " + " ".join(f"{x:.9e}" for x in v) + " ]"  # noqa: E731
+        lines = [f"alter @vref[pulse] = {vec(ref)}"]
+        if bk is not None:
+            lines.append(f"alter @vbk[pulse] = {vec(bk)}")
+        self.cmd("\n".join(lines))
+
+    def take_cpu(self):
+        """CPU seconds of the process since the last call."""
+        try:
+            f = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            now = (int(f[11]) + int(f[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            now = self.cpu_mark
+        d, self.cpu_mark = now - self.cpu_mark, now
+        return d
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            self.proc.stdout.read()
+        except (OSError, ValueError):
+            pass
+        self.proc.wait()
+        self.log.close()
 
 
 def read_op_raw(path):
@@ -696,20 +958,35 @@ def read_op_raw(path):
     return out
 
 
-def lock_figures(w, vdd, tref0, n_settle=N_SETTLE, n_meas=N_MEAS):
-    """One lock run's figures: the counts of rising clk_i edges in each measured reference cycle
-    (the cycles n_settle .. n_settle + n_meas - 1 after the first edge at the pin), locked (16 in
-    each), and quad_figures over the measured cycles, in ps and %. Fails when the pin holds other
-    than n_settle + n_meas + 1 reference edges."""
+def lock_figures(w, vdd, n_settle=N_SETTLE, n_meas=N_MEAS):
+    """One lock run's figures from its waveforms w (time, v(ref), v(clk_i) .. v(clk_qb)): the
+    measured reference cycles are n_settle .. n_settle + n_meas - 1 after the first edge at the ref
+    pin. locked = 1 when each of them holds exactly 16 rising clk_i edges (lock_counts) and the
+    delay from each of their reference edges (opening and closing) to the next rising clk_i edge
+    moves by at most PHASE_PCT % of the output period peak to peak (phase_test); then quad_figures
+    over the measured cycles, in ps and %. Fails when the pin holds other than n_settle + n_meas + 1
+    reference edges."""
     t = w["time"]
     ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
     if ref.size != n_settle + n_meas + 1:
         raise BenchError(f"{ref.size} reference edges at the pin, {n_settle + n_meas + 1} expected")
     rise = {o: m.crossings(t, w[f"v({o})"], vdd / 2, True, 0.1 * vdd) for o in OUTPUTS}
     fall = {o: m.crossings(t, w[f"v({o})"], vdd / 2, False, 0.1 * vdd) for o in OUTPUTS}
-    counts, locked = lock_counts(ref, rise["clk_i"], n_settle, n_settle + n_meas)
-    q = quad_figures(rise, fall, ref[n_settle], ref[n_settle + n_meas])
-    return {"locked": int(locked), "counts": counts, "period_ps": q["period"] * 1e12, "cycles": q["cycles"],
+    return edge_figures(ref, rise, fall, n_settle, n_meas)
+
+
+def edge_figures(ref, rise, fall, n_settle=N_SETTLE, n_meas=N_MEAS):
+    """lock_figures from edge times (s): ref, the rising edges at the ref pin; rise and fall,
+    {output: edges} for OUTPUTS."""
+    last = n_settle + n_meas
+    counts, counts_ok = lock_counts(ref, rise.get("clk_i", []), n_settle, last)
+    delays, pp, phase_ok = phase_test(ref, rise["clk_i"], n_settle, last)
+    q = quad_figures(rise, fall, ref[n_settle], ref[last])
+    every = m.edges_after(ref[:last + 1], rise["clk_i"]) - ref[:last + 1]   # the settling edges' too, for the log
+    return {"locked": int(counts_ok and phase_ok), "counts_ok": int(counts_ok), "phase_ok": int(phase_ok),
+            "counts": counts, "delays_ps": [float(x) * 1e12 for x in delays], "phase_pp_pct": pp,
+            "delays_all_ps": [float(x) * 1e12 for x in every],
+            "period_ps": q["period"] * 1e12, "cycles": q["cycles"],
             "spacing_err_ps": q["spacing_err"] * 1e12, "spacing_errors_ps": [x * 1e12 for x in q["spacing_errors"]],
             "spacing_err_cycle_ps": q["spacing_err_cycle"] * 1e12, "duty_pct": q["duty_pct"],
             "duty_err_pct": q["duty_err_pct"], "duty_err_cycle_pct": q["duty_err_cycle_pct"]}
@@ -735,8 +1012,7 @@ def measure_seeds(bench, seeds, base=None):
     else:
         bench.text, bench.cal = base.text, base.cal
         everyone = [s for s in seeds if s != 0]
-    codes = bench.find_codes(everyone)
-    return bench.lock_runs(codes)
+    return bench.seeds_runs(everyone)
 
 
 def verdicts(results, seeds):
@@ -748,15 +1024,76 @@ def show(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def show_costs(bench):
+    """The run's CPU time by part (core-minutes on one core): the nominal .nodeset and the
+    calibration (their own processes), then the seeds' operating points, free runs and lock runs
+    (and the runs of failed seeds past their last whole part)."""
+    for name, sec in bench.batch_cpu.items():
+        show(f"cpu_minutes_{name}", sec / 60)
+    for part in ("op", "free", "lock", "failed"):
+        show(f"cpu_minutes_{part}", bench.part_cpu.get(part, 0.0) / 60)
+
+
+def report(results, seeds, show=show, log=print):
+    """Print every seed's figures and the summary (name = value); returns (summary, failed): failed
+    when any seed of `seeds` failed or did not lock, or the nominal seed 0 did not lock."""
+    nominal = results.get(0)
+    if isinstance(nominal, dict):
+        show("nominal_locked", nominal["locked"])
+        show("nominal_phase_pp_pct", nominal["phase_pp_pct"])
+        show("nominal_spacing_err_ps", nominal["spacing_err_ps"])
+        show("nominal_duty_err_pct", nominal["duty_err_pct"])
+        if not nominal["locked"]:
+            log(f"quadrature: the nominal seed did not lock: counts {nominal['counts']}, phase {nominal['phase_pp_pct']:.3f} % p-p")
+    else:
+        show("nominal_locked", 0)
+        log(f"quadrature: the nominal run failed: {nominal[1] if nominal else 'no result'}")
+    for s in seeds:
+        r = results.get(s)
+        if isinstance(r, dict):
+            show(f"seed{s:02d}_locked", r["locked"])
+            show(f"seed{s:02d}_phase_pp_pct", r["phase_pp_pct"])
+            show(f"seed{s:02d}_spacing_err_ps", r["spacing_err_ps"])
+            show(f"seed{s:02d}_duty_err_pct", r["duty_err_pct"])
+            if not r["locked"]:
+                log(f"quadrature: seed {s} did not lock: counts {r['counts']}, phase {r['phase_pp_pct']:.3f} % p-p "
+                    f"(delays {', '.join(f'{d:.2f}' for d in r['delays_ps'])} ps)")
+        else:
+            show(f"seed{s:02d}_locked", 0)
+            log(f"quadrature: seed {s} failed: {r[1] if r else 'no result'}")
+    v = verdicts(results, seeds)
+    for s in seeds:
+        if v.get(s) is None:
+            show(f"seed{s:02d}_failed", 1)
+    good = [s for s in seeds if v.get(s) is not None]
+    summary = summarise(v, seeds) if good else {"failed_seeds": len(seeds), "failed": list(seeds), "ok": False}
+    if good:
+        for key in ("spacing_err_ps", "duty_err_pct"):
+            show(key, summary[key])
+            show(f"{key}_seed", summary[f"{key}_seed"])
+            show(f"{key}_mean", summary[f"{key}_mean"])
+            show(f"{key}_sigma", summary[f"{key}_sigma"])
+        show("spacing_err_cycle_ps_max", max(v[s]["spacing_err_cycle_ps"] for s in good))
+        show("duty_err_cycle_pct_max", max(v[s]["duty_err_cycle_pct"] for s in good))
+        show("phase_pp_pct_max", max(v[s]["phase_pp_pct"] for s in good))
+    else:
+        log("quadrature: every seed failed: no spacing or duty figure")
+    show("failed_seeds", summary["failed_seeds"])
+    failed = summary["failed_seeds"] > 0 or not (isinstance(nominal, dict) and nominal["locked"] == 1)
+    return summary, failed
+
+
 def main(argv):
     start = time.time()
     mode = "bench"
-    if argv and argv[0] == "sensitivity":
-        mode, argv = "sensitivity", argv[1:]
+    if argv and argv[0] in ("sensitivity", "opcheck"):
+        mode, argv = argv[0], argv[1:]
     sys.argv = [sys.argv[0]] + argv
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
+    if signoff and mode != "bench":
+        raise BenchError(f"the {mode} run is a design run, not a sign-off one")
     if not signoff:
-        os.environ["RING_TAG"] = "_quadrature" if mode == "bench" else "_quadrature_sens"
+        os.environ["RING_TAG"] = {"bench": "_quadrature", "sensitivity": "_quadrature_sens", "opcheck": "_quadrature_op"}[mode]
     run, corner, temp, header, netlist, vdd, fref, env = ring.corner_setup()
     if corner not in loop.PRESETS:
         raise BenchError(f"no preset for corner {corner}")
@@ -764,7 +1101,7 @@ def main(argv):
     sigma = sigma_2fin()
     jobs = 1 if signoff else int(os.environ.get("QUAD_JOBS", "1"))
     record = {"corner": corner, "temp": temp, "vdd": vdd, "fref": fref, "sigma_vt_2fin": sigma,
-              "preset": preset, "mode": mode}
+              "preset": preset, "mode": mode, "n_settle": N_SETTLE, "n_meas": N_MEAS}
     n = SEEDS if signoff else int(os.environ.get("QUAD_SEEDS", str(SEEDS)))
     # QUAD_MAX_STEP_PS: a finer step for the check of the step's effect (design runs only)
     cap = PROCESS_STEP.get(corner, {}).get("max_step_ps", MAX_STEP_PS)
@@ -772,55 +1109,51 @@ def main(argv):
     breaks = PROCESS_STEP.get(corner, {}).get("breaks_ps")
     record["max_step_ps"], record["breaks_ps"] = max_step, breaks
     log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
+    failed = False
     if mode == "bench":
         seeds = list(range(1, n + 1))
         bench = Bench(run / "quadrature", header, netlist, vdd, fref, env, preset, sigma, jobs=jobs, log=log,
                       max_step_ps=max_step, breaks_ps=breaks)
-        results = measure_seeds(bench, seeds)
-        record |= {"calibration": bench.cal, "results": {str(s): r for s, r in results.items()},
-                   "batch_cpu_s": bench.batch_cpu}
-        for name, sec in bench.batch_cpu.items():
-            log(f"quadrature: {name}: {sec / 60:.2f} core-minutes")
         show("sigma_vt_2fin_mv", sigma * 1e3)
         show("mc_devices", sum(1 for x in bench.sigmas if x > 0))
         show("seeds", n)
         show("seed_first", seeds[0])
         show("seed_last", seeds[-1])
-        nominal = results[0]
-        if isinstance(nominal, dict):
-            show("nominal_locked", nominal["locked"])
-            show("nominal_spacing_err_ps", nominal["spacing_err_ps"])
-            show("nominal_duty_err_pct", nominal["duty_err_pct"])
-        else:
-            show("nominal_locked", 0)
-            log(f"quadrature: the nominal run failed: {nominal[1]}")
+        show("measured_ref_cycles", N_MEAS)
+        show("settling_ref_cycles", N_SETTLE)
+        results = measure_seeds(bench, seeds)
+        record |= {"calibration": bench.cal, "results": {str(s): r for s, r in results.items()},
+                   "batch_cpu_s": bench.batch_cpu, "part_cpu_s": bench.part_cpu}
         (run / f"{BENCH}.json").write_text(json.dumps(record, indent=1, default=float))
-        for s in seeds:
-            r = results[s]
-            if isinstance(r, dict):
-                show(f"seed{s:02d}_locked", r["locked"])
-                show(f"seed{s:02d}_spacing_err_ps", r["spacing_err_ps"])
-                show(f"seed{s:02d}_duty_err_pct", r["duty_err_pct"])
-            else:
-                show(f"seed{s:02d}_locked", 0)
-                log(f"quadrature: seed {s} failed: {r[1]}")
-        summary = summarise(verdicts(results, seeds), seeds)
+        summary, failed = report(results, seeds, log=log)
         record["summary"] = summary
-        for key in ("spacing_err_ps", "duty_err_pct"):
-            show(key, summary[key])
-            show(f"{key}_seed", summary[f"{key}_seed"])
-            show(f"{key}_mean", summary[f"{key}_mean"])
-            show(f"{key}_sigma", summary[f"{key}_sigma"])
-        good = [results[s] for s in seeds if isinstance(results[s], dict) and results[s]["locked"] == 1]
-        show("spacing_err_cycle_ps_max", max(r["spacing_err_cycle_ps"] for r in good))
-        show("duty_err_cycle_pct_max", max(r["duty_err_cycle_pct"] for r in good))
-        show("failed_seeds", summary["failed_seeds"])
-        failed = summary["failed_seeds"] > 0 or not (isinstance(nominal, dict) and nominal["locked"] == 1)
+        show_costs(bench)
+    elif mode == "opcheck":
+        seeds = [int(x) for x in os.environ.get("QUAD_OPCHECK_SEEDS", "0,1,2").split(",")]
+        bench = Bench(run / "opcheck", header, netlist, vdd, fref, env, preset, sigma, log=log,
+                      max_step_ps=max_step, breaks_ps=breaks)
+        bench.nodeset()
+        res = bench.op_check(seeds)
+        record["op_check"] = {str(s): list(v) for s, v in res.items()}
+        for s, (dv, node, c0, c1) in res.items():
+            show(f"seed{s:02d}_op_max_dv_uv", dv * 1e6)
+            log(f"quadrature: seed {s}: largest difference at {node}; CPU {c0:.2f} s without gmin stepping, {c1:.2f} s with")
+            show(f"seed{s:02d}_op_cpu_s_nogmin", c0)
+            show(f"seed{s:02d}_op_cpu_s_gmin", c1)
+        bench.calibrate()
+        record["halt_check"] = {}
+        for s in [int(x) for x in os.environ.get("QUAD_HALTCHECK_SEEDS", "0,3").split(",") if x]:
+            a, b = bench.halt_check(s)
+            record["halt_check"][str(s)] = [a, b]
+            for key in ("spacing_err_ps", "duty_err_pct", "phase_pp_pct"):
+                show(f"seed{s:02d}_halted_{key}", a[key])
+                show(f"seed{s:02d}_whole_{key}", b[key])
+            show(f"seed{s:02d}_halt_max_delay_diff_ps", max(abs(x - y) for x, y in zip(a["delays_ps"], b["delays_ps"])))
     else:
         k = int(os.environ.get("QUAD_SENS_SEEDS", str(SENS_SEEDS)))
         seeds = list(range(1, k + 1))
         groups = os.environ.get("QUAD_GROUPS", ",".join(GROUPS)).split(",")
-        failed, base = False, None
+        base = None
         for g in groups:
             bench = Bench(run / f"sens_{g}", header, netlist, vdd, fref, env, preset, sigma, only=GROUPS[g],
                           jobs=jobs, log=log, max_step_ps=max_step,
@@ -848,7 +1181,8 @@ def main(argv):
         show("cpu_minutes_per_seed", cpu / (len(seeds) + 1))   # the nominal seed counted as one
     print(cpu_cost.cost_line(), flush=True)
     record["cpu_minutes"] = cpu
-    (run / f"{BENCH}{'' if mode == 'bench' else '_sensitivity'}.json").write_text(json.dumps(record, indent=1, default=float))
+    suffix = {"bench": "", "sensitivity": "_sensitivity", "opcheck": "_opcheck"}[mode]
+    (run / f"{BENCH}{suffix}.json").write_text(json.dumps(record, indent=1, default=float))
     if failed:
         print("quadrature bench failed: a seed's run failed or did not lock (see above)", file=sys.stderr)
         sys.exit(1)

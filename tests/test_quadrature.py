@@ -256,3 +256,200 @@ def test_ff_takes_the_loop_benchs_breakpoints_and_a_finer_cap():
     assert q.PROCESS_STEP["ff"]["max_step_ps"] == pytest.approx(3.0, abs=0)
     assert q.PROCESS_STEP["ff"]["breaks_ps"] == (60.0, 84.0)
     assert "tt" not in q.PROCESS_STEP and "ss" not in q.PROCESS_STEP
+
+
+# ---------------------------------------------------------------- the lock criterion and the seed's figures
+
+T_REF = 16 * T
+
+
+def locked_edges(n_ref=3, t0=2e-9, delay_ps=125.0, drift_ps=0.0, skew_ps=(0.0, 0.0, 0.0, 0.0),
+                 duty_pct=(50.0, 50.0, 50.0, 50.0)):
+    """Reference edges at the pin (n_ref, T_REF apart) and the four outputs' edges: clk_i's first
+    rising edge delay_ps after the first reference edge, its period T less drift_ps / 16 (the phase
+    against the reference moves drift_ps earlier each reference cycle while each cycle still holds
+    16 edges), the others placed as in waves()."""
+    ref = t0 + np.arange(n_ref) * T_REF
+    period = T - drift_ps * PS / 16
+    n = 16 * n_ref + 4
+    rise, fall = waves(skew_ps, duty_pct, n=n, t0=t0 + delay_ps * PS, period=period)
+    return ref, rise, fall
+
+
+def test_edge_figures_known_answer():
+    # one settling and one measured cycle, clk_q 1.5 ps late, clk_qb 2.5 ps early, duties as above
+    ref, rise, fall = locked_edges(skew_ps=(0.0, 1.5, 0.5, -2.5), duty_pct=(50.0, 52.4, 48.0, 50.5))
+    r = q.edge_figures(ref, rise, fall, n_settle=1, n_meas=1)
+    assert r["locked"] == 1 and r["counts_ok"] == 1 and r["phase_ok"] == 1
+    assert r["counts"] == [16]
+    assert r["delays_ps"] == pytest.approx([125.0, 125.0], rel=0, abs=1e-6)
+    assert r["phase_pp_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert r["spacing_errors_ps"] == pytest.approx([1.5, -1.0, -3.0, 2.5], rel=0, abs=1e-6)
+    assert r["spacing_err_ps"] == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert r["duty_err_pct"] == pytest.approx(2.4, rel=1e-6, abs=0)
+    assert r["period_ps"] == pytest.approx(250.0, rel=1e-9, abs=0)
+    assert r["cycles"] == 15          # the clk_i cycles with a whole period inside the measured window
+
+
+def test_slow_slip_caught_by_phase_not_by_count():
+    # 16 clk_i edges every reference cycle, the phase 11 ps earlier each cycle (the old bench's seed 2
+    # moved from -0.3 to -91 ps over 8 cycles): 4.4 % of the output period, above 2 %
+    for drift in (11.0, -11.0):
+        ref, rise, fall = locked_edges(drift_ps=drift)
+        r = q.edge_figures(ref, rise, fall, n_settle=1, n_meas=1)
+        assert r["counts"] == [16] and r["counts_ok"] == 1
+        assert r["phase_pp_pct"] == pytest.approx(100 * 11.0 / 250.0, rel=1e-3, abs=0)
+        assert r["phase_ok"] == 0 and r["locked"] == 0
+    # 4 ps a cycle (1.6 %) passes, 6 ps (2.4 %) does not: the bound is 2 % of the output period
+    for drift, ok in ((4.0, 1), (-4.0, 1), (6.0, 0), (-6.0, 0)):
+        ref, rise, fall = locked_edges(drift_ps=drift)
+        assert q.edge_figures(ref, rise, fall, n_settle=1, n_meas=1)["phase_ok"] == ok
+
+
+def test_phase_over_several_cycles_and_wrap():
+    # three measured cycles, the delay moving +1, -3, +1 ps: peak to peak 3 ps (1.2 %), met
+    ref = 2e-9 + np.arange(4) * T_REF
+    delays = np.array([100.0, 101.0, 98.0, 99.0]) * PS
+    clk = np.sort(np.concatenate([r + d + np.arange(16) * T for r, d in zip(ref, delays)]))
+    d, pp, ok = q.phase_test(ref, clk, 0, 3)
+    assert d * 1e12 == pytest.approx([100.0, 101.0, 98.0, 99.0], rel=0, abs=1e-6)
+    assert pp == pytest.approx(100 * 3.0 / 250.0, rel=1e-9, abs=0) and ok
+    # a delay that crosses a clk_i edge (1 ps, then 249 ps: the same phase 2 ps apart) is unwrapped
+    ref = 2e-9 + np.arange(3) * T_REF
+    clk = np.sort(np.concatenate([ref[0] + 1 * PS + np.arange(16) * T,
+                                  ref[1] - 1 * PS + np.arange(1, 17) * T, [ref[2] + 1 * PS]]))
+    d, pp, ok = q.phase_test(ref, clk, 0, 2)
+    assert pp == pytest.approx(100 * 2.0 / 250.0, rel=1e-6, abs=0) and ok
+
+
+def test_edge_figures_missing_or_garbled():
+    ref, rise, fall = locked_edges()
+    with pytest.raises(q.BenchError):                   # no clk_i edge after the closing reference edge
+        cut = {**rise, "clk_i": rise["clk_i"][rise["clk_i"] < ref[2]]}
+        q.edge_figures(ref, cut, fall, n_settle=1, n_meas=1)
+    with pytest.raises(q.BenchError):                   # too few reference edges for the window
+        q.edge_figures(ref[:2], rise, fall, n_settle=1, n_meas=1)
+    with pytest.raises(q.BenchError):                   # no clk_i at all
+        q.edge_figures(ref, {**rise, "clk_i": np.array([])}, fall, n_settle=1, n_meas=1)
+    with pytest.raises(q.BenchError):                   # a reference edge that is not a number
+        q.edge_figures(np.array([ref[0], np.nan, ref[2]]), rise, fall, n_settle=1, n_meas=1)
+    with pytest.raises(q.BenchError):
+        q.phase_test(ref, rise["clk_i"], 1, 1)          # an empty window
+    # 15 clk_i edges in the measured cycle: counted, not locked
+    few = {**rise, "clk_i": np.delete(rise["clk_i"], 20)}
+    r = q.edge_figures(ref, few, fall, n_settle=1, n_meas=1)
+    assert r["counts"] == [15] and r["counts_ok"] == 0 and r["locked"] == 0
+
+
+def wave_dict(ref, rise, fall, vdd=0.7, ramp=1 * PS):
+    """Waveforms of the reference pin and the four outputs, each a trapezoid with 1 ps ramps centred
+    on its given rising and falling edges (so each crosses vdd/2 exactly there), on one time axis."""
+    ref_fall = ref + T_REF / 2
+    sig = {"v(ref)": (ref, ref_fall)} | {f"v({o})": (rise[o], fall[o]) for o in q.OUTPUTS}
+    t_end = max(ref_fall[-1], max(f[-1] for f in fall.values())) + 100 * PS
+    pts = {}
+    for name, (r_e, f_e) in sig.items():
+        ev = sorted([(a, 1) for a in r_e] + [(b, 0) for b in f_e])
+        tt, vv = [0.0], [0.0]
+        for a, hi in ev:
+            tt += [a - ramp / 2, a + ramp / 2]
+            vv += [0.0, vdd] if hi else [vdd, 0.0]
+        tt.append(t_end)
+        vv.append(vv[-1])
+        pts[name] = (np.array(tt), np.array(vv))
+    t = np.unique(np.concatenate([p[0] for p in pts.values()]))
+    return {"time": t} | {name: np.interp(t, *pts[name]) for name in sig}
+
+
+def test_lock_figures_from_waveforms():
+    ref, rise, fall = locked_edges(skew_ps=(0.0, 2.0, 0.0, 0.0))
+    w = wave_dict(ref, rise, fall)
+    r = q.lock_figures(w, 0.7, n_settle=1, n_meas=1)
+    assert r["locked"] == 1
+    assert r["spacing_err_ps"] == pytest.approx(2.0, rel=0, abs=0.01)
+    with pytest.raises(q.BenchError):                   # one reference edge more than the window's
+        q.lock_figures(w, 0.7, n_settle=0, n_meas=1)
+
+
+def test_predict_code():
+    cal = {"kappa": 0.995, "kdac": 0.4e6, "band_ratio": 1.02, "f_short": 4.02e9}
+    # 4.02 GHz at code 471: times kappa 3.9999 GHz, 0.1 MHz slow, so code 471 + 0.1/0.4 = 471 (rounded)
+    assert q.predict_code(4.02e9, cal, 26, 471, 4.0e9, 6, 10) == (26, 471)
+    # 20 MHz fast after kappa: 50 LSB down with Kdac scaled by the seed's frequency
+    f = (4.0e9 + 20e6) / 0.995
+    b, c = q.predict_code(f, cal, 26, 471, 4.0e9, 6, 10)
+    assert b == 26 and c == round(471 - 20e6 / (0.4e6 * f / 4.02e9))
+    # 15 % fast: past the DAC's bottom, bands up
+    b, c = q.predict_code(4.6e9 / 0.995, cal, 26, 471, 4.0e9, 6, 10)
+    assert b > 26
+    for bad in ({**cal, "kdac": -1.0}, {k: v for k, v in cal.items() if k != "kappa"}, {**cal, "kappa": float("nan")}):
+        with pytest.raises(q.BenchError):
+            q.predict_code(4.02e9, bad, 26, 471, 4.0e9, 6, 10)
+    with pytest.raises(q.BenchError):
+        q.predict_code(0.0, cal, 26, 471, 4.0e9, 6, 10)
+
+
+def fig(sp, du, locked=1, pp=0.5):
+    return {"spacing_err_ps": sp, "duty_err_pct": du, "locked": locked, "phase_pp_pct": pp,
+            "spacing_err_cycle_ps": sp + 1, "duty_err_cycle_pct": du + 1, "counts": [16], "delays_ps": [1.0, 1.2]}
+
+
+def run_report(results, seeds):
+    lines, logs = [], []
+    summary, failed = q.report(results, seeds, show=lambda n, v: lines.append((n, v)), log=logs.append)
+    return dict(lines), lines, logs, summary, failed
+
+
+def test_report_figures_and_failed_seeds():
+    # seed 2 locked with the worst spacing, seed 3 with the worst duty, seed 4 slipped, seed 5's run failed
+    for a, b in ((2, 3), (3, 2)):
+        res = {0: fig(0.1, 0.4), 1: fig(1.0, 1.0), a: fig(5.0, 0.5), b: fig(0.5, 4.0),
+               4: fig(9.0, 9.0, locked=0, pp=4.4), 5: (None, "seed 5: ngspice: Timestep too small")}
+        d, lines, logs, summary, failed = run_report(res, [1, 2, 3, 4, 5])
+        assert d["spacing_err_ps"] == 5.0 and d["spacing_err_ps_seed"] == a
+        assert d["duty_err_pct"] == 4.0 and d["duty_err_pct_seed"] == b
+        assert d["failed_seeds"] == 2 and d["seed04_failed"] == 1 and d["seed05_failed"] == 1
+        assert "seed01_failed" not in d and d["seed04_locked"] == 0 and d["seed05_locked"] == 0
+        assert d["seed04_spacing_err_ps"] == 9.0      # printed, but not the row's figure
+        assert d["nominal_locked"] == 1 and failed
+        assert any("seed 4 did not lock" in x for x in logs) and any("Timestep too small" in x for x in logs)
+    # every seed locked: not failed; the nominal seed unlocked: failed
+    res = {0: fig(0.1, 0.4), 1: fig(1.0, 2.0), 2: fig(2.0, 1.0)}
+    assert not run_report(res, [1, 2])[4]
+    assert run_report({**res, 0: fig(0.1, 0.4, locked=0)}, [1, 2])[4]
+    # every seed failed: no spacing or duty figure at all, and failed
+    d, _, _, _, failed = run_report({0: fig(0.1, 0.4), 1: (None, "x"), 2: (None, "y")}, [1, 2])
+    assert failed and d["failed_seeds"] == 2 and "spacing_err_ps" not in d and "duty_err_pct" not in d
+
+
+TINY = """* the pipe's own test: a reference source into an RC
+.param tref0=1
+Vref ref 0 pulse(0 0.7 {tref0} 18p 18p 482p 1n)
+R1 ref out 1k
+C1 out 0 10f
+"""
+
+
+def test_pipe_halt_alter_resume(tmp_path):
+    # the lock run's mechanics on a tiny deck in ngspice itself: halt past 1 ns, put the reference's
+    # first edge at 1.3 ns, resume to the end; the edges then lie at 1.3 ns + k ns (mid-edge + 9 ps)
+    with q.NgPipe(tmp_path, None, TINY + ".control\n") as ng:
+        ng.setup(["alterparam tref0 = 1"], ["v(ref)", "v(out)"])
+        t_halt = ng.tran_halted(1e-12, 3.2e-9, 0.0, 1e-9)
+        assert 1e-9 < t_halt < 1.01e-9
+        ng.alter_reference([0.0, 0.7, 1.3e-9, 18e-12, 18e-12, 482e-12, 1e-9])
+        ng.resume_to_end()
+        w = ng.waves("tiny", ["v(ref)", "v(out)"])
+        assert ng.take_cpu() >= 0
+    edges = q.m.crossings(w["time"], w["v(ref)"], 0.35, True)
+    assert edges * 1e12 == pytest.approx([1309.0, 2309.0], rel=0, abs=0.5)
+    # a run that never reaches its halt, a transient cut short and a bad vector all fail
+    with q.NgPipe(tmp_path, None, TINY) as ng:
+        ng.setup(["alterparam tref0 = 0.5n"], ["v(ref)"])
+        with pytest.raises(q.BenchError, match="did not halt"):
+            ng.tran_halted(1e-12, 1e-9, 0.0, 2e-9)
+        with pytest.raises(q.BenchError):
+            ng.waves("bad", ["v(nowhere)"])
+        ng.t_stop = 5e-9
+        with pytest.raises(q.BenchError, match="ended at"):
+            ng.check_end()
