@@ -47,8 +47,9 @@ ring: setup
 model: setup
 	$(PYTHON) benches/model.py $(or $(CORNER),tt)
 
-# The quadrature bench (32 fixed mismatch seeds, build/ring/CORNER_TEMP_quadrature), outside the
-# sign-off run for its cost; QUAD_JOBS=2 runs its ngspice processes two at a time
+# The quadrature bench standalone (32 fixed mismatch seeds, one ngspice process a seed, one at a
+# time; build/ring/CORNER_TEMP_quadrature); the sign-off run runs it at every corner (bench
+# "quadrature"); QUAD_JOBS=2 runs two seeds side by side in a design run
 quadrature: setup
 	$(PYTHON) benches/quadrature.py $(or $(CORNER),tt)
 

@@ -425,14 +425,20 @@ def aim_reference(t, diff, t_after, delay, t_from):
     it rose within a few ps of that edge, where a few ps of phase movement flip a reference cycle's
     count of clk_i edges between 16 and 15 (seed 9 in the 32-seed run of commit 17288e6,
     docs/notes/quadrature-bench.md)."""
-    c = m.crossings(t, diff, 0.0, True, 0.02)
-    c = c[c >= t_from]
-    if c.size < 3:
-        raise BenchError(f"aim_reference: {c.size} upward stage-0 crossings after {t_from:g} s, at least 3 needed")
-    n = np.arange(c.size)
-    slope, icpt = np.polyfit(n, c, 1)
+    slope, icpt = crossing_fit(t, diff, t_from)
     k = math.ceil((t_after + delay - icpt) / slope)
     return icpt + slope * k - delay
+
+
+def crossing_fit(t, diff, t_from, t_to=math.inf):
+    """Straight-line fit (period, first crossing) of the upward zero crossings of diff in
+    [t_from, t_to); at least 3 needed."""
+    c = m.crossings(t, diff, 0.0, True, 0.02)
+    c = c[(c >= t_from) & (c < t_to)]
+    if c.size < 3:
+        raise BenchError(f"aim_reference: {c.size} upward stage-0 crossings after {t_from:g} s, at least 3 needed")
+    slope, icpt = np.polyfit(np.arange(c.size), c, 1)
+    return float(slope), float(icpt)
 
 
 def next_setting(band, code, f_est, f_target, kdac, band_ratio, nb, nd, margin=CODE_MARGIN):
@@ -532,6 +538,7 @@ class Bench:
         self.part_cpu = {}
         self.processes = 0
         self.breaks_ps = breaks_ps
+        self.n_settle, self.n_meas = N_SETTLE, N_MEAS
 
     def batch(self, name, runs):
         """runs [(tag, alters, t_stop, t_save)] split over the workers, one ngspice process each, side
@@ -634,14 +641,14 @@ class Bench:
         r = self.seed_run(seed)
         if not isinstance(r, dict):
             raise BenchError(f"halt_check: {r[1]}")
-        t_stop = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref + self.cal["pin_delay"] + \
+        t_stop = T_AIM + (self.n_settle + self.n_meas) * self.t_ref + self.cal["pin_delay"] + \
             (AIM_SLACK_UI + TAIL_UI) / (N_RATIO * self.fref)
         tag = f"whole_s{seed}"
         res = self.batch(tag, [(tag, self.alters(seed, r["band"], r["code"], r["tref0"]), t_stop, FIT_AIM)])
         w, why = res[tag]
         if w is None:
             raise BenchError(f"halt_check: the uninterrupted run failed: {why}")
-        return r, lock_figures(w, self.vdd)
+        return r, lock_figures(w, self.vdd, self.n_settle, self.n_meas)
 
     def calibrate(self):
         """Nominal runs (no offsets): the preset band and code long enough to reach the lock runs'
@@ -650,8 +657,8 @@ class Bench:
         edge to the pulse's centre); the preset code +- KDAC_DELTA (Kdac) and the next band up (the
         band ratio), T_FREE each."""
         b0, c0 = self.band0, self.code0
-        w_from = T_AIM + N_SETTLE * self.t_ref
-        w_end = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref
+        w_from = T_AIM + N_SETTLE * self.t_ref          # the rows' window (design runs with other
+        w_end = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref  # lengths keep the same codes)
         t_edge = max(w_end, T_FREE) + 0.05e-9
         t_long = t_edge + CAL_TAIL_S
         lo, hi = max(0, c0 - KDAC_DELTA), min(2 ** self.dk.nd - 1, c0 + KDAC_DELTA)
@@ -704,14 +711,15 @@ class Bench:
                 band, code = predict_code(f_b, self.cal, self.band0, self.code0, f_target, self.dk.nb, self.dk.nd)
                 rec |= {"f_free_ghz": f_b / 1e9, "band": band, "code": code}
                 # the lock run at the predicted code: free to T_AIM, the first reference edge aimed at
-                # the run's own next upward stage-0 crossing, then N_SETTLE + N_MEAS reference cycles
-                t_stop = T_AIM + (N_SETTLE + N_MEAS) * self.t_ref + self.cal["pin_delay"] + \
+                # the run's own next upward stage-0 crossing, then self.n_settle + self.n_meas reference cycles
+                t_stop = T_AIM + (self.n_settle + self.n_meas) * self.t_ref + self.cal["pin_delay"] + \
                     (AIM_SLACK_UI + TAIL_UI) / f_target
                 ng.setup(self.alters(seed, band, code, 1.0), self.saves)
                 t_halt = ng.tran_halted(self.step, t_stop, FIT_AIM, T_AIM)
                 w = ng.waves(f"aim_s{seed}", ["v(p0)", "v(n0)"])
                 tref0 = aim_reference(w["time"], w["v(p0)"] - w["v(n0)"], t_halt + AIM_GUARD_S,
                                       self.cal["delay"], FIT_AIM)
+                rec["f_aim_ghz"] = 1e-9 / crossing_fit(w["time"], w["v(p0)"] - w["v(n0)"], FIT_AIM)[0]
                 if tref0 - t_halt > AIM_SLACK_UI / f_target:
                     raise BenchError(f"the aimed reference edge {tref0:.6g} s lies more than {AIM_SLACK_UI} output "
                                      f"periods after the halt at {t_halt:.6g} s (the run would end too early)")
@@ -720,7 +728,7 @@ class Bench:
                 w = ng.waves(f"lock_s{seed}", self.saves)
                 self.split_cpu("lock", ng)
                 rec["tref0"] = tref0
-                rec |= lock_figures(w, self.vdd)
+                rec |= lock_figures(w, self.vdd, self.n_settle, self.n_meas)
             except (BenchError, m.MeasureError) as err:
                 self.add_cpu("failed", ng.take_cpu())
                 return (None, f"seed {seed}: {err}") if "locked" not in rec else rec
@@ -1083,17 +1091,46 @@ def report(results, seeds, show=show, log=print):
     return summary, failed
 
 
+def prediction_check(folder, show=show, log=print):
+    """A design run on a finished bench run's folder (no simulation): each seed's free frequency in
+    its lock run before the first reference edge (the fit of its upward stage-0 crossings from
+    FIT_AIM to T_AIM, as the aim reads them; lock_sNN.txt), against the nominal seed's at its own
+    predicted code: the prediction's error in %, beside the seed's lock verdict. Returns the seeds."""
+    rec = json.loads((Path(folder) / f"{BENCH}.json").read_text())
+    res = rec["results"]
+    f = {}
+    for s, r in res.items():
+        path = Path(folder) / "w0" / f"lock_s{s}.txt"
+        if not isinstance(r, dict) or not path.is_file():
+            continue
+        w = m.read_wrdata(path)
+        f[int(s)] = 1.0 / crossing_fit(w["time"], w["v(p0)"] - w["v(n0)"], FIT_AIM, T_AIM)[0]
+    if 0 not in f:
+        raise BenchError("prediction check: the nominal seed has no lock run")
+    seeds = sorted(k for k in f if k != 0)
+    for s in seeds:
+        err = 100 * (f[s] / f[0] - 1)
+        r = res[str(s)]
+        show(f"seed{s:02d}_prediction_err_pct", err)
+        log(f"quadrature: seed {s}: band {r['band']} code {r['code']}: {err:+.3f} % against the nominal's "
+            f"early frequency; locked {r['locked']}, counts {r['counts']}, phase {r['phase_pp_pct']:.2f} % p-p")
+    return seeds
+
+
 def main(argv):
     start = time.time()
     mode = "bench"
-    if argv and argv[0] in ("sensitivity", "opcheck"):
+    if argv and argv[0] in ("sensitivity", "opcheck", "prediction"):
         mode, argv = argv[0], argv[1:]
     sys.argv = [sys.argv[0]] + argv
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
     if signoff and mode != "bench":
         raise BenchError(f"the {mode} run is a design run, not a sign-off one")
-    if not signoff:
-        os.environ["RING_TAG"] = {"bench": "_quadrature", "sensitivity": "_quadrature_sens", "opcheck": "_quadrature_op"}[mode]
+    if not signoff and mode == "bench" and (os.environ.get("QUAD_N_SETTLE") or os.environ.get("QUAD_N_MEAS")):
+        os.environ["RING_TAG"] = "_quadrature_long"     # a design run of other lengths: its own folder
+    elif not signoff:
+        os.environ["RING_TAG"] = {"bench": "_quadrature", "sensitivity": "_quadrature_sens", "opcheck": "_quadrature_op",
+                                 "prediction": "_quadrature"}[mode]
     run, corner, temp, header, netlist, vdd, fref, env = ring.corner_setup()
     if corner not in loop.PRESETS:
         raise BenchError(f"no preset for corner {corner}")
@@ -1108,19 +1145,25 @@ def main(argv):
     max_step = cap if signoff else float(os.environ.get("QUAD_MAX_STEP_PS", str(cap)))
     breaks = PROCESS_STEP.get(corner, {}).get("breaks_ps")
     record["max_step_ps"], record["breaks_ps"] = max_step, breaks
+    # QUAD_N_SETTLE, QUAD_N_MEAS: other settling and measured cycles (design runs only: how long the
+    # pull-in takes; the rows' figures come from N_SETTLE and N_MEAS)
+    n_settle = N_SETTLE if signoff else int(os.environ.get("QUAD_N_SETTLE", str(N_SETTLE)))
+    n_meas = N_MEAS if signoff else int(os.environ.get("QUAD_N_MEAS", str(N_MEAS)))
+    record["n_settle"], record["n_meas"] = n_settle, n_meas
     log = lambda s: print(s, file=sys.stderr, flush=True)  # noqa: E731
     failed = False
     if mode == "bench":
         seeds = list(range(1, n + 1))
         bench = Bench(run / "quadrature", header, netlist, vdd, fref, env, preset, sigma, jobs=jobs, log=log,
                       max_step_ps=max_step, breaks_ps=breaks)
+        bench.n_settle, bench.n_meas = n_settle, n_meas
         show("sigma_vt_2fin_mv", sigma * 1e3)
         show("mc_devices", sum(1 for x in bench.sigmas if x > 0))
         show("seeds", n)
         show("seed_first", seeds[0])
         show("seed_last", seeds[-1])
-        show("measured_ref_cycles", N_MEAS)
-        show("settling_ref_cycles", N_SETTLE)
+        show("measured_ref_cycles", n_meas)
+        show("settling_ref_cycles", n_settle)
         results = measure_seeds(bench, seeds)
         record |= {"calibration": bench.cal, "results": {str(s): r for s, r in results.items()},
                    "batch_cpu_s": bench.batch_cpu, "part_cpu_s": bench.part_cpu}
@@ -1128,6 +1171,8 @@ def main(argv):
         summary, failed = report(results, seeds, log=log)
         record["summary"] = summary
         show_costs(bench)
+    elif mode == "prediction":
+        seeds = prediction_check(run / "quadrature", show, log)
     elif mode == "opcheck":
         seeds = [int(x) for x in os.environ.get("QUAD_OPCHECK_SEEDS", "0,1,2").split(",")]
         bench = Bench(run / "opcheck", header, netlist, vdd, fref, env, preset, sigma, log=log,
@@ -1181,7 +1226,7 @@ def main(argv):
         show("cpu_minutes_per_seed", cpu / (len(seeds) + 1))   # the nominal seed counted as one
     print(cpu_cost.cost_line(), flush=True)
     record["cpu_minutes"] = cpu
-    suffix = {"bench": "", "sensitivity": "_sensitivity", "opcheck": "_opcheck"}[mode]
+    suffix = {"bench": "", "sensitivity": "_sensitivity", "opcheck": "_opcheck", "prediction": "_prediction"}[mode]
     (run / f"{BENCH}{suffix}.json").write_text(json.dumps(record, indent=1, default=float))
     if failed:
         print("quadrature bench failed: a seed's run failed or did not lock (see above)", file=sys.stderr)

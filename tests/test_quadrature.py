@@ -453,3 +453,14 @@ def test_pipe_halt_alter_resume(tmp_path):
         ng.t_stop = 5e-9
         with pytest.raises(q.BenchError, match="ended at"):
             ng.check_end()
+
+
+def test_crossing_fit():
+    # a 250 ps sine crossing upward at 1 ns + k T: the fit's period and first crossing after 1.1 ns
+    t = np.arange(0, 3e-9, 1 * PS)
+    diff = 0.2 * np.sin(2 * np.pi * (t - 1e-9) / T)
+    period, first = q.crossing_fit(t, diff, 1.1e-9, 2.9e-9)
+    assert period * 1e12 == pytest.approx(250.0, rel=1e-4, abs=0)
+    assert first * 1e12 == pytest.approx(1250.0, rel=0, abs=0.05)
+    with pytest.raises(q.BenchError):
+        q.crossing_fit(t, diff, 2.0e-9, 2.5e-9)      # two crossings only
