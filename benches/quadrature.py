@@ -27,9 +27,10 @@ the fixed seeds itself (alterparam of the mc parameters and reset).
 
 Operating points: `.option gminsteps=0` (no gmin stepping, which fails every time on this deck
 before source stepping solves it) and a .nodeset of every circuit node from the nominal circuit's
-initial transient solution. The same solutions as with gmin stepping on seeds 0, 1 and 2 (every
-node within the raw file's precision) in 1.4 to 3.1 s instead of 1.4 to 14 s
-(`python3 benches/quadrature.py opcheck tt`). A seed whose operating point fails is a failed seed.
+initial transient solution. The same solutions as with gmin stepping on seeds 0, 1 and 2 at tt
+(every node voltage equal as the ascii raw file writes it) in 1.4 to 3.1 s of CPU instead of 1.4 to
+14 s (`python3 benches/quadrature.py opcheck tt`). A seed whose operating point fails is a failed
+seed (seed 1 at tt at band 26, code 594 fails with gmin stepping as well).
 
 Calibration (the nominal circuit, one ngspice process, before the seeds): at the preset band and
 code (loop.PRESETS), a run long enough to reach the lock runs' measured window with one reference
@@ -50,8 +51,8 @@ Each seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at 
   period from the reference's), alters the source so and resumes, for N_SETTLE settling and N_MEAS
   measured reference cycles; maximum step T_out / 50.3 at the nominal output period, at most 4.2 ps
   (3.0 ps and two breakpoints a reference cycle at ff, PROCESS_STEP), trap. The halted and resumed
-  run gives the same figures as an uninterrupted one with the same first edge within 0.01 ps and
-  0.01 % (the opcheck run).
+  run gives the figures of an uninterrupted one with the same first edge within 0.07 ps and 0.006 %,
+  its delays within 0.4 ps (seeds 0 and 1 at tt, the opcheck run: the time steps fall elsewhere).
 - Locked (lock_figures, by the specification's lock criterion on the measured cycles): exactly 16
   rising clk_i edges in each measured reference cycle (between rising edges at the ref pin), AND the
   delay from each reference edge that opens or closes a measured cycle to the next rising clk_i edge
@@ -494,7 +495,8 @@ def phase_test(ref_edges, clk_edges, first, last, n_ratio=N_RATIO, phase_pct=PHA
     edges = ref[first:last + 1]
     nxt = m.edges_after(edges, clk)
     if np.any(np.isnan(nxt)):
-        raise BenchError("phase_test: a reference edge has no rising clk_i edge after it (the run ends too early)")
+        raise BenchError("phase_test: a reference edge has no rising clk_i edge after it (clk_i stopped, or the run "
+                         "ends too early)")
     d = nxt - edges
     t_out = float(np.mean(np.diff(edges))) / n_ratio
     med = float(np.median(d))
@@ -731,7 +733,8 @@ class Bench:
                 rec |= lock_figures(w, self.vdd, self.n_settle, self.n_meas)
             except (BenchError, m.MeasureError) as err:
                 self.add_cpu("failed", ng.take_cpu())
-                return (None, f"seed {seed}: {err}") if "locked" not in rec else rec
+                at = f" (band {rec['band']}, code {rec['code']})" if "code" in rec else ""
+                return (None, f"seed {seed}{at}: {err}") if "locked" not in rec else rec
         return rec
 
     def add_cpu(self, part, sec):
@@ -765,17 +768,17 @@ class Bench:
         if self.jobs == 1:
             for s in seeds:
                 out[s] = self.seed_run(s)
-                self.log(f"quadrature: seed {s}: {_brief(out[s])}")
+                self.log(f"quadrature: seed {s}: {_one_line(out[s])}")
             return out
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(self.jobs) as pool:
             for s, r in zip(seeds, pool.map(self.seed_run, seeds)):
                 out[s] = r
-                self.log(f"quadrature: seed {s}: {_brief(r)}")
+                self.log(f"quadrature: seed {s}: {_one_line(r)}")
         return out
 
 
-def _brief(r):
+def _one_line(r):
     if not isinstance(r, dict):
         return f"failed: {r[1]}"
     return (f"band {r['band']} code {r['code']}, locked {r['locked']} (counts {r['counts']}, phase "
@@ -1096,11 +1099,11 @@ def prediction_check(folder, show=show, log=print):
     its lock run before the first reference edge (the fit of its upward stage-0 crossings from
     FIT_AIM to T_AIM, as the aim reads them; lock_sNN.txt), against the nominal seed's at its own
     predicted code: the prediction's error in %, beside the seed's lock verdict. Returns the seeds."""
-    rec = json.loads((Path(folder) / f"{BENCH}.json").read_text())
+    rec = json.loads((Path(folder) / f"{BENCH}.json").read_text())      # the run folder's record
     res = rec["results"]
     f = {}
     for s, r in res.items():
-        path = Path(folder) / "w0" / f"lock_s{s}.txt"
+        path = Path(folder) / BENCH / "w0" / f"lock_s{s}.txt"
         if not isinstance(r, dict) or not path.is_file():
             continue
         w = m.read_wrdata(path)
@@ -1172,7 +1175,7 @@ def main(argv):
         record["summary"] = summary
         show_costs(bench)
     elif mode == "prediction":
-        seeds = prediction_check(run / "quadrature", show, log)
+        seeds = prediction_check(run, show, log)
     elif mode == "opcheck":
         seeds = [int(x) for x in os.environ.get("QUAD_OPCHECK_SEEDS", "0,1,2").split(",")]
         bench = Bench(run / "opcheck", header, netlist, vdd, fref, env, preset, sigma, log=log,

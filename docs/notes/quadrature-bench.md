@@ -1,10 +1,103 @@
 # Quadrature bench: spacing and duty under mismatch, its cost, and the design failures met
 
-The bench (benches/quadrature.py, `make quadrature CORNER=tt`) gives the specification's rows
-quadrature_spacing (quadrature.spacing_err_ps, at most 3 ps) and duty_cycle
-(quadrature.duty_err_pct, at most 3 %), each the worst of 32 fixed mismatch seeds before any trim.
-Everything here is from the schematic (the leaves of ip/ with their estimated wire loads, wmult 1),
-at tt (7nm_TT, 0.7 V, 25 C, fref 250 MHz), on this shared machine with every core busy.
+The bench (benches/quadrature.py) gives the specification's rows quadrature_spacing
+(quadrature.spacing_err_ps, at most 3 ps) and duty_cycle (quadrature.duty_err_pct, at most 3 %),
+each the worst of 32 fixed mismatch seeds before any trim. Since commit 43cd9a2 it is [[bench]]
+"quadrature" of signoff/ilcm.toml, judged at tt, ss and ff in every sign-off run. Everything here is
+schematic (the leaves of ip/ with their estimated wire loads, wmult 1), on this shared machine.
+
+## The sign-off flow (bench code of commit 43cd9a2)
+Nominal: a .nodeset from the nominal operating point, then one calibration process (the preset
+band and code to the end of the lock window with one reference edge after it: kappa and the pulse
+delay; the code +-64: Kdac; the next band: the band ratio). Each of seeds 0 to 32, one ngspice
+process in pipe mode, one at a time: a 3 ns free run at the preset band and code; one code
+prediction (Kdac scaled by the seed's frequency, the band ratio, kappa); the lock run at that code
+from .ic, halted at 1.2 ns, its first reference edge aimed from its own upward stage-0 crossings
+(the pulse's centre on the next one), the source altered and the run resumed for one settling and
+one measured reference cycle. Locked: 16 rising clk_i edges in the measured cycle AND the delay from
+the measured cycle's opening and closing reference edges to the next clk_i edge moving by at most
+2 % of the output period (the specification's lock criterion on the one measured cycle). Operating
+points with `.option gminsteps=0`. A failed or unlocked seed is counted and printed, and the bench
+exits 1.
+
+Checks of the flow (`python3 benches/quadrature.py opcheck tt`, the bench code of commit 43cd9a2 before
+its commit, then with no settling cycle; 4.0 core-minutes):
+- Operating point without gmin stepping against ngspice's default, both from the .nodeset, preset
+  band and code: seeds 0, 1 and 2 give the same voltage on every node as the ascii raw file writes
+  it, in 1.37 / 3.10 / 1.77 s of CPU against 1.36 / 14.08 / 7.66 s.
+- The halted, altered and resumed lock run against an uninterrupted one with the same first
+  reference edge (its tref0 set before the run): seed 0 spacing 1.774 against 1.764 ps, duty 0.875
+  against 0.870 %; seed 1 2.881 against 2.815 ps, 2.217 against 2.213 %; delays within 0.39 ps.
+  The difference is where the time steps fall. The halt prints "condition met" and then
+  "doAnalyses: Too many iterations without convergence" on some halts; the bench accepts that line
+  only in the halting command that also printed "condition met".
+- A halt right after the operating point (to read its cost) was tried first and dropped: on seed 2
+  the resumed run stopped on "Timestep too small" at pib 0.5 ns in. The operating point's cost is
+  now ngspice's own total analysis time less its transient time (`rusage`).
+
+## 32-seed runs of the sign-off flow (2026-12-21)
+`python3 benches/quadrature.py CORNER`, standalone, bench code of commit 43cd9a2, one core each,
+tt, ss and ff side by side on a machine at a load of 5 to 7 of 8. CPU time in core-minutes on one core.
+
+| corner | nominal seed | locked seeds | spacing worst (seed), mean, sigma | duty worst (seed), mean, sigma | failed seeds | cost: nodeset + cal, op, free, lock = total |
+|---|---|---|---|---|---|---|
+| tt 25 C | locked, 0.12 ps, 0.44 %, phase 1.88 % | 6 of 32 (3, 7, 10, 26, 31, 32) | 4.99 ps (3), 3.26, 1.37 | 1.88 % (32), 1.42, 0.35 | 26: 20 on phase, 5 on count (15 or 17 edges), 1 operating point | 1.49, 1.45, 6.99, 22.76 (+0.08 failed parts) = 32.8 (0.995 a seed) |
+| ss 105 C | not locked: phase 8.73 % (0.33 ps, 2.13 %) | 1 of 32 (8) | 2.48 ps (8) | 5.33 % (8) | 31: 29 on phase, 1 on count, 1 ring stopped | 1.17, 1.01, 6.80, 18.42 = 27.5 (0.83 a seed) |
+| ff -20 C | not locked: phase 2.55 % (0.14 ps, 0.50 %) | 3 of 32 (4, 16, 32) | 5.07 ps (32), 3.37, 2.09 | 1.81 % (4), 1.72, 0.14 | 29: 17 on phase, 8 on count, 2 free-run operating points (11, 20), 1 time step (19), 2 no band down to 3.2 GHz (28, 30) | 2.36, 1.57, 8.43, 31.09 (+0.25 failed parts) = 43.8 (1.33 a seed) |
+
+Every run exited 1, as it must. The figures over so few locked seeds are not a worst of 32: both rows
+stay missed at every corner (a failed seed counts as a miss). The locked seeds agree with the
+earlier flow's figures where both ran: seed 3 at tt 4.99 ps and 1.69 % against 4.93 ps and 1.60 %
+(run of commit 22e72c7), seed 2 (not locked here) 2.15 ps and 0.73 % against 2.16 and 0.72 %, the
+nominal 0.12 ps and 0.44 % against 0.13 and 0.45.
+
+## Why most seeds fail, and what would fix it
+- One code prediction misses the injection's pull. At tt, 16 of the 20 seeds that failed on phase
+  drift steadily, 10 to 60 ps a reference cycle in both cycles of the run (seeds 5, 6, 9, 11, 12,
+  14, 15, 17, 18, 20, 22, 23, 24, 25, 29, 16): slips; 5 more count 15 or 17 edges (seeds 8, 21, 27,
+  28, 30, codes near the DAC's ends or bands away from the preset). The earlier flow needed up to
+  four free runs a seed to bring every seed within 0.15 % of 16 fref, and then all 32 locked. The
+  prediction's error is not read well from the lock run's first ns (`python3 benches/quadrature.py
+  prediction tt`: the free frequency from 0.25 to 1.2 ns against the nominal's, -2.5 to +2.8 %,
+  with locked and slipping seeds mixed below 1 %: the bias still settles then).
+- The aim is not the lock point, and one settling cycle is not a settled lock. Seeds 0 to 4 at tt
+  run on to 6 measured cycles (`QUAD_SEEDS=4 QUAD_N_MEAS=6 python3 benches/quadrature.py tt`, a
+  design run with the same codes, 10.2 core-minutes): delays at the reference edges (ps)
+  seed 0: 122.2, 115.2, 119.9, 127.6, 135.2, 141.2, 145.9, 150.4; seed 2: 122.2, 124.1, 129.6,
+  135.8, 141.5, 146.3, 150.1, 153.7; seed 3: 119.1, 98.5, 94.6, 96.7, 103.0, 111.8, 120.9, 128.4;
+  seed 4: 119.2, 119.9, 129.4, 140.1, 149.3, 156.8, 163.4, 170.4 (seed 1's operating point fails).
+  None settles within 7 cycles; all move late 4 to 9 ps a cycle at the end, the nominal too (it
+  passed the one-cycle test, 1.88 %, on the turn of its pull-in; seed 3 likewise). The likely
+  cause: the ring's free frequency still falls as the bias settles (tens of ns after an operating
+  point: the tool facts, section "Found in this project's own runs"), so the lock's own phase moves during a run of 10 ns from .ic; a settled
+  phase needs a settled bias (a long free start, or the settled state as the start). At ss the first cycle moves every seed 26 to 119 ps and the
+  second still 5 to 67 ps (the ss injection that the loop and wire2x benches find weak and
+  lopsided). So the one-cycle phase test fails seeds that are still pulling in as well as seeds that
+  slip, and cannot tell them apart; a slip slower than 5 ps a cycle (tt) passes it.
+- Seed 1 at tt: its lock run's operating point at band 26, code 594 fails ("source stepping failed",
+  "Transient op failed, timestep too small"), with gmin stepping as well (checked apart, one op
+  each way): a failed seed by the bench's rule (no retry); code 595 converged in the earlier flow.
+- ff: seeds 11 and 20's free runs fail their operating point, and seeds 28 and 30 find no band
+  down to 3.2 GHz (the ring too fast at band 63 under their offsets), as in the earlier flow's ff
+  run (ring-bias-mismatch on the pending list). Seed 19's lock run stopped on "Timestep too small"
+  at pib 1.2003 ns, right after its resume (3.0 ps cap). A copy of that lock run without the halt (its
+  band 57, code 499 and aimed first edge 1.28299 ns set before the run, one batch process, 1.27
+  core-minutes with its .nodeset) ran to its end: 16 edges, phase 4.37 % (not locked), 2.93 ps,
+  1.70 %. Cause: the halt and resume (as the halt right after the operating point above), on 1 of
+  33 ff seeds. Fix, not made: rerun a lock run that fails after its resume without the halt, its
+  first edge set from the start (one lock run more for such a seed).
+- Cost: tt 32.8 and ss 27.5 core-minutes meet the aim of 35; ff 43.8 is under 45 but over the aim
+  (its 5 ns reference cycles at a 3.0 ps step: 31.1 of it the lock runs). `minutes = 120` in the
+  configuration: 2.7 times ff's CPU time, for a machine with every core busy (1.5 to 2 times slower).
+- Seed 30 at ss: the ring stops at its predicted band and code under its offsets (stage 0's
+  swing decays from 80 mV to 1 mV over 8 ns, every output stuck high): a failed seed.
+- Next steps, each measured on one corner before it is taken: aim the first pulse at the corner's
+  settled lock phase (a nominal lock run long enough to settle, once a run) instead of the stage's
+  zero crossing; a second free run at the predicted code and its own secant (about 0.2 core-minutes
+  a seed at tt, 7 a corner); then enough settling for the one measured cycle. Each costs core-minutes
+  that the 45-a-corner budget has only at tt and ss.
+
+## The earlier flow (multi-pass code search; superseded by the sign-off flow above)
 
 ## What it runs
 The injected ring of the wire2x bench's lock runs (benches/step_model.py inj_deck on
