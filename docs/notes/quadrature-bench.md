@@ -51,6 +51,14 @@ earlier flow's figures where both ran: seed 3 at tt 4.99 ps and 1.69 % against 4
 (run of commit 22e72c7), seed 2 (not locked here) 2.15 ps and 0.73 % against 2.16 and 0.72 %, the
 nominal 0.12 ps and 0.44 % against 0.13 and 0.45.
 
+The sign-off reads the bench: `signoff sim signoff/ilcm.toml quadrature --corner tt` from the
+worktree's root (the bench code of commit 43cd9a2 with part of commit 9400a73's change, the
+aim's free frequency recorded and the prediction check, which leave the flow as it was) printed every seed's figures as the standalone tt run did (the
+same value on every seedNN line), in 30.8 core-minutes (nodeset and cal 1.31, op 1.30, free 6.40,
+lock 21.65), and exited 1 on its failed seeds; the sign-off then gave both rows "not measured: 1 of
+1 runs gave no value" at tt with the first failed seed's reason. That is the intent: with a failed
+seed there is no worst of 32 seeds, so no row figure.
+
 ## Why most seeds fail, and what would fix it
 - One code prediction misses the injection's pull. At tt, 16 of the 20 seeds that failed on phase
   drift steadily, 10 to 60 ps a reference cycle in both cycles of the run (seeds 5, 6, 9, 11, 12,
