@@ -93,9 +93,10 @@ ESTIMATES = {
 # The plots of docs/plots/, by name: what each shows and the run it was made from.
 PLOTS = {
     "lock_tt.png": "the closed loop's lock transient at tt, schematic (benches/plot_lock.py, from the "
-                   "loop.json of the tt loop run of commit b3d58df)",
+                   "loop.json of the standalone tt run `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, "
+                   "bench code of commit eb64d0a, build/loop/tt_fa, as the plot's title names it)",
     "step_tt.png": "the reference phase step at tt, transistors against the model (benches/plot_step.py, "
-                   "from the standalone tt loop run of the tree of commit 2f35133, build/loop/tt_v)",
+                   "from the same run, build/loop/tt_fa)",
     "tuning_curves.png": "the ring's tuning curves at 1x and 2x wire load, schematic and doubled-wire-load "
                          "netlist (benches/plot_tuning.py, from the ring and wire2x runs at the six ends "
                          "in the sign-off run of a CI-style clone of commit b0a92d9)",
