@@ -2,38 +2,48 @@
 """Bench "ring": the free-running ring's tuning curves, every band, at one corner and temperature.
 
 What it runs: ip/ring_osc.sp with its leaves (from $SIGNOFF_NETLIST), at the corner of
-$SIGNOFF_HEADER and the temperature $SIGNOFF_TEMP, as control loops of short transients in three
-ngspice processes, one after the other: two calibration runs (band 63 at code 0, CAL_NS long with
-at most CAL_SLOW_STEP_PS; band 0 at code 0, CAL_FAST_NS long with at most CAL_STEP_PS) that size
-each run's length; the sweep, every band (0 .. 63) at DAC codes 0 and 1023 and every MID_EVERY-th
-band (and band 63) at code 512 as well (the mid code is for the plot and the monotonicity only);
-two runs +/-KDAC_HALF codes around the code nearest 16 x fref for the DAC gain.
+$SIGNOFF_HEADER and the temperature $SIGNOFF_TEMP, in plain ngspice decks run one after the other:
+two calibration runs (band 63 at code 0, CAL_NS long with at most CAL_SLOW_STEP_PS; band 0 at code 0,
+CAL_FAST_NS long with at most CAL_STEP_PS) that give each band's estimated period; the settled sweep,
+every band (0 .. 63) at DAC codes 0 and 1023 and every MID_EVERY-th band (and band 63) at code 512
+as well (the mid code is for the plot and the monotonicity only); two runs +/-KDAC_HALF codes around
+the code nearest 16 x fref for the DAC gain.
 - en high, the injection pulse pin held at vss by a transistor stand-in inverter (no injection).
 - ibias: 20 uA from a bench PMOS mirror (l = 84 nm, 128 fins) fed by an ideal reference, so the pin
   sees a source with real compliance.
-- Band and DAC bits: static CMOS levels (DC sources at vss or vdd, what a logic output holds).
+- Band and DAC bits: CMOS levels at vss or vdd (what a logic output holds): DC sources in the
+  calibration and DAC-gain runs, PWL sources with EDGE_PS edges in the settled sweep.
 - Each stage carries the input networks of the taps that ilcm_analog puts on it: one bang-bang
   detector input (bbpd_dummy), two output-buffer inputs (d2s_dummy, both polarities) and one
   divider input (div2_dummy), the leaves' own stand-in subcircuits; the injection switch (or its
   dummy) is inside ring_osc.
 - Wire loads times $RING_WMULT (default 1; 2 for the doubled-wire-load view of the same netlist).
-- Each sweep run: operating point with stage 0's and stage 2's outputs set apart (.ic), trap,
-  maximum step the band's estimated code-0 period over STEPS_PER_CYCLE, at most MAX_STEP_PS, and a
-  length of T_MEAS_NS plus N_CYCLES + 1.5 estimated periods (with 10 % margin) (run_setting()
-  below); the frequency is the mean over the rising zero crossings of v(p0) - v(n0) after
-  T_MEAS_NS (frequency() below, on the saved waveform). The two DAC-gain runs keep the finer
-  setting KDAC_STEPS_PER_CYCLE, KDAC_MAX_STEP_PS, KDAC_CYCLES, since their small difference is the
-  figure. One thread, no random element. Cost and the check of these settings against a 2 ps
-  step and 4 cycles on every run: the ring bench cost note.
-  Cost (full sweeps, schematic, standalone, on 8 shared cores): 11.0 CPU minutes of one core at
-  ss 105 C, 15.3 at ff -20 C (the old 2 ps, 4-cycle setting: ~28 and ~27.5).
+- The settled sweep (settled_sweep() below): one transient through every point (sweep_order():
+  code 0 from band 63 down to band 0, code 1023 the same way, then the mid codes), from one
+  operating point with stage 0's and stage 2's outputs set apart (.ic), trap; the band and DAC pins
+  step from one point to the next, each point a segment of its own length by count of estimated
+  periods (segment_plan(): SEG_LONG periods of band 63 after the operating point and after a DAC
+  change, SEG_SETTLE[k] after a band step whose highest toggled bit is k, then SEG_READ periods).
+  The transient is split into a few decks only where the maximum step changes (the step: the
+  deck's fastest band's estimated code-0 period over STEPS_PER_CYCLE, at most MAX_STEP_PS; a deck's
+  steps within GROUP_RATIO); each deck goes on from the previous one's end state (every node's
+  value SNAP_BEFORE_PS before its end as .ic, benches/wire2x.py's snapshot). A point's frequency is
+  the mean over its segment's last SEG_READ periods of v(p0) - v(n0) (rising zero crossings);
+  it is settled when that mean lies within SETTLE_TOL_PCT of the mean of the SEG_READ periods
+  before them (segment_reading()); an unsettled point fails the bench. Settling and the choice of
+  these counts: docs/notes/ring-sweep-settled.md.
+- The two DAC-gain runs: one run each from its own operating point, the frequency the mean over the
+  rising crossings after T_MEAS_NS (frequency() below), at the finer setting KDAC_STEPS_PER_CYCLE,
+  KDAC_MAX_STEP_PS, KDAC_CYCLES, since their small difference is the figure (run_setting()).
+  One thread, no random element.
 Figures (name = value): f_low_ghz, f_high_ghz, overlap_pct (the smallest overlap of adjacent
 bands as a share of the narrower band's span; negative is a gap), overlap_band (the faster band of
 that pair), dac_span_min_pct (the smallest DAC span, code 0 to 1023, as a share of the band's
 code-0 frequency), band_step_max_pct, dac_monotonic, band_monotonic, target_ghz, target_band,
 target_code, target_covered (16 x fref inside a band's span), kdac_mhz_per_lsb (slope over
 +/-KDAC_HALF codes around target_code), power_mw (the ring's own supply, ring_osc's vdd pin, at the
-upper of those two runs), sim_minutes (wall time), cpu_minutes (CPU time of the bench's ngspice
+upper of those two runs), settle_change_max_pct (the largest settled check's change over the sweep's
+points), sweep_decks, sim_minutes (wall time), cpu_minutes (CPU time of the bench's ngspice
 processes, one core), and per-band lines f_bBB_cCCCC_ghz. A JSON copy of the
 table (with swing, vbp and power of each run) goes to ring.json in the run folder.
 Not run here: injection, supply steps, noise (devices are silent in transient).
@@ -95,6 +105,27 @@ CAL_SLOW_STEP_PS = 6.0  # maximum step of the slowest band's calibration run (it
                         # 50 steps a cycle or more; the calibration only sizes the runs, with 10 % margin)
 TAPS = ("bbpd_dummy", "d2s_dummy", "div2_dummy")
 
+# The settled sweep (sweep() below): one transient an end, split into a few decks only where the
+# maximum step changes, each deck going on from the previous one's end state (every node's value),
+# the band and DAC pins PWL levels stepping through the codes; each (band, code) a segment read over
+# its last SEG_READ periods once the ring and its bias have settled (docs/notes/ring-sweep-settled.md).
+SEG_SETTLE = (3, 4, 6, 10, 16, 24)  # periods before the read after a band step whose highest toggled
+                                    # bit is k (bit 0: 3 .. bit 5: 24), the check window's included ...
+SEG_FLOOR = 2           # ... and at least this many periods of band 63 (the slowest): the fast bands' few
+                        # periods are too short a time for the band bank's and the bias's nodes
+SEG_READ = 2            # the reading: the mean of the segment's last SEG_READ periods ...
+SETTLE_TOL_PCT = 0.05   # ... settled when it lies within this share of the mean of the SEG_READ
+                        # periods before them; an unsettled reading fails the bench
+SEG_LONG = 50           # periods of the slowest band (63) after the operating point and after a DAC
+                        # step (the bias network settles over a time, not a count of this band's periods)
+SEG_RESTART = 8         # at least this many at the start of a deck (its operating point holds every
+                        # node at the previous deck's end value)
+SEG_MARGIN = 1.05       # segment length: (settle + read) estimated code-0 periods times this, plus
+SEG_EXTRA = 0.5         # this many periods (the code-0 estimate is the longest period of a band)
+GROUP_RATIO = 1.10      # a deck holds segments whose maximum steps lie within this ratio
+EDGE_PS = 20.0          # the band and DAC pins' edges (a logic output's)
+SNAP_BEFORE_PS = 1.0    # a deck's end state: every node this long before its end
+
 
 class BenchError(RuntimeError):
     pass
@@ -123,6 +154,94 @@ def frequency(time, diff, t_from, min_cycles=3):
         raise m.MeasureError(f"frequency: {edges.size} rising crossings after {t_from:g} s, "
                              f"fewer than the {min_cycles + 1} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def highest_bit(a, b):
+    """The highest bit in which two codes differ (-1 when equal)."""
+    return (int(a) ^ int(b)).bit_length() - 1
+
+
+def sweep_order(bands, codes=CODES, mid_code=MID_CODE, mid_every=MID_EVERY):
+    """The settled sweep's points in time order: every band at codes[0] from the slowest (highest)
+    band down, then every band at codes[-1] the same way, then the mid code on every mid_every-th
+    band and the last, from the slowest down. [(band, code), ...]."""
+    if not bands:
+        raise BenchError("sweep_order: no bands")
+    down = sorted(set(bands), reverse=True)
+    mids = [b for b in down if b % mid_every == 0 or b == max(bands)]
+    return [(b, c) for c in (codes[0], codes[-1]) for b in down] + [(b, mid_code) for b in mids]
+
+
+def segment_plan(order, period, steps_per_cycle=STEPS_PER_CYCLE, max_step_ps=MAX_STEP_PS):
+    """Decks and segments of the settled sweep: [(step, [(band, code, settle, length), ...]), ...]
+    in time order. settle, periods of the band before its read: SEG_LONG periods of band 63 (the
+    slowest) for the first point and after a DAC change; SEG_SETTLE[k] after a band step whose
+    highest toggled bit is k; at least SEG_RESTART at a deck's start; never fewer than SEG_FLOOR
+    periods of band 63. length (s): (settle + SEG_READ) * SEG_MARGIN + SEG_EXTRA estimated
+    periods. step: the smallest of the deck's maximum steps, each its band's period(band) over
+    steps_per_cycle, at most max_step_ps; a deck holds consecutive points whose steps lie within
+    GROUP_RATIO."""
+    decks, prev = [], None
+    for band, code in order:
+        p = period(band)
+        if not (isinstance(p, (int, float)) and math.isfinite(p) and p > 0):
+            raise BenchError(f"band {band}: no valid period estimate ({p!r})")
+        step = min(p / steps_per_cycle, max_step_ps * 1e-12)
+        if prev is None or prev[1] != code:
+            # the bias network settles over a time: SEG_LONG periods of the slowest band
+            settle = int(math.ceil(SEG_LONG * period(2 ** NB - 1) / p))
+        else:
+            settle = SEG_SETTLE[highest_bit(prev[0], band)] if band != prev[0] else SEG_SETTLE[0]
+        deck = decks[-1] if decks else None
+        if deck is None or max(deck["hi"], step) / min(deck["lo"], step) > GROUP_RATIO:
+            deck = {"hi": step, "lo": step, "segs": []}
+            decks.append(deck)
+            settle = max(settle, SEG_RESTART) if prev is not None else settle
+        settle = max(settle, int(math.ceil(SEG_FLOOR * period(2 ** NB - 1) / p)))
+        deck["hi"], deck["lo"] = max(deck["hi"], step), min(deck["lo"], step)
+        length = ((settle + SEG_READ) * SEG_MARGIN + SEG_EXTRA) * p
+        deck["segs"].append((band, code, settle, length))
+        prev = (band, code)
+    return [(d["lo"], d["segs"]) for d in decks]
+
+
+def segment_reading(edges, t_start, t_end, settle, n_read=SEG_READ, tol_pct=SETTLE_TOL_PCT):
+    """The reading of one segment from the rising crossings `edges` (s) of the whole run: the
+    periods whose both edges lie in [t_start, t_end). Returns (frequency (Hz): n_read over the time
+    of the last n_read periods; change_pct: 100 * (mean of those periods / mean of the n_read
+    periods before them - 1); settled: |change_pct| <= tol_pct). Fails with fewer than
+    max(settle + n_read - 1, 2 * n_read) periods in the segment (a run too short, or a ring that
+    stopped) or on edges that are not finite and increasing."""
+    e = np.asarray(edges, float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise m.MeasureError("segment_reading: the edges are not a list of increasing times")
+    if not (math.isfinite(t_start) and math.isfinite(t_end) and t_end > t_start):
+        raise m.MeasureError(f"segment_reading: no segment from {t_start!r} to {t_end!r} s")
+    e = e[(e >= t_start) & (e < t_end)]
+    need = max(settle + n_read - 1, 2 * n_read)
+    if e.size - 1 < need:
+        raise m.MeasureError(f"segment_reading: {max(e.size - 1, 0)} periods from {t_start:g} to {t_end:g} s, "
+                             f"{need} needed")
+    per = np.diff(e)
+    read, check = per[-n_read:].mean(), per[-2 * n_read:-n_read].mean()
+    change = 100.0 * (read / check - 1.0)
+    return 1.0 / read, change, bool(abs(change) <= tol_pct)
+
+
+def pwl_bits(times, values, width, edge=EDGE_PS * 1e-12):
+    """PWL point lists (MSB first) of `width` bit pins that hold values[k] from times[k] on (times
+    rising from 0): each change of a bit is a ramp of `edge` starting at its time. [[(t, bit), ...]]."""
+    if not times or len(times) != len(values) or times[0] != 0 or any(b - a <= edge for a, b in zip(times, times[1:])):
+        raise BenchError("pwl_bits: times must rise from 0 by more than an edge, one value each")
+    out = []
+    for k in range(width - 1, -1, -1):
+        pts = [(0.0, (values[0] >> k) & 1)]
+        for t, v in zip(times[1:], values[1:]):
+            q = (v >> k) & 1
+            if q != pts[-1][1]:
+                pts += [(t, pts[-1][1]), (t + edge, q)]
+        out.append(pts)
+    return out
 
 
 def band_table_checks(table):
@@ -350,6 +469,93 @@ def deck_text(header, netlist, temp, wmult, runs, wave_dir):
     return "\n".join(lines) + "\n"
 
 
+def segment_deck(base, step, segs, wave_path):
+    """The settled sweep's deck of one group of segments, from deck_text()'s deck with no runs
+    (`base`): the band and DAC pins PWL levels stepping through segs [(band, code, settle, length),
+    ...] from t = 0, one transient at maximum step `step` over the segments' whole length, the
+    waveform written to wave_path. Returns (text, [(band, code, settle, t_start, t_end), ...])."""
+    times, t = [], 0.0
+    for seg in segs:
+        times.append(t)
+        t += seg[3]
+    bounds = [(b, c, st, t0, t0 + ln) for (b, c, st, ln), t0 in zip(segs, times)]
+    bnames = [f"b{k}" for k in range(NB - 1, -1, -1)]
+    dnames = [f"d{k}" for k in range(ND - 1, -1, -1)]
+    pins = list(zip(bnames, pwl_bits(times, [sg[0] for sg in segs], NB))) + \
+        list(zip(dnames, pwl_bits(times, [sg[1] for sg in segs], ND)))
+    sources = {f"V{n} {n} 0 {{q{n}*vdd}}": f"V{n} {n} 0 pwl(" + " ".join(f"{tt * 1e12:.3f}p {{{q}*vdd}}" for tt, q in pts) + ")"
+               for n, pts in pins}
+    lines = base.split("\n")
+    found = [k for k, ln in enumerate(lines) if ln in sources]
+    if len(found) != len(sources) or base.count("\n.control\n") != 1:
+        raise BenchError("segment_deck: the base deck lacks its bit sources or its control block")
+    for k in found:
+        lines[k] = sources[lines[k]]
+    text = "\n".join(lines)
+    head = text.split("\n.control\n")[0]
+    ctl = [".control", f"tran {step * 1e12:.3f}p {t * 1e12:.1f}p 0 {step * 1e12:.3f}p",
+           "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+           f"wrdata {wave_path} v(p0) v(n0) i(vip) v(xr.vbp)", "echo RING_RUN_DONE", "quit", ".endc", ".end"]
+    return head + "\n" + "\n".join(ctl) + "\n", bounds
+
+
+def read_segments(wave_path, bounds, t_stop, vdd):
+    """The readings of one deck's segments: {(band, code): (f, change_pct, settled, diag)}."""
+    w = m.read_wrdata(wave_path)
+    for key in ("v(p0)", "v(n0)", "i(vip)", "v(xr.vbp)"):
+        if key not in w:
+            raise m.MeasureError(f"{wave_path.name}: no column {key}")
+    t = w["time"]
+    if t[-1] < t_stop * 0.999:
+        raise m.MeasureError(f"{wave_path.name} ended at {t[-1]:g} s, before {t_stop:g} s")
+    diff = w["v(p0)"] - w["v(n0)"]
+    out = {}
+    for band, code, settle, t0, t1 in bounds:
+        sel = (t >= t0) & (t < t1)
+        late = sel & (t >= t0 + 0.5 * (t1 - t0))
+        if sel.sum() < 4 or late.sum() < 2:
+            raise m.MeasureError(f"band {band} code {code}: too few samples in its segment")
+        edges = m.crossings(t[sel], diff[sel], 0.0, rising=True, hysteresis=0.1 * float(np.ptp(diff[late])))
+        f, change, settled = segment_reading(edges, t0, t1, settle)
+        e = edges[-SEG_READ - 1:]
+        win = (t >= e[0]) & (t <= e[-1])
+        power = -float(np.trapezoid(w["i(vip)"][win], t[win]) / (t[win][-1] - t[win][0])) * vdd
+        out[(band, code)] = (f, change, settled, {"swing_v": float(np.ptp(w["v(p0)"][win])),
+                                                  "vbp_v": float(np.mean(w["v(xr.vbp)"][win])),
+                                                  "power_mw": power * 1e3, "settle_periods": settle,
+                                                  "change_pct": change})
+    return out
+
+
+def settled_sweep(run, header, netlist, temp, wmult, env, vdd, order, period, waves):
+    """The settled sweep: segment_plan()'s decks run one after the other, each from the previous
+    one's end state (every node's value SNAP_BEFORE_PS before its end, as .ic; the first from the
+    ring's kick and its operating point). Returns {(band, code): (f, change_pct, settled, diag)}."""
+    import wire2x  # the end-state helpers (snapshot of every node); imported here: wire2x imports ring
+    plan = segment_plan(order, period)
+    base = deck_text(header, netlist, temp, wmult, [], waves)
+    head, rest = base.split("\n.control\n")
+    listing = head + f"\n.control\necho {wire2x.SNAP_BEGIN}\nlisting e\necho {wire2x.SNAP_END}\necho RING_RUN_DONE\nquit\n.endc\n.end\n"
+    simulate(run, "ring_nodes", listing, env, [None])
+    nodes = wire2x.listing_nodes((run / "ring_nodes.log").read_text(errors="replace"))
+    readings, start = {}, None
+    for k, (step, segs) in enumerate(plan):
+        wave = waves / f"seg_{k:02d}.txt"
+        text, bounds = segment_deck(base, step, segs, wave)
+        t_stop = bounds[-1][4]
+        if start is not None:
+            text = wire2x.with_start(text, start)
+        last = k == len(plan) - 1
+        if not last:
+            text = wire2x.with_snapshot(text, nodes, t_stop - SNAP_BEFORE_PS * 1e-12)
+        name = f"ring_seg_{k:02d}"
+        simulate(run, name, text, env, [None])
+        readings.update(read_segments(wave, bounds, t_stop, vdd))
+        if not last:
+            start = wire2x.snapshot_values((run / f"{name}.log").read_text(errors="replace"), nodes)
+    return readings, plan
+
+
 def simulate(run, name, deck, env, runs):
     """Run one deck; fail on any sign of an unfinished or aborted analysis."""
     path = run / f"{name}.sp"
@@ -541,22 +747,24 @@ def sweep(run, header, netlist, temp, wmult, env, vdd, fref, bands, period, wave
     (figures, full, diag): the range figures when `bands` is every band, the target's figures
     always (without kdac_mhz_per_lsb and power_mw when kdac_runs is false: no DAC-gain runs);
     full {band: {code: f}} of every run; diag the runs' swing, vbp and power."""
-    def setting(band, code):
-        return run_setting(band, code, period(band))
-
-    mids = [b for b in bands if b % MID_EVERY == 0 or b == bands[-1]]
-    runs = [setting(b, c) for b in bands for c in CODES] + [setting(b, MID_CODE) for b in mids]
-    simulate(run, "ring_sweep", deck_text(header, netlist, temp, wmult, runs, waves), env, runs)
+    readings, plan = settled_sweep(run, header, netlist, temp, wmult, env, vdd, sweep_order(bands), period, waves)
+    unsettled = sorted((bc, r[1]) for bc, r in readings.items() if not r[2])
+    for (b, c), change in unsettled:
+        print(f"unsettled reading: band {b} code {c}: its last {SEG_READ} periods' mean moved {change:+.4f} % "
+              f"from the {SEG_READ} before (at most {SETTLE_TOL_PCT} %)", file=sys.stderr)
+    if unsettled:
+        raise BenchError(f"{len(unsettled)} readings not settled (band, code: {[bc for bc, _ in unsettled][:6]})")
     table, full, diag = {}, {}, {}
-    for b, c, ts, st in runs:
-        f, _, d = read_run(waves, b, c, ts, st, vdd)
+    for (b, c), (f, _, _, d) in readings.items():
         full.setdefault(b, {})[c] = f
         if c in CODES:
             table.setdefault(b, {})[c] = f
         diag.setdefault(b, {})[c] = d
+    figures_settle = {"settle_change_max_pct": max(abs(r[1]) for r in readings.values()), "sweep_decks": len(plan)}
     f_target = 16 * fref
     band, code, covered = target_point(table, f_target)
     figures = {"target_ghz": f_target / 1e9, "target_band": band, "target_code": code, "target_covered": covered}
+    figures.update(figures_settle)
     if not kdac_runs:
         return figures, full, diag
     lo_c = max(0, code - KDAC_HALF)
@@ -591,7 +799,7 @@ def main():
         bands = [int(b) for b in os.environ["RING_BANDS"].split(",")]
     waves = run / "waves"
     waves.mkdir(exist_ok=True)
-    for old in waves.glob("w_*.txt"):
+    for old in [*waves.glob("w_*.txt"), *waves.glob("seg_*.txt")]:
         old.unlink()
     known, standalone = None, not os.environ.get("SIGNOFF_DIR")
     if os.environ.get("RING_CAL_GHZ") and standalone:
