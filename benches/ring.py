@@ -109,8 +109,8 @@ TAPS = ("bbpd_dummy", "d2s_dummy", "div2_dummy")
 # maximum step changes, each deck going on from the previous one's end state (every node's value),
 # the band and DAC pins PWL levels stepping through the codes; each (band, code) a segment read over
 # its last SEG_READ periods once the ring and its bias have settled (docs/notes/ring-sweep-settled.md).
-SEG_SETTLE = (3, 4, 6, 10, 16, 24)  # periods before the read after a band step whose highest toggled
-                                    # bit is k (bit 0: 3 .. bit 5: 24), the check window's included ...
+SEG_SETTLE = (5, 6, 8, 10, 16, 24)  # periods before the read after a band step whose highest toggled
+                                    # bit is k (bit 0: 5 .. bit 5: 24), the check window's included ...
 SEG_FLOOR = 2           # ... and at least this many periods of band 63 (the slowest): the fast bands' few
                         # periods are too short a time for the band bank's and the bias's nodes
 SEG_READ = 2            # the reading: the mean of the segment's last SEG_READ periods ...
