@@ -5,9 +5,10 @@ What it runs: the ring bench standalone (benches/ring.py, its own deck, taps' du
 tt and 25 C for bands 31 and 32 only (RING_BANDS=31,32: both bands at DAC codes 0 and 1023, band 32
 at mid code), in build/ring/tt_25_bandcheck. The runs' lengths and steps come from the calibration
 frequencies CAL_GHZ (RING_CAL_GHZ) instead of the bench's two calibration runs, and the two DAC-gain
-runs are left out (RING_NO_KDAC=1): the check needs neither, and the sweep's runs are then the same
-runs that a calibrated bench makes. About 0.5 minutes of one core (2.2 with the calibration and
-DAC-gain runs: python3 benches/band_check.py on commit 22e72c7, 15:16 UTC 2026-12-20).
+runs are left out (RING_NO_KDAC=1): the check needs neither, and the sweep is then the same settled
+sweep that a calibrated bench makes of these bands. About 2.1 to 2.6 minutes of one core (the settled
+sweep's long settles after the operating point and the two DAC changes; about 0.5 with the earlier
+sweep of one run a point).
 Check: band code up = frequency down (docs/conventions.md), so at each DAC end f(band 32) lies below
 f(band 31) by at least MIN_STEP_PCT of f(31). 32 is the code where bit 5 alone replaces bits 0 to 4
 together, so a bit-5 capacitor that lost its weight (half its value, as bit 4's) turns the order

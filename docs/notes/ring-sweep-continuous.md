@@ -53,3 +53,6 @@ whole cycles from its band step, 12 after a step that toggles bit 3 or above, at
   15 LSB from the sweep's code, where the run-a-point sweep's target (band 9, code 584) lay 239 LSB
   from its centre (823); the lock run at 589 held 16 clk_i edges every cycle with the phase 8.91 %
   p-p (46.87 % with the committed bench): still not locked.
+
+Later taken in plain decks (PWL pins, each deck going on from the previous one's end state):
+docs/notes/ring-sweep-settled.md.
