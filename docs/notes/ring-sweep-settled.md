@@ -67,7 +67,7 @@ bench as committed here), except ss -20 C: commit 1fee94b (the first schedule, b
 | ss 105 C | 1.55808, **6.41826**, 69.84 % (1) (the ring bench cost note's run) | 1.56397, **6.27396**, 68.46 % (3) | 0.0163 % | 14 | 16.20 |
 | ff 105 C | **2.98207**, 10.6116, 69.44 % (docs/notes/ring-sweep-continuous.md) | **3.02846**, 10.6042, 68.96 % (3) | 0.0340 % | 25 | 11.79 |
 | ss -20 C | -, -, **62.3 %** (README: the sign-off run of commit eeceb4e) | 1.74390, 7.07021, **60.08 %** (3) (1fee94b) | 0.0103 % | 16 | 12.72 |
-| ss 105 C, wmult 2 (wire2x, range part) | 1.55441, 6.30852, 67.91 % (7) (docs/notes/wire2x.md) | W2X_NEW | W2X_CHANGE | W2X_DECKS | W2X_COST |
+| ss 105 C, wmult 2 (wire2x, range part) | 1.55441, 6.30852, 67.91 % (7) (docs/notes/wire2x.md) | 1.56025, 6.16404, 66.47 % (7) | 0.0202 % | 14 | 15.94 |
 
 Against the continuous sweep's settled estimates (docs/notes/ring-sweep-continuous.md): ss 105 C
 f_low +0.25 % (1.564 against about 1.560), f_high -0.10 % (6.274 against about 6.28); ff 105 C f_low
@@ -77,9 +77,12 @@ every point against the bench before: -0.30 .. +0.85 % (mean +0.08 %); code 0 of
 is the step: a deck runs all its bands at its fastest band's step (more than 50 steps a period on
 the others), where the bench before ran each band at its own; the comparison steps by 0.1 to 0.2 %
 between neighbouring bands where a deck starts.
+The wire2x run: `python3 benches/wire2x.py` with the sign-off's environment for ss at 105 C and a
+run folder named ss_temp_105, as the sign-off names its `at` run, so that the bench ran its range
+part only (condition_of); the header from benches/header.py, the leaves of ip/.
 Margins (the specification's limits): range_low at ff 105 C 3.028 against 3.2 GHz, 5.4 % (6.8 %
 read before); range_high at ss 105 C 6.274 against 4.8 GHz, 30.7 % (33.7 % before); band_overlap at
-ss -20 C 60.1 % against 10 %. Not run: tt -20 and 105 C, ff -20 C (the sign-off runs them), and
+ss -20 C 60.1 % against 10 %; at wmult 2 (ss 105 C) the top 6.164 GHz, 28.4 % (31.4 % before). Not run: tt -20 and 105 C, ff -20 C (the sign-off runs them), and
 wire2x at any other end.
 
 ## Cost (one core, tt 25 C, standalone, the same hour of load: 5 to 7 other ngspice runs on 8 cores)
