@@ -6,6 +6,71 @@ each the worst of 32 fixed mismatch seeds before any trim. Since commit 43cd9a2 
 "quadrature" of signoff/ilcm.toml, judged at tt, ss and ff in every sign-off run. Everything here is
 schematic (the leaves of ip/ with their estimated wire loads, wmult 1), on this shared machine.
 
+## Making the seeds lock: an attempt not taken (design branch quad2, 2026-12-21)
+Not in this tree: the bench below (commits 850b720, fc5a757 and 732ff7e of the design branch quad2)
+locked more seeds at tt but costs about 75 core-minutes at ff for 32 seeds, over the bench's 45, and
+locked none of seeds 1 to 3 at ff; the sign-off keeps the flow of commit 43cd9a2.
+What settles slowly after the operating point is the band bank, not the bias. A nominal 40 ns free
+run at the preset (tt; a design probe on the bench's own deck and pipe, not committed): vbp, vbn and
+every replica_bias and tail_dac node within 0.3 mV of their end value after 2 ns, while the bank's
+switch nodes (a_j, c_j behind 1 Mohm to vss, C_j 3.8 to 122 fF) start at -95 to +247 mV (the ring
+moves from its DC point to its oscillating common mode through C_j, most on stages 0 and 2 that the
+.ic holds apart) and decay with 1 Mohm x C_j: bit 5 still 150 mV at 36 ns; the free frequency falls
+4.0165 GHz (4 to 5 ns) to 3.9932 GHz (38 to 40 ns), -0.6 %.
+Fix (settle_bank): each switch node held by a parameterised .ic in the operating point, its value
+read from short nominal runs (1 ns, mean over 0.25 to 1 ns, two passes) at the preset band and its
+complement, so every bit has an on and an off value; every run takes the values of its own band.
+Then the nominal free frequency stays 3.984 to 3.990 GHz from 1 to 12 ns and the switch nodes
+within 10 mV (0.33 core-minutes a corner, 4 short runs).
+
+Seeds 1 to 8 at tt, `QUAD_SEEDS=8 QUAD_JOBS=4 python3 benches/quadrature.py tt` with design
+switches (QUAD_TAG, QUAD_BANK, QUAD_SECOND, QUAD_N_SETTLE), four seeds side by side on a loaded
+machine (CPU time about 1.3 times a lone run's):
+
+| version | locked (of nominal + 8) | failed, reason | core-minutes (9 seeds) |
+|---|---|---|---|
+| commit 43cd9a2 (its 32-seed run) | nominal, 3, 7 | 1 op, 2 4 5 6 phase, 8 count | about 9 (1.0 a seed) |
+| bank .ic | nominal, 1, 2, 7 | 3 4 5 6 phase, 8 count 15 | 12.4 (cal 1.5, bank 0.3, op 0.6, free 2.5, lock 7.4) |
+| bank + second free run (secant) | nominal, 1, 7 | 2 3 4 5 6 8 phase (2.5 to 6.5 %) | 13.4 (free 3.8, lock 6.9) |
+| bank + 2 settling cycles | nominal, 1, 2, 4, 7 | 3 count 17, 5 6 8 phase | 11.9 (free 1.8, lock 7.9) |
+
+- The secant is right on frequency: the second free run at the predicted code was within 0.1 % of
+  16 fref on seeds 0, 4, 5, 7, but 1 % off on seed 3 (band 24) and 2 % on seed 8 (code 86, the DAC's
+  end: secant 0.60 MHz/LSB against 0.37 nominal). The phase still moves on seeds that sit on
+  frequency: seed 5 at 0.08 % from 16 fref runs away from its aim faster each cycle (delays 117.7,
+  111.5, 96.7 ps with the secant; 117.6, 109.9, 93.3, 68.4 with 2 settling cycles): its aim (the
+  pulse on stage 0's upward crossing) is not its stable point under its offsets. Seed 6 pulls in
+  slowly towards about 170 ps (122.4, 140.9, 153.4, 161.6). So a frequency fix alone does not make
+  one settling cycle a settled lock; the aim at each seed's own lock point (idea (a)) needs that
+  point, which the nominal's does not give (seed 5 and 6 go opposite ways).
+- The combined version, 32 seeds: `QUAD_TAG=_final QUAD_JOBS=4 python3 benches/quadrature.py tt`,
+  bench code of commit 850b720 (bank .ic, second free run with its secant, 2 settling cycles and 1
+  measured, free runs 2 ns read from 1 ns), four seeds side by side: nominal locked (phase 1.09 %,
+  0.078 ps, 0.405 %); 15 of 32 locked (1, 2, 4, 7, 10, 13, 14, 17, 18, 19, 20, 24, 26, 28, 29), against
+  6 at commit 43cd9a2. Failed 17: 12 on phase (7 of them at 2.04 to 3.25 %: 8, 9, 12, 16, 21, 23,
+  31; 3, 6, 27 at 4 to 5 %; 5 at 14.5 %, 30 at 18.7 %), 1 on count (11: 17 edges, band 26 code 112, the
+  DAC's low end), and 4 (15, 22, 25, 32, rings near 3.5 GHz) on the bench itself: 3 clk_i edges in the
+  1 ns read window of a 2 ns free run, 4 needed. Over the 15 locked seeds: spacing worst 4.03 ps
+  (seed 13), mean 2.83, sigma 0.96; duty worst 2.22 % (seed 1), mean 1.44, sigma 0.54: not a worst of
+  32, both rows still missed. Cost 40.6 core-minutes (nodeset 0.05, bank 0.33, cal 1.50, op 2.40,
+  free 8.25, lock 28.0), in CPU time of four runs side by side on a loaded machine (the 8-seed runs
+  above put that at about 1.3 times a lone run's); not run on one core alone.
+- Fix after that run (commit fc5a757): free runs 2.25 ns, read from 1 ns (1.25 ns holds 4 edges down to
+  3.2 GHz). Rechecked on the four seeds that failed so, only (`QUAD_SEED_LIST=15,22,25` and `=32`, with the
+  nominal): 22 and 32 lock (4.85 ps, 1.91 %; 4.67 ps, 1.88 %), 15 and 25 fail on phase (3.27 %, 5.44 %);
+  nominal locked, 0.084 ps, 0.409 %. The other 28 seeds were not rerun with 2.25 ns runs (their codes
+  may move by a few LSB), so 17 of 32 is an estimate of this commit, not one run; ss and ff not run.
+- ss and ff, seeds 1 to 3 only (`QUAD_TAG=_new3 QUAD_SEEDS=3 QUAD_JOBS=2 python3 benches/quadrature.py
+  C`, this commit, both side by side): ss nominal locked (0.37 %, 0.243 ps, 2.007 %; not locked at
+  43cd9a2), 1 and 3 locked, 2 fails (4.59 %); 4.95 core-minutes, about 33 for 32 seeds. ff: none locks
+  (nominal 2.11 %, 1 2.82 %, 2 13.5 %, 3 9.8 %); bank pass 1 still 75 mV (50 at ss, 46 at tt); 10.7
+  core-minutes, 2.2 a seed: about 75 for 32 seeds, over the 45 and near the configuration's 120
+  minutes on a busy machine. So this flow is not fit for ff's sign-off as it stands.
+- Next: the phase fails are mostly pulls still in progress (7 within 1.3 % of the bound after 2
+  settling cycles); a third settling cycle costs about 14 core-minutes at tt (lock 28.0 for 2 + 1
+  cycles and 1.2 ns), over the 45; a seed's own lock point as the aim needs that point first. Seeds
+  whose codes sit at the DAC's ends (8, 11, 23, 30) need a better DAC model than one secant.
+
 ## The sign-off flow (bench code of commit 43cd9a2)
 Nominal: a .nodeset from the nominal operating point, then one calibration process (the preset
 band and code to the end of the lock window with one reference edge after it: kappa and the pulse
