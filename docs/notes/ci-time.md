@@ -254,3 +254,27 @@ core-minutes) are still missed.
 The list's entries were cut to 60 words; their earlier full text, with its runs:
 
 - `bench-cost`: missed aims (three and more recorded attempts, docs/notes/ci-time.md): the CI run of commit 43983fd took 6624 s and 717.4 core-minutes on 8 cores (and failed its sign-off on a wall-clock limit in wire2x, since removed, docs/notes/ci-wire2x-timeout.md); the CI-style run of commit 1e4962f (fresh clone, empty HOME, CI=true, no standard input, otherwise idle machine) passed its checks (SIGNOFF OPEN) in 8816 s and 926.2 core-minutes, past the 120-minute limit (wire2x's lock runs at ss 105 C and ff -20 C twice each, to their end; the faults 306 s after the spec); against about 200 core-minutes and 45 minutes; by bench in that run (core-minutes on one core): the tt loop about 105 (116 reference cycles at 48 to 61 core-seconds, the longest job), ring 20.0 to 24.7 an end, wire2x sweeps 20.9 to 23.4 an end, model tt and ff about 20 each, ss 22.6 to its failure, flow about 35; since that run: wire2x's two sign-off runs of ss 105 C and ff -20 C each do their own part (about 90 core-minutes less), the loop's block runs at a lower CPU priority (not yet in a whole CI-style run); the tt loop's settled flag after 6 cycles at the tracking gain: 112 reference cycles instead of 114, 1.7 % fewer time points (docs/notes/loop-cost.md); a 4.97 ps step stopped at tt and a start 11 LSB below lock did not reach its flag in 59 cycles; the band check (a fault's command) 0.66 core-minutes instead of 2.18 (the faults' tail about 1.5 minutes instead of 5); the short self-test bench at tt (about 10.5 core-minutes) runs beside the sign-off run; earlier rounds: the model bench 0.65 to 0.77 of its cost, the flow 33.7 against about 42 core-minutes, a shorter loop start missed the lock (docs/notes/loop-cost.md), a continuous ring sweep not taken (docs/notes/ring-sweep-continuous.md); wire2x's lock run at ff -20 C started from the free run's end state (33.4 against 43.0 core-minutes, tt 24.6 against 36.7) not taken: it moved the lock figures (docs/notes/wire2x-lock-length.md); the CI-style run of commit c06bf94 (this round's cuts, the self-test beside the sign-off at the default priority): 7433 s and 784.4 core-minutes on this machine, SIGNOFF OPEN, the tail wire2x's ff -20 C lock run, about 122 minutes in, past the tt loop's 116 (docs/notes/ci-time.md); the benches put in the order longest first in the sign-off configuration (a replay of that run's durations gave 114 against 121 minutes): no effect, since the sign-off queues its runs in the order of the specification's rows (a CI-style run of commit f02a376 queued the loop and the ring first again), so put back (docs/notes/ci-time.md); the CI-style run of commit 0b38ea8: 5373 s and 621.4 core-minutes on this machine, SIGNOFF OPEN, the same figures as the run of commit c06bf94 with every bench 15 to 30 % less CPU time (docs/notes/ci-time.md)
+
+## This round (2026-12-21): the quadrature bench in, settled sweeps, and what paid for them
+Added to every sign-off run: the quadrature bench at tt, ss and ff (three jobs, 32 seeds each, one
+ngspice process a seed; 32.8, 27.5 and 43.8 core-minutes standalone, bench code of commit 43cd9a2,
+docs/notes/quadrature-bench.md), and the ring and wire2x sweeps' settled readings (0.93 of the
+sweep's cost at tt 25 C, 12.96 to 16.2 core-minutes an end measured; docs/notes/ring-sweep-settled.md).
+A replay of the queue (the order of the specification's rows, 8 workers, each job's measured cost)
+put such a run at about 100 to 115 minutes without cuts. Cuts made, each without changing a deck
+that gives a held row's figure:
+1. The ss and ff loop runs start from given first edges (ref_delay_ps 126.504 and 224.918 ps, where
+   the sign-off's own pre-run placed them; the main decks checked identical character for character),
+   so their 20 ns pre-runs (about 5 core-minutes each) are gone.
+2. The ss and ff loop runs measure the model's blocks after the transient, and only where it
+   reached its step (no recorded run has): 7 to 11 core-minutes each that gave no figure.
+3. The flow runs on three threads at nice 10 (docs/notes/flow-cost.md): 539 s of wall time against
+   about 30 minutes, the same DEF byte for byte. It is the last job queued, when cores stand idle.
+4. Operating points without gmin stepping: taken in the quadrature bench (its seeds' solutions
+   identical on every node, 1.4 to 3.1 s against 1.4 to 14 s); not in the model bench's decks, where
+   `.option gminsteps=0` made a tuning run's operating point fail (band 26, code 434 at tt, the tree
+   of commit fd3b783; the bench itself costs 13.3 core-minutes at tt today).
+Tried and not taken: two starts of the tt loop nearer lock, which would have cut it to about 90
+cycles: neither held A (docs/notes/loop-cost.md, the section of 2026-12-21). The tt loop (112
+reference cycles, about 47 core-seconds a cycle on this machine with every core busy) stays the
+floor of CI's wall time.
