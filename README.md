@@ -47,8 +47,8 @@ full cells, older runs and costs: docs/notes/readme-detail.md; margins end by en
 | range_low | <= 3.2 GHz, -20 and 105 C | 2.982 GHz (settled: about 3.02) | ff 105 C | +0.218 GHz (6.8 %) | schematic | CI 0b38ea8; line to update with the ring sweep's settled readings |
 | range_high | >= 4.8 GHz, -20 and 105 C | 6.418 GHz (settled: about 6.28) | ss 105 C | +1.618 GHz (33.7 %) | schematic | CI 0b38ea8; line to update with settled readings |
 | band_overlap | >= 10 %, -20 and 105 C | 62.3 % | ss -20 C | +52.3 % (523 %) | schematic | CI 0b38ea8; line to update with settled readings |
-| quadrature_spacing | <= 3 ps, worst of 32 seeds | tt 6.27, ss 22.09, ff 7.23 ps (8 seeds failed) | ss 105 C | -19.09 ps (-636 %) | schematic, mismatch | standalone `python3 benches/quadrature.py C`: tt tree of commit 22e72c7, ss 5fe1437, ff cefa180; line to update when the bench joins the sign-off |
-| duty_cycle | <= 3 %, worst of 32 seeds | tt 3.11, ss 21.22, ff 2.66 % (8 seeds failed) | ss 105 C | -18.22 % (-607 %) | schematic, mismatch | as quadrature_spacing; line to update likewise |
+| quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: 26, 31, 29 of 32 seeds fail the lock at tt, ss, ff (worst of those locked: 4.99, 2.48, 5.07 ps) | every corner | missed | schematic, mismatch | QUADRUN |
+| duty_cycle | <= 3 %, worst of 32 seeds | no figure (quadrature_spacing's runs; worst of those locked: 1.88, 5.33, 1.81 %) | every corner | missed | schematic, mismatch | as quadrature_spacing |
 | tracking_bandwidth | 0.5 to 2 MHz | tt 0.808, ff 1.110 MHz; ss: bench fails | ss | tt +0.308 MHz (61.6 %) | model | CI 0b38ea8 (held row) |
 | phase_margin | >= 55 deg | tt 84.5, ff 78.9 deg; ss: bench fails | ss | ff +23.9 deg (43.4 %) | model | CI 0b38ea8 (held row) |
 | cold_start | <= 5 us | tt 2.73, ff 3.41 us; ss: bench fails | ss | ff +1.59 us (31.8 %) | model | CI 0b38ea8 (held row) |
@@ -93,11 +93,12 @@ and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (595 in
-  CI 0b38ea8, under a minute), the logic's benches in Icarus and Verilator (330 checks), then
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (749 in
+  this tree, under a minute), the logic's benches in Icarus and Verilator (330 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
-  self-test at tt beside it, then signoff/pending. `bash .ci/run` ends with its wall time and
-  `CI CPU: N core-minutes`.
+  self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
+  published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
+  and `CI CPU: N core-minutes`.
 - `make lock-tt`: the closed loop on transistors at tt alone (benches/loop.py in build/loop/tt); one
   progress line a reference cycle, every lock figure and its cost at the end, then
   docs/plots/lock_tt.png and step_tt.png. About 112 reference cycles: 104.7 core-minutes on a busy
@@ -117,15 +118,15 @@ and power.
 
 ## Other make targets
 - `make setup`: installs the Python packages (every target calls it).
-- `make unit`, `make rtl-test`, `make signoff`: the three parts of `make test`.
+- `make unit`, `make rtl-test`, `make signoff`, `make datasheet-check`: the four parts of `make test`.
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
-- `make quadrature CORNER=tt`: 32 mismatch seeds on the injected ring and its buffers (90 to 113 core-minutes a corner).
+- `make quadrature CORNER=tt`: the sign-off's quadrature bench standalone: 32 mismatch seeds on the injected ring and its buffers (28 to 44 core-minutes a corner).
 - `make quadrature-sensitivity CORNER=tt`: the same seeds, mismatch on one group of devices at a time.
 - `make selftest [CORNER=tt]`: the self-test (band search off target) on the whole macro and logic from cold.
 - `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
-- `make slips`: 23 planted test bugs, each caught by its test (23 caught, 0 missed, commit 365c244).
+- `make slips`: 64 planted test bugs (23 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (64 caught, 0 missed, 5.1 CPU minutes, this tree; docs/notes/test-slips.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).
 - `make clean`: removes build/.
