@@ -67,8 +67,8 @@ Every figure is from the CI-style run of commit 0b38ea8 (fresh clone, empty HOME
 | range_low | lowest frequency that the bands reach | <= 3.2 at -20 and 105 C | GHz | 2.17448 (-20 C); 2.06431 (105 C) | 1.73076 (-20 C); 1.55808 (105 C) | 2.81623 (-20 C); 2.98207 (105 C) | +0.21793 GHz (+6.81 %) at ff 105 C | schematic (netlist: schematic) | met |
 | range_high | highest frequency that the bands reach | >= 4.8 at -20 and 105 C | GHz | 8.65936 (-20 C); 8.14751 (105 C) | 7.05814 (-20 C); 6.41826 (105 C) | 10.795 (-20 C); 10.6116 (105 C) | +1.61826 GHz (+33.7 %) at ss 105 C | schematic (netlist: schematic) | met |
 | band_overlap | smallest overlap of adjacent bands, as a share of the narrower band's span | >= 10 at -20 and 105 C | % | 64.082 (-20 C); 72.6372 (105 C) | 62.3352 (-20 C); 69.8448 (105 C) | 67.7531 (-20 C); 69.4401 (105 C) | +52.3352 % (+523 %) at ss -20 C | schematic (netlist: schematic) | met |
-| quadrature_spacing | largest error of the four spacings between quadrature output edges from a quarter period, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | ps | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner" |
-| duty_cycle | largest \|duty cycle - 50 %\| of the four outputs, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner" |
+| quadrature_spacing | largest error of the four spacings between quadrature output edges from a quarter period, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | ps | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner, judged in the sign-off run" |
+| duty_cycle | largest \|duty cycle - 50 %\| of the four outputs, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner, judged in the sign-off run" |
 | tracking_bandwidth | unity-gain frequency of the frequency-tracking loop, linearised at the estimated jitter | 0.5 to 2 | MHz | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff, the model bench fails at ss" |
 | phase_margin | phase margin of the frequency-tracking loop, linearised at the estimated jitter | >= 55 | deg | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff, the model bench fails at ss" |
 | cold_start | from reset released, ring off, through band search and tracking, to the lock flag | <= 5 | us | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff, the model bench fails at ss" |
@@ -192,8 +192,8 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:lock`: met at tt, not met at ss and ff
 - `ilcm:spec:reference_spur`: missed at ss and ff, met at tt: tt -43.05, ss -26.90, ff -33.55 dBc against -35
 - `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: 8.46 % against 20 % at tt over k = 0 to 8. Cause: the step follows the settled flag's window, which neither the ss nor the ff run reaches. Next: lock at ss and ...
-- `ilcm:spec:quadrature_spacing`: missed at every corner: worst of 32 seeds tt 6.27, ss 105 C 22.09, ff -20 C 7.23 ps against 3 ps
-- `ilcm:spec:duty_cycle`: missed at every corner: worst of 32 seeds tt 3.11, ss 105 C 21.22, ff -20 C 2.66 % against 3 %. Cause: the output buffers' mismatch
+- `ilcm:spec:quadrature_spacing`: missed at every corner, judged in the sign-off run: no worst of 32: 26, 31 and 29 of 32 seeds fail the lock at tt, ss, ff
+- `ilcm:spec:duty_cycle`: missed at every corner, judged in the sign-off run: no worst of 32
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff, the model bench fails at ss: 0.808 and 1.110 MHz against 0.5 to 2 MHz. Cause: at ss the injection's early side barely pulls, so the beta fit fails. Next: a pulse_gen that tracks the ...
 - `ilcm:spec:phase_margin`: met at tt and ff, the model bench fails at ss: 84.5 and 78.9 deg against 55 deg. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
 - `ilcm:spec:cold_start`: met at tt and ff, the model bench fails at ss: 2.73 and 3.41 us against 5 us on the model. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
