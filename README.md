@@ -33,55 +33,55 @@ junction areas and 0.15 fF estimated wire load a net; no layout), model (fed by 
 runs), estimate (sensitivities and .noise device noise: random jitter is never simulated here),
 2x wire (every wire load doubled), logic (RTL on the model), Icarus, routed (the logic's routed and
 extracted layout). Margin: distance inside the limit, in the row's unit and as a share of the limit
-(negative: missed). "CI 0b38ea8" is the CI-style run of commit 0b38ea8 (fresh clone, empty HOME,
-CI=true, no standard input; `signoff run signoff/ilcm.toml`), the run of docs/datasheet.md. The
+(negative: missed). "CI fdd9c23" is the CI-style run of commit fdd9c23 (fresh clone, empty HOME,
+CI=true, no standard input; `signoff run signoff/ilcm.toml`), the run of docs/datasheet.md; every
+figure it shares with the run of commit 0b38ea8 is the same but the range rows' (now settled readings). The
 full cells, older runs and costs: docs/notes/readme-detail.md; margins end by end: docs/margins.md.
 
 | row | limit | figure | worst corner | margin | view | run |
 |---|---|---|---|---|---|---|
-| lock_tt | locked = 1 | 1 (phase 0.83 % p-p, code 513.5 +- 0.5) | tt | met | schematic | CI 0b38ea8; phase and code: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, bench code of commit eb64d0a |
-| lock | locked = 1 | tt 1, ss 0, ff 0 (ss best: phase 2.44 % p-p against 2 %) | ss, ff | missed | schematic | CI 0b38ea8; ss best: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
-| reference_spur | <= -35 dBc | tt -43.05, ss -26.90, ff -33.55 dBc (ss -25.2 standalone) | ss | -8.10 dB (-23.1 %) | schematic | CI 0b38ea8; -25.2: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
-| power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic | CI 0b38ea8 |
-| model_agreement | <= 20 % | tt 8.46 %; ss, ff not measured (no lock) | ss, ff | tt +11.5 % (57.7 %) | model against schematic | CI 0b38ea8 (held row), k = 0 to 8 |
-| range_low | <= 3.2 GHz, -20 and 105 C | 2.982 GHz (settled: about 3.02) | ff 105 C | +0.218 GHz (6.8 %) | schematic | CI 0b38ea8; line to update with the ring sweep's settled readings |
-| range_high | >= 4.8 GHz, -20 and 105 C | 6.418 GHz (settled: about 6.28) | ss 105 C | +1.618 GHz (33.7 %) | schematic | CI 0b38ea8; line to update with settled readings |
-| band_overlap | >= 10 %, -20 and 105 C | 62.3 % | ss -20 C | +52.3 % (523 %) | schematic | CI 0b38ea8; line to update with settled readings |
-| quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: 26, 31, 29 of 32 seeds fail the lock at tt, ss, ff (worst of those locked: 4.99, 2.48, 5.07 ps) | every corner | missed | schematic, mismatch | QUADRUN |
+| lock_tt | locked = 1 | 1 (phase 0.83 % p-p, code 513.5 +- 0.5) | tt | met | schematic | CI fdd9c23; phase and code: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, bench code of commit eb64d0a |
+| lock | locked = 1 | tt 1, ss 0, ff 0 (ss best: phase 2.44 % p-p against 2 %) | ss, ff | missed | schematic | CI fdd9c23; ss best: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
+| reference_spur | <= -35 dBc | tt -43.05, ss -26.90, ff -33.55 dBc (ss -25.2 standalone) | ss | -8.10 dB (-23.1 %) | schematic | CI fdd9c23; -25.2: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
+| power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic | CI fdd9c23 |
+| model_agreement | <= 20 % | tt 8.46 %; ss, ff not measured (no lock) | ss, ff | tt +11.5 % (57.7 %) | model against schematic | CI fdd9c23 (held row), k = 0 to 8 |
+| range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz (settled readings) | ff 105 C | +0.172 GHz (5.4 %) | schematic | CI fdd9c23 |
+| range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz | ss 105 C | +1.474 GHz (30.7 %) | schematic | CI fdd9c23 |
+| band_overlap | >= 10 %, -20 and 105 C | 60.0 % | ss -20 C | +50.0 % (500 %) | schematic | CI fdd9c23 |
+| quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: 26, 31, 29 of 32 seeds fail the lock at tt, ss, ff (worst of those locked: 4.99, 2.48, 5.07 ps) | every corner | missed | schematic, mismatch | CI fdd9c23 (the bench exits 1 on a failed seed: no row figure); per-seed figures: `python3 benches/quadrature.py C`, commit 43cd9a2 |
 | duty_cycle | <= 3 %, worst of 32 seeds | no figure (quadrature_spacing's runs; worst of those locked: 1.88, 5.33, 1.81 %) | every corner | missed | schematic, mismatch | as quadrature_spacing |
-| tracking_bandwidth | 0.5 to 2 MHz | tt 0.808, ff 1.110 MHz; ss: bench fails | ss | tt +0.308 MHz (61.6 %) | model | CI 0b38ea8 (held row) |
-| phase_margin | >= 55 deg | tt 84.5, ff 78.9 deg; ss: bench fails | ss | ff +23.9 deg (43.4 %) | model | CI 0b38ea8 (held row) |
-| cold_start | <= 5 us | tt 2.73, ff 3.41 us; ss: bench fails | ss | ff +1.59 us (31.8 %) | model | CI 0b38ea8 (held row) |
-| jitter | <= 4 ps rms, 1-100 MHz | tt 1.94, ff 2.22 ps; ss: bench fails | ss | ff +1.78 ps (44.4 %) | estimate | CI 0b38ea8 (held row) |
-| jitter_stretch | <= 3 ps (gates nothing) | tt 1.94, ff 2.22 ps; ss: bench fails | ss | ff +0.78 ps (26 %) | estimate | CI 0b38ea8 (the jitter row's figures) |
-| range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 2.977 GHz | ff 105 C | +0.223 GHz (7.0 %) | 2x wire | CI 0b38ea8; line to update with settled readings |
-| range_high_wire2x | >= 4.8 GHz, -20 and 105 C | 6.309 GHz | ss 105 C | +1.509 GHz (31.4 %) | 2x wire | CI 0b38ea8; line to update with settled readings |
-| band_overlap_wire2x | >= 10 %, -20 and 105 C | 60.2 % | ss -20 C | +50.2 % (502 %) | 2x wire | CI 0b38ea8; line to update with settled readings |
-| injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 0 (tt phase 1.82 % p-p) | ss, ff | missed | 2x wire | CI 0b38ea8; phase: `python3 benches/wire2x.py tt 25`, leaves of commit d42149e |
-| monitor_error | <= 0.2 % | 0.040 % | - | +0.160 % (79.9 %) | logic | CI 0b38ea8 |
-| logic_bench | 0 failures | 0 | - | met | logic | CI 0b38ea8 |
-| logic_cases | >= 7 cases | 13 | - | +6 (85.7 %) | logic | CI 0b38ea8 |
-| reset_known | 0 unknown bits | 0 | - | met | Icarus | CI 0b38ea8 |
-| flow_setup_slow | >= 0 ns | 0.649 ns | slow Liberty | +0.649 ns | routed | CI 0b38ea8 (flow settings of commit bec88b6) |
-| flow_hold_slow | >= 0 ns | 0.051 ns | slow Liberty | +0.051 ns | routed | CI 0b38ea8 |
-| flow_setup_fast | >= 0 ns | 1.171 ns | fast Liberty | +1.171 ns | routed | CI 0b38ea8 |
-| flow_hold_fast | >= 0 ns | 0.022 ns | fast Liberty | +0.022 ns | routed | CI 0b38ea8 |
-| flow_derate | >= 5 % | 5 % early and late | - | 0 | routed | CI 0b38ea8 |
-| flow_ref_clock | <= 3.3334 ns | 3.333 ns (300 MHz) | - | +0.0004 ns (0.012 %) | routed | CI 0b38ea8 |
-| flow_div_clock | <= 1.6667 ns | 1.666 ns (600 MHz) | - | +0.0007 ns (0.042 %) | routed | CI 0b38ea8 |
-| flow_route | 0 violations | 0 | - | met | routed | CI 0b38ea8 |
-| reference_spur_tt | <= -35 dBc at tt | -43.05 dBc | tt | +8.05 dB (23 %) | schematic | CI 0b38ea8 |
-| model_agreement_tt | <= 20 % at tt | 8.46 % | tt | +11.5 % (57.7 %) | model against schematic | CI 0b38ea8 |
-| tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.808, 1.110 MHz | tt | +0.308 MHz (61.6 %) | model | CI 0b38ea8 |
-| phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 78.9 deg | ff | +23.9 deg (43.4 %) | model | CI 0b38ea8 |
-| cold_start_tt_ff | <= 5 us at tt, ff | 2.73, 3.41 us | ff | +1.59 us (31.8 %) | model | CI 0b38ea8 |
-| jitter_tt_ff | <= 4 ps at tt, ff | 1.94, 2.22 ps | ff | +1.78 ps (44.4 %) | estimate | CI 0b38ea8 |
-| injection_lock_wire2x_tt | locked = 1 at tt | 1 | tt | met | 2x wire | CI 0b38ea8 |
+| tracking_bandwidth | 0.5 to 2 MHz | tt 0.808, ff 1.110 MHz; ss: bench fails | ss | tt +0.308 MHz (61.6 %) | model | CI fdd9c23 (held row) |
+| phase_margin | >= 55 deg | tt 84.5, ff 78.9 deg; ss: bench fails | ss | ff +23.9 deg (43.4 %) | model | CI fdd9c23 (held row) |
+| cold_start | <= 5 us | tt 2.73, ff 3.41 us; ss: bench fails | ss | ff +1.59 us (31.8 %) | model | CI fdd9c23 (held row) |
+| jitter | <= 4 ps rms, 1-100 MHz | tt 1.94, ff 2.22 ps; ss: bench fails | ss | ff +1.78 ps (44.4 %) | estimate | CI fdd9c23 (held row) |
+| jitter_stretch | <= 3 ps (gates nothing) | tt 1.94, ff 2.22 ps; ss: bench fails | ss | ff +0.78 ps (26 %) | estimate | CI fdd9c23 (the jitter row's figures) |
+| range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 3.022 GHz | ff 105 C | +0.178 GHz (5.6 %) | 2x wire | CI fdd9c23 |
+| range_high_wire2x | >= 4.8 GHz, -20 and 105 C | 6.164 GHz | ss 105 C | +1.364 GHz (28.4 %) | 2x wire | CI fdd9c23 |
+| band_overlap_wire2x | >= 10 %, -20 and 105 C | 58.1 % | ss -20 C | +48.1 % (481 %) | 2x wire | CI fdd9c23 |
+| injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 0 (tt phase 1.82 % p-p) | ss, ff | missed | 2x wire | CI fdd9c23; phase: `python3 benches/wire2x.py tt 25`, leaves of commit d42149e |
+| monitor_error | <= 0.2 % | 0.040 % | - | +0.160 % (79.9 %) | logic | CI fdd9c23 |
+| logic_bench | 0 failures | 0 | - | met | logic | CI fdd9c23 |
+| logic_cases | >= 7 cases | 13 | - | +6 (85.7 %) | logic | CI fdd9c23 |
+| reset_known | 0 unknown bits | 0 | - | met | Icarus | CI fdd9c23 |
+| flow_setup_slow | >= 0 ns | 0.649 ns | slow Liberty | +0.649 ns | routed | CI fdd9c23 (flow settings of commit bec88b6) |
+| flow_hold_slow | >= 0 ns | 0.051 ns | slow Liberty | +0.051 ns | routed | CI fdd9c23 |
+| flow_setup_fast | >= 0 ns | 1.171 ns | fast Liberty | +1.171 ns | routed | CI fdd9c23 |
+| flow_hold_fast | >= 0 ns | 0.022 ns | fast Liberty | +0.022 ns | routed | CI fdd9c23 |
+| flow_derate | >= 5 % | 5 % early and late | - | 0 | routed | CI fdd9c23 |
+| flow_ref_clock | <= 3.3334 ns | 3.333 ns (300 MHz) | - | +0.0004 ns (0.012 %) | routed | CI fdd9c23 |
+| flow_div_clock | <= 1.6667 ns | 1.666 ns (600 MHz) | - | +0.0007 ns (0.042 %) | routed | CI fdd9c23 |
+| flow_route | 0 violations | 0 | - | met | routed | CI fdd9c23 |
+| reference_spur_tt | <= -35 dBc at tt | -43.05 dBc | tt | +8.05 dB (23 %) | schematic | CI fdd9c23 |
+| model_agreement_tt | <= 20 % at tt | 8.46 % | tt | +11.5 % (57.7 %) | model against schematic | CI fdd9c23 |
+| tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.808, 1.110 MHz | tt | +0.308 MHz (61.6 %) | model | CI fdd9c23 |
+| phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 78.9 deg | ff | +23.9 deg (43.4 %) | model | CI fdd9c23 |
+| cold_start_tt_ff | <= 5 us at tt, ff | 2.73, 3.41 us | ff | +1.59 us (31.8 %) | model | CI fdd9c23 |
+| jitter_tt_ff | <= 4 ps at tt, ff | 1.94, 2.22 ps | ff | +1.78 ps (44.4 %) | estimate | CI fdd9c23 |
+| injection_lock_wire2x_tt | locked = 1 at tt | 1 | tt | met | 2x wire | CI fdd9c23 |
 
-The tt loop of CI 0b38ea8 gave the figures of its standalone run above (112 reference cycles;
-docs/notes/ci-time.md). Faults (tests/faults), each caught in CI 0b38ea8 (faults PASS 4 of 4, 62 s):
-the band search's comparison reversed (logic.failures = 59 with the patch on the 13-case bench; the
-run that gave 59 is not recorded in the tree), band_bank's bit 5 at bit 4's value (band check),
+The tt loop of CI fdd9c23 gave the figures of its standalone run above (112 reference cycles;
+docs/notes/ci-time.md). Faults (tests/faults), each caught in CI fdd9c23 (faults PASS 4 of 4, 295 s):
+the band search's comparison reversed (logic.failures = 59 with the patch on the 13-case bench, CI fdd9c23), band_bank's bit 5 at bit 4's value (band check),
 the tail DAC's sense mirror at twice its ratio (DAC span check), a ring stage without wmult (wire-load
 check); details in docs/notes/readme-detail.md. Plots: docs/plots/lock_tt.png and step_tt.png are
 drawn from `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt` (build/loop/tt_fa, bench code of commit
@@ -107,7 +107,7 @@ and power.
 ## Tools the project needs
 - `signoff`, the machine's sign-off command (`signoff help`): runs every bench of
   signoff/ilcm.toml at every corner and judges the specification's rows. Its last line is the
-  verdict: only **SIGNOFF PASS** is signed off. Today it says **SIGNOFF OPEN** (CI 0b38ea8): every
+  verdict: only **SIGNOFF PASS** is signed off. Today it says **SIGNOFF OPEN** (CI fdd9c23): every
   failure is on signoff/pending.
 - ngspice 45 with the ASAP7 kit's OSDI BSIM-CMG models ($PDK_ROOT/asap7), d_cosim with Icarus
   Verilog 13 (ivlng) for the logic in the loop.
@@ -164,9 +164,8 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - bbpd-dummy-copy: bbpd_dummy is a hand copy, not the leaf's own input network.
 - ring-bias-mismatch: 3 sigma of the ring's frequency exceeds range_low's margin.
 - bench-cost: CI misses its time and CPU aims.
-- ring-reading-settle: the range sweeps read before the ring settles.
 - isf-steps: the ISF runs at 100 steps a period, below 200.
 - standby-current: up to 1036 uA with en low.
 - model-bench-free-deck, injection-block-deck: ideal parts in the model bench's and a block deck's decks.
 
-CI cost: 5373 s wall, 621.4 core-minutes (CI-style run of commit 0b38ea8)
+CI cost: 5821 s wall, 606.3 core-minutes (CI-style run of commit fdd9c23)

@@ -278,3 +278,21 @@ Tried and not taken: two starts of the tt loop nearer lock, which would have cut
 cycles: neither held A (docs/notes/loop-cost.md, the section of 2026-12-21). The tt loop (112
 reference cycles, about 47 core-seconds a cycle on this machine with every core busy) stays the
 floor of CI's wall time.
+The CI-style run of commit fdd9c23 (fresh clone, empty HOME, CI=true, no standard input, started
+08:02 UTC on this machine, otherwise idle but for power-bench runs at nice 19 in its last half hour):
+`CI time: 5821 s`, `CI CPU: 606.3 core-minutes`; 749 unit tests and 330 logic checks passed;
+SIGNOFF OPEN (spec 27 of 37 items in 5420 s, every failure on the pending list; faults PASS 4 of 4
+in 295 s); the short self-test at tt met every condition; the datasheet's check passed. Every figure
+is that of the run of commit 0b38ea8 but the range rows' (now settled) and the quadrature rows
+(judged now: no figure, failed seeds). Each job (CPU minutes; minutes of wall time in brackets where
+they differ by more than one): loop tt 72.6 (69; 112 cycles, 115166 time points, as its standalone
+run), ss 49.5, ff 64.4; ring 11.7 to 17.2 an end; quadrature tt 32.4, ss 27.1, ff 44.2; model 11 to
+12 of wall time each; wire2x at-temperature sweeps 11.0 to 15.1, own runs tt 23.1, ss 20.9, ff 27.9;
+flow 17.6 (17 of wall time on three threads at nice 10); logic, monitor, reset about 2 together.
+The tail: wire2x's own run at ff started about 62 minutes into the sign-off (after the six wire2x
+sweeps, the order of the specification's rows) and ended at its 90th minute; the faults then took
+295 s, most of it the band check's two ring runs (2.1 to 2.6 core-minutes each with the settled
+sweep, 0.66 before). The tt loop ended at 69 minutes. Against the aims: 97 minutes against 90 on
+8 cores (a miss, recorded), 606 core-minutes against about 200. The levers left: the band check's
+settle schedule (the faults' tail), wire2x's own lock runs (100 ns free before the reference), and
+the tt loop's 112 cycles (the injection redesign: a start that holds).
