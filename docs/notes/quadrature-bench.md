@@ -7,7 +7,8 @@ each the worst of 32 fixed mismatch seeds before any trim. Since commit 43cd9a2 
 schematic (the leaves of ip/ with their estimated wire loads, wmult 1), on this shared machine.
 
 ## Making the seeds lock: an attempt not taken (design branch quad2, 2026-12-21)
-Not in this tree: the bench below (commits 850b720, fc5a757 and 732ff7e of the design branch quad2)
+Not in this tree: the bench below (commits 850b720, fc5a757 and 732ff7e of the design branch quad2, their
+diff beside this note as quadrature-bank-ic.patch)
 locked more seeds at tt but costs about 75 core-minutes at ff for 32 seeds, over the bench's 45, and
 locked none of seeds 1 to 3 at ff; the sign-off keeps the flow of commit 43cd9a2.
 What settles slowly after the operating point is the band bank, not the bias. A nominal 40 ns free
