@@ -26,6 +26,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet  # noqa: E402  (run_label: a run folder named from its build/ folder on)
+
 ROOT = Path(__file__).resolve().parent.parent
 PAIRS = [("range_low", "range_low_wire2x"), ("range_high", "range_high_wire2x"),
          ("band_overlap", "band_overlap_wire2x")]
@@ -164,8 +167,7 @@ def main(argv=None):
     ap.add_argument("--out", default=str(ROOT / "docs" / "margins.md"))
     ap.add_argument("--check", action="store_true", help="write nothing; fail when --out differs")
     args = ap.parse_args(argv)
-    parts = Path(args.run).parts
-    label = str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):])) if "build" in parts else args.run
+    label = datasheet.run_label(args.run)
     try:
         text = render(args.run_name, label, read_values(Path(args.run) / "spec" / "values.csv"), limits())
     except (MarginError, KeyError, OSError) as e:

@@ -135,6 +135,14 @@ def _window_slice(n_edges, cycles, end):
     return first, end
 
 
+def unwrap_delays(delays, t_out):
+    """Delays from reference edges to the next clk_i edge, unwrapped about their median modulo the
+    output period t_out: a delay that wraps across a clk_i edge (near 0 or near t_out) is the same
+    phase, so the peak-to-peak of the result is the phase's movement. Returns (delays, median)."""
+    med = float(np.median(delays))
+    return med + (np.asarray(delays, dtype=float) - med + t_out / 2) % t_out - t_out / 2, med
+
+
 def lock_window(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, phase_pct=2.0, code_lsb=2, end=None):
     """The window part of the specification's lock criterion, over the `cycles` reference cycles
     that end at reference edge index `end` (the last edge when None).
@@ -160,10 +168,7 @@ def lock_window(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, phase_pct=2.
         raise MeasureError("lock_window: a reference edge has no clk_i edge after it")
     t_ref = float(np.mean(np.diff(window)))
     t_out = t_ref / n_ratio
-    # A delay that wraps across a clk_i edge (near 0 or near t_out) is the same phase: unwrap
-    # around the window's median so that the peak-to-peak is the phase's movement.
-    med = float(np.median(delays))
-    delays = med + (delays - med + t_out / 2) % t_out - t_out / 2
+    delays, med = unwrap_delays(delays, t_out)
     pp = float(np.ptp(delays))
     wcodes = codes[first:end]
     code_med = float(np.median(wcodes))

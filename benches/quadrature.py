@@ -499,8 +499,7 @@ def phase_test(ref_edges, clk_edges, first, last, n_ratio=N_RATIO, phase_pct=PHA
                          "ends too early)")
     d = nxt - edges
     t_out = float(np.mean(np.diff(edges))) / n_ratio
-    med = float(np.median(d))
-    d = med + (d - med + t_out / 2) % t_out - t_out / 2
+    d, _ = m.unwrap_delays(d, t_out)
     pp = 100.0 * float(np.ptp(d)) / t_out
     return d, pp, bool(pp <= phase_pct)
 
