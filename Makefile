@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt ring model quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
+.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -56,6 +56,14 @@ ring: setup
 
 model: setup
 	$(PYTHON) benches/model.py $(or $(CORNER),tt)
+
+# The injection block bench standalone (benches/inj_block.py; build/inj_block/CORNER_TEMPc): the pulse's
+# share of the period, beta early / late, clk_bb's place, the detector's null code on the trim and its
+# margin to each end in sigma of the detector's offset (SIGMA_PS, or SIGMA_LOG: the detector bench's
+# log; else 3 ps), at CORNER's -20 and 105 C and its own temperature (TEMPS="-20 105 nominal"); one
+# ngspice process at a time; exits 1 on a condition that cannot be measured or whose null is off the trim
+inj-block: setup
+	$(PYTHON) benches/inj_block.py --corners $(or $(CORNER),tt) --temps $(or $(TEMPS),-20 105 nominal) $(if $(SIGMA_PS),--sigma-ps $(SIGMA_PS)) $(if $(SIGMA_LOG),--sigma-log $(SIGMA_LOG))
 
 # The quadrature bench standalone (32 fixed mismatch seeds, one ngspice process a seed, one at a
 # time; build/ring/CORNER_TEMP_quadrature); the sign-off run runs it at every corner (bench

@@ -127,6 +127,7 @@ and power.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
 - `make slips`: 64 planted test bugs (23 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (64 caught, 0 missed, 5.1 CPU minutes, this tree; docs/notes/test-slips.md).
+- `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition; docs/notes/inj-block-bench.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).
 - `make clean`: removes build/.
@@ -159,9 +160,11 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - injection_lock_wire2x: missed at ss and ff.
 - selftest-band-search: ss, ff and a reference below the range not run in CI.
 - datasheet: rows that failed at a corner carry no figure.
-- pulse-corner-tracking: pulse_gen follows CMOS delay, not the ring.
-- detector-mismatch: the detector's offset sigma exceeds the trim's range.
+- pulse-corner-tracking: pulse_gen follows CMOS delay, not the ring (a one-ramp candidate tracks it).
+- detector-mismatch: the detector's offset sigma exceeds the trim's range (a stage-3 candidate meets it at tt).
 - bbpd-dummy-copy: bbpd_dummy is a hand copy, not the leaf's own input network.
+- injection-redesign: the redesigned injection is a candidate patch, not in the macro (docs/notes/injection-redesign.md).
+- injection-block: the block bench's conditions not yet met or not run.
 - ring-bias-mismatch: 3 sigma of the ring's frequency exceeds range_low's margin.
 - bench-cost: CI misses its time and CPU aims.
 - isf-steps: the ISF runs at 100 steps a period, below 200.

@@ -1,13 +1,58 @@
-# bbpd: a detector on a stage that no switch shorts (a candidate, not in the macro)
+# bbpd: a detector on a stage that no switch shorts (the injection redesign's candidate, 2026-12-21: docs/notes/injection-redesign.md)
 
-## What was seen
+## Built (the redesign's candidate, docs/notes/bbpd-stage3-candidate.sp)
+- ip/ilcm_analog.sp (commit 5bef246): the early/late detector xbb3 on stage 3, inputs crossed (n3,
+  p3); the crossing-sense detector xbb1 on stage 1; bbpd_dummy on stages 0 and 2; bb = q3 XOR q1.
+- ip/bbpd.sp: the input network a subcircuit bbpd_in, used by bbpd and bbpd_dummy (5bef246; the
+  note "bbpd: the dummy as the detector's own input network"); sized for the offset (02050df):
+  pair, tail and compensation 28 fins, latch NMOS 64, latch PMOS 16, precharge 4 (the note
+  "bbpd: sizing for the timing offset").
+- clk_bb from the one-ramp pulse_gen (taken in at commit 9f21cc6), about 28 ps before the pulse
+  centre at its mid code 64.
+- benches/bbpd_stage.py replays the stage-3 detector through that real clock path (no shift of
+  the recording), with its partner on stage 1 and the XOR, and checks bb's sign.
+
+## Figures of the built detector (tt 25 C, schematic)
+Run R: `python3 benches/bbpd_stage.py tt --stage 3 --seeds 16` (commit c928b3d, nice 5; the block
+deck with the ramp pulse_gen at trim 64, band 27, DAC 512, the detectors placed as in the macro;
+the replays clocked by that pulse_gen's clk_bb, the recorded vbn on its vbn pin). The bench's
+process ran the block deck and seeds 0 to 8 of the replay (38.8 core-minutes, printed as it was
+stopped at seed 9 for time); seeds 9 to 16 ran from the replay deck it had generated, their seed
+blocks cut out unchanged, in a second process (18.7 core-minutes); the figures below come from the
+two logs through the bench's own flips(), offset_stats(), bb_sign() and tcq(). Today's
+arrangement (stage 0), which the bench runs after, was not run on this path.
+| figure | value | run, view |
+|---|---|---|
+| the clock reads | stage 3's crossing at -26.50 ps (clk_bb's rise -28.30 ps about the pulse centre; pulse 46.7 ps wide; e_null 5.93 ps, spread 0.67) | R |
+| recording moved (dsh) | 0 ps: clock_path = real | R |
+| lock | stage 0 falling in the pulse (the other crossing from the tables below; note "bbpd_stage replay: bb inverted on a ring locked to the other crossing") | R |
+| bb for the ring 25 ps early / late (seed 0) | 1 / 0, the logic's convention (1 = early) | R |
+| null at seed 0, e_off(0) | +5.13 ps: the detector's null 5.13 ps later than the injection null (trim code 64) | R |
+| offset sigma, 16 seeds (e_off(s) - e_off(0)) | **1.91 ps** (mean +0.15, -4.69 .. +4.39 ps; the linear shares gave 2.00 on these seeds) | R |
+| kick on stage 3, clk_bb's rise to the pulse centre | differential +0.43 mV at most (+0.20 mV at the decision, clk + 4 ps), common mode -4.80 mV; stage 3's crossing moved -0.025 ps, the lock +0.059 ps (detectors clocked against their clocks held) | R (runs r0, r1) |
+| T_CQ, clk_bb 50 % to q 50 % / to bb 50 % | 52.4 ps / 70.6 ps (the end where each rose) | R |
+| T_CQ, clk 50 % to q 50 %, q rising / falling, 1 mV | tt 60.8 / 49.5, ss 87.0 / 70.4, ff 43.9 / 35.9 ps | deck bbpd (`bash benches/run_block.sh bbpd C`, ideal 18 ps edge through a kit INVx2, q into a kit BUFx2), tree of commit 02050df |
+| the same, 100 mV | tt 48.3 / 37.0, ss 68.7 / 52.1, ff 34.9 / 27.0 ps | the same |
+| input a side, clk low / high | 2.41 / 2.42 fF (1.378 fF before), on all four stages | deck bbpd, tt |
+| the ring's frequency, band 27, DAC 512 | 3.9340 -> 3.9066 GHz: -0.70 % from the added load (one bbpd_dummy a stage, 1 ns after the operating point) | `RING_MC_SEEDS=1 RING_MC_ONLY=nomatch RING_MC_BAND=27 RING_MC_CODE=512 python3 benches/ring.py mismatch tt` on copies of the tree with the 16-fin and the 28-fin cell (scratch copies in build/) |
+| clk input a cell | 7.34 fF (3.96 fF before): pulse_gen's clk_bb drives two | deck bbpd, tt |
+The trim of the ramp pulse_gen spanned -17.0 to +18.0 ps at tt in the one-ramp pulse_gen's commit 982f56b (its
+message; the later 9b2a2f6 changed the trim unit, its span not read here): the null (+5.13 ps)
+plus 3 sigma of the offset lies inside that span at tt. Not run: the mismatch at ss and
+ff, stage 1's detector under mismatch, the loop with this detector.
+Development figure, before the ramp pulse_gen (the 24/48-fin cell, the present pulse_gen, the
+design's recording moved 32.5 ps onto stage 0's crossing: `--allow-shift`, bench code of commit
+c0b08d4): 2.13 ps sigma over the same 16 seeds, null +6.59 ps, bb 1 early / 0 late.
+
+## Before: the candidate
+### What was seen
 The detector samples stage 0 where the injection switch shorts it: at the locked injection null
 stage 0 crosses zero inside the pulse, at about half its free-running slope, so the detector's
 threshold mismatch becomes a large timing offset against a 5-bit trim of about -4.9 to +6.6 ps
 at tt (the note "bbpd and pulse_gen: the detector's null against the injection's null", sections
 Figures and Mismatch; the pending key detector-mismatch).
 
-## How it was measured
+### How it was measured
 `python3 benches/bbpd_stage.py tt --stage 3 --seeds 16` (bench code of commit 1b600ea, nice 5,
 schematic; the leaf netlists of that commit except ip/bbpd.sp, which was the candidate's of the
 note "bbpd: the dummy as the detector's own input network": bbpd's input network split into a
@@ -36,7 +81,7 @@ failed on a measure that ngspice does not support, fixed before this run) and th
 21.4, about 9.4 for stage 0 and 12.0 for stage 3 (split by their run times: estimates).
 With that earlier run, 37.7 core-minutes.
 
-## Phase relation at the locked injection null (tt 25 C)
+### Phase relation at the locked injection null (tt 25 C)
 f_free 3.907 GHz (T0 = 255.9 ps, T0/8 = 32.0 ps), fref 244.204 MHz, e_null 5.66 ps (spread 0.60 ps
 over the last three pulses: settled). The pulse is centred 78.4 ps after the reference source's
 edge and is 44.3 ps wide at vdd/2 (-22.1 to +22.1 ps about its centre); clk_bb rises at +4.72 ps.
@@ -58,7 +103,7 @@ injection acts), stage 1 first after it (on a slope 5 % below the free one, afte
 moved the ring). Stage 2 is at its extreme when stage 0 crosses (T0/4 away), where the
 second detector sits now, and stage 1 is at its extreme when stage 3 crosses.
 
-## The same at ff -20 C and ss 105 C (slopes only, no mismatch)
+### The same at ff -20 C and ss 105 C (slopes only, no mismatch)
 `bash benches/run_block.sh bbpd_stage ff` and `... ss` (the deck of commit 1b600ea, the leaves
 as committed there, nice 5; 7.3 and 5.5 core-minutes). At ss the deck's own check fails: the ring
 had not settled at the injection null (e, the ring's phase two periods before the pulse, was at
@@ -81,7 +126,7 @@ Stage 3 crosses before the pulse at all three corners, on its free slope (1.5 to
 it is no candidate. The lead that the candidate's clock needs follows the ring's period (22.9 to
 42.5 ps), which a CMOS delay does not.
 
-## Timing offset under threshold mismatch (tt 25 C, 16 seeds)
+### Timing offset under threshold mismatch (tt 25 C, 16 seeds)
 | detector on | nominal e_off, ps | offset sigma, ps | mean, ps | min .. max, ps |
 |---|---|---|---|---|
 | stage 0 (now) | +2.78 | **5.29** | -0.06 | -13.57 .. +10.94 |
@@ -96,7 +141,7 @@ candidate covers about -1.7 to +2.3 sigma, stage 0 about -0.9 to +1.25 sigma; ne
 over 6 seeds, came from a recording made with 2-fin latch devices and other seeds; these 16 give
 5.29 ps.
 
-## What the candidate needs (not built)
+### What the candidate needed (built: see the top)
 - Tap: the detector that decides early or late on stage 3, its inputs crossed (inp on n3, inn on
   p3), so that q = 1 still means the ring early (stage 3 falls where stage 0 rises at the null);
   the second detector (its q XORed with the first's into bb) on stage 1, at its extreme when stage

@@ -68,3 +68,51 @@ The list's entries were cut to 60 words; their earlier full text, with its runs:
 - `ilcm:spec:lock`: met at tt (the tt run of commit b3d58df, standalone, and its rerun on the tree of commit d42149e: locked = 1 by the whole criterion; the sign-off run reruns it), not met at ss and ff after seven ss and six ff attempts (docs/notes/loop-ss-ff-attempts.md): ss best (python3 benches/loop.py ss, code 700, 100 cycles, standalone, schematic, tree of commit d42149e): started 0.491 of a period and 8 LSB from lock, settled before the window, 16 clk_i edges every window cycle, the code within 1 LSB of 692, missed phase_ok only: 2.44 % of a period p-p against 2 % (each pulse advances the ring about 8 ps: the detector's null lies beyond the trim's range at ss and the early side barely pulls); ff (python3 benches/loop.py ff, the sign-off preset, same tree): the first run to reach its end (time-step breakpoints), 16 edges every window cycle, the code within 1 LSB of 543, but settled only at cycle 67 of 70 and the phase 5.18 % p-p, and its start placed from an estimated locked delay of 100 ps (measured 269 ps from the ref pin), so start_phase_ok 0
 
 - `ilcm:spec:reference_spur`: missed at ss: -25.2 dBc in the window of the ss run from code 700, 100 cycles (standalone, schematic, tree of commit d42149e; lines -25.2, -31.5, -34.9, -37.6 dBc for k = 1 to 4: the sawtooth of a pulse that advances the ring about 8 ps each reference cycle; -27.5 dBc in the run of commit b3d58df); met at tt (-42.8 dBc, locked, in both tt runs); ff has not locked
+
+## The new injection (ring-tracking pulse_gen, detector on stage 3, trim tr6..tr0)
+Runs: `LOOP_RUN_SUFFIX=_X LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{...}' python3 benches/loop.py C`
+(standalone, schematic, trim 64, the redesign's tree of commit 13e0bfb, build/loop/C_X;
+one ngspice process each, three side by side on a machine with every core busy). "Phase" below is
+the logic's progress line (the reference edge to the next div8 edge, modulo the output period),
+not a figure; "start" is start_ui about lock_delay_ps in the bench's pre-run.
+
+What changed for the start: with the stage-3 detector read through the crossing-sense detector
+(bb = q3 XOR q1), both lock points of the injection, half an output period apart, are stable in
+the closed loop (the old detector read the other point with the wrong sign:
+docs/notes/loop-two-lock-points.md). A start half a period from one lock is held by the other
+(tt_a1, ff_a2). A start at least a quarter period from the lock it ends in lies past the midpoint
+of the two and must be carried back across it. Seen: the injection's late side pulls strongly
+(tt_a3 from 0.29, tt_a4 from 0.33 of a period late, onto the lock in 4 to 5 cycles against a slow
+ring), its early side weakly (tt_a2 and ff_a5 went to the other point); the detector's balance at
+ff lies about 40 ps late of the injection's hold (ff_a4); the lock and the held code move late
+with the bias's creep for hundreds of ns.
+
+| run | preset (band, DAC, first edge) | seen | verdict |
+|---|---|---|---|
+| tt_a1 | 26, 520, lock_delay 145 (the old pulse's), start 0.5 | free run 4.0111 GHz at 16 to 20 ns (+0.28 % of 16 fref, falling 0.1 % each 4 ns); held at phase 142 ps from cycle 2 (155 at cycle 0), the code 518 to 524 | stopped at cycle 7: started about 0.1 of a period and within 4 LSB of that lock |
+| tt_a2 | 26, 500, lock_delay 242, start -0.30 | phase 49, 41, 41: caught by the other lock point (17 ps), held 24 ps late of it by the slow ring | stopped at cycle 2 |
+| tt_a3 | 26, 536, lock_delay 242, start +0.29 | free run +0.18 %; phase 203, 181, 164, 157, 152: onto the lock from its late side; the acquisition's dither 542 to 550 at 140 to 161 ps (cycles 7 to 17), then the code creeping 552 -> 562 at 156 to 161 ps (cycles 22 to 39) | stopped at cycle 39 for tt_a4: the lock had moved late with the creep, leaving the start about 0.22 to 0.25 of a period from it |
+| tt_a4 | 26, 536, ref_delay 154.899 (start +0.33 on tt_a3's free run) | phase 219, 206, 190, 173, 161, 157: onto the lock from its late side in 5 cycles; the code 544 to 550 by cycle 11, creeping to 568 at cycle 30 (152 to 157 ps) | running (the tt preset but for trim 64) |
+| ss_a1 | 9, 745, lock_delay 207, start 0.5 | free run 4.8187 GHz (+0.39 %): 16 fref near code 700 on band 9, far from the middle | stopped after the free run: band 8 |
+| ss_a2 | 8, 500, lock_delay 207, start 0.5 (first edge 20.1204 ns), 130 cycles | free run 4.8279 GHz (+0.58 %); the fast ring slipped early through the other point, held from cycle 18, the code 472 to 476 from cycle 20 creeping to 481 at 123 at about the tracking gain's slew; a phase excursion at cycles 103 to 108 (10 to 26 ps); settled flag at cycle 112 | not locked (window 97 to 129, the last 32: no flag in time): counts 15 to 17 (the lock delay 204 ps, 3 ps short of a whole period, so the excursion moved an edge across the reference edge), phase 5.62 % p-p, code 480 +- 1, started 20 LSB and 0.418 of a period away, settled from 108; spur -25.7 dBc; 3.38 mW; 78.7 core-minutes, 113811 points (36 core-seconds a cycle) |
+| ff_a1 | 57, 590, 4.2 ps, no breakpoints | "Timestep too small" at 0.5695 ns, in the free run before any reference edge | failed: 3.5 ps kept |
+| ff_a2 | 57, 590, 3.5 ps and breakpoints, lock_delay 287 (old), start 0.5 | free run 3.2068 GHz (+0.21 %); held at phase 197 ps from cycle 7 (244 at cycle 0), the code 594 to 598 | stopped at cycle 8: started about 0.19 of a period from that lock |
+| ff_a3 | 57, 584, lock_delay 71.6, start -0.29 | stopped in its free run when tt_a2 showed that side | - |
+| ff_a4 | 57, 608, lock_delay 71.6, start +0.29 | onto the hold at 197 to 204 ps from its late side (cycles 7 to 12), then the code falling 618 -> 590 while the phase went late to 243 ps, turning at cycle 21: the detector balances about 230 to 240 ps | stopped at cycle 24: the start only about 0.15 of a period from that balance |
+| ff_a5 | 57, 580, lock_delay 71.6, start -0.17 | phase 132, 129, 126: drifting early, away from the hold, towards the other point | stopped at cycle 2 |
+| ff_a6 | 57, 562, lock_delay 71.6, start -0.18 (first edge 20.396068 ns) | free run 3.1915 GHz (-0.27 %); phase 128, 135, 149, 171: late across the detector's boundary towards the hold | running (the ff preset) |
+| ff_nb | ff_a6's preset without the breakpoints, 164 cycles | started 14:02 | running: whether 3.5 ps needs the breakpoints with this pulse |
+
+lock_delay_ps came from the locks held in tt_a1 and ff_a2/a4: the progress phase less the deck's
+offset from the reference source edge to the logic's div8 edge (at tt 150 ps, from the run of
+commit b3d58df, whose lock A read about 45 ps at lock_delay_ps 145; at ff 125 ps, the free run's
+div8 edge 137.4 ps after a clk_i edge less the reference path scaled from tt).
+
+ss_a2's spur, read in its quiet part (cycles 113 to 129, after the flag; scratch script on its
+waveforms with benches/measure.py's spur_lines and position_periods): 16 edges every cycle, the delay
+203.0 to 205.0 ps (0.96 % p-p), lines -25.5 / -26.1 dBc at k = -1 / +1, then -33.6, -39.9, -43.8 dBc
+(k = -2 to -4), falling about 6 dB a harmonic: a sawtooth. The 16 edge positions' mean periods:
+209.0 to 209.2 ps at 12 of them against 208.33 ps (the ring 0.35 % slow between pulses) and 207.2,
+203.6, 206.5 ps at positions 1 to 3 (the pulse advances the ring about 11 ps once a reference
+cycle). The held code is where the detector balances at trim 64, not where the injection pulls
+least; the trim's null at ss is not measured.

@@ -134,3 +134,14 @@ the doubled wire load, the loop.
 The list's entries were cut to 60 words; their earlier full text, with its runs:
 
 - `pulse-corner-tracking`: open: the product's pulse_gen follows CMOS delay, not the ring (17.3 % of the period at tt, 10.1 % at ff in the locked ring, 30.0 % at ss with pulse_gen alone; at ss its lock does not settle in the pulse-share bench, e spread 2.14 ps; python3 benches/pulse_share.py, bench code of commit 59cef31). A two-ramp candidate (the ring's tail current from vbn into a 1/16 band-bank copy, 15 to 18 uA; docs/notes/pulse_gen-tracking-2.md, the netlist beside it, not in the macro) gives 16.2 / 14.0 / 16.0 % at tt / ss / ff in the locked ring with beta early / late 0.333 / 0.466, 0.334 / 0.569, 0.263 / 0.281, but misses the 15 % aim at ss 105 C, its share moves with temperature (14.2 to 19.2 % at -20 and 105 C, pulse_gen alone) where beta was not run, the detector's null with it and the trim's range about that null were not measured, and ring_osc would need a vbn port; at both temperature ends in the locked ring (python3 benches/pulse_share.py --design candidate --corners C --temps -20|105, same bench and candidate): share 14.03 to 19.05 % (below 15 % at tt 105 C, 14.97, and ss 105 C, 14.03), beta early 0.263 to 0.367 and late 0.281 to 0.569, at least 0.25 on each side at every corner and temperature run; clk_bb from -10.3 to +7.3 ps about the pulse's centre
+
+## Superseded (2026-12-21)
+The product's pulse_gen is now the one-ramp design of the note "pulse_gen: one ramp from the
+ring's tail current" (ip/pulse_gen.sp): one ramp, three taps at capacitor-ratio levels, a steered
+ramp current, a ring-tracking 7-bit trim. Where the two-ramp candidate's temperature coefficient
+lived, as far as measured there: the ramp's time is C (vdd - Vtrip) / I and an inverter's trip
+point moves little with temperature (0.336 / 0.337 / 0.339 V at tt -20 / 25 / 105 C, a 1-fin
+inverter, DC sweep), so the trip point is not it; the copy's drain voltage (in the candidate it
+started each ramp at 0 V, in triode) and the ring's own period at a fixed tail current are (see
+the one-ramp note's failures). The candidate netlist beside this note keeps its 5-bit ports and is
+no longer run by any bench.
