@@ -296,3 +296,10 @@ sweep, 0.66 before). The tt loop ended at 69 minutes. Against the aims: 97 minut
 8 cores (a miss, recorded), 606 core-minutes against about 200. The levers left: the band check's
 settle schedule (the faults' tail), wire2x's own lock runs (100 ns free before the reference), and
 the tt loop's 112 cycles (the injection redesign: a start that holds).
+
+## The CI-style run of commit 3deb68b (the macro unchanged, the injection block bench added)
+Fresh clone, empty HOME, CI=true, no standard input: 5772 s wall, 617.8 core-minutes, SIGNOFF OPEN
+(spec 27 of 37 items, every failure pending; faults 4 of 4 in 290 s; 795 unit tests and 330 logic
+checks pass). Every figure is that of the run of commit fdd9c23. The tail is again wire2x's ff lock
+run, which started about 74 minutes in and ended the run. A still open miss of the 90-minute aim.
+

@@ -43,6 +43,10 @@ parameter tests pass on that tree).
    the 509 that gives 4.000 GHz at band 26 (the model bench's tuning run above). Cause not
    isolated: the detector's sense at the lock point the loop holds, or the trim's place; the
    rows lock_tt, reference_spur_tt and model_agreement_tt would fail CI.
+   At ss (run ss_a2, 130 cycles, 78.7 core-minutes) the loop held code 480 +- 1 but did not lock:
+   over its last 32 cycles 15 to 17 clk_i edges a cycle and 5.62 % p-p of phase (limits 16 and 2 %),
+   reference_spur -25.7 dBc against -35, a sawtooth (each pulse advances the ring about 11 ps, 0.35 %
+   slow between pulses). At ff no run reached a window (the runs were stopped to free the machine).
 3. CI's time: ss (run ss_a2) raised its settled flag only at cycle 112 on the bias's creep, so the
    loop's runs were given 164 cycles at every corner; at about 48 core-seconds a cycle at tt (34 at
    ss, about 70 at ff with its 3.5 ps step) the tt job alone would take about 131 core-minutes,

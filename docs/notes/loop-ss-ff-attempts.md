@@ -71,7 +71,7 @@ The list's entries were cut to 60 words; their earlier full text, with its runs:
 
 ## The new injection (ring-tracking pulse_gen, detector on stage 3, trim tr6..tr0)
 Runs: `LOOP_RUN_SUFFIX=_X LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{...}' python3 benches/loop.py C`
-(standalone, schematic, trim 64, the redesign's tree of commit 13e0bfb, build/loop/C_X;
+(standalone, schematic, trim 64, the redesign's tree of commit 13e0bfb (docs/notes/injection-redesign.md), build/loop/C_X;
 one ngspice process each, three side by side on a machine with every core busy). "Phase" below is
 the logic's progress line (the reference edge to the next div8 edge, modulo the output period),
 not a figure; "start" is start_ui about lock_delay_ps in the bench's pre-run.
@@ -92,7 +92,7 @@ with the bias's creep for hundreds of ns.
 | tt_a1 | 26, 520, lock_delay 145 (the old pulse's), start 0.5 | free run 4.0111 GHz at 16 to 20 ns (+0.28 % of 16 fref, falling 0.1 % each 4 ns); held at phase 142 ps from cycle 2 (155 at cycle 0), the code 518 to 524 | stopped at cycle 7: started about 0.1 of a period and within 4 LSB of that lock |
 | tt_a2 | 26, 500, lock_delay 242, start -0.30 | phase 49, 41, 41: caught by the other lock point (17 ps), held 24 ps late of it by the slow ring | stopped at cycle 2 |
 | tt_a3 | 26, 536, lock_delay 242, start +0.29 | free run +0.18 %; phase 203, 181, 164, 157, 152: onto the lock from its late side; the acquisition's dither 542 to 550 at 140 to 161 ps (cycles 7 to 17), then the code creeping 552 -> 562 at 156 to 161 ps (cycles 22 to 39) | stopped at cycle 39 for tt_a4: the lock had moved late with the creep, leaving the start about 0.22 to 0.25 of a period from it |
-| tt_a4 | 26, 536, ref_delay 154.899 (start +0.33 on tt_a3's free run) | phase 219, 206, 190, 173, 161, 157: onto the lock from its late side in 5 cycles; the code 544 to 550 by cycle 11, creeping to 568 at cycle 30 (152 to 157 ps) | running (the tt preset but for trim 64) |
+| tt_a4 | 26, 536, ref_delay 154.899 (start +0.33 on tt_a3's free run) | phase 219, 206, 190, 173, 161, 157: onto the lock from its late side in 5 cycles; the code 544 to 550 by cycle 11, creeping to 568 at cycle 30 (152 to 157 ps) | ended at cycle 38 (the code 569, phase 156 ps, no flag) stopped (SIGTERM, ngspice exit -15) to free the machine for the CI-style run; 30.2 core-minutes to cycle 37 (about 41 core-seconds a cycle) |
 | ss_a1 | 9, 745, lock_delay 207, start 0.5 | free run 4.8187 GHz (+0.39 %): 16 fref near code 700 on band 9, far from the middle | stopped after the free run: band 8 |
 | ss_a2 | 8, 500, lock_delay 207, start 0.5 (first edge 20.1204 ns), 130 cycles | free run 4.8279 GHz (+0.58 %); the fast ring slipped early through the other point, held from cycle 18, the code 472 to 476 from cycle 20 creeping to 481 at 123 at about the tracking gain's slew; a phase excursion at cycles 103 to 108 (10 to 26 ps); settled flag at cycle 112 | not locked (window 97 to 129, the last 32: no flag in time): counts 15 to 17 (the lock delay 204 ps, 3 ps short of a whole period, so the excursion moved an edge across the reference edge), phase 5.62 % p-p, code 480 +- 1, started 20 LSB and 0.418 of a period away, settled from 108; spur -25.7 dBc; 3.38 mW; 78.7 core-minutes, 113811 points (36 core-seconds a cycle) |
 | ff_a1 | 57, 590, 4.2 ps, no breakpoints | "Timestep too small" at 0.5695 ns, in the free run before any reference edge | failed: 3.5 ps kept |
@@ -100,8 +100,8 @@ with the bias's creep for hundreds of ns.
 | ff_a3 | 57, 584, lock_delay 71.6, start -0.29 | stopped in its free run when tt_a2 showed that side | - |
 | ff_a4 | 57, 608, lock_delay 71.6, start +0.29 | onto the hold at 197 to 204 ps from its late side (cycles 7 to 12), then the code falling 618 -> 590 while the phase went late to 243 ps, turning at cycle 21: the detector balances about 230 to 240 ps | stopped at cycle 24: the start only about 0.15 of a period from that balance |
 | ff_a5 | 57, 580, lock_delay 71.6, start -0.17 | phase 132, 129, 126: drifting early, away from the hold, towards the other point | stopped at cycle 2 |
-| ff_a6 | 57, 562, lock_delay 71.6, start -0.18 (first edge 20.396068 ns) | free run 3.1915 GHz (-0.27 %); phase 128, 135, 149, 171: late across the detector's boundary towards the hold | running (the ff preset) |
-| ff_nb | ff_a6's preset without the breakpoints, 164 cycles | started 14:02 | running: whether 3.5 ps needs the breakpoints with this pulse |
+| ff_a6 | 57, 562, lock_delay 71.6, start -0.18 (first edge 20.396068 ns) | free run 3.1915 GHz (-0.27 %); phase 128, 135, 149, 171: late across the detector's boundary, past the hold and on to 240 and 254 ps at cycles 7 and 8, the code falling 564 -> 554 | ended at cycle 8 by the same SIGTERM; about 62 core-seconds a cycle; whether it holds at the detector's balance (about 235 ps, 0.3 of a period from its start) or slips on is not known |
+| ff_nb | ff_a6's preset without the breakpoints, 164 cycles | ended in its first 20 ns by the same SIGTERM | not known: whether 3.5 ps needs the breakpoints with this pulse |
 
 lock_delay_ps came from the locks held in tt_a1 and ff_a2/a4: the progress phase less the deck's
 offset from the reference source edge to the logic's div8 edge (at tt 150 ps, from the run of
@@ -116,3 +116,7 @@ waveforms with benches/measure.py's spur_lines and position_periods): 16 edges e
 203.6, 206.5 ps at positions 1 to 3 (the pulse advances the ring about 11 ps once a reference
 cycle). The held code is where the detector balances at trim 64, not where the injection pulls
 least; the trim's null at ss is not measured.
+
+Not run to an end on this injection: tt and ff (no run reached a window), the step and the model's
+comparison at any corner, the trim's null at ss and ff. The presets in benches/loop.py are those of
+tt_a4 (trim 59 in place of 64), ss_a2 and ff_a6, with 164 cycles at most.
