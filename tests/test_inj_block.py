@@ -173,22 +173,22 @@ def test_bisect_without_flip_fails():
 
 def test_null_fit_rising_and_falling():
     f = ib.null_fit([0, 16, 31], [-4.9, -4.9 + 0.37 * 16, -4.9 + 0.37 * 31], 31)
-    assert f["slope_ps_per_code"] == pytest.approx(0.37, rel=1e-9)
-    assert f["null_code"] == pytest.approx(4.9 / 0.37, rel=1e-9)
+    assert f["slope_ps_per_code"] == pytest.approx(0.37, rel=1e-9, abs=0)
+    assert f["null_code"] == pytest.approx(4.9 / 0.37, rel=1e-9, abs=0)
     assert f["fit_residual_ps"] == pytest.approx(0.0, abs=1e-9)
     assert f["inside"] is True
     f = ib.null_fit([0, 64, 127], [6.0, 6.0 - 0.2 * 64, 6.0 - 0.2 * 127], 127)
-    assert f["slope_ps_per_code"] == pytest.approx(-0.2, rel=1e-9)
-    assert f["null_code"] == pytest.approx(30.0, rel=1e-9)
+    assert f["slope_ps_per_code"] == pytest.approx(-0.2, rel=1e-9, abs=0)
+    assert f["null_code"] == pytest.approx(30.0, rel=1e-9, abs=0)
     assert f["inside"] is True
 
 
 def test_null_fit_outside_and_residual():
     f = ib.null_fit([0, 16, 31], [1.0, 1.0 + 0.2 * 16, 1.0 + 0.2 * 31], 31)
-    assert f["null_code"] == pytest.approx(-5.0, rel=1e-9)
+    assert f["null_code"] == pytest.approx(-5.0, rel=1e-9, abs=0)
     assert f["inside"] is False
     f = ib.null_fit([0, 16, 31], [-9.81, -9.81 + 0.202 * 16, -9.81 + 0.202 * 31], 31)   # the null past 31
-    assert f["null_code"] == pytest.approx(9.81 / 0.202, rel=1e-9) and f["inside"] is False
+    assert f["null_code"] == pytest.approx(9.81 / 0.202, rel=1e-9, abs=0) and f["inside"] is False
     f = ib.null_fit([0, 16, 31], [-4.0, 1.0, 4.0], 31)     # a bent curve: mid 1 ps above the ends' line
     assert f["fit_residual_ps"] > 0.5
 
@@ -202,13 +202,13 @@ def test_null_fit_bad_inputs_fail():
 
 def test_margins_and_the_worse_end_in_both_orders():
     m0, mt = ib.margins(-4.9, 6.6, 0.37, 3.0)
-    assert m0 == pytest.approx(4.9 / 3.0, rel=1e-12) and mt == pytest.approx(2.2, rel=1e-12)
-    assert ib.worst_margin(m0, mt) == (pytest.approx(4.9 / 3.0), "code0")
+    assert m0 == pytest.approx(4.9 / 3.0, rel=1e-12, abs=0) and mt == pytest.approx(2.2, rel=1e-12, abs=0)
+    assert ib.worst_margin(m0, mt) == (pytest.approx(4.9 / 3.0, rel=1e-12, abs=0), "code0")
     m0, mt = ib.margins(6.6, -4.9, -0.37, 3.0)             # a falling trim: the same margins, ends swapped
-    assert m0 == pytest.approx(2.2, rel=1e-12) and mt == pytest.approx(4.9 / 3.0, rel=1e-12)
-    assert ib.worst_margin(m0, mt) == (pytest.approx(4.9 / 3.0), "top")
+    assert m0 == pytest.approx(2.2, rel=1e-12, abs=0) and mt == pytest.approx(4.9 / 3.0, rel=1e-12, abs=0)
+    assert ib.worst_margin(m0, mt) == (pytest.approx(4.9 / 3.0, rel=1e-12, abs=0), "top")
     m0, mt = ib.margins(1.0, 7.0, 0.2, 2.0)                # null below code 0: negative margin there
-    assert m0 == pytest.approx(-0.5, rel=1e-12) and mt == pytest.approx(3.5, rel=1e-12)
+    assert m0 == pytest.approx(-0.5, rel=1e-12, abs=0) and mt == pytest.approx(3.5, rel=1e-12, abs=0)
     for bad in (0.0, -1.0, float("nan")):
         with pytest.raises(MeasureError):
             ib.margins(-1.0, 1.0, 0.1, bad)
@@ -241,8 +241,8 @@ def test_crossing_near_both_directions():
 def test_sigma_from_log(tmp_path):
     log = tmp_path / "bbpd_stage.log"
     log.write_text("stage = 0\noffset_sigma_ps_s0 = 5.29\noffset_sigma_ps_s3 = 2.93\ncpu_minutes = 29.5\n")
-    assert ib.sigma_from_log(log, 3) == pytest.approx(2.93, rel=1e-12)
-    assert ib.sigma_from_log(log, 0) == pytest.approx(5.29, rel=1e-12)
+    assert ib.sigma_from_log(log, 3) == pytest.approx(2.93, rel=1e-12, abs=0)
+    assert ib.sigma_from_log(log, 0) == pytest.approx(5.29, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         ib.sigma_from_log(log, 1)
     log.write_text("offset_sigma_ps_s3 = abc\n")
@@ -403,16 +403,16 @@ def test_condition_known_answers(fakes, tmp_path):
     res = ib.condition(prod, "tt", 25, M1, tmp_path, 3.0)
     assert res["t0_at_10ns_ps"] == pytest.approx(250.0, abs=0.005)
     assert res["t0_ps"] == pytest.approx(251.0, abs=0.005)          # at the replayed cycle, not at 10 ns
-    assert res["free_ghz"] == pytest.approx(1e3 / 251.0, rel=2e-5)
-    assert res["fref_null_mhz"] == pytest.approx(1e6 / (16 * 251.0), rel=2e-5)
+    assert res["free_ghz"] == pytest.approx(1e3 / 251.0, rel=2e-5, abs=0)
+    assert res["fref_null_mhz"] == pytest.approx(1e6 / (16 * 251.0), rel=2e-5, abs=0)
     assert res["t0_creep_pct"] == pytest.approx(0.4, abs=0.003)
-    assert res["vbn_v_at_10ns"] == pytest.approx(0.35, rel=1e-9)
+    assert res["vbn_v_at_10ns"] == pytest.approx(0.35, rel=1e-9, abs=0)
     assert "Va_vbn vbn 0 0.35" in runs.decks["delay"]
     assert res["ref_to_pulse_centre_ps"] == pytest.approx(60.0, abs=0.01)
     assert res["pulse_width_ps"] == pytest.approx(40.0, abs=0.01)
     assert res["pulse_share_pct"] == pytest.approx(40.0 / 251.0 * 100, abs=0.005)
     assert res["clk_minus_pulse_centre_ps"] == pytest.approx(-30.0, abs=0.01)
-    assert res["supply_ua"] == pytest.approx(12.0, rel=1e-6)
+    assert res["supply_ua"] == pytest.approx(12.0, rel=1e-6, abs=0)
     assert res["e_r0_ps"] == pytest.approx(R0, abs=0.01)
     assert res["e_null_ps"] == pytest.approx(1.0, abs=0.01)
     assert res["e_null_spread_ps"] == pytest.approx(0.05, abs=0.005)
@@ -436,7 +436,7 @@ def test_condition_known_answers(fakes, tmp_path):
     assert res["null_code"] == pytest.approx(28.4, abs=0.2)
     assert res["null_code_nearest"] == 28
     assert res["e_off_slope_ps_per_code"] == pytest.approx(0.25, abs=0.002)
-    assert res["trim_ps_per_lsb"] == pytest.approx(0.3, rel=1e-9)
+    assert res["trim_ps_per_lsb"] == pytest.approx(0.3, rel=1e-9, abs=0)
     assert res["margin_code0_sigma"] == pytest.approx(7.1 / 3.0, abs=0.04)
     assert res["margin_top_sigma"] == pytest.approx((0.25 * 127 - 7.1) / 3.0, abs=0.04)
     assert res["margin_worst_end"] == "code0"
@@ -500,7 +500,7 @@ def test_reuse_locked_round_trip(fakes, tmp_path):
     prod = ib.product(CASES / "new7")
     res = ib.condition(prod, "tt", 25, M1, tmp_path, 3.0)
     again = ib.condition(prod, "tt", 25, M1, tmp_path, 3.0, reuse=True)
-    assert again["beta_late"] == res["beta_late"] and again["null_code"] == pytest.approx(res["null_code"])
+    assert again["beta_late"] == res["beta_late"] and again["null_code"] == pytest.approx(res["null_code"], rel=1e-12, abs=0)
     (tmp_path / "tt_25c" / "rec_full.txt").write_text("time p0\n1 2 3\n")
     with pytest.raises(MeasureError):
         ib.condition(prod, "tt", 25, M1, tmp_path, 3.0, reuse=True)
