@@ -77,6 +77,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import bbpd_stage as bs  # noqa: E402
 import cpu_cost  # noqa: E402
+import netlist as nl  # noqa: E402
 import pulse_share as ps  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -102,25 +103,15 @@ FIXED_PG_PORTS = {"ref", "pulse", "clk_bb", "vdd", "vss"}
 
 # ---------------------------------------------------------------- the product, from its netlists
 def subckt(text, name):
-    """(ports, body lines) of `.subckt name` in a netlist's text, continuation lines joined;
-    params after `params:` are dropped from the ports."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    start = [k for k, ln in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}\s", ln, re.I)]
-    if len(start) != 1:
-        raise MeasureError(f"{len(start)} definitions of .subckt {name}, expected one")
-    k0 = start[0]
-    end = next((k for k in range(k0 + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise MeasureError(f".subckt {name} has no .ends")
-    head = lines[k0].split()[2:]
-    ports = head[:head.index("params:")] if "params:" in head else [w for w in head if "=" not in w]
-    return ports, lines[k0 + 1:end]
+    """(ports, body lines) of `.subckt name` in a netlist's text, read by the project's netlist
+    reader (benches/netlist.py: continuation lines joined, comments dropped, params after
+    `params:` kept out of the ports); a missing or unreadable subcircuit fails."""
+    try:
+        sub = nl.subckt(text, name)
+    except nl.NetlistError as err:
+        raise MeasureError(str(err)) from None
+    body = [ln.text.split("$")[0].strip() for ln in sub.body if ln.kind in ("netlist", "control")]
+    return list(sub.ports), [ln for ln in body if ln]
 
 
 @dataclass

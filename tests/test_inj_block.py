@@ -87,9 +87,9 @@ def test_stage_of():
 
 
 def test_subckt_garbled():
-    with pytest.raises(MeasureError, match="no .ends"):
+    with pytest.raises(MeasureError, match="has no .ends"):
         ib.subckt(".subckt a x y\nR1 x y 1\n", "a")
-    with pytest.raises(MeasureError, match="0 definitions"):
+    with pytest.raises(MeasureError, match="no .subckt b"):
         ib.subckt(".subckt a x y\n.ends a\n", "b")
 
 
