@@ -53,6 +53,8 @@ Verdict per condition: FAIL when a figure cannot be measured (a missing edge, an
 Operating point: every deck runs `op` before `tran`: with the ring-tracking pulse_gen the
   transient's own operating point failed (gmin and source stepping, tt -20 C free run, tt 25 C
   locked run) where the deck's op solved by source stepping; from it the transient's converges.
+  The replay's recorded nodes are independent PWL sources, which source stepping scales with the
+  supplies (with a filesource code model, which it does not scale, the op failed at tt -20 C).
 Band and DAC code: tt band 27, ss band 8, ff band 60, DAC 512 (the pulse-share bench's); the trim in
   the locked runs at its mid code. Schematic; the other taps on the ring (d2s_buf, div2, dcd) as
   1.5 fF a side on every stage; the XOR on the detectors' outputs is not in the deck.
@@ -457,23 +459,44 @@ def delay_deck(prod, band, tcode, analog_v, fr, root=ROOT):
 
 
 def replay_deck(prod, band, tcode, fr, cols, dut_q, t_stop=REPLAY_STOP, root=ROOT):
-    """The replay: cols (ring nodes and pulse_gen's analog inputs) from rec.txt (time first)."""
+    """The replay: cols (ring nodes and pulse_gen's analog inputs) from rec.sp (pwl_sources)."""
     p, n = prod.inj_nodes
     out = "* inj_block bench deck (replay), written by benches/inj_block.py\n.include header.sp\n"
     out += includes(["inj_switch", "pulse_gen", "bbpd"], root) + ".param wmult=1\nVdd vdd 0 {vdd}\nVpg vpg 0 {vdd}\n"
     out += bit_sources(prod.trim_nets, tcode, "t") + bit_sources(prod.band_nets, band, "b")
     out += f"Vrs rs 0 pulse({{vdd}} 0 {REF_EDGE:.9g} 18p 18p {0.5 / fr - 18e-12:.9g} {1 / fr:.9g})\n"
     out += ref_driver() + pg_line(prod)
-    z = " ".join("0" for _ in cols)
-    o = " ".join("1" for _ in cols)
-    out += (f"arep %v([{' '.join(cols)}]) wavesrc\n.model wavesrc filesource (file=\"rec.txt\" amploffset=[{z}] "
-            f"amplscale=[{o}] timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
+    # the replayed nodes: independent PWL sources (pwl_sources), which source stepping scales with the
+    # supplies (a filesource code model keeps its full value there, and the op failed at tt -20 C)
+    out += f"* replayed (rec.sp): {' '.join(cols)}\n.include rec.sp\n"
     out += "".join(i.line({"vss": "0"}) + "\n" for i, _, _ in prod.detectors)
     out += f"xsw {p} {n} pulse 0 inj_switch\n" + nodesets(prod, root)
     out += (".control\nset wr_singlescale\nset wr_vecnames\n"
             f"op\ntran 1p {t_stop:.9g}\nwrdata out.txt v({dut_q}) v(pulse) v(clk_bb)\nquit\n.endc\n.end\n")
     # gmin stepping failed in the redesign's replay at tt -20 C (its op then errs); source stepping solves
     out = out.replace(".control\n", ".option gminsteps=0\n.control\n", 1)
+    return out
+
+
+def pwl_sources(time, rec, cols, t_stop):
+    """The replayed nodes as independent sources: Vr_NODE NODE 0 pwl(...) from t = 0 (the recording's
+    value there, interpolated linearly) to the first point at or past t_stop. Source stepping scales
+    an independent source with the supplies, so its first step is the all-zero circuit; a filesource
+    code model (XSPICE) keeps its full value there while vdd starts at 0, and the replay's op failed
+    so (source stepping, tt -20 C)."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("replay recording: time not finite and rising")
+    if time[0] > 0 or time[-1] < t_stop:
+        raise MeasureError(f"replay recording spans {time[0]:.4g}..{time[-1]:.4g} s, not 0..{t_stop:.4g} s")
+    keep = (time > 0) & (time <= time[np.searchsorted(time, t_stop)])
+    out = ""
+    for c in cols:
+        v = np.asarray(rec[c], dtype=float)
+        if v.shape != time.shape or not np.all(np.isfinite(v)):
+            raise MeasureError(f"replay recording: {c} garbled")
+        pts = [(0.0, float(np.interp(0.0, time, v)))] + list(zip(time[keep], v[keep]))
+        out += f"Vr_{c} {c} 0 pwl(" + " ".join(f"{t:.12g} {x:.9g}" for t, x in pts) + ")\n"
     return out
 
 
@@ -647,6 +670,7 @@ def replay_runner(prod, folder, vdd, rep, dut):
 
     def one(code, shift):
         np.savetxt(d / "rec.txt", np.column_stack([rec["time"] + shift] + [rec[c] for c in cols]), fmt="%.12e")
+        (d / "rec.sp").write_text(pwl_sources(rec["time"] + shift, rec, cols, t_stop))
         deck = replay_deck(prod, rep["band"], code, rep["fr"], cols, qnet, t_stop)
         out = ps.run_ngspice(d, deck, t_stop, [f"v({qnet})", "v(pulse)", "v(clk_bb)"])
         count["runs"] += 1

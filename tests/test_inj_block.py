@@ -113,7 +113,8 @@ def test_decks_follow_the_product():
     # the nodesets of every detector on clk_bb
     assert ".nodeset v(xbb3.xp)={vdd}" in deck and "v(xbb1.sn)=0" in deck
     rep = ib.replay_deck(p, 27, 100, 250e6, ["p0", "n0", "vbn"], "q3", root=CASES / "new7")
-    assert "arep %v([p0 n0 vbn]) wavesrc" in rep
+    # the replayed nodes are independent PWL sources from rec.sp, no filesource code model
+    assert "* replayed (rec.sp): p0 n0 vbn\n.include rec.sp\n" in rep and "filesource" not in rep
     assert "wrdata out.txt v(q3) v(pulse) v(clk_bb)" in rep
     assert "Vt_tr6 tr6 0 {vdd*1}" in rep and "Vt_tr5 tr5 0 {vdd*1}" in rep and "Vt_tr2 tr2 0 {vdd*1}" in rep
     assert "xsw p0 n0 pulse 0 inj_switch" in rep
@@ -333,6 +334,39 @@ def test_ref_pwl_edges_and_step():
         ib.ref_pwl(10e-9, 20 * PS, 3, 10, 0.0, VDD)                # edges overlap
 
 
+def pwl_points(text, node):
+    body = re.search(rf"^Vr_{node} {node} 0 pwl\(([^)]*)\)$", text, re.M)[1].split()
+    return np.array([float(w) for w in body]).reshape(-1, 2)
+
+
+def test_pwl_sources_from_zero_to_past_the_stop():
+    t = np.array([-3, -1, 2, 4, 6, 8]) * PS
+    rec = {"p0": np.array([0.1, 0.3, 0.6, 0.5, 0.2, 0.0]), "vbn": np.array([0.35, 0.35, 0.36, 0.36, 0.37, 0.37])}
+    text = ib.pwl_sources(t, rec, ["p0", "vbn"], 3.5 * PS)
+    assert text.count("\n") == 2
+    pts = pwl_points(text, "p0")
+    # the value at 0 interpolated between -1 ps (0.3 V) and 2 ps (0.6 V), then the points to 4 ps
+    assert pts[:, 0] / PS == pytest.approx([0, 2, 4], abs=1e-9)
+    assert pts[:, 1] == pytest.approx([0.4, 0.6, 0.5], rel=1e-9, abs=0)
+    assert pwl_points(text, "vbn")[:, 1] == pytest.approx([0.35 + 0.01 / 3, 0.36, 0.36], rel=1e-9, abs=0)
+    # a stop on a point ends there
+    assert pwl_points(ib.pwl_sources(t, rec, ["p0"], 4 * PS), "p0")[-1, 0] / PS == pytest.approx(4, abs=1e-9)
+
+
+def test_pwl_sources_garbled_or_short_fail():
+    t = np.array([-3, -1, 2, 4]) * PS
+    good = {"p0": np.array([0.1, 0.3, 0.6, 0.5])}
+    for tt, rec, stop in [(t, good, 5 * PS),                               # ends before the stop
+                          (t + 4 * PS, good, 5 * PS),                      # starts after 0
+                          (t[[0, 2, 1, 3]], good, 3 * PS),                 # time not rising
+                          (t, {"p0": np.array([0.1, np.nan, 0.6, 0.5])}, 3 * PS),
+                          (t, {"p0": np.array([0.1, 0.3, 0.6])}, 3 * PS)]:
+        with pytest.raises(MeasureError):
+            ib.pwl_sources(tt, rec, ["p0"], stop)
+    with pytest.raises(KeyError):
+        ib.pwl_sources(t, good, ["n0"], 3 * PS)
+
+
 class FakeRuns:
     def __init__(self, r0=R0, clk_at=CLK):
         self.e = {"r0": r0, "rp": EP, "rm": EM}
@@ -512,16 +546,18 @@ def test_replay_runner_moves_the_recording_by_the_shift(monkeypatch, tmp_path):
     prod = ib.product(CASES / "new7")
     (tmp_path / "header.sp").write_text("* h\n")
     (tmp_path / ".spiceinit").write_text("* i\n")
-    t = np.arange(0, 1.2e-9, 1 * PS)
+    t = np.arange(-100, 1200, 1) * PS
     rec = {"time": t, "pulse_centre": 0.36e-9, "clk_rise": 0.33e-9}     # read at 0.53 ns
     for c in [f"{s}{k}" for k in range(4) for s in "pn"] + ["vbn"]:
         rec[c] = np.full_like(t, 0.4)
+    rec["p1"] = 0.4 + 1e8 * t                                          # 0.1 mV a ps
     seen = {}
 
     def fake_run(d, deck, t_stop, names):
         data = np.loadtxt(Path(d) / "rec.txt")
         seen["shift"] = data[0, 0] - t[0]
         seen["cols"] = data.shape[1]
+        seen["p1"] = pwl_points((Path(d) / "rec.sp").read_text(), "p1")
         seen["deck"] = deck
         tt = np.arange(0, t_stop + 0.5 * PS, 0.5 * PS)
         pulse, clk = pulses(tt, [0.36e-9])
@@ -532,6 +568,9 @@ def test_replay_runner_moves_the_recording_by_the_shift(monkeypatch, tmp_path):
     one = ib.replay_runner(prod, tmp_path, VDD, {"rec": rec, "band": 27, "fr": 250e6, "t0": T0}, 0)
     dec, place = one(64, 5 * PS)
     assert seen["shift"] / PS == pytest.approx(5.0, abs=1e-6) and seen["cols"] == 10
+    # the PWL source at 0 holds the recording's value 5 ps before its own 0 (the ring 5 ps later)
+    assert seen["p1"][0, 0] == 0.0 and seen["p1"][0, 1] == pytest.approx(0.4 - 5e-4, rel=1e-9, abs=0)
+    assert 580 - 1e-6 <= seen["p1"][-1, 0] / PS <= 581 + 1e-6      # to the run's stop (0.58 ns), 1 ps points
     assert dec is False and place / PS == pytest.approx(-30.0, abs=0.01)
     dec, _ = one(64, -5 * PS)
     assert seen["shift"] / PS == pytest.approx(-5.0, abs=1e-6) and dec is True
