@@ -99,6 +99,7 @@ REF_EDGE = 0.3e-9          # the replay's reference source edge
 READ_AFTER = 0.2e-9        # the decision is read this long after the recorded clk_bb rise
 REPLAY_STOP = 0.8e-9       # the locked recording's window reaches this far after REF_EDGE + T0
 RESOLUTION = 0.1e-12       # the bisection halves its bracket below this
+AVOID = 0.5e-12            # no replayed PWL point this close to the reference source's corners
 LEAVES = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch", "ring_osc", "pulse_gen", "bbpd"]
 FIXED_PG_PORTS = {"ref", "pulse", "clk_bb", "vdd", "vss"}
 
@@ -478,18 +479,35 @@ def replay_deck(prod, band, tcode, fr, cols, dut_q, t_stop=REPLAY_STOP, root=ROO
     return out
 
 
-def pwl_sources(time, rec, cols, t_stop):
+def ref_corners(fr, t_stop):
+    """The corners of the replay's reference source Vrs (its edges at REF_EDGE + k / fr, 18 ps, half a
+    period high) up to t_stop, and the transient's start."""
+    out = [0.0]
+    k = 0
+    while REF_EDGE + k / fr <= t_stop:
+        a = REF_EDGE + k / fr
+        out += [a, a + 18e-12, a + 0.5 / fr, a + 0.5 / fr + 18e-12]
+        k += 1
+    return [x for x in out if x <= t_stop]
+
+
+def pwl_sources(time, rec, cols, t_stop, avoid=()):
     """The replayed nodes as independent sources: Vr_NODE NODE 0 pwl(...) from t = 0 (the recording's
-    value there, interpolated linearly) to the first point at or past t_stop. Source stepping scales
-    an independent source with the supplies, so its first step is the all-zero circuit; a filesource
+    value there, interpolated linearly) to the first point at or past t_stop, without the points
+    within AVOID of a time in avoid (the other sources' corners). Source stepping scales an
+    independent source with the supplies, so its first step is the all-zero circuit; a filesource
     code model (XSPICE) keeps its full value there while vdd starts at 0, and the replay's op failed
-    so (source stepping, tt -20 C)."""
+    so (source stepping, tt -20 C). A PWL corner on the reference source's edge (the recording has a
+    point at the locked run's reference edge, which falls on the replay's at shift 0) stopped the
+    transient there ("Timestep too small", ss 105 C and tt 105 C)."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
         raise MeasureError("replay recording: time not finite and rising")
     if time[0] > 0 or time[-1] < t_stop:
         raise MeasureError(f"replay recording spans {time[0]:.4g}..{time[-1]:.4g} s, not 0..{t_stop:.4g} s")
     keep = (time > 0) & (time <= time[np.searchsorted(time, t_stop)])
+    for a in avoid:
+        keep &= np.abs(time - a) > AVOID
     out = ""
     for c in cols:
         v = np.asarray(rec[c], dtype=float)
@@ -670,7 +688,8 @@ def replay_runner(prod, folder, vdd, rep, dut):
 
     def one(code, shift):
         np.savetxt(d / "rec.txt", np.column_stack([rec["time"] + shift] + [rec[c] for c in cols]), fmt="%.12e")
-        (d / "rec.sp").write_text(pwl_sources(rec["time"] + shift, rec, cols, t_stop))
+        corners = ref_corners(rep["fr"], t_stop)
+        (d / "rec.sp").write_text(pwl_sources(rec["time"] + shift, rec, cols, t_stop, corners))
         deck = replay_deck(prod, rep["band"], code, rep["fr"], cols, qnet, t_stop)
         out = ps.run_ngspice(d, deck, t_stop, [f"v({qnet})", "v(pulse)", "v(clk_bb)"])
         count["runs"] += 1

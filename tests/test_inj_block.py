@@ -351,6 +351,17 @@ def test_pwl_sources_from_zero_to_past_the_stop():
     assert pwl_points(text, "vbn")[:, 1] == pytest.approx([0.35 + 0.01 / 3, 0.36, 0.36], rel=1e-9, abs=0)
     # a stop on a point ends there
     assert pwl_points(ib.pwl_sources(t, rec, ["p0"], 4 * PS), "p0")[-1, 0] / PS == pytest.approx(4, abs=1e-9)
+    # points within 0.5 ps of another source's corner are left out (2 ps on, 4.4 ps not)
+    pts = pwl_points(ib.pwl_sources(t, rec, ["p0"], 7 * PS, avoid=[2.3 * PS, 4.6 * PS]), "p0")
+    assert pts[:, 0] / PS == pytest.approx([0, 4, 6, 8], abs=1e-9)
+    assert pts[0, 1] == pytest.approx(0.4, rel=1e-9, abs=0)
+
+
+def test_ref_corners():
+    # the replay's Vrs: edges at 0.3 ns + k / fr, 18 ps, half a period (2 ns at 250 MHz) high
+    c = ib.ref_corners(250e6, 2.5e-9)
+    assert np.array(c) / PS == pytest.approx([0, 300, 318, 2300, 2318], rel=0, abs=1e-6)
+    assert np.array(ib.ref_corners(250e6, 1e-9)) / PS == pytest.approx([0, 300, 318], rel=0, abs=1e-6)
 
 
 def test_pwl_sources_garbled_or_short_fail():
@@ -571,6 +582,9 @@ def test_replay_runner_moves_the_recording_by_the_shift(monkeypatch, tmp_path):
     # the PWL source at 0 holds the recording's value 5 ps before its own 0 (the ring 5 ps later)
     assert seen["p1"][0, 0] == 0.0 and seen["p1"][0, 1] == pytest.approx(0.4 - 5e-4, rel=1e-9, abs=0)
     assert 580 - 1e-6 <= seen["p1"][-1, 0] / PS <= 581 + 1e-6      # to the run's stop (0.58 ns), 1 ps points
+    # no point on the reference edge (0.3 ns: 295 ps of the recording) or its end (0.318 ns)
+    assert np.min(np.abs(seen["p1"][1:, 0] / PS - 300)) > 0.5 and np.min(np.abs(seen["p1"][1:, 0] / PS - 318)) > 0.5
+    assert np.min(np.abs(seen["p1"][:, 0] / PS - 299)) < 1e-6        # its neighbours kept
     assert dec is False and place / PS == pytest.approx(-30.0, abs=0.01)
     dec, _ = one(64, -5 * PS)
     assert seen["shift"] / PS == pytest.approx(-5.0, abs=1e-6) and dec is True
