@@ -54,7 +54,10 @@ Operating point: every deck runs `op` before `tran`: with the ring-tracking puls
   transient's own operating point failed (gmin and source stepping, tt -20 C free run, tt 25 C
   locked run) where the deck's op solved by source stepping; from it the transient's converges.
   The replay's recorded nodes are independent PWL sources, which source stepping scales with the
-  supplies (with a filesource code model, which it does not scale, the op failed at tt -20 C).
+  supplies (with a filesource code model, which it does not scale, the op failed at tt -20 C). Where
+  a replay's op still fails alone (tt -20 C: source stepping, "trouble with node ref") while its
+  transient's own op solves, that replay is run again without the op (printed:
+  replay_op_fallbacks); its transient must then solve and pass the log check.
 Band and DAC code: tt band 27, ss band 8, ff band 60, DAC 512 (the pulse-share bench's); the trim in
   the locked runs at its mid code. Schematic; the other taps on the ring (d2s_buf, div2, dcd) as
   1.5 fF a side on every stage; the XOR on the detectors' outputs is not in the deck.
@@ -518,6 +521,20 @@ def pwl_sources(time, rec, cols, t_stop, avoid=()):
     return out
 
 
+def op_only_failed(log):
+    """Whether a run's log shows its explicit op aborted and nothing else (its transient ran)."""
+    text = Path(log).read_text() if Path(log).exists() else ""
+    return ("op simulation(s) aborted" in text and "tran simulation(s) aborted" not in text
+            and not re.search(r"^\s*fatal", text, re.I | re.M))
+
+
+def without_op(deck):
+    """The deck with its explicit op line taken out (the transient then solves its own op)."""
+    if "\nop\ntran " not in deck:
+        raise MeasureError("replay deck: no op before tran")
+    return deck.replace("\nop\ntran ", "\ntran ", 1)
+
+
 def ref_edges(tdref, tref, n, m1, step):
     """The reference source's falling edges (the reference's rising ones, through the driver):
     tdref + k tref, DSTEP-stepped (step) from edge m1 on."""
@@ -680,7 +697,7 @@ def replay_runner(prod, folder, vdd, rep, dut):
     d.mkdir(parents=True, exist_ok=True)
     for f in ("header.sp", ".spiceinit"):
         (d / f).write_text((folder / f).read_text())
-    count = {"runs": 0}
+    count = {"runs": 0, "op_fallbacks": 0}
     t_read = rec["clk_rise"] + READ_AFTER        # the decision, read after the recorded clock
     t_stop = t_read + 0.05e-9
     if t_stop + t0_of(rep) / 4 > rec["time"][-1]:
@@ -691,7 +708,16 @@ def replay_runner(prod, folder, vdd, rep, dut):
         corners = ref_corners(rep["fr"], t_stop)
         (d / "rec.sp").write_text(pwl_sources(rec["time"] + shift, rec, cols, t_stop, corners))
         deck = replay_deck(prod, rep["band"], code, rep["fr"], cols, qnet, t_stop)
-        out = ps.run_ngspice(d, deck, t_stop, [f"v({qnet})", "v(pulse)", "v(clk_bb)"])
+        names = [f"v({qnet})", "v(pulse)", "v(clk_bb)"]
+        try:
+            out = ps.run_ngspice(d, deck, t_stop, names)
+        except MeasureError:
+            if not op_only_failed(d / "run.log"):
+                raise
+            # the deck's op failed where the transient's own op solves (tt -20 C): the same deck
+            # without the op; its transient must solve and pass the log check
+            count["op_fallbacks"] += 1
+            out = ps.run_ngspice(d, without_op(deck), t_stop, names)
         count["runs"] += 1
         t = out["time"]
         p = ps.pulse_at(t, out["v(pulse)"], out["v(clk_bb)"], vdd, REF_EDGE - 0.05e-9)
@@ -763,6 +789,7 @@ def null_on_trim(prod, folder, vdd, rep, res, sigma_ps):
         if da == db:
             raise MeasureError(f"the null is not confirmed: codes {ca} and {cb} decide alike at the null")
     res["null_runs"] = one.count["runs"]
+    res["replay_op_fallbacks"] = one.count["op_fallbacks"]
     res["null_cpu_minutes"] = cpu_cost.cpu_minutes() - c0
 
 

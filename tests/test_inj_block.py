@@ -429,7 +429,7 @@ class FakeReplay:
             e = self.e0 + self.slope * code + (self.bend if code not in (0, prod.mid, prod.top) else 0.0)
             return shift < e * PS, (-31.0 + 0.3 * code) * PS
 
-        one.count = {"runs": 0}
+        one.count = {"runs": 0, "op_fallbacks": 0}
         return one
 
 
@@ -591,6 +591,56 @@ def test_replay_runner_moves_the_recording_by_the_shift(monkeypatch, tmp_path):
     assert "Vt_tr6 tr6 0 {vdd*1}" in seen["deck"] and one.count["runs"] == 2
     # the run lasts to 50 ps past the read time, 0.2 ns after the recorded clk_bb rise (0.33 ns)
     assert re.search(r"^tran 1p (\S+)$", seen["deck"], re.M)[1] == "5.8e-10"
+
+
+OP_FAILED = ("Error: The operating point could not be simulated successfully.\n"
+             "doAnalyses: OP:  Timestep too small; trouble with node \"ref\"\nop simulation(s) aborted\n")
+
+
+def test_op_only_failed_and_without_op(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(OP_FAILED + "Note: Source stepping completed\n")
+    assert ib.op_only_failed(log) is True
+    log.write_text(OP_FAILED + "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+    assert ib.op_only_failed(log) is False
+    log.write_text("Note: Source stepping completed\n")
+    assert ib.op_only_failed(log) is False
+    assert ib.op_only_failed(tmp_path / "none.log") is False
+    assert ib.without_op("x\nop\ntran 1p 1n\nquit\n") == "x\ntran 1p 1n\nquit\n"
+    with pytest.raises(MeasureError):
+        ib.without_op("x\ntran 1p 1n\n")
+
+
+@pytest.mark.parametrize("tran_fails", [False, True])
+def test_replay_runner_reruns_without_the_op_only_when_the_op_alone_failed(monkeypatch, tmp_path, tran_fails):
+    prod = ib.product(CASES / "new7")
+    (tmp_path / "header.sp").write_text("* h\n")
+    (tmp_path / ".spiceinit").write_text("* i\n")
+    t = np.arange(-100, 1200, 1) * PS
+    rec = {"time": t, "pulse_centre": 0.36e-9, "clk_rise": 0.33e-9}
+    for c in [f"{s}{k}" for k in range(4) for s in "pn"] + ["vbn"]:
+        rec[c] = np.full_like(t, 0.4)
+    decks = []
+
+    def fake_run(d, deck, t_stop, names):
+        decks.append(deck)
+        if "\nop\ntran " in deck or tran_fails:
+            (Path(d) / "run.log").write_text(OP_FAILED if not tran_fails else "tran simulation(s) aborted\n")
+            raise MeasureError("run.log: 'Error'")
+        tt = np.arange(0, t_stop + 0.5 * PS, 0.5 * PS)
+        pulse, clk = pulses(tt, [0.36e-9])
+        return {"time": tt, "v(q3)": np.full_like(tt, VDD), "v(pulse)": pulse, "v(clk_bb)": clk}
+
+    monkeypatch.setattr(ib.ps, "run_ngspice", fake_run)
+    one = ib.replay_runner(prod, tmp_path, VDD, {"rec": rec, "band": 27, "fr": 250e6, "t0": T0}, 0)
+    if tran_fails:
+        with pytest.raises(MeasureError):
+            one(64, 0.0)
+        assert len(decks) == 1 and one.count["op_fallbacks"] == 0
+        return
+    assert one(64, 0.0)[0] is True
+    assert len(decks) == 2 and "\nop\n" not in decks[1] and decks[1] == ib.without_op(decks[0])
+    assert one.count["op_fallbacks"] == 1 and one.count["runs"] == 1
 
 
 def test_main_exits_1_on_a_failed_condition(monkeypatch, tmp_path, capsys):
