@@ -57,7 +57,9 @@ Operating point: every deck runs `op` before `tran`: with the ring-tracking puls
   supplies (with a filesource code model, which it does not scale, the op failed at tt -20 C). Where
   a replay's op still fails alone (tt -20 C: source stepping, "trouble with node ref") while its
   transient's own op solves, that replay is run again without the op (printed:
-  replay_op_fallbacks); its transient must then solve and pass the log check.
+  replay_op_fallbacks); its transient must then solve and pass the log check. The replay's
+  nodesets are on the StrongARM's latch nodes (xp, xn) only: with the other detector nodes too its
+  op failed at tt and ss -20 C (at ss -20 C the transient's own op too).
 Band and DAC code: tt band 27, ss band 8, ff band 60, DAC 512 (the pulse-share bench's); the trim in
   the locked runs at its mid code. Schematic; the other taps on the ring (d2s_buf, div2, dcd) as
   1.5 fF a side on every stage; the XOR on the detectors' outputs is not in the deck.
@@ -400,11 +402,14 @@ def bit_sources(nets, value, tag):
     return "".join(f"V{tag}_{net} {net} 0 {{vdd*{(value >> (n - 1 - k)) & 1}}}\n" for k, net in enumerate(nets))
 
 
-def nodesets(prod, root=ROOT):
-    """Each detector's StrongARM and latch nodes at their clock-low state (as the injection deck)."""
+def nodesets(prod, root=ROOT, only=None):
+    """Each detector's StrongARM and latch nodes at their clock-low state (as the injection deck);
+    only: the names to keep (the replay keeps the StrongARM's latch nodes xp and xn)."""
     _, body = subckt((Path(root) / "ip" / "bbpd.sp").read_text(), "bbpd")
     nets = {w for ln in body for w in ln.split()[1:]}
     want = [("xp", "{vdd}"), ("xn", "{vdd}"), ("p", "{vdd}"), ("n", "{vdd}"), ("sp", "0"), ("sn", "0"), ("qb", "{vdd}")]
+    if only is not None:
+        want = [w for w in want if w[0] in only]
     out = ""
     for inst, _, _ in prod.detectors:
         v = " ".join(f"v({inst.name}.{n})={val}" for n, val in want if n in nets)
@@ -474,7 +479,10 @@ def replay_deck(prod, band, tcode, fr, cols, dut_q, t_stop=REPLAY_STOP, root=ROO
     # supplies (a filesource code model keeps its full value there, and the op failed at tt -20 C)
     out += f"* replayed (rec.sp): {' '.join(cols)}\n.include rec.sp\n"
     out += "".join(i.line({"vss": "0"}) + "\n" for i, _, _ in prod.detectors)
-    out += f"xsw {p} {n} pulse 0 inj_switch\n" + nodesets(prod, root)
+    # nodesets on the StrongARM's latch nodes only: with the set-reset latch's and the input pair's
+    # drains too, the replay's op failed at tt and ss -20 C, and at ss -20 C the transient's own op
+    # too ("trouble with node ref"); with xp and xn alone both solved by source stepping
+    out += f"xsw {p} {n} pulse 0 inj_switch\n" + nodesets(prod, root, only=("xp", "xn"))
     out += (".control\nset wr_singlescale\nset wr_vecnames\n"
             f"op\ntran 1p {t_stop:.9g}\nwrdata out.txt v({dut_q}) v(pulse) v(clk_bb)\nquit\n.endc\n.end\n")
     # gmin stepping failed in the redesign's replay at tt -20 C (its op then errs); source stepping solves
