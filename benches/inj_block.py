@@ -59,7 +59,8 @@ Operating point: every deck runs `op` before `tran`: with the ring-tracking puls
   transient's own op solves, that replay is run again without the op (printed:
   replay_op_fallbacks); its transient must then solve and pass the log check. The replay's
   nodesets are on the StrongARM's latch nodes (xp, xn) only: with the other detector nodes too its
-  op failed at tt and ss -20 C (at ss -20 C the transient's own op too).
+  op failed at tt and ss -20 C (at ss -20 C the transient's own op too), and the replay keeps
+  ngspice's gmin stepping (with source stepping alone a replay at ss -20 C failed both).
 Band and DAC code: tt band 27, ss band 8, ff band 60, DAC 512 (the pulse-share bench's); the trim in
   the locked runs at its mid code. Schematic; the other taps on the ring (d2s_buf, div2, dcd) as
   1.5 fF a side on every stage; the XOR on the detectors' outputs is not in the deck.
@@ -485,8 +486,9 @@ def replay_deck(prod, band, tcode, fr, cols, dut_q, t_stop=REPLAY_STOP, root=ROO
     out += f"xsw {p} {n} pulse 0 inj_switch\n" + nodesets(prod, root, only=("xp", "xn"))
     out += (".control\nset wr_singlescale\nset wr_vecnames\n"
             f"op\ntran 1p {t_stop:.9g}\nwrdata out.txt v({dut_q}) v(pulse) v(clk_bb)\nquit\n.endc\n.end\n")
-    # gmin stepping failed in the redesign's replay at tt -20 C (its op then errs); source stepping solves
-    out = out.replace(".control\n", ".option gminsteps=0\n.control\n", 1)
+    # no .option gminsteps=0 (taken with the filesource at tt -20 C): with the PWL sources and these
+    # nodesets, a replay at ss -20 C failed both its op and the transient's by source stepping alone,
+    # and solved with gmin stepping first
     return out
 
 

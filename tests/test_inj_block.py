@@ -118,7 +118,7 @@ def test_decks_follow_the_product():
     assert "wrdata out.txt v(q3) v(pulse) v(clk_bb)" in rep
     assert "Vt_tr6 tr6 0 {vdd*1}" in rep and "Vt_tr5 tr5 0 {vdd*1}" in rep and "Vt_tr2 tr2 0 {vdd*1}" in rep
     assert "xsw p0 n0 pulse 0 inj_switch" in rep
-    assert ".option gminsteps=0\n.control" in rep
+    assert "gminsteps" not in rep                     # gmin stepping kept (ss -20 C)
     # the replay's nodesets: the StrongARM's latch nodes only
     assert ".nodeset v(xbb3.xp)={vdd} v(xbb3.xn)={vdd}\n" in rep and "xbb3.sp" not in rep and "xbb1.qb" not in rep
     d, t_stop = ib.delay_deck(p, 8, 64, {"vbn": 0.321}, 250e6, CASES / "new7")
