@@ -69,33 +69,62 @@ pulse_gen that follows the ring) addresses. The ring here carries bbpd_dummy on 
 ilcm_analog does, which the pulse-share bench's deck leaves out: T0 257.1 ps at tt 25 C against its
 256.0 ps.
 
-## The redesign at tt (7-bit trim, detector on stage 3 crossed, ring-tracking pulse_gen)
-Tree: blk after merging det (c0b08d4) and pg (9b2a2f6), merge commit 4159e46; schematic,
-standalone, band / DAC 27 / 512, trim code 64 in the locked runs, sigma 3 ps (default).
-Runs: `python3 benches/inj_block.py --corners tt --temps T --out build/inj_block/redesign`, locked
-runs with bench code of commit 6795a7c, replays (`--reuse-locked`, the saved locked runs) with
-534bee8.
+## The redesign at every corner (7-bit trim, detector on stage 3 crossed, ring-tracking pulse_gen)
+Schematic, standalone, band / DAC tt 27, ss 8, ff 60 / 512, trim code 64 in the locked runs, sigma
+3 ps (default). tt 25 C: tree of blk's merge commit 4159e46 (its pulse_gen and bbpd differ from the
+later tree's: Ctf and Ct_j, the detector's sizes), locked runs with bench code 6795a7c, replays with
+534bee8, all replays with the filesource (not rerun on the later tree). The other rows: the tree of
+commit 4fa5df8 (the redesign's patch applied; ip/ unchanged since), `python3 benches/inj_block.py
+--corners C --temps T --out build/inj_block/NAME`, then `--reuse-locked` (the saved locked runs
+replayed) with the later bench code where the replay was mended; the column gives the bench code of
+the locked runs / of the replays (the locked runs' code is the same in all; the replay's mends
+change how its operating point is found, not the circuit replayed). Up to four conditions ran side
+by side on a machine shared with other runs: costs are CPU minutes, inflated by the load.
 
-| condition | T0 ps (at 10 ns) | width ps (share %) | beta early / late | clk_bb - centre ps | e spread ps | e_off ps at 0 / 64 / 127 | ps a code (mid residual ps) | null code | margin to 0 / 127, sigma | verdict | cost |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C | 258.3 (258.4) | 46.7 (18.08) | 0.376 / 0.462 | -30.51 | 0.64 | -21.22 / +1.48 / +24.82 | 0.363 (0.33) | 59.0 | 7.07 / 8.27 | ok, all aims met | 20.8 + 10.6 = 31.4 |
-| tt -20 C | 247.1 (247.2) | 46.8 (18.94) | 0.363 / 0.426 | -30.65 | 0.74 | not measured | - | - | - | FAIL: a replay's op failed | 20.2 + 1.7 (stopped) |
-| tt 105 C | 258.2 (258.2) | 45.2 (17.51) | 0.360 / 0.498 | -29.49 | 0.21 | not run | - | - | - | locked runs only (stopped before the replays) | 22.1 |
+| condition | T0 ps (at 10 ns) | width ps (share %) | beta early / late | clk_bb - centre ps | e spread ps | e_off ps at 0 / 64 / 127 | ps a code (mid residual ps) | null code | margin to 0 / 127, sigma | verdict | cost | bench code |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 258.3 (258.4) | 46.7 (18.08) | 0.376 / 0.462 | -30.51 | 0.64 | -21.22 / +1.48 / +24.82 | 0.363 (0.33) | 59.0 | 7.07 / 8.27 | ok, all aims met | 20.8 + 10.6 = 31.4 | 6795a7c / 534bee8 (tree 4159e46) |
+| tt -20 C | 247.7 (247.8) | 46.9 (18.95) | 0.356 / 0.419 | -24.52 | 0.76 | -15.15 / +6.80 / +29.24 | 0.349 (0.28) | 43.7 | 5.05 / 9.75 | ok, all aims met (2 replays without the op) | 18.4 + 16.4 = 34.8 | 39e197f / 1fac86b |
+| tt 105 C | 258.9 (258.9) | 45.3 (17.49) | 0.353 / 0.491 | -23.29 | 0.22 | -9.01 / +12.04 / +33.46 | 0.334 (0.24) | 27.3 | 3.00 / 11.15 | ok, all aims met | 18.2 + 12.9 = 31.1 | 4fa5df8 / 1fac86b |
+| ss -20 C | 188.5 (188.6) | 34.3 (18.21) | 0.398 / 0.608 | -18.00 | 0.75 | +7.23 / +22.23 / not measured | 0.234 (two codes) | about -31 (two codes) | - | FAIL: at code 127 the transient's own op failed (the deck's op solved) | 17.3 + 19.8 (stopped) | 8df7eb1 / f8d8f7d |
+| ss 105 C | 210.9 (210.9) | 32.4 (15.39) | 0.361 / 0.587 | -16.39 | 0.43 | +10.32 / +24.84 / +40.59 | 0.238 (0.49) | -42.3 | -3.44 / 13.53 | FAIL null code -42.29 outside the trim 0..127 | 15.1 + 12.7 = 27.8 | 4fa5df8 / bf8191b |
+| ff -20 C | 329.8 (329.9) | 62.9 (19.08) | 0.212 / 0.254 | -32.91 | 0.40 | -39.98 / -9.38 / +21.62 | 0.485 (0.30) | 82.7 | 13.33 / 7.21 | ok, aims missed: beta_early 0.212 < 0.25; beta_late 0.254 < aim 0.35 | 21.8 + 11.0 = 32.8 | 4fa5df8 / bf8191b |
+| ff 105 C | 311.4 (311.2) | 59.7 (19.16) | 0.267 / 0.321 | -31.02 | 0.38 | -27.56 / +1.33 / +30.37 | 0.456 (0.20) | 60.6 | 9.19 / 10.12 | ok, aims missed: beta_early 0.267 < aim 0.35; beta_late 0.321 < aim 0.35 | 28.3 + 12.2 = 40.5 | bf8191b / f8d8f7d |
 
-At tt -20 C (replays of the saved locked runs with commit 07e7776) the replay at code 0 still
-failed: with gminsteps=0 the deck's `op` failed by source stepping too, and its error line failed
-the run, while the transient's own operating point then solved; open (next: the replay without the
-explicit `op`, or the op's failure judged by the transient's). At tt 105 C (bench code 534bee8) the
-locked runs finished and were saved; the replays were stopped unrun for lack of time.
+Read: the null lies inside the trim at tt -20, 25 and 105 C, ff -20 and 105 C; at ss 105 C it does
+not: e_off is +10.3 ps at code 0 (the line's zero at code -42.3; 3.4 sigma of a 3 ps offset short of
+code 0), so the loop's trim preset there has no code; ss -20 C was not completed (at code 127 the transient's own op failed where the deck's op had solved: the bench's remaining open stop), but its codes 0 and 64 put the null near code -31, 7.2 ps beyond code 0, off the trim too. The trim presets from the
+null codes (nearest code, confirmed by one replay on each side): tt -20 C 44, tt 105 C 27, ff -20 C
+83, ff 105 C 61; ss has none. The trim's reach is 0.33 to 0.35 ps a code at tt, 0.24 at ss 105 C and 0.49 at ff
+-20 C (e_off's slope; clk_bb's own 0.243 at ss 105 C). Aims missed: at ff -20 C the pull is weak
+(beta 0.212 early, under 0.25, and 0.254 late, under 0.35), at ff 105 C both under 0.35 (0.267 /
+0.321); at tt 105 C the margin to code 0 is
+3.00 sigma, on the aim. The pulse_gen netlist's comment says Ctf puts the mid code in the middle of
+the detector's nulls at tt, ss and ff: this bench finds the nulls at codes 27 to 83 over tt and ff
+and below code 0 at ss 105 C; the cause (the detector's decision delay at ss and hot, or the
+estimate behind Ctf) is not found here.
 
-Read: at tt 25 C the redesign meets every aim: the share 18.1 %, both pulls above 0.35, clk_bb 30.5 ps
-before the pulse centre, the stage-3 detector's crossing 4.7 ps from clk_bb's rise (the ring locked
-with stage 0 falling at the pulse, 7.3 ps after its centre), the null at code 59 of 0..127 with
-7.1 and 8.3 sigma of a 3 ps offset to the ends (21.2 and 24.8 ps). The trim moves clk_bb
-0.373 ps a code and the detector's null 0.363 ps a code; the mid code sits 0.33 ps off the line
-through the three codes (a slight bend, within one code). Cost: the locked runs 20.8
-core-minutes (pulse_gen's ramp and trim cells, about 1.7 times the product before), the 41
-replays 10.6 (each of pulse_gen's 7-bit trim and two detectors over 0.95 ns).
+The ring's creep: the bench reads T0 at the replayed cycle, but the free period is still falling
+there (from 10 ns: -0.05 % at tt and ss -20 C, +0.09 % at ff 105 C, -0.002 to -0.015 % elsewhere;
+a rising period gives a lag of the other sign through beta), and a first-order lock
+lags a ramp: e at the recorded cycle sits off the lock's null by about 16 x (the period's fall a
+reference cycle) / beta^2. `python3 benches/inj_lag.py build/inj_block/NAME/CORNER_TEMPc` fits
+e[k+1] = (1 - beta) e[k] + beta e_null + c 16 dT[k] over the locked run's pulses (dT from the free
+run; c near 1 checks the model) and moves every e_off by the lag (an estimate, not the bench's
+figure):
+
+| condition | lag ps (fit beta, c) | null code at the lock's null | margin to 0 / 127, sigma |
+|---|---|---|---|
+| tt -20 C | +0.70 (0.396, 0.96) | 41.7 (bench 43.7) | 4.82 / 9.98 |
+| tt 105 C | +0.14 (0.444, 1.11) | 26.9 (bench 27.3) | 2.96 / 11.20 |
+| ss -20 C | +0.52 (0.477, 0.98) | - | - |
+| ss 105 C | +0.25 (0.506, 1.27; c outside 0.8..1.25: not trusted) | -43.3 (bench -42.3) | -3.52 / 13.61 |
+| ff -20 C | -0.29 (0.216, 1.05) | 83.3 (bench 82.7) | 13.42 / 7.11 |
+| ff 105 C | +0.54 (0.302, 0.98) | 59.5 (bench 60.6) | 9.01 / 10.30 |
+
+So the creep biases the null code by up to 2.0 codes (tt -20 C: 43.7 to 41.7) and the margins by up to 0.23 sigma; no
+verdict changes, but at tt 105 C the margin to code 0 falls from 3.00 to 2.96 sigma, under the aim.
+The bench's start (the balanced operating point with a kick) was not changed.
 
 ## Design failures met (bench; cause, fix)
 - With the ring-tracking pulse_gen the transient's operating point failed (gmin and source
@@ -110,10 +139,26 @@ replays 10.6 (each of pulse_gen's 7-bit trim and two detectors over 0.95 ns).
   Fix: the decision is read 0.2 ns after the recorded clk_bb rise, the replay run 50 ps beyond it
   (commit 534bee8); the saved locked runs of tt 25 and -20 C were replayed again (--reuse-locked).
 - At tt -20 C a replay's `op` failed (gmin and source stepping) and its error line failed the run,
-  though the transient's own operating point then solved. Fix: the replay deck takes
-  `.option gminsteps=0` (source stepping alone solved it); commit 07e7776.
+  though the transient's own operating point then solved. Fix then: `.option gminsteps=0` (commit
+  07e7776); it did not cure it (below) and was taken out again.
+- Cause of that stop: the replay drove the recorded ring nodes and vbn from a filesource code model.
+  Source stepping scales every independent source with the supplies, so it starts from the all-zero
+  circuit, but it leaves a code model's outputs at their full value: vdd near 0 with the detectors'
+  inputs at 0.5 to 0.7 V and vbn at 0.35 V, a start far from any solution. Fix: one independent PWL
+  source a replayed node (commit 39e197f); the saved tt -20 C deck of the earlier tree, which failed
+  so, then solved by source stepping (node voltages the same to 1e-9 V).
+- With the PWL sources the transient stopped at 0.3 ns ("Timestep too small", ss and tt 105 C): at
+  shift 0 the recording's point on the locked run's reference edge fell on the replay's reference
+  edge. Fix: no PWL point within 0.5 ps of the reference source's corners (commit bf8191b).
+- On the later tree the replay's op still failed at tt and ss -20 C ("trouble with node ref", gmin
+  and source stepping), at one ss -20 C shift the transient's own op too. Fixes: a replay whose op
+  alone fails runs again without it (the transient's own op; printed as replay_op_fallbacks, two at
+  tt -20 C; commit 1fac86b); the replay's nodesets on the StrongARM's latch nodes xp and xn only
+  (with the input pair's drains and the set-reset latch's nodes the op failed; commit 9b19a1f); gmin
+  stepping kept (with source stepping alone that ss -20 C replay failed both; commit f8d8f7d). The
+  four saved decks that had failed then solved.
 
 ## Not run
-Mismatch (the margins take the detector's offset sigma as a number), the doubled wire load, the
+ss -20 C's null to the end (its code-127 bisection), tt 25 C on the later tree. Mismatch (the margins take the detector's offset sigma as a number), the doubled wire load, the
 loop, supply steps, the other taps on the ring as devices (1.5 fF a side stands for them), the XOR
 on the detectors' outputs.
