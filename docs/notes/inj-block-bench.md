@@ -74,7 +74,7 @@ Schematic, standalone, band / DAC tt 27, ss 8, ff 60 / 512, trim code 64 in the 
 3 ps (default). tt 25 C: tree of blk's merge commit 4159e46 (its pulse_gen and bbpd differ from the
 later tree's: Ctf and Ct_j, the detector's sizes), locked runs with bench code 6795a7c, replays with
 534bee8, all replays with the filesource (not rerun on the later tree). The other rows: the tree of
-commit 4fa5df8 (the redesign's patch applied; ip/ unchanged since), `python3 benches/inj_block.py
+commit 4fa5df8 (commit d2677b9 with docs/notes/injection-redesign.patch applied; a branch commit, not on main), `python3 benches/inj_block.py
 --corners C --temps T --out build/inj_block/NAME`, then `--reuse-locked` (the saved locked runs
 replayed) with the later bench code where the replay was mended; the column gives the bench code of
 the locked runs / of the replays (the locked runs' code is the same in all; the replay's mends
@@ -84,12 +84,12 @@ by side on a machine shared with other runs: costs are CPU minutes, inflated by 
 | condition | T0 ps (at 10 ns) | width ps (share %) | beta early / late | clk_bb - centre ps | e spread ps | e_off ps at 0 / 64 / 127 | ps a code (mid residual ps) | null code | margin to 0 / 127, sigma | verdict | cost | bench code |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt 25 C | 258.3 (258.4) | 46.7 (18.08) | 0.376 / 0.462 | -30.51 | 0.64 | -21.22 / +1.48 / +24.82 | 0.363 (0.33) | 59.0 | 7.07 / 8.27 | ok, all aims met | 20.8 + 10.6 = 31.4 | 6795a7c / 534bee8 (tree 4159e46) |
-| tt -20 C | 247.7 (247.8) | 46.9 (18.95) | 0.356 / 0.419 | -24.52 | 0.76 | -15.15 / +6.80 / +29.24 | 0.349 (0.28) | 43.7 | 5.05 / 9.75 | ok, all aims met (2 replays without the op) | 18.4 + 16.4 = 34.8 | 39e197f / 1fac86b |
-| tt 105 C | 258.9 (258.9) | 45.3 (17.49) | 0.353 / 0.491 | -23.29 | 0.22 | -9.01 / +12.04 / +33.46 | 0.334 (0.24) | 27.3 | 3.00 / 11.15 | ok, all aims met | 18.2 + 12.9 = 31.1 | 4fa5df8 / 1fac86b |
-| ss -20 C | 188.5 (188.6) | 34.3 (18.21) | 0.398 / 0.608 | -18.00 | 0.75 | +7.23 / +22.23 / not measured | 0.234 (two codes) | about -31 (two codes) | - | FAIL: at code 127 the transient's own op failed (the deck's op solved) | 17.3 + 19.8 (stopped) | 8df7eb1 / f8d8f7d |
-| ss 105 C | 210.9 (210.9) | 32.4 (15.39) | 0.361 / 0.587 | -16.39 | 0.43 | +10.32 / +24.84 / +40.59 | 0.238 (0.49) | -42.3 | -3.44 / 13.53 | FAIL null code -42.29 outside the trim 0..127 | 15.1 + 12.7 = 27.8 | 4fa5df8 / bf8191b |
-| ff -20 C | 329.8 (329.9) | 62.9 (19.08) | 0.212 / 0.254 | -32.91 | 0.40 | -39.98 / -9.38 / +21.62 | 0.485 (0.30) | 82.7 | 13.33 / 7.21 | ok, aims missed: beta_early 0.212 < 0.25; beta_late 0.254 < aim 0.35 | 21.8 + 11.0 = 32.8 | 4fa5df8 / bf8191b |
-| ff 105 C | 311.4 (311.2) | 59.7 (19.16) | 0.267 / 0.321 | -31.02 | 0.38 | -27.56 / +1.33 / +30.37 | 0.456 (0.20) | 60.6 | 9.19 / 10.12 | ok, aims missed: beta_early 0.267 < aim 0.35; beta_late 0.321 < aim 0.35 | 28.3 + 12.2 = 40.5 | bf8191b / f8d8f7d |
+| tt -20 C | 247.7 (247.8) | 46.9 (18.95) | 0.356 / 0.419 | -24.52 | 0.76 | -15.15 / +6.80 / +29.24 | 0.349 (0.28) | 43.7 | 5.05 / 9.75 | ok, all aims met (2 replays without the op) | 18.4 + 16.4 = 34.8 | 9b1d1e6 / 49fc801 |
+| tt 105 C | 258.9 (258.9) | 45.3 (17.49) | 0.353 / 0.491 | -23.29 | 0.22 | -9.01 / +12.04 / +33.46 | 0.334 (0.24) | 27.3 | 3.00 / 11.15 | ok, all aims met | 18.2 + 12.9 = 31.1 | 4fa5df8 / 49fc801 |
+| ss -20 C | 188.5 (188.6) | 34.3 (18.21) | 0.398 / 0.608 | -18.00 | 0.75 | +7.23 / +22.23 / not measured | 0.234 (two codes) | about -31 (two codes) | - | FAIL: at code 127 the transient's own op failed (the deck's op solved) | 17.3 + 19.8 (stopped) | 625e637 / 5e5ed59 |
+| ss 105 C | 210.9 (210.9) | 32.4 (15.39) | 0.361 / 0.587 | -16.39 | 0.43 | +10.32 / +24.84 / +40.59 | 0.238 (0.49) | -42.3 | -3.44 / 13.53 | FAIL null code -42.29 outside the trim 0..127 | 15.1 + 12.7 = 27.8 | 4fa5df8 / 4cccd8c |
+| ff -20 C | 329.8 (329.9) | 62.9 (19.08) | 0.212 / 0.254 | -32.91 | 0.40 | -39.98 / -9.38 / +21.62 | 0.485 (0.30) | 82.7 | 13.33 / 7.21 | ok, aims missed: beta_early 0.212 < 0.25; beta_late 0.254 < aim 0.35 | 21.8 + 11.0 = 32.8 | 4fa5df8 / 4cccd8c |
+| ff 105 C | 311.4 (311.2) | 59.7 (19.16) | 0.267 / 0.321 | -31.02 | 0.38 | -27.56 / +1.33 / +30.37 | 0.456 (0.20) | 60.6 | 9.19 / 10.12 | ok, aims missed: beta_early 0.267 < aim 0.35; beta_late 0.321 < aim 0.35 | 28.3 + 12.2 = 40.5 | 4cccd8c / 5e5ed59 |
 
 Read: the null lies inside the trim at tt -20, 25 and 105 C, ff -20 and 105 C; at ss 105 C it does
 not: e_off is +10.3 ps at code 0 (the line's zero at code -42.3; 3.4 sigma of a 3 ps offset short of
@@ -145,17 +145,17 @@ The bench's start (the balanced operating point with a kick) was not changed.
   Source stepping scales every independent source with the supplies, so it starts from the all-zero
   circuit, but it leaves a code model's outputs at their full value: vdd near 0 with the detectors'
   inputs at 0.5 to 0.7 V and vbn at 0.35 V, a start far from any solution. Fix: one independent PWL
-  source a replayed node (commit 39e197f); the saved tt -20 C deck of the earlier tree, which failed
+  source a replayed node (commit 9b1d1e6); the saved tt -20 C deck of the earlier tree, which failed
   so, then solved by source stepping (node voltages the same to 1e-9 V).
 - With the PWL sources the transient stopped at 0.3 ns ("Timestep too small", ss and tt 105 C): at
   shift 0 the recording's point on the locked run's reference edge fell on the replay's reference
-  edge. Fix: no PWL point within 0.5 ps of the reference source's corners (commit bf8191b).
+  edge. Fix: no PWL point within 0.5 ps of the reference source's corners (commit 4cccd8c).
 - On the later tree the replay's op still failed at tt and ss -20 C ("trouble with node ref", gmin
   and source stepping), at one ss -20 C shift the transient's own op too. Fixes: a replay whose op
   alone fails runs again without it (the transient's own op; printed as replay_op_fallbacks, two at
-  tt -20 C; commit 1fac86b); the replay's nodesets on the StrongARM's latch nodes xp and xn only
-  (with the input pair's drains and the set-reset latch's nodes the op failed; commit 9b19a1f); gmin
-  stepping kept (with source stepping alone that ss -20 C replay failed both; commit f8d8f7d). The
+  tt -20 C; commit 49fc801); the replay's nodesets on the StrongARM's latch nodes xp and xn only
+  (with the input pair's drains and the set-reset latch's nodes the op failed; commit dca317a); gmin
+  stepping kept (with source stepping alone that ss -20 C replay failed both; commit 5e5ed59). The
   four saved decks that had failed then solved.
 
 ## Not run
