@@ -127,7 +127,7 @@ and power.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
 - `make slips`: 64 planted test bugs (23 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (64 caught, 0 missed, 5.1 CPU minutes, this tree; docs/notes/test-slips.md).
-- `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition; docs/notes/inj-block-bench.md).
+- `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition on the macro, 28 to 41 on the redesign under load; docs/notes/inj-block-bench.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).
 - `make clean`: removes build/.
@@ -165,6 +165,7 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - bbpd-dummy-copy: bbpd_dummy is a hand copy, not the leaf's own input network.
 - injection-redesign: the redesigned injection is a candidate patch, not in the macro (docs/notes/injection-redesign.md).
 - injection-block: the block bench's conditions not yet met or not run.
+- ring-start-creep: the benches' ring start leaves the band bank's inner nodes off their state (0.75 % frequency drift over 300 ns).
 - ring-bias-mismatch: 3 sigma of the ring's frequency exceeds range_low's margin.
 - bench-cost: CI misses its time and CPU aims.
 - isf-steps: the ISF runs at 100 steps a period, below 200.

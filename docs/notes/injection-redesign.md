@@ -27,33 +27,31 @@ parameter tests pass on that tree).
 | trim, ps a code | 0.36 | 0.26 | **0.52** | <= 0.5 |
 | pulse_gen supply with ref stopped, uA | 132 to 164 over the corners | | | about 20 |
 | detector offset, ps sigma (16 seeds, real clock path) | 1.91 | not run | not run | <= 3 |
-| injection block bench (benches/inj_block.py), tt 25 C | every aim met: null code 59, 7.1 / 8.3 sigma of 3 ps to the trim's ends | not run | not run | |
+| injection block bench (benches/inj_block.py): null code (margins to the ends, sigma of 3 ps) | 59 (7.1 / 8.3) at 25 C; 43.7 (5.05 / 9.75) at -20 C; 27.3 (3.00 / 11.15) at 105 C | **-42.3 (-3.44 / 13.53) at 105 C; about -31 at -20 C (incomplete)** | 82.7 (13.33 / 7.21) at -20 C; 60.6 (9.19 / 10.12) at 105 C | inside, 3 sigma |
 
-## Why it is not in the macro (three blockers, measured on its tree)
-1. The model bench at tt stops: its injection run's transient operating point fails ("Transient op
-   failed, timestep too small"), after 9.65 core-minutes of its block runs (`signoff sim
-   signoff/ilcm.toml model --corner tt` on the tree of commit 4cb00c3). The rows it holds at tt and
-   ff (tracking_bandwidth_tt_ff, phase_margin_tt_ff, cold_start_tt_ff, jitter_tt_ff) would fail CI.
-   The pulse-share, block and stage benches met the same marginal operating point and solved it
-   with an op before the transient, the reference from one PWL source and nodesets on the
-   detectors' latches only (notes pulse_gen-one-ramp-failures.md, inj-block-bench.md,
-   bbpd-stage-deck-op.md); the model bench's decks (benches/blockmeas.py) do not have that yet.
-2. The loop at tt did not lock in the runs made: from code 536 the code climbed to 569 over 33
-   reference cycles (run tt_a4; tt_a3 to 562 over 39) while the injection held the phase, away from
-   the 509 that gives 4.000 GHz at band 26 (the model bench's tuning run above). Cause not
-   isolated: the detector's sense at the lock point the loop holds, or the trim's place; the
-   rows lock_tt, reference_spur_tt and model_agreement_tt would fail CI.
-   At ss (run ss_a2, 130 cycles, 78.7 core-minutes) the loop held code 480 +- 1 but did not lock:
-   over its last 32 cycles 15 to 17 clk_i edges a cycle and 5.62 % p-p of phase (limits 16 and 2 %),
-   reference_spur -25.7 dBc against -35, a sawtooth (each pulse advances the ring about 11 ps, 0.35 %
-   slow between pulses). At ff no run reached a window (the runs were stopped to free the machine).
-3. CI's time: ss (run ss_a2) raised its settled flag only at cycle 112 on the bias's creep, so the
-   loop's runs were given 164 cycles at every corner; at about 48 core-seconds a cycle at tt (34 at
-   ss, about 70 at ff with its 3.5 ps step) the tt job alone would take about 131 core-minutes,
-   past CI's 120 minutes.
+## Why it is not in the macro (measured on its tree)
+The blockers as they stood, and what the later runs showed (tree: commit d2677b9 with the patch
+applied, then each branch's bench mends, which the patch now holds):
+1. The model bench's operating point at tt: solved with `.option rshunt=1e12` in its injected decks
+   (docs/notes/model-bench-injection-deck.md); its frequency runs now start from a kick about the
+   balanced operating point instead of the rail start (docs/notes/ring-start-creep.md). Still open at
+   ff: the beta fit fails on the kick start (beta late -0.003: the injection run's errors do not reach
+   the late side), so the held rows at ff (tracking_bandwidth_tt_ff and the others) would fail CI.
+2. The tt loop's code runaway (536 -> 569, run tt_a4) was the ring's start creep, not the detector's
+   sense: from a steady start (the loop bench's ring_ic) the loop holds code 572, where the pre-runs
+   put 16 fref, with trim 59 (docs/notes/loop-ss-ff-attempts.md, "From a steady ring").
+3. CI's time, still: after the acquisition the code follows a remaining slow drift of the whole
+   macro at the tracking gain's slew with one-sided decisions, and the settled flag waits (run tt_k3:
+   none by cycle 83). At about 48 core-seconds a cycle a tt run would end past 120 minutes.
+4. The trim's span at ss (docs/notes/inj-block-bench.md, "The redesign at every corner"): the
+   detector's null lies off the trim at ss 105 C (code -42.3, 10.3 ps past code 0; 0.238 ps a code)
+   and ss -20 C (about -31). The trim spans about 15 % of the ring's period at every corner
+   (30 ps at ss), while the null moves 34 ps over tt, ss and ff relative to the mid code
+   (-1.8, -25.2, +9.2 ps at tt 25 C, ss 105 C, ff -20 C): the detector's aperture does not follow
+   the ring. No one placement of the mid code covers the three with 3 sigma of the offset.
 
 ## Next
-The model bench's operating point as the block benches solve it; the tt loop's sense checked in a
-short run from a start on each side of its lock; the ff pulse narrower (beta) and the trim split
-between a ramp step and a CMOS step; then the tree into ip/ one block at a time with each block's
-benches rerun, as the held rows require.
+The loop's remaining drift found alone (pulse_gen's bias copy, the output buffers' bias, the
+dividers); the ss trim span (an eighth trim bit, or clk_bb's tap placed by a delay that follows the
+detector's aperture); the model bench's injection run at ff on the kick start; then the tree into
+ip/ one block at a time with each block's benches rerun, as the held rows require.
