@@ -30,13 +30,17 @@ parameter tests pass on that tree).
 | injection block bench (benches/inj_block.py): null code (margins to the ends, sigma of 3 ps) | 59 (7.1 / 8.3) at 25 C; 43.7 (5.05 / 9.75) at -20 C; 27.3 (3.00 / 11.15) at 105 C | **-42.3 (-3.44 / 13.53) at 105 C; about -31 at -20 C (incomplete)** | 82.7 (13.33 / 7.21) at -20 C; 60.6 (9.19 / 10.12) at 105 C | inside, 3 sigma |
 
 ## Why it is not in the macro (measured on its tree)
-The blockers as they stood, and what the later runs showed (tree: commit d2677b9 with the patch
-applied, then each branch's bench mends, which the patch now holds):
+The blockers as they stood, and what the later runs showed (the tree: the patch applied; it now
+holds the bench mends named below):
 1. The model bench's operating point at tt: solved with `.option rshunt=1e12` in its injected decks
-   (docs/notes/model-bench-injection-deck.md); its frequency runs now start from a kick about the
-   balanced operating point instead of the rail start (docs/notes/ring-start-creep.md). Still open at
-   ff: the beta fit fails on the kick start (beta late -0.003: the injection run's errors do not reach
-   the late side), so the held rows at ff (tracking_bandwidth_tt_ff and the others) would fail CI.
+   (the op before the transient and latch nodesets did not reach it; docs/notes/model-bench-inj-op.md).
+   With it the model bench passes its four rows at tt, ff and ss on the redesign (standalone,
+   `signoff sim signoff/ilcm.toml model --corner C`, schematic-fed model; jitter an estimate):
+   tracking_bandwidth 0.801 / 1.446 / 0.643 MHz, phase_margin 84.7 / 71.2 / 86.8 deg, cold_start
+   3.22 / 4.03 / 2.46 us, jitter 1.89 / 2.75 / 1.71 ps (tt / ff / ss; 18 to 19 core-minutes each).
+   Its frequency runs still read the rail start's creep (+0.84 % frequency, +1.8 % Kdac at tt); a
+   kick start passed tt and ss but its ff injection runs did not reach the null, so it was not kept
+   (docs/notes/model-bench-start-creep.md).
 2. The tt loop's code runaway (536 -> 569, run tt_a4) was the ring's start creep, not the detector's
    sense: from a steady start (the loop bench's ring_ic) the loop holds code 572, where the pre-runs
    put 16 fref, with trim 59 (docs/notes/loop-ss-ff-attempts.md, "From a steady ring").
@@ -53,5 +57,5 @@ applied, then each branch's bench mends, which the patch now holds):
 ## Next
 The loop's remaining drift found alone (pulse_gen's bias copy, the output buffers' bias, the
 dividers); the ss trim span (an eighth trim bit, or clk_bb's tap placed by a delay that follows the
-detector's aperture); the model bench's injection run at ff on the kick start; then the tree into
+detector's aperture); the model bench's kick start with an ff injection aim that reaches the null; then the tree into
 ip/ one block at a time with each block's benches rerun, as the held rows require.
