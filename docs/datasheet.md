@@ -204,7 +204,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `pulse-corner-tracking`: open: the macro's pulse_gen follows CMOS delay: 17.3 / 30.0 / 10.1 % of the period at tt / ss / ff. A one-ramp candidate: 15.8 to 19.3 % over corners, ends and tt bands
 - `detector-mismatch`: open: the macro's stage-0 detector: 5.29 ps sigma. A stage-3 candidate: 1.91 ps sigma at tt through the real clock path, null +5.13 ps inside its trim
 - `bbpd-dummy-copy`: open: the macro's bbpd_dummy is a hand copy of bbpd's input devices. The redesign's bbpd shares its input network with bbpd_dummy, not in the macro. Next: injection-redesign. Note ...
-- `injection-redesign`: open: the redesign, not in the macro: from a steady ring start its tt loop holds code 572 but had no settled flag by cycle 83, past CI's time
+- `injection-redesign`: open: the redesign, not in the macro: from a steady ring start its tt loop holds code 572 but walks to the detector's balance 10 LSB away at the tracking slew, past CI's time
 - `injection-block`: open: the block bench on the redesign: nulls inside the trim at tt -20/25/105 C and ff -20/105 C
 - `ring-start-creep`: open: the benches start the ring from initial voltages at its swing's rails, which leaves the band bank's inner nodes charged off their state: the ring runs 0.75 % slower from 20 to 295 ns. The ...
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma

@@ -44,9 +44,12 @@ holds the bench mends named below):
 2. The tt loop's code runaway (536 -> 569, run tt_a4) was the ring's start creep, not the detector's
    sense: from a steady start (the loop bench's ring_ic) the loop holds code 572, where the pre-runs
    put 16 fref, with trim 59 (docs/notes/loop-ss-ff-attempts.md, "From a steady ring").
-3. CI's time, still: after the acquisition the code follows a remaining slow drift of the whole
-   macro at the tracking gain's slew with one-sided decisions, and the settled flag waits (run tt_k3:
-   none by cycle 83). At about 48 core-seconds a cycle a tt run would end past 120 minutes.
+3. CI's time, still: the acquisition ends below the detector's balance and the tracking gain walks
+   the code up at 1/16 LSB a cycle with one-sided decisions, so the settled flag waits (runs tt_k3
+   and tt_k5: none by cycles 83 and 94). No part of the macro drifts (docs/notes/loop-deck-drift.md);
+   the balance lies about 10 DAC LSB (8 ps) from the injection's null because the tt preset's trim 59
+   is an earlier tree's null: the present tree's points to about 38 (run tt_k6 at 38 started). At
+   about 48 core-seconds a cycle a tt run that walks 10 LSB ends past 120 minutes.
 4. The trim's span at ss (docs/notes/inj-block-bench.md, "The redesign at every corner"): the
    detector's null lies off the trim at ss 105 C (code -42.3, 10.3 ps past code 0; 0.238 ps a code)
    and ss -20 C (about -31). The trim spans about 15 % of the ring's period at every corner
@@ -55,7 +58,8 @@ holds the bench mends named below):
    the ring. No one placement of the mid code covers the three with 3 sigma of the offset.
 
 ## Next
-The loop's remaining drift found alone (pulse_gen's bias copy, the output buffers' bias, the
-dividers); the ss trim span (an eighth trim bit, or clk_bb's tap placed by a delay that follows the
+The tt trim from the present tree's block bench at 25 C (about 38) and a loop run with it; the
+acquisition's end (the drift note's proposal: hold the code through the pull-in, start tracking from
+the acquisition's turning points); the ss trim span (an eighth trim bit, or clk_bb's tap placed by a delay that follows the
 detector's aperture); the model bench's kick start with an ff injection aim that reaches the null; then the tree into
 ip/ one block at a time with each block's benches rerun, as the held rows require.

@@ -132,9 +132,10 @@ each, up to ten on eight cores. "Phase": the logic's progress line, as above.
 |---|---|---|---|
 | tt_k1 | 545, 0.33 late of lock_delay 242 | pre-run: -0.391 % of 16 fref at 4-8 ns, -0.450 % at 16-20 ns | stopped at cycle 1: the ring slow, drifting away |
 | tt_k2 | 570, the same | phase 214, 216: -0.05 %, so 16 fref near code 572 | stopped at cycle 1: within 4 LSB of lock |
-| tt_k3 | 585, the same | 212, 203, 190, 177, 164, 156: onto the lock in 5 cycles; acquisition 597 at cycle 8 back to 571 at 21; from cycle 26 the phase 160 to 164 ps, the code 566 -> 573 by cycle 72 with one-sided decisions (no settled flag by cycle 83) | the start only 0.20 of a period from this lock (start_phase_ok would fail); left running for the window's figures |
+| tt_k3 | 585, the same | 212, 203, 190, 177, 164, 156: onto the lock in 5 cycles; acquisition 597 at cycle 8 back to 571 at 21; from cycle 26 the phase 160 to 164 ps, the code 566 -> 573 by cycle 72 with one-sided decisions (no settled flag by cycle 83) | the start only 0.20 of a period from this lock (start_phase_ok would fail); stopped at cycle 85 with no settled flag |
 | tt_k4 | 590, 0.30 late of 273.5 | 248, 6, 10, 18 ... 30: the other lock point | stopped at cycle 11 |
-| tt_k5 | 556, 0.30 early of 273.5 | 88, 95, 112, 127, 144, 157, 161: onto the lock from its early side with the slow ring in 6 cycles; 576 at cycle 22, phase 161 to 170 | running (the tt preset of the patch) |
+| tt_k5 | 556, 0.30 early of 273.5 | 88, 95, 112, 127, 144, 157, 161: onto the lock from its early side with the slow ring in 6 cycles; 576 at cycle 22, 565 at 37, then 570 to 572 at phase 162 ps with one-sided decisions | stopped at cycle 94 with no settled flag, for tt_k6 |
+| tt_k6 | tt_k5's start, trim 38 (the present tree's null, estimated: docs/notes/loop-deck-drift.md) | - | running when this was written |
 | ss_k1 | 510, 0.33 late of 228 | pre-run -0.316 % | stopped at cycle 1: slow |
 | ss_k2 | 530, the same | phase 88.9, 88.1: 16 fref near code 528 | stopped at cycle 1: within 4 LSB |
 | ss_k3 | 540, the same | 85 -> 118 by cycle 12, the code falling: going to the other lock point | stopped at cycle 12: the start 0.19 of a period from that point |
@@ -142,12 +143,15 @@ each, up to ten on eight cores. "Phase": the logic's progress line, as above.
 | ss_k5 | 560, 0.30 late, trim 0 | 81, 68, 48, 22, 10, 6, 206, ... 98 (cycle 24): slipped early past the nearer point, held near the other as the code came down 2 LSB a cycle | stopped at cycle 24 for the tt runs |
 | ff_k1 | 600, 0.33 late of 71.6, trim 83 | 294.5 -> 233.5 by cycle 12, the code rising 600 -> 620 | stopped at cycle 12 for the tt runs |
 
-Read: the code runaway of tt_a3/a4 was the start's creep. From the steady start the tt loop holds
-the code the pre-runs give for 16 fref (572), and trim 59 puts the detector's balance within a few
-LSB of the injection's (no static drift to hold). Both lock points are stable, so a start at
+Read: the code runaway of tt_a3/a4 was the start's creep. From the steady start the tt loop comes to
+the code the pre-runs give for 16 fref (572) after its acquisition. Both lock points are stable, so a start at
 least a quarter period from the lock it ends in must be carried across the midpoint: at tt the slow
 ring from the early side did (tt_k5), the fast ring from the late side did not (tt_k4). What still
-makes the loop long: after the acquisition the code follows a slow drift at the tracking gain's
-slew (1/16 LSB a cycle) with one-sided decisions, so the settled flag waits (tt_k3: none by cycle
-83); at about 48 core-seconds a cycle, a tt run that settles at cycle 90 ends near 132 cycles, past
-CI's 120 minutes on one core.
+makes the loop long: the acquisition ends below the detector's balance, and the tracking gain
+(1/16 LSB a cycle) walks the code up with one-sided decisions, so the settled flag waits (tt_k3:
+none by cycle 83; tt_k5: none by cycle 94, code 572). No part of the macro drifts (docs/notes/
+loop-deck-drift.md): open-loop runs at fixed codes put the detector's balance between codes 579 and
+585 at trim 59, about 8 ps from the injection's null, because trim 59 is the null of an earlier
+tree's pulse_gen and detector; the present tree's block bench points to about 38 at tt 25 C. At
+about 48 core-seconds a cycle, a tt run that only settles after walking those 10 LSB (about 160
+cycles) ends past CI's 120 minutes on one core.

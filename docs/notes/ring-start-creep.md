@@ -36,7 +36,8 @@ at ss 105 C 0.549 V (0.556), at ff -20 C 0.6415 V (0.659), from the same deck at
   corner's oscillating common mode, stage 0 split by +-3 mV. The ring oscillates in full within
   about 6 ns and is at its steady state, as after the sequencer's search, when the first
   reference edge comes at 20 ns. The remaining drift of the whole macro's free run (its other loads)
-  is -0.06 % from 4-8 ns to 16-20 ns at tt (run tt_k2's pre-run; docs/notes/loop-ss-ff-attempts.md, "From a steady ring").
+  is -0.06 % from 4-8 ns to 16-20 ns at tt (run tt_k1's pre-run; docs/notes/loop-ss-ff-attempts.md, "From a steady ring"),
+  with a time constant of about 3 ns, over before the first edge (docs/notes/loop-deck-drift.md).
 - Not taken: band_bank's resistors at 20 kohm. They end the creep but load the ring (+3.6 % at
   the same codes, so every tuning figure moves); the product's own start (en rising from a ring
   whose outputs sit at vdd) still has the creep once, over about 300 ns, long before the search's
@@ -45,11 +46,10 @@ at ss 105 C 0.549 V (0.556), at ff -20 C 0.6415 V (0.659), from the same deck at
   from 20.1 ns by a 46 ps pulse once every 16 of its periods (an ideal pulse source on the switch's
   gate: a scratch diagnostic), holds its crossing before the pulse at 85.51 ps at cycle 20, 85.67
   at 35 and 85.70 ps from 55 to 75 (stage 0's common mode 0.5978 V throughout).
-- Still open: in the whole loop deck from this start, tt run tt_k3 held its phase at 160 to 164 ps
-  from cycle 26 while the code climbed 566 -> 573 at about the tracking gain's slew with decisions
-  one-sided (no settled flag by cycle 75): some slower drift of the whole macro's free frequency
-  remains (its pre-run: -0.06 % from 4-8 to 16-20 ns), its source not isolated (pulse_gen's bias
-  copy, the output buffers' 1 Mohm bias, the dividers: not yet run alone).
+- No drift remains in the whole loop deck from this start (docs/notes/loop-deck-drift.md): free,
+  the whole macro holds its frequency to +0.003 % from 20 to 200 ns; injected at a fixed code its
+  locked phase to 0.1 ps over 100 ns. The code's climb in run tt_k3 (566 -> 573 over cycles 26 to
+  75) is the tracking gain's slew from an acquisition that ended below the detector's balance.
 - Band bank resistors, measured for the record (same deck, the steady start): 100 kohm +0.79 %,
   200 kohm +0.36 % in frequency against 1 Mohm, both without creep from 15 ns.
 - Open: the block benches' start (benches/blockmeas.py RING_IC, used by the quadrature, wire2x and
