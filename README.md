@@ -165,6 +165,7 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - bbpd-dummy-copy: bbpd_dummy is a hand copy, not the leaf's own input network.
 - injection-redesign: the redesigned injection is a candidate patch, not in the macro (docs/notes/injection-redesign.md).
 - injection-block: the block bench's conditions not yet met or not run.
+- inj-block-confirm: the block bench's null confirmation is too tight where the error bends.
 - ring-start-creep: the benches' ring start leaves the band bank's inner nodes off their state (0.75 % frequency drift over 300 ns).
 - ring-bias-mismatch: 3 sigma of the ring's frequency exceeds range_low's margin.
 - bench-cost: CI misses its time and CPU aims.
