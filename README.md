@@ -173,4 +173,4 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - standby-current: up to 1036 uA with en low.
 - model-bench-free-deck, injection-block-deck: ideal parts in the model bench's and a block deck's decks.
 
-CI cost: 5772 s wall, 617.8 core-minutes (CI-style run of commit 3deb68b)
+CI cost: 4265 s wall, 463.3 core-minutes (CI-style run of commit dbc4ba9)

@@ -303,3 +303,13 @@ Fresh clone, empty HOME, CI=true, no standard input: 5772 s wall, 617.8 core-min
 checks pass). Every figure is that of the run of commit fdd9c23. The tail is again wire2x's ff lock
 run, which started about 74 minutes in and ended the run. A still open miss of the 90-minute aim.
 
+
+## The CI-style run of commit dbc4ba9 (the macro unchanged; notes, the block bench's replay mends)
+Fresh clone, empty HOME, CI=true, no standard input: 4265 s wall, 463.3 core-minutes, SIGNOFF OPEN
+(spec 27 of 37 items, every failure pending; faults 4 of 4 in 172 s; 810 unit tests and 330 logic
+checks pass); lock_tt 1, reference_spur_tt -43.05 dBc, tracking_bandwidth_tt_ff 0.808 MHz,
+injection_lock_wire2x_tt 1, as in the run of commit fdd9c23. The tt loop's job ended 56 minutes in,
+wire2x's ff lock 68 minutes in. The machine held one other ngspice process (at nice 19) beside it,
+against several helpers' runs beside the run of 3deb68b: the same jobs cost 25 % fewer core-minutes,
+so a share of the earlier runs' CPU figures was contention. Inside the 90-minute aim; the 200
+core-minute aim still missed.
