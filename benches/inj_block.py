@@ -714,7 +714,6 @@ def replay_runner(prod, folder, vdd, rep, dut):
         raise MeasureError("the recording ends before the replay's read time")
 
     def one(code, shift):
-        np.savetxt(d / "rec.txt", np.column_stack([rec["time"] + shift] + [rec[c] for c in cols]), fmt="%.12e")
         corners = ref_corners(rep["fr"], t_stop)
         (d / "rec.sp").write_text(pwl_sources(rec["time"] + shift, rec, cols, t_stop, corners))
         deck = replay_deck(prod, rep["band"], code, rep["fr"], cols, qnet, t_stop)

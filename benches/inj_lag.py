@@ -2,7 +2,8 @@
 condition folder of benches/inj_block.py; runs no simulation).
 
 The bench sets fref to the free-running period at the replayed cycle, but the ring's free period
-still creeps there (its bias network settles for hundreds of ns), so the locked ring's timing error
+still creeps there (the band bank's inner nodes relax for hundreds of ns from the bench's rail
+start: docs/notes/ring-start-creep.md), so the locked ring's timing error
 e is still moving when the bench records it: a first-order lock lags a ramp. Model, one reference
 cycle k to the next:
 

@@ -567,10 +567,11 @@ def test_replay_runner_moves_the_recording_by_the_shift(monkeypatch, tmp_path):
     seen = {}
 
     def fake_run(d, deck, t_stop, names):
-        data = np.loadtxt(Path(d) / "rec.txt")
-        seen["shift"] = data[0, 0] - t[0]
-        seen["cols"] = data.shape[1]
-        seen["p1"] = pwl_points((Path(d) / "rec.sp").read_text(), "p1")
+        text = (Path(d) / "rec.sp").read_text()
+        seen["p1"] = pwl_points(text, "p1")
+        # p1 = 0.4 + 1e8 t on the recording's time, so a PWL point (tau, v) gives the shift tau - t
+        seen["shift"] = seen["p1"][-1, 0] - (seen["p1"][-1, 1] - 0.4) / 1e8
+        seen["cols"] = len(re.findall(r"^Vr_\S+ ", text, re.M))
         seen["deck"] = deck
         tt = np.arange(0, t_stop + 0.5 * PS, 0.5 * PS)
         pulse, clk = pulses(tt, [0.36e-9])
@@ -580,7 +581,7 @@ def test_replay_runner_moves_the_recording_by_the_shift(monkeypatch, tmp_path):
     monkeypatch.setattr(ib.ps, "run_ngspice", fake_run)
     one = ib.replay_runner(prod, tmp_path, VDD, {"rec": rec, "band": 27, "fr": 250e6, "t0": T0}, 0)
     dec, place = one(64, 5 * PS)
-    assert seen["shift"] / PS == pytest.approx(5.0, abs=1e-6) and seen["cols"] == 10
+    assert seen["shift"] / PS == pytest.approx(5.0, abs=1e-6) and seen["cols"] == 9
     # the PWL source at 0 holds the recording's value 5 ps before its own 0 (the ring 5 ps later)
     assert seen["p1"][0, 0] == 0.0 and seen["p1"][0, 1] == pytest.approx(0.4 - 5e-4, rel=1e-9, abs=0)
     assert 580 - 1e-6 <= seen["p1"][-1, 0] / PS <= 581 + 1e-6      # to the run's stop (0.58 ns), 1 ps points
