@@ -48,7 +48,8 @@ holds the bench mends named below):
    the code up at 1/16 LSB a cycle with one-sided decisions, so the settled flag waits (runs tt_k3
    and tt_k5: none by cycles 83 and 94). No part of the macro drifts (docs/notes/loop-deck-drift.md);
    the balance lies about 10 DAC LSB (8 ps) from the injection's null because the tt preset's trim 59
-   is an earlier tree's null: the present tree's points to about 38 (run tt_k6 at 38 started). At
+   is an earlier tree's null: the present tree's points to about 38, but run tt_k6 at 38 went to the
+   other lock point in its acquisition and walked one-sided again (no flag by cycle 94). At
    about 48 core-seconds a cycle a tt run that walks 10 LSB ends past 120 minutes.
 4. The trim's span at ss (docs/notes/inj-block-bench.md, "The redesign at every corner"): the
    detector's null lies off the trim at ss 105 C (code -42.3, 10.3 ps past code 0; 0.238 ps a code)

@@ -92,4 +92,5 @@ corner"). On the present tree the block bench puts the null at codes 43.7 (tt -2
 (105 C), about 37.8 at 25 C by a line in temperature; the balance found here (between DAC codes 579
 and 585 against 16 fref near 572, 0.76 to 0.81 ps of phase a DAC code) is about 8 ps, some 21 trim
 codes at 0.363 ps a code, from the injection's null: both point to a tt trim near 38. A loop run at
-trim 38 (tt_k6) was started; its result is in docs/notes/loop-ss-ff-attempts.md when recorded.
+trim 38 (tt_k6) went to the other lock point during its acquisition and walked one-sided again
+(no settled flag by cycle 94; docs/notes/loop-ss-ff-attempts.md).

@@ -135,7 +135,7 @@ each, up to ten on eight cores. "Phase": the logic's progress line, as above.
 | tt_k3 | 585, the same | 212, 203, 190, 177, 164, 156: onto the lock in 5 cycles; acquisition 597 at cycle 8 back to 571 at 21; from cycle 26 the phase 160 to 164 ps, the code 566 -> 573 by cycle 72 with one-sided decisions (no settled flag by cycle 83) | the start only 0.20 of a period from this lock (start_phase_ok would fail); stopped at cycle 85 with no settled flag |
 | tt_k4 | 590, 0.30 late of 273.5 | 248, 6, 10, 18 ... 30: the other lock point | stopped at cycle 11 |
 | tt_k5 | 556, 0.30 early of 273.5 | 88, 95, 112, 127, 144, 157, 161: onto the lock from its early side with the slow ring in 6 cycles; 576 at cycle 22, 565 at 37, then 570 to 572 at phase 162 ps with one-sided decisions | stopped at cycle 94 with no settled flag, for tt_k6 |
-| tt_k6 | tt_k5's start, trim 38 (the present tree's null, estimated: docs/notes/loop-deck-drift.md) | - | running when this was written |
+| tt_k6 | tt_k5's start, trim 38 (the present tree's null, estimated: docs/notes/loop-deck-drift.md) | onto 160 to 169 ps by cycle 6; the acquisition 582 at cycle 23, then the phase went early 140 -> 42 ps over cycles 31 to 43 (the other lock point), the code 566 there and walking up one-sided, 570 at cycle 94 (phase 37 ps) | stopped at cycle 94, no settled flag: the trim alone does not shorten the run; next, the acquisition's end (docs/notes/loop-deck-drift.md, its proposal) |
 | ss_k1 | 510, 0.33 late of 228 | pre-run -0.316 % | stopped at cycle 1: slow |
 | ss_k2 | 530, the same | phase 88.9, 88.1: 16 fref near code 528 | stopped at cycle 1: within 4 LSB |
 | ss_k3 | 540, the same | 85 -> 118 by cycle 12, the code falling: going to the other lock point | stopped at cycle 12: the start 0.19 of a period from that point |
