@@ -136,11 +136,21 @@ def _window_slice(n_edges, cycles, end):
 
 
 def unwrap_delays(delays, t_out):
-    """Delays from reference edges to the next clk_i edge, unwrapped about their median modulo the
-    output period t_out: a delay that wraps across a clk_i edge (near 0 or near t_out) is the same
-    phase, so the peak-to-peak of the result is the phase's movement. Returns (delays, median)."""
-    med = float(np.median(delays))
-    return med + (np.asarray(delays, dtype=float) - med + t_out / 2) % t_out - t_out / 2, med
+    """Delays from reference edges to the next clk_i edge, unwrapped modulo the output period t_out
+    about their circular mean (the mean of the unit phasors): a delay that wraps across a clk_i edge
+    (near 0 or near t_out) is the same phase, so the peak-to-peak of the result is the phase's
+    movement. The centre is the circular mean, not the plain median: with as many delays just above 0
+    as just below t_out the median of the raw delays falls half a period away, and nothing would be
+    unwrapped. The result is shifted by whole periods so that its median lies in [0, t_out).
+    Returns (delays, median). Fails on no delays, a non-finite one or a period that is not positive."""
+    d = _finite("unwrap_delays: delays", delays)
+    if d.ndim != 1 or d.size == 0 or not (np.isfinite(t_out) and t_out > 0):
+        raise MeasureError("unwrap_delays: one or more delays and a positive output period are needed")
+    centre = t_out * float(np.angle(np.mean(np.exp(2j * np.pi * d / t_out)))) / (2 * np.pi)
+    # whole periods added to each delay, so that the values themselves are kept exactly
+    x = d + t_out * np.round((centre - d) / t_out)
+    x = x - t_out * math.floor(float(np.median(x)) / t_out)
+    return x, float(np.median(x))
 
 
 def lock_window(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, phase_pct=2.0, code_lsb=2, end=None):
@@ -226,16 +236,49 @@ def phase_error(ref_edges, clk_edges, t_out, final_delay):
     return ui - np.ceil(ui - 0.5)
 
 
-def settle_index(phase_ui, codes, final_code, phase_tol_ui=0.02, code_lsb=2, end=None):
-    """First reference cycle from which the phase stays within +/-phase_tol_ui of its final value and
-    the code within +/-code_lsb of the final code, up to cycle `end` (excluded; all when None).
-    Fails when the stretch ends unsettled."""
+def output_phase_unwrapped(ref_edges, clk_edges, t_out, n_ratio=16, upto=None):
+    """The output's lateness against the reference at reference edges 0 .. upto (all when None), in
+    output periods (UI), followed cycle by cycle from the first edge: the delay from each reference
+    edge to the next rising clk_i edge over t_out, less the clk_i edges counted beyond n_ratio a
+    cycle since the first reference edge (a cycle with n_ratio + 1 edges is a whole period gained:
+    the output one UI earlier; n_ratio - 1, one UI later). So the trace neither wraps at a clk_i edge
+    nor loses a slipped period. Positive: later. Fails when an edge has no clk_i edge after it."""
+    ref = _finite("output_phase_unwrapped: reference edges", ref_edges)
+    clk = _finite("output_phase_unwrapped: clk_i edges", clk_edges)
+    if ref.ndim != 1 or ref.size == 0 or np.any(np.diff(ref) <= 0) or np.any(np.diff(clk) <= 0):
+        raise MeasureError("output_phase_unwrapped: edges must increase")
+    if not (np.isfinite(t_out) and t_out > 0):
+        raise MeasureError("output_phase_unwrapped: the output period must be positive")
+    upto = ref.size - 1 if upto is None else int(upto)
+    if not 0 <= upto < ref.size:
+        raise MeasureError(f"output_phase_unwrapped: edge {upto} is not one of the {ref.size} reference edges")
+    ref = ref[:upto + 1]
+    pos = np.searchsorted(clk, ref, side="left")
+    if np.any(pos >= clk.size):
+        raise MeasureError("output_phase_unwrapped: a reference edge has no clk_i edge after it")
+    extra = pos - pos[0] - n_ratio * np.arange(ref.size)  # edges beyond n_ratio a cycle so far
+    return (clk[pos] - ref) / t_out - extra
+
+
+def settle_index(phase_ui, codes, final_code, counts, n_ratio=16, phase_tol_ui=0.02, code_lsb=2, end=None):
+    """First reference cycle from which every cycle holds n_ratio rising clk_i edges, the phase stays
+    within +/-phase_tol_ui of its final value and the code within +/-code_lsb of the final code, up
+    to cycle `end` (excluded; all when None). counts[k] is the edge count of the cycle from
+    reference edge k to k + 1: a cycle of n_ratio -/+ 1 edges is a whole output period slipped,
+    which the phase, taken modulo a period, does not show. Fails when the stretch ends unsettled,
+    and on counts that are missing, not whole numbers or fewer than the cycles judged."""
     phase_ui = _finite("settle_index: phase", phase_ui)
     codes = _finite("settle_index: codes", codes)
+    if counts is None:
+        raise MeasureError("settle_index: no edge counts")
+    counts = _finite("settle_index: edge counts", counts)
     if phase_ui.size != codes.size or phase_ui.size == 0:
         raise MeasureError("settle_index: one phase and one code a reference cycle are needed")
     end = phase_ui.size if end is None else int(end)
-    ok = (np.abs(phase_ui[:end]) <= phase_tol_ui) & (np.abs(codes[:end] - final_code) <= code_lsb)
+    if counts.ndim != 1 or counts.size < end or np.any(counts != np.round(counts)):
+        raise MeasureError(f"settle_index: {counts.size} edge counts for {end} cycles, or counts that are not whole")
+    ok = ((np.abs(phase_ui[:end]) <= phase_tol_ui) & (np.abs(codes[:end] - final_code) <= code_lsb)
+          & (counts[:end] == n_ratio))
     if ok.size == 0 or not ok[-1]:
         raise MeasureError("settle_index: the run ends unsettled")
     bad = np.nonzero(~ok)[0]
@@ -249,23 +292,31 @@ def lock_verdict(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, end=None, p
     and start_phase_ui output periods (start_phase_ok) from lock, both measured here against the
     window (its median code, its median delay), AND the loop settled before the window
     (settled_before_window: from a cycle at least settle_margin cycles before the window's first,
-    every cycle up to the window's end has its phase within +/-phase_pct % of an output period of
-    the window's median delay and its code within +/-code_lsb of the window's median code). The
-    margin makes the condition more than the window's own: a loop that only arrives as the window
-    opens has its reaction to the arrival (the tracking loop's latency, 3 reference cycles from a
-    decision to a new code, and one more until the detector sees it) inside the window. The start
-    is the first reference edge's phase and the first cycle's code."""
+    every cycle up to the window's end holds n_ratio clk_i edges, has its phase within +/-phase_pct %
+    of an output period of the window's median delay and its code within +/-code_lsb of the window's
+    median code). The margin makes the condition more than the window's own: a loop that only
+    arrives as the window opens has its reaction to the arrival (the tracking loop's latency, 3
+    reference cycles from a decision to a new code, and one more until the detector sees it) inside
+    the window. The start is the first cycle's code and the first reference edge's phase, followed
+    cycle by cycle to the window with its edge counts (output_phase_unwrapped) and measured against
+    the lock point that the window holds (the median of the same trace over the window's edges), so
+    neither modulo a period (a whole period slipped on the way counts) nor modulo half a period (the
+    ring has two lock points half a period apart: the one reached is the one measured against);
+    start_phase_ui is signed (positive: the start was late)."""
     lock = lock_window(ref_edges, clk_edges, codes, n_ratio=n_ratio, cycles=cycles,
                        phase_pct=phase_pct, code_lsb=code_lsb, end=end)
     ref_edges = np.asarray(ref_edges, float)
+    clk_edges = np.asarray(clk_edges, float)
     codes = np.asarray(codes, float)
+    first, last = lock["window_first"], lock["window_end"]
     phase = phase_error(ref_edges, clk_edges, lock["t_out"], lock["delay_ps"] * 1e-12)
+    track = output_phase_unwrapped(ref_edges, clk_edges, lock["t_out"], n_ratio=n_ratio, upto=last - 1)
     final_code = lock["code_median"]
     start_dac = float(codes[0])
-    start_phase = float(phase[0])
+    start_phase = float(track[0] - np.median(track[first:last]))
     try:
-        settle = settle_index(phase, codes, final_code, phase_tol_ui=phase_pct / 100,
-                              code_lsb=code_lsb, end=lock["window_end"])
+        settle = settle_index(phase, codes, final_code, counts_per_cycle(ref_edges, clk_edges),
+                              n_ratio=n_ratio, phase_tol_ui=phase_pct / 100, code_lsb=code_lsb, end=last)
     except MeasureError:
         settle = None
     verdict = {

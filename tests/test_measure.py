@@ -300,13 +300,14 @@ def test_settle_index_both_orders():
     codes = np.full(8, 125)
     a = np.array([0.0, 0.25, 0.0, 0.0, 0.03, 0.0, 0.0, 0.0])
     b = np.array([0.0, 0.03, 0.0, 0.0, 0.25, 0.0, 0.0, 0.0])
-    assert m.settle_index(a, codes, 125) == 5
-    assert m.settle_index(b, codes, 125) == 5
+    n16 = np.full(8, 16)
+    assert m.settle_index(a, codes, 125, n16) == 5
+    assert m.settle_index(b, codes, 125, n16) == 5
     for dev in (+3, -3):
         c = codes.copy(); c[6] += dev
-        assert m.settle_index(np.zeros(8), c, 125) == 7
+        assert m.settle_index(np.zeros(8), c, 125, n16) == 7
     with pytest.raises(m.MeasureError):
-        m.settle_index(np.array([0.0, 0.3]), np.array([1, 1]), 1)
+        m.settle_index(np.array([0.0, 0.3]), np.array([1, 1]), 1, np.full(2, 16))
 
 
 # ---------------------------------------------------------------- power, spur, positions
@@ -614,3 +615,177 @@ def test_first_edge_for_phase_bad_inputs():
         m.first_edge_for_phase(wobbly, 1e-9, 20e-9, 60e-12, period)  # not steady
     with pytest.raises(m.MeasureError):
         m.first_edge_for_phase(edges, 1e-9, float("nan"), 60e-12, period)
+
+
+# ---------------------------------------------------------------- slips, the start's distance, unwrapping
+
+def ring_edges(late_ui, n=16):
+    """Reference edges k T_REF (one a value of late_ui) and the rising clk_i edges of a ring whose
+    lateness against the reference is late_ui[k] output periods at reference edge k, linear in
+    between (and for one more cycle after the last edge, held): the ring's phase is continuous, so
+    a change of one UI within a cycle is a whole period slipped (one clk_i edge fewer, or more)."""
+    late = np.append(np.asarray(late_ui, float), late_ui[-1])
+    ref = np.arange(late.size) * T_REF
+    clk = []
+    for k in range(late.size - 1):
+        slope = 1 - (late[k + 1] - late[k]) / n  # the ring's frequency in the cycle, over n fref
+        phi0 = n * k - late[k]                   # the ring's phase (cycles) at reference edge k
+        j = np.arange(np.ceil(phi0), np.ceil(phi0 + n * slope))
+        clk.extend(ref[k] + (j - phi0) / slope * T_OUT)
+    return ref[:-1], np.array(clk)
+
+
+def late_trace(start_ui, final_ui=0.4, settle_at=10, n=60, slips=()):
+    """Lateness (UI) a reference edge: start_ui at edges 0 and 1 (so that the first cycle runs at
+    16 fref and the first delay reads the start exactly), linear to final_ui at settle_at, then
+    final_ui; each (k, s) of slips adds s whole periods over cycle k (from edge k + 1 on)."""
+    late = np.full(n + 1, float(final_ui))
+    late[0] = start_ui
+    late[1:settle_at] = np.linspace(start_ui, final_ui, settle_at - 1, endpoint=False)
+    for k, s in slips:
+        late[k + 1:] += s
+    return late
+
+
+def slip_codes(n=60, settle_at=10):
+    codes = np.full(n + 1, 106) + (np.arange(n + 1) % 2)
+    codes[:settle_at] = 100
+    return codes
+
+
+def test_ring_edges_helper_counts_a_slip():
+    ref, clk = ring_edges(late_trace(0.4, slips=((20, 1), (40, -1))))
+    counts = m.counts_per_cycle(ref, clk)
+    assert counts[20] == 15 and counts[40] == 17
+    assert np.all(np.delete(counts, [20, 40]) == 16)
+
+
+def test_settle_index_clean_settling_known_answer():
+    phase = np.array([0.3, 0.1, 0.01, 0.0, -0.01, 0.0, 0.0, 0.0])
+    assert m.settle_index(phase, np.full(8, 7), 7, np.full(8, 16)) == 2
+
+
+@pytest.mark.parametrize("slips, want", [({5: 15}, 6), ({5: 17}, 6), ({2: 15, 5: 17}, 6),
+                                         ({2: 17, 5: 15}, 6), ({5: 15, 2: 17}, 6)])
+def test_settle_index_a_whole_period_slip_inside_the_phase_margin_is_not_settled(slips, want):
+    # the phase (modulo a period) and the code never leave their margins; a cycle of 15 or 17 edges
+    # is a slip all the same, and the later of two decides
+    counts = np.full(8, 16)
+    for k, c in slips.items():
+        counts[k] = c
+    assert m.settle_index(np.zeros(8), np.full(8, 7), 7, counts) == want
+    assert m.settle_index(np.zeros(8), np.full(8, 7), 7, np.full(8, 16)) == 0
+
+
+def test_settle_index_missing_or_garbled_counts_fail():
+    phase, codes = np.zeros(8), np.full(8, 7)
+    for counts in (None, np.full(7, 16), np.full(8, 16.5), np.array([16] * 7 + [np.nan]), np.full((2, 8), 16)):
+        with pytest.raises(m.MeasureError):
+            m.settle_index(phase, codes, 7, counts)
+    slip_last = np.full(8, 16); slip_last[7] = 17
+    with pytest.raises(m.MeasureError):  # a slip in the last cycle judged: the run ends unsettled
+        m.settle_index(phase, codes, 7, slip_last)
+    # a cycle beyond `end` is not judged, and the counts may then stop there
+    assert m.settle_index(phase, codes, 7, slip_last, end=7) == 0
+    assert m.settle_index(phase, codes, 7, np.full(5, 16), end=5) == 0
+
+
+@pytest.mark.parametrize("where, ok", [(19, 1), (23, 1), (24, 0), (26, 0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_verdict_a_slip_before_the_window_inside_the_phase_margin(where, ok, sign):
+    # window: edges 28..60. A whole period slipped over cycle `where` leaves every phase (modulo a
+    # period) and code inside its margin; settled from where + 1, which must be at most 24 (4 before 28)
+    ref, clk = ring_edges(late_trace(0.7, slips=((where, sign),)))
+    v = m.lock_verdict(ref, clk, slip_codes())
+    assert v["counts_ok"] == v["phase_ok"] == v["code_ok"] == 1
+    assert v["settle_index"] == where + 1
+    assert v["settled_before_window"] == ok and v["locked"] == ok
+    # the start against the lock point reached, a whole period away from where it would be without
+    assert v["start_phase_ui"] == pytest.approx(0.3 - sign, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, final, want, ok", [
+    (0.7, 0.4, 0.3, 1),     # late
+    (0.1, 0.4, -0.3, 1),    # early
+    (0.6, 0.4, 0.2, 0),     # 0.2 UI late: too close
+    (0.2, 0.4, -0.2, 0),    # 0.2 UI early: too close
+    (0.7, 0.9, -0.2, 0),    # 0.3 late of one lock point, settled at the other one, 0.2 away
+    (0.1, 0.9, -0.8, 1),    # 0.3 early of that point, settled at the other one, 0.8 away (not 0.2)
+    (0.95, 0.4, 0.55, 1),   # more than half a period: not wrapped to -0.45
+    (1.3, 0.4, 0.9, 1),     # the ring's delay wraps at the clk_i edge on the way (0.9, not -0.1)
+])
+def test_lock_verdict_start_phase_against_the_lock_point_reached(start, final, want, ok):
+    ref, clk = ring_edges(late_trace(start, final_ui=final))
+    v = m.lock_verdict(ref, clk, slip_codes())
+    assert v["start_phase_ui"] == pytest.approx(want, abs=1e-6)
+    assert v["start_phase_ok"] == ok
+    assert v["settled_before_window"] == 1 and v["counts_ok"] == 1 and v["locked"] == ok
+
+
+def test_output_phase_unwrapped_known_answers():
+    # the lateness is read back through a delay wrap (0.95 -> 1.05 UI: delays 0.95 then 0.05 T_out,
+    # no slip) and through slips of either sign (15 and 17 edges)
+    late = late_trace(0.3, final_ui=1.05, settle_at=10, slips=((30, 1), (45, -2)))
+    ref, clk = ring_edges(late)
+    track = m.output_phase_unwrapped(ref, clk, T_OUT)
+    # a delay reads the lateness exactly where the ring runs at 16 fref in the cycle after the edge
+    steady = np.nonzero(np.diff(np.append(late, late[-1])) == 0)[0]
+    assert steady.size > 40 and 0 in steady and 9 not in steady
+    assert track[steady] == pytest.approx(late[steady] - np.floor(late[0]), abs=1e-9)
+    assert m.output_phase_unwrapped(ref, clk, T_OUT, upto=5)[0] == pytest.approx(late[0], abs=1e-9)
+    assert m.output_phase_unwrapped(ref, clk, T_OUT, upto=5).size == 6
+    for args in ((ref, clk[:-40], T_OUT), (ref, clk, 0.0), (ref[::-1], clk, T_OUT), (ref, clk, T_OUT, 16, 61)):
+        with pytest.raises(m.MeasureError):
+            m.output_phase_unwrapped(*args)
+    bad = clk.copy(); bad[3] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.output_phase_unwrapped(ref, bad, T_OUT)
+
+
+def test_unwrap_delays_known_answer_without_a_wrap():
+    d, med = m.unwrap_delays(np.array([10.0, 12.0, 11.0]) * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx([10.0, 12.0, 11.0], abs=1e-9) and med * 1e12 == pytest.approx(11.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unwrap_delays_wrap_at_zero(order):
+    # most delays just after a clk_i edge, one just before the next: that one is -1 ps, not 249
+    raw = np.array([1.0, 2.0, 249.0, 1.5, 2.5])[::order]
+    d, med = m.unwrap_delays(raw * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx(np.array([1.0, 2.0, -1.0, 1.5, 2.5])[::order], abs=1e-9)
+    assert med * 1e12 == pytest.approx(1.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unwrap_delays_wrap_at_t_out(order):
+    # most delays just before a clk_i edge, one just after it: that one is 251 ps, not 1
+    raw = np.array([248.0, 249.0, 1.0, 248.5, 247.5])[::order]
+    d, med = m.unwrap_delays(raw * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx(np.array([248.0, 249.0, 251.0, 248.5, 247.5])[::order], abs=1e-9)
+    assert med * 1e12 == pytest.approx(248.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unwrap_delays_as_many_each_side_of_the_edge(order):
+    # half the delays 0.3 ps after a clk_i edge, half 0.4 ps before it: the phase moved 0.7 ps,
+    # and the median lies 0.05 ps before the edge (249.95 ps, in [0, t_out)), not half a period away
+    raw = np.array([0.3, 249.6] * 8)[::order]
+    d, med = m.unwrap_delays(raw * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx(np.array([250.3, 249.6] * 8)[::order], abs=1e-9)
+    assert med * 1e12 == pytest.approx(249.95, abs=1e-9) and np.ptp(d) * 1e12 == pytest.approx(0.7, abs=1e-9)
+    # and through the lock window: the phase moved 0.7 ps (0.28 %); a ring whose edge jitters across
+    # the reference edge puts that edge in one cycle or the next (17 and 15 edges), so the counts fail
+    ref = np.arange(33) * T_REF
+    clk = np.concatenate([ref[k] + raw[k % 16] * 1e-12 + np.arange(16) * T_OUT - (T_OUT if raw[k % 16] > 100 else 0)
+                          for k in range(33)])
+    clk = clk[clk >= 0]
+    got = m.lock_window(ref, clk, np.full(33, 7), cycles=32)
+    assert got["phase_pp_pct"] == pytest.approx(100 * 0.7e-12 / T_OUT, abs=1e-6)
+    assert got["phase_ok"] == 1 and got["counts_ok"] == 0
+
+
+def test_unwrap_delays_bad_inputs_fail():
+    for delays, t_out in ((np.array([]), T_OUT), (np.array([1e-12, np.nan]), T_OUT), (np.array([1e-12]), 0.0),
+                          (np.array([1e-12]), -T_OUT), (np.array([1e-12]), float("nan"))):
+        with pytest.raises(m.MeasureError):
+            m.unwrap_delays(delays, t_out)
