@@ -749,6 +749,92 @@ module logic_bench;
     $display("# ref_lost: lock flag during the stop: %b (the logic has no clock then)", lock_in_stop);
   endtask
 
+  // slip_drop, slip_hold (tests/cases/model_params_slip.txt: the typical file with the detector's
+  // null on the injection's, bb_offset_ps 0, so that the settling code does not move with beta):
+  // from presets 4 LSB above the settling code (CTRL start, preset, relock; no calibration) to the
+  // lock flag, held 256 cycles; then the injection is weakened in the model (beta 0.05 each side,
+  // written at run time: it holds the ring only while the ring runs within 0.025 output periods a
+  // reference cycle of 16 fref, 6.25 MHz; at the file's 0.5 the product's acquisition ends, at 0.05
+  // it did not, in 512 cycles) and the lock must hold 256 cycles more. slip_drop then adds 12.5 MHz
+  // to the ring's free-running frequency (set_offset: 0.05 periods a cycle, twice the injection's
+  // reach): the ring slips about one period in 22 cycles (the model: 12.4 periods in 9 windows),
+  // its decisions stay two-sided and each window's div8 count 64 or 65, so only the count
+  // summed over the windows since they started (ilcm_lock_det's slip check) can see it; lol must
+  // come within 1024 cycles, with the ring's phase (the model's own, against 16 x the reference
+  // edges) slipped 8 periods or more by then, and every window up to the one that dropped the flag
+  // must have passed its own checks (8 .. 24 early, 63 .. 65 edges). slip_hold keeps the offset at
+  // 0 for 4096 cycles: the lock flag held, no lol, the ring's phase within one period of where it
+  // started, every window's sum of counts within +/-1.
+  task automatic case_slip();
+    localparam int LIMIT = 1024;
+    localparam int HOLD = 4096;
+    int b, c, n_win, n_own_ok, last_early, last_div, acc_max;
+    longint n0;
+    bit got, saw_lol, dropped;
+    real cs, fref, ph0, ph, slip, slip_max;
+    u.reset_pulse();
+    fref = u.u_ana.fref_hz;
+    u.best_codes(16.0 * fref, b, c);
+    settle_code(b, 16, cs);
+    start_presets(b, int'(cs) + 4, 16);
+    wait_lock(2000, got);
+    check(got, $sformatf("lock flag from presets band %0d code %0d", b, int'(cs) + 4));
+    u.cycles(256);
+    u.u_ana.u_ring.beta_early = 0.05;
+    u.u_ana.u_ring.beta_late = 0.05;
+    u.cycles(256);
+    check(u.lock === 1'b1 && u.lol === 1'b0, "lock held 256 cycles, then 256 more with beta 0.05");
+    if (cname == "slip_drop") u.u_ana.u_ring.set_offset(0.05 * fref);
+    // watch at falling reference edges: the ring's phase (cycles) against 16 x the reference edges
+    // since the start, and each lock-detector window in its last cycle (before the edge that ends it)
+    saw_lol = 1'b0;
+    dropped = 1'b0;
+    n_win = 0;
+    n_own_ok = 0;
+    acc_max = 0;
+    slip_max = 0.0;
+    last_early = -1;
+    last_div = -1;
+    @(negedge u.ref_clk);
+    n0 = u.n_ref;
+    ph0 = u.u_ana.u_ring.phi_upd + u.u_ana.u_ring.f_now * (now_ns() * 1.0e-9 - u.u_ana.u_ring.t_upd);
+    slip = 0.0;
+    for (int i = 0; i < ((cname == "slip_drop") ? LIMIT : HOLD); i++) begin
+      @(negedge u.ref_clk);
+      ph = u.u_ana.u_ring.phi_upd + u.u_ana.u_ring.f_now * (now_ns() * 1.0e-9 - u.u_ana.u_ring.t_upd);
+      slip = (ph - ph0) - 16.0 * real'(u.n_ref - n0);
+      if (absr(slip) > slip_max) slip_max = absr(slip);
+      if (u.u_ctrl.u_lock.run && u.u_ctrl.u_lock.run_q && u.u_ctrl.u_lock.n_cyc == 5'(LK_WIN - 1)) begin
+        n_win++;
+        last_early = int'(u.u_ctrl.u_lock.n_early_nx);
+        last_div = int'(u.u_ctrl.u_lock.n_div_nx);
+        if (last_early >= LK_BAL_LO && last_early <= LK_BAL_HI && last_div >= 2 * LK_WIN - 1 && last_div <= 2 * LK_WIN + 1)
+          n_own_ok++;
+        if (int'(u.u_ctrl.u_lock.acc_nx) > acc_max) acc_max = int'(u.u_ctrl.u_lock.acc_nx);
+        if (-int'(u.u_ctrl.u_lock.acc_nx) > acc_max) acc_max = -int'(u.u_ctrl.u_lock.acc_nx);
+      end
+      if (u.lock !== 1'b1 || u.lol !== 1'b0) dropped = 1'b1;
+      if (u.lol === 1'b1) begin
+        saw_lol = 1'b1;
+        break;
+      end
+    end
+    $display("# %s: %0d windows, %0d passing their own checks, the last %0d early %0d div8 edges; slip %.2f periods (largest %.2f); largest sum %0d",
+             cname, n_win, n_own_ok, last_early, last_div, slip, slip_max, acc_max);
+    if (cname == "slip_drop") begin
+      check(saw_lol && u.lock === 1'b0, $sformatf("lol and lock low within %0d cycles of a 12.5 MHz offset (%0d windows)", LIMIT, n_win));
+      check(slip >= 8.0, $sformatf("the ring slipped %.2f output periods by the loss (at least 8)", slip));
+      check(n_win >= 2 && n_own_ok == n_win,
+            $sformatf("every window before the loss passed its own checks (%0d of %0d; the last %0d early, %0d edges): the sum alone saw the slip",
+                      n_own_ok, n_win, last_early, last_div));
+      u.u_ana.u_ring.set_offset(0.0);
+    end else begin
+      check(!dropped, $sformatf("lock held, no lol, for %0d cycles", HOLD));
+      check(slip_max <= 1.0, $sformatf("the ring's phase within one period of its start (largest %.3f)", slip_max));
+      check(n_win >= HOLD / LK_WIN - 1 && acc_max <= 1, $sformatf("every one of %0d windows' sum of counts within +/-1 (largest %0d)", n_win, acc_max));
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", cname)) $fatal(1, "logic_bench: no +case=NAME");
     case (cname)
@@ -763,6 +849,7 @@ module logic_bench;
       "monitor_tol": case_monitor_tol();
       "duty_each": case_duty_each();
       "ref_lost": case_ref_lost();
+      "slip_drop", "slip_hold": case_slip();
       default: $fatal(1, "logic_bench: unknown case %s", cname);
     endcase
     if (n_chk == 0) $fatal(1, "logic_bench: case %s ran no check", cname);

@@ -11,6 +11,14 @@
 //   slewing:  the early decisions number <= LK_SLEW or >= LK_WIN - LK_SLEW, or the div8 edges are
 //             off by more than one, or the integrator was clamped (sat_lo / sat_hi): the loop is not
 //             holding the ring on frequency.
+//   slipping: over the windows since run rose, the div8 edges add up to 2 x LK_WIN a window +/- SLIP
+//             or more (n_acc, the sum of each window's count less 2 x LK_WIN, held to +/-SLIP). A
+//             slowly slipping ring walks its phase through every value, so its decisions look
+//             balanced, and a slip of one output period moves the div8 count by 1/8 edge, inside a
+//             window's +/-1; summed over windows it telescopes to the count since run rose against
+//             its target, which a locked ring holds within +/-1 (where the samples fall on the div8
+//             edges) and a slip of 8 to 16 output periods takes to SLIP = 2. A slipping window is
+//             slewing, never balanced.
 // A window that is neither leaves the verdict to the next one. The sequencer counts balanced windows
 // for the lock flag and takes a slewing window as a loss of lock.
 `timescale 1ns / 1ps
@@ -46,6 +54,14 @@ module ilcm_lock_det
   localparam logic [PW-1:0] SLEW_HI = PW'(LK_WIN - LK_SLEW);
   localparam logic [PW-1:0] LAST = PW'(LK_WIN - 1);
 
+  // the count accumulated over the windows since run rose, against 2 x LK_WIN a window
+  localparam int SLIP = 2;
+  logic signed [2:0] n_acc;
+  logic signed [CW-1:0] acc_nx;
+  logic slip_nx;
+  assign acc_nx = CW'(n_acc) + $signed(n_div_nx - CW'(2 * LK_WIN));
+  assign slip_nx = acc_nx >= CW'(SLIP) || acc_nx <= -CW'(SLIP);
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       n_cyc    <= '0;
@@ -53,6 +69,7 @@ module ilcm_lock_det
       sat_seen <= 1'b0;
       run_q    <= 1'b0;
       c0       <= '0;
+      n_acc    <= '0;
       win_done <= 1'b0;
       balanced <= 1'b0;
       slewing  <= 1'b0;
@@ -64,12 +81,15 @@ module ilcm_lock_det
         n_early  <= '0;
         sat_seen <= 1'b0;
         c0       <= count;
+        n_acc    <= '0;
       end else if (n_cyc == LAST) begin
         win_done <= 1'b1;
-        balanced <= !(sat_seen || sat_lo || sat_hi) && n_early_nx >= BAL_LO
+        balanced <= !(sat_seen || sat_lo || sat_hi || slip_nx) && n_early_nx >= BAL_LO
                     && n_early_nx <= BAL_HI && n_div_nx >= DIV_LO && n_div_nx <= DIV_HI;
-        slewing  <= sat_seen || sat_lo || sat_hi || n_early_nx <= SLEW_LO
+        slewing  <= sat_seen || sat_lo || sat_hi || slip_nx || n_early_nx <= SLEW_LO
                     || n_early_nx >= SLEW_HI || n_div_nx < DIV_LO || n_div_nx > DIV_HI;
+        // held to +/-SLIP: a window far off is slewing by its own count already
+        n_acc    <= slip_nx ? ((acc_nx < 0) ? -3'(SLIP) : 3'(SLIP)) : acc_nx[2:0];
         n_cyc    <= '0;
         n_early  <= '0;
         sat_seen <= 1'b0;

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Self-checking benches of the logic's parts: the tracking integrator, the logic divide-by-2 and the
 # co-simulation top (tb_ilcm_track), the end of acquisition (tb_ilcm_acq_bal), the sequencer's
-# acquisition state (tb_ilcm_seq_acq), the two-flop synchroniser (tb_ilcm_sync) and the monitor's
-# duty flags (tb_ilcm_monitor), with the lint of the whole logic and the checks of the model's
+# acquisition state (tb_ilcm_seq_acq), the two-flop synchroniser (tb_ilcm_sync), the monitor's
+# duty flags (tb_ilcm_monitor) and the lock detector's windows on a slowly slipping ring
+# (tb_ilcm_lock_det), with the lint of the whole logic and the checks of the model's
 # parameter-file reader.
 # usage: bash tests/rtl/run.sh [icarus|verilator|both]     (default both)
 # Builds in build/tests/rtl/ (not committed). Stages:
@@ -24,8 +25,9 @@ declare -A bench_rtl=(
   [tb_ilcm_seq_acq]="ilcm_pkg ilcm_win_count ilcm_acq_bal ilcm_seq"
   [tb_ilcm_sync]="ilcm_sync"
   [tb_ilcm_monitor]="ilcm_pkg ilcm_sync ilcm_win_count ilcm_monitor"
+  [tb_ilcm_lock_det]="ilcm_pkg ilcm_lock_det"
 )
-benches=(tb_ilcm_track tb_ilcm_acq_bal tb_ilcm_seq_acq tb_ilcm_sync tb_ilcm_monitor)
+benches=(tb_ilcm_track tb_ilcm_acq_bal tb_ilcm_seq_acq tb_ilcm_sync tb_ilcm_monitor tb_ilcm_lock_det)
 bench_srcs() {  # the source files of bench $1
   local f
   for f in ${bench_rtl[$1]}; do echo "$root/rtl/$f.sv"; done
