@@ -220,3 +220,28 @@ def test_logic_bench_source_list_complete():
     names = [f.removesuffix(".sv") for f in logic.RTL]
     assert names[0] == "ilcm_pkg"
     assert ctrl_modules() <= set(names), sorted(ctrl_modules() - set(names))
+
+
+def dispatched_cases():
+    """The case names that benches/logic.sv's dispatch (`"name", ...: case_task();`) runs."""
+    import re
+    text = (Path(__file__).resolve().parent.parent / "benches" / "logic.sv").read_text()
+    body = text[text.index("case (cname)"):text.index("endcase")]
+    names = re.findall(r'"(\w+)"', body.split("default:")[0])
+    assert len(names) >= 13, names
+    return names
+
+
+def test_every_listed_case_is_dispatched():
+    missing = [n for n in logic.CASES if n not in dispatched_cases()]
+    assert not missing, f"benches/logic.py lists cases that benches/logic.sv does not run: {missing}"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: benches/logic.py's CASES lacks slip_drop and slip_hold "
+                   "(both model_params_slip.txt), a file the lock-tests branch does not edit; strict, so "
+                   "that the mark comes off once they are listed")
+def test_every_dispatched_case_is_listed():
+    unlisted = [n for n in dispatched_cases() if n not in logic.CASES]
+    assert not unlisted, f"benches/logic.sv runs cases that benches/logic.py does not list: {unlisted}"
+    for n in dispatched_cases():
+        assert (Path(__file__).resolve().parent / "cases" / logic.CASES[n]).is_file(), n
