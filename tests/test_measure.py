@@ -144,12 +144,22 @@ def test_lock_window_one_outlying_delay_in_either_order():
 
 
 def test_lock_window_delay_wrap_is_not_movement():
-    # a delay that sits at the clk_i edge (0 or T_out) wraps; the phase has not moved
+    # a delay that sits at the clk_i edge (0 or T_out) wraps; the phase has not moved. The clock's
+    # 50 % crossings fall on the reference's (both square waves cross half an edge late), then every
+    # clk_i edge moves by -/+0.3 ps in turn: the delays read 0.3 ps or 249.7 ps, a movement of 0.6 ps
+    # (0.24 %). (With the clock 7.5 ps earlier and the edges moved in turn, as this test first had
+    # it, the delays all read 242.5 ps and nothing wrapped.) Here the edges of every other reference
+    # cycle move: the edge that crosses the reference edge falls in one cycle or the next, so the
+    # cycles hold 15 and 17 edges and the window is not locked.
     t = np.linspace(0, 160e-9, 1600001)
     r = m.crossings(t, square(t, T_REF), 0.35)
-    c = m.crossings(t, square(t, T_OUT, delay=-7.5e-12), 0.35)
-    c = c + np.where(np.arange(c.size) % 2, 0.3e-12, -0.3e-12)
-    assert m.lock_window(r, c, np.full(r.size, 7), cycles=32)["locked"] == 1
+    c = m.crossings(t, square(t, T_OUT), 0.35)
+    c = c + np.where((np.arange(c.size) // 16) % 2, 0.3e-12, -0.3e-12)
+    d = m.edges_after(r, c) - r
+    assert np.any(d[:32] < 1e-12) and np.any(d[:32] > T_OUT - 1e-12)
+    got = m.lock_window(r, c, np.full(r.size, 7), cycles=32)
+    assert got["phase_pp_pct"] == pytest.approx(100 * 0.6e-12 / T_OUT, abs=0.02)
+    assert got["phase_ok"] == 1 and got["counts_ok"] == 0
 
 
 @pytest.mark.parametrize("counts, ok", [({5: 15}, 0), ({5: 17}, 0), ({5: 15, 20: 17}, 0),
