@@ -84,6 +84,10 @@ the div8 check (2 x LK_WIN +/- 1 edges over 32 cycles) passes a frequency error 
 Not fixed: the lock criterion is the logic's (a count of clk_i edges a reference cycle, or a
 tighter div8 window, would catch it). The step with the measured tt parameters does not reach it
 (the model starts 15 LSB from its settling code).
+Since (branch locktests): ilcm_lock_det sums the div8 count over its windows since they started,
+and a sum 2 edges off the target is a slewing window; the logic bench's slip_drop case sees the
+flag drop on a model ring slipping 0.05 periods a cycle (docs/notes/lock-tests-slip.md). The run
+above was not repeated with it.
 
 ## Cost
 One standalone run at tt (`python3 benches/step_model.py tt --loop-json FILE`, band 26, code 460,
