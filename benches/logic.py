@@ -37,6 +37,8 @@ CASES = {
     "monitor_tol": "model_params_typ.txt",
     "duty_each": "model_params_typ.txt",   # the duties are set at run time by the bench
     "ref_lost": "model_params_typ.txt",
+    "slip_drop": "model_params_slip.txt",
+    "slip_hold": "model_params_slip.txt",
 }
 
 RTL = ["ilcm_pkg.sv", "ilcm_sync.sv", "ilcm_edge_count.sv", "ilcm_win_count.sv", "ilcm_lock_det.sv",

@@ -36,6 +36,10 @@
 //                 lol, relock from the present code, the monitor's window over the stop; then moved
 //                 to 150 MHz: lol, the relock's search ends in FAIL, which holds after the reference
 //                 returns until CTRL.restart, and the lock flag again
+//   slip_drop     a ring whose injection is too weak to hold it (a free-running offset the tracking
+//                 loop cannot follow): the ring slips slowly and the lock flag drops (the lock
+//                 detector's count summed over its windows)
+//   slip_hold     the same parameter file with the ring held: the lock flag kept over 4096 cycles
 `timescale 1ns / 1fs
 
 module logic_bench;

@@ -237,9 +237,6 @@ def test_every_listed_case_is_dispatched():
     assert not missing, f"benches/logic.py lists cases that benches/logic.sv does not run: {missing}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: benches/logic.py's CASES lacks slip_drop and slip_hold "
-                   "(both model_params_slip.txt), a file the lock-tests branch does not edit; strict, so "
-                   "that the mark comes off once they are listed")
 def test_every_dispatched_case_is_listed():
     unlisted = [n for n in dispatched_cases() if n not in logic.CASES]
     assert not unlisted, f"benches/logic.sv runs cases that benches/logic.py does not list: {unlisted}"
