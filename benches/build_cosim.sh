@@ -68,7 +68,7 @@ gw=$(sed -n 's/^ *localparam int GW *= *\([0-9]*\);.*/\1/p' "$pkg")
 [[ $trace == 0 || $trace == 1 ]] || { echo "build_cosim: --trace 0 or 1" >&2; exit 2; }
 [[ -z $gain ]] || (( gain < (1 << gw) )) || { echo "build_cosim: gain < 2^$gw" >&2; exit 2; }
 mkdir -p "$out"
-srcs=("$pkg" "$root/rtl/ilcm_acq_bal.sv" "$root/rtl/ilcm_loop_core.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv")
+srcs=("$pkg" "$root/rtl/ilcm_handover.sv" "$root/rtl/ilcm_loop_core.sv" "$root/rtl/ilcm_track.sv" "$root/rtl/ilcm_div2.sv")
 params=(PRESET="$preset" TRK_WAIT="$trk_wait" WINDOW="$window" STEP_CYCLES="$step_cycles" HIST="$hist"
         MIN_TOGGLES="$min_toggles" TRK_MIN="$trk_min" TRACE="$trace")
 [[ -z $gain ]] || params+=(GAIN="$gain")

@@ -30,7 +30,7 @@ done
 (( bias < 1024 && win >= 1 && win < 256 && settle < 16 && fine < 4 && tol < 16 && trace < 2 )) \
   || { echo "build_selftest: a value outside its register field" >&2; exit 2; }
 rtl=(ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs
-     ilcm_acq_bal ilcm_seq ilcm_track ilcm_ctrl)
+     ilcm_handover ilcm_seq ilcm_track ilcm_ctrl)
 srcs=()
 for f in "${rtl[@]}"; do srcs+=("$root/rtl/$f.sv"); done
 srcs+=("$root/benches/selftest_cosim.sv")

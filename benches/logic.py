@@ -40,7 +40,7 @@ CASES = {
 }
 
 RTL = ["ilcm_pkg.sv", "ilcm_sync.sv", "ilcm_edge_count.sv", "ilcm_win_count.sv", "ilcm_lock_det.sv",
-       "ilcm_monitor.sv", "ilcm_regs.sv", "ilcm_acq_bal.sv", "ilcm_seq.sv", "ilcm_track.sv",
+       "ilcm_monitor.sv", "ilcm_regs.sv", "ilcm_handover.sv", "ilcm_seq.sv", "ilcm_track.sv",
        "ilcm_ctrl.sv"]
 MODEL = ["ilcm_ring_model.sv", "ilcm_pulse_model.sv", "ilcm_bbpd_model.sv", "ilcm_div_model.sv",
          "ilcm_dcd_model.sv", "ilcm_analog_model.sv", "ilcm_closed_loop.sv"]

@@ -9,7 +9,7 @@ out=$root/build/reset
 mkdir -p "$out"
 command -v iverilog > /dev/null || { echo "reset.sh: iverilog not found" >&2; exit 1; }
 rtl=(ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs
-     ilcm_acq_bal ilcm_seq ilcm_track ilcm_ctrl)
+     ilcm_handover ilcm_seq ilcm_track ilcm_ctrl)
 srcs=()
 for f in "${rtl[@]}"; do srcs+=("$root/rtl/$f.sv"); done
 iverilog -g2012 -o "$out/reset.vvp" -s reset_bench "${srcs[@]}" "$root/benches/reset.sv" \

@@ -13,7 +13,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/model/tb
 mkdir -p "$out"
 rtl=(ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs
-     ilcm_acq_bal ilcm_seq ilcm_track ilcm_ctrl)
+     ilcm_handover ilcm_seq ilcm_track ilcm_ctrl)
 mdl=(ilcm_ring_model ilcm_pulse_model ilcm_bbpd_model ilcm_div_model ilcm_dcd_model ilcm_analog_model
      ilcm_closed_loop tb_model)
 srcs=()

@@ -12,6 +12,11 @@
 //             f_free = f + Kdac (code - code0) + df_ext, and e <- e - T_ref (f_free - f) / f.
 // f = N fref is the target. A ring error beyond half an output period is a cycle slip: e wraps by
 // one period and the slip is counted.
+// n_lock = 2 (the macro: the switch shorts both of stage 0's crossings, and bb = q3 XOR q1 reads
+// both locks alike, docs/notes/loop-two-lock-points.md, bbpd-replay-polarity.md): lock points every
+// half output period; the detector and the pull act on e wrapped to the nearest one (ew). sin_pull
+// = 1: the pull is beta Tp / (2 pi) sin(2 pi ew / Tp) (Tp the lock points' spacing), which is
+// beta ew near a lock point and weak near the unstable point between two, as a start there is.
 //
 // Where it is optimistic (check against the transistors): the pull of each pulse is linear in e
 // (a real pulse pulls less at large e, and its pull depends on where in the cycle it lands); the
@@ -37,6 +42,8 @@ module ilcm_ring_bb_model #(
   real df_ext = 0.0;      // Hz, an external free-running frequency offset (a step input)
   real tau_dac = 0.0;     // reference cycles, first-order lag of the DAC (0: none)
   real t_bb = 0.3;        // ns, detector clock to bb
+  int n_lock = 1;         // lock points an output period (1 or 2)
+  bit sin_pull = 1'b0;    // 1: sinusoidal pull in ew (see above); 0: linear, (1 - beta) e
   int unsigned seed = 1;  // noise seed
 
   // state and probes
@@ -70,15 +77,23 @@ module ilcm_ring_bb_model #(
 
   initial bb = 1'b0;
 
+  // e wrapped to the nearest lock point (spacing tp)
+  function automatic real wrap_lock(input real x, input real tp);
+    return x - tp * $floor(x / tp + 0.5);
+  endfunction
+
   always @(posedge clk_ref) begin
-    real tref, t_out, a;
+    real tref, t_out, a, tp, ew;
     logic decision;
     tref = 1.0 / fref;
     t_out = tref / n_mult;
+    tp = t_out / real'((n_lock == 2) ? 2 : 1);
     e_before = e;
-    decision = (e + ((sigma_t > 0.0) ? sigma_t * gauss() : 0.0)) < 0.0;
+    ew = wrap_lock(e, tp);
+    decision = (ew + ((sigma_t > 0.0) ? sigma_t * gauss() : 0.0)) < 0.0;
     bb <= #(t_bb) decision;
-    e = (1.0 - beta) * e;
+    if (sin_pull) e = e - beta * tp / 6.283185307179586 * $sin(6.283185307179586 * ew / tp);
+    else e = e - beta * ew;
     #(0.5e9 * tref);  // the code set at this edge, read half a cycle later
     a = (tau_dac > 0.0) ? 1.0 - $exp(-1.0 / tau_dac) : 1.0;
     c_eff = c_eff + a * (real'(dac) - c_eff);

@@ -25,6 +25,15 @@ module tb_loop_model;
   parameter int GW = 8;
   localparam int ND = 8;
 
+  // the hand-over study's logic settings (ilcm_loop_core's, -G at the build)
+  parameter int HV_HOLD = ilcm_pkg::ACQ_HOLD;
+  parameter int HV_BLIND = ilcm_pkg::ACQ_BLIND;
+  parameter int HV_BACK = ilcm_pkg::ACQ_BACK;
+  parameter int HV_GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ);
+  parameter int HV_HIST = 16;
+  parameter int HV_MIN_TOGGLES = 1;
+  parameter int HV_TRK_MIN = 5;
+
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
@@ -51,6 +60,8 @@ module tb_loop_model;
       .bb(bb),
       .gain(gain),
       .preset(preset),
+      .load(1'b0),
+      .load_code('0),
       .dac(dac),
       .sat_lo(sat_lo),
       .sat_hi(sat_hi),
@@ -69,6 +80,33 @@ module tb_loop_model;
       clk_ref = ~clk_ref;
     end
   end
+
+  // ---- the hand-over study: the transistor bench's logic (ilcm_loop_core, PRESET 512) around a
+  // second ring model (10-bit code) on its own reference, started as the bench starts a run: reset
+  // released before the first reference edge, which is cycle 0; the injection acts from it
+  localparam int HND = ilcm_pkg::ND;
+  logic hv_clk = 1'b0, hv_rst_n = 1'b0, hv_bb;
+  logic [HND+7:0] hv_out;
+  ilcm_loop_core #(
+      .PRESET(512),
+      .GAIN_ACQ(HV_GAIN_ACQ),
+      .HOLD(HV_HOLD),
+      .BLIND(HV_BLIND),
+      .BACK(HV_BACK),
+      .HIST(HV_HIST),
+      .MIN_TOGGLES(HV_MIN_TOGGLES),
+      .TRK_MIN(HV_TRK_MIN),
+      .WINDOW(32),
+      .STEP_CYCLES(10)
+  ) hv_core (
+      .in_v ({1'b0, hv_bb, hv_rst_n, hv_clk}),
+      .out_v(hv_out)
+  );
+  ilcm_ring_bb_model #(.ND(HND)) hv_ring (
+      .clk_ref(hv_clk),
+      .dac(hv_out[HND-1:0]),
+      .bb(hv_bb)
+  );
 
   task automatic cycles(input int n);
     repeat (n) @(posedge clk_ref);
@@ -127,6 +165,86 @@ module tb_loop_model;
     dither_pp = cmax - cmin;
     e_pp_ps = (emax - emin) * 1e12;
     slips = ring.slips;
+  endtask
+
+  // ---------------- hand-over study: one bench-like run, judged as benches/measure.py's
+  // lock_verdict judges the transistor run: the window is the 32 cycles after the settled flag's
+  // edge S (cycles S+1 .. S+32, the step after them); final code and phase are the window's medians;
+  // settled_before_window: from a cycle at least 4 before the window, every cycle to the window's
+  // end within +/-2 % of an output period and +/-2 LSB of them; start_dac_ok: the preset at least
+  // 4 LSB from the final code; start_phase: the first edge's phase against the final lock (UI).
+  localparam int HNC = 140;
+  int hv_code[HNC];
+  real hv_e[HNC];
+  bit hv_set[HNC];
+  function automatic real median_r(input real v[$]);
+    v.sort();
+    return (v.size() % 2) ? v[v.size() / 2] : 0.5 * (v[v.size() / 2 - 1] + v[v.size() / 2]);
+  endfunction
+  function automatic real wrap_ui(input real x);  // to (-0.5, 0.5]
+    return x - $ceil(x - 0.5);
+  endfunction
+  task automatic handover_case(input real beta, input int off, input real ph0_ui, input real sigma,
+                               input real tau_dac, input int n_lock, input bit sin_pull,
+                               output int s_flag, output int s_idx, output bit ok_settled,
+                               output bit ok_dac, output real start_ui, output real dac_err,
+                               output int slips);
+    real t_out, e_med, c_med, p;
+    real qv[$];
+    int first, last_bad;
+    t_out = 1.0 / (16.0 * fref);
+    hv_ring.fref = fref;
+    hv_ring.kdac = kdac;
+    hv_ring.code0 = 512.0 - real'(off) + (code0 - $floor(code0));  // the preset lies off LSB away
+    hv_ring.beta = beta;
+    hv_ring.sigma_t = sigma;
+    hv_ring.seed = 32'd11 + 32'(off + 16);
+    hv_ring.tau_dac = tau_dac;
+    hv_ring.df_ext = 0.0;
+    hv_ring.n_lock = n_lock;
+    hv_ring.sin_pull = sin_pull;
+    hv_rst_n = 1'b0;
+    #(tref_ns);
+    hv_ring.restart(ph0_ui * t_out, 512.0);
+    hv_rst_n = 1'b1;
+    #(0.1);
+    for (int k = 0; k < HNC; k++) begin
+      hv_clk = 1'b1;
+      #(tref_ns * 0.75);
+      hv_code[k] = int'(hv_out[HND-1:0]);
+      hv_e[k] = hv_ring.e_before;
+      hv_set[k] = hv_out[HND+4];
+      hv_clk = 1'b0;
+      #(tref_ns * 0.25);
+    end
+    s_flag = -1;
+    for (int k = 0; k < HNC; k++) if (hv_set[k] && s_flag < 0) s_flag = k;
+    ok_settled = 1'b0;
+    ok_dac = 1'b0;
+    s_idx = -1;
+    start_ui = 0.0;
+    dac_err = 99.0;
+    slips = hv_ring.slips;
+    if (s_flag < 0 || s_flag + 33 > HNC) return;
+    first = s_flag + 1;
+    qv = {};
+    for (int k = first; k < first + 32; k++) qv.push_back(real'(hv_code[k]));
+    c_med = median_r(qv);
+    qv = {};
+    // the window's median phase, taken about the window's first cycle's so that a wrap does not split it
+    for (int k = first; k < first + 32; k++) qv.push_back(wrap_ui((hv_e[k] - hv_e[first]) / t_out));
+    e_med = hv_e[first] + median_r(qv) * t_out;
+    last_bad = -1;
+    for (int k = 0; k < first + 32; k++) begin
+      p = wrap_ui((hv_e[k] - e_med) / t_out);
+      if (p > 0.02 || p < -0.02 || real'(hv_code[k]) - c_med > 2.0 || c_med - real'(hv_code[k]) > 2.0)
+        last_bad = k;
+    end
+    s_idx = last_bad + 1;
+    ok_settled = (s_idx <= first - 4);
+    ok_dac = (512.0 - c_med >= 4.0) || (c_med - 512.0 >= 4.0);
+    start_ui = wrap_ui((hv_e[0] - e_med) / t_out);
+    dac_err = c_med - hv_ring.code0;
   endtask
 
   // ---------------- linearised loop
@@ -253,6 +371,36 @@ module tb_loop_model;
         settle_case(betas[bi], gains_acq[gi], 0.0, 0.0, 6, ts, dpp, epp, sl);
         $display("settle_detail gain=%0d beta=%.1f offset=+6: settle_cycles=%0d dither_pp_lsb=%0d e_pp32_ps=%.2f",
                  gains_acq[gi], betas[bi], ts, dpp, epp);
+      end
+    end
+
+    if (mode == "handover") begin
+      int sf, si, sl, worst_sf, n_bad;
+      bit oks, okd;
+      real su, de;
+      int offs[6] = '{4, 5, 6, -4, -5, -6};
+      real phs[6] = '{0.25, 0.30, 0.35, -0.25, -0.30, -0.35};
+      $display("== handover: ilcm_loop_core (HOLD %0d BLIND %0d BACK %0d GAIN_ACQ %0d, settled: TRK_MIN %0d MIN_TOGGLES %0d HIST %0d) around the ring model",
+               HV_HOLD, HV_BLIND, HV_BACK, HV_GAIN_ACQ, HV_TRK_MIN, HV_MIN_TOGGLES, HV_HIST);
+      $display("   flag: the settled flag's cycle (first reference edge = 0); settle: lock_verdict's settle index; done at flag + 43");
+      for (int vi = 0; vi < 4; vi++) begin
+        // views: linear pull, one lock point; then two lock points with the sinusoidal pull; each
+        // noiseless and with 0.5 ps of detector noise; DAC lag 0
+        worst_sf = 0;
+        n_bad = 0;
+        for (int bi = 0; bi < 5; bi++)
+        for (int oi = 0; oi < 6; oi++)
+        for (int pi = 0; pi < 6; pi++) begin
+          handover_case(betas[bi], offs[oi], phs[pi], (vi % 2) * 0.5e-12, 0.0, (vi < 2) ? 1 : 2,
+                        vi >= 2, sf, si, oks, okd, su, de, sl);
+          if (sf > worst_sf || sf < 0) worst_sf = (sf < 0) ? 999 : sf;
+          if (!(oks && okd) || sf < 0 || sf > 22) n_bad++;
+          $display("handover view=%0d beta=%.1f off=%0d ph0=%.2f: flag=%0d settle=%0d settled_before=%0d start_dac_ok=%0d start_ui=%.3f final_code_err=%.2f slips=%0d",
+                   vi, betas[bi], offs[oi], phs[pi], sf, si, oks, okd, su, de, sl);
+        end
+        $display("handover_summary view=%0d (%s, sigma %.1f ps): worst_flag=%0d cases_missed=%0d of 180",
+                 vi, (vi < 2) ? "one lock point, linear pull" : "two lock points, sinusoidal pull",
+                 (vi % 2) * 0.5, worst_sf, n_bad);
       end
     end
 

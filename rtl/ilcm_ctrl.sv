@@ -8,7 +8,7 @@
 //   ilcm_lock_det    lock-detector windows (balanced / slewing)
 //   ilcm_seq         start-up sequencer: bias settle, band search, DAC search by counting,
 //                    acquisition, tracking, lock flag, relock, detector-offset calibration, fail state;
-//                    its ilcm_acq_bal ends acquisition on a dither of the decisions about the null
+//                    its ilcm_handover ends acquisition at the decisions' first turn and loads the balance
 //   ilcm_monitor     self-test: div8 over 1024 reference cycles against 2048, duty flags (dcd_hi,
 //                    dcd_lo synchronised there by two flops), st_fail
 //   ilcm_regs        the register block
@@ -78,6 +78,8 @@ module ilcm_ctrl
   logic [ND-1:0] dac_set, dac_trk, preset, cal_code;
   logic [NT-1:0] trim_set, trim_seq;
   logic [GW-1:0] gain_acq, gain_trk, gain;
+  logic          hv_load;
+  logic [ND-1:0] hv_code;
   logic [9:0] bias_wait;
   logic [7:0] srch_win, mon_tol, mon_duty;
   logic [3:0] settle, fail_tol, state;
@@ -136,6 +138,8 @@ module ilcm_ctrl
       .bb     (bb),
       .gain   (gain),
       .preset (preset),
+      .load   (hv_load),
+      .load_code(hv_code),
       .dac    (dac_trk),
       .sat_lo (sat_lo),
       .sat_hi (sat_hi),
@@ -196,6 +200,8 @@ module ilcm_ctrl
       .preset     (preset),
       .trk_en     (trk_en),
       .gain       (gain),
+      .load       (hv_load),
+      .load_code  (hv_code),
       .lk_run     (lk_run),
       .lock       (lock),
       .lol        (lol),

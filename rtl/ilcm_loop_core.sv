@@ -58,11 +58,13 @@ module ilcm_loop_core #(
     parameter int PRESET = 512,
     parameter int GAIN = int'(ilcm_pkg::R_GAIN_TRK),
     parameter int GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ),
-    parameter int GEAR_STEP = ilcm_pkg::GEAR_STEP,
+    parameter int HOLD = ilcm_pkg::ACQ_HOLD,
+    parameter int BLIND = ilcm_pkg::ACQ_BLIND,
+    parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
-    parameter int MIN_TOGGLES = 2,
-    parameter int TRK_MIN = 6,
+    parameter int MIN_TOGGLES = 1,
+    parameter int TRK_MIN = 4,
     parameter int WINDOW = 32,
     parameter int STEP_CYCLES = 16,
     parameter bit TRACE = 1'b0
@@ -100,43 +102,31 @@ module ilcm_loop_core #(
   localparam logic [GW-1:0] GAIN_V = GAIN[GW-1:0];
   localparam logic [GW-1:0] GAIN_ACQ_V = GAIN_ACQ[GW-1:0];
 
-  // ---- acquisition and gear shift: R_GAIN_ACQ until ilcm_acq_bal sees the decisions dither about
-  // the null (the product's rule, as in ilcm_seq), then halved every GEAR_STEP cycles until it
-  // reaches the tracking gain
-  logic [3:0] gear_sh;
-  logic gearing, at_trk, acq_bal;
-  logic [7:0] gear_tmr;
-  logic [GW-1:0] gain_now, gain_sh;
-  assign gain_sh = GAIN_ACQ_V >> gear_sh;
-  assign at_trk = gearing && (gain_sh <= GAIN_V);
-  assign gain_now = at_trk ? GAIN_V : gain_sh;
-  ilcm_acq_bal u_acq_bal (
-      .clk_ref(clk_ref),
-      .rst_n  (rst_ns),
-      .run    (wait_done && !gearing),
-      .bb_sync(bb_sync),
-      .bal    (acq_bal)
+  // ---- acquisition and its hand-over to tracking: the product's rule (ilcm_handover, as in
+  // ilcm_seq's ACQ state): the code held for the pull-in, GAIN_ACQ to the turn, the code of ACQ_BACK
+  // edges before the turn loaded, then the tracking gain
+  logic at_trk, hv_load;
+  logic [GW-1:0] gain_now;
+  logic [ND-1:0] hv_code;
+  ilcm_handover #(
+      .ND(ND),
+      .GW(GW),
+      .HOLD(HOLD),
+      .BLIND(BLIND),
+      .BACK(BACK)
+  ) u_handover (
+      .clk_ref  (clk_ref),
+      .rst_n    (rst_ns),
+      .run      (wait_done),
+      .bb_sync  (bb_sync),
+      .dac      (dac),
+      .gain_acq (GAIN_ACQ_V),
+      .gain_trk (GAIN_V),
+      .gain     (gain_now),
+      .load     (hv_load),
+      .load_code(hv_code),
+      .trk      (at_trk)
   );
-  always_ff @(posedge clk_ref or negedge rst_ns) begin
-    if (!rst_ns) begin
-      gear_sh  <= '0;
-      gearing  <= 1'b0;
-      gear_tmr <= '0;
-    end else if (wait_done) begin
-      if (!gearing) begin
-        if (acq_bal) begin
-          gearing  <= 1'b1;
-          gear_sh  <= 4'd1;
-          gear_tmr <= '0;
-        end
-      end else if (!at_trk) begin
-        if (gear_tmr >= 8'(GEAR_STEP - 1)) begin
-          gear_tmr <= '0;
-          gear_sh  <= gear_sh + 1'b1;
-        end else gear_tmr <= gear_tmr + 1'b1;
-      end
-    end
-  end
   localparam logic [ND-1:0] PRESET_V = PRESET[ND-1:0];
 
   ilcm_track #(
@@ -152,6 +142,8 @@ module ilcm_loop_core #(
       .bb     (bb),
       .gain   (gain_now),
       .preset (PRESET_V),
+      .load   (hv_load),
+      .load_code(hv_code),
       .dac    (dac),
       .sat_lo (sat_lo),
       .sat_hi (sat_hi),

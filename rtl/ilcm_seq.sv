@@ -126,7 +126,9 @@ module ilcm_seq
     output logic [NT-1:0] trim,
     output logic [ND-1:0] preset,      // the integrator's code while trk_en is low
     output logic          trk_en,
-    output logic [GW-1:0] gain,        // GAIN_ACQ in ACQ, else GAIN_TRK (live registers)
+    output logic [GW-1:0] gain,        // ACQ: ilcm_handover's (0 in its hold, then GAIN_ACQ); else GAIN_TRK
+    output logic          load,        // the hand-over: the integrator takes load_code this edge
+    output logic [ND-1:0] load_code,
     output logic          lk_run,
     // flags and status
     output logic          lock,
@@ -150,16 +152,13 @@ module ilcm_seq
     S_CAL_SET = 4'd7,
     S_CAL_AVG = 4'd8,
     S_CAL_CNT = 4'd9,
-    S_FAIL    = 4'd10,
-    S_GEAR    = 4'd11
+    S_FAIL    = 4'd10
   } state_t;
 
   state_t st;
   assign state_o = st;
-  logic [3:0] gear_sh;       // the gain shift in GEAR
-  logic [GW-1:0] gain_gear;
-  assign gain_gear = ((gain_acq >> gear_sh) > gain_trk) ? (gain_acq >> gear_sh) : gain_trk;
-  assign gain = (st == S_ACQ) ? gain_acq : (st == S_GEAR) ? gain_gear : gain_trk;
+  logic [GW-1:0] gain_hv;
+  assign gain = (st == S_ACQ) ? gain_hv : gain_trk;
 
   // ---- the window counter shared by the searches and the calibration
   logic w_start, w_busy, w_done;
@@ -181,17 +180,24 @@ module ilcm_seq
   assign cal_target = {cal_win, 1'b0};
   assign w_len = (st == S_CAL_CNT) ? cal_win : {7'd0, srch_win};
 
-  // ---- the end of acquisition: ACQ_TOGGLES sign changes among the last ACQ_HIST decisions taken
-  // in ACQ (ilcm_acq_bal, the rule of the transistor loop bench's logic too); the history clears
-  // whenever the sequencer is outside ACQ
-  logic acq_bal;
-  ilcm_acq_bal u_acq_bal (
-      .clk_ref(clk_ref),
-      .rst_n  (rst_n),
-      .run    (st == S_ACQ),
-      .bb_sync(bb_sync),
-      .bal    (acq_bal)
+  // ---- acquisition and its hand-over (ilcm_handover, the rule of the transistor loop bench's logic
+  // too): the code held for the pull-in, GAIN_ACQ to the turn, then the code of ACQ_BACK edges before
+  // the turn loaded and TRK; it clears whenever the sequencer is outside ACQ
+  logic hv_load, hv_trk_unused;
+  ilcm_handover u_handover (
+      .clk_ref  (clk_ref),
+      .rst_n    (rst_n),
+      .run      (st == S_ACQ),
+      .bb_sync  (bb_sync),
+      .dac      (dac_trk),
+      .gain_acq (gain_acq),
+      .gain_trk (gain_trk),
+      .gain     (gain_hv),
+      .load     (hv_load),
+      .load_code(load_code),
+      .trk      (hv_trk_unused)
   );
+  assign load = hv_load && (st == S_ACQ) && trk_en;
   // acquisition's bound: ACQ_MAX lock-detector windows' worth of reference cycles
   localparam int ACQ_CYCLES = ACQ_MAX * LK_WIN;
   localparam int AQW = $clog2(ACQ_CYCLES);
@@ -284,7 +290,6 @@ module ilcm_seq
       cal_prev_abs  <= '0;
       cal_prev_trim <= R_TRIM;
       counting_time <= 1'b0;
-      gear_sh       <= '0;
     end else begin
       w_start <= 1'b0;
       tmr <= tmr + 1'b1;
@@ -395,28 +400,16 @@ module ilcm_seq
           end
 
           S_ACQ: begin
-            // the lock detector is idle here (lk_run low); its windows start with GEAR
+            // the lock detector is idle here (lk_run low); its windows start with TRK
             trk_en <= 1'b1;
             acq_cyc <= acq_cyc + 1'b1;
             if (sat_lo || sat_hi || acq_cyc == AQW'(ACQ_CYCLES - 1)) begin
               if (searched || from_preset) goto_fail(3'd2);
               else begin_band();
-            end else if (acq_bal) begin
-              st <= S_GEAR;
-              gear_sh <= 4'd1;
-              tmr <= '0;
+            end else if (load) begin
+              st <= S_TRK;
+              n_good <= '0;
               lk_run <= 1'b1;
-            end
-          end
-
-          S_GEAR: begin
-            // the gain halves every GEAR_STEP cycles, from GAIN_ACQ down to GAIN_TRK
-            if (tmr >= 16'(GEAR_STEP - 1)) begin
-              tmr <= '0;
-              if ((gain_acq >> gear_sh) <= gain_trk) begin
-                st <= S_TRK;
-                n_good <= '0;
-              end else gear_sh <= gear_sh + 1'b1;
             end
           end
 

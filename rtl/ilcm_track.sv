@@ -15,6 +15,8 @@
 // clamped at that end (the loop pushes past the DAC's range: the band is wrong).
 // While en is low, acc holds the preset code plus half an LSB, so that the first move up and the
 // first move down of the integer part are equally far away (the code rounds, not truncates).
+// While en is high, load takes load_code (plus half an LSB) in place of the step: the hand-over
+// from acquisition to tracking (rtl/ilcm_handover.sv).
 //
 // bb comes from the detector's set-reset latch, which holds it for a whole reference cycle but is
 // not timed against clk_ref: it is synchronised by two flops. The loop's latency from the
@@ -40,6 +42,8 @@ module ilcm_track #(
     input  logic          bb,       // detector: 1 = ring early (asynchronous to clk_ref)
     input  logic [GW-1:0] gain,     // step in units of 2^-F LSB a reference cycle
     input  logic [ND-1:0] preset,   // code loaded while en is low
+    input  logic          load,     // while en is high: take load_code (+ half an LSB) this edge
+    input  logic [ND-1:0] load_code,
     output logic [ND-1:0] dac,      // DAC code: acc's integer part
     output logic          sat_lo,   // the last update was clamped at code 0
     output logic          sat_hi,   // the last update was clamped at code 2^ND-1
@@ -92,6 +96,10 @@ module ilcm_track #(
       sat_hi <= 1'b0;
     end else if (!en) begin
       acc    <= {preset, HALF};
+      sat_lo <= 1'b0;
+      sat_hi <= 1'b0;
+    end else if (load) begin  // the hand-over from acquisition (ilcm_handover)
+      acc    <= {load_code, HALF};
       sat_lo <= 1'b0;
       sat_hi <= 1'b0;
     end else if (bb_q2) begin  // early: code down

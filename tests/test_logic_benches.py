@@ -200,7 +200,7 @@ def test_shell_list_garbled_fails():
 
 def test_ctrl_modules_include_the_end_of_acquisition():
     mods = ctrl_modules()
-    assert {"ilcm_seq", "ilcm_acq_bal", "ilcm_lock_det", "ilcm_track", "ilcm_pkg"} <= mods
+    assert {"ilcm_seq", "ilcm_handover", "ilcm_lock_det", "ilcm_track", "ilcm_pkg"} <= mods
     assert "ilcm_loop_core" not in mods
 
 

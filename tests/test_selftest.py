@@ -242,7 +242,7 @@ def test_window_checks_fail_on_missing_input():
 
 
 RTL = ["ilcm_pkg", "ilcm_sync", "ilcm_edge_count", "ilcm_win_count", "ilcm_lock_det", "ilcm_monitor", "ilcm_regs",
-       "ilcm_acq_bal", "ilcm_seq", "ilcm_track", "ilcm_ctrl"]
+       "ilcm_handover", "ilcm_seq", "ilcm_track", "ilcm_ctrl"]
 
 
 def run_top(tmp_path, f_div8_ghz, params=None):

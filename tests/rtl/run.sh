@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Self-checking benches of the logic's parts: the tracking integrator, the logic divide-by-2 and the
-# co-simulation top (tb_ilcm_track), the end of acquisition (tb_ilcm_acq_bal), the sequencer's
+# co-simulation top (tb_ilcm_track), acquisition and its hand-over to tracking (tb_ilcm_handover), the sequencer's
 # acquisition state (tb_ilcm_seq_acq), the two-flop synchroniser (tb_ilcm_sync) and the monitor's
 # duty flags (tb_ilcm_monitor), with the lint of the whole logic and the checks of the model's
 # parameter-file reader.
@@ -19,13 +19,13 @@ out=$root/build/tests/rtl
 mkdir -p "$out"
 # each bench's sources (rtl/ names without .sv, the bench last)
 declare -A bench_rtl=(
-  [tb_ilcm_track]="ilcm_pkg ilcm_track ilcm_div2 ilcm_acq_bal ilcm_loop_core"
-  [tb_ilcm_acq_bal]="ilcm_pkg ilcm_acq_bal"
-  [tb_ilcm_seq_acq]="ilcm_pkg ilcm_win_count ilcm_acq_bal ilcm_seq"
+  [tb_ilcm_track]="ilcm_pkg ilcm_track ilcm_div2 ilcm_handover ilcm_loop_core"
+  [tb_ilcm_handover]="ilcm_pkg ilcm_handover"
+  [tb_ilcm_seq_acq]="ilcm_pkg ilcm_win_count ilcm_handover ilcm_seq"
   [tb_ilcm_sync]="ilcm_sync"
   [tb_ilcm_monitor]="ilcm_pkg ilcm_sync ilcm_win_count ilcm_monitor"
 )
-benches=(tb_ilcm_track tb_ilcm_acq_bal tb_ilcm_seq_acq tb_ilcm_sync tb_ilcm_monitor)
+benches=(tb_ilcm_track tb_ilcm_handover tb_ilcm_seq_acq tb_ilcm_sync tb_ilcm_monitor)
 bench_srcs() {  # the source files of bench $1
   local f
   for f in ${bench_rtl[$1]}; do echo "$root/rtl/$f.sv"; done
@@ -33,7 +33,7 @@ bench_srcs() {  # the source files of bench $1
 }
 ctrl=()
 for f in ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor ilcm_regs \
-         ilcm_acq_bal ilcm_seq ilcm_track ilcm_ctrl; do ctrl+=("$root/rtl/$f.sv"); done
+         ilcm_handover ilcm_seq ilcm_track ilcm_ctrl; do ctrl+=("$root/rtl/$f.sv"); done
 which=${1:-both}
 tp=0 tf=0
 tally() {  # add the 'N passed, M failed' line of a log to the totals; a log without one fails once

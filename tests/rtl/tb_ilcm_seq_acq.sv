@@ -2,20 +2,15 @@
 // synchronised decision, the clamp flags, the lock detector's verdicts, the div8 count) are driven
 // here, not simulated. What it checks:
 //   - reset: state OFF, lock and lk_run low, before any clock edge;
-//   - from presets, ACQ: acquisition gain, injection on, the lock detector idle (lk_run low);
-//   - ACQ ends on ilcm_acq_bal's rule: after 20 one-sided decisions, 2 sign changes 9 decisions
-//     apart keep it; the decision 9 after the second makes 3 changes among the last 20 (the first
-//     change's pair is the oldest of them, so a history of 19 would not see it) and moves it to
-//     GEAR on the next edge, with lk_run high (the lock detector's windows start with GEAR); GEAR
-//     reaches the tracking gain;
+//   - from presets, ACQ: the hold (gain 0) for ACQ_HOLD = 5 edges, then the acquisition gain; a
+//     sign change after 2 one-sided decisions (the pull-in's end) keeps ACQ; the first change after
+//     3 one-sided decisions is the turn: TRK on that edge (ilcm_handover loads the balance), lk_run
+//     high (the lock detector's windows start with TRK), the tracking gain;
 //   - the lock flag after LK_GOOD = 2 balanced windows in TRK, not after 1;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
-//   - a dither after 16 one-sided decisions in ACQ (then 1010: 3 changes by the 19th decision of
-//     the visit, no bal while fewer than 20 were taken) raises bal on the 20th decision and GEAR on
-//     the next edge (a history of 21 would not);
-//   - from presets, a slewing window in TRK goes back to ACQ (lk_run low) with a history cleared of
-//     the decisions taken in TRK (no bal in any of the first 19 cycles back), and the bound counts
+//   - from presets, a slewing window in TRK goes back to ACQ (lk_run low), with the hold again and
+//     no turn from one-sided decisions in the first 19 cycles back, and the bound counts
 //     the cycles of both visits to ACQ: 512 in all, then FAIL with cause 2;
 //   - from presets, a clamp (sat_hi, then sat_lo in another run) for one cycle: FAIL, cause 2, on
 //     the edge that sees it;
@@ -30,7 +25,7 @@
 module tb_ilcm_seq_acq;
   import ilcm_pkg::*;
   localparam real TREF = 4.0;  // ns, 250 MHz
-  localparam int S_BAND = 2, S_ACQ = 4, S_TRK = 5, S_LOCKED = 6, S_FAIL = 10, S_GEAR = 11;
+  localparam int S_BAND = 2, S_ACQ = 4, S_TRK = 5, S_LOCKED = 6, S_FAIL = 10;
   localparam int BOUND = 512;  // ACQ_MAX x LK_WIN with the package's 16 and 32
 
   `include "tb_checks.svh"
@@ -143,18 +138,13 @@ module tb_ilcm_seq_acq;
     check(ok, {why, ": ACQ reached from the presets"});
   endtask
 
-  // a dither that ends acquisition, called on the edge that entered ACQ: 16 one-sided decisions,
-  // then 1010: 3 changes by the 19th decision, bal only with the 20th of the visit (ACQ_HIST)
-  task automatic dither_to_gear(input string why);
-    bit ok;
-    feed("0000000000000000101");
-    check(state == 4'(S_ACQ) && !dut.acq_bal, {why, ": 19 decisions, 3 changes: no bal yet"});
-    feed("0");
-    check(state == 4'(S_ACQ) && dut.acq_bal, {why, ": the 20th decision, 3 changes: bal"});
-    edges(1);
-    check(state == 4'(S_GEAR), {why, ": a dither ends ACQ"});
-    wait_state(S_TRK, 64, ok);
-    check(ok, {why, ": TRK after GEAR"});
+  // the hand-over, called on the edge that entered ACQ: the hold's 5 edges and 5 late decisions,
+  // then one early: the turn, TRK on that edge
+  task automatic turn_to_trk(input string why);
+    feed("0000000000");
+    check(state == 4'(S_ACQ) && !dut.load, {why, ": one-sided decisions: ACQ, no load"});
+    feed("1");
+    check(state == 4'(S_TRK) && lk_run && gain == 12'd64, {why, ": the turn: TRK at the tracking gain, lk_run high"});
   endtask
 
   task automatic do_restart();
@@ -166,8 +156,8 @@ module tb_ilcm_seq_acq;
   int n0;
   bit ok;
   initial begin
-    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HIST == 20 && ACQ_TOGGLES == 3 && LK_GOOD == 2,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HIST 20, ACQ_TOGGLES 3, LK_GOOD 2");
+    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 5 && ACQ_BLIND == 3 && ACQ_BACK == 4 && LK_GOOD == 2,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 5, ACQ_BLIND 3, ACQ_BACK 4, LK_GOOD 2");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -188,24 +178,23 @@ module tb_ilcm_seq_acq;
     edges(2);
     rst_n = 1'b1;
 
-    // ---- from presets: ACQ, then the end of acquisition on the dither rule
+    // ---- from presets: ACQ, the hold, a change after 2 decisions (the pull-in's end) kept in ACQ,
+    // then the turn after 3 one-sided decisions: TRK
     to_acq("presets");
     edges(1);
-    check(gain == 12'd2048 && inj_en && trk_en && !lk_run && band == 6'd20,
-          $sformatf("ACQ: acquisition gain, injection and tracking on, lock detector idle (%0d %b %b %b)",
+    check(gain == 12'd0 && inj_en && trk_en && !lk_run && band == 6'd20,
+          $sformatf("ACQ: the hold (gain 0), injection and tracking on, lock detector idle (%0d %b %b %b)",
                     gain, inj_en, trk_en, lk_run));
-    feed("0000000000000000000");  // with the edge above: 20 one-sided decisions (the slew)
-    feed("11111111100000000");    // 9 early, 8 late
-    edges(1);                     // the 9th late
-    check(state == 4'(S_ACQ) && !dut.acq_bal, "2 changes among the last 20 decisions: still ACQ, no bal");
+    feed("0000");  // with the edge above: the hold's 5 edges
+    check(gain == 12'd2048, $sformatf("after the hold: acquisition gain (%0d)", gain));
+    feed("00");
     feed("1");
-    check(state == 4'(S_ACQ) && dut.acq_bal,
-          "the 3rd change, the first one's pair the oldest of the last 20: bal, still ACQ on this edge");
-    edges(1);
-    check(state == 4'(S_GEAR) && lk_run && gain == 12'd1024,
-          $sformatf("next edge: GEAR, lk_run high, gain halved (%0d %b %0d)", state, lk_run, gain));
-    wait_state(S_TRK, 64, ok);
-    check(ok && gain == 12'd64, $sformatf("TRK at the tracking gain (%0d)", gain));
+    check(state == 4'(S_ACQ) && !lk_run, "a change after 2 one-sided decisions: still ACQ");
+    feed("11");
+    check(state == 4'(S_ACQ) && !dut.load, "3 one-sided decisions: still ACQ, no load");
+    feed("0");
+    check(state == 4'(S_TRK) && lk_run && gain == 12'd64,
+          $sformatf("the turn: TRK on that edge, lk_run high, tracking gain (%0d %b %0d)", state, lk_run, gain));
 
     // ---- the lock flag: LK_GOOD balanced windows
     edges(5);
@@ -229,7 +218,7 @@ module tb_ilcm_seq_acq;
     do_restart();
     to_acq("restart");
     n0 = acq_edges;
-    dither_to_gear("first visit");
+    turn_to_trk("first visit");
     feed("101010101010");  // decisions that change in TRK: not kept for the next acquisition
     verdict(1'b0, 1'b1);
     check(state == 4'(S_ACQ) && !lk_run, "a slewing window in TRK: ACQ, lk_run low");
@@ -238,9 +227,9 @@ module tb_ilcm_seq_acq;
       any = 0;
       for (int i = 0; i < 19; i++) begin
         edges(1);
-        any |= (state != 4'(S_ACQ)) || (dut.acq_bal !== 1'b0);
+        any |= (state != 4'(S_ACQ)) || (dut.load !== 1'b0) || (i < 4 && gain != 12'd0);
       end
-      check(!any, "back in ACQ: the decisions of TRK are not in the history (19 cycles, no bal)");
+      check(!any, "back in ACQ: the hold again, no turn from one-sided decisions (19 cycles)");
     end
     wait_state(S_FAIL, BOUND + 8, ok);
     check(ok && cause == 3'd2 && cal_fail, $sformatf("presets: the bound ends in FAIL, cause 2 (%0d)", cause));
@@ -266,7 +255,7 @@ module tb_ilcm_seq_acq;
     // ---- calibration: after a count, CAL_SET's windows are not judged; CAL_AVG's are
     do_restart();
     to_acq("calibration");
-    dither_to_gear("calibration");
+    turn_to_trk("calibration");
     cal_en = 1'b1;
     edges(5);
     verdict(1'b1, 1'b0);

@@ -152,19 +152,22 @@ module tb_ilcm_track;
   ilcm_loop_core #(
       .PRESET(C_PRESET),
       .GAIN(C_GAIN),
-      .GAIN_ACQ(C_GAIN),  // no gear: the checks below see one gain throughout
+      .GAIN_ACQ(C_GAIN),  // no hand-over (no hold, no turn): the checks below see one gain throughout
+      .HOLD(0),
+      .BLIND(1000),
+      .BACK(1),
       .TRK_WAIT(3)
   ) u_core (
       .in_v (c_in),
       .out_v(c_out)
   );
-  // a second core with a gear: acquisition 1 LSB a cycle, halved every 2 cycles down to 1/4 LSB
+  // a second core with the hand-over (package's HOLD, BLIND, BACK): acquisition 1 LSB a cycle, then
+  // 1/4 LSB
   logic [CND+7:0] g_out;
   ilcm_loop_core #(
       .PRESET(C_PRESET),
       .GAIN(256),
       .GAIN_ACQ(1024),
-      .GEAR_STEP(2),
       .TRK_WAIT(3)
   ) u_gear (
       .in_v (c_in),
@@ -411,23 +414,45 @@ module tb_ilcm_track;
     edges(20);
     check(int'(u_core.u_track.acc) == c0 + 20 * C_GAIN, "loop_core: 20 steps up of GAIN");
     check(c_out[CND-1:0] == CND'((c0 + 20 * C_GAIN) >> F), "loop_core: dac field follows acc");
-    check(u_gear.gain_now == 12'd1024 && !u_gear.gearing, $sformatf("loop_core gear: acquisition gain 1024 until the decision changes (%0d)", u_gear.gain_now));
+    check(u_gear.gain_now == 12'd1024 && !u_gear.at_trk, $sformatf("loop_core hand-over: acquisition gain 1024 until the decision changes (%0d)", u_gear.gain_now));
     c1 = int'(u_gear.u_track.acc);
     edges(3);
-    check(int'(u_gear.u_track.acc) == c1 + 3 * 1024, "loop_core gear: 3 steps up of the acquisition gain");
+    check(int'(u_gear.u_track.acc) == c1 + 3 * 1024, "loop_core hand-over: 3 steps up of the acquisition gain");
 
     // ---- ilcm_loop_core: bb goes through two synchroniser flops. Raised a quarter cycle after an
     // edge, the code keeps stepping up at the next two edges and takes its first step down at the
     // third; lowered, the same two edges of latency.
+    // The hand-over core sees the same first sign change after more than ACQ_BLIND one-sided
+    // decisions: the turn. On the third edge (where u_core steps down) it loads the code of
+    // ACQ_BACK = 4 edges before instead, 4 LSB below the code before that edge at 1 LSB a cycle,
+    // with half an LSB, and tracks at 256 from there; settled rises on the 5th edge after the load
+    // (trk_cnt reaches TRK_MIN = 4 on the 4th, the flag's flop takes it on the next).
     c0 = int'(u_core.u_track.acc);
+    c1 = int'(u_gear.dac);
     c_bb = 1'b1;  // a quarter cycle after an edge (edges() returns there)
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: still up at the first edge (synchroniser)");
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + 2 * C_GAIN, "loop_core: bb rose: still up at the second edge (synchroniser)");
+    check(!u_gear.at_trk && u_gear.hv_load && int'(u_gear.dac) == c1 + 2,
+          $sformatf("loop_core hand-over: turn seen, load pending, code up 2 (%0d %0d)", u_gear.hv_load, int'(u_gear.dac) - c1));
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: first step down at the third edge");
     check(c_out[CND+3] === 1'b1, "loop_core: bb_sync field high");
+    check(int'(u_gear.u_track.acc) == (((c1 + 2 - 4) << F) | (1 << (F - 1))),
+          $sformatf("loop_core hand-over: the turn loads the code of 4 edges before (%0d, want %0d)",
+                    int'(u_gear.dac) - c1, -2));
+    check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
+          $sformatf("loop_core hand-over: tracking gain after the load, not yet settled (%0d)", u_gear.gain_now));
+    begin : hv_settled
+      int n_set;
+      n_set = -1;
+      for (int n = 1; n <= 8; n++) begin
+        edges(1);
+        if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
+      end
+      check(n_set == 5, $sformatf("loop_core hand-over: settled on the 5th edge after the load (%0d)", n_set));
+    end
     edges(4);
     c0 = int'(u_core.u_track.acc);
     c_bb = 1'b0;
@@ -436,12 +461,6 @@ module tb_ilcm_track;
     edges(1);
     check(int'(u_core.u_track.acc) == c0 - C_GAIN, "loop_core: bb fell: first step up at the third edge");
     check(c_out[CND+3] === 1'b0, "loop_core: bb_sync field low");
-    // the gear core saw the same decisions: two sign changes, 7 decisions apart, both among its
-    // last ACQ_HIST = 20 (a pull-in's worth): still acquiring (ilcm_acq_bal needs ACQ_TOGGLES = 3)
-    check(!u_gear.acq_bal && !u_gear.gearing && u_gear.gain_now == 12'd1024,
-          $sformatf("loop_core gear: two sign changes do not end acquisition (%b %0d)", u_gear.acq_bal,
-                    u_gear.gain_now));
-
     // ---- ilcm_loop_core: div16 in the output vector toggles on every rising div8 edge
     begin : core_div16
       int n_tg;
@@ -457,57 +476,6 @@ module tb_ilcm_track;
       check(n_tg == 64, $sformatf("loop_core: div16 field toggles on each of 64 div8 edges (%0d)", n_tg));
       check(c_out[CND] === u_core.div16, "loop_core: div16 field is the divider's output");
     end
-    // a dither about the null at the model's limit cycle at the acquisition gain, a sign change
-    // every 9 cycles, after more than 20 one-sided decisions (the div16 checks above): the 3rd
-    // change comes 18 decisions after the 1st, so the three are among the last ACQ_HIST = 20 only
-    // together with the decision before the first change; ilcm_acq_bal raises bal on the edge
-    // that takes the 3rd change's decision (the third edge after bb changes: two synchroniser
-    // flops, then the history) and the gear starts on the next (a history of 19 or 12 would not
-    // end acquisition here; 3 changes every 2 cycles would with either)
-    begin : gear_dither
-      bit early;
-      early = 0;
-      for (int n = 0; n < 2; n++) begin
-        c_bb = ~c_bb;
-        for (int i = 0; i < 9; i++) begin
-          edges(1);
-          early |= u_gear.gearing || u_gear.acq_bal;
-        end
-      end
-      check(!early && u_gear.gain_now == 12'd1024,
-            "loop_core gear: two sign changes 9 cycles apart do not end acquisition");
-      c_bb = ~c_bb;
-      edges(2);
-      check(!u_gear.acq_bal && !u_gear.gearing,
-            "loop_core gear: the 3rd change, two edges on (in the synchroniser): no bal yet");
-      edges(1);
-      check(u_gear.acq_bal && !u_gear.gearing,
-            "loop_core gear: the 3rd change's decision taken, 3 changes among the last 20: bal");
-      edges(1);
-      check(u_gear.gearing && u_gear.gain_now == 12'd512,
-            $sformatf("loop_core gear: the next edge ends acquisition, gain halved (%0d)", u_gear.gain_now));
-    end
-    // the settled flag (defaults: TRK_MIN = 6 cycles at the tracking gain, 2 sign changes among the
-    // last HIST = 16 decisions): the decisions keep changing sign every 2 cycles, so the count alone
-    // times it; at_trk shows a quarter cycle after the edge that takes the gain to 256, trk_cnt counts
-    // the 6 edges after that one and the flag's flop takes it on the next: the 7th edge after at_trk
-    begin : gear_settled
-      int n_trk, n_set;
-      n_trk = -1;
-      n_set = -1;
-      for (int n = 1; n <= 24; n++) begin
-        if (n % 2 == 0) c_bb = ~c_bb;
-        edges(1);
-        if (n_trk < 0 && u_gear.at_trk) n_trk = n;
-        if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
-      end
-      check(n_trk >= 1 && n_trk <= 6 && u_gear.gearing && u_gear.gain_now == 12'd256,
-            $sformatf("loop_core gear: at the tracking gain 256 after the dither (edge %0d, %0d)", n_trk,
-                      u_gear.gain_now));
-      check(n_set - n_trk == 7,
-            $sformatf("loop_core: settled rises 7 edges after the tracking gain (%0d)", n_set - n_trk));
-    end
-
     // ---- ilcm_loop_core: sat_lo and sat_hi each in its own field, at both ends of the code
     c_bb = 1'b1;  // early: code down to 0
     edges(((C_PRESET + 16) * 1024) / C_GAIN + 16);

@@ -1,0 +1,84 @@
+// ilcm_handover: acquisition and its hand-over to tracking, shared by the product's sequencer
+// (ilcm_seq, state ACQ) and the transistor loop bench's logic (ilcm_loop_core), so that the bench
+// runs the product's rule. While run is high:
+//   hold   the first HOLD reference cycles: gain 0, the code holds (the decisions follow the start's
+//          pull-in by the injection, not the frequency error: docs/notes/loop-handover.md);
+//   acq    gain_acq; the first sign change that follows at least BLIND decisions of one sign is
+//          the turn: the code has passed the detector's balance and the loop's latency has carried
+//          it on (an earlier change is the pull-in's end; the count restarts from it). On that edge load is high and load_code is the code of BACK edges before (the code
+//          that was in effect when the phase crossed the balance, within the latency's spread);
+//          the integrator (ilcm_track's load port) takes it instead of its own step;
+//   trk    from the edge after the load: gain_trk, trk high.
+// run low clears everything (a new acquisition starts with a hold). The code history shifts in the
+// hold too, so HOLD + BLIND >= BACK gives a load_code from this acquisition (checked below).
+// Reset: asynchronous, active low; everything low.
+`timescale 1ns / 1ps
+
+module ilcm_handover #(
+    parameter int ND = ilcm_pkg::ND,
+    parameter int GW = ilcm_pkg::GW,
+    parameter int HOLD = ilcm_pkg::ACQ_HOLD,
+    parameter int BLIND = ilcm_pkg::ACQ_BLIND,
+    parameter int BACK = ilcm_pkg::ACQ_BACK
+) (
+    input  logic          clk_ref,
+    input  logic          rst_n,
+    input  logic          run,        // high: acquiring or tracking after it; low: clears
+    input  logic          bb_sync,    // synchronised decision, 1 = ring early
+    input  logic [ND-1:0] dac,        // the integrator's code
+    input  logic [GW-1:0] gain_acq,
+    input  logic [GW-1:0] gain_trk,
+    output logic [GW-1:0] gain,       // to the integrator
+    output logic          load,       // this edge: the integrator takes load_code
+    output logic [ND-1:0] load_code,
+    output logic          trk         // handed over: at the tracking gain
+);
+  localparam int HW = $clog2(HOLD + 2);
+  localparam int NW = $clog2(BLIND + 2);
+  logic [HW-1:0] hold_cnt;
+  logic [NW-1:0] n_dec;        // decisions taken since the hold, saturating at BLIND
+  logic hold_done, prev;
+  logic [ND-1:0] hist[BACK];   // hist[k]: the code k + 1 edges ago
+
+  initial begin
+    if (BACK < 1 || BLIND < 1 || HOLD + BLIND < BACK)
+      $error("ilcm_handover: needs BACK >= 1, BLIND >= 1 and HOLD + BLIND >= BACK");
+  end
+
+  assign hold_done = hold_cnt >= HW'(HOLD);
+  assign load = run && hold_done && !trk && (n_dec >= NW'(BLIND)) && (bb_sync != prev);
+  assign load_code = hist[BACK-1];
+  assign gain = trk ? gain_trk : hold_done ? gain_acq : '0;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      hold_cnt <= '0;
+      n_dec    <= '0;
+      prev     <= 1'b0;
+      trk      <= 1'b0;
+    end else if (!run) begin
+      hold_cnt <= '0;
+      n_dec    <= '0;
+      prev     <= 1'b0;
+      trk      <= 1'b0;
+    end else if (!hold_done) begin
+      hold_cnt <= hold_cnt + 1'b1;
+    end else if (!trk) begin
+      prev <= bb_sync;
+      // a sign change after fewer than BLIND one-sided decisions is the pull-in's end, not a turn:
+      // the count starts again from it
+      if (n_dec != '0 && bb_sync != prev) n_dec <= NW'(1);
+      else if (n_dec < NW'(BLIND)) n_dec <= n_dec + 1'b1;
+      if (load) trk <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < BACK; k++) hist[k] <= '0;
+    end else begin
+      hist[0] <= dac;
+      for (int k = 1; k < BACK; k++) hist[k] <= hist[k-1];
+    end
+  end
+endmodule
