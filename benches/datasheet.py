@@ -409,9 +409,9 @@ def summary(reason, most=200):
 
 
 # The register reset values that the section Modes writes as numbers (BIAS_WAIT = 40, SRCH_WIN =
-# 64, GAIN_ACQ 2 LSB a cycle = 2048 / 1024, CAL_WIN = 4096, MON_TOL = 3, 32-cycle lock windows),
+# 64, GAIN_ACQ 3 LSB a cycle = 3072 / 1024, CAL_WIN = 4096, MON_TOL = 3, 32-cycle lock windows),
 # checked against rtl/ilcm_pkg.sv: a changed reset value fails the datasheet until its text follows.
-MODES_PKG = {"R_BIAS_WAIT": 40, "R_SRCH_WIN": 64, "R_GAIN_ACQ": 2048, "R_CAL_WIN": 4096, "R_MON_TOL": 3,
+MODES_PKG = {"R_BIAS_WAIT": 40, "R_SRCH_WIN": 64, "R_GAIN_ACQ": 3072, "R_CAL_WIN": 4096, "R_MON_TOL": 3,
              "LK_WIN": 32}
 
 
@@ -1053,9 +1053,10 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
       "ring settle for BIAS_WAIT = 40 cycles (den rises half way); the band search sets the band code "
       "MSB first by counting div8 over SRCH_WIN = 64 cycles a trial (injection off, DAC at mid code); "
       "the same search finds the DAC's top two bits; then acquisition with injection on at GAIN_ACQ "
-      "(2 LSB a cycle) until 3 sign changes among the last 20 decisions (512 cycles at most), the "
-      "gain halved every 4 cycles to GAIN_TRK, and the lock flag after 2 balanced 32-cycle windows. "
-      "The sequencer's budget is about 720 to 830 cycles (3.6 to 4.2 us at 200 MHz, 2.4 to 2.8 us "
+      "(3 LSB a cycle, after one cycle of hold) until the decisions' first turn (512 cycles at most), "
+      "where the code of 3 cycles before is loaded and tracking at GAIN_TRK begins, and the lock flag "
+      "after 2 balanced 32-cycle windows. "
+      "The sequencer's budget is about 720 to 840 cycles (3.6 to 4.2 us at 200 MHz, 2.4 to 2.8 us "
       "at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the model.")
     w("- **Preset** (CTRL.preset = 1): the band and DAC searches are skipped; acquisition starts from "
       "BAND_SET and DAC_SET.")

@@ -160,10 +160,12 @@ STEP_CYCLES = 10        # reference cycles run after the step: its response k = 
                         # wander of 1.45 ps; -1.46 and -0.85 ps at k = 7 and 8): 10 cycles hold k = 7
                         # and 8 inside, and each cycle more costs about 50 core-seconds of CI's longest
                         # job (docs/notes/model-agreement.md, ci-time.md)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 2, 6  # the logic's settled flag (rtl/ilcm_loop_core.sv): 6 cycles at the
-                        # tracking gain (the loop's latency of 4, a decision to the ring, and 2 more) and 2
-                        # sign changes in the last 16 decisions (docs/notes/loop-cost.md, "The settled flag's
-                        # rule"; 8 cycles before; with 2 it rose while the phase still recovered)
+HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 3  # the logic's settled flag (rtl/ilcm_loop_core.sv): 3 cycles at the
+                        # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
+                        # in the last 16 decisions (the turn is one); on the model the flag rises by cycle
+                        # 20 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, beta 0.3 to 0.7, the
+                        # loop settled 3 or more cycles before it (docs/notes/loop-handover.md); 16, 2, 6
+                        # before, with the time-based gear
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran

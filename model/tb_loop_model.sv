@@ -32,7 +32,8 @@ module tb_loop_model;
   parameter int HV_GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ);
   parameter int HV_HIST = 16;
   parameter int HV_MIN_TOGGLES = 1;
-  parameter int HV_TRK_MIN = 5;
+  parameter int HV_TRK_MIN = 3;
+  parameter bit HV_RELOAD = 1'b1;
 
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
@@ -85,7 +86,7 @@ module tb_loop_model;
   // second ring model (10-bit code) on its own reference, started as the bench starts a run: reset
   // released before the first reference edge, which is cycle 0; the injection acts from it
   localparam int HND = ilcm_pkg::ND;
-  logic hv_clk = 1'b0, hv_rst_n = 1'b0, hv_bb;
+  logic hv_clk = 1'b0, hv_rst_n = 1'b1, hv_bb;  // rst_n falls in each case: an edge for Icarus' 4-state reset
   logic [HND+7:0] hv_out;
   ilcm_loop_core #(
       .PRESET(512),
@@ -93,6 +94,7 @@ module tb_loop_model;
       .HOLD(HV_HOLD),
       .BLIND(HV_BLIND),
       .BACK(HV_BACK),
+      .RELOAD(HV_RELOAD),
       .HIST(HV_HIST),
       .MIN_TOGGLES(HV_MIN_TOGGLES),
       .TRK_MIN(HV_TRK_MIN),
@@ -177,9 +179,20 @@ module tb_loop_model;
   int hv_code[HNC];
   real hv_e[HNC];
   bit hv_set[HNC];
-  function automatic real median_r(input real v[$]);
-    v.sort();
-    return (v.size() % 2) ? v[v.size() / 2] : 0.5 * (v[v.size() / 2 - 1] + v[v.size() / 2]);
+  real mq[32];  // the window's 32 values, for median32 (module scope: Icarus takes no queue argument)
+  function automatic real median32();  // insertion sort of mq, then the mean of the middle two
+    real t;
+    int j;
+    for (int i = 1; i < 32; i++) begin
+      t = mq[i];
+      j = i - 1;
+      while (j >= 0 && mq[j] > t) begin
+        mq[j+1] = mq[j];
+        j--;
+      end
+      mq[j+1] = t;
+    end
+    return 0.5 * (mq[15] + mq[16]);
   endfunction
   function automatic real wrap_ui(input real x);  // to (-0.5, 0.5]
     return x - $ceil(x - 0.5);
@@ -190,12 +203,12 @@ module tb_loop_model;
                                output bit ok_dac, output real start_ui, output real dac_err,
                                output int slips);
     real t_out, e_med, c_med, p;
-    real qv[$];
     int first, last_bad;
     t_out = 1.0 / (16.0 * fref);
     hv_ring.fref = fref;
     hv_ring.kdac = kdac;
-    hv_ring.code0 = 512.0 - real'(off) + (code0 - $floor(code0));  // the preset lies off LSB away
+    // the balance lies |off| + the fraction of +code0 from the preset, on the side of -off
+    hv_ring.code0 = 512.0 - real'(off) - ((off > 0) ? 1.0 : -1.0) * (code0 - $floor(code0));
     hv_ring.beta = beta;
     hv_ring.sigma_t = sigma;
     hv_ring.seed = 32'd11 + 32'(off + 16);
@@ -227,13 +240,11 @@ module tb_loop_model;
     slips = hv_ring.slips;
     if (s_flag < 0 || s_flag + 33 > HNC) return;
     first = s_flag + 1;
-    qv = {};
-    for (int k = first; k < first + 32; k++) qv.push_back(real'(hv_code[k]));
-    c_med = median_r(qv);
-    qv = {};
+    for (int k = 0; k < 32; k++) mq[k] = real'(hv_code[first + k]);
+    c_med = median32();
     // the window's median phase, taken about the window's first cycle's so that a wrap does not split it
-    for (int k = first; k < first + 32; k++) qv.push_back(wrap_ui((hv_e[k] - hv_e[first]) / t_out));
-    e_med = hv_e[first] + median_r(qv) * t_out;
+    for (int k = 0; k < 32; k++) mq[k] = wrap_ui((hv_e[first + k] - hv_e[first]) / t_out);
+    e_med = hv_e[first] + median32() * t_out;
     last_bad = -1;
     for (int k = 0; k < first + 32; k++) begin
       p = wrap_ui((hv_e[k] - e_med) / t_out);
@@ -375,32 +386,44 @@ module tb_loop_model;
     end
 
     if (mode == "handover") begin
-      int sf, si, sl, worst_sf, n_bad;
+      int sf, si, sl, worst_sf, n_bad, n_dac, n_set, n_late, n_noflag, n_far;
       bit oks, okd;
       real su, de;
       int offs[6] = '{4, 5, 6, -4, -5, -6};
       real phs[6] = '{0.25, 0.30, 0.35, -0.25, -0.30, -0.35};
-      $display("== handover: ilcm_loop_core (HOLD %0d BLIND %0d BACK %0d GAIN_ACQ %0d, settled: TRK_MIN %0d MIN_TOGGLES %0d HIST %0d) around the ring model",
-               HV_HOLD, HV_BLIND, HV_BACK, HV_GAIN_ACQ, HV_TRK_MIN, HV_MIN_TOGGLES, HV_HIST);
+      $display("== handover: ilcm_loop_core (HOLD %0d BLIND %0d BACK %0d RELOAD %0d GAIN_ACQ %0d, settled: TRK_MIN %0d MIN_TOGGLES %0d HIST %0d) around the ring model",
+               HV_HOLD, HV_BLIND, HV_BACK, HV_RELOAD, HV_GAIN_ACQ, HV_TRK_MIN, HV_MIN_TOGGLES, HV_HIST);
       $display("   flag: the settled flag's cycle (first reference edge = 0); settle: lock_verdict's settle index; done at flag + 43");
       for (int vi = 0; vi < 4; vi++) begin
         // views: linear pull, one lock point; then two lock points with the sinusoidal pull; each
         // noiseless and with 0.5 ps of detector noise; DAC lag 0
         worst_sf = 0;
         n_bad = 0;
+        n_dac = 0;
+        n_set = 0;
+        n_late = 0;
+        n_noflag = 0;
+        n_far = 0;
         for (int bi = 0; bi < 5; bi++)
         for (int oi = 0; oi < 6; oi++)
         for (int pi = 0; pi < 6; pi++) begin
           handover_case(betas[bi], offs[oi], phs[pi], (vi % 2) * 0.5e-12, 0.0, (vi < 2) ? 1 : 2,
                         vi >= 2, sf, si, oks, okd, su, de, sl);
           if (sf > worst_sf || sf < 0) worst_sf = (sf < 0) ? 999 : sf;
-          if (!(oks && okd) || sf < 0 || sf > 22) n_bad++;
+          if (!(oks && okd) || sf < 0 || sf > 20) n_bad++;
+          if (sf < 0) n_noflag++;
+          else begin
+            if (!okd) n_dac++;
+            if (!oks) n_set++;
+            if (sf > 20) n_late++;
+            if (de > 2.0 || de < -2.0) n_far++;
+          end
           $display("handover view=%0d beta=%.1f off=%0d ph0=%.2f: flag=%0d settle=%0d settled_before=%0d start_dac_ok=%0d start_ui=%.3f final_code_err=%.2f slips=%0d",
                    vi, betas[bi], offs[oi], phs[pi], sf, si, oks, okd, su, de, sl);
         end
-        $display("handover_summary view=%0d (%s, sigma %.1f ps): worst_flag=%0d cases_missed=%0d of 180",
+        $display("handover_summary view=%0d (%s, sigma %.1f ps): worst_flag=%0d cases_missed=%0d of 180 (no flag %0d, start_dac_ok 0: %0d, not settled before the window: %0d, flag after cycle 20: %0d; window's code more than 2 LSB from the balance: %0d)",
                  vi, (vi < 2) ? "one lock point, linear pull" : "two lock points, sinusoidal pull",
-                 (vi % 2) * 0.5, worst_sf, n_bad);
+                 (vi % 2) * 0.5, worst_sf, n_bad, n_noflag, n_dac, n_set, n_late, n_far);
       end
     end
 

@@ -19,7 +19,8 @@ module ilcm_handover #(
     parameter int GW = ilcm_pkg::GW,
     parameter int HOLD = ilcm_pkg::ACQ_HOLD,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
-    parameter int BACK = ilcm_pkg::ACQ_BACK
+    parameter int BACK = ilcm_pkg::ACQ_BACK,
+    parameter bit RELOAD = 1'b1
 ) (
     input  logic          clk_ref,
     input  logic          rst_n,
@@ -30,6 +31,7 @@ module ilcm_handover #(
     input  logic [GW-1:0] gain_trk,
     output logic [GW-1:0] gain,       // to the integrator
     output logic          load,       // this edge: the integrator takes load_code
+    output logic          turn,       // this edge: the turn (a load that ends acquisition)
     output logic [ND-1:0] load_code,
     output logic          trk         // handed over: at the tracking gain
 );
@@ -37,7 +39,8 @@ module ilcm_handover #(
   localparam int NW = $clog2(BLIND + 2);
   logic [HW-1:0] hold_cnt;
   logic [NW-1:0] n_dec;        // decisions taken since the hold, saturating at BLIND
-  logic hold_done, prev;
+  logic hold_done, prev, reloaded, early_chg;
+  logic [ND-1:0] c_start;      // the code when the acquisition gain started
   logic [ND-1:0] hist[BACK];   // hist[k]: the code k + 1 edges ago
 
   initial begin
@@ -46,8 +49,13 @@ module ilcm_handover #(
   end
 
   assign hold_done = hold_cnt >= HW'(HOLD);
-  assign load = run && hold_done && !trk && (n_dec >= NW'(BLIND)) && (bb_sync != prev);
-  assign load_code = hist[BACK-1];
+  // early_chg: the first sign change after fewer than BLIND one-sided decisions (the start's
+  // pull-in ending): with RELOAD the code goes back to c_start, undoing the moves the pull-in made
+  assign early_chg = RELOAD && run && hold_done && !trk && !reloaded && (n_dec != '0)
+                     && (n_dec < NW'(BLIND)) && (bb_sync != prev);
+  assign load = (run && hold_done && !trk && (n_dec >= NW'(BLIND)) && (bb_sync != prev)) || early_chg;
+  assign load_code = early_chg ? c_start : hist[BACK-1];
+  assign turn = load && !early_chg;
   assign gain = trk ? gain_trk : hold_done ? gain_acq : '0;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -56,20 +64,26 @@ module ilcm_handover #(
       n_dec    <= '0;
       prev     <= 1'b0;
       trk      <= 1'b0;
+      reloaded <= 1'b0;
+      c_start  <= '0;
     end else if (!run) begin
       hold_cnt <= '0;
       n_dec    <= '0;
       prev     <= 1'b0;
       trk      <= 1'b0;
+      reloaded <= 1'b0;
     end else if (!hold_done) begin
       hold_cnt <= hold_cnt + 1'b1;
+      c_start  <= dac;
     end else if (!trk) begin
       prev <= bb_sync;
+      if (n_dec == '0) c_start <= dac;
+      if (early_chg) reloaded <= 1'b1;
       // a sign change after fewer than BLIND one-sided decisions is the pull-in's end, not a turn:
       // the count starts again from it
       if (n_dec != '0 && bb_sync != prev) n_dec <= NW'(1);
       else if (n_dec < NW'(BLIND)) n_dec <= n_dec + 1'b1;
-      if (load) trk <= 1'b1;
+      if (turn) trk <= 1'b1;
     end
   end
 

@@ -1,13 +1,13 @@
 // ilcm_loop_core: the logic that acts during a closed-loop transistor run, as one module for
 // co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) with the
-// product's gains and gear shift (the registers' reset values in ilcm_pkg: R_GAIN_ACQ until the
-// decisions dither about the detector's null (ilcm_acq_bal, the rule that ilcm_seq's ACQ state
-// uses), then halved every GEAR_STEP reference cycles down to R_GAIN_TRK, as ilcm_seq's GEAR state
-// does), the last divide-by-2
+// product's gains and acquisition (the registers' reset values in ilcm_pkg, and ilcm_handover, the
+// rule of ilcm_seq's ACQ state: the code held ACQ_HOLD cycles, R_GAIN_ACQ to the decisions' first
+// turn, the code of ACQ_BACK cycles before loaded, then R_GAIN_TRK), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
 // step and the done flag on which ngspice stops. It is a test top, not the product's controller:
-// the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band, trim, en and inj_en do not change during a run, so the deck drives them from
-// kit tie cells, not from here.
+// the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band,
+// trim, en and inj_en do not change during a run, so the deck drives them from kit tie cells, not
+// from here.
 //
 // ngspice's Verilator wrapper (vlnggen) reorders a module's ports, so this module has exactly one
 // packed input vector and one packed output vector; the bit map below is the deck's contract:
@@ -26,27 +26,25 @@
 //   out_v[ND+6]    step_n    its complement (the mux's other select)
 //   out_v[ND+7]    done      STEP_CYCLES reference cycles after the step: the run may stop
 //
-// settled: the gear has reached the tracking gain, the integrator has tracked at it for at least
-// TRK_MIN cycles and the synchronised decision has changed at least MIN_TOGGLES times over the
-// last HIST cycles (gear cycles included). While the code slews towards its target every decision
-// has one sign; once the loop dithers about its target they alternate. At the tracking gain
-// (1/16 LSB a cycle) and three cycles of latency that dither is slow, about 2 sign changes in 14
-// cycles, so MIN_TOGGLES = 2 in HIST = 16 (4 in 16, the setting before, never rose in a tt run
-// that sat at its null). The pull-in of the start, which once raised an earlier flag (8 and 2,
-// judged from the start), is over before the gear reaches the tracking gain: the flag is judged
-// only from there. TRK_MIN = 6: the loop's latency (a decision reaches the code 3 cycles later and
-// the detector sees the new code one cycle after that), so that every code change made at a gear
-// gain has reached the ring, and 2 cycles more; it then rises on the 7th edge after the one at which
-// the gear reaches the tracking gain (8, the setting before, rose 7 cycles after the tt run had
-// settled, where the lock criterion needs 3). The flag only times the run; the bench measures from
-// the waveforms whether the loop had settled before the lock window, and a flag that came too early
-// shows there as not locked.
+// settled: the hand-over has loaded its code and the integrator has tracked at the tracking gain
+// for at least TRK_MIN cycles since, and the synchronised decision has changed at least MIN_TOGGLES
+// times over the last HIST cycles (the turn is one). TRK_MIN = 3: on the loop model (model/
+// tb_loop_model.sv +mode=handover) the phase and code are within the lock criterion's tolerances
+// from the load's edge on, and the criterion wants them so from 4 cycles before the window, which
+// starts on the edge after the flag; the flag rises on the 4th edge after the load. The cycle
+// budget of a bench run (reference edges from the first): reset and TRK_WAIT 3, hold 1, the slew
+// and the turn 8 to 13, the load to the flag 4: the flag by cycle 20 on the model from starts 4 to
+// 6 LSB and 0.25 to 0.35 of a period off (beta 0.3 to 0.7); then the window 32, the step and
+// STEP_CYCLES 10: done by cycle 63 (docs/notes/loop-handover.md). The flag only times the run; the
+// bench measures from the waveforms whether the loop had settled before the lock window, and a flag
+// that came too early shows there as not locked.
 //
 // Per-run settings are parameters, set when the co-simulation object is built
 // (iverilog -P ilcm_loop_core.NAME=V, or verilator -GNAME=V): see benches/build_cosim.sh.
 //   PRESET      DAC code the run starts from
 //   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
-//   GAIN_ACQ    acquisition step (default: its reset value); GEAR_STEP cycles a halving (package)
+//   GAIN_ACQ    acquisition step (default: its reset value)
+//   HOLD, BLIND, BACK, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
 //   TRK_WAIT    reference cycles after the reset's release before tracking starts
 //   HIST, MIN_TOGGLES, TRK_MIN, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps
@@ -61,10 +59,11 @@ module ilcm_loop_core #(
     parameter int HOLD = ilcm_pkg::ACQ_HOLD,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
     parameter int BACK = ilcm_pkg::ACQ_BACK,
+    parameter bit RELOAD = 1'b1,
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
     parameter int MIN_TOGGLES = 1,
-    parameter int TRK_MIN = 4,
+    parameter int TRK_MIN = 3,
     parameter int WINDOW = 32,
     parameter int STEP_CYCLES = 16,
     parameter bit TRACE = 1'b0
@@ -113,7 +112,8 @@ module ilcm_loop_core #(
       .GW(GW),
       .HOLD(HOLD),
       .BLIND(BLIND),
-      .BACK(BACK)
+      .BACK(BACK),
+      .RELOAD(RELOAD)
   ) u_handover (
       .clk_ref  (clk_ref),
       .rst_n    (rst_ns),
@@ -124,6 +124,7 @@ module ilcm_loop_core #(
       .gain_trk (GAIN_V),
       .gain     (gain_now),
       .load     (hv_load),
+      .turn     (),
       .load_code(hv_code),
       .trk      (at_trk)
   );

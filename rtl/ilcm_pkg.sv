@@ -66,7 +66,7 @@ package ilcm_pkg;
   localparam logic [NB-1:0] R_BAND = 6'd32;          // mid band
   localparam logic [ND-1:0] R_DAC = 10'd512;         // mid code
   localparam logic [NT-1:0] R_TRIM = 5'd16;          // nominal clk_bb timing
-  localparam logic [GW-1:0] R_GAIN_ACQ = 12'd2048;   // 2 LSB a reference cycle (acquisition)
+  localparam logic [GW-1:0] R_GAIN_ACQ = 12'd3072;   // 3 LSB a reference cycle (acquisition)
   localparam logic [GW-1:0] R_GAIN_TRK = 12'd64;     // 64/1024 LSB a reference cycle (tracking)
   localparam logic [9:0] R_BIAS_WAIT = 10'd40;       // reference cycles from en to the first count
   localparam logic [7:0] R_SRCH_WIN = 8'd64;         // reference cycles a search window
@@ -83,9 +83,9 @@ package ilcm_pkg;
   localparam int LK_BAL_HI = 24;
   localparam int LK_SLEW = 2;      // a slewing window: early decisions <= LK_SLEW or >= WIN - LK_SLEW
   localparam int LK_GOOD = 2;      // balanced windows in a row, at the tracking gain, for the lock flag
-  localparam int ACQ_HOLD = 5;     // acquisition's first cycles with the code held (ilcm_handover)
-  localparam int ACQ_BLIND = 3;    // decisions after the hold before a sign change counts as the turn
-  localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
+  localparam int ACQ_HOLD = 1;     // acquisition's first cycles with the code held (ilcm_handover)
+  localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as the turn
+  localparam int ACQ_BACK = 3;     // the turn loads the code of ACQ_BACK edges before
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone
   localparam int CAL_SETTLE = 256; // reference cycles for the loop to settle after a trim step
   localparam int CAL_AVG_LOG2 = 8; // 2^8 cycles averaged for the tracked code

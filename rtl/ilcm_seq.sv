@@ -24,22 +24,21 @@
 //              kept when the count is at most the target); the code is then set to the middle of
 //              the interval that is left. When every trial went one way and the last count is more
 //              than FAIL_TOL off the target, the target is out of reach: FAIL (cause 1).
-//   ACQ     4  injection on, the integrator tracking from that code with GAIN_ACQ; the lock
-//              detector idle (lk_run low). Acquisition ends on ilcm_acq_bal's rule, the one the
-//              transistor loop bench's logic (ilcm_loop_core) uses: ACQ_TOGGLES = 3 sign changes of
-//              bb_sync among the last ACQ_HIST = 20 decisions taken in ACQ (the history is cleared
-//              outside ACQ); then GEAR. Bound by count: ACQ_MAX x LK_WIN = 512 reference cycles in
-//              ACQ since the acquisition began (a return from TRK goes on counting; a start from a
-//              search, the presets or a relock counts from 0), or the integrator clamped at an end
-//              of the DAC (sat_lo / sat_hi, any cycle): after a search or from presets, FAIL
-//              (cause 2); after a relock, the band search is redone.
-//   GEAR   11  the gain halves every GEAR_STEP cycles from GAIN_ACQ until it reaches GAIN_TRK (a
-//              step at once to the small gain would leave the code up to about GAIN_ACQ x 4 cycles
-//              of latency off, which the small gain slews back only in hundreds of cycles), then TRK.
+//   ACQ     4  injection on, the integrator tracking from that code; the lock detector idle (lk_run
+//              low). Acquisition and its hand-over are ilcm_handover's, the rule that the transistor
+//              loop bench's logic (ilcm_loop_core) uses: the code held ACQ_HOLD cycles (the start's
+//              pull-in), then GAIN_ACQ; a sign change of bb_sync after fewer than ACQ_BLIND one-sided
+//              decisions (the pull-in ending) reloads the start's code once; the first one after at
+//              least ACQ_BLIND is the turn: the integrator takes the code of ACQ_BACK cycles before
+//              (load) and the state goes to TRK on that edge. Bound by count: ACQ_MAX x LK_WIN = 512
+//              reference cycles in ACQ since the acquisition began (a return from TRK goes on
+//              counting; a start from a search, the presets or a relock counts from 0), or the
+//              integrator clamped at an end of the DAC (sat_lo / sat_hi, any cycle): after a search
+//              or from presets, FAIL (cause 2); after a relock, the band search is redone.
 //   TRK     5  GAIN_TRK; LK_GOOD balanced windows in a row set the lock flag (LOCKED); a slewing
-//              window goes back to ACQ. The lock detector's windows start with GEAR (lk_run rises
-//              on leaving ACQ), so the first one holds GEAR's 20 cycles and 12 of TRK, as when ACQ
-//              ended on a window's end.
+//              window goes back to ACQ (a hand-over that loaded a code far from the balance walks
+//              one-sided at the tracking gain: acquisition again). The lock detector's windows start
+//              with TRK (lk_run rises at the turn).
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
 //              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
@@ -70,20 +69,17 @@
 //   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake)   414
 //   FINE: 2 trials x 69                                          138
 //   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
-//        DAC step; at GAIN_ACQ = 2 LSB a cycle a band whose DAC spans about 5 % of f slews that in
-//        under 100 cycles; then 20 decisions with 3 sign changes among them: at least 20 cycles;
-//        the model's limit cycle about the null changes sign every 7 to 9 cycles     56 .. 130
+//        DAC step; at GAIN_ACQ = 3 LSB a cycle a band whose DAC spans about 5 % of f slews that in
+//        under 70 cycles, then the turn 5 to 8 cycles after the code passes the balance   10 .. 80
 //        (bound: 512)
-//   GEAR: 5 halvings of the gain (2048 to 64 = GAIN_TRK) x GEAR_STEP 4   20
-//   TRK: LK_GOOD = 2 balanced windows from GEAR's start (2 x 32 + 2 - 20)  46 .. 78
-//   total                                                   about 720 .. 830 cycles:
-//   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.3 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
-// The model with the test parameters (tests/cases/model_params_*.txt) locked in 715 cycles at
-// 200 MHz (3.59 us), 748 at 250 MHz (3.00 us) and 787 at 300 MHz (2.63 us); with the end of
-// acquisition on a balanced window (before): 723, 755, 851 (model/run_cold_start.sh). The model's
-// limit cycle at GAIN_ACQ changes sign every 7 to 9 cycles without detector noise, so 3 changes
-// span 16 to 20 decisions: ACQ_HIST = 20 holds them; with 12 they came only from the detector's
-// noise, and a noiseless model did not leave ACQ (docs/notes/logic-acq-exit.md).
+//   TRK: LK_GOOD = 2 balanced windows from the turn (2 x 32 + 2)                     66 .. 130
+//        (a hand-over far off the balance: a slewing window, ACQ again, one more turn)
+//   total                                                   about 720 .. 840 cycles:
+//   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.4 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
+// The model with the test parameters (tests/cases/model_params_*.txt, model/run_cold_start.sh)
+// locked in 728 cycles at 200 MHz (3.65 us), 825 at 250 MHz (3.31 us), 776 at 300 MHz (2.60 us) and
+// 837 with the detector's offset negative (3.36 us); with the time-based gear before: 715, 748, 787
+// and 716 (docs/notes/loop-handover.md).
 `timescale 1ns / 1ps
 
 module ilcm_seq
@@ -183,7 +179,7 @@ module ilcm_seq
   // ---- acquisition and its hand-over (ilcm_handover, the rule of the transistor loop bench's logic
   // too): the code held for the pull-in, GAIN_ACQ to the turn, then the code of ACQ_BACK edges before
   // the turn loaded and TRK; it clears whenever the sequencer is outside ACQ
-  logic hv_load, hv_trk_unused;
+  logic hv_load, hv_turn, hv_trk_unused;
   ilcm_handover u_handover (
       .clk_ref  (clk_ref),
       .rst_n    (rst_n),
@@ -194,10 +190,13 @@ module ilcm_seq
       .gain_trk (gain_trk),
       .gain     (gain_hv),
       .load     (hv_load),
+      .turn     (hv_turn),
       .load_code(load_code),
       .trk      (hv_trk_unused)
   );
   assign load = hv_load && (st == S_ACQ) && trk_en;
+  logic turn;
+  assign turn = hv_turn && (st == S_ACQ) && trk_en;
   // acquisition's bound: ACQ_MAX lock-detector windows' worth of reference cycles
   localparam int ACQ_CYCLES = ACQ_MAX * LK_WIN;
   localparam int AQW = $clog2(ACQ_CYCLES);
@@ -406,7 +405,7 @@ module ilcm_seq
             if (sat_lo || sat_hi || acq_cyc == AQW'(ACQ_CYCLES - 1)) begin
               if (searched || from_preset) goto_fail(3'd2);
               else begin_band();
-            end else if (load) begin
+            end else if (turn) begin
               st <= S_TRK;
               n_good <= '0;
               lk_run <= 1'b1;

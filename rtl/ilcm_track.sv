@@ -8,7 +8,7 @@
 // code by 2^-F LSB a reference cycle: the fraction sets how slow (how narrow) the loop can be
 // made without a DAC finer than one LSB. dac is acc's integer part.
 // Defaults (ilcm_pkg): ND = 10, F = 10, GW = 12, so a gain reaches 4095/1024, about 4 LSB a cycle.
-// ilcm_ctrl uses two gains: GAIN_ACQ (2 LSB a cycle) to slew from the code left by the search, then
+// ilcm_ctrl uses two gains: GAIN_ACQ (3 LSB a cycle) to slew from the code left by the search, then
 // GAIN_TRK (64/1024 LSB a cycle) to track (docs/notes/logic-gain.md, docs/registers.md).
 // The co-simulation top ilcm_loop_core sets ND = 8, GW = 8 for its deck.
 // acc saturates at 0 and at 2^(ND+F)-1; sat_lo / sat_hi are high after an update that was

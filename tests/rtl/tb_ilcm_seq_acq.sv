@@ -2,10 +2,11 @@
 // synchronised decision, the clamp flags, the lock detector's verdicts, the div8 count) are driven
 // here, not simulated. What it checks:
 //   - reset: state OFF, lock and lk_run low, before any clock edge;
-//   - from presets, ACQ: the hold (gain 0) for ACQ_HOLD = 5 edges, then the acquisition gain; a
-//     sign change after 2 one-sided decisions (the pull-in's end) keeps ACQ; the first change after
-//     3 one-sided decisions is the turn: TRK on that edge (ilcm_handover loads the balance), lk_run
-//     high (the lock detector's windows start with TRK), the tracking gain;
+//   - from presets, ACQ: the hold (gain 0) for ACQ_HOLD = 1 edge, then the acquisition gain; a
+//     sign change after 2 one-sided decisions (the pull-in's end) reloads the start's code and keeps
+//     ACQ; the first change after 5 one-sided decisions is the turn: TRK on that edge
+//     (ilcm_handover loads the balance), lk_run high (the lock detector's windows start with TRK),
+//     the tracking gain;
 //   - the lock flag after LK_GOOD = 2 balanced windows in TRK, not after 1;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
@@ -138,8 +139,8 @@ module tb_ilcm_seq_acq;
     check(ok, {why, ": ACQ reached from the presets"});
   endtask
 
-  // the hand-over, called on the edge that entered ACQ: the hold's 5 edges and 5 late decisions,
-  // then one early: the turn, TRK on that edge
+  // the hand-over, called on the edge that entered ACQ: the hold's edge and 9 late decisions, then
+  // one early: the turn, TRK on that edge
   task automatic turn_to_trk(input string why);
     feed("0000000000");
     check(state == 4'(S_ACQ) && !dut.load, {why, ": one-sided decisions: ACQ, no load"});
@@ -156,8 +157,8 @@ module tb_ilcm_seq_acq;
   int n0;
   bit ok;
   initial begin
-    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 5 && ACQ_BLIND == 3 && ACQ_BACK == 4 && LK_GOOD == 2,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 5, ACQ_BLIND 3, ACQ_BACK 4, LK_GOOD 2");
+    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 1 && ACQ_BLIND == 5 && ACQ_BACK == 3 && LK_GOOD == 2,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 1, ACQ_BLIND 5, ACQ_BACK 3, LK_GOOD 2");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -181,17 +182,19 @@ module tb_ilcm_seq_acq;
     // ---- from presets: ACQ, the hold, a change after 2 decisions (the pull-in's end) kept in ACQ,
     // then the turn after 3 one-sided decisions: TRK
     to_acq("presets");
-    edges(1);
-    check(gain == 12'd0 && inj_en && trk_en && !lk_run && band == 6'd20,
-          $sformatf("ACQ: the hold (gain 0), injection and tracking on, lock detector idle (%0d %b %b %b)",
-                    gain, inj_en, trk_en, lk_run));
-    feed("0000");  // with the edge above: the hold's 5 edges
-    check(gain == 12'd2048, $sformatf("after the hold: acquisition gain (%0d)", gain));
+    check(gain == 12'd0 && inj_en && !lk_run && band == 6'd20,
+          $sformatf("ACQ: the hold (gain 0), injection on, lock detector idle (%0d %b %b)",
+                    gain, inj_en, lk_run));
+    feed("0");  // the hold's edge
+    check(gain == 12'd2048 && trk_en, $sformatf("after the hold: acquisition gain, tracking on (%0d %b)", gain, trk_en));
     feed("00");
-    feed("1");
-    check(state == 4'(S_ACQ) && !lk_run, "a change after 2 one-sided decisions: still ACQ");
-    feed("11");
-    check(state == 4'(S_ACQ) && !dut.load, "3 one-sided decisions: still ACQ, no load");
+    bb_sync = 1'b1;
+    #0.01;
+    check(dut.load && !dut.turn, "a change after 2 one-sided decisions: the start's code reloaded, no turn");
+    edges(1);
+    check(state == 4'(S_ACQ) && !lk_run, "after the reload: still ACQ");
+    feed("1111");
+    check(state == 4'(S_ACQ) && !dut.load, "5 one-sided decisions: still ACQ, no load");
     feed("0");
     check(state == 4'(S_TRK) && lk_run && gain == 12'd64,
           $sformatf("the turn: TRK on that edge, lk_run high, tracking gain (%0d %b %0d)", state, lk_run, gain));
@@ -227,7 +230,7 @@ module tb_ilcm_seq_acq;
       any = 0;
       for (int i = 0; i < 19; i++) begin
         edges(1);
-        any |= (state != 4'(S_ACQ)) || (dut.load !== 1'b0) || (i < 4 && gain != 12'd0);
+        any |= (state != 4'(S_ACQ)) || (dut.load !== 1'b0) || (i > 0 && gain != 12'd2048);
       end
       check(!any, "back in ACQ: the hold again, no turn from one-sided decisions (19 cycles)");
     end

@@ -28,7 +28,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 | 0x02 | BAND_SET | [5:0] | 32 | band override, and the preset band of CTRL.preset |
 | 0x03 | DAC_SET | [9:0] | 512 | DAC override, and the preset code of CTRL.preset |
 | 0x04 | TRIM_SET | [4:0] | 16 | trim override, and the trim the sequence starts from |
-| 0x05 | GAIN_ACQ | [11:0] | 2048 | acquisition gain, in 2^-10 LSB a reference cycle (2 LSB a cycle) |
+| 0x05 | GAIN_ACQ | [11:0] | 3072 | acquisition gain, in 2^-10 LSB a reference cycle (3 LSB a cycle) |
 | 0x06 | GAIN_TRK | [11:0] | 64 | tracking gain, in 2^-10 LSB a reference cycle (0.0625 LSB a cycle) |
 | 0x07 | BIAS_WAIT | [9:0] | 40 | reference cycles from en rising to the first count (bias and ring settling); den rises half way (see Outputs to the macro) |
 | 0x08 | SRCH_WIN | [7:0] | 64 | reference cycles a search window (div8 counts 2 x SRCH_WIN on target) |
@@ -75,12 +75,14 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 Lock detector window 32 reference cycles; a balanced window has 8 to 24 early decisions, 64 +/- 1
 div8 edges and no integrator clamp; a slewing window has at most 2 or at least 30 early decisions,
 a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
-gain; loss of lock on one slewing window. Gain steps from GAIN_ACQ to GAIN_TRK every GEAR_STEP = 4 cycles (ilcm_pkg).
-Acquisition ends when the synchronised decision has changed sign at least ACQ_TOGGLES = 3 times
-among the last ACQ_HIST = 20 decisions taken in it (the rule of the transistor loop bench's logic
-too); it gets ACQ_MAX x LK_WIN = 16 x 32 = 512 reference cycles, and an integrator clamp in any of
-them ends it (FAIL after a search or from presets, the band search after a relock). The lock
-detector runs from the gear shift on. The calibration settles 256 cycles (after a count, no window
+gain; loss of lock on one slewing window. Acquisition and its hand-over (rtl/ilcm_handover.sv, the
+rule of the transistor loop bench's logic too): the code held ACQ_HOLD = 1 cycle, then GAIN_ACQ;
+the first sign change of the synchronised decision after fewer than ACQ_BLIND = 5 one-sided
+decisions (the start's pull-in ending) reloads the code the acquisition started from, once; the
+first one after at least 5 is the turn: the integrator takes the code of ACQ_BACK = 3 cycles
+before and the sequencer goes to tracking at GAIN_TRK. Acquisition gets ACQ_MAX x LK_WIN = 16 x 32
+= 512 reference cycles, and an integrator clamp in any of them ends it (FAIL after a search or from
+presets, the band search after a relock). The lock detector runs from the turn on. The calibration settles 256 cycles (after a count, no window
 of these is judged) and averages 256 cycles between counts. Monitor window 1024 reference cycles.
 
 ## How the gains' reset values were chosen
@@ -97,5 +99,7 @@ with a phase margin of about 83 deg for 4 cycles of latency; the time-domain mod
 1.06 MHz at 200 to 300 MHz of reference (model/run_fstep.sh, docs/notes/logic-gain.md). These are model figures from the first-order
 relations at the test parameters, not from the transistors; the specification's rows
 tracking_bandwidth and phase_margin judge the reset value with the parameters that the block
-benches measure at each corner. GAIN_ACQ = 2048 (2 LSB a cycle) slews the 0.8 % left by the search
-in about 80 cycles (docs/notes/logic-sequencer.md).
+benches measure at each corner. GAIN_ACQ = 3072 (3 LSB a cycle; 2048 before) slews the 0.8 % left
+by the search in about 55 cycles, and was chosen with the hand-over on the loop model: from starts
+4 to 6 LSB and 0.25 to 0.35 of a period off, the transistor loop bench's settled flag by cycle 20
+(docs/notes/loop-handover.md).

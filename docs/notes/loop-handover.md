@@ -1,0 +1,98 @@
+# Loop: the hand-over from acquisition to tracking (the time-based gear replaced)
+
+## Why
+The transistor loop bench at tt (benches/loop.py) needed 112 reference cycles: acquisition until 3
+sign changes among the last 20 decisions (at least 20 cycles), a gear of 4 halvings x 4 cycles,
+then the tracking gain (1/16 LSB a cycle) walking the 6 to 14 LSB that the gear left from the
+detector's balance while the settled flag waited for sign changes. The goal: the specification's
+whole lock criterion (benches/measure.py lock_verdict) in at most 65 cycles in all, so the settled
+flag by about cycle 20 after the first reference edge (20 + 32 + 10 + the reset).
+
+## The rule (rtl/ilcm_handover.sv, used by ilcm_seq's ACQ state and by ilcm_loop_core)
+- hold: ACQ_HOLD = 1 cycle with gain 0;
+- acquisition at GAIN_ACQ = 3 LSB a cycle (R_GAIN_ACQ 3072, 2048 before);
+- a sign change of the synchronised decision after fewer than ACQ_BLIND = 5 one-sided decisions is
+  the start's pull-in ending (the injection pulls the phase for several cycles, and the decisions
+  follow it, not the frequency error): the integrator is loaded back with the code the acquisition
+  started from (once), undoing the moves the pull-in made, and acquisition goes on;
+- the first sign change after at least 5 one-sided decisions is the turn: the integrator
+  (rtl/ilcm_track.sv's new load port) takes the code of ACQ_BACK = 3 cycles before, and tracking at
+  GAIN_TRK starts on the next edge (ilcm_seq: TRK, lk_run high, the lock flag after LK_GOOD = 2
+  balanced windows as before; a slewing window goes back to ACQ);
+- the bench's settled flag (ilcm_loop_core): TRK_MIN = 3 cycles at the tracking gain after the
+  load, and MIN_TOGGLES = 1 sign change among the last HIST = 16 decisions (the turn is one): the
+  flag rises on the 4th edge after the load (benches/loop.py HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 3;
+  16, 2, 6 before).
+GEAR (state 11), GEAR_STEP, ilcm_acq_bal, ACQ_HIST and ACQ_TOGGLES are gone.
+
+## The model study
+`bash model/run_loop_model.sh +mode=handover +kdac=0.372e6 +fref=250e6 +code0=512.3` (model; the
+logic is rtl/ilcm_loop_core.sv with the package's values, around model/ilcm_ring_bb_model.sv with
+the transistor loop's latency: two synchroniser flops, the accumulator, the code read half a cycle
+later; Kdac 0.0093 % of 4 GHz a code, as measured on the tt loop deck; DAC lag 0). Each start: the
+preset 4, 5 or 6 LSB (plus 0.3) either side of the balance, the first edge's phase +-0.25, 0.30,
+0.35 of an output period, beta 0.3 to 0.7: 180 starts a view. The run is judged as lock_verdict
+judges the transistor run (the window the 32 cycles after the flag's edge; medians; settled from 4
+cycles before the window; start at least 4 LSB from the window's median). Views: 0 and 1 one lock
+point with the linear pull (noiseless, 0.5 ps rms at the detector); 2 and 3 two lock points a
+period (the macro's injection and XOR, docs/notes/loop-two-lock-points.md) with a sinusoidal pull,
+weak near the unstable point between them. Icarus gives the same lines as Verilator.
+
+| view | flag by cycle (worst) | criterion met | window's code more than 2 LSB from the balance |
+|---|---|---|---|
+| 0 one point, noiseless | 20 | 180 of 180 | 144 of 180 |
+| 1 one point, 0.5 ps | 20 | 180 of 180 | 143 of 180 |
+| 2 two points, noiseless | 20 | 168 of 180 | 160 of 180 |
+| 3 two points, 0.5 ps | 20 | 168 of 180 | 163 of 180 |
+
+View 0 by beta ("opposite": the start's pull-in reads against the frequency error; 18 starts a
+row; flag: the settled flag's cycle; settle: lock_verdict's settle index):
+
+| beta | pull-in | flag | settle | settled before window | start_dac_ok | window code - balance (LSB) |
+|---|---|---|---|---|---|---|
+| 0.3 | with | 16 | 12 | 18 | 18 | -9.7 .. +9.7 |
+| 0.3 | opposite | 13 .. 14 | 9 .. 10 | 18 | 18 | -14.3 .. +14.3 |
+| 0.4 | with | 15 | 11 .. 12 | 18 | 18 | -6.7 .. +6.7 |
+| 0.4 | opposite | 13 .. 20 | 9 .. 17 | 18 | 18 | -11.3 .. +11.3 |
+| 0.5 | with | 14 .. 15 | 11 .. 12 | 18 | 18 | -4.7 .. +4.7 |
+| 0.5 | opposite | 19 .. 20 | 16 .. 17 | 18 | 18 | -4.7 .. +4.7 |
+| 0.6 | with | 14 | 10 | 18 | 18 | -3.7 .. +3.7 |
+| 0.6 | opposite | 18 | 14 | 18 | 18 | -3.7 .. +3.7 |
+| 0.7 | with | 13 .. 14 | 9 .. 10 | 18 | 18 | -2.7 .. +2.7 |
+| 0.7 | opposite | 16 .. 17 | 12 .. 13 | 18 | 18 | -2.7 .. +2.7 |
+
+View 2: flags 13 to 20, settle 9 to 17, except the 12 misses, all at beta 0.3 from +-0.25 of a
+period (the unstable point between the two lock points): the ring stays there, slips 2 or 3 times,
+the turn is taken during a slip, and the loop settles only from cycle 49 or 50.
+
+What the criterion does not show: at beta 0.3 and 0.4 the loaded code lies 5 to 14 LSB from the
+detector's balance (one lock point; up to 22 with two): a pull-in that lasts longer than the hold
+and the 5 blind decisions gives a turn that is no turn, or the turn comes late. The window passes
+because it is judged against its own median, and the code walks back at the tracking gain (2 LSB
+over the window, about 1.6 ps of phase at 0.78 ps a code). Settings that land nearer the balance
+cost time: ACQ_HOLD 5, ACQ_BLIND 3, ACQ_BACK 4, GAIN_ACQ 2048 left the code more than 2 LSB off in
+28 of 180 starts (view 0), with flags up to cycle 24 and 40 starts missing the criterion (a flag
+after cycle 20 or start_dac_ok 0). Other settings tried (scratch builds of the same study, -G):
+holds 0 to 6, blind counts 2 to 5, back-offs 2 to 5, GAIN_ACQ 2048 and 3072, TRK_MIN 2 to 5;
+with hold 3, blind 5 and GAIN_ACQ 3072, back-off 4 and TRK_MIN 2 missed the settled-before-window
+condition in every start of view 0, back-off 4 and TRK_MIN 3 in 72 of 180.
+
+## Cold start on the model (the product's logic, reset values)
+`bash model/run_cold_start.sh tests/cases/FILE` (model, test parameter files), before (the gear) ->
+now: model_params_fref200.txt 715 -> 728 cycles, 3.59 -> 3.65 us; model_params_typ.txt 748 -> 825,
+3.00 -> 3.31 us; model_params_fref300.txt 787 -> 776, 2.63 -> 2.60 us; model_params_offset_neg.txt
+716 -> 837, 2.87 -> 3.36 us. All within 5 us.
+
+## Tests run (tree of this note's commit)
+`bash tests/rtl/run.sh` (300 passed, 0 failed: tb_ilcm_handover new, tb_ilcm_track and
+tb_ilcm_seq_acq with the hand-over's checks, the lint clean), `python3 benches/logic.py` (13 cases,
+0 failures), the same with tests/faults/band_search_compare.patch in a copy (59 failures: caught),
+`make unit`, `make datasheet-check`.
+
+## Not run
+No transistor run with the new logic (benches/loop.py at any corner): the figures above are the
+model's. `python3 benches/model.py tt` (the model bench on transistor block runs, its cold_start
+at a corner) and `python3 benches/flow.py` were not run. The study has no DAC lag (tau_dac) and no
+detector offset; its pull-in is the linear or sinusoidal model's, not the transistors' (docs/notes/
+loop-deck-drift.md: the decisions followed the pull-in for 4 to 9 cycles at tt). No logic bench
+case for the hand-over from either lock point was added (benches/logic.sv is unchanged).
