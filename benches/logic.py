@@ -26,6 +26,7 @@ CASES_DIR = ROOT / "tests" / "cases"
 CASES = {
     "registers": "model_params_typ.txt",
     "preset_lock": "model_params_typ.txt",
+    "handover": "model_params_typ.txt",
     "cold_start": "model_params_typ.txt",
     "calibration": "model_params_typ.txt",
     "calibration_neg": "model_params_offset_neg.txt",

@@ -10,6 +10,11 @@
 //                 low turning the ring off
 //   preset_lock   from presets 24 LSB off the settling code: the lock flag, and the settled code
 //                 against the code where the model's ring runs beta e_null f fref below 16 fref
+//   handover      from presets 5 LSB above and below the settling code, the ring started at a phase
+//                 and at that phase plus half an output period (the other lock point): the
+//                 hand-over's turn (ACQ to TRK) within 40 cycles of ACQ, the lock flag within 200,
+//                 the code a cycle after the turn and the mean code over 256 cycles after the lock
+//                 flag within 6 and 4 LSB of the settling code (ilcm_handover)
 //   cold_start    reset, band search, DAC search, acquisition, tracking: the lock flag within the
 //                 specification's 5 us, a band whose DAC range holds 16 fref, lock held, no st_fail;
 //                 den (divider enable) low in reset, rising floor(BIAS_WAIT / 2) + 1 reference edges
@@ -234,6 +239,45 @@ module logic_bench;
     mean_dac(512, m);
     check(absr(m - cs) <= 4.0, $sformatf("settled code %.2f against the model's %.2f (within 4 LSB)", m, cs));
     check(u.lock === 1'b1 && u.lol === 1'b0, "lock held, no lol");
+  endtask
+
+  task automatic case_handover();
+    int b, t, n_acq, n_turn, c_turn;
+    bit got;
+    real cs, m, p0;
+    b = 0;
+    t = 16;
+    p0 = u.u_ana.u_ring.phi_start;
+    for (int k = 0; k < 4; k++) begin
+      int off;
+      off = (k % 2) ? -5 : 5;
+      u.u_ana.u_ring.phi_start = (k < 2) ? p0 : p0 + 0.5 - $floor(p0 + 0.5);
+      u.reset_pulse();
+      u.best_codes(16.0 * u.u_ana.fref_hz, b, c_turn);
+      settle_code(b, t, cs);
+      start_presets(b, int'(cs + 0.5) + off, t);
+      n_acq = -1;
+      n_turn = -1;
+      c_turn = -1;
+      for (int i = 0; i < 400 && n_turn < 0; i++) begin
+        u.cycles(1);
+        if (n_acq < 0 && u.u_ctrl.state == 4'd4) n_acq = i;
+        if (n_acq >= 0 && n_turn < 0 && u.u_ctrl.state == 4'd5) n_turn = i;
+      end
+      u.cycles(1);
+      c_turn = int'(u.dac);
+      check(n_acq >= 0 && n_turn >= 0 && n_turn - n_acq <= 40,
+            $sformatf("start %0d (code offset %0d, phase %.2f): the turn %0d cycles after ACQ (at most 40)", k, off,
+                      u.u_ana.u_ring.phi_start, n_turn - n_acq));
+      check(absr(real'(c_turn) - cs) <= 6.0,
+            $sformatf("start %0d: code %0d after the turn against the settling code %.2f (within 6 LSB)", k,
+                      c_turn, cs));
+      wait_lock(200, got);
+      check(got, $sformatf("start %0d: lock flag within 200 cycles of the turn", k));
+      mean_dac(256, m);
+      check(absr(m - cs) <= 4.0, $sformatf("start %0d: mean code %.2f after the lock flag against %.2f (within 4 LSB)",
+                                           k, m, cs));
+    end
   endtask
 
   task automatic case_cold_start();
@@ -754,6 +798,7 @@ module logic_bench;
     case (cname)
       "registers": case_registers();
       "preset_lock": case_preset_lock();
+      "handover": case_handover();
       "cold_start": case_cold_start();
       "calibration", "calibration_neg": case_calibration();
       "loss_relock": case_loss_relock();

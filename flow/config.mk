@@ -11,7 +11,7 @@ export DESIGN_NAME = ilcm_ctrl
 # The RTL in its source order (rtl/ilcm_ctrl.sv's hierarchy), read by yosys's slang front end,
 # which ORFS supports (SYNTH_HDL_FRONTEND = slang) and this yosys has built in.
 ILCM_SOURCES = ilcm_pkg ilcm_sync ilcm_edge_count ilcm_win_count ilcm_lock_det ilcm_monitor \
-               ilcm_regs ilcm_acq_bal ilcm_seq ilcm_track ilcm_ctrl
+               ilcm_regs ilcm_handover ilcm_seq ilcm_track ilcm_ctrl
 export VERILOG_FILES      = $(foreach m,$(ILCM_SOURCES),$(ILCM_ROOT)/rtl/$(m).sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(ILCM_FLOW_DIR)/ilcm_ctrl.sdc

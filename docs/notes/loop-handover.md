@@ -85,9 +85,23 @@ now: model_params_fref200.txt 715 -> 728 cycles, 3.59 -> 3.65 us; model_params_t
 
 ## Tests run (tree of this note's commit)
 `bash tests/rtl/run.sh` (300 passed, 0 failed: tb_ilcm_handover new, tb_ilcm_track and
-tb_ilcm_seq_acq with the hand-over's checks, the lint clean), `python3 benches/logic.py` (13 cases,
-0 failures), the same with tests/faults/band_search_compare.patch in a copy (59 failures: caught),
-`make unit`, `make datasheet-check`.
+tb_ilcm_seq_acq with the hand-over's checks, the lint clean), `make unit` (810 passed),
+`make datasheet-check`, `python3 tests/rtl/slips.py` on the 8 slips whose files changed (8 caught),
+and `python3 benches/logic.py`: 14 cases, 2 failures, both in the new case handover (below); the 13
+cases before pass. With tests/faults/band_search_compare.patch in a copy (before the new case):
+59 failures, caught.
+
+## Listed misses: the logic bench's case handover
+`python3 benches/logic.py --case handover` (model, model_params_typ.txt, trim 16, settling code
+513.31): presets 5 LSB above and below it, the ring started at its seeded phase and half an output
+period later. From the seeded phase the turn came 8 and 13 cycles into ACQ with the code 510 and
+518 a cycle after it (3.3 and 4.7 LSB off). From half a period later the turn came 8 and 9 cycles
+in with the code 528 and 521 (14.7 and 7.7 LSB off): FAIL against the case's 6 LSB. In all four
+the lock flag came within 200 cycles and the mean code over 256 cycles after it was within 0.4 LSB
+of 513.31 (the lock detector's slewing windows sent the loop back to ACQ, and the next turn was
+nearer). Cause: from the other lock point the pull-in's decisions last longer than the hold and the
+5 blind decisions, so the first turn is the pull-in's, as at beta 0.3 and 0.4 in the study. Open:
+a hand-over that tells the pull-in from the turn (not built).
 
 ## Not run
 No transistor run with the new logic (benches/loop.py at any corner): the figures above are the
