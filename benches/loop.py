@@ -169,7 +169,9 @@ STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an ou
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
                         # (docs/notes/loop-timestep.md)
 BLOCKS_NICE = "10"      # CPU priority of the model's block runs beside the transient (nice level)
-RING_IC = {"p0": 0.70, "n0": 0.40}  # stage-output voltages the ring starts from
+RING_PORTS, RING_INST = "xip.", "xip.xring."  # the ring's stage outputs and ring_osc instance in the deck:
+                        # the steady start (benches/ring_start.py) sets every stage output and band-bank
+                        # node at its oscillating state (docs/notes/ring-steady-start.md)
 SPICE_OPTIONS = "method=trap minbreak=1e-14 klu rshunt=1e10 itl4=40"  # LOOP_OPTIONS replaces it in standalone design runs
 
 
@@ -261,6 +263,32 @@ def package_value(name):
     if not match:
         raise BenchError(f"rtl/ilcm_pkg.sv defines no {name}")
     return int(match[1])
+
+
+def lock_need_cycles():
+    """The fewest reference cycles from the first edge to the logic's done flag (rtl/ilcm_loop_core.sv):
+    TRK_WAIT; ACQ_HIST decisions before the acquisition can end (rtl/ilcm_acq_bal.sv); the gear's
+    halvings from R_GAIN_ACQ down to R_GAIN_TRK, GEAR_STEP cycles each after the first; TRK_MIN cycles
+    at the tracking gain (the settled flag); the WINDOW and STEP_CYCLES. A floor: the acquisition's
+    slew to the detector's balance and its dither there come on top (PRESET_BASIS acq_margin)."""
+    acq, trk = package_value("R_GAIN_ACQ"), package_value("R_GAIN_TRK")
+    if not 0 < trk <= acq:
+        raise BenchError(f"gains R_GAIN_ACQ {acq} and R_GAIN_TRK {trk} are not 0 < TRK <= ACQ")
+    shift = 1
+    while (acq >> shift) > trk:
+        shift += 1
+    gear = (shift - 1) * package_value("GEAR_STEP")
+    return TRK_WAIT + package_value("ACQ_HIST") + gear + TRK_MIN + WINDOW + STEP_CYCLES
+
+
+def ring_ic_lines(header, band, ports=RING_PORTS, ring=RING_INST):
+    """The .ic lines of the ring's steady start at this band for the header's condition
+    (benches/ring_start.py); shared with the power bench. Fails when the table lacks the condition."""
+    import ring_start
+    try:
+        return ring_start.ic_lines(header, band, NB, ports=ports, ring=ring)
+    except ring_start.RingStartError as e:
+        raise BenchError(str(e)) from e
 
 
 def macro_head(run, header, netlist, model_file):
@@ -358,12 +386,12 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
         lines += [f"Xo_d{k} 0 vddd ln_d{k} d{k} INVx1_ASAP7_75t_L", f"Cw_d{k} d{k} 0 {{cwire*cscale}}"]
     # The operating point is solved with the DAC pins (and the bridges' outputs behind the kit
     # inverters) at the preset code, as the logic drives them from its first event on (about 50 ps
-    # into the run), and with the ring's stage 0 held apart, so the transient starts with the bias
-    # at the preset and the ring swinging.
+    # into the run), and with the ring at its steady start, so the transient starts with the bias
+    # at the preset and the ring swinging at its oscillating state.
     for k in range(ND):
         bit = (preset["dac"] >> k) & 1
         lines += [f".ic v(d{k})={bit * vdd:.3f} v(ln_d{k})={(1 - bit) * vdd:.3f}"]
-    lines += [f".ic v(xip.{node})={volts:.4f}" for node, volts in RING_IC.items()]
+    lines += ring_ic_lines(header, preset["band"])
     save = ["v(ref)", "v(clk_i)", "v(vdda)", "i(vdda)", "v(xip.pulse)", "v(bb)", "v(div8)",
             "v(l_settled)", "v(l_step)", "v(l_done)"] + [f"v(d{k})" for k in range(ND - 1, -1, -1)]
     lines += [

@@ -305,7 +305,8 @@ def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None):
             lines += [f"* time-step breakpoints {b0:g} and {b1:g} ps after each reference edge (as in the loop bench)",
                       f"Vbk bk 0 pulse(0 1m {first * 1e12 + b0:.3f}p 1p 1p {b1 - b0 - 1:.3f}p {t_ref * 1e12:.3f}p)",
                       "Rbk bk 0 1meg"]
-        lines += [f".ic v(xip.{node})={volts:.4f}" for node, volts in loop.RING_IC.items()]
+        ring_x = [k for k, s in top_inst.items() if s == "ring_osc"]
+        lines += loop.ring_ic_lines(header, codes["band"], ring=f"xip.{ring_x[0]}.")
         if mode == "presolve":
             # one time step: ngspice prints the transient's operating point ("Initial Transient
             # Solution"), which is all this run is for

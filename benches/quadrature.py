@@ -257,7 +257,8 @@ def bench_deck(dk, band, code, step, trim, name, saves=(), ic=None, breaks_ps=No
     leaves' devices their own offsets), the band and DAC bits as parameters qBIT (0 or 1,
     alterparam), and the reference a pulse source at fref whose first rising edge is the parameter
     tref0 (a free run sets it past the run's end). ic: {node: volts} for the .ic line (default the
-    injected ring's RING_IC). breaks_ps: (b0, b1), two time-step breakpoints b0 and b1 ps after each
+    deck's own: the ring's steady start at band, benches/ring_start.py; a seed whose predicted
+    code moves the band keeps band's start, whose low bits' nodes then start a little off). breaks_ps: (b0, b1), two time-step breakpoints b0 and b1 ps after each
     reference source edge (a pulse source tied to tref0), as the loop bench takes at ff. Returns the
     deck text, with the control block still to be written (it ends at .control)."""
     t_ref = 1 / dk.fref
@@ -291,11 +292,11 @@ def bench_deck(dk, band, code, step, trim, name, saves=(), ic=None, breaks_ps=No
     # gminsteps=0: no gmin stepping, which fails every time on this deck before source stepping
     # solves it (11 to 17 s); without it the same point in about 2 s (docs/notes/quadrature-bench.md)
     text = text.replace(opt + "\n", f".option {loop.SPICE_OPTIONS} gminsteps=0\n")
-    ic = bm.RING_IC if ic is None else ic
     pat = re.compile(r"(?m)^\.ic .*$")
     if len(pat.findall(text)) != 1:
         raise BenchError("the injection deck has no single .ic line")
-    text = pat.sub(".ic " + " ".join(f"v({k})={v:.4f}" for k, v in ic.items()), text)
+    if ic is not None:
+        text = pat.sub(".ic " + " ".join(f"v({k})={v:.4f}" for k, v in ic.items()), text)
     title, rest = text.split("\n", 1)
     return "\n".join([title] + params) + "\n" + rest + "\n.control\n"
 

@@ -652,7 +652,7 @@ def _decks(tmp_path):
     leaves = ["ring_cell", "band_bank", "tail_dac", "replica_bias", "inj_switch", "pulse_gen", "bbpd",
               "d2s_buf", "div2", "dcd"]
     netlist = dummies.with_dummies("\n".join((root / "ip" / f"{leaf}.sp").read_text() for leaf in leaves))
-    return bm.Decks(tmp_path, "* header", netlist, 0.7, 250e6)
+    return bm.Decks(tmp_path, ".include /pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n", netlist, 0.7, 250e6)
 
 
 def test_injected_deck_drives_pulse_gen_through_the_macros_and2_and_the_detectors_from_the_ring(tmp_path):

@@ -18,6 +18,9 @@ LOOP_TRAN_DONE
 Transient timepoints = 16965
 """
 
+# a header whose condition the ring's steady start table holds (benches/ring_start.json)
+HEADER = ".include /pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
+
 
 def write(tmp_path, text):
     (tmp_path / "loop.log").write_text(text)
@@ -47,7 +50,7 @@ def test_failed_runs_fail(tmp_path, text, code):
 # ---------------------------------------------------------------- the deck's preset and ports
 
 def deck(preset):
-    text, step_ps, step_s, t_stop = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp",
+    text, step_ps, step_s, t_stop = loop.deck_text(Path("/tmp/run"), HEADER, "* netlist", "model.sp",
                                                    "core", 0.7, 250e6, preset)
     # the first reference edge after FREE_NS of the ring running free
     first = loop.REF_DELAY_PS + loop.FREE_NS * 1000
@@ -89,7 +92,7 @@ def test_subckt_ports_joins_lines_and_drops_params():
 
 
 def test_deck_first_edge_and_stop_given():
-    text, _, _, t_stop = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp", "core", 0.7,
+    text, _, _, t_stop = loop.deck_text(Path("/tmp/run"), HEADER, "* netlist", "model.sp", "core", 0.7,
                                         250e6, {"band": 1, "dac": 3, "trim": 2}, first_edge_ps=21234.5,
                                         t_stop_s=20e-9, waves="waves_free.txt")
     vra = next(line for line in text.splitlines() if line.startswith("Vra "))
@@ -112,7 +115,35 @@ def test_deck_step_is_the_output_period_over_50_3_or_its_cap(fref, preset_step, 
     """At 300 MHz T_out / 50.3 = 208.333 / 50.3 = 4.142 ps, under the 4.2 ps cap; at 250 MHz the cap
     binds; a preset's own cap binds below both."""
     preset = {"band": 1, "dac": 3, "trim": 2} | ({"max_step_ps": preset_step} if preset_step else {})
-    text, step_ps, _, _ = loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp", "core", 0.7,
+    text, step_ps, _, _ = loop.deck_text(Path("/tmp/run"), HEADER, "* netlist", "model.sp", "core", 0.7,
                                          fref, preset)
     assert step_ps == pytest.approx(step, rel=1e-9, abs=0)
     assert f"tran {step_ps}p" in text or f"{step_ps}p" in text
+
+
+def test_deck_starts_the_ring_at_its_steady_state():
+    """Every stage output and every band-bank node gets its .ic (benches/ring_start.py), at the
+    preset's band: bit 0 on (band 1) puts bank 0's a0 and c0 on the on line, bit 5 off."""
+    text, *_ = deck({"band": 1, "dac": 3, "trim": 2})
+    items = dict(kv.split("=") for line in text.splitlines() if line.startswith(".ic")
+                 for kv in line.split()[1:] if "xip." in kv)
+    stages = [f"v(xip.{s}{k})" for k in range(4) for s in "pn"]
+    banks = [f"v(xip.xring.xbk{s}.{n}{b})" for s in range(4) for b in range(6) for n in "ac"]
+    assert sorted(items) == sorted(stages + banks)
+    import ring_start
+    st = ring_start.state(HEADER, 1, 6)
+    assert float(items["v(xip.xring.xbk0.a0)"]) == pytest.approx(st["xbk0.a0"], abs=1e-5)
+    assert float(items["v(xip.p2)"]) == pytest.approx(st["p2"], abs=1e-5)
+    # the stage outputs sit about the oscillating common mode, not at the rails of the swing
+    assert 0.5 < sum(float(items[n]) for n in stages) / 8 < 0.65
+
+
+def test_deck_without_a_condition_in_its_header_fails():
+    with pytest.raises(loop.BenchError):
+        loop.deck_text(Path("/tmp/run"), "* header", "* netlist", "model.sp", "core", 0.7, 250e6,
+                       {"band": 1, "dac": 3, "trim": 2})
+
+
+def test_lock_need_cycles_counts_the_logics_sequence():
+    # 1 + 20 decisions + 4 halvings x 4 cycles (2048 -> 64 after the first) + TRK_MIN + 32 + 10
+    assert loop.lock_need_cycles() == loop.TRK_WAIT + 20 + 16 + loop.TRK_MIN + 32 + 10

@@ -26,6 +26,9 @@ Cw_x nx vss 1f
 .ends top
 """
 
+# a header whose condition the ring's steady start table holds (benches/ring_start.json)
+HEADER = ".include /pdk/asap7/models/ngspice/7nm_FF.pm\n.temp -20\n.param vdd=0.735\n"
+
 
 def tiny_deck(extra=""):
     split, inst = power.split_supply(TINY, "top", "top_pwr")
@@ -214,14 +217,14 @@ def test_op_table_from_ngspice(tmp_path):
 def test_presolve_and_nodeset_decks(tmp_path):
     codes = {"band": 57, "dac": 543, "trim": 31}
     preset = power.loop.PRESETS["ff"]
-    pre = power.deck(tmp_path, "* header", 0.735, 200e6, codes, "presolve", preset)[0]
+    pre = power.deck(tmp_path, HEADER, 0.735, 200e6, codes, "presolve", preset)[0]
     xip = [ln for ln in pre.splitlines() if ln.startswith("xip ")]
     assert len(xip) == 1 and xip[0].endswith(" ilcm_analog wmult=1")
     assert "tran 3.5p 3.5p 0 3.5p" in pre and ".nodeset" not in pre and "wrdata" not in pre
     assert "Xt_en 0 vddd en TIEHIx1_ASAP7_75t_L" in pre  # en high, as in the power run
-    full = power.deck(tmp_path, "* header", 0.735, 200e6, codes, "power", preset,
+    full = power.deck(tmp_path, HEADER, 0.735, 200e6, codes, "power", preset,
                       nodeset={"xip.xring.n1": 0.123456, "pib": 0.472595})[0]
     xip = [ln for ln in full.splitlines() if ln.startswith("xip ")]
     assert len(xip) == 1 and xip[0].endswith(" ilcm_analog_pwr wmult=1")
     assert ".nodeset v(xip.xring.n1)=0.123456\n" in full and ".nodeset v(pib)=0.472595\n" in full
-    assert ".nodeset" not in power.deck(tmp_path, "* header", 0.735, 200e6, codes, "power", preset)[0]
+    assert ".nodeset" not in power.deck(tmp_path, HEADER, 0.735, 200e6, codes, "power", preset)[0]

@@ -6,24 +6,30 @@ of that stage: the injected ring alone has two stable lock points, half an outpu
 (clk_i rising at d and at d + T/2 after the reference edge), and an unstable point between them.
 Measured against the nearer one, no start can lie more than a quarter period away.
 
-What decides between them is the detector. It samples stage 0's differential output at clk_bb; at
-one lock point (call it A) stage 0 rises through zero at that instant, at the other (B) it falls.
-At A a late ring reads "late" and the tracking loop raises the code: negative feedback. At B the
-same late ring reads "early": the loop moves the code the wrong way, the frequency error grows until
-the injection can no longer hold the ring, the ring slips half a period to A, and the loop then
-brings the code back. So the closed loop has one stable lock point a period, A, and a start anywhere
-more than a quarter period from A starts in B's basin: it is first pulled to B and later slips.
-This was seen in the tt run of the earlier bench (docs/notes/loop-spur-offset.md): the ring held
-near the other lock point for the first 140 ns before it moved to the one it kept.
+What decides between them is not the detector (corrected; this note said so before). bb is q0
+XOR q2 (ip/ilcm_analog.sp: xbb0 on stage 0, xbb2 on stage 2, xbbx). At one lock point (A) stage 0
+rises through zero at clk_bb and stage 2, a quarter period on, sits at one extreme; at the other (B)
+stage 0 falls there and stage 2 sits at the other extreme. Going from A to B inverts q0's reading of
+a late ring and inverts q2 too, so the XOR reads the same sense at both: a late ring reads "late" at
+A and at B, and the tracking loop closes with negative feedback at either
+(docs/notes/bbpd-replay-polarity.md, which found the same for the redesign's q3 XOR q1; the
+open-loop runs of docs/notes/loop-deck-drift.md locked on either crossing and read bb as the ring
+early or late alike). So the closed loop has two stable lock points a period, half a period apart,
+and a run keeps the one whose basin it starts in: the injection's pull-in decides, within a few
+reference cycles, before the tracking loop has moved the code much.
+
+What this means for the bench: a start half an output period from one lock point (START_UI 0.5)
+is the other lock point itself, a start at distance 0 from the lock the run reaches, so a run from
+it measures start_phase_ui near 0 and fails start_phase_ok whatever else it does. The start must
+lie 0.25 to 0.35 of a period from the lock point the run reaches, on the side of it where that lock
+point's basin reaches farther (the injection pulls lopsidedly, so the unstable points between A and
+B are not a quarter period from each). The preset places it so (benches/loop.py PRESETS, start_ui
+and lock_delay_ps from fixed-code injected runs, PRESET_BASIS); the run measures the start's
+distance from the lock it reaches (start_phase_ok), nothing is assumed.
 
 The product meets the same thing: the sequencer enables injection with the ring running at an
-arbitrary phase, so about half its starts begin in B's basin. The bench therefore starts from the
-worst place, B itself: a pre-run of the same deck (the ring running free for FREE_NS, no reference
-edge yet) gives the free ring's phase, and the first reference edge is placed half an output period
-from the corner's locked delay (lock_delay_ps in the preset, read from an earlier run at that
-corner). The start's distance from the lock that the run ends in is measured from the run
-(start_phase_ok), not assumed; an error in lock_delay_ps of up to a quarter period still leaves the
-start at least a quarter period away.
+arbitrary phase, and the ring locks at whichever of the two it is nearer in the injection's pull;
+both are locks with the same detector sense.
 
 Cost: the slip and the return take cycles at the acquisition gain (2 LSB a reference cycle) in
 proportion to the injection's hold range in DAC codes; the acquisition's end needs the decisions to
