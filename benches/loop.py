@@ -95,35 +95,38 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
              + [f"d{k}" for k in range(ND - 1, -1, -1)] + [f"tr{k}" for k in range(NT - 1, -1, -1)]
              + ["clk_i", "clk_q", "clk_ib", "clk_qb", "div8", "bb"] + DCD)
 
-# The bench's documented input for each corner: the band and trim, the DAC code the run starts
-# from, and where the first reference edge goes. Band: the ring bench's band nearest 16 x fref at
-# the corner's own temperature (python3 benches/ring.py, schematic: tt 26, ss 9, ff 57). Trim: the
-# code nearest the detector's null in the injection block deck (benches/blocks/injection.sp; at ss
-# and ff the trim's end, since the null lies beyond its range there: docs/notes/pulse_gen-trim.md).
-# DAC code: from this bench's runs. tt: 471, 43 LSB below the 514 that the run of commit b3d58df held
-# (its start at the other lock point, docs/notes/loop-two-lock-points.md). ss: 700, 8 LSB above the
-# 692 that ss run 6 held from it (run 5 started from 696 and held 693, 3 LSB away: start_dac_ok 0;
-# docs/notes/loop-ss-ff-attempts.md). ff: 530, 13 LSB below the 543 that ff run 5 held.
-# lock_delay_ps: the locked delay from a reference source edge to the next rising clk_i edge on the
-# detector's side of the two lock points (docs/notes/loop-two-lock-points.md), for the pre-run that
-# places the first edge START_UI from it: ss 207 ps from the held part of an earlier ss run; ff 287
-# ps, ff run 5's locked delay of 269 ps at the ref pin plus the pin's 18 ps after the source edge
-# (the estimate before, 100 ps, put run 5's start only 0.082 of a period from lock). At tt the first
-# edge is given instead (ref_delay_ps: 20.1904 ns, where the pre-run placed it for lock_delay_ps 145
-# in the tt run of commit b3d58df, which started 0.476 of a period from the lock it reached), which
-# saves the pre-run. ss and ff likewise: ref_delay_ps 126.504 and 224.918 are where the sign-off's own
-# pre-run placed the first edge for lock_delay_ps 207 and 287 (START_UI 0.5; `signoff sim
-# signoff/ilcm.toml loop --corner ss` and `ff` on the tree of commit 89c5f7c, 2026-12-21): the same main
-# deck, character for character, without the pre-run's 20 ns (about 5 minutes of one core a corner). The run measures how far it started (start_dac_ok, start_phase_ok) against
-# where it settles; nothing here is assumed to hold. A start closer to lock (code 522, 0.40 of a
-# period late of the lock, with the acquisition gain and gear at 1024 and 2) was run and missed the
-# criterion (docs/notes/loop-cost.md, "A shorter run tried"); it is not the preset.
-# max_cycles: the hard maximum by count (a run normally stops on the logic's done flag before it).
-# tt: the run of this preset raises done after its window (cycles 71 to 103 with TRK_MIN 6), the step and
-# STEP_CYCLES cycles, 112 cycles (114 with TRK_MIN 8); the maximum leaves 4 more. ss and ff: 100 and 70, for CI's
-# time, below what a lock needs by the tt run's own count (about 118): neither corner has locked in
-# any recorded attempt (ss misses on its phase wander whatever its length, ss run 7 ran 180 cycles;
-# ff on its settling and phase), so their runs are bounded by cost, not by a lock they could show.
+# The bench's documented input for each corner, each part from block runs at that corner and its own
+# temperature (PRESET_BASIS below holds the figures; tests/test_loop_presets.py checks each preset
+# against them; preset_misses):
+# - band: the ring bench's band nearest 16 x fref (python3 benches/ring.py, schematic: tt 26, ss 9,
+#   ff 57), kept.
+# - trim: the injection block bench's null at the corner and its temperature (`python3
+#   benches/inj_block.py --corners C --temps nominal`, the tree of commit 7d613a2; `make inj-block`),
+#   rounded; where the null lies beyond the 5-bit trim, the trim's end (trim_at_end). tt 25 C: null
+#   9.257 (26.6 core-minutes), trim 9. ff -20 C: null 50.0, beyond the trim: trim 31, e_off -3.88 ps
+#   there (31.1 core-minutes).
+# - dac, the start code: START_LSB (4 to 6 LSB) from code_16fref, the code where the steady free ring
+#   runs at 16 fref in this bench's own deck (the loop deck with the logic removed and the DAC pins
+#   tied, from the steady start, benches/ring_start.py; docs/notes/loop-deck-drift.py's generator,
+#   `build SRC RUN whole T inject_ps=P code=N`): the free periods over 10 to 12 ns at two codes,
+#   interpolated. The loop deck, not the ring bench: it carries the macro's real loads (the detectors'
+#   inputs slow the ring by 1.7 %, docs/notes/loop-deck-drift.md), which the ring bench's dummies do
+#   not. tt: 250.303 ps at 505, 249.824 ps at 525 (4.8 core-minutes each for those 12 ns): 517.65;
+#   start 512, 5.65 LSB below it.
+# - lock_delay_ps, start_ui: the same runs go on injected (reference edges from 12 ns, the DAC tied):
+#   the locked delay from the reference source edge to the next rising clk_i edge, settled to 0.05 ps
+#   by cycle 12, interpolated to the start code (tt: 31.76 ps at 505, 14.04 ps at 525, stage 0
+#   falling in the pulse at both: 25.56 ps at 512). The pre-run (free_ns of the same deck) places the
+#   first edge start_ui output periods from it, on the side where that lock point's basin reaches
+#   farther (larger_basin; docs/notes/loop-two-lock-points.md): tt +0.3 (the ring late), from two
+#   short injected runs at 512 started 0.3 of a period late and early of it (docs/notes/ring-steady-start.md).
+#   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
+# - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, ACQ_HIST decisions,
+#   the gear, TRK_MIN, WINDOW, STEP_CYCLES: 85) plus acq_margin for the acquisition's slew and dither
+#   (about 3 toggles of a limit cycle of 7 cycles a half period; 15). No corner is capped below it;
+#   tt cannot be held to 65 cycles with this logic (its floor alone is 85).
+# The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
+# nothing here is assumed to hold.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
 # given); start_ui (the start's distance from lock_delay_ps, output periods, positive: the ring
 # late; default START_UI); max_step_ps (ff: 3.5 ps, since 4.2 ps stopped there in the first 2 ns of
@@ -134,10 +137,16 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
-    "tt": {"band": 26, "dac": 471, "trim": 13, "ref_delay_ps": 190.402, "max_cycles": 116},
+    "tt": {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.3, "free_ns": 12.0,
+           "max_cycles": 100},
     "ss": {"band": 9, "dac": 700, "trim": 0, "ref_delay_ps": 126.504, "max_cycles": 100, "blocks_after": True},
     "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "ref_delay_ps": 224.918,
            "max_cycles": 70, "blocks_after": True},
+}
+# The figures each preset is derived from (the runs named in the comment above).
+PRESET_BASIS = {
+    "tt": {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "lock_delay_ps": 25.56,
+           "larger_basin": "late", "acq_margin": 15},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
@@ -146,6 +155,8 @@ FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long be
                        # when the sequencer enables injection after its search
 START_UI = 0.5         # the first edge is placed for a start this far (output periods) from the
                        # locked phase: the other lock point, the worst start (docs/notes/loop-two-lock-points.md)
+START_UI_RANGE = (0.25, 0.35)  # a preset's start from the lock point, output periods (PRESET_BASIS)
+START_LSB = (4, 6)      # a preset's start code from the steady free ring's 16 fref code, LSB
 FIT_NS = 8.0           # the pre-run's last FIT_NS of clk_i edges predict the free ring's phase
 RST_RELEASE_PS = 100.0  # the reset is released before the first reference edge
 DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first reference edge
@@ -279,6 +290,39 @@ def lock_need_cycles():
         shift += 1
     gear = (shift - 1) * package_value("GEAR_STEP")
     return TRK_WAIT + package_value("ACQ_HIST") + gear + TRK_MIN + WINDOW + STEP_CYCLES
+
+
+def preset_misses(corner, preset=None, basis=None):
+    """What a corner's preset misses of its documented derivation (PRESET_BASIS): the trim at the
+    injection block's null (rounded, or the trim's end when the null lies beyond it), the start code
+    START_LSB from the code where the steady free ring runs at 16 fref, the start START_UI_RANGE
+    output periods from the lock point on its larger basin's side (start_ui's sign), lock_delay_ps
+    as measured at the start code, and max_cycles at least lock_need_cycles() plus the acquisition's
+    margin. Returns a list of misses (empty: the preset holds). Fails on a missing key."""
+    preset = PRESETS[corner] if preset is None else preset
+    basis = PRESET_BASIS[corner] if basis is None else basis
+    misses = []
+    top = 2 ** NT - 1
+    null = float(basis["trim_null"])
+    trim = min(max(int(round(null)), 0), top)
+    if preset["trim"] != trim:
+        misses.append(f"trim {preset['trim']}, not {trim} (null {null:g})")
+    if (null < -0.5 or null > top + 0.5) != bool(basis.get("trim_at_end")):
+        misses.append("the null's place beyond the trim and trim_at_end disagree")
+    off = abs(preset["dac"] - float(basis["code_16fref"]))
+    if not START_LSB[0] <= off <= START_LSB[1]:
+        misses.append(f"start code {preset['dac']} is {off:.2f} LSB from the 16 fref code {basis['code_16fref']}")
+    ui = float(preset.get("start_ui", START_UI))
+    if not START_UI_RANGE[0] <= abs(ui) <= START_UI_RANGE[1]:
+        misses.append(f"start_ui {ui} is not {START_UI_RANGE[0]} to {START_UI_RANGE[1]} of a period from lock")
+    if (ui > 0) != (basis["larger_basin"] == "late"):
+        misses.append(f"start_ui {ui} is not on the larger basin's side ({basis['larger_basin']})")
+    if abs(float(preset["lock_delay_ps"]) - float(basis["lock_delay_ps"])) > 0.5:
+        misses.append(f"lock_delay_ps {preset['lock_delay_ps']} is not the measured {basis['lock_delay_ps']}")
+    need = lock_need_cycles() + int(basis["acq_margin"])
+    if preset["max_cycles"] < need:
+        misses.append(f"max_cycles {preset['max_cycles']} is below the lock's need of {need}")
+    return misses
 
 
 def ring_ic_lines(header, band, ports=RING_PORTS, ring=RING_INST):

@@ -17,9 +17,12 @@ The state (read once from long free runs, benches/ring_start.json, written by `g
   then band-general: a bit's inner nodes take the on or off line at the band's code, evaluated at
   the start's stage outputs, so each Ck starts with its oscillating charge.
   Two runs a condition, bands BANDS (0b010101 and 0b101010: every bit on in one, off in the other),
-  DAC code CODE; each run starts from the condition's entry when there is one (else from a guess)
-  and the entry is the mean of the two runs. The DAC code and the band move cm by under a mV (the
-  replica sets the swing: the two bands' cm are kept in the entry for that check).
+  DAC code CODE, RUN_NS long; the entry is the mean of the two. They start from the condition's
+  entry when there is one; else a pre-pass of PRE_NS from a guess gives cm, the snapshot and the
+  slopes g. The inner nodes' means start at vss (--reset-m, and always after a pre-pass): each is
+  its DC balance through 1 Mohm to vss, and a start from a guessed cm would leave it off by the
+  guess's error for hundreds of ns; the run then measures where it goes (m_early_mv, 5 to 15 ns,
+  against m over the last LAST_NS). The band moves cm by 1 to 2 mV (both runs' cm are kept).
 Deck: benches/blockmeas.py's free-running ring with its taps' input networks (ideal band and DAC
   pins, the ibias mirror), schematic, the corner's header at the condition's temperature.
 
@@ -45,7 +48,8 @@ ROOT = HERE.parent
 TABLE = HERE / "ring_start.json"
 BANDS = (21, 42)     # 0b010101, 0b101010: each bit on in one run and off in the other
 CODE = 512           # the DAC code of the generating runs (mid range)
-RUN_NS = 60.0        # each generating run's length
+RUN_NS = 40.0        # each generating run's length
+PRE_NS = 12.0        # the pre-pass's length (a condition without an entry)
 LAST_NS = 10.0       # the fit's window at the run's end
 STEPS_PER_PERIOD = 60
 STAGES = 4
@@ -250,13 +254,23 @@ def fit_run(w, vdd, banks, switches, band, last_s=LAST_NS * 1e-9):
         sol, *_ = np.linalg.lstsq(a, y, rcond=None)
         res = float(np.sqrt(np.mean((a @ sol - y) ** 2)))
         bits[str(bit)] = {"on" if (band >> bit) & 1 else "off": {"m": float(sol[0]), "g": float(sol[1]), "rms": res}}
+    # each line's mean over the run's first 10 ns from 5 ns on, with the slope of the end: how far the
+    # inner nodes moved over the run
+    early = (t >= 5e-9) & (t < 15e-9)
+    m_early = {}
+    for bit, node_p, node_n in switches:
+        line = list(bits[str(bit)].values())[0]
+        vals = [np.asarray(w[f"v(xr.{inst}.{node})"], float)[early]
+                - line["g"] * (np.asarray(outs[f"{side}{s}"], float)[early] - cm)
+                for inst, s in banks.items() for node, side in ((node_p, "p"), (node_n, "n"))]
+        m_early[str(bit)] = float(np.mean(np.concatenate(vals))) * 1e3 if early.any() else float("nan")
     windows = []
     for lo in np.arange(0.0, t_end - 1e-12, 5e-9):
         e = rise[(rise >= lo) & (rise < lo + 5e-9)]
         if e.size >= 3:
             windows.append([float(lo * 1e9), float((e[-1] - e[0]) / (e.size - 1) * 1e12)])
     return {"cm": cm, "cm_spread": float(max(cms.values()) - min(cms.values())), "snap": snap, "bits": bits,
-            "period_ps": windows}
+            "period_ps": windows, "m_early_mv": m_early}
 
 
 def merge(fits, meta):
@@ -288,7 +302,7 @@ def guess(nb):
             "bits": {str(b): {"on": {"m": 0.0, "g": 0.0}, "off": {"m": 0.0, "g": 0.0}} for b in range(nb)}}
 
 
-def generate(corner, temp, run_ns, out, table_path=TABLE, log=print, reuse=False):
+def generate(corner, temp, run_ns, out, table_path=TABLE, log=print, reuse=False, reset_m=False):
     sys.path.insert(0, str(HERE))
     import blockmeas as bm
     import header as hdr
@@ -316,33 +330,57 @@ def generate(corner, temp, run_ns, out, table_path=TABLE, log=print, reuse=False
     dk = bm.Decks(run, header, netlist, vdd, spec["params"]["fref"])
     banks, switches = structure()
     table = load(table_path) if Path(table_path).is_file() else {"conditions": {}}
-    start = table["conditions"].get(key) or guess(dk.nb)
-    fits, meta = [], []
     saves = [f"v({s}{k})" for k in range(STAGES) for s in "pn"] + \
         [f"v(xr.{inst}.{node})" for inst in banks for _, a, c in switches for node in (a, c)]
-    for band in BANDS:
-        st = ic_map(state(header, band, dk.nb, {"conditions": {key: start}}, (banks, switches)), "", "xr.")
-        # the deck's start is this run's (the entry so far, or the guess), not the table's
-        dk.start_ic = lambda _band, st=st: ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in st.items())
-        # the period is not known before the run: 2 ps is more than STEPS_PER_PERIOD steps a period
-        # for any ring below 8 GHz (the range tops near 6.3 GHz)
-        text = dk.free_deck(band, CODE, run_ns * 1e-9, 2e-12, saves=saves, name=f"w_{band}")
-        cost = bm.Cost()
-        t0 = time.time()
-        deck, log_file = run / f"w_{band}.sp", run / f"w_{band}.log"
-        if reuse and deck.is_file() and deck.read_text() == text and log_file.is_file() \
-                and "RUN_DONE" in log_file.read_text(errors="replace"):
-            log(f"{key} band {band}: the run of this very deck reused ({deck})")
-        else:
-            bm.run_ngspice(text, run, f"w_{band}", env, cost, "ring_start")
-        w = m.read_wrdata(run / f"w_{band}.txt")
-        fit = fit_run(w, vdd, banks, switches, band)
-        fits.append(fit)
-        meta.append({"band": band, "code": CODE, "ns": run_ns, "cm": fit["cm"], "cm_spread": fit["cm_spread"],
-                     "period_ps": fit["period_ps"], "core_minutes": cost.minutes()["total"], "wall_s": time.time() - t0,
-                     "bit_rms_mv": {b: 1e3 * list(v.values())[0]["rms"] for b, v in fit["bits"].items()}})
-        log(f"{key} band {band}: cm {fit['cm'] * 1e3:.2f} mV, periods "
-            + " ".join(f"{p:.3f}" for _, p in fit["period_ps"]) + f" ps, {cost.minutes()['total']:.2f} core-minutes")
+
+    def runs(start, ns, tag):
+        fits, meta = [], []
+        for band in BANDS:
+            st = ic_map(state(header, band, dk.nb, {"conditions": {key: start}}, (banks, switches)), "", "xr.")
+            # the deck's start is this run's (the entry so far, or the guess), not the table's
+            dk.start_ic = lambda _band, st=st: ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in st.items())
+            # the period is not known before the run: 2 ps is more than STEPS_PER_PERIOD steps a period
+            # for any ring below 8 GHz (the range tops near 6.3 GHz)
+            name = f"w_{band}{tag}"
+            text = dk.free_deck(band, CODE, ns * 1e-9, 2e-12, saves=saves, name=name)
+            cost = bm.Cost()
+            t0 = time.time()
+            deck, log_file = run / f"{name}.sp", run / f"{name}.log"
+            if reuse and deck.is_file() and deck.read_text() == text and log_file.is_file() \
+                    and "RUN_DONE" in log_file.read_text(errors="replace"):
+                log(f"{key} band {band}: the run of this very deck reused ({deck})")
+            else:
+                bm.run_ngspice(text, run, name, env, cost, "ring_start")
+            w = m.read_wrdata(run / f"{name}.txt")
+            fit = fit_run(w, vdd, banks, switches, band, last_s=min(LAST_NS, ns / 3) * 1e-9)
+            fits.append(fit)
+            meta.append({"band": band, "code": CODE, "ns": ns, "cm": fit["cm"], "cm_spread": fit["cm_spread"],
+                         "period_ps": fit["period_ps"], "core_minutes": cost.minutes()["total"],
+                         "wall_s": time.time() - t0, "m_early_mv": fit["m_early_mv"],
+                         "bit_rms_mv": {b: 1e3 * list(v.values())[0]["rms"] for b, v in fit["bits"].items()}})
+            log(f"{key} band {band}{tag}: cm {fit['cm'] * 1e3:.2f} mV, periods "
+                + " ".join(f"{p:.3f}" for _, p in fit["period_ps"]) + f" ps, {cost.minutes()['total']:.2f} core-minutes")
+        return fits, meta
+
+    start = table["conditions"].get(key)
+    if start is None:
+        # no entry yet: a short pass from the guess gives cm, the snapshot and the lines' slopes
+        fits, pre_meta = runs(guess(dk.nb), PRE_NS, "_pre")
+        start, how = merge(fits, pre_meta), "pre-pass from the guess"
+    else:
+        how = "the entry before"
+    if reset_m or how.startswith("pre-pass"):
+        # each inner node's mean is its DC balance through its 1 Mohm to vss, near vss; a start
+        # from a guessed cm leaves it off by the guess's error for hundreds of ns (bit 5's tau is
+        # 122 ns at tt, 175 ns at ss), so the main runs start it at vss and measure where it goes
+        start = json.loads(json.dumps(start))
+        for lines in start["bits"].values():
+            for line in lines.values():
+                line["m"] = 0.0
+        how += ", inner-node means at vss"
+    fits, meta = runs(start, run_ns, "")
+    for item in meta:
+        item["start"] = how
     entry = merge(fits, meta)
     table = load(table_path) if Path(table_path).is_file() else {"conditions": {}}
     table["about"] = ("benches/ring_start.py generate: the ring's oscillating state by condition "
@@ -362,10 +400,11 @@ def main(argv=None):
     g.add_argument("--ns", type=float, default=RUN_NS)
     g.add_argument("--out", default=str(ROOT / "build" / "ring_start"))
     g.add_argument("--reuse", action="store_true", help="reuse a finished run of the very same deck")
+    g.add_argument("--reset-m", action="store_true", help="start the inner nodes' means at vss")
     sub.add_parser("show")
     a = ap.parse_args(argv)
     if a.cmd == "generate":
-        generate(a.corner, a.temp, a.ns, a.out, reuse=a.reuse)
+        generate(a.corner, a.temp, a.ns, a.out, reuse=a.reuse, reset_m=a.reset_m)
     else:
         for key, e in sorted(load()["conditions"].items()):
             print(f"{key}: cm {e['cm'] * 1e3:.2f} mV, runs " + ", ".join(

@@ -1,0 +1,76 @@
+"""The loop bench's presets against their documented derivation (benches/loop.py PRESET_BASIS and
+preset_misses): each corner's trim at the injection block's null (or the trim's end), its start code
+4 to 6 LSB from the steady free ring's 16 fref code, its first edge 0.25 to 0.35 of a period from
+the measured lock delay on the larger basin's side, and max_cycles at least the lock's need."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_corner_has_a_basis_and_holds_it(corner):
+    assert corner in loop.PRESET_BASIS, f"{corner}: no documented derivation of its preset"
+    assert loop.preset_misses(corner) == []
+
+
+def test_tt_known_answer():
+    p, b = loop.PRESETS["tt"], loop.PRESET_BASIS["tt"]
+    assert (p["band"], p["trim"], p["dac"]) == (26, 9, 512)
+    assert b["code_16fref"] - p["dac"] == pytest.approx(5.65, abs=1e-6)
+    assert p["lock_delay_ps"] == pytest.approx(25.56, abs=1e-6) and p["start_ui"] == pytest.approx(0.3, abs=1e-9)
+    assert p["max_cycles"] >= loop.lock_need_cycles() + b["acq_margin"]
+
+
+BASIS = {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "lock_delay_ps": 25.56,
+         "larger_basin": "late", "acq_margin": 15}
+GOOD = {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.3, "max_cycles": 100}
+
+
+def misses(**change):
+    return loop.preset_misses("tt", GOOD | change, BASIS)
+
+
+def test_a_good_preset_has_no_miss():
+    assert misses() == []
+
+
+@pytest.mark.parametrize("change", [
+    {"trim": 10}, {"trim": 8},                      # the null rounds to 9, both sides
+    {"dac": 514}, {"dac": 510}, {"dac": 524},       # 3.65 and 7.65 LSB below, 6.35 above
+    {"start_ui": 0.2}, {"start_ui": 0.4},           # too near, too far
+    {"start_ui": -0.3},                             # the smaller basin's side (sign swapped)
+    {"lock_delay_ps": 26.56}, {"lock_delay_ps": 24.56},
+    {"max_cycles": 99},                             # one below the need
+])
+def test_each_miss_is_caught(change):
+    assert misses(**change), change
+
+
+def test_start_code_above_the_16fref_code_holds_too():
+    assert misses(dac=522) == [] and misses(dac=523) == []
+
+
+def test_trim_beyond_its_range_takes_the_end_and_says_so():
+    basis = BASIS | {"trim_null": 50.0, "trim_at_end": True}
+    assert loop.preset_misses("tt", GOOD | {"trim": 31}, basis) == []
+    assert loop.preset_misses("tt", GOOD | {"trim": 31}, BASIS | {"trim_null": 50.0})  # trim_at_end not said
+    below = BASIS | {"trim_null": -12.0, "trim_at_end": True}
+    assert loop.preset_misses("tt", GOOD | {"trim": 0}, below) == []
+    assert loop.preset_misses("tt", GOOD | {"trim": 31}, below)
+
+
+def test_a_missing_key_fails():
+    bad = dict(GOOD)
+    del bad["lock_delay_ps"]
+    with pytest.raises(KeyError):
+        loop.preset_misses("tt", bad, BASIS)
+    basis = dict(BASIS)
+    del basis["code_16fref"]
+    with pytest.raises(KeyError):
+        loop.preset_misses("tt", GOOD, basis)
