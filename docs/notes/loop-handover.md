@@ -82,6 +82,11 @@ condition in every start of view 0, back-off 4 and TRK_MIN 3 in 72 of 180.
 now: model_params_fref200.txt 715 -> 728 cycles, 3.59 -> 3.65 us; model_params_typ.txt 748 -> 825,
 3.00 -> 3.31 us; model_params_fref300.txt 787 -> 776, 2.63 -> 2.60 us; model_params_offset_neg.txt
 716 -> 837, 2.87 -> 3.36 us. All within 5 us.
+`python3 benches/model.py tt` (the model bench: block runs on transistors at tt, schematic, then the
+model; tree of commit 40cc067, 19.6 core-minutes): cold start 929 cycles, 3.726 us (band 26, code
+471; 2.73 us with the gear, CI fdd9c23), within 5 us; tracking bandwidth 0.808 MHz and phase
+margin 84.5 deg as before (the tracking gain is unchanged); the blocks gave beta_early 0.344,
+beta_late 0.455, Kdac 0.381 MHz/LSB. ss and ff were not run.
 
 ## Tests run (tree of this note's commit)
 `bash tests/rtl/run.sh` (300 passed, 0 failed: tb_ilcm_handover new, tb_ilcm_track and
@@ -104,9 +109,10 @@ nearer). Cause: from the other lock point the pull-in's decisions last longer th
 a hand-over that tells the pull-in from the turn (not built).
 
 ## Not run
-No transistor run with the new logic (benches/loop.py at any corner): the figures above are the
-model's. `python3 benches/model.py tt` (the model bench on transistor block runs, its cold_start
-at a corner) and `python3 benches/flow.py` were not run. The study has no DAC lag (tau_dac) and no
+No transistor loop run with the new logic (benches/loop.py at any corner): the hand-over figures
+above are the model's. benches/model.py at ss and ff was not run. `python3 benches/flow.py`
+(FLOW_CORES=1) was started on the tree of commit 40cc067; see the report of this branch for whether
+it finished. The study has no DAC lag (tau_dac) and no
 detector offset; its pull-in is the linear or sinusoidal model's, not the transistors' (docs/notes/
 loop-deck-drift.md: the decisions followed the pull-in for 4 to 9 cycles at tt). No logic bench
 case for the hand-over from either lock point was added (benches/logic.sv is unchanged).
