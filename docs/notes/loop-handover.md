@@ -110,9 +110,12 @@ a hand-over that tells the pull-in from the turn (not built).
 
 ## Not run
 No transistor loop run with the new logic (benches/loop.py at any corner): the hand-over figures
-above are the model's. benches/model.py at ss and ff was not run. `python3 benches/flow.py`
-(FLOW_CORES=1) was started on the tree of commit 40cc067; see the report of this branch for whether
-it finished. The study has no DAC lag (tau_dac) and no
+above are the model's. benches/model.py at ss and ff was not run.
+
+## Flow
+`FLOW_CORES=1 python3 benches/flow.py` (routed, tree of commit 40cc067, 34.6 CPU minutes): setup
+slack 0.670 ns slow, 1.180 ns fast; hold slack 0.052 ns slow, 0.022 ns fast (5 % derate); 0 route
+violations (CI fdd9c23: 0.649, 1.171, 0.051, 0.022 ns). The study has no DAC lag (tau_dac) and no
 detector offset; its pull-in is the linear or sinusoidal model's, not the transistors' (docs/notes/
 loop-deck-drift.md: the decisions followed the pull-in for 4 to 9 cycles at tt). No logic bench
 case for the hand-over from either lock point was added (benches/logic.sv is unchanged).
