@@ -171,7 +171,7 @@ STEP_CYCLES = 10        # reference cycles run after the step: its response k = 
                         # wander of 1.45 ps; -1.46 and -0.85 ps at k = 7 and 8): 10 cycles hold k = 7
                         # and 8 inside, and each cycle more costs about 50 core-seconds of CI's longest
                         # job (docs/notes/model-agreement.md, ci-time.md)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 3  # the logic's settled flag (rtl/ilcm_loop_core.sv): 3 cycles at the
+HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 4  # the logic's settled flag (rtl/ilcm_loop_core.sv): 3 cycles at the
                         # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
                         # in the last 16 decisions (the turn is one); on the model the flag rises by cycle
                         # 20 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, beta 0.3 to 0.7, the

@@ -1,8 +1,11 @@
 // ilcm_handover: acquisition and its hand-over to tracking, shared by the product's sequencer
 // (ilcm_seq, state ACQ) and the transistor loop bench's logic (ilcm_loop_core), so that the bench
 // runs the product's rule. While run is high:
-//   hold   the first HOLD reference cycles: gain 0, the code holds (the decisions follow the start's
-//          pull-in by the injection, not the frequency error: docs/notes/loop-handover.md);
+//   hold   gain 0, the code holds while the decisions follow the start's pull-in by the injection,
+//          not the frequency error (docs/notes/loop-handover.md): at most HOLD reference cycles, and
+//          it ends early at the first sign change of the decisions from the HOLD_MIN-th cycle on (the
+//          pull-in has carried the phase across the detector's null, so the decisions from there
+//          read the frequency error; the first HOLD_MIN cycles hold the synchroniser's reset value);
 //   acq    gain_acq; the first sign change that follows at least BLIND decisions of one sign is
 //          the turn: the code has passed the detector's balance and the loop's latency has carried
 //          it on (an earlier change is the pull-in's end; the count restarts from it). On that edge load is high and load_code is the code of BACK edges before (the code
@@ -18,6 +21,7 @@ module ilcm_handover #(
     parameter int ND = ilcm_pkg::ND,
     parameter int GW = ilcm_pkg::GW,
     parameter int HOLD = ilcm_pkg::ACQ_HOLD,
+    parameter int HOLD_MIN = ilcm_pkg::ACQ_HOLD_MIN,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
     parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter bit RELOAD = 1'b1
@@ -48,7 +52,8 @@ module ilcm_handover #(
       $error("ilcm_handover: needs BACK >= 1, BLIND >= 1 and HOLD + BLIND >= BACK");
   end
 
-  assign hold_done = hold_cnt >= HW'(HOLD);
+  logic hold_cut;              // the hold ended early, on a sign change
+  assign hold_done = hold_cut || hold_cnt >= HW'(HOLD);
   // early_chg: the first sign change after fewer than BLIND one-sided decisions (the start's
   // pull-in ending): with RELOAD the code goes back to c_start, undoing the moves the pull-in made
   assign early_chg = RELOAD && run && hold_done && !trk && !reloaded && (n_dec != '0)
@@ -66,15 +71,20 @@ module ilcm_handover #(
       trk      <= 1'b0;
       reloaded <= 1'b0;
       c_start  <= '0;
+      hold_cut <= 1'b0;
     end else if (!run) begin
       hold_cnt <= '0;
       n_dec    <= '0;
       prev     <= 1'b0;
       trk      <= 1'b0;
       reloaded <= 1'b0;
+      hold_cut <= 1'b0;
     end else if (!hold_done) begin
       hold_cnt <= hold_cnt + 1'b1;
       c_start  <= dac;
+      prev     <= bb_sync;
+      // the pull-in's end: a sign change once the synchroniser holds real decisions
+      if (hold_cnt >= HW'(HOLD_MIN) && bb_sync != prev) hold_cut <= 1'b1;
     end else if (!trk) begin
       prev <= bb_sync;
       if (n_dec == '0) c_start <= dac;

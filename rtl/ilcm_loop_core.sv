@@ -57,6 +57,7 @@ module ilcm_loop_core #(
     parameter int GAIN = int'(ilcm_pkg::R_GAIN_TRK),
     parameter int GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ),
     parameter int HOLD = ilcm_pkg::ACQ_HOLD,
+    parameter int HOLD_MIN = ilcm_pkg::ACQ_HOLD_MIN,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
     parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter bit RELOAD = 1'b1,
@@ -111,6 +112,7 @@ module ilcm_loop_core #(
       .ND(ND),
       .GW(GW),
       .HOLD(HOLD),
+      .HOLD_MIN(HOLD_MIN),
       .BLIND(BLIND),
       .BACK(BACK),
       .RELOAD(RELOAD)

@@ -83,9 +83,10 @@ package ilcm_pkg;
   localparam int LK_BAL_HI = 24;
   localparam int LK_SLEW = 2;      // a slewing window: early decisions <= LK_SLEW or >= WIN - LK_SLEW
   localparam int LK_GOOD = 2;      // balanced windows in a row, at the tracking gain, for the lock flag
-  localparam int ACQ_HOLD = 1;     // acquisition's first cycles with the code held (ilcm_handover)
+  localparam int ACQ_HOLD = 4;     // acquisition's first cycles with the code held, at most (ilcm_handover)
+  localparam int ACQ_HOLD_MIN = 3; // the hold's first cycles, in which a sign change does not end it
   localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as the turn
-  localparam int ACQ_BACK = 3;     // the turn loads the code of ACQ_BACK edges before
+  localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone
   localparam int CAL_SETTLE = 256; // reference cycles for the loop to settle after a trim step
   localparam int CAL_AVG_LOG2 = 8; // 2^8 cycles averaged for the tracked code
