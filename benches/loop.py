@@ -116,10 +116,13 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # - lock_delay_ps, start_ui: the same runs go on injected (reference edges from 12 ns, the DAC tied):
 #   the locked delay from the reference source edge to the next rising clk_i edge, settled to 0.05 ps
 #   by cycle 12, interpolated to the start code (tt: 31.76 ps at 505, 14.04 ps at 525, stage 0
-#   falling in the pulse at both: 25.56 ps at 512). The pre-run (free_ns of the same deck) places the
-#   first edge start_ui output periods from it, on the side where that lock point's basin reaches
-#   farther (larger_basin; docs/notes/loop-two-lock-points.md): tt +0.3 (the ring late), from two
-#   short injected runs at 512 started 0.3 of a period late and early of it (docs/notes/ring-steady-start.md).
+#   falling in the pulse at both: lock point A, 25.56 ps at 512). The pre-run (free_ns of the same
+#   deck) places the first edge start_ui output periods from it, on the side where that lock point's
+#   basin reaches farther (larger_basin): at tt, four short injected runs at 512 from 0.311 and 0.20
+#   late and 0.17 and 0.295 early of A put A's basin at about +0.30 / -0.18 of a period and the other
+#   lock point's (B, stage 0 rising, about 153.8 ps) at about +0.31 / -0.21
+#   (docs/notes/loop-two-lock-points.md, "The two basins at tt"): start_ui +0.26 of A, 0.04 of a
+#   period inside the boundary (a run from +0.26 went to A: docs/notes/ring-steady-start.md).
 #   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
 # - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, ACQ_HIST decisions,
 #   the gear, TRK_MIN, WINDOW, STEP_CYCLES: 85) plus acq_margin for the acquisition's slew and dither
@@ -137,7 +140,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
-    "tt": {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.3, "free_ns": 12.0,
+    "tt": {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 100},
     "ss": {"band": 9, "dac": 700, "trim": 0, "ref_delay_ps": 126.504, "max_cycles": 100, "blocks_after": True},
     "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "ref_delay_ps": 224.918,

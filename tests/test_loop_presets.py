@@ -23,7 +23,7 @@ def test_tt_known_answer():
     p, b = loop.PRESETS["tt"], loop.PRESET_BASIS["tt"]
     assert (p["band"], p["trim"], p["dac"]) == (26, 9, 512)
     assert b["code_16fref"] - p["dac"] == pytest.approx(5.65, abs=1e-6)
-    assert p["lock_delay_ps"] == pytest.approx(25.56, abs=1e-6) and p["start_ui"] == pytest.approx(0.3, abs=1e-9)
+    assert p["lock_delay_ps"] == pytest.approx(25.56, abs=1e-6) and p["start_ui"] == pytest.approx(0.26, abs=1e-9)
     assert p["max_cycles"] >= loop.lock_need_cycles() + b["acq_margin"]
 
 

@@ -54,3 +54,24 @@ start condition allows and the acquisition covers.
 At ss (same commit, code 700, lock_delay_ps 207) the ring was pulled from the other lock point to
 the detector's within three cycles (the injection there is lopsided), and the run missed only on its
 start code (1.5 LSB from the held code) and on a phase moving 2.12 % of a period.
+
+## The two basins at tt, measured (steady start)
+Runs: the loop deck with the logic removed and the DAC tied at 512 (docs/notes/loop-deck-drift.py's
+generator, this branch, the ring's steady start, schematic, tt 25 C, band 26, trim 9), the first
+reference edge placed from the free ring's edges so that the ring meets it a given share of a period
+from lock point A (stage 0 falling in the pulse, locked delay 25.56 ps from the reference source
+edge to the next clk_i rise at code 512; the other, B, stage 0 rising, about 153.8 ps). Phase from
+A, output periods (positive: the ring late); what the first cycles did:
+
+| start from A | cycle 0 delay | cycle 1 | went to | first move |
+|---|---|---|---|---|
+| +0.311 | 103.44 ps | 104.79 | B (135.08 ps at cycle 7) | +1.35 ps: beside the unstable point |
+| +0.20 | 75.32 | 60.53 | A | -14.8 ps |
+| -0.17 | 233.17 | 233.90 | A | +0.73 ps: beside the unstable point |
+| -0.295 | 201.93 | 183.85 | B (154.22 ps at cycle 7) | -18.1 ps |
+
+So A's basin reaches to about +0.30 on the late side and about -0.18 on the early side; B's, the
+rest (its late side about +0.31 from B, its early side about 0.21). The larger side is the late side
+of A: the tt preset starts 0.26 of a period late of A (benches/loop.py PRESETS), about 0.04 of a
+period (10 ps) inside the boundary, and 0.28 from the lock the loop then holds (A's delay falls by
+0.886 ps a code, and the loop moves the code from 512 to about 518).

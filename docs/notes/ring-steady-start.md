@@ -41,3 +41,39 @@ Benches (each deck's own operating point, no pre-run added):
 
 Added cost: no run is added to any bench; the operating point solves with 56 forced nodes instead of
 2 or 4. The table costs about 6 core-minutes a run, two runs a condition, once (not in CI).
+
+## Period after the start
+Loop deck (tt 25 C, band 26, schematic; the loop bench's deck from benches/loop.py with the logic
+removed and the DAC pins tied by kit tie cells: docs/notes/loop-deck-drift.py's generator, `build
+SRC RUN whole 68 inject_ps=12000 code=N`, on this branch's tree; first table entry for tt). Mean
+period of stage 0's rising differential crossings in 2 ns windows before the first reference edge:
+
+| code | 0-2 ns | 2-4 | 4-6 | 6-8 | 8-10 | 10-12 ns | 2-4 to 10-12 | 4-6 to 10-12 |
+|---|---|---|---|---|---|---|---|---|
+| 505 | 250.844 | 250.362 | 250.309 | 250.305 | 250.305 | 250.303 ps | -0.024 % | -0.002 % |
+| 512 | 250.669 | 250.192 | 250.139 | 250.133 | 250.133 | - | - | -0.002 % (to 8-10) |
+| 525 | 250.350 | 249.880 | 249.832 | 249.828 | 249.826 | 249.824 ps | -0.022 % | -0.003 % |
+
+The first 2 ns (the full-swing start's own transient: fast nodes the operating point leaves off
+their running state) are 0.2 % long; from 2 ns the period is flat within 0.025 %, from 4 ns within
+0.003 %. Against it, the old rail start at code 514: 246.44 -> 248.33 ps from 2 to 20 ns (+0.77 %).
+
+The block decks (benches/blockmeas.py's free-running ring with its taps, the deck of the model,
+wire2x and quadrature benches; DAC 512; 5 ns windows; the generator's own runs, which start from
+the state the table then holds up to the inner nodes' measured means, under 0.5 mV off vss):
+
+| condition | band | 0-5 ns | 5-10 | 20-25 | 35-40 ns | 5-10 to 35-40 |
+|---|---|---|---|---|---|---|
+| ff 0.735 V -20 C | 21 | 169.686 | 169.611 | 169.611 | 169.612 ps | +0.0006 % |
+| ff 0.735 V -20 C | 42 | 252.812 | 252.721 | 252.721 | 252.721 ps | 0.0000 % |
+| ss 0.665 V 105 C | 21 | 288.999 | 288.656 | 288.654 | 288.659 ps | +0.001 % |
+| ss 0.665 V 105 C | 42 | 443.878 | 444.233 | 444.237 | 444.233 ps | 0.0000 % |
+
+Commands: `python3 benches/ring_start.py generate --corner ff` and `... --corner ss --reset-m`
+(this branch; 3.8 to 4.8 core-minutes a 40 ns run, 1.3 to 1.4 a 12 ns pre-pass). The same deck from
+a guess (all outputs at 0.6 V, inner nodes at vss, 60 ns; the first tt and ss passes) crept -0.08 %
+at ss (288.788 -> 288.552 ps from 10-15 to 55-60 ns, band 21) and +0.19 % at ff (169.22 -> 169.55
+ps): a start a few tens of mV off the common mode is the old creep again, which is why the table
+holds the measured state rather than a guess.
+The tt entry is the first pass from the guess (60 ns; its bit 5 mean -1.2 to -2.0 mV, the guess's
+2.5 mV off cm decaying); it is the entry that the tt loop-deck runs above used, flat as shown.
