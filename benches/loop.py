@@ -103,8 +103,10 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # - trim: the injection block bench's null at the corner and its temperature (`python3
 #   benches/inj_block.py --corners C --temps nominal`, the tree of commit 7d613a2; `make inj-block`),
 #   rounded; where the null lies beyond the 5-bit trim, the trim's end (trim_at_end). tt 25 C: null
-#   9.257 (26.6 core-minutes), trim 9. ff -20 C: null 50.0, beyond the trim: trim 31, e_off -3.88 ps
-#   there (31.1 core-minutes).
+#   9.257 (26.6 core-minutes), trim 9. ss 105 C: null -31.07, beyond the trim: trim 0, e_off +20.85 ps
+#   there (with --m1 18, 30.4 core-minutes: at the default 10 pulses its locked run had not settled,
+#   e spreading 1.88 ps over pulses 7 to 9, beta early 0.045). ff -20 C: null 50.0, beyond the trim:
+#   trim 31, e_off -3.88 ps there (31.1 core-minutes).
 # - dac, the start code: START_LSB (4 to 6 LSB) from code_16fref, the code where the steady free ring
 #   runs at 16 fref in this bench's own deck (the loop deck with the logic removed and the DAC pins
 #   tied, from the steady start, benches/ring_start.py; docs/notes/loop-deck-drift.py's generator,
@@ -124,6 +126,17 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   (docs/notes/loop-two-lock-points.md, "The two basins at tt"): start_ui +0.26 of A, 0.04 of a
 #   period inside the boundary (a run from +0.26 went to A: docs/notes/ring-steady-start.md).
 #   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
+#   ss 105 C (fref 300 MHz): 209.171 ps at 680, 208.566 ps at 710 (10 to 12 ns): 16 fref at 721.54;
+#   start 716, 5.54 LSB below; the injected run at 716 (reference edges from 12 ns) pulled in slowly
+#   (139.8 -> 77.8 ps over 9 cycles, each step 0.70 to 0.76 of the last: beta about 0.25), stage 0
+#   falling in the pulse; its settled delay by the steps' geometric fit, 70.4 ps (+-3 ps, 0.015 of a
+#   period). Its start side: the run at 716 from 0.33 and a short one from 0.28 of a period late of that lock point both went to it (the first cycle -15.5 and -16.5 ps): start_ui +0.26, the late side.
+#   ff -20 C (fref 200 MHz): 313.480 ps at 530, 312.522 ps at 560: 16 fref at 560.69; start 555, 5.69
+#   LSB below. Injected runs at 555 (breakpoints with the edges): one from 0.18 of a period early of
+#   the lock it reached crept in slowly (221.4 -> 257.5 ps over 7 cycles, beside the unstable point),
+#   one placed near it settled at 278.2 ps (288.2 -> 278.7 ps over 6 cycles, steps 0.56 of the last;
+#   stage 0 falling in the pulse). The early side of that lock point reaches only about 0.19 of a
+#   period, so the start goes late, +0.26: not run from there at ff (no time), an open check.
 # - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, ACQ_HIST decisions,
 #   the gear, TRK_MIN, WINDOW, STEP_CYCLES: 85) plus acq_margin for the acquisition's slew and dither
 #   (about 3 toggles of a limit cycle of 7 cycles a half period; 15). No corner is capped below it;
@@ -142,13 +155,18 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 PRESETS = {
     "tt": {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 100},
-    "ss": {"band": 9, "dac": 700, "trim": 0, "ref_delay_ps": 126.504, "max_cycles": 100, "blocks_after": True},
-    "ff": {"band": 57, "dac": 530, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "ref_delay_ps": 224.918,
-           "max_cycles": 70, "blocks_after": True},
+    "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
+           "max_cycles": 100, "blocks_after": True},
+    "ff": {"band": 57, "dac": 555, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
+           "start_ui": 0.26, "free_ns": 12.0, "max_cycles": 100, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
     "tt": {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "lock_delay_ps": 25.56,
+           "larger_basin": "late", "acq_margin": 15},
+    "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
+           "larger_basin": "late", "acq_margin": 15},
+    "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "lock_delay_ps": 278.2,
            "larger_basin": "late", "acq_margin": 15},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled

@@ -74,3 +74,13 @@ def test_a_missing_key_fails():
     del basis["code_16fref"]
     with pytest.raises(KeyError):
         loop.preset_misses("tt", GOOD, basis)
+
+
+def test_ss_and_ff_known_answers():
+    ss, ff = loop.PRESETS["ss"], loop.PRESETS["ff"]
+    # both nulls lie beyond the 5-bit trim: its ends, low at ss and high at ff
+    assert (ss["trim"], ff["trim"]) == (0, 31)
+    assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
+    assert loop.PRESET_BASIS["ff"]["code_16fref"] - ff["dac"] == pytest.approx(5.69, abs=1e-6)
+    assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
+    assert min(p["max_cycles"] for p in loop.PRESETS.values()) >= loop.lock_need_cycles() + 15

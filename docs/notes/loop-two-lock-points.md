@@ -50,7 +50,7 @@ with every sub-condition (start 43 LSB and 0.476 of a period from lock). 107.9 c
 The code the loop held, 514, lies 43 LSB above the code the ring's free run would give for 16 x
 fref (about 445 at tt): the injection pulls the ring's frequency down by about 0.4 %, which the
 tracking loop makes up; so a preset from the free run starts far from lock, which the bench's
-start condition allows and the acquisition covers.
+start condition allows and the acquisition covers. (Read again with the steady start, docs/notes/ring-steady-start.md: the free ring runs at 16 fref at code 517.65 at tt in the loop deck, so most of those 43 LSB were the rail start's creep, not the injection's pull; and the walk down from 471 happened with the detector reading the same sense at both lock points, see above.)
 At ss (same commit, code 700, lock_delay_ps 207) the ring was pulled from the other lock point to
 the detector's within three cycles (the injection there is lopsided), and the run missed only on its
 start code (1.5 LSB from the held code) and on a phase moving 2.12 % of a period.

@@ -77,3 +77,34 @@ ps): a start a few tens of mV off the common mode is the old creep again, which 
 holds the measured state rather than a guess.
 The tt entry is the first pass from the guess (60 ns; its bit 5 mean -1.2 to -2.0 mV, the guess's
 2.5 mV off cm decaying); it is the entry that the tt loop-deck runs above used, flat as shown.
+
+Loop deck at the other corners (the same kind of runs, this branch; free part before the first
+reference edge, 2 ns windows):
+
+| corner | code | 2-4 ns | 4-6 | 10-12 ns | 2-4 to 10-12 |
+|---|---|---|---|---|---|
+| ss 105 C | 680 | 209.160 | 209.159 | 209.171 ps | +0.005 % |
+| ss 105 C | 716 | 208.421 | 208.428 | 208.444 ps | +0.011 % |
+| ff -20 C | 530 | 313.485 | 313.479 | 313.480 ps | -0.002 % |
+| ff -20 C | 555 | 312.690 | 312.680 | 312.683 ps | -0.002 % |
+
+The wire2x bench (`python3 benches/wire2x.py tt 25`, this branch: every wire load doubled, the
+table read at single wire load): its free run at band 25, code 300, 3.98219 GHz over 1 to 3 ns and
+3.97962 GHz from 30 ns, -0.065 %: the first ns's transient and the doubled loads' slightly different
+inner-node state; not within 0.05 % over that span, and it is the one bench whose loads differ from
+the table's deck.
+
+## Added cost
+None at run time: no run is added to any bench (the loop bench's pre-run, where a preset gives
+lock_delay_ps, is the preset's choice, not the start's: 12 ns of the same deck, about 4 to 7
+core-minutes on a busy machine). The operating point solves with 56 forced nodes instead of 2 or 4
+(not timed apart). The table: 1.3 to 1.4 core-minutes a 12 ns pre-pass and 3.8 to 6.2 a 40 to 60 ns
+run, two runs a condition (about 10 to 15 core-minutes a condition), once, not in CI.
+
+## Not run
+The model bench, the quadrature bench and the power bench on the new start (their figures will move
+by the creep they no longer see: the model bench read its frequency over 2 to 4.5 ns after the rail
+start, 0.2 to 1.5 % off the settled ring); the loop bench's closed loop from the new presets (the
+lead's run); the wire2x bench at ss and ff; the ring start table at temperatures other than each
+corner's own (no bench starts the ring from `.ic` there: the range rows' sweeps are benches/ring.py's,
+which keeps its own start).
