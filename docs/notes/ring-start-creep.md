@@ -52,6 +52,7 @@ at ss 105 C 0.549 V (0.556), at ff -20 C 0.6415 V (0.659), from the same deck at
   75) is the tracking gain's slew from an acquisition that ended below the detector's balance.
 - Band bank resistors, measured for the record (same deck, the steady start): 100 kohm +0.79 %,
   200 kohm +0.36 % in frequency against 1 Mohm, both without creep from 15 ns.
-- Open: the block benches' start (benches/blockmeas.py RING_IC, used by the quadrature, wire2x and
-  model benches) is the same kind; a bench that reads a period early in its run reads it up to
-  0.75 % fast of the settled ring.
+- Closed on the macro's benches (docs/notes/ring-steady-start.md): every bench that starts the ring
+  from `.ic` (loop, power, and benches/blockmeas.py's decks for the quadrature, wire2x and model
+  benches) now starts every stage output and band-bank node at its oscillating state, read once
+  from long runs (benches/ring_start.py, benches/ring_start.json).
