@@ -89,7 +89,9 @@ reference edge, 2 ns windows):
 | ff -20 C | 555 | 312.690 | 312.680 | 312.683 ps | -0.002 % |
 
 The wire2x bench (`python3 benches/wire2x.py tt 25`, this branch: every wire load doubled, the
-table read at single wire load): its free run at band 25, code 300, 3.98219 GHz over 1 to 3 ns and
+table read at single wire load; 36.9 core-minutes): locked = 1 at the first code tried (355),
+phase 0.23 % of a period p-p (1.82 % in the README's run from the rail start). Its free run at band
+25, code 300, 3.98219 GHz over 1 to 3 ns and
 3.97962 GHz from 30 ns, -0.065 %: the first ns's transient and the doubled loads' slightly different
 inner-node state; not within 0.05 % over that span, and it is the one bench whose loads differ from
 the table's deck.
