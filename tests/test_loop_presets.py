@@ -23,7 +23,7 @@ def test_tt_known_answer():
     p, b = loop.PRESETS["tt"], loop.PRESET_BASIS["tt"]
     assert (p["band"], p["trim"], p["dac"]) == (26, 9, 512)
     assert b["code_16fref"] - p["dac"] == pytest.approx(5.65, abs=1e-6)
-    assert p["lock_delay_ps"] == pytest.approx(25.56, abs=1e-6) and p["start_ui"] == pytest.approx(0.3, abs=1e-9)
+    assert p["lock_delay_ps"] == pytest.approx(25.56, abs=1e-6) and p["start_ui"] == pytest.approx(0.26, abs=1e-9)
     assert p["max_cycles"] >= loop.lock_need_cycles() + b["acq_margin"]
 
 
@@ -74,3 +74,13 @@ def test_a_missing_key_fails():
     del basis["code_16fref"]
     with pytest.raises(KeyError):
         loop.preset_misses("tt", GOOD, basis)
+
+
+def test_ss_and_ff_known_answers():
+    ss, ff = loop.PRESETS["ss"], loop.PRESETS["ff"]
+    # both nulls lie beyond the 5-bit trim: its ends, low at ss and high at ff
+    assert (ss["trim"], ff["trim"]) == (0, 31)
+    assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
+    assert loop.PRESET_BASIS["ff"]["code_16fref"] - ff["dac"] == pytest.approx(5.69, abs=1e-6)
+    assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
+    assert min(p["max_cycles"] for p in loop.PRESETS.values()) >= loop.lock_need_cycles() + 15
