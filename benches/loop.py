@@ -300,19 +300,16 @@ def package_value(name):
 
 
 def lock_need_cycles():
-    """The fewest reference cycles from the first edge to the logic's done flag (rtl/ilcm_loop_core.sv):
-    TRK_WAIT; ACQ_HIST decisions before the acquisition can end (rtl/ilcm_acq_bal.sv); the gear's
-    halvings from R_GAIN_ACQ down to R_GAIN_TRK, GEAR_STEP cycles each after the first; TRK_MIN cycles
-    at the tracking gain (the settled flag); the WINDOW and STEP_CYCLES. A floor: the acquisition's
-    slew to the detector's balance and its dither there come on top (PRESET_BASIS acq_margin)."""
-    acq, trk = package_value("R_GAIN_ACQ"), package_value("R_GAIN_TRK")
-    if not 0 < trk <= acq:
-        raise BenchError(f"gains R_GAIN_ACQ {acq} and R_GAIN_TRK {trk} are not 0 < TRK <= ACQ")
-    shift = 1
-    while (acq >> shift) > trk:
-        shift += 1
-    gear = (shift - 1) * package_value("GEAR_STEP")
-    return TRK_WAIT + package_value("ACQ_HIST") + gear + TRK_MIN + WINDOW + STEP_CYCLES
+    """The fewest reference cycles from the first edge to the logic's done flag (rtl/ilcm_loop_core.sv
+    with rtl/ilcm_handover.sv): TRK_WAIT; the hold's ACQ_HOLD_MIN cycles (it ends at a sign change
+    from there on, at most ACQ_HOLD); ACQ_BLIND one-sided decisions before a sign change is the turn;
+    TRK_MIN cycles at the tracking gain after the turn's load (the settled flag); the WINDOW and
+    STEP_CYCLES. A floor: the acquisition's slew to the detector's balance and the loop's latency
+    come on top (PRESET_BASIS acq_margin)."""
+    hold_min, hold, blind = (package_value(n) for n in ("ACQ_HOLD_MIN", "ACQ_HOLD", "ACQ_BLIND"))
+    if not 0 < hold_min <= hold or blind < 1:
+        raise BenchError(f"ACQ_HOLD_MIN {hold_min}, ACQ_HOLD {hold}, ACQ_BLIND {blind}: not 0 < MIN <= HOLD, BLIND >= 1")
+    return TRK_WAIT + hold_min + blind + TRK_MIN + WINDOW + STEP_CYCLES
 
 
 def preset_misses(corner, preset=None, basis=None):

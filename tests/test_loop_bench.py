@@ -145,5 +145,7 @@ def test_deck_without_a_condition_in_its_header_fails():
 
 
 def test_lock_need_cycles_counts_the_logics_sequence():
-    # 1 + 20 decisions + 4 halvings x 4 cycles (2048 -> 64 after the first) + TRK_MIN + 32 + 10
-    assert loop.lock_need_cycles() == loop.TRK_WAIT + 20 + 16 + loop.TRK_MIN + 32 + 10
+    # TRK_WAIT 1 + the hold's 3 cycles before a sign change can end it + 5 one-sided decisions before
+    # the turn + TRK_MIN 4 + 32 + 10
+    assert loop.TRK_WAIT == 1 and loop.TRK_MIN == 4
+    assert loop.lock_need_cycles() == 1 + 3 + 5 + 4 + 32 + 10
