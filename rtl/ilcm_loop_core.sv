@@ -64,7 +64,7 @@ module ilcm_loop_core #(
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
     parameter int MIN_TOGGLES = 1,
-    parameter int TRK_MIN = 3,
+    parameter int TRK_MIN = 4,
     parameter int WINDOW = 32,
     parameter int STEP_CYCLES = 16,
     parameter bit TRACE = 1'b0

@@ -1,15 +1,19 @@
 // Self-checking bench of ilcm_handover (acquisition and its hand-over to tracking), on its own: the
-// decisions and the code are driven here. Known answers with the package's ACQ_HOLD 1, ACQ_BLIND 5,
-// ACQ_BACK 3, RELOAD on and gains 3072 / 64 given at the ports:
+// decisions and the code are driven here. Known answers with the package's ACQ_HOLD 4,
+// ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, RELOAD on and gains 3072 / 64 given at the ports:
 //   - reset: every output low before any clock edge;
-//   - the hold: gain 0 for the first edge of run, then 3072;
+//   - the hold: gain 0 for the first 4 edges of run, then 3072, with or without sign changes in
+//     cycles 0 to 2 (cycle 0 against the reset value; a change in cycle 3 ends it after 4 edges too);
 //   - the first sign change after 2 one-sided decisions (the pull-in's end) reloads the code the
 //     acquisition started from (the code is a ramp here, so the moves are undone by a known amount)
 //     and stays in acquisition; a second early change loads nothing (one reload);
-//   - the first sign change after 5 or more one-sided decisions loads the code of 3 edges before
-//     (on the ramp: 3 below the present code, so a wrong depth or sign shows), and trk and the
+//   - the first sign change after 5 or more one-sided decisions loads the code of 4 edges before
+//     (on the ramp: 4 below the present code, so a wrong depth or sign shows), and trk and the
 //     tracking gain follow on the next edge; later sign changes load nothing;
 //   - run low clears: the next run starts with the hold again.
+// A second instance with HOLD 6 (HOLD_MIN the package's 3) shows the early end, which the package's
+// HOLD = HOLD_MIN + 1 cannot shorten: a change in cycle 3 ends the hold after 4 edges, in cycle 4
+// after 5 (both signs); changes in cycles 0 to 2 only, or none, give the full 6; run low clears it.
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
 `timescale 1ns / 1ps
 
@@ -17,9 +21,9 @@ module tb_ilcm_handover;
   import ilcm_pkg::*;
   `include "tb_checks.svh"
   localparam real TREF = 4.0;
-  logic clk_ref = 1'b0, rst_n = 1'b1, run = 1'b0, bb = 1'b0;
+  logic clk_ref = 1'b0, rst_n = 1'b1, run = 1'b0, run6 = 1'b0, bb = 1'b0;
   logic [ND-1:0] dac = 10'd500;
-  logic [GW-1:0] gain;
+  logic [GW-1:0] gain, gain6;
   logic load, turn, trk;
   logic [ND-1:0] load_code;
   always #(TREF / 2) clk_ref = ~clk_ref;
@@ -28,6 +32,13 @@ module tb_ilcm_handover;
       .gain_acq(12'd3072), .gain_trk(12'd64), .gain(gain), .load(load), .turn(turn), .load_code(load_code),
       .trk(trk)
   );
+  logic load6, turn6, trk6;
+  logic [ND-1:0] load_code6;
+  ilcm_handover #(.HOLD(6)) dut6 (
+      .clk_ref(clk_ref), .rst_n(rst_n), .run(run6), .bb_sync(bb), .dac(dac),
+      .gain_acq(12'd3072), .gain_trk(12'd64), .gain(gain6), .load(load6), .turn(turn6),
+      .load_code(load_code6), .trk(trk6)
+  );
   // the code: a ramp of 1 a cycle while ramp is set (a quarter cycle after each edge)
   bit ramp = 1'b0;
   always @(posedge clk_ref) if (ramp) #(TREF / 4) dac <= dac + 1'b1;
@@ -35,7 +46,27 @@ module tb_ilcm_handover;
     repeat (n) @(posedge clk_ref);
     #(TREF / 2);
   endtask
-  int n_load, c_acq;
+  // one run of dut (six = 0) or dut6 from half a cycle before its first edge: pat[i] is the decision
+  // at edge i; n is the number of leading edges taken at gain 0 (the hold); run low again after it
+  task automatic hold_len(input bit six, input string pat, output int n);
+    bit held;
+    n = 0;
+    held = 1'b1;
+    if (six) run6 = 1'b1;
+    else run = 1'b1;
+    for (int i = 0; i < pat.len(); i++) begin
+      bb = (pat[i] == "1");
+      #0.01;
+      if (held && ((six ? gain6 : gain) == '0)) n++;
+      else held = 1'b0;
+      edges(1);
+    end
+    run = 1'b0;
+    run6 = 1'b0;
+    bb = 1'b0;
+    edges(1);
+  endtask
+  int n_load, c_acq, n_hold;
   always @(posedge clk_ref) if (load === 1'b1) n_load++;
   initial begin
     n_load = 0;
@@ -46,11 +77,45 @@ module tb_ilcm_handover;
     edges(2);
     rst_n = 1'b1;
     edges(1);
+    // ---- the hold at the package's values: 4 edges, changes in cycles 0 to 3 do not shorten it
+    hold_len(1'b0, "00000000", n_hold);
+    check(n_hold == 4, $sformatf("hold, no sign change: 4 edges at gain 0 (%0d)", n_hold));
+    hold_len(1'b0, "11111111", n_hold);
+    check(n_hold == 4, $sformatf("hold, cycle 0 against the reset value: still 4 edges (%0d)", n_hold));
+    hold_len(1'b0, "01000000", n_hold);
+    check(n_hold == 4, $sformatf("hold, changes in cycles 1 and 2: still 4 edges (%0d)", n_hold));
+    hold_len(1'b0, "00011111", n_hold);
+    check(n_hold == 4, $sformatf("hold, a change in cycle 3: ends after 4 edges (%0d)", n_hold));
+    // ---- the early end, with HOLD 6: from cycle HOLD_MIN = 3 on, either sign
+    hold_len(1'b1, "00011111", n_hold);
+    check(n_hold == 4, $sformatf("HOLD 6: a change 0 to 1 in cycle 3 ends the hold after 4 edges (%0d)", n_hold));
+    hold_len(1'b1, "00000000", n_hold);
+    check(n_hold == 6, $sformatf("HOLD 6: no change (after an early end): 6 edges (%0d)", n_hold));
+    hold_len(1'b1, "11100000", n_hold);
+    check(n_hold == 4, $sformatf("HOLD 6: a change 1 to 0 in cycle 3: 4 edges (%0d)", n_hold));
+    hold_len(1'b1, "11110000", n_hold);
+    check(n_hold == 5, $sformatf("HOLD 6: a change 1 to 0 in cycle 4: 5 edges (%0d)", n_hold));
+    hold_len(1'b1, "00001111", n_hold);
+    check(n_hold == 5, $sformatf("HOLD 6: a change 0 to 1 in cycle 4: 5 edges (%0d)", n_hold));
+    hold_len(1'b1, "00111111", n_hold);
+    check(n_hold == 6, $sformatf("HOLD 6: a change in cycle 2 only does not end it: 6 edges (%0d)", n_hold));
+    hold_len(1'b1, "01111111", n_hold);
+    check(n_hold == 6, $sformatf("HOLD 6: a change in cycle 1 only does not end it: 6 edges (%0d)", n_hold));
+    hold_len(1'b1, "11111111", n_hold);
+    check(n_hold == 6, $sformatf("HOLD 6: cycle 0 against the reset value does not end it: 6 edges (%0d)", n_hold));
+    // ---- the acquisition after the hold (changes in cycles 1 and 2 of it), the reload and the turn
+    n_load = 0;
     run = 1'b1;
     #(TREF / 4);
     check(gain == '0, "hold: gain 0 on the first edge of run");
     edges(1);
-    check(gain == 12'd3072 && !trk, $sformatf("after the 1-edge hold: acquisition gain (%0d)", gain));
+    bb = 1'b1;
+    edges(1);
+    bb = 1'b0;
+    edges(1);
+    check(gain == '0 && n_load == 0, "hold: gain 0 after 3 edges, changes in cycles 1 and 2 load nothing");
+    edges(1);
+    check(gain == 12'd3072 && !trk, $sformatf("after the 4-edge hold: acquisition gain (%0d)", gain));
     c_acq = int'(dac);
     ramp = 1'b1;
     // two decisions low, then a change: the pull-in's end, the start's code reloaded
@@ -69,8 +134,8 @@ module tb_ilcm_handover;
     edges(5);
     bb = 1'b1;
     #(TREF / 4);
-    check(load === 1'b1 && turn === 1'b1 && int'(load_code) == int'(dac) - 3,
-          $sformatf("the turn: load the code of 3 edges before (%0d, code %0d)", load_code, dac));
+    check(load === 1'b1 && turn === 1'b1 && int'(load_code) == int'(dac) - 4,
+          $sformatf("the turn: load the code of 4 edges before (%0d, code %0d)", load_code, dac));
     edges(1);
     check(n_load == 2 && trk && gain == 12'd64, $sformatf("after the turn: trk, tracking gain (%0d)", gain));
     bb = 1'b0;

@@ -2,7 +2,8 @@
 // synchronised decision, the clamp flags, the lock detector's verdicts, the div8 count) are driven
 // here, not simulated. What it checks:
 //   - reset: state OFF, lock and lk_run low, before any clock edge;
-//   - from presets, ACQ: the hold (gain 0) for ACQ_HOLD = 1 edge, then the acquisition gain; a
+//   - from presets, ACQ: the hold (gain 0) for ACQ_HOLD = 4 edges, sign changes in its cycles 1
+//     and 2 not ending it (ACQ_HOLD_MIN = 3), then the acquisition gain; a
 //     sign change after 2 one-sided decisions (the pull-in's end) reloads the start's code and keeps
 //     ACQ; the first change after 5 one-sided decisions is the turn: TRK on that edge
 //     (ilcm_handover loads the balance), lk_run high (the lock detector's windows start with TRK),
@@ -11,7 +12,8 @@
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
 //   - from presets, a slewing window in TRK goes back to ACQ (lk_run low), with the hold again and
-//     no turn from one-sided decisions in the first 19 cycles back, and the bound counts
+//     (gain 0 for 4 edges, then the acquisition gain) and no turn from one-sided decisions in
+//     the first 19 cycles back, and the bound counts
 //     the cycles of both visits to ACQ: 512 in all, then FAIL with cause 2;
 //   - from presets, a clamp (sat_hi, then sat_lo in another run) for one cycle: FAIL, cause 2, on
 //     the edge that sees it;
@@ -139,8 +141,8 @@ module tb_ilcm_seq_acq;
     check(ok, {why, ": ACQ reached from the presets"});
   endtask
 
-  // the hand-over, called on the edge that entered ACQ: the hold's edge and 9 late decisions, then
-  // one early: the turn, TRK on that edge
+  // the hand-over, called on the edge that entered ACQ: the hold's 4 edges and 6 late decisions,
+  // then one early: the turn, TRK on that edge
   task automatic turn_to_trk(input string why);
     feed("0000000000");
     check(state == 4'(S_ACQ) && !dut.load, {why, ": one-sided decisions: ACQ, no load"});
@@ -157,8 +159,9 @@ module tb_ilcm_seq_acq;
   int n0;
   bit ok;
   initial begin
-    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 1 && ACQ_BLIND == 5 && ACQ_BACK == 3 && LK_GOOD == 2,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 1, ACQ_BLIND 5, ACQ_BACK 3, LK_GOOD 2");
+    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 4 && ACQ_HOLD_MIN == 3 && ACQ_BLIND == 5
+          && ACQ_BACK == 4 && LK_GOOD == 2,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 4, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, LK_GOOD 2");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -180,13 +183,15 @@ module tb_ilcm_seq_acq;
     rst_n = 1'b1;
 
     // ---- from presets: ACQ, the hold, a change after 2 decisions (the pull-in's end) kept in ACQ,
-    // then the turn after 3 one-sided decisions: TRK
+    // then the turn after 5 one-sided decisions: TRK
     to_acq("presets");
     check(gain == 12'd0 && inj_en && !lk_run && band == 6'd20,
           $sformatf("ACQ: the hold (gain 0), injection on, lock detector idle (%0d %b %b)",
                     gain, inj_en, lk_run));
-    feed("0");  // the hold's edge
-    check(gain == 12'd2048 && trk_en, $sformatf("after the hold: acquisition gain, tracking on (%0d %b)", gain, trk_en));
+    feed("010");  // the hold's first 3 edges: changes in cycles 1 and 2 do not end it
+    check(gain == 12'd0 && !dut.load, $sformatf("the hold after 3 edges: gain 0, no load (%0d)", gain));
+    feed("0");    // its 4th edge
+    check(gain == 12'd2048 && trk_en, $sformatf("after the 4-edge hold: acquisition gain, tracking on (%0d %b)", gain, trk_en));
     feed("00");
     bb_sync = 1'b1;
     #0.01;
@@ -230,7 +235,7 @@ module tb_ilcm_seq_acq;
       any = 0;
       for (int i = 0; i < 19; i++) begin
         edges(1);
-        any |= (state != 4'(S_ACQ)) || (dut.load !== 1'b0) || (i > 0 && gain != 12'd2048);
+        any |= (state != 4'(S_ACQ)) || (dut.load !== 1'b0) || (gain != ((i < 3) ? 12'd0 : 12'd2048));
       end
       check(!any, "back in ACQ: the hold again, no turn from one-sided decisions (19 cycles)");
     end

@@ -162,8 +162,8 @@ module tb_ilcm_track;
       .in_v (c_in),
       .out_v(c_out)
   );
-  // a second core with the hand-over (package's HOLD, BLIND, BACK): acquisition 1 LSB a cycle, then
-  // 1/4 LSB
+  // a second core with the hand-over (package's HOLD, HOLD_MIN, BLIND, BACK; TRK_MIN its default 4):
+  // acquisition 1 LSB a cycle, then 1/4 LSB
   logic [CND+7:0] g_out;
   ilcm_loop_core #(
       .PRESET(C_PRESET),
@@ -425,9 +425,9 @@ module tb_ilcm_track;
     // third; lowered, the same two edges of latency.
     // The hand-over core sees the same first sign change after more than ACQ_BLIND one-sided
     // decisions: the turn. On the third edge (where u_core steps down) it loads the code of
-    // ACQ_BACK = 3 edges before instead, 3 LSB below the code before that edge at 1 LSB a cycle,
-    // with half an LSB, and tracks at 256 from there; settled rises on the 4th edge after the load
-    // (trk_cnt reaches TRK_MIN = 3 on the 3rd, the flag's flop takes it on the next).
+    // ACQ_BACK = 4 edges before instead, 4 LSB below the code before that edge at 1 LSB a cycle,
+    // with half an LSB, and tracks at 256 from there; settled rises on the 5th edge after the load
+    // (trk_cnt reaches TRK_MIN = 4 on the 4th, the flag's flop takes it on the next).
     c0 = int'(u_core.u_track.acc);
     c1 = int'(u_gear.dac);
     c_bb = 1'b1;  // a quarter cycle after an edge (edges() returns there)
@@ -440,9 +440,9 @@ module tb_ilcm_track;
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: first step down at the third edge");
     check(c_out[CND+3] === 1'b1, "loop_core: bb_sync field high");
-    check(int'(u_gear.u_track.acc) == (((c1 + 2 - 3) << F) | (1 << (F - 1))),
-          $sformatf("loop_core hand-over: the turn loads the code of 3 edges before (%0d, want %0d)",
-                    int'(u_gear.dac) - c1, -1));
+    check(int'(u_gear.u_track.acc) == (((c1 + 2 - 4) << F) | (1 << (F - 1))),
+          $sformatf("loop_core hand-over: the turn loads the code of 4 edges before (%0d, want %0d)",
+                    int'(u_gear.dac) - c1, -2));
     check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
           $sformatf("loop_core hand-over: tracking gain after the load, not yet settled (%0d)", u_gear.gain_now));
     begin : hv_settled
@@ -452,7 +452,7 @@ module tb_ilcm_track;
         edges(1);
         if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
       end
-      check(n_set == 4, $sformatf("loop_core hand-over: settled on the 4th edge after the load (%0d)", n_set));
+      check(n_set == 5, $sformatf("loop_core hand-over: settled on the 5th edge after the load (%0d)", n_set));
     end
     edges(4);
     c0 = int'(u_core.u_track.acc);
