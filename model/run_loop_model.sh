@@ -5,6 +5,9 @@
 # usage: bash model/run_loop_model.sh [plusargs...]   e.g. +kdac=2.0e6 +fref=300e6 +mode=lin
 # The hand-over study at the transistor loop's tt figures (0.0093 % of 4 GHz a code, 250 MHz):
 #   bash model/run_loop_model.sh +mode=handover +kdac=0.372e6 +fref=250e6 +code0=512.3
+# The hand-over study's logic settings are build parameters (HV_HOLD, HV_HOLD_MIN, HV_BACK, HV_TRK_MIN
+# and the others in model/tb_loop_model.sv, defaults the package's and benches/loop.py's): this script
+# builds the defaults; a sweep builds its own copy with verilator -GHV_HOLD=6 and the like.
 # Writes build/model/loop_model.log (Verilator, all studies) and build/model/loop_model_icarus.log.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
