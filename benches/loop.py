@@ -171,12 +171,14 @@ STEP_CYCLES = 10        # reference cycles run after the step: its response k = 
                         # wander of 1.45 ps; -1.46 and -0.85 ps at k = 7 and 8): 10 cycles hold k = 7
                         # and 8 inside, and each cycle more costs about 50 core-seconds of CI's longest
                         # job (docs/notes/model-agreement.md, ci-time.md)
-HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 4  # the logic's settled flag (rtl/ilcm_loop_core.sv): 3 cycles at the
+HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 4  # the logic's settled flag (rtl/ilcm_loop_core.sv): 4 cycles at the
                         # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
-                        # in the last 16 decisions (the turn is one); on the model the flag rises by cycle
-                        # 20 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, beta 0.3 to 0.7, the
-                        # loop settled 3 or more cycles before it (docs/notes/loop-handover.md); 16, 2, 6
-                        # before, with the time-based gear
+                        # in the last 16 decisions (the turn is one); on the model (hold 4, back 4) the flag
+                        # rises by cycle 17 to 18 at beta 0.6 to 0.7, 18 to 20 at 0.5, 18 to 22 at 0.4 and
+                        # 19 to 25 at 0.3 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, the loop
+                        # settled from 4 cycles before the window in all 720 starts; TRK_MIN 3 missed that
+                        # in 72 of 180 (docs/notes/loop-handover.md); 16, 1, 3 with hold 1 and back 3, and
+                        # 16, 2, 6 with the time-based gear
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran

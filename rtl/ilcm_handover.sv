@@ -2,15 +2,19 @@
 // (ilcm_seq, state ACQ) and the transistor loop bench's logic (ilcm_loop_core), so that the bench
 // runs the product's rule. While run is high:
 //   hold   gain 0, the code holds while the decisions follow the start's pull-in by the injection,
-//          not the frequency error (docs/notes/loop-handover.md): at most HOLD reference cycles, and
-//          it ends early at the first sign change of the decisions from the HOLD_MIN-th cycle on (the
-//          pull-in has carried the phase across the detector's null, so the decisions from there
-//          read the frequency error; the first HOLD_MIN cycles hold the synchroniser's reset value);
+//          not the frequency error (docs/notes/loop-handover.md): HOLD reference edges, or fewer
+//          when bb_sync changes sign at an edge from the HOLD_MIN-th on (edges counted from 0): the
+//          hold ends after that edge (the pull-in has carried the phase across the detector's null,
+//          so the decisions from there read the frequency error; the first HOLD_MIN cycles hold the
+//          synchroniser's reset value). With the package's HOLD 4 and HOLD_MIN 3 the earliest such
+//          end is after edge 3, the hold's full length: the early end shortens it only with
+//          HOLD >= HOLD_MIN + 2 (the model study's holds 5 and 6);
 //   acq    gain_acq; the first sign change that follows at least BLIND decisions of one sign is
 //          the turn: the code has passed the detector's balance and the loop's latency has carried
-//          it on (an earlier change is the pull-in's end; the count restarts from it). On that edge load is high and load_code is the code of BACK edges before (the code
-//          that was in effect when the phase crossed the balance, within the latency's spread);
-//          the integrator (ilcm_track's load port) takes it instead of its own step;
+//          it on (an earlier change is the pull-in's end; the count restarts from it). On that edge
+//          load is high and load_code is the code of BACK edges before (the code that was in effect
+//          when the phase crossed the balance, within the latency's spread); the integrator
+//          (ilcm_track's load port) takes it instead of its own step;
 //   trk    from the edge after the load: gain_trk, trk high.
 // run low clears everything (a new acquisition starts with a hold). The code history shifts in the
 // hold too, so HOLD + BLIND >= BACK gives a load_code from this acquisition (checked below).

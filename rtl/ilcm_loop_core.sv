@@ -1,8 +1,9 @@
 // ilcm_loop_core: the logic that acts during a closed-loop transistor run, as one module for
 // co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) with the
 // product's gains and acquisition (the registers' reset values in ilcm_pkg, and ilcm_handover, the
-// rule of ilcm_seq's ACQ state: the code held ACQ_HOLD cycles, R_GAIN_ACQ to the decisions' first
-// turn, the code of ACQ_BACK cycles before loaded, then R_GAIN_TRK), the last divide-by-2
+// rule of ilcm_seq's ACQ state: the code held ACQ_HOLD = 4 cycles at most (the pull-in's end can
+// end it from cycle ACQ_HOLD_MIN = 3 on), R_GAIN_ACQ to the decisions' first turn, the code of
+// ACQ_BACK = 4 cycles before loaded, then R_GAIN_TRK), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
 // step and the done flag on which ngspice stops. It is a test top, not the product's controller:
 // the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band,
@@ -28,14 +29,16 @@
 //
 // settled: the hand-over has loaded its code and the integrator has tracked at the tracking gain
 // for at least TRK_MIN cycles since, and the synchronised decision has changed at least MIN_TOGGLES
-// times over the last HIST cycles (the turn is one). TRK_MIN = 3: on the loop model (model/
-// tb_loop_model.sv +mode=handover) the phase and code are within the lock criterion's tolerances
-// from the load's edge on, and the criterion wants them so from 4 cycles before the window, which
-// starts on the edge after the flag; the flag rises on the 4th edge after the load. The cycle
-// budget of a bench run (reference edges from the first): reset and TRK_WAIT 3, hold 1, the slew
-// and the turn 8 to 13, the load to the flag 4: the flag by cycle 20 on the model from starts 4 to
-// 6 LSB and 0.25 to 0.35 of a period off (beta 0.3 to 0.7); then the window 32, the step and
-// STEP_CYCLES 10: done by cycle 63 (docs/notes/loop-handover.md). The flag only times the run; the
+// times over the last HIST cycles (the turn is one). TRK_MIN = 4 (benches/loop.py sets it; 3
+// before): the lock criterion wants the phase and code within its tolerances from 4 cycles before
+// the window, which starts on the edge after the flag, and with TRK_MIN 3 the loop model (model/
+// tb_loop_model.sv +mode=handover) missed that in 72 of 180 starts (view 0, hold 4, back 4); the
+// flag rises on the 5th edge after the load. The cycle budget of a bench run (reference edges from
+// the first): reset and TRK_WAIT 3, hold 4, the slew and the turn, the load to the flag 5:
+// on the model the flag by cycle 17 to 18 at beta 0.6 to 0.7, 18 to 20 at 0.5, 18 to 22 at 0.4,
+// 19 to 25 at 0.3 (starts 4 to 6 LSB and 0.25 to 0.35 of a period off); then the window 32, the
+// step and STEP_CYCLES 10: done at the flag + 43, by cycle 65 for a flag by 22, 68 at beta 0.3's
+// worst (docs/notes/loop-handover.md). The flag only times the run; the
 // bench measures from the waveforms whether the loop had settled before the lock window, and a flag
 // that came too early shows there as not locked.
 //
@@ -44,7 +47,7 @@
 //   PRESET      DAC code the run starts from
 //   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
 //   GAIN_ACQ    acquisition step (default: its reset value)
-//   HOLD, BLIND, BACK, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
+//   HOLD, HOLD_MIN, BLIND, BACK, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
 //   TRK_WAIT    reference cycles after the reset's release before tracking starts
 //   HIST, MIN_TOGGLES, TRK_MIN, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps

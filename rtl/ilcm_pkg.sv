@@ -85,6 +85,8 @@ package ilcm_pkg;
   localparam int LK_GOOD = 2;      // balanced windows in a row, at the tracking gain, for the lock flag
   localparam int ACQ_HOLD = 4;     // acquisition's first cycles with the code held, at most (ilcm_handover)
   localparam int ACQ_HOLD_MIN = 3; // the hold's first cycles, in which a sign change does not end it
+                                   // (with ACQ_HOLD 4 the hold always lasts 4: an end after cycle 3
+                                   // is its full length)
   localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as the turn
   localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone

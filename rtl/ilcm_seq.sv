@@ -26,11 +26,13 @@
 //              than FAIL_TOL off the target, the target is out of reach: FAIL (cause 1).
 //   ACQ     4  injection on, the integrator tracking from that code; the lock detector idle (lk_run
 //              low). Acquisition and its hand-over are ilcm_handover's, the rule that the transistor
-//              loop bench's logic (ilcm_loop_core) uses: the code held ACQ_HOLD cycles (the start's
-//              pull-in), then GAIN_ACQ; a sign change of bb_sync after fewer than ACQ_BLIND one-sided
-//              decisions (the pull-in ending) reloads the start's code once; the first one after at
-//              least ACQ_BLIND is the turn: the integrator takes the code of ACQ_BACK cycles before
-//              (load) and the state goes to TRK on that edge. Bound by count: ACQ_MAX x LK_WIN = 512
+//              loop bench's logic (ilcm_loop_core) uses: the code held ACQ_HOLD = 4 cycles, or
+//              fewer when bb_sync changes sign from the hold's ACQ_HOLD_MIN-th cycle on (the start's
+//              pull-in ending; with 4 and 3 it cannot end sooner), then GAIN_ACQ; a sign change of
+//              bb_sync after fewer than ACQ_BLIND one-sided decisions (the pull-in ending) reloads
+//              the start's code once; the first one after at least ACQ_BLIND is the turn: the
+//              integrator takes the code of ACQ_BACK = 4 cycles before (load) and the state goes to
+//              TRK on that edge. Bound by count: ACQ_MAX x LK_WIN = 512
 //              reference cycles in ACQ since the acquisition began (a return from TRK goes on
 //              counting; a start from a search, the presets or a relock counts from 0), or the
 //              integrator clamped at an end of the DAC (sat_lo / sat_hi, any cycle): after a search
@@ -69,17 +71,18 @@
 //   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake)   414
 //   FINE: 2 trials x 69                                          138
 //   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
-//        DAC step; at GAIN_ACQ = 3 LSB a cycle a band whose DAC spans about 5 % of f slews that in
-//        under 70 cycles, then the turn 5 to 8 cycles after the code passes the balance   10 .. 80
+//        DAC step; the hold ACQ_HOLD = 4, then at GAIN_ACQ = 3 LSB a cycle a band whose DAC spans
+//        about 5 % of f slews that in under 70 cycles, then the turn 5 to 8 cycles after the
+//        code passes the balance                                                     13 .. 83
 //        (bound: 512)
 //   TRK: LK_GOOD = 2 balanced windows from the turn (2 x 32 + 2)                     66 .. 130
 //        (a hand-over far off the balance: a slewing window, ACQ again, one more turn)
 //   total                                                   about 720 .. 840 cycles:
 //   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.4 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
 // The model with the test parameters (tests/cases/model_params_*.txt, model/run_cold_start.sh)
-// locked in 728 cycles at 200 MHz (3.65 us), 825 at 250 MHz (3.31 us), 776 at 300 MHz (2.60 us) and
-// 837 with the detector's offset negative (3.36 us); with the time-based gear before: 715, 748, 787
-// and 716 (docs/notes/loop-handover.md).
+// locked in 699 cycles at 200 MHz (3.51 us), 710 at 250 MHz (2.85 us), 808 at 300 MHz (2.70 us) and
+// 728 with the detector's offset negative (2.92 us); with hold 1 and ACQ_BACK 3 before: 728, 825,
+// 776 and 837; with the time-based gear: 715, 748, 787 and 716 (docs/notes/loop-handover.md).
 `timescale 1ns / 1ps
 
 module ilcm_seq

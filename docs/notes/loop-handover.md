@@ -9,6 +9,8 @@ whole lock criterion (benches/measure.py lock_verdict) in at most 65 cycles in a
 flag by about cycle 20 after the first reference edge (20 + 32 + 10 + the reset).
 
 ## The rule (rtl/ilcm_handover.sv, used by ilcm_seq's ACQ state and by ilcm_loop_core)
+As first built (hold 1, back 3, TRK_MIN 3); the section "The hold that ends at the pull-in's end"
+gives the present hold 4, back 4, TRK_MIN 4.
 - hold: ACQ_HOLD = 1 cycle with gain 0;
 - acquisition at GAIN_ACQ = 3 LSB a cycle (R_GAIN_ACQ 3072, 2048 before);
 - a sign change of the synchronised decision after fewer than ACQ_BLIND = 5 one-sided decisions is
@@ -96,7 +98,7 @@ and `python3 benches/logic.py`: 14 cases, 2 failures, both in the new case hando
 cases before pass. With tests/faults/band_search_compare.patch in a copy (before the new case):
 59 failures, caught.
 
-## Listed misses: the logic bench's case handover
+## Listed misses: the logic bench's case handover (with hold 1 and back 3; it passes with the present rule)
 `python3 benches/logic.py --case handover` (model, model_params_typ.txt, trim 16, settling code
 513.31): presets 5 LSB above and below it, the ring started at its seeded phase and half an output
 period later. From the seeded phase the turn came 8 and 13 cycles into ACQ with the code 510 and
@@ -119,3 +121,60 @@ violations (CI fdd9c23: 0.649, 1.171, 0.051, 0.022 ns). The study has no DAC lag
 detector offset; its pull-in is the linear or sinusoidal model's, not the transistors' (docs/notes/
 loop-deck-drift.md: the decisions followed the pull-in for 4 to 9 cycles at tt). No logic bench
 case for the hand-over from either lock point was added (benches/logic.sv is unchanged).
+
+## The hold that ends at the pull-in's end
+Finding: in a transistor loop run at tt with the rule before commit 4cb8383 (benches/loop.py tt,
+hold 1, back 3; its log is not committed) the decisions followed the start's pull-in for
+6 cycles, the turn was taken on the pull-in's end, and the loaded code lay 15 LSB from the balance.
+
+Rule now (commit 4cb8383): the hold lasts at most ACQ_HOLD = 4 cycles and ends early at the first
+sign change of bb_sync from its cycle ACQ_HOLD_MIN = 3 on (cycles counted from 0; the first cycles
+hold the synchroniser's reset value); ACQ_BACK = 4; the bench's settled flag TRK_MIN = 4 cycles
+after the load (benches/loop.py; ilcm_loop_core's default is 4 too). ACQ_BLIND 5, the one reload,
+GAIN_ACQ 3 LSB a cycle are as before. With HOLD 4 and HOLD_MIN 3 the earliest early end is after
+cycle 3, which is the hold's full length: the early end does not act at the chosen setting (it
+acts at holds 5 and 6 below). tests/rtl/tb_ilcm_handover.sv checks both (an instance with HOLD 6).
+
+The sweep: the model's hand-over study (`bash model/run_loop_model.sh +mode=handover +kdac=0.372e6
++fref=250e6 +code0=512.3`, model, one Verilator build a setting with -GHV_HOLD, -GHV_BACK,
+-GHV_TRK_MIN, HOLD_MIN the package's 3; rtl of commit 4cb8383). 180 starts a view; "off" is the
+window's code more than 2 LSB from the balance; "not settled": lock_verdict's settled-before-window
+missed; "dac": start_dac_ok 0; a flag after 22 makes the run longer than 65 cycles (done = flag +
+43).
+
+| hold | back | TRK_MIN | view 0 flag at beta 0.3 / 0.4 / 0.5 / 0.6 / 0.7 | not settled, view 0 | flag > 22, view 0 / all views | off, view 0 (worst LSB) | dac, all views | worst flag |
+|---|---|---|---|---|---|---|---|---|
+| 4 | 4 | 3 | 18-24 / 17-21 / 17-19 / 16-17 / 16-17 | 72 | 16 / 33 | 48 (4.7) | 52 | 24 |
+| 5 | 4 | 3 | 19-24 / 18-21 / 18 / 17-18 / 16-18 | 69 | 12 / 65 | 38 (4.7) | 63 | 24 |
+| 6 | 4 | 3 | 20-24 / 19-21 / 18-19 / 17-19 / 16-19 | 67 | 12 / 79 | 32 (4.7) | 44 | 25 |
+| 6 | 3 | 3 | as hold 6, back 4 | 0 | 12 / 79 | 120 (7.7) | 0 | 25 |
+| 6 | 5 | 3 | as hold 6, back 4 | 72 | 12 / 79 | 60 (3.3) | 203 | 25 |
+| **4** | **4** | **4** | 19-25 / 18-22 / 18-20 / 17-18 / 17-18 | 0 | 18 / 85 | 48 (4.7) | 52 | 25 |
+| 5 | 4 | 4 | 20-25 / 19-22 / 19 / 18-19 / 17-19 | 0 | 18 / 125 | 38 (4.7) | 63 | 25 |
+| 6 | 4 | 4 | 21-25 / 20-22 / 19-20 / 18-20 / 17-20 | 0 | 18 / 142 | 32 (4.7) | 44 | 26 |
+| 4 | 4 | 5 | 20-26 / 19-23 / 19-21 / 18-19 / 18-19 | 0 | 30 / 124 | 48 (4.7) | 43 | 26 |
+| 5 | 4 | 5 | 21-26 / 20-23 / 20 / 19-20 / 18-20 | 0 | 24 / 155 | 38 (4.7) | 53 | 26 |
+| 6 | 4 | 5 | 22-26 / 21-23 / 20-21 / 19-21 / 18-21 | 0 | 26 / 179 | 32 (4.7) | 40 | 27 |
+
+Chosen: hold 4, back 4, TRK_MIN 4. TRK_MIN 3 misses the settled-before-window condition in about
+70 of 180 starts, TRK_MIN 5 costs a cycle of every flag; back 3 leaves the code up to 7.7 LSB off,
+back 5 fails start_dac_ok in 203 starts; holds 5 and 6 bring the code nearer the balance (32 to 38
+starts off against 48) at later flags. The default build of the study (model/tb_loop_model.sv with
+the package's values, HV_HOLD_MIN 3, HV_TRK_MIN 4) gives the same 720 case lines as the sweep's
+hold 4, back 4, TRK_MIN 4 (run on this note's commit; Icarus and Verilator agree). Open: at beta
+0.3 the flag comes by cycle 25, so 18 of the 36 starts of view 0 run 66 to 68 cycles, past the
+65-cycle aim.
+
+With the present rule (tree of this note's commit):
+- `python3 benches/logic.py` (model): 16 cases, failures = 0; case handover 0 of 16 failed: the
+  code a cycle after the turn 510, 512 (seeded phase) and 510, 518 (half a period later) against
+  the settling code 513.31 (3.3, 1.3, 3.3, 4.7 LSB off; 14.7 and 7.7 before from the other lock
+  point), turns 12 to 17 cycles into ACQ. With tests/faults/band_search_compare.patch in a copy:
+  59 failures, caught.
+- `bash model/run_cold_start.sh tests/cases/FILE` (model), hold 1 and back 3 -> now:
+  model_params_fref200.txt 728 -> 699 cycles, 3.65 -> 3.51 us; model_params_typ.txt 825 -> 710,
+  3.31 -> 2.85 us; model_params_fref300.txt 776 -> 808, 2.60 -> 2.70 us;
+  model_params_offset_neg.txt 837 -> 728, 3.36 -> 2.92 us. All within 5 us.
+- `bash tests/rtl/run.sh`: 370 passed, 0 failed.
+Not run: no transistor loop run with the present rule (benches/loop.py at any corner), no
+benches/model.py, no flow; the figures above are the model's.
