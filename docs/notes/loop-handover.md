@@ -175,6 +175,6 @@ With the present rule (tree of this note's commit):
   model_params_fref200.txt 728 -> 699 cycles, 3.65 -> 3.51 us; model_params_typ.txt 825 -> 710,
   3.31 -> 2.85 us; model_params_fref300.txt 776 -> 808, 2.60 -> 2.70 us;
   model_params_offset_neg.txt 837 -> 728, 3.36 -> 2.92 us. All within 5 us.
-- `bash tests/rtl/run.sh`: 370 passed, 0 failed.
+- `bash tests/rtl/run.sh`: 372 passed, 0 failed.
 Not run: no transistor loop run with the present rule (benches/loop.py at any corner), no
 benches/model.py, no flow; the figures above are the model's.
