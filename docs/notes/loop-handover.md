@@ -175,6 +175,10 @@ With the present rule (tree of this note's commit):
   model_params_fref200.txt 728 -> 699 cycles, 3.65 -> 3.51 us; model_params_typ.txt 825 -> 710,
   3.31 -> 2.85 us; model_params_fref300.txt 776 -> 808, 2.60 -> 2.70 us;
   model_params_offset_neg.txt 837 -> 728, 3.36 -> 2.92 us. All within 5 us.
-- `bash tests/rtl/run.sh`: 372 passed, 0 failed.
+- `bash tests/rtl/run.sh`: 372 passed, 0 failed. `python3 tests/rtl/slips.py sat_swap
+  div16_tied_low` (the slips on the changed files): 2 caught.
+- `make unit`: 861 passed, 19 failed, the same 19 as on commit 4cb8383: all in
+  tests/test_loop_bench.py and tests/test_loop_presets.py, from benches/loop.py (lock_need_cycles
+  still reads the gear's GEAR_STEP; no preset basis for ss and ff), left open there.
 Not run: no transistor loop run with the present rule (benches/loop.py at any corner), no
 benches/model.py, no flow; the figures above are the model's.
