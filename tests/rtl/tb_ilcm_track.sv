@@ -12,6 +12,8 @@
 //   - ilcm_loop_core: its output vector's fields (preset and dac stepping, flags low in reset), the
 //     two-edge latency of the bb synchroniser both ways seen through the core, div16 toggling in
 //     its field, and sat_lo / sat_hi each in its own field at code 0 and at the top code;
+//   - ilcm_loop_core with the hand-over: the hold of 4 edges at gain 0, the acquisition gain, the
+//     turn's load of the code 4 edges before, the settled flag on the 5th edge after the load;
 //   - ilcm_track reports an unknown bb while tracking (Icarus only: Verilator is 2-state).
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
 // Run: bash tests/rtl/run.sh   (Icarus and Verilator)
@@ -162,8 +164,8 @@ module tb_ilcm_track;
       .in_v (c_in),
       .out_v(c_out)
   );
-  // a second core with the hand-over (package's HOLD, BLIND, BACK): acquisition 1 LSB a cycle, then
-  // 1/4 LSB
+  // a second core with the hand-over (package's HOLD, HOLD_MIN, BLIND, BACK; TRK_MIN its default 4):
+  // acquisition 1 LSB a cycle, then 1/4 LSB
   logic [CND+7:0] g_out;
   ilcm_loop_core #(
       .PRESET(C_PRESET),
@@ -176,6 +178,9 @@ module tb_ilcm_track;
   );
   assign c_in[0] = clk_ref;
   assign c_in[3] = div8;
+  // edges at which the hand-over core acquires with the code held (gain 0): its hold
+  int n_gear_hold = 0;
+  always @(posedge clk_ref) if (u_gear.wait_done === 1'b1 && u_gear.gain_now == '0) n_gear_hold++;
 
   // ---------------- helpers
   task automatic edges(input int n);
@@ -416,6 +421,7 @@ module tb_ilcm_track;
     check(int'(u_core.u_track.acc) == c0 + 20 * C_GAIN, "loop_core: 20 steps up of GAIN");
     check(c_out[CND-1:0] == CND'((c0 + 20 * C_GAIN) >> F), "loop_core: dac field follows acc");
     check(u_gear.gain_now == 12'd1024 && !u_gear.at_trk, $sformatf("loop_core hand-over: acquisition gain 1024 until the decision changes (%0d)", u_gear.gain_now));
+    check(n_gear_hold == 4, $sformatf("loop_core hand-over: the hold, 4 edges at gain 0 after TRK_WAIT (%0d)", n_gear_hold));
     c1 = int'(u_gear.u_track.acc);
     edges(3);
     check(int'(u_gear.u_track.acc) == c1 + 3 * 1024, "loop_core hand-over: 3 steps up of the acquisition gain");
@@ -425,9 +431,9 @@ module tb_ilcm_track;
     // third; lowered, the same two edges of latency.
     // The hand-over core sees the same first sign change after more than ACQ_BLIND one-sided
     // decisions: the turn. On the third edge (where u_core steps down) it loads the code of
-    // ACQ_BACK = 3 edges before instead, 3 LSB below the code before that edge at 1 LSB a cycle,
-    // with half an LSB, and tracks at 256 from there; settled rises on the 4th edge after the load
-    // (trk_cnt reaches TRK_MIN = 3 on the 3rd, the flag's flop takes it on the next).
+    // ACQ_BACK = 4 edges before instead, 4 LSB below the code before that edge at 1 LSB a cycle,
+    // with half an LSB, and tracks at 256 from there; settled rises on the 5th edge after the load
+    // (trk_cnt reaches TRK_MIN = 4 on the 4th, the flag's flop takes it on the next).
     c0 = int'(u_core.u_track.acc);
     c1 = int'(u_gear.dac);
     c_bb = 1'b1;  // a quarter cycle after an edge (edges() returns there)
@@ -440,9 +446,9 @@ module tb_ilcm_track;
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: first step down at the third edge");
     check(c_out[CND+3] === 1'b1, "loop_core: bb_sync field high");
-    check(int'(u_gear.u_track.acc) == (((c1 + 2 - 3) << F) | (1 << (F - 1))),
-          $sformatf("loop_core hand-over: the turn loads the code of 3 edges before (%0d, want %0d)",
-                    int'(u_gear.dac) - c1, -1));
+    check(int'(u_gear.u_track.acc) == (((c1 + 2 - 4) << F) | (1 << (F - 1))),
+          $sformatf("loop_core hand-over: the turn loads the code of 4 edges before (%0d, want %0d)",
+                    int'(u_gear.dac) - c1, -2));
     check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
           $sformatf("loop_core hand-over: tracking gain after the load, not yet settled (%0d)", u_gear.gain_now));
     begin : hv_settled
@@ -452,7 +458,7 @@ module tb_ilcm_track;
         edges(1);
         if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
       end
-      check(n_set == 4, $sformatf("loop_core hand-over: settled on the 4th edge after the load (%0d)", n_set));
+      check(n_set == 5, $sformatf("loop_core hand-over: settled on the 5th edge after the load (%0d)", n_set));
     end
     edges(4);
     c0 = int'(u_core.u_track.acc);
