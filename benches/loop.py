@@ -137,10 +137,10 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   one placed near it settled at 278.2 ps (288.2 -> 278.7 ps over 6 cycles, steps 0.56 of the last;
 #   stage 0 falling in the pulse). The early side of that lock point reaches only about 0.19 of a
 #   period, so the start goes late, +0.26: not run from there at ff (no time), an open check.
-# - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, ACQ_HIST decisions,
-#   the gear, TRK_MIN, WINDOW, STEP_CYCLES: 85) plus acq_margin for the acquisition's slew and dither
-#   (about 3 toggles of a limit cycle of 7 cycles a half period; 15). No corner is capped below it;
-#   tt cannot be held to 65 cycles with this logic (its floor alone is 85).
+# - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, the hand-over's hold
+#   and blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 55) plus acq_margin for the acquisition's slew
+#   from the start code and the loop's latency to the turn (tt 10: 65 in all, the run's aim; ss and
+#   ff 20, whose betas and latency were not run with this logic). No corner is capped below it.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
@@ -154,20 +154,20 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 100},
+           "max_cycles": 65},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 100, "blocks_after": True},
+           "max_cycles": 75, "blocks_after": True},
     "ff": {"band": 57, "dac": 555, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.26, "free_ns": 12.0, "max_cycles": 100, "blocks_after": True},
+           "start_ui": 0.26, "free_ns": 12.0, "max_cycles": 75, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
     "tt": {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "lock_delay_ps": 25.56,
-           "larger_basin": "late", "acq_margin": 15},
+           "larger_basin": "late", "acq_margin": 10},
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
-           "larger_basin": "late", "acq_margin": 15},
+           "larger_basin": "late", "acq_margin": 20},
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "lock_delay_ps": 278.2,
-           "larger_basin": "late", "acq_margin": 15},
+           "larger_basin": "late", "acq_margin": 20},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the

@@ -46,7 +46,7 @@ def test_a_good_preset_has_no_miss():
     {"start_ui": 0.2}, {"start_ui": 0.4},           # too near, too far
     {"start_ui": -0.3},                             # the smaller basin's side (sign swapped)
     {"lock_delay_ps": 26.56}, {"lock_delay_ps": 24.56},
-    {"max_cycles": 99},                             # one below the need
+    {"max_cycles": 64},                             # one below the need
 ])
 def test_each_miss_is_caught(change):
     assert misses(**change), change
@@ -83,4 +83,7 @@ def test_ss_and_ff_known_answers():
     assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
     assert loop.PRESET_BASIS["ff"]["code_16fref"] - ff["dac"] == pytest.approx(5.69, abs=1e-6)
     assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
-    assert min(p["max_cycles"] for p in loop.PRESETS.values()) >= loop.lock_need_cycles() + 15
+    # the logic's floor of 55 plus each corner's margin: tt 65 (the run's aim), ss and ff 75
+    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [65, 75, 75]
+    assert all(loop.PRESETS[c]["max_cycles"] >= loop.lock_need_cycles() + loop.PRESET_BASIS[c]["acq_margin"]
+               for c in loop.PRESETS)
