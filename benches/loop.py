@@ -113,8 +113,12 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   `build SRC RUN whole T inject_ps=P code=N`): the free periods over 10 to 12 ns at two codes,
 #   interpolated. The loop deck, not the ring bench: it carries the macro's real loads (the detectors'
 #   inputs slow the ring by 1.7 %, docs/notes/loop-deck-drift.md), which the ring bench's dummies do
-#   not. tt: 250.303 ps at 505, 249.824 ps at 525 (4.8 core-minutes each for those 12 ns): 517.65;
-#   start 512, 5.65 LSB below it.
+#   not. tt: 250.303 ps at 505, 249.824 ps at 525 (4.8 core-minutes each for those 12 ns): 517.65.
+#   Once the closed loop has run with this logic, the start is taken from the code it held instead
+#   (code_lock), which the specification's "4 DAC LSB from lock" measures against: the detector's
+#   balance at the trim lies off the 16 fref code. tt: run tt_h2 (docs/notes/loop-tt-cycles.md) held
+#   515, 2.65 below 517.65, so its start at 512 was 3 LSB from lock (start_dac_ok 0); start 510, 5
+#   below 515 (7.65 below 517.65). ff: run ff_h2 held 558 (settled flag at cycle 17): start 553.
 # - lock_delay_ps, start_ui: the same runs go on injected (reference edges from 12 ns, the DAC tied):
 #   the locked delay from the reference source edge to the next rising clk_i edge, settled to 0.05 ps
 #   by cycle 12, interpolated to the start code (tt: 31.76 ps at 505, 14.04 ps at 525, stage 0
@@ -123,8 +127,11 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   basin reaches farther (larger_basin): at tt, four short injected runs at 512 from 0.311 and 0.20
 #   late and 0.17 and 0.295 early of A put A's basin at about +0.30 / -0.18 of a period and the other
 #   lock point's (B, stage 0 rising, about 153.8 ps) at about +0.31 / -0.21
-#   (docs/notes/loop-two-lock-points.md, "The two basins at tt"): start_ui +0.26 of A, 0.04 of a
-#   period inside the boundary (a run from +0.26 went to A: docs/notes/ring-steady-start.md).
+#   (docs/notes/loop-two-lock-points.md, "The two basins at tt"). Run tt_h2 from +0.26 of A locked at
+#   A with its clk_i edge 2.3 ps after the reference pin's edge: a wander of 2.1 ps moved it across
+#   that edge, so its window counted 15 and 17 edges in two cycles (counts_ok 0). The preset now
+#   starts from B, whose edge lies mid-cycle: 155.6 ps at 510 (153.8 at 512, -0.886 ps a code as at
+#   A), start_ui +0.27, inside B's late reach of +0.31.
 #   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
 #   ss 105 C (fref 300 MHz): 209.171 ps at 680, 208.566 ps at 710 (10 to 12 ns): 16 fref at 721.54;
 #   start 716, 5.54 LSB below; the injected run at 716 (reference edges from 12 ns) pulled in slowly
@@ -136,11 +143,13 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   the lock it reached crept in slowly (221.4 -> 257.5 ps over 7 cycles, beside the unstable point),
 #   one placed near it settled at 278.2 ps (288.2 -> 278.7 ps over 6 cycles, steps 0.56 of the last;
 #   stage 0 falling in the pulse). The early side of that lock point reaches only about 0.19 of a
-#   period, so the start goes late, +0.26: not run from there at ff (no time), an open check.
+#   period, so the start goes late: +0.28 (run ff_h2 from +0.26 settled; its start's distance was not
+#   read, the run was stopped at cycle 29).
 # - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, the hand-over's hold
-#   and blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 55) plus acq_margin for the acquisition's slew
-#   from the start code and the loop's latency to the turn (tt 10: 65 in all, the run's aim; ss and
-#   ff 20, whose betas and latency were not run with this logic). No corner is capped below it.
+#   and blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 57) plus acq_margin for the acquisition's slew
+#   from the start code and the loop's latency to the turn: tt 13 (70; run tt_h2's settled flag came
+#   at cycle 17, so done at 61), ff 18 (75; ff_h2: flag at 17), ss 28 (85; ss_h2: flag at 36, done
+#   at 80). No corner is capped below its need.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
@@ -153,21 +162,21 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
-    "tt": {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 65},
+    "tt": {"band": 26, "dac": 510, "trim": 9, "lock_delay_ps": 155.6, "start_ui": 0.27, "free_ns": 12.0,
+           "max_cycles": 70},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 75, "blocks_after": True},
-    "ff": {"band": 57, "dac": 555, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.26, "free_ns": 12.0, "max_cycles": 75, "blocks_after": True},
+           "max_cycles": 85, "blocks_after": True},
+    "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 75, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
-    "tt": {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "lock_delay_ps": 25.56,
-           "larger_basin": "late", "acq_margin": 10},
+    "tt": {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "code_lock": 515, "lock_delay_ps": 155.6,
+           "larger_basin": "late", "acq_margin": 13},
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
-           "larger_basin": "late", "acq_margin": 20},
-    "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "lock_delay_ps": 278.2,
-           "larger_basin": "late", "acq_margin": 20},
+           "larger_basin": "late", "acq_margin": 28},
+    "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
+           "larger_basin": "late", "acq_margin": 18},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
@@ -184,14 +193,12 @@ DEN_RISE_PS = 100.0     # the dividers leave reset (den) before the first refere
 TRK_WAIT = 1            # reference cycles after the reset's release before tracking starts
 WINDOW = 32             # reference cycles of the lock window (the specification's)
 STEP_UI = 0.1           # reference phase step, in output periods (positive: the reference later)
-STEP_CYCLES = 10        # reference cycles run after the step: its response k = 0 .. 8, which the model's
+STEP_CYCLES = 12        # reference cycles run after the step: its response k = 0 .. 10, which the model's
                         # comparison must cover until both responses stay within 5 % of the step
-                        # (benches/step_model.py coverage). At tt, in the standalone run of this preset
-                        # with 12 cycles after the step (build/loop/tt_v, tree of commit 2f35133), both
-                        # settled from k = 7 (the transistors' band 1.81 ps: 1.25 times the window's
-                        # wander of 1.45 ps; -1.46 and -0.85 ps at k = 7 and 8): 10 cycles hold k = 7
-                        # and 8 inside, and each cycle more costs about 50 core-seconds of CI's longest
-                        # job (docs/notes/model-agreement.md, ci-time.md)
+                        # (benches/step_model.py coverage). At tt, in the standalone run of the hand-over's
+                        # logic with 10 cycles after the step (run tt_h2 of docs/notes/loop-tt-cycles.md) the
+                        # model settled within 5 % only from k = 10, so 10 cycles gave no comparison; each
+                        # cycle more costs about 50 core-seconds of CI's longest job
 HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 4  # the logic's settled flag (rtl/ilcm_loop_core.sv): 4 cycles at the
                         # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
                         # in the last 16 decisions (the turn is one); on the model (hold 4, back 4) the flag
@@ -317,7 +324,8 @@ def lock_need_cycles():
 def preset_misses(corner, preset=None, basis=None):
     """What a corner's preset misses of its documented derivation (PRESET_BASIS): the trim at the
     injection block's null (rounded, or the trim's end when the null lies beyond it), the start code
-    START_LSB from the code where the steady free ring runs at 16 fref, the start START_UI_RANGE
+    START_LSB from the code the closed loop held (code_lock) or, before such a run, the code where the
+    steady free ring runs at 16 fref, the start START_UI_RANGE
     output periods from the lock point on its larger basin's side (start_ui's sign), lock_delay_ps
     as measured at the start code, and max_cycles at least lock_need_cycles() plus the acquisition's
     margin. Returns a list of misses (empty: the preset holds). Fails on a missing key."""
@@ -331,9 +339,12 @@ def preset_misses(corner, preset=None, basis=None):
         misses.append(f"trim {preset['trim']}, not {trim} (null {null:g})")
     if (null < -0.5 or null > top + 0.5) != bool(basis.get("trim_at_end")):
         misses.append("the null's place beyond the trim and trim_at_end disagree")
-    off = abs(preset["dac"] - float(basis["code_16fref"]))
+    # the start's distance from lock: from the code the closed loop held (code_lock, a run of this
+    # logic) where one is known, else from the steady free ring's 16 fref code
+    ref_code = float(basis.get("code_lock", basis["code_16fref"]))
+    off = abs(preset["dac"] - ref_code)
     if not START_LSB[0] <= off <= START_LSB[1]:
-        misses.append(f"start code {preset['dac']} is {off:.2f} LSB from the 16 fref code {basis['code_16fref']}")
+        misses.append(f"start code {preset['dac']} is {off:.2f} LSB from the lock's code {ref_code:g}")
     ui = float(preset.get("start_ui", START_UI))
     if not START_UI_RANGE[0] <= abs(ui) <= START_UI_RANGE[1]:
         misses.append(f"start_ui {ui} is not {START_UI_RANGE[0]} to {START_UI_RANGE[1]} of a period from lock")

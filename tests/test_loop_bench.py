@@ -146,6 +146,6 @@ def test_deck_without_a_condition_in_its_header_fails():
 
 def test_lock_need_cycles_counts_the_logics_sequence():
     # TRK_WAIT 1 + the hold's 3 cycles before a sign change can end it + 5 one-sided decisions before
-    # the turn + TRK_MIN 4 + 32 + 10
-    assert loop.TRK_WAIT == 1 and loop.TRK_MIN == 4
-    assert loop.lock_need_cycles() == 1 + 3 + 5 + 4 + 32 + 10
+    # the turn + TRK_MIN 4 + 32 + 12
+    assert loop.TRK_WAIT == 1 and loop.TRK_MIN == 4 and loop.STEP_CYCLES == 12
+    assert loop.lock_need_cycles() == 1 + 3 + 5 + 4 + 32 + 12

@@ -21,9 +21,10 @@ def test_every_corner_has_a_basis_and_holds_it(corner):
 
 def test_tt_known_answer():
     p, b = loop.PRESETS["tt"], loop.PRESET_BASIS["tt"]
-    assert (p["band"], p["trim"], p["dac"]) == (26, 9, 512)
-    assert b["code_16fref"] - p["dac"] == pytest.approx(5.65, abs=1e-6)
-    assert p["lock_delay_ps"] == pytest.approx(25.56, abs=1e-6) and p["start_ui"] == pytest.approx(0.26, abs=1e-9)
+    assert (p["band"], p["trim"], p["dac"]) == (26, 9, 510)
+    # 5 LSB below the code the closed loop held (run tt_h2), 7.65 below the free ring's 16 fref code
+    assert b["code_lock"] - p["dac"] == 5 and b["code_16fref"] - p["dac"] == pytest.approx(7.65, abs=1e-6)
+    assert p["lock_delay_ps"] == pytest.approx(155.6, abs=1e-6) and p["start_ui"] == pytest.approx(0.27, abs=1e-9)
     assert p["max_cycles"] >= loop.lock_need_cycles() + b["acq_margin"]
 
 
@@ -46,10 +47,18 @@ def test_a_good_preset_has_no_miss():
     {"start_ui": 0.2}, {"start_ui": 0.4},           # too near, too far
     {"start_ui": -0.3},                             # the smaller basin's side (sign swapped)
     {"lock_delay_ps": 26.56}, {"lock_delay_ps": 24.56},
-    {"max_cycles": 64},                             # one below the need
+    {"max_cycles": 71},                             # one below the need (57 + 15)
 ])
 def test_each_miss_is_caught(change):
     assert misses(**change), change
+
+
+def test_the_code_the_loop_held_overrides_the_16fref_code():
+    held = BASIS | {"code_lock": 515}
+    assert loop.preset_misses("tt", GOOD | {"dac": 510}, held) == []
+    assert loop.preset_misses("tt", GOOD | {"dac": 521}, held) == []
+    assert loop.preset_misses("tt", GOOD | {"dac": 512}, held)      # 3 LSB from 515, though 5.65 from 517.65
+    assert loop.preset_misses("tt", GOOD | {"dac": 522}, held)      # 7 above 515
 
 
 def test_start_code_above_the_16fref_code_holds_too():
@@ -81,9 +90,9 @@ def test_ss_and_ff_known_answers():
     # both nulls lie beyond the 5-bit trim: its ends, low at ss and high at ff
     assert (ss["trim"], ff["trim"]) == (0, 31)
     assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
-    assert loop.PRESET_BASIS["ff"]["code_16fref"] - ff["dac"] == pytest.approx(5.69, abs=1e-6)
+    assert loop.PRESET_BASIS["ff"]["code_lock"] - ff["dac"] == 5  # run ff_h2 held 558
     assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
-    # the logic's floor of 55 plus each corner's margin: tt 65 (the run's aim), ss and ff 75
-    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [65, 75, 75]
+    # the logic's floor of 57 plus each corner's margin: tt 70, ss 85, ff 75
+    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [70, 85, 75]
     assert all(loop.PRESETS[c]["max_cycles"] >= loop.lock_need_cycles() + loop.PRESET_BASIS[c]["acq_margin"]
                for c in loop.PRESETS)

@@ -1,0 +1,44 @@
+# The tt loop in about 61 reference cycles: where they go, and the runs that set the presets
+
+Runs here are standalone `python3 benches/loop.py CORNER` in a worktree of the integration branch
+(schematic view, one ngspice process each, run folders build/loop/CORNER_hN), on a machine running
+5 to 8 other jobs, so their core-seconds a cycle are those of a loaded machine.
+
+## Run tt_h1 (hand-over with a 1-cycle hold; not kept)
+Start 512, 0.3 of a period late of lock point B. The decisions read early for 6 cycles while the
+injection pulled the ring to the other lock point (the code went 512 -> 494 at 3 LSB a cycle); the
+sign change at the pull-in's end was taken as the turn and the code of 3 cycles before, 503, was
+loaded: about 15 LSB below the balance, a walk of 240 cycles at the tracking gain. Stopped at cycle
+13. Cause: a hold shorter than the pull-in. Fix: the hold (rtl/ilcm_handover.sv, ACQ_HOLD 4) and
+the loop model's sweep (docs/notes/loop-handover.md).
+
+## Run tt_h2 (hold 4, back 4, TRK_MIN 4; preset 512, +0.26 of lock point A)
+- Cycles: hold to cycle 6, acquisition 515 -> 527 (cycles 7 to 11), the turn at cycle 12 loaded
+  515 (the code of 4 cycles before), the settled flag at cycle 17, the window 18 to 49, the step
+  at 49, done at 59: 59 reference cycles in all (the 112-cycle run before: 3 reset, 10 at the
+  other lock point, 28 of slew, 8 to the end of acquisition, 16 of gear, 7 of TRK_MIN, 33, 10).
+- The code held 515 from cycle 12 to the end (516 once): the detector's balance at trim 9 lies
+  2.65 LSB below the free ring's 16 fref code 517.65.
+- Figures: phase 1.02 % p-p, code within +-1 LSB, spur -47.8 dBc, power 3.55 mW, start 0.273 of a
+  period from the lock reached; locked = 0 on three parts:
+  - counts_ok 0 (15 and 17 edges in two cycles): lock point A puts the clk_i edge 2.3 ps after the
+    reference pin's edge, and the window's 2.1 ps of wander moved it across that edge;
+  - start_dac_ok 0: 512 is 3 LSB from the 515 held;
+  - settled_before_window 0: the settle index counts edges (benches/measure.py settle_index), so
+    it came after the last 15/17 cycle (44).
+  - The model's side of the step: the model settled within 5 % of the step only from k = 10, past
+    the 10 cycles run after the step (no step_error_pct).
+- Cost: 55.0 core-minutes for the pre-run and 59 cycles (about 53 core-seconds a cycle, loaded).
+- Fixes taken into the presets (benches/loop.py): the start from lock point B (its edge mid-cycle),
+  510 (5 LSB from 515), STEP_CYCLES 12, max_cycles from the logic's floor (57) plus a margin.
+
+## Runs ss_h2 and ff_h2 (the presets before that fix; stopped)
+- ss from 716: acquisition carried the code down to 662 (the detector's null lies beyond the trim
+  at ss, so its balance is far from 16 fref); settled flag at cycle 36; stopped at cycle 57 (code
+  663) to free the machine for the CI-style run, which reruns it.
+- ff from 555: turn at cycle 12, code 558 held, settled flag at cycle 17; stopped at cycle 29.
+  555 is 3 LSB from 558: the ff start is now 553.
+
+## Not run
+The presets as changed (tt from B at 510, ff 553, STEP_CYCLES 12) before the CI-style run, which is
+their first run; lock point B's delay at 510 is interpolated from one fixed-code run at 512.
