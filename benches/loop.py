@@ -127,11 +127,17 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   basin reaches farther (larger_basin): at tt, four short injected runs at 512 from 0.311 and 0.20
 #   late and 0.17 and 0.295 early of A put A's basin at about +0.30 / -0.18 of a period and the other
 #   lock point's (B, stage 0 rising, about 153.8 ps) at about +0.31 / -0.21
-#   (docs/notes/loop-two-lock-points.md, "The two basins at tt"). Run tt_h2 from +0.26 of A locked at
-#   A with its clk_i edge 2.3 ps after the reference pin's edge: a wander of 2.1 ps moved it across
-#   that edge, so its window counted 15 and 17 edges in two cycles (counts_ok 0). The preset now
-#   starts from B, whose edge lies mid-cycle: 155.6 ps at 510 (153.8 at 512, -0.886 ps a code as at
-#   A), start_ui +0.27, inside B's late reach of +0.31.
+#   (docs/notes/loop-two-lock-points.md, "The two basins at tt"). Run tt_h2 (trim 9, from +0.26 of A)
+#   locked at A with its clk_i edge 2.3 ps after the reference pin's edge: the loop's 1 LSB dither
+#   moved it across that edge, so its window counted 15 and 17 edges (counts_ok 0). A start from
+#   +0.27 of B (the CI-style run of commit 98f88ad, stopped at cycle 13) went to A instead, its
+#   decisions reading early as the ring pulled in. So the tt preset keeps A's late side and moves
+#   A's edge off the reference edge with the trim: trim_set 16, the product's reset value (R_TRIM),
+#   1.12 ps from the injection's null in the loop bench's own step-model blocks (run tt_h2: -2.38 ps
+#   at trim 9), which moves the locked phase about 3.5 ps later (0.5 ps a trim step, the same
+#   figures); lock_delay_ps 28.6 (25.56 + 3.0), start_ui +0.26 as in tt_h2. code_lock 515, tt_h2's
+#   code at trim 9: trim 16 moves the balance by an estimated 0 to +4 LSB (0.75 LSB a ps of offset,
+#   from 2.65 LSB at -2.38 ps, its sign not settled), so the start 510 stays 4 LSB or more from lock.
 #   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
 #   ss 105 C (fref 300 MHz): 209.171 ps at 680, 208.566 ps at 710 (10 to 12 ns): 16 fref at 721.54;
 #   start 716, 5.54 LSB below; the injected run at 716 (reference edges from 12 ns) pulled in slowly
@@ -162,7 +168,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
-    "tt": {"band": 26, "dac": 510, "trim": 9, "lock_delay_ps": 155.6, "start_ui": 0.27, "free_ns": 12.0,
+    "tt": {"band": 26, "dac": 510, "trim": 16, "lock_delay_ps": 28.6, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 70},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 85, "blocks_after": True},
@@ -171,8 +177,8 @@ PRESETS = {
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
-    "tt": {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "code_lock": 515, "lock_delay_ps": 155.6,
-           "larger_basin": "late", "acq_margin": 13},
+    "tt": {"trim_null": 9.257, "trim_at_end": False, "trim_set": 16, "code_16fref": 517.65, "code_lock": 515,
+           "lock_delay_ps": 28.6, "larger_basin": "late", "acq_margin": 13},
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
            "larger_basin": "late", "acq_margin": 28},
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
@@ -334,7 +340,8 @@ def preset_misses(corner, preset=None, basis=None):
     misses = []
     top = 2 ** NT - 1
     null = float(basis["trim_null"])
-    trim = min(max(int(round(null)), 0), top)
+    # trim_set: a trim chosen off the injection block's null for a recorded reason (the comment above)
+    trim = int(basis["trim_set"]) if "trim_set" in basis else min(max(int(round(null)), 0), top)
     if preset["trim"] != trim:
         misses.append(f"trim {preset['trim']}, not {trim} (null {null:g})")
     if (null < -0.5 or null > top + 0.5) != bool(basis.get("trim_at_end")):

@@ -29,8 +29,17 @@ the loop model's sweep (docs/notes/loop-handover.md).
   - The model's side of the step: the model settled within 5 % of the step only from k = 10, past
     the 10 cycles run after the step (no step_error_pct).
 - Cost: 55.0 core-minutes for the pre-run and 59 cycles (about 53 core-seconds a cycle, loaded).
-- Fixes taken into the presets (benches/loop.py): the start from lock point B (its edge mid-cycle),
-  510 (5 LSB from 515), STEP_CYCLES 12, max_cycles from the logic's floor (57) plus a margin.
+- Fixes taken into the presets (benches/loop.py): 510 (5 LSB from 515), STEP_CYCLES 12, max_cycles
+  from the logic's floor (57) plus a margin, and the counts: first a start from lock point B (its
+  edge mid-cycle), then, when that start went to A (below), trim 16 to move A's edge later.
+
+## The CI-style run of commit 98f88ad (tt from +0.27 of lock point B at 510; stopped at cycle 13)
+The decisions read early from the end of the hold (code 510 -> 489 over cycles 7 to 13) and the
+logic's phase trace moved 127 -> 171 ps: the ring was pulling in to A from its early side, as in
+tt_h1, so B's late reach is short of 0.27 in the closed loop (0.31 in a fixed-code run at 512).
+The run was stopped. The preset went back to A's late side (+0.26) with trim 16 (the product's
+reset value, 1.12 ps from the injection's null in tt_h2's step-model blocks), which moves A's locked
+edge about 3.5 ps later, off the reference pin's edge.
 
 ## Runs ss_h2 and ff_h2 (the presets before that fix; stopped)
 - ss from 716: acquisition carried the code down to 662 (the detector's null lies beyond the trim
@@ -40,5 +49,6 @@ the loop model's sweep (docs/notes/loop-handover.md).
   555 is 3 LSB from 558: the ff start is now 553.
 
 ## Not run
-The presets as changed (tt from B at 510, ff 553, STEP_CYCLES 12) before the CI-style run, which is
-their first run; lock point B's delay at 510 is interpolated from one fixed-code run at 512.
+The presets as changed (tt trim 16 from +0.26 of A at 510, ff 553, STEP_CYCLES 12) before the
+CI-style run, which is their first run; the shift of A's edge and of the balance code with the trim
+are estimates from tt_h2's step-model blocks.
