@@ -135,9 +135,9 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   A's edge off the reference edge with the trim: trim_set 16, the product's reset value (R_TRIM),
 #   1.12 ps from the injection's null in the loop bench's own step-model blocks (run tt_h2: -2.38 ps
 #   at trim 9), which moves the locked phase about 3.5 ps later (0.5 ps a trim step, the same
-#   figures); lock_delay_ps 28.6 (25.56 + 3.0), start_ui +0.26 as in tt_h2. code_lock 515, tt_h2's
-#   code at trim 9: trim 16 moves the balance by an estimated 0 to +4 LSB (0.75 LSB a ps of offset,
-#   from 2.65 LSB at -2.38 ps, its sign not settled), so the start 510 stays 4 LSB or more from lock.
+#   figures); lock_delay_ps 28.6 (25.56 + 3.0), start_ui +0.26 as in tt_h2. code_lock 513: the
+#   CI-style run of commit 20e4907 (trim 16, start 510) held 513 and missed only start_dac_ok (3 LSB;
+#   it slipped to lock point B during acquisition, docs/notes/loop-tt-cycles.md): start 508, 5 below.
 #   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
 #   ss 105 C (fref 300 MHz): 209.171 ps at 680, 208.566 ps at 710 (10 to 12 ns): 16 fref at 721.54;
 #   start 716, 5.54 LSB below; the injected run at 716 (reference edges from 12 ns) pulled in slowly
@@ -168,7 +168,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
-    "tt": {"band": 26, "dac": 510, "trim": 16, "lock_delay_ps": 28.6, "start_ui": 0.26, "free_ns": 12.0,
+    "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 28.6, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 70},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 85, "blocks_after": True},
@@ -177,7 +177,7 @@ PRESETS = {
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
-    "tt": {"trim_null": 9.257, "trim_at_end": False, "trim_set": 16, "code_16fref": 517.65, "code_lock": 515,
+    "tt": {"trim_null": 9.257, "trim_at_end": False, "trim_set": 16, "code_16fref": 517.65, "code_lock": 513,
            "lock_delay_ps": 28.6, "larger_basin": "late", "acq_margin": 13},
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
            "larger_basin": "late", "acq_margin": 28},

@@ -23,10 +23,11 @@ def test_tt_known_answer():
     p, b = loop.PRESETS["tt"], loop.PRESET_BASIS["tt"]
     # trim 16 (trim_set: the product's reset value, off the injection block's null 9.257 for the
     # reason in the preset's comment), not the null's 9
-    assert (p["band"], p["trim"], p["dac"]) == (26, 16, 510) and b["trim_set"] == 16
+    assert (p["band"], p["trim"], p["dac"]) == (26, 16, 508) and b["trim_set"] == 16
     assert loop.preset_misses("tt", p | {"trim": 9}, b)
-    # 5 LSB below the code the closed loop held (run tt_h2), 7.65 below the free ring's 16 fref code
-    assert b["code_lock"] - p["dac"] == 5 and b["code_16fref"] - p["dac"] == pytest.approx(7.65, abs=1e-6)
+    # 5 LSB below the code the closed loop held (the CI-style run of commit 20e4907, trim 16), 9.65
+    # below the free ring's 16 fref code
+    assert b["code_lock"] - p["dac"] == 5 and b["code_16fref"] - p["dac"] == pytest.approx(9.65, abs=1e-6)
     assert p["lock_delay_ps"] == pytest.approx(28.6, abs=1e-6) and p["start_ui"] == pytest.approx(0.26, abs=1e-9)
     assert p["max_cycles"] >= loop.lock_need_cycles() + b["acq_margin"]
 

@@ -6,7 +6,9 @@ pre-layout on predictive models. A four-stage differential ring (replica-biased 
 cells, 64 bands of switched capacitors, a 10-bit tail-current DAC) is pulled into phase with the
 200-300 MHz reference once a reference cycle by an NMOS switch across stage 0; a StrongARM
 bang-bang detector, clocked through a 5-bit timing trim, tells early from late, and an integral
-loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 x fref. The
+loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 x fref:
+acquisition holds the code through the start's pull-in, slews at 3 LSB a cycle to its first turn,
+loads the code of 4 cycles before it and tracks from there (rtl/ilcm_handover.sv). The
 logic also starts the macro from cold (band and DAC search by counting), detects lock and loss of
 lock, calibrates the detector's offset and runs a self-test monitor.
 
@@ -93,8 +95,8 @@ and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (810 in
-  this tree, under a minute), the logic's benches in Icarus and Verilator (330 checks), then
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (882 in
+  this tree, about a minute), the logic's benches in Icarus and Verilator (372 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
   published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
@@ -126,7 +128,7 @@ and power.
 - `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
-- `make slips`: 64 planted test bugs (23 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (64 caught, 0 missed, 5.1 CPU minutes, this tree; docs/notes/test-slips.md).
+- `make slips`: 73 planted test bugs (32 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (the whole set last run on the tree of commit 36b286b: 64 of 64 caught; the 9 added since and those whose files changed were each run and caught, the whole set not rerun; docs/notes/test-slips.md).
 - `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition on the macro, 28 to 41 on the redesign under load; docs/notes/inj-block-bench.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).
@@ -138,8 +140,9 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 
 ## Layout of the repository
 - ip/: one transistor block a file (the ten leaves), ring_osc.sp and ilcm_analog.sp above them.
-- rtl/: the logic (ilcm_ctrl and its parts; rtl/ilcm_pkg.sv holds the register reset values) and
-  the loop bench's co-simulation top (ilcm_loop_core).
+- rtl/: the logic (ilcm_ctrl and its parts; rtl/ilcm_pkg.sv holds the register reset values;
+  ilcm_handover, acquisition's hand-over to tracking, shared with the loop bench's co-simulation top
+  ilcm_loop_core).
 - model/: real-number SystemVerilog models of the blocks, the cold-start and step scripts, the noise
   budget.
 - benches/: the sign-off's benches (loop, ring, model, wire2x, logic, monitor, reset, flow), their

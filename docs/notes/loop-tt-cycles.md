@@ -52,3 +52,21 @@ edge about 3.5 ps later, off the reference pin's edge.
 The presets as changed (tt trim 16 from +0.26 of A at 510, ff 553, STEP_CYCLES 12) before the
 CI-style run, which is their first run; the shift of A's edge and of the balance code with the trim
 are estimates from tt_h2's step-model blocks.
+
+## The CI-style run of commit 20e4907 (tt: trim 16, from +0.26 of A at 510)
+- Cycles: hold to cycle 6; acquisition 510 -> 525 (cycles 7 to 11), in which the ring slipped
+  forward through its other lock point (the logic's phase trace 177 -> 4 -> 8 -> 149 ps over cycles
+  6 to 9) and pulled in to lock point B (trace 43 to 45 ps from cycle 13; clk_i 132.3 ps after the
+  reference pin's edge, mid-cycle); the turn at cycle 12 loaded 513; settled flag at 17; window 18
+  to 49; step at 49; done after cycle 60: 61 reference cycles in all.
+- The code held 513 (514 in 8 cycles of the window): at trim 16 the balance lies 2 LSB below
+  trim 9's 515, not above it as estimated.
+- Figures: counts 16 in every cycle, phase 0.87 % p-p, code within +-1 LSB, settled from cycle 13
+  (5 before the window), start 1.77 output periods from the lock reached (followed with the edge
+  counts through the slip), spur -43.0 dBc, power 3.55 mW, step_error_pct 12.3 % (k = 0 to 10;
+  both responses settled from k = 7). locked = 0 on start_dac_ok alone: 510 is 3 LSB from 513.
+- Cost: 48.5 core-minutes (transient and pre-run; 8.0 more for the model's blocks beside it), 61
+  cycles, about 45 core-seconds a cycle on a machine running the whole sign-off.
+- Fix: the start 508, 5 LSB below 513 (code_lock 513 from this run). The slip during acquisition
+  is the acquisition gain's kicks on a start 0.24 of a period from B's early edge; it is measured,
+  not assumed away (start_phase_ui follows it), and it is left open here.
