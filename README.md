@@ -38,32 +38,35 @@ extracted layout). Margin: distance inside the limit, in the row's unit and as a
 (negative: missed). "CI fdd9c23" is the CI-style run of commit fdd9c23 (fresh clone, empty HOME,
 CI=true, no standard input; `signoff run signoff/ilcm.toml`), the run of docs/datasheet.md; every
 figure it shares with the run of commit 0b38ea8 is the same but the range rows' (now settled readings). The
-full cells, older runs and costs: docs/notes/readme-detail.md; margins end by end: docs/margins.md.
+full cells, older runs and costs: docs/notes/readme-detail.md; margins end by end: docs/margins.md. "CI 20e4907" is
+this round's CI-style run of commit 20e4907 (the same way; its tt loop started from code 510, 3 LSB
+from its lock, and the tree since starts from 508); the rows it marks carry its figures, the others
+keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure).
 
 | row | limit | figure | worst corner | margin | view | run |
 |---|---|---|---|---|---|---|
-| lock_tt | locked = 1 | 1 (phase 0.83 % p-p, code 513.5 +- 0.5) | tt | met | schematic | CI fdd9c23; phase and code: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, bench code of commit eb64d0a |
-| lock | locked = 1 | tt 1, ss 0, ff 0 (ss best: phase 2.44 % p-p against 2 %) | ss, ff | missed | schematic | CI fdd9c23; ss best: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
-| reference_spur | <= -35 dBc | tt -43.05, ss -26.90, ff -33.55 dBc (ss -25.2 standalone) | ss | -8.10 dB (-23.1 %) | schematic | CI fdd9c23; -25.2: `python3 benches/loop.py ss` from code 700 (run 6), tree of commit d42149e |
-| power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic | CI fdd9c23 |
-| model_agreement | <= 20 % | tt 8.46 %; ss, ff not measured (no lock) | ss, ff | tt +11.5 % (57.7 %) | model against schematic | CI fdd9c23 (held row), k = 0 to 8 |
+| lock_tt | locked = 1 | 1 (start 508: phase 0.89 % p-p, code 513 +- 1, 16 edges a cycle, done after 62 cycles) | tt | met | schematic | `LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt` with start 508 (the tree of commit 20e4907); CI 20e4907 from 510: 0 on start_dac_ok alone (3 LSB) |
+| lock | locked = 1 | tt 1 (run tt_h4), ss 0, ff 0 | ss, ff | missed | schematic | CI 20e4907 (ss, ff) |
+| reference_spur | <= -35 dBc | tt -43.04, ss -21.26, ff -21.99 dBc | ss | -13.74 dB (-39.3 %) | schematic | CI 20e4907 |
+| power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic | CI 20e4907 |
+| model_agreement | <= 20 % | tt 12.31 % (k = 0 to 10); ss, ff not measured (no lock) | ss, ff | tt +7.7 % (38.5 %) | model against schematic | CI 20e4907 (held row) |
 | range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz (settled readings) | ff 105 C | +0.172 GHz (5.4 %) | schematic | CI fdd9c23 |
 | range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz | ss 105 C | +1.474 GHz (30.7 %) | schematic | CI fdd9c23 |
 | band_overlap | >= 10 %, -20 and 105 C | 60.0 % | ss -20 C | +50.0 % (500 %) | schematic | CI fdd9c23 |
-| quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: 26, 31, 29 of 32 seeds fail the lock at tt, ss, ff (worst of those locked: 4.99, 2.48, 5.07 ps) | every corner | missed | schematic, mismatch | CI fdd9c23 (the bench exits 1 on a failed seed: no row figure); per-seed figures: `python3 benches/quadrature.py C`, commit 43cd9a2 |
-| duty_cycle | <= 3 %, worst of 32 seeds | no figure (quadrature_spacing's runs; worst of those locked: 1.88, 5.33, 1.81 %) | every corner | missed | schematic, mismatch | as quadrature_spacing |
-| tracking_bandwidth | 0.5 to 2 MHz | tt 0.808, ff 1.110 MHz; ss: bench fails | ss | tt +0.308 MHz (61.6 %) | model | CI fdd9c23 (held row) |
-| phase_margin | >= 55 deg | tt 84.5, ff 78.9 deg; ss: bench fails | ss | ff +23.9 deg (43.4 %) | model | CI fdd9c23 (held row) |
-| cold_start | <= 5 us | tt 2.73, ff 3.41 us; ss: bench fails | ss | ff +1.59 us (31.8 %) | model | CI fdd9c23 (held row) |
-| jitter | <= 4 ps rms, 1-100 MHz | tt 1.94, ff 2.22 ps; ss: bench fails | ss | ff +1.78 ps (44.4 %) | estimate | CI fdd9c23 (held row) |
-| jitter_stretch | <= 3 ps (gates nothing) | tt 1.94, ff 2.22 ps; ss: bench fails | ss | ff +0.78 ps (26 %) | estimate | CI fdd9c23 (the jitter row's figures) |
+| quadrature_spacing | <= 3 ps, worst of 32 seeds | tt: bench fails at its operating point; ss 3.77 ps (7 of 32 seeds lock); ff 7.02 ps (8 of 32 lock) | every corner | missed | schematic, mismatch | CI 20e4907 |
+| duty_cycle | <= 3 %, worst of 32 seeds | tt: no figure; ss 3.97 %; ff 2.40 % (8 of 32 lock) | every corner | missed | schematic, mismatch | CI 20e4907 |
+| tracking_bandwidth | 0.5 to 2 MHz | tt 0.824, ff 1.020 MHz; ss: bench fails (beta fit) | ss | tt +0.324 MHz (64.8 %) | model | CI 20e4907 (held row) |
+| phase_margin | >= 55 deg | tt 84.5, ff 80.1 deg; ss: bench fails | ss | ff +25.1 deg (45.7 %) | model | CI 20e4907 (held row) |
+| cold_start | <= 5 us | tt 3.08, ff 3.73 us; ss: bench fails | ss | ff +1.27 us (25.5 %) | model | CI 20e4907 (held row) |
+| jitter | <= 4 ps rms, 1-100 MHz | tt 1.85, ff 2.25 ps; ss: bench fails | ss | ff +1.75 ps (43.7 %) | estimate | CI 20e4907 (held row) |
+| jitter_stretch | <= 3 ps (gates nothing) | tt 1.85, ff 2.25 ps; ss: bench fails | ss | ff +0.75 ps (24.9 %) | estimate | CI 20e4907 (the jitter row's figures) |
 | range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 3.022 GHz | ff 105 C | +0.178 GHz (5.6 %) | 2x wire | CI fdd9c23 |
 | range_high_wire2x | >= 4.8 GHz, -20 and 105 C | 6.164 GHz | ss 105 C | +1.364 GHz (28.4 %) | 2x wire | CI fdd9c23 |
 | band_overlap_wire2x | >= 10 %, -20 and 105 C | 58.1 % | ss -20 C | +48.1 % (481 %) | 2x wire | CI fdd9c23 |
 | injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 0 (tt phase 1.82 % p-p) | ss, ff | missed | 2x wire | CI fdd9c23; phase: `python3 benches/wire2x.py tt 25`, leaves of commit d42149e |
 | monitor_error | <= 0.2 % | 0.040 % | - | +0.160 % (79.9 %) | logic | CI fdd9c23 |
 | logic_bench | 0 failures | 0 | - | met | logic | CI fdd9c23 |
-| logic_cases | >= 7 cases | 13 | - | +6 (85.7 %) | logic | CI fdd9c23 |
+| logic_cases | >= 7 cases | 16 | - | +9 (128.6 %) | logic | CI 20e4907 |
 | reset_known | 0 unknown bits | 0 | - | met | Icarus | CI fdd9c23 |
 | flow_setup_slow | >= 0 ns | 0.649 ns | slow Liberty | +0.649 ns | routed | CI fdd9c23 (flow settings of commit bec88b6) |
 | flow_hold_slow | >= 0 ns | 0.051 ns | slow Liberty | +0.051 ns | routed | CI fdd9c23 |
@@ -73,21 +76,22 @@ full cells, older runs and costs: docs/notes/readme-detail.md; margins end by en
 | flow_ref_clock | <= 3.3334 ns | 3.333 ns (300 MHz) | - | +0.0004 ns (0.012 %) | routed | CI fdd9c23 |
 | flow_div_clock | <= 1.6667 ns | 1.666 ns (600 MHz) | - | +0.0007 ns (0.042 %) | routed | CI fdd9c23 |
 | flow_route | 0 violations | 0 | - | met | routed | CI fdd9c23 |
-| reference_spur_tt | <= -35 dBc at tt | -43.05 dBc | tt | +8.05 dB (23 %) | schematic | CI fdd9c23 |
-| model_agreement_tt | <= 20 % at tt | 8.46 % | tt | +11.5 % (57.7 %) | model against schematic | CI fdd9c23 |
-| tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.808, 1.110 MHz | tt | +0.308 MHz (61.6 %) | model | CI fdd9c23 |
-| phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 78.9 deg | ff | +23.9 deg (43.4 %) | model | CI fdd9c23 |
-| cold_start_tt_ff | <= 5 us at tt, ff | 2.73, 3.41 us | ff | +1.59 us (31.8 %) | model | CI fdd9c23 |
-| jitter_tt_ff | <= 4 ps at tt, ff | 1.94, 2.22 ps | ff | +1.78 ps (44.4 %) | estimate | CI fdd9c23 |
+| reference_spur_tt | <= -35 dBc at tt | -43.04 dBc | tt | +8.04 dB (23 %) | schematic | CI 20e4907 |
+| model_agreement_tt | <= 20 % at tt | 12.31 % | tt | +7.69 % (38.5 %) | model against schematic | CI 20e4907 |
+| tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.824, 1.020 MHz | tt | +0.324 MHz (64.8 %) | model | CI 20e4907 |
+| phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.1 deg | ff | +25.1 deg (45.7 %) | model | CI 20e4907 |
+| cold_start_tt_ff | <= 5 us at tt, ff | 3.08, 3.73 us | ff | +1.27 us (25.5 %) | model | CI 20e4907 |
+| jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.25 ps | ff | +1.75 ps (43.7 %) | estimate | CI 20e4907 |
 | injection_lock_wire2x_tt | locked = 1 at tt | 1 | tt | met | 2x wire | CI fdd9c23 |
 
-The tt loop of CI fdd9c23 gave the figures of its standalone run above (112 reference cycles;
-docs/notes/ci-time.md). Faults (tests/faults), each caught in CI fdd9c23 (faults PASS 4 of 4, 295 s):
-the band search's comparison reversed (logic.failures = 59 with the patch on the 13-case bench, CI fdd9c23), band_bank's bit 5 at bit 4's value (band check),
+The tt loop now takes 61 reference cycles in all (hold, acquisition to its turn, the code of 4
+cycles before loaded, settled at cycle 17 or 18, the 32-cycle window, 12 after the step; 112
+before the hand-over): docs/notes/loop-tt-cycles.md, with each run of this round and its cost. Faults (tests/faults), each caught in CI fdd9c23 (faults PASS 4 of 4, 295 s):
+the band search's comparison reversed (logic.failures = 59 with the patch on the 14-case bench, run on the hand-over's tree), band_bank's bit 5 at bit 4's value (band check),
 the tail DAC's sense mirror at twice its ratio (DAC span check), a ring stage without wmult (wire-load
 check); details in docs/notes/readme-detail.md. Plots: docs/plots/lock_tt.png and step_tt.png are
-drawn from `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt` (build/loop/tt_fa, bench code of commit
-eb64d0a, schematic; both titles name that deck); tuning_curves.png from the ring and wire2x runs of
+drawn from `LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt` with start 508 (build/loop/tt_h4, the
+tree of commit 20e4907, schematic; both titles name that deck); tuning_curves.png from the ring and wire2x runs of
 the CI-style run of commit b0a92d9; phase_noise_by_source.png from a tt model bench run committed with commit
 dda02a3 (estimate). Not run: noise in transient, mismatch in the loop, supply steps, the 2x wire load's spur
 and power.
@@ -103,8 +107,8 @@ and power.
   and `CI CPU: N core-minutes`.
 - `make lock-tt`: the closed loop on transistors at tt alone (benches/loop.py in build/loop/tt); one
   progress line a reference cycle, every lock figure and its cost at the end, then
-  docs/plots/lock_tt.png and step_tt.png. About 112 reference cycles: 104.7 core-minutes on a busy
-  machine (the run of bench code eb64d0a), about an hour on an idle one.
+  docs/plots/lock_tt.png and step_tt.png. About 61 reference cycles: 48.5 core-minutes with the
+  model's blocks 8.0 more, beside a whole sign-off run (CI 20e4907's tt loop).
 
 ## Tools the project needs
 - `signoff`, the machine's sign-off command (`signoff help`): runs every bench of
@@ -158,7 +162,7 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - lock: missed at ss and ff.
 - reference_spur: missed at ss and ff.
 - model_agreement: not measured at ss and ff.
-- quadrature_spacing, duty_cycle: missed at every corner.
+- quadrature_spacing, duty_cycle: missed at every corner (at tt the bench fails at its operating point with the steady start).
 - tracking_bandwidth, phase_margin, cold_start, jitter: the model bench fails at ss.
 - injection_lock_wire2x: missed at ss and ff.
 - selftest-band-search: ss, ff and a reference below the range not run in CI.
@@ -169,7 +173,7 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - injection-redesign: the redesigned injection is a candidate patch, not in the macro (docs/notes/injection-redesign.md).
 - injection-block: the block bench's conditions not yet met or not run.
 - inj-block-confirm: the block bench's null confirmation is too tight where the error bends.
-- ring-start-creep: the benches' ring start leaves the band bank's inner nodes off their state (0.75 % frequency drift over 300 ns).
+- ring-start-creep: the ring bench's sweeps and the 2x wire lock run still start off the steady state.
 - ring-bias-mismatch: 3 sigma of the ring's frequency exceeds range_low's margin.
 - bench-cost: CI misses its time and CPU aims.
 - isf-steps: the ISF runs at 100 steps a period, below 200.

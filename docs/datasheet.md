@@ -60,15 +60,15 @@ Every figure is from the CI-style run of commit fdd9c23 (fresh clone, empty HOME
 | row | about | limit | unit | tt | ss | ff | worst margin | view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | lock_tt | the closed loop on transistors reaches and holds lock at the typical corner | >= 1 | - | 1 | - | - | +0 (+0 %) at tt | schematic (netlist: schematic) | met |
-| lock | the closed loop on transistors reaches and holds lock at every corner | >= 1 | - | 1 | 0 | 0 | -1 (-100 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "met at tt, not met at ss and ff" |
-| reference_spur | largest reference spur (fref and its harmonics) on the I output, locked loop on transistors | <= -35 | dBc | -43.0492 | -26.9001 | -33.5497 | -8.0999 dBc (-23.1 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "missed at ss and ff, met at tt" |
+| lock | the closed loop on transistors reaches and holds lock at every corner | >= 1 | - | 1 | 0 | 0 | -1 (-100 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "met at tt with start 508" |
+| reference_spur | largest reference spur (fref and its harmonics) on the I output, locked loop on transistors | <= -35 | dBc | -43.0492 | -26.9001 | -33.5497 | -8.0999 dBc (-23.1 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "met at tt" |
 | power | supply power of all analog blocks, locked at 4 GHz, transistors | <= 10 | mW | 3.54549 | - | - | +6.45451 mW (+64.5 %) at tt | schematic (netlist: schematic) | met |
-| model_agreement | largest difference between model and transistors in the output phase response to a reference phase step, as a share of the step | <= 20 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "met at tt, not measured at ss and ff" |
+| model_agreement | largest difference between model and transistors in the output phase response to a reference phase step, as a share of the step | <= 20 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "met at tt" |
 | range_low | lowest frequency that the bands reach | <= 3.2 at -20 and 105 C | GHz | 2.18287 (-20 C); 2.08042 (105 C) | 1.7439 (-20 C); 1.56397 (105 C) | 2.81023 (-20 C); 3.02846 (105 C) | +0.17154 GHz (+5.36 %) at ff 105 C | schematic (netlist: schematic) | met |
 | range_high | highest frequency that the bands reach | >= 4.8 at -20 and 105 C | GHz | 8.69585 (-20 C); 8.07834 (105 C) | 7.07016 (-20 C); 6.27396 (105 C) | 10.7439 (-20 C); 10.6042 (105 C) | +1.47396 GHz (+30.7 %) at ss 105 C | schematic (netlist: schematic) | met |
 | band_overlap | smallest overlap of adjacent bands, as a share of the narrower band's span | >= 10 at -20 and 105 C | % | 63.359 (-20 C); 71.5981 (105 C) | 60.0489 (-20 C); 68.4638 (105 C) | 67.6864 (-20 C); 68.9636 (105 C) | +50.0489 % (+500 %) at ss -20 C | schematic (netlist: schematic) | met |
-| quadrature_spacing | largest error of the four spacings between quadrature output edges from a quarter period, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | ps | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner, judged in the sign-off run" |
-| duty_cycle | largest \|duty cycle - 50 %\| of the four outputs, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed at every corner, judged in the sign-off run" |
+| quadrature_spacing | largest error of the four spacings between quadrature output edges from a quarter period, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | ps | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed" |
+| duty_cycle | largest \|duty cycle - 50 %\| of the four outputs, worst of at least 32 fixed mismatch seeds, before any trim | <= 3 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "missed" |
 | tracking_bandwidth | unity-gain frequency of the frequency-tracking loop, linearised at the estimated jitter | 0.5 to 2 | MHz | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff, the model bench fails at ss" |
 | phase_margin | phase margin of the frequency-tracking loop, linearised at the estimated jitter | >= 55 | deg | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff, the model bench fails at ss" |
 | cold_start | from reset released, ring off, through band search and tracking, to the lock flag | <= 5 | us | not measured | not measured | not measured | no figure | model fed by transistor block runs | not measured; pending: "met at tt and ff, the model bench fails at ss" |
@@ -189,11 +189,11 @@ Devices are silent in ngspice's transient and ngspice has no periodic noise anal
 
 The pending list at the time of writing, each key with its reason's first part, asides left out (the whole reasons are on the list, signoff/pending):
 
-- `ilcm:spec:lock`: met at tt, not met at ss and ff
-- `ilcm:spec:reference_spur`: missed at ss and ff, met at tt: tt -43.05, ss -26.90, ff -33.55 dBc against -35
-- `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: 8.46 % against 20 % at tt over k = 0 to 8. Cause: the step follows the settled flag's window, which neither the ss nor the ff run reaches. Next: lock at ss and ...
-- `ilcm:spec:quadrature_spacing`: missed at every corner, judged in the sign-off run: no worst of 32: 26, 31 and 29 of 32 seeds fail the lock at tt, ss, ff
-- `ilcm:spec:duty_cycle`: missed at every corner, judged in the sign-off run: no worst of 32
+- `ilcm:spec:lock`: met at tt with start 508
+- `ilcm:spec:reference_spur`: met at tt, missed at ss and ff. Cause: as lock. Next: as lock. Note: docs/notes/loop-tt-cycles.md
+- `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: neither run reached its step with a lock. Next: lock at ss and ff. Note: docs/notes/model-agreement.md
+- `ilcm:spec:quadrature_spacing`: missed: at tt the bench fails at its nominal operating point
+- `ilcm:spec:duty_cycle`: missed: tt no figure
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff, the model bench fails at ss: 0.808 and 1.110 MHz against 0.5 to 2 MHz. Cause: at ss the injection's early side barely pulls, so the beta fit fails. Next: a pulse_gen that tracks the ...
 - `ilcm:spec:phase_margin`: met at tt and ff, the model bench fails at ss: 84.5 and 78.9 deg against 55 deg. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
 - `ilcm:spec:cold_start`: met at tt and ff, the model bench fails at ss: 2.73 and 3.41 us against 5 us on the model. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md

@@ -70,3 +70,14 @@ are estimates from tt_h2's step-model blocks.
 - Fix: the start 508, 5 LSB below 513 (code_lock 513 from this run). The slip during acquisition
   is the acquisition gain's kicks on a start 0.24 of a period from B's early edge; it is measured,
   not assumed away (start_phase_ui follows it), and it is left open here.
+
+## Run tt_h4 (the landed preset: trim 16, from +0.26 of A at 508; tree of commit 20e4907)
+`LOOP_PRESET='{"dac": 508}' LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt`, beside the CI-style run.
+- The same path as the CI-style run: hold to cycle 6, acquisition 508 -> 523, the ring slipping
+  forward to lock point B during it, the turn's load at 514, the settled flag at cycle 18, the
+  window 19 to 50, the step, done: 62 reference cycles in all.
+- locked = 1: counts 16 every cycle, phase 0.89 % p-p, code 513 +- 1, start 5 LSB and 1.77 output
+  periods (followed through the slip) from the lock reached, settled from cycle 14; spur -43.9 dBc,
+  power 3.55 mW, step_error_pct 5.0 %. docs/plots/lock_tt.png and step_tt.png are drawn from it.
+- Cost: 51.7 core-minutes (pre-run and transient; the model's blocks 7.8 beside it).
+- Open: the slip in acquisition (the acquisition gain's kicks on a start near B's early edge).
