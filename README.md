@@ -82,7 +82,7 @@ keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure
 | phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.1 deg | ff | +25.1 deg (45.7 %) | model | CI 20e4907 |
 | cold_start_tt_ff | <= 5 us at tt, ff | 3.08, 3.73 us | ff | +1.27 us (25.5 %) | model | CI 20e4907 |
 | jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.25 ps | ff | +1.75 ps (43.7 %) | estimate | CI 20e4907 |
-| injection_lock_wire2x_tt | locked = 1 at tt | 1 | tt | met | 2x wire | CI fdd9c23 |
+| injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.23 % p-p) | tt | met | 2x wire | CI 20e4907 |
 
 The tt loop now takes 61 reference cycles in all (hold, acquisition to its turn, the code of 4
 cycles before loaded, settled at cycle 17 or 18, the 32-cycle window, 12 after the step; 112
@@ -113,8 +113,8 @@ and power.
 ## Tools the project needs
 - `signoff`, the machine's sign-off command (`signoff help`): runs every bench of
   signoff/ilcm.toml at every corner and judges the specification's rows. Its last line is the
-  verdict: only **SIGNOFF PASS** is signed off. Today it says **SIGNOFF OPEN** (CI fdd9c23): every
-  failure is on signoff/pending.
+  verdict: only **SIGNOFF PASS** is signed off. In CI 20e4907 it said **SIGNOFF FAIL**: lock_tt missed on its start's distance alone (3 LSB),
+  which the start 508 mends (run tt_h4, locked); every other failure is on signoff/pending.
 - ngspice 45 with the ASAP7 kit's OSDI BSIM-CMG models ($PDK_ROOT/asap7), d_cosim with Icarus
   Verilog 13 (ivlng) for the logic in the loop.
 - Icarus Verilog and Verilator; Python 3.11 with numpy, scipy, matplotlib and pytest (`make setup`,
@@ -180,4 +180,4 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - standby-current: up to 1036 uA with en low.
 - model-bench-free-deck, injection-block-deck: ideal parts in the model bench's and a block deck's decks.
 
-CI cost: 4265 s wall, 463.3 core-minutes (CI-style run of commit dbc4ba9)
+CI cost: 6433 s wall, 673.8 core-minutes (CI-style run of commit 20e4907, beside a standalone tt loop run for its last hour; SIGNOFF FAIL on lock_tt's start_dac_ok alone, the tt start moved from 510 to 508 since)

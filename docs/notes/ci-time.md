@@ -313,3 +313,10 @@ wire2x's ff lock 68 minutes in. The machine held one other ngspice process (at n
 against several helpers' runs beside the run of 3deb68b: the same jobs cost 25 % fewer core-minutes,
 so a share of the earlier runs' CPU figures was contention. Inside the 90-minute aim; the 200
 core-minute aim still missed.
+
+## The hand-over's round (CI-style run of commit 20e4907, a miss recorded)
+6433 s wall and 673.8 core-minutes on 8 cores, with a standalone tt loop run (tt_h4, 51.7
+core-minutes) beside it for its last hour. The tt loop now runs 61 cycles (48.5 core-minutes plus
+8.0 for the model's blocks), ss 80 (51.5), ff 75 (76.7). The last job was wire2x's ff -20 C lock
+run, which started about 70 minutes in, once the loops, model and quadrature jobs had freed their
+workers. Both aims stay missed; the lever now is the ss and ff loops' length (neither locks).
