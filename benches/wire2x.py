@@ -40,19 +40,27 @@ input networks (d2s_dummy).
   its interpolated code nearest mid-code). At a corner's own temperature that is not an `at`
   temperature (tt 25 C), a short sweep of its own: the ring bench's two calibration runs, then
   bands SHORT_BANDS around the one whose estimated code-0 frequency lies next below 16 x fref.
-- The free run: the same deck with the reference held low, at the target band and code, FREE_RUN_NS
-  long; f_free_ghz is clk_i's mean frequency from FREE_READ_NS to its end (the measured
-  free-running frequency at the target code; f_free_early_ghz the same over 1 to 3 ns, what the
-  ring bench's short runs read: its bias still settles then).
+- The free run: the same deck from the steady start (benches/ring_start.py) at the target band and
+  code, AIM_FREE_NS long, with one reference edge at its end (aimed_free_run()); f_free_ghz is
+  clk_i's mean frequency from AIM_READ_NS to that edge at the pin (the measured free-running
+  frequency at the target code; f_free_early_ghz the same over 1 to 3 ns), aim_delay_ps the delay
+  from the reference source's edge to the pulse's centre. (Design runs with WIRE2X_START rest or
+  snapshot: the reference held low, FREE_RUN_NS long, read from FREE_READ_NS.)
 - Codes: CODE_OFFSETS about code_centre, the code that the free run puts at 16 x fref (the target
   code plus (16 fref - f_free) / kdac, kdac from the sweep's DAC-gain runs), in that order
   (next_codes() below), one run each in the same run folder, stopping at the first run that locks:
   the centre alone in the sign-off run (CI's time), (0, +16, -16) in the design runs of
   docs/notes/wire2x.md. The criterion is the same for every code.
-- Each lock run: the ring starts (.ic on four stage outputs, the operating point of the ring at
-  rest) and runs free to T_FREE_NS (f_free_run_ghz: clk_i from FREE_FROM_NS to the first reference
-  edge at the pin), then N_SETTLE + N_MEAS reference cycles (start_of(): "rest", always in the
-  sign-off run). Design runs may set WIRE2X_START=snapshot: the free run then also prints every
+- Each lock run (start_of(): "aimed", always in the sign-off run; aimed_lock_run()): a pre-run of the
+  lock run's own deck to AIM_FREE_NS, before its first reference edge, fits the ring's upward
+  stage-0 crossings after AIM_READ_NS; the first reference edge is placed so that the pulse's centre
+  (aim_delay_ps after it) falls on the first predicted crossing AIM_GUARD_PS or more after the
+  pre-run's end (aimed_edge(), the quadrature bench's aim); the lock run then starts again from the
+  steady start with that edge (t_free_ns, the first edge's time; f_free_run_ghz: clk_i from
+  AIM_READ_NS to the first reference edge at the pin), then N_SETTLE + N_MEAS reference cycles.
+  The decks agree up to the first edge, so the pre-run's crossings are the lock run's.
+  Design runs may set WIRE2X_START=rest: the ring from its steady start, T_FREE_NS free, the first
+  edge wherever that puts it (FREE_FROM_NS the free frequency's read); or WIRE2X_START=snapshot: the free run then also prints every
   node's voltage SNAP_BEFORE_PS before its end (`meas ... find ... at`, the nodes from ngspice's own
   flattened listing of the deck, less ground and the nodes its voltage sources set), and each lock
   run's .ic gives every node that value: it goes on from the free run's oscillating state at the new
@@ -97,6 +105,7 @@ import blockmeas as bm  # noqa: E402
 import kitcells  # noqa: E402
 import loop  # noqa: E402
 import measure as m  # noqa: E402
+import quadrature as q  # noqa: E402
 import ring  # noqa: E402
 import step_model as sm  # noqa: E402
 
@@ -123,11 +132,20 @@ SNAP_FREE_NS = 20.0     # a lock run started from the free run's end state (star
                         # long already; it runs free this long (the new code's fast nodes settle) ...
 SNAP_FROM_NS = 5.0      # ... and its free frequency is read from here to the first reference edge
 SNAP_BEFORE_PS = 1.0    # the snapshot: every node's value this long before the free run's end
-STARTS = ("rest", "snapshot")  # the lock runs' start: the ring from .ic on four stage outputs and
-                        # the operating point of the ring at rest, T_FREE_NS free (the sign-off's); or
-                        # (design runs, WIRE2X_START=snapshot) the free run's end state, SNAP_FREE_NS
-                        # free: it moved the figures (tt 1.82 -> 3.76 % p-p, ff 2.15 -> 2.79 %) with the
-                        # place where the first edge finds the ring (docs/notes/wire2x-lock-length.md)
+STARTS = ("aimed", "rest", "snapshot")  # the lock runs' start. "aimed" (the sign-off's): the
+                        # steady start, AIM_FREE_NS free, the first reference edge placed from a pre-run
+                        # of the same deck so that the pulse's centre falls on the ring's next upward
+                        # stage-0 crossing (aimed_edge(); docs/notes/wire2x-aimed-start.md). Design runs
+                        # (WIRE2X_START): "rest", T_FREE_NS free and the first edge wherever that puts
+                        # it; "snapshot", the free run's end state, SNAP_FREE_NS free: both moved the
+                        # figures with the place where the first edge finds the ring (tt 1.82 -> 3.76 %
+                        # p-p, ff 2.15 -> 2.79 %, docs/notes/wire2x-lock-length.md)
+AIM_FREE_NS = 12.0      # aimed start: the free run, the pre-run and each lock run's free stretch; the
+                        # steady start is flat from 4 ns (the loop bench's free_ns, docs/notes/ring-steady-start.md)
+AIM_READ_NS = 4.0       # ... read from here: the free frequency and the crossings the aim is fitted on
+AIM_TAIL_NS = 0.4       # the free run ends this long after its one reference edge (the pulse's centre
+                        # against the source edge: the aim's delay)
+AIM_GUARD_PS = 5.0      # the aimed edge at least this long after the pre-run's end
 MIN_FREE_EDGES = 5
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE  # the loop bench's maximum step: T_out / 50.3,
 MAX_STEP_PS = loop.MAX_STEP_PS          # at most 4.2 ps
@@ -343,8 +361,8 @@ def with_start(deck_text, start, per_line=8):
 
 
 def start_of(env):
-    """The lock runs' start: "rest" in the sign-off run (SIGNOFF_DIR set) and by default;
-    WIRE2X_START (rest or snapshot) in a standalone design run. Fails on any other value."""
+    """The lock runs' start: "aimed" in the sign-off run (SIGNOFF_DIR set) and by default;
+    WIRE2X_START (aimed, rest or snapshot) in a standalone design run. Fails on any other value."""
     if env.get("SIGNOFF_DIR"):
         return STARTS[0]
     start = env.get("WIRE2X_START") or STARTS[0]
@@ -353,17 +371,25 @@ def start_of(env):
     return start
 
 
-def lock_deck(dk, band, code, fref, name, process="tt", free_only=False, t_free_ns=T_FREE_NS):
+def lock_deck(dk, band, code, fref, name, process="tt", free_only=False, t_free_ns=T_FREE_NS,
+              t_first=None, edges=None, t_stop=None):
     """step_model's injected ring with clk_i at band, code, the reference edges of this bench, and
     the macro's wire load on the nets driven at its level (ref_g, bb); at a process of PROCESS_STEP
     its step cap and breakpoints. free_only: the reference held low for FREE_RUN_NS (the free run);
-    else t_free_ns free before the first reference edge. Returns (text, ref source edges, t_stop)."""
+    else N_SETTLE + N_MEAS + 1 edges from t_first (s), or t_free_ns free before the first one.
+    edges and t_stop, when given, replace them (the aimed start's free run and pre-run).
+    Returns (text, ref source edges, t_stop)."""
     t_ref = 1 / fref
-    if free_only:
+    if edges is not None:
+        edges = list(edges)
+        if t_stop is None:
+            raise BenchError("lock_deck: given edges need a given t_stop")
+    elif free_only:
         edges, t_stop = [], FREE_RUN_NS * 1e-9
     else:
-        edges = [t_free_ns * 1e-9 + k * t_ref for k in range(N_SETTLE + N_MEAS + 1)]
-        t_stop = edges[-1] + 4 / (N_RATIO * fref)
+        t0 = t_free_ns * 1e-9 if t_first is None else t_first
+        edges = [t0 + k * t_ref for k in range(N_SETTLE + N_MEAS + 1)]
+        t_stop = edges[-1] + 4 / (N_RATIO * fref) if t_stop is None else t_stop
     text = sm.inj_deck(dk, band, code, edges, t_ref, t_stop, step_for(fref, process), TRIM, name)
     breaks = PROCESS_STEP.get(process, {}).get("breaks_ps")
     if breaks and edges:
@@ -382,6 +408,14 @@ def lock_deck(dk, band, code, fref, name, process="tt", free_only=False, t_free_
     return text, edges, t_stop
 
 
+def read_run(folder, name, t_stop):
+    """The waveforms of run `name` (its wrdata file in folder); fails on a run that ended before t_stop."""
+    w = m.read_wrdata(folder / f"{name}.txt")
+    if w["time"][-1] < t_stop * 0.999:
+        raise BenchError(f"run {name} ended at {w['time'][-1]:g} s, before {t_stop:g} s")
+    return w
+
+
 def free_run(dk, folder, env, cost, band, code, fref, vdd, process, snapshot=False):
     """The injected ring's deck with the reference held low at band, code: (the mean frequency of
     clk_i from FREE_READ_NS to the end, the mean over the first 1 to 3 ns, what the ring bench's
@@ -397,9 +431,7 @@ def free_run(dk, folder, env, cost, band, code, fref, vdd, process, snapshot=Fal
         nodes = listing_nodes(bm.run_ngspice(listing, folder, f"{name}_nodes", env, cost, "free"))
         text = with_snapshot(text, nodes, t_stop - SNAP_BEFORE_PS * 1e-12)
     log = bm.run_ngspice(text, folder, name, env, cost, "free")
-    w = m.read_wrdata(folder / f"{name}.txt")
-    if w["time"][-1] < t_stop * 0.999:
-        raise BenchError(f"run {name} ended at {w['time'][-1]:g} s, before {t_stop:g} s")
+    w = read_run(folder, name, t_stop)
     clk = m.crossings(w["time"], w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
     return (free_frequency(clk, FREE_READ_NS * 1e-9, t_stop), free_frequency(clk, 1e-9, 3e-9),
             snapshot_values(log, nodes) if snapshot else None)
@@ -414,19 +446,74 @@ def lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process, start=N
     text, edges, t_stop = lock_deck(dk, band, code, fref, name, process, t_free_ns=t_free)
     if start:
         text = with_start(text, start)
+    return run_lock(folder, env, cost, text, name, edges, t_stop, vdd, t_from * 1e-9) | {"code": code}
+
+
+def run_lock(folder, env, cost, text, name, edges, t_stop, vdd, t_from):
+    """Run one lock deck and judge it: lock_figures() over its reference pin's and clk_i's rising
+    edges, with f_free, clk_i's mean frequency from t_from (s) to the first edge at the pin. Fails on
+    a run that ends early or whose pin holds another number of edges than the source."""
     bm.run_ngspice(text, folder, name, env, cost, "lock")
-    w = m.read_wrdata(folder / f"{name}.txt")
+    w = read_run(folder, name, t_stop)
     t = w["time"]
-    if t[-1] < t_stop * 0.999:
-        raise BenchError(f"run {name} ended at {t[-1]:g} s, before {t_stop:g} s")
     ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
     clk = m.crossings(t, w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
     if ref.size != len(edges):
         raise BenchError(f"run {name}: {ref.size} reference edges at the pin, {len(edges)} in the source")
     out = lock_figures(ref, clk, N_SETTLE, N_MEAS)
-    out["f_free"] = free_frequency(clk, t_from * 1e-9, ref[0])
-    out["code"] = code
+    out["f_free"] = free_frequency(clk, t_from, ref[0])
     return out
+
+
+def aimed_edge(t, diff, t_pre, delay, t_from=AIM_READ_NS * 1e-9, guard=AIM_GUARD_PS * 1e-12):
+    """The aimed start's first reference source edge (s): the pulse's centre (delay after the
+    source edge) on the first upward stage-0 crossing that falls at least guard after the pre-run's
+    end t_pre, predicted by a straight-line fit of the pre-run's upward crossings of diff (p0 - n0)
+    after t_from (benches/quadrature.py aim_reference, the quadrature bench's aim): the lock point
+    where clk_i rises about half an output period from the reference pin's edge."""
+    if not (math.isfinite(delay) and delay > 0):
+        raise BenchError(f"aimed_edge: the pulse's delay after the source edge is not positive ({delay!r} s)")
+    return q.aim_reference(t, diff, t_pre + guard, delay, t_from)
+
+
+def aimed_free_run(dk, folder, env, cost, band, code, fref, vdd, process):
+    """The aimed start's free run at (band, code): the lock deck with one reference edge at
+    AIM_FREE_NS and AIM_TAIL_NS after it. Returns (clk_i's mean frequency from AIM_READ_NS to that
+    edge at the pin, the mean over 1 to 3 ns, None (no snapshot), the delay from the source edge to
+    the pulse's centre (s))."""
+    name = f"free_{band}_{code}"
+    t_edge = AIM_FREE_NS * 1e-9
+    t_stop = t_edge + AIM_TAIL_NS * 1e-9
+    text, _, _ = lock_deck(dk, band, code, fref, name, process, edges=[t_edge], t_stop=t_stop)
+    bm.run_ngspice(text, folder, name, env, cost, "free")
+    w = read_run(folder, name, t_stop)
+    t = w["time"]
+    ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
+    pc = bm._pulse_centres(t, w["v(pulse)"], vdd)
+    pc = pc[pc > t_edge]
+    if ref.size != 1 or pc.size != 1:
+        raise BenchError(f"run {name}: {ref.size} reference edges at the pin and {pc.size} pulses after "
+                         f"the source edge, one each expected")
+    clk = m.crossings(t, w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
+    return (free_frequency(clk, AIM_READ_NS * 1e-9, ref[0]), free_frequency(clk, 1e-9, 3e-9), None,
+            float(pc[0] - t_edge))
+
+
+def aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process, delay):
+    """One lock run at band, code with the aimed start: a pre-run of the same deck to AIM_FREE_NS
+    (its reference edges not yet reached), the first edge from aimed_edge(), then the run from the
+    start with that edge. Returns lock_figures() with the free stretch's frequency, the code and
+    the first edge's time."""
+    t_pre = AIM_FREE_NS * 1e-9
+    pre = f"pre_{tag}"
+    text, _, _ = lock_deck(dk, band, code, fref, pre, process, t_first=t_pre + 1 / fref, t_stop=t_pre)
+    bm.run_ngspice(text, folder, pre, env, cost, "lock")
+    w = read_run(folder, pre, t_pre)
+    t1 = aimed_edge(w["time"], w["v(p0)"] - w["v(n0)"], t_pre, delay)
+    name = f"lock_{tag}"
+    text, edges, t_stop = lock_deck(dk, band, code, fref, name, process, t_first=t1)
+    return run_lock(folder, env, cost, text, name, edges, t_stop, vdd, AIM_READ_NS * 1e-9) | \
+        {"code": code, "t_first_ns": t1 * 1e9}
 
 
 def next_codes(code_free, f_free, f_target, kdac, tried=(), nd=ring.ND, offsets=None):
@@ -456,15 +543,24 @@ def part_lock(run, header, netlist, temp, vdd, fref, env, band, code_free, kdac,
     header = "\n".join(ln for ln in header.splitlines() if not ln.lower().startswith(".temp")) + f"\n.temp {temp:g}\n"
     dk = bm.Decks(folder, header, netlist, vdd, fref, wmult=WMULT)
     cost = bm.Cost()
-    free = free_run(dk, folder, env, cost, band, code_free, fref, vdd, process, snapshot=start_of(env) == "snapshot")
-    log(f"wire2x: free run, band {band} code {code_free}: {free[0] / 1e9:.5f} GHz from {FREE_READ_NS:g} ns "
-        f"({free[1] / 1e9:.5f} GHz from 1 to 3 ns)")
+    start = start_of(env)
+    if start == "aimed":
+        free = aimed_free_run(dk, folder, env, cost, band, code_free, fref, vdd, process)
+        log(f"wire2x: free run, band {band} code {code_free}: {free[0] / 1e9:.5f} GHz from {AIM_READ_NS:g} ns "
+            f"({free[1] / 1e9:.5f} GHz from 1 to 3 ns), pulse centre {free[3] * 1e12:.1f} ps after the source edge")
+    else:
+        free = free_run(dk, folder, env, cost, band, code_free, fref, vdd, process, snapshot=start == "snapshot")
+        log(f"wire2x: free run, band {band} code {code_free}: {free[0] / 1e9:.5f} GHz from {FREE_READ_NS:g} ns "
+            f"({free[1] / 1e9:.5f} GHz from 1 to 3 ns)")
     codes = next_codes(code_free, free[0], N_RATIO * fref, kdac)
     if not codes:
         raise BenchError(f"no code of the search about {code_free} lies on the DAC")
     tries = []
     for code in codes:
-        res = lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, start=free[2])
+        if start == "aimed":
+            res = aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, free[3])
+        else:
+            res = lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, start=free[2])
         tries.append(res)
         log(f"wire2x: band {band} code {code}: free {res['f_free'] / 1e9:.5f} GHz, counts {res['counts_min']}.."
             f"{res['counts_max']}, phase {res['phase_pp_pct']:.3f} % p-p, locked {res['locked']}")
@@ -524,7 +620,9 @@ def main():
                     "phase_ok": main_try["phase_ok"], "phase_pp_pct": main_try["phase_pp_pct"],
                     "delay_ps": main_try["delay_ps"], "codes_tried": len(tries),
                     "start_nodes": len(free[2]) if free[2] else 0,
-                    "t_free_ns": SNAP_FREE_NS if free[2] else T_FREE_NS}
+                    "t_free_ns": main_try.get("t_first_ns", SNAP_FREE_NS if free[2] else T_FREE_NS)}
+        if len(free) > 3:
+            figures["aim_delay_ps"] = free[3] * 1e12
         for k, t in enumerate(tries):
             figures |= {f"try_{k}_code": t["code"], f"try_{k}_counts_ok": t["counts_ok"],
                         f"try_{k}_phase_pp_pct": t["phase_pp_pct"], f"try_{k}_f_free_ghz": t["f_free"] / 1e9}

@@ -27,8 +27,10 @@ cd "$out"
 # Threads: FLOW_CORES, default 3 (or nproc where fewer): the router's workers, whose result does not
 # depend on their number (the DEF of a 3-thread run of this configuration is byte for byte that of the
 # 1-thread run of commit c06bf94: docs/notes/flow-cost.md). The steps run at nice 10, so that the
-# threads beyond the first take only the cores that the sign-off's other jobs leave idle.
-ncpu=$(nproc)
+# threads beyond the first take only the cores that the sign-off's other jobs leave idle. The cores
+# are counted without OMP_NUM_THREADS: the sign-off sets it to 1 for every job, and nproc honours it,
+# so the flow ran on one thread there (docs/notes/flow-cost.md, "One thread under the sign-off").
+ncpu=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 cores=${FLOW_CORES:-$(( ncpu < 3 ? ncpu : 3 ))}
 [[ $cores =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: FLOW_CORES='$cores' is not a positive whole number" >&2; exit 2; }
 orfs=(nice -n 10 make -f "$FLOW_HOME/Makefile" --no-print-directory

@@ -323,32 +323,87 @@ def test_with_start_replaces_the_ring_ic():
         w.with_start(DECK.replace(".ic ", "* "), start)
 
 
-def test_lock_deck_free_stretch():
-    # the first reference edge t_free_ns after the start, N_SETTLE + N_MEAS cycles after it the last
-    class Dk:
-        wmult = 2.0
+class _Dk:
+    wmult = 2.0
+
+
+def _fake_inj_deck(monkeypatch):
+    """step_model.inj_deck replaced by a stub that records the edges and stop it was given."""
     import step_model as sm
     seen = {}
 
     def fake(dk, band, code, edges, t_ref, t_stop, step, trim, name):
         seen["edges"], seen["t_stop"] = edges, t_stop
         return "\nVref refs 0 pwl(0 0)\nCw_ref_g ref_g 0 {cwire*cscale}\n"
-    real, sm.inj_deck = sm.inj_deck, fake
-    try:
-        _, edges, t_stop = w.lock_deck(Dk(), 57, 573, 200e6, "x", "tt", t_free_ns=w.SNAP_FREE_NS)
-        assert edges[0] * 1e9 == pytest.approx(w.SNAP_FREE_NS, rel=1e-12, abs=0)
-        assert len(edges) == w.N_SETTLE + w.N_MEAS + 1
-        assert (edges[-1] - edges[0]) * 1e9 == pytest.approx((w.N_SETTLE + w.N_MEAS) * 5.0, rel=1e-12, abs=0)
-        _, edges, _ = w.lock_deck(Dk(), 57, 573, 200e6, "x", "tt")
-        assert edges[0] * 1e9 == pytest.approx(w.T_FREE_NS, rel=1e-12, abs=0)
-    finally:
-        sm.inj_deck = real
+    monkeypatch.setattr(sm, "inj_deck", fake)
+    return seen
+
+
+def test_lock_deck_free_stretch(monkeypatch):
+    # the first reference edge t_free_ns after the start, N_SETTLE + N_MEAS cycles after it the last
+    _fake_inj_deck(monkeypatch)
+    _, edges, t_stop = w.lock_deck(_Dk(), 57, 573, 200e6, "x", "tt", t_free_ns=w.SNAP_FREE_NS)
+    assert edges[0] * 1e9 == pytest.approx(w.SNAP_FREE_NS, rel=1e-12, abs=0)
+    assert len(edges) == w.N_SETTLE + w.N_MEAS + 1
+    assert (edges[-1] - edges[0]) * 1e9 == pytest.approx((w.N_SETTLE + w.N_MEAS) * 5.0, rel=1e-12, abs=0)
+    _, edges, _ = w.lock_deck(_Dk(), 57, 573, 200e6, "x", "tt")
+    assert edges[0] * 1e9 == pytest.approx(w.T_FREE_NS, rel=1e-12, abs=0)
 
 
 def test_start_of():
-    assert w.start_of({}) == "rest"
+    assert w.start_of({}) == "aimed"
     assert w.start_of({"WIRE2X_START": "snapshot"}) == "snapshot"
-    # the sign-off run always starts from rest, whatever the environment says
-    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "rest"
+    assert w.start_of({"WIRE2X_START": "rest"}) == "rest"
+    # the sign-off run always takes the aimed start, whatever the environment says
+    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "aimed"
+    assert w.start_of({"WIRE2X_START": "rest", "SIGNOFF_DIR": "/x/ff"}) == "aimed"
     with pytest.raises(w.BenchError):
         w.start_of({"WIRE2X_START": "Snapshot"})
+
+
+def test_lock_deck_first_edge_and_given_edges(monkeypatch):
+    # t_first places the first of N_SETTLE + N_MEAS + 1 edges; given edges and t_stop replace them
+    seen = _fake_inj_deck(monkeypatch)
+    _, edges, t_stop = w.lock_deck(_Dk(), 26, 355, 250e6, "x", "tt", t_first=12.1e-9)
+    assert edges[0] == pytest.approx(12.1e-9, rel=1e-12, abs=0)
+    assert edges[1] - edges[0] == pytest.approx(4e-9, rel=1e-12, abs=0)
+    assert len(edges) == w.N_SETTLE + w.N_MEAS + 1
+    assert t_stop == pytest.approx(edges[-1] + 1e-9, rel=1e-12, abs=0)   # 4 output periods of 250 ps
+    # the pre-run: the same edges, stopped before the first
+    _, edges, t_stop = w.lock_deck(_Dk(), 26, 355, 250e6, "x", "tt", t_first=12.25e-9, t_stop=12e-9)
+    assert edges[0] == pytest.approx(12.25e-9, rel=1e-12, abs=0) and t_stop == 12e-9
+    _, edges, t_stop = w.lock_deck(_Dk(), 26, 355, 250e6, "x", "tt", edges=[12e-9], t_stop=12.4e-9)
+    assert edges == [12e-9] and seen["edges"] == [12e-9] and seen["t_stop"] == 12.4e-9
+    with pytest.raises(w.BenchError):
+        w.lock_deck(_Dk(), 26, 355, 250e6, "x", "tt", edges=[12e-9])
+
+
+def test_aimed_edge_known_answer():
+    # a stage-0 difference crossing upward at 0.1 ns + k * 250 ps; pulse centre 90 ps after the
+    # source edge; pre-run ends at 12 ns: the first crossing at least 12.005 ns + 90 ps is 12.1 ns
+    # (k = 48), so the source edge is at 12.01 ns. The downward crossings (-diff) are half a period on.
+    t = np.arange(0, 12e-9, 0.5e-12)
+    diff = np.sin(2 * np.pi * (t - 0.1e-9) / 250e-12)
+    t1 = w.aimed_edge(t, diff, 12e-9, 90e-12)
+    assert t1 == pytest.approx(12.01e-9, rel=0, abs=0.05e-12)
+    t1 = w.aimed_edge(t, -diff, 12e-9, 90e-12)
+    assert t1 == pytest.approx(12.135e-9, rel=0, abs=0.05e-12)
+    # a longer delay moves the edge earlier by the same amount, a crossing further on where needed
+    t1 = w.aimed_edge(t, diff, 12e-9, 60e-12)
+    assert t1 == pytest.approx(12.04e-9, rel=0, abs=0.05e-12)
+    with pytest.raises(w.BenchError):
+        w.aimed_edge(t, diff, 12e-9, 0.0)          # no pulse delay measured
+    with pytest.raises(w.BenchError):
+        w.aimed_edge(t, diff, 12e-9, float("nan"))
+    with pytest.raises(Exception):
+        w.aimed_edge(t[:4000], diff[:4000], 12e-9, 90e-12)   # no crossing after AIM_READ_NS to fit
+
+
+def test_read_run_fails_on_a_short_or_missing_run(tmp_path):
+    (tmp_path / "r.txt").write_text("time v(clk_i)\n0 0\n1e-9 0.7\n2e-9 0\n")
+    w_ok = w.read_run(tmp_path, "r", 2e-9)
+    assert list(w_ok["time"]) == [0.0, 1e-9, 2e-9]
+    with pytest.raises(w.BenchError):
+        w.read_run(tmp_path, "r", 3e-9)        # ended a ns early
+    with pytest.raises(m.MeasureError):
+        w.read_run(tmp_path, "missing", 1e-9)

@@ -169,3 +169,14 @@ its 6_final.def byte for byte the DEF of the 1-thread CI-style run of commit c06
 depend on its thread count here. Taken: flow/run.sh runs the flow on FLOW_CORES threads, default 3
 (nproc where fewer), every step at nice 10 so that the threads beyond the first take idle cores only;
 report.txt records num_cores.
+
+## One thread under the sign-off (2026-12-22)
+Seen: in the CI-style run of commit 20e4907 the flow's report said NUM_CORES=1 (1384 s of flow, 1396 s
+with the timing; the detailed route 983 s), and it was the last job the sign-off started, about 74
+minutes in. Cause: the sign-off sets OMP_NUM_THREADS=1 in every job's environment, and coreutils'
+nproc honours it, so run.sh's `nproc` gave 1 and the three threads above never ran there.
+Fix: run.sh counts the cores with OMP_NUM_THREADS and OMP_THREAD_LIMIT unset (the same default of
+three, at nice 10). Run: `OMP_NUM_THREADS=1 FLOW_OUT=... python3 benches/flow.py` on this tree, beside
+three ngspice runs: NUM_CORES=3, 788 s of wall time (the route 418 s), 25.6 core-minutes, the same
+slacks, derate, clock periods, violations and power as the CI-style run, and its 6_final.def byte for
+byte that run's (SHA-256 1b6ac14b...).

@@ -106,7 +106,27 @@ run, two runs a condition (about 10 to 15 core-minutes a condition), once, not i
 ## Not run
 The model bench, the quadrature bench and the power bench on the new start (their figures will move
 by the creep they no longer see: the model bench read its frequency over 2 to 4.5 ns after the rail
-start, 0.2 to 1.5 % off the settled ring); the loop bench's closed loop from the new presets (the
-lead's run); the wire2x bench at ss and ff; the ring start table at temperatures other than each
+start, 0.2 to 1.5 % off the settled ring); the loop bench's closed loop from the new presets (run
+since: docs/notes/loop-tt-cycles.md); the wire2x bench at ss and ff; the ring start table at temperatures other than each
 corner's own (no bench starts the ring from `.ic` there: the range rows' sweeps are benches/ring.py's,
 which keeps its own start).
+
+## The snapshot's instant: off stage 0's crossing (2026-12-22)
+Seen: with the table's snapshot taken at stage 0's rising crossing, every start had p0 = n0 exactly.
+The decks with real taps on stage 0 then failed their operating point at tt ("Timestep too small;
+initial timepoint: trouble with node pib", after gmin and source stepping): the quadrature bench's
+nominal run in the CI-style run of commit 20e4907 (so no seed ran at tt), and the wire2x bench's
+aimed pre-run at band 25, code 354 (`python3 benches/wire2x.py tt`). Copies of those two decks,
+changed one thing at a time: the operating point solved with p0 and n0 split by 2, 10 or 30 mV, with
+a 4-node .ic, with no .ic, and with rshunt at 1e9, 1e11 or 1e12 (1e10 failed in one deck, 1e12 and
+none in the other); a .nodeset on the mirror's gate at its solution did not help. Cause: the real
+buffers and detector on stage 0 held at their exact balance (high gain at the trip point), a
+solution Newton reaches or not by chance.
+Fix: the snapshot now lies SNAP_PHASE = 1/16 of a period after the crossing (benches/ring_start.py
+fit_run), where every stage is T/16 from its own crossing (stage 0's outputs 61 mV apart at tt). The
+table regenerated (`python3 benches/ring_start.py generate --corner tt --ns 60`, ss and ff --ns 40,
+from the entries before; 2.0 to 3.5 core-minutes a run): the periods in 5 ns windows flat from the
+second window within 0.001 % at tt (223.391 to 223.392 ps, band 21; 338.331 to 338.315 ps, band 42,
+-0.005 % over 55 ns), ss and ff the same. With it the quadrature bench's nominal operating point
+solves at tt (`python3 benches/quadrature.py opcheck tt`: seeds 0 to 2 the same solution with and
+without gmin stepping, 1.2 to 2.5 s).

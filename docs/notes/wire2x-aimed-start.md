@@ -1,0 +1,42 @@
+# wire2x: a lock run that the bench aims, from the steady start
+
+## Why
+The doubled-wire-load bench's lock part cost 20 to 32 minutes a corner and ended last in the CI-style
+runs (its ff -20 C job started about 70 minutes in, docs/notes/ci-time.md). Most of it was free
+running: a 60 ns free run to read the frequency (the bias settled over some 30 ns from the rail
+start), then each lock run 100 ns free before its first reference edge, wherever that put the edge.
+The ring now starts steady (benches/ring_start.py), flat from 4 ns in the loop deck, so the long free
+stretches buy nothing; and a start left to chance moved the figures with the place where the first
+edge found the ring (tt 1.82 % p-p from the rail start, 3.76 % from the free run's end state:
+docs/notes/wire2x-lock-length.md).
+
+## What the bench does now (start "aimed", benches/wire2x.py)
+- The free run at the sweep's target code: the lock deck from the steady start, 12 ns (AIM_FREE_NS),
+  one reference edge at its end and 0.4 ns after it. The free frequency from 4 ns (AIM_READ_NS) to
+  that edge at the pin; the pulse's centre against the source edge (aim_delay_ps).
+- A pre-run of the lock run's own deck at the code it tries, to 12 ns, before its first edge: the
+  decks are the same up to that edge, so its stage-0 crossings are the lock run's.
+- The first reference edge placed so that the pulse's centre falls on the first upward stage-0
+  crossing 5 ps or more after the pre-run's end (aimed_edge, the quadrature bench's aim_reference on
+  a straight-line fit of the crossings after 4 ns): the lock point where clk_i rises about half an
+  output period from the reference pin's edge, so the count of 16 edges a cycle does not sit on the
+  reference edge.
+- The lock run from the start with that edge, then 6 settling and 32 measured reference cycles, the
+  criterion unchanged (counts and phase).
+The earlier starts stay as design runs (WIRE2X_START=rest, snapshot); the sign-off always aims.
+
+## Run (schematic, every wire load doubled, this tree)
+`python3 benches/wire2x.py tt` (25 C, the short sweep of five bands, then the lock part), beside a
+standalone loop run and nothing else: band 25, code 300 free at 3.98007 GHz (4 to 12 ns; 3.98731 GHz
+over 1 to 3 ns, the buffers' first ns), code 354 tried: locked = 1, 16 edges in every cycle, phase
+0.29 % of a period p-p, delay 148.2 ps (the first cycle 143.0 ps: the aim 5 ps from the lock), the
+first edge at 12.126 ns. 13.9 core-minutes in all, the lock part 10.1 (the run of the rail start:
+36.9 and about 30). The clk_i period in 1 ns windows of the free run: 247.8 ps in the first, 251.2 to
+251.4 ps from 3 ns on.
+
+Not run here: ss 105 C and ff -20 C (the sign-off's CI-style run gives them; ss did not lock from the
+rail start either, pending).
+
+## Cost
+About 190 ns of simulated time at tt instead of about 310 (a 12.4 ns free run, a 12 ns pre-run, the
+lock run's 12 ns and 38 reference cycles), ss about 165 instead of 290, ff about 230 instead of 350.
