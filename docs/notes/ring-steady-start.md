@@ -130,3 +130,9 @@ second window within 0.001 % at tt (223.391 to 223.392 ps, band 21; 338.331 to 3
 -0.005 % over 55 ns), ss and ff the same. With it the quadrature bench's nominal operating point
 solves at tt (`python3 benches/quadrature.py opcheck tt`: seeds 0 to 2 the same solution with and
 without gmin stepping, 1.2 to 2.5 s).
+The tt loop deck's pre-run on the regenerated table (`LOOP_RUN_SUFFIX=_t5 python3 benches/loop.py
+tt`, band 26, code 508, 12 ns free): clk_i's mean period in 2 ns windows 248.625 (0 to 2 ns), 250.109,
+250.171, 250.187, 250.200 and 250.213 ps (10 to 12 ns): from 2 ns on within +0.04 %, from 4 ns on
+within +0.017 %; the first 2 ns are the buffers' and the bias's start. The wire2x free run (twice the
+wire load, band 25, code 300) in 1 ns windows: 247.8 ps in the first, 251.2 to 251.4 ps from 3 ns on
+(docs/notes/wire2x-aimed-start.md).
