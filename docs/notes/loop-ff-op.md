@@ -17,3 +17,17 @@ Cause: not found. The tt deck solves; the div2 and bbpd block decks had met the 
 Still open: next steps are a .nodeset of the latch and divider nodes alone (a consistent state of
 each), or starting the transient from uic with the bias nodes given (vbn, vbp, the replica's nodes)
 so that only the ring and the latches settle.
+
+## Again with the steady start off stage 0's crossing (2026-12-22)
+Seen: in the CI-style run of commit e3c8b93 the ff loop's pre-run (band 57, code 553, trim 31, the
+regenerated start table, whose snapshot lies 1/16 of a period after stage 0's crossing) failed its
+operating point after gmin and source stepping (`rshunt=1e10 itl4=40`), so the ff run gave no
+figure. With the table before (the snapshot at the crossing) the same deck had solved in every run.
+Tried on a copy of that deck (7 ps transients, one change each): rshunt 1e9 solved, 1e11 solved;
+without itl4=40, or without the bank nodes' .ic, it failed. The same chance at the tt quadrature and
+wire2x decks with the earlier table (docs/notes/ring-steady-start.md): the operating point of these
+decks with a forced ring sits where Newton finds it or not by small changes.
+Taken: the ff preset's own rshunt, 1e9 ohm (benches/loop.py spice_options; tt and ss keep 1e10, their
+runs unchanged): 0.7 nA a node at 0.735 V, next to the 1 Mohm that ties each band-bank inner node
+to vss. Open: the cause, and a start that does not depend on it (the transient from uic with every
+node given, from an operating point of the unforced ring).

@@ -81,3 +81,17 @@ are estimates from tt_h2's step-model blocks.
   power 3.55 mW, step_error_pct 5.0 %. docs/plots/lock_tt.png and step_tt.png are drawn from it.
 - Cost: 51.7 core-minutes (pre-run and transient; the model's blocks 7.8 beside it).
 - Open: the slip in acquisition (the acquisition gain's kicks on a start near B's early edge).
+
+## Run tt_t5 (the same preset on the regenerated start table; tree of commit e3c8b93)
+`LOOP_RUN_SUFFIX=_t5 python3 benches/loop.py tt`, with one wire2x and one quadrature run beside it
+for part of its time: the ring start's snapshot now lies 1/16 of a period after stage 0's crossing
+(docs/notes/ring-steady-start.md), and the pre-run places the first edge from the ring's own phase,
+so the start is the same distance from lock point A as before.
+- The same path again: hold to cycle 6, acquisition 508 -> 526 with the slip forward to lock point B
+  (trace 180 -> 0 -> 4 -> 149 ps over cycles 7 to 10), the turn's load at 514 (cycle 13), the settled
+  flag at cycle 18, the window 19 to 50, the step, done: 62 reference cycles in all.
+- locked = 1: counts 16 every cycle, phase 0.90 % p-p, code 513 +- 1, start 5 LSB and 1.77 output
+  periods from the lock reached, settled from cycle 14; spur -43.9 dBc, power 3.55 mW,
+  step_error_pct 10.5 % (k = 0 to 10; settled from k = 5 and 7).
+- Cost: 37.2 core-minutes (the transient and pre-run 36.6, the model's blocks 5.7 beside them), 33.6
+  minutes of wall time, 63944 time points: about 36 core-seconds a cycle on a lightly loaded machine.
