@@ -31,3 +31,8 @@ Taken: the ff preset's own rshunt, 1e9 ohm (benches/loop.py spice_options; tt an
 runs unchanged): 0.7 nA a node at 0.735 V, next to the 1 Mohm that ties each band-bank inner node
 to vss. Open: the cause, and a start that does not depend on it (the transient from uic with every
 node given, from an operating point of the unforced ring).
+Checked in the bench (`LOOP_MAX_CYCLES=3 LOOP_RUN_SUFFIX=_r9 python3 benches/loop.py ff`, this tree):
+the pre-run's operating point solves; clk_i's period in 2 ns windows 310.75 ps (0 to 2 ns), then
+312.73 to 312.84 ps from 2 to 12 ns (+0.035 %), the DAC at 553 throughout. Copies of the deck run by
+hand outside the bench lose the co-simulated logic's code (the DAC pins fell to 0 from 0.2 ns and the
+ring slowed by 5.6 % over 12 ns), so from copies only the operating points were judged.
