@@ -154,7 +154,8 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, the hand-over's hold
 #   and blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 57) plus acq_margin for the acquisition's slew
 #   from the start code and the loop's latency to the turn: tt 13 (70; run tt_h2's settled flag came
-#   at cycle 17, so done at 61), ff 18 (75; ff_h2: flag at 17), ss 28 (85; ss_h2: flag at 36, done
+#   at cycle 17, so done at 61), ff 8 (65; ff_h2: flag at 17, done at 61; 75 before, cut for CI's
+#   120 minutes: the ff run was CI's longest job, docs/notes/ci-time.md), ss 28 (85; ss_h2: flag at 36, done
 #   at 80). No corner is capped below its need.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
@@ -175,7 +176,7 @@ PRESETS = {
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 85, "blocks_after": True},
     "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 75, "blocks_after": True, "rshunt": 1e9},
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 65, "blocks_after": True, "rshunt": 1e9},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
@@ -184,7 +185,7 @@ PRESET_BASIS = {
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
            "larger_basin": "late", "acq_margin": 28},
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
-           "larger_basin": "late", "acq_margin": 18},
+           "larger_basin": "late", "acq_margin": 8},
 }
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
