@@ -167,16 +167,14 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # edge, in the pulse, at every step and integration method tried, and ran on past those points with
 # breakpoints at 60 and 84 ps: docs/notes/loop-timestep.md); blocks_after (ss, ff): the model's block runs
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
-# free_ns: the free run before the first edge (default FREE_NS); rshunt (ff: 1e9 ohm in place of
-# SPICE_OPTIONS' 1e10, where the ff deck's operating point from the steady start failed after gmin and
-# source stepping, and solved at 1e9 and at 1e11: docs/notes/loop-ff-op.md).
+# free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 28.6, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 70},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 85, "blocks_after": True},
     "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 65, "blocks_after": True, "rshunt": 1e9},
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 65, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
@@ -409,21 +407,6 @@ def macro_loads():
     return lines
 
 
-def spice_options(preset):
-    """The loop deck's .option text: SPICE_OPTIONS, with the preset's rshunt (ohm) in place of its own
-    where the preset gives one (ff: its operating point, docs/notes/loop-ff-op.md). Fails on an rshunt
-    that is not a positive finite number."""
-    r = preset.get("rshunt")
-    if r is None:
-        return SPICE_OPTIONS
-    if isinstance(r, bool) or not isinstance(r, (int, float)) or not (0 < r < float("inf")):
-        raise BenchError(f"preset rshunt {r!r} is not a positive resistance")
-    out, n = re.subn(r"\brshunt=\S+", f"rshunt={r:g}", SPICE_OPTIONS)
-    if n != 1:
-        raise BenchError("SPICE_OPTIONS holds no single rshunt to replace")
-    return out
-
-
 def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, first_edge_ps=None,
               t_stop_s=None, waves="waves.txt"):
     """The loop deck. first_edge_ps: the first reference edge (default: ref_delay_ps after FREE_NS);
@@ -498,7 +481,7 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
             "v(l_settled)", "v(l_step)", "v(l_done)"] + [f"v(d{k})" for k in range(ND - 1, -1, -1)]
     lines += [
         ".option " + (os.environ.get("LOOP_OPTIONS") if os.environ.get("LOOP_OPTIONS") and not os.environ.get("SIGNOFF_DIR")
-                      else spice_options(preset)),
+                      else SPICE_OPTIONS),
         f".save {' '.join(save)}",
         ".control",
         f"stop when v(l_done) > {vdd / 2:.4f}",

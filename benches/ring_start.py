@@ -10,9 +10,7 @@ starts where the running ring has it.
 
 The state (read once from long free runs, benches/ring_start.json, written by `generate` below):
   for each condition (process, vdd, temperature): the stage outputs' common mode cm in oscillation,
-  the eight outputs' offsets from cm at one instant (SNAP_PHASE of a period after stage 0's rising
-  differential crossing, where no stage sits at its own crossing: a start with p0 = n0 exactly left
-  the injected decks' operating point unsolved, docs/notes/ring-steady-start.md), and
+  the eight outputs' offsets from cm at one instant (stage 0's rising differential crossing), and
   for each bank bit k, on and off, the line that ties its inner nodes to their stage's outputs over
   whole periods: a_k(t) = m + g (outp(t) - cm), c_k(t) = m + g (outn(t) - cm) (least squares over
   the last LAST_NS of the run, pooled over the four banks; its rms residual is kept). A start is
@@ -55,8 +53,6 @@ PRE_NS = 12.0        # the pre-pass's length (a condition without an entry)
 LAST_NS = 10.0       # the fit's window at the run's end
 STEPS_PER_PERIOD = 60
 STAGES = 4
-SNAP_PHASE = 1 / 16  # the snapshot's instant after stage 0's rising crossing, in periods: the stages' crossings
-                     # lie T/8 apart, so every stage is T/16 from its own (stage 0 about 60 mV apart at tt)
 
 
 class RingStartError(RuntimeError):
@@ -225,8 +221,7 @@ def ic_lines(header, band, nb, ports="", ring="xr.", per_line=8, table=None):
 
 def fit_run(w, vdd, banks, switches, band, last_s=LAST_NS * 1e-9):
     """From one free run's waveforms w ({name: array}, names as in the generating deck): cm, the
-    snapshot offsets SNAP_PHASE of a period after the last but one rising crossing of p0 - n0 (the
-    period between it and the last), each bit's (m, g, rms residual) for
+    snapshot offsets at the last rising crossing of p0 - n0, each bit's (m, g, rms residual) for
     its state at this band (pooled over the banks), and the period in windows. Fails on a run
     with too few periods in the window."""
     import measure as m
@@ -245,7 +240,7 @@ def fit_run(w, vdd, banks, switches, band, last_s=LAST_NS * 1e-9):
     outs = {f"{side}{s}": w[f"v({side}{s})"] for s in range(STAGES) for side in "pn"}
     cms = {k: mean(v) for k, v in outs.items()}
     cm = float(np.mean(list(cms.values())))
-    t_snap = last[-2] + SNAP_PHASE * (last[-1] - last[-2])
+    t_snap = last[-1]
     snap = {k: float(np.interp(t_snap, t, v)) - cm for k, v in outs.items()}
     bits = {}
     for bit, node_p, node_n in switches:

@@ -146,6 +146,9 @@ AIM_READ_NS = 4.0       # ... read from here: the free frequency and the crossin
 AIM_TAIL_NS = 0.4       # the free run ends this long after its one reference edge (the pulse's centre
                         # against the source edge: the aim's delay)
 AIM_GUARD_PS = 5.0      # the aimed edge at least this long after the pre-run's end
+AIM_OPTION = "rshunt=1e10"  # the aimed decks' added option (the loop bench's 10 Gohm a node): without it
+                        # the pre-run's operating point at tt (band 25, code 354) failed after gmin and
+                        # source stepping (docs/notes/wire2x-aimed-start.md)
 MIN_FREE_EDGES = 5
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE  # the loop bench's maximum step: T_out / 50.3,
 MAX_STEP_PS = loop.MAX_STEP_PS          # at most 4.2 ps
@@ -476,6 +479,14 @@ def aimed_edge(t, diff, t_pre, delay, t_from=AIM_READ_NS * 1e-9, guard=AIM_GUARD
     return q.aim_reference(t, diff, t_pre + guard, delay, t_from)
 
 
+def with_option(text, option=AIM_OPTION):
+    """The deck with `option` added to its one .option line of the injected ring's tail."""
+    opt = ".option method=trap minbreak=1e-14 klu"
+    if text.count(opt + "\n") != 1:
+        raise BenchError("the injection deck has no single .option line to add to")
+    return text.replace(opt + "\n", f"{opt} {option}\n")
+
+
 def aimed_free_run(dk, folder, env, cost, band, code, fref, vdd, process):
     """The aimed start's free run at (band, code): the lock deck with one reference edge at
     AIM_FREE_NS and AIM_TAIL_NS after it. Returns (clk_i's mean frequency from AIM_READ_NS to that
@@ -485,7 +496,7 @@ def aimed_free_run(dk, folder, env, cost, band, code, fref, vdd, process):
     t_edge = AIM_FREE_NS * 1e-9
     t_stop = t_edge + AIM_TAIL_NS * 1e-9
     text, _, _ = lock_deck(dk, band, code, fref, name, process, edges=[t_edge], t_stop=t_stop)
-    bm.run_ngspice(text, folder, name, env, cost, "free")
+    bm.run_ngspice(with_option(text), folder, name, env, cost, "free")
     w = read_run(folder, name, t_stop)
     t = w["time"]
     ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
@@ -507,12 +518,12 @@ def aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process, d
     t_pre = AIM_FREE_NS * 1e-9
     pre = f"pre_{tag}"
     text, _, _ = lock_deck(dk, band, code, fref, pre, process, t_first=t_pre + 1 / fref, t_stop=t_pre)
-    bm.run_ngspice(text, folder, pre, env, cost, "lock")
+    bm.run_ngspice(with_option(text), folder, pre, env, cost, "lock")
     w = read_run(folder, pre, t_pre)
     t1 = aimed_edge(w["time"], w["v(p0)"] - w["v(n0)"], t_pre, delay)
     name = f"lock_{tag}"
     text, edges, t_stop = lock_deck(dk, band, code, fref, name, process, t_first=t1)
-    return run_lock(folder, env, cost, text, name, edges, t_stop, vdd, AIM_READ_NS * 1e-9) | \
+    return run_lock(folder, env, cost, with_option(text), name, edges, t_stop, vdd, AIM_READ_NS * 1e-9) | \
         {"code": code, "t_first_ns": t1 * 1e9}
 
 

@@ -101,14 +101,3 @@ def test_ss_and_ff_known_answers():
     assert all(loop.PRESETS[c]["max_cycles"] >= loop.lock_need_cycles() + loop.PRESET_BASIS[c]["acq_margin"]
                for c in loop.PRESETS)
 
-
-def test_spice_options_takes_the_presets_rshunt():
-    assert loop.spice_options({}) == loop.SPICE_OPTIONS
-    out = loop.spice_options({"rshunt": 1e9})
-    assert "rshunt=1e+09" in out and "rshunt=1e10" not in out
-    assert out.replace("rshunt=1e+09", "rshunt=1e10") == loop.SPICE_OPTIONS
-    # only ff gives its own; tt and ss decks keep the bench's
-    assert [loop.spice_options(loop.PRESETS[c]) == loop.SPICE_OPTIONS for c in ("tt", "ss", "ff")] == [True, True, False]
-    for bad in (0, -1e9, float("inf"), float("nan"), "1e9", True):
-        with pytest.raises(loop.BenchError):
-            loop.spice_options({"rshunt": bad})

@@ -134,13 +134,10 @@ def test_fit_run_recovers_known_lines_and_snapshot():
     assert fit["bits"]["0"]["on"]["g"] == pytest.approx(0.04, abs=1e-4)
     assert fit["bits"]["1"]["off"]["m"] * 1e3 == pytest.approx(-1.0, abs=0.01)
     assert fit["bits"]["1"]["off"]["g"] == pytest.approx(0.93, abs=1e-4)
-    # a sixteenth of a period after stage 0's rising crossing: stage 0 at 150 sin(pi/8) = 57.40 mV
-    # above cm, stage 1 as far below (its crossing a sixteenth later), stage 2 at -150 cos(pi/8)
-    assert fit["snap"]["p0"] * 1e3 == pytest.approx(57.40, abs=0.5)
-    assert fit["snap"]["n0"] * 1e3 == pytest.approx(-57.40, abs=0.5)
-    assert fit["snap"]["p1"] * 1e3 == pytest.approx(-57.40, abs=0.5)
-    assert fit["snap"]["p2"] * 1e3 == pytest.approx(-138.58, abs=0.5)
-    assert fit["snap"]["n2"] * 1e3 == pytest.approx(138.58, abs=0.5)
+    # at stage 0's rising crossing: stage 0 at cm, stage 2 (90 degrees later) at its low peak
+    assert fit["snap"]["p0"] * 1e3 == pytest.approx(0.0, abs=0.5)
+    assert fit["snap"]["p2"] * 1e3 == pytest.approx(-150.0, abs=0.5)
+    assert fit["snap"]["n2"] * 1e3 == pytest.approx(150.0, abs=0.5)
     assert fit["period_ps"][-1][1] == pytest.approx(250.0, abs=0.01)
 
 

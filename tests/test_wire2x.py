@@ -407,3 +407,12 @@ def test_read_run_fails_on_a_short_or_missing_run(tmp_path):
         w.read_run(tmp_path, "r", 3e-9)        # ended a ns early
     with pytest.raises(m.MeasureError):
         w.read_run(tmp_path, "missing", 1e-9)
+
+
+def test_with_option_adds_to_the_one_option_line():
+    text = "x\n.option method=trap minbreak=1e-14 klu\n.save v(p0)\n"
+    assert w.with_option(text) == "x\n.option method=trap minbreak=1e-14 klu rshunt=1e10\n.save v(p0)\n"
+    with pytest.raises(w.BenchError):
+        w.with_option("x\n.save v(p0)\n")
+    with pytest.raises(w.BenchError):
+        w.with_option(text + text)
