@@ -320,3 +320,28 @@ core-minutes) beside it for its last hour. The tt loop now runs 61 cycles (48.5 
 8.0 for the model's blocks), ss 80 (51.5), ff 75 (76.7). The last job was wire2x's ff -20 C lock
 run, which started about 70 minutes in, once the loops, model and quadrature jobs had freed their
 workers. Both aims stay missed; the lever now is the ss and ff loops' length (neither locks).
+
+## The cuts of 2026-12-22, and two CI-style runs stopped
+From the CI-style run of commit 20e4907's job times (minutes of wall time from the sign-off's start:
+the loops 46 / 55 / 84 at tt / ss / ff, the ring 15 to 22 an end, quadrature ss 38 and ff 64, model
+15 to 23, wire2x's sweeps 17 to 23, its own runs 26 to 32, the flow 23 from 74 minutes in), a replay
+of the sign-off's queue on 8 workers ended at 97 to 101 minutes; the tail was the flow and wire2x's
+own runs, behind the ff loop (84) and the quadrature ff job (64). Cuts made:
+1. The flow on three threads under the sign-off as well (it ran on one: the sign-off sets
+   OMP_NUM_THREADS=1 and nproc honours it; docs/notes/flow-cost.md): 788 s against 1396 s, the same
+   DEF byte for byte.
+2. wire2x's lock part from the steady start with an aimed first edge (docs/notes/wire2x-aimed-start.md):
+   13.9 core-minutes at tt against 36.9.
+3. The ff loop at most 65 reference cycles (75 before; the logic's 57 and ff_h2's acquisition, done
+   at 61): the sign-off's longest job.
+Replayed with the 20e4907 times and cuts 1 and 2: about 88 minutes before the faults.
+Two CI-style runs were started and stopped: the run of commit e3c8b93 (a regenerated ring start
+table) when its ff loop had failed its operating point after 2 minutes and its model bench's ff
+injection run had failed (the table was undone, docs/notes/ring-steady-start.md); the run of commit
+1273d54 (the ff loop's own rshunt) 63 minutes in, when the same table's model failure at ff was found
+in the first run's folder. Seen in them: the machine ran the same jobs much slower in the second
+(the ring bench 25.4 to 30.9 CPU minutes an end against 14.3 to 21.1 in the first and in the run of
+commit 20e4907; the tt loop about 61 core-seconds a cycle against 40 and 36), so its ff loop went at
+about 94 s a cycle and would have ended about 125 minutes in. Not measured: a whole CI-style run of
+the tree that stops this round (cuts 1 to 3 on the table of commit 3deb363); the session's time did
+not hold one more. The aims (90 minutes on 8 cores, about 200 core-minutes) stay missed.

@@ -27,11 +27,12 @@ Tried on a copy of that deck (7 ps transients, one change each): rshunt 1e9 solv
 without itl4=40, or without the bank nodes' .ic, it failed. The same chance at the tt quadrature and
 wire2x decks with the earlier table (docs/notes/ring-steady-start.md): the operating point of these
 decks with a forced ring sits where Newton finds it or not by small changes.
-Taken: the ff preset's own rshunt, 1e9 ohm (benches/loop.py spice_options; tt and ss keep 1e10, their
-runs unchanged): 0.7 nA a node at 0.735 V, next to the 1 Mohm that ties each band-bank inner node
+Taken for one CI-style run, then undone with the table (docs/notes/ring-steady-start.md): the ff
+preset's own rshunt, 1e9 ohm (tt and ss kept 1e10): 0.7 nA a node at 0.735 V, next to the 1 Mohm that ties each band-bank inner node
 to vss. Open: the cause, and a start that does not depend on it (the transient from uic with every
 node given, from an operating point of the unforced ring).
-Checked in the bench (`LOOP_MAX_CYCLES=3 LOOP_RUN_SUFFIX=_r9 python3 benches/loop.py ff`, this tree):
+Checked in the bench (`LOOP_MAX_CYCLES=3 LOOP_RUN_SUFFIX=_r9 python3 benches/loop.py ff`, the tree of
+commit 1273d54):
 the pre-run's operating point solves; clk_i's period in 2 ns windows 310.75 ps (0 to 2 ns), then
 312.73 to 312.84 ps from 2 to 12 ns (+0.035 %), the DAC at 553 throughout. Copies of the deck run by
 hand outside the bench lose the co-simulated logic's code (the DAC pins fell to 0 from 0.2 ns and the

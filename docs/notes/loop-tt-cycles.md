@@ -82,10 +82,10 @@ are estimates from tt_h2's step-model blocks.
 - Cost: 51.7 core-minutes (pre-run and transient; the model's blocks 7.8 beside it).
 - Open: the slip in acquisition (the acquisition gain's kicks on a start near B's early edge).
 
-## Run tt_t5 (the same preset on the regenerated start table; tree of commit e3c8b93)
+## Run tt_t5 (the same preset on a regenerated start table, since undone; tree of commit e3c8b93)
 `LOOP_RUN_SUFFIX=_t5 python3 benches/loop.py tt`, with one wire2x and one quadrature run beside it
-for part of its time: the ring start's snapshot now lies 1/16 of a period after stage 0's crossing
-(docs/notes/ring-steady-start.md), and the pre-run places the first edge from the ring's own phase,
+for part of its time: the ring start's snapshot 1/16 of a period after stage 0's crossing (tried and
+not kept, docs/notes/ring-steady-start.md), and the pre-run places the first edge from the ring's own phase,
 so the start is the same distance from lock point A as before.
 - The same path again: hold to cycle 6, acquisition 508 -> 526 with the slip forward to lock point B
   (trace 180 -> 0 -> 4 -> 149 ps over cycles 7 to 10), the turn's load at 514 (cycle 13), the settled

@@ -111,28 +111,26 @@ since: docs/notes/loop-tt-cycles.md); the wire2x bench at ss and ff; the ring st
 corner's own (no bench starts the ring from `.ic` there: the range rows' sweeps are benches/ring.py's,
 which keeps its own start).
 
-## The snapshot's instant: off stage 0's crossing (2026-12-22)
-Seen: with the table's snapshot taken at stage 0's rising crossing, every start had p0 = n0 exactly.
-The decks with real taps on stage 0 then failed their operating point at tt ("Timestep too small;
+## The snapshot's instant off stage 0's crossing: tried, not kept (2026-12-22)
+Seen: with the table's snapshot taken at stage 0's rising crossing, every start has p0 = n0 exactly.
+Two decks with real taps on stage 0 then failed their operating point at tt ("Timestep too small;
 initial timepoint: trouble with node pib", after gmin and source stepping): the quadrature bench's
 nominal run in the CI-style run of commit 20e4907 (so no seed ran at tt), and the wire2x bench's
 aimed pre-run at band 25, code 354 (`python3 benches/wire2x.py tt`). Copies of those two decks,
 changed one thing at a time: the operating point solved with p0 and n0 split by 2, 10 or 30 mV, with
-a 4-node .ic, with no .ic, and with rshunt at 1e9, 1e11 or 1e12 (1e10 failed in one deck, 1e12 and
-none in the other); a .nodeset on the mirror's gate at its solution did not help. Cause: the real
-buffers and detector on stage 0 held at their exact balance (high gain at the trip point), a
-solution Newton reaches or not by chance.
-Fix: the snapshot now lies SNAP_PHASE = 1/16 of a period after the crossing (benches/ring_start.py
-fit_run), where every stage is T/16 from its own crossing (stage 0's outputs 61 mV apart at tt). The
-table regenerated (`python3 benches/ring_start.py generate --corner tt --ns 60`, ss and ff --ns 40,
-from the entries before; 2.0 to 3.5 core-minutes a run): the periods in 5 ns windows flat from the
-second window within 0.001 % at tt (223.391 to 223.392 ps, band 21; 338.331 to 338.315 ps, band 42,
--0.005 % over 55 ns), ss and ff the same. With it the quadrature bench's nominal operating point
-solves at tt (`python3 benches/quadrature.py opcheck tt`: seeds 0 to 2 the same solution with and
-without gmin stepping, 1.2 to 2.5 s).
-The tt loop deck's pre-run on the regenerated table (`LOOP_RUN_SUFFIX=_t5 python3 benches/loop.py
-tt`, band 26, code 508, 12 ns free): clk_i's mean period in 2 ns windows 248.625 (0 to 2 ns), 250.109,
-250.171, 250.187, 250.200 and 250.213 ps (10 to 12 ns): from 2 ns on within +0.04 %, from 4 ns on
-within +0.017 %; the first 2 ns are the buffers' and the bias's start. The wire2x free run (twice the
-wire load, band 25, code 300) in 1 ns windows: 247.8 ps in the first, 251.2 to 251.4 ps from 3 ns on
-(docs/notes/wire2x-aimed-start.md).
+a 4-node .ic, with no .ic, and with rshunt at 1e9 or 1e11 (1e10 failed in the quadrature deck and
+solved in the wire2x one; 1e12 and none failed in the wire2x one); a .nodeset on the mirror's gate
+at its solution did not help.
+Tried: the snapshot 1/16 of a period after the crossing (every stage T/16 from its own crossing),
+the table regenerated from the entries before (2.0 to 3.5 core-minutes a run; the periods in 5 ns
+windows flat from the second window within 0.001 % at tt). With it the quadrature bench's nominal
+operating point solved at tt (`python3 benches/quadrature.py opcheck tt`), the wire2x pre-run solved,
+and the tt loop ran the same path to lock as before (run tt_t5, docs/notes/loop-tt-cycles.md). But in
+the CI-style run of commit e3c8b93 the ff loop's pre-run failed its operating point (the ff deck
+solved again with rshunt 1e9, docs/notes/loop-ff-op.md) and the model bench's ff injection run
+stopped on "Timestep too small" at 25.3 ns (trouble with node pib), which fails four held rows at ff.
+Not kept: the table and the snapshot are those of commit 3deb363 again, which every bench of the
+sign-off had run with. Cause still open: the decks' operating point with a forced ring falls where
+Newton reaches it or not by small changes (the instant, rshunt); the node named is the bench
+mirror's gate. Next: a start that does not hang on it (the transient from uic with every node given
+from an operating point of the unforced ring).
