@@ -40,18 +40,22 @@ input networks (d2s_dummy).
   its interpolated code nearest mid-code). At a corner's own temperature that is not an `at`
   temperature (tt 25 C), a short sweep of its own: the ring bench's two calibration runs, then
   bands SHORT_BANDS around the one whose estimated code-0 frequency lies next below 16 x fref.
-- The free run: the same deck from the steady start (benches/ring_start.py) at the target band and
-  code, AIM_FREE_NS long, with one reference edge at its end (aimed_free_run()); f_free_ghz is
-  clk_i's mean frequency from AIM_READ_NS to that edge at the pin (the measured free-running
-  frequency at the target code; f_free_early_ghz the same over 1 to 3 ns), aim_delay_ps the delay
-  from the reference source's edge to the pulse's centre. (Design runs with WIRE2X_START rest or
-  snapshot: the reference held low, FREE_RUN_NS long, read from FREE_READ_NS.)
+- The free run: the same deck from the steady start at the target band and code with the reference
+  held low, FREE_RUN_NS long; f_free_ghz is clk_i's mean frequency from FREE_READ_NS to its end (the
+  measured free-running frequency at the target code; f_free_early_ghz the same over 1 to 3 ns). With
+  the aimed start: AIM_FREE_NS long with one reference edge at its end, read from AIM_READ_NS, and
+  aim_delay_ps the delay from the reference source's edge to the pulse's centre.
 - Codes: CODE_OFFSETS about code_centre, the code that the free run puts at 16 x fref (the target
   code plus (16 fref - f_free) / kdac, kdac from the sweep's DAC-gain runs), in that order
   (next_codes() below), one run each in the same run folder, stopping at the first run that locks:
   the centre alone in the sign-off run (CI's time), (0, +16, -16) in the design runs of
   docs/notes/wire2x.md. The criterion is the same for every code.
-- Each lock run (start_of(): "aimed", always in the sign-off run; aimed_lock_run()): a pre-run of the
+- Each lock run, start "rest" (start_of(), always in the sign-off run): the ring from its steady start
+  (.ic on every stage output and band-bank node, benches/ring_start.py), T_FREE_NS free
+  (f_free_run_ghz: clk_i from FREE_FROM_NS to the first reference edge at the pin), then N_SETTLE +
+  N_MEAS reference cycles; the free run before it FREE_RUN_NS long with the reference held low, read
+  from FREE_READ_NS.
+- Design runs may set WIRE2X_START=aimed (aimed_free_run(), aimed_lock_run()): a pre-run of the
   lock run's own deck to AIM_FREE_NS, before its first reference edge, fits the ring's upward
   stage-0 crossings after AIM_READ_NS; the first reference edge is placed so that the pulse's centre
   (aim_delay_ps after it) falls on the first predicted crossing AIM_GUARD_PS or more after the
@@ -59,8 +63,7 @@ input networks (d2s_dummy).
   steady start with that edge (t_free_ns, the first edge's time; f_free_run_ghz: clk_i from
   AIM_READ_NS to the first reference edge at the pin), then N_SETTLE + N_MEAS reference cycles.
   The decks agree up to the first edge, so the pre-run's crossings are the lock run's.
-  Design runs may set WIRE2X_START=rest: the ring from its steady start, T_FREE_NS free, the first
-  edge wherever that puts it (FREE_FROM_NS the free frequency's read); or WIRE2X_START=snapshot: the free run then also prints every
+  Or WIRE2X_START=snapshot: the free run then also prints every
   node's voltage SNAP_BEFORE_PS before its end (`meas ... find ... at`, the nodes from ngspice's own
   flattened listing of the deck, less ground and the nodes its voltage sources set), and each lock
   run's .ic gives every node that value: it goes on from the free run's oscillating state at the new
@@ -132,14 +135,14 @@ SNAP_FREE_NS = 20.0     # a lock run started from the free run's end state (star
                         # long already; it runs free this long (the new code's fast nodes settle) ...
 SNAP_FROM_NS = 5.0      # ... and its free frequency is read from here to the first reference edge
 SNAP_BEFORE_PS = 1.0    # the snapshot: every node's value this long before the free run's end
-STARTS = ("aimed", "rest", "snapshot")  # the lock runs' start. "aimed" (the sign-off's): the
-                        # steady start, AIM_FREE_NS free, the first reference edge placed from a pre-run
-                        # of the same deck so that the pulse's centre falls on the ring's next upward
-                        # stage-0 crossing (aimed_edge(); docs/notes/wire2x-aimed-start.md). Design runs
-                        # (WIRE2X_START): "rest", T_FREE_NS free and the first edge wherever that puts
-                        # it; "snapshot", the free run's end state, SNAP_FREE_NS free: both moved the
-                        # figures with the place where the first edge finds the ring (tt 1.82 -> 3.76 %
-                        # p-p, ff 2.15 -> 2.79 %, docs/notes/wire2x-lock-length.md)
+STARTS = ("rest", "aimed", "snapshot")  # the lock runs' start. "rest" (the sign-off's): the steady
+                        # start, T_FREE_NS free, the first edge wherever that puts it. Design runs
+                        # (WIRE2X_START): "aimed", AIM_FREE_NS free, the first reference edge placed from a
+                        # pre-run of the same deck so that the pulse's centre falls on the ring's next
+                        # upward stage-0 crossing (aimed_edge(); not the sign-off's: its decks' operating
+                        # points failed by chance at tt, docs/notes/wire2x-aimed-start.md); "snapshot", the
+                        # free run's end state, SNAP_FREE_NS free. A start left to chance moved the figures
+                        # (tt 1.82 -> 3.76 % p-p, ff 2.15 -> 2.79 %, docs/notes/wire2x-lock-length.md)
 AIM_FREE_NS = 12.0      # aimed start: the free run, the pre-run and each lock run's free stretch; the
                         # steady start is flat from 4 ns (the loop bench's free_ns, docs/notes/ring-steady-start.md)
 AIM_READ_NS = 4.0       # ... read from here: the free frequency and the crossings the aim is fitted on
@@ -148,7 +151,7 @@ AIM_TAIL_NS = 0.4       # the free run ends this long after its one reference ed
 AIM_GUARD_PS = 5.0      # the aimed edge at least this long after the pre-run's end
 AIM_OPTION = "rshunt=1e10"  # the aimed decks' added option (the loop bench's 10 Gohm a node): without it
                         # the pre-run's operating point at tt (band 25, code 354) failed after gmin and
-                        # source stepping (docs/notes/wire2x-aimed-start.md)
+                        # source stepping; with it the free run's at code 300 did (docs/notes/wire2x-aimed-start.md)
 MIN_FREE_EDGES = 5
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE  # the loop bench's maximum step: T_out / 50.3,
 MAX_STEP_PS = loop.MAX_STEP_PS          # at most 4.2 ps
@@ -364,8 +367,8 @@ def with_start(deck_text, start, per_line=8):
 
 
 def start_of(env):
-    """The lock runs' start: "aimed" in the sign-off run (SIGNOFF_DIR set) and by default;
-    WIRE2X_START (aimed, rest or snapshot) in a standalone design run. Fails on any other value."""
+    """The lock runs' start: "rest" in the sign-off run (SIGNOFF_DIR set) and by default;
+    WIRE2X_START (rest, aimed or snapshot) in a standalone design run. Fails on any other value."""
     if env.get("SIGNOFF_DIR"):
         return STARTS[0]
     start = env.get("WIRE2X_START") or STARTS[0]

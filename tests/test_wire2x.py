@@ -351,12 +351,12 @@ def test_lock_deck_free_stretch(monkeypatch):
 
 
 def test_start_of():
-    assert w.start_of({}) == "aimed"
+    assert w.start_of({}) == "rest"
     assert w.start_of({"WIRE2X_START": "snapshot"}) == "snapshot"
-    assert w.start_of({"WIRE2X_START": "rest"}) == "rest"
-    # the sign-off run always takes the aimed start, whatever the environment says
-    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "aimed"
-    assert w.start_of({"WIRE2X_START": "rest", "SIGNOFF_DIR": "/x/ff"}) == "aimed"
+    assert w.start_of({"WIRE2X_START": "aimed"}) == "aimed"
+    # the sign-off run always starts from rest, whatever the environment says
+    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "rest"
+    assert w.start_of({"WIRE2X_START": "aimed", "SIGNOFF_DIR": "/x/ff"}) == "rest"
     with pytest.raises(w.BenchError):
         w.start_of({"WIRE2X_START": "Snapshot"})
 

@@ -1,4 +1,4 @@
-# wire2x: a lock run that the bench aims, from the steady start
+# wire2x: a lock run that the bench aims, from the steady start (a design run, not the sign-off's)
 
 ## Why
 The doubled-wire-load bench's lock part cost 20 to 32 minutes a corner and ended last in the CI-style
@@ -23,9 +23,9 @@ docs/notes/wire2x-lock-length.md).
   reference edge.
 - The lock run from the start with that edge, then 6 settling and 32 measured reference cycles, the
   criterion unchanged (counts and phase).
-The earlier starts stay as design runs (WIRE2X_START=rest, snapshot); the sign-off always aims.
+It is a design run (WIRE2X_START=aimed); the sign-off keeps the start from rest (below).
 
-## Run (schematic, every wire load doubled, this tree)
+## Run (schematic, every wire load doubled, the tree of commit 818b20b: a start table since undone)
 `python3 benches/wire2x.py tt` (25 C, the short sweep of five bands, then the lock part), beside a
 standalone loop run and nothing else: band 25, code 300 free at 3.98007 GHz (4 to 12 ns; 3.98731 GHz
 over 1 to 3 ns, the buffers' first ns), code 354 tried: locked = 1, 16 edges in every cycle, phase
@@ -40,3 +40,16 @@ rail start either, pending).
 ## Cost
 About 190 ns of simulated time at tt instead of about 310 (a 12.4 ns free run, a 12 ns pre-run, the
 lock run's 12 ns and 38 reference cycles), ss about 165 instead of 290, ff about 230 instead of 350.
+
+## Why the sign-off does not take it (yet)
+On the start table that every other bench runs with (the snapshot at stage 0's crossing; the one
+tried 1/16 of a period later was undone, docs/notes/ring-steady-start.md) the aimed decks' operating
+points fail by chance at tt (`python3 benches/wire2x.py tt`, after gmin and source stepping, "trouble
+with node pib"): without an rshunt the pre-run at code 354 failed; with the loop bench's rshunt 1e10
+(AIM_OPTION) the free run at code 300, with its one reference edge, failed, where the same free run
+without it had solved. The start from rest's decks (the reference held low in the free run, 100 ns
+before the first edge) solved in every sign-off run. So the sign-off keeps them, and CI keeps their
+cost (20 to 32 minutes a corner). Next: a start that does not hang on that operating point (the
+transient from uic with every node given), then the aimed edge.
+A sign-off run of this start at ss 105 C and ff -20 C (`signoff sim signoff/ilcm.toml wire2x --corner
+ss`, and ff, on the tree of commit cd3f927) is in the section below when it ended.
