@@ -45,7 +45,7 @@ keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure
 
 | row | limit | figure | worst corner | margin | view | run |
 |---|---|---|---|---|---|---|
-| lock_tt | locked = 1 | 1 (start 508: phase 0.89 % p-p, code 513 +- 1, 16 edges a cycle, done after 62 cycles) | tt | met | schematic | `LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt` with start 508 (the tree of commit 20e4907); CI 20e4907 from 510: 0 on start_dac_ok alone (3 LSB) |
+| lock_tt | locked = 1 | 1 (start 508: phase 0.89 % p-p, code 513 +- 1, 16 edges a cycle, done after 62 cycles) | tt | met | schematic | `LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt` with start 508 (the tree of commit 20e4907; run tt_t5 the same, 0.90 %); CI 20e4907 from 510: 0 on start_dac_ok alone (3 LSB) |
 | lock | locked = 1 | tt 1 (run tt_h4), ss 0, ff 0 | ss, ff | missed | schematic | CI 20e4907 (ss, ff) |
 | reference_spur | <= -35 dBc | tt -43.04, ss -21.26, ff -21.99 dBc | ss | -13.74 dB (-39.3 %) | schematic | CI 20e4907 |
 | power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic | CI 20e4907 |
@@ -99,7 +99,7 @@ and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (882 in
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (886 in
   this tree, about a minute), the logic's benches in Icarus and Verilator (372 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
@@ -114,7 +114,8 @@ and power.
 - `signoff`, the machine's sign-off command (`signoff help`): runs every bench of
   signoff/ilcm.toml at every corner and judges the specification's rows. Its last line is the
   verdict: only **SIGNOFF PASS** is signed off. In CI 20e4907 it said **SIGNOFF FAIL**: lock_tt missed on its start's distance alone (3 LSB),
-  which the start 508 mends (run tt_h4, locked); every other failure is on signoff/pending.
+  which the start 508 mends (runs tt_h4 and tt_t5, locked); CI's own run of commit 3deb363 (start 508) passed, so its verdict
+  was SIGNOFF OPEN (every failure on signoff/pending).
 - ngspice 45 with the ASAP7 kit's OSDI BSIM-CMG models ($PDK_ROOT/asap7), d_cosim with Icarus
   Verilog 13 (ivlng) for the logic in the loop.
 - Icarus Verilog and Verilator; Python 3.11 with numpy, scipy, matplotlib and pytest (`make setup`,
@@ -173,11 +174,11 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - injection-redesign: the redesigned injection is a candidate patch, not in the macro (docs/notes/injection-redesign.md).
 - injection-block: the block bench's conditions not yet met or not run.
 - inj-block-confirm: the block bench's null confirmation is too tight where the error bends.
-- ring-start-creep: the ring bench's sweeps and the 2x wire lock run still start off the steady state.
+- ring-start-creep: the ring bench's sweeps start off the steady state; the start's snapshot at stage 0's crossing fails some decks' operating points (quadrature at tt).
 - ring-bias-mismatch: 3 sigma of the ring's frequency exceeds range_low's margin.
 - bench-cost: CI misses its time and CPU aims.
 - isf-steps: the ISF runs at 100 steps a period, below 200.
 - standby-current: up to 1036 uA with en low.
 - model-bench-free-deck, injection-block-deck: ideal parts in the model bench's and a block deck's decks.
 
-CI cost: 6433 s wall, 673.8 core-minutes (CI-style run of commit 20e4907, beside a standalone tt loop run for its last hour; SIGNOFF FAIL on lock_tt's start_dac_ok alone, the tt start moved from 510 to 508 since)
+CI cost: 6882 s wall (CI's own run of commit 3deb363, which passed); 6433 s and 673.8 core-minutes in the CI-style run of commit 20e4907 (beside a standalone tt loop run for its last hour). Since: the flow on three threads under the sign-off (788 s against 1396 s) and the ff loop at most 65 cycles; no whole CI-style run of this tree (docs/notes/ci-time.md)

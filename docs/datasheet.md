@@ -192,7 +192,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:lock`: met at tt with start 508
 - `ilcm:spec:reference_spur`: met at tt, missed at ss and ff. Cause: as lock. Next: as lock. Note: docs/notes/loop-tt-cycles.md
 - `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: neither run reached its step with a lock. Next: lock at ss and ff. Note: docs/notes/model-agreement.md
-- `ilcm:spec:quadrature_spacing`: missed: at tt the bench fails at its nominal operating point
+- `ilcm:spec:quadrature_spacing`: missed: tt's nominal operating point fails
 - `ilcm:spec:duty_cycle`: missed: tt no figure
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff, the model bench fails at ss: 0.808 and 1.110 MHz against 0.5 to 2 MHz. Cause: at ss the injection's early side barely pulls, so the beta fit fails. Next: a pulse_gen that tracks the ...
 - `ilcm:spec:phase_margin`: met at tt and ff, the model bench fails at ss: 84.5 and 78.9 deg against 55 deg. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
@@ -209,7 +209,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `inj-block-confirm`: open: the block bench confirms its null one code each side of its line's null, too tight where e_off bends: on the ss trim candidate codes 57 and 60 decided alike, the line's null 58.6, so the ...
 - `ring-start-creep`: open: the loop, power, model, wire2x and quadrature decks start the ring steady
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma
-- `bench-cost`: missed aims: the CI-style run of commit 20e4907 took 6433 s and 673.8 core-minutes. Cause: the loops at ss and ff hold workers, so wire2x's ff lock run starts late and ends last. Next: shorter ss and ...
+- `bench-cost`: missed aims: CI-style run of commit 20e4907 6433 s, 673.8 core-minutes
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' 200 for a jitter figure: at 150 the ff injection run stopped on 'Timestep too small'
 - `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not "no static current"
 - `model-bench-free-deck`: open: the model bench's and step model's free-running decks hold the injection switch's gate at vss with a 6-fin inverter standing for pulse_gen's output stage, drive static pins from ideal sources ...
