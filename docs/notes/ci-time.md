@@ -345,3 +345,12 @@ commit 20e4907; the tt loop about 61 core-seconds a cycle against 40 and 36), so
 about 94 s a cycle and would have ended about 125 minutes in. Not measured: a whole CI-style run of
 the tree that stops this round (cuts 1 to 3 on the table of commit 3deb363); the session's time did
 not hold one more. The aims (90 minutes on 8 cores, about 200 core-minutes) stay missed.
+The CI-style run of commit cfc4a29 (the benches of this stop; fresh clone, empty HOME, CI=true, no
+standard input, started 11:02 UTC) had not ended when the session stopped, 58 minutes in. Seen by
+then: the ring bench 17.1 to 20.9 minutes an end; the tt loop locked = 1 (0.89 % p-p, spur -43.86
+dBc, step_error_pct 5.0 %, 62 cycles) in 42.9 minutes; the ss loop locked = 0 (96.9 % p-p, spur
+-21.26 dBc) in 51.0; the ff loop at cycle 54 of 65 at 57 minutes (about 68 minutes for its 65); the
+model bench tt 0.824 MHz, 84.5 deg, 1.85 ps, ff 1.020 MHz, 80.1 deg, 2.25 ps, ss failing its beta fit
+as pending says; quadrature at tt ran its seeds this time (its nominal operating point solved), ss
+26 of 32 seeds failed (worst of the locked 3.77 ps, 3.97 %); wire2x's sweeps had started. Its end,
+wire2x's own runs and the faults were not seen.
