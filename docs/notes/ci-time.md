@@ -354,3 +354,6 @@ model bench tt 0.824 MHz, 84.5 deg, 1.85 ps, ff 1.020 MHz, 80.1 deg, 2.25 ps, ss
 as pending says; quadrature at tt ran its seeds this time (its nominal operating point solved), ss
 26 of 32 seeds failed (worst of the locked 3.77 ps, 3.97 %); wire2x's sweeps had started. Its end,
 wire2x's own runs and the faults were not seen.
+At 65 minutes the ff loop ended: 65 reference cycles, no done flag (its window began late), locked
+= 0 (15 to 17 edges, 91.2 % p-p, spur -21.99 dBc, as pending says), 63.2 minutes of wall time and
+62.0 core-minutes against 84.1 and 76.7 for its 73 cycles in the run of commit 20e4907.
