@@ -40,34 +40,38 @@ input networks (d2s_dummy).
   its interpolated code nearest mid-code). At a corner's own temperature that is not an `at`
   temperature (tt 25 C), a short sweep of its own: the ring bench's two calibration runs, then
   bands SHORT_BANDS around the one whose estimated code-0 frequency lies next below 16 x fref.
-- The free run: the same deck from the steady start at the target band and code with the reference
-  held low, FREE_RUN_NS long; f_free_ghz is clk_i's mean frequency from FREE_READ_NS to its end (the
-  measured free-running frequency at the target code; f_free_early_ghz the same over 1 to 3 ns). With
-  the aimed start: AIM_FREE_NS long with one reference edge at its end, read from AIM_READ_NS, and
-  aim_delay_ps the delay from the reference source's edge to the pulse's centre.
+- The free run: the same deck from the steady start at the target band and code. With the aimed
+  start (the sign-off's) AIM_FREE_NS long with one reference edge at its end; f_free_ghz is clk_i's
+  mean frequency from AIM_READ_NS to that edge (the measured free-running frequency at the target
+  code; f_free_early_ghz the same over 1 to 3 ns), aim_delay_ps the delay from the reference
+  source's edge to the pulse's centre. With the start from rest the reference is held low for
+  FREE_RUN_NS and f_free_ghz is read from FREE_READ_NS to its end.
 - Codes: CODE_OFFSETS about code_centre, the code that the free run puts at 16 x fref (the target
   code plus (16 fref - f_free) / kdac, kdac from the sweep's DAC-gain runs), in that order
   (next_codes() below), one run each in the same run folder, stopping at the first run that locks:
   the centre alone in the sign-off run (CI's time), (0, +16, -16) in the design runs of
   docs/notes/wire2x.md. The criterion is the same for every code.
-- Each lock run, start "rest" (start_of(), always in the sign-off run): the ring from its steady start
-  (.ic on every stage output and band-bank node, benches/ring_start.py), T_FREE_NS free
-  (f_free_run_ghz: clk_i from FREE_FROM_NS to the first reference edge at the pin), then N_SETTLE +
-  N_MEAS reference cycles; the free run before it FREE_RUN_NS long with the reference held low, read
-  from FREE_READ_NS.
-- Design runs may set WIRE2X_START=aimed (aimed_free_run(), aimed_lock_run()): a pre-run of the
-  lock run's own deck to AIM_FREE_NS, before its first reference edge, fits the ring's upward
-  stage-0 crossings after AIM_READ_NS; the first reference edge is placed so that the pulse's centre
-  (aim_delay_ps after it) falls on the first predicted crossing AIM_GUARD_PS or more after the
-  pre-run's end (aimed_edge(), the quadrature bench's aim); the lock run then starts again from the
-  steady start with that edge (t_free_ns, the first edge's time; f_free_run_ghz: clk_i from
-  AIM_READ_NS to the first reference edge at the pin), then N_SETTLE + N_MEAS reference cycles.
-  The decks agree up to the first edge, so the pre-run's crossings are the lock run's.
-  Or WIRE2X_START=snapshot: the free run then also prints every
-  node's voltage SNAP_BEFORE_PS before its end (`meas ... find ... at`, the nodes from ngspice's own
-  flattened listing of the deck, less ground and the nodes its voltage sources set), and each lock
-  run's .ic gives every node that value: it goes on from the free run's oscillating state at the new
-  code, free to SNAP_FREE_NS (read from SNAP_FROM_NS), 80 ns shorter; it moved the figures with the
+- Each lock run, start "aimed" (start_of(), always in the sign-off run): the free run above is
+  then AIM_FREE_NS long from the steady start, with one reference edge at its end and AIM_TAIL_NS
+  after it; f_free_ghz is read from AIM_READ_NS to that edge, aim_delay_ps is the delay from the
+  reference source's edge to the pulse's centre, and every node's voltage SNAP_BEFORE_PS before the
+  source edge (`meas ... find ... at`, the nodes from ngspice's own flattened listing of the deck,
+  less ground and the nodes its voltage sources set) is the lock runs' start: their .ic gives every
+  node, so their operating points hold the whole circuit (the table start's, with only the ring's
+  nodes given, failed by chance at a new code). A pre-run of the lock run's own deck from that start
+  to AIM_FREE_NS, before its first reference edge, fits the ring's upward stage-0 crossings after
+  AIM_READ_NS; the first reference edge is placed so that the pulse's centre (aim_delay_ps after
+  it) falls on the first predicted crossing AIM_GUARD_PS or more after the pre-run's end
+  (aimed_edge(), the quadrature bench's aim); the lock run then starts again from the same state
+  with that edge (t_free_ns, the first edge's time; f_free_run_ghz: clk_i from AIM_READ_NS to the
+  first reference edge at the pin), then N_SETTLE + N_MEAS reference cycles. The decks agree up to
+  the first edge, so the pre-run's crossings are the lock run's.
+- Design runs may set WIRE2X_START=rest: the ring from its steady start (.ic on every stage output
+  and band-bank node, benches/ring_start.py), T_FREE_NS free (f_free_run_ghz: clk_i from
+  FREE_FROM_NS to the first reference edge at the pin), the first edge wherever that puts it; the
+  free run before it FREE_RUN_NS long with the reference held low, read from FREE_READ_NS. Or
+  WIRE2X_START=snapshot: that free run's state SNAP_BEFORE_PS before its end starts each lock run,
+  free to SNAP_FREE_NS (read from SNAP_FROM_NS), 80 ns shorter than rest; it moved the figures with the
   place where the first reference edge finds the ring (docs/notes/wire2x-lock-length.md). Step
   T_out / STEPS_PER_CYCLE at the nominal output period, at most MAX_STEP_PS (PROCESS_STEP at ff).
 - locked = 1 when, over the N_MEAS reference cycles after the first N_SETTLE: each cycle holds
@@ -135,23 +139,21 @@ SNAP_FREE_NS = 20.0     # a lock run started from the free run's end state (star
                         # long already; it runs free this long (the new code's fast nodes settle) ...
 SNAP_FROM_NS = 5.0      # ... and its free frequency is read from here to the first reference edge
 SNAP_BEFORE_PS = 1.0    # the snapshot: every node's value this long before the free run's end
-STARTS = ("rest", "aimed", "snapshot")  # the lock runs' start. "rest" (the sign-off's): the steady
-                        # start, T_FREE_NS free, the first edge wherever that puts it. Design runs
-                        # (WIRE2X_START): "aimed", AIM_FREE_NS free, the first reference edge placed from a
-                        # pre-run of the same deck so that the pulse's centre falls on the ring's next
-                        # upward stage-0 crossing (aimed_edge(); not the sign-off's: its decks' operating
-                        # points failed by chance at tt, docs/notes/wire2x-aimed-start.md); "snapshot", the
-                        # free run's end state, SNAP_FREE_NS free. A start left to chance moved the figures
-                        # (tt 1.82 -> 3.76 % p-p, ff 2.15 -> 2.79 %, docs/notes/wire2x-lock-length.md)
+STARTS = ("aimed", "rest", "snapshot")  # the lock runs' start. "aimed" (the sign-off's): every node
+                        # from the free run's state before its one reference edge, AIM_FREE_NS free, the
+                        # first reference edge placed from a pre-run of the same deck so that the pulse's
+                        # centre falls on the ring's next upward stage-0 crossing (aimed_edge(); the decks'
+                        # operating points then hold every node, which the table start's did not solve by
+                        # chance: docs/notes/wire2x-aimed-start.md). Design runs (WIRE2X_START): "rest", the
+                        # steady start, T_FREE_NS free, the first edge wherever that puts it; "snapshot",
+                        # the long free run's end state, SNAP_FREE_NS free. A start left to chance moved the
+                        # figures (tt 1.82 -> 3.76 % p-p, ff 2.15 -> 2.79 %, docs/notes/wire2x-lock-length.md)
 AIM_FREE_NS = 12.0      # aimed start: the free run, the pre-run and each lock run's free stretch; the
                         # steady start is flat from 4 ns (the loop bench's free_ns, docs/notes/ring-steady-start.md)
 AIM_READ_NS = 4.0       # ... read from here: the free frequency and the crossings the aim is fitted on
 AIM_TAIL_NS = 0.4       # the free run ends this long after its one reference edge (the pulse's centre
                         # against the source edge: the aim's delay)
 AIM_GUARD_PS = 5.0      # the aimed edge at least this long after the pre-run's end
-AIM_OPTION = "rshunt=1e10"  # the aimed decks' added option (the loop bench's 10 Gohm a node): without it
-                        # the pre-run's operating point at tt (band 25, code 354) failed after gmin and
-                        # source stepping; with it the free run's at code 300 did (docs/notes/wire2x-aimed-start.md)
 MIN_FREE_EDGES = 5
 STEPS_PER_CYCLE = loop.STEPS_PER_CYCLE  # the loop bench's maximum step: T_out / 50.3,
 MAX_STEP_PS = loop.MAX_STEP_PS          # at most 4.2 ps
@@ -367,8 +369,8 @@ def with_start(deck_text, start, per_line=8):
 
 
 def start_of(env):
-    """The lock runs' start: "rest" in the sign-off run (SIGNOFF_DIR set) and by default;
-    WIRE2X_START (rest, aimed or snapshot) in a standalone design run. Fails on any other value."""
+    """The lock runs' start: "aimed" in the sign-off run (SIGNOFF_DIR set) and by default;
+    WIRE2X_START (aimed, rest or snapshot) in a standalone design run. Fails on any other value."""
     if env.get("SIGNOFF_DIR"):
         return STARTS[0]
     start = env.get("WIRE2X_START") or STARTS[0]
@@ -430,11 +432,7 @@ def free_run(dk, folder, env, cost, band, code, fref, vdd, process, snapshot=Fal
     text, _, t_stop = lock_deck(dk, band, code, fref, name, process, free_only=True)
     nodes = None
     if snapshot:
-        # the deck's nodes, from ngspice's own flattening of it (no analysis)
-        head, rest = text.split("\n.control\n")
-        listing = (head + f"\n.control\necho {SNAP_BEGIN}\nlisting e\necho {SNAP_END}\necho RUN_DONE\nquit\n.endc\n"
-                   + rest.split("\n.endc\n", 1)[1])
-        nodes = listing_nodes(bm.run_ngspice(listing, folder, f"{name}_nodes", env, cost, "free"))
+        nodes = deck_nodes(dk, folder, env, cost, text, name)
         text = with_snapshot(text, nodes, t_stop - SNAP_BEFORE_PS * 1e-12)
     log = bm.run_ngspice(text, folder, name, env, cost, "free")
     w = read_run(folder, name, t_stop)
@@ -482,24 +480,27 @@ def aimed_edge(t, diff, t_pre, delay, t_from=AIM_READ_NS * 1e-9, guard=AIM_GUARD
     return q.aim_reference(t, diff, t_pre + guard, delay, t_from)
 
 
-def with_option(text, option=AIM_OPTION):
-    """The deck with `option` added to its one .option line of the injected ring's tail."""
-    opt = ".option method=trap minbreak=1e-14 klu"
-    if text.count(opt + "\n") != 1:
-        raise BenchError("the injection deck has no single .option line to add to")
-    return text.replace(opt + "\n", f"{opt} {option}\n")
+def deck_nodes(dk, folder, env, cost, text, name):
+    """The deck's nodes that a snapshot gives (listing_nodes), from ngspice's own flattening of the
+    deck (`listing e`, no analysis)."""
+    head, rest = text.split("\n.control\n")
+    listing = (head + f"\n.control\necho {SNAP_BEGIN}\nlisting e\necho {SNAP_END}\necho RUN_DONE\nquit\n.endc\n"
+               + rest.split("\n.endc\n", 1)[1])
+    return listing_nodes(bm.run_ngspice(listing, folder, f"{name}_nodes", env, cost, "free"))
 
 
 def aimed_free_run(dk, folder, env, cost, band, code, fref, vdd, process):
-    """The aimed start's free run at (band, code): the lock deck with one reference edge at
-    AIM_FREE_NS and AIM_TAIL_NS after it. Returns (clk_i's mean frequency from AIM_READ_NS to that
-    edge at the pin, the mean over 1 to 3 ns, None (no snapshot), the delay from the source edge to
-    the pulse's centre (s))."""
+    """The aimed start's free run at (band, code): the lock deck from the steady start with one
+    reference edge at AIM_FREE_NS and AIM_TAIL_NS after it. Returns (clk_i's mean frequency from
+    AIM_READ_NS to that edge at the pin, the mean over 1 to 3 ns, every node's value SNAP_BEFORE_PS
+    before the source edge (the lock runs' start), the delay from the source edge to the pulse's
+    centre (s))."""
     name = f"free_{band}_{code}"
     t_edge = AIM_FREE_NS * 1e-9
     t_stop = t_edge + AIM_TAIL_NS * 1e-9
     text, _, _ = lock_deck(dk, band, code, fref, name, process, edges=[t_edge], t_stop=t_stop)
-    bm.run_ngspice(with_option(text), folder, name, env, cost, "free")
+    nodes = deck_nodes(dk, folder, env, cost, text, name)
+    log = bm.run_ngspice(with_snapshot(text, nodes, t_edge - SNAP_BEFORE_PS * 1e-12), folder, name, env, cost, "free")
     w = read_run(folder, name, t_stop)
     t = w["time"]
     ref = m.crossings(t, w["v(ref)"], vdd / 2, True, 0.1 * vdd)
@@ -509,24 +510,24 @@ def aimed_free_run(dk, folder, env, cost, band, code, fref, vdd, process):
         raise BenchError(f"run {name}: {ref.size} reference edges at the pin and {pc.size} pulses after "
                          f"the source edge, one each expected")
     clk = m.crossings(t, w["v(clk_i)"], vdd / 2, True, 0.1 * vdd)
-    return (free_frequency(clk, AIM_READ_NS * 1e-9, ref[0]), free_frequency(clk, 1e-9, 3e-9), None,
-            float(pc[0] - t_edge))
+    return (free_frequency(clk, AIM_READ_NS * 1e-9, ref[0]), free_frequency(clk, 1e-9, 3e-9),
+            snapshot_values(log, nodes), float(pc[0] - t_edge))
 
 
-def aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process, delay):
-    """One lock run at band, code with the aimed start: a pre-run of the same deck to AIM_FREE_NS
-    (its reference edges not yet reached), the first edge from aimed_edge(), then the run from the
-    start with that edge. Returns lock_figures() with the free stretch's frequency, the code and
-    the first edge's time."""
+def aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, tag, process, delay, start):
+    """One lock run at band, code with the aimed start, every node from `start` (the free run's
+    state, {node: volts}): a pre-run of the same deck to AIM_FREE_NS (its reference edges not yet
+    reached), the first edge from aimed_edge(), then the run from the start with that edge. Returns
+    lock_figures() with the free stretch's frequency, the code and the first edge's time."""
     t_pre = AIM_FREE_NS * 1e-9
     pre = f"pre_{tag}"
     text, _, _ = lock_deck(dk, band, code, fref, pre, process, t_first=t_pre + 1 / fref, t_stop=t_pre)
-    bm.run_ngspice(with_option(text), folder, pre, env, cost, "lock")
+    bm.run_ngspice(with_start(text, start), folder, pre, env, cost, "lock")
     w = read_run(folder, pre, t_pre)
     t1 = aimed_edge(w["time"], w["v(p0)"] - w["v(n0)"], t_pre, delay)
     name = f"lock_{tag}"
     text, edges, t_stop = lock_deck(dk, band, code, fref, name, process, t_first=t1)
-    return run_lock(folder, env, cost, with_option(text), name, edges, t_stop, vdd, AIM_READ_NS * 1e-9) | \
+    return run_lock(folder, env, cost, with_start(text, start), name, edges, t_stop, vdd, AIM_READ_NS * 1e-9) | \
         {"code": code, "t_first_ns": t1 * 1e9}
 
 
@@ -572,7 +573,8 @@ def part_lock(run, header, netlist, temp, vdd, fref, env, band, code_free, kdac,
     tries = []
     for code in codes:
         if start == "aimed":
-            res = aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, free[3])
+            res = aimed_lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, free[3],
+                                 free[2])
         else:
             res = lock_run(dk, folder, env, cost, band, code, fref, vdd, f"{band}_{code}", process, start=free[2])
         tries.append(res)

@@ -351,12 +351,12 @@ def test_lock_deck_free_stretch(monkeypatch):
 
 
 def test_start_of():
-    assert w.start_of({}) == "rest"
+    assert w.start_of({}) == "aimed"
     assert w.start_of({"WIRE2X_START": "snapshot"}) == "snapshot"
-    assert w.start_of({"WIRE2X_START": "aimed"}) == "aimed"
-    # the sign-off run always starts from rest, whatever the environment says
-    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "rest"
-    assert w.start_of({"WIRE2X_START": "aimed", "SIGNOFF_DIR": "/x/ff"}) == "rest"
+    assert w.start_of({"WIRE2X_START": "rest"}) == "rest"
+    # the sign-off run always takes the aimed start, whatever the environment says
+    assert w.start_of({"WIRE2X_START": "snapshot", "SIGNOFF_DIR": "/x/ff"}) == "aimed"
+    assert w.start_of({"WIRE2X_START": "rest", "SIGNOFF_DIR": "/x/ff"}) == "aimed"
     with pytest.raises(w.BenchError):
         w.start_of({"WIRE2X_START": "Snapshot"})
 
@@ -407,12 +407,3 @@ def test_read_run_fails_on_a_short_or_missing_run(tmp_path):
         w.read_run(tmp_path, "r", 3e-9)        # ended a ns early
     with pytest.raises(m.MeasureError):
         w.read_run(tmp_path, "missing", 1e-9)
-
-
-def test_with_option_adds_to_the_one_option_line():
-    text = "x\n.option method=trap minbreak=1e-14 klu\n.save v(p0)\n"
-    assert w.with_option(text) == "x\n.option method=trap minbreak=1e-14 klu rshunt=1e10\n.save v(p0)\n"
-    with pytest.raises(w.BenchError):
-        w.with_option("x\n.save v(p0)\n")
-    with pytest.raises(w.BenchError):
-        w.with_option(text + text)

@@ -1,4 +1,4 @@
-# wire2x: a lock run that the bench aims, from the steady start (a design run, not the sign-off's)
+# wire2x: a lock run that the bench aims, from every node of the free run's state
 
 ## Why
 The doubled-wire-load bench's lock part cost 20 to 32 minutes a corner and ended last in the CI-style
@@ -23,7 +23,8 @@ docs/notes/wire2x-lock-length.md).
   reference edge.
 - The lock run from the start with that edge, then 6 settling and 32 measured reference cycles, the
   criterion unchanged (counts and phase).
-It is a design run (WIRE2X_START=aimed); the sign-off keeps the start from rest (below).
+First a design run (WIRE2X_START=aimed); the sign-off kept the start from rest (below) until the
+start from every node (the last section) made its operating points hold.
 
 ## Run (schematic, every wire load doubled, the tree of commit 818b20b: a start table since undone)
 `python3 benches/wire2x.py tt` (25 C, the short sweep of five bands, then the lock part), beside a
@@ -53,3 +54,21 @@ cost (20 to 32 minutes a corner). Next: a start that does not hang on that opera
 transient from uic with every node given), then the aimed edge.
 A sign-off run of this start at ss 105 C and ff -20 C (`signoff sim signoff/ilcm.toml wire2x --corner
 ss`, and ff, on the tree of commit cd3f927) is in the section below when it ended.
+
+## Every node from the free run: the sign-off's start (2026-12-22)
+Cause of the chance failures above: the pre-run and lock decks at the new code started from the
+table start, whose operating point gives the ring's 56 nodes and leaves Newton to find the other
+several hundred (the bias mirror's pib among them) at a forced ring state. Fix (benches/wire2x.py
+aimed_free_run, aimed_lock_run): the free run at the sweep's code keeps the table start (its
+operating point is the start from rest's free run, reference low at t = 0, which solved in every
+sign-off run) and prints every node's voltage 1 ps before its one reference edge (the snapshot
+start's listing and `meas`, 814 nodes at tt); the pre-run and the lock run at the new code start
+from those values on every node, so their operating points are all given. The rshunt option is
+gone. The sign-off now takes this start; "rest" and "snapshot" stay as design runs.
+
+Run (`python3 benches/wire2x.py tt`, this tree, schematic, every wire load doubled, alone on the
+machine): band 25, code 300 free at 3.97975 GHz from 4 ns (the start from rest's run read 3.97962
+GHz from 30 to 60 ns: within 0.004 %), pulse centre 110.9 ps after the source edge; code 354 tried:
+locked = 1, 16 edges in every cycle, phase 0.235 % p-p (0.23 % from rest), delay 148.3 ps, first
+edge at 12.18 ns; 8.8 core-minutes in all, the lock part 6.6 (the start from rest: 36.9 on a loaded
+machine). ss 105 C and ff -20 C: in the next CI-style run (both pending, as from rest).
