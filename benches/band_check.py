@@ -1,26 +1,25 @@
 #!/usr/bin/env python3
 """Design check of band_bank: the band code's order at its largest carry, 31 -> 32.
 
-What it runs: the ring bench standalone (benches/ring.py, its own deck, taps' dummies and bias) at
-tt and 25 C for bands 31 and 32 only (RING_BANDS=31,32: both bands at DAC codes 0 and 1023, band 32
-at mid code), in build/ring/tt_25_bandcheck. The runs' lengths and steps come from the calibration
-frequencies CAL_GHZ (RING_CAL_GHZ) instead of the bench's two calibration runs, and the two DAC-gain
-runs are left out (RING_NO_KDAC=1): the check needs neither, and the sweep is then the same settled
-sweep that a calibrated bench makes of these bands. About 2.1 to 2.6 minutes of one core (the settled
-sweep's long settles after the operating point and the two DAC changes; about 0.5 with the earlier
-sweep of one run a point).
+What it runs: four frequency runs of benches/blockmeas.py's free-running ring (ring_osc with its
+taps' input networks, the ibias mirror, ideal band and DAC pins; the model bench's tuning deck) at
+tt and 25 C, bands 31 and 32 at DAC codes 0 and 1023, each from the ring's steady start
+(benches/ring_start.py: every stage output and band-bank node at its oscillating state, so the
+bank's slow inner nodes do not creep) and read over 2 to 4.5 ns (blockmeas free_run), in
+build/ring/tt_25_bandcheck. About 0.5 minutes of one core (the ring bench's settled sweep of the
+same four points, which this check ran before: 2.1 to 2.6).
 Check: band code up = frequency down (docs/conventions.md), so at each DAC end f(band 32) lies below
 f(band 31) by at least MIN_STEP_PCT of f(31). 32 is the code where bit 5 alone replaces bits 0 to 4
 together, so a bit-5 capacitor that lost its weight (half its value, as bit 4's) turns the order
 round there (band 32 then sits above band 31), while the bands either side of every other carry keep
 theirs. The full sweep (the ring bench at every corner and temperature) judges the range rows; this
 is the bank's own check, cheap enough to run on a planted fault. Exit 0 when it holds, 1 when not
-(printing 'band_bank out of order at the bit-5 carry'), 2 when the run or its reading fails.
+(printing 'band_bank out of order at the bit-5 carry'), 2 when a run or its reading fails.
 """
 import math
 import os
 import re
-import subprocess
+import shutil
 import sys
 from pathlib import Path
 
@@ -31,32 +30,20 @@ from cpu_cost import cost_line  # noqa: E402  (the check's own cost)
 BANDS = (31, 32)
 CODES = (0, 1023)
 MIN_STEP_PCT = 0.5  # the design's band step is about 1.6 to 3.2 % at every corner
-# Band 63's and band 0's code-0 frequencies (GHz) at tt 25 C: the ring bench's two calibration runs
-# (python3 benches/band_check.py before this shortcut, commit 22e72c7, read from its ring_cal waves:
-# 2.0846068 and 7.6175507 GHz). Only the runs' lengths and steps follow from them; a patched band_bank
-# that moves these two bands (its MSB or every capacitor) shortens or lengthens each run by a few
-# percent and leaves at least the sweep's three whole cycles in it, since the bands checked, 31 and 32,
-# run near 3.4 to 3.8 GHz, well inside the estimate's span.
-CAL_GHZ = (2.0846068082915788, 7.617550651733807)
+CORNER, TEMP = "tt", 25.0
 
 
 class CheckError(RuntimeError):
     pass
 
 
-def read_table(text, bands=BANDS, codes=CODES):
-    """{(band, code): GHz} from the ring bench's f_bBB_cCCCC_ghz lines; fails unless every pair is
-    there once with a finite, positive value."""
-    table = {}
-    for b, c, v in re.findall(r"(?m)^f_b(\d+)_c(\d+)_ghz = (\S+)\s*$", text):
-        key = (int(b), int(c))
-        if key in table:
-            raise CheckError(f"band {key[0]} code {key[1]} printed twice")
-        table[key] = float(v)
+def check_table(table, bands=BANDS, codes=CODES):
+    """The table {(band, code): GHz} itself; fails unless every pair of bands x codes is there with
+    a finite, positive value."""
     missing = [(b, c) for b in bands for c in codes if (b, c) not in table]
     if missing:
         raise CheckError(f"no frequency for (band, code) {missing}")
-    bad = {k: table[k] for k in table if not (math.isfinite(table[k]) and table[k] > 0)}
+    bad = {k: v for k, v in table.items() if not (isinstance(v, float) and math.isfinite(v) and v > 0)}
     if bad:
         raise CheckError(f"not a frequency: {bad}")
     return table
@@ -71,15 +58,39 @@ def judge(steps, min_step=MIN_STEP_PCT):
     return all(s >= min_step for s in steps.values())
 
 
+def measure():
+    """{(band, code): GHz} of the four runs (see the module's text)."""
+    import blockmeas as bm
+    import header as hdr
+    import kitcells
+    import ring
+    import tomllib
+    spec = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())["corner"]}[CORNER]
+    run = ROOT / "build" / "ring" / f"{CORNER}_{TEMP:g}_bandcheck"
+    shutil.rmtree(run, ignore_errors=True)   # Decks keeps the levels it finds in the folder: start clean
+    run.mkdir(parents=True)
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                    f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")} | {"SPICE_USERINIT_DIR": str(run)}
+    netlist = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in ring.LEAVES)
+    try:
+        kitcells.extract(bm.KIT, run / "kit_cells.sp")   # the kit cells the deck's bias and taps use
+        dk = bm.Decks(run, hdr.header(CORNER, TEMP), netlist, spec["vdd"], spec["params"]["fref"])
+        cost, table = bm.Cost(), {}
+        for b in BANDS:
+            for c in CODES:
+                _, rise, _ = bm.free_run(dk, run, env, cost, b, c, f"f_b{b}_c{c}")
+                table[(b, c)] = float(bm.frequency(rise, bm.FREQ_T0)) / 1e9
+    except (bm.BenchError, bm.MeasureError, ring.BenchError, OSError, KeyError) as error:
+        raise CheckError(f"a frequency run failed: {error}") from error
+    return table
+
+
 def main():
-    env = os.environ | {"RING_BANDS": ",".join(str(b) for b in BANDS), "RING_TAG": "_bandcheck",
-                        "RING_CAL_GHZ": ",".join(repr(f) for f in CAL_GHZ), "RING_NO_KDAC": "1"}
-    env.pop("SIGNOFF_DIR", None)
-    out = subprocess.run([sys.executable, str(HERE / "ring.py"), "tt", "25"], cwd=ROOT, env=env,
-                         capture_output=True, text=True)
-    if out.returncode:
-        raise CheckError(f"the ring bench failed (exit {out.returncode}): {out.stderr[-400:]}")
-    steps = order_steps(read_table(out.stdout))
+    table = check_table(measure())
+    for (b, c), f in sorted(table.items()):
+        print(f"f_b{b}_c{c:04d}_ghz = {f:.6f}")
+    steps = order_steps(table)
     for c, s in steps.items():
         print(f"step_31_32_c{c:04d}_pct = {s:.3f}")
     print(cost_line())

@@ -58,7 +58,7 @@ build/ring/CORNER_T with the header written by benches/header.py and the leaves 
 (e.g. "0,31,63") restricts the bands while designing (no range figures are printed then);
 RING_CAL_GHZ="F63,F0" (band 63's and band 0's code-0 frequencies from an earlier calibration at the
 same corner and temperature) stands in for the two calibration runs, and RING_NO_KDAC=1 leaves out
-the two DAC-gain runs (with their figures): both for short standalone checks (benches/band_check.py).
+the two DAC-gain runs (with their figures): both for short standalone runs while designing.
 """
 import json
 import math
