@@ -1,7 +1,7 @@
 """Flow bench: ilcm_ctrl through the kit's stock OpenROAD flow (asap7), timed at the slow and the fast
 corner with a 5 % derate, and the detailed router's violations.
 
-Runs flow/run.sh (the flow on up to three threads in build/flow, or in FLOW_OUT if set, then flow/sta.tcl once
+Runs flow/run.sh (the flow on up to six threads in build/flow, or in FLOW_OUT if set, then flow/sta.tcl once
 per corner), or with FLOW_RUN_DIR=DIR parses the run already in DIR without rerunning it (for design
 work only: sign-off runs the flow). Reads
   DIR/report.txt                                 flow/sta.tcl's corner sections and the route counts

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ilcm_ctrl through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, asap7), out
-# of tree, on up to three threads (FLOW_CORES); then flow/sta.tcl times the routed layout at the slow and at the fast corner,
+# of tree, on up to six threads (FLOW_CORES); then flow/sta.tcl times the routed layout at the slow and at the fast corner,
 # one corner a session, and reads the detailed router's violation count.
 #
 #   bash flow/run.sh            run folder build/flow (emptied first)
@@ -24,14 +24,14 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"
 
-# Threads: FLOW_CORES, default 3 (or nproc where fewer): the router's workers, whose result does not
-# depend on their number (the DEF of a 3-thread run of this configuration is byte for byte that of the
-# 1-thread run of commit c06bf94: docs/notes/flow-cost.md). The steps run at nice 10, so that the
+# Threads: FLOW_CORES, default 6 (or nproc where fewer): the router's workers, whose result does not
+# depend on their number (the DEFs of 3- and 6-thread runs of this configuration are byte for byte
+# that of the 1-thread run of commit c06bf94: docs/notes/flow-cost.md). The steps run at nice 10, so that the
 # threads beyond the first take only the cores that the sign-off's other jobs leave idle. The cores
 # are counted without OMP_NUM_THREADS: the sign-off sets it to 1 for every job, and nproc honours it,
 # so the flow ran on one thread there (docs/notes/flow-cost.md, "One thread under the sign-off").
 ncpu=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-cores=${FLOW_CORES:-$(( ncpu < 3 ? ncpu : 3 ))}
+cores=${FLOW_CORES:-$(( ncpu < 6 ? ncpu : 6 ))}
 [[ $cores =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: FLOW_CORES='$cores' is not a positive whole number" >&2; exit 2; }
 orfs=(nice -n 10 make -f "$FLOW_HOME/Makefile" --no-print-directory
       FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" NUM_CORES="$cores")

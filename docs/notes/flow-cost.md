@@ -180,3 +180,12 @@ three, at nice 10). Run: `OMP_NUM_THREADS=1 FLOW_OUT=... python3 benches/flow.py
 three ngspice runs: NUM_CORES=3, 788 s of wall time (the route 418 s), 25.6 core-minutes, the same
 slacks, derate, clock periods, violations and power as the CI-style run, and its 6_final.def byte for
 byte that run's (SHA-256 1b6ac14b...).
+
+## Six threads (2026-12-22)
+The flow is still the last job the sign-off starts (about 66 to 74 minutes in), when the other jobs
+leave some cores idle. Run: `FLOW_CORES=6 OMP_NUM_THREADS=1 FLOW_OUT=... python3 benches/flow.py` on
+the tree of commit ca9b553, alone on the machine: NUM_CORES=6, 273 s of wall time (the detailed route
+124 s), 11.6 core-minutes; setup 0.6761 / 1.1854 ns and hold 0.0512 / 0.0222 ns slow / fast (the
+logic of the hand-over, as in the CI-style run of commit cfc4a29), and its 6_final.def byte for byte
+the 3-thread run's above (SHA-256 1b6ac14b...). Taken: the default is six threads (nproc where
+fewer), still at nice 10, so on a machine whose cores are all busy it takes no more than before.
