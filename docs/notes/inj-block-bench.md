@@ -43,9 +43,10 @@ other must be at least T0/8 from its own crossing there, or the condition fails.
 Schematic, standalone, one ngspice process at a time, band / DAC tt 27 / 512, ss 8 / 512, ff
 60 / 512, trim code 16 in the locked runs, sigma 3 ps (default). Runs: `python3 benches/inj_block.py
 --corners C --temps T --out build/inj_block/present` on the tree of commit 0728d8a (ip/ and the
-pulse-share bench unchanged since), bench code of commit a626c2b (tt 25 C), 4e92a93 (ss -20 and
-105 C first runs, ff), 4ca2b82 (tt -20 and 105 C, ss reruns); the figures of a condition that
-passes are computed by the same code in all three (later commits changed only what a failed
+pulse-share bench unchanged since), bench code of three commits of the bench's working branch,
+trees not kept in the history (one for tt 25 C, one for the ss -20 and 105 C first runs and ff, one
+for tt -20 and 105 C and the ss reruns; the bench came to main in commit 47eacae); the figures of a
+condition that passes are computed by the same code in all three (later commits changed only what a failed
 condition prints and the sigma's label). Cost in core-minutes on one core: locked (free, delay,
 r0 rp rm) + null (41 replays) = total.
 
@@ -71,10 +72,12 @@ ilcm_analog does, which the pulse-share bench's deck leaves out: T0 257.1 ps at 
 
 ## The redesign at every corner (7-bit trim, detector on stage 3 crossed, ring-tracking pulse_gen)
 Schematic, standalone, band / DAC tt 27, ss 8, ff 60 / 512, trim code 64 in the locked runs, sigma
-3 ps (default). tt 25 C: tree of blk's merge commit 4159e46 (its pulse_gen and bbpd differ from the
-later tree's: Ctf and Ct_j, the detector's sizes), locked runs with bench code 6795a7c, replays with
-534bee8, all replays with the filesource (not rerun on the later tree). The other rows: the tree of
-commit 4fa5df8 (commit d2677b9 with docs/notes/injection-redesign.patch applied; a branch commit, not on main), `python3 benches/inj_block.py
+3 ps (default). tt 25 C: the tree of branch blk's merge, a tree not kept in the history (its
+pulse_gen and bbpd differ from the later tree's: Ctf and Ct_j, the detector's sizes), locked runs
+and replays with that branch's bench code (its fixes below are in commit 47eacae), all replays with
+the filesource (not rerun on the later tree). The other rows: commit d2677b9 with
+docs/notes/injection-redesign.patch applied (a tree not kept in the history; the patch leaves
+benches/inj_block.py as d2677b9 has it), `python3 benches/inj_block.py
 --corners C --temps T --out build/inj_block/NAME`, then `--reuse-locked` (the saved locked runs
 replayed) with the later bench code where the replay was mended; the column gives the bench code of
 the locked runs / of the replays (the locked runs' code is the same in all; the replay's mends
@@ -83,12 +86,12 @@ by side on a machine shared with other runs: costs are CPU minutes, inflated by 
 
 | condition | T0 ps (at 10 ns) | width ps (share %) | beta early / late | clk_bb - centre ps | e spread ps | e_off ps at 0 / 64 / 127 | ps a code (mid residual ps) | null code | margin to 0 / 127, sigma | verdict | cost | bench code |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C | 258.3 (258.4) | 46.7 (18.08) | 0.376 / 0.462 | -30.51 | 0.64 | -21.22 / +1.48 / +24.82 | 0.363 (0.33) | 59.0 | 7.07 / 8.27 | ok, all aims met | 20.8 + 10.6 = 31.4 | 6795a7c / 534bee8 (tree 4159e46) |
+| tt 25 C | 258.3 (258.4) | 46.7 (18.08) | 0.376 / 0.462 | -30.51 | 0.64 | -21.22 / +1.48 / +24.82 | 0.363 (0.33) | 59.0 | 7.07 / 8.27 | ok, all aims met | 20.8 + 10.6 = 31.4 | branch blk (not kept in the history) |
 | tt -20 C | 247.7 (247.8) | 46.9 (18.95) | 0.356 / 0.419 | -24.52 | 0.76 | -15.15 / +6.80 / +29.24 | 0.349 (0.28) | 43.7 | 5.05 / 9.75 | ok, all aims met (2 replays without the op) | 18.4 + 16.4 = 34.8 | 9b1d1e6 / 49fc801 |
-| tt 105 C | 258.9 (258.9) | 45.3 (17.49) | 0.353 / 0.491 | -23.29 | 0.22 | -9.01 / +12.04 / +33.46 | 0.334 (0.24) | 27.3 | 3.00 / 11.15 | ok, all aims met | 18.2 + 12.9 = 31.1 | 4fa5df8 / 49fc801 |
+| tt 105 C | 258.9 (258.9) | 45.3 (17.49) | 0.353 / 0.491 | -23.29 | 0.22 | -9.01 / +12.04 / +33.46 | 0.334 (0.24) | 27.3 | 3.00 / 11.15 | ok, all aims met | 18.2 + 12.9 = 31.1 | d2677b9 / 49fc801 |
 | ss -20 C | 188.5 (188.6) | 34.3 (18.21) | 0.398 / 0.608 | -18.00 | 0.75 | +7.23 / +22.23 / not measured | 0.234 (two codes) | about -31 (two codes) | - | FAIL: at code 127 the transient's own op failed (the deck's op solved) | 17.3 + 19.8 (stopped) | 625e637 / 5e5ed59 |
-| ss 105 C | 210.9 (210.9) | 32.4 (15.39) | 0.361 / 0.587 | -16.39 | 0.43 | +10.32 / +24.84 / +40.59 | 0.238 (0.49) | -42.3 | -3.44 / 13.53 | FAIL null code -42.29 outside the trim 0..127 | 15.1 + 12.7 = 27.8 | 4fa5df8 / 4cccd8c |
-| ff -20 C | 329.8 (329.9) | 62.9 (19.08) | 0.212 / 0.254 | -32.91 | 0.40 | -39.98 / -9.38 / +21.62 | 0.485 (0.30) | 82.7 | 13.33 / 7.21 | ok, aims missed: beta_early 0.212 < 0.25; beta_late 0.254 < aim 0.35 | 21.8 + 11.0 = 32.8 | 4fa5df8 / 4cccd8c |
+| ss 105 C | 210.9 (210.9) | 32.4 (15.39) | 0.361 / 0.587 | -16.39 | 0.43 | +10.32 / +24.84 / +40.59 | 0.238 (0.49) | -42.3 | -3.44 / 13.53 | FAIL null code -42.29 outside the trim 0..127 | 15.1 + 12.7 = 27.8 | d2677b9 / 4cccd8c |
+| ff -20 C | 329.8 (329.9) | 62.9 (19.08) | 0.212 / 0.254 | -32.91 | 0.40 | -39.98 / -9.38 / +21.62 | 0.485 (0.30) | 82.7 | 13.33 / 7.21 | ok, aims missed: beta_early 0.212 < 0.25; beta_late 0.254 < aim 0.35 | 21.8 + 11.0 = 32.8 | d2677b9 / 4cccd8c |
 | ff 105 C | 311.4 (311.2) | 59.7 (19.16) | 0.267 / 0.321 | -31.02 | 0.38 | -27.56 / +1.33 / +30.37 | 0.456 (0.20) | 60.6 | 9.19 / 10.12 | ok, aims missed: beta_early 0.267 < aim 0.35; beta_late 0.321 < aim 0.35 | 28.3 + 12.2 = 40.5 | 4cccd8c / 5e5ed59 |
 
 Read: the null lies inside the trim at tt -20, 25 and 105 C, ff -20 and 105 C; at ss 105 C it does
@@ -132,15 +135,15 @@ The bench's start (the balanced operating point with a kick) was not changed.
   whose reference came from two pulse sources and a B-source switch (the pulse-share bench's).
   The same deck's `op` solved by source stepping. Fix: every deck runs `op` before `tran` (the
   transient's then converges from it), and the locked runs' reference is one PWL source with the
-  same edges (an independent source on rs, as in the free run that solved); commits 159660d and
-  6795a7c. The rows of the product before the redesign ran with the switch (the same edges).
+  same edges (an independent source on rs, as in the free run that solved); both in commit
+  47eacae. The rows of the product before the redesign ran with the switch (the same edges).
 - The redesign's pulse comes about 430 ps after the reference edge (the ramp), after the replay's
   fixed read time (0.75 ns, 0.45 ns after the edge): the replay failed ("clk_bb rises too late").
   Fix: the decision is read 0.2 ns after the recorded clk_bb rise, the replay run 50 ps beyond it
-  (commit 534bee8); the saved locked runs of tt 25 and -20 C were replayed again (--reuse-locked).
+  (in commit 47eacae); the saved locked runs of tt 25 and -20 C were replayed again (--reuse-locked).
 - At tt -20 C a replay's `op` failed (gmin and source stepping) and its error line failed the run,
-  though the transient's own operating point then solved. Fix then: `.option gminsteps=0` (commit
-  07e7776); it did not cure it (below) and was taken out again.
+  though the transient's own operating point then solved. Fix then: `.option gminsteps=0` (in commit
+  47eacae); it did not cure it (below) and was taken out again.
 - Cause of that stop: the replay drove the recorded ring nodes and vbn from a filesource code model.
   Source stepping scales every independent source with the supplies, so it starts from the all-zero
   circuit, but it leaves a code model's outputs at their full value: vdd near 0 with the detectors'

@@ -22,7 +22,7 @@ successive approximation, MSB first, whatever the start code.
   values (T_TRIAL = 257 + 256 + SETTLE + CAL_WIN + 4), n <= 8: at most 37177 cycles, 148.7 us at
   250 MHz (185.9 us at 200, 123.9 us at 300).
 
-## Runs (the tree of commit 0e6be31)
+## Runs (the redesign's tree: a commit of its working branch, not kept in the history)
 - `bash tests/rtl/run.sh` (tests/rtl/tb_ilcm_seq_cal.sv: ilcm_seq alone, a stand-in count of
   2 x CAL_WIN + 4 (null - trim)): nulls at 0, 1, 30, 64, 100, 126, 127, 30.25, 30.75 and beyond
   either end (-0.25, -40, 127.25, 200), each from starts 0, 64 and 127, CAL_WIN 512: the end trim,

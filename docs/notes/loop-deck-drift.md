@@ -1,7 +1,7 @@
 # The loop deck's "remaining drift": no part of the macro drifts; the code's climb is the tracking slew
 
-The commits named here are of the redesign's working branch, not on main (its tree: the commit
-that holds this note with docs/notes/injection-redesign.patch applied).
+The runs here were made on the redesign's working branch (not kept in the history; its tree: the
+commit that holds this note with docs/notes/injection-redesign.patch applied).
 
 ## Question
 In the tt closed loop of the redesign (loop bench, run tt_k3, from the steady start) the held code
@@ -18,7 +18,7 @@ net a dropped part drove held at vss by 1 kohm). Frequency from stage 0's differ
 in 10 ns windows; node values are means over whole ring periods in the window. One ngspice
 process each: 6 core-minutes a 200 ns ring-only run, about 28 for the whole deck. Not run alone:
 ring_osc with the dividers or with pulse_gen (the whole macro holds them, and does not drift).
-Leaves: this tree's ip/ (the injection redesign, commit 6a82f82). Commands, from the worktree's root:
+Leaves: this tree's ip/ (the injection redesign's, a commit of its working branch not kept in the history). Commands, from the worktree's root:
 `python3 docs/notes/loop-deck-drift.py build build/loop/tt_k3/loop_free.sp RUN VARIANT 200
 [inject_ps=20100.573] [code=N]`, then `measure RUN 10` or `measure-inj RUN`.
 
@@ -86,8 +86,8 @@ that ended below the null, after it had first followed the pull-in's decisions.
 - Nothing in the macro.
 
 ## The trim at tt (read afterwards)
-The tt preset's trim 59 is the block bench's null at tt 25 C on an earlier tree (blk's merge commit
-4159e46, whose pulse_gen and bbpd differ: docs/notes/inj-block-bench.md, "The redesign at every
+The tt preset's trim 59 is the block bench's null at tt 25 C on an earlier tree (branch blk's merge,
+a tree not kept in the history, whose pulse_gen and bbpd differ: docs/notes/inj-block-bench.md, "The redesign at every
 corner"). On the present tree the block bench puts the null at codes 43.7 (tt -20 C) and 27.3
 (105 C), about 37.8 at 25 C by a line in temperature; the balance found here (between DAC codes 579
 and 585 against 16 fref near 572, 0.76 to 0.81 ps of phase a DAC code) is about 8 ps, some 21 trim

@@ -71,7 +71,7 @@ The list's entries were cut to 60 words; their earlier full text, with its runs:
 
 ## The new injection (ring-tracking pulse_gen, detector on stage 3, trim tr6..tr0)
 Runs: `LOOP_RUN_SUFFIX=_X LOOP_BLOCKS_AFTER=1 LOOP_PRESET='{...}' python3 benches/loop.py C`
-(standalone, schematic, trim 64, the redesign's tree of commit 13e0bfb (docs/notes/injection-redesign.md), build/loop/C_X;
+(standalone, schematic, trim 64, the redesign's tree, a commit of its working branch not kept in the history (docs/notes/injection-redesign.md), build/loop/C_X;
 one ngspice process each, three side by side on a machine with every core busy). "Phase" below is
 the logic's progress line (the reference edge to the next div8 edge, modulo the output period),
 not a figure; "start" is start_ui about lock_delay_ps in the bench's pre-run.

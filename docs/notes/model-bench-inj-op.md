@@ -1,12 +1,12 @@
 # Model bench: the injection run's operating point with the one-ramp pulse_gen
 
-The commits named here are of the redesign's working branch, not on main; the bench as mended is in
+The runs here were made on the redesign's working branch, a tree not kept in the history; the bench as mended is in
 docs/notes/injection-redesign.patch (apply it with `git apply` to the commit that holds this note).
 
 (The injection redesign's tree: docs/notes/injection-redesign.md. Schematic.)
 
 ## Seen
-`signoff sim signoff/ilcm.toml model --corner tt` on the redesign's tree (commit 4fa5df8): the
+`signoff sim signoff/ilcm.toml model --corner tt` on the redesign's tree (commit d2677b9 with the patch applied, a tree not kept in the history): the
 tuning, en-step, ISF, noise and trim runs passed; the first injection run (inj.sp) stopped at its
 first time point: gmin stepping (dynamic and true) and source stepping failed, "Transient op
 failed, timestep too small ... trouble with node pib" (ngspice exit 0; the bench read the log and

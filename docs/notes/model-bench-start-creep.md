@@ -1,6 +1,6 @@
 # Model bench: the ring's start creep biased the period and Kdac
 
-The commits named here are of the redesign's working branch, not on main; the bench as mended is in
+The runs here were made on the redesign's working branch, a tree not kept in the history; the bench as mended is in
 docs/notes/injection-redesign.patch (apply it with `git apply` to the commit that holds this note).
 
 (The injection redesign's tree: docs/notes/injection-redesign.md. Schematic. Jitter, phase-noise
@@ -35,20 +35,20 @@ ran about 0.8 % above 16 x fref once settled.
 
 ## Tried: the start from the balanced operating point (not kept)
 Every deck of the model bench but the en-step run started from the balanced operating point, no
-`.ic`, with one 1 fC kick into p0 at 50 ps, and the frequency runs read 5 to 7.5 ns (commit 41191fa;
+`.ic`, with one 1 fC kick into p0 at 50 ps, and the frequency runs read 5 to 7.5 ns (not kept in the history;
 at 2 to 4.5 ns from that start Kdac still read 0.6 % high at tt). From that start 5 to 7.5 ns reads
 the frequency within 0.01 % and Kdac within 0.1 % (tt and ff) of the 15 to 20 ns values; tt and ss
 passed with it (table below), but ff failed twice on the injection runs (next section), so the start
-was reverted (commit b1e6076) and the bench keeps RING_IC: its period and Kdac stay biased as
+was reverted and the bench keeps RING_IC: its period and Kdac stay biased as
 measured above. Cost: the frequency runs 7.5 ns instead of 4.5 ns (tt +3.1 core-minutes).
 
 ## Then: at ff the injection runs did not reach the injection's null
-Seen (the bench on the kick start, ff, commit 41191fa): the first run's errors ran -2.2 to +19.9 ps
+Seen (the bench on the kick start, ff): the first run's errors ran -2.2 to +19.9 ps
 with pulls of +4.8 down to 0.0 ps, never negative (the injection's null lies past +19.9 ps; the run
 on RING_IC had reached +20.8 ps and a pull of -0.19 ps), while the detector's decisions flipped
 within the errors. The beta fit failed (late side -0.003), and next_ramp, given no injection null,
 saw both nulls bracketed by the decisions alone: no second run, and the bench failed on the fit.
-Tried (commit 395af05, reverted with the start in 6fe26f5): with no null fitted, next_ramp reached
+Tried (reverted with the start, not kept in the history): with no null fitted, next_ramp reached
 16 ps past the latest error when no pull fell below -3 x the fit rms. The second run, aimed at
 +35.9 to +15.9 ps, landed its first pulse at +35.8 ps and then ran late to +60.7 ps (pulls -3.6 to
 -10.5 ps, every pair beyond the fit's 0.1-period window of 31 ps), and the bench failed on the fit
@@ -56,8 +56,8 @@ again. Open: aim the ff ramp from the injection as measured (its null near +20 p
 ring's drift), then take the start again.
 
 ## Figures before and after (`signoff sim signoff/ilcm.toml model --corner C`, schematic)
-Before (kept): RING_IC start, bench code of commit 6401d1b (the rshunt fix). After (reverted): the
-kick start, bench code of commit 41191fa; at ff the bench failed (above), no figures.
+Before (kept): RING_IC start, the bench with the rshunt fix (in the redesign's patch from commit 76a8ccd on). After (reverted): the
+kick start (not kept in the history); at ff the bench failed (above), no figures.
 
 | figure | tt before | tt after | ff before | ss before | ss after |
 |---|---|---|---|---|---|

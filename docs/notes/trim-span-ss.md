@@ -1,7 +1,7 @@
 # The detector's null at ss lies off the 7-bit trim (cause and a candidate)
 
-On the redesign's tree (docs/notes/injection-redesign.patch applied; commit 4fa5df8 below is that tree
-on the redesign's working branch, not on main). The scripts trim-span-ss-aperture.py and
+On the redesign's tree (commit d2677b9 with docs/notes/injection-redesign.patch applied, a tree not
+kept in the history). The scripts trim-span-ss-aperture.py and
 trim-span-ss-ablate.py beside this note are scratch diagnostics on that tree, not benches.
 
 Failure (benches/inj_block.py on the redesign, schematic): the detector's null code on tr6..tr0 is
@@ -11,7 +11,7 @@ ss and ff does not hold at ss.
 
 ## Where the null sits, term by term
 Figures from the saved runs of the note "The injection block bench (benches/inj_block.py)", section
-"The redesign at every corner" (tree of commit 4fa5df8; locked recording at code 64, replays). At
+"The redesign at every corner" (that tree; locked recording at code 64, replays). At
 the null, clk_bb's rise minus the pulse centre must equal A + B - C:
 A, the injected stage's crossing minus the pulse centre (where the injection's null sits in the
 pulse); B, stage 3's crossing minus the injected stage's (the ring's phase, about -T0/8);
