@@ -11,7 +11,7 @@ least ring load?
 
 ## How
 docs/notes/bbpd-offset-sizing.py (scratch generator, kept here, not a bench): the recording of
-benches/blocks/bbpd_stage.sp at tt (run on the redesign's tree at commit 58c3780, the present pulse_gen,
+benches/blocks/bbpd_stage.sp at tt (run on a tree of the redesign's working branch, not kept in the history: the present pulse_gen,
 the 16/8-fin cell), stage 3's two outputs about its crossing before the pulse, into one bbpd,
 inputs crossed; an ideal clock edge (18 ps, 50 % at 4 ps before the recorded crossing); a
 bisection of the recording's shift over +-15 ps (11 halvings, 0.015 ps) for the flip. Per device,
@@ -27,7 +27,7 @@ benches/junctions.py. Schematic, tt 25 C; 1.5 core-minutes a candidate.
 | 16 / 8 / 8 (former) | +2.37, -2.52 | +1.98, -2.04 | -0.34, +0.32 | -0.29 | 2.84 |
 | 32 / 32 / 16 | +2.40, -2.55 | +2.02, -2.08 | -0.32, +0.32 | -0.29 | 1.73 |
 | 24 / 32 / 16 | +2.40, -2.53 | +1.98, -2.02 | -0.35, +0.37 | -0.29 | 1.87 |
-| 24 / 48 / 16 (first taken, commit bb5e5dc) | +2.39, -2.55 | +1.96, -1.99 | -0.34, +0.35 | -0.29 | 1.76 |
+| 24 / 48 / 16 (first taken, on that branch) | +2.39, -2.55 | +1.96, -1.99 | -0.34, +0.35 | -0.29 | 1.76 |
 Every other device (precharge, buffers, SR latch) moved the flip by 0.015 ps or less (the
 bisection's step). The compensation devices Nc1, Nc2 follow the pair (equal size, for the input
 capacitance), the tail too. The former cell's linear 2.84 ps agrees with its 16-seed replay
@@ -35,7 +35,7 @@ capacitance), the tail too. The former cell's linear 2.84 ps agrees with its 16-
 
 ## The bench's 16 fixed seeds
 The 24/48/16 cell in the bench's replay (`python3 benches/bbpd_stage.py tt --stage 3 --seeds 16
---allow-shift`, bench code of commit c0b08d4, the present pulse_gen, the design's recording moved
+--allow-shift`, bench code of that branch, the present pulse_gen, the design's recording moved
 32.5 ps onto stage 0's crossing; 12.0 core-minutes for the replays, and the block deck's run of the
 same code, r0 and r1, about 11 minutes of one core's wall time, its CPU time not recorded) gave 2.13 ps sigma (mean +0.07, -5.27 .. +4.88 ps), above the 1.76 ps of the
 population. The sum of the shares over those seeds' own draws (their delvtrand values in the

@@ -4,8 +4,8 @@
 says ip/, rtl/ or "the product", it means the tree that the patch docs/notes/injection-redesign.patch gives.)
 
 ## What was seen
-`python3 benches/bbpd_stage.py tt --stage 3 --seeds 16 --allow-shift` (bench code of commit
-bb5e5dc, the resized detector) failed its sign check: "stage 3: bb is 0 for the ring
+`python3 benches/bbpd_stage.py tt --stage 3 --seeds 16 --allow-shift` (bench code of the
+redesign's working branch with the resized detector, not kept in the history) failed its sign check: "stage 3: bb is 0 for the ring
 early and 1 late, not 1 and 0" (11.5 core-minutes, the block deck's run and one replay). The
 same code on the recording made before the resize (2 seeds) had given bb = 1 early, 0 late.
 

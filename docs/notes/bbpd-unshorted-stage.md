@@ -1,19 +1,21 @@
 # bbpd: a detector on a stage that no switch shorts (the injection redesign's candidate, 2026-12-21: docs/notes/injection-redesign.md)
 
 ## Built (the redesign's candidate, docs/notes/bbpd-stage3-candidate.sp)
-- ip/ilcm_analog.sp (commit 5bef246): the early/late detector xbb3 on stage 3, inputs crossed (n3,
+Built on the redesign's working branch (not kept in the history); ip/ilcm_analog.sp and ip/bbpd.sp
+as below are in the redesign's patch from commit 3deb68b on.
+- ip/ilcm_analog.sp: the early/late detector xbb3 on stage 3, inputs crossed (n3,
   p3); the crossing-sense detector xbb1 on stage 1; bbpd_dummy on stages 0 and 2; bb = q3 XOR q1.
-- ip/bbpd.sp: the input network a subcircuit bbpd_in, used by bbpd and bbpd_dummy (5bef246; the
-  note "bbpd: the dummy as the detector's own input network"); sized for the offset (02050df):
+- ip/bbpd.sp: the input network a subcircuit bbpd_in, used by bbpd and bbpd_dummy (the
+  note "bbpd: the dummy as the detector's own input network"); sized for the offset:
   pair, tail and compensation 28 fins, latch NMOS 64, latch PMOS 16, precharge 4 (the note
   "bbpd: sizing for the timing offset").
-- clk_bb from the one-ramp pulse_gen (taken in at commit 9f21cc6), about 28 ps before the pulse
+- clk_bb from the one-ramp pulse_gen (taken in on that branch), about 28 ps before the pulse
   centre at its mid code 64.
 - benches/bbpd_stage.py replays the stage-3 detector through that real clock path (no shift of
   the recording), with its partner on stage 1 and the XOR, and checks bb's sign.
 
 ## Figures of the built detector (tt 25 C, schematic)
-Run R: `python3 benches/bbpd_stage.py tt --stage 3 --seeds 16` (commit c928b3d, nice 5; the block
+Run R: `python3 benches/bbpd_stage.py tt --stage 3 --seeds 16` (a tree of that branch, not kept in the history; nice 5; the block
 deck with the ramp pulse_gen at trim 64, band 27, DAC 512, the detectors placed as in the macro;
 the replays clocked by that pulse_gen's clk_bb, the recorded vbn on its vbn pin). The bench's
 process ran the block deck and seeds 0 to 8 of the replay (38.8 core-minutes, printed as it was
@@ -31,18 +33,18 @@ arrangement (stage 0), which the bench runs after, was not run on this path.
 | offset sigma, 16 seeds (e_off(s) - e_off(0)) | **1.91 ps** (mean +0.15, -4.69 .. +4.39 ps; the linear shares gave 2.00 on these seeds) | R |
 | kick on stage 3, clk_bb's rise to the pulse centre | differential +0.43 mV at most (+0.20 mV at the decision, clk + 4 ps), common mode -4.80 mV; stage 3's crossing moved -0.025 ps, the lock +0.059 ps (detectors clocked against their clocks held) | R (runs r0, r1) |
 | T_CQ, clk_bb 50 % to q 50 % / to bb 50 % | 52.4 ps / 70.6 ps (the end where each rose) | R |
-| T_CQ, clk 50 % to q 50 %, q rising / falling, 1 mV | tt 60.8 / 49.5, ss 87.0 / 70.4, ff 43.9 / 35.9 ps | deck bbpd (`bash benches/run_block.sh bbpd C`, ideal 18 ps edge through a kit INVx2, q into a kit BUFx2), tree of commit 02050df |
+| T_CQ, clk 50 % to q 50 %, q rising / falling, 1 mV | tt 60.8 / 49.5, ss 87.0 / 70.4, ff 43.9 / 35.9 ps | deck bbpd (`bash benches/run_block.sh bbpd C`, ideal 18 ps edge through a kit INVx2, q into a kit BUFx2), the tree of the sizing on that branch (not kept in the history) |
 | the same, 100 mV | tt 48.3 / 37.0, ss 68.7 / 52.1, ff 34.9 / 27.0 ps | the same |
 | input a side, clk low / high | 2.41 / 2.42 fF (1.378 fF before), on all four stages | deck bbpd, tt |
 | the ring's frequency, band 27, DAC 512 | 3.9340 -> 3.9066 GHz: -0.70 % from the added load (one bbpd_dummy a stage, 1 ns after the operating point) | `RING_MC_SEEDS=1 RING_MC_ONLY=nomatch RING_MC_BAND=27 RING_MC_CODE=512 python3 benches/ring.py mismatch tt` on copies of the tree with the 16-fin and the 28-fin cell (scratch copies in build/) |
 | clk input a cell | 7.34 fF (3.96 fF before): pulse_gen's clk_bb drives two | deck bbpd, tt |
-The trim of the ramp pulse_gen spanned -17.0 to +18.0 ps at tt in the one-ramp pulse_gen's commit 982f56b (its
-message; the later 9b2a2f6 changed the trim unit, its span not read here): the null (+5.13 ps)
+The trim of the ramp pulse_gen spanned -17.0 to +18.0 ps at tt in the one-ramp pulse_gen's first commit on that branch (its
+message; a later commit there changed the trim unit, its span not read here; neither is kept in the history): the null (+5.13 ps)
 plus 3 sigma of the offset lies inside that span at tt. Not run: the mismatch at ss and
 ff, stage 1's detector under mismatch, the loop with this detector.
 Development figure, before the ramp pulse_gen (the 24/48-fin cell, the present pulse_gen, the
-design's recording moved 32.5 ps onto stage 0's crossing: `--allow-shift`, bench code of commit
-c0b08d4): 2.13 ps sigma over the same 16 seeds, null +6.59 ps, bb 1 early / 0 late.
+design's recording moved 32.5 ps onto stage 0's crossing: `--allow-shift`, bench code of that branch, not kept in the history; the option is in the
+redesign's patch): 2.13 ps sigma over the same 16 seeds, null +6.59 ps, bb 1 early / 0 late.
 
 ## Before: the candidate
 ### What was seen

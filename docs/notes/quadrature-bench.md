@@ -7,8 +7,8 @@ each the worst of 32 fixed mismatch seeds before any trim. Since commit 43cd9a2 
 schematic (the leaves of ip/ with their estimated wire loads, wmult 1), on this shared machine.
 
 ## Making the seeds lock: an attempt not taken (design branch quad2, 2026-12-21)
-Not in this tree: the bench below (commits 850b720, fc5a757 and 732ff7e of the design branch quad2, their
-diff beside this note as quadrature-bank-ic.patch)
+Not in this tree: the bench below (three commits of the design branch quad2, not kept in the history;
+their diff beside this note as quadrature-bank-ic.patch, commit fad1ca8)
 locked more seeds at tt but costs about 75 core-minutes at ff for 32 seeds, over the bench's 45, and
 locked none of seeds 1 to 3 at ff; the sign-off keeps the flow of commit 43cd9a2.
 What settles slowly after the operating point is the band bank, not the bias. A nominal 40 ns free
@@ -45,7 +45,7 @@ machine (CPU time about 1.3 times a lone run's):
   one settling cycle a settled lock; the aim at each seed's own lock point (idea (a)) needs that
   point, which the nominal's does not give (seed 5 and 6 go opposite ways).
 - The combined version, 32 seeds: `QUAD_TAG=_final QUAD_JOBS=4 python3 benches/quadrature.py tt`,
-  bench code of commit 850b720 (bank .ic, second free run with its secant, 2 settling cycles and 1
+  bench code of quad2's first commit (bank .ic, second free run with its secant, 2 settling cycles and 1
   measured, free runs 2 ns read from 1 ns), four seeds side by side: nominal locked (phase 1.09 %,
   0.078 ps, 0.405 %); 15 of 32 locked (1, 2, 4, 7, 10, 13, 14, 17, 18, 19, 20, 24, 26, 28, 29), against
   6 at commit 43cd9a2. Failed 17: 12 on phase (7 of them at 2.04 to 3.25 %: 8, 9, 12, 16, 21, 23,
@@ -56,7 +56,7 @@ machine (CPU time about 1.3 times a lone run's):
   32, both rows still missed. Cost 40.6 core-minutes (nodeset 0.05, bank 0.33, cal 1.50, op 2.40,
   free 8.25, lock 28.0), in CPU time of four runs side by side on a loaded machine (the 8-seed runs
   above put that at about 1.3 times a lone run's); not run on one core alone.
-- Fix after that run (commit fc5a757): free runs 2.25 ns, read from 1 ns (1.25 ns holds 4 edges down to
+- Fix after that run (quad2's second commit): free runs 2.25 ns, read from 1 ns (1.25 ns holds 4 edges down to
   3.2 GHz). Rechecked on the four seeds that failed so, only (`QUAD_SEED_LIST=15,22,25` and `=32`, with the
   nominal): 22 and 32 lock (4.85 ps, 1.91 %; 4.67 ps, 1.88 %), 15 and 25 fail on phase (3.27 %, 5.44 %);
   nominal locked, 0.084 ps, 0.409 %. The other 28 seeds were not rerun with 2.25 ns runs (their codes
