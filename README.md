@@ -124,7 +124,9 @@ and power.
   checks each tool and fails with a clear line when one is missing.
 
 ## Other make targets
-- `make setup`: installs the Python packages (every target calls it).
+- `make setup`: installs the Python packages. unit (and so test), lock-tt, ring, model, inj-block, quadrature,
+  quadrature-sensitivity, slips, selftest, selftest-short, power and standby call it; rtl-test, signoff,
+  datasheet-check, datasheet, block and clean do not.
 - `make unit`, `make rtl-test`, `make signoff`, `make datasheet-check`: the four parts of `make test`.
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
 - `make quadrature CORNER=tt`: the sign-off's quadrature bench standalone: 32 mismatch seeds on the injected ring and its buffers (28 to 44 core-minutes a corner).
