@@ -267,4 +267,5 @@ sign-off run.
 - `bash benches/run_block.sh bias_switch_op CORNER`: the operating-point figures that the leaves'
   comments quote (replica bias levels and the OTA's currents; the band MSB's and the injection
   switch's on-resistance); about a core-second a corner.
-All install what they need first (`make setup`).
+The project's make targets above but `make block` and `make datasheet` install what they need first (`make
+setup`); the python3 and bash commands do not.
