@@ -39,7 +39,7 @@ extracted layout). Margin: distance inside the limit, in the row's unit and as a
 CI=true, no standard input; `signoff run signoff/ilcm.toml`), the run of docs/datasheet.md; every
 figure it shares with the run of commit 0b38ea8 is the same but the range rows' (now settled readings). The
 full cells, older runs and costs: docs/notes/readme-detail.md; margins end by end: docs/margins.md. "CI 20e4907" is
-this round's CI-style run of commit 20e4907 (the same way; its tt loop started from code 510, 3 LSB
+the CI-style run of commit 20e4907 (the same way; its tt loop started from code 510, 3 LSB
 from its lock, and the tree since starts from 508); the rows it marks carry its figures, the others
 keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure).
 
@@ -86,7 +86,7 @@ keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure
 
 The tt loop now takes 61 reference cycles in all (hold, acquisition to its turn, the code of 4
 cycles before loaded, settled at cycle 17 or 18, the 32-cycle window, 12 after the step; 112
-before the hand-over): docs/notes/loop-tt-cycles.md, with each run of this round and its cost. Faults (tests/faults), each caught in CI fdd9c23 (faults PASS 4 of 4, 295 s):
+before the hand-over): docs/notes/loop-tt-cycles.md, with each run and its cost. Faults (tests/faults), each caught in CI fdd9c23 (faults PASS 4 of 4, 295 s):
 the band search's comparison reversed (logic.failures = 59 with the patch on the 14-case bench, run on the hand-over's tree), band_bank's bit 5 at bit 4's value (band check),
 the tail DAC's sense mirror at twice its ratio (DAC span check), a ring stage without wmult (wire-load
 check); details in docs/notes/readme-detail.md. Plots: docs/plots/lock_tt.png and step_tt.png are

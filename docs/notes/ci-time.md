@@ -72,10 +72,10 @@ stay missed: 71 minutes against 30, about 450 core-minutes against about 200. Th
 lock row's own temperature are the same there, and each run does both parts): about 60
 core-minutes that a split by row would save.
 
-## Where CI's time went, and what this round changed (a miss, recorded)
+## Where CI's time went, and what changed after the run of commit 81634a6 (a miss, recorded)
 From the benches' own printed minutes in the clean-clone run of commit 81634a6 (462 core-minutes,
 4658 s on 8 cores): wire2x 162, loop 159 (tt 58, ss 46, ff 55), ring 69, model about 37, flow about
-25, the faults 3, logic, monitor and reset a few. Attempts at the cost this round, each with its
+25, the faults 3, logic, monitor and reset a few. Attempts at the cost, each with its
 note and both figures:
 1. Loop: a start closer to lock (code 522, 0.40 of a period late, acquisition gain 1024 and a gear of
    2 cycles a halving sized on the model), 76 cycles to its end against 116: not locked (phase 2.31 %
@@ -110,7 +110,7 @@ its free run, at about 52 core-seconds): inside 120 minutes with little margin, 
 minutes on 8 cores, about 200 core-minutes) missed by a factor of 2.5 to 4. On the machine of the
 run of commit 81634a6 (about 30 core-seconds a cycle) the same CI would take about 75 minutes.
 
-## The CI run of commit 43983fd failed, and why (this round)
+## The CI run of commit 43983fd failed, and why
 That run (CI's own: fresh clone, CI=true, no standard input) ended in SIGNOFF FAIL after 6624 s of
 wall time and 717.4 core-minutes (`CI time`, `CI CPU`). The failing check was not in the lines kept
 of its log; rerunning the benches one at a time (`signoff sim`, fresh clones of that commit) found
@@ -122,7 +122,7 @@ its [[bench]] minutes.
 Found on the way: `signoff run --only faults` is no short check: to know that each fault's check
 passes without the fault, it reruns the whole specification in a clean copy (about a CI run).
 
-## What the fix costs, and two cuts made after the CI-style run of commit 1e4962f (this round)
+## What the fix costs, and two cuts made after the CI-style run of commit 1e4962f
 With the wall-clock limit gone, the doubled-wire-load lock runs at ff -20 C run to their end, so CI
 does more work than the run of commit 43983fd did. The CI-style run of commit 1e4962f (fresh clone,
 empty HOME, CI=true, no standard input, started 10:47 UTC on an otherwise idle machine) shows the
@@ -172,7 +172,7 @@ and `--corner ff`, fresh clones, at nice 19 beside that CI-style run, schematic,
 5-band sweep (ss 105 C: band 8, code 576, locked = 0, phase 46.0 % p-p, as pending says; 31.0
 core-minutes, 28.2 of them the lock); the ff own run had not ended when this was written.
 
-## The landed CI run of commit 22e72c7, and the faults' tail (this round)
+## The landed CI run of commit 22e72c7, and the faults' tail
 CI's own run of commit 22e72c7 (the two cuts above) passed in 6829 s: inside 120 minutes, with
 about 6 minutes to spare; its CPU time is not on record here. The faults run after the whole
 specification, and each fault's command runs twice, one after the other (clean, then patched): in
@@ -187,7 +187,7 @@ core-minutes against 2.18 (python3 benches/band_check.py on this tree and on a p
 UTC 2026-12-20). The faults' tail falls from about 5 to about 1.5 minutes. The sign-off's own runs
 of the ring bench always calibrate (both shortcuts are ignored under SIGNOFF_DIR).
 
-## The wire2x lock run at ff -20 C: a shorter start tried, not taken (this round)
+## The wire2x lock run at ff -20 C: a shorter start tried, not taken (2026-12-20)
 The tail's last job is wire2x's own run at ff -20 C (43.0 core-minutes for its free run and lock run
 in the CI-style run of commit 1e4962f; the lock run 291.25 ns: 100 ns free, 6 settling and 32
 measured reference cycles). A lock run started from the free run's end state (every node's
@@ -199,7 +199,7 @@ estimate above (about 120 to 123 minutes here). The lever left on that job is a 
 places (a pre-run, as the loop bench does) or more settling cycles, either a design change of the
 bench to rerun at tt, ss and ff.
 
-## The CI-style run of commit c06bf94 (this round's cuts and additions)
+## The CI-style run of commit c06bf94 (its cuts and additions)
 Fresh clone, empty HOME, CI=true, no standard input, started 17:20:43 UTC on an otherwise idle
 machine (this one, 8 cores): `CI time: 7433 s`, `CI CPU: 784.4 core-minutes`; 522 unit tests and 330
 logic checks passed; SIGNOFF OPEN (lock PASS; spec OPEN, 27 of 37 items, 7241 s, every failure on
@@ -235,7 +235,7 @@ before logic; the flow's last), not the order of the configuration's benches, wh
 not use for its queue. The configuration's order was put back as it was; the locked limits are not
 the project's to reorder. The tail (wire2x's own run at ff after its six sweeps) stands.
 
-## The CI-style run of commit 0b38ea8 (this round: the netlist reader, the candidates' benches and notes)
+## The CI-style run of commit 0b38ea8 (the netlist reader, the candidates' benches and notes)
 Fresh clone, empty HOME, CI=true, no standard input, started 23:32:38 UTC on this machine (8 cores),
 otherwise idle: `CI time: 5373 s`, `CI CPU: 621.4 core-minutes`; 595 unit tests and 330 logic checks
 passed; SIGNOFF OPEN (lock PASS; spec OPEN, 27 of 37 items, 5221 s, every failure on the pending list;
@@ -253,9 +253,9 @@ core-minutes) are still missed.
 ## Pending entries before 2026-12-21, moved here from signoff/pending
 The list's entries were cut to 60 words; their earlier full text, with its runs:
 
-- `bench-cost`: missed aims (three and more recorded attempts, docs/notes/ci-time.md): the CI run of commit 43983fd took 6624 s and 717.4 core-minutes on 8 cores (and failed its sign-off on a wall-clock limit in wire2x, since removed, docs/notes/ci-wire2x-timeout.md); the CI-style run of commit 1e4962f (fresh clone, empty HOME, CI=true, no standard input, otherwise idle machine) passed its checks (SIGNOFF OPEN) in 8816 s and 926.2 core-minutes, past the 120-minute limit (wire2x's lock runs at ss 105 C and ff -20 C twice each, to their end; the faults 306 s after the spec); against about 200 core-minutes and 45 minutes; by bench in that run (core-minutes on one core): the tt loop about 105 (116 reference cycles at 48 to 61 core-seconds, the longest job), ring 20.0 to 24.7 an end, wire2x sweeps 20.9 to 23.4 an end, model tt and ff about 20 each, ss 22.6 to its failure, flow about 35; since that run: wire2x's two sign-off runs of ss 105 C and ff -20 C each do their own part (about 90 core-minutes less), the loop's block runs at a lower CPU priority (not yet in a whole CI-style run); the tt loop's settled flag after 6 cycles at the tracking gain: 112 reference cycles instead of 114, 1.7 % fewer time points (docs/notes/loop-cost.md); a 4.97 ps step stopped at tt and a start 11 LSB below lock did not reach its flag in 59 cycles; the band check (a fault's command) 0.66 core-minutes instead of 2.18 (the faults' tail about 1.5 minutes instead of 5); the short self-test bench at tt (about 10.5 core-minutes) runs beside the sign-off run; earlier rounds: the model bench 0.65 to 0.77 of its cost, the flow 33.7 against about 42 core-minutes, a shorter loop start missed the lock (docs/notes/loop-cost.md), a continuous ring sweep not taken (docs/notes/ring-sweep-continuous.md); wire2x's lock run at ff -20 C started from the free run's end state (33.4 against 43.0 core-minutes, tt 24.6 against 36.7) not taken: it moved the lock figures (docs/notes/wire2x-lock-length.md); the CI-style run of commit c06bf94 (this round's cuts, the self-test beside the sign-off at the default priority): 7433 s and 784.4 core-minutes on this machine, SIGNOFF OPEN, the tail wire2x's ff -20 C lock run, about 122 minutes in, past the tt loop's 116 (docs/notes/ci-time.md); the benches put in the order longest first in the sign-off configuration (a replay of that run's durations gave 114 against 121 minutes): no effect, since the sign-off queues its runs in the order of the specification's rows (a CI-style run of commit f02a376 queued the loop and the ring first again), so put back (docs/notes/ci-time.md); the CI-style run of commit 0b38ea8: 5373 s and 621.4 core-minutes on this machine, SIGNOFF OPEN, the same figures as the run of commit c06bf94 with every bench 15 to 30 % less CPU time (docs/notes/ci-time.md)
+- `bench-cost`: missed aims (three and more recorded attempts, docs/notes/ci-time.md): the CI run of commit 43983fd took 6624 s and 717.4 core-minutes on 8 cores (and failed its sign-off on a wall-clock limit in wire2x, since removed, docs/notes/ci-wire2x-timeout.md); the CI-style run of commit 1e4962f (fresh clone, empty HOME, CI=true, no standard input, otherwise idle machine) passed its checks (SIGNOFF OPEN) in 8816 s and 926.2 core-minutes, past the 120-minute limit (wire2x's lock runs at ss 105 C and ff -20 C twice each, to their end; the faults 306 s after the spec); against about 200 core-minutes and 45 minutes; by bench in that run (core-minutes on one core): the tt loop about 105 (116 reference cycles at 48 to 61 core-seconds, the longest job), ring 20.0 to 24.7 an end, wire2x sweeps 20.9 to 23.4 an end, model tt and ff about 20 each, ss 22.6 to its failure, flow about 35; since that run: wire2x's two sign-off runs of ss 105 C and ff -20 C each do their own part (about 90 core-minutes less), the loop's block runs at a lower CPU priority (not yet in a whole CI-style run); the tt loop's settled flag after 6 cycles at the tracking gain: 112 reference cycles instead of 114, 1.7 % fewer time points (docs/notes/loop-cost.md); a 4.97 ps step stopped at tt and a start 11 LSB below lock did not reach its flag in 59 cycles; the band check (a fault's command) 0.66 core-minutes instead of 2.18 (the faults' tail about 1.5 minutes instead of 5); the short self-test bench at tt (about 10.5 core-minutes) runs beside the sign-off run; earlier rounds: the model bench 0.65 to 0.77 of its cost, the flow 33.7 against about 42 core-minutes, a shorter loop start missed the lock (docs/notes/loop-cost.md), a continuous ring sweep not taken (docs/notes/ring-sweep-continuous.md); wire2x's lock run at ff -20 C started from the free run's end state (33.4 against 43.0 core-minutes, tt 24.6 against 36.7) not taken: it moved the lock figures (docs/notes/wire2x-lock-length.md); the CI-style run of commit c06bf94 (its cuts, the self-test beside the sign-off at the default priority): 7433 s and 784.4 core-minutes on this machine, SIGNOFF OPEN, the tail wire2x's ff -20 C lock run, about 122 minutes in, past the tt loop's 116 (docs/notes/ci-time.md); the benches put in the order longest first in the sign-off configuration (a replay of that run's durations gave 114 against 121 minutes): no effect, since the sign-off queues its runs in the order of the specification's rows (a CI-style run of commit f02a376 queued the loop and the ring first again), so put back (docs/notes/ci-time.md); the CI-style run of commit 0b38ea8: 5373 s and 621.4 core-minutes on this machine, SIGNOFF OPEN, the same figures as the run of commit c06bf94 with every bench 15 to 30 % less CPU time (docs/notes/ci-time.md)
 
-## This round (2026-12-21): the quadrature bench in, settled sweeps, and what paid for them
+## 2026-12-21: the quadrature bench in, settled sweeps, and what paid for them
 Added to every sign-off run: the quadrature bench at tt, ss and ff (three jobs, 32 seeds each, one
 ngspice process a seed; 32.8, 27.5 and 43.8 core-minutes standalone, bench code of commit 43cd9a2,
 docs/notes/quadrature-bench.md), and the ring and wire2x sweeps' settled readings (0.93 of the
@@ -310,11 +310,11 @@ Fresh clone, empty HOME, CI=true, no standard input: 4265 s wall, 463.3 core-min
 checks pass); lock_tt 1, reference_spur_tt -43.05 dBc, tracking_bandwidth_tt_ff 0.808 MHz,
 injection_lock_wire2x_tt 1, as in the run of commit fdd9c23. The tt loop's job ended 56 minutes in,
 wire2x's ff lock 68 minutes in. The machine held one other ngspice process (at nice 19) beside it,
-against several helpers' runs beside the run of 3deb68b: the same jobs cost 25 % fewer core-minutes,
+against several other runs beside the run of commit 3deb68b: the same jobs cost 25 % fewer core-minutes,
 so a share of the earlier runs' CPU figures was contention. Inside the 90-minute aim; the 200
 core-minute aim still missed.
 
-## The hand-over's round (CI-style run of commit 20e4907, a miss recorded)
+## The hand-over (CI-style run of commit 20e4907, a miss recorded)
 6433 s wall and 673.8 core-minutes on 8 cores, with a standalone tt loop run (tt_h4, 51.7
 core-minutes) beside it for its last hour. The tt loop now runs 61 cycles (48.5 core-minutes plus
 8.0 for the model's blocks), ss 80 (51.5), ff 75 (76.7). The last job was wire2x's ff -20 C lock
@@ -343,11 +343,9 @@ in the first run's folder. Seen in them: the machine ran the same jobs much slow
 (the ring bench 25.4 to 30.9 CPU minutes an end against 14.3 to 21.1 in the first and in the run of
 commit 20e4907; the tt loop about 61 core-seconds a cycle against 40 and 36), so its ff loop went at
 about 94 s a cycle and would have ended about 125 minutes in. Not measured: a whole CI-style run of
-the tree that stops this round (cuts 1 to 3 on the table of commit 3deb363); the session's time did
-not hold one more. The aims (90 minutes on 8 cores, about 200 core-minutes) stay missed.
-The CI-style run of commit cfc4a29 (the benches of this stop; fresh clone, empty HOME, CI=true, no
-standard input, started 11:02 UTC) had not ended when the session stopped, 58 minutes in. Seen by
-then: the ring bench 17.1 to 20.9 minutes an end; the tt loop locked = 1 (0.89 % p-p, spur -43.86
+the tree with cuts 1 to 3 on the table of commit 3deb363. The aims (90 minutes on 8 cores, about 200 core-minutes) stay missed.
+The CI-style run of commit cfc4a29 (fresh clone, empty HOME, CI=true, no standard input, started
+11:02 UTC) was read 58 minutes in, before its end. Seen by then: the ring bench 17.1 to 20.9 minutes an end; the tt loop locked = 1 (0.89 % p-p, spur -43.86
 dBc, step_error_pct 5.0 %, 62 cycles) in 42.9 minutes; the ss loop locked = 0 (96.9 % p-p, spur
 -21.26 dBc) in 51.0; the ff loop at cycle 54 of 65 at 57 minutes (about 68 minutes for its 65); the
 model bench tt 0.824 MHz, 84.5 deg, 1.85 ps, ff 1.020 MHz, 80.1 deg, 2.25 ps, ss failing its beta fit

@@ -6,8 +6,8 @@ GEAR_STEP 4 -> 2 (reference cycles a halving of the gain on the way down to R_GA
 acquisition's end (ilcm_acq_bal: 3 sign changes among the last 20 decisions) and the tracking gain
 R_GAIN_TRK = 64 unchanged. The gear would take 4 halvings x 2 = 8 cycles (5 x 4 = 20 now). It was
 committed (commit ced290f) and taken back (commit a7cd387): the one transistor run made with it
-did not lock by the whole criterion for another reason (below), and no run with it could be
-confirmed in this round. The tree keeps 2048 and 4.
+did not lock by the whole criterion for another reason (below), and no run with it was
+confirmed. The tree keeps 2048 and 4.
 
 Why: a transistor loop run is at least the acquisition's 20 decisions, the gear, the settled flag,
 the 32-cycle window and the step's response; with the transistor deck at 30 to 67 core-seconds a

@@ -113,14 +113,14 @@ cycles) went the same way: the progress lines' phase (reference to div8, modulo 
 108, 66, 43, 26, 14, 1, 217, 184, 167, 159, 154, 150 ps (the run above: 137, 103, 61, 39, 22, 5, 234, 196,
 171, 159, 154, 146, 138): through A at cycle 5 to 6 without being held and on towards B, so the
 ring's drift through A is not set by the code's 4 LSB.
-Not done (no time for a full run in this round): the run with the flag on its count alone (about 85
+Not done (no time for a full run): the run with the flag on its count alone (about 85
 cycles to done), and a start whose path does not pass B. The tree keeps the preset, gains and flag of the run that locked (code 471, 2048 and 4, 8
 cycles), with 10 cycles after the step and 116 at most: 12 and then 16 cycles after the step were
 chosen first (so that the comparison reaches both responses' settling), and at this machine's
 speed each cycle costs about 50 core-seconds of CI's longest job; the run with 12 showed both
 settled from k = 7 (docs/notes/model-agreement.md), so 10 suffice (docs/notes/ci-time.md).
 
-## The settled flag's rule, read off the CI-style run of commit 1e4962f (this round)
+## The settled flag's rule, read off the CI-style run of commit 1e4962f
 Data: that run's tt, ss and ff run folders (build/signoff/ilcm/spec/loop/CORNER of a CI-style clone
 of commit 1e4962f; schematic; the loop deck and the logic of this tree but for the flag's count).
 Method (scratch scripts, not in the tree): the waveforms' ref pin and v(bb) edges (bb without
@@ -178,7 +178,7 @@ at edge 50 on both slewing loops). So the rule leaves both runs as they are: no 
 to their hard maximum (ss 100, ff 70 cycles), no window after a flag and no step. What the rule's 2
 sign changes rest on is that a slewing loop's decisions are one-sided, the rule of ilcm_acq_bal.
 
-## Three candidate runs side by side (this round; standalone, schematic, tt, the tree of commit eb64d0a)
+## Three candidate runs side by side (2026-12-20; standalone, schematic, tt, the tree of commit eb64d0a)
 All three with the settled flag after 6 cycles at the tracking gain (the rule above), started
 15:20 to 15:23 UTC on the shared machine (8 cores, 9 to 12 runs on them: 0.6 to 0.8 of a core a
 run at first).
@@ -198,7 +198,7 @@ run at first).
   against 44 to 50 ps where the run of commit 1e4962f held its lock), its decisions one-sided, so
   the flag (2 sign changes in 16 decisions) had not risen by cycle 59. Stopped by hand at cycle 59
   (16:35 UTC, 56.6 core-minutes of ngspice and about 4 for its pre-run), since no flag after cycle
-  about 60 could reach its done flag before this round's end and it held the core that the flag-only
+  about 60 could reach its done flag in the time left and it held the core that the flag-only
   run needed. Not locked, not measured (no waveforms: the bench writes them at the transient's end).
   What it shows: from 11 LSB below, the ring reaches A within 6 cycles (against 58 from 43 LSB
   below), and the acquisition ends by cycle 24; but it then ends on A's late side with the code

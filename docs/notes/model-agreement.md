@@ -168,7 +168,7 @@ largest difference at k = 2, the same over k = 0 to 6, 0 to 8 and 0 to 10). Cost
 up to its end, so k = 7 and 8 lie inside both bands and the comparison covers both settlings
 (benches/step_model.py coverage, checked on this run's loop.json for k = 0 to 8: (7, 7)).
 
-## With the settled flag after 6 cycles at the tracking gain (this round)
+## With the settled flag after 6 cycles at the tracking gain
 Run: `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt` (standalone, schematic, bench code of commit
 eb64d0a; the step at edge 103 instead of 105, the code at 514): transistors -20.78 -14.86 -9.44
 -5.97 -3.45 -2.33 -1.30 -0.75 -0.45 ps, model -20.90 -15.48 -11.29 -8.06 -5.56 -3.63 -2.14 -1.00

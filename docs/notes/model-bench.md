@@ -305,7 +305,7 @@ until then). The same run at tt passed (bw 0.810 MHz, pm 84.5 deg, jitter 1.94 p
 us; 20.8 core-minutes). The injection run's reference edges are aimed from the ISF run's period, so
 the ISF's step moves where the pulses fall against the ring; the ff run of commit db4e1d5 at 100
 steps a period had passed. Cause not isolated further (no time-step study of the injection deck at
-ff in this round).
+ff).
 Fix: the ISF runs back at 100 steps a period, the setting with which the ff run of commit db4e1d5
 passed. Run with it on the merged tree (`python3 benches/model.py CORNER` in a fresh clone,
 standalone, schematic, 06:16 to 06:33 UTC, beside other runs): ff band 57, code 525, Kdac 0.3269
@@ -332,4 +332,4 @@ The list's entries were cut to 60 words; their earlier full text, with its runs:
 
 - `ilcm:spec:jitter`: met at tt and ff in that run (estimates from sensitivities and device noise: 1.92 and 2.32 ps rms); at ss the model bench fails on the weak early injection there (see tracking_bandwidth)
 
-- `isf-steps`: open: the model bench's ISF runs (the jitter figure's sensitivity) at 100 steps a period, below the tool facts' rule for a jitter figure (200 steps a cycle; 150 before this round): at 150 the ff injection run, aimed from the ISF run's period, stopped on 'Timestep too small' at ibias in the CI-style run of commit 8560dc2; at 100 tt and ff pass (docs/notes/model-bench.md); sigma_T at 100 lies 0.6 % from 150 at tt
+- `isf-steps`: open: the model bench's ISF runs (the jitter figure's sensitivity) at 100 steps a period, below the tool facts' rule for a jitter figure (200 steps a cycle; 150 from commit 8560dc2 to commit 7da6b31): at 150 the ff injection run, aimed from the ISF run's period, stopped on 'Timestep too small' at ibias in the CI-style run of commit 8560dc2; at 100 tt and ff pass (docs/notes/model-bench.md); sigma_T at 100 lies 0.6 % from 150 at tt

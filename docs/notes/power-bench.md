@@ -73,7 +73,7 @@ instead of kit tie cells (solved); split with the DAC pins on DC sources (failed
 1e-10 (failed); split with the DAC pins as the loop bench drives them, a kit INVx1 each from a DC
 level with an .ic on each pin (failed); split at the loop's start code 530 (failed).
 
-Found (this round: copies of the ff deck that the bench generates, cut to the transient's operating
+Found (copies of the ff deck that the bench generates, cut to the transient's operating
 point, KLU, one change each; about half a core-minute each):
 - the generated deck as it is: failed as above (the failure reproduced);
 - without the 0 V source between the ibias mirror and the pin: failed;
