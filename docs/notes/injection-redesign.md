@@ -2,7 +2,7 @@
 
 ## What it is
 A tree that replaces the macro's injection: the patch docs/notes/injection-redesign.patch, which
-applies with `git apply` to the commit that holds this note (ip/, rtl/, model/, benches/, tests/,
+applies with `git apply` to its base commit 7d613a2, named in its first lines (ip/, rtl/, model/, benches/, tests/,
 the Makefile and the sign-off configuration; 897 unit tests, 1223 logic checks and the 19 model
 parameter tests pass on that tree).
 - pulse_gen (docs/notes/pulse_gen-one-ramp-candidate.sp, note pulse_gen-one-ramp.md): one ramp, a

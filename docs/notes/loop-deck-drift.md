@@ -1,7 +1,7 @@
 # The loop deck's "remaining drift": no part of the macro drifts; the code's climb is the tracking slew
 
-The runs here were made on the redesign's working branch (not kept in the history; its tree: the
-commit that holds this note with docs/notes/injection-redesign.patch applied).
+The runs here were made on the redesign's working branch (not kept in the history; its tree:
+docs/notes/injection-redesign.patch applied to its base commit 7d613a2).
 
 ## Question
 In the tt closed loop of the redesign (loop bench, run tt_k3, from the steady start) the held code

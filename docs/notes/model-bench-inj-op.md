@@ -1,7 +1,7 @@
 # Model bench: the injection run's operating point with the one-ramp pulse_gen
 
 The runs here were made on the redesign's working branch, a tree not kept in the history; the bench as mended is in
-docs/notes/injection-redesign.patch (apply it with `git apply` to the commit that holds this note).
+docs/notes/injection-redesign.patch (apply it with `git apply` to its base commit 7d613a2).
 
 (The injection redesign's tree: docs/notes/injection-redesign.md. Schematic.)
 

@@ -1,7 +1,7 @@
 # Model bench: the ring's start creep biased the period and Kdac
 
 The runs here were made on the redesign's working branch, a tree not kept in the history; the bench as mended is in
-docs/notes/injection-redesign.patch (apply it with `git apply` to the commit that holds this note).
+docs/notes/injection-redesign.patch (apply it with `git apply` to its base commit 7d613a2).
 
 (The injection redesign's tree: docs/notes/injection-redesign.md. Schematic. Jitter, phase-noise
 and loop figures are estimates from sensitivities and device noise; the lock time is from the model.)
