@@ -14,7 +14,7 @@ fixes are for the generator or the next run, not for the file by hand):
   build/loop/tt_fa/loop.sp, and step_tt.png reads step_error_pct = 8.46 % over k = 0 .. 8. The
   datasheet (benches/datasheet.py, its table of plots) says lock_tt.png is from the tt loop run of
   commit b3d58df and step_tt.png from build/loop/tt_v of the tree of commit 2f35133.
-- Its first lines give the run folder as a /tmp path; committed documents name runs, not run folders.
+- Its first lines give the run folder as a scratch path outside the tree; committed documents name runs, not run folders.
 - The layout plot names its run "the CI-style run of commit c06bf94 (its build/flow)" while the
   datasheet is from the run of commit 0b38ea8; the generator checked the plot's DEF SHA-256 against
   that run's DEF, so the routed layout is the same, but the names differ.

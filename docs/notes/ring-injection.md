@@ -1,6 +1,6 @@
 # Ring: the NMOS injection switch is far too weak on this ring's common mode
 
-Seen (benches/blocks/ring_osc.sp, injection part, tt, scratch copies run in /tmp): with the switch
+Seen (benches/blocks/ring_osc.sp, injection part, tt, scratch copies run outside the tree): with the switch
 on stage 0 pulsed by the real pulse_gen (33 ps wide at vdd/2), the share of a timing error removed
 per pulse was beta = 0.024 with a 32-fin switch (e0 = +45 ps, band 15, code 128, free-running
 3.75 GHz) and 0.045 with 256 fins (e0 = +29 ps, band 12, code 128, 4.12 GHz). The aim is ~0.5.
