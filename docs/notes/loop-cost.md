@@ -50,7 +50,7 @@ tracking gain (the product's acquisition gain, R_GAIN_ACQ = 2048, slews 4 LSB in
 then dithers by several LSB, which the tracking gain needs 50 or more cycles to take out).
 
 ## Where the time of the tt run goes (the run of commit b3d58df, rerun on the tree of d42149e)
-Cycles by phase (its loop.json as plotted in docs/plots/lock_tt.png, and the notes of those runs;
+Cycles by phase (its loop.json as then plotted in docs/plots/lock_tt.png, and the notes of those runs;
 schematic): the ring free for FREE_NS = 20 ns before the first edge (5 reference cycles of
 simulated time, no pre-run at tt); cycles 0 to 2 before tracking starts (the reset's synchroniser
 and TRK_WAIT); held at the other lock point B for about 10 cycles while the code walked the wrong

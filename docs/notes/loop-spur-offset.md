@@ -1,7 +1,7 @@
 # Loop: at tt the tracking loop was still slewing in the lock window, and the spur is its sawtooth
 
 Seen (python3 benches/loop.py tt, schematic, leaves of commit d8376a0, band 26, preset code 463,
-trim 13, tracking gain 80, 160 reference cycles; docs/plots/lock_tt.png): 16 clk_i edges in every
+trim 13, tracking gain 80, 160 reference cycles; docs/plots/lock_tt.png then): 16 clk_i edges in every
 window cycle and the phase within 1.6 % of a period, but the DAC code climbed through the whole run
 at about the tracking gain's rate (463 to 475, about 1 LSB in 10 cycles; 472 to 475 in the window,
 code_dev 2 LSB, at the limit), and the logic's settled flag (4 changes of decision in 16 cycles)

@@ -37,7 +37,7 @@ dither about A's null (rtl/ilcm_acq_bal.sv).
 
 ## The run that locked (tt)
 Seen (python3 benches/loop.py tt, standalone, schematic, commit b3d58df: band 26, code 471, trim 13,
-lock_delay_ps 145, 120 cycles at most; docs/plots/lock_tt.png): the pre-run placed the first edge at
+lock_delay_ps 145, 120 cycles at most; docs/plots/lock_tt.png then): the pre-run placed the first edge at
 20.1904 ns; the ring started 0.476 of a period from the lock it ended in, was held at the other
 lock point for about 40 ns while the decisions, read with the opposite sign there, walked the code
 down from 471 to 459, slipped, and the acquisition gain then walked the code up at 2 LSB a cycle

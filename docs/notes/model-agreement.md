@@ -146,7 +146,7 @@ tree's preset, and not locked: phase 2.31 % p-p): transistors -20.49 -14.48 -9.3
 0.22 0.27 (k = 0 to 10); the model within 5 % from k = 7; the transistors' last values lie 1.1 to
 1.4 ps above zero (the phase there was still drifting before the step, wander 4.4 ps), inside the
 band with the wander and outside 5 % alone; step_error_pct 11.77 % (largest difference 2.94 ps at
-k = 4, the same figure over k = 0 to 6 and 0 to 10); docs/plots/step_tt.png is that run's plot
+k = 4, the same figure over k = 0 to 6 and 0 to 10); docs/plots/step_tt.png was then that run's plot
 (`python3 benches/plot_step.py build/loop/tt_c1 docs/plots/step_tt.png`). In this run the
 transistors settle faster than the model over k = 1 to 6; in the run above, slower at k = 2.
 The tree's tt preset with 12 cycles after the step was run standalone (build/loop/tt_v, the tree of

@@ -142,7 +142,7 @@ of the ring and wire2x runs at the six ends in the sign-off run of a CI-style cl
 ![ring tuning curves](../plots/tuning_curves.png)
 ![phase noise by source at tt](../plots/phase_noise_by_source.png)
 
-The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt_fa docs/plots/lock_tt.png` from the loop.json of `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, standalone, bench code of commit eb64d0a, schematic; its title names the deck build/loop/tt_fa/loop.sp; docs/plots/step_tt.png is drawn from the same run by benches/plot_step.py):
+The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt_h4 docs/plots/lock_tt.png` from the loop.json of `LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt`, standalone, the tree of commit 20e4907, schematic; its title names the deck build/loop/tt_h4/loop.sp; docs/plots/step_tt.png is drawn from the same run by benches/plot_step.py; before commit d011afe both were drawn from build/loop/tt_fa, bench code of commit eb64d0a):
 
 ![lock transient at tt](../plots/lock_tt.png)
 
