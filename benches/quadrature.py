@@ -387,6 +387,20 @@ CODE_MARGIN = 8         # codes kept this far inside the DAC; beyond, the next b
 CAL_TAIL_S = 0.4e-9     # the calibration's long run: one reference edge this long before its end
 
 
+def step_cap_ps(corner, signoff, environ=os.environ):
+    """The cap on the maximum time step at a corner (ps): PROCESS_STEP's (ff), else MAX_STEP_PS; a
+    design run (not the sign-off's) may set QUAD_MAX_STEP_PS, a finer step for the check of the
+    step's effect."""
+    cap = PROCESS_STEP.get(corner, {}).get("max_step_ps", MAX_STEP_PS)
+    return cap if signoff else float(environ.get("QUAD_MAX_STEP_PS", str(cap)))
+
+
+def time_step(t_out, max_step_ps):
+    """The runs' maximum time step (s): the nominal output period t_out over STEPS_PER_CYCLE, at
+    most max_step_ps."""
+    return min(t_out / STEPS_PER_CYCLE, max_step_ps * 1e-12)
+
+
 def sigma_2fin():
     """The mismatch sigma (V) for a two-fin device: $SIGNOFF_VT_SIGMA_2FIN, else the corner's
     vt_sigma_2fin in the specification's limits."""
@@ -519,7 +533,7 @@ class Bench:
         self.band0, self.code0, self.trim = int(preset["band"]), int(preset["dac"]), int(preset["trim"])
         self.t_ref = 1 / fref
         self.t_out = 1 / (N_RATIO * fref)
-        self.step = min(self.t_out / STEPS_PER_CYCLE, max_step_ps * 1e-12)
+        self.step = time_step(self.t_out, max_step_ps)
         self.saves = ["v(p0)", "v(n0)", "v(ref)", "v(pulse)"] + [f"v({o})" for o in OUTPUTS]
         text = bench_deck(self.dk, self.band0, self.code0, self.step, self.trim, BENCH, breaks_ps=breaks_ps)
         self.text, self.sigmas = ring.mismatch_deck(text + "quit\n.endc\n.end\n", sigma, only)
@@ -1143,9 +1157,7 @@ def main(argv):
     record = {"corner": corner, "temp": temp, "vdd": vdd, "fref": fref, "sigma_vt_2fin": sigma,
               "preset": preset, "mode": mode, "n_settle": N_SETTLE, "n_meas": N_MEAS}
     n = SEEDS if signoff else int(os.environ.get("QUAD_SEEDS", str(SEEDS)))
-    # QUAD_MAX_STEP_PS: a finer step for the check of the step's effect (design runs only)
-    cap = PROCESS_STEP.get(corner, {}).get("max_step_ps", MAX_STEP_PS)
-    max_step = cap if signoff else float(os.environ.get("QUAD_MAX_STEP_PS", str(cap)))
+    max_step = step_cap_ps(corner, signoff)
     breaks = PROCESS_STEP.get(corner, {}).get("breaks_ps")
     record["max_step_ps"], record["breaks_ps"] = max_step, breaks
     # QUAD_N_SETTLE, QUAD_N_MEAS: other settling and measured cycles (design runs only: how long the
