@@ -5,7 +5,12 @@ early/late detector's choice (both orders), sigma from the detector bench's log,
 aims and the verdict; a condition with ngspice replaced by a fake that writes known waveforms (a
 ring whose period creeps from 250 to 251 ps, a pulse 40 ps wide, clk_bb 30 ps before its centre,
 known timing errors, beta 0.40 / 0.75) and replays that flip at a known e_off(code); missing or
-garbled inputs, which must fail."""
+garbled inputs, which must fail. Beyond those flat fakes: a null whose line crosses zero inside the
+trim while e_off at both ends has one sign (not inside, a failed verdict), the detector's levels at
+30 % of each rail and read at their time, and a condition on a ring whose period still creeps at
+the replayed cycle (T0 over the 16 periods about the replayed pulse), whose timing errors, pulse
+widths and clk_bb places differ pulse by pulse and whose supply current rises with time."""
+import math
 import re
 import sys
 from pathlib import Path
@@ -665,3 +670,183 @@ def test_main_prints_the_verdict_and_aims(monkeypatch, tmp_path, capsys):
 def test_main_garbled_temperature_fails():
     with pytest.raises(SystemExit):
         ib.main(["--temps", "hot"])
+
+
+# ---------------------------------------------------------------- verdicts the flat fakes above do not reach
+def test_null_fit_same_sign_ends_is_not_inside_though_the_line_crosses_inside():
+    # a bent e_off: the line through 0, mid and top crosses zero inside the trim (code 70.8 / 56.7),
+    # but e_off at code 0 and at the top have one sign: the trim cannot reach the null at either end
+    for e in ([1.0, -30.0, 25.0], [-25.0, 30.0, -1.0], [25.0, -30.0, 1.0]):
+        f = ib.null_fit([0, 64, 127], e, 127)
+        assert 0 < f["null_code"] < 127 and f["inside"] is False
+    assert ib.null_fit([0, 64, 127], [-1.0, -4.0, 25.0], 127)["inside"] is True          # ends of two signs
+
+
+@pytest.mark.parametrize("vdd", [0.63, 0.7, 0.77])
+@pytest.mark.parametrize("frac, want", [(0.0, False), (0.29, False), (0.31, None), (0.5, None), (0.69, None),
+                                        (0.71, True), (1.0, True)])
+def test_decision_within_30_pct_of_a_rail_else_undecided(vdd, frac, want):
+    t = np.array([0.0, 1e-9])
+    q = np.full(2, frac * vdd)
+    if want is None:
+        with pytest.raises(MeasureError, match="undecided"):
+            ib.decision(t, q, vdd, 0.5e-9)
+    else:
+        assert ib.decision(t, q, vdd, 0.5e-9) is want
+
+
+def test_decision_is_read_at_its_time():
+    # the output falls from vdd to 0 between 0.4 and 0.6 ns: high at 0.3 ns, low at 0.7 ns
+    t = np.array([0.0, 0.4e-9, 0.6e-9, 1e-9])
+    q = np.array([VDD, VDD, 0.0, 0.0])
+    assert ib.decision(t, q, VDD, 0.3e-9) is True
+    assert ib.decision(t, q, VDD, 0.7e-9) is False
+    with pytest.raises(MeasureError, match="undecided"):
+        ib.decision(t, q, VDD, 0.5e-9)
+
+
+class BentReplay(FakeReplay):
+    """replay_runner's stand-in with e_off (ps) given at each code: {code: e_off}."""
+
+    def __init__(self, e_off):
+        super().__init__()
+        self.e_off = e_off
+
+    def __call__(self, prod, folder, vdd, rep, k):
+        def one(code, shift):
+            one.count["runs"] += 1
+            return shift < self.e_off[code] * PS, (-31.0 + 0.3 * code) * PS
+        one.count = {"runs": 0, "op_fallbacks": 0}
+        return one
+
+
+def test_condition_same_sign_ends_fail_the_verdict(monkeypatch, fakes, tmp_path):
+    # e_off +1 ps at code 0, -30 at mid, +25 at the top: the line's zero lies inside the trim (70.8),
+    # the ends do not straddle it: not inside, no confirmation runs, a failed verdict
+    monkeypatch.setattr(ib, "replay_runner", BentReplay({0: 1.0, 64: -30.0, 127: 25.0}))
+    res = ib.condition(ib.product(CASES / "new7"), "tt", 25, M1, tmp_path, 3.0)
+    assert res["null_code"] == pytest.approx(70.79, abs=0.1) and res["null_inside"] == 0
+    assert "confirm_codes" not in res and res["null_runs"] == 3 * 13
+    assert ib.verdict(res).startswith("FAIL null code")
+    assert res["margin_code0_sigma"] == pytest.approx(-1.0 / 3.0, abs=0.04) and res["margin_worst_end"] == "code0"
+    assert res["margin_top_sigma"] == pytest.approx(25.0 / 3.0, abs=0.04)
+
+
+# A ring whose free period still creeps at the replayed cycle: 250 ps up to 10 ns, then 0.02 ps
+# longer every ns (250.72 ps at 46 ns). The locked runs meet the free period at their replayed
+# pulse; their timing errors differ pulse by pulse, as do the pulse's width and clk_bb's place, and
+# pulse_gen's supply current rises linearly with time.
+TS = ib.TS                    # 10 ns
+CREEP = 2e-5                  # the period's growth: s a s (0.02 ps a ns)
+PHASE0 = 37 * PS              # the free run's first rising crossing (no crossing on 10 ns itself)
+R0C = [5.0, 3.0, 2.0, 1.5, 1.2, 0.9, 1.3, 0.7, 1.4, 0.6, 0.2, 0.8]     # e at pulses 0..11 (ps)
+EPC = R0C[:M1] + [R0C[M1] - 10.0, R0C[M1 + 1] - 6.0]                    # beta early 0.40
+EMC = R0C[:M1] + [R0C[M1] + 10.0, R0C[M1 + 1] + 2.5]                    # beta late 0.75
+SUPPLY0, SUPPLY_SLOPE = 12e-6, 0.5e-6 / 1e-9                           # A, A a s
+
+
+def creep_phase(t):
+    """Cycles of the free ring at t: period T10 before TS, T10 + CREEP (t - TS) after."""
+    t = np.asarray(t, float)
+    before = (t - PHASE0) / T10
+    after = (TS - PHASE0) / T10 + np.log1p(CREEP * np.clip(t - TS, 0, None) / T10) / CREEP
+    return np.where(t < TS, before, after)
+
+
+def creep_rise(k):
+    """The free ring's k-th rising crossing (phase k), exactly."""
+    k0 = (TS - PHASE0) / T10
+    return PHASE0 + k * T10 if k <= k0 else TS + T10 / CREEP * math.expm1(CREEP * (k - k0))
+
+
+def creep_period(t):
+    return T10 + CREEP * max(t - TS, 0.0)
+
+
+class CreepRuns(FakeRuns):
+    def __init__(self):
+        super().__init__(r0=R0C)
+        self.e = {"r0": R0C, "rp": EPC, "rm": EMC}
+        self.centres = {}
+
+    def __call__(self, folder, sub, deck, t_stop, names):
+        if sub == "delay":
+            return super().__call__(folder, sub, deck, t_stop, names)
+        self.decks[sub] = deck
+        t = np.arange(0, t_stop + 0.25 * PS, 0.5 * PS)
+        out = {"time": t, "v(vbn)": np.full_like(t, 0.35), "i(vpg)": -(SUPPLY0 + SUPPLY_SLOPE * t)}
+        if sub == "free":
+            x = np.sin(2 * np.pi * creep_phase(t))
+            out["v(p0)"], out["v(n0)"] = 0.5 + 0.15 * x, 0.5 - 0.15 * x
+            return {k: out[k] for k in ["time"] + list(names)}
+        n = len(self.e[sub])
+        centres = [a + DELAY for a in pwl_edges(deck)][:n]
+        self.centres[sub] = centres
+        tl = creep_period(centres[M1 - 1])               # the lock meets the period at the replayed pulse
+        pulse, clk = np.zeros_like(t), np.zeros_like(t)
+        for k, c in enumerate(centres):                  # pulse k: 40 + 0.5 k ps wide, clk_bb -30 + 0.2 k ps
+            w, ck = WIDTH + 0.5 * k * PS, CLK + 0.2 * k * PS
+            pulse += trapezoid(t, c - w / 2, c + w / 2)
+            clk += trapezoid(t, c + ck, c + ck + 100 * PS)
+        out["v(pulse)"], out["v(clk_bb)"] = pulse, clk
+        for s in range(4):
+            x = np.zeros_like(t)
+            for k, c in enumerate(centres):
+                seg = (t >= c - 8 * tl) if k else np.ones_like(t, bool)
+                x[seg] = np.sin(2 * np.pi * (t[seg] - (c - 2 * tl + self.e[sub][k] * PS + s * tl / 8)) / tl)
+            out[f"v(p{s})"], out[f"v(n{s})"] = 0.5 + 0.15 * x, 0.5 - 0.15 * x
+        return {k: out[k] for k in ["time"] + list(names)}
+
+
+@pytest.fixture
+def creep(monkeypatch, tmp_path):
+    runs = CreepRuns()
+    monkeypatch.setattr(ib, "run", runs)
+    monkeypatch.setattr(ib, "replay_runner", FakeReplay())
+    monkeypatch.setattr(ib, "setup", lambda folder, corner, temp: (VDD, 250e6))
+    res = ib.condition(ib.product(CASES / "new7"), "tt", 25, M1, tmp_path, 3.0)
+    return res, runs
+
+
+def test_creeping_period_t0_over_the_16_periods_centred_on_the_replayed_pulse(creep):
+    res, runs = creep
+    assert res["t0_at_10ns_ps"] == pytest.approx(250.0, abs=1e-4)
+    # the replayed pulse as the bench places it from T0 at 10 ns: edge 0 + (M1 - 1) x 16 T(10 ns) + delay
+    tc = runs.centres["r0"][0] + (M1 - 1) * 16 * T10
+    k = int(np.floor(float(creep_phase(tc))))
+    k = min((k, k + 1), key=lambda j: abs(creep_rise(j) - tc))          # the rising crossing nearest it
+    want = (creep_rise(k + 8) - creep_rise(k - 8)) / 16
+    assert res["t0_ps"] == pytest.approx(want / PS, abs=1e-3)
+    assert res["t0_ps"] - 250.0 == pytest.approx(0.70, abs=0.05)          # not the period at 10 ns
+    assert res["t0_creep_pct"] == pytest.approx((want / T10 - 1) * 100, abs=1e-6)
+    assert res["fref_null_mhz"] == pytest.approx(1e-6 / (16 * want), rel=1e-6, abs=0)
+
+
+def test_creeping_period_share_of_t0_at_the_replayed_pulse(creep):
+    res, _ = creep
+    width = WIDTH + 0.5 * (M1 - 1) * PS                                  # pulse M1 - 1: 44.5 ps
+    assert res["pulse_width_ps"] == pytest.approx(width / PS, abs=0.01)
+    assert res["pulse_share_pct"] == pytest.approx(width / (res["t0_ps"] * PS) * 100, abs=1e-3)
+    assert res["pulse_share_pct"] == pytest.approx(44.5 / 250.7 * 100, abs=0.01)
+    assert res["clk_minus_pulse_centre_ps"] == pytest.approx(-30.0 + 0.2 * (M1 - 1), abs=0.01)
+
+
+def test_errors_read_pulse_by_pulse_with_the_replayed_period(creep):
+    res, _ = creep
+    # e at each pulse within 0.02 ps (T0 read at the replayed pulse, not at 10 ns: 1.4 ps off)
+    assert res["e_r0_ps"] == pytest.approx(R0C, abs=0.02)
+    assert res["e_null_ps"] == pytest.approx(0.6, abs=0.02)              # pulse M1 - 1
+    assert res["e_null_spread_ps"] == pytest.approx(0.8, abs=0.02)       # pulses M1-3 .. M1-1: 0.7, 1.4, 0.6
+    assert res["beta_early"] == pytest.approx(0.40, abs=0.005)
+    assert res["beta_late"] == pytest.approx(0.75, abs=0.005)
+    # the recording is of pulse M1 - 1: the injected stage crosses e(M1 - 1) after its centre
+    assert res["injected_crossing_ps"] == pytest.approx(0.6, abs=0.03)
+
+
+def test_supply_over_the_reference_cycle_before_the_replayed_edge(creep):
+    res, runs = creep
+    # the current rises 0.5 uA a ns: its mean over [edge M1-2, edge M1-1] of r0
+    edges = [c - DELAY for c in runs.centres["r0"]]
+    mid = (edges[M1 - 2] + edges[M1 - 1]) / 2
+    assert res["supply_ua"] == pytest.approx((SUPPLY0 + SUPPLY_SLOPE * mid) * 1e6, abs=0.01)
+    assert SUPPLY_SLOPE * (edges[M1 - 1] - edges[M1 - 2]) * 1e6 > 1.9              # a cycle off shows
