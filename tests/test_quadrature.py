@@ -1,8 +1,14 @@
 """The quadrature bench's own measurements: the four spacings and duty cycles on synthetic edges
 with known skews and duties, the lock count, the worst seed, a failed or unlocked seed, the run
-status from an ngspice log, the code and band a free frequency asks for, and the reference aim."""
+status from an ngspice log, the code and band a free frequency asks for, and the reference aim.
+The seed pipeline's arithmetic: the free frequency over its window, the calibration on fake runs
+(kappa, Kdac over the codes run, the band ratio from either side, the delays), the prediction far
+from the short run, the time step and its cap by corner, the reference's rising edges, duties below
+50 %, a reference cycle of 17 edges, the worst of all four spacings, and one seed's run on a fake
+ngspice pipe (free run, code, aim, figures; its failures failed seeds)."""
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -341,10 +347,11 @@ def test_edge_figures_missing_or_garbled():
     assert r["counts"] == [15] and r["counts_ok"] == 0 and r["locked"] == 0
 
 
-def wave_dict(ref, rise, fall, vdd=0.7, ramp=1 * PS):
+def wave_dict(ref, rise, fall, vdd=0.7, ramp=1 * PS, ref_high=T_REF / 2):
     """Waveforms of the reference pin and the four outputs, each a trapezoid with 1 ps ramps centred
-    on its given rising and falling edges (so each crosses vdd/2 exactly there), on one time axis."""
-    ref_fall = ref + T_REF / 2
+    on its given rising and falling edges (so each crosses vdd/2 exactly there), on one time axis;
+    the reference pin high ref_high after each rising edge."""
+    ref_fall = ref + ref_high
     sig = {"v(ref)": (ref, ref_fall)} | {f"v({o})": (rise[o], fall[o]) for o in q.OUTPUTS}
     t_end = max(ref_fall[-1], max(f[-1] for f in fall.values())) + 100 * PS
     pts = {}
@@ -464,3 +471,302 @@ def test_crossing_fit():
     assert first * 1e12 == pytest.approx(1250.0, rel=0, abs=0.05)
     with pytest.raises(q.BenchError):
         q.crossing_fit(t, diff, 2.0e-9, 2.5e-9)      # two crossings only
+
+
+# ---------------------------------------------------------------- the seed pipeline's arithmetic
+
+VDD = 0.7
+
+
+def clock(t, phase):
+    """A clock between 0 and VDD that rises through VDD/2 where `phase` (cycles) is a whole number."""
+    return VDD / 2 * (1 + np.clip(20 * np.sin(2 * np.pi * phase), -1, 1))
+
+
+def test_free_estimate_known_answer_over_its_window_only():
+    # 3 GHz up to 1.5 ns, 4.1 GHz to 3 ns, 5 GHz after: the window [1.5, 3) ns reads 4.1 GHz
+    t = np.arange(0, 4e-9, 0.5 * PS)
+    a, b = 1.5e-9, 3e-9
+    ph = np.where(t < a, 3e9 * t, np.where(t < b, 3e9 * a + 4.1e9 * (t - a), 3e9 * a + 4.1e9 * (b - a) + 5e9 * (t - b)))
+    assert q.free_estimate(t, VDD, clock(t, ph), a, b) == pytest.approx(4.1e9, rel=1e-6, abs=0)
+    assert q.free_estimate(t, VDD, clock(t, ph), b, 4e-9) == pytest.approx(5e9, rel=1e-6, abs=0)
+
+
+def test_free_estimate_counts_each_rising_edge_once():
+    # 4 GHz at 25 % duty: rising edges only, whole periods between the first and the last
+    t = np.arange(0, 3e-9, 0.5 * PS)
+    duty = np.where(((4e9 * t) % 1.0) < 0.25, VDD, 0.0)
+    assert q.free_estimate(t, VDD, duty, 1.5e-9, 3e-9) == pytest.approx(4e9, rel=1e-3, abs=0)
+
+
+def test_free_estimate_too_few_edges_fails():
+    t = np.arange(0, 3e-9, 0.5 * PS)
+    with pytest.raises(q.BenchError, match="at least 4"):
+        q.free_estimate(t, VDD, clock(t, 2e9 * t), 1.5e-9, 3e-9)          # 3 edges in 1.5 ns
+    with pytest.raises(q.BenchError):
+        q.free_estimate(t, VDD, np.zeros_like(t), 1.5e-9, 3e-9)
+
+
+def test_predict_code_far_from_the_short_run_scales_kdac_by_the_seeds_frequency():
+    cal = {"kappa": 0.91, "kdac": 0.4e6, "band_ratio": 1.02, "f_short": 4.0e9}
+    # 4.4 GHz (10 % above the short run) times kappa 0.91 is 4.004 GHz; 84 MHz down to 3.92 GHz at
+    # 0.44 MHz a LSB (0.4 x 4.4 / 4.0): 191 LSB down (210 with Kdac unscaled, 231 scaled the other way)
+    assert q.predict_code(4.4e9, cal, 26, 500, 3.92e9, 6, 10) == (26, 309)
+    # 3.6 GHz times kappa 1.1 is 3.96 GHz; 80 MHz up to 4.04 GHz at 0.36 MHz a LSB: 222 LSB up
+    cal = {**cal, "kappa": 1.1}
+    assert q.predict_code(3.6e9, cal, 26, 500, 4.04e9, 6, 10) == (26, 722)
+
+
+@pytest.mark.parametrize("corner, fref, step_ps", [("tt", 250e6, 4.2), ("ss", 300e6, 250 / 1.2 / 50.3),
+                                                   ("ff", 200e6, 3.0)])
+def test_time_step_and_its_cap_by_corner(corner, fref, step_ps):
+    # tt: 250 ps / 50.3 = 4.97 ps, capped at 4.2; ss: 208.3 ps / 50.3 = 4.14 ps; ff: 6.2 ps, capped at 3.0
+    step = q.time_step(1 / (16 * fref), q.step_cap_ps(corner, True, {}))
+    assert step * 1e12 == pytest.approx(step_ps, rel=1e-12, abs=0)
+
+
+def test_step_cap_of_a_design_run_only():
+    assert q.step_cap_ps("tt", False, {}) == 4.2 and q.step_cap_ps("ff", False, {}) == 3.0
+    assert q.step_cap_ps("tt", False, {"QUAD_MAX_STEP_PS": "2.5"}) == 2.5
+    assert q.step_cap_ps("ff", True, {"QUAD_MAX_STEP_PS": "2.5"}) == 3.0      # the sign-off keeps its cap
+
+
+def test_reference_source_rises_at_tref0():
+    b = SimpleNamespace(t_ref=4e-9, vdd=VDD, breaks_ps=(60.0, 84.0))
+    assert q.Bench.ref_pulse(b, 1.3e-9) == pytest.approx(
+        [0.0, VDD, 1.3e-9, q.bm.REF_EDGE, q.bm.REF_EDGE, 2e-9 - q.bm.REF_EDGE, 4e-9], rel=1e-12, abs=0)
+    assert q.Bench.bk_pulse(b, 1.3e-9) == pytest.approx([0.0, 1e-3, 1.36e-9, 1e-12, 1e-12, 23e-12, 4e-9],
+                                                       rel=1e-12, abs=0)
+    assert q.Bench.bk_pulse(SimpleNamespace(breaks_ps=None), 1.3e-9) is None
+
+
+def test_lock_figures_read_the_rising_reference_and_output_edges():
+    # the reference pin high 2037 ps (its falling edges 88 ps before a clk_i edge), the outputs'
+    # duties unequal: delays from the rising reference edges, duties of the outputs' rising edges
+    ref, rise, fall = locked_edges(skew_ps=(0.0, 1.5, 0.5, -2.5), duty_pct=(50.0, 52.4, 48.0, 50.5))
+    w = wave_dict(ref, rise, fall, ref_high=T_REF / 2 + 37 * PS)
+    r = q.lock_figures(w, VDD, n_settle=1, n_meas=1)
+    assert r["delays_ps"] == pytest.approx([125.0, 125.0], rel=0, abs=0.01)
+    assert r["duty_pct"] == pytest.approx([50.0, 52.4, 48.0, 50.5], rel=0, abs=0.01)
+    assert r["spacing_errors_ps"] == pytest.approx([1.5, -1.0, -3.0, 2.5], rel=0, abs=0.01)
+
+
+@pytest.mark.parametrize("duty, worst", [((50.0, 51.0, 47.0, 50.0), 3.0), ((53.0, 50.0, 49.0, 50.0), 3.0),
+                                         ((50.0, 50.0, 50.0, 47.5), 2.5), ((47.5, 52.0, 50.0, 50.0), 2.5)])
+def test_duty_row_is_the_largest_distance_from_50_either_side(duty, worst):
+    r = q.quad_figures(*waves(duty_pct=duty), *window())
+    assert r["duty_err_pct"] == pytest.approx(worst, rel=1e-6, abs=0)
+
+
+def test_duty_cycle_by_cycle_below_50():
+    rise, fall = waves()
+    fall["clk_ib"] = fall["clk_ib"].copy()
+    fall["clk_ib"][7] -= 0.1 * T                       # one cycle of clk_ib at 40 %
+    r = q.quad_figures(rise, fall, *window())
+    assert r["duty_err_cycle_pct"] == pytest.approx(10.0, rel=1e-6, abs=0)
+    # clk_ib rises N - 1 times in the window: N - 2 whole cycles, one of them 10 % short
+    assert r["duty_err_pct"] == pytest.approx(10.0 / (N - 2), rel=1e-6, abs=0)
+
+
+def test_a_reference_cycle_of_17_edges_is_not_locked():
+    t_ref = 16 * T
+    ref = 1e-9 + np.arange(4) * t_ref
+    for n17 in (0, 1, 2):                              # 17 edges in one of three cycles, 16 in the others
+        clk = np.concatenate([ref[k] + 30 * PS + np.arange(17 if k == n17 else 16) * t_ref / (17 if k == n17 else 16)
+                              for k in range(3)])
+        counts, ok = q.lock_counts(ref, clk, 0, 3)
+        assert counts == [17 if k == n17 else 16 for k in range(3)] and ok is False
+    fast = 1e-9 + 30 * PS + np.arange(17 * 4) * t_ref / 17
+    assert q.lock_counts(ref, fast, 1, 3) == ([17, 17], False)
+
+
+@pytest.mark.parametrize("skew, errors", [((0.0, 1.0, 2.0, 3.0), [1.0, 1.0, 1.0, -3.0]),
+                                          ((0.0, -3.0, -2.0, -1.0), [-3.0, 1.0, 1.0, 1.0])])
+def test_spacing_row_is_the_worst_of_all_four_spacings(skew, errors):
+    # the worst spacing the last one (clk_qb -> the next clk_i) or the first (clk_i -> clk_q)
+    r = q.quad_figures(*waves(skew_ps=skew), *window())
+    assert [x * 1e12 for x in r["spacing_errors"]] == pytest.approx(errors, rel=0, abs=1e-6)
+    assert r["spacing_err"] * 1e12 == pytest.approx(3.0, rel=1e-6, abs=0)
+
+
+# ---- calibrate on fake runs
+
+F0, KAPPA, KDAC_REL, BAND_RATIO = 4.0e9, 0.995, 4e-4, 1.02
+DELAY, PIN = 100 * PS, 30 * PS        # the pulse centre and the ref pin's edge after the source edge
+
+
+def dk():
+    return SimpleNamespace(nb=6, nd=10, band_bits=[f"b{k}" for k in range(5, -1, -1)],
+                           dac_bits=[f"d{k}" for k in range(9, -1, -1)])
+
+
+def decoded(alters, bits):
+    """The code that alterparam lines set on bits (MSB first)."""
+    v = {ln.split()[1][1:]: int(ln.split()[3]) for ln in alters if ln.startswith("alterparam q")}
+    return sum(v[b] << (len(bits) - 1 - k) for k, b in enumerate(bits))
+
+
+def ramp(t, at, edge=2 * PS):
+    """0 before at, VDD after, through VDD/2 at `at` on a linear edge."""
+    return VDD * np.clip((t - at) / edge + 0.5, 0, 1)
+
+
+def fake_cal_batch(seen, band0, code0, extra_ref=False):
+    """Bench.batch's stand-in for the calibration: a ring of F0 at (band0, code0), Kdac F0 x
+    KDAC_REL a LSB, BAND_RATIO a band (band up: slower), its frequency KAPPA times that after 3.5 ns
+    and 1 % above that after the lock runs' window (9.2 ns); the ref pin's edge PIN and the pulse's centre DELAY after the source edge tref0."""
+    def batch(name, runs):
+        out = {}
+        for tag, alters, t_stop, t_save in runs:
+            band, code = decoded(alters, dk().band_bits), decoded(alters, dk().dac_bits)
+            tref0 = float([ln for ln in alters if "tref0" in ln][0].split()[-1])
+            seen[tag] = (band, code, tref0, t_stop, t_save)
+            t = np.arange(t_save, t_stop, 0.5 * PS)
+            f, k, e = F0 * (1 + KDAC_REL * (code - code0)) * BAND_RATIO ** (band0 - band), 3.5e-9, 9.2e-9
+            ph = np.where(t < k, f * t, f * k + KAPPA * f * (t - k))
+            ph = np.where(t < e, ph, f * k + KAPPA * f * (e - k) + 1.01 * KAPPA * f * (t - e))   # past the window
+            ref = ramp(t, tref0 + PIN)
+            if extra_ref:
+                ref = ref - ramp(t, tref0 + PIN + 0.2e-9) + ramp(t, tref0 + PIN + 0.3e-9)
+            pulse = ramp(t, tref0 + DELAY - 20 * PS) - ramp(t, tref0 + DELAY + 20 * PS)
+            out[tag] = ({"time": t, "v(clk_i)": clock(t, ph), "v(ref)": ref, "v(pulse)": pulse}, None)
+        return out
+    return batch
+
+
+def cal_bench(band0=26, code0=471, extra_ref=False):
+    seen = {}
+    b = q.Bench.__new__(q.Bench)
+    b.band0, b.code0, b.vdd, b.fref, b.t_ref = band0, code0, VDD, 250e6, 4e-9
+    b.dk, b.sigmas, b.log = dk(), np.zeros(0), lambda s: None
+    b.batch = fake_cal_batch(seen, band0, code0, extra_ref)
+    return b, seen
+
+
+def test_calibrate_known_answers():
+    b, seen = cal_bench()
+    cal = b.calibrate()
+    # the runs: the long one with its edge after the window (1.2 + 4 + 4 ns + 0.05 ns), code +-64, band + 1
+    assert seen["cal_long"][:3] == (26, 471, pytest.approx(9.25e-9, rel=1e-12, abs=0))
+    assert seen["cal_lo"][:2] == (26, 407) and seen["cal_hi"][:2] == (26, 535) and seen["cal_band"][:2] == (27, 471)
+    assert cal["f_short"] == pytest.approx(F0, rel=1e-6, abs=0)
+    assert cal["f_window"] == pytest.approx(F0 * KAPPA, rel=1e-6, abs=0)
+    assert cal["kappa"] == pytest.approx(KAPPA, rel=1e-6, abs=0)
+    assert cal["kdac"] == pytest.approx(F0 * KDAC_REL, rel=1e-4, abs=0)          # 1.6 MHz a LSB
+    assert cal["band_ratio"] == pytest.approx(BAND_RATIO, rel=1e-6, abs=0)
+    assert cal["delay"] == pytest.approx(DELAY, rel=1e-6, abs=0)
+    assert cal["pin_delay"] == pytest.approx(PIN, rel=1e-6, abs=0)
+
+
+def test_calibrate_at_the_top_band_and_near_the_dacs_end():
+    # band 63: the band ratio from band 62 (faster); code 1000: Kdac over 936 .. 1023 (87 LSB)
+    b, seen = cal_bench(band0=63, code0=1000)
+    cal = b.calibrate()
+    assert seen["cal_band"][:2] == (62, 1000) and seen["cal_lo"][:2] == (63, 936) and seen["cal_hi"][:2] == (63, 1023)
+    assert cal["band_ratio"] == pytest.approx(BAND_RATIO, rel=1e-6, abs=0)
+    assert cal["kdac"] == pytest.approx(F0 * KDAC_REL, rel=1e-4, abs=0)
+
+
+def test_calibrate_fails_on_two_reference_edges_or_a_falling_kdac(monkeypatch):
+    b, _ = cal_bench(extra_ref=True)
+    with pytest.raises(q.BenchError, match="one each"):
+        b.calibrate()
+    monkeypatch.setattr(sys.modules[__name__], "KDAC_REL", -4e-4)
+    b, _ = cal_bench()
+    with pytest.raises(q.BenchError, match="Kdac"):
+        b.calibrate()
+
+
+# ---- one seed's run on a fake ngspice pipe
+
+class FakePipe:
+    """NgPipe's stand-in: the free run's, the halted run's and the lock run's waveforms by tag."""
+
+    def __init__(self, plan):
+        self.plan, self.setups, self.refs, self.trans = plan, [], [], []
+
+    def __call__(self, folder, env, text):
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def setup(self, alters, saves):
+        self.setups.append(list(alters))
+
+    def tran(self, step, t_stop, t_save):
+        self.trans.append((step, t_stop, t_save))
+
+    def tran_halted(self, step, t_stop, t_save, t_halt):
+        self.trans.append((step, t_stop, t_save, t_halt))
+        return t_halt + 0.3 * PS
+
+    def waves(self, tag, vectors):
+        return self.plan[tag.split("_")[0]]
+
+    def alter_reference(self, ref, bk=None):
+        self.refs.append((ref, bk))
+
+    def resume_to_end(self):
+        pass
+
+    def take_cpu(self):
+        return 1.0
+
+    def op_seconds(self):
+        return 0.25
+
+
+P_AIM = 246 * PS          # the halted run's period: upward stage-0 crossings at 0.31 ns + k P_AIM
+
+
+def plan(f_free=4.1e9, p_aim=P_AIM):
+    t = np.arange(0, q.T_FREE, 0.5 * PS)
+    ta = np.arange(0, q.T_AIM + 1 * PS, 0.5 * PS)
+    diff = 0.2 * np.sin(2 * np.pi * (ta - 0.31e-9) / p_aim)
+    lock = wave_dict(*locked_edges(skew_ps=(0.0, 2.0, 0.0, 0.0)))
+    return {"free": {"time": t, "v(clk_i)": clock(t, f_free * t)},
+            "aim": {"time": ta, "v(p0)": 0.45 + diff / 2, "v(n0)": 0.45 - diff / 2}, "lock": lock}
+
+
+def seed_bench(tmp_path):
+    b = q.Bench.__new__(q.Bench)
+    b.folders, b.env, b.text, b.saves, b.step = [tmp_path], {}, "", [], 4.2e-12
+    b.fref, b.t_ref, b.vdd, b.band0, b.code0 = 250e6, 4e-9, VDD, 26, 471
+    b.dk, b.sigmas, b.part_cpu, b.breaks_ps = dk(), np.zeros(0), {}, None
+    b.n_settle, b.n_meas = 1, 1
+    b.cal = {"kappa": 0.99, "kdac": 0.4e6, "band_ratio": 1.02, "f_short": 4.0e9, "delay": DELAY, "pin_delay": PIN}
+    return b
+
+
+def test_seed_run_free_run_prediction_aim_and_figures(monkeypatch, tmp_path):
+    pipe = FakePipe(plan())
+    monkeypatch.setattr(q, "NgPipe", pipe)
+    r = seed_bench(tmp_path).seed_run(5)
+    # the free run from the preset: 4.1 GHz; times kappa 4.059 GHz, 59 MHz fast at 0.41 MHz a LSB
+    assert pipe.trans[0][1:] == (q.T_FREE, q.FIT_AIM)
+    assert (decoded(pipe.setups[0], dk().band_bits), decoded(pipe.setups[0], dk().dac_bits)) == (26, 471)
+    assert r["f_free_ghz"] == pytest.approx(4.1, rel=1e-6, abs=0)
+    assert (r["band"], r["code"]) == (26, 327)
+    assert (decoded(pipe.setups[1], dk().band_bits), decoded(pipe.setups[1], dk().dac_bits)) == (26, 327)
+    # the aim: the first upward crossing after the halt + 5 ps + the delay (1.3053 ns) is 1.54 ns
+    assert pipe.trans[1][3] == q.T_AIM
+    assert r["tref0"] == pytest.approx(1.54e-9 - DELAY, rel=0, abs=0.05 * PS)
+    ref, bk = pipe.refs[0]
+    assert ref[:3] == pytest.approx([0.0, VDD, 1.44e-9], rel=0, abs=0.05 * PS) and bk is None
+    assert r["f_aim_ghz"] == pytest.approx(1 / 0.246, rel=1e-4, abs=0)
+    assert r["locked"] == 1 and r["spacing_err_ps"] == pytest.approx(2.0, rel=0, abs=0.01)
+
+
+def test_seed_run_failures_are_failed_seeds(monkeypatch, tmp_path):
+    # a free run with three clk_i edges after FIT_FROM: no code, a failed seed (not an exception)
+    monkeypatch.setattr(q, "NgPipe", FakePipe(plan(f_free=2e9)))
+    r = seed_bench(tmp_path).seed_run(5)
+    assert r[0] is None and r[1].startswith("seed 5: ") and "clk_i" in r[1]
+    # a halted run with one upward crossing to aim from: failed, with the predicted band and code
+    monkeypatch.setattr(q, "NgPipe", FakePipe(plan(p_aim=900 * PS)))
+    r = seed_bench(tmp_path).seed_run(7)
+    assert r[0] is None and r[1].startswith("seed 7 (band 26, code 327): aim_reference")
