@@ -1,5 +1,7 @@
 """The ring bench's settled sweep (benches/ring.py): the segment reader, the settled check and the
-schedule, on edges and periods with known answers."""
+schedule, on edges and periods with known answers; sweep() on fake readings (an unsettled point,
+either way and at the mid code, fails the bench; the worst change; the DAC-gain runs' codes) and the
+segment deck's band and DAC pins, each driven by its own bit."""
 import math
 import sys
 from pathlib import Path
@@ -181,3 +183,111 @@ def test_read_segments_from_a_wave_file(tmp_path):
     path.write_text("\n".join(r.rsplit(" ", 1)[0] for r in rows) + "\n")
     with pytest.raises(m.MeasureError):
         ring.read_segments(path, bounds, 5e-9 - 1e-12, vdd=0.7)
+
+
+# ---- sweep(): where the settled check is judged, on fake readings
+
+BANDS3 = [0, 1, 2]
+
+
+def f_of(band, code):
+    """A fake band table (Hz): 5.0 - 0.4 band GHz at code 0, 0.6 GHz more at 1023; the mid code off
+    the line between them (band 2 at 512: 4.6 GHz, not 4.5)."""
+    if (band, code) == (2, 512):
+        return 4.6e9
+    return (5.0 - 0.4 * band + 0.6 * code / 1023) * 1e9
+
+
+def fake_sweep(monkeypatch, changes=None):
+    """ring.settled_sweep replaced: a reading a point of the sweep's order, each with its change (%)
+    and settled as segment_reading judges it; changes: {(band, code): change_pct}."""
+    changes = changes or {}
+    seen = {}
+
+    def settled_sweep(run, header, netlist, temp, wmult, env, vdd, order, period, waves):
+        seen["order"] = order
+        out = {}
+        for b, c in order:
+            ch = changes.get((b, c), 0.01)
+            out[(b, c)] = (f_of(b, c), ch, abs(ch) <= ring.SETTLE_TOL_PCT, {"change_pct": ch})
+        return out, [(3e-12, [])]
+    monkeypatch.setattr(ring, "settled_sweep", settled_sweep)
+    return seen
+
+
+def sweep3(tmp_path, fref=4.5e9 / 16, kdac_runs=False):
+    return ring.sweep(tmp_path, "* h", "* n", 25.0, 1.0, {}, 0.7, fref, BANDS3, period_63_0, tmp_path, kdac_runs)
+
+
+@pytest.mark.parametrize("change", [0.06, -0.06])
+def test_sweep_fails_on_one_unsettled_point_either_way(monkeypatch, tmp_path, capsys, change):
+    fake_sweep(monkeypatch, {(1, 1023): change})
+    with pytest.raises(ring.BenchError, match=r"1 readings not settled .*\(1, 1023\)"):
+        sweep3(tmp_path)
+    assert "unsettled reading: band 1 code 1023" in capsys.readouterr().err
+
+
+def test_sweep_fails_on_an_unsettled_mid_code_point(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch, {(2, 512): 0.2, (0, 0): -0.051})
+    with pytest.raises(ring.BenchError, match="2 readings not settled"):
+        sweep3(tmp_path)
+
+
+def test_sweep_settled_figures(monkeypatch, tmp_path):
+    seen = fake_sweep(monkeypatch, {(0, 0): 0.03, (1, 1023): -0.045, (2, 512): 0.05})
+    figures, full, diag = sweep3(tmp_path)
+    assert seen["order"] == ring.sweep_order(BANDS3)
+    assert figures["settle_change_max_pct"] == pytest.approx(0.05, rel=1e-12, abs=0)
+    assert full[2][512] == 4.6e9 and diag[1][1023]["change_pct"] == -0.045
+    # the target from codes 0 and 1023 only: band 2 spans 4.2 .. 4.8 GHz, 4.5 GHz at code 511.5
+    assert (figures["target_band"], figures["target_code"], figures["target_covered"]) == (2, 512, 1)
+    assert "kdac_mhz_per_lsb" not in figures
+
+
+def test_sweep_worst_change_is_the_largest_either_way(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch, {(0, 0): 0.03, (1, 1023): -0.045})
+    assert sweep3(tmp_path)[0]["settle_change_max_pct"] == pytest.approx(0.045, rel=1e-12, abs=0)
+
+
+def test_sweep_dac_gain_runs_about_the_target_code(monkeypatch, tmp_path):
+    fake_sweep(monkeypatch)
+    asked = []
+
+    def read_run(waves, band, code, t_stop, step, vdd, cycles=None):
+        asked.append((band, code))
+        return f_of(band, code), 1e-3 * code / 1000, {}
+    monkeypatch.setattr(ring, "simulate", lambda *a: None)
+    monkeypatch.setattr(ring, "deck_text", lambda *a: "* the DAC-gain runs' deck")
+    monkeypatch.setattr(ring, "read_run", read_run)
+    figures = sweep3(tmp_path, kdac_runs=True)[0]
+    assert asked == [(2, 496), (2, 528)]
+    assert figures["kdac_mhz_per_lsb"] == pytest.approx(600 / 1023, rel=1e-9, abs=0)
+    assert figures["power_mw"] == pytest.approx(0.528, rel=1e-12, abs=0)          # the upper run's
+    # near the DAC's ends the two runs keep 32 codes apart inside it: band 0 at 5.595 GHz (code 1014),
+    # band 2 at 4.205 GHz (code 9)
+    for fref, want in ((5.595e9 / 16, [(0, 991), (0, 1023)]), (4.205e9 / 16, [(2, 0), (2, 32)])):
+        asked.clear()
+        sweep3(tmp_path, fref=fref, kdac_runs=True)
+        assert asked == want
+
+
+# ---- the segment deck's band and DAC pins
+
+def test_segment_deck_drives_each_pin_with_its_own_bit(tmp_path):
+    netlist = "\n".join((ring.ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in ring.LEAVES)
+    base = ring.deck_text("* header\n.param vdd=0.7", netlist, 25.0, 1.0, [], tmp_path)
+    # band 48 (110000) then 3 (000011); code 512 (1000000000) then 1 (0000000001), switching at 1 ns
+    text, bounds = ring.segment_deck(base, 3e-12, [(48, 512, 5, 1e-9), (3, 1, 6, 2e-9)], tmp_path / "w.txt")
+    pwl = {ln.split()[0]: ln for ln in text.splitlines() if " pwl(" in ln}
+    fall, rise = "pwl(0.000p {1*vdd} 1000.000p {1*vdd} 1020.000p {0*vdd})", "pwl(0.000p {0*vdd} 1000.000p {0*vdd} 1020.000p {1*vdd})"
+    assert pwl["Vb5"] == "Vb5 b5 0 " + fall and pwl["Vb4"] == "Vb4 b4 0 " + fall
+    assert pwl["Vb3"] == "Vb3 b3 0 pwl(0.000p {0*vdd})" and pwl["Vb2"] == "Vb2 b2 0 pwl(0.000p {0*vdd})"
+    assert pwl["Vb1"] == "Vb1 b1 0 " + rise and pwl["Vb0"] == "Vb0 b0 0 " + rise
+    assert pwl["Vd9"] == "Vd9 d9 0 " + fall and pwl["Vd0"] == "Vd0 d0 0 " + rise
+    assert all(pwl[f"Vd{k}"] == f"Vd{k} d{k} 0 pwl(0.000p {{0*vdd}})" for k in range(1, 9))
+    assert len(pwl) == ring.NB + ring.ND and not any(f"{{q{n}*vdd}}" in text for n in ("b5", "b0", "d9", "d0"))
+    # the pins reach the ring in the order of its ports: b5 .. b0, d9 .. d0
+    xr = [ln for ln in text.splitlines() if ln.startswith("xr ")][0].split()
+    assert xr[12:28] == [f"b{k}" for k in range(5, -1, -1)] + [f"d{k}" for k in range(9, -1, -1)]
+    assert bounds == [(48, 512, 5, 0.0, 1e-9), (3, 1, 6, 1e-9, pytest.approx(3e-9, rel=1e-12, abs=0))]
+    assert "\ntran 3.000p 3000.0p 0 3.000p\n" in text
