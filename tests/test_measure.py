@@ -794,6 +794,33 @@ def test_unwrap_delays_as_many_each_side_of_the_edge(order):
     assert got["phase_ok"] == 1 and got["counts_ok"] == 0
 
 
+@pytest.mark.parametrize("centre", [62.5, 187.5])
+def test_unwrap_delays_away_from_the_edge_are_kept(centre):
+    # delays spread 40 ps about a quarter (and three quarters) of the period: nothing wraps
+    raw = centre + np.array([-20.0, 5.0, 20.0, -7.5, 0.0])
+    d, med = m.unwrap_delays(raw * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx(raw, rel=0, abs=1e-9) and med * 1e12 == pytest.approx(centre, rel=0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unwrap_delays_a_drift_through_the_edge_either_way(order):
+    # the phase moves 5 ps a cycle through a clk_i edge, later (order 1) or earlier (-1): the
+    # delays run on through it, 20 ps peak to peak, their median on the edge (0)
+    raw = np.array([240.0, 245.0, 0.0, 5.0, 10.0])[::order]
+    d, med = m.unwrap_delays(raw * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx(np.array([-10.0, -5.0, 0.0, 5.0, 10.0])[::order], rel=0, abs=1e-9)
+    assert med == pytest.approx(0.0, abs=1e-21) and np.ptp(d) * 1e12 == pytest.approx(20.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("periods", [-2, -1, 1, 3])
+def test_unwrap_delays_whole_periods_off_are_brought_back(periods):
+    # the same delays whole periods later or earlier (either sign): the result in [0, t_out), the
+    # spacings kept to the last digit
+    raw = np.array([100.0, 103.0, 98.0, 101.5])
+    d, med = m.unwrap_delays((raw + periods * 250.0) * 1e-12, T_OUT)
+    assert d * 1e12 == pytest.approx(raw, rel=0, abs=1e-9) and med * 1e12 == pytest.approx(100.75, rel=0, abs=1e-9)
+
+
 def test_unwrap_delays_bad_inputs_fail():
     for delays, t_out in ((np.array([]), T_OUT), (np.array([1e-12, np.nan]), T_OUT), (np.array([1e-12]), 0.0),
                           (np.array([1e-12]), -T_OUT), (np.array([1e-12]), float("nan"))):
