@@ -1,7 +1,9 @@
 """The pulse-share bench's measurements (benches/pulse_share.py): a trapezoid pulse and clock with
 known edges (width, centre, clock place, in both signs), a sine with a known period, the timing
 error at a pulse, beta from known error sequences (early and late, unequal), and missing or
-garbled inputs, which must fail."""
+garbled inputs, which must fail; the helpers' known answers (crossings each way, the first edge
+strictly after, the pulse after t_from with a clock leading its rise, the last 16 free periods, the
+timing error's window, the bits LSB first, the log's errors and end time)."""
 import sys
 from pathlib import Path
 
@@ -167,3 +169,92 @@ def test_ring_osc_copy_brings_vbn_out():
     text = ps.ring_osc_vbn()
     assert ".subckt ring_osc_vbn " in text
     assert "+ vbn vdd vss params: wmult=1" in text
+
+
+# ---- the helpers' known answers
+
+def test_crossings_each_direction_interpolated():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * PS
+    v = np.array([-1.0, 1.0, -1.0, 3.0, 3.0])
+    assert ps.crossings(t, v, 0.0, "rise") / PS == pytest.approx([0.5, 2.25], rel=0, abs=1e-9)
+    assert ps.crossings(t, v, 0.0, "fall") / PS == pytest.approx([1.5], rel=0, abs=1e-9)
+    assert ps.crossings(t, v, 0.0, "both") / PS == pytest.approx([0.5, 1.5, 2.25], rel=0, abs=1e-9)
+    assert ps.crossings(t, v, 2.0, "rise") / PS == pytest.approx([2.75], rel=0, abs=1e-9)    # at its level
+    for bad in ((t[:1], v[:1]), (t, v[:4]), (t.reshape(5, 1), v.reshape(5, 1))):
+        with pytest.raises(ps.MeasureError):
+            ps.crossings(*bad, 0.0, "rise")
+
+
+def test_first_after_is_strictly_after():
+    times = np.array([1.0, 2.0, 3.0])
+    assert ps.first_after(times, 2.0, "edge") == 3.0 and ps.first_after(times, 0.5, "edge") == 1.0
+    with pytest.raises(ps.MeasureError, match="no edge after"):
+        ps.first_after(times, 3.0, "edge")
+
+
+def test_pulse_at_the_first_pulse_after_t_from_and_a_clock_that_leads_its_rise():
+    t = np.arange(0, 800 * PS, 0.1 * PS)
+    pulse = trapezoid(t, 80 * PS, 120 * PS) + trapezoid(t, 375 * PS, 425 * PS)      # 40 ps at 100, 50 ps at 400
+    clk = trapezoid(t, 60 * PS, 160 * PS) + trapezoid(t, 370 * PS, 470 * PS)        # the second 5 ps before its rise
+    p = ps.pulse_at(t, pulse, clk, VDD, 200 * PS)
+    assert (p["rise"] / PS, p["fall"] / PS) == (pytest.approx(375.0, abs=0.01), pytest.approx(425.0, abs=0.01))
+    assert p["width"] / PS == pytest.approx(50.0, abs=0.01) and p["centre"] / PS == pytest.approx(400.0, abs=0.01)
+    assert p["clk_minus_centre"] / PS == pytest.approx(-30.0, abs=0.01)
+    p = ps.pulse_at(t, pulse, clk, VDD, 0.0)
+    assert p["width"] / PS == pytest.approx(40.0, abs=0.01) and p["clk_minus_centre"] / PS == pytest.approx(-40.0, abs=0.01)
+
+
+def test_free_period_the_last_16_before_the_end():
+    # 240 ps to 4.5 ns, 250 ps to 9 ns, 300 ps after: the last 16 periods before 8.9 ns are 250 ps
+    t = np.arange(0, 10e-9, 0.5 * PS)
+    a, b = 4.5e-9, 9e-9
+    ph = np.where(t < a, t / 240e-12, np.where(t < b, a / 240e-12 + (t - a) / 250e-12,
+                                               a / 240e-12 + (b - a) / 250e-12 + (t - b) / 300e-12))
+    x = 0.15 * np.sin(2 * np.pi * ph)
+    assert ps.free_period(t, x, 8.9e-9) / PS == pytest.approx(250.0, abs=0.01)
+    assert ps.free_period(t, x, 4.4e-9) / PS == pytest.approx(240.0, abs=0.01)
+
+
+@pytest.mark.parametrize("e_ps, want_ps", [(-60.0, -60.0), (-65.0, 60.0), (40.0, 40.0), (60.0, 60.0)])
+def test_timing_error_reads_the_first_crossing_after_2_25_periods_before(e_ps, want_ps):
+    # crossings (either way) every half period, one at tp - 2 T0 + e: the first after tp - 562.5 ps
+    t0, tp = 250 * PS, 2.0e-9
+    t = np.arange(0, 3e-9, 0.1 * PS)
+    x = 0.15 * np.sin(2 * np.pi * (t - (tp - 2 * t0 + e_ps * PS)) / t0)
+    assert ps.timing_error(t, x, tp, t0) / PS == pytest.approx(want_ps, abs=0.01)
+
+
+def test_bits_numbered_from_the_lsb():
+    assert ps.bits("t", 16, 5) == "".join(f"Vt{k} t{k} 0 {{vdd*{int(k == 4)}}}\n" for k in range(5))
+    text = ps.bits("b", 27, 6)                                          # 011011
+    assert [ln.split()[1] for ln in text.splitlines() if ln.endswith("{vdd*1}")] == ["b0", "b1", "b3", "b4"]
+    assert ps.bits("d", 512, 10, node="x").splitlines()[9] == "Vd9 x9 0 {vdd*1}"
+
+
+def test_pg_line_of_each_design():
+    assert ps.pg_line("present") == "xpg ref t4 t3 t2 t1 t0 pulse clk_bb vpg 0 pulse_gen"
+    assert ps.pg_line("candidate") == "xpg ref t4 t3 t2 t1 t0 vbn b5 b4 b3 b2 b1 b0 pulse clk_bb vpg 0 pulse_gen"
+
+
+@pytest.mark.parametrize("text", ["fatal error: no such model\n", "tran simulation(s) aborted\n",
+                                  "Error: unknown subckt\n", "  ERROR while parsing\n"])
+def test_check_log_fails_on_an_error_or_an_abort(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: deck\n" + text)
+    with pytest.raises(ps.MeasureError):
+        ps.check_log(log, 10e-9, 10e-9)
+
+
+def test_check_log_end_time_tolerance(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: deck\n")
+    ps.check_log(log, 10e-9, 10e-9 - 0.5 * PS)                          # within 1 ps (and 1e-6) of the stop
+    with pytest.raises(ps.MeasureError, match="ended at"):
+        ps.check_log(log, 10e-9, 10e-9 - 2 * PS)
+
+
+def test_delay_deck_reference_at_the_given_frequency():
+    text, t_stop = ps.delay_deck("present", 27, 0.35, 250e6)
+    assert "Vrs rs 0 pulse({vdd} 0 0.3n 18p 18p 1.982e-09 4e-09)\n" in text
+    assert t_stop == pytest.approx(0.3e-9 + 1.6 / 250e6, rel=1e-12, abs=0)
+    assert "Vbn vbn 0 0.35\n" in text and ps.bits("b", 27, 6) in text and ps.bits("t", ps.TCODE, 5) in text

@@ -3,7 +3,10 @@ a fake that writes known waveforms: a free ring of 250 ps (vbn 0.35 V), a pulse_
 centred 60 ps after the reference edge, 40 ps wide, clk_bb 5 ps after its centre, 10 uA from its
 supply; in the three locked runs the ring's timing error at each pulse is given (the fake reads the
 reference edges and the step from the deck it is handed), so that the null, its spread and beta
-early (0.40) and late (0.75) are known. The aims at their edges, in both orders."""
+early (0.40) and late (0.75) are known. The aims at their edges, in both orders. A second fake
+whose free period changes before its last 16 periods, whose errors, pulse widths, clock places
+differ pulse by pulse and whose supply current rises with time: the figures of pulse M1-1, the
+supply over its reference cycle."""
 import json
 import re
 import sys
@@ -221,3 +224,93 @@ def test_condition_with_a_one_row_free_run_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ps, "setup", lambda *a: VDD)
     with pytest.raises(ps.MeasureError):
         ps.condition("present", "tt", 25, "share", M1, tmp_path)
+
+
+# ---- a condition on fakes that are not flat: the free ring's period changes before its last 16
+# periods, the timing errors differ pulse by pulse, as do the pulses' widths and clk_bb's places,
+# and pulse_gen's supply current rises with time
+
+R0U = [5.0, 3.0, 2.0, 1.5, 1.2, 0.9, 1.3, 0.7, 1.4, 0.6, 0.2, 0.8]
+EPU = R0U[:M1] + [R0U[M1] - 10.0, R0U[M1 + 1] - 6.0]
+EMU = R0U[:M1] + [R0U[M1] + 10.0, R0U[M1 + 1] + 2.5]
+I0, DI = 10e-6, 0.5e-6 / 1e-9          # the supply current: 10 uA at 0, 0.5 uA more a ns
+
+
+def uneven_pulses(t, centres):
+    """Pulse k 40 + 0.5 k ps wide, clk_bb rising 5 + 0.2 k ps after its centre."""
+    pulse, clk = np.zeros_like(t), np.zeros_like(t)
+    for k, c in enumerate(centres):
+        w, ck = WIDTH + 0.5 * k * PS, CLK_AFTER + 0.2 * k * PS
+        pulse += trapezoid(t, c - w / 2, c + w / 2)
+        clk += trapezoid(t, c + ck, c + ck + 100 * PS)
+    return pulse, clk
+
+
+class UnevenNgspice(FakeNgspice):
+    def __init__(self):
+        super().__init__({"r0": R0U, "rp": EPU, "rm": EMU})
+        self.edges = {}
+
+    def __call__(self, folder, deck, t_stop, names):
+        run = Path(folder).name
+        d = super().__call__(folder, deck, t_stop, names)
+        t = d["time"]
+        if "i(vpg)" in d:
+            d["i(vpg)"] = -(I0 + DI * t)
+        if run == "free":                     # 240 ps up to 5 ns, then 250 ps (T0)
+            ph = np.where(t < 5e-9, t / (240 * PS), 5e-9 / (240 * PS) + (t - 5e-9) / T0)
+            x = 0.3 * np.sin(2 * np.pi * ph)
+            d["v(p0)"], d["v(n0)"] = 0.5 + x / 2, 0.5 - x / 2
+        elif run == "delay":
+            fr = 1 / float(re.search(r"pulse\(\{vdd\} 0 0\.3n 18p 18p \S+ (\S+)\)", deck)[1])
+            d["v(pulse)"], d["v(clk_bb)"] = uneven_pulses(t, [0.3e-9 + DELAY, 0.3e-9 + 1 / fr + DELAY])
+            self.edges[run] = [0.3e-9, 0.3e-9 + 1 / fr]
+        else:
+            # the reference edges as the base fake places them (the step runs' from the switch on)
+            a = re.search(r"Vra rsa 0 pulse\(\{vdd\} 0 (\S+) 18p 18p \S+ (\S+)\)", deck)
+            tdb = float(re.search(r"Vrb rsb 0 pulse\(\{vdd\} 0 (\S+) ", deck)[1])
+            sw = float(re.search(r"\(time > (\S+)\)", deck)[1])
+            tdref, tref = float(a[1]), float(a[2])
+            self.edges[run] = [(tdb if tdref + k * tref > sw else tdref) + k * tref for k in range(len(self.e[run]))]
+            d["v(pulse)"], d["v(clk_bb)"] = uneven_pulses(t, [e + DELAY for e in self.edges[run]])
+        return d
+
+
+@pytest.fixture
+def uneven(monkeypatch):
+    f = UnevenNgspice()
+    monkeypatch.setattr(ps, "run_ngspice", f)
+    monkeypatch.setattr(ps, "setup", lambda *a: VDD)
+    return f
+
+
+def test_uneven_condition_t0_over_the_last_16_free_periods(uneven, tmp_path):
+    res = ps.condition("present", "tt", 25, "full", M1, tmp_path)
+    assert res["t0_ps"] == pytest.approx(250.0, rel=1e-6, abs=0)
+    assert res["fref_null_mhz"] == pytest.approx(250.0, rel=1e-6, abs=0)
+
+
+def test_uneven_condition_reads_pulse_m1_minus_1(uneven, tmp_path):
+    res = ps.condition("present", "tt", 25, "full", M1, tmp_path)
+    assert res["e_r0_ps"] == pytest.approx(R0U, abs=0.01)
+    assert res["e_null_ps"] == pytest.approx(0.6, abs=0.01)
+    assert res["e_null_spread_ps"] == pytest.approx(0.8, abs=0.01)          # pulses 7..9: 0.7, 1.4, 0.6
+    assert res["pulse_width_ps"] == pytest.approx(44.5, abs=0.01)           # pulse 9
+    assert res["pulse_share_pct"] == pytest.approx(44.5 / 250 * 100, abs=0.005)
+    assert res["clk_minus_pulse_centre_ps"] == pytest.approx(6.8, abs=0.01)
+    assert res["beta_early"] == pytest.approx(0.40, abs=0.002) and res["beta_late"] == pytest.approx(0.75, abs=0.002)
+
+
+def test_uneven_condition_supply_over_the_cycle_before_pulse_m1_minus_1(uneven, tmp_path):
+    res = ps.condition("present", "tt", 25, "full", M1, tmp_path)
+    e = uneven.edges["r0"]
+    assert res["supply_ua"] == pytest.approx((I0 + DI * (e[M1 - 2] + e[M1 - 1]) / 2) * 1e6, rel=1e-5, abs=0)
+
+
+def test_uneven_share_mode_reads_the_second_pulse_and_its_cycle(uneven, tmp_path):
+    res = ps.condition("present", "tt", 25, "share", M1, tmp_path)
+    assert res["ref_to_pulse_centre_ps"] == pytest.approx(60.0, abs=0.01)    # from the first pulse
+    assert res["pulse_width_ps"] == pytest.approx(40.5, abs=0.01)           # the second
+    assert res["clk_minus_pulse_centre_ps"] == pytest.approx(5.2, abs=0.01)
+    e = uneven.edges["delay"]
+    assert res["supply_ua"] == pytest.approx((I0 + DI * (e[0] + e[1]) / 2) * 1e6, rel=1e-4, abs=0)
