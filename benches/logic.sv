@@ -21,7 +21,11 @@
 //                 after en, never high while en is low, and div8 counted (the count moving) before
 //                 the band search's first sample
 //   calibration   the detector-offset calibration after the lock flag: the trim that leaves at most
-//                 one trim step plus 1 ps of offset, the lock flag never dropping, cal_done
+//                 one trim step plus 1 ps of offset, the lock flag never dropping, cal_done; the
+//                 successive approximation's trials (counts) at most NT + 1 = 6 and its length from
+//                 the edge that enters CAL_SET to cal_done n x 4615 + 257 reference cycles exactly
+//                 (n trials of CAL_SETTLE + 1 + 256 + SETTLE + CAL_WIN + 4 at the reset values, then
+//                 one more settle)
 //   calibration_neg  the same with the detector's null 7 ps early and beta 0.6 early, 0.4 late
 //   loss_relock   the reference moves by +4 % after lock: lol, then a new lock in another band
 //   cal_fail_low  a reference of 150 MHz (2.4 GHz out, below every band): cal_fail, no lock, the ring
@@ -93,6 +97,19 @@ module logic_bench;
         w0_edge = u.n_ref + 1;
         w0_count = u.u_ctrl.count;
       end
+    end
+  end
+
+  // calibration watch: reference edges at which the sequencer was in CAL_SET, CAL_AVG or CAL_CNT
+  // (sampled at the falling edges, as the den watch), and the trials (entries to CAL_CNT)
+  bit cal_watch = 1'b0;
+  int n_cal_edges = 0, n_cal_trials = 0;
+  logic [3:0] cal_st_prev = '0;
+  always @(negedge u.ref_clk) begin
+    if (cal_watch) begin
+      if (u.u_ctrl.state inside {4'd7, 4'd8, 4'd9}) n_cal_edges++;
+      if (u.u_ctrl.state == 4'd9 && cal_st_prev != 4'd9) n_cal_trials++;
+      cal_st_prev = u.u_ctrl.state;
     end
   end
 
@@ -323,16 +340,29 @@ module logic_bench;
   task automatic case_calibration();
     bit got, dropped;
     real e_res, step;
+    int t_trial;
     logic [DW-1:0] r;
     u.reset_pulse();
     wait_lock(2000, got);
     check(got, "lock flag before the calibration");
     dropped = 1'b0;
+    n_cal_edges = 0;
+    n_cal_trials = 0;
+    cal_st_prev = u.u_ctrl.state;
+    cal_watch = 1'b1;
     for (int i = 0; i < 400000; i++) begin
       u.cycles(1);
       if (u.lock !== 1'b1) dropped = 1'b1;
       if (u.u_ctrl.u_seq.cal_done === 1'b1) break;
     end
+    u.cycles(1);  // the falling edge after the one that raised cal_done: the watch has seen it all
+    cal_watch = 1'b0;
+    t_trial = (CAL_SETTLE + 1) + (1 << CAL_AVG_LOG2) + int'(R_SETTLE) + int'(R_CAL_WIN) + 4;
+    check(n_cal_trials >= 1 && n_cal_trials <= NT + 1,
+          $sformatf("%0d trials of the successive approximation (1 to NT + 1 = %0d)", n_cal_trials, NT + 1));
+    check(n_cal_edges == n_cal_trials * t_trial + CAL_SETTLE + 1,
+          $sformatf("%0d reference cycles from CAL_SET to cal_done (%0d x %0d + %0d = %0d)", n_cal_edges,
+                    n_cal_trials, t_trial, CAL_SETTLE + 1, n_cal_trials * t_trial + CAL_SETTLE + 1));
     u.reg_read(A_STATUS, r);
     check(r[8] === 1'b1, $sformatf("cal_done (STATUS %h)", r));
     check(!dropped, "lock flag held through the calibration");
@@ -342,7 +372,8 @@ module logic_bench;
     check(absr(e_res) <= step + 1.0,
           $sformatf("trim %0d leaves %.2f ps of detector offset (at most one step %.2f + 1 ps)", u.trim, e_res, step));
     u.reg_read(A_CAL_CODE, r);
-    $display("# calibration: trim %0d, tracked code %0d, %.1f us", u.trim, r, now_ns() * 1.0e-3);
+    $display("# calibration: trim %0d, tracked code %0d, %0d trials, %0d cycles from CAL_SET to cal_done, %.1f us",
+             u.trim, r, n_cal_trials, n_cal_edges, now_ns() * 1.0e-3);
   endtask
 
   task automatic case_loss_relock();

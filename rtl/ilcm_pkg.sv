@@ -91,6 +91,9 @@ package ilcm_pkg;
   localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone
   localparam int CAL_SETTLE = 256; // reference cycles for the loop to settle after a trim step
+  localparam int CAL_FAST = 128;   // of them, the first at GAIN_ACQ (the slew to the new trial's
+                                   // null), then the gain halves every CAL_GEAR_STEP down to GAIN_TRK
+  localparam int CAL_GEAR_STEP = 4;
   localparam int CAL_AVG_LOG2 = 8; // 2^8 cycles averaged for the tracked code
   localparam int MON_WIN = 1024;   // monitor window, reference cycles (2048 div8 edges on target)
 endpackage

@@ -44,21 +44,39 @@
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
 //              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
-//              calibration done since the start: CAL_SET.
-//   CAL_SET 7  calibration of the detector offset, lock flag high: the loop settles for CAL_SETTLE
-//              cycles at the present trim. After a count none of these cycles' lock-detector
-//              windows is judged: the injection pulls the ring back into phase and the code slews
-//              to the new trim's null, which gives 2 or 3 windows of one-sided decisions in the
-//              model (docs/notes/logic-sequencer.md); CAL_AVG judges its windows again;
+//              calibration done since the start: CAL_SET, the trim at the first trial code (the mid
+//              code, 16 with NT = 5).
+// The calibration of the detector offset is a successive approximation of the trim, MSB first, over
+// its whole range 0 .. 2^NT - 1, whatever the trim was (TRIM_SET sets the trim of the lock that
+// precedes it, not its trials), the lock flag held (a slewing window in CAL_AVG is still a loss of
+// lock). A trial is CAL_SET, CAL_AVG and CAL_CNT at a trial code:
+//   CAL_SET 7  the loop settles for CAL_SETTLE cycles at the trial's trim: the first CAL_FAST of them
+//              at GAIN_ACQ (the code slews to the new trim's null: a trial may move the trim by half
+//              its range), then the gain halves every CAL_GEAR_STEP cycles down to GAIN_TRK. None of
+//              these cycles' lock-detector windows is judged: the injection pulls the ring back into
+//              phase after a count and the code slews, which gives windows of one-sided decisions
+//              (docs/notes/logic-sequencer.md); CAL_AVG judges its windows again;
 //   CAL_AVG 8  the tracked code is averaged over 2^CAL_AVG_LOG2 cycles (d_trk);
 //   CAL_CNT 9  the code is held at d_trk with injection off, and div8 is counted over CAL_WIN
 //              cycles. A count above 2 x CAL_WIN means the ring at the tracked code is faster than
-//              16 x fref (the loop settled with the ring early: the detector's null is early), so
-//              the trim steps up (clk_bb later); below, it steps down. The trim steps until the sign
-//              of the count's error changes (the tracked code has crossed the code counted with
-//              injection off); it keeps the one of the last two trims with the smaller error. A trim
-//              that would leave 0..31 ends the calibration with cal_fail (cause 3), the lock kept.
-//              Then CAL_SET once more, and LOCKED with STATUS.cal_done.
+//              16 x fref (the loop settled with the ring early: the detector's null is at a later
+//              trim), so the trial's bit is kept (the null is above the trial code); below, it is
+//              cleared; a count of exactly 2 x CAL_WIN ends the calibration at the trial code.
+//              Trial codes (NT = 5): 16, then res | 8, res | 4, res | 2, res | 1 (res: the bits kept).
+//              After the NT-th trial the null lies between res (its last trial read fast) and res + 1
+//              (read slow): the one of the two with the smaller count error is kept (res on a tie).
+//              Ends: every trial fast (the null above 31): cal_fail (cause 3) at 31; every trial
+//              slow: one more trial at code 0, fast: the better of 0 and 1, slow (the null below 0):
+//              cal_fail (cause 3) at 0; the lock kept either way.
+//              Then CAL_SET once more at the chosen trim, and LOCKED with STATUS.cal_done.
+// Calibration time, from the edge that enters CAL_SET to cal_done: n trials x T_TRIAL + CAL_SETTLE
+//   + 1 reference cycles, T_TRIAL = (CAL_SETTLE + 1) + 2^CAL_AVG_LOG2 + (SETTLE + CAL_WIN + 4)
+//   = 257 + 256 + 4102 = 4615 with the reset values; n = NT + 1 = 6 when every trial reads slow (a
+//   null below code 1), NT = 5 for any other null, fewer when a count reads exactly on target: at
+//   most 6 x 4615 + 257 = 27947 cycles, 111.8 us at 250 MHz (139.7 at 200, 93.2 at 300), whatever
+//   the start code (tests/rtl/tb_ilcm_seq_cal.sv). The walk by one code from the start trim that
+//   it replaced took up to 17 trials from the mid code (17 x 4615 + 257 = 78712 cycles, 314.8 us
+//   at 250 MHz) and 32 from an end.
 //   FAIL   10  the defined end state of a calibration that cannot succeed: cal_fail high, ring and
 //              injection off, codes held where the search ended; it stays until CTRL.restart (or
 //              CTRL.start low, or reset).
@@ -157,7 +175,14 @@ module ilcm_seq
   state_t st;
   assign state_o = st;
   logic [GW-1:0] gain_hv;
-  assign gain = (st == S_ACQ) ? gain_hv : gain_trk;
+  // CAL_SET's gear: GAIN_ACQ for its first CAL_FAST cycles, then halved every CAL_GEAR_STEP cycles
+  // down to GAIN_TRK (never below it)
+  localparam int GCW = $clog2(CAL_GEAR_STEP + 1);
+  logic [3:0] gear_sh;
+  logic [GCW-1:0] gear_cnt;
+  logic [GW-1:0] gain_gear;
+  assign gain_gear = ((gain_acq >> gear_sh) > gain_trk) ? (gain_acq >> gear_sh) : gain_trk;
+  assign gain = (st == S_ACQ) ? gain_hv : (st == S_CAL_SET) ? gain_gear : gain_trk;
 
   // ---- the window counter shared by the searches and the calibration
   logic w_start, w_busy, w_done;
@@ -214,13 +239,15 @@ module ilcm_seq
   logic        from_preset;
   logic [AQW-1:0] acq_cyc;   // reference cycles spent in ACQ since the acquisition began
   logic [1:0]  n_good;
-  logic        skip_win;     // CAL_SET after a count: its lock-detector windows are not judged
+  logic        skip_win;     // CAL_SET: its lock-detector windows are not judged
   logic        cal_fin;      // the calibration has decided; one more CAL_SET then LOCKED
   logic [ND+CAL_AVG_LOG2-1:0] avg_sum;
-  logic        cal_first;
-  logic        cal_dir0;     // first count's sign: 1 = ring fast at the tracked code
-  logic [CW:0] cal_prev_abs;
-  logic [NT-1:0] cal_prev_trim;
+  logic [NT-1:0] cal_res;    // the trim bits kept by the calibration's trials
+  logic        cal_have_lo;  // a trial read fast (the last such one was at cal_res)
+  logic        cal_have_hi;  // a trial read slow (the last such one was at cal_res + 1)
+  logic [CW:0] cal_lo_abs;   // |count error| of those two trials
+  logic [CW:0] cal_hi_abs;
+  logic        cal_z0;       // the present trial is the extra one at code 0
   logic        counting_time;
 
   // trial codes
@@ -244,6 +271,18 @@ module ilcm_seq
   assign cal_fast = !cal_diff[CW] && cal_diff != '0;
   assign cal_zero = cal_diff == '0;
   assign cal_abs = cal_diff[CW] ? ({1'b0, cal_target} - {1'b0, w_res}) : cal_diff;
+
+  // the trial's outcome folded into the successive approximation's state (the trial's code is
+  // trim = cal_res | its bit: a fast count keeps the bit)
+  logic [NT-1:0] cal_res_n;
+  logic cal_have_lo_n, cal_have_hi_n, cal_pick_lo;
+  logic [CW:0] cal_lo_abs_n, cal_hi_abs_n;
+  assign cal_res_n = cal_fast ? trim : cal_res;
+  assign cal_have_lo_n = cal_have_lo || cal_fast;
+  assign cal_have_hi_n = cal_have_hi || !cal_fast;
+  assign cal_lo_abs_n = cal_fast ? cal_abs : cal_lo_abs;
+  assign cal_hi_abs_n = cal_fast ? cal_hi_abs : cal_abs;
+  assign cal_pick_lo = cal_lo_abs_n <= cal_hi_abs_n;
 
   logic [ND-1:0] avg_code;  // the averaged code, rounded
   logic [CAL_AVG_LOG2-1:0] avg_frac_unused;
@@ -287,10 +326,14 @@ module ilcm_seq
       skip_win      <= 1'b0;
       cal_fin       <= 1'b0;
       avg_sum       <= '0;
-      cal_first     <= 1'b0;
-      cal_dir0      <= 1'b0;
-      cal_prev_abs  <= '0;
-      cal_prev_trim <= R_TRIM;
+      cal_res       <= '0;
+      cal_have_lo   <= 1'b0;
+      cal_have_hi   <= 1'b0;
+      cal_lo_abs    <= '0;
+      cal_hi_abs    <= '0;
+      cal_z0        <= 1'b0;
+      gear_sh       <= '0;
+      gear_cnt      <= '0;
       counting_time <= 1'b0;
     end else begin
       w_start <= 1'b0;
@@ -434,17 +477,32 @@ module ilcm_seq
           S_LOCKED: begin
             if (lk_done && lk_slew) lose_lock();
             else if (cal_en && !cal_done) begin
+              // the first trial: the trim's MSB alone (the mid code), whatever the trim was
               st <= S_CAL_SET;
               tmr <= '0;
-              skip_win <= 1'b0;
-              cal_first <= 1'b1;
+              gear_sh <= '0;
+              gear_cnt <= '0;
+              skip_win <= 1'b1;
               cal_fin <= 1'b0;
+              idx <= 4'(NT - 1);
+              trim <= NT'(1) << (NT - 1);
+              cal_res <= '0;
+              cal_have_lo <= 1'b0;
+              cal_have_hi <= 1'b0;
+              cal_z0 <= 1'b0;
             end
           end
 
           S_CAL_SET: begin
-            // after a count (skip_win), no window of the CAL_SETTLE cycles is judged: the injection
-            // pulls the ring back into phase and the code slews to the new trim's null
+            // after a trim change or a count (skip_win), no window of the CAL_SETTLE cycles is
+            // judged: the injection pulls the ring back into phase and the code slews to the new
+            // trim's null, at GAIN_ACQ for CAL_FAST cycles, then the gain halves every CAL_GEAR_STEP
+            if (tmr >= 16'(CAL_FAST - 1)) begin
+              if (gear_cnt == '0) begin
+                if (gear_sh != 4'hF) gear_sh <= gear_sh + 1'b1;
+                gear_cnt <= GCW'(CAL_GEAR_STEP - 1);
+              end else gear_cnt <= gear_cnt - 1'b1;
+            end
             if (lk_done && lk_slew && !skip_win) lose_lock();
             else if (tmr >= 16'(CAL_SETTLE)) begin
               tmr <= '0;
@@ -492,26 +550,38 @@ module ilcm_seq
               inj_en <= 1'b1;
               trk_en <= 1'b1;
               lk_run <= 1'b1;
-              cal_first <= 1'b0;
-              cal_prev_abs <= cal_abs;
-              cal_prev_trim <= trim;
-              if (cal_first) cal_dir0 <= cal_fast;
+              gear_sh <= '0;
+              gear_cnt <= '0;
+              cal_res <= cal_res_n;
+              cal_have_lo <= cal_have_lo_n;
+              cal_have_hi <= cal_have_hi_n;
+              cal_lo_abs <= cal_lo_abs_n;
+              cal_hi_abs <= cal_hi_abs_n;
               if (cal_zero) begin
+                cal_fin <= 1'b1;  // on target at this trial's code
+              end else if (cal_z0) begin
+                // the extra trial at code 0 (every other trial read slow)
                 cal_fin <= 1'b1;
-              end else if (!cal_first && cal_fast != cal_dir0) begin
-                // crossed: keep the better of the last two trims
-                cal_fin <= 1'b1;
-                if (cal_prev_abs < cal_abs) trim <= cal_prev_trim;
-              end else if (cal_fast && trim == {NT{1'b1}}) begin
-                cal_fin <= 1'b1;
-                cal_fail <= 1'b1;
-                cause <= 3'd3;
-              end else if (!cal_fast && trim == '0) begin
-                cal_fin <= 1'b1;
-                cal_fail <= 1'b1;
-                cause <= 3'd3;
+                if (cal_fast) trim <= cal_pick_lo ? NT'(0) : NT'(1);
+                else begin
+                  cal_fail <= 1'b1;  // the null below code 0: the trim stays at 0
+                  cause <= 3'd3;
+                end
+              end else if (idx == 4'd0) begin
+                if (!cal_have_hi_n) begin
+                  cal_fin <= 1'b1;   // every trial fast, the null above the top code: the trim stays there
+                  cal_fail <= 1'b1;
+                  cause <= 3'd3;
+                end else if (!cal_have_lo_n) begin
+                  cal_z0 <= 1'b1;    // every trial slow: one more at code 0
+                  trim <= '0;
+                end else begin
+                  cal_fin <= 1'b1;   // the better of cal_res_n (read fast) and cal_res_n + 1 (slow)
+                  trim <= cal_pick_lo ? cal_res_n : cal_res_n + 1'b1;
+                end
               end else begin
-                trim <= cal_fast ? trim + 1'b1 : trim - 1'b1;
+                idx <= idx - 1'b1;
+                trim <= cal_res_n | (NT'(1) << (idx - 1'b1));
               end
             end
           end

@@ -103,36 +103,7 @@ module tb_ilcm_seq_acq;
   int acq_edges = 0;
   always @(posedge clk_ref) if (state == 4'(S_ACQ)) acq_edges++;
 
-  task automatic edges(input int n);
-    repeat (n) @(posedge clk_ref);
-    #(TREF / 4);
-  endtask
-
-  // decisions of a pattern, one a cycle, first character first
-  task automatic feed(input string pat);
-    for (int i = 0; i < pat.len(); i++) begin
-      bb_sync = (pat[i] == "1");
-      edges(1);
-    end
-  endtask
-
-  // one cycle of a lock-detector verdict
-  task automatic verdict(input bit bal, input bit slew);
-    lk_done = 1'b1;
-    lk_bal = bal;
-    lk_slew = slew;
-    edges(1);
-    lk_done = 1'b0;
-  endtask
-
-  // wait (at most n cycles) for a state; true when reached
-  task automatic wait_state(input int s, input int n, output bit ok);
-    ok = 0;
-    for (int i = 0; i < n && !ok; i++) begin
-      if (state == 4'(s)) ok = 1;
-      else edges(1);
-    end
-  endtask
+  `include "tb_seq_steps.svh"
 
   // from OFF (restart or reset), through BIAS, into ACQ with the presets
   task automatic to_acq(input string why);
@@ -269,7 +240,7 @@ module tb_ilcm_seq_acq;
     verdict(1'b1, 1'b0);
     edges(5);
     verdict(1'b1, 1'b0);
-    wait_state(9, 2000, ok);  // CAL_CNT (the div8 count driven here stays 0: the trim steps down)
+    wait_state(9, 2000, ok);  // CAL_CNT (the div8 count driven here stays 0: every trial reads slow)
     check(ok && lock, "calibration: CAL_CNT reached with the lock flag");
     wait_state(7, 200, ok);  // CAL_SET after the count
     check(ok && dut.skip_win, "calibration: CAL_SET after the count");

@@ -100,7 +100,7 @@ and power.
 
 ## First two commands
 - `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (886 in
-  this tree, about a minute), the logic's benches in Icarus and Verilator (372 checks), then
+  this tree, about a minute), the logic's benches in Icarus and Verilator (2796 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
   published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
@@ -133,7 +133,7 @@ and power.
 - `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
-- `make slips`: 73 planted test bugs (32 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (the whole set last run on the tree of commit 36b286b: 64 of 64 caught; the 9 added since and those whose files changed were each run and caught, the whole set not rerun; docs/notes/test-slips.md).
+- `make slips`: 75 planted test bugs (34 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (the whole set last run on the tree of commit 36b286b: 64 of 64 caught; the 11 added since and those whose files changed were each run and caught, the whole set not rerun; docs/notes/test-slips.md).
 - `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition on the macro, 28 to 41 on the redesign under load; docs/notes/inj-block-bench.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).

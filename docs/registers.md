@@ -27,7 +27,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 | | | [5] en, [6] en_val | 0, 0 | en output = en_val, and den output = en_val (the dividers follow a forced en) |
 | 0x02 | BAND_SET | [5:0] | 32 | band override, and the preset band of CTRL.preset |
 | 0x03 | DAC_SET | [9:0] | 512 | DAC override, and the preset code of CTRL.preset |
-| 0x04 | TRIM_SET | [4:0] | 16 | trim override, and the trim the sequence starts from |
+| 0x04 | TRIM_SET | [4:0] | 16 | trim override, and the trim the sequence starts from (to the lock flag; the calibration's trials start at the mid code whatever it is) |
 | 0x05 | GAIN_ACQ | [11:0] | 3072 | acquisition gain, in 2^-10 LSB a reference cycle (3 LSB a cycle) |
 | 0x06 | GAIN_TRK | [11:0] | 64 | tracking gain, in 2^-10 LSB a reference cycle (0.0625 LSB a cycle) |
 | 0x07 | BIAS_WAIT | [9:0] | 40 | reference cycles from en rising to the first count (bias and ring settling); den rises half way (see Outputs to the macro) |
@@ -48,7 +48,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 | | | [8] cal_done | 0 | the detector-offset calibration has finished since the start |
 | | | [9] lol_seen | 0 | a loss of lock happened; write 1 to clear |
 | | | [10] mon_valid | 0 | a monitor window has finished |
-| | | [13:11] cause | 0 | why cal_fail: 1 the search ended one-sided and off target (16 fref out of reach), 2 acquisition failed after a search (or from presets), 3 the trim reached an end of its range |
+| | | [13:11] cause | 0 | why cal_fail: 1 the search ended one-sided and off target (16 fref out of reach), 2 acquisition failed after a search (or from presets), 3 the trim reached an end of its range (the calibration read every trial one way: the detector's null beyond that end; the trim stays there, the lock is kept) |
 | | | [14] div16 | 0 | div8 / 2 as last sampled (synchronised), to see that the ring runs |
 | 0x11 | BAND | [5:0] | 32 | band code at the output |
 | 0x12 | DAC | [9:0] | 512 | DAC code at the output |
@@ -84,8 +84,13 @@ decisions (the start's pull-in ending) reloads the code the acquisition started 
 first one after at least 5 is the turn: the integrator takes the code of ACQ_BACK = 4 cycles
 before and the sequencer goes to tracking at GAIN_TRK. Acquisition gets ACQ_MAX x LK_WIN = 16 x 32
 = 512 reference cycles, and an integrator clamp in any of them ends it (FAIL after a search or from
-presets, the band search after a relock). The lock detector runs from the turn on. The calibration settles 256 cycles (after a count, no window
-of these is judged) and averages 256 cycles between counts. Monitor window 1024 reference cycles.
+presets, the band search after a relock). The lock detector runs from the turn on. The calibration
+is a successive approximation of the trim, MSB first from the mid code (16, then res | 8 .. res | 1;
+the better of the last two codes; a trial at 0 when every trial read slow): at most 6 counts,
+6 x 4615 + 257 = 27947 reference cycles from its start to cal_done with the reset values (111.8 us at
+250 MHz). Each trial settles 257 cycles (the first 128 at GAIN_ACQ, then the gain halved every 4
+cycles down to GAIN_TRK; no lock-detector window of these is judged), averages 256 and counts over
+CAL_WIN. Monitor window 1024 reference cycles.
 
 ## How the gains' reset values were chosen
 

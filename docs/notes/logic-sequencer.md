@@ -70,15 +70,19 @@ The narrow DAC range costs acquisition windows when the search lands near a band
 cycles at 200 MHz would be 4.7 us, inside 5 us with little to spare.
 
 ## Detector-offset calibration (after the lock flag)
+A successive approximation of the trim from the mid code (the note "Detector-offset calibration: a
+successive approximation of the trim"; the walk by one code before it).
 `python3 benches/logic.py --case calibration --case calibration_neg`: with an offset of +6 ps and
-1.5 ps a trim step the trim ends at 12 (0 ps left) after 96.5 us of simulated time; with -7 ps
-(beta 0.6 early, 0.4 late) at 21 (+0.5 ps left) after 115 us; the lock flag stays high all through.
-Each step of the trim costs CAL_SETTLE + 256 + CAL_WIN + a few cycles (4.6 k cycles, 18 us at
-250 MHz); the count over CAL_WIN = 4096 cycles resolves 1 count in 8192, about 0.5 MHz at 4 GHz,
-i.e. about 1 ps of detector offset at beta 0.5 and 250 MHz (df = beta e f fref). During each count
-the injection is off and the ring free-runs at the tracked code (within that resolution of 16 fref):
-the lock flag is held through it; a link that cannot take a free-running clock for 16 us must run
-with CTRL.cal_en low and a trim found once.
+1.5 ps a trim step the trim ends at 12 (0 ps left) after 3 trials, 14102 reference cycles from
+CAL_SET to cal_done (59.3 us of simulated time); with -7 ps (beta 0.6 early, 0.4 late) at 21
+(+0.5 ps left) after 5 trials, 23332 cycles (96.3 us); the lock flag stays high all through. (The
+walk: 5 and 6 trials, 96.2 and 114.8 us.) Each trial costs CAL_SETTLE + 1 + 256 + SETTLE + CAL_WIN
++ 4 = 4615 cycles (18.5 us at 250 MHz), at most NT + 1 = 6 trials and one more settle: 27947 cycles
+at most, 111.8 us at 250 MHz. The count over CAL_WIN = 4096 cycles resolves 1 count in 8192, about
+0.5 MHz at 4 GHz, i.e. about 1 ps of detector offset at beta 0.5 and 250 MHz (df = beta e f fref).
+During each count the injection is off and the ring free-runs at the tracked code (within that
+resolution of 16 fref): the lock flag is held through it; a link that cannot take a free-running
+clock for 16 us must run with CTRL.cal_en low and a trim found once.
 
 ## Failures met and fixed
 1. Acquisition started from the wrong code. The last DAC trial's code stayed in the integrator:
