@@ -1063,11 +1063,13 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
     w("- **Loss of lock and relock**: one slewing window while locked drops lock and raises lol "
       "(STATUS.lol_seen holds it); with CTRL.relock = 1 (reset value) acquisition restarts from the "
       "present code, and the band search is redone if that fails; with 0 the loop goes on tracking.")
-    w("- **Calibration** (CTRL.cal_en = 1, reset value): once after the first lock flag, the loop "
-      "settles, the tracked code is averaged, then held with injection off while div8 is counted over "
-      "CAL_WIN = 4096 cycles; the trim steps until the count's error changes sign and keeps the better "
-      "of its last two codes (STATUS.cal_done); a trim that would leave its range raises cal_fail "
-      "(cause 3) and keeps the lock.")
+    w("- **Calibration** (CTRL.cal_en = 1, reset value): once after the first lock flag, a successive "
+      "approximation of the trim, MSB first from the mid code: each trial settles the loop, averages the "
+      "tracked code, then holds it with injection off while div8 is counted over CAL_WIN = 4096 cycles; "
+      "a count above target keeps the trial's bit, below clears it; after the last bit the better of "
+      "the two neighbouring codes is kept (STATUS.cal_done), at most NT + 1 trials (27947 reference "
+      "cycles, 111.8 us at 250 MHz); a null beyond either end of the trim raises cal_fail (cause 3) "
+      "and keeps the lock.")
     w("- **Fail state**: a search that ends one-sided and off target (cause 1) or an acquisition that "
       "fails after a search or from presets (cause 2) raises cal_fail with the ring and injection off "
       "and the codes held, until CTRL.restart, CTRL.start low or reset.")
