@@ -61,3 +61,82 @@ def test_every_ip_netlist_follows_the_rule():
     assert files
     for f in files:
         assert j.check(f) == [], f
+
+
+FLAT = (".subckt leaf a b clk o vss\n"
+        "Nt s clk vss vss nmos_lvt l=21n nfin=4\n"
+        "N1 p a s vss nmos_lvt l=21n nfin=4\n"
+        "N3 o b p vss nmos_lvt l=21n nfin=2\n"
+        "N4 o clk vss vss nmos_lvt l=21n nfin=2\n"
+        "N5 q clk vss vss nmos_lvt l=21n nfin=2\n"
+        ".ends leaf")
+SPLIT = (".subckt leaf_in a clk p vss\n"
+         "* junctions: counted in leaf\n"
+         "Nt s clk vss vss nmos_lvt l=21n nfin=4\n"
+         "N1 p a s vss nmos_lvt l=21n nfin=4\n"
+         ".ends leaf_in\n"
+         ".subckt leaf a b clk o vss\n"
+         "xin a clk p vss leaf_in\n"
+         "N3 o b p vss nmos_lvt l=21n nfin=2\n"
+         "N4 o clk vss vss nmos_lvt l=21n nfin=2\n"
+         "N5 q clk vss vss nmos_lvt l=21n nfin=2\n"
+         ".ends leaf\n"
+         ".subckt leaf_dummy a vdd vss\n"
+         "xin a vss vdd vss leaf_in\n"
+         ".ends leaf_dummy")
+
+
+def by_name(text):
+    return {ln.split()[0]: fields(ln) for ln in j.annotate(text).split("\n") if ln.startswith("N")}
+
+
+def test_marked_input_network_keeps_the_flat_cells_fields():
+    flat, split = by_name(FLAT), by_name(SPLIT)
+    assert flat == split
+    # vss joins three NMOS sources (Nt, N4, N5): ceil(3/2)/3 of a diffusion each; p joins N1 and N3: half
+    assert split["Nt"]["asej"] == pytest.approx(4 * A1 * 2 / 3, rel=1e-3, abs=0)
+    assert split["N1"]["adej"] == pytest.approx(4 * A1 / 2, rel=1e-3, abs=0)
+    assert split["N3"]["asej"] == pytest.approx(2 * A1 / 2, rel=1e-3, abs=0)
+
+
+def test_unmarked_subcircuit_is_counted_on_its_own():
+    text = SPLIT.replace("* junctions: counted in leaf\n", "")
+    f = by_name(text)
+    assert f["Nt"]["asej"] == pytest.approx(4 * A1, rel=1e-3, abs=0)     # vss alone in leaf_in
+    assert f["N1"]["adej"] == pytest.approx(4 * A1, rel=1e-3, abs=0)
+    assert f["N3"]["asej"] == pytest.approx(2 * A1, rel=1e-3, abs=0)     # p alone in leaf
+
+
+@pytest.mark.parametrize("text", [SPLIT.replace("counted in leaf", "counted in nothing"),
+                                  SPLIT.replace("xin a clk p vss leaf_in\n", ""),
+                                  SPLIT.replace("xin a clk p vss leaf_in", "xin a clk p leaf_in")])
+def test_a_marker_without_its_user_or_a_short_instance_fails(text):
+    with pytest.raises(j.JunctionError):
+        j.annotate(text)
+
+
+def test_the_dummy_carries_the_leafs_fields_wherever_the_files_put_it():
+    # leaf_dummy alone would give Nt's source on vss all of its diffusion (one NMOS source there)
+    # and N1's drain (on vdd) all of it; counted in leaf they keep leaf's 2/3 and 1/2, and the
+    # order of the subcircuits in the text does not change that
+    blocks = [".subckt " + b.strip("\n") for b in SPLIT.split(".subckt ")[1:]]
+    assert len(blocks) == 3
+    reordered = "\n".join(reversed(blocks))
+    for text in (SPLIT, reordered, SPLIT.replace(".subckt leaf_dummy a vdd vss\nxin a vss vdd vss leaf_in\n"
+                                                 ".ends leaf_dummy", "")):
+        f = by_name(text)
+        assert f["Nt"]["asej"] == pytest.approx(4 * A1 * 2 / 3, rel=1e-3, abs=0)
+        assert f["Nt"]["psej"] == pytest.approx(4 * P1 * 2 / 3, rel=1e-3, abs=0)
+        assert f["N1"]["adej"] == pytest.approx(4 * A1 / 2, rel=1e-3, abs=0)
+        # s, inside leaf_in: Nt's drain and N1's source, half each
+        assert f["N1"]["asej"] == pytest.approx(4 * A1 / 2, rel=1e-3, abs=0)
+        assert f["Nt"]["adej"] == pytest.approx(4 * A1 / 2, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("text", [
+    SPLIT.replace("* junctions: counted in leaf\n", "* junctions: counted in leaf\n* junctions: counted in leaf\n"),
+    SPLIT.replace(".subckt leaf a b clk o vss\n", ".subckt leaf a b clk o vss\n* junctions: counted in leaf_in\n")])
+def test_two_markers_or_a_circle_fail(text):
+    with pytest.raises(j.JunctionError):
+        j.annotate(text)
+

@@ -41,6 +41,10 @@ The rule, derived from the kit's design-rule manual (fin pitch 27 nm, FIN.S.1; g
 - a net that joins the source or drain of k devices of one type is drawn as ceil(k/2)
   diffusions, neighbours sharing one: each of those k terminals carries ceil(k/2)/k of its own
   area and perimeter, so a diffusion shared by two devices is counted once.
+- a subcircuit is counted on its own, except one that carries the line `* junctions: counted in
+  NAME`: it is drawn inside NAME (the leaf's input network, split off so that its dummy can use
+  it), so its terminals are counted with NAME's on the nets its ports join, and its fields are
+  those counted there, in every place it is used (bbpd_in, in bbpd).
 With it a 100-fin nmos_lvt drain at 0.35 V carries 5.5 fF at tt (1.1 fF without junctions).
 Bench devices (current mirrors of a bench, kit cells) are not IP and keep the kit's own netlists.
 
