@@ -25,7 +25,7 @@ import netlist as nl  # noqa: E402
 DUMMIES = {
     "div2_dummy": ("div2", "div2.sp", "div2_in"),
     "d2s_dummy": ("d2s_buf", "d2s_buf.sp", "d2s_in"),
-    "bbpd_dummy": ("bbpd", "bbpd.sp", ["Ntail", "N1", "N2", "Nc1", "Nc2", "Rc", "Cw_cc", "Cw_s"]),
+    "bbpd_dummy": ("bbpd", "bbpd.sp", "bbpd_in"),
 }
 
 

@@ -50,14 +50,35 @@
 *  N11..N14 nfin=1, N15..N22 (NMOS 1 fin, series PMOS 2 fins): drive q into one kit BUFx2 and
 *   the latch's other gate within ~30-50 ps.
 * Wire load {cwire*cscale*wmult} on every net the cell drives (internal nets and q).
-.subckt bbpd clk inp inn q vdd vss params: wmult=1
-* input network: bbpd_dummy (end of this file) copies Ntail, N1, N2, Nc1, Nc2 and Rc; keep both equal
+*
+* This file holds three subcircuits:
+*   bbpd_in     the input network (Ntail, N1, N2, Nc1, Nc2, Rc): everything a ring stage sees of a
+*               detector; bbpd's devices, their junction fields and their order are those of one
+*               flat cell (only the wire loads of cc and s come earlier; the note "bbpd: the dummy
+*               as the detector's own input network").
+*   bbpd        the detector: bbpd_in, the latch, the precharge devices, the buffers and the SR latch.
+*   bbpd_dummy  a dummy tap for the ring stages that carry no detector: bbpd_in alone.
+* bbpd_in: the detector's input network, everything a ring stage sees of a detector: the tail
+* Ntail, the input pair N1/N2 and the compensation devices Nc1/Nc2 with Rc, and the wires of its
+* own nets cc and s. Ports: clk (Ntail's gate and the compensation devices' channel), inp inn (the
+* ring stage), p n (the pair's drains), vss. bbpd and bbpd_dummy both use it: a change here changes
+* the dummy alike. It is drawn inside bbpd, sharing its diffusions on p, n and vss with the latch:
+* the junction rule counts it there (benches/junctions.py), so its fields are those of one flat cell.
+.subckt bbpd_in clk inp inn p n vss params: wmult=1
+* junctions: counted in bbpd
 Ntail s clk vss vss nmos_lvt l=21n nfin=16 asej=8.393e-15 adej=9.792e-15 psej=8.686e-07 pdej=1.013e-06
 N1 p inp s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
 N2 n inn s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
 Nc1 cc inp clk vss nmos_lvt l=21n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=7.6e-07 pdej=7.6e-07
 Nc2 cc inn clk vss nmos_lvt l=21n nfin=16 asej=7.344e-15 adej=7.344e-15 psej=7.6e-07 pdej=7.6e-07
 Rc cc clk {1*rscale}
+Cw_cc cc vss {cwire*cscale*wmult}
+Cw_s s vss {cwire*cscale*wmult}
+.ends bbpd_in
+
+.subckt bbpd clk inp inn q vdd vss params: wmult=1
+* input network (bbpd_in, above): Ntail, N1, N2, Nc1, Nc2, Rc and the wires of cc and s
+xin clk inp inn p n vss bbpd_in wmult={wmult}
 N3 xp xn p vss nmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
 N4 xn xp n vss nmos_lvt l=21n nfin=8 asej=3.672e-15 adej=7.344e-15 psej=3.8e-07 pdej=7.6e-07
 N5 xp xn vdd vdd pmos_lvt l=21n nfin=8 asej=3.672e-15 adej=3.672e-15 psej=3.8e-07 pdej=3.8e-07
@@ -78,8 +99,6 @@ N19 qb sp vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=4.59e-16 psej=5.429e
 N20 qb q vss vss nmos_lvt l=21n nfin=1 asej=5.246e-16 adej=4.59e-16 psej=5.429e-08 pdej=4.75e-08
 N21 qb sp m2 vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=9.5e-08 pdej=1.9e-07
 N22 m2 q vdd vdd pmos_lvt l=21n nfin=2 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cw_cc cc vss {cwire*cscale*wmult}
-Cw_s s vss {cwire*cscale*wmult}
 Cw_p p vss {cwire*cscale*wmult}
 Cw_n n vss {cwire*cscale*wmult}
 Cw_xp xp vss {cwire*cscale*wmult}
@@ -93,20 +112,12 @@ Cw_m2 m2 vss {cwire*cscale*wmult}
 .ends bbpd
 
 * bbpd_dummy: a dummy detector tap for the ring stages that carry no detector, with the load of a
-* bbpd on its inputs. It copies bbpd's input network as it sits between decisions (clk low): the
-* input pair N1, N2 (drains precharged to vdd: here on vdd), the tail Ntail (off: gate at vss) and
-* the compensation devices Nc1, Nc2 with Rc, their channel on the clock net (here vss) and their
-* drains on cc, a net of its own tied through Rc, as in bbpd (drain and source on one net made the
-* operating point fail at -20 C). Sizes: N1, N2, Ntail, Nc1, Nc2 and Rc must stay equal to
-* bbpd's devices of the same names; tests/test_dummies.py fails when they differ.
+* bbpd on its inputs: bbpd_in alone, as it sits between decisions (clk low): clk on vss (the tail
+* off, the compensation devices' channel on vss), the pair's drains p and n on vdd (where the
+* precharge devices hold them while clk is low). One netlist, used twice, so the dummy's load is the
+* detector's by construction, junction fields included (the dummy's Ntail, Nc1 and Nc2 sources, on
+* vss here, carry the shares they have in bbpd); tests/test_dummies.py compares the two.
 * Ports: inp inn (the ring stage), vdd vss.
 .subckt bbpd_dummy inp inn vdd vss params: wmult=1
-Ntail s vss vss vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=9.792e-15 psej=1.013e-06 pdej=1.013e-06
-N1 vdd inp s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
-N2 vdd inn s vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
-Nc1 cc inp vss vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
-Nc2 cc inn vss vss nmos_lvt l=21n nfin=16 asej=9.792e-15 adej=7.344e-15 psej=1.013e-06 pdej=7.6e-07
-Rc cc vss {1*rscale}
-Cw_cc cc vss {cwire*cscale*wmult}
-Cw_s s vss {cwire*cscale*wmult}
+xin vss inp inn vdd vdd vss bbpd_in wmult={wmult}
 .ends bbpd_dummy

@@ -31,10 +31,9 @@
 * - Four dcd, one on each clock output, clocked by the reference.
 * Dummies: what loads a ring stage is each tap's input network, so a dummy is that network alone,
 * not the whole block (a whole copy would add some 150 transistors that only burn power and
-* simulation time). Each dummy is kept in its leaf's own file: div2_dummy and d2s_dummy are the
-* leaves' input-network subcircuits (div2_in, d2s_in), which the leaves use themselves;
-* bbpd_dummy copies bbpd's input devices by name. tests/test_dummies.py compares every dummy with
-* its leaf's input network.
+* simulation time). Each dummy is kept in its leaf's own file: div2_dummy, d2s_dummy and
+* bbpd_dummy are the leaves' input-network subcircuits (div2_in, d2s_in, bbpd_in), which the
+* leaves use themselves. tests/test_dummies.py compares every dummy with its leaf's input network.
 * Each stage therefore carries: its band bank, one injection switch (or dummy), one bbpd, two
 * d2s_buf and one div2 input: the same load on all four, so the taps do not skew the quadrature.
 * Start-up: with en and den low the ring, its bias and the dividers are off and the dividers in

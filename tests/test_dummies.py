@@ -91,3 +91,42 @@ def test_with_dummies_appends_each_missing_dummy_once_and_fails_when_absent(tmp_
     (ip / "div2.sp").write_text(".subckt div2 a b\n.ends div2\n")
     with pytest.raises(d.NetlistError):
         d.with_dummies(".subckt x a\n.ends x\n", root=tmp_path)
+
+
+def test_bbpd_dummy_is_bbpd_in_with_the_clock_off_and_the_drains_precharged():
+    """bbpd and bbpd_dummy both instantiate bbpd_in (no copy to drift); the dummy holds it as bbpd
+    does between decisions: clk on vss, the pair's drains p, n on vdd."""
+    import netlist as nl
+    subs = nl.read((ROOT / "ip" / "bbpd.sp").read_text(), "bbpd.sp").subckts
+    assert d.DUMMIES["bbpd_dummy"] == ("bbpd", "bbpd.sp", "bbpd_in")
+    ports = [p.lower() for p in subs["bbpd_in"].ports]
+    assert ports == ["clk", "inp", "inn", "p", "n", "vss"]
+
+    def uses(name):
+        return [nl.instance(ln) for ln in subs[name].elements() if ln.key.startswith("x")]
+    (leaf,) = [i for i in uses("bbpd") if i.cell.lower() == "bbpd_in"]
+    assert [n.lower() for n in leaf.nodes] == ["clk", "inp", "inn", "p", "n", "vss"]
+    (dummy,) = uses("bbpd_dummy")
+    assert dummy.cell.lower() == "bbpd_in"
+    assert [n.lower() for n in dummy.nodes] == ["vss", "inp", "inn", "vdd", "vdd", "vss"]
+    # nothing in the dummy beside the input network
+    assert len(subs["bbpd_dummy"].elements()) == 1
+    # the input network's devices are not also written out in bbpd
+    flat_leaf = d.flatten(d.parse((ROOT / "ip" / "bbpd.sp").read_text()), "bbpd")
+    assert {n for n in flat_leaf if n.lower().startswith("xin.")} == {"xin." + n for n in d.flatten(
+        d.parse((ROOT / "ip" / "bbpd.sp").read_text()), "bbpd_in")}
+    assert not {"Ntail", "N1", "N2", "Nc1", "Nc2", "Rc"} & set(flat_leaf)
+
+
+def test_a_bbpd_dummy_that_copies_the_network_again_fails(tmp_path):
+    """The old hand copy beside bbpd_in: the dummy's element names then differ from bbpd_in's."""
+    text = (ROOT / "ip" / "bbpd.sp").read_text()
+    head, rest = text.split(".subckt bbpd_dummy", 1)
+    copy = ("Ntail s vss vss vss nmos_lvt l=21n nfin=16\nN1 vdd inp s vss nmos_lvt l=21n nfin=16\n"
+            "N2 vdd inn s vss nmos_lvt l=21n nfin=16\nNc1 cc inp vss vss nmos_lvt l=21n nfin=16\n"
+            "Nc2 cc inn vss vss nmos_lvt l=21n nfin=16\nRc cc vss {1*rscale}\n")
+    body = rest.split("\n", 1)
+    f = tmp_path / "bbpd.sp"
+    f.write_text(head + ".subckt bbpd_dummy" + body[0] + "\n" + copy + ".ends bbpd_dummy\n")
+    errs = d.compare(d.parse(f.read_text()), "bbpd_dummy", "bbpd", "bbpd_in")
+    assert errs and all("bbpd_dummy" in e for e in errs)

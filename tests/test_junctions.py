@@ -140,3 +140,28 @@ def test_two_markers_or_a_circle_fail(text):
     with pytest.raises(j.JunctionError):
         j.annotate(text)
 
+
+def test_bbpd_in_carries_the_fields_of_bbpd_drawn_flat():
+    """ip/bbpd.sp with bbpd_in written into bbpd in place of its instance (the flat cell, as before
+    the split): every device of bbpd and bbpd_in gets the same fields as in the file."""
+    import netlist as nl
+    path = Path(__file__).resolve().parent.parent / "ip" / "bbpd.sp"
+    text = path.read_text()
+    subs = nl.read(text, "bbpd.sp").subckts
+    inner = [ln.text for ln in subs["bbpd_in"].elements()]
+    assert [p.lower() for p in subs["bbpd_in"].ports] == ["clk", "inp", "inn", "p", "n", "vss"]
+    (xin,) = [ln for ln in subs["bbpd"].elements() if ln.key == "xin"]
+    assert [n.lower() for n in nl.instance(xin).nodes] == ["clk", "inp", "inn", "p", "n", "vss"]
+    flat = "\n".join([subs["bbpd"].head.text] + inner
+                     + [ln.text for ln in subs["bbpd"].elements() if ln.key != "xin"] + [".ends bbpd"])
+    want = by_name(flat)
+    have = by_name(text)
+    assert set(want) == set(have) and len(want) == 25
+    for name in want:
+        assert have[name] == pytest.approx(want[name], rel=1e-3, abs=0), name
+    # known answers: vss joins 7 NMOS sources in bbpd (Ntail, N12, N14, N15, N16, N19, N20): 4/7;
+    # s joins Ntail's drain and the pair's sources (3): 2/3; p joins N1's drain and N3's source: 1/2
+    assert have["Ntail"]["asej"] == pytest.approx(16 * A1 * 4 / 7, rel=1e-3, abs=0)
+    assert have["Ntail"]["adej"] == pytest.approx(16 * A1 * 2 / 3, rel=1e-3, abs=0)
+    assert have["N1"]["adej"] == pytest.approx(16 * A1 / 2, rel=1e-3, abs=0)
+    assert have["Nc1"]["asej"] == pytest.approx(16 * A1 / 2, rel=1e-3, abs=0)
