@@ -6,8 +6,8 @@ candidate (docs/notes/pulse_gen-tracking-2-candidate.sp).
 
 The decks are plain ngspice decks written here, one per run, in build/pulse_share/DESIGN/CORNER_TEMPc/:
   free  the injection deck's part 1 with ref held low (no pulse): the real ring_osc (its
-        inj_switch on stage 0, dummies on 1-3; a bench copy of ip/ring_osc.sp with its tail bias vbn
-        brought out as a port, which the candidate's pulse_gen takes), the pulse_gen on the switch's
+        inj_switch on stage 0, dummies on 1-3; its port vbn, the tails' bias, on the deck's net vbn,
+        which the candidate's pulse_gen takes), the pulse_gen on the switch's
         gate, two real bbpd on clk_bb (stages 0 and 2), 1.5 fF a side on every stage for the taps
         not in the deck, ibias 20 uA from a bench PMOS mirror, band / DAC / trim static (trim 16),
         ref from a source with 18 ps edges through a transistor stand-in for a kit INVx2; trap, 2 ps
@@ -173,15 +173,23 @@ def bits(prefix, value, n, node=None):
     return "".join(f"V{prefix}{k} {node}{k} 0 {{vdd*{(value >> k) & 1}}}\n" for k in range(n))
 
 
-def ring_osc_vbn():
-    """ip/ring_osc.sp with the tail bias vbn brought out as a port (a bench copy; the ring's
-    devices unchanged)."""
-    text = (ROOT / "ip" / "ring_osc.sp").read_text()
-    new, n1 = re.subn(r"^\.subckt ring_osc ", ".subckt ring_osc_vbn ", text, flags=re.M)
-    new, n2 = re.subn(r"^\+ vdd vss params: wmult=1", "+ vbn vdd vss params: wmult=1", new, flags=re.M)
-    if n1 != 1 or n2 != 1:
-        raise MeasureError("ip/ring_osc.sp: its .subckt line is not as this bench expects")
-    return new
+RING_NETS = ("p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 "
+             "vbn vip 0").split()
+
+
+def ring_line(root=ROOT):
+    """The deck's ring_osc instance: each port of ip/ring_osc.sp on the net of its own name (vbn,
+    the tails' bias, too), vdd on the ring's own supply vip, vss on 0. Fails when the ring's ports
+    are not the ones this deck connects."""
+    import netlist as nl
+    try:
+        ports = [q.lower() for q in nl.subckt((Path(root) / "ip" / "ring_osc.sp").read_text(), "ring_osc").ports]
+    except (OSError, nl.NetlistError) as e:
+        raise MeasureError(f"ip/ring_osc.sp: {e}") from e
+    want = RING_NETS[:-2] + ["vdd", "vss"]
+    if ports != want:
+        raise MeasureError(f"ip/ring_osc.sp: ring_osc's ports {ports} are not the ones this bench connects ({want})")
+    return "xr " + " ".join(RING_NETS) + " ring_osc"
 
 
 def pg_line(design):
@@ -197,7 +205,7 @@ HEAD = """* pulse_share bench deck ({what}), written by benches/pulse_share.py
 .include ip/tail_dac.sp
 .include ip/replica_bias.sp
 .include ip/inj_switch.sp
-.include ring_osc_vbn.sp
+.include ip/ring_osc.sp
 .include pg.sp
 .include ip/bbpd.sp
 Vdd vdd 0 {{vdd}}
@@ -217,9 +225,7 @@ def ring_deck(design, band, ref_src, t_stop, names, what):
     out += "Cw_ref ref 0 {cwire*cscale}\n" + pg_line(design) + "\n"
     out += ("Vip vip 0 {vdd}\nIref pg 0 20u\nNbp1 pg pg vdd vdd pmos_lvt l=84n nfin=128\n"
             "Nbp2 ibias pg vdd vdd pmos_lvt l=84n nfin=128\nVen en 0 {vdd}\n"
-            "xbb0 clk_bb p0 n0 q0 vdd 0 bbpd\nxbb2 clk_bb p2 n2 q2 vdd 0 bbpd\n"
-            "xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0"
-            " vbn vip 0 ring_osc_vbn\n")
+            "xbb0 clk_bb p0 n0 q0 vdd 0 bbpd\nxbb2 clk_bb p2 n2 q2 vdd 0 bbpd\n" + ring_line() + "\n")
     out += "".join(f"Cl{k}{s} {s}{k} 0 1.5f\n" for k in range(4) for s in "pn")
     out += "Ikick 0 p0 pulse(0 20u 50p 5p 5p 30p 1)\n" + NODESETS
     out += (".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -228,7 +234,7 @@ def ring_deck(design, band, ref_src, t_stop, names, what):
 
 
 def delay_deck(design, band, vbn, fr):
-    out = HEAD.format(what="pulse_gen alone").replace(".include ring_osc_vbn.sp\n", "")
+    out = HEAD.format(what="pulse_gen alone").replace(".include ip/ring_osc.sp\n", "")
     out += bits("t", TCODE, 5) + bits("b", band, 6)
     out += f"Vbn vbn 0 {vbn:.6g}\n"
     out += f"Vrs rs 0 pulse({{vdd}} 0 0.3n 18p 18p {0.5 / fr - 18e-12:.9g} {1 / fr:.9g})\n"
@@ -270,7 +276,6 @@ def setup(folder, corner, temp, design):
         d.mkdir(exist_ok=True)
         (d / "header.sp").write_text(hdr)
         (d / ".spiceinit").write_text(init)
-        (d / "ring_osc_vbn.sp").write_text(ring_osc_vbn())
         (d / "pg.sp").write_text(DESIGNS[design].read_text())
     return vdd
 

@@ -442,7 +442,8 @@ def deck_text(header, netlist, temp, wmult, runs, wave_dir):
               "Npn pulse vdd 0 0 nmos_lvt l=21n nfin=6",
               "Npp pulse vdd vdd vdd pmos_lvt l=21n nfin=6"]
     lines += [f"V{n} {n} 0 {{q{n}*vdd}}" for n in bnames + dnames]
-    lines += [f"xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en {' '.join(bnames)} {' '.join(dnames)} vip 0 "
+    lines += ["* the ring; vbn, its tails' bias, on a net of its own (no load: nothing else here takes it)",
+              f"xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en {' '.join(bnames)} {' '.join(dnames)} vbn vip 0 "
               "ring_osc wmult={wm}",
               "* the taps' input networks on every stage (as ilcm_analog loads them)"]
     for s in range(4):

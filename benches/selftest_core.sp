@@ -4,7 +4,8 @@
 *
 * What it holds, as in ip/ilcm_analog.sp:
 * - ring_osc whole: four ring_cell stages, their four band_bank, tail_dac, replica_bias and the four
-*   inj_switch. The real switch's gate (pulse) is tied to vss here.
+*   inj_switch. The real switch's gate (pulse) is tied to vss here; its port vbn (the tails' bias) is
+*   on the net vbn, which nothing else takes, as in the macro.
 * - The divider chain on stage 1: three div2, reset by den, div8 out. The dummy first dividers
 *   (div2_dummy) on stages 0, 2 and 3, on den.
 * - On every stage the input network of each tap that the macro has there, so each stage carries the
@@ -26,7 +27,7 @@
 * Every net driven at this level: none (each is a leaf's port, loaded inside the leaf).
 .subckt selftest_core vdd vss ibias en den b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 div8
 + params: wmult=1
-xring p0 n0 p1 n1 p2 n2 p3 n3 vss ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
+xring p0 n0 p1 n1 p2 n2 p3 n3 vss ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vdd vss
 + ring_osc wmult={wmult}
 * --- detector input networks, one a stage
 xbb0 p0 n0 vdd vss bbpd_dummy wmult={wmult}

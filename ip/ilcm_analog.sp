@@ -8,7 +8,9 @@
 *
 * What it holds:
 * - ring_osc: four ring_cell stages with their band banks, tail DAC, replica bias, and the injection
-*   switch on stage 0 (dummy switches on stages 1 to 3).
+*   switch on stage 0 (dummy switches on stages 1 to 3). Its port vbn (the tails' bias) is on the
+*   net vbn here, which nothing else at this level takes yet (no load, no wire load: the net is
+*   tail_dac's, loaded inside the leaves); it is there for a block whose timing must follow the ring.
 * - pulse_gen: one pulse per rising reference edge, and clk_bb for the detectors from the same edge
 *   and delay path, its timing trimmed by tr4..tr0. The reference reaches it through a kit AND2
 *   gated by inj_en, so that injection and detection stop together during the band search.
@@ -50,7 +52,7 @@
 + clk_i clk_q clk_ib clk_qb div8 bb dcd_hi3 dcd_hi2 dcd_hi1 dcd_hi0 dcd_lo3 dcd_lo2 dcd_lo1 dcd_lo0
 + params: wmult=1
 * --- ring
-xring p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
+xring p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vdd vss
 + ring_osc wmult={wmult}
 * --- injection and detection
 xrefg inj_en ref ref_g vdd vss and2_kit

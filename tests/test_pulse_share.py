@@ -163,7 +163,20 @@ def test_check_log(tmp_path):
         ps.check_log(tmp_path / "none.log", 10e-9, 10e-9)
 
 
-def test_ring_osc_copy_brings_vbn_out():
-    text = ps.ring_osc_vbn()
-    assert ".subckt ring_osc_vbn " in text
-    assert "+ vbn vdd vss params: wmult=1" in text
+def test_ring_line_puts_vbn_on_its_own_net_and_fails_on_other_ports(tmp_path):
+    line = ps.ring_line()
+    assert line == ("xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 "
+                    "vbn vip 0 ring_osc")
+    deck = ps.ring_deck("present", 27, "Vrs rs 0 {vdd}\n", 1e-9, ["v(p0)", "v(vbn)"], "free run")
+    assert ".include ip/ring_osc.sp\n" in deck and line + "\n" in deck and "ring_osc_vbn" not in deck
+    assert ".include ip/ring_osc.sp" not in ps.delay_deck("present", 27, 0.35, 250e6)[0]
+    (tmp_path / "ip").mkdir()
+    text = (ROOT / "ip" / "ring_osc.sp").read_text()
+    for bad in (text.replace("+ vbn vdd vss params", "+ vdd vss params"),      # the ring before the port
+                text.replace("+ vbn vdd vss params", "+ vdd vss vbn params"),  # the port elsewhere
+                text.replace(".subckt ring_osc ", ".subckt ring_other ")):    # no ring_osc
+        (tmp_path / "ip" / "ring_osc.sp").write_text(bad)
+        with pytest.raises(ps.MeasureError):
+            ps.ring_line(tmp_path)
+    with pytest.raises(ps.MeasureError):
+        ps.ring_line(tmp_path / "none")

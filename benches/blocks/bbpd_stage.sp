@@ -76,7 +76,7 @@ Vrb rsb 0 pulse({vdd} {vdd*(1-refon)} {tdref+dstep} 18p 18p {0.5/frf-18p} {1/frf
 Brs rs 0 v = ((time > {tsw1}) && (time < {tsw2})) ? v(rsb) : v(rsa)
 xbb0 clk_bb p0 n0 q0 vdd 0 bbpd
 xbb2 clk_bb p2 n2 q2 vdd 0 bbpd
-xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc
+xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vip 0 ring_osc
 Cl0p p0 0 1.5f
 Cl0n n0 0 1.5f
 Cl1p p1 0 1.5f

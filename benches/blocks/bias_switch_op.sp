@@ -50,7 +50,7 @@ Vd3 d3 0 0
 Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
-xr p0 n0 p1 n1 p2 n2 p3 n3 pl ibias en b5 0 0 0 0 0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc
+xr p0 n0 p1 n1 p2 n2 p3 n3 pl ibias en b5 0 0 0 0 0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vip 0 ring_osc
 * ---------- S: the two switches, each block on its own
 Vcm cm 0 {vdd-0.15}
 Vsb5 sb5 0 {vdd}
@@ -95,8 +95,8 @@ foreach code 0 512 1023
   echo "code $code: replica: r_v = $&r  r2_v = $&r2  vr2_v = $&vr2  r_over_vdd = $&r_rel"
   let ota_offset_mv = 1000*(r2 - vr2)
   let vbp = v(xr.vbp)
-  let vbn = v(xr.vbn)
-  echo "code $code: replica: vbp_v = $&vbp  vbn_v = $&vbn  ota_input_offset_mV = $&ota_offset_mv"
+  let vbn_v = v(vbn)
+  echo "code $code: replica: vbp_v = $&vbp  vbn_v = $&vbn_v  ota_input_offset_mV = $&ota_offset_mv"
   let irep = 1e6*@n.xr.xrep.nrt[ids]
   let idiv_r = 1e6*(v(xr.xrep.r) - v(xr.xrep.s1))/(400e3*rsc)
   let idiv_t = 1e6*(vddv - v(xr.xrep.s2))/(400e3*rsc)

@@ -100,7 +100,7 @@ Xl_l1 0 vddd dcd_lo1 y_l1 INVx1_ASAP7_75t_L
 Xl_l2 0 vddd dcd_lo2 y_l2 INVx1_ASAP7_75t_L
 Xl_l3 0 vddd dcd_lo3 y_l3 INVx1_ASAP7_75t_L
 .option method=trap klu rshunt=1e10
-.save v(vdda) v(ref) v(en) v(div8) i(vdda) v(xip.p0) v(xip.n0) v(xip.dv1p) v(xip.dv1n) v(xip.dv2p) v(xip.dv2n) v(xip.dv3n) v(xip.xring.vbn) v(xip.xring.vbp)
+.save v(vdda) v(ref) v(en) v(div8) i(vdda) v(xip.p0) v(xip.n0) v(xip.dv1p) v(xip.dv1n) v(xip.dv2p) v(xip.dv2n) v(xip.dv3n) v(xip.vbn) v(xip.xring.vbp)
 
 .control
 op
@@ -116,7 +116,7 @@ let v_div8 = v(div8)
 let v_dv3n = v(xip.dv3n)
 let v_p0 = v(xip.p0)
 let v_n0 = v(xip.n0)
-let v_vbn = v(xip.xring.vbn)
+let v_vbn = v(xip.vbn)
 let v_vbp = v(xip.xring.vbp)
 echo "op: div2_outp_v = $&v_dv1p  div2_outn_v = $&v_dv1n  div4_outp_v = $&v_dv2p  div4_outn_v = $&v_dv2n  div8_v = $&v_div8  div8_outn_v = $&v_dv3n"
 echo "op: ring_p0_v = $&v_p0  ring_n0_v = $&v_n0  vbn_v = $&v_vbn  vbp_v = $&v_vbp"
@@ -145,7 +145,7 @@ let vd = v(xip.p0) - v(xip.n0)
 meas tran vdmax max vd from=5n to=6n
 meas tran vdmin min vd from=5n to=6n
 let ring_diff_pp_v = vdmax - vdmin
-meas tran vbn6 find v(xip.xring.vbn) at=6n
+meas tran vbn6 find v(xip.vbn) at=6n
 meas tran vbp6 find v(xip.xring.vbp) at=6n
 meas tran p06 find v(xip.p0) at=6n
 meas tran irun avg i(vdda) from=5n to=6n

@@ -90,7 +90,7 @@ Co1a o1a 0 {0.3f*cscale}
 Co1b o1b 0 {0.3f*cscale}
 Co2a o2a 0 {0.3f*cscale}
 Co2b o2b 0 {0.3f*cscale}
-xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vip 0 ring_osc wmult={wm}
+xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vip 0 ring_osc wmult={wm}
 * placeholder for the outside taps: 1.5 fF per side (ideal C, bench only)
 Cl0p p0 0 {cph}
 Cl0n n0 0 {cph}
@@ -226,7 +226,7 @@ while i < 13
     meas tran vcm avg v(p0) from=ta to=tb
     meas tran idd avg i(Vip) from=ta to=tb
     meas tran vbpv avg v(xr.vbp) from=ta to=tb
-    meas tran vbnv avg v(xr.vbn) from=ta to=tb
+    meas tran vbnv avg v(vbn) from=ta to=tb
     let swing = vhi - vlo
     let power_mw = -idd*vddv*1e3
     echo out_high_v = $&vhi
@@ -282,9 +282,9 @@ echo vbp_settle_ns = $&vbp_settle_ns
 meas tran iddoff avg i(Vip) from=0.2n to=0.9n
 let off_ua = -iddoff*1e6
 echo supply_off_ua = $&off_ua
-meas tran vbnend avg v(xr.vbn) from=95n to=100n
+meas tran vbnend avg v(vbn) from=95n to=100n
 let vn_lo = vbnend - 2m
-meas tran tsn when v(xr.vbn)=vn_lo cross=1
+meas tran tsn when v(vbn)=vn_lo cross=1
 let vbn_settle_ns = (tsn - 1n)*1e9
 echo vbn_settle_ns = $&vbn_settle_ns
 alterparam e0v = 0

@@ -43,7 +43,7 @@ Vd0 d0 0 {dlo*vdd}
 * pulse held low by a stand-in inverter (input at vdd)
 Npn pulse vdd 0 0 nmos_lvt l=21n nfin=6
 Npp pulse vdd vdd vdd pmos_lvt l=21n nfin=6
-xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 ring_osc
+xr p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vdd 0 ring_osc
 Cl0p p0 0 1.5f
 Cl0n n0 0 1.5f
 Cl1p p1 0 1.5f
