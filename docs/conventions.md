@@ -50,6 +50,11 @@ Bench devices (current mirrors of a bench, kit cells) are not IP and keep the ki
 
 ## Levels above (ip/ring_osc.sp, ip/ilcm_analog.sp)
 Included by the decks, not listed as cells. They pass `wmult={wmult}` to every instance.
+ring_osc's ports: p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5..b0 d9..d0 vbn vdd vss. vbn is the
+tails' bias (tail_dac's output, taken by replica_bias and the ring_cell tails), brought out for a
+block whose timing must follow the ring (the specification's blocks and ports page), which may
+take it on gates only. In ilcm_analog it is the net vbn, which nothing else takes yet; every bench
+deck that instantiates ring_osc puts it on a net of its own named vbn, with no load.
 
 ## Reading netlists (benches/netlist.py)
 Every bench and script that reads a SPICE netlist (subcircuits, ports, instances, continuation
