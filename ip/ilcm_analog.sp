@@ -8,7 +8,9 @@
 *
 * What it holds:
 * - ring_osc: four ring_cell stages with their band banks, tail DAC, replica bias, and the injection
-*   switch on stage 0 (dummy switches on stages 1 to 3).
+*   switch on stage 0 (dummy switches on stages 1 to 3). Its port vbn (the tails' bias) is on the
+*   net vbn here, which nothing else at this level takes yet (no load, no wire load: the net is
+*   tail_dac's, loaded inside the leaves); it is there for a block whose timing must follow the ring.
 * - pulse_gen: one pulse per rising reference edge, and clk_bb for the detectors from the same edge
 *   and delay path, its timing trimmed by tr4..tr0. The reference reaches it through a kit AND2
 *   gated by inj_en, so that injection and detection stop together during the band search.
@@ -31,10 +33,9 @@
 * - Four dcd, one on each clock output, clocked by the reference.
 * Dummies: what loads a ring stage is each tap's input network, so a dummy is that network alone,
 * not the whole block (a whole copy would add some 150 transistors that only burn power and
-* simulation time). Each dummy is kept in its leaf's own file: div2_dummy and d2s_dummy are the
-* leaves' input-network subcircuits (div2_in, d2s_in), which the leaves use themselves;
-* bbpd_dummy copies bbpd's input devices by name. tests/test_dummies.py compares every dummy with
-* its leaf's input network.
+* simulation time). Each dummy is kept in its leaf's own file: div2_dummy, d2s_dummy and
+* bbpd_dummy are the leaves' input-network subcircuits (div2_in, d2s_in, bbpd_in), which the
+* leaves use themselves. tests/test_dummies.py compares every dummy with its leaf's input network.
 * Each stage therefore carries: its band bank, one injection switch (or dummy), one bbpd, two
 * d2s_buf and one div2 input: the same load on all four, so the taps do not skew the quadrature.
 * Start-up: with en and den low the ring, its bias and the dividers are off and the dividers in
@@ -51,7 +52,7 @@
 + clk_i clk_q clk_ib clk_qb div8 bb dcd_hi3 dcd_hi2 dcd_hi1 dcd_hi0 dcd_lo3 dcd_lo2 dcd_lo1 dcd_lo0
 + params: wmult=1
 * --- ring
-xring p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
+xring p0 n0 p1 n1 p2 n2 p3 n3 pulse ibias en b5 b4 b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vbn vdd vss
 + ring_osc wmult={wmult}
 * --- injection and detection
 xrefg inj_en ref ref_g vdd vss and2_kit
