@@ -172,7 +172,6 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - datasheet: rows that failed at a corner carry no figure.
 - pulse-corner-tracking: pulse_gen follows CMOS delay, not the ring (a one-ramp candidate tracks it).
 - detector-mismatch: the detector's offset sigma exceeds the trim's range (a stage-3 candidate meets it at tt).
-- bbpd-dummy-copy: bbpd_dummy is a hand copy, not the leaf's own input network.
 - injection-redesign: the redesigned injection is a candidate patch, not in the macro (docs/notes/injection-redesign.md).
 - injection-block: the block bench's conditions not yet met or not run.
 - inj-block-confirm: the block bench's null confirmation is too tight where the error bends.
