@@ -63,7 +63,7 @@ keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure
 | range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 3.022 GHz | ff 105 C | +0.178 GHz (5.6 %) | 2x wire | CI fdd9c23 |
 | range_high_wire2x | >= 4.8 GHz, -20 and 105 C | 6.164 GHz | ss 105 C | +1.364 GHz (28.4 %) | 2x wire | CI fdd9c23 |
 | band_overlap_wire2x | >= 10 %, -20 and 105 C | 58.1 % | ss -20 C | +48.1 % (481 %) | 2x wire | CI fdd9c23 |
-| injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 0 (tt phase 1.82 % p-p) | ss, ff | missed | 2x wire | CI fdd9c23; phase: `python3 benches/wire2x.py tt 25`, leaves of commit d42149e |
+| injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 1 (phase 0.235 / 95.3 / 0.115 % p-p) | ss | missed | 2x wire | CI ea1741c |
 | monitor_error | <= 0.2 % | 0.040 % | - | +0.160 % (79.9 %) | logic | CI fdd9c23 |
 | logic_bench | 0 failures | 0 | - | met | logic | CI fdd9c23 |
 | logic_cases | >= 7 cases | 16 | - | +9 (128.6 %) | logic | CI 20e4907 |
@@ -82,7 +82,7 @@ keep those of CI fdd9c23 (their benches unchanged; not compared figure by figure
 | phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.1 deg | ff | +25.1 deg (45.7 %) | model | CI 20e4907 |
 | cold_start_tt_ff | <= 5 us at tt, ff | 3.08, 3.73 us | ff | +1.27 us (25.5 %) | model | CI 20e4907 |
 | jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.25 ps | ff | +1.75 ps (43.7 %) | estimate | CI 20e4907 |
-| injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.23 % p-p) | tt | met | 2x wire | CI 20e4907 |
+| injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.235 % p-p) | tt | met | 2x wire | CI ea1741c |
 
 The tt loop now takes 61 reference cycles in all (hold, acquisition to its turn, the code of 4
 cycles before loaded, settled at cycle 17 or 18, the 32-cycle window, 12 after the step; 112
@@ -167,7 +167,7 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - model_agreement: not measured at ss and ff.
 - quadrature_spacing, duty_cycle: missed at every corner (at tt the bench fails at its operating point with the steady start).
 - tracking_bandwidth, phase_margin, cold_start, jitter: the model bench fails at ss.
-- injection_lock_wire2x: missed at ss and ff.
+- injection_lock_wire2x: missed at ss.
 - selftest-band-search: ss, ff and a reference below the range not run in CI.
 - datasheet: rows that failed at a corner carry no figure.
 - pulse-corner-tracking: pulse_gen follows CMOS delay, not the ring (a one-ramp candidate tracks it).
@@ -182,4 +182,4 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - standby-current: up to 1036 uA with en low.
 - model-bench-free-deck, injection-block-deck: ideal parts in the model bench's and a block deck's decks.
 
-CI cost: 6882 s wall (CI's own run of commit 3deb363, which passed); 6433 s and 673.8 core-minutes in the CI-style run of commit 20e4907 (beside a standalone tt loop run for its last hour). Since: the flow on three threads under the sign-off (788 s against 1396 s) and the ff loop at most 65 cycles; no whole CI-style run of this tree (docs/notes/ci-time.md)
+CI cost: 2931 s wall and 313.7 core-minutes in the CI-style run of commit ea1741c (this machine, otherwise idle, running the same jobs at about half the CPU time of the run of commit 20e4907: 6433 s, 673.8 core-minutes); CI's own run of commit 3deb363 took 6882 s; the longest job is wire2x's ff lock run (docs/notes/ci-time.md)

@@ -355,3 +355,27 @@ wire2x's own runs and the faults were not seen.
 At 65 minutes the ff loop ended: 65 reference cycles, no done flag (its window began late), locked
 = 0 (15 to 17 edges, 91.2 % p-p, spur -21.99 dBc, as pending says), 63.2 minutes of wall time and
 62.0 core-minutes against 84.1 and 76.7 for its 73 cycles in the run of commit 20e4907.
+
+## The CI-style run of commit ea1741c (2026-12-22): inside 90 minutes
+Cuts made before it, each with its bench rerun at one corner: wire2x's lock runs from every node of
+the free run's state with an aimed first edge (docs/notes/wire2x-aimed-start.md: tt 8.8
+core-minutes against 36.9, locked, 0.235 % p-p); the band check (a fault's command) on four
+frequency runs from the steady start (0.64 core-minutes against 2.1 to 2.6, benches/band_check.py);
+the flow on up to six threads at nice 10 (273 s alone, the same DEF, docs/notes/flow-cost.md).
+Run: fresh clone, empty HOME, CI=true, no standard input, started 12:52 UTC on this machine, which
+carried only edits and unit tests at nice 19 beside it: `CI time: 2931 s`, `CI CPU: 313.7
+core-minutes`; 885 unit tests and the logic's benches passed; SIGNOFF OPEN (lock PASS; spec 27 of 37
+items in 2789 s, every failure on the pending list; faults PASS 4 of 4 in 78 s, against 172 to 295 s
+before); the short self-test at tt met every condition; the datasheet's check passed.
+Job ends, minutes from the sign-off's start: ring 9 to 17; model tt 19, ff and ss 27; the tt loop 27
+(62 cycles, locked = 1, 0.89 % p-p, spur -43.86 dBc, step error 5.01 %, 24.6 core-minutes), ss 30,
+ff 38 (65 cycles, both slipping as pending says); quadrature tt and ss 27 to 30, ff 38 (25.1
+core-minutes); wire2x's sweeps 35 to 37, its own runs tt 44, ss 43, ff 46.5 (8.6, 7.8 and 10.6
+core-minutes; ff now locked = 1, 0.115 % p-p; ss 0, 95.3 %); the flow 43 (16.7 core-minutes).
+Every figure of values.csv that the earlier runs also gave is unchanged but wire2x's lock at ff.
+The machine ran the same jobs at about half the CPU time of the run of commit 20e4907 (the ring
+bench 6.6 to 9.2 core-minutes an end against 14.3 to 21.1; the tt loop 24.6 against 48.5), so part of
+the fall from 6433 s is the machine's speed, which varies here by a factor of about 2 over the
+days; replayed on that run's job times with this tree's cuts, the queue ends at about 84 to 88
+minutes before the faults, inside the 90-minute aim with little room. The aim of about 200
+core-minutes (a machine with 2 cores) is still missed: 313.7 here, about 600 at that run's speed.
