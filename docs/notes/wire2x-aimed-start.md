@@ -72,3 +72,6 @@ GHz from 30 to 60 ns: within 0.004 %), pulse centre 110.9 ps after the source ed
 locked = 1, 16 edges in every cycle, phase 0.235 % p-p (0.23 % from rest), delay 148.3 ps, first
 edge at 12.18 ns; 8.8 core-minutes in all, the lock part 6.6 (the start from rest: 36.9 on a loaded
 machine). ss 105 C and ff -20 C: in the next CI-style run (both pending, as from rest).
+In the CI-style run of commit ea1741c (the sign-off's own runs of this start): tt locked = 1, 0.235 %
+p-p, 8.6 core-minutes; ff -20 C locked = 1 (it never locked from rest), 0.115 % p-p, 10.6
+core-minutes; ss 105 C locked = 0, 95.3 % p-p (slipping, as from rest), 7.8 core-minutes.
