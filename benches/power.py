@@ -250,12 +250,14 @@ def leaves_netlist():
     return dummies.with_dummies("\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in loop.LEAVES))
 
 
-def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None):
+def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None, ring_ic=True):
     """The deck's text and its vectors ({label: vector}, instances): mode 'power' (the injected
     ring, a transient), 'presolve' (the same deck with the macro unsplit, ilcm_analog itself with no
     0 V sources, run to its transient's operating point only: its node voltages are the start of
     mode power's operating point) or 'standby' (en, den, inj_en low, the reference low, an operating
-    point). nodeset: {node: volts}, written as .nodeset lines (mode power)."""
+    point). nodeset: {node: volts}, written as .nodeset lines (modes power and presolve). ring_ic
+    False: mode presolve without the ring's steady start (the balanced ring, every stage at its
+    common mode), the first of the two operating points (power_mode)."""
     analog = (ROOT / "ip" / "ilcm_analog.sp").read_text()
     ring = (ROOT / "ip" / "ring_osc.sp").read_text()
     split, top_inst, ring_inst = macro_split(analog, ring)
@@ -306,8 +308,12 @@ def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None):
                       f"Vbk bk 0 pulse(0 1m {first * 1e12 + b0:.3f}p 1p 1p {b1 - b0 - 1:.3f}p {t_ref * 1e12:.3f}p)",
                       "Rbk bk 0 1meg"]
         ring_x = [k for k, s in top_inst.items() if s == "ring_osc"]
-        lines += loop.ring_ic_lines(header, codes["band"], ring=f"xip.{ring_x[0]}.")
+        if ring_ic:
+            lines += loop.ring_ic_lines(header, codes["band"], ring=f"xip.{ring_x[0]}.")
         if mode == "presolve":
+            if nodeset:
+                lines += ["* the operating point's start: the node voltages of the same deck's balanced ring"]
+                lines += [f".nodeset v({node})={volts:.9g}" for node, volts in nodeset.items()]
             # one time step: ngspice prints the transient's operating point ("Initial Transient
             # Solution"), which is all this run is for
             save = ["i(vdda)"]
@@ -458,7 +464,13 @@ def power_mode(corner):
     # the start of the operating point: the same deck with the macro unsplit (as the loop bench has
     # it) solves from zero at every corner; the split deck, with its 0 V sources in the supply, did
     # not at ff -20 C (docs/notes/power-bench.md). Its node voltages are the split deck's .nodeset.
-    pre, _, _, _, _ = deck(folder, hdr.header(corner), vdd, fref, codes, "presolve", preset)
+    # That unsplit deck's own operating point, with the ring's 56 nodes held at their steady start,
+    # failed by chance at tt ("trouble with node pib", the tree of commit 0e64c01); it solves directly
+    # from the node voltages of the balanced ring (no .ic), whose operating point solves (source
+    # stepping), so that comes first and is its .nodeset.
+    pre0, _, _, _, _ = deck(folder, hdr.header(corner), vdd, fref, codes, "presolve", preset, ring_ic=False)
+    balanced = op_table(run(folder, pre0, env, "POWER_PRESOLVE_DONE", name="balanced"), least=PRESOLVE_LEAST)
+    pre, _, _, _, _ = deck(folder, hdr.header(corner), vdd, fref, codes, "presolve", preset, nodeset=balanced)
     start = op_table(run(folder, pre, env, "POWER_PRESOLVE_DONE", name="presolve"), least=PRESOLVE_LEAST)
     text, vec, top_inst, ring_inst, t_stop = deck(folder, hdr.header(corner), vdd, fref, codes, "power", preset,
                                                   nodeset=start)
@@ -472,7 +484,7 @@ def power_mode(corner):
               "window_s": [t0, t1], "window_cycles": N_MEAS, "settle_cycles": N_SETTLE, "view": "schematic",
               "command": f"python3 benches/power.py {corner}", "commit": bench_commit(),
               "total_a": total, "instances_a": top, "ring_instances_a": ring, "subckts": top_inst,
-              "ring_subckts": ring_inst, "op_start": f"nodeset of {len(start)} nodes from the unsplit deck's operating point",
+              "ring_subckts": ring_inst, "op_start": f"nodeset of {len(start)} nodes from the unsplit deck's operating point (itself from the balanced ring's)",
               "figures": figures}
     (folder / "power.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"power: {corner}, band {codes['band']}, code {codes['dac']}, trim {codes['trim']}, "

@@ -228,3 +228,11 @@ def test_presolve_and_nodeset_decks(tmp_path):
     assert len(xip) == 1 and xip[0].endswith(" ilcm_analog_pwr wmult=1")
     assert ".nodeset v(xip.xring.n1)=0.123456\n" in full and ".nodeset v(pib)=0.472595\n" in full
     assert ".nodeset" not in power.deck(tmp_path, HEADER, 0.735, 200e6, codes, "power", preset)[0]
+    # the balanced ring's deck: no .ic on the ring; the held ring's deck starts from its nodes
+    assert ".ic v(xip.p0)" in pre
+    bal = power.deck(tmp_path, HEADER, 0.735, 200e6, codes, "presolve", preset, ring_ic=False)[0]
+    assert ".ic " not in bal
+    ring_start = lambda ln: ln.startswith(".ic ") or ln.startswith("* the ring's steady start")
+    assert [ln for ln in bal.splitlines() if not ring_start(ln)] == [ln for ln in pre.splitlines() if not ring_start(ln)]
+    held = power.deck(tmp_path, HEADER, 0.735, 200e6, codes, "presolve", preset, nodeset={"pib": 0.456622})[0]
+    assert ".nodeset v(pib)=0.456622\n" in held and ".ic v(xip.p0)" in held

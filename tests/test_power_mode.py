@@ -110,8 +110,8 @@ def use_run(monkeypatch, ratio=16):
         "".join(f"n{k} 0.{k % 7}\n" for k in range(power.PRESOLVE_LEAST)) + "\n"
     seen = {}
 
-    def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None):
-        seen[mode] = (vdd, fref, codes, nodeset)
+    def deck(folder, header, vdd, fref, codes, mode, preset=None, nodeset=None, ring_ic=True):
+        seen[mode if ring_ic else "balanced"] = (vdd, fref, codes, nodeset)
         return f"* {mode}", power.current_vectors(TOP, RING), TOP, RING, t_stop()
 
     def run(folder, text, env, token, name="power"):
@@ -136,8 +136,9 @@ def test_power_mode_writes_its_record(fake_root, monkeypatch):
     assert (d["window_s"][1] - d["window_s"][0]) * FREF == pytest.approx(power.N_MEAS, abs=0.01)
     assert d["codes"] == {"band": power.loop.PRESETS["tt"]["band"], "dac": 514, "trim": power.loop.PRESETS["tt"]["trim"]}
     assert d["vdd"] == VDD and d["fref"] == FREF and rec["commit"] == "abc1234"
-    # the split deck starts from the unsplit deck's operating point
-    assert len(seen["power"][3]) == power.PRESOLVE_LEAST and seen["presolve"][3] is None
+    # the split deck starts from the unsplit deck's operating point, that one from the balanced ring's
+    assert len(seen["power"][3]) == power.PRESOLVE_LEAST and len(seen["presolve"][3]) == power.PRESOLVE_LEAST
+    assert seen["balanced"][3] is None
 
 
 def test_power_mode_fails_when_the_ring_is_not_at_16(fake_root, monkeypatch):
