@@ -1,11 +1,13 @@
 # isophase-ring: every build, bench and test of the project.
 #   make lock-tt   the closed loop on transistors at the typical corner, and docs/plots/lock_tt.png
 #   make test      the tests, the whole sign-off run and the datasheet's check (what .ci/run calls)
-# Both start with `setup`, which installs what the project imports.
+#   make plots-from-signoff RUN=build/signoff/ilcm NAME="..."   docs/plots/lock_tt.png, step_tt.png,
+#                  phase_noise_by_source.png and tuning_curves.png from a sign-off run (no simulation)
+# All three start with `setup`, which installs what the project imports.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
+.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt plots-from-signoff ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -44,11 +46,18 @@ test: unit rtl-test
 
 # The main job: the loop at tt outside the sign-off command (build/loop/tt), then its plots (the lock,
 # and the reference step on transistors and the model). It prints one line a reference cycle while
-# it runs (cycle, DAC code, phase) and its cost in core-minutes at the end.
+# it runs (cycle, DAC code, phase) and its cost in core-minutes at the end. The plots' titles and
+# PNG text fields name the run: LOCK_NAME, the tree's commit (COMMIT, read when make starts; DIRTY
+# says when the tree differs from it outside docs/plots). It fails before the loop runs when there
+# is no commit to name.
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
+DIRTY := $(if $(COMMIT),$(shell git diff --quiet HEAD -- . ':!docs/plots' || echo ' plus uncommitted changes'))
+LOCK_NAME = standalone run build/loop/tt, tree of commit $(COMMIT)$(DIRTY)
 lock-tt: setup
+	@test -n "$(COMMIT)" || { echo "lock-tt: no git commit to name the plots' run by"; exit 1; }
 	$(PYTHON) benches/loop.py tt
-	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png
-	$(PYTHON) benches/plot_step.py build/loop/tt docs/plots/step_tt.png
+	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png --run-name "$(LOCK_NAME)"
+	$(PYTHON) benches/plot_step.py build/loop/tt docs/plots/step_tt.png --run-name "$(LOCK_NAME)"
 
 # One bench at one corner, standalone, while designing (build/ring/CORNER_TEMP, build/model_bench/CORNER)
 ring: setup
@@ -124,6 +133,21 @@ RUN ?= build/signoff/ilcm
 FLOW ?= build/flow
 datasheet:
 	$(PYTHON) benches/datasheet.py $(foreach r,$(RUN),--run $(r)) $(if $(NAME),--run-name "$(NAME)") $(if $(PARTIAL),--partial) $(if $(FLOW),--flow $(FLOW)) $(if $(FLOW_NAME),--flow-name "$(FLOW_NAME)") $(foreach p,$(POWER),--power $(p)) $(if $(STANDBY),--standby $(STANDBY))
+
+# The four plots of a sign-off run, drawn from its folders (no simulation), into PLOT_DIR:
+#   make plots-from-signoff RUN=build/signoff/ilcm NAME="the CI-style run of commit abc1234"
+# lock_tt.png and step_tt.png from RUN/spec/loop/tt (loop.json), phase_noise_by_source.png from
+# RUN/spec/model/tt/model.json, tuning_curves.png from the six ends (tt, ss, ff at -20 and 105 C) of
+# RUN/spec/ring and RUN/spec/wire2x; each title and PNG text field Source is NAME and the folder.
+# Fails on a missing NAME, more than one RUN, and whatever a plot script fails on (a missing file).
+PLOT_DIR ?= docs/plots
+plots-from-signoff: setup
+	@test -n "$(NAME)" || { echo 'plots-from-signoff: give NAME="..." (the run, e.g. the CI-style run of commit abc1234)'; exit 1; }
+	@test "$(words $(RUN))" = 1 || { echo "plots-from-signoff: give one RUN folder, not $(words $(RUN))"; exit 1; }
+	$(PYTHON) benches/plot_lock.py $(RUN)/spec/loop/tt $(PLOT_DIR)/lock_tt.png --run-name "$(NAME), spec/loop/tt"
+	$(PYTHON) benches/plot_step.py $(RUN)/spec/loop/tt $(PLOT_DIR)/step_tt.png --run-name "$(NAME), spec/loop/tt"
+	$(PYTHON) benches/plot_noise.py $(RUN)/spec/model/tt/model.json $(PLOT_DIR)/phase_noise_by_source.png --run-name "$(NAME), spec/model/tt"
+	$(PYTHON) benches/plot_tuning.py $(PLOT_DIR)/tuning_curves.png --signoff-run $(RUN) --run-name "$(NAME), spec/ring and spec/wire2x"
 
 clean:
 	rm -rf build
