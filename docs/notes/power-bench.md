@@ -124,3 +124,17 @@ figures (1036.24 uA at ff 105 C the largest).
 
 Not run: the doubled wire load, mismatch, the logic (ilcm_ctrl's power is the flow's), the
 tracking loop (the code is static), other temperatures than each corner's own.
+
+## On the steady start: the operating point from the balanced ring (2026-12-22)
+Failure: with the ring's steady start (benches/ring_start.py: the 56 ring nodes held in the
+operating point), the unsplit deck's operating point at tt failed after gmin and source stepping
+("Timestep too small; initial timepoint: trouble with node pib", `python3 benches/power.py tt`, the
+tree of commit 0e64c01). Tried on a copy of that deck: `.option gminsteps=0`, failed the same; the
+deck without rshunt=1e10, solved after source stepping (chance, as the wire2x and quadrature decks'
+operating points); the deck without the ring's .ic (the balanced ring), solved after source stepping;
+the held deck with the balanced ring's 2,626 node voltages as .nodeset, solved directly.
+Fix (benches/power.py power_mode): three operating points in turn, each the next one's .nodeset:
+the balanced ring's, the held ring's (unsplit), the split deck's. Runs (schematic, bench code of
+commits 0e64c01 for ss and ff, 21f9e3e for tt; standby from 0e64c01): tt 3545.4 uW, 16 edges a
+cycle, 0.155 % p-p, 4.0 core-minutes; ss and ff below in the datasheet's table (their first two
+operating points solved without the balanced start); standby 1036 uW at most (ff 105 C), as before.
