@@ -99,7 +99,7 @@ and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (971 in
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1039 in
   this tree, about a minute), the logic's benches in Icarus and Verilator (2796 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
