@@ -40,8 +40,8 @@ Per corner, once (the nominal circuit):
 - the .nodeset and the flattened listing (one process);
 - the calibration (one batch): T_FREE runs at the preset band and code (the nominal free frequency
   f_nom, read as a seed's free run reads it; one reference edge after T_FREE: the delays from the
-  reference source's edge to the pulse's centre and to the ref pin's edge), at the preset code
-  +- KDAC_DELTA (Kdac) and at the next band (the band ratio);
+  reference source's edge to the pulse's centre and to the ref pin's edge), at the preset band and
+  CAL_CODES (the nominal DAC curve) and at the next band (the band ratio);
 - the nominal lock run: seed 0 through the seed's flow below, its first reference edge aimed so the
   pulse's centre falls on stage 0's next upward crossing (aim_reference), up to NOMINAL_SETTLE_MAX
   settling cycles. Its settled delay, the mean of its measured period's two delays from the ref
@@ -52,10 +52,11 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
 - Free runs, each from the steady start with the reference held off, halted at T_FREE; the free
   frequency from a straight-line fit of stage 0's upward crossings from FREE_FROM to the halt. The
   first at the preset band and code; each next one at the code a secant step asks for
-  (secant_step: the gain between the last run and the latest earlier one of its band at least
-  SECANT_MIN_LSB away, else the calibration's Kdac scaled by the seed's frequency; across bands by
-  the band ratio where the DAC runs out, next_setting), until one lies within FREE_TOL_PCT (0.05 %)
-  of 16 fref; at most MAX_FREE_RUNS (4). A free run that fails (its operating point, a time step)
+  (secant_step, on the scale of the nominal DAC curve: the seed's frequency taken as a F(code) + c,
+  from its ratio to the curve with one run of the band, through the last run and the latest
+  earlier one of its band at least SECANT_MIN_LSB away with two; across bands by the band ratio
+  where the DAC runs out), until one lies within FREE_TOL_PCT (0.05 %) of 16 fref; at most
+  MAX_FREE_RUNS (4). A free run that fails (its operating point, a time step)
   is followed by one a code up, counted among the four.
 - The lock run is the last free run's continuation (no new operating point): its reference source
   is altered in the halted run so that its first edge at the pin comes the nominal's settled delay
@@ -155,14 +156,18 @@ SEEDS = 32
 
 # ---------------------------------------------------------------- settings
 
-T_FREE = 2.5e-9         # each free run halts here (from the steady start, the reference held off) ...
-FREE_FROM = 1.0e-9      # ... and its free frequency is read from stage 0's upward crossings from here
+T_FREE = 4.0e-9         # each free run halts here (from the steady start, the reference held off) ...
+FREE_FROM = 2.5e-9      # ... and its free frequency is read from stage 0's upward crossings from here:
+                        # under mismatch the steady start's first ns run up to 1 % long (seed 2 at tt:
+                        # 261.7 ps at 0.5 to 1 ns, 259.07 from 3 ns); read from 1 to 2.5 ns the free
+                        # frequency was 0.06 to 0.25 % below the one from 6 to 12 ns, from 2.5 to 4 ns
+                        # within about 0.02 % (the freecheck run, docs/notes/quadrature-bench.md)
 FREE_TOL_PCT = 0.05     # a seed's free frequency within this of 16 fref ends its code search
 MAX_FREE_RUNS = 4       # at most this many free runs a seed (the first at the preset band and code)
 SECANT_MIN_LSB = 16     # a secant only between two codes of one band at least this far apart: over a
                         # few LSB the DAC's binary-weighted bits' offsets make the local gain anything
                         # from 0.05 to 0.4 MHz/LSB (docs/notes/quadrature-bench.md, the earlier flow)
-SECANT_GAIN_RANGE = (0.25, 4.0)   # a secant gain outside this many times the model's is not taken
+SECANT_GAIN_RANGE = (0.5, 2.0)    # a secant scale outside this many times the ratio's is not taken
 SETTLE_PCT = 1.0        # settled: one reference cycle moves the delay by at most this % of T_out
 N_SETTLE_MIN = 2        # at least this many settling reference cycles ...
 N_SETTLE_MAX = 6        # ... and at most this many (see the module docstring: the pull-in's decay)
@@ -184,7 +189,10 @@ MAX_STEP_PS = loop.MAX_STEP_PS           # at most 4.2 ps (the loop bench's sett
 FF_MAX_STEP_PS = 3.0
 PROCESS_STEP = {"ff": {"max_step_ps": FF_MAX_STEP_PS,
                        "breaks_ps": tuple(loop.PRESETS["ff"]["breaks_ps"])}}
-KDAC_DELTA = 64         # the calibration's DAC-gain runs sit this many LSB either side of the preset
+CAL_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)   # the nominal DAC curve's codes (with the
+                        # preset's): the seeds' code steps follow its shape between them; one gain from
+                        # the preset's +-64 LSB (0.37 to 0.38 MHz/LSB) stepped 0.7 to 0.9 % wrong across
+                        # 300 to 450 LSB and bands (design run, docs/notes/quadrature-bench.md)
 CODE_MARGIN = 8         # codes kept this far inside the DAC; beyond, the next band
 CAL_TAIL_S = 0.4e-9     # the calibration's nominal run: one reference edge this long before its end
 FREECHECK_S = 12e-9     # the free-run check (a design run): free runs this long ...
@@ -421,55 +429,71 @@ def within(f, f_target, tol_pct=FREE_TOL_PCT):
     return bool(abs(f / f_target - 1) * 100 <= tol_pct)
 
 
-def next_setting(band, code, f_est, f_target, kdac, band_ratio, nb, nd, margin=CODE_MARGIN):
-    """(band, code) that a free frequency f_est at (band, code) asks for: the code moved by
-    (f_target - f_est) / kdac; outside [margin, 2^nd - 1 - margin], the band moved by the whole bands
-    that bring it back (band code up = frequency down by band_ratio a band) and the code from the
-    frequency at the new band. Fails (NoBand) when no band reaches."""
-    if not (kdac > 0 and band_ratio > 1 and f_est > 0):
-        raise BenchError(f"next_setting: Kdac {kdac!r}, band ratio {band_ratio!r}, f {f_est!r}")
-    hi = 2 ** nd - 1 - margin
-    c_new = code + (f_target - f_est) / kdac
-    b = band
-    f_at = f_est
-    for _ in range(2 ** nb):
-        if margin <= c_new <= hi:
-            break
-        step = 1 if c_new > hi else -1    # too slow: a lower band code (faster)
-        b -= step
-        if not 0 <= b < 2 ** nb:
-            raise NoBand(f"no band reaches {f_target:g} Hz from band {band}, code {code} ({f_est:g} Hz)")
-        f_at = f_at * band_ratio ** step
-        c_new = code + (f_target - f_at) / kdac
-    else:
-        raise NoBand(f"no code within the DAC from band {band}, code {code}")
-    return b, int(round(c_new))
+def curve_arrays(cal):
+    """The calibration's nominal DAC curve at the preset band, (codes, frequencies) as arrays;
+    fails unless it has at least two codes in increasing order and a frequency that rises with the
+    code (its inverse is read by interpolation)."""
+    curve = cal.get("curve")
+    if not curve or len(curve) < 2:
+        raise BenchError("the calibration has no DAC curve")
+    codes = np.array([c for c, _ in curve], float)
+    fs = np.array([f for _, f in curve], float)
+    if not (np.all(np.isfinite(fs)) and np.all(fs > 0) and np.all(np.diff(codes) > 0) and np.all(np.diff(fs) > 0)):
+        raise BenchError("the calibration's DAC curve does not rise with the code")
+    return codes, fs
 
 
-def secant_step(points, f_target, cal, nb, nd, min_lsb=SECANT_MIN_LSB, gain_range=SECANT_GAIN_RANGE):
+def secant_step(points, f_target, cal, nb, nd, min_lsb=SECANT_MIN_LSB, margin=CODE_MARGIN, gain_range=SECANT_GAIN_RANGE):
     """The next (band, code) of a seed's code search from its free runs so far, points [(band, code,
-    f)] in run order: from the last one, the code moved by the secant's gain, (f - f_q) / (code -
-    code_q) with the latest earlier run q of the same band at least min_lsb away, when that gain
-    lies within gain_range times the model's; else the model's gain, the calibration's Kdac scaled
-    by f over the nominal free frequency. Across bands where the DAC runs out (next_setting, with the
-    calibration's band ratio). Returns (band, code, gain in Hz/LSB, "secant" or "model")."""
-    for key in ("kdac", "band_ratio", "f_nom"):
+    f)] in run order, on the scale of the calibration's nominal DAC curve F(code) at the preset band
+    (cal["curve"], linear between its codes; another band b takes F times band_ratio^(band0 - b)):
+    the seed's frequency is taken as a F_b(code) + c. With one run of the band, the ratio a = f /
+    F_b(code), c = 0; with the latest earlier run q of the same band at least min_lsb away, the
+    secant through both (a = (f - f_q) / (F_b(code) - F_b(code_q))), when a lies within gain_range
+    times the ratio's. The next code is where a F_b + c reaches f_target; past the DAC's ends (margin
+    inside), the ratio alone, at the nearest band whose curve holds it (band code up = frequency
+    down). Returns (band, code, the step's local gain in Hz/LSB, "secant" or "ratio"); fails with
+    NoBand when no band reaches."""
+    for key in ("band_ratio", "band0"):
         if not (key in cal and math.isfinite(cal[key]) and cal[key] > 0):
             raise BenchError(f"secant_step: calibration {key} missing or not positive")
+    codes, fs = curve_arrays(cal)
     if not points:
         raise BenchError("secant_step: no free run yet")
     b, c, f = points[-1]
     if not (math.isfinite(f) and f > 0):
         raise BenchError(f"secant_step: free frequency {f!r}")
-    model = cal["kdac"] * f / cal["f_nom"]
-    gain, how = model, "model"
+    ratio, band0 = cal["band_ratio"], cal["band0"]
+    scale = lambda band: ratio ** (band0 - band)  # noqa: E731
+    curve_at = lambda code, band: float(np.interp(code, codes, fs)) * scale(band)  # noqa: E731
+    a, off, how = f / curve_at(c, b), 0.0, "ratio"
     for bq, cq, fq in reversed(points[:-1]):
         if bq == b and abs(cq - c) >= min_lsb:
-            s = (f - fq) / (c - cq)
-            if gain_range[0] * model <= s <= gain_range[1] * model:
-                gain, how = s, "secant"
+            s = (f - fq) / (curve_at(c, b) - curve_at(cq, b))
+            if gain_range[0] * a <= s <= gain_range[1] * a:
+                a, off, how = s, f - s * curve_at(c, b), "secant"
             break
-    band, code = next_setting(b, c, f, f_target, gain, cal["band_ratio"], nb, nd)
+    lo, hi = margin, 2 ** nd - 1 - margin
+    need = (f_target - off) / a / scale(b)          # what F (the preset band's curve) must read
+    band = b
+    if not np.interp(lo, codes, fs) <= need <= np.interp(hi, codes, fs):
+        a, off, how = f / curve_at(c, b), 0.0, "ratio"
+        for _ in range(2 ** nb):
+            need = f_target / a / scale(band)
+            if need > np.interp(hi, codes, fs):
+                band -= 1                           # too slow at the DAC's top: a faster band
+            elif need < np.interp(lo, codes, fs):
+                band += 1
+            else:
+                break
+            if not 0 <= band < 2 ** nb:
+                raise NoBand(f"no band reaches {f_target:g} Hz from band {b}, code {c} ({f:g} Hz)")
+        else:
+            raise NoBand(f"no code within the DAC from band {b}, code {c}")
+    code = int(round(float(np.interp(need, fs, codes))))
+    code = min(max(code, lo), hi)
+    k = min(max(code, int(codes[0]) + 1), int(codes[-1]) - 1)
+    gain = a * scale(band) * (float(np.interp(k + 1, codes, fs)) - float(np.interp(k - 1, codes, fs))) / 2
     return band, code, gain, how
 
 
@@ -1053,16 +1077,16 @@ class Bench:
         """Nominal runs (no offsets), T_FREE each, their free frequency read as a seed's free run
         reads it (ring_frequency from FREE_FROM): the preset band and code with one reference edge
         after T_FREE (its nominal free frequency f_nom, the delay from the reference source's edge
-        to the pulse's centre and to the reference pin's edge), the preset code +- KDAC_DELTA (Kdac)
-        and the next band up (the band ratio)."""
+        to the pulse's centre and to the reference pin's edge), the preset band at CAL_CODES (the
+        nominal DAC curve, the seeds' code steps' scale) and the next band at the preset code (the
+        band ratio). Fails on a failed run or a curve that does not rise with the code."""
         b0, c0 = self.band0, self.code0
         t_edge = T_FREE + 0.05e-9
-        lo, hi = max(0, c0 - KDAC_DELTA), min(2 ** self.dk.nd - 1, c0 + KDAC_DELTA)
         b1 = b0 + 1 if b0 + 1 < 2 ** self.dk.nb else b0 - 1
+        codes = sorted(set(min(x, 2 ** self.dk.nd - 1) for x in CAL_CODES) - {c0})
         runs = [("cal_nom", self.alters(0, b0, c0, t_edge), t_edge + CAL_TAIL_S, FREE_FROM),
-                ("cal_lo", self.alters(0, b0, lo, 1.0), T_FREE, FREE_FROM),
-                ("cal_hi", self.alters(0, b0, hi, 1.0), T_FREE, FREE_FROM),
-                ("cal_band", self.alters(0, b1, c0, 1.0), T_FREE, FREE_FROM)]
+                ("cal_band", self.alters(0, b1, c0, 1.0), T_FREE, FREE_FROM)] + \
+               [(f"cal_c{c}", self.alters(0, b0, c, 1.0), T_FREE, FREE_FROM) for c in codes]
         res = self.batch("cal", runs)
         for tag, (w, why) in res.items():
             if w is None:
@@ -1075,15 +1099,17 @@ class Bench:
         pc = pc[pc > t_edge]
         if ref.size != 1 or pc.size != 1:
             raise BenchError(f"calibration: {ref.size} reference edges at the pin and {pc.size} pulses, one each expected")
-        kdac = (f["cal_hi"] - f["cal_lo"]) / (hi - lo)
+        curve = sorted([(c, f[f"cal_c{c}"]) for c in codes] + [(c0, f["cal_nom"])])
         ratio = (f["cal_nom"] / f["cal_band"]) ** (1 if b1 > b0 else -1)
-        if not (kdac > 0 and ratio > 1):
-            raise BenchError(f"calibration: Kdac {kdac:g} Hz/LSB or band ratio {ratio:g} not positive and rising")
-        self.cal = {"f_nom": f["cal_nom"], "kdac": kdac, "band_ratio": ratio, "delay": float(pc[0] - t_edge),
-                    "pin_delay": float(ref[0] - t_edge)}
+        if not ratio > 1:
+            raise BenchError(f"calibration: band ratio {ratio:g} not above 1")
+        self.cal = {"f_nom": f["cal_nom"], "curve": curve, "band0": b0, "band_ratio": ratio,
+                    "delay": float(pc[0] - t_edge), "pin_delay": float(ref[0] - t_edge)}
+        curve_arrays(self.cal)
         self.log(f"quadrature: calibration at band {b0} code {c0}: {f['cal_nom'] / 1e9:.5f} GHz ({FREE_FROM * 1e9:g} to "
-                 f"{T_FREE * 1e9:g} ns), Kdac {kdac / 1e6:.4f} MHz/LSB, band ratio {ratio:.4f}, pulse centre "
-                 f"{self.cal['delay'] * 1e12:.1f} ps and reference pin {self.cal['pin_delay'] * 1e12:.1f} ps after the source edge")
+                 f"{T_FREE * 1e9:g} ns); DAC curve {', '.join(f'{c} {x / 1e9:.4f}' for c, x in curve)} GHz; band ratio "
+                 f"{ratio:.4f}; pulse centre {self.cal['delay'] * 1e12:.1f} ps and reference pin "
+                 f"{self.cal['pin_delay'] * 1e12:.1f} ps after the source edge")
         return self.cal
 
     def nominal(self):

@@ -132,26 +132,6 @@ def test_run_status():
     assert "no end of run d" in st["d"]
 
 
-def test_next_setting():
-    kdac, ratio = 0.4e6, 1.03
-    # 2 MHz slow at code 500: 5 LSB up; 2 MHz fast: 5 down
-    assert q.next_setting(26, 500, 3.998e9, 4.0e9, kdac, ratio, 6, 10) == (26, 505)
-    assert q.next_setting(26, 500, 4.002e9, 4.0e9, kdac, ratio, 6, 10) == (26, 495)
-    # 3 % slow at code 900: past the DAC's top, one band down (faster by 3 %)
-    b, c = q.next_setting(26, 900, 3.88e9, 4.0e9, kdac, ratio, 6, 10)
-    assert b == 25 and c == round(900 + (4.0e9 - 3.88e9 * 1.03) / kdac)
-    # 5 % slow at code 900: two bands down
-    b, c = q.next_setting(26, 900, 3.8e9, 4.0e9, kdac, ratio, 6, 10)
-    assert b == 24 and c == round(900 + (4.0e9 - 3.8e9 * 1.03 ** 2) / kdac)
-    # 3 % fast at code 100: one band up
-    b, c = q.next_setting(26, 100, 4.12e9, 4.0e9, kdac, ratio, 6, 10)
-    assert b == 27 and c == round(100 + (4.0e9 - 4.12e9 / 1.03) / kdac)
-    with pytest.raises(q.BenchError):
-        q.next_setting(0, 1000, 2.0e9, 4.0e9, kdac, ratio, 6, 10)  # no band reaches
-    with pytest.raises(q.BenchError):
-        q.next_setting(26, 500, 4.0e9, 4.0e9, -kdac, ratio, 6, 10)
-
-
 def test_aim_reference():
     # a 250 ps sine crossing upward at 1 ns + k T: the pulse centre (100 ps after the source edge)
     # falls on the first upward crossing after t_after + 100 ps (3.25 ns), not on the downward one
@@ -444,36 +424,53 @@ def test_settle_index_bound_min_and_max():
 
 # ---------------------------------------------------------------- the code search
 
-CAL = {"kdac": 0.4e6, "band_ratio": 1.03, "f_nom": 4.0e9, "delay": 100 * PS, "pin_delay": 19 * PS}
+# a linear nominal DAC curve at band 26: F(code) = 3.8 GHz + 0.4 MHz x code (4 GHz at code 500)
+CAL = {"curve": [(0, 3.8e9), (512, 3.8e9 + 0.4e6 * 512), (1023, 3.8e9 + 0.4e6 * 1023)], "band0": 26,
+       "band_ratio": 1.03, "f_nom": 4.0032e9, "delay": 100 * PS, "pin_delay": 19 * PS}
 F0 = 4.0e9
 
 
+def curve(code):
+    return 3.8e9 + 0.4e6 * code
+
+
 def test_secant_step_known_answer():
-    # one run: the model's gain, 0.4 MHz/LSB scaled by 4.2 / 4.0 GHz; 200 MHz fast -> 476 LSB down
+    # one run: the ratio to the curve, 4.2 GHz at code 600 (4.04 GHz nominal): the curve must read
+    # 4 x 4.04 / 4.2 GHz
     b, c, g, how = q.secant_step([(26, 600, 4.2e9)], F0, CAL, 6, 10)
-    assert how == "model" and g == pytest.approx(0.42e6, rel=1e-12, abs=0)
-    assert (b, c) == (26, round(600 - 200e6 / 0.42e6))
-    # two runs 100 LSB apart, 30 MHz between them: the secant 0.3 MHz/LSB from the last
-    b, c, g, how = q.secant_step([(26, 600, 4.03e9), (26, 500, 4.0e9 - 0.0)], F0, CAL, 6, 10)
-    assert how == "secant" and g == pytest.approx(0.3e6, rel=1e-12, abs=0) and (b, c) == (26, 500)
+    assert how == "ratio" and (b, c) == (26, round((F0 * 4.04e9 / 4.2e9 - 3.8e9) / 0.4e6))
+    assert g == pytest.approx(0.4e6 * 4.2e9 / 4.04e9, rel=1e-9, abs=0)
+    # two runs 100 LSB apart, 30 MHz between them: the secant (0.3 MHz/LSB) from the last
     b, c, g, how = q.secant_step([(26, 600, 4.027e9), (26, 500, 3.997e9)], F0, CAL, 6, 10)
-    assert how == "secant" and (b, c) == (26, 510)
+    assert how == "secant" and g == pytest.approx(0.3e6, rel=1e-9, abs=0) and (b, c) == (26, 510)
     # the runs in the other order: the same secant, the step from the last
     b, c, g, how = q.secant_step([(26, 500, 3.997e9), (26, 600, 4.027e9)], F0, CAL, 6, 10)
-    assert how == "secant" and g == pytest.approx(0.3e6, rel=1e-12, abs=0) and (b, c) == (26, 510)
-    # runs closer than SECANT_MIN_LSB: the model's gain (scaled), not the few-LSB secant
+    assert how == "secant" and g == pytest.approx(0.3e6, rel=1e-9, abs=0) and (b, c) == (26, 510)
+    # runs closer than SECANT_MIN_LSB: the ratio, not the few-LSB secant
     b, c, g, how = q.secant_step([(26, 500, 3.99e9), (26, 510, 3.995e9)], F0, CAL, 6, 10)
-    assert how == "model" and g == pytest.approx(0.4e6 * 3.995 / 4.0, rel=1e-12, abs=0)
-    # a secant from another band is not taken; nor one whose gain is off by more than 4 times
-    assert q.secant_step([(25, 500, 3.9e9), (26, 600, 3.95e9)], F0, CAL, 6, 10)[3] == "model"
-    assert q.secant_step([(26, 400, 3.99e9), (26, 600, 3.991e9)], F0, CAL, 6, 10)[3] == "model"
-    # past the DAC's top: one band down (faster by the band ratio), the model's gain
+    assert how == "ratio" and c == round((F0 * curve(510) / 3.995e9 - 3.8e9) / 0.4e6)
+    # a secant from another band is not taken; nor one whose scale is off by more than twice
+    assert q.secant_step([(25, 500, 3.9e9), (26, 600, 3.95e9)], F0, CAL, 6, 10)[3] == "ratio"
+    assert q.secant_step([(26, 400, 3.99e9), (26, 600, 3.991e9)], F0, CAL, 6, 10)[3] == "ratio"
+    # past the DAC's top: one band down (faster by the band ratio), by the ratio
     b, c, g, how = q.secant_step([(26, 900, 3.88e9)], F0, CAL, 6, 10)
-    assert b == 25 and c == round(900 + (4.0e9 - 3.88e9 * 1.03) / (0.4e6 * 3.88 / 4.0))
+    assert b == 25 and c == round((F0 * curve(900) / 3.88e9 / 1.03 - 3.8e9) / 0.4e6)
+    # far past it: two bands down
+    b, c, g, how = q.secant_step([(26, 900, 3.80e9)], F0, CAL, 6, 10)
+    assert b == 24 and c == round((F0 * curve(900) / 3.80e9 / 1.03 ** 2 - 3.8e9) / 0.4e6)
+    # past the bottom: one band up (slower)
+    b, c, g, how = q.secant_step([(26, 100, 4.12e9)], F0, CAL, 6, 10)
+    assert b == 27 and c == round((F0 * curve(100) / 4.12e9 * 1.03 - 3.8e9) / 0.4e6)
+    # a curved DAC: the step follows the curve's shape (4 GHz at code 700 here, not at 500)
+    bent = {**CAL, "curve": [(0, 3.8e9), (512, 3.9e9), (1023, 4.1e9)]}
+    b, c, g, how = q.secant_step([(26, 512, 3.9e9)], F0, bent, 6, 10)
+    assert (b, c) == (26, round(512 + 511 * 0.1 / 0.2))
     with pytest.raises(q.NoBand):
         q.secant_step([(0, 1000, 2.0e9)], F0, CAL, 6, 10)
-    with pytest.raises(q.BenchError):
-        q.secant_step([(26, 500, 4.0e9)], F0, {**CAL, "f_nom": float("nan")}, 6, 10)
+    for bad in ({**CAL, "band_ratio": float("nan")}, {**CAL, "curve": [(0, 4e9), (512, 3.9e9)]},
+                {k: v for k, v in CAL.items() if k != "curve"}):
+        with pytest.raises(q.BenchError):
+            q.secant_step([(26, 500, 4.0e9)], F0, bad, 6, 10)
 
 
 def dac(f_at_0, gain, dnl=None):
