@@ -55,7 +55,9 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
   (secant_step, on the scale of the nominal DAC curve: the seed's frequency taken as a F(code) + c,
   from its ratio to the curve with one run of the band, through the last run and the latest
   earlier one of its band at least SECANT_MIN_LSB away with two; across bands by the band ratio
-  where the DAC runs out), until one lies within FREE_TOL_PCT (0.05 %) of 16 fref; at most
+  where the DAC runs out, and to the neighbouring band where two runs of the band at most
+  GAP_MAX_LSB apart bracket the target across a step of the DAC, dac_step), until one lies within
+  FREE_TOL_PCT (0.05 %) of 16 fref; at most
   MAX_FREE_RUNS (4). A free run that fails (its operating point, a time step)
   is followed by one a code up, counted among the four.
 - The lock run is the last free run's continuation (no new operating point): its reference source
@@ -65,10 +67,12 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
 - Settling: the run halts HALT_UI output periods after each reference pin edge from the second on;
   settled at the first edge n (N_SETTLE_MIN = 2 <= n <= N_SETTLE_MAX) whose cycle moved the delay
   by at most SETTLE_PCT (1 %) of the output period (cycle_moves: a cycle that holds other than 16
-  clk_i edges moves it by the whole periods too). N_SETTLE_MAX = 6: a seed aimed at the nominal's
-  lock point starts within its own lock point's spread; the pull's decay (about 0.66 a reference
-  cycle at tt in the earlier flow's long runs, docs/notes/quadrature-bench.md) takes an error of
-  20 ps under 1 % of the output period within about 5 cycles; each cycle more is 4 ns at tt, 5 at ff.
+  clk_i edges moves it by the whole periods too). N_SETTLE_MAX = 6: aimed at the nominal's lock
+  point, every locked seed of the 32-seed tt run settled at the minimum (its first cycle moved at
+  most 1.2 % of a period, its second at most 0.92 %: 0.2 to 0.83 of the first where that was over
+  1 ps); six
+  leave room for a seed aimed a few ps further off (at 0.8 a cycle, 2.5 % comes under 1 % within
+  four more cycles); each cycle is 4 ns at tt and 5 ns at ff.
 - The measured period [ref_n, ref_n+1): the run goes on to TAIL_UI output periods after ref_n+1.
   Locked: exactly 16 rising clk_i edges in it AND the delay from ref_n and from ref_n+1 to the next
   rising clk_i edge moving by at most PHASE_PCT (2 %) of the output period (the specification's
@@ -90,7 +94,7 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
   not oscillate). Failed seeds are counted and printed, never dropped; with any, or with the
   nominal not locked, the bench exits non-zero (the sign-off then fails both rows at that corner).
 
-Printed (name = value): sigma_vt_2fin_mv, seeds, seed_first, seed_last, settle_pct,
+Printed (name = value): sigma_vt_2fin_mv, seeds, free_runs_limit, seed_first, seed_last, settle_pct,
 settle_cycles_min, settle_cycles_limit, free_tol_pct, mc_devices, mc_deck_devices,
 nominal_delay_settled_ps; nominal_locked, nominal_settle_cycles, nominal_phase_pp_pct, nominal_spacing_err_ps, nominal_duty_err_pct; each seed's seedNN_locked,
 seedNN_free_runs, seedNN_cpu_s and, locked, seedNN_settle_cycles, seedNN_phase_pp_pct,
@@ -114,11 +118,14 @@ some) and prints each group's figures by seed, their largest and rms. python3
 benches/quadrature.py opcheck [CORNER]: the operating point with and without gmin stepping, and a
 seed's halted run against an uninterrupted one. python3 benches/quadrature.py freecheck [CORNER]:
 FREECHECK_S free runs of seed 0 and seeds 1 to QUAD_SENS_SEEDS (default 2) at the preset: what the
-free run reads (FREE_FROM to T_FREE) against the frequency from FREECHECK_LATE_S on.
+free run reads (FREE_FROM to T_FREE) against the frequency from FREECHECK_LATE_S on. python3
+benches/quadrature.py codescan [CORNER] with QUAD_SCAN=SEED:BAND:FIRST-LAST,...: a seed's free
+frequency code by code (the DAC's steps under mismatch).
 
 Standalone: python3 benches/quadrature.py [CORNER] runs in build/ring/CORNER_T_quadrature with
-benches/header.py and the leaves of ip/; QUAD_SEEDS (fewer seeds) and QUAD_JOBS (seeds side by side)
-are for design runs only; `make quadrature CORNER=..` runs it. In the sign-off run it takes its
+benches/header.py and the leaves of ip/; QUAD_SEEDS (fewer seeds), QUAD_SEED_LIST (chosen seeds),
+QUAD_MAX_FREE_RUNS (another cap on the free runs) and QUAD_JOBS (seeds side by side) are for design
+runs only; `make quadrature CORNER=..` runs it. In the sign-off run it takes its
 32 seeds one ngspice process at a time on the one core the sign-off gives a job.
 """
 import json
@@ -168,9 +175,17 @@ SECANT_MIN_LSB = 16     # a secant only between two codes of one band at least t
                         # few LSB the DAC's binary-weighted bits' offsets make the local gain anything
                         # from 0.05 to 0.4 MHz/LSB (docs/notes/quadrature-bench.md, the earlier flow)
 SECANT_GAIN_RANGE = (0.5, 2.0)    # a secant scale outside this many times the ratio's is not taken
+GAP_MAX_LSB = 16        # a DAC step: two runs of a band this close that bracket the target ...
+GAP_GAIN = 1.8          # ... with a gain this many times the curve's: the tail DAC under mismatch jumps
+                        # 0.21 to 0.32 % at its major transitions (seed 8 at tt from code 255 to 256, seed
+                        # 21 from 767 to 768), where no code of the band comes within 0.05 %; secants over
+                        # 38 to 117 LSB read up to 1.74 times the curve's gain without a step
 SETTLE_PCT = 1.0        # settled: one reference cycle moves the delay by at most this % of T_out
 N_SETTLE_MIN = 2        # at least this many settling reference cycles ...
-N_SETTLE_MAX = 6        # ... and at most this many (see the module docstring: the pull-in's decay)
+N_SETTLE_MAX = 6        # ... and at most this many: aimed at the nominal's settled delay, every locked
+                        # seed of the 32-seed tt run moved at most 3.0 ps (1.2 %) in its first cycle and
+                        # 2.3 ps (0.92 %) in its second (0.2 to 0.83 of the first where that was over 1 ps);
+                        # at 0.8 a cycle a move of 2.5 % is under 1 % after 4 more; a cycle is 4 ns at tt
 NOMINAL_SETTLE_MAX = 16  # the nominal lock run, aimed at stage 0's crossing (not at a known lock
                         # point), may take longer: its settled delay is what every seed is aimed at
 PHASE_PCT = 2.0         # the lock criterion's phase bound over the measured period: % of T_out, p-p
@@ -443,6 +458,27 @@ def curve_arrays(cal):
     return codes, fs
 
 
+def dac_step(points, f_target, curve_at, max_lsb=GAP_MAX_LSB, gain=GAP_GAIN):
+    """A step of the DAC that brackets the target in the last run's band: the closest runs of that
+    band below and above f_target, at most max_lsb apart with the lower code below, whose frequency
+    rises at least `gain` times as fast as the curve there (scaled by the seed's ratio to it).
+    Returns (code, f) of the one of the two nearer the target, or None."""
+    b = points[-1][0]
+    pb = [(c, f) for bb, c, f in points if bb == b]
+    below = [x for x in pb if x[1] < f_target]
+    above = [x for x in pb if x[1] > f_target]
+    if not (below and above):
+        return None
+    cl, fl = max(below, key=lambda x: x[1])
+    ch, fh = min(above, key=lambda x: x[1])
+    if not 0 < ch - cl <= max_lsb:
+        return None
+    local = fl / curve_at(cl, b) * (curve_at(ch, b) - curve_at(cl, b)) / (ch - cl)
+    if not (local > 0 and (fh - fl) / (ch - cl) >= gain * local):
+        return None
+    return (cl, fl) if f_target - fl <= fh - f_target else (ch, fh)
+
+
 def secant_step(points, f_target, cal, nb, nd, min_lsb=SECANT_MIN_LSB, margin=CODE_MARGIN, gain_range=SECANT_GAIN_RANGE):
     """The next (band, code) of a seed's code search from its free runs so far, points [(band, code,
     f)] in run order, on the scale of the calibration's nominal DAC curve F(code) at the preset band
@@ -452,7 +488,8 @@ def secant_step(points, f_target, cal, nb, nd, min_lsb=SECANT_MIN_LSB, margin=CO
     secant through both (a = (f - f_q) / (F_b(code) - F_b(code_q))), when a lies within gain_range
     times the ratio's. The next code is where a F_b + c reaches f_target; past the DAC's ends (margin
     inside), the ratio alone, at the nearest band whose curve holds it (band code up = frequency
-    down). Returns (band, code, the step's local gain in Hz/LSB, "secant" or "ratio"); fails with
+    down). Where a DAC step of the band brackets the target (dac_step), the neighbouring band instead.
+    Returns (band, code, the step's local gain in Hz/LSB, "secant", "ratio" or "step"); fails with
     NoBand when no band reaches."""
     for key in ("band_ratio", "band0"):
         if not (key in cal and math.isfinite(cal[key]) and cal[key] > 0):
@@ -466,6 +503,29 @@ def secant_step(points, f_target, cal, nb, nd, min_lsb=SECANT_MIN_LSB, margin=CO
     ratio, band0 = cal["band_ratio"], cal["band0"]
     scale = lambda band: ratio ** (band0 - band)  # noqa: E731
     curve_at = lambda code, band: float(np.interp(code, codes, fs)) * scale(band)  # noqa: E731
+    lo, hi = margin, 2 ** nd - 1 - margin
+    step = dac_step(points, f_target, curve_at)
+    if step is not None:
+        # a step of the DAC between two codes of this band brackets the target: no code of the band
+        # comes near it; the neighbouring band whose code (by the ratio at the run nearest the target)
+        # lies inside the DAC and farthest from a multiple of 128 (where the larger bits switch)
+        cq, fq = step
+        a = fq / curve_at(cq, b)
+        best = None
+        for band in (b - 1, b + 1):
+            need = f_target / a / scale(band)
+            if 0 <= band < 2 ** nb and np.interp(lo, codes, fs) <= need <= np.interp(hi, codes, fs):
+                code = int(round(float(np.interp(need, fs, codes))))
+                dist = min(code % 128, 128 - code % 128)
+                if best is None or dist > best[0]:
+                    best = (dist, band, code)
+        if best is None:
+            raise NoBand(f"a DAC step at band {b} between the codes around {cq} brackets the target and no "
+                         "neighbouring band holds it")
+        _, band, code = best
+        k = min(max(code, int(codes[0]) + 1), int(codes[-1]) - 1)
+        gain = a * scale(band) * (float(np.interp(k + 1, codes, fs)) - float(np.interp(k - 1, codes, fs))) / 2
+        return band, code, gain, "step"
     a, off, how = f / curve_at(c, b), 0.0, "ratio"
     for bq, cq, fq in reversed(points[:-1]):
         if bq == b and abs(cq - c) >= min_lsb:
@@ -473,7 +533,6 @@ def secant_step(points, f_target, cal, nb, nd, min_lsb=SECANT_MIN_LSB, margin=CO
             if gain_range[0] * a <= s <= gain_range[1] * a:
                 a, off, how = s, f - s * curve_at(c, b), "secant"
             break
-    lo, hi = margin, 2 ** nd - 1 - margin
     need = (f_target - off) / a / scale(b)          # what F (the preset band's curve) must read
     band = b
     if not np.interp(lo, codes, fs) <= need <= np.interp(hi, codes, fs):
@@ -580,7 +639,8 @@ def crossing_fit(t, diff, t_from, t_to=math.inf):
     return float(slope), float(icpt)
 
 
-def seed_flow(sim, cal, band0, code0, f_target, t_ref, nb, nd, delay=None, settle_max=N_SETTLE_MAX, rec=None):
+def seed_flow(sim, cal, band0, code0, f_target, t_ref, nb, nd, delay=None, settle_max=N_SETTLE_MAX, rec=None,
+              max_runs=MAX_FREE_RUNS):
     """One seed's flow on a simulation `sim` (PipeSim, or a test's stand-in): sim.free(band, code)
     runs a free run from the steady start and halts at T_FREE (-> its free frequency; sim.t_halt,
     sim.t, sim.diff (stage 0) and sim.clk_rises then hold its waves), sim.start_reference(tref0) puts
@@ -596,7 +656,7 @@ def seed_flow(sim, cal, band0, code0, f_target, t_ref, nb, nd, delay=None, settl
     PullingIn, Slipping or RunFailed (a bench or measurement error on the way: failure_reason)."""
     rec = {} if rec is None else rec
     rec["free"] = []
-    points = code_search(sim.free, band0, code0, cal, f_target, nb, nd, log=rec["free"])
+    points = code_search(sim.free, band0, code0, cal, f_target, nb, nd, max_runs=max_runs, log=rec["free"])
     band, code, f = points[-1]
     rec |= {"band": band, "code": code, "f_free_ghz": f / 1e9, "f_err_pct": 100 * (f / f_target - 1),
             "free_runs": len(rec["free"])}
@@ -953,6 +1013,7 @@ class Bench:
         self.cal = None
         self.delay_nom = None
         self.deck_devices = None
+        self.max_free_runs = MAX_FREE_RUNS
 
     def batch(self, name, runs):
         """runs [(tag, alters, t_stop, t_save)] split over the workers, one ngspice process each, side
@@ -1136,7 +1197,7 @@ class Bench:
                 sim = PipeSim(self, ng, seed, settle_max, prefix)
                 try:
                     seed_flow(sim, self.cal, self.band0, self.code0, N_RATIO * self.fref, self.t_ref,
-                              self.dk.nb, self.dk.nd, delay, settle_max, rec)
+                              self.dk.nb, self.dk.nd, delay, settle_max, rec, self.max_free_runs)
                 except (BenchError, m.MeasureError) as err:
                     self.add_cpu(prefix + "failed", ng.take_cpu())
                     rec |= {"locked": 0, "reason": failure_reason(err), "detail": str(err),
@@ -1215,6 +1276,23 @@ class Bench:
                 win.append(float(np.mean(np.diff(cc))) * 1e12 if cc.size > 1 else float("nan"))
             out[s] = (100 * (f_read / f_late - 1), win)
         return out
+
+
+def code_scan(bench, spec):
+    """A design run: free runs as a seed's (T_FREE from the steady start, read from FREE_FROM) of
+    chosen seeds at chosen bands and codes, spec "SEED:BAND:FIRST-LAST,..." (QUAD_SCAN). Returns
+    {(seed, band, code): free frequency in Hz, or the failure's reason}."""
+    runs = []
+    for part in spec.split(","):
+        s, b, span = part.split(":")
+        lo, hi = (int(x) for x in span.split("-"))
+        runs += [(int(s), int(b), c) for c in range(lo, hi + 1)]
+    res = bench.batch("scan", [(f"scan_s{s}_b{b}_c{c}", bench.alters(s, b, c, 1.0), T_FREE, FREE_FROM) for s, b, c in runs])
+    out = {}
+    for s, b, c in runs:
+        w, why = res[f"scan_s{s}_b{b}_c{c}"]
+        out[(s, b, c)] = ring_frequency(w, FREE_FROM, T_FREE) if w is not None else why
+    return out
 
 
 def _one_line(r):
@@ -1556,7 +1634,7 @@ def report(results, seeds, show=show, log=print):
 def main(argv):
     start = time.time()
     mode = "bench"
-    if argv and argv[0] in ("sensitivity", "opcheck", "freecheck"):
+    if argv and argv[0] in ("sensitivity", "opcheck", "freecheck", "codescan"):
         mode, argv = argv[0], argv[1:]
     sys.argv = [sys.argv[0]] + argv
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
@@ -1564,7 +1642,7 @@ def main(argv):
         raise BenchError(f"the {mode} run is a design run, not a sign-off one")
     if not signoff:
         os.environ["RING_TAG"] = {"bench": "_quadrature", "sensitivity": "_quadrature_sens", "opcheck": "_quadrature_op",
-                                  "freecheck": "_quadrature_free"}[mode]
+                                  "freecheck": "_quadrature_free", "codescan": "_quadrature_scan"}[mode]
     run, corner, temp, header, netlist, vdd, fref, env = ring.corner_setup()
     if corner not in loop.PRESETS:
         raise BenchError(f"no preset for corner {corner}")
@@ -1585,10 +1663,17 @@ def main(argv):
     seeds = []
     if mode == "bench":
         seeds = list(range(1, n + 1))
+        if not signoff and os.environ.get("QUAD_SEED_LIST"):     # a design run of chosen seeds
+            seeds = [int(x) for x in os.environ["QUAD_SEED_LIST"].split(",") if x]
+            n = len(seeds)
         bench = Bench(run / "quadrature", header, netlist, vdd, fref, env, preset, sigma, jobs=jobs, log=log,
                       max_step_ps=max_step, breaks_ps=breaks)
+        # QUAD_MAX_FREE_RUNS: more free runs a seed (design runs only: what the cap of four costs)
+        if not signoff and os.environ.get("QUAD_MAX_FREE_RUNS"):
+            bench.max_free_runs = int(os.environ["QUAD_MAX_FREE_RUNS"])
         show("sigma_vt_2fin_mv", sigma * 1e3)
         show("seeds", n)
+        show("free_runs_limit", bench.max_free_runs)
         show("seed_first", seeds[0] if seeds else 0)
         show("seed_last", seeds[-1] if seeds else 0)
         show("settle_pct", SETTLE_PCT)
@@ -1625,9 +1710,21 @@ def main(argv):
                 continue
             show(f"seed{s:02d}_free_read_err_pct", err)
             log(f"quadrature: seed {s}: periods in 0.5 ns windows (ps) {', '.join(f'{x:.3f}' for x in win)}")
+    elif mode == "codescan":
+        bench = Bench(run / "codescan", header, netlist, vdd, fref, env, preset, sigma, jobs=jobs, log=log,
+                      max_step_ps=max_step, breaks_ps=breaks)
+        bench.nodeset()
+        res = code_scan(bench, os.environ.get("QUAD_SCAN", ""))
+        record["code_scan"] = {f"{s}:{b}:{c}": v for (s, b, c), v in res.items()}
+        for (s, b, c), v in res.items():
+            if isinstance(v, float):
+                show(f"seed{s:02d}_b{b}_c{c}_err_pct", 100 * (v / (N_RATIO * fref) - 1))
+            else:
+                failed = True
+                log(f"quadrature: scan seed {s} band {b} code {c} failed: {v}")
     elif mode == "opcheck":
         seeds = [int(x) for x in os.environ.get("QUAD_OPCHECK_SEEDS", "0,1,2").split(",") if x]
-        bench = Bench(run / "opcheck", header, netlist, vdd, fref, env, preset, sigma, log=log,
+        bench = Bench(run / "opcheck", header, netlist, vdd, fref, env, preset, sigma, jobs=jobs, log=log,
                       max_step_ps=max_step, breaks_ps=breaks)
         bench.nodeset()
         res = bench.op_check(seeds)
@@ -1679,7 +1776,8 @@ def main(argv):
         show("cpu_minutes_per_seed", cpu / (len(seeds) + 1))   # the nominal seed counted as one
     print(cpu_cost.cost_line(), flush=True)
     record["cpu_minutes"] = cpu
-    suffix = {"bench": "", "sensitivity": "_sensitivity", "opcheck": "_opcheck", "freecheck": "_freecheck"}[mode]
+    suffix = {"bench": "", "sensitivity": "_sensitivity", "opcheck": "_opcheck", "freecheck": "_freecheck",
+              "codescan": "_codescan"}[mode]
     (run / f"{BENCH}{suffix}.json").write_text(json.dumps(record, indent=1, default=float))
     if failed:
         print("quadrature bench failed: a seed did not lock (see above)", file=sys.stderr)

@@ -473,6 +473,27 @@ def test_secant_step_known_answer():
             q.secant_step([(26, 500, 4.0e9)], F0, bad, 6, 10)
 
 
+def test_dac_step_moves_band():
+    # codes 255 and 256 bracket 4 GHz with a jump of 8 MHz (20 times the curve's 0.4 MHz/LSB): the
+    # neighbouring band whose code lies farthest from a multiple of 128
+    pts = [(26, 508, 4.0e9 + 100e6), (26, 255, 4.0e9 - 3e6), (26, 256, 4.0e9 + 5e6)]
+    b, c, g, how = q.secant_step(pts, F0, CAL, 6, 10)
+    assert how == "step" and b in (25, 27)
+    a = (4.0e9 - 3e6) / curve(255)
+    up = round((F0 / a * 1.03 - 3.8e9) / 0.4e6)          # band 27: slower, a higher code
+    down = round((F0 / a / 1.03 - 3.8e9) / 0.4e6)        # band 25
+    dist = lambda x: min(x % 128, 128 - x % 128)  # noqa: E731
+    assert (b, c) == ((27, up) if dist(up) > dist(down) else (25, down))
+    # no step: the same bracket over 20 LSB (past GAP_MAX_LSB), or a gain like the curve's
+    assert q.dac_step([(26, 250, 4.0e9 - 3e6), (26, 270, 4.0e9 + 5e6)], F0, lambda c, b: curve(c)) is None
+    assert q.dac_step([(26, 250, 4.0e9 - 2e6), (26, 260, 4.0e9 + 2e6)], F0, lambda c, b: curve(c)) is None
+    assert q.dac_step([(26, 250, 4.0e9 - 2e6), (26, 258, 4.0e9 + 6e6)], F0, lambda c, b: curve(c)) == \
+        (250, 4.0e9 - 2e6)
+    # a bracket in another band than the last run's is not this band's step
+    assert q.dac_step([(26, 255, 4.0e9 - 3e6), (26, 256, 4.0e9 + 5e6), (25, 100, 3.9e9)], F0,
+                      lambda c, b: curve(c)) is None
+
+
 def dac(f_at_0, gain, dnl=None):
     """A free-run stand-in: f = f_at_0 + gain * code (+ dnl(code)) at band 26; records the runs."""
     runs = []
