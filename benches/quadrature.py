@@ -57,9 +57,8 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
   earlier one of its band at least SECANT_MIN_LSB away with two; across bands by the band ratio
   where the DAC runs out, and to the neighbouring band where two runs of the band at most
   GAP_MAX_LSB apart bracket the target across a step of the DAC, dac_step), until one lies within
-  FREE_TOL_PCT (0.05 %) of 16 fref; at most
-  MAX_FREE_RUNS (4). A free run that fails (its operating point, a time step)
-  is followed by one a code up, counted among the four.
+  FREE_TOL_PCT (0.05 %) of 16 fref; at most MAX_FREE_RUNS (4). A free run that fails (its
+  operating point, a time step) is followed by one a code up, counted among the four.
 - The lock run is the last free run's continuation (no new operating point): its reference source
   is altered in the halted run so that its first edge at the pin comes the nominal's settled delay
   before clk_i's next predicted rising edge (aim_at_delay, a straight-line fit of clk_i's rising
@@ -70,9 +69,8 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
   clk_i edges moves it by the whole periods too). N_SETTLE_MAX = 6: aimed at the nominal's lock
   point, every locked seed of the 32-seed tt run settled at the minimum (its first cycle moved at
   most 1.2 % of a period, its second at most 0.92 %: 0.2 to 0.83 of the first where that was over
-  1 ps); six
-  leave room for a seed aimed a few ps further off (at 0.8 a cycle, 2.5 % comes under 1 % within
-  four more cycles); each cycle is 4 ns at tt and 5 ns at ff.
+  1 ps); six leave room for a seed aimed a few ps further off (at 0.8 a cycle, 2.5 % comes under
+  1 % within four more cycles); each cycle is 4 ns at tt and 5 ns at ff.
 - The measured period [ref_n, ref_n+1): the run goes on to TAIL_UI output periods after ref_n+1.
   Locked: exactly 16 rising clk_i edges in it AND the delay from ref_n and from ref_n+1 to the next
   rising clk_i edge moving by at most PHASE_PCT (2 %) of the output period (the specification's
@@ -96,7 +94,8 @@ Per seed, one ngspice process in pipe mode (NgPipe; the sign-off's run: one at a
 
 Printed (name = value): sigma_vt_2fin_mv, seeds, free_runs_limit, seed_first, seed_last, settle_pct,
 settle_cycles_min, settle_cycles_limit, free_tol_pct, mc_devices, mc_deck_devices,
-nominal_delay_settled_ps; nominal_locked, nominal_settle_cycles, nominal_phase_pp_pct, nominal_spacing_err_ps, nominal_duty_err_pct; each seed's seedNN_locked,
+nominal_delay_settled_ps; nominal_locked, nominal_settle_cycles, nominal_phase_pp_pct,
+nominal_spacing_err_ps, nominal_duty_err_pct; each seed's seedNN_locked,
 seedNN_free_runs, seedNN_cpu_s and, locked, seedNN_settle_cycles, seedNN_phase_pp_pct,
 seedNN_spacing_err_ps, seedNN_duty_err_pct, or, not, seedNN_failed = 1 (its reason and detail to
 stderr); failed_no_band, failed_pulling_in, failed_slipping, failed_run, locked_seeds,
@@ -110,6 +109,11 @@ cpu_minutes_fixed (the corner's once-only parts), cpu_minutes_seed_mean and cpu_
 (fixed + 32 x the mean), sim_minutes, cpu_minutes_per_seed and cpu_minutes (CPU time of the bench
 and its ngspice processes, one core, benches/cpu_cost.py). quadrature.json in the run folder holds
 every seed's free runs, band, code, delays, counts, spacings and duties.
+
+Cost (tt, 32 seeds, standalone, three seeds side by side, docs/notes/quadrature-bench.md): 30.7 to
+33.5 core-minutes on one core: calibration 1.9, the nominal lock run 1.0, the seeds' free runs about
+11 CPU s each (2 to 4 a seed) and lock runs about 30 CPU s (2 settling and 1 measured reference
+cycle), a locked seed 48 to 86 CPU s.
 
 Design runs (not the rows' figures): python3 benches/quadrature.py sensitivity [CORNER] runs the
 same seeds' offsets (QUAD_SENS_SEEDS, default 4) on one group of devices at a time (GROUPS: the four

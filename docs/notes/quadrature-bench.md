@@ -6,6 +6,105 @@ each the worst of 32 fixed mismatch seeds before any trim. Since commit 43cd9a2 
 "quadrature" of signoff/ilcm.toml, judged at tt, ss and ff in every sign-off run. Everything here is
 schematic (the leaves of ip/ with their estimated wire loads, wmult 1), on this shared machine.
 
+## Free runs to 16 fref within 0.05 %, a settled lock, a whole period measured (2026-12-22)
+What changed (benches/quadrature.py; its module docstring has the whole flow):
+- Per corner, once: the .nodeset, the calibration (now the nominal DAC curve at the preset band,
+  codes 0 to 1023 every 128 and the preset's, and the band ratio; no kappa) and one nominal lock
+  run (seed 0, aimed at stage 0's upward crossing) whose settled delay from the ref pin's edge to
+  clk_i is every seed's aim.
+- Per seed, one pipe process: free runs of 4 ns from the steady start at the run's own band (the
+  .ic now sits on parameters each run sets for its band; before, a seed moved to another band kept
+  the preset band's bank start), read from 2.5 ns, until one lies within 0.05 % of 16 fref, at most
+  four; each step on the scale of the nominal DAC curve (the ratio to it with one run of a band, the
+  secant through two runs of the band at least 16 LSB apart); the lock run is the last free run's
+  continuation (halted, the reference source altered, resumed), its first pin edge placed the
+  nominal's settled delay before clk_i's next predicted edge; halts after each reference edge from
+  the second; settled at the first edge (2 to 6) whose cycle moved the delay by at most 1 % of a
+  period; then the reference period from there measured with all 16 of its output cycles (to the
+  first clk_i edge at or after its closing edge: the cycle the pulse acts in is one of them).
+- A failed seed has one reason: no band, pulling in, slipping, run failed (counted as
+  failed_no_band, failed_pulling_in, failed_slipping, failed_run). With any failed seed the locked
+  seeds' figures print as spacing_err_locked_ps and duty_err_locked_pct, never under the rows'
+  names. mc_devices is checked against the transistors with delvtrand in ngspice's flattened
+  listing of the deck (434 = 434 at tt).
+
+Runs (tt 25 C, schematic, standalone, three ngspice processes side by side under nice 5 on a
+machine at a load of about 3 of 8; CPU time of one core):
+- `QUAD_JOBS=3 QUAD_SENS_SEEDS=2 python3 benches/quadrature.py freecheck tt` (12 ns free runs at
+  the preset, 1.5 core-minutes): the ring's period in 0.5 ns windows falls for the first 3 ns under
+  mismatch (seed 2: 261.7 ps at 0.5 to 1 ns, 259.07 from 3 ns, then +0.03 % to 12 ns); the free
+  frequency read from 1 to 2.5 ns lay 0.058, 0.067 and 0.248 % below the one from 6 to 12 ns (seeds
+  0, 1, 2), so the bench reads from 2.5 to 4 ns (within about 0.02 % of it).
+- `QUAD_JOBS=3 QUAD_SEEDS=6 python3 benches/quadrature.py tt`, the code steps from one gain (0.38
+  MHz/LSB from the preset +-64 LSB, scaled by the seed's frequency): seeds 1, 2, 4, 5 locked, 3 and
+  6 no band (their last runs at -0.056 and +0.066 %); seed 4's second free run failed its operating
+  point (band 26, code 586) and the next code up ran. The steps across 300 to 450 LSB and bands
+  missed by 0.2 to 0.9 %: the curve's codes replaced the one gain (seeds 1 to 6 again: 4 locked, 3
+  and 6 no band, seed 4 in 2 free runs instead of 3).
+- The 32 seeds, `QUAD_JOBS=3 python3 benches/quadrature.py tt` (bench code of commit 98b4b3f, 12.5
+  minutes of wall time), exit 1: nominal locked (settled after 2 cycles at 126.90 ps; 0.16 ps,
+  0.46 %); 20 of 32 locked (1, 2, 4, 5, 7, 10, 11, 14, 15, 17, 18, 19, 20, 22, 23, 25, 26, 28, 29,
+  32), each settled at the minimum of 2 cycles (first cycle at most 3.0 ps, 1.2 % of a period;
+  second at most 2.3 ps, 0.92 %), phase at most 0.77 % p-p, free frequency within -0.030 to
+  +0.049 % of 16 fref, bands 21 to 33 in 2 (6 seeds), 3 (8) or 4 (7) free runs; 12 failed, all no
+  band (3, 6, 8, 9, 12, 13, 16, 21, 24, 27, 30, 31), none pulling in, slipping or failed runs (two
+  free runs failed their operating point, seeds 12 and 27, and the next code up ran).
+  Over the 20 locked seeds (printed as spacing_err_locked_ps and duty_err_locked_pct, not the
+  rows'): spacing worst 6.33 ps (seed 25: the four spacings' errors -3.70, +4.64, -6.33, +5.39 ps),
+  mean 3.33, sigma 1.54, 12 of 20 above 3 ps, worst single cycle 8.33 ps; duty worst 3.08 % (seed
+  25, clk_qb 53.08 %), mean 1.56, sigma 0.65, one above 3 %. Seed 25 read 6.27 ps and 3.11 % in the
+  earlier flow's all-locked run (tree of commit 22e72c7) with 15 of the period's 16 cycles. Both rows
+  stay missed at tt, on the buffers' mismatch as before, and 12 seeds give no figure.
+  Rerun on commit cdba1e4 (the step rule of the next items in; the same command, 11.3 minutes of
+  wall time, 30.7 core-minutes): every printed figure the same as this run's.
+- Why no band: the tail DAC under mismatch has steps at its major transitions far wider than the
+  0.05 % window. `QUAD_JOBS=3 QUAD_SCAN=8:26:250-258,21:26:764-772 python3 benches/quadrature.py
+  codescan tt` (3.5 core-minutes): seed 8 at band 26 reads -0.072 % at code 255 and +0.142 % at
+  256; seed 21 -0.092 % at 767 and +0.227 % at 768. No code of that band comes within 0.05 % for
+  them; eight of the twelve ended beside such a step (codes near 256, 672, 768, 864, 896), the
+  other four spent their runs on band changes (seeds 6, 24, 27, 30: 3.9 to 15 % off at the preset).
+  Local gains read by the secants ran from 0.29 to 0.61 MHz/LSB against the curve's 0.39.
+- The halts (`QUAD_JOBS=3 QUAD_OPCHECK_SEEDS= QUAD_HALTCHECK_SEEDS=1 python3 benches/quadrature.py
+  opcheck tt`, the flow of commit 98b4b3f, 4.3 core-minutes): seed 1's run (its free runs and lock
+  run halted) against one uninterrupted run from the same start to the same end with the same
+  first edge: spacing
+  3.301 against 3.236 ps, duty 2.177 against 2.156 %, phase 0.24 against 0.18 % p-p, delays within
+  0.12 ps.
+- More free runs than the four (a design run's cap, QUAD_MAX_FREE_RUNS=8, on the twelve seeds that
+  found no band; `QUAD_JOBS=3 QUAD_MAX_FREE_RUNS=8 QUAD_SEED_LIST=3,6,8,9,12,13,16,21,24,27,30,31
+  python3 benches/quadrature.py tt`, bench code of commit 98b4b3f with the design switches of
+  commit cdba1e4, 19.0 core-minutes): 7 lock in 5 to 7 free runs (6, 9, 12, 16, 24, 27, 30: spacing 1.56 to 5.81 ps, duty 0.95 to 2.89 %); 3, 8, 13
+  and 21 still find no band in 8 and 31 repeats a code: each hunts about a DAC step of its band.
+  With the band switch at a step (dac_step: two runs of the band at most 16 LSB apart bracketing
+  the target with 1.8 times the curve's gain; commit cdba1e4), the same cap, seeds 3, 8, 13, 21, 31
+  (`QUAD_SEED_LIST=3,8,13,21,31`): 8, 13, 21 lock at band 25 and 31 at band 27, in 6 or 7 free runs
+  (spacing 2.49, 4.19, 3.49, 2.64 ps; duty 2.88, 2.03, 2.10, 1.12 %); 3 still finds none (band 23,
+  +0.166 % at its eighth). So with eight free runs 31 of the 32 seeds would lock (from these two
+  runs, not one); their worst stays seed 25's (6.33 ps, 3.08 %). A locked seed of 5 to 7 free runs
+  costs 77 to 112 CPU s, a failed one of eight about 80: about 43 core-minutes for the corner at tt
+  by that count, an estimate. With the cap at four the step rule changes nothing in the 32-seed
+  run: no seed had two runs of a band within 16 LSB at 1.8 times the curve's gain before its fourth.
+
+Cost (tt, the 32-seed run of commit 98b4b3f, three processes side by side; its rerun on commit
+cdba1e4 30.7): 33.5 core-minutes in all: nodeset 0.02,
+calibration 1.89, nominal lock run 1.02 (op 0.03, free 0.31, lock 0.67); the seeds' operating
+points 2.20, free runs 17.96, lock runs 10.36. A locked seed 48 to 86 CPU s (mean 66), a failed one
+about 43 (four free runs). cpu_minutes_est_32 = 33.4, within the aim of 45 a corner. Where it goes:
+a free run about 11 CPU s (4 ns and its operating point), 2 to 4 a seed; the lock run about 30 CPU s
+(2 settling and 1 measured reference cycle, about 12.9 ns). Not run: ss and ff. At ff the
+reference cycle is 5 ns and the step 3.0 ps against 4.2 (tt), so a seed's free runs there cost
+about 1.4 times tt's and its lock run about 1.75 times, the corner about 50 core-minutes by that
+scaling (an estimate, not a run; over the aim of 45, under the ceiling of 90); ss (3.33 ns cycles,
+a 4.14 ps step) about tt's.
+
+Left: the rows stay missed at tt on the buffers' mismatch (12 of the 20 locked seeds above 3 ps),
+and 12 seeds give no figure with four free runs. The seeds beside a DAC step need the band switch
+and six or seven free runs; the cap of four is the flow's specification, so raising it is a
+decision, not a fix of the bench (about 43 core-minutes at tt with eight, by the runs above). The
+steps themselves are the tail DAC's under mismatch (0.21 to 0.32 % at codes 256 and 768 on two
+seeds, wider than the injection's pull of about 0.13 %), a design matter for the DAC. ss and ff are
+not run with this flow.
+
 ## Making the seeds lock: an attempt not taken (design branch quad2, 2026-12-21)
 Not in this tree: the bench below (commits 850b720, fc5a757 and 732ff7e of the design branch quad2, their
 diff beside this note as quadrature-bank-ic.patch)
