@@ -1,14 +1,12 @@
-"""The quadrature bench's own measurements: the four spacings and duty cycles on synthetic edges
-with known skews and duties, the lock count, the worst seed, a failed or unlocked seed, the run
-status from an ngspice log, the code and band a free frequency asks for, and the reference aim.
-The seed pipeline's arithmetic: the free frequency over its window, the calibration on fake runs
-(kappa, Kdac over the codes run, the band ratio from either side, the delays), the prediction far
-from the short run, the time step and its cap by corner, the reference's rising edges, duties below
-50 %, a reference cycle of 17 edges, the worst of all four spacings, and one seed's run on a fake
-ngspice pipe (free run, code, aim, figures; its failures failed seeds)."""
+"""The quadrature bench's own measurements and flow on synthetic inputs with known answers: the four
+spacings and duty cycles over all 16 output cycles of a reference period (the pulled one included),
+the lock count and phase, the secant code search and its stop, the settling stop, a seed's flow to
+each of its failure reasons on a stand-in simulation, the names printed with and without a failed
+seed, the device-count check, the run status from an ngspice log and the pipe's halts in ngspice."""
+import math
+from types import SimpleNamespace
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import quadrature as q  # noqa: E402
 
 PS = 1e-12
+VDD = 0.7
 T = 250 * PS                    # output period
 N = 20                          # output cycles in the synthetic waves
 
@@ -34,7 +33,9 @@ def waves(skew_ps=(0.0, 0.0, 0.0, 0.0), duty_pct=(50.0, 50.0, 50.0, 50.0), n=N, 
 
 
 def window(n=N, t0=1e-9):
-    return t0 - 1 * PS, t0 + (n - 1) * T + 1 * PS
+    """A window whose clk_i edges t0 .. t0 + (n - 2) T open n - 1 cycles, the last closed by the
+    edge at t0 + (n - 1) T, the last one the waves hold."""
+    return t0 - 1 * PS, t0 + (n - 2) * T + 1 * PS
 
 
 def test_spacing_and_duty_known_answer():
@@ -63,7 +64,7 @@ def test_quarter_of_the_measured_period():
     rise, fall = waves(period=240 * PS)
     rise["clk_q"] = rise["clk_q"] + 2.5 * PS
     fall["clk_q"] = fall["clk_q"] + 2.5 * PS
-    r = q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + (N - 1) * 240 * PS + PS)
+    r = q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + (N - 2) * 240 * PS + PS)
     assert r["period"] * 1e12 == pytest.approx(240.0, rel=1e-9, abs=0)
     assert r["spacing_errors"][0] * 1e12 == pytest.approx(2.5, rel=1e-6, abs=0)
 
@@ -98,11 +99,14 @@ def test_missing_or_garbled_edges_fail():
     short = {**fall, "clk_ib": fall["clk_ib"][:5]}
     with pytest.raises(q.BenchError, match="falling"):
         q.quad_figures(rise, short, *window())
-    # too few clk_i cycles in the window, and an empty window
+    # one clk_i cycle in the window, an empty window, and a window whose closing clk_i edge (the
+    # first at or after its end) the run does not reach
     with pytest.raises(q.BenchError):
-        q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + T + PS)
+        q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + PS)
     with pytest.raises(q.BenchError):
         q.quad_figures(rise, fall, 2e-9, 2e-9)
+    with pytest.raises(q.BenchError, match="ends too early"):
+        q.quad_figures(rise, fall, 1e-9 - PS, 1e-9 + (N - 1) * T + PS)
 
 
 def test_lock_counts():
@@ -120,39 +124,6 @@ def test_lock_counts():
         q.lock_counts(ref[:1], clk, 0, 1)
 
 
-def rec(sp, du, locked=1):
-    return {"spacing_err_ps": sp, "duty_err_pct": du, "locked": locked}
-
-
-def test_worst_seed_in_both_orders():
-    for a, b in ((1, 2), (2, 1)):
-        res = {a: rec(2.0, 0.5), b: rec(1.0, 1.5), 3: rec(0.5, 0.25)}
-        s = q.summarise(res, [1, 2, 3])
-        assert s["spacing_err_ps"] == pytest.approx(2.0, rel=1e-12, abs=0)
-        assert s["spacing_err_ps_seed"] == a
-        assert s["duty_err_pct"] == pytest.approx(1.5, rel=1e-12, abs=0)
-        assert s["duty_err_pct_seed"] == b
-        assert s["spacing_err_ps_mean"] == pytest.approx(3.5 / 3, rel=1e-12, abs=0)
-        assert s["duty_err_pct_sigma"] == pytest.approx(float(np.std([0.5, 1.5, 0.25], ddof=1)), rel=1e-12, abs=0)
-        assert s["failed_seeds"] == 0 and s["ok"]
-
-
-def test_unlocked_or_failed_seed_fails_the_run():
-    results = {1: rec(1.0, 1.0), 2: rec(0.1, 0.1, locked=0), 3: (None, "ngspice run failed")}
-    v = q.verdicts(results, [1, 2, 3])
-    assert v[2] is None and v[3] is None
-    s = q.summarise(v, [1, 2, 3])
-    assert s["failed_seeds"] == 2 and s["failed"] == [2, 3] and not s["ok"]
-    # an unlocked seed with the worst figures is not taken as the worst (it failed instead)
-    assert s["spacing_err_ps_seed"] == 1
-    with pytest.raises(q.BenchError):
-        q.summarise({1: rec(1.0, 1.0)}, [1, 2])           # a seed missing
-    with pytest.raises(q.BenchError):
-        q.summarise({1: None, 2: None}, [1, 2])           # every seed failed
-    with pytest.raises(q.BenchError):
-        q.summarise({1: rec(float("nan"), 1.0)}, [1])     # a figure that is not a number
-
-
 def test_run_status():
     log = "\n".join(["Circuit: x", "Initial Transient Solution", "QUAD_RUN_DONE a",
                      "Error: Transient op failed, timestep too small", "QUAD_RUN_DONE b",
@@ -161,26 +132,6 @@ def test_run_status():
     assert st["a"] is None and st["c"] is None
     assert "timestep too small" in st["b"]
     assert "no end of run d" in st["d"]
-
-
-def test_next_setting():
-    kdac, ratio = 0.4e6, 1.03
-    # 2 MHz slow at code 500: 5 LSB up; 2 MHz fast: 5 down
-    assert q.next_setting(26, 500, 3.998e9, 4.0e9, kdac, ratio, 6, 10) == (26, 505)
-    assert q.next_setting(26, 500, 4.002e9, 4.0e9, kdac, ratio, 6, 10) == (26, 495)
-    # 3 % slow at code 900: past the DAC's top, one band down (faster by 3 %)
-    b, c = q.next_setting(26, 900, 3.88e9, 4.0e9, kdac, ratio, 6, 10)
-    assert b == 25 and c == round(900 + (4.0e9 - 3.88e9 * 1.03) / kdac)
-    # 5 % slow at code 900: two bands down
-    b, c = q.next_setting(26, 900, 3.8e9, 4.0e9, kdac, ratio, 6, 10)
-    assert b == 24 and c == round(900 + (4.0e9 - 3.8e9 * 1.03 ** 2) / kdac)
-    # 3 % fast at code 100: one band up
-    b, c = q.next_setting(26, 100, 4.12e9, 4.0e9, kdac, ratio, 6, 10)
-    assert b == 27 and c == round(100 + (4.0e9 - 4.12e9 / 1.03) / kdac)
-    with pytest.raises(q.BenchError):
-        q.next_setting(0, 1000, 2.0e9, 4.0e9, kdac, ratio, 6, 10)  # no band reaches
-    with pytest.raises(q.BenchError):
-        q.next_setting(26, 500, 4.0e9, 4.0e9, -kdac, ratio, 6, 10)
 
 
 def test_aim_reference():
@@ -266,6 +217,10 @@ def test_ff_takes_the_loop_benchs_breakpoints_and_a_finer_cap():
 
 # ---------------------------------------------------------------- the lock criterion and the seed's figures
 
+
+
+# ---------------------------------------------------------------- the lock criterion and the seed's figures
+
 T_REF = 16 * T
 
 
@@ -282,34 +237,80 @@ def locked_edges(n_ref=3, t0=2e-9, delay_ps=125.0, drift_ps=0.0, skew_ps=(0.0, 0
     return ref, rise, fall
 
 
+def test_window_holds_all_16_cycles_and_the_pulled_one():
+    # the measured period [ref_1, ref_2): clk_i rises 16 times in it (edges 16 .. 31), and its 16th
+    # cycle, from edge 31 to edge 32 (the first at or after ref_2), holds ref_2 and so the pulse.
+    # clk_q 8 ps late in that cycle alone: the mean i->q spacing error is +8/16 ps, q->ib -8/16 ps; a
+    # window of the clk_i edges inside the period (15 cycles) would miss it and read 0
+    ref, rise, fall = locked_edges()
+    rise["clk_q"] = rise["clk_q"].copy()
+    assert ref[2] > rise["clk_i"][31] and rise["clk_i"][32] > ref[2]
+    rise["clk_q"][31] += 8 * PS
+    r = q.quad_figures(rise, fall, ref[1], ref[2])
+    assert r["cycles"] == 16
+    assert r["period"] * 1e12 == pytest.approx(250.0, rel=1e-9, abs=0)
+    assert [x * 1e12 for x in r["spacing_errors"]] == pytest.approx([0.5, -0.5, 0.0, 0.0], rel=0, abs=1e-6)
+    assert r["spacing_err"] * 1e12 == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert r["spacing_err_cycle"] * 1e12 == pytest.approx(8.0, rel=1e-6, abs=0)
+    # the same skew in the period's first cycle (edge 16 to 17) reads the same
+    rise2, fall2 = locked_edges()[1:]
+    rise2["clk_q"] = rise2["clk_q"].copy()
+    rise2["clk_q"][16] += 8 * PS
+    assert q.quad_figures(rise2, fall2, ref[1], ref[2])["spacing_err"] * 1e12 == pytest.approx(0.5, rel=1e-6, abs=0)
+    # and through edge_figures (the bench's measured period from reference edge 1)
+    e = q.edge_figures(ref, rise, fall, 1)
+    assert e["cycles"] == 16 and e["spacing_err_ps"] == pytest.approx(0.5, rel=1e-6, abs=0)
+
+
+def test_duty_below_50_and_worst_in_both_orders():
+    ref, rise, fall = locked_edges(duty_pct=(47.0, 50.0, 50.0, 50.0))
+    e = q.edge_figures(ref, rise, fall, 1)
+    assert e["duty_pct"][0] == pytest.approx(47.0, rel=1e-9, abs=0)
+    assert e["duty_err_pct"] == pytest.approx(3.0, rel=1e-9, abs=0)
+    for duties, worst in (((47.5, 52.0, 50.0, 50.0), 2.5), ((52.5, 48.0, 50.0, 50.0), 2.5),
+                          ((50.0, 50.0, 48.0, 51.5), 2.0), ((50.0, 50.0, 51.5, 48.0), 2.0)):
+        ref, rise, fall = locked_edges(duty_pct=duties)
+        assert q.edge_figures(ref, rise, fall, 1)["duty_err_pct"] == pytest.approx(worst, rel=1e-9, abs=0)
+
+
 def test_edge_figures_known_answer():
-    # one settling and one measured cycle, clk_q 1.5 ps late, clk_qb 2.5 ps early, duties as above
+    # the measured period from reference edge 1, clk_q 1.5 ps late, clk_qb 2.5 ps early
     ref, rise, fall = locked_edges(skew_ps=(0.0, 1.5, 0.5, -2.5), duty_pct=(50.0, 52.4, 48.0, 50.5))
-    r = q.edge_figures(ref, rise, fall, n_settle=1, n_meas=1)
+    r = q.edge_figures(ref, rise, fall, 1)
     assert r["locked"] == 1 and r["counts_ok"] == 1 and r["phase_ok"] == 1
     assert r["counts"] == [16]
     assert r["delays_ps"] == pytest.approx([125.0, 125.0], rel=0, abs=1e-6)
+    assert r["delays_all_ps"] == pytest.approx([125.0, 125.0, 125.0], rel=0, abs=1e-6)
     assert r["phase_pp_pct"] == pytest.approx(0.0, abs=1e-6)
     assert r["spacing_errors_ps"] == pytest.approx([1.5, -1.0, -3.0, 2.5], rel=0, abs=1e-6)
     assert r["spacing_err_ps"] == pytest.approx(3.0, rel=1e-6, abs=0)
     assert r["duty_err_pct"] == pytest.approx(2.4, rel=1e-6, abs=0)
     assert r["period_ps"] == pytest.approx(250.0, rel=1e-9, abs=0)
-    assert r["cycles"] == 15          # the clk_i cycles with a whole period inside the measured window
+    assert r["cycles"] == 16
 
 
 def test_slow_slip_caught_by_phase_not_by_count():
-    # 16 clk_i edges every reference cycle, the phase 11 ps earlier each cycle (the old bench's seed 2
-    # moved from -0.3 to -91 ps over 8 cycles): 4.4 % of the output period, above 2 %
+    # 16 clk_i edges every reference cycle, the phase 11 ps earlier each cycle: 4.4 % of the
+    # output period, above 2 %
     for drift in (11.0, -11.0):
         ref, rise, fall = locked_edges(drift_ps=drift)
-        r = q.edge_figures(ref, rise, fall, n_settle=1, n_meas=1)
+        r = q.edge_figures(ref, rise, fall, 1)
         assert r["counts"] == [16] and r["counts_ok"] == 1
         assert r["phase_pp_pct"] == pytest.approx(100 * 11.0 / 250.0, rel=1e-3, abs=0)
         assert r["phase_ok"] == 0 and r["locked"] == 0
     # 4 ps a cycle (1.6 %) passes, 6 ps (2.4 %) does not: the bound is 2 % of the output period
     for drift, ok in ((4.0, 1), (-4.0, 1), (6.0, 0), (-6.0, 0)):
         ref, rise, fall = locked_edges(drift_ps=drift)
-        assert q.edge_figures(ref, rise, fall, n_settle=1, n_meas=1)["phase_ok"] == ok
+        assert q.edge_figures(ref, rise, fall, 1)["phase_ok"] == ok
+
+
+def test_a_cycle_of_17_edges_is_not_locked():
+    # one clk_i edge more in the measured period (an extra rising edge between edges 20 and 21)
+    ref, rise, fall = locked_edges()
+    extra = rise["clk_i"][20] + 0.5 * PS
+    rise = {**rise, "clk_i": np.sort(np.append(rise["clk_i"], extra))}
+    r = q.edge_figures(ref, rise, fall, 1)
+    assert r["counts"] == [17] and r["counts_ok"] == 0 and r["locked"] == 0
 
 
 def test_phase_over_several_cycles_and_wrap():
@@ -328,30 +329,10 @@ def test_phase_over_several_cycles_and_wrap():
     assert pp == pytest.approx(100 * 2.0 / 250.0, rel=1e-6, abs=0) and ok
 
 
-def test_edge_figures_missing_or_garbled():
-    ref, rise, fall = locked_edges()
-    with pytest.raises(q.BenchError):                   # no clk_i edge after the closing reference edge
-        cut = {**rise, "clk_i": rise["clk_i"][rise["clk_i"] < ref[2]]}
-        q.edge_figures(ref, cut, fall, n_settle=1, n_meas=1)
-    with pytest.raises(q.BenchError):                   # too few reference edges for the window
-        q.edge_figures(ref[:2], rise, fall, n_settle=1, n_meas=1)
-    with pytest.raises(q.BenchError):                   # no clk_i at all
-        q.edge_figures(ref, {**rise, "clk_i": np.array([])}, fall, n_settle=1, n_meas=1)
-    with pytest.raises(q.BenchError):                   # a reference edge that is not a number
-        q.edge_figures(np.array([ref[0], np.nan, ref[2]]), rise, fall, n_settle=1, n_meas=1)
-    with pytest.raises(q.BenchError):
-        q.phase_test(ref, rise["clk_i"], 1, 1)          # an empty window
-    # 15 clk_i edges in the measured cycle: counted, not locked
-    few = {**rise, "clk_i": np.delete(rise["clk_i"], 20)}
-    r = q.edge_figures(ref, few, fall, n_settle=1, n_meas=1)
-    assert r["counts"] == [15] and r["counts_ok"] == 0 and r["locked"] == 0
-
-
-def wave_dict(ref, rise, fall, vdd=0.7, ramp=1 * PS, ref_high=T_REF / 2):
+def wave_dict(ref, rise, fall, vdd=0.7, ramp=1 * PS):
     """Waveforms of the reference pin and the four outputs, each a trapezoid with 1 ps ramps centred
-    on its given rising and falling edges (so each crosses vdd/2 exactly there), on one time axis;
-    the reference pin high ref_high after each rising edge."""
-    ref_fall = ref + ref_high
+    on its given rising and falling edges (so each crosses vdd/2 exactly there), on one time axis."""
+    ref_fall = ref + T_REF / 2
     sig = {"v(ref)": (ref, ref_fall)} | {f"v({o})": (rise[o], fall[o]) for o in q.OUTPUTS}
     t_end = max(ref_fall[-1], max(f[-1] for f in fall.values())) + 100 * PS
     pts = {}
@@ -368,65 +349,459 @@ def wave_dict(ref, rise, fall, vdd=0.7, ramp=1 * PS, ref_high=T_REF / 2):
     return {"time": t} | {name: np.interp(t, *pts[name]) for name in sig}
 
 
+def test_edge_figures_missing_or_garbled():
+    ref, rise, fall = locked_edges()
+    with pytest.raises(q.BenchError):                   # no clk_i edge after the closing reference edge
+        cut = {**rise, "clk_i": rise["clk_i"][rise["clk_i"] < ref[2]]}
+        q.edge_figures(ref, cut, fall, 1)
+    with pytest.raises(q.BenchError):                   # too few reference edges for the period
+        q.edge_figures(ref[:2], rise, fall, 1)
+    with pytest.raises(q.BenchError):                   # no clk_i at all
+        q.edge_figures(ref, {**rise, "clk_i": np.array([])}, fall, 1)
+    with pytest.raises(q.BenchError):                   # a reference edge that is not a number
+        q.edge_figures(np.array([ref[0], np.nan, ref[2]]), rise, fall, 1)
+    with pytest.raises(q.BenchError):
+        q.phase_test(ref, rise["clk_i"], 1, 1)          # an empty window
+    with pytest.raises(q.BenchError):                   # locked, but clk_qb stops before its 16th cycle
+        q.edge_figures(ref, {**rise, "clk_qb": rise["clk_qb"][:30]}, fall, 1)
+    # 15 clk_i edges in the measured period: counted, not locked
+    few = {**rise, "clk_i": np.delete(rise["clk_i"], 20)}
+    r = q.edge_figures(ref, few, fall, 1)
+    assert r["counts"] == [15] and r["counts_ok"] == 0 and r["locked"] == 0
+
+
 def test_lock_figures_from_waveforms():
     ref, rise, fall = locked_edges(skew_ps=(0.0, 2.0, 0.0, 0.0))
     w = wave_dict(ref, rise, fall)
-    r = q.lock_figures(w, 0.7, n_settle=1, n_meas=1)
-    assert r["locked"] == 1
+    r = q.lock_figures(w, 0.7, 1)
+    assert r["locked"] == 1 and r["cycles"] == 16
     assert r["spacing_err_ps"] == pytest.approx(2.0, rel=0, abs=0.01)
-    with pytest.raises(q.BenchError):                   # one reference edge more than the window's
-        q.lock_figures(w, 0.7, n_settle=0, n_meas=1)
+    with pytest.raises(q.BenchError):                   # one reference edge more than the period's
+        q.lock_figures(w, 0.7, 0)
 
 
-def test_predict_code():
-    cal = {"kappa": 0.995, "kdac": 0.4e6, "band_ratio": 1.02, "f_short": 4.02e9}
-    # 4.02 GHz at code 471: times kappa 3.9999 GHz, 0.1 MHz slow, so code 471 + 0.1/0.4 = 471 (rounded)
-    assert q.predict_code(4.02e9, cal, 26, 471, 4.0e9, 6, 10) == (26, 471)
-    # 20 MHz fast after kappa: 50 LSB down with Kdac scaled by the seed's frequency
-    f = (4.0e9 + 20e6) / 0.995
-    b, c = q.predict_code(f, cal, 26, 471, 4.0e9, 6, 10)
-    assert b == 26 and c == round(471 - 20e6 / (0.4e6 * f / 4.02e9))
-    # 15 % fast: past the DAC's bottom, bands up
-    b, c = q.predict_code(4.6e9 / 0.995, cal, 26, 471, 4.0e9, 6, 10)
-    assert b > 26
-    for bad in ({**cal, "kdac": -1.0}, {k: v for k, v in cal.items() if k != "kappa"}, {**cal, "kappa": float("nan")}):
-        with pytest.raises(q.BenchError):
-            q.predict_code(4.02e9, bad, 26, 471, 4.0e9, 6, 10)
+# ---------------------------------------------------------------- settling
+
+def test_cycle_moves_and_slip():
+    # moves of +6 and -2 ps; then 124 -> 1 ps over a cycle of 17 edges: clk_i's 16th edge of the
+    # cycle lies 249 ps before the closing reference edge, 373 ps earlier than 124 ps after it
+    d = np.array([120.0, 126.0, 124.0, 1.0]) * PS
+    mv = q.cycle_moves(d, [16, 16, 17], T)
+    assert mv * 1e12 == pytest.approx([6.0, -2.0, -373.0], rel=0, abs=1e-9)
+    # a delay that wraps across a clk_i edge: 1 -> 249 ps with 17 edges is 2 ps earlier, 249 -> 1
+    # with 15 edges 2 ps later; with 16 edges either is a move of 248 ps
+    assert q.cycle_moves(np.array([1.0, 249.0]) * PS, [17], T)[0] * 1e12 == pytest.approx(-2.0, rel=0, abs=1e-9)
+    assert q.cycle_moves(np.array([249.0, 1.0]) * PS, [15], T)[0] * 1e12 == pytest.approx(2.0, rel=0, abs=1e-9)
+    assert q.cycle_moves(np.array([249.0, 1.0]) * PS, [16], T)[0] * 1e12 == pytest.approx(-248.0, rel=0, abs=1e-9)
+    assert q.cycle_moves(np.array([1.0, 249.0]) * PS, [16], T)[0] * 1e12 == pytest.approx(248.0, rel=0, abs=1e-9)
     with pytest.raises(q.BenchError):
-        q.predict_code(0.0, cal, 26, 471, 4.0e9, 6, 10)
+        q.cycle_moves(d, [16, 16], T)                  # a count missing
 
 
-def fig(sp, du, locked=1, pp=0.5):
-    return {"spacing_err_ps": sp, "duty_err_pct": du, "locked": locked, "phase_pp_pct": pp,
-            "spacing_err_cycle_ps": sp + 1, "duty_err_cycle_pct": du + 1, "counts": [16], "delays_ps": [1.0, 1.2]}
+def test_settle_index_bound_min_and_max():
+    one = 0.01 * T                                      # 1 % of the output period: 2.5 ps
+    c16 = [16] * 8
+    # moves 10, 5, 2.4 ps: settled at edge 3 (the cycle from edge 2 to 3 moved 2.4 <= 2.5 ps)
+    d = np.cumsum([120.0, 10.0, 5.0, 2.4, 1.0]) * PS
+    assert q.settle_index(d, c16[:4], T) == 3
+    # 2.6 ps (1.04 %) is not settled, 2.5 ps is; both signs
+    for step, n in ((2.6, None), (-2.6, None), (2.5, 3), (-2.5, 3)):
+        d = np.cumsum([120.0, 10.0, 5.0, step]) * PS
+        assert q.settle_index(d, c16[:3], T) == n
+    # a first cycle that already moves little is not enough: at least two settling cycles
+    d = np.cumsum([120.0, 0.5, 0.5]) * PS
+    assert q.settle_index(d, c16[:2], T) == 2
+    assert q.settle_index(d[:2], c16[:1], T) is None
+    d = np.cumsum([120.0, 0.5, 4.0, 0.5]) * PS
+    assert q.settle_index(d, c16[:3], T) == 3
+    # never within 1 %: None up to n_max, and an edge past n_max is not taken
+    d = np.cumsum([120.0] + [5.0] * 6 + [0.1]) * PS
+    assert q.settle_index(d, c16[:7], T, n_max=6) is None
+    assert q.settle_index(d, c16[:7], T, n_max=7) == 7
+    assert q.N_SETTLE_MIN == 2 and q.SETTLE_PCT == 1.0 and q.N_SETTLE_MAX >= q.N_SETTLE_MIN
+    # a slip of a whole period (17 edges, the delay back where it was) is not a settled cycle
+    d = np.array([120.0, 110.0, 110.0]) * PS
+    assert q.settle_index(d, [16, 17], T) is None
+
+
+# ---------------------------------------------------------------- the code search
+
+# a linear nominal DAC curve at band 26: F(code) = 3.8 GHz + 0.4 MHz x code (4 GHz at code 500)
+CAL = {"curve": [(0, 3.8e9), (512, 3.8e9 + 0.4e6 * 512), (1023, 3.8e9 + 0.4e6 * 1023)], "band0": 26,
+       "band_ratio": 1.03, "f_nom": 4.0032e9, "delay": 100 * PS, "pin_delay": 19 * PS}
+F0 = 4.0e9
+
+
+def curve(code):
+    return 3.8e9 + 0.4e6 * code
+
+
+def test_secant_step_known_answer():
+    # one run: the ratio to the curve, 4.2 GHz at code 600 (4.04 GHz nominal): the curve must read
+    # 4 x 4.04 / 4.2 GHz
+    b, c, g, how = q.secant_step([(26, 600, 4.2e9)], F0, CAL, 6, 10)
+    assert how == "ratio" and (b, c) == (26, round((F0 * 4.04e9 / 4.2e9 - 3.8e9) / 0.4e6))
+    assert g == pytest.approx(0.4e6 * 4.2e9 / 4.04e9, rel=1e-9, abs=0)
+    # two runs 100 LSB apart, 30 MHz between them: the secant (0.3 MHz/LSB) from the last
+    b, c, g, how = q.secant_step([(26, 600, 4.027e9), (26, 500, 3.997e9)], F0, CAL, 6, 10)
+    assert how == "secant" and g == pytest.approx(0.3e6, rel=1e-9, abs=0) and (b, c) == (26, 510)
+    # the runs in the other order: the same secant, the step from the last
+    b, c, g, how = q.secant_step([(26, 500, 3.997e9), (26, 600, 4.027e9)], F0, CAL, 6, 10)
+    assert how == "secant" and g == pytest.approx(0.3e6, rel=1e-9, abs=0) and (b, c) == (26, 510)
+    # runs closer than SECANT_MIN_LSB: the ratio, not the few-LSB secant
+    b, c, g, how = q.secant_step([(26, 500, 3.99e9), (26, 510, 3.995e9)], F0, CAL, 6, 10)
+    assert how == "ratio" and c == round((F0 * curve(510) / 3.995e9 - 3.8e9) / 0.4e6)
+    # a secant from another band is not taken; nor one whose scale is off by more than twice
+    assert q.secant_step([(25, 500, 3.9e9), (26, 600, 3.95e9)], F0, CAL, 6, 10)[3] == "ratio"
+    assert q.secant_step([(26, 400, 3.99e9), (26, 600, 3.991e9)], F0, CAL, 6, 10)[3] == "ratio"
+    # past the DAC's top: one band down (faster by the band ratio), by the ratio
+    b, c, g, how = q.secant_step([(26, 900, 3.88e9)], F0, CAL, 6, 10)
+    assert b == 25 and c == round((F0 * curve(900) / 3.88e9 / 1.03 - 3.8e9) / 0.4e6)
+    # far past it: two bands down
+    b, c, g, how = q.secant_step([(26, 900, 3.80e9)], F0, CAL, 6, 10)
+    assert b == 24 and c == round((F0 * curve(900) / 3.80e9 / 1.03 ** 2 - 3.8e9) / 0.4e6)
+    # past the bottom: one band up (slower)
+    b, c, g, how = q.secant_step([(26, 100, 4.12e9)], F0, CAL, 6, 10)
+    assert b == 27 and c == round((F0 * curve(100) / 4.12e9 * 1.03 - 3.8e9) / 0.4e6)
+    # a curved DAC: the step follows the curve's shape (4 GHz at code 700 here, not at 500)
+    bent = {**CAL, "curve": [(0, 3.8e9), (512, 3.9e9), (1023, 4.1e9)]}
+    b, c, g, how = q.secant_step([(26, 512, 3.9e9)], F0, bent, 6, 10)
+    assert (b, c) == (26, round(512 + 511 * 0.1 / 0.2))
+    with pytest.raises(q.NoBand):
+        q.secant_step([(0, 1000, 2.0e9)], F0, CAL, 6, 10)
+    for bad in ({**CAL, "band_ratio": float("nan")}, {**CAL, "curve": [(0, 4e9), (512, 3.9e9)]},
+                {k: v for k, v in CAL.items() if k != "curve"}):
+        with pytest.raises(q.BenchError):
+            q.secant_step([(26, 500, 4.0e9)], F0, bad, 6, 10)
+
+
+def test_dac_step_moves_band():
+    # codes 255 and 256 bracket 4 GHz with a jump of 8 MHz (20 times the curve's 0.4 MHz/LSB): the
+    # neighbouring band whose code lies farthest from a multiple of 128
+    pts = [(26, 508, 4.0e9 + 100e6), (26, 255, 4.0e9 - 3e6), (26, 256, 4.0e9 + 5e6)]
+    b, c, g, how = q.secant_step(pts, F0, CAL, 6, 10)
+    assert how == "step" and b in (25, 27)
+    a = (4.0e9 - 3e6) / curve(255)
+    up = round((F0 / a * 1.03 - 3.8e9) / 0.4e6)          # band 27: slower, a higher code
+    down = round((F0 / a / 1.03 - 3.8e9) / 0.4e6)        # band 25
+    dist = lambda x: min(x % 128, 128 - x % 128)  # noqa: E731
+    assert (b, c) == ((27, up) if dist(up) > dist(down) else (25, down))
+    # no step: the same bracket over 20 LSB (past GAP_MAX_LSB), or a gain like the curve's
+    assert q.dac_step([(26, 250, 4.0e9 - 3e6), (26, 270, 4.0e9 + 5e6)], F0, lambda c, b: curve(c)) is None
+    assert q.dac_step([(26, 250, 4.0e9 - 2e6), (26, 260, 4.0e9 + 2e6)], F0, lambda c, b: curve(c)) is None
+    assert q.dac_step([(26, 250, 4.0e9 - 2e6), (26, 258, 4.0e9 + 6e6)], F0, lambda c, b: curve(c)) == \
+        (250, 4.0e9 - 2e6)
+    # a bracket in another band than the last run's is not this band's step
+    assert q.dac_step([(26, 255, 4.0e9 - 3e6), (26, 256, 4.0e9 + 5e6), (25, 100, 3.9e9)], F0,
+                      lambda c, b: curve(c)) is None
+
+
+def dac(f_at_0, gain, dnl=None):
+    """A free-run stand-in: f = f_at_0 + gain * code (+ dnl(code)) at band 26; records the runs."""
+    runs = []
+
+    def free(band, code):
+        runs.append((band, code))
+        return f_at_0 + gain * code + (dnl(code) if dnl else 0.0)
+    return free, runs
+
+
+def test_code_search_stops_within_005_pct_and_at_four():
+    # a linear DAC of 0.35 MHz/LSB (the model says 0.4): 508 reads -0.555 %, the model's step to 564
+    # -0.065 %, the secant's to 571 -0.004 %: three runs
+    free, runs = dac(3.8e9, 0.35e6)
+    log = []
+    pts = q.code_search(free, 26, 508, CAL, F0, 6, 10, log=log)
+    assert len(pts) == len(runs) == len(log) == 3 and [r[1] for r in runs] == [508, 564, 571]
+    assert abs(pts[-1][2] / F0 - 1) * 100 <= 0.05
+    assert all(abs(p[2] / F0 - 1) * 100 > 0.05 for p in pts[:-1])
+    # the stop: 0.049 % off stops at once, 0.051 % does not
+    for err_pct, n_runs in ((0.049, 1), (-0.049, 1), (0.051, 2), (-0.051, 2)):
+        free, runs = dac(F0 * (1 + err_pct / 100) - 0.35e6 * 508, 0.35e6)
+        pts = q.code_search(free, 26, 508, CAL, F0, 6, 10)
+        assert len(runs) == n_runs
+    # a DAC whose frequency never comes within 0.05 % (12 MHz steps: 3.997 and 4.009 GHz next to
+    # 4 GHz, -0.075 and +0.225 %): NoBand after four runs
+    free, runs = dac(3.8e9, 0.0, dnl=lambda c: 12e6 * (c // 32) + 5e6)
+    with pytest.raises(q.NoBand, match="in 4"):
+        q.code_search(free, 26, 508, CAL, F0, 6, 10)
+    assert len(runs) == 4 == q.MAX_FREE_RUNS
+    assert q.FREE_TOL_PCT == 0.05
+
+
+def test_code_search_failed_run_and_no_band():
+    # the first run at the preset fails (its operating point): the next one a code up, counted
+    calls = []
+
+    def free(band, code):
+        calls.append(code)
+        if len(calls) == 1:
+            raise q.RunFailed("ngspice: Transient op failed")
+        return 3.8e9 + 0.4e6 * code
+    log = []
+    pts = q.code_search(free, 26, 508, CAL, F0, 6, 10, log=log)
+    assert calls == [508, 509, 500] and "failed" in log[0]
+    assert abs(pts[-1][2] / F0 - 1) * 100 <= 0.05
+    # every run fails: the last failure is the seed's (run failed)
+    def broken(band, code):
+        raise q.RunFailed("ngspice: Timestep too small")
+    with pytest.raises(q.RunFailed):
+        q.code_search(broken, 26, 508, CAL, F0, 6, 10)
+    # a ring far too fast at the slowest band: no band
+    with pytest.raises(q.NoBand):
+        q.code_search(lambda b, c: 6.0e9, 63, 508, CAL, F0, 6, 10)
+
+
+def test_aim_at_delay():
+    # clk_i rising at 1 ns + k T: the first source edge at or after 3 ns whose pin edge (19 ps
+    # later) is 120 ps before a clk_i edge: clk_i at 3.25 ns, pin at 3.13, source at 3.111 ns
+    clk = 1e-9 + np.arange(10) * T
+    t = q.aim_at_delay(clk, 1.0e-9, 3.0e-9, 120 * PS, 19 * PS)
+    assert t * 1e12 == pytest.approx(3250.0 - 120.0 - 19.0, rel=0, abs=1e-6)
+    # a delay of 200 ps: clk_i at 3.25 ns again (3.0 + 0.019 + 0.2 > 3.0 ... the pin at 3.05 ns)
+    assert q.aim_at_delay(clk, 1.0e-9, 3.0e-9, 200 * PS, 19 * PS) * 1e12 == pytest.approx(3031.0, rel=0, abs=1e-6)
+    with pytest.raises(q.BenchError):
+        q.aim_at_delay(clk[:2], 1.0e-9, 3.0e-9, 120 * PS, 19 * PS)
+    with pytest.raises(q.BenchError):
+        q.aim_at_delay(clk, 1.0e-9, 3.0e-9, 300 * PS, 19 * PS)   # more than a period
+
+
+# ---------------------------------------------------------------- a seed's flow on a stand-in simulation
+
+class FakeSim:
+    """seed_flow's simulation on synthetic edges: free runs at f_of(band, code); in the lock run,
+    reference pin edges every T_REF from the aimed source edge plus the pin delay, and clk_i's
+    first edge after pin edge k at delays[k] (the last repeated), counts[k] edges in cycle k (16 by
+    default), the other outputs placed as in waves() with skews and duties."""
+
+    def __init__(self, f_of, delays_ps, counts=None, skew_ps=(0.0, 0.0, 0.0, 0.0), duty_pct=(50.0,) * 4,
+                 fail_lock=False):
+        self.f_of, self.delays, self.counts = f_of, list(delays_ps), counts
+        self.skew, self.duty, self.fail_lock = skew_ps, duty_pct, fail_lock
+        self.halts = []
+
+    def free(self, band, code):
+        self.t_halt = self.t_now = q.T_FREE + 1 * PS
+        f = self.f_of(band, code)
+        self.t = np.arange(0.0, self.t_halt, 1 * PS)
+        self.diff = 0.2 * np.sin(2 * np.pi * f * self.t)
+        self.clk_rises = np.arange(1, 20) / f
+        self.clk_rises = self.clk_rises[self.clk_rises < self.t_halt]
+        return f
+
+    def start_reference(self, tref0):
+        self.tref0 = tref0
+
+    def edges(self, n_ref):
+        pin = self.tref0 + CAL["pin_delay"] + np.arange(n_ref + 1) * T_REF
+        d = [self.delays[min(k, len(self.delays) - 1)] * PS for k in range(n_ref + 1)]
+        clk = []
+        for k in range(n_ref):
+            c = self.counts[k] if self.counts and k < len(self.counts) else 16
+            per = (T_REF + d[k + 1] - d[k]) / c
+            clk += list(pin[k] + d[k] + np.arange(c) * per)
+        clk += list(pin[n_ref] + d[n_ref] + np.arange(4) * T)
+        clk = np.array(clk)
+        rise = {o: clk + j * T / 4 + self.skew[j] * PS for j, o in enumerate(q.OUTPUTS)}
+        fall = {o: rise[o] + self.duty[j] / 100 * T for j, o in enumerate(q.OUTPUTS)}
+        return pin, rise, fall
+
+    def advance(self, t, n_ref, final=False):
+        if self.fail_lock:
+            raise q.RunFailed("ngspice: Timestep too small (in 'resume')")
+        self.halts.append(t)
+        self.t_now = t
+        pin, rise, fall = self.edges(n_ref + 2)
+        ref = pin[pin <= t]
+        if ref.size != n_ref:
+            raise q.BenchError(f"{ref.size} reference edges, {n_ref} expected")
+        keep = lambda e: e[e <= t]  # noqa: E731
+        outs = q.OUTPUTS if final else ("clk_i",)
+        return {"ref": ref, "rise": {o: keep(rise[o]) for o in outs}, "fall": {o: keep(fall[o]) for o in outs}}
+
+
+def flow(sim, delay=120 * PS, settle_max=6):
+    rec = {}
+    try:
+        q.seed_flow(sim, CAL, 26, 508, F0, T_REF, 6, 10, delay, settle_max, rec)
+    except q.BenchError as err:
+        rec |= {"locked": 0, "reason": q.failure_reason(err), "detail": str(err)}
+    return rec
+
+
+def on_target(band, code):
+    return 3.8e9 + 0.4e6 * code           # code 500 is 4 GHz
+
+
+def test_seed_flow_locks_with_known_figures():
+    sim = FakeSim(on_target, [140.0, 128.0, 123.0, 122.0, 122.0], skew_ps=(0.0, 1.5, 0.0, 0.0),
+                  duty_pct=(48.0, 50.0, 50.0, 50.0))
+    rec = flow(sim)
+    assert rec["locked"] == 1 and rec["code"] == 500 and rec["free_runs"] == 2
+    # moves -12, -5, -1 ps: settled at edge 3 (1 ps <= 2.5 ps), the measured period from edge 3
+    assert rec["settle_cycles"] == 3
+    assert rec["counts"] == [16] and rec["delays_ps"] == pytest.approx([122.0, 122.0], rel=0, abs=1e-6)
+    assert rec["spacing_err_ps"] == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert rec["duty_err_pct"] == pytest.approx(2.0, rel=1e-6, abs=0)
+    # halts at edges 2 and 3 (settling) and once past edge 4 (the measured period's end)
+    assert len(sim.halts) == 3
+    # the aim: the source edge after the halt, its pin edge 120 ps before a free clk_i edge (k T)
+    pin = rec["tref0"] + CAL["pin_delay"]
+    assert rec["tref0"] >= sim.t_halt + q.AIM_GUARD_S
+    x = (pin + 120 * PS) / T
+    assert abs(x - round(x)) < 1e-6 and (pin + 120 * PS) - T < sim.t_halt + q.AIM_GUARD_S + CAL["pin_delay"] + 120 * PS
+
+
+def test_seed_flow_failure_reasons():
+    # no band: every code far from the target (a DAC of no gain)
+    rec = flow(FakeSim(lambda b, c: 4.1e9, [120.0]))
+    assert rec["locked"] == 0 and rec["reason"] == q.NO_BAND
+    # pulling in: the delay moves 5 ps (2 %) every cycle, never within 1 %
+    rec = flow(FakeSim(on_target, [120.0 + 5 * k for k in range(12)]), settle_max=6)
+    assert rec["reason"] == q.PULLING_IN and "after 6 settling cycles" in rec["detail"]
+    # slipping: settled, then 17 edges in the measured period
+    rec = flow(FakeSim(on_target, [120.0, 121.0, 121.5, 121.5, 121.5], counts=[16, 16, 17]))
+    assert rec["reason"] == q.SLIPPING and rec["counts"] == [17]
+    # slipping: settled (1 % moved), then 6 ps (2.4 %) in the measured period
+    rec = flow(FakeSim(on_target, [120.0, 122.0, 124.0, 130.0, 130.0]))
+    assert rec["reason"] == q.SLIPPING and rec["phase_pp_pct"] == pytest.approx(2.4, rel=1e-6, abs=0)
+    # run failed: the lock run stops on the time step; a free run's operating point, every time
+    rec = flow(FakeSim(on_target, [120.0], fail_lock=True))
+    assert rec["reason"] == q.RUN_FAILED and "Timestep" in rec["detail"]
+
+    def no_op(band, code):
+        raise q.RunFailed("ngspice: Transient op failed")
+    rec = flow(FakeSim(no_op, [120.0]))
+    assert rec["reason"] == q.RUN_FAILED
+    # a measurement error on the way (a ring that does not oscillate) is a run failure too
+    assert q.failure_reason(q.m.MeasureError("x")) == q.RUN_FAILED
+    assert q.failure_reason(q.BenchError("x")) == q.RUN_FAILED
+    assert [c.reason for c in (q.NoBand, q.PullingIn, q.Slipping, q.RunFailed)] == list(q.REASONS)
+
+
+def test_settled_delay():
+    assert q.settled_delay({"locked": 1, "delays_ps": [120.0, 124.0]}) == pytest.approx(122e-12, rel=1e-12, abs=0)
+    with pytest.raises(q.BenchError):
+        q.settled_delay({"locked": 0, "delays_ps": [120.0, 124.0]})
+    with pytest.raises(q.BenchError):
+        q.settled_delay({"locked": 1, "delays_ps": [float("nan"), 1.0]})
+
+
+# ---------------------------------------------------------------- what the bench prints
+
+def fig(sp, du, pp=0.5):
+    return {"spacing_err_ps": sp, "duty_err_pct": du, "locked": 1, "phase_pp_pct": pp, "settle_cycles": 2,
+            "spacing_err_cycle_ps": sp + 1, "duty_err_cycle_pct": du + 1, "counts": [16], "delays_ps": [1.0, 1.2],
+            "free_runs": 2, "cpu_s": 60.0}
+
+
+def failed(reason, detail="x"):
+    return {"locked": 0, "reason": reason, "detail": detail, "free_runs": 4}
 
 
 def run_report(results, seeds):
     lines, logs = [], []
-    summary, failed = q.report(results, seeds, show=lambda n, v: lines.append((n, v)), log=logs.append)
-    return dict(lines), lines, logs, summary, failed
+    summary, bad = q.report(results, seeds, show=lambda n, v: lines.append((n, v)), log=logs.append)
+    return dict(lines), lines, logs, summary, bad
 
 
-def test_report_figures_and_failed_seeds():
-    # seed 2 locked with the worst spacing, seed 3 with the worst duty, seed 4 slipped, seed 5's run failed
+def test_report_names_with_a_failed_seed():
     for a, b in ((2, 3), (3, 2)):
         res = {0: fig(0.1, 0.4), 1: fig(1.0, 1.0), a: fig(5.0, 0.5), b: fig(0.5, 4.0),
-               4: fig(9.0, 9.0, locked=0, pp=4.4), 5: (None, "seed 5: ngspice: Timestep too small")}
-        d, lines, logs, summary, failed = run_report(res, [1, 2, 3, 4, 5])
-        assert d["spacing_err_ps"] == 5.0 and d["spacing_err_ps_seed"] == a
-        assert d["duty_err_pct"] == 4.0 and d["duty_err_pct_seed"] == b
-        assert d["failed_seeds"] == 2 and d["seed04_failed"] == 1 and d["seed05_failed"] == 1
-        assert "seed01_failed" not in d and d["seed04_locked"] == 0 and d["seed05_locked"] == 0
-        assert d["seed04_spacing_err_ps"] == 9.0      # printed, but not the row's figure
-        assert d["nominal_locked"] == 1 and failed
-        assert any("seed 4 did not lock" in x for x in logs) and any("Timestep too small" in x for x in logs)
-    # every seed locked: not failed; the nominal seed unlocked: failed
+               4: failed(q.SLIPPING, "17 clk_i edges"), 5: failed(q.RUN_FAILED, "ngspice: Timestep too small"),
+               6: failed(q.NO_BAND), 7: failed(q.PULLING_IN)}
+        d, lines, logs, summary, bad = run_report(res, [1, 2, 3, 4, 5, 6, 7])
+        # the rows' names are not printed: the locked seeds' worst under other names
+        names = [n for n, _ in lines]
+        assert "spacing_err_ps" not in names and "duty_err_pct" not in names
+        assert not any(n.startswith("spacing_err_ps") or n.startswith("duty_err_pct") for n in names)
+        assert d["spacing_err_locked_ps"] == 5.0 and d["spacing_err_locked_ps_seed"] == a
+        assert d["duty_err_locked_pct"] == 4.0 and d["duty_err_locked_pct_seed"] == b
+        assert d["failed_seeds"] == 4 and d["locked_seeds"] == 3
+        assert (d["failed_slipping"], d["failed_run"], d["failed_no_band"], d["failed_pulling_in"]) == (1, 1, 1, 1)
+        assert all(d[f"seed0{s}_failed"] == 1 for s in (4, 5, 6, 7)) and "seed01_failed" not in d
+        assert "seed04_spacing_err_ps" not in d and d["seed04_locked"] == 0
+        assert bad and d["nominal_locked"] == 1
+        assert any("seed 4 failed (slipping)" in x for x in logs) and any("Timestep too small" in x for x in logs)
+
+
+def test_report_names_when_every_seed_locked():
     res = {0: fig(0.1, 0.4), 1: fig(1.0, 2.0), 2: fig(2.0, 1.0)}
-    assert not run_report(res, [1, 2])[4]
-    assert run_report({**res, 0: fig(0.1, 0.4, locked=0)}, [1, 2])[4]
-    # every seed failed: no spacing or duty figure at all, and failed
-    d, _, _, _, failed = run_report({0: fig(0.1, 0.4), 1: (None, "x"), 2: (None, "y")}, [1, 2])
-    assert failed and d["failed_seeds"] == 2 and "spacing_err_ps" not in d and "duty_err_pct" not in d
+    d, lines, logs, summary, bad = run_report(res, [1, 2])
+    assert not bad
+    assert d["spacing_err_ps"] == 2.0 and d["spacing_err_ps_seed"] == 2
+    assert d["duty_err_pct"] == 2.0 and d["duty_err_pct_seed"] == 1
+    assert "spacing_err_locked_ps" not in d and d["failed_seeds"] == 0 and d["locked_seeds"] == 2
+    assert sum(d[n] for n in q.REASON_NAMES.values()) == 0
+    # the nominal not locked: failed, and no row names
+    d, _, _, _, bad = run_report({**res, 0: failed(q.PULLING_IN)}, [1, 2])
+    assert bad and "spacing_err_ps" not in d and d["spacing_err_locked_ps"] == 2.0
+    # every seed failed: no spacing or duty figure at all
+    d, _, _, _, bad = run_report({0: fig(0.1, 0.4), 1: failed(q.NO_BAND), 2: (None, "old")}, [1, 2])
+    assert bad and d["failed_seeds"] == 2 and d["failed_run"] == 1 and d["failed_no_band"] == 1
+    assert not any(n.startswith(("spacing_err", "duty_err")) for n in d)
+
+
+def test_worst_seed_in_both_orders():
+    for a, b in ((1, 2), (2, 1)):
+        res = {a: fig(2.0, 0.5), b: fig(1.0, 1.5), 3: fig(0.5, 0.25)}
+        s = q.summarise(res, [1, 2, 3])
+        assert s["spacing_err_ps"] == pytest.approx(2.0, rel=1e-12, abs=0)
+        assert s["spacing_err_ps_seed"] == a
+        assert s["duty_err_pct"] == pytest.approx(1.5, rel=1e-12, abs=0)
+        assert s["duty_err_pct_seed"] == b
+        assert s["spacing_err_ps_mean"] == pytest.approx(3.5 / 3, rel=1e-12, abs=0)
+        assert s["duty_err_pct_sigma"] == pytest.approx(float(np.std([0.5, 1.5, 0.25], ddof=1)), rel=1e-12, abs=0)
+        assert s["failed_seeds"] == 0 and s["ok"]
+
+
+def test_unlocked_or_failed_seed_fails_the_run():
+    results = {1: fig(1.0, 1.0), 2: {**fig(0.1, 0.1), "locked": 0}, 3: failed(q.RUN_FAILED)}
+    v = q.verdicts(results, [1, 2, 3])
+    assert v[2] is None and v[3] is None
+    s = q.summarise(v, [1, 2, 3])
+    assert s["failed_seeds"] == 2 and s["failed"] == [2, 3] and not s["ok"]
+    assert s["spacing_err_ps_seed"] == 1
+    assert q.verdicts({1: fig(1.0, 1.0)}, [1, 2])[2] is None      # a seed with no record
+    with pytest.raises(q.BenchError):
+        q.summarise({1: fig(1.0, 1.0)}, [1, 2])           # a seed missing
+    with pytest.raises(q.BenchError):
+        q.summarise({1: None, 2: None}, [1, 2])           # every seed failed
+    with pytest.raises(q.BenchError):
+        q.summarise({1: fig(float("nan"), 1.0)}, [1])     # a figure that is not a number
+
+
+# ---------------------------------------------------------------- the device count
+
+LISTING = """Circuit: x
+QUAD_LISTING_BEGIN
+        1 : quadrature x
+       12 : n.xr.xc0.n1 xr.p0 xr.a xr.b 0 nmos_lvt l=2.1e-08 nfin=2 delvtrand=1.2e-03
+       13 : n.xr.xc0.n2 xr.p0 xr.a xr.b vdd pmos_lvt l=2.1e-08 nfin=2 delvtrand=0.0e+00
+       14 : n.xand.n1 a b c 0 nmos_lvt l=2.1e-08 nfin=2
+       15 : rbk bk 0 1meg
+       16 : .ic v(p0)=0.6
+QUAD_LISTING_END
+"""
+
+
+def test_mc_device_count_and_mismatch():
+    assert q.mc_listing_count(LISTING) == 2
+    assert q.check_mc_devices(2, 2, 2) == 2
+    for bad in ((434, 433, 434), (434, 434, 433), (433, 434, 434), (0, 0, 0)):
+        with pytest.raises(q.BenchError, match="mc_devices"):
+            q.check_mc_devices(*bad)
+    with pytest.raises(q.BenchError):
+        q.mc_listing_count(LISTING.replace("QUAD_LISTING_END", ""))
+    with pytest.raises(q.BenchError):
+        q.mc_listing_count("QUAD_LISTING_BEGIN\nQUAD_LISTING_END\n")
+
+
+def test_ic_alters():
+    assert q.ic_alters(["p0", "xr.xbk0.a0"], {"xr.xbk0.a0": 0.01, "p0": 0.6}) == \
+        ["alterparam qic0 = 0.60000", "alterparam qic1 = 0.01000"]
+    with pytest.raises(q.BenchError):
+        q.ic_alters(["p0", "n0"], {"p0": 0.6})
 
 
 TINY = """* the pipe's own test: a reference source into an RC
@@ -473,49 +848,35 @@ def test_crossing_fit():
         q.crossing_fit(t, diff, 2.0e-9, 2.5e-9)      # two crossings only
 
 
-# ---------------------------------------------------------------- the seed pipeline's arithmetic
-
-VDD = 0.7
-
-
-def clock(t, phase):
-    """A clock between 0 and VDD that rises through VDD/2 where `phase` (cycles) is a whole number."""
-    return VDD / 2 * (1 + np.clip(20 * np.sin(2 * np.pi * phase), -1, 1))
-
-
-def test_free_estimate_known_answer_over_its_window_only():
-    # 3 GHz up to 1.5 ns, 4.1 GHz to 3 ns, 5 GHz after: the window [1.5, 3) ns reads 4.1 GHz
-    t = np.arange(0, 4e-9, 0.5 * PS)
-    a, b = 1.5e-9, 3e-9
-    ph = np.where(t < a, 3e9 * t, np.where(t < b, 3e9 * a + 4.1e9 * (t - a), 3e9 * a + 4.1e9 * (b - a) + 5e9 * (t - b)))
-    assert q.free_estimate(t, VDD, clock(t, ph), a, b) == pytest.approx(4.1e9, rel=1e-6, abs=0)
-    assert q.free_estimate(t, VDD, clock(t, ph), b, 4e-9) == pytest.approx(5e9, rel=1e-6, abs=0)
-
-
-def test_free_estimate_counts_each_rising_edge_once():
-    # 4 GHz at 25 % duty: rising edges only, whole periods between the first and the last
-    t = np.arange(0, 3e-9, 0.5 * PS)
-    duty = np.where(((4e9 * t) % 1.0) < 0.25, VDD, 0.0)
-    assert q.free_estimate(t, VDD, duty, 1.5e-9, 3e-9) == pytest.approx(4e9, rel=1e-3, abs=0)
-
-
-def test_free_estimate_too_few_edges_fails():
-    t = np.arange(0, 3e-9, 0.5 * PS)
-    with pytest.raises(q.BenchError, match="at least 4"):
-        q.free_estimate(t, VDD, clock(t, 2e9 * t), 1.5e-9, 3e-9)          # 3 edges in 1.5 ns
-    with pytest.raises(q.BenchError):
-        q.free_estimate(t, VDD, np.zeros_like(t), 1.5e-9, 3e-9)
+def test_pipe_halts_and_a_left_run(tmp_path):
+    # a seed's mechanics in ngspice itself: a first run halted and left, a second one from its own
+    # reset halted, its reference altered, then halted at two later times (the settling halts) and
+    # read each time: the edges of the second run only, at 1.3 ns + k ns
+    with q.NgPipe(tmp_path, None, TINY + ".control\n") as ng:
+        ng.setup(["alterparam tref0 = 0.2n"], ["v(ref)", "v(out)"])
+        t0 = ng.tran_halted(1e-12, 3.2e-9, 0.0, 0.9e-9)
+        assert 0.9e-9 < t0 < 0.91e-9
+        ng.setup(["alterparam tref0 = 1"], ["v(ref)", "v(out)"])
+        t1 = ng.tran_halted(1e-12, 3.2e-9, 0.0, 1e-9)
+        assert 1e-9 < t1 < 1.01e-9
+        w = ng.waves("left", ["v(ref)"])
+        assert q.m.crossings(w["time"], w["v(ref)"], 0.35, True).size == 0    # nothing of the first run
+        ng.alter_reference([0.0, 0.7, 1.3e-9, 18e-12, 18e-12, 482e-12, 1e-9])
+        t2 = ng.halt_at(1.5e-9)
+        assert 1.5e-9 < t2 < 1.51e-9
+        w = ng.waves("h2", ["v(ref)"])
+        assert q.m.crossings(w["time"], w["v(ref)"], 0.35, True) * 1e12 == pytest.approx([1309.0], rel=0, abs=0.5)
+        t3 = ng.halt_at(2.5e-9)
+        assert 2.5e-9 < t3 < 2.51e-9
+        w = ng.waves("h3", ["v(ref)", "v(out)"])
+        assert q.m.crossings(w["time"], w["v(ref)"], 0.35, True) * 1e12 == pytest.approx([1309.0, 2309.0], rel=0, abs=0.5)
+        assert w["time"][-1] == pytest.approx(t3, rel=1e-9, abs=0)
+        # a halt past the run's end does not come
+        with pytest.raises(q.RunFailed, match="did not halt"):
+            ng.halt_at(5e-9)
 
 
-def test_predict_code_far_from_the_short_run_scales_kdac_by_the_seeds_frequency():
-    cal = {"kappa": 0.91, "kdac": 0.4e6, "band_ratio": 1.02, "f_short": 4.0e9}
-    # 4.4 GHz (10 % above the short run) times kappa 0.91 is 4.004 GHz; 84 MHz down to 3.92 GHz at
-    # 0.44 MHz a LSB (0.4 x 4.4 / 4.0): 191 LSB down (210 with Kdac unscaled, 231 scaled the other way)
-    assert q.predict_code(4.4e9, cal, 26, 500, 3.92e9, 6, 10) == (26, 309)
-    # 3.6 GHz times kappa 1.1 is 3.96 GHz; 80 MHz up to 4.04 GHz at 0.36 MHz a LSB: 222 LSB up
-    cal = {**cal, "kappa": 1.1}
-    assert q.predict_code(3.6e9, cal, 26, 500, 4.04e9, 6, 10) == (26, 722)
-
+# ---- kept from the earlier flow's tests: the step cap, the reference source, a cycle of 17 edges
 
 @pytest.mark.parametrize("corner, fref, step_ps", [("tt", 250e6, 4.2), ("ss", 300e6, 250 / 1.2 / 50.3),
                                                    ("ff", 200e6, 3.0)])
@@ -540,34 +901,6 @@ def test_reference_source_rises_at_tref0():
     assert q.Bench.bk_pulse(SimpleNamespace(breaks_ps=None), 1.3e-9) is None
 
 
-def test_lock_figures_read_the_rising_reference_and_output_edges():
-    # the reference pin high 2037 ps (its falling edges 88 ps before a clk_i edge), the outputs'
-    # duties unequal: delays from the rising reference edges, duties of the outputs' rising edges
-    ref, rise, fall = locked_edges(skew_ps=(0.0, 1.5, 0.5, -2.5), duty_pct=(50.0, 52.4, 48.0, 50.5))
-    w = wave_dict(ref, rise, fall, ref_high=T_REF / 2 + 37 * PS)
-    r = q.lock_figures(w, VDD, n_settle=1, n_meas=1)
-    assert r["delays_ps"] == pytest.approx([125.0, 125.0], rel=0, abs=0.01)
-    assert r["duty_pct"] == pytest.approx([50.0, 52.4, 48.0, 50.5], rel=0, abs=0.01)
-    assert r["spacing_errors_ps"] == pytest.approx([1.5, -1.0, -3.0, 2.5], rel=0, abs=0.01)
-
-
-@pytest.mark.parametrize("duty, worst", [((50.0, 51.0, 47.0, 50.0), 3.0), ((53.0, 50.0, 49.0, 50.0), 3.0),
-                                         ((50.0, 50.0, 50.0, 47.5), 2.5), ((47.5, 52.0, 50.0, 50.0), 2.5)])
-def test_duty_row_is_the_largest_distance_from_50_either_side(duty, worst):
-    r = q.quad_figures(*waves(duty_pct=duty), *window())
-    assert r["duty_err_pct"] == pytest.approx(worst, rel=1e-6, abs=0)
-
-
-def test_duty_cycle_by_cycle_below_50():
-    rise, fall = waves()
-    fall["clk_ib"] = fall["clk_ib"].copy()
-    fall["clk_ib"][7] -= 0.1 * T                       # one cycle of clk_ib at 40 %
-    r = q.quad_figures(rise, fall, *window())
-    assert r["duty_err_cycle_pct"] == pytest.approx(10.0, rel=1e-6, abs=0)
-    # clk_ib rises N - 1 times in the window: N - 2 whole cycles, one of them 10 % short
-    assert r["duty_err_pct"] == pytest.approx(10.0 / (N - 2), rel=1e-6, abs=0)
-
-
 def test_a_reference_cycle_of_17_edges_is_not_locked():
     t_ref = 16 * T
     ref = 1e-9 + np.arange(4) * t_ref
@@ -578,195 +911,3 @@ def test_a_reference_cycle_of_17_edges_is_not_locked():
         assert counts == [17 if k == n17 else 16 for k in range(3)] and ok is False
     fast = 1e-9 + 30 * PS + np.arange(17 * 4) * t_ref / 17
     assert q.lock_counts(ref, fast, 1, 3) == ([17, 17], False)
-
-
-@pytest.mark.parametrize("skew, errors", [((0.0, 1.0, 2.0, 3.0), [1.0, 1.0, 1.0, -3.0]),
-                                          ((0.0, -3.0, -2.0, -1.0), [-3.0, 1.0, 1.0, 1.0])])
-def test_spacing_row_is_the_worst_of_all_four_spacings(skew, errors):
-    # the worst spacing the last one (clk_qb -> the next clk_i) or the first (clk_i -> clk_q)
-    r = q.quad_figures(*waves(skew_ps=skew), *window())
-    assert [x * 1e12 for x in r["spacing_errors"]] == pytest.approx(errors, rel=0, abs=1e-6)
-    assert r["spacing_err"] * 1e12 == pytest.approx(3.0, rel=1e-6, abs=0)
-
-
-# ---- calibrate on fake runs
-
-F0, KAPPA, KDAC_REL, BAND_RATIO = 4.0e9, 0.995, 4e-4, 1.02
-DELAY, PIN = 100 * PS, 30 * PS        # the pulse centre and the ref pin's edge after the source edge
-
-
-def dk():
-    return SimpleNamespace(nb=6, nd=10, band_bits=[f"b{k}" for k in range(5, -1, -1)],
-                           dac_bits=[f"d{k}" for k in range(9, -1, -1)])
-
-
-def decoded(alters, bits):
-    """The code that alterparam lines set on bits (MSB first)."""
-    v = {ln.split()[1][1:]: int(ln.split()[3]) for ln in alters if ln.startswith("alterparam q")}
-    return sum(v[b] << (len(bits) - 1 - k) for k, b in enumerate(bits))
-
-
-def ramp(t, at, edge=2 * PS):
-    """0 before at, VDD after, through VDD/2 at `at` on a linear edge."""
-    return VDD * np.clip((t - at) / edge + 0.5, 0, 1)
-
-
-def fake_cal_batch(seen, band0, code0, extra_ref=False):
-    """Bench.batch's stand-in for the calibration: a ring of F0 at (band0, code0), Kdac F0 x
-    KDAC_REL a LSB, BAND_RATIO a band (band up: slower), its frequency KAPPA times that after 3.5 ns
-    and 1 % above that after the lock runs' window (9.2 ns); the ref pin's edge PIN and the pulse's centre DELAY after the source edge tref0."""
-    def batch(name, runs):
-        out = {}
-        for tag, alters, t_stop, t_save in runs:
-            band, code = decoded(alters, dk().band_bits), decoded(alters, dk().dac_bits)
-            tref0 = float([ln for ln in alters if "tref0" in ln][0].split()[-1])
-            seen[tag] = (band, code, tref0, t_stop, t_save)
-            t = np.arange(t_save, t_stop, 0.5 * PS)
-            f, k, e = F0 * (1 + KDAC_REL * (code - code0)) * BAND_RATIO ** (band0 - band), 3.5e-9, 9.2e-9
-            ph = np.where(t < k, f * t, f * k + KAPPA * f * (t - k))
-            ph = np.where(t < e, ph, f * k + KAPPA * f * (e - k) + 1.01 * KAPPA * f * (t - e))   # past the window
-            ref = ramp(t, tref0 + PIN)
-            if extra_ref:
-                ref = ref - ramp(t, tref0 + PIN + 0.2e-9) + ramp(t, tref0 + PIN + 0.3e-9)
-            pulse = ramp(t, tref0 + DELAY - 20 * PS) - ramp(t, tref0 + DELAY + 20 * PS)
-            out[tag] = ({"time": t, "v(clk_i)": clock(t, ph), "v(ref)": ref, "v(pulse)": pulse}, None)
-        return out
-    return batch
-
-
-def cal_bench(band0=26, code0=471, extra_ref=False):
-    seen = {}
-    b = q.Bench.__new__(q.Bench)
-    b.band0, b.code0, b.vdd, b.fref, b.t_ref = band0, code0, VDD, 250e6, 4e-9
-    b.dk, b.sigmas, b.log = dk(), np.zeros(0), lambda s: None
-    b.batch = fake_cal_batch(seen, band0, code0, extra_ref)
-    return b, seen
-
-
-def test_calibrate_known_answers():
-    b, seen = cal_bench()
-    cal = b.calibrate()
-    # the runs: the long one with its edge after the window (1.2 + 4 + 4 ns + 0.05 ns), code +-64, band + 1
-    assert seen["cal_long"][:3] == (26, 471, pytest.approx(9.25e-9, rel=1e-12, abs=0))
-    assert seen["cal_lo"][:2] == (26, 407) and seen["cal_hi"][:2] == (26, 535) and seen["cal_band"][:2] == (27, 471)
-    assert cal["f_short"] == pytest.approx(F0, rel=1e-6, abs=0)
-    assert cal["f_window"] == pytest.approx(F0 * KAPPA, rel=1e-6, abs=0)
-    assert cal["kappa"] == pytest.approx(KAPPA, rel=1e-6, abs=0)
-    assert cal["kdac"] == pytest.approx(F0 * KDAC_REL, rel=1e-4, abs=0)          # 1.6 MHz a LSB
-    assert cal["band_ratio"] == pytest.approx(BAND_RATIO, rel=1e-6, abs=0)
-    assert cal["delay"] == pytest.approx(DELAY, rel=1e-6, abs=0)
-    assert cal["pin_delay"] == pytest.approx(PIN, rel=1e-6, abs=0)
-
-
-def test_calibrate_at_the_top_band_and_near_the_dacs_end():
-    # band 63: the band ratio from band 62 (faster); code 1000: Kdac over 936 .. 1023 (87 LSB)
-    b, seen = cal_bench(band0=63, code0=1000)
-    cal = b.calibrate()
-    assert seen["cal_band"][:2] == (62, 1000) and seen["cal_lo"][:2] == (63, 936) and seen["cal_hi"][:2] == (63, 1023)
-    assert cal["band_ratio"] == pytest.approx(BAND_RATIO, rel=1e-6, abs=0)
-    assert cal["kdac"] == pytest.approx(F0 * KDAC_REL, rel=1e-4, abs=0)
-
-
-def test_calibrate_fails_on_two_reference_edges_or_a_falling_kdac(monkeypatch):
-    b, _ = cal_bench(extra_ref=True)
-    with pytest.raises(q.BenchError, match="one each"):
-        b.calibrate()
-    monkeypatch.setattr(sys.modules[__name__], "KDAC_REL", -4e-4)
-    b, _ = cal_bench()
-    with pytest.raises(q.BenchError, match="Kdac"):
-        b.calibrate()
-
-
-# ---- one seed's run on a fake ngspice pipe
-
-class FakePipe:
-    """NgPipe's stand-in: the free run's, the halted run's and the lock run's waveforms by tag."""
-
-    def __init__(self, plan):
-        self.plan, self.setups, self.refs, self.trans = plan, [], [], []
-
-    def __call__(self, folder, env, text):
-        return self
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
-
-    def setup(self, alters, saves):
-        self.setups.append(list(alters))
-
-    def tran(self, step, t_stop, t_save):
-        self.trans.append((step, t_stop, t_save))
-
-    def tran_halted(self, step, t_stop, t_save, t_halt):
-        self.trans.append((step, t_stop, t_save, t_halt))
-        return t_halt + 0.3 * PS
-
-    def waves(self, tag, vectors):
-        return self.plan[tag.split("_")[0]]
-
-    def alter_reference(self, ref, bk=None):
-        self.refs.append((ref, bk))
-
-    def resume_to_end(self):
-        pass
-
-    def take_cpu(self):
-        return 1.0
-
-    def op_seconds(self):
-        return 0.25
-
-
-P_AIM = 246 * PS          # the halted run's period: upward stage-0 crossings at 0.31 ns + k P_AIM
-
-
-def plan(f_free=4.1e9, p_aim=P_AIM):
-    t = np.arange(0, q.T_FREE, 0.5 * PS)
-    ta = np.arange(0, q.T_AIM + 1 * PS, 0.5 * PS)
-    diff = 0.2 * np.sin(2 * np.pi * (ta - 0.31e-9) / p_aim)
-    lock = wave_dict(*locked_edges(skew_ps=(0.0, 2.0, 0.0, 0.0)))
-    return {"free": {"time": t, "v(clk_i)": clock(t, f_free * t)},
-            "aim": {"time": ta, "v(p0)": 0.45 + diff / 2, "v(n0)": 0.45 - diff / 2}, "lock": lock}
-
-
-def seed_bench(tmp_path):
-    b = q.Bench.__new__(q.Bench)
-    b.folders, b.env, b.text, b.saves, b.step = [tmp_path], {}, "", [], 4.2e-12
-    b.fref, b.t_ref, b.vdd, b.band0, b.code0 = 250e6, 4e-9, VDD, 26, 471
-    b.dk, b.sigmas, b.part_cpu, b.breaks_ps = dk(), np.zeros(0), {}, None
-    b.n_settle, b.n_meas = 1, 1
-    b.cal = {"kappa": 0.99, "kdac": 0.4e6, "band_ratio": 1.02, "f_short": 4.0e9, "delay": DELAY, "pin_delay": PIN}
-    return b
-
-
-def test_seed_run_free_run_prediction_aim_and_figures(monkeypatch, tmp_path):
-    pipe = FakePipe(plan())
-    monkeypatch.setattr(q, "NgPipe", pipe)
-    r = seed_bench(tmp_path).seed_run(5)
-    # the free run from the preset: 4.1 GHz; times kappa 4.059 GHz, 59 MHz fast at 0.41 MHz a LSB
-    assert pipe.trans[0][1:] == (q.T_FREE, q.FIT_AIM)
-    assert (decoded(pipe.setups[0], dk().band_bits), decoded(pipe.setups[0], dk().dac_bits)) == (26, 471)
-    assert r["f_free_ghz"] == pytest.approx(4.1, rel=1e-6, abs=0)
-    assert (r["band"], r["code"]) == (26, 327)
-    assert (decoded(pipe.setups[1], dk().band_bits), decoded(pipe.setups[1], dk().dac_bits)) == (26, 327)
-    # the aim: the first upward crossing after the halt + 5 ps + the delay (1.3053 ns) is 1.54 ns
-    assert pipe.trans[1][3] == q.T_AIM
-    assert r["tref0"] == pytest.approx(1.54e-9 - DELAY, rel=0, abs=0.05 * PS)
-    ref, bk = pipe.refs[0]
-    assert ref[:3] == pytest.approx([0.0, VDD, 1.44e-9], rel=0, abs=0.05 * PS) and bk is None
-    assert r["f_aim_ghz"] == pytest.approx(1 / 0.246, rel=1e-4, abs=0)
-    assert r["locked"] == 1 and r["spacing_err_ps"] == pytest.approx(2.0, rel=0, abs=0.01)
-
-
-def test_seed_run_failures_are_failed_seeds(monkeypatch, tmp_path):
-    # a free run with three clk_i edges after FIT_FROM: no code, a failed seed (not an exception)
-    monkeypatch.setattr(q, "NgPipe", FakePipe(plan(f_free=2e9)))
-    r = seed_bench(tmp_path).seed_run(5)
-    assert r[0] is None and r[1].startswith("seed 5: ") and "clk_i" in r[1]
-    # a halted run with one upward crossing to aim from: failed, with the predicted band and code
-    monkeypatch.setattr(q, "NgPipe", FakePipe(plan(p_aim=900 * PS)))
-    r = seed_bench(tmp_path).seed_run(7)
-    assert r[0] is None and r[1].startswith("seed 7 (band 26, code 327): aim_reference")
