@@ -99,7 +99,7 @@ and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1039 in
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1037 in
   this tree, about a minute), the logic's benches in Icarus and Verilator (2796 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
@@ -129,7 +129,7 @@ and power.
   datasheet-check, datasheet, block and clean do not.
 - `make unit`, `make rtl-test`, `make signoff`, `make datasheet-check`: the four parts of `make test`.
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
-- `make quadrature CORNER=tt`: the sign-off's quadrature bench standalone: 32 mismatch seeds on the injected ring and its buffers (28 to 44 core-minutes a corner).
+- `make quadrature CORNER=tt`: the sign-off's quadrature bench standalone: 32 mismatch seeds on the injected ring and its buffers, each over one whole reference period (about 31 to 34 core-minutes at tt; docs/notes/quadrature-bench.md).
 - `make quadrature-sensitivity CORNER=tt`: the same seeds, mismatch on one group of devices at a time.
 - `make selftest [CORNER=tt]`: the self-test (band search off target) on the whole macro and logic from cold.
 - `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt.

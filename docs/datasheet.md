@@ -192,8 +192,8 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:lock`: met at tt with start 508
 - `ilcm:spec:reference_spur`: met at tt, missed at ss and ff. Cause: as lock. Next: as lock. Note: docs/notes/loop-tt-cycles.md
 - `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: neither run reached its step with a lock. Next: lock at ss and ff. Note: docs/notes/model-agreement.md
-- `ilcm:spec:quadrature_spacing`: missed: tt's nominal operating point fails
-- `ilcm:spec:duty_cycle`: missed: tt no figure
+- `ilcm:spec:quadrature_spacing`: missed: the bench's new flow at tt: 20 of 32 seeds locked, 12 found no code within 0.05 %
+- `ilcm:spec:duty_cycle`: missed: at tt 20 of 32 seeds locked, worst locked 3.08 %, mean 1.56 %
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff, the model bench fails at ss: 0.808 and 1.110 MHz against 0.5 to 2 MHz. Cause: at ss the injection's early side barely pulls, so the beta fit fails. Next: a pulse_gen that tracks the ...
 - `ilcm:spec:phase_margin`: met at tt and ff, the model bench fails at ss: 84.5 and 78.9 deg against 55 deg. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
 - `ilcm:spec:cold_start`: met at tt and ff, the model bench fails at ss: 2.73 and 3.41 us against 5 us on the model. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
@@ -215,3 +215,4 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `injection-block-deck`: open: the injection block deck loads the taps it leaves out with 1.5 fF ideal placeholders, steps its reference with a B-source switch, drives the detectors and switch from recorded waveforms or ...
 - `design-candidates-in-notes`: open: docs/notes holds design work outside ip/: injection-redesign.patch, quadrature-bank-ic.patch, model-block-timings.patch and eight candidate netlists, past the one issue unmerged work may wait ...
 - `model-block-timings`: open: the model's pulse and detector timings are constants. Measured at tt: 80.66, 44.75, -4.54, 73.61 ps
+- `tail-dac-steps`: open: under mismatch the tail DAC steps 0.21 to 0.32 % in frequency at codes 256 and 768, wider than the quadrature bench's 0.05 % window and the injection's pull of about 0.13 %: 8 of its 12 failed ...
