@@ -206,7 +206,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `injection-redesign`: open: the redesign, not in the macro, is a patch on its base commit 7d613a2. Its tt loop walked to a detector balance 10 LSB away
 - `injection-block`: open: the block bench on the redesign: nulls inside the trim at tt -20/105 C and ff -20/105 C
 - `inj-block-confirm`: open: the block bench confirms its null one code each side of its line's null, too tight where e_off bends: on the ss trim candidate codes 57 and 60 decided alike, the line's null 58.6, so the ...
-- `ring-start-creep`: open: the loop, power, model, wire2x and quadrature decks start the ring steady
+- `ring-start-creep`: open: the loop, power, model, wire2x and quadrature decks start the ring steady, the ring bench's sweeps do not. Operating points with the ring's nodes held solve by chance: wire2x now gives every ...
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma
 - `bench-cost`: missed aim of about 200 core-minutes: 313.7 core-minutes in the CI-style run of commit ea1741c. Next: the quadrature and loop runs' cost. Note: docs/notes/ci-time.md
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' 200 for a jitter figure: at 150 the ff injection run stopped on 'Timestep too small'
