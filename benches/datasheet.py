@@ -93,16 +93,16 @@ ESTIMATES = {
 # The plots of docs/plots/, by name: what each shows and the run it was made from.
 PLOTS = {
     "lock_tt.png": "the closed loop's lock transient at tt, schematic (benches/plot_lock.py, from the "
-                   "loop.json of the standalone tt run `LOOP_RUN_SUFFIX=_fa python3 benches/loop.py tt`, "
-                   "bench code of commit eb64d0a, build/loop/tt_fa, as the plot's title names it)",
+                   "loop.json of a loop run at tt; the run is named in the plot's title and its Source field: "
+                   "`make plots-from-signoff` draws it from a sign-off run's spec/loop/tt)",
     "step_tt.png": "the reference phase step at tt, transistors against the model (benches/plot_step.py, "
-                   "from the same run, build/loop/tt_fa)",
+                   "from the same run, named in its title)",
     "tuning_curves.png": "the ring's tuning curves at 1x and 2x wire load, schematic and doubled-wire-load "
                          "netlist (benches/plot_tuning.py, from the ring and wire2x runs at the six ends "
-                         "in the sign-off run of a CI-style clone of commit b0a92d9)",
+                         "of the sign-off run named in its title)",
     "phase_noise_by_source.png": "the output phase noise by source at tt, an estimate from simulated "
                                  "sensitivities and device noise (benches/plot_noise.py, from the model "
-                                 "bench's model.json of a tt run, committed with commit dda02a3)",
+                                 "bench's model.json of the run named in its title)",
     "logic_layout.png": "the routed logic's cell outlines (benches/plot_layout.py, from the DEF of the "
                         "flow run named in the section 'The logic's power and layout', which checks it)",
 }
@@ -1088,7 +1088,7 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
     w("## Plots")
     w("")
     if plots:
-        w("In docs/plots/, each made from the run named with it (not from the run of this datasheet):")
+        w("In docs/plots/, each made from the run named in its title (drawn from the run of this datasheet where that run is named there):")
         w("")
         for p in plots:
             w(f"- {p}: {PLOTS[p]}" if p in PLOTS else f"- {p}")

@@ -379,3 +379,15 @@ the fall from 6433 s is the machine's speed, which varies here by a factor of ab
 days; replayed on that run's job times with this tree's cuts, the queue ends at about 84 to 88
 minutes before the faults, inside the 90-minute aim with little room. The aim of about 200
 core-minutes (a machine with 2 cores) is still missed: 313.7 here, about 600 at that run's speed.
+
+## The CI-style run of commit 117d6df (2026-12-22): the tree that stops
+Fresh clone, empty HOME, CI=true, no standard input, started 15:16 UTC, alone on this machine:
+`CI time: 3948 s`, `CI CPU: 424.2 core-minutes`; SIGNOFF OPEN (spec 27 of 37 items, every failure
+pending; faults PASS 4 of 4 in 96 s); the self-test and the datasheet's check passed. Against the
+run of commit ea1741c, 110 core-minutes more: the quadrature bench's new flow (tt 37.8, ss 39.8, ff
+52.6 core-minutes against 25 to 30 each; docs/notes/quadrature-bench.md), the rest the machine (the
+tt loop 28.1 against 24.6 for the same trajectory). The last job was the quadrature bench at ff,
+ending about 63 minutes in. Every figure of values.csv is that of the run of commit ea1741c within
+its fourth digit (the dummies' junction fields of bbpd_in) but the flow's slacks (the calibration's
+successive approximation: 4435 cells against 4167). Inside the 90-minute aim; the 200 core-minute
+aim stays missed.

@@ -102,8 +102,14 @@ and 12 seeds give no figure with four free runs. The seeds beside a DAC step nee
 and six or seven free runs; the cap of four is the flow's specification, so raising it is a
 decision, not a fix of the bench (about 43 core-minutes at tt with eight, by the runs above). The
 steps themselves are the tail DAC's under mismatch (0.21 to 0.32 % at codes 256 and 768 on two
-seeds, wider than the injection's pull of about 0.13 %), a design matter for the DAC. ss and ff are
-not run with this flow.
+seeds, wider than the injection's pull of about 0.13 %), a design matter for the DAC.
+
+In the CI-style run of commit 117d6df (the sign-off's runs, one core each, 32 seeds): tt as above
+(20 locked, 12 no band; 6.33 ps, 3.08 %; 37.8 core-minutes); ss 105 C 13 locked (worst 5.48 ps and
+5.04 %), 19 failed: 8 no band, 9 pulling in (not settled within N_SETTLE_MAX), 2 runs failed; 39.8
+core-minutes; ff -20 C 19 locked (worst 7.29 ps and 2.65 %), 13 failed: 11 no band (several find no
+band reaching 3.2 GHz: ring-bias-mismatch), 2 runs failed; 52.6 core-minutes; mc_devices 434
+checked at each. The nominal seed locked at every corner.
 
 ## Making the seeds lock: an attempt not taken (design branch quad2, 2026-12-21)
 Not in this tree: the bench below (three commits of the design branch quad2, not kept in the history;
