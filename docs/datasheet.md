@@ -103,8 +103,8 @@ Every figure is from the CI-style run of commit 117d6df, in the view named besid
 From the power bench (benches/power.py: the macro's own netlist with each block instance's supply through its own 0 V source, the blocks' sum required to equal the whole supply within 0.1 % + 1 nA), schematic, the injected ring at the loop's band and trim and the DAC code the loop held, the DAC static (no tracking loop, no logic), every current averaged over whole reference cycles with 16 clk_i edges in each. The runs:
 
 - tt: `python3 benches/power.py tt`, bench code of commit 21f9e3e (build/power/tt/power.json): band 26, code 514, trim 16, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.154793 % of a period p-p over the window
-- ss: `python3 benches/power.py ss`, bench code of commit 21f9e3e (build/power/ss/power.json): band 9, code 692, trim 0, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.158583 % of a period p-p over the window
-- ff: `python3 benches/power.py ff`, bench code of commit 21f9e3e (build/power/ff/power.json): band 57, code 543, trim 31, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 2.47457 % of a period p-p over the window
+- ss: `python3 benches/power.py ss`, bench code of commit 7ac5209 (build/power/ss/power.json): band 9, code 692, trim 0, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 0.159883 % of a period p-p over the window
+- ff: `python3 benches/power.py ff`, bench code of commit 7ac5209 (build/power/ff/power.json): band 57, code 543, trim 31, 4 reference cycles after 6, clk_i edges 16 to 16 a cycle, phase 2.47453 % of a period p-p over the window
 
 | block | what it is | tt (uW) | ss (uW) | ff (uW) | share at tt |
 |---|---|---|---|---|---|
@@ -114,13 +114,13 @@ From the power bench (benches/power.py: the macro's own netlist with each block 
 | - tail_dac | the tail-current DAC and its ibias mirror (the bias) | 11.9885 | 12.8515 | 12.8809 | 0.3 % |
 | - replica_bias | the replica bias of the loads (the bias) | 369.566 | 348.599 | 401.871 | 10.4 % |
 | and2_kit | the reference's gate by inj_en (kit AND2) | 0.320556 | 0.361834 | 0.309384 | 0.0 % |
-| pulse_gen | the injection pulse and the detectors' clock | 5.99326 | 6.02883 | 5.75708 | 0.2 % |
-| bbpd | the two bang-bang detectors (stages 0 and 2) | 1.71946 | 1.79367 | 1.51191 | 0.0 % |
-| bbpd_dummy | the detectors' dummy inputs (stages 1 and 3) | 0.00330626 | 0.0246437 | 0.00135826 | 0.0 % |
-| xor2_kit | bb = q0 XOR q2 (kit XOR2) | 0.00108576 | 0.0155363 | 0.00294899 | 0.0 % |
+| pulse_gen | the injection pulse and the detectors' clock | 5.99326 | 6.02882 | 5.75708 | 0.2 % |
+| bbpd | the two bang-bang detectors (stages 0 and 2) | 1.71946 | 1.79365 | 1.51191 | 0.0 % |
+| bbpd_dummy | the detectors' dummy inputs (stages 1 and 3) | 0.00330626 | 0.0246436 | 0.00135819 | 0.0 % |
+| xor2_kit | bb = q0 XOR q2 (kit XOR2) | 0.00108576 | 0.0155363 | 0.00294898 | 0.0 % |
 | d2s_buf | the four output buffers | 109.079 | 102.921 | 133.257 | 3.1 % |
-| d2s_dummy | the output buffers' dummy input networks (stages 1 and 3) | 67.9511 | 61.1366 | 92.9092 | 1.9 % |
-| div2 | the three divide-by-2 (div8) | 30.0053 | 28.18 | 37.0676 | 0.8 % |
+| d2s_dummy | the output buffers' dummy input networks (stages 1 and 3) | 67.9511 | 61.1365 | 92.9092 | 1.9 % |
+| div2 | the three divide-by-2 (div8) | 30.0053 | 28.1799 | 37.0676 | 0.8 % |
 | div2_dummy | the dividers' dummy inputs (stages 0, 2, 3) | 34.2767 | 31.3674 | 45.157 | 1.0 % |
 | dcd | the four duty-cycle detectors | 4.32162 | 4.21217 | 4.73509 | 0.1 % |
 | whole supply | the macro's vdd | 3545.4 | 3401.34 | 3894.4 | 100 % |
@@ -200,7 +200,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `ilcm:spec:jitter`: met at tt and ff, the model bench fails at ss: 1.94 and 2.22 ps rms against 4 ps, estimates from sensitivities and device noise. Cause and next step: as tracking_bandwidth. Note ...
 - `ilcm:spec:injection_lock_wire2x`: met at tt and ff, not at ss. Cause: the weak, lopsided injection at ss. Next: the injection redesign. Note: docs/notes/wire2x-aimed-start.md
 - `selftest-band-search`: the short form met at tt, ss and ff, and at tt beside the CI-style run of commit 0b38ea8
-- `datasheet`: generated from the CI-style run of commit fdd9c23, its flow run and the power bench's runs
+- `datasheet`: generated from the CI-style run of commit 117d6df, its flow run and the power bench's runs
 - `pulse-corner-tracking`: open: the macro's pulse_gen follows CMOS delay: 17.3 / 30.0 / 10.1 % of the period at tt / ss / ff. A one-ramp candidate: 15.8 to 19.3 % over corners, ends, tt bands
 - `detector-mismatch`: open: the macro's stage-0 detector: 5.29 ps sigma. A stage-3 candidate: 1.91 ps sigma at tt through the real clock path, null +5.13 ps inside its trim
 - `injection-redesign`: open: the redesign, not in the macro, is a patch on its base commit 7d613a2. Its tt loop walked to a detector balance 10 LSB away

@@ -134,7 +134,8 @@ deck without rshunt=1e10, solved after source stepping (chance, as the wire2x an
 operating points); the deck without the ring's .ic (the balanced ring), solved after source stepping;
 the held deck with the balanced ring's 2,626 node voltages as .nodeset, solved directly.
 Fix (benches/power.py power_mode): three operating points in turn, each the next one's .nodeset:
-the balanced ring's, the held ring's (unsplit), the split deck's. Runs (schematic, bench code of
-commits 0e64c01 for ss and ff, 21f9e3e for tt; standby from 0e64c01): tt 3545.4 uW, 16 edges a
-cycle, 0.155 % p-p, 4.0 core-minutes; ss and ff below in the datasheet's table (their first two
-operating points solved without the balanced start); standby 1036 uW at most (ff 105 C), as before.
+the balanced ring's, the held ring's (unsplit), the split deck's. Runs (schematic; bench code of
+commit 21f9e3e for tt, 7ac5209 for ss and ff, the same power.py; standby from 0e64c01): tt 3545.4
+uW, 16 edges a cycle, 0.155 % p-p, 4.0 core-minutes; ss 3401.3 uW, 0.160 %; ff 3894.4 uW, 2.47 %
+(the same totals as their runs on the start without the balanced ring, whose operating points had
+solved there); standby 1036 uW at most (ff 105 C), as before. The datasheet takes these runs.

@@ -136,13 +136,14 @@ the loop's block runs beside its transient run at a lower CPU priority (docs/not
 tt loop, about 116 reference cycles at 48 to 61 core-seconds, about 105 minutes, is the longest job (112 since the settled flag after 6 cycles at the tracking gain, 1.7 % fewer time points: docs/notes/loop-cost.md):
 CI stays close to its 120-minute limit on this machine.
 
-Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png, made by `python3 benches/plot_tuning.py` from the ring.json and wire2x.json
-of the ring and wire2x runs at the six ends in the sign-off run of a CI-style clone of commit b0a92d9, schematic):
+Tuning curves at 1x and 2x wire load (docs/plots/tuning_curves.png) and the phase noise by source (an
+estimate), drawn by `make plots-from-signoff` from the CI-style run of commit 117d6df (its ring and
+wire2x runs at the six ends, its model bench at tt; schematic):
 
 ![ring tuning curves](../plots/tuning_curves.png)
 ![phase noise by source at tt](../plots/phase_noise_by_source.png)
 
-The loop run at tt (docs/plots/lock_tt.png, made by `python3 benches/plot_lock.py build/loop/tt_h4 docs/plots/lock_tt.png` from the loop.json of `LOOP_RUN_SUFFIX=_h4 python3 benches/loop.py tt`, standalone, the tree of commit 20e4907, schematic; its title names the deck build/loop/tt_h4/loop.sp; docs/plots/step_tt.png is drawn from the same run by benches/plot_step.py; before commit d011afe both were drawn from build/loop/tt_fa, bench code of commit eb64d0a):
+The loop run at tt (docs/plots/lock_tt.png and step_tt.png, drawn by `make plots-from-signoff` from the tt loop of the CI-style run of commit 117d6df, schematic; the title names the run, the Deck text field the deck):
 
 ![lock transient at tt](../plots/lock_tt.png)
 
