@@ -57,8 +57,7 @@ past t_pulse_ps, a pulse past the reference period: 25 checks) and five slips in
 taken by the model), each caught.
 
 ## Figures at tt
-Run: `nice -n 5 python3 benches/model.py tt`, standalone (build/model_bench/tt), the tree of commit
-e0c39d3, 14:23 to 14:31 UTC, beside a CI-style run on the machine's eight cores. Against: the
+Run: `nice -n 5 python3 benches/model.py tt`, standalone (build/model_bench/tt), the tree that docs/notes/model-block-timings.patch gives on commit ea1741c, 14:23 to 14:31 UTC. Against: the
 CI-style run of commit 20e4907, whose bench inputs (benches/blockmeas.py, benches/model.py, the
 ring's start table, ip/, model/, rtl/) are those of this run's base.
 
