@@ -59,23 +59,20 @@ def judge(steps, min_step=MIN_STEP_PCT):
 
 
 def measure():
-    """{(band, code): GHz} of the four runs (see the module's text)."""
+    """{(band, code): GHz} of the four runs (see the module's text), in the ring bench's standalone
+    setup (ring.corner_setup: tt at its specification temperature, the leaves of ip/)."""
     import blockmeas as bm
-    import header as hdr
     import kitcells
     import ring
-    import tomllib
-    spec = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())["corner"]}[CORNER]
-    run = ROOT / "build" / "ring" / f"{CORNER}_{TEMP:g}_bandcheck"
-    shutil.rmtree(run, ignore_errors=True)   # Decks keeps the levels it finds in the folder: start clean
-    run.mkdir(parents=True)
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                    f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")} | {"SPICE_USERINIT_DIR": str(run)}
-    netlist = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in ring.LEAVES)
-    try:
+    os.environ.pop("SIGNOFF_DIR", None)        # a fault's command: the standalone setup, not the sign-off's
+    os.environ["RING_TAG"] = "_bandcheck"
+    shutil.rmtree(ROOT / "build" / "ring" / f"{CORNER}_{TEMP:g}_bandcheck", ignore_errors=True)  # Decks keeps
+    try:                                        # the levels it finds in the folder: start clean
+        run, corner, temp, header, netlist, vdd, fref, env = ring.corner_setup()
+        if (corner, temp) != (CORNER, TEMP):
+            raise CheckError(f"the setup gave {corner} {temp:g} C, not {CORNER} {TEMP:g} C")
         kitcells.extract(bm.KIT, run / "kit_cells.sp")   # the kit cells the deck's bias and taps use
-        dk = bm.Decks(run, hdr.header(CORNER, TEMP), netlist, spec["vdd"], spec["params"]["fref"])
+        dk = bm.Decks(run, header, netlist, vdd, fref)
         cost, table = bm.Cost(), {}
         for b in BANDS:
             for c in CODES:
