@@ -7,7 +7,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt plots-from-signoff ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
+.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt lock-start plots-from-signoff ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -58,6 +58,12 @@ lock-tt: setup
 	$(PYTHON) benches/loop.py tt
 	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png --run-name "$(LOCK_NAME)"
 	$(PYTHON) benches/plot_step.py build/loop/tt docs/plots/step_tt.png --run-name "$(LOCK_NAME)"
+
+# The closed loop at tt from a start beside the preset's (benches/loop.py START_VARIANTS, the sign-off's
+# benches loop_far and loop_early): START=far (the frequency search's worst code below lock) or
+# START=early (the first edge on the lock point's early side); build/loop/tt_START
+lock-start: setup
+	$(PYTHON) benches/loop.py tt --start $(or $(START),far)
 
 # One bench at one corner, standalone, while designing (build/ring/CORNER_TEMP, build/model_bench/CORNER)
 ring: setup

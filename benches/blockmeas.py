@@ -591,6 +591,9 @@ INJ_RUNS = 3             # injection runs at most: one more while the errors run
 INJ_EXTEND_PS = 16.0     # a further run reaches this far past the errors run on the side that lacks ...
 INJ_OVERLAP_PS = 4.0     # ... from this far inside them (pulses near the null for the fits)
 INJ_REACH = 0.2          # |error| aimed at, at most, in periods (a quarter period slips the ring)
+INJ_HOLD_AIMS = (0.2, -0.15)  # the hold-range runs' first errors, periods: inside each side's reach
+                              # (lock point A's basin at tt: +0.30 / -0.18, docs/notes/loop-two-lock-points.md)
+INJ_HOLD_PULSES = 6      # pulses a hold-range run (the error pulls in from its start over them)
 INJ_UNPULLED_PAIRS = 4   # no further run when the beta fit finds a side that does not pull over this
 INJ_UNPULLED_SPAN_PS = 8.0  # many pairs spanning this much (unpulled_side): a further run adds errors
                             # on the side that lacks only, so the fit would fail the same way
@@ -960,6 +963,7 @@ def measure_blocks(run, header, netlist, vdd, fref, env, log=print, n_mult=16, w
     isf_noise(dk, run, env, cost, out, log)
     trim(dk, run, env, cost, out, log, n_mult)
     injection(dk, run, env, cost, out, log, n_mult)
+    hold_range(dk, run, env, cost, out, log, n_mult)
     return out, cost
 
 
@@ -1240,6 +1244,90 @@ def trim(dk, run, env, cost, out, log, n_mult):
         log("trim: pulse_gen has no trim bus (tr*): trim gain not measured")
 
 
+def pull_bounds(errors, pulls, t_period, e_null, e_min=0.1):
+    """The injection's bound on each side: the largest |pull| of one pulse (periods) over the pairs
+    whose error lies late of the injection's null e_null (e > e_null: "late") and over those at or
+    early of it ("early"), each side needing a pair at least e_min periods from the null (else that
+    side's bound was not probed). Fails on no pairs, unequal lengths, a non-finite value, a pull
+    beyond half a period, or a side not probed."""
+    e = np.asarray(errors, float)
+    c = np.asarray(pulls, float)
+    if e.shape != c.shape or e.size == 0 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(c)):
+        raise MeasureError("pull_bounds: needs finite (error, pull) pairs of one length")
+    if not (math.isfinite(t_period) and t_period > 0) or not math.isfinite(e_null):
+        raise MeasureError(f"pull_bounds: period {t_period!r}, null {e_null!r}")
+    ue, uc = (e - e_null) / t_period, c / t_period
+    out = {}
+    for side, sel in (("late", ue > 0), ("early", ue <= 0)):
+        if not np.any(np.abs(ue[sel]) >= e_min):
+            raise MeasureError(f"pull_bounds: the {side} side's errors reach {np.max(np.abs(ue[sel]), initial=0):.3f} "
+                               f"periods from the null, not {e_min}")
+        out[side] = float(np.max(np.abs(uc[sel])))
+        if out[side] > 0.5:
+            raise MeasureError(f"pull_bounds: a pull of {out[side]:.3f} periods (more than half a period)")
+    return out
+
+
+def aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, part, pulses):
+    """One injected run on the reference edges r_edges (nominal reference period tr_nom) at the
+    measured band, code and mid trim, to 12 periods past the last pulse: (waves, time, pulse centres,
+    e, pull, fit rms). Fails unless it holds `pulses` pulses."""
+    t0, delay = out["t0"], out["pulse_delay"]
+    t_stop = r_edges[-1] + delay + 12 * t0
+    run_ngspice(dk.inj_deck(out["band"], out["code"], r_edges, tr_nom, t_stop, t0 / STEPS_INJ,
+                            out["trim_mid"], name=name), run, name, env, cost, part)
+    wi = m.read_wrdata(run / f"{name}.txt")
+    ti, ri, fi = _edges(wi, dk.vdd)
+    tp = _pulse_centres(ti, wi["v(pulse)"], dk.vdd)
+    if tp.size != pulses:
+        raise BenchError(f"{part} run {name}: {tp.size} pulses, {pulses} expected")
+    e, c, rms = injection_pulls(ri, fi, tp, t0)
+    return wi, ti, tp, e, c, rms
+
+
+def hold_range(dk, run, env, cost, out, log, n_mult):
+    """The injection's bound, which sets its hold range: INJ_HOLD_AIMS runs whose first pulse meets
+    a large error, late and early (the later edges spaced as the fitted injection pulls the ring
+    in, so the errors fall from there towards the null on their own), their (error, pull) pairs
+    with the ramp runs' taken together. pull_max_early_ui, pull_max_late_ui: the largest pull of one
+    pulse (periods) of a ring early or late of the injection's null (pull_bounds); a free-running
+    ring more than pull_max_late_ui / n_mult of f slow, or pull_max_early_ui / n_mult fast, slips
+    (the model's hold range, model/ilcm_ring_model.sv). At tt the early side pulls far less at large
+    errors (docs/notes/loop-acquisition-range.md), so the range is lopsided."""
+    t0, delay = out["t0"], out["pulse_delay"]
+    inj = out["inj_aim_model"]
+    e_null = inj["e_null"]
+    t_cross, local = isf_aim_start(out)
+    t_ref_at = lambda t: n_mult * local(t)
+    tr_nom = n_mult * t0
+    e_all, c_all = list(out["inj_e"]), list(out["inj_pull"])
+    runs = []
+    for k_run, a0 in enumerate(INJ_HOLD_AIMS):
+        # the aims follow the fitted pull from a0, so the edges stay n_mult local periods apart
+        aim = [a0 * t0]
+        for _ in range(INJ_HOLD_PULSES - 1):
+            beta = inj["beta_late"] if aim[-1] > e_null else inj["beta_early"]
+            aim.append(e_null + (1 - beta) * (aim[-1] - e_null) + inj["drift"])
+        name = f"hold{k_run + 1}"
+        r_edges, _ = aim_ref_edges(t_cross, np.array(aim), delay, t_ref_at, inj)
+        _, _, tp, e, c, _ = aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, "hold range",
+                                               INJ_HOLD_PULSES)
+        log(f"hold-range run {name}: aimed {a0:+.2f} of a period; e {np.round(e * 1e12, 2).tolist()} ps, "
+            f"pull {np.round(c * 1e12, 2).tolist()} ps")
+        runs.append({"aim_ui": a0, "e": list(e), "pull": list(c)})
+        e_all += list(e)
+        c_all += list(c)
+    try:
+        bounds = pull_bounds(e_all, c_all, t0, e_null)
+    except MeasureError as err:
+        raise BenchError(f"hold range: {err}") from None
+    out["pull_max_early_ui"], out["pull_max_late_ui"] = bounds["early"], bounds["late"]
+    out["hold_runs"] = runs
+    log(f"hold range: the largest pull a pulse {bounds['early']:.4f} of a period early, {bounds['late']:.4f} late: "
+        f"a free ring from {100 * bounds['late'] / n_mult:.3f} % slow to {100 * bounds['early'] / n_mult:.3f} % fast "
+        f"of {n_mult} fref holds (the model's bounds)")
+
+
 def trim_reading(pulse_up, pulse_dn, clk_up, ref_up, codes, mid):
     """One run of len(codes) reference edges, edge k at trim code codes[k]: each ref pin edge must be
     followed, before the next one, by exactly one pulse (its rise and its fall) and one clk_bb rise.
@@ -1292,15 +1380,8 @@ def injection(dk, run, env, cost, out, log, n_mult):
     for k_run in range(INJ_RUNS):
         name = "inj" if k_run == 0 else f"inj{k_run + 1}"
         r_edges, _ = aim_ref_edges(t_cross, aim, delay, t_ref_at, model)
-        t_stop = r_edges[-1] + delay + 12 * t0
-        run_ngspice(dk.inj_deck(band, code, r_edges, tr_nom, t_stop, t0 / STEPS_INJ, mid, name=name),
-                    run, name, env, cost, "injection")
-        wi = m.read_wrdata(run / f"{name}.txt")
-        ti, ri, fi = _edges(wi, vdd)
-        tp = _pulse_centres(ti, wi["v(pulse)"], vdd)
-        if tp.size != INJ_PULSES:
-            raise BenchError(f"injection run {name}: {tp.size} pulses, {INJ_PULSES} expected")
-        e, c, rms_k = injection_pulls(ri, fi, tp, t0)
+        wi, ti, tp, e, c, rms_k = aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, "injection",
+                                                       INJ_PULSES)
         rms = max(rms, rms_k)
         bbv = m.sample_at(ti, wi["v(bb)"], np.minimum(tp + 0.6 * tr_nom, ti[-1]))
         if np.any((bbv > 0.3 * vdd) & (bbv < 0.7 * vdd)):
@@ -1339,7 +1420,7 @@ def injection(dk, run, env, cost, out, log, n_mult):
         aim = nxt
     e, c, bb = np.array(e_all), np.array(c_all), np.array(bb_all)
     out |= {"inj_e": list(e), "inj_pull": list(c), "inj_bb": [int(x) for x in bb], "inj_fit_rms": rms,
-            "inj_runs": runs}
+            "inj_runs": runs, "inj_aim_model": dict(model)}
     bf = beta_fit(e, c, e_max=0.1 * t0)
     out |= {"beta_early": bf["beta_early"], "beta_late": bf["beta_late"], "e_inj_null": bf["e_null"]}
     log(f"injection: beta early {bf['beta_early']:.3f}, late {bf['beta_late']:.3f}; injection null "

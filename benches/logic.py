@@ -40,6 +40,8 @@ CASES = {
     "ref_lost": "model_params_typ.txt",
     "slip_drop": "model_params_slip.txt",
     "slip_hold": "model_params_slip.txt",
+    "acq_range": "model_params_typ.txt",   # fref and the pull bound are set at run time by the bench
+    "acq_preset_far": "model_params_hold_narrow.txt",
 }
 
 RTL = ["ilcm_pkg.sv", "ilcm_sync.sv", "ilcm_edge_count.sv", "ilcm_win_count.sv", "ilcm_lock_det.sv",

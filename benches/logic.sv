@@ -49,6 +49,16 @@
 //                 loop cannot follow): the ring slips slowly and the lock flag drops (the lock
 //                 detector's count summed over its windows)
 //   slip_hold     the same parameter file with the ring held: the lock flag kept over 4096 cycles
+//   acq_range     cold starts with the injection's hold range (the ring model's pull bounded a
+//                 pulse): fref 200, 250 and 300 MHz; bounds early / late of 0.044 / 0.044, 0.024 /
+//                 0.075 (the fast side's hold range 0.15 % of f, the slow side's 0.47 %: the model
+//                 bench's hold runs at tt, benches/blockmeas.py hold_range) and 0.09 / 0.09 of a
+//                 period; three start phases (27 starts): each reaches the lock flag within
+//                 the specification's 5 us, and the ring does not slip after it (16 x 128 clk_i
+//                 edges in the 128 reference cycles after the flag, the delay from each reference
+//                 edge to the next clk_i edge within a tenth of a period, no lol)
+//   acq_preset_far  presets 1.5 % of f below 16 fref (hold_narrow: a hold range of 0.25 %): the
+//                 lock flag, and no slip after it, as in acq_range
 `timescale 1ns / 1fs
 
 module logic_bench;
@@ -168,6 +178,87 @@ module logic_bench;
       u.cycles(1);
       m += real'(u.dac) / real'(n);
     end
+  endtask
+
+  // clk_i's rising edges (acq_range: a slip after the lock flag shows as a count off 16 a cycle)
+  longint n_clk = 0;
+  always @(posedge u.clk_i) n_clk++;
+
+  // after the lock flag: n cycles with 16 n clk_i edges, the delay from each reference edge to the
+  // next clk_i edge within a tenth of an output period (peak to peak, on the circle) and no lol
+  task automatic check_no_slip(input string who, input int n);
+    longint c0;
+    real t_out, d0, d, lo, hi;
+    bit lol_seen;
+    t_out = u.tref_ns * 1.0e3 / 16.0;  // ps, at the reference the bench runs (set_fref)
+    u.cycles(2);
+    c0 = n_clk;
+    d0 = u.d_ps;
+    lo = 0.0;
+    hi = 0.0;
+    lol_seen = 1'b0;
+    for (int i = 0; i < n; i++) begin
+      u.cycles(1);
+      d = u.d_ps - d0;
+      d = d - t_out * $floor(d / t_out + 0.5);  // on the circle about the first delay
+      if (d < lo) lo = d;
+      if (d > hi) hi = d;
+      if (u.lol === 1'b1) lol_seen = 1'b1;
+    end
+    check(n_clk - c0 == 16 * n, $sformatf("%s: %0d clk_i edges in the %0d cycles after the lock flag (%0d)", who,
+                                          n_clk - c0, n, 16 * n));
+    check(hi - lo <= 0.1 * t_out, $sformatf("%s: the delay to clk_i moved %.2f ps peak to peak after the flag (at most %.2f)",
+                                            who, hi - lo, 0.1 * t_out));
+    check(!lol_seen, $sformatf("%s: no lol in the %0d cycles after the flag", who, n));
+  endtask
+
+  // cold starts over the reference range, hold ranges and start phases (acq_range)
+  task automatic case_acq_range();
+    real frefs[3] = '{200.0e6, 250.0e6, 300.0e6};
+    real pulls_e[3] = '{0.044, 0.024, 0.09};
+    real pulls_l[3] = '{0.044, 0.075, 0.09};
+    real p0;
+    p0 = u.u_ana.u_ring.phi_start;
+    for (int fi = 0; fi < 3; fi++)
+    for (int pi = 0; pi < 3; pi++)
+    for (int hi = 0; hi < 3; hi++) begin
+      bit got;
+      real t0, t_lock, ph;
+      string who;
+      ph = p0 + real'(hi) / 3.0;
+      ph = ph - $floor(ph);
+      who = $sformatf("fref %.0f MHz pull %.3f / %.3f phase %.2f", frefs[fi] / 1.0e6, pulls_e[pi], pulls_l[pi], ph);
+      u.set_fref(frefs[fi]);
+      u.u_ana.u_ring.pull_max_early = pulls_e[pi];
+      u.u_ana.u_ring.pull_max_late = pulls_l[pi];
+      u.u_ana.u_ring.phi_start = ph;
+      u.reset_pulse();
+      t0 = u.t_release;
+      wait_lock(int'(5.0e-6 * frefs[fi]) + 10, got);
+      t_lock = now_ns() - t0;
+      check(got && t_lock <= 5000.0, $sformatf("%s: lock flag %.1f ns after the reset's release (at most 5000)", who,
+                                               got ? t_lock : -1.0));
+      if (got) check_no_slip(who, 128);
+    end
+  endtask
+
+  // presets far off (acq_preset_far): the band holding 16 fref, the code where the ring runs 1.5 %
+  // below it
+  task automatic case_acq_preset_far();
+    int b, c, cf;
+    bit got;
+    real f;
+    u.reset_pulse();
+    f = 16.0 * u.u_ana.fref_hz;
+    u.best_codes(f, b, c);
+    cf = c;
+    for (int k = c; k >= 0; k--) if (u.f_free(b, k) >= 0.985 * f) cf = k;
+    check(u.f_free(b, cf) < 0.986 * f && u.f_free(b, cf) > 0.984 * f,
+          $sformatf("the preset code %0d runs the ring %.2f %% off 16 fref", cf, 100.0 * (u.f_free(b, cf) / f - 1.0)));
+    start_presets(b, cf, 16);
+    wait_lock(1250, got);
+    check(got, $sformatf("lock flag from presets band %0d code %0d (1.5 %% below)", b, cf));
+    if (got) check_no_slip($sformatf("preset %0d", cf), 128);
   endtask
 
   // ---------------------------------------------------------------- cases
@@ -837,11 +928,12 @@ module logic_bench;
   // it did not, in 512 cycles) and the lock must hold 256 cycles more. slip_drop then adds 12.5 MHz
   // to the ring's free-running frequency (set_offset: 0.05 periods a cycle, twice the injection's
   // reach): the ring slips about one period in 22 cycles (the model: 12.4 periods in 9 windows),
-  // its decisions stay two-sided and each window's div8 count 64 or 65, so only the count
-  // summed over the windows since they started (ilcm_lock_det's slip check) can see it; lol must
-  // come within 1024 cycles, with the ring's phase (the model's own, against 16 x the reference
-  // edges) slipped 8 periods or more by then, and every window up to the one that dropped the flag
-  // must have passed its own checks (8 .. 24 early, 63 .. 65 edges). slip_hold keeps the offset at
+  // its decisions stay two-sided and each window's half-edge count (div8's rising and falling
+  // edges) 128 or 129, so only the count summed over the windows since they started (ilcm_lock_det's
+  // slip check) can see it; lol must come within 1024 cycles, with the ring's phase (the model's own,
+  // against 16 x the reference edges) slipped more than 4 periods (one half-edge) by then, and every
+  // window up to the one that dropped the flag must have passed its own checks (8 .. 24 early,
+  // 127 .. 129 half-edges). slip_hold keeps the offset at
   // 0 for 4096 cycles: the lock flag held, no lol, the ring's phase within one period of where it
   // started, every window's sum of counts within +/-1.
   task automatic case_slip();
@@ -887,7 +979,7 @@ module logic_bench;
         n_win++;
         last_early = int'(u.u_ctrl.u_lock.n_early_nx);
         last_div = int'(u.u_ctrl.u_lock.n_div_nx);
-        if (last_early >= LK_BAL_LO && last_early <= LK_BAL_HI && last_div >= 2 * LK_WIN - 1 && last_div <= 2 * LK_WIN + 1)
+        if (last_early >= LK_BAL_LO && last_early <= LK_BAL_HI && last_div >= 4 * LK_WIN - 1 && last_div <= 4 * LK_WIN + 1)
           n_own_ok++;
         if (int'(u.u_ctrl.u_lock.acc_nx) > acc_max) acc_max = int'(u.u_ctrl.u_lock.acc_nx);
         if (-int'(u.u_ctrl.u_lock.acc_nx) > acc_max) acc_max = -int'(u.u_ctrl.u_lock.acc_nx);
@@ -902,7 +994,7 @@ module logic_bench;
              cname, n_win, n_own_ok, last_early, last_div, slip, slip_max, acc_max);
     if (cname == "slip_drop") begin
       check(saw_lol && u.lock === 1'b0, $sformatf("lol and lock low within %0d cycles of a 12.5 MHz offset (%0d windows)", LIMIT, n_win));
-      check(slip >= 8.0, $sformatf("the ring slipped %.2f output periods by the loss (at least 8)", slip));
+      check(slip >= 4.0, $sformatf("the ring slipped %.2f output periods by the loss (more than 4)", slip));
       check(n_win >= 2 && n_own_ok == n_win,
             $sformatf("every window before the loss passed its own checks (%0d of %0d; the last %0d early, %0d edges): the sum alone saw the slip",
                       n_own_ok, n_win, last_early, last_div));
@@ -930,6 +1022,8 @@ module logic_bench;
       "duty_each": case_duty_each();
       "ref_lost": case_ref_lost();
       "slip_drop", "slip_hold": case_slip();
+      "acq_range": case_acq_range();
+      "acq_preset_far": case_acq_preset_far();
       default: $fatal(1, "logic_bench: unknown case %s", cname);
     endcase
     if (n_chk == 0) $fatal(1, "logic_bench: case %s ran no check", cname);

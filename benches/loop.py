@@ -151,12 +151,12 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   stage 0 falling in the pulse). The early side of that lock point reaches only about 0.19 of a
 #   period, so the start goes late: +0.28 (run ff_h2 from +0.26 settled; its start's distance was not
 #   read, the run was stopped at cycle 29).
-# - max_cycles: lock_need_cycles() (the logic's fewest cycles to done: TRK_WAIT, the hand-over's hold
-#   and blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 57) plus acq_margin for the acquisition's slew
-#   from the start code and the loop's latency to the turn: tt 13 (70; run tt_h2's settled flag came
-#   at cycle 17, so done at 61), ff 8 (65; ff_h2: flag at 17, done at 61; 75 before, cut for CI's
-#   120 minutes: the ff run was CI's longest job, docs/notes/ci-time.md), ss 28 (85; ss_h2: flag at 36, done
-#   at 80). No corner is capped below its need.
+# - max_cycles: lock_need_cycles() (the cycles to done that every start needs: TRK_WAIT, the
+#   hand-over's whole hold of ACQ_HOLD 12 and its blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 66)
+#   plus acq_margin for the acquisition's slew from the start code and the loop's latency to the turn:
+#   tt 13 (79; with the hold of 4 before, run tt_h2's settled flag came at cycle 17, done at 61), ff 8
+#   (74; ff_h2 with the hold of 4: flag at 17, done at 61; docs/notes/ci-time.md), ss 28 (94; ss_h2:
+#   flag at 36, done at 80, with the hold of 4). No corner is capped below its need.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
@@ -170,11 +170,11 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 28.6, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 70},
+           "max_cycles": 79},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 85, "blocks_after": True},
+           "max_cycles": 94, "blocks_after": True},
     "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 65, "blocks_after": True},
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 74, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
@@ -185,6 +185,29 @@ PRESET_BASIS = {
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
            "larger_basin": "late", "acq_margin": 8},
 }
+# Starts beside the preset (python3 benches/loop.py --start NAME; benches loop_far and loop_early of
+# signoff/ilcm.toml, at tt): the preset with these keys changed. Each names the start that the product
+# can meet and that the aimed preset does not cover; the run folder is CORNER_NAME.
+# - far: the code that the product's acquisition hands to the bang-bang loop at worst, below lock:
+#   the frequency search (rtl/ilcm_seq.sv FREQ) ends with the free ring within 1/256 of 16 fref,
+#   0.39 %: at tt 40 LSB (0.0096 % a code) below code_16fref, 477; the first edge aimed as the
+#   preset's (docs/notes/loop-acquisition-range.md, where the fine search's 1 % start of the
+#   logic before FREQ, code 420, is recorded).
+# - far_high: the same above lock: 40 LSB above code_16fref, 558, beyond the injection's hold range
+#   on the fast side at tt (about 0.15 to 0.24 % of f, narrower than the slow side's 0.43 to 0.62 %:
+#   the early side pulls less), where the ring slips and the detector reads early in most cycles.
+# - early: the preset's code with the first edge on the early side of lock point A, inside A's
+#   basin (its early side reaches about 0.18 of a period at tt), so that the pull-in reads early
+#   while the ring is slow (docs/notes/loop-start-phase.md). Its start lies less than a quarter
+#   period from lock, so its row takes locked_early (every condition of locked but start_phase_ok,
+#   with the start measured early by at least EARLY_UI) instead of locked.
+# no_model: the model's side of the step is not run (its row takes the preset's own run).
+START_VARIANTS = {
+    "tt": {"far": {"dac": 477, "max_cycles": 100, "no_model": True},
+           "far_high": {"dac": 558, "max_cycles": 130, "no_model": True},
+           "early": {"start_ui": -0.15, "max_cycles": 90, "no_model": True}},
+}
+EARLY_UI = 0.1          # locked_early: the start measured at least this far early of the lock reached
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
                        # run starts from a ring in steady oscillation, its bias near the oscillating
@@ -241,12 +264,14 @@ def corner_setup():
         vdd = float(os.environ["SIGNOFF_VDD"])
         fref = float(os.environ["SIGNOFF_FREF"])
         return run, corner, header, netlist, vdd, fref, os.environ.copy()
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    args = [a for a in sys.argv[1:] if a not in ("--start", start_name())]
+    corner = args[0] if args else "tt"
     import header as hdr
     import tomllib
     limits = tomllib.loads((ROOT / "signoff" / "ilcm.limits.toml").read_text())
     spec = {c["name"]: c for c in limits["corner"]}[corner]
-    run = ROOT / "build" / "loop" / (corner + os.environ.get("LOOP_RUN_SUFFIX", ""))
+    run = ROOT / "build" / "loop" / (corner + (f"_{start_name()}" if start_name() else "")
+                                     + os.environ.get("LOOP_RUN_SUFFIX", ""))
     run.mkdir(parents=True, exist_ok=True)
     netlist = "\n".join((ROOT / "ip" / f"{leaf}.sp").read_text() for leaf in LEAVES)
     env = os.environ.copy()
@@ -256,6 +281,41 @@ def corner_setup():
                     f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     env["SPICE_USERINIT_DIR"] = str(run)
     return run, corner, hdr.header(corner), netlist, spec["vdd"], spec["params"]["fref"], env
+
+
+def start_name(argv=None):
+    """The start variant named by --start NAME on the command line (None: the corner's preset)."""
+    argv = sys.argv[1:] if argv is None else argv
+    if "--start" not in argv:
+        return None
+    k = argv.index("--start")
+    if k + 1 >= len(argv):
+        raise BenchError("--start needs a name")
+    return argv[k + 1]
+
+
+def start_preset(corner, name, presets=None, variants=None):
+    """The preset of a start variant: the corner's preset with the variant's keys changed (a key
+    given as None is dropped). Fails on a corner or variant that has none."""
+    presets = PRESETS if presets is None else presets
+    variants = START_VARIANTS if variants is None else variants
+    if name is None:
+        return presets[corner]
+    if name not in variants.get(corner, {}):
+        raise BenchError(f"no start {name!r} at corner {corner}")
+    preset = presets[corner] | variants[corner][name]
+    return {k: v for k, v in preset.items() if v is not None}
+
+
+def early_verdict(figures, min_ui=EARLY_UI):
+    """locked_early: every condition of the lock criterion but the start's quarter period (a start
+    inside a lock point's early basin lies nearer than that), and the start measured early of the
+    lock reached by at least min_ui output periods (start_phase_ui <= -min_ui). A figure missing
+    from the run gives 0."""
+    keys = ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "settled_before_window")
+    if any(figures.get(k) is None for k in keys + ("start_phase_ui",)):
+        return 0
+    return int(all(figures[k] for k in keys) and figures["start_phase_ui"] <= -min_ui)
 
 
 def subckt_ports(text, name):
@@ -283,7 +343,7 @@ def build_cosim(run, corner, preset):
     # standalone runs of one corner side by side (LOOP_RUN_SUFFIX) each build their own object: with
     # one name a later build overwrote an earlier run's before it was copied (docs/notes/loop-cosim-shared-object.md)
     suffix = "" if os.environ.get("SIGNOFF_DIR") else re.sub(r"[^a-z0-9_]", "", os.environ.get("LOOP_RUN_SUFFIX", "").lower())
-    name = f"loop_{corner}{suffix}"
+    name = f"loop_{corner}{'_' + start_name() if start_name() else ''}{suffix}"
     out = subprocess.run(["bash", str(HERE / "build_cosim.sh"), "--name", name,
                           "--preset", str(preset["dac"]), "--trk-wait", str(TRK_WAIT),
                           "--window", str(WINDOW), "--step-cycles", str(STEP_CYCLES),
@@ -316,16 +376,18 @@ def package_value(name):
 
 
 def lock_need_cycles():
-    """The fewest reference cycles from the first edge to the logic's done flag (rtl/ilcm_loop_core.sv
-    with rtl/ilcm_handover.sv): TRK_WAIT; the hold's ACQ_HOLD_MIN cycles (it ends at a sign change
-    from there on, at most ACQ_HOLD); ACQ_BLIND one-sided decisions before a sign change is the turn;
+    """The reference cycles from the first edge to the logic's done flag that every start needs
+    (rtl/ilcm_loop_core.sv with rtl/ilcm_handover.sv): TRK_WAIT; the hold's ACQ_HOLD cycles (its
+    whole length, which a start whose pull-in reads the side that the frequency error does takes,
+    as the presets' aimed starts do; a sign change from ACQ_HOLD_MIN on ends it sooner);
+    ACQ_BLIND one-sided decisions before a sign change is the turn;
     TRK_MIN cycles at the tracking gain after the turn's load (the settled flag); the WINDOW and
     STEP_CYCLES. A floor: the acquisition's slew to the detector's balance and the loop's latency
     come on top (PRESET_BASIS acq_margin)."""
     hold_min, hold, blind = (package_value(n) for n in ("ACQ_HOLD_MIN", "ACQ_HOLD", "ACQ_BLIND"))
     if not 0 < hold_min <= hold or blind < 1:
         raise BenchError(f"ACQ_HOLD_MIN {hold_min}, ACQ_HOLD {hold}, ACQ_BLIND {blind}: not 0 < MIN <= HOLD, BLIND >= 1")
-    return TRK_WAIT + hold_min + blind + TRK_MIN + WINDOW + STEP_CYCLES
+    return TRK_WAIT + hold + blind + TRK_MIN + WINDOW + STEP_CYCLES
 
 
 def preset_misses(corner, preset=None, basis=None):
@@ -539,7 +601,7 @@ def main():
     run, corner, header, netlist, vdd, fref, env = corner_setup()
     if corner not in PRESETS:
         raise BenchError(f"no preset for corner {corner}")
-    preset = PRESETS[corner]
+    preset = start_preset(corner, start_name())
     if preset is not None and os.environ.get("LOOP_PRESET") and not os.environ.get("SIGNOFF_DIR"):
         preset = preset | json.loads(os.environ["LOOP_PRESET"])  # standalone design runs only
         preset = {k: v for k, v in preset.items() if v is not None}  # a key given as null is dropped
@@ -565,7 +627,8 @@ def main():
     # more runs than cores, the transient, the bench's longest part and CI's longest job, keeps its core
     # (in the CI-style run of commit 1e4962f the tt transient's first 20 cycles, beside the three loop
     # jobs' block runs, went at about 61 core-seconds a cycle against about 50 after them)
-    blocks_job = None if after_only else pool.submit(
+    no_model = bool(preset.get("no_model"))
+    blocks_job = None if (after_only or no_model) else pool.submit(
         step_model.measure_step_blocks, run, header, netlist, vdd, fref, dict(env, RUN_NICE=BLOCKS_NICE),
         preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     first_edge_ps, free_period = None, None
@@ -601,7 +664,7 @@ def main():
         raise BenchError(f"the transient ended at {t_end * 1e9:.3f} ns, before its {t_stop * 1e9:.3f} ns, "
                          f"with no done flag; see {run}/loop.log")
     # the model's response to the same step, from the blocks measured beside the run
-    if "step" in trace:
+    if "step" in trace and not no_model:
         try:
             agree = step_model.model_step(run, header, netlist, vdd, fref, env, preset["band"],
                                           int(round(figures["dac_final"])), preset["trim"], step_s * 1e12,
@@ -621,10 +684,13 @@ def main():
     else:
         if blocks_job is not None:
             blocks_job.cancel()
-        print("loop bench: no step in the run, so no model comparison (step_error_pct)", file=sys.stderr)
+        print("loop bench: " + ("a start variant without the model" if no_model else "no step in the run")
+              + ", so no model comparison (step_error_pct)", file=sys.stderr)
     pool.shutdown(wait=False, cancel_futures=True)
     end = os.times()  # every ngspice process of the run has ended (the blocks' too)
     total = (end.children_user + end.children_system - before.children_user - before.children_system) / 60
+    if start_name() == "early":
+        figures["locked_early"] = early_verdict(figures)
     figures = {"locked": figures["locked"]} | {k: v for k, v in figures.items() if k != "locked"}
     figures |= {"sim_minutes": total, "transient_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,
                 "timepoints": points, "max_step_ps": step_ps, "gain_trk": gain,

@@ -238,6 +238,7 @@ def param_file(path, meas, sigma_t, nb_, nd_):
     if meas["bb_offset"] is None:
         raise BenchError("the detector's offset is not measured: no parameter file")
     lines += [f"beta_early {meas['beta_early']:.6g}", f"beta_late {meas['beta_late']:.6g}",
+              f"pull_max_early_ui {meas['pull_max_early_ui']:.6g}", f"pull_max_late_ui {meas['pull_max_late_ui']:.6g}",
               f"bb_offset_ps {meas['bb_offset'] * 1e12:.6g}", f"trim_ps_per_lsb {meas['trim_s_per_lsb'] * 1e12:.6g}",
               f"bb_sigma_ps {sigma_t * 1e12:.6g}", f"bias_settle_ns {meas['bias_settle'] * 1e9:.6g}"]
     lines += [f"{k} {v}" for k, v in PARAM_DESIGN_VALUES.items()]
@@ -313,7 +314,10 @@ def main():
         "jitter_ring_ps": fig["jitter_ring"] * 1e12, "jitter_ref_ps": fig["jitter_ref"] * 1e12,
         "jitter_bb_ps": fig["jitter_bb"] * 1e12, "jitter_dac_ps": fig["jitter_dac"] * 1e12,
         "kdac_mhz_per_lsb": meas["kdac_hz_per_lsb"] / 1e6, "beta_early": meas["beta_early"],
-        "beta_late": meas["beta_late"],
+        "beta_late": meas["beta_late"], "pull_max_early_ui": meas["pull_max_early_ui"],
+        "pull_max_late_ui": meas["pull_max_late_ui"],
+        "hold_range_fast_pct": 100 * meas["pull_max_early_ui"] / N_MULT,
+        "hold_range_slow_pct": 100 * meas["pull_max_late_ui"] / N_MULT,
         "bb_offset_ps": None if meas["bb_offset"] is None else meas["bb_offset"] * 1e12,
         "l_1mhz_dbc": 10 * math.log10(fig["l_1mhz_free"]),
         "flicker_corner_mhz": fig["flicker_corner"] / 1e6,

@@ -181,13 +181,23 @@ def band_lines(nb, nd, band, code, f_code, kdac):
     return {k: tuple(f * BAND_RATIO ** (band - k) for f in line) for k in range(2 ** nb)}
 
 
+# The pull's bound in the step model's file: 0.5 of a period, the widest the model takes (no bound
+# inside a lock point's reach). The reference step (STEP_UI 0.1 of a period) and the settled lock
+# stay inside the linear pull (at beta 0.5, 0.05 of a period a pulse, under the model bench's
+# measured bounds: the hold range, benches/blockmeas.py hold_range), so the step response does not
+# depend on it; the model bench's file carries the measured bound for the cold start.
+PULL_MAX_UI = 0.5
+
+
 def param_text(fref, nb, nd, table, beta_early, beta_late, bb_offset_ps, trim_ps_per_lsb):
-    """The model's parameter file (model/ilcm_analog_model.sv's format), with bb_sigma_ps 0."""
+    """The model's parameter file (model/ilcm_analog_model.sv's format), with bb_sigma_ps 0 and the
+    pull unbounded (PULL_MAX_UI)."""
     lines = [f"fref_hz {fref:.9g}", f"nb {nb}", f"nd {nd}"]
     for k in range(2 ** nb):
         lo, mid, hi = table[k]
         lines += [f"f_b{k}_lo_hz {lo:.9g}", f"f_b{k}_mid_hz {mid:.9g}", f"f_b{k}_hi_hz {hi:.9g}"]
-    lines += [f"beta_early {beta_early:.6g}", f"beta_late {beta_late:.6g}",
+    lines += [f"beta_early {beta_early:.6g}", f"beta_late {beta_late:.6g}", f"pull_max_early_ui {PULL_MAX_UI:g}",
+              f"pull_max_late_ui {PULL_MAX_UI:g}",
               f"bb_offset_ps {bb_offset_ps:.6g}", f"trim_ps_per_lsb {trim_ps_per_lsb:.6g}",
               "bb_sigma_ps 0", f"bias_settle_ns {BIAS_SETTLE_NS:g}"]
     lines += [f"{k} {v}" for k, v in DESIGN_VALUES.items()]

@@ -18,6 +18,10 @@
 //                    at DAC codes 0, 2^(nd-1), 2^nd - 1 in band k     0.5e9 .. 20e9, lo < mid < hi,
 //                    and f_mid decreasing with k (band code up = frequency down)
 //   beta_early, beta_late   share of the timing error one pulse removes, ring early / late   (0, 1]
+//   pull_max_early_ui, pull_max_late_ui   the largest timing correction of one pulse, output
+//                    periods, of a ring early / late: the pull is beta d up to this and no more
+//                    (the injection's hold range: a free-running ring more than pull_max_late_ui / N
+//                    of f slow, or pull_max_early_ui / N fast, slips)         (0, 0.5]
 //   bb_offset_ps     detector null minus injection null at trim code 16, ps (positive: the loop
 //                    settles with the ring late)                      -100 .. 100
 //   trim_ps_per_lsb  clk_bb trim gain, ps a trim LSB (code up = later)    0 .. 10 (> 0)
@@ -107,7 +111,7 @@ module ilcm_analog_model #(
   );
 
   // ---- the parameter file
-  localparam int NKEYS = 16;  // scalar keys, in this order (kval's index)
+  localparam int NKEYS = 18;  // scalar keys, in this order (kval's index)
   string knames[NKEYS];
   initial begin
     knames[0] = "fref_hz";
@@ -126,6 +130,8 @@ module ilcm_analog_model #(
     knames[13] = "dcd_hi_pct";
     knames[14] = "dcd_lo_pct";
     knames[15] = "seed";
+    knames[16] = "pull_max_early_ui";
+    knames[17] = "pull_max_late_ui";
   end
   real kval[NKEYS];
   bit kseen[NKEYS];
@@ -240,6 +246,8 @@ module ilcm_analog_model #(
     check_range("dcd_lo_pct", kval[14], 0.0, 100.0);
     if (!(kval[14] < kval[13])) $fatal(1, "ilcm_analog_model: dcd_lo_pct %g not below dcd_hi_pct %g", kval[14], kval[13]);
     check_range("seed", kval[15], 0.0, 4294967295.0);
+    for (int i = 16; i <= 17; i++)
+      if (!(kval[i] > 0.0 && kval[i] <= 0.5)) $fatal(1, "ilcm_analog_model: %s = %g outside (0, 0.5]", knames[i], kval[i]);
     check_whole("nb", kval[1]);
     check_whole("nd", kval[2]);
     check_whole("seed", kval[15]);
@@ -260,6 +268,8 @@ module ilcm_analog_model #(
     end
     u_ring.beta_early = kval[3];
     u_ring.beta_late = kval[4];
+    u_ring.pull_max_early = kval[16];
+    u_ring.pull_max_late = kval[17];
     u_ring.bias_settle_ns = kval[8];
     u_ring.duty = kval[9] / 100.0;
     u_ring.phi_start = real'(int'(kval[15]) % 1000) / 1000.0;

@@ -9,15 +9,19 @@
 //     piecewise linear between the codes 0, 2^(ND-1) and 2^ND - 1 where the parameter file gives it;
 //   start: en high for bias_settle_ns, then the ring runs from a seeded phase; en low stops it;
 //   injection, at each rising pulse: the timing error of the ring against its ideal edge,
-//     d = phi - round(phi) cycles (d > 0: the ring's edge came early), is pulled to (1 - beta) d,
-//     beta = beta_early when d > 0 and beta_late otherwise (Loop relations, Injection);
+//     d = phi - round(phi) cycles (d > 0: the ring's edge came early), is pulled by
+//     beta d, beta = beta_early when d > 0 and beta_late otherwise (Loop relations, Injection),
+//     bounded to pull_max_early (d > 0) or pull_max_late cycles: d <- d - sign(d) min(beta |d|,
+//     pull_max). A free-running ring whose drift a reference cycle, N |f - N fref| / f cycles,
+//     exceeds the bound on its side slips: the model's hold range is f / (N fref) - 1 from
+//     -pull_max_late / N (a slow ring's edges come late) to pull_max_early / N;
 //   output: clk_i rises where phi crosses a whole number and falls at duty cycles after it;
 //   a bench may add df_ext Hz to f (set_offset(), the tracking loop's frequency-step response).
 // Outputs for the detector model: phi_upd, t_upd (s), f_now (Hz), running.
 //
-// Where it is optimistic (to be compared with the transistors): the pull is linear in d over the
-// whole cycle (a real pulse pulls less at large d, and where it lands in the stage's swing
-// matters); the DAC and the band bank settle at once; the ring has no jitter (the detector model
+// Where it is optimistic (to be compared with the transistors): the pull is linear in d up to its
+// bound and one lock point a period (the switch shorts both of stage 0's crossings, so the
+// transistors have two, half a period apart, and a pull that falls to zero between them); the DAC and the band bank settle at once; the ring has no jitter (the detector model
 // carries the timing noise); supply and temperature are fixed.
 //
 // Assertions: band and dac known while the ring runs; the frequency inside 0.5 .. 20 GHz; the
@@ -47,6 +51,8 @@ module ilcm_ring_model #(
   real f_hi[NBANDS];
   real beta_early = 0.5;
   real beta_late = 0.5;
+  real pull_max_early = 0.5; // cycles, the largest pull of one pulse, ring early (pull_max_early_ui)
+  real pull_max_late = 0.5;  // and ring late (pull_max_late_ui)
   real bias_settle_ns = 0.0;
   real duty = 0.5;           // clk_i's high time, share of a period
   real phi_start = 0.0;      // cycles, the phase the ring starts from (seeded by the top model)
@@ -156,7 +162,10 @@ module ilcm_ring_model #(
       d = phi_upd - n;
       b = (d > 0.0) ? beta_early : beta_late;
       last_d = d;
-      phi_upd = n + (1.0 - b) * d;
+      // the pull b d, bounded to the side's pull_max
+      if (b * d > pull_max_early) phi_upd = n + d - pull_max_early;
+      else if (b * d < -pull_max_late) phi_upd = n + d + pull_max_late;
+      else phi_upd = n + (1.0 - b) * d;
       n_inject++;
       resync();
     end

@@ -52,6 +52,8 @@ module tb_model;
     end
   end
 
+  always @(posedge u.u_ctrl.u_seq.clk_ref) if ($test$plusargs("freq_trace") && u.u_ctrl.u_seq.w_done && u.u_ctrl.state == 11)
+    $display("freq code %0d res %0d sh %0d lo %0d hi %0d f %g", u.u_ctrl.u_seq.preset, u.u_ctrl.u_seq.w_res, u.u_ctrl.u_seq.f_sh, u.u_ctrl.u_seq.f_lo, u.u_ctrl.u_seq.f_hi, u.u_ana.u_ring.f_now);
   initial begin
     string mode;
     int max_cycles, b, d, t;

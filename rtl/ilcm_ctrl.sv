@@ -60,7 +60,7 @@ module ilcm_ctrl
   assign rst_ns = rst_q[1];
 
   // ---- div8 count (Gray crossing into clk_ref)
-  logic [CW-1:0] count;
+  logic [CW-1:0] count, count_h;
   logic div16;
   ilcm_edge_count #(.CW(CW)) u_count (
       .div8     (div8),
@@ -68,6 +68,7 @@ module ilcm_ctrl
       .rst_n    (rst_n),
       .rst_ref_n(rst_ns),
       .count    (count),
+      .count_h  (count_h),
       .div16    (div16)
   );
 
@@ -155,7 +156,7 @@ module ilcm_ctrl
       .bb_sync (bb_sync),
       .sat_lo  (sat_lo),
       .sat_hi  (sat_hi),
-      .count   (count),
+      .count_h (count_h),
       .win_done(lk_done),
       .balanced(lk_bal),
       .slewing (lk_slew)

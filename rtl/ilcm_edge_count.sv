@@ -1,5 +1,7 @@
 // ilcm_edge_count: counts the rising edges of div8 (the ring divided by 8, up to 600 MHz) and brings
-// the count into the clk_ref domain.
+// the count into the clk_ref domain; a second counter on div8's falling edges gives count_h, the
+// edges of both kinds (half-edges: four a reference cycle on target, one every four output periods),
+// for the lock detector's slip test.
 //
 // Crossing from div8 into clk_ref (synchronised): the counter runs in the div8 domain and is held
 // there as a Gray code, registered, so that exactly one bit changes per div8 edge; ilcm_sync samples
@@ -12,7 +14,13 @@
 // The count wraps at 2^CW; a user takes differences modulo 2^CW (at most 2^CW - 1 edges a window).
 //
 // Reset: rst_n asserts at once in both domains; its release is synchronised to div8 (two flops), so
-// the counter starts cleanly when the ring starts; while div8 is still, it stays at zero.
+// the counter starts cleanly when the ring starts; while div8 is still, it stays at zero. The
+// falling-edge counter takes the same released reset (it changes on a rising edge, half a div8
+// period before the falling edge that first sees it).
+// count_h: the two counts added in the clk_ref domain. Each is within +/-1 of its true number, and
+// the two kinds of edge lie half a div8 period apart, so at most one of them can be caught changing
+// at a sample: for a ring locked to the reference (a whole number of div8 periods a reference
+// cycle) the difference of two samples of count_h is within +/-1 of 4 half-edges a cycle.
 `timescale 1ns / 1ps
 
 module ilcm_edge_count #(
@@ -23,6 +31,7 @@ module ilcm_edge_count #(
     input  logic          rst_n,    // asynchronous reset, active low (not yet synchronised)
     input  logic          rst_ref_n, // rst_n already released synchronously to clk_ref
     output logic [CW-1:0] count,    // div8 edges counted, in the clk_ref domain (binary)
+    output logic [CW-1:0] count_h,  // rising and falling div8 edges counted (clk_ref domain)
     output logic          div16     // div8 / 2 (the counter's LSB), the 16th subharmonic
 );
   // ---- div8 domain: reset release synchronised to div8
@@ -50,6 +59,19 @@ module ilcm_edge_count #(
   end
   assign div16 = bin8[0];
 
+  // ---- the falling edges, counted the same way
+  logic [CW-1:0] bin8f, bin8f_nx, gray8f;
+  assign bin8f_nx = bin8f + 1'b1;
+  always_ff @(negedge div8 or negedge rst8_ns) begin
+    if (!rst8_ns) begin
+      bin8f  <= '0;
+      gray8f <= '0;
+    end else begin
+      bin8f  <= bin8f_nx;
+      gray8f <= bin8f_nx ^ (bin8f_nx >> 1);
+    end
+  end
+
   // ---- crossing into clk_ref: two flops on the Gray word, then Gray to binary
   logic [CW-1:0] gray_r;
   ilcm_sync #(.W(CW)) u_sync (
@@ -59,6 +81,14 @@ module ilcm_edge_count #(
       .q    (gray_r)
   );
 
+  logic [CW-1:0] grayf_r;
+  ilcm_sync #(.W(CW)) u_syncf (
+      .clk  (clk_ref),
+      .rst_n(rst_ref_n),
+      .d    (gray8f),
+      .q    (grayf_r)
+  );
+
   function automatic logic [CW-1:0] gray2bin(input logic [CW-1:0] g);
     logic [CW-1:0] b;
     b[CW-1] = g[CW-1];
@@ -66,4 +96,5 @@ module ilcm_edge_count #(
     return b;
   endfunction
   assign count = gray2bin(gray_r);
+  assign count_h = gray2bin(gray_r) + gray2bin(grayf_r);
 endmodule

@@ -6,9 +6,10 @@
 //          when bb_sync changes sign at an edge from the HOLD_MIN-th on (edges counted from 0): the
 //          hold ends after that edge (the pull-in has carried the phase across the detector's null,
 //          so the decisions from there read the frequency error; the first HOLD_MIN cycles hold the
-//          synchroniser's reset value). With the package's HOLD 4 and HOLD_MIN 3 the earliest such
-//          end is after edge 3, the hold's full length: the early end shortens it only with
-//          HOLD >= HOLD_MIN + 2 (the model study's holds 5 and 6);
+//          synchroniser's reset value). The package's HOLD 12 covers a pull-in of up to 12 cycles
+//          (on transistors at tt one read the start's side for about 10, longer than the hold of 4
+//          before it, and acquisition slewed the wrong way: docs/notes/loop-start-phase.md); a
+//          pull-in that ends sooner ends the hold from edge HOLD_MIN = 3 on;
 //   acq    gain_acq; the first sign change that follows at least BLIND decisions of one sign is
 //          the turn: the code has passed the detector's balance and the loop's latency has carried
 //          it on (an earlier change is the pull-in's end; the count restarts from it). On that edge

@@ -1,7 +1,7 @@
 // ilcm_loop_core: the logic that acts during a closed-loop transistor run, as one module for
 // co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) with the
 // product's gains and acquisition (the registers' reset values in ilcm_pkg, and ilcm_handover, the
-// rule of ilcm_seq's ACQ state: the code held ACQ_HOLD = 4 cycles at most (the pull-in's end can
+// rule of ilcm_seq's ACQ state: the code held ACQ_HOLD = 12 cycles at most (the pull-in's end can
 // end it from cycle ACQ_HOLD_MIN = 3 on), R_GAIN_ACQ to the decisions' first turn, the code of
 // ACQ_BACK = 4 cycles before loaded, then R_GAIN_TRK), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
@@ -34,11 +34,10 @@
 // the window, which starts on the edge after the flag, and with TRK_MIN 3 the loop model (model/
 // tb_loop_model.sv +mode=handover) missed that in 72 of 180 starts (view 0, hold 4, back 4); the
 // flag rises on the 5th edge after the load. The cycle budget of a bench run (reference edges from
-// the first): reset and TRK_WAIT 3, hold 4, the slew and the turn, the load to the flag 5:
-// on the model the flag by cycle 17 to 18 at beta 0.6 to 0.7, 18 to 20 at 0.5, 18 to 22 at 0.4,
-// 19 to 25 at 0.3 (starts 4 to 6 LSB and 0.25 to 0.35 of a period off); then the window 32, the
-// step and STEP_CYCLES 10: done at the flag + 43, by cycle 65 for a flag by 22, 68 at beta 0.3's
-// worst (docs/notes/loop-handover.md). The flag only times the run; the
+// the first): reset and TRK_WAIT 3, hold 12 (or its early end), the slew and the turn, the load to
+// the flag 5: on the model (hold 12, back 4; starts 4 to 6 LSB and 0.25 to 0.35 of a period off)
+// the flag by cycle 27 to 31 at worst over the four views (25 with the hold of 4); then the window
+// 32, the step and STEP_CYCLES 12: done at the flag + 45 (docs/notes/loop-start-phase.md). The flag only times the run; the
 // bench measures from the waveforms whether the loop had settled before the lock window, and a flag
 // that came too early shows there as not locked.
 //

@@ -69,9 +69,9 @@ package ilcm_pkg;
   localparam logic [GW-1:0] R_GAIN_ACQ = 12'd3072;   // 3 LSB a reference cycle (acquisition)
   localparam logic [GW-1:0] R_GAIN_TRK = 12'd64;     // 64/1024 LSB a reference cycle (tracking)
   localparam logic [9:0] R_BIAS_WAIT = 10'd40;       // reference cycles from en to the first count
-  localparam logic [7:0] R_SRCH_WIN = 8'd64;         // reference cycles a search window
+  localparam logic [7:0] R_SRCH_WIN = 8'd32;         // reference cycles a search window (FREQ's first)
   localparam logic [3:0] R_SETTLE = 4'd2;            // reference cycles after a code change
-  localparam logic [1:0] R_FINE_BITS = 2'd2;         // DAC bits found by counting (from the MSB)
+  localparam logic [1:0] R_FINE_BITS = 2'd0;         // DAC bits of the fine search (0: none; FREQ finds the code)
   localparam logic [3:0] R_FAIL_TOL = 4'd3;          // counts off target at a search's end = fail
   localparam logic [14:0] R_CAL_WIN = 15'd4096;      // reference cycles a calibration count
   localparam logic [7:0] R_MON_TOL = 8'd3;           // monitor: counts off 2048 before st_fail
@@ -82,13 +82,17 @@ package ilcm_pkg;
   localparam int LK_BAL_LO = 8;    // a balanced window: LK_BAL_LO <= early decisions <= LK_BAL_HI
   localparam int LK_BAL_HI = 24;
   localparam int LK_SLEW = 2;      // a slewing window: early decisions <= LK_SLEW or >= WIN - LK_SLEW
-  localparam int LK_GOOD = 2;      // balanced windows in a row, at the tracking gain, for the lock flag
-  localparam int ACQ_HOLD = 4;     // acquisition's first cycles with the code held, at most (ilcm_handover)
+  localparam int LK_GOOD = 4;      // balanced windows in a row, at the tracking gain, for the lock flag
+                                   // (128 cycles: ilcm_lock_det's slip test sees 8 to 12 output periods)
+  localparam int ACQ_HOLD = 12;    // acquisition's first cycles with the code held, at most (ilcm_handover):
+                                   // the start's pull-in, which reads the start's phase, not the frequency
+                                   // error (about 10 cycles on transistors at tt, docs/notes/loop-start-phase.md)
   localparam int ACQ_HOLD_MIN = 3; // the hold's first cycles, in which a sign change does not end it
-                                   // (with ACQ_HOLD 4 the hold always lasts 4: an end after cycle 3
-                                   // is its full length)
+                                   // (the synchroniser's reset value and the first decisions)
   localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as the turn
   localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
+  localparam int FREQ_SH_MAX = 2;  // FREQ's longest window: SRCH_WIN << 2 (128 cycles: 1/256 of f)
+  localparam int FREQ_GALLOP = 8;  // FREQ from presets: the first step from the preset, LSB (doubling)
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone
   localparam int CAL_SETTLE = 256; // reference cycles for the loop to settle after a trim step
   localparam int CAL_FAST = 128;   // of them, the first at GAIN_ACQ (the slew to the new trial's

@@ -1,6 +1,6 @@
 // ilcm_seq: the start-up sequencer of the ILCM, with the band search, the fine search of the DAC by
-// counting, acquisition and tracking, the lock flag, relock after a loss of lock and the calibration
-// of the detector's timing offset (the clk_bb trim). All in the clk_ref domain: the div8 count comes
+// counting, the frequency search by counting (FREQ), acquisition and tracking, the lock flag, relock
+// after a loss of lock and the calibration of the detector's timing offset (the clk_bb trim). All in the clk_ref domain: the div8 count comes
 // through ilcm_edge_count's Gray crossing, the detector's decisions through ilcm_track's two-flop
 // synchroniser (bb_sync: the lock detector's verdicts, and the end of acquisition here).
 //
@@ -23,12 +23,32 @@
 //   FINE    3  the same search on the top FINE_BITS bits of the DAC (code up = frequency up: a bit is
 //              kept when the count is at most the target); the code is then set to the middle of
 //              the interval that is left. When every trial went one way and the last count is more
-//              than FAIL_TOL off the target, the target is out of reach: FAIL (cause 1).
+//              than FAIL_TOL off the target, the target is out of reach: FAIL (cause 1). Off with
+//              the reset value FINE_BITS = 0 (FREQ finds the code); the self-test sets 1.
+//   FREQ   11  injection off: the DAC code that puts the free ring within 1/256 of 16 x fref, by
+//              counting div8 at trial codes (docs/notes/loop-acquisition-range.md). A trial counts
+//              over W = SRCH_WIN << f_sh cycles, SETTLE cycles after its code is set; the count is
+//              within +/-1 edge of the true number, so a count above 2 W means the ring is surely
+//              fast at that code, below it surely slow, and equal to it within 1/(2 W) of 16 x fref.
+//              A sure count closes the bracket on its side (codes below f_lo read slow, codes from
+//              f_hi on fast) and the next trial is the bracket's middle (from presets, while the
+//              bracket is still open on that side, FREQ_GALLOP = 8 codes away, the step doubling:
+//              a preset near the target stays near it), one window shorter; an equal count goes on
+//              counting at the same code to twice the window, up to SRCH_WIN << FREQ_SH_MAX = 128
+//              cycles, where an equal count (1/256 of f: 0.39 %, inside the injection's hold range,
+//              about 0.5 % at tt) ends the search: ACQ from that code. A bracket that closes ends it
+//              too, within one code, or, at an end of the DAC with the target beyond it, in FAIL
+//              (cause 1). Why: acquisition by the detector's decisions starts from a code inside the
+//              injection's hold range, where the decisions carry the sign of the frequency error;
+//              from outside it the ring slips and they do not. Bounded by its trials: at most 11
+//              closings and FREQ_SH_MAX lengthenings.
 //   ACQ     4  injection on, the integrator tracking from that code; the lock detector idle (lk_run
 //              low). Acquisition and its hand-over are ilcm_handover's, the rule that the transistor
-//              loop bench's logic (ilcm_loop_core) uses: the code held ACQ_HOLD = 4 cycles, or
+//              loop bench's logic (ilcm_loop_core) uses: the code held ACQ_HOLD = 12 cycles, or
 //              fewer when bb_sync changes sign from the hold's ACQ_HOLD_MIN-th cycle on (the start's
-//              pull-in ending; with 4 and 3 it cannot end sooner), then GAIN_ACQ; a sign change of
+//              pull-in ending, which can take 10 cycles on transistors: the decisions then read
+//              the start's phase, not the frequency error; docs/notes/loop-start-phase.md), then
+//              GAIN_ACQ; a sign change of
 //              bb_sync after fewer than ACQ_BLIND one-sided decisions (the pull-in ending) reloads
 //              the start's code once; the first one after at least ACQ_BLIND is the turn: the
 //              integrator takes the code of ACQ_BACK = 4 cycles before (load) and the state goes to
@@ -37,7 +57,7 @@
 //              counting; a start from a search, the presets or a relock counts from 0), or the
 //              integrator clamped at an end of the DAC (sat_lo / sat_hi, any cycle): after a search
 //              or from presets, FAIL (cause 2); after a relock, the band search is redone.
-//   TRK     5  GAIN_TRK; LK_GOOD balanced windows in a row set the lock flag (LOCKED); a slewing
+//   TRK     5  GAIN_TRK; LK_GOOD = 4 balanced windows in a row set the lock flag (LOCKED); a slewing
 //              window goes back to ACQ (a hand-over that loaded a code far from the balance walks
 //              one-sided at the tracking gain: acquisition again). The lock detector's windows start
 //              with TRK (lk_run rises at the turn).
@@ -80,27 +100,27 @@
 //   FAIL   10  the defined end state of a calibration that cannot succeed: cal_fail high, ring and
 //              injection off, codes held where the search ended; it stays until CTRL.restart (or
 //              CTRL.start low, or reset).
-// CTRL.preset skips BAND and FINE: the search starts from BAND_SET and DAC_SET.
+// CTRL.preset skips BAND and FINE: FREQ starts from BAND_SET and DAC_SET.
 //
 // Cold-start budget, in reference cycles, with the reset values (fref 200 MHz at the fast corner
 // allows 1000 cycles for the specification's 5 us; 300 MHz at the slow corner, 1500):
 //   reset release (two-flop synchroniser)                          2
 //   BIAS: BIAS_WAIT                                               40  (200 ns at 200 MHz, 133 at 300)
-//   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 64 + 3 of handshake)   414
-//   FINE: 2 trials x 69                                          138
-//   ACQ: the search leaves the code within about one count in 128 (0.8 % of f) plus half the last
-//        DAC step; the hold ACQ_HOLD = 4, then at GAIN_ACQ = 3 LSB a cycle a band whose DAC spans
-//        about 5 % of f slews that in under 70 cycles, then the turn 5 to 8 cycles after the
-//        code passes the balance                                                     13 .. 83
+//   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 32 + 3 of handshake)   222
+//   FREQ: from the mid code, trials of 32 to 128 cycles: 316 on average, 617 at the 99th
+//        percentile and 848 at most over 20000 targets across the DAC and DAC gains of 0.005 to
+//        0.012 % of f a code (the sizing script of docs/notes/loop-acquisition-range.md)
+//   ACQ: the hold (12 at most), the slew at GAIN_ACQ = 3 LSB a cycle from within 1/256 of f
+//        (at most about 40 LSB at 0.01 % a code), the turn 5 to 8 cycles after the code
+//        passes the balance                                                          20 .. 35
 //        (bound: 512)
-//   TRK: LK_GOOD = 2 balanced windows from the turn (2 x 32 + 2)                     66 .. 130
-//        (a hand-over far off the balance: a slewing window, ACQ again, one more turn)
-//   total                                                   about 720 .. 840 cycles:
-//   3.6 .. 4.2 us at 200 MHz, 2.9 .. 3.4 us at 250 MHz, 2.4 .. 2.8 us at 300 MHz.
+//   TRK: LK_GOOD = 4 balanced windows from the turn (4 x 32 + 2)                     130 .. 194
+//   total                                          about 730 on average, 1300 at most:
+//   3.7 us on average at 200 MHz (6.5 us at most: over the specification's 5 us), 2.4 us at 300 MHz.
 // The model with the test parameters (tests/cases/model_params_*.txt, model/run_cold_start.sh)
-// locked in 699 cycles at 200 MHz (3.51 us), 710 at 250 MHz (2.85 us), 808 at 300 MHz (2.70 us) and
-// 728 with the detector's offset negative (2.92 us); with hold 1 and ACQ_BACK 3 before: 728, 825,
-// 776 and 837; with the time-based gear: 715, 748, 787 and 716 (docs/notes/loop-handover.md).
+// locked in 583 cycles at 250 MHz (2.34 us), 813 at 200 MHz (4.08 us), 819 at 300 MHz (2.74 us) and
+// 580 with the detector's offset negative (2.33 us); with the fine search and no FREQ before: 710,
+// 699, 808 and 728 (docs/notes/loop-acquisition-range.md).
 `timescale 1ns / 1ps
 
 module ilcm_seq
@@ -169,7 +189,8 @@ module ilcm_seq
     S_CAL_SET = 4'd7,
     S_CAL_AVG = 4'd8,
     S_CAL_CNT = 4'd9,
-    S_FAIL    = 4'd10
+    S_FAIL    = 4'd10,
+    S_FREQ    = 4'd11
   } state_t;
 
   state_t st;
@@ -249,6 +270,16 @@ module ilcm_seq
   logic [CW:0] cal_hi_abs;
   logic        cal_z0;       // the present trial is the extra one at code 0
   logic        counting_time;
+  // FREQ: the bisection's bracket, codes below f_lo read slow and codes from f_hi on read fast
+  // (0 and 2^ND: nothing known yet), and the window's length as a shift of SRCH_WIN
+  logic [ND:0] f_lo, f_hi;
+  localparam int FSW = $clog2(FREQ_SH_MAX + 1);
+  localparam logic [FSW-1:0] F_SH_MAX = FSW'(FREQ_SH_MAX);
+  logic [FSW-1:0] f_sh;
+  logic          f_gal;      // galloping: the next trial steps f_g from the present one (presets)
+  logic [ND:0]   f_g;
+  logic [CW-1:0] f_c0;       // the count when the present trial's window began
+  logic [14:0]   f_n;        // reference cycles since then
 
   // trial codes
   logic [NB-1:0] band_bit;
@@ -263,6 +294,25 @@ module ilcm_seq
   assign cnt_le = w_res <= srch_target;
   assign d_abs = cnt_ge ? (w_res - srch_target) : (srch_target - w_res);
   assign off_far = d_abs > {{(CW - 4) {1'b0}}, fail_tol};
+
+  // FREQ's decision when its window reaches W = SRCH_WIN << f_sh cycles (count against 2 x W): a
+  // count is within +/-1 edge of the true number, so a count above the target means the ring is
+  // surely fast, below it surely slow, and equal to it within 1/(2W) of 16 x fref either way
+  logic [CW-1:0] freq_target, f_res;
+  logic f_fast, f_slow, f_at_w;
+  assign f_res = count - f_c0;
+  assign f_at_w = (f_n + 1'b1) == (15'(srch_win) << f_sh);
+  logic [ND:0] f_sum_lo, f_sum_hi;
+  logic [ND-1:0] f_mid_lo, f_mid_hi;  // the next trial code after a slow or a fast reading
+  assign freq_target = (CW'(srch_win) << f_sh) << 1;
+  assign f_fast = f_res > freq_target;
+  assign f_slow = f_res < freq_target;
+  // the middle of the bracket [preset + 1, f_hi) or [f_lo, preset): below 2^ND, as f_hi <= 2^ND
+  assign f_sum_lo = {1'b0, preset} + f_hi;
+  assign f_sum_hi = f_lo + {1'b0, preset} - 1'b1;
+  logic f_lo_half_unused, f_hi_half_unused;  // the halves dropped (the bracket's middle rounds down)
+  assign {f_mid_lo, f_lo_half_unused} = f_sum_lo;
+  assign {f_mid_hi, f_hi_half_unused} = f_sum_hi;
 
   // calibration decision
   logic [CW:0] cal_diff, cal_abs;
@@ -335,6 +385,13 @@ module ilcm_seq
       gear_sh       <= '0;
       gear_cnt      <= '0;
       counting_time <= 1'b0;
+      f_lo          <= '0;
+      f_hi          <= '0;
+      f_sh          <= '0;
+      f_c0          <= '0;
+      f_n           <= '0;
+      f_gal         <= 1'b0;
+      f_g           <= '0;
     end else begin
       w_start <= 1'b0;
       tmr <= tmr + 1'b1;
@@ -378,7 +435,7 @@ module ilcm_seq
                 preset <= dac_set;
                 from_preset <= 1'b1;
                 searched <= 1'b0;
-                goto_acq();
+                goto_freq(1'b1);
               end else begin
                 begin_band();
               end
@@ -403,7 +460,7 @@ module ilcm_seq
                   preset <= R_DAC;
                   searched <= 1'b1;
                   from_preset <= 1'b0;
-                  goto_acq();
+                  goto_freq(1'b0);
                 end else begin
                   st <= S_FINE;
                   preset <= ND'(1) << (ND - 1);
@@ -435,11 +492,61 @@ module ilcm_seq
                   preset <= (cnt_le ? (dac_res | dac_bit) : dac_res) | fine_lsb;
                   searched <= 1'b1;
                   from_preset <= 1'b0;
-                  goto_acq();
+                  goto_freq(1'b0);
                 end
               end else begin
                 idx <= idx - 1'b1;
                 preset <= (cnt_le ? (dac_res | dac_bit) : dac_res) | (ND'(1) << (idx - 1'b1));
+              end
+            end
+          end
+
+          S_FREQ: begin
+            // injection off, the code held at the trial (preset); the window starts SETTLE cycles
+            // after the code changed and runs on at the same code when it is lengthened
+            if (!measuring) begin
+              if (tmr >= {12'd0, settle}) begin
+                f_c0 <= count;
+                f_n <= '0;
+                measuring <= 1'b1;
+              end
+            end else if (!f_at_w) begin
+              f_n <= f_n + 1'b1;
+            end else if (!f_fast && !f_slow) begin
+              // within 1/(2W) of 16 x fref: the window goes on to twice its length at the same
+              // code (its count telescopes: still within +/-1 edge), or done at the longest
+              f_n <= f_n + 1'b1;
+              if (f_sh == F_SH_MAX) goto_acq();
+              else f_sh <= f_sh + 1'b1;
+            end else begin
+              // a sure reading: the bracket closes on that side; the next trial starts one window
+              // shorter (it lies nearer the target than the bracket's width, not always nearer
+              // than this code)
+              measuring <= 1'b0;
+              tmr <= '0;
+              if (f_sh != '0) f_sh <= f_sh - 1'b1;
+              // from presets, while the bracket is still open on the side the code moves to, the
+              // next trial is f_g away (f_g doubling: a preset near the target stays near it);
+              // else the middle of the bracket
+              f_g <= f_g << 1;
+              if (f_slow) begin
+                f_lo <= {1'b0, preset} + 1'b1;
+                if ({1'b0, preset} + 1'b1 >= f_hi) freq_end(f_hi == (ND + 1)'(1 << ND), 1'b0);
+                else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
+                  preset <= preset + f_g[ND-1:0];
+                else begin
+                  f_gal <= 1'b0;
+                  preset <= f_mid_lo;
+                end
+              end else begin
+                f_hi <= {1'b0, preset};
+                if (f_lo >= {1'b0, preset}) freq_end(preset == '0, 1'b1);
+                else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
+                  preset <= preset - f_g[ND-1:0];
+                else begin
+                  f_gal <= 1'b0;
+                  preset <= f_mid_hi;
+                end
               end
             end
           end
@@ -612,6 +719,32 @@ module ilcm_seq
     preset <= ND'(1) << (ND - 1);
     tmr <= '0;
     measuring <= 1'b0;
+  endtask
+
+  // FREQ from the code in preset: the whole DAC unknown, the shortest window; gallop: from presets
+  task automatic goto_freq(input logic gallop);
+    st <= S_FREQ;
+    inj_en <= 1'b0;
+    trk_en <= 1'b0;
+    lk_run <= 1'b0;
+    tmr <= '0;
+    measuring <= 1'b0;
+    f_lo <= '0;
+    f_hi <= (ND + 1)'(1 << ND);
+    f_sh <= '0;
+    f_gal <= gallop;
+    f_g <= (ND + 1)'(FREQ_GALLOP);
+  endtask
+
+  // the bracket has closed at the present code: every code below it reads slow and it reads fast
+  // (or the reverse); at the DAC's end with the target beyond it (beyond_end), out of reach: FAIL
+  // (cause 1) with the code held there; else acquisition from the present code
+  task automatic freq_end(input logic beyond_end, input logic read_fast);
+    if (beyond_end) goto_fail(3'd1);
+    else begin
+      if (!read_fast) preset <= preset + 1'b1;  // the bracket's fast side: within 1 LSB
+      goto_acq();
+    end
   endtask
 
   task automatic goto_acq();  // trk_en rises on ACQ's first cycle, once the preset is loaded

@@ -449,10 +449,12 @@ def test_detector_offset_is_its_null_less_the_injections():
 def test_model_parameter_file_writes_the_offset_in_ps(tmp_path):
     meas = {"fref_hz": 250e6, "band_table": {b: (3.9e9, 4.0e9, 4.1e9) for b in range(4)},
             "beta_early": 0.35, "beta_late": 0.46, "bb_offset": 3e-12, "trim_s_per_lsb": 0.37e-12,
-            "bias_settle": 31.7e-9}
+            "bias_settle": 31.7e-9, "pull_max_early_ui": 0.0231, "pull_max_late_ui": 0.0731}
     path = tmp_path / "p.txt"
     mb.param_file(path, meas, 2.05e-12, 2, 10)
     values = dict(ln.split() for ln in path.read_text().splitlines())
+    assert float(values["pull_max_late_ui"]) == pytest.approx(0.0731, rel=1e-6, abs=0)
+    assert float(values["pull_max_early_ui"]) == pytest.approx(0.0231, rel=1e-6, abs=0)
     assert float(values["bb_offset_ps"]) == pytest.approx(3.0, rel=1e-6, abs=0)
     assert float(values["trim_ps_per_lsb"]) == pytest.approx(0.37, rel=1e-6, abs=0)
     assert float(values["bb_sigma_ps"]) == pytest.approx(2.05, rel=1e-6, abs=0)
@@ -688,3 +690,46 @@ def test_isf_aim_start_next_crossing_and_local_period():
     assert local(9e-9) * 1e12 == pytest.approx(251.0, abs=1e-6)
     with pytest.raises(bm.BenchError):  # no two edges in the three periods before the first kick
         bm.isf_aim_start(out | {"isf_free_rise": rise[:10]})
+
+
+def test_pull_bounds_known_answer():
+    # a 250 ps period, the injection's null at +5 ps; late of it the largest pull 21 ps (0.084 of a
+    # period), early of it 6 ps (0.024): each side its own bound, in periods
+    t0, e0 = 250e-12, 5e-12
+    e = np.array([55, 35, 15, 6, 0, -25, -40]) * 1e-12
+    c = np.array([-21, -12, -4, -0.5, 2, 6, 3]) * 1e-12
+    b = bm.pull_bounds(e, c, t0, e0)
+    assert b["late"] == pytest.approx(0.084, rel=1e-9, abs=0)
+    assert b["early"] == pytest.approx(0.024, rel=1e-9, abs=0)
+    # the sides the other way round (the early side the stronger), pairs in the other order
+    b2 = bm.pull_bounds(-e[::-1] + 2 * e0, -c[::-1], t0, e0)
+    assert b2["early"] == pytest.approx(0.084, rel=1e-9, abs=0) and b2["late"] == pytest.approx(0.024, rel=1e-9, abs=0)
+    # the split is at the null, not at zero error: with the null at -10 ps the pair at -25 ps
+    # (0.06 of a period early of it) stays early, the pair at 0 ps moves to the late side
+    b3 = bm.pull_bounds(e, c, t0, -10e-12)
+    assert b3["early"] == pytest.approx(0.024, rel=1e-9, abs=0) and b3["late"] == pytest.approx(0.084, rel=1e-9, abs=0)
+    # a period twice as long halves both
+    b4 = bm.pull_bounds(2 * e, c, 2 * t0, 2 * e0)
+    assert b4["late"] == pytest.approx(0.042, rel=1e-9, abs=0) and b4["early"] == pytest.approx(0.012, rel=1e-9, abs=0)
+
+
+def test_pull_bounds_need_both_sides_probed():
+    t0 = 250e-12
+    c = np.array([-5, -3, 1, 3]) * 1e-12
+    # the early side reaches only 20 ps = 0.08 of a period from the null at 0
+    with pytest.raises(MeasureError):
+        bm.pull_bounds(np.array([40, 20, -10, -20]) * 1e-12, c, t0, 0.0)
+    with pytest.raises(MeasureError):
+        bm.pull_bounds(np.array([20, 10, -30, -40]) * 1e-12, c, t0, 0.0)
+
+
+def test_pull_bounds_missing_or_garbled_input_fails():
+    t0 = 250e-12
+    e = np.array([30, -30]) * 1e-12
+    for bad in ((e, [], t0, 0.0), (e, [1e-12], t0, 0.0), ([], [], t0, 0.0), (e, [np.nan, 1e-12], t0, 0.0),
+                (e, [1e-12, 2e-12], 0.0, 0.0), (e, [1e-12, 2e-12], float("nan"), 0.0), (e, [1e-12, 2e-12], t0, float("nan"))):
+        with pytest.raises(MeasureError):
+            bm.pull_bounds(*bad)
+    # a pull beyond half a period is not a pull
+    with pytest.raises(MeasureError):
+        bm.pull_bounds(e, [-130e-12, 2e-12], t0, 0.0)

@@ -145,7 +145,59 @@ def test_deck_without_a_condition_in_its_header_fails():
 
 
 def test_lock_need_cycles_counts_the_logics_sequence():
-    # TRK_WAIT 1 + the hold's 3 cycles before a sign change can end it + 5 one-sided decisions before
-    # the turn + TRK_MIN 4 + 32 + 12
+    # TRK_WAIT 1 + the hold's whole 12 cycles (an aimed start's pull-in reads the side its frequency
+    # error does: no sign change ends it) + 5 one-sided decisions before the turn + TRK_MIN 4 + 32 + 12
     assert loop.TRK_WAIT == 1 and loop.TRK_MIN == 4 and loop.STEP_CYCLES == 12
-    assert loop.lock_need_cycles() == 1 + 3 + 5 + 4 + 32 + 12
+    assert loop.lock_need_cycles() == 1 + 12 + 5 + 4 + 32 + 12
+
+
+def test_start_variants_change_only_their_keys():
+    presets = {"tt": {"band": 3, "dac": 500, "trim": 7, "start_ui": 0.26, "max_cycles": 70}}
+    variants = {"tt": {"far": {"dac": 450, "max_cycles": 100}, "early": {"start_ui": -0.15, "trim": None}}}
+    far = loop.start_preset("tt", "far", presets, variants)
+    assert far == {"band": 3, "dac": 450, "trim": 7, "start_ui": 0.26, "max_cycles": 100}
+    early = loop.start_preset("tt", "early", presets, variants)
+    assert early == {"band": 3, "dac": 500, "start_ui": -0.15, "max_cycles": 70}  # None drops the key
+    assert loop.start_preset("tt", None, presets, variants) is presets["tt"]
+    assert presets["tt"]["dac"] == 500  # the corner's own preset is not changed
+    for corner, name in (("tt", "late"), ("ss", "far")):
+        with pytest.raises(loop.BenchError):
+            loop.start_preset(corner, name, presets, variants)
+
+
+def test_start_name_from_the_command_line():
+    assert loop.start_name(["tt", "--start", "early"]) == "early"
+    assert loop.start_name(["--start", "far", "tt"]) == "far"
+    assert loop.start_name(["tt"]) is None
+    with pytest.raises(loop.BenchError):
+        loop.start_name(["tt", "--start"])
+
+
+def _early_figures(**changes):
+    f = {"counts_ok": 1, "phase_ok": 1, "code_ok": 1, "start_dac_ok": 1, "settled_before_window": 1,
+         "start_phase_ok": 0, "start_phase_ui": -0.15}
+    f.update(changes)
+    return f
+
+
+def test_early_verdict_known_answers():
+    # every condition but the quarter period, the start 0.15 early: locked_early 1 (start_phase_ok 0
+    # does not count against it)
+    assert loop.early_verdict(_early_figures()) == 1
+    # the start late by the same amount (a swapped sign) is not an early start
+    assert loop.early_verdict(_early_figures(start_phase_ui=0.15)) == 0
+    # early by less than EARLY_UI = 0.1; exactly 0.1 still counts
+    assert loop.EARLY_UI == 0.1
+    assert loop.early_verdict(_early_figures(start_phase_ui=-0.05)) == 0
+    assert loop.early_verdict(_early_figures(start_phase_ui=-0.1)) == 1
+    # each other condition alone fails it
+    for key in ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "settled_before_window"):
+        assert loop.early_verdict(_early_figures(**{key: 0})) == 0
+
+
+def test_early_verdict_missing_figure_gives_zero():
+    for key in ("counts_ok", "start_phase_ui", "settled_before_window"):
+        f = _early_figures()
+        del f[key]
+        assert loop.early_verdict(f) == 0
+    assert loop.early_verdict(_early_figures(start_phase_ui=None)) == 0

@@ -96,8 +96,8 @@ def test_ss_and_ff_known_answers():
     assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
     assert loop.PRESET_BASIS["ff"]["code_lock"] - ff["dac"] == 5  # run ff_h2 held 558
     assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
-    # the logic's floor of 57 plus each corner's margin: tt 70, ss 85, ff 65
-    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [70, 85, 65]
+    # the logic's need of 66 plus each corner's margin: tt 79, ss 94, ff 74
+    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [79, 94, 74]
     assert all(loop.PRESETS[c]["max_cycles"] >= loop.lock_need_cycles() + loop.PRESET_BASIS[c]["acq_margin"]
                for c in loop.PRESETS)
 

@@ -168,8 +168,9 @@ def test_param_text_has_every_key_once():
     table = sm.band_lines(6, 10, 26, 460, 4.0e9, 0.4e6)
     text = sm.param_text(250e6, 6, 10, table, 0.35, 0.46, 2.9, 0.37)
     keys = [ln.split()[0] for ln in text.splitlines()]
-    assert len(keys) == len(set(keys)) == 3 + 3 * 64 + 6 + 7
+    assert len(keys) == len(set(keys)) == 3 + 3 * 64 + 8 + 7
     values = dict(ln.split() for ln in text.splitlines())
+    assert float(values["pull_max_early_ui"]) == float(values["pull_max_late_ui"]) == 0.5  # unbounded in a lock point's reach
     assert float(values["beta_early"]) == pytest.approx(0.35, rel=1e-6, abs=0)
     assert float(values["bb_offset_ps"]) == pytest.approx(2.9, rel=1e-6, abs=0)
     assert float(values["bb_sigma_ps"]) == 0.0

@@ -4,7 +4,9 @@ Plausible values, not transistor results: 64 bands whose mid-code frequency foll
 capacitor bank, f_mid(k) = 1 / (a + b k), from 5.27 GHz (band 0) to 2.87 GHz (band 63); inside a
 band the DAC moves the ring from -2.7 % (code 0) to +2.3 % (code 1023) of f_mid (a compressive
 tail DAC), so the bands reach 2.8 to 5.4 GHz and adjacent bands overlap by far more than 10 %.
-beta 0.5 both ways, a detector offset of +6 ps with a 1.5 ps trim step, 1 ps rms of detector
+beta 0.5 both ways with a pull of at most 0.084 of an output period a pulse either way (the bound
+that an Adler-form fit to the injected ring on transistors gave at tt: a hold range of 0.084 / 16 =
+0.53 % of f), a detector offset of +6 ps with a 1.5 ps trim step, 1 ps rms of detector
 noise, 100 ns of bias settling, duty cycles within 0.5 % of 50 %.
 Run: python3 tests/cases/make_model_params.py   (rewrites the files beside it)
 """
@@ -16,6 +18,8 @@ BASE = {
     "nd": "10",
     "beta_early": "0.5",
     "beta_late": "0.5",
+    "pull_max_early_ui": "0.084",
+    "pull_max_late_ui": "0.084",
     "bb_offset_ps": "6.0",
     "trim_ps_per_lsb": "1.5",
     "bb_sigma_ps": "1.0",
@@ -39,6 +43,9 @@ VARIANTS = {
     "duty_hi": ({"duty_pct_2": "57.0"}, "clk_ib's duty cycle above the 55 % threshold"),
     "offset_neg": ({"bb_offset_ps": "-7.0", "beta_early": "0.6", "beta_late": "0.4"},
                    "a detector null 7 ps early, and unequal pulls early and late"),
+    "slip": ({"bb_offset_ps": "0.0"}, "the detector's null on the injection's (the slip cases force the drift)"),
+    "hold_narrow": ({"pull_max_early_ui": "0.04", "pull_max_late_ui": "0.04"},
+                    "a hold range of 0.25 % of f, narrower than the 1/256 that the frequency search certifies"),
 }
 
 

@@ -1,6 +1,7 @@
 // Self-checking bench of ilcm_handover (acquisition and its hand-over to tracking), on its own: the
-// decisions and the code are driven here. Known answers with the package's ACQ_HOLD 4,
-// ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, RELOAD on and gains 3072 / 64 given at the ports:
+// decisions and the code are driven here. Known answers with HOLD 4 (the instance dut; the hold of
+// the logic before the frequency search), the package's ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4,
+// RELOAD on and gains 3072 / 64 given at the ports:
 //   - reset: every output low before any clock edge;
 //   - the hold: gain 0 for the first 4 edges of run, then 3072, with or without sign changes in
 //     cycles 0 to 2 (cycle 0 against the reset value; a change in cycle 3 ends it after 4 edges too);
@@ -11,9 +12,12 @@
 //     (on the ramp: 4 below the present code, so a wrong depth or sign shows), and trk and the
 //     tracking gain follow on the next edge; later sign changes load nothing;
 //   - run low clears: the next run starts with the hold again.
-// A second instance with HOLD 6 (HOLD_MIN the package's 3) shows the early end, which the package's
-// HOLD = HOLD_MIN + 1 cannot shorten: a change in cycle 3 ends the hold after 4 edges, in cycle 4
-// after 5 (both signs); changes in cycles 0 to 2 only, or none, give the full 6; run low clears it.
+// A second instance with HOLD 6 (HOLD_MIN the package's 3) shows the early end, which HOLD =
+// HOLD_MIN + 1 cannot shorten: a change in cycle 3 ends the hold after 4 edges, in cycle 4 after 5
+// (both signs); changes in cycles 0 to 2 only, or none, give the full 6; run low clears it.
+// A third instance with the package's own settings (ACQ_HOLD 12, ACQ_HOLD_MIN 3): no change, or
+// changes in cycles 0 to 2 only, hold 12 edges; a change in cycle 3 ends it after 4, in cycle 9 (a
+// pull-in that reads one side for 9 cycles, then the frequency error's side) after 10.
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
 `timescale 1ns / 1ps
 
@@ -27,7 +31,7 @@ module tb_ilcm_handover;
   logic load, turn, trk;
   logic [ND-1:0] load_code;
   always #(TREF / 2) clk_ref = ~clk_ref;
-  ilcm_handover dut (
+  ilcm_handover #(.HOLD(4)) dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .bb_sync(bb), .dac(dac),
       .gain_acq(12'd3072), .gain_trk(12'd64), .gain(gain), .load(load), .turn(turn), .load_code(load_code),
       .trk(trk)
@@ -39,6 +43,14 @@ module tb_ilcm_handover;
       .gain_acq(12'd3072), .gain_trk(12'd64), .gain(gain6), .load(load6), .turn(turn6),
       .load_code(load_code6), .trk(trk6)
   );
+  logic runp = 1'b0, loadp, turnp, trkp;
+  logic [GW-1:0] gainp;
+  logic [ND-1:0] load_codep;
+  ilcm_handover dutp (
+      .clk_ref(clk_ref), .rst_n(rst_n), .run(runp), .bb_sync(bb), .dac(dac),
+      .gain_acq(12'd3072), .gain_trk(12'd64), .gain(gainp), .load(loadp), .turn(turnp),
+      .load_code(load_codep), .trk(trkp)
+  );
   // the code: a ramp of 1 a cycle while ramp is set (a quarter cycle after each edge)
   bit ramp = 1'b0;
   always @(posedge clk_ref) if (ramp) #(TREF / 4) dac <= dac + 1'b1;
@@ -46,23 +58,28 @@ module tb_ilcm_handover;
     repeat (n) @(posedge clk_ref);
     #(TREF / 2);
   endtask
-  // one run of dut (six = 0) or dut6 from half a cycle before its first edge: pat[i] is the decision
-  // at edge i; n is the number of leading edges taken at gain 0 (the hold); run low again after it
-  task automatic hold_len(input bit six, input string pat, output int n);
+  // one run of dut (which = 0), dut6 (1) or dutp (2) from half a cycle before its first edge: pat[i]
+  // is the decision at edge i; n is the number of leading edges taken at gain 0 (the hold); run low
+  // again after it
+  task automatic hold_len(input int which, input string pat, output int n);
     bit held;
+    logic [GW-1:0] g;
     n = 0;
     held = 1'b1;
-    if (six) run6 = 1'b1;
+    if (which == 1) run6 = 1'b1;
+    else if (which == 2) runp = 1'b1;
     else run = 1'b1;
     for (int i = 0; i < pat.len(); i++) begin
       bb = (pat[i] == "1");
       #0.01;
-      if (held && ((six ? gain6 : gain) == '0)) n++;
+      g = (which == 1) ? gain6 : (which == 2) ? gainp : gain;
+      if (held && g == '0) n++;
       else held = 1'b0;
       edges(1);
     end
     run = 1'b0;
     run6 = 1'b0;
+    runp = 1'b0;
     bb = 1'b0;
     edges(1);
   endtask
@@ -77,31 +94,42 @@ module tb_ilcm_handover;
     edges(2);
     rst_n = 1'b1;
     edges(1);
-    // ---- the hold at the package's values: 4 edges, changes in cycles 0 to 3 do not shorten it
-    hold_len(1'b0, "00000000", n_hold);
+    // ---- the hold at HOLD 4: 4 edges, changes in cycles 0 to 3 do not shorten it
+    hold_len(0, "00000000", n_hold);
     check(n_hold == 4, $sformatf("hold, no sign change: 4 edges at gain 0 (%0d)", n_hold));
-    hold_len(1'b0, "11111111", n_hold);
+    hold_len(0, "11111111", n_hold);
     check(n_hold == 4, $sformatf("hold, cycle 0 against the reset value: still 4 edges (%0d)", n_hold));
-    hold_len(1'b0, "01000000", n_hold);
+    hold_len(0, "01000000", n_hold);
     check(n_hold == 4, $sformatf("hold, changes in cycles 1 and 2: still 4 edges (%0d)", n_hold));
-    hold_len(1'b0, "00011111", n_hold);
+    hold_len(0, "00011111", n_hold);
     check(n_hold == 4, $sformatf("hold, a change in cycle 3: ends after 4 edges (%0d)", n_hold));
+    // ---- the package's hold, ACQ_HOLD 12
+    check(ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3, $sformatf("bench written for ACQ_HOLD 12, ACQ_HOLD_MIN 3 (%0d, %0d)",
+                                                          ACQ_HOLD, ACQ_HOLD_MIN));
+    hold_len(2, "0000000000000000", n_hold);
+    check(n_hold == 12, $sformatf("package hold, no sign change: 12 edges (%0d)", n_hold));
+    hold_len(2, "0111111111111111", n_hold);
+    check(n_hold == 12, $sformatf("package hold, a change in cycle 1 only: 12 edges (%0d)", n_hold));
+    hold_len(2, "0001111111111111", n_hold);
+    check(n_hold == 4, $sformatf("package hold, a change in cycle 3: 4 edges (%0d)", n_hold));
+    hold_len(2, "1111111110000000", n_hold);
+    check(n_hold == 10, $sformatf("package hold, one side for 9 cycles, then the other: 10 edges (%0d)", n_hold));
     // ---- the early end, with HOLD 6: from cycle HOLD_MIN = 3 on, either sign
-    hold_len(1'b1, "00011111", n_hold);
+    hold_len(1, "00011111", n_hold);
     check(n_hold == 4, $sformatf("HOLD 6: a change 0 to 1 in cycle 3 ends the hold after 4 edges (%0d)", n_hold));
-    hold_len(1'b1, "00000000", n_hold);
+    hold_len(1, "00000000", n_hold);
     check(n_hold == 6, $sformatf("HOLD 6: no change (after an early end): 6 edges (%0d)", n_hold));
-    hold_len(1'b1, "11100000", n_hold);
+    hold_len(1, "11100000", n_hold);
     check(n_hold == 4, $sformatf("HOLD 6: a change 1 to 0 in cycle 3: 4 edges (%0d)", n_hold));
-    hold_len(1'b1, "11110000", n_hold);
+    hold_len(1, "11110000", n_hold);
     check(n_hold == 5, $sformatf("HOLD 6: a change 1 to 0 in cycle 4: 5 edges (%0d)", n_hold));
-    hold_len(1'b1, "00001111", n_hold);
+    hold_len(1, "00001111", n_hold);
     check(n_hold == 5, $sformatf("HOLD 6: a change 0 to 1 in cycle 4: 5 edges (%0d)", n_hold));
-    hold_len(1'b1, "00111111", n_hold);
+    hold_len(1, "00111111", n_hold);
     check(n_hold == 6, $sformatf("HOLD 6: a change in cycle 2 only does not end it: 6 edges (%0d)", n_hold));
-    hold_len(1'b1, "01111111", n_hold);
+    hold_len(1, "01111111", n_hold);
     check(n_hold == 6, $sformatf("HOLD 6: a change in cycle 1 only does not end it: 6 edges (%0d)", n_hold));
-    hold_len(1'b1, "11111111", n_hold);
+    hold_len(1, "11111111", n_hold);
     check(n_hold == 6, $sformatf("HOLD 6: cycle 0 against the reset value does not end it: 6 edges (%0d)", n_hold));
     // ---- the acquisition after the hold (changes in cycles 1 and 2 of it), the reload and the turn
     n_load = 0;

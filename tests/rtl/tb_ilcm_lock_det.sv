@@ -1,21 +1,23 @@
 // Self-checking bench of ilcm_lock_det (the lock detector's windows of LK_WIN = 32 reference
-// cycles: balanced, slewing). The div8 count is driven as a ring at a steady phase drift would give
-// it, sampled at each reference edge: count(k) = floor(p0 + k (2 + r)) edges k reference edges after
-// the edge where run rose (r: the extra div8 edges a cycle, r x 8 output periods slipped a cycle);
-// the decisions alternate every two cycles (16 early of 32: a balanced-looking window). Known
-// answers:
-//   - locked (r = 0), and locked with the samples on a div8 edge (the count 2k or 2k + 1 from one
+// cycles: balanced, slewing). The half-edge count (div8's rising and falling edges) is driven as a
+// ring at a steady phase drift would give it, sampled at each reference edge:
+// count_h(k) = floor(2 (p0 + k (2 + r))) half-edges k reference edges after the edge where run rose
+// (r: the extra div8 edges a cycle, r x 8 output periods slipped a cycle; div8 at 50 % duty); the
+// decisions alternate every two cycles (16 early of 32: a balanced-looking window). Known answers:
+//   - locked (r = 0), and locked with the samples on a div8 edge (the count 4k or 4k + 1 from one
 //     edge to the next, in a fixed pattern): every window of 24 balanced, none slewing;
 //   - a slip of 1/8 output period a cycle (r = +1/64 from p0 = 0.25, and -1/64 from p0 = 0.75):
-//     each window's own count is 64 or 65 (63 or 64), inside its +/-1, but the count since run rose
-//     is 2 x 32 w + 0, 1, 1, 2 (0, -1, -1, -2) after window w = 1 .. 4: windows 1 to 3 balanced,
-//     window 4 slewing and not balanced (without the sum every window would be balanced);
-//   - a slip of 1/32 output period a cycle (r = 1/256 from p0 = 0.5: one period a window): the sum
-//     reaches 2 at window 12: windows 1 to 11 balanced, 12 slewing;
-//   - run low clears the sum: the 1/64 slip stopped after window 3 by run low for one edge, then
-//     run again: its windows 1 to 3 balanced again, window 4 slewing;
-//   - the checks of a window alone still act: one window's count 66 (slewing), all decisions early
-//     (slewing), sat_hi in one cycle (slewing).
+//     each window's own count is 129 (127), inside its +/-1, but the count since run rose is
+//     4 x 32 w + 1, 2 (-1, -2) after window w = 1, 2: window 1 balanced, window 2 slewing and not
+//     balanced (without the sum every window would be balanced; with the rising edges alone it
+//     took until window 4);
+//   - a slip of 1/32 output period a cycle (r = 1/256 from p0 = 0.5: one period a window, a
+//     quarter of a half-edge): the sum reaches 2 at window 8: windows 1 to 7 balanced, 8 slewing
+//     (window 12 with the rising edges alone);
+//   - run low clears the sum: the 1/64 slip stopped after window 1 by run low for one edge, then
+//     run again: its window 1 balanced again, window 2 slewing;
+//   - the checks of a window alone still act: one window's count 2 half-edges high (slewing), all
+//     decisions early (slewing), sat_hi in one cycle (slewing).
 // Inputs are set a quarter cycle after a rising edge and taken on the next; the verdicts are read a
 // quarter cycle after the edge that ends a window (win_done high).
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
@@ -41,7 +43,7 @@ module tb_ilcm_lock_det;
       .bb_sync (bb_sync),
       .sat_lo  (sat_lo),
       .sat_hi  (sat_hi),
-      .count   (count),
+      .count_h (count),
       .win_done(win_done),
       .balanced(balanced),
       .slewing (slewing)
@@ -60,8 +62,9 @@ module tb_ilcm_lock_det;
   endfunction
 
   // one run of nwin windows: run low for one edge, then high; the count from `base` at the edge
-  // where run rises. kind 0: floor(p0 + k (2 + r)); kind 1: 2k + jit(k). early_all: every decision
-  // early; bad_k: 2 edges more from cycle bad_k on (-1: none); sat_k: sat_hi in that cycle (-1: none).
+  // where run rises. kind 0: floor(2 (p0 + k (2 + r))); kind 1: 4k + jit(k). early_all: every
+  // decision early; bad_k: 2 half-edges more from cycle bad_k on (-1: none); sat_k: sat_hi in that
+  // cycle (-1: none).
   task automatic one_run(input int kind, input real p0, input real r, input int nwin, input bit early_all,
                          input int bad_k, input int sat_k);
     longint base;
@@ -79,9 +82,9 @@ module tb_ilcm_lock_det;
       // the inputs for edge k (k = 0: the edge where the window starts)
       if (k == bad_k) extra = 2;
       if (kind == 0) begin
-        p = p0 + real'(k) * (2.0 + r);
+        p = 2.0 * (p0 + real'(k) * (2.0 + r));
         count = CW'(base + longint'($floor(p)) + extra);
-      end else count = CW'(base + 2 * k + jit(k) + extra);
+      end else count = CW'(base + 4 * k + jit(k) + extra);
       bb_sync = early_all ? 1'b1 : (((k / 2) % 2) == 1);
       sat_hi = (k == sat_k);
       @(posedge clk_ref);
@@ -121,33 +124,33 @@ module tb_ilcm_lock_det;
     expect_bal("locked", 1, NW);
 
     one_run(1, 0.0, 0.0, NW, 1'b0, -1, -1);
-    expect_bal("locked, samples on a div8 edge (counts 63 .. 65)", 1, NW);
+    expect_bal("locked, samples on a div8 edge (counts 127 .. 129)", 1, NW);
 
-    one_run(0, 0.25, 1.0 / 64.0, 4, 1'b0, -1, -1);
-    check(n_w == 4, $sformatf("slip +1/8 period a cycle: 4 windows ended (%0d)", n_w));
-    expect_bal("slip +1/8 period a cycle", 1, 3);
-    expect_slew("slip +1/8 period a cycle", 4);
+    one_run(0, 0.25, 1.0 / 64.0, 2, 1'b0, -1, -1);
+    check(n_w == 2, $sformatf("slip +1/8 period a cycle: 2 windows ended (%0d)", n_w));
+    expect_bal("slip +1/8 period a cycle", 1, 1);
+    expect_slew("slip +1/8 period a cycle", 2);
 
-    one_run(0, 0.75, -1.0 / 64.0, 4, 1'b0, -1, -1);
-    expect_bal("slip -1/8 period a cycle", 1, 3);
-    expect_slew("slip -1/8 period a cycle", 4);
+    one_run(0, 0.75, -1.0 / 64.0, 2, 1'b0, -1, -1);
+    expect_bal("slip -1/8 period a cycle", 1, 1);
+    expect_slew("slip -1/8 period a cycle", 2);
 
-    one_run(0, 0.5, 1.0 / 256.0, 12, 1'b0, -1, -1);
-    check(n_w == 12, $sformatf("slip 1/32 period a cycle: 12 windows ended (%0d)", n_w));
-    expect_bal("slip 1/32 period a cycle", 1, 11);
-    expect_slew("slip 1/32 period a cycle", 12);
+    one_run(0, 0.5, 1.0 / 256.0, 8, 1'b0, -1, -1);
+    check(n_w == 8, $sformatf("slip 1/32 period a cycle: 8 windows ended (%0d)", n_w));
+    expect_bal("slip 1/32 period a cycle", 1, 7);
+    expect_slew("slip 1/32 period a cycle", 8);
 
-    // run low after 3 windows of the 1/64 slip (the sum at 1), then a new run of it
-    one_run(0, 0.25, 1.0 / 64.0, 3, 1'b0, -1, -1);
-    expect_bal("slip +1/8, the first run's 3 windows", 1, 3);
-    one_run(0, 0.25, 1.0 / 64.0, 4, 1'b0, -1, -1);
-    expect_bal("slip +1/8 after run low: the sum starts again", 1, 3);
-    expect_slew("slip +1/8 after run low: the sum starts again", 4);
+    // run low after 1 window of the 1/64 slip (the sum at 1), then a new run of it
+    one_run(0, 0.25, 1.0 / 64.0, 1, 1'b0, -1, -1);
+    expect_bal("slip +1/8, the first run's window", 1, 1);
+    one_run(0, 0.25, 1.0 / 64.0, 2, 1'b0, -1, -1);
+    expect_bal("slip +1/8 after run low: the sum starts again", 1, 1);
+    expect_slew("slip +1/8 after run low: the sum starts again", 2);
 
     // each window's own checks
     one_run(0, 0.5, 0.0, 3, 1'b0, 2 * LK_WIN + 5, -1);
-    expect_bal("count 66 in window 3", 1, 2);
-    expect_slew("count 66 in window 3", 3);
+    expect_bal("count 2 half-edges high in window 3", 1, 2);
+    expect_slew("count 2 half-edges high in window 3", 3);
     one_run(0, 0.5, 0.0, 2, 1'b1, -1, -1);
     expect_slew("every decision early", 1);
     expect_slew("every decision early", 2);

@@ -106,12 +106,14 @@ module tb_ilcm_seq_cal;
   ilcm_seq dut (.*);
 
   // ---- the count: 2 + 4 (null - trim) / CAL_WIN div8 edges a cycle, kept exact in units of
-  // 1 / (4 CAL_WIN) edge (null4: the null in quarter codes)
+  // 1 / (4 CAL_WIN) edge (null4: the null in quarter codes); 2 a cycle exactly while the state is
+  // FREQ (the ring at 16 x fref at the preset code: the frequency search keeps the preset)
   int null4 = 0;
   longint acc = 0;  // edges x 4 CAL_WIN
   always @(posedge clk_ref) begin
     #(TREF / 4);
-    acc += 8 * longint'(cal_win) + 4 * (longint'(null4) - 4 * longint'(trim));
+    if (state == 4'd11) acc += 8 * longint'(cal_win);
+    else acc += 8 * longint'(cal_win) + 4 * (longint'(null4) - 4 * longint'(trim));
     count = CW'(acc / (4 * longint'(cal_win)));
   end
 
@@ -156,23 +158,24 @@ module tb_ilcm_seq_cal;
     return s;
   endfunction
 
-  // reset, then the lock flag from presets at trim t0: ACQ, its hold and 6 one-sided decisions, the
-  // turn on the first early one (TRK), two balanced windows (LOCKED)
+  // reset, then the lock flag from presets at trim t0: FREQ on target, ACQ, its hold of 12 and 6
+  // one-sided decisions, the turn on the first early one (TRK), LK_GOOD = 4 balanced windows
+  // (LOCKED)
   task automatic lock_at(input string name, input int t0);
     bit ok;
     trim_set = NT'(t0);
     rst_n = 1'b0;
     edges(2);
     rst_n = 1'b1;
-    wait_state(S_ACQ, 32, ok);
+    wait_state(S_ACQ, 160, ok);
     check(ok, {name, ": ACQ from the presets"});
-    feed("0000000000");
+    feed("000000000000000000");
     feed("1");
     check(state == 4'(S_TRK), $sformatf("%s: TRK after the turn (state %0d)", name, state));
-    edges(3);
-    verdict(1'b1, 1'b0);
-    edges(3);
-    verdict(1'b1, 1'b0);
+    for (int w = 0; w < LK_GOOD; w++) begin
+      edges(3);
+      verdict(1'b1, 1'b0);
+    end
     check(lock === 1'b1 && state == 4'(S_LOCKED) && trim == NT'(t0),
           $sformatf("%s: locked at the start trim %0d (trim %0d, state %0d)", name, t0, trim, state));
   endtask

@@ -12,7 +12,7 @@
 //   - ilcm_loop_core: its output vector's fields (preset and dac stepping, flags low in reset), the
 //     two-edge latency of the bb synchroniser both ways seen through the core, div16 toggling in
 //     its field, and sat_lo / sat_hi each in its own field at code 0 and at the top code;
-//   - ilcm_loop_core with the hand-over: the hold of 4 edges at gain 0, the acquisition gain, the
+//   - ilcm_loop_core with the hand-over: the hold of 12 edges at gain 0, the acquisition gain, the
 //     turn's load of the code 4 edges before, the settled flag on the 5th edge after the load;
 //   - ilcm_track reports an unknown bb while tracking (Icarus only: Verilator is 2-state).
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
@@ -421,7 +421,8 @@ module tb_ilcm_track;
     check(int'(u_core.u_track.acc) == c0 + 20 * C_GAIN, "loop_core: 20 steps up of GAIN");
     check(c_out[CND-1:0] == CND'((c0 + 20 * C_GAIN) >> F), "loop_core: dac field follows acc");
     check(u_gear.gain_now == 12'd1024 && !u_gear.at_trk, $sformatf("loop_core hand-over: acquisition gain 1024 until the decision changes (%0d)", u_gear.gain_now));
-    check(n_gear_hold == 4, $sformatf("loop_core hand-over: the hold, 4 edges at gain 0 after TRK_WAIT (%0d)", n_gear_hold));
+    check(n_gear_hold == ilcm_pkg::ACQ_HOLD && ilcm_pkg::ACQ_HOLD == 12,
+          $sformatf("loop_core hand-over: the hold, the package's 12 edges at gain 0 after TRK_WAIT (%0d)", n_gear_hold));
     c1 = int'(u_gear.u_track.acc);
     edges(3);
     check(int'(u_gear.u_track.acc) == c1 + 3 * 1024, "loop_core hand-over: 3 steps up of the acquisition gain");

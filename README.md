@@ -6,11 +6,13 @@ pre-layout on predictive models. A four-stage differential ring (replica-biased 
 cells, 64 bands of switched capacitors, a 10-bit tail-current DAC) is pulled into phase with the
 200-300 MHz reference once a reference cycle by an NMOS switch across stage 0; a StrongARM
 bang-bang detector, clocked through a 5-bit timing trim, tells early from late, and an integral
-loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 x fref:
-acquisition holds the code through the start's pull-in, slews at 3 LSB a cycle to its first turn,
-loads the code of 4 cycles before it and tracks from there (rtl/ilcm_handover.sv). The
-logic also starts the macro from cold (band and DAC search by counting), detects lock and loss of
-lock, calibrates the detector's offset and runs a self-test monitor.
+loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 x fref. The
+logic starts the macro from cold: a band search by counting, then a frequency search by counting
+that leaves the free ring within 1/256 of 16 x fref, inside the injection's hold range; acquisition
+then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle to its
+first turn, loads the code of 4 cycles before it and tracks from there (rtl/ilcm_seq.sv,
+rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
+which a slipping ring fails), calibrates the detector's offset and runs a self-test monitor.
 
 ```
  ref --AND(inj_en)--> pulse_gen --pulse--> inj_switch (stage 0)
@@ -93,8 +95,8 @@ loop, supply steps, the 2x wire load's spur and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1037 in
-  this tree, about a minute), the logic's benches in Icarus and Verilator (2796 checks), then
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1044 in
+  this tree, about a minute), the logic's benches in Icarus and Verilator (2822 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
   published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
@@ -117,10 +119,11 @@ loop, supply steps, the 2x wire load's spur and power.
   checks each tool and fails with a clear line when one is missing.
 
 ## Other make targets
-- `make setup`: installs the Python packages. unit (and so test), lock-tt, ring, model, inj-block, quadrature,
+- `make setup`: installs the Python packages. unit (and so test), lock-tt, lock-start, ring, model, inj-block, quadrature,
   quadrature-sensitivity, slips, selftest, selftest-short, power and standby call it; rtl-test, signoff,
   datasheet-check, datasheet, block and clean do not.
 - `make unit`, `make rtl-test`, `make signoff`, `make datasheet-check`: the four parts of `make test`.
+- `make lock-start START=far` or `START=early`: the tt loop from the frequency search's worst code below lock, or with its first edge on the lock point's early side (the sign-off's benches loop_far and loop_early; build/loop/tt_far, tt_early).
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
 - `make quadrature CORNER=tt`: the sign-off's quadrature bench standalone: 32 mismatch seeds on the injected ring and its buffers, each over one whole reference period (about 31 to 34 core-minutes at tt; docs/notes/quadrature-bench.md).
 - `make quadrature-sensitivity CORNER=tt`: the same seeds, mismatch on one group of devices at a time.

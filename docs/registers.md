@@ -26,15 +26,15 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 | | | [3] inj, [4] inj_val | 0, 0 | inj_en output = inj_val |
 | | | [5] en, [6] en_val | 0, 0 | en output = en_val, and den output = en_val (the dividers follow a forced en) |
 | 0x02 | BAND_SET | [5:0] | 32 | band override, and the preset band of CTRL.preset |
-| 0x03 | DAC_SET | [9:0] | 512 | DAC override, and the preset code of CTRL.preset |
+| 0x03 | DAC_SET | [9:0] | 512 | DAC override, and the code the frequency search starts from with CTRL.preset |
 | 0x04 | TRIM_SET | [4:0] | 16 | trim override, and the trim the sequence starts from (to the lock flag; the calibration's trials start at the mid code whatever it is) |
 | 0x05 | GAIN_ACQ | [11:0] | 3072 | acquisition gain, in 2^-10 LSB a reference cycle (3 LSB a cycle) |
 | 0x06 | GAIN_TRK | [11:0] | 64 | tracking gain, in 2^-10 LSB a reference cycle (0.0625 LSB a cycle) |
 | 0x07 | BIAS_WAIT | [9:0] | 40 | reference cycles from en rising to the first count (bias and ring settling); den rises half way (see Outputs to the macro) |
-| 0x08 | SRCH_WIN | [7:0] | 64 | reference cycles a search window (div8 counts 2 x SRCH_WIN on target) |
+| 0x08 | SRCH_WIN | [7:0] | 32 | reference cycles a search window (div8 counts 2 x SRCH_WIN on target); the frequency search's windows run from SRCH_WIN to 4 x SRCH_WIN |
 | 0x09 | SRCH_CFG | [3:0] settle | 2 | reference cycles after each code change before a window |
-| | | [5:4] fine_bits | 2 | DAC bits found by counting, from the MSB (0: no DAC search) |
-| | | [11:8] fail_tol | 3 | counts off target at the end of a one-sided DAC search that mean out of reach (cal_fail) |
+| | | [5:4] fine_bits | 0 | DAC bits of the fine search, from the MSB, before the frequency search (0: none) |
+| | | [11:8] fail_tol | 3 | counts off target at the end of a one-sided fine search that mean out of reach (cal_fail) |
 | 0x0A | CAL_WIN | [14:0] | 4096 | reference cycles a calibration count (injection off, code held) |
 | 0x0B | MON_TOL | [7:0] | 3 | monitor: counts off 2048 beyond which st_fail is set (3 counts = 0.15 %) |
 
@@ -42,7 +42,7 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x10 | STATUS | [3:0] state | 0 | sequencer state: 0 OFF, 1 BIAS, 2 BAND, 3 FINE, 4 ACQ, 11 GEAR, 5 TRK, 6 LOCKED, 7 CAL_SET, 8 CAL_AVG, 9 CAL_CNT, 10 FAIL |
+| 0x10 | STATUS | [3:0] state | 0 | sequencer state: 0 OFF, 1 BIAS, 2 BAND, 3 FINE, 11 FREQ, 4 ACQ, 5 TRK, 6 LOCKED, 7 CAL_SET, 8 CAL_AVG, 9 CAL_CNT, 10 FAIL |
 | | | [4] lock, [5] lol, [6] cal_fail | 0 | the output flags |
 | | | [7] st_fail | 0 | monitor failed; write 1 to clear (with MON_DUTY) |
 | | | [8] cal_done | 0 | the detector-offset calibration has finished since the start |

@@ -1,0 +1,53 @@
+# The tt loop from a start whose pull-in reads early, and the DAC's carry kick
+
+## Seen
+- Transistors (the loop bench's deck and logic, tt 25 C, band 26, trim 16, code 508; the first edge
+  0.15 of a period early of lock point A, inside the basin it reached: `benches/loop.py tt --start
+  early`, run folder tt_early), with the logic before this fix (hold 4; tree of commit a4fe952):
+  the pull-in read early, acquisition stepped down once, reloaded 508 and slewed up to 523; the turn
+  loaded 511 and the ring settled at the other lock point, B, half a period from A. At cycle 30 the
+  code moved 511 -> 512 and the ring's phase jumped 123 ps in one cycle, then pulled in to A over 8
+  cycles, inside the lock window. locked_early 0 (counts_ok 0, phase_ok 0, settled_before_window 0),
+  phase 57.7 % of a period p-p, spur -15.5 dBc, 30.0 core-minutes.
+- The same start with the hold of 12 (below): the hold ended on the pull-in's sign change after 8
+  cycles, and from cycle 9 on the run went as before, to the same figures (start 4.29 periods from
+  the lock reached, phase 57.7 %, spur -15.5 dBc).
+- The start that the frequency search leaves at worst below lock (code 477, `--start far`, the
+  logic with FREQ and the hold of 12): held from 477, slewed up, turned, settled at A and held it
+  from cycle 32 to 56 (the phase within 1 ps); at cycle 57 the code moved 511 -> 512 and the ring
+  jumped 115 ps to B, inside the window: locked 0, phase 58.0 % p-p, spur -30.7 dBc, 34.2
+  core-minutes. The aimed preset (code 508, the first edge 0.26 late of A) slewed through 511 -> 512
+  during acquisition, before its window, and locked: phase 0.89 % p-p, spur -43.86 dBc, code 513.
+- In the reported deck of the whole macro at an exact 20 uA (not run here), the loop was trapped at
+  codes 639/640, where "the lock points jump by a quarter period between adjacent codes": 639 ->
+  640 is also a carry, of seven bits.
+
+## Cause
+- The hand-over's hold (4 cycles) was shorter than the pull-in (8 to 10 cycles on transistors), so
+  acquisition acted on the pull-in's decisions: mended by the hold of 12 (rtl/ilcm_pkg.sv
+  ACQ_HOLD, ended by the pull-in's sign change from cycle 3 on). The loop model's hand-over study
+  (model/tb_loop_model.sv +mode=handover, tt's Kdac, 720 starts): the window's code more than 2 LSB
+  from the balance in 14 to 36 starts a view against 40 to 79 with the hold of 4; the settled flag
+  at cycle 27 to 31 at worst against 25.
+- The phase jumps at 511 -> 512 are the tail DAC's (ip/tail_dac.sp): each bit's PMOS source feeds
+  vbn through an NMOS switch, and while a bit is off its source's drain floats up to vdd. When bit
+  9 turns on, that node (its 512-fin source's and 64-fin switch's junctions, about 25 fF) dumps
+  about 0.4 V of charge, some 10 fC, into vbn (1 pF): about 10 mV, a fifth more tail current for
+  the 2.5 ns that vbn takes to settle, which kicks the ring's phase by most of a period against
+  the injection's pull. A carry of low bits dumps little; the tt balance lies at 512/513, so the
+  tracking loop's dither crosses the carry.
+
+## Fix
+- The hold of 12 (above), in the product and the loop bench's logic.
+- tail_dac: a PMOS steering switch on each bit, gate the bit itself, to a dump diode (a one-fin
+  NMOS like N0, l = 42 nm): an off bit's current flows into the dump, whose node sits near vbn,
+  so no bit's node swings to vdd and none dumps charge into vbn on turning on. The DAC's span is
+  unchanged (benches/tail_dac_check.py: 984.98 and 1147.22 uA at codes 0 and 1023, 16.47 %, the
+  same to the last digit); the off bits' current, 2.5 uA at most, goes to vss.
+
+## Runs after the fix
+To be filled from the runs below.
+
+## Cost
+The loop_early bench at tt: one transistor run of up to 90 cycles, about 30 core-minutes beside a
+whole sign-off run.
