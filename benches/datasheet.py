@@ -411,10 +411,10 @@ def summary(reason, most=200):
 # The register reset values and settings that the section Modes writes as numbers (BIAS_WAIT = 40,
 # SRCH_WIN = 32 and the frequency search's 128-cycle windows (SRCH_WIN << FREQ_SH_MAX), its steps of
 # 8 codes from presets, GAIN_ACQ 3 LSB a cycle = 3072 / 1024, the hold of 12, CAL_WIN = 4096,
-# MON_TOL = 3, 4 balanced 32-cycle lock windows), checked against rtl/ilcm_pkg.sv: a changed value
+# MON_TOL = 3, 3 balanced 32-cycle lock windows), checked against rtl/ilcm_pkg.sv: a changed value
 # fails the datasheet until its text follows.
 MODES_PKG = {"R_BIAS_WAIT": 40, "R_SRCH_WIN": 32, "FREQ_SH_MAX": 2, "FREQ_GALLOP": 8, "R_GAIN_ACQ": 3072,
-             "ACQ_HOLD": 12, "R_CAL_WIN": 4096, "R_MON_TOL": 3, "LK_WIN": 32, "LK_GOOD": 4}
+             "ACQ_HOLD": 12, "R_CAL_WIN": 4096, "R_MON_TOL": 3, "LK_WIN": 32, "LK_GOOD": 3}
 
 
 def check_modes(path):
@@ -1056,16 +1056,16 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
       "sets the band code MSB first by counting div8 over SRCH_WIN = 32 cycles a trial "
       "(injection off, DAC at mid code); the frequency search then counts div8 at trial codes "
       "(injection off, windows of 32 to 128 cycles, a bracket closed by each sure count) until "
-      "a count equals its target over 128 cycles: the free ring within 1/256 of 16 x fref, "
-      "inside the injection's hold range; then acquisition with injection on: the code held 12 "
-      "cycles at most (the start's pull-in), GAIN_ACQ (3 LSB a cycle) until the decisions' "
-      "first turn (512 cycles at most), where the code of 4 cycles before is loaded and "
-      "tracking at GAIN_TRK begins, and the lock flag after 4 balanced 32-cycle windows whose "
-      "counts of div8's rising and falling edges hold 4 a cycle (a ring that slips shows "
-      "there). The sequencer's budget is about 730 cycles on average and 1300 at most (3.7 us "
-      "on average at 200 MHz, 6.5 us at most, beyond the specification's 5 us; 2.4 us on "
-      "average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the "
-      "model.")
+      "a count equals its target over 128 cycles (the free ring within 1/256 of 16 x fref) or "
+      "two sure counts bracket the target within 32 codes; then acquisition with injection on: "
+      "the code held 12 cycles at most (the start's pull-in), GAIN_ACQ (3 LSB a cycle) until "
+      "the decisions' first turn (512 cycles at most), where the code of 4 cycles before is "
+      "loaded and tracking at GAIN_TRK begins, and the lock flag after 3 balanced 32-cycle "
+      "windows whose counts of div8's rising and falling edges hold 4 a cycle (a ring that "
+      "slips shows there). The sequencer's budget is about 710 cycles on average and 1070 at "
+      "most (3.6 us on average at 200 MHz, 5.4 us at most, beyond the specification's 5 us; 2.4 "
+      "us on average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on "
+      "the model.")
     w("- **Preset** (CTRL.preset = 1): the band search is skipped; the frequency search starts "
       "from BAND_SET and DAC_SET, stepping 8, 16, 32 ... codes from the preset while the count "
       "reads one way, then as above.")

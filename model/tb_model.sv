@@ -52,8 +52,13 @@ module tb_model;
     end
   end
 
-  always @(posedge u.u_ctrl.u_seq.clk_ref) if ($test$plusargs("freq_trace") && u.u_ctrl.u_seq.w_done && u.u_ctrl.state == 11)
-    $display("freq code %0d res %0d sh %0d lo %0d hi %0d f %g", u.u_ctrl.u_seq.preset, u.u_ctrl.u_seq.w_res, u.u_ctrl.u_seq.f_sh, u.u_ctrl.u_seq.f_lo, u.u_ctrl.u_seq.f_hi, u.u_ana.u_ring.f_now);
+  // +freq_trace: one line at each decision of the frequency search (FREQ): the trial code, the count
+  // since the window began, the window's shift, the bracket, and the model's free-running frequency
+  always @(posedge u.u_ctrl.u_seq.clk_ref)
+    if ($test$plusargs("freq_trace") && u.u_ctrl.state == 4'd11 && u.u_ctrl.u_seq.measuring && u.u_ctrl.u_seq.f_at_w)
+      $display("freq t=%.1f ns code %0d count %0d window %0d lo %0d hi %0d f %g", $realtime, u.u_ctrl.u_seq.preset,
+               u.u_ctrl.u_seq.f_res, u.u_ctrl.u_seq.srch_win << u.u_ctrl.u_seq.f_sh, u.u_ctrl.u_seq.f_lo,
+               u.u_ctrl.u_seq.f_hi, u.u_ana.u_ring.f_now);
   initial begin
     string mode;
     int max_cycles, b, d, t;

@@ -19,9 +19,9 @@
 //             window's +/-1; summed over windows it telescopes to the count since run rose against
 //             its target, which a locked ring holds within +/-1 (where a sample falls on a div8
 //             edge) and a slip of 8 to 12 output periods takes to SLIP = 2 (with the rising edges
-//             alone, 16 to 24). A slipping window is slewing, never balanced. With LK_GOOD = 4
-//             windows for the lock flag (128 reference cycles), a ring slipping an output period in
-//             10.7 reference cycles or faster cannot raise it.
+//             alone, 16 to 24). A slipping window is slewing, never balanced. With LK_GOOD = 3
+//             windows for the lock flag (96 reference cycles), a ring slipping an output period in
+//             8 reference cycles or faster cannot raise it.
 // A window that is neither leaves the verdict to the next one. The sequencer counts balanced windows
 // for the lock flag and takes a slewing window as a loss of lock.
 `timescale 1ns / 1ps

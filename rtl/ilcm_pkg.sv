@@ -82,8 +82,9 @@ package ilcm_pkg;
   localparam int LK_BAL_LO = 8;    // a balanced window: LK_BAL_LO <= early decisions <= LK_BAL_HI
   localparam int LK_BAL_HI = 24;
   localparam int LK_SLEW = 2;      // a slewing window: early decisions <= LK_SLEW or >= WIN - LK_SLEW
-  localparam int LK_GOOD = 4;      // balanced windows in a row, at the tracking gain, for the lock flag
-                                   // (128 cycles: ilcm_lock_det's slip test sees 8 to 12 output periods)
+  localparam int LK_GOOD = 3;      // balanced windows in a row, at the tracking gain, for the lock flag
+                                   // (96 cycles: ilcm_lock_det's slip test sees 8 to 12 output periods;
+                                   // 4 made the cold start's model run at ff 5.3 us)
   localparam int ACQ_HOLD = 12;    // acquisition's first cycles with the code held, at most (ilcm_handover):
                                    // the start's pull-in, which reads the start's phase, not the frequency
                                    // error (about 10 cycles on transistors at tt, docs/notes/loop-start-phase.md)
@@ -93,6 +94,7 @@ package ilcm_pkg;
   localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
   localparam int FREQ_SH_MAX = 2;  // FREQ's longest window: SRCH_WIN << 2 (128 cycles: 1/256 of f)
   localparam int FREQ_GALLOP = 8;  // FREQ from presets: the first step from the preset, LSB (doubling)
+  localparam int FREQ_END = 32;    // FREQ: a bracket closed on both sides and this narrow ends it (codes)
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone
   localparam int CAL_SETTLE = 256; // reference cycles for the loop to settle after a trim step
   localparam int CAL_FAST = 128;   // of them, the first at GAIN_ACQ (the slew to the new trial's

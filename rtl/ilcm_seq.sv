@@ -35,10 +35,11 @@
 //              bracket is still open on that side, FREQ_GALLOP = 8 codes away, the step doubling:
 //              a preset near the target stays near it), one window shorter; an equal count goes on
 //              counting at the same code to twice the window, up to SRCH_WIN << FREQ_SH_MAX = 128
-//              cycles, where an equal count (1/256 of f: 0.39 %, inside the injection's hold range,
-//              about 0.5 % at tt) ends the search: ACQ from that code. A bracket that closes ends it
-//              too, within one code, or, at an end of the DAC with the target beyond it, in FAIL
-//              (cause 1). Why: acquisition by the detector's decisions starts from a code inside the
+//              cycles, where an equal count (the free ring within 1/256 of f, 0.39 %) ends the
+//              search: ACQ from that code. A bracket closed on both sides by sure readings and at
+//              most FREQ_END = 32 codes wide ends it at its middle (within 16 codes: 0.15 % at 0.0096
+//              % of f a code, tt); one that closes to a code ends it there, or, at an end of the DAC
+//              with the target beyond it, in FAIL (cause 1). Why: acquisition by the detector's decisions starts from a code inside the
 //              injection's hold range, where the decisions carry the sign of the frequency error;
 //              from outside it the ring slips and they do not. Bounded by its trials: at most 11
 //              closings and FREQ_SH_MAX lengthenings.
@@ -57,7 +58,7 @@
 //              counting; a start from a search, the presets or a relock counts from 0), or the
 //              integrator clamped at an end of the DAC (sat_lo / sat_hi, any cycle): after a search
 //              or from presets, FAIL (cause 2); after a relock, the band search is redone.
-//   TRK     5  GAIN_TRK; LK_GOOD = 4 balanced windows in a row set the lock flag (LOCKED); a slewing
+//   TRK     5  GAIN_TRK; LK_GOOD = 3 balanced windows in a row set the lock flag (LOCKED); a slewing
 //              window goes back to ACQ (a hand-over that loaded a code far from the balance walks
 //              one-sided at the tracking gain: acquisition again). The lock detector's windows start
 //              with TRK (lk_run rises at the turn).
@@ -107,19 +108,19 @@
 //   reset release (two-flop synchroniser)                          2
 //   BIAS: BIAS_WAIT                                               40  (200 ns at 200 MHz, 133 at 300)
 //   BAND: 6 trials x (SETTLE 2 + SRCH_WIN 32 + 3 of handshake)   222
-//   FREQ: from the mid code, trials of 32 to 128 cycles: 316 on average, 617 at the 99th
-//        percentile and 848 at most over 20000 targets across the DAC and DAC gains of 0.005 to
+//   FREQ: from the mid code, trials of 32 to 128 cycles: 310 on average, 510 at the 99th
+//        percentile and 607 at most over 20000 targets across the DAC and DAC gains of 0.009 to
 //        0.012 % of f a code (the sizing script of docs/notes/loop-acquisition-range.md)
 //   ACQ: the hold (12 at most), the slew at GAIN_ACQ = 3 LSB a cycle from within 1/256 of f
 //        (at most about 40 LSB at 0.01 % a code), the turn 5 to 8 cycles after the code
 //        passes the balance                                                          20 .. 35
 //        (bound: 512)
-//   TRK: LK_GOOD = 4 balanced windows from the turn (4 x 32 + 2)                     130 .. 194
-//   total                                          about 730 on average, 1300 at most:
-//   3.7 us on average at 200 MHz (6.5 us at most: over the specification's 5 us), 2.4 us at 300 MHz.
+//   TRK: LK_GOOD = 3 balanced windows from the turn (3 x 32 + 2)                      98 .. 162
+//   total                                          about 710 on average, 1070 at most:
+//   3.6 us on average at 200 MHz (5.4 us at most: over the specification's 5 us), 2.4 us at 300 MHz.
 // The model with the test parameters (tests/cases/model_params_*.txt, model/run_cold_start.sh)
-// locked in 583 cycles at 250 MHz (2.34 us), 813 at 200 MHz (4.08 us), 819 at 300 MHz (2.74 us) and
-// 580 with the detector's offset negative (2.33 us); with the fine search and no FREQ before: 710,
+// locked in 551 cycles at 250 MHz (2.21 us), 781 at 200 MHz (3.92 us), 627 at 300 MHz (2.10 us) and
+// 548 with the detector's offset negative (2.20 us); with the fine search and no FREQ before: 710,
 // 699, 808 and 728 (docs/notes/loop-acquisition-range.md).
 `timescale 1ns / 1ps
 
@@ -528,11 +529,16 @@ module ilcm_seq
               // from presets, while the bracket is still open on the side the code moves to, the
               // next trial is f_g away (f_g doubling: a preset near the target stays near it);
               // else the middle of the bracket
+              // a bracket closed on both sides by sure readings and at most FREQ_END codes wide ends
+              // the search at its middle (the target within FREQ_END / 2 codes)
               f_g <= f_g << 1;
               if (f_slow) begin
                 f_lo <= {1'b0, preset} + 1'b1;
                 if ({1'b0, preset} + 1'b1 >= f_hi) freq_end(f_hi == (ND + 1)'(1 << ND), 1'b0);
-                else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
+                else if (f_hi != (ND + 1)'(1 << ND) && f_hi - {1'b0, preset} - 1'b1 <= (ND + 1)'(FREQ_END)) begin
+                  preset <= f_mid_lo;
+                  goto_acq();
+                end else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
                   preset <= preset + f_g[ND-1:0];
                 else begin
                   f_gal <= 1'b0;
@@ -541,7 +547,10 @@ module ilcm_seq
               end else begin
                 f_hi <= {1'b0, preset};
                 if (f_lo >= {1'b0, preset}) freq_end(preset == '0, 1'b1);
-                else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
+                else if (f_lo != '0 && {1'b0, preset} - f_lo <= (ND + 1)'(FREQ_END)) begin
+                  preset <= f_mid_hi;
+                  goto_acq();
+                end else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
                   preset <= preset - f_g[ND-1:0];
                 else begin
                   f_gal <= 1'b0;

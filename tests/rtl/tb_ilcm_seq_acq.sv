@@ -10,7 +10,7 @@
 //     ACQ; the first change after 5 one-sided decisions is the turn: TRK on that edge
 //     (ilcm_handover loads the balance), lk_run high (the lock detector's windows start with TRK),
 //     the tracking gain;
-//   - the lock flag after LK_GOOD = 4 balanced windows in TRK, not after 3;
+//   - the lock flag after LK_GOOD = 3 balanced windows in TRK, not after 2;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
 //   - from presets, a slewing window in TRK goes back to ACQ (lk_run low), with the hold again and
@@ -157,8 +157,8 @@ module tb_ilcm_seq_acq;
   bit ok;
   initial begin
     check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3 && ACQ_BLIND == 5
-          && ACQ_BACK == 4 && LK_GOOD == 4,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 12, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, LK_GOOD 4");
+          && ACQ_BACK == 4 && LK_GOOD == 3,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 12, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, LK_GOOD 3");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -206,10 +206,10 @@ module tb_ilcm_seq_acq;
       edges(5);
       verdict(1'b1, 1'b0);
     end
-    check(!lock && state == 4'(S_TRK), "three balanced windows: no lock flag");
+    check(!lock && state == 4'(S_TRK), "two balanced windows: no lock flag");
     edges(5);
     verdict(1'b1, 1'b0);
-    check(lock && state == 4'(S_LOCKED), "four balanced windows: lock flag");
+    check(lock && state == 4'(S_LOCKED), "three balanced windows: lock flag");
 
     // ---- loss of lock with relock: ACQ from the present code; the bound then goes to the search
     edges(5);

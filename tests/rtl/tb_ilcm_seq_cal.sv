@@ -159,7 +159,7 @@ module tb_ilcm_seq_cal;
   endfunction
 
   // reset, then the lock flag from presets at trim t0: FREQ on target, ACQ, its hold of 12 and 6
-  // one-sided decisions, the turn on the first early one (TRK), LK_GOOD = 4 balanced windows
+  // one-sided decisions, the turn on the first early one (TRK), LK_GOOD = 3 balanced windows
   // (LOCKED)
   task automatic lock_at(input string name, input int t0);
     bit ok;
