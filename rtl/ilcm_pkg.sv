@@ -95,6 +95,7 @@ package ilcm_pkg;
   localparam int FREQ_SH_MAX = 2;  // FREQ's longest window: SRCH_WIN << 2 (128 cycles: 1/256 of f)
   localparam int FREQ_GALLOP = 8;  // FREQ from presets: the first step from the preset, LSB (doubling)
   localparam int FREQ_END = 32;    // FREQ: a bracket closed on both sides and this narrow ends it (codes)
+  localparam int FREQ_SHIFT = 12;  // FREQ: acquisition starts this many codes below the code it found
   localparam int ACQ_MAX = 16;     // windows allowed for acquisition before the search is redone
   localparam int CAL_SETTLE = 256; // reference cycles for the loop to settle after a trim step
   localparam int CAL_FAST = 128;   // of them, the first at GAIN_ACQ (the slew to the new trial's

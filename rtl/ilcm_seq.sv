@@ -39,7 +39,10 @@
 //              search: ACQ from that code. A bracket closed on both sides by sure readings and at
 //              most FREQ_END = 32 codes wide ends it at its middle (within 16 codes: 0.15 % at 0.0096
 //              % of f a code, tt); one that closes to a code ends it there, or, at an end of the DAC
-//              with the target beyond it, in FAIL (cause 1). Why: acquisition by the detector's decisions starts from a code inside the
+//              with the target beyond it, in FAIL (cause 1). Acquisition starts FREQ_SHIFT = 12
+//              codes below the code found (0.12 % of f at about 0.01 % a code): the injection's hold
+//              range lies below 16 x fref, from -0.47 to +0.14 % at tt and -0.29 to +0.08 % at ff
+//              (the model bench's hold runs), the early side pulling less. Why: acquisition by the detector's decisions starts from a code inside the
 //              injection's hold range, where the decisions carry the sign of the frequency error;
 //              from outside it the ring slips and they do not. Bounded by its trials: at most 11
 //              closings and FREQ_SH_MAX lengthenings.
@@ -517,7 +520,7 @@ module ilcm_seq
               // within 1/(2W) of 16 x fref: the window goes on to twice its length at the same
               // code (its count telescopes: still within +/-1 edge), or done at the longest
               f_n <= f_n + 1'b1;
-              if (f_sh == F_SH_MAX) goto_acq();
+              if (f_sh == F_SH_MAX) freq_done(preset);
               else f_sh <= f_sh + 1'b1;
             end else begin
               // a sure reading: the bracket closes on that side; the next trial starts one window
@@ -535,10 +538,8 @@ module ilcm_seq
               if (f_slow) begin
                 f_lo <= {1'b0, preset} + 1'b1;
                 if ({1'b0, preset} + 1'b1 >= f_hi) freq_end(f_hi == (ND + 1)'(1 << ND), 1'b0);
-                else if (f_hi != (ND + 1)'(1 << ND) && f_hi - {1'b0, preset} - 1'b1 <= (ND + 1)'(FREQ_END)) begin
-                  preset <= f_mid_lo;
-                  goto_acq();
-                end else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
+                else if (f_hi != (ND + 1)'(1 << ND) && f_hi - {1'b0, preset} - 1'b1 <= (ND + 1)'(FREQ_END))
+                  freq_done(f_mid_lo); else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
                   preset <= preset + f_g[ND-1:0];
                 else begin
                   f_gal <= 1'b0;
@@ -547,10 +548,8 @@ module ilcm_seq
               end else begin
                 f_hi <= {1'b0, preset};
                 if (f_lo >= {1'b0, preset}) freq_end(preset == '0, 1'b1);
-                else if (f_lo != '0 && {1'b0, preset} - f_lo <= (ND + 1)'(FREQ_END)) begin
-                  preset <= f_mid_hi;
-                  goto_acq();
-                end else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
+                else if (f_lo != '0 && {1'b0, preset} - f_lo <= (ND + 1)'(FREQ_END))
+                  freq_done(f_mid_hi); else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
                   preset <= preset - f_g[ND-1:0];
                 else begin
                   f_gal <= 1'b0;
@@ -750,10 +749,14 @@ module ilcm_seq
   // (cause 1) with the code held there; else acquisition from the present code
   task automatic freq_end(input logic beyond_end, input logic read_fast);
     if (beyond_end) goto_fail(3'd1);
-    else begin
-      if (!read_fast) preset <= preset + 1'b1;  // the bracket's fast side: within 1 LSB
-      goto_acq();
-    end
+    else freq_done(read_fast ? preset : preset + 1'b1);  // the bracket's fast side: within 1 LSB
+  endtask
+
+  // FREQ's end: acquisition from the code found, FREQ_SHIFT codes lower (at 0 at least), the middle
+  // of the injection's hold range, which lies below 16 x fref (the early side pulls less)
+  task automatic freq_done(input logic [ND-1:0] code);
+    preset <= (code > ND'(FREQ_SHIFT)) ? code - ND'(FREQ_SHIFT) : '0;
+    goto_acq();
   endtask
 
   task automatic goto_acq();  // trk_en rises on ACQ's first cycle, once the preset is loaded
