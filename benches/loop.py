@@ -190,9 +190,12 @@ PRESET_BASIS = {
 # can meet and that the aimed preset does not cover; the run folder is CORNER_NAME.
 # - far: the code that the product's acquisition hands to the bang-bang loop at worst, below lock:
 #   the frequency search (rtl/ilcm_seq.sv FREQ) ends with the free ring within 1/256 of 16 fref,
-#   0.39 %: at tt 40 LSB (0.0096 % a code) below code_16fref, 477; the first edge aimed as the
-#   preset's (docs/notes/loop-acquisition-range.md, where the fine search's 1 % start of the
-#   logic before FREQ, code 420, is recorded).
+#   0.39 %: at tt 40 LSB (0.0096 % a code) below code_16fref, 477; the first edge start_ui 0.26
+#   late of lock point A at that code: lock_delay_ps 55.0, the preset's 28.6 at 508 moved by A's
+#   0.85 ps a code (the injected ring at fixed codes, DAC tied: A at 38.2 ps at 473 and 12.6 ps
+#   at 503 from the ref pin; docs/notes/loop-acquisition-range.md, where the fine search's 1 %
+#   start of the logic before FREQ, code 420, is recorded). With the preset's 28.6 the start lay
+#   0.21 early of the lock reached (start_phase_ok 0).
 # - far_high: the same above lock: 40 LSB above code_16fref, 558, beyond the injection's hold range
 #   on the fast side at tt (about 0.15 to 0.24 % of f, narrower than the slow side's 0.43 to 0.62 %:
 #   the early side pulls less), where the ring slips and the detector reads early in most cycles.
@@ -200,14 +203,14 @@ PRESET_BASIS = {
 #   basin (its early side reaches about 0.18 of a period at tt), so that the pull-in reads early
 #   while the ring is slow (docs/notes/loop-start-phase.md). Its start lies less than a quarter
 #   period from lock, so its row takes locked_early (every condition of locked but start_phase_ok,
-#   with the start measured early by at least EARLY_UI) instead of locked.
+#   with the detector's decisions on the first EARLY_READS pulses read early, measured) instead.
 # no_model: the model's side of the step is not run (its row takes the preset's own run).
 START_VARIANTS = {
-    "tt": {"far": {"dac": 477, "max_cycles": 100, "no_model": True},
+    "tt": {"far": {"dac": 477, "lock_delay_ps": 55.0, "max_cycles": 100, "no_model": True},
            "far_high": {"dac": 558, "max_cycles": 130, "no_model": True},
            "early": {"start_ui": -0.15, "max_cycles": 90, "no_model": True}},
 }
-EARLY_UI = 0.1          # locked_early: the start measured at least this far early of the lock reached
+EARLY_READS = 4         # locked_early: the decisions on this many first pulses all read early (the pull-in)
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
 FREE_NS = 20.0         # the ring runs free (no reference edge yet) this long before the first edge: the
                        # run starts from a ring in steady oscillation, its bias near the oscillating
@@ -307,15 +310,15 @@ def start_preset(corner, name, presets=None, variants=None):
     return {k: v for k, v in preset.items() if v is not None}
 
 
-def early_verdict(figures, min_ui=EARLY_UI):
+def early_verdict(figures):
     """locked_early: every condition of the lock criterion but the start's quarter period (a start
-    inside a lock point's early basin lies nearer than that), and the start measured early of the
-    lock reached by at least min_ui output periods (start_phase_ui <= -min_ui). A figure missing
-    from the run gives 0."""
-    keys = ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "settled_before_window")
-    if any(figures.get(k) is None for k in keys + ("start_phase_ui",)):
+    inside a lock point's early basin lies nearer than that), and the pull-in read early
+    (pull_in_early: the decisions on the first EARLY_READS pulses all early). A figure missing from
+    the run gives 0."""
+    keys = ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "settled_before_window", "pull_in_early")
+    if any(figures.get(k) is None for k in keys):
         return 0
-    return int(all(figures[k] for k in keys) and figures["start_phase_ui"] <= -min_ui)
+    return int(all(figures[k] for k in keys))
 
 
 def subckt_ports(text, name):
@@ -690,6 +693,11 @@ def main():
     end = os.times()  # every ngspice process of the run has ended (the blocks' too)
     total = (end.children_user + end.children_system - before.children_user - before.children_system) / 60
     if start_name() == "early":
+        w = m.read_wrdata(run / "waves.txt")
+        ref_pin = m.crossings(w["time"], w["v(ref)"], vdd / 2, hysteresis=0.1 * vdd)
+        reads = m.first_decisions(w["time"], w["v(bb)"], ref_pin, vdd, EARLY_READS)
+        figures["pull_in_reads"] = "".join(str(x) for x in reads)
+        figures["pull_in_early"] = int(all(reads))
         figures["locked_early"] = early_verdict(figures)
     figures = {"locked": figures["locked"]} | {k: v for k, v in figures.items() if k != "locked"}
     figures |= {"sim_minutes": total, "transient_minutes": minutes, "wall_minutes": (time.time() - wall) / 60,

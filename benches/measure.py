@@ -109,6 +109,20 @@ def sample_at(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
+def first_decisions(time, bb, ref_edges, vdd, count, before=0.1e-9):
+    """The detector's decisions on the first `count` reference edges' pulses: bb (1 = ring early) as
+    the set-reset latch holds it through each cycle, sampled `before` s ahead of the next reference
+    edge (edges 1 .. count). Fails with too few edges, an instant outside the run, or a level between
+    30 and 70 % of vdd."""
+    ref_edges = np.asarray(ref_edges, float)
+    if count < 1 or ref_edges.size < count + 1:
+        raise MeasureError(f"first_decisions: {ref_edges.size} reference edges for {count} decisions")
+    levels = _finite("first_decisions", sample_at(time, bb, ref_edges[1:count + 1] - before)) / vdd
+    if np.any((levels > 0.3) & (levels < 0.7)):
+        raise MeasureError("first_decisions: bb sits between the rails when read")
+    return [int(x) for x in levels >= 0.5]
+
+
 def decode_code(bit_levels, vdd):
     """A binary code from bit voltages, MSB first: bit_levels has one row a bit, one column an instant.
     A level between 30 % and 70 % of vdd is neither 0 nor 1 and fails."""

@@ -175,29 +175,26 @@ def test_start_name_from_the_command_line():
 
 def _early_figures(**changes):
     f = {"counts_ok": 1, "phase_ok": 1, "code_ok": 1, "start_dac_ok": 1, "settled_before_window": 1,
-         "start_phase_ok": 0, "start_phase_ui": -0.15}
+         "start_phase_ok": 0, "start_phase_ui": -0.05, "pull_in_early": 1}
     f.update(changes)
     return f
 
 
 def test_early_verdict_known_answers():
-    # every condition but the quarter period, the start 0.15 early: locked_early 1 (start_phase_ok 0
-    # does not count against it)
+    # every condition but the quarter period, the pull-in read early: locked_early 1 (start_phase_ok 0
+    # and a start 0.05 early of the lock reached do not count against it)
     assert loop.early_verdict(_early_figures()) == 1
-    # the start late by the same amount (a swapped sign) is not an early start
-    assert loop.early_verdict(_early_figures(start_phase_ui=0.15)) == 0
-    # early by less than EARLY_UI = 0.1; exactly 0.1 still counts
-    assert loop.EARLY_UI == 0.1
-    assert loop.early_verdict(_early_figures(start_phase_ui=-0.05)) == 0
-    assert loop.early_verdict(_early_figures(start_phase_ui=-0.1)) == 1
+    assert loop.early_verdict(_early_figures(start_phase_ui=0.3)) == 1
+    # a pull-in that did not read early is not the early start
+    assert loop.early_verdict(_early_figures(pull_in_early=0)) == 0
     # each other condition alone fails it
     for key in ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "settled_before_window"):
         assert loop.early_verdict(_early_figures(**{key: 0})) == 0
 
 
 def test_early_verdict_missing_figure_gives_zero():
-    for key in ("counts_ok", "start_phase_ui", "settled_before_window"):
+    for key in ("counts_ok", "pull_in_early", "settled_before_window"):
         f = _early_figures()
         del f[key]
         assert loop.early_verdict(f) == 0
-    assert loop.early_verdict(_early_figures(start_phase_ui=None)) == 0
+    assert loop.early_verdict(_early_figures(pull_in_early=None)) == 0

@@ -826,3 +826,29 @@ def test_unwrap_delays_bad_inputs_fail():
                           (np.array([1e-12]), -T_OUT), (np.array([1e-12]), float("nan"))):
         with pytest.raises(m.MeasureError):
             m.unwrap_delays(delays, t_out)
+
+
+def test_first_decisions_known_answer():
+    # reference edges every 4 ns from 1 ns; bb high over the first two cycles, low over the third,
+    # high over the fourth: the pulses at edges 0 .. 3 read 1 1 0 1 (sampled 0.1 ns before edges 1 .. 4)
+    t = np.linspace(0, 20e-9, 20001)
+    ref = 1e-9 + 4e-9 * np.arange(5)
+    bb = np.where((t > 9.2e-9) & (t < 13.2e-9), 0.0, 0.7)
+    assert m.first_decisions(t, bb, ref, 0.7, 4) == [1, 1, 0, 1]
+    # the other way round (bb low but in the third cycle): 0 0 1 0
+    assert m.first_decisions(t, 0.7 - bb, ref, 0.7, 4) == [0, 0, 1, 0]
+    # fewer decisions
+    assert m.first_decisions(t, bb, ref, 0.7, 2) == [1, 1]
+
+
+def test_first_decisions_garbled_or_short_fails():
+    t = np.linspace(0, 20e-9, 20001)
+    ref = 1e-9 + 4e-9 * np.arange(5)
+    with pytest.raises(m.MeasureError):
+        m.first_decisions(t, np.full_like(t, 0.35), ref, 0.7, 4)  # between the rails
+    with pytest.raises(m.MeasureError):
+        m.first_decisions(t, np.full_like(t, 0.7), ref[:3], 0.7, 4)  # too few edges
+    with pytest.raises(m.MeasureError):
+        m.first_decisions(t[:5000], np.full(5000, 0.7), ref, 0.7, 4)  # instants past the run
+    with pytest.raises(m.MeasureError):
+        m.first_decisions(t, np.full_like(t, np.nan), ref, 0.7, 4)
