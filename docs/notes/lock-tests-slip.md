@@ -86,3 +86,13 @@
   not run with the new detector.
 - The stock OpenROAD flow (timing, area) on the changed ilcm_lock_det; the whole `make slips`;
   `signoff run`.
+
+## The slip test on half-edges (docs/notes/loop-acquisition-range.md)
+- Seen: a ring slipping an output period every 13 reference cycles raised the lock flag (the
+  sum's 2 edges are 16 to 24 periods, the flag's 2 windows 64 cycles), on the model with the
+  injection's hold range and as reported for the logic around a behavioural macro.
+- Fix: ilcm_edge_count counts div8's falling edges too (a second Gray counter and synchroniser);
+  ilcm_lock_det judges count_h, the sum of both, against 4 a cycle: each window within +/-1 of
+  128 and the sum since run rose under 2 half-edges (8 to 12 output periods); the flag takes
+  LK_GOOD = 3 windows (96 cycles). tb_ilcm_lock_det's known answers on half-edges: the slip of 1/8
+  period a cycle is slewing at window 2 (4 before), that of 1/32 at window 8 (12 before).

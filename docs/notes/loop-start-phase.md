@@ -45,8 +45,21 @@
   unchanged (benches/tail_dac_check.py: 984.98 and 1147.22 uA at codes 0 and 1023, 16.47 %, the
   same to the last digit); the off bits' current, 2.5 uA at most, goes to vss.
 
-## Runs after the fix
-To be filled from the runs below.
+## Runs after the fix (schematic, tt, standalone design runs on the tree of commit 64df5cc's tail DAC)
+- The early start (code 508, first edge 0.15 early of A): the pull-in read early on its first 5
+  pulses, the hold ended on its sign change, the code slewed up 508 -> 535 with the ring's phase
+  within 12 ps of its lock point throughout (no jump at 511 -> 512), the turn loaded 523, and the
+  ring held lock point B: counts_ok, phase_ok (0.94 % p-p), code_ok, settled_before_window all 1,
+  spur -41.8 dBc, 28.5 core-minutes; start 0.083 early of B, so its row reads the pull-in
+  (locked_early: the first 4 decisions early) and not the start's distance.
+- The far start (code 477, the first edge aimed from the preset's 28.6 ps): held and slewed up
+  from 477 to 534 with its phase within 25 ps, the turn loaded 522, the ring held A: every window
+  condition 1 (phase 1.04 % p-p, spur -42.2 dBc), 31.4 core-minutes; start_phase_ok 0, since at 477
+  A lies 25 ps later than at 508 and the start came out 0.21 early: the variant now aims from 55 ps
+  (benches/loop.py START_VARIANTS).
+- The loop holds 520 to 522 with the steering switches, 513 before: the turn-on dumps had pushed
+  the ring's mean frequency up by about 0.09 %, which the tracking made up.
+- The sign-off run's figures: README rows lock_tt, lock_tt_early_start, lock_tt_far_start.
 
 ## Cost
 The loop_early bench at tt: one transistor run of up to 90 cycles, about 30 core-minutes beside a
