@@ -594,6 +594,8 @@ INJ_REACH = 0.2          # |error| aimed at, at most, in periods (a quarter peri
 INJ_HOLD_AIMS = (0.2, -0.15)  # the hold-range runs' first errors, periods: inside each side's reach
                               # (lock point A's basin at tt: +0.30 / -0.18, docs/notes/loop-two-lock-points.md)
 INJ_HOLD_PULSES = 6      # pulses a hold-range run (the error pulls in from its start over them)
+HOLD_RETRY_STEP = 0.8    # a hold-range run that stops on "Timestep too small" runs once more at this
+                         # share of the step
 INJ_UNPULLED_PAIRS = 4   # no further run when the beta fit finds a side that does not pull over this
 INJ_UNPULLED_SPAN_PS = 8.0  # many pairs spanning this much (unpulled_side): a further run adds errors
                             # on the side that lacks only, so the fit would fail the same way
@@ -1268,13 +1270,14 @@ def pull_bounds(errors, pulls, t_period, e_null, e_min=0.1):
     return out
 
 
-def aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, part, pulses):
+def aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, part, pulses, step_scale=1.0):
     """One injected run on the reference edges r_edges (nominal reference period tr_nom) at the
-    measured band, code and mid trim, to 12 periods past the last pulse: (waves, time, pulse centres,
-    e, pull, fit rms). Fails unless it holds `pulses` pulses."""
+    measured band, code and mid trim, to 12 periods past the last pulse, at a maximum step of
+    step_scale t0 / STEPS_INJ: (waves, time, pulse centres, e, pull, fit rms). Fails unless it holds
+    `pulses` pulses."""
     t0, delay = out["t0"], out["pulse_delay"]
     t_stop = r_edges[-1] + delay + 12 * t0
-    run_ngspice(dk.inj_deck(out["band"], out["code"], r_edges, tr_nom, t_stop, t0 / STEPS_INJ,
+    run_ngspice(dk.inj_deck(out["band"], out["code"], r_edges, tr_nom, t_stop, step_scale * t0 / STEPS_INJ,
                             out["trim_mid"], name=name), run, name, env, cost, part)
     wi = m.read_wrdata(run / f"{name}.txt")
     ti, ri, fi = _edges(wi, dk.vdd)
@@ -1310,8 +1313,18 @@ def hold_range(dk, run, env, cost, out, log, n_mult):
             aim.append(e_null + (1 - beta) * (aim[-1] - e_null) + inj["drift"])
         name = f"hold{k_run + 1}"
         r_edges, _ = aim_ref_edges(t_cross, np.array(aim), delay, t_ref_at, inj)
-        _, _, tp, e, c, _ = aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, "hold range",
-                                               INJ_HOLD_PULSES)
+        try:
+            _, _, tp, e, c, _ = aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, "hold range",
+                                              INJ_HOLD_PULSES)
+        except BenchError as err:
+            # once, at a smaller step: at ff the early run stopped on "Timestep too small" at
+            # t0 / 80 (the bias mirror's node, 25 ns in) and ran at 0.8 and 0.87 of it
+            if "Timestep too small" not in str(err):
+                raise
+            log(f"hold-range run {name}: {err}; once more at {HOLD_RETRY_STEP:g} of the step")
+            name += "r"
+            _, _, tp, e, c, _ = aimed_inj_run(dk, run, env, cost, out, r_edges, tr_nom, name, "hold range",
+                                              INJ_HOLD_PULSES, step_scale=HOLD_RETRY_STEP)
         log(f"hold-range run {name}: aimed {a0:+.2f} of a period; e {np.round(e * 1e12, 2).tolist()} ps, "
             f"pull {np.round(c * 1e12, 2).tolist()} ps")
         runs.append({"aim_ui": a0, "e": list(e), "pull": list(c)})
