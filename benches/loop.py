@@ -169,7 +169,7 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # after the transient, only where it reached its step, instead of beside it (docs/notes/loop-cost.md);
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
-    "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 28.6, "start_ui": 0.26, "free_ns": 12.0,
+    "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 153.8, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 79},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
            "max_cycles": 94, "blocks_after": True},
@@ -179,7 +179,7 @@ PRESETS = {
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
     "tt": {"trim_null": 9.257, "trim_at_end": False, "trim_set": 16, "code_16fref": 517.65, "code_lock": 513,
-           "lock_delay_ps": 28.6, "larger_basin": "late", "acq_margin": 13},
+           "lock_delay_ps": 153.8, "larger_basin": "late", "acq_margin": 13},
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
            "larger_basin": "late", "acq_margin": 28},
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
@@ -206,7 +206,7 @@ PRESET_BASIS = {
 #   with the detector's decisions on the first EARLY_READS pulses read early, measured) instead.
 # no_model: the model's side of the step is not run (its row takes the preset's own run).
 START_VARIANTS = {
-    "tt": {"far": {"dac": 477, "lock_delay_ps": 55.0, "max_cycles": 100, "no_model": True},
+    "tt": {"far": {"dac": 477, "lock_delay_ps": 180.0, "max_cycles": 100, "no_model": True},
            "far_high": {"dac": 558, "max_cycles": 130, "no_model": True},
            "early": {"start_ui": -0.15, "max_cycles": 90, "no_model": True}},
 }

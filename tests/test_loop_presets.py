@@ -28,7 +28,9 @@ def test_tt_known_answer():
     # 5 LSB below the code the closed loop held (the CI-style run of commit 20e4907, trim 16), 9.65
     # below the free ring's 16 fref code
     assert b["code_lock"] - p["dac"] == 5 and b["code_16fref"] - p["dac"] == pytest.approx(9.65, abs=1e-6)
-    assert p["lock_delay_ps"] == pytest.approx(28.6, abs=1e-6) and p["start_ui"] == pytest.approx(0.26, abs=1e-9)
+    # the start aimed at lock point B (153.8 ps), whose clk_i edge lies half a period from the
+    # reference pin's edge at the balance; A's (28.6 ps at 508) reaches the pin's edge at 515 to 516
+    assert p["lock_delay_ps"] == pytest.approx(153.8, abs=1e-6) and p["start_ui"] == pytest.approx(0.26, abs=1e-9)
     assert p["max_cycles"] >= loop.lock_need_cycles() + b["acq_margin"]
 
 
