@@ -138,6 +138,12 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   figures); lock_delay_ps 28.6 (25.56 + 3.0), start_ui +0.26 as in tt_h2. code_lock 513: the
 #   CI-style run of commit 20e4907 (trim 16, start 510) held 513 and missed only start_dac_ok (3 LSB;
 #   it slipped to lock point B during acquisition, docs/notes/loop-tt-cycles.md): start 508, 5 below.
+#   With the tail DAC's steering switches (docs/notes/loop-start-phase.md) the ring no longer jumps
+#   at the DAC's carry during acquisition, and the loop holds 515 to 516, where A's clk_i edge
+#   reaches the reference pin's (the standalone run of commit 9f4bc64's tree from this aim: 1.85 ps,
+#   15 and 17 edges a cycle, counts_ok 0). The start is aimed at B instead, whose edge lies half a
+#   period away there: lock_delay_ps 153.8 (B at 512, the two basins above), start_ui +0.26 on B's
+#   larger, late side (+0.31).
 #   free_ns 12: the steady start is flat from 4 ns, so the pre-run's fit (FIT_NS) reads 4 to 12 ns.
 #   ss 105 C (fref 300 MHz): 209.171 ps at 680, 208.566 ps at 710 (10 to 12 ns): 16 fref at 721.54;
 #   start 716, 5.54 LSB below; the injected run at 716 (reference edges from 12 ns) pulled in slowly
@@ -191,16 +197,16 @@ PRESET_BASIS = {
 # - far: the code that the product's acquisition hands to the bang-bang loop at worst, below lock:
 #   the frequency search (rtl/ilcm_seq.sv FREQ) ends with the free ring within 1/256 of 16 fref,
 #   0.39 %: at tt 40 LSB (0.0096 % a code) below code_16fref, 477; the first edge start_ui 0.26
-#   late of lock point A at that code: lock_delay_ps 55.0, the preset's 28.6 at 508 moved by A's
-#   0.85 ps a code (the injected ring at fixed codes, DAC tied: A at 38.2 ps at 473 and 12.6 ps
-#   at 503 from the ref pin; docs/notes/loop-acquisition-range.md, where the fine search's 1 %
-#   start of the logic before FREQ, code 420, is recorded). With the preset's 28.6 the start lay
-#   0.21 early of the lock reached (start_phase_ok 0).
+#   late of lock point B at that code: lock_delay_ps 180.0, the preset's 153.8 at 508 moved by the
+#   lock points' 0.85 ps a code (the injected ring at fixed codes, DAC tied: A at 38.2 ps at 473 and
+#   12.6 ps at 503 from the ref pin; docs/notes/loop-acquisition-range.md, where the fine search's
+#   1 % start of the logic before FREQ, code 420, is recorded). Aimed from the preset's delay the
+#   start lay 0.21 early of the lock reached (start_phase_ok 0).
 # - far_high: the same above lock: 40 LSB above code_16fref, 558, beyond the injection's hold range
 #   on the fast side at tt (about 0.15 to 0.24 % of f, narrower than the slow side's 0.43 to 0.62 %:
 #   the early side pulls less), where the ring slips and the detector reads early in most cycles.
-# - early: the preset's code with the first edge on the early side of lock point A, inside A's
-#   basin (its early side reaches about 0.18 of a period at tt), so that the pull-in reads early
+# - early: the preset's code with the first edge on the early side of the preset's lock point (B),
+#   inside its basin (its early side reaches about 0.21 of a period at tt), so that the pull-in reads early
 #   while the ring is slow (docs/notes/loop-start-phase.md). Its start lies less than a quarter
 #   period from lock, so its row takes locked_early (every condition of locked but start_phase_ok,
 #   with the detector's decisions on the first EARLY_READS pulses read early, measured) instead.
