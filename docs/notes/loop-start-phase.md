@@ -37,6 +37,21 @@
   the injection's pull. A carry of low bits dumps little; the tt balance lies at 512/513, so the
   tracking loop's dither crosses the carry.
 
+## The kick measured (open loop: the loop bench's deck without the logic, DAC pins tied, tt)
+The code stepped 2 ns after reference edge 20, each changing bit through a kit INVx1 (the loop
+bench's DAC output stage), 16 cycles after it; the phase of clk_i against the reference unwrapped
+by counting edges (build/dac_kick, design runs, about 15 core-minutes each):
+
+| step | bits | vbn in the switching cycle | largest departure | where it settled |
+|---|---|---|---|---|
+| 511 -> 512, DAC as before | all 10 | +9.9 mV | -375 ps (1.5 periods) | the other lock point, by cycle 30 |
+| 512 -> 513, as before | d0 | +0.1 mV | -2.6 ps | the same |
+| 513 -> 514, as before | d0, d1 | +0.1 mV | -2.3 ps | the same |
+| 509 -> 510, as before | d0, d1 | +0.1 mV | -2.5 ps | the same |
+| 511 -> 512, steering switches | all 10 | -0.37 mV | -1.3 ps (the code's own static step) | the same |
+
+An ideal source with 1 kohm in series gave the same as the inverters.
+
 ## Fix
 - The hold of 12 (above), in the product and the loop bench's logic.
 - tail_dac: a PMOS steering switch on each bit, gate the bit itself, to a dump diode (a one-fin
