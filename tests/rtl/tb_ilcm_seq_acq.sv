@@ -3,7 +3,7 @@
 // here, not simulated. What it checks:
 //   - reset: state OFF, lock and lk_run low, before any clock edge;
 //   - from presets, FREQ (the count driven here runs at 2 x fref while the state is FREQ, so each
-//     of its windows reads on target and the preset code is kept), then ACQ: the hold (gain 0) for
+//     of its windows reads on target and the preset code is kept, less FREQ_SHIFT), then ACQ: the hold (gain 0) for
 //     ACQ_HOLD = 12 edges, sign changes in its cycles 1 and 2 not ending it (ACQ_HOLD_MIN = 3),
 //     then the acquisition gain; a
 //     sign change after 2 one-sided decisions (the pull-in's end) reloads the start's code and keeps
@@ -134,7 +134,7 @@ module tb_ilcm_seq_acq;
   task automatic to_acq(input string why);
     bit ok;
     wait_state(S_ACQ, 120, ok);
-    check(ok && preset == 10'd300, $sformatf("%s: ACQ reached from the presets through FREQ, the code kept (%0d)",
+    check(ok && preset == 10'(300 - FREQ_SHIFT), $sformatf("%s: ACQ reached from the presets through FREQ, FREQ_SHIFT below the code kept (%0d)",
                                              why, preset));
   endtask
 

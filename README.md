@@ -180,5 +180,8 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - design-candidates-in-notes: design work kept as patches and candidate netlists in docs/notes.
 - model-block-timings: the model's pulse and detector timings are constants (clk_bb measured after the pulse's centre).
 - tail-dac-steps: the tail DAC's steps under mismatch at codes 256 and 768.
+- cold-start-worst: the frequency search's longest case takes the cold start beyond 5 us at 200 MHz (the model runs meet it).
+- acq-fast-side: the frequency search can leave the ring beyond the hold range's fast side; a tt start there slipped.
+- model-hold-range: no row compares the model's hold range with the transistors' (design runs only).
 
 CI cost: 3948 s wall and 424.2 core-minutes in CI 117d6df (8 cores; the longest job the quadrature bench at ff, 52.6 core-minutes); 2931 s and 313.7 in the CI-style run of commit ea1741c, before the quadrature bench's new flow; CI's own run of commit 3deb363 took 6882 s (docs/notes/ci-time.md)
