@@ -158,10 +158,10 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   period, so the start goes late: +0.28 (run ff_h2 from +0.26 settled; its start's distance was not
 #   read, the run was stopped at cycle 29).
 # - max_cycles: lock_need_cycles() (the cycles to done that every start needs: TRK_WAIT, the
-#   hand-over's whole hold of ACQ_HOLD 12 and its blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 66)
+#   hand-over's whole hold of ACQ_HOLD 12 and its blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 68)
 #   plus acq_margin for the acquisition's slew from the start code and the loop's latency to the turn:
-#   tt 13 (79; with the hold of 4 before, run tt_h2's settled flag came at cycle 17, done at 61), ff 8
-#   (74; ff_h2 with the hold of 4: flag at 17, done at 61; docs/notes/ci-time.md), ss 28 (94; ss_h2:
+#   tt 13 (81; with the hold of 4 before, run tt_h2's settled flag came at cycle 17, done at 61), ff 8
+#   (76; ff_h2 with the hold of 4: flag at 17, done at 61; docs/notes/ci-time.md), ss 28 (96; ss_h2:
 #   flag at 36, done at 80, with the hold of 4). No corner is capped below its need.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
@@ -176,11 +176,11 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 153.8, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 79},
+           "max_cycles": 81},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 94, "blocks_after": True},
+           "max_cycles": 96, "blocks_after": True},
     "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 74, "blocks_after": True},
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 76, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
@@ -238,14 +238,17 @@ STEP_CYCLES = 12        # reference cycles run after the step: its response k = 
                         # logic with 10 cycles after the step (run tt_h2 of docs/notes/loop-tt-cycles.md) the
                         # model settled within 5 % only from k = 10, so 10 cycles gave no comparison; each
                         # cycle more costs about 50 core-seconds of CI's longest job
-HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 4  # the logic's settled flag (rtl/ilcm_loop_core.sv): 4 cycles at the
+HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 6  # the logic's settled flag (rtl/ilcm_loop_core.sv): 6 cycles at the
                         # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
                         # in the last 16 decisions (the turn is one); on the model (hold 4, back 4) the flag
                         # rises by cycle 17 to 18 at beta 0.6 to 0.7, 18 to 20 at 0.5, 18 to 22 at 0.4 and
                         # 19 to 25 at 0.3 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, the loop
                         # settled from 4 cycles before the window in all 720 starts; TRK_MIN 3 missed that
                         # in 72 of 180 (docs/notes/loop-handover.md); 16, 1, 3 with hold 1 and back 3, and
-                        # 16, 2, 6 with the time-based gear
+                        # 16, 2, 6 with the time-based gear. 6, not 4: on transistors with the tail DAC's
+                        # steering switches (tt, the standalone run of commit 8d25d0d's tree) the phase still
+                        # moved 5.1 ps, past the criterion's 2 %, 4 cycles before the window (settle index 17,
+                        # window at 20) while the turn's load pulled in
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran

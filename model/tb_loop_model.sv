@@ -40,7 +40,7 @@ module tb_loop_model;
   parameter int HV_GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ);
   parameter int HV_HIST = 16;
   parameter int HV_MIN_TOGGLES = 1;
-  parameter int HV_TRK_MIN = 4;  // benches/loop.py's TRK_MIN
+  parameter int HV_TRK_MIN = 4;  // benches/loop.py's TRK_MIN when the study's figures were taken (6 now)
   parameter bit HV_RELOAD = 1'b1;
 
   logic clk_ref = 1'b0;

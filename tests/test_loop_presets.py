@@ -98,8 +98,8 @@ def test_ss_and_ff_known_answers():
     assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
     assert loop.PRESET_BASIS["ff"]["code_lock"] - ff["dac"] == 5  # run ff_h2 held 558
     assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
-    # the logic's need of 66 plus each corner's margin: tt 79, ss 94, ff 74
-    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [79, 94, 74]
+    # the logic's need of 68 plus each corner's margin: tt 81, ss 96, ff 76
+    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [81, 96, 76]
     assert all(loop.PRESETS[c]["max_cycles"] >= loop.lock_need_cycles() + loop.PRESET_BASIS[c]["acq_margin"]
                for c in loop.PRESETS)
 
