@@ -418,6 +418,9 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
+RING_DAC_DUMP = "xr.xdac.dmp"  # the tail DAC's dump node (ip/tail_dac.sp) in this deck's ring_osc instance
+
+
 def deck_text(header, netlist, temp, wmult, runs, wave_dir):
     """One deck: the ring with its tap loads, and a control loop over runs = [(band, code, t_stop,
     step), ...] (t_stop and the maximum step in s), each written to wave_dir/w_BAND_CODE.txt."""
@@ -452,7 +455,10 @@ def deck_text(header, netlist, temp, wmult, runs, wave_dir):
                   tap_line(f"xto{s}a", "d2s_dummy", tap_ports["d2s_dummy"], p, n),
                   tap_line(f"xto{s}b", "d2s_dummy", tap_ports["d2s_dummy"], n, p),
                   tap_line(f"xtd{s}", "div2_dummy", tap_ports["div2_dummy"], p, n)]
-    lines += [".ic v(p0)=0.69 v(n0)=0.45 v(p2)=0.45 v(n2)=0.69",
+    # the tail DAC's dump node near vbn for the operating point: without it the kdac deck's second
+    # run at tt -20 C found no operating point ("trouble with node pg", the CI-style run of commit
+    # 5c3f428); with it both ran
+    lines += [".ic v(p0)=0.69 v(n0)=0.45 v(p2)=0.45 v(n2)=0.69", f".nodeset v({RING_DAC_DUMP})=0.3",
               ".option method=trap",
               ".save v(p0) v(n0) i(vip) v(xr.vbp)",
               ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
