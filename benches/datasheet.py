@@ -363,9 +363,24 @@ def read_pending(path):
     return items
 
 
-def pending_rows(items, config, rows):
-    """{row name: reason} for each pending key CONFIG:spec:ROW (ROW or NAME may hold *)."""
+def own_rows(path=None):
+    """Names of the [[spec]] rows that the project's configuration (signoff/ilcm.toml) adds beside
+    the limits file's: the sign-off judges them, the datasheet (the specification's rows) does not
+    list them."""
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "signoff" / "ilcm.toml"
+    try:
+        data = tomllib.loads(read_text(path, "configuration"))
+    except tomllib.TOMLDecodeError as e:
+        raise DatasheetError(f"configuration {path} garbled: {e}")
+    return [r.get("name") for r in data.get("spec", [])]
+
+
+def pending_rows(items, config, rows, extra=None):
+    """{row name: reason} for each pending key CONFIG:spec:ROW (ROW or NAME may hold *). A key that
+    names a row of the project's configuration alone (extra, default own_rows()) is no datasheet
+    row and is left out; one that names neither fails."""
     names = [r["name"] for r in rows]
+    extra = own_rows() if extra is None else extra
     out = {}
     for key, reason in items:
         parts = key.split(":")
@@ -373,6 +388,8 @@ def pending_rows(items, config, rows):
             continue
         item = parts[2].split("/")[0]
         hit = [nm for nm in names if fnmatch.fnmatchcase(nm, item)]
+        if not hit and any(fnmatch.fnmatchcase(nm, item) for nm in extra):
+            continue
         if not hit:
             raise DatasheetError(f"pending key {key} names no row of the limits file")
         for nm in hit:

@@ -220,3 +220,16 @@ def test_check_without_run_is_check_doc(published):
     edit(published, "**800 uA** (ff -20 C)", "**800 uA** (tt -20 C)")
     r = subprocess.run(SCRIPT + ["--check"] + doc_args(published), capture_output=True, text=True)
     assert r.returncode == 1 and "FAILED" in r.stderr
+
+
+def test_pending_rows_leave_out_the_projects_own_rows():
+    # a pending key that names a row of the project's configuration alone is no datasheet row; one
+    # that names a limits row is kept; one that names neither fails
+    rows = [{"name": "lock_tt"}, {"name": "lock"}]
+    items = [("ilcm:spec:lock", "missed at ss"), ("ilcm:spec:lock_tt_far_start", "missed")]
+    out = ds.pending_rows(items, "ilcm", rows, extra=["lock_tt_far_start", "lock_tt_early_start"])
+    assert out == {"lock": "missed at ss"}
+    with pytest.raises(ds.DatasheetError):
+        ds.pending_rows(items, "ilcm", rows, extra=["lock_tt_early_start"])
+    # the project's configuration as it stands holds both start rows
+    assert {"lock_tt_far_start", "lock_tt_early_start"} <= set(ds.own_rows())

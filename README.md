@@ -32,9 +32,13 @@ skew the quadrature. One pin beyond the specification's port table: den, the div
 
 ## Results
 
-One line a row of the specification, every figure from the CI-style run of commit 117d6df ("CI
-117d6df": fresh clone, empty HOME, CI=true, no standard input; `signoff run signoff/ilcm.toml`), the
-run of docs/datasheet.md and of the plots. Views: schematic (hand-written transistor netlists with
+One line a row of the specification, every figure from the CI-style run of commit 5c3f428 ("CI
+5c3f428": fresh clone, empty HOME, CI=true, no standard input; `signoff run signoff/ilcm.toml`), and
+the plots from it; docs/datasheet.md is still CI 117d6df's (pending datasheet). That run said
+SIGNOFF FAIL: the ring bench at tt -20 C found no operating point (the range rows) and the model
+bench's ff run was voided for quoting ngspice's message of a hold-range run it then replaced (the
+rows *_tt_ff); both mended in the commits after it (a nodeset for the DAC's dump node, checked on
+that deck; the message no longer quoted), which no whole run has covered. Views: schematic (hand-written transistor netlists with
 junction areas and 0.15 fF estimated wire load a net; no layout), model (fed by schematic block
 runs), estimate (sensitivities and .noise device noise: random jitter is never simulated here),
 2x wire (every wire load doubled), logic (RTL on the model), Icarus, routed (the logic's routed and
@@ -44,52 +48,56 @@ docs/margins.md.
 
 | row | limit | figure | worst corner | margin | view |
 |---|---|---|---|---|---|
-| lock_tt | locked = 1 | 1 (start 508: phase 0.89 % p-p, 16 edges a cycle, done after 62 cycles) | tt | met | schematic |
-| lock | locked = 1 | tt 1, ss 0, ff 0 (both slip: 96.9 and 91.2 % p-p) | ss, ff | missed | schematic |
-| reference_spur | <= -35 dBc | tt -43.86, ss -21.26, ff -21.99 dBc | ss | -13.74 dB (-39.3 %) | schematic |
+| lock_tt | locked = 1 | 1 (start 508: phase 0.78 % p-p, 16 edges a cycle, lock point B) | tt | met | schematic |
+| lock | locked = 1 | tt 1, ss 0, ff 0 (both hold every window condition; their starts 0.12 and 0.24 of a period from the lock reached) | ss, ff | missed | schematic |
+| reference_spur | <= -35 dBc | tt -44.79, ss -25.32, ff -36.74 dBc | ss | -9.68 dB (-27.7 %) | schematic |
 | power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic |
-| model_agreement | <= 20 % | tt 5.01 % (k = 0 to 10); ss, ff not measured (no lock) | ss, ff | tt +15.0 % (75.0 %) | model against schematic |
-| range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz | ff 105 C | +0.172 GHz (5.4 %) | schematic |
-| range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz | ss 105 C | +1.474 GHz (30.7 %) | schematic |
-| band_overlap | >= 10 %, -20 and 105 C | 60.0 % | ss -20 C | +50.0 % (500 %) | schematic |
-| quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: seeds fail at every corner (tt 20, ss 13, ff 19 of 32 lock; worst locked 6.33, 5.48, 7.29 ps) | every corner | missed | schematic, mismatch |
-| duty_cycle | <= 3 %, worst of 32 seeds | no figure (worst locked tt 3.08, ss 5.04, ff 2.65 %) | every corner | missed | schematic, mismatch |
-| tracking_bandwidth | 0.5 to 2 MHz | tt 0.824, ff 1.020 MHz; ss: bench fails (beta fit) | ss | tt +0.324 MHz (64.8 %) | model |
-| phase_margin | >= 55 deg | tt 84.5, ff 80.1 deg; ss: bench fails | ss | ff +25.1 deg (45.7 %) | model |
-| cold_start | <= 5 us | tt 3.08, ff 3.73 us; ss: bench fails | ss | ff +1.27 us (25.4 %) | model |
-| jitter | <= 4 ps rms, 1-100 MHz | tt 1.85, ff 2.25 ps; ss: bench fails | ss | ff +1.75 ps (43.7 %) | estimate |
-| jitter_stretch | <= 3 ps (gates nothing) | tt 1.85, ff 2.25 ps; ss: bench fails | ss | ff +0.75 ps (24.9 %) | estimate |
+| model_agreement | <= 20 % | tt 10.88 % (k = 0 to 10); ss, ff not measured (ss: no step; ff: its step model stopped) | ss, ff | tt +9.12 % (45.6 %) | model against schematic |
+| range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz; tt -20 C: no figure (no operating point, mended after the run) | ff 105 C | +0.172 GHz (5.4 %) | schematic |
+| range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz; tt -20 C: no figure | ss 105 C | +1.474 GHz (30.7 %) | schematic |
+| band_overlap | >= 10 %, -20 and 105 C | 60.0 %; tt -20 C: no figure | ss -20 C | +50.0 % (500 %) | schematic |
+| quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: seeds fail at every corner (tt 22, ss 16, ff 15 of 32 lock) | every corner | missed | schematic, mismatch |
+| duty_cycle | <= 3 %, worst of 32 seeds | no figure (the quadrature bench's runs) | every corner | missed | schematic, mismatch |
+| tracking_bandwidth | 0.5 to 2 MHz | tt 0.824, ff 1.016 MHz; ss: bench fails (beta fit) | ss | tt +0.324 MHz (64.8 %) | model |
+| phase_margin | >= 55 deg | tt 84.5, ff 80.2 deg; ss: bench fails | ss | ff +25.2 deg (45.9 %) | model |
+| cold_start | <= 5 us | tt 2.98, ff 3.57 us; ss: bench fails | ss | ff +1.43 us (28.7 %) | model |
+| jitter | <= 4 ps rms, 1-100 MHz | tt 1.85, ff 2.24 ps; ss: bench fails | ss | ff +1.76 ps (43.9 %) | estimate |
+| jitter_stretch | <= 3 ps (gates nothing) | tt 1.85, ff 2.24 ps; ss: bench fails | ss | ff +0.76 ps (25.2 %) | estimate |
 | range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 3.022 GHz | ff 105 C | +0.178 GHz (5.6 %) | 2x wire |
 | range_high_wire2x | >= 4.8 GHz, -20 and 105 C | 6.164 GHz | ss 105 C | +1.364 GHz (28.4 %) | 2x wire |
 | band_overlap_wire2x | >= 10 %, -20 and 105 C | 58.1 % | ss -20 C | +48.1 % (481 %) | 2x wire |
-| injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 1 (phase 0.235 / 95.3 / 0.115 % p-p) | ss | missed | 2x wire |
+| injection_lock_wire2x | locked = 1 | tt 1, ss 0, ff 1 (phase 0.193 / 95.0 / 0.172 % p-p) | ss | missed | 2x wire |
 | monitor_error | <= 0.2 % | 0.040 % | - | +0.160 % (79.9 %) | logic |
 | logic_bench | 0 failures | 0 | - | met | logic |
-| logic_cases | >= 7 cases | 16 | - | +9 (128.6 %) | logic |
+| logic_cases | >= 7 cases | 18 | - | +11 (157.1 %) | logic |
 | reset_known | 0 unknown bits | 0 | - | met | Icarus |
-| flow_setup_slow | >= 0 ns | 0.649 ns | slow Liberty | +0.649 ns | routed |
-| flow_hold_slow | >= 0 ns | 0.052 ns | slow Liberty | +0.052 ns | routed |
-| flow_setup_fast | >= 0 ns | 1.171 ns | fast Liberty | +1.171 ns | routed |
-| flow_hold_fast | >= 0 ns | 0.023 ns | fast Liberty | +0.023 ns | routed |
+| flow_setup_slow | >= 0 ns | 0.465 ns | slow Liberty | +0.465 ns | routed |
+| flow_hold_slow | >= 0 ns | 0.049 ns | slow Liberty | +0.049 ns | routed |
+| flow_setup_fast | >= 0 ns | 0.699 ns | fast Liberty | +0.699 ns | routed |
+| flow_hold_fast | >= 0 ns | 0.021 ns | fast Liberty | +0.021 ns | routed |
 | flow_derate | >= 5 % | 5 % early and late | - | 0 | routed |
 | flow_ref_clock | <= 3.3334 ns | 3.333 ns (300 MHz) | - | +0.0004 ns (0.012 %) | routed |
 | flow_div_clock | <= 1.6667 ns | 1.666 ns (600 MHz) | - | +0.0007 ns (0.042 %) | routed |
 | flow_route | 0 violations | 0 | - | met | routed |
-| reference_spur_tt | <= -35 dBc at tt | -43.86 dBc | tt | +8.86 dB (25.3 %) | schematic |
-| model_agreement_tt | <= 20 % at tt | 5.01 % | tt | +14.99 % (75.0 %) | model against schematic |
-| tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.824, 1.020 MHz | tt | +0.324 MHz (64.8 %) | model |
-| phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.1 deg | ff | +25.1 deg (45.7 %) | model |
-| cold_start_tt_ff | <= 5 us at tt, ff | 3.08, 3.73 us | ff | +1.27 us (25.4 %) | model |
-| jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.25 ps | ff | +1.75 ps (43.7 %) | estimate |
-| injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.235 % p-p) | tt | met | 2x wire |
+| reference_spur_tt | <= -35 dBc at tt | -44.79 dBc | tt | +9.79 dB (28.0 %) | schematic |
+| model_agreement_tt | <= 20 % at tt | 10.88 % | tt | +9.12 % (45.6 %) | model against schematic |
+| tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.824, 1.016 MHz (ff: run voided, below) | tt | +0.324 MHz (64.8 %) | model |
+| phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.2 deg (ff: run voided) | ff | +25.2 deg (45.9 %) | model |
+| cold_start_tt_ff | <= 5 us at tt, ff | 2.98, 3.57 us (ff: run voided) | ff | +1.43 us (28.7 %) | model |
+| jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.24 ps (ff: run voided) | ff | +1.76 ps (43.9 %) | estimate |
+| injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.193 % p-p) | tt | met | 2x wire |
+| lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 1.5 ps after the reference pin's, 15 and 17 edges a cycle; phase 0.75 % p-p, spur -47.05 dBc) | tt | missed | schematic |
+| lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.79 % p-p, spur -44.80 dBc) | tt | met | schematic |
 
-The tt loop takes 62 reference cycles in all (hold, acquisition to its turn, the code of 4 cycles
-before loaded, settled, the 32-cycle window, 12 after the step): docs/notes/loop-tt-cycles.md.
-Faults (tests/faults), each caught in CI 117d6df (faults PASS 4 of 4, 96 s): the band search's
+The tt loop takes 63 reference cycles in all (the hold of 12 at most, acquisition to its turn, the
+code of 4 cycles before loaded, settled 6 cycles later, the 32-cycle window, 12 after the step):
+docs/notes/loop-start-phase.md, loop-tt-cycles.md. Faults (tests/faults), each caught in CI 5c3f428
+(faults PASS 4 of 4, 130 s): the band search's
 comparison reversed, band_bank's bit 5 at bit 4's value (band check), the tail DAC's sense mirror
 at twice its ratio (DAC span check), a ring stage without wmult (wire-load check); details in
-docs/notes/readme-detail.md. Plots in docs/plots/ are drawn from CI 117d6df (`make
-plots-from-signoff`; each names its run in its title). Not run: noise in transient, mismatch in the
+docs/notes/readme-detail.md. Plots in docs/plots/: lock_tt, step_tt and phase_noise_by_source from
+CI 5c3f428 (the scripts of `make plots-from-signoff`; each names its run in its title), tuning_curves
+from CI 117d6df (the ring bench at tt -20 C gave none in CI 5c3f428). Not run: noise in transient, mismatch in the
 loop, supply steps, the 2x wire load's spur and power.
 
 ![lock transient at tt](docs/plots/lock_tt.png)
@@ -103,14 +111,15 @@ loop, supply steps, the 2x wire load's spur and power.
   and `CI CPU: N core-minutes`.
 - `make lock-tt`: the closed loop on transistors at tt alone (benches/loop.py in build/loop/tt); one
   progress line a reference cycle, every lock figure and its cost at the end, then
-  docs/plots/lock_tt.png and step_tt.png. 62 reference cycles: 28.1 core-minutes with the model's
-  blocks, beside a whole sign-off run (CI 117d6df's tt loop).
+  docs/plots/lock_tt.png and step_tt.png. 63 reference cycles: 31.1 core-minutes with the model's
+  blocks, beside a whole sign-off run (CI 5c3f428's tt loop).
 
 ## Tools the project needs
 - `signoff`, the machine's sign-off command (`signoff help`): runs every bench of
   signoff/ilcm.toml at every corner and judges the specification's rows. Its last line is the
-  verdict: only **SIGNOFF PASS** is signed off. In CI 117d6df it said **SIGNOFF OPEN**: every failure
-  is on signoff/pending, so it is not signed off.
+  verdict: only **SIGNOFF PASS** is signed off. In CI 5c3f428 it said **SIGNOFF FAIL** (the two
+  failures above, mended after it); with them mended every failure is on signoff/pending (SIGNOFF
+  OPEN expected, not run whole): not signed off.
 - ngspice 45 with the ASAP7 kit's OSDI BSIM-CMG models ($PDK_ROOT/asap7), d_cosim with Icarus
   Verilog 13 (ivlng) for the logic in the loop.
 - Icarus Verilog and Verilator; Python 3.11 with numpy, scipy, matplotlib and pytest (`make setup`,
@@ -184,4 +193,4 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - acq-fast-side: the frequency search can leave the ring beyond the hold range's fast side; a tt start there slipped.
 - model-hold-range: no row compares the model's hold range with the transistors' (design runs only).
 
-CI cost: 3948 s wall and 424.2 core-minutes in CI 117d6df (8 cores; the longest job the quadrature bench at ff, 52.6 core-minutes); 2931 s and 313.7 in the CI-style run of commit ea1741c, before the quadrature bench's new flow; CI's own run of commit 3deb363 took 6882 s (docs/notes/ci-time.md)
+CI cost: 5586 s wall and 537.4 core-minutes in CI 5c3f428 (8 cores; over the 90-minute aim: the start benches loop_far and loop_early, 38.7 and 32.8 core-minutes, run last, after every locked row's benches); 3948 s and 424.2 in CI 117d6df; 2931 s and 313.7 in the CI-style run of commit ea1741c, before the quadrature bench's new flow; CI's own run of commit 3deb363 took 6882 s (docs/notes/ci-time.md)

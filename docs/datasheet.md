@@ -60,7 +60,7 @@ Every figure is from the CI-style run of commit 117d6df, in the view named besid
 | row | about | limit | unit | tt | ss | ff | worst margin | view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | lock_tt | the closed loop on transistors reaches and holds lock at the typical corner | >= 1 | - | 1 | - | - | +0 (+0 %) at tt | schematic (netlist: schematic) | met |
-| lock | the closed loop on transistors reaches and holds lock at every corner | >= 1 | - | 1 | 0 | 0 | -1 (-100 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "met at tt with start 508" |
+| lock | the closed loop on transistors reaches and holds lock at every corner | >= 1 | - | 1 | 0 | 0 | -1 (-100 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "met at tt" |
 | reference_spur | largest reference spur (fref and its harmonics) on the I output, locked loop on transistors | <= -35 | dBc | -43.8631 | -21.2593 | -21.9889 | -13.7407 dBc (-39.3 %) at ss | schematic (netlist: schematic) | missed at ss, ff; pending: "met at tt" |
 | power | supply power of all analog blocks, locked at 4 GHz, transistors | <= 10 | mW | 3.54568 | - | - | +6.45432 mW (+64.5 %) at tt | schematic (netlist: schematic) | met |
 | model_agreement | largest difference between model and transistors in the output phase response to a reference phase step, as a share of the step | <= 20 | % | not measured | not measured | not measured | no figure | schematic | not measured; pending: "met at tt" |
@@ -189,9 +189,9 @@ Devices are silent in ngspice's transient and ngspice has no periodic noise anal
 
 The pending list at the time of writing, each key with its reason's first part, asides left out (the whole reasons are on the list, signoff/pending):
 
-- `ilcm:spec:lock`: met at tt with start 508
-- `ilcm:spec:reference_spur`: met at tt, missed at ss and ff. Cause: as lock. Next: as lock. Note: docs/notes/loop-tt-cycles.md
-- `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff: neither run reached its step with a lock. Next: lock at ss and ff. Note: docs/notes/model-agreement.md
+- `ilcm:spec:lock`: met at tt
+- `ilcm:spec:reference_spur`: met at tt and ff, missed at ss, CI-style run of commit 5c3f428. Next: the injection redesign for ss
+- `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff. Next: lock at ss, the ff step model's convergence. Note: docs/notes/model-agreement.md
 - `ilcm:spec:quadrature_spacing`: missed: locked seeds tt 20, ss 13, ff 19 of 32
 - `ilcm:spec:duty_cycle`: missed: worst locked seed tt 3.08 %, ss 5.04 %, ff 2.65 %
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff, the model bench fails at ss: 0.808 and 1.110 MHz against 0.5 to 2 MHz. Cause: at ss the injection's early side barely pulls, so the beta fit fails. Next: a pulse_gen that tracks the ...
@@ -208,7 +208,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `inj-block-confirm`: open: the block bench confirms its null one code each side of its line's null, too tight where e_off bends: on the ss trim candidate codes 57 and 60 decided alike, the line's null 58.6, so the ...
 - `ring-start-creep`: open: the loop, power, model, wire2x and quadrature decks start the ring steady, the ring bench's sweeps do not. Operating points with the ring's nodes held solve by chance: wire2x now gives every ...
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma
-- `bench-cost`: missed aim of about 200 core-minutes: 424.2 core-minutes and 3948 s on 8 cores in the CI-style run of commit 117d6df
+- `bench-cost`: missed both aims: 537.4 core-minutes and 5586 s on 8 cores in the CI-style run of commit 5c3f428, past 90 minutes: the start benches loop_far and loop_early run after every locked row's benches ...
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' 200 for a jitter figure: at 150 the ff injection run stopped on 'Timestep too small'
 - `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not "no static current"
 - `model-bench-free-deck`: open: the model bench's and step model's free-running decks hold the injection switch's gate at vss with a 6-fin inverter standing for pulse_gen's output stage, drive static pins from ideal sources ...
@@ -219,3 +219,4 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `cold-start-worst`: missed: the sequencer's worst case, the frequency search's longest, gives about 5.4 us at 200 MHz, beyond 5 us
 - `acq-fast-side`: open: an equal count over 128 cycles leaves the free ring up to 0.39 % fast, beyond the hold range's fast side
 - `model-hold-range`: open: no row compares the model's hold range with the transistors'. At tt the model bench's bounds, 0.465 % slow and 0.139 % fast, lie inside the loop deck's fixed-code brackets. Next: a hold check ...
+- `ilcm:spec:lock_tt_far_start`: missed: from code 477 the loop locked at lock point A, whose clk_i edge lay 1.5 ps after the reference pin's at code 518: 15 and 17 edges a cycle
