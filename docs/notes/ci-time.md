@@ -391,3 +391,10 @@ ending about 63 minutes in. Every figure of values.csv is that of the run of com
 its fourth digit (the dummies' junction fields of bbpd_in) but the flow's slacks (the calibration's
 successive approximation: 4435 cells against 4167). Inside the 90-minute aim; the 200 core-minute
 aim stays missed.
+
+## The start benches (CI-style run of commit 5c3f428)
+5586 s and 537.4 core-minutes on 8 cores, past the 90-minute aim: the sign-off queues the benches of
+the project's own rows (loop_far and loop_early at tt, 38.7 and 32.8 core-minutes) after every
+locked row's bench, so they started at about 53 minutes, beside the last quadrature and wire2x runs,
+and ended the run. Next: cheaper start runs (no step response: the rows need only the window), or
+the starts inside the loop bench's own tt run.

@@ -74,7 +74,17 @@ An ideal source with 1 kohm in series gave the same as the inverters.
   (benches/loop.py START_VARIANTS).
 - The loop holds 520 to 522 with the steering switches, 513 before: the turn-on dumps had pushed
   the ring's mean frequency up by about 0.09 %, which the tracking made up.
-- The sign-off run's figures: README rows lock_tt, lock_tt_early_start, lock_tt_far_start.
+- The aimed preset from the same tree (start 0.26 late of A, as the preset was aimed then) locked
+  at A with its clk_i edge 1.85 ps after the reference pin's at code 516: 15 and 17 edges a cycle
+  (counts_ok 0). The presets now aim at B, whose edge lies half a period away (benches/loop.py).
+  From B's aim the phase still moved 5.1 ps four cycles before the window (settle index 17, window
+  at 20): the bench's settled flag now waits 6 cycles after the load (TRK_MIN).
+- The CI-style run of commit 5c3f428 (schematic, tt): lock_tt 1 (lock point B, phase 0.78 % p-p,
+  spur -44.79 dBc, step error 10.88 %, 31.1 core-minutes); lock_tt_early_start 1 (the first 4
+  decisions early, B, 0.79 % p-p, -44.80 dBc, 32.8); lock_tt_far_start 0: from B's aim at 477
+  the ring went to A, whose edge lay 1.5 ps after the pin's at 518 (15 and 17 edges; 0.75 % p-p,
+  -47.05 dBc, 38.7). At ss and ff every window condition held (1.20 and 0.73 % p-p) but the
+  start's distance (0.12 and 0.24 of a period from the lock reached); ff's spur -36.74 dBc.
 
 ## Cost
 The loop_early bench at tt: one transistor run of up to 90 cycles, about 30 core-minutes beside a
