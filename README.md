@@ -53,9 +53,9 @@ docs/margins.md.
 | reference_spur | <= -35 dBc | tt -44.79, ss -25.32, ff -36.74 dBc | ss | -9.68 dB (-27.7 %) | schematic |
 | power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic |
 | model_agreement | <= 20 % | tt 10.88 % (k = 0 to 10); ss, ff not measured (ss: no step; ff: its step model stopped) | ss, ff | tt +9.12 % (45.6 %) | model against schematic |
-| range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz; tt -20 C: no figure (no operating point, mended after the run) | ff 105 C | +0.172 GHz (5.4 %) | schematic |
-| range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz; tt -20 C: no figure | ss 105 C | +1.474 GHz (30.7 %) | schematic |
-| band_overlap | >= 10 %, -20 and 105 C | 60.0 %; tt -20 C: no figure | ss -20 C | +50.0 % (500 %) | schematic |
+| range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz; tt -20 C: no figure (no operating point; with the nodeset after the run, standalone: 2.183 GHz) | ff 105 C | +0.172 GHz (5.4 %) | schematic |
+| range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz; tt -20 C: no figure (standalone after: 8.696 GHz) | ss 105 C | +1.474 GHz (30.7 %) | schematic |
+| band_overlap | >= 10 %, -20 and 105 C | 60.0 %; tt -20 C: no figure (standalone after: 63.3 %) | ss -20 C | +50.0 % (500 %) | schematic |
 | quadrature_spacing | <= 3 ps, worst of 32 seeds | no figure: seeds fail at every corner (tt 22, ss 16, ff 15 of 32 lock) | every corner | missed | schematic, mismatch |
 | duty_cycle | <= 3 %, worst of 32 seeds | no figure (the quadrature bench's runs) | every corner | missed | schematic, mismatch |
 | tracking_bandwidth | 0.5 to 2 MHz | tt 0.824, ff 1.016 MHz; ss: bench fails (beta fit) | ss | tt +0.324 MHz (64.8 %) | model |
