@@ -38,7 +38,9 @@ the plots from it; docs/datasheet.md is still CI 117d6df's (pending datasheet). 
 SIGNOFF FAIL: the ring bench at tt -20 C found no operating point (the range rows) and the model
 bench's ff run was voided for quoting ngspice's message of a hold-range run it then replaced (the
 rows *_tt_ff); both mended in the commits after it (a nodeset for the DAC's dump node, checked on
-that deck; the message no longer quoted), which no whole run has covered. Views: schematic (hand-written transistor netlists with
+that deck standalone; the message no longer quoted, checked by `signoff sim signoff/ilcm.toml model
+--corner ff` on the tree of commit 6c7b5ef: every ff row of the model met, 1.016 MHz, 80.2 deg,
+3.57 us, 2.24 ps), which no whole run has covered. Views: schematic (hand-written transistor netlists with
 junction areas and 0.15 fF estimated wire load a net; no layout), model (fed by schematic block
 runs), estimate (sensitivities and .noise device noise: random jitter is never simulated here),
 2x wire (every wire load doubled), logic (RTL on the model), Icarus, routed (the logic's routed and
