@@ -96,5 +96,5 @@ module ilcm_edge_count #(
     return b;
   endfunction
   assign count = gray2bin(gray_r);
-  assign count_h = gray2bin(gray_r) + gray2bin(grayf_r);
+  assign count_h = count + gray2bin(grayf_r);
 endmodule

@@ -529,17 +529,17 @@ module ilcm_seq
               measuring <= 1'b0;
               tmr <= '0;
               if (f_sh != '0) f_sh <= f_sh - 1'b1;
-              // from presets, while the bracket is still open on the side the code moves to, the
-              // next trial is f_g away (f_g doubling: a preset near the target stays near it);
-              // else the middle of the bracket
               // a bracket closed on both sides by sure readings and at most FREQ_END codes wide ends
-              // the search at its middle (the target within FREQ_END / 2 codes)
+              // the search at its middle (the target within FREQ_END / 2 codes); else, from presets
+              // while the bracket is still open on the side the code moves to, the next trial is f_g
+              // away (f_g doubling: a preset near the target stays near it); else the bracket's middle
               f_g <= f_g << 1;
               if (f_slow) begin
                 f_lo <= {1'b0, preset} + 1'b1;
                 if ({1'b0, preset} + 1'b1 >= f_hi) freq_end(f_hi == (ND + 1)'(1 << ND), 1'b0);
                 else if (f_hi != (ND + 1)'(1 << ND) && f_hi - {1'b0, preset} - 1'b1 <= (ND + 1)'(FREQ_END))
-                  freq_done(f_mid_lo); else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
+                  freq_done(f_mid_lo);
+                else if (f_gal && f_hi == (ND + 1)'(1 << ND) && {1'b0, preset} + f_g < f_hi)
                   preset <= preset + f_g[ND-1:0];
                 else begin
                   f_gal <= 1'b0;
@@ -549,7 +549,8 @@ module ilcm_seq
                 f_hi <= {1'b0, preset};
                 if (f_lo >= {1'b0, preset}) freq_end(preset == '0, 1'b1);
                 else if (f_lo != '0 && {1'b0, preset} - f_lo <= (ND + 1)'(FREQ_END))
-                  freq_done(f_mid_hi); else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
+                  freq_done(f_mid_hi);
+                else if (f_gal && f_lo == '0 && {1'b0, preset} >= f_g)
                   preset <= preset - f_g[ND-1:0];
                 else begin
                   f_gal <= 1'b0;
