@@ -7,7 +7,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt lock-start plots-from-signoff ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
+.PHONY: setup test datasheet-check unit rtl-test signoff lock-tt lock-start lock-seq plots-from-signoff ring model inj-block quadrature quadrature-sensitivity slips block datasheet selftest selftest-short power standby clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -64,6 +64,12 @@ lock-tt: setup
 # START=early (the first edge on the lock point's early side); build/loop/tt_START
 lock-start: setup
 	$(PYTHON) benches/loop.py tt --start $(or $(START),far)
+
+# The closed loop on transistors with the product's whole logic from presets at one start phase
+# (benches/loop_seq.py PHASES; build/loop_seq/CORNER_PHASE): the rows lock_tt_seq_a and _b, which the
+# sign-off takes from the loop bench's tt run (it starts both phases beside its transient)
+lock-seq: setup
+	$(PYTHON) benches/loop_seq.py $(or $(CORNER),tt) --phase $(or $(PHASE),a)
 
 # One bench at one corner, standalone, while designing (build/ring/CORNER_TEMP, build/model_bench/CORNER)
 ring: setup

@@ -568,6 +568,72 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
     return "\n".join(lines) + "\n", step_ps, step_s, t_stop
 
 
+SEQ_JOBS = []  # the loop_seq runs this process started (start_seq_runs)
+
+
+def seq_runs_wanted(corner, name=None, environ=None):
+    """The start phases of benches/loop_seq.py (the product's whole logic on this macro) that this
+    run starts beside its own transient: under the sign-off, at tt from the preset (no start variant),
+    every phase of loop_seq.PHASES there; standalone only with LOOP_WITH_SEQ=1."""
+    import loop_seq
+    environ = os.environ if environ is None else environ
+    if name is not None or corner not in loop_seq.PHASES:
+        return []
+    if not environ.get("SIGNOFF_DIR") and environ.get("LOOP_WITH_SEQ") != "1":
+        return []
+    return sorted(loop_seq.PHASES[corner])
+
+
+def start_seq_runs(run, corner, env):
+    """Each wanted phase of benches/loop_seq.py as its own process (one ngspice thread each) in its
+    own folder run/seq_PHASE, started before this run's transient so that they run beside it (the
+    sign-off starts the rows' runs in the order of the rows, and this bench's rows come first: the
+    two runs, the longest of CI, start at once). Returns [(phase, process, log path)]."""
+    jobs = []
+    for phase in seq_runs_wanted(corner, start_name()):
+        if os.environ.get("SIGNOFF_DIR"):
+            folder = run / f"seq_{phase}"
+            e = dict(env, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
+        else:  # standalone: loop_seq.py's own folder, build/loop_seq/CORNER_PHASE_loop (and LOOP_RUN_SUFFIX)
+            tag = "_loop" + re.sub(r"[^a-z0-9_]", "", os.environ.get("LOOP_RUN_SUFFIX", "").lower())
+            folder = ROOT / "build" / "loop_seq" / f"{corner}_{phase}{tag}"
+            e = {k: v for k, v in env.items() if not k.startswith("SIGNOFF_")} | {"LOOP_SEQ_SUFFIX": tag}
+        folder.mkdir(parents=True, exist_ok=True)
+        log = folder / "bench.log"
+        with open(log, "w") as out:
+            proc = subprocess.Popen([sys.executable, str(HERE / "loop_seq.py"), corner, "--phase", phase], cwd=ROOT, env=e,
+                                    stdout=out, stderr=subprocess.STDOUT)
+        jobs.append((phase, proc, log))
+    SEQ_JOBS.extend(jobs)
+    return jobs
+
+
+def finish_seq_runs(jobs):
+    """Waits for the runs of start_seq_runs and returns their figures, each named seq_PHASE_NAME
+    (the rows lock_tt_seq_PHASE read seq_PHASE_locked_seq). A run that failed gives no figures (its
+    row then has none and fails) and its last lines go to stderr."""
+    figures = {}
+    for phase, proc, log in jobs:
+        code = proc.wait()
+        text = log.read_text(errors="replace")
+        if code:
+            tail = "\n".join(text.splitlines()[-6:])
+            print(f"loop bench: the loop_seq run at start phase {phase} failed (exit {code}):\n{tail}", file=sys.stderr)
+            continue
+        for line in text.splitlines():  # the numeric figures (its words stay in its log)
+            match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line.strip())
+            if match:
+                try:
+                    value = int(match[2])
+                except ValueError:
+                    try:
+                        value = float(match[2])
+                    except ValueError:
+                        continue
+                figures[f"seq_{phase}_{match[1]}"] = value
+    return figures
+
+
 def check_log(run, returncode):
     """Fails unless the transient ran to its end or to the logic's done flag. ngspice reports the
     stop on the done flag ("condition met") and then, as the reason of the interrupt, "Too many
@@ -643,6 +709,7 @@ def main():
     blocks_job = None if (after_only or no_model) else pool.submit(
         step_model.measure_step_blocks, run, header, netlist, vdd, fref, dict(env, RUN_NICE=BLOCKS_NICE),
         preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
+    seq_jobs = start_seq_runs(run, corner, env)
     first_edge_ps, free_period = None, None
     free_ns = preset.get("free_ns", FREE_NS)
     if "lock_delay_ps" in preset:
@@ -716,6 +783,7 @@ def main():
                 "free_period_ps": None if free_period is None else free_period * 1e12}
     trace |= {"figures": figures, "preset": preset, "corner": corner, "deck": str(deck.relative_to(ROOT)) if deck.is_relative_to(ROOT) else str(deck),
               "max_step_ps": step_ps}
+    figures |= finish_seq_runs(seq_jobs)
     (run / "loop.json").write_text(json.dumps(trace, indent=1))
     if not figures["done"]:
         print(f"loop bench: the run reached its hard maximum of {preset.get('max_cycles', MAX_CYCLES)} reference cycles without "
@@ -736,3 +804,7 @@ if __name__ == "__main__":
     except (BenchError, m.MeasureError, FileNotFoundError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:  # a loop_seq run still going when this bench fails is stopped with it
+        for _phase, _proc, _log in SEQ_JOBS:
+            if _proc.poll() is None:
+                _proc.kill()

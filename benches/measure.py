@@ -344,6 +344,62 @@ def lock_verdict(ref_edges, clk_edges, codes, n_ratio=16, cycles=32, end=None, p
                       "dac_start": start_dac, "start_phase_ui": start_phase}
 
 
+def seq_lock_verdict(ref_edges, clk_edges, codes, states, lock, n_ratio=16, cycles=32, acq_state=4,
+                     locked_state=6, **criterion):
+    """The lock criterion of a run with the product's sequencer, judged after its lock flag.
+    states[k], lock[k], codes[k]: the sequencer's state, the lock flag and the DAC code over
+    reference cycle k (ref_edges[k] to ref_edges[k + 1]; codes one a reference edge, as lock_verdict
+    takes them). The run starts where acquisition first
+    starts (first_acq: the first cycle in state acq_state; the injection's first pulse is the edge
+    that ends it), so the start's code and phase are those of that cycle's first edge, before any
+    pulse. The window is the `cycles` cycles after the cycle in which the flag first reads high
+    (flag). Figures: acq_entries (cycles in acq_state whose previous cycle was not), first_acq,
+    flag (None: never), held (the flag high and the state locked_state in every cycle from the flag
+    to the window's end), and lock_verdict's conditions over cycles first_acq .. the window's end
+    (criterion: its tolerances). locked_seq = 1 only when lock_verdict's locked, held and a single
+    entry into acquisition (no re-entry) all hold. A run that ends before the window, or that has
+    no acquisition or no flag, gives locked_seq 0 with the reason; inputs of unequal or too short
+    length fail."""
+    ref_edges = np.asarray(ref_edges, float)
+    states = np.asarray(states, int)
+    lock = np.asarray(lock, int)
+    codes = np.asarray(codes, float)
+    n = ref_edges.size - 1
+    if n < 1 or states.size < n or lock.size < n or codes.size != ref_edges.size:
+        raise MeasureError(f"seq_lock_verdict: {n} cycles, {states.size} states, {lock.size} flags, "
+                           f"{codes.size} codes (one a reference edge)")
+    if np.any((lock != 0) & (lock != 1)):
+        raise MeasureError("seq_lock_verdict: a lock flag that is neither 0 nor 1")
+    states, lock = states[:n], lock[:n]
+    in_acq = states == acq_state
+    entries = int(np.sum(in_acq & np.concatenate([[True], ~in_acq[:-1]])))
+    out = {"acq_entries": entries, "first_acq": None, "flag": None, "held": 0, "locked_seq": 0}
+    if entries == 0:
+        return out | {"reason": "no acquisition"}
+    first = int(np.flatnonzero(in_acq)[0])
+    out["first_acq"] = first
+    flags = np.flatnonzero(lock[first:] == 1)
+    if flags.size == 0:
+        return out | {"reason": "no lock flag"}
+    flag = first + int(flags[0])
+    out["flag"] = flag
+    end = flag + 1 + cycles  # the window's last edge
+    if end > n:
+        return out | {"reason": f"the run ended {end - n} cycles before the window's end"}
+    out["held"] = int(np.all(lock[flag:end] == 1) and np.all(states[flag:end] == locked_state))
+    v = lock_verdict(ref_edges[first:end + 1], clk_edges, codes[first:end + 1], n_ratio=n_ratio, cycles=cycles,
+                     end=end - first, **criterion)
+    out |= {k: v[k] for k in ("counts_ok", "phase_ok", "code_ok", "start_dac_ok", "start_phase_ok",
+                              "settled_before_window", "locked", "dac_start", "start_phase_ui", "settle_index")}
+    out["lock"] = v["lock"]
+    out["phase_ui"] = v["phase_ui"]
+    out["locked_seq"] = int(v["locked"] == 1 and out["held"] == 1 and entries == 1)
+    if not out["locked_seq"]:
+        out["reason"] = ("re-entered acquisition" if entries > 1 else "the flag did not hold" if not out["held"]
+                         else "the lock criterion")
+    return out
+
+
 def mean_power(time, volts, amps, t0, t1):
     """Mean of volts * amps over [t0, t1] by the trapezoid rule (W). amps: current out of the
     supply's positive terminal into the circuit (positive when the circuit draws)."""

@@ -90,6 +90,8 @@ docs/margins.md.
 | injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.193 % p-p) | tt | met | 2x wire |
 | lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 1.5 ps after the reference pin's, 15 and 17 edges a cycle; phase 0.75 % p-p, spur -47.05 dBc) | tt | missed | schematic |
 | lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.79 % p-p, spur -44.80 dBc) | tt | met | schematic |
+| lock_tt_seq_a | locked_seq = 1 at tt | 0 (the product's logic, preset mode: 4 entries into acquisition in 249 cycles, no lock flag; standalone run, the logic of commit 0495bbc) | tt | missed | schematic |
+| lock_tt_seq_b | locked_seq = 1 at tt | 0 (the same at BIAS_WAIT 11: 4 entries, no lock flag) | tt | missed | schematic |
 
 The tt loop takes 63 reference cycles in all (the hold of 12 at most, acquisition to its turn, the
 code of 4 cycles before loaded, settled 6 cycles later, the 32-cycle window, 12 after the step):

@@ -220,3 +220,5 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `acq-fast-side`: open: an equal count over 128 cycles leaves the free ring up to 0.39 % fast, beyond the hold range's fast side
 - `model-hold-range`: open: no row compares the model's hold range with the transistors'. At tt the model bench's bounds, 0.465 % slow and 0.139 % fast, lie inside the loop deck's fixed-code brackets. Next: a hold check ...
 - `ilcm:spec:lock_tt_far_start`: missed: from code 477 the loop locked at lock point A, whose clk_i edge lay 1.5 ps after the reference pin's at code 518: 15 and 17 edges a cycle
+- `ilcm:spec:lock_tt_seq_a`: missed: 4 entries into acquisition in 249 cycles, no lock flag
+- `ilcm:spec:lock_tt_seq_b`: missed: 4 entries into acquisition in 249 cycles, no lock flag
