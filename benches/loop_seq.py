@@ -11,16 +11,18 @@ register script writes what a user writes before a start from presets. Every pin
 (benches/selftest.py's deck parts). The run starts from cold as the product does: the operating point
 has the logic in reset (en, den, inj_en low, band 32, code 512, trim 16) and the ring off; 1 fC charge
 kicks into stage 0's output every ns until the bias wait ends stand for the noise that starts a real
-ring (devices are silent in a transient). The start phases (PHASES) differ in BIAS_WAIT: the ring
-starts with en on a reference edge and runs at the reset band through the bias wait, slower than
-16 fref, so a cycle more of it moves the ring's phase at the start of acquisition.
+ring (devices are silent in a transient). The start phases (PHASES) differ in a step of the
+reference's phase in the bias wait (the reference later by ref_step_ps from edge REF_STEP_EDGE + 1
+on, injection off and no count running), which moves the free ring's phase against the reference
+by as much: acquisition starts from that phase (PHASE_BASIS: each aimed a quarter period or more
+from a lock point, on that point's larger, late side).
 
 The registers (benches/loop_seq_cosim.sv's script; docs/registers.md): CTRL = start, relock and
 preset (cal_en off: the calibration starts only after a lock flag and takes about 112 us, the
 model's); BAND_SET, DAC_SET and TRIM_SET the loop bench's preset at the corner (benches/loop.py
 PRESETS: tt band 26, code 508, trim 16); BIAS_WAIT and SRCH_WIN shortened for the run's cost:
-- BIAS_WAIT = 10 (phase a) or 11 (phase b) at 250 MHz (40 or 44 ns): the model bench measured the
-  bias settling to 1 % of the period 31.7 ns after en at tt (schematic; benches/selftest.py's figures);
+- BIAS_WAIT = 10 at 250 MHz (40 ns): the model bench measured the bias settling to 1 % of the period
+  31.7 ns after en at tt (schematic; benches/selftest.py's figures);
 - SRCH_WIN = 8: the frequency search's windows 8, 16 and 32 cycles (1/64 of f at the longest) in place
   of 32, 64 and 128 (1/256): from the preset, 0.09 % below 16 fref in this deck (code_16fref 517.65),
   the count reads equal at 32 cycles and acquisition starts FREQ_SHIFT = 12 codes below it; the
@@ -29,7 +31,9 @@ Acquisition, its hand-over, tracking, the lock detector and the flag run at thei
 
 Length: the logic's done flag rises when the lock pin has been high for DONE_CYCLES = 34 edges in a
 row (the 32-cycle window after the flag and two more), and ngspice stops on it; the hard maximum is
-MAX_CYCLES reference cycles by count (a run that reaches it raised no held flag).
+MAX_CYCLES reference cycles by count (a run that reaches it raised no held flag). A run that locks
+takes about 240 to 280 cycles: 70 to 80 core-minutes at tt on a loaded machine
+(docs/notes/loop-handover-lag.md).
 
 Figures (benches/measure.py seq_lock_verdict, from the pins and the logic's trace): locked_seq, the
 row's figure, 1 only when the lock flag rose, stayed high with the state LOCKED through the 32
@@ -38,8 +42,9 @@ edges each cycle, phase within 2 % of a period peak to peak, code within +/-2 LS
 cycles before), the start (the first cycle of acquisition, before the first pulse) lies at least
 4 LSB and a quarter period from the lock reached, and acquisition was entered once (acq_entries 1:
 no re-entry). Also: flag_cycle and lock_ns (from the first reference edge), first_acq_cycle,
-dac_start, dac_final, start_phase_ui, phase_pp_pct, counts_min and counts_max, spur_dbc and
-power_mw over the window, the state sequence, and the cost.
+start_delay_ps (the ref pin's edge to the next rising clk_i edge at acquisition's first edge: the
+start phase before any lock is measured), dac_start, dac_final, start_phase_ui, phase_pp_pct,
+counts_min and counts_max, spur_dbc and power_mw over the window, the state sequence, and the cost.
 
 Not run here: noise, mismatch, the calibration (cal_en), other corners; the loop bench (benches/loop.py)
 judges lock, spur, power and the step at every corner with the co-simulation top ilcm_loop_core.
@@ -72,14 +77,26 @@ CTRL = (1 << 0) | (1 << 2) | (1 << 3)   # CTRL.start, CTRL.relock, CTRL.preset (
 SRCH_WIN = 8
 WINDOW = 32
 DONE_CYCLES = WINDOW + 2
-# Start phases: the ring starts with en (a reference edge) and runs at the reset band (32, slower
-# than 16 fref) through BIAS, so each cycle of BIAS_WAIT more moves its phase at the start of
-# acquisition; the kicks' offset (ps) moves it by their timing
-PHASES = {"tt": {"a": {"bias_wait": 10, "kick_offset_ps": 0.0}, "b": {"bias_wait": 11, "kick_offset_ps": 0.0}}}
-# Hard maximum by count: the script and reset 9, OFF 1, BIAS 12, FREQ from the preset 34 (SETTLE 2 and
-# the windows 8 + 8 + 16), acquisition (hold 12, the slew of about 20 LSB and the hand-over, about 45),
-# TRK's LK_GOOD = 3 windows (98), the 34 cycles after the flag: about 233, with a margin of 17
-MAX_CYCLES = 250
+# Start phases: the reference steps later by ref_step_ps at reference edge REF_STEP_EDGE, in the
+# bias wait (injection off, no count running), which moves the free ring's phase against it by as
+# much, and so the phase from which acquisition starts (PHASE_BASIS has the aim)
+REF_STEP_EDGE = 15
+PHASES = {"tt": {"a": {"bias_wait": 10, "ref_step_ps": 197.4}, "b": {"bias_wait": 10, "ref_step_ps": 74.4}}}
+# The aim (tests/test_loop_seq.py checks PHASES against it): start_delay_ps, the delay from the ref
+# pin's edge to the next rising clk_i edge at acquisition's first edge with no step (this bench at
+# BIAS_WAIT 10 on the logic before the two-pair hand-over, tree of commit 0495bbc: 149.35 ps; the
+# path to that edge has no logic that the hand-over changed); lock_b_ps, lock point B's delay from
+# the ref pin (the loop bench's tt run from its preset with this logic, standalone: 132.15 ps at
+# code 514), lock point A half a period before it; each phase aimed target_ui output periods late
+# of its lock point, on the side where that point's basin reaches farther (about 0.31 for B, 0.30
+# for A: benches/loop.py's preset notes)
+PHASE_BASIS = {"tt": {"start_delay_ps": 149.35, "lock_b_ps": 132.15,
+                      "a": {"lock_point": "B", "target_ui": 0.28}, "b": {"lock_point": "A", "target_ui": 0.28}}}
+# Hard maximum by count: the script and reset 9, OFF 1, BIAS 11, FREQ from the preset 35 (SETTLE 2 and
+# the windows 8 + 8 + 16), acquisition (hold 12, the slews and the hand-over's five turns, 60 to 90:
+# 80 in a run whose pull-in slewed the wrong way first), TRK's LK_GOOD = 3 windows (98), the 34
+# cycles after the flag: about 245 to 280, with a margin of 30
+MAX_CYCLES = 310
 KICK_DQ, KICK_WIDTH, KICK_EVERY = 1e-15, 4e-12, 1e-9
 STATE_NAMES = {0: "OFF", 1: "BIAS", 2: "BAND", 3: "FINE", 4: "ACQ", 5: "TRK", 6: "LOCKED", 7: "CAL_SET",
                8: "CAL_AVG", 9: "CAL_CNT", 10: "FAIL", 11: "FREQ"}
@@ -116,6 +133,17 @@ def suffix():
     if os.environ.get("SIGNOFF_DIR"):
         return ""
     return re.sub(r"[^a-z0-9_]", "", os.environ.get("LOOP_SEQ_SUFFIX", "").lower())
+
+
+def aimed_ui(corner, phase, phases=None, basis=None, fref=250e6):
+    """A phase's start, in output periods late of its lock point, from PHASE_BASIS and its step."""
+    phases = PHASES if phases is None else phases
+    basis = PHASE_BASIS if basis is None else basis
+    t_out = 1e12 / (16 * fref)
+    b = basis[corner]
+    lock = b["lock_b_ps"] - (0.5 * t_out if b[phase]["lock_point"] == "A" else 0.0)
+    d = (b["start_delay_ps"] - phases[corner][phase]["ref_step_ps"] - lock) / t_out
+    return d - round(d)
 
 
 def parse_trace(text):
@@ -181,16 +209,37 @@ def build_logic(run, name, corner, phase, preset):
     return loop.install_cosim(run, name)
 
 
-def kick_lines(t_start, t_end, offset):
+def kick_lines(t_start, t_end):
     pts = ["0 0"]
-    tk = t_start + offset
+    tk = t_start
     while tk < t_end:
         pts += [f"{(tk - KICK_WIDTH / 2) * 1e12:.3f}p 0", f"{tk * 1e12:.3f}p {2 * KICK_DQ / KICK_WIDTH:.6e}",
                 f"{(tk + KICK_WIDTH / 2) * 1e12:.3f}p 0"]
         tk += KICK_EVERY
     return ["* charge kicks of 1 fC into stage 0's output every ns until the bias wait ends (bench",
-            "* stimulus standing for the noise that starts a real ring: devices are silent in a transient);",
-            f"* their offset, {offset * 1e12:g} ps, sets the ring's phase", f"Ikick 0 xip.p0 pwl({' '.join(pts)})"]
+            "* stimulus standing for the noise that starts a real ring: devices are silent in a transient)",
+            f"Ikick 0 xip.p0 pwl({' '.join(pts)})"]
+
+
+def ref_lines(fref, step_ps, step_edge=REF_STEP_EDGE):
+    """The reference: two sources with 18 ps edges, the second later by step_ps, blended by a bench
+    select that moves from the first to the second while both are high after edge step_edge (so
+    the blend makes no edge of its own: the reference period that ends at edge step_edge + 1 is
+    longer by step_ps), then two kit INVx2 into the IP's ref pin (as the loop bench's)."""
+    t_ref = 1 / fref
+    if not 0.0 <= step_ps < 0.4 * t_ref * 1e12:
+        raise BenchError(f"ref_step_ps {step_ps} outside 0 to 0.4 of a reference period")
+    width = t_ref / 2 * 1e12 - 18
+    t_sel = st.REF_DELAY_PS + step_edge * t_ref * 1e12 + step_ps + 40.0  # both sources high here
+    return ["* the reference: two sources with 18 ps edges, the second later by the start phase's step;",
+            "* the bench's source moves from the first to the second while both are high, then two kit",
+            "* inverters into the IP's ref pin",
+            f"Vra refa 0 pulse(0 {{vdd}} {st.REF_DELAY_PS}p 18p 18p {width:.3f}p {t_ref * 1e12:.3f}p)",
+            f"Vrb refs 0 pulse(0 {{vdd}} {st.REF_DELAY_PS + step_ps:.3f}p 18p 18p {width:.3f}p {t_ref * 1e12:.3f}p)",
+            f"Vsel sel 0 pwl(0 0 {t_sel:.3f}p 0 {t_sel + 20:.3f}p 1)",
+            "Bmx refm 0 V = v(refa) + (v(refs) - v(refa)) * v(sel)",
+            "Xr1 0 vddd refm refb INVx2_ASAP7_75t_L", "Xr2 0 vddd refb ref INVx2_ASAP7_75t_L",
+            "Cw_refm refm 0 {cwire*cscale}", "Cw_refb refb 0 {cwire*cscale}", "Cw_ref ref 0 {cwire*cscale}"]
 
 
 def deck_text(run, header, netlist, model_file, model_name, vdd, fref, corner, phase, t_stop, step_ps):
@@ -204,13 +253,12 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, corner, p
             "v(l_done)"] + [f"v({p})" for p in pins]
     # the kicks end with BIAS: the script and reset (9 edges), OFF (1) and BIAS_WAIT + 1
     kicks_end = st.REF_DELAY_PS * 1e-12 + (11 + PHASES[corner][phase]["bias_wait"]) * t_ref
-    offset = PHASES[corner][phase]["kick_offset_ps"] * 1e-12
     lines = [f"* loop_seq deck (generated by benches/loop_seq.py): corner {corner}, start phase {phase}, "
              f"fref {fref:g} Hz, at most {MAX_CYCLES} reference cycles",
-             *loop.macro_head(run, header, netlist, model_file), *st._ref_lines(fref),
+             *loop.macro_head(run, header, netlist, model_file), *ref_lines(fref, PHASES[corner][phase]["ref_step_ps"]),
              f"xip vdda 0 ref ibias en den inj_en {' '.join(pins[3:3 + NB])} {' '.join(pins[3 + NB:3 + NB + ND])} "
              f"{' '.join(pins[3 + NB + ND:])} clk_i clk_q clk_ib clk_qb div8 bb {' '.join(loop.DCD)} ilcm_analog wmult=1",
-             *st._pin_lines(pins), *loop.macro_loads(), *kick_lines(1e-9, kicks_end, offset),
+             *st._pin_lines(pins), *loop.macro_loads(), *kick_lines(1e-9, kicks_end),
              "* reset: released before the first reference edge (a logic input only: no analog pin)",
              f"Vrst rst_l 0 pwl(0 0 {st.RST_RELEASE_PS}p 0 {st.RST_RELEASE_PS + 18}p {{vdd}})",
              ".model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
@@ -243,16 +291,16 @@ def measure(run, rows, vdd, fref, window=WINDOW):
         raise m.MeasureError(f"measure: the waveforms lack {', '.join(missing)}")
     t, t_ref = w["time"], 1 / fref
     hyst = 0.1 * vdd
-    ref = m.crossings(t, w["v(ref)"], vdd / 2, hysteresis=hyst)
+    ref_all = m.crossings(t, w["v(ref)"], vdd / 2, hysteresis=hyst)
     clk = m.crossings(t, w["v(clk_i)"], vdd / 2, hysteresis=hyst)
-    ref = ref[ref + 0.75 * t_ref < t[-1]]
+    ref = ref_all[ref_all + 0.75 * t_ref < t[-1]]  # the edges whose cycle's code can be read
     n = ref.size - 1
     if n < window + 2:
         raise m.MeasureError(f"measure: {ref.size} reference edges")
     inst = ref + 0.75 * t_ref  # a code each reference edge (the last cycle's too)
     codes = m.decode_code(np.array([m.sample_at(t, w[f"v(d{k})"], inst) for k in range(ND - 1, -1, -1)]), vdd)
     lock_pin = (m.sample_at(t, w["v(l_lock)"], inst[:n]) > vdd / 2).astype(int)
-    states, lock_trace = states_per_cycle(rows, ref, t_ref, n)
+    states, lock_trace = states_per_cycle(rows, ref_all, t_ref, n)
     known = lock_trace >= 0
     if np.any(lock_trace[known] != lock_pin[known]):
         k = int(np.flatnonzero(known & (lock_trace != lock_pin))[0])
@@ -335,7 +383,7 @@ def main():
     rows = parse_trace(log)
     figures = measure(run, rows, vdd, fref)
     figures |= {"sim_minutes": minutes, "wall_minutes": (time.time() - wall) / 60, "max_cycles": max_cycles,
-                "kick_offset_ps": PHASES[corner][phase]["kick_offset_ps"], "bias_wait": PHASES[corner][phase]["bias_wait"],
+                "ref_step_ps": PHASES[corner][phase]["ref_step_ps"], "bias_wait": PHASES[corner][phase]["bias_wait"],
                 "srch_win": SRCH_WIN, "max_step_ps": step_ps}
     for name, value in figures.items():
         if value is not None:

@@ -170,6 +170,9 @@ def test_states_per_cycle_maps_a_line_to_the_cycle_that_ends_at_its_edge():
     states, locks = ls.states_per_cycle(rows, ref, T_REF, 11)
     assert list(states[8:11]) == [0, 11, 4] and list(locks[8:11]) == [0, 0, 1]
     assert np.all(states[:8] == -1)
+    # a line for a cycle beyond the n measured (the run's last edges) is left out, not an error
+    states, _ = ls.states_per_cycle(rows, ref, T_REF, 9)
+    assert list(states[8:9]) == [0] and states.size == 9
     with pytest.raises(m.MeasureError):  # a line far from any edge
         ls.states_per_cycle([(ref[5] + 0.4 * T_REF, 4, 0, 0, 1)], ref, T_REF, 11)
     with pytest.raises(m.MeasureError):  # a line before the first edge
@@ -216,3 +219,32 @@ def test_finish_seq_runs_names_each_figure_by_its_phase(tmp_path, capsys):
     assert f == {"seq_a_locked_seq": 1, "seq_a_acq_entries": 3, "seq_a_phase_pp_pct": 0.75}
     assert "start phase b failed (exit 1)" in capsys.readouterr().err
 
+
+def test_phases_aimed_a_quarter_period_late_of_their_lock_points():
+    for phase in ("a", "b"):
+        ui = ls.aimed_ui("tt", phase)
+        assert 0.25 <= ui <= 0.31, (phase, ui)
+        assert ui == pytest.approx(ls.PHASE_BASIS["tt"][phase]["target_ui"], abs=0.01)
+    assert {ls.PHASE_BASIS["tt"][p]["lock_point"] for p in ("a", "b")} == {"A", "B"}  # one phase at each
+
+
+def test_aimed_ui_known_answer_and_wrap():
+    basis = {"tt": {"start_delay_ps": 149.35, "lock_b_ps": 132.15, "x": {"lock_point": "B"}, "y": {"lock_point": "A"}}}
+    # 149.35 - 197.4 - 132.15 = -180.2 ps = -0.7208 periods: +0.2792 after the wrap
+    assert ls.aimed_ui("tt", "x", {"tt": {"x": {"ref_step_ps": 197.4}}}, basis) == pytest.approx(0.2792, abs=1e-4)
+    # lock point A 125 ps before B: 149.35 - 74.4 - 7.15 = 67.8 ps = +0.2712
+    assert ls.aimed_ui("tt", "y", {"tt": {"y": {"ref_step_ps": 74.4}}}, basis) == pytest.approx(0.2712, abs=1e-4)
+    # no step: 17.2 ps late of B
+    assert ls.aimed_ui("tt", "x", {"tt": {"x": {"ref_step_ps": 0.0}}}, basis) == pytest.approx(0.0688, abs=1e-4)
+
+
+def test_ref_lines_switch_while_both_sources_are_high_and_refuse_a_large_step():
+    lines = ls.ref_lines(250e6, 197.4)
+    sel = next(line for line in lines if line.startswith("Vsel"))
+    # edge 15 of the first source at 300 + 15 x 4000 ps; the second high from 197.4 ps after it, the
+    # first until 1982 ps after it: the select moves at 60300 + 197.4 + 40 ps
+    assert "60537.400p 0" in sel and "60557.400p 1" in sel
+    assert any("Vrb refs 0 pulse(0 {vdd} 497.400p" in line for line in lines)
+    for bad in (-1.0, 1700.0):
+        with pytest.raises(ls.BenchError):
+            ls.ref_lines(250e6, bad)

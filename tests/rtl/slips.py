@@ -143,8 +143,8 @@ SLIPS = {
     # ---- the lock detector's slip check
     "lock_slip_threshold_3": ("rtl", [("rtl/ilcm_lock_det.sv", "localparam int SLIP = 2;", "localparam int SLIP = 3;")],
                               "the lock detector's slip check at a sum of 3 edges for 2"),
-    "lock_slip_sum_kept": ("rtl", [("rtl/ilcm_lock_det.sv", "        c0       <= count;\n        n_acc    <= '0;\n",
-                                    "        c0       <= count;\n")],
+    "lock_slip_sum_kept": ("rtl", [("rtl/ilcm_lock_det.sv", "        c0       <= count_h;\n        n_acc    <= '0;\n",
+                                    "        c0       <= count_h;\n")],
                            "the lock detector's summed count not cleared when run rises"),
     # ---- wire2x
     "wire2x_step_cap_ns": ("pytest", [("benches/wire2x.py", "cap * 1e-12)", "cap * 1e-9)")],

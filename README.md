@@ -9,9 +9,10 @@ bang-bang detector, clocked through a 5-bit timing trim, tells early from late, 
 loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 x fref. The
 logic starts the macro from cold: a band search by counting, then a frequency search by counting
 that leaves the free ring within 1/256 of 16 x fref, inside the injection's hold range; acquisition
-then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle to its
-first turn, loads the code of 4 cycles before it and tracks from there (rtl/ilcm_seq.sv,
-rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
+then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle through
+a pair of turns of the detector's decisions and loads the mean of their codes, does the same at
+3/8 LSB a cycle on the second and third turns after that load, and tracks from the second mean
+(rtl/ilcm_seq.sv, rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
 which a slipping ring fails), calibrates the detector's offset and runs a self-test monitor.
 
 ```
@@ -93,9 +94,9 @@ docs/margins.md.
 | lock_tt_seq_a | locked_seq = 1 at tt | 0 (the product's logic, preset mode: 4 entries into acquisition in 249 cycles, no lock flag; standalone run, the logic of commit 0495bbc) | tt | missed | schematic |
 | lock_tt_seq_b | locked_seq = 1 at tt | 0 (the same at BIAS_WAIT 11: 4 entries, no lock flag) | tt | missed | schematic |
 
-The tt loop takes 63 reference cycles in all (the hold of 12 at most, acquisition to its turn, the
-code of 4 cycles before loaded, settled 6 cycles later, the 32-cycle window, 12 after the step):
-docs/notes/loop-start-phase.md, loop-tt-cycles.md. Faults (tests/faults), each caught in CI 5c3f428
+The tt loop takes about 104 reference cycles in all (the hold of 12 at most, two pairs of turns,
+the second pair's mean loaded, settled 6 cycles later at cycle 59, the 32-cycle window, 12 after the
+step; a standalone run of this tree): docs/notes/loop-handover-lag.md, loop-start-phase.md. Faults (tests/faults), each caught in CI 5c3f428
 (faults PASS 4 of 4, 130 s): the band search's
 comparison reversed, band_bank's bit 5 at bit 4's value (band check), the tail DAC's sense mirror
 at twice its ratio (DAC span check), a ring stage without wmult (wire-load check); details in
@@ -107,8 +108,8 @@ loop, supply steps, the 2x wire load's spur and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1044 in
-  this tree, about a minute), the logic's benches in Icarus and Verilator (2822 checks), then
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1079 in
+  this tree, about a minute), the logic's benches in Icarus and Verilator (3770 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
   published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
@@ -144,7 +145,7 @@ loop, supply steps, the 2x wire load's spur and power.
 - `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
-- `make slips`: 75 planted test bugs (34 listed in tests/rtl/slips.py, 41 patches in tests/slips/), each caught by the test named with it (the whole set last run on the tree of commit 36b286b: 64 of 64 caught; the 11 added since and those whose files changed were each run and caught, the whole set not rerun; docs/notes/test-slips.md).
+- `make slips`: 77 planted test bugs (34 listed in tests/rtl/slips.py, 43 patches in tests/slips/), each caught by the test named with it (the whole set run on this tree before its commit: 76 of 77 caught, the missed one's text, lock_slip_sum_kept, no longer in its file since an earlier commit renamed the count; mended and rerun alone: caught; docs/notes/test-slips.md).
 - `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition on the macro, 28 to 41 on the redesign under load; docs/notes/inj-block-bench.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).
