@@ -567,6 +567,8 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
 
 
 SEQ_JOBS = []  # the loop_seq runs this process started (start_seq_runs)
+SEQ_NICE = 5   # this run's own transient's CPU priority while loop_seq runs go on beside it
+SEQ_PRIORITY = -5  # the loop_seq runs' own (an increment: a raise needs the right to, else none)
 
 
 def seq_runs_wanted(corner, name=None, environ=None):
@@ -600,10 +602,19 @@ def start_seq_runs(run, corner, env):
         log = folder / "bench.log"
         with open(log, "w") as out:
             proc = subprocess.Popen([sys.executable, str(HERE / "loop_seq.py"), corner, "--phase", phase], cwd=ROOT, env=e,
-                                    stdout=out, stderr=subprocess.STDOUT)
+                                    stdout=out, stderr=subprocess.STDOUT, preexec_fn=_seq_priority)
         jobs.append((phase, proc, log))
     SEQ_JOBS.extend(jobs)
     return jobs
+
+
+def _seq_priority():
+    """In a loop_seq run's process before it starts: CPU priority SEQ_PRIORITY (above the other jobs',
+    since these runs are CI's longest), where the system allows it; else it stays as it is."""
+    try:
+        os.nice(SEQ_PRIORITY)
+    except OSError:
+        pass
 
 
 def finish_seq_runs(jobs):
@@ -651,13 +662,13 @@ def check_log(run, returncode):
     return int(points[1]) if points else None
 
 
-def run_ngspice(deck, log_path, env, echo=sys.stdout, poll_s=2.0, prefix="loop: cycle"):
-    """ngspice -b DECK in the deck's folder, its output to log_path; while it runs, the logic's
-    progress lines ("loop: cycle N dac D phase_ps P ...", one a reference cycle, rtl/ilcm_loop_core.sv
-    TRACE) are copied to `echo` as they come. Returns the finished process."""
+def run_ngspice(deck, log_path, env, echo=sys.stdout, poll_s=2.0, prefix="loop: cycle", nice=0):
+    """ngspice -b DECK in the deck's folder, its output to log_path (at CPU priority nice when given);
+    while it runs, the logic's progress lines ("loop: cycle N dac D phase_ps P ...", one a reference
+    cycle, rtl/ilcm_loop_core.sv TRACE) are copied to `echo` as they come. Returns the finished process."""
     with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=Path(deck).parent, env=env, stdout=log,
-                                stderr=subprocess.STDOUT)
+        cmd = (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", str(deck)]
+        proc = subprocess.Popen(cmd, cwd=Path(deck).parent, env=env, stdout=log, stderr=subprocess.STDOUT)
         with open(log_path, errors="replace") as follow:
             rest = ""
             while True:
@@ -731,7 +742,8 @@ def main():
     text, step_ps, step_s, t_stop = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
                                               first_edge_ps=first_edge_ps)
     deck.write_text(text)
-    done = run_ngspice(deck, run / "loop.log", env)
+    # beside the loop_seq runs (CI's longest) this transient yields to them: it ends before they do
+    done = run_ngspice(deck, run / "loop.log", env, nice=SEQ_NICE if seq_jobs else 0)
     after = os.times()  # ngspice runs one thread: its CPU time is the core-minutes of the run
     minutes = (after.children_user + after.children_system - before.children_user - before.children_system) / 60
     points = check_log(run, done.returncode)

@@ -21,12 +21,15 @@ The registers (benches/loop_seq_cosim.sv's script; docs/registers.md): CTRL = st
 preset (cal_en off: the calibration starts only after a lock flag and takes about 112 us, the
 model's); BAND_SET, DAC_SET and TRIM_SET the loop bench's preset at the corner (benches/loop.py
 PRESETS: tt band 26, code 508, trim 16); BIAS_WAIT and SRCH_WIN shortened for the run's cost:
-- BIAS_WAIT = 10 at 250 MHz (40 ns): the model bench measured the bias settling to 1 % of the period
-  31.7 ns after en at tt (schematic; benches/selftest.py's figures);
-- SRCH_WIN = 8: the frequency search's windows 8, 16 and 32 cycles (1/64 of f at the longest) in place
+- BIAS_WAIT = 8 at 250 MHz (36 ns from en to the search's first count with SETTLE 2): the model bench
+  measured the bias settling to 1 % of the period 31.7 ns after en at tt (schematic;
+  benches/selftest.py's figures); the script writes while the sequencer waits (CTRL.start's reset
+  value starts it at once), so the wait must outlast the script (BIAS_WAIT_MIN);
+- SRCH_WIN = 4: the frequency search's windows 4, 8 and 16 cycles (1/32 of f at the longest) in place
   of 32, 64 and 128 (1/256): from the preset, 0.09 % below 16 fref in this deck (code_16fref 517.65),
-  the count reads equal at 32 cycles and acquisition starts FREQ_SHIFT = 12 codes below it; the
-  search at its reset window is the logic bench's (on the model).
+  the search ends near it and acquisition starts FREQ_SHIFT = 12 codes below; the search at its
+  reset window is the logic bench's (on the model). Both cut the run (each cycle costs about 17
+  core-seconds at tt, 25 beside CI's other jobs).
 Acquisition, its hand-over, tracking, the lock detector and the flag run at their reset values.
 
 Length: the logic's done flag rises when the lock pin has been high for DONE_CYCLES = 34 edges in a
@@ -50,9 +53,10 @@ Not run here: noise, mismatch, the calibration (cal_en), other corners; the loop
 judges lock, spur, power and the step at every corner with the co-simulation top ilcm_loop_core.
 
 Usage: python3 benches/loop_seq.py [CORNER] --phase NAME   (run folder build/loop_seq/CORNER_NAME, plus
-LOOP_SEQ_SUFFIX when set; under the sign-off command its own folder). LOOP_SEQ_MAX_CYCLES=N lowers the hard maximum while
-designing, and LOOP_SEQ_ANALYSE_ONLY=1 measures the last run again without running it (both
-standalone only).
+LOOP_SEQ_SUFFIX when set; under the sign-off command its own folder). While designing, standalone
+only: LOOP_SEQ_MAX_CYCLES=N lowers the hard maximum, LOOP_SEQ_REF_STEP_PS=P sets the phase's step
+(0: the start without one, to aim the phases by), and LOOP_SEQ_ANALYSE_ONLY=1 measures the last run
+again without running it.
 """
 import os
 import re
@@ -74,29 +78,31 @@ from cpu_cost import cost_line  # noqa: E402
 
 NB, ND, NT = loop.NB, loop.ND, loop.NT
 CTRL = (1 << 0) | (1 << 2) | (1 << 3)   # CTRL.start, CTRL.relock, CTRL.preset (ilcm_pkg C_*)
-SRCH_WIN = 8
+SRCH_WIN = 4
 WINDOW = 32
 DONE_CYCLES = WINDOW + 2
-# Start phases: the reference steps later by ref_step_ps at reference edge REF_STEP_EDGE, in the
-# bias wait (injection off, no count running), which moves the free ring's phase against it by as
+# Start phases: the reference steps later by ref_step_ps at reference edge REF_STEP_EDGE + 1, in
+# the bias wait (edges 3 to 12: injection off, no count running), which moves the free ring's phase against it by as
 # much, and so the phase from which acquisition starts (PHASE_BASIS has the aim)
-REF_STEP_EDGE = 15
-PHASES = {"tt": {"a": {"bias_wait": 10, "ref_step_ps": 197.4}, "b": {"bias_wait": 10, "ref_step_ps": 74.4}}}
+REF_STEP_EDGE = 8
+PHASES = {"tt": {"a": {"bias_wait": 8, "ref_step_ps": 222.9}, "b": {"bias_wait": 8, "ref_step_ps": 97.9}}}
+BIAS_WAIT_MIN = 8  # the cosim top's script writes CTRL (preset) on its 6th edge: inside the bias wait
 # The aim (tests/test_loop_seq.py checks PHASES against it): start_delay_ps, the delay from the ref
 # pin's edge to the next rising clk_i edge at acquisition's first edge with no step (this bench at
-# BIAS_WAIT 10 on the logic before the two-pair hand-over, tree of commit 0495bbc: 149.35 ps; the
-# path to that edge has no logic that the hand-over changed); lock_b_ps, lock point B's delay from
-# the ref pin (the loop bench's tt run from its preset with this logic, standalone: 132.15 ps at
-# code 514), lock point A half a period before it; each phase aimed target_ui output periods late
-# of its lock point, on the side where that point's basin reaches farther (about 0.31 for B, 0.30
-# for A: benches/loop.py's preset notes)
-PHASE_BASIS = {"tt": {"start_delay_ps": 149.35, "lock_b_ps": 132.15,
+# BIAS_WAIT 8 and SRCH_WIN 4, standalone, LOOP_SEQ_REF_STEP_PS=0, 48 cycles: 175.03 ps at cycle 30;
+# the path to that edge has no logic that acquisition changes); lock_b_ps, lock point B's delay from
+# the ref pin (the loop bench's tt run from its preset, standalone, the two-pair hand-over: 132.15 ps
+# at code 514; a run of this bench aimed at A locked with its edge 3.26 ps after the pin's),
+# lock point A half a period before B; each phase aimed target_ui output periods late of its lock
+# point, on the side where that point's basin reaches farther (about 0.31 for B, 0.30 for A:
+# benches/loop.py's preset notes)
+PHASE_BASIS = {"tt": {"start_delay_ps": 175.03, "lock_b_ps": 132.15,
                       "a": {"lock_point": "B", "target_ui": 0.28}, "b": {"lock_point": "A", "target_ui": 0.28}}}
-# Hard maximum by count: the script and reset 9, OFF 1, BIAS 11, FREQ from the preset 35 (SETTLE 2 and
-# the windows 8 + 8 + 16), acquisition (hold 12, the slews and the hand-over's five turns, 60 to 90:
-# 80 in a run whose pull-in slewed the wrong way first), TRK's LK_GOOD = 3 windows (98), the 34
-# cycles after the flag: about 245 to 280, with a margin of 30
-MAX_CYCLES = 310
+# Hard maximum by count: the reset's release 2, OFF 1, BIAS 9, FREQ from the preset about 20 (SETTLE
+# 2 and the windows 4 + 4 + 8, more when a count reads one way), acquisition (hold 12, the slews and
+# the hand-over's five turns, 60 to 90: 80 in a run whose pull-in slewed the wrong way first), TRK's
+# LK_GOOD = 3 windows (98), the 34 cycles after the flag: about 225 to 255, with a margin of 25
+MAX_CYCLES = 280
 KICK_DQ, KICK_WIDTH, KICK_EVERY = 1e-15, 4e-12, 1e-9
 STATE_NAMES = {0: "OFF", 1: "BIAS", 2: "BAND", 3: "FINE", 4: "ACQ", 5: "TRK", 6: "LOCKED", 7: "CAL_SET",
                8: "CAL_AVG", 9: "CAL_CNT", 10: "FAIL", 11: "FREQ"}
@@ -194,6 +200,9 @@ def state_sequence(states):
 
 def build_logic(run, name, corner, phase, preset):
     top = "ilcm_loop_seq_top"
+    if PHASES[corner][phase]["bias_wait"] < BIAS_WAIT_MIN:
+        raise BenchError(f"BIAS_WAIT {PHASES[corner][phase]['bias_wait']} ends before the script writes CTRL "
+                         f"(at least {BIAS_WAIT_MIN})")
     params = {"BIAS_WAIT_P": PHASES[corner][phase]["bias_wait"], "SRCH_WIN_P": SRCH_WIN, "BAND_SET_P": preset["band"],
               "DAC_SET_P": preset["dac"], "TRIM_SET_P": preset["trim"], "CTRL_P": CTRL,
               "DONE_CYCLES": DONE_CYCLES, "TRACE": 1}
@@ -251,8 +260,8 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, corner, p
     pins = st.PINS
     save = ["v(ref)", "v(clk_i)", "v(div8)", "v(bb)", "v(vdda)", "i(vdda)", "v(l_lock)", "v(l_lol)",
             "v(l_done)"] + [f"v({p})" for p in pins]
-    # the kicks end with BIAS: the script and reset (9 edges), OFF (1) and BIAS_WAIT + 1
-    kicks_end = st.REF_DELAY_PS * 1e-12 + (11 + PHASES[corner][phase]["bias_wait"]) * t_ref
+    # the kicks end with BIAS: the reset's release (2 edges), OFF (1) and BIAS_WAIT + 1
+    kicks_end = st.REF_DELAY_PS * 1e-12 + (4 + PHASES[corner][phase]["bias_wait"]) * t_ref
     lines = [f"* loop_seq deck (generated by benches/loop_seq.py): corner {corner}, start phase {phase}, "
              f"fref {fref:g} Hz, at most {MAX_CYCLES} reference cycles",
              *loop.macro_head(run, header, netlist, model_file), *ref_lines(fref, PHASES[corner][phase]["ref_step_ps"]),
@@ -361,6 +370,9 @@ def main():
     max_cycles = MAX_CYCLES
     if os.environ.get("LOOP_SEQ_MAX_CYCLES") and not os.environ.get("SIGNOFF_DIR"):
         max_cycles = int(os.environ["LOOP_SEQ_MAX_CYCLES"])  # design aid: a shorter run
+    if os.environ.get("LOOP_SEQ_REF_STEP_PS") and not os.environ.get("SIGNOFF_DIR"):
+        # design aid: another reference step (e.g. 0, to read the start without one and aim the phases)
+        PHASES[corner][phase] = PHASES[corner][phase] | {"ref_step_ps": float(os.environ["LOOP_SEQ_REF_STEP_PS"])}
     t_out = 1 / (16 * fref)
     step_ps = min(round(1e12 * t_out / loop.STEPS_PER_CYCLE, 3), loop.MAX_STEP_PS)
     t_stop = st.REF_DELAY_PS * 1e-12 + max_cycles / fref

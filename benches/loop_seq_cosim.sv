@@ -5,13 +5,14 @@
 // done flag.
 //
 // The register script (one write a reference cycle, after the same two-flop release as ilcm_ctrl's
-// reset; the register map is docs/registers.md):
-//   0. CTRL = 0                stop (CTRL.start resets to 1: the sequencer leaves OFF on the first
-//                              edge, so en is high for one cycle, as for any user who stops it first)
-//   1. BIAS_WAIT = BIAS_WAIT_P, 2. SRCH_WIN = SRCH_WIN_P
-//   3. BAND_SET = BAND_SET_P, 4. DAC_SET = DAC_SET_P, 5. TRIM_SET = TRIM_SET_P
-//   6. CTRL = CTRL_P           start (the bench's value: start, relock, preset; cal_en off)
-// Then the port writes nothing more (reg_addr at STATUS).
+// reset; the register map is docs/registers.md). CTRL.start resets to 1, so the sequencer leaves OFF
+// on the first edge after reset and waits in BIAS; the script writes while it waits, the bias wait
+// first, and CTRL (preset, cal_en off) before the wait ends, when the sequencer reads it:
+//   0. BIAS_WAIT = BIAS_WAIT_P, 1. SRCH_WIN = SRCH_WIN_P
+//   2. BAND_SET = BAND_SET_P, 3. DAC_SET = DAC_SET_P, 4. TRIM_SET = TRIM_SET_P
+//   5. CTRL = CTRL_P           the bench's value: start, relock, preset; cal_en off
+// Then the port writes nothing more (reg_addr at STATUS). BIAS_WAIT_P must leave the write of CTRL
+// inside the wait (at least 8: checked by benches/loop_seq.py).
 //
 // done: the lock pin has been high for DONE_CYCLES reference edges in a row; it stays high, and the
 // deck stops on it. Nothing else here acts on the run.
@@ -73,21 +74,20 @@ module ilcm_loop_seq_top
   logic cfg_done;
   always_ff @(posedge clk_ref or negedge rst_q[1]) begin
     if (!rst_q[1]) step <= '0;
-    else if (step != 3'd7) step <= step + 1'b1;
+    else if (step != 3'd6) step <= step + 1'b1;
   end
-  assign cfg_done = (step == 3'd7);
+  assign cfg_done = (step == 3'd6);
   always_comb begin
     reg_we = 1'b1;
     reg_addr = A_STATUS;
     reg_wdata = '0;
     case (step)
-      3'd0: begin reg_addr = A_CTRL; reg_wdata = '0; end
-      3'd1: begin reg_addr = A_BIAS_WAIT; reg_wdata = DW'(BIAS_WAIT_P); end
-      3'd2: begin reg_addr = A_SRCH_WIN; reg_wdata = DW'(SRCH_WIN_P); end
-      3'd3: begin reg_addr = A_BAND_SET; reg_wdata = DW'(BAND_SET_P); end
-      3'd4: begin reg_addr = A_DAC_SET; reg_wdata = DW'(DAC_SET_P); end
-      3'd5: begin reg_addr = A_TRIM_SET; reg_wdata = DW'(TRIM_SET_P); end
-      3'd6: begin reg_addr = A_CTRL; reg_wdata = DW'(CTRL_P); end
+      3'd0: begin reg_addr = A_BIAS_WAIT; reg_wdata = DW'(BIAS_WAIT_P); end
+      3'd1: begin reg_addr = A_SRCH_WIN; reg_wdata = DW'(SRCH_WIN_P); end
+      3'd2: begin reg_addr = A_BAND_SET; reg_wdata = DW'(BAND_SET_P); end
+      3'd3: begin reg_addr = A_DAC_SET; reg_wdata = DW'(DAC_SET_P); end
+      3'd4: begin reg_addr = A_TRIM_SET; reg_wdata = DW'(TRIM_SET_P); end
+      3'd5: begin reg_addr = A_CTRL; reg_wdata = DW'(CTRL_P); end
       default: reg_we = 1'b0;
     endcase
   end

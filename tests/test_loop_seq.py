@@ -241,9 +241,10 @@ def test_aimed_ui_known_answer_and_wrap():
 def test_ref_lines_switch_while_both_sources_are_high_and_refuse_a_large_step():
     lines = ls.ref_lines(250e6, 197.4)
     sel = next(line for line in lines if line.startswith("Vsel"))
-    # edge 15 of the first source at 300 + 15 x 4000 ps; the second high from 197.4 ps after it, the
-    # first until 1982 ps after it: the select moves at 60300 + 197.4 + 40 ps
-    assert "60537.400p 0" in sel and "60557.400p 1" in sel
+    # edge 8 of the first source at 300 + 8 x 4000 ps; the second high from 197.4 ps after it, the
+    # first until 1982 ps after it: the select moves at 32300 + 197.4 + 40 ps
+    assert ls.REF_STEP_EDGE == 8
+    assert "32537.400p 0" in sel and "32557.400p 1" in sel
     assert any("Vrb refs 0 pulse(0 {vdd} 497.400p" in line for line in lines)
     for bad in (-1.0, 1700.0):
         with pytest.raises(ls.BenchError):

@@ -103,7 +103,14 @@ after pair 1's load), before the kept one; the kept rule's transistor figures ar
   bench's max_cycles: tt 136, ss 165, ff 136, far 155, early 145.
 
 ## Cost
-A loop_seq run: about 240 to 280 reference cycles, 70 to 80 core-minutes at tt beside other runs; the two
-run beside the loop bench's tt run, which starts them, because the sign-off starts the runs in the
-order of the rows and the project's own rows come last: CI's longest job. The second pair of turns
-adds about 50 reference cycles to each loop bench run (about 14 core-minutes at tt).
+A loop_seq run: about 225 to 255 reference cycles (the bias wait of 8 with the register script
+written inside it, the frequency search's windows 4 to 16: about 30 cycles to acquisition), 65 to
+75 core-minutes at tt; with the bias wait of 10 after a stop-and-start script and windows of 8 to
+32 it took 55 cycles to acquisition (the fault runs: 72.5 core-minutes for 250 cycles). The two
+run beside the loop bench's tt run, which starts them (the sign-off starts the runs in the order of
+the rows, and the project's own rows come last), at CPU priority -5 where the system allows it,
+its own transient at +5: they are CI's longest job. A CI-style run of the tree before these cuts,
+with both at the same priority as the other jobs, was stopped 43 minutes in with the runs at cycle
+87 of about 280 (34 core-seconds a cycle on the loaded machine): it would have passed 120 minutes.
+The second pair of turns adds about 50 reference cycles to each loop bench run (about 14
+core-minutes at tt).
