@@ -59,8 +59,8 @@ lock-tt: setup
 	$(PYTHON) benches/plot_lock.py build/loop/tt docs/plots/lock_tt.png --run-name "$(LOCK_NAME)"
 	$(PYTHON) benches/plot_step.py build/loop/tt docs/plots/step_tt.png --run-name "$(LOCK_NAME)"
 
-# The closed loop at tt from a start beside the preset's (benches/loop.py START_VARIANTS, the sign-off's
-# benches loop_far and loop_early): START=far (the frequency search's worst code below lock) or
+# The closed loop at tt from a start beside the preset's (benches/loop.py START_VARIANTS; the sign-off
+# runs far and early beside the tt loop, rows lock_tt_far_start and lock_tt_early_start): START=far (the frequency search's worst code below lock) or
 # START=early (the first edge on the lock point's early side); build/loop/tt_START
 lock-start: setup
 	$(PYTHON) benches/loop.py tt --start $(or $(START),far)

@@ -193,8 +193,8 @@ PRESET_BASIS = {
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
            "larger_basin": "late", "acq_margin": 48},
 }
-# Starts beside the preset (python3 benches/loop.py --start NAME; benches loop_far and loop_early of
-# signoff/ilcm.toml, at tt): the preset with these keys changed. Each names the start that the product
+# Starts beside the preset (python3 benches/loop.py --start NAME; under the sign-off the tt run starts
+# far and early beside its own transient, SIDE_STARTS): the preset with these keys changed. Each names the start that the product
 # can meet and that the aimed preset does not cover; the run folder is CORNER_NAME.
 # - far: the code that the product's acquisition hands to the bang-bang loop at worst, below lock:
 #   the frequency search (rtl/ilcm_seq.sv FREQ) ends with the free ring within 1/256 of 16 fref,
@@ -566,8 +566,7 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
     return "\n".join(lines) + "\n", step_ps, step_s, t_stop
 
 
-SEQ_JOBS = []  # the loop_seq runs this process started (start_seq_runs)
-SEQ_NICE = 5   # this run's own transient's CPU priority while loop_seq runs go on beside it
+SEQ_JOBS = []  # the side runs this process started (start_seq_runs, start_side_starts)
 SEQ_PRIORITY = -5  # the loop_seq runs' own (an increment: a raise needs the right to, else none)
 
 
@@ -617,17 +616,51 @@ def _seq_priority():
         pass
 
 
-def finish_seq_runs(jobs):
-    """Waits for the runs of start_seq_runs and returns their figures, each named seq_PHASE_NAME
-    (the rows lock_tt_seq_PHASE read seq_PHASE_locked_seq). A run that failed gives no figures (its
-    row then has none and fails) and its last lines go to stderr."""
+SIDE_STARTS = {"tt": ("early", "far")}  # start variants run beside the tt preset's run (start_side_starts)
+
+
+def side_starts_wanted(corner, name=None, environ=None):
+    """The start variants that this run starts beside its transient: under the sign-off, at a corner
+    of SIDE_STARTS from its preset (no start variant itself), each as `benches/loop.py --start NAME`
+    in its own folder, so that they run from the first minutes (as benches of their own their runs
+    came last in the sign-off's queue: in the CI-style run of commit ea7ede8 they started 97 minutes
+    in). Standalone: none (make lock-start runs one)."""
+    environ = os.environ if environ is None else environ
+    if name is not None or not environ.get("SIGNOFF_DIR"):
+        return []
+    return list(SIDE_STARTS.get(corner, ()))
+
+
+def start_side_starts(run, corner, env):
+    """The runs of side_starts_wanted, each `python3 benches/loop.py --start NAME` with its own
+    SIGNOFF_DIR (run/start_NAME), the rest of the sign-off's environment unchanged. Returns
+    [(name, process, log path)]; their figures come back named NAME_FIGURE (finish_seq_runs)."""
+    jobs = []
+    for name in side_starts_wanted(corner, start_name()):
+        folder = run / f"start_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        log = folder / "bench.log"
+        with open(log, "w") as out:
+            proc = subprocess.Popen([sys.executable, str(HERE / "loop.py"), "--start", name], cwd=ROOT,
+                                    env=dict(env, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner),
+                                    stdout=out, stderr=subprocess.STDOUT)
+        jobs.append((name, proc, log))
+    SEQ_JOBS.extend(jobs)
+    return jobs
+
+
+def finish_seq_runs(jobs, prefix="seq_"):
+    """Waits for the runs of start_seq_runs (or start_side_starts) and returns their figures, each
+    named PREFIX + NAME + _ + FIGURE (the rows lock_tt_seq_PHASE read seq_PHASE_locked_seq, the start
+    variants' rows far_locked and early_locked_early with prefix ""). A run that failed gives no
+    figures (its row then has none and fails) and its last lines go to stderr."""
     figures = {}
     for phase, proc, log in jobs:
         code = proc.wait()
         text = log.read_text(errors="replace")
         if code:
             tail = "\n".join(text.splitlines()[-6:])
-            print(f"loop bench: the loop_seq run at start phase {phase} failed (exit {code}):\n{tail}", file=sys.stderr)
+            print(f"loop bench: the side run {prefix}{phase} failed (exit {code}):\n{tail}", file=sys.stderr)
             continue
         for line in text.splitlines():  # the numeric figures (its words stay in its log)
             match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line.strip())
@@ -639,7 +672,7 @@ def finish_seq_runs(jobs):
                         value = float(match[2])
                     except ValueError:
                         continue
-                figures[f"seq_{phase}_{match[1]}"] = value
+                figures[f"{prefix}{phase}_{match[1]}"] = value
     return figures
 
 
@@ -719,6 +752,7 @@ def main():
         step_model.measure_step_blocks, run, header, netlist, vdd, fref, dict(env, RUN_NICE=BLOCKS_NICE),
         preset["band"], preset["dac"], preset["trim"], step_s_nom * 1e12)
     seq_jobs = start_seq_runs(run, corner, env)
+    side_jobs = start_side_starts(run, corner, env)
     first_edge_ps, free_period = None, None
     free_ns = preset.get("free_ns", FREE_NS)
     if "lock_delay_ps" in preset:
@@ -742,8 +776,7 @@ def main():
     text, step_ps, step_s, t_stop = deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset,
                                               first_edge_ps=first_edge_ps)
     deck.write_text(text)
-    # beside the loop_seq runs (CI's longest) this transient yields to them: it ends before they do
-    done = run_ngspice(deck, run / "loop.log", env, nice=SEQ_NICE if seq_jobs else 0)
+    done = run_ngspice(deck, run / "loop.log", env)
     after = os.times()  # ngspice runs one thread: its CPU time is the core-minutes of the run
     minutes = (after.children_user + after.children_system - before.children_user - before.children_system) / 60
     points = check_log(run, done.returncode)
@@ -793,7 +826,7 @@ def main():
                 "free_period_ps": None if free_period is None else free_period * 1e12}
     trace |= {"figures": figures, "preset": preset, "corner": corner, "deck": str(deck.relative_to(ROOT)) if deck.is_relative_to(ROOT) else str(deck),
               "max_step_ps": step_ps}
-    figures |= finish_seq_runs(seq_jobs)
+    figures |= finish_seq_runs(seq_jobs) | finish_seq_runs(side_jobs, prefix="")
     (run / "loop.json").write_text(json.dumps(trace, indent=1))
     if not figures["done"]:
         print(f"loop bench: the run reached its hard maximum of {preset.get('max_cycles', MAX_CYCLES)} reference cycles without "

@@ -217,7 +217,21 @@ def test_finish_seq_runs_names_each_figure_by_its_phase(tmp_path, capsys):
     bad.write_text("locked_seq = 1\nloop_seq bench failed: no trace\n")
     f = loop.finish_seq_runs([("a", _Done(0), good), ("b", _Done(1), bad)])
     assert f == {"seq_a_locked_seq": 1, "seq_a_acq_entries": 3, "seq_a_phase_pp_pct": 0.75}
-    assert "start phase b failed (exit 1)" in capsys.readouterr().err
+    assert "side run seq_b failed (exit 1)" in capsys.readouterr().err
+    # the start variants' figures come back with their own name as the prefix
+    far = tmp_path / "far.log"
+    far.write_text("locked = 0\ncounts_ok = 1\nloop: cycle 3 dac 477 phase_ps 50.0 settled 0 step 0\n")
+    assert loop.finish_seq_runs([("far", _Done(0), far)], prefix="") == {"far_locked": 0, "far_counts_ok": 1}
+
+
+def test_side_starts_only_under_the_signoff_at_tt_from_the_preset():
+    signoff = {"SIGNOFF_DIR": "x"}
+    assert loop.side_starts_wanted("tt", None, signoff) == ["early", "far"]
+    assert loop.side_starts_wanted("tt", "far", signoff) == []   # a start variant starts none
+    assert loop.side_starts_wanted("ss", None, signoff) == []
+    assert loop.side_starts_wanted("tt", None, {}) == []          # standalone: make lock-start
+    # every side start is one of the corner's start variants, and each row's figure is one it prints
+    assert set(loop.SIDE_STARTS["tt"]) <= set(loop.START_VARIANTS["tt"])
 
 
 def test_phases_aimed_a_quarter_period_late_of_their_lock_points():
