@@ -1075,14 +1075,14 @@ def render(run_name, run_dirs, corners, rows, values, pending_items, pend, width
       "(injection off, windows of 32 to 128 cycles, a bracket closed by each sure count) until "
       "a count equals its target over 128 cycles (the free ring within 1/256 of 16 x fref) or "
       "two sure counts bracket the target within 32 codes; then acquisition with injection on: "
-      "the code held 12 cycles at most (the start's pull-in), then two pairs of the decisions' "
-      "turns, at GAIN_ACQ (3 LSB a cycle) and at GAIN_ACQ / 8 (the second and third turns after "
-      "the first pair's load), each pair's mean code loaded (512 cycles at most), tracking at "
-      "GAIN_TRK from the second, and the lock flag after 3 balanced 32-cycle windows whose counts "
-      "of div8's rising and falling edges hold 4 a cycle (a ring that slips shows there). The "
-      "sequencer's budget is about 755 cycles on average and 1155 at most (3.8 us on average at "
-      "200 MHz, 5.8 us at most, beyond the specification's 5 us; 2.5 us on average at 300 MHz); "
-      "LOCK_TIME holds the count. The row cold_start judges it on the model.")
+      "the code held 12 cycles at most (the start's pull-in), GAIN_ACQ (3 LSB a cycle) until "
+      "the decisions' first turn (512 cycles at most), where the code of 4 cycles before is "
+      "loaded and tracking at GAIN_TRK begins, and the lock flag after 3 balanced 32-cycle "
+      "windows whose counts of div8's rising and falling edges hold 4 a cycle (a ring that "
+      "slips shows there). The sequencer's budget is about 710 cycles on average and 1070 at "
+      "most (3.6 us on average at 200 MHz, 5.4 us at most, beyond the specification's 5 us; 2.4 "
+      "us on average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on "
+      "the model.")
     w("- **Preset** (CTRL.preset = 1): the band search is skipped; the frequency search starts "
       "from BAND_SET and DAC_SET, stepping 8, 16, 32 ... codes from the preset while the count "
       "reads one way, then as above.")

@@ -158,13 +158,11 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   period, so the start goes late: +0.28 (run ff_h2 from +0.26 settled; its start's distance was not
 #   read, the run was stopped at cycle 29).
 # - max_cycles: lock_need_cycles() (the cycles to done that every start needs: TRK_WAIT, the
-#   hand-over's whole hold of ACQ_HOLD 12, the blind decisions before each of its five turns, TRK_MIN,
-#   WINDOW, STEP_CYCLES: 88) plus acq_margin for the slews between the turns and the loop's lag at
-#   each: tt 48 (136), ss 77 (165), ff 48 (136). With the hand-over at the first turn (the code of 4
-#   edges before loaded) they were 13, 28 and 8 over 68 (81, 96, 76). On transistors (standalone
-#   runs with pair 2 on the first two turns after pair 1's load, one turn fewer than now) the settled
-#   flag came at cycle 59 at tt, 71 at ff, 97 at ss and 77 from the far start; the turn more adds
-#   about 10 (docs/notes/loop-handover-lag.md). No corner is capped below its need.
+#   hand-over's whole hold of ACQ_HOLD 12 and its blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 68)
+#   plus acq_margin for the acquisition's slew from the start code and the loop's latency to the turn:
+#   tt 13 (81; with the hold of 4 before, run tt_h2's settled flag came at cycle 17, done at 61), ff 8
+#   (76; ff_h2 with the hold of 4: flag at 17, done at 61; docs/notes/ci-time.md), ss 28 (96; ss_h2:
+#   flag at 36, done at 80, with the hold of 4). No corner is capped below its need.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
 # Optional keys: ref_delay_ps (the first edge, REF_DELAY_PS after FREE_NS, when lock_delay_ps is not
@@ -178,20 +176,20 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 153.8, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 136},
+           "max_cycles": 81},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 165, "blocks_after": True},
+           "max_cycles": 96, "blocks_after": True},
     "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 136, "blocks_after": True},
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 76, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
     "tt": {"trim_null": 9.257, "trim_at_end": False, "trim_set": 16, "code_16fref": 517.65, "code_lock": 513,
-           "lock_delay_ps": 153.8, "larger_basin": "late", "acq_margin": 48},
+           "lock_delay_ps": 153.8, "larger_basin": "late", "acq_margin": 13},
     "ss": {"trim_null": -31.07, "trim_at_end": True, "code_16fref": 721.54, "lock_delay_ps": 70.4,
-           "larger_basin": "late", "acq_margin": 77},
+           "larger_basin": "late", "acq_margin": 28},
     "ff": {"trim_null": 50.0, "trim_at_end": True, "code_16fref": 560.69, "code_lock": 558, "lock_delay_ps": 278.2,
-           "larger_basin": "late", "acq_margin": 48},
+           "larger_basin": "late", "acq_margin": 8},
 }
 # Starts beside the preset (python3 benches/loop.py --start NAME; under the sign-off the tt run starts
 # far and early beside its own transient, SIDE_STARTS): the preset with these keys changed. Each names the start that the product
@@ -214,9 +212,9 @@ PRESET_BASIS = {
 #   with the detector's decisions on the first EARLY_READS pulses read early, measured) instead.
 # no_model: the model's side of the step is not run (its row takes the preset's own run).
 START_VARIANTS = {
-    "tt": {"far": {"dac": 477, "lock_delay_ps": 180.0, "max_cycles": 155, "no_model": True},
-           "far_high": {"dac": 558, "max_cycles": 185, "no_model": True},
-           "early": {"start_ui": -0.15, "max_cycles": 145, "no_model": True}},
+    "tt": {"far": {"dac": 477, "lock_delay_ps": 180.0, "max_cycles": 100, "no_model": True},
+           "far_high": {"dac": 558, "max_cycles": 130, "no_model": True},
+           "early": {"start_ui": -0.15, "max_cycles": 90, "no_model": True}},
 }
 EARLY_READS = 4         # locked_early: the decisions on this many first pulses all read early (the pull-in)
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
@@ -240,12 +238,17 @@ STEP_CYCLES = 12        # reference cycles run after the step: its response k = 
                         # logic with 10 cycles after the step (run tt_h2 of docs/notes/loop-tt-cycles.md) the
                         # model settled within 5 % only from k = 10, so 10 cycles gave no comparison; each
                         # cycle more costs about 50 core-seconds of CI's longest job
-HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 6  # the logic's settled flag (rtl/ilcm_loop_core.sv): 6 cycles at
-                        # the tracking gain after the hand-over's load (rtl/ilcm_handover.sv: the mean of the
-                        # second pair of turns' codes, at 3/8 LSB a cycle) and a sign change in the last 16
-                        # decisions; on the model (model/tb_loop_model.sv +mode=handover, four views, 720
-                        # starts) every start settled from 4 cycles before the window (docs/notes/
-                        # loop-handover-lag.md)
+HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 6  # the logic's settled flag (rtl/ilcm_loop_core.sv): 6 cycles at the
+                        # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
+                        # in the last 16 decisions (the turn is one); on the model (hold 4, back 4) the flag
+                        # rises by cycle 17 to 18 at beta 0.6 to 0.7, 18 to 20 at 0.5, 18 to 22 at 0.4 and
+                        # 19 to 25 at 0.3 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, the loop
+                        # settled from 4 cycles before the window in all 720 starts; TRK_MIN 3 missed that
+                        # in 72 of 180 (docs/notes/loop-handover.md); 16, 1, 3 with hold 1 and back 3, and
+                        # 16, 2, 6 with the time-based gear. 6, not 4: on transistors with the tail DAC's
+                        # steering switches (tt, the standalone run of commit 8d25d0d's tree) the phase still
+                        # moved 5.1 ps, past the criterion's 2 %, 4 cycles before the window (settle index 17,
+                        # window at 20) while the turn's load pulled in
 MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
@@ -389,15 +392,14 @@ def lock_need_cycles():
     (rtl/ilcm_loop_core.sv with rtl/ilcm_handover.sv): TRK_WAIT; the hold's ACQ_HOLD cycles (its
     whole length, which a start whose pull-in reads the side that the frequency error does takes,
     as the presets' aimed starts do; a sign change from ACQ_HOLD_MIN on ends it sooner);
-    ACQ_BLIND one-sided decisions before each of the five sign changes that are its turns (pair 1's
-    two, the one after its load, pair 2's two); TRK_MIN cycles at the tracking gain after the
-    hand-over's load (the settled flag); the WINDOW and
+    ACQ_BLIND one-sided decisions before a sign change is the turn;
+    TRK_MIN cycles at the tracking gain after the turn's load (the settled flag); the WINDOW and
     STEP_CYCLES. A floor: the acquisition's slew to the detector's balance and the loop's latency
     come on top (PRESET_BASIS acq_margin)."""
     hold_min, hold, blind = (package_value(n) for n in ("ACQ_HOLD_MIN", "ACQ_HOLD", "ACQ_BLIND"))
     if not 0 < hold_min <= hold or blind < 1:
         raise BenchError(f"ACQ_HOLD_MIN {hold_min}, ACQ_HOLD {hold}, ACQ_BLIND {blind}: not 0 < MIN <= HOLD, BLIND >= 1")
-    return TRK_WAIT + hold + 5 * blind + TRK_MIN + WINDOW + STEP_CYCLES
+    return TRK_WAIT + hold + blind + TRK_MIN + WINDOW + STEP_CYCLES
 
 
 def preset_misses(corner, preset=None, basis=None):

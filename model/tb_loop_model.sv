@@ -19,8 +19,8 @@
 //           second ring model, started as a bench run starts: per start (beta 0.3 to 0.7, 4 to 6 LSB
 //           and 0.25 to 0.35 of a period off, four views) the settled flag's cycle and the judge
 //           of benches/measure.py's lock verdict. Its logic settings are the HV_ parameters
-//           (defaults: the package's ACQ_HOLD, ACQ_HOLD_MIN, ACQ_BLIND, R_GAIN_ACQ and
-//           benches/loop.py's HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 6); a sweep sets them with
+//           (defaults: the package's ACQ_HOLD, ACQ_HOLD_MIN, ACQ_BLIND, ACQ_BACK, R_GAIN_ACQ and
+//           benches/loop.py's HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 4); a sweep sets them with
 //           -GHV_HOLD=6 and the like at the Verilator build.
 // Settings by plusargs (defaults: typical corner's first guesses): +fref= (Hz) +kdac= (Hz/LSB)
 // +code0= (settling code, need not be whole) +nseeds= (step study, default 400); F and GW are parameters (-P / -G).
@@ -36,10 +36,11 @@ module tb_loop_model;
   parameter int HV_HOLD = ilcm_pkg::ACQ_HOLD;
   parameter int HV_HOLD_MIN = ilcm_pkg::ACQ_HOLD_MIN;
   parameter int HV_BLIND = ilcm_pkg::ACQ_BLIND;
+  parameter int HV_BACK = ilcm_pkg::ACQ_BACK;
   parameter int HV_GAIN_ACQ = int'(ilcm_pkg::R_GAIN_ACQ);
   parameter int HV_HIST = 16;
   parameter int HV_MIN_TOGGLES = 1;
-  parameter int HV_TRK_MIN = 6;  // benches/loop.py's TRK_MIN
+  parameter int HV_TRK_MIN = 4;  // benches/loop.py's TRK_MIN when the study's figures were taken (6 now)
   parameter bit HV_RELOAD = 1'b1;
 
   logic clk_ref = 1'b0;
@@ -101,6 +102,7 @@ module tb_loop_model;
       .HOLD(HV_HOLD),
       .HOLD_MIN(HV_HOLD_MIN),
       .BLIND(HV_BLIND),
+      .BACK(HV_BACK),
       .RELOAD(HV_RELOAD),
       .HIST(HV_HIST),
       .MIN_TOGGLES(HV_MIN_TOGGLES),
@@ -398,8 +400,8 @@ module tb_loop_model;
       real su, de;
       int offs[6] = '{4, 5, 6, -4, -5, -6};
       real phs[6] = '{0.25, 0.30, 0.35, -0.25, -0.30, -0.35};
-      $display("== handover: ilcm_loop_core (HOLD %0d HOLD_MIN %0d BLIND %0d RELOAD %0d GAIN_ACQ %0d, settled: TRK_MIN %0d MIN_TOGGLES %0d HIST %0d) around the ring model",
-               HV_HOLD, HV_HOLD_MIN, HV_BLIND, HV_RELOAD, HV_GAIN_ACQ, HV_TRK_MIN, HV_MIN_TOGGLES, HV_HIST);
+      $display("== handover: ilcm_loop_core (HOLD %0d HOLD_MIN %0d BLIND %0d BACK %0d RELOAD %0d GAIN_ACQ %0d, settled: TRK_MIN %0d MIN_TOGGLES %0d HIST %0d) around the ring model",
+               HV_HOLD, HV_HOLD_MIN, HV_BLIND, HV_BACK, HV_RELOAD, HV_GAIN_ACQ, HV_TRK_MIN, HV_MIN_TOGGLES, HV_HIST);
       $display("   flag: the settled flag's cycle (first reference edge = 0); settle: lock_verdict's settle index; done at flag + 43");
       for (int vi = 0; vi < 4; vi++) begin
         // views: linear pull, one lock point; then two lock points with the sinusoidal pull; each

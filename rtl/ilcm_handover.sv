@@ -7,28 +7,18 @@
 //          hold ends after that edge (the pull-in has carried the phase across the detector's null,
 //          so the decisions from there read the frequency error; the first HOLD_MIN cycles hold the
 //          synchroniser's reset value). The package's HOLD 12 covers a pull-in of up to 12 cycles
-//          (on transistors at tt one read the start's side for about 10: docs/notes/loop-start-phase.md);
-//          a pull-in that ends sooner ends the hold from edge HOLD_MIN = 3 on;
-//   slew   a turn is a sign change of bb_sync that follows at least BLIND decisions of one sign
-//          (before the first turn, an earlier change is the pull-in's end: the code goes back once
-//          to where the slew started; every change restarts the count). The injected ring's phase
-//          follows the code late (the loop's latency and the injection's own lag), so at a turn
-//          the code has passed the detector's null by the slew rate times that lag; the lag is
-//          longer on the side where the injection pulls less (docs/notes/loop-handover-lag.md).
-//          Two pairs of turns, each a turn and the next turn back to the other sign (a turn to the
-//          pair's first sign again replaces its first code):
-//            pair 1 at gain_acq: the mean of its two codes lands within the slew rate times half
-//                   the lags' difference of the null (2.5 LSB at 3 LSB a cycle on transistors at tt);
-//            pair 2 at gain_acq >> FINE (gain_trk at least), from that mean: the same error FINE
-//                   halvings smaller. Its two turns are the second and third after pair 1's load:
-//                   the first follows pair 1's excursion, which the phase is still leaving, not
-//                   the null (counted, it gave pair 2 a first turn that was no turn on transistors,
-//                   docs/notes/loop-handover-lag.md);
-//   load   at each pair's second turn load is high and load_code is the mean of its two codes,
-//          rounded down; the integrator (ilcm_track's load port) takes it instead of its own step.
-//          After pair 1 the gain falls to gain_acq >> FINE; pair 2's load is the hand-over (turn);
-//   trk    from the edge after the hand-over: gain_trk, trk high.
-// run low clears everything (a new acquisition starts with a hold).
+//          (on transistors at tt one read the start's side for about 10, longer than the hold of 4
+//          before it, and acquisition slewed the wrong way: docs/notes/loop-start-phase.md); a
+//          pull-in that ends sooner ends the hold from edge HOLD_MIN = 3 on;
+//   acq    gain_acq; the first sign change that follows at least BLIND decisions of one sign is
+//          the turn: the code has passed the detector's balance and the loop's latency has carried
+//          it on (an earlier change is the pull-in's end; the count restarts from it). On that edge
+//          load is high and load_code is the code of BACK edges before (the code that was in effect
+//          when the phase crossed the balance, within the latency's spread); the integrator
+//          (ilcm_track's load port) takes it instead of its own step;
+//   trk    from the edge after the load: gain_trk, trk high.
+// run low clears everything (a new acquisition starts with a hold). The code history shifts in the
+// hold too, so HOLD + BLIND >= BACK gives a load_code from this acquisition (checked below).
 // Reset: asynchronous, active low; everything low.
 `timescale 1ns / 1ps
 
@@ -38,7 +28,7 @@ module ilcm_handover #(
     parameter int HOLD = ilcm_pkg::ACQ_HOLD,
     parameter int HOLD_MIN = ilcm_pkg::ACQ_HOLD_MIN,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
-    parameter int FINE = ilcm_pkg::ACQ_FINE,
+    parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter bit RELOAD = 1'b1
 ) (
     input  logic          clk_ref,
@@ -50,45 +40,33 @@ module ilcm_handover #(
     input  logic [GW-1:0] gain_trk,
     output logic [GW-1:0] gain,       // to the integrator
     output logic          load,       // this edge: the integrator takes load_code
-    output logic          turn,       // this edge: the hand-over (the load that ends acquisition)
+    output logic          turn,       // this edge: the turn (a load that ends acquisition)
     output logic [ND-1:0] load_code,
     output logic          trk         // handed over: at the tracking gain
 );
   localparam int HW = $clog2(HOLD + 2);
   localparam int NW = $clog2(BLIND + 2);
   logic [HW-1:0] hold_cnt;
-  logic [NW-1:0] n_dec;        // decisions since the hold or the last sign change, saturating at BLIND
-  logic hold_done, prev, reloaded, early_chg, chg, at_turn, pair_end;
-  logic turned;                // the present pair has its first turn (code c_turn, sign s_turn)
-  logic s_turn;
-  logic fine;                  // pair 1 done: pair 2 at gain_acq >> FINE
-  logic skip;                  // pair 2's first turn not yet seen (it is not one of the pair's two)
-  logic any_turn;              // a turn has been seen in this acquisition (no pull-in reload after it)
+  logic [NW-1:0] n_dec;        // decisions taken since the hold, saturating at BLIND
+  logic hold_done, prev, reloaded, early_chg;
   logic [ND-1:0] c_start;      // the code when the acquisition gain started
-  logic [ND-1:0] c_turn;
-  logic [ND:0] c_sum;
+  logic [ND-1:0] hist[BACK];   // hist[k]: the code k + 1 edges ago
 
   initial begin
-    if (BLIND < 1 || FINE < 0 || FINE >= GW) $error("ilcm_handover: needs BLIND >= 1 and 0 <= FINE < GW");
+    if (BACK < 1 || BLIND < 1 || HOLD + BLIND < BACK)
+      $error("ilcm_handover: needs BACK >= 1, BLIND >= 1 and HOLD + BLIND >= BACK");
   end
 
   logic hold_cut;              // the hold ended early, on a sign change
   assign hold_done = hold_cut || hold_cnt >= HW'(HOLD);
-  assign chg = run && hold_done && !trk && (bb_sync != prev);
-  assign at_turn = chg && (n_dec >= NW'(BLIND));
-  // the pair's second turn: a turn back to the other sign
-  assign pair_end = at_turn && turned && !skip && (bb_sync != s_turn);
-  // early_chg: before any turn, the first sign change after fewer than BLIND one-sided decisions
-  // (the start's pull-in ending): with RELOAD the code goes back to c_start, undoing its moves
-  assign early_chg = RELOAD && chg && !any_turn && !reloaded && (n_dec != '0) && (n_dec < NW'(BLIND));
-  assign turn = pair_end && fine;
-  assign load = pair_end || early_chg;
-  assign c_sum = {1'b0, c_turn} + {1'b0, dac};
-  assign load_code = early_chg ? c_start : ND'(c_sum >> 1);
-  // pair 2's gain: gain_acq >> FINE, never below gain_trk (a small GAIN_ACQ register would stall it)
-  logic [GW-1:0] gain_fine;
-  assign gain_fine = ((gain_acq >> FINE) > gain_trk) ? (gain_acq >> FINE) : gain_trk;
-  assign gain = trk ? gain_trk : !hold_done ? '0 : fine ? gain_fine : gain_acq;
+  // early_chg: the first sign change after fewer than BLIND one-sided decisions (the start's
+  // pull-in ending): with RELOAD the code goes back to c_start, undoing the moves the pull-in made
+  assign early_chg = RELOAD && run && hold_done && !trk && !reloaded && (n_dec != '0)
+                     && (n_dec < NW'(BLIND)) && (bb_sync != prev);
+  assign load = (run && hold_done && !trk && (n_dec >= NW'(BLIND)) && (bb_sync != prev)) || early_chg;
+  assign load_code = early_chg ? c_start : hist[BACK-1];
+  assign turn = load && !early_chg;
+  assign gain = trk ? gain_trk : hold_done ? gain_acq : '0;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -97,13 +75,7 @@ module ilcm_handover #(
       prev     <= 1'b0;
       trk      <= 1'b0;
       reloaded <= 1'b0;
-      turned   <= 1'b0;
-      s_turn   <= 1'b0;
-      fine     <= 1'b0;
-      skip     <= 1'b0;
-      any_turn <= 1'b0;
       c_start  <= '0;
-      c_turn   <= '0;
       hold_cut <= 1'b0;
     end else if (!run) begin
       hold_cnt <= '0;
@@ -111,10 +83,6 @@ module ilcm_handover #(
       prev     <= 1'b0;
       trk      <= 1'b0;
       reloaded <= 1'b0;
-      turned   <= 1'b0;
-      fine     <= 1'b0;
-      skip     <= 1'b0;
-      any_turn <= 1'b0;
       hold_cut <= 1'b0;
     end else if (!hold_done) begin
       hold_cnt <= hold_cnt + 1'b1;
@@ -126,21 +94,20 @@ module ilcm_handover #(
       prev <= bb_sync;
       if (n_dec == '0) c_start <= dac;
       if (early_chg) reloaded <= 1'b1;
-      if (at_turn) any_turn <= 1'b1;
-      if (pair_end) begin
-        turned <= 1'b0;
-        fine   <= 1'b1;
-        skip   <= !fine;               // after pair 1's end only
-      end else if (at_turn && skip) begin
-        skip <= 1'b0;              // pair 2's first turn after the load: not one of its two
-      end else if (at_turn) begin  // a pair's first turn, or one to its first sign again
-        turned <= 1'b1;
-        s_turn <= bb_sync;
-        c_turn <= dac;
-      end
+      // a sign change after fewer than BLIND one-sided decisions is the pull-in's end, not a turn:
+      // the count starts again from it
       if (n_dec != '0 && bb_sync != prev) n_dec <= NW'(1);
       else if (n_dec < NW'(BLIND)) n_dec <= n_dec + 1'b1;
       if (turn) trk <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < BACK; k++) hist[k] <= '0;
+    end else begin
+      hist[0] <= dac;
+      for (int k = 1; k < BACK; k++) hist[k] <= hist[k-1];
     end
   end
 endmodule

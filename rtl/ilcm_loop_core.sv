@@ -2,8 +2,8 @@
 // co-simulation in ngspice (d_cosim). It holds the tracking integrator (ilcm_track) with the
 // product's gains and acquisition (the registers' reset values in ilcm_pkg, and ilcm_handover, the
 // rule of ilcm_seq's ACQ state: the code held ACQ_HOLD = 12 cycles at most (the pull-in's end can
-// end it from cycle ACQ_HOLD_MIN = 3 on), two pairs of the decisions' turns, at R_GAIN_ACQ and at
-// R_GAIN_ACQ >> ACQ_FINE, each pair's mean code loaded, then R_GAIN_TRK), the last divide-by-2
+// end it from cycle ACQ_HOLD_MIN = 3 on), R_GAIN_ACQ to the decisions' first turn, the code of
+// ACQ_BACK = 4 cycles before loaded, then R_GAIN_TRK), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
 // step and the done flag on which ngspice stops. It is a test top, not the product's controller:
 // the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band,
@@ -29,24 +29,24 @@
 //
 // settled: the hand-over has loaded its code and the integrator has tracked at the tracking gain
 // for at least TRK_MIN cycles since, and the synchronised decision has changed at least MIN_TOGGLES
-// times over the last HIST cycles. TRK_MIN = 6 (benches/loop.py sets it): the lock criterion wants
-// the phase and code within its tolerances from 4 cycles before the window, which starts on the
-// edge after the flag; the flag rises on the 7th edge after the load. The cycle budget of a bench
-// run (reference edges from the first): reset and TRK_WAIT 3, hold 12 (or its early end), the slews
-// through the hand-over's two pairs of turns, the load to the flag 7: on the model (starts 4 to 6
-// LSB and 0.25 to 0.35 of a period off, beta 0.3 to 0.7) the flag by cycle 75 to 78 at worst
-// noiseless and 124 with 0.5 ps of detector noise, over the four views of model/tb_loop_model.sv
-// +mode=handover (docs/notes/loop-handover-lag.md); then
-// the window 32, the step and STEP_CYCLES 12: done at the flag + 45. The flag only times the run;
-// the bench measures from the waveforms whether the loop had settled before the lock window, and a
-// flag that came too early shows there as not locked.
+// times over the last HIST cycles (the turn is one). TRK_MIN = 6 (benches/loop.py sets it; 4
+// before): the lock criterion wants the phase and code within its tolerances from 4 cycles before
+// the window, which starts on the edge after the flag, and with TRK_MIN 3 the loop model (model/
+// tb_loop_model.sv +mode=handover) missed that in 72 of 180 starts (view 0, hold 4, back 4); the
+// flag rises on the 7th edge after the load. The cycle budget of a bench run (reference edges from
+// the first): reset and TRK_WAIT 3, hold 12 (or its early end), the slew and the turn, the load to
+// the flag 7 (5 with TRK_MIN 4): on the model (hold 12, back 4, TRK_MIN 4; starts 4 to 6 LSB and 0.25 to 0.35 of a period off)
+// the flag by cycle 27 to 31 at worst over the four views (25 with the hold of 4); then the window
+// 32, the step and STEP_CYCLES 12: done at the flag + 45 (docs/notes/loop-start-phase.md). The flag only times the run; the
+// bench measures from the waveforms whether the loop had settled before the lock window, and a flag
+// that came too early shows there as not locked.
 //
 // Per-run settings are parameters, set when the co-simulation object is built
 // (iverilog -P ilcm_loop_core.NAME=V, or verilator -GNAME=V): see benches/build_cosim.sh.
 //   PRESET      DAC code the run starts from
 //   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
 //   GAIN_ACQ    acquisition step (default: its reset value)
-//   HOLD, HOLD_MIN, BLIND, FINE, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
+//   HOLD, HOLD_MIN, BLIND, BACK, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
 //   TRK_WAIT    reference cycles after the reset's release before tracking starts
 //   HIST, MIN_TOGGLES, TRK_MIN, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps
@@ -61,12 +61,12 @@ module ilcm_loop_core #(
     parameter int HOLD = ilcm_pkg::ACQ_HOLD,
     parameter int HOLD_MIN = ilcm_pkg::ACQ_HOLD_MIN,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
-    parameter int FINE = ilcm_pkg::ACQ_FINE,
+    parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter bit RELOAD = 1'b1,
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
     parameter int MIN_TOGGLES = 1,
-    parameter int TRK_MIN = 6,
+    parameter int TRK_MIN = 4,
     parameter int WINDOW = 32,
     parameter int STEP_CYCLES = 16,
     parameter bit TRACE = 1'b0
@@ -105,8 +105,8 @@ module ilcm_loop_core #(
   localparam logic [GW-1:0] GAIN_ACQ_V = GAIN_ACQ[GW-1:0];
 
   // ---- acquisition and its hand-over to tracking: the product's rule (ilcm_handover, as in
-  // ilcm_seq's ACQ state): the code held for the pull-in, two pairs of turns (GAIN_ACQ, then
-  // GAIN_ACQ >> ACQ_FINE), each pair's mean loaded, then the tracking gain
+  // ilcm_seq's ACQ state): the code held for the pull-in, GAIN_ACQ to the turn, the code of ACQ_BACK
+  // edges before the turn loaded, then the tracking gain
   logic at_trk, hv_load;
   logic [GW-1:0] gain_now;
   logic [ND-1:0] hv_code;
@@ -116,7 +116,7 @@ module ilcm_loop_core #(
       .HOLD(HOLD),
       .HOLD_MIN(HOLD_MIN),
       .BLIND(BLIND),
-      .FINE(FINE),
+      .BACK(BACK),
       .RELOAD(RELOAD)
   ) u_handover (
       .clk_ref  (clk_ref),

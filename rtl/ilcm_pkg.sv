@@ -90,9 +90,8 @@ package ilcm_pkg;
                                    // error (about 10 cycles on transistors at tt, docs/notes/loop-start-phase.md)
   localparam int ACQ_HOLD_MIN = 3; // the hold's first cycles, in which a sign change does not end it
                                    // (the synchroniser's reset value and the first decisions)
-  localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as a turn
-  localparam int ACQ_FINE = 3;     // the hand-over's second pair of turns at GAIN_ACQ >> ACQ_FINE
-                                   // (3 / 8 LSB a cycle: the first pair's error 8 times smaller)
+  localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as the turn
+  localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
   localparam int FREQ_SH_MAX = 2;  // FREQ's longest window: SRCH_WIN << 2 (128 cycles: 1/256 of f)
   localparam int FREQ_GALLOP = 8;  // FREQ from presets: the first step from the preset, LSB (doubling)
   localparam int FREQ_END = 32;    // FREQ: a bracket closed on both sides and this narrow ends it (codes)

@@ -54,13 +54,9 @@
 //              the start's phase, not the frequency error; docs/notes/loop-start-phase.md), then
 //              GAIN_ACQ; a sign change of
 //              bb_sync after fewer than ACQ_BLIND one-sided decisions (the pull-in ending) reloads
-//              the start's code once; a sign change after at least ACQ_BLIND is a turn. Two pairs
-//              of turns (a turn and the next turn back): at each pair's second turn the integrator
-//              takes the mean of the pair's two codes (load); the first pair at GAIN_ACQ, the second
-//              at GAIN_ACQ >> ACQ_FINE = 3/8 LSB a cycle on the second and third turns after the
-//              first pair's load, so that the lags' difference between the two directions leaves
-//              its mean 8 times nearer the null; the second pair's load is the hand-over, and the
-//              state goes to TRK on that edge. Bound by count: ACQ_MAX x LK_WIN = 512
+//              the start's code once; the first one after at least ACQ_BLIND is the turn: the
+//              integrator takes the code of ACQ_BACK = 4 cycles before (load) and the state goes to
+//              TRK on that edge. Bound by count: ACQ_MAX x LK_WIN = 512
 //              reference cycles in ACQ since the acquisition began (a return from TRK goes on
 //              counting; a start from a search, the presets or a relock counts from 0), or the
 //              integrator clamped at an end of the DAC (sat_lo / sat_hi, any cycle): after a search
@@ -68,7 +64,7 @@
 //   TRK     5  GAIN_TRK; LK_GOOD = 3 balanced windows in a row set the lock flag (LOCKED); a slewing
 //              window goes back to ACQ (a hand-over that loaded a code far from the balance walks
 //              one-sided at the tracking gain: acquisition again). The lock detector's windows start
-//              with TRK (lk_run rises at the hand-over).
+//              with TRK (lk_run rises at the turn).
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
 //              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
@@ -119,17 +115,16 @@
 //        percentile and 607 at most over 20000 targets across the DAC and DAC gains of 0.009 to
 //        0.012 % of f a code (the sizing script of docs/notes/loop-acquisition-range.md)
 //   ACQ: the hold (12 at most), the slew at GAIN_ACQ = 3 LSB a cycle from within 1/256 of f
-//        (at most about 40 LSB at 0.01 % a code), each turn 5 to 8 cycles after the code
-//        passes the balance, five turns                                                  55 .. 120
+//        (at most about 40 LSB at 0.01 % a code), the turn 5 to 8 cycles after the code
+//        passes the balance                                                          20 .. 35
 //        (bound: 512)
-//   TRK: LK_GOOD = 3 balanced windows from the hand-over (3 x 32 + 2)                   98 .. 162
-//   total                                          about 755 on average, 1155 at most:
-//   3.8 us on average at 200 MHz (5.8 us at most: over the specification's 5 us), 2.5 us at 300 MHz.
+//   TRK: LK_GOOD = 3 balanced windows from the turn (3 x 32 + 2)                      98 .. 162
+//   total                                          about 710 on average, 1070 at most:
+//   3.6 us on average at 200 MHz (5.4 us at most: over the specification's 5 us), 2.4 us at 300 MHz.
 // The model with the test parameters (tests/cases/model_params_*.txt, model/run_cold_start.sh)
-// locked in 666 cycles at 250 MHz (2.67 us), 713 at 200 MHz (3.58 us), 704 at 300 MHz (2.36 us),
-// 577 with the detector's offset negative (2.32 us) and 585 with the phase lagging the code as on
-// transistors (model_params_lag.txt, 2.35 us); with the hand-over at the first turn before (the code
-// of 4 cycles before loaded): 551, 781, 627, 548 and 733 (docs/notes/loop-handover-lag.md).
+// locked in 551 cycles at 250 MHz (2.21 us), 781 at 200 MHz (3.92 us), 627 at 300 MHz (2.10 us) and
+// 548 with the detector's offset negative (2.20 us); with the fine search and no FREQ before: 710,
+// 699, 808 and 728 (docs/notes/loop-acquisition-range.md).
 `timescale 1ns / 1ps
 
 module ilcm_seq
@@ -172,7 +167,7 @@ module ilcm_seq
     output logic [NT-1:0] trim,
     output logic [ND-1:0] preset,      // the integrator's code while trk_en is low
     output logic          trk_en,
-    output logic [GW-1:0] gain,        // ACQ: ilcm_handover's (0 in its hold, GAIN_ACQ, GAIN_ACQ >> ACQ_FINE); else GAIN_TRK
+    output logic [GW-1:0] gain,        // ACQ: ilcm_handover's (0 in its hold, then GAIN_ACQ); else GAIN_TRK
     output logic          load,        // the hand-over: the integrator takes load_code this edge
     output logic [ND-1:0] load_code,
     output logic          lk_run,
@@ -235,9 +230,8 @@ module ilcm_seq
   assign w_len = (st == S_CAL_CNT) ? cal_win : {7'd0, srch_win};
 
   // ---- acquisition and its hand-over (ilcm_handover, the rule of the transistor loop bench's logic
-  // too): the code held for the pull-in, two pairs of turns at GAIN_ACQ and GAIN_ACQ >> ACQ_FINE
-  // (the second skips the first turn after the first pair's load), each pair's mean loaded, then
-  // TRK; it clears whenever the sequencer is outside ACQ
+  // too): the code held for the pull-in, GAIN_ACQ to the turn, then the code of ACQ_BACK edges before
+  // the turn loaded and TRK; it clears whenever the sequencer is outside ACQ
   logic hv_load, hv_turn, hv_trk_unused;
   ilcm_handover u_handover (
       .clk_ref  (clk_ref),

@@ -7,15 +7,9 @@
 //     ACQ_HOLD = 12 edges, sign changes in its cycles 1 and 2 not ending it (ACQ_HOLD_MIN = 3),
 //     then the acquisition gain; a
 //     sign change after 2 one-sided decisions (the pull-in's end) reloads the start's code and keeps
-//     ACQ; the first change after 5 one-sided decisions is pair 1's first turn: no load, ACQ at the
-//     acquisition gain; the next change after 5 more ends pair 1: ilcm_handover loads the mean of its
-//     two codes (dac_trk driven to 311 and 296 at them: 303), not the hand-over (turn low), the state
-//     stays ACQ, lk_run low, and the gain is 2048 >> ACQ_FINE = 256 from the next edge; the first
-//     turn after that load is skipped (dac_trk 298 there: no load, no turn, still ACQ at 256, not
-//     recorded); pair 2 the same at 256 on the second and third turns after the load (dac_trk 302
-//     and 307 at them: 304, not 300 or 302 with the skipped turn's 298), and its end is the
-//     hand-over: the state is TRK on that edge, lk_run high (the lock detector's windows start with
-//     TRK), the tracking gain;
+//     ACQ; the first change after 5 one-sided decisions is the turn: TRK on that edge
+//     (ilcm_handover loads the balance), lk_run high (the lock detector's windows start with TRK),
+//     the tracking gain;
 //   - the lock flag after LK_GOOD = 3 balanced windows in TRK, not after 2;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
@@ -66,10 +60,6 @@ module tb_ilcm_seq_acq;
   logic [3:0] state;
   logic [2:0] cause;
   logic [DW-1:0] lock_time;
-  // the integrator's code as the sequencer reads it: 300, but 311 and 296 at the first scenario's
-  // pair 1's two turns, 298 at the skipped turn after them, 302 and 307 at its pair 2's (the means
-  // its hand-over loads)
-  logic [ND-1:0] dac_trk = 10'd300;
   // the div8 count while the state is FREQ: a ring whose frequency is 16 x fref at code c_star and
   // moves 1e-4 of it a code, 2 (1 + 1e-4 (preset - c_star)) edges a cycle, the phase kept exact in
   // real numbers from the bench's start (ph0, the first edge's fraction) and floored; held
@@ -106,7 +96,7 @@ module tb_ilcm_seq_acq;
       .cal_win    (15'd16),
       .clr_lol    (1'b0),
       .count      (cnt),
-      .dac_trk    (dac_trk),
+      .dac_trk    (10'd300),
       .sat_lo     (sat_lo),
       .sat_hi     (sat_hi),
       .lk_done    (lk_done),
@@ -149,37 +139,12 @@ module tb_ilcm_seq_acq;
   endtask
 
   // the hand-over, called on the edge that entered ACQ: the hold's 12 edges and 6 late decisions,
-  // then 5 early: pair 1's first turn on the first of them (still ACQ), then 5 late: pair 1's end on
-  // the first of them (still ACQ, at 2048 >> 3 = 256), then 5 early: the skipped turn on the first
-  // of them, then 5 late: pair 2's first turn, then one early: pair 2's end, the hand-over, TRK on
-  // that edge (the skipped turn inserted: 5 cycles more than with pair 2 on the first turn)
+  // then one early: the turn, TRK on that edge
   task automatic turn_to_trk(input string why);
     feed("000000000000000000");
     check(state == 4'(S_ACQ) && !dut.load, {why, ": one-sided decisions: ACQ, no load"});
     feed("1");
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd2048, {why, ": pair 1's first turn: still ACQ at the acquisition gain"});
-    feed("1111");
-    check(state == 4'(S_ACQ) && !dut.load, {why, ": 5 one-sided decisions after pair 1's first turn: ACQ, no load"});
-    bb_sync = 1'b0;
-    #0.01;
-    check(dut.load && !dut.turn, {why, ": pair 1's end: load, not the hand-over"});
-    edges(1);
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd256, {why, ": after pair 1's end: still ACQ at 2048 >> 3 = 256"});
-    feed("0000");
-    check(state == 4'(S_ACQ) && !dut.load, {why, ": 5 one-sided decisions after pair 1's end: ACQ, no load"});
-    bb_sync = 1'b1;
-    #0.01;
-    check(!dut.load && !dut.turn && dut.u_handover.at_turn, {why, ": the first turn after pair 1's load: skipped, no load"});
-    edges(1);
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd256, {why, ": after the skipped turn: still ACQ at 256"});
-    feed("1111");
-    check(state == 4'(S_ACQ) && !dut.load, {why, ": 5 one-sided decisions after the skipped turn: ACQ, no load"});
-    feed("0");
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd256, {why, ": pair 2's first turn: still ACQ at 256"});
-    feed("0000");
-    check(state == 4'(S_ACQ) && !dut.load, {why, ": 5 one-sided decisions after pair 2's first turn: ACQ, no load"});
-    feed("1");
-    check(state == 4'(S_TRK) && lk_run && gain == 12'd64, {why, ": pair 2's end: TRK at the tracking gain, lk_run high"});
+    check(state == 4'(S_TRK) && lk_run && gain == 12'd64, {why, ": the turn: TRK at the tracking gain, lk_run high"});
   endtask
 
   task automatic do_restart();
@@ -191,9 +156,9 @@ module tb_ilcm_seq_acq;
   int n0;
   bit ok;
   initial begin
-    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3 && ACQ_BLIND == 5 && ACQ_FINE == 3
-          && LK_GOOD == 3,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 12, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_FINE 3, LK_GOOD 3");
+    check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3 && ACQ_BLIND == 5
+          && ACQ_BACK == 4 && LK_GOOD == 3,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 12, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, LK_GOOD 3");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -215,8 +180,7 @@ module tb_ilcm_seq_acq;
     rst_n = 1'b1;
 
     // ---- from presets: ACQ, the hold, a change after 2 decisions (the pull-in's end) kept in ACQ,
-    // then pair 1's first turn after 5 one-sided decisions (ACQ), its end after 5 more (ACQ, at
-    // 2048 >> 3 = 256), pair 2's first turn after 5 more (ACQ), its end after 5 more: TRK
+    // then the turn after 5 one-sided decisions: TRK
     to_acq("presets");
     check(gain == 12'd0 && inj_en && !lk_run && band == 6'd20,
           $sformatf("ACQ: the hold (gain 0), injection on, lock detector idle (%0d %b %b)",
@@ -233,66 +197,9 @@ module tb_ilcm_seq_acq;
     check(state == 4'(S_ACQ) && !lk_run, "after the reload: still ACQ");
     feed("1111");
     check(state == 4'(S_ACQ) && !dut.load, "5 one-sided decisions: still ACQ, no load");
-    bb_sync = 1'b0;
-    dac_trk = 10'd311;
-    #0.01;
-    check(!dut.load && !dut.turn && dut.u_handover.at_turn, "pair 1's first turn (after 5 one-sided decisions): no load, no hand-over");
-    edges(1);
-    dac_trk = 10'd300;
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd2048,
-          $sformatf("after pair 1's first turn: still ACQ at the acquisition gain, lk_run low (%0d %b %0d)", state, lk_run, gain));
-    feed("0000");
-    check(state == 4'(S_ACQ) && !dut.load, "5 one-sided decisions after pair 1's first turn: still ACQ, no load");
-    bb_sync = 1'b1;
-    dac_trk = 10'd296;
-    #0.01;
-    // the mean of pair 1's codes 311 and 296: 607 >> 1 = 303; not the hand-over
-    check(dut.load && !dut.turn && dut.load_code == 10'd303,
-          $sformatf("pair 1's end: load, no turn, the mean of its codes 311 and 296 rounded down, 303 (%b %b %0d)",
-                    dut.load, dut.turn, dut.load_code));
-    edges(1);
-    dac_trk = 10'd300;
-    // 2048 >> ACQ_FINE = 2048 >> 3 = 256
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd256,
-          $sformatf("after pair 1's end: still ACQ, lk_run low, gain 2048 >> 3 = 256 (%0d %b %0d)", state, lk_run, gain));
-    feed("1111");
-    check(state == 4'(S_ACQ) && !dut.load && gain == 12'd256, "5 one-sided decisions after pair 1's end: still ACQ at 256, no load");
-    // the first turn after pair 1's load: skipped (no load, no turn, the gain 256, not recorded)
-    bb_sync = 1'b0;
-    dac_trk = 10'd298;
-    #0.01;
-    check(!dut.load && !dut.turn && dut.u_handover.at_turn && !dut.u_handover.trk,
-          "the first turn after pair 1's load: skipped, no load, no hand-over");
-    edges(1);
-    dac_trk = 10'd300;
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd256,
-          $sformatf("after the skipped turn: still ACQ at 256, lk_run low (%0d %b %0d)", state, lk_run, gain));
-    feed("0000");
-    check(state == 4'(S_ACQ) && !dut.load, "5 one-sided decisions after the skipped turn: still ACQ, no load");
-    // (the skipped turn inserted: pair 2's turns below are to high, then low)
-    bb_sync = 1'b1;
-    dac_trk = 10'd302;
-    #0.01;
-    // a skipped turn recorded as pair 2's first would end the pair here with (298 + 302) >> 1 = 300
-    check(!dut.load && !dut.turn && dut.u_handover.at_turn, "pair 2's first turn: no load, no hand-over");
-    edges(1);
-    dac_trk = 10'd300;
-    check(state == 4'(S_ACQ) && !lk_run && gain == 12'd256,
-          $sformatf("after pair 2's first turn: still ACQ at 256, lk_run low (%0d %b %0d)", state, lk_run, gain));
-    feed("1111");
-    check(state == 4'(S_ACQ) && !dut.load, "5 one-sided decisions after pair 2's first turn: still ACQ, no load");
-    bb_sync = 1'b0;
-    dac_trk = 10'd307;
-    #0.01;
-    // the mean of pair 2's codes 302 and 307: 609 >> 1 = 304 (c1 below c2, an odd sum rounded down;
-    // with the skipped turn's 298 for 302: 302)
-    check(dut.load && dut.turn && dut.load_code == 10'd304,
-          $sformatf("pair 2's end: load and turn, the mean of its codes 302 and 307 rounded down, 304 (%b %b %0d)",
-                    dut.load, dut.turn, dut.load_code));
-    edges(1);
-    dac_trk = 10'd300;
+    feed("0");
     check(state == 4'(S_TRK) && lk_run && gain == 12'd64,
-          $sformatf("pair 2's end: TRK on that edge, lk_run high, tracking gain (%0d %b %0d)", state, lk_run, gain));
+          $sformatf("the turn: TRK on that edge, lk_run high, tracking gain (%0d %b %0d)", state, lk_run, gain));
 
     // ---- the lock flag: LK_GOOD balanced windows
     for (int w = 1; w < LK_GOOD; w++) begin

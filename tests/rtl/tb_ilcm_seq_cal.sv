@@ -159,12 +159,8 @@ module tb_ilcm_seq_cal;
   endfunction
 
   // reset, then the lock flag from presets at trim t0: FREQ on target, ACQ, its hold of 12 and 6
-  // one-sided decisions, pair 1's first turn on the first early one (still ACQ), 5 early decisions
-  // from it, pair 1's end on the next late one (still ACQ, at GAIN_ACQ >> ACQ_FINE = 3072 >> 3 =
-  // 384), 5 late decisions from it, the skipped turn (the first after pair 1's load) on the next
-  // early one (still ACQ at 384), 5 early decisions from it, pair 2's first turn on the next late
-  // one (still ACQ), 5 late decisions from it, pair 2's end on the next early one (the hand-over:
-  // TRK), LK_GOOD = 3 balanced windows (LOCKED)
+  // one-sided decisions, the turn on the first early one (TRK), LK_GOOD = 3 balanced windows
+  // (LOCKED)
   task automatic lock_at(input string name, input int t0);
     bit ok;
     trim_set = NT'(t0);
@@ -175,25 +171,7 @@ module tb_ilcm_seq_cal;
     check(ok, {name, ": ACQ from the presets"});
     feed("000000000000000000");
     feed("1");
-    check(state == 4'(S_ACQ) && gain == 12'(GA), $sformatf("%s: still ACQ at GAIN_ACQ after pair 1's first turn (state %0d, gain %0d)",
-                                                       name, state, gain));
-    feed("1111");
-    feed("0");
-    check(state == 4'(S_ACQ) && gain == 12'd384 && lk_run === 1'b0,
-          $sformatf("%s: still ACQ after pair 1's end, at 3072 >> 3 = 384 (state %0d, gain %0d)", name, state, gain));
-    feed("0000");
-    feed("1");
-    check(state == 4'(S_ACQ) && gain == 12'd384 && lk_run === 1'b0,
-          $sformatf("%s: still ACQ at 384 after the skipped turn, the first after pair 1's load (state %0d, gain %0d)",
-                    name, state, gain));
-    // (the skipped turn inserted: pair 2's turns are the next two, to low, then high)
-    feed("1111");
-    feed("0");
-    check(state == 4'(S_ACQ) && gain == 12'd384, $sformatf("%s: still ACQ at 384 after pair 2's first turn (state %0d, gain %0d)",
-                                                        name, state, gain));
-    feed("0000");
-    feed("1");
-    check(state == 4'(S_TRK), $sformatf("%s: TRK after pair 2's end, the hand-over (state %0d)", name, state));
+    check(state == 4'(S_TRK), $sformatf("%s: TRK after the turn (state %0d)", name, state));
     for (int w = 0; w < LK_GOOD; w++) begin
       edges(3);
       verdict(1'b1, 1'b0);
@@ -291,8 +269,8 @@ module tb_ilcm_seq_cal;
   bit ok;
   initial begin
     check(CAL_SETTLE == 256 && CAL_AVG_LOG2 == 8 && CAL_FAST == 128 && CAL_GEAR_STEP == 4
-          && (GA >> HALVINGS) > GT && (GA >> (HALVINGS + 1)) < GT && (NT == 5 || NT == 7) && ACQ_FINE == 3,
-          "bench written for NT 5 or 7, CAL_SETTLE 256, CAL_FAST 128, 2^8 averaged, CAL_GEAR_STEP 4, 5 halvings, ACQ_FINE 3");
+          && (GA >> HALVINGS) > GT && (GA >> (HALVINGS + 1)) < GT && (NT == 5 || NT == 7),
+          "bench written for NT 5 or 7, CAL_SETTLE 256, CAL_FAST 128, 2^8 averaged, CAL_GEAR_STEP 4, 5 halvings");
     rst_n = 1'b0;
     start = 1'b1;
     restart = 1'b0;

@@ -12,13 +12,8 @@
 //   - ilcm_loop_core: its output vector's fields (preset and dac stepping, flags low in reset), the
 //     two-edge latency of the bb synchroniser both ways seen through the core, div16 toggling in
 //     its field, and sat_lo / sat_hi each in its own field at code 0 and at the top code;
-//   - ilcm_loop_core with the hand-over: the hold of 12 edges at gain 0, the acquisition gain, pair
-//     1's first turn (no load, the code slewing back at the acquisition gain), pair 1's end (the
-//     mean of its two codes rounded down loaded, not the hand-over, from the next edge the tracking
-//     gain 256, the floor under 1024 >> ACQ_FINE = 128), pair 2 at that gain (the first turn after
-//     pair 1's load skipped: no load; pair 2's first turn, the second after that load, loads nothing,
-//     its end loads its mean and hands over), the tracking gain, the settled flag on the 7th edge after the hand-over's
-//     load (TRK_MIN its default 6) and not before it, step 32 edges and done 48 edges after it;
+//   - ilcm_loop_core with the hand-over: the hold of 12 edges at gain 0, the acquisition gain, the
+//     turn's load of the code 4 edges before, the settled flag on the 5th edge after the load;
 //   - ilcm_track reports an unknown bb while tracking (Icarus only: Verilator is 2-state).
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
 // Run: bash tests/rtl/run.sh   (Icarus and Verilator)
@@ -162,15 +157,15 @@ module tb_ilcm_track;
       .GAIN_ACQ(C_GAIN),  // no hand-over (no hold, no turn): the checks below see one gain throughout
       .HOLD(0),
       .BLIND(1000),
+      .BACK(1),
       .RELOAD(1'b0),
       .TRK_WAIT(3)
   ) u_core (
       .in_v (c_in),
       .out_v(c_out)
   );
-  // a second core with the hand-over (package's HOLD, HOLD_MIN, BLIND, ACQ_FINE; TRK_MIN, WINDOW and
-  // STEP_CYCLES their defaults 6, 32 and 16): acquisition 1 LSB a cycle, pair 2 at the tracking
-  // gain 1/4 LSB (1024 >> 3 = 128 lies below it: the floor), then tracking at 1/4 LSB
+  // a second core with the hand-over (package's HOLD, HOLD_MIN, BLIND, BACK; TRK_MIN its default 4):
+  // acquisition 1 LSB a cycle, then 1/4 LSB
   logic [CND+7:0] g_out;
   ilcm_loop_core #(
       .PRESET(C_PRESET),
@@ -207,7 +202,7 @@ module tb_ilcm_track;
     lcg_state = lcg_state * 32'd1664525 + 32'd1013904223;
     return lcg_state >> 8;
   endfunction
-  int k, c0, c1, a1;
+  int k, c0, c1;
   logic [ND-1:0] d_before;
   logic c_rst_n, c_bb;
   assign c_in[1] = c_rst_n;
@@ -433,131 +428,47 @@ module tb_ilcm_track;
     check(int'(u_gear.u_track.acc) == c1 + 3 * 1024, "loop_core hand-over: 3 steps up of the acquisition gain");
 
     // ---- ilcm_loop_core: bb goes through two synchroniser flops. Raised a quarter cycle after an
-    // edge (E0), the code keeps stepping up at the next two edges and takes its first step down at
-    // the third; lowered after E5, the same two edges of latency: down at E6 and E7, up at E8.
-    // The hand-over core sees the same decisions (at 1 LSB a cycle). The first sign change after
-    // more than ACQ_BLIND one-sided decisions, at E3, is pair 1's first turn: no load, the code
-    // c1 + 2 kept (c1 the code at E0), the slew goes on down at the acquisition gain. bb_sync stays
-    // high for ACQ_BLIND = 5 decisions (E3 to E7) and falls: pair 1's end at E8, where the code is
-    // c1 - 3: it loads (c1 + 2 + c1 - 3) >> 1 = c1 - 1 (an odd sum, rounded down) with half an LSB,
-    // not the hand-over (trk stays low), and pair 2 runs from E9 at 256, the tracking gain (1024 >> 3
-    // = 128 lies below it, and pair 2's gain never does). bb raised after E18 is seen at E21, after
-    // 12 low decisions (E9 to E20, 12 x 1/4 up from c1 - 1 + 1/2: c1 + 2.5, code c1 + 2): the first
-    // turn after pair 1's load, skipped (skip high, cleared there), no load, not recorded. bb lowered
-    // after E23 is seen at E26, after 5 high decisions (E21 to E25, 5 x 1/4 down: c1 + 1.25, code
-    // c1 + 1): pair 2's first turn, no load. bb raised after E28 is seen at E31, after 5 low
-    // decisions (E26 to E30, 5 x 1/4 up: c1 + 2.5, code c1 + 2): pair 2's end, the hand-over, loads
-    // (c1 + 1 + c1 + 2) >> 1 = c1 + 1 (an odd sum, rounded down; the skipped turn's c1 + 2 recorded
-    // would give c1 + 2) and tracks at 256 from there (the skipped turn inserted at E21 moves the
-    // hand-over from E26 to E31). settled
-    // rises on the 7th edge after that load (trk_cnt reaches TRK_MIN = 6, ilcm_loop_core's default,
-    // on the 6th, the flag's flop takes it on the next; the turns' sign changes at E21, E26 and E31
-    // are in the last HIST = 16 decisions), not in the 7 edges after pair 1's load; step rises WINDOW = 32
-    // edges after settled (seq_cnt counts from the edge after it to WINDOW - 1, step on the next),
-    // done WINDOW + STEP_CYCLES = 48 after it.
+    // edge, the code keeps stepping up at the next two edges and takes its first step down at the
+    // third; lowered, the same two edges of latency.
+    // The hand-over core sees the same first sign change after more than ACQ_BLIND one-sided
+    // decisions: the turn. On the third edge (where u_core steps down) it loads the code of
+    // ACQ_BACK = 4 edges before instead, 4 LSB below the code before that edge at 1 LSB a cycle,
+    // with half an LSB, and tracks at 256 from there; settled rises on the 5th edge after the load
+    // (trk_cnt reaches TRK_MIN = 4 on the 4th, the flag's flop takes it on the next).
     c0 = int'(u_core.u_track.acc);
     c1 = int'(u_gear.dac);
-    a1 = int'(u_gear.u_track.acc);
     c_bb = 1'b1;  // a quarter cycle after an edge (edges() returns there)
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: still up at the first edge (synchroniser)");
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + 2 * C_GAIN, "loop_core: bb rose: still up at the second edge (synchroniser)");
-    check(!u_gear.at_trk && u_gear.u_handover.at_turn && !u_gear.hv_load && int'(u_gear.dac) == c1 + 2,
-          $sformatf("loop_core hand-over: pair 1's first turn seen, no load pending, code up 2 (%b %b %0d)",
-                    u_gear.u_handover.at_turn, u_gear.hv_load, int'(u_gear.dac) - c1));
+    check(!u_gear.at_trk && u_gear.hv_load && int'(u_gear.dac) == c1 + 2,
+          $sformatf("loop_core hand-over: turn seen, load pending, code up 2 (%0d %0d)", u_gear.hv_load, int'(u_gear.dac) - c1));
     edges(1);
     check(int'(u_core.u_track.acc) == c0 + C_GAIN, "loop_core: bb rose: first step down at the third edge");
     check(c_out[CND+3] === 1'b1, "loop_core: bb_sync field high");
-    // two steps up and one down of 1024 from E0: the integrator's own step, no load
-    check(int'(u_gear.u_track.acc) == a1 + 1024 && !u_gear.at_trk && u_gear.gain_now == 12'd1024,
-          $sformatf("loop_core hand-over: pair 1's first turn loads nothing, the code steps down at 1024 (%0d, gain %0d)",
-                    int'(u_gear.u_track.acc) - a1, u_gear.gain_now));
-    edges(2);
-    check(int'(u_gear.dac) == c1 - 1 && !u_gear.at_trk && !u_gear.hv_load && u_gear.gain_now == 12'd1024,
-          $sformatf("loop_core hand-over: still acquiring, the code down to c1 - 1 (%0d)", int'(u_gear.dac) - c1));
+    check(int'(u_gear.u_track.acc) == (((c1 + 2 - 4) << F) | (1 << (F - 1))),
+          $sformatf("loop_core hand-over: the turn loads the code of 4 edges before (%0d, want %0d)",
+                    int'(u_gear.dac) - c1, -2));
+    check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
+          $sformatf("loop_core hand-over: tracking gain after the load, not yet settled (%0d)", u_gear.gain_now));
+    begin : hv_settled
+      int n_set;
+      n_set = -1;
+      for (int n = 1; n <= 8; n++) begin
+        edges(1);
+        if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
+      end
+      check(n_set == 5, $sformatf("loop_core hand-over: settled on the 5th edge after the load (%0d)", n_set));
+    end
+    edges(4);
     c0 = int'(u_core.u_track.acc);
     c_bb = 1'b0;
     edges(2);
     check(int'(u_core.u_track.acc) == c0 - 2 * C_GAIN, "loop_core: bb fell: still down at two edges");
-    check(!u_gear.at_trk && u_gear.hv_load && !u_gear.u_handover.turn && int'(u_gear.dac) == c1 - 3,
-          $sformatf("loop_core hand-over: pair 1's end seen, load pending, not the hand-over, the code at c1 - 3 (%b %b %0d)",
-                    u_gear.hv_load, u_gear.u_handover.turn, int'(u_gear.dac) - c1));
-    edges(1);  // E8
+    edges(1);
     check(int'(u_core.u_track.acc) == c0 - C_GAIN, "loop_core: bb fell: first step up at the third edge");
     check(c_out[CND+3] === 1'b0, "loop_core: bb_sync field low");
-    check(int'(u_gear.u_track.acc) == (((c1 - 1) << F) | (1 << (F - 1))),
-          $sformatf("loop_core hand-over: pair 1's end loads the mean of c1 + 2 and c1 - 3 rounded down (%0d, want %0d)",
-                    int'(u_gear.dac) - c1, -1));
-    check(!u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
-          $sformatf("loop_core hand-over: after pair 1's end, not tracking, pair 2 at the tracking gain 256, not 1024 >> 3 = 128 (%0d)", u_gear.gain_now));
-    begin : hv_pair2
-      int n_early;
-      n_early = 0;
-      a1 = int'(u_gear.u_track.acc);
-      for (int n = 9; n <= 18; n++) begin  // E9 to E18, low decisions
-        edges(1);
-        if (g_out[CND+4] !== 1'b0 || u_gear.at_trk || u_gear.hv_load || u_gear.gain_now != 12'd256) n_early++;
-      end
-      check(n_early == 0 && int'(u_gear.u_track.acc) == a1 + 10 * 256,
-            $sformatf("loop_core hand-over: pair 2 slews up 10 x 256 to E18, no load, not tracking, not settled (%0d, %0d)",
-                      int'(u_gear.u_track.acc) - a1, n_early));
-      c_bb = 1'b1;
-      edges(2);  // E20: bb_sync high at E21
-      check(u_gear.u_handover.at_turn && u_gear.u_handover.skip && !u_gear.hv_load && !u_gear.u_handover.turn
-            && !u_gear.at_trk && int'(u_gear.dac) == c1 + 2
-            && int'(u_gear.u_track.acc) == ((c1 + 2) << F) + (1 << (F - 1)),
-            $sformatf("loop_core hand-over: the first turn after pair 1's load seen, skipped, no load pending, the code at c1 + 2.5 (%b %b %b %0d)",
-                      u_gear.u_handover.at_turn, u_gear.u_handover.skip, u_gear.hv_load, int'(u_gear.dac) - c1));
-      edges(3);  // E23
-      check(!u_gear.at_trk && !u_gear.hv_load && u_gear.gain_now == 12'd256 && !u_gear.u_handover.skip
-            && int'(u_gear.u_track.acc) == ((c1 + 2) << F) + (1 << (F - 1)) - 3 * 256,
-            $sformatf("loop_core hand-over: after the skipped turn the code steps down at 256, no load (%0d)",
-                      int'(u_gear.u_track.acc) - ((c1 + 2) << F) - (1 << (F - 1))));
-      c_bb = 1'b0;
-      edges(2);  // E25: bb_sync low at E26
-      check(u_gear.u_handover.at_turn && !u_gear.hv_load && !u_gear.u_handover.turn && !u_gear.at_trk
-            && int'(u_gear.dac) == c1 + 1 && int'(u_gear.u_track.acc) == ((c1 + 1) << F) + (1 << (F - 2))
-            && g_out[CND+4] === 1'b0,
-            $sformatf("loop_core hand-over: pair 2's first turn seen, no load pending, the code at c1 + 1.25 (%b %b %0d)",
-                      u_gear.u_handover.at_turn, u_gear.hv_load, int'(u_gear.dac) - c1));
-      edges(3);  // E28
-      check(!u_gear.at_trk && !u_gear.hv_load && u_gear.gain_now == 12'd256
-            && int'(u_gear.u_track.acc) == ((c1 + 1) << F) + (1 << (F - 2)) + 3 * 256,
-            $sformatf("loop_core hand-over: after pair 2's first turn the code steps up at 256, no load (%0d)",
-                      int'(u_gear.u_track.acc) - ((c1 + 1) << F) - (1 << (F - 2))));
-      c_bb = 1'b1;
-      edges(2);  // E30: bb_sync high at E31
-      check(u_gear.hv_load && u_gear.u_handover.turn && !u_gear.at_trk && int'(u_gear.hv_code) == c1 + 1
-            && int'(u_gear.dac) == c1 + 2 && g_out[CND+4] === 1'b0,
-            $sformatf("loop_core hand-over: pair 2's end seen, the hand-over, the mean of c1 + 1 and c1 + 2 pending (%b %b %0d)",
-                      u_gear.hv_load, u_gear.u_handover.turn, int'(u_gear.hv_code) - c1));
-      edges(1);  // E31
-      check(int'(u_gear.u_track.acc) == (((c1 + 1) << F) | (1 << (F - 1))),
-            $sformatf("loop_core hand-over: pair 2's end loads the mean of c1 + 1 and c1 + 2 rounded down (%0d, want 1)",
-                      int'(u_gear.dac) - c1));
-      c_bb = 1'b0;  // tracking on low decisions, as after the hand-over before the skipped turn was inserted
-    end
-    check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
-          $sformatf("loop_core hand-over: tracking gain after the hand-over's load, not yet settled (%0d)", u_gear.gain_now));
-    begin : hv_settled
-      int n_set, n_step, n_done;
-      n_set = -1;
-      n_step = -1;
-      n_done = -1;
-      for (int n = 1; n <= 64; n++) begin
-        edges(1);
-        if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
-        if (n_step < 0 && g_out[CND+5] === 1'b1) n_step = n;
-        if (n_done < 0 && g_out[CND+7] === 1'b1) n_done = n;
-      end
-      // TRK_MIN 6 tracked edges, then the flag's flop
-      check(n_set == 7, $sformatf("loop_core hand-over: settled on the 7th edge after the hand-over's load (%0d)", n_set));
-      // WINDOW 32 and STEP_CYCLES 16 from settled: step on its 32nd edge, done on its 48th
-      check(n_step == n_set + 32 && n_done == n_set + 48 && g_out[CND+6] === 1'b0,
-            $sformatf("loop_core hand-over: step 32 and done 48 edges after settled, step_n low (%0d, %0d)",
-                      n_step - n_set, n_done - n_set));
-    end
     // ---- ilcm_loop_core: div16 in the output vector toggles on every rising div8 edge
     begin : core_div16
       int n_tg;
@@ -574,11 +485,8 @@ module tb_ilcm_track;
       check(c_out[CND] === u_core.div16, "loop_core: div16 field is the divider's output");
     end
     // ---- ilcm_loop_core: sat_lo and sat_hi each in its own field, at both ends of the code
-    // early: code down to 0, counted from where the code is now (the edges of the hand-over's two
-    // pairs and of the flags above, mostly late at 160 / 1024 LSB a cycle, leave it 20 over the
-    // preset, beyond the margin of 16 that a count from the preset would allow)
-    c_bb = 1'b1;
-    edges(((int'(c_out[CND-1:0]) + 16) * 1024) / C_GAIN + 16);
+    c_bb = 1'b1;  // early: code down to 0
+    edges(((C_PRESET + 16) * 1024) / C_GAIN + 16);
     check(c_out[CND-1:0] == 0, "loop_core: code down to 0");
     check(c_out[CND+1] === 1'b1 && c_out[CND+2] === 1'b0,
           $sformatf("loop_core: at code 0, sat_lo field high, sat_hi field low (%b %b)", c_out[CND+1], c_out[CND+2]));

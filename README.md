@@ -9,10 +9,9 @@ bang-bang detector, clocked through a 5-bit timing trim, tells early from late, 
 loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays at 16 x fref. The
 logic starts the macro from cold: a band search by counting, then a frequency search by counting
 that leaves the free ring within 1/256 of 16 x fref, inside the injection's hold range; acquisition
-then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle through
-a pair of turns of the detector's decisions and loads the mean of their codes, does the same at
-3/8 LSB a cycle on the second and third turns after that load, and tracks from the second mean
-(rtl/ilcm_seq.sv, rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
+then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle to its
+first turn, loads the code of 4 cycles before it and tracks from there (rtl/ilcm_seq.sv,
+rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
 which a slipping ring fails), calibrates the detector's offset and runs a self-test monitor.
 
 ```
@@ -91,12 +90,12 @@ docs/margins.md.
 | injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.193 % p-p) | tt | met | 2x wire |
 | lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 1.5 ps after the reference pin's, 15 and 17 edges a cycle; phase 0.75 % p-p, spur -47.05 dBc) | tt | missed | schematic |
 | lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.79 % p-p, spur -44.80 dBc) | tt | met | schematic |
-| lock_tt_seq_a | locked_seq = 1 at tt | 0 (the product's logic, preset mode: 4 entries into acquisition in 249 cycles, no lock flag; standalone run, the logic of commit 0495bbc) | tt | missed | schematic |
-| lock_tt_seq_b | locked_seq = 1 at tt | 0 (the same at BIAS_WAIT 11: 4 entries, no lock flag) | tt | missed | schematic |
+| lock_tt_seq_a | locked_seq = 1 at tt | 0 (the product's logic, preset mode: 4 entries into acquisition in 249 cycles, no lock flag; standalone run of commit 11b4f20's bench on this logic) | tt | missed | schematic |
+| lock_tt_seq_b | locked_seq = 1 at tt | 0 (the same at its second start phase: 4 entries, no lock flag) | tt | missed | schematic |
 
-The tt loop takes about 104 reference cycles in all (the hold of 12 at most, two pairs of turns,
-the second pair's mean loaded, settled 6 cycles later at cycle 59, the 32-cycle window, 12 after the
-step; a standalone run of this tree): docs/notes/loop-handover-lag.md, loop-start-phase.md. Faults (tests/faults), each caught in CI 5c3f428
+The tt loop takes 63 reference cycles in all (the hold of 12 at most, acquisition to its turn, the
+code of 4 cycles before loaded, settled 6 cycles later, the 32-cycle window, 12 after the step):
+docs/notes/loop-start-phase.md, loop-tt-cycles.md. Faults (tests/faults), each caught in CI 5c3f428
 (faults PASS 4 of 4, 130 s): the band search's
 comparison reversed, band_bank's bit 5 at bit 4's value (band check), the tail DAC's sense mirror
 at twice its ratio (DAC span check), a ring stage without wmult (wire-load check); details in
@@ -109,7 +108,7 @@ loop, supply steps, the 2x wire load's spur and power.
 
 ## First two commands
 - `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1079 in
-  this tree, about a minute), the logic's benches in Icarus and Verilator (3770 checks), then
+  this tree, about a minute), the logic's benches in Icarus and Verilator (2822 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
   published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
@@ -137,7 +136,7 @@ loop, supply steps, the 2x wire load's spur and power.
   quadrature-sensitivity, slips, selftest, selftest-short, power and standby call it; rtl-test, signoff,
   datasheet-check, datasheet, block and clean do not.
 - `make unit`, `make rtl-test`, `make signoff`, `make datasheet-check`: the four parts of `make test`.
-- `make lock-start START=far` or `START=early`: the tt loop from the frequency search's worst code below lock, or with its first edge on the lock point's early side (the sign-off's benches loop_far and loop_early; build/loop/tt_far, tt_early).
+- `make lock-start START=far` or `START=early`: the tt loop from the frequency search's worst code below lock, or with its first edge on the lock point's early side (the sign-off runs both beside the tt loop; standalone build/loop/tt_far, tt_early).
 - `make ring CORNER=ss TEMP=105`, `make model CORNER=tt`: one bench at one corner while designing.
 - `make quadrature CORNER=tt`: the sign-off's quadrature bench standalone: 32 mismatch seeds on the injected ring and its buffers, each over one whole reference period (about 31 to 34 core-minutes at tt; docs/notes/quadrature-bench.md).
 - `make quadrature-sensitivity CORNER=tt`: the same seeds, mismatch on one group of devices at a time.
@@ -145,7 +144,7 @@ loop, supply steps, the 2x wire load's spur and power.
 - `make selftest-short [CORNER=tt]`: its short form, which CI runs at tt.
 - `make power [CORNER=tt]`: the analog macro's supply current by block (benches/power.py).
 - `make standby [CORNERS="tt ss ff"]`: the static current with en low, by block.
-- `make slips`: 77 planted test bugs (34 listed in tests/rtl/slips.py, 43 patches in tests/slips/), each caught by the test named with it (the whole set run on this tree before its commit: 76 of 77 caught, the missed one's text, lock_slip_sum_kept, no longer in its file since an earlier commit renamed the count; mended and rerun alone: caught; docs/notes/test-slips.md).
+- `make slips`: 77 planted test bugs (34 listed in tests/rtl/slips.py, 43 patches in tests/slips/), each caught by the test named with it (the whole set run on the tree of commit 6ed00dc, with a candidate hand-over since taken out: 76 of 77 caught, the missed one's text, lock_slip_sum_kept, no longer in its file since an earlier commit renamed the count; mended and rerun alone: caught; docs/notes/test-slips.md).
 - `make inj-block CORNER=tt [TEMPS="-20 105 nominal"] [SIGMA_PS=3|SIGMA_LOG=log]`: the injection block bench (benches/inj_block.py): share, beta early / late, clk_bb's place, the detector's null code on the trim and its margins in sigma (11 to 31 core-minutes a condition on the macro, 28 to 41 on the redesign under load; docs/notes/inj-block-bench.md).
 - `make block NAME=div2 CORNER=ss`: one block deck of benches/blocks/.
 - `make datasheet RUN=... NAME="..."`: docs/datasheet.md from a sign-off run (benches/datasheet.py).
@@ -198,4 +197,4 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - acq-fast-side: the frequency search can leave the ring beyond the hold range's fast side; a tt start there slipped.
 - model-hold-range: no row compares the model's hold range with the transistors' (design runs only).
 
-CI cost: 5586 s wall and 537.4 core-minutes in CI 5c3f428 (8 cores; over the 90-minute aim: the start benches loop_far and loop_early, 38.7 and 32.8 core-minutes, run last, after every locked row's benches); 3948 s and 424.2 in CI 117d6df; 2931 s and 313.7 in the CI-style run of commit ea1741c, before the quadrature bench's new flow; CI's own run of commit 3deb363 took 6882 s (docs/notes/ci-time.md)
+CI cost: 5586 s wall and 537.4 core-minutes in CI 5c3f428 (8 cores; over the 90-minute aim); the landing run of commit 0495bbc took 4277 s. This tree adds the loop_seq runs (about 70 core-minutes each at their hard maximum), run beside the tt loop with the far and early starts; no whole CI-style run of it finished in this session: the runs of the candidate hand-over (docs/notes/loop-handover-lag.md, ci-time.md) were stopped

@@ -145,7 +145,7 @@ From `python3 benches/power.py standby tt ss ff`, bench code of commit 0e64c01 (
 
 From the register map (docs/registers.md) and the start-up sequencer's description (the header of rtl/ilcm_seq.sv); counts in reference cycles, with the registers' reset values.
 
-- **Cold start** (CTRL.start = 1, the reset value: at once after reset): en rises, the bias and ring settle for BIAS_WAIT = 40 cycles (den rises half way); the band search sets the band code MSB first by counting div8 over SRCH_WIN = 32 cycles a trial (injection off, DAC at mid code); the frequency search then counts div8 at trial codes (injection off, windows of 32 to 128 cycles, a bracket closed by each sure count) until a count equals its target over 128 cycles (the free ring within 1/256 of 16 x fref) or two sure counts bracket the target within 32 codes; then acquisition with injection on: the code held 12 cycles at most (the start's pull-in), then two pairs of the decisions' turns, at GAIN_ACQ (3 LSB a cycle) and at GAIN_ACQ / 8 (the second and third turns after the first pair's load), each pair's mean code loaded (512 cycles at most), tracking at GAIN_TRK from the second, and the lock flag after 3 balanced 32-cycle windows whose counts of div8's rising and falling edges hold 4 a cycle (a ring that slips shows there). The sequencer's budget is about 755 cycles on average and 1155 at most (3.8 us on average at 200 MHz, 5.8 us at most, beyond the specification's 5 us; 2.5 us on average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the model.
+- **Cold start** (CTRL.start = 1, the reset value: at once after reset): en rises, the bias and ring settle for BIAS_WAIT = 40 cycles (den rises half way); the band search sets the band code MSB first by counting div8 over SRCH_WIN = 32 cycles a trial (injection off, DAC at mid code); the frequency search then counts div8 at trial codes (injection off, windows of 32 to 128 cycles, a bracket closed by each sure count) until a count equals its target over 128 cycles (the free ring within 1/256 of 16 x fref) or two sure counts bracket the target within 32 codes; then acquisition with injection on: the code held 12 cycles at most (the start's pull-in), GAIN_ACQ (3 LSB a cycle) until the decisions' first turn (512 cycles at most), where the code of 4 cycles before is loaded and tracking at GAIN_TRK begins, and the lock flag after 3 balanced 32-cycle windows whose counts of div8's rising and falling edges hold 4 a cycle (a ring that slips shows there). The sequencer's budget is about 710 cycles on average and 1070 at most (3.6 us on average at 200 MHz, 5.4 us at most, beyond the specification's 5 us; 2.4 us on average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the model.
 - **Preset** (CTRL.preset = 1): the band search is skipped; the frequency search starts from BAND_SET and DAC_SET, stepping 8, 16, 32 ... codes from the preset while the count reads one way, then as above.
 - **Loss of lock and relock**: one slewing window while locked drops lock and raises lol (STATUS.lol_seen holds it); with CTRL.relock = 1 (reset value) acquisition restarts from the present code, and the band search is redone if that fails; with 0 the loop goes on tracking.
 - **Calibration** (CTRL.cal_en = 1, reset value): once after the first lock flag, a successive approximation of the trim, MSB first from the mid code: each trial settles the loop, averages the tracked code, then holds it with injection off while div8 is counted over CAL_WIN = 4096 cycles; a count above target keeps the trial's bit, below clears it; after the last bit the better of the two neighbouring codes is kept (STATUS.cal_done), at most NT + 1 trials (27947 reference cycles, 111.8 us at 250 MHz); a null beyond either end of the trim raises cal_fail (cause 3) and keeps the lock.
@@ -208,7 +208,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `inj-block-confirm`: open: the block bench confirms its null one code each side of its line's null, too tight where e_off bends: on the ss trim candidate codes 57 and 60 decided alike, the line's null 58.6, so the ...
 - `ring-start-creep`: open: the loop, power, model, wire2x and quadrature decks start the ring steady, the ring bench's sweeps do not. Operating points with the ring's nodes held solve by chance: wire2x now gives every ...
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma
-- `bench-cost`: missed both aims: 537.4 core-minutes and 5586 s on 8 cores in the CI-style run of commit 5c3f428, past 90 minutes: the start benches loop_far and loop_early run after every locked row's benches ...
+- `bench-cost`: missed both aims: 537.4 core-minutes and 5586 s in the CI-style run of commit 5c3f428
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' 200 for a jitter figure: at 150 the ff injection run stopped on 'Timestep too small'
 - `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not "no static current"
 - `model-bench-free-deck`: open: the model bench's and step model's free-running decks hold the injection switch's gate at vss with a 6-fin inverter standing for pulse_gen's output stage, drive static pins from ideal sources ...
@@ -216,7 +216,9 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `design-candidates-in-notes`: open: docs/notes holds design work outside ip/: injection-redesign.patch, quadrature-bank-ic.patch, model-block-timings.patch and eight candidate netlists, past the one issue unmerged work may wait ...
 - `model-block-timings`: open: the model's pulse and detector timings are constants. Measured at tt: 80.66, 44.75, -4.54, 73.61 ps
 - `tail-dac-steps`: open: under mismatch the tail DAC steps 0.21 to 0.32 % in frequency at codes 256 and 768, wider than the quadrature bench's 0.05 % window and the injection's pull of about 0.13 %: 8 of its 12 failed ...
-- `cold-start-worst`: missed: the sequencer's worst case, the frequency search's longest and the hand-over's two pairs of turns, gives about 5.8 us at 200 MHz, beyond 5 us
+- `cold-start-worst`: missed: the sequencer's worst case, the frequency search's longest, gives about 5.4 us at 200 MHz, beyond 5 us
 - `acq-fast-side`: open: an equal count over 128 cycles leaves the free ring up to 0.39 % fast, beyond the hold range's fast side
 - `model-hold-range`: open: no row compares the model's hold range with the transistors'. At tt the model bench's bounds, 0.465 % slow and 0.139 % fast, lie inside the loop deck's fixed-code brackets. Next: a hold check ...
 - `ilcm:spec:lock_tt_far_start`: missed: from code 477 the loop locked at lock point A, its clk_i edge 3.2 ps after the ref pin's
+- `ilcm:spec:lock_tt_seq_a`: missed: 4 entries into acquisition in 249 cycles, no lock flag
+- `ilcm:spec:lock_tt_seq_b`: missed: 4 entries into acquisition in 249 cycles, no lock flag

@@ -74,17 +74,15 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 
 Lock detector window 32 reference cycles; a balanced window has 8 to 24 early decisions, 64 +/- 1
 div8 edges and no integrator clamp; a slewing window has at most 2 or at least 30 early decisions,
-a div8 count off by more than one, or a clamp. Lock flag after 3 balanced windows at the tracking
+a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
 gain; loss of lock on one slewing window. Acquisition and its hand-over (rtl/ilcm_handover.sv, the
-rule of the transistor loop bench's logic too): the code held ACQ_HOLD = 12 cycles at most (a
-sign change of the synchronised decision from the hold's cycle ACQ_HOLD_MIN = 3 on ends it
-sooner), then GAIN_ACQ;
+rule of the transistor loop bench's logic too): the code held ACQ_HOLD = 4 cycles (a sign change
+of the synchronised decision from the hold's cycle ACQ_HOLD_MIN = 3 on ends it, which with these
+values is its full length), then GAIN_ACQ;
 the first sign change of the synchronised decision after fewer than ACQ_BLIND = 5 one-sided
 decisions (the start's pull-in ending) reloads the code the acquisition started from, once; the
-first one after at least 5 is a turn. Two pairs of turns (a turn and the next turn back to the
-other sign): at each pair's second turn the integrator takes the mean of the pair's two codes; the
-first pair at GAIN_ACQ, the second at GAIN_ACQ >> 3 on the second and third turns after the first
-pair's load; after the second pair's load the sequencer goes to tracking at GAIN_TRK. Acquisition gets ACQ_MAX x LK_WIN = 16 x 32
+first one after at least 5 is the turn: the integrator takes the code of ACQ_BACK = 4 cycles
+before and the sequencer goes to tracking at GAIN_TRK. Acquisition gets ACQ_MAX x LK_WIN = 16 x 32
 = 512 reference cycles, and an integrator clamp in any of them ends it (FAIL after a search or from
 presets, the band search after a relock). The lock detector runs from the turn on. The calibration
 is a successive approximation of the trim, MSB first from the mid code (16, then res | 8 .. res | 1;

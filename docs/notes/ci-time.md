@@ -398,3 +398,23 @@ the project's own rows (loop_far and loop_early at tt, 38.7 and 32.8 core-minute
 locked row's bench, so they started at about 53 minutes, beside the last quadrature and wire2x runs,
 and ended the run. Next: cheaper start runs (no step response: the rows need only the window), or
 the starts inside the loop bench's own tt run.
+
+## The product's logic on transistors, and the starts beside the tt loop (this state)
+Added: bench loop_seq's two runs (the product's whole logic on the tt macro, about 225 to 290
+reference cycles, 70 to 90 core-minutes each) and about 50 cycles more in each loop bench run (the
+hand-over's two pairs of turns; docs/notes/loop-handover-lag.md). Seen:
+- The CI-style run of commit 6ed00dc (the loop_seq runs beside the tt loop at the other jobs'
+  priority) was stopped 43 minutes in: its loop_seq runs were at cycle 87 of about 280, 34
+  core-seconds a cycle on the loaded machine, on course for about 125 minutes.
+- The CI-style run of commit ea7ede8 (the loop_seq runs shortened and at priority -5, the tt
+  transient at +5) was stopped 97 minutes in: the benches loop_far and loop_early, the project's own
+  rows and so the last in the sign-off's queue, had only then started, and the tt transient at +5
+  was still running: on course for about 160 minutes.
+Fix: the tt loop bench starts the far and early starts beside its own transient (with the
+loop_seq runs, at t = 0), and its transient runs at the others' priority; the benches loop_far and
+loop_early are gone. CI's time is then about its work over 8 cores. The CI-style run of commit
+f024424 was stopped at 77 minutes, when the candidate hand-over it ran deadlocked the tt loop
+(docs/notes/loop-handover-lag.md, attempt 3); the far and early starts were then at cycle 107 of
+their runs beside the tt loop, so no time for a whole run of this tree was measured. The tree now
+holds the logic before the candidate, on which the loop_seq runs go to their hard maximum of 250
+cycles (about 70 core-minutes each).

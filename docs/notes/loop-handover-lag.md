@@ -51,17 +51,23 @@
    502, 12 LSB below; the decisions still followed that excursion for 7 cycles after the load, and
    that first turn (at 500) was taken as pair 2's: pair 2 ended at 516 and loaded 508, 6 LSB low,
    and the first tracking windows slewed: a re-entry. Not kept.
-3. The same with pair 2 on the second and third turns after pair 1's load (rtl/ilcm_handover.sv,
-   kept): the first turn after the load only follows pair 1's excursion. A pause with the code held
+3. The same with pair 2 on the second and third turns after pair 1's load (not merged: the
+   candidate is docs/notes/loop-handover-pairs.patch, on commit 0495bbc): the first turn after the
+   load only follows pair 1's excursion. In the CI-style run of commit f024424 (stopped at 77
+   minutes, see Cost) loop_seq phase b locked (flag at cycle 196, one entry) but the tt loop from
+   its preset and from the early start fell, at pair 2's 3/8 LSB a cycle, into a limit cycle of 8
+   cycles (codes 511 to 513) whose halves of 4 one-sided decisions never reach ACQ_BLIND = 5: no
+   turn, so no hand-over (a deadlock in acquisition, bounded only by ACQ_MAX). Next: the fine pair's
+   turns at fewer one-sided decisions, or its gain high enough that a half-cycle outlasts ACQ_BLIND. A pause with the code held
    after the load was tried on the model first: with 0.5 ps of detector noise it slowed pair 2 at
    the null (the hand-over study's worst settled flag 115 cycles, two starts with none) and was
    dropped. The logic bench's lag case uses beta 0.18 early and 0.4 late (the lags 2.5 and 4.6
    cycles behind the code; with the synchroniser's 2 about the transistors' 5 and 7).
 
-## Views after the fix
-Figures marked (attempt 2) come from runs with attempt 2's rule (pair 2 on the first two turns
-after pair 1's load), before the kept one; the kept rule's transistor figures are the CI-style run's
-(README).
+## Views of the candidates
+The logic in the tree is still the one before these attempts (ACQ_BACK); none was merged. Figures
+marked (attempt 2) come from runs with attempt 2's rule (pair 2 on the first two turns after pair
+1's load); the rest of this section is attempt 3's, the candidate patch's.
 - Transistors, loop_seq at the fault runs' starts (attempt 2; tt, standalone, the phases BIAS_WAIT
   10 and 11 of the commit before): acquisition from 496, pair 1 at 529 and 493 (load 511), pair 2
   at 516 and 511 (load 513, the integrator at 513.5); tracking reached 514, one entry into acquisition,
