@@ -599,14 +599,20 @@ def start_seq_runs(run, corner, env):
             tag = "_loop" + re.sub(r"[^a-z0-9_]", "", os.environ.get("LOOP_RUN_SUFFIX", "").lower())
             folder = ROOT / "build" / "loop_seq" / f"{corner}_{phase}{tag}"
             e = {k: v for k, v in env.items() if not k.startswith("SIGNOFF_")} | {"LOOP_SEQ_SUFFIX": tag}
-        folder.mkdir(parents=True, exist_ok=True)
-        log = folder / "bench.log"
-        with open(log, "w") as out:
-            proc = subprocess.Popen([sys.executable, str(HERE / "loop_seq.py"), corner, "--phase", phase], cwd=ROOT, env=e,
-                                    stdout=out, stderr=subprocess.STDOUT, preexec_fn=_seq_priority)
-        jobs.append((phase, proc, log))
+        jobs.append((phase, *_side_process([sys.executable, str(HERE / "loop_seq.py"), corner, "--phase", phase],
+                                           folder, e, _seq_priority)))
     SEQ_JOBS.extend(jobs)
     return jobs
+
+
+def _side_process(cmd, folder, env, preexec_fn=None):
+    """A side run: cmd started in the project's root, its output to folder/bench.log (the folder made
+    first). Returns (process, log path)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "bench.log"
+    with open(log, "w") as out:
+        proc = subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT, preexec_fn=preexec_fn)
+    return proc, log
 
 
 def _seq_priority():
@@ -640,13 +646,8 @@ def start_side_starts(run, corner, env):
     jobs = []
     for name in side_starts_wanted(corner, start_name()):
         folder = run / f"start_{name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        log = folder / "bench.log"
-        with open(log, "w") as out:
-            proc = subprocess.Popen([sys.executable, str(HERE / "loop.py"), "--start", name], cwd=ROOT,
-                                    env=dict(env, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner),
-                                    stdout=out, stderr=subprocess.STDOUT)
-        jobs.append((name, proc, log))
+        jobs.append((name, *_side_process([sys.executable, str(HERE / "loop.py"), "--start", name], folder,
+                                          dict(env, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner))))
     SEQ_JOBS.extend(jobs)
     return jobs
 

@@ -149,8 +149,8 @@ seq: cycle 2 t_ns 44.3330 state 4 lock 1 inj 1 dac 496
 
 def test_parse_trace_known_answer():
     rows = ls.parse_trace(LINES)
-    assert rows == [(pytest.approx(36.333e-9), 0, 0, 0, 512), (pytest.approx(40.333e-9), 1, 0, 0, 512),
-                    (pytest.approx(44.333e-9), 4, 1, 1, 496)]
+    t = lambda ns: pytest.approx(ns * 1e-9, rel=1e-9, abs=0)  # noqa: E731 (seconds: no default abs)
+    assert rows == [(t(36.333), 0, 0, 0, 512), (t(40.333), 1, 0, 0, 512), (t(44.333), 4, 1, 1, 496)]
 
 
 @pytest.mark.parametrize("text", [
