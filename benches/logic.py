@@ -27,6 +27,7 @@ CASES = {
     "registers": "model_params_typ.txt",
     "preset_lock": "model_params_typ.txt",
     "handover": "model_params_typ.txt",
+    "handover_lag": "model_params_lag.txt",
     "cold_start": "model_params_typ.txt",
     "calibration": "model_params_typ.txt",
     "calibration_neg": "model_params_offset_neg.txt",

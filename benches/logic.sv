@@ -353,6 +353,18 @@ module logic_bench;
     check(u.lock === 1'b1 && u.lol === 1'b0, "lock held, no lol");
   endtask
 
+  // a start of the hand-over cases: start k's ring phase (p0 for k < 2, half a period from it for
+  // the others), a reset, the band b that reaches 16 fref, its settling code cs at trim t, and the
+  // presets off LSB from cs
+  task automatic start_off(input int k, input real p0, input int off, input int t, output int b, output real cs);
+    int c;
+    u.u_ana.u_ring.phi_start = (k < 2) ? p0 : p0 + 0.5 - $floor(p0 + 0.5);
+    u.reset_pulse();
+    u.best_codes(16.0 * u.u_ana.fref_hz, b, c);
+    settle_code(b, t, cs);
+    start_presets(b, int'(cs + 0.5) + off, t);
+  endtask
+
   task automatic case_handover();
     int b, t, n_acq, n_turn, c_turn;
     bit got;
@@ -363,11 +375,7 @@ module logic_bench;
     for (int k = 0; k < 4; k++) begin
       int off;
       off = (k % 2) ? -5 : 5;
-      u.u_ana.u_ring.phi_start = (k < 2) ? p0 : p0 + 0.5 - $floor(p0 + 0.5);
-      u.reset_pulse();
-      u.best_codes(16.0 * u.u_ana.fref_hz, b, c_turn);
-      settle_code(b, t, cs);
-      start_presets(b, int'(cs + 0.5) + off, t);
+      start_off(k, p0, off, t, b, cs);
       n_acq = -1;
       n_turn = -1;
       c_turn = -1;
@@ -378,17 +386,67 @@ module logic_bench;
       end
       u.cycles(1);
       c_turn = int'(u.dac);
-      check(n_acq >= 0 && n_turn >= 0 && n_turn - n_acq <= 40,
-            $sformatf("start %0d (code offset %0d, phase %.2f): the turn %0d cycles after ACQ (at most 40)", k, off,
+      check(n_acq >= 0 && n_turn >= 0 && n_turn - n_acq <= 120,
+            $sformatf("start %0d (code offset %0d, phase %.2f): the hand-over %0d cycles after ACQ (at most 120)", k, off,
                       u.u_ana.u_ring.phi_start, n_turn - n_acq));
-      check(absr(real'(c_turn) - cs) <= 6.0,
-            $sformatf("start %0d: code %0d after the turn against the settling code %.2f (within 6 LSB)", k,
+      check(absr(real'(c_turn) - cs) <= 2.0,
+            $sformatf("start %0d: code %0d after the hand-over against the settling code %.2f (within 2 LSB)", k,
                       c_turn, cs));
       wait_lock(200, got);
       check(got, $sformatf("start %0d: lock flag within 200 cycles of the turn", k));
       mean_dac(256, m);
       check(absr(m - cs) <= 4.0, $sformatf("start %0d: mean code %.2f after the lock flag against %.2f (within 4 LSB)",
                                            k, m, cs));
+    end
+  endtask
+
+  // The hand-over with the phase lagging the code as on transistors (model_params_lag.txt: beta
+  // 0.18 early, 0.4 late: the phase longer behind the code after a slew down than after a slew up;
+  // a detector with 0.2 ps of noise), from presets whose frequency
+  // search starts acquisition 19 and 10 LSB below the settling code, at two start phases: the
+  // hand-over's code within 2 LSB of the settling code, the lock flag within 300 cycles of
+  // acquisition's start, one entry into acquisition from the start to 128 cycles after the flag,
+  // and the flag held over those cycles.
+  task automatic case_handover_lag();
+    int b, t, n_acq, n_entries, n_trk, c_trk, n_flag;
+    bit got, dropped;
+    logic [3:0] st_prev;
+    real cs, p0;
+    t = 16;
+    p0 = u.u_ana.u_ring.phi_start;
+    for (int k = 0; k < 4; k++) begin
+      int off;
+      off = (k % 2) ? 2 : -7;
+      start_off(k, p0, off, t, b, cs);
+      n_acq = -1;
+      n_entries = 0;
+      n_trk = -1;
+      c_trk = -1;
+      n_flag = -1;
+      dropped = 1'b0;
+      st_prev = u.u_ctrl.state;
+      for (int i = 0; i < 1400; i++) begin
+        u.cycles(1);
+        if (u.u_ctrl.state == 4'd4 && st_prev != 4'd4) begin
+          n_entries++;
+          if (n_acq < 0) n_acq = i;
+        end
+        if (n_trk < 0 && u.u_ctrl.state == 4'd5 && st_prev == 4'd4) begin
+          n_trk = i;
+          c_trk = int'(u.dac);
+        end
+        if (n_flag < 0 && u.lock === 1'b1) n_flag = i;
+        if (n_flag >= 0 && (u.lock !== 1'b1 || u.lol !== 1'b0)) dropped = 1'b1;
+        st_prev = u.u_ctrl.state;
+        if (n_flag >= 0 && i >= n_flag + 128) break;
+      end
+      check(n_trk >= 0 && absr(real'(c_trk) - cs) <= 2.0,
+            $sformatf("start %0d (preset %0d LSB off, phase %.2f): the hand-over's code %0d against the settling code %.2f (within 2 LSB)",
+                      k, off, u.u_ana.u_ring.phi_start, c_trk, cs));
+      check(n_acq >= 0 && n_flag >= 0 && n_flag - n_acq <= 300,
+            $sformatf("start %0d: the lock flag %0d cycles after acquisition began (at most 300)", k, n_flag - n_acq));
+      check(n_entries == 1, $sformatf("start %0d: %0d entries into acquisition (one)", k, n_entries));
+      check(n_flag >= 0 && !dropped, $sformatf("start %0d: the flag held for 128 cycles", k));
     end
   endtask
 
@@ -1012,6 +1070,7 @@ module logic_bench;
       "registers": case_registers();
       "preset_lock": case_preset_lock();
       "handover": case_handover();
+      "handover_lag": case_handover_lag();
       "cold_start": case_cold_start();
       "calibration", "calibration_neg": case_calibration();
       "loss_relock": case_loss_relock();

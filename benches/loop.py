@@ -158,10 +158,11 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 #   period, so the start goes late: +0.28 (run ff_h2 from +0.26 settled; its start's distance was not
 #   read, the run was stopped at cycle 29).
 # - max_cycles: lock_need_cycles() (the cycles to done that every start needs: TRK_WAIT, the
-#   hand-over's whole hold of ACQ_HOLD 12 and its blind decisions, TRK_MIN, WINDOW, STEP_CYCLES: 68)
+#   hand-over's whole hold of ACQ_HOLD 12 and its blind decisions, the fine stage's 64 cycles, TRK_MIN,
+#   WINDOW, STEP_CYCLES: 132)
 #   plus acq_margin for the acquisition's slew from the start code and the loop's latency to the turn:
-#   tt 13 (81; with the hold of 4 before, run tt_h2's settled flag came at cycle 17, done at 61), ff 8
-#   (76; ff_h2 with the hold of 4: flag at 17, done at 61; docs/notes/ci-time.md), ss 28 (96; ss_h2:
+#   tt 13 (145; with the hold of 4 and no fine stage, run tt_h2's settled flag came at cycle 17, done at 61), ff 8
+#   (140; ff_h2 with the hold of 4: flag at 17, done at 61; docs/notes/ci-time.md), ss 28 (160; ss_h2:
 #   flag at 36, done at 80, with the hold of 4). No corner is capped below its need.
 # The run measures how far it started (start_dac_ok, start_phase_ok) against where it settles;
 # nothing here is assumed to hold.
@@ -176,11 +177,11 @@ INTERFACE = (["vdd", "vss", "ref", "ibias", "en", "den", "inj_en"] + [f"b{k}" fo
 # free_ns: the free run before the first edge (default FREE_NS).
 PRESETS = {
     "tt": {"band": 26, "dac": 508, "trim": 16, "lock_delay_ps": 153.8, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 81},
+           "max_cycles": 145},
     "ss": {"band": 9, "dac": 716, "trim": 0, "lock_delay_ps": 70.4, "start_ui": 0.26, "free_ns": 12.0,
-           "max_cycles": 96, "blocks_after": True},
+           "max_cycles": 160, "blocks_after": True},
     "ff": {"band": 57, "dac": 553, "trim": 31, "max_step_ps": 3.5, "breaks_ps": [60.0, 84.0], "lock_delay_ps": 278.2,
-           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 76, "blocks_after": True},
+           "start_ui": 0.28, "free_ns": 12.0, "max_cycles": 140, "blocks_after": True},
 }
 # The figures each preset is derived from (the runs named in the comment above).
 PRESET_BASIS = {
@@ -212,9 +213,9 @@ PRESET_BASIS = {
 #   with the detector's decisions on the first EARLY_READS pulses read early, measured) instead.
 # no_model: the model's side of the step is not run (its row takes the preset's own run).
 START_VARIANTS = {
-    "tt": {"far": {"dac": 477, "lock_delay_ps": 180.0, "max_cycles": 100, "no_model": True},
-           "far_high": {"dac": 558, "max_cycles": 130, "no_model": True},
-           "early": {"start_ui": -0.15, "max_cycles": 90, "no_model": True}},
+    "tt": {"far": {"dac": 477, "lock_delay_ps": 180.0, "max_cycles": 164, "no_model": True},
+           "far_high": {"dac": 558, "max_cycles": 194, "no_model": True},
+           "early": {"start_ui": -0.15, "max_cycles": 154, "no_model": True}},
 }
 EARLY_READS = 4         # locked_early: the decisions on this many first pulses all read early (the pull-in)
 REF_DELAY_PS = 300.0   # first reference edge: after the logic's first outputs (~50 ps) have settled
@@ -249,7 +250,7 @@ HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 6  # the logic's settled flag (rtl/ilcm_loop
                         # steering switches (tt, the standalone run of commit 8d25d0d's tree) the phase still
                         # moved 5.1 ps, past the criterion's 2 %, 4 cycles before the window (settle index 17,
                         # window at 20) while the turn's load pulled in
-MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 130))  # hard maximum, reference cycles (a corner's preset may set a lower one)
+MAX_CYCLES = int(os.environ.get("LOOP_MAX_CYCLES", 200))  # hard maximum, reference cycles (a corner's preset may set a lower one)
 STEPS_PER_CYCLE = 50.3  # maximum time step T_out/50.3: more than 50 steps an output cycle,
 MAX_STEP_PS = 4.2       # and at most 4.2 ps: with the unboosted pulse, 4.97 ps stopped at the first pulse at tt, 4.4 ran
                         # (docs/notes/loop-timestep.md)
@@ -392,14 +393,18 @@ def lock_need_cycles():
     (rtl/ilcm_loop_core.sv with rtl/ilcm_handover.sv): TRK_WAIT; the hold's ACQ_HOLD cycles (its
     whole length, which a start whose pull-in reads the side that the frequency error does takes,
     as the presets' aimed starts do; a sign change from ACQ_HOLD_MIN on ends it sooner);
-    ACQ_BLIND one-sided decisions before a sign change is the turn;
-    TRK_MIN cycles at the tracking gain after the turn's load (the settled flag); the WINDOW and
+    ACQ_BLIND one-sided decisions before a sign change is the turn; the fine stage's
+    ACQ_FINE_SETTLE + 2^ACQ_FINE_AVG cycles to the hand-over's load;
+    TRK_MIN cycles at the tracking gain after the hand-over (the settled flag); the WINDOW and
     STEP_CYCLES. A floor: the acquisition's slew to the detector's balance and the loop's latency
     come on top (PRESET_BASIS acq_margin)."""
     hold_min, hold, blind = (package_value(n) for n in ("ACQ_HOLD_MIN", "ACQ_HOLD", "ACQ_BLIND"))
     if not 0 < hold_min <= hold or blind < 1:
         raise BenchError(f"ACQ_HOLD_MIN {hold_min}, ACQ_HOLD {hold}, ACQ_BLIND {blind}: not 0 < MIN <= HOLD, BLIND >= 1")
-    return TRK_WAIT + hold + blind + TRK_MIN + WINDOW + STEP_CYCLES
+    fine_settle, fine_avg = (package_value(n) for n in ("ACQ_FINE_SETTLE", "ACQ_FINE_AVG"))
+    if fine_settle < 0 or fine_avg < 0:
+        raise BenchError(f"ACQ_FINE_SETTLE {fine_settle}, ACQ_FINE_AVG {fine_avg}: negative")
+    return TRK_WAIT + hold + blind + fine_settle + 2 ** fine_avg + TRK_MIN + WINDOW + STEP_CYCLES
 
 
 def preset_misses(corner, preset=None, basis=None):

@@ -35,8 +35,7 @@ Acquisition, its hand-over, tracking, the lock detector and the flag run at thei
 Length: the logic's done flag rises when the lock pin has been high for DONE_CYCLES = 34 edges in a
 row (the 32-cycle window after the flag and two more), and ngspice stops on it; the hard maximum is
 MAX_CYCLES reference cycles by count (a run that reaches it raised no held flag). A run that locks
-takes about 195 cycles; one that does not reaches MAX_CYCLES: about 70 core-minutes at tt on a loaded
-machine (docs/notes/loop-handover-lag.md).
+takes about 260 cycles, about 75 core-minutes at tt (docs/notes/loop-handover-lag.md).
 
 Figures (benches/measure.py seq_lock_verdict, from the pins and the logic's trace): locked_seq, the
 row's figure, 1 only when the lock flag rose, stayed high with the state LOCKED through the 32
@@ -99,11 +98,11 @@ BIAS_WAIT_MIN = 8  # the cosim top's script writes CTRL (preset) on its 6th edge
 PHASE_BASIS = {"tt": {"start_delay_ps": 175.03, "lock_b_ps": 132.15,
                       "a": {"lock_point": "B", "target_ui": 0.28}, "b": {"lock_point": "A", "target_ui": 0.28}}}
 # Hard maximum by count: the reset's release 2, OFF 1, BIAS 9, FREQ from the preset about 20 (SETTLE
-# 2 and the windows 4 + 4 + 8), acquisition and its hand-over (about 30), TRK's LK_GOOD = 3 windows
-# (98), the 34 cycles after the flag: about 195 if the first hand-over holds. With this logic the
-# hand-over lands beyond tracking's reach and acquisition comes again (docs/notes/loop-handover-lag.md),
-# so the runs reach the maximum: 250 cycles, as the runs that showed it (4 entries by cycle 249)
-MAX_CYCLES = 250
+# 2 and the windows 4 + 4 + 8), acquisition to its turn (about 30), the fine stage's ACQ_FINE_SETTLE +
+# 2^ACQ_FINE_AVG = 64 to the hand-over, TRK's LK_GOOD = 3 windows (98), the 34 cycles after the flag:
+# about 260 if the first hand-over holds; 300 leaves a window's margin (a run that re-enters
+# acquisition reaches it: docs/notes/loop-handover-lag.md)
+MAX_CYCLES = 300
 KICK_DQ, KICK_WIDTH, KICK_EVERY = 1e-15, 4e-12, 1e-9
 STATE_NAMES = {0: "OFF", 1: "BIAS", 2: "BAND", 3: "FINE", 4: "ACQ", 5: "TRK", 6: "LOCKED", 7: "CAL_SET",
                8: "CAL_AVG", 9: "CAL_CNT", 10: "FAIL", 11: "FREQ"}

@@ -42,6 +42,8 @@ module tb_loop_model;
   parameter int HV_MIN_TOGGLES = 1;
   parameter int HV_TRK_MIN = 4;  // benches/loop.py's TRK_MIN when the study's figures were taken (6 now)
   parameter bit HV_RELOAD = 1'b1;
+  parameter int HV_FLAG_BY = 100;  // the settled flag's latest cycle that the loop bench's tt run allows:
+                                   // its max_cycles 145 less the window 32, the step's 12 and TRK_WAIT 1
 
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
@@ -184,7 +186,7 @@ module tb_loop_model;
   // settled_before_window: from a cycle at least 4 before the window, every cycle to the window's
   // end within +/-2 % of an output period and +/-2 LSB of them; start_dac_ok: the preset at least
   // 4 LSB from the final code; start_phase: the first edge's phase against the final lock (UI).
-  localparam int HNC = 140;
+  localparam int HNC = 220;
   int hv_code[HNC];
   real hv_e[HNC];
   bit hv_set[HNC];
@@ -419,20 +421,20 @@ module tb_loop_model;
           handover_case(betas[bi], offs[oi], phs[pi], (vi % 2) * 0.5e-12, 0.0, (vi < 2) ? 1 : 2,
                         vi >= 2, sf, si, oks, okd, su, de, sl);
           if (sf > worst_sf || sf < 0) worst_sf = (sf < 0) ? 999 : sf;
-          if (!(oks && okd) || sf < 0 || sf > 20) n_bad++;
+          if (!(oks && okd) || sf < 0 || sf > HV_FLAG_BY) n_bad++;
           if (sf < 0) n_noflag++;
           else begin
             if (!okd) n_dac++;
             if (!oks) n_set++;
-            if (sf > 20) n_late++;
+            if (sf > HV_FLAG_BY) n_late++;
             if (de > 2.0 || de < -2.0) n_far++;
           end
           $display("handover view=%0d beta=%.1f off=%0d ph0=%.2f: flag=%0d settle=%0d settled_before=%0d start_dac_ok=%0d start_ui=%.3f final_code_err=%.2f slips=%0d",
                    vi, betas[bi], offs[oi], phs[pi], sf, si, oks, okd, su, de, sl);
         end
-        $display("handover_summary view=%0d (%s, sigma %.1f ps): worst_flag=%0d cases_missed=%0d of 180 (no flag %0d, start_dac_ok 0: %0d, not settled before the window: %0d, flag after cycle 20: %0d; window's code more than 2 LSB from the balance: %0d)",
+        $display("handover_summary view=%0d (%s, sigma %.1f ps): worst_flag=%0d cases_missed=%0d of 180 (no flag %0d, start_dac_ok 0: %0d, not settled before the window: %0d, flag after cycle %0d: %0d; window's code more than 2 LSB from the balance: %0d)",
                  vi, (vi < 2) ? "one lock point, linear pull" : "two lock points, sinusoidal pull",
-                 (vi % 2) * 0.5, worst_sf, n_bad, n_noflag, n_dac, n_set, n_late, n_far);
+                 (vi % 2) * 0.5, worst_sf, n_bad, n_noflag, n_dac, n_set, HV_FLAG_BY, n_late, n_far);
       end
     end
 

@@ -3,7 +3,8 @@
 // product's gains and acquisition (the registers' reset values in ilcm_pkg, and ilcm_handover, the
 // rule of ilcm_seq's ACQ state: the code held ACQ_HOLD = 12 cycles at most (the pull-in's end can
 // end it from cycle ACQ_HOLD_MIN = 3 on), R_GAIN_ACQ to the decisions' first turn, the code of
-// ACQ_BACK = 4 cycles before loaded, then R_GAIN_TRK), the last divide-by-2
+// ACQ_BACK = 4 cycles before loaded, ACQ_FINE_SETTLE + 2^ACQ_FINE_AVG = 64 cycles at R_GAIN_ACQ >>
+// ACQ_FINE and the mean of the last 32 codes loaded (the hand-over), then R_GAIN_TRK), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
 // step and the done flag on which ngspice stops. It is a test top, not the product's controller:
 // the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band,
@@ -46,7 +47,7 @@
 //   PRESET      DAC code the run starts from
 //   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
 //   GAIN_ACQ    acquisition step (default: its reset value)
-//   HOLD, HOLD_MIN, BLIND, BACK, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
+//   HOLD, HOLD_MIN, BLIND, BACK, FINE, FINE_SETTLE, FINE_AVG, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
 //   TRK_WAIT    reference cycles after the reset's release before tracking starts
 //   HIST, MIN_TOGGLES, TRK_MIN, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps
@@ -62,6 +63,9 @@ module ilcm_loop_core #(
     parameter int HOLD_MIN = ilcm_pkg::ACQ_HOLD_MIN,
     parameter int BLIND = ilcm_pkg::ACQ_BLIND,
     parameter int BACK = ilcm_pkg::ACQ_BACK,
+    parameter int FINE = ilcm_pkg::ACQ_FINE,
+    parameter int FINE_SETTLE = ilcm_pkg::ACQ_FINE_SETTLE,
+    parameter int FINE_AVG = ilcm_pkg::ACQ_FINE_AVG,
     parameter bit RELOAD = 1'b1,
     parameter int TRK_WAIT = 1,
     parameter int HIST = 16,
@@ -106,7 +110,8 @@ module ilcm_loop_core #(
 
   // ---- acquisition and its hand-over to tracking: the product's rule (ilcm_handover, as in
   // ilcm_seq's ACQ state): the code held for the pull-in, GAIN_ACQ to the turn, the code of ACQ_BACK
-  // edges before the turn loaded, then the tracking gain
+  // edges before the turn loaded, the fine stage and its mean loaded (the hand-over), then the
+  // tracking gain
   logic at_trk, hv_load;
   logic [GW-1:0] gain_now;
   logic [ND-1:0] hv_code;
@@ -117,6 +122,9 @@ module ilcm_loop_core #(
       .HOLD_MIN(HOLD_MIN),
       .BLIND(BLIND),
       .BACK(BACK),
+      .FINE(FINE),
+      .FINE_SETTLE(FINE_SETTLE),
+      .FINE_AVG(FINE_AVG),
       .RELOAD(RELOAD)
   ) u_handover (
       .clk_ref  (clk_ref),

@@ -92,6 +92,12 @@ package ilcm_pkg;
                                    // (the synchroniser's reset value and the first decisions)
   localparam int ACQ_BLIND = 5;    // decisions after the hold before a sign change counts as the turn
   localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
+  localparam int ACQ_FINE = 3;     // after the turn, GAIN_ACQ >> 3 (3/8 LSB a cycle): its limit cycle
+                                   // about +/-1 LSB on transistors at tt (docs/notes/loop-handover-lag.md)
+  localparam int ACQ_FINE_SETTLE = 32; // cycles at that gain before the average: 12 LSB at 3/8 a cycle,
+                                   // beyond the turn's 9 LSB off at worst seen at tt
+  localparam int ACQ_FINE_AVG = 5; // 2^5 = 32 codes averaged for the hand-over (whole limit cycles
+                                   // of 8 to 16 cycles)
   localparam int FREQ_SH_MAX = 2;  // FREQ's longest window: SRCH_WIN << 2 (128 cycles: 1/256 of f)
   localparam int FREQ_GALLOP = 8;  // FREQ from presets: the first step from the preset, LSB (doubling)
   localparam int FREQ_END = 32;    // FREQ: a bracket closed on both sides and this narrow ends it (codes)

@@ -55,8 +55,11 @@
 //              GAIN_ACQ; a sign change of
 //              bb_sync after fewer than ACQ_BLIND one-sided decisions (the pull-in ending) reloads
 //              the start's code once; the first one after at least ACQ_BLIND is the turn: the
-//              integrator takes the code of ACQ_BACK = 4 cycles before (load) and the state goes to
-//              TRK on that edge. Bound by count: ACQ_MAX x LK_WIN = 512
+//              integrator takes the code of ACQ_BACK = 4 cycles before (load); then the fine stage,
+//              GAIN_ACQ >> ACQ_FINE for ACQ_FINE_SETTLE = 32 cycles and 2^ACQ_FINE_AVG = 32 more,
+//              whose codes' mean the integrator takes (the hand-over), and the state goes to TRK on
+//              that edge (the turn's code lies off the balance by the slew rate times the loop's
+//              lag, which depends on the slew's direction: docs/notes/loop-handover-lag.md). Bound by count: ACQ_MAX x LK_WIN = 512
 //              reference cycles in ACQ since the acquisition began (a return from TRK goes on
 //              counting; a start from a search, the presets or a relock counts from 0), or the
 //              integrator clamped at an end of the DAC (sat_lo / sat_hi, any cycle): after a search
@@ -64,7 +67,7 @@
 //   TRK     5  GAIN_TRK; LK_GOOD = 3 balanced windows in a row set the lock flag (LOCKED); a slewing
 //              window goes back to ACQ (a hand-over that loaded a code far from the balance walks
 //              one-sided at the tracking gain: acquisition again). The lock detector's windows start
-//              with TRK (lk_run rises at the turn).
+//              with TRK (lk_run rises at the hand-over).
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
 //              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
@@ -116,15 +119,14 @@
 //        0.012 % of f a code (the sizing script of docs/notes/loop-acquisition-range.md)
 //   ACQ: the hold (12 at most), the slew at GAIN_ACQ = 3 LSB a cycle from within 1/256 of f
 //        (at most about 40 LSB at 0.01 % a code), the turn 5 to 8 cycles after the code
-//        passes the balance                                                          20 .. 35
+//        passes the balance, the fine stage's 64                                     84 .. 99
 //        (bound: 512)
-//   TRK: LK_GOOD = 3 balanced windows from the turn (3 x 32 + 2)                      98 .. 162
-//   total                                          about 710 on average, 1070 at most:
-//   3.6 us on average at 200 MHz (5.4 us at most: over the specification's 5 us), 2.4 us at 300 MHz.
+//   TRK: LK_GOOD = 3 balanced windows from the hand-over (3 x 32 + 2)                 98 .. 162
+//   total                                          about 775 on average, 1135 at most:
+//   3.9 us on average at 200 MHz (5.7 us at most: over the specification's 5 us), 2.6 us at 300 MHz.
 // The model with the test parameters (tests/cases/model_params_*.txt, model/run_cold_start.sh)
-// locked in 551 cycles at 250 MHz (2.21 us), 781 at 200 MHz (3.92 us), 627 at 300 MHz (2.10 us) and
-// 548 with the detector's offset negative (2.20 us); with the fine search and no FREQ before: 710,
-// 699, 808 and 728 (docs/notes/loop-acquisition-range.md).
+// locked in 614 cycles at 250 MHz (2.47 us), 745 at 200 MHz (3.74 us), 686 at 300 MHz (2.30 us),
+// 613 with the detector's offset negative (2.46 us) and 612 with the phase lagging the code (2.46 us).
 `timescale 1ns / 1ps
 
 module ilcm_seq
@@ -230,8 +232,9 @@ module ilcm_seq
   assign w_len = (st == S_CAL_CNT) ? cal_win : {7'd0, srch_win};
 
   // ---- acquisition and its hand-over (ilcm_handover, the rule of the transistor loop bench's logic
-  // too): the code held for the pull-in, GAIN_ACQ to the turn, then the code of ACQ_BACK edges before
-  // the turn loaded and TRK; it clears whenever the sequencer is outside ACQ
+  // too): the code held for the pull-in, GAIN_ACQ to the turn, the code of ACQ_BACK edges before the
+  // turn loaded, the fine stage, its mean loaded (the hand-over, hv_turn) and TRK; it clears whenever
+  // the sequencer is outside ACQ
   logic hv_load, hv_turn, hv_trk_unused;
   ilcm_handover u_handover (
       .clk_ref  (clk_ref),

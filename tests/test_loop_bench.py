@@ -146,9 +146,10 @@ def test_deck_without_a_condition_in_its_header_fails():
 
 def test_lock_need_cycles_counts_the_logics_sequence():
     # TRK_WAIT 1 + the hold's whole 12 cycles (an aimed start's pull-in reads the side its frequency
-    # error does: no sign change ends it) + 5 one-sided decisions before the turn + TRK_MIN 6 + 32 + 12
+    # error does: no sign change ends it) + 5 one-sided decisions before the turn + the fine stage's
+    # 32 + 2^5 + TRK_MIN 6 + 32 + 12
     assert loop.TRK_WAIT == 1 and loop.TRK_MIN == 6 and loop.STEP_CYCLES == 12
-    assert loop.lock_need_cycles() == 1 + 12 + 5 + 6 + 32 + 12
+    assert loop.lock_need_cycles() == 1 + 12 + 5 + 32 + 32 + 6 + 32 + 12
 
 
 def test_start_variants_change_only_their_keys():

@@ -36,7 +36,7 @@ def test_tt_known_answer():
 
 BASIS = {"trim_null": 9.257, "trim_at_end": False, "code_16fref": 517.65, "lock_delay_ps": 25.56,
          "larger_basin": "late", "acq_margin": 15}
-GOOD = {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.3, "max_cycles": 100}
+GOOD = {"band": 26, "dac": 512, "trim": 9, "lock_delay_ps": 25.56, "start_ui": 0.3, "max_cycles": 147}
 
 
 def misses(**change):
@@ -53,7 +53,7 @@ def test_a_good_preset_has_no_miss():
     {"start_ui": 0.2}, {"start_ui": 0.4},           # too near, too far
     {"start_ui": -0.3},                             # the smaller basin's side (sign swapped)
     {"lock_delay_ps": 26.56}, {"lock_delay_ps": 24.56},
-    {"max_cycles": 71},                             # one below the need (57 + 15)
+    {"max_cycles": 146},                            # one below the need (132 + 15)
 ])
 def test_each_miss_is_caught(change):
     assert misses(**change), change
@@ -98,8 +98,8 @@ def test_ss_and_ff_known_answers():
     assert loop.PRESET_BASIS["ss"]["code_16fref"] - ss["dac"] == pytest.approx(5.54, abs=1e-6)
     assert loop.PRESET_BASIS["ff"]["code_lock"] - ff["dac"] == 5  # run ff_h2 held 558
     assert ss["lock_delay_ps"] == pytest.approx(70.4, abs=1e-6) and ff["lock_delay_ps"] == pytest.approx(278.2, abs=1e-6)
-    # the logic's need of 68 plus each corner's margin: tt 81, ss 96, ff 76
-    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [81, 96, 76]
+    # the logic's need of 132 plus each corner's margin: tt 145, ss 160, ff 140
+    assert [loop.PRESETS[c]["max_cycles"] for c in ("tt", "ss", "ff")] == [145, 160, 140]
     assert all(loop.PRESETS[c]["max_cycles"] >= loop.lock_need_cycles() + loop.PRESET_BASIS[c]["acq_margin"]
                for c in loop.PRESETS)
 

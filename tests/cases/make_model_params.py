@@ -46,6 +46,11 @@ VARIANTS = {
     "slip": ({"bb_offset_ps": "0.0"}, "the detector's null on the injection's (the slip cases force the drift)"),
     "hold_narrow": ({"pull_max_early_ui": "0.04", "pull_max_late_ui": "0.04"},
                     "a hold range of 0.25 % of f, narrower than the 1/256 that the frequency search certifies"),
+    "lag": ({"beta_early": "0.18", "beta_late": "0.4", "bb_sigma_ps": "0.2"},
+            "weak pulls, weaker on the early side, so that the phase follows the code 1 + (1 - beta) / beta "
+            "cycles late, 2.5 cycles after a slew up and 4.6 after a slew down (with the synchroniser's 2: "
+            "the transistor loop at tt turned about 5 and 7 cycles after the code passed the detector's "
+            "null in acquisition's slews up and down), and a detector almost without noise, as in a transient"),
 }
 
 

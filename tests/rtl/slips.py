@@ -146,6 +146,12 @@ SLIPS = {
     "lock_slip_sum_kept": ("rtl", [("rtl/ilcm_lock_det.sv", "        c0       <= count_h;\n        n_acc    <= '0;\n",
                                     "        c0       <= count_h;\n")],
                            "the lock detector's summed count not cleared when run rises"),
+    # ---- the hand-over's fine stage
+    "fine_mean_half_shift": ("rtl", [("rtl/ilcm_handover.sv", "ND'(f_tot >> FINE_AVG)", "ND'(f_tot >> (FINE_AVG - 1))")],
+                             "the fine stage's mean divided by 16 for 32 (twice the mean loaded)"),
+    "fine_sum_one_early": ("rtl", [("rtl/ilcm_handover.sv", "if (f_cnt >= FCW'(FINE_SETTLE)) f_sum",
+                                    "if (f_cnt >= FCW'(FINE_SETTLE - 1)) f_sum")],
+                           "the fine stage's sum starting one edge early (33 codes summed)"),
     # ---- wire2x
     "wire2x_step_cap_ns": ("pytest", [("benches/wire2x.py", "cap * 1e-12)", "cap * 1e-9)")],
                            "the time step's cap in ns for ps"),

@@ -1,16 +1,19 @@
 // Self-checking bench of ilcm_handover (acquisition and its hand-over to tracking), on its own: the
 // decisions and the code are driven here. Known answers with HOLD 4 (the instance dut; the hold of
 // the logic before the frequency search), the package's ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4,
-// RELOAD on and gains 3072 / 64 given at the ports:
+// ACQ_FINE 3, ACQ_FINE_SETTLE 32, ACQ_FINE_AVG 5, RELOAD on and gains 3072 / 64 given at the ports:
 //   - reset: every output low before any clock edge;
 //   - the hold: gain 0 for the first 4 edges of run, then 3072, with or without sign changes in
 //     cycles 0 to 2 (cycle 0 against the reset value; a change in cycle 3 ends it after 4 edges too);
 //   - the first sign change after 2 one-sided decisions (the pull-in's end) reloads the code the
 //     acquisition started from (the code is a ramp here, so the moves are undone by a known amount)
 //     and stays in acquisition; a second early change loads nothing (one reload);
-//   - the first sign change after 5 or more one-sided decisions loads the code of 4 edges before
-//     (on the ramp: 4 below the present code, so a wrong depth or sign shows), and trk and the
-//     tracking gain follow on the next edge; later sign changes load nothing;
+//   - the first sign change after 5 or more one-sided decisions (the turn) loads the code of 4 edges
+//     before (on the ramp: 4 below the present code, so a wrong depth or sign shows) and is not the
+//     hand-over; the fine stage's gain 3072 >> 3 = 384 follows on the next edge, sign changes in it
+//     load nothing; 64 edges after the turn the hand-over loads the mean of the last 32 codes (on the
+//     ramp: the present code minus 15), and trk and the tracking gain follow on the next edge; later
+//     sign changes load nothing;
 //   - run low clears: the next run starts with the hold again.
 // A second instance with HOLD 6 (HOLD_MIN the package's 3) shows the early end, which HOLD =
 // HOLD_MIN + 1 cannot shorten: a change in cycle 3 ends the hold after 4 edges, in cycle 4 after 5
@@ -35,6 +38,13 @@ module tb_ilcm_handover;
       .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .bb_sync(bb), .dac(dac),
       .gain_acq(12'd3072), .gain_trk(12'd64), .gain(gain), .load(load), .turn(turn), .load_code(load_code),
       .trk(trk)
+  );
+  // dutg: dut's settings and run with a GAIN_ACQ of 256, whose >> 3 (32) lies below the tracking
+  // gain: its fine stage runs at the tracking gain, 64
+  logic [GW-1:0] gaing;
+  ilcm_handover #(.HOLD(4)) dutg (
+      .clk_ref(clk_ref), .rst_n(rst_n), .run(run), .bb_sync(bb), .dac(dac),
+      .gain_acq(12'd256), .gain_trk(12'd64), .gain(gaing), .load(), .turn(), .load_code(), .trk()
   );
   logic load6, turn6, trk6;
   logic [ND-1:0] load_code6;
@@ -106,6 +116,9 @@ module tb_ilcm_handover;
     // ---- the package's hold, ACQ_HOLD 12
     check(ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3, $sformatf("bench written for ACQ_HOLD 12, ACQ_HOLD_MIN 3 (%0d, %0d)",
                                                           ACQ_HOLD, ACQ_HOLD_MIN));
+    check(ACQ_FINE == 3 && ACQ_FINE_SETTLE == 32 && ACQ_FINE_AVG == 5,
+          $sformatf("bench written for ACQ_FINE 3, ACQ_FINE_SETTLE 32, ACQ_FINE_AVG 5 (%0d, %0d, %0d)",
+                    ACQ_FINE, ACQ_FINE_SETTLE, ACQ_FINE_AVG));
     hold_len(2, "0000000000000000", n_hold);
     check(n_hold == 12, $sformatf("package hold, no sign change: 12 edges (%0d)", n_hold));
     hold_len(2, "0111111111111111", n_hold);
@@ -162,15 +175,34 @@ module tb_ilcm_handover;
     edges(5);
     bb = 1'b1;
     #(TREF / 4);
-    check(load === 1'b1 && turn === 1'b1 && int'(load_code) == int'(dac) - 4,
-          $sformatf("the turn: load the code of 4 edges before (%0d, code %0d)", load_code, dac));
+    check(load === 1'b1 && turn === 1'b0 && int'(load_code) == int'(dac) - 4,
+          $sformatf("the turn: load the code of 4 edges before, not yet the hand-over (%0d, code %0d, turn %b)",
+                    load_code, dac, turn));
     edges(1);
-    check(n_load == 2 && trk && gain == 12'd64, $sformatf("after the turn: trk, tracking gain (%0d)", gain));
+    check(n_load == 2 && !trk && gain == 12'd384,
+          $sformatf("after the turn: the fine stage, gain 3072 >> 3 = 384, trk low (%0d, trk %b)", gain, trk));
+    check(gaing == 12'd64, $sformatf("GAIN_ACQ 256: the fine stage at the tracking gain 64, not 256 >> 3 (%0d)", gaing));
+    // the fine stage: 32 edges to settle, then 32 codes averaged; sign changes in it load nothing
     bb = 1'b0;
     edges(6);
     bb = 1'b1;
     edges(6);
-    check(n_load == 2 && trk, "later sign changes load nothing");
+    check(n_load == 2 && !trk && gain == 12'd384, "fine stage: sign changes load nothing");
+    edges(64 - 13);
+    #(TREF / 4);
+    // the ramp's codes at the fine stage's edges 33 to 64 after the turn: their mean is the present
+    // code minus 15.5, rounded up: minus 15 (a window one edge off gives 14 or 16)
+    check(load === 1'b1 && turn === 1'b1 && int'(load_code) == int'(dac) - 15,
+          $sformatf("64 edges after the turn: the hand-over loads the mean of the last 32 codes, the code minus 15 (%0d, code %0d, turn %b)",
+                    load_code, dac, turn));
+    edges(1);
+    check(n_load == 3 && trk && gain == 12'd64, $sformatf("after the hand-over: trk, tracking gain (%0d)", gain));
+    bb = 1'b0;
+    edges(6);
+    bb = 1'b1;
+    edges(6);
+    check(n_load == 3 && trk, "later sign changes load nothing");
+    ramp = 1'b0;
     run = 1'b0;
     edges(1);
     check(!trk && gain == '0, "run low clears trk, gain 0");
@@ -180,7 +212,7 @@ module tb_ilcm_handover;
     finish_checks("tb_ilcm_handover");
   end
   initial begin
-    #5000;
+    #6000;
     time_out("tb_ilcm_handover");
   end
 endmodule

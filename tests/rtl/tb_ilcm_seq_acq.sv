@@ -7,9 +7,10 @@
 //     ACQ_HOLD = 12 edges, sign changes in its cycles 1 and 2 not ending it (ACQ_HOLD_MIN = 3),
 //     then the acquisition gain; a
 //     sign change after 2 one-sided decisions (the pull-in's end) reloads the start's code and keeps
-//     ACQ; the first change after 5 one-sided decisions is the turn: TRK on that edge
-//     (ilcm_handover loads the balance), lk_run high (the lock detector's windows start with TRK),
-//     the tracking gain;
+//     ACQ; the first change after 5 one-sided decisions is the turn: still ACQ, at the fine gain
+//     GAIN_ACQ >> ACQ_FINE with the lock detector idle, whatever the decisions, for ACQ_FINE_SETTLE
+//     + 2^ACQ_FINE_AVG = 64 edges, then TRK on that edge (ilcm_handover loads the balance), lk_run
+//     high (the lock detector's windows start with TRK), the tracking gain;
 //   - the lock flag after LK_GOOD = 3 balanced windows in TRK, not after 2;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
@@ -139,12 +140,12 @@ module tb_ilcm_seq_acq;
   endtask
 
   // the hand-over, called on the edge that entered ACQ: the hold's 12 edges and 6 late decisions,
-  // then one early: the turn, TRK on that edge
+  // then one early: the turn, the fine stage at 2048 >> 3 = 256, then TRK
   task automatic turn_to_trk(input string why);
     feed("000000000000000000");
     check(state == 4'(S_ACQ) && !dut.load, {why, ": one-sided decisions: ACQ, no load"});
     feed("1");
-    check(state == 4'(S_TRK) && lk_run && gain == 12'd64, {why, ": the turn: TRK at the tracking gain, lk_run high"});
+    fine_to_trk(why, 256, 64);
   endtask
 
   task automatic do_restart();
@@ -157,8 +158,8 @@ module tb_ilcm_seq_acq;
   bit ok;
   initial begin
     check(ACQ_MAX * LK_WIN == BOUND && ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3 && ACQ_BLIND == 5
-          && ACQ_BACK == 4 && LK_GOOD == 3,
-          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 12, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, LK_GOOD 3");
+          && ACQ_BACK == 4 && LK_GOOD == 3 && ACQ_FINE == 3,
+          "bench written for ACQ_MAX x LK_WIN = 512, ACQ_HOLD 12, ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4, LK_GOOD 3, ACQ_FINE 3");
     rst_n = 1'b0;
     start = 1'b1;
     preset_mode = 1'b1;
@@ -198,8 +199,7 @@ module tb_ilcm_seq_acq;
     feed("1111");
     check(state == 4'(S_ACQ) && !dut.load, "5 one-sided decisions: still ACQ, no load");
     feed("0");
-    check(state == 4'(S_TRK) && lk_run && gain == 12'd64,
-          $sformatf("the turn: TRK on that edge, lk_run high, tracking gain (%0d %b %0d)", state, lk_run, gain));
+    fine_to_trk("presets", 256, 64);
 
     // ---- the lock flag: LK_GOOD balanced windows
     for (int w = 1; w < LK_GOOD; w++) begin

@@ -159,8 +159,8 @@ module tb_ilcm_seq_cal;
   endfunction
 
   // reset, then the lock flag from presets at trim t0: FREQ on target, ACQ, its hold of 12 and 6
-  // one-sided decisions, the turn on the first early one (TRK), LK_GOOD = 3 balanced windows
-  // (LOCKED)
+  // one-sided decisions, the turn on the first early one, the fine stage (64 edges at GAIN_ACQ >> 3),
+  // the hand-over (TRK), LK_GOOD = 3 balanced windows (LOCKED)
   task automatic lock_at(input string name, input int t0);
     bit ok;
     trim_set = NT'(t0);
@@ -171,7 +171,7 @@ module tb_ilcm_seq_cal;
     check(ok, {name, ": ACQ from the presets"});
     feed("000000000000000000");
     feed("1");
-    check(state == 4'(S_TRK), $sformatf("%s: TRK after the turn (state %0d)", name, state));
+    fine_to_trk(name, GA >> ACQ_FINE, GT);
     for (int w = 0; w < LK_GOOD; w++) begin
       edges(3);
       verdict(1'b1, 1'b0);

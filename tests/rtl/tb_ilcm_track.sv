@@ -13,7 +13,9 @@
 //     two-edge latency of the bb synchroniser both ways seen through the core, div16 toggling in
 //     its field, and sat_lo / sat_hi each in its own field at code 0 and at the top code;
 //   - ilcm_loop_core with the hand-over: the hold of 12 edges at gain 0, the acquisition gain, the
-//     turn's load of the code 4 edges before, the settled flag on the 5th edge after the load;
+//     turn's load of the code 4 edges before, the fine stage at the tracking gain (its floor), the
+//     hand-over 64 edges after the turn loading the mean of the last 32 codes, the settled flag on
+//     the 5th edge after it;
 //   - ilcm_track reports an unknown bb while tracking (Icarus only: Verilator is 2-state).
 // It prints 'N passed, M failed' and ends with $fatal when any check failed.
 // Run: bash tests/rtl/run.sh   (Icarus and Verilator)
@@ -158,6 +160,9 @@ module tb_ilcm_track;
       .HOLD(0),
       .BLIND(1000),
       .BACK(1),
+      .FINE(0),         // and after the turn that a long run to one end gives, a fine stage of one
+      .FINE_SETTLE(0),  // edge at the same gain that loads the present code
+      .FINE_AVG(0),
       .RELOAD(1'b0),
       .TRK_WAIT(3)
   ) u_core (
@@ -450,8 +455,34 @@ module tb_ilcm_track;
     check(int'(u_gear.u_track.acc) == (((c1 + 2 - 4) << F) | (1 << (F - 1))),
           $sformatf("loop_core hand-over: the turn loads the code of 4 edges before (%0d, want %0d)",
                     int'(u_gear.dac) - c1, -2));
-    check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
-          $sformatf("loop_core hand-over: tracking gain after the load, not yet settled (%0d)", u_gear.gain_now));
+    check(!u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0,
+          $sformatf("loop_core hand-over: the fine stage at the tracking gain 256 (1024 >> 3 = 128 lies below it), not settled (%0d)",
+                    u_gear.gain_now));
+    // the fine stage: the hand-over on the 64th edge after the turn loads the mean of the codes at
+    // its edges 33 to 64 (sampled here a quarter cycle after edges 32 to 63), rounded; one late
+    // decision in it gives the sign changes in the last 16 that the settled flag needs
+    begin : hv_fine
+      int sum, want;
+      bit early_load;
+      sum = 0;
+      early_load = 1'b0;
+      for (int n = 1; n <= 63; n++) begin
+        c_bb = (n != 58);  // one late decision in the fine stage: the sign changes that settled needs
+        edges(1);
+        if (n >= 32) sum += int'(u_gear.dac);
+        if (n < 63) early_load |= (u_gear.hv_load !== 1'b0) || u_gear.at_trk;
+      end
+      want = (sum + 16) / 32;
+      check(!early_load, "loop_core hand-over: no load and no tracking in the fine stage's first 62 edges");
+      check(u_gear.hv_load === 1'b1 && int'(u_gear.hv_code) == want,
+            $sformatf("loop_core hand-over: the 64th edge loads the mean of the last 32 codes (%0d, want %0d)",
+                      int'(u_gear.hv_code), want));
+      edges(1);
+      check(u_gear.at_trk && u_gear.gain_now == 12'd256 && g_out[CND+4] === 1'b0
+            && int'(u_gear.u_track.acc) == ((want << F) | (1 << (F - 1))),
+            $sformatf("loop_core hand-over: after the hand-over, the loaded code and the tracking gain, not yet settled (%0d %0d)",
+                      int'(u_gear.dac), u_gear.gain_now));
+    end
     begin : hv_settled
       int n_set;
       n_set = -1;
@@ -459,7 +490,7 @@ module tb_ilcm_track;
         edges(1);
         if (n_set < 0 && g_out[CND+4] === 1'b1) n_set = n;
       end
-      check(n_set == 5, $sformatf("loop_core hand-over: settled on the 5th edge after the load (%0d)", n_set));
+      check(n_set == 5, $sformatf("loop_core hand-over: settled on the 5th edge after the hand-over (%0d)", n_set));
     end
     edges(4);
     c0 = int'(u_core.u_track.acc);

@@ -1,6 +1,7 @@
 // Shared by the sequencer's benches (tb_ilcm_seq_acq, tb_ilcm_seq_cal), included inside each bench's
-// module, which declares clk_ref, TREF, state, bb_sync, lk_done, lk_bal and lk_slew: steps of
-// reference cycles with the inputs changed a quarter cycle after a rising edge.
+// module, which declares clk_ref, TREF, state, bb_sync, lk_done, lk_bal, lk_slew, gain, lk_run and
+// the state codes S_ACQ and S_TRK: steps of reference cycles with the inputs changed a quarter cycle
+// after a rising edge.
 
 // n rising edges, then a quarter cycle
 task automatic edges(input int n);
@@ -32,4 +33,26 @@ task automatic wait_state(input int s, input int n, output bit ok);
     if (state == 4'(s)) ok = 1;
     else edges(1);
   end
+endtask
+
+// ilcm_handover's fine stage, called a quarter cycle after the turn's edge: ACQ at the fine gain
+// g_fine with the lock detector idle for ACQ_FINE_SETTLE + 2^ACQ_FINE_AVG - 1 more edges, whatever
+// the decisions (they alternate here), then the hand-over: TRK at the tracking gain g_trk, lk_run
+// high, on the next edge
+task automatic fine_to_trk(input string why, input int g_fine, input int g_trk);
+  bit bad;
+  int n;
+  n = ACQ_FINE_SETTLE + (1 << ACQ_FINE_AVG);
+  bad = (state != 4'(S_ACQ)) || lk_run || (gain != 12'(g_fine));
+  for (int i = 0; i < n - 1; i++) begin
+    bb_sync = i[0];
+    edges(1);
+    bad |= (state != 4'(S_ACQ)) || lk_run || (gain != 12'(g_fine));
+  end
+  check(!bad, $sformatf("%s: the fine stage, %0d edges in ACQ at gain %0d, lock detector idle (state %0d, gain %0d)",
+                        why, n, g_fine, state, gain));
+  edges(1);
+  check(state == 4'(S_TRK) && lk_run && gain == 12'(g_trk),
+        $sformatf("%s: the hand-over, %0d edges after the turn: TRK at the tracking gain, lk_run high (state %0d, gain %0d)",
+                  why, n, state, gain));
 endtask

@@ -10,8 +10,8 @@ loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays 
 logic starts the macro from cold: a band search by counting, then a frequency search by counting
 that leaves the free ring within 1/256 of 16 x fref, inside the injection's hold range; acquisition
 then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle to its
-first turn, loads the code of 4 cycles before it and tracks from there (rtl/ilcm_seq.sv,
-rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
+first turn, loads the code of 4 cycles before it, runs 64 cycles at an eighth of that rate and
+tracks from the mean of their last 32 codes (rtl/ilcm_seq.sv, rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
 which a slipping ring fails), calibrates the detector's offset and runs a self-test monitor.
 
 ```
