@@ -98,7 +98,7 @@ quadrature-sensitivity: setup
 
 # Each recorded slip (deliberate test bugs in the logic, the benches and the model: the list in
 # tests/rtl/slips.py and the patches in tests/slips/) planted one at a time in a copy
-# (build/slips/NAME), and the check that catches it; prints N caught, M missed and the CPU time: 79
+# (build/slips/NAME), and the check that catches it; prints N caught, M missed and the CPU time: 81
 # slips now; the last whole run, of 64, took 5.4 CPU minutes of the checks, 5.5 minutes on one core
 # with setup, about 4 of them the logic bench's two Verilator builds (docs/notes/test-slips.md)
 slips: setup

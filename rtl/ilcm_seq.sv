@@ -66,8 +66,12 @@
 //              or from presets, FAIL (cause 2); after a relock, the band search is redone.
 //   TRK     5  GAIN_TRK; LK_GOOD = 3 balanced windows in a row set the lock flag (LOCKED); a slewing
 //              window goes back to ACQ (a hand-over that loaded a code far from the balance walks
-//              one-sided at the tracking gain: acquisition again). The lock detector's windows start
-//              with TRK (lk_run rises at the hand-over).
+//              one-sided at the tracking gain: acquisition again), except the first window after
+//              the hand-over, which only clears the count: the fine stage's mean lies off tracking's
+//              balance by about 1.75 LSB on transistors at tt (its limit cycle spends longer on the
+//              side where the injection pulls harder), which tracking walks in about that window
+//              (docs/notes/loop-handover-lag.md). The lock detector's windows start with TRK (lk_run
+//              rises at the hand-over).
 //   LOCKED  6  lock high. A slewing window is a loss of lock: lock low, lol high (until the next
 //              lock flag; STATUS.lol_seen holds it), then, with CTRL.relock, ACQ from the present
 //              code (and the search if that fails); without it, TRK. With CTRL.cal_en and no
@@ -267,6 +271,7 @@ module ilcm_seq
   logic        from_preset;
   logic [AQW-1:0] acq_cyc;   // reference cycles spent in ACQ since the acquisition began
   logic [1:0]  n_good;
+  logic        trk_first;  // TRK's first window after a hand-over: a slewing verdict does not end TRK
   logic        skip_win;     // CAL_SET: its lock-detector windows are not judged
   logic        cal_fin;      // the calibration has decided; one more CAL_SET then LOCKED
   logic [ND+CAL_AVG_LOG2-1:0] avg_sum;
@@ -380,6 +385,7 @@ module ilcm_seq
       from_preset   <= 1'b0;
       acq_cyc       <= '0;
       n_good        <= '0;
+      trk_first     <= 1'b0;
       skip_win      <= 1'b0;
       cal_fin       <= 1'b0;
       avg_sum       <= '0;
@@ -573,12 +579,14 @@ module ilcm_seq
             end else if (turn) begin
               st <= S_TRK;
               n_good <= '0;
+              trk_first <= 1'b1;
               lk_run <= 1'b1;
             end
           end
 
           S_TRK: begin
             if (lk_done) begin
+              trk_first <= 1'b0;
               if (lk_bal) begin
                 if (n_good == 2'(LK_GOOD - 1)) begin
                   st <= S_LOCKED;
@@ -586,10 +594,10 @@ module ilcm_seq
                   lol <= 1'b0;
                   counting_time <= 1'b0;
                 end else n_good <= n_good + 1'b1;
-              end else if (lk_slew) begin
+              end else if (lk_slew && !trk_first) begin
                 st <= S_ACQ;  // acq_cyc goes on from where this acquisition left it
                 lk_run <= 1'b0;
-              end else n_good <= '0;
+              end else n_good <= '0;  // the hand-over's first window may slew: tracking's settle
             end
           end
 
@@ -800,6 +808,7 @@ module ilcm_seq
     end else begin
       st <= S_TRK;
       n_good <= '0;
+      trk_first <= 1'b0;
       inj_en <= 1'b1;
       trk_en <= 1'b1;
       lk_run <= 1'b1;

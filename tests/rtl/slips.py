@@ -152,6 +152,12 @@ SLIPS = {
     "fine_sum_one_early": ("rtl", [("rtl/ilcm_handover.sv", "if (f_cnt >= FCW'(FINE_SETTLE)) f_sum",
                                     "if (f_cnt >= FCW'(FINE_SETTLE - 1)) f_sum")],
                            "the fine stage's sum starting one edge early (33 codes summed)"),
+    "trk_first_slew_reenters": ("rtl", [("rtl/ilcm_seq.sv", "end else if (lk_slew && !trk_first) begin",
+                                         "end else if (lk_slew) begin")],
+                                "TRK's first window after a hand-over sent back to ACQ when slewing"),
+    "trk_first_never_cleared": ("rtl", [("rtl/ilcm_seq.sv", "            if (lk_done) begin\n              trk_first <= 1'b0;\n",
+                                         "            if (lk_done) begin\n")],
+                                "every TRK window taken as the first after the hand-over (no re-entry on slewing)"),
     # ---- wire2x
     "wire2x_step_cap_ns": ("pytest", [("benches/wire2x.py", "cap * 1e-12)", "cap * 1e-9)")],
                            "the time step's cap in ns for ps"),

@@ -14,7 +14,8 @@
 //   - the lock flag after LK_GOOD = 3 balanced windows in TRK, not after 2;
 //   - a loss of lock with relock: ACQ again with lk_run low; one-sided decisions for
 //     ACQ_MAX x LK_WIN = 512 cycles: the band search (state BAND), on the 512th cycle exactly;
-//   - from presets, a slewing window in TRK goes back to ACQ (lk_run low), with the hold again and
+//   - from presets, the hand-over's first window slewing stays in TRK; a slewing window after it
+//     goes back to ACQ (lk_run low), with the hold again and
 //     (gain 0 for 12 edges, then the acquisition gain) and no turn from one-sided decisions in
 //     the first 19 cycles back, and the bound counts
 //     the cycles of both visits to ACQ: 512 in all, then FAIL with cause 2;
@@ -228,7 +229,15 @@ module tb_ilcm_seq_acq;
     turn_to_trk("first visit");
     feed("101010101010");  // decisions that change in TRK: not kept for the next acquisition
     verdict(1'b0, 1'b1);
-    check(state == 4'(S_ACQ) && !lk_run, "a slewing window in TRK: ACQ, lk_run low");
+    check(state == 4'(S_TRK) && lk_run, "the hand-over's first window slewing: still TRK (tracking's settle)");
+    edges(5);
+    verdict(1'b1, 1'b0);
+    edges(5);
+    verdict(1'b1, 1'b0);
+    check(!lock && state == 4'(S_TRK), "two balanced windows after the slewing first one: no lock flag");
+    edges(5);
+    verdict(1'b0, 1'b1);
+    check(state == 4'(S_ACQ) && !lk_run, "a slewing window in TRK after the first: ACQ, lk_run low");
     begin : back_in_acq
       bit any;
       any = 0;
