@@ -16,8 +16,10 @@
 //          load port) takes it instead of its own step. That code still lies off the balance by the
 //          slew rate times the part of the lag that BACK does not cover, which differs with the
 //          slew's direction (1.5 to 9 LSB on transistors at tt: docs/notes/loop-handover-lag.md);
-//   fine   from the edge after the turn, gain_acq >> FINE (gain_trk at least): FINE_SETTLE edges
-//          to walk from the turn's code into a limit cycle about the balance, then the codes of
+//   fine   from the edge after the turn, FINE_SETTLE edges to walk from the turn's code into a
+//          limit cycle about the balance, the first FINE_GEAR of them at gain_acq >> (FINE - 1),
+//          the rest at gain_acq >> FINE (gain_trk at least; the turn's code lay 14 and 22 LSB off
+//          on transistors at ff and ss, beyond 32 edges at gain_acq >> FINE), then the codes of
 //          2^FINE_AVG edges summed; on the last of them load is high again and load_code is their
 //          mean, rounded (the balance to a fraction of an LSB: a bang-bang loop's code averages to
 //          its balance over its limit cycle, whatever the lag). That load is the hand-over (turn).
@@ -38,6 +40,7 @@ module ilcm_handover #(
     parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter int FINE = ilcm_pkg::ACQ_FINE,
     parameter int FINE_SETTLE = ilcm_pkg::ACQ_FINE_SETTLE,
+    parameter int FINE_GEAR = ilcm_pkg::ACQ_FINE_GEAR,
     parameter int FINE_AVG = ilcm_pkg::ACQ_FINE_AVG,
     parameter bit RELOAD = 1'b1
 ) (
@@ -71,8 +74,9 @@ module ilcm_handover #(
   initial begin
     if (BACK < 1 || BLIND < 1 || HOLD + BLIND < BACK)
       $error("ilcm_handover: needs BACK >= 1, BLIND >= 1 and HOLD + BLIND >= BACK");
-    if (FINE < 0 || FINE >= GW || FINE_SETTLE < 0 || FINE_AVG < 0 || FINE_AVG > 8)
-      $error("ilcm_handover: needs 0 <= FINE < GW, FINE_SETTLE >= 0 and 0 <= FINE_AVG <= 8");
+    if (FINE < 1 || FINE >= GW || FINE_SETTLE < 0 || FINE_GEAR < 0 || FINE_GEAR > FINE_SETTLE
+        || FINE_AVG < 0 || FINE_AVG > 8)
+      $error("ilcm_handover: needs 1 <= FINE < GW, 0 <= FINE_GEAR <= FINE_SETTLE and 0 <= FINE_AVG <= 8");
   end
 
   logic hold_cut;              // the hold ended early, on a sign change
@@ -87,10 +91,11 @@ module ilcm_handover #(
   assign load = slew_turn || early_chg || fine_end;
   assign load_code = early_chg ? c_start : fine_end ? ND'(f_tot >> FINE_AVG) : hist[BACK-1];
   assign turn = fine_end;
-  // the fine stage's gain: gain_acq >> FINE, never below gain_trk (a small GAIN_ACQ register would
-  // stall it)
-  logic [GW-1:0] gain_fine;
-  assign gain_fine = ((gain_acq >> FINE) > gain_trk) ? (gain_acq >> FINE) : gain_trk;
+  // the fine stage's gain: gain_acq >> (FINE - 1) for its first FINE_GEAR edges (the reach), then
+  // gain_acq >> FINE; never below gain_trk (a small GAIN_ACQ register would stall it)
+  logic [GW-1:0] gain_fine, gain_sh;
+  assign gain_sh = (f_cnt < FCW'(FINE_GEAR)) ? (gain_acq >> (FINE - 1)) : (gain_acq >> FINE);
+  assign gain_fine = (gain_sh > gain_trk) ? gain_sh : gain_trk;
   assign gain = trk ? gain_trk : fine ? gain_fine : hold_done ? gain_acq : '0;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin

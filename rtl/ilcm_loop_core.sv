@@ -4,7 +4,8 @@
 // rule of ilcm_seq's ACQ state: the code held ACQ_HOLD = 12 cycles at most (the pull-in's end can
 // end it from cycle ACQ_HOLD_MIN = 3 on), R_GAIN_ACQ to the decisions' first turn, the code of
 // ACQ_BACK = 4 cycles before loaded, ACQ_FINE_SETTLE + 2^ACQ_FINE_AVG = 64 cycles at R_GAIN_ACQ >>
-// ACQ_FINE and the mean of the last 32 codes loaded (the hand-over), then R_GAIN_TRK), the last divide-by-2
+// ACQ_FINE (twice that for the first ACQ_FINE_GEAR) and the mean of the last 32 codes loaded (the
+// hand-over), then R_GAIN_TRK), the last divide-by-2
 // (ilcm_div2), and the run's own sequencing: a settled flag, the lock window, the reference phase
 // step and the done flag on which ngspice stops. It is a test top, not the product's controller:
 // the start-up sequencer, band search, lock detector and registers are in ilcm_ctrl. The band,
@@ -47,7 +48,7 @@
 //   PRESET      DAC code the run starts from
 //   GAIN        tracking step, in 2^-F LSB a reference cycle (default: the tracking gain's reset value)
 //   GAIN_ACQ    acquisition step (default: its reset value)
-//   HOLD, HOLD_MIN, BLIND, BACK, FINE, FINE_SETTLE, FINE_AVG, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
+//   HOLD, HOLD_MIN, BLIND, BACK, FINE, FINE_SETTLE, FINE_GEAR, FINE_AVG, RELOAD  the hand-over's settings (ilcm_handover; defaults: the package's)
 //   TRK_WAIT    reference cycles after the reset's release before tracking starts
 //   HIST, MIN_TOGGLES, TRK_MIN, WINDOW, STEP_CYCLES: the run's sequencing above
 `timescale 1ns / 1ps
@@ -65,6 +66,7 @@ module ilcm_loop_core #(
     parameter int BACK = ilcm_pkg::ACQ_BACK,
     parameter int FINE = ilcm_pkg::ACQ_FINE,
     parameter int FINE_SETTLE = ilcm_pkg::ACQ_FINE_SETTLE,
+    parameter int FINE_GEAR = ilcm_pkg::ACQ_FINE_GEAR,
     parameter int FINE_AVG = ilcm_pkg::ACQ_FINE_AVG,
     parameter bit RELOAD = 1'b1,
     parameter int TRK_WAIT = 1,
@@ -124,6 +126,7 @@ module ilcm_loop_core #(
       .BACK(BACK),
       .FINE(FINE),
       .FINE_SETTLE(FINE_SETTLE),
+      .FINE_GEAR(FINE_GEAR),
       .FINE_AVG(FINE_AVG),
       .RELOAD(RELOAD)
   ) u_handover (

@@ -94,8 +94,9 @@ package ilcm_pkg;
   localparam int ACQ_BACK = 4;     // the turn loads the code of ACQ_BACK edges before
   localparam int ACQ_FINE = 3;     // after the turn, GAIN_ACQ >> 3 (3/8 LSB a cycle): its limit cycle
                                    // about +/-1 LSB on transistors at tt (docs/notes/loop-handover-lag.md)
-  localparam int ACQ_FINE_SETTLE = 32; // cycles at that gain before the average: 12 LSB at 3/8 a cycle,
-                                   // beyond the turn's 9 LSB off at worst seen at tt
+  localparam int ACQ_FINE_SETTLE = 32; // cycles before the average, the first ACQ_FINE_GEAR at twice
+  localparam int ACQ_FINE_GEAR = 16;   // the gain: 16 x 3/4 + 16 x 3/8 = 18 LSB of reach (the turn's
+                                   // code lay 3 LSB off at tt, 14 at ff and 22 at ss on transistors)
   localparam int ACQ_FINE_AVG = 5; // 2^5 = 32 codes averaged for the hand-over (whole limit cycles
                                    // of 8 to 16 cycles)
   localparam int FREQ_SH_MAX = 2;  // FREQ's longest window: SRCH_WIN << 2 (128 cycles: 1/256 of f)

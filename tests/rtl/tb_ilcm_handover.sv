@@ -1,7 +1,7 @@
 // Self-checking bench of ilcm_handover (acquisition and its hand-over to tracking), on its own: the
 // decisions and the code are driven here. Known answers with HOLD 4 (the instance dut; the hold of
 // the logic before the frequency search), the package's ACQ_HOLD_MIN 3, ACQ_BLIND 5, ACQ_BACK 4,
-// ACQ_FINE 3, ACQ_FINE_SETTLE 32, ACQ_FINE_AVG 5, RELOAD on and gains 3072 / 64 given at the ports:
+// ACQ_FINE 3, ACQ_FINE_SETTLE 32, ACQ_FINE_GEAR 16, ACQ_FINE_AVG 5, RELOAD on and gains 3072 / 64 given at the ports:
 //   - reset: every output low before any clock edge;
 //   - the hold: gain 0 for the first 4 edges of run, then 3072, with or without sign changes in
 //     cycles 0 to 2 (cycle 0 against the reset value; a change in cycle 3 ends it after 4 edges too);
@@ -10,8 +10,8 @@
 //     and stays in acquisition; a second early change loads nothing (one reload);
 //   - the first sign change after 5 or more one-sided decisions (the turn) loads the code of 4 edges
 //     before (on the ramp: 4 below the present code, so a wrong depth or sign shows) and is not the
-//     hand-over; the fine stage's gain 3072 >> 3 = 384 follows on the next edge, sign changes in it
-//     load nothing; 64 edges after the turn the hand-over loads the mean of the last 32 codes (on the
+//     hand-over; the fine stage follows on the next edge, at 3072 >> 2 = 768 for 16 edges, then
+//     3072 >> 3 = 384, sign changes in it load nothing; 64 edges after the turn the hand-over loads the mean of the last 32 codes (on the
 //     ramp: the present code minus 15), and trk and the tracking gain follow on the next edge; later
 //     sign changes load nothing;
 //   - run low clears: the next run starts with the hold again.
@@ -116,9 +116,9 @@ module tb_ilcm_handover;
     // ---- the package's hold, ACQ_HOLD 12
     check(ACQ_HOLD == 12 && ACQ_HOLD_MIN == 3, $sformatf("bench written for ACQ_HOLD 12, ACQ_HOLD_MIN 3 (%0d, %0d)",
                                                           ACQ_HOLD, ACQ_HOLD_MIN));
-    check(ACQ_FINE == 3 && ACQ_FINE_SETTLE == 32 && ACQ_FINE_AVG == 5,
-          $sformatf("bench written for ACQ_FINE 3, ACQ_FINE_SETTLE 32, ACQ_FINE_AVG 5 (%0d, %0d, %0d)",
-                    ACQ_FINE, ACQ_FINE_SETTLE, ACQ_FINE_AVG));
+    check(ACQ_FINE == 3 && ACQ_FINE_SETTLE == 32 && ACQ_FINE_GEAR == 16 && ACQ_FINE_AVG == 5,
+          $sformatf("bench written for ACQ_FINE 3, ACQ_FINE_SETTLE 32, ACQ_FINE_GEAR 16, ACQ_FINE_AVG 5 (%0d, %0d, %0d, %0d)",
+                    ACQ_FINE, ACQ_FINE_SETTLE, ACQ_FINE_GEAR, ACQ_FINE_AVG));
     hold_len(2, "0000000000000000", n_hold);
     check(n_hold == 12, $sformatf("package hold, no sign change: 12 edges (%0d)", n_hold));
     hold_len(2, "0111111111111111", n_hold);
@@ -179,16 +179,21 @@ module tb_ilcm_handover;
           $sformatf("the turn: load the code of 4 edges before, not yet the hand-over (%0d, code %0d, turn %b)",
                     load_code, dac, turn));
     edges(1);
-    check(n_load == 2 && !trk && gain == 12'd384,
-          $sformatf("after the turn: the fine stage, gain 3072 >> 3 = 384, trk low (%0d, trk %b)", gain, trk));
-    check(gaing == 12'd64, $sformatf("GAIN_ACQ 256: the fine stage at the tracking gain 64, not 256 >> 3 (%0d)", gaing));
-    // the fine stage: 32 edges to settle, then 32 codes averaged; sign changes in it load nothing
+    check(n_load == 2 && !trk && gain == 12'd768,
+          $sformatf("after the turn: the fine stage's first 16 edges at 3072 >> 2 = 768, trk low (%0d, trk %b)", gain, trk));
+    check(gaing == 12'd64, $sformatf("GAIN_ACQ 256: the fine stage at the tracking gain 64, not 256 >> 2 (%0d)", gaing));
+    // the fine stage: 32 edges to settle (16 at 768, then 384), then 32 codes averaged; sign
+    // changes in it load nothing
     bb = 1'b0;
     edges(6);
     bb = 1'b1;
-    edges(6);
-    check(n_load == 2 && !trk && gain == 12'd384, "fine stage: sign changes load nothing");
-    edges(64 - 13);
+    edges(9);
+    check(n_load == 2 && !trk && gain == 12'd768,
+          $sformatf("fine stage: its 16th edge still at 768, sign changes load nothing (%0d)", gain));
+    edges(1);
+    check(n_load == 2 && !trk && gain == 12'd384, $sformatf("fine stage: from its 17th edge at 3072 >> 3 = 384 (%0d)", gain));
+    check(gaing == 12'd64, $sformatf("GAIN_ACQ 256: still the tracking gain 64 (%0d)", gaing));
+    edges(47);
     #(TREF / 4);
     // the ramp's codes at the fine stage's edges 33 to 64 after the turn: their mean is the present
     // code minus 15.5, rounded up: minus 15 (a window one edge off gives 14 or 16)

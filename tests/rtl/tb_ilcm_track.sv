@@ -160,8 +160,9 @@ module tb_ilcm_track;
       .HOLD(0),
       .BLIND(1000),
       .BACK(1),
-      .FINE(0),         // and after the turn that a long run to one end gives, a fine stage of one
-      .FINE_SETTLE(0),  // edge at the same gain that loads the present code
+      .FINE(1),         // and after the turn that a long run to one end gives, a fine stage of one
+      .FINE_SETTLE(0),  // edge that loads the present code, at the same gain (GAIN_ACQ >> 1 lies
+      .FINE_GEAR(0),    // below GAIN, its floor)
       .FINE_AVG(0),
       .RELOAD(1'b0),
       .TRK_WAIT(3)

@@ -35,22 +35,23 @@ task automatic wait_state(input int s, input int n, output bit ok);
   end
 endtask
 
-// ilcm_handover's fine stage, called a quarter cycle after the turn's edge: ACQ at the fine gain
-// g_fine with the lock detector idle for ACQ_FINE_SETTLE + 2^ACQ_FINE_AVG - 1 more edges, whatever
-// the decisions (they alternate here), then the hand-over: TRK at the tracking gain g_trk, lk_run
-// high, on the next edge
+// ilcm_handover's fine stage, called a quarter cycle after the turn's edge: ACQ with the lock
+// detector idle, at twice the fine gain g_fine for ACQ_FINE_GEAR edges, then at g_fine, for
+// ACQ_FINE_SETTLE + 2^ACQ_FINE_AVG edges in all, whatever the decisions (they alternate here), then
+// the hand-over: TRK at the tracking gain g_trk, lk_run high, on the next edge
 task automatic fine_to_trk(input string why, input int g_fine, input int g_trk);
   bit bad;
   int n;
   n = ACQ_FINE_SETTLE + (1 << ACQ_FINE_AVG);
-  bad = (state != 4'(S_ACQ)) || lk_run || (gain != 12'(g_fine));
-  for (int i = 0; i < n - 1; i++) begin
+  bad = 1'b0;
+  for (int i = 0; i < n; i++) begin
+    bad |= (state != 4'(S_ACQ)) || lk_run || (gain != 12'((i < ACQ_FINE_GEAR) ? 2 * g_fine : g_fine));
+    if (i == n - 1) break;
     bb_sync = i[0];
     edges(1);
-    bad |= (state != 4'(S_ACQ)) || lk_run || (gain != 12'(g_fine));
   end
-  check(!bad, $sformatf("%s: the fine stage, %0d edges in ACQ at gain %0d, lock detector idle (state %0d, gain %0d)",
-                        why, n, g_fine, state, gain));
+  check(!bad, $sformatf("%s: the fine stage, %0d edges in ACQ at %0d, then %0d from edge %0d, lock detector idle (state %0d, gain %0d)",
+                        why, n, 2 * g_fine, g_fine, ACQ_FINE_GEAR, state, gain));
   edges(1);
   check(state == 4'(S_TRK) && lk_run && gain == 12'(g_trk),
         $sformatf("%s: the hand-over, %0d edges after the turn: TRK at the tracking gain, lk_run high (state %0d, gain %0d)",
