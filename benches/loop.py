@@ -241,7 +241,8 @@ STEP_CYCLES = 12        # reference cycles run after the step: its response k = 
                         # cycle more costs about 50 core-seconds of CI's longest job
 HIST, MIN_TOGGLES, TRK_MIN = 16, 1, 6  # the logic's settled flag (rtl/ilcm_loop_core.sv): 6 cycles at the
                         # tracking gain after the hand-over's load (rtl/ilcm_handover.sv) and a sign change
-                        # in the last 16 decisions (the turn is one); on the model (hold 4, back 4) the flag
+                        # in the last 16 decisions (the fine stage's limit cycle gives them; before the fine
+                        # stage, the turn was one); on the model (hold 4, back 4, no fine stage) the flag
                         # rises by cycle 17 to 18 at beta 0.6 to 0.7, 18 to 20 at 0.5, 18 to 22 at 0.4 and
                         # 19 to 25 at 0.3 from starts 4 to 6 LSB and 0.25 to 0.35 of a period off, the loop
                         # settled from 4 cycles before the window in all 720 starts; TRK_MIN 3 missed that

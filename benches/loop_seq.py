@@ -13,9 +13,9 @@ has the logic in reset (en, den, inj_en low, band 32, code 512, trim 16) and the
 kicks into stage 0's output every ns until the bias wait ends stand for the noise that starts a real
 ring (devices are silent in a transient). The start phases (PHASES) differ in a step of the
 reference's phase in the bias wait (the reference later by ref_step_ps from edge REF_STEP_EDGE + 1
-on, injection off and no count running), which moves the free ring's phase against the reference
-by as much: acquisition starts from that phase (PHASE_BASIS: each aimed a quarter period or more
-from a lock point, on that point's larger, late side).
+on, injection off and no count running), which moves the free ring's phase against the reference:
+acquisition starts from that phase (PHASE_BASIS: each measured a quarter period or more late of a
+lock point, on that point's larger, late side).
 
 The registers (benches/loop_seq_cosim.sv's script; docs/registers.md): CTRL = start, relock and
 preset (cal_en off: the calibration starts only after a lock flag and takes about 112 us, the
@@ -81,22 +81,26 @@ SRCH_WIN = 4
 WINDOW = 32
 DONE_CYCLES = WINDOW + 2
 # Start phases: the reference steps later by ref_step_ps at reference edge REF_STEP_EDGE + 1, in
-# the bias wait (edges 3 to 12: injection off, no count running), which moves the free ring's phase against it by as
-# much, and so the phase from which acquisition starts (PHASE_BASIS has the aim)
+# the bias wait (edges 3 to 12: injection off, no count running), which moves the free ring's phase
+# against it, and so the phase from which acquisition starts (PHASE_BASIS has each phase's measure)
 REF_STEP_EDGE = 8
-PHASES = {"tt": {"a": {"bias_wait": 8, "ref_step_ps": 222.9}, "b": {"bias_wait": 8, "ref_step_ps": 97.9}}}
+PHASES = {"tt": {"a": {"bias_wait": 8, "ref_step_ps": 252.0}, "b": {"bias_wait": 8, "ref_step_ps": 97.9}}}
 BIAS_WAIT_MIN = 8  # the cosim top's script writes CTRL (preset) on its 6th edge: inside the bias wait
-# The aim (tests/test_loop_seq.py checks PHASES against it): start_delay_ps, the delay from the ref
-# pin's edge to the next rising clk_i edge at acquisition's first edge with no step (this bench at
-# BIAS_WAIT 8 and SRCH_WIN 4, standalone, LOOP_SEQ_REF_STEP_PS=0, 48 cycles: 175.03 ps at cycle 30;
-# the path to that edge has no logic that acquisition changes); lock_b_ps, lock point B's delay from
-# the ref pin (the loop bench's tt run from its preset, standalone, the two-pair hand-over: 132.15 ps
-# at code 514; a run of this bench aimed at A locked with its edge 3.26 ps after the pin's),
-# lock point A half a period before B; each phase aimed target_ui output periods late of its lock
-# point, on the side where that point's basin reaches farther (about 0.31 for B, 0.30 for A:
-# benches/loop.py's preset notes)
-PHASE_BASIS = {"tt": {"start_delay_ps": 175.03, "lock_b_ps": 132.15,
-                      "a": {"lock_point": "B", "target_ui": 0.28}, "b": {"lock_point": "A", "target_ui": 0.28}}}
+# Each phase's start as measured at its step (tests/test_loop_seq.py checks PHASES against it):
+# start_delay_ps, the delay from the ref pin's edge to the next rising clk_i edge at acquisition's
+# first edge (cycle 30), from runs of this bench at that step, standalone: a 203.66 ps (a run of 50
+# cycles, the tree of commit 1ffd591), b 87.79 ps (the whole run, the tree of commit 50bad4f; the
+# path to that edge has no logic that acquisition changes). The step does not move that delay by as
+# much as itself (the ring's frequency still settles after en: 222.9 ps gave 233.1, 252 gave 203.66
+# and 258 gave 198.7), so the start is measured, not predicted. lock_b_ps: lock point B's delay from
+# the ref pin (the loop bench's tt run from its preset, standalone: 132.15 ps at code 514; the runs
+# of this bench locked at A with its edge 3.30 ps after the pin's), lock point A half a period
+# before B. Each start lies START_UI_RANGE (a quarter to 0.35 of a period) late of its lock point,
+# the side where that point's basin reaches farther (about 0.31 for B: the step of 222.9 ps, 0.41
+# late of B, locked at A)
+PHASE_BASIS = {"tt": {"lock_b_ps": 132.15,
+                      "a": {"lock_point": "B", "ref_step_ps": 252.0, "start_delay_ps": 203.66},
+                      "b": {"lock_point": "A", "ref_step_ps": 97.9, "start_delay_ps": 87.79}}}
 # Hard maximum by count: the reset's release 2, OFF 1, BIAS 9, FREQ from the preset about 20 (SETTLE
 # 2 and the windows 4 + 4 + 8), acquisition to its turn (about 30), the fine stage's ACQ_FINE_SETTLE +
 # 2^ACQ_FINE_AVG = 64 to the hand-over, TRK's LK_GOOD = 3 windows (98), the 34 cycles after the flag:
@@ -142,13 +146,18 @@ def suffix():
 
 
 def aimed_ui(corner, phase, phases=None, basis=None, fref=250e6):
-    """A phase's start, in output periods late of its lock point, from PHASE_BASIS and its step."""
+    """A phase's start, in output periods late of its lock point (wrapped to within half a period),
+    from the start delay PHASE_BASIS measured at its step; fails when PHASES' step is not the step
+    that start was measured at."""
     phases = PHASES if phases is None else phases
     basis = PHASE_BASIS if basis is None else basis
     t_out = 1e12 / (16 * fref)
     b = basis[corner]
+    if abs(phases[corner][phase]["ref_step_ps"] - b[phase]["ref_step_ps"]) > 1e-9:
+        raise BenchError(f"phase {phase}: step {phases[corner][phase]['ref_step_ps']} ps, but its start was measured "
+                         f"at {b[phase]['ref_step_ps']} ps")
     lock = b["lock_b_ps"] - (0.5 * t_out if b[phase]["lock_point"] == "A" else 0.0)
-    d = (b["start_delay_ps"] - phases[corner][phase]["ref_step_ps"] - lock) / t_out
+    d = (b[phase]["start_delay_ps"] - lock) / t_out
     return d - round(d)
 
 

@@ -31,15 +31,16 @@
 //
 // settled: the hand-over has loaded its code and the integrator has tracked at the tracking gain
 // for at least TRK_MIN cycles since, and the synchronised decision has changed at least MIN_TOGGLES
-// times over the last HIST cycles (the turn is one). TRK_MIN = 6 (benches/loop.py sets it; 4
+// times over the last HIST cycles (the fine stage's limit cycle gives them). TRK_MIN = 6 (benches/loop.py sets it; 4
 // before): the lock criterion wants the phase and code within its tolerances from 4 cycles before
 // the window, which starts on the edge after the flag, and with TRK_MIN 3 the loop model (model/
 // tb_loop_model.sv +mode=handover) missed that in 72 of 180 starts (view 0, hold 4, back 4); the
 // flag rises on the 7th edge after the load. The cycle budget of a bench run (reference edges from
-// the first): reset and TRK_WAIT 3, hold 12 (or its early end), the slew and the turn, the load to
-// the flag 7 (5 with TRK_MIN 4): on the model (hold 12, back 4, TRK_MIN 4; starts 4 to 6 LSB and 0.25 to 0.35 of a period off)
-// the flag by cycle 27 to 31 at worst over the four views (25 with the hold of 4); then the window
-// 32, the step and STEP_CYCLES 12: done at the flag + 45 (docs/notes/loop-start-phase.md). The flag only times the run; the
+// the first): reset and TRK_WAIT 3, hold 12 (or its early end), the slew and the turn, the fine
+// stage 64, the hand-over to the flag 7 (5 with TRK_MIN 4): on the model (hold 12, back 4, TRK_MIN 4;
+// starts 4 to 6 LSB and 0.25 to 0.35 of a period off) the flag by cycle 91 to 95 at worst over the
+// four views; then the window 32, the step and STEP_CYCLES 12: done at the flag + 45
+// (docs/notes/loop-start-phase.md, loop-handover-lag.md). The flag only times the run; the
 // bench measures from the waveforms whether the loop had settled before the lock window, and a flag
 // that came too early shows there as not locked.
 //

@@ -234,22 +234,32 @@ def test_side_starts_only_under_the_signoff_at_tt_from_the_preset():
     assert set(loop.SIDE_STARTS["tt"]) <= set(loop.START_VARIANTS["tt"])
 
 
-def test_phases_aimed_a_quarter_period_late_of_their_lock_points():
+def test_phases_start_a_quarter_period_late_of_their_lock_points():
     for phase in ("a", "b"):
         ui = ls.aimed_ui("tt", phase)
-        assert 0.25 <= ui <= 0.31, (phase, ui)
-        assert ui == pytest.approx(ls.PHASE_BASIS["tt"][phase]["target_ui"], abs=0.01)
+        assert loop.START_UI_RANGE[0] <= ui <= loop.START_UI_RANGE[1], (phase, ui)
     assert {ls.PHASE_BASIS["tt"][p]["lock_point"] for p in ("a", "b")} == {"A", "B"}  # one phase at each
 
 
 def test_aimed_ui_known_answer_and_wrap():
-    basis = {"tt": {"start_delay_ps": 149.35, "lock_b_ps": 132.15, "x": {"lock_point": "B"}, "y": {"lock_point": "A"}}}
-    # 149.35 - 197.4 - 132.15 = -180.2 ps = -0.7208 periods: +0.2792 after the wrap
-    assert ls.aimed_ui("tt", "x", {"tt": {"x": {"ref_step_ps": 197.4}}}, basis) == pytest.approx(0.2792, abs=1e-4)
-    # lock point A 125 ps before B: 149.35 - 74.4 - 7.15 = 67.8 ps = +0.2712
-    assert ls.aimed_ui("tt", "y", {"tt": {"y": {"ref_step_ps": 74.4}}}, basis) == pytest.approx(0.2712, abs=1e-4)
-    # no step: 17.2 ps late of B
-    assert ls.aimed_ui("tt", "x", {"tt": {"x": {"ref_step_ps": 0.0}}}, basis) == pytest.approx(0.0688, abs=1e-4)
+    basis = {"tt": {"lock_b_ps": 132.15, "x": {"lock_point": "B", "ref_step_ps": 252.0, "start_delay_ps": 203.66},
+                    "y": {"lock_point": "A", "ref_step_ps": 97.9, "start_delay_ps": 87.79},
+                    "z": {"lock_point": "B", "ref_step_ps": 10.0, "start_delay_ps": 20.0}}}
+    steps = {"tt": {k: {"ref_step_ps": basis["tt"][k]["ref_step_ps"]} for k in ("x", "y", "z")}}
+    # 203.66 - 132.15 = 71.51 ps = +0.28604 periods late of B
+    assert ls.aimed_ui("tt", "x", steps, basis) == pytest.approx(0.28604, rel=1e-4, abs=0)
+    # lock point A 125 ps before B (7.15 ps): 87.79 - 7.15 = 80.64 ps = +0.32256
+    assert ls.aimed_ui("tt", "y", steps, basis) == pytest.approx(0.32256, rel=1e-4, abs=0)
+    # 20 - 132.15 = -112.15 ps = -0.4486 periods: early of B, not wrapped
+    assert ls.aimed_ui("tt", "z", steps, basis) == pytest.approx(-0.4486, rel=1e-4, abs=0)
+    # 240 ps: 107.85 = 0.4314 late of B; 260 ps: 127.85 = 0.5114, wrapped to -0.4886
+    assert ls.aimed_ui("tt", "z", steps, {"tt": basis["tt"] | {"z": basis["tt"]["z"] | {"start_delay_ps": 240.0}}}) \
+        == pytest.approx(0.4314, rel=1e-4, abs=0)
+    assert ls.aimed_ui("tt", "z", steps, {"tt": basis["tt"] | {"z": basis["tt"]["z"] | {"start_delay_ps": 260.0}}}) \
+        == pytest.approx(-0.4886, rel=1e-4, abs=0)
+    # a step that is not the one the start was measured at fails
+    with pytest.raises(ls.BenchError):
+        ls.aimed_ui("tt", "x", {"tt": {"x": {"ref_step_ps": 222.9}}}, basis)
 
 
 def test_ref_lines_switch_while_both_sources_are_high_and_refuse_a_large_step():
