@@ -21,8 +21,10 @@
 //          the rest at gain_acq >> FINE (gain_trk at least; the turn's code lay 14 and 22 LSB off
 //          on transistors at ff and ss, beyond 32 edges at gain_acq >> FINE), then the codes of
 //          2^FINE_AVG edges summed; on the last of them load is high again and load_code is their
-//          mean, rounded (the balance to a fraction of an LSB: a bang-bang loop's code averages to
-//          its balance over its limit cycle, whatever the lag). That load is the hand-over (turn).
+//          mean, rounded: the limit cycle's centre, whatever the lag (within 0.7 LSB of the balance
+//          on the model; 1.75 LSB below it on transistors at tt, where the limit cycle spends longer
+//          on the side where the injection pulls harder, a walk that ilcm_seq gives tracking its
+//          first window for). That load is the hand-over (turn).
 //          Fixed counts, not decisions, end it: a rule that waited for turns at the fine gain
 //          found none on transistors (its limit cycle shorter than BLIND) and never handed over;
 //   trk    from the edge after the hand-over: gain_trk, trk high.

@@ -145,7 +145,7 @@ From `python3 benches/power.py standby tt ss ff`, bench code of commit 0e64c01 (
 
 From the register map (docs/registers.md) and the start-up sequencer's description (the header of rtl/ilcm_seq.sv); counts in reference cycles, with the registers' reset values.
 
-- **Cold start** (CTRL.start = 1, the reset value: at once after reset): en rises, the bias and ring settle for BIAS_WAIT = 40 cycles (den rises half way); the band search sets the band code MSB first by counting div8 over SRCH_WIN = 32 cycles a trial (injection off, DAC at mid code); the frequency search then counts div8 at trial codes (injection off, windows of 32 to 128 cycles, a bracket closed by each sure count) until a count equals its target over 128 cycles (the free ring within 1/256 of 16 x fref) or two sure counts bracket the target within 32 codes; then acquisition with injection on: the code held 12 cycles at most (the start's pull-in), GAIN_ACQ (3 LSB a cycle) until the decisions' first turn (512 cycles at most), where the code of 4 cycles before is loaded and tracking at GAIN_TRK begins, and the lock flag after 3 balanced 32-cycle windows whose counts of div8's rising and falling edges hold 4 a cycle (a ring that slips shows there). The sequencer's budget is about 710 cycles on average and 1070 at most (3.6 us on average at 200 MHz, 5.4 us at most, beyond the specification's 5 us; 2.4 us on average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the model.
+- **Cold start** (CTRL.start = 1, the reset value: at once after reset): en rises, the bias and ring settle for BIAS_WAIT = 40 cycles (den rises half way); the band search sets the band code MSB first by counting div8 over SRCH_WIN = 32 cycles a trial (injection off, DAC at mid code); the frequency search then counts div8 at trial codes (injection off, windows of 32 to 128 cycles, a bracket closed by each sure count) until a count equals its target over 128 cycles (the free ring within 1/256 of 16 x fref) or two sure counts bracket the target within 32 codes; then acquisition with injection on: the code held 12 cycles at most (the start's pull-in), GAIN_ACQ (3 LSB a cycle) until the decisions' first turn (512 cycles at most), where the code of 4 cycles before is loaded; then 64 cycles at GAIN_ACQ / 4 and GAIN_ACQ / 8, the mean of the last 32 codes loaded, and tracking at GAIN_TRK, and the lock flag after 3 balanced 32-cycle windows whose counts of div8's rising and falling edges hold 4 a cycle (a ring that slips shows there; a slewing window sends tracking back to acquisition, except the first after the hand-over). The sequencer's budget is about 775 cycles on average and 1135 at most (3.9 us on average at 200 MHz, 5.7 us at most, beyond the specification's 5 us; 2.6 us on average at 300 MHz); LOCK_TIME holds the count. The row cold_start judges it on the model.
 - **Preset** (CTRL.preset = 1): the band search is skipped; the frequency search starts from BAND_SET and DAC_SET, stepping 8, 16, 32 ... codes from the preset while the count reads one way, then as above.
 - **Loss of lock and relock**: one slewing window while locked drops lock and raises lol (STATUS.lol_seen holds it); with CTRL.relock = 1 (reset value) acquisition restarts from the present code, and the band search is redone if that fails; with 0 the loop goes on tracking.
 - **Calibration** (CTRL.cal_en = 1, reset value): once after the first lock flag, a successive approximation of the trim, MSB first from the mid code: each trial settles the loop, averages the tracked code, then holds it with injection off while div8 is counted over CAL_WIN = 4096 cycles; a count above target keeps the trial's bit, below clears it; after the last bit the better of the two neighbouring codes is kept (STATUS.cal_done), at most NT + 1 trials (27947 reference cycles, 111.8 us at 250 MHz); a null beyond either end of the trim raises cal_fail (cause 3) and keeps the lock.

@@ -74,17 +74,19 @@ ilcm_ctrl and the co-simulation top ilcm_loop_core both read. The logic bench's 
 
 Lock detector window 32 reference cycles; a balanced window has 8 to 24 early decisions, 64 +/- 1
 div8 edges and no integrator clamp; a slewing window has at most 2 or at least 30 early decisions,
-a div8 count off by more than one, or a clamp. Lock flag after 2 balanced windows at the tracking
-gain; loss of lock on one slewing window. Acquisition and its hand-over (rtl/ilcm_handover.sv, the
-rule of the transistor loop bench's logic too): the code held ACQ_HOLD = 4 cycles (a sign change
-of the synchronised decision from the hold's cycle ACQ_HOLD_MIN = 3 on ends it, which with these
-values is its full length), then GAIN_ACQ;
-the first sign change of the synchronised decision after fewer than ACQ_BLIND = 5 one-sided
+a div8 count off by more than one, or a clamp. Lock flag after LK_GOOD = 3 balanced windows in a
+row at the tracking gain; loss of lock on one slewing window. Acquisition and its hand-over
+(rtl/ilcm_handover.sv, the rule of the transistor loop bench's logic too): the code held ACQ_HOLD =
+12 cycles at most (a sign change of the synchronised decision from the hold's cycle ACQ_HOLD_MIN =
+3 on ends it sooner), then GAIN_ACQ; the first sign change after fewer than ACQ_BLIND = 5 one-sided
 decisions (the start's pull-in ending) reloads the code the acquisition started from, once; the
 first one after at least 5 is the turn: the integrator takes the code of ACQ_BACK = 4 cycles
-before and the sequencer goes to tracking at GAIN_TRK. Acquisition gets ACQ_MAX x LK_WIN = 16 x 32
-= 512 reference cycles, and an integrator clamp in any of them ends it (FAIL after a search or from
-presets, the band search after a relock). The lock detector runs from the turn on. The calibration
+before; then the fine stage, 16 cycles at GAIN_ACQ >> 2 and 48 at GAIN_ACQ >> 3, the mean of its
+last 32 codes loaded (the hand-over), and the sequencer goes to tracking at GAIN_TRK. Acquisition
+gets ACQ_MAX x LK_WIN = 16 x 32 = 512 reference cycles, and an integrator clamp in any of them ends
+it (FAIL after a search or from presets, the band search after a relock). The lock detector runs
+from the hand-over on; in tracking a slewing window goes back to acquisition, except the first
+after a hand-over, which only clears the count of balanced windows. The calibration
 is a successive approximation of the trim, MSB first from the mid code (16, then res | 8 .. res | 1;
 the better of the last two codes; a trial at 0 when every trial read slow): at most 6 counts,
 6 x 4615 + 257 = 27947 reference cycles from its start to cal_done with the reset values (111.8 us at

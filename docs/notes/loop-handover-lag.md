@@ -51,72 +51,77 @@
    502, 12 LSB below; the decisions still followed that excursion for 7 cycles after the load, and
    that first turn (at 500) was taken as pair 2's: pair 2 ended at 516 and loaded 508, 6 LSB low,
    and the first tracking windows slewed: a re-entry. Not kept.
-3. The same with pair 2 on the second and third turns after pair 1's load (not merged: the
-   candidate is docs/notes/loop-handover-pairs.patch, on commit 0495bbc): the first turn after the
-   load only follows pair 1's excursion. In the CI-style run of commit f024424 (stopped at 77
-   minutes, see Cost) loop_seq phase b locked (flag at cycle 196, one entry) but the tt loop from
-   its preset and from the early start fell, at pair 2's 3/8 LSB a cycle, into a limit cycle of 8
-   cycles (codes 511 to 513) whose halves of 4 one-sided decisions never reach ACQ_BLIND = 5: no
-   turn, so no hand-over (a deadlock in acquisition, bounded only by ACQ_MAX). Next: the fine pair's
-   turns at fewer one-sided decisions, or its gain high enough that a half-cycle outlasts ACQ_BLIND. A pause with the code held
-   after the load was tried on the model first: with 0.5 ps of detector noise it slowed pair 2 at
-   the null (the hand-over study's worst settled flag 115 cycles, two starts with none) and was
-   dropped. The logic bench's lag case uses beta 0.18 early and 0.4 late (the lags 2.5 and 4.6
-   cycles behind the code; with the synchroniser's 2 about the transistors' 5 and 7).
+3. The same with pair 2 on the second and third turns after pair 1's load (not merged; its patch,
+   docs/notes/loop-handover-pairs.patch on commit 0495bbc, is in the history at commit b57a757 and
+   left the tree with attempt 4): the first turn after the load only follows pair 1's excursion. In
+   the CI-style run of commit f024424 (stopped at 77 minutes) loop_seq phase b locked (flag at cycle
+   196, one entry) but the tt loop from its preset and from the early start fell, at pair 2's 3/8
+   LSB a cycle, into a limit cycle of 8 cycles (codes 511 to 513) whose halves of 4 one-sided
+   decisions never reach ACQ_BLIND = 5: no turn, so no hand-over (a deadlock in acquisition, bounded
+   only by ACQ_MAX). A pause with the code held after the load was tried on the model first: with
+   0.5 ps of detector noise it slowed pair 2 at the null and was dropped. The logic bench's lag case
+   uses beta 0.18 early and 0.4 late (the lags 2.5 and 4.6 cycles behind the code; with the
+   synchroniser's 2 about the transistors' 5 and 7).
+4. Merged: after the turn's load (ACQ_BACK, as before), a fine stage of fixed length that no
+   decision can stall: 16 cycles at GAIN_ACQ >> 2 and 16 at GAIN_ACQ >> 3 (3/4, then 3/8 LSB a
+   cycle: 18 LSB of reach) to walk into a limit cycle about the balance, then 32 cycles at 3/8 whose
+   codes' mean, rounded, is loaded: the hand-over (rtl/ilcm_handover.sv; ACQ_FINE 3,
+   ACQ_FINE_SETTLE 32, ACQ_FINE_GEAR 16, ACQ_FINE_AVG 5). A bang-bang loop's code averages to its
+   balance over whole limit cycles, whatever its lag, so the mean does not need the lag that
+   attempts 1 to 3 tried to cancel. In TRK the first lock-detector window after a hand-over clears
+   the balanced count when it slews but does not go back to acquisition (rtl/ilcm_seq.sv
+   trk_first); a slewing window after it still does.
+   - Why the first window: on transistors at tt the mean at 3/8 LSB a cycle lies about 1.75 LSB
+     below tracking's balance (the fine limit cycle 511 to 513, period 8 cycles, mean 512.25 on the
+     loop bench's logic; 509 to 515, period about 22, on the product's; tracking settled at 514 in
+     both). The limit cycle spends longer on the side where the injection pulls harder, so its mean
+     is not the static balance; the bias shrinks with the gain, and tracking (1/16 LSB a cycle)
+     walks it in about one window (2 LSB a window). In the runs below that window was neither
+     balanced nor slewing; the rule gives it the margin.
+   - Why the first 16 cycles at twice the gain: without them (commit 50bad4f's tree) the turn's code
+     lay 3 LSB off at tt but 14 at ff and 22 at ss, and the fine stage was still walking when its
+     average began: the ss loop's window moved 2.05 % of a period peak to peak (1.20 % on the logic
+     before). With them the ss window moved 1.34 %.
 
-## Views of the candidates
-The logic in the tree is still the one before these attempts (ACQ_BACK); none was merged. Figures
-marked (attempt 2) come from runs with attempt 2's rule (pair 2 on the first two turns after pair
-1's load); the rest of this section is attempt 3's, the candidate patch's.
-- Transistors, loop_seq at the fault runs' starts (attempt 2; tt, standalone, the phases BIAS_WAIT
-  10 and 11 of the commit before): acquisition from 496, pair 1 at 529 and 493 (load 511), pair 2
-  at 516 and 511 (load 513, the integrator at 513.5); tracking reached 514, one entry into acquisition,
-  the lock flag at cycle 204 and 205 (816 and 820 ns from the first reference edge), held; the 32
-  cycles after it: 16 edges each, phase 0.30 % p-p, code 514, spur -43.07 dBc, power 3.55 mW.
-  locked_seq 0 in both, on start_phase_ok alone: those starts lay 0.07 and 0.05 of a period from
-  lock point B (the bench's phases were not yet aimed). About 70 core-minutes each.
-- Transistors, loop_seq at its aimed phases (a reference step in the bias wait: a 0.28 late of B,
-  b 0.28 late of A; attempt 2, standalone): b locked_seq 1: one entry, the flag at
-  cycle 204 (816 ns), held, start 0.287 of a period late of A, 16 edges a cycle, phase 0.27 % p-p,
-  code 514, A's clk_i edge 3.3 ps after the ref pin's, spur -43.85 dBc; a re-entered acquisition
-  (attempt 2's miss).
-- Transistors, the loop bench (attempt 2; standalone, ilcm_loop_core with that hand-over): tt locked 1 (phase 0.65 % p-p, spur -42.80 dBc, code 514, settled at cycle 52 of 60);
-  tt early start locked_early 1 (pull-in 1111, 0.65 %, -42.75 dBc); ff every window condition but
-  start_phase_ok (-0.20 of a period), spur -55.56 dBc, 114 cycles of 126 (its step model's free run
-  stopped on its time step, as before); ss every window condition but start_phase_ok (0.19 of a
-  period), phase 0.96 % p-p, spur -28.78 dBc (settled flag at cycle 97);
-  tt far start (code 477) locked at lock point A, its clk_i edge 3.2 ps after the ref pin's, one
-  cycle of 17 edges and not settled 4 cycles before its window (locked 0, as before: pending
-  lock_tt_far_start), spur -43.80 dBc. The 17 edges are the window's last cycle, the one that ends
-  at the reference's step edge: 25 ps longer, it takes in the clk_i edge that A places 3.2 ps after
-  the ref pin's (lock point B's edge, 132 ps after it, stays inside); the loop bench's window ends at
-  the step edge (benches/measure.py measure_loop), not changed here (pending lock_tt_far_start's next step).
-- Logic bench (model): case handover_lag 0 failures; on the logic before this fix (tree of commit
-  0495bbc) 8 failures: hand-over codes 519 against 516.64, two entries into acquisition in each of
-  its 4 starts (with beta 0.3 both ways: 11 failures, 4 to 10 entries). Case handover (typical
-  parameters): the hand-over within 2 LSB (was 6), at most 120 cycles after acquisition began (was
-  40; 100 at worst).
-- Cold start on the model (model/run_cold_start.sh, test parameter files): typical 666 cycles
-  (2.67 us; 551 before), fref 200 MHz 713 (3.58 us; 781), 300 MHz 704 (2.36 us; 627), offset
-  negative 577 (2.32 us; 548), the lag case 585 (2.35 us; 733). The model bench at tt (python3
-  benches/model.py tt, standalone, attempt 2's rule): cold start 3.21 us (2.98 in CI 5c3f428),
-  bandwidth 0.824 MHz, phase margin 84.5 deg, jitter 1.85 ps, as before.
+## Views of attempt 4
+Transistors, tt, standalone runs (python3 benches/loop.py CORNER [--start NAME]; python3
+benches/loop_seq.py tt --phase P):
+- Tree of commit 50bad4f (the fine stage without its first 16 cycles at twice the gain, and without
+  the first-window rule; no window in these runs slewed, so the rule would not have changed them):
+  loop tt locked 1 (phase 0.62 % p-p, spur -41.81 dBc, code 513, model agreement 4.80 %); early
+  start locked_early 1 (0.62 %, -41.75 dBc); far start counts 17 edges in the window's last cycle,
+  as before (pending lock_tt_far_start); ss every window condition but phase (2.05 %) and
+  start_phase_ok (0.19), spur -28.84 dBc; ff every window condition but start_phase_ok (-0.20),
+  0.48 %, -47.95 dBc. loop_seq b: locked_seq 1, one entry into acquisition, the lock flag at cycle
+  241 (964 ns from the first reference edge), held; the 32 cycles after it: 16 edges each, phase
+  0.27 % p-p, code 514, spur -43.83 dBc, power 3.55 mW; start 0.338 of a period late of lock point
+  A, which it reached. loop_seq a (its step then 222.9 ps): one entry, the flag at cycle 244, held,
+  phase 0.27 %, spur -43.82 dBc, but locked_seq 0 on start_phase_ok: it started 0.41 late of B,
+  beyond B's basin, and locked at A, 0.08 of a period from its start. Its step is now 252 ps: 50
+  cycles at 252 ps and at 258 ps started 0.286 and 0.266 late of B (203.66 and 198.7 ps from the ref
+  pin's edge) and both went to B.
+- Tree of commit 1ffd591 (attempt 4 whole): loop tt locked 1 (phase 0.65 % p-p, spur -42.80 dBc,
+  code 514, model agreement 2.95 %, start 0.289 late of B); ss every window condition but
+  start_phase_ok (0.20): phase 1.34 %, spur -29.26 dBc, code 705.
+- Logic bench (model): 19 cases, 0 failures; the lag case handover_lag 0 failures (8 on the logic of
+  commit 0495bbc): hand-over codes 516 and 517 against 516.64, one entry into acquisition in each of
+  its 4 starts, the flag 177 to 186 cycles after acquisition began. Case handover: the hand-over 78
+  to 87 cycles after acquisition began, its code within 0.7 LSB of the settling code.
 - Hand-over study (model/tb_loop_model.sv +mode=handover, Kdac 0.372 MHz a code, 720 starts, TRK_MIN
-  6): noiseless, every window's code within 2 LSB of the balance (14 to 36 starts a view more than
-  2 LSB off before) and every start settled from 4 cycles before its window, the settled flag by
-  cycle 75 and 78 at worst (27 to 31 before); with 0.5 ps of detector noise by cycle 124, and 2 and
-  3 starts of 180 whose flag came too late for the study's run to judge their window. The loop
-  bench's max_cycles: tt 136, ss 165, ff 136, far 155, early 145.
+  4): every start settled from 4 cycles before its window, its code within 2 LSB of the balance
+  (-0.30 to +0.70 LSB), the settled flag by cycle 91 to 95 at worst over the four views (HV_FLAG_BY
+  100: the loop bench's tt budget).
+- Cold start on the model (model/run_cold_start.sh, test parameter files): typical 614 cycles (2.47
+  us; 551 before), fref 200 MHz 745 (3.74 us; 781), 300 MHz 686 (2.30 us; 627), offset negative 613
+  (2.46 us; 548), the lag case 612 (2.46 us; 733). The fine stage adds 64 cycles to the sequencer's
+  budget: 1135 at most, 5.7 us at 200 MHz (pending cold-start-worst).
+- The logic through the flow (python3 benches/flow.py, one thread, the tree of commit 1ffd591):
+  setup slack 0.534 ns slow, 0.692 fast; hold 0.050 and 0.021 ns; no routing violation.
 
 ## Cost
-A loop_seq run: about 225 to 255 reference cycles (the bias wait of 8 with the register script
-written inside it, the frequency search's windows 4 to 16: about 30 cycles to acquisition), 65 to
-75 core-minutes at tt; with the bias wait of 10 after a stop-and-start script and windows of 8 to
-32 it took 55 cycles to acquisition (the fault runs: 72.5 core-minutes for 250 cycles). The two
-run beside the loop bench's tt run, which starts them (the sign-off starts the runs in the order of
-the rows, and the project's own rows come last), at CPU priority -5 where the system allows it,
-its own transient at +5: they are CI's longest job. A CI-style run of the tree before these cuts,
-with both at the same priority as the other jobs, was stopped 43 minutes in with the runs at cycle
-87 of about 280 (34 core-seconds a cycle on the loaded machine): it would have passed 120 minutes.
-The second pair of turns adds about 50 reference cycles to each loop bench run (about 14
-core-minutes at tt).
+A loop_seq run: about 275 reference cycles (30 to acquisition, the hold and slew about 15, the fine
+stage 64, the four windows to the flag 130, the 34 after it), about 109 core-minutes at tt beside
+six other ngspice runs (about 24 core-seconds a cycle; 17 alone). The two run beside the loop
+bench's tt run, which starts them, at CPU priority -5 where the system allows it: they are CI's
+longest job. The fine stage adds 64 cycles to each loop bench run: tt 145, ss 160, ff 140, far 164,
+early 154 at most (about 59, 51, 85, 63 and 56 core-minutes in the runs above).
