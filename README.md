@@ -33,7 +33,8 @@ skew the quadrature. One pin beyond the specification's port table: den, the div
 ## Results
 
 One line a row of the specification, every figure from the CI-style run of commit 5c3f428 ("CI
-5c3f428": fresh clone, empty HOME, CI=true, no standard input; `signoff run signoff/ilcm.toml`), and
+5c3f428": fresh clone, empty HOME, CI=true, no standard input; `signoff run signoff/ilcm.toml`)
+unless the row names a standalone run (the rows that the hand-over's fine stage moved), and
 the plots from it; docs/datasheet.md is still CI 117d6df's (pending datasheet). That run said
 SIGNOFF FAIL: the ring bench at tt -20 C found no operating point (the range rows) and the model
 bench's ff run was voided for quoting ngspice's message of a hold-range run it then replaced (the
@@ -50,11 +51,11 @@ docs/margins.md.
 
 | row | limit | figure | worst corner | margin | view |
 |---|---|---|---|---|---|
-| lock_tt | locked = 1 | 1 (start 508: phase 0.78 % p-p, 16 edges a cycle, lock point B) | tt | met | schematic |
-| lock | locked = 1 | tt 1, ss 0, ff 0 (both hold every window condition; their starts 0.12 and 0.24 of a period from the lock reached) | ss, ff | missed | schematic |
-| reference_spur | <= -35 dBc | tt -44.79, ss -25.32, ff -36.74 dBc | ss | -9.68 dB (-27.7 %) | schematic |
+| lock_tt | locked = 1 | 1 (start 508: phase 0.65 % p-p, 16 edges a cycle, lock point B; standalone, commit 1ffd591's tree) | tt | met | schematic |
+| lock | locked = 1 | tt 1, ss 0, ff 0 (both hold every window condition, 1.34 and 0.46 % p-p; their starts 0.20 of a period from the lock reached; standalone, commit 1ffd591's tree) | ss, ff | missed | schematic |
+| reference_spur | <= -35 dBc | tt -42.80, ss -29.26, ff -48.49 dBc (standalone, commit 1ffd591's tree) | ss | -5.74 dB (-16.4 %) | schematic |
 | power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic |
-| model_agreement | <= 20 % | tt 10.88 % (k = 0 to 10); ss, ff not measured (ss: no step; ff: its step model stopped) | ss, ff | tt +9.12 % (45.6 %) | model against schematic |
+| model_agreement | <= 20 % | tt 2.95 % (k = 0 to 10; standalone, commit 1ffd591's tree); ss, ff not measured (ss: no step; ff: its step model stopped) | ss, ff | tt +17.05 % (85.3 %) | model against schematic |
 | range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz; tt -20 C: no figure (no operating point; with the nodeset after the run, standalone: 2.183 GHz) | ff 105 C | +0.172 GHz (5.4 %) | schematic |
 | range_high | >= 4.8 GHz, -20 and 105 C | 6.274 GHz; tt -20 C: no figure (standalone after: 8.696 GHz) | ss 105 C | +1.474 GHz (30.7 %) | schematic |
 | band_overlap | >= 10 %, -20 and 105 C | 60.0 %; tt -20 C: no figure (standalone after: 63.3 %) | ss -20 C | +50.0 % (500 %) | schematic |
@@ -62,7 +63,7 @@ docs/margins.md.
 | duty_cycle | <= 3 %, worst of 32 seeds | no figure (the quadrature bench's runs) | every corner | missed | schematic, mismatch |
 | tracking_bandwidth | 0.5 to 2 MHz | tt 0.824, ff 1.016 MHz; ss: bench fails (beta fit) | ss | tt +0.324 MHz (64.8 %) | model |
 | phase_margin | >= 55 deg | tt 84.5, ff 80.2 deg; ss: bench fails | ss | ff +25.2 deg (45.9 %) | model |
-| cold_start | <= 5 us | tt 2.98, ff 3.57 us; ss: bench fails | ss | ff +1.43 us (28.7 %) | model |
+| cold_start | <= 5 us | tt 3.01, ff 4.31 us (standalone model bench, commit 31e605b's tree); ss: bench fails | ss | ff +0.69 us (13.9 %) | model |
 | jitter | <= 4 ps rms, 1-100 MHz | tt 1.85, ff 2.24 ps; ss: bench fails | ss | ff +1.76 ps (43.9 %) | estimate |
 | jitter_stretch | <= 3 ps (gates nothing) | tt 1.85, ff 2.24 ps; ss: bench fails | ss | ff +0.76 ps (25.2 %) | estimate |
 | range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 3.022 GHz | ff 105 C | +0.178 GHz (5.6 %) | 2x wire |
@@ -81,21 +82,21 @@ docs/margins.md.
 | flow_ref_clock | <= 3.3334 ns | 3.333 ns (300 MHz) | - | +0.0004 ns (0.012 %) | routed |
 | flow_div_clock | <= 1.6667 ns | 1.666 ns (600 MHz) | - | +0.0007 ns (0.042 %) | routed |
 | flow_route | 0 violations | 0 | - | met | routed |
-| reference_spur_tt | <= -35 dBc at tt | -44.79 dBc | tt | +9.79 dB (28.0 %) | schematic |
-| model_agreement_tt | <= 20 % at tt | 10.88 % | tt | +9.12 % (45.6 %) | model against schematic |
+| reference_spur_tt | <= -35 dBc at tt | -42.80 dBc (standalone, commit 1ffd591's tree) | tt | +7.80 dB (22.3 %) | schematic |
+| model_agreement_tt | <= 20 % at tt | 2.95 % (standalone, commit 1ffd591's tree) | tt | +17.05 % (85.3 %) | model against schematic |
 | tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.824, 1.016 MHz (ff: run voided, below) | tt | +0.324 MHz (64.8 %) | model |
 | phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.2 deg (ff: run voided) | ff | +25.2 deg (45.9 %) | model |
-| cold_start_tt_ff | <= 5 us at tt, ff | 2.98, 3.57 us (ff: run voided) | ff | +1.43 us (28.7 %) | model |
+| cold_start_tt_ff | <= 5 us at tt, ff | 3.01, 4.31 us (standalone, commit 31e605b's tree) | ff | +0.69 us (13.9 %) | model |
 | jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.24 ps (ff: run voided) | ff | +1.76 ps (43.9 %) | estimate |
 | injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.193 % p-p) | tt | met | 2x wire |
-| lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 1.5 ps after the reference pin's, 15 and 17 edges a cycle; phase 0.75 % p-p, spur -47.05 dBc) | tt | missed | schematic |
-| lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.79 % p-p, spur -44.80 dBc) | tt | met | schematic |
-| lock_tt_seq_a | locked_seq = 1 at tt | 0 (the product's logic, preset mode: 4 entries into acquisition in 249 cycles, no lock flag; standalone run of commit 11b4f20's bench on this logic) | tt | missed | schematic |
-| lock_tt_seq_b | locked_seq = 1 at tt | 0 (the same at its second start phase: 4 entries, no lock flag) | tt | missed | schematic |
+| lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 3.2 ps after the reference pin's, 16 and 17 edges a cycle; phase 0.09 % p-p, spur -43.44 dBc; standalone, commit 1ffd591's tree) | tt | missed | schematic |
+| lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.65 % p-p, spur -42.75 dBc; standalone, commit 1ffd591's tree) | tt | met | schematic |
+| lock_tt_seq_a | locked_seq = 1 at tt | 1 (the product's logic, preset mode, start 0.29 of a period late of lock point B: one entry into acquisition, the lock flag at cycle 239 (956 ns), held; the 32 cycles after it 0.30 % p-p, spur -43.27 dBc, code 514; standalone, commit 31e605b's tree) | tt | met | schematic |
+| lock_tt_seq_b | locked_seq = 1 at tt | 1 (the product's logic, preset mode, start 0.34 of a period late of lock point A: one entry into acquisition, the lock flag at cycle 241 (964 ns), held; the 32 cycles after it 0.27 % p-p, spur -43.83 dBc, code 514; standalone, commit 1ffd591's tree) | tt | met | schematic |
 
-The tt loop takes 63 reference cycles in all (the hold of 12 at most, acquisition to its turn, the
-code of 4 cycles before loaded, settled 6 cycles later, the 32-cycle window, 12 after the step):
-docs/notes/loop-start-phase.md, loop-tt-cycles.md. Faults (tests/faults), each caught in CI 5c3f428
+The tt loop takes about 130 reference cycles in all (the hold of 12 at most, acquisition to its
+turn, the code of 4 cycles before loaded, the fine stage's 64, settled 6 cycles later, the 32-cycle
+window, 12 after the step): docs/notes/loop-start-phase.md, loop-tt-cycles.md, loop-handover-lag.md. Faults (tests/faults), each caught in CI 5c3f428
 (faults PASS 4 of 4, 130 s): the band search's
 comparison reversed, band_bank's bit 5 at bit 4's value (band check), the tail DAC's sense mirror
 at twice its ratio (DAC span check), a ring stage without wmult (wire-load check); details in
@@ -172,6 +173,7 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 
 ## Unmet and pending (each in signoff/pending)
 - lock: missed at ss and ff.
+- lock_tt_far_start: one cycle of 17 edges in its window (the window's last, at the reference's step).
 - reference_spur: missed at ss and ff.
 - model_agreement: not measured at ss and ff.
 - quadrature_spacing, duty_cycle: missed at every corner (seeds find no code within 0.05 % or do not pull in; the locked seeds' worst above the limits).

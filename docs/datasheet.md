@@ -190,7 +190,7 @@ Devices are silent in ngspice's transient and ngspice has no periodic noise anal
 The pending list at the time of writing, each key with its reason's first part, asides left out (the whole reasons are on the list, signoff/pending):
 
 - `ilcm:spec:lock`: met at tt
-- `ilcm:spec:reference_spur`: met at tt and ff, missed at ss, CI-style run of commit 5c3f428. Next: the injection redesign for ss
+- `ilcm:spec:reference_spur`: met at tt and ff, missed at ss, standalone runs of commit 1ffd591's tree. Next: the injection redesign for ss. Note: docs/notes/loop-start-phase.md
 - `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff. Next: lock at ss, the ff step model's convergence. Note: docs/notes/model-agreement.md
 - `ilcm:spec:quadrature_spacing`: missed: locked seeds tt 20, ss 13, ff 19 of 32
 - `ilcm:spec:duty_cycle`: missed: worst locked seed tt 3.08 %, ss 5.04 %, ff 2.65 %
@@ -213,12 +213,10 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not "no static current"
 - `model-bench-free-deck`: open: the model bench's and step model's free-running decks hold the injection switch's gate at vss with a 6-fin inverter standing for pulse_gen's output stage, drive static pins from ideal sources ...
 - `injection-block-deck`: open: the injection block deck loads the taps it leaves out with 1.5 fF ideal placeholders, steps its reference with a B-source switch, drives the detectors and switch from recorded waveforms or ...
-- `design-candidates-in-notes`: open: docs/notes holds design work outside ip/ and rtl/: injection-redesign.patch, quadrature-bank-ic.patch, model-block-timings.patch, loop-handover-pairs.patch and eight candidate netlists, most ...
+- `design-candidates-in-notes`: open: docs/notes holds design work outside ip/ and rtl/: injection-redesign.patch, quadrature-bank-ic.patch, model-block-timings.patch and eight candidate netlists, most past the one issue unmerged ...
 - `model-block-timings`: open: the model's pulse and detector timings are constants. Measured at tt: 80.66, 44.75, -4.54, 73.61 ps
 - `tail-dac-steps`: open: under mismatch the tail DAC steps 0.21 to 0.32 % in frequency at codes 256 and 768, wider than the quadrature bench's 0.05 % window and the injection's pull of about 0.13 %: 8 of its 12 failed ...
-- `cold-start-worst`: missed: the sequencer's worst case, the frequency search's longest, gives about 5.4 us at 200 MHz, beyond 5 us
+- `cold-start-worst`: missed: the sequencer's worst case, the frequency search's longest with the hand-over's fine stage, gives about 5.7 us at 200 MHz, beyond 5 us
 - `acq-fast-side`: open: an equal count over 128 cycles leaves the free ring up to 0.39 % fast, beyond the hold range's fast side
 - `model-hold-range`: open: no row compares the model's hold range with the transistors'. At tt the model bench's bounds, 0.465 % slow and 0.139 % fast, lie inside the loop deck's fixed-code brackets. Next: a hold check ...
 - `ilcm:spec:lock_tt_far_start`: missed: from code 477 the loop locked at lock point A, its clk_i edge 3.2 ps after the ref pin's
-- `ilcm:spec:lock_tt_seq_a`: missed: 4 entries into acquisition in 249 cycles, no lock flag
-- `ilcm:spec:lock_tt_seq_b`: missed: 4 entries into acquisition in 249 cycles, no lock flag

@@ -102,7 +102,23 @@ benches/loop_seq.py tt --phase P):
   pin's edge) and both went to B.
 - Tree of commit 1ffd591 (attempt 4 whole): loop tt locked 1 (phase 0.65 % p-p, spur -42.80 dBc,
   code 514, model agreement 2.95 %, start 0.289 late of B); ss every window condition but
-  start_phase_ok (0.20): phase 1.34 %, spur -29.26 dBc, code 705.
+  start_phase_ok (0.20): phase 1.34 %, spur -29.26 dBc, code 705; ff every window condition but
+  start_phase_ok (-0.20): 0.46 %, -48.49 dBc, code 562 (its step model stopped on its time step, as
+  before); early start locked_early 1 (0.65 %, -42.75 dBc); far start 17 edges in the window's last
+  cycle, as before (0.09 %, -43.44 dBc, locked at A). loop_seq b: locked_seq 1, the same figures as
+  on commit 50bad4f's tree (flag at cycle 241, 0.27 %, -43.83 dBc); loop_seq a at its old step
+  (222.9 ps): one entry, the flag at cycle 212 (its first window balanced), held, locked at A,
+  start_phase_ok 0 as above. loop_seq a at its new step (252 ps, the tree of commit 31e605b, the same
+  logic): locked_seq 1: one entry, the lock flag at cycle 239 (956 ns), held; start 0.287 late of B,
+  which it reached (its clk_i edge 131.87 ps after the ref pin's); the 32 cycles after the flag: 16
+  edges each, 0.30 % p-p, code 514, spur -43.27 dBc; 102 core-minutes for 272 cycles.
+- Model bench (python3 benches/model.py tt and ff, standalone, commit 31e605b's tree): cold start tt
+  3.01 us (751 cycles; 743 on the logic before), ff 4.31 us (859 cycles; 711 before). At ff the
+  turn's code lay 20 LSB above the balance, beyond the hold range's fast side (8 LSB there), so the
+  ring slipped while the fine stage walked back, and the decisions stayed one-sided for all 64
+  cycles: the mean landed 4 LSB low, two slewing windows, one re-entry, then lock (898 cycles
+  without the stage's first 16 at twice the gain). Bandwidth, phase margin and jitter as before
+  (tt 0.824 MHz, 84.5 deg, 1.85 ps; ff 1.016 MHz, 80.2 deg, 2.24 ps).
 - Logic bench (model): 19 cases, 0 failures; the lag case handover_lag 0 failures (8 on the logic of
   commit 0495bbc): hand-over codes 516 and 517 against 516.64, one entry into acquisition in each of
   its 4 starts, the flag 177 to 186 cycles after acquisition began. Case handover: the hand-over 78
