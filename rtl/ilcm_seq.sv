@@ -56,8 +56,9 @@
 //              bb_sync after fewer than ACQ_BLIND one-sided decisions (the pull-in ending) reloads
 //              the start's code once; the first one after at least ACQ_BLIND is the turn: the
 //              integrator takes the code of ACQ_BACK = 4 cycles before (load); then the fine stage,
-//              GAIN_ACQ >> ACQ_FINE for ACQ_FINE_SETTLE = 32 cycles and 2^ACQ_FINE_AVG = 32 more,
-//              whose codes' mean the integrator takes (the hand-over), and the state goes to TRK on
+//              ACQ_FINE_SETTLE = 32 cycles (the first ACQ_FINE_GEAR = 16 at GAIN_ACQ >> 2, the rest
+//              at GAIN_ACQ >> ACQ_FINE = 3) and 2^ACQ_FINE_AVG = 32 more at GAIN_ACQ >> 3, whose
+//              codes' mean the integrator takes (the hand-over), and the state goes to TRK on
 //              that edge (the turn's code lies off the balance by the slew rate times the loop's
 //              lag, which depends on the slew's direction: docs/notes/loop-handover-lag.md). Bound by count: ACQ_MAX x LK_WIN = 512
 //              reference cycles in ACQ since the acquisition began (a return from TRK goes on

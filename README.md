@@ -10,8 +10,8 @@ loop in the logic (ilcm_ctrl) trims the DAC so that the free-running ring stays 
 logic starts the macro from cold: a band search by counting, then a frequency search by counting
 that leaves the free ring within 1/256 of 16 x fref, inside the injection's hold range; acquisition
 then holds the code through the start's pull-in (12 cycles at most), slews at 3 LSB a cycle to its
-first turn, loads the code of 4 cycles before it, runs 64 cycles at an eighth of that rate and
-tracks from the mean of their last 32 codes (rtl/ilcm_seq.sv, rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
+first turn, loads the code of 4 cycles before it, runs 16 cycles at a quarter and 48 at an eighth
+of that rate and tracks from the mean of the last 32 codes (rtl/ilcm_seq.sv, rtl/ilcm_handover.sv). It detects lock and loss of lock (counts of div8's rising and falling edges,
 which a slipping ring fails), calibrates the detector's offset and runs a self-test monitor.
 
 ```
@@ -108,16 +108,16 @@ loop, supply steps, the 2x wire load's spur and power.
 ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## First two commands
-- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1079 in
-  this tree, about a minute), the logic's benches in Icarus and Verilator (2822 checks), then
+- `make test`: what CI runs (`bash .ci/run`, after checking every tool): the unit tests (1080 in
+  this tree, about a minute), the logic's benches in Icarus and Verilator (3040 checks), then
   `signoff run signoff/ilcm.toml` (every bench at every corner; verdict last) with the short
   self-test at tt beside it, then signoff/pending, then the datasheet's check against its own
   published figures and the tree (`make datasheet-check`). `bash .ci/run` ends with its wall time
   and `CI CPU: N core-minutes`.
 - `make lock-tt`: the closed loop on transistors at tt alone (benches/loop.py in build/loop/tt); one
   progress line a reference cycle, every lock figure and its cost at the end, then
-  docs/plots/lock_tt.png and step_tt.png. 63 reference cycles: 31.1 core-minutes with the model's
-  blocks, beside a whole sign-off run (CI 5c3f428's tt loop).
+  docs/plots/lock_tt.png and step_tt.png. 129 reference cycles: 60.6 core-minutes with the model's
+  blocks, beside six other ngspice runs (standalone, commit 1ffd591's tree).
 
 ## Tools the project needs
 - `signoff`, the machine's sign-off command (`signoff help`): runs every bench of
