@@ -576,6 +576,17 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
 
 SEQ_JOBS = []  # the side runs this process started (start_seq_runs, start_side_starts)
 SEQ_PRIORITY = -5  # the loop_seq runs' own (an increment: a raise needs the right to, else none)
+# Corners whose own run under the sign-off takes SEQ_PRIORITY too: at ff the loop is CI's other
+# longest job (135 cycles at about 45 core-seconds a cycle beside the others: 107 minutes and not
+# done in the CI-style run of commit 4d79080, which the loop_seq runs ended at 104)
+RAISED_CORNERS = ("ff",)
+
+
+def raised_run(corner, name=None, environ=None):
+    """Whether this run raises its own CPU priority (SEQ_PRIORITY): under the sign-off, at a corner of
+    RAISED_CORNERS from its preset (no start variant)."""
+    environ = os.environ if environ is None else environ
+    return bool(environ.get("SIGNOFF_DIR")) and name is None and corner in RAISED_CORNERS
 
 
 def seq_runs_wanted(corner, name=None, environ=None):
@@ -622,8 +633,9 @@ def _side_process(cmd, folder, env, preexec_fn=None):
 
 
 def _seq_priority():
-    """In a loop_seq run's process before it starts: CPU priority SEQ_PRIORITY (above the other jobs',
-    since these runs are CI's longest), where the system allows it; else it stays as it is."""
+    """In a loop_seq run's process before it starts, or in this process (raised_run): CPU priority
+    SEQ_PRIORITY (above the other jobs', since these runs are CI's longest), where the system allows
+    it; else it stays as it is."""
     try:
         os.nice(SEQ_PRIORITY)
     except OSError:
@@ -737,6 +749,8 @@ def main():
     if preset is None:
         raise BenchError(f"no measured preset (band, DAC, trim) for corner {corner} with NB = 6, ND = 10")
     check_interface()
+    if raised_run(corner, start_name()):
+        _seq_priority()  # this process and the ngspice runs it starts
     gain = package_value("R_GAIN_TRK")
     kitcells.extract(KIT, run / "kit_cells.sp")
     model_file, model_name = build_cosim(run, corner, preset)

@@ -224,6 +224,15 @@ def test_finish_seq_runs_names_each_figure_by_its_phase(tmp_path, capsys):
     assert loop.finish_seq_runs([("far", _Done(0), far)], prefix="") == {"far_locked": 0, "far_counts_ok": 1}
 
 
+def test_only_the_ff_preset_run_under_the_signoff_raises_its_priority():
+    signoff = {"SIGNOFF_DIR": "/x"}
+    assert loop.raised_run("ff", None, signoff) is True
+    assert loop.raised_run("ff", None, {}) is False                 # standalone
+    assert loop.raised_run("ff", "far", signoff) is False           # a start variant
+    assert loop.raised_run("tt", None, signoff) is False
+    assert loop.raised_run("ss", None, signoff) is False
+
+
 def test_side_starts_only_under_the_signoff_at_tt_from_the_preset():
     signoff = {"SIGNOFF_DIR": "x"}
     assert loop.side_starts_wanted("tt", None, signoff) == ["early", "far"]

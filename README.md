@@ -34,7 +34,8 @@ skew the quadrature. One pin beyond the specification's port table: den, the div
 
 One line a row of the specification, every figure from the CI-style run of commit 5c3f428 ("CI
 5c3f428": fresh clone, empty HOME, CI=true, no standard input; `signoff run signoff/ilcm.toml`)
-unless the row names a standalone run (the rows that the hand-over's fine stage moved), and
+unless the row names another run (the rows that the hand-over's fine stage moved name the CI-style
+run of commit 4d79080 or standalone runs), and
 the plots from it; docs/datasheet.md is still CI 117d6df's (pending datasheet). That run said
 SIGNOFF FAIL: the ring bench at tt -20 C found no operating point (the range rows) and the model
 bench's ff run was voided for quoting ngspice's message of a hold-range run it then replaced (the
@@ -51,9 +52,9 @@ docs/margins.md.
 
 | row | limit | figure | worst corner | margin | view |
 |---|---|---|---|---|---|
-| lock_tt | locked = 1 | 1 (start 508: phase 0.65 % p-p, 16 edges a cycle, lock point B; standalone, commit 1ffd591's tree) | tt | met | schematic |
+| lock_tt | locked = 1 | 1 (start 508: phase 0.65 % p-p, 16 edges a cycle, lock point B; CI-style run of commit 4d79080) | tt | met | schematic |
 | lock | locked = 1 | tt 1, ss 0, ff 0 (both hold every window condition, 1.34 and 0.46 % p-p; their starts 0.20 of a period from the lock reached; standalone, commit 1ffd591's tree) | ss, ff | missed | schematic |
-| reference_spur | <= -35 dBc | tt -42.80, ss -29.26, ff -48.49 dBc (standalone, commit 1ffd591's tree) | ss | -5.74 dB (-16.4 %) | schematic |
+| reference_spur | <= -35 dBc | tt -42.80, ss -29.26, ff -48.49 dBc (ff: a run the step model's stop voided; standalone, commit 1ffd591's tree) | ss | -5.74 dB (-16.4 %) | schematic |
 | power | <= 10 mW | 3.55 mW | tt | +6.45 mW (64.5 %) | schematic |
 | model_agreement | <= 20 % | tt 2.95 % (k = 0 to 10; standalone, commit 1ffd591's tree); ss, ff not measured (ss: no step; ff: its step model stopped) | ss, ff | tt +17.05 % (85.3 %) | model against schematic |
 | range_low | <= 3.2 GHz, -20 and 105 C | 3.028 GHz; tt -20 C: no figure (no operating point; with the nodeset after the run, standalone: 2.183 GHz) | ff 105 C | +0.172 GHz (5.4 %) | schematic |
@@ -63,7 +64,7 @@ docs/margins.md.
 | duty_cycle | <= 3 %, worst of 32 seeds | no figure (the quadrature bench's runs) | every corner | missed | schematic, mismatch |
 | tracking_bandwidth | 0.5 to 2 MHz | tt 0.824, ff 1.016 MHz; ss: bench fails (beta fit) | ss | tt +0.324 MHz (64.8 %) | model |
 | phase_margin | >= 55 deg | tt 84.5, ff 80.2 deg; ss: bench fails | ss | ff +25.2 deg (45.9 %) | model |
-| cold_start | <= 5 us | tt 3.01, ff 4.31 us (standalone model bench, commit 31e605b's tree); ss: bench fails | ss | ff +0.69 us (13.9 %) | model |
+| cold_start | <= 5 us | tt 3.01, ff 4.31 us (CI-style run of commit 4d79080); ss: bench fails | ss | ff +0.69 us (13.9 %) | model |
 | jitter | <= 4 ps rms, 1-100 MHz | tt 1.85, ff 2.24 ps; ss: bench fails | ss | ff +1.76 ps (43.9 %) | estimate |
 | jitter_stretch | <= 3 ps (gates nothing) | tt 1.85, ff 2.24 ps; ss: bench fails | ss | ff +0.76 ps (25.2 %) | estimate |
 | range_low_wire2x | <= 3.2 GHz, -20 and 105 C | 3.022 GHz | ff 105 C | +0.178 GHz (5.6 %) | 2x wire |
@@ -82,17 +83,17 @@ docs/margins.md.
 | flow_ref_clock | <= 3.3334 ns | 3.333 ns (300 MHz) | - | +0.0004 ns (0.012 %) | routed |
 | flow_div_clock | <= 1.6667 ns | 1.666 ns (600 MHz) | - | +0.0007 ns (0.042 %) | routed |
 | flow_route | 0 violations | 0 | - | met | routed |
-| reference_spur_tt | <= -35 dBc at tt | -42.80 dBc (standalone, commit 1ffd591's tree) | tt | +7.80 dB (22.3 %) | schematic |
-| model_agreement_tt | <= 20 % at tt | 2.95 % (standalone, commit 1ffd591's tree) | tt | +17.05 % (85.3 %) | model against schematic |
+| reference_spur_tt | <= -35 dBc at tt | -42.80 dBc (CI-style run of commit 4d79080) | tt | +7.80 dB (22.3 %) | schematic |
+| model_agreement_tt | <= 20 % at tt | 2.95 % (CI-style run of commit 4d79080) | tt | +17.05 % (85.3 %) | model against schematic |
 | tracking_bandwidth_tt_ff | 0.5 to 2 MHz at tt, ff | 0.824, 1.016 MHz (ff: run voided, below) | tt | +0.324 MHz (64.8 %) | model |
 | phase_margin_tt_ff | >= 55 deg at tt, ff | 84.5, 80.2 deg (ff: run voided) | ff | +25.2 deg (45.9 %) | model |
-| cold_start_tt_ff | <= 5 us at tt, ff | 3.01, 4.31 us (standalone, commit 31e605b's tree) | ff | +0.69 us (13.9 %) | model |
+| cold_start_tt_ff | <= 5 us at tt, ff | 3.01, 4.31 us (CI-style run of commit 4d79080) | ff | +0.69 us (13.9 %) | model |
 | jitter_tt_ff | <= 4 ps at tt, ff | 1.85, 2.24 ps (ff: run voided) | ff | +1.76 ps (43.9 %) | estimate |
 | injection_lock_wire2x_tt | locked = 1 at tt | 1 (phase 0.193 % p-p) | tt | met | 2x wire |
-| lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 3.2 ps after the reference pin's, 16 and 17 edges a cycle; phase 0.09 % p-p, spur -43.44 dBc; standalone, commit 1ffd591's tree) | tt | missed | schematic |
-| lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.65 % p-p, spur -42.75 dBc; standalone, commit 1ffd591's tree) | tt | met | schematic |
-| lock_tt_seq_a | locked_seq = 1 at tt | 1 (the product's logic, preset mode, start 0.29 of a period late of lock point B: one entry into acquisition, the lock flag at cycle 239 (956 ns), held; the 32 cycles after it 0.30 % p-p, spur -43.27 dBc, code 514; standalone, commit 31e605b's tree) | tt | met | schematic |
-| lock_tt_seq_b | locked_seq = 1 at tt | 1 (the product's logic, preset mode, start 0.34 of a period late of lock point A: one entry into acquisition, the lock flag at cycle 241 (964 ns), held; the 32 cycles after it 0.27 % p-p, spur -43.83 dBc, code 514; standalone, commit 1ffd591's tree) | tt | met | schematic |
+| lock_tt_far_start | locked = 1 at tt | 0 (from code 477: locked at lock point A, whose clk_i edge lay 3.2 ps after the reference pin's, 16 and 17 edges a cycle; phase 0.09 % p-p, spur -43.44 dBc; CI-style run of commit 4d79080) | tt | missed | schematic |
+| lock_tt_early_start | locked_early = 1 at tt | 1 (the pull-in read early on its first 4 pulses; phase 0.65 % p-p, spur -42.75 dBc; CI-style run of commit 4d79080) | tt | met | schematic |
+| lock_tt_seq_a | locked_seq = 1 at tt | 1 (the product's logic, preset mode, start 0.29 of a period late of lock point B: one entry into acquisition, the lock flag at cycle 239 (956 ns), held; the 32 cycles after it 0.30 % p-p, spur -43.27 dBc, code 514; CI-style run of commit 4d79080) | tt | met | schematic |
+| lock_tt_seq_b | locked_seq = 1 at tt | 1 (the product's logic, preset mode, start 0.34 of a period late of lock point A: one entry into acquisition, the lock flag at cycle 241 (964 ns), held; the 32 cycles after it 0.27 % p-p, spur -43.83 dBc, code 514; CI-style run of commit 4d79080) | tt | met | schematic |
 
 The tt loop takes about 130 reference cycles in all (the hold of 12 at most, acquisition to its
 turn, the code of 4 cycles before loaded, the fine stage's 64, settled 6 cycles later, the 32-cycle
@@ -199,4 +200,4 @@ the sign-off (self-test, power by block, standby, candidates): docs/notes/readme
 - acq-fast-side: the frequency search can leave the ring beyond the hold range's fast side; a tt start there slipped.
 - model-hold-range: no row compares the model's hold range with the transistors' (design runs only).
 
-CI cost: 5586 s wall and 537.4 core-minutes in CI 5c3f428 (8 cores; over the 90-minute aim); the landing run of commit 0495bbc took 4277 s. This tree adds the loop_seq runs (about 70 core-minutes each at their hard maximum), run beside the tt loop with the far and early starts; no whole CI-style run of it finished in this session: the runs of the candidate hand-over (docs/notes/loop-handover-lag.md, ci-time.md) were stopped
+CI cost: 7319 s wall and 868.5 core-minutes in the CI-style run of commit 4d79080 (8 cores; SIGNOFF OPEN, every failure on pending): past CI's 120-minute limit here, the aim of 90 missed (5586 s and 537.4 core-minutes in CI 5c3f428; the landing run of commit b57a757 took 5341 s). The two loop_seq runs (about 105 core-minutes each, 272 cycles) ended at 104 minutes, the ff loop (135 cycles) at 121; the ff loop now runs at the loop_seq runs' priority, not yet measured in a whole run (docs/notes/ci-time.md, pending bench-cost).

@@ -190,13 +190,13 @@ Devices are silent in ngspice's transient and ngspice has no periodic noise anal
 The pending list at the time of writing, each key with its reason's first part, asides left out (the whole reasons are on the list, signoff/pending):
 
 - `ilcm:spec:lock`: met at tt
-- `ilcm:spec:reference_spur`: met at tt and ff, missed at ss, standalone runs of commit 1ffd591's tree. Next: the injection redesign for ss. Note: docs/notes/loop-start-phase.md
+- `ilcm:spec:reference_spur`: met at tt and ff, missed at ss
 - `ilcm:spec:model_agreement`: met at tt, not measured at ss and ff. Next: lock at ss, the ff step model's convergence. Note: docs/notes/model-agreement.md
 - `ilcm:spec:quadrature_spacing`: missed: locked seeds tt 20, ss 13, ff 19 of 32
 - `ilcm:spec:duty_cycle`: missed: worst locked seed tt 3.08 %, ss 5.04 %, ff 2.65 %
 - `ilcm:spec:tracking_bandwidth`: met at tt and ff, the model bench fails at ss: 0.808 and 1.110 MHz against 0.5 to 2 MHz. Cause: at ss the injection's early side barely pulls, so the beta fit fails. Next: a pulse_gen that tracks the ...
 - `ilcm:spec:phase_margin`: met at tt and ff, the model bench fails at ss: 84.5 and 78.9 deg against 55 deg. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
-- `ilcm:spec:cold_start`: met at tt and ff, the model bench fails at ss: 2.73 and 3.41 us against 5 us on the model. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
+- `ilcm:spec:cold_start`: met at tt and ff, the model bench fails at ss: 3.01 and 4.31 us against 5 us on the model. Cause and next step: as tracking_bandwidth. Note: docs/notes/model-bench.md
 - `ilcm:spec:jitter`: met at tt and ff, the model bench fails at ss: 1.94 and 2.22 ps rms against 4 ps, estimates from sensitivities and device noise. Cause and next step: as tracking_bandwidth. Note ...
 - `ilcm:spec:injection_lock_wire2x`: met at tt and ff, not at ss. Cause: the weak, lopsided injection at ss. Next: the injection redesign. Note: docs/notes/wire2x-aimed-start.md
 - `selftest-band-search`: the short form met at tt, ss and ff, and at tt beside the CI-style run of commit 0b38ea8
@@ -208,7 +208,7 @@ The pending list at the time of writing, each key with its reason's first part, 
 - `inj-block-confirm`: open: the block bench confirms its null one code each side of its line's null, too tight where e_off bends: on the ss trim candidate codes 57 and 60 decided alike, the line's null 58.6, so the ...
 - `ring-start-creep`: open: the loop, power, model, wire2x and quadrature decks start the ring steady, the ring bench's sweeps do not. Operating points with the ring's nodes held solve by chance: wire2x now gives every ...
 - `ring-bias-mismatch`: open: the ring's frequency under threshold mismatch is 5.4 % sigma
-- `bench-cost`: missed both aims: 537.4 core-minutes and 5586 s in the CI-style run of commit 5c3f428
+- `bench-cost`: missed both aims: 868.5 core-minutes and 7319 s in the CI-style run of commit 4d79080, past CI's 120 minutes here
 - `isf-steps`: open: the model bench's ISF runs at 100 steps a period, below the tool facts' 200 for a jitter figure: at 150 the ff injection run stopped on 'Timestep too small'
 - `standby-current`: missed: with en, den and inj_en low the macro draws 257 uA to 1036 uA, not "no static current"
 - `model-bench-free-deck`: open: the model bench's and step model's free-running decks hold the injection switch's gate at vss with a 6-fin inverter standing for pulse_gen's output stage, drive static pins from ideal sources ...

@@ -418,3 +418,19 @@ f024424 was stopped at 77 minutes, when the candidate hand-over it ran deadlocke
 their runs beside the tt loop, so no time for a whole run of this tree was measured. The tree now
 holds the logic before the candidate, on which the loop_seq runs go to their hard maximum of 250
 cycles (about 70 core-minutes each).
+
+## The hand-over's fine stage: past 120 minutes (2026-12-24)
+The CI-style run of commit 4d79080 (fresh clone, empty HOME, CI=true, no standard input) took 7319
+s (122 minutes) and 868.5 core-minutes on 8 cores: SIGNOFF OPEN, every failure on pending, the
+datasheet's check passed, but past CI's 120-minute limit here. The fine stage adds 64 cycles to
+every loop run (tt, ss, ff, far and early: about 125 core-minutes in all), and the two loop_seq runs
+now lock and run their whole 272 cycles (about 105 core-minutes each, 23 core-seconds a cycle at
+priority -5 beside the other jobs; 17 alone). The loop_seq runs ended 104 minutes in; the ff loop
+(135 cycles, about 52 core-seconds a cycle at nice 0) 121 minutes in, the run's tail. The work
+itself bounds the run at 868.5 / 8 = 108 minutes here.
+Taken: the ff loop under the sign-off runs at the loop_seq runs' priority (benches/loop.py
+raised_run): standalone beside six other runs it took 82 core-minutes, so it should end before the
+loop_seq runs, about 106 minutes in; not measured in a whole run. Earlier runs put CI's machine
+some 10 to 15 % faster than this one (above): about 95 to 105 minutes there. Next: fewer cycles in
+the fine stage, each candidate rerun on transistors at tt (both loop_seq phases), ss and ff before
+it is merged.
