@@ -577,8 +577,8 @@ def deck_text(run, header, netlist, model_file, model_name, vdd, fref, preset, f
 SEQ_JOBS = []  # the side runs this process started (start_seq_runs, start_side_starts)
 SEQ_PRIORITY = -5  # the loop_seq runs' own (an increment: a raise needs the right to, else none)
 # Corners whose own run under the sign-off takes SEQ_PRIORITY too: at ff the loop is CI's other
-# longest job (135 cycles at about 45 core-seconds a cycle beside the others: 107 minutes and not
-# done in the CI-style run of commit 4d79080, which the loop_seq runs ended at 104)
+# longest job (135 cycles at about 52 core-seconds a cycle beside the others: it ended 121 minutes
+# into the CI-style run of commit 4d79080, the loop_seq runs 104)
 RAISED_CORNERS = ("ff",)
 
 
